@@ -1,0 +1,96 @@
+# Nepilo architecture and block contracts
+
+This page fixes the frequency plan, the timing of injection and measurement, and what each
+block promises at its ports. Every block header in circuits/ and every bench follows it; a
+change here is a change to every block that it names.
+
+## Frequency plan
+- Output 3.2 GHz = 32 x 100 MHz; output period T0 = 312.5 ps; reference period 10 ns.
+- Coarse tuning: 5-bit binary cap_cmim bank (b4 the MSB, 1 = capacitor in, so code 0 is the
+  highest band). Fine tuning: MOS varactors (sg13_lv_nmos, rfmode=1) driven by vtune from
+  the 8-bit DAC, 0 V to vdd; vtune up gives frequency up.
+- Rows to meet at every corner: lowest band at vtune low reaches 3.12 GHz or lower, highest
+  band at vtune high reaches 3.28 GHz or higher, and each pair of adjacent bands overlaps by at
+  least 20 % of their band step. MIM capacitance moves +-10 % with the cap corner, so the
+  typical corner is designed for about 2.95 to 3.47 GHz, and the varactor's range is at least
+  1.5 band steps at the top band, where steps are largest.
+- Coil: centre-tapped, differential pi model, Q 10 at 3.2 GHz, centre tap at vdd.
+
+## Timing of one reference period
+```
+ref rise (t=0)                    injection (t = d_inj, about 1.9 ns)
+ |   a: ref retimed by clk1.6        |
+ |   |  post-injection window (sel=1): 3 cycles of clk1.6, opens before and closes after d_inj
+ |   |  [=======|=======]                     free window (sel=0): 3 cycles, starts 5 cycles after a
+ |   |                                        [=====================]   ends about 5 ns
+ 0   ~0.6   ~1.2      d_inj      ~3.1                        ~5.0      ref fall (5 ns)
+```
+- inj_pulse fires its pulse d_inj after each rising reference edge: an RC delay (rppd with
+  cap_cmim, so that it moves with R and C by about +-15 % rather than with the MOS corner)
+  followed by the delay-and-AND pulse former. The delay exists so that a window armed by the
+  same reference edge opens before the injection: the window's first edge comes one to two
+  clk1.6 cycles after the reference edge. Target d_inj = 1.9 ns at typical, pulse width
+  about 50 ps (15 % of T0 at most), measured at half swing of the switch gate.
+- edge_gen arms on the reference edge, selects, then retimes: every window edge is made by the
+  same flip-flops clocked by clk1.6, so the select path adds no offset to the difference of the
+  two windows. Its chain: a = ref retimed by clk1.6; b, c, d, e = a delayed by 1 to 4 cycles;
+  sel_q = sel captured on the rising edge of a; m = sel_q ? a : e; r1..r4 = m retimed by 1 to 4
+  cycles; win = r1 and not r4. The post-injection window thus covers 3 cycles of clk1.6
+  (6 output cycles, 1.875 ns) and contains the injection instant with at least 150 ps on each
+  side over corners; the free window covers 3 cycles starting 4 clk1.6 cycles later and ends
+  by about 5.6 ns, and every flip-flop is low again before the next reference edge.
+- The logic updates sel on the falling reference edge, so sel is steady from 5 ns before to
+  5 ns after each rising edge; edge_gen captures it once more on its own retimed arm.
+- The logic reads the GRO TDC on each rising reference edge: the window of the period just
+  ended is complete 5 ns before the read.
+
+## Correlated double sampling and the loop
+- Let P and F be the TDC's fine counts of a post-injection and a free window. P - F = Delta is
+  the time error that injection corrects each period: an oscillator slower than 32 x fref makes
+  Delta negative (the injected cycle is shortened).
+- Correlator: +1 after injection, -1 free-running; the accumulator integrates -(P - F) so that
+  a slow oscillator raises the DAC code, vtune and the frequency. The accumulator's top bits go
+  through a second-order sigma-delta modulator to the 8-bit DAC at 100 MHz; the RC filter after
+  the DAC removes the modulator's noise. The loop gain (a shift) sets 5 kHz bandwidth.
+
+## Blocks and ports
+Ports as in the block list of the specification's block page; where a block needs more, its header says.
+
+| block | ports | notes |
+|---|---|---|
+| osc_core | outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd vss | b0..b4 through the block's own inverters; inj is the switch gate, driven by inj_pulse |
+| coil_pi | la lb ct vss | model only; ct to vdd in the level above |
+| inj_pulse | ref en pulse vdd vss | en through its own inverter; pulse drives the injection switch gate |
+| div_cml2 | inp inn outp outn ibias vdd vss | input common mode is vdd (the tank's) |
+| cml2cmos | inp inn out vdd vss | out is clk1.6, rail to rail, drives div_tspc2 and edge_gen |
+| div_tspc2 | clk q vdd vss | four in a row: 1.6 GHz to 100 MHz |
+| edge_gen | clk ref sel win vdd vss | clk = clk1.6; sel through its own inverter |
+| gro_tdc | win q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd vss | q3..q0 a 4-bit wrapping count of rising edges of ring node s0; p0..p4 the held ring nodes s0..s4 |
+| dac_r2r8 | d0 d1 d2 d3 d4 d5 d6 d7 vtune vdd vss | d7 the MSB; its own inverters; RC filter inside |
+| bias_beta | ib_osc ib_div ib_buf vdd vss | each output sources 100 uA (typical) into its client's NMOS diode |
+| cml_buf | inp inn outp outn ibias vdd vss | into 100 fF differential |
+
+### Bias
+bias_beta's PMOS mirror outputs source a reference current (100 uA at typical) into the
+client's `ibias` port; each client has its own diode-connected NMOS there and mirrors it to its
+tails with a ratio its header gives.
+
+### GRO TDC code
+The ring has five inverting stages s0 -> s1 -> s2 -> s3 -> s4 -> s0, running while win is
+high and frozen, holding its nodes, while win is low. The counter increments on each rising
+edge of s0. After a rising edge of s0 the ring passes through these ten states (s0..s4),
+index 0 to 9, and then back to index 0 with the count one higher:
+```
+0 11010   1 10010   2 10110   3 10100   4 10101
+5 00101   6 01101   7 01001   8 01011   9 01010
+```
+Fine count = 10 x count + index, modulo 160; one step is one stage delay (the raw resolution).
+
+## Conventions
+- Kit devices only: sg13_lv_nmos, sg13_lv_pmos (rfmode=1 for the varactors), rppd, rhigh,
+  cap_cmim. Junction areas are left unset (the kit computes them from w, l and ng).
+- Estimated wire loads are capacitors named cw_* to vss, with the rule: 0.15 fF per um of
+  estimated route, lengths in the header. osc_core keeps none inside; the level above holds its.
+- Logic signals come from the co-simulated logic through bridges with the standard cells'
+  edges (30 ps rise and fall, 40 ps delay) and enter each block through its own inverters.
+- Every deck runs with trap integration, one thread, at most 6.25 ps steps (50 an output cycle).
