@@ -4,7 +4,8 @@ Inside `signoff` (SIGNOFF_HEADER and SIGNOFF_NETLIST set) the deck gets signoff'
 (models, temperature, vdd) and its netlist of cells. By hand, the header is made from the
 corner of signoff/nepilo.limits.toml and the netlist is every file in circuits/.
 The deck is copied into its own run folder with the kit's OSDI models in a .spiceinit,
-run in batch on one thread, and its log returned. A deck's ".include" lines stay as written.
+run in batch on one thread, and its log returned. A deck's relative ".include" and ".lib" paths
+are taken from the project's root, so a deck includes a level above as circuits/top/NAME.spice.
 """
 import os
 import pathlib
@@ -56,6 +57,20 @@ def header_and_netlist(run_dir, corner_name):
     return header, netlist
 
 
+def rooted(deck_text):
+    """The deck with each relative .include or .lib path made absolute from the project's root."""
+    out = []
+    for line in deck_text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".lib", ".inc"):
+            path = words[1].strip("'\"")
+            if not os.path.isabs(path):
+                words[1] = str(ROOT / path)
+                line = " ".join(words)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def run(deck_text, run_dir, corner_name=None, name="run", timeout=3600):
     """Write deck_text (title first) into run_dir with the header and netlist, run it, return the log.
 
@@ -67,7 +82,7 @@ def run(deck_text, run_dir, corner_name=None, name="run", timeout=3600):
     header, netlist = header_and_netlist(run_dir, corner_name)
     (run_dir / ".spiceinit").write_text(
         "".join(f"osdi '{KIT}/libs.tech/ngspice/osdi/{f}'\n" for f in OSDI) + "set num_threads=1\n")
-    title, _, body = deck_text.partition("\n")
+    title, _, body = rooted(deck_text).partition("\n")
     deck = run_dir / f"{name}.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True,

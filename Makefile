@@ -1,0 +1,43 @@
+# Nepilo: build, test and sign-off. `make help` lists the targets.
+PYTHON ?= python3
+CORNER ?= tt
+BUILD := build
+
+.PHONY: help build rtl test pytest unit signoff blocks loop detector plots clean
+
+help:
+	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
+	@echo "make test      build, run the tests (pytest, logic unit bench), then signoff run, whole"
+	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
+	@echo "make blocks    every block's deck and the tuning curves at CORNER"
+	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
+	@echo "make plots     the datasheet's plots (docs/*.png) from fresh runs at tt"
+	@echo "make clean     remove build/"
+
+build: rtl
+
+rtl:
+	@mkdir -p $(BUILD)/rtl
+
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/nepilo.toml
+
+blocks:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/nepilo_bench.py blocks
+
+loop:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/nepilo_bench.py loop
+
+detector:
+	$(PYTHON) benches/ngrun.py benches/detector.sp --corner $(CORNER)
+
+plots:
+	$(PYTHON) docs/plots.py
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,209 @@
+"""Measurements of Nepilo's transient runs, as the specification's block page defines each figure.
+
+Every function takes plain numpy arrays (times in seconds) and raises MeasureError when its
+input is missing, garbled or too short to measure: a figure that can't be measured is never
+given a value.
+"""
+import numpy as np
+
+T0 = 312.5e-12    # output period at 3.2 GHz
+TREF = 10e-9      # reference period
+N_DIV = 32        # output cycles per reference period
+
+
+class MeasureError(ValueError):
+    """The input can't give the figure asked for."""
+
+
+def read_wrdata(path):
+    """Read an ngspice 'wrdata' file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict name -> numpy array; the first column is the scale (time).
+    """
+    try:
+        with open(path) as f:
+            names = f.readline().split()
+            rows = [ln.split() for ln in f if ln.strip()]
+    except OSError as e:
+        raise MeasureError(f"can't read {path}: {e}") from None
+    if len(names) < 2:
+        raise MeasureError(f"{path}: no vector names in the first line")
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    if any(len(r) != len(names) for r in rows):
+        raise MeasureError(f"{path}: a row does not have {len(names)} columns")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: the scale column goes backwards")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def _check(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two samples or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("time or value holds a non-finite sample")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time goes backwards")
+    return t, v
+
+
+def crossings(t, v, level=0.0, edge="rise"):
+    """Times at which v crosses level, linearly interpolated; edge is 'rise' or 'fall'."""
+    t, v = _check(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    d = v - level
+    if edge == "rise":
+        idx = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
+    frac = d[idx] / (d[idx] - d[idx + 1])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def periods(times):
+    """Differences of consecutive crossing times."""
+    times = np.asarray(times, dtype=float)
+    if times.size < 2:
+        raise MeasureError("fewer than two crossings: no period")
+    return np.diff(times)
+
+
+def cycles_per_period(out_edges, ref_edges):
+    """Output crossings in each reference period [ref_k, ref_k+1)."""
+    out_edges = np.asarray(out_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise MeasureError("fewer than two reference edges: no reference period")
+    counts = np.searchsorted(out_edges, ref_edges[1:]) - np.searchsorted(out_edges, ref_edges[:-1])
+    return counts
+
+
+def phase_at_ref(out_edges, ref_edges, t_out=T0):
+    """For each reference edge, the time from it to the first output crossing at or after it,
+    unwrapped by whole output periods against the last edge's value (a whole-cycle slip shows
+    in cycles_per_period instead)."""
+    out_edges = np.asarray(out_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 1 or out_edges.size < 1:
+        raise MeasureError("no edges")
+    i = np.searchsorted(out_edges, ref_edges)
+    if np.any(i >= out_edges.size):
+        raise MeasureError("a reference edge has no output crossing after it")
+    ph = out_edges[i] - ref_edges
+    return ph - t_out * np.round((ph - ph[-1]) / t_out)
+
+
+def lock(out_edges, ref_edges, n_last=20, n_div=N_DIV, tol=0.02 * T0):
+    """The specification's lock criterion over the last n_last reference periods.
+
+    Returns (locked, counts, phase_pp): locked is 1 when every one of those periods holds
+    exactly n_div output crossings and the output's crossing at each of those reference edges
+    moves by less than tol peak to peak.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < n_last + 1:
+        raise MeasureError(f"{ref_edges.size} reference edges: {n_last} whole periods need {n_last + 1}")
+    last = ref_edges[-(n_last + 1):]
+    counts = cycles_per_period(out_edges, last)
+    ph = phase_at_ref(out_edges, last)
+    pp = float(np.ptp(ph))
+    ok = bool(np.all(counts == n_div) and pp < tol)
+    return int(ok), counts, pp
+
+
+def dj_pp(out_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
+    """Deterministic jitter: in each of the last n_last reference periods, the time error of
+    each output crossing against an ideal grid of period t_out aligned to that reference edge,
+    peak to peak; the worst period's value. Periods must hold n_div crossings."""
+    out_edges = np.asarray(out_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < n_last + 1:
+        raise MeasureError(f"{ref_edges.size} reference edges: {n_last} periods need {n_last + 1}")
+    worst = 0.0
+    for r0, r1 in zip(ref_edges[-(n_last + 1):-1], ref_edges[-n_last:]):
+        e = out_edges[(out_edges >= r0) & (out_edges < r1)]
+        if e.size != n_div:
+            raise MeasureError(f"a reference period holds {e.size} output crossings, not {n_div}")
+        err = e - r0 - t_out * np.arange(n_div)
+        worst = max(worst, float(np.ptp(err)))
+    return worst
+
+
+def spur_dbc(t, v, t_start, n_periods, f_ref=1 / TREF, f_out=N_DIV / TREF, per_cycle=64):
+    """Reference spur: FFT of v over n_periods whole reference periods from t_start, resampled
+    uniformly (per_cycle points an output cycle); the larger sideband at f_out +- f_ref against
+    the carrier, in dBc."""
+    t, v = _check(t, v)
+    t_end = t_start + n_periods / f_ref
+    if n_periods < 1 or t_start < t[0] or t_end > t[-1] * (1 + 1e-12):
+        raise MeasureError("the FFT window is not inside the run")
+    n = int(round(n_periods * f_out / f_ref * per_cycle))
+    tu = t_start + np.arange(n) * (t_end - t_start) / n
+    vu = np.interp(tu, t, v)
+    spec = np.abs(np.fft.rfft(vu - vu.mean()))
+    df = 1.0 / (t_end - t_start)
+    k0 = int(round(f_out / df))
+    ks = int(round(f_ref / df))
+    carrier = spec[k0]
+    if carrier <= 0:
+        raise MeasureError("no carrier in the FFT window")
+    side = max(spec[k0 - ks], spec[k0 + ks])
+    return 20 * np.log10(max(side, 1e-300) / carrier)
+
+
+def mean_power(t, i_supply, vdd, t0, t1):
+    """Mean power delivered by a supply of vdd volts whose source current (ngspice sign:
+    negative when delivering) is i_supply, over [t0, t1]."""
+    t, i = _check(t, i_supply)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError("the power window is not inside the run")
+    tt = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    ii = np.interp(tt, t, i)
+    return float(-vdd * np.trapezoid(ii, tt) / (t1 - t0))
+
+
+def settling(ref_edges, phase, t_step, step, n_settled=5, frac=0.1):
+    """Response of the output phase at the reference edges to a reference phase step at t_step.
+
+    phase[k] is the output's offset at ref_edges[k] (phase_at_ref). The settled shift is the
+    mean phase of the last n_settled edges less the mean before the step; the settling time runs
+    from t_step until the phase error stays within frac of the step, interpolated between edges.
+    Returns (settling_time, settled_shift).
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if ref_edges.shape != phase.shape or ref_edges.size < n_settled + 2:
+        raise MeasureError("reference edges and phases must be equal arrays, long enough")
+    before = phase[ref_edges < t_step]
+    after = ref_edges >= t_step
+    if before.size < 1 or after.sum() < n_settled + 1 or step == 0:
+        raise MeasureError("the run needs edges before the step and settled edges after it")
+    if n_settled < 2:
+        raise MeasureError("the settled phase needs two edges or more")
+    final = phase[-n_settled:].mean()
+    if np.ptp(phase[-n_settled:]) > frac * abs(step):
+        raise MeasureError("the phase has not settled by the end of the run")
+    shift = final - before[-min(n_settled, before.size):].mean()
+    err = np.abs(phase - final)
+    tol = frac * abs(step)
+    ka = np.nonzero(after)[0]
+    outside = ka[err[ka] > tol]
+    if outside.size == 0:
+        return 0.0, float(shift)
+    k = outside[-1]
+    if k + 1 >= ref_edges.size:
+        raise MeasureError("the phase has not settled by the end of the run")
+    # interpolate the time where err falls through tol between edge k and edge k+1
+    e0, e1 = err[k], err[k + 1]
+    x = (e0 - tol) / (e0 - e1) if e0 != e1 else 1.0
+    t_settle = ref_edges[k] + x * (ref_edges[k + 1] - ref_edges[k])
+    return float(t_settle - t_step), float(shift)

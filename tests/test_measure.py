@@ -1,0 +1,245 @@
+"""Tests of benches/measure.py on signals with known answers, and on bad inputs."""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import measure as m  # noqa: E402
+
+T0, TREF = m.T0, m.TREF
+
+
+def sine(f, t_end, dt=1e-12, phase=0.0, t0=0.0):
+    t = np.arange(t0, t_end, dt)
+    return t, np.sin(2 * np.pi * f * t + phase)
+
+
+def ref_edges(n, t0=1e-9, step_at=None, step=0.0):
+    r = t0 + TREF * np.arange(n)
+    if step_at is not None:
+        r[r >= step_at] += step
+    return r
+
+
+def grid(ref, err=None, n_div=32, offset=50e-12):
+    """Output crossings: n_div a reference period on a T0 grid from each reference edge."""
+    out = []
+    for k, r in enumerate(ref):
+        e = np.zeros(n_div) if err is None else err(k)
+        out.append(r + offset + T0 * np.arange(n_div) + e)
+    return np.concatenate(out)
+
+
+# ---- crossings and periods -----------------------------------------------------------
+def test_crossings_rise_and_fall_of_a_sine():
+    t, v = sine(1e9, 10e-9, dt=3e-12, phase=0.1)
+    r = m.crossings(t, v, 0.0, "rise")
+    f = m.crossings(t, v, 0.0, "fall")
+    # a rising zero of sin(2 pi f t + 0.1) is at t = (k - 0.1/2pi)/f
+    assert r[0] == pytest.approx((1 - 0.1 / (2 * np.pi)) / 1e9, abs=0.05e-12)
+    assert f[0] == pytest.approx((0.5 - 0.1 / (2 * np.pi)) / 1e9, abs=0.05e-12)
+    assert np.all(np.abs(f[: len(r)] - r[: len(f)] + 0.5e-9) < 0.1e-12)  # fall before rise
+
+
+def test_crossings_level_and_ramp():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.2, 0.0])
+    assert m.crossings(t, v, 0.6, "rise") == pytest.approx([0.5])
+    assert m.crossings(t, v, 0.6, "fall") == pytest.approx([1.5])
+
+
+def test_periods_of_a_sine():
+    t, v = sine(3.2e9, 5e-9, dt=1e-12)
+    p = m.periods(m.crossings(t, v))
+    assert np.mean(p) == pytest.approx(T0, rel=1e-4)    # not 2 T0, not T0/2
+
+
+@pytest.mark.parametrize("bad", [
+    (np.array([0.0, 1.0]), np.array([0.0])),             # unequal lengths
+    (np.array([0.0]), np.array([0.0])),                   # one sample
+    (np.array([0.0, np.nan]), np.array([0.0, 1.0])),      # non-finite
+    (np.array([1.0, 0.0]), np.array([0.0, 1.0])),         # time backwards
+])
+def test_crossings_refuses_garbled_input(bad):
+    with pytest.raises(m.MeasureError):
+        m.crossings(*bad)
+
+
+def test_crossings_refuses_unknown_edge():
+    with pytest.raises(m.MeasureError):
+        m.crossings(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.5, "up")
+
+
+def test_periods_needs_two_crossings():
+    with pytest.raises(m.MeasureError):
+        m.periods(np.array([1.0]))
+
+
+# ---- cycle counts and lock ------------------------------------------------------------
+def test_cycles_per_period_counts_32_and_a_slip():
+    ref = ref_edges(6)
+    out = grid(ref)
+    assert list(m.cycles_per_period(out, ref)) == [32] * 5
+    slipped = np.delete(out, 100)            # one output cycle lost in the fourth period
+    assert list(m.cycles_per_period(slipped, ref)) == [32, 32, 32, 31, 32]
+
+
+def test_lock_holds_for_a_clean_grid():
+    ref = ref_edges(25)
+    locked, counts, pp = m.lock(grid(ref), ref)
+    assert locked == 1 and pp == pytest.approx(0.0, abs=1e-15) and len(counts) == 20
+
+
+def test_lock_fails_on_phase_wander_over_tolerance():
+    ref = ref_edges(25)
+    wander = lambda k: np.full(32, 0.35e-12 * k)   # 0.35 ps a period: 6.65 ps over 19 steps
+    locked, _, pp = m.lock(grid(ref, wander), ref)
+    assert locked == 0 and pp == pytest.approx(19 * 0.35e-12, rel=1e-6)
+    slow = lambda k: np.full(32, 0.15e-12 * k)     # 2.85 ps over 19 steps: locked
+    assert m.lock(grid(ref, slow), ref)[0] == 1
+
+
+def test_lock_fails_on_a_cycle_slip():
+    ref = ref_edges(25)
+    out = np.delete(grid(ref), 32 * 15 + 3)
+    assert m.lock(out, ref)[0] == 0
+
+
+def test_lock_judges_only_the_last_periods():
+    ref = ref_edges(40, step_at=100e-9, step=31.25e-12)   # step in period 10, settled after
+    out = grid(ref)
+    assert m.lock(out, ref, n_last=20)[0] == 1
+    assert m.lock(out, ref, n_last=35)[0] == 1              # grid follows the step exactly
+    ref_bad = ref.copy()
+    ref_bad[-5:] += 20e-12                                 # reference moves, output does not
+    assert m.lock(out, ref_bad, n_last=20)[0] == 0
+
+
+def test_lock_needs_enough_reference_edges():
+    ref = ref_edges(10)
+    with pytest.raises(m.MeasureError):
+        m.lock(grid(ref), ref, n_last=20)
+
+
+# ---- deterministic jitter -------------------------------------------------------------
+def sawtooth(pp):
+    """Phase error growing linearly through a period, corrected at the injection (cycle 6)."""
+    def err(k):
+        i = np.arange(32)
+        return pp * (((i - 6) % 32) / 31.0)
+    return err
+
+
+def test_dj_of_a_sawtooth():
+    ref = ref_edges(15)
+    assert m.dj_pp(grid(ref, sawtooth(2.0e-12)), ref) == pytest.approx(2.0e-12, rel=1e-6)
+
+
+def test_dj_picks_the_worst_period_in_either_order():
+    ref = ref_edges(15)
+    a = lambda k: sawtooth(1.0e-12 if k < 10 else 2.5e-12)(k)
+    b = lambda k: sawtooth(2.5e-12 if k < 10 else 1.0e-12)(k)
+    assert m.dj_pp(grid(ref, a), ref, n_last=10) == pytest.approx(2.5e-12, rel=1e-6)
+    # the worst of the last 10 periods: in b, periods 4..9 hold 2.5 ps
+    assert m.dj_pp(grid(ref, b), ref, n_last=10) == pytest.approx(2.5e-12, rel=1e-6)
+    assert m.dj_pp(grid(ref, b), ref, n_last=4) == pytest.approx(1.0e-12, rel=1e-6)
+
+
+def test_dj_refuses_a_period_without_32_crossings():
+    ref = ref_edges(15)
+    with pytest.raises(m.MeasureError):
+        m.dj_pp(np.delete(grid(ref), 32 * 12), ref)
+
+
+# ---- spur --------------------------------------------------------------------------
+def pm_signal(beta, n_periods=16, dt=0.5e-12):
+    t = np.arange(0, n_periods * TREF + 2e-9, dt)
+    return t, np.sin(2 * np.pi * 3.2e9 * t + beta * np.sin(2 * np.pi * 100e6 * t))
+
+
+def test_spur_of_known_phase_modulation():
+    from scipy.special import jv
+    for beta in (0.02, 0.04):
+        t, v = pm_signal(beta)
+        want = 20 * np.log10(jv(1, beta) / jv(0, beta))     # -40.0 and -34.0 dBc
+        got = m.spur_dbc(t, v, 1e-9, 16)
+        assert got == pytest.approx(want, abs=0.2)
+
+
+def test_spur_takes_the_larger_sideband():
+    t = np.arange(0, 17e-9 * 10, 0.5e-12)
+    c = np.sin(2 * np.pi * 3.2e9 * t)
+    lo = 0.01 * np.sin(2 * np.pi * 3.1e9 * t)
+    hi = 0.001 * np.sin(2 * np.pi * 3.3e9 * t)
+    assert m.spur_dbc(t, c + lo + hi, 1e-9, 16) == pytest.approx(-40.0, abs=0.1)
+    assert m.spur_dbc(t, c + 0.001 * np.sin(2 * np.pi * 3.1e9 * t) + 0.01 * np.sin(2 * np.pi * 3.3e9 * t),
+                      1e-9, 16) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_spur_window_must_be_inside_the_run():
+    t, v = pm_signal(0.02, n_periods=4)
+    with pytest.raises(m.MeasureError):
+        m.spur_dbc(t, v, 1e-9, 16)
+
+
+# ---- power --------------------------------------------------------------------------
+def test_mean_power_of_a_known_current():
+    t = np.linspace(0, 20e-9, 2001)
+    i = -(10e-3 + 2e-3 * np.sin(2 * np.pi * 100e6 * t))      # 10 mA drawn, ngspice sign
+    assert m.mean_power(t, i, 1.2, 0.0, 20e-9) == pytest.approx(12e-3, rel=1e-4)
+    assert m.mean_power(t, -i, 1.2, 0.0, 20e-9) == pytest.approx(-12e-3, rel=1e-4)   # sign kept
+
+
+def test_mean_power_window_inside_run():
+    t = np.linspace(0, 20e-9, 11)
+    with pytest.raises(m.MeasureError):
+        m.mean_power(t, np.zeros(11), 1.2, 5e-9, 30e-9)
+
+
+# ---- settling after a phase step ------------------------------------------------------
+def test_settling_of_a_geometric_response():
+    ref = ref_edges(30)
+    t_step = ref[10] - 1e-9
+    step = 31.25e-12
+    k = np.arange(30)
+    # phase moves by the step, with error halving each period after the step
+    phase = np.where(k < 10, 0.0, step * (1 - 0.5 ** (k - 9)))
+    ts, shift = m.settling(ref, phase, t_step, step)
+    assert shift == pytest.approx(step, rel=1e-3)
+    # error at edge 10 is 0.5 step, at 11 0.25, 12 0.125, 13 0.0625: crosses 0.1 step
+    # between edges 12 and 13 at x = (0.125-0.1)/(0.125-0.0625) = 0.4
+    assert ts == pytest.approx(ref[12] + 0.4 * TREF - t_step, rel=1e-6)
+    ts_neg, shift_neg = m.settling(ref, -phase, t_step, -step)
+    assert shift_neg == pytest.approx(-step, rel=1e-3) and ts_neg == pytest.approx(ts, rel=1e-9)
+
+
+def test_settling_refuses_an_unsettled_run():
+    ref = ref_edges(12)
+    phase = np.concatenate((np.zeros(10), [20e-12, 40e-12]))
+    for n in (1, 2):
+        with pytest.raises(m.MeasureError):
+            m.settling(ref, phase, ref[9] + 1e-9, 31.25e-12, n_settled=n)
+
+
+# ---- files --------------------------------------------------------------------------
+def test_read_wrdata_round_trip(tmp_path):
+    p = tmp_path / "w.dat"
+    p.write_text(" time v(a) i(vdd)\n 0 1 2\n 1e-12 3 4\n")
+    d = m.read_wrdata(p)
+    assert list(d) == ["time", "v(a)", "i(vdd)"] and d["v(a)"][1] == 3.0
+
+
+@pytest.mark.parametrize("text", ["", "time v\n", "time v\n0 1\n1 x\n", "time v\n0 1 2\n",
+                                  "time v\n1 0\n0 1\n", "time v\n0 nan\n"])
+def test_read_wrdata_refuses_garbled_files(tmp_path, text):
+    p = tmp_path / "w.dat"
+    p.write_text(text)
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(p)
+
+
+def test_read_wrdata_refuses_a_missing_file(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(tmp_path / "none.dat")
