@@ -16,10 +16,18 @@ help:
 
 build: rtl
 
+# The logic: lint, synthesis with no latch, the unit bench and the co-simulation wrapper.
 rtl:
 	@mkdir -p $(BUILD)/rtl
+	verilator --lint-only -Wall --top-module nepilo_ctrl rtl/*.sv
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang rtl/*.sv; synth -top nepilo_ctrl; select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$_SR_*; stat"
+	iverilog -g2012 -Wall -Wno-timescale -s tb_ctrl -o $(BUILD)/rtl/tb_ctrl.vvp tb/tb_ctrl.sv rtl/*.sv
+	iverilog -g2012 -s nepilo_cosim -o $(BUILD)/rtl/nepilo_cosim.vvp benches/cosim/nepilo_cosim.sv rtl/*.sv
 
-test: build pytest signoff
+unit: rtl
+	vvp -n $(BUILD)/rtl/tb_ctrl.vvp
+
+test: build unit pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
