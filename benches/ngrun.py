@@ -77,7 +77,7 @@ def run(deck_text, run_dir, corner_name=None, name="run", timeout=3600):
     Raises RuntimeError when ngspice fails or prints an error: a run that fails is never a result.
     """
     corner_name = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
-    run_dir = pathlib.Path(run_dir)
+    run_dir = pathlib.Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     header, netlist = header_and_netlist(run_dir, corner_name)
     (run_dir / ".spiceinit").write_text(

@@ -1,0 +1,64 @@
+# Nepilo
+
+Nepilo is a 3.2 GHz pulse injection-locked LC clock multiplier in IHP SG13G2 1.2 V CMOS, the
+sampling clock of a receiver's high-speed ADC. It multiplies a 100 MHz reference by 32: at each
+reference edge a narrow pulse shorts the LC tank and realigns the output to the clean reference.
+The tank is kept centred by correlated double sampling: a gated-ring-oscillator TDC measures the
+output cycles just after injection and free-running ones through one path, and a digital
+correlator, accumulator and second-order sigma-delta modulator drive the fine tune through an
+8-bit R-2R DAC and an RC filter. The analog blocks are hand-written transistor netlists on the
+kit's devices; the logic is synthesisable SystemVerilog, co-simulated with the transistors in
+ngspice.
+
+## Block diagram
+
+```
+ ref 100 MHz ─┬─────────────► inj_pulse ──pulse──► osc_core ◄──► coil_pi (pi model, Q 10, centre tap at vdd)
+              │  (RC delay      ▲ en                │ outp / outn  3.2 GHz
+              │   ~1.9 ns)      │                   ├──► cml_buf ──► 100 fF differential load (ADC clock)
+              │                 │                   └──► div_cml2 ─► cml2cmos ─► div_tspc2 x4 ─► div 100 MHz
+              │                 │                                     │ clk1.6
+              ├────────────────────────────────────────────► edge_gen ◄┘ sel
+              │                 │                                │ win: post-injection or free window
+              │                 │                             gro_tdc ─── count, ring phase ──┐
+              ▼                 │                                                              ▼
+   logic (SystemVerilog, 100 MHz): TDC decode · pair correlator (+1 after injection, -1 free) · accumulator
+                                   · 2nd-order sigma-delta (MASH 1-1)
+              band b4..b0 ──► osc_core          dac d7..d0 ──► dac_r2r8 ── vtune (RC-filtered) ──► osc_core
+ bias_beta ── ib_osc, ib_div, ib_buf ──► osc_core, div_cml2, cml_buf
+```
+
+The timing of one reference period and every block's ports are in
+[docs/architecture.md](docs/architecture.md).
+
+## Results
+
+RESULTS-TABLE
+
+## Use
+
+Needs the tools of this machine's image (ngspice 45, Icarus Verilog, Verilator, Yosys with
+read_slang, the IHP SG13G2 kit under $PDK_ROOT) and `signoff`, the project's sign-off command,
+which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means every failure is on the pending list, signoff/pending.
+
+- The main job, the closed transistor loop at the typical corner (prints lock, deterministic
+  jitter, spur and power; about 20 minutes on one core):
+
+      make loop
+
+- The tests (builds everything from source, runs the logic's unit bench and pytest, then
+  `signoff run signoff/nepilo.toml` whole; CI runs this):
+
+      make test
+
+`make help` lists the other targets (blocks, detector, plots).
+
+## Layout of the project
+- circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).
+- benches/: the bench script (benches/nepilo_bench.py, commands `blocks` and `loop`), block
+  decks (benches/blocks/), the detector deck, measurement code (benches/measure.py).
+- rtl/: the logic; tb/: its unit bench; benches/cosim/: its co-simulation wrapper.
+- signoff/: the configuration, the locked limits and the pending list.
+- docs/: architecture, datasheet, plots, design failures (docs/failures/).
+- tests/: pytest tests of the measurement code.
