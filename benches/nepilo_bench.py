@@ -129,9 +129,8 @@ def preset_codes(f, vt_lo, vt_hi, target=F0):
              if abs(r.imag) < 1e-9 and vt_lo - 1e-6 <= r.real <= vt_hi + 1e-6]
     if len(roots) != 1:
         raise SystemExit(f"nepilo_bench: band {b}'s curve does not cross 3.2 GHz once")
-    vt = roots[0]
-    code = int(round((vt - vt_lo) / (vt_hi - vt_lo) * 255))
-    return b, code, vt
+    code = int(round((roots[0] - vt_lo) / (vt_hi - vt_lo) * 255))
+    return b, code, vt_lo + code * (vt_hi - vt_lo) / 255    # the DAC's own voltage at that code
 
 
 def blocks():
@@ -159,14 +158,126 @@ def blocks():
     return blk, {"band": band, "dac": code, "vtune": vt}
 
 
+# ---- the closed loop ------------------------------------------------------------------
+T_FIRST = 2e-9            # first rising reference edge
+N_REF = 33                # reference edges in the run
+K_STEP = 9                # the step comes before reference edge K_STEP
+STEP = 31.25e-12          # a tenth of an output period
+T_EDGE = 40e-12           # reference rise and fall times (10-90 %), off-chip source
+GAIN = 8                  # the loop-gain shift (5 kHz)
+
+
+def ref_pwl(vdd):
+    """The reference as PWL points: 100 MHz, 50 % duty, edges later by STEP from edge K_STEP."""
+    pts = [(0.0, 0.0)]
+    for k in range(N_REF + 1):
+        t = T_FIRST + k * measure.TREF + (STEP if k >= K_STEP else 0.0)
+        for t0, lo, hi in ((t, 0.0, vdd), (t + measure.TREF / 2, vdd, 0.0)):
+            pts += [(t0 - T_EDGE / 1.6, lo), (t0 + T_EDGE / 1.6, hi)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
+
+
+def compile_logic(run_dir, preset):
+    """The logic's co-simulation image for this run's preset codes."""
+    import subprocess
+    vvp = run_dir / "ctrl.vvp"
+    args = ["iverilog", "-g2012", "-s", "nepilo_cosim", "-o", str(vvp),
+            f"-Pnepilo_cosim.PRESET_BAND={preset['band']}",
+            f"-Pnepilo_cosim.PRESET_ACC={preset['dac'] << 12}",
+            "-Pnepilo_cosim.PRESET_FINE=0",
+            f"-Pnepilo_cosim.GAIN={GAIN}",
+            str(ROOT / "benches/cosim/nepilo_cosim.sv")] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    proc = subprocess.run(args, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise RuntimeError("iverilog failed: " + proc.stderr[-2000:])
+    return vvp
+
+
+LOOP_DECK = """Nepilo closed loop: every analog block as transistors, the logic co-simulated
+.include circuits/top/div_chain.spice
+.include circuits/top/nepilo.spice
+vdd vdd 0 {{vdd}}
+* the reference: an off-chip source with 40 ps edges through 50 ohm
+vrefs refs 0 pwl({pwl})
+rrefs refs ref 50
+xnep ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7
++ q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd 0 nepilo
+* the ADC's clock input: 100 fF differential
+cload outbp outbn 100f
+* the logic, behind one input and one output vector; bridges with standard-cell edges
+aref [ref q3 q2 q1 q0 p4 p3 p2 p1 p0] [dref dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0] tobits
+.model tobits adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+actrl [dref dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
++ [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dspare] null ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=40p
+aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
++ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0] tovolts
+.model tovolts dac_bridge(out_low=0 out_high={{vdd}} t_rise=30p t_fall=30p)
+{ic}
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p {tstop} 0 {tmax}
+wrdata {dat} v(ref) v(outbp) v(outbn) v(outp_t) i(vdd) v(win) v(vtune_t)
++ v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(p4) v(sel) v(d7) v(d0)
+.endc
+.end
+"""
+
+
+def loop_deck(run_dir, vdd, preset, vvp):
+    ics = ngrun_ic(vdd, preset)
+    return LOOP_DECK.format(pwl=ref_pwl(vdd), vvp=vvp, ic=ics, dat=run_dir / "loop.dat",
+                            tstop=f"{T_FIRST + (N_REF - 1) * measure.TREF + 3e-9:.4e}",
+                            tmax="6.25p")
+
+
+def ngrun_ic(vdd, preset):
+    """Start-up: the tank kicked with a small difference, vtune at the preset code's voltage."""
+    return (f".ic v(xnep.outp)={vdd + 0.05:.4f} v(xnep.outn)={vdd - 0.05:.4f} "
+            f"v(xnep.vtune)={preset['vtune']:.5f}")
+
+
+def loop(blk, preset):
+    run_dir = RUN / "loop"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    vvp = compile_logic(run_dir, preset)
+    ngrun.run(loop_deck(run_dir, VDD, preset, vvp), run_dir, CORNER, "loop", timeout=3 * 3600)
+    d = measure.read_wrdata(run_dir / "loop.dat")
+    t = d["time"]
+    ref = measure.crossings(t, d["v(ref)"], VDD / 2, "rise")
+    out = measure.crossings(t, d["v(outbp)"] - d["v(outbn)"], 0.0, "rise")
+    if ref.size != N_REF:
+        raise RuntimeError(f"{ref.size} reference edges in the run, not {N_REF}")
+    locked, counts, pp = measure.lock(out, ref, n_last=20)
+    say("locked", locked, "{:d}")
+    say("loop_phase_pp_ps", pp * 1e12)
+    say("loop_cycles_min", int(counts.min()), "{:d}")
+    say("loop_cycles_max", int(counts.max()), "{:d}")
+    t_step = T_FIRST + K_STEP * measure.TREF - measure.TREF / 2
+    ph = measure.phase_at_ref(out, ref)
+    result = {"corner": CORNER, "ref_s": ref.tolist(), "phase_s": ph.tolist(),
+              "t_step_s": t_step, "counts": counts.tolist(), "locked": locked}
+    if locked:
+        say("dj_pp_ps", measure.dj_pp(out, ref, n_last=10) * 1e12)
+        t0 = ref[-17]
+        say("spur_dbc", measure.spur_dbc(t, d["v(outbp)"] - d["v(outbn)"], t0, 16))
+        say("power_mw", measure.mean_power(t, d["i(vdd)"], VDD, ref[-21], ref[-1]) * 1e3)
+        ts, shift = measure.settling(ref, ph, t_step, STEP)
+        say("loop_settle_ns", ts * 1e9)
+        say("loop_phase_shift_ps", shift * 1e12)
+        result.update(settle_s=ts, shift_s=shift)
+    (RUN / "loop.json").write_text(json.dumps(result, indent=1))
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("blocks", "loop"):
         raise SystemExit(__doc__)
     RUN.mkdir(parents=True, exist_ok=True)
     blk, preset = blocks()
     if argv[1] == "loop":
-        import loop
-        loop.run(RUN, CORNER, VDD, blk, preset, say)
+        loop(blk, preset)
 
 
 if __name__ == "__main__":
