@@ -1,0 +1,195 @@
+cml2cmos characterisation: a real div_cml2 in, clk1.6 into a real div_tspc2 and edge_gen's clock inverters
+* Stimulus: a 3.2 GHz differential sine, common mode vdd, 0.5 V peak per side, through 100 ohm
+*   per side (the tank's drive, as in the div_cml2 deck), into a real div_cml2 with 100 uA into
+*   its ibias (an ideal bench source standing for bias_beta). The divider's 1.6 GHz CML output
+*   (common mode about 0.96 V, about 0.4 V differential peak, behind its 1.3 kohm rppd loads)
+*   drives cml2cmos through 10 um of route per side (cw_inp, cw_inn 1.5 fF, as in the divider
+*   chain level).
+* Start-up: the div_cml2 deck's condition, .ic v(inp) = vdd - 50 mV on the divider's outp, so
+*   that the balanced divider leaves its balance; .nodeset of the div_tspc2 d node (it floats
+*   while clk is low). Everything starts from the operating point at t = 0.
+* Loads on out (clk1.6), all estimates at 0.15 fF per um of route:
+*   - route to the first div_tspc2, 10 um (cw_out_t1 1.5 fF, as in the divider chain level);
+*     a real div_tspc2 (xt1), its q loaded by the next stage's clk (3.2 fF, the div_tspc2
+*     deck's input capacitance) and 5 um of route (0.75 fF): cl_q1 4 fF;
+*   - route to edge_gen, 30 um (cw_out_eg 4.5 fF) and edge_gen's own clk route (its cw_clk,
+*     3 fF: cl_egclk);
+*   - edge_gen's two clock inverters as devices (3u/1.5u PMOS/NMOS, l = 0.13u: xpa/xna and
+*     xpr/xnr), each output loaded by 15 fF (its route, 4.5 or 3.75 fF, and about 10 um of
+*     flip-flop clock gates);
+*   - the four clk-driven gates of edge_gen's synchroniser (1.7 um of gate): cl_egsync 2 fF.
+* Each of cml2cmos, div_cml2 and the loads has its own supply source.
+* Prints (window: 16 output cycles from the first rising out edge after 4 ns; out at vdd/2):
+*   cml2cmos_fout_ghz     16 cycles over their time
+*   cml2cmos_duty_pct     high time over period, mean of the 16 cycles (and _min, _max)
+*   cml2cmos_low_v        the highest of the 16 cycle minima of out (worst low level)
+*   cml2cmos_high_v       the lowest of the 16 cycle maxima of out (worst high level)
+*   cml2cmos_idd_ua       mean current of the cml2cmos supply over the 16 cycles
+*   cml2cmos_delay_ps     inp - inn crossing to out at vdd/2, mean of the rising and the
+*                         falling delay over the 16 cycles (both printed: _rise, _fall)
+*   cml2cmos_trise_ps, cml2cmos_tfall_ps   out 20-80 %, first cycle of the window
+*   cml2cmos_vin_mv       differential input peak (half of max - min of inp - inn)
+*   cml2cmos_settle_ns    start of the first output cycle from which every cycle up to the
+*                         end of the run (16 ns) has duty 40 to 60 %, a minimum below 0.1 vdd,
+*                         a maximum above 0.9 vdd and a period within 1 % of 625 ps
+*   cml2cmos_edges        rising out edges over the 16 input-referred cycles (4 to 14 ns of
+*                         inp - inn crossings): 16 when out follows the divider exactly
+* A figure whose measure did not run is not printed.
+* Run: python3 benches/ngrun.py benches/blocks/cml2cmos.sp --corner tt|slow|fast --dir RUNFOLDER
+vsup vdd 0 {vdd}
+vdiv vddd 0 {vdd}
+vdut vddc 0 {vdd}
+ib vdd ibias dc 100u
+vsp sp 0 sin({vdd} 0.5 3.2e9 0 0 0)
+vsn sn 0 sin({vdd} 0.5 3.2e9 0 0 180)
+rsp sp cp 100
+rsn sn cn 100
+xdiv cp cn inp inn ibias vddd 0 div_cml2
+cw_inp inp 0 1.5f
+cw_inn inn 0 1.5f
+* the block under test
+xdut inp inn out vddc 0 cml2cmos
+* loads: first div_tspc2 with its route and its own load
+cw_out_t1 out 0 1.5f
+xt1 out q1 vdd 0 div_tspc2
+cl_q1 q1 0 4f
+* loads: edge_gen's clock inputs with the route to them
+cw_out_eg out 0 4.5f
+cl_egclk out 0 3f
+cl_egsync out 0 2f
+xpa cka out vdd vdd sg13_lv_pmos w=3u l=0.13u
+xna cka out 0 0 sg13_lv_nmos w=1.5u l=0.13u
+xpr ckr out vdd vdd sg13_lv_pmos w=3u l=0.13u
+xnr ckr out 0 0 sg13_lv_nmos w=1.5u l=0.13u
+cl_cka cka 0 15f
+cl_ckr ckr 0 15f
+.ic v(inp)={vdd-0.05}
+.nodeset v(xt1.d)=0
+.option method=trap
+.csparam vddp={vdd}
+.control
+tran 1p 16n 0 3.125p
+let vv = vddp
+let vh = vv/2
+let v10 = 0.1*vv
+let v90 = 0.9*vv
+let v20 = 0.2*vv
+let v80 = 0.8*vv
+let vd = v(inp)-v(inn)
+let vmx = vecmax(vd)
+let vmn = vecmin(vd)
+let cml2cmos_vin_mv = (vmx-vmn)/2*1000
+print cml2cmos_vin_mv
+* rising edges of out, counted from the saved vector (never fails)
+let a = v(out) gt vh
+let n = length(a)
+let b = a[1,n-1] - a[0,n-2]
+let nr = mean(b gt 0.5)*length(b)
+let tt = time[1,n-1]
+* rising out edges and rising inp - inn crossings in 4 to 14 ns
+let w = (tt ge 4n) & (tt lt 14n)
+let nwin = mean((b gt 0.5) & w)*length(b)
+let ad = vd gt 0
+let bd = ad[1,n-1] - ad[0,n-2]
+let ndin = mean((bd gt 0.5) & w)*length(bd)
+echo "cml2cmos_edges = $&nwin"
+echo "cml2cmos_in_edges = $&ndin"
+* sentinel: the window figures run only when there are enough edges after 4 ns
+let t4 = mean((b gt 0.5) & (tt ge 4n))*length(b)
+if t4 ge 17
+  meas tran tw1 when v(out)=$&vh rise=1 td=4n
+  meas tran tw17 when v(out)=$&vh rise=17 td=4n
+  let cml2cmos_fout_ghz = 16/(tw17-tw1)/1e9
+  print cml2cmos_fout_ghz
+  meas tran iavg avg i(vdut) from=$&tw1 to=$&tw17
+  let cml2cmos_idd_ua = -iavg*1e6
+  print cml2cmos_idd_ua
+  let sdu = 0
+  let dmin = 100
+  let dmax = 0
+  let lowv = -10
+  let highv = 10
+  let sdr = 0
+  let sdf = 0
+  let k = 1
+  while k le 16
+    let kn = k+1
+    meas tran ta when v(out)=$&vh rise=$&k td=4n
+    meas tran tb when v(out)=$&vh rise=$&kn td=4n
+    meas tran tf when v(out)=$&vh fall=1 td=$&ta
+    let du = 100*(tf-ta)/(tb-ta)
+    let sdu = sdu + du
+    if du lt dmin
+      let dmin = du
+    end
+    if du gt dmax
+      let dmax = du
+    end
+    meas tran cmin min v(out) from=$&ta to=$&tb
+    meas tran cmax max v(out) from=$&ta to=$&tb
+    if cmin gt lowv
+      let lowv = cmin
+    end
+    if cmax lt highv
+      let highv = cmax
+    end
+* the input crossings that cause these output edges: the last ones before them (delays
+* between 0 and 600 ps)
+    let tq = ta - 600p
+    meas tran tir when vd=0 rise=1 td=$&tq
+    let tq = tf - 600p
+    meas tran tif when vd=0 fall=1 td=$&tq
+    let sdr = sdr + (ta - tir)
+    let sdf = sdf + (tf - tif)
+    let k = k+1
+  end
+  let cml2cmos_duty_pct = sdu/16
+  let cml2cmos_duty_min_pct = dmin
+  let cml2cmos_duty_max_pct = dmax
+  let cml2cmos_low_v = lowv
+  let cml2cmos_high_v = highv
+  let cml2cmos_delay_rise_ps = sdr/16*1e12
+  let cml2cmos_delay_fall_ps = sdf/16*1e12
+  let cml2cmos_delay_ps = (cml2cmos_delay_rise_ps + cml2cmos_delay_fall_ps)/2
+  print cml2cmos_duty_pct cml2cmos_duty_min_pct cml2cmos_duty_max_pct
+  print cml2cmos_low_v cml2cmos_high_v
+  print cml2cmos_delay_ps cml2cmos_delay_rise_ps cml2cmos_delay_fall_ps
+  let tq = tw1 - 150p
+  meas tran t20 when v(out)=$&v20 rise=1 td=$&tq
+  meas tran t80 when v(out)=$&v80 rise=1 td=$&t20
+  meas tran tf80 when v(out)=$&v80 fall=1 td=$&tw1
+  meas tran tf20 when v(out)=$&v20 fall=1 td=$&tf80
+  let cml2cmos_trise_ps = (t80-t20)*1e12
+  let cml2cmos_tfall_ps = (tf20-tf80)*1e12
+  print cml2cmos_trise_ps cml2cmos_tfall_ps
+end
+* settling: check every output cycle from the first; the last cycle that fails sets the time
+if nr ge 3
+  let tset = -1
+  let k = 1
+  while k le nr-1
+    let kn = k+1
+    meas tran ta when v(out)=$&vh rise=$&k
+    meas tran tb when v(out)=$&vh rise=$&kn
+    meas tran tf when v(out)=$&vh fall=1 td=$&ta
+    meas tran cmin min v(out) from=$&ta to=$&tb
+    meas tran cmax max v(out) from=$&ta to=$&tb
+    let du = 100*(tf-ta)/(tb-ta)
+    let per = (tb-ta)/625p
+    let good = (du gt 40) & (du lt 60) & (cmin lt v10) & (cmax gt v90) & (per gt 0.99) & (per lt 1.01)
+    if good = 0
+      let tset = tb
+    end
+    if k = 1
+      let tfirst = ta
+    end
+    let k = k+1
+  end
+  if tset lt 0
+    let tset = tfirst
+  end
+  let cml2cmos_settle_ns = tset*1e9
+  print cml2cmos_settle_ns
+end
+.endc
+.end

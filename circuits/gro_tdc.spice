@@ -1,0 +1,174 @@
+* gro_tdc -- gated ring oscillator TDC: five-stage ring held while win is low, 4-bit counter
+*
+* Topology:
+*   win -> [inv A] -> wa -> [inv B] -> en ..... gates of the five footers (NMOS)
+*                      wa -> [always-on transmission gate] -> winb ... gates of the five headers
+*   ring: s4 -> stage 0 -> s0 -> stage 1 -> s1 -> ... -> stage 4 -> s4 (five inverting stages)
+*     stage i: header PMOS (vdd-h_i, gate winb) / PMOS h_i-s_i / NMOS s_i-g_i / footer NMOS
+*     (g_i-vss, gate en); input s_(i-1). While win is high the ring runs; while win is low
+*     every stage's header and footer are off and each node holds its charge, a node caught
+*     mid-swing included; it resumes from there at the next window.
+*   read: s_i -> inverter -> r_i -> inverter -> p_i (p_i = s_i as a logic level); p0 has a
+*     weak keeper inverter p0 -> r0, so a held s0 near mid-swing still gives p0 at a rail.
+*   count: bit 0 = rising-edge TSPC toggle clocked by p0 (its stage-3 node is q0); bits 1..3 =
+*     falling-edge TSPC toggles (gro_tdc_nbit) each clocked by the bit below: a ripple up
+*     counter of rising edges of s0, wrapping at 16. The count and the index both come from
+*     p0, so they agree at every read.
+*   Code (architecture page, "GRO TDC code"): after a rising edge of s0 the held nodes s0..s4
+*     read 11010 (index 0), 10010, 10110, 10100, 10101, 00101, 01101, 01001, 01011, 01010
+*     (index 9), then 11010 with the count one higher; fine = 10*count + index mod 160 and
+*     one step is one stage delay. Checked against the logic's decode table in the deck.
+*
+* Ports (in order):
+*   win        in   window, high = ring runs; from edge_gen's NOR output; about 4.5 um of gate
+*                   (inverter A) plus the route of the level above
+*   q0..q3     out  count of rising edges of s0, q0 the LSB, wrapping; read while win is low
+*   p0..p4     out  held ring nodes s0..s4 as rail-to-rail levels; read while win is low
+*   vdd, vss        supply
+*
+* Sizes (l = 0.13u unless given):
+*   ring PMOS xp* 1.6u, NMOS xn* 0.8u, l 0.13u: sweep at tt (this block's deck, stage delay =
+*     mean time between successive ring-node crossings in the windows):
+*       l 0.26u, PMOS 1u, NMOS 0.5u, header 1.5u, footer 0.8u        117 ps (deck lsb figure)
+*       l 0.13u, same widths                                          65 ps
+*       l 0.13u, 1.2u / 0.6u, header 2.4u, footer 1.2u                56 ps (slow 78, fast 40)
+*       l 0.13u, 1.6u / 0.8u, header 3.2u, footer 1.6u (chosen)       50 ps (slow 70, fast 37)
+*     Minimum length: the first cut at twice the minimum was at 117 ps, twice the target
+*     (40 to 60 ps at tt). Past 1.6u the stages mostly load themselves (1.2u to 1.6u gave
+*     only 56 to 50 ps). PMOS twice the NMOS: rising and falling steps 52 and 49 ps.
+*   headers xpe* 3.2u, footers xne* 1.6u: twice the device they feed, so that the series
+*     switch's resistance is about half the ring device's. One header and one footer per
+*     stage: a node held mid-swing then has no path to any other node (with shared switched rails, a held mid-swing stage would
+*     conduct between the common rails and pull the other held nodes toward it; reasoning,
+*     not simulated). Holding: at slow (105 C) the held nodes move by at most 25 mV between
+*     2 ns and 7.8 ns after the window closes (after a first charge sharing of about
+*     90 mV), far from flipping a node that sits at a rail.
+*   driver: A (xmwp 3u, xmwn 1.5u) loads win with 4.5 um of gate; it drives inverter B and,
+*     through the transmission gate (xmtn, xmtp 3u, gates at vdd and vss, always on), the
+*     headers' 16 um plus 6 fF of route. B (xmep 4u, xmen 2u) drives the footers' 8 um plus
+*     6 fF. Measured at tt: win to en 140 ps (rising) and 131 ps (falling), win to winb 120
+*     and 111 ps, so the ring's on time follows the window to within 9 ps; en edges 63/44 ps,
+*     winb edges 106/131 ps (20 to 80 %).
+*   read inverters xra* 0.4u / 0.2u: the least load on the ring node (0.6 um of gate);
+*     xrb1..4 0.6u / 0.3u drive the logic's bridge (2 fF); xrb0 1.2u / 0.6u drives bit 0's
+*     clock (2.3 um of gate) and the bridge; keeper xrk0p 0.15u/0.4u, xrk0n 0.15u/0.8u, weak
+*     against xra0 (W/L an eighth of xra0's), so it only adds hysteresis.
+*   counter: TSPC cells of the div_tspc2 class (NMOS 0.3 to 0.6u, PMOS 0.5 to 0.8u): bit 0
+*     must toggle at 1/(10 x stage delay), 2.0 GHz at tt and 2.7 GHz at fast; the deck counts
+*     correctly at every corner, and the counter's dynamic nodes hold through the 8 ns read
+*     gap at slow (105 C).
+* Estimated wire loads (0.15 fF per um): each ring node s0..s4 to the next stage and its read
+*   inverter 10 um (1.5 fF); en and winb along the five stages 40 um each (6 fF); p0 to bit
+*   0's clock gates 8 um (1.2 fF); q0..q2 to the next bit 5 um (0.75 fF). Routes to the logic
+*   belong to the level above.
+*
+* Start: the level above gives .ic s0..s4 = 1 1 0 1 0 (index 0) and q0..q3 = 0 and, for the
+*   counter's floating nodes, .ic c0x = 0, c0y = vdd, xb1.y = xb2.y = xb3.y = vdd (all inside
+*   this instance): without the last five the operating point puts bit 0 in the other state
+*   and the first read shows count 1 (fine 10).
+*
+* Measured (schematic, benches/blocks/gro_tdc.sp: win from a NOR2 like edge_gen's output,
+* six windows of 0.9, 1.875, 2.5, 1.25, 3.1, 1.875 ns each followed by an 8 ns hold, q and p
+* read 0.2 ns before the next window, decoded with the logic's table):
+*   corner  lsb ps  decode errors  fit lsb ps  fit offset ps  idd uA  output margin mV
+*   tt      52.2    0              50.0        63             58.2    600
+*   slow    73.5    0              70.6        55             41.0    570
+*   fast    37.4    0              36.7        27             83.0    630
+*   lsb = mean of width/increment; fit = least-squares width = lsb*increment + offset (the
+*   offset, about one step, is the start and stop dead time of the ring; it is the same for
+*   both windows and cancels in their difference). idd: win high 19 % of the time; 6 of 6
+*   increments within 1 of round(width/lsb) and all 7 reads valid at every corner.
+*   Expect the extracted ring at 0.45 to 0.8 of this speed (the known figure for rings here).
+*
+* Transistors: 84 MOSFETs (driver 6, ring 20, read buffers 22, counter 36).
+.subckt gro_tdc win q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd vss
+* ---- gate driver: en (footers) = win after two inverters; winb (headers) = wa after an
+* always-on transmission gate, so that both enables follow win with about the same delay
+xmwp wa win vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmwn wa win vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmep en wa vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmen en wa vss vss sg13_lv_nmos w=2u l=0.13u
+xmtn winb vdd wa vss sg13_lv_nmos w=3u l=0.13u
+xmtp winb vss wa vdd sg13_lv_pmos w=3u l=0.13u
+* ---- ring: stage i drives s_i from s_(i-1) (s0 from s4), each with its own header and footer
+xpe0 h0 winb vdd vdd sg13_lv_pmos w=3.2u l=0.13u
+xp0  s0 s4 h0 vdd sg13_lv_pmos w=1.6u l=0.13u
+xn0  s0 s4 g0 vss sg13_lv_nmos w=0.8u l=0.13u
+xne0 g0 en vss vss sg13_lv_nmos w=1.6u l=0.13u
+xpe1 h1 winb vdd vdd sg13_lv_pmos w=3.2u l=0.13u
+xp1  s1 s0 h1 vdd sg13_lv_pmos w=1.6u l=0.13u
+xn1  s1 s0 g1 vss sg13_lv_nmos w=0.8u l=0.13u
+xne1 g1 en vss vss sg13_lv_nmos w=1.6u l=0.13u
+xpe2 h2 winb vdd vdd sg13_lv_pmos w=3.2u l=0.13u
+xp2  s2 s1 h2 vdd sg13_lv_pmos w=1.6u l=0.13u
+xn2  s2 s1 g2 vss sg13_lv_nmos w=0.8u l=0.13u
+xne2 g2 en vss vss sg13_lv_nmos w=1.6u l=0.13u
+xpe3 h3 winb vdd vdd sg13_lv_pmos w=3.2u l=0.13u
+xp3  s3 s2 h3 vdd sg13_lv_pmos w=1.6u l=0.13u
+xn3  s3 s2 g3 vss sg13_lv_nmos w=0.8u l=0.13u
+xne3 g3 en vss vss sg13_lv_nmos w=1.6u l=0.13u
+xpe4 h4 winb vdd vdd sg13_lv_pmos w=3.2u l=0.13u
+xp4  s4 s3 h4 vdd sg13_lv_pmos w=1.6u l=0.13u
+xn4  s4 s3 g4 vss sg13_lv_nmos w=0.8u l=0.13u
+xne4 g4 en vss vss sg13_lv_nmos w=1.6u l=0.13u
+* ---- read buffers: p_i = s_i through two inverters; p0 with a weak keeper (r0 <- p0)
+xra0p r0 s0 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xra0n r0 s0 vss vss sg13_lv_nmos w=0.2u l=0.13u
+xrb0p p0 r0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xrb0n p0 r0 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xrk0p r0 p0 vdd vdd sg13_lv_pmos w=0.15u l=0.4u
+xrk0n r0 p0 vss vss sg13_lv_nmos w=0.15u l=0.8u
+xra1p r1 s1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xra1n r1 s1 vss vss sg13_lv_nmos w=0.2u l=0.13u
+xrb1p p1 r1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xrb1n p1 r1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xra2p r2 s2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xra2n r2 s2 vss vss sg13_lv_nmos w=0.2u l=0.13u
+xrb2p p2 r2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xrb2n p2 r2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xra3p r3 s3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xra3n r3 s3 vss vss sg13_lv_nmos w=0.2u l=0.13u
+xrb3p p3 r3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xrb3n p3 r3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xra4p r4 s4 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xra4n r4 s4 vss vss sg13_lv_nmos w=0.2u l=0.13u
+xrb4p p4 r4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xrb4n p4 r4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* ---- bit 0: rising-edge TSPC toggle clocked by p0; q0 is its stage-3 node
+xc0m1 c0a q0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xc0m2 c0x p0 c0a vdd sg13_lv_pmos w=0.6u l=0.13u
+xc0m3 c0x q0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xc0m4 c0y p0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xc0m5 c0y c0x c0b vss sg13_lv_nmos w=0.6u l=0.13u
+xc0m6 c0b p0 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xc0m7 q0 c0y vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xc0m8 q0 p0 c0c vss sg13_lv_nmos w=0.6u l=0.13u
+xc0m9 c0c c0y vss vss sg13_lv_nmos w=0.6u l=0.13u
+* ---- bits 1..3: falling-edge TSPC toggles (the dual cell), each clocked by the bit below
+.subckt gro_tdc_nbit clk q vdd vss
+xm1 a q vss vss sg13_lv_nmos w=0.3u l=0.13u
+xm2 x clk a vss sg13_lv_nmos w=0.3u l=0.13u
+xm3 x q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xm4 y clk vss vss sg13_lv_nmos w=0.3u l=0.13u
+xm5 y x b vdd sg13_lv_pmos w=0.8u l=0.13u
+xm6 b clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xm7 q y vss vss sg13_lv_nmos w=0.4u l=0.13u
+xm8 q clk c vdd sg13_lv_pmos w=0.8u l=0.13u
+xm9 c y vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+.ends gro_tdc_nbit
+xb1 q0 q1 vdd vss gro_tdc_nbit
+xb2 q1 q2 vdd vss gro_tdc_nbit
+xb3 q2 q3 vdd vss gro_tdc_nbit
+* ---- estimated wire loads (0.15 fF per um)
+cw_s0 s0 vss 1.5f
+cw_s1 s1 vss 1.5f
+cw_s2 s2 vss 1.5f
+cw_s3 s3 vss 1.5f
+cw_s4 s4 vss 1.5f
+cw_winb winb vss 6f
+cw_en en vss 6f
+cw_p0 p0 vss 1.2f
+cw_q0 q0 vss 0.75f
+cw_q1 q1 vss 0.75f
+cw_q2 q2 vss 0.75f
+.ends gro_tdc
