@@ -1,0 +1,118 @@
+bias_beta characterisation: start-up from a supply ramp and from a supply step, output currents
+* Stimulus: vdd ramps from 0 to the corner's vdd in 100 ns (PWL), run to 400 ns; then the same
+* source is changed to vdd from t=0 and a second transient runs with uic (every node at 0 at
+* t=0), also to 400 ns.
+* Loads: each output through a 0 V sense source into its client's real input, as of the
+* clients' current files: osc_core (diode 2u/0.5u, tail 2u/0.5u x36, ibias cap_cmim 15u x 15u),
+* div_cml2 (diode 6u/0.3u ng 2, two tails 24u/0.3u ng 8), cml_buf (diode 12u/0.3u ng 4, tails
+* 96u/0.3u ng 32 and 360u/0.3u ng 120). The tails' drains go to their own source vtl at vdd, so
+* that vsup carries the block's current alone; the tails are there for their gate capacitance.
+* Prints (steady values: averages from 350 to 400 ns, which also average out the undamped
+* step-to-step ringing that trap integration leaves in the current of the cap_cmim branch):
+*   bias_beta_iosc_ua, bias_beta_idiv_ua, bias_beta_ibuf_ua   output currents, ramp run
+*   bias_beta_idd_ua      vsup current minus the three outputs (the block's own), ramp run
+*   bias_beta_start_ns    ramp start to the last upward crossing of 90 % of the steady iosc
+*   bias_beta_uic_iosc_ua, bias_beta_uic_idiv_ua, bias_beta_uic_ibuf_ua, bias_beta_uic_start_ns
+*                         the same from the uic step run
+* The start times are taken on the drain current of the osc output device (xmo1), which is
+*   iosc without the capacitive part of the sense branch: i(vo) itself jumps to about 0.25 A
+*   in the first step of the uic run and rings with trap afterwards, which would give false
+*   crossings (the steady values use i(vo)).
+* Run: python3 benches/ngrun.py benches/blocks/bias_beta.sp --corner tt|slow|fast
+vsup vdd 0 pwl(0 0 100n {vdd})
+vtl vtl 0 {vdd}
+vo ib_osc l_osc 0
+vd ib_div l_div 0
+vb ib_buf l_buf 0
+xdut ib_osc ib_div ib_buf vdd 0 bias_beta
+* osc_core client: diode, tail (x36), decoupling capacitor
+xo_d l_osc l_osc 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xo_t vtl l_osc 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=36
+xo_c l_osc 0 cap_cmim w=15u l=15u
+* div_cml2 client: diode and two tails
+xd_d l_div l_div 0 0 sg13_lv_nmos w=6u l=0.3u ng=2
+xd_t1 vtl l_div 0 0 sg13_lv_nmos w=24u l=0.3u ng=8
+xd_t2 vtl l_div 0 0 sg13_lv_nmos w=24u l=0.3u ng=8
+* cml_buf client: diode and two tails
+xb_d l_buf l_buf 0 0 sg13_lv_nmos w=12u l=0.3u ng=4
+xb_t1 vtl l_buf 0 0 sg13_lv_nmos w=96u l=0.3u ng=32
+xb_t2 vtl l_buf 0 0 sg13_lv_nmos w=360u l=0.3u ng=120
+.options method=trap
+.control
+* sentinels: a failed measure keeps these and prints nothing
+let io = -1
+let idv = -1
+let ib = -1
+let isup = -1
+let tst = -1
+let uo = -1
+let ud = -1
+let ub = -1
+let tsu = -1
+* the output device's drain current, for the start-up time (see the header)
+save all @n.xdut.xmo1.nsg13_lv_pmos[ids]
+* ---- supply ramp 0 to vdd in 100 ns ----
+tran 10p 400n 0 6.25p
+meas tran io avg i(vo) from=350n to=400n
+meas tran idv avg i(vd) from=350n to=400n
+meas tran ib avg i(vb) from=350n to=400n
+meas tran isup avg i(vsup) from=350n to=400n
+if io > 0
+  let i90 = 0.9*io
+  meas tran tst when @n.xdut.xmo1.nsg13_lv_pmos[ids]=$&i90 rise=last
+end
+let vh = v(vdd)[length(v(vdd))-1]
+if io > 0
+  let bias_beta_iosc_ua = io*1e6
+  print bias_beta_iosc_ua
+end
+if idv > 0
+  let bias_beta_idiv_ua = idv*1e6
+  print bias_beta_idiv_ua
+end
+if ib > 0
+  let bias_beta_ibuf_ua = ib*1e6
+  print bias_beta_ibuf_ua
+end
+if isup < 0
+  if io > 0
+    if idv > 0
+      if ib > 0
+        let bias_beta_idd_ua = (-isup - io - idv - ib)*1e6
+        print bias_beta_idd_ua
+      end
+    end
+  end
+end
+if tst > 0
+  let bias_beta_start_ns = tst*1e9
+  print bias_beta_start_ns
+end
+* ---- supply step: vdd from t=0, every node at 0 (uic) ----
+alter @vsup[pwl] = [ 0 $&vh 1 $&vh ]
+tran 10p 400n 0 6.25p uic
+meas tran uo avg i(vo) from=350n to=400n
+meas tran ud avg i(vd) from=350n to=400n
+meas tran ub avg i(vb) from=350n to=400n
+if uo > 0
+  let u90 = 0.9*uo
+  meas tran tsu when @n.xdut.xmo1.nsg13_lv_pmos[ids]=$&u90 rise=last
+end
+if uo > 0
+  let bias_beta_uic_iosc_ua = uo*1e6
+  print bias_beta_uic_iosc_ua
+end
+if ud > 0
+  let bias_beta_uic_idiv_ua = ud*1e6
+  print bias_beta_uic_idiv_ua
+end
+if ub > 0
+  let bias_beta_uic_ibuf_ua = ub*1e6
+  print bias_beta_uic_ibuf_ua
+end
+if tsu > 0
+  let bias_beta_uic_start_ns = tsu*1e9
+  print bias_beta_uic_start_ns
+end
+.endc
+.end
