@@ -30,7 +30,7 @@ ref rise (t=0)                    injection (t = d_inj, about 1.9 ns)
   followed by the delay-and-AND pulse former. The delay exists so that a window armed by the
   same reference edge opens before the injection: the window's first edge comes one to two
   clk1.6 cycles after the reference edge. Target d_inj = 1.9 ns at typical, pulse width
-  about 50 ps (15 % of T0 at most), measured at half swing of the switch gate.
+  40 to 47 ps at typical (15 % of T0, 47 ps, at most), measured at half swing of the switch gate.
 - edge_gen arms on the reference edge, selects, then retimes: every window edge is made by the
   same flip-flops clocked by clk1.6, so the select path adds no offset to the difference of the
   two windows. Its chain: a = ref retimed by clk1.6; b, c, d, e = a delayed by 1 to 4 cycles;
