@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl test pytest unit signoff blocks loop detector plots clean
+.PHONY: help build rtl test pytest unit signoff blocks loop detector plots results clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
@@ -11,7 +11,8 @@ help:
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
 	@echo "make blocks    every block's deck and the tuning curves at CORNER"
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
-	@echo "make plots     the datasheet's plots (docs/*.png) from fresh runs at tt"
+	@echo "make plots     the datasheet's plots (docs/*.png) from the last 'make loop' (or RUN=folder)"
+	@echo "make results   the README's table and the datasheet's figures from the last 'make signoff'"
 	@echo "make clean     remove build/"
 
 build: rtl
@@ -44,8 +45,13 @@ loop:
 detector:
 	$(PYTHON) benches/ngrun.py benches/detector.sp --corner $(CORNER)
 
+RUN ?= build/run/bench.tt
 plots:
-	$(PYTHON) docs/plots.py
+	$(PYTHON) docs/plots.py $(RUN)
+
+results:
+	$(PYTHON) docs/results.py build/signoff/nepilo/spec
+	$(PYTHON) docs/datasheet.py build/signoff/nepilo/spec
 
 clean:
 	rm -rf $(BUILD)

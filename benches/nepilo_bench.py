@@ -1,7 +1,8 @@
 """Nepilo's command benches 'blocks' and 'loop', at the corner that signoff sets.
 
     python3 benches/nepilo_bench.py blocks   every block's deck, then the tuning curves
-    python3 benches/nepilo_bench.py loop     all of blocks, then the whole transistor loop
+    python3 benches/nepilo_bench.py loop     the DAC deck and the tuning curves as blocks does, then
+                                             the whole transistor loop from the preset codes
 
 Every figure printed ("name = number") comes from a simulation of this run at
 $SIGNOFF_CORNER (tt by hand); nothing is cached or shared between runs. A simulation that
@@ -25,7 +26,7 @@ ROOT = ngrun.ROOT
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 VDD = float(os.environ.get("SIGNOFF_VDD") or ngrun.corner(CORNER)["vdd"])
 RUN = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/run" / f"bench.{CORNER}")
-JOBS = int(os.environ.get("NEPILO_JOBS", "2"))   # signoff already runs corners side by side
+JOBS = int(os.environ.get("NEPILO_JOBS", "1"))   # one core a bench: signoff runs corners side by side
 F0 = 3.2e9
 N_BANDS = 32
 
@@ -62,9 +63,9 @@ def pool_map(fn, items):
 
 
 # ---- block decks ----------------------------------------------------------------------
-def block_decks():
-    """Run every deck in benches/blocks/ and return {block: {figure: value}}."""
-    decks = sorted((ROOT / "benches/blocks").glob("*.sp"))
+def block_decks(only=None):
+    """Run every deck in benches/blocks/ (or those named in only) and return {block: {figure: value}}."""
+    decks = sorted(d for d in (ROOT / "benches/blocks").glob("*.sp") if only is None or d.stem in only)
     if not decks:
         raise SystemExit("nepilo_bench: no block decks in benches/blocks/")
 
@@ -79,26 +80,33 @@ def block_decks():
 
 
 # ---- tuning curves --------------------------------------------------------------------
+def osc_freq(band, vt, tag):
+    """The oscillator deck's frequency (Hz) at one band code and vtune, without injection."""
+    base = (ROOT / "benches/blocks/osc_core.sp").read_text()
+    deck = set_params(base, band=band, vt=f"{vt:.6f}", inj=0, tstop="4.0n")
+    log = ngrun.run(deck, RUN / "tuning" / tag, CORNER, "osc")
+    f = figures(log, "osc_core_freq_ghz").get("osc_core_freq_ghz")
+    if f is None:
+        raise SystemExit(f"nepilo_bench: no frequency for band {band} at vtune {vt:.3f} V")
+    return f * 1e9
+
+
 def tuning(vt_lo, vt_hi):
     """Frequency of every band at vtune low, middle and high: array [band, 3] in Hz."""
-    base = (ROOT / "benches/blocks/osc_core.sp").read_text()
     points = [(b, j, vt) for b in range(N_BANDS)
               for j, vt in enumerate((vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi))]
-
-    def one(p):
-        b, j, vt = p
-        deck = set_params(base, band=b, vt=f"{vt:.6f}")
-        log = ngrun.run(deck, RUN / "tuning" / f"b{b:02d}_{j}", CORNER, "osc")
-        f = figures(log, "osc_core_freq_ghz").get("osc_core_freq_ghz")
-        if f is None:
-            raise SystemExit(f"nepilo_bench: no frequency for band {b} at vtune {vt:.3f} V")
-        return f * 1e9
-
-    return np.array(pool_map(one, points)).reshape(N_BANDS, 3)
+    return np.array(pool_map(lambda p: osc_freq(p[0], p[2], f"b{p[0]:02d}_{p[1]}"),
+                             points)).reshape(N_BANDS, 3)
 
 
 def tuning_figures(f):
-    """fmin, fmax, least adjacent-band overlap (%), and each pair's overlap."""
+    """fmin, fmax, least adjacent-band overlap (%), and each pair's overlap.
+
+    f is [band, 3]: each band's frequency at vtune low, middle and high. A band's span is its
+    two ends; a pair's overlap is the span both cover over the difference of their middles."""
+    f = np.asarray(f, dtype=float)
+    if f.shape != (N_BANDS, 3) or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise measure.MeasureError(f"tuning figures need {N_BANDS} x 3 positive frequencies")
     lo = np.minimum(f[:, 0], f[:, 2])
     hi = np.maximum(f[:, 0], f[:, 2])
     pct = []
@@ -130,11 +138,58 @@ def preset_codes(f, vt_lo, vt_hi, target=F0):
     if len(roots) != 1:
         raise SystemExit(f"nepilo_bench: band {b}'s curve does not cross 3.2 GHz once")
     code = int(round((roots[0] - vt_lo) / (vt_hi - vt_lo) * 255))
-    return b, code, vt_lo + code * (vt_hi - vt_lo) / 255    # the DAC's own voltage at that code
+    # refine: the curve between the three points is not a parabola, so secant steps from runs
+    # at the estimate and 8 codes from it, at most three, until the code stops moving
+    lsb = (vt_hi - vt_lo) / 255
+    pts = [(c, osc_freq(b, vt_lo + c * lsb, f"refine_{c}"))
+           for c in (code, code - 8 if code >= 8 else code + 8)]
+    for _ in range(3):
+        (c1, f1), (c2, f2) = pts[-2], pts[-1]
+        if f1 == f2:
+            raise SystemExit(f"nepilo_bench: band {b} does not tune near code {c2}")
+        code = int(np.clip(round(c2 + (target - f2) * (c2 - c1) / (f2 - f1)), 0, 255))
+        if code in (c1, c2):
+            break
+        pts.append((code, osc_freq(b, vt_lo + code * lsb, f"refine_{code}")))
+    f_code = dict(pts).get(code)
+    if f_code is not None:
+        say("preset_ferr_mhz", (f_code - target) / 1e6)
+    return b, code, vt_lo + code * lsb    # the DAC's own voltage at that code
 
 
-def blocks():
-    blk = block_decks()
+def trim(preset, vt_lo, vt_hi):
+    """The DAC code of the preset band where the windows' difference P - F is 0 with injection
+    on (benches/trim.sp): what the loop converges to, found by secant steps from the preset
+    code and 8 codes from it, at most four more runs, until the code stops moving."""
+    base = (ROOT / "benches/trim.sp").read_text()
+    lsb = (vt_hi - vt_lo) / 255
+
+    def e_ps(code):
+        deck = set_params(base, band=preset["band"], vt=f"{vt_lo + code * lsb:.6f}")
+        log = ngrun.run(deck, RUN / "trim" / f"c{code:03d}", CORNER, "trim")
+        e = figures(log, "trim_e_ps").get("trim_e_ps")
+        if e is None:
+            raise SystemExit(f"nepilo_bench: the trim deck gave no P - F at code {code}")
+        return e
+
+    c0 = preset["dac"]
+    pts = [(c, e_ps(c)) for c in (c0, c0 - 8 if c0 >= 8 else c0 + 8)]
+    code = c0
+    for _ in range(4):
+        (c1, e1), (c2, e2) = pts[-2], pts[-1]
+        if e1 == e2:
+            raise SystemExit(f"nepilo_bench: P - F does not move between codes {c1} and {c2}")
+        code = int(np.clip(round(c2 - e2 * (c2 - c1) / (e2 - e1)), 0, 255))
+        if code in dict(pts):
+            break
+        pts.append((code, e_ps(code)))
+    say("trim_dac", code, "{:d}")
+    say("trim_e_ps", dict(pts)[code])
+    return dict(preset, dac=code, vtune=vt_lo + code * lsb)
+
+
+def blocks(only=None):
+    blk = block_decks(only)
     for name in sorted(blk):
         for fig, value in sorted(blk[name].items()):
             say(fig, value)
@@ -160,8 +215,8 @@ def blocks():
 
 # ---- the closed loop ------------------------------------------------------------------
 T_FIRST = 2e-9            # first rising reference edge
-N_REF = 33                # reference edges in the run
-K_STEP = 9                # the step comes before reference edge K_STEP
+N_REF = 27                # reference edges in the run: lock, step, then 20 periods held
+K_STEP = 4                # the step comes before reference edge K_STEP
 STEP = 31.25e-12          # a tenth of an output period
 T_EDGE = 40e-12           # reference rise and fall times (10-90 %), off-chip source
 GAIN = 8                  # the loop-gain shift (5 kHz)
@@ -206,7 +261,7 @@ xnep ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7
 cload outbp outbn 100f
 * the logic, behind one input and one output vector; bridges with standard-cell edges
 aref [ref q3 q2 q1 q0 p4 p3 p2 p1 p0] [dref dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0] tobits
-.model tobits adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+.model tobits adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
 actrl [dref dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
 + [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dspare] null ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=40p
@@ -219,8 +274,9 @@ aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
 set wr_singlescale
 set wr_vecnames
 tran 2p {tstop} 0 {tmax}
-wrdata {dat} v(ref) v(outbp) v(outbn) v(outp_t) i(vdd) v(win) v(vtune_t)
-+ v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(p4) v(sel) v(d7) v(d0)
+wrdata {dat} v(ref) v(outbp) v(outbn) i(vdd) v(xnep.outp) v(xnep.outn) v(xnep.vtune)
++ v(xnep.injg) v(xnep.win) v(xnep.clk16) v(inj_en) v(sel) v(q0) v(q1) v(q2) v(q3)
++ v(p0) v(p1) v(p2) v(p3) v(p4) v(d7) v(d6) v(d0)
 .endc
 .end
 """
@@ -229,14 +285,29 @@ wrdata {dat} v(ref) v(outbp) v(outbn) v(outp_t) i(vdd) v(win) v(vtune_t)
 def loop_deck(run_dir, vdd, preset, vvp):
     ics = ngrun_ic(vdd, preset)
     return LOOP_DECK.format(pwl=ref_pwl(vdd), vvp=vvp, ic=ics, dat=run_dir / "loop.dat",
-                            tstop=f"{T_FIRST + (N_REF - 1) * measure.TREF + 3e-9:.4e}",
-                            tmax="6.25p")
+                            tstop=f"{T_FIRST + (N_REF - 1) * measure.TREF + 1.5e-9:.4e}",
+                            tmax="5p")
 
 
 def ngrun_ic(vdd, preset):
-    """Start-up: the tank kicked with a small difference, vtune at the preset code's voltage."""
-    return (f".ic v(xnep.outp)={vdd + 0.05:.4f} v(xnep.outn)={vdd - 0.05:.4f} "
-            f"v(xnep.vtune)={preset['vtune']:.5f}")
+    """Start-up conditions, as the blocks' decks set them: the tank kicked with a small
+    difference, and the injection switch's coupled nodes with it (osc_core's header); the CML
+    divider off its balance; the TSPC stages' floating d nodes low; the GRO TDC at count 0,
+    index 0 (s0..s4 = 1 1 0 1 0, its counter's inner nodes to match), which is the logic's
+    PRESET_FINE = 0; vtune at the DAC's voltage for the preset code."""
+    ic = {"xnep.outp": vdd + 0.05, "xnep.outn": vdd - 0.05,
+          "xnep.xosc.pi": 0.25 * vdd + 0.05, "xnep.xosc.ni": 0.25 * vdd - 0.05,
+          "xnep.xdc.xdiv.outp": vdd - 0.05, "xnep.vtune": preset["vtune"]}
+    for node, bit in zip(("s0", "s1", "s2", "s3", "s4"), (1, 1, 0, 1, 0)):
+        ic[f"xnep.xtdc.{node}"] = bit * vdd
+    for q in ("q0", "q1", "q2", "q3"):
+        ic[q] = 0.0
+    # the counter's inner nodes at the count-0 state (gro_tdc's header; a .nodeset is not enough)
+    ic.update({"xnep.xtdc.c0x": 0.0, "xnep.xtdc.c0y": vdd, "xnep.xtdc.xb1.y": vdd,
+               "xnep.xtdc.xb2.y": vdd, "xnep.xtdc.xb3.y": vdd})
+    lines = [".ic " + " ".join(f"v({n})={v:.5f}" for n, v in ic.items()),
+             ".nodeset " + " ".join(f"v(xnep.xdc.xt{k}.d)=0" for k in range(1, 5))]
+    return "\n".join(lines)
 
 
 def loop(blk, preset):
@@ -257,7 +328,7 @@ def loop(blk, preset):
     say("loop_cycles_max", int(counts.max()), "{:d}")
     t_step = T_FIRST + K_STEP * measure.TREF - measure.TREF / 2
     ph = measure.phase_at_ref(out, ref)
-    result = {"corner": CORNER, "ref_s": ref.tolist(), "phase_s": ph.tolist(),
+    result = {"corner": CORNER, "preset": preset, "ref_s": ref.tolist(), "phase_s": ph.tolist(),
               "t_step_s": t_step, "counts": counts.tolist(), "locked": locked}
     if locked:
         say("dj_pp_ps", measure.dj_pp(out, ref, n_last=10) * 1e12)
@@ -275,9 +346,12 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in ("blocks", "loop"):
         raise SystemExit(__doc__)
     RUN.mkdir(parents=True, exist_ok=True)
-    blk, preset = blocks()
+    # the loop bench measures the tuning curves and the DAC's range as blocks does, without
+    # the other blocks' decks (the blocks bench runs those), to keep its time down
+    blk, preset = blocks(None if argv[1] == "blocks" else ("dac_r2r8",))
     if argv[1] == "loop":
-        loop(blk, preset)
+        dac = blk["dac_r2r8"]
+        loop(blk, trim(preset, dac["dac_r2r8_vmin_v"], dac["dac_r2r8_vmax_v"]))
 
 
 if __name__ == "__main__":

@@ -25,11 +25,14 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *   osc_core_inj_cgate_ff  charge into the inj gate from the start of the pulse to 15 ps into its
 *                          top, over vdd (the load inj_pulse drives)
 *   The shift depends on where the pulse falls in the cycle (see the block's header for its curve).
-* benches/nepilo_bench.py rewrites the lines `.param band=` and `.param vt=` (keep each alone).
+* benches/nepilo_bench.py rewrites the lines `.param band=` and `.param vt=` (keep each alone);
+* for its tuning sweep it also sets `.param inj=0` (no injection figures) and `.param tstop=4.0n`.
 * Run: python3 benches/ngrun.py benches/blocks/osc_core.sp --corner tt|slow|fast
 .param band=16
 .param vt=0.6
-.param tmeas=1.2n ncyc=6 tinj=4.0n tstop=5.3n
+.param tmeas=1.2n ncyc=6 tinj=4.0n
+.param tstop=5.3n
+.param inj=1
 * band bits from the band code (b4 the MSB, 1 = capacitor in)
 .param bit0={band-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
@@ -82,6 +85,7 @@ cl_clk16 clk16 0 5f
 .csparam ncyc={ncyc}
 .csparam ncyc1={ncyc+1}
 .csparam tinj={tinj}
+.csparam injm={inj}
 .csparam vddv={vdd}
 .options method=trap
 .control
@@ -102,6 +106,7 @@ if t1 > 0 and t2 > t1 and t2 < tinj - 0.15n
   echo "osc_core_freq_ghz = $&fghz"
   echo "osc_core_amp_v = $&amp"
   echo "osc_core_idd_ma = $&idd"
+  if injm > 0
   * injection: free-running grid from t2 and the measured period; shift from the mean of two
   * rising crossings 0.6 ns and more after the pulse
   let tb = -1
@@ -128,6 +133,7 @@ if t1 > 0 and t2 > t1 and t2 < tinj - 0.15n
     echo "osc_core_inj_at_ps = $&at"
     echo "osc_core_inj_resid_pct = $&res"
     echo "osc_core_inj_cgate_ff = $&cg"
+  end
   end
 end
 .endc

@@ -33,7 +33,19 @@ The timing of one reference period and every block's ports are in
 
 ## Results
 
-RESULTS-TABLE
+Every row of the specification's limits (signoff/nepilo.limits.toml), with its figure at each
+corner as the last whole `signoff run signoff/nepilo.toml` measured it (misses included), where
+the figure comes from (schematic: transistor netlists of circuits/; model; RTL), the status
+that signoff gave it and the run that made it. Rows not yet built read 'not measured' and are
+on signoff/pending with their reasons. Jitter figures are estimates; the loop's jitter is
+deterministic jitter of a noiseless run, never random jitter.
+
+<!-- results: begin -->
+<!-- results: end -->
+
+Plots (docs/, made by docs/plots.py from a bench run at tt): the tuning curves of the 32 bands
+(docs/tuning_tt.png, schematic, bench `blocks`) and the lock transient with the reference step
+(docs/lock_tt.png, transistors, bench `loop`). The datasheet is docs/datasheet.md.
 
 ## Use
 
