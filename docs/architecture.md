@@ -18,12 +18,12 @@ change here is a change to every block that it names.
 
 ## Timing of one reference period
 ```
-ref rise (t=0)                    injection (t = d_inj, about 1.9 ns)
+ref rise (t=0)                    injection (t = d_inj, about 1.93 ns)
  |   a: ref retimed by clk1.6        |
  |   |  post-injection window (sel=1): 3 cycles of clk1.6, opens before and closes after d_inj
- |   |  [=======|=======]                     free window (sel=0): 3 cycles, starts 5 cycles after a
- |   |                                        [=====================]   ends about 5 ns
- 0   ~0.6   ~1.2      d_inj      ~3.1                        ~5.0      ref fall (5 ns)
+ |   |  [=======|=======]                     free window (sel=0): 3 cycles, 4 cycles later
+ |   |                                        [=====================]
+ 0   ~0.6  0.9..1.6     d_inj   2.8..3.5               3.4..4.1 .. 5.3..6.0     (tt, ns)
 ```
 - inj_pulse fires its pulse d_inj after each rising reference edge: an RC delay (rppd with
   cap_cmim, so that it moves with R and C by about +-15 % rather than with the MOS corner)
@@ -37,8 +37,11 @@ ref rise (t=0)                    injection (t = d_inj, about 1.9 ns)
   sel_q = sel captured on the rising edge of a; m = sel_q ? a : e; r1..r4 = m retimed by 1 to 4
   cycles; win = r1 and not r4. The post-injection window thus covers 3 cycles of clk1.6
   (6 output cycles, 1.875 ns) and contains the injection instant with at least 150 ps on each
-  side over corners; the free window covers 3 cycles starting 4 clk1.6 cycles later and ends
-  by about 5.6 ns, and every flip-flop is low again before the next reference edge.
+  side over corners (where in its range the window opens depends on the reference's phase
+  against clk1.6; with inj_pulse's delays of 1.93, 2.30 and 1.64 ns at tt, slow and fast the
+  least margins are 330, 580 and 155 ps); the free window covers 3 cycles starting 4 clk1.6
+  cycles later and ends by 6.0 ns (tt) to 6.1 ns (slow), and every flip-flop is low again
+  about 1.1 ns before the next reference edge.
 - The logic updates sel on the falling reference edge, so sel is steady from 5 ns before to
   5 ns after each rising edge; edge_gen captures it once more on its own retimed arm.
 - The logic reads the GRO TDC on each rising reference edge: the window of the period just
