@@ -297,7 +297,7 @@ def ngrun_ic(vdd, preset):
     PRESET_FINE = 0; vtune at the DAC's voltage for the preset code."""
     ic = {"xnep.outp": vdd + 0.05, "xnep.outn": vdd - 0.05,
           "xnep.xosc.pi": 0.25 * vdd + 0.05, "xnep.xosc.ni": 0.25 * vdd - 0.05,
-          "xnep.xdc.xdiv.outp": vdd - 0.05, "xnep.vtune": preset["vtune"]}
+          "xnep.xdc.d16p": vdd - 0.05, "xnep.vtune": preset["vtune"]}
     for node, bit in zip(("s0", "s1", "s2", "s3", "s4"), (1, 1, 0, 1, 0)):
         ic[f"xnep.xtdc.{node}"] = bit * vdd
     for q in ("q0", "q1", "q2", "q3"):

@@ -14,7 +14,7 @@
 *                bk = 0: nodes at vdd, gate at 0 V (Vgs -1.2 V, junctions reverse biased): out.
 *                b(k) -> inverter xn1k/xp1k -> nb(k) -> inverter xn2k/xp2k (m = 2^k) -> g(k).
 *   injection    outp --xcip (18.2 pF)-- pi --[xmi, gate inj]-- ni --xcin (18.2 pF)-- outn;
-*                pi, ni biased at vbi = 0.25 vdd through 20 kohm rhigh each (divider xrbt/xrbb),
+*                pi, ni biased at vbi = 0.25 vdd through 3.5 kohm rhigh each (divider xrbt/xrbb),
 *                so that inj at vdd gives the switch 0.9 V of gate drive although the tank sits
 *                at vdd. A pulse on inj shorts the tank.
 *
@@ -65,9 +65,13 @@
 *     current (23 mA at the top band) that flows on through the short. 80u and 160u were tried
 *     (injection sweep below): 80u left 60 to 80 % of the voltage, 160u gave a phase step that
 *     was not monotonic near the voltage peak.
-*   xrip, xrin rhigh 0.5u x 7.5u (20 kohm): pi, ni bias; 40 kohm differential across the tank
-*     through the coupling caps (1 % of its conductance; 2.4 kohm rppd cost 7 % of the
-*     amplitude). Their time constant with the coupling caps is 360 ns (see start-up).
+*   xrip, xrin rhigh 0.5u x 1.3u (3.5 kohm): pi, ni bias; 7 kohm differential across the tank
+*     through the coupling caps (7 % of its conductance). The bias is also the memory of the
+*     injection: each pulse leaves a charge on the coupling caps that depends on the tank's
+*     phase at the pulse, and it leaks away with the caps' time constant. With 20 kohm (360 ns)
+*     the closed loop's phase was still drifting 15 ps over the 20 periods after a reference
+*     step; 3.5 kohm (about 64 ns) costs about 3 % of the amplitude (runs of the trim deck with
+*     0.95u, 1.9u, 3.75u and 7.5u: 1.031, 1.061, 1.078 and 1.088 V differential peak at tt).
 *   xrbt, xrbb rhigh 0.5u x 20u and 0.5u x 6.7u (72 kohm in all, 16 uA): vbi = 0.25 vdd
 *     (0.303 V tt). pi, ni swing vbi +- 0.65 V: the low side goes to about -0.35 V, short of
 *     junction conduction, and the high side stays below the gate drive's reach when inj is low.
@@ -80,18 +84,20 @@
 * Start-up (the level above copies it; X is this instance):
 *   .ic v(outp)={vdd+0.05} v(outn)={vdd-0.05} v(X.pi)={0.25*vdd+0.05} v(X.ni)={0.25*vdd-0.05}
 *   The tank then starts near full amplitude (the coil carries about 20 mA at the kicked
-*   operating point). Kicking outp/outn alone leaves 0.1 V on the coupling caps for ~360 ns.
+*   operating point). Kicking outp/outn alone leaves 0.1 V on the coupling caps for about 64 ns.
 *
 * Simulated (schematic; benches/blocks/osc_core.sp through benches/ngrun.py: coil_pi, the real
 * cml_buf into 100 fF and div_cml2 with cml2cmos as they stood, 35 fF wire load a side, vtune
 * through 40 kohm with 20 pF, ibias 100 uA ideal):
 *   the deck as it stands (band 16, vtune 0.6 V):
 *   corner  freq GHz  amp V (diff peak)  idd mA  inj shift ps  pulse at ps  residual %  cgate fF
-*   tt      3.1553    1.061              3.597   +43.0         33.9         13.9        294
-*   slow    3.0530    0.969              3.484   +63.1         228.0        18.1        270
-*   fast    3.2635    1.151              3.692   +28.1         166.0        9.7         313
+*   tt      3.1573    1.028              3.597   +45.0         36.2         13.9        292
+*   slow    3.0546    0.941              3.482   +64.2         229.7        17.7        271
+*   fast    3.2661    1.108              3.695   +30.4         168.6        10.2        312
 *   idd is the vdd pin of core and coil (pair, inverters, vbi divider); ibias's 0.1 mA on top.
-*   Tuning, every band at vtune = DAC code 0, 128 and 255 (0 V, vdd/2, vdd*255/256):
+*   Tuning, every band at vtune = DAC code 0, 128 and 255 (0 V, vdd/2, vdd*255/256), run with
+*   the earlier 7.5u bias resistors (the deck's frequency above moved by +0.06 % with 1.3u; the
+*   blocks bench measures the sweep afresh at every corner):
 *   corner  code 31 @ 0 V   code 0 @ top   least overlap  varactor range in steps (top/bottom)
 *   tt      2.9223 GHz      3.4811 GHz     102.7 %        2.12 / 2.22
 *   slow    2.8174 GHz      3.3777 GHz     74.5 %         1.81 / 1.89
@@ -122,8 +128,8 @@ xcfix outp outn cap_cmim w=18.8u l=18.8u
 xcip outp pi cap_cmim w=55u l=55u m=4
 xcin outn ni cap_cmim w=55u l=55u m=4
 xmi pi inj ni vss sg13_lv_nmos w=240u l=0.13u ng=120
-xrip pi vbi vss rhigh w=0.5u l=7.5u b=0
-xrin ni vbi vss rhigh w=0.5u l=7.5u b=0
+xrip pi vbi vss rhigh w=0.5u l=1.3u b=0
+xrin ni vbi vss rhigh w=0.5u l=1.3u b=0
 xrbt vdd vbi vss rhigh w=0.5u l=20u b=0
 xrbb vbi vss vss rhigh w=0.5u l=6.7u b=0
 xn10 nb0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
