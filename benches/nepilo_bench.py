@@ -215,8 +215,8 @@ def blocks(only=None):
 
 # ---- the closed loop ------------------------------------------------------------------
 T_FIRST = 2e-9            # first rising reference edge
-N_REF = 27                # reference edges in the run: lock, step, then 20 periods held
-K_STEP = 4                # the step comes before reference edge K_STEP
+N_REF = 28                # reference edges in the run: lock, step, settle, then 20 periods held
+K_STEP = 5                # the step comes before reference edge K_STEP
 STEP = 31.25e-12          # a tenth of an output period
 T_EDGE = 40e-12           # reference rise and fall times (10-90 %), off-chip source
 GAIN = 8                  # the loop-gain shift (5 kHz)
