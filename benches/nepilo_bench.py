@@ -286,7 +286,7 @@ def loop_deck(run_dir, vdd, preset, vvp):
     ics = ngrun_ic(vdd, preset)
     return LOOP_DECK.format(pwl=ref_pwl(vdd), vvp=vvp, ic=ics, dat=run_dir / "loop.dat",
                             tstop=f"{T_FIRST + (N_REF - 1) * measure.TREF + 1.5e-9:.4e}",
-                            tmax="5p")
+                            tmax="3p")
 
 
 def ngrun_ic(vdd, preset):

@@ -58,7 +58,7 @@ cl_clk16 clk16 0 5f
 .csparam vh={vdd/2}
 .options method=trap
 .control
-tran 2p 28n 0 5p
+tran 2p 28n 0 3p
 let t1 = -1
 let t4 = -1
 let t5 = -1

@@ -54,8 +54,9 @@ read_slang, the IHP SG13G2 kit under $PDK_ROOT) and `signoff`, the project's sig
 which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means every failure is on the pending list, signoff/pending.
 
-- The main job, the closed transistor loop at the typical corner (prints lock, deterministic
-  jitter, spur and power; about 20 minutes on one core):
+- The main job, the closed transistor loop at the typical corner (prints locked,
+  dj_pp_ps, spur_dbc and power_mw; about 50 minutes on one core: the DAC deck, the tuning sweep
+  of 32 bands, the trim runs, then 270 ns of the whole loop):
 
       make loop
 
@@ -64,7 +65,16 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 
       make test
 
-`make help` lists the other targets (blocks, detector, plots).
+`make help` lists the other targets (blocks, detector, plots, results).
+
+## Open items outside the specification's rows
+- The loop bench takes about 50 minutes at one corner on one core, against an aim of 20
+  (docs/failures/loop-runtime.md); signoff runs the three corners side by side.
+- The transistor loop starts from preset codes trimmed to the loop's equilibrium
+  (benches/trim.sp): at its 5 kHz bandwidth the loop would need tens of microseconds to trim
+  itself, and the transistor run covers 270 ns. The trim is the bench's, not the logic's: a
+  band search and the sequencer are not built yet.
+- Design questions found while building the blocks are listed in the datasheet.
 
 ## Layout of the project
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).

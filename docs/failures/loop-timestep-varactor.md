@@ -12,3 +12,9 @@ model's rfmode gate network) fails to converge at the larger steps after it.
 Fix: every deck with the tank and injection (trim, the closed loop) runs with a largest step of
 5 ps (62 steps an output cycle), as the oscillator deck already did. The closed loop's steps
 are about 2.2 ps on average anyway, so this costs it nothing.
+
+Second occurrence: at the fast corner the trim deck stopped the same way 130 ps after its
+second pulse ("trouble with node vtn#branch") with 5 ps steps. A damped trapezoid (xmu 0.49
+and 0.45) and rshunt did not help; 3 ps steps or reltol 5e-4 did. The trim deck and the closed
+loop now run with at most 3 ps steps (96 an output cycle). The loop's steps were 1.7 to 2.5 ps
+(5th to 95th percentile) with 5 ps allowed, so 3 ps costs it almost nothing.
