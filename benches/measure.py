@@ -171,11 +171,12 @@ def mean_power(t, i_supply, vdd, t0, t1):
     return float(-vdd * np.trapezoid(ii, tt) / (t1 - t0))
 
 
-def settling(ref_edges, phase, t_step, step, n_settled=5, frac=0.1):
+def settling(ref_edges, phase, t_step, step, n_settled=5, frac=0.1, n_before=None):
     """Response of the output phase at the reference edges to a reference phase step at t_step.
 
     phase[k] is the output's offset at ref_edges[k] (phase_at_ref). The settled shift is the
-    mean phase of the last n_settled edges less the mean before the step; the settling time runs
+    mean phase of the last n_settled edges less the mean of the last n_before edges before the
+    step (default n_settled); the settling time runs
     from t_step until the phase error stays within frac of the step, interpolated between edges.
     Returns (settling_time, settled_shift).
     """
@@ -192,7 +193,10 @@ def settling(ref_edges, phase, t_step, step, n_settled=5, frac=0.1):
     final = phase[-n_settled:].mean()
     if np.ptp(phase[-n_settled:]) > frac * abs(step):
         raise MeasureError("the phase has not settled by the end of the run")
-    shift = final - before[-min(n_settled, before.size):].mean()
+    nb = n_settled if n_before is None else n_before
+    if nb < 1:
+        raise MeasureError("the phase before the step needs one edge or more")
+    shift = final - before[-min(nb, before.size):].mean()
     err = np.abs(phase - final)
     tol = frac * abs(step)
     ka = np.nonzero(after)[0]

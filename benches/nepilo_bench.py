@@ -215,7 +215,7 @@ def blocks(only=None):
 
 # ---- the closed loop ------------------------------------------------------------------
 T_FIRST = 2e-9            # first rising reference edge
-N_REF = 28                # reference edges in the run: lock, step, settle, then 20 periods held
+N_REF = 33                # reference edges in the run: lock, step, settle, then 20 periods held
 K_STEP = 5                # the step comes before reference edge K_STEP
 STEP = 31.25e-12          # a tenth of an output period
 T_EDGE = 40e-12           # reference rise and fall times (10-90 %), off-chip source
@@ -335,10 +335,12 @@ def loop(blk, preset):
         t0 = ref[-17]
         say("spur_dbc", measure.spur_dbc(t, d["v(outbp)"] - d["v(outbn)"], t0, 16))
         say("power_mw", measure.mean_power(t, d["i(vdd)"], VDD, ref[-21], ref[-1]) * 1e3)
-        ts, shift = measure.settling(ref, ph, t_step, STEP)
+        # phase is output less reference, so the output's own shift is the change plus the
+        # step; before the step only its last edge counts (the earlier ones are the start)
+        ts, shift = measure.settling(ref, ph, t_step, STEP, n_before=1)
         say("loop_settle_ns", ts * 1e9)
-        say("loop_phase_shift_ps", shift * 1e12)
-        result.update(settle_s=ts, shift_s=shift)
+        say("loop_out_shift_ps", (shift + STEP) * 1e12)
+        result.update(settle_s=ts, out_shift_s=shift + STEP)
     (RUN / "loop.json").write_text(json.dumps(result, indent=1))
 
 

@@ -243,3 +243,14 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(m.MeasureError):
         m.read_wrdata(tmp_path / "none.dat")
+
+
+def test_settling_counts_only_the_edges_asked_before_the_step():
+    ref = np.arange(12) * 10e-9
+    ph = np.array([50, 20, 10, 10, 10, 10, 40, 40, 40, 40, 40, 40], dtype=float) * 1e-12
+    _, shift_all = m.settling(ref, ph, 55e-9, 30e-12, n_settled=5)
+    _, shift_one = m.settling(ref, ph, 55e-9, 30e-12, n_settled=5, n_before=1)
+    assert shift_one == pytest.approx(30e-12)
+    assert shift_all == pytest.approx(40e-12 - np.mean([20, 10, 10, 10, 10]) * 1e-12)
+    with pytest.raises(m.MeasureError):
+        m.settling(ref, ph, 55e-9, 30e-12, n_before=0)

@@ -55,8 +55,8 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 `SIGNOFF OPEN` means every failure is on the pending list, signoff/pending.
 
 - The main job, the closed transistor loop at the typical corner (prints locked,
-  dj_pp_ps, spur_dbc and power_mw; about 50 minutes on one core: the DAC deck, the tuning sweep
-  of 32 bands, the trim runs, then 270 ns of the whole loop):
+  dj_pp_ps, spur_dbc and power_mw; about 60 minutes on one core: the DAC deck, the tuning sweep
+  of 32 bands, the trim runs, then 320 ns of the whole loop):
 
       make loop
 
@@ -72,7 +72,7 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   (docs/failures/loop-runtime.md); signoff runs the three corners side by side.
 - The transistor loop starts from preset codes trimmed to the loop's equilibrium
   (benches/trim.sp): at its 5 kHz bandwidth the loop would need tens of microseconds to trim
-  itself, and the transistor run covers 270 ns. The trim is the bench's, not the logic's: a
+  itself, and the transistor run covers 320 ns. The trim is the bench's, not the logic's: a
   band search and the sequencer are not built yet.
 - Design questions found while building the blocks are listed in the datasheet.
 

@@ -33,7 +33,7 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
   (about 50 ps a step at tt) measures both; the logic correlates P - F, integrates it and drives
   the DAC through a MASH 1-1 modulator and an RC filter (194 kHz), so that the injected cycle
   is as long as a free one: the tank is centred on 32 x fref.
-- The loop's bandwidth is about 5 kHz (gain shift 8). A transistor run covers 26 reference
+- The loop's bandwidth is about 5 kHz (gain shift 8). A transistor run covers 32 reference
   periods, far too short for the loop to trim itself, so the loop bench starts it from preset
   codes: the band and code for 3.2 GHz from the tuning sweep, then the code where P - F = 0
   with injection on (benches/trim.sp), which is the loop's own equilibrium.

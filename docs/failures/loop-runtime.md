@@ -13,9 +13,10 @@ of the time.
 Tried:
 1. reltol 2e-3 instead of 1e-3: 20 to 30 % faster, but the output's crossings moved by up to
    2 ps within a period against the 1e-3 run, which is most of the 3 ps jitter limit: kept 1e-3.
-2. Fewer reference periods: from 33 to 28 (the step before edge 5, then 20 periods held).
+2. Fewer reference periods: 26 and 27 were tried, but the phase was still drifting after the
+   start (docs/failures/loop-slow-drift.md); the run is back at 33 edges.
 3. The loop bench runs only the DAC deck and the tuning sweep before the loop, not every
    block's deck (the blocks bench does those).
 
-Not met: the loop bench takes about 50 minutes at one corner on one core (tuning sweep about 7,
+Not met: the loop bench takes about 60 minutes at one corner on one core (tuning sweep about 7,
 trim about 2, loop about 40). signoff's time-out for it is set to 90 minutes.
