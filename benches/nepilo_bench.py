@@ -284,7 +284,9 @@ wrdata {dat} v(ref) v(outbp) v(outbn) i(vdd) v(xnep.outp) v(xnep.outn) v(xnep.vt
 
 def loop_deck(run_dir, vdd, preset, vvp):
     ics = ngrun_ic(vdd, preset)
-    return LOOP_DECK.format(pwl=ref_pwl(vdd), vvp=vvp, ic=ics, dat=run_dir / "loop.dat",
+    # ngspice lowercases the deck's text, quoted paths too: the logic's image is named relative
+    # to the run folder (ngspice runs there), and the data file likewise
+    return LOOP_DECK.format(pwl=ref_pwl(vdd), vvp=pathlib.Path(vvp).name, ic=ics, dat="loop.dat",
                             tstop=f"{T_FIRST + (N_REF - 1) * measure.TREF + 1.5e-9:.4e}",
                             tmax="3p")
 
@@ -315,8 +317,14 @@ def loop(blk, preset):
     run_dir.mkdir(parents=True, exist_ok=True)
     vvp = compile_logic(run_dir, preset)
     ngrun.run(loop_deck(run_dir, VDD, preset, vvp), run_dir, CORNER, "loop", timeout=3 * 3600)
+    log = (run_dir / "loop.log").read_text()
+    bad = [ln for ln in log.splitlines() if "Unable to open" in ln or "mismatched XSPICE" in ln]
+    if bad:
+        raise RuntimeError("the co-simulated logic did not run: " + "; ".join(bad[:3]))
     d = measure.read_wrdata(run_dir / "loop.dat")
     t = d["time"]
+    if d["v(inj_en)"].max() < VDD / 2:
+        raise RuntimeError("the logic never enabled injection: the co-simulation did not run")
     ref = measure.crossings(t, d["v(ref)"], VDD / 2, "rise")
     out = measure.crossings(t, d["v(outbp)"] - d["v(outbn)"], 0.0, "rise")
     if ref.size != N_REF:

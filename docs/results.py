@@ -12,6 +12,7 @@ is generated: this script made it.
 import csv
 import datetime
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -34,7 +35,8 @@ def statuses(table_md, rows):
     lines = [ln for ln in table_md.splitlines() if ln.startswith("| ") and not ln.startswith("| Row")]
     out = {}
     for ln in lines:
-        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        cells = [c.strip().replace("\\|", "|")
+                 for c in re.split(r"(?<!\\)\|", ln.strip().strip("|"))]
         if len(cells) != 8:
             raise SystemExit(f"results: can't read this line of table.md: {ln}")
         for r in rows:
@@ -54,7 +56,16 @@ def table(spec_dir, run_name):
     values = {}
     with open(spec_dir / "values.csv", newline="") as fh:
         for v in csv.DictReader(fh):
-            values.setdefault(v["row"], {})[v["where"]] = (v["value"], v["netlist"])
+            # mismatch samples come as 'CORNER sample N': keep each corner's worst sample
+            corner = v["where"].split()[0]
+            row = next((r for r in rows if r["name"] == v["row"]), None)
+            got = values.setdefault(v["row"], {})
+            old = got.get(corner)
+            worse = (old is None or row is None
+                     or ("max" in row and float(v["value"]) > float(old[0]))
+                     or ("min" in row and float(v["value"]) < float(old[0])))
+            if worse:
+                got[corner] = (v["value"], v["netlist"])
     head = ["| Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |",
             "|---|---|---|---|---|---|---|---|---|---|"]
     body = []
