@@ -14,6 +14,8 @@ import pathlib
 import re
 import sys
 
+from results import replace_between
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BEGIN, END = "<!-- figures: begin -->", "<!-- figures: end -->"
 CORNERS = ("tt", "slow", "fast")
@@ -68,13 +70,7 @@ def main():
     parts.append(section(spec_dir, "loop", "Closed loop (bench loop; jitter is deterministic "
                          "jitter of a noiseless run, an estimate)",
                          lambda n: not n.startswith("dac_r2r8_")))
-    ds = ROOT / "docs/datasheet.md"
-    text = ds.read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit("datasheet: docs/datasheet.md lacks the figures markers")
-    pre, rest = text.split(BEGIN, 1)
-    _, post = rest.split(END, 1)
-    ds.write_text(pre + BEGIN + "\n" + "\n".join(parts) + END + post)
+    replace_between(ROOT / "docs/datasheet.md", BEGIN, END, "\n".join(parts))
 
 
 if __name__ == "__main__":
