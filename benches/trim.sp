@@ -56,7 +56,7 @@ cl_clk16 clk16 0 5f
 .ic v(outp)={vdd+0.05} v(outn)={vdd-0.05} v(xosc.pi)={0.25*vdd+0.05} v(xosc.ni)={0.25*vdd-0.05}
 + v(dp)={vdd-0.05} v(xinj.rc)=0.29
 .csparam vh={vdd/2}
-.options method=trap
+.options method=trap klu
 .control
 tran 2p 28n 0 3p
 let t1 = -1
