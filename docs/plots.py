@@ -25,8 +25,8 @@ def tuning_plot(run, out, name):
         ax.plot(vt, [x / 1e9 for x in fb], "-", lw=0.8, color="C0" if b % 2 else "C1")
     ax.axhline(3.2, color="k", lw=0.6, ls="--")
     p = t["preset"]
-    ax.set_title(f"Tuning curves, 32 bands, {t['corner']}, schematic, the loop bench's tuning sweep, {name}\n"
-                 f"preset for 3.2 GHz: band {p['band']}, DAC code {p['dac']}", fontsize=9)
+    ax.set_title(f"Tuning curves, 32 bands, {t['corner']}, schematic (the bench's tuning sweep)\n"
+                 f"{name}\npreset for 3.2 GHz: band {p['band']}, DAC code {p['dac']}", fontsize=9)
     ax.set_xlabel("vtune (V), over the DAC's range")
     ax.set_ylabel("frequency (GHz)")
     ax.grid(alpha=0.3)

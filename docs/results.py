@@ -4,7 +4,10 @@
 
 SPEC_DIR is the run's spec folder (default build/signoff/nepilo/spec), which holds table.md
 (one line a row: limit, worst, status) and values.csv (each row's figure at each corner and
-the netlist it came from). The table replaces the lines between the README's two markers
+the netlist it came from). Where signoff kept no value for a row at a corner (it keeps none for
+a row when one of its corners printed nothing), the figure that the bench printed at that
+corner, in BENCH/CORNER/command.log, is shown marked '(bench log)': the row's status is still
+signoff's, for the row as a whole. The table replaces the lines between the README's two markers
 '<!-- results: begin -->' and '<!-- results: end -->'. RUN_NAME names the run in the table
 (default: 'signoff run signoff/nepilo.toml' with the date of values.csv). The README's table
 is generated: this script made it.
@@ -20,6 +23,18 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 CORNERS = ("tt", "slow", "fast")
 SOURCE = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted"}
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
+
+
+def logged(spec_dir, figure, corner):
+    """What the bench printed for figure (BENCH.NAME) at corner, or None."""
+    bench, name = figure.split(".", 1)
+    log = spec_dir / bench / corner / "command.log"
+    if not log.exists():
+        return None
+    found = [m.group(2) for m in map(FIGURE.match, log.read_text().splitlines())
+             if m and m.group(1) == name]
+    return float(found[-1]) if found else None
 
 
 def replace_between(path, begin, end, body):
@@ -81,12 +96,15 @@ def table(spec_dir, run_name):
     body = []
     for r in rows:
         got = values.get(r["name"], {})
-        cells = []
+        cells, from_log = [], False
         for c in CORNERS:
             if c in got:
                 cells.append(f"{float(got[c][0]):.4g}")
             elif "corners" in r and c not in r["corners"]:
                 cells.append("(not a corner of this row)")
+            elif (v := logged(spec_dir, r["figure"], c)) is not None:
+                cells.append(f"{v:.4g} (bench log)")
+                from_log = True
             else:
                 cells.append("not measured")
         bench = r["figure"].split(".")[0]
@@ -99,7 +117,10 @@ def table(spec_dir, run_name):
         elif "(model" in r["about"]:
             src = ["model"]
         else:
-            src = sorted({SOURCE.get(n, n) for _, n in got.values()}) or ["-"]
+            src = sorted({SOURCE.get(n, n) for _, n in got.values()})
+            if from_log and "extracted" not in src:
+                src = sorted(set(src) | {"schematic"})    # the benches' runs are netlists of circuits/
+            src = src or ["-"]
         st = status.get(r["name"])
         if st is None:
             raise SystemExit(f"results: no status for row {r['name']} in table.md")

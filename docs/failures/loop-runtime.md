@@ -1,4 +1,4 @@
-# Loop: the transistor run takes about 40 minutes, not 20
+# Loop: the loop bench takes about 30 minutes, not 20
 
 Symptom: the closed loop at tt, 26 to 27 reference periods, took 31 to 40 minutes of one core
 (about 129 000 time points at 2.2 ps each, 3 Newton iterations a point, about 380 MOSFETs and
@@ -18,5 +18,22 @@ Tried:
 3. The loop bench runs only the DAC deck and the tuning sweep before the loop, not every
    block's deck (the blocks bench does those).
 
-Not met: the loop bench takes about 60 minutes at one corner on one core (tuning sweep about 7,
-trim about 2, loop about 40). signoff's time-out for it is set to 90 minutes.
+4. KLU instead of Sparse 1.3 as the matrix solver (`.options klu`, loop and trim decks): the
+   same waveform (output crossings within 0.001 ps over 20 ns, the same figures over the whole
+   run at tt), about a quarter faster. The oscillator deck of the tuning sweep is small enough
+   that Sparse is faster there (2.5 s against 3.0 s a run), so it keeps Sparse.
+5. The steps themselves: ngspice cuts trtol from 7 to 1 whenever an XSPICE device is in the deck
+   ("Reducing trtol to 1 for xspice 'A' devices" in the log). The loop's XSPICE devices are the
+   bridges and the co-simulated logic; the trim and oscillator decks have none and kept trtol 7.
+   With `set xtrtol=7` the loop takes the 3 ps steps that the trim deck takes (2.97 ps on
+   average, against 2.2 ps), about 1.5 times faster. It also makes the tank's numerical
+   frequency error of the trapezoidal rule, (w h)^2 / 12 (0.52 MHz at 2.2 ps, 0.97 MHz at
+   3 ps; 0.14 MHz a DAC code at tt), the same in the trim and the loop. A check of the figures
+   against 1.5 ps steps is in loop-step-convergence.md.
+
+Where it stands: at tt on one core the loop bench took 29.6 minutes in a run from the work tree
+(DAC deck, tuning sweep and refine about 5 minutes, trim about 2, the loop about 23), against
+43 in the clean-clone CI run before tries 4 and 5. Of the loop's time, 87 % is spent
+evaluating the devices (rusage: matrix load 110 of 126 s over 20 ns), about 380 MOSFETs and
+the kit's resistor models; the matrix itself costs little. Not met: the aim of 20 minutes.
+signoff's time-out for the bench is 90 minutes.

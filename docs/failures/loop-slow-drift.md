@@ -16,3 +16,7 @@ candidate).
 
 Fix, for now: the run is 33 reference edges, so that the 20 periods held start 8 periods after
 the step. Open: find the slow node and shorten it, so that the run can be short again.
+
+Where it stands: in the clean-clone CI runs of 2026-12-19 (33 edges) tt locked, 2.92 ps (commit
+728e721) and 3.11 ps (commit 2513648) peak to peak over the last 20 periods; the drift is still
+there, 6.3 ps from the first edge after the step to the last in the second run.

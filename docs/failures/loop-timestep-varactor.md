@@ -18,3 +18,5 @@ second pulse ("trouble with node vtn#branch") with 5 ps steps. A damped trapezoi
 and 0.45) and rshunt did not help; 3 ps steps or reltol 5e-4 did. The trim deck and the closed
 loop now run with at most 3 ps steps (96 an output cycle). The loop's steps were 1.7 to 2.5 ps
 (5th to 95th percentile) with 5 ps allowed, so 3 ps costs it almost nothing.
+Those steps came from ngspice cutting trtol to 1 for the XSPICE devices; the loop now keeps
+trtol 7 and runs at the 3 ps limit (loop-runtime.md).
