@@ -269,11 +269,12 @@ aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
 + [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0] tovolts
 .model tovolts dac_bridge(out_low=0 out_high={{vdd}} t_rise=30p t_fall=30p)
 {ic}
-* KLU: the same waveform as Sparse 1.3 (within 0.001 ps), a quarter faster at this size
+* KLU: the waveform of Sparse 1.3 (crossings within 0.001 ps over 20 ns; the loop's figures at tt
+* within 0.01 ps and 0.01 dB over the whole run), a quarter faster at this size
 .options method=trap klu
 .control
-* ngspice cuts trtol from 7 to 1 whenever an XSPICE device is in the deck; here those are the
-* bridges and the digital co-simulation, whose events are breakpoints anyway, so the loop keeps
+* ngspice cuts trtol from 7 to 1 whenever an XSPICE device is in the deck; here those are only
+* the bridges and the digital co-simulation, no analog code model, so the loop keeps
 * trtol 7 as the trim and oscillator decks have it: the same steps (3 ps) as the trim deck, so
 * the tank's numerical frequency error (trapezoidal rule, (w h)^2/12) is the same in both
 set xtrtol=7

@@ -11,26 +11,15 @@ rest of the datasheet is written by hand. A corner whose log is missing reads 'n
 """
 import datetime
 import pathlib
-import re
 import sys
 
-from results import replace_between
+from results import read_log, replace_between
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BEGIN, END = "<!-- figures: begin -->", "<!-- figures: end -->"
 CORNERS = ("tt", "slow", "fast")
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 BLOCKS = ("osc_core", "inj_pulse", "div_cml2", "cml2cmos", "div_tspc2", "edge_gen", "gro_tdc",
           "dac_r2r8", "bias_beta", "cml_buf")
-
-
-def read_log(path):
-    figs = {}
-    for line in path.read_text().splitlines():
-        m = FIGURE.match(line.strip())
-        if m:
-            figs[m.group(1)] = float(m.group(2))
-    return figs
 
 
 def table(names, per_corner):

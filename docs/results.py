@@ -9,7 +9,7 @@ a row when one of its corners printed nothing), the figure that the bench printe
 corner, in BENCH/CORNER/command.log, is shown marked '(bench log)': the row's status is still
 signoff's, for the row as a whole. The table replaces the lines between the README's two markers
 '<!-- results: begin -->' and '<!-- results: end -->'. RUN_NAME names the run in the table
-(default: 'signoff run signoff/nepilo.toml' with the date of values.csv). The README's table
+(default: 'signoff run' with the date of values.csv). The README's table
 is generated: this script made it.
 """
 import csv
@@ -26,15 +26,21 @@ SOURCE = {"schematic": "schematic", "layout": "extracted", "extracted": "extract
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 
 
+def read_log(path):
+    """Every 'name = number' line of a bench's command log, as {name: value} (the last wins)."""
+    figs = {}
+    for line in path.read_text().splitlines():
+        m = FIGURE.match(line.strip())
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return figs
+
+
 def logged(spec_dir, figure, corner):
     """What the bench printed for figure (BENCH.NAME) at corner, or None."""
     bench, name = figure.split(".", 1)
     log = spec_dir / bench / corner / "command.log"
-    if not log.exists():
-        return None
-    found = [m.group(2) for m in map(FIGURE.match, log.read_text().splitlines())
-             if m and m.group(1) == name]
-    return float(found[-1]) if found else None
+    return read_log(log).get(name) if log.exists() else None
 
 
 def replace_between(path, begin, end, body):
@@ -117,10 +123,9 @@ def table(spec_dir, run_name):
         elif "(model" in r["about"]:
             src = ["model"]
         else:
-            src = sorted({SOURCE.get(n, n) for _, n in got.values()})
-            if from_log and "extracted" not in src:
-                src = sorted(set(src) | {"schematic"})    # the benches' runs are netlists of circuits/
-            src = src or ["-"]
+            # a figure from a bench's log is the schematic's: the benches simulate circuits/
+            src = sorted({SOURCE.get(n, n) for _, n in got.values()}
+                         | ({"schematic"} if from_log else set())) or ["-"]
         st = status.get(r["name"])
         if st is None:
             raise SystemExit(f"results: no status for row {r['name']} in table.md")

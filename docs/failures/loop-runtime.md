@@ -17,11 +17,11 @@ Tried:
    start (docs/failures/loop-slow-drift.md); the run is back at 33 edges.
 3. The loop bench runs only the DAC deck and the tuning sweep before the loop, not every
    block's deck (the blocks bench does those).
-
 4. KLU instead of Sparse 1.3 as the matrix solver (`.options klu`, loop and trim decks): the
-   same waveform (output crossings within 0.001 ps over 20 ns, the same figures over the whole
-   run at tt), about a quarter faster. The oscillator deck of the tuning sweep is small enough
-   that Sparse is faster there (2.5 s against 3.0 s a run), so it keeps Sparse.
+   same waveform (output crossings within 0.001 ps over 20 ns; over the whole run at tt the
+   figures within 0.01 ps and 0.01 dB), about a quarter faster. The oscillator deck of the
+   tuning sweep is small enough that Sparse is faster there (2.5 s against 3.0 s a run), so
+   it keeps Sparse.
 5. The steps themselves: ngspice cuts trtol from 7 to 1 whenever an XSPICE device is in the deck
    ("Reducing trtol to 1 for xspice 'A' devices" in the log). The loop's XSPICE devices are the
    bridges and the co-simulated logic; the trim and oscillator decks have none and kept trtol 7.
@@ -29,7 +29,7 @@ Tried:
    average, against 2.2 ps), about 1.5 times faster. It also makes the tank's numerical
    frequency error of the trapezoidal rule, (w h)^2 / 12 (0.52 MHz at 2.2 ps, 0.97 MHz at
    3 ps; 0.14 MHz a DAC code at tt), the same in the trim and the loop. A check of the figures
-   against 1.5 ps steps is in loop-step-convergence.md.
+   against 1.5 ps steps, at tt, is in loop-step-convergence.md.
 
 Where it stands: at tt on one core the loop bench took 29.6 minutes in a run from the work tree
 (DAC deck, tuning sweep and refine about 5 minutes, trim about 2, the loop about 23), against
