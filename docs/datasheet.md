@@ -2,7 +2,11 @@
 
 3.2 GHz pulse injection-locked LC clock multiplier, 100 MHz reference x 32, IHP SG13G2 1.2 V
 CMOS (sg13_lv devices), the sampling clock of a receiver's ADC. Everything here is from
-transistor netlists (schematic) in ngspice; nothing is drawn or extracted yet. The rows of the
+transistor netlists (schematic) in ngspice; nothing is drawn or extracted yet. Figures in the
+text come from the tables below (the clean-clone CI run of 2026-12-19 at commit 2513648) unless
+they name a note, whose runs it names; the trapezoidal rule's frequency offsets are worked out
+from its formula, not simulated. Jitter is deterministic jitter of noiseless runs, an
+estimate. The rows of the
 specification, with their status at every corner, are in the README's table of results; the
 open ones are on signoff/pending.
 
