@@ -2,13 +2,14 @@
 
 3.2 GHz pulse injection-locked LC clock multiplier, 100 MHz reference x 32, IHP SG13G2 1.2 V
 CMOS (sg13_lv devices), the sampling clock of a receiver's ADC. Everything here is from
-transistor netlists (schematic) in ngspice; nothing is drawn or extracted yet. Figures in the
-text come from the tables below (the clean-clone CI run of 2026-12-19 at commit 2513648) unless
-they name a note, whose runs it names; the trapezoidal rule's frequency offsets are worked out
-from its formula, not simulated. Jitter is deterministic jitter of noiseless runs, an
-estimate. The rows of the
-specification, with their status at every corner, are in the README's table of results; the
-open ones are on signoff/pending.
+transistor netlists (schematic) in ngspice; nothing is drawn or extracted yet. The tables below
+are the clean-clone CI run of 2026-12-19 at commit 2513648. In the text, the loop's figures come
+from that run (its tables and its phase record) or from the notes they name (each note names its runs); a few block figures
+(swings, node voltages) were read off the block decks' waveforms while the blocks were built
+and are not in the tables; the trapezoidal rule's frequency offsets are worked out from its
+formula, not simulated. Jitter is deterministic jitter of noiseless runs, an estimate. The rows
+of the specification, with their status at every corner, are in the README's table of results;
+the open ones are on signoff/pending.
 
 ## Top level
 `circuits/top/nepilo.spice`, subcircuit `nepilo`:
