@@ -1,30 +1,50 @@
-// nepilo_ctrl: the digital tuning path of Nepilo (first landing: no sequencer yet).
+// nepilo_ctrl: the logic of Nepilo, top level: sequencer, band search, lock and loss-of-lock
+// detector, register block, TDC decode, correlator, accumulator and sigma-delta into the DAC.
 //
-// Clock clk: the 100 MHz reference. rst_n: active low, asserted asynchronously; its release
-// must be synchronous to clk, between a rising edge and the next falling edge (the level
-// above synchronises it; the co-simulation wrapper releases it just after the first rising
-// edge). Every flip-flop resets to a constant (the kit's library has reset flip-flops only);
-// the preset codes reach the state and the outputs through `run` multiplexers, and the
-// outputs are gated with rst_n, so band and dac show the presets and sel = inj_en = 0 from
-// the moment rst_n is low, even before any flip-flop has seen a reset edge.
-// The presets are static configuration: they are used while in reset and at the first
-// active edge, and ignored after it.
+// Clocks: clk, the 100 MHz reference, clocks everything but the lock flag and the two counters
+// that watch the domains (band_search's div_clk counter, lock_detect's reference watch), which
+// div_clk clocks: the divided output, 100 MHz on frequency, running when the reference stops.
+// The crossings are listed in band_search and lock_detect; the architecture page, "Clock domains
+// and crossings", has them all.
+// rst_n: active low, asserted asynchronously; its release must be synchronous to clk, between a
+// rising edge and the next falling edge (the level above synchronises it; the co-simulation
+// wrapper releases it just after the first rising edge). The div_clk domain's reset is rst_n
+// released on div_clk (rst_sync). Every flip-flop resets to a constant (the kit's library has
+// reset flip-flops only); the presets (register reset values RST_*) reach the state and the
+// outputs through `run` multiplexers, and the outputs are gated with rst_n, so band, dac, mode
+// and reg_rdata show their reset values and sel = inj_en = cal_fail = 0 from the moment rst_n is
+// low, even before any flip-flop has seen a reset edge.
+//
+// Parameters: RST_BAND, RST_ACC, RST_FINE, RST_GAIN, RST_START, RST_LOCK_WIN, RST_LOCK_CNT,
+// RST_SEARCH_TOL: the register block's reset values (see regs). SEARCH_WIN, SEARCH_SETTLE,
+// SEARCH_DAC_WAIT: band_search's window and waits, in reference periods. STEADY: periods the
+// reference must be steady to leave HOLD. REF_TMO: div_clk periods with no reference edge
+// before the reference counts as lost.
 //
 // Ports
 //   in  clk               100 MHz reference
 //   in  rst_n             reset, active low
+//   in  div_clk           divided output (osc / 32)
 //   in  tdc_q[3:0]        GRO TDC count (wrapping count of rising edges of ring node s0)
 //   in  tdc_p[4:0]        GRO TDC held ring nodes, tdc_p[i] = s_i
-//   in  preset_band[4:0]  band code while in reset and at start
-//   in  preset_acc[19:0]  accumulator at start: [19:12] DAC code, [11:0] fraction
-//   in  preset_fine[7:0]  the TDC's fine count at start, 0..159
-//   in  gain[3:0]         loop-gain shift: each pair moves acc by -(P - F) * 2^gain
+//   in  reg_en, reg_we, reg_addr[3:0], reg_wdata[15:0]   register port, sampled at posedge clk
+//   out reg_rdata[15:0]   combinational read of reg_addr (map in regs)
 //   out band[4:0]         coarse band to osc_core (b4 the MSB, 1 = capacitor in)
 //   out dac[7:0]          DAC code to dac_r2r8 (d7 the MSB)
 //   out sel               window select to edge_gen: 1 post-injection, 0 free; changes on the
 //                         falling clk edge, so it is steady around each rising edge
-//   out inj_en            injection enable to inj_pulse: 0 in reset, 1 after; changes on the
-//                         falling clk edge like sel
+//   out inj_en            injection enable to inj_pulse: 0 in reset; the sequencer's inj_req,
+//                         launched on the falling clk edge like sel
+//   out locked            lock flag, a div_clk register (lock_detect)
+//   out cal_fail          band search found no band that brackets 3.2 GHz
+//   out mode[2:0]         0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD (sequencer)
+//
+// Modes (sequencer): from reset with CTRL.start = 0, BAND (injection off, DAC at mid code, band
+// search), then TUNE from the band found at acc = 128 << 12; LOCKED when the lock detector says
+// so, back to TUNE when a pair leaves the lock window; HOLD (loop frozen) while the reference
+// was lost or CTRL.hold is set, back to TUNE when the reference is steady again / hold is
+// cleared. With CTRL.start = 1 (reset value RST_START): out of reset straight to TUNE with the
+// preset band, acc and fine count. cal_fail: BAND stays idle, injection off, until a restart.
 //
 // Timing (architecture page, "Timing of one reference period"). Rising edge k arms the
 // window of period k; edge_gen captures sel just after edge k, so the window is framed by
@@ -32,10 +52,12 @@
 // edge k. At edge k+1 the TDC is read: its count is that window's. So at each rising edge
 // win_sel_r <= sel and win_inj_r <= inj_en register the tags of the window being armed, and
 // the next edge reads the count together with those tags.
-// Sequence from reset (released just after rising edge 0): window 0 is armed with sel = 0,
-// inj_en = 0 and is not used; falling edge 0 sets inj_en = 1, sel = 1; window 1 gives P
-// (read at edge 2), window 2 gives F (read at edge 3), and the accumulator takes its first
-// step at edge 3; from then on one step every second edge.
+// Sequence from reset in start mode (released just after rising edge 0): window 0 is armed
+// with sel = 0, inj_en = 0 and is not used; falling edge 0 sets inj_en = 1 (the sequencer asks
+// for injection in RESET when start = 1), sel = 1; edge 1 leaves RESET for TUNE; window 1 gives
+// P (read at edge 2), window 2 gives F (read at edge 3), and the accumulator takes its first
+// step at edge 3; from then on one step every second edge. A CTRL.restart written at edge r
+// repeats this with edge r in the place of edge 0 (sel restarts at 1 on falling edge r).
 //
 // Loop (architecture page, "Correlated double sampling and the loop"): e = P - F per pair;
 // acc <= sat(acc - (e <<< gain)), saturating at 0 and 2^20 - 1, so a slow oscillator
@@ -45,56 +67,139 @@
 // about 50 ps; a 1 MHz error gives 3.125 ps = 0.0625 counts a period; 0.12 to 0.19 MHz a code):
 //   L = 0.0625 * Kdac * 2^gain / 4096 (Kdac in MHz a code); bandwidth = L / (2 pi * 20 ns).
 //   gain 8: L = 4.7e-4 to 7.4e-4, 3.7 to 5.9 kHz around the 5 kHz target (6.3e-4);
-//   gain 7 gives half of that and gain 9 twice. The co-simulation wrapper defaults to 8.
+//   gain 7 gives half of that and gain 9 twice. RST_GAIN defaults to 8.
+// In BAND the accumulator is held at 128 << 12 (DAC mid code); in HOLD and RESET it does not
+// step (tune_en = 0).
 //
 // TDC read: fine = 10*q + index(p) (tdc_decode); an invalid p pattern holds the previous fine
 // value, and that window and the next are left out of the pairs (correlator). Nothing is
-// flagged yet.
-//
-// Hooks for the sequencer (reset, band search, tune, locked, hold): inj_req (injection wanted),
-// tune_en (the correlator may use windows and step acc), band_r (band search writes it).
+// flagged.
 `default_nettype none
 
-module nepilo_ctrl (
+module nepilo_ctrl #(
+    parameter logic [4:0]  RST_BAND        = 5'd16,
+    parameter logic [19:0] RST_ACC         = 20'h80000,
+    parameter logic [7:0]  RST_FINE        = 8'd0,
+    parameter logic [3:0]  RST_GAIN        = 4'd8,
+    parameter logic        RST_START       = 1'b0,
+    parameter logic [7:0]  RST_LOCK_WIN    = 8'd2,
+    parameter logic [15:0] RST_LOCK_CNT    = 16'd256,
+    parameter logic [3:0]  RST_SEARCH_TOL  = 4'd2,
+    parameter int          SEARCH_WIN      = 1024,
+    parameter int          SEARCH_SETTLE   = 32,
+    parameter int          SEARCH_DAC_WAIT = 512,
+    parameter int          STEADY          = 64,
+    parameter int          REF_TMO         = 3
+) (
     input  wire logic        clk,
     input  wire logic        rst_n,
+    input  wire logic        div_clk,
     input  wire logic [3:0]  tdc_q,
     input  wire logic [4:0]  tdc_p,
-    input  wire logic [4:0]  preset_band,
-    input  wire logic [19:0] preset_acc,
-    input  wire logic [7:0]  preset_fine,
-    input  wire logic [3:0]  gain,
+    input  wire logic        reg_en,
+    input  wire logic        reg_we,
+    input  wire logic [3:0]  reg_addr,
+    input  wire logic [15:0] reg_wdata,
+    output logic      [15:0] reg_rdata,
     output logic      [4:0]  band,
     output logic      [7:0]  dac,
     output logic             sel,
-    output logic             inj_en
+    output logic             inj_en,
+    output logic             locked,
+    output logic             cal_fail,
+    output logic      [2:0]  mode
 );
     localparam logic [19:0] ACC_MAX = 20'hFFFFF;
+    localparam logic [19:0] ACC_MID = 20'h80000;   // DAC mid code 128, fraction 0
 
-    // ---- run: 0 in reset, 1 from the first rising edge after reset ----
-    // Gated with rst_n as well, so the outputs are the presets (and sel = inj_en = 0) as soon as
-    // rst_n is low, even before any flip-flop has seen a reset edge (simulation from time 0).
-    logic run_r, run;
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) run_r <= 1'b0;
-        else        run_r <= 1'b1;
-    end
-    assign run = run_r & rst_n;
+    // ---- registers ----
+    logic        start, inj_off, hold, restart;
+    logic [4:0]  preset_band;
+    logic [19:0] preset_acc_r;
+    logic [7:0]  preset_fine;
+    logic [3:0]  gain;
+    logic [7:0]  lock_win;
+    logic [15:0] lock_cnt;
+    logic [3:0]  search_tol;
+    logic        locked_s;
+    logic [12:0] search_cnt;
+    logic [19:0] acc;
 
-    // ---- sequencer hooks (constant in this landing) ----
-    logic inj_req;   // injection wanted (0 during band search)
-    logic tune_en;   // correlator and accumulator active (0 during band search and hold)
-    assign inj_req = 1'b1;
-    assign tune_en = 1'b1;
+    regs #(
+        .RST_BAND(RST_BAND), .RST_ACC(RST_ACC), .RST_FINE(RST_FINE), .RST_GAIN(RST_GAIN),
+        .RST_START(RST_START), .RST_LOCK_WIN(RST_LOCK_WIN), .RST_LOCK_CNT(RST_LOCK_CNT),
+        .RST_SEARCH_TOL(RST_SEARCH_TOL)
+    ) u_regs (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .reg_en      (reg_en),
+        .reg_we      (reg_we),
+        .reg_addr    (reg_addr),
+        .reg_wdata   (reg_wdata),
+        .reg_rdata   (reg_rdata),
+        .start       (start),
+        .inj_off     (inj_off),
+        .hold        (hold),
+        .restart     (restart),
+        .preset_band (preset_band),
+        .preset_acc  (preset_acc_r),
+        .preset_fine (preset_fine),
+        .gain        (gain),
+        .lock_win    (lock_win),
+        .lock_cnt    (lock_cnt),
+        .search_tol  (search_tol),
+        .mode        (mode),
+        .locked      (locked_s),
+        .cal_fail    (cal_fail),
+        .band        (band),
+        .dac_code    (acc[19:12]),
+        .search_cnt  (search_cnt)
+    );
+
+    // ---- div_clk domain reset ----
+    logic rst_d_n;
+    rst_sync u_rst_d (.clk_d(div_clk), .rst_n(rst_n), .rst_d_n(rst_d_n));
+
+    // ---- sequencer ----
+    logic run;       // 0 in RESET: band and acc are the presets
+    logic band_en;   // band search running (BAND)
+    logic acc_mid;   // acc held at mid code (BAND)
+    logic inj_req;   // injection wanted
+    logic tune_en;   // correlator and accumulator active (TUNE, LOCKED)
+    logic rphase;    // entering RESET: sel restarts as from reset
+    logic bs_done;
+    logic lock_ok, alive_s, loss_evt;
+
+    sequencer #(.STEADY(STEADY)) u_seq (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .inj_off  (inj_off),
+        .hold     (hold),
+        .restart  (restart),
+        .bs_done  (bs_done),
+        .lock_ok  (lock_ok),
+        .loss_evt (loss_evt),
+        .alive    (alive_s),
+        .mode     (mode),
+        .run      (run),
+        .band_en  (band_en),
+        .acc_mid  (acc_mid),
+        .inj_req  (inj_req),
+        .tune_en  (tune_en),
+        .rphase   (rphase)
+    );
 
     // ---- sel and inj_en: decided at the rising edge, launched at the falling edge ----
     // sel_p is the sel value for the next period: it toggles at every active rising edge and is
-    // 1 out of reset, so falling edge 0 launches sel = 1. The falling-edge flops only copy
-    // rising-edge state, so they are defined at their first edge even without a reset edge.
+    // 1 out of reset (and from an edge that enters RESET), so falling edge 0 launches sel = 1.
+    // The falling-edge flops only copy rising-edge state, so they are defined at their first
+    // edge even without a reset edge.
     logic sel_p, sel_n, inj_n;
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) sel_p <= 1'b1;
-        else        sel_p <= ~sel_p;
+        if (!rst_n)      sel_p <= 1'b1;
+        else if (rphase) sel_p <= 1'b1;
+        else             sel_p <= ~sel_p;
     end
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -146,20 +251,61 @@ module nepilo_ctrl (
         .e_stb       (e_stb)
     );
 
-    // ---- band ----
+    // ---- band search ----
+    logic [4:0] bs_band;
+    logic       bs_fail;
+    band_search #(
+        .WIN(SEARCH_WIN), .SETTLE(SEARCH_SETTLE), .DAC_WAIT(SEARCH_DAC_WAIT), .CW(13)
+    ) u_bs (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .div_clk (div_clk),
+        .rst_d_n (rst_d_n),
+        .en      (band_en),
+        .tol     (search_tol),
+        .band    (bs_band),
+        .done    (bs_done),
+        .fail    (bs_fail),
+        .cnt     (search_cnt)
+    );
+
+    assign cal_fail = bs_fail & rst_n;
+
+    // ---- lock and loss-of-lock detector ----
+    lock_detect #(.REF_TMO(REF_TMO)) u_lock (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .div_clk  (div_clk),
+        .rst_d_n  (rst_d_n),
+        .en       (tune_en),
+        .e        (e),
+        .e_stb    (e_stb),
+        .win      (lock_win),
+        .cnt_lim  (lock_cnt),
+        .lock_ok  (lock_ok),
+        .locked   (locked),
+        .locked_s (locked_s),
+        .alive_s  (alive_s),
+        .loss_evt (loss_evt)
+    );
+
+    // ---- band: the preset in RESET, the search's probe in BAND, then held ----
     logic [4:0] band_r;
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) band_r <= 5'd0;
-        else        band_r <= band;
+        if (!rst_n)       band_r <= 5'd0;
+        else if (band_en) band_r <= bs_band;
+        else              band_r <= band;
     end
     assign band = run ? band_r : preset_band;
 
     // ---- accumulator: acc <= sat(acc - (e <<< gain)) once per pair ----
-    logic        [19:0] acc_r, acc;
+    // The preset is the registers' in start mode, the mid code otherwise (BAND follows RESET).
+    logic        [19:0] acc_r, preset_acc;
     logic signed [24:0] step;      // |e| <= 159, 159 * 2^15 < 2^24
     logic signed [25:0] acc_sum;
     logic        [19:0] acc_next;
 
+    assign preset_acc = start ? preset_acc_r : ACC_MID;
     assign acc      = run ? acc_r : preset_acc;
     assign step     = 25'(e) <<< gain;
     assign acc_sum  = $signed({6'b000000, acc}) - 26'(step);
@@ -167,9 +313,10 @@ module nepilo_ctrl (
                       (acc_sum > $signed({6'b0, ACC_MAX})) ? ACC_MAX : acc_sum[19:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)     acc_r <= 20'd0;
-        else if (e_stb) acc_r <= acc_next;
-        else            acc_r <= acc;
+        if (!rst_n)       acc_r <= 20'd0;
+        else if (acc_mid) acc_r <= ACC_MID;
+        else if (e_stb)   acc_r <= acc_next;
+        else              acc_r <= acc;
     end
 
     // ---- second-order sigma-delta into the 8-bit DAC ----

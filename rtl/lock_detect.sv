@@ -1,0 +1,153 @@
+// lock_detect: lock and loss-of-lock detector of Nepilo.
+//
+// Lock (clk domain): while en (the sequencer's TUNE or LOCKED, the loop running), each pair's
+// error e (e_stb = 1) is in the window when |e| <= win (TDC counts). lock_ok rises at the pair
+// that completes cnt_lim in-window pairs in a row (cnt_lim = 0 counts as 1) and falls at the
+// first pair outside the window; en = 0 clears the count and lock_ok.
+//
+// Reference watch (div_clk domain): the reference is the logic's clock, so its absence is seen
+// from div_clk, which keeps running. clk advances a 2-bit Gray counter (ref_g) at every rising
+// edge; div_clk samples it through a synchroniser and counts its own edges since the sampled
+// value last changed (miss). Sampled through a synchroniser, a value is the counter at that
+// edge or the one before, and a Gray count modulo 4 cannot repeat after that, so with div_clk
+// between 0.5 and 1.5 times clk no more than two samples in a row show no change while clk
+// runs. alive falls when REF_TMO (3) samples in a row show none. Each fall of alive toggles
+// lost_t, which clk's domain sees once clk is back (loss_evt, one cycle).
+//
+// locked (the lock flag, a div_clk register) = lock_ok (synchronised) and alive. It falls:
+//   - 2 to 3 div_clk periods after lock_ok falls (a pair outside the window);
+//   - when the reference stops: after its last rising edge t0 the changed ref_g reaches the
+//     second synchroniser stage at the second div_clk edge after t0 (the third if the first
+//     stage resolves late), miss is 0 at the next, and alive and locked fall REF_TMO edges
+//     later: at the 6th (7th) div_clk edge after t0, i.e. within 7 periods of 10 ns when
+//     div_clk is on frequency; the last edge of the reference is t0, or its falling edge 5 ns
+//     later.
+//
+// Crossings (each a single bit, or a Gray code, through two flip-flops):
+//   clk -> div_clk  ref_g[1:0] (Gray, one bit changes per clk edge)   rg1, rg2 (rg3 compares)
+//   clk -> div_clk  lock_ok                                           lk1, lk2
+//   div_clk -> clk  alive                                             al1, al2 -> alive_s
+//   div_clk -> clk  lost_t (toggle; each change is one loss)          lt1, lt2 (lt3 compares)
+//   div_clk -> clk  locked (for the STATUS register)                  lf1, lf2 -> locked_s
+// The div_clk domain's reset rst_d_n comes from rst_sync: asserted with rst_n, released on
+// div_clk. alive resets to 1, so no loss is seen before div_clk has run.
+`default_nettype none
+
+module lock_detect #(
+    parameter int REF_TMO = 3   // div_clk edges with no reference edge seen: reference lost
+) (
+    input  wire logic              clk,
+    input  wire logic              rst_n,
+    input  wire logic              div_clk,
+    input  wire logic              rst_d_n,
+    input  wire logic              en,
+    input  wire logic signed [8:0] e,
+    input  wire logic              e_stb,
+    input  wire logic        [7:0] win,
+    input  wire logic       [15:0] cnt_lim,
+    output logic                   lock_ok,
+    output logic                   locked,
+    output logic                   locked_s,
+    output logic                   alive_s,
+    output logic                   loss_evt
+);
+    localparam int MW = $clog2(REF_TMO + 1);
+    localparam logic [MW-1:0] TMO = MW'(REF_TMO);
+
+    // ===================== clk domain =====================
+    // ---- in-window pairs in a row ----
+    logic [15:0] run_r;
+    logic [8:0]  mag;
+    logic        in_win;
+    logic [16:0] lim;
+    assign mag    = e[8] ? 9'(-e) : 9'(e);
+    assign in_win = (mag <= {1'b0, win});
+    assign lim    = (cnt_lim == 16'd0) ? 17'd1 : {1'b0, cnt_lim};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            run_r   <= 16'd0;
+            lock_ok <= 1'b0;
+        end else if (!en) begin
+            run_r   <= 16'd0;
+            lock_ok <= 1'b0;
+        end else if (e_stb) begin
+            if (in_win) begin
+                if (run_r != 16'hFFFF) run_r <= run_r + 16'd1;
+                if ({1'b0, run_r} + 17'd1 >= lim) lock_ok <= 1'b1;
+            end else begin
+                run_r   <= 16'd0;
+                lock_ok <= 1'b0;
+            end
+        end
+    end
+
+    // ---- the reference's own Gray count: 00 01 11 10 ----
+    logic [1:0] ref_g;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) ref_g <= 2'b00;
+        else        ref_g <= {ref_g[0], ~ref_g[1]};
+    end
+
+    // ---- from the div_clk domain ----
+    logic al1, al2, lt1, lt2, lt3, lf1, lf2;
+    logic lost_t;       // div_clk domain
+    logic alive_r;      // div_clk domain
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            al1 <= 1'b1;
+            al2 <= 1'b1;
+            lt1 <= 1'b0;
+            lt2 <= 1'b0;
+            lt3 <= 1'b0;
+            lf1 <= 1'b0;
+            lf2 <= 1'b0;
+        end else begin
+            al1 <= alive_r;
+            al2 <= al1;
+            lt1 <= lost_t;
+            lt2 <= lt1;
+            lt3 <= lt2;
+            lf1 <= locked;
+            lf2 <= lf1;
+        end
+    end
+    assign alive_s  = al2;
+    assign loss_evt = lt2 ^ lt3;
+    assign locked_s = lf2;
+
+    // ===================== div_clk domain =====================
+    logic [1:0]    rg1, rg2, rg3;
+    logic          lk1, lk2;
+    logic [MW-1:0] miss, miss_next;
+    logic          alive_next;
+
+    assign miss_next  = (rg2 != rg3) ? '0 : ((miss == TMO) ? TMO : miss + 1'b1);
+    assign alive_next = (miss_next < TMO);
+
+    always_ff @(posedge div_clk or negedge rst_d_n) begin
+        if (!rst_d_n) begin
+            rg1     <= 2'b00;
+            rg2     <= 2'b00;
+            rg3     <= 2'b00;
+            lk1     <= 1'b0;
+            lk2     <= 1'b0;
+            miss    <= '0;
+            alive_r <= 1'b1;
+            lost_t  <= 1'b0;
+            locked  <= 1'b0;
+        end else begin
+            rg1     <= ref_g;
+            rg2     <= rg1;
+            rg3     <= rg2;
+            lk1     <= lock_ok;
+            lk2     <= lk1;
+            miss    <= miss_next;
+            alive_r <= alive_next;
+            if (alive_r && !alive_next) lost_t <= ~lost_t;
+            locked  <= lk2 & alive_next;
+        end
+    end
+endmodule
+
+`default_nettype wire

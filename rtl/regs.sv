@@ -1,0 +1,165 @@
+// regs: Nepilo's register block (16-bit registers, 4-bit address), clocked by clk.
+//
+// Interface (one synchronous port, clk domain):
+//   reg_en, reg_we, reg_addr[3:0], reg_wdata[15:0] are sampled at the rising clk edge; a write
+//   is reg_en = 1 and reg_we = 1 at that edge, and the register holds the new value from the
+//   edge on. reg_rdata[15:0] is a combinational read of reg_addr (valid in the same cycle,
+//   whatever reg_en); unused bits and unused addresses read 0. A write to a read-only register
+//   or an unused address does nothing.
+//
+// Map (address: name, access, fields; reset values from the parameters):
+//    0 CTRL        rw  [0] start    start mode: out of RESET straight to TUNE with the presets
+//                                   (taken when leaving RESET; reset value RST_START)
+//                      [1] inj_off  injection forced off (reset 0)
+//                      [2] hold     force HOLD (reset 0)
+//                      [3] restart  write 1: back to RESET, then calibrate again; reads 0
+//    1 PRESET_BAND rw  [4:0]   band at start (RST_BAND)
+//    2 PRESET_DAC  rw  [7:0]   accumulator's integer part acc[19:12] at start (RST_ACC[19:12])
+//    3 PRESET_FRAC rw  [11:0]  accumulator's fraction acc[11:0] at start (RST_ACC[11:0])
+//    4 PRESET_FINE rw  [7:0]   the TDC's fine count at start, 0..159 (RST_FINE)
+//    5 GAIN        rw  [3:0]   loop-gain shift (RST_GAIN)
+//    6 LOCK_WIN    rw  [7:0]   |e| (TDC counts) within which a pair counts as in lock
+//                              (RST_LOCK_WIN)
+//    7 LOCK_CNT    rw  [15:0]  in-window pairs in a row before the lock flag rises
+//                              (RST_LOCK_CNT; 0 counts as 1)
+//    8 STATUS      ro  [2:0] mode (0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD),
+//                      [3] locked (the lock flag, synchronised into clk's domain), [4] cal_fail
+//    9 BAND        ro  [4:0]   band in use
+//   10 DAC         ro  [7:0]   DAC code in use (acc[19:12])
+//   11 SEARCH_CNT  ro  [12:0]  band search: div_clk edges counted over the window at the band
+//                              it chose (the search window's length on frequency); 0 before a
+//                              search has ended or when it failed
+//   12 SEARCH_TOL  rw  [3:0]   band search: counts by which the fastest band may be slow, or the
+//                              slowest fast, at mid code and still be taken (RST_SEARCH_TOL)
+//   13..15         unused, read 0
+//
+// Every register resets asynchronously to its parameter. The outputs are the constants while
+// rst_n is low (not only once a flip-flop has seen a reset edge), so the presets are known in
+// reset from time 0 of a simulation; after reset they are the registers.
+// restart is the write strobe itself (combinational from the port, for the edge that samples
+// the write): the sequencer enters RESET at that edge.
+`default_nettype none
+
+module regs #(
+    parameter logic [4:0]  RST_BAND       = 5'd16,
+    parameter logic [19:0] RST_ACC        = 20'h80000,
+    parameter logic [7:0]  RST_FINE       = 8'd0,
+    parameter logic [3:0]  RST_GAIN       = 4'd8,
+    parameter logic        RST_START      = 1'b0,
+    parameter logic [7:0]  RST_LOCK_WIN   = 8'd2,
+    parameter logic [15:0] RST_LOCK_CNT   = 16'd256,
+    parameter logic [3:0]  RST_SEARCH_TOL = 4'd2
+) (
+    input  wire logic        clk,
+    input  wire logic        rst_n,
+    // port
+    input  wire logic        reg_en,
+    input  wire logic        reg_we,
+    input  wire logic [3:0]  reg_addr,
+    input  wire logic [15:0] reg_wdata,
+    output logic      [15:0] reg_rdata,
+    // configuration out
+    output logic             start,
+    output logic             inj_off,
+    output logic             hold,
+    output logic             restart,
+    output logic      [4:0]  preset_band,
+    output logic      [19:0] preset_acc,
+    output logic      [7:0]  preset_fine,
+    output logic      [3:0]  gain,
+    output logic      [7:0]  lock_win,
+    output logic      [15:0] lock_cnt,
+    output logic      [3:0]  search_tol,
+    // status in
+    input  wire logic [2:0]  mode,
+    input  wire logic        locked,
+    input  wire logic        cal_fail,
+    input  wire logic [4:0]  band,
+    input  wire logic [7:0]  dac_code,
+    input  wire logic [12:0] search_cnt
+);
+    localparam logic [3:0] A_CTRL = 4'd0, A_PBAND = 4'd1, A_PDAC = 4'd2, A_PFRAC = 4'd3,
+                           A_PFINE = 4'd4, A_GAIN = 4'd5, A_LWIN = 4'd6, A_LCNT = 4'd7,
+                           A_STATUS = 4'd8, A_BAND = 4'd9, A_DAC = 4'd10, A_SCNT = 4'd11,
+                           A_STOL = 4'd12;
+
+    logic        start_r, inj_off_r, hold_r;
+    logic [4:0]  pband_r;
+    logic [7:0]  pdac_r;
+    logic [11:0] pfrac_r;
+    logic [7:0]  pfine_r;
+    logic [3:0]  gain_r;
+    logic [7:0]  lwin_r;
+    logic [15:0] lcnt_r;
+    logic [3:0]  stol_r;
+
+    logic wr;
+    assign wr = reg_en & reg_we;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_r   <= RST_START;
+            inj_off_r <= 1'b0;
+            hold_r    <= 1'b0;
+            pband_r   <= RST_BAND;
+            pdac_r    <= RST_ACC[19:12];
+            pfrac_r   <= RST_ACC[11:0];
+            pfine_r   <= RST_FINE;
+            gain_r    <= RST_GAIN;
+            lwin_r    <= RST_LOCK_WIN;
+            lcnt_r    <= RST_LOCK_CNT;
+            stol_r    <= RST_SEARCH_TOL;
+        end else if (wr) begin
+            case (reg_addr)
+                A_CTRL: begin
+                    start_r   <= reg_wdata[0];
+                    inj_off_r <= reg_wdata[1];
+                    hold_r    <= reg_wdata[2];
+                end
+                A_PBAND: pband_r <= reg_wdata[4:0];
+                A_PDAC:  pdac_r  <= reg_wdata[7:0];
+                A_PFRAC: pfrac_r <= reg_wdata[11:0];
+                A_PFINE: pfine_r <= reg_wdata[7:0];
+                A_GAIN:  gain_r  <= reg_wdata[3:0];
+                A_LWIN:  lwin_r  <= reg_wdata[7:0];
+                A_LCNT:  lcnt_r  <= reg_wdata;
+                A_STOL:  stol_r  <= reg_wdata[3:0];
+                default: ;
+            endcase
+        end
+    end
+
+    // the constants while in reset, the registers after
+    assign start       = rst_n ? start_r : RST_START;
+    assign inj_off     = rst_n & inj_off_r;
+    assign hold        = rst_n & hold_r;
+    assign restart     = rst_n & wr & (reg_addr == A_CTRL) & reg_wdata[3];
+    assign preset_band = rst_n ? pband_r : RST_BAND;
+    assign preset_acc  = rst_n ? {pdac_r, pfrac_r} : RST_ACC;
+    assign preset_fine = rst_n ? pfine_r : RST_FINE;
+    assign gain        = rst_n ? gain_r : RST_GAIN;
+    assign lock_win    = rst_n ? lwin_r : RST_LOCK_WIN;
+    assign lock_cnt    = rst_n ? lcnt_r : RST_LOCK_CNT;
+    assign search_tol  = rst_n ? stol_r : RST_SEARCH_TOL;
+
+    always_comb begin
+        case (reg_addr)
+            A_CTRL:   reg_rdata = {12'd0, 1'b0, hold, inj_off, start};
+            A_PBAND:  reg_rdata = {11'd0, preset_band};
+            A_PDAC:   reg_rdata = {8'd0, preset_acc[19:12]};
+            A_PFRAC:  reg_rdata = {4'd0, preset_acc[11:0]};
+            A_PFINE:  reg_rdata = {8'd0, preset_fine};
+            A_GAIN:   reg_rdata = {12'd0, gain};
+            A_LWIN:   reg_rdata = {8'd0, lock_win};
+            A_LCNT:   reg_rdata = lock_cnt;
+            A_STATUS: reg_rdata = {11'd0, cal_fail, locked, mode};
+            A_BAND:   reg_rdata = {11'd0, band};
+            A_DAC:    reg_rdata = {8'd0, dac_code};
+            A_SCNT:   reg_rdata = {3'd0, search_cnt};
+            A_STOL:   reg_rdata = {12'd0, search_tol};
+            default:  reg_rdata = 16'd0;
+        endcase
+    end
+endmodule
+
+`default_nettype wire

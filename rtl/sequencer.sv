@@ -1,0 +1,117 @@
+// sequencer: Nepilo's start-up and run modes, an explicit state machine in clk's domain.
+//
+// Modes (mode output and STATUS[2:0]) and what each drives:
+//   0 RESET   in reset (rst_n low), or for one cycle after a CTRL.restart write. Loop off
+//             (tune_en = 0); band and acc show the presets (run = 0: nepilo_ctrl's preset
+//             multiplexers); injection wanted (inj_req) = start & ~inj_off, so that in start
+//             mode the falling edge before the first active edge already sets inj_en = 1.
+//   1 BAND    band search (band_en = 1): injection off, loop off, DAC at mid code (acc held at
+//             128 << 12), band from band_search. Idle with injection off after a failure
+//             (cal_fail), until a restart.
+//   2 TUNE    injection on (unless CTRL.inj_off), loop on: the correlator uses the windows and
+//             steps the accumulator.
+//   3 LOCKED  as TUNE (the loop keeps tracking); the lock detector's lock_ok is 1.
+//   4 HOLD    injection on (unless CTRL.inj_off), loop frozen: the accumulator, hence the DAC
+//             code (and the sigma-delta's mean), is kept; the lock detector is cleared.
+//
+// Transitions (checked at each rising clk edge, in this order; rst_n low forces RESET):
+//   any      -> RESET   restart (CTRL.restart written with 1)
+//   RESET    -> TUNE    start = 1 (start mode: the preset band, acc and TDC fine count)
+//   RESET    -> BAND    start = 0
+//   BAND     -> BAND    loss (the reference was lost, seen on its return): the search restarts
+//   BAND     -> TUNE    search done with a band (acc = 128 << 12, the band found)
+//   TUNE     -> HOLD    loss, or hold (CTRL.hold = 1)
+//   TUNE     -> LOCKED  lock_ok
+//   LOCKED   -> HOLD    loss, or hold
+//   LOCKED   -> TUNE    !lock_ok (a pair's error left the lock window)
+//   HOLD     -> TUNE    !hold and the reference steady: STEADY periods in a row with alive
+//                       (the div_clk domain sees reference edges) and no loss
+// Loss is lock_detect's loss_evt, or alive = 0: seen in the first cycles after the reference
+// returns. It also gates tune_en at once (the cycle it is seen), so no pair straddling the gap
+// steps the accumulator.
+//
+// rphase = 1 at an edge that enters RESET: nepilo_ctrl then restarts its sel toggle as from
+// reset, so a restart in start mode has the first-edge timing of a power-up.
+`default_nettype none
+
+module sequencer #(
+    parameter int STEADY = 64   // reference periods the reference must be steady to leave HOLD
+) (
+    input  wire logic       clk,
+    input  wire logic       rst_n,
+    input  wire logic       start,
+    input  wire logic       inj_off,
+    input  wire logic       hold,
+    input  wire logic       restart,
+    input  wire logic       bs_done,
+    input  wire logic       lock_ok,
+    input  wire logic       loss_evt,
+    input  wire logic       alive,
+    output logic      [2:0] mode,
+    output logic            run,
+    output logic            band_en,
+    output logic            acc_mid,
+    output logic            inj_req,
+    output logic            tune_en,
+    output logic            rphase
+);
+    typedef enum logic [2:0] {
+        M_RESET  = 3'd0,
+        M_BAND   = 3'd1,
+        M_TUNE   = 3'd2,
+        M_LOCKED = 3'd3,
+        M_HOLD   = 3'd4
+    } mode_t;
+
+    localparam int SW = $clog2(STEADY + 1);
+    localparam logic [SW-1:0] S_MAX = SW'(STEADY);
+
+    mode_t         st, st_next;
+    logic          loss;
+    logic [SW-1:0] steady_r;
+    logic          steady;
+
+    assign loss   = loss_evt | ~alive;
+    assign steady = (steady_r == S_MAX);
+
+    // ---- reference steady: periods in a row with alive and no loss ----
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)       steady_r <= S_MAX;
+        else if (loss)    steady_r <= '0;
+        else if (!steady) steady_r <= steady_r + 1'b1;
+    end
+
+    always_comb begin
+        st_next = st;
+        if (restart) begin
+            st_next = M_RESET;
+        end else begin
+            case (st)
+                M_RESET:  st_next = start ? M_TUNE : M_BAND;
+                M_BAND:   st_next = (bs_done && !loss) ? M_TUNE : M_BAND;
+                M_TUNE:   st_next = (loss || hold) ? M_HOLD : (lock_ok ? M_LOCKED : M_TUNE);
+                M_LOCKED: st_next = (loss || hold) ? M_HOLD : (lock_ok ? M_LOCKED : M_TUNE);
+                M_HOLD:   st_next = (!hold && steady && !loss) ? M_TUNE : M_HOLD;
+                default:  st_next = M_RESET;
+            endcase
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) st <= M_RESET;
+        else        st <= st_next;
+    end
+
+    // outputs; rst_n gates those the outputs of nepilo_ctrl depend on, so they are known in
+    // reset from time 0 of a simulation
+    assign mode    = rst_n ? st : M_RESET;
+    assign run     = rst_n & (st != M_RESET);
+    assign band_en = rst_n & (st == M_BAND) & ~loss;
+    assign acc_mid = rst_n & (st == M_BAND);
+    assign tune_en = rst_n & ((st == M_TUNE) | (st == M_LOCKED)) & ~loss;
+    assign inj_req = rst_n & ~inj_off & ((st == M_RESET) ? start :
+                                         ((st == M_TUNE) | (st == M_LOCKED) | (st == M_HOLD)));
+    assign rphase  = (st_next == M_RESET);
+endmodule
+
+`default_nettype wire
