@@ -91,9 +91,9 @@ module band_search #(
             gs2 <= gs1;
         end
     end
-    always_comb begin
-        now_bin[CW-1] = gs2[CW-1];
-        for (int i = CW - 2; i >= 0; i--) now_bin[i] = now_bin[i+1] ^ gs2[i];
+    assign now_bin[CW-1] = gs2[CW-1];
+    for (genvar i = CW - 2; i >= 0; i--) begin : g_g2b
+        assign now_bin[i] = now_bin[i+1] ^ gs2[i];
     end
 
     // ---- search ----

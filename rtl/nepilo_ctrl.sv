@@ -158,7 +158,7 @@ module nepilo_ctrl #(
 
     // ---- div_clk domain reset ----
     logic rst_d_n;
-    rst_sync u_rst_d (.clk_d(div_clk), .rst_n(rst_n), .rst_d_n(rst_d_n));
+    rst_sync u_rst_d (.clk(clk), .clk_d(div_clk), .rst_n(rst_n), .rst_d_n(rst_d_n));
 
     // ---- sequencer ----
     logic run;       // 0 in RESET: band and acc are the presets

@@ -135,7 +135,11 @@ module regs #(
     assign hold        = rst_n & hold_r;
     assign restart     = rst_n & wr & (reg_addr == A_CTRL) & reg_wdata[3];
     assign preset_band = rst_n ? pband_r : RST_BAND;
-    assign preset_acc  = rst_n ? {pdac_r, pfrac_r} : RST_ACC;
+    logic [7:0]  pdac;
+    logic [11:0] pfrac;
+    assign pdac        = rst_n ? pdac_r : RST_ACC[19:12];
+    assign pfrac       = rst_n ? pfrac_r : RST_ACC[11:0];
+    assign preset_acc  = {pdac, pfrac};
     assign preset_fine = rst_n ? pfine_r : RST_FINE;
     assign gain        = rst_n ? gain_r : RST_GAIN;
     assign lock_win    = rst_n ? lwin_r : RST_LOCK_WIN;
@@ -146,8 +150,8 @@ module regs #(
         case (reg_addr)
             A_CTRL:   reg_rdata = {12'd0, 1'b0, hold, inj_off, start};
             A_PBAND:  reg_rdata = {11'd0, preset_band};
-            A_PDAC:   reg_rdata = {8'd0, preset_acc[19:12]};
-            A_PFRAC:  reg_rdata = {4'd0, preset_acc[11:0]};
+            A_PDAC:   reg_rdata = {8'd0, pdac};
+            A_PFRAC:  reg_rdata = {4'd0, pfrac};
             A_PFINE:  reg_rdata = {8'd0, preset_fine};
             A_GAIN:   reg_rdata = {12'd0, gain};
             A_LWIN:   reg_rdata = {8'd0, lock_win};

@@ -87,11 +87,14 @@ module sequencer #(
             st_next = M_RESET;
         end else begin
             case (st)
-                M_RESET:  st_next = start ? M_TUNE : M_BAND;
-                M_BAND:   st_next = (bs_done && !loss) ? M_TUNE : M_BAND;
-                M_TUNE:   st_next = (loss || hold) ? M_HOLD : (lock_ok ? M_LOCKED : M_TUNE);
-                M_LOCKED: st_next = (loss || hold) ? M_HOLD : (lock_ok ? M_LOCKED : M_TUNE);
-                M_HOLD:   st_next = (!hold && steady && !loss) ? M_TUNE : M_HOLD;
+                M_RESET:  if (start) st_next = M_TUNE;
+                          else       st_next = M_BAND;
+                M_BAND:   if (bs_done && !loss) st_next = M_TUNE;
+                M_TUNE:   if (loss || hold)     st_next = M_HOLD;
+                          else if (lock_ok)     st_next = M_LOCKED;
+                M_LOCKED: if (loss || hold)     st_next = M_HOLD;
+                          else if (!lock_ok)    st_next = M_TUNE;
+                M_HOLD:   if (!hold && steady && !loss) st_next = M_TUNE;
                 default:  st_next = M_RESET;
             endcase
         end

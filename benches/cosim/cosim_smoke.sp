@@ -9,7 +9,11 @@ Nepilo co-simulation smoke test: nepilo_ctrl in Icarus behind d_cosim, fed by a 
 *   windows 0..19  P = 36, F = 38   (e = -2, gain 12: +2 codes a pair)
 *   windows 20..33 P = 41, F = 38   (e = +3: -3 codes a pair)
 *   windows 34..47 P = 38, F = 38   (e = 0)
-* Presets (compile time): band 16, acc 0x80800 (code 128.5), fine 0, gain 12.
+* div: the divided output, a 100 MHz pulse source (30 ps edges) 3.3 ns after ref; it clocks only
+* the lock detector's reference watch and the band search's counter (start mode: no search).
+* Presets (compile time, the register reset values, start mode): band 16, acc 0x80800 (code
+* 128.5), fine 0, gain 12. The lock flag stays 0: the pairs' errors (-2, +3, 0) leave fewer than
+* the default 256 in-window pairs in a row.
 * Expected (from the logic's timing, see rtl/nepilo_ctrl.sv): steps at edges 3, 5, ..;
 * acc 148.5 after edge 21, 127.5 after edge 35; dac is registered, one edge later.
 * Bridges: standard-cell edges, 30 ps rise and fall (dac_bridge), 40 ps delay (d_cosim).
@@ -23,6 +27,7 @@ Nepilo co-simulation smoke test: nepilo_ctrl in Icarus behind d_cosim, fed by a 
 * Prints cosim_* figures and cosim_errors = (number of figures off their expected value).
 
 vref ref 0 pulse(0 1.2 2n 30p 30p 4.97n 10n)
+vdiv div 0 pulse(0 1.2 5.3n 30p 30p 4.97n 10n)
 
 * BEGIN GRO SOURCES
 vgq3 gq3 0 pwl(
@@ -98,16 +103,18 @@ vgp0 gp0 0 pwl(
 + )
 * END GRO SOURCES
 
-aadc [ref gq3 gq2 gq1 gq0 gp4 gp3 gp2 gp1 gp0] [dref dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0] adc_std
+aadc [ref div gq3 gq2 gq1 gq0 gp4 gp3 gp2 gp1 gp0]
++ [dref ddiv dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0] adc_std
 .model adc_std adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1p fall_delay=1p)
 
-* din = [ref q3 q2 q1 q0 p4 p3 p2 p1 p0], dout = [inj_en sel b4..b0 d7..d0 spare], MSB first
-adut [dref dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
-+ [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dspare] null nepilo
+* din = [ref div q3 q2 q1 q0 p4 p3 p2 p1 p0], dout = [inj_en sel b4..b0 d7..d0 locked],
+* MSB first
+adut [dref ddiv dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
++ [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked] null nepilo
 .model nepilo d_cosim simulation="ivlng" sim_args=["nepilo_cosim_smoke.vvp"] delay=40p
 
-adac [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dspare]
-+ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 spare] dac_std
+adac [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked]
++ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 locked] dac_std
 .model dac_std dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
 
 .control
@@ -126,6 +133,7 @@ meas tran cosim_dac_peak max code from=0 to=490n
 meas tran cosim_dac_final_min min code from=407n to=487n
 meas tran cosim_dac_final_max max code from=407n to=487n
 meas tran cosim_dac_final_mean avg code from=407n to=487n
+meas tran cosim_locked_max max v(locked) from=3n to=490n
 * sel and inj_en as edge_gen and inj_pulse see them, 0.6 ns after rising edges 0..5
 meas tran sel_w0 find v(sel) at=2.6n
 meas tran sel_w1 find v(sel) at=12.6n
@@ -163,6 +171,7 @@ echo cosim_sel_rise_delay_ps = $&cosim_sel_rise_delay_ps
 echo cosim_sel_fall_delay_ps = $&cosim_sel_fall_delay_ps
 echo cosim_sel_rise20_ns = $&cosim_sel_rise20_ns
 echo cosim_inj_en_delay_ps = $&cosim_inj_en_delay_ps
+echo cosim_locked_max = $&cosim_locked_max
 * expected values (see the header); each figure off its value counts one error
 let errs = 0
 if abs(cosim_dac_reset - 128) > 0.01
@@ -203,6 +212,11 @@ if (cosim_sel_fall_delay_ps < 50) | (cosim_sel_fall_delay_ps > 70)
 end
 * the 20th rise of sel follows the 39th falling reference edge (its 50 % point at 387.015 ns)
 if abs(cosim_sel_rise20_ns - 387.07) > 0.02
+  let errs = errs + 1
+end
+* the lock flag stays 0 over the run (from the first reference edge on: before it, in reset,
+* the div_clk register is not reset yet)
+if cosim_locked_max > 0.01
   let errs = errs + 1
 end
 echo cosim_errors = $&errs
