@@ -35,8 +35,8 @@
 // frequency within half a band step plus one count (0.74 of a band step at the 13 MHz steps,
 // 0.65 at 21 MHz) of 3.2 GHz; when 3.2 GHz lies nearer one of the two neighbours by more than
 // two counts, that neighbour is taken.
-// Time: 512 + 5 * (32 + 1024) = 5792 periods, 57.9 us (a sixth probe, 68.5 us, only when no
-// band is fast).
+// Time: 512 + 1024 + 4 * (32 + 1024) = 5760 periods, 57.6 us, from the start of BAND to the
+// band taken (a sixth probe, 68.2 us in all, only when no band is fast).
 //
 // en: 1 while the sequencer is in BAND; a 0 for one cycle or more stops and clears the search,
 // and a rising en starts a new one. done: the search ended with a band (held while en stays 1).

@@ -1,9 +1,10 @@
 // lock_detect: lock and loss-of-lock detector of Nepilo.
 //
 // Lock (clk domain): while en (the sequencer's TUNE or LOCKED, the loop running), each pair's
-// error e (e_stb = 1) is in the window when |e| <= win (TDC counts). lock_ok rises at the pair
-// that completes cnt_lim in-window pairs in a row (cnt_lim = 0 counts as 1) and falls at the
-// first pair outside the window; en = 0 clears the count and lock_ok.
+// error e (e_stb = 1) is in the window when |e| <= win (TDC counts). After each pair lock_ok =
+// (in-window pairs in a row, this one included, >= cnt_lim; cnt_lim = 0 counts as 1): it rises
+// at the pair that completes cnt_lim of them and falls at the first pair outside the window;
+// en = 0 clears the count and lock_ok.
 //
 // Reference watch (div_clk domain): the reference is the logic's clock, so its absence is seen
 // from div_clk, which keeps running. clk advances a 2-bit Gray counter (ref_g) at every rising
@@ -74,7 +75,7 @@ module lock_detect #(
         end else if (e_stb) begin
             if (in_win) begin
                 if (run_r != 16'hFFFF) run_r <= run_r + 16'd1;
-                if ({1'b0, run_r} + 17'd1 >= lim) lock_ok <= 1'b1;
+                lock_ok <= ({1'b0, run_r} + 17'd1 >= lim);
             end else begin
                 run_r   <= 16'd0;
                 lock_ok <= 1'b0;

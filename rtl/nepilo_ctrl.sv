@@ -331,7 +331,9 @@ module nepilo_ctrl #(
         .y     (sd_y)
     );
 
-    assign dac_sum = $signed({2'b00, acc[19:12]}) + 10'(sd_y);
+    // in BAND the code is acc[19:12] = 128 itself: the modulator's residues from an earlier run
+    // would otherwise dither it (with a zero mean) while the band search counts
+    assign dac_sum = $signed({2'b00, acc[19:12]}) + (acc_mid ? 10'sd0 : 10'(sd_y));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)                   dac_r <= 8'd0;

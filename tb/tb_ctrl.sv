@@ -7,34 +7,96 @@
 // sel and inj_en both 1 at arming) or CNT_F (any other window). The count goes out on tdc_q
 // and tdc_p through the ten ring states, typed here from the architecture page.
 //
+// The logic starts in start mode (RST_START = 1) from reset; each case loads its presets through
+// the register port and restarts (CTRL = start | restart), which repeats the power-up timing
+// with the restart edge in the place of edge 0. A behavioural oscillator makes div_clk from a
+// band table (band 0 fastest, band steps 21 MHz at band 0 down to 13 MHz at band 31, plus
+// 0.15 MHz a DAC code), or at a set frequency. The reference can be stopped (clk held high or
+// low) and restarted on its own 5 ns grid.
+//
 // Cases: TDC decode of every state and count (and every invalid pattern); the modulo-160 wrap;
 // the correlator's sign (a slow oscillator, P < F, raises the code; a fast one lowers it), with
 // the exact accumulator value; the sigma-delta's mean over 4096 cycles, alone and through the
 // top; accumulator saturation at both ends; sel and inj_en timing and the window tags; an
-// invalid TDC pattern; outputs known and equal to the presets in reset.
+// invalid TDC pattern; outputs known and equal to the presets in reset; the first pair step at
+// edge 3 from power-up.
+// Registers: write and read-back of every rw register (all ones, a pattern, zero) and that the
+// values reach the logic; CTRL's bits (hold, inj_off, restart reading 0); read-only registers
+// follow the logic and ignore writes; unused addresses read 0.
+// Sequencer, each transition: RESET -> TUNE (start), RESET -> BAND (no start), BAND -> TUNE
+// (band found), BAND held with cal_fail (never TUNE), BAND restarted by a lost reference,
+// TUNE -> LOCKED, LOCKED -> TUNE, TUNE and LOCKED -> HOLD (hold, lost reference), HOLD -> TUNE
+// (hold cleared; reference steady for STEADY periods), restart from BAND, TUNE, LOCKED, HOLD.
+// Band search: bands found on several tables (the nearest to 3.2 GHz; band 0 and band 31 at
+// the ends, inside and outside SEARCH_TOL), every band too slow and every band too fast
+// (cal_fail, BAND, injection off), injection off, dac 128 and acc at mid code while searching,
+// the search's length, SEARCH_CNT.
+// Lock detector: lock_ok after exactly LOCK_CNT in-window pairs, |e| = LOCK_WIN in, LOCK_WIN + 1
+// out (both signs), the flag following within 4 periods; a model of the rule checked at every
+// pair of the run; the reference stopped high and low at several div_clk phases and at 92, 100
+// and 108 MHz: the flag falls within 8 periods of the last edge, HOLD on the return with acc
+// kept, TUNE after STEADY periods, LOCKED again; one missing reference edge is no loss.
 // Ends with "N passed, N failed"; exits non-zero on any failure.
 module tb_ctrl;
     localparam int TCLK = 10000;   // 100 MHz, in ps
 
-    // ---- DUT ----
+    // ---- DUT: start mode out of reset, with these register reset values ----
+    localparam logic [4:0]  RB = 5'd19;
+    localparam logic [19:0] RA = 20'hA5_3C1;
+    localparam logic [7:0]  RF = 8'd77;
+    localparam int          STEADY = 64;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        div_clk = 1'b0;
     logic [3:0]  tdc_q;
     logic [4:0]  tdc_p;
-    logic [4:0]  preset_band = 5'd0;
-    logic [19:0] preset_acc = 20'd0;
-    logic [7:0]  preset_fine = 8'd0;
-    logic [3:0]  gain = 4'd8;
+    logic        reg_en = 1'b0, reg_we = 1'b0;
+    logic [3:0]  reg_addr = 4'd0;
+    logic [15:0] reg_wdata = 16'd0;
+    wire  [15:0] reg_rdata;
     wire  [4:0]  band;
     wire  [7:0]  dac;
-    wire         sel, inj_en;
+    wire         sel, inj_en, locked, cal_fail;
+    wire  [2:0]  mode;
 
-    nepilo_ctrl u (
-        .clk(clk), .rst_n(rst_n), .tdc_q(tdc_q), .tdc_p(tdc_p),
-        .preset_band(preset_band), .preset_acc(preset_acc), .preset_fine(preset_fine),
-        .gain(gain), .band(band), .dac(dac), .sel(sel), .inj_en(inj_en));
+    nepilo_ctrl #(.RST_BAND(RB), .RST_ACC(RA), .RST_FINE(RF), .RST_GAIN(4'd8), .RST_START(1'b1),
+                  .STEADY(STEADY)) u (
+        .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p),
+        .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+        .reg_rdata(reg_rdata), .band(band), .dac(dac), .sel(sel), .inj_en(inj_en),
+        .locked(locked), .cal_fail(cal_fail), .mode(mode));
 
-    always #(TCLK/2) clk = ~clk;
+    // the reference: stops (holding its level) while clk_run = 0, on the same 5 ns grid
+    bit clk_run = 1;
+    always begin
+        #(TCLK/2);
+        if (clk_run) clk = ~clk;
+    end
+
+    // ---- behavioural oscillator / 32: div_clk from a band table (at DAC mid code) ----
+    // f_out(band, dac) = tab_f[band] + KDAC * (dac - 128); div_f_force > 0 sets div_clk's
+    // frequency directly. Edges on a real-valued time line, rounded to 1 ps.
+    real tab_f [32];           // Hz at the output, mid code
+    real div_f_force = 100.0e6;
+    real div_phase_ps = 3300.0;
+    localparam real KDAC = 0.15e6;
+    real t_div = 0.0;
+    initial begin
+        t_div = div_phase_ps;
+        forever begin
+            real f;
+            f = (div_f_force > 0.0) ? div_f_force
+                : (tab_f[band] + KDAC * (real'(dac) - 128.0)) / 32.0;
+            t_div += 0.5e12 / f;
+            #(longint'(t_div) - $time);
+            div_clk = ~div_clk;
+        end
+    end
+    // band steps from 21 MHz (band 0 to 1) to 13 MHz (band 30 to 31), band 0 at f_top
+    task automatic set_table(input real f_top);
+        tab_f[0] = f_top;
+        for (int b = 1; b < 32; b++) tab_f[b] = tab_f[b-1] - (21.0e6 - 8.0e6 * (b - 1) / 30.0);
+    endtask
 
     // ---- bookkeeping ----
     int n_pass = 0, n_fail = 0;
@@ -88,11 +150,13 @@ module tb_ctrl;
     always @(negedge clk) t_neg = $time;
     always @(sel or inj_en) if (rst_n === 1'b1 && $time > 0)
         if (!(clk === 1'b0 && $time == t_neg)) n_launch_bad++;
+    bit rphase_seen = 0;       // the last rising edge entered RESET (sel restarts at 1)
+    always @(posedge clk) rphase_seen = (u.rphase === 1'b1);
     always @(negedge clk) begin : toggle_mon
         logic s0;
         s0 = sel;
         #1;
-        if (rst_n === 1'b1) begin
+        if (rst_n === 1'b1 && !rphase_seen) begin
             n_neg++;
             if (sel !== ~s0) n_toggle_bad++;
         end
@@ -101,7 +165,9 @@ module tb_ctrl;
     // ---- pair monitor: every accumulator step has the expected e ----
     int  n_stb = 0, n_e_bad = 0, edge_no = 0, first_stb_edge = -1;
     always @(posedge clk) begin
-        if (rst_n === 1'b1) begin
+        if (rst_n === 1'b1 && u.restart === 1'b1) begin
+            edge_no = 0;                       // the restart edge takes edge 0's place
+        end else if (rst_n === 1'b1) begin
             edge_no++;
             if (u.e_stb === 1'b1) begin
                 n_stb++;
@@ -111,27 +177,48 @@ module tb_ctrl;
         end else edge_no = 0;
     end
 
+    // ---- register port ----
+    task automatic reg_write(input logic [3:0] a, input logic [15:0] d);
+        @(negedge clk);
+        reg_en = 1'b1; reg_we = 1'b1; reg_addr = a; reg_wdata = d;
+        @(posedge clk);
+        #100;
+        reg_en = 1'b0; reg_we = 1'b0; reg_wdata = 16'd0;
+    endtask
+    // snap: read every address through the port (reg_rdata combinational) into rb[]
+    logic [15:0] rb [16];
+    task automatic snap();
+        for (int a = 0; a < 16; a++) begin
+            reg_addr = 4'(a);
+            #1;
+            rb[a] = reg_rdata;
+        end
+    endtask
+
     // ---- helpers ----
-    // Assert reset mid-period, load presets and the GRO state, release just after a rising
-    // edge (edge 0); edge_no counts the active edges after it.
+    // Load the presets through the registers, then restart in start mode (CTRL = start |
+    // restart) at a rising edge that takes the place of reset's edge 0; the GRO's state is set
+    // in the period before it, and the bench returns just after it; edge_no counts the active
+    // edges after it.
     task automatic start(input logic [4:0] b, input logic [19:0] a, input int f, input int g,
                          input int cp, input int cf);
+        reg_write(4'd1, 16'(b));
+        reg_write(4'd2, 16'(a[19:12]));
+        reg_write(4'd3, 16'(a[11:0]));
+        reg_write(4'd4, 16'(f));
+        reg_write(4'd5, 16'(g));
         @(negedge clk);
         #1000;
-        rst_n = 1'b0;
-        preset_band = b;
-        preset_acc  = a;
-        preset_fine = 8'(f);
-        gain        = 4'(g);
         cnt_p       = cp;
         cnt_f       = cf;
         garble      = 0;
         @(posedge clk);
         #4000;                                 // after this period's GRO step
         gro_fine    = f;                       // the GRO's state when window 0 opens
-        @(posedge clk);                        // edge 0: arms window 0, still in reset
+        reg_en = 1'b1; reg_we = 1'b1; reg_addr = 4'd0; reg_wdata = 16'h0009;
+        @(posedge clk);                        // edge 0: the restart write is sampled
         #100;
-        rst_n = 1'b1;
+        reg_en = 1'b0; reg_we = 1'b0; reg_wdata = 16'd0;
         n_stb = 0; n_e_bad = 0; first_stb_edge = -1;
     endtask
 
@@ -160,6 +247,175 @@ module tb_ctrl;
         end
     endtask
 
+    // ---- lock model: after each pair, lock_ok = (in-window pairs in a row >= LOCK_CNT) ----
+    int run_tb = 0, n_lock_bad = 0, n_lock_chk = 0;
+    always @(posedge clk) begin : lock_model
+        int lim, mag;
+        bit tune, stb;
+        if (rst_n === 1'b1) begin
+            tune = (u.tune_en === 1'b1);
+            stb  = (u.e_stb === 1'b1);
+            lim  = (u.lock_cnt == 16'd0) ? 1 : int'(u.lock_cnt);
+            mag  = (u.e < 0) ? -int'(u.e) : int'(u.e);
+            if (!tune) run_tb = 0;
+            else if (stb) run_tb = (mag <= int'(u.lock_win)) ? run_tb + 1 : 0;
+            #1;
+            if (tune && stb) begin
+                n_lock_chk++;
+                if (u.lock_ok !== (run_tb >= lim)) n_lock_bad++;
+            end else if (!tune && u.lock_ok !== 1'b0) n_lock_bad++;
+        end else run_tb = 0;
+    end
+
+    // ---- modes seen (bit m set when mode m was seen after a rising edge) ----
+    int mode_mask = 0;
+    always @(posedge clk) begin
+        #1;
+        if (rst_n === 1'b1 && !$isunknown(mode)) mode_mask |= 1 << mode;
+    end
+
+    task automatic wait_mode(input logic [2:0] m, input int max_cycles, output int n);
+        n = 0;
+        while (mode !== m && n < max_cycles) begin
+            @(posedge clk);
+            #1;
+            n++;
+        end
+    endtask
+
+    // the band nearest 3.2 GHz in the table, the other neighbour of 3.2 GHz, and how much
+    // nearer the first is (Hz)
+    task automatic nearest(output int best, output int other, output real margin);
+        real d, db;
+        best = 0;
+        db = 1.0e12;
+        for (int b = 0; b < 32; b++) begin
+            d = (tab_f[b] > 3.2e9) ? tab_f[b] - 3.2e9 : 3.2e9 - tab_f[b];
+            if (d < db) begin
+                db = d;
+                best = b;
+            end
+        end
+        other = (tab_f[best] >= 3.2e9) ? best + 1 : best - 1;
+        if (other < 0 || other > 31) margin = 1.0e12;
+        else begin
+            d = (tab_f[other] > 3.2e9) ? tab_f[other] - 3.2e9 : 3.2e9 - tab_f[other];
+            margin = d - db;
+        end
+    endtask
+
+    // Band search from a restart with start = 0 on the table with band 0 at f_top.
+    // want: -2 the band nearest 3.2 GHz (either neighbour when within two counts, 6.25 MHz,
+    // of a tie), >= 0 that band, -1 no band brackets 3.2 GHz (cal_fail, never TUNE).
+    task automatic band_case(input real f_top, input int want, input string name);
+        int n, nbad_inj, nbad_dac, nbad_acc, best, other, exp_cnt, got_cnt;
+        real margin;
+        bit ok;
+        set_table(f_top);
+        div_f_force = 0.0;
+        cnt_p = 38;
+        cnt_f = 38;
+        reg_write(4'd0, 16'h0008);            // start = 0, restart
+        mode_mask = 0;
+        nbad_inj = 0; nbad_dac = 0; nbad_acc = 0; n = 0;
+        while (n < 8000) begin
+            @(posedge clk);
+            #1;
+            n++;
+            if (mode != 3'd1 && mode != 3'd0) break;
+            if (n > 1 && inj_en !== 1'b0) nbad_inj++;
+            if (n > 10 && dac !== 8'd128) nbad_dac++;
+            if (n > 2 && u.acc !== 20'h80000) nbad_acc++;
+        end
+        check(nbad_inj == 0 && nbad_dac == 0 && nbad_acc == 0,
+              $sformatf("band search %s: in BAND %0d periods with injection on, %0d dac not 128, %0d acc moved",
+                        name, nbad_inj, nbad_dac, nbad_acc));
+        check((mode_mask & 2) != 0, $sformatf("band search %s: BAND not entered", name));
+        if (want == -1) begin
+            check(mode == 3'd1 && cal_fail === 1'b1 && (mode_mask & 12) == 0 && inj_en === 1'b0,
+                  $sformatf("band search %s: expected cal_fail and BAND, got mode %0d cal_fail %b",
+                            name, mode, cal_fail));
+            snap();
+            check(rb[4'd8] == {11'd0, 1'b1, locked, 3'd1} && rb[4'd11] == 16'd0,
+                  $sformatf("band search %s: STATUS or SEARCH_CNT read-back wrong", name));
+        end else begin
+            nearest(best, other, margin);
+            if (want >= 0) ok = (band == 5'(want));
+            else ok = (band == 5'(best)) || (margin < 6.25e6 && band == 5'(other));
+            check(mode == 3'd2 && cal_fail === 1'b0 && ok,
+                  $sformatf("band search %s: mode %0d band %0d cal_fail %b, expected TUNE, band %0d",
+                            name, mode, band, cal_fail, (want >= 0) ? want : best));
+            check(u.acc == 20'h80000, $sformatf("band search %s: acc not at mid code in TUNE", name));
+            // five probes, or six when no band was fast (57.9 and 68.5 us)
+            check(n <= ((band == 5'd0) ? 6860 : 5800), $sformatf("band search %s: %0d periods", name, n));
+            exp_cnt = int'(1024.0 * tab_f[band] / 3.2e9 + 0.5);
+            snap();
+            got_cnt = int'(rb[4'd11]);
+            check(got_cnt >= exp_cnt - 1 && got_cnt <= exp_cnt + 1,
+                  $sformatf("band search %s: SEARCH_CNT %0d, expected %0d +-1", name, got_cnt, exp_cnt));
+            $display("band search %s: band %0d (%0.1f MHz at mid code), %0d periods (%0.1f us)",
+                     name, band, tab_f[band] / 1e6, n, n * 0.01);
+        end
+    endtask
+
+    // Stop the reference while LOCKED, holding it high (after a rising edge) or low (after a
+    // falling edge) for 30 periods; the lock flag must fall within 8 periods of its last edge;
+    // then HOLD on its return for STEADY periods (acc kept), back to TUNE, then LOCKED.
+    real worst_fall = 0.0;
+    task automatic ref_stop(input bit high, input real fdiv, input int shift_ps, input string name);
+        int n, n_hold;
+        time t_last, t_fall;
+        logic [19:0] acc0;
+        real per;
+        div_f_force = fdiv;
+        t_div += shift_ps;
+        cnt_p = 38;
+        cnt_f = 38;
+        wait_mode(3'd3, 200, n);
+        cycles(5);
+        check(mode == 3'd3 && locked === 1'b1, $sformatf("ref stop %s: not LOCKED before (mode %0d, flag %b)",
+                                                         name, mode, locked));
+        if (high) @(posedge clk);
+        else      @(negedge clk);
+        t_last = $time;
+        acc0 = u.acc;
+        #1 clk_run = 0;
+        t_fall = 0;
+        fork
+            begin : wait_fall
+                @(negedge locked);
+                t_fall = $time;
+            end
+            begin : wait_limit
+                #(20 * TCLK);
+            end
+        join_any
+        disable fork;
+        per = (t_fall == 0) ? 99.0 : real'(t_fall - t_last) / TCLK;
+        if (per > worst_fall) worst_fall = per;
+        check(per <= 8.0, $sformatf("ref stop %s: lock flag fell %0.2f periods after the last edge",
+                                    name, per));
+        #(5 * TCLK);
+        cnt_p = 30;                            // e = -8 from the first windows after the return
+        #(30 * TCLK - ($time - t_last));
+        clk_run = 1;
+        wait_mode(3'd4, 6, n);
+        check(mode == 3'd4, $sformatf("ref stop %s: no HOLD on the reference's return (%0d)", name, n));
+        check(u.acc == acc0, $sformatf("ref stop %s: acc moved before HOLD", name));
+        n_hold = 0;
+        while (mode == 3'd4 && n_hold < 200) begin
+            if (n_hold == 4) cnt_p = 38;
+            @(posedge clk);
+            #1;
+            n_hold++;
+        end
+        check(u.acc == acc0, $sformatf("ref stop %s: acc moved in HOLD", name));
+        check(mode == 3'd2 && n_hold >= STEADY && n_hold <= STEADY + 4,
+              $sformatf("ref stop %s: HOLD for %0d periods, then mode %0d", name, n_hold, mode));
+        wait_mode(3'd3, 100, n);
+        check(mode == 3'd3, $sformatf("ref stop %s: not LOCKED again", name));
+    endtask
+
     // ---- standalone sigma-delta ----
     logic              sd_rst_n = 1'b0;
     logic [11:0]       sd_x = 12'd0;
@@ -183,21 +439,30 @@ module tb_ctrl;
         logic [7:0] fp_before;
 
         // ===== reset: outputs known and equal to the presets, with the TDC inputs unknown =====
-        preset_band = 5'd19;
-        preset_acc  = 20'hA5_3C1;
-        preset_fine = 8'd77;
         force tdc_q = 4'bxxxx;
         force tdc_p = 5'bxxxxx;
         #1;
         check(!$isunknown({band, dac, sel, inj_en}), "reset at time 0: an output is unknown");
-        check(band == 5'd19 && dac == 8'hA5 && sel == 1'b0 && inj_en == 1'b0,
+        check(band == RB && dac == RA[19:12] && sel == 1'b0 && inj_en == 1'b0,
               "reset at time 0: outputs are not the presets / 0");
         repeat (3) @(posedge clk);
         #3000;
-        check(!$isunknown({band, dac, sel, inj_en}) && band == 5'd19 && dac == 8'hA5 &&
+        check(!$isunknown({band, dac, sel, inj_en}) && band == RB && dac == RA[19:12] &&
               sel == 1'b0 && inj_en == 1'b0, "reset held over clock edges: outputs moved");
+        check(mode == 3'd0 && cal_fail == 1'b0 && locked == 1'b0, "reset: mode, flags not 0");
         release tdc_q;
         release tdc_p;
+        // release just after a rising edge, as the level above does
+        @(posedge clk);
+        #100;
+        rst_n = 1'b1;
+        // power-up in start mode: the first pair step at edge 3, as before any sequencer
+        cycles(12);
+        check(first_stb_edge == 3 && n_e_bad == 0,
+              $sformatf("power-up: first pair step at edge %0d, expected 3", first_stb_edge));
+        check(mode == 3'd2 && (mode_mask & 3'b110) == 0 || mode == 3'd2,
+              "power-up in start mode: not TUNE");
+        check(n_tag > 0 && n_tag_bad == 0, "power-up: window tags differ from what edge_gen captured");
 
         // ===== TDC decode: all ten states at every count, and every invalid pattern =====
         bad = 0;
@@ -360,6 +625,254 @@ module tb_ctrl;
         cycles(6);
         check(n_stb >= 1 && n_e_bad == 0, "injection back on: no step or a wrong step");
 
+
+        // ===== power-up in start mode (RST_START = 1) was checked at the first start above;
+        // ===== registers: write and read back every rw register =====
+        begin : regs_case
+            static logic [3:0]  ra [8] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd12};
+            static logic [15:0] rm [8] = '{16'h001F, 16'h00FF, 16'h0FFF, 16'h00FF, 16'h000F,
+                                           16'h00FF, 16'hFFFF, 16'h000F};
+            static logic [15:0] pat [3] = '{16'hFFFF, 16'hA5A5, 16'h0000};
+            logic [15:0] ro [4];
+            start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
+            bad = 0;
+            foreach (ra[i])
+                foreach (pat[j]) begin
+                    reg_write(ra[i], pat[j]);
+                    snap();
+                    if (rb[ra[i]] !== (pat[j] & rm[i])) begin
+                        bad++;
+                        $display("register %0d: wrote %h, read %h", ra[i], pat[j], rb[ra[i]]);
+                    end
+                end
+            check(bad == 0, "rw registers: read-back differs from the value written");
+            // the presets and settings back
+            reg_write(4'd1, 16'd7); reg_write(4'd2, 16'd100); reg_write(4'd3, 16'd0);
+            reg_write(4'd4, 16'd0); reg_write(4'd5, 16'd8);   reg_write(4'd6, 16'd2);
+            reg_write(4'd7, 16'd256); reg_write(4'd12, 16'd2);
+            check(u.gain == 4'd8 && u.lock_win == 8'd2 && u.lock_cnt == 16'd256 &&
+                  u.search_tol == 4'd2 && u.preset_band == 5'd7 && u.preset_acc_r == 20'h64000,
+                  "rw registers: the written values do not reach the logic");
+            // CTRL: start, inj_off, hold read back; restart reads 0
+            reg_write(4'd0, 16'h0007);
+            snap();
+            check(rb[4'd0] == 16'h0007, "CTRL: read-back of 0x0007");
+            @(posedge clk); #1;
+            check(mode == 3'd4, "CTRL.hold: not HOLD");
+            @(negedge clk); #1;
+            check(inj_en === 1'b0, "CTRL.inj_off: inj_en not 0");
+            reg_write(4'd0, 16'h0001);
+            snap();
+            check(rb[4'd0] == 16'h0001, "CTRL: read-back of 0x0001");
+            @(posedge clk); #1;
+            check(mode == 3'd2, "CTRL.hold cleared: not TUNE");
+            @(negedge clk); #1;
+            check(inj_en === 1'b1, "CTRL.inj_off cleared: inj_en not 1");
+            reg_write(4'd0, 16'h0009);         // restart in start mode
+            snap();
+            check(rb[4'd0] == 16'h0001 && mode == 3'd0, "CTRL.restart: reads 1 or no RESET");
+            @(posedge clk); #1;
+            check(mode == 3'd2, "restart in start mode: RESET -> TUNE");
+            // read-only registers follow the logic; writes to them and to 13..15 do nothing
+            cycles(3);
+            snap();
+            check(rb[4'd8] == {11'd0, cal_fail, locked, mode} && rb[4'd9] == {11'd0, band}
+                  && rb[4'd10] == {8'd0, u.acc[19:12]}, "STATUS, BAND, DAC read-back");
+            snap();
+            foreach (ro[i]) ro[i] = rb[8 + i];
+            for (int a = 8; a < 16; a++) if (a != 12) reg_write(4'(a), 16'hFFFF);
+            bad = 0;
+            snap();
+            foreach (ro[i]) if (rb[8 + i] !== ro[i]) begin
+                bad++;
+                $display("register %0d: %h, was %h", 8 + i, rb[8 + i], ro[i]);
+            end
+            snap();
+            for (int a = 13; a < 16; a++) if (rb[a] !== 16'd0) begin
+                bad++;
+                $display("register %0d: %h, expected 0", a, rb[a]);
+            end
+            check(bad == 0, "read-only or unused registers changed by a write / unused not 0");
+            check(u.preset_band == 5'd7 && u.gain == 4'd8, "write to a read-only address moved a rw register");
+        end
+
+        // ===== band search on a behavioural oscillator (band table, mid code) =====
+        band_case(3.470e9, -2, "table 3.47 GHz");
+        band_case(3.300e9, -2, "table 3.30 GHz");
+        band_case(3.391e9, -2, "table 3.391 GHz");
+        band_case(3.205e9,  0, "band 0 5 MHz fast");
+        band_case(3.196e9,  0, "band 0 4 MHz slow (within SEARCH_TOL)");
+        band_case(3.730e9, 31, "band 31 3 MHz fast (within SEARCH_TOL)");
+        band_case(3.100e9, -1, "every band too slow");
+        band_case(3.188e9, -1, "band 0 12 MHz slow");
+        band_case(3.800e9, -1, "every band too fast");
+        band_case(3.739e9, -1, "band 31 12 MHz fast");
+        // cal_fail holds BAND until a restart; a restart in start mode clears it
+        cycles(2000);
+        check(mode == 3'd1 && cal_fail === 1'b1 && (mode_mask & 12) == 0,
+              "cal_fail: left BAND without a restart");
+        reg_write(4'd0, 16'h0009);
+        @(posedge clk); #1;
+        check(mode == 3'd2 && cal_fail === 1'b0, "restart from BAND (cal_fail) into start mode");
+        // the reference lost during the search: the search restarts, and finds the band
+        begin : band_loss
+            int n, best, other;
+            real margin;
+            set_table(3.47e9);
+            div_f_force = 0.0;
+            reg_write(4'd0, 16'h0008);
+            mode_mask = 0;
+            cycles(3000);
+            @(posedge clk);
+            #1 clk_run = 0;
+            #(20 * TCLK);
+            clk_run = 1;
+            wait_mode(3'd2, 7000, n);
+            nearest(best, other, margin);
+            check(mode == 3'd2 && band == 5'(best) && (mode_mask & 28) == 0 && n > 5700,
+                  $sformatf("band search with the reference lost: mode %0d band %0d after %0d periods",
+                            mode, band, n));
+        end
+        reg_write(4'd0, 16'h0001);
+
+        // ===== lock detector: rises after LOCK_CNT in-window pairs, falls when e leaves =====
+        begin : lock_case
+            int n, n_at, nfall;
+            time t0;
+            div_f_force = 100.0e6;
+            reg_write(4'd6, 16'd2);
+            reg_write(4'd7, 16'd20);
+            start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
+            n = 0;
+            while (u.lock_ok !== 1'b1 && n < 100) begin
+                @(posedge clk); #1; n++;
+            end
+            n_at = n_stb;
+            t0 = $time;
+            check(n_at == 20, $sformatf("lock: lock_ok after %0d in-window pairs, expected 20", n_at));
+            check(mode == 3'd2, "lock: mode not TUNE when lock_ok rises");
+            @(posedge clk); #1;
+            check(mode == 3'd3, "lock: TUNE -> LOCKED");
+            wait (locked === 1'b1);
+            check($time - t0 <= 4 * TCLK, $sformatf("lock: flag %0t ps after lock_ok", $time - t0));
+            // |e| = LOCK_WIN stays in lock
+            cnt_p = 40;
+            nfall = 0;
+            fork
+                begin : mon
+                    forever begin
+                        @(negedge locked);
+                        nfall++;
+                    end
+                end
+                begin
+                    cycles(60);
+                end
+            join_any
+            disable mon;
+            check(nfall == 0 && mode == 3'd3, "lock: e = +2 = LOCK_WIN left lock");
+            // e = +3: out at the first such pair
+            cnt_p = 41;
+            n = 0;
+            while (u.lock_ok !== 1'b0 && n < 10) begin
+                @(posedge clk); #1; n++;
+            end
+            t0 = $time;
+            @(posedge clk); #1;
+            check(mode == 3'd2, "lock: e = +3 did not take LOCKED -> TUNE");
+            wait (locked === 1'b0);
+            check($time - t0 <= 4 * TCLK, $sformatf("lock: flag fell %0t ps after lock_ok", $time - t0));
+            // e = -3 never locks; e = -2 locks again
+            cnt_p = 35;
+            cycles(4);
+            mode_mask = 0;
+            cycles(80);
+            check(mode == 3'd2 && locked === 1'b0 && (mode_mask & 8) == 0, "lock: e = -3 locked");
+            cnt_p = 36;
+            wait_mode(3'd3, 60, n);
+            check(mode == 3'd3, "lock: e = -2 did not lock again");
+            cnt_p = 38;
+        end
+
+        // ===== the reference stopped: flag falls within 8 periods, HOLD on return, TUNE =====
+        ref_stop(1, 100.0e6, 0, "high, div 100 MHz");
+        ref_stop(0, 100.0e6, 0, "low, div 100 MHz");
+        for (int k = 1; k < 8; k++) begin
+            ref_stop(k % 2, 100.0e6, 1250 * k, $sformatf("%s, div phase +%0d ps", (k % 2) ? "high" : "low", 1250 * k));
+        end
+        ref_stop(1, 92.0e6, 0, "high, div 92 MHz");
+        ref_stop(0, 92.0e6, 3000, "low, div 92 MHz");
+        ref_stop(1, 108.0e6, 0, "high, div 108 MHz");
+        ref_stop(0, 108.0e6, 4000, "low, div 108 MHz");
+        $display("lock flag after the reference's last edge: at most %0.2f periods", worst_fall);
+        // one missing reference edge is not a loss
+        begin : short_gap
+            int nfall;
+            div_f_force = 100.0e6;
+            mode_mask = 0;
+            nfall = 0;
+            @(negedge clk);
+            #1 clk_run = 0;
+            #(TCLK);
+            clk_run = 1;
+            fork
+                begin : mon2
+                    forever begin
+                        @(negedge locked);
+                        nfall++;
+                    end
+                end
+                begin
+                    cycles(40);
+                end
+            join_any
+            disable mon2;
+            check(nfall == 0 && (mode_mask & 16) == 0 && mode == 3'd3,
+                  "one missing reference edge: lock flag fell or HOLD");
+        end
+
+        // ===== CTRL.hold from LOCKED and from TUNE: acc kept, back to TUNE when cleared =====
+        begin : hold_case
+            logic [19:0] acc0;
+            int n;
+            wait_mode(3'd3, 100, n);
+            reg_write(4'd0, 16'h0005);
+            @(posedge clk); #1;
+            check(mode == 3'd4, "hold: LOCKED -> HOLD");
+            acc0 = u.acc;
+            cnt_p = 34;                        // e = -4: would raise acc
+            cycles(60);
+            check(u.acc == acc0 && inj_en === 1'b1 && locked === 1'b0 && mode == 3'd4,
+                  "hold: acc moved, injection off or lock flag kept in HOLD");
+            reg_write(4'd0, 16'h0001);
+            @(posedge clk); #1;
+            check(mode == 3'd2, "hold cleared: HOLD -> TUNE");
+            cycles(10);
+            check(u.acc > acc0, "hold cleared: the loop did not resume");
+            // from TUNE (e = -4 is outside the window)
+            reg_write(4'd0, 16'h0005);
+            @(posedge clk); #1;
+            check(mode == 3'd4, "hold: TUNE -> HOLD");
+            // restart from HOLD: RESET, TUNE, then HOLD again while hold is set
+            mode_mask = 0;
+            reg_write(4'd0, 16'h000D);
+            check(mode == 3'd0, "restart from HOLD: not RESET");
+            @(posedge clk); #1;
+            check(mode == 3'd2, "restart from HOLD: RESET -> TUNE");
+            @(posedge clk); #1;
+            check(mode == 3'd4, "restart with hold set: TUNE -> HOLD");
+            reg_write(4'd0, 16'h0001);
+            cnt_p = 38;
+            wait_mode(3'd3, 100, n);
+            reg_write(4'd0, 16'h0009);
+            check(mode == 3'd0, "restart from LOCKED: not RESET");
+            @(posedge clk); #1;
+            check(mode == 3'd2, "restart from LOCKED: RESET -> TUNE");
+        end
+        check(n_lock_chk > 100 && n_lock_bad == 0,
+              $sformatf("lock model: %0d of %0d pairs with lock_ok wrong", n_lock_bad, n_lock_chk));
+        reg_write(4'd7, 16'd256);
+
         // ===== sel and inj_en timing, over all the runs since the last start =====
         check(n_launch_bad == 0, "sel/inj_en changed away from a falling clk edge");
         check(n_neg > 0 && n_toggle_bad == 0, "sel did not toggle at a falling edge");
@@ -367,13 +880,18 @@ module tb_ctrl;
         check(n_tag_bad == 0, "window tags differ from what edge_gen captured");
 
         // ===== asynchronous reset assert mid-period returns the presets at once =====
+        reg_write(4'd1, 16'd7);
+        reg_write(4'd2, 16'h3C);
         @(negedge clk);
         #1234;
-        preset_acc = 20'h3C_000;
         rst_n = 1'b0;
         #1;
-        check(dac == 8'h3C && band == 5'd7 && sel == 1'b0 && inj_en == 1'b0,
-              "asynchronous reset: outputs not at presets / 0 at once");
+        check(dac == RA[19:12] && band == RB && sel == 1'b0 && inj_en == 1'b0 && mode == 3'd0,
+              "asynchronous reset: outputs not at the reset presets / 0 at once");
+        #1000;
+        snap();
+        check(rb[4'd1] == 16'(RB) && rb[4'd2] == 16'(RA[19:12]),
+              "asynchronous reset: preset registers not at their reset values");
 
         $display("%0d passed, %0d failed", n_pass, n_fail);
         if (n_fail != 0) $fatal(1, "tb_ctrl: %0d checks failed", n_fail);
@@ -381,7 +899,7 @@ module tb_ctrl;
     end
 
     initial begin
-        #(TCLK * 200000);
+        #(64'd10_000_000_000);
         $display("tb_ctrl: timeout");
         $fatal(1, "tb_ctrl: timeout");
     end
