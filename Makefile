@@ -3,11 +3,13 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl test pytest unit signoff blocks loop detector plots results clean
+.PHONY: help build rtl test pytest unit reset signoff blocks loop detector plots results clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
-	@echo "make test      build, run the tests (pytest, logic unit bench), then signoff run, whole"
+	@echo "make test      build, run the tests (pytest, logic unit and reset benches), then signoff run, whole"
+	@echo "make unit      the logic's self-checking unit bench (tb/tb_ctrl.sv, Icarus)"
+	@echo "make reset     the logic's reset test (tb/tb_reset.sv, Icarus): unknown_bits = N"
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
 	@echo "make blocks    every block's deck and the tuning curves at CORNER"
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
@@ -17,18 +19,23 @@ help:
 
 build: rtl
 
-# The logic: lint, synthesis with no latch, the unit bench and the co-simulation wrapper.
+# The logic: lint, synthesis with no latch, the unit and reset benches and the co-simulation
+# wrapper.
 rtl:
 	@mkdir -p $(BUILD)/rtl
 	verilator --lint-only -Wall --top-module nepilo_ctrl rtl/*.sv
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang rtl/*.sv; synth -top nepilo_ctrl; select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$_SR_*; stat"
 	iverilog -g2012 -Wall -Wno-timescale -s tb_ctrl -o $(BUILD)/rtl/tb_ctrl.vvp tb/tb_ctrl.sv rtl/*.sv
+	iverilog -g2012 -Wall -Wno-timescale -s tb_reset -o $(BUILD)/rtl/tb_reset.vvp tb/tb_reset.sv rtl/*.sv
 	iverilog -g2012 -s nepilo_cosim -o $(BUILD)/rtl/nepilo_cosim.vvp benches/cosim/nepilo_cosim.sv rtl/*.sv
 
 unit: rtl
 	vvp -n $(BUILD)/rtl/tb_ctrl.vvp
 
-test: build unit pytest signoff
+reset: rtl
+	$(PYTHON) benches/reset_bench.py
+
+test: build unit reset pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,128 @@
+`timescale 1ps/1ps
+// tb_reset: the reset test of the logic (Icarus): nepilo_ctrl from power-up through reset
+// release, every output bit checked for x or z.
+//
+// Two instances: the default configuration (RST_START = 0: BAND, the band search, then TUNE)
+// and start mode (RST_START = 1, other reset values, as the co-simulation wrapper sets them).
+// Power-up: every input driven from time 0 (the register port idle, the TDC inputs stepping
+// through valid ring states, once a period), clk (100 MHz) and div_clk running (the default
+// instance's from a band table, 3.47 GHz at band 0 and 16.5 MHz lower a band, so that its band
+// search ends in TUNE; the start-mode instance's 100.4 MHz), each at its own phase, rst_n low from time 0, released 100 ps after the 10th rising clk edge (as the
+// level above releases it, synchronous to clk). No flip-flop is given a value by the bench.
+// After the release the outputs band, dac, sel, inj_en, locked, cal_fail, mode and reg_rdata at
+// every address (0 to 15, stepped on reg_addr, which the read is combinational of) are checked
+// for x or z at 13 points: just after the release, after 1, 2, 3, 5, 10, 30, 100, 600 and 2000
+// periods (band search running), after 7000 and 7500 (tuning, after the search), and 30 ns
+// before the end.
+// Prints one line per point with unknown bits, then `unknown_bits = N`, N the number of
+// unknown output bits seen over all points and both instances (each bit counted at each point
+// where it is unknown), and `reset_points = P` (points checked). Finishes normally (exit 0)
+// whenever it ran; the script benches/reset_bench.py makes the figure of it.
+module tb_reset;
+    localparam int TCLK = 10000;
+
+    logic        clk = 1'b0;
+    logic        div_clk = 1'b0;     // start-mode instance: 100.4 MHz
+    logic        div_a = 1'b0;       // default instance: from its band
+    logic        rst_n = 1'b0;
+    logic [3:0]  tdc_q = 4'd0;
+    logic [4:0]  tdc_p = 5'b01011;     // ring state 0 (s0..s4 = 11010), p[i] = s_i
+    logic        reg_en = 1'b0, reg_we = 1'b0;
+    logic [3:0]  reg_addr = 4'd0;
+    logic [15:0] reg_wdata = 16'd0;
+
+    always #(TCLK/2) clk = ~clk;
+    initial begin
+        #3317;
+        forever #4980 div_clk = ~div_clk;
+    end
+    // the default instance's oscillator / 32: 3.47 GHz at band 0, 16.5 MHz lower a band
+    wire [4:0] band_a;
+    initial begin
+        #2711;
+        forever begin
+            #(longint'(0.5e12 * 32.0 / (3.47e9 - 16.5e6 * real'(band_a))));
+            div_a = ~div_a;
+        end
+    end
+
+    // TDC inputs: a valid state, moved once a period mid-way (as the GRO's held nodes)
+    logic [4:0] ring [10] = '{5'b01011, 5'b01001, 5'b01101, 5'b00101, 5'b10101,
+                              5'b10100, 5'b10110, 5'b10010, 5'b11010, 5'b01010};
+    int fine = 0;
+    always begin
+        @(posedge clk);
+        #3000;
+        fine = (fine + 37) % 160;
+        tdc_q = 4'(fine / 10);
+        tdc_p = ring[fine % 10];
+    end
+
+    wire [15:0] rd_a, rd_b;
+    wire [4:0]  band_b;
+    wire [7:0]  dac_a, dac_b;
+    wire        sel_a, sel_b, inj_a, inj_b, lk_a, lk_b, cf_a, cf_b;
+    wire [2:0]  mode_a, mode_b;
+
+    nepilo_ctrl u_a (
+        .clk(clk), .rst_n(rst_n), .div_clk(div_a), .tdc_q(tdc_q), .tdc_p(tdc_p),
+        .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+        .reg_rdata(rd_a), .band(band_a), .dac(dac_a), .sel(sel_a), .inj_en(inj_a),
+        .locked(lk_a), .cal_fail(cf_a), .mode(mode_a));
+
+    nepilo_ctrl #(.RST_BAND(5'd11), .RST_ACC(20'h6B123), .RST_FINE(8'd0), .RST_GAIN(4'd8),
+                  .RST_START(1'b1)) u_b (
+        .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p),
+        .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+        .reg_rdata(rd_b), .band(band_b), .dac(dac_b), .sel(sel_b), .inj_en(inj_b),
+        .locked(lk_b), .cal_fail(cf_b), .mode(mode_b));
+
+    function automatic int n_unknown(input logic [31:0] v, input int w);
+        int n = 0;
+        for (int i = 0; i < w; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) n++;
+        return n;
+    endfunction
+
+    int unknown_bits = 0, points = 0;
+
+    task automatic check_point(input string at);
+        int n = 0;
+        n += n_unknown({27'd0, band_a}, 5) + n_unknown({24'd0, dac_a}, 8);
+        n += n_unknown({28'd0, sel_a, inj_a, lk_a, cf_a}, 4) + n_unknown({29'd0, mode_a}, 3);
+        n += n_unknown({27'd0, band_b}, 5) + n_unknown({24'd0, dac_b}, 8);
+        n += n_unknown({28'd0, sel_b, inj_b, lk_b, cf_b}, 4) + n_unknown({29'd0, mode_b}, 3);
+        for (int a = 0; a < 16; a++) begin
+            reg_addr = 4'(a);
+            #1;
+            n += n_unknown({16'd0, rd_a}, 16) + n_unknown({16'd0, rd_b}, 16);
+        end
+        reg_addr = 4'd0;
+        points++;
+        unknown_bits += n;
+        if (n != 0)
+            $display("reset point %s: %0d unknown output bits (mode %b/%b, band %b/%b, dac %b/%b, sel %b%b inj %b%b locked %b%b cal_fail %b%b)",
+                     at, n, mode_a, mode_b, band_a, band_b, dac_a, dac_b, sel_a, sel_b,
+                     inj_a, inj_b, lk_a, lk_b, cf_a, cf_b);
+    endtask
+
+    int after [11] = '{1, 2, 3, 5, 10, 30, 100, 600, 2000, 7000, 7500};
+
+    initial begin
+        repeat (10) @(posedge clk);
+        #100;
+        rst_n = 1'b1;
+        check_point("release");
+        foreach (after[i]) begin
+            repeat (after[i] - ((i == 0) ? 0 : after[i-1])) @(posedge clk);
+            #2000;
+            check_point($sformatf("%0d periods", after[i]));
+        end
+        repeat (20) @(posedge clk);
+        #(TCLK - 3000);
+        check_point("end");
+        $display("modes at the end: %0d (default), %0d (start mode)", mode_a, mode_b);
+        $display("reset_points = %0d", points);
+        $display("unknown_bits = %0d", unknown_bits);
+        $finish;
+    end
+endmodule
