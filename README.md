@@ -23,7 +23,8 @@ ngspice.
               │                 │                             gro_tdc ─── count, ring phase ──┐
               ▼                 │                                                              ▼
    logic (SystemVerilog, 100 MHz): TDC decode · pair correlator (+1 after injection, -1 free) · accumulator
-                                   · 2nd-order sigma-delta (MASH 1-1)
+                                   · 2nd-order sigma-delta (MASH 1-1) · sequencer · band search (div
+                                   against ref) · lock and loss-of-lock detector · registers
               band b4..b0 ──► osc_core          dac d7..d0 ──► dac_r2r8 ── vtune (RC-filtered) ──► osc_core
  bias_beta ── ib_osc, ib_div, ib_buf ──► osc_core, div_cml2, cml_buf
 ```
@@ -99,7 +100,7 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 
       make loop
 
-- The tests (builds everything from source, runs the logic's unit bench and pytest, then
+- The tests (builds everything from source, runs the logic's unit and reset benches and pytest, then
   `signoff run signoff/nepilo.toml` whole; CI runs this):
 
       make test
@@ -112,8 +113,9 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   CI run took 33 minutes on 8 cores.
 - The transistor loop starts from preset codes trimmed to the loop's equilibrium
   (benches/trim.sp): at its 5 kHz bandwidth the loop would need tens of microseconds to trim
-  itself, and the transistor run covers 320 ns. The trim is the bench's, not the logic's: a
-  band search and the sequencer are not built yet.
+  itself, and the transistor run covers 320 ns. The trim is the bench's, not the logic's: the
+  co-simulated logic runs in start mode (straight to tuning from the preset codes), and its
+  band search and sequencer are exercised by the logic's unit bench (RTL).
 - Design questions found while building the blocks are listed in the datasheet.
 
 ## Layout of the project
@@ -121,7 +123,8 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 - benches/: the bench script (benches/nepilo_bench.py, commands `blocks` and `loop`), block
   decks (benches/blocks/), the detector deck, the trim deck (benches/trim.sp), measurement
   code (benches/measure.py).
-- rtl/: the logic; tb/: its unit bench; benches/cosim/: its co-simulation wrapper.
+- rtl/: the logic; tb/: its unit bench and reset test (benches/reset_bench.py);
+  benches/cosim/: its co-simulation wrapper.
 - signoff/: the configuration, the locked limits and the pending list.
 - docs/: architecture, datasheet, plots, design failures (docs/failures/), and the generators
   of the README's table (docs/results.py), the datasheet's figures (docs/datasheet.py) and the

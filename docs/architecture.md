@@ -56,6 +56,85 @@ ref rise (t=0)                    injection (t = d_inj, about 1.93 ns)
   through a second-order sigma-delta modulator to the 8-bit DAC at 100 MHz; the RC filter after
   the DAC removes the modulator's noise. The loop gain (a shift) sets 5 kHz bandwidth.
 
+## Modes of the logic
+The sequencer (rtl/sequencer.sv) is one state machine in the reference's domain; STATUS[2:0]
+and the `mode` port give its state. What each mode drives:
+
+| mode | injection | loop (correlator, accumulator) | band | DAC |
+|---|---|---|---|---|
+| 0 RESET | only in start mode (so that falling edge 0 sets inj_en) | off | preset | preset (mid code without start mode) |
+| 1 BAND | off | off | band search's probe, then the band found | mid code 128, exactly (no dither) |
+| 2 TUNE | on (unless CTRL.inj_off) | on | held | acc[19:12] through the sigma-delta |
+| 3 LOCKED | on (unless CTRL.inj_off) | on | held | as TUNE |
+| 4 HOLD | on (unless CTRL.inj_off) | frozen: acc, and so the DAC's mean code, kept | held | as held |
+
+```
+                 rst_n low, or CTRL.restart from any mode
+                                  |
+                                  v
+                              +-------+
+                 start = 0    | RESET |    start = 1 (start mode)
+              +---------------+-------+----------------+
+              v                                        v
+          +------+        band found               +------+      lock_ok       +--------+
+   loss:  | BAND |-------------------------------->| TUNE |------------------->| LOCKED |
+   again  |      |        (acc = 128 << 12)        |      |<-------------------|        |
+   +----->+------+                                 +------+      !lock_ok      +--------+
+   |        |  |                                    |    ^                          |
+   +--------+  | no band brackets 3.2 GHz:   loss or|    | !hold and reference      | loss or
+               | cal_fail = 1, stays in BAND   hold |    | steady (64 periods)      | hold
+               v (idle, injection off)              v    |                          |
+            (until a restart)                    +------+                           |
+                                                 | HOLD |<--------------------------+
+                                                 +------+
+```
+- Transitions are taken at a rising reference edge, in the order: restart; then per mode as
+  drawn. TUNE and LOCKED go to HOLD on a loss or CTRL.hold before anything else.
+- "Reference lost" is the lock detector's: the div_clk domain saw no reference edge for three
+  div_clk periods. The reference domain sees it in the first cycles after the reference returns
+  (it cannot act while its clock is stopped); the loop is frozen from the cycle it is seen, so
+  no pair that straddles the gap moves the accumulator.
+- Start mode (CTRL.start, reset value RST_START; the co-simulation sets it) keeps the first
+  edges of the loop as they were before the sequencer: window 0 armed with sel = 0 and
+  inj_en = 0, falling edge 0 sets inj_en = 1 and sel = 1, the first accumulator step at edge 3.
+  A restart repeats that timing from the edge that samples the write.
+- Band search: successive approximation on the five band bits at DAC mid code, counting div_clk
+  over 1024 reference periods per probe (one count is 3.125 MHz at the output, 0.15 to 0.24 of a
+  band step); it takes the nearer to 3.2 GHz of the slowest band found fast and the fastest found
+  slow: 57.6 us from the start of BAND (68.2 us when no band is fast). rtl/band_search.sv gives
+  its resolution and its failure rule.
+- Lock: the flag rises after LOCK_CNT pairs in a row with |e| <= LOCK_WIN (reset values 256 and
+  2 TDC counts) and falls at the first pair outside the window, or within 8 reference periods of
+  the reference's last edge (the logic's unit bench, RTL with a behavioural div_clk at 92 to
+  108 MHz: at most 5.8 periods).
+
+## Clock domains and crossings
+Two clocks: clk, the 100 MHz reference, for all of the logic but the flip-flops listed below;
+and div_clk, the divided output (100 MHz on frequency, unrelated in phase, and running when the
+reference stops). rst_n is asserted asynchronously in both domains; its release is synchronous
+to clk (the level above), and the div_clk domain's reset is released by a clk register (rc_n)
+and then two div_clk flip-flops (rtl/rst_sync.sv).
+
+div_clk's flip-flops: band_search's div_clk counter and its Gray copy; lock_detect's reference
+watch (the synchroniser of the reference's Gray count, the missed-edge counter, alive, the
+loss toggle), the synchroniser of lock_ok, and the lock flag `locked` itself.
+
+| signal | from -> to | width, code | synchroniser | used for |
+|---|---|---|---|---|
+| rc_n (reset release) | clk -> div_clk | 1 | two flip-flops, asynchronous assert | div_clk domain's reset |
+| band search count | div_clk -> clk | 13 bits, Gray (registered in div_clk's domain) | two flip-flops a bit | div_clk edges counted over a window |
+| reference count ref_g | clk -> div_clk | 2 bits, Gray | two flip-flops a bit, a third to compare | reference edges seen (alive) |
+| lock_ok | clk -> div_clk | 1 | two flip-flops | the lock flag |
+| alive | div_clk -> clk | 1 | two flip-flops | loss (reference gone), HOLD's steady count |
+| lost_t (loss toggle) | div_clk -> clk | 1, a toggle per loss | two flip-flops, a third to compare | loss event |
+| locked | div_clk -> clk | 1 | two flip-flops | STATUS[3] |
+
+The band search's Gray count is sampled every reference period, so a sample is the count at
+that edge or one less; the difference of two samples is the count of div_clk edges in the
+window to within one. The reference's Gray count modulo 4 cannot be read twice alike for more
+than two div_clk edges in a row while the reference runs (div_clk between 0.5 and 1.5 times
+the reference), so three edges without a change mean the reference stopped.
+
 ## Blocks and ports
 Ports as in the block list of the specification's block page; where a block needs more, its header says.
 
