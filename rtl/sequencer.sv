@@ -26,6 +26,8 @@
 //   LOCKED   -> TUNE    !lock_ok (a pair's error left the lock window)
 //   HOLD     -> TUNE    !hold and the reference steady: STEADY periods in a row with alive
 //                       (the div_clk domain sees reference edges) and no loss
+// CTRL.hold does not act in BAND or RESET (HOLD follows as soon as TUNE is entered); CTRL.start
+// acts only when RESET is left.
 // Loss is lock_detect's loss_evt, or alive = 0: seen in the first cycles after the reference
 // returns. It also gates tune_en at once (the cycle it is seen), so no pair straddling the gap
 // steps the accumulator.
