@@ -460,8 +460,7 @@ module tb_ctrl;
         cycles(12);
         check(first_stb_edge == 3 && n_e_bad == 0,
               $sformatf("power-up: first pair step at edge %0d, expected 3", first_stb_edge));
-        check(mode == 3'd2 && (mode_mask & 3'b110) == 0 || mode == 3'd2,
-              "power-up in start mode: not TUNE");
+        check(mode == 3'd2 && (mode_mask & 2) == 0, "power-up in start mode: not TUNE, or BAND seen");
         check(n_tag > 0 && n_tag_bad == 0, "power-up: window tags differ from what edge_gen captured");
 
         // ===== TDC decode: all ten states at every count, and every invalid pattern =====
