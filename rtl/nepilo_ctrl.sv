@@ -167,7 +167,7 @@ module nepilo_ctrl #(
     logic inj_req;   // injection wanted
     logic tune_en;   // correlator and accumulator active (TUNE, LOCKED)
     logic rphase;    // entering RESET: sel restarts as from reset
-    logic bs_done;
+    logic bs_done, bs_fail;
     logic lock_ok, alive_s, loss_evt;
 
     sequencer #(.STEADY(STEADY)) u_seq (
@@ -178,6 +178,7 @@ module nepilo_ctrl #(
         .hold     (hold),
         .restart  (restart),
         .bs_done  (bs_done),
+        .bs_fail  (bs_fail),
         .lock_ok  (lock_ok),
         .loss_evt (loss_evt),
         .alive    (alive_s),
@@ -253,7 +254,6 @@ module nepilo_ctrl #(
 
     // ---- band search ----
     logic [4:0] bs_band;
-    logic       bs_fail;
     band_search #(
         .WIN(SEARCH_WIN), .SETTLE(SEARCH_SETTLE), .DAC_WAIT(SEARCH_DAC_WAIT), .CW(13)
     ) u_bs (

@@ -18,7 +18,8 @@
 //   any      -> RESET   restart (CTRL.restart written with 1)
 //   RESET    -> TUNE    start = 1 (start mode: the preset band, acc and TDC fine count)
 //   RESET    -> BAND    start = 0
-//   BAND     -> BAND    loss (the reference was lost, seen on its return): the search restarts
+//   BAND     -> BAND    loss (the reference was lost, seen on its return): the search restarts,
+//                       unless it has failed (cal_fail stays, idle, until a restart)
 //   BAND     -> TUNE    search done with a band (acc = 128 << 12, the band found)
 //   TUNE     -> HOLD    loss, or hold (CTRL.hold = 1)
 //   TUNE     -> LOCKED  lock_ok
@@ -46,6 +47,7 @@ module sequencer #(
     input  wire logic       hold,
     input  wire logic       restart,
     input  wire logic       bs_done,
+    input  wire logic       bs_fail,
     input  wire logic       lock_ok,
     input  wire logic       loss_evt,
     input  wire logic       alive,
@@ -111,7 +113,7 @@ module sequencer #(
     // reset from time 0 of a simulation
     assign mode    = rst_n ? st : M_RESET;
     assign run     = rst_n & (st != M_RESET);
-    assign band_en = rst_n & (st == M_BAND) & ~loss;
+    assign band_en = rst_n & (st == M_BAND) & ~(loss & ~bs_fail);
     assign acc_mid = rst_n & (st == M_BAND);
     assign tune_en = rst_n & ((st == M_TUNE) | (st == M_LOCKED)) & ~loss;
     assign inj_req = rst_n & ~inj_off & ((st == M_RESET) ? start :

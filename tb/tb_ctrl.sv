@@ -710,6 +710,14 @@ module tb_ctrl;
         cycles(2000);
         check(mode == 3'd1 && cal_fail === 1'b1 && (mode_mask & 12) == 0,
               "cal_fail: left BAND without a restart");
+        // a lost reference does not restart a failed search: cal_fail stays, idle
+        @(posedge clk);
+        #1 clk_run = 0;
+        #(20 * TCLK);
+        clk_run = 1;
+        cycles(20);
+        check(mode == 3'd1 && cal_fail === 1'b1 && u.u_bs.st == 3'd4,   // S_FAIL
+              "cal_fail: a lost reference restarted the failed search");
         reg_write(4'd0, 16'h0009);
         @(posedge clk); #1;
         check(mode == 3'd2 && cal_fail === 1'b0, "restart from BAND (cal_fail) into start mode");

@@ -89,7 +89,9 @@ and the `mode` port give its state. What each mode drives:
                                                  +------+
 ```
 - Transitions are taken at a rising reference edge, in the order: restart; then per mode as
-  drawn. TUNE and LOCKED go to HOLD on a loss or CTRL.hold before anything else.
+  drawn. TUNE and LOCKED go to HOLD on a loss or CTRL.hold before anything else. A loss in
+  BAND starts the search again, unless it has failed (then cal_fail stays until a restart).
+  CTRL.hold does not act in RESET or BAND.
 - "Reference lost" is the lock detector's: the div_clk domain saw no reference edge for three
   div_clk periods. The reference domain sees it in the first cycles after the reference returns
   (it cannot act while its clock is stopped); the loop is frozen from the cycle it is seen, so
@@ -106,7 +108,7 @@ and the `mode` port give its state. What each mode drives:
 - Lock: the flag rises after LOCK_CNT pairs in a row with |e| <= LOCK_WIN (reset values 256 and
   2 TDC counts) and falls at the first pair outside the window, or within 8 reference periods of
   the reference's last edge (the logic's unit bench, RTL with a behavioural div_clk at 92 to
-  108 MHz: at most 5.8 periods).
+  108 MHz, 13 stops, high and low, at several div_clk phases: at most 6.45 periods).
 
 ## Clock domains and crossings
 Two clocks: clk, the 100 MHz reference, for all of the logic but the flip-flops listed below;
