@@ -15,7 +15,11 @@
 // runs. alive falls when REF_TMO (3) samples in a row show none. Each fall of alive toggles
 // lost_t, which clk's domain sees once clk is back (loss_evt, one cycle).
 //
-// locked (the lock flag, a div_clk register) = lock_ok (synchronised) and alive. It falls:
+// locked (the lock flag, a div_clk register) = lock_ok (synchronised) and alive, and not stale.
+// stale is set when alive falls and cleared once the synchronised lock_ok is seen low: while the
+// reference is stopped, clk's domain is frozen with its lock_ok, and when the reference returns
+// alive rises before clk's domain has seen the loss (HOLD, which clears lock_ok), so without
+// stale the flag would rise again for two div_clk periods in HOLD. It falls:
 //   - 2 to 3 div_clk periods after lock_ok falls (a pair outside the window);
 //   - when the reference stops: after its last rising edge t0 the changed ref_g reaches the
 //     second synchroniser stage at the second div_clk edge after t0 (the third if the first
@@ -122,6 +126,7 @@ module lock_detect #(
     logic          lk1, lk2;
     logic [MW-1:0] miss, miss_next;
     logic          alive_next;
+    logic          stale;       // lk2 still holds the lock_ok of before a loss
 
     assign miss_next  = (rg2 != rg3) ? '0 : ((miss == TMO) ? TMO : miss + 1'b1);
     assign alive_next = (miss_next < TMO);
@@ -136,6 +141,7 @@ module lock_detect #(
             miss    <= '0;
             alive_r <= 1'b1;
             lost_t  <= 1'b0;
+            stale   <= 1'b0;
             locked  <= 1'b0;
         end else begin
             rg1     <= ref_g;
@@ -146,7 +152,9 @@ module lock_detect #(
             miss    <= miss_next;
             alive_r <= alive_next;
             if (alive_r && !alive_next) lost_t <= ~lost_t;
-            locked  <= lk2 & alive_next;
+            if (alive_r && !alive_next) stale <= 1'b1;
+            else if (!lk2)              stale <= 1'b0;
+            locked  <= lk2 & alive_next & ~stale;
         end
     end
 endmodule

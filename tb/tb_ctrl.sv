@@ -362,6 +362,9 @@ module tb_ctrl;
     // falling edge) for 30 periods; the lock flag must fall within 8 periods of its last edge;
     // then HOLD on its return for STEADY periods (acc kept), back to TUNE, then LOCKED.
     real worst_fall = 0.0;
+    // from the reference's return until LOCKED again, the lock flag must not rise
+    bit watch_ret = 1'b0, flag_early = 1'b0;
+    always @(posedge locked) if (watch_ret && mode != 3'd3) flag_early = 1'b1;
     task automatic ref_stop(input bit high, input real fdiv, input int shift_ps, input string name);
         int n, n_hold;
         time t_last, t_fall;
@@ -398,6 +401,8 @@ module tb_ctrl;
         #(5 * TCLK);
         cnt_p = 30;                            // e = -8 from the first windows after the return
         #(30 * TCLK - ($time - t_last));
+        flag_early = 1'b0;
+        watch_ret = 1'b1;
         clk_run = 1;
         wait_mode(3'd4, 6, n);
         check(mode == 3'd4, $sformatf("ref stop %s: no HOLD on the reference's return (%0d)", name, n));
@@ -413,7 +418,9 @@ module tb_ctrl;
         check(mode == 3'd2 && n_hold >= STEADY && n_hold <= STEADY + 4,
               $sformatf("ref stop %s: HOLD for %0d periods, then mode %0d", name, n_hold, mode));
         wait_mode(3'd3, 100, n);
+        watch_ret = 1'b0;
         check(mode == 3'd3, $sformatf("ref stop %s: not LOCKED again", name));
+        check(!flag_early, $sformatf("ref stop %s: lock flag high after the return before LOCKED", name));
     endtask
 
     // ---- standalone sigma-delta ----
