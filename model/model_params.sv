@@ -1,0 +1,159 @@
+// model_params: the model's parameter file, "key = value" lines in SI units.
+//
+// Format: one "key = value" a line; '#' starts a comment (to the end of the line); blank lines
+// are ignored. Every key below is required once; an unknown key, a missing one, a repeated one,
+// a line that is not "key = value" or a value that is not a plain decimal number (sign, digits,
+// one point, exponent) stops the run with the file, the line and the reason.
+//
+// Keys (the block whose figure gives each; the model's equations are in nepilo_model.sv):
+//   f_lo_hz.K f_mid_hz.K f_hi_hz.K  K = 0..31: band K's frequency at vtune_lo_v, at the middle
+//                                   of the DAC's range and at vtune_hi_v (tuning sweep)
+//   vtune_lo_v vtune_hi_v           DAC output at code 0 and 255 (dac_r2r8)
+//   dac_tau_s                       DAC filter time constant (dac_r2r8)
+//   tdc_lsb_s tdc_offset_s          GRO step and count offset: a window of width w adds
+//                                   (w - offset)/lsb counts (gro_tdc's fit)
+//   det_offset_s                    P window - F window at equal periods (edge_gen)
+//   inj_strength                    share of the phase error one injection removes, 0..1
+//                                   (osc_core's injection sweep: slope at the lock point)
+//   inj_pull_hz                     frequency pull while injection is on (0 if not measured)
+//   t_inj_s                         injection instant after the rising reference edge (inj_pulse)
+//   inj_lead_s                      time from the injection instant to the output's zero
+//                                   crossing at the lock point (osc_core's injection sweep)
+//   win_aperture_s                  edge_gen's synchroniser aperture: the reference edge is
+//                                   taken by the first falling clk1.6 edge this long after it
+package model_params;
+    function automatic bit is_digit(byte c);
+        return c >= "0" && c <= "9";
+    endfunction
+
+    // A plain decimal number: [+-] digits [. digits] [(e|E) [+-] digits], at least one digit
+    // before the exponent.
+    function automatic bit is_number(string s);
+        int i, n, nd;
+        n = s.len();
+        i = 0;
+        nd = 0;
+        if (n == 0) return 0;
+        if (s[i] == "+" || s[i] == "-") i++;
+        while (i < n && is_digit(s[i])) begin i++; nd++; end
+        if (i < n && s[i] == ".") begin
+            i++;
+            while (i < n && is_digit(s[i])) begin i++; nd++; end
+        end
+        if (nd == 0) return 0;
+        if (i < n && (s[i] == "e" || s[i] == "E")) begin
+            int ne;
+            ne = 0;
+            i++;
+            if (i < n && (s[i] == "+" || s[i] == "-")) i++;
+            while (i < n && is_digit(s[i])) begin i++; ne++; end
+            if (ne == 0) return 0;
+        end
+        return i == n;
+    endfunction
+
+    function automatic bit is_space(byte c);
+        return c == " " || c == "\t" || c == "\r" || c == "\n";
+    endfunction
+
+    function automatic string trim(string s);
+        int a, b;
+        a = 0;
+        b = s.len() - 1;
+        while (a <= b && is_space(s[a])) a++;
+        while (b >= a && is_space(s[b])) b--;
+        if (a > b) return "";
+        return s.substr(a, b);
+    endfunction
+
+    function automatic bit is_key(string s);
+        if (s.len() == 0) return 0;
+        for (int i = 0; i < s.len(); i++)
+            if (!(is_digit(s[i]) || (s[i] >= "a" && s[i] <= "z") || (s[i] >= "A" && s[i] <= "Z")
+                  || s[i] == "_" || s[i] == ".")) return 0;
+        return 1;
+    endfunction
+
+    function automatic void required(ref bit req[string]);
+        string names[$] = '{"vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s",
+                            "det_offset_s", "inj_strength", "inj_pull_hz", "t_inj_s",
+                            "inj_lead_s", "win_aperture_s"};
+        foreach (names[i]) req[names[i]] = 1;
+        for (int k = 0; k < 32; k++) begin
+            req[$sformatf("f_lo_hz.%0d", k)] = 1;
+            req[$sformatf("f_mid_hz.%0d", k)] = 1;
+            req[$sformatf("f_hi_hz.%0d", k)] = 1;
+        end
+    endfunction
+
+    // Read path into p; on any error return a non-empty message.
+    function automatic string load(string path, ref real p[string]);
+        int fd, ln, eq, hash;
+        string line, key, val;
+        bit req[string];
+        int nmiss;
+        string miss;
+        required(req);
+        fd = $fopen(path, "r");
+        if (fd == 0) return $sformatf("can't open the parameter file '%s'", path);
+        ln = 0;
+        while (!$feof(fd)) begin
+            line = "";
+            if ($fgets(line, fd) == 0) break;
+            ln++;
+            hash = -1;
+            for (int i = 0; i < line.len(); i++) if (line[i] == "#") begin hash = i; break; end
+            if (hash == 0) line = "";
+            else if (hash > 0) line = line.substr(0, hash - 1);
+            line = trim(line);
+            if (line.len() == 0) continue;
+            eq = -1;
+            for (int i = 0; i < line.len(); i++) if (line[i] == "=") begin eq = i; break; end
+            if (eq <= 0 || eq == line.len() - 1) begin
+                $fclose(fd);
+                return $sformatf("%s line %0d: not 'key = value': '%s'", path, ln, line);
+            end
+            key = trim(line.substr(0, eq - 1));
+            val = trim(line.substr(eq + 1, line.len() - 1));
+            if (!is_key(key)) begin
+                $fclose(fd);
+                return $sformatf("%s line %0d: '%s' is not a key", path, ln, key);
+            end
+            if (!req.exists(key)) begin
+                $fclose(fd);
+                return $sformatf("%s line %0d: unknown key '%s'", path, ln, key);
+            end
+            if (p.exists(key)) begin
+                $fclose(fd);
+                return $sformatf("%s line %0d: key '%s' given twice", path, ln, key);
+            end
+            if (!is_number(val)) begin
+                $fclose(fd);
+                return $sformatf("%s line %0d: the value of '%s' is not a number: '%s'", path, ln, key, val);
+            end
+            p[key] = val.atoreal();
+        end
+        $fclose(fd);
+        nmiss = 0;
+        miss = "";
+        foreach (req[k]) if (!p.exists(k)) begin
+            if (nmiss < 5) miss = {miss, (nmiss > 0) ? ", " : "", k};
+            nmiss++;
+        end
+        if (nmiss > 0)
+            return $sformatf("%s: %0d required key(s) missing: %s%s", path, nmiss, miss,
+                             (nmiss > 5) ? ", ..." : "");
+        // ranges
+        if (!(p["vtune_hi_v"] > p["vtune_lo_v"])) return $sformatf("%s: vtune_hi_v must exceed vtune_lo_v", path);
+        if (!(p["dac_tau_s"] > 0.0)) return $sformatf("%s: dac_tau_s must be positive", path);
+        if (!(p["tdc_lsb_s"] > 0.0)) return $sformatf("%s: tdc_lsb_s must be positive", path);
+        if (!(p["inj_strength"] >= 0.0 && p["inj_strength"] <= 1.0))
+            return $sformatf("%s: inj_strength must be within 0..1", path);
+        if (!(p["t_inj_s"] > 0.0 && p["t_inj_s"] < 5e-9)) return $sformatf("%s: t_inj_s must be within 0..5 ns", path);
+        if (!(p["win_aperture_s"] >= 0.0 && p["win_aperture_s"] < 1e-9))
+            return $sformatf("%s: win_aperture_s must be within 0..1 ns", path);
+        foreach (req[kk]) if (kk.substr(0, 1) == "f_" && !(p[kk] > 0.0))
+            return $sformatf("%s: %s must be positive", path, kk);
+        return "";
+    endfunction
+endpackage

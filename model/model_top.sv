@@ -1,0 +1,590 @@
+`timescale 1fs/1fs
+// model_top: the bench of the real-number model. nepilo_ctrl (rtl/, as it is) closes its loops
+// around nepilo_model; nepilo_checks holds the assertions. Built by Verilator (--binary
+// --timing), run as
+//     nepilo_model +params=FILE +case=NAME [+trace=FILE] [case plusargs]
+// and prints "name = number" lines (the figures) and "nepilo_model: ..." lines (what it did).
+// A parameter file that can't be read, an assertion that fails, or a run that can't reach the
+// state its case needs exits non-zero.
+//
+// Bring-up (every case): the model's oscillator is held (nepilo_model's hold_req) while reset
+// is released and the case's registers are written; CTRL is written last with restart set,
+// and the oscillator starts at the first rising reference edge after which the logic has left
+// RESET ("edge 0" below, as the edge of a transistor run's reset release).
+//
+// Cases and their plusargs (times in us unless named _ns or _ps):
+//   coldstart  band search from PRESET_BAND = +start_band (default 31) with start = 0, then
+//              tuning, to the lock flag (at most +max_us, default 600); then +hold_us (50) more.
+//              Prints coldstart_us (edge 0 to the lock flag), model_band, model_dac and
+//              model_dac_frac (the mean DAC code over the last locked stretch: its integer part
+//              and its fraction; the last +avg_us, default 50, of it), model_acc (that mean x
+//              4096), lock_point_ps (the output's
+//              first rising crossing after the reference edge, mean of the last 20 edges),
+//              lock_half (0: the injection holds the rising zero crossing, 1: the falling one),
+//              and each band-search step (search_NN_band, search_NN_us).
+//   lockloss   coldstart, then the reference stops after +hold_us; prints lockloss_cycles =
+//              (lock flag falling - the reference's last rising edge) / 10 ns. With
+//              +back_edges=N the reference comes back N periods after its last edge: prints
+//              hold_seen (HOLD entered after the return), relock_us (return to the lock flag).
+//   step       start mode from +band, +dac, +frac (acc[11:0]), +fine, +gain (8); the reference
+//              edges from edge +step_edge (5) on come later by +step_ps (31.25); +edges (33)
+//              edges in all from edge 0. Prints edge_NNN_t_ns (from edge 0), edge_NNN_phase_ps
+//              (the output's first rising crossing after the edge, unwrapped by whole output
+//              periods against the last edge, as the transistor bench measures it),
+//              model_settle_ns and model_shift_ps (the specification's settling: from the step,
+//              half a reference period before the first stepped edge, until the phase error
+//              stays within 10 % of the step, interpolated between edges; the output's settled
+//              shift: the mean of the last 5 edges less the last edge before the step, plus the
+//              step).
+//   relock     coldstart, then LOCK_WIN = +lock_win (1) and a reference phase step of +step_ps
+//              (100) after +hold_us; prints lock_fell (1 when the flag fell), tune_seen,
+//              relock_us (step to the lock flag again).
+//   regs       every rw register written with two patterns and read back during the band
+//              search (then restored); to lock; STATUS, BAND and DAC read against the outputs;
+//              CTRL.hold (HOLD, then back to TUNE and lock), CTRL.inj_off (injection off, then
+//              on), CTRL.restart reading 0. Prints reg_checks and reg_errors.
+//   calfail    band search with start = 0 for +max_us (default 200); prints cal_fail,
+//              tune_seen, locked_seen, inj_seen, final_band, final_mode.
+// Every case also prints inj_outside_p (post-injection windows whose span missed their
+// injection), injections, windows and model_t_us (model time at the end).
+// +trace=FILE writes a CSV (time_us, mode, band, dac, dac_mean, locked): every 100 ns and at
+// every change of mode, band or the lock flag.
+module model_top;
+    localparam real TREF = 10e-9;
+    localparam real T0   = 312.5e-12;
+
+    wire        clk, div_clk;
+    wire [3:0]  tdc_q;
+    wire [4:0]  tdc_p;
+    logic       rst_n = 1'b0;
+    logic       reg_en = 1'b0, reg_we = 1'b0;
+    logic [3:0] reg_addr = 4'd0;
+    logic [15:0] reg_wdata = 16'd0;
+    wire [15:0] reg_rdata;
+    wire [4:0]  band;
+    wire [7:0]  dac;
+    wire        sel, inj_en, locked, cal_fail;
+    wire [2:0]  mode;
+    logic       start_cfg = 1'b0;
+
+    nepilo_ctrl u_ctrl (
+        .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p),
+        .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+        .reg_rdata(reg_rdata), .band(band), .dac(dac), .sel(sel), .inj_en(inj_en),
+        .locked(locked), .cal_fail(cal_fail), .mode(mode));
+
+    nepilo_model u_m (
+        .clk(clk), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p),
+        .band(band), .dac(dac), .sel(sel), .inj_en(inj_en));
+
+    nepilo_checks u_chk (
+        .clk(clk), .rst_n(rst_n), .mode(mode), .band(band), .dac(dac),
+        .acc(u_ctrl.acc), .sd_y(u_ctrl.sd_y), .fine(u_ctrl.fine), .fine_ok(u_ctrl.fine_ok),
+        .start_bit(start_cfg));
+
+    localparam logic [2:0] M_RESET = 3'd0, M_BAND = 3'd1, M_TUNE = 3'd2, M_LOCKED = 3'd3, M_HOLD = 3'd4;
+    localparam int A_CTRL = 0, A_PBAND = 1, A_PDAC = 2, A_PFRAC = 3, A_PFINE = 4, A_GAIN = 5,
+                   A_LWIN = 6, A_LCNT = 7, A_STATUS = 8, A_BAND = 9, A_DAC = 10;
+
+    // ---- helpers ----
+    function automatic real now();
+        return $realtime * 1e-15;
+    endfunction
+
+    function automatic void say(string name, real value);
+        $display("%s = %0.9g", name, value);
+    endfunction
+
+    function automatic void sayi(string name, int value);
+        $display("%s = %0d", name, value);
+    endfunction
+
+    task automatic fail(string why);
+        $display("nepilo_model: %s", why);
+        $fatal(1, "nepilo_model: the case could not run to its end");
+    endtask
+
+    function automatic int argi(string name, int dflt);
+        int v;
+        if ($value$plusargs({name, "=%d"}, v)) return v;
+        return dflt;
+    endfunction
+
+    function automatic real argr(string name, real dflt);
+        string s;
+        if ($value$plusargs({name, "=%s"}, s)) begin
+            if (!model_params::is_number(s)) $fatal(1, "nepilo_model: +%s=%s is not a number", name, s);
+            return s.atoreal();
+        end
+        return dflt;
+    endfunction
+
+    task automatic wait_s(real dt);
+        #(dt * 1e15);
+    endtask
+
+    // register port: written at a rising clk edge, set up at the falling edge before it
+    task automatic reg_write(int addr, int data);
+        @(negedge clk);
+        reg_en = 1'b1; reg_we = 1'b1; reg_addr = 4'(addr); reg_wdata = 16'(data);
+        @(posedge clk);
+        #1000;
+        reg_en = 1'b0; reg_we = 1'b0;
+        if (addr == A_CTRL) start_cfg = data[0];
+    endtask
+
+    task automatic reg_read(int addr, output int data);
+        @(negedge clk);
+        reg_en = 1'b1; reg_we = 1'b0; reg_addr = 4'(addr);
+        #1000;
+        data = int'(reg_rdata);
+        reg_en = 1'b0;
+    endtask
+
+    // ---- recorders ----
+    real t_edge0 = -1.0;
+    int  k_edge0 = -1;
+    real t_lock_rise = -1.0, t_lock_fall = -1.0;
+    int  n_lock_rise = 0, n_lock_fall = 0;
+    bit  tune_seen = 0, hold_seen = 0, locked_seen = 0, inj_seen = 0;
+    real search_t [$];
+    int  search_b [$];
+    real dac_sum = 0.0;
+    longint dac_n = 0;
+    int  trace_fd = 0;
+    real tr_sum = 0.0;
+    int  tr_n = 0;
+
+    always @(posedge locked) if (t_edge0 >= 0) begin
+        t_lock_rise = now(); n_lock_rise++; locked_seen = 1;
+    end
+    always @(negedge locked) if (t_edge0 >= 0) begin
+        t_lock_fall = now(); n_lock_fall++;
+    end
+    always @(mode) if (t_edge0 >= 0) begin
+        if (mode == M_TUNE) tune_seen = 1;
+        if (mode == M_HOLD) hold_seen = 1;
+    end
+    always @(posedge inj_en) if (t_edge0 >= 0) inj_seen = 1;
+    always @(band) if (t_edge0 >= 0 && mode == M_BAND) begin
+        search_t.push_back(now() - t_edge0);
+        search_b.push_back(int'(band));
+    end
+    // the mean DAC code over the last avg_n reference periods of the locked stretch that runs
+    // now (restarted when lock is lost)
+    int  avg_n = 5000;
+    int  dac_q [$];
+    always @(posedge clk) begin
+        if (t_edge0 >= 0 && locked && mode == M_LOCKED) begin
+            dac_sum += real'(dac); dac_n++;
+            dac_q.push_back(int'(dac));
+            if (dac_q.size() > avg_n) begin
+                dac_sum -= real'(dac_q.pop_front());
+                dac_n--;
+            end
+        end else begin
+            dac_sum = 0.0; dac_n = 0;
+            dac_q.delete();
+        end
+        tr_sum += real'(dac); tr_n++;
+    end
+
+    task automatic trace_line();
+        if (trace_fd != 0)
+            $fwrite(trace_fd, "%.4f,%0d,%0d,%0d,%.3f,%0d\n", (now() - t_edge0) * 1e6, mode, band, dac,
+                    tr_n > 0 ? tr_sum / tr_n : real'(dac), locked);
+        tr_sum = 0.0; tr_n = 0;
+    endtask
+    always @(mode or band or locked) if (t_edge0 >= 0) trace_line();
+    initial begin
+        wait (t_edge0 >= 0);
+        forever begin
+            #100000000;   // 100 ns
+            trace_line();
+        end
+    end
+
+    // ---- bring-up ----
+    // Reset released after a rising edge; the registers (addr, data) written in order; CTRL
+    // written with restart; the oscillator starts when the logic has left RESET.
+    task automatic bring_up(int ctrl, int addrs[$], int datas[$]);
+        u_m.hold_req = 1'b1;
+        u_m.go = 1'b1;
+        @(posedge clk);
+        @(posedge clk);
+        #1000000;                    // 1 ns after the edge
+        rst_n = 1'b1;
+        foreach (addrs[i]) reg_write(addrs[i], datas[i]);
+        reg_write(A_CTRL, ctrl | 8);   // restart
+        start_cfg = ctrl[0];
+        forever begin
+            @(posedge clk);
+            #500;
+            if (mode != M_RESET) break;
+        end
+        t_edge0 = u_m.last_rise;
+        k_edge0 = u_m.k_ref - 1;
+        u_m.hold_req = 1'b0;          // the model starts at its look-up 1 ps after the edge
+        $display("nepilo_model: oscillator started at %.3f ns, mode %0d, band %0d, DAC %0d",
+                 now() * 1e9, mode, band, dac);
+    endtask
+
+    // Wait (model time) until cond holds or timeout; polled every 10 ns.
+    task automatic wait_lock(real t_max, output bit ok);
+        ok = 0;
+        while (now() - t_edge0 < t_max) begin
+            if (locked) begin ok = 1; break; end
+            wait_s(10e-9);
+        end
+    endtask
+
+    task automatic lock_figures(real hold_s);
+        real m, ph, sum;
+        int n, n0;
+        wait_s(hold_s);
+        if (!(locked && mode == M_LOCKED) || dac_n == 0)
+            fail("the lock was lost in the stretch after the lock flag rose");
+        m = dac_sum / real'(dac_n);
+        sayi("model_band", int'(band));
+        sayi("model_dac", int'($floor(m)));
+        say("model_dac_frac", m - $floor(m));
+        sayi("model_acc", int'($floor(m * 4096.0 + 0.5)));
+        say("model_dac_avg_us", real'(dac_n) * TREF * 1e6);
+        say("model_locked_us", (now() - t_lock_rise) * 1e6);
+        n = u_m.edge_ph.size();
+        n0 = (n > 20) ? n - 20 : 0;
+        sum = 0.0;
+        for (int i = n0; i < n; i++) sum += u_m.edge_ph[i];
+        ph = sum / real'(n - n0);
+        say("lock_point_ps", ph * 1e12);
+        sayi("lock_half", u_m.lock_half);
+        // the windows' mean difference in time over the same stretch (the loop drives the
+        // mean of the TDC's counts P - F to zero; in time it may settle off zero)
+        begin
+            real sp, sf;
+            int np;
+            np = (u_m.wp_q.size() < u_m.wf_q.size()) ? u_m.wp_q.size() : u_m.wf_q.size();
+            if (np > avg_n / 2) np = avg_n / 2;
+            sp = 0.0; sf = 0.0;
+            for (int i = 0; i < np; i++) begin
+                sp += u_m.wp_q[u_m.wp_q.size() - 1 - i];
+                sf += u_m.wf_q[u_m.wf_q.size() - 1 - i];
+            end
+            if (np > 0) say("model_pf_ps", (sp - sf) / real'(np) * 1e12);
+        end
+    endtask
+
+    task automatic search_figures();
+        sayi("search_steps", search_b.size());
+        foreach (search_b[i]) begin
+            sayi($sformatf("search_%02d_band", i), search_b[i]);
+            say($sformatf("search_%02d_us", i), search_t[i] * 1e6);
+        end
+    endtask
+
+    task automatic common_figures();
+        sayi("inj_outside_p", u_m.inj_outside_p);
+        sayi("injections", u_m.n_inj);
+        sayi("windows", u_m.n_windows);
+        say("model_t_us", (now() - t_edge0) * 1e6);
+    endtask
+
+    task automatic cold_bring_up();
+        int a[$], d[$];
+        a.push_back(A_PBAND);
+        d.push_back(argi("start_band", 31));
+        bring_up(0, a, d);
+    endtask
+
+    task automatic to_lock(real t_max);
+        bit ok;
+        wait_lock(t_max, ok);
+        if (!ok) begin
+            sayi("cal_fail_seen", int'(cal_fail));
+            search_figures();
+            fail($sformatf("no lock within %.1f us (mode %0d, band %0d, DAC %0d)", t_max * 1e6, mode, band, dac));
+        end
+    endtask
+
+    // ---- the specification's settling (measure.settling in the benches, same definition) ----
+    // on st_t, st_ph (edge times and unwrapped phases); results in st_ok, st_ts, st_shift
+    real st_t[$], st_ph[$];
+    bit  st_ok;
+    real st_ts, st_shift;
+    task automatic settling(input real t_step, input real step, input int n_settled, input int n_before);
+        real fin, lo, hi, ph_before, tol, e0, e1, x;
+        int n, kb, k_last, nb;
+        st_ok = 0; st_ts = 0.0; st_shift = 0.0;
+        n = st_t.size();
+        if (n < n_settled + 2) return;
+        fin = 0.0; lo = 1e9; hi = -1e9;
+        for (int i = n - n_settled; i < n; i++) begin
+            fin += st_ph[i];
+            if (st_ph[i] < lo) lo = st_ph[i];
+            if (st_ph[i] > hi) hi = st_ph[i];
+        end
+        fin = fin / real'(n_settled);
+        tol = 0.1 * (step < 0 ? -step : step);
+        if (hi - lo > tol) return;                    // not settled by the end of the run
+        kb = -1;
+        for (int i = 0; i < n; i++) if (st_t[i] < t_step) kb = i;
+        if (kb < 0) return;
+        nb = (n_before < kb + 1) ? n_before : kb + 1;
+        ph_before = 0.0;
+        for (int i = kb - nb + 1; i <= kb; i++) ph_before += st_ph[i];
+        ph_before = ph_before / real'(nb);
+        st_shift = fin - ph_before;
+        k_last = -1;
+        for (int i = kb + 1; i < n; i++) begin
+            real e;
+            e = st_ph[i] - fin;
+            if (e < 0) e = -e;
+            if (e > tol) k_last = i;
+        end
+        if (k_last < 0) begin st_ok = 1; st_ts = 0.0; return; end
+        if (k_last + 1 >= n) return;
+        e0 = st_ph[k_last] - fin; if (e0 < 0) e0 = -e0;
+        e1 = st_ph[k_last + 1] - fin; if (e1 < 0) e1 = -e1;
+        x = (e0 != e1) ? (e0 - tol) / (e0 - e1) : 1.0;
+        st_ts = st_t[k_last] + x * (st_t[k_last + 1] - st_t[k_last]) - t_step;
+        st_ok = 1;
+    endtask
+
+    // ---- cases ----
+    task automatic case_coldstart();
+        cold_bring_up();
+        to_lock(argr("max_us", 600.0) * 1e-6);
+        say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
+        search_figures();
+        lock_figures(argr("hold_us", 50.0) * 1e-6);
+    endtask
+
+    task automatic case_lockloss();
+        int k_last, back;
+        real t_last, t_back;
+        bit ok;
+        cold_bring_up();
+        to_lock(argr("max_us", 600.0) * 1e-6);
+        say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
+        lock_figures(argr("hold_us", 20.0) * 1e-6);
+        // the next edge is already scheduled; the one after it does not come
+        k_last = u_m.k_ref;
+        back = argi("back_edges", 0);
+        u_m.ref_stop_edge = k_last + 1;
+        if (back > 0) u_m.ref_back_edge = k_last + back;
+        t_last = u_m.ref_time(k_last);
+        hold_seen = 0; tune_seen = 0;
+        n_lock_fall = 0;
+        while (n_lock_fall == 0 && now() < t_last + 2e-6) wait_s(1e-9);
+        if (n_lock_fall == 0) fail("the lock flag did not fall within 2 us of the reference's last edge");
+        say("lockloss_cycles", (t_lock_fall - t_last) / TREF);
+        if (back > 0) begin
+            t_back = u_m.ref_time(k_last + back);
+            n_lock_rise = 0;
+            while (n_lock_rise == 0 && now() < t_back + argr("max_us", 600.0) * 1e-6) wait_s(10e-9);
+            sayi("hold_seen", int'(hold_seen));
+            sayi("tune_seen", int'(tune_seen));
+            if (n_lock_rise == 0) fail("no lock after the reference came back");
+            say("relock_us", (t_lock_rise - t_back) * 1e6);
+        end
+    endtask
+
+    task automatic case_relock();
+        real t_step;
+        int k;
+        cold_bring_up();
+        to_lock(argr("max_us", 600.0) * 1e-6);
+        say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
+        lock_figures(argr("hold_us", 20.0) * 1e-6);
+        reg_write(A_LWIN, argi("lock_win", 1));
+        wait_s(20e-6);
+        if (!locked) fail($sformatf("no lock with LOCK_WIN = %0d", argi("lock_win", 1)));
+        k = u_m.k_ref + 1;
+        u_m.ref_step = argr("step_ps", 100.0) * 1e-12;
+        u_m.ref_step_edge = k;
+        t_step = u_m.ref_time(k);
+        n_lock_fall = 0; n_lock_rise = 0; tune_seen = 0;
+        while (n_lock_fall == 0 && now() < t_step + 2e-6) wait_s(10e-9);
+        sayi("lock_fell", int'(n_lock_fall > 0));
+        while (n_lock_rise == 0 && now() < t_step + argr("max_us", 600.0) * 1e-6) wait_s(10e-9);
+        sayi("tune_seen", int'(tune_seen));
+        if (n_lock_rise > 0) say("relock_us", (t_lock_rise - t_step) * 1e6);
+    endtask
+
+    task automatic case_step();
+        int a[$], d[$];
+        int step_edge, edges, k;
+        real step, t_step, ts, shift, t_now;
+        real rt[$], ph[$];
+        bit ok;
+        a = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN};
+        d = '{argi("band", 16), argi("dac", 128), argi("frac", 0), argi("fine", 0), argi("gain", 8)};
+        u_m.fine0 = argi("fine", 0);
+        step_edge = argi("step_edge", 5);
+        edges = argi("edges", 33);
+        step = argr("step_ps", 31.25) * 1e-12;
+        if (step_edge < 2 || edges < step_edge + 7) fail("+step_edge must be 2 or more and +edges at least step_edge + 7");
+        u_m.log_edges = 1'b1;
+        bring_up(1, a, d);
+        u_m.ref_step = step;
+        u_m.ref_step_edge = k_edge0 + step_edge;
+        // wait for the last edge and the output crossing after it
+        while (u_m.edge_t.size() == 0 || u_m.edge_t[u_m.edge_t.size() - 1] < u_m.ref_time(k_edge0 + edges - 1))
+            wait_s(1e-9);
+        // the edges from edge 0 on (the model logs every edge once the oscillator runs)
+        for (int i = 0; i < u_m.edge_t.size(); i++)
+            if (u_m.edge_t[i] >= t_edge0 - 1e-12 && rt.size() < edges) begin
+                rt.push_back(u_m.edge_t[i]);
+                ph.push_back(u_m.edge_ph[i]);
+            end
+        if (rt.size() != edges) fail($sformatf("%0d edges logged, not %0d", rt.size(), edges));
+        // unwrap by whole output periods against the last edge, as measure.phase_at_ref
+        for (int i = 0; i < edges; i++)
+            ph[i] = ph[i] - T0 * $floor((ph[i] - ph[edges - 1]) / T0 + 0.5);
+        for (int i = 0; i < edges; i++) begin
+            say($sformatf("edge_%03d_t_ns", i), (rt[i] - t_edge0) * 1e9);
+            say($sformatf("edge_%03d_phase_ps", i), ph[i] * 1e12);
+        end
+        t_step = u_m.ref_time(k_edge0 + step_edge) - step - TREF / 2.0;
+        st_t = rt;
+        st_ph = ph;
+        settling(t_step, step, 5, 1);
+        sayi("model_settled", int'(st_ok));
+        if (st_ok) begin
+            say("model_settle_ns", st_ts * 1e9);
+            say("model_shift_ps", (st_shift + step) * 1e12);
+        end
+        sayi("lock_half", u_m.lock_half);
+    endtask
+
+    task automatic check_reg(string what, int got, int want, inout int n, inout int bad);
+        n++;
+        if (got != want) begin
+            bad++;
+            $display("nepilo_model: register check failed: %s read %0d, expected %0d", what, got, want);
+        end
+    endtask
+
+    task automatic case_regs();
+        int n, bad, v, orig;
+        int addrs[$] = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_LWIN, A_LCNT};
+        int masks[$] = '{'h1F, 'hFF, 'hFFF, 'hFF, 'hF, 'hFF, 'hFFFF};
+        int pats[$]  = '{'h5555, 'h2AAA};
+        bit ok;
+        n = 0; bad = 0;
+        cold_bring_up();
+        foreach (addrs[i]) begin
+            reg_read(addrs[i], orig);
+            foreach (pats[j]) begin
+                int w;
+                w = pats[j] & masks[i];
+                if (addrs[i] == A_PFINE) w = w % 160;
+                reg_write(addrs[i], w);
+                reg_read(addrs[i], v);
+                check_reg($sformatf("register %0d", addrs[i]), v, w, n, bad);
+            end
+            reg_write(addrs[i], orig);
+            reg_read(addrs[i], v);
+            check_reg($sformatf("register %0d restored", addrs[i]), v, orig, n, bad);
+        end
+        to_lock(argr("max_us", 600.0) * 1e-6);
+        // read-only registers against the outputs, in the same cycle
+        @(negedge clk);
+        reg_en = 1'b1; reg_we = 1'b0; reg_addr = 4'(A_STATUS); #1000;
+        check_reg("STATUS", int'(reg_rdata[4:0]), int'({cal_fail, locked, mode}), n, bad);
+        reg_addr = 4'(A_BAND); #1000;
+        check_reg("BAND", int'(reg_rdata[4:0]), int'(band), n, bad);
+        reg_addr = 4'(A_DAC); #1000;
+        check_reg("DAC", int'(reg_rdata[7:0]), int'(dac), n, bad);
+        reg_en = 1'b0;
+        // CTRL.hold: HOLD, then back to TUNE and lock when cleared
+        hold_seen = 0; tune_seen = 0;
+        reg_write(A_CTRL, 4);
+        repeat (4) @(posedge clk);
+        #500;
+        check_reg("mode with CTRL.hold", int'(mode), int'(M_HOLD), n, bad);
+        reg_read(A_CTRL, v);
+        check_reg("CTRL with hold", v & 15, 4, n, bad);
+        reg_write(A_CTRL, 0);
+        repeat (4) @(posedge clk);
+        #500;
+        check_reg("mode after hold cleared (TUNE)", int'(mode == M_TUNE || mode == M_LOCKED), 1, n, bad);
+        wait_lock(now() - t_edge0 + 200e-6, ok);
+        check_reg("lock after hold", int'(ok), 1, n, bad);
+        // CTRL.inj_off
+        reg_write(A_CTRL, 2);
+        repeat (2) @(posedge clk);
+        #500;
+        check_reg("inj_en with CTRL.inj_off", int'(inj_en), 0, n, bad);
+        reg_write(A_CTRL, 0);
+        repeat (2) @(posedge clk);
+        #500;
+        check_reg("inj_en after inj_off cleared", int'(inj_en), 1, n, bad);
+        // restart reads 0 (the write of restart itself is the bring-up's)
+        reg_read(A_CTRL, v);
+        check_reg("CTRL.restart reads 0", (v >> 3) & 1, 0, n, bad);
+        sayi("reg_checks", n);
+        sayi("reg_errors", bad);
+    endtask
+
+    task automatic case_calfail();
+        real t_max;
+        cold_bring_up();
+        t_max = argr("max_us", 200.0) * 1e-6;
+        tune_seen = 0; locked_seen = 0; inj_seen = 0;
+        while (now() - t_edge0 < t_max) wait_s(100e-9);
+        sayi("cal_fail", int'(cal_fail));
+        sayi("tune_seen", int'(tune_seen));
+        sayi("locked_seen", int'(locked_seen));
+        sayi("inj_seen", int'(inj_seen));
+        sayi("final_band", int'(band));
+        sayi("final_mode", int'(mode));
+        search_figures();
+    endtask
+
+    // ---- main ----
+    initial begin
+        string pfile, cname, tfile, err;
+        real p[string];
+        if (!$value$plusargs("params=%s", pfile)) $fatal(1, "nepilo_model: no +params=FILE");
+        if (!$value$plusargs("case=%s", cname)) $fatal(1, "nepilo_model: no +case=NAME");
+        err = model_params::load(pfile, p);
+        if (err != "") $fatal(1, "nepilo_model: %s", err);
+        for (int k = 0; k < 32; k++) begin
+            u_m.f_lo[k]  = p[$sformatf("f_lo_hz.%0d", k)];
+            u_m.f_mid[k] = p[$sformatf("f_mid_hz.%0d", k)];
+            u_m.f_hi[k]  = p[$sformatf("f_hi_hz.%0d", k)];
+        end
+        u_m.vtune_lo     = p["vtune_lo_v"];
+        u_m.vtune_hi     = p["vtune_hi_v"];
+        u_m.dac_tau      = p["dac_tau_s"];
+        u_m.tdc_lsb      = p["tdc_lsb_s"];
+        u_m.tdc_offset   = p["tdc_offset_s"];
+        u_m.det_offset   = p["det_offset_s"];
+        u_m.inj_strength = p["inj_strength"];
+        u_m.inj_pull     = p["inj_pull_hz"];
+        u_m.t_inj        = p["t_inj_s"];
+        u_m.inj_lead     = p["inj_lead_s"];
+        u_m.win_aperture = p["win_aperture_s"];
+        u_m.th0          = argr("phase0", 0.0);
+        avg_n            = int'(argr("avg_us", 50.0) * 1e-6 / TREF);
+        u_m.t_first      = argr("t_first_ns", 2.0) * 1e-9;
+        if ($value$plusargs("trace=%s", tfile)) begin
+            trace_fd = $fopen(tfile, "w");
+            if (trace_fd == 0) $fatal(1, "nepilo_model: can't write the trace '%s'", tfile);
+            $fwrite(trace_fd, "time_us,mode,band,dac,dac_mean,locked\n");
+        end
+        $display("nepilo_model: case %s, parameters %s", cname, pfile);
+        if (cname == "coldstart")     case_coldstart();
+        else if (cname == "lockloss") case_lockloss();
+        else if (cname == "relock")   case_relock();
+        else if (cname == "step")     case_step();
+        else if (cname == "regs")     case_regs();
+        else if (cname == "calfail")  case_calfail();
+        else $fatal(1, "nepilo_model: unknown case '%s'", cname);
+        common_figures();
+        if (trace_fd != 0) $fclose(trace_fd);
+        $display("nepilo_model: done");
+        $finish;
+    end
+endmodule
