@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl test pytest unit signoff blocks loop detector plots results clean
+.PHONY: help build rtl model logic test pytest unit signoff blocks loop detector plots results clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
@@ -11,11 +11,13 @@ help:
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
 	@echo "make blocks    every block's deck and the tuning curves at CORNER"
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
+	@echo "make model     build the real-number model around the logic (Verilator, build/model/)"
+	@echo "make logic     the logic's self-checking bench: its cases run the model (tests/cases/model_tt.params)"
 	@echo "make plots     the datasheet's plots (docs/*.png) from the last 'make loop' (or RUN=folder)"
 	@echo "make results   the README's table and the datasheet's figures from the last 'make signoff'"
 	@echo "make clean     remove build/"
 
-build: rtl
+build: rtl model
 
 # The logic: lint, synthesis with no latch, the unit bench and the co-simulation wrapper.
 rtl:
@@ -24,6 +26,13 @@ rtl:
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang rtl/*.sv; synth -top nepilo_ctrl; select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$_SR_*; stat"
 	iverilog -g2012 -Wall -Wno-timescale -s tb_ctrl -o $(BUILD)/rtl/tb_ctrl.vvp tb/tb_ctrl.sv rtl/*.sv
 	iverilog -g2012 -s nepilo_cosim -o $(BUILD)/rtl/nepilo_cosim.vvp benches/cosim/nepilo_cosim.sv rtl/*.sv
+
+# The real-number model (model/) around the logic, built by Verilator.
+model:
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "benches"); import model_run; print(model_run.build())'
+
+logic:
+	$(PYTHON) benches/logic_bench.py
 
 unit: rtl
 	vvp -n $(BUILD)/rtl/tb_ctrl.vvp

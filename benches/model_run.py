@@ -32,7 +32,9 @@ CASE_FIGURES = {
     "relock": ["lock_fell", "tune_seen"],
     "regs": ["reg_checks", "reg_errors"],
     "calfail": ["cal_fail", "tune_seen", "locked_seen", "inj_seen", "final_band", "final_mode"],
+    "measure": ["meas_settled"],
 }
+NO_MODEL = ("measure",)   # cases that run no model time, so print none of ALWAYS
 
 
 class ModelError(RuntimeError):
@@ -135,7 +137,8 @@ def run(binary, params, case, run_dir, **plusargs):
         raise ModelError(f"the model's case {case} exited with {proc.returncode}: "
                          + "; ".join(why[-4:] or log.splitlines()[-4:]))
     figs = figures(proc.stdout)
-    missing = [f for f in CASE_FIGURES.get(case, []) + ALWAYS if f not in figs]
+    expected = CASE_FIGURES.get(case, []) + ([] if case in NO_MODEL else ALWAYS)
+    missing = [f for f in expected if f not in figs]
     if missing:
         raise ModelError(f"the model's case {case} printed no {', '.join(missing)}")
     return figs

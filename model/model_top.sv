@@ -14,7 +14,7 @@
 //
 // Cases and their plusargs (times in us unless named _ns or _ps):
 //   coldstart  band search from PRESET_BAND = +start_band (default 31) with start = 0, then
-//              tuning, to the lock flag (at most +max_us, default 600); then +hold_us (50) more.
+//              tuning, to the lock flag (at most +max_us, default 600); then +hold_us (300) more.
 //              Prints coldstart_us (edge 0 to the lock flag), model_band, model_dac and
 //              model_dac_frac (the mean DAC code over the last locked stretch: its integer part
 //              and its fraction; the last +avg_us, default 50, of it), model_acc (that mean x
@@ -45,6 +45,7 @@
 //              on), CTRL.restart reading 0. Prints reg_checks and reg_errors.
 //   calfail    band search with start = 0 for +max_us (default 200); prints cal_fail,
 //              tune_seen, locked_seen, inj_seen, final_band, final_mode.
+//   measure    the settling measurement alone on a known signal (case_measure below).
 // Every case also prints inj_outside_p (post-injection windows whose span missed their
 // injection), injections, windows and model_t_us (model time at the end).
 // +trace=FILE writes a CSV (time_us, mode, band, dac, dac_mean, locked): every 100 ns and at
@@ -356,7 +357,7 @@ module model_top;
         to_lock(argr("max_us", 600.0) * 1e-6);
         say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
         search_figures();
-        lock_figures(argr("hold_us", 50.0) * 1e-6);
+        lock_figures(argr("hold_us", 300.0) * 1e-6);
     endtask
 
     task automatic case_lockloss();
@@ -527,6 +528,26 @@ module model_top;
         sayi("reg_errors", bad);
     endtask
 
+    // The settling measurement on a known signal (no model run): edges every 10 ns, the step at
+    // t = 45 ns (before edge 5), phase 0 before it and +sig_step_ps * (1 - sig_ratio^(k-4)) from
+    // edge 5 on (k the edge index), 33 edges. Prints meas_settled, meas_settle_ns, meas_shift_ps.
+    task automatic case_measure();
+        real step, a;
+        step = argr("sig_step_ps", 31.25) * 1e-12;
+        a = argr("sig_ratio", 0.5);
+        st_t.delete(); st_ph.delete();
+        for (int k = 0; k < 33; k++) begin
+            st_t.push_back(2e-9 + real'(k) * TREF);
+            st_ph.push_back(k < 5 ? 0.0 : step * (1.0 - a ** real'(k - 4)));
+        end
+        settling(2e-9 + 5.0 * TREF - TREF / 2.0, step, 5, 1);
+        sayi("meas_settled", int'(st_ok));
+        if (st_ok) begin
+            say("meas_settle_ns", st_ts * 1e9);
+            say("meas_shift_ps", st_shift * 1e12);
+        end
+    endtask
+
     task automatic case_calfail();
         real t_max;
         cold_bring_up();
@@ -581,6 +602,7 @@ module model_top;
         else if (cname == "step")     case_step();
         else if (cname == "regs")     case_regs();
         else if (cname == "calfail")  case_calfail();
+        else if (cname == "measure")  begin case_measure(); $finish; end
         else $fatal(1, "nepilo_model: unknown case '%s'", cname);
         common_figures();
         if (trace_fd != 0) $fclose(trace_fd);

@@ -1,0 +1,123 @@
+"""Nepilo's logic bench (signoff bench "logic", no corners): the logic of rtl/ closes its loops
+around the real-number model (model/), built here from source with Verilator, with the typical
+parameters of tests/cases/model_tt.params. Each case checks its own expectations; a case
+whose expectations fail, or whose model run fails (a failed assertion, a state it could not
+reach), is a miss: it is listed, and `failures` counts its failed checks (all of its checks when
+its run failed). Prints `failures = N` and `cases = M` and exits 0 when every case ran; non-zero only when the bench could not run (no
+Verilator, a build that fails, no parameter file).
+Run folder: $SIGNOFF_DIR under signoff, else build/logic/.
+"""
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model_run  # noqa: E402
+
+ROOT = model_run.ROOT
+RUN = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
+PARAMS = ROOT / "tests/cases/model_tt.params"
+F0 = 3.2e9
+
+
+def brackets(p, band):
+    lo, hi = sorted((p[f"f_lo_hz.{band}"], p[f"f_hi_hz.{band}"]))
+    return lo <= F0 <= hi
+
+
+def scaled(p, factor):
+    """Every band's frequencies times factor (all too slow below 1, all too fast above)."""
+    return {k: (v * factor if k.startswith("f_") else v) for k, v in p.items()}
+
+
+def near(x, want, tol):
+    return abs(x - want) <= tol
+
+
+def cases(p):
+    """(name, case, params, plusargs, expectations: [(text, check(figs, earlier))])."""
+    cold = [("lock within the specification's 500 us", lambda f, e: f["coldstart_us"] <= 500),
+            ("the band found brackets 3.2 GHz", lambda f, e: brackets(p, int(f["model_band"]))),
+            ("the search moved from the start band", lambda f, e: f["search_steps"] >= 1),
+            ("every post-injection window held its injection", lambda f, e: f["inj_outside_p"] == 0)]
+    fail = [("cal_fail set", lambda f, e: f["cal_fail"] == 1),
+            ("never TUNE", lambda f, e: f["tune_seen"] == 0),
+            ("never locked", lambda f, e: f["locked_seen"] == 0),
+            ("injection never on", lambda f, e: f["inj_seen"] == 0)]
+    return [
+        ("coldstart_band31", "coldstart", p, {"start_band": 31}, cold),
+        ("coldstart_band0", "coldstart", p, {"start_band": 0}, cold),
+        ("phase_step", "step", p, "from coldstart_band31", [
+            ("settled after the step", lambda f, e: f["model_settled"] == 1),
+            ("settled within 100 ns", lambda f, e: f["model_settle_ns"] <= 100),
+            ("the output follows the 31.25 ps step within 10 %",
+             lambda f, e: near(f["model_shift_ps"], 31.25, 3.125))]),
+        ("lost_reference", "lockloss", p, {"back_edges": 200}, [
+            ("lock flag falls within 8 reference periods", lambda f, e: f["lockloss_cycles"] <= 8),
+            ("HOLD when the reference comes back", lambda f, e: f["hold_seen"] == 1),
+            ("TUNE after HOLD", lambda f, e: f["tune_seen"] == 1),
+            ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500)]),
+        ("loss_of_lock_relock", "relock", p, {"lock_win": 1, "step_ps": 50}, [
+            ("the flag falls when the error leaves the window", lambda f, e: f["lock_fell"] == 1),
+            ("back to TUNE", lambda f, e: f["tune_seen"] == 1),
+            ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500)]),
+        ("registers", "regs", p, {}, [
+            ("every register check", lambda f, e: f["reg_errors"] == 0),
+            ("every rw register, read-only register and control bit checked",
+             lambda f, e: f["reg_checks"] >= 30)]),
+        ("calfail_all_slow", "calfail", scaled(p, 0.85), {}, fail),
+        ("calfail_all_fast", "calfail", scaled(p, 1.15), {}, fail),
+    ]
+
+
+def main():
+    if not PARAMS.is_file():
+        raise SystemExit(f"logic_bench: no parameter file {PARAMS}")
+    p = model_run.read_params(PARAMS)
+    try:
+        binary = model_run.build(RUN / "model")
+    except model_run.ModelError as e:
+        raise SystemExit(f"logic_bench: {e}")
+    misses, failures, done, earlier = [], 0, 0, {}
+    for name, case, params, plusargs, expect in cases(p):
+        if isinstance(plusargs, str):          # presets from an earlier case's settled codes
+            src = earlier.get(plusargs.split()[-1])
+            if src is None:
+                misses.append(f"{name}: no presets (the case it starts from failed)")
+                print(f"case {name}: MISS (no presets)", flush=True)
+                failures += len(expect)
+                done += 1
+                continue
+            plusargs = {"band": int(src["model_band"]), "dac": int(src["model_dac"]),
+                        "frac": int(round(src["model_dac_frac"] * 4096)) % 4096}
+        done += 1
+        try:
+            figs = model_run.run(binary, params, case, RUN / name, **plusargs)
+        except model_run.ModelError as e:
+            misses.append(f"{name}: {e}")
+            print(f"case {name}: MISS ({e})", flush=True)
+            failures += len(expect)
+            continue
+        earlier[name] = figs
+        bad = []
+        for text, check in expect:
+            try:
+                ok = check(figs, earlier)
+            except KeyError as e:
+                ok, text = False, f"{text} (no figure {e})"
+            if not ok:
+                bad.append(text)
+        shown = {k: v for k, v in figs.items() if not k.startswith(("edge_", "search_"))}
+        print(f"case {name}: " + ("ok" if not bad else "MISS: " + "; ".join(bad)) + "  ["
+              + ", ".join(f"{k} {v:g}" for k, v in shown.items()) + "]", flush=True)
+        if bad:
+            misses.append(f"{name}: " + "; ".join(bad))
+            failures += len(bad)
+    for m in misses:
+        print(f"miss: {m}")
+    print(f"failures = {failures}")
+    print(f"cases = {done}")
+
+
+if __name__ == "__main__":
+    main()

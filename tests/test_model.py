@@ -1,0 +1,153 @@
+"""Tests of the real-number model (model/) through benches/model_run.py: its parameter file
+reader on good and bad files, its settling measurement on a known signal, and the model's
+injection and lock equations on a short run. The model is built once, in build/test_model/."""
+import math
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import model_run as mr  # noqa: E402
+
+CASE = pathlib.Path(__file__).resolve().parent / "cases/model_tt.params"
+
+
+@pytest.fixture(scope="module")
+def binary():
+    return mr.build(mr.ROOT / "build/test_model")
+
+
+@pytest.fixture(scope="module")
+def params():
+    return mr.read_params(CASE)
+
+
+def run_text(binary, tmp_path, text, case="measure"):
+    """Run the model on a parameter file with this text; (exit code, output)."""
+    import subprocess
+    f = tmp_path / "p.params"
+    f.write_text(text)
+    proc = subprocess.run([str(binary), f"+params={f}", f"+case={case}"], capture_output=True,
+                          text=True, cwd=tmp_path)
+    return proc.returncode, proc.stdout + proc.stderr
+
+
+# ---- the parameter file ------------------------------------------------------------------
+def test_good_file_is_read(binary, tmp_path):
+    rc, out = run_text(binary, tmp_path, CASE.read_text())
+    assert rc == 0, out
+    assert "meas_settled = 1" in out
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda t: t.replace("tdc_lsb_s = 50.0192e-12\n", ""), "missing: tdc_lsb_s"),
+    (lambda t: t.replace("f_mid_hz.17 =", "# f_mid_hz.17 ="), "missing: f_mid_hz.17"),
+    (lambda t: t + "tdc_lsb_z = 5e-11\n", "unknown key 'tdc_lsb_z'"),
+    (lambda t: t + "inj_pull_hz = 0\n", "key 'inj_pull_hz' given twice"),
+    (lambda t: t.replace("dac_tau_s = 8.186814e-07", "dac_tau_s = 8.18e-07s"), "not a number"),
+    (lambda t: t.replace("dac_tau_s = 8.186814e-07", "dac_tau_s = fast"), "not a number"),
+    (lambda t: t.replace("dac_tau_s = 8.186814e-07", "dac_tau_s ="), "not 'key = value'"),
+    (lambda t: t.replace("dac_tau_s = 8.186814e-07", "dac_tau_s 8.186814e-07"), "not 'key = value'"),
+    (lambda t: t.replace("inj_strength = 0.9", "inj_strength = 1.5"), "inj_strength must be within"),
+    (lambda t: "", "missing"),
+])
+def test_bad_file_fails_with_its_reason(binary, tmp_path, edit, words):
+    rc, out = run_text(binary, tmp_path, edit(CASE.read_text()))
+    assert rc != 0
+    assert words in out
+
+
+def test_missing_file_fails(binary, tmp_path):
+    import subprocess
+    proc = subprocess.run([str(binary), f"+params={tmp_path / 'none.params'}", "+case=measure"],
+                          capture_output=True, text=True)
+    assert proc.returncode != 0 and "can't open" in proc.stdout + proc.stderr
+
+
+def test_python_reader_refuses_garbled_lines(tmp_path):
+    f = tmp_path / "p.params"
+    for text in ("a = 1\na = 2\n", "a 1\n", "a = x\n", "= 1\n"):
+        f.write_text(text)
+        with pytest.raises(mr.ModelError):
+            mr.read_params(f)
+    f.write_text("# c\na = 1.5e-3  # c\n\nb=2\n")
+    assert mr.read_params(f) == {"a": 1.5e-3, "b": 2.0}
+    with pytest.raises(mr.ModelError):
+        mr.format_params({"a": "1"})
+
+
+# ---- the settling measurement, against measure.settling and by hand ------------------------
+def signal(step, ratio):
+    ref = [2e-9 + k * 10e-9 for k in range(33)]
+    ph = [0.0 if k < 5 else step * (1 - ratio ** (k - 4)) for k in range(33)]
+    return ref, ph
+
+
+@pytest.mark.parametrize("step_ps, ratio", [(31.25, 0.5), (31.25, 0.25), (-31.25, 0.5), (62.5, 0.5)])
+def test_settling_on_a_known_signal(binary, params, tmp_path, step_ps, ratio):
+    figs = mr.run(binary, params, "measure", tmp_path, sig_step_ps=step_ps, sig_ratio=ratio)
+    ref, ph = signal(step_ps * 1e-12, ratio)
+    t_step = 2e-9 + 45e-9
+    ts, shift = measure.settling(ref, ph, t_step, step_ps * 1e-12, n_before=1)
+    assert figs["meas_settled"] == 1
+    assert figs["meas_settle_ns"] == pytest.approx(ts * 1e9, abs=1e-6)
+    assert figs["meas_shift_ps"] == pytest.approx(shift * 1e12, abs=1e-6)
+    # by hand: error |step| ratio^(k-4) falls through 10 % between the edges that bracket it
+    n = math.log(0.1) / math.log(ratio)                 # edges after edge 4, as a real number
+    k = 4 + math.floor(n)                               # last edge outside
+    e0, e1 = ratio ** (k - 4), ratio ** (k - 3)
+    t_hand = ref[k] + (e0 - 0.1) / (e0 - e1) * 10e-9 - t_step
+    assert figs["meas_settle_ns"] == pytest.approx(t_hand * 1e9, rel=1e-6)
+    assert figs["meas_shift_ps"] == pytest.approx(step_ps, rel=1e-6)   # sign and size
+
+
+# ---- the model's equations on a short run --------------------------------------------------
+def test_injection_cuts_the_phase_error_by_its_strength(binary, params, tmp_path):
+    """Start mode at band 14, DAC 168 (about 3.2 GHz); after a 31.25 ps step at edge 15 the phase
+    error at the reference edges falls by 1 - inj_strength each period, and the output follows
+    the step."""
+    out = {}
+    for s in (0.9, 0.5):
+        p = dict(params, inj_strength=s)
+        figs = mr.run(binary, p, "step", tmp_path / f"s{s}", band=14, dac=168, step_edge=15, edges=45)
+        ph = [figs[f"edge_{k:03d}_phase_ps"] for k in range(45)]
+        fin = sum(ph[-5:]) / 5
+        err = [ph[k] - fin for k in range(15, 19)]
+        ratios = [err[i + 1] / err[i] for i in range(3) if abs(err[i]) > 1.0]
+        assert ratios, err
+        for r in ratios:
+            assert r == pytest.approx(1 - s, abs=0.02)
+        assert figs["model_shift_ps"] == pytest.approx(31.25, abs=0.5)
+        out[s] = figs["model_settle_ns"]
+    assert out[0.5] > out[0.9]
+
+
+def code_for(p, band, f):
+    """The DAC code (a real number) at which band's parabola gives f."""
+    lo, hi = p["vtune_lo_v"], p["vtune_hi_v"]
+    h = (hi - lo) / 2
+    a = p[f"f_mid_hz.{band}"]
+    b = (p[f"f_hi_hz.{band}"] - p[f"f_lo_hz.{band}"]) / (2 * h)
+    c = (p[f"f_hi_hz.{band}"] - 2 * a + p[f"f_lo_hz.{band}"]) / (2 * h * h)
+    u = (-b + math.sqrt(b * b - 4 * c * (a - f))) / (2 * c)
+    return (u + h) / (hi - lo) * 255
+
+
+def test_lock_point_follows_the_injection_instant(binary, params, tmp_path):
+    """Locked at 3.2 GHz, the output's rising crossing after the reference edge is t_inj +
+    inj_lead less whole half periods (the lock points repeat every half output period): moving
+    t_inj by 100 ps moves it by 100 ps modulo T0/2."""
+    pts = []
+    code = code_for(params, 14, 3.2e9)
+    dac, frac = int(code), int((code - int(code)) * 4096)
+    for t_inj in (1.93278e-9, 2.03278e-9):
+        p = dict(params, t_inj_s=t_inj)
+        figs = mr.run(binary, p, "step", tmp_path / f"t{t_inj:.3e}", band=14, dac=dac, frac=frac,
+                      step_edge=20, edges=27)
+        pts.append(figs["edge_019_phase_ps"])
+        half = measure.T0 / 2 * 1e12
+        want = ((t_inj + p["inj_lead_s"]) * 1e12) % half
+        assert figs["edge_019_phase_ps"] % half == pytest.approx(want, abs=0.5)
+    assert (pts[1] - pts[0]) % (measure.T0 * 1e12 / 2) == pytest.approx(100.0 % 156.25, abs=0.5)
