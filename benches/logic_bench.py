@@ -56,6 +56,7 @@ def cases(p):
             ("lock flag falls within 8 reference periods", lambda f, e: f["lockloss_cycles"] <= 8),
             ("HOLD when the reference comes back", lambda f, e: f["hold_seen"] == 1),
             ("TUNE after HOLD", lambda f, e: f["tune_seen"] == 1),
+            ("the lock flag stays low in HOLD", lambda f, e: f["flag_in_hold"] == 0),
             ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500)]),
         ("loss_of_lock_relock", "relock", p, {"lock_win": 1, "step_ps": 50}, [
             ("the flag falls when the error leaves the window", lambda f, e: f["lock_fell"] == 1),

@@ -25,7 +25,8 @@
 //   lockloss   coldstart, then the reference stops after +hold_us; prints lockloss_cycles =
 //              (lock flag falling - the reference's last rising edge) / 10 ns. With
 //              +back_edges=N the reference comes back N periods after its last edge: prints
-//              hold_seen (HOLD entered after the return), relock_us (return to the lock flag).
+//              hold_seen and tune_seen (HOLD, TUNE entered after the return), flag_in_hold (the
+//              lock flag was seen high in HOLD), relock_us (the return to LOCKED with the flag).
 //   step       start mode from +band, +dac, +frac (acc[11:0]), +fine, +gain (8); the reference
 //              edges from edge +step_edge (5) on come later by +step_ps (31.25); +edges (33)
 //              edges in all from edge 0. Prints edge_NNN_t_ns (from edge 0), edge_NNN_phase_ps
@@ -39,8 +40,9 @@
 //   relock     coldstart, then LOCK_WIN = +lock_win (1) and a reference phase step of +step_ps
 //              (100) after +hold_us; prints lock_fell (1 when the flag fell), tune_seen,
 //              relock_us (step to the lock flag again).
-//   regs       every rw register written with two patterns and read back during the band
-//              search (then restored); to lock; STATUS, BAND and DAC read against the outputs;
+//   regs       every rw register (0..7 and the logic's SEARCH_TOL, 12) written with two
+//              patterns and read back during the band search (then restored); to lock;
+//              SEARCH_CNT (11) near 1024; STATUS, BAND and DAC read against the outputs;
 //              CTRL.hold (HOLD, then back to TUNE and lock), CTRL.inj_off (injection off, then
 //              on), CTRL.restart reading 0. Prints reg_checks and reg_errors.
 //   calfail    band search with start = 0 for +max_us (default 200); prints cal_fail,
@@ -167,6 +169,9 @@ module model_top;
         if (mode == M_HOLD) hold_seen = 1;
     end
     always @(posedge inj_en) if (t_edge0 >= 0) inj_seen = 1;
+    // the lock flag high while the logic is in HOLD (it must stay low until LOCKED again)
+    bit  watch_hold = 0, flag_in_hold = 0;
+    always @(posedge div_clk) if (watch_hold && locked && mode == M_HOLD) flag_in_hold = 1;
     always @(band) if (t_edge0 >= 0 && mode == M_BAND) begin
         search_t.push_back(now() - t_edge0);
         search_b.push_back(int'(band));
@@ -381,11 +386,15 @@ module model_top;
         say("lockloss_cycles", (t_lock_fall - t_last) / TREF);
         if (back > 0) begin
             t_back = u_m.ref_time(k_last + back);
-            n_lock_rise = 0;
-            while (n_lock_rise == 0 && now() < t_back + argr("max_us", 600.0) * 1e-6) wait_s(10e-9);
+            flag_in_hold = 0;
+            watch_hold = 1;
+            while (!(mode == M_LOCKED && locked) && now() < t_back + argr("max_us", 600.0) * 1e-6)
+                wait_s(10e-9);
+            watch_hold = 0;
             sayi("hold_seen", int'(hold_seen));
             sayi("tune_seen", int'(tune_seen));
-            if (n_lock_rise == 0) fail("no lock after the reference came back");
+            sayi("flag_in_hold", int'(flag_in_hold));
+            if (!(mode == M_LOCKED && locked)) fail("no lock after the reference came back");
             say("relock_us", (t_lock_rise - t_back) * 1e6);
         end
     endtask
@@ -468,8 +477,8 @@ module model_top;
 
     task automatic case_regs();
         int n, bad, v, orig;
-        int addrs[$] = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_LWIN, A_LCNT};
-        int masks[$] = '{'h1F, 'hFF, 'hFFF, 'hFF, 'hF, 'hFF, 'hFFFF};
+        int addrs[$] = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_LWIN, A_LCNT, 12};
+        int masks[$] = '{'h1F, 'hFF, 'hFFF, 'hFF, 'hF, 'hFF, 'hFFFF, 'hF};
         int pats[$]  = '{'h5555, 'h2AAA};
         bit ok;
         n = 0; bad = 0;
@@ -489,14 +498,20 @@ module model_top;
             check_reg($sformatf("register %0d restored", addrs[i]), v, orig, n, bad);
         end
         to_lock(argr("max_us", 600.0) * 1e-6);
-        // read-only registers against the outputs, in the same cycle
+        // SEARCH_CNT: the band search's count at the band it took, about the window (1024 on
+        // frequency) within its tolerance
+        reg_read(11, v);
+        check_reg("SEARCH_CNT within 1024 +- 16", int'(v >= 1008 && v <= 1040), 1, n, bad);
+        // read-only registers against the outputs, in the same cycle (STATUS.locked comes
+        // through a synchroniser: a few cycles after the flag)
+        repeat (8) @(posedge clk);
         @(negedge clk);
         reg_en = 1'b1; reg_we = 1'b0; reg_addr = 4'(A_STATUS); #1000;
         check_reg("STATUS", int'(reg_rdata[4:0]), int'({cal_fail, locked, mode}), n, bad);
         reg_addr = 4'(A_BAND); #1000;
         check_reg("BAND", int'(reg_rdata[4:0]), int'(band), n, bad);
         reg_addr = 4'(A_DAC); #1000;
-        check_reg("DAC", int'(reg_rdata[7:0]), int'(dac), n, bad);
+        check_reg("DAC (acc[19:12])", int'(reg_rdata[7:0]), int'(u_ctrl.acc[19:12]), n, bad);
         reg_en = 1'b0;
         // CTRL.hold: HOLD, then back to TUNE and lock when cleared
         hold_seen = 0; tune_seen = 0;
