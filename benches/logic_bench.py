@@ -58,7 +58,7 @@ def cases(p):
             ("TUNE after HOLD", lambda f, e: f["tune_seen"] == 1),
             ("the lock flag stays low in HOLD", lambda f, e: f["flag_in_hold"] == 0),
             ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500)]),
-        ("loss_of_lock_relock", "relock", p, {"lock_win": 1, "step_ps": 50}, [
+        ("loss_of_lock_relock", "relock", p, {"lock_win": 0}, [
             ("the flag falls when the error leaves the window", lambda f, e: f["lock_fell"] == 1),
             ("back to TUNE", lambda f, e: f["tune_seen"] == 1),
             ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500)]),

@@ -1,3 +1,4 @@
+`timescale 1fs/1fs
 // model_params: the model's parameter file, "key = value" lines in SI units.
 //
 // Format: one "key = value" a line; '#' starts a comment (to the end of the line); blank lines

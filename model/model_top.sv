@@ -9,8 +9,9 @@
 //
 // Bring-up (every case): the model's oscillator is held (nepilo_model's hold_req) while reset
 // is released and the case's registers are written; CTRL is written last with restart set,
-// and the oscillator starts at the first rising reference edge after which the logic has left
-// RESET ("edge 0" below, as the edge of a transistor run's reset release).
+// and the oscillator starts at the rising reference edge that takes the restart ("edge 0"
+// below: the logic repeats its power-up timing from it, as from a transistor run's reset
+// release), at the band and DAC code the logic shows in RESET.
 //
 // Cases and their plusargs (times in us unless named _ns or _ps):
 //   coldstart  band search from PRESET_BAND = +start_band (default 31) with start = 0, then
@@ -37,9 +38,13 @@
 //              stays within 10 % of the step, interpolated between edges; the output's settled
 //              shift: the mean of the last 5 edges less the last edge before the step, plus the
 //              step).
-//   relock     coldstart, then LOCK_WIN = +lock_win (1) and a reference phase step of +step_ps
-//              (100) after +hold_us; prints lock_fell (1 when the flag fell), tune_seen,
-//              relock_us (step to the lock flag again).
+//   relock     coldstart; after +hold_us (20) LOCK_WIN = +lock_win (0) and a reference phase
+//              step (+step_ps, by default the step that leaves the first injection after it a
+//              phase error of -0.22 output cycle, inside the lock range: an error of more than a
+//              count); LOCK_WIN back to its value once the flag has fallen. Prints
+//              relock_step_ps, lock_fell (1 when the flag fell within 2 us) and lock_fall_ns
+//              (from the step), tune_seen,
+//              relock_us (step to LOCKED with the flag again).
 //   regs       every rw register (0..7 and the logic's SEARCH_TOL, 12) written with two
 //              patterns and read back during the band search (then restored); to lock;
 //              SEARCH_CNT (11) near 1024; STATUS, BAND and DAC read against the outputs;
@@ -123,7 +128,9 @@ module model_top;
     endfunction
 
     task automatic wait_s(real dt);
+        /* verilator lint_off ZERODLY */
         #(dt * 1e15);
+        /* verilator lint_on ZERODLY */
     endtask
 
     // register port: written at a rising clk edge, set up at the falling edge before it
@@ -221,18 +228,22 @@ module model_top;
         #1000000;                    // 1 ns after the edge
         rst_n = 1'b1;
         foreach (addrs[i]) reg_write(addrs[i], datas[i]);
-        reg_write(A_CTRL, ctrl | 8);   // restart
+        // CTRL with restart, taken at edge 0, where the oscillator starts
+        @(negedge clk);
+        reg_en = 1'b1; reg_we = 1'b1; reg_addr = 4'(A_CTRL); reg_wdata = 16'(ctrl | 8);
         start_cfg = ctrl[0];
-        forever begin
-            @(posedge clk);
-            #500;
-            if (mode != M_RESET) break;
-        end
-        t_edge0 = u_m.last_rise;
-        k_edge0 = u_m.k_ref - 1;
-        u_m.hold_req = 1'b0;          // the model starts at its look-up 1 ps after the edge
-        $display("nepilo_model: oscillator started at %.3f ns, mode %0d, band %0d, DAC %0d",
-                 now() * 1e9, mode, band, dac);
+        u_m.start_at_rise = 1'b1;
+        @(posedge clk);
+        #1000;
+        reg_en = 1'b0; reg_we = 1'b0;
+        if (u_m.frozen) fail("the oscillator did not start at the restart's edge");
+        t_edge0 = u_m.t_start;
+        k_edge0 = u_m.k_start;
+        @(posedge clk);
+        #500;
+        if (mode == M_RESET) fail("the logic did not leave RESET one edge after the restart");
+        $display("nepilo_model: oscillator started at %.3f ns (edge 0); mode %0d, band %0d, DAC %0d after edge 1",
+                 t_edge0 * 1e9, mode, band, dac);
     endtask
 
     // Wait (model time) until cond holds or timeout; polled every 10 ns.
@@ -400,25 +411,32 @@ module model_top;
     endtask
 
     task automatic case_relock();
-        real t_step;
-        int k;
+        real t_step, step;
+        int k, win0;
         cold_bring_up();
         to_lock(argr("max_us", 600.0) * 1e-6);
         say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
         lock_figures(argr("hold_us", 20.0) * 1e-6);
-        reg_write(A_LWIN, argi("lock_win", 1));
-        wait_s(20e-6);
-        if (!locked) fail($sformatf("no lock with LOCK_WIN = %0d", argi("lock_win", 1)));
+        reg_read(A_LWIN, win0);
+        reg_write(A_LWIN, argi("lock_win", 0));
+        // the reference steps so that the first injection after it meets a phase error of
+        // -0.22 output cycle (inside the lock range of +-1/4 cycle, the largest correction that
+        // keeps this lock point), unless +step_ps gives the step
+        step = argr("step_ps", (u_m.last_x + 0.22) * T0 * 1e12) * 1e-12;
         k = u_m.k_ref + 1;
-        u_m.ref_step = argr("step_ps", 100.0) * 1e-12;
+        u_m.ref_step = step;
         u_m.ref_step_edge = k;
         t_step = u_m.ref_time(k);
+        say("relock_step_ps", step * 1e12);
         n_lock_fall = 0; n_lock_rise = 0; tune_seen = 0;
         while (n_lock_fall == 0 && now() < t_step + 2e-6) wait_s(10e-9);
         sayi("lock_fell", int'(n_lock_fall > 0));
-        while (n_lock_rise == 0 && now() < t_step + argr("max_us", 600.0) * 1e-6) wait_s(10e-9);
+        if (n_lock_fall > 0) say("lock_fall_ns", (t_lock_fall - t_step) * 1e9);
+        reg_write(A_LWIN, win0);
+        while (!(mode == M_LOCKED && locked) && now() < t_step + argr("max_us", 600.0) * 1e-6)
+            wait_s(10e-9);
         sayi("tune_seen", int'(tune_seen));
-        if (n_lock_rise > 0) say("relock_us", (t_lock_rise - t_step) * 1e6);
+        if (mode == M_LOCKED && locked) say("relock_us", (t_lock_rise - t_step) * 1e6);
     endtask
 
     task automatic case_step();
@@ -433,7 +451,7 @@ module model_top;
         step_edge = argi("step_edge", 5);
         edges = argi("edges", 33);
         step = argr("step_ps", 31.25) * 1e-12;
-        if (step_edge < 2 || edges < step_edge + 7) fail("+step_edge must be 2 or more and +edges at least step_edge + 7");
+        if (step_edge < 3 || edges < step_edge + 7) fail("+step_edge must be 3 or more and +edges at least step_edge + 7");
         u_m.log_edges = 1'b1;
         bring_up(1, a, d);
         u_m.ref_step = step;

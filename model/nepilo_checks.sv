@@ -61,12 +61,16 @@ module nepilo_checks (
                 else $fatal(1, "nepilo_model: assertion failed: mode %0d outside 0..4 at %0t fs", mode, $time);
             a_mode_order: assert (allowed(prev, mode, prev_start))
                 else $fatal(1, "nepilo_model: assertion failed: mode %s -> %s at %0t fs", mname(prev), mname(mode), $time);
+            // band, DAC code and accumulator are checked although their widths bound them: a
+            // wider port or signal in the logic would show here
+            /* verilator lint_off CMPCONST */
             a_band: assert (band <= 5'd31)
                 else $fatal(1, "nepilo_model: assertion failed: band %0d", band);
             a_dac: assert (dac <= 8'd255)
                 else $fatal(1, "nepilo_model: assertion failed: DAC code %0d", dac);
             a_acc: assert (acc <= 20'hFFFFF)
                 else $fatal(1, "nepilo_model: assertion failed: accumulator %0d", acc);
+            /* verilator lint_on CMPCONST */
             a_sdm: assert (sd_y >= -3'sd1 && sd_y <= 3'sd2)
                 else $fatal(1, "nepilo_model: assertion failed: sigma-delta output %0d outside -1..+2 at %0t fs", sd_y, $time);
             a_fine: assert (!fine_ok || fine <= 8'd159)

@@ -82,13 +82,17 @@ module nepilo_model (
     real th0         = 0.0;       // oscillator phase at t = 0 (cycles)
     int  fine0       = 0;         // GRO fine count at t = 0
     bit  go          = 1'b0;
-    // hold_req: the oscillator, the DAC filter and the GRO are held (phase frozen, no
-    // windows, no injection) while the bench sets the logic up through its register port; when
-    // it is cleared the model starts at the next event from th0, fine0 and vtune settled at
-    // the code the logic shows then, as a transistor run starts from its initial conditions
+    // hold_req: the oscillator, the DAC filter and the GRO are held from t = 0 (phase frozen,
+    // no windows, no injection) while the bench sets the logic up through its register port;
+    // start_at_rise: the model starts at the next rising reference edge (the edge at which the
+    // logic takes its restart, its edge 0) from th0, fine0 and vtune settled at the code the
+    // logic shows just after that edge, as a transistor run starts from its initial conditions
     bit  hold_req    = 1'b0;
+    bit  start_at_rise = 1'b0;
     bit  frozen;
+    bit  settle_v    = 1'b0;      // set vtune to its target at the next code look-up
     real t_start     = 0.0;       // when the oscillator started
+    int  k_start     = -1;        // the index of that edge
 
     // ---- state ----
     real t, th, v, vt;            // time, phase, vtune, its target
@@ -125,8 +129,10 @@ module nepilo_model (
     int  w_keep = 2500;
 
     // ---- ring states (s0 s1 s2 s3 s4), index 0..9, architecture page "GRO TDC code" ----
+    /* verilator lint_off ASCRANGE */
     logic [0:4] ring_state [10] = '{5'b11010, 5'b10010, 5'b10110, 5'b10100, 5'b10101,
                                     5'b00101, 5'b01101, 5'b01001, 5'b01011, 5'b01010};
+    /* verilator lint_on ASCRANGE */
     function automatic logic [4:0] pattern(input int index);
         logic [4:0] p;
         for (int i = 0; i < 5; i++) p[i] = ring_state[index][i];   // p[i] = s_i
@@ -265,22 +271,19 @@ module nepilo_model (
                 if (t_w < t_next)  begin t_next = t_w;      which = 6; end
             end
             if (t_next >= INF) $fatal(1, "nepilo_model: nothing left to happen");
+            /* verilator lint_off ZERODLY */
             if (t_next > t) #((t_next - t) * 1e15);
+            /* verilator lint_on ZERODLY */
             advance($realtime * 1e-15);
-            if (frozen && !hold_req) begin   // start the oscillator here
-                frozen = 0;
-                look_up();
-                v = vt;
-                t_start = t;
-                if (log_edges && last_rise >= 0.0 && t - last_rise < 2e-12) begin
-                    edge_t.push_back(last_rise);
-                    edge_ph.push_back(crossing_after() + (t - last_rise));
-                end
-                t_arm = INF;
-                t_inj_ev = INF;
-            end
             case (which)
                 0: begin   // rising reference edge: inj_en and sel as they stand arm this period
+                    if (frozen && start_at_rise) begin   // the oscillator starts at this edge
+                        frozen = 0;
+                        start_at_rise = 0;
+                        settle_v = 1;
+                        t_start = t;
+                        k_start = k_ref;
+                    end
                     arm_sel = sel;
                     arm_inj = inj_en;
                     last_rise = t;
@@ -325,6 +328,10 @@ module nepilo_model (
                 4: begin
                     t_look = INF;
                     look_up();
+                    if (settle_v) begin
+                        v = vt;
+                        settle_v = 0;
+                    end
                 end
                 5: begin   // (6)
                     n_div = n_div + 1;
