@@ -133,7 +133,8 @@ def run(binary, params, case, run_dir, **plusargs):
     log = proc.stdout + proc.stderr
     (run_dir / "model.log").write_text(log)
     if proc.returncode != 0:
-        why = [ln for ln in log.splitlines() if ln.startswith("nepilo_model:") or "%Error" in ln]
+        why = [ln for ln in log.splitlines()
+               if ln.startswith("nepilo_model:") or "%Error" in ln or "%Fatal" in ln]
         raise ModelError(f"the model's case {case} exited with {proc.returncode}: "
                          + "; ".join(why[-4:] or log.splitlines()[-4:]))
     figs = figures(proc.stdout)

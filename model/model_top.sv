@@ -14,16 +14,19 @@
 // release), at the band and DAC code the logic shows in RESET.
 //
 // Cases and their plusargs (times in us unless named _ns or _ps):
-//   coldstart  band search from PRESET_BAND = +start_band (default 31) with start = 0, then
-//              tuning, to the lock flag (at most +max_us, default 600); then +hold_us (300) more.
-//              Prints coldstart_us (edge 0 to the lock flag), model_band, model_dac and
-//              model_dac_frac (the mean DAC code over the last locked stretch: its integer part
-//              and its fraction; the last +avg_us, default 50, of it), model_acc (that mean x
-//              4096), lock_point_ps (the output's
-//              first rising crossing after the reference edge, mean of the last 20 edges),
-//              lock_half (0: the injection holds the rising zero crossing, 1: the falling one),
-//              and each band-search step (search_NN_band, search_NN_us).
-//   lockloss   coldstart, then the reference stops after +hold_us; prints lockloss_cycles =
+//   coldstart  start = 0 with PRESET_BAND = +start_band (default 31): the oscillator starts at
+//              that band, far from the right one (the logic shows it in RESET), then the band
+//              search (the logic's own order of probes) and tuning to the lock flag (at most
+//              +max_us, default 600); then +hold_us (300) more. Prints coldstart_us (edge 0 to
+//              the lock flag), model_band, model_dac and model_dac_frac (the mean DAC code over
+//              the last +avg_us, default 50, of the locked stretch: its integer part and its
+//              fraction), model_acc (that mean x 4096), model_pf_ps (the windows' mean P - F in
+//              time over the same stretch), lock_point_ps (the tank's first rising crossing
+//              after the reference edge, mean of the last 20 edges; a transistor run measures
+//              it at the buffer's output, one buffer delay later), lock_half (0: the injection
+//              holds the rising zero crossing, 1: the falling one), and each band-search step
+//              (search_NN_band, search_NN_us from edge 0).
+//   lockloss   coldstart, then the reference stops after +hold_us (20); prints lockloss_cycles =
 //              (lock flag falling - the reference's last rising edge) / 10 ns. With
 //              +back_edges=N the reference comes back N periods after its last edge: prints
 //              hold_seen and tune_seen (HOLD, TUNE entered after the return), flag_in_hold (the
@@ -43,8 +46,7 @@
 //              phase error of -0.22 output cycle, inside the lock range: an error of more than a
 //              count); LOCK_WIN back to its value once the flag has fallen. Prints
 //              relock_step_ps, lock_fell (1 when the flag fell within 2 us) and lock_fall_ns
-//              (from the step), tune_seen,
-//              relock_us (step to LOCKED with the flag again).
+//              (from the step), tune_seen, relock_us (step to LOCKED with the flag again).
 //   regs       every rw register (0..7 and the logic's SEARCH_TOL, 12) written with two
 //              patterns and read back during the band search (then restored); to lock;
 //              SEARCH_CNT (11) near 1024; STATUS, BAND and DAC read against the outputs;
