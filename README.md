@@ -105,7 +105,15 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 
       make test
 
-`make help` lists the other targets (blocks, detector, plots, results).
+- The logic's self-checking bench (bench `logic`): the logic of rtl/ closes its loops around the
+  real-number model of model/ (built by Verilator) at the typical parameters of
+  tests/cases/model_tt.params: cold start from far bands, a reference phase step, a lost and
+  returning reference, loss of lock and relock, register writes and read-back, and calibration
+  failure with every band too slow or too fast; prints failures and cases (about 30 seconds):
+
+      make logic
+
+`make help` lists the other targets (blocks, detector, model, plots, results).
 
 ## Open items outside the specification's rows
 - The loop bench takes about 30 minutes at one corner on one core, against an aim of 20
@@ -125,9 +133,14 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   code (benches/measure.py).
 - rtl/: the logic; tb/: its unit bench and reset test (benches/reset_bench.py);
   benches/cosim/: its co-simulation wrapper.
+- model/: the real-number model of the analog loop around the logic (nepilo_model.sv, its
+  equations in its header), its parameter file reader, its assertions and its cases
+  (model_top.sv); benches/model_run.py builds and runs it, benches/logic_bench.py is bench
+  `logic`.
 - signoff/: the configuration, the locked limits and the pending list.
 - docs/: architecture, datasheet, plots, design failures (docs/failures/), and the generators
   of the README's table (docs/results.py), the datasheet's figures (docs/datasheet.py) and the
   plots (docs/plots.py).
-- tests/: pytest tests of the measurement code, of the bench's tuning figures and of the README
-  table's generator.
+- tests/: pytest tests of the measurement code, of the bench's tuning figures, of the README
+  table's generator and of the model (its parameter reader, its settling measurement, its
+  injection and lock equations); tests/cases/: the model's typical parameters.
