@@ -14,6 +14,9 @@
 //   tdc_lsb_s tdc_offset_s          GRO step and count offset: a window of width w adds
 //                                   (w - offset)/lsb counts (gro_tdc's fit)
 //   det_offset_s                    P window - F window at equal periods (edge_gen)
+//   win_extra_s                     what edge_gen adds to both windows beyond their three clk1.6
+//                                   cycles (its closing edge is slower than its opening edge):
+//                                   edge_gen's F window width less 1875 ps at 1.6 GHz
 //   inj_strength                    share of the phase error one injection removes, 0..1
 //                                   (osc_core's injection sweep: slope at the lock point)
 //   inj_pull_hz                     frequency pull while injection is on (0 if not measured)
@@ -77,7 +80,7 @@ package model_params;
 
     function automatic void required(ref bit req[string]);
         string names[$] = '{"vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s",
-                            "det_offset_s", "inj_strength", "inj_pull_hz", "t_inj_s",
+                            "det_offset_s", "win_extra_s", "inj_strength", "inj_pull_hz", "t_inj_s",
                             "inj_lead_s", "win_aperture_s"};
         foreach (names[i]) req[names[i]] = 1;
         for (int k = 0; k < 32; k++) begin

@@ -617,6 +617,7 @@ module model_top;
         u_m.tdc_lsb      = p["tdc_lsb_s"];
         u_m.tdc_offset   = p["tdc_offset_s"];
         u_m.det_offset   = p["det_offset_s"];
+        u_m.win_extra    = p["win_extra_s"];
         u_m.inj_strength = p["inj_strength"];
         u_m.inj_pull     = p["inj_pull_hz"];
         u_m.t_inj        = p["t_inj_s"];

@@ -38,8 +38,10 @@
 //      and spans 6 output cycles: [th_open, th_open + 6] if sel was 1 at the reference edge
 //      (post-injection, P: it holds the injection), [th_open + 8, th_open + 14] if sel was 0
 //      (free, F: 4 clk1.6 cycles later). Its width is the time the oscillator takes over that
-//      phase span (the injection's jump included), plus det_offset_s for a P window:
-//        w = t(th_end) - t(th_start) + det_offset_s * sel.
+//      phase span (the injection's jump included), plus what edge_gen adds to both windows
+//      (win_extra_s: its closing edge is slower than its opening edge) and the detector offset
+//      det_offset_s for a P window:
+//        w = t(th_end) - t(th_start) + win_extra_s + det_offset_s * sel.
 //      The divider's and the retiming's delay moves both edges of both windows alike and is
 //      left out; inj_outside_p counts P windows whose phase span did not hold the injection.
 //  (5) GRO TDC (gro_tdc): the ring runs for w - tdc_offset_s in each window and holds its phase
@@ -71,7 +73,7 @@ module nepilo_model (
 
     // ---- parameters (set by the bench before go) ----
     real f_lo [32], f_mid [32], f_hi [32];
-    real vtune_lo, vtune_hi, dac_tau, tdc_lsb, tdc_offset, det_offset;
+    real vtune_lo, vtune_hi, dac_tau, tdc_lsb, tdc_offset, det_offset, win_extra;
     real inj_strength, inj_pull, t_inj, inj_lead, win_aperture;
     // reference schedule and start state (set by the bench before go)
     real t_first     = 2e-9;
@@ -344,7 +346,7 @@ module nepilo_model (
                     end else begin
                         real w, run, n;
                         w_pend = 0; w_open = 0;
-                        w = t - w_t0 + (w_p ? det_offset : 0.0);
+                        w = t - w_t0 + win_extra + (w_p ? det_offset : 0.0);
                         run = r_gro + w - tdc_offset;
                         n = $floor(run / tdc_lsb);
                         r_gro = run - n * tdc_lsb;
