@@ -24,8 +24,9 @@
 //              time over the same stretch), lock_point_ps (the tank's first rising crossing
 //              after the reference edge, mean of the last 20 edges; a transistor run measures
 //              it at the buffer's output, one buffer delay later), lock_half (0: the injection
-//              holds the rising zero crossing, 1: the falling one), and each band-search step
-//              (search_NN_band, search_NN_us from edge 0).
+//              holds the rising zero crossing, 1: the falling one), each band-search step
+//              (search_NN_band, search_NN_us from edge 0) and search_cnt (the logic's SEARCH_CNT
+//              register: div_clk edges over its search window at the band it took).
 //   lockloss   coldstart, then the reference stops after +hold_us (20); prints lockloss_cycles =
 //              (lock flag falling - the reference's last rising edge) / 10 ns. With
 //              +back_edges=N the reference comes back N periods after its last edge: prints
@@ -375,6 +376,11 @@ module model_top;
         to_lock(argr("max_us", 600.0) * 1e-6);
         say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
         search_figures();
+        begin
+            int v;
+            reg_read(11, v);
+            sayi("search_cnt", v);
+        end
         lock_figures(argr("hold_us", 300.0) * 1e-6);
     endtask
 

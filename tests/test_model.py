@@ -151,3 +151,25 @@ def test_lock_point_follows_the_injection_instant(binary, params, tmp_path):
         want = ((t_inj + p["inj_lead_s"]) * 1e12) % half
         assert figs["edge_019_phase_ps"] % half == pytest.approx(want, abs=0.5)
     assert (pts[1] - pts[0]) % (measure.T0 * 1e12 / 2) == pytest.approx(100.0 % 156.25, abs=0.5)
+
+
+def test_divided_output_counts_the_band_frequency(binary, params, tmp_path):
+    """The band search counts div_clk (the model's f/32) over its window of 1024 reference
+    periods at DAC mid code: the count at the band it took is that band's mid frequency / 3.2 GHz
+    x 1024, to within one count; with every band 1 % faster the count moves by about 10."""
+    counts = []
+    for k in (1.0, 1.01):
+        p = {key: (v * k if key.startswith("f_") else v) for key, v in params.items()}
+        figs = mr.run(binary, p, "coldstart", tmp_path / f"k{k}", hold_us=10)
+        band = int(figs["model_band"])
+        # DAC mid code 128: a little above the middle of the range (127.5)
+        lo, hi = p["vtune_lo_v"], p["vtune_hi_v"]
+        h = (hi - lo) / 2
+        u = 128 * (hi - lo) / 255 - h
+        a = p[f"f_mid_hz.{band}"]
+        b = (p[f"f_hi_hz.{band}"] - p[f"f_lo_hz.{band}"]) / (2 * h)
+        c = (p[f"f_hi_hz.{band}"] - 2 * a + p[f"f_lo_hz.{band}"]) / (2 * h * h)
+        f = a + b * u + c * u * u
+        assert figs["search_cnt"] == pytest.approx(f / 3.2e9 * 1024, abs=1.01)
+        counts.append((band, figs["search_cnt"]))
+    assert counts[1][0] > counts[0][0] or counts[1][1] > counts[0][1]
