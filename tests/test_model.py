@@ -173,3 +173,21 @@ def test_divided_output_counts_the_band_frequency(binary, params, tmp_path):
         assert figs["search_cnt"] == pytest.approx(f / 3.2e9 * 1024, abs=1.01)
         counts.append((band, figs["search_cnt"]))
     assert counts[1][0] > counts[0][0] or counts[1][1] > counts[0][1]
+
+
+def test_a_failed_assertion_fails_the_run(params, tmp_path):
+    """A copy of the checks that refuses BAND -> TUNE (as if the logic skipped a mode) makes the
+    cold start exit non-zero with the assertion's message."""
+    src = (mr.ROOT / "model/nepilo_checks.sv").read_text()
+    bad = src.replace("BAND:   return b == TUNE;", "BAND:   return 0;")
+    assert bad != src
+    (tmp_path / "nepilo_checks.sv").write_text(bad)
+    sources = [s for s in mr.MODEL_SOURCES if "checks" not in s]
+    old = mr.MODEL_SOURCES
+    try:
+        mr.MODEL_SOURCES = sources + [str(tmp_path / "nepilo_checks.sv")]
+        binary = mr.build(tmp_path / "build")
+    finally:
+        mr.MODEL_SOURCES = old
+    with pytest.raises(mr.ModelError, match="assertion failed: mode BAND -> TUNE"):
+        mr.run(binary, params, "coldstart", tmp_path / "run")
