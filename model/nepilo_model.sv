@@ -4,10 +4,14 @@
 // cycles (th); the simulator's time unit is 1 fs and $realtime is read back into t at every
 // event. Event driven: the model wakes only at reference edges, the window and injection
 // instants that follow them, div_clk's edges and the logic's code changes (never once an output
-// cycle), so 600 us of model time take a few seconds.
+// cycle): a cold start of 600 us of model time took 0.7 s.
+// Start: held (hold_req) from t = 0 until the rising reference edge at which the bench asks it
+// to start (start_at_rise), then from th0, the GRO at fine0 and vtune settled at the code the
+// logic shows just after that edge.
 //
-// Parameters: a text file of "key = value" lines (model_params.sv, nepilo_model_params); the
-// key that each equation uses is named beside it, with the block whose figure gives it.
+// Parameters: a text file of "key = value" lines (read by the package model_params,
+// model_params.sv); the key that each equation uses is named beside it, with the block whose
+// figure gives it.
 //
 // Equations
 //  (1) Oscillator (osc_core with its loads; tuning sweep of the blocks bench):
