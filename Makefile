@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl test pytest unit reset signoff blocks loop detector plots results clean
+.PHONY: help build rtl model logic test pytest unit reset signoff blocks loop detector plots results clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
@@ -13,11 +13,13 @@ help:
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
 	@echo "make blocks    every block's deck and the tuning curves at CORNER"
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
+	@echo "make model     build the real-number model around the logic (Verilator, build/model/)"
+	@echo "make logic     the logic's self-checking bench: its cases run the model (tests/cases/model_tt.params)"
 	@echo "make plots     the datasheet's plots (docs/*.png) from the last 'make loop' (or RUN=folder)"
 	@echo "make results   the README's table and the datasheet's figures from the last 'make signoff'"
 	@echo "make clean     remove build/"
 
-build: rtl
+build: rtl model
 
 # The logic: lint, synthesis with no latch, the unit and reset benches and the co-simulation
 # wrapper.
@@ -28,6 +30,13 @@ rtl:
 	iverilog -g2012 -Wall -Wno-timescale -s tb_ctrl -o $(BUILD)/rtl/tb_ctrl.vvp tb/tb_ctrl.sv rtl/*.sv
 	iverilog -g2012 -Wall -Wno-timescale -s tb_reset -o $(BUILD)/rtl/tb_reset.vvp tb/tb_reset.sv rtl/*.sv
 	iverilog -g2012 -s nepilo_cosim -o $(BUILD)/rtl/nepilo_cosim.vvp benches/cosim/nepilo_cosim.sv rtl/*.sv
+
+# The real-number model (model/) around the logic, built by Verilator.
+model:
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "benches"); import model_run; print(model_run.build())'
+
+logic:
+	$(PYTHON) benches/logic_bench.py
 
 unit: rtl
 	vvp -n $(BUILD)/rtl/tb_ctrl.vvp
