@@ -27,7 +27,7 @@ ALWAYS = ["inj_outside_p", "injections", "windows", "model_t_us"]
 CASE_FIGURES = {
     "coldstart": ["coldstart_us", "model_band", "model_dac", "model_dac_frac", "model_acc",
                   "lock_point_ps", "lock_half", "search_steps", "search_cnt"],
-    "lockloss": ["coldstart_us", "lockloss_cycles"],
+    "lockloss": ["coldstart_first_us", "lockloss_cycles"],
     "step": ["model_settled", "lock_half"],
     "relock": ["lock_fell", "tune_seen"],
     "regs": ["reg_checks", "reg_errors"],

@@ -17,8 +17,9 @@
 //   coldstart  start = 0 with PRESET_BAND = +start_band (default 31): the oscillator starts at
 //              that band, far from the right one (the logic shows it in RESET), then the band
 //              search (the logic's own order of probes) and tuning to the lock flag (at most
-//              +max_us, default 600); then +hold_us (300) more. Prints coldstart_us (edge 0 to
-//              the lock flag), model_band, model_dac and model_dac_frac (the mean DAC code over
+//              +max_us, default 600); then until the flag has held for +hold_us (300) without a
+//              break. Prints coldstart_us (edge 0 to the rise of the flag that held),
+//              coldstart_first_us (edge 0 to its first rise), lock_rises, model_band, model_dac and model_dac_frac (the mean DAC code over
 //              the last +avg_us, default 50, of the locked stretch: its integer part and its
 //              fraction), model_acc (that mean x 4096), model_pf_ps (the windows' mean P - F in
 //              time over the same stretch), lock_point_ps (the tank's first rising crossing
@@ -258,12 +259,27 @@ module model_top;
         end
     endtask
 
+    // Wait until the lock flag (with mode LOCKED) has stayed high for hold_s without a break,
+    // starting the count again at each rise; at most +steady_max_us (600) of model time.
+    // The lock detector's flag can fall again after its first rise, when the loop leaves a
+    // stall of the GRO's carried quantisation (docs/failures/model-tdc-deadzone.md): the lock
+    // figures and a case's next step are taken from a steady lock, and the figures below say
+    // how often the flag rose (lock_rises) and when it rose for good.
+    task automatic steady_lock(real hold_s);
+        real t_end;
+        t_end = now() + argr("steady_max_us", 600.0) * 1e-6;
+        while (!(locked && mode == M_LOCKED && now() - t_lock_rise >= hold_s) && now() < t_end)
+            wait_s(10e-9);
+        if (!(locked && mode == M_LOCKED && now() - t_lock_rise >= hold_s) || dac_n == 0)
+            fail($sformatf("no steady lock of %.1f us within %.1f us (the flag rose %0d times)",
+                           hold_s * 1e6, argr("steady_max_us", 600.0), n_lock_rise));
+        sayi("lock_rises", n_lock_rise);
+    endtask
+
     task automatic lock_figures(real hold_s);
         real m, ph, sum;
         int n, n0;
-        wait_s(hold_s);
-        if (!(locked && mode == M_LOCKED) || dac_n == 0)
-            fail("the lock was lost in the stretch after the lock flag rose");
+        steady_lock(hold_s);
         m = dac_sum / real'(dac_n);
         sayi("model_band", int'(band));
         sayi("model_dac", int'($floor(m)));
@@ -374,7 +390,7 @@ module model_top;
     task automatic case_coldstart();
         cold_bring_up();
         to_lock(argr("max_us", 600.0) * 1e-6);
-        say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
+        say("coldstart_first_us", (t_lock_rise - t_edge0) * 1e6);
         search_figures();
         begin
             int v;
@@ -382,6 +398,8 @@ module model_top;
             sayi("search_cnt", v);
         end
         lock_figures(argr("hold_us", 300.0) * 1e-6);
+        // the cold start ends where the flag rose for good (the steady stretch's rise)
+        say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
     endtask
 
     task automatic case_lockloss();
@@ -390,7 +408,7 @@ module model_top;
         bit ok;
         cold_bring_up();
         to_lock(argr("max_us", 600.0) * 1e-6);
-        say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
+        say("coldstart_first_us", (t_lock_rise - t_edge0) * 1e6);
         lock_figures(argr("hold_us", 20.0) * 1e-6);
         // the next edge is already scheduled; the one after it does not come
         k_last = u_m.k_ref;
@@ -423,7 +441,7 @@ module model_top;
         int k, win0;
         cold_bring_up();
         to_lock(argr("max_us", 600.0) * 1e-6);
-        say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
+        say("coldstart_first_us", (t_lock_rise - t_edge0) * 1e6);
         lock_figures(argr("hold_us", 20.0) * 1e-6);
         reg_read(A_LWIN, win0);
         reg_write(A_LWIN, argi("lock_win", 0));

@@ -1,10 +1,18 @@
 // lock_detect: lock and loss-of-lock detector of Nepilo.
 //
 // Lock (clk domain): while en (the sequencer's TUNE or LOCKED, the loop running), each pair's
-// error e (e_stb = 1) is in the window when |e| <= win (TDC counts). After each pair lock_ok =
-// (in-window pairs in a row, this one included, >= cnt_lim; cnt_lim = 0 counts as 1): it rises
-// at the pair that completes cnt_lim of them and falls at the first pair outside the window;
-// en = 0 clears the count and lock_ok.
+// error e (e_stb = 1) is in the window when |e| <= win (TDC counts). The pairs are taken in
+// blocks of cnt_lim in-window pairs in a row (cnt_lim = 0 counts as 1); at the pair that ends a
+// block, lock_ok = (|sum of e over the block| <= sum_lim), and the next block starts. A pair
+// outside the window clears lock_ok and the block at once; en = 0 clears them too.
+// Why a sum: one TDC count is about 50 ps, while the loop's own error at 1 MHz off is 3.1 ps a
+// pair, so a window on single pairs (|e| <= 2) is met by a loop still tens of codes from its
+// equilibrium. The accumulator moves by -(sum of e) * 2^gain over a block, so |sum| <= sum_lim
+// says the DAC code moved by at most sum_lim * 2^gain / 4096 codes over the block (8 * 2^8 /
+// 4096 = 0.5 code with the defaults): the tuning loop has settled. The TDC carries its ring
+// phase from window to window, so a block's sum is the true mean error times cnt_lim within
+// about +-2 counts; with the defaults (256 pairs, sum 8) the mean of P - F is within 8 / 256
+// counts, about 1.6 ps (0.5 MHz).
 //
 // Reference watch (div_clk domain): the reference is the logic's clock, so its absence is seen
 // from div_clk, which keeps running. clk advances a 2-bit Gray counter (ref_g) at every rising
@@ -50,6 +58,7 @@ module lock_detect #(
     input  wire logic              e_stb,
     input  wire logic        [7:0] win,
     input  wire logic       [15:0] cnt_lim,
+    input  wire logic       [15:0] sum_lim,
     output logic                   lock_ok,
     output logic                   locked,
     output logic                   locked_s,
@@ -60,29 +69,42 @@ module lock_detect #(
     localparam logic [MW-1:0] TMO = MW'(REF_TMO);
 
     // ===================== clk domain =====================
-    // ---- in-window pairs in a row ----
-    logic [15:0] run_r;
-    logic [8:0]  mag;
-    logic        in_win;
-    logic [16:0] lim;
-    assign mag    = e[8] ? 9'(-e) : 9'(e);
-    assign in_win = (mag <= {1'b0, win});
-    assign lim    = (cnt_lim == 16'd0) ? 17'd1 : {1'b0, cnt_lim};
+    // ---- blocks of in-window pairs, and the sum of e over each ----
+    logic [15:0]        run_r;      // in-window pairs so far in this block
+    logic signed [24:0] sum_r;      // sum of e over them (|e| <= 255, 2^16 pairs)
+    logic signed [24:0] sum_next;
+    logic [24:0]        sum_mag;
+    logic [8:0]         mag;
+    logic               in_win, blk_end;
+    logic [16:0]        lim;
+    assign mag      = e[8] ? 9'(-e) : 9'(e);
+    assign in_win   = (mag <= {1'b0, win});
+    assign lim      = (cnt_lim == 16'd0) ? 17'd1 : {1'b0, cnt_lim};
+    assign sum_next = sum_r + 25'(e);
+    assign sum_mag  = sum_next[24] ? 25'(-sum_next) : 25'(sum_next);
+    assign blk_end  = ({1'b0, run_r} + 17'd1 >= lim);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             run_r   <= 16'd0;
+            sum_r   <= 25'sd0;
             lock_ok <= 1'b0;
         end else if (!en) begin
             run_r   <= 16'd0;
+            sum_r   <= 25'sd0;
             lock_ok <= 1'b0;
         end else if (e_stb) begin
-            if (in_win) begin
-                if (run_r != 16'hFFFF) run_r <= run_r + 16'd1;
-                lock_ok <= ({1'b0, run_r} + 17'd1 >= lim);
-            end else begin
+            if (!in_win) begin
                 run_r   <= 16'd0;
+                sum_r   <= 25'sd0;
                 lock_ok <= 1'b0;
+            end else if (blk_end) begin
+                run_r   <= 16'd0;
+                sum_r   <= 25'sd0;
+                lock_ok <= (sum_mag <= {9'd0, sum_lim});
+            end else begin
+                run_r   <= run_r + 16'd1;
+                sum_r   <= sum_next;
             end
         end
     end

@@ -16,7 +16,7 @@
 // low, even before any flip-flop has seen a reset edge.
 //
 // Parameters: RST_BAND, RST_ACC, RST_FINE, RST_GAIN, RST_START, RST_LOCK_WIN, RST_LOCK_CNT,
-// RST_SEARCH_TOL: the register block's reset values (see regs). SEARCH_WIN, SEARCH_SETTLE,
+// RST_SEARCH_TOL, RST_LOCK_SUM: the register block's reset values (see regs). SEARCH_WIN, SEARCH_SETTLE,
 // SEARCH_DAC_WAIT: band_search's window and waits, in reference periods. STEADY: periods the
 // reference must be steady to leave HOLD. REF_TMO: div_clk periods with no reference edge
 // before the reference counts as lost.
@@ -85,6 +85,7 @@ module nepilo_ctrl #(
     parameter logic [7:0]  RST_LOCK_WIN    = 8'd2,
     parameter logic [15:0] RST_LOCK_CNT    = 16'd256,
     parameter logic [3:0]  RST_SEARCH_TOL  = 4'd2,
+    parameter logic [15:0] RST_LOCK_SUM    = 16'd8,
     parameter int          SEARCH_WIN      = 1024,
     parameter int          SEARCH_SETTLE   = 32,
     parameter int          SEARCH_DAC_WAIT = 512,
@@ -121,6 +122,7 @@ module nepilo_ctrl #(
     logic [7:0]  lock_win;
     logic [15:0] lock_cnt;
     logic [3:0]  search_tol;
+    logic [15:0] lock_sum;
     logic        locked_s;
     logic [12:0] search_cnt;
     logic [19:0] acc;
@@ -128,7 +130,7 @@ module nepilo_ctrl #(
     regs #(
         .RST_BAND(RST_BAND), .RST_ACC(RST_ACC), .RST_FINE(RST_FINE), .RST_GAIN(RST_GAIN),
         .RST_START(RST_START), .RST_LOCK_WIN(RST_LOCK_WIN), .RST_LOCK_CNT(RST_LOCK_CNT),
-        .RST_SEARCH_TOL(RST_SEARCH_TOL)
+        .RST_SEARCH_TOL(RST_SEARCH_TOL), .RST_LOCK_SUM(RST_LOCK_SUM)
     ) u_regs (
         .clk         (clk),
         .rst_n       (rst_n),
@@ -148,6 +150,7 @@ module nepilo_ctrl #(
         .lock_win    (lock_win),
         .lock_cnt    (lock_cnt),
         .search_tol  (search_tol),
+        .lock_sum    (lock_sum),
         .mode        (mode),
         .locked      (locked_s),
         .cal_fail    (cal_fail),
@@ -282,6 +285,7 @@ module nepilo_ctrl #(
         .e_stb    (e_stb),
         .win      (lock_win),
         .cnt_lim  (lock_cnt),
+        .sum_lim  (lock_sum),
         .lock_ok  (lock_ok),
         .locked   (locked),
         .locked_s (locked_s),

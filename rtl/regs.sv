@@ -31,7 +31,9 @@
 //                              search has ended or when it failed
 //   12 SEARCH_TOL  rw  [3:0]   band search: counts by which the fastest band may be slow, or the
 //                              slowest fast, at mid code and still be taken (RST_SEARCH_TOL)
-//   13..15         unused, read 0
+//   13 LOCK_SUM    rw  [15:0]  |sum of e| over each block of LOCK_CNT in-window pairs within
+//                              which the loop counts as settled (RST_LOCK_SUM; lock_detect)
+//   14..15         unused, read 0
 //
 // Every register resets asynchronously to its parameter. The outputs are the constants while
 // rst_n is low (not only once a flip-flop has seen a reset edge), so the presets are known in
@@ -48,7 +50,8 @@ module regs #(
     parameter logic        RST_START      = 1'b0,
     parameter logic [7:0]  RST_LOCK_WIN   = 8'd2,
     parameter logic [15:0] RST_LOCK_CNT   = 16'd256,
-    parameter logic [3:0]  RST_SEARCH_TOL = 4'd2
+    parameter logic [3:0]  RST_SEARCH_TOL = 4'd2,
+    parameter logic [15:0] RST_LOCK_SUM   = 16'd8
 ) (
     input  wire logic        clk,
     input  wire logic        rst_n,
@@ -70,6 +73,7 @@ module regs #(
     output logic      [7:0]  lock_win,
     output logic      [15:0] lock_cnt,
     output logic      [3:0]  search_tol,
+    output logic      [15:0] lock_sum,
     // status in
     input  wire logic [2:0]  mode,
     input  wire logic        locked,
@@ -81,7 +85,7 @@ module regs #(
     localparam logic [3:0] A_CTRL = 4'd0, A_PBAND = 4'd1, A_PDAC = 4'd2, A_PFRAC = 4'd3,
                            A_PFINE = 4'd4, A_GAIN = 4'd5, A_LWIN = 4'd6, A_LCNT = 4'd7,
                            A_STATUS = 4'd8, A_BAND = 4'd9, A_DAC = 4'd10, A_SCNT = 4'd11,
-                           A_STOL = 4'd12;
+                           A_STOL = 4'd12, A_LSUM = 4'd13;
 
     logic        start_r, inj_off_r, hold_r;
     logic [4:0]  pband_r;
@@ -92,6 +96,7 @@ module regs #(
     logic [7:0]  lwin_r;
     logic [15:0] lcnt_r;
     logic [3:0]  stol_r;
+    logic [15:0] lsum_r;
 
     logic wr;
     assign wr = reg_en & reg_we;
@@ -109,6 +114,7 @@ module regs #(
             lwin_r    <= RST_LOCK_WIN;
             lcnt_r    <= RST_LOCK_CNT;
             stol_r    <= RST_SEARCH_TOL;
+            lsum_r    <= RST_LOCK_SUM;
         end else if (wr) begin
             case (reg_addr)
                 A_CTRL: begin
@@ -124,6 +130,7 @@ module regs #(
                 A_LWIN:  lwin_r  <= reg_wdata[7:0];
                 A_LCNT:  lcnt_r  <= reg_wdata;
                 A_STOL:  stol_r  <= reg_wdata[3:0];
+                A_LSUM:  lsum_r  <= reg_wdata;
                 default: ;
             endcase
         end
@@ -145,6 +152,7 @@ module regs #(
     assign lock_win    = rst_n ? lwin_r : RST_LOCK_WIN;
     assign lock_cnt    = rst_n ? lcnt_r : RST_LOCK_CNT;
     assign search_tol  = rst_n ? stol_r : RST_SEARCH_TOL;
+    assign lock_sum    = rst_n ? lsum_r : RST_LOCK_SUM;
 
     always_comb begin
         case (reg_addr)
@@ -161,6 +169,7 @@ module regs #(
             A_DAC:    reg_rdata = {8'd0, dac_code};
             A_SCNT:   reg_rdata = {3'd0, search_cnt};
             A_STOL:   reg_rdata = {12'd0, search_tol};
+            A_LSUM:   reg_rdata = lock_sum;
             default:  reg_rdata = 16'd0;
         endcase
     end

@@ -31,7 +31,8 @@
 // the ends, inside and outside SEARCH_TOL), every band too slow and every band too fast
 // (cal_fail, BAND, injection off), injection off, dac 128 and acc at mid code while searching,
 // the search's length, SEARCH_CNT.
-// Lock detector: lock_ok after exactly LOCK_CNT in-window pairs, |e| = LOCK_WIN in, LOCK_WIN + 1
+// Lock detector: lock_ok after exactly LOCK_CNT in-window pairs whose sum is within LOCK_SUM
+// (a block summing to LOCK_SUM + 1 does not lock, one summing to LOCK_SUM does), |e| = LOCK_WIN in, LOCK_WIN + 1
 // out (both signs), the flag following within 4 periods; a model of the rule checked at every
 // pair of the run; the reference stopped high and low at several div_clk phases and at 92, 100
 // and 108 MHz: the flag falls within 8 periods of the last edge, HOLD on the return with acc
@@ -247,8 +248,11 @@ module tb_ctrl;
         end
     endtask
 
-    // ---- lock model: after each pair, lock_ok = (in-window pairs in a row >= LOCK_CNT) ----
-    int run_tb = 0, n_lock_bad = 0, n_lock_chk = 0;
+    // ---- lock model: pairs in blocks of LOCK_CNT in-window pairs in a row; at the pair that
+    // ends a block lock_ok = (|sum of e over the block| <= LOCK_SUM); a pair outside the window
+    // clears lock_ok and the block; between block ends lock_ok keeps its value ----
+    int run_tb = 0, sum_tb = 0, n_lock_bad = 0, n_lock_chk = 0;
+    bit ok_tb = 0;
     always @(posedge clk) begin : lock_model
         int lim, mag;
         bit tune, stb;
@@ -257,14 +261,28 @@ module tb_ctrl;
             stb  = (u.e_stb === 1'b1);
             lim  = (u.lock_cnt == 16'd0) ? 1 : int'(u.lock_cnt);
             mag  = (u.e < 0) ? -int'(u.e) : int'(u.e);
-            if (!tune) run_tb = 0;
-            else if (stb) run_tb = (mag <= int'(u.lock_win)) ? run_tb + 1 : 0;
+            if (!tune) begin
+                run_tb = 0; sum_tb = 0; ok_tb = 0;
+            end else if (stb) begin
+                if (mag > int'(u.lock_win)) begin
+                    run_tb = 0; sum_tb = 0; ok_tb = 0;
+                end else begin
+                    run_tb++;
+                    sum_tb += int'(u.e);
+                    if (run_tb >= lim) begin
+                        ok_tb = ((sum_tb < 0 ? -sum_tb : sum_tb) <= int'(u.lock_sum));
+                        run_tb = 0; sum_tb = 0;
+                    end
+                end
+            end
             #1;
             if (tune && stb) begin
                 n_lock_chk++;
-                if (u.lock_ok !== (run_tb >= lim)) n_lock_bad++;
+                if (u.lock_ok !== ok_tb) n_lock_bad++;
             end else if (!tune && u.lock_ok !== 1'b0) n_lock_bad++;
-        end else run_tb = 0;
+        end else begin
+            run_tb = 0; sum_tb = 0; ok_tb = 0;
+        end
     end
 
     // ---- modes seen (bit m set when mode m was seen after a rising edge) ----
@@ -635,9 +653,9 @@ module tb_ctrl;
         // ===== power-up in start mode (RST_START = 1) was checked at the first start above;
         // ===== registers: write and read back every rw register =====
         begin : regs_case
-            static logic [3:0]  ra [8] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd12};
-            static logic [15:0] rm [8] = '{16'h001F, 16'h00FF, 16'h0FFF, 16'h00FF, 16'h000F,
-                                           16'h00FF, 16'hFFFF, 16'h000F};
+            static logic [3:0]  ra [9] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd12, 4'd13};
+            static logic [15:0] rm [9] = '{16'h001F, 16'h00FF, 16'h0FFF, 16'h00FF, 16'h000F,
+                                           16'h00FF, 16'hFFFF, 16'h000F, 16'hFFFF};
             static logic [15:0] pat [3] = '{16'hFFFF, 16'hA5A5, 16'h0000};
             logic [15:0] ro [4];
             start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
@@ -655,8 +673,8 @@ module tb_ctrl;
             // the presets and settings back
             reg_write(4'd1, 16'd7); reg_write(4'd2, 16'd100); reg_write(4'd3, 16'd0);
             reg_write(4'd4, 16'd0); reg_write(4'd5, 16'd8);   reg_write(4'd6, 16'd2);
-            reg_write(4'd7, 16'd256); reg_write(4'd12, 16'd2);
-            check(u.gain == 4'd8 && u.lock_win == 8'd2 && u.lock_cnt == 16'd256 &&
+            reg_write(4'd7, 16'd256); reg_write(4'd12, 16'd2); reg_write(4'd13, 16'd8);
+            check(u.gain == 4'd8 && u.lock_win == 8'd2 && u.lock_cnt == 16'd256 && u.lock_sum == 16'd8 &&
                   u.search_tol == 4'd2 && u.preset_band == 5'd7 && u.preset_acc_r == 20'h64000,
                   "rw registers: the written values do not reach the logic");
             // CTRL: start, inj_off, hold read back; restart reads 0
@@ -679,14 +697,14 @@ module tb_ctrl;
             check(rb[4'd0] == 16'h0001 && mode == 3'd0, "CTRL.restart: reads 1 or no RESET");
             @(posedge clk); #1;
             check(mode == 3'd2, "restart in start mode: RESET -> TUNE");
-            // read-only registers follow the logic; writes to them and to 13..15 do nothing
+            // read-only registers follow the logic; writes to them and to 14..15 do nothing
             cycles(3);
             snap();
             check(rb[4'd8] == {11'd0, cal_fail, locked, mode} && rb[4'd9] == {11'd0, band}
                   && rb[4'd10] == {8'd0, u.acc[19:12]}, "STATUS, BAND, DAC read-back");
             snap();
             foreach (ro[i]) ro[i] = rb[8 + i];
-            for (int a = 8; a < 16; a++) if (a != 12) reg_write(4'(a), 16'hFFFF);
+            for (int a = 8; a < 16; a++) if (a != 12 && a != 13) reg_write(4'(a), 16'hFFFF);
             bad = 0;
             snap();
             foreach (ro[i]) if (rb[8 + i] !== ro[i]) begin
@@ -694,7 +712,7 @@ module tb_ctrl;
                 $display("register %0d: %h, was %h", 8 + i, rb[8 + i], ro[i]);
             end
             snap();
-            for (int a = 13; a < 16; a++) if (rb[a] !== 16'd0) begin
+            for (int a = 14; a < 16; a++) if (rb[a] !== 16'd0) begin
                 bad++;
                 $display("register %0d: %h, expected 0", a, rb[a]);
             end
@@ -756,6 +774,7 @@ module tb_ctrl;
             div_f_force = 100.0e6;
             reg_write(4'd6, 16'd2);
             reg_write(4'd7, 16'd20);
+            reg_write(4'd13, 16'd100);          // the per-pair window first; the sum below
             start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
             n = 0;
             while (u.lock_ok !== 1'b1 && n < 100) begin
@@ -805,6 +824,21 @@ module tb_ctrl;
             cnt_p = 36;
             wait_mode(3'd3, 60, n);
             check(mode == 3'd3, "lock: e = -2 did not lock again");
+            // the block's sum: e = +1 in every pair sums to 20 over a block of 20 pairs
+            reg_write(4'd13, 16'd19);
+            cnt_p = 39;
+            n = 0;
+            while (u.lock_ok !== 1'b0 && n < 200) begin   // two blocks of 20 pairs, 2 periods a pair
+                @(posedge clk); #1; n++;
+            end
+            check(u.lock_ok === 1'b0 && n > 0, "lock: a block summing to 20 > LOCK_SUM 19 kept lock_ok");
+            mode_mask = 0;
+            cycles(100);
+            check(mode == 3'd2 && (mode_mask & 8) == 0, "lock: blocks summing to 20 > LOCK_SUM 19 locked");
+            reg_write(4'd13, 16'd20);
+            wait_mode(3'd3, 120, n);
+            check(mode == 3'd3, "lock: blocks summing to 20 = LOCK_SUM did not lock");
+            reg_write(4'd13, 16'd8);
             cnt_p = 38;
         end
 

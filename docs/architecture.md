@@ -105,8 +105,11 @@ and the `mode` port give its state. What each mode drives:
   band step); it takes the nearer to 3.2 GHz of the slowest band found fast and the fastest found
   slow: 57.6 us from the start of BAND (68.2 us when no band is fast). rtl/band_search.sv gives
   its resolution and its failure rule.
-- Lock: the flag rises after LOCK_CNT pairs in a row with |e| <= LOCK_WIN (reset values 256 and
-  2 TDC counts) and falls at the first pair outside the window, or within 8 reference periods of
+- Lock: the pairs are taken in blocks of LOCK_CNT pairs in a row with |e| <= LOCK_WIN (reset
+  values 256 and 2 TDC counts); the flag rises at the end of a block whose sum of e is within
+  LOCK_SUM (reset value 8: the DAC code moved by at most half a code over the block, a mean
+  P - F within about 1.6 ps), falls at the end of a block whose sum is not, at the first pair
+  outside the window, or within 8 reference periods of
   the reference's last edge (the logic's unit bench, RTL with a behavioural div_clk at 92 to
   108 MHz, 13 stops, high and low, at several div_clk phases: at most 6.45 periods).
 

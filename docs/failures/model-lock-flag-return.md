@@ -16,6 +16,9 @@ domain sees the reference's Gray count move again and alive_next rises at once, 
 rises with the old lock_ok. clk's domain sees the loss (loss_evt) a few cycles later, enters
 HOLD and clears lock_ok, and that reaches div_clk's domain through lk1, lk2 two edges after.
 
-Fix: open (the logic's). Keep the flag low after a loss until lock_ok has been cleared and set
-again, e.g. a div_clk-domain latch set when alive falls and cleared when the synchronised
-lock_ok is seen low, gating the flag; or clear lk1 and lk2 when alive falls.
+Fix: in lock_detect a div_clk-domain bit `stale` is set when alive falls and cleared once the
+synchronised lock_ok is seen low; the flag is lk2 and alive and not stale. The unit bench
+(tb/tb_ctrl.sv, the reference-stop cases) now checks that the flag does not rise between the
+reference's return and LOCKED: before the fix 13 of its 13 stops failed that check, after it
+none (make unit: 265 passed, 0 failed); the logic bench's lost-reference case passes
+(flag_in_hold = 0).

@@ -32,3 +32,14 @@ where its count's fraction falls near such a value; a real ring's jitter dithers
 Candidates: dither the ring's start (a small varying window-length offset), or a window whose
 count fraction keeps clear of simple fractions over corners, or average more pairs per step.
 model_pf_ps shows it in every cold start of the model.
+
+The lock flag: a window on single pairs (|e| <= 2 counts, the first lock detector) was met at
+62.9 us of the cold start at tt, 5 us after the band search, with the DAC code still at 107 on
+its way from 128 to 60 (about 7 MHz off, P - F about 10 ps in time). The lock detector now also
+asks that the sum of e over each block of LOCK_CNT pairs stay within LOCK_SUM (8 counts over 256
+pairs: the DAC code moved by at most half a code over the block). With it the flag shows the
+stalls above: in the logic bench's cold start from band 31 (model, tests/cases/model_tt.params)
+it first rose at 114.1 us while the loop sat at code 79.4 with e summing to zero, fell at
+124.3 us when the loop left the stall, and rose five times in all before it held for good at
+267.7 us (252.3 us from band 0). coldstart_us is taken at that last rise; coldstart_first_us
+and lock_rises are printed beside it. The stalls remain open with the dead zone itself.
