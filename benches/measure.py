@@ -120,13 +120,20 @@ def lock(out_edges, ref_edges, n_last=20, n_div=N_DIV, tol=0.02 * T0):
     return int(ok), counts, pp
 
 
-def dj_pp(out_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
-    """Deterministic jitter: in each of the last n_last reference periods, the time error of
-    each output crossing against an ideal grid of period t_out aligned to that reference edge,
-    peak to peak; the worst period's value. Periods must hold n_div crossings."""
+def dj_pp_edges(out_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
+    """One kind of crossing (rising or falling): in each of the last n_last reference periods,
+    the time error of each of those output crossings against an ideal grid of period t_out
+    aligned to that period's reference edge, peak to peak; the worst period's value. Each
+    period must hold n_div crossings."""
     out_edges = np.asarray(out_edges, dtype=float)
     ref_edges = np.asarray(ref_edges, dtype=float)
-    if ref_edges.size < n_last + 1:
+    if out_edges.ndim != 1 or ref_edges.ndim != 1:
+        raise MeasureError("crossings and reference edges must be 1-D arrays")
+    if not (np.all(np.isfinite(out_edges)) and np.all(np.isfinite(ref_edges))):
+        raise MeasureError("a crossing or reference edge is not finite")
+    if np.any(np.diff(out_edges) <= 0) or np.any(np.diff(ref_edges) <= 0):
+        raise MeasureError("crossings and reference edges must increase")
+    if n_last < 1 or ref_edges.size < n_last + 1:
         raise MeasureError(f"{ref_edges.size} reference edges: {n_last} periods need {n_last + 1}")
     worst = 0.0
     for r0, r1 in zip(ref_edges[-(n_last + 1):-1], ref_edges[-n_last:]):
@@ -136,6 +143,33 @@ def dj_pp(out_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
         err = e - r0 - t_out * np.arange(n_div)
         worst = max(worst, float(np.ptp(err)))
     return worst
+
+
+def dj_pp(rise_edges, fall_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
+    """Deterministic jitter as the specification's block page defines it: the time error of
+    the output's rising crossings, and apart from them of its falling crossings, each against
+    an ideal grid of period t_out aligned to the reference, peak to peak over a reference
+    period; the worse of the two, worst of the last n_last periods. Measuring both kinds keeps
+    the figure from depending on which of the two lock points (half an output period apart)
+    the loop reached: a disturbance of one crossing a period falls on a rising crossing at one
+    and on a falling one at the other. Returns (worse, rising, falling)."""
+    r = dj_pp_edges(rise_edges, ref_edges, n_last, n_div, t_out)
+    f = dj_pp_edges(fall_edges, ref_edges, n_last, n_div, t_out)
+    return max(r, f), r, f
+
+
+def lock_point(phase, t_out=T0):
+    """Which of the two lock points the loop reached: phase holds the output's offset at the
+    reference edges (phase_at_ref) over the periods judged. Returns (phase, half): the mean
+    phase reduced to [0, t_out), and 0 when it is nearer 0 (or t_out) than t_out / 2, else 1."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < 1 or not np.all(np.isfinite(phase)):
+        raise MeasureError("the lock point needs one finite phase or more")
+    if np.ptp(phase) > t_out / 4:
+        raise MeasureError("the phase moves by more than a quarter period: no single lock point")
+    ph = float(np.mean(phase)) % t_out
+    half = int(abs(ph - t_out / 2) < t_out / 4)
+    return ph, half
 
 
 def spur_dbc(t, v, t_start, n_periods, f_ref=1 / TREF, f_out=N_DIV / TREF, per_cycle=64):

@@ -214,26 +214,17 @@ def blocks(only=None):
 
 
 # ---- the closed loop ------------------------------------------------------------------
-T_FIRST = 2e-9            # first rising reference edge
-N_REF = 33                # reference edges in the run: lock, step, settle, then 20 periods held
-K_STEP = 5                # the step comes before reference edge K_STEP
+T_FIRST = 2e-9            # first rising reference edge, before the lock-point shift
+N_REF = 28                # reference edges in the run: lock, step, settle, then 20 periods held
+K_STEP = 5                # the step comes before reference edge K_STEP (edges counted from 0)
+N_PRE = 5                 # edges of the start run (lock_start): pulses of edges 1 to 3 measured
 STEP = 31.25e-12          # a tenth of an output period
-T_EDGE = 40e-12           # reference rise and fall times (10-90 %), off-chip source
 GAIN = 8                  # the loop-gain shift (5 kHz)
 
 
-def ref_pwl(vdd):
-    """The reference as PWL points: 100 MHz, 50 % duty, edges later by STEP from edge K_STEP."""
-    pts = [(0.0, 0.0)]
-    for k in range(N_REF + 1):
-        t = T_FIRST + k * measure.TREF + (STEP if k >= K_STEP else 0.0)
-        for t0, lo, hi in ((t, 0.0, vdd), (t + measure.TREF / 2, vdd, 0.0)):
-            pts += [(t0 - T_EDGE / 1.6, lo), (t0 + T_EDGE / 1.6, hi)]
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
-
-
 def compile_logic(run_dir, preset):
-    """The logic's co-simulation image for this run's preset codes."""
+    """The logic's co-simulation image for this run's preset codes, as run_dir/ctrl.vvp (the
+    name the loop deck gives)."""
     import subprocess
     vvp = run_dir / "ctrl.vvp"
     args = ["iverilog", "-g2012", "-s", "nepilo_cosim", "-o", str(vvp),
@@ -248,92 +239,95 @@ def compile_logic(run_dir, preset):
     return vvp
 
 
-LOOP_DECK = """Nepilo closed loop: every analog block as transistors, the logic co-simulated
-.include circuits/top/div_chain.spice
-.include circuits/top/nepilo.spice
-vdd vdd 0 {{vdd}}
-* the reference: an off-chip source with 40 ps edges through 50 ohm
-vrefs refs 0 pwl({pwl})
-rrefs refs ref 50
-xnep ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7
-+ q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd 0 nepilo
-* the ADC's clock input: 100 fF differential
-cload outbp outbn 100f
-* the logic, behind one input and one output vector; bridges with standard-cell edges
-aref [ref q3 q2 q1 q0 p4 p3 p2 p1 p0] [dref dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0] tobits
-.model tobits adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
-actrl [dref dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
-+ [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dspare] null ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=40p
-aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
-+ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0] tovolts
-.model tovolts dac_bridge(out_low=0 out_high={{vdd}} t_rise=30p t_fall=30p)
-{ic}
-* KLU: the waveform of Sparse 1.3 (crossings within 0.001 ps over 20 ns; the loop's figures at tt
-* within 0.01 ps and 0.01 dB over the whole run), a quarter faster at this size
-.options method=trap klu
-.control
-* ngspice cuts trtol from 7 to 1 whenever an XSPICE device is in the deck; here those are only
-* the bridges and the digital co-simulation, no analog code model, so the loop keeps
-* trtol 7 as the trim and oscillator decks have it: the same steps (3 ps) as the trim deck, so
-* the tank's numerical frequency error (trapezoidal rule, (w h)^2/12) is the same in both
-set xtrtol=7
-set wr_singlescale
-set wr_vecnames
-tran 2p {tstop} 0 {tmax}
-wrdata {dat} v(ref) v(outbp) v(outbn) i(vdd) v(xnep.outp) v(xnep.outn) v(xnep.vtune)
-+ v(xnep.injg) v(xnep.win) v(xnep.clk16) v(inj_en) v(sel) v(q0) v(q1) v(q2) v(q3)
-+ v(p0) v(p1) v(p2) v(p3) v(p4) v(d7) v(d6) v(d0)
-.endc
-.end
-"""
+def loop_deck(vdd, preset, n_ref=N_REF, k_step=K_STEP, step=STEP, t_first=T_FIRST, start=None):
+    """benches/loop.sp with its .params set: the preset codes, the reference's edges and step,
+    and the start (ngrun_ic)."""
+    return set_params((ROOT / "benches/loop.sp").read_text(),
+                      pband=preset["band"], pdac=preset["dac"], tfirst=f"{t_first:.6e}",
+                      nstep=k_step, tstep=f"{step:.6e}", nref=n_ref,
+                      **ngrun_ic(vdd, preset, start))
 
 
-def loop_deck(run_dir, vdd, preset, vvp):
-    ics = ngrun_ic(vdd, preset)
-    # ngspice lowercases the deck's text, quoted paths too: the logic's image is named relative
-    # to the run folder (ngspice runs there), and the data file likewise
-    return LOOP_DECK.format(pwl=ref_pwl(vdd), vvp=pathlib.Path(vvp).name, ic=ics, dat="loop.dat",
-                            tstop=f"{T_FIRST + (N_REF - 1) * measure.TREF + 1.5e-9:.4e}",
-                            tmax="3p")
+def ngrun_ic(vdd, preset, start=None):
+    """The start's .params: the tank's kick, vtune at the DAC's voltage for the preset code,
+    and the coupling nodes' difference and common mode
+    (start: values measured in lock, else the kick's own, which leaves the charge of the first
+    injections to leak away). The deck's header gives the rest of the start."""
+    start = start or {}
+    return {"kick": "0.05", "vtune0": f"{preset['vtune']:.6f}",
+            "pidif": f"{start.get('pidif', 0.0):.5f}",
+            "picm": f"{start.get('picm', 0.25 * vdd):.5f}"}
 
 
-def ngrun_ic(vdd, preset):
-    """Start-up conditions, as the blocks' decks set them: the tank kicked with a small
-    difference, and the injection switch's coupled nodes with it (osc_core's header); the CML
-    divider off its balance; the TSPC stages' floating d nodes low; the GRO TDC at count 0,
-    index 0 (s0..s4 = 1 1 0 1 0, its counter's inner nodes to match), which is the logic's
-    PRESET_FINE = 0; vtune at the DAC's voltage for the preset code."""
-    ic = {"xnep.outp": vdd + 0.05, "xnep.outn": vdd - 0.05,
-          "xnep.xosc.pi": 0.25 * vdd + 0.05, "xnep.xosc.ni": 0.25 * vdd - 0.05,
-          "xnep.xdc.d16p": vdd - 0.05, "xnep.vtune": preset["vtune"]}
-    for node, bit in zip(("s0", "s1", "s2", "s3", "s4"), (1, 1, 0, 1, 0)):
-        ic[f"xnep.xtdc.{node}"] = bit * vdd
-    for q in ("q0", "q1", "q2", "q3"):
-        ic[q] = 0.0
-    # the counter's inner nodes at the count-0 state (gro_tdc's header; a .nodeset is not enough)
-    ic.update({"xnep.xtdc.c0x": 0.0, "xnep.xtdc.c0y": vdd, "xnep.xtdc.xb1.y": vdd,
-               "xnep.xtdc.xb2.y": vdd, "xnep.xtdc.xb3.y": vdd})
-    lines = [".ic " + " ".join(f"v({n})={v:.5f}" for n, v in ic.items()),
-             ".nodeset " + " ".join(f"v(xnep.xdc.xt{k}.d)=0" for k in range(1, 5))]
-    return "\n".join(lines)
-
-
-def loop(blk, preset):
-    run_dir = RUN / "loop"
+def run_loop(run_dir, preset, **deck):
+    """Compile the logic, run the loop deck in run_dir, check that the logic ran, and return
+    the waveform."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    vvp = compile_logic(run_dir, preset)
-    ngrun.run(loop_deck(run_dir, VDD, preset, vvp), run_dir, CORNER, "loop", timeout=3 * 3600)
+    compile_logic(run_dir, preset)
+    ngrun.run(loop_deck(VDD, preset, **deck), run_dir, CORNER, "loop", timeout=3 * 3600)
     log = (run_dir / "loop.log").read_text()
     bad = [ln for ln in log.splitlines() if "Unable to open" in ln or "mismatched XSPICE" in ln]
     if bad:
         raise RuntimeError("the co-simulated logic did not run: " + "; ".join(bad[:3]))
     d = measure.read_wrdata(run_dir / "loop.dat")
-    t = d["time"]
     if d["v(inj_en)"].max() < VDD / 2:
         raise RuntimeError("the logic never enabled injection: the co-simulation did not run")
+    return d
+
+
+def crossings_near(t, v, t0, t1):
+    """Rising and falling zero crossings of v within [t0, t1), merged and sorted."""
+    sl = (t >= t0) & (t < t1)
+    c = np.concatenate((measure.crossings(t[sl], v[sl], 0.0, "rise"),
+                        measure.crossings(t[sl], v[sl], 0.0, "fall")))
+    return np.sort(c)
+
+
+def lock_start(preset):
+    """The start of the loop run, from a short run of the loop deck (N_PRE edges, no step):
+    the tank starts free-running from its kick, and the logic injects from edge 1 on, so the
+    first pulse meets the tank at a phase that the kick and the reference's first edge set. A
+    pulse away from the lock point leaves a charge on the injection switch's coupling
+    capacitors that leaks away over about 10 reference periods, and the phase drifts with it
+    (docs/failures/loop-slow-drift.md). Here: the tank's zero crossing (either direction: the
+    two lock points) just before the last pulse, against that period's reference edge, is the
+    lock point; the same for the first pulse is where the free-running tank met it. The
+    reference of the loop run is moved by their difference (less than a quarter of an output
+    period), so that its first pulse comes at the lock point. Returns (t_first, figures)."""
+    d = run_loop(RUN / "loop_start", preset, n_ref=N_PRE, k_step=N_PRE)
+    t = d["time"]
+    tank = d["v(xnep.outp)"] - d["v(xnep.outn)"]
     ref = measure.crossings(t, d["v(ref)"], VDD / 2, "rise")
-    out = measure.crossings(t, d["v(outbp)"] - d["v(outbn)"], 0.0, "rise")
+    inj = measure.crossings(t, d["v(xnep.injg)"], VDD / 2, "rise")
+    if ref.size != N_PRE:
+        raise RuntimeError(f"the start run has {ref.size} reference edges, not {N_PRE}")
+    # one pulse in each period from edge 1 on (the logic enables injection at falling edge 0)
+    # (the run ends 1.5 ns after its last edge, before that edge's pulse)
+    pulses = [inj[(inj > r) & (inj < r + measure.TREF)] for r in ref[:-1]]
+    if pulses[0].size != 0 or any(p.size != 1 for p in pulses[1:]):
+        raise RuntimeError("the start run does not hold one injection pulse a period from edge 1 on")
+    half = measure.T0 / 2
+
+    def offset(k):
+        c = crossings_near(t, tank, pulses[k][0] - 2 * measure.T0, pulses[k][0])
+        if c.size < 2:
+            raise RuntimeError(f"no tank crossing before the pulse of edge {k}")
+        return (c[-1] - ref[k]) % half
+
+    o_first, o_lock = offset(1), offset(N_PRE - 2)
+    shift = (o_first - o_lock + half / 2) % half - half / 2
+    return T_FIRST + shift, {"o_first_s": o_first, "o_lock_s": o_lock, "shift_s": shift}
+
+
+def loop(blk, preset):
+    t_first, start = lock_start(preset)
+    say("loop_start_shift_ps", start["shift_s"] * 1e12)
+    d = run_loop(RUN / "loop", preset, t_first=t_first)
+    t = d["time"]
+    ref = measure.crossings(t, d["v(ref)"], VDD / 2, "rise")
+    vout = d["v(outbp)"] - d["v(outbn)"]
+    out = measure.crossings(t, vout, 0.0, "rise")
+    out_fall = measure.crossings(t, vout, 0.0, "fall")
     if ref.size != N_REF:
         raise RuntimeError(f"{ref.size} reference edges in the run, not {N_REF}")
     locked, counts, pp = measure.lock(out, ref, n_last=20)
@@ -341,18 +335,28 @@ def loop(blk, preset):
     say("loop_phase_pp_ps", pp * 1e12)
     say("loop_cycles_min", int(counts.min()), "{:d}")
     say("loop_cycles_max", int(counts.max()), "{:d}")
-    t_step = T_FIRST + K_STEP * measure.TREF - measure.TREF / 2
+    t_step = t_first + K_STEP * measure.TREF - measure.TREF / 2
     ph = measure.phase_at_ref(out, ref)
     result = {"corner": CORNER, "preset": preset, "ref_s": ref.tolist(), "phase_s": ph.tolist(),
-              "t_step_s": t_step, "counts": counts.tolist(), "locked": locked}
+              "t_step_s": t_step, "k_step": K_STEP, "t_first_s": t_first, "start": start,
+              "counts": counts.tolist(), "locked": locked}
     if locked:
-        say("dj_pp_ps", measure.dj_pp(out, ref, n_last=10) * 1e12)
+        lp, lp_half = measure.lock_point(ph[-20:])
+        say("lock_point_ps", lp * 1e12)
+        say("lock_point_half", lp_half, "{:d}")
+        result["lock_point"] = {"phase_s": lp, "near": "T0/2" if lp_half else "0"}
+        dj, dj_rise, dj_fall = measure.dj_pp(out, out_fall, ref, n_last=10)
+        say("dj_rise_pp_ps", dj_rise * 1e12)
+        say("dj_fall_pp_ps", dj_fall * 1e12)
+        say("dj_pp_ps", dj * 1e12)
         t0 = ref[-17]
-        say("spur_dbc", measure.spur_dbc(t, d["v(outbp)"] - d["v(outbn)"], t0, 16))
+        say("spur_dbc", measure.spur_dbc(t, vout, t0, 16))
         say("power_mw", measure.mean_power(t, d["i(vdd)"], VDD, ref[-21], ref[-1]) * 1e3)
         # phase is output less reference, so the output's own shift is the change plus the
         # step; before the step only its last edge counts (the earlier ones are the start)
         ts, shift = measure.settling(ref, ph, t_step, STEP, n_before=1)
+        if t_step + ts > ref[-21]:
+            raise measure.MeasureError("the step had not settled when the 20 periods judged began")
         say("loop_settle_ns", ts * 1e9)
         say("loop_out_shift_ps", (shift + STEP) * 1e12)
         result.update(settle_s=ts, out_shift_s=shift + STEP)

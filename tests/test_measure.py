@@ -132,25 +132,123 @@ def sawtooth(pp):
     return err
 
 
-def test_dj_of_a_sawtooth():
+def one_crossing(dt, at=6):
+    """Every crossing on the grid but one a period, moved by dt (the injection's disturbance)."""
+    def err(k):
+        e = np.zeros(32)
+        e[at] = dt
+        return e
+    return err
+
+
+def test_dj_edges_of_a_sawtooth():
     ref = ref_edges(15)
-    assert m.dj_pp(grid(ref, sawtooth(2.0e-12)), ref) == pytest.approx(2.0e-12, rel=1e-6)
+    assert m.dj_pp_edges(grid(ref, sawtooth(2.0e-12)), ref) == pytest.approx(2.0e-12, rel=1e-6)
+    # a factor of 2 in the error is a factor of 2 in the figure
+    assert m.dj_pp_edges(grid(ref, sawtooth(4.0e-12)), ref) == pytest.approx(4.0e-12, rel=1e-6)
 
 
-def test_dj_picks_the_worst_period_in_either_order():
+def test_dj_edges_picks_the_worst_period_in_either_order():
     ref = ref_edges(15)
     a = lambda k: sawtooth(1.0e-12 if k < 10 else 2.5e-12)(k)
     b = lambda k: sawtooth(2.5e-12 if k < 10 else 1.0e-12)(k)
-    assert m.dj_pp(grid(ref, a), ref, n_last=10) == pytest.approx(2.5e-12, rel=1e-6)
+    assert m.dj_pp_edges(grid(ref, a), ref, n_last=10) == pytest.approx(2.5e-12, rel=1e-6)
     # the worst of the last 10 periods: in b, periods 4..9 hold 2.5 ps
-    assert m.dj_pp(grid(ref, b), ref, n_last=10) == pytest.approx(2.5e-12, rel=1e-6)
-    assert m.dj_pp(grid(ref, b), ref, n_last=4) == pytest.approx(1.0e-12, rel=1e-6)
+    assert m.dj_pp_edges(grid(ref, b), ref, n_last=10) == pytest.approx(2.5e-12, rel=1e-6)
+    assert m.dj_pp_edges(grid(ref, b), ref, n_last=4) == pytest.approx(1.0e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("rise_pp, fall_pp", [(2.0e-12, 0.8e-12), (0.8e-12, 2.0e-12)])
+def test_dj_takes_the_worse_of_rising_and_falling_in_either_order(rise_pp, fall_pp):
+    ref = ref_edges(15)
+    rise = grid(ref, one_crossing(rise_pp), offset=50e-12)
+    fall = grid(ref, one_crossing(fall_pp, at=20), offset=50e-12 + T0 / 2)
+    worse, r, f = m.dj_pp(rise, fall, ref)
+    assert r == pytest.approx(rise_pp, rel=1e-6) and f == pytest.approx(fall_pp, rel=1e-6)
+    assert worse == pytest.approx(2.0e-12, rel=1e-6)
+
+
+def half_sine_wave(ref, moved, d, dt=0.05e-12):
+    """A 3.2 GHz wave made of half sines, starting with a rising crossing 50 ps after each
+    reference edge; the crossing number `moved` of each period (even: rising, odd: falling)
+    comes d early, the half cycle before it being short by d and the one after long by d."""
+    s = []
+    for r in ref[:-1]:
+        c = r + 50e-12 + (T0 / 2) * np.arange(64)
+        c[moved] -= d
+        s.append(c)
+    s = np.concatenate(s + [[ref[-1] + 50e-12, ref[-1] + 50e-12 + T0 / 2]])
+    t = np.arange(s[0] + dt, s[-1], dt)
+    j = np.searchsorted(s, t, side="right") - 1
+    v = np.where(j % 2 == 0, 1.0, -1.0) * np.sin(np.pi * (t - s[j]) / (s[j + 1] - s[j]))
+    return t, v
+
+
+def test_dj_of_a_waveform_at_either_lock_point():
+    """The injection's disturbance of one crossing a period (periods 310.6 and 314.4 ps: a
+    crossing 1.9 ps early) falls on a rising crossing at one lock point and on a falling one at
+    the other: the rising-only figure differs between the two, the specification's does not."""
+    ref = ref_edges(9)
+    got = {}
+    for moved in (12, 13):                       # a rising crossing moved, then a falling one
+        t, v = half_sine_wave(ref, moved, 1.9e-12)
+        rise, fall = m.crossings(t, v, 0.0, "rise"), m.crossings(t, v, 0.0, "fall")
+        got[moved] = m.dj_pp(rise, fall, ref, n_last=6)
+    (w0, r0, f0), (w1, r1, f1) = got[12], got[13]
+    assert r0 == pytest.approx(1.9e-12, abs=0.02e-12) and f0 == pytest.approx(0.0, abs=0.02e-12)
+    assert r1 == pytest.approx(0.0, abs=0.02e-12) and f1 == pytest.approx(1.9e-12, abs=0.02e-12)
+    assert w0 == pytest.approx(1.9e-12, abs=0.02e-12) and w1 == pytest.approx(w0, abs=0.02e-12)
+
+
+def test_dj_does_not_mistake_a_swapped_edge():
+    ref = ref_edges(15)
+    rise = grid(ref, one_crossing(2.0e-12), offset=50e-12)
+    fall = grid(ref, None, offset=50e-12 + T0 / 2)
+    assert m.dj_pp(rise, fall, ref)[1:] == pytest.approx((2.0e-12, 0.0), abs=1e-18)
+    assert m.dj_pp(fall, rise, ref)[1:] == pytest.approx((0.0, 2.0e-12), abs=1e-18)
 
 
 def test_dj_refuses_a_period_without_32_crossings():
     ref = ref_edges(15)
+    good = grid(ref, offset=50e-12 + T0 / 2)
     with pytest.raises(m.MeasureError):
-        m.dj_pp(np.delete(grid(ref), 32 * 12), ref)
+        m.dj_pp_edges(np.delete(grid(ref), 32 * 12), ref)
+    with pytest.raises(m.MeasureError):
+        m.dj_pp(grid(ref), np.delete(good, 32 * 12), ref)       # a falling crossing missing
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "short_ref", "2d"])
+def test_dj_refuses_garbled_input(garble):
+    ref = ref_edges(15)
+    rise, fall = grid(ref), grid(ref, offset=50e-12 + T0 / 2)
+    if garble == "nan":
+        rise[40] = np.nan
+    elif garble == "backwards":
+        rise[40], rise[41] = rise[41], rise[40]
+    elif garble == "short_ref":
+        ref = ref[:5]
+    else:
+        rise = rise.reshape(-1, 2)
+    with pytest.raises(m.MeasureError):
+        m.dj_pp(rise, fall, ref)
+
+
+# ---- lock point -----------------------------------------------------------------------
+@pytest.mark.parametrize("ph, want, half", [(312.0e-12, 312.0e-12, 0), (156.0e-12, 156.0e-12, 1),
+                                            (2.0e-12, 2.0e-12, 0), (-1.0e-12, 311.5e-12, 0),
+                                            (470.0e-12, 157.5e-12, 1)])
+def test_lock_point(ph, want, half):
+    got, h = m.lock_point(ph + np.array([-0.5e-12, 0.0, 0.5e-12]))
+    assert got == pytest.approx(want, abs=1e-15) and h == half
+
+
+def test_lock_point_refuses_a_moving_or_missing_phase():
+    with pytest.raises(m.MeasureError):
+        m.lock_point(np.array([0.0, 100e-12]))
+    with pytest.raises(m.MeasureError):
+        m.lock_point(np.array([]))
+    with pytest.raises(m.MeasureError):
+        m.lock_point(np.array([1e-12, np.nan]))
 
 
 # ---- spur --------------------------------------------------------------------------

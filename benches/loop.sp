@@ -1,0 +1,105 @@
+Nepilo closed loop: every analog block as transistors, the logic co-simulated
+* What it is: the whole multiplier (circuits/top/nepilo.spice: bias, coil and oscillator core,
+* injection pulse generator, output buffer, divider chain, edge generator, GRO TDC, DAC) with
+* the logic (rtl/, behind benches/cosim/nepilo_cosim.sv) co-simulated in Icarus through
+* ngspice's d_cosim. The loop starts from preset codes trimmed to its equilibrium (the trim deck)
+* and is judged by the bench script on the waveform this deck writes: lock, deterministic
+* jitter, reference spur, power, and the response to a step of the reference's phase.
+* Stimulus: the reference, 0 to vdd at 100 MHz, 50 % duty, 40 ps edges (10-90 %), from an
+*   off-chip source through 50 ohm; its first rising edge at tfirst. From edge nstep on (edges
+*   counted from 0) every edge comes tstep later: two pulse sources in series, the first
+*   making edges 0 .. nstep-1, the second the rest.
+* Loads: the buffer's output into 100 fF differential (the ADC's clock input); div unloaded
+*   but for its route (nepilo.spice keeps the estimated wire loads).
+* The logic: image ctrl.vvp in the run folder (ngspice lowercases the deck's text, so the
+*   image is named relative to the folder ngspice runs in). Its preset band, DAC code and
+*   loop gain are compiled into the image (benches/nepilo_bench.py, compile_logic); pband and
+*   pdac below are the same codes, for the start. Bridges with standard-cell edges; the input
+*   bridge has one threshold (vdd/2), so that the logic never sees an unknown state.
+* Start (.ic from the .params below): the tank kicked by a small difference (kick), the
+*   injection switch's coupling nodes pi, ni moved with it and offset by the charge that
+*   injection leaves on the coupling capacitors in lock (pidif, difference pi - ni, and
+*   picm, their common mode); vtune at the DAC's voltage for the preset code; the CML
+*   divider off its balance; the TSPC stages' floating nodes low; the GRO TDC at count 0,
+*   index 0 (s0..s4 = 1 1 0 1 0, its counter's inner nodes to match), which is the logic's
+*   PRESET_FINE = 0. The free-running tank's
+*   phase at the first injection is set by tfirst (the bench places the first injection at
+*   the lock point from a short run of this deck; see the design-failure note on the slow
+*   drift). The logic releases reset just after edge 0 and injects from edge 1 on.
+* Writes: loop.dat (wrdata, one scale, vector names in the first line): the reference, the
+*   buffered and tank outputs, the supply current, vtune, the injection gate, the coupling
+*   nodes, the window and clk16, the logic's inputs and outputs.
+* Run by hand: python3 benches/nepilo_bench.py loop (trims the preset, compiles the logic,
+*   sets the .params, runs this deck in build/run/bench.CORNER/loop/). By hand with the
+*   defaults below: compile the image into a folder (iverilog -g2012 -s nepilo_cosim -o
+*   DIR/ctrl.vvp -Pnepilo_cosim.PRESET_BAND=14 -Pnepilo_cosim.PRESET_ACC=638976
+*   -Pnepilo_cosim.PRESET_FINE=0 -Pnepilo_cosim.GAIN=8 benches/cosim/nepilo_cosim.sv rtl/*.sv),
+*   then python3 benches/ngrun.py benches/loop.sp --corner tt --dir DIR.
+.include circuits/top/div_chain.spice
+.include circuits/top/nepilo.spice
+* ---- set by the bench (benches/nepilo_bench.py, loop_deck) ----
+.param pband=14
+.param pdac=156
+.param vtune0=0.73125
+.param tfirst=2n
+.param nstep=5
+.param tstep=31.25p
+.param nref=33
+.param kick=0.05
+.param pidif=0
+.param picm={0.25*vdd}
+* ---- fixed ----
+.param tref=10n
+.param tedge=50p
+.param tstop={tfirst+(nref-1)*tref+1.5n}
+vdd vdd 0 {vdd}
+* the reference: an off-chip source with 40 ps edges (10-90 %: 0.8 tedge) through 50 ohm
+vref1 refa 0 pulse(0 {vdd} {tfirst-tedge/2} {tedge} {tedge} {tref/2-tedge} {tref} {nstep})
+vref2 refs refa pulse(0 {vdd} {tfirst+nstep*tref+tstep-tedge/2} {tedge} {tedge} {tref/2-tedge} {tref})
+rrefs refs ref 50
+xnep ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7
++ q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd 0 nepilo
+* the ADC's clock input: 100 fF differential
+cload outbp outbn 100f
+* the logic, behind one input and one output vector; bridges with standard-cell edges
+aref [ref q3 q2 q1 q0 p4 p3 p2 p1 p0] [dref dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0] tobits
+.model tobits adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
+actrl [dref dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
++ [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dspare] null ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=40p
+aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
++ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0] tovolts
+.model tovolts dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
+* start
+.ic v(xnep.outp)={vdd+kick} v(xnep.outn)={vdd-kick}
++ v(xnep.xosc.pi)={picm+kick+pidif/2} v(xnep.xosc.ni)={picm-kick-pidif/2}
++ v(xnep.vtune)={vtune0} v(xnep.xdc.d16p)={vdd-0.05}
++ v(xnep.xtdc.s0)={vdd} v(xnep.xtdc.s1)={vdd} v(xnep.xtdc.s2)=0 v(xnep.xtdc.s3)={vdd}
++ v(xnep.xtdc.s4)=0 v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0
++ v(xnep.xtdc.c0x)=0 v(xnep.xtdc.c0y)={vdd} v(xnep.xtdc.xb1.y)={vdd}
++ v(xnep.xtdc.xb2.y)={vdd} v(xnep.xtdc.xb3.y)={vdd}
+.nodeset v(xnep.xdc.xt1.d)=0 v(xnep.xdc.xt2.d)=0 v(xnep.xdc.xt3.d)=0 v(xnep.xdc.xt4.d)=0
+.csparam tstop={tstop}
+* KLU: the waveform of Sparse 1.3 (crossings within 0.001 ps over 20 ns; the loop's figures at tt
+* within 0.01 ps and 0.01 dB over the whole run), a quarter faster at this size
+.options method=trap klu
+.control
+* ngspice cuts trtol from 7 to 1 whenever an XSPICE device is in the deck; here those are only
+* the bridges and the digital co-simulation, no analog code model, so the loop keeps
+* trtol 7 as the trim and oscillator decks have it: the same steps (3 ps) as the trim deck, so
+* the tank's numerical frequency error (trapezoidal rule, (w h)^2/12) is the same in both
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+* keep only the vectors written below (ngspice keeps every node of the run otherwise)
+save v(ref) v(outbp) v(outbn) i(vdd) v(xnep.outp) v(xnep.outn) v(xnep.vtune) v(xnep.injg)
++ v(xnep.xosc.pi) v(xnep.xosc.ni) v(xnep.xosc.vbi) v(xnep.ib_osc) v(xnep.win) v(xnep.clk16)
++ v(inj_en) v(sel) v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(p4)
++ v(b4) v(b3) v(b2) v(b1) v(b0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+tran 2p $&tstop 0 3p
+wrdata loop.dat v(ref) v(outbp) v(outbn) i(vdd) v(xnep.outp) v(xnep.outn) v(xnep.vtune)
++ v(xnep.injg) v(xnep.xosc.pi) v(xnep.xosc.ni) v(xnep.xosc.vbi) v(xnep.ib_osc) v(xnep.win)
++ v(xnep.clk16) v(inj_en) v(sel) v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(p4)
++ v(b4) v(b3) v(b2) v(b1) v(b0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+.end
