@@ -8,7 +8,8 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 * Stimulus: the reference, 0 to vdd at 100 MHz, 50 % duty, 40 ps edges (10-90 %), from an
 *   off-chip source through 50 ohm; its first rising edge at tfirst. From edge nstep on (edges
 *   counted from 0) every edge comes tstep later: two pulse sources in series, the first
-*   making edges 0 .. nstep-1, the second the rest.
+*   making edges 0 .. nstep-1, the second the rest. nref edges; the run ends ttail after the
+*   last.
 * Loads: the buffer's output into 100 fF differential (the ADC's clock input); div unloaded
 *   but for its route (nepilo.spice keeps the estimated wire loads).
 * The logic: image ctrl.vvp in the run folder (ngspice lowercases the deck's text, so the
@@ -45,13 +46,14 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 .param nstep=5
 .param tstep=31.25p
 .param nref=33
+.param ttail=1.5n
 .param kick=0.05
 .param pidif=0
 .param picm={0.25*vdd}
 * ---- fixed ----
 .param tref=10n
 .param tedge=50p
-.param tstop={tfirst+(nref-1)*tref+1.5n}
+.param tstop={tfirst+(nref-1)*tref+ttail}
 vdd vdd 0 {vdd}
 * the reference: an off-chip source with 40 ps edges (10-90 %: 0.8 tedge) through 50 ohm
 vref1 refa 0 pulse(0 {vdd} {tfirst-tedge/2} {tedge} {tedge} {tref/2-tedge} {tref} {nstep})

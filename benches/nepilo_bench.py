@@ -217,7 +217,7 @@ def blocks(only=None):
 T_FIRST = 2e-9            # first rising reference edge, before the lock-point shift
 N_REF = 28                # reference edges in the run: lock, step, settle, then 20 periods held
 K_STEP = 5                # the step comes before reference edge K_STEP (edges counted from 0)
-N_PRE = 5                 # edges of the start run (lock_start): pulses of edges 1 to 3 measured
+N_PRE = 4                 # edges of the start run (lock_start): its pulses at edges 1 to 3
 STEP = 31.25e-12          # a tenth of an output period
 GAIN = 8                  # the loop-gain shift (5 kHz)
 
@@ -239,12 +239,13 @@ def compile_logic(run_dir, preset):
     return vvp
 
 
-def loop_deck(vdd, preset, n_ref=N_REF, k_step=K_STEP, step=STEP, t_first=T_FIRST, start=None):
+def loop_deck(vdd, preset, n_ref=N_REF, k_step=K_STEP, step=STEP, t_first=T_FIRST, t_tail=1.5e-9,
+              start=None):
     """benches/loop.sp with its .params set: the preset codes, the reference's edges and step,
-    and the start (ngrun_ic)."""
+    the run's end (t_tail after the last edge) and the start (ngrun_ic)."""
     return set_params((ROOT / "benches/loop.sp").read_text(),
                       pband=preset["band"], pdac=preset["dac"], tfirst=f"{t_first:.6e}",
-                      nstep=k_step, tstep=f"{step:.6e}", nref=n_ref,
+                      nstep=k_step, tstep=f"{step:.6e}", nref=n_ref, ttail=f"{t_tail:.4e}",
                       **ngrun_ic(vdd, preset, start))
 
 
@@ -288,34 +289,39 @@ def lock_start(preset):
     first pulse meets the tank at a phase that the kick and the reference's first edge set. A
     pulse away from the lock point leaves a charge on the injection switch's coupling
     capacitors that leaks away over about 10 reference periods, and the phase drifts with it
-    (docs/failures/loop-slow-drift.md). Here: the tank's zero crossing (either direction: the
-    two lock points) just before the last pulse, against that period's reference edge, is the
-    lock point; the same for the first pulse is where the free-running tank met it. The
-    reference of the loop run is moved by their difference (less than a quarter of an output
+    (docs/failures/loop-slow-drift.md). Here: the time from the tank's last zero crossing
+    (either direction: the two lock points) to the pulse, at the last pulse of the short run,
+    is the lock point; the same at the first pulse is where the free-running tank met it
+    (the first pulse comes about 20 ps later after its reference edge than the others, as
+    inj_pulse's RC node starts from rest, so the pulse and not the edge is the reference).
+    The loop run's reference is moved by their difference (at most a quarter of an output
     period), so that its first pulse comes at the lock point. Returns (t_first, figures)."""
-    d = run_loop(RUN / "loop_start", preset, n_ref=N_PRE, k_step=N_PRE)
+    d = run_loop(RUN / "loop_start", preset, n_ref=N_PRE, k_step=N_PRE, t_tail=2.3e-9)
     t = d["time"]
     tank = d["v(xnep.outp)"] - d["v(xnep.outn)"]
     ref = measure.crossings(t, d["v(ref)"], VDD / 2, "rise")
     inj = measure.crossings(t, d["v(xnep.injg)"], VDD / 2, "rise")
     if ref.size != N_PRE:
         raise RuntimeError(f"the start run has {ref.size} reference edges, not {N_PRE}")
-    # one pulse in each period from edge 1 on (the logic enables injection at falling edge 0)
-    # (the run ends 1.5 ns after its last edge, before that edge's pulse)
-    pulses = [inj[(inj > r) & (inj < r + measure.TREF)] for r in ref[:-1]]
+    # one pulse in each period from edge 1 on (the logic enables injection at falling edge 0);
+    # the run ends 2.3 ns after its last edge, after that edge's pulse
+    pulses = [inj[(inj > r) & (inj < r + measure.TREF)] for r in ref]
     if pulses[0].size != 0 or any(p.size != 1 for p in pulses[1:]):
         raise RuntimeError("the start run does not hold one injection pulse a period from edge 1 on")
     half = measure.T0 / 2
 
-    def offset(k):
-        c = crossings_near(t, tank, pulses[k][0] - 2 * measure.T0, pulses[k][0])
+    def lead(k):
+        """Time from the tank's last zero crossing to the pulse of edge k."""
+        p = pulses[k][0]
+        c = crossings_near(t, tank, p - 2 * measure.T0, p)
         if c.size < 2:
             raise RuntimeError(f"no tank crossing before the pulse of edge {k}")
-        return (c[-1] - ref[k]) % half
+        return p - c[-1]
 
-    o_first, o_lock = offset(1), offset(N_PRE - 2)
-    shift = (o_first - o_lock + half / 2) % half - half / 2
-    return T_FIRST + shift, {"o_first_s": o_first, "o_lock_s": o_lock, "shift_s": shift}
+    lead_first, lead_lock = lead(1), lead(N_PRE - 1)
+    # moving the reference by shift moves the pulse by shift against the free-running tank
+    shift = (lead_lock - lead_first + half / 2) % half - half / 2
+    return T_FIRST + shift, {"lead_first_s": lead_first, "lead_lock_s": lead_lock, "shift_s": shift}
 
 
 def loop(blk, preset):
