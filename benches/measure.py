@@ -245,3 +245,35 @@ def settling(ref_edges, phase, t_step, step, n_settled=5, frac=0.1, n_before=Non
     x = (e0 - tol) / (e0 - e1) if e0 != e1 else 1.0
     t_settle = ref_edges[k] + x * (ref_edges[k + 1] - ref_edges[k])
     return float(t_settle - t_step), float(shift)
+
+
+def slow_tail(phase, k_from, t_ref=TREF, min_tail=0.05e-12):
+    """The slow part of a phase response: phase[k] for k >= k_from (one value a reference
+    edge, t_ref apart) fitted by c + a r^(k - k_from), 0 < r < 1, least squares. Returns
+    (c, a, tau): the settled phase the tail tends to, the tail at edge k_from, and its time
+    constant -t_ref / ln r. Raises MeasureError when there are fewer than 6 edges, a value is
+    not finite, the tail is below min_tail (no time constant to measure), the best r lies at
+    the end of its range (no decay within the run) or the fit misses the phases by more than
+    a tenth of the tail (not one exponential)."""
+    y = np.asarray(phase, dtype=float)[k_from:]
+    if y.ndim != 1 or y.size < 6:
+        raise MeasureError("the tail fit needs six edges or more")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("a phase is not finite")
+    x = np.arange(y.size)
+    best = None
+    for r in np.linspace(0.3, 0.995, 1391):
+        m = np.vstack((np.ones_like(x, dtype=float), r ** x)).T
+        sol = np.linalg.lstsq(m, y, rcond=None)[0]
+        err = float(np.sum((m @ sol - y) ** 2))
+        if best is None or err < best[0]:
+            best = (err, r, sol)
+    err, r, (c, a) = best
+    if abs(a) < min_tail:
+        raise MeasureError(f"the tail ({a * 1e12:.3f} ps) is too small to measure")
+    if r in (0.3, 0.995):
+        raise MeasureError("the tail does not decay within the run")
+    if np.sqrt(err / y.size) > 0.1 * abs(a):
+        raise MeasureError("the phases are not one exponential tail")
+    return float(c), float(a), float(-t_ref / np.log(r))
+

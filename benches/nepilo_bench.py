@@ -365,6 +365,21 @@ def loop(blk, preset):
         say("loop_settle_ns", ts * 1e9)
         say("loop_out_shift_ps", (shift + STEP) * 1e12)
         result.update(settle_s=ts, out_shift_s=shift + STEP)
+        # the step's slow part: the pulses that meet the tank off the lock point after the step
+        # charge the injection switch's coupling capacitors, and the phase follows their decay
+        # (docs/failures/loop-slow-drift.md); fitted from the second edge after the step on
+        try:
+            c, a, tau = measure.slow_tail(ph, K_STEP + 2)
+        except measure.MeasureError as e:
+            print(f"loop_tail: not measured ({e})", flush=True)
+            result.update(tail=None)
+        else:
+            say("loop_tail_ps", a * 1e12)
+            say("loop_tail_ns", tau * 1e9)
+            # what the last edges' mean (the settled phase above) still lacks of the fit's end
+            say("loop_tail_left_ps", (c - ph[-5:].mean()) * 1e12)
+            result.update(tail={"from_edge": K_STEP + 2, "tail_s": a, "tau_s": tau,
+                                "settled_fit_s": c, "left_s": c - float(ph[-5:].mean())})
     (RUN / "loop.json").write_text(json.dumps(result, indent=1))
 
 

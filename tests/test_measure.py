@@ -352,3 +352,29 @@ def test_settling_counts_only_the_edges_asked_before_the_step():
     assert shift_all == pytest.approx(40e-12 - np.mean([20, 10, 10, 10, 10]) * 1e-12)
     with pytest.raises(m.MeasureError):
         m.settling(ref, ph, 55e-9, 30e-12, n_before=0)
+
+
+# ---- slow tail after a step -----------------------------------------------------------
+@pytest.mark.parametrize("a, tau", [(-2.6e-12, 75e-9), (2.6e-12, 75e-9), (-5.2e-12, 150e-9)])
+def test_slow_tail_of_a_known_exponential(a, tau):
+    k = np.arange(20)
+    ph = np.concatenate((np.full(7, 90e-12), 156e-12 + a * np.exp(-k * TREF / tau)))
+    c, a_got, tau_got = m.slow_tail(ph, 7)
+    assert c == pytest.approx(156e-12, abs=0.01e-12)
+    assert a_got == pytest.approx(a, rel=0.01)                    # sign and size
+    assert tau_got == pytest.approx(tau, rel=0.02)               # not 2 tau, not tau / 2
+
+
+def test_slow_tail_refuses_a_flat_a_growing_or_a_garbled_phase():
+    k = np.arange(20)
+    with pytest.raises(m.MeasureError):
+        m.slow_tail(np.full(20, 156e-12), 0)                      # no tail
+    with pytest.raises(m.MeasureError):
+        m.slow_tail(156e-12 + 0.1e-12 * k, 0)                      # a ramp: no decay
+    with pytest.raises(m.MeasureError):
+        m.slow_tail(156e-12 + 2e-12 * np.cos(np.pi * k), 0)        # not one exponential
+    with pytest.raises(m.MeasureError):
+        m.slow_tail(np.array([1.0, 2.0, np.nan, 3.0, 4.0, 5.0, 6.0]) * 1e-12, 0)
+    with pytest.raises(m.MeasureError):
+        m.slow_tail(np.ones(5) * 1e-12, 0)                         # too short
+
