@@ -28,3 +28,15 @@ and 0.001 mW in all four.
 Fix: the loop bench runs with trtol 7 and at most 3 ps steps; its spur is within about 1.5 dB,
 and its jitter within about 0.1 ps, of the 1.5 ps runs at tt. The -55.2 dBc of the earlier run
 is not a figure of the design.
+
+Note (later the same day): the dj_pp_ps column above is the bench's figure as it was then, the
+output's rising crossings only. The specification's block page now takes rising and falling
+crossings apart and the worse of the two, so that the figure does not depend on which of the
+two lock points the loop reached: at tt a run from the same codes whose first reference edge
+came 150 ps later locked half an output period away (phase 312 against 156 ps at the
+reference edges) and read 0.85 against 1.99 ps on rising crossings, with the spur at -46.9
+against -47.2 dBc. The injection disturbs one crossing a period (periods of 310.6 and
+314.4 ps around it), and at one lock point that crossing is a rising one, at the other a
+falling one. The bench now prints dj_rise_pp_ps and dj_fall_pp_ps beside dj_pp_ps, and
+lock_point_ps and lock_point_half (0: the output's rising crossing near the reference edge,
+1: half an output period after it).
