@@ -82,12 +82,12 @@ aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
 + v(xnep.xtdc.s4)=0 v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0
 + v(xnep.xtdc.c0x)=0 v(xnep.xtdc.c0y)={vdd} v(xnep.xtdc.xb1.y)={vdd}
 + v(xnep.xtdc.xb2.y)={vdd} v(xnep.xtdc.xb3.y)={vdd}
-* the preset codes' bits: the logic's outputs reach the bridges only 40 ps into the run (the
-* operating point sees them at 0), so the band bank's switch nodes ap(k), an(k) (osc_core's
-* header: 0 V with the capacitor in, vdd out) and the DAC's ladder drivers g[k] (dac_r2r8's
-* header: d[k] from the rails) start at the preset's levels; the switch gates and the
-* inverters follow within 100 ps. (Holding the bank's inverter outputs instead left the
-* operating point singular at the fast corner.)
+* the preset codes' bits, and the nodes behind them at their static levels: the logic's
+* outputs reach the bridges only 40 ps into the run (the operating point sees them at 0),
+* so the band bank's inverters, switch gates and switch nodes and the DAC's inverters and
+* ladder drivers start from the preset's state (osc_core's and dac_r2r8's headers). The
+* first inverters' inputs still see 0 for those 40 ps and their outputs move by up to
+* 0.2 V before the bits arrive.
 .param bb0={floor(pband/1)-2*floor(pband/2)}
 .param bb1={floor(pband/2)-2*floor(pband/4)}
 .param bb2={floor(pband/4)-2*floor(pband/8)}
@@ -101,15 +101,15 @@ aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
 .param db5={floor(pdac/32)-2*floor(pdac/64)}
 .param db6={floor(pdac/64)-2*floor(pdac/128)}
 .param db7={floor(pdac/128)-2*floor(pdac/256)}
-.ic v(xnep.xosc.ap0)={vdd*(1-bb0)} v(xnep.xosc.an0)={vdd*(1-bb0)}
-.ic v(xnep.xosc.ap1)={vdd*(1-bb1)} v(xnep.xosc.an1)={vdd*(1-bb1)}
-.ic v(xnep.xosc.ap2)={vdd*(1-bb2)} v(xnep.xosc.an2)={vdd*(1-bb2)}
-.ic v(xnep.xosc.ap3)={vdd*(1-bb3)} v(xnep.xosc.an3)={vdd*(1-bb3)}
-.ic v(xnep.xosc.ap4)={vdd*(1-bb4)} v(xnep.xosc.an4)={vdd*(1-bb4)}
-.ic v(xnep.xdac.g0)={vdd*db0} v(xnep.xdac.g1)={vdd*db1}
-.ic v(xnep.xdac.g2)={vdd*db2} v(xnep.xdac.g3)={vdd*db3}
-.ic v(xnep.xdac.g4)={vdd*db4} v(xnep.xdac.g5)={vdd*db5}
-.ic v(xnep.xdac.g6)={vdd*db6} v(xnep.xdac.g7)={vdd*db7}
+.ic v(xnep.xosc.nb0)={vdd*(1-bb0)} v(xnep.xosc.g0)={vdd*bb0} v(xnep.xosc.ap0)={vdd*(1-bb0)} v(xnep.xosc.an0)={vdd*(1-bb0)}
+.ic v(xnep.xosc.nb1)={vdd*(1-bb1)} v(xnep.xosc.g1)={vdd*bb1} v(xnep.xosc.ap1)={vdd*(1-bb1)} v(xnep.xosc.an1)={vdd*(1-bb1)}
+.ic v(xnep.xosc.nb2)={vdd*(1-bb2)} v(xnep.xosc.g2)={vdd*bb2} v(xnep.xosc.ap2)={vdd*(1-bb2)} v(xnep.xosc.an2)={vdd*(1-bb2)}
+.ic v(xnep.xosc.nb3)={vdd*(1-bb3)} v(xnep.xosc.g3)={vdd*bb3} v(xnep.xosc.ap3)={vdd*(1-bb3)} v(xnep.xosc.an3)={vdd*(1-bb3)}
+.ic v(xnep.xosc.nb4)={vdd*(1-bb4)} v(xnep.xosc.g4)={vdd*bb4} v(xnep.xosc.ap4)={vdd*(1-bb4)} v(xnep.xosc.an4)={vdd*(1-bb4)}
+.ic v(xnep.xdac.d0b)={vdd*(1-db0)} v(xnep.xdac.g0)={vdd*db0} v(xnep.xdac.d1b)={vdd*(1-db1)} v(xnep.xdac.g1)={vdd*db1}
+.ic v(xnep.xdac.d2b)={vdd*(1-db2)} v(xnep.xdac.g2)={vdd*db2} v(xnep.xdac.d3b)={vdd*(1-db3)} v(xnep.xdac.g3)={vdd*db3}
+.ic v(xnep.xdac.d4b)={vdd*(1-db4)} v(xnep.xdac.g4)={vdd*db4} v(xnep.xdac.d5b)={vdd*(1-db5)} v(xnep.xdac.g5)={vdd*db5}
+.ic v(xnep.xdac.d6b)={vdd*(1-db6)} v(xnep.xdac.g6)={vdd*db6} v(xnep.xdac.d7b)={vdd*(1-db7)} v(xnep.xdac.g7)={vdd*db7}
 .nodeset v(xnep.xdc.xt1.d)=0 v(xnep.xdc.xt2.d)=0 v(xnep.xdc.xt3.d)=0 v(xnep.xdc.xt4.d)=0
 .csparam tstop={tstop}
 * KLU: the waveform of Sparse 1.3 (crossings within 0.001 ps over 20 ns; the loop's figures at tt
