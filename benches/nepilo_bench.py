@@ -251,13 +251,15 @@ def loop_deck(vdd, preset, n_ref=N_REF, k_step=K_STEP, step=STEP, t_first=T_FIRS
 
 def ngrun_ic(vdd, preset, start=None):
     """The start's .params: the tank's kick, vtune at the DAC's voltage for the preset code,
-    and the coupling nodes' difference and common mode
+    inj_pulse's RC node (start: rc0, else at rest, 0 V), and the coupling nodes' difference
+    and common mode
     (start: values measured in lock, else the kick's own, which leaves the charge of the first
     injections to leak away). The deck's header gives the rest of the start."""
     start = start or {}
     return {"kick": "0.05", "vtune0": f"{preset['vtune']:.6f}",
             "pidif": f"{start.get('pidif', 0.0):.5f}",
-            "picm": f"{start.get('picm', 0.25 * vdd):.5f}"}
+            "picm": f"{start.get('picm', 0.25 * vdd):.5f}",
+            "rc0": f"{start.get('rc0', 0.0):.5f}"}
 
 
 def run_loop(run_dir, preset, **deck):
@@ -319,16 +321,34 @@ def lock_start(preset):
             raise RuntimeError(f"no tank crossing before the pulse of edge {k}")
         return p - c[-1]
 
-    lead_first, lead_lock = lead(1), lead(N_PRE - 1)
+    # the last pulse is periodic; the first comes later, as inj_pulse's RC node starts from
+    # rest. In the loop run the RC node starts at its periodic low (rc0 below), so its first
+    # pulse comes after edge 1 as the last one after its edge, and the lead is taken there
+    k_last = N_PRE - 1
+    delay = pulses[k_last][0] - ref[k_last]
+    pulses[1] = np.array([ref[1] + delay])
+    lead_first, lead_lock = lead(1), lead(k_last)
     # moving the reference by shift moves the pulse by shift against the free-running tank
     shift = (lead_lock - lead_first + half / 2) % half - half / 2
-    return T_FIRST + shift, {"lead_first_s": lead_first, "lead_lock_s": lead_lock, "shift_s": shift}
+    # the RC node's periodic low (at the last edge) and its time constant (its decay over the
+    # low half period before), so that it reaches that low at the loop run's edge 0
+    rc = d["v(xnep.xinj.rc)"]
+    t_fall = ref[k_last - 1] + measure.TREF / 2
+    r_low, r_high = np.interp(ref[k_last], t, rc), np.interp(t_fall, t, rc)
+    if not 0 < r_low < r_high:
+        raise RuntimeError("inj_pulse's RC node does not decay in the low half period")
+    tau = (ref[k_last] - t_fall) / np.log(r_high / r_low)
+    rc0 = r_low * np.exp((T_FIRST + shift) / tau)
+    if not 0 < rc0 < VDD:
+        raise RuntimeError(f"inj_pulse's RC node would start at {rc0:.3f} V")
+    return T_FIRST + shift, {"lead_first_s": lead_first, "lead_lock_s": lead_lock, "shift_s": shift,
+                             "rc0": rc0, "rc_tau_s": tau, "rc_low": r_low}
 
 
 def loop(blk, preset):
     t_first, start = lock_start(preset)
     say("loop_start_shift_ps", start["shift_s"] * 1e12)
-    d = run_loop(RUN / "loop", preset, t_first=t_first)
+    d = run_loop(RUN / "loop", preset, t_first=t_first, start=start)
     t = d["time"]
     ref = measure.crossings(t, d["v(ref)"], VDD / 2, "rise")
     vout = d["v(outbp)"] - d["v(outbn)"]

@@ -1,4 +1,4 @@
-# Loop: the loop bench takes about 30 minutes, not 20
+# Loop: the loop bench took about 30 minutes, against an aim of 20 (now 25 at most)
 
 Symptom: the closed loop at tt, 26 to 27 reference periods, took 31 to 40 minutes of one core
 (about 129 000 time points at 2.2 ps each, 3 Newton iterations a point, about 380 MOSFETs and
@@ -37,3 +37,30 @@ Where it stands: at tt on one core the loop bench took 29.6 minutes in a run fro
 evaluating the devices (rusage: matrix load 110 of 126 s over 20 ns), about 380 MOSFETs and
 the kit's resistor models; the matrix itself costs little. Not met: the aim of 20 minutes.
 signoff's time-out for the bench is 90 minutes.
+
+Later the same day (the aim now 25 minutes at one corner on one core, and the whole CI run
+45 minutes on 8 cores):
+6. The start, not the steps. The steps were already at their 3 ps limit (2.96 ps on average;
+   a 13.5 ns run of the loop deck: 4556 time points, 3.1 Newton iterations a point, the
+   devices' evaluation 80 to 90 % of the time), and no XSPICE default cuts them any more
+   (the log reads "Override trtol to 7 for xspice 'A' devices"). What made the run long was
+   its length: 33 reference edges, because the phase was still drifting from the start when
+   the step came (loop-slow-drift.md). With the start fixed there (the band bank and the DAC
+   at the preset in the operating point, the first pulse placed at the lock point by a short
+   start run of 4 edges), the run is 28 edges: lock and start (edges 0 to 4), the step before
+   edge 5, settled within 10 % in about 14.5 ns, then the last 20 periods that the lock
+   criterion judges (edges 7 to 27). Simulated: 34.2 ns of start run and 273.5 ns of loop run,
+   against 333.5 ns in one run before; one operating point more (about 5 s).
+7. The deck keeps only the vectors it writes (`save`): ngspice otherwise keeps every node of the
+   run in memory. The whole bench at tt peaked at 0.33 GB. Not compared like for like with the
+   deck that kept everything (a 13.5 ns run took 33 and 43 s, either way, as the machine's load
+   changed), so no speed is claimed for it.
+
+Where it stands: the whole loop bench at tt on one core, from the work tree (schematic), took
+18.8 minutes: the DAC deck, tuning sweep and refine 3.0, the trim 0.8, the start run 1.6, the
+loop run 13.4 (build/run/tt.3, 2026-12-19, with one other loop bench and other jobs on the
+machine, load average about 9 on 8 cores). The minutes of the earlier runs above (29.6, and
+43 in CI) were measured under other loads, and a part of the difference is the load: the
+DAC deck, sweep and refine took 3.0 minutes here against about 5 then, for the same runs.
+The whole CI run on 8 cores was not run here.
+
