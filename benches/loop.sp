@@ -18,24 +18,23 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 *   pdac below are the same codes, for the start. Bridges with standard-cell edges; the input
 *   bridge has one threshold (vdd/2), so that the logic never sees an unknown state.
 * Start (.ic from the .params below): the tank kicked by a small difference (kick), the
-*   injection switch's coupling nodes pi, ni moved with it and offset by the charge that
-*   injection leaves on the coupling capacitors in lock (pidif, difference pi - ni, and
-*   picm, their common mode); the band bank and the DAC at the preset codes (below) and
-*   vtune at the DAC's voltage for the preset code (vtune0: without it the operating point
-*   fails at the fast corner); the CML
-*   divider off its balance; the TSPC stages' floating nodes low; the GRO TDC at count 0,
-*   index 0 (s0..s4 = 1 1 0 1 0, its counter's inner nodes to match), which is the logic's
-*   PRESET_FINE = 0; inj_pulse's RC node at rc0 (the bench sets it so that it has decayed to
-*   its periodic low by edge 0; from rest at 0 V the first pulse comes 21 ps late, and the
-*   phase it sets with it). The free-running tank's
-*   phase at the first injection is set by tfirst (the bench places the first injection at
-*   the lock point from a short run of this deck; see the design-failure note on the slow
-*   drift). The logic releases reset just after edge 0 and injects from edge 1 on.
+*   injection switch's coupling nodes pi, ni moved with it around their bias (osc_core's
+*   header); the band bank and the DAC at the preset codes (below) and vtune at the DAC's
+*   voltage for the preset code (vtune0: without it the operating point fails at the fast
+*   corner); the CML divider off its balance; the TSPC stages' floating nodes low; the GRO TDC
+*   at count 0, index 0 (s0..s4 = 1 1 0 1 0, its counter's inner nodes to match), which is
+*   the logic's PRESET_FINE = 0; inj_pulse's RC node at rc0 (the bench sets it so that it has
+*   decayed to its periodic low by edge 0; from rest at 0 V the first pulse comes 21 ps late,
+*   and the phase it sets with it). The free-running tank's phase at the first injection is
+*   set by tfirst: the bench places the first injection at the lock point from a short run of
+*   this deck (the design-failure note on the slow drift). The logic releases reset just
+*   after edge 0 and injects from edge 1 on.
 * Writes: loop.dat (wrdata, one scale, vector names in the first line): the reference, the
 *   buffered and tank outputs, the supply current, vtune, the injection gate, the coupling
 *   nodes, the window and clk16, the logic's inputs and outputs.
 * Run by hand: python3 benches/nepilo_bench.py loop (trims the preset, compiles the logic,
-*   sets the .params, runs this deck in build/run/bench.CORNER/loop/). By hand with the
+*   sets the .params, runs this deck for 4 edges in build/run/bench.CORNER/loop_start/ to
+*   find the start, then in build/run/bench.CORNER/loop/). By hand with the
 *   defaults below: compile the image into a folder (iverilog -g2012 -s nepilo_cosim -o
 *   DIR/ctrl.vvp -Pnepilo_cosim.PRESET_BAND=14 -Pnepilo_cosim.PRESET_ACC=638976
 *   -Pnepilo_cosim.PRESET_FINE=0 -Pnepilo_cosim.GAIN=8 benches/cosim/nepilo_cosim.sv rtl/*.sv),
@@ -52,8 +51,6 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 .param nref=28
 .param ttail=1.5n
 .param kick=0.05
-.param pidif=0
-.param picm={0.25*vdd}
 .param rc0=0
 * ---- fixed ----
 .param tref=10n
@@ -79,7 +76,7 @@ aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
 .model tovolts dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 * start
 .ic v(xnep.outp)={vdd+kick} v(xnep.outn)={vdd-kick}
-+ v(xnep.xosc.pi)={picm+kick+pidif/2} v(xnep.xosc.ni)={picm-kick-pidif/2}
++ v(xnep.xosc.pi)={0.25*vdd+kick} v(xnep.xosc.ni)={0.25*vdd-kick}
 + v(xnep.vtune)={vtune0} v(xnep.xdc.d16p)={vdd-0.05} v(xnep.xinj.rc)={rc0}
 + v(xnep.xtdc.s0)={vdd} v(xnep.xtdc.s1)={vdd} v(xnep.xtdc.s2)=0 v(xnep.xtdc.s3)={vdd}
 + v(xnep.xtdc.s4)=0 v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0

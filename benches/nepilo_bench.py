@@ -251,14 +251,10 @@ def loop_deck(vdd, preset, n_ref=N_REF, k_step=K_STEP, step=STEP, t_first=T_FIRS
 
 def ngrun_ic(vdd, preset, start=None):
     """The start's .params: the tank's kick, vtune at the DAC's voltage for the preset code,
-    inj_pulse's RC node (start: rc0, else at rest, 0 V), and the coupling nodes' difference
-    and common mode
-    (start: values measured in lock, else the kick's own, which leaves the charge of the first
-    injections to leak away). The deck's header gives the rest of the start."""
+    and inj_pulse's RC node (start: rc0 from lock_start, else at rest, 0 V). The deck's header
+    gives the rest of the start."""
     start = start or {}
     return {"kick": "0.05", "vtune0": f"{preset['vtune']:.6f}",
-            "pidif": f"{start.get('pidif', 0.0):.5f}",
-            "picm": f"{start.get('picm', 0.25 * vdd):.5f}",
             "rc0": f"{start.get('rc0', 0.0):.5f}"}
 
 
