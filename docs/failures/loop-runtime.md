@@ -56,7 +56,7 @@ Later the same day (the aim now 25 minutes at one corner on one core, and the wh
    deck that kept everything (a 13.5 ns run took 33 and 43 s, either way, as the machine's load
    changed), so no speed is claimed for it.
 
-Where it stands: the whole loop bench at tt on one core, from the work tree (schematic), took
+Where it stands: the whole loop bench at tt on one core, run by hand (schematic), took
 18.8 minutes: the DAC deck, tuning sweep and refine 3.0, the trim 0.8, the start run 1.6, the
 loop run 13.4 (build/run/tt.3, 2026-12-19, with one other loop bench and other jobs on the
 machine, load average about 9 on 8 cores). The minutes of the earlier runs above (29.6, and

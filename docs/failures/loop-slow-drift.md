@@ -23,7 +23,7 @@ there, 6.3 ps from the first edge after the step to the last in the second run.
 
 ## The slow nodes, read from the waveforms (2026-12-19, later)
 
-Runs (schematic, tt, trimmed preset band 14, DAC code 156, from the work tree; the loop runs
+Runs (schematic, tt, trimmed preset band 14, DAC code 156, run by hand, not in CI; the loop runs
 with the bench's `loop()` from that preset): a long run of the trim deck's circuit (band 14,
 vtune 0.731 V from an ideal source through 40 kohm with 20 pF, pulses from 1 ns, 300 ns), and
 loop runs 1 and 2 below, which write the coupling nodes, vbi, ib_osc, vtune and the logic's
@@ -68,20 +68,52 @@ What was slow, and what it did:
    the tail and prints it (loop_tail_ps at the second edge after the step, loop_tail_ns, and
    loop_tail_left_ps, what the last edges still lack) for the model to carry.
 
-Fix (the bench's start): the band bank and the DAC start from the preset codes (item 1); a
-short run of the loop deck (4 reference edges, pulses at edges 1 to 3, no step) gives the
-tank's lead on the pulse in lock (last pulse) and at the first pulse, and the loop run's
+5. The first pulse came 21 ps later after its reference edge than the others (1.955 against
+   1.934 ns at tt): inj_pulse's RC node started from rest (0 V), not from its periodic low.
+   The pulse resets the tank's phase nearly in full against its own time, so the tank was set
+   21 ps late and the second pulse had to pull it back, charging the coupling capacitors by
+   about +20 mV (loop run 3: the first pulse met the tank at the lock point that the start
+   run had found, 123.95 against 124.05 ps of lead, and the second still found it 23.6 ps
+   off).
+
+Fix (the bench's start): the band bank and the DAC start from the preset codes, and vtune is
+held at the DAC's voltage in the operating point (item 1; without the hold the operating point
+failed at the fast corner); a short run of the loop deck (4 reference edges, pulses at edges 1
+to 3, no step) gives the time from the tank's last zero crossing to the pulse in lock (its
+last pulse) and where the free-running tank stands at the first pulse, and the loop run's
 reference is moved by their difference (at most a quarter of an output period), so that its
-first pulse meets the free-running tank at the lock point (item 2). The lead is taken
-against the pulse, not the reference edge: the first pulse comes 20 ps later after its edge
-than the others (inj_pulse's RC node starts from rest), and loop run 2, which aligned on the
-edge, took a 22 ps jump at its first pulse. The common mode (item 3) is left; the step's tail
-(item 4) is measured.
+first pulse meets the tank at the lock point (item 2); the same run gives inj_pulse's RC
+node's periodic low and time constant, and the loop run starts the node so that it has
+decayed to that low at edge 0 (item 5). In a check run at tt (build/diag/rccheck, 4 edges)
+the first pulse then came 1.9342 ns after its edge (1.9341 for the others) and 124.09 ps
+after the tank's crossing, as aimed, and the second found the tank 4 ps off (120.0 ps: the
+start run's lock point itself is a few picoseconds off, its own first pulse being off). The
+common mode (item 3) is left; the step's tail (item 4) is measured.
 
-| run | start | shift ps | phase pp ps | dj_pp_ps | spur dBc | settle ns | out shift ps | folder |
-|---|---|---|---|---|---|---|---|---|
-| loop run 1 | bank and DAC at 0 in the operating point; reference moved -53.7 ps | - | 3.81 | 1.92 | -47.10 | (step not settled when the 20 periods began) | - | build/run/tt1 |
-| loop run 2 | bank and DAC at the preset; reference moved -54.2 ps (aligned on the edge) | - | 2.46 | 1.84 | -48.27 | 14.07 | 30.72 | build/run/tt2 |
+Runs (schematic, noiseless: jitter is deterministic, an estimate; run by hand, not in CI, on
+2026-12-19; dj_pp_ps is the worse of rising and falling crossings, the falling ones beside it;
+tail: the step's slow part at the second edge after the step and its time constant, from the
+bench's fit):
 
-(schematic, noiseless; jitter is deterministic, an estimate. The dj_pp_ps column is the worse
-of rising and falling crossings; the falling crossings gave 0.73 and 0.58 ps.)
+| run | corner | start | phase pp ps | dj_pp_ps (fall) | spur dBc | power mW | settle ns | out shift ps | tail ps / ns | folder |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | tt | bank and DAC at 0 in the operating point; first pulse aligned on the edge | 3.81 | 1.92 (0.73) | -47.10 | 11.241 | 37.7 | 33.17 | -4.13 / 75.5 | build/run/tt1 |
+| 2 | tt | bank and DAC at the preset; first pulse aligned on the edge (21 ps late) | 2.46 | 1.84 (0.58) | -48.27 | 11.228 | 14.07 | 30.72 | -2.66 / 75.2 | build/run/tt2 |
+| 3 | tt | as 2, aligned on the pulse; vtune free in the operating point | 1.40 | 1.85 (0.60) | -47.95 | 11.250 | 14.58 | 29.18 | -1.47 / 70.4 | build/run/tt.3 |
+| 4 | fast | as 3, vtune held | 2.49 | 0.69 (0.41) | -50.97 | 12.078 | 14.39 | 30.60 | -2.64 / 66.0 | build/run/fast.4 |
+TT5ROW
+
+Runs 1 and 2 stopped after the loop from the preset trimmed before (band 14, DAC 156); runs 3
+to 5 are the whole bench (`SIGNOFF_CORNER=... SIGNOFF_DIR=... python3 benches/nepilo_bench.py
+loop`), which trimmed the same codes at tt and band 21, DAC 151 at fast. Run 1 failed the
+bench's new check that the step has settled before the 20 periods judged begin (settled at
+37.7 ns, the window began 25 ns after the step); its figures are from its waveform. In run 3
+the start's +20 mV (item 5) was still on the coupling capacitors at the step and made up part
+of the tail against the step's own (-1.5 against -2.6 ps in runs 2 and 4).
+
+What is open: the step's tail is the design's (the coupling capacitors' memory of a pulse off
+the lock point) and the real-number model has to carry it to meet the settled-phase and
+settling comparison within 20 %: about -2.6 ps (8 % of the step) two edges after the step,
+decaying with 66 to 75 ns. The common mode of the coupling nodes (0.56 us) moves through
+every run. Whether a step of the other sign gives a tail of the same sign (the +6 ps of both
+signs in the earlier runs suggests it) was not run.
