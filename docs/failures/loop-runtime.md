@@ -56,11 +56,11 @@ Later the same day (the aim now 25 minutes at one corner on one core, and the wh
    deck that kept everything (a 13.5 ns run took 33 and 43 s, either way, as the machine's load
    changed), so no speed is claimed for it.
 
-Where it stands: the whole loop bench at tt on one core, run by hand (schematic), took
-18.8 minutes: the DAC deck, tuning sweep and refine 3.0, the trim 0.8, the start run 1.6, the
-loop run 13.4 (build/run/tt.3, 2026-12-19, with one other loop bench and other jobs on the
-machine, load average about 9 on 8 cores). The minutes of the earlier runs above (29.6, and
-43 in CI) were measured under other loads, and a part of the difference is the load: the
-DAC deck, sweep and refine took 3.0 minutes here against about 5 then, for the same runs.
-The whole CI run on 8 cores was not run here.
-
+Where it stands: the whole loop bench, one core a corner, run by hand (schematic,
+2026-12-19, two benches side by side and other jobs on the machine, load average about 9 on
+8 cores): at tt 18.7 minutes (the DAC deck, tuning sweep and refine 2.4, the trim 0.8, the
+start run 1.6, the loop run 14.0; build/run/tt.5), at fast 17.1 minutes (2.9, 0.9, 1.7, 11.7;
+build/run/fast.4). Met: 25 minutes at one corner. The minutes of the earlier runs above
+(29.6, and 43 in CI) were measured under other loads, and part of the difference is the
+load: the DAC deck, sweep and refine took 2.4 to 3.0 minutes here against about 5 then, for
+the same runs. The whole CI run on 8 cores (45 minutes at most) was not run here.

@@ -101,7 +101,7 @@ bench's fit):
 | 2 | tt | bank and DAC at the preset; first pulse aligned on the edge (21 ps late) | 2.46 | 1.84 (0.58) | -48.27 | 11.228 | 14.07 | 30.72 | -2.66 / 75.2 | build/run/tt2 |
 | 3 | tt | as 2, aligned on the pulse; vtune free in the operating point | 1.40 | 1.85 (0.60) | -47.95 | 11.250 | 14.58 | 29.18 | -1.47 / 70.4 | build/run/tt.3 |
 | 4 | fast | as 3, vtune held | 2.49 | 0.69 (0.41) | -50.97 | 12.078 | 14.39 | 30.60 | -2.64 / 66.0 | build/run/fast.4 |
-TT5ROW
+| 5 | tt | as 4, and inj_pulse's RC node started at its periodic low | 2.55 | 1.84 (0.62) | -47.93 | 11.250 | 14.04 | 30.92 | -2.75 / 75.9 | build/run/tt.5 |
 
 Runs 1 and 2 stopped after the loop from the preset trimmed before (band 14, DAC 156); runs 3
 to 5 are the whole bench (`SIGNOFF_CORNER=... SIGNOFF_DIR=... python3 benches/nepilo_bench.py
@@ -109,7 +109,10 @@ loop`), which trimmed the same codes at tt and band 21, DAC 151 at fast. Run 1 f
 bench's new check that the step has settled before the 20 periods judged begin (settled at
 37.7 ns, the window began 25 ns after the step); its figures are from its waveform. In run 3
 the start's +20 mV (item 5) was still on the coupling capacitors at the step and made up part
-of the tail against the step's own (-1.5 against -2.6 ps in runs 2 and 4).
+of the tail against the step's own (-1.5 against -2.6 ps in runs 2 and 4). In run 5 the phase at edges 2, 3 and 4 (before the
+step) was 156.36, 156.09 and 156.13 ps and pi - ni about -14 mV, the value it holds in lock:
+the start had settled when the step came. Its output shift, 30.92 ps, is the step less the
+0.26 ps that the tail still lacked at the end of the run.
 
 What is open: the step's tail is the design's (the coupling capacitors' memory of a pulse off
 the lock point) and the real-number model has to carry it to meet the settled-phase and
