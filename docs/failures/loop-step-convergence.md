@@ -32,11 +32,14 @@ is not a figure of the design.
 Note (later the same day): the dj_pp_ps column above is the bench's figure as it was then, the
 output's rising crossings only. The specification's block page now takes rising and falling
 crossings apart and the worse of the two, so that the figure does not depend on which of the
-two lock points the loop reached: at tt a run from the same codes whose first reference edge
-came 150 ps later locked half an output period away (phase 312 against 156 ps at the
+two lock points the loop reached: at tt a run by hand from the same codes (before this change,
+with the bench as in the 3 ps, trtol 7 row) whose first reference edge came 150 ps later
+locked half an output period away (phase 312 against 156 ps at the
 reference edges) and read 0.85 against 1.99 ps on rising crossings, with the spur at -46.9
 against -47.2 dBc. The injection disturbs one crossing a period (periods of 310.6 and
 314.4 ps around it), and at one lock point that crossing is a rising one, at the other a
 falling one. The bench now prints dj_rise_pp_ps and dj_fall_pp_ps beside dj_pp_ps, and
 lock_point_ps and lock_point_half (0: the output's rising crossing near the reference edge,
-1: half an output period after it).
+1: half an output period after it). In the runs since (docs/failures/loop-slow-drift.md, runs 3 to 5) the
+loop reached the T0/2 lock point at tt and fast, and the rising crossings were the worse:
+1.84 against 0.62 ps at tt, 0.69 against 0.41 ps at fast.
