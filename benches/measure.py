@@ -120,13 +120,20 @@ def lock(out_edges, ref_edges, n_last=20, n_div=N_DIV, tol=0.02 * T0):
     return int(ok), counts, pp
 
 
-def dj_pp(out_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
-    """Deterministic jitter: in each of the last n_last reference periods, the time error of
-    each output crossing against an ideal grid of period t_out aligned to that reference edge,
-    peak to peak; the worst period's value. Periods must hold n_div crossings."""
+def dj_pp_edges(out_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
+    """One kind of crossing (rising or falling): in each of the last n_last reference periods,
+    the time error of each of those output crossings against an ideal grid of period t_out
+    aligned to that period's reference edge, peak to peak; the worst period's value. Each
+    period must hold n_div crossings."""
     out_edges = np.asarray(out_edges, dtype=float)
     ref_edges = np.asarray(ref_edges, dtype=float)
-    if ref_edges.size < n_last + 1:
+    if out_edges.ndim != 1 or ref_edges.ndim != 1:
+        raise MeasureError("crossings and reference edges must be 1-D arrays")
+    if not (np.all(np.isfinite(out_edges)) and np.all(np.isfinite(ref_edges))):
+        raise MeasureError("a crossing or reference edge is not finite")
+    if np.any(np.diff(out_edges) <= 0) or np.any(np.diff(ref_edges) <= 0):
+        raise MeasureError("crossings and reference edges must increase")
+    if n_last < 1 or ref_edges.size < n_last + 1:
         raise MeasureError(f"{ref_edges.size} reference edges: {n_last} periods need {n_last + 1}")
     worst = 0.0
     for r0, r1 in zip(ref_edges[-(n_last + 1):-1], ref_edges[-n_last:]):
@@ -136,6 +143,33 @@ def dj_pp(out_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
         err = e - r0 - t_out * np.arange(n_div)
         worst = max(worst, float(np.ptp(err)))
     return worst
+
+
+def dj_pp(rise_edges, fall_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
+    """Deterministic jitter as the specification's block page defines it: the time error of
+    the output's rising crossings, and apart from them of its falling crossings, each against
+    an ideal grid of period t_out aligned to the reference, peak to peak over a reference
+    period; the worse of the two, worst of the last n_last periods. Measuring both kinds keeps
+    the figure from depending on which of the two lock points (half an output period apart)
+    the loop reached: a disturbance of one crossing a period falls on a rising crossing at one
+    and on a falling one at the other. Returns (worse, rising, falling)."""
+    r = dj_pp_edges(rise_edges, ref_edges, n_last, n_div, t_out)
+    f = dj_pp_edges(fall_edges, ref_edges, n_last, n_div, t_out)
+    return max(r, f), r, f
+
+
+def lock_point(phase, t_out=T0):
+    """Which of the two lock points the loop reached: phase holds the output's offset at the
+    reference edges (phase_at_ref) over the periods judged. Returns (phase, half): the mean
+    phase reduced to [0, t_out), and 0 when it is nearer 0 (or t_out) than t_out / 2, else 1."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < 1 or not np.all(np.isfinite(phase)):
+        raise MeasureError("the lock point needs one finite phase or more")
+    if np.ptp(phase) > t_out / 4:
+        raise MeasureError("the phase moves by more than a quarter period: no single lock point")
+    ph = float(np.mean(phase)) % t_out
+    half = int(abs(ph - t_out / 2) < t_out / 4)
+    return ph, half
 
 
 def spur_dbc(t, v, t_start, n_periods, f_ref=1 / TREF, f_out=N_DIV / TREF, per_cycle=64):
@@ -211,3 +245,35 @@ def settling(ref_edges, phase, t_step, step, n_settled=5, frac=0.1, n_before=Non
     x = (e0 - tol) / (e0 - e1) if e0 != e1 else 1.0
     t_settle = ref_edges[k] + x * (ref_edges[k + 1] - ref_edges[k])
     return float(t_settle - t_step), float(shift)
+
+
+def slow_tail(phase, k_from, t_ref=TREF, min_tail=0.05e-12):
+    """The slow part of a phase response: phase[k] for k >= k_from (one value a reference
+    edge, t_ref apart) fitted by c + a r^(k - k_from), 0 < r < 1, least squares. Returns
+    (c, a, tau): the settled phase the tail tends to, the tail at edge k_from, and its time
+    constant -t_ref / ln r. Raises MeasureError when there are fewer than 6 edges, a value is
+    not finite, the tail is below min_tail (no time constant to measure), the best r lies at
+    the end of its range (no decay within the run) or the fit misses the phases by more than
+    a tenth of the tail (not one exponential)."""
+    y = np.asarray(phase, dtype=float)[k_from:]
+    if y.ndim != 1 or y.size < 6:
+        raise MeasureError("the tail fit needs six edges or more")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("a phase is not finite")
+    x = np.arange(y.size)
+    best = None
+    for r in np.linspace(0.3, 0.995, 1391):
+        m = np.vstack((np.ones_like(x, dtype=float), r ** x)).T
+        sol = np.linalg.lstsq(m, y, rcond=None)[0]
+        err = float(np.sum((m @ sol - y) ** 2))
+        if best is None or err < best[0]:
+            best = (err, r, sol)
+    err, r, (c, a) = best
+    if abs(a) < min_tail:
+        raise MeasureError(f"the tail ({a * 1e12:.3f} ps) is too small to measure")
+    if r in (0.3, 0.995):
+        raise MeasureError("the tail does not decay within the run")
+    if np.sqrt(err / y.size) > 0.1 * abs(a):
+        raise MeasureError("the phases are not one exponential tail")
+    return float(c), float(a), float(-t_ref / np.log(r))
+

@@ -20,3 +20,103 @@ the step. Open: find the slow node and shorten it, so that the run can be short 
 Where it stands: in the clean-clone CI runs of 2026-12-19 (33 edges) tt locked, 2.92 ps (commit
 728e721) and 3.11 ps (commit 2513648) peak to peak over the last 20 periods; the drift is still
 there, 6.3 ps from the first edge after the step to the last in the second run.
+
+## The slow nodes, read from the waveforms (2026-12-19, later)
+
+Runs (schematic, tt, trimmed preset band 14, DAC code 156, run by hand, not in CI; the loop runs
+with the bench's `loop()` from that preset): a long run of the trim deck's circuit (band 14,
+vtune 0.731 V from an ideal source through 40 kohm with 20 pF, pulses from 1 ns, 300 ns), and
+loop runs 1 and 2 below, which write the coupling nodes, vbi, ib_osc, vtune and the logic's
+bits beside the outputs. Per reference period: the tank's differential peak, the mean of
+pi - ni and of (pi + ni) / 2, vbi, vtune, the DAC code.
+
+What was slow, and what it did:
+1. The operating point saw the logic's outputs at 0: the co-simulated logic's values reach
+   the bridges only 40 ps into the run, so the band bank started at band 0 and the DAC at code
+   0, then switched to band 14 (bits 1 to 3 in: their switch nodes from vdd to 0 V through
+   46 kohm) and code 156. The tank's amplitude fell from 1.17 to 0.78 V differential peak in
+   the first 10 ns and recovered over tens of periods: 0.82 V over the last 4 ns of period 0,
+   then 1.015, 1.036, 1.041, 1.043 V, 1.045 V from edge 12 on (loop run 1). This is the
+   creep of the amplitude seen before. With the bank's inverters, switch gates and switch
+   nodes and the DAC's inverters and drivers started at the preset's levels (.ic in the loop
+   deck), the amplitude is 1.045 V from the first period and stays within 1.0447 to 1.0454 V
+   (loop run 2). vtune now comes from the operating point (0.7321 V, 0.9 mV above the DAC's
+   code voltage by the varactors' gate current through 40 kohm) and moves by less than 0.1 mV
+   in the run (under 0.02 DAC codes).
+2. The injection switch's coupling capacitors, differentially: a pulse that meets the tank
+   away from the lock point leaves a difference between pi and ni (a period's mean of
+   pi - ni: -37 to -110 mV after the first pulses of the runs that started at an arbitrary
+   phase, about -6 mV in lock in the trim deck's circuit, -15 mV in the loop), and it decays
+   by about 0.88 a period (tau 75 to 90 ns, against 64 ns for 9.1 pF and 7 kohm alone). The
+   phase at the reference edges follows it: 0.05 ps per mV in the trim deck's circuit (1.3 ps
+   over 25 periods for 27 mV). This is the slow node of the drift: it is the start's when the
+   first pulses are off the lock point, and the step's own after the step (item 4).
+3. The coupling nodes' common mode and vbi: 36.4 pF through the bias divider's 13.6 kohm
+   Thevenin and the 1.75 kohm of the two bias resistors in parallel, about 0.56 us. They rise
+   by about 0.1 mV a period through every run (0.2958 to 0.2981 V over the loop run, vbi 0.2967
+   to 0.2987 V), far from settled, but the phase does not follow: in the trim deck's circuit
+   the phase moved by under 0.01 ps over the last 5 periods while the common mode rose 0.5 mV.
+   Left in the start as it is; it is not what drifted.
+4. The step's own tail. The step makes the pulses of the next periods meet the tank off the
+   lock point, which charges the coupling capacitors again (pi - ni from -12.6 to -58 mV at the
+   31.25 ps step in loop run 2), and the phase follows their decay: after the fast part (within
+   10 % of the step in 14 ns) the phase undershoots by 2.7 ps two edges after the step and
+   comes back with tau = 75 ns, one exponential within 0.005 ps rms over the last 20 edges.
+   At the end of the run (2.6 time constants after the step) it still lacks 0.25 ps (0.8 % of
+   the step) of where it tends to. This is the design's response, not the bench's: the
+   settled phase is measured as before, from the last 5 edges, and the bench now also fits
+   the tail and prints it (loop_tail_ps at the second edge after the step, loop_tail_ns, and
+   loop_tail_left_ps, what the last edges still lack) for the model to carry.
+
+5. The first pulse came 21 ps later after its reference edge than the others (1.955 against
+   1.934 ns at tt): inj_pulse's RC node started from rest (0 V), not from its periodic low.
+   The pulse resets the tank's phase nearly in full against its own time, so the tank was set
+   21 ps late and the second pulse had to pull it back, charging the coupling capacitors by
+   about +20 mV (loop run 3: the first pulse met the tank at the lock point that the start
+   run had found, 123.95 against 124.05 ps of lead, and the second still found it 23.6 ps
+   off).
+
+Fix (the bench's start): the band bank and the DAC start from the preset codes, and vtune is
+held at the DAC's voltage in the operating point (item 1; without the hold the operating point
+failed at the fast corner); a short run of the loop deck (4 reference edges, pulses at edges 1
+to 3, no step) gives the time from the tank's last zero crossing to the pulse in lock (its
+last pulse) and where the free-running tank stands at the first pulse, and the loop run's
+reference is moved by their difference (at most a quarter of an output period), so that its
+first pulse meets the tank at the lock point (item 2); the same run gives inj_pulse's RC
+node's periodic low and time constant, and the loop run starts the node so that it has
+decayed to that low at edge 0 (item 5). In a check run at tt (build/diag/rccheck, 4 edges)
+the first pulse then came 1.9342 ns after its edge (1.9341 for the others) and 124.09 ps
+after the tank's crossing, as aimed, and the second found the tank 4 ps off (120.0 ps: the
+start run's lock point itself is a few picoseconds off, its own first pulse being off). The
+common mode (item 3) is left; the step's tail (item 4) is measured.
+
+Runs (schematic, noiseless: jitter is deterministic, an estimate; run by hand, not in CI, on
+2026-12-19; dj_pp_ps is the worse of rising and falling crossings, the falling ones beside it;
+tail: the step's slow part at the second edge after the step and its time constant, from the
+bench's fit):
+
+| run | corner | start | phase pp ps | dj_pp_ps (fall) | spur dBc | power mW | settle ns | out shift ps | tail ps / ns | folder |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | tt | bank and DAC at 0 in the operating point; first pulse aligned on the edge | 3.81 | 1.92 (0.73) | -47.10 | 11.241 | 37.7 | 33.17 | -4.13 / 75.5 | build/run/tt1 |
+| 2 | tt | bank and DAC at the preset; first pulse aligned on the edge (21 ps late) | 2.46 | 1.84 (0.58) | -48.27 | 11.228 | 14.07 | 30.72 | -2.66 / 75.2 | build/run/tt2 |
+| 3 | tt | as 2, aligned on the pulse; vtune free in the operating point | 1.40 | 1.85 (0.60) | -47.95 | 11.250 | 14.58 | 29.18 | -1.47 / 70.4 | build/run/tt.3 |
+| 4 | fast | as 3, vtune held | 2.49 | 0.69 (0.41) | -50.97 | 12.078 | 14.39 | 30.60 | -2.64 / 66.0 | build/run/fast.4 |
+| 5 | tt | as 4, and inj_pulse's RC node started at its periodic low | 2.55 | 1.84 (0.62) | -47.93 | 11.250 | 14.04 | 30.92 | -2.75 / 75.9 | build/run/tt.5 |
+
+Runs 1 and 2 stopped after the loop from the preset trimmed before (band 14, DAC 156); runs 3
+to 5 are the whole bench (`SIGNOFF_CORNER=... SIGNOFF_DIR=... python3 benches/nepilo_bench.py
+loop`), which trimmed the same codes at tt and band 21, DAC 151 at fast. Run 1 failed the
+bench's new check that the step has settled before the 20 periods judged begin (settled at
+37.7 ns, the window began 25 ns after the step); its figures are from its waveform. In run 3
+the start's +20 mV (item 5) was still on the coupling capacitors at the step and made up part
+of the tail against the step's own (-1.5 against -2.6 ps in runs 2 and 4). In run 5 the phase at edges 2, 3 and 4 (before the
+step) was 156.36, 156.09 and 156.13 ps and pi - ni about -14 mV, the value it holds in lock:
+the start had settled when the step came. Its output shift, 30.92 ps, is the step less the
+0.26 ps that the tail still lacked at the end of the run.
+
+What is open: the step's tail is the design's (the coupling capacitors' memory of a pulse off
+the lock point) and the real-number model has to carry it to meet the settled-phase and
+settling comparison within 20 %: about -2.6 ps (8 % of the step) two edges after the step,
+decaying with 66 to 75 ns. The common mode of the coupling nodes (0.56 us) moves through
+every run. Whether a step of the other sign gives a tail of the same sign (the +6 ps of both
+signs in the earlier runs suggests it) was not run.
