@@ -66,13 +66,16 @@ xnep ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7
 * the ADC's clock input: 100 fF differential
 cload outbp outbn 100f
 * the logic, behind one input and one output vector; bridges with standard-cell edges
-aref [ref q3 q2 q1 q0 p4 p3 p2 p1 p0] [dref dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0] tobits
+* din = [ref div q3 q2 q1 q0 p4 p3 p2 p1 p0], dout = [inj_en sel b4..b0 d7..d0 locked]
+* (benches/cosim/nepilo_cosim.sv); div, the divider chain's 100 MHz, clocks the lock detector's
+* reference watch
+aref [ref div q3 q2 q1 q0 p4 p3 p2 p1 p0] [dref ddiv dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0] tobits
 .model tobits adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
-actrl [dref dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
-+ [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dspare] null ctrl
+actrl [dref ddiv dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
++ [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked] null ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=40p
-aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
-+ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0] tovolts
+aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked]
++ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 locked] tovolts
 .model tovolts dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 * start
 .ic v(xnep.outp)={vdd+kick} v(xnep.outn)={vdd-kick}
@@ -128,11 +131,11 @@ save v(ref) v(outbp) v(outbn) i(vdd) v(xnep.outp) v(xnep.outn) v(xnep.vtune) v(x
 + v(xnep.xosc.pi) v(xnep.xosc.ni) v(xnep.xosc.vbi) v(xnep.ib_osc) v(xnep.win) v(xnep.clk16)
 + v(xnep.xinj.rc)
 + v(inj_en) v(sel) v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(p4)
-+ v(b4) v(b3) v(b2) v(b1) v(b0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(b4) v(b3) v(b2) v(b1) v(b0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(div) v(locked)
 tran 2p $&tstop 0 3p
 wrdata loop.dat v(ref) v(outbp) v(outbn) i(vdd) v(xnep.outp) v(xnep.outn) v(xnep.vtune)
 + v(xnep.injg) v(xnep.xosc.pi) v(xnep.xosc.ni) v(xnep.xosc.vbi) v(xnep.ib_osc) v(xnep.win)
 + v(xnep.clk16) v(xnep.xinj.rc) v(inj_en) v(sel) v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(p4)
-+ v(b4) v(b3) v(b2) v(b1) v(b0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(b4) v(b3) v(b2) v(b1) v(b0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(div) v(locked)
 .endc
 .end
