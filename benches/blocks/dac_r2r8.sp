@@ -29,6 +29,12 @@ dac_r2r8 characterisation: static transfer, filter pole, vtune ripple, noise, su
 *   dac_r2r8_ripple_uv                 vtune ripple pp, 127/128 toggling every 10 ns
 *   dac_r2r8_toggle_err_lsb            effective value of that toggle minus (v127+v128)/2
 *   dac_r2r8_ripple2_uv                vtune ripple pp, 126/130 toggling every 10 ns
+*   dac_r2r8_tau_ns                    filter time constant from x4's step response:
+*                                      (t90 - t10)/ln 9 of the 10 % and 90 % crossings
+*   dac_r2r8_t63_ns                    step to 63.2 % of the final value (the time constant plus
+*                                      the ladder's own delay of a few ns)
+* x4: every input steps from 0 to vdd at 10 ns (30 ps edge, each through 1 kohm): code 0 to 255,
+*   in a second transient of 3.5 us; 10, 63.2 and 90 % of the range of x1's static codes 0 and 255.
 * Run: python3 benches/ngrun.py benches/blocks/dac_r2r8.sp --corner tt|slow|fast
 vsup vdd 0 {vdd}
 vdd1 vdd1 0 dc {vdd} ac 1
@@ -80,6 +86,19 @@ r36 lo3 c6 1k
 r37 hi3 c7 1k
 x3 c0 c1 c2 c3 c4 c5 c6 c7 vt3 vdd3 0 dac_r2r8
 cl3 vt3 0 200f
+* x4: code 0 until 10 ns, then 255 (the step response)
+vdd4 vdd4 0 {vdd}
+vst4 st4 0 pwl(0 0 10n 0 10.03n {vdd})
+r40 st4 e0 1k
+r41 st4 e1 1k
+r42 st4 e2 1k
+r43 st4 e3 1k
+r44 st4 e4 1k
+r45 st4 e5 1k
+r46 st4 e6 1k
+r47 st4 e7 1k
+x4 e0 e1 e2 e3 e4 e5 e6 e7 vt4 vdd4 0 dac_r2r8
+cl4 vt4 0 200f
 .options method=trap
 .control
 set num_threads=1
@@ -237,6 +256,28 @@ if wa > 0
     if wpp > 0
       let dac_r2r8_ripple2_uv = wpp*1e6
       print dac_r2r8_ripple2_uv
+    end
+  end
+end
+* ---- step response of x4: code 0 -> 255 at 10 ns ----
+tran 5n 3.5u 0 5n
+let s10 = -1
+let s63 = -1
+let s90 = -1
+if const.lsbv > 0
+  let l10 = const.v0 + 0.1*(const.v255 - const.v0)
+  let l63 = const.v0 + (1 - exp(-1))*(const.v255 - const.v0)
+  let l90 = const.v0 + 0.9*(const.v255 - const.v0)
+  meas tran s10 when v(vt4)=$&l10 rise=1 td=10n
+  meas tran s63 when v(vt4)=$&l63 rise=1 td=10n
+  meas tran s90 when v(vt4)=$&l90 rise=1 td=10n
+end
+if s10 > 10n
+  if s63 > s10
+    if s90 > s63
+      let dac_r2r8_tau_ns = (s90 - s10)/ln(9)*1e9
+      let dac_r2r8_t63_ns = (s63 - 10.015n)*1e9
+      print dac_r2r8_tau_ns dac_r2r8_t63_ns
     end
   end
 end

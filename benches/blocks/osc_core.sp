@@ -30,7 +30,10 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 * Run: python3 benches/ngrun.py benches/blocks/osc_core.sp --corner tt|slow|fast
 .param band=16
 .param vt=0.6
-.param tmeas=1.2n ncyc=6 tinj=4.0n
+.param tmeas=1.2n
+.param ncyc=6
+.param tinj=4.0n
+.param tmax=5p
 .param tstop=5.3n
 .param inj=1
 * band bits from the band code (b4 the MSB, 1 = capacitor in)
@@ -81,6 +84,7 @@ cl_clk16 clk16 0 5f
 .ic v(outp)={vdd+0.05} v(outn)={vdd-0.05} v(xosc.pi)={0.25*vdd+0.05} v(xosc.ni)={0.25*vdd-0.05}
 + v(dp)={vdd-0.05}
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 .csparam tmeas={tmeas}
 .csparam ncyc={ncyc}
 .csparam ncyc1={ncyc+1}
@@ -89,7 +93,7 @@ cl_clk16 clk16 0 5f
 .csparam vddv={vdd}
 .options method=trap
 .control
-tran 2p $&tstop 0 5p
+tran 2p $&tstop 0 $&tmax
 let vd = v(outp)-v(outn)
 let t1 = -1
 let t2 = -1

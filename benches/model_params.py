@@ -1,0 +1,406 @@
+"""The real-number model's parameters from this run's block benches, and the model against the
+transistors.
+
+The blocks bench (benches/nepilo_bench.py) measures every block at $SIGNOFF_CORNER; this module
+turns those figures and a few more runs of the block decks into the model's parameters, prints
+each as it is handed over ("param_* = number") and writes them into the model's params file
+("key = value" lines, the model's own format) in the run folder. Then it runs the model there.
+
+Extra runs (all at the corner of this run, one core each):
+  - band frequencies: the tuning sweep measures with 5 ps steps from 1.2 ns, which reads low.
+    The oscillator deck is run again at the loop's step (3 ps), measured from 30 ns (after the
+    start transient), at points spread over the bands and codes and at the preset point; the
+    correction rule (an offset or a ratio, whichever leaves the smaller residual) is fitted to
+    those against the sweep's deck at the same points, and applied to every band's three points.
+    At the code where the corrected curve of the preset band gives 3.2 GHz, the deck is run at
+    3 ps (the model's frequency there against the transistors') and at 1.5 ps (the converged
+    figure, for the datasheet), and the trim deck gives the injection's pull on the tank;
+  - injection strength: the oscillator deck's one pulse at positions across the cycle near its
+    lock point (the zero of the phase step with rising slope), at the preset band and vtune;
+    the slope of the phase step there (1 is a full phase reset);
+  - DAC time constant: the DAC deck's step response (dac_r2r8_tau_ns).
+The model's figures (cold start, lock loss, settled codes, lock point) follow, and for the loop
+bench the step case from the transistor loop's preset, against the transistors' settling.
+"""
+import json
+import math
+import pathlib
+
+import numpy as np
+
+import measure
+
+F0 = 3.2e9
+N_BANDS = 32
+N_DIV = 32
+STEP = 31.25e-12
+LOCK_GUESS = 17e-12     # the lock point sits about this far before a zero crossing (osc_core header)
+
+KEYS = ([f"f_{p}_hz.{k}" for k in range(N_BANDS) for p in ("lo", "mid", "hi")]
+        + ["vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s", "det_offset_s",
+           "inj_strength", "inj_pull_hz", "t_inj_s"])
+
+
+# ---- measurements (plain numbers in, MeasureError on an input that can't give the figure) ----
+def _finite(name, *arrays):
+    out = []
+    for a in arrays:
+        a = np.asarray(a, dtype=float)
+        if a.ndim != 1 or not np.all(np.isfinite(a)):
+            raise measure.MeasureError(f"{name}: inputs must be 1-D arrays of finite numbers")
+        out.append(a)
+    if len({a.size for a in out}) != 1:
+        raise measure.MeasureError(f"{name}: inputs of unequal length")
+    return out
+
+
+def fit_correction(f_sweep, f_ref):
+    """The rule that takes the sweep's frequencies to the reference ones: an offset
+    (f_ref = f_sweep + a) or a ratio (f_ref = r f_sweep), least squares, whichever leaves the
+    smaller rms residual. Returns a dict: rule ('offset' or 'ratio'), offset_hz, ratio, the rms
+    and largest residual of the rule chosen (resid_hz, resid_max_hz) and of both (rms)."""
+    fs, fr = _finite("fit_correction", f_sweep, f_ref)
+    if fs.size < 3:
+        raise measure.MeasureError("fit_correction: three points or more are needed for a residual")
+    if np.any(fs <= 0) or np.any(fr <= 0):
+        raise measure.MeasureError("fit_correction: frequencies must be positive")
+    a = float(np.mean(fr - fs))
+    r = float(np.dot(fs, fr) / np.dot(fs, fs))
+    res_a = fr - (fs + a)
+    res_r = fr - r * fs
+    rms_a = float(np.sqrt(np.mean(res_a ** 2)))
+    rms_r = float(np.sqrt(np.mean(res_r ** 2)))
+    rule = "offset" if rms_a <= rms_r else "ratio"
+    res = res_a if rule == "offset" else res_r
+    return {"rule": rule, "offset_hz": a, "ratio": r,
+            "resid_hz": min(rms_a, rms_r), "resid_max_hz": float(np.max(np.abs(res))),
+            "resid_offset_hz": rms_a, "resid_ratio_hz": rms_r}
+
+
+def apply_correction(corr, f):
+    f = np.asarray(f, dtype=float)
+    if corr["rule"] == "offset":
+        return f + corr["offset_hz"]
+    if corr["rule"] == "ratio":
+        return f * corr["ratio"]
+    raise measure.MeasureError(f"unknown correction rule {corr['rule']!r}")
+
+
+def inj_slope(positions, shifts, window=35e-12):
+    """Injection strength from a sweep of one pulse's position in the cycle: shifts[k] is the
+    output's phase step (positive = later) for a pulse at positions[k] (any order).
+
+    The step is a sawtooth in the position: it grows along each ramp and drops at the ramp's
+    end. The lock point is a zero of the step with rising slope (between two neighbours on one
+    ramp, the earlier below zero); the strength is the slope of a least-squares line through
+    the ramp's points within window of that zero (1 is a full phase reset). With two such zeros
+    the one with the most points on its ramp is taken. Returns (slope, zero position)."""
+    x, y = _finite("inj_slope", positions, shifts)
+    if x.size < 3:
+        raise measure.MeasureError("inj_slope: three positions or more are needed")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0):
+        raise measure.MeasureError("inj_slope: two pulses at the same position")
+    best = None
+    for i in range(x.size - 1):
+        if not (y[i] < 0 <= y[i + 1]):
+            continue
+        # the ramp through the pair: neighbours while the step keeps growing
+        lo, hi = i, i + 1
+        while lo > 0 and y[lo - 1] < y[lo]:
+            lo -= 1
+        while hi < x.size - 1 and y[hi + 1] > y[hi]:
+            hi += 1
+        x0 = x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])
+        sel = [k for k in range(lo, hi + 1) if abs(x[k] - x0) <= window] or [i, i + 1]
+        sel = sorted(set(sel) | {i, i + 1})
+        if best is None or len(sel) > len(best[2]):
+            best = (i, x0, sel)
+    if best is None:
+        raise measure.MeasureError("inj_slope: the phase step has no zero with rising slope in the sweep")
+    _, x0, sel = best
+    slope, icpt = np.polyfit(x[sel], y[sel], 1)
+    if slope <= 0:
+        raise measure.MeasureError("inj_slope: the fitted slope at the zero is not positive")
+    return float(slope), float(-icpt / slope)
+
+
+def parabola(vts, f3):
+    """Coefficients (highest first) of the parabola through a band's three points."""
+    vts, f3 = _finite("parabola", vts, f3)
+    if vts.size != 3 or len(set(vts.tolist())) != 3:
+        raise measure.MeasureError("parabola: three distinct vtune points are needed")
+    return np.polyfit(vts, f3, 2)
+
+
+def gain_hz_per_v(vts, f3, v):
+    """Slope of the band's parabola at vtune v (Hz/V)."""
+    return float(np.polyval(np.polyder(parabola(vts, f3)), v))
+
+
+def vtune_for(vts, f3, target=F0):
+    """The one vtune within the points' range where the band's parabola gives target."""
+    c = parabola(vts, f3)
+    lo, hi = min(vts), max(vts)
+    roots = [r.real for r in np.roots(c - np.array([0, 0, target]))
+             if abs(r.imag) < 1e-9 and lo - 1e-9 <= r.real <= hi + 1e-9]
+    if len(roots) != 1:
+        raise measure.MeasureError(f"vtune_for: the curve crosses {target:.6g} Hz {len(roots)} times")
+    return float(roots[0])
+
+
+def inj_pull_hz(p_minus_f, f_free, f0=F0, n_div=N_DIV):
+    """The injection's pull on the tank from the trim deck's windows. Locked, the output's 32
+    periods between injections (T_b each) plus the injection's phase step d make one reference
+    period 32 T0; P holds the step and F does not, so P - F = d = 32 (T0 - T_b). Returns the
+    frequency between injections 1/T_b less the free-running frequency f_free at that code."""
+    e, ff = float(p_minus_f), float(f_free)
+    if not (math.isfinite(e) and math.isfinite(ff)) or ff <= 0:
+        raise measure.MeasureError("inj_pull_hz: P - F and the free-running frequency must be finite")
+    tb = 1.0 / f0 - e / n_div
+    if tb <= 0:
+        raise measure.MeasureError("inj_pull_hz: P - F is larger than the period allows")
+    return 1.0 / tb - ff
+
+
+def agreement(model, transistors):
+    """|model - transistors| / |transistors| in %, as the specification's block page defines the
+    model rows. A missing, non-finite or zero transistor figure, or a missing model one, fails."""
+    if transistors is None or model is None:
+        raise measure.MeasureError("agreement: a figure is missing")
+    m, t = float(model), float(transistors)
+    if not (math.isfinite(m) and math.isfinite(t)):
+        raise measure.MeasureError("agreement: a figure is not finite")
+    if t == 0:
+        raise measure.MeasureError("agreement: the transistors' figure is zero")
+    return abs(m - t) / abs(t) * 100.0
+
+
+def compare_step(model_figs, loop_result):
+    """The model rows from the model's step case and the transistor loop's loop.json: returns
+    {settle_err_pct, phase_err_pct} and both sides' figures (ns and ps)."""
+    tr_settle = loop_result.get("settle_s")
+    tr_shift = loop_result.get("out_shift_s")
+    if tr_settle is None or tr_shift is None:
+        raise measure.MeasureError("the transistor loop gave no settling time or shift (not locked?)")
+    m_settle = model_figs.get("model_settle_ns")
+    m_shift = model_figs.get("model_shift_ps")
+    if m_settle is None or m_shift is None:
+        raise measure.MeasureError("the model's step case gave no settling time or shift")
+    return {"settle_err_pct": agreement(m_settle * 1e-9, tr_settle),
+            "phase_err_pct": agreement(m_shift * 1e-12, tr_shift),
+            "model_settle_ns": float(m_settle), "loop_settle_ns": float(tr_settle) * 1e9,
+            "model_shift_ps": float(m_shift), "loop_shift_ps": float(tr_shift) * 1e12}
+
+
+def params_text(params, source=""):
+    """The params file: every key of the model once, "key = value", nothing else but comments."""
+    missing = [k for k in KEYS if k not in params]
+    extra = [k for k in params if k not in KEYS]
+    if missing or extra:
+        raise measure.MeasureError(f"params: missing {missing[:5]}, unknown {extra[:5]}")
+    lines = [f"# the model's parameters{': ' + source if source else ''}"]
+    for k in KEYS:
+        v = float(params[k])
+        if not math.isfinite(v):
+            raise measure.MeasureError(f"params: {k} is not finite")
+        lines.append(f"{k} = {v:.10g}")
+    return "\n".join(lines) + "\n"
+
+
+# ---- the extra runs, through the bench script's helpers (bench = benches/nepilo_bench.py) ----
+def _osc(bench, tag, band, vt, tmax, tmeas, ncyc, tstop, **more):
+    """One run of the oscillator deck; its figures."""
+    base = (bench.ROOT / "benches/blocks/osc_core.sp").read_text()
+    deck = bench.set_params(base, band=band, vt=f"{vt:.6f}", tmax=tmax, tmeas=tmeas, ncyc=ncyc,
+                            tstop=tstop, **more)
+    log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "osc")
+    return bench.figures(log, "osc_core_")
+
+
+def _freq(bench, tag, band, vt, kind):
+    """Frequency without injection: kind 'sweep' (the tuning sweep's run), '3ps' or '1p5ps'
+    (from 30 ns over 20 cycles; the pulse moved past the end)."""
+    if kind == "sweep":
+        figs = _osc(bench, tag, band, vt, "5p", "1.2n", 6, "4.0n", inj=0, tinj="4.0n")
+    else:
+        figs = _osc(bench, tag, band, vt, {"3ps": "3p", "1p5ps": "1.5p"}[kind], "30n", 20, "36.6n",
+                    inj=0, tinj="40n")
+    if "osc_core_freq_ghz" not in figs:
+        raise measure.MeasureError(f"no frequency from the oscillator deck ({tag})")
+    return figs["osc_core_freq_ghz"] * 1e9
+
+
+def correction_runs(bench, f, vts, preset):
+    """The correction rule from runs at 3 ps after the start transient, against the sweep's
+    deck at the same points; the band frequencies handed to the model."""
+    pts = [(0, 2), (8, 0), (16, 1), (24, 2), (31, 0)]
+    runs = [(b, vts[j], f"b{b:02d}_{j}") for b, j in pts]
+    runs.append((preset["band"], preset["vtune"], f"b{preset['band']:02d}_preset"))
+    jobs = [(b, v, tag, kind) for b, v, tag in runs for kind in ("sweep", "3ps")]
+    got = bench.pool_map(lambda p: _freq(bench, f"{p[2]}_{p[3]}", p[0], p[1], p[3]), jobs)
+    fs, f3 = np.array(got[0::2]), np.array(got[1::2])
+    corr = fit_correction(fs, f3)
+    for (b, v, _), a, c in zip(runs, fs, f3):
+        print(f"param_fcorr_point band {b} vtune {v:.4f} V: sweep {a / 1e9:.6f} GHz, 3 ps from 30 ns "
+              f"{c / 1e9:.6f} GHz", flush=True)
+    bench.say("param_fcorr_rule_ratio", 1 if corr["rule"] == "ratio" else 0, "{:d}")
+    bench.say("param_fcorr_offset_mhz", corr["offset_hz"] / 1e6)
+    bench.say("param_fcorr_ratio", corr["ratio"], "{:.8f}")
+    bench.say("param_fcorr_resid_mhz", corr["resid_hz"] / 1e6)
+    bench.say("param_fcorr_resid_max_mhz", corr["resid_max_hz"] / 1e6)
+    bench.say("param_fcorr_resid_other_mhz",
+              (corr["resid_ratio_hz"] if corr["rule"] == "offset" else corr["resid_offset_hz"]) / 1e6)
+    return corr, apply_correction(corr, f)
+
+
+def operating_point_runs(bench, fm, vts, band):
+    """At the vtune where the corrected curve of band gives 3.2 GHz: the deck at 3 ps and
+    1.5 ps, and the trim deck's P - F (injection on). Returns (vt, f_3ps, f_1p5ps, trim figures)."""
+    vt = vtune_for(vts, fm[band], F0)
+
+    def one(kind):
+        if kind == "trim":
+            base = (bench.ROOT / "benches/trim.sp").read_text()
+            deck = bench.set_params(base, band=band, vt=f"{vt:.6f}")
+            log = bench.ngrun.run(deck, bench.RUN / "params" / "trim_free", bench.CORNER, "trim")
+            figs = bench.figures(log, "trim_")
+            if "trim_e_ps" not in figs:
+                raise measure.MeasureError("the trim deck gave no P - F at the free-running code")
+            return figs
+        return _freq(bench, f"op_{kind}", band, vt, kind)
+
+    f3, f15, tr = bench.pool_map(one, ["3ps", "1p5ps", "trim"])
+    return vt, f3, f15, tr
+
+
+def injection_runs(bench, band, vt, offsets=(-30e-12, -18e-12, -6e-12, 6e-12, 18e-12, 30e-12)):
+    """One pulse at positions near the expected lock point (LOCK_GUESS before the falling zero
+    crossing of the differential output, half a period after the rising one), plus the deck's
+    own position; the slope of the phase step at its rising zero."""
+    def one(tinj):
+        figs = _osc(bench, f"inj_{tinj * 1e12:.0f}", band, vt, "3p", "1.2n", 6,
+                    f"{(tinj + 1.4e-9) * 1e9:.4f}n", inj=1, tinj=f"{tinj * 1e9:.5f}n")
+        need = ("osc_core_freq_ghz", "osc_core_inj_at_ps", "osc_core_inj_shift_ps")
+        if any(k not in figs for k in need):
+            raise measure.MeasureError(f"the oscillator deck gave no injection figures (pulse at {tinj:.4g} s)")
+        return figs
+    t0 = 4.0e-9
+    first = one(t0)
+    period = 1e-9 / first["osc_core_freq_ghz"]
+    target = period / 2 - LOCK_GUESS
+    at0 = first["osc_core_inj_at_ps"] * 1e-12
+    tinjs = [t0 + (target + d - at0) % period for d in offsets]
+    rest = bench.pool_map(one, tinjs)
+    pos, sh = [], []
+    for figs in [first] + rest:
+        at = figs["osc_core_inj_at_ps"] * 1e-12
+        at -= period * round((at - target) / period)    # unwrap about the target
+        pos.append(at)
+        sh.append(figs["osc_core_inj_shift_ps"] * 1e-12)
+    for a, s in sorted(zip(pos, sh)):
+        print(f"param_inj_point pulse {a * 1e12:.1f} ps after a rising crossing: step {s * 1e12:+.2f} ps",
+              flush=True)
+    slope, x0 = inj_slope(pos, sh)
+    return slope, x0, period
+
+
+def hand_over(bench, blk, f, vts, preset):
+    """Every parameter of the model from this run, each printed; the params dict and the
+    figures behind it (for model.json)."""
+    need = {"dac_r2r8": ("dac_r2r8_vmin_v", "dac_r2r8_vmax_v", "dac_r2r8_tau_ns"),
+            "gro_tdc": ("gro_tdc_fit_lsb_ps", "gro_tdc_fit_offset_ps"),
+            "edge_gen": ("edge_gen_diff_ps",),
+            "inj_pulse": ("inj_pulse_delay_ns", "inj_pulse_width_ps")}
+    for deck, names in need.items():
+        for n in names:
+            if n not in blk.get(deck, {}):
+                raise measure.MeasureError(f"the {deck} deck gave no {n}: the model's parameters are incomplete")
+    dac, tdc = blk["dac_r2r8"], blk["gro_tdc"]
+    corr, fm = correction_runs(bench, f, vts, preset)
+    band = preset["band"]
+    vt_op, f3_op, f15_op, tr = operating_point_runs(bench, fm, vts, band)
+    bench.say("param_op_band", band, "{:d}")
+    bench.say("param_op_vtune_v", vt_op)
+    bench.say("param_op_f_3ps_ghz", f3_op / 1e9, "{:.6f}")
+    bench.say("param_op_f_1p5ps_ghz", f15_op / 1e9, "{:.6f}")
+    # the model's frequency there (corrected parabola: 3.2 GHz by construction) less the deck's
+    bench.say("param_op_model_ferr_mhz", (F0 - f3_op) / 1e6)
+    pull = inj_pull_hz(tr["trim_e_ps"] * 1e-12, f3_op)
+    bench.say("param_op_trim_e_ps", tr["trim_e_ps"])
+    slope, x0, period = injection_runs(bench, band, preset["vtune"])
+    bench.say("param_inj_lock_at_ps", x0 * 1e12)
+    bench.say("param_inj_lock_before_zero_ps", (period / 2 - x0) * 1e12)
+    params = {}
+    for k in range(N_BANDS):
+        for j, p in enumerate(("lo", "mid", "hi")):
+            params[f"f_{p}_hz.{k}"] = float(fm[k, j])
+    params.update({
+        "vtune_lo_v": dac["dac_r2r8_vmin_v"], "vtune_hi_v": dac["dac_r2r8_vmax_v"],
+        "dac_tau_s": dac["dac_r2r8_tau_ns"] * 1e-9,
+        "tdc_lsb_s": tdc["gro_tdc_fit_lsb_ps"] * 1e-12, "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
+        "det_offset_s": blk["edge_gen"]["edge_gen_diff_ps"] * 1e-12,
+        "inj_strength": slope, "inj_pull_hz": pull,
+        "t_inj_s": blk["inj_pulse"]["inj_pulse_delay_ns"] * 1e-9})
+    for k in range(N_BANDS):
+        print(f"param_band {k:2d}: " + " ".join(f"{params[f'f_{p}_hz.{k}'] / 1e9:.6f}"
+                                               for p in ("lo", "mid", "hi")) + " GHz", flush=True)
+    for key in KEYS[3 * N_BANDS:]:
+        bench.say("param_" + key.replace(".", "_"), params[key])
+    extra = {"correction": corr, "op": {"band": band, "vtune_v": vt_op, "f_3ps_hz": f3_op,
+                                        "f_1p5ps_hz": f15_op, "trim": tr},
+             "inj": {"slope": slope, "zero_at_s": x0, "period_s": period}}
+    return params, extra
+
+
+def model_binary(bench):
+    """The model, built once in this run's folder (benches/model_run.py)."""
+    import model_run
+    return model_run.build(bench.RUN / "model_build")
+
+
+def run_model(bench, params, extra):
+    """The model's cold start (with its trace) and lock loss at this corner's parameters;
+    prints the model rows' figures and writes model.json. Returns the cold start's figures."""
+    import model_run
+    (bench.RUN / "model.params").write_text(params_text(params, f"corner {bench.CORNER}, run {bench.RUN}"))
+    binary = model_binary(bench)
+    cold = model_run.run(binary, params, "coldstart", bench.RUN / "model" / "coldstart",
+                         trace=str((bench.RUN / "model" / "coldstart_trace.csv").resolve()))
+    loss = model_run.run(binary, params, "lockloss", bench.RUN / "model" / "lockloss")
+    for name in ("coldstart_us", "model_band", "model_dac", "model_dac_frac", "lock_point_ps"):
+        if name not in cold:
+            raise measure.MeasureError(f"the model's cold start printed no {name}")
+    if "lockloss_cycles" not in loss:
+        raise measure.MeasureError("the model's lock-loss case printed no lockloss_cycles")
+    bench.say("coldstart_us", cold["coldstart_us"])
+    bench.say("lockloss_cycles", loss["lockloss_cycles"])
+    bench.say("model_band", int(cold["model_band"]), "{:d}")
+    bench.say("model_dac", int(cold["model_dac"]), "{:d}")
+    bench.say("model_dac_frac", cold["model_dac_frac"])
+    bench.say("lock_point_ps", cold["lock_point_ps"])
+    b = int(cold["model_band"])
+    vts = [params["vtune_lo_v"], 0.5 * (params["vtune_lo_v"] + params["vtune_hi_v"]), params["vtune_hi_v"]]
+    lsb = (params["vtune_hi_v"] - params["vtune_lo_v"]) / 255
+    code = int(cold["model_dac"]) + float(cold["model_dac_frac"])
+    f3 = [params[f"f_{p}_hz.{b}"] for p in ("lo", "mid", "hi")]
+    kv = gain_hz_per_v(vts, f3, params["vtune_lo_v"] + code * lsb)
+    bench.say("param_kvco_mhz_per_v", kv / 1e6)
+    bench.say("param_kvco_khz_per_code", kv * lsb / 1e3)
+    (bench.RUN / "model.json").write_text(json.dumps({
+        "corner": bench.CORNER, "source": "model (real-number), parameters from this run's schematic block decks",
+        "params": params, "coldstart": cold, "lockloss": loss,
+        "kvco_hz_per_v": kv, "kvco_hz_per_code": kv * lsb, **extra}, indent=1))
+    return cold, binary
+
+
+def model_preset(params, cold):
+    """The transistor loop's preset from the model's settled codes: band, DAC code, its
+    fraction, and the DAC's voltage at code + fraction."""
+    lsb = (params["vtune_hi_v"] - params["vtune_lo_v"]) / 255
+    dac, frac = int(cold["model_dac"]), float(cold["model_dac_frac"])
+    if not (0 <= dac <= 255 and 0 <= frac < 1):
+        raise measure.MeasureError(f"the model's settled code {dac} + {frac} is out of range")
+    return {"band": int(cold["model_band"]), "dac": dac, "frac": frac,
+            "vtune": params["vtune_lo_v"] + (dac + frac) * lsb}

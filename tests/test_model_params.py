@@ -1,0 +1,177 @@
+"""Tests of the model's parameter hand-over (benches/model_params.py): the correction rule's
+fit, the injection slope at the lock point, the pull, the oscillator gain, the params file and
+the model-against-transistors agreement."""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import model_params as mp  # noqa: E402
+
+ps = 1e-12
+
+
+# ---- correction rule ---------------------------------------------------------------------
+def test_correction_finds_an_offset():
+    fs = np.array([2.92e9, 3.05e9, 3.2e9, 3.35e9, 3.48e9])
+    c = mp.fit_correction(fs, fs + 1.7e6)
+    assert c["rule"] == "offset"
+    assert c["offset_hz"] == pytest.approx(1.7e6)
+    assert c["resid_hz"] == pytest.approx(0, abs=1e-3)
+    assert c["resid_ratio_hz"] > 1e4            # a ratio can't follow a pure offset
+    assert mp.apply_correction(c, 3.0e9) == pytest.approx(3.0017e9)
+
+
+def test_correction_finds_a_ratio():
+    fs = np.array([2.92e9, 3.05e9, 3.2e9, 3.35e9, 3.48e9])
+    c = mp.fit_correction(fs, fs * 1.0006)
+    assert c["rule"] == "ratio"
+    assert c["ratio"] == pytest.approx(1.0006, abs=1e-9)
+    assert c["resid_hz"] == pytest.approx(0, abs=1)
+    assert mp.apply_correction(c, 3.0e9) == pytest.approx(3.0018e9)
+
+
+def test_correction_residual_is_the_scatter_and_its_sign_follows_the_data():
+    fs = np.array([3.0e9, 3.1e9, 3.2e9, 3.3e9])
+    noise = np.array([+1e4, -1e4, +1e4, -1e4])
+    c = mp.fit_correction(fs, fs - 2e6 + noise)
+    assert c["rule"] == "offset"
+    assert c["offset_hz"] == pytest.approx(-2e6)          # the sweep read high: negative offset
+    assert c["resid_hz"] == pytest.approx(1e4)
+    assert c["resid_max_hz"] == pytest.approx(1e4)
+
+
+@pytest.mark.parametrize("fs, fr", [([3e9, 3.1e9], [3e9, 3.1e9]),           # too few points
+                                    ([3e9, 3.1e9, np.nan], [3e9, 3.1e9, 3.2e9]),
+                                    ([3e9, 3.1e9, 3.2e9], [3e9, 3.1e9]),    # unequal lengths
+                                    ([3e9, -3.1e9, 3.2e9], [3e9, 3.1e9, 3.2e9])])
+def test_correction_rejects_bad_input(fs, fr):
+    with pytest.raises(measure.MeasureError):
+        mp.fit_correction(fs, fr)
+
+
+# ---- injection slope at the lock point ---------------------------------------------------
+def sawtooth(pos, slope, zero, half=156 * ps, lo=-25 * ps):
+    """A phase step of period half in the position: rising with slope, zero at zero, dropping
+    back to lo at each ramp's end."""
+    ramp_start = zero + lo / slope
+    return lo + slope * ((pos - ramp_start) % half)
+
+
+@pytest.mark.parametrize("slope", [0.83, 0.42])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slope_of_a_known_sawtooth_either_order(slope, reverse):
+    pos = 139 * ps + np.array([-30, -18, -6, 6, 18, 30, 75]) * ps
+    sh = sawtooth(pos, slope, 139 * ps)
+    if reverse:
+        pos, sh = pos[::-1], sh[::-1]
+    s, x0 = mp.inj_slope(pos, sh)
+    assert s == pytest.approx(slope, rel=1e-6)
+    assert x0 == pytest.approx(139 * ps, abs=1e-3 * ps)
+
+
+def test_slope_ignores_the_drop_at_the_ramp_end():
+    # positions spanning the drop: the falling zero (at the drop) is not a lock point
+    pos = np.array([60, 80, 100, 120, 140, 160, 180]) * ps
+    sh = sawtooth(pos, 0.8, 140 * ps)
+    s, x0 = mp.inj_slope(pos, sh)
+    assert s == pytest.approx(0.8, rel=1e-6)
+    assert x0 == pytest.approx(140 * ps, abs=1e-3 * ps)
+
+
+def test_a_falling_step_has_no_lock_point():
+    pos = np.array([100, 115, 130, 145, 160]) * ps
+    with pytest.raises(measure.MeasureError):
+        mp.inj_slope(pos, -0.8 * (pos - 130 * ps))
+
+
+def test_a_sweep_without_a_rising_zero_fails():
+    pos = np.array([100, 115, 130, 145, 160]) * ps
+    with pytest.raises(measure.MeasureError):
+        mp.inj_slope(pos, 0.8 * (pos - 50 * ps))      # all positive: the zero lies outside
+
+
+@pytest.mark.parametrize("pos, sh", [([1 * ps, 2 * ps], [-1 * ps, 1 * ps]),
+                                     ([1 * ps, 1 * ps, 2 * ps], [-1 * ps, 0, 1 * ps]),
+                                     ([1 * ps, 2 * ps, 3 * ps], [-1 * ps, np.nan, 1 * ps])])
+def test_slope_rejects_garbled_sweeps(pos, sh):
+    with pytest.raises(measure.MeasureError):
+        mp.inj_slope(pos, sh)
+
+
+# ---- oscillator curve, pull ---------------------------------------------------------------
+def test_gain_and_vtune_of_a_known_parabola():
+    vts = [0.0, 0.6, 1.2]
+    f = [3.1e9 + 40e6 * v + 10e6 * v * v for v in vts]
+    assert mp.gain_hz_per_v(vts, f, 0.5) == pytest.approx(40e6 + 2 * 10e6 * 0.5)
+    v = mp.vtune_for(vts, f, 3.1e9 + 40e6 * 0.7 + 10e6 * 0.49)
+    assert v == pytest.approx(0.7)
+    with pytest.raises(measure.MeasureError):
+        mp.vtune_for(vts, f, 3.3e9)                   # outside the band
+
+
+def test_pull_from_p_minus_f():
+    # P - F = 32 (T0 - Tb): +10 ps means the tank runs faster between injections
+    tb = 1 / 3.2e9 - 10 * ps / 32
+    assert mp.inj_pull_hz(10 * ps, 3.2e9) == pytest.approx(1 / tb - 3.2e9)
+    assert mp.inj_pull_hz(10 * ps, 3.2e9) == pytest.approx(3.2e9 * 10 / 32 / 312.5, rel=2e-3)
+    assert mp.inj_pull_hz(-10 * ps, 3.2e9) < 0
+    # a free-running code off 3.2 GHz: the pull is against that code's own frequency
+    assert mp.inj_pull_hz(0.0, 3.201e9) == pytest.approx(-1e6)
+    with pytest.raises(measure.MeasureError):
+        mp.inj_pull_hz(float("nan"), 3.2e9)
+
+
+# ---- params file -----------------------------------------------------------------------------
+def full_params():
+    return {k: 1.0 for k in mp.KEYS}
+
+
+def test_params_text_has_every_key_once():
+    text = mp.params_text(full_params())
+    keys = [ln.split("=")[0].strip() for ln in text.splitlines() if not ln.startswith("#")]
+    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 9
+
+
+@pytest.mark.parametrize("change", ["missing", "unknown", "nan"])
+def test_params_text_fails_on_a_bad_set(change):
+    p = full_params()
+    if change == "missing":
+        del p["inj_strength"]
+    elif change == "unknown":
+        p["inj_strenght"] = 0.8
+    else:
+        p["tdc_lsb_s"] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        mp.params_text(p)
+
+
+# ---- agreement: model against transistors --------------------------------------------------
+def test_agreement_known_answers():
+    assert mp.agreement(110, 100) == pytest.approx(10.0)
+    assert mp.agreement(90, 100) == pytest.approx(10.0)
+    assert mp.agreement(200, 100) == pytest.approx(100.0)       # a factor of 2
+    assert mp.agreement(50, 100) == pytest.approx(50.0)
+    assert mp.agreement(-100, 100) == pytest.approx(200.0)      # a wrong sign is a miss
+    assert mp.agreement(-30, -31.25) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("m, t", [(1.0, 0.0), (1.0, None), (None, 1.0), (1.0, float("nan"))])
+def test_agreement_fails_without_a_transistor_figure(m, t):
+    with pytest.raises(measure.MeasureError):
+        mp.agreement(m, t)
+
+
+def test_compare_step_from_loop_json():
+    loop = {"settle_s": 40e-9, "out_shift_s": 31.0e-12}
+    r = mp.compare_step({"model_settle_ns": 44.0, "model_shift_ps": 31.25}, loop)
+    assert r["settle_err_pct"] == pytest.approx(10.0)
+    assert r["phase_err_pct"] == pytest.approx(0.25 / 31 * 100)
+    assert r["loop_settle_ns"] == pytest.approx(40.0)
+    with pytest.raises(measure.MeasureError):
+        mp.compare_step({"model_settle_ns": 44.0, "model_shift_ps": 31.25}, {"locked": 0})
+    with pytest.raises(measure.MeasureError):
+        mp.compare_step({"model_settle_ns": 44.0}, loop)
