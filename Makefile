@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl test pytest unit signoff blocks loop detector plots results clean
+.PHONY: help build rtl test pytest unit signoff blocks loop detector plots coldstart_plot results clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
@@ -12,6 +12,7 @@ help:
 	@echo "make blocks    every block's deck and the tuning curves at CORNER"
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
 	@echo "make plots     the datasheet's plots (docs/*.png) from the last 'make loop' (or RUN=folder)"
+	@echo "make coldstart_plot  the model's cold start (docs/cold_start_tt.png) from the last 'make blocks' (or RUN=folder)"
 	@echo "make results   the README's table and the datasheet's figures from the last 'make signoff'"
 	@echo "make clean     remove build/"
 
@@ -48,6 +49,9 @@ detector:
 RUN ?= build/run/bench.tt
 plots:
 	$(PYTHON) docs/plots.py $(RUN)
+
+coldstart_plot:
+	$(PYTHON) docs/plots.py cold_start $(RUN)
 
 results:
 	$(PYTHON) docs/results.py build/signoff/nepilo/spec

@@ -225,7 +225,7 @@ def _freq(bench, tag, band, vt, kind):
     if kind == "sweep":
         figs = _osc(bench, tag, band, vt, "5p", "1.2n", 6, "4.0n", inj=0, tinj="4.0n")
     else:
-        figs = _osc(bench, tag, band, vt, {"3ps": "3p", "1p5ps": "1.5p"}[kind], "30n", 20, "36.6n",
+        figs = _osc(bench, tag, band, vt, {"3ps": "3p", "1p5ps": "1.5p"}[kind], "30n", 20, "38.5n",
                     inj=0, tinj="40n")
     if "osc_core_freq_ghz" not in figs:
         raise measure.MeasureError(f"no frequency from the oscillator deck ({tag})")
@@ -404,3 +404,19 @@ def model_preset(params, cold):
         raise measure.MeasureError(f"the model's settled code {dac} + {frac} is out of range")
     return {"band": int(cold["model_band"]), "dac": dac, "frac": frac,
             "vtune": params["vtune_lo_v"] + (dac + frac) * lsb}
+
+
+def run_step(bench, binary, params, preset, k_step, step, n_ref):
+    """The model's step case from the transistor loop's preset (band, DAC code and its
+    fraction as the accumulator, fine count 0), its reference edges later by step from edge
+    k_step on (the transistor bench's edge numbering: edge 0 the first), over n_ref edges and
+    on to its steady state."""
+    import model_run
+    acc = (int(preset["dac"]) << 12) + int(round(float(preset.get("frac", 0.0)) * 4096))
+    figs = model_run.run(binary, params, "step", bench.RUN / "model" / "step",
+                         band=int(preset["band"]), acc=acc, fine=0, step_edge=int(k_step),
+                         step_ps=step * 1e12)
+    for name in ("model_settle_ns", "model_shift_ps"):
+        if name not in figs:
+            raise measure.MeasureError(f"the model's step case printed no {name}")
+    return figs

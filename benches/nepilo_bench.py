@@ -1,8 +1,11 @@
 """Nepilo's command benches 'blocks' and 'loop', at the corner that signoff sets.
 
-    python3 benches/nepilo_bench.py blocks   every block's deck, then the tuning curves
-    python3 benches/nepilo_bench.py loop     the DAC deck and the tuning curves as blocks does, then
-                                             the whole transistor loop from the preset codes
+    python3 benches/nepilo_bench.py blocks   every block's deck, the tuning curves, the model's
+                                             parameters (benches/model_params.py), the model
+    python3 benches/nepilo_bench.py loop     the decks the model needs, the tuning curves, the
+                                             parameters and the model as blocks does, then the whole
+                                             transistor loop from the model's settled codes (the trim
+                                             deck as their check) and the model against it
 
 Every figure printed ("name = number") comes from a simulation of this run at
 $SIGNOFF_CORNER (tt by hand); nothing is cached or shared between runs. A simulation that
@@ -21,6 +24,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import ngrun  # noqa: E402
 import measure  # noqa: E402
+import model_params  # noqa: E402
 
 ROOT = ngrun.ROOT
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -210,7 +214,12 @@ def blocks(only=None):
         "corner": CORNER, "vtune_v": [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi],
         "freq_hz": f.tolist(), "overlap_pct": pct,
         "preset": {"band": band, "dac": code, "vtune_v": vt}}, indent=1))
-    return blk, {"band": band, "dac": code, "vtune": vt}
+    # the model's parameters from this run (each printed as handed over), then the model
+    preset = {"band": band, "dac": code, "vtune": vt}
+    params, extra = model_params.hand_over(sys.modules[__name__], blk, f,
+                                           [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi], preset)
+    cold, binary = model_params.run_model(sys.modules[__name__], params, extra)
+    return blk, preset, {"params": params, "cold": cold, "binary": binary}
 
 
 # ---- the closed loop ------------------------------------------------------------------
@@ -359,16 +368,40 @@ def loop(blk, preset):
     (RUN / "loop.json").write_text(json.dumps(result, indent=1))
 
 
+# the decks whose figures the model needs (the loop bench runs these, not every block's)
+MODEL_DECKS = ("dac_r2r8", "gro_tdc", "edge_gen", "inj_pulse")
+
+
+def model_against_loop(model, preset):
+    """The model rows: the model's step case from the transistor loop's preset, with the same
+    step at the same reference edge, against the transistors' settling and shift (loop.json)."""
+    result = json.loads((RUN / "loop.json").read_text())
+    figs = model_params.run_step(sys.modules[__name__], model["binary"], model["params"], preset,
+                                 k_step=K_STEP, step=STEP, n_ref=N_REF)
+    cmp = model_params.compare_step(figs, result)
+    for name in ("model_settle_ns", "loop_settle_ns", "settle_err_pct",
+                 "model_shift_ps", "loop_shift_ps", "phase_err_pct"):
+        say(name, cmp[name])
+    result["model"] = {"figures": figs, "comparison": cmp}
+    (RUN / "loop.json").write_text(json.dumps(result, indent=1))
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("blocks", "loop"):
         raise SystemExit(__doc__)
     RUN.mkdir(parents=True, exist_ok=True)
-    # the loop bench measures the tuning curves and the DAC's range as blocks does, without
-    # the other blocks' decks (the blocks bench runs those), to keep its time down
-    blk, preset = blocks(None if argv[1] == "blocks" else ("dac_r2r8",))
+    # the loop bench measures the tuning curves and the figures the model needs as blocks
+    # does, without the other blocks' decks (the blocks bench runs those), to keep its time down
+    blk, _, model = blocks(None if argv[1] == "blocks" else MODEL_DECKS)
     if argv[1] == "loop":
+        # the transistor loop starts from the model's settled codes; the trim deck checks them
         dac = blk["dac_r2r8"]
-        loop(blk, trim(preset, dac["dac_r2r8_vmin_v"], dac["dac_r2r8_vmax_v"]))
+        preset = model_params.model_preset(model["params"], model["cold"])
+        trimmed = trim(preset, dac["dac_r2r8_vmin_v"], dac["dac_r2r8_vmax_v"])
+        say("preset_trim_diff_codes", preset["dac"] + preset["frac"] - trimmed["dac"])
+        preset = {k: preset[k] for k in ("band", "dac", "vtune")}
+        loop(blk, preset)
+        model_against_loop(model, preset)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,12 @@
-"""Generator of the datasheet's plots: docs/tuning_tt.png and docs/lock_tt.png.
+"""Generator of the datasheet's plots: docs/tuning_tt.png, docs/lock_tt.png and
+docs/cold_start_tt.png.
 
 Reads what the bench script wrote in its run folder (default build/run/bench.tt/, or the
 folder given as the first argument): tuning.json (the tuning sweep, schematic)
 and loop.json (the loop bench's transistor run); the second argument names the run in the
 titles. Run `make loop` first; `make plots` runs this.
+`python3 docs/plots.py cold_start RUN NAME` (`make coldstart_plot`) draws the model's cold start
+from a blocks run's model.json and model/coldstart_trace.csv (the model's trace).
 The PNG files are generated: committed with this script, which made them.
 """
 import json
@@ -55,7 +58,68 @@ def lock_plot(run, out, name):
     plt.close(fig)
 
 
+def read_trace(path):
+    """The model's cold-start trace (CSV with a header: time, mode, band, DAC code, locked);
+    returns {column: list of floats} with the columns found by name."""
+    import csv
+    with open(path) as fh:
+        rows = list(csv.reader(fh))
+    if len(rows) < 3:
+        raise SystemExit(f"plots: {path} holds no trace")
+    head = [h.strip().lower() for h in rows[0]]
+
+    def col(*words):
+        for i, h in enumerate(head):
+            if any(w in h for w in words):
+                return i
+        raise SystemExit(f"plots: {path} has no column for {words[0]} (header {rows[0]})")
+    idx = {"t": col("time", "t_"), "mode": col("mode"), "band": col("band"),
+           "dac": col("dac"), "locked": col("lock")}
+    try:
+        return {k: [float(r[i]) for r in rows[1:] if r] for k, i in idx.items()}
+    except (ValueError, IndexError):
+        raise SystemExit(f"plots: {path} has a row that is not numbers") from None
+
+
+def cold_start_plot(run, out, name):
+    """The model's cold start: band-search steps, DAC code and lock flag against time."""
+    m = json.loads((run / "model.json").read_text())
+    tr = read_trace(run / "model/coldstart_trace.csv")
+    t = tr["t"]
+    scale = 1e6 if max(t) < 1 else 1.0          # seconds or microseconds in the trace
+    t = [x * scale for x in t]
+    fig, axs = plt.subplots(3, 1, figsize=(6, 5.5), dpi=100, sharex=True)
+    axs[0].step(t, tr["band"], where="post")
+    axs[0].set_ylabel("band code")
+    axs[1].step(t, tr["dac"], where="post", color="C1")
+    axs[1].set_ylabel("DAC code")
+    axs[2].step(t, tr["locked"], where="post", color="C2", label="lock flag")
+    axs[2].step(t, tr["mode"], where="post", color="C3", lw=0.8, label="mode (0 reset .. 4 hold)")
+    axs[2].set_ylabel("flag, mode")
+    axs[2].legend(fontsize=7, loc="upper left")
+    axs[2].set_xlabel("time from reset release (us)")
+    c = m["coldstart"]
+    axs[0].set_title(f"Cold start, {m['corner']}, model (real-number) with this run's block parameters "
+                     f"(schematic)\n{name}: lock flag at {c['coldstart_us']:.1f} us, band "
+                     f"{int(c['model_band'])}, DAC {int(c['model_dac'])} + {c['model_dac_frac']:.3f}",
+                     fontsize=8)
+    for ax in axs:
+        ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "cold_start":
+        # python3 docs/plots.py cold_start [RUN] [NAME]: docs/cold_start_tt.png from a blocks run
+        run = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/run/bench.tt"
+        name = sys.argv[3] if len(sys.argv) > 3 else "run from the work tree"
+        for fname in ("model.json", "model/coldstart_trace.csv"):
+            if not (run / fname).exists():
+                raise SystemExit(f"plots: {run / fname} is missing; run the blocks bench first")
+        cold_start_plot(run, ROOT / "docs/cold_start_tt.png", name)
+        return
     run = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/run/bench.tt"
     name = sys.argv[2] if len(sys.argv) > 2 else "run from the work tree"
     for fname in ("tuning.json", "loop.json"):

@@ -11,7 +11,7 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *   swing, straight on the switch gate (an ideal source for the inj_pulse driver).
 * Start: .ic kick of +-50 mV about vdd on outp/outn and the same difference on the injection
 *   coupling nodes pi/ni (about 0.25 vdd); the divider's output leaves balance by 50 mV.
-* Prints (one tran of 5.3 ns, at most 5 ps steps):
+* Prints (one tran of tstop, 5.3 ns, at most tmax, 5 ps, a step):
 *   osc_core_freq_ghz      6 cycles of v(outp)-v(outn) from the first rising crossing after
 *                          1.2 ns (the kick starts the tank near full amplitude)
 *   osc_core_amp_v         differential peak, (max - min)/2 over those cycles
@@ -27,6 +27,9 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *   The shift depends on where the pulse falls in the cycle (see the block's header for its curve).
 * benches/nepilo_bench.py rewrites the lines `.param band=` and `.param vt=` (keep each alone);
 * for its tuning sweep it also sets `.param inj=0` (no injection figures) and `.param tstop=4.0n`.
+* benches/model_params.py (the model's parameters) also sets tmeas, ncyc, tinj and tmax (the
+* largest time step): frequency at 3 ps and 1.5 ps from 30 ns over 20 cycles, with the pulse past
+* the end; and one pulse at chosen positions with 3 ps steps, for the injection's strength.
 * Run: python3 benches/ngrun.py benches/blocks/osc_core.sp --corner tt|slow|fast
 .param band=16
 .param vt=0.6
