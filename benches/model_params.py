@@ -7,6 +7,9 @@ each as it is handed over ("param_* = number") and writes them into the model's 
 ("key = value" lines, the model's own format) in the run folder. Then it runs the model there.
 
 Extra runs (all at the corner of this run, one core each):
+  - edge_gen's synchroniser aperture: the edge generator with its deck's sources and one
+    falling clk1.6 edge a chosen delay after the reference edge, bisected between an edge that
+    misses the reference and one that takes it (the window then opens a cycle sooner);
   - band frequencies: the tuning sweep measures with 5 ps steps from 1.2 ns, which reads low.
     The oscillator deck is run again at the loop's step (3 ps), measured from 30 ns (after the
     start transient), at points spread over the bands and codes and at the preset point; the
@@ -38,7 +41,8 @@ LOCK_GUESS = 17e-12     # the lock point sits about this far before a zero cross
 
 KEYS = ([f"f_{p}_hz.{k}" for k in range(N_BANDS) for p in ("lo", "mid", "hi")]
         + ["vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s", "det_offset_s",
-           "inj_strength", "inj_pull_hz", "t_inj_s"])
+           "inj_strength", "inj_pull_hz", "t_inj_s", "inj_lead_s", "win_aperture_s"])
+T_CLK16 = 625e-12       # clk1.6 period
 
 
 # ---- measurements (plain numbers in, MeasureError on an input that can't give the figure) ----
@@ -86,15 +90,16 @@ def apply_correction(corr, f):
     raise measure.MeasureError(f"unknown correction rule {corr['rule']!r}")
 
 
-def inj_slope(positions, shifts, window=35e-12):
+def inj_slope(positions, shifts, window=25e-12):
     """Injection strength from a sweep of one pulse's position in the cycle: shifts[k] is the
     output's phase step (positive = later) for a pulse at positions[k] (any order).
 
-    The step is a sawtooth in the position: it grows along each ramp and drops at the ramp's
-    end. The lock point is a zero of the step with rising slope (between two neighbours on one
-    ramp, the earlier below zero); the strength is the slope of a least-squares line through
-    the ramp's points within window of that zero (1 is a full phase reset). With two such zeros
-    the one with the most points on its ramp is taken. Returns (slope, zero position)."""
+    The step is a sawtooth in the position: it grows along each ramp and turns down at the
+    ramp's end. The lock point is a zero of the step with rising slope (between two neighbours
+    on one ramp, the earlier below zero); the strength is the slope there (1 is a full phase
+    reset): of a least-squares parabola through the ramp's points within window of the zero
+    when there are four or more, else of a line. With two such zeros the one with the most
+    points on its ramp is taken. Returns (slope, zero position)."""
     x, y = _finite("inj_slope", positions, shifts)
     if x.size < 3:
         raise measure.MeasureError("inj_slope: three positions or more are needed")
@@ -120,10 +125,45 @@ def inj_slope(positions, shifts, window=35e-12):
     if best is None:
         raise measure.MeasureError("inj_slope: the phase step has no zero with rising slope in the sweep")
     _, x0, sel = best
-    slope, icpt = np.polyfit(x[sel], y[sel], 1)
+    xs, ys = x[sel] - x0, y[sel]
+    if len(sel) >= 4:
+        c = np.polyfit(xs, ys, 2)
+        roots = [r.real for r in np.roots(c) if abs(r.imag) < 1e-30 or abs(r.imag) < 1e-6 * window]
+        if not roots:
+            raise measure.MeasureError("inj_slope: the fitted ramp has no zero")
+        z = min(roots, key=abs)
+        slope = float(np.polyval(np.polyder(c), z))
+    else:
+        slope, icpt = np.polyfit(xs, ys, 1)
+        z = -icpt / slope if slope != 0 else 0.0
     if slope <= 0:
         raise measure.MeasureError("inj_slope: the fitted slope at the zero is not positive")
-    return float(slope), float(-icpt / slope)
+    return float(slope), float(x0 + z)
+
+
+def aperture_bisect(probe, lo, hi, steps=6):
+    """The synchroniser's aperture: the least delay from the reference edge to a falling clk1.6
+    edge with which that edge takes the reference. probe(delta) gives the window's opening
+    after the reference edge; an edge that takes it opens the window one clk1.6 cycle sooner
+    (against delta) than one that misses it. lo must miss and hi take (checked: the two
+    openings less delta differ by a cycle); then steps bisections. Returns (aperture, retiming
+    delay from the taking edge to the opening, less one cycle)."""
+    if not lo < hi:
+        raise measure.MeasureError("aperture: the bracket is empty")
+    a_lo, a_hi = probe(lo) - lo, probe(hi) - hi
+    if not abs((a_lo - a_hi) - T_CLK16) < 0.2 * T_CLK16:
+        raise measure.MeasureError(f"aperture: the bracket's openings ({a_lo * 1e12:.0f} and "
+                                   f"{a_hi * 1e12:.0f} ps after the edge) are not one cycle apart")
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        a = probe(mid) - mid
+        if abs(a - a_hi) < 0.2 * T_CLK16:
+            hi = mid
+        elif abs(a - a_lo) < 0.2 * T_CLK16:
+            lo = mid
+        else:
+            raise measure.MeasureError(f"aperture: an opening {a * 1e12:.0f} ps after the edge fits neither")
+    return 0.5 * (lo + hi), a_hi - T_CLK16
 
 
 def parabola(vts, f3):
@@ -275,7 +315,7 @@ def operating_point_runs(bench, fm, vts, band):
     return vt, f3, f15, tr
 
 
-def injection_runs(bench, band, vt, offsets=(-30e-12, -18e-12, -6e-12, 6e-12, 18e-12, 30e-12)):
+def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-12, 18e-12, 27e-12)):
     """One pulse at positions near the expected lock point (LOCK_GUESS before the falling zero
     crossing of the differential output, half a period after the rising one), plus the deck's
     own position; the slope of the phase step at its rising zero."""
@@ -306,6 +346,53 @@ def injection_runs(bench, band, vt, offsets=(-30e-12, -18e-12, -6e-12, 6e-12, 18
     return slope, x0, period
 
 
+APERTURE_DECK = """edge_gen aperture: one falling clk1.6 edge delta after the reference edge (sources of edge_gen's deck)
+.param tck=0.1n
+vdd vdd 0 {vdd}
+vdde vdde 0 {vdd}
+vck ck0 0 pulse(0 {vdd} {tck} 30p 30p 282.5p 625p)
+rck ck0 clk 200
+vref ref0 0 pulse(0 {vdd} 1n 40p 40p 4.96n 10n)
+rref ref0 ref 50
+vsel sel0 0 {vdd}
+rsel sel0 sel 1k
+xeg clk ref sel win vdde 0 edge_gen
+cl_gro_est win 0 10f
+.control
+option method=trap
+tran 1p 13.2n 0 2.5p
+let vh = 0.5*v(vdd)[0]
+let tr = -1
+let tw = -1
+meas tran tr when v(ref)=$&vh rise=1 td=10.5n
+meas tran tw when v(win)=$&vh rise=1 td=10.5n
+if tr > 0 and tw > tr
+  let op = (tw - tr)*1e12
+  echo "ap_open_ps = $&op"
+end
+.endc
+.end
+"""
+
+
+def aperture_runs(bench, lo=40e-12, hi=360e-12, steps=6):
+    """edge_gen's synchroniser aperture at this corner: the edge generator with the sources of
+    its deck (clk through 200 ohm, ref through 50 ohm, sel high), the clock placed so that a
+    falling edge (50 % of the source) comes delta after the second reference edge's 50 %
+    (11.02 ns; the first period is start-up); the sel = 1 window's opening after that edge,
+    bisected over delta."""
+    def probe(delta):
+        # falling 50 % of the clock source: tck + 282.5 ps + 30 ps + 15 ps, then every 625 ps
+        tck = (11.02e-9 + delta - 327.5e-12) % T_CLK16
+        deck = bench.set_params(APERTURE_DECK, tck=f"{tck * 1e12:.3f}p")
+        log = bench.ngrun.run(deck, bench.RUN / "params" / f"aperture_{delta * 1e12:.1f}", bench.CORNER, "ap")
+        op = bench.figures(log, "ap_open_ps").get("ap_open_ps")
+        if op is None:
+            raise measure.MeasureError(f"the aperture deck gave no opening (delta {delta * 1e12:.1f} ps)")
+        return op * 1e-12
+    return aperture_bisect(probe, lo, hi, steps)
+
+
 def hand_over(bench, blk, f, vts, preset):
     """Every parameter of the model from this run, each printed; the params dict and the
     figures behind it (for model.json)."""
@@ -331,7 +418,10 @@ def hand_over(bench, blk, f, vts, preset):
     bench.say("param_op_trim_e_ps", tr["trim_e_ps"])
     slope, x0, period = injection_runs(bench, band, preset["vtune"])
     bench.say("param_inj_lock_at_ps", x0 * 1e12)
-    bench.say("param_inj_lock_before_zero_ps", (period / 2 - x0) * 1e12)
+    before = period / 2 - x0
+    bench.say("param_inj_lock_before_zero_ps", before * 1e12)
+    aperture, retime = aperture_runs(bench)
+    bench.say("param_edge_gen_retime_ps", retime * 1e12)
     params = {}
     for k in range(N_BANDS):
         for j, p in enumerate(("lo", "mid", "hi")):
@@ -342,7 +432,12 @@ def hand_over(bench, blk, f, vts, preset):
         "tdc_lsb_s": tdc["gro_tdc_fit_lsb_ps"] * 1e-12, "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
         "det_offset_s": blk["edge_gen"]["edge_gen_diff_ps"] * 1e-12,
         "inj_strength": slope, "inj_pull_hz": pull,
-        "t_inj_s": blk["inj_pulse"]["inj_pulse_delay_ns"] * 1e-9})
+        "t_inj_s": blk["inj_pulse"]["inj_pulse_delay_ns"] * 1e-9,
+        # t_inj_s is the pulse's 50 % rise; the lock point's zero crossing comes half the
+        # pulse's width later (its centre, as the oscillator deck places its pulse) plus the
+        # sweep's lead of the centre before the zero crossing
+        "inj_lead_s": blk["inj_pulse"]["inj_pulse_width_ps"] * 0.5e-12 + before,
+        "win_aperture_s": aperture})
     for k in range(N_BANDS):
         print(f"param_band {k:2d}: " + " ".join(f"{params[f'f_{p}_hz.{k}'] / 1e9:.6f}"
                                                for p in ("lo", "mid", "hi")) + " GHz", flush=True)
@@ -350,7 +445,8 @@ def hand_over(bench, blk, f, vts, preset):
         bench.say("param_" + key.replace(".", "_"), params[key])
     extra = {"correction": corr, "op": {"band": band, "vtune_v": vt_op, "f_3ps_hz": f3_op,
                                         "f_1p5ps_hz": f15_op, "trim": tr},
-             "inj": {"slope": slope, "zero_at_s": x0, "period_s": period}}
+             "inj": {"slope": slope, "zero_at_s": x0, "period_s": period},
+             "aperture": {"aperture_s": aperture, "retime_s": retime}}
     return params, extra
 
 
@@ -406,16 +502,16 @@ def model_preset(params, cold):
             "vtune": params["vtune_lo_v"] + (dac + frac) * lsb}
 
 
-def run_step(bench, binary, params, preset, k_step, step, n_ref):
+def run_step(bench, binary, params, preset, k_step, step, n_ref, gain):
     """The model's step case from the transistor loop's preset (band, DAC code and its
-    fraction as the accumulator, fine count 0), its reference edges later by step from edge
-    k_step on (the transistor bench's edge numbering: edge 0 the first), over n_ref edges and
-    on to its steady state."""
+    fraction as the accumulator, fine count 0, the loop-gain shift gain), its reference edges
+    later by step from edge k_step on (the transistor bench's numbering: edge 0 the first),
+    n_ref edges in all, as the transistor run has them."""
     import model_run
-    acc = (int(preset["dac"]) << 12) + int(round(float(preset.get("frac", 0.0)) * 4096))
+    frac = min(int(round(float(preset.get("frac", 0.0)) * 4096)), 4095)
     figs = model_run.run(binary, params, "step", bench.RUN / "model" / "step",
-                         band=int(preset["band"]), acc=acc, fine=0, step_edge=int(k_step),
-                         step_ps=step * 1e12)
+                         band=int(preset["band"]), dac=int(preset["dac"]), frac=frac, fine=0,
+                         gain=int(gain), step_edge=int(k_step), step_ps=step * 1e12, edges=int(n_ref))
     for name in ("model_settle_ns", "model_shift_ps"):
         if name not in figs:
             raise measure.MeasureError(f"the model's step case printed no {name}")

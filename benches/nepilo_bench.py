@@ -377,7 +377,7 @@ def model_against_loop(model, preset):
     step at the same reference edge, against the transistors' settling and shift (loop.json)."""
     result = json.loads((RUN / "loop.json").read_text())
     figs = model_params.run_step(sys.modules[__name__], model["binary"], model["params"], preset,
-                                 k_step=K_STEP, step=STEP, n_ref=N_REF)
+                                 k_step=K_STEP, step=STEP, n_ref=N_REF, gain=GAIN)
     cmp = model_params.compare_step(figs, result)
     for name in ("model_settle_ns", "loop_settle_ns", "settle_err_pct",
                  "model_shift_ps", "loop_shift_ps", "phase_err_pct"):

@@ -82,6 +82,16 @@ def test_slope_ignores_the_drop_at_the_ramp_end():
     assert x0 == pytest.approx(140 * ps, abs=1e-3 * ps)
 
 
+def test_slope_at_the_zero_of_a_curved_ramp():
+    # step = 0.9 x - 2 x^2/ns near its zero at 140 ps: the slope there is 0.9, not the chord's
+    x0 = 140 * ps
+    pos = x0 + np.array([-27, -18, -9, 0, 9, 18, 27]) * ps
+    d = pos - x0
+    s, z = mp.inj_slope(pos, 0.9 * d - 2e9 * d * d)
+    assert s == pytest.approx(0.9, rel=1e-6)
+    assert z == pytest.approx(x0, abs=1e-3 * ps)
+
+
 def test_a_falling_step_has_no_lock_point():
     pos = np.array([100, 115, 130, 145, 160]) * ps
     with pytest.raises(measure.MeasureError):
@@ -133,7 +143,7 @@ def full_params():
 def test_params_text_has_every_key_once():
     text = mp.params_text(full_params())
     keys = [ln.split("=")[0].strip() for ln in text.splitlines() if not ln.startswith("#")]
-    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 9
+    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 11
 
 
 @pytest.mark.parametrize("change", ["missing", "unknown", "nan"])
@@ -175,3 +185,37 @@ def test_compare_step_from_loop_json():
         mp.compare_step({"model_settle_ns": 44.0, "model_shift_ps": 31.25}, {"locked": 0})
     with pytest.raises(measure.MeasureError):
         mp.compare_step({"model_settle_ns": 44.0}, loop)
+
+
+# ---- synchroniser aperture ------------------------------------------------------------------
+def synchroniser(aperture, retime=180 * ps):
+    """Window opening after the reference edge for a falling clk1.6 edge delta after it: that
+    edge takes the reference when delta >= aperture, else the next one does; the window opens
+    one cycle after the taking edge plus retime."""
+    def probe(delta):
+        take = delta if delta >= aperture else delta + mp.T_CLK16
+        return take + mp.T_CLK16 + retime
+    return probe
+
+
+@pytest.mark.parametrize("aperture", [84 * ps, 134 * ps, 203 * ps])
+def test_aperture_is_found_within_the_bisection_step(aperture):
+    a, d = mp.aperture_bisect(synchroniser(aperture), 40 * ps, 360 * ps, steps=6)
+    assert abs(a - aperture) <= 320 * ps / 2 ** 7 + 1e-18
+    assert d == pytest.approx(180 * ps)
+
+
+def test_aperture_fails_when_the_bracket_does_not_hold_it():
+    with pytest.raises(measure.MeasureError):
+        mp.aperture_bisect(synchroniser(400 * ps), 40 * ps, 360 * ps)     # both miss
+    with pytest.raises(measure.MeasureError):
+        mp.aperture_bisect(synchroniser(20 * ps), 40 * ps, 360 * ps)      # both take
+    with pytest.raises(measure.MeasureError):
+        mp.aperture_bisect(synchroniser(100 * ps), 360 * ps, 40 * ps)     # empty bracket
+
+
+def test_aperture_fails_on_an_opening_that_fits_neither():
+    good = synchroniser(134 * ps)
+    with pytest.raises(measure.MeasureError):
+        mp.aperture_bisect(lambda d: good(d) if d in (40 * ps, 360 * ps) else good(d) + 300 * ps,
+                           40 * ps, 360 * ps)
