@@ -462,10 +462,14 @@ def run_model(bench, params, extra):
     import model_run
     (bench.RUN / "model.params").write_text(params_text(params, f"corner {bench.CORNER}, run {bench.RUN}"))
     binary = model_binary(bench)
+    # the settled code is the mean over the last 50 us of a 300 us hold after the lock flag:
+    # the 5 kHz loop still moves the code for about 150 us after the flag rises (with the
+    # model's default 50 us hold, tt: code 147.0 against 159.8 after 200 us and after 600 us)
     cold = model_run.run(binary, params, "coldstart", bench.RUN / "model" / "coldstart",
-                         trace=str((bench.RUN / "model" / "coldstart_trace.csv").resolve()))
+                         trace=str((bench.RUN / "model" / "coldstart_trace.csv").resolve()),
+                         hold_us=300, avg_us=50)
     loss = model_run.run(binary, params, "lockloss", bench.RUN / "model" / "lockloss")
-    for name in ("coldstart_us", "model_band", "model_dac", "model_dac_frac", "lock_point_ps"):
+    for name in ("coldstart_us", "model_band", "model_dac", "model_dac_frac", "lock_point_ps", "lock_half"):
         if name not in cold:
             raise measure.MeasureError(f"the model's cold start printed no {name}")
     if "lockloss_cycles" not in loss:
@@ -475,7 +479,9 @@ def run_model(bench, params, extra):
     bench.say("model_band", int(cold["model_band"]), "{:d}")
     bench.say("model_dac", int(cold["model_dac"]), "{:d}")
     bench.say("model_dac_frac", cold["model_dac_frac"])
-    bench.say("lock_point_ps", cold["lock_point_ps"])
+    # the lock point (model): phase at the reference edges, and which of the two it is
+    bench.say("model_lock_point_ps", cold["lock_point_ps"])
+    bench.say("model_lock_half", int(cold["lock_half"]), "{:d}")
     b = int(cold["model_band"])
     vts = [params["vtune_lo_v"], 0.5 * (params["vtune_lo_v"] + params["vtune_hi_v"]), params["vtune_hi_v"]]
     lsb = (params["vtune_hi_v"] - params["vtune_lo_v"]) / 255
