@@ -28,6 +28,7 @@ bench the step case from the transistor loop's preset, against the transistors' 
 import json
 import math
 import pathlib
+import re
 
 import numpy as np
 
@@ -296,14 +297,18 @@ def correction_runs(bench, f, vts, preset):
 
 
 def operating_point_runs(bench, fm, vts, band):
-    """At the vtune where the corrected curve of band gives 3.2 GHz: the deck at 3 ps and
-    1.5 ps, and the trim deck's P - F (injection on). Returns (vt, f_3ps, f_1p5ps, trim figures)."""
-    vt = vtune_for(vts, fm[band], F0)
+    """At the DAC code nearest the vtune where the corrected curve of band gives 3.2 GHz (the
+    free-running 3.2 GHz code): the oscillator deck at 3 ps and 1.5 ps, and the trim deck's
+    P - F (injection on). Returns (code, vt, f_3ps, f_1p5ps, trim figures)."""
+    lsb = (vts[2] - vts[0]) / 255
+    code = int(np.clip(round((vtune_for(vts, fm[band], F0) - vts[0]) / lsb), 0, 255))
+    vt = vts[0] + code * lsb
 
     def one(kind):
         if kind == "trim":
             base = (bench.ROOT / "benches/trim.sp").read_text()
-            deck = bench.set_params(base, band=band, vt=f"{vt:.6f}")
+            more = {"code": code} if re.search(r"^\.param\s+code\s*=", base, re.M | re.I) else {}
+            deck = bench.set_params(base, band=band, vt=f"{vt:.6f}", **more)
             log = bench.ngrun.run(deck, bench.RUN / "params" / "trim_free", bench.CORNER, "trim")
             figs = bench.figures(log, "trim_")
             if "trim_e_ps" not in figs:
@@ -311,8 +316,8 @@ def operating_point_runs(bench, fm, vts, band):
             return figs
         return _freq(bench, f"op_{kind}", band, vt, kind)
 
-    f3, f15, tr = bench.pool_map(one, ["3ps", "1p5ps", "trim"])
-    return vt, f3, f15, tr
+    f3, f15, tr = bench.pool_map(one, ["trim", "1p5ps", "3ps"])[::-1]
+    return code, vt, f3, f15, tr
 
 
 def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-12, 18e-12, 27e-12)):
@@ -407,15 +412,22 @@ def hand_over(bench, blk, f, vts, preset):
     dac, tdc = blk["dac_r2r8"], blk["gro_tdc"]
     corr, fm = correction_runs(bench, f, vts, preset)
     band = preset["band"]
-    vt_op, f3_op, f15_op, tr = operating_point_runs(bench, fm, vts, band)
+    code_op, vt_op, f3_op, f15_op, tr = operating_point_runs(bench, fm, vts, band)
     bench.say("param_op_band", band, "{:d}")
+    bench.say("param_op_dac", code_op, "{:d}")
     bench.say("param_op_vtune_v", vt_op)
+    # the converged figure (1.5 ps steps) beside the loop's (3 ps), both after the start transient
     bench.say("param_op_f_3ps_ghz", f3_op / 1e9, "{:.6f}")
     bench.say("param_op_f_1p5ps_ghz", f15_op / 1e9, "{:.6f}")
-    # the model's frequency there (corrected parabola: 3.2 GHz by construction) less the deck's
-    bench.say("param_op_model_ferr_mhz", (F0 - f3_op) / 1e6)
+    # the model's frequency there (the corrected parabola through the band's three points)
+    # less the oscillator deck's at 3 ps: what the model's settled code inherits
+    f_model = float(np.polyval(parabola(vts, fm[band]), vt_op))
+    bench.say("param_op_model_ferr_mhz", (f_model - f3_op) / 1e6)
     pull = inj_pull_hz(tr["trim_e_ps"] * 1e-12, f3_op)
     bench.say("param_op_trim_e_ps", tr["trim_e_ps"])
+    if "trim_tfree_ps" in tr:
+        # the trim deck's own period between injections, as a check of the pull from P - F
+        bench.say("param_op_pull_tfree_mhz", (1e12 / tr["trim_tfree_ps"] - f3_op) / 1e6)
     slope, x0, period = injection_runs(bench, band, preset["vtune"])
     bench.say("param_inj_lock_at_ps", x0 * 1e12)
     before = period / 2 - x0
@@ -443,7 +455,7 @@ def hand_over(bench, blk, f, vts, preset):
                                                for p in ("lo", "mid", "hi")) + " GHz", flush=True)
     for key in KEYS[3 * N_BANDS:]:
         bench.say("param_" + key.replace(".", "_"), params[key])
-    extra = {"correction": corr, "op": {"band": band, "vtune_v": vt_op, "f_3ps_hz": f3_op,
+    extra = {"correction": corr, "op": {"band": band, "dac": code_op, "vtune_v": vt_op, "f_3ps_hz": f3_op,
                                         "f_1p5ps_hz": f15_op, "trim": tr},
              "inj": {"slope": slope, "zero_at_s": x0, "period_s": period},
              "aperture": {"aperture_s": aperture, "retime_s": retime}}
