@@ -455,6 +455,7 @@ def hand_over(bench, blk, f, vts, preset):
                                                for p in ("lo", "mid", "hi")) + " GHz", flush=True)
     for key in KEYS[3 * N_BANDS:]:
         bench.say("param_" + key.replace(".", "_"), params[key])
+    bench.say("param_dac_lsb_v", (params["vtune_hi_v"] - params["vtune_lo_v"]) / 255)
     extra = {"correction": corr, "op": {"band": band, "dac": code_op, "vtune_v": vt_op, "f_3ps_hz": f3_op,
                                         "f_1p5ps_hz": f15_op, "trim": tr},
              "inj": {"slope": slope, "zero_at_s": x0, "period_s": period},
