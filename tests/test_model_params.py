@@ -219,3 +219,12 @@ def test_aperture_fails_on_an_opening_that_fits_neither():
     with pytest.raises(measure.MeasureError):
         mp.aperture_bisect(lambda d: good(d) if d in (40 * ps, 360 * ps) else good(d) + 300 * ps,
                            40 * ps, 360 * ps)
+
+
+def test_compare_step_fails_on_an_unlocked_transistor_run():
+    # the slow corner's baseline loop run did not lock: no settling, so no model row
+    import json
+    loop = json.loads((pathlib.Path(__file__).parent / "cases/loop_slow_unlocked.json").read_text())
+    assert loop["locked"] == 0
+    with pytest.raises(measure.MeasureError):
+        mp.compare_step({"model_settle_ns": 14.7, "model_shift_ps": 31.1}, loop)

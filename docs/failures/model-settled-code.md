@@ -1,0 +1,26 @@
+# Model: the settled DAC code sits 3.9 codes above the transistors' trim
+
+Symptom: at tt the model's cold start settles at band 14, DAC code 159 + 0.877, while the trim
+deck (the transistors' P - F = 0 with injection on, same band) gives code 156: the transistor
+loop's preset, taken from the model, starts 3.9 codes (about 0.6 MHz) off its equilibrium
+(loop bench at tt, run from the work tree, build/run/bench.tt: model_dac 159,
+model_dac_frac 0.8766, trim_dac 156, preset_trim_diff_codes 3.88).
+
+Cause: two errors of the model's oscillator near the operating point, of opposite sign.
+1. Its curve. Each band is the parabola through three points (DAC codes 0, 127.5 and 255,
+   corrected to the loop's 3 ps step). At the code where that curve of band 14 gives 3.2 GHz
+   (171), the oscillator deck at 3 ps from 30 ns gives 3.20232 GHz: the model is 2.34 MHz slow
+   there (param_op_model_ferr_mhz), about 15 codes at its 159 kHz a code. The sweep's own
+   deck shows the same miss before any correction: band 14 at code 168, 3.20006 GHz against
+   3.19768 from the parabola.
+2. Its pull. The injection's pull (1.52 MHz, from the trim deck's P - F = 12.0 ps at code 171
+   against that code's free-running 3.20232 GHz) is taken at code 171 and applied at every code;
+   the trim deck's P - F moves 0.81 ps a code between codes 171 and 156 (12.0 to -0.23 ps),
+   about 260 kHz a code of the frequency between injections, more than the free-running curve's
+   160 to 210 kHz a code, so the pull is smaller at the equilibrium than at 171.
+The first moves the model's code up by about 15, the second down by about 11.
+
+Fix: open. Either the model's curve holds more points a band (the varactor's curve is not a
+parabola over the whole range), or the band's frequency and the pull are handed over at the
+code where the loop settles (one more trim and oscillator run at the model's code, then the
+model again). The trim deck stays as the check of the model's code in the loop bench.
