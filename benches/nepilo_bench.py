@@ -400,6 +400,11 @@ def model_against_loop(model, preset):
     """The model rows: the model's step case from the transistor loop's preset, with the same
     step at the same reference edge, against the transistors' settling and shift (loop.json)."""
     result = json.loads((RUN / "loop.json").read_text())
+    if not result.get("locked") or result.get("settle_s") is None:
+        # the transistors gave no settling: the model rows get no figure (signoff: not measured)
+        print("nepilo_bench: the transistor loop did not lock and settle: no model-against-"
+              "transistors figures", file=sys.stderr, flush=True)
+        return
     figs = model_params.run_step(sys.modules[__name__], model["binary"], model["params"], preset,
                                  k_step=K_STEP, step=STEP, n_ref=N_REF, gain=GAIN)
     cmp = model_params.compare_step(figs, result)
