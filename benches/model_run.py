@@ -26,13 +26,15 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]
 ALWAYS = ["inj_outside_p", "injections", "windows", "model_t_us"]
 CASE_FIGURES = {
     "coldstart": ["coldstart_us", "model_band", "model_dac", "model_dac_frac", "model_acc",
-                  "lock_point_ps", "lock_half", "search_steps"],
+                  "lock_point_ps", "lock_half", "search_steps", "search_cnt"],
     "lockloss": ["coldstart_us", "lockloss_cycles"],
     "step": ["model_settled", "lock_half"],
     "relock": ["lock_fell", "tune_seen"],
     "regs": ["reg_checks", "reg_errors"],
     "calfail": ["cal_fail", "tune_seen", "locked_seen", "inj_seen", "final_band", "final_mode"],
+    "measure": ["meas_settled"],
 }
+NO_MODEL = ("measure",)   # cases that run no model time, so print none of ALWAYS
 
 
 class ModelError(RuntimeError):
@@ -131,11 +133,13 @@ def run(binary, params, case, run_dir, **plusargs):
     log = proc.stdout + proc.stderr
     (run_dir / "model.log").write_text(log)
     if proc.returncode != 0:
-        why = [ln for ln in log.splitlines() if ln.startswith("nepilo_model:") or "%Error" in ln]
+        why = [ln for ln in log.splitlines()
+               if ln.startswith("nepilo_model:") or "%Error" in ln or "%Fatal" in ln]
         raise ModelError(f"the model's case {case} exited with {proc.returncode}: "
                          + "; ".join(why[-4:] or log.splitlines()[-4:]))
     figs = figures(proc.stdout)
-    missing = [f for f in CASE_FIGURES.get(case, []) + ALWAYS if f not in figs]
+    expected = CASE_FIGURES.get(case, []) + ([] if case in NO_MODEL else ALWAYS)
+    missing = [f for f in expected if f not in figs]
     if missing:
         raise ModelError(f"the model's case {case} printed no {', '.join(missing)}")
     return figs

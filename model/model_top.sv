@@ -9,23 +9,29 @@
 //
 // Bring-up (every case): the model's oscillator is held (nepilo_model's hold_req) while reset
 // is released and the case's registers are written; CTRL is written last with restart set,
-// and the oscillator starts at the first rising reference edge after which the logic has left
-// RESET ("edge 0" below, as the edge of a transistor run's reset release).
+// and the oscillator starts at the rising reference edge that takes the restart ("edge 0"
+// below: the logic repeats its power-up timing from it, as from a transistor run's reset
+// release), at the band and DAC code the logic shows in RESET.
 //
 // Cases and their plusargs (times in us unless named _ns or _ps):
-//   coldstart  band search from PRESET_BAND = +start_band (default 31) with start = 0, then
-//              tuning, to the lock flag (at most +max_us, default 600); then +hold_us (50) more.
-//              Prints coldstart_us (edge 0 to the lock flag), model_band, model_dac and
-//              model_dac_frac (the mean DAC code over the last locked stretch: its integer part
-//              and its fraction; the last +avg_us, default 50, of it), model_acc (that mean x
-//              4096), lock_point_ps (the output's
-//              first rising crossing after the reference edge, mean of the last 20 edges),
-//              lock_half (0: the injection holds the rising zero crossing, 1: the falling one),
-//              and each band-search step (search_NN_band, search_NN_us).
-//   lockloss   coldstart, then the reference stops after +hold_us; prints lockloss_cycles =
+//   coldstart  start = 0 with PRESET_BAND = +start_band (default 31): the oscillator starts at
+//              that band, far from the right one (the logic shows it in RESET), then the band
+//              search (the logic's own order of probes) and tuning to the lock flag (at most
+//              +max_us, default 600); then +hold_us (300) more. Prints coldstart_us (edge 0 to
+//              the lock flag), model_band, model_dac and model_dac_frac (the mean DAC code over
+//              the last +avg_us, default 50, of the locked stretch: its integer part and its
+//              fraction), model_acc (that mean x 4096), model_pf_ps (the windows' mean P - F in
+//              time over the same stretch), lock_point_ps (the tank's first rising crossing
+//              after the reference edge, mean of the last 20 edges; a transistor run measures
+//              it at the buffer's output, one buffer delay later), lock_half (0: the injection
+//              holds the rising zero crossing, 1: the falling one), each band-search step
+//              (search_NN_band, search_NN_us from edge 0) and search_cnt (the logic's SEARCH_CNT
+//              register: div_clk edges over its search window at the band it took).
+//   lockloss   coldstart, then the reference stops after +hold_us (20); prints lockloss_cycles =
 //              (lock flag falling - the reference's last rising edge) / 10 ns. With
 //              +back_edges=N the reference comes back N periods after its last edge: prints
-//              hold_seen (HOLD entered after the return), relock_us (return to the lock flag).
+//              hold_seen and tune_seen (HOLD, TUNE entered after the return), flag_in_hold (the
+//              lock flag was seen high in HOLD), relock_us (the return to LOCKED with the flag).
 //   step       start mode from +band, +dac, +frac (acc[11:0]), +fine, +gain (8); the reference
 //              edges from edge +step_edge (5) on come later by +step_ps (31.25); +edges (33)
 //              edges in all from edge 0. Prints edge_NNN_t_ns (from edge 0), edge_NNN_phase_ps
@@ -36,15 +42,20 @@
 //              stays within 10 % of the step, interpolated between edges; the output's settled
 //              shift: the mean of the last 5 edges less the last edge before the step, plus the
 //              step).
-//   relock     coldstart, then LOCK_WIN = +lock_win (1) and a reference phase step of +step_ps
-//              (100) after +hold_us; prints lock_fell (1 when the flag fell), tune_seen,
-//              relock_us (step to the lock flag again).
-//   regs       every rw register written with two patterns and read back during the band
-//              search (then restored); to lock; STATUS, BAND and DAC read against the outputs;
+//   relock     coldstart; after +hold_us (20) LOCK_WIN = +lock_win (0) and a reference phase
+//              step (+step_ps, by default the step that leaves the first injection after it a
+//              phase error of -0.22 output cycle, inside the lock range: an error of more than a
+//              count); LOCK_WIN back to its value once the flag has fallen. Prints
+//              relock_step_ps, lock_fell (1 when the flag fell within 2 us) and lock_fall_ns
+//              (from the step), tune_seen, relock_us (step to LOCKED with the flag again).
+//   regs       every rw register (0..7 and the logic's SEARCH_TOL, 12) written with two
+//              patterns and read back during the band search (then restored); to lock;
+//              SEARCH_CNT (11) near 1024; STATUS, BAND and DAC read against the outputs;
 //              CTRL.hold (HOLD, then back to TUNE and lock), CTRL.inj_off (injection off, then
 //              on), CTRL.restart reading 0. Prints reg_checks and reg_errors.
 //   calfail    band search with start = 0 for +max_us (default 200); prints cal_fail,
 //              tune_seen, locked_seen, inj_seen, final_band, final_mode.
+//   measure    the settling measurement alone on a known signal (case_measure below).
 // Every case also prints inj_outside_p (post-injection windows whose span missed their
 // injection), injections, windows and model_t_us (model time at the end).
 // +trace=FILE writes a CSV (time_us, mode, band, dac, dac_mean, locked): every 100 ns and at
@@ -120,7 +131,9 @@ module model_top;
     endfunction
 
     task automatic wait_s(real dt);
+        /* verilator lint_off ZERODLY */
         #(dt * 1e15);
+        /* verilator lint_on ZERODLY */
     endtask
 
     // register port: written at a rising clk edge, set up at the falling edge before it
@@ -166,6 +179,9 @@ module model_top;
         if (mode == M_HOLD) hold_seen = 1;
     end
     always @(posedge inj_en) if (t_edge0 >= 0) inj_seen = 1;
+    // the lock flag high while the logic is in HOLD (it must stay low until LOCKED again)
+    bit  watch_hold = 0, flag_in_hold = 0;
+    always @(posedge div_clk) if (watch_hold && locked && mode == M_HOLD) flag_in_hold = 1;
     always @(band) if (t_edge0 >= 0 && mode == M_BAND) begin
         search_t.push_back(now() - t_edge0);
         search_b.push_back(int'(band));
@@ -215,18 +231,22 @@ module model_top;
         #1000000;                    // 1 ns after the edge
         rst_n = 1'b1;
         foreach (addrs[i]) reg_write(addrs[i], datas[i]);
-        reg_write(A_CTRL, ctrl | 8);   // restart
+        // CTRL with restart, taken at edge 0, where the oscillator starts
+        @(negedge clk);
+        reg_en = 1'b1; reg_we = 1'b1; reg_addr = 4'(A_CTRL); reg_wdata = 16'(ctrl | 8);
         start_cfg = ctrl[0];
-        forever begin
-            @(posedge clk);
-            #500;
-            if (mode != M_RESET) break;
-        end
-        t_edge0 = u_m.last_rise;
-        k_edge0 = u_m.k_ref - 1;
-        u_m.hold_req = 1'b0;          // the model starts at its look-up 1 ps after the edge
-        $display("nepilo_model: oscillator started at %.3f ns, mode %0d, band %0d, DAC %0d",
-                 now() * 1e9, mode, band, dac);
+        u_m.start_at_rise = 1'b1;
+        @(posedge clk);
+        #1000;
+        reg_en = 1'b0; reg_we = 1'b0;
+        if (u_m.frozen) fail("the oscillator did not start at the restart's edge");
+        t_edge0 = u_m.t_start;
+        k_edge0 = u_m.k_start;
+        @(posedge clk);
+        #500;
+        if (mode == M_RESET) fail("the logic did not leave RESET one edge after the restart");
+        $display("nepilo_model: oscillator started at %.3f ns (edge 0); mode %0d, band %0d, DAC %0d after edge 1",
+                 t_edge0 * 1e9, mode, band, dac);
     endtask
 
     // Wait (model time) until cond holds or timeout; polled every 10 ns.
@@ -356,7 +376,12 @@ module model_top;
         to_lock(argr("max_us", 600.0) * 1e-6);
         say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
         search_figures();
-        lock_figures(argr("hold_us", 50.0) * 1e-6);
+        begin
+            int v;
+            reg_read(11, v);
+            sayi("search_cnt", v);
+        end
+        lock_figures(argr("hold_us", 300.0) * 1e-6);
     endtask
 
     task automatic case_lockloss();
@@ -380,35 +405,46 @@ module model_top;
         say("lockloss_cycles", (t_lock_fall - t_last) / TREF);
         if (back > 0) begin
             t_back = u_m.ref_time(k_last + back);
-            n_lock_rise = 0;
-            while (n_lock_rise == 0 && now() < t_back + argr("max_us", 600.0) * 1e-6) wait_s(10e-9);
+            flag_in_hold = 0;
+            watch_hold = 1;
+            while (!(mode == M_LOCKED && locked) && now() < t_back + argr("max_us", 600.0) * 1e-6)
+                wait_s(10e-9);
+            watch_hold = 0;
             sayi("hold_seen", int'(hold_seen));
             sayi("tune_seen", int'(tune_seen));
-            if (n_lock_rise == 0) fail("no lock after the reference came back");
+            sayi("flag_in_hold", int'(flag_in_hold));
+            if (!(mode == M_LOCKED && locked)) fail("no lock after the reference came back");
             say("relock_us", (t_lock_rise - t_back) * 1e6);
         end
     endtask
 
     task automatic case_relock();
-        real t_step;
-        int k;
+        real t_step, step;
+        int k, win0;
         cold_bring_up();
         to_lock(argr("max_us", 600.0) * 1e-6);
         say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
         lock_figures(argr("hold_us", 20.0) * 1e-6);
-        reg_write(A_LWIN, argi("lock_win", 1));
-        wait_s(20e-6);
-        if (!locked) fail($sformatf("no lock with LOCK_WIN = %0d", argi("lock_win", 1)));
+        reg_read(A_LWIN, win0);
+        reg_write(A_LWIN, argi("lock_win", 0));
+        // the reference steps so that the first injection after it meets a phase error of
+        // -0.22 output cycle (inside the lock range of +-1/4 cycle, the largest correction that
+        // keeps this lock point), unless +step_ps gives the step
+        step = argr("step_ps", (u_m.last_x + 0.22) * T0 * 1e12) * 1e-12;
         k = u_m.k_ref + 1;
-        u_m.ref_step = argr("step_ps", 100.0) * 1e-12;
+        u_m.ref_step = step;
         u_m.ref_step_edge = k;
         t_step = u_m.ref_time(k);
+        say("relock_step_ps", step * 1e12);
         n_lock_fall = 0; n_lock_rise = 0; tune_seen = 0;
         while (n_lock_fall == 0 && now() < t_step + 2e-6) wait_s(10e-9);
         sayi("lock_fell", int'(n_lock_fall > 0));
-        while (n_lock_rise == 0 && now() < t_step + argr("max_us", 600.0) * 1e-6) wait_s(10e-9);
+        if (n_lock_fall > 0) say("lock_fall_ns", (t_lock_fall - t_step) * 1e9);
+        reg_write(A_LWIN, win0);
+        while (!(mode == M_LOCKED && locked) && now() < t_step + argr("max_us", 600.0) * 1e-6)
+            wait_s(10e-9);
         sayi("tune_seen", int'(tune_seen));
-        if (n_lock_rise > 0) say("relock_us", (t_lock_rise - t_step) * 1e6);
+        if (mode == M_LOCKED && locked) say("relock_us", (t_lock_rise - t_step) * 1e6);
     endtask
 
     task automatic case_step();
@@ -423,7 +459,7 @@ module model_top;
         step_edge = argi("step_edge", 5);
         edges = argi("edges", 33);
         step = argr("step_ps", 31.25) * 1e-12;
-        if (step_edge < 2 || edges < step_edge + 7) fail("+step_edge must be 2 or more and +edges at least step_edge + 7");
+        if (step_edge < 3 || edges < step_edge + 7) fail("+step_edge must be 3 or more and +edges at least step_edge + 7");
         u_m.log_edges = 1'b1;
         bring_up(1, a, d);
         u_m.ref_step = step;
@@ -467,8 +503,8 @@ module model_top;
 
     task automatic case_regs();
         int n, bad, v, orig;
-        int addrs[$] = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_LWIN, A_LCNT};
-        int masks[$] = '{'h1F, 'hFF, 'hFFF, 'hFF, 'hF, 'hFF, 'hFFFF};
+        int addrs[$] = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_LWIN, A_LCNT, 12};
+        int masks[$] = '{'h1F, 'hFF, 'hFFF, 'hFF, 'hF, 'hFF, 'hFFFF, 'hF};
         int pats[$]  = '{'h5555, 'h2AAA};
         bit ok;
         n = 0; bad = 0;
@@ -488,14 +524,20 @@ module model_top;
             check_reg($sformatf("register %0d restored", addrs[i]), v, orig, n, bad);
         end
         to_lock(argr("max_us", 600.0) * 1e-6);
-        // read-only registers against the outputs, in the same cycle
+        // SEARCH_CNT: the band search's count at the band it took, about the window (1024 on
+        // frequency) within its tolerance
+        reg_read(11, v);
+        check_reg("SEARCH_CNT within 1024 +- 16", int'(v >= 1008 && v <= 1040), 1, n, bad);
+        // read-only registers against the outputs, in the same cycle (STATUS.locked comes
+        // through a synchroniser: a few cycles after the flag)
+        repeat (8) @(posedge clk);
         @(negedge clk);
         reg_en = 1'b1; reg_we = 1'b0; reg_addr = 4'(A_STATUS); #1000;
         check_reg("STATUS", int'(reg_rdata[4:0]), int'({cal_fail, locked, mode}), n, bad);
         reg_addr = 4'(A_BAND); #1000;
         check_reg("BAND", int'(reg_rdata[4:0]), int'(band), n, bad);
         reg_addr = 4'(A_DAC); #1000;
-        check_reg("DAC", int'(reg_rdata[7:0]), int'(dac), n, bad);
+        check_reg("DAC (acc[19:12])", int'(reg_rdata[7:0]), int'(u_ctrl.acc[19:12]), n, bad);
         reg_en = 1'b0;
         // CTRL.hold: HOLD, then back to TUNE and lock when cleared
         hold_seen = 0; tune_seen = 0;
@@ -525,6 +567,26 @@ module model_top;
         check_reg("CTRL.restart reads 0", (v >> 3) & 1, 0, n, bad);
         sayi("reg_checks", n);
         sayi("reg_errors", bad);
+    endtask
+
+    // The settling measurement on a known signal (no model run): edges every 10 ns, the step at
+    // t = 45 ns (before edge 5), phase 0 before it and +sig_step_ps * (1 - sig_ratio^(k-4)) from
+    // edge 5 on (k the edge index), 33 edges. Prints meas_settled, meas_settle_ns, meas_shift_ps.
+    task automatic case_measure();
+        real step, a;
+        step = argr("sig_step_ps", 31.25) * 1e-12;
+        a = argr("sig_ratio", 0.5);
+        st_t.delete(); st_ph.delete();
+        for (int k = 0; k < 33; k++) begin
+            st_t.push_back(2e-9 + real'(k) * TREF);
+            st_ph.push_back(k < 5 ? 0.0 : step * (1.0 - a ** real'(k - 4)));
+        end
+        settling(2e-9 + 5.0 * TREF - TREF / 2.0, step, 5, 1);
+        sayi("meas_settled", int'(st_ok));
+        if (st_ok) begin
+            say("meas_settle_ns", st_ts * 1e9);
+            say("meas_shift_ps", st_shift * 1e12);
+        end
     endtask
 
     task automatic case_calfail();
@@ -561,6 +623,7 @@ module model_top;
         u_m.tdc_lsb      = p["tdc_lsb_s"];
         u_m.tdc_offset   = p["tdc_offset_s"];
         u_m.det_offset   = p["det_offset_s"];
+        u_m.win_extra    = p["win_extra_s"];
         u_m.inj_strength = p["inj_strength"];
         u_m.inj_pull     = p["inj_pull_hz"];
         u_m.t_inj        = p["t_inj_s"];
@@ -581,6 +644,7 @@ module model_top;
         else if (cname == "step")     case_step();
         else if (cname == "regs")     case_regs();
         else if (cname == "calfail")  case_calfail();
+        else if (cname == "measure")  begin case_measure(); $finish; end
         else $fatal(1, "nepilo_model: unknown case '%s'", cname);
         common_figures();
         if (trace_fd != 0) $fclose(trace_fd);

@@ -4,10 +4,14 @@
 // cycles (th); the simulator's time unit is 1 fs and $realtime is read back into t at every
 // event. Event driven: the model wakes only at reference edges, the window and injection
 // instants that follow them, div_clk's edges and the logic's code changes (never once an output
-// cycle), so 600 us of model time take a few seconds.
+// cycle): a cold start of 600 us of model time took 0.7 s.
+// Start: held (hold_req) from t = 0 until the rising reference edge at which the bench asks it
+// to start (start_at_rise), then from th0, the GRO at fine0 and vtune settled at the code the
+// logic shows just after that edge.
 //
-// Parameters: a text file of "key = value" lines (model_params.sv, nepilo_model_params); the
-// key that each equation uses is named beside it, with the block whose figure gives it.
+// Parameters: a text file of "key = value" lines (read by the package model_params,
+// model_params.sv); the key that each equation uses is named beside it, with the block whose
+// figure gives it.
 //
 // Equations
 //  (1) Oscillator (osc_core with its loads; tuning sweep of the blocks bench):
@@ -38,8 +42,10 @@
 //      and spans 6 output cycles: [th_open, th_open + 6] if sel was 1 at the reference edge
 //      (post-injection, P: it holds the injection), [th_open + 8, th_open + 14] if sel was 0
 //      (free, F: 4 clk1.6 cycles later). Its width is the time the oscillator takes over that
-//      phase span (the injection's jump included), plus det_offset_s for a P window:
-//        w = t(th_end) - t(th_start) + det_offset_s * sel.
+//      phase span (the injection's jump included), plus what edge_gen adds to both windows
+//      (win_extra_s: its closing edge is slower than its opening edge) and the detector offset
+//      det_offset_s for a P window:
+//        w = t(th_end) - t(th_start) + win_extra_s + det_offset_s * sel.
 //      The divider's and the retiming's delay moves both edges of both windows alike and is
 //      left out; inj_outside_p counts P windows whose phase span did not hold the injection.
 //  (5) GRO TDC (gro_tdc): the ring runs for w - tdc_offset_s in each window and holds its phase
@@ -71,7 +77,7 @@ module nepilo_model (
 
     // ---- parameters (set by the bench before go) ----
     real f_lo [32], f_mid [32], f_hi [32];
-    real vtune_lo, vtune_hi, dac_tau, tdc_lsb, tdc_offset, det_offset;
+    real vtune_lo, vtune_hi, dac_tau, tdc_lsb, tdc_offset, det_offset, win_extra;
     real inj_strength, inj_pull, t_inj, inj_lead, win_aperture;
     // reference schedule and start state (set by the bench before go)
     real t_first     = 2e-9;
@@ -82,13 +88,17 @@ module nepilo_model (
     real th0         = 0.0;       // oscillator phase at t = 0 (cycles)
     int  fine0       = 0;         // GRO fine count at t = 0
     bit  go          = 1'b0;
-    // hold_req: the oscillator, the DAC filter and the GRO are held (phase frozen, no
-    // windows, no injection) while the bench sets the logic up through its register port; when
-    // it is cleared the model starts at the next event from th0, fine0 and vtune settled at
-    // the code the logic shows then, as a transistor run starts from its initial conditions
+    // hold_req: the oscillator, the DAC filter and the GRO are held from t = 0 (phase frozen,
+    // no windows, no injection) while the bench sets the logic up through its register port;
+    // start_at_rise: the model starts at the next rising reference edge (the edge at which the
+    // logic takes its restart, its edge 0) from th0, fine0 and vtune settled at the code the
+    // logic shows just after that edge, as a transistor run starts from its initial conditions
     bit  hold_req    = 1'b0;
+    bit  start_at_rise = 1'b0;
     bit  frozen;
+    bit  settle_v    = 1'b0;      // set vtune to its target at the next code look-up
     real t_start     = 0.0;       // when the oscillator started
+    int  k_start     = -1;        // the index of that edge
 
     // ---- state ----
     real t, th, v, vt;            // time, phase, vtune, its target
@@ -125,8 +135,10 @@ module nepilo_model (
     int  w_keep = 2500;
 
     // ---- ring states (s0 s1 s2 s3 s4), index 0..9, architecture page "GRO TDC code" ----
+    /* verilator lint_off ASCRANGE */
     logic [0:4] ring_state [10] = '{5'b11010, 5'b10010, 5'b10110, 5'b10100, 5'b10101,
                                     5'b00101, 5'b01101, 5'b01001, 5'b01011, 5'b01010};
+    /* verilator lint_on ASCRANGE */
     function automatic logic [4:0] pattern(input int index);
         logic [4:0] p;
         for (int i = 0; i < 5; i++) p[i] = ring_state[index][i];   // p[i] = s_i
@@ -265,22 +277,19 @@ module nepilo_model (
                 if (t_w < t_next)  begin t_next = t_w;      which = 6; end
             end
             if (t_next >= INF) $fatal(1, "nepilo_model: nothing left to happen");
+            /* verilator lint_off ZERODLY */
             if (t_next > t) #((t_next - t) * 1e15);
+            /* verilator lint_on ZERODLY */
             advance($realtime * 1e-15);
-            if (frozen && !hold_req) begin   // start the oscillator here
-                frozen = 0;
-                look_up();
-                v = vt;
-                t_start = t;
-                if (log_edges && last_rise >= 0.0 && t - last_rise < 2e-12) begin
-                    edge_t.push_back(last_rise);
-                    edge_ph.push_back(crossing_after() + (t - last_rise));
-                end
-                t_arm = INF;
-                t_inj_ev = INF;
-            end
             case (which)
                 0: begin   // rising reference edge: inj_en and sel as they stand arm this period
+                    if (frozen && start_at_rise) begin   // the oscillator starts at this edge
+                        frozen = 0;
+                        start_at_rise = 0;
+                        settle_v = 1;
+                        t_start = t;
+                        k_start = k_ref;
+                    end
                     arm_sel = sel;
                     arm_inj = inj_en;
                     last_rise = t;
@@ -325,6 +334,10 @@ module nepilo_model (
                 4: begin
                     t_look = INF;
                     look_up();
+                    if (settle_v) begin
+                        v = vt;
+                        settle_v = 0;
+                    end
                 end
                 5: begin   // (6)
                     n_div = n_div + 1;
@@ -337,7 +350,7 @@ module nepilo_model (
                     end else begin
                         real w, run, n;
                         w_pend = 0; w_open = 0;
-                        w = t - w_t0 + (w_p ? det_offset : 0.0);
+                        w = t - w_t0 + win_extra + (w_p ? det_offset : 0.0);
                         run = r_gro + w - tdc_offset;
                         n = $floor(run / tdc_lsb);
                         r_gro = run - n * tdc_lsb;
