@@ -42,7 +42,7 @@ LOCK_GUESS = 17e-12     # the lock point sits about this far before a zero cross
 
 KEYS = ([f"f_{p}_hz.{k}" for k in range(N_BANDS) for p in ("lo", "mid", "hi")]
         + ["vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s", "det_offset_s",
-           "inj_strength", "inj_pull_hz", "t_inj_s", "inj_lead_s", "win_aperture_s"])
+           "win_extra_s", "inj_strength", "inj_pull_hz", "t_inj_s", "inj_lead_s", "win_aperture_s"])
 T_CLK16 = 625e-12       # clk1.6 period
 
 
@@ -403,7 +403,7 @@ def hand_over(bench, blk, f, vts, preset):
     figures behind it (for model.json)."""
     need = {"dac_r2r8": ("dac_r2r8_vmin_v", "dac_r2r8_vmax_v", "dac_r2r8_tau_ns"),
             "gro_tdc": ("gro_tdc_fit_lsb_ps", "gro_tdc_fit_offset_ps"),
-            "edge_gen": ("edge_gen_diff_ps",),
+            "edge_gen": ("edge_gen_diff_ps", "edge_gen_win0_ps"),
             "inj_pulse": ("inj_pulse_delay_ns", "inj_pulse_width_ps")}
     for deck, names in need.items():
         for n in names:
@@ -443,6 +443,8 @@ def hand_over(bench, blk, f, vts, preset):
         "dac_tau_s": dac["dac_r2r8_tau_ns"] * 1e-9,
         "tdc_lsb_s": tdc["gro_tdc_fit_lsb_ps"] * 1e-12, "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
         "det_offset_s": blk["edge_gen"]["edge_gen_diff_ps"] * 1e-12,
+        # what edge_gen adds to both windows beyond three cycles of its deck's ideal 1.6 GHz clock
+        "win_extra_s": blk["edge_gen"]["edge_gen_win0_ps"] * 1e-12 - 3 * T_CLK16,
         "inj_strength": slope, "inj_pull_hz": pull,
         "t_inj_s": blk["inj_pulse"]["inj_pulse_delay_ns"] * 1e-9,
         # t_inj_s is the pulse's 50 % rise; the lock point's zero crossing comes half the
@@ -476,8 +478,8 @@ def run_model(bench, params, extra):
     (bench.RUN / "model.params").write_text(params_text(params, f"corner {bench.CORNER}, run {bench.RUN}"))
     binary = model_binary(bench)
     # the settled code is the mean over the last 50 us of a 300 us hold after the lock flag:
-    # the 5 kHz loop still moves the code for about 150 us after the flag rises (with the
-    # model's default 50 us hold, tt: code 147.0 against 159.8 after 200 us and after 600 us)
+    # the 5 kHz loop still moves the code for about 150 us after the flag rises (tt: code 147.0
+    # after a 50 us hold against 159.8 after 200 us and after 600 us)
     cold = model_run.run(binary, params, "coldstart", bench.RUN / "model" / "coldstart",
                          trace=str((bench.RUN / "model" / "coldstart_trace.csv").resolve()),
                          hold_us=300, avg_us=50)
