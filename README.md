@@ -119,18 +119,22 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 - The loop bench takes about 30 minutes at one corner on one core, against an aim of 20
   (docs/failures/loop-runtime.md); signoff runs the three corners side by side, and the whole
   CI run took 33 minutes on 8 cores.
-- The transistor loop starts from preset codes trimmed to the loop's equilibrium
-  (benches/trim.sp): at its 5 kHz bandwidth the loop would need tens of microseconds to trim
-  itself, and the transistor run covers 320 ns. The trim is the bench's, not the logic's: the
-  co-simulated logic runs in start mode (straight to tuning from the preset codes), and its
-  band search and sequencer are exercised by the logic's unit bench (RTL).
+- The transistor loop starts from the real-number model's settled band and DAC code at the
+  same corner (the model's parameters come from the same run's block decks,
+  benches/model_params.py): at its 5 kHz bandwidth the loop would need tens of microseconds to
+  settle by itself, and the transistor run covers 320 ns. The trim deck (benches/trim.sp, the
+  code where P - F = 0) stays as the check of the model's code: at tt the model settles
+  3.9 codes above it (docs/failures/model-settled-code.md). The co-simulated logic runs in
+  start mode (straight to tuning from the preset codes), and its band search and sequencer are
+  exercised by the logic's unit bench (RTL) and the logic bench (model).
 - Design questions found while building the blocks are listed in the datasheet.
 
 ## Layout of the project
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).
 - benches/: the bench script (benches/nepilo_bench.py, commands `blocks` and `loop`), block
   decks (benches/blocks/), the detector deck, the trim deck (benches/trim.sp), measurement
-  code (benches/measure.py).
+  code (benches/measure.py), the model's parameters from the block decks and the model
+  against the transistors (benches/model_params.py).
 - rtl/: the logic; tb/: its unit bench and reset test (benches/reset_bench.py);
   benches/cosim/: its co-simulation wrapper.
 - model/: the real-number model of the analog loop around the logic (nepilo_model.sv, its
@@ -142,5 +146,7 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   of the README's table (docs/results.py), the datasheet's figures (docs/datasheet.py) and the
   plots (docs/plots.py).
 - tests/: pytest tests of the measurement code, of the bench's tuning figures, of the README
-  table's generator and of the model (its parameter reader, its settling measurement, its
-  injection and lock equations); tests/cases/: the model's typical parameters.
+  table's generator, of the model (its parameter reader, its settling measurement, its
+  injection and lock equations) and of the parameter hand-over (correction rule, injection
+  slope, aperture, pull, model-against-transistors agreement); tests/cases/: the model's
+  typical parameters and test inputs, each with the run it was read from.
