@@ -11,7 +11,7 @@ help:
 	@echo "make unit      the logic's self-checking unit bench (tb/tb_ctrl.sv, Icarus)"
 	@echo "make reset     the logic's reset test (tb/tb_reset.sv, Icarus): unknown_bits = N"
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
-	@echo "make blocks    every block's deck and the tuning curves at CORNER"
+	@echo "make blocks    every block's deck, the tuning curves, the model's parameters and the model at CORNER"
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
 	@echo "make model     build the real-number model around the logic (Verilator, build/model/)"
 	@echo "make logic     the logic's self-checking bench: its cases run the model (tests/cases/model_tt.params)"
