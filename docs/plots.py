@@ -105,8 +105,8 @@ def cold_start_plot(run, out, name):
     axs[2].set_xlabel("time from reset release (us)")
     c = m["coldstart"]
     axs[0].set_title(f"Cold start, {m['corner']}, model (real-number) with this run's block parameters "
-                     f"(schematic)\n{name}: lock flag at {c['coldstart_us']:.1f} us, band "
-                     f"{int(c['model_band'])}, DAC {int(c['model_dac'])} + {c['model_dac_frac']:.3f}",
+                     f"(schematic)\n{name}\nlock flag at {c['coldstart_us']:.1f} us; settled at band "
+                     f"{int(c['model_band'])}, DAC code {int(c['model_dac'])} + {c['model_dac_frac']:.3f}",
                      fontsize=8)
     for ax in axs:
         ax.grid(alpha=0.3)

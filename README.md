@@ -124,7 +124,7 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   benches/model_params.py): at its 5 kHz bandwidth the loop would need tens of microseconds to
   settle by itself, and the transistor run covers 320 ns. The trim deck (benches/trim.sp, the
   code where P - F = 0) stays as the check of the model's code: at tt the model settles
-  3.9 codes above it (docs/failures/model-settled-code.md). The co-simulated logic runs in
+  4 to 5 codes above it (docs/failures/model-settled-code.md). The co-simulated logic runs in
   start mode (straight to tuning from the preset codes), and its band search and sequencer are
   exercised by the logic's unit bench (RTL) and the logic bench (model).
 - Design questions found while building the blocks are listed in the datasheet.

@@ -3,8 +3,10 @@
 Symptom: at tt the model's cold start settles at band 14, DAC code 159 + 0.877, while the trim
 deck (the transistors' P - F = 0 with injection on, same band) gives code 156: the transistor
 loop's preset, taken from the model, starts 3.9 codes (about 0.6 MHz) off its equilibrium
-(loop bench at tt, run from the work tree, build/run/bench.tt: model_dac 159,
-model_dac_frac 0.8766, trim_dac 156, preset_trim_diff_codes 3.88).
+(a hand run of the loop bench at tt: model_dac 159, model_dac_frac 0.8766, trim_dac 156,
+preset_trim_diff_codes 3.88). With the model's windows widened by edge_gen's common extra width
+(key win_extra_s, 36.85 ps at tt) the blocks bench at tt (signoff sim, commit 65436c6) settles
+at 161 + 0.089, 5.1 codes above that trim code.
 
 Cause: two errors of the model's oscillator near the operating point, of opposite sign.
 1. Its curve. Each band is the parabola through three points (DAC codes 0, 127.5 and 255,
