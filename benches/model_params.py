@@ -22,6 +22,22 @@ Extra runs (all at the corner of this run, one core each):
     lock point (the zero of the phase step with rising slope), at the preset band and vtune;
     the slope of the phase step there (1 is a full phase reset);
   - DAC time constant: the DAC deck's step response (dac_r2r8_tau_ns).
+Every key and where it comes from (this run, this corner):
+  f_lo/mid/hi_hz.K   the tuning sweep's three points a band, by the correction rule (5 ps from
+                     1.2 ns to 3 ps from 30 ns; points: band 0 at code 255, 8 at 0, 16 at the
+                     middle, 24 at 255, 31 at 0, and the sweep's preset point)
+  vtune_lo/hi_v      dac_r2r8_vmin_v, _vmax_v;  dac_tau_s  dac_r2r8_tau_ns (step response)
+  tdc_lsb/offset_s   gro_tdc_fit_lsb_ps, _fit_offset_ps (the line width = lsb * count + offset)
+  det_offset_s       edge_gen_diff_ps;  win_extra_s  edge_gen_win0_ps less three 625 ps cycles
+  inj_strength       slope of the injection sweep's phase step at its rising zero
+  inj_pull_hz        from the trim deck's P - F at the free-running 3.2 GHz code: locked, the
+                     32 periods between injections and the injection's step make 10 ns, and P
+                     holds the step, so the period between injections is T0 - (P - F)/32; its
+                     frequency less that code's free-running one (oscillator deck, 3 ps)
+  t_inj_s            inj_pulse_delay_ns (ref 50 % to pulse 50 % rise)
+  inj_lead_s         half of inj_pulse_width_ps (to the pulse's centre) plus the sweep's lead of
+                     the centre before the output's zero crossing at the lock point
+  win_aperture_s     the bisected aperture
 The model's figures (cold start, lock loss, settled codes, lock point) follow, and for the loop
 bench the step case from the transistor loop's preset, against the transistors' settling.
 """
