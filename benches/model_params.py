@@ -34,6 +34,10 @@ Every key and where it comes from (this run, this corner):
                      32 periods between injections and the injection's step make 10 ns, and P
                      holds the step, so the period between injections is T0 - (P - F)/32; its
                      frequency less that code's free-running one (oscillator deck, 3 ps)
+  inj_pull_f_hz      that code's free-running frequency (oscillator deck, 3 ps)
+  inj_pull_slope     the same at a second code, PULL_STEP codes towards the zero that P - F
+                     points to: the pull's change per Hz of free-running frequency (the pull
+                     is a line through the two points; it is not the same at every code)
   t_inj_s            inj_pulse_delay_ns (ref 50 % to pulse 50 % rise)
   inj_lead_s         half of inj_pulse_width_ps (to the pulse's centre) plus the sweep's lead of
                      the centre before the output's zero crossing at the lock point
@@ -58,8 +62,10 @@ LOCK_GUESS = 17e-12     # the lock point sits about this far before a zero cross
 
 KEYS = ([f"f_{p}_hz.{k}" for k in range(N_BANDS) for p in ("lo", "mid", "hi")]
         + ["vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s", "det_offset_s",
-           "win_extra_s", "inj_strength", "inj_pull_hz", "t_inj_s", "inj_lead_s", "win_aperture_s"])
+           "win_extra_s", "inj_strength", "inj_pull_hz", "inj_pull_f_hz", "inj_pull_slope", "t_inj_s",
+           "inj_lead_s", "win_aperture_s"])
 T_CLK16 = 625e-12       # clk1.6 period
+PULL_STEP = 12          # codes between the two trim points of the pull's line
 
 
 # ---- measurements (plain numbers in, MeasureError on an input that can't give the figure) ----
@@ -312,6 +318,29 @@ def correction_runs(bench, f, vts, preset):
     return corr, apply_correction(corr, f)
 
 
+def pull_slope(f1, pull1, f2, pull2):
+    """The pull's change per Hz of free-running frequency from two trim points (free-running
+    frequency and pull at each); the two frequencies must differ."""
+    vals = [float(x) for x in (f1, pull1, f2, pull2)]
+    if not all(math.isfinite(x) for x in vals):
+        raise measure.MeasureError("pull_slope: the trim points must be finite")
+    if vals[0] == vals[2]:
+        raise measure.MeasureError("pull_slope: the two trim points have the same frequency")
+    return (vals[3] - vals[1]) / (vals[2] - vals[0])
+
+
+def trim_point(bench, band, code, vt, tag):
+    """The trim deck (injection on, the loop's circuit with the logic held) at one code."""
+    base = (bench.ROOT / "benches/trim.sp").read_text()
+    more = {"code": code} if re.search(r"^\.param\s+code\s*=", base, re.M | re.I) else {}
+    deck = bench.set_params(base, band=band, vt=f"{vt:.6f}", **more)
+    log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "trim")
+    figs = bench.figures(log, "trim_")
+    if "trim_e_ps" not in figs:
+        raise measure.MeasureError(f"the trim deck gave no P - F at code {code}")
+    return figs
+
+
 def operating_point_runs(bench, fm, vts, band):
     """At the DAC code nearest the vtune where the corrected curve of band gives 3.2 GHz (the
     free-running 3.2 GHz code): the oscillator deck at 3 ps and 1.5 ps, and the trim deck's
@@ -322,14 +351,7 @@ def operating_point_runs(bench, fm, vts, band):
 
     def one(kind):
         if kind == "trim":
-            base = (bench.ROOT / "benches/trim.sp").read_text()
-            more = {"code": code} if re.search(r"^\.param\s+code\s*=", base, re.M | re.I) else {}
-            deck = bench.set_params(base, band=band, vt=f"{vt:.6f}", **more)
-            log = bench.ngrun.run(deck, bench.RUN / "params" / "trim_free", bench.CORNER, "trim")
-            figs = bench.figures(log, "trim_")
-            if "trim_e_ps" not in figs:
-                raise measure.MeasureError("the trim deck gave no P - F at the free-running code")
-            return figs
+            return trim_point(bench, band, code, vt, "trim_free")
         return _freq(bench, f"op_{kind}", band, vt, kind)
 
     f3, f15, tr = bench.pool_map(one, ["trim", "1p5ps", "3ps"])[::-1]
@@ -441,6 +463,22 @@ def hand_over(bench, blk, f, vts, preset):
     bench.say("param_op_model_ferr_mhz", (f_model - f3_op) / 1e6)
     pull = inj_pull_hz(tr["trim_e_ps"] * 1e-12, f3_op)
     bench.say("param_op_trim_e_ps", tr["trim_e_ps"])
+    # the pull's slope: a second trim point PULL_STEP codes towards the zero that P - F points
+    # to (P - F > 0: the tank runs fast between injections, so a lower code), with the
+    # oscillator deck at 3 ps there; the model's pull is the line through the two points
+    lsb = (vts[2] - vts[0]) / 255
+    code2 = int(np.clip(code_op - PULL_STEP * np.sign(tr["trim_e_ps"]), 0, 255))
+    if code2 == code_op:
+        code2 = code_op + (PULL_STEP if code_op < 255 - PULL_STEP else -PULL_STEP)
+    vt2 = vts[0] + code2 * lsb
+    tr2, f3_2 = bench.pool_map(lambda k: trim_point(bench, band, code2, vt2, "trim_pull") if k
+                               else _freq(bench, "op2_3ps", band, vt2, "3ps"), [1, 0])
+    pull2 = inj_pull_hz(tr2["trim_e_ps"] * 1e-12, f3_2)
+    slope_pull = pull_slope(f3_op, pull, f3_2, pull2)
+    bench.say("param_op2_dac", code2, "{:d}")
+    bench.say("param_op2_trim_e_ps", tr2["trim_e_ps"])
+    bench.say("param_op2_f_3ps_ghz", f3_2 / 1e9, "{:.6f}")
+    bench.say("param_op2_pull_mhz", pull2 / 1e6)
     if "trim_tfree_ps" in tr:
         # the trim deck's own period between injections, as a check of the pull from P - F
         bench.say("param_op_pull_tfree_mhz", (1e12 / tr["trim_tfree_ps"] - f3_op) / 1e6)
@@ -461,7 +499,8 @@ def hand_over(bench, blk, f, vts, preset):
         "det_offset_s": blk["edge_gen"]["edge_gen_diff_ps"] * 1e-12,
         # what edge_gen adds to both windows beyond three cycles of its deck's ideal 1.6 GHz clock
         "win_extra_s": blk["edge_gen"]["edge_gen_win0_ps"] * 1e-12 - 3 * T_CLK16,
-        "inj_strength": slope, "inj_pull_hz": pull,
+        "inj_strength": slope, "inj_pull_hz": pull, "inj_pull_f_hz": f3_op,
+        "inj_pull_slope": slope_pull,
         "t_inj_s": blk["inj_pulse"]["inj_pulse_delay_ns"] * 1e-9,
         # t_inj_s is the pulse's 50 % rise; the lock point's zero crossing comes half the
         # pulse's width later (its centre, as the oscillator deck places its pulse) plus the
@@ -476,6 +515,7 @@ def hand_over(bench, blk, f, vts, preset):
     bench.say("param_dac_lsb_v", (params["vtune_hi_v"] - params["vtune_lo_v"]) / 255)
     extra = {"correction": corr, "op": {"band": band, "dac": code_op, "vtune_v": vt_op, "f_3ps_hz": f3_op,
                                         "f_1p5ps_hz": f15_op, "trim": tr},
+             "op2": {"dac": code2, "vtune_v": vt2, "f_3ps_hz": f3_2, "trim": tr2, "pull_hz": pull2},
              "inj": {"slope": slope, "zero_at_s": x0, "period_s": period},
              "aperture": {"aperture_s": aperture, "retime_s": retime}}
     return params, extra

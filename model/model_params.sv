@@ -19,7 +19,11 @@
 //                                   edge_gen's F window width less 1875 ps at 1.6 GHz
 //   inj_strength                    share of the phase error one injection removes, 0..1
 //                                   (osc_core's injection sweep: slope at the lock point)
-//   inj_pull_hz                     frequency pull while injection is on (0 if not measured)
+//   inj_pull_hz                     frequency pull while injection is on (0 if not measured),
+//                                   at the free-running frequency inj_pull_f_hz (trim deck)
+//   inj_pull_f_hz                   the free-running frequency at which inj_pull_hz holds
+//   inj_pull_slope                  the pull's change per Hz of free-running frequency (trim
+//                                   deck at two codes; 0 if measured at one)
 //   t_inj_s                         injection instant after the rising reference edge (inj_pulse)
 //   inj_lead_s                      time from the injection instant to the output's zero
 //                                   crossing at the lock point (osc_core's injection sweep)
@@ -80,7 +84,8 @@ package model_params;
 
     function automatic void required(ref bit req[string]);
         string names[$] = '{"vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s",
-                            "det_offset_s", "win_extra_s", "inj_strength", "inj_pull_hz", "t_inj_s",
+                            "det_offset_s", "win_extra_s", "inj_strength", "inj_pull_hz", "inj_pull_f_hz",
+                            "inj_pull_slope", "t_inj_s",
                             "inj_lead_s", "win_aperture_s"};
         foreach (names[i]) req[names[i]] = 1;
         for (int k = 0; k < 32; k++) begin

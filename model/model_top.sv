@@ -644,6 +644,8 @@ module model_top;
         u_m.win_extra    = p["win_extra_s"];
         u_m.inj_strength = p["inj_strength"];
         u_m.inj_pull     = p["inj_pull_hz"];
+        u_m.inj_pull_f   = p["inj_pull_f_hz"];
+        u_m.inj_pull_slope = p["inj_pull_slope"];
         u_m.t_inj        = p["t_inj_s"];
         u_m.inj_lead     = p["inj_lead_s"];
         u_m.win_aperture = p["win_aperture_s"];

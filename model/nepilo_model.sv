@@ -15,11 +15,17 @@
 //
 // Equations
 //  (1) Oscillator (osc_core with its loads; tuning sweep of the blocks bench):
-//        dth/dt = f(band, vtune) + pull * inj_en
+//        dth/dt = f(band, vtune) + pull(f) * inj_en
 //        f(b, v) = parabola through (vtune_lo_v, f_lo_hz.b), (vmid, f_mid_hz.b),
 //                  (vtune_hi_v, f_hi_hz.b), vmid = (vtune_lo_v + vtune_hi_v)/2
 //                  = a_b + b_b (v - vmid) + c_b (v - vmid)^2
-//        pull = inj_pull_hz (the injection's pull on the frequency between injections).
+//        pull(f) = inj_pull_hz + inj_pull_slope * (f - inj_pull_f_hz): the injection's pull on
+//                  the frequency between injections, measured by the trim deck at two codes
+//                  (inj_pull_hz at the free-running frequency inj_pull_f_hz, and its slope
+//                  against the free-running frequency: the pulses leave on the coupling
+//                  capacitors a charge that grows with the phase error they correct).
+//        So with injection on dth/dt = (1 + inj_pull_slope) f + inj_pull_hz
+//                                      - inj_pull_slope * inj_pull_f_hz.
 //      A band change takes effect at once (its bias nodes settle in about 25 ns, osc_core).
 //  (2) DAC (dac_r2r8): vdac(code) = vtune_lo_v + code * (vtune_hi_v - vtune_lo_v)/255,
 //        filtered: dv/dt = (vdac - v)/dac_tau_s; between code changes
@@ -78,7 +84,7 @@ module nepilo_model (
     // ---- parameters (set by the bench before go) ----
     real f_lo [32], f_mid [32], f_hi [32];
     real vtune_lo, vtune_hi, dac_tau, tdc_lsb, tdc_offset, det_offset, win_extra;
-    real inj_strength, inj_pull, t_inj, inj_lead, win_aperture;
+    real inj_strength, inj_pull, inj_pull_slope, inj_pull_f, t_inj, inj_lead, win_aperture;
     // reference schedule and start state (set by the bench before go)
     real t_first     = 2e-9;
     int  ref_step_edge = -1;      // first edge that is later by ref_step (-1: none)
@@ -151,24 +157,27 @@ module nepilo_model (
     endfunction
 
     function automatic real freq(input real vv);                                // (1)
-        real u;
+        real u, f;
         u = vv - vmid;
-        return ca[band_q] + cb[band_q] * u + cc[band_q] * u * u + (pull_on ? inj_pull : 0.0);
+        f = ca[band_q] + cb[band_q] * u + cc[band_q] * u * u;
+        return pull_on ? (1.0 + inj_pull_slope) * f + inj_pull - inj_pull_slope * inj_pull_f : f;
     endfunction
 
     // Phase gained over dt from now, with v(s) = vt + d exp(-s/tau), d = v - vt:
-    //   int f ds = (a + b u_t + c u_t^2 + pull) dt + (b + 2 c u_t) d tau (1 - e1)
+    //   int f ds = (a + b u_t + c u_t^2) dt + (b + 2 c u_t) d tau (1 - e1)
     //              + c d^2 tau/2 (1 - e1^2),   u_t = vt - vmid, e1 = exp(-dt/tau)   (1)+(2)
+    // and with injection on that times (1 + inj_pull_slope), plus the pull's constant part.
     function automatic real phase_gain(input real dt);
-        real a, b, c, ut, d, e1;
-        a  = ca[band_q] + (pull_on ? inj_pull : 0.0);
+        real a, b, c, ut, d, e1, g;
+        a  = ca[band_q];
         b  = cb[band_q];
         c  = cc[band_q];
         ut = vt - vmid;
         d  = v - vt;
         e1 = $exp(-dt / dac_tau);
-        return (a + b * ut + c * ut * ut) * dt + (b + 2.0 * c * ut) * d * dac_tau * (1.0 - e1)
-               + c * d * d * dac_tau / 2.0 * (1.0 - e1 * e1);
+        g  = (a + b * ut + c * ut * ut) * dt + (b + 2.0 * c * ut) * d * dac_tau * (1.0 - e1)
+             + c * d * d * dac_tau / 2.0 * (1.0 - e1 * e1);
+        return pull_on ? (1.0 + inj_pull_slope) * g + (inj_pull - inj_pull_slope * inj_pull_f) * dt : g;
     endfunction
 
     task automatic advance(input real t_new);

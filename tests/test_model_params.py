@@ -143,7 +143,7 @@ def full_params():
 def test_params_text_has_every_key_once():
     text = mp.params_text(full_params())
     keys = [ln.split("=")[0].strip() for ln in text.splitlines() if not ln.startswith("#")]
-    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 12
+    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 14
 
 
 @pytest.mark.parametrize("change", ["missing", "unknown", "nan"])
@@ -228,3 +228,19 @@ def test_compare_step_fails_on_an_unlocked_transistor_run():
     assert loop["locked"] == 0
     with pytest.raises(measure.MeasureError):
         mp.compare_step({"model_settle_ns": 14.7, "model_shift_ps": 31.1}, loop)
+
+
+def test_pull_slope_known_line_both_orders():
+    # pull 1.5 MHz at 3.2000 GHz, 1.0 MHz at 3.2020 GHz: -0.25 Hz of pull a Hz, either order
+    assert mp.pull_slope(3.2e9, 1.5e6, 3.202e9, 1.0e6) == pytest.approx(-0.25)
+    assert mp.pull_slope(3.202e9, 1.0e6, 3.2e9, 1.5e6) == pytest.approx(-0.25)
+    # a factor of 2 or a swapped sign shows
+    assert mp.pull_slope(3.2e9, 1.5e6, 3.202e9, 0.5e6) == pytest.approx(-0.5)
+    assert mp.pull_slope(3.2e9, 1.0e6, 3.202e9, 1.5e6) == pytest.approx(+0.25)
+
+
+def test_pull_slope_bad_input_fails():
+    with pytest.raises(mp.measure.MeasureError):
+        mp.pull_slope(3.2e9, 1e6, 3.2e9, 2e6)
+    with pytest.raises(mp.measure.MeasureError):
+        mp.pull_slope(3.2e9, float("nan"), 3.201e9, 2e6)
