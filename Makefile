@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl test pytest unit signoff blocks loop detector plots results clean
+.PHONY: help build rtl test pytest unit signoff blocks loop detector pvt plots results clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
@@ -11,6 +11,7 @@ help:
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
 	@echo "make blocks    every block's deck and the tuning curves at CORNER"
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
+	@echo "make pvt       the detector's zero and the loop's start over process, supply and temperature: docs/pvt.md (hours on 3 cores)"
 	@echo "make plots     the datasheet's plots (docs/*.png) from the last 'make loop' (or RUN=folder)"
 	@echo "make results   the README's table and the datasheet's figures from the last 'make signoff'"
 	@echo "make clean     remove build/"
@@ -44,6 +45,11 @@ loop:
 
 detector:
 	$(PYTHON) benches/ngrun.py benches/detector.sp --corner $(CORNER)
+
+# longer than CI allows: its result, docs/pvt.md, is committed
+JOBS ?= 3
+pvt:
+	$(PYTHON) benches/pvt.py --jobs $(JOBS)
 
 RUN ?= build/run/bench.tt
 plots:

@@ -158,22 +158,26 @@ def preset_codes(f, vt_lo, vt_hi, target=F0):
 
 
 def trim(preset, vt_lo, vt_hi):
-    """The DAC code of the preset band where the windows' difference P - F is 0 with injection
-    on (benches/trim.sp): what the loop converges to, found by secant steps from the preset
-    code and 8 codes from it, at most four more runs, until the code stops moving."""
+    """The DAC code of the preset band where the windows' difference P - F is 0 (benches/trim.sp:
+    the loop's own circuit with the logic held at one code, measured after the injection's
+    coupling nodes have settled, the windows as the GRO sees them): the code at which the loop,
+    started there, stays. Secant steps from the preset code and 8 codes above it, at most four
+    more runs, until the code stops moving. The deck must hold its lock at the chosen code."""
     base = (ROOT / "benches/trim.sp").read_text()
     lsb = (vt_hi - vt_lo) / 255
+    runs = {}
 
     def e_ps(code):
-        deck = set_params(base, band=preset["band"], vt=f"{vt_lo + code * lsb:.6f}")
+        deck = set_params(base, band=preset["band"], code=code, vt=f"{vt_lo + code * lsb:.6f}")
         log = ngrun.run(deck, RUN / "trim" / f"c{code:03d}", CORNER, "trim")
-        e = figures(log, "trim_e_ps").get("trim_e_ps")
-        if e is None:
+        figs = figures(log, "trim_")
+        if "trim_e_ps" not in figs:
             raise SystemExit(f"nepilo_bench: the trim deck gave no P - F at code {code}")
-        return e
+        runs[code] = figs
+        return figs["trim_e_ps"]
 
     c0 = preset["dac"]
-    pts = [(c, e_ps(c)) for c in (c0, c0 - 8 if c0 >= 8 else c0 + 8)]
+    pts = [(c, e_ps(c)) for c in (c0, c0 + 8 if c0 + 8 <= 255 else c0 - 8)]
     code = c0
     for _ in range(4):
         (c1, e1), (c2, e2) = pts[-2], pts[-1]
@@ -183,8 +187,15 @@ def trim(preset, vt_lo, vt_hi):
         if code in dict(pts):
             break
         pts.append((code, e_ps(code)))
+    figs = runs[code]
     say("trim_dac", code, "{:d}")
-    say("trim_e_ps", dict(pts)[code])
+    for name in ("trim_e_ps", "trim_e7_ps", "trim_tfree_ps", "trim_tinj_ps", "trim_drift_ps"):
+        if name not in figs:
+            raise SystemExit(f"nepilo_bench: the trim deck gave no {name} at code {code}")
+        say(name, figs[name])
+    if abs(figs["trim_drift_ps"]) > 0.02 * measure.T0:
+        raise SystemExit(f"nepilo_bench: at code {code} the trim deck's tank moved "
+                         f"{figs['trim_drift_ps']:.2f} ps in a period: it does not hold its lock")
     return dict(preset, dac=code, vtune=vt_lo + code * lsb)
 
 

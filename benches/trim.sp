@@ -1,83 +1,149 @@
-Nepilo trim: the post-injection and free windows' difference with injection on, one band and vtune
-* What it is for: the loop's equilibrium is P = F, the two windows that the TDC measures being
-* equal. The bench script (benches/nepilo_bench.py) runs this deck at a few DAC codes of the
-* preset band and takes the code where P - F crosses 0 as the trimmed preset of the transistor
-* loop: the loop's 5 kHz bandwidth needs tens of microseconds to trim by itself, far beyond the
-* 260 ns that its transistor run can simulate.
-* Circuit: the tank as in the loop: coil_pi (centre tap at vdd), osc_core, the real cml_buf into
-* 100 fF, the real div_cml2 with cml2cmos behind it (clk16 with 5 fF for the TSPC and edge
-* generator clock inputs), wire loads cw_outp, cw_outn 35 fF (as circuits/top/nepilo.spice),
-* the real bias_beta for the three bias currents, the real inj_pulse with en high and its 9 fF
-* route. vtune from an ideal source through 40 kohm with 20 pF (dac_r2r8's Thevenin output and
-* filter); band bits static through 1 kohm.
-* Stimulus: ref 0 to vdd, 100 MHz, 40 ps edges, rising at 1, 11 and 21 ns, through 50 ohm.
-* Start: the tank kick of osc_core's deck; inj_pulse's RC node at its periodic low (0.29 V, as
-* inj_pulse's deck). The first pulse locks the tank; the third period is measured.
-* Windows, as edge_gen frames them (architecture page, "Timing of one reference period"):
-* from the first rising clk16 crossing after ref + 0.75 ns, P = 3 clk16 periods (it holds the
-* injection at about ref + 1.93 ns) and F = 3 clk16 periods starting 4 periods later.
-* Prints: trim_p_ps, trim_f_ps (window widths), trim_e_ps = P - F, trim_inj_ns (pulse after ref).
+Nepilo trim: the closed loop's circuit with the logic held at one code, and the windows' difference as the GRO sees it
+* What it is for: the loop's equilibrium is P = F, the two windows that the GRO TDC measures
+* being equal. The bench script (benches/nepilo_bench.py) runs this deck at a few DAC codes of
+* the preset band and takes the code where P - F crosses 0 as the trimmed preset of the
+* transistor loop: the loop's 5 kHz bandwidth needs tens of microseconds to trim by itself,
+* far beyond the 320 ns that its transistor run can simulate.
+* Circuit: the whole loop as the loop bench has it (circuits/top/nepilo.spice: every analog
+* block, the wire loads, the real DAC, edge_gen's windows into the real gro_tdc; cml_buf into
+* 100 fF); only the logic is replaced by sources at its outputs, standard-cell edges (30 ps):
+* the band and DAC codes static, inj_en and sel as the logic drives them from reset (both
+* launched 40 ps after the falling reference edge: inj_en high from falling edge 0, sel = 1
+* from falling edge 0 and toggling at each falling edge, so the odd periods frame P and the
+* even ones F).
+* Stimulus: the reference as the loop bench's, 0 to vdd, 100 MHz, 40 ps edges (10 to 90 %),
+* first rising edge at 2 ns at half swing, through 50 ohm; no injection in period 0.
+* Start: the loop bench's start (tank kick, injection coupling nodes, divider state, GRO at
+* count 0 index 0, vtune at the DAC's voltage for the code), so that the tank and divider take
+* the same lock state as in the loop.
+* Why so long: each pulse leaves a charge on the injection's coupling capacitors (osc_core's
+* header, about 64 ns to forget), and the injected cycle, the lock point and with them P - F
+* settle over about six periods. The trim of the earlier deck (third period, windows framed
+* from rising clk16 crossings) read P - F = -0.2 ps at slow at a code where the settled loop
+* reads -30 ps (the failure note on the slow corner's slip).
+* Measures (win at half swing at the gro_tdc input; outp - outn crossings of the tank):
+*   trim_p_ps, trim_f_ps  window widths, P in period 9 (sel = 1), F in period 10 (sel = 0)
+*   trim_e_ps             P - F of that pair (the logic pairs them in this order)
+*   trim_e7_ps            P - F of the pair before (periods 7 and 8): how far it still moves
+*   trim_inj_ns           period 9's pulse (injg at half swing) after its reference edge
+*   trim_tfree_ps         the tank's mean period between injections: 22 cycles of period 9
+*                         from 4 ns after its reference edge
+*   trim_tinj_ps          period 9's injected cycle: the rising-to-rising cycle of outp - outn
+*                         in which the pulse starts
+*   trim_drift_ps         the tank's first rising crossing after reference edge 10 less that
+*                         after edge 9 (0 when the lock has settled; a slip shows as about
+*                         +-312 ps)
+* The bench rewrites `.param code=` and `.param vt=` (vt: the DAC's voltage at the code, the
+* loop bench's .ic) and `.param band=`; keep each alone on its line.
 * Run: python3 benches/ngrun.py benches/trim.sp --corner tt
 .param band=14
+.param code=156
 .param vt=0.84
 .param bit0={band-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)}
 .param bit3={floor(band/8)-2*floor(band/16)}
 .param bit4={floor(band/16)-2*floor(band/32)}
-vsup vdd 0 {vdd}
-vrefs refs 0 pulse(0 {vdd} 1n 40p 40p 4.96n 10n)
+.param dk0={code-2*floor(code/2)}
+.param dk1={floor(code/2)-2*floor(code/4)}
+.param dk2={floor(code/4)-2*floor(code/8)}
+.param dk3={floor(code/8)-2*floor(code/16)}
+.param dk4={floor(code/16)-2*floor(code/32)}
+.param dk5={floor(code/32)-2*floor(code/64)}
+.param dk6={floor(code/64)-2*floor(code/128)}
+.param dk7={floor(code/128)-2*floor(code/256)}
+.include circuits/top/div_chain.spice
+.include circuits/top/nepilo.spice
+vdd vdd 0 {vdd}
+vrefs refs 0 pulse(0 {vdd} 1.975n 50p 50p 4.95n 10n)
 rrefs refs ref 50
-xbias ib_osc ib_div ib_buf vdd 0 bias_beta
-xinj ref vdd pulse vdd 0 inj_pulse
-cw_pulse pulse 0 9f
-vtn vtn_s 0 {vt}
-rtn vtn_s vtune 40k
-ctn vtune 0 20p
-vb0 b0_s 0 {vdd*bit0}
-vb1 b1_s 0 {vdd*bit1}
-vb2 b2_s 0 {vdd*bit2}
-vb3 b3_s 0 {vdd*bit3}
-vb4 b4_s 0 {vdd*bit4}
-rb0 b0_s b0 1k
-rb1 b1_s b1 1k
-rb2 b2_s b2 1k
-rb3 b3_s b3 1k
-rb4 b4_s b4 1k
-xcoil outp outn vdd 0 coil_pi
-xosc outp outn vtune pulse b0 b1 b2 b3 b4 ib_osc vdd 0 osc_core
-cw_outp outp 0 35f
-cw_outn outn 0 35f
-xbuf outp outn bop bon ib_buf vdd 0 cml_buf
-cbl bop bon 100f
-xdiv outp outn dp dn ib_div vdd 0 div_cml2
-xc2c dp dn clk16 vdd 0 cml2cmos
-cl_clk16 clk16 0 5f
-.ic v(outp)={vdd+0.05} v(outn)={vdd-0.05} v(xosc.pi)={0.25*vdd+0.05} v(xosc.ni)={0.25*vdd-0.05}
-+ v(dp)={vdd-0.05} v(xinj.rc)=0.29
+xnep ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7
++ q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd 0 nepilo
+cload outbp outbn 100f
+* the logic's outputs: inj_en and sel 40 ps after the falling reference edge (7 ns), 30 ps edges
+ven inj_en 0 pwl(0 0 7.025n 0 7.055n {vdd})
+vsel sel 0 pulse(0 {vdd} 7.025n 30p 30p 9.97n 20n)
+vb0 b0 0 {vdd*bit0}
+vb1 b1 0 {vdd*bit1}
+vb2 b2 0 {vdd*bit2}
+vb3 b3 0 {vdd*bit3}
+vb4 b4 0 {vdd*bit4}
+vd0 d0 0 {vdd*dk0}
+vd1 d1 0 {vdd*dk1}
+vd2 d2 0 {vdd*dk2}
+vd3 d3 0 {vdd*dk3}
+vd4 d4 0 {vdd*dk4}
+vd5 d5 0 {vdd*dk5}
+vd6 d6 0 {vdd*dk6}
+vd7 d7 0 {vdd*dk7}
+* the logic's input bridges on the GRO's outputs and on div (a few fF)
+cq0 q0 0 2f
+cq1 q1 0 2f
+cq2 q2 0 2f
+cq3 q3 0 2f
+cp0 p0 0 2f
+cp1 p1 0 2f
+cp2 p2 0 2f
+cp3 p3 0 2f
+cp4 p4 0 2f
+.ic v(xnep.outp)={vdd+0.05} v(xnep.outn)={vdd-0.05} v(xnep.xosc.pi)={0.25*vdd+0.05}
++ v(xnep.xosc.ni)={0.25*vdd-0.05} v(xnep.xdc.d16p)={vdd-0.05} v(xnep.vtune)={vt}
++ v(xnep.xtdc.s0)={vdd} v(xnep.xtdc.s1)={vdd} v(xnep.xtdc.s2)=0 v(xnep.xtdc.s3)={vdd}
++ v(xnep.xtdc.s4)=0 v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(xnep.xtdc.c0x)=0
++ v(xnep.xtdc.c0y)={vdd} v(xnep.xtdc.xb1.y)={vdd} v(xnep.xtdc.xb2.y)={vdd}
++ v(xnep.xtdc.xb3.y)={vdd}
+.nodeset v(xnep.xdc.xt1.d)=0 v(xnep.xdc.xt2.d)=0 v(xnep.xdc.xt3.d)=0 v(xnep.xdc.xt4.d)=0
 .csparam vh={vdd/2}
 .options method=trap klu
 .control
-tran 2p 28n 0 3p
-let t1 = -1
-let t4 = -1
-let t5 = -1
-let t8 = -1
+tran 2p 109n 0 3p
+let vd = v(xnep.outp)-v(xnep.outn)
+let pw = -1
+let fw = -1
+let pw7 = -1
+let fw7 = -1
 let ti = -1
-meas tran t1 when v(clk16)=$&vh rise=1 td=21.75n
-meas tran t4 when v(clk16)=$&vh rise=4 td=21.75n
-meas tran t5 when v(clk16)=$&vh rise=5 td=21.75n
-meas tran t8 when v(clk16)=$&vh rise=8 td=21.75n
-meas tran ti when v(pulse)=$&vh rise=1 td=21n
-if t1 gt 0 and t4 gt t1 and t5 gt t4 and t8 gt t5 and ti gt 0
-  let pw = (t4-t1)*1e12
-  let fw = (t8-t5)*1e12
-  let e = pw-fw
-  let tin = (ti-21.02n)*1e9
-  echo "trim_p_ps = $&pw"
-  echo "trim_f_ps = $&fw"
+let ta = -1
+let tb = -1
+let r9 = -1
+let r10 = -1
+meas tran pw trig v(xnep.win) val=$&vh rise=1 td=92n targ v(xnep.win) val=$&vh fall=1 td=92n
+meas tran fw trig v(xnep.win) val=$&vh rise=1 td=102n targ v(xnep.win) val=$&vh fall=1 td=102n
+meas tran pw7 trig v(xnep.win) val=$&vh rise=1 td=72n targ v(xnep.win) val=$&vh fall=1 td=72n
+meas tran fw7 trig v(xnep.win) val=$&vh rise=1 td=82n targ v(xnep.win) val=$&vh fall=1 td=82n
+meas tran ti when v(xnep.injg)=$&vh rise=1 td=92n
+meas tran ta when vd=0 rise=1 td=96n
+meas tran tb when vd=0 rise=23 td=96n
+meas tran r9 when vd=0 rise=1 td=92n
+meas tran r10 when vd=0 rise=1 td=102n
+let tp = ti - 0.4n
+let tc1 = -1
+let tc2 = -1
+let tc3 = -1
+meas tran tc1 when vd=0 rise=1 td=$&tp
+meas tran tc2 when vd=0 rise=2 td=$&tp
+meas tran tc3 when vd=0 rise=3 td=$&tp
+if pw gt 0 and fw gt 0 and pw7 gt 0 and fw7 gt 0 and ti gt 92n and ti lt 95n and tb gt ta and ta gt 0 and r9 gt 0 and r10 gt 0 and tc1 gt 0 and tc3 gt tc2
+  let e = (pw-fw)*1e12
+  let e7 = (pw7-fw7)*1e12
+  let pwp = pw*1e12
+  let fwp = fw*1e12
+  let tin = (ti-92n)*1e9
+  let tfree = (tb-ta)/22*1e12
+  if tc2 lt ti
+    let tinj = (tc3-tc2)*1e12
+  else
+    let tinj = (tc2-tc1)*1e12
+  end
+  let drift = (r10-r9-10n)*1e12
+  echo "trim_p_ps = $&pwp"
+  echo "trim_f_ps = $&fwp"
   echo "trim_e_ps = $&e"
+  echo "trim_e7_ps = $&e7"
   echo "trim_inj_ns = $&tin"
+  echo "trim_tfree_ps = $&tfree"
+  echo "trim_tinj_ps = $&tinj"
+  echo "trim_drift_ps = $&drift"
 end
 .endc
 .end

@@ -1,0 +1,333 @@
+"""Nepilo over process, supply and temperature: the detector's P - F against the DAC code of the
+chosen band, and the start of the whole loop deck, at points between and beyond the three
+corners; writes docs/pvt.md.
+
+    python3 benches/pvt.py [--jobs N] [--only NAME,NAME]      (make pvt)
+
+At each point (process corner of the MOS models; passives, HBT and diodes move with it as the
+corners of the specification's limits do: ss with wcs, ff with bcs, tt, sf and fs typical):
+  1. the band: the oscillator deck (benches/blocks/osc_core.sp, no injection) at mid vtune,
+     bisection over the 32 bands for the one nearest 3.2 GHz, then that band and its two
+     neighbours at both ends of vtune; the band whose range holds 3.2 GHz nearest its middle
+     (the rule of the loop bench's preset), and the code for 3.2 GHz from its three points
+  2. the detector: the trim deck (benches/trim.sp: the loop's circuit with the logic held at
+     one code, settled, the windows as the GRO sees them) at codes around that one, each
+     giving P - F, the tank's period between injections and the injected cycle, and whether
+     the tank held its lock (drift within 2 % of an output period over a reference period)
+  3. the loop's start: the whole loop deck of the loop bench (the logic co-simulated) from the
+     code nearest the detector's zero, its operating point and first 4 ns
+DAC voltages are taken as code * vdd / 256 (the DAC's range is 0 to vdd * 255/256; the DAC
+deck measures it within 0.1 LSB). Every run is a schematic simulation made by this command;
+a run that fails is written into the table as a failure, never left out.
+"""
+import argparse
+import concurrent.futures
+import datetime
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import threading
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import ngrun  # noqa: E402
+import nepilo_bench as nb  # noqa: E402
+
+ROOT = ngrun.ROOT
+BUILD = ROOT / "build/pvt"
+DOC = ROOT / "docs/pvt.md"
+F0 = 3.2e9
+PASSIVE = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
+DIODE = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
+# every process corner at both ends of the range, tt at all four supply and temperature ends
+POINTS = ([(p, 1.14, 105) for p in ("tt", "ss", "ff", "sf", "fs")]
+          + [(p, 1.26, -40) for p in ("tt", "ss", "ff", "sf", "fs")]
+          + [("tt", 1.14, -40), ("tt", 1.26, 105)])
+OFFSETS = (-40, -20, 0, 20, 40)     # trim codes around the 3.2 GHz code of the chosen band
+
+
+def name(p):
+    return f"{p[0]}_{p[1]:.2f}V_{p[2]}C".replace("-", "m")
+
+
+def header(p):
+    proc, vdd, temp = p
+    pas = PASSIVE[proc]
+    models = ngrun.MODELS
+    return "\n".join([
+        f"* pvt point {name(p)}: mos {proc}, res/cap/hbt {pas}, dio {DIODE[proc]}, {vdd} V, {temp} C",
+        f".lib {models}/cornerMOSlv.lib mos_{proc}",
+        f".lib {models}/cornerMOShv.lib mos_{proc}",
+        f".lib {models}/cornerRES.lib res_{pas}",
+        f".lib {models}/cornerCAP.lib cap_{pas}",
+        f".lib {models}/cornerHBT.lib hbt_{pas}",
+        f".lib {models}/cornerDIO.lib dio_{DIODE[proc]}",
+        f".temp {temp}",
+        f".param vdd={vdd}", ""])
+
+
+class RunFailed(RuntimeError):
+    pass
+
+
+SLOTS = threading.Semaphore(3)     # ngspice processes at once (--jobs)
+
+
+def run(deck_text, run_dir, p, deck_name):
+    """ngrun.run's way (kit OSDI models, one thread, the project's cells), with this point's header."""
+    run_dir = pathlib.Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "header.spice").write_text(header(p))
+    (run_dir / "cells.spice").write_text(
+        "".join(f.read_text() + "\n" for f in sorted((ROOT / "circuits").glob("*.spice"))))
+    (run_dir / ".spiceinit").write_text(
+        "".join(f"osdi '{ngrun.KIT}/libs.tech/ngspice/osdi/{f}'\n" for f in ngrun.OSDI)
+        + "set num_threads=1\n")
+    title, _, body = ngrun.rooted(deck_text).partition("\n")
+    (run_dir / f"{deck_name}.sp").write_text(
+        f"{title}\n.include {run_dir / 'header.spice'}\n.include {run_dir / 'cells.spice'}\n{body}")
+    with SLOTS:
+        proc = subprocess.run(["ngspice", "-b", f"{deck_name}.sp"], cwd=run_dir,
+                              capture_output=True, text=True, timeout=3 * 3600)
+    log = proc.stdout + proc.stderr
+    (run_dir / f"{deck_name}.log").write_text(log)
+    bad = [ln for ln in log.splitlines()
+           if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln
+           or "failed!" in ln or "timestep too small" in ln]
+    if proc.returncode != 0 or bad:
+        raise RunFailed("; ".join(bad[:3]) or f"ngspice exit {proc.returncode}")
+    return log
+
+
+def osc_freq(p, band, vt, tag):
+    base = (ROOT / "benches/blocks/osc_core.sp").read_text()
+    deck = nb.set_params(base, band=band, vt=f"{vt:.6f}", inj=0, tstop="4.0n")
+    log = run(deck, BUILD / name(p) / "tuning" / tag, p, "osc")
+    f = nb.figures(log, "osc_core_freq_ghz").get("osc_core_freq_ghz")
+    if f is None:
+        raise RunFailed(f"no frequency for band {band} at vtune {vt:.3f} V")
+    return f * 1e9
+
+
+def choose_band(p):
+    """The band and its three frequencies (vtune low, mid, high), and the 3.2 GHz code."""
+    vdd = p[1]
+    vlo, vhi = 0.0, vdd * 255 / 256
+    vmid = 0.5 * (vlo + vhi)
+    lo, hi = 0, nb.N_BANDS - 1       # frequency falls with the band code
+    fmid = {}
+    while hi - lo > 1:
+        b = (lo + hi) // 2
+        fmid[b] = osc_freq(p, b, vmid, f"b{b:02d}_1")
+        if fmid[b] > F0:
+            lo = b
+        else:
+            hi = b
+    f = {}
+    for b in sorted({max(lo - 1, 0), lo, hi, min(hi + 1, nb.N_BANDS - 1)}):
+        f[b] = [osc_freq(p, b, vlo, f"b{b:02d}_0"),
+                fmid.get(b) or osc_freq(p, b, vmid, f"b{b:02d}_1"),
+                osc_freq(p, b, vhi, f"b{b:02d}_2")]
+    best = None
+    for b, fb in f.items():
+        a, z = sorted((fb[0], fb[2]))
+        if a <= F0 <= z:
+            margin = min(F0 - a, z - F0) / (z - a)
+            if best is None or margin > best[1]:
+                best = (b, margin)
+    if best is None:
+        raise RunFailed("no band brackets 3.2 GHz: " + ", ".join(
+            f"band {b} {fb[0] / 1e9:.4f}-{fb[2] / 1e9:.4f} GHz" for b, fb in sorted(f.items())))
+    b = best[0]
+    c = np.polyfit([vlo, vmid, vhi], f[b], 2)
+    roots = [r.real for r in np.roots(c - np.array([0, 0, F0]))
+             if abs(r.imag) < 1e-9 and vlo - 1e-6 <= r.real <= vhi + 1e-6]
+    if len(roots) != 1:
+        raise RunFailed(f"band {b}'s curve does not cross 3.2 GHz once")
+    code = int(round(roots[0] / vdd * 256))
+    return b, f[b], min(max(code, 0), 255)
+
+
+def trim_at(p, band, code):
+    vdd = p[1]
+    base = (ROOT / "benches/trim.sp").read_text()
+    deck = nb.set_params(base, band=band, code=code, vt=f"{code * vdd / 256:.6f}")
+    try:
+        log = run(deck, BUILD / name(p) / "trim" / f"c{code:03d}", p, "trim")
+    except (RunFailed, subprocess.TimeoutExpired) as e:
+        return {"fail": str(e)}
+    figs = nb.figures(log, "trim_")
+    if "trim_e_ps" not in figs:
+        return {"fail": "no P - F measured (a window or the pulse missing)"}
+    figs["held"] = abs(figs["trim_drift_ps"]) <= 0.02 * nb.measure.T0
+    return figs
+
+
+def detector(codes, es, held):
+    """Zero, slope and monotonicity of P - F over the held codes (sorted by code)."""
+    if not (len(codes) == len(es) == len(held)) or list(codes) != sorted(set(codes)):
+        raise ValueError("detector: codes, P - F and held must be equal lists, codes rising")
+    pts = [(c, e) for c, e, h in zip(codes, es, held) if h and e is not None]
+    out = {"zero": None, "slope": None, "monotonic": None, "zeros": 0}
+    if len(pts) < 2:
+        return out
+    c = np.array([q[0] for q in pts], dtype=float)
+    e = np.array([q[1] for q in pts], dtype=float)
+    d = np.diff(e)
+    out["monotonic"] = bool(np.all(d > 0) or np.all(d < 0))
+    sign = np.sign(e)
+    cross = [k for k in range(len(e) - 1) if sign[k] != sign[k + 1] or e[k] == 0]
+    out["zeros"] = len(cross)
+    if cross:
+        k = cross[0]
+        out["zero"] = float(c[k] - e[k] * (c[k + 1] - c[k]) / (e[k + 1] - e[k]))
+        out["slope"] = float((e[k + 1] - e[k]) / (c[k + 1] - c[k]))
+    return out
+
+
+def loop_start(p, band, code):
+    """The loop bench's whole deck (logic co-simulated) from (band, code): operating point and
+    the first 4 ns. Returns 'ok' or the failure."""
+    vdd = p[1]
+    run_dir = BUILD / name(p) / "loopstart"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    preset = {"band": band, "dac": code, "vtune": code * vdd / 256}
+    try:
+        vvp = nb.compile_logic(run_dir, preset)
+        deck = nb.loop_deck(run_dir, vdd, preset, vvp)
+        deck, n = re.subn(r"^tran 2p \S+ 0 (\S+)$", r"tran 2p 4n 0 \1", deck, flags=re.M)
+        if n != 1:
+            return "failed: the loop deck has no 'tran 2p TSTOP 0 TMAX' line to shorten"
+        run(deck, run_dir, p, "loop")
+        dat = nb.measure.read_wrdata(run_dir / "loop.dat")
+        vd = dat["v(xnep.outp)"] - dat["v(xnep.outn)"]
+        late = dat["time"] > 3e-9
+        amp = 0.5 * np.ptp(vd[late])
+        if amp < 0.3:
+            return f"failed: tank amplitude {amp:.2f} V at 3 to 4 ns"
+        return f"ok (operating point; tank {amp:.2f} V peak at 3 to 4 ns)"
+    except (RunFailed, RuntimeError, subprocess.TimeoutExpired, nb.measure.MeasureError) as e:
+        return f"failed: {e}"
+
+
+def point(p):
+    res = {"point": p}
+    try:
+        band, fb, c0 = choose_band(p)
+    except (RunFailed, subprocess.TimeoutExpired) as e:
+        res["fail"] = f"band choice failed: {e}"
+        return res
+    res.update(band=band, fband=fb, c0=c0)
+    codes = sorted({min(max(c0 + d, 0), 255) for d in OFFSETS})
+    with concurrent.futures.ThreadPoolExecutor(len(codes)) as pool:
+        trims = list(pool.map(lambda c: trim_at(p, band, c), codes))
+    res["codes"] = codes
+    res["trims"] = trims
+    es = [t.get("trim_e_ps") for t in trims]
+    held = [("fail" not in t) and t.get("held", False) for t in trims]
+    res["det"] = detector(codes, es, held)
+    z = res["det"]["zero"]
+    c_start = int(round(z)) if z is not None else c0
+    res["c_start"] = min(max(c_start, 0), 255)
+    res["start"] = loop_start(p, band, res["c_start"])
+    return res
+
+
+def verdict(r):
+    if "fail" in r:
+        return "FAIL: " + r["fail"]
+    d = r["det"]
+    why = []
+    if d["zeros"] != 1:
+        why.append(f"{d['zeros']} zeros of P - F over the held codes")
+    if d["monotonic"] is not True:
+        why.append("P - F not monotonic over the held codes")
+    if d["zero"] is not None and not (0 <= d["zero"] <= 255):
+        why.append("zero outside the fine-tune range")
+    if any("fail" in t for t in r["trims"]):
+        why.append("a trim run failed")
+    if not r["start"].startswith("ok"):
+        why.append("loop start failed")
+    return "met" if not why else "FAIL: " + "; ".join(why)
+
+
+def fmt(x, f="{:.2f}"):
+    return "-" if x is None else f.format(x)
+
+
+def write_doc(results, started):
+    lines = [
+        "# Nepilo over process, supply and temperature: the detector's zero and the loop's start",
+        "",
+        "<!-- generated by benches/pvt.py (make pvt); do not edit by hand -->",
+        "",
+        "Generated by `make pvt` (benches/pvt.py), a schematic run of the whole sweep started "
+        f"{started} UTC from the work tree's circuits. At each point: the band chosen as the loop "
+        "bench chooses it (oscillator deck, no injection), the trim deck's P - F against the DAC "
+        "code of that band (benches/trim.sp: the loop's circuit with the logic held at one code, "
+        "measured in periods 9 and 10 after the injection's coupling nodes have settled, the "
+        "windows as the GRO sees them), and the start of the whole loop deck (the logic "
+        "co-simulated, operating point and 4 ns) from the code nearest the detector's zero. "
+        "Passives, HBT and diodes move with the process corner as the specification's corners do "
+        "(ss with wcs, ff with bcs, tt, sf and fs typical). The specification asks, at every point: "
+        "one zero of P - F inside the fine-tune range (codes 0 to 255), with a monotonic slope, and "
+        "a loop that starts.",
+        "",
+        "A code 'slips' where the trim deck's tank did not hold its lock (its phase moved by more "
+        "than 2 % of an output period over the last reference period): its P - F is not used for the "
+        "zero. tfree is the tank's period between injections, tinj the injected cycle (trim deck, "
+        "at that code).",
+        "",
+        "| point | band | band range (GHz) | 3.2 GHz code | P - F (ps) at code: held or slips | zero (code) | slope (ps/code) | tfree / tinj at the code nearest the zero (ps) | loop start | verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        p = r["point"]
+        pn = f"{p[0]} {p[1]:.2f} V {p[2]} C"
+        if "fail" in r and "band" not in r:
+            lines.append(f"| {pn} | - | - | - | - | - | - | - | - | {verdict(r)} |")
+            continue
+        cells = []
+        for c, t in zip(r["codes"], r["trims"]):
+            if "fail" in t:
+                cells.append(f"{c}: failed ({t['fail'][:60]})")
+            else:
+                cells.append(f"{c}: {t['trim_e_ps']:+.2f}" + ("" if t["held"] else " slips"))
+        d = r["det"]
+        near = min(range(len(r["codes"])), key=lambda k: abs(r["codes"][k] - r["c_start"]))
+        tn = r["trims"][near]
+        tft = "-" if "fail" in tn else f"{tn['trim_tfree_ps']:.3f} / {tn['trim_tinj_ps']:.2f} (code {r['codes'][near]})"
+        lines.append(f"| {pn} | {r['band']} | {r['fband'][0] / 1e9:.4f} - {r['fband'][2] / 1e9:.4f} | "
+                     f"{r['c0']} | {'; '.join(cells)} | {fmt(d['zero'], '{:.1f}')} | "
+                     f"{fmt(d['slope'], '{:.3f}')} | {tft} | {r['start']} | {verdict(r)} |")
+    n_bad = sum(1 for r in results if verdict(r) != "met")
+    lines += ["", f"{len(results) - n_bad} of {len(results)} points met; run folders under build/pvt/POINT/.", ""]
+    DOC.write_text("\n".join(lines))
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("NEPILO_JOBS", "3")))
+    ap.add_argument("--only", default="", help="comma-separated point names (default: all)")
+    a = ap.parse_args()
+    pts = [p for p in POINTS if not a.only or name(p) in a.only.split(",")]
+    if not pts:
+        raise SystemExit("pvt: no point selected")
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    global SLOTS
+    SLOTS = threading.Semaphore(a.jobs)
+    # every point in its own thread; at most --jobs ngspice processes run at once
+    with concurrent.futures.ThreadPoolExecutor(len(pts)) as pool:
+        results = list(pool.map(point, pts))
+    for r in results:
+        print(f"{name(r['point'])}: {verdict(r)}", flush=True)
+    write_doc(results, started)
+    print(f"pvt: wrote {DOC.relative_to(ROOT)}")
+    if any(verdict(r) != "met" for r in results):
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,84 @@
+"""Tests of the sweep's reading of the detector: the zero of P - F against the DAC code, its
+slope, monotonicity, and the verdict of a point."""
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import pvt  # noqa: E402
+
+
+def test_zero_and_slope_of_a_line():
+    codes = [100, 120, 140, 160, 180]
+    es = [0.5 * (c - 150) for c in codes]          # zero at 150, 0.5 ps a code
+    d = pvt.detector(codes, es, [True] * 5)
+    assert d["zero"] == pytest.approx(150.0)
+    assert d["slope"] == pytest.approx(0.5)
+    assert d["monotonic"] is True and d["zeros"] == 1
+
+
+def test_falling_line_gives_a_negative_slope():
+    codes = [100, 120, 140, 160]
+    es = [-0.25 * (c - 110) for c in codes]        # zero at 110, sign swapped
+    d = pvt.detector(codes, es, [True] * 4)
+    assert d["zero"] == pytest.approx(110.0)
+    assert d["slope"] == pytest.approx(-0.25)
+
+
+def test_no_zero_when_negative_everywhere():
+    d = pvt.detector([0, 50, 100], [-14.0, -8.5, -8.9], [True] * 3)
+    assert d["zero"] is None and d["zeros"] == 0
+    assert d["monotonic"] is False                 # -8.5 then -8.9: a step back
+
+
+def test_two_zeros_are_counted():
+    d = pvt.detector([0, 10, 20, 30], [-1.0, 1.0, -1.0, 1.0], [True] * 4)
+    assert d["zeros"] == 3 and d["monotonic"] is False
+
+
+def test_codes_that_slip_are_left_out():
+    # the slipping code's value would make a second zero; left out, one zero remains
+    d = pvt.detector([100, 120, 140, 160], [-4.0, 9.0, -2.0, 6.0], [True, False, True, True])
+    assert d["zeros"] == 1 and d["zero"] == pytest.approx(145.0)
+
+
+def test_too_few_held_codes_give_nothing():
+    d = pvt.detector([100, 120], [-1.0, 1.0], [True, False])
+    assert d["zero"] is None and d["monotonic"] is None
+
+
+def point(es, held=None, start="ok (operating point)", fails=()):
+    codes = [100, 120, 140, 160, 180]
+    held = held or [True] * 5
+    trims = [{"fail": "x"} if k in fails else {"trim_e_ps": e, "held": h}
+             for k, (e, h) in enumerate(zip(es, held))]
+    r = {"point": ("tt", 1.2, 27), "band": 14, "fband": [3.1e9, 3.2e9, 3.3e9], "c0": 140,
+         "codes": codes, "trims": trims, "start": start}
+    r["det"] = pvt.detector(codes, [t.get("trim_e_ps") for t in trims],
+                            [("fail" not in t) and t["held"] for t in trims])
+    return r
+
+
+def test_verdict_met():
+    assert pvt.verdict(point([-4, -2, 0.5, 3, 5])) == "met"
+
+
+def test_verdict_fails_without_a_zero_or_with_a_failed_start():
+    assert pvt.verdict(point([-4, -3, -2, -1, -0.5])).startswith("FAIL")
+    assert pvt.verdict(point([-4, -2, 0.5, 3, 5], start="failed: no op")).startswith("FAIL")
+
+
+def test_verdict_fails_when_a_trim_run_failed():
+    assert "trim run failed" in pvt.verdict(point([-4, -2, 0.5, 3, 5], fails=(4,)))
+
+
+def test_verdict_fails_when_the_band_choice_failed():
+    assert pvt.verdict({"point": ("ss", 1.14, 105), "fail": "no band"}).startswith("FAIL")
+
+
+def test_garbled_input_fails():
+    with pytest.raises(ValueError):
+        pvt.detector([100, 120, 140], [-1.0, 1.0], [True] * 3)
+    with pytest.raises(ValueError):
+        pvt.detector([140, 120, 100], [-1.0, 0.0, 1.0], [True] * 3)
