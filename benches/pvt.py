@@ -46,7 +46,7 @@ DIODE = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 POINTS = ([(p, 1.14, 105) for p in ("tt", "ss", "ff", "sf", "fs")]
           + [(p, 1.26, -40) for p in ("tt", "ss", "ff", "sf", "fs")]
           + [("tt", 1.14, -40), ("tt", 1.26, 105)])
-OFFSETS = (-40, -20, 0, 20, 40)     # trim codes around the 3.2 GHz code of the chosen band
+OFFSETS = (-36, -12, 12, 36)   # trim codes around the 3.2 GHz code of the chosen band
 
 
 def name(p):
@@ -279,7 +279,12 @@ def write_doc(results, started):
         "A code 'slips' where the trim deck's tank did not hold its lock (its phase moved by more "
         "than 2 % of an output period over the last reference period): its P - F is not used for the "
         "zero. tfree is the tank's period between injections, tinj the injected cycle (trim deck, "
-        "at that code).",
+        "at that code). In brackets after each P - F: the lock state, as the tank's first rising "
+        "crossing and the first falling clk1.6 crossing after the reference edge (ps): the "
+        "injection acts alike on both half cycles, so the tank has two lock points half an output "
+        "period apart, and the divider two states an output period apart; edge_gen captures the "
+        "reference on the first falling clk1.6 edge at least its aperture (about 124 to 203 ps over "
+        "the three corners) after it.",
         "",
         "| point | band | band range (GHz) | 3.2 GHz code | P - F (ps) at code: held or slips | zero (code) | slope (ps/code) | tfree / tinj at the code nearest the zero (ps) | loop start | verdict |",
         "|---|---|---|---|---|---|---|---|---|---|"]
@@ -294,7 +299,9 @@ def write_doc(results, started):
             if "fail" in t:
                 cells.append(f"{c}: failed ({t['fail'][:60]})")
             else:
-                cells.append(f"{c}: {t['trim_e_ps']:+.2f}" + ("" if t["held"] else " slips"))
+                ph = (f" [{t['trim_tank_ph_ps']:.0f}/{t['trim_clk_ph_ps']:.0f}]"
+                      if "trim_tank_ph_ps" in t and "trim_clk_ph_ps" in t else "")
+                cells.append(f"{c}: {t['trim_e_ps']:+.2f}{ph}" + ("" if t["held"] else " slips"))
         d = r["det"]
         near = min(range(len(r["codes"])), key=lambda k: abs(r["codes"][k] - r["c_start"]))
         tn = r["trims"][near]

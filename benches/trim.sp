@@ -33,6 +33,12 @@ Nepilo trim: the closed loop's circuit with the logic held at one code, and the 
 *   trim_drift_ps         the tank's first rising crossing after reference edge 10 less that
 *                         after edge 9 (0 when the lock has settled; a slip shows as about
 *                         +-312 ps)
+*   trim_tank_ph_ps       the tank's first rising crossing after reference edge 9, after it: the
+*                         lock point (two, half an output period apart, as the injection acts
+*                         alike on both half cycles)
+*   trim_clk_ph_ps        the first falling clk1.6 crossing after reference edge 9, after it:
+*                         with the tank's, the divider's state; edge_gen captures the reference
+*                         on the first falling clk1.6 edge at least its aperture after it
 * The bench rewrites `.param code=` and `.param vt=` (vt: the DAC's voltage at the code, the
 * loop bench's .ic) and `.param band=`; keep each alone on its line.
 * Run: python3 benches/ngrun.py benches/trim.sp --corner tt
@@ -107,6 +113,7 @@ let ta = -1
 let tb = -1
 let r9 = -1
 let r10 = -1
+let c9 = -1
 meas tran pw trig v(xnep.win) val=$&vh rise=1 td=92n targ v(xnep.win) val=$&vh fall=1 td=92n
 meas tran fw trig v(xnep.win) val=$&vh rise=1 td=102n targ v(xnep.win) val=$&vh fall=1 td=102n
 meas tran pw7 trig v(xnep.win) val=$&vh rise=1 td=72n targ v(xnep.win) val=$&vh fall=1 td=72n
@@ -116,6 +123,7 @@ meas tran ta when vd=0 rise=1 td=96n
 meas tran tb when vd=0 rise=23 td=96n
 meas tran r9 when vd=0 rise=1 td=92n
 meas tran r10 when vd=0 rise=1 td=102n
+meas tran c9 when v(xnep.clk16)=$&vh fall=1 td=92n
 let tp = ti - 0.4n
 let tc1 = -1
 let tc2 = -1
@@ -136,6 +144,8 @@ if pw gt 0 and fw gt 0 and pw7 gt 0 and fw7 gt 0 and ti gt 92n and ti lt 95n and
     let tinj = (tc2-tc1)*1e12
   end
   let drift = (r10-r9-10n)*1e12
+  let tph = (r9-92n)*1e12
+  let cph = (c9-92n)*1e12
   echo "trim_p_ps = $&pwp"
   echo "trim_f_ps = $&fwp"
   echo "trim_e_ps = $&e"
@@ -144,6 +154,8 @@ if pw gt 0 and fw gt 0 and pw7 gt 0 and fw7 gt 0 and ti gt 92n and ti lt 95n and
   echo "trim_tfree_ps = $&tfree"
   echo "trim_tinj_ps = $&tinj"
   echo "trim_drift_ps = $&drift"
+  echo "trim_tank_ph_ps = $&tph"
+  echo "trim_clk_ph_ps = $&cph"
 end
 .endc
 .end
