@@ -157,45 +157,83 @@ def preset_codes(f, vt_lo, vt_hi, target=F0):
     return b, code, vt_lo + code * lsb    # the DAC's own voltage at that code
 
 
+TRIM_RUNS = 6        # trim deck runs at most
+TRIM_TOL_PS = 0.5    # |P - F| that ends the search
+
+
+def same_lock_state(a, b):
+    """Two trim runs in the same lock state: their first falling clk1.6 edges after the
+    reference edge within a quarter of a clk1.6 period (mod one period). The tank has two lock
+    points half an output period apart and the divider two states an output period apart, so
+    the states are 156 ps apart in clk1.6 phase; P - F is a different curve in each."""
+    t16 = 2 * measure.T0
+    d = (a["trim_clk_ph_ps"] - b["trim_clk_ph_ps"]) * 1e-12 % t16
+    return min(d, t16 - d) < t16 / 8
+
+
+def next_trim_code(runs, last):
+    """The next code to try: a secant step through the two runs in the last run's lock state
+    nearest their zero, or, with one run in that state, 8 codes towards its zero (P - F
+    rises with the code)."""
+    same = sorted((c for c in runs if same_lock_state(runs[c], runs[last])),
+                  key=lambda c: abs(runs[c]["trim_e_ps"]))
+    e_last = runs[last]["trim_e_ps"]
+    if len(same) >= 2:
+        c1, c2 = same[:2]
+        e1, e2 = runs[c1]["trim_e_ps"], runs[c2]["trim_e_ps"]
+        if e1 != e2 and (e2 - e1) * (c2 - c1) > 0:
+            return int(np.clip(round(c2 - e2 * (c2 - c1) / (e2 - e1)), 0, 255))
+    return int(np.clip(last + (8 if e_last < 0 else -8), 0, 255))
+
+
 def trim(preset, vt_lo, vt_hi):
     """The DAC code of the preset band where the windows' difference P - F is 0 (benches/trim.sp:
-    the loop's own circuit with the logic held at one code, measured after the injection's
-    coupling nodes have settled, the windows as the GRO sees them): the code at which the loop,
-    started there, stays. Secant steps from the preset code and 8 codes above it, at most four
-    more runs, until the code stops moving. The deck must hold its lock at the chosen code."""
+    the loop's own circuit with the logic held at one code and the loop's start, measured after
+    the injection's coupling nodes have settled, the windows as the GRO sees them): the code at
+    which the loop, started there, stays. Each run also gives the lock state that the start
+    led to; the search steps within the state of its last run (next_trim_code), at most
+    TRIM_RUNS runs, and takes the held run with the least |P - F|. The deck must hold its lock
+    at the chosen code."""
     base = (ROOT / "benches/trim.sp").read_text()
     lsb = (vt_hi - vt_lo) / 255
     runs = {}
+    need = ("trim_e_ps", "trim_e7_ps", "trim_tfree_ps", "trim_tinj_ps", "trim_drift_ps",
+            "trim_tank_ph_ps", "trim_clk_ph_ps")
 
-    def e_ps(code):
+    def held(c):
+        return abs(runs[c]["trim_drift_ps"]) <= 0.02 * measure.T0 * 1e12
+
+    def one(code):
         deck = set_params(base, band=preset["band"], code=code, vt=f"{vt_lo + code * lsb:.6f}")
         log = ngrun.run(deck, RUN / "trim" / f"c{code:03d}", CORNER, "trim")
         figs = figures(log, "trim_")
-        if "trim_e_ps" not in figs:
-            raise SystemExit(f"nepilo_bench: the trim deck gave no P - F at code {code}")
+        missing = [n for n in need if n not in figs]
+        if missing:
+            raise SystemExit(f"nepilo_bench: the trim deck gave no {', '.join(missing)} at code {code}")
         runs[code] = figs
-        return figs["trim_e_ps"]
+        print(f"# trim code {code}: P - F {figs['trim_e_ps']:+.3f} ps, tank phase "
+              f"{figs['trim_tank_ph_ps']:.1f} ps, clk1.6 phase {figs['trim_clk_ph_ps']:.1f} ps, "
+              f"drift {figs['trim_drift_ps']:+.2f} ps", flush=True)
 
     c0 = preset["dac"]
-    pts = [(c, e_ps(c)) for c in (c0, c0 + 8 if c0 + 8 <= 255 else c0 - 8)]
-    code = c0
-    for _ in range(4):
-        (c1, e1), (c2, e2) = pts[-2], pts[-1]
-        if e1 == e2:
-            raise SystemExit(f"nepilo_bench: P - F does not move between codes {c1} and {c2}")
-        code = int(np.clip(round(c2 - e2 * (c2 - c1) / (e2 - e1)), 0, 255))
-        if code in dict(pts):
-            break
-        pts.append((code, e_ps(code)))
+    one(c0)
+    last = c0
+    while len(runs) < TRIM_RUNS and not (held(last) and abs(runs[last]["trim_e_ps"]) <= TRIM_TOL_PS):
+        code = next_trim_code(runs, last)
+        if code in runs:
+            code = int(np.clip(code + (1 if runs[last]["trim_e_ps"] < 0 else -1), 0, 255))
+            if code in runs:
+                break
+        one(code)
+        last = code
+    ok = [c for c in runs if held(c)]
+    if not ok:
+        raise SystemExit("nepilo_bench: the trim deck's tank held its lock at no code it tried")
+    code = min(ok, key=lambda c: abs(runs[c]["trim_e_ps"]))
     figs = runs[code]
     say("trim_dac", code, "{:d}")
-    for name in ("trim_e_ps", "trim_e7_ps", "trim_tfree_ps", "trim_tinj_ps", "trim_drift_ps"):
-        if name not in figs:
-            raise SystemExit(f"nepilo_bench: the trim deck gave no {name} at code {code}")
+    for name in need:
         say(name, figs[name])
-    if abs(figs["trim_drift_ps"]) > 0.02 * measure.T0:
-        raise SystemExit(f"nepilo_bench: at code {code} the trim deck's tank moved "
-                         f"{figs['trim_drift_ps']:.2f} ps in a period: it does not hold its lock")
     return dict(preset, dac=code, vtune=vt_lo + code * lsb)
 
 

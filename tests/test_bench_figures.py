@@ -66,3 +66,22 @@ def test_figures_parse_only_clean_lines_with_the_prefix():
 
 def test_figures_of_an_empty_log_are_empty():
     assert nb.figures("", "osc_core_") == {}
+
+
+def trim_run(e, clk_ph):
+    return {"trim_e_ps": e, "trim_clk_ph_ps": clk_ph}
+
+
+def test_lock_states_156_ps_apart_differ_and_wrap_at_625():
+    assert nb.same_lock_state(trim_run(0, 352.8), trim_run(0, 360.0))
+    assert not nb.same_lock_state(trim_run(0, 352.8), trim_run(0, 199.7))    # the other lock point
+    assert nb.same_lock_state(trim_run(0, 620.0), trim_run(0, 10.0))         # one clk1.6 period wraps
+
+
+def test_next_trim_code_steps_within_the_last_runs_state():
+    # 147 and 139 in one state (zero at 151 on their line), 155 in another
+    runs = {147: trim_run(-2.0, 352.8), 139: trim_run(-6.0, 350.0), 155: trim_run(-11.0, 199.7)}
+    assert nb.next_trim_code(runs, 147) == 151
+    assert nb.next_trim_code(runs, 155) == 163      # alone in its state: 8 codes up, P - F < 0
+    runs[155]["trim_e_ps"] = 3.0
+    assert nb.next_trim_code(runs, 155) == 147      # positive: 8 codes down

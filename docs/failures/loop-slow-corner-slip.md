@@ -1,23 +1,75 @@
 # Loop: the slow corner walks off and slips a cycle
 
 Symptom: in both clean-clone CI runs of 2026-12-19 (commits 728e721 and 2513648; schematic,
-bench `loop` at slow: 1.14 V, 105 C) the loop started from the trimmed preset (band 8, DAC
-code 119, trimmed from the tuning sweep's 147) and did not lock. The output's phase at the
-reference edges jumped over the first 9 to 11 edges, then walked by 1.5 to 2.5 ps a period for
-about 12 periods, faster and faster, moved by about 50 ps over two periods, and one reference
-period held 31 output cycles: 147 and 151 ps peak to peak over the last 20 periods. tt and fast
-locked in the same runs. An earlier run from the work tree, with 5 ps steps and 27 edges, had
-locked at slow.
+bench `loop` at slow: ss, 1.14 V, 105 C, res/cap wcs) the loop started from the trimmed preset
+(band 8, DAC code 119, trimmed from the tuning sweep's 147) and did not lock: the phase at the
+reference edges walked by 1.5 to 2.5 ps a period, then jumped, and one reference period held
+31 output cycles (147 and 151 ps peak to peak over the last 20 periods). tt and fast locked in
+the same runs. A rerun of the same bench from commit 0128997 (schematic, slow) did the same:
+locked = 0, 151.5 ps peak to peak, 31 to 32 cycles.
 
-What is known: near its zero the trim deck's P - F changes by 0.45 ps a DAC code at slow,
-against 0.8 ps at tt, and the trim moved the code by 28 from the free-running 3.2 GHz code
-(12 at tt). So at the trimmed code the tank runs further off 3.2 GHz between pulses than at tt,
-and the TDC's windows see less of a code change.
+## What the loop did (waveform of the rerun at commit 0128997, code 119)
 
-Cause: not found yet. Candidates: the injection is too weak at slow (inj_pulse's width and the
-switch's on-resistance at the slow corner), so a walk of a few picoseconds a period is not
-pulled back; or the trim's equilibrium (P - F = 0) is not the loop's at slow, so the logic
-pushes the code away while the phase walks.
+- vtune stayed at 0.5289 to 0.5297 V against its start of 0.52992 V (the DAC's voltage at code
+  119); d7 and d6 stayed at 0 and 1 and d0 dithered: the logic did not move the code. The
+  windows' difference at the GRO input was P - F = -6.7 ps (periods 7 and 8), a tenth of one
+  fine count (73 ps at slow); the accumulator moves by e / 16 codes a pair (gain 8), so over
+  the run the code could move by about one code at most.
+- The tank between injections ran at 313.24 ps periods (3.1925 GHz), and the injected cycle
+  was 281 to 296 ps: every pulse removed about 21 ps of phase. Pulse 55.8 to 56.6 ps wide,
+  2.293 ns after the reference edge; differential amplitude 1.08 V.
+- From edge 9 on the phase walked by 2 to 5 ps a period while the tank's period between
+  pulses fell from 313.24 to 313.06 ps; at edges 22 to 27 the phase moved by 133 ps, to the
+  tank's other lock point half an output period away (the injection acts alike on both half
+  cycles), and the bench counted 31 cycles in one period.
+- After the jump the same code read P - F = -22 ps at the GRO (periods 27 to 31), against
+  -6.7 ps before it.
 
-Fix: open; corner work comes after the first landing. lock_all, det_jitter (set at slow) and
-ref_spur at slow are on signoff/pending.
+## Cause
+
+1. The trim deck's zero was not the loop's equilibrium. The deck measured its third
+   reference period after a start from the tank kick, with the first pulse at its first
+   reference edge, and framed the windows from rising clk1.6 crossings. Runs of that deck
+   made 16 periods long at slow (band 8; codes 119, 147 and 175; build/exp/s_c*, work tree)
+   show that the third period is a start transient: the coupling capacitors' differential
+   charge, which the pulses leave and the 64 ns bias time constant forgets, went from
+   -129 mV (period 2) to +190 mV (period 15) at code 119 and was still moving; P - F framed
+   from rising crossings read -0.15 ps in period 3 at code 119 (the trim's -0.2), then -1 to
+   -4.6 ps, and at 147 and 175 it read +1.8 ps alike: that framing does not follow the code.
+   Framed from falling clk1.6 edges, as edge_gen's flip-flops sample, the same runs read
+   -29 ps (119), -12.3 ps (147) and +3.5 ps (175) once settled.
+2. The trim deck now is the loop's own circuit (below). At code 119 it gives what the loop
+   gave: P - F = -6.2 ps (periods 7 and 8), the tank between injections 313.23 ps, the phase
+   walking 2.6 ps a period. Its P - F is -1.6 ps at code 147 and +4.6 ps at 168 (periods 7 and
+   8): the loop's equilibrium at slow is near code 152, 33 codes above the old trim's 119.
+3. The slip itself: 33 codes off (about 4.5 MHz), each pulse had to remove 21 ps. Each pulse
+   leaves on the coupling capacitors the tank's voltage at the end of the pulse; as that charge
+   builds up over about six periods the lock point moves, and the phase walked about 40 ps
+   before the tank jumped to its other lock point.
+4. The detector's reading depends on the lock state (open, below): in the loop's first state
+   the P window closes on the first falling clk1.6 edge after the pulse (571 ps after it, at
+   the GRO 880 ps), whose divider delay is 9 ps longer than in steady state (the tank's
+   amplitude and phase are still recovering: its crossings sit 2.3, 1.6, 1.1 ps off the final
+   grid one, two and three cycles after the pulse, and the CML divider's delay recovers over
+   two to three cycles). So the GRO saw -6 ps of a 21 ps correction. After the jump the P
+   window closed one clk1.6 cycle later and the GRO saw all of it (-22 ps).
+
+## Fix
+
+benches/trim.sp is the loop bench's circuit (circuits/top/nepilo.spice, with the real DAC,
+edge_gen and gro_tdc, the same start, the reference's first edge at 2 ns and no injection in
+period 0, as the logic starts), with the logic replaced by sources: the band and DAC codes
+static, inj_en and sel as the logic launches them. It measures the windows at the GRO input
+in periods 9 (P) and 10 (F), after the coupling nodes have settled within about 0.3 ps, and
+prints beside trim_e_ps the tank's period between injections (trim_tfree_ps), the injected
+cycle (trim_tinj_ps), the drift of the tank's phase over a period (trim_drift_ps) and the lock
+state (trim_tank_ph_ps, trim_clk_ph_ps). The bench's trim() takes secant steps from the 3.2 GHz
+code and 8 codes above it, and fails when the deck's tank does not hold its lock at the chosen
+code. Since the deck is the loop with its logic held, the loop started at that code starts in
+the same lock state and stays.
+
+Results: see "Where it stands".
+
+## Where it stands
+
+(filled from the runs below)
