@@ -197,7 +197,7 @@ def trim(preset, vt_lo, vt_hi):
     base = (ROOT / "benches/trim.sp").read_text()
     lsb = (vt_hi - vt_lo) / 255
     runs = {}
-    need = ("trim_e_ps", "trim_e7_ps", "trim_tfree_ps", "trim_tinj_ps", "trim_drift_ps",
+    need = ("trim_e_ps", "trim_e_prev_ps", "trim_tfree_ps", "trim_tinj_ps", "trim_drift_ps",
             "trim_tank_ph_ps", "trim_clk_ph_ps")
 
     def held(c):

@@ -11,7 +11,9 @@ corners of the specification's limits do: ss with wcs, ff with bcs, tt, sf and f
      neighbours at both ends of vtune; the band whose range holds 3.2 GHz nearest its middle
      (the rule of the loop bench's preset), and the code for 3.2 GHz from its three points
   2. the detector: the trim deck (benches/trim.sp: the loop's circuit with the logic held at
-     one code, settled, the windows as the GRO sees them) at codes around that one, each
+     one code, the windows as the GRO sees them) at three codes around that one, measured in
+     periods 5 and 6 (the loop bench's trim: 9 and 10; at slow the pair 9, 10 read 1 ps more
+     negative at code 147, about 3 codes: the sweep's budget), each
      giving P - F, the tank's period between injections and the injected cycle, and whether
      the tank held its lock (drift within 2 % of an output period over a reference period)
   3. the loop's start: the whole loop deck of the loop bench (the logic co-simulated) from the
@@ -46,7 +48,8 @@ DIODE = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 POINTS = ([(p, 1.14, 105) for p in ("tt", "ss", "ff", "sf", "fs")]
           + [(p, 1.26, -40) for p in ("tt", "ss", "ff", "sf", "fs")]
           + [("tt", 1.14, -40), ("tt", 1.26, 105)])
-OFFSETS = (-36, -12, 12, 36)   # trim codes around the 3.2 GHz code of the chosen band
+OFFSETS = (-30, 0, 30)   # trim codes around the 3.2 GHz code of the chosen band
+NPAIR = 5                # the trim deck's measured pair: periods 5 and 6 (the bench: 9 and 10)
 
 
 def name(p):
@@ -154,7 +157,7 @@ def choose_band(p):
 def trim_at(p, band, code):
     vdd = p[1]
     base = (ROOT / "benches/trim.sp").read_text()
-    deck = nb.set_params(base, band=band, code=code, vt=f"{code * vdd / 256:.6f}")
+    deck = nb.set_params(base, band=band, code=code, vt=f"{code * vdd / 256:.6f}", npair=NPAIR)
     try:
         log = run(deck, BUILD / name(p) / "trim" / f"c{code:03d}", p, "trim")
     except (RunFailed, subprocess.TimeoutExpired) as e:
@@ -268,8 +271,9 @@ def write_doc(results, started):
         f"{started} UTC from the work tree's circuits. At each point: the band chosen as the loop "
         "bench chooses it (oscillator deck, no injection), the trim deck's P - F against the DAC "
         "code of that band (benches/trim.sp: the loop's circuit with the logic held at one code, "
-        "measured in periods 9 and 10 after the injection's coupling nodes have settled, the "
-        "windows as the GRO sees them), and the start of the whole loop deck (the logic "
+        f"the windows as the GRO sees them; measured in periods {NPAIR} and {NPAIR + 1}, where the "
+        "injection's coupling nodes have not quite settled: at slow, code 147, the loop bench's "
+        "pair 9 and 10 read P - F 1.0 ps lower), and the start of the whole loop deck (the logic "
         "co-simulated, operating point and 4 ns) from the code nearest the detector's zero. "
         "Passives, HBT and diodes move with the process corner as the specification's corners do "
         "(ss with wcs, ff with bcs, tt, sf and fs typical). The specification asks, at every point: "

@@ -22,29 +22,33 @@ Nepilo trim: the closed loop's circuit with the logic held at one code, and the 
 * from rising clk16 crossings) read P - F = -0.2 ps at slow at a code where the settled loop
 * reads -30 ps (the failure note on the slow corner's slip).
 * Measures (win at half swing at the gro_tdc input; outp - outn crossings of the tank):
-*   trim_p_ps, trim_f_ps  window widths, P in period 9 (sel = 1), F in period 10 (sel = 0)
+* The pair measured is n = npair (9 by default; odd): P in period n (sel = 1), F in period n + 1
+* (sel = 0), the run ending 7 ns after reference edge n + 1.
+*   trim_p_ps, trim_f_ps  window widths of that pair
 *   trim_e_ps             P - F of that pair (the logic pairs them in this order)
-*   trim_e7_ps            P - F of the pair before (periods 7 and 8): how far it still moves
-*   trim_inj_ns           period 9's pulse (injg at half swing) after its reference edge
-*   trim_tfree_ps         the tank's mean period between injections: 22 cycles of period 9
+*   trim_e_prev_ps        P - F of the pair before (periods n - 2, n - 1): how far it still moves
+*   trim_inj_ns           period n's pulse (injg at half swing) after its reference edge
+*   trim_tfree_ps         the tank's mean period between injections: 22 cycles of period n
 *                         from 4 ns after its reference edge
-*   trim_tinj_ps          period 9's injected cycle: the rising-to-rising cycle of outp - outn
+*   trim_tinj_ps          period n's injected cycle: the rising-to-rising cycle of outp - outn
 *                         in which the pulse starts
-*   trim_drift_ps         the tank's first rising crossing after reference edge 10 less that
-*                         after edge 9 (0 when the lock has settled; a slip shows as about
+*   trim_drift_ps         the tank's first rising crossing after reference edge n + 1 less that
+*                         after edge n (0 when the lock has settled; a slip shows as about
 *                         +-312 ps)
-*   trim_tank_ph_ps       the tank's first rising crossing after reference edge 9, after it: the
+*   trim_tank_ph_ps       the tank's first rising crossing after reference edge n, after it: the
 *                         lock point (two, half an output period apart, as the injection acts
 *                         alike on both half cycles)
-*   trim_clk_ph_ps        the first falling clk1.6 crossing after reference edge 9, after it:
+*   trim_clk_ph_ps        the first falling clk1.6 crossing after reference edge n, after it:
 *                         with the tank's, the divider's state; edge_gen captures the reference
 *                         on the first falling clk1.6 edge at least its aperture after it
 * The bench rewrites `.param code=` and `.param vt=` (vt: the DAC's voltage at the code, the
-* loop bench's .ic) and `.param band=`; keep each alone on its line.
+* loop bench's .ic), `.param band=` and (the sweep over process, supply and temperature)
+* `.param npair=`; keep each alone on its line.
 * Run: python3 benches/ngrun.py benches/trim.sp --corner tt
 .param band=14
 .param code=156
 .param vt=0.84
+.param npair=9
 .param bit0={band-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)}
@@ -100,56 +104,66 @@ cp4 p4 0 2f
 + v(xnep.xtdc.xb3.y)={vdd}
 .nodeset v(xnep.xdc.xt1.d)=0 v(xnep.xdc.xt2.d)=0 v(xnep.xdc.xt3.d)=0 v(xnep.xdc.xt4.d)=0
 .csparam vh={vdd/2}
+.csparam npair={npair}
 .options method=trap klu
 .control
-tran 2p 109n 0 3p
+* pair n = npair: P in period n (odd, sel = 1), F in period n + 1; the pair before, n - 2
+let tp = (2 + 10*npair)*1n
+let tf = tp + 10n
+let tq = tp - 20n
+let tr = tp - 10n
+let tw = tp + 4n
+let tend = tf + 7n
+let tmax = tp + 3n
+set s_tend = $&tend
+tran 2p $s_tend 0 3p
 let vd = v(xnep.outp)-v(xnep.outn)
 let pw = -1
 let fw = -1
-let pw7 = -1
-let fw7 = -1
+let pwq = -1
+let fwq = -1
 let ti = -1
 let ta = -1
 let tb = -1
-let r9 = -1
-let r10 = -1
-let c9 = -1
-meas tran pw trig v(xnep.win) val=$&vh rise=1 td=92n targ v(xnep.win) val=$&vh fall=1 td=92n
-meas tran fw trig v(xnep.win) val=$&vh rise=1 td=102n targ v(xnep.win) val=$&vh fall=1 td=102n
-meas tran pw7 trig v(xnep.win) val=$&vh rise=1 td=72n targ v(xnep.win) val=$&vh fall=1 td=72n
-meas tran fw7 trig v(xnep.win) val=$&vh rise=1 td=82n targ v(xnep.win) val=$&vh fall=1 td=82n
-meas tran ti when v(xnep.injg)=$&vh rise=1 td=92n
-meas tran ta when vd=0 rise=1 td=96n
-meas tran tb when vd=0 rise=23 td=96n
-meas tran r9 when vd=0 rise=1 td=92n
-meas tran r10 when vd=0 rise=1 td=102n
-meas tran c9 when v(xnep.clk16)=$&vh fall=1 td=92n
-let tp = ti - 0.4n
+let rp = -1
+let rf = -1
+let cp = -1
+meas tran pw trig v(xnep.win) val=$&vh rise=1 td=$&tp targ v(xnep.win) val=$&vh fall=1 td=$&tp
+meas tran fw trig v(xnep.win) val=$&vh rise=1 td=$&tf targ v(xnep.win) val=$&vh fall=1 td=$&tf
+meas tran pwq trig v(xnep.win) val=$&vh rise=1 td=$&tq targ v(xnep.win) val=$&vh fall=1 td=$&tq
+meas tran fwq trig v(xnep.win) val=$&vh rise=1 td=$&tr targ v(xnep.win) val=$&vh fall=1 td=$&tr
+meas tran ti when v(xnep.injg)=$&vh rise=1 td=$&tp
+meas tran ta when vd=0 rise=1 td=$&tw
+meas tran tb when vd=0 rise=23 td=$&tw
+meas tran rp when vd=0 rise=1 td=$&tp
+meas tran rf when vd=0 rise=1 td=$&tf
+meas tran cp when v(xnep.clk16)=$&vh fall=1 td=$&tp
+let tc = ti - 0.4n
 let tc1 = -1
 let tc2 = -1
 let tc3 = -1
-meas tran tc1 when vd=0 rise=1 td=$&tp
-meas tran tc2 when vd=0 rise=2 td=$&tp
-meas tran tc3 when vd=0 rise=3 td=$&tp
-if pw gt 0 and fw gt 0 and pw7 gt 0 and fw7 gt 0 and ti gt 92n and ti lt 95n and tb gt ta and ta gt 0 and r9 gt 0 and r10 gt 0 and tc1 gt 0 and tc3 gt tc2
+meas tran tc1 when vd=0 rise=1 td=$&tc
+meas tran tc2 when vd=0 rise=2 td=$&tc
+meas tran tc3 when vd=0 rise=3 td=$&tc
+if pw gt 0 and fw gt 0 and pwq gt 0 and fwq gt 0 and ti gt tp and ti lt tmax and tb gt ta and ta gt 0 and rp gt 0 and rf gt 0 and cp gt 0 and tc1 gt 0 and tc3 gt tc2
   let e = (pw-fw)*1e12
-  let e7 = (pw7-fw7)*1e12
+  let eq = (pwq-fwq)*1e12
   let pwp = pw*1e12
   let fwp = fw*1e12
-  let tin = (ti-92n)*1e9
+  let tin = (ti-tp)*1e9
   let tfree = (tb-ta)/22*1e12
   if tc2 lt ti
     let tinj = (tc3-tc2)*1e12
   else
     let tinj = (tc2-tc1)*1e12
   end
-  let drift = (r10-r9-10n)*1e12
-  let tph = (r9-92n)*1e12
-  let cph = (c9-92n)*1e12
+  let drift = (rf-rp-10n)*1e12
+  let tph = (rp-tp)*1e12
+  let cph = (cp-tp)*1e12
   echo "trim_p_ps = $&pwp"
   echo "trim_f_ps = $&fwp"
   echo "trim_e_ps = $&e"
-  echo "trim_e7_ps = $&e7"
+  echo "trim_e_prev_ps = $&eq"
   echo "trim_inj_ns = $&tin"
   echo "trim_tfree_ps = $&tfree"
   echo "trim_tinj_ps = $&tinj"
