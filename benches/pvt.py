@@ -11,9 +11,11 @@ corners of the specification's limits do: ss with wcs, ff with bcs, tt, sf and f
      neighbours at both ends of vtune; the band whose range holds 3.2 GHz nearest its middle
      (the rule of the loop bench's preset), and the code for 3.2 GHz from its three points
   2. the detector: the trim deck (benches/trim.sp: the loop's circuit with the logic held at
-     one code, the windows as the GRO sees them) at three codes around that one, measured in
+     one code, the windows as the GRO sees them) at three codes, measured in
      periods 5 and 6 (the loop bench's trim: 9 and 10; at slow the pair 9, 10 read 1 ps more
-     negative at code 147, about 3 codes: the sweep's budget), each
+     negative at code 147, about 3 codes: the sweep's budget): the 3.2 GHz code, then 30
+     codes towards the zero that its P - F points to, then the secant's zero if the two
+     bracket one, else 30 codes further (next_codes); each
      giving P - F, the tank's period between injections and the injected cycle, and whether
      the tank held its lock (drift within 2 % of an output period over a reference period)
   3. the loop's start: the whole loop deck of the loop bench (the logic co-simulated) from the
@@ -48,7 +50,7 @@ DIODE = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 POINTS = ([(p, 1.14, 105) for p in ("tt", "ss", "ff", "sf", "fs")]
           + [(p, 1.26, -40) for p in ("tt", "ss", "ff", "sf", "fs")]
           + [("tt", 1.14, -40), ("tt", 1.26, 105)])
-OFFSETS = (-30, 0, 30)   # trim codes around the 3.2 GHz code of the chosen band
+STEP = 30                # codes between the first trim runs of a point
 NPAIR = 5                # the trim deck's measured pair: periods 5 and 6 (the bench: 9 and 10)
 
 
@@ -169,6 +171,34 @@ def trim_at(p, band, code):
     return figs
 
 
+def next_code(tried):
+    """The next trim code of a point: STEP codes from the first run towards the zero its P - F
+    points to (P - F rises with the code); then the secant's zero of the two if they bracket
+    one, else STEP codes further on (or, at the end of the range, STEP codes the other way)."""
+    def e(c):
+        return tried[c].get("trim_e_ps")
+    codes = list(tried)
+    c0 = codes[0]
+    if e(c0) is None:
+        return None
+    up = e(c0) < 0
+    if len(codes) == 1:
+        c1 = min(max(c0 + STEP if up else c0 - STEP, 0), 255)
+        if c1 == c0:
+            c1 = c0 - STEP if up else c0 + STEP
+        return c1
+    c1 = codes[1]
+    if e(c1) is not None and (e(c0) < 0) != (e(c1) < 0):
+        c = int(round(c1 - e(c1) * (c1 - c0) / (e(c1) - e(c0))))
+        if c in tried:
+            c = (c0 + c1) // 2
+        return None if c in tried else c
+    c2 = min(max(c1 + (c1 - c0), 0), 255)
+    if c2 == c1:
+        c2 = min(max(c0 - (c1 - c0), 0), 255)
+    return None if c2 in tried else c2
+
+
 def detector(codes, es, held):
     """Zero, slope and monotonicity of P - F over the held codes (sorted by code)."""
     if not (len(codes) == len(es) == len(held)) or list(codes) != sorted(set(codes)):
@@ -224,9 +254,14 @@ def point(p):
         res["fail"] = f"band choice failed: {e}"
         return res
     res.update(band=band, fband=fb, c0=c0)
-    codes = sorted({min(max(c0 + d, 0), 255) for d in OFFSETS})
-    with concurrent.futures.ThreadPoolExecutor(len(codes)) as pool:
-        trims = list(pool.map(lambda c: trim_at(p, band, c), codes))
+    tried = {c0: trim_at(p, band, c0)}
+    while len(tried) < 3:
+        c = next_code(tried)
+        if c is None:
+            break
+        tried[c] = trim_at(p, band, c)
+    codes = sorted(tried)
+    trims = [tried[c] for c in codes]
     res["codes"] = codes
     res["trims"] = trims
     es = [t.get("trim_e_ps") for t in trims]

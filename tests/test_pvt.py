@@ -82,3 +82,21 @@ def test_garbled_input_fails():
         pvt.detector([100, 120, 140], [-1.0, 1.0], [True] * 3)
     with pytest.raises(ValueError):
         pvt.detector([140, 120, 100], [-1.0, 0.0, 1.0], [True] * 3)
+
+
+def run(e):
+    return {"trim_e_ps": e}
+
+
+def test_next_code_steps_towards_the_zero_then_brackets_it():
+    assert pvt.next_code({150: run(-5.0)}) == 180
+    assert pvt.next_code({150: run(5.0)}) == 120
+    assert pvt.next_code({150: run(-5.0), 180: run(3.0)}) == 169      # secant: 168.75
+    assert pvt.next_code({150: run(-5.0), 180: run(-2.0)}) == 210     # same sign: further on
+
+
+def test_next_code_at_the_end_of_the_range():
+    assert pvt.next_code({240: run(-5.0)}) == 255
+    assert pvt.next_code({255: run(-5.0)}) == 225
+    assert pvt.next_code({240: run(-5.0), 255: run(-2.0)}) == 225
+    assert pvt.next_code({150: {"fail": "x"}}) is None
