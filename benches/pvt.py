@@ -79,31 +79,46 @@ class RunFailed(RuntimeError):
 
 
 SLOTS = threading.Semaphore(3)     # ngspice processes at once (--jobs)
+REUSE = False                      # --reuse: a run folder whose deck is this deck, and whose log is complete, is not run again
+RUNS = {"made": 0, "reused": 0}
 
 
 def run(deck_text, run_dir, p, deck_name):
     """ngrun.run's way (kit OSDI models, one thread, the project's cells), with this point's header."""
     run_dir = pathlib.Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "header.spice").write_text(header(p))
-    (run_dir / "cells.spice").write_text(
-        "".join(f.read_text() + "\n" for f in sorted((ROOT / "circuits").glob("*.spice"))))
-    (run_dir / ".spiceinit").write_text(
-        "".join(f"osdi '{ngrun.KIT}/libs.tech/ngspice/osdi/{f}'\n" for f in ngrun.OSDI)
-        + "set num_threads=1\n")
     title, _, body = ngrun.rooted(deck_text).partition("\n")
-    (run_dir / f"{deck_name}.sp").write_text(
-        f"{title}\n.include {run_dir / 'header.spice'}\n.include {run_dir / 'cells.spice'}\n{body}")
+    files = {
+        "header.spice": header(p),
+        "cells.spice": "".join(f.read_text() + "\n" for f in sorted((ROOT / "circuits").glob("*.spice"))),
+        ".spiceinit": "".join(f"osdi '{ngrun.KIT}/libs.tech/ngspice/osdi/{f}'\n" for f in ngrun.OSDI)
+                      + "set num_threads=1\n",
+        f"{deck_name}.sp": f"{title}\n.include {run_dir / 'header.spice'}\n"
+                           f".include {run_dir / 'cells.spice'}\n{body}"}
+    logf = run_dir / f"{deck_name}.log"
+    if REUSE and logf.exists() and all(
+            (run_dir / n).exists() and (run_dir / n).read_text() == t
+            and logf.stat().st_mtime >= (run_dir / n).stat().st_mtime for n, t in files.items()):
+        RUNS["reused"] += 1
+        return check(logf.read_text(), 0)
+    for n, t in files.items():
+        (run_dir / n).write_text(t)
     with SLOTS:
         proc = subprocess.run(["ngspice", "-b", f"{deck_name}.sp"], cwd=run_dir,
                               capture_output=True, text=True, timeout=3 * 3600)
     log = proc.stdout + proc.stderr
-    (run_dir / f"{deck_name}.log").write_text(log)
+    logf.write_text(log)
+    RUNS["made"] += 1
+    return check(log, proc.returncode)
+
+
+def check(log, returncode):
+    """The log, or RunFailed when ngspice failed or printed an error."""
     bad = [ln for ln in log.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln
            or "failed!" in ln or "timestep too small" in ln]
-    if proc.returncode != 0 or bad:
-        raise RunFailed("; ".join(bad[:3]) or f"ngspice exit {proc.returncode}")
+    if returncode != 0 or bad:
+        raise RunFailed("; ".join(bad[:3]) or f"ngspice exit {returncode}")
     return log
 
 
@@ -349,7 +364,10 @@ def write_doc(results, started):
                      f"{r['c0']} | {'; '.join(cells)} | {fmt(d['zero'], '{:.1f}')} | "
                      f"{fmt(d['slope'], '{:.3f}')} | {tft} | {r['start']} | {verdict(r)} |")
     n_bad = sum(1 for r in results if verdict(r) != "met")
-    lines += ["", f"{len(results) - n_bad} of {len(results)} points met; run folders under build/pvt/POINT/.", ""]
+    lines += ["", f"{len(results) - n_bad} of {len(results)} points met; run folders under "
+              f"build/pvt/POINT/. Simulations: {RUNS['made']} made by this invocation, "
+              f"{RUNS['reused']} taken from run folders whose deck, header and cells were the ones "
+              "this invocation would have written (`--reuse`).", ""]
     DOC.write_text("\n".join(lines))
 
 
@@ -357,7 +375,11 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("NEPILO_JOBS", "3")))
     ap.add_argument("--only", default="", help="comma-separated point names (default: all)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="take a run folder's log where its deck is the one this run would write")
     a = ap.parse_args()
+    global REUSE
+    REUSE = a.reuse
     pts = [p for p in POINTS if not a.only or name(p) in a.only.split(",")]
     if not pts:
         raise SystemExit("pvt: no point selected")

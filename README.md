@@ -104,16 +104,26 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 
       make test
 
-`make help` lists the other targets (blocks, detector, plots, results).
+`make help` lists the other targets (blocks, detector, pvt, plots, results).
 
 ## Open items outside the specification's rows
 - The loop bench takes about 30 minutes at one corner on one core, against an aim of 20
   (docs/failures/loop-runtime.md); signoff runs the three corners side by side, and the whole
   CI run took 33 minutes on 8 cores.
 - The transistor loop starts from preset codes trimmed to the loop's equilibrium
-  (benches/trim.sp): at its 5 kHz bandwidth the loop would need tens of microseconds to trim
-  itself, and the transistor run covers 320 ns. The trim is the bench's, not the logic's: a
-  band search and the sequencer are not built yet.
+  (benches/trim.sp: the loop's own circuit with its logic held at one code, measured after the
+  injection's coupling nodes have settled, the windows as the GRO sees them): at its 5 kHz
+  bandwidth the loop would need tens of microseconds to trim itself, and the transistor run
+  covers 320 ns. The trim is the bench's, not the logic's: a band search and the sequencer are
+  not built yet. Each trim run is 109 ns of the whole loop (4 to 8 minutes of one core), and a
+  trim takes up to six.
+- The detector's reading depends on the lock state that the tank and divider take (two lock
+  points of the injection, two states of the divider): at slow its slope against the DAC code
+  differs about sixfold between two of them, and in one the reference edge falls inside
+  edge_gen's synchroniser aperture (docs/failures/loop-detector-lock-state.md).
+- Over process, supply and temperature (`make pvt`, hours on three cores; results in
+  docs/pvt.md, generated): the detector's zero against the DAC code and the loop's start at
+  twelve points between and beyond the corners.
 - Design questions found while building the blocks are listed in the datasheet.
 
 ## Layout of the project
