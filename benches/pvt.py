@@ -171,19 +171,55 @@ def choose_band(p):
     return b, f[b], min(max(code, 0), 255)
 
 
+# operating-point hints for a start whose operating point failed: bias_beta's core and the
+# divider's CML stages near their values at tt, scaled with vdd (the detector deck's hints)
+OP_HINTS = """
+.nodeset v(xnep.xbias.nn)={0.43*vdd} v(xnep.xbias.pg)={0.523*vdd}
+.nodeset v(xnep.xdc.xc2c.g1)={0.514*vdd} v(xnep.xdc.xc2c.x)={0.514*vdd} v(xnep.xdc.xc2c.g2)={0.514*vdd}
+.nodeset v(xnep.xdc.xc2c.y)={0.514*vdd} v(xnep.xdc.xc2c.z)={0.506*vdd}
+.nodeset v(xnep.xdc.xdiv.mp)={vdd-0.45} v(xnep.xdc.xdiv.mn)={vdd-0.02} v(xnep.xdc.d16n)={vdd-0.22}
+.nodeset v(xnep.xdc.xdiv.tm)=0.3 v(xnep.xdc.xdiv.ts)=0.3
+"""
+
+
+def op_failed(err):
+    return "operating point" in err or "initial timepoint" in err
+
+
+def with_hints(deck):
+    """The deck with OP_HINTS before its .control block."""
+    i = deck.index(".control")
+    return deck[:i] + OP_HINTS.lstrip("\n") + deck[i:]
+
+
 def trim_at(p, band, code):
+    """The trim deck at one code; where its operating point fails, once more with OP_HINTS
+    (marked 'op_hints')."""
     vdd = p[1]
     base = (ROOT / "benches/trim.sp").read_text()
     deck = nb.set_params(base, band=band, code=code, vt=f"{code * vdd / 256:.6f}", npair=NPAIR)
+    hints = False
     try:
         log = run(deck, BUILD / name(p) / "trim" / f"c{code:03d}", p, "trim")
     except (RunFailed, subprocess.TimeoutExpired) as e:
-        return {"fail": str(e)}
+        if not op_failed(str(e)):
+            return {"fail": str(e)}
+        try:
+            log = run(with_hints(deck), BUILD / name(p) / "trim" / f"c{code:03d}_hints", p, "trim")
+            hints = True
+        except (RunFailed, subprocess.TimeoutExpired) as e2:
+            return {"fail": f"{e}; with the hints: {e2}"}
     figs = nb.figures(log, "trim_")
+    figs["op_hints"] = hints
     if "trim_e_ps" not in figs:
         return {"fail": "no P - F measured (a window or the pulse missing)"}
-    figs["held"] = abs(figs["trim_drift_ps"]) <= 0.02 * nb.measure.T0
+    figs["held"] = held(figs["trim_drift_ps"])
     return figs
+
+
+def held(drift_ps):
+    """The tank held its lock: its phase moved by at most 2 % of an output period in a period."""
+    return abs(drift_ps) <= 0.02 * nb.measure.T0 * 1e12
 
 
 def next_code(tried):
@@ -249,14 +285,25 @@ def loop_start(p, band, code):
         deck, n = re.subn(r"^tran 2p \S+ 0 (\S+)$", r"tran 2p 4n 0 \1", deck, flags=re.M)
         if n != 1:
             return "failed: the loop deck has no 'tran 2p TSTOP 0 TMAX' line to shorten"
-        run(deck, run_dir, p, "loop")
+        note = ""
+        try:
+            run(deck, run_dir, p, "loop")
+        except RunFailed as e:
+            if not op_failed(str(e)):
+                raise
+            hint_dir = run_dir.parent / "loopstart_hints"
+            hint_dir.mkdir(parents=True, exist_ok=True)
+            (hint_dir / vvp.name).write_bytes(vvp.read_bytes())
+            run(with_hints(deck), hint_dir, p, "loop")
+            run_dir = hint_dir
+            note = f"; its operating point failed ({str(e)[:80]}) and needed the hints"
         dat = nb.measure.read_wrdata(run_dir / "loop.dat")
         vd = dat["v(xnep.outp)"] - dat["v(xnep.outn)"]
         late = dat["time"] > 3e-9
         amp = 0.5 * np.ptp(vd[late])
         if amp < 0.3:
             return f"failed: tank amplitude {amp:.2f} V at 3 to 4 ns"
-        return f"ok (operating point; tank {amp:.2f} V peak at 3 to 4 ns)"
+        return f"ok (operating point; tank {amp:.2f} V peak at 3 to 4 ns{note})"
     except (RunFailed, RuntimeError, subprocess.TimeoutExpired, nb.measure.MeasureError) as e:
         return f"failed: {e}"
 
@@ -343,7 +390,9 @@ def write_doc(results, started):
         "injection acts alike on both half cycles, so the tank has two lock points half an output "
         "period apart, and the divider two states an output period apart; edge_gen captures the "
         "reference on the first falling clk1.6 edge at least its aperture (about 124 to 203 ps over "
-        "the three corners) after it.",
+        "the three corners) after it. '(op with hints)': the deck's operating point failed, and the "
+        "run was made again with .nodeset hints for bias_beta's core and the divider's CML stages "
+        "(benches/pvt.py, OP_HINTS); the first run's failure is kept in its folder.",
         "",
         "| point | band | band range (GHz) | 3.2 GHz code | P - F (ps) at code: held or slips | zero (code) | slope (ps/code) | tfree / tinj at the code nearest the zero (ps) | loop start | verdict |",
         "|---|---|---|---|---|---|---|---|---|---|"]
@@ -360,7 +409,8 @@ def write_doc(results, started):
             else:
                 ph = (f" [{t['trim_tank_ph_ps']:.0f}/{t['trim_clk_ph_ps']:.0f}]"
                       if "trim_tank_ph_ps" in t and "trim_clk_ph_ps" in t else "")
-                cells.append(f"{c}: {t['trim_e_ps']:+.2f}{ph}" + ("" if t["held"] else " slips"))
+                cells.append(f"{c}: {t['trim_e_ps']:+.2f}{ph}" + ("" if t["held"] else " slips")
+                             + (" (op with hints)" if t.get("op_hints") else ""))
         d = r["det"]
         near = min(range(len(r["codes"])), key=lambda k: abs(r["codes"][k] - r["c_start"]))
         tn = r["trims"][near]

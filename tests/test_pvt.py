@@ -100,3 +100,14 @@ def test_next_code_at_the_end_of_the_range():
     assert pvt.next_code({255: run(-5.0)}) == 225
     assert pvt.next_code({240: run(-5.0), 255: run(-2.0)}) == 225
     assert pvt.next_code({150: {"fail": "x"}}) is None
+
+
+def test_held_is_two_percent_of_an_output_period_in_ps():
+    assert pvt.held(1.0) and pvt.held(-6.0)
+    assert not pvt.held(7.0) and not pvt.held(-312.0)
+
+
+def test_hints_go_before_the_control_block():
+    deck = "title\nv1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n"
+    out = pvt.with_hints(deck)
+    assert out.index(".nodeset") < out.index(".control") and out.count(".control") == 1
