@@ -68,8 +68,32 @@ code and 8 codes above it, and fails when the deck's tank does not hold its lock
 code. Since the deck is the loop with its logic held, the loop started at that code starts in
 the same lock state and stays.
 
-Results: see "Where it stands".
-
 ## Where it stands
 
-(filled from the runs below)
+The loop bench at slow from the work tree (schematic; run folder build/run/loop2.slow, bench
+output build/run/loop2.slow.out; 2026-12-19): tuning sweep and refine as before (band 8, 3.2 GHz
+code 147), then the trim:
+
+| code | P - F (ps), periods 9, 10 | periods 7, 8 | tank phase (ps) | clk1.6 phase (ps) | drift (ps) |
+|---|---|---|---|---|---|
+| 147 | -1.84 | -1.58 | 148.5 | 352.8 | +1.00 |
+| 155 | -11.08 | -9.60 | 308.0 | 199.7 | -0.42 |
+| 163 | +1.46 | +1.45 | 301.8 | 193.6 | -0.39 |
+| 162 | +0.93 | +4.25 | 302.5 | 194.3 | -0.33 |
+| 160 | +6.62 | | 304.0 | 195.8 | -0.41 |
+| 159 | -84.29 | | 304.8 | 196.5 | -0.36 |
+
+trim_dac = 162 (P - F +0.93 ps; the tank between injections 312.488 ps, the injected cycle
+313.58 ps). From there the loop locked: locked = 1, 0.77 ps peak to peak at the reference edges
+over the last 20 periods, 32 cycles in every period, dj_pp_ps = 1.98 (deterministic jitter of
+a noiseless run, an estimate), spur_dbc = -51.6, power_mw = 10.7, settling 14.3 ns after the
+31.25 ps step, output shift 31.0 ps. In the loop the tank ran at 312.49 ps between pulses,
+vtune stayed at 0.7201 to 0.7203 V, and the windows at the GRO were 1926.6 to 1927.2 ps (P)
+and 1925.1 ps (F).
+
+The trim ended in the lock state in which the reference edge meets clk1.6's falling edge
+190 to 196 ps after it, inside edge_gen's synchroniser aperture at slow; there P - F is not
+monotonic in the code (the rows 159 to 163) and jumps by 85 ps at 159. The loop locked there
+because its code hardly moves in 320 ns and the tank needs almost no correction at that code;
+the detector's state dependence is open (loop-detector-lock-state.md). tt and fast were not
+rerun with this trim deck.
