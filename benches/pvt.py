@@ -75,7 +75,9 @@ def header(p):
 
 
 class RunFailed(RuntimeError):
-    pass
+    def __init__(self, msg, log=""):
+        super().__init__(msg)
+        self.log = log
 
 
 SLOTS = threading.Semaphore(3)     # ngspice processes at once (--jobs)
@@ -118,7 +120,8 @@ def check(log, returncode):
            if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln
            or "failed!" in ln or "timestep too small" in ln]
     if returncode != 0 or bad:
-        raise RunFailed("; ".join(bad[:3]) or f"ngspice exit {returncode}")
+        op = [ln for ln in bad if "operating point" in ln or "initial timepoint" in ln]
+        raise RunFailed("; ".join((op or bad)[:3]) or f"ngspice exit {returncode}", log)
     return log
 
 
@@ -183,7 +186,9 @@ OP_HINTS = """
 
 
 def op_failed(err):
-    return "operating point" in err or "initial timepoint" in err
+    """The run failed at its operating point (the transient's start)."""
+    text = getattr(err, "log", "") or str(err)
+    return "operating point could not" in text or "initial timepoint" in text
 
 
 def with_hints(deck):
@@ -202,7 +207,7 @@ def trim_at(p, band, code):
     try:
         log = run(deck, BUILD / name(p) / "trim" / f"c{code:03d}", p, "trim")
     except (RunFailed, subprocess.TimeoutExpired) as e:
-        if not op_failed(str(e)):
+        if not op_failed(e):
             return {"fail": str(e)}
         try:
             log = run(with_hints(deck), BUILD / name(p) / "trim" / f"c{code:03d}_hints", p, "trim")
@@ -289,7 +294,7 @@ def loop_start(p, band, code):
         try:
             run(deck, run_dir, p, "loop")
         except RunFailed as e:
-            if not op_failed(str(e)):
+            if not op_failed(e):
                 raise
             hint_dir = run_dir.parent / "loopstart_hints"
             hint_dir.mkdir(parents=True, exist_ok=True)

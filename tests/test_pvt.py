@@ -111,3 +111,15 @@ def test_hints_go_before_the_control_block():
     deck = "title\nv1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n"
     out = pvt.with_hints(deck)
     assert out.index(".nodeset") < out.index(".control") and out.count(".control") == 1
+
+
+def test_an_operating_point_failure_is_told_from_other_failures():
+    op_log = ("meas tran ta when vd=0 rise=1 td=5.6e-08 failed!\n"
+              "Error: The operating point could not be simulated successfully.\n")
+    with pytest.raises(pvt.RunFailed) as e:
+        pvt.check(op_log, 0)
+    assert pvt.op_failed(e.value) and "operating point" in str(e.value)
+    with pytest.raises(pvt.RunFailed) as e:
+        pvt.check("meas tran ta when vd=0 rise=1 td=5.6e-08 failed!\n", 0)
+    assert not pvt.op_failed(e.value)
+    assert pvt.check("all fine\n", 0) == "all fine\n"
