@@ -123,3 +123,12 @@ def test_an_operating_point_failure_is_told_from_other_failures():
         pvt.check("meas tran ta when vd=0 rise=1 td=5.6e-08 failed!\n", 0)
     assert not pvt.op_failed(e.value)
     assert pvt.check("all fine\n", 0) == "all fine\n"
+
+
+def test_extra_code_extrapolates_towards_the_zero_within_a_step():
+    tried = {123: run(-34.6), 153: run(-20.2), 183: run(-2.7)}
+    assert pvt.extra_code(tried) == 188                     # 183 + 2.7 / (17.5 / 30)
+    tried = {100: run(-40.0), 130: run(-39.0), 160: run(-38.0)}
+    assert pvt.extra_code(tried) == 190                     # flat: at most 30 codes on
+    assert pvt.extra_code({100: run(-1.0), 130: run(1.0), 160: run(3.0)}) is None   # bracketed
+    assert pvt.extra_code({200: run(-5.0), 230: run(-3.0), 255: run(-1.0)}) is None  # 255 tried
