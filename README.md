@@ -94,8 +94,9 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 `SIGNOFF OPEN` means every failure is on the pending list, signoff/pending.
 
 - The main job, the closed transistor loop at the typical corner (prints locked,
-  dj_pp_ps, spur_dbc and power_mw; about 30 minutes on one core: the DAC deck, the tuning sweep
-  of 32 bands, the trim runs, then 320 ns of the whole loop):
+  dj_pp_ps, spur_dbc and power_mw; 30 to 50 minutes on one core: the DAC deck, the tuning
+  sweep of 32 bands, two to six trim runs of about 5 minutes each, then 320 ns of the whole
+  loop; at slow, in a run from the work tree, 3 + 28 + 18 minutes):
 
       make loop
 
@@ -107,8 +108,8 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 `make help` lists the other targets (blocks, detector, pvt, plots, results).
 
 ## Open items outside the specification's rows
-- The loop bench takes about 30 minutes at one corner on one core, against an aim of 20
-  (docs/failures/loop-runtime.md); signoff runs the three corners side by side, and the whole
+- The loop bench takes 30 to 50 minutes at one corner on one core, against an aim of 20
+  (docs/failures/loop-runtime.md; the trim deck's runs are most of the increase); signoff runs the three corners side by side, and the whole
   CI run took 33 minutes on 8 cores.
 - The transistor loop starts from preset codes trimmed to the loop's equilibrium
   (benches/trim.sp: the loop's own circuit with its logic held at one code, measured after the
