@@ -257,10 +257,11 @@ def next_code(tried):
 
 
 def extra_code(tried):
-    """With no sign change of P - F among the runs: the zero of the line through the two runs
-    of least |P - F|, at most STEP codes beyond the nearer one, in 0..255; None if P - F
+    """With no sign change of P - F among the runs that held their lock: the zero of the line
+    through the two of them of least |P - F|, at most STEP codes beyond the nearer one, in 0..255; None if P - F
     changes sign already, the line is flat, or the code was tried."""
-    pts = sorted((c, t["trim_e_ps"]) for c, t in tried.items() if t.get("trim_e_ps") is not None)
+    pts = sorted((c, t["trim_e_ps"]) for c, t in tried.items()
+                 if t.get("trim_e_ps") is not None and t.get("held", True))
     if len(pts) < 2 or len({e < 0 for _, e in pts}) > 1:
         return None
     (c1, e1), (c2, e2) = sorted(pts, key=lambda q: abs(q[1]))[:2]

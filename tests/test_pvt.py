@@ -132,3 +132,11 @@ def test_extra_code_extrapolates_towards_the_zero_within_a_step():
     assert pvt.extra_code(tried) == 190                     # flat: at most 30 codes on
     assert pvt.extra_code({100: run(-1.0), 130: run(1.0), 160: run(3.0)}) is None   # bracketed
     assert pvt.extra_code({200: run(-5.0), 230: run(-3.0), 255: run(-1.0)}) is None  # 255 tried
+
+
+def test_extra_code_leaves_out_runs_that_slipped():
+    slipped = {"trim_e_ps": 10.0, "held": False}
+    tried = {144: {"trim_e_ps": 12.8, "held": True}, 174: {"trim_e_ps": 34.8, "held": True},
+             204: slipped}
+    assert pvt.extra_code(tried) == 127                     # 144 - 12.8 / (22 / 30)
+    assert pvt.extra_code({108: run(7.0), 138: dict(slipped), 168: dict(slipped)}) is None
