@@ -9,41 +9,50 @@ third, and the loop's operating point failing at a fourth. The sweep `make pvt`
 1.26 V, 105 C; passives with the process corner), three or four codes a point, and the whole
 loop deck's start.
 
-What it found (schematic, work tree, 2026-12-19; the figures are in docs/pvt.md):
+What it found (schematic, work tree, runs of 2026-12-19 12:47 to 13:55 UTC; the figures are in
+docs/pvt.md): 6 of 12 points met.
 
-1. Where the trim deck's tank holds its lock, P - F rises with the code, and at ss, sf and fs
-   (1.14 V, 105 C), ff and sf (1.26 V, -40 C) it has one zero inside the range, with slopes
-   from 0.43 to 1.1 ps a code. Lock states differ between codes of one point (the brackets in
-   the table); see loop-detector-lock-state.md.
+1. Met (one zero, monotonic over the codes that held their lock): ss, ff, sf and fs at 1.14 V,
+   105 C (zeros at codes 164, 188, 230, 169; slopes 1.1, 0.55, 0.43, 0.55 ps a code) and ff and
+   sf at 1.26 V, -40 C (150 and 82; 0.70 and 0.51 ps a code). The ss point is the slow corner's
+   P, V, T: its zero, 164 from periods 5 and 6, agrees with the loop bench's trim (162 from
+   periods 9 and 10). Lock states differ between codes of one point (the brackets in the
+   table); see loop-detector-lock-state.md.
 2. The zero can lie far from the tuning sweep's 3.2 GHz code, the trim's starting point: 38
-   codes below it at ff, 1.26 V, -40 C (zero 150, sweep 188); at or beyond code 255 at tt,
-   1.14 V and 1.26 V, 105 C (P - F -0.58 and -4.9 ps at 255). This is not the injection's
-   pull: at tt, 1.14 V, 105 C, code 205, the trim deck's circuit with injection disabled ran at
-   313.18 ps (3.1930 GHz), the same as between injections with it on (313.185 ps); the
-   oscillator deck, from which the sweep's code comes (a parabola through three points of the
-   band, the bias an ideal 100 uA, a 4 ns run from a kick), had 3.2 GHz there. So the tuning
-   sweep's frequency is 7 MHz off the loop's at that point; the band chosen from it leaves the
-   loop's zero at the end of the fine-tune range.
-3. At -40 C (tt at 1.14 V and 1.26 V) the tank does not hold its lock at the sweep's 3.2 GHz
-   code: it runs 17 to 20 MHz fast there (310.5 to 310.8 ps between injections) and slips.
-4. The operating point of the trim deck fails at four starts (ss, tt and fs at 1.26 V, -40 C;
-   tt at 1.26 V, 105 C, code 232): "timestep too small" at the transient's start, in bias_beta's
-   core or at the reference node. The loop deck's start failed at ss, 1.26 V, -40 C as well,
-   and at fs, 1.26 V, -40 C it needed .nodeset hints for bias_beta's core and the divider's CML
-   stages. The sweep makes such a run once more with those hints (benches/pvt.py, OP_HINTS) and
-   marks it.
+   codes below it at ff, 1.26 V, -40 C (zero 150, sweep 188), 56 codes above at sf, 1.14 V,
+   105 C, and at or beyond code 255 at tt, 1.14 V and 1.26 V, 105 C (P - F -0.58 and -4.9 ps
+   at 255: no zero in the band, a failure). At tt, 1.14 V, 105 C this is not the injection's
+   pull: at code 205 the trim deck's circuit with injection disabled (inj_en held low; run
+   build/exp/noinj_tt105) ran at 313.18 ps (3.1930 GHz), the same as between injections with
+   it on (313.185 ps), where the oscillator deck, from which the sweep's code comes (a parabola
+   through three points of the band, the bias an ideal 100 uA, a 4 ns run from a kick), had
+   3.2 GHz. So there the tuning sweep's frequency is 7 MHz off the loop's circuit, and the band
+   chosen from it leaves the loop's zero beyond the end of the fine-tune range.
+3. At -40 C with tt the tank does not hold its lock at the sweep's 3.2 GHz code: it runs 17 to
+   20 MHz fast there (310.5 to 310.8 ps between injections) and slips; at 1.14 V only code 108
+   held (P - F +7.3 ps), so the zero lies below it, outside the codes tried. At fs, 1.26 V,
+   -40 C P - F was +0.08 ps at 126, the lowest code tried, so the zero lies just below it.
+   Whether the injection pulls the tank at -40 C was not checked (the run with injection off
+   was made at 105 C only).
+4. The operating point fails at 1.26 V, -40 C (every trim start at fs, ss at code 110, tt at
+   141) and at tt, 1.26 V, 105 C, code 232: "timestep too small" at the transient's start, with
+   NaN node voltages from the first iteration (a singular matrix at a band-bank rhigh resistor
+   at ss). With .nodeset hints for bias_beta's core and the divider's CML stages
+   (benches/pvt.py, OP_HINTS) fs started; ss (trim and the whole loop deck) and tt still did not.
+   The whole loop deck's start failed at ss, 1.26 V, -40 C with and without the hints, and at
+   fs, 1.26 V, -40 C it needed them.
 
-Cause: (2) and (3) come from the preset path, not the detector: the tuning sweep's oscillator
-deck does not reproduce the loop's tank frequency at the temperature ends (7 MHz slow at 105 C
-at one point, 17 to 20 MHz fast at -40 C), which the trim's search from that code must cover
-in a few runs. (4) is ngspice's operating point under the start's .ic, which holds the tank and
-the injection nodes apart, with the beta multiplier's two operating states.
+Cause: (2) comes from the preset path, not the detector: the tuning sweep's oscillator deck
+does not reproduce the loop's tank frequency at 105 C (7 MHz at one point), and the band and
+the trim's first code come from it; (3) is the same or the injection at -40 C (not separated).
+(4) is ngspice's operating point under the start's .ic at 1.26 V, -40 C: not found.
 
 Fix: partly. The trim deck is the loop's own circuit, so the trim's zero is the loop's wherever
 its search reaches it. Open: the band choice and the start of the trim's search should come
 from the loop's circuit (the trim deck with injection off gives its free-running frequency)
 rather than the oscillator deck; the loop deck needs the operating-point hints the sweep uses
-(or a start-up that does not rest on them); the detector's lock-state dependence
-(loop-detector-lock-state.md). The injection circuit was not changed: the runs above do not
-show the injection pulling the tank's frequency at the point where the sweep's code was
-furthest off.
+(and more, at ss, 1.26 V, -40 C); the detector's lock-state dependence
+(loop-detector-lock-state.md); the sweep's search of three or four codes, which does not
+reach a zero 40 or more codes from its start. The injection circuit was not changed: at the
+point where the sweep's code was furthest off (tt, 1.14 V, 105 C) the injection did not pull
+the tank's frequency.
