@@ -11,6 +11,10 @@ code, and which one a run lands on depends on the code:
 | 144 | -2.5 | 9, 10 | 151 | 355 | A |
 | 147 | -1.8 | 9, 10 | 149 | 353 | A |
 | 155 | -11.1 | 9, 10 | 308 | 200 | B |
+| 159 | -84.3 | 9, 10 | 305 | 197 | B |
+| 160 | +6.6 | 9, 10 | 304 | 196 | B |
+| 162 | +0.9 | 9, 10 | 303 | 194 | B |
+| 163 | +1.5 | 9, 10 | 302 | 194 | B |
 | 168 | +4.6 | 7, 8 | 298 | 190 | B |
 
 (tank phase: the tank's first rising crossing after the reference edge; clk1.6 phase: the
@@ -35,9 +39,12 @@ it closes one clk1.6 cycle later and sees all of it. In state B at slow, besides
 clk1.6 edge comes 190 to 200 ps after the reference edge, inside edge_gen's synchroniser
 aperture at slow (184 to 203 ps, edge_gen's header), where the synchroniser resolves late.
 
-Consequences: the loop's equilibrium code at slow is about 158 in state A and about 164 in
-state B (from the rows above), the loop gain differs about sixfold between the states, and a
-loop that changes state (a slip, a disturbance) finds its code off by several codes.
+Consequences: the loop's equilibrium code at slow is about 155 in state A (extrapolated from
+144 and 147; a start at 155 already lands in state B) and 162 in state B (the loop bench's
+trim: +0.93 ps at 162, and the loop locked there), the loop gain differs about sixfold between
+the states, and a loop that changes state (a slip, a disturbance) finds its code off by several
+codes. In state B the trim deck's P - F is not even monotonic: -11.1, -84.3, +6.6, +0.9, +1.5 ps
+at codes 155, 159, 160, 162, 163 (the synchroniser's aperture).
 
 Fix: open. What would remove it: the post-injection window must close at least about 0.7 ns
 after the pulse (two clk1.6 edges) in every state, which at slow needs the pulse about 0.3 ns
