@@ -32,8 +32,9 @@ docs/pvt.md): 6 of 12 points met.
    20 MHz fast there (310.5 to 310.8 ps between injections) and slips; at 1.14 V only code 108
    held (P - F +7.3 ps), so the zero lies below it, outside the codes tried. At fs, 1.26 V,
    -40 C P - F was +0.08 ps at 126, the lowest code tried, so the zero lies just below it.
-   Whether the injection pulls the tank at -40 C was not checked (the run with injection off
-   was made at 105 C only).
+   Nor is this the injection's pull: at tt, 1.14 V, -40 C, code 168, the trim deck's circuit
+   with injection disabled (run build/exp/noinj_ttm40) ran at 310.57 ps (3.2199 GHz), as with it
+   on (310.54 ps).
 4. The operating point fails at 1.26 V, -40 C (every trim start at fs, ss at code 110, tt at
    141) and at tt, 1.26 V, 105 C, code 232: "timestep too small" at the transient's start, with
    NaN node voltages from the first iteration (a singular matrix at a band-bank rhigh resistor
@@ -42,9 +43,15 @@ docs/pvt.md): 6 of 12 points met.
    The whole loop deck's start failed at ss, 1.26 V, -40 C with and without the hints, and at
    fs, 1.26 V, -40 C it needed them.
 
-Cause: (2) comes from the preset path, not the detector: the tuning sweep's oscillator deck
-does not reproduce the loop's tank frequency at 105 C (7 MHz at one point), and the band and
-the trim's first code come from it; (3) is the same or the injection at -40 C (not separated).
+Cause: (2) and (3) come from the preset path, not the detector: the tuning sweep's oscillator
+deck does not reproduce the loop's tank frequency at the temperature ends (7 MHz slow at tt,
+1.14 V, 105 C; 20 MHz fast at tt, 1.14 V, -40 C), and the band and the trim's first code come
+from it. The tank's amplitude differs with it: in the loop's circuit without injection 1.18 V
+(105 C) and 0.82 V (-40 C) differential peak, in the oscillator deck at the same band and vtune
+1.00 and 1.06 V. The oscillator deck feeds the core an ideal 100 uA where the loop has
+bias_beta, whose current moves with temperature, and the tank's frequency moves with its
+amplitude (here about 27 MHz for 0.36 V): the candidate, not yet checked by a run of the
+oscillator deck with bias_beta.
 (4) is ngspice's operating point under the start's .ic at 1.26 V, -40 C: not found.
 
 Fix: partly. The trim deck is the loop's own circuit, so the trim's zero is the loop's wherever
