@@ -18,10 +18,13 @@ Nepilo trim: the closed loop's circuit with the logic held at one code, and the 
 * the same lock state as in the loop.
 * Why so long: each pulse leaves a charge on the injection's coupling capacitors (osc_core's
 * header, about 64 ns to forget), and the injected cycle, the lock point and with them P - F
-* settle over about six periods. The trim of the earlier deck (third period, windows framed
-* from rising clk16 crossings) read P - F = -0.2 ps at slow at a code where the settled loop
-* reads -30 ps (the failure note on the slow corner's slip).
-* Measures (win at half swing at the gro_tdc input; outp - outn crossings of the tank):
+* settle over about six periods (at slow, code 147: -1.58 ps in periods 7, 8 and -1.84 in 9, 10).
+* The trim of the earlier deck (third period, windows framed from rising clk1.6 crossings) read
+* P - F = -0.2 ps at slow at code 119, where the loop read -6.7 ps and this deck -6.2 ps (periods
+* 7, 8), the tank 0.73 ps a cycle slow (the failure note on the slow corner's slip).
+* Measured at slow (schematic, the loop bench's trim, 2026-12-19): see that note; the chosen
+* code 162 read +0.93 ps, the tank 312.488 ps between injections, and the loop locked there.
+* Measures (win at half swing at the gro_tdc input; outp - outn crossings of the tank).
 * The pair measured is n = npair (9 by default; odd): P in period n (sel = 1), F in period n + 1
 * (sel = 0), the run ending 7 ns after reference edge n + 1.
 *   trim_p_ps, trim_f_ps  window widths of that pair
