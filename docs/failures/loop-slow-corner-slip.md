@@ -95,5 +95,12 @@ The trim ended in the lock state in which the reference edge meets clk1.6's fall
 190 to 196 ps after it, inside edge_gen's synchroniser aperture at slow; there P - F is not
 monotonic in the code (the rows 159 to 163) and jumps by 85 ps at 159. The loop locked there
 because its code hardly moves in 320 ns and the tank needs almost no correction at that code;
-the detector's state dependence is open (loop-detector-lock-state.md). tt and fast were not
-rerun with this trim deck.
+the detector's state dependence is open (loop-detector-lock-state.md).
+
+tt with the same bench (build/run/loop3.tt): the trim went 168 (+7.36 ps), 160 (+0.79), 159
+(+0.045 ps; the tank 312.471 ps between injections, clk1.6 phase 198 ps, outside tt's aperture
+of 124 to 144 ps), against 156 from the earlier deck; the loop locked: 3.01 ps peak to peak
+over the last 20 periods, 32 cycles every period, dj_pp_ps 1.93, spur_dbc -47.6, power_mw 11.23,
+settling 71.4 ns, output shift 37.0 ps (the clean-clone CI run at 2513648: 3.11 ps, 1.99 ps,
+-47.2 dBc, 11.24 mW). fast was started with it (build/run/loop3.fast) and had not finished
+when this was written.
