@@ -102,5 +102,7 @@ tt with the same bench (build/run/loop3.tt): the trim went 168 (+7.36 ps), 160 (
 of 124 to 144 ps), against 156 from the earlier deck; the loop locked: 3.01 ps peak to peak
 over the last 20 periods, 32 cycles every period, dj_pp_ps 1.93, spur_dbc -47.6, power_mw 11.23,
 settling 71.4 ns, output shift 37.0 ps (the clean-clone CI run at 2513648: 3.11 ps, 1.99 ps,
--47.2 dBc, 11.24 mW). fast was started with it (build/run/loop3.fast) and had not finished
-when this was written.
+-47.2 dBc, 11.24 mW). fast with the same bench (build/run/loop3.fast): the trim went 173 (+14.48 ps), 165
+(+11.81, another lock state), 157 (+4.43), 152 (+0.68), 151 (-0.056 ps), 22 codes below the
+3.2 GHz code of the tuning sweep (the sweep over process, supply and temperature found the same
+at ff, 1.26 V, -40 C: zero at 150); its loop had not finished when this was written.
