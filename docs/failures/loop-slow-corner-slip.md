@@ -105,4 +105,6 @@ settling 71.4 ns, output shift 37.0 ps (the clean-clone CI run at 2513648: 3.11 
 -47.2 dBc, 11.24 mW). fast with the same bench (build/run/loop3.fast): the trim went 173 (+14.48 ps), 165
 (+11.81, another lock state), 157 (+4.43), 152 (+0.68), 151 (-0.056 ps), 22 codes below the
 3.2 GHz code of the tuning sweep (the sweep over process, supply and temperature found the same
-at ff, 1.26 V, -40 C: zero at 150); its loop had not finished when this was written.
+at ff, 1.26 V, -40 C: zero at 150); the loop locked: 3.40 ps peak to peak, 32 cycles every
+period, dj_pp_ps 0.52, spur_dbc -50.8, power_mw 12.08, settling 79.3 ns, output shift 41.9 ps
+(the clean-clone CI run at 2513648: 3.40 ps, 0.52 ps, -50.8 dBc).
