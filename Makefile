@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl model logic test pytest unit reset signoff blocks loop detector plots coldstart_plot results clean
+.PHONY: help build rtl model logic test pytest unit reset signoff blocks loop detector pvt plots coldstart_plot results clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
@@ -15,6 +15,7 @@ help:
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
 	@echo "make model     build the real-number model around the logic (Verilator, build/model/)"
 	@echo "make logic     the logic's self-checking bench: its cases run the model (tests/cases/model_tt.params)"
+	@echo "make pvt       the detector's zero and the loop's start over process, supply and temperature: docs/pvt.md (hours on 3 cores)"
 	@echo "make plots     the datasheet's plots (docs/*.png) from the last 'make loop' (or RUN=folder)"
 	@echo "make coldstart_plot  the model's cold start (docs/cold_start_tt.png) from the last 'make blocks' (or RUN=folder)"
 	@echo "make results   the README's table and the datasheet's figures from the last 'make signoff'"
@@ -61,6 +62,11 @@ loop:
 
 detector:
 	$(PYTHON) benches/ngrun.py benches/detector.sp --corner $(CORNER)
+
+# longer than CI allows: its result, docs/pvt.md, is committed
+JOBS ?= 3
+pvt:
+	$(PYTHON) benches/pvt.py --jobs $(JOBS)
 
 RUN ?= build/run/bench.tt
 plots:

@@ -95,8 +95,9 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 `SIGNOFF OPEN` means every failure is on the pending list, signoff/pending.
 
 - The main job, the closed transistor loop at the typical corner (prints locked,
-  dj_pp_ps, spur_dbc and power_mw; about 30 minutes on one core: the DAC deck, the tuning sweep
-  of 32 bands, the trim runs, then 320 ns of the whole loop):
+  dj_pp_ps, spur_dbc and power_mw; 30 to 50 minutes on one core: the DAC deck, the tuning
+  sweep of 32 bands, two to six trim runs of about 5 minutes each, then 320 ns of the whole
+  loop; at slow, in a run from the work tree, 3 + 28 + 18 minutes):
 
       make loop
 
@@ -113,20 +114,13 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 
       make logic
 
-`make help` lists the other targets (blocks, detector, model, plots, results).
+`make help` lists the other targets (blocks, detector, model, pvt, plots, results).
 
 ## Open items outside the specification's rows
-- The loop bench takes about 30 minutes at one corner on one core, against an aim of 20
-  (docs/failures/loop-runtime.md); signoff runs the three corners side by side, and the whole
+- The loop bench takes 30 to 50 minutes at one corner on one core, against an aim of 20
+  (docs/failures/loop-runtime.md; the trim deck's runs are most of the increase); signoff runs the three corners side by side, and the whole
   CI run took 33 minutes on 8 cores.
-- The transistor loop starts from the real-number model's settled band and DAC code at the
-  same corner (the model's parameters come from the same run's block decks,
-  benches/model_params.py): at its 5 kHz bandwidth the loop would need tens of microseconds to
-  settle by itself, and the transistor run covers 320 ns. The trim deck (benches/trim.sp, the
-  code where P - F = 0) stays as the check of the model's code: at tt the model settles
-  4 to 5 codes above it (docs/failures/model-settled-code.md). The co-simulated logic runs in
-  start mode (straight to tuning from the preset codes), and its band search and sequencer are
-  exercised by the logic's unit bench (RTL) and the logic bench (model).
+- (the open items are rewritten from the last whole run)
 - Design questions found while building the blocks are listed in the datasheet.
 
 ## Layout of the project
