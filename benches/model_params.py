@@ -329,6 +329,27 @@ def pull_slope(f1, pull1, f2, pull2):
     return (vals[3] - vals[1]) / (vals[2] - vals[0])
 
 
+def same_state(a, b, t16=2 * 312.5):
+    """Two trim runs in the same lock state: the first falling clk1.6 edges after the reference
+    edge (trim_clk_ph_ps) within an eighth of a clk1.6 period (t16, ps) of each other, modulo a
+    period. A run without that figure fails."""
+    if "trim_clk_ph_ps" not in a or "trim_clk_ph_ps" not in b:
+        raise measure.MeasureError("same_state: a trim run gave no clk1.6 phase")
+    d = (float(a["trim_clk_ph_ps"]) - float(b["trim_clk_ph_ps"])) % t16
+    return min(d, t16 - d) < t16 / 8
+
+
+def trim_points(extra, band):
+    """The trim deck's runs that the hand-over made at band ({code: figures}), for the trim's
+    search to use as its own."""
+    out = {}
+    for key in ("op", "op2"):
+        part = extra.get(key, {})
+        if part.get("trim") is not None and extra["op"].get("band") == band:
+            out[int(part["dac"])] = part["trim"]
+    return out
+
+
 def trim_point(bench, band, code, vt, tag):
     """The trim deck (injection on, the loop's circuit with the logic held) at one code."""
     base = (bench.ROOT / "benches/trim.sp").read_text()
@@ -474,7 +495,11 @@ def hand_over(bench, blk, f, vts, preset):
     tr2, f3_2 = bench.pool_map(lambda k: trim_point(bench, band, code2, vt2, "trim_pull") if k
                                else _freq(bench, "op2_3ps", band, vt2, "3ps"), [1, 0])
     pull2 = inj_pull_hz(tr2["trim_e_ps"] * 1e-12, f3_2)
-    slope_pull = pull_slope(f3_op, pull, f3_2, pull2)
+    # the line holds within one lock state of the tank and divider (their P - F curves differ,
+    # docs/failures/loop-detector-lock-state.md): two points in different states give no slope
+    same = same_state(tr, tr2)
+    bench.say("param_pull_same_state", int(same), "{:d}")
+    slope_pull = pull_slope(f3_op, pull, f3_2, pull2) if same else 0.0
     bench.say("param_op2_dac", code2, "{:d}")
     bench.say("param_op2_trim_e_ps", tr2["trim_e_ps"])
     bench.say("param_op2_f_3ps_ghz", f3_2 / 1e9, "{:.6f}")

@@ -30,7 +30,9 @@ ROOT = ngrun.ROOT
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 VDD = float(os.environ.get("SIGNOFF_VDD") or ngrun.corner(CORNER)["vdd"])
 RUN = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/run" / f"bench.{CORNER}")
-JOBS = int(os.environ.get("NEPILO_JOBS", "1"))   # one core a bench: signoff runs corners side by side
+# simulations at once: one core a bench by default (signoff runs the corners side by side);
+# NEPILO_JOBS or --jobs N sets it
+JOBS = int(os.environ.get("NEPILO_JOBS", "1"))
 F0 = 3.2e9
 N_BANDS = 32
 
@@ -163,6 +165,7 @@ def preset_codes(f, vt_lo, vt_hi, target=F0):
 
 TRIM_RUNS = 6        # trim deck runs at most
 TRIM_TOL_PS = 0.5    # |P - F| that ends the search
+TRIM_CHECK_RUNS = 2  # the loop bench's check of the model's code: runs of its own at most
 
 
 def same_lock_state(a, b):
@@ -190,17 +193,23 @@ def next_trim_code(runs, last):
     return int(np.clip(last + (8 if e_last < 0 else -8), 0, 255))
 
 
-def trim(preset, vt_lo, vt_hi):
+def trim(preset, vt_lo, vt_hi, known=None, new_runs=TRIM_RUNS):
     """The DAC code of the preset band where the windows' difference P - F is 0 (benches/trim.sp:
     the loop's own circuit with the logic held at one code and the loop's start, measured after
     the injection's coupling nodes have settled, the windows as the GRO sees them): the code at
     which the loop, started there, stays. Each run also gives the lock state that the start
     led to; the search steps within the state of its last run (next_trim_code), at most
     TRIM_RUNS runs, and takes the held run with the least |P - F|. The deck must hold its lock
-    at the chosen code."""
+    at the chosen code. known: runs of the same deck and band already made in this run ({code:
+    figures}, the model's two pull points), which the search uses as its own; new_runs: at most
+    that many runs of its own."""
     base = (ROOT / "benches/trim.sp").read_text()
     lsb = (vt_hi - vt_lo) / 255
     runs = {}
+    for c, figs in (known or {}).items():
+        if all(n in figs for n in ("trim_e_ps", "trim_drift_ps", "trim_clk_ph_ps")):
+            runs[int(c)] = dict(figs)
+    n_known = len(runs)
     need = ("trim_e_ps", "trim_e_prev_ps", "trim_tfree_ps", "trim_tinj_ps", "trim_drift_ps",
             "trim_tank_ph_ps", "trim_clk_ph_ps")
 
@@ -220,9 +229,11 @@ def trim(preset, vt_lo, vt_hi):
               f"drift {figs['trim_drift_ps']:+.2f} ps", flush=True)
 
     c0 = preset["dac"]
-    one(c0)
+    if c0 not in runs:
+        one(c0)
     last = c0
-    while len(runs) < TRIM_RUNS and not (held(last) and abs(runs[last]["trim_e_ps"]) <= TRIM_TOL_PS):
+    while (len(runs) - n_known < new_runs
+           and not (held(last) and abs(runs[last]["trim_e_ps"]) <= TRIM_TOL_PS)):
         code = next_trim_code(runs, last)
         if code in runs:
             code = int(np.clip(code + (1 if runs[last]["trim_e_ps"] < 0 else -1), 0, 255))
@@ -235,6 +246,7 @@ def trim(preset, vt_lo, vt_hi):
         raise SystemExit("nepilo_bench: the trim deck's tank held its lock at no code it tried")
     code = min(ok, key=lambda c: abs(runs[c]["trim_e_ps"]))
     figs = runs[code]
+    say("trim_runs", len(runs) - n_known, "{:d}")
     say("trim_dac", code, "{:d}")
     for name in need:
         say(name, figs[name])
@@ -268,7 +280,7 @@ def blocks(only=None):
     params, extra = model_params.hand_over(sys.modules[__name__], blk, f,
                                            [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi], preset)
     cold, binary = model_params.run_model(sys.modules[__name__], params, extra)
-    return blk, preset, {"params": params, "cold": cold, "binary": binary}
+    return blk, preset, {"params": params, "cold": cold, "binary": binary, "extra": extra}
 
 
 # ---- the closed loop ------------------------------------------------------------------
@@ -482,6 +494,10 @@ def model_against_loop(model, preset):
 
 
 def main(argv):
+    global JOBS
+    if len(argv) == 4 and argv[2] == "--jobs" and argv[3].isdigit() and int(argv[3]) >= 1:
+        JOBS = int(argv[3])
+        argv = argv[:2]
     if len(argv) != 2 or argv[1] not in ("blocks", "loop"):
         raise SystemExit(__doc__)
     RUN.mkdir(parents=True, exist_ok=True)
@@ -490,13 +506,26 @@ def main(argv):
     blk, _, model = blocks(None if argv[1] == "blocks" else MODEL_DECKS)
     if argv[1] == "loop":
         # the transistor loop starts from the model's settled codes; the trim deck checks them
+        # (the trim does not set the preset, so with two jobs it runs beside the loop); it
+        # starts from the model's two pull points, which are runs of the same deck and band
         dac = blk["dac_r2r8"]
         preset = model_params.model_preset(model["params"], model["cold"])
-        trimmed = trim(preset, dac["dac_r2r8_vmin_v"], dac["dac_r2r8_vmax_v"])
+        known = model_params.trim_points(model["extra"], preset["band"])
+        loop_preset = {k: preset[k] for k in ("band", "dac", "vtune")}
+
+        def check():
+            return trim(preset, dac["dac_r2r8_vmin_v"], dac["dac_r2r8_vmax_v"], known, TRIM_CHECK_RUNS)
+
+        if JOBS >= 2:
+            with concurrent.futures.ThreadPoolExecutor(1) as pool:
+                fut = pool.submit(check)
+                loop(blk, loop_preset)
+                trimmed = fut.result()
+        else:
+            trimmed = check()
+            loop(blk, loop_preset)
         say("preset_trim_diff_codes", preset["dac"] + preset["frac"] - trimmed["dac"])
-        preset = {k: preset[k] for k in ("band", "dac", "vtune")}
-        loop(blk, preset)
-        model_against_loop(model, preset)
+        model_against_loop(model, loop_preset)
 
 
 if __name__ == "__main__":

@@ -244,3 +244,22 @@ def test_pull_slope_bad_input_fails():
         mp.pull_slope(3.2e9, 1e6, 3.2e9, 2e6)
     with pytest.raises(mp.measure.MeasureError):
         mp.pull_slope(3.2e9, float("nan"), 3.201e9, 2e6)
+
+
+def test_same_state_by_clk_phase_both_orders():
+    a = {"trim_clk_ph_ps": 195.0}
+    assert mp.same_state(a, {"trim_clk_ph_ps": 190.0}) and mp.same_state({"trim_clk_ph_ps": 190.0}, a)
+    # 156 ps apart (the other lock point) is another state, either order
+    assert not mp.same_state(a, {"trim_clk_ph_ps": 39.0})
+    assert not mp.same_state({"trim_clk_ph_ps": 39.0}, a)
+    # modulo one clk1.6 period (625 ps)
+    assert mp.same_state({"trim_clk_ph_ps": 5.0}, {"trim_clk_ph_ps": 620.0})
+    with pytest.raises(mp.measure.MeasureError):
+        mp.same_state({}, a)
+
+
+def test_trim_points_only_of_the_band():
+    extra = {"op": {"band": 8, "dac": 147, "trim": {"trim_e_ps": -1.8}},
+             "op2": {"dac": 159, "trim": {"trim_e_ps": 2.0}}}
+    assert mp.trim_points(extra, 8) == {147: {"trim_e_ps": -1.8}, 159: {"trim_e_ps": 2.0}}
+    assert mp.trim_points(extra, 9) == {}
