@@ -85,7 +85,7 @@ module nepilo_ctrl #(
     parameter logic [7:0]  RST_LOCK_WIN    = 8'd2,
     parameter logic [15:0] RST_LOCK_CNT    = 16'd256,
     parameter logic [3:0]  RST_SEARCH_TOL  = 4'd2,
-    parameter logic [15:0] RST_LOCK_SUM    = 16'd8,
+    parameter logic [15:0] RST_LOCK_SUM    = 16'd64,
     parameter int          SEARCH_WIN      = 1024,
     parameter int          SEARCH_SETTLE   = 32,
     parameter int          SEARCH_DAC_WAIT = 512,

@@ -32,7 +32,7 @@
 //   12 SEARCH_TOL  rw  [3:0]   band search: counts by which the fastest band may be slow, or the
 //                              slowest fast, at mid code and still be taken (RST_SEARCH_TOL)
 //   13 LOCK_SUM    rw  [15:0]  |sum of e| over each block of LOCK_CNT in-window pairs within
-//                              which the loop counts as settled (RST_LOCK_SUM; lock_detect)
+//                              which the loop counts as settled (RST_LOCK_SUM, 64; lock_detect)
 //   14..15         unused, read 0
 //
 // Every register resets asynchronously to its parameter. The outputs are the constants while
@@ -51,7 +51,7 @@ module regs #(
     parameter logic [7:0]  RST_LOCK_WIN   = 8'd2,
     parameter logic [15:0] RST_LOCK_CNT   = 16'd256,
     parameter logic [3:0]  RST_SEARCH_TOL = 4'd2,
-    parameter logic [15:0] RST_LOCK_SUM   = 16'd8
+    parameter logic [15:0] RST_LOCK_SUM   = 16'd64
 ) (
     input  wire logic        clk,
     input  wire logic        rst_n,

@@ -107,8 +107,9 @@ and the `mode` port give its state. What each mode drives:
   its resolution and its failure rule.
 - Lock: the pairs are taken in blocks of LOCK_CNT pairs in a row with |e| <= LOCK_WIN (reset
   values 256 and 2 TDC counts); the flag rises at the end of a block whose sum of e is within
-  LOCK_SUM (reset value 8: the DAC code moved by at most half a code over the block, a mean
-  P - F within about 1.6 ps), falls at the end of a block whose sum is not, at the first pair
+  LOCK_SUM (reset value 64: the DAC code moved by at most 4 codes over the block, a mean P - F
+  within about 12.5 ps; 8 is too tight while the GRO's dead zone stands, see
+  docs/failures/model-tdc-deadzone.md), falls at the end of a block whose sum is not, at the first pair
   outside the window, or within 8 reference periods of
   the reference's last edge (the logic's unit bench, RTL with a behavioural div_clk at 92 to
   108 MHz, 13 stops, high and low, at several div_clk phases: at most 6.45 periods).

@@ -43,3 +43,15 @@ it first rose at 114.1 us while the loop sat at code 79.4 with e summing to zero
 124.3 us when the loop left the stall, and rose five times in all before it held for good at
 267.7 us (252.3 us from band 0). coldstart_us is taken at that last rise; coldstart_first_us
 and lock_rises are printed beside it. The stalls remain open with the dead zone itself.
+
+With the slow corner's parameters (model.params of a loop-bench run at slow from the work tree,
+2026-12-19) and LOCK_SUM 8 the flag rose 19 times in 600 us and never held for 300 us: the
+cold start printed nothing, and the loop bench could take no preset from the model. LOCK_SUM's
+reset value is 64 (the DAC code moved by at most 4 codes over a block of 256 pairs): with it the
+cold start held at once at all three corners' parameters (model, tests/cases/model_tt.params and
+the slow and fast runs' model.params: 88.5, 62.9 and 93.6 us to a flag that held, one rise each),
+and the flag no longer says that the loop has settled to within half a code: the settled code
+is taken 300 us after the flag. At slow the model then settled with P - F at -9.0 ps in time,
+the dead zone's bias. Open with the dead zone: a dither of the GRO's ring phase from pair to
+pair (for instance a small switched load on one ring node, changed between pairs by a
+pseudo-random bit of the logic) would spread the residues whatever the count's fraction.
