@@ -470,7 +470,10 @@ def hand_over(bench, blk, f, vts, preset):
                 raise measure.MeasureError(f"the {deck} deck gave no {n}: the model's parameters are incomplete")
     dac, tdc = blk["dac_r2r8"], blk["gro_tdc"]
     corr, fm = correction_runs(bench, f, vts, preset)
-    band = preset["band"]
+    # the band that the logic's own search takes (the model's band search: injection off, mid
+    # code, so only the band frequencies matter): the pull and the injection are measured there
+    band = search_band(bench, fm, dac, tdc, blk)
+    bench.say("param_search_band", band, "{:d}")
     code_op, vt_op, f3_op, f15_op, tr = operating_point_runs(bench, fm, vts, band)
     bench.say("param_op_band", band, "{:d}")
     bench.say("param_op_dac", code_op, "{:d}")
@@ -507,7 +510,7 @@ def hand_over(bench, blk, f, vts, preset):
     if "trim_tfree_ps" in tr:
         # the trim deck's own period between injections, as a check of the pull from P - F
         bench.say("param_op_pull_tfree_mhz", (1e12 / tr["trim_tfree_ps"] - f3_op) / 1e6)
-    slope, x0, period = injection_runs(bench, band, preset["vtune"])
+    slope, x0, period = injection_runs(bench, band, vt_op)
     bench.say("param_inj_lock_at_ps", x0 * 1e12)
     before = period / 2 - x0
     bench.say("param_inj_lock_before_zero_ps", before * 1e12)
@@ -544,6 +547,29 @@ def hand_over(bench, blk, f, vts, preset):
              "inj": {"slope": slope, "zero_at_s": x0, "period_s": period},
              "aperture": {"aperture_s": aperture, "retime_s": retime}}
     return params, extra
+
+
+def search_band(bench, fm, dac, tdc, blk):
+    """The band that the model's band search takes with these band frequencies: the model's
+    calfail case (band search with start mode off, then what follows) for 100 us, read at its
+    end. The keys that only matter with injection on are given neutral values (no injection in
+    the search). Fails when the search found no band."""
+    import model_run
+    probe = {f"f_{p}_hz.{k}": float(fm[k, j]) for k in range(N_BANDS)
+             for j, p in enumerate(("lo", "mid", "hi"))}
+    probe.update({"vtune_lo_v": dac["dac_r2r8_vmin_v"], "vtune_hi_v": dac["dac_r2r8_vmax_v"],
+                  "dac_tau_s": dac["dac_r2r8_tau_ns"] * 1e-9,
+                  "tdc_lsb_s": tdc["gro_tdc_fit_lsb_ps"] * 1e-12,
+                  "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
+                  "det_offset_s": 0.0, "win_extra_s": 0.0, "inj_strength": 0.9, "inj_pull_hz": 0.0,
+                  "inj_pull_f_hz": F0, "inj_pull_slope": 0.0,
+                  "t_inj_s": blk["inj_pulse"]["inj_pulse_delay_ns"] * 1e-9, "inj_lead_s": 0.0,
+                  "win_aperture_s": 130e-12})
+    figs = model_run.run(model_binary(bench), probe, "calfail", bench.RUN / "model" / "band_search",
+                         max_us=100)
+    if figs.get("cal_fail") != 0 or "final_band" not in figs:
+        raise measure.MeasureError("the model's band search found no band at this corner")
+    return int(figs["final_band"])
 
 
 def model_binary(bench):
