@@ -6,6 +6,9 @@
                                              parameters and the model as blocks does, then the whole
                                              transistor loop from the model's settled codes (the trim
                                              deck as their check) and the model against it
+    ... --jobs N                             N simulations at once (default 1, or NEPILO_JOBS);
+                                             with 2 or more the loop bench runs its trim check
+                                             beside the transistor loop
 
 Every figure printed ("name = number") comes from a simulation of this run at
 $SIGNOFF_CORNER (tt by hand); nothing is cached or shared between runs. A simulation that

@@ -303,8 +303,8 @@ def loop_start(p, band, code):
     run_dir.mkdir(parents=True, exist_ok=True)
     preset = {"band": band, "dac": code, "vtune": code * vdd / 256}
     try:
-        vvp = nb.compile_logic(run_dir, preset)
-        deck = nb.loop_deck(run_dir, vdd, preset, vvp)
+        vvp = nb.compile_logic(run_dir, preset)        # run_dir/ctrl.vvp, as benches/loop.sp names it
+        deck = nb.loop_deck(vdd, preset)
         deck, n = re.subn(r"^tran 2p \S+ 0 (\S+)$", r"tran 2p 4n 0 \1", deck, flags=re.M)
         if n != 1:
             return "failed: the loop deck has no 'tran 2p TSTOP 0 TMAX' line to shorten"
