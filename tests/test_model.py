@@ -191,3 +191,30 @@ def test_a_failed_assertion_fails_the_run(params, tmp_path):
         mr.MODEL_SOURCES = old
     with pytest.raises(mr.ModelError, match="assertion failed: mode BAND -> TUNE"):
         mr.run(binary, params, "coldstart", tmp_path / "run")
+
+
+def test_pull_line_moves_the_settled_code(binary, params, tmp_path):
+    """With injection on the model's tank runs at f + inj_pull_hz + inj_pull_slope (f -
+    inj_pull_f_hz) between pulses, and the loop settles where that is 3.2 GHz. A pull of
+    -1 MHz, and a slope of 0.25 about 3.205 GHz with no constant pull (1.25 f - 0.25 x 3.205 GHz
+    = 3.2 GHz), both need a free-running 3.201 GHz: the same settled code to within a code (the
+    GRO's carried quantisation leaves a fraction of a code either way; a slope of 0.5 would be
+    two codes off), 1 MHz / (Hz a code) above the code with no pull."""
+    def settled(**keys):
+        p = dict(params, **keys)
+        figs = mr.run(binary, p, "coldstart", tmp_path / "_".join(f"{k}{v}" for k, v in keys.items()),
+                      hold_us=300, avg_us=50)
+        return int(figs["model_band"]), figs["model_dac"] + figs["model_dac_frac"]
+    band, c0 = settled(inj_pull_hz=0.0, inj_pull_slope=0.0)
+    b1, c1 = settled(inj_pull_hz=-1e6, inj_pull_slope=0.0)
+    b2, c2 = settled(inj_pull_hz=0.0, inj_pull_slope=0.25, inj_pull_f_hz=3.205e9)
+    assert band == b1 == b2
+    lo, hi = params["vtune_lo_v"], params["vtune_hi_v"]
+    lsb = (hi - lo) / 255
+    h = (hi - lo) / 2
+    a, fl, fh = (params[f"f_{k}_hz.{band}"] for k in ("mid", "lo", "hi"))
+    b, c = (fh - fl) / (2 * h), (fh - 2 * a + fl) / (2 * h * h)
+    u = c0 * lsb - h
+    hz_per_code = (b + 2 * c * u) * lsb
+    assert c1 - c0 == pytest.approx(1e6 / hz_per_code, rel=0.25)
+    assert c2 == pytest.approx(c1, abs=1.0)
