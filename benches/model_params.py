@@ -33,8 +33,10 @@ Every key and where it comes from (this run, this corner):
   inj_pull_hz        from the trim deck's P - F at the free-running 3.2 GHz code: locked, the
                      32 periods between injections and the injection's step make 10 ns, and P
                      holds the step, so the period between injections is T0 - (P - F)/32; its
-                     frequency less that code's free-running one (oscillator deck, 3 ps)
-  inj_pull_f_hz      that code's free-running frequency (oscillator deck, 3 ps)
+                     frequency less the model's own free-running frequency at that code
+  inj_pull_f_hz      the model's own free-running frequency at that code (the corrected
+                     parabola); the pull is taken against it, so that the model's frequency
+                     between pulses is the trim deck's there whatever the parabola's error
   inj_pull_slope     the same at a second code, PULL_STEP codes towards the zero that P - F
                      points to: the pull's change per Hz of free-running frequency (the pull
                      is a line through the two points; it is not the same at every code)
@@ -485,7 +487,10 @@ def hand_over(bench, blk, f, vts, preset):
     # less the oscillator deck's at 3 ps: what the model's settled code inherits
     f_model = float(np.polyval(parabola(vts, fm[band]), vt_op))
     bench.say("param_op_model_ferr_mhz", (f_model - f3_op) / 1e6)
-    pull = inj_pull_hz(tr["trim_e_ps"] * 1e-12, f3_op)
+    # the pull is taken against the model's own curve at that code (not the oscillator deck's
+    # frequency there): the model then runs, between pulses, at the frequency that the trim deck
+    # (the loop's circuit) measured, whatever its parabola's error at the code
+    pull = inj_pull_hz(tr["trim_e_ps"] * 1e-12, f_model)
     bench.say("param_op_trim_e_ps", tr["trim_e_ps"])
     # the pull's slope: a second trim point PULL_STEP codes towards the zero that P - F points
     # to (P - F > 0: the tank runs fast between injections, so a lower code), with the
@@ -497,12 +502,13 @@ def hand_over(bench, blk, f, vts, preset):
     vt2 = vts[0] + code2 * lsb
     tr2, f3_2 = bench.pool_map(lambda k: trim_point(bench, band, code2, vt2, "trim_pull") if k
                                else _freq(bench, "op2_3ps", band, vt2, "3ps"), [1, 0])
-    pull2 = inj_pull_hz(tr2["trim_e_ps"] * 1e-12, f3_2)
+    f_model2 = float(np.polyval(parabola(vts, fm[band]), vt2))
+    pull2 = inj_pull_hz(tr2["trim_e_ps"] * 1e-12, f_model2)
     # the line holds within one lock state of the tank and divider (their P - F curves differ,
     # docs/failures/loop-detector-lock-state.md): two points in different states give no slope
     same = same_state(tr, tr2)
     bench.say("param_pull_same_state", int(same), "{:d}")
-    slope_pull = pull_slope(f3_op, pull, f3_2, pull2) if same else 0.0
+    slope_pull = pull_slope(f_model, pull, f_model2, pull2) if same else 0.0
     bench.say("param_op2_dac", code2, "{:d}")
     bench.say("param_op2_trim_e_ps", tr2["trim_e_ps"])
     bench.say("param_op2_f_3ps_ghz", f3_2 / 1e9, "{:.6f}")
@@ -527,7 +533,7 @@ def hand_over(bench, blk, f, vts, preset):
         "det_offset_s": blk["edge_gen"]["edge_gen_diff_ps"] * 1e-12,
         # what edge_gen adds to both windows beyond three cycles of its deck's ideal 1.6 GHz clock
         "win_extra_s": blk["edge_gen"]["edge_gen_win0_ps"] * 1e-12 - 3 * T_CLK16,
-        "inj_strength": slope, "inj_pull_hz": pull, "inj_pull_f_hz": f3_op,
+        "inj_strength": slope, "inj_pull_hz": pull, "inj_pull_f_hz": f_model,
         "inj_pull_slope": slope_pull,
         "t_inj_s": blk["inj_pulse"]["inj_pulse_delay_ns"] * 1e-9,
         # t_inj_s is the pulse's 50 % rise; the lock point's zero crossing comes half the
