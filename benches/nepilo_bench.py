@@ -331,12 +331,41 @@ def ngrun_ic(vdd, preset, start=None):
             "rc0": f"{start.get('rc0', 0.0):.5f}"}
 
 
+# Starting guesses for the loop deck's operating point (bias_beta's core, cml2cmos's stages, the
+# CML divider), used only when the operating point fails without them: at fast, band 20, code 78
+# it did (a clean-clone CI run, 2026-12-19). A .nodeset is a guess for the Newton iteration, not a
+# condition: where the operating point converges, it is the circuit's own. benches/pvt.py uses
+# the same guesses.
+OP_HINTS = """
+.nodeset v(xnep.xbias.nn)={0.43*vdd} v(xnep.xbias.pg)={0.523*vdd}
+.nodeset v(xnep.xdc.xc2c.g1)={0.514*vdd} v(xnep.xdc.xc2c.x)={0.514*vdd} v(xnep.xdc.xc2c.g2)={0.514*vdd}
+.nodeset v(xnep.xdc.xc2c.y)={0.514*vdd} v(xnep.xdc.xc2c.z)={0.506*vdd}
+.nodeset v(xnep.xdc.xdiv.mp)={vdd-0.45} v(xnep.xdc.xdiv.mn)={vdd-0.02} v(xnep.xdc.d16n)={vdd-0.22}
+.nodeset v(xnep.xdc.xdiv.tm)=0.3 v(xnep.xdc.xdiv.ts)=0.3
+"""
+
+
+def with_hints(deck):
+    """The deck with OP_HINTS before its .control block."""
+    i = deck.index(".control")
+    return deck[:i] + OP_HINTS.lstrip("\n") + deck[i:]
+
+
 def run_loop(run_dir, preset, **deck):
     """Compile the logic, run the loop deck in run_dir, check that the logic ran, and return
-    the waveform."""
+    the waveform. Where the deck's operating point fails, it runs once more with OP_HINTS (the
+    first run's log kept as loop_op_failed.log, and the bench says so)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     compile_logic(run_dir, preset)
-    ngrun.run(loop_deck(VDD, preset, **deck), run_dir, CORNER, "loop", timeout=3 * 3600)
+    text = loop_deck(VDD, preset, **deck)
+    try:
+        ngrun.run(text, run_dir, CORNER, "loop", timeout=3 * 3600)
+    except RuntimeError as e:
+        if "operating point could not" not in str(e):
+            raise
+        (run_dir / "loop.log").rename(run_dir / "loop_op_failed.log")
+        print(f"# {run_dir.name}: the operating point failed; run again with .nodeset guesses", flush=True)
+        ngrun.run(with_hints(text), run_dir, CORNER, "loop", timeout=3 * 3600)
     log = (run_dir / "loop.log").read_text()
     bad = [ln for ln in log.splitlines() if "Unable to open" in ln or "mismatched XSPICE" in ln]
     if bad:

@@ -177,13 +177,7 @@ def choose_band(p):
 
 # operating-point hints for a start whose operating point failed: bias_beta's core and the
 # divider's CML stages near their values at tt, scaled with vdd (the detector deck's hints)
-OP_HINTS = """
-.nodeset v(xnep.xbias.nn)={0.43*vdd} v(xnep.xbias.pg)={0.523*vdd}
-.nodeset v(xnep.xdc.xc2c.g1)={0.514*vdd} v(xnep.xdc.xc2c.x)={0.514*vdd} v(xnep.xdc.xc2c.g2)={0.514*vdd}
-.nodeset v(xnep.xdc.xc2c.y)={0.514*vdd} v(xnep.xdc.xc2c.z)={0.506*vdd}
-.nodeset v(xnep.xdc.xdiv.mp)={vdd-0.45} v(xnep.xdc.xdiv.mn)={vdd-0.02} v(xnep.xdc.d16n)={vdd-0.22}
-.nodeset v(xnep.xdc.xdiv.tm)=0.3 v(xnep.xdc.xdiv.ts)=0.3
-"""
+OP_HINTS = nb.OP_HINTS   # the loop bench's operating-point guesses
 
 
 def op_failed(err):
@@ -192,10 +186,7 @@ def op_failed(err):
     return "operating point could not" in text or "initial timepoint" in text
 
 
-def with_hints(deck):
-    """The deck with OP_HINTS before its .control block."""
-    i = deck.index(".control")
-    return deck[:i] + OP_HINTS.lstrip("\n") + deck[i:]
+with_hints = nb.with_hints
 
 
 def trim_at(p, band, code):

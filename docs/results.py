@@ -114,7 +114,9 @@ def table(spec_dir, run_name):
             else:
                 cells.append("not measured")
         bench = r["figure"].split(".")[0]
-        if bench in ("logic", "reset"):
+        if bench == "logic":
+            src = ["RTL around the model"]
+        elif bench == "reset":
             src = ["RTL"]
         elif bench == "flow":
             src = ["routed logic"]

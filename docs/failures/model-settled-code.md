@@ -22,7 +22,20 @@ Cause: two errors of the model's oscillator near the operating point, of opposit
    160 to 210 kHz a code, so the pull is smaller at the equilibrium than at 171.
 The first moves the model's code up by about 15, the second down by about 11.
 
-Fix: open. Either the model's curve holds more points a band (the varactor's curve is not a
-parabola over the whole range), or the band's frequency and the pull are handed over at the
-code where the loop settles (one more trim and oscillator run at the model's code, then the
-model again). The trim deck stays as the check of the model's code in the loop bench.
+Fix (two attempts, both 2026-12-19, schematic figures of loop-bench runs at tt):
+1. The pull as a line, from the trim deck at two codes of the band that the model's own band
+   search takes (the deck is now the loop's circuit, benches/trim.sp): at the free-running
+   3.2 GHz code of the corrected curve and 12 codes towards the zero that its P - F points to,
+   each against the oscillator deck's frequency at 3 ps there. In a clean-clone CI run (commit
+   83a7404, stopped before its loops ran) the points at tt were code 171 (P - F +10.35 ps) and
+   159 (+0.05 ps), and the model still settled at 169.5: the pull was taken against the
+   oscillator deck's frequency while the model adds it to its own parabola, which is about
+   2.3 MHz low there, so the parabola's error stayed in.
+2. The pull taken against the model's own curve at each of the two codes (inj_pull_f_hz is the
+   model's frequency there): the model then runs between pulses at the frequency that the trim
+   deck measured at both codes, whatever its parabola's error. With the same run's parameters
+   the model settles at 158.46 (its P - F -0.34 ps in time), against the trim's zero at about
+   159 (build/probe_tt, a hand run of the model on that run's model.params).
+Open: where the two trim points fall in different lock states of the tank and divider
+(docs/failures/loop-detector-lock-state.md), as at slow in that run (codes 142 and 154), the
+line has no slope and the pull is the first point's alone (param_pull_same_state = 0).
