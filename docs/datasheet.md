@@ -1,15 +1,17 @@
-# Nepilo datasheet (first landing: schematic)
+# Nepilo datasheet (schematic and model)
 
 3.2 GHz pulse injection-locked LC clock multiplier, 100 MHz reference x 32, IHP SG13G2 1.2 V
-CMOS (sg13_lv devices), the sampling clock of a receiver's ADC. Everything here is from
-transistor netlists (schematic) in ngspice; nothing is drawn or extracted yet. The tables below
-are the clean-clone CI run of 2026-12-19 at commit 2513648. In the text, the loop's figures come
-from that run (its tables and its phase record) or from the notes they name (each note names its runs); a few block figures
-(swings, node voltages) were read off the block decks' waveforms while the blocks were built
-and are not in the tables; the trapezoidal rule's frequency offsets are worked out from its
-formula, not simulated. Jitter is deterministic jitter of noiseless runs, an estimate. The rows
-of the specification, with their status at every corner, are in the README's table of results;
-the open ones are on signoff/pending.
+CMOS (sg13_lv devices), the sampling clock of a receiver's ADC. The circuits' figures are from
+transistor netlists (schematic) in ngspice; nothing is drawn or extracted yet. The logic's
+figures are from its RTL (Icarus, Verilator); the model's from the real-number model (model/)
+run with the parameters that the same run measured on the schematic at the same corner. The
+tables below are the clean-clone CI run of 2026-12-19 at commit 1e330a9. In the text, the
+figures come from that run or from the notes they name (each note names its runs); a few block
+figures (swings, node voltages) were read off the block decks' waveforms while the blocks were
+built and are not in the tables; the trapezoidal rule's frequency offsets are worked out from
+its formula, not simulated. Jitter is deterministic jitter of noiseless runs, an estimate. The
+rows of the specification, with their status at every corner, are in the README's table of
+results; the open ones are on signoff/pending.
 
 ## Top level
 `circuits/top/nepilo.spice`, subcircuit `nepilo`:
@@ -18,12 +20,44 @@ the open ones are on signoff/pending.
 |---|---|---|
 | ref | in | 100 MHz reference, rail to rail |
 | outbp, outbn | out | 3.2 GHz differential CML clock into the ADC's 100 fF |
-| div | out | 100 MHz from the divider chain |
+| div | out | 100 MHz from the divider chain (the logic's band search and lock detector) |
 | inj_en, sel | in | from the logic: injection enable, window select |
 | b0..b4 | in | band code (b4 the MSB, 1 = capacitor in, code 0 the highest band) |
 | d0..d7 | in | DAC code (d7 the MSB) |
 | q0..q3, p0..p4 | out | GRO TDC: 4-bit count, held ring nodes |
 | vdd, vss | | 1.2 V supply |
+
+The logic, `nepilo_ctrl` (rtl/, 100 MHz on the reference, the lock detector's reference watch on
+div): ports clk, rst_n, div_clk, tdc_q, tdc_p, the register port (reg_en, reg_we, reg_addr[3:0],
+reg_wdata[15:0], reg_rdata[15:0]), band, dac, sel, inj_en, locked, cal_fail, mode[2:0].
+
+### Modes
+RESET, BAND (band search: injection off, DAC at mid code, successive approximation over the
+five band bits, 1024 reference periods a probe, 57.6 us), TUNE (injection on, the correlated
+double-sampling loop runs), LOCKED (as TUNE, lock flag high), HOLD (the loop frozen while the
+reference was lost, or by CTRL.hold; back to TUNE after 64 steady periods). Start mode
+(CTRL.start) goes from RESET straight to TUNE with the preset codes: the transistor loop starts
+that way. No band bracketing 3.2 GHz: cal_fail, and the sequencer stays in BAND. The state
+diagram and every transition are on the architecture page; the clock domains and their
+crossings too.
+
+### Registers (16 bits, 4-bit address, one synchronous port)
+| addr | name | access | fields |
+|---|---|---|---|
+| 0 | CTRL | rw | [0] start mode, [1] injection off, [2] hold, [3] restart (reads 0) |
+| 1 | PRESET_BAND | rw | [4:0] |
+| 2 | PRESET_DAC | rw | [7:0] accumulator's integer part |
+| 3 | PRESET_FRAC | rw | [11:0] accumulator's fraction |
+| 4 | PRESET_FINE | rw | [7:0] TDC fine count at start |
+| 5 | GAIN | rw | [3:0] loop-gain shift (8: about 5 kHz) |
+| 6 | LOCK_WIN | rw | [7:0] per-pair window, TDC counts (2) |
+| 7 | LOCK_CNT | rw | [15:0] pairs a block (256) |
+| 8 | STATUS | ro | [2:0] mode, [3] lock flag, [4] cal_fail |
+| 9 | BAND | ro | [4:0] band in use |
+| 10 | DAC | ro | [7:0] DAC code in use |
+| 11 | SEARCH_CNT | ro | [12:0] div edges over the search window at the band taken |
+| 12 | SEARCH_TOL | rw | [3:0] band search tolerance, counts (2) |
+| 13 | LOCK_SUM | rw | [15:0] sum of e over a block within which the flag rises (64) |
 
 Operating corners (the specification's): tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, R and C
 worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
@@ -38,10 +72,14 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
   (about 50 ps a step at tt) measures both; the logic correlates P - F, integrates it and drives
   the DAC through a MASH 1-1 modulator and an RC filter (194 kHz), so that the injected cycle
   is as long as a free one: the tank is centred on 32 x fref.
-- The loop's bandwidth is about 5 kHz (gain shift 8). A transistor run covers 32 reference
-  periods, far too short for the loop to trim itself, so the loop bench starts it from preset
-  codes: the band and code for 3.2 GHz from the tuning sweep, then the code where P - F = 0
-  with injection on (benches/trim.sp), which is the loop's own equilibrium.
+- The loop's bandwidth is about 5 kHz (gain shift 8). A transistor run covers 28 reference
+  periods, far too short for the loop to settle by itself, so the loop bench starts it from
+  the codes that the real-number model settles on at the same corner, with its parameters from
+  the same run's block decks (benches/model_params.py): band frequencies, oscillator gain, TDC
+  step and offset, the detector's windows, injection strength, the DAC's range and filter, and
+  the injection's pull, from the trim deck (benches/trim.sp: the loop's own circuit with the
+  logic held at one code) at two codes. The trim deck's zero stays as the check of the model's
+  code.
 
 ## Open design questions found while building the blocks
 - Gate stress: the tank swings to about vdd + 0.65 V, so the cross-coupled pair, cml_buf's
@@ -52,32 +90,37 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
 - osc_core's bias diode sits at 0.6 to 0.77 V over corners at 100 uA: little headroom for
   bias_beta's PMOS outputs at slow.
 - inj_pulse's margins are a few percent at the slow corner (delay, width, peak).
-- After a large phase error the output's phase keeps drifting by a few ps, decaying over many
-  periods (docs/failures/loop-slow-drift.md); the node behind it is not found yet. At tt the
-  phase at the reference edges moved 6.3 ps from the first edge after the step to the last
-  (3.1 ps over the last 20 periods, within the lock criterion), and the output's shift for the
-  31.25 ps step reads 36.9 ps.
+- After a reference step the coupling capacitors of the injection switch take the step's
+  charge and give it back with a time constant of 66 to 76 ns: a slow tail of about -1.5 to
+  -2.8 ps in the output's phase (the loop bench fits and prints it: loop_tail_ps, loop_tail_ns;
+  docs/failures/loop-slow-drift.md). The start no longer carries such a drift: the first pulse
+  is placed at the lock point by a short start run.
+- The GRO TDC's dead zone, the detector's dependence on the lock state, and the points of the
+  sweep over process, supply and temperature where the detector has no zero in range: the
+  README's open items, and docs/failures/model-tdc-deadzone.md, loop-detector-lock-state.md,
+  loop-pvt-detector-zero.md.
 - The trapezoidal rule runs the simulated tank slow by (w h)^2 / 12: 0.97 MHz at the 3 ps steps
   of the trim deck and the loop, about 7 DAC codes at tt (0.14 MHz a code), and 2.7 MHz at the
-  oscillator deck's 5 ps. The trim and the loop take the same steps, so the loop starts at its
-  own equilibrium, but every DAC code in these tables carries this offset. At 3 ps steps the
-  loop's spur and jitter are within about 1.5 dB and 0.1 ps of runs at 1.5 ps
+  oscillator deck's 5 ps. The model's band frequencies are corrected to the loop's 3 ps steps
+  (the blocks bench's correction rule); the converged figure at 1.5 ps is printed beside it
+  (param_op_f_1p5ps_ghz against param_op_f_3ps_ghz: 3.20305 against 3.20232 GHz at band 14,
+  code 171, tt, in an earlier run of the blocks bench). At 3 ps steps the loop's spur and
+  jitter are within about 1.5 dB and 0.1 ps of runs at 1.5 ps
   (docs/failures/loop-step-convergence.md).
-- The slow corner does not lock: its phase walks a few ps a period and slips a cycle
-  (docs/failures/loop-slow-corner-slip.md).
-- The loop bench takes about 30 minutes at tt on one core, the transistor run about 23 of them
-  (about 380 MOSFETs and the kit's resistor models, 3 ps steps): docs/failures/loop-runtime.md.
+- The loop bench's time: about 37 minutes of wall time at tt in the clean-clone CI run with two simulations at once; the aim of 25 minutes on one core is not met, the trim deck's runs of the loop's circuit being most of the increase (docs/failures/loop-runtime.md).
 
 ## Figures by block and corner
-The tables below are from the clean-clone CI run of 2026-12-19 at commit 2513648. At slow the
-loop did not lock, so it printed no jitter, spur, power or settling there. The loop's jitter
-is deterministic jitter of a noiseless run, an estimate; loop_settle_ns and
-loop_out_shift_ps are the response to the 31.25 ps reference step.
+The tables below are from the clean-clone CI run of 2026-12-19 at commit 1e330a9. At slow the
+loop did not lock (its phase moved 7.26 ps peak to peak over the last 20 periods), so it
+printed no jitter, spur, power or settling there; at fast the loop deck's operating point
+failed, so the loop printed nothing there. The loop's jitter is deterministic jitter of a
+noiseless run, an estimate; loop_settle_ns and loop_out_shift_ps are the response to the
+31.25 ps reference step, model_* the model's to the same step from the same codes.
 
 <!-- figures: begin -->
-Generated by docs/datasheet.py from the command logs of `signoff run signoff/nepilo.toml` (2026-12-19); schematic figures (transistor netlists), every one from that run's simulation at its corner.
+Generated by docs/datasheet.py from the command logs of `signoff run signoff/nepilo.toml` (2026-12-19), every figure from that run's simulation at its corner: the block decks, the tuning sweep and the loop are schematic (transistor netlists); the model's figures come from the real-number model (model/) run with the parameters that the same run measured on the schematic at that corner (param_*).
 
-### osc_core (its deck, benches/blocks/osc_core.sp)
+### osc_core (schematic; its deck, benches/blocks/osc_core.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -89,7 +132,7 @@ Generated by docs/datasheet.py from the command logs of `signoff run signoff/nep
 | osc_core_inj_resid_pct | 13.92 | 17.66 | 10.17 |
 | osc_core_inj_shift_ps | 45.04 | 64.22 | 30.44 |
 
-### inj_pulse (its deck, benches/blocks/inj_pulse.sp)
+### inj_pulse (schematic; its deck, benches/blocks/inj_pulse.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -101,7 +144,7 @@ Generated by docs/datasheet.py from the command logs of `signoff run signoff/nep
 | inj_pulse_resid_pct | 16.2 | 31.78 | 17.54 |
 | inj_pulse_width_ps | 43.99 | 56.18 | 35.6 |
 
-### div_cml2 (its deck, benches/blocks/div_cml2.sp)
+### div_cml2 (schematic; its deck, benches/blocks/div_cml2.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -111,7 +154,7 @@ Generated by docs/datasheet.py from the command logs of `signoff run signoff/nep
 | div_cml2_swing_mv | 389.6 | 385.6 | 379.4 |
 | div_cml2_vcm_mv | 962.8 | 898.4 | 1032 |
 
-### cml2cmos (its deck, benches/blocks/cml2cmos.sp)
+### cml2cmos (schematic; its deck, benches/blocks/cml2cmos.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -132,7 +175,7 @@ Generated by docs/datasheet.py from the command logs of `signoff run signoff/nep
 | cml2cmos_trise_ps | 31.51 | 48.35 | 22.51 |
 | cml2cmos_vin_mv | 390.3 | 387.8 | 378 |
 
-### div_tspc2 (its deck, benches/blocks/div_tspc2.sp)
+### div_tspc2 (schematic; its deck, benches/blocks/div_tspc2.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -161,7 +204,7 @@ Generated by docs/datasheet.py from the command logs of `signoff run signoff/nep
 | div_tspc2_tcq_ps | 136.1 | 190.4 | 100.5 |
 | div_tspc2_tcq_rise_ps | 113.5 | 157.7 | 85.27 |
 
-### edge_gen (its deck, benches/blocks/edge_gen.sp)
+### edge_gen (schematic; its deck, benches/blocks/edge_gen.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -175,7 +218,7 @@ Generated by docs/datasheet.py from the command logs of `signoff run signoff/nep
 | edge_gen_win0_ps | 1912 | 1928 | 1903 |
 | edge_gen_win1_ps | 1912 | 1928 | 1903 |
 
-### gro_tdc (its deck, benches/blocks/gro_tdc.sp)
+### gro_tdc (schematic; its deck, benches/blocks/gro_tdc.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -186,7 +229,7 @@ Generated by docs/datasheet.py from the command logs of `signoff run signoff/nep
 | gro_tdc_lsb_ps | 52.17 | 73.46 | 37.37 |
 | gro_tdc_margin_mv | 600 | 570 | 630 |
 
-### dac_r2r8 (its deck, benches/blocks/dac_r2r8.sp)
+### dac_r2r8 (schematic; its deck, benches/blocks/dac_r2r8.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -200,11 +243,13 @@ Generated by docs/datasheet.py from the command logs of `signoff run signoff/nep
 | dac_r2r8_noise_nv | 25.74 | 30.51 | 21.43 |
 | dac_r2r8_ripple2_uv | 87.43 | 48.62 | 140.9 |
 | dac_r2r8_ripple_uv | 29.09 | 24.04 | 59.66 |
+| dac_r2r8_t63_ns | 820.2 | 1007 | 659.1 |
+| dac_r2r8_tau_ns | 818.7 | 1005 | 657.8 |
 | dac_r2r8_toggle_err_lsb | -5.258e-05 | -0.02717 | -0.02097 |
 | dac_r2r8_vmax_v | 1.195 | 1.136 | 1.255 |
 | dac_r2r8_vmin_v | 8.727e-08 | 3.973e-07 | 5.677e-08 |
 
-### bias_beta (its deck, benches/blocks/bias_beta.sp)
+### bias_beta (schematic; its deck, benches/blocks/bias_beta.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -218,7 +263,7 @@ Generated by docs/datasheet.py from the command logs of `signoff run signoff/nep
 | bias_beta_uic_iosc_ua | 99.62 | 109.4 | 94.44 |
 | bias_beta_uic_start_ns | 49.91 | 60.97 | 40 |
 
-### cml_buf (its deck, benches/blocks/cml_buf.sp)
+### cml_buf (schematic; its deck, benches/blocks/cml_buf.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -232,7 +277,7 @@ Generated by docs/datasheet.py from the command logs of `signoff run signoff/nep
 | cml_buf_swing_v | 0.5502 | 0.5127 | 0.5638 |
 | cml_buf_vcm_v | 0.8723 | 0.8065 | 0.9426 |
 
-### Tuning and preset codes (bench blocks)
+### Tuning and preset codes (schematic; bench blocks)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -244,26 +289,126 @@ Generated by docs/datasheet.py from the command logs of `signoff run signoff/nep
 | preset_ferr_mhz | 0.06 | 0.01 | -0.1 |
 | preset_vtune_v | 0.7875 | 0.6546 | 0.8515 |
 
-### Closed loop (bench loop; jitter is deterministic jitter of a noiseless run, an estimate)
+### The model's parameters, measured on the schematic (param_*), and the model's figures (model; bench blocks)
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| coldstart_us | 78.21 | 67.98 | 88.46 |
+| lockloss_cycles | 5.042 | 5.892 | 5.759 |
+| model_band | 14 | 8 | 20 |
+| model_dac | 158 | 146 | 78 |
+| model_dac_frac | 0.4576 | 0.3224 | 0.7664 |
+| model_lock_half | 0 | 0 | 0 |
+| model_lock_point_ps | 96.37 | 151.9 | 109.6 |
+| param_dac_lsb_v | 0.004687 | 0.004453 | 0.004922 |
+| param_dac_tau_s | 8.187e-07 | 1.005e-06 | 6.578e-07 |
+| param_det_offset_s | 7e-14 | -1e-14 | 7e-14 |
+| param_edge_gen_retime_ps | 179.5 | 245.9 | 132.3 |
+| param_fcorr_offset_mhz | 1.792 | 1.815 | 1.708 |
+| param_fcorr_ratio | 1.001 | 1.001 | 1.001 |
+| param_fcorr_resid_max_mhz | 0.3826 | 0.4145 | 0.4517 |
+| param_fcorr_resid_mhz | 0.1834 | 0.2765 | 0.2273 |
+| param_fcorr_resid_other_mhz | 0.209 | 0.3538 | 0.2471 |
+| param_fcorr_rule_ratio | 1 | 1 | 0 |
+| param_inj_lead_s | 3.826e-11 | 4.228e-11 | 3.572e-11 |
+| param_inj_lock_at_ps | 139.9 | 142 | 138.5 |
+| param_inj_lock_before_zero_ps | 16.26 | 14.19 | 17.92 |
+| param_inj_pull_f_hz | 3.2e+09 | 3.2e+09 | 3.2e+09 |
+| param_inj_pull_hz | 3.34e+06 | -8.802e+05 | 4.228e+05 |
+| param_inj_pull_slope | 0.6981 | 0 | -0.1361 |
+| param_inj_strength | 0.9301 | 0.9166 | 0.8961 |
+| param_kvco_khz_per_code | 158.8 | 141.9 | 115.3 |
+| param_kvco_mhz_per_v | 33.88 | 31.86 | 23.43 |
+| param_op2_dac | 159 | 154 | 70 |
+| param_op2_f_3ps_ghz | 3.2 | 3.203 | 3.196 |
+| param_op2_pull_mhz | 1.983 | -4.863 | 0.6078 |
+| param_op2_trim_e_ps | 0.045 | -10.04 | -2.425 |
+| param_op_band | 14 | 8 | 20 |
+| param_op_dac | 171 | 142 | 82 |
+| param_op_f_1p5ps_ghz | 3.203 | 3.202 | 3.198 |
+| param_op_f_3ps_ghz | 3.202 | 3.201 | 3.197 |
+| param_op_model_ferr_mhz | -2.344 | -1.045 | 2.835 |
+| param_op_pull_tfree_mhz | 0.8063 | -4.447 | 3.055 |
+| param_op_trim_e_ps | 10.35 | -2.923 | 1.243 |
+| param_op_vtune_v | 0.8016 | 0.6323 | 0.4036 |
+| param_pull_same_state | 1 | 0 | 1 |
+| param_search_band | 14 | 8 | 20 |
+| param_t_inj_s | 1.933e-09 | 2.296e-09 | 1.637e-09 |
+| param_tdc_lsb_s | 5.002e-11 | 7.059e-11 | 3.672e-11 |
+| param_tdc_offset_s | 6.337e-11 | 5.527e-11 | 2.693e-11 |
+| param_vtune_hi_v | 1.195 | 1.136 | 1.255 |
+| param_vtune_lo_v | 8.727e-08 | 3.973e-07 | 5.677e-08 |
+| param_win_aperture_s | 1.275e-10 | 1.975e-10 | 8.75e-11 |
+| param_win_extra_s | 3.685e-11 | 5.333e-11 | 2.806e-11 |
+
+### Closed loop (schematic, bench loop; jitter is deterministic jitter of a noiseless run, an estimate), the model's step from the same preset (model) and their agreement
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band_overlap_pct | 104.1 | 74.76 | 137.6 |
-| dj_pp_ps | 1.99 | - | 0.5224 |
+| dj_fall_pp_ps | 1.401 | - | - |
+| dj_pp_ps | 1.908 | - | - |
+| dj_rise_pp_ps | 1.908 | - | - |
+| edge_gen_clear_ps | 1128 | 1097 | 1149 |
+| edge_gen_diff_ps | 0.07 | -0.01 | 0.07 |
+| edge_gen_dip_mv | 17.96 | 47.06 | 9.991 |
+| edge_gen_glitch_mv | 34.09 | 30.57 | 38.96 |
+| edge_gen_idd_ua | 170.1 | 157.9 | 183.8 |
+| edge_gen_open0_ps | 3962 | 4028 | 3915 |
+| edge_gen_open1_ps | 1462 | 1529 | 1415 |
+| edge_gen_win0_ps | 1912 | 1928 | 1903 |
+| edge_gen_win1_ps | 1912 | 1928 | 1903 |
 | fmax_ghz | 3.485 | 3.381 | 3.594 |
 | fmin_ghz | 2.924 | 2.818 | 3.037 |
-| locked | 1 | 0 | 1 |
-| loop_cycles_max | 32 | 32 | 32 |
-| loop_cycles_min | 32 | 31 | 32 |
-| loop_out_shift_ps | 36.88 | - | 41.86 |
-| loop_phase_pp_ps | 3.106 | 151.5 | 3.396 |
-| loop_settle_ns | 72.77 | - | 79.28 |
-| power_mw | 11.24 | - | 12.08 |
+| gro_tdc_decode_errors | 0 | 0 | 0 |
+| gro_tdc_fit_lsb_ps | 50.02 | 70.59 | 36.72 |
+| gro_tdc_fit_offset_ps | 63.37 | 55.27 | 26.93 |
+| gro_tdc_idd_ua | 58.17 | 41.01 | 83.01 |
+| gro_tdc_lsb_ps | 52.17 | 73.46 | 37.37 |
+| gro_tdc_margin_mv | 600 | 570 | 630 |
+| inj_pulse_delay_ns | 1.933 | 2.296 | 1.637 |
+| inj_pulse_fall_peak_v | 0.01575 | 0.0134 | 0.01733 |
+| inj_pulse_idd_ua | 656.4 | 575.8 | 749.6 |
+| inj_pulse_off_peak_v | 0.04124 | 0.02795 | 0.04019 |
+| inj_pulse_peak_v | 1.119 | 1.028 | 1.214 |
+| inj_pulse_resid_pct | 16.2 | 31.78 | 17.54 |
+| inj_pulse_width_ps | 43.99 | 56.18 | 35.6 |
+| lock_point_half | 1 | - | - |
+| lock_point_ps | 152.8 | - | - |
+| locked | 1 | 0 | - |
+| loop_cycles_max | 32 | 32 | - |
+| loop_cycles_min | 32 | 32 | - |
+| loop_out_shift_ps | 30.12 | - | - |
+| loop_phase_pp_ps | 1.997 | 7.259 | - |
+| loop_settle_ns | 14.02 | - | - |
+| loop_shift_ps | 30.12 | - | - |
+| loop_start_shift_ps | -54.57 | -33.56 | - |
+| loop_tail_left_ps | 0.2416 | - | - |
+| loop_tail_ns | 80 | - | - |
+| loop_tail_ps | -2.219 | - | - |
+| model_band | 14 | 8 | 20 |
+| model_dac | 158 | 146 | 78 |
+| model_dac_frac | 0.4576 | 0.3224 | 0.7664 |
+| model_lock_half | 0 | 0 | 0 |
+| model_lock_point_ps | 96.37 | 151.9 | 109.6 |
+| model_settle_ns | 14.71 | - | - |
+| model_shift_ps | 31.23 | - | - |
+| phase_err_pct | 3.681 | - | - |
+| power_mw | 11.23 | - | - |
 | preset_band | 14 | 8 | 21 |
 | preset_dac | 168 | 147 | 173 |
 | preset_ferr_mhz | 0.06 | 0.01 | -0.1 |
+| preset_trim_diff_codes | -0.5424 | 0.3224 | - |
 | preset_vtune_v | 0.7875 | 0.6546 | 0.8515 |
-| spur_dbc | -47.24 | - | -50.84 |
-| trim_dac | 156 | 119 | 151 |
-| trim_e_ps | -0.23 | -0.16 | -0.15 |
+| settle_err_pct | 4.893 | - | - |
+| spur_dbc | -50 | - | - |
+| trim_clk_ph_ps | 198.2 | 353.6 | 140 |
+| trim_dac | 159 | 146 | 78 |
+| trim_drift_ps | 0.2 | 0.97 | 0.37 |
+| trim_e_prev_ps | 0.083 | -1.851 | -0.122 |
+| trim_e_ps | 0.045 | -2.077 | -0.216 |
+| trim_runs | 2 | 2 | 1 |
+| trim_tank_ph_ps | 91.4 | 149.3 | 105.2 |
+| trim_tfree_ps | 312.5 | 312.8 | 312.5 |
+| trim_tinj_ps | 302.9 | 296.2 | 302.9 |
 <!-- figures: end -->
