@@ -64,3 +64,12 @@ build/run/fast.4). Met: 25 minutes at one corner. The minutes of the earlier run
 (29.6, and 43 in CI) were measured under other loads, and part of the difference is the
 load: the DAC deck, sweep and refine took 2.4 to 3.0 minutes here against about 5 then, for
 the same runs. The whole CI run on 8 cores (45 minutes at most) was not run here.
+
+With the preset from the model (clean-clone CI run at commit 1e330a9, 2026-12-19, 8 cores, the
+three corners side by side, each bench with two simulations at once, `--jobs 2`): the loop
+bench at tt took about 37 minutes of wall time (15:20 to 15:57), of which the model's
+parameters with their two trim-deck runs of the loop's circuit (109 ns each, 4 to 8 minutes of
+one core) about 20, then the model, the start run and the loop, with the trim deck's check at
+the model's code beside the loop. The whole CI run took about 44 minutes (signoff's spec group
+2222 s). The aim of 25 minutes at one corner on one core is not met: the trim deck's runs are
+the increase. Not timed on one core.

@@ -108,3 +108,19 @@ settling 71.4 ns, output shift 37.0 ps (the clean-clone CI run at 2513648: 3.11 
 at ff, 1.26 V, -40 C: zero at 150); the loop locked: 3.40 ps peak to peak, 32 cycles every
 period, dj_pp_ps 0.52, spur_dbc -50.8, power_mw 12.08, settling 79.3 ns, output shift 41.9 ps
 (the clean-clone CI run at 2513648: 3.40 ps, 0.52 ps, -50.8 dBc).
+
+## With the preset from the model (clean-clone CI run at commit 1e330a9, 2026-12-19)
+
+The loop's preset is now the real-number model's settled code at the corner, its injection pull
+measured by this trim deck at two codes of the band that the model's search takes. At slow the
+two points fell in different lock states (code 142: P - F -2.92 ps, the reference meeting
+clk1.6 about 350 ps before; code 154: -10.04 ps, the other state), so the pull is the first
+point's alone (param_pull_same_state = 0), and the model settled at band 8, code 146.3. The
+trim deck at 146 read P - F = -2.08 ps in the lock state of code 142 (tank phase 149.3 ps,
+clk1.6 phase 353.6 ps, drift +0.97 ps a period). From there the loop held 32 cycles in every
+period but its phase moved 7.26 ps peak to peak over the last 20 periods: locked = 0 by the
+6.25 ps criterion. The work-tree run above locked from code 162 in the other lock state
+(0.77 ps). Attempts recorded for the slow corner so far: the old trim's code 119 (slipped a
+cycle), the new trim's code 162 (locked, work tree), the model's code 146 (32 cycles, 7.26 ps).
+Open: a model of the detector in each lock state, or a detector whose reading does not depend
+on it (docs/failures/loop-detector-lock-state.md).
