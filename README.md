@@ -159,9 +159,11 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 ## Layout of the project
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).
 - benches/: the bench script (benches/nepilo_bench.py, commands `blocks` and `loop`), block
-  decks (benches/blocks/), the detector deck, the trim deck (benches/trim.sp), measurement
-  code (benches/measure.py), the model's parameters from the block decks and the model
-  against the transistors (benches/model_params.py).
+  decks (benches/blocks/), the whole loop's deck (benches/loop.sp), the detector deck, the
+  trim deck (benches/trim.sp: the loop's circuit with the logic held at one code), the sweep
+  over process, supply and temperature (benches/pvt.py, `make pvt`, writes docs/pvt.md),
+  measurement code (benches/measure.py), the model's parameters from the block decks and the
+  model against the transistors (benches/model_params.py).
 - rtl/: the logic; tb/: its unit bench and reset test (benches/reset_bench.py);
   benches/cosim/: its co-simulation wrapper.
 - model/: the real-number model of the analog loop around the logic (nepilo_model.sv, its
