@@ -18,4 +18,10 @@ as loop_op_failed.log and says so in its output. A .nodeset is a starting guess 
 iteration, not a condition. The failed start deck of that run, rerun by hand with the guesses
 (/tmp run folder, same netlist, header and logic image), reached its operating point
 ("Initial Transient Solution") and ran its 34.3 ns, the tank at 1.01 V differential peak over
-the last 2 ns; the whole loop at fast with the retry has not been run here yet.
+the last 2 ns. The whole loop bench at fast from the work tree with the retry (2026-12-19,
+build/run/fastcheck, the same codes: band 20, code 78, the trim's zero 78 too): the start run's
+operating point failed and passed with the guesses, but the loop run's own operating point (the
+same deck, its reference shifted by the start run's -63.8 ps) failed with them as well. Open:
+the operating point of the whole loop deck at fast needs another start (for instance a
+transient from supplies ramped up, or the start run's end state as its initial conditions).
+
