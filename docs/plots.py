@@ -117,21 +117,24 @@ def cold_start_plot(run, out, name):
     plt.close(fig)
 
 
+def run_and_name(args, needs, bench):
+    """The run folder and the run's name from args ([RUN] [NAME]), each file in needs present."""
+    run = pathlib.Path(args[0]) if args else ROOT / "build/run/bench.tt"
+    name = args[1] if len(args) > 1 else "run from the work tree"
+    for fname in needs:
+        if not (run / fname).exists():
+            raise SystemExit(f"plots: {run / fname} is missing; run the {bench} first")
+    return run, name
+
+
 def main():
     if len(sys.argv) > 1 and sys.argv[1] == "cold_start":
         # python3 docs/plots.py cold_start [RUN] [NAME]: docs/cold_start_tt.png from a blocks run
-        run = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/run/bench.tt"
-        name = sys.argv[3] if len(sys.argv) > 3 else "run from the work tree"
-        for fname in ("model.json", "model/coldstart_trace.csv"):
-            if not (run / fname).exists():
-                raise SystemExit(f"plots: {run / fname} is missing; run the blocks bench first")
+        run, name = run_and_name(sys.argv[2:], ("model.json", "model/coldstart_trace.csv"),
+                                 "blocks bench")
         cold_start_plot(run, ROOT / "docs/cold_start_tt.png", name)
         return
-    run = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/run/bench.tt"
-    name = sys.argv[2] if len(sys.argv) > 2 else "run from the work tree"
-    for fname in ("tuning.json", "loop.json"):
-        if not (run / fname).exists():
-            raise SystemExit(f"plots: {run / fname} is missing; run the bench first")
+    run, name = run_and_name(sys.argv[1:], ("tuning.json", "loop.json"), "bench")
     tuning_plot(run, ROOT / "docs/tuning_tt.png", name)
     lock_plot(run, ROOT / "docs/lock_tt.png", name)
 
