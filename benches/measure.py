@@ -277,3 +277,42 @@ def slow_tail(phase, k_from, t_ref=TREF, min_tail=0.05e-12):
         raise MeasureError("the phases are not one exponential tail")
     return float(c), float(a), float(-t_ref / np.log(r))
 
+
+
+def window_pairs(t, win, sel, ref_edges, level):
+    """The detector's windows as the GRO sees them: in each whole reference period
+    [ref_k, ref_k+1) the one window (win high through level, rising then falling), and sel at
+    its opening (above level: the post-injection window P, else the free window F). The logic
+    pairs P in one period with F in the next. Returns a list of (k, p, f): the period of P and
+    the two widths, for every such pair. A period that holds no window, more than one, or one
+    still open at the next reference edge raises MeasureError."""
+    t, win = _check(t, win)
+    _, sel = _check(t, sel)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.ndim != 1 or ref_edges.size < 3 or np.any(np.diff(ref_edges) <= 0):
+        raise MeasureError("window pairs need three increasing reference edges or more")
+    rises = crossings(t, win, level, "rise")
+    falls = crossings(t, win, level, "fall")
+    widths, is_p = [], []
+    for k, (r0, r1) in enumerate(zip(ref_edges[:-1], ref_edges[1:])):
+        up = rises[(rises >= r0) & (rises < r1)]
+        if up.size != 1:
+            raise MeasureError(f"reference period {k} holds {up.size} window openings, not one")
+        down = falls[falls > up[0]]
+        if down.size == 0 or down[0] >= r1:
+            raise MeasureError(f"the window of reference period {k} is still open at the next edge")
+        widths.append(down[0] - up[0])
+        is_p.append(bool(np.interp(up[0], t, sel) > level))
+    return [(k, widths[k], widths[k + 1]) for k in range(len(widths) - 1)
+            if is_p[k] and not is_p[k + 1]]
+
+
+def first_fall_after(t, v, edges, level):
+    """For each time in edges, the time from it to v's first falling crossing of level after
+    it (the lock state's clk1.6 phase, as the trim deck gives it)."""
+    falls = crossings(t, v, level, "fall")
+    edges = np.asarray(edges, dtype=float)
+    i = np.searchsorted(falls, edges)
+    if edges.size < 1 or np.any(i >= falls.size):
+        raise MeasureError("an edge has no falling crossing after it")
+    return falls[i] - edges

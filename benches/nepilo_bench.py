@@ -4,11 +4,10 @@
                                              parameters (benches/model_params.py), the model
     python3 benches/nepilo_bench.py loop     the decks the model needs, the tuning curves, the
                                              parameters and the model as blocks does, then the whole
-                                             transistor loop from the model's settled codes (the trim
-                                             deck as their check) and the model against it
-    ... --jobs N                             N simulations at once (default 1, or NEPILO_JOBS);
-                                             with 2 or more the loop bench runs its trim check
-                                             beside the transistor loop
+                                             transistor loop from the model's settled codes, its
+                                             detector's own P - F there as their check, and the
+                                             model against it
+    ... --jobs N                             N simulations at once (default 1, or NEPILO_JOBS)
 
 Every figure printed ("name = number") comes from a simulation of this run at
 $SIGNOFF_CORNER (tt by hand); nothing is cached or shared between runs. A simulation that
@@ -166,96 +165,6 @@ def preset_codes(f, vt_lo, vt_hi, target=F0):
     return b, code, vt_lo + code * lsb    # the DAC's own voltage at that code
 
 
-TRIM_RUNS = 6        # trim deck runs at most
-TRIM_TOL_PS = 0.5    # |P - F| that ends the search
-TRIM_CHECK_RUNS = 2  # the loop bench's check of the model's code: runs of its own at most
-
-
-def same_lock_state(a, b):
-    """Two trim runs in the same lock state: their first falling clk1.6 edges after the
-    reference edge within a quarter of a clk1.6 period (mod one period). The tank has two lock
-    points half an output period apart and the divider two states an output period apart, so
-    the states are 156 ps apart in clk1.6 phase; P - F is a different curve in each."""
-    t16 = 2 * measure.T0
-    d = (a["trim_clk_ph_ps"] - b["trim_clk_ph_ps"]) * 1e-12 % t16
-    return min(d, t16 - d) < t16 / 8
-
-
-def next_trim_code(runs, last):
-    """The next code to try: a secant step through the two runs in the last run's lock state
-    nearest their zero, or, with one run in that state, 8 codes towards its zero (P - F
-    rises with the code)."""
-    same = sorted((c for c in runs if same_lock_state(runs[c], runs[last])),
-                  key=lambda c: abs(runs[c]["trim_e_ps"]))
-    e_last = runs[last]["trim_e_ps"]
-    if len(same) >= 2:
-        c1, c2 = same[:2]
-        e1, e2 = runs[c1]["trim_e_ps"], runs[c2]["trim_e_ps"]
-        if e1 != e2 and (e2 - e1) * (c2 - c1) > 0:
-            return int(np.clip(round(c2 - e2 * (c2 - c1) / (e2 - e1)), 0, 255))
-    return int(np.clip(last + (8 if e_last < 0 else -8), 0, 255))
-
-
-def trim(preset, vt_lo, vt_hi, known=None, new_runs=TRIM_RUNS):
-    """The DAC code of the preset band where the windows' difference P - F is 0 (benches/trim.sp:
-    the loop's own circuit with the logic held at one code and the loop's start, measured after
-    the injection's coupling nodes have settled, the windows as the GRO sees them): the code at
-    which the loop, started there, stays. Each run also gives the lock state that the start
-    led to; the search steps within the state of its last run (next_trim_code), at most
-    TRIM_RUNS runs, and takes the held run with the least |P - F|. The deck must hold its lock
-    at the chosen code. known: runs of the same deck and band already made in this run ({code:
-    figures}, the model's two pull points), which the search uses as its own; new_runs: at most
-    that many runs of its own."""
-    base = (ROOT / "benches/trim.sp").read_text()
-    lsb = (vt_hi - vt_lo) / 255
-    runs = {}
-    for c, figs in (known or {}).items():
-        if all(n in figs for n in ("trim_e_ps", "trim_drift_ps", "trim_clk_ph_ps")):
-            runs[int(c)] = dict(figs)
-    n_known = len(runs)
-    need = ("trim_e_ps", "trim_e_prev_ps", "trim_tfree_ps", "trim_tinj_ps", "trim_drift_ps",
-            "trim_tank_ph_ps", "trim_clk_ph_ps")
-
-    def held(c):
-        return abs(runs[c]["trim_drift_ps"]) <= 0.02 * measure.T0 * 1e12
-
-    def one(code):
-        deck = set_params(base, band=preset["band"], code=code, vt=f"{vt_lo + code * lsb:.6f}")
-        log = ngrun.run(deck, RUN / "trim" / f"c{code:03d}", CORNER, "trim")
-        figs = figures(log, "trim_")
-        missing = [n for n in need if n not in figs]
-        if missing:
-            raise SystemExit(f"nepilo_bench: the trim deck gave no {', '.join(missing)} at code {code}")
-        runs[code] = figs
-        print(f"# trim code {code}: P - F {figs['trim_e_ps']:+.3f} ps, tank phase "
-              f"{figs['trim_tank_ph_ps']:.1f} ps, clk1.6 phase {figs['trim_clk_ph_ps']:.1f} ps, "
-              f"drift {figs['trim_drift_ps']:+.2f} ps", flush=True)
-
-    c0 = preset["dac"]
-    if c0 not in runs:
-        one(c0)
-    last = c0
-    while (len(runs) - n_known < new_runs
-           and not (held(last) and abs(runs[last]["trim_e_ps"]) <= TRIM_TOL_PS)):
-        code = next_trim_code(runs, last)
-        if code in runs:
-            code = int(np.clip(code + (1 if runs[last]["trim_e_ps"] < 0 else -1), 0, 255))
-            if code in runs:
-                break
-        one(code)
-        last = code
-    ok = [c for c in runs if held(c)]
-    if not ok:
-        raise SystemExit("nepilo_bench: the trim deck's tank held its lock at no code it tried")
-    code = min(ok, key=lambda c: abs(runs[c]["trim_e_ps"]))
-    figs = runs[code]
-    say("trim_runs", len(runs) - n_known, "{:d}")
-    say("trim_dac", code, "{:d}")
-    for name in need:
-        say(name, figs[name])
-    return dict(preset, dac=code, vtune=vt_lo + code * lsb)
-
-
 def blocks(only=None):
     blk = block_decks(only)
     for name in sorted(blk):
@@ -345,16 +254,53 @@ OP_HINTS = """
 """
 
 
-def with_hints(deck):
-    """The deck with OP_HINTS before its .control block."""
+def with_hints(deck, hints=OP_HINTS):
+    """The deck with hints (.nodeset lines; OP_HINTS by default) before its .control block."""
     i = deck.index(".control")
-    return deck[:i] + OP_HINTS.lstrip("\n") + deck[i:]
+    return deck[:i] + hints.lstrip("\n") + deck[i:]
 
 
-def run_loop(run_dir, preset, **deck):
+def solution_nodeset(log):
+    """.nodeset lines for every node of the IP (xnep.*) in the 'Initial Transient Solution'
+    that an ngspice log prints (branch currents left out): the operating point of a run of the same circuit, as
+    the starting guess for another run's. Raises RuntimeError when the log holds no such table."""
+    lines = log.splitlines()
+    try:
+        i = next(k for k, ln in enumerate(lines) if ln.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise RuntimeError("the log holds no initial transient solution") from None
+    out = []
+    for ln in lines[i + 1:]:
+        parts = ln.split()
+        if not parts:
+            if out:
+                break
+            continue
+        # the IP's own nodes only (xnep.*): the bench's sources and bridges fix the others, and
+        # KLU refuses a .nodeset on a node that has no diagonal element (one between two
+        # voltage sources)
+        # and no device-internal node of a compiled model (the resistors' thermal node 'dt')
+        if (len(parts) != 2 or not parts[0].startswith("xnep.") or "#" in parts[0]
+                or parts[0].endswith(".dt")):
+            continue
+        try:
+            v = float(parts[1])
+        except ValueError:
+            continue
+        if not np.isfinite(v):
+            raise RuntimeError(f"the initial transient solution has {parts[1]} at {parts[0]}")
+        out.append(f".nodeset v({parts[0]})={v:.6g}")
+    if not out:
+        raise RuntimeError("the log's initial transient solution lists no node")
+    return "\n".join(out) + "\n"
+
+
+def run_loop(run_dir, preset, guess=None, **deck):
     """Compile the logic, run the loop deck in run_dir, check that the logic ran, and return
-    the waveform. Where the deck's operating point fails, it runs once more with OP_HINTS (the
-    first run's log kept as loop_op_failed.log, and the bench says so)."""
+    the waveform. Where the deck's operating point fails, it runs once more with .nodeset
+    guesses: every node of guess (the log of a run of the same circuit, whose initial solution
+    is taken) or, without one, OP_HINTS. The first run's log is kept as loop_op_failed.log and
+    the bench says so."""
     run_dir.mkdir(parents=True, exist_ok=True)
     compile_logic(run_dir, preset)
     text = loop_deck(VDD, preset, **deck)
@@ -364,8 +310,20 @@ def run_loop(run_dir, preset, **deck):
         if "operating point could not" not in str(e):
             raise
         (run_dir / "loop.log").rename(run_dir / "loop_op_failed.log")
-        print(f"# {run_dir.name}: the operating point failed; run again with .nodeset guesses", flush=True)
-        ngrun.run(with_hints(text), run_dir, CORNER, "loop", timeout=3 * 3600)
+        if guess is None:
+            text, source = with_hints(text), "OP_HINTS"
+        else:
+            # KLU refuses a .nodeset on a node without a diagonal element (the osc_core's vbi,
+            # between two of the kit's compiled resistors, at fast); Sparse 1.3 makes one, and
+            # gives the loop's waveform as KLU does (loop-runtime.md, try 4)
+            if ".options method=trap klu" not in text:
+                raise RuntimeError("the loop deck's options line is not '.options method=trap klu'")
+            text = with_hints(text.replace(".options method=trap klu", ".options method=trap"),
+                              solution_nodeset(guess))
+            source = "every node of the start run's initial solution, with Sparse 1.3"
+        print(f"# {run_dir.name}: the operating point failed; run again with .nodeset guesses "
+              f"({source})", flush=True)
+        ngrun.run(text, run_dir, CORNER, "loop", timeout=3 * 3600)
     log = (run_dir / "loop.log").read_text()
     bad = [ln for ln in log.splitlines() if "Unable to open" in ln or "mismatched XSPICE" in ln]
     if bad:
@@ -443,10 +401,74 @@ def lock_start(preset):
                              "rc0": rc0, "rc_tau_s": tau, "rc_low": r_low}
 
 
+def detector_reading(d, ref, n_last=20):
+    """The loop's own detector over the last n_last periods: the windows' difference P - F at
+    the GRO input (win at half swing, as the trim deck measures it) of each pair, the DAC code
+    that the logic puts out (its bits at each window's reference edge plus 1 ns) and the lock
+    state (the first falling clk1.6 crossing after each reference edge, as trim_clk_ph_ps).
+    In 270 ns the 5 kHz loop hardly moves its code, so this is the trim deck's reading at the
+    loop's code, in the lock state that the loop took. Returns a dict, or None (and says why)
+    when the waveform gives no such reading."""
+    t = d["time"]
+    last = ref[-(n_last + 1):]
+    try:
+        pairs = measure.window_pairs(t, d["v(xnep.win)"], d["v(sel)"], last, VDD / 2)
+        clk = measure.first_fall_after(t, d["v(xnep.clk16)"], last[:-1], VDD / 2)
+    except measure.MeasureError as e:
+        print(f"loop_e: not measured ({e})", flush=True)
+        return None
+    if not pairs:
+        print("loop_e: not measured (no P, F pair in the periods judged)", flush=True)
+        return None
+    e = np.array([p - f for _, p, f in pairs])
+    bits = [f"v(d{i})" for i in range(8)]
+    codes = [sum((np.interp(last[k] + 1e-9, t, d[b]) > VDD / 2) << i for i, b in enumerate(bits))
+             for k, _, _ in pairs]
+    t16 = 2 * measure.T0
+    ph = clk % t16
+    # the mean of a phase modulo one clk1.6 period, about its first value
+    clk_ph = float((ph[0] + np.mean((ph - ph[0] + t16 / 2) % t16 - t16 / 2)) % t16)
+    out = {"e_s": float(e.mean()), "e_pp_s": float(np.ptp(e)), "pairs": len(pairs),
+           "code_mean": float(np.mean(codes)), "clk_ph_s": clk_ph}
+    say("loop_e_ps", out["e_s"] * 1e12)
+    say("loop_e_pp_ps", out["e_pp_s"] * 1e12)
+    say("loop_e_pairs", out["pairs"], "{:d}")
+    say("loop_dac_mean", out["code_mean"])
+    say("loop_clk_ph_ps", clk_ph * 1e12)
+    return out
+
+
+def detector_zero(reading, known):
+    """The DAC code where the detector reads P - F = 0, in the loop's lock state: the secant
+    through the loop's own reading (detector_reading) and the trim deck's point in the same
+    state nearest it (known: {code: trim figures}, the model's two pull points). P - F rises
+    with the code. Returns (code, trim code used), or None (and says why)."""
+    if reading is None:
+        print("detector_zero: not measured (no detector reading of the loop)", flush=True)
+        return None
+    here = {"trim_clk_ph_ps": reading["clk_ph_s"] * 1e12}
+    same = [c for c in known if model_params.same_state(known[c], here)
+            and abs(c - reading["code_mean"]) >= 0.5]
+    if not same:
+        pts = ", ".join(f"code {c} at {known[c]['trim_clk_ph_ps']:.1f} ps" for c in sorted(known))
+        print(f"detector_zero: not measured (no trim point in the loop's lock state, clk1.6 phase "
+              f"{reading['clk_ph_s'] * 1e12:.1f} ps; the points: {pts or 'none'})", flush=True)
+        return None
+    c1 = min(same, key=lambda c: abs(c - reading["code_mean"]))
+    e1 = known[c1]["trim_e_ps"] * 1e-12
+    c2, e2 = reading["code_mean"], reading["e_s"]
+    if (e2 - e1) * (c2 - c1) <= 0:
+        print(f"detector_zero: not measured (P - F does not rise from code {c1} to the loop's "
+              f"{c2:.2f}: {e1 * 1e12:+.3f} and {e2 * 1e12:+.3f} ps)", flush=True)
+        return None
+    return float(c2 - e2 * (c2 - c1) / (e2 - e1)), c1
+
+
 def loop(blk, preset):
     t_first, start = lock_start(preset)
     say("loop_start_shift_ps", start["shift_s"] * 1e12)
-    d = run_loop(RUN / "loop", preset, t_first=t_first, start=start)
+    d = run_loop(RUN / "loop", preset, guess=(RUN / "loop_start/loop.log").read_text(),
+                 t_first=t_first, start=start)
     t = d["time"]
     ref = measure.crossings(t, d["v(ref)"], VDD / 2, "rise")
     vout = d["v(outbp)"] - d["v(outbn)"]
@@ -464,6 +486,7 @@ def loop(blk, preset):
     result = {"corner": CORNER, "preset": preset, "ref_s": ref.tolist(), "phase_s": ph.tolist(),
               "t_step_s": t_step, "k_step": K_STEP, "t_first_s": t_first, "start": start,
               "counts": counts.tolist(), "locked": locked}
+    result["detector"] = detector_reading(d, ref)
     if locked:
         lp, lp_half = measure.lock_point(ph[-20:])
         say("lock_point_ps", lp * 1e12)
@@ -537,26 +560,19 @@ def main(argv):
     # does, without the other blocks' decks (the blocks bench runs those), to keep its time down
     blk, _, model = blocks(None if argv[1] == "blocks" else MODEL_DECKS)
     if argv[1] == "loop":
-        # the transistor loop starts from the model's settled codes; the trim deck checks them
-        # (the trim does not set the preset, so with two jobs it runs beside the loop); it
-        # starts from the model's two pull points, which are runs of the same deck and band
-        dac = blk["dac_r2r8"]
+        # the transistor loop starts from the model's settled codes; its own detector's P - F
+        # there, with the trim deck's point of the same lock state that the model's pull was
+        # measured from, gives the detector's zero: the check of the model's code
         preset = model_params.model_preset(model["params"], model["cold"])
         known = model_params.trim_points(model["extra"], preset["band"])
         loop_preset = {k: preset[k] for k in ("band", "dac", "vtune")}
-
-        def check():
-            return trim(preset, dac["dac_r2r8_vmin_v"], dac["dac_r2r8_vmax_v"], known, TRIM_CHECK_RUNS)
-
-        if JOBS >= 2:
-            with concurrent.futures.ThreadPoolExecutor(1) as pool:
-                fut = pool.submit(check)
-                loop(blk, loop_preset)
-                trimmed = fut.result()
-        else:
-            trimmed = check()
-            loop(blk, loop_preset)
-        say("preset_trim_diff_codes", preset["dac"] + preset["frac"] - trimmed["dac"])
+        loop(blk, loop_preset)
+        reading = json.loads((RUN / "loop.json").read_text()).get("detector")
+        zero = detector_zero(reading, known)
+        if zero is not None:
+            say("detector_zero_code", zero[0])
+            say("detector_zero_from_trim_code", zero[1], "{:d}")
+            say("preset_zero_diff_codes", preset["dac"] + preset["frac"] - zero[0])
         model_against_loop(model, loop_preset)
 
 

@@ -73,15 +73,67 @@ def trim_run(e, clk_ph):
 
 
 def test_lock_states_156_ps_apart_differ_and_wrap_at_625():
-    assert nb.same_lock_state(trim_run(0, 352.8), trim_run(0, 360.0))
-    assert not nb.same_lock_state(trim_run(0, 352.8), trim_run(0, 199.7))    # the other lock point
-    assert nb.same_lock_state(trim_run(0, 620.0), trim_run(0, 10.0))         # one clk1.6 period wraps
+    same = nb.model_params.same_state
+    assert same(trim_run(0, 352.8), trim_run(0, 360.0))
+    assert not same(trim_run(0, 352.8), trim_run(0, 199.7))    # the other lock point
+    assert same(trim_run(0, 620.0), trim_run(0, 10.0))         # one clk1.6 period wraps
 
 
-def test_next_trim_code_steps_within_the_last_runs_state():
-    # 147 and 139 in one state (zero at 151 on their line), 155 in another
-    runs = {147: trim_run(-2.0, 352.8), 139: trim_run(-6.0, 350.0), 155: trim_run(-11.0, 199.7)}
-    assert nb.next_trim_code(runs, 147) == 151
-    assert nb.next_trim_code(runs, 155) == 163      # alone in its state: 8 codes up, P - F < 0
-    runs[155]["trim_e_ps"] = 3.0
-    assert nb.next_trim_code(runs, 155) == 147      # positive: 8 codes down
+# ---- the detector's zero from the loop's reading and a trim point ----------------------
+def _reading(code, e_ps, clk_ps):
+    return {"code_mean": code, "e_s": e_ps * 1e-12, "clk_ph_s": clk_ps * 1e-12}
+
+
+def test_detector_zero_secant():
+    known = {142: {"trim_e_ps": -3.0, "trim_clk_ph_ps": 350.0},
+             154: {"trim_e_ps": -10.0, "trim_clk_ph_ps": 200.0}}
+    # the loop at 146 in 142's state (clk1.6 phase 352 ps): P - F -2 ps; the line through
+    # (142, -3) and (146, -2) crosses 0 at 154
+    code, used = nb.detector_zero(_reading(146.0, -2.0, 352.0), known)
+    assert used == 142
+    assert code == pytest.approx(154.0, abs=1e-9)
+    # the same reading in the other state uses 154 (its nearest point in that state):
+    # (154, -10) and (158, -2) cross 0 at 159
+    code, used = nb.detector_zero(_reading(158.0, -2.0, 198.0), known)
+    assert used == 154
+    assert code == pytest.approx(159.0, abs=1e-9)
+
+
+def test_detector_zero_refuses_other_state_or_wrong_slope():
+    known = {142: {"trim_e_ps": -3.0, "trim_clk_ph_ps": 350.0}}
+    assert nb.detector_zero(_reading(146.0, -2.0, 200.0), known) is None     # another state
+    assert nb.detector_zero(_reading(146.0, -4.0, 350.0), known) is None     # falls with the code
+    assert nb.detector_zero(None, known) is None
+    assert nb.detector_zero(_reading(146.0, -2.0, 350.0), {}) is None
+
+
+# ---- the start run's operating point as the loop run's guess ---------------------------
+LOG = """
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                       1.26
+refa                                         0
+xnep.xbias.nn                         0.541
+xnep.xbias.xr1.dt                      1e-05
+xnep.outp                              0.925
+vdd#branch                         -0.0102
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_solution_nodeset_takes_the_ips_nodes():
+    out = nb.solution_nodeset(LOG)
+    assert out.splitlines() == [".nodeset v(xnep.xbias.nn)=0.541", ".nodeset v(xnep.outp)=0.925"]
+
+
+def test_solution_nodeset_fails_without_a_table_or_with_nan():
+    with pytest.raises(RuntimeError):
+        nb.solution_nodeset("Circuit: x\nno solution printed\n")
+    with pytest.raises(RuntimeError):
+        nb.solution_nodeset(LOG.replace("0.925", "nan"))
+    with pytest.raises(RuntimeError):
+        nb.solution_nodeset(LOG.replace("xnep.", "top."))

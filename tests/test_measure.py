@@ -378,3 +378,61 @@ def test_slow_tail_refuses_a_flat_a_growing_or_a_garbled_phase():
     with pytest.raises(m.MeasureError):
         m.slow_tail(np.ones(5) * 1e-12, 0)                         # too short
 
+
+
+# ---- the detector's windows in the loop ------------------------------------------------
+def windows(ref, widths, sels, t_open=1.5e-9, t_edge=20e-12, dt=2e-12, vdd=1.2):
+    """win and sel: one window a reference period, opening t_open after its edge, with
+    linear edges of t_edge (so the width at half swing is exact on any time grid)."""
+    tb, vb, ts, vs = [0.0], [0.0], [0.0], [0.0]
+    for r, w, s in zip(ref, widths, sels):
+        a = r + t_open - t_edge / 2
+        if w is not None:                      # None: no window in that period
+            tb += [a, a + t_edge, a + w, a + w + t_edge]
+            vb += [0.0, vdd, vdd, 0.0]
+        ts += [r - TREF / 2, r - TREF / 2 + t_edge]
+        vs += [vs[-1], vdd * s]
+    t = np.arange(0, ref[-1] + TREF, dt)
+    return t, np.interp(t, tb, vb), np.interp(t, ts, vs)
+
+
+def test_window_pairs_known_widths():
+    ref = 2e-9 + TREF * np.arange(6)
+    w = [1900e-12, 1890e-12, 1910e-12, 1880e-12, 1905e-12, 1904e-12]
+    t, win, sel = windows(ref, w, [1, 0, 1, 0, 1, 0])
+    pairs = m.window_pairs(t, win, sel, ref, 0.6)
+    assert [k for k, _, _ in pairs] == [0, 2]        # the pair (4, 5) needs edge 6
+    assert pairs[0][1] - pairs[0][2] == pytest.approx(10e-12, abs=0.05e-12)
+    assert pairs[1][1] - pairs[1][2] == pytest.approx(30e-12, abs=0.05e-12)
+
+
+def test_window_pairs_order_p_then_f():
+    # sel starting at 0: F, P, F, P; a pair is P then the F after it, not F then P
+    ref = 2e-9 + TREF * np.arange(5)
+    w = [1900e-12, 1920e-12, 1890e-12, 1930e-12, 1800e-12]
+    t, win, sel = windows(ref, w, [0, 1, 0, 1, 0])
+    pairs = m.window_pairs(t, win, sel, ref, 0.6)
+    assert [k for k, _, _ in pairs] == [1]
+    assert pairs[0][1] - pairs[0][2] == pytest.approx(+30e-12, abs=0.05e-12)
+
+
+def test_window_pairs_missing_or_open_window_fails():
+    ref = 2e-9 + TREF * np.arange(4)
+    t, win, sel = windows(ref, [1900e-12, None, 1900e-12, 1900e-12], [1, 0, 1, 0])
+    with pytest.raises(m.MeasureError):
+        m.window_pairs(t, win, sel, ref, 0.6)
+    t, win, sel = windows(ref, [1900e-12, 9.5e-9, 1900e-12, 1900e-12], [1, 0, 1, 0])
+    with pytest.raises(m.MeasureError):
+        m.window_pairs(t, win, sel, ref, 0.6)
+    with pytest.raises(m.MeasureError):
+        m.window_pairs(t[:10], win[:10], sel[:10], ref, 0.6)
+
+
+def test_first_fall_after():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = np.sin(2 * np.pi * 1.6e9 * t)          # falls through 0 at (k + 1/2) / 1.6 GHz
+    d = m.first_fall_after(t, v, [1e-9, 2e-9], 0.0)
+    assert d[0] == pytest.approx(2.5 / 1.6e9 - 1e-9, abs=0.01e-12)
+    assert d[1] == pytest.approx(3.5 / 1.6e9 - 2e-9, abs=0.01e-12)
+    with pytest.raises(m.MeasureError):
+        m.first_fall_after(t, v, [19.9e-9], 0.0)

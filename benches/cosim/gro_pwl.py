@@ -1,7 +1,7 @@
 """Bench PWL sources that imitate the GRO TDC for the co-simulation smoke deck.
 
-The GRO's fine count starts at PRESET_FINE and, in the middle of each reference period's
-window, advances by the window's count: P for a post-injection window, F for a free one
+The GRO's fine count starts at PRESET_FINE and, 3 ns into each reference period, advances by
+that period's window count: P for a post-injection window, F for a free one
 (window k is framed by sel = k mod 2 from reset; window 0 has no injection and counts F).
 Its state goes out as the counter bits q3..q0 and the held ring nodes p4..p0 (p_i = s_i) with
 the ring states of the architecture page ("GRO TDC code"), each a PWL source with 30 ps edges.
@@ -14,7 +14,10 @@ import sys
 VDD = 1.2
 T_REF = 10e-9           # reference period
 T_FIRST = 2e-9          # first rising reference edge (edge 0)
-T_STEP = 3e-9           # where in the period the held state moves (inside the window)
+# where in the period the held state moves: 3 ns after the reference edge, long before the
+# logic reads it at the next rising edge; the sources imitate the counts, not the windows'
+# timing (edge_gen's F window opens about 4 ns after the edge)
+T_STEP = 3e-9
 T_EDGE = 30e-12         # source edges
 PRESET_FINE = 0
 # (first window, last window, P, F): slow, then fast, then on frequency

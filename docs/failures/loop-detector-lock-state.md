@@ -54,3 +54,8 @@ clk1.6 cycle longer; and with four states 156 ps apart no placement keeps every 
 from the synchroniser's aperture, so one state at least is within about 78 ps of it. The sweep
 over process, supply and temperature (docs/pvt.md) gives the states the trim deck found at
 each point.
+
+Tried: windows of four clk1.6 cycles (docs/failures/edge_gen-window-length.md): state A's
+curve then sees 88 % of the correction, but state B, inside the synchroniser's aperture at
+slow, is still not monotonic (-37.4 ps at code 162, where r1 fell on the closing edge). Not
+kept.

@@ -124,3 +124,18 @@ period but its phase moved 7.26 ps peak to peak over the last 20 periods: locked
 cycle), the new trim's code 162 (locked, work tree), the model's code 146 (32 cycles, 7.26 ps).
 Open: a model of the detector in each lock state, or a detector whose reading does not depend
 on it (docs/failures/loop-detector-lock-state.md).
+
+## A fourth attempt: longer windows in edge_gen (not kept)
+
+Attempts recorded for the slow corner before it: the old trim's code 119 (slipped a cycle),
+the new trim's code 162 (locked, work tree), the model's code 146 (32 cycles, 7.26 ps). The
+fourth changed the design: both of edge_gen's windows four clk1.6 cycles long instead of
+three, so that the post-injection window closes on the second falling clk1.6 edge after the
+pulse or a later one in every lock state (docs/failures/edge_gen-window-length.md; schematic,
+hand runs in a work tree, 2026-12-19). At slow it made state A's P - F one curve that sees
+88 % of the injection's correction (0.48 to 0.53 ps a code, against 0.21 to 0.23), but
+state B (the falling clk1.6 edge 191 to 201 ps after the reference edge, inside the
+synchroniser's aperture at slow) still read -11.9, -15.3, -37.4 and +1.9 ps at codes 154,
+158, 162 and 166: not monotonic. The change was not kept. What is left is the synchroniser's
+aperture against the lock states' placement, with a margin of two cycles between r1's fall
+and the closing edge (that note's list).
