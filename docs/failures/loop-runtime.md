@@ -73,3 +73,27 @@ one core) about 20, then the model, the start run and the loop, with the trim de
 the model's code beside the loop. The whole CI run took about 44 minutes (signoff's spec group
 2222 s). The aim of 25 minutes at one corner on one core is not met: the trim deck's runs are
 the increase. Not timed on one core.
+
+Later the same day (work tree, schematic, 2026-12-19 17:20 to 18:26 UTC; build/run/tt1):
+8. The loop bench's check of the model's code no longer runs the trim deck (its two runs of
+   109 ns of the loop's circuit, TRIM_CHECK_RUNS): the loop's own detector gives the reading
+   at the model's code in the lock state that the loop took (the windows' P - F at the GRO
+   input over the last 10 pairs, loop_e_ps), and the secant through it and the model's trim
+   point of the same state gives the detector's zero (detector_zero_code). At tt: loop_e_ps
+   -0.49 ps at a mean code of 158.3, zero 158.94 with the point at code 159, against the trim
+   search's zero 159 in the CI run at 1e330a9. Saved: two trim runs a corner, about 20 minutes
+   of one core each corner.
+9. Timed on one core (`--jobs 1`, the only bench running most of the time, other work on the
+   machine starting towards the end; load average 0.6 to 3 on 8 cores): 65.3 minutes in all.
+   The block decks and the tuning sweep about 9.5, the correction runs about 4, the model's
+   two trim points 9.9 and 11.1 (run one after the other: the second's code depends on the
+   first's P - F), the injection and aperture runs 4.6, the start run 3.4, the loop run 22.8
+   (273.5 ns; 14.0 minutes in the hand run build/run/tt.5 above, under another load).
+   Locked with the same figures as the CI run at 1e330a9 (2.00 ps peak to peak, dj 1.91 ps,
+   spur -50.0 dBc, 11.23 mW, settling 4.89 %, phase 3.68 %).
+
+Where it stands: not met. The loop run alone takes 14 to 23 minutes of one core, and the
+model's parameters (two trim points of the loop's circuit, at 10 minutes each) come on top;
+25 minutes at one corner on one core would need the trim points and the loop run both
+shorter, which the settling of the injection's coupling nodes (about 64 ns) and the lock
+criterion's 20 periods after the step do not allow as the benches stand.
