@@ -63,3 +63,25 @@ rather than the oscillator deck; the loop deck needs the operating-point hints t
 reach a zero 40 or more codes from its start. The injection circuit was not changed: at the
 point where the sweep's code was furthest off (tt, 1.14 V, 105 C) the injection did not pull
 the tank's frequency.
+
+Checked (schematic, 2026-12-19, hand runs of the oscillator deck, build/exp/bias of the work
+tree): the oscillator deck at tt, band 14, with bias_beta's three outputs in place of the
+ideal 100 uA sources, injection off:
+
+| point | code | ideal 100 uA: GHz, amplitude (V) | bias_beta: GHz, amplitude (V) | the loop's circuit between injections |
+|---|---|---|---|---|
+| tt, 1.14 V, 105 C | 205 | 3.20325, 1.014 | 3.19185, 1.177 | 313.185 ps (3.1930 GHz), 1.18 V |
+| tt, 1.14 V, -40 C | 168 | 3.20199, 1.066 | 3.21715, 0.870 | 310.54 ps (3.2202 GHz), 0.82 V |
+| tt, 1.2 V, 27 C | 168 | 3.20006, 1.058 | 3.20035, 1.055 | |
+
+With bias_beta the deck follows the loop's circuit to within about 1 to 3 MHz (the rest being
+the deck's 4 ns run from a kick against the loop's settled tank, and the DAC and divider
+chain's loads): the cause of (2) and (3) is bias_beta's current, which rises with temperature
+(the tank's amplitude with it), against the ideal 100 uA of the oscillator deck. At the ends
+of the tuning range the change is small: band 31 at the DAC's bottom 2.81604 GHz at slow
+(2.81797 ideal), band 0 at its top 3.59761 GHz at fast (3.59392 ideal), against the limits
+3.12 and 3.28 GHz.
+
+Fix: the oscillator deck (benches/blocks/osc_core.sp) feeds osc_core, div_cml2 and cml_buf
+from bias_beta, as the loop does, so the tuning sweep, the band choice, the model's band
+frequencies and the sweep over process, supply and temperature see the loop's tank.
