@@ -106,8 +106,9 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   spur_dbc, power_mw and the model against the transistors): the DAC and block decks the model
   needs, the tuning sweep of 32 bands, the model's parameters (with two trim-deck runs of the
   loop's circuit), the model's cold start for the preset codes, then 28 reference periods of
-  the whole loop with the trim deck's check beside it; about 37 minutes of wall time at tt in
-  the CI run above with two simulations at once (`--jobs 2`; not timed on one core):
+  the whole loop, whose own detector reading at the model's code, with the model's trim point
+  in the same lock state, gives the detector's zero as the check of the model's code (about
+  65 minutes on one core at tt in a work-tree run; docs/failures/loop-runtime.md):
 
       make loop
 
@@ -139,22 +140,25 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   injection's two lock points, the divider's two states): at slow its slope against the DAC
   code differs about sixfold between two of them, and in one the reference edge falls inside
   edge_gen's synchroniser aperture (docs/failures/loop-detector-lock-state.md). The model's
-  injection pull is a line through two trim points only when both are in one state.
+  injection pull is a line through two trim points only when both are in one state. Windows of
+  four clk1.6 cycles instead of three were tried and not kept: they mended one state, not the
+  one inside the aperture (docs/failures/edge_gen-window-length.md).
 - Over process, supply and temperature (`make pvt`, hours on three cores; docs/pvt.md,
   generated, with every point and its failures): the detector had one zero with a monotonic
   slope at 6 of 12 points. At the others the zero lay at or beyond code 255, the trim deck's
   tank slipped at the tuning sweep's 3.2 GHz code, or the loop deck's operating point failed
-  (1.26 V, -40 C). The loop's circuit runs 7 to 20 MHz off the oscillator deck at the
-  temperature ends (docs/failures/loop-pvt-detector-zero.md): not explained yet.
+  (1.26 V, -40 C). The loop's circuit ran 7 to 20 MHz off the oscillator deck at the
+  temperature ends: bias_beta's current moves with temperature, and the deck had an ideal
+  100 uA; the deck now takes bias_beta's outputs as the loop does
+  (docs/failures/loop-pvt-detector-zero.md).
 - The co-simulated logic runs in start mode (straight to tuning from the preset codes) in the
   transistor loop; its band search, sequencer and lock detector act in the logic's unit bench
   (RTL) and in the logic bench and the blocks bench (model). The lock flag needs 256 pairs,
   more than the transistor run holds.
 - Design questions found while building the blocks are listed in the datasheet.
-- The loop bench's time: about 37 minutes of wall time at tt in the run above, with two
-  simulations at once and the three corners side by side; the aim of 25 minutes at one corner
-  on one core is not met: the trim deck's runs of the loop's circuit (109 ns each) for the
-  model's pull and for its check are the increase (docs/failures/loop-runtime.md).
+- The loop bench's time: about 65 minutes on one core at tt (work-tree run, `--jobs 1`), of which
+  the loop run 23 and the model's two trim points of the loop's circuit 21; the aim of 25
+  minutes at one corner on one core is not met (docs/failures/loop-runtime.md).
 
 ## Layout of the project
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).
