@@ -1,0 +1,693 @@
+"""osc_core layout (IHP SG13G2), drawn by this script with the kit's PCells (klayout.db).
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/osc_core.py \
+        -rd out=build/layout/osc_core.gds [-rd png=docs/osc_core_layout.png]
+
+(make layout). Every device is a PCell of the kit's SG13_dev library with the schematic's
+sizes (circuits/osc_core.spice): one PCell for each schematic device, m copies of it for m > 1.
+Wires are straight boxes drawn here. Coordinates in um; x = 0 is the tank's axis of symmetry.
+
+Floorplan (FLOORPLAN below is filled in as the script draws it)
+"""
+import os
+
+import klayout.db as db
+
+OUT = globals().get("out", "build/layout/osc_core.gds")
+PNG = globals().get("png", "")
+
+LY = db.Layout()
+LY.technology_name = "sg13g2"
+LY.dbu = 0.001
+TOP = LY.create_cell("osc_core")
+
+# GDS layers
+L = {"act": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "psd": (14, 0),
+     "v1": (19, 0), "v2": (29, 0), "m3": (30, 0), "nw": (31, 0), "v3": (49, 0), "m4": (50, 0),
+     "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0)}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+# via between METALS[i] and METALS[i+1]: layer, size, space, enclosure (both metals)
+VIAS = [("v1", 0.19, 0.29, 0.05), ("v2", 0.19, 0.29, 0.05), ("v3", 0.19, 0.29, 0.05),
+        ("v4", 0.19, 0.29, 0.05), ("tv1", 0.42, 0.42, 0.42), ("tv2", 0.9, 1.06, 0.5)]
+GRID = 0.005
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 4)
+
+
+class Frame:
+    """A local coordinate frame: rotation/mirror and a shift, applied to every shape drawn in it."""
+
+    def __init__(self, x=0.0, y=0.0, rot=0, mirror=False):
+        self.t = db.DTrans(rot, mirror, db.DVector(x, y))
+
+    def box(self, layer, x1, y1, x2, y2):
+        b = self.t * db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        b = db.DBox(snap(b.left), snap(b.bottom), snap(b.right), snap(b.top))
+        TOP.shapes(LY.layer(*L[layer])).insert(b)
+        return b
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in _CELLS:
+            cell = LY.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+            if cell is None:
+                raise SystemExit(f"osc_core.py: the kit has no PCell {name} (is KLAYOUT_PATH set?)")
+            _CELLS[key] = cell
+        TOP.insert(db.DCellInstArray(_CELLS[key].cell_index(), self.t))
+        return _CELLS[key]
+
+    def mirrored(self):
+        """The same frame seen in a mirror at the axis x = 0."""
+        f = Frame()
+        f.t = db.DTrans.M90 * self.t
+        return f
+
+    def point(self, x, y):
+        return self.t * db.DPoint(x, y)
+
+
+_CELLS = {}
+G = Frame()
+
+
+def box(layer, x1, y1, x2, y2):
+    return G.box(layer, x1, y1, x2, y2)
+
+
+def via_array(layer, x1, y1, x2, y2, size, space, enc):
+    """Vias of one kind filling a box with the enclosure enc on every side (none if it is too small)."""
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    nx = int((x2 - x1 - 2 * enc + space + 1e-6) // (size + space))
+    ny = int((y2 - y1 - 2 * enc + space + 1e-6) // (size + space))
+    if nx < 1 or ny < 1:
+        raise SystemExit(f"osc_core.py: no room for {layer} in ({x1}, {y1}; {x2}, {y2})")
+    x0 = snap((x1 + x2 - nx * size - (nx - 1) * space) / 2)
+    y0 = snap((y1 + y2 - ny * size - (ny - 1) * space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            box(layer, x0 + i * (size + space), y0 + j * (size + space),
+                x0 + i * (size + space) + size, y0 + j * (size + space) + size)
+
+
+def stack(x1, y1, x2, y2, lo, hi, metal=True):
+    """Metals lo..hi (names in METALS) over the box, with the vias between them."""
+    a, b = METALS.index(lo), METALS.index(hi)
+    for i in range(a, b + 1):
+        if metal:
+            box(METALS[i], x1, y1, x2, y2)
+        if i < b:
+            via_array(*((VIAS[i][0], x1, y1, x2, y2) + VIAS[i][1:]))
+
+
+def contacts(x1, y1, x2, y2, enc=0.07):
+    """Cont (0.16) filling a box of Activ or GatPoly with the enclosure enc."""
+    via_array("cont", x1, y1, x2, y2, 0.16, 0.2, enc)
+
+
+def label(layer, text, x, y):
+    """A port label on a metal (its text layer, datatype 25), in the top cell."""
+    TOP.shapes(LY.layer(L[layer][0], 25)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def ptap(x1, y1, x2, y2):
+    """Substrate tie: Activ in pSD with contacts and Metal1 over the box."""
+    box("act", x1, y1, x2, y2)
+    box("psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    contacts(x1, y1, x2, y2)
+    box("m1", x1, y1, x2, y2)
+
+
+def ntap(x1, y1, x2, y2):
+    """NWell tie: Activ (n+) with contacts and Metal1; the caller draws the NWell around it."""
+    box("act", x1, y1, x2, y2)
+    contacts(x1, y1, x2, y2)
+    box("m1", x1, y1, x2, y2)
+
+
+# ---- multi-finger MOS with straight wiring ------------------------------------------------
+class Mos:
+    """A kit nmos/pmos PCell in frame f, with its fingers wired by this script.
+
+    In the PCell's own frame the fingers are vertical: Activ x 0..len, y 0..fw; source/drain
+    strip i (Metal1, 0.16 wide) at x 0.07 + i*pitch. up[i] / down[i] say which strips run up
+    to the top collector or down to the bottom one (Metal1 bars of width cw). A gate bar (poly,
+    contacts, Metal1 pads and a Metal2 strap) runs across the top and/or bottom ends of the
+    fingers, with its contacts between the strips that pass it."""
+
+    def __init__(self, f, kind, w, l, ng, up, gate=("top",), cw=0.6, bar_m2=True, pad_step=1):
+        self.f, self.w, self.l, self.ng = f, w, l, ng
+        f.pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
+        self.fw = fw = round(w / ng, 4)
+        self.pitch = p = round(l + 0.38, 4)
+        self.len = ng * p + 0.30
+        strips = range(ng + 1)
+        self.x = [round(0.15 + i * p, 4) for i in strips]          # strip centres
+        self.up = [i for i in strips if up(i)]
+        self.down = [i for i in strips if up(i) is False]
+        self.straps = {}
+        top_gate, bot_gate = "top" in gate, "bottom" in gate
+        # collectors (Metal1)
+        ytop = fw + (0.75 if top_gate else 0.30)
+        ybot = -(0.75 if bot_gate else 0.30)
+        self.top = self.bot = None
+        if self.up:
+            for i in self.up:
+                f.box("m1", self.x[i] - 0.08, fw, self.x[i] + 0.08, ytop)
+            self.top = (self.x[self.up[0]] - 0.08, ytop, self.x[self.up[-1]] + 0.08, ytop + cw)
+            f.box("m1", *self.top)
+        if self.down:
+            for i in self.down:
+                f.box("m1", self.x[i] - 0.08, ybot, self.x[i] + 0.08, 0)
+            self.bot = (self.x[self.down[0]] - 0.08, ybot - cw, self.x[self.down[-1]] + 0.08, ybot)
+            f.box("m1", *self.bot)
+        # gate bars
+        for side, passing in (("top", self.up), ("bottom", self.down)):
+            if side not in gate:
+                continue
+            y0 = fw + 0.18 if side == "top" else -0.62
+            pads = [i for i in strips if i not in passing][::pad_step]
+            f.box("poly", min(self.x[pads[0]] - 0.15, 0.34), y0, max(self.x[pads[-1]] + 0.15, self.len - 0.34), y0 + 0.44)
+            for i in pads:
+                xc = self.x[i]
+                f.box("cont", xc - 0.08, y0 + 0.14, xc + 0.08, y0 + 0.30)
+                f.box("m1", xc - 0.15, y0 + 0.07, xc + 0.15, y0 + 0.37)
+                if bar_m2:
+                    f.box("v1", xc - 0.095, y0 + 0.125, xc + 0.095, y0 + 0.315)
+            if not passing:   # nothing crosses: one Metal1 bar
+                f.box("m1", self.x[pads[0]] - 0.15, y0 + 0.07, self.x[pads[-1]] + 0.15, y0 + 0.37)
+            if bar_m2:
+                self.straps[side] = (self.x[pads[0]] - 0.15, y0 + 0.07, self.x[pads[-1]] + 0.15, y0 + 0.37)
+                f.box("m2", *self.straps[side])
+
+    def g(self, x1, y1, x2, y2):
+        """A box of the device's frame in global coordinates (x1, y1, x2, y2)."""
+        b = self.f.t * db.DBox(x1, y1, x2, y2)
+        return (snap(b.left), snap(b.bottom), snap(b.right), snap(b.top))
+
+
+FLOORPLAN = []
+
+
+def mirror_x(b):
+    """The box b mirrored about the tank's axis x = 0."""
+    return (-b[2], b[1], -b[0], b[3])
+
+
+def both(layer, x1, y1, x2, y2):
+    """A box and its mirror image about the axis."""
+    box(layer, x1, y1, x2, y2)
+    box(layer, -x2, y1, -x1, y2)
+
+
+# ---- injection: coupling caps xcip | switch xmi | xcin -----------------------------------
+CAP_IN = 20.0                 # inner edge (|x|) of the coupling caps' Metal5 plates
+CAP_GAP = 1.0                 # MIM to MIM in a column
+CAP_X = CAP_IN + 0.6          # inner edge of their MIM
+for side in (-1, 1):
+    x0 = CAP_X if side > 0 else -CAP_X - 55
+    for i in range(4):
+        Frame(x0, i * (55 + CAP_GAP)).pcell("cmim", w="55u", l="55u")
+    # one Metal5 plate under the column (the bottom plates, pi or ni)
+    plate = (CAP_IN, -0.6, CAP_IN + 56.2, 4 * 55 + 3 * CAP_GAP + 0.6)
+    box("m5", *(plate if side > 0 else mirror_x(plate)))
+CAP_TOP = 4 * 55 + 3 * CAP_GAP + 0.6
+# top plates (TopMetal1, outp / outn) joined by a TopMetal2 strap with TopVia2 on each
+STRAP = (CAP_IN + 1.5, CAP_IN + 21.0)
+for i in range(4):
+    y1, y2 = i * (55 + CAP_GAP) + 0.41, i * (55 + CAP_GAP) + 54.59
+    for b in ((STRAP[0], y1, STRAP[1], y2), mirror_x((STRAP[0], y1, STRAP[1], y2))):
+        via_array("tv2", *b, 0.9, 1.06, 0.5)
+
+# xmi 240u/0.13u ng=120, turned so that its fingers run across the axis: drain strips (pi)
+# to the left collector, source strips (ni) to the right one, gate bars on both ends.
+XMI_Y = 4.0
+fi = Frame(1.0, XMI_Y, rot=1)
+xmi = Mos(fi, "nmos", 240, 0.13, 120, up=lambda i: i % 2 == 1, gate=("top", "bottom"), cw=1.0,
+          pad_step=2)          # a gate contact at every other finger: less gate wiring by pi, ni
+pi_col = xmi.g(*xmi.top)      # x -2.75..-1.75
+ni_col = xmi.g(*xmi.bot)
+g_l, g_r = xmi.g(*xmi.straps["top"]), xmi.g(*xmi.straps["bottom"])
+ylo, yhi = pi_col[1], pi_col[3]
+# collectors up to Metal5, and Metal5 bridges to the coupling caps' plates
+for col, s in ((pi_col, -1), (ni_col, 1)):
+    inner = col[2] - 0.1 if s < 0 else col[0] + 0.1     # Metal2 keeps 0.3 from the gate strap
+    outer = col[0] if s < 0 else col[2]
+    via_array("v1", outer, ylo, inner, yhi, 0.19, 0.29, 0.05)
+    far = outer + s * 1.2
+    stack(min(far, inner), ylo, max(far, inner), yhi, "m2", "m4")
+    via_array("v4", min(far, inner), ylo, max(far, inner), yhi, 0.19, 0.29, 0.05)
+    box("m5", min(inner, s * CAP_IN), ylo, max(inner, s * CAP_IN), yhi)
+# gate: both straps joined below the device, and down to the port inj
+gj = (g_l[0], XMI_Y - 1.3, g_r[2], XMI_Y - 0.8)
+box("m2", *gj)
+box("m2", g_l[0], gj[1], g_l[2], g_l[3])
+box("m2", g_r[0], gj[1], g_r[2], g_r[3])
+# substrate ties along both sides of the switch (latch-up: every n+ within 20 um of a tie)
+for s in (-1, 1):
+    x1 = s * 3.1 if s > 0 else -3.7
+    ptap(x1, XMI_Y, x1 + 0.6, XMI_Y + 61.5)
+FLOORPLAN.append(f"injection: xcip and xcin, 4 x 55 um each, in columns at |x| > {CAP_IN}; xmi between them on the axis")
+
+# ---- band bank: bits in blocks of rows, each row [xcp xcp | 2 switches | xcn xcn] ------------
+# Units of one bit sit in one block, so that their bottom plates (ap(k), an(k)) join by
+# abutment: no wire adds to the switch nodes, whose capacitance stays in the bank at code 0.
+BANK_Y = XMI_Y + 61.5 + 4.5
+ROW, ROW_GAP = 5.44, 6.2                # row pitch in a block, and between blocks
+rows, y = [], BANK_Y
+for bit in (4, 3, 2, 1, 0):
+    units = 2 ** bit
+    for r in range(max(1, units // 2)):
+        rows.append((bit, min(2, units), y))
+        y += ROW
+    y += ROW_GAP - ROW
+BANK_TOP = rows[-1][2] + ROW
+SW_X = 1.5                               # the switches' Activ spans |x| < 1.5
+STACK_X = (2.35, 3.6)                    # collector stacks from Metal1 to Metal5
+MIM_IN = STACK_X[1] + 0.6                # inner MIM edge of the bank's caps
+MIM_PITCH = 4 + 1.44
+blocks = {}
+for bit, n, y in rows:
+    blocks.setdefault(bit, []).append((n, y))
+    for j in range(2):                   # two switches a row, stacked
+        ys = y + 0.2 + j * 2.8
+        if bit == 0 and j == 1:
+            continue
+        sw = Mos(Frame(SW_X, ys, rot=1), "nmos", 12, 0.13, 4, up=lambda i: i % 2 == 1,
+                 gate=("top", "bottom"))
+        for col, s in ((sw.g(*sw.top), -1), (sw.g(*sw.bot), 1)):
+            inner = col[2] - 0.1 if s < 0 else col[0] + 0.1
+            outer = col[0] if s < 0 else col[2]
+            box("m2", min(outer, inner), col[1], max(outer, inner), col[3])
+            via_array("v1", min(outer, inner), col[1], max(outer, inner), col[3], 0.19, 0.29, 0.05)
+        blocks[bit].append(("sw", sw.g(*sw.straps["top"]), sw.g(*sw.straps["bottom"])))
+    for k in range(n):                   # caps: k = 0 inner, 1 outer
+        xm = MIM_IN + k * MIM_PITCH
+        for s in (-1, 1):
+            c = Frame(xm if s > 0 else -xm - 4, y + 0.52).pcell("cmim", w="4u", l="4.4u")
+            # one TopVia2 on each top plate, up to the tank's TopMetal2 spine
+            xc = s * (xm + 2)
+            box("tv2", xc - 0.45, y + 2.27, xc + 0.45, y + 3.17)
+BANK = {}
+for bit, items in blocks.items():
+    caps = [it for it in items if it[0] != "sw"]
+    sws = [it for it in items if it[0] == "sw"]
+    y1, y2 = caps[0][1] + 0.52 - 0.6, caps[-1][1] + 4.92 + 0.6
+    n = caps[0][0]
+    for s in (-1, 1):
+        # the block's bottom plate (ap(k) left, an(k) right) and its collector stack
+        plate = (STACK_X[0], y1, MIM_IN + MIM_PITCH + 4.6, y2)    # bit 0 too: its edge stack
+        box("m5", *(plate if s > 0 else mirror_x(plate)))
+        st = (STACK_X[0], y1 + 0.4, STACK_X[1], y2 - 0.4)
+        stack(*(st if s > 0 else mirror_x(st)), "m2", "m5")
+        # gate straps of the block's switches, joined along it
+        gx = sws[0][1] if s < 0 else sws[0][2]
+        box("m2", gx[0], min(it[1 if s < 0 else 2][1] for it in sws), gx[2], max(it[1 if s < 0 else 2][3] for it in sws))
+    BANK[bit] = (y1, y2, sws)
+FLOORPLAN.append(f"band bank: rows {BANK_Y:.1f} to {BANK_TOP:.1f}")
+
+# ---- switch gates: one Metal3 line a bit up the bank's centre, a Metal4 stub onto each block
+XG = {0: -1.1, 1: -0.55, 2: 0.0, 3: 0.55, 4: 1.1}      # g(k) lines
+TRACK0 = BANK_TOP + 0.6                                 # routing channel above the bank
+TRK = {**{("g", k): TRACK0 + 0.6 * k for k in range(5)}, **{("nb", k): TRACK0 + 3.0 + 0.6 * k for k in range(5)}}
+
+
+def track(name, k, x1, x2):
+    """A Metal4 track of the channel from x1 to x2 (0.3 wide)."""
+    y = TRK[name, k]
+    box("m4", min(x1, x2), y, max(x1, x2), y + 0.3)
+    return y
+
+
+def v3_at(x, y, w=0.4, h=0.4):
+    """Via3 with Metal3 and Metal4 pads centred at (x, y)."""
+    box("m3", x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    box("m4", x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    box("v3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def v2_at(x, y, w=0.4, h=0.4):
+    box("m2", x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    box("m3", x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    box("v2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+for bit, (y1, y2, sws) in BANK.items():
+    top_l, top_r = sws[-1][1], sws[-1][2]          # the block's topmost switch's gate straps
+    ys = (top_l[1] + top_l[3]) / 2
+    for st in (top_l, top_r):
+        xc = (st[0] + st[2]) / 2
+        v2_at(xc, ys, 0.3, 0.5)
+        v3_at(xc, ys, 0.3, 0.5)
+    box("m4", (top_l[0] + top_l[2]) / 2 - 0.15, ys - 0.15, (top_r[0] + top_r[2]) / 2 + 0.15, ys + 0.15)
+    yt = TRK["g", bit] + 0.15
+    box("m3", XG[bit] - 0.15, ys - 0.15, XG[bit] + 0.15, yt + 0.15)
+    box("v3", XG[bit] - 0.095, ys - 0.095, XG[bit] + 0.095, ys + 0.095)
+    box("v3", XG[bit] - 0.095, yt - 0.095, XG[bit] + 0.095, yt + 0.095)
+
+# ---- bias resistors of the switch nodes: rp(k) left, rn(k) right, in the strips beside the bank
+# (column, bottom of the body, which end is ap(k)/an(k)); the other end is nb(k)
+RES = {4: (-15.2, BANK_Y + 1.0, "bottom"), 3: (-15.2, BANK[3][0] + 1.3, "bottom"),
+       2: (-16.7, BANK[2][0] + 0.8, "bottom"), 1: (-18.2, BANK[1][1] - 5.3 - 17.0, "top"),
+       0: (-15.2, BANK[0][1] - 4.4 - 17.0, "top")}
+LANE = {k: -15.2 - 0.6 * k for k in range(5)}          # nb(k) lanes (Metal4) up to the channel
+for bit, (x0, yb, ap_end) in RES.items():
+    for s in (-1, 1):
+        fx = x0 if s < 0 else -x0 - 0.5
+        Frame(fx, yb).pcell("rhigh", w="0.5u", l="17u", b=0)
+        ends = {"bottom": yb - 0.325, "top": yb + 17.325}
+        for end, yv in ends.items():
+            box("m1", fx - 0.05, yv - 0.175, fx + 0.55, yv + 0.175)
+            box("m2", fx - 0.05, yv - 0.175, fx + 0.55, yv + 0.175)
+            box("v1", fx + 0.155, yv - 0.095, fx + 0.345, yv + 0.095)
+        # ap(k) / an(k): Metal2 to the block plate's edge, then Via2..Via4 up to the plate
+        ya = ends[ap_end]
+        edge = 13.7 if s > 0 else -13.7
+        box("m2", min(fx + 0.25, edge), ya - 0.15, max(fx + 0.25, edge), ya + 0.15)
+        # nb(k): Via2 and a Metal3 jog to the lane, Via3, and the lane up to the channel
+        yn = ends["top" if ap_end == "bottom" else "bottom"]
+        xl = LANE[bit] if s < 0 else -LANE[bit]
+        v2_at(fx + 0.25, yn, 0.4, 0.4)
+        box("m3", min(fx + 0.25, xl) - 0.15, yn - 0.15, max(fx + 0.25, xl) + 0.15, yn + 0.15)
+        v3_at(xl, yn)
+        yt = TRK["nb", bit]
+        box("m4", xl - 0.15, yn - 0.15, xl + 0.15, yt + 0.3)
+    track("nb", bit, LANE[bit] - 0.15, -LANE[bit] + 0.15)
+for bit, (y1, y2, sws) in BANK.items():                # plate-edge stacks for the stubs above
+    for s in (-1, 1):
+        b = (13.7, y1 + 0.1, 14.2, y2 - 0.1)
+        stack(*(b if s > 0 else mirror_x(b)), "m2", "m4")
+        via_array("v4", *(b if s > 0 else mirror_x(b)), 0.19, 0.29, 0.05)
+# substrate ties in the strips (latch-up distance of the switches and the resistors' neighbours)
+for s in (-1, 1):
+    b = (19.2, BANK_Y - 0.5, 19.6, BANK_TOP)
+    ptap(*(b if s > 0 else mirror_x(b)))
+
+# ---- band inverters: two rows like standard cells, sharing their vdd rail and NWell ---------
+# Unit: nmos 0.5u/0.13u at y 0 .. 0.5, pmos 1u/0.13u at y 2.2 .. 3.2, gates joined by poly with an
+# input contact between them; Metal2 tracks: input at y 0.73 .. 1.03, output at 1.40 .. 1.70.
+UNIT = 1.4
+IN_T, OUT_T = (0.73, 1.03), (1.40, 1.70)
+ROW_A = TRK["nb", 4] + 0.3 + 0.3 + 1.1          # row A's origin, above the channel
+ROW_B = ROW_A + 7.9                              # row B, flipped about the shared vdd rail
+
+
+def inverter(f):
+    f.pcell("nmos", w="0.5u", l="0.13u", ng=1)
+    Frame(0, 0).t  # (frames are independent)
+    fp = Frame()
+    fp.t = f.t * db.DTrans(db.DVector(0, 2.2))
+    fp.pcell("pmos", w="1u", l="0.13u", ng=1)
+    f.box("poly", 0.34, 0.68, 0.47, 2.02)
+    f.box("poly", 0.0, 0.73, 0.47, 1.03)
+    f.box("cont", 0.07, 0.80, 0.23, 0.96)
+    f.box("m1", -0.03, 0.70, 0.33, 1.06)
+    f.box("v1", 0.055, 0.785, 0.245, 0.975)
+    f.box("m1", 0.58, 0.5, 0.74, 2.2)
+    f.box("m1", 0.50, 1.35, 0.80, 1.75)
+    f.box("v1", 0.555, 1.455, 0.745, 1.645)
+    f.box("m1", 0.07, -0.45, 0.23, 0.0)
+    f.box("m1", 0.07, 3.2, 0.23, 3.65)
+
+
+def row_frame(y0, flip):
+    return (lambda x: Frame(x, y0, rot=0, mirror=flip))
+
+
+# row A: first stages of all bits is not possible in 18; row A holds b4's and b0's, row B b3..b1's
+ROWS = {"A": (ROW_A, False, [("1", 4), *[("2", 4)] * 16, ("1", 0), ("2", 0)]),
+        "B": (ROW_B, True, [("1", 3), *[("2", 3)] * 8, ("1", 2), *[("2", 2)] * 4, ("1", 1), *[("2", 1)] * 2])}
+INV = {}
+for name, (y0, flip, units) in ROWS.items():
+    x0 = -round((len(units) - 1) * UNIT + 0.81, 4) / 2
+    x0 = snap(x0)
+    mk = row_frame(y0, flip)
+    sgn = -1 if flip else 1
+    yy = (lambda y0, sgn: (lambda v: y0 + sgn * v))(y0, sgn)
+    for u, (stage, bit) in enumerate(units):
+        inverter(mk(x0 + u * UNIT))
+    xe = x0 + (len(units) - 1) * UNIT + 0.81
+    # rails: vss (ptap) below the nmos, vdd (ntap) above the pmos, NWell and pSD over the pmos
+    ptap(-19.2 + 0.4 if False else x0 - 0.6, min(yy(-1.0), yy(-0.5)), xe + 0.6, max(yy(-1.0), yy(-0.5)))
+    box("m1", -19.6, min(yy(-1.05), yy(-0.45)), 19.6, max(yy(-1.05), yy(-0.45)))
+    box("m2", -19.6, min(yy(-1.05), yy(-0.45)), 19.6, max(yy(-1.05), yy(-0.45)))
+    via_array("v1", x0 - 0.6, min(yy(-1.05), yy(-0.45)), xe + 0.6, max(yy(-1.05), yy(-0.45)), 0.19, 0.29, 0.05)
+    ntap(x0 - 0.6, min(yy(3.7), yy(4.2)), xe + 0.6, max(yy(3.7), yy(4.2)))
+    box("m1", x0 - 0.6, min(yy(3.65), yy(4.25)), xe + 0.6, max(yy(3.65), yy(4.25)))
+    box("nw", x0 - 0.95, min(yy(1.89), yy(4.6)), xe + 0.95, max(yy(1.89), yy(4.6)))
+    box("psd", x0 - 0.18, min(yy(1.9), yy(3.5)), xe + 0.18, max(yy(1.9), yy(3.5)))
+    INV[name] = (x0, y0, flip, units, yy)
+
+
+def seg(row, track, u1, u2, x_lo=None, x_hi=None):
+    """The Metal2 of one track of a row over units u1..u2 (pads included), widened to x_lo/x_hi."""
+    x0, y0, flip, units, yy = INV[row]
+    t = IN_T if track == "in" else OUT_T
+    px = (-0.03, 0.33) if track == "in" else (0.50, 0.80)
+    if u1 == u2 and x_lo is None and x_hi is None:
+        px = (px[0] - 0.1, px[1] + 0.1)          # a lone pad: Metal2 area
+    a = x0 + u1 * UNIT + px[0] if x_lo is None else x_lo
+    b = x0 + u2 * UNIT + px[1] if x_hi is None else x_hi
+    box("m2", a, min(yy(t[0]), yy(t[1])), b, max(yy(t[0]), yy(t[1])))
+    return (min(yy(t[0]), yy(t[1])) + max(yy(t[0]), yy(t[1]))) / 2
+
+
+def ux(row, u, dx):
+    return INV[row][0] + u * UNIT + dx
+
+
+# groups: first stage at unit i, its m second stages at i+1 .. i+m; a Metal3 jumper between them
+DROPS = {}                      # net: (x, y of the row's track) where a Metal3 line leaves the row
+for row, (y0, flip, units, *_) in ((r, INV[r][1:]) for r in INV):
+    u = 0
+    while u < len(units):
+        stage, bit = units[u]
+        m = 2 ** bit
+        yin_b = seg(row, "in", u, u)                                   # b(k)
+        yout_nb = seg(row, "out", u, u, x_hi=ux(row, u, 1.15))          # nb(k), first stage
+        yin_nb = seg(row, "in", u + 1, u + m, x_lo=ux(row, u, 0.85))    # nb(k), second stages
+        yout_g = seg(row, "out", u + 1, u + m)                          # g(k)
+        xj = ux(row, u, 1.0)
+        box("m3", xj - 0.15, min(yin_nb, yout_nb) - 0.15, xj + 0.15, max(yin_nb, yout_nb) + 0.15)
+        for yv in (yin_nb, yout_nb):
+            box("v2", xj - 0.095, yv - 0.095, xj + 0.095, yv + 0.095)
+        DROPS["nb", bit] = (xj, yout_nb)
+        DROPS["b", bit] = (ux(row, u, 0.15), yin_b)
+        DROPS["g", bit] = (ux(row, u + 1 + (m // 2 if m > 2 else 0), 0.65), yout_g)
+        u += 1 + m
+# drops into the channel: nb(k) from its jumper, g(k) from its group's output track
+for (net, bit), (x, y) in DROPS.items():
+    if net == "b":
+        continue
+    yt = TRK[net, bit] + 0.15
+    box("v2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("m2", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+    box("m3", x - 0.15, yt - 0.15, x + 0.15, y + 0.15)
+    box("v3", x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+    if net == "g":
+        track("g", bit, min(x, XG[bit]) - 0.15, max(x, XG[bit]) + 0.15)
+# band inputs b(k): Metal3 up from the first stage's input, a Metal4 jog, then a lane at the left
+BLANE = {k: -17.75 - 0.55 * (4 - k) for k in range(5)}
+YJOG = {k: ROW_B + 1.5 + 0.6 * k for k in range(5)}
+for bit in range(5):
+    x, y = DROPS["b", bit]
+    box("v2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("m3", x - 0.15, y - 0.15, x + 0.15, YJOG[bit] + 0.3)
+    box("v3", x - 0.095, YJOG[bit] + 0.055, x + 0.095, YJOG[bit] + 0.245)
+    box("m4", BLANE[bit] - 0.15, YJOG[bit], x + 0.15, YJOG[bit] + 0.3)
+INV_TOP = YJOG[4] + 0.6
+
+# ---- fixed MIM on the axis, the varactors beside it ----------------------------------------
+FIX_Y = INV_TOP + 1.0
+Frame(-9.4, FIX_Y).pcell("cmim", w="18.8u", l="18.8u")   # top plate outp, bottom plate outn
+box("m5", 9.4, FIX_Y + 7.0, 13.6, FIX_Y + 12.0)            # outn: its bottom plate to xv2's stack
+# xv1/xv2 20u/0.25u ng=10: turned so that the gate bar faces the axis; all strips (vtune) outward
+VAR_Y = FIX_Y + 6.0
+VAR = {}
+for s in (1, -1):
+    f = Frame(17.75, VAR_Y, rot=1)
+    f = f if s > 0 else f.mirrored()
+    v = Mos(f, "nmos", 20, 0.25, 10, up=lambda i: False, gate=("top",), cw=0.6, bar_m2=False)
+    bar = v.g(0.0, 2.25, v.len, 2.55)
+    col = v.g(*v.bot)
+    st = (13.5, bar[1], 15.5, bar[3]) if s > 0 else (-15.5, bar[1], -13.5, bar[3])
+    via_array("v1", max(bar[0], st[0]), bar[1], min(bar[2], st[2]), bar[3], 0.19, 0.29, 0.05)
+    stack(*st, "m2", "tm2")
+    box("m2", *col)
+    via_array("v1", *col, 0.19, 0.29, 0.05)
+    VAR[s] = col
+# substrate tie for the varactors and the fixed cap's neighbours (latch-up)
+for s in (-1, 1):
+    b = (19.2, BANK_TOP, 19.6, VAR_Y + 8.0)
+    ptap(*(b if s > 0 else mirror_x(b)))
+
+# ---- tail: 36 x 2u/0.5u mirrored from the diode at the centre of a 3 x 13 array ------------
+TAIL_Y = FIX_Y + 20.8
+TROW = 4.8
+tail_rows = []
+for r in range(3):                       # r = 0 bottom .. 2 top (next to the pair)
+    y = TAIL_Y + r * TROW
+    strips = []
+    for p in range(-6, 7):
+        if p == 0 and r != 1:
+            continue
+        xu = 1.6 * p - 0.59
+        diode = (p == 0 and r == 1)
+        m = Mos(Frame(xu, y), "nmos", 2, 0.5, 1, up=(lambda i: None if i == 1 else False) if diode
+                else (lambda i: i == 1 if i == 1 else False), gate=("top",), cw=0.6)
+        if diode:
+            box("m1", xu + 0.95, y + 2.0, xu + 1.11, y + 2.3)     # drain to its own gate: ibias
+        strips.append((p, xu + 1.03))
+    # tail collector (split at the diode), vss rail with ties, ibias strap
+    xs = [x for p, x in strips if not (p == 0 and r == 1)]
+    if r == 1:
+        box("m1", xs[0] - 0.08, y + 2.75, max(x for p, x in strips if p < 0) + 0.08, y + 3.35)
+        box("m1", min(x for p, x in strips if p > 0) - 0.08, y + 2.75, xs[-1] + 0.08, y + 3.35)
+    else:
+        box("m1", xs[0] - 0.08, y + 2.75, xs[-1] + 0.08, y + 3.35)
+    ptap(-10.4, y - 1.0, 10.4, y - 0.5)
+    box("m1", -19.6, y - 1.05, 19.6, y - 0.45)
+    box("m2", -10.6, y - 1.05, 10.6, y - 0.45)
+    via_array("v1", -10.4, y - 1.05, 10.4, y - 0.45, 0.19, 0.29, 0.05)
+    box("m2", -11.3 if r < 2 else -16.9, y + 2.25, 10.0, y + 2.55)
+    tail_rows.append(y)
+box("m2", -11.3, TAIL_Y + 2.25, -11.0, TAIL_Y + 2 * TROW + 2.55)       # ibias straps joined
+for x in (-8.0, -3.2, 3.2, 8.0):                                        # tail collectors joined
+    for y in tail_rows:
+        box("m2", x - 0.2, y + 2.8, x + 0.2, y + 3.35)
+        box("v1", x - 0.095, y + 2.98, x + 0.095, y + 3.17)
+        box("v2", x - 0.095, y + 2.98, x + 0.095, y + 3.17)
+    box("m3", x - 0.2, tail_rows[0] + 2.8, x + 0.2, tail_rows[-1] + 3.35)
+for s in (-1, 1):
+    b = (19.2, VAR_Y + 8.0, 19.6, tail_rows[-1] + 0.5)
+    ptap(*(b if s > 0 else mirror_x(b)))
+
+# ---- the cross-coupled pair: xm1 (left, drain outp) and xm2 (right, drain outn), mirrored ---
+# Gate bars on the source side: the drains' side holds nothing but the drains and their risers,
+# so that the gate wiring (the other tank node) stays away from them (20 -> 6 fF outp-outn).
+PY = tail_rows[-1] + 4.4
+pair = {}
+for s in (1, -1):
+    f = Frame(0.5, PY) if s > 0 else Frame(0.5, PY).mirrored()
+    pair[s] = Mos(f, "nmos", 60, 0.13, 30, up=lambda i: i % 2 == 1, gate=("bottom",), cw=0.8)
+RIS = (PY + 2.4, PY + 4.95)                     # drain risers from Metal2 to TopMetal2
+for s in (1, -1):
+    m = pair[s]
+    col = m.g(*m.top)
+    lo, hi = (0.5, 16.0) if s > 0 else (-16.0, -0.5)
+    box("m2", col[0], RIS[0], col[2], col[3])
+    via_array("v1", col[0], RIS[0], col[2], col[3], 0.19, 0.29, 0.05)
+    for lay in ("m3", "m4"):
+        box(lay, lo, RIS[0], hi, RIS[1])
+    via_array("v2", col[0], RIS[0], col[2], col[3], 0.19, 0.29, 0.05)
+    lo5, hi5 = (1.0, 16.0) if s > 0 else (-16.0, -1.0)
+    via_array("v3", lo5, RIS[0], hi5, RIS[1], 0.19, 0.29, 0.05)
+    stack(lo5, RIS[0], hi5, RIS[1], "m5", "tm2")
+    via_array("v4", lo5, RIS[0], hi5, RIS[1], 0.19, 0.29, 0.05)
+# cross-coupling through the gap on the axis: xm1's gate strap to outn in Metal3, xm2's to outp
+# in Metal4 (over Metal3 pads on its strap)
+g1, g2 = pair[-1].g(*pair[-1].straps["bottom"]), pair[1].g(*pair[1].straps["bottom"])
+box("m3", g1[0], g1[1], 0.1, g1[3])
+via_array("v2", g1[0], g1[1], g1[2], g1[3], 0.19, 0.29, 0.05)
+box("m3", -0.2, g1[1], 0.1, RIS[0] + 0.7)
+box("m3", -0.2, RIS[0], 0.5, RIS[0] + 0.7)
+box("m3", g2[0] + 0.05, g2[1], g2[2], g2[3])
+via_array("v2", g2[0] + 0.05, g2[1], g2[2], g2[3], 0.19, 0.29, 0.05)
+via_array("v3", g2[0] + 0.05, g2[1], g2[2], g2[3], 0.19, 0.29, 0.05)
+box("m4", -0.1, g2[1], g2[2], g2[3])
+box("m4", -0.1, g2[1], 0.2, RIS[0] + 0.7)
+box("m4", -0.5, RIS[0], 0.2, RIS[0] + 0.7)
+
+# ---- the tank's TopMetal2: spines over the bank, up past the fixed cap to the pair, ports ----
+for s in (1, -1):
+    for b in ((4.9, BANK_Y - 0.2, 12.9, BANK_TOP),          # over the bank's top plates
+              (9.6, BANK_TOP - 4.0, 13.5, RIS[1]),          # up to the pair's risers
+              (3.0, RIS[1] - 0.5, 9.0, RIS[1] + 4.0),      # the coil's landing (port)
+              (STRAP[0], 0.41, STRAP[1], CAP_TOP - 1.0),    # over the coupling caps' top plates
+              (12.9, 95.0, STRAP[0] + 0.5, 105.0)):         # spine to the coupling caps
+        box("tm2", *(b if s > 0 else mirror_x(b)))
+# outp onto the fixed cap's top plate
+box("tm2", -13.5, FIX_Y + 0.6, -1.0, FIX_Y + 18.2)
+via_array("tv2", -9.0, FIX_Y + 0.6, -1.5, FIX_Y + 18.2, 0.9, 1.06, 0.5)
+PORT_Y = RIS[1] + 4.0
+
+# ---- band inputs up the left strip; vtune across the top; ibias to xcib ----------------------
+for bit in range(5):
+    x = BLANE[bit]
+    box("m4", x - 0.15, YJOG[bit], x + 0.15, PORT_Y)
+    label("m4", f"b{bit}", x, PORT_Y - 0.3)
+YV = PORT_Y - 2.0
+for s in (1, -1):
+    col = VAR[s]
+    xc = (col[0] + col[2]) / 2
+    box("m2", xc - 0.15, col[1], xc + 0.15, YV + 0.4)
+    v2_at(xc, YV + 0.2)
+box("m3", VAR[-1][0], YV, VAR[1][2], YV + 0.4)
+label("m3", "vtune", 0.0, YV + 0.2)
+XCIB = (-33.0, PORT_Y + 1.0)
+Frame(*XCIB).pcell("cmim", w="15u", l="15u")            # top plate ibias, bottom plate vss
+box("m2", -16.9, tail_rows[-1] + 2.25, -16.6, PORT_Y + 2.0)
+stack(-16.9, PORT_Y + 2.0, -15.2, PORT_Y + 4.0, "m2", "tm1")   # up to a TopMetal1 strap
+box("tm1", XCIB[0] + 15.06 - 1.0, PORT_Y + 2.0, -15.2, PORT_Y + 4.0)
+label("m2", "ibias", -16.75, PORT_Y + 1.0)
+
+# ---- bias of the coupling nodes (bottom): xrip, xrin from pi, ni to vbi; divider xrbt/xrbb ---
+for s in (-1, 1):
+    x0 = -15.25 if s < 0 else 14.75
+    Frame(x0, 0.6).pcell("rhigh", w="0.5u", l="1.3u", b=0)
+    yt, yb = 0.6 + 1.3 + 0.325, 0.6 - 0.325
+    for yv in (yt, yb):
+        box("m1", x0 - 0.05, yv - 0.175, x0 + 0.55, yv + 0.175)
+    stack(x0 - 0.05, yt - 0.175, x0 + 0.55, yt + 0.175, "m1", "m5")
+    box("m5", x0 - 0.05, yt - 0.175, x0 + 0.55, XMI_Y + 0.6)     # up into the pi / ni bridge
+    stack(x0 - 0.05, yb - 0.175, x0 + 0.55, yb + 0.175, "m1", "m3")
+YVB = 0.6 - 0.325
+box("m3", -15.3, YVB - 0.175, 15.3, YVB + 0.175)                    # vbi
+RB_Y = -3.5
+Frame(21.5, RB_Y, rot=1).pcell("rhigh", w="0.5u", l="20u", b=0)     # xrbt: vdd (right end) to vbi
+Frame(-1.5, RB_Y, rot=1).pcell("rhigh", w="0.5u", l="6.7u", b=0)    # xrbb: vbi to vss (left end)
+ends = {"vbi_t": 1.5 - 0.325, "vdd": 21.5 + 0.325, "vbi_b": -1.5 + 0.325, "vss": -1.5 - 6.7 - 0.325}
+yr = RB_Y + 0.25
+for name, xv in ends.items():
+    box("m1", xv - 0.175, yr - 0.3, xv + 0.175, yr + 0.3)
+    stack(xv - 0.175, yr - 0.3, xv + 0.175, yr + 0.3, "m1", "m3" if name.startswith("vbi") else "m2")
+    if name.startswith("vbi"):
+        box("m3", xv - 0.175, yr - 0.3, xv + 0.175, YVB + 0.175)
+# the switch's gate down to the port inj
+box("m2", -0.25, -8.5, 0.25, gj[3])
+label("m2", "inj", 0.0, -8.2)
+
+# ---- supplies -------------------------------------------------------------------------------
+YB = -2.3                                                            # bottom rails
+box("m1", -19.6, YB, ends["vss"] + 0.175, YB + 0.3)                   # vss: left trunk to xrbb
+box("m1", ends["vss"] - 0.175, YB, ends["vss"] + 0.175, yr + 0.3)
+box("m1", -19.6, YB, -19.2, BANK_Y - 0.5)                             # left vss trunk, lower part
+for s in (-1, 1):                                                    # xmi's ties to the trunks
+    b = (3.1, XMI_Y + 61.5, 19.6, XMI_Y + 62.1)
+    box("m1", *(b if s > 0 else mirror_x(b)))
+    b = (19.2, XMI_Y + 61.5, 19.6, BANK_Y - 0.5)
+    box("m1", *(b if s > 0 else mirror_x(b)))
+VDD_X = (19.9, 20.3)
+box("m2", VDD_X[0], YB, VDD_X[1], PORT_Y)                             # vdd trunk, right strip
+box("m2", VDD_X[0], YB, ends["vdd"] + 0.175, YB + 0.3)
+box("m2", ends["vdd"] - 0.175, YB, ends["vdd"] + 0.175, yr + 0.3)
+label("m2", "vdd", (VDD_X[0] + VDD_X[1]) / 2, PORT_Y - 0.3)
+for row in ("A", "B"):                                               # inverter rows' vdd rails
+    x0, y0, flip, units, yy = INV[row]
+    xe = x0 + (len(units) - 1) * UNIT + 0.81
+    y1, y2 = min(yy(3.65), yy(4.25)), max(yy(3.65), yy(4.25))
+    box("m1", xe + 0.6, y1, 19.0, y2)
+    box("m2", 18.4, y1, VDD_X[1], y2)
+    via_array("v1", 18.4, y1, 19.0, y2, 0.19, 0.29, 0.05)
+# vss up the left strip to the top, the port, and xcib's bottom plate
+box("m1", -19.6, tail_rows[-1] + 0.5, -19.2, PORT_Y + 3.0)
+stack(-19.9, PORT_Y + 1.8, -18.9, PORT_Y + 3.0, "m1", "m5")
+label("m1", "vss", -19.4, PORT_Y + 2.4)
+for s, name in ((-1, "outp"), (1, "outn")):
+    label("tm2", name, s * 6.0, PORT_Y - 1.0)
+
+if __name__ == "__main__" or True:
+    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+    LY.write(OUT)
+    print("osc_core.py: wrote", OUT, TOP.dbbox())
