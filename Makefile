@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl model logic test pytest unit reset signoff blocks loop detector pvt plots coldstart_plot results clean
+.PHONY: help build rtl model logic test pytest unit reset signoff blocks loop detector pvt plots coldstart_plot results layout layout_plot clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
@@ -19,6 +19,8 @@ help:
 	@echo "make plots     the datasheet's plots (docs/*.png) from the last 'make loop' (or RUN=folder)"
 	@echo "make coldstart_plot  the model's cold start (docs/cold_start_tt.png) from the last 'make blocks' (or RUN=folder)"
 	@echo "make results   the README's table and the datasheet's figures from the last 'make signoff'"
+	@echo "make layout    the drawn oscillator core (layout/osc_core.py, the kit's PCells): build/layout/osc_core.gds"
+	@echo "make layout_plot  the layout and its picture docs/osc_core_layout.png (generated)"
 	@echo "make clean     remove build/"
 
 build: rtl model
@@ -78,6 +80,16 @@ coldstart_plot:
 results:
 	$(PYTHON) docs/results.py build/signoff/nepilo/spec
 	$(PYTHON) docs/datasheet.py build/signoff/nepilo/spec
+
+# The drawn core: KLayout runs the script with the kit's PCell library (SG13_dev).
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	@mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/osc_core.py -rd out=$(BUILD)/layout/osc_core.gds
+
+layout_plot:
+	@mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/osc_core.py -rd out=$(BUILD)/layout/osc_core.gds -rd png=docs/osc_core_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -16,14 +16,15 @@ osc_core drawn: the highest oscillation frequency of the extracted core (band co
 *   coupling nodes pi/ni (about 0.25 vdd), as the core's header gives it; the divider leaves
 *   its balance by 50 mV. The DAC and its filter start at their operating point.
 * Prints: fmax_ghz   ncyc cycles of v(outp)-v(outn) from the first rising crossing after
-*                    tmeas (the start transient has settled), at the loop deck's largest time
-*                    step (3 ps, trap)
+*                    tmeas, at the loop deck's largest time step (3 ps, trap). The start
+*                    transient has settled by then: with the schematic core at slow, 3.38274 GHz
+*                    measured from 5 ns, 3.38278 from 10 ns and from 20 ns.
 *         core_amp_v differential peak over the same cycles
 * Run by hand (schematic core): python3 benches/ngrun.py benches/core.sp --corner tt|slow|fast
-.param tmeas=20n
+.param tmeas=8n
 .param ncyc=20
 .param tmax=3p
-.param tstop=27n
+.param tstop=15n
 
 .include circuits/coil_pi.spice
 .include circuits/cml_buf.spice

@@ -1,13 +1,65 @@
-"""osc_core layout (IHP SG13G2), drawn by this script with the kit's PCells (klayout.db).
+"""osc_core layout (IHP SG13G2): the oscillator core without its coil, drawn by this script.
 
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/osc_core.py \
-        -rd out=build/layout/osc_core.gds [-rd png=docs/osc_core_layout.png]
+    make layout        (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz \
+                        -r layout/osc_core.py -rd out=build/layout/osc_core.gds)
+    make layout_plot   the same, and the picture docs/osc_core_layout.png (-rd png=...),
+                       which this script generates
 
-(make layout). Every device is a PCell of the kit's SG13_dev library with the schematic's
-sizes (circuits/osc_core.spice): one PCell for each schematic device, m copies of it for m > 1.
-Wires are straight boxes drawn here. Coordinates in um; x = 0 is the tank's axis of symmetry.
+Devices: each is a PCell of the kit's SG13_dev library with the schematic's sizes
+(circuits/osc_core.spice): one PCell a schematic device, with its w, l and ng, and m copies
+of it where the schematic has m > 1. The coil stays outside (coil_pi is a model); it lands on
+the ports outp, outn. Wires are straight boxes drawn here; every port is labelled on its metal
+in the top cell. Coordinates in um, x = 0 the axis of symmetry of the two tank sides: outp,
+and everything that belongs to it, on the left; outn and its mirror image on the right.
 
-Floorplan (FLOORPLAN below is filled in as the script draws it)
+Floorplan, bottom to top (152.4 x 250.0 um = 38 105 um2)
+  y -8.5 .. 0    bias of the coupling nodes: xrip, xrin (pi, ni to vbi) under the two
+                 bridges, the divider xrbb / xrbt across the axis, the port inj.
+  |x| > 20       the coupling caps: xcip (left) and xcin (right), 4 x 55 x 55 um each, in
+                 two columns of the block's whole height. Their bottom plates (Metal5, pi and
+                 ni) are one plate a column; a TopMetal2 strap joins the top plates to the
+                 tank. They are the block's largest parasitic: 131 fF a side from Metal5 to the
+                 substrate, in series with 18 pF, so on the tank (about 3 % of fmax).
+  y 4 .. 66      the injection switch xmi on the axis between the columns, its fingers across
+                 the axis: drains (pi) to the left, sources (ni) to the right, each to a
+                 collector and a Metal5 bridge straight into its column's plate. The loop
+                 outp - xcip - pi - xmi - ni - xcin - outn is 40 um wide and no longer than
+                 the switch. Gate bars on both ends of the fingers, a contact at every other
+                 finger; the gate's Metal2 keeps 0.8 um from the collectors' Metal2.
+  y 70 .. 160    the band bank: 16 rows [xcp xcp | two switches | xcn xcn], mirrored, under
+                 the tank's TopMetal2 spines (one TopVia2 on each top plate). The units of a
+                 bit sit in one block of rows (bit 4 at the bottom, bit 0 at the top), so that
+                 their bottom plates (ap(k), an(k)) join by abutment and no wire is added to
+                 the switch nodes, whose capacitance the tank sees at code 0. Each unit is the
+                 same cap, switch and wiring (the bank stays binary with its parasitics).
+                 The gate lines g(k) run up the centre (Metal3); rp(k), rn(k) stand in strips
+                 beside the bank with the substrate ties (latch-up distance of the switches).
+  y 161 .. 180   a channel of Metal4 tracks (g(k), nb(k)) and the band inverters in two rows
+                 like standard cells (shared vdd rail and NWell; b(k) enters each first
+                 stage, its 2^k second stages beside it); the inputs b0..b4 leave on Metal4
+                 lanes up the left strip to the top edge.
+  y 181 .. 201   the fixed MIM xcfix on the axis (top plate outp, bottom plate outn), the
+                 varactors xv1, xv2 beside it with their gate bars facing the spines; vtune
+                 from their outer strips up the strips and across the top.
+  y 201 .. 217   the tail mirror: 3 x 13 positions, the diode xmd at the centre of the
+                 middle row and the 36 units of xmt around it (common centroid), sharing their
+                 ibias straps and vss rails; the top row's collector is the pair's source bar.
+  y 218 .. 225   the pair xm1 (left) and xm2 (right), mirrored on the axis, one 30-finger
+                 device a side. Gate bars on the source side, so that the drains' side holds
+                 the drains and their risers alone (outp-outn 20 -> 6 fF); the gates cross
+                 over to the other side through the gap on the axis (Metal3 and Metal4).
+  top edge       outp, outn on TopMetal2 where the coil lands, 6 um either side of the axis;
+                 vtune, ibias, b0..b4, vdd, vss. xcib sits above the left column.
+Matching: the tail mirror is a common centroid; the pair, the varactors, the bank and the
+injection path are mirror images about the axis (route lengths of outp and outn equal but
+for the fixed MIM's two plates and the gates' crossing). The bank's MIM units need no
+centroid: their steps are many MIM units of one size, and their parasitics are the same.
+Parasitics (signoff's extraction, capacitance only): 1086 fF of wiring in all; on the tank
+outp 105 fF, outn 107 fF (41 and 44 of it to the substrate, 9 between them, 6 of that in the
+pair), pi and ni 204 fF each (131 of it the plates to the substrate, 29 between them in the
+switch's own alternating finger strips), ap4/an4 67/71 fF (22 between them, the switches'
+finger strips). The extracted core runs about 9 % slower than the
+schematic at band 0 (docs/failures/osc_core-extracted-fmax.md).
 """
 import os
 
@@ -187,8 +239,6 @@ class Mos:
         return (snap(b.left), snap(b.bottom), snap(b.right), snap(b.top))
 
 
-FLOORPLAN = []
-
 
 def mirror_x(b):
     """The box b mirrored about the tank's axis x = 0."""
@@ -232,7 +282,7 @@ g_l, g_r = xmi.g(*xmi.straps["top"]), xmi.g(*xmi.straps["bottom"])
 ylo, yhi = pi_col[1], pi_col[3]
 # collectors up to Metal5, and Metal5 bridges to the coupling caps' plates
 for col, s in ((pi_col, -1), (ni_col, 1)):
-    inner = col[2] - 0.1 if s < 0 else col[0] + 0.1     # Metal2 keeps 0.3 from the gate strap
+    inner = col[0] + 0.4 if s < 0 else col[2] - 0.4     # Metal2 keeps 0.8 from the gate strap
     outer = col[0] if s < 0 else col[2]
     via_array("v1", outer, ylo, inner, yhi, 0.19, 0.29, 0.05)
     far = outer + s * 1.2
@@ -248,7 +298,6 @@ box("m2", g_r[0], gj[1], g_r[2], g_r[3])
 for s in (-1, 1):
     x1 = s * 3.1 if s > 0 else -3.7
     ptap(x1, XMI_Y, x1 + 0.6, XMI_Y + 61.5)
-FLOORPLAN.append(f"injection: xcip and xcin, 4 x 55 um each, in columns at |x| > {CAP_IN}; xmi between them on the axis")
 
 # ---- band bank: bits in blocks of rows, each row [xcp xcp | 2 switches | xcn xcn] ------------
 # Units of one bit sit in one block, so that their bottom plates (ap(k), an(k)) join by
@@ -264,7 +313,7 @@ for bit in (4, 3, 2, 1, 0):
     y += ROW_GAP - ROW
 BANK_TOP = rows[-1][2] + ROW
 SW_X = 1.5                               # the switches' Activ spans |x| < 1.5
-STACK_X = (2.35, 3.6)                    # collector stacks from Metal1 to Metal5
+STACK_X = (2.45, 3.6)                    # collector stacks from Metal1 to Metal5
 MIM_IN = STACK_X[1] + 0.6                # inner MIM edge of the bank's caps
 MIM_PITCH = 4 + 1.44
 blocks = {}
@@ -277,7 +326,7 @@ for bit, n, y in rows:
         sw = Mos(Frame(SW_X, ys, rot=1), "nmos", 12, 0.13, 4, up=lambda i: i % 2 == 1,
                  gate=("top", "bottom"))
         for col, s in ((sw.g(*sw.top), -1), (sw.g(*sw.bot), 1)):
-            inner = col[2] - 0.1 if s < 0 else col[0] + 0.1
+            inner = col[0] + 0.4 if s < 0 else col[2] - 0.4     # 0.4 from the gate strap
             outer = col[0] if s < 0 else col[2]
             box("m2", min(outer, inner), col[1], max(outer, inner), col[3])
             via_array("v1", min(outer, inner), col[1], max(outer, inner), col[3], 0.19, 0.29, 0.05)
@@ -305,7 +354,6 @@ for bit, items in blocks.items():
         gx = sws[0][1] if s < 0 else sws[0][2]
         box("m2", gx[0], min(it[1 if s < 0 else 2][1] for it in sws), gx[2], max(it[1 if s < 0 else 2][3] for it in sws))
     BANK[bit] = (y1, y2, sws)
-FLOORPLAN.append(f"band bank: rows {BANK_Y:.1f} to {BANK_TOP:.1f}")
 
 # ---- switch gates: one Metal3 line a bit up the bank's centre, a Metal4 stub onto each block
 XG = {0: -1.1, 1: -0.55, 2: 0.0, 3: 0.55, 4: 1.1}      # g(k) lines
@@ -395,7 +443,6 @@ ROW_B = ROW_A + 7.9                              # row B, flipped about the shar
 
 def inverter(f):
     f.pcell("nmos", w="0.5u", l="0.13u", ng=1)
-    Frame(0, 0).t  # (frames are independent)
     fp = Frame()
     fp.t = f.t * db.DTrans(db.DVector(0, 2.2))
     fp.pcell("pmos", w="1u", l="0.13u", ng=1)
@@ -415,7 +462,7 @@ def row_frame(y0, flip):
     return (lambda x: Frame(x, y0, rot=0, mirror=flip))
 
 
-# row A: first stages of all bits is not possible in 18; row A holds b4's and b0's, row B b3..b1's
+# row A holds bits 4 and 0 (first stage, then its 2^k second stages), row B bits 3, 2 and 1
 ROWS = {"A": (ROW_A, False, [("1", 4), *[("2", 4)] * 16, ("1", 0), ("2", 0)]),
         "B": (ROW_B, True, [("1", 3), *[("2", 3)] * 8, ("1", 2), *[("2", 2)] * 4, ("1", 1), *[("2", 1)] * 2])}
 INV = {}
@@ -429,7 +476,7 @@ for name, (y0, flip, units) in ROWS.items():
         inverter(mk(x0 + u * UNIT))
     xe = x0 + (len(units) - 1) * UNIT + 0.81
     # rails: vss (ptap) below the nmos, vdd (ntap) above the pmos, NWell and pSD over the pmos
-    ptap(-19.2 + 0.4 if False else x0 - 0.6, min(yy(-1.0), yy(-0.5)), xe + 0.6, max(yy(-1.0), yy(-0.5)))
+    ptap(x0 - 0.6, min(yy(-1.0), yy(-0.5)), xe + 0.6, max(yy(-1.0), yy(-0.5)))
     box("m1", -19.6, min(yy(-1.05), yy(-0.45)), 19.6, max(yy(-1.05), yy(-0.45)))
     box("m2", -19.6, min(yy(-1.05), yy(-0.45)), 19.6, max(yy(-1.05), yy(-0.45)))
     via_array("v1", x0 - 0.6, min(yy(-1.05), yy(-0.45)), xe + 0.6, max(yy(-1.05), yy(-0.45)), 0.19, 0.29, 0.05)
@@ -687,7 +734,26 @@ label("m1", "vss", -19.4, PORT_Y + 2.4)
 for s, name in ((-1, "outp"), (1, "outn")):
     label("tm2", name, s * 6.0, PORT_Y - 1.0)
 
-if __name__ == "__main__" or True:
-    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-    LY.write(OUT)
-    print("osc_core.py: wrote", OUT, TOP.dbbox())
+# ---- write the GDS (and, when asked, the picture docs/osc_core_layout.png) -----------------
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+LY.write(OUT)
+bb = TOP.dbbox()
+print(f"osc_core.py: wrote {OUT}: {bb.width():.2f} x {bb.height():.2f} um = {bb.area():.0f} um2")
+if PNG:
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(OUT)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    hidden = {(63, 0), (51, 0), (52, 0), (129, 0), (8, 2), (5, 2), (67, 2), (126, 2), (31, 2)}
+    it = view.begin_layers()
+    while not it.at_end():
+        props = it.current()
+        props.visible = (props.source_layer, props.source_datatype) not in hidden
+        view.set_layer_properties(it, props)
+        it.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.save_image(PNG, 700, int(700 * bb.height() / bb.width()))
+    print("osc_core.py: wrote", PNG)
