@@ -13,7 +13,7 @@ in the top cell. Coordinates in um, x = 0 the axis of symmetry of the two tank s
 and everything that belongs to it, on the left; outn and its mirror image on the right.
 
 Floorplan, bottom to top (152.4 x 250.0 um = 38 105 um2)
-  y -8.5 .. 0    bias of the coupling nodes: xrip, xrin (pi, ni to vbi) under the two
+  y -8.5 .. 4    bias of the coupling nodes: xrip, xrin (pi, ni to vbi) below the two
                  bridges, the divider xrbb / xrbt across the axis, the port inj.
   |x| > 20       the coupling caps: xcip (left) and xcin (right), 4 x 55 x 55 um each, in
                  two columns of the block's whole height. Their bottom plates (Metal5, pi and
@@ -44,7 +44,7 @@ Floorplan, bottom to top (152.4 x 250.0 um = 38 105 um2)
   y 201 .. 217   the tail mirror: 3 x 13 positions, the diode xmd at the centre of the
                  middle row and the 36 units of xmt around it (common centroid), sharing their
                  ibias straps and vss rails; the top row's collector is the pair's source bar.
-  y 218 .. 225   the pair xm1 (left) and xm2 (right), mirrored on the axis, one 30-finger
+  y 215 .. 225   the pair xm1 (left) and xm2 (right), mirrored on the axis, one 30-finger
                  device a side. Gate bars on the source side, so that the drains' side holds
                  the drains and their risers alone (outp-outn 20 -> 6 fF); the gates cross
                  over to the other side through the gap on the axis (Metal3 and Metal4).
@@ -58,8 +58,9 @@ Parasitics (signoff's extraction, capacitance only): 1086 fF of wiring in all; o
 outp 105 fF, outn 107 fF (41 and 44 of it to the substrate, 9 between them, 6 of that in the
 pair), pi and ni 204 fF each (131 of it the plates to the substrate, 29 between them in the
 switch's own alternating finger strips), ap4/an4 67/71 fF (22 between them, the switches'
-finger strips). The extracted core runs about 9 % slower than the
-schematic at band 0 (docs/failures/osc_core-extracted-fmax.md).
+finger strips). The extracted core runs 9.4 to 10 % slower than the
+schematic at band 0: core_fmax 3.147 (tt), 3.066 (slow), 3.230 (fast) GHz, short of 3.28
+while the fixed MIM keeps its schematic size (docs/failures/osc_core-extracted-fmax.md).
 """
 import os
 
