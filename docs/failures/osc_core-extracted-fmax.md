@@ -28,9 +28,9 @@ Attempts in the layout (fmax of schematic devices plus the wiring, tt):
 What is left is the devices' own finger strips and the coupling caps' plates: no placement
 removes them.
 
-Fix (not made here: the circuit's sizes and signoff/nepilo.toml are not this layout's to
-change): the fixed MIM xcfix made smaller. In the extracted netlist with only xcfix's size
-changed: 14.7 um gives fmax 3.440 (slow), 3.510 (tt) GHz and fmin 3.083 GHz (fast, band 31,
-DAC code 0); 15.2 um gives fmax 3.393 (slow), 3.536 (fast) GHz and fmin 3.055 GHz (fast),
-margins of 113 and 65 MHz like the schematic's 98 and 85. It lowers the schematic's own band
-by as much, so it goes with nepilo.toml simulating the extracted core (its layout key).
+Fix (open): the fixed MIM xcfix made smaller in circuits/osc_core.spice, and the layout
+with it. In the extracted netlist with only xcfix's size changed: 14.7 um gives fmax
+3.440 (slow), 3.510 (tt) GHz and fmin 3.083 GHz (fast, band 31, DAC code 0); 15.2 um gives
+fmax 3.393 (slow), 3.536 (fast) GHz and fmin 3.055 GHz (fast), margins of 113 and 65 MHz
+like the schematic's 98 and 85. It raises the schematic core's band by as much, so it goes
+with signoff/nepilo.toml simulating the extracted core (the layout key of its osc_core).
