@@ -7,7 +7,7 @@ BUILD := build
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
-	@echo "make test      build, run the tests (pytest, logic unit and reset benches), then signoff run, whole"
+	@echo "make test      build, run the tests (pytest, logic unit and reset benches), draw the core, then signoff run, whole, on nepilo.toml and osc_core.toml"
 	@echo "make unit      the logic's self-checking unit bench (tb/tb_ctrl.sv, Icarus)"
 	@echo "make reset     the logic's reset test (tb/tb_reset.sv, Icarus): unknown_bits = N"
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
@@ -48,13 +48,14 @@ unit: rtl
 reset: rtl
 	$(PYTHON) benches/reset_bench.py
 
-test: build unit reset pytest signoff
+test: build unit reset pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run whole, each to its verdict; either failing fails the target
 signoff:
-	signoff run signoff/nepilo.toml
+	rc=0; signoff run signoff/nepilo.toml || rc=1; signoff run signoff/osc_core.toml || rc=1; exit $$rc
 
 blocks:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/nepilo_bench.py blocks
