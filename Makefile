@@ -80,6 +80,7 @@ coldstart_plot:
 
 results:
 	$(PYTHON) docs/results.py build/signoff/nepilo/spec
+	$(PYTHON) docs/results.py build/signoff/osc_core/spec "" osc_core
 	$(PYTHON) docs/datasheet.py build/signoff/nepilo/spec
 
 # The drawn core: KLayout runs the script with the kit's PCell library (SG13_dev).

@@ -86,6 +86,15 @@ The detector is judged on 10 mismatch samples at tt only.
 | flow_route | flow.route_violations | <= 0 |  | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-19, commit 1e330a9 |
 <!-- results: end -->
 
+The drawn oscillator core (signoff/osc_core.toml, kind analog: the kit's DRC deck, LVS by
+netgen, extraction of capacitance only, and its one row from bench `core`, the extracted core
+with coil_pi outside it and its real tank loads at band code 0 and the DAC's top code). The
+layout is layout/osc_core.py, a klayout.db script with the kit's PCells (`make layout`);
+its picture, docs/osc_core_layout.png, is drawn by the script.
+
+<!-- results osc_core: begin -->
+<!-- results osc_core: end -->
+
 Plots (docs/, made by docs/plots.py from the run above, generated): the tuning curves of the 32
 bands (docs/tuning_tt.png, bench `loop` at tt, schematic), the lock transient, the output's
 crossing against each reference edge with the 31.25 ps step (docs/lock_tt.png, bench `loop` at
