@@ -1,0 +1,159 @@
+"""The noise budget of one bench run: what the blocks bench prints at tt (row random_jitter,
+blocks.rj_ps), from this run's own simulations and figures. An estimate, on the schematic
+(the drawn core does not exist yet).
+
+budget(bench, blk, preset, params, kvco) runs the budget's simulations (budget/sims.py) in
+the run folder's budget/, combines them (budget/model.py), prints 'name = number' lines,
+each after a '#' line that says what it is, and writes budget/budget.json for the plot
+(budget/plot.py). Any figure that can't be measured raises BudgetError: no value is printed.
+"""
+import json
+
+import numpy as np
+
+from budget import model, sims
+from budget.model import BudgetError
+
+PLOT_LO = 1e3          # the plot's and the curves' lowest offset (the budget integrates from F_LO)
+N_F = 500
+
+
+def _say(bench, name, value, what):
+    print(f"# {name}: {what}", flush=True)
+    bench.say(name, value)
+
+
+def oscillator(bench, run, band, vt, f):
+    """Part 1's simulations and its free-running phase noise L_free(f) (model.osc_free_running):
+    the ISF from one transient with kicks, q_max from the coil's inductance and the amplitude,
+    the noise current at the kicks' own positions on a clean cycle."""
+    isf_run = sims.osc_isf(bench, run / "osc_isf", band, vt)
+    l_coil = sims.coil_henry(bench, run / "coil")
+    f_osc = 1.0 / isf_run["period_s"]
+    c_tank = 1.0 / ((2 * np.pi * f_osc) ** 2 * l_coil)
+    q_max = c_tank * isf_run["amp_v"]
+    gamma = model.isf(isf_run["dt_s"], isf_run["period_s"], isf_run["dq_c"], q_max)
+    g_rms, g_dc = model.gamma_stats(isf_run["theta"], gamma)
+    s_w, flick, other = sims.osc_noise(bench, run / "osc_noise", band, vt, isf_run["bias"], f_osc, f)
+    theta = isf_run["theta"]
+    # the followed devices with their signs; every other device's flicker signless against |Γ|,
+    # so that its share is an upper bound
+    amps = list(flick.values()) + [np.sign(gamma)[:, None] * other]
+    l_free = model.osc_free_running(f, theta, gamma, q_max, s_w, amps)
+    l_white = model.osc_free_running(f, theta, gamma, q_max, s_w)
+    w = model.cycle_weights(theta)
+    g_eff = {d.split(".")[-1]: np.sum(w[:, None] * gamma[:, None] * a, axis=0) for d, a in flick.items()}
+    return {"f_osc_hz": f_osc, "q_max_c": q_max, "c_tank_f": c_tank, "l_coil_h": l_coil,
+            "gamma": gamma, "theta": theta, "gamma_rms": g_rms, "gamma_dc": g_dc,
+            "s_white": s_w, "l_free": l_free, "l_white": l_white, "isf": isf_run,
+            "flicker_mean_gamma_a": g_eff}
+
+
+def budget(bench, blk, preset, params, kvco):
+    """The four parts from this run: preset (band, dac, vtune: the blocks bench's preset near
+    3.2 GHz), params (the model's parameters handed over by this run: inj_strength), kvco
+    (Hz/V, param_kvco_mhz_per_v), blk (this run's block figures: gro_tdc_fit_lsb_ps,
+    dac_r2r8_noise_nv). Prints the figures and returns them."""
+    run = bench.RUN / "budget"
+    run.mkdir(parents=True, exist_ok=True)
+    beta = model.num("injection strength (param_inj_strength)", params.get("inj_strength"), lo=1e-6, hi=1.0)
+    t_raw = model.num("TDC step (gro_tdc_fit_lsb_ps)", blk.get("gro_tdc", {}).get("gro_tdc_fit_lsb_ps"),
+                      positive=True) * 1e-12
+    kv = model.num("oscillator gain (param_kvco_mhz_per_v)", kvco, positive=True)
+    dac_nv = model.num("DAC deck noise (dac_r2r8_noise_nv)", blk.get("dac_r2r8", {}).get("dac_r2r8_noise_nv"),
+                       positive=True)
+    band, code, vt = int(preset["band"]), int(preset["dac"]), model.num("preset vtune", preset["vtune"])
+    vdd = bench.VDD
+    f = model.freq_grid(PLOT_LO, model.F_HI, N_F)
+
+    # part 4 first (the most runs, JOBS at once), then the oscillator's one long transient
+    edge = sims.inj_edge(bench, run / "inj", vdd)
+    osc = oscillator(bench, run, band, vt, f)
+    s_preset, s_255 = sims.dac_noise(bench, run / "dac", [code, 255], np.array([1e4, *f]))
+    dac255, dac_v = np.sqrt(s_255[0]) * 1e9, s_preset[1:]
+    # the DAC deck measures vtune's noise at 10 kHz at code 255: the budget's deck must agree
+    if abs(dac255 / dac_nv - 1) > 0.03:
+        raise BudgetError(f"the DAC noise deck reads {dac255:.2f} nV/rtHz at code 255, 10 kHz, "
+                          f"the DAC deck {dac_nv:.2f}")
+
+    # the injection instant: white variance per pulse and flicker, summed over its devices
+    var_w, s_fl, by_dev = 0.0, np.zeros(f.size), []
+    for dv in edge["devices"]:
+        vw = model.edge_white(dv["tau_s"], dv["h_s_per_c"], dv["s_white"], dv["tail_s"])
+        afl = np.sqrt(np.array([sims.loglog(sims.FL_FREQS, a ** 2, f) for a in dv["flicker"]]))
+        sf = model.edge_flicker(dv["tau_s"], dv["h_s_per_c"], afl, dv["tail_s"])
+        var_w += vw
+        s_fl += sf
+        by_dev.append((dv["device"], vw, sf))
+
+    parts = {"osc": model.osc_part(f, osc["l_free"], beta),
+             "tdc": model.tdc_part(f, t_raw),
+             "dac": model.dac_part(f, dac_v, kv, beta),
+             "inj": model.inj_part(f, var_w, s_fl, beta)}
+    total = sum(parts.values())
+    rj = {k: model.jitter_rms(f, v) for k, v in parts.items()}
+    rj_total = model.jitter_rms(f, total)
+    edge_fl = float(np.sqrt(np.trapezoid(s_fl[f >= model.F_LO], f[f >= model.F_LO])))
+
+    print("# noise budget: an estimate from simulated sensitivities and device noise, on the "
+          "schematic at tt (the drawn core does not exist yet); random jitter 10 kHz to 50 MHz, "
+          "this run's figures: injection strength {:.4f}, TDC step {:.2f} ps, Kv {:.2f} MHz/V, "
+          "band {} and DAC code {}".format(beta, t_raw * 1e12, kv / 1e6, band, code), flush=True)
+    _say(bench, "budget_osc_ps", rj["osc"] * 1e12,
+         "estimate: the oscillator's noise (ISF of {} kicks, .noise at their positions) after the "
+         "injection's realignment and the 5 kHz loop".format(osc["theta"].size))
+    _say(bench, "budget_osc_gamma_rms", osc["gamma_rms"], "estimate: ISF rms (q_max = C_tank x amplitude)")
+    _say(bench, "budget_osc_gamma_dc", osc["gamma_dc"], "estimate: ISF mean")
+    i1m = int(np.argmin(np.abs(f - 1e6)))
+    _say(bench, "budget_osc_free_1mhz_dbc", 10 * np.log10(osc["l_free"][i1m]),
+         "estimate: free-running phase noise at 1 MHz, dBc/Hz (white and flicker)")
+    _say(bench, "budget_osc_free_white_1mhz_dbc", 10 * np.log10(osc["l_white"][i1m]),
+         "estimate: its white part alone at 1 MHz, dBc/Hz")
+    flick = osc["l_free"] - osc["l_white"]
+    above = np.nonzero(flick < osc["l_white"])[0]
+    if above.size == 0 or above[0] == 0:
+        raise BudgetError("the oscillator's flicker corner is outside the offsets")
+    k = above[0]
+    corner = float(np.exp(np.interp(0.0, [np.log(flick[k - 1] / osc["l_white"][k - 1]),
+                                          np.log(flick[k] / osc["l_white"][k])][::-1],
+                                     [np.log(f[k]), np.log(f[k - 1])])))
+    _say(bench, "budget_osc_1f3_corner_mhz", corner / 1e6,
+         "estimate: offset where the free-running flicker part equals the white part")
+    _say(bench, "budget_tdc_ps", rj["tdc"] * 1e12,
+         "estimate: TDC quantisation through the 5 kHz loop, 10 kHz to 50 MHz")
+    _say(bench, "budget_tdc_teff_ps", model.t_eff(t_raw) * 1e12,
+         "estimate: T_eff = T_raw sqrt(2 BW / F) of that step at 5 kHz and 100 MHz (all offsets)")
+    _say(bench, "budget_dac_ps", rj["dac"] * 1e12,
+         "estimate: the DAC's noise at vtune through Kv, the realignment and the loop")
+    _say(bench, "budget_dac_noise_10khz_nv", float(np.sqrt(np.interp(1e4, f, dac_v))) * 1e9,
+         f"estimate: vtune's noise density at 10 kHz at code {code}, nV/rtHz (.noise)")
+    _say(bench, "budget_inj_ps", rj["inj"] * 1e12,
+         "estimate: the injection instant's timing noise through the realignment")
+    _say(bench, "budget_inj_edge_white_ps", np.sqrt(var_w) * 1e12,
+         "estimate: the instant's white timing noise per pulse, rms")
+    _say(bench, "budget_inj_edge_flicker_ps", edge_fl * 1e12,
+         "estimate: the instant's flicker timing noise, 10 kHz to 50 MHz, rms")
+    for name, vw, _ in sorted(by_dev, key=lambda x: -x[1])[:3]:
+        print(f"# inj_pulse {name}: {np.sqrt(vw) * 1e12:.3f} ps rms white per pulse (estimate)", flush=True)
+    _say(bench, "rj_ps", rj_total * 1e12,
+         "estimate (schematic at tt; the drawn core does not exist yet): random jitter 10 kHz to "
+         "50 MHz, root sum of squares of the four parts")
+
+    out = {"corner": bench.CORNER, "run": str(bench.RUN),
+           "source": "noise budget, estimate, schematic at tt (the drawn core does not exist yet)",
+           "inputs": {"inj_strength": beta, "tdc_step_s": t_raw, "kvco_hz_per_v": kv, "band": band,
+                      "dac": code, "vtune_v": vt, "dac_noise_255_nv": dac_nv},
+           "f_hz": f.tolist(), "l_free_osc": osc["l_free"].tolist(),
+           "l": {k: v.tolist() for k, v in parts.items()}, "l_total": total.tolist(),
+           "rj_s": {**rj, "total": rj_total},
+           "osc": {"f_osc_hz": osc["f_osc_hz"], "corner_1f3_hz": corner, "q_max_c": osc["q_max_c"], "gamma_rms": osc["gamma_rms"],
+                   "gamma_dc": osc["gamma_dc"], "theta": osc["theta"].tolist(), "gamma": osc["gamma"].tolist(),
+                   "s_white": osc["s_white"].tolist(), "fit_resid_s": osc["isf"]["resid_s"],
+                   "amp_v": osc["isf"]["amp_v"]},
+           "inj": {"white_var_s2": var_w, "flicker_rms_s": edge_fl, "delay_s": edge["delay_s"],
+                   "linearity": edge["linearity"], "tail_s": edge["tail_s"], "runs": edge["kick_runs"],
+                   "by_device_white_s": {n: float(np.sqrt(v)) for n, v, _ in by_dev},
+                   "h": {n: {"t_s": edge["grids"][n].tolist(), "h_s_per_c": edge["h"][n].tolist()}
+                         for n in edge["h"]}}}
+    (run / "budget.json").write_text(json.dumps(out, indent=1))
+    return out

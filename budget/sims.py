@@ -1,0 +1,515 @@
+"""The noise budget's simulations (schematic; the drawn core does not exist yet), each short
+and limited by counts: ngspice through benches/ngrun.py at the bench's corner, one thread,
+the default sparse solver (KLU breaks .noise), run folders under the bench's run folder.
+
+bench is benches/nepilo_bench.py as a module (ROOT, CORNER, ngrun, set_params, pool_map).
+
+  osc_isf        the oscillator deck (coil_pi, the real tank loads) with small charge kicks
+                 across the tank at points of one cycle, in one transient: the ISF
+  coil_henry     the coil's differential inductance (AC of coil_pi), for the tank's q_max
+  osc_noise      .noise at the cycle's bias points: the noise current into the tank
+  dac_noise      .noise of dac_r2r8 at vtune at a code
+  inj_edge       inj_pulse's deck: a reference run, then one run per kick (a node, a time
+                 along the edge), and .noise of every device at the edge's bias points
+"""
+import pathlib
+import re
+
+import numpy as np
+
+from budget.model import BudgetError
+
+KICK_W = 5e-12             # half base of the tank kicks' triangle
+FL_FREQS = (1e4, 1e5, 1e6, 1e7)   # .noise offsets for flicker (log-log between them)
+F_WHITE_EDGE = 1e9         # white level of the edge's devices (above their flicker corners)
+
+
+# ---- ngspice output --------------------------------------------------------------------
+def read_raw(path):
+    """An ngspice ASCII raw file (one plot): (names, data [point, variable])."""
+    try:
+        lines = pathlib.Path(path).read_text().split("\n")
+        nv = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        npt = int(next(ln for ln in lines if ln.startswith("No. Points:")).split(":")[1])
+        iv, ival = lines.index("Variables:"), lines.index("Values:")
+        names = [lines[iv + 1 + k].split("\t")[2] for k in range(nv)]
+        vals = [float(ln.split()[-1]) for ln in lines[ival + 1:] if ln.strip()]
+    except (OSError, StopIteration, ValueError, IndexError) as e:
+        raise BudgetError(f"can't read the raw file {path}: {e}") from None
+    if len(vals) != nv * npt:
+        raise BudgetError(f"{path}: {len(vals)} values, not {nv} x {npt}")
+    return names, np.array(vals).reshape(npt, nv)
+
+
+def device_noise(names, data, prefix):
+    """{device: (total, flicker)} density (A²/Hz through a 1 ohm sense, per point) of every
+    device whose noise vectors start with prefix ('onoise_n.' and 'onoise_r.' for the
+    kit's and ideal elements inside subcircuits): the total is the vector that the device's
+    generators extend, the flicker the sum of its 1/f generators."""
+    pre = [(k, n) for k, n in enumerate(names) if n.startswith(prefix)]
+    index = {n: k for k, n in pre}
+    dev, gens = {}, {}
+    for k, n in pre:
+        # every name that this one extends ('total_generator') is a device's total
+        for i in [i for i, ch in enumerate(n) if ch == "_" and i > len(prefix)]:
+            if n[:i] in index:
+                gens.setdefault(n[:i], []).append((k, n))
+    for t, g in gens.items():
+        fl = [k for k, n in g if "flicker" in n or "1/f" in n or "1overf" in n]
+        tot = data[:, index[t]] ** 2
+        dev[t[len(prefix):]] = (tot, np.sum(data[:, fl] ** 2, axis=1) if fl else 0 * tot)
+    return dev
+
+
+def loglog(fx, y, f):
+    """y(fx) at f, linear in log-log (end slopes beyond); y > 0 is floored at 1e-300."""
+    lx, ly = np.log(np.asarray(fx, float)), np.log(np.maximum(np.asarray(y, float), 1e-300))
+    lf = np.log(np.asarray(f, float))
+    out = np.interp(lf, lx, ly)
+    lo, hi = lf < lx[0], lf > lx[-1]
+    out[lo] = ly[0] + (lf[lo] - lx[0]) * (ly[1] - ly[0]) / (lx[1] - lx[0])
+    out[hi] = ly[-1] + (lf[hi] - lx[-1]) * (ly[-1] - ly[-2]) / (lx[-1] - lx[-2])
+    return np.exp(out)
+
+
+def wrdata(path):
+    import measure
+    try:
+        return measure.read_wrdata(path)
+    except measure.MeasureError as e:
+        raise BudgetError(str(e)) from None
+
+
+def crossings(t, v, level, edge):
+    import measure
+    return measure.crossings(t, v, level, edge)
+
+
+def body(deck):
+    """The deck without its .control block and .end: the circuit, sources and .params."""
+    if ".control" not in deck:
+        raise BudgetError("the deck has no .control block")
+    return deck[:deck.index(".control")]
+
+
+def no_ic(text):
+    """The circuit without its .ic lines (and their continuations): a transient's start."""
+    out, skip = [], False
+    for ln in text.splitlines():
+        if ln.lower().startswith(".ic"):
+            skip = True
+            continue
+        if skip and ln.startswith("+"):
+            continue
+        skip = False
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+# ---- part 1: the oscillator -------------------------------------------------------------
+def osc_isf(bench, run_dir, band, vt, n_kicks=24, cycles=16, settle=12, t_start=12e-9,
+            dq=10e-15, tmax="3p", f_guess=3.2e9):
+    """One transient of the oscillator deck (injection off, its pulse moved past the end) at
+    band and vt, with n_kicks triangular charge kicks of dq (KICK_W half base) pushed into
+    outp and out of outn, cycles apart and a 1/n_kicks cycle later each (after t_start, when
+    the start has settled); kick_steps fits the steps from crossings settle cycles and more
+    after each kick. Returns the kicks' positions (radians after a rising zero crossing of
+    v(outp) - v(outn)), their steps, the period, the amplitude and the bias at each position
+    on a clean cycle before the first kick (outp, outn and the coupling nodes pi, ni)."""
+    from budget import model
+    t_nom = 1.0 / f_guess
+    kicks = t_start + np.arange(n_kicks) * (cycles + 1.0 / n_kicks) * t_nom
+    tstop = kicks[-1] + cycles * t_nom
+    pts = ["0 0"]
+    for t in kicks:
+        pts += [f"{t - KICK_W:.7e} 0", f"{t:.7e} {dq / KICK_W:.7e}", f"{t + KICK_W:.7e} 0"]
+    src = "* charge kicks across the tank (into outp, out of outn)\nikick outn outp pwl(" + " ".join(pts) + ")\n"
+    deck = bench.set_params((bench.ROOT / "benches/blocks/osc_core.sp").read_text(), band=band,
+                            vt=f"{vt:.6f}", inj=0, tmax=tmax, tstop=f"{tstop * 1e9:.4f}n",
+                            tinj=f"{(tstop + 1e-9) * 1e9:.4f}n")
+    deck = body(deck) + src + f""".control
+tran 1p {tstop:.7e} 0 {tmax}
+set wr_singlescale
+set wr_vecnames
+wrdata isf.dat v(outp) v(outn) v(xosc.pi) v(xosc.ni)
+.endc
+.end
+"""
+    bench.ngrun.run(deck, run_dir, bench.CORNER, "isf")
+    d = wrdata(pathlib.Path(run_dir) / "isf.dat")
+    t, vd = d["time"], d["v(outp)"] - d["v(outn)"]
+    rise, fall = crossings(t, vd, 0.0, "rise"), crossings(t, vd, 0.0, "fall")
+    t_fit = t_start - 6 * t_nom
+    r, f = rise[rise > t_fit], fall[fall > t_fit]
+    period, dt, resid = model.kick_steps(r, f, kicks, settle * t_nom)
+    before = rise[rise < kicks[0] - KICK_W - period]
+    if before.size < 2:
+        raise BudgetError("osc_isf: no clean cycle before the first kick")
+    last = np.array([rise[rise < tk][-1] for tk in kicks])
+    theta = 2 * np.pi * (kicks - last) / period
+    c0 = before[-1] - period                  # a clean cycle, whole, before the first kick
+    clean = (t >= c0) & (t <= c0 + period)
+    amp = 0.5 * float(np.ptp(vd[clean]))
+    tb = c0 + theta / (2 * np.pi) * period
+    bias = {k: np.interp(tb, t, d[f"v({k})"]) for k in ("outp", "outn", "xosc.pi", "xosc.ni")}
+    return {"kicks_s": kicks, "theta": theta, "dt_s": dt, "period_s": period, "resid_s": resid,
+            "amp_v": amp, "dq_c": dq, "bias": bias, "settle_cycles": settle, "cycles": cycles}
+
+
+def coil_henry(bench, run_dir, f=100e6):
+    """coil_pi's differential inductance, Im(Z)/ω at f (centre tap grounded; its AC deck)."""
+    deck = f"""coil_pi differential inductance
+x1 la lb ct 0 coil_pi
+vct ct 0 0
+ip 0 la dc 0 ac 1
+in 0 lb dc 0 ac -1
+.control
+ac lin 1 {f:.6e} {f:.6e}
+let z = v(la)-v(lb)
+let lh = imag(z)/(2*pi*{f:.6e})
+echo "coil_lh = $&lh"
+.endc
+.end
+"""
+    log = bench.ngrun.run(deck, run_dir, bench.CORNER, "coil")
+    val = bench.figures(log, "coil_lh").get("coil_lh")
+    if val is None or not val > 0:
+        raise BudgetError("coil_henry: the coil's AC run gave no inductance")
+    return val
+
+
+# the oscillator's devices whose flicker the budget follows with its sign: the pair, the tail
+# and its mirror diode (drain node, source node as top-level names)
+OSC_FLICKER = {"xosc.xm1": ("outp", "xosc.tail"), "xosc.xm2": ("outn", "xosc.tail"),
+               "xosc.xmt": ("xosc.tail", "0"), "xosc.xmd": ("ibias", "0")}
+
+
+def osc_noise(bench, run_dir, band, vt, bias, f0, offsets):
+    """.noise of the oscillator deck's circuit at each of the cycle's bias points: outp and
+    outn held by voltage sources (the tank's port, short at AC), the coupling nodes pi, ni
+    held at DC through 1 kH (open at AC); the rest of the circuit takes its operating point
+    there (quasi-static). The output is the port's differential short-circuit current
+    (i(vhp) - i(vhn))/2 through 1 ohm. Per point: the IP's white noise current at f0 (the
+    bench's own resistors left out), and for each device of OSC_FLICKER its flicker at the
+    offsets with the sign of its transfer to the port (AC of a current across the device, at
+    1e4 Hz); every other device's flicker, signless. Returns s_white [point], flicker
+    {device: signed amplitude [point, offset]}, other flicker [point, offset]."""
+    n = len(bias["outp"])
+    deck = bench.set_params((bench.ROOT / "benches/blocks/osc_core.sp").read_text(), band=band,
+                            vt=f"{vt:.6f}", inj=0)
+    text = no_ic(body(deck)) + """* the tank's port held (short at AC); pi, ni held at DC only
+vhp outp 0 dc 1.2
+vhn outn 0 dc 1.2
+lhpi xosc.pi hpi 1e3
+vhpi hpi 0 dc 0.3
+lhni xosc.ni hni 1e3
+vhni hni 0 dc 0.3
+hp nout nmid vhp 0.5
+hn nmid 0 vhn -0.5
+* the noise analysis's input (isolated)
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1
+"""
+    for k, (dn, sn) in enumerate(OSC_FLICKER.values()):
+        text += f"iac{k} {dn} {sn} dc 0 ac 0\n"
+    ctl = [".control", "set filetype=ascii"]
+    for j in range(n):
+        ctl += [f"alter vhp dc = {bias['outp'][j]:.6f}", f"alter vhn dc = {bias['outn'][j]:.6f}",
+                f"alter vhpi dc = {bias['xosc.pi'][j]:.6f}", f"alter vhni dc = {bias['xosc.ni'][j]:.6f}",
+                f"noise v(nout) vnin dec 1 {FL_FREQS[0]:g} {FL_FREQS[-1]:g} 1", "setplot noise1",
+                f"write nfl{j}.raw", "destroy all",
+                f"noise v(nout) vnin lin 1 {f0:.6e} {f0:.6e} 1", "setplot noise1",
+                f"write nw{j}.raw", "destroy all"]
+        for k in range(len(OSC_FLICKER)):
+            ctl += [f"alter iac{k} acmag = 1", "ac lin 1 1e4 1e4", "let re = real(v(nout))",
+                    f'echo "acsign {j} {k} $&re"', f"alter iac{k} acmag = 0", "destroy all"]
+    text += "\n".join(ctl) + "\n.endc\n.end\n"
+    log = bench.ngrun.run(text, run_dir, bench.CORNER, "oscnoise")
+    sign = np.zeros((n, len(OSC_FLICKER)))
+    got = 0
+    for ln in log.splitlines():
+        m = re.match(r"^acsign (\d+) (\d+) ([-+0-9.eE]+)\s*$", ln.strip())
+        if m:
+            sign[int(m.group(1)), int(m.group(2))] = float(m.group(3))
+            got += 1
+    if got != n * len(OSC_FLICKER) or np.any(sign == 0):
+        raise BudgetError("osc_noise: the AC runs gave no sign for every device and point")
+    s_white = np.zeros(n)
+    flick = {d: np.zeros((n, len(offsets))) for d in OSC_FLICKER}
+    other = np.zeros((n, len(offsets)))
+    found = {d: 0 for d in OSC_FLICKER}
+    for j in range(n):
+        nw, dw = read_raw(pathlib.Path(run_dir) / f"nw{j}.raw")
+        nf, df = read_raw(pathlib.Path(run_dir) / f"nfl{j}.raw")
+        fl_f = df[:, 0]
+        if fl_f.size != len(FL_FREQS):
+            raise BudgetError("osc_noise: the flicker sweep has the wrong offsets")
+        white = device_noise(nw, dw, "onoise_n.") | device_noise(nw, dw, "onoise_r.")
+        s_white[j] = sum(float(tot[0] - fl[0]) for tot, fl in white.values())
+        for name, (tot, fl) in (device_noise(nf, df, "onoise_n.") | device_noise(nf, df, "onoise_r.")).items():
+            dev = next((d for d in OSC_FLICKER if name.startswith(d + ".")), None)
+            if dev is not None:
+                found[dev] += 1
+            if np.all(fl <= 0):
+                continue
+            amp = np.sqrt(loglog(fl_f, fl, offsets))
+            if dev is None:
+                other[j] += amp ** 2
+            else:
+                flick[dev][j] = np.sign(sign[j, list(OSC_FLICKER).index(dev)]) * amp
+    if any(v != n for v in found.values()):
+        raise BudgetError(f"osc_noise: a followed device is missing from the .noise output ({found})")
+    if not np.all(s_white > 0):
+        raise BudgetError("osc_noise: a bias point gave no white noise")
+    return s_white, flick, np.sqrt(other)
+
+
+# ---- part 3: the DAC --------------------------------------------------------------------
+def dac_noise(bench, run_dir, codes, offsets):
+    """.noise at vtune of dac_r2r8 as its deck loads it (200 fF at vtune, each input from a
+    static level through 1 kohm) at each code: vtune's noise density (V²/Hz) at the offsets
+    (its .noise in ten points a decade over them), one array per code."""
+    lo, hi = float(min(offsets)), float(max(offsets))
+    out = []
+    for c in codes:
+        bits = [(int(c) >> k) & 1 for k in range(8)]
+        src = "\n".join(f"vs{k} s{k} 0 {{vdd*{b}}}\nr{k} s{k} a{k} 1k" for k, b in enumerate(bits))
+        deck = f"""dac_r2r8 vtune noise at code {c}
+vsup vdd 0 {{vdd}}
+{src}
+x1 a0 a1 a2 a3 a4 a5 a6 a7 vt vdd 0 dac_r2r8
+cl vt 0 200f
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1
+.control
+noise v(vt) vnin dec 10 {lo / 1.5:.6e} {hi * 1.5:.6e}
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata dacnoise.dat onoise_spectrum
+.endc
+.end
+"""
+        d = pathlib.Path(run_dir) / f"code{c}"
+        bench.ngrun.run(deck, d, bench.CORNER, "dacnoise")
+        w = wrdata(d / "dacnoise.dat")
+        fx, v = w["frequency"], w["onoise_spectrum"]
+        if fx.size < 3 or np.any(v <= 0):
+            raise BudgetError(f"dac_noise: no noise density at code {c}")
+        out.append(loglog(fx, v ** 2, offsets))
+    return out
+
+
+# ---- part 4: the injection instant --------------------------------------------------------
+# kick charge a node (C): about 3 mV on the node, so that the step is a fraction of a ps and
+# linear (checked at the largest point of rc and s1 with the opposite sign)
+INJ_KICK_Q = {"rc": 0.2e-15, "s1": 0.02e-15, "s2": 0.05e-15, "s3": 0.1e-15, "s4": 0.2e-15,
+              "a": 0.5e-15, "s4r": 0.2e-15, "x1": 0.2e-15, "b": 0.5e-15, "o1": 0.5e-15,
+              "pulse": 1e-15}
+INJ_KICK_W = 1.5e-12
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim")
+
+
+def inj_netlist(bench):
+    """inj_pulse's devices from circuits/inj_pulse.spice: [(name, nodes, model, params)],
+    its ports, and the deck's node for each port (its xdut line)."""
+    text = (bench.ROOT / "circuits/inj_pulse.spice").read_text()
+    m = re.search(r"^\.subckt\s+inj_pulse\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BudgetError("no .subckt inj_pulse in circuits/inj_pulse.spice")
+    ports = m.group(1).split()
+    devs = []
+    for ln in m.group(2).splitlines():
+        w = ln.split()
+        if not w or not w[0].lower().startswith("x"):
+            continue
+        k = next((i for i, x in enumerate(w) if x in MODELS), None)
+        if k is None:
+            raise BudgetError(f"inj_pulse: no known device model in line {ln.strip()!r}")
+        model = w[k]
+        devs.append((w[0], w[1:k], model, " ".join(w[k + 1:])))
+    deck = (bench.ROOT / "benches/blocks/inj_pulse.sp").read_text()
+    xl = re.search(r"^xdut\s+(.*)\s+inj_pulse\s*$", deck, re.M)
+    if not xl or len(xl.group(1).split()) != len(ports):
+        raise BudgetError("the inj_pulse deck has no xdut line with every port")
+    return devs, ports, dict(zip(ports, xl.group(1).split()))
+
+
+def inj_deck(bench, tstop, kick=None, save=()):
+    """inj_pulse's deck with its own transient (its 2 ps largest step) to tstop and, if given,
+    one kick (node, time, charge) as a triangular current into that node."""
+    deck = (bench.ROOT / "benches/blocks/inj_pulse.sp").read_text()
+    text = body(deck)
+    if kick:
+        node, tk, q = kick
+        text += (f"* one charge kick into {node}\nikick 0 {node} pwl(0 0 {tk - INJ_KICK_W:.7e} 0 "
+                 f"{tk:.7e} {q / INJ_KICK_W:.7e} {tk + INJ_KICK_W:.7e} 0)\n")
+    return text + f""".control
+tran 1p {tstop:.7e} 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata k.dat v(pulse) {' '.join(f'v({s})' for s in save)}
+.endc
+.end
+"""
+
+
+def inj_edge(bench, run_dir, vdd):
+    """The injection instant's sensitivity and device noise along the edge. A reference run
+    of inj_pulse's deck (its first period: the deck's start puts the RC node near its
+    periodic low at the first reference edge) gives every node's waveform and the crossing
+    times; then one run per kick, at each node's times along the edge (a grid from those
+    crossings), each a triangular charge INJ_KICK_Q into the node: the shift of the pulse's
+    centre (mean of its rising and falling vdd/2 crossings) per charge is h (s/C). Then
+    .noise of every device of inj_pulse, terminals held at the reference run's voltages, at
+    each time of its nodes' grids: its channel's (or resistor's) noise current, white (at
+    F_WHITE_EDGE less its flicker) and flicker (at FL_FREQS). Returns, per device, its grid,
+    h (of the node it drives, less that of the node its current returns to), white noise and
+    flicker [time, FL_FREQS]; the RC node's exponential tail before its first point; and the
+    reference run's timing."""
+    run_dir = pathlib.Path(run_dir)
+    devs, ports, port_node = inj_netlist(bench)
+    internal = sorted({n for _, nodes, _, _ in devs for n in nodes if n not in ports})
+    wave = {n: f"xdut.{n}" for n in internal}
+    wave.update({p: port_node[p] for p in ports})
+    save = sorted({w for w in wave.values() if w != "0"})
+    ref = inj_deck(bench, 5e-9, None, save)
+    bench.ngrun.run(ref, run_dir / "ref", bench.CORNER, "inj")
+    d = wrdata(run_dir / "ref/k.dat")
+    t = d["time"]
+    vh = vdd / 2
+
+    def cross(node, edge):
+        c = crossings(t, d[f"v({wave[node]})"], vh, edge)
+        if c.size < 1:
+            raise BudgetError(f"inj_edge: {node} does not {edge} in the reference run")
+        return float(c[0])
+    tc = {"ref": cross("ref", "rise"), "rc": cross("rc", "rise"), "s1": cross("s1", "fall"),
+          "s2": cross("s2", "rise"), "s3": cross("s3", "fall"), "s4": cross("s4", "rise"),
+          "a": cross("a", "fall"), "x1": cross("x1", "fall"), "b": cross("b", "rise"),
+          "pr": cross("pulse", "rise"), "pf": cross("pulse", "fall")}
+    ns = 1e-9
+    grids = {
+        # rc: two points in the low phase before the edge (the tail), the ramp, and on until s2
+        # has switched (i1 does not follow rc at once)
+        "rc": [0.15 * ns, tc["ref"] - 0.05 * ns, tc["ref"] + 0.35 * ns, tc["ref"] + 0.75 * ns,
+               tc["rc"] - 0.45 * ns, tc["rc"] - 0.25 * ns, tc["rc"] - 0.12 * ns, tc["rc"],
+               tc["rc"] + 0.08 * ns, tc["rc"] + 0.16 * ns, tc["s2"] + 0.05 * ns],
+        "s1": list(np.linspace(tc["rc"] - 0.55 * ns, tc["s2"] + 0.1 * ns, 10)),
+        "s2": list(np.linspace(tc["s1"] - 0.05 * ns, tc["s3"] + 0.05 * ns, 6)),
+        "s3": list(np.linspace(tc["s2"] - 0.06 * ns, tc["s4"] + 0.02 * ns, 3)),
+        "s4": list(np.linspace(tc["s3"] - 0.04 * ns, tc["a"] + 0.02 * ns, 3)),
+        "a": list(np.linspace(tc["s4"] - 0.03 * ns, tc["pr"] + 0.01 * ns, 3)),
+        "s4r": list(np.linspace(tc["s4"] - 0.02 * ns, tc["x1"] + 0.01 * ns, 2)),
+        "x1": list(np.linspace(tc["s4"] - 0.02 * ns, tc["b"] + 0.01 * ns, 3)),
+        "b": list(np.linspace(tc["x1"] - 0.02 * ns, tc["pf"] + 0.01 * ns, 3)),
+        "o1": list(np.linspace(tc["a"] - 0.03 * ns, tc["pr"] + 0.01 * ns, 2)),
+        "pulse": list(np.linspace(tc["pr"] - 0.03 * ns, tc["pf"] + 0.01 * ns, 3)),
+    }
+    if not (0 < grids["rc"][0] < grids["rc"][1] < tc["ref"]) or any(np.any(np.diff(g) <= 0) for g in grids.values()):
+        raise BudgetError("inj_edge: the kick grids do not increase (the deck's timing moved)")
+    tstop = tc["pf"] + 0.06 * ns
+
+    def pulse_centre(tag, kick):
+        rd = run_dir / tag
+        bench.ngrun.run(inj_deck(bench, tstop, kick), rd, bench.CORNER, "inj")
+        w = wrdata(rd / "k.dat")
+        r = crossings(w["time"], w["v(pulse)"], vh, "rise")
+        f = crossings(w["time"], w["v(pulse)"], vh, "fall")
+        if r.size < 1 or f.size < 1:
+            raise BudgetError(f"inj_edge: no pulse in run {tag}")
+        return 0.5 * (r[0] + f[0])
+    jobs = [("k0", None)] + [(f"k_{n}_{j:02d}", (wave[n], tk, INJ_KICK_Q[n]))
+                             for n, g in grids.items() for j, tk in enumerate(g)]
+    cent = dict(zip([j[0] for j in jobs], bench.pool_map(lambda j: pulse_centre(*j), jobs)))
+    c0 = cent["k0"]
+    h = {n: np.array([(cent[f"k_{n}_{j:02d}"] - c0) / INJ_KICK_Q[n] for j in range(len(g))])
+         for n, g in grids.items()}
+    # linearity: the largest point of rc and of s1 again with the opposite charge
+    lin = {}
+    checks = [(n, int(np.argmax(np.abs(h[n])))) for n in ("rc", "s1")]
+    back = bench.pool_map(lambda c: pulse_centre(f"lin_{c[0]}", (wave[c[0]], grids[c[0]][c[1]],
+                                                                  -INJ_KICK_Q[c[0]])), checks)
+    for (n, j), cb in zip(checks, back):
+        hm = (cb - c0) / -INJ_KICK_Q[n]
+        lin[n] = float(hm / h[n][j])
+        if not 0.95 < lin[n] < 1.05:
+            raise BudgetError(f"inj_edge: the kick on {n} is not linear (opposite charge gives "
+                              f"{lin[n]:.3f} of the sensitivity)")
+    # the RC node's tail before its first point: the low phase's decay, from its first two points
+    h0, h1 = h["rc"][0], h["rc"][1]
+    if not (h0 * h1 > 0 and abs(h1) > abs(h0)):
+        raise BudgetError("inj_edge: the RC node's sensitivity does not grow over the low phase")
+    tail = (grids["rc"][1] - grids["rc"][0]) / np.log(h1 / h0)
+    # every device: its grid (its kicked nodes' times), h = h(first node) - h(second node)
+    def h_at(node, times):
+        if node not in grids:
+            return np.zeros(len(times))
+        g = np.array(grids[node])
+        return np.interp(times, g, h[node], left=0.0, right=0.0)
+    plan = []
+    for name, nodes, model, params in devs:
+        if model.startswith("cap_"):
+            continue                          # a capacitor (its series resistance is negligible)
+        a, b = nodes[0], nodes[2] if model.startswith("sg13_") else nodes[1]
+        times = sorted(set(grids.get(a, [])) | set(grids.get(b, [])))
+        if not times:
+            continue                          # no kicked node (en's inverter, g1's PMOS)
+        plan.append((name, nodes, model, params, np.array(times),
+                     h_at(a, times) - h_at(b, times), "rc" in (a, b)))
+    s_w, a_fl = _inj_device_noise(bench, run_dir / "noise", plan, t, d, wave, vdd)
+    out = []
+    for (name, nodes, model, params, times, hh, is_rc), sw, af in zip(plan, s_w, a_fl):
+        out.append({"device": name, "tau_s": times, "h_s_per_c": hh, "s_white": sw,
+                    "flicker": af, "tail_s": tail if is_rc and model.startswith(("rppd", "rhigh")) else 0.0})
+    return {"devices": out, "grids": {n: np.array(g) for n, g in grids.items()}, "h": h,
+            "crossings_s": tc, "delay_s": 0.5 * (tc["pr"] + tc["pf"]) - tc["ref"],
+            "linearity": lin, "tail_s": float(tail), "kick_runs": len(jobs) + len(checks)}
+
+
+def _inj_device_noise(bench, run_dir, plan, t, d, wave, vdd):
+    """.noise of each device of plan at each of its times, terminals held by voltage sources
+    at the reference run's voltages, all in one deck: white (A²/Hz) and flicker [time, FL_FREQS]."""
+    lines, sense, names = ["inj_pulse devices at the edge's bias points"], [], []
+    idx = 0
+    for name, nodes, model, params, times, _, _ in plan:
+        for tk in times:
+            idx += 1
+            inst = f"{name}_p{idx}"
+            loc = {}
+            for n in nodes:
+                if n not in loc:
+                    loc[n] = f"b{idx}_{len(loc)}"
+                    w = wave[n]
+                    v = 0.0 if w == "0" else float(np.interp(tk, t, d[f"v({w})"]))
+                    lines.append(f"v{loc[n]} {loc[n]} 0 dc {v:.6f}")
+            lines.append(f"{inst} {' '.join(loc[n] for n in nodes)} {model} {params}")
+            sense.append(f"v{loc[nodes[0]]}")
+            names.append(inst)
+    for k, s in enumerate(sense):
+        lines.append(f"hs{k + 1} o{k + 1} {'o' + str(k) if k else '0'} {s} 1")
+    lines += ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1", ".control", "set filetype=ascii",
+              f"noise v(o{len(sense)}) vnin dec 1 {FL_FREQS[0]:g} {FL_FREQS[-1]:g} 1", "setplot noise1",
+              "write nfl.raw", "destroy all",
+              f"noise v(o{len(sense)}) vnin lin 1 {F_WHITE_EDGE:g} {F_WHITE_EDGE:g} 1", "setplot noise1",
+              "write nw.raw", ".endc", ".end"]
+    bench.ngrun.run("\n".join(lines) + "\n", run_dir, bench.CORNER, "injnoise")
+    nf, df = read_raw(run_dir / "nfl.raw")
+    nw, dw = read_raw(run_dir / "nw.raw")
+    fl_all = device_noise(nf, df, "onoise_n.")
+    w_all = device_noise(nw, dw, "onoise_n.")
+    per = {}
+    for inst in names:
+        kf = [k for k in fl_all if k.startswith(inst + ".")]
+        kw = [k for k in w_all if k.startswith(inst + ".")]
+        if len(kf) != 1 or len(kw) != 1:
+            raise BudgetError(f"inj_edge: no noise of {inst} in the .noise run")
+        tot, fl = w_all[kw[0]]
+        per[inst] = (float(tot[0] - fl[0]), fl_all[kf[0]][1])
+    s_w, a_fl, i = [], [], 0
+    for _, _, _, _, times, _, _ in plan:
+        rows = [per[names[i + j]] for j in range(len(times))]
+        i += len(times)
+        s_w.append(np.array([r[0] for r in rows]))
+        a_fl.append(np.sqrt(np.array([r[1] for r in rows])))
+    return s_w, a_fl
