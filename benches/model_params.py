@@ -586,7 +586,8 @@ def model_binary(bench):
 
 def run_model(bench, params, extra):
     """The model's cold start (with its trace) and lock loss at this corner's parameters;
-    prints the model rows' figures and writes model.json. Returns the cold start's figures."""
+    prints the model rows' figures and writes model.json. Returns the cold start's figures, the
+    model's binary and the oscillator's gain (Hz/V) at the settled code (param_kvco_mhz_per_v)."""
     import model_run
     (bench.RUN / "model.params").write_text(params_text(params, f"corner {bench.CORNER}, run {bench.RUN}"))
     binary = model_binary(bench)
@@ -622,7 +623,7 @@ def run_model(bench, params, extra):
         "corner": bench.CORNER, "source": "model (real-number), parameters from this run's schematic block decks",
         "params": params, "coldstart": cold, "lockloss": loss,
         "kvco_hz_per_v": kv, "kvco_hz_per_code": kv * lsb, **extra}, indent=1))
-    return cold, binary
+    return cold, binary, kv
 
 
 def model_preset(params, cold):

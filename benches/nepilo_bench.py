@@ -1,7 +1,9 @@
 """Nepilo's command benches 'blocks' and 'loop', at the corner that signoff sets.
 
     python3 benches/nepilo_bench.py blocks   every block's deck, the tuning curves, the model's
-                                             parameters (benches/model_params.py), the model
+                                             parameters (benches/model_params.py), the model;
+                                             at tt also the noise budget (budget/: rj_ps and
+                                             its parts, an estimate)
     python3 benches/nepilo_bench.py loop     the decks the model needs, the tuning curves, the
                                              parameters and the model as blocks does, then the whole
                                              transistor loop from the model's settled codes, its
@@ -24,9 +26,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(1, str(pathlib.Path(__file__).resolve().parents[1]))
 import ngrun  # noqa: E402
 import measure  # noqa: E402
 import model_params  # noqa: E402
+from budget.model import BudgetError  # noqa: E402
 
 ROOT = ngrun.ROOT
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -191,8 +195,9 @@ def blocks(only=None):
     preset = {"band": band, "dac": code, "vtune": vt}
     params, extra = model_params.hand_over(sys.modules[__name__], blk, f,
                                            [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi], preset)
-    cold, binary = model_params.run_model(sys.modules[__name__], params, extra)
-    return blk, preset, {"params": params, "cold": cold, "binary": binary, "extra": extra}
+    cold, binary, kvco = model_params.run_model(sys.modules[__name__], params, extra)
+    return blk, preset, {"params": params, "cold": cold, "binary": binary, "extra": extra,
+                         "kvco_hz_per_v": kvco}
 
 
 # ---- the closed loop ------------------------------------------------------------------
@@ -558,7 +563,12 @@ def main(argv):
     RUN.mkdir(parents=True, exist_ok=True)
     # the loop bench measures the tuning curves and the figures the model needs as blocks
     # does, without the other blocks' decks (the blocks bench runs those), to keep its time down
-    blk, _, model = blocks(None if argv[1] == "blocks" else MODEL_DECKS)
+    blk, preset, model = blocks(None if argv[1] == "blocks" else MODEL_DECKS)
+    if argv[1] == "blocks" and CORNER == "tt":
+        # the noise budget (row random_jitter, at tt only) from this run's figures and its own
+        # short simulations (budget/): an estimate, on the schematic
+        import budget.run
+        budget.run.budget(sys.modules[__name__], blk, preset, model["params"], model["kvco_hz_per_v"])
     if argv[1] == "loop":
         # the transistor loop starts from the model's settled codes; its own detector's P - F
         # there, with the trim deck's point of the same lock state that the model's pull was
@@ -579,5 +589,5 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (RuntimeError, measure.MeasureError) as e:
+    except (RuntimeError, measure.MeasureError, BudgetError) as e:
         raise SystemExit(f"nepilo_bench: {e}")
