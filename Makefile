@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl model logic test pytest unit reset signoff blocks loop detector pvt plots coldstart_plot results clean
+.PHONY: help build rtl model logic test pytest unit reset signoff blocks loop detector pvt plots coldstart_plot noise_plot results clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
@@ -18,6 +18,7 @@ help:
 	@echo "make pvt       the detector's zero and the loop's start over process, supply and temperature: docs/pvt.md (hours on 3 cores)"
 	@echo "make plots     the datasheet's plots (docs/*.png) from the last 'make loop' (or RUN=folder)"
 	@echo "make coldstart_plot  the model's cold start (docs/cold_start_tt.png) from the last 'make blocks' (or RUN=folder)"
+	@echo "make noise_plot  the noise budget's phase noise (docs/phase_noise_tt.png) from the last 'make blocks' at tt (or RUN=folder)"
 	@echo "make results   the README's table and the datasheet's figures from the last 'make signoff'"
 	@echo "make clean     remove build/"
 
@@ -74,6 +75,9 @@ plots:
 
 coldstart_plot:
 	$(PYTHON) docs/plots.py cold_start $(RUN)
+
+noise_plot:
+	$(PYTHON) budget/plot.py $(RUN)
 
 results:
 	$(PYTHON) docs/results.py build/signoff/nepilo/spec
