@@ -250,3 +250,20 @@ def test_loglog():
     fx = [1e4, 1e5, 1e6]
     y = [1e-18, 1e-19, 1e-20]
     assert np.allclose(sims.loglog(fx, y, [3e4, 1e7, 1e3]), [1e-18 / 3, 1e-21, 1e-17], rtol=1e-9)
+
+
+def test_the_run_refuses_missing_or_garbled_figures(tmp_path):
+    """budget.run.budget checks this run's figures before it simulates anything."""
+    import types
+    from budget import run
+    bench = types.SimpleNamespace(RUN=tmp_path, VDD=1.2, CORNER="tt")
+    good = dict(blk={"gro_tdc": {"gro_tdc_fit_lsb_ps": 50.0}, "dac_r2r8": {"dac_r2r8_noise_nv": 25.7}},
+                preset={"band": 14, "dac": 168, "vtune": 0.7875}, params={"inj_strength": 0.93}, kvco=33e6)
+    for change, why in [({"blk": {"dac_r2r8": {"dac_r2r8_noise_nv": 25.7}}}, "gro_tdc_fit_lsb_ps.*missing"),
+                        ({"params": {"inj_strength": "strong"}}, "inj_strength.*not a number"),
+                        ({"params": {"inj_strength": 1.7}}, "inj_strength.*outside"),
+                        ({"kvco": None}, "param_kvco_mhz_per_v.*missing"),
+                        ({"blk": {"gro_tdc": {"gro_tdc_fit_lsb_ps": 50.0}, "dac_r2r8": {}}}, "dac_r2r8_noise_nv.*missing")]:
+        args = {**good, **change}
+        with pytest.raises(BudgetError, match=why):
+            run.budget(bench, **args)
