@@ -93,6 +93,14 @@ tt, schematic), and the model's cold start at tt, band-search steps, DAC code an
 against time (docs/cold_start_tt.png, bench `blocks` at tt, model). The datasheet is
 docs/datasheet.md.
 
+The noise budget (budget/, in bench `blocks` at tt; docs/noise_budget.md) came after the run
+above, whose random_jitter rows it therefore shows as not measured. In a work-tree run of bench
+`blocks` at tt (commit 1ea1dca) it printed rj_ps = 1.169 ps from 10 kHz to 50 MHz, an estimate
+on the schematic (the drawn core does not exist yet): the injection instant 1.119 ps (the RC
+delay's rppd and the first inverter of inj_pulse), TDC quantisation 0.338 ps, the realigned
+oscillator 0.026 ps, the DAC 0.001 ps. Its phase noise by source: docs/phase_noise_tt.png
+(made by budget/plot.py, generated).
+
 ![Lock transient at tt](docs/lock_tt.png)
 
 ## Use
@@ -124,7 +132,7 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 
       make logic
 
-`make help` lists the other targets (blocks, detector, model, pvt, plots, results).
+`make help` lists the other targets (blocks, detector, model, pvt, plots, noise_plot, results).
 
 ## Open items outside the specification's rows
 - The GRO TDC's dead zone (docs/failures/model-tdc-deadzone.md): the ring holds its phase from
@@ -174,8 +182,12 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 - docs/: architecture, datasheet, plots, design failures (docs/failures/), and the generators
   of the README's table (docs/results.py), the datasheet's figures (docs/datasheet.py) and the
   plots (docs/plots.py).
+- budget/: the noise budget (random jitter, an estimate): its equations, one function a part
+  (budget/model.py), its short simulations (budget/sims.py), the budget of a blocks run at tt
+  (budget/run.py) and the phase noise plot's generator (budget/plot.py).
 - tests/: pytest tests of the measurement code, of the bench's tuning figures, of the README
   table's generator, of the model (its parameter reader, its settling measurement, its
   injection and lock equations) and of the parameter hand-over (correction rule, injection
-  slope, aperture, pull, model-against-transistors agreement); tests/cases/: the model's
+  slope, aperture, pull, model-against-transistors agreement) and of the noise budget's
+  equations (tests/test_budget.py); tests/cases/: the model's
   typical parameters and test inputs, each with the run it was read from.
