@@ -308,7 +308,8 @@ def inj_part(f, var_white, s_flicker, beta, fref=FREF, f0=F0):
 def jitter_rms(f, l, f0=F0, lo=F_LO, hi=F_HI):
     """Random jitter (s rms) of phase noise L (one side of the carrier) from lo to hi (eq. 3.21):
         σ_t = sqrt(2 ∫ L df) / (2π f0)
-    trapezoid in f over the points of f, which must span [lo, hi]."""
+    trapezoid in f over the points of f within [lo, hi] and L at lo and hi themselves
+    (interpolated between neighbours, in log f); f must span [lo, hi]."""
     f = vec("offsets", f, positive=True)
     l = vec("phase noise", l, size=f.size, nonneg=True)
     lo, hi = num("lower offset", lo, positive=True), num("upper offset", hi, positive=True)
@@ -316,7 +317,8 @@ def jitter_rms(f, l, f0=F0, lo=F_LO, hi=F_HI):
         raise BudgetError("jitter_rms: offsets must increase")
     if not (f[0] <= lo * (1 + 1e-9) and f[-1] >= hi * (1 - 1e-9) and lo < hi):
         raise BudgetError(f"jitter_rms: the offsets do not span {lo:g} to {hi:g} Hz")
-    sel = (f >= lo * (1 - 1e-9)) & (f <= hi * (1 + 1e-9))
-    if sel.sum() < 2:
-        raise BudgetError("jitter_rms: fewer than two offsets in the band")
-    return math.sqrt(2 * np.trapezoid(l[sel], f[sel])) / (2 * math.pi * num("f0", f0, positive=True))
+    inner = (f > lo) & (f < hi)
+    ends = np.interp(np.log([lo, hi]), np.log(f), l)
+    fx = np.concatenate(([lo], f[inner], [hi]))
+    lx = np.concatenate(([ends[0]], l[inner], [ends[1]]))
+    return math.sqrt(2 * np.trapezoid(lx, fx)) / (2 * math.pi * num("f0", f0, positive=True))

@@ -4,7 +4,9 @@ the budget/budget.json that the blocks bench writes at tt in its run folder.
 
     python3 budget/plot.py [RUN] [NAME]     (make noise_plot; RUN default build/run/bench.tt)
 
-NAME names the run in the title. The PNG is generated: committed with this script, which made it.
+NAME names the run in the title. Each curve's rms jitter in the legend is integrated here, from
+the curve itself (budget.model.jitter_rms, 10 kHz to 50 MHz). The PNG is generated: committed
+with this script, which made it.
 """
 import json
 import pathlib
@@ -16,6 +18,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from budget import model  # noqa: E402
 LABELS = {"osc": "oscillator (ISF, .noise), realigned", "tdc": "TDC quantisation, through the loop",
           "dac": "DAC noise at vtune", "inj": "injection instant (inj_pulse's edge)"}
 
@@ -28,7 +32,8 @@ def phase_noise_plot(run, out, name):
     """The output's phase noise of each part, their sum and the free-running oscillator."""
     j = json.loads((run / "budget/budget.json").read_text())
     f = np.asarray(j["f_hz"])
-    rj = j["rj_s"]
+    rj = {k: model.jitter_rms(f, v) for k, v in j["l"].items()}
+    rj["total"] = model.jitter_rms(f, j["l_total"])
     fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=80)
     ax.semilogx(f, db(j["l_free_osc"]), "--", color="0.55", lw=0.9,
                 label="oscillator free-running (before realignment)")

@@ -17,14 +17,24 @@ from budget.model import BudgetError  # noqa: E402
 KT = 1.380649e-23 * 300.15
 
 
+def approx(x, rel=1e-9):
+    """pytest.approx with no absolute tolerance: these figures are picoseconds and smaller."""
+    return pytest.approx(x, rel=rel, abs=0)
+
+
+def same(a, b, rel=1e-9):
+    """Arrays equal to within rel, with no absolute tolerance."""
+    return np.allclose(a, b, rtol=rel, atol=0)
+
+
 # ---- T_eff and integration ----------------------------------------------------------------
 def test_t_eff_of_the_thesis_example():
     # 50 ps sampled at 100 MHz in a 10 kHz bandwidth: 0.71 ps
-    assert model.t_eff(50e-12, 10e3, 100e6) == pytest.approx(0.7071e-12, rel=1e-3)
+    assert model.t_eff(50e-12, 10e3, 100e6) == approx(0.7071e-12, rel=1e-3)
     assert model.t_eff(50e-12, 10e3, 100e6) * 1e12 == pytest.approx(0.71, abs=0.005)
     # twice the step or twice the bandwidth move it as the equation says, not by 2 both
-    assert model.t_eff(100e-12, 10e3, 100e6) == pytest.approx(1.4142e-12, rel=1e-3)
-    assert model.t_eff(50e-12, 20e3, 100e6) == pytest.approx(1.0e-12, rel=1e-3)
+    assert model.t_eff(100e-12, 10e3, 100e6) == approx(1.4142e-12, rel=1e-3)
+    assert model.t_eff(50e-12, 20e3, 100e6) == approx(1.0e-12, rel=1e-3)
 
 
 def test_flat_phase_noise_integrates_to_its_rms_jitter():
@@ -32,12 +42,15 @@ def test_flat_phase_noise_integrates_to_its_rms_jitter():
     l0 = 1e-13
     want = math.sqrt(2 * l0 * (50e6 - 10e3)) / (2 * math.pi * 3.2e9)
     got = model.jitter_rms(f, np.full(f.size, l0))
-    assert got == pytest.approx(want, rel=1e-9)
-    assert model.jitter_rms(f, np.full(f.size, 2 * l0)) == pytest.approx(math.sqrt(2) * want, rel=1e-9)
+    assert got == approx(want, rel=1e-9)
+    assert model.jitter_rms(f, np.full(f.size, 2 * l0)) == approx(math.sqrt(2) * want, rel=1e-9)
+    # the band's ends count, whether or not they are points of the grid
+    coarse = np.geomspace(3e3, 1e8, 9)
+    assert model.jitter_rms(coarse, np.full(9, l0)) == approx(want, rel=1e-12)
     # a 1/f^2 slope: 2 L1 f1^2 (1/lo - 1/hi)
     l1 = 1e-10 * (1e6 / f) ** 2
     want2 = math.sqrt(2 * 1e-10 * 1e12 * (1 / 10e3 - 1 / 50e6)) / (2 * math.pi * 3.2e9)
-    assert model.jitter_rms(f, l1) == pytest.approx(want2, rel=2e-3)
+    assert model.jitter_rms(f, l1) == approx(want2, rel=2e-3)
 
 
 def test_tdc_part_is_t_eff_shaped_by_the_loop():
@@ -45,10 +58,10 @@ def test_tdc_part_is_t_eff_shaped_by_the_loop():
     l = model.tdc_part(f, 50e-12)
     s_t = 2 * l / (2 * math.pi * 3.2e9) ** 2
     # over all offsets, T_eff^2 times the first-order loop's noise bandwidth (pi/2 of its -3 dB)
-    assert math.sqrt(np.trapezoid(s_t, f)) == pytest.approx(model.t_eff(50e-12) * math.sqrt(math.pi / 2), rel=2e-3)
+    assert math.sqrt(np.trapezoid(s_t, f)) == approx(model.t_eff(50e-12) * math.sqrt(math.pi / 2), rel=2e-3)
     # from 10 kHz: pi/2 - atan(10 kHz / 5 kHz) of it
     band = math.sqrt((math.pi / 2 - math.atan(2.0)) * 2 * (50e-12) ** 2 / 100e6 * 5e3)
-    assert model.jitter_rms(f, l) == pytest.approx(band, rel=2e-3)
+    assert model.jitter_rms(f, l) == approx(band, rel=2e-3)
 
 
 # ---- the ISF of a pure sine ---------------------------------------------------------------
@@ -79,7 +92,7 @@ def sine_with_kicks(n_kicks=24, cycles=6, dv=1e-4, f0=3.2e9, amp=1.0):
 def test_isf_of_a_pure_sine():
     rise, fall, kicks, theta, t0, amps = sine_with_kicks()
     period, dt, resid = model.kick_steps(rise, fall, kicks, 0.5 * t0)
-    assert period == pytest.approx(t0, rel=1e-9)
+    assert period == approx(t0, rel=1e-9)
     assert resid < 1e-18
     c, amp, dv = 1e-12, 1.0, 1e-4
     g = model.isf(dt, period, c * dv, c * amp)
@@ -87,15 +100,15 @@ def test_isf_of_a_pure_sine():
     # its amplitude: A / A_k); its rms 1/sqrt(2), its mean 0
     assert np.max(np.abs(g - np.cos(theta) * amp / amps)) < 2e-3
     g_rms, g_dc = model.gamma_stats(theta, g)
-    assert g_rms == pytest.approx(1 / math.sqrt(2), rel=3e-3)
+    assert g_rms == approx(1 / math.sqrt(2), rel=3e-3)
     assert abs(g_dc) < 2e-3
     # a kick just after the rising crossing advances the phase: Gamma > 0 there, < 0 half a cycle on
     i0 = int(np.argmin(np.abs(theta)))
     ih = int(np.argmin(np.abs(theta - math.pi)))
     assert g[i0] > 0.95 and g[ih] < -0.95
     # the charge's sign is the ISF's: a swapped kick reads -Gamma, twice the charge half of it
-    assert np.allclose(model.isf(dt, period, -c * dv, c * amp), -g)
-    assert model.gamma_stats(theta, model.isf(dt, period, 2 * c * dv, c * amp))[0] == pytest.approx(g_rms / 2, rel=1e-9)
+    assert same(model.isf(dt, period, -c * dv, c * amp), -g)
+    assert model.gamma_stats(theta, model.isf(dt, period, 2 * c * dv, c * amp))[0] == approx(g_rms / 2, rel=1e-9)
 
 
 def test_hajimiri_lee_for_a_stationary_white_source():
@@ -105,20 +118,20 @@ def test_hajimiri_lee_for_a_stationary_white_source():
     q, s = 1e-12, 1e-22
     l = model.osc_free_running(f, theta, gamma, q, np.full(32, s))
     want = 0.5 * s / (8 * math.pi ** 2 * q ** 2 * f ** 2)
-    assert np.allclose(l, want, rtol=1e-9)
+    assert same(l, want, rel=1e-9)
     # a flicker current, stationary: it only enters through Gamma_dc
     a = np.full((32, 2), 1e-11)
     assert np.allclose(model.osc_free_running(f, theta, gamma, q, np.zeros(32), [a]), 0, atol=1e-40)
     l_dc = model.osc_free_running(f, theta, gamma + 0.1, q, np.zeros(32), [a])
-    assert np.allclose(l_dc, (0.1 * 1e-11) ** 2 / (8 * math.pi ** 2 * q ** 2 * f ** 2), rtol=1e-9)
+    assert same(l_dc, (0.1 * 1e-11) ** 2 / (8 * math.pi ** 2 * q ** 2 * f ** 2), rel=1e-9)
 
 
 def test_cycle_weights():
     th = np.array([3.0, 0.5, 1.0, 5.0])
     w = model.cycle_weights(th)
-    assert w.sum() == pytest.approx(1.0)
+    assert w.sum() == approx(1.0)
     # 0.5: half the gap to 5.0 (through 2 pi) and half the gap to 1.0
-    assert w[1] == pytest.approx(0.5 * ((0.5 + 2 * math.pi - 5.0) + 0.5) / (2 * math.pi))
+    assert w[1] == approx(0.5 * ((0.5 + 2 * math.pi - 5.0) + 0.5) / (2 * math.pi))
 
 
 # ---- realignment, loop, DAC ---------------------------------------------------------------
@@ -129,7 +142,7 @@ def test_realignment_high_pass_and_low_pass():
         assert np.allclose(np.abs(g), 1.0, atol=1e-3)
         # the oscillator's share: j w T (2 - beta) / (2 beta) at low offsets
         want = 2 * math.pi * f * 1e-8 * (2 - beta) / (2 * beta)
-        assert np.allclose(np.abs(1 - g), want, rtol=2e-3)
+        assert same(np.abs(1 - g), want, rel=2e-3)
     # a weaker realignment passes more of the oscillator's noise
     assert abs(1 - model.realign([1e6], 0.5)[0]) > abs(1 - model.realign([1e6], 0.93)[0])
 
@@ -139,8 +152,8 @@ def test_dac_part():
     s_v = np.full(3, (25e-9) ** 2)
     l = model.dac_part(f, s_v, 30e6, 0.93)
     hp = np.abs(1 - model.realign(f, 0.93)) ** 2 * np.abs(1 - model.loop_lowpass(f)) ** 2
-    assert np.allclose(l, (30e6) ** 2 * s_v / (2 * f ** 2) * hp, rtol=1e-12)
-    assert np.allclose(model.dac_part(f, s_v, 60e6, 0.93), 4 * l, rtol=1e-12)
+    assert same(l, (30e6) ** 2 * s_v / (2 * f ** 2) * hp, rel=1e-12)
+    assert same(model.dac_part(f, s_v, 60e6, 0.93), 4 * l, rel=1e-12)
 
 
 # ---- the injection instant ------------------------------------------------------------------
@@ -151,24 +164,24 @@ def test_edge_white_is_kt_over_c_of_an_rc_ramp():
     h = -1 / (c * slope) * np.exp((tau - tc) / tau_rc)
     s = np.full(tau.size, 4 * KT / r)
     var = model.edge_white(tau, h, s, tail=tau_rc)
-    assert math.sqrt(var) == pytest.approx(math.sqrt(KT / c) / slope, rel=1e-4)
+    assert math.sqrt(var) == approx(math.sqrt(KT / c) / slope, rel=1e-4)
     # without the tail the window alone is short by exp(-4) of it
-    assert model.edge_white(tau, h, s) == pytest.approx(var * (1 - math.exp(-4)), rel=1e-4)
+    assert model.edge_white(tau, h, s) == approx(var * (1 - math.exp(-4)), rel=1e-4)
 
 
 def test_edge_flicker_and_inj_part():
     tau = np.linspace(0, 1e-9, 11)
     h = np.full(11, 2e4)
     a = np.full((11, 3), 1e-12)
-    assert np.allclose(model.edge_flicker(tau, h, a), (2e4 * 1e-12 * 1e-9) ** 2)
-    assert np.allclose(model.edge_flicker(tau, -h, a), (2e4 * 1e-12 * 1e-9) ** 2)
+    assert same(model.edge_flicker(tau, h, a), (2e4 * 1e-12 * 1e-9) ** 2)
+    assert same(model.edge_flicker(tau, -h, a), (2e4 * 1e-12 * 1e-9) ** 2)
     # white pulses, full realignment: the band holds 2 * int_0^1/2 sinc^2 of the variance
     f = model.freq_grid(10e3, 50e6, 3000)
     sig = 1e-12
     l = model.inj_part(f, sig ** 2, np.zeros(f.size), 1.0)
     from scipy.integrate import quad
     frac = 2 * quad(lambda x: np.sinc(x) ** 2, 1e-4, 0.5)[0]
-    assert model.jitter_rms(f, l) == pytest.approx(sig * math.sqrt(frac), rel=2e-3)
+    assert model.jitter_rms(f, l) == approx(sig * math.sqrt(frac), rel=2e-3)
 
 
 # ---- garbled inputs -------------------------------------------------------------------------
@@ -238,7 +251,7 @@ def test_raw_reader_and_device_noise(tmp_path):
     dev = sims.device_noise(names, d, "onoise_n.")
     assert list(dev) == ["xa.nsg13_lv_nmos"]
     tot, fl = dev["xa.nsg13_lv_nmos"]
-    assert np.allclose(tot, [9e-24, 4e-24]) and np.allclose(fl, [4e-24, 1e-24])
+    assert same(tot, [9e-24, 4e-24]) and same(fl, [4e-24, 1e-24])
     p.write_text(RAW.replace("\t1.5e-12\n", ""))
     with pytest.raises(BudgetError, match="values, not"):
         sims.read_raw(p)
@@ -249,7 +262,7 @@ def test_raw_reader_and_device_noise(tmp_path):
 def test_loglog():
     fx = [1e4, 1e5, 1e6]
     y = [1e-18, 1e-19, 1e-20]
-    assert np.allclose(sims.loglog(fx, y, [3e4, 1e7, 1e3]), [1e-18 / 3, 1e-21, 1e-17], rtol=1e-9)
+    assert same(sims.loglog(fx, y, [3e4, 1e7, 1e3]), [1e-18 / 3, 1e-21, 1e-17], rel=1e-9)
 
 
 def test_the_run_refuses_missing_or_garbled_figures(tmp_path):
