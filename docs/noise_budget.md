@@ -105,7 +105,13 @@ sigma_t = sqrt(2 integral L df) / (2 pi f0).
 
 The realignment G_ref = beta / (1 - (1 - beta) z^-1) z^-1/2 sin(omega T/2)/(omega T/2): the
 discrete first-order filter of the pulses at 100 MHz (after each pulse the error left is
-(1 - beta) times the error before it) with the hold of the phase between pulses.
+(1 - beta) times the error before it) with the hold of the phase between pulses. The hold
+matters to the verdict of the stretch row: it moves part of the pulses' white noise into
+images above 50 MHz, outside the band. Without it (the pulses' filter alone, the whole
+variance of the edges' time error; the oscillator and DAC taken just after the pulses) the
+same run's curves give 1.249 ps for the injection instant and 1.295 ps in all, still under the
+row's 1.5 ps but over the stretch's 1.2 ps. The figures above keep the hold, as the band of
+the row (phase noise from 10 kHz to 50 MHz) asks.
 
 ## Not in the budget
 - The reference's own jitter: the benches' reference is an ideal source through 50 ohm.
