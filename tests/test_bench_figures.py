@@ -20,20 +20,20 @@ def bands(span=0.04e9, step=0.02e9, top=3.5e9):
 
 def test_overlap_of_regular_bands():
     fmin, fmax, least, pct = nb.tuning_figures(bands())
-    assert fmin == pytest.approx(3.5e9 - 0.04e9 - 31 * 0.02e9)
-    assert fmax == pytest.approx(3.5e9)
-    assert least == pytest.approx(100.0)        # 0.02 GHz shared over a 0.02 GHz step
+    assert fmin == pytest.approx(3.5e9 - 0.04e9 - 31 * 0.02e9, rel=1e-6, abs=1e-15)
+    assert fmax == pytest.approx(3.5e9, rel=1e-6, abs=1e-15)
+    assert least == pytest.approx(100.0, rel=1e-6, abs=1e-15)        # 0.02 GHz shared over a 0.02 GHz step
     assert len(pct) == 31
 
 
 def test_overlap_halves_with_a_narrower_span():
     _, _, least, _ = nb.tuning_figures(bands(span=0.03e9))
-    assert least == pytest.approx(50.0)         # 0.01 shared over 0.02: a factor of 2 shows
+    assert least == pytest.approx(50.0, rel=1e-6, abs=1e-15)         # 0.01 shared over 0.02: a factor of 2 shows
 
 
 def test_a_gap_is_negative_overlap():
     _, _, least, _ = nb.tuning_figures(bands(span=0.015e9))
-    assert least == pytest.approx(-25.0)
+    assert least == pytest.approx(-25.0, rel=1e-6, abs=1e-15)
 
 
 @pytest.mark.parametrize("worst", [3, 27])
@@ -42,13 +42,13 @@ def test_least_overlap_is_the_worst_pair_wherever_it_is(worst):
     f[worst + 1:] -= 0.01e9                      # pair (worst, worst+1) a wider step
     _, _, least, pct = nb.tuning_figures(f)
     assert int(np.argmin(pct)) == worst
-    assert least == pytest.approx(100.0 * 0.01 / 0.03)
+    assert least == pytest.approx(100.0 * 0.01 / 0.03, rel=1e-6, abs=1e-15)
 
 
 def test_decreasing_tuning_is_handled_like_increasing():
     f = bands()[:, ::-1]                          # vtune up gives frequency down
     _, _, least, _ = nb.tuning_figures(f)
-    assert least == pytest.approx(100.0)
+    assert least == pytest.approx(100.0, rel=1e-6, abs=1e-15)
 
 
 @pytest.mark.parametrize("bad", [np.full((32, 3), np.nan), np.ones((31, 3)), -bands()])

@@ -46,14 +46,14 @@ def test_crossings_rise_and_fall_of_a_sine():
 def test_crossings_level_and_ramp():
     t = np.array([0.0, 1.0, 2.0])
     v = np.array([0.0, 1.2, 0.0])
-    assert m.crossings(t, v, 0.6, "rise") == pytest.approx([0.5])
-    assert m.crossings(t, v, 0.6, "fall") == pytest.approx([1.5])
+    assert m.crossings(t, v, 0.6, "rise") == pytest.approx([0.5], rel=1e-6, abs=1e-15)
+    assert m.crossings(t, v, 0.6, "fall") == pytest.approx([1.5], rel=1e-6, abs=1e-15)
 
 
 def test_periods_of_a_sine():
     t, v = sine(3.2e9, 5e-9, dt=1e-12)
     p = m.periods(m.crossings(t, v))
-    assert np.mean(p) == pytest.approx(T0, rel=1e-4)    # not 2 T0, not T0/2
+    assert np.mean(p) == pytest.approx(T0, rel=1e-4, abs=1e-15)    # not 2 T0, not T0/2
 
 
 @pytest.mark.parametrize("bad", [
@@ -89,15 +89,16 @@ def test_cycles_per_period_counts_32_and_a_slip():
 def test_lock_holds_for_a_clean_grid():
     ref = ref_edges(25)
     locked, counts, pp = m.lock(grid(ref), ref)
-    assert locked == 1 and pp == pytest.approx(0.0, abs=1e-15) and len(counts) == 20
+    assert locked == 1 and pp == pytest.approx(0.0, rel=1e-6, abs=1e-15) and len(counts) == 20
 
 
 def test_lock_fails_on_phase_wander_over_tolerance():
     ref = ref_edges(25)
-    wander = lambda k: np.full(32, 0.35e-12 * k)   # 0.35 ps a period: 6.65 ps over 19 steps
+    # 0.35 ps a period: 7.0 ps over the 20 periods judged (21 edges, 20 steps)
+    wander = lambda k: np.full(32, 0.35e-12 * k)
     locked, _, pp = m.lock(grid(ref, wander), ref)
-    assert locked == 0 and pp == pytest.approx(19 * 0.35e-12, rel=1e-6)
-    slow = lambda k: np.full(32, 0.15e-12 * k)     # 2.85 ps over 19 steps: locked
+    assert locked == 0 and pp == pytest.approx(20 * 0.35e-12, rel=1e-6, abs=1e-15)
+    slow = lambda k: np.full(32, 0.15e-12 * k)     # 3.0 ps over 20 steps: locked
     assert m.lock(grid(ref, slow), ref)[0] == 1
 
 
@@ -143,19 +144,19 @@ def one_crossing(dt, at=6):
 
 def test_dj_edges_of_a_sawtooth():
     ref = ref_edges(15)
-    assert m.dj_pp_edges(grid(ref, sawtooth(2.0e-12)), ref) == pytest.approx(2.0e-12, rel=1e-6)
+    assert m.dj_pp_edges(grid(ref, sawtooth(2.0e-12)), ref) == pytest.approx(2.0e-12, rel=1e-6, abs=1e-15)
     # a factor of 2 in the error is a factor of 2 in the figure
-    assert m.dj_pp_edges(grid(ref, sawtooth(4.0e-12)), ref) == pytest.approx(4.0e-12, rel=1e-6)
+    assert m.dj_pp_edges(grid(ref, sawtooth(4.0e-12)), ref) == pytest.approx(4.0e-12, rel=1e-6, abs=1e-15)
 
 
 def test_dj_edges_picks_the_worst_period_in_either_order():
     ref = ref_edges(15)
     a = lambda k: sawtooth(1.0e-12 if k < 10 else 2.5e-12)(k)
     b = lambda k: sawtooth(2.5e-12 if k < 10 else 1.0e-12)(k)
-    assert m.dj_pp_edges(grid(ref, a), ref, n_last=10) == pytest.approx(2.5e-12, rel=1e-6)
+    assert m.dj_pp_edges(grid(ref, a), ref, n_last=10) == pytest.approx(2.5e-12, rel=1e-6, abs=1e-15)
     # the worst of the last 10 periods: in b, periods 4..9 hold 2.5 ps
-    assert m.dj_pp_edges(grid(ref, b), ref, n_last=10) == pytest.approx(2.5e-12, rel=1e-6)
-    assert m.dj_pp_edges(grid(ref, b), ref, n_last=4) == pytest.approx(1.0e-12, rel=1e-6)
+    assert m.dj_pp_edges(grid(ref, b), ref, n_last=10) == pytest.approx(2.5e-12, rel=1e-6, abs=1e-15)
+    assert m.dj_pp_edges(grid(ref, b), ref, n_last=4) == pytest.approx(1.0e-12, rel=1e-6, abs=1e-15)
 
 
 @pytest.mark.parametrize("rise_pp, fall_pp", [(2.0e-12, 0.8e-12), (0.8e-12, 2.0e-12)])
@@ -164,8 +165,8 @@ def test_dj_takes_the_worse_of_rising_and_falling_in_either_order(rise_pp, fall_
     rise = grid(ref, one_crossing(rise_pp), offset=50e-12)
     fall = grid(ref, one_crossing(fall_pp, at=20), offset=50e-12 + T0 / 2)
     worse, r, f = m.dj_pp(rise, fall, ref)
-    assert r == pytest.approx(rise_pp, rel=1e-6) and f == pytest.approx(fall_pp, rel=1e-6)
-    assert worse == pytest.approx(2.0e-12, rel=1e-6)
+    assert r == pytest.approx(rise_pp, rel=1e-6, abs=1e-15) and f == pytest.approx(fall_pp, rel=1e-6, abs=1e-15)
+    assert worse == pytest.approx(2.0e-12, rel=1e-6, abs=1e-15)
 
 
 def half_sine_wave(ref, moved, d, dt=0.05e-12):
@@ -239,7 +240,7 @@ def test_dj_refuses_garbled_input(garble):
                                             (470.0e-12, 157.5e-12, 1)])
 def test_lock_point(ph, want, half):
     got, h = m.lock_point(ph + np.array([-0.5e-12, 0.0, 0.5e-12]))
-    assert got == pytest.approx(want, abs=1e-15) and h == half
+    assert got == pytest.approx(want, rel=1e-6, abs=1e-15) and h == half
 
 
 def test_lock_point_refuses_a_moving_or_missing_phase():
@@ -286,8 +287,8 @@ def test_spur_window_must_be_inside_the_run():
 def test_mean_power_of_a_known_current():
     t = np.linspace(0, 20e-9, 2001)
     i = -(10e-3 + 2e-3 * np.sin(2 * np.pi * 100e6 * t))      # 10 mA drawn, ngspice sign
-    assert m.mean_power(t, i, 1.2, 0.0, 20e-9) == pytest.approx(12e-3, rel=1e-4)
-    assert m.mean_power(t, -i, 1.2, 0.0, 20e-9) == pytest.approx(-12e-3, rel=1e-4)   # sign kept
+    assert m.mean_power(t, i, 1.2, 0.0, 20e-9) == pytest.approx(12e-3, rel=1e-4, abs=1e-15)
+    assert m.mean_power(t, -i, 1.2, 0.0, 20e-9) == pytest.approx(-12e-3, rel=1e-4, abs=1e-15)   # sign kept
 
 
 def test_mean_power_window_inside_run():
@@ -305,12 +306,14 @@ def test_settling_of_a_geometric_response():
     # phase moves by the step, with error halving each period after the step
     phase = np.where(k < 10, 0.0, step * (1 - 0.5 ** (k - 9)))
     ts, shift = m.settling(ref, phase, t_step, step)
-    assert shift == pytest.approx(step, rel=1e-3)
+    assert shift == pytest.approx(step, rel=1e-3, abs=1e-15)
     # error at edge 10 is 0.5 step, at 11 0.25, 12 0.125, 13 0.0625: crosses 0.1 step
     # between edges 12 and 13 at x = (0.125-0.1)/(0.125-0.0625) = 0.4
-    assert ts == pytest.approx(ref[12] + 0.4 * TREF - t_step, rel=1e-6)
+    # (the settled phase is the mean of the last five edges, a few 1e-5 of the step short of
+    # it, which moves the crossing by about 1 ps)
+    assert ts == pytest.approx(ref[12] + 0.4 * TREF - t_step, rel=1e-3, abs=1e-15)
     ts_neg, shift_neg = m.settling(ref, -phase, t_step, -step)
-    assert shift_neg == pytest.approx(-step, rel=1e-3) and ts_neg == pytest.approx(ts, rel=1e-9)
+    assert shift_neg == pytest.approx(-step, rel=1e-3, abs=1e-15) and ts_neg == pytest.approx(ts, rel=1e-9, abs=1e-15)
 
 
 def test_settling_refuses_an_unsettled_run():
@@ -348,8 +351,8 @@ def test_settling_counts_only_the_edges_asked_before_the_step():
     ph = np.array([50, 20, 10, 10, 10, 10, 40, 40, 40, 40, 40, 40], dtype=float) * 1e-12
     _, shift_all = m.settling(ref, ph, 55e-9, 30e-12, n_settled=5)
     _, shift_one = m.settling(ref, ph, 55e-9, 30e-12, n_settled=5, n_before=1)
-    assert shift_one == pytest.approx(30e-12)
-    assert shift_all == pytest.approx(40e-12 - np.mean([20, 10, 10, 10, 10]) * 1e-12)
+    assert shift_one == pytest.approx(30e-12, rel=1e-6, abs=1e-15)
+    assert shift_all == pytest.approx(40e-12 - np.mean([20, 10, 10, 10, 10]) * 1e-12, rel=1e-6, abs=1e-15)
     with pytest.raises(m.MeasureError):
         m.settling(ref, ph, 55e-9, 30e-12, n_before=0)
 
@@ -361,8 +364,8 @@ def test_slow_tail_of_a_known_exponential(a, tau):
     ph = np.concatenate((np.full(7, 90e-12), 156e-12 + a * np.exp(-k * TREF / tau)))
     c, a_got, tau_got = m.slow_tail(ph, 7)
     assert c == pytest.approx(156e-12, abs=0.01e-12)
-    assert a_got == pytest.approx(a, rel=0.01)                    # sign and size
-    assert tau_got == pytest.approx(tau, rel=0.02)               # not 2 tau, not tau / 2
+    assert a_got == pytest.approx(a, rel=0.01, abs=1e-15)                    # sign and size
+    assert tau_got == pytest.approx(tau, rel=0.02, abs=1e-15)               # not 2 tau, not tau / 2
 
 
 def test_slow_tail_refuses_a_flat_a_growing_or_a_garbled_phase():

@@ -99,8 +99,8 @@ def test_settling_on_a_known_signal(binary, params, tmp_path, step_ps, ratio):
     k = 4 + math.floor(n)                               # last edge outside
     e0, e1 = ratio ** (k - 4), ratio ** (k - 3)
     t_hand = ref[k] + (e0 - 0.1) / (e0 - e1) * 10e-9 - t_step
-    assert figs["meas_settle_ns"] == pytest.approx(t_hand * 1e9, rel=1e-6)
-    assert figs["meas_shift_ps"] == pytest.approx(step_ps, rel=1e-6)   # sign and size
+    assert figs["meas_settle_ns"] == pytest.approx(t_hand * 1e9, rel=1e-6, abs=1e-15)
+    assert figs["meas_shift_ps"] == pytest.approx(step_ps, rel=1e-6, abs=1e-15)   # sign and size
 
 
 # ---- the model's equations on a short run --------------------------------------------------
@@ -216,5 +216,5 @@ def test_pull_line_moves_the_settled_code(binary, params, tmp_path):
     b, c = (fh - fl) / (2 * h), (fh - 2 * a + fl) / (2 * h * h)
     u = c0 * lsb - h
     hz_per_code = (b + 2 * c * u) * lsb
-    assert c1 - c0 == pytest.approx(1e6 / hz_per_code, rel=0.25)
+    assert c1 - c0 == pytest.approx(1e6 / hz_per_code, rel=0.25, abs=1e-15)
     assert c2 == pytest.approx(c1, abs=1.0)

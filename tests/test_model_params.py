@@ -19,10 +19,10 @@ def test_correction_finds_an_offset():
     fs = np.array([2.92e9, 3.05e9, 3.2e9, 3.35e9, 3.48e9])
     c = mp.fit_correction(fs, fs + 1.7e6)
     assert c["rule"] == "offset"
-    assert c["offset_hz"] == pytest.approx(1.7e6)
+    assert c["offset_hz"] == pytest.approx(1.7e6, rel=1e-6, abs=1e-15)
     assert c["resid_hz"] == pytest.approx(0, abs=1e-3)
     assert c["resid_ratio_hz"] > 1e4            # a ratio can't follow a pure offset
-    assert mp.apply_correction(c, 3.0e9) == pytest.approx(3.0017e9)
+    assert mp.apply_correction(c, 3.0e9) == pytest.approx(3.0017e9, rel=1e-6, abs=1e-15)
 
 
 def test_correction_finds_a_ratio():
@@ -31,7 +31,7 @@ def test_correction_finds_a_ratio():
     assert c["rule"] == "ratio"
     assert c["ratio"] == pytest.approx(1.0006, abs=1e-9)
     assert c["resid_hz"] == pytest.approx(0, abs=1)
-    assert mp.apply_correction(c, 3.0e9) == pytest.approx(3.0018e9)
+    assert mp.apply_correction(c, 3.0e9) == pytest.approx(3.0018e9, rel=1e-6, abs=1e-15)
 
 
 def test_correction_residual_is_the_scatter_and_its_sign_follows_the_data():
@@ -39,9 +39,9 @@ def test_correction_residual_is_the_scatter_and_its_sign_follows_the_data():
     noise = np.array([+1e4, -1e4, +1e4, -1e4])
     c = mp.fit_correction(fs, fs - 2e6 + noise)
     assert c["rule"] == "offset"
-    assert c["offset_hz"] == pytest.approx(-2e6)          # the sweep read high: negative offset
-    assert c["resid_hz"] == pytest.approx(1e4)
-    assert c["resid_max_hz"] == pytest.approx(1e4)
+    assert c["offset_hz"] == pytest.approx(-2e6, rel=1e-6, abs=1e-15)          # the sweep read high: negative offset
+    assert c["resid_hz"] == pytest.approx(1e4, rel=1e-6, abs=1e-15)
+    assert c["resid_max_hz"] == pytest.approx(1e4, rel=1e-6, abs=1e-15)
 
 
 @pytest.mark.parametrize("fs, fr", [([3e9, 3.1e9], [3e9, 3.1e9]),           # too few points
@@ -69,7 +69,7 @@ def test_slope_of_a_known_sawtooth_either_order(slope, reverse):
     if reverse:
         pos, sh = pos[::-1], sh[::-1]
     s, x0 = mp.inj_slope(pos, sh)
-    assert s == pytest.approx(slope, rel=1e-6)
+    assert s == pytest.approx(slope, rel=1e-6, abs=1e-15)
     assert x0 == pytest.approx(139 * ps, abs=1e-3 * ps)
 
 
@@ -78,7 +78,7 @@ def test_slope_ignores_the_drop_at_the_ramp_end():
     pos = np.array([60, 80, 100, 120, 140, 160, 180]) * ps
     sh = sawtooth(pos, 0.8, 140 * ps)
     s, x0 = mp.inj_slope(pos, sh)
-    assert s == pytest.approx(0.8, rel=1e-6)
+    assert s == pytest.approx(0.8, rel=1e-6, abs=1e-15)
     assert x0 == pytest.approx(140 * ps, abs=1e-3 * ps)
 
 
@@ -88,7 +88,7 @@ def test_slope_at_the_zero_of_a_curved_ramp():
     pos = x0 + np.array([-27, -18, -9, 0, 9, 18, 27]) * ps
     d = pos - x0
     s, z = mp.inj_slope(pos, 0.9 * d - 2e9 * d * d)
-    assert s == pytest.approx(0.9, rel=1e-6)
+    assert s == pytest.approx(0.9, rel=1e-6, abs=1e-15)
     assert z == pytest.approx(x0, abs=1e-3 * ps)
 
 
@@ -116,9 +116,9 @@ def test_slope_rejects_garbled_sweeps(pos, sh):
 def test_gain_and_vtune_of_a_known_parabola():
     vts = [0.0, 0.6, 1.2]
     f = [3.1e9 + 40e6 * v + 10e6 * v * v for v in vts]
-    assert mp.gain_hz_per_v(vts, f, 0.5) == pytest.approx(40e6 + 2 * 10e6 * 0.5)
+    assert mp.gain_hz_per_v(vts, f, 0.5) == pytest.approx(40e6 + 2 * 10e6 * 0.5, rel=1e-6, abs=1e-15)
     v = mp.vtune_for(vts, f, 3.1e9 + 40e6 * 0.7 + 10e6 * 0.49)
-    assert v == pytest.approx(0.7)
+    assert v == pytest.approx(0.7, rel=1e-6, abs=1e-15)
     with pytest.raises(measure.MeasureError):
         mp.vtune_for(vts, f, 3.3e9)                   # outside the band
 
@@ -126,11 +126,11 @@ def test_gain_and_vtune_of_a_known_parabola():
 def test_pull_from_p_minus_f():
     # P - F = 32 (T0 - Tb): +10 ps means the tank runs faster between injections
     tb = 1 / 3.2e9 - 10 * ps / 32
-    assert mp.inj_pull_hz(10 * ps, 3.2e9) == pytest.approx(1 / tb - 3.2e9)
-    assert mp.inj_pull_hz(10 * ps, 3.2e9) == pytest.approx(3.2e9 * 10 / 32 / 312.5, rel=2e-3)
+    assert mp.inj_pull_hz(10 * ps, 3.2e9) == pytest.approx(1 / tb - 3.2e9, rel=1e-6, abs=1e-15)
+    assert mp.inj_pull_hz(10 * ps, 3.2e9) == pytest.approx(3.2e9 * 10 / 32 / 312.5, rel=2e-3, abs=1e-15)
     assert mp.inj_pull_hz(-10 * ps, 3.2e9) < 0
     # a free-running code off 3.2 GHz: the pull is against that code's own frequency
-    assert mp.inj_pull_hz(0.0, 3.201e9) == pytest.approx(-1e6)
+    assert mp.inj_pull_hz(0.0, 3.201e9) == pytest.approx(-1e6, rel=1e-6, abs=1e-15)
     with pytest.raises(measure.MeasureError):
         mp.inj_pull_hz(float("nan"), 3.2e9)
 
@@ -161,12 +161,12 @@ def test_params_text_fails_on_a_bad_set(change):
 
 # ---- agreement: model against transistors --------------------------------------------------
 def test_agreement_known_answers():
-    assert mp.agreement(110, 100) == pytest.approx(10.0)
-    assert mp.agreement(90, 100) == pytest.approx(10.0)
-    assert mp.agreement(200, 100) == pytest.approx(100.0)       # a factor of 2
-    assert mp.agreement(50, 100) == pytest.approx(50.0)
-    assert mp.agreement(-100, 100) == pytest.approx(200.0)      # a wrong sign is a miss
-    assert mp.agreement(-30, -31.25) == pytest.approx(4.0)
+    assert mp.agreement(110, 100) == pytest.approx(10.0, rel=1e-6, abs=1e-15)
+    assert mp.agreement(90, 100) == pytest.approx(10.0, rel=1e-6, abs=1e-15)
+    assert mp.agreement(200, 100) == pytest.approx(100.0, rel=1e-6, abs=1e-15)       # a factor of 2
+    assert mp.agreement(50, 100) == pytest.approx(50.0, rel=1e-6, abs=1e-15)
+    assert mp.agreement(-100, 100) == pytest.approx(200.0, rel=1e-6, abs=1e-15)      # a wrong sign is a miss
+    assert mp.agreement(-30, -31.25) == pytest.approx(4.0, rel=1e-6, abs=1e-15)
 
 
 @pytest.mark.parametrize("m, t", [(1.0, 0.0), (1.0, None), (None, 1.0), (1.0, float("nan"))])
@@ -178,9 +178,9 @@ def test_agreement_fails_without_a_transistor_figure(m, t):
 def test_compare_step_from_loop_json():
     loop = {"settle_s": 40e-9, "out_shift_s": 31.0e-12}
     r = mp.compare_step({"model_settle_ns": 44.0, "model_shift_ps": 31.25}, loop)
-    assert r["settle_err_pct"] == pytest.approx(10.0)
-    assert r["phase_err_pct"] == pytest.approx(0.25 / 31 * 100)
-    assert r["loop_settle_ns"] == pytest.approx(40.0)
+    assert r["settle_err_pct"] == pytest.approx(10.0, rel=1e-6, abs=1e-15)
+    assert r["phase_err_pct"] == pytest.approx(0.25 / 31 * 100, rel=1e-6, abs=1e-15)
+    assert r["loop_settle_ns"] == pytest.approx(40.0, rel=1e-6, abs=1e-15)
     with pytest.raises(measure.MeasureError):
         mp.compare_step({"model_settle_ns": 44.0, "model_shift_ps": 31.25}, {"locked": 0})
     with pytest.raises(measure.MeasureError):
@@ -202,7 +202,7 @@ def synchroniser(aperture, retime=180 * ps):
 def test_aperture_is_found_within_the_bisection_step(aperture):
     a, d = mp.aperture_bisect(synchroniser(aperture), 40 * ps, 360 * ps, steps=6)
     assert abs(a - aperture) <= 320 * ps / 2 ** 7 + 1e-18
-    assert d == pytest.approx(180 * ps)
+    assert d == pytest.approx(180 * ps, rel=1e-6, abs=1e-15)
 
 
 def test_aperture_fails_when_the_bracket_does_not_hold_it():
@@ -232,11 +232,11 @@ def test_compare_step_fails_on_an_unlocked_transistor_run():
 
 def test_pull_slope_known_line_both_orders():
     # pull 1.5 MHz at 3.2000 GHz, 1.0 MHz at 3.2020 GHz: -0.25 Hz of pull a Hz, either order
-    assert mp.pull_slope(3.2e9, 1.5e6, 3.202e9, 1.0e6) == pytest.approx(-0.25)
-    assert mp.pull_slope(3.202e9, 1.0e6, 3.2e9, 1.5e6) == pytest.approx(-0.25)
+    assert mp.pull_slope(3.2e9, 1.5e6, 3.202e9, 1.0e6) == pytest.approx(-0.25, rel=1e-6, abs=1e-15)
+    assert mp.pull_slope(3.202e9, 1.0e6, 3.2e9, 1.5e6) == pytest.approx(-0.25, rel=1e-6, abs=1e-15)
     # a factor of 2 or a swapped sign shows
-    assert mp.pull_slope(3.2e9, 1.5e6, 3.202e9, 0.5e6) == pytest.approx(-0.5)
-    assert mp.pull_slope(3.2e9, 1.0e6, 3.202e9, 1.5e6) == pytest.approx(+0.25)
+    assert mp.pull_slope(3.2e9, 1.5e6, 3.202e9, 0.5e6) == pytest.approx(-0.5, rel=1e-6, abs=1e-15)
+    assert mp.pull_slope(3.2e9, 1.0e6, 3.202e9, 1.5e6) == pytest.approx(+0.25, rel=1e-6, abs=1e-15)
 
 
 def test_pull_slope_bad_input_fails():

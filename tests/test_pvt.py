@@ -13,8 +13,8 @@ def test_zero_and_slope_of_a_line():
     codes = [100, 120, 140, 160, 180]
     es = [0.5 * (c - 150) for c in codes]          # zero at 150, 0.5 ps a code
     d = pvt.detector(codes, es, [True] * 5)
-    assert d["zero"] == pytest.approx(150.0)
-    assert d["slope"] == pytest.approx(0.5)
+    assert d["zero"] == pytest.approx(150.0, rel=1e-6, abs=1e-15)
+    assert d["slope"] == pytest.approx(0.5, rel=1e-6, abs=1e-15)
     assert d["monotonic"] is True and d["zeros"] == 1
 
 
@@ -22,8 +22,8 @@ def test_falling_line_gives_a_negative_slope():
     codes = [100, 120, 140, 160]
     es = [-0.25 * (c - 110) for c in codes]        # zero at 110, sign swapped
     d = pvt.detector(codes, es, [True] * 4)
-    assert d["zero"] == pytest.approx(110.0)
-    assert d["slope"] == pytest.approx(-0.25)
+    assert d["zero"] == pytest.approx(110.0, rel=1e-6, abs=1e-15)
+    assert d["slope"] == pytest.approx(-0.25, rel=1e-6, abs=1e-15)
 
 
 def test_no_zero_when_negative_everywhere():
@@ -40,7 +40,7 @@ def test_two_zeros_are_counted():
 def test_codes_that_slip_are_left_out():
     # the slipping code's value would make a second zero; left out, one zero remains
     d = pvt.detector([100, 120, 140, 160], [-4.0, 9.0, -2.0, 6.0], [True, False, True, True])
-    assert d["zeros"] == 1 and d["zero"] == pytest.approx(145.0)
+    assert d["zeros"] == 1 and d["zero"] == pytest.approx(145.0, rel=1e-6, abs=1e-15)
 
 
 def test_too_few_held_codes_give_nothing():
