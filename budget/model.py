@@ -1,5 +1,5 @@
 """The noise budget's equations: random jitter from 10 kHz to 50 MHz as an estimate from
-simulated sensitivities and device noise (schematic at tt; the drawn core does not exist yet).
+simulated sensitivities and device noise (schematic at tt; the benches do not yet simulate the drawn core).
 
 Four parts, each a function of plain numbers and arrays that returns its phase noise L(f)
 (dBc/Hz as a ratio, one side of the carrier) at offsets f:

@@ -1,6 +1,6 @@
 """The noise budget of one bench run: what the blocks bench prints at tt (row random_jitter,
 blocks.rj_ps), from this run's own simulations and figures. An estimate, on the schematic
-(the drawn core does not exist yet).
+(the benches do not yet simulate the drawn core).
 
 budget(bench, blk, preset, params, kvco) runs the budget's simulations (budget/sims.py) in
 the run folder's budget/, combines them (budget/model.py), prints 'name = number' lines,
@@ -96,7 +96,7 @@ def budget(bench, blk, preset, params, kvco):
     edge_fl = float(np.sqrt(np.trapezoid(s_fl[f >= model.F_LO], f[f >= model.F_LO])))
 
     print("# noise budget: an estimate from simulated sensitivities and device noise, on the "
-          "schematic at tt (the drawn core does not exist yet); random jitter 10 kHz to 50 MHz, "
+          "schematic at tt (the benches do not yet simulate the drawn core); random jitter 10 kHz to 50 MHz, "
           "this run's figures: injection strength {:.4f}, TDC step {:.2f} ps, Kv {:.2f} MHz/V, "
           "band {} and DAC code {}".format(beta, t_raw * 1e12, kv / 1e6, band, code), flush=True)
     _say(bench, "budget_osc_ps", rj["osc"] * 1e12,
@@ -136,11 +136,11 @@ def budget(bench, blk, preset, params, kvco):
     for name, vw, _ in sorted(by_dev, key=lambda x: -x[1])[:3]:
         print(f"# inj_pulse {name}: {np.sqrt(vw) * 1e12:.3f} ps rms white per pulse (estimate)", flush=True)
     _say(bench, "rj_ps", rj_total * 1e12,
-         "estimate (schematic at tt; the drawn core does not exist yet): random jitter 10 kHz to "
+         "estimate (schematic at tt; the benches do not yet simulate the drawn core): random jitter 10 kHz to "
          "50 MHz, root sum of squares of the four parts")
 
     out = {"corner": bench.CORNER, "run": str(bench.RUN),
-           "source": "noise budget, estimate, schematic at tt (the drawn core does not exist yet)",
+           "source": "noise budget, estimate, schematic at tt (the benches do not yet simulate the drawn core)",
            "inputs": {"inj_strength": beta, "tdc_step_s": t_raw, "kvco_hz_per_v": kv, "band": band,
                       "dac": code, "vtune_v": vt, "dac_noise_255_nv": dac_nv},
            "f_hz": f.tolist(), "l_free_osc": osc["l_free"].tolist(),

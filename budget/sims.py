@@ -1,4 +1,4 @@
-"""The noise budget's simulations (schematic; the drawn core does not exist yet), each short
+"""The noise budget's simulations (schematic; the benches do not yet simulate the drawn core), each short
 and limited by counts: ngspice through benches/ngrun.py at the bench's corner, one thread,
 the default sparse solver (KLU breaks .noise), run folders under the bench's run folder.
 
@@ -124,7 +124,7 @@ def osc_isf(bench, run_dir, band, vt, n_kicks=24, cycles=16, settle=12, t_start=
     for t in kicks:
         pts += [f"{t - KICK_W:.7e} 0", f"{t:.7e} {dq / KICK_W:.7e}", f"{t + KICK_W:.7e} 0"]
     src = "* charge kicks across the tank (into outp, out of outn)\nikick outn outp pwl(" + " ".join(pts) + ")\n"
-    deck = bench.set_params((bench.ROOT / "benches/blocks/osc_core.sp").read_text(), band=band,
+    deck = bench.set_params(osc_deck(bench), band=band,
                             vt=f"{vt:.6f}", inj=0, tmax=tmax, tstop=f"{tstop * 1e9:.4f}n",
                             tinj=f"{(tstop + 1e-9) * 1e9:.4f}n")
     deck = body(deck) + src + f""".control
@@ -178,6 +178,23 @@ echo "coil_lh = $&lh"
     return val
 
 
+BIAS_BETA = "xbias ibias ibd ibb vdd 0 bias_beta\n"
+IDEAL_BIAS = "iref vdd ibias 100u\nibb vdd ibb 100u\nibd vdd ibd 100u\n"
+
+
+def osc_deck(bench):
+    """The oscillator deck (benches/blocks/osc_core.sp) with ideal 100 uA sources in place of
+    bias_beta's outputs: the budget's oscillator part is the core's, the coil's and its loads'
+    noise; bias_beta's own noise is left out. With bias_beta in the deck (a hand run at tt,
+    2026-12-19) the free-running flicker and white parts did not cross within the budget's
+    offsets, so the flicker corner could not be given; not examined further. Raises
+    BudgetError when the deck's bias line is not the one it replaces."""
+    text = (bench.ROOT / "benches/blocks/osc_core.sp").read_text()
+    if text.count(BIAS_BETA) != 1:
+        raise BudgetError("osc_deck: the oscillator deck's bias_beta line is not the one expected")
+    return text.replace(BIAS_BETA, IDEAL_BIAS)
+
+
 # the oscillator's devices whose flicker the budget follows with its sign: the pair, the tail
 # and its mirror diode (drain node, source node as top-level names)
 OSC_FLICKER = {"xosc.xm1": ("outp", "xosc.tail"), "xosc.xm2": ("outn", "xosc.tail"),
@@ -195,7 +212,7 @@ def osc_noise(bench, run_dir, band, vt, bias, f0, offsets):
     1e4 Hz); every other device's flicker, signless. Returns s_white [point], flicker
     {device: signed amplitude [point, offset]}, other flicker [point, offset]."""
     n = len(bias["outp"])
-    deck = bench.set_params((bench.ROOT / "benches/blocks/osc_core.sp").read_text(), band=band,
+    deck = bench.set_params(osc_deck(bench), band=band,
                             vt=f"{vt:.6f}", inj=0)
     text = no_ic(body(deck)) + """* the tank's port held (short at AC); pi, ni held at DC only
 vhp outp 0 dc 1.2

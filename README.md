@@ -105,7 +105,7 @@ docs/datasheet.md.
 The noise budget (budget/, in bench `blocks` at tt; docs/noise_budget.md) came after the run
 above, whose random_jitter rows it therefore shows as not measured. In a work-tree run of bench
 `blocks` at tt (commit 1ea1dca) it printed rj_ps = 1.169 ps from 10 kHz to 50 MHz, an estimate
-on the schematic (the drawn core does not exist yet); with the band's lower end taken at 10 kHz
+on the schematic (the benches do not yet simulate the drawn core); with the band's lower end taken at 10 kHz
 itself, the same run's curves give 1.170 ps: the injection instant 1.119 ps (the RC delay's
 rppd and the first inverter of inj_pulse), TDC quantisation 0.341 ps, the realigned oscillator
 0.026 ps, the DAC 0.001 ps. Its phase noise by source: docs/phase_noise_tt.png

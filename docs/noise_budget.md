@@ -3,7 +3,7 @@
 The specification's row random_jitter (blocks.rj_ps, at tt, at most 1.5 ps rms; stretch 1.2 ps)
 is an estimate: ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the budget combines simulated sensitivities with the devices' noise from .noise.
-Everything here is on the schematic: the drawn core does not exist yet. The budget runs in the
+Everything here is on the schematic: the benches do not yet simulate the drawn core. The budget runs in the
 blocks bench at tt only (budget/run.py, called by benches/nepilo_bench.py), from the figures
 that the same run measured (the preset band and DAC code, the injection strength, the TDC
 step, the oscillator's gain, the DAC deck's noise) and its own short simulations
@@ -115,9 +115,12 @@ the row (phase noise from 10 kHz to 50 MHz) asks.
 
 ## Not in the budget
 - The reference's own jitter: the benches' reference is an ideal source through 50 ohm.
-- bias_beta's noise: the oscillator deck feeds the tail mirror from an ideal 100 uA source;
-  bias_beta's output flicker would add to the tail's, which already dominates the
-  free-running flicker but is realigned to a few tens of fs.
+- bias_beta's noise: the oscillator deck now takes bias_beta's outputs as the loop does, but
+  the budget's oscillator runs put the ideal 100 uA sources back in their place
+  (budget/sims.py, osc_deck): with bias_beta in them (a hand run at tt, 2026-12-19) the
+  free-running flicker and white parts did not cross within the budget's offsets and the
+  budget stopped there. bias_beta's output flicker would add to the tail's, which already
+  dominates the free-running flicker but is realigned to a few tens of fs; not estimated.
 - Supply noise; the noise of the divider chain, edge_gen and the GRO in the detector's
   windows (filtered by the 5 kHz loop; section 3.6.4 argues it small); the sigma-delta's
   quantisation noise through the DAC's filter (by its shaping and the 195 kHz pole about
