@@ -30,6 +30,11 @@ def is_model(name):
     return name.startswith(("param_", "model_")) or name in MODEL_FIGURES
 
 
+def is_budget(name):
+    """A figure of the noise budget (bench blocks at tt; budget/)."""
+    return name.startswith("budget_") or name == "rj_ps"
+
+
 def table(names, per_corner):
     rows = ["| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for n in names:
@@ -67,7 +72,10 @@ def main():
                              lambda n, b=b: n.startswith(b + "_")))
     parts.append(section(spec_dir, "blocks", "Tuning and preset codes (schematic; bench blocks)",
                          lambda n: not any(n.startswith(b + "_") for b in BLOCKS)
-                         and not is_model(n)))
+                         and not is_model(n) and not is_budget(n)))
+    parts.append(section(spec_dir, "blocks", "Noise budget (bench blocks at tt; every figure an "
+                         "estimate from simulated sensitivities and device noise on the schematic; "
+                         "docs/noise_budget.md)", is_budget))
     parts.append(section(spec_dir, "blocks", "The model's parameters, measured on the schematic "
                          "(param_*), and the model's figures (model; bench blocks)", is_model))
     parts.append(section(spec_dir, "loop", "Closed loop (schematic, bench loop; jitter is "

@@ -186,13 +186,20 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   over process, supply and temperature (benches/pvt.py, `make pvt`, writes docs/pvt.md),
   measurement code (benches/measure.py), the model's parameters from the block decks and the
   model against the transistors (benches/model_params.py).
+- layout/: layout/osc_core.py, the drawn oscillator core (a klayout.db script with the kit's
+  PCells; `make layout` writes build/layout/osc_core.gds, never committed); benches/core.sp, the
+  bench `core` of the drawn core's configuration signoff/osc_core.toml.
+- budget/: the noise budget (its equations in budget/model.py, its simulations in
+  budget/sims.py, the budget of one bench run in budget/run.py, the phase noise plot in
+  budget/plot.py); docs/noise_budget.md.
 - rtl/: the logic; tb/: its unit bench and reset test (benches/reset_bench.py);
   benches/cosim/: its co-simulation wrapper.
 - model/: the real-number model of the analog loop around the logic (nepilo_model.sv, its
   equations in its header), its parameter file reader, its assertions and its cases
   (model_top.sv); benches/model_run.py builds and runs it, benches/logic_bench.py is bench
   `logic`.
-- signoff/: the configuration, the locked limits and the pending list.
+- signoff/: the two configurations (nepilo.toml, the whole IP; osc_core.toml, the drawn core),
+  their locked limits and the pending list.
 - docs/: architecture, datasheet, plots, design failures (docs/failures/), and the generators
   of the README's table (docs/results.py), the datasheet's figures (docs/datasheet.py) and the
   plots (docs/plots.py).

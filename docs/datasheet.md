@@ -1,17 +1,19 @@
-# Nepilo datasheet (schematic and model)
+# Nepilo datasheet (schematic, extracted core and model)
 
 3.2 GHz pulse injection-locked LC clock multiplier, 100 MHz reference x 32, IHP SG13G2 1.2 V
 CMOS (sg13_lv devices), the sampling clock of a receiver's ADC. The circuits' figures are from
-transistor netlists (schematic) in ngspice; nothing is drawn or extracted yet. The logic's
-figures are from its RTL (Icarus, Verilator); the model's from the real-number model (model/)
-run with the parameters that the same run measured on the schematic at the same corner. The
-tables below are the clean-clone CI run of 2026-12-19 at commit 1e330a9. In the text, the
+transistor netlists (schematic) in ngspice; the oscillator core is drawn (layout/osc_core.py)
+and judged on its own, extracted, by signoff/osc_core.toml, but the loop's benches still
+simulate its schematic. The logic's figures are from its RTL (Icarus, Verilator); the model's
+from the real-number model (model/) run with the parameters that the same run measured on the
+schematic at the same corner; random jitter from the noise budget (budget/), an estimate. The
+tables below are the clean-clone CI run named at the head of the figures. In the text, the
 figures come from that run or from the notes they name (each note names its runs); a few block
 figures (swings, node voltages) were read off the block decks' waveforms while the blocks were
 built and are not in the tables; the trapezoidal rule's frequency offsets are worked out from
-its formula, not simulated. Jitter is deterministic jitter of noiseless runs, an estimate. The
-rows of the specification, with their status at every corner, are in the README's table of
-results; the open ones are on signoff/pending.
+its formula, not simulated. The loop's jitter is deterministic jitter of noiseless runs, an
+estimate. The rows of the specification, with their status at every corner, are in the
+README's tables of results; the open ones are on signoff/pending.
 
 ## Top level
 `circuits/top/nepilo.spice`, subcircuit `nepilo`:
