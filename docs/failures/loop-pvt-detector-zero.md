@@ -85,3 +85,30 @@ of the tuning range the change is small: band 31 at the DAC's bottom 2.81604 GHz
 Fix: the oscillator deck (benches/blocks/osc_core.sp) feeds osc_core, div_cml2 and cml_buf
 from bias_beta, as the loop does, so the tuning sweep, the band choice, the model's band
 frequencies and the sweep over process, supply and temperature see the loop's tank.
+
+After the fix (work tree, schematic, 2026-12-19 18:55 to 20:25 UTC, `make pvt` with two jobs,
+run folders build/pvt/POINT/): the sweep was stopped before its end, with 205 of its runs
+made, so docs/pvt.md (generated only at the end) still holds the sweep before the fix. The
+trim deck's P - F at the codes it reached (ps; the drift over the last period in brackets):
+
+| point | P - F at code (drift) | a zero between the codes tried |
+|---|---|---|
+| tt, 1.14 V, 105 C | 131: -8.00 (-0.35); 145: -0.21 (-0.29); 161: +8.84 (-0.34) | yes, near 145 |
+| ss, 1.14 V, 105 C | 155: -6.91 (-1.41); 165: +2.45 (-0.77); 185: +14.52 (-1.37) | yes, near 162 |
+| ff, 1.14 V, 105 C | 104: -0.42; 105: +0.13; 134: +17.39 | yes, near 105 |
+| sf, 1.14 V, 105 C | 102: -11.51; 123: -0.17; 132: +4.89 | yes, near 123 |
+| fs, 1.14 V, 105 C | 159: -5.63; 169: -0.05; 189: +10.95 | yes, near 169 |
+| tt, 1.14 V, -40 C | 160: -1.40 (-0.11); 190: +16.27 (-2.37) | yes, between 160 and 190 |
+| ff, 1.26 V, -40 C | 143: -5.51 (+0.91); 173: +13.54 (-2.05) | yes, between 143 and 173 |
+| sf, 1.26 V, -40 C | 149: -3.45; 154: -0.05; 179: +16.17 (-2.16) | yes, near 154 |
+| fs, 1.26 V, -40 C | 113: operating point failed; 143: +12.07 (with the hints) | no |
+| ss, 1.26 V, -40 C | 139: operating point failed, with the hints too | no |
+| tt, 1.26 V, 105 C | 176: operating point failed, with the hints too | no |
+| tt, 1.26 V, -40 C | 205: operating point failed, with the hints too | no |
+
+So with the oscillator deck biased as the loop is, the band and the trim's first code come out
+where the loop's detector has its zero, and the sweep found a zero between the codes it tried
+at 8 of the 12 points (the monotonic slope and the loop's start were not all reached before
+it was stopped). What is left is the trim deck's operating point at 1.26 V (four points, three
+of them failing with the hints as well): the trim deck has no earlier run of its own circuit
+to take a solution from, as the loop run takes the start run's (loop-fast-operating-point.md).
