@@ -1,11 +1,7 @@
 osc_core characterisation: frequency, amplitude, current and one injection pulse, one band and vtune
 * Stimulus and loads:
-*   coil_pi across outp/outn, centre tap at vdd; bias_beta's three outputs into the blocks'
-*   ibias (ib_osc into osc_core, ib_div into div_cml2, ib_buf into cml_buf), as in the loop: its
-*   current moves with temperature, and the tank's amplitude and frequency with it (with an ideal
-*   100 uA instead, at tt, band 14, the deck ran 11.4 MHz above the loop's circuit at 1.14 V,
-*   105 C and 15.2 MHz below it at 1.14 V, -40 C; docs/failures/loop-pvt-detector-zero.md);
-*   bias_beta runs from vdd, so osc_core_idd_ma is still the core's and coil's alone; vtune from an ideal source
+*   coil_pi across outp/outn, centre tap at vdd; one 100 uA ideal source into each block's ibias
+*   (osc_core, cml_buf, div_cml2: bias_beta's outputs at typical); vtune from an ideal source
 *   through 40 kohm with 20 pF to ground (the DAC's Thevenin output and filter capacitor); band
 *   bits static through 1 kohm (a standard cell's output); the real cml_buf with 100 fF between
 *   its outputs and the real div_cml2 with cml2cmos behind it (5 fF on clk16), as in the
@@ -20,7 +16,7 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *                          1.2 ns (the kick starts the tank near full amplitude)
 *   osc_core_amp_v         differential peak, (max - min)/2 over those cycles
 *   osc_core_idd_ma        mean current of the core's and coil's supply over those cycles
-*                          (without bias_beta's current into ibias)
+*                          (without the 0.1 mA into ibias)
 *   osc_core_inj_shift_ps  step in the output's phase after the one pulse: mean of two rising
 *                          crossings 0.6 ns and more after it against the free-running grid of
 *                          the measured period; positive = later
@@ -54,7 +50,9 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 vosc vddo 0 {vdd}
 vsup vdd 0 {vdd}
 * bias references: 100 uA each, as bias_beta sources them at typical
-xbias ibias ibd ibb vdd 0 bias_beta
+iref vdd ibias 100u
+ibb vdd ibb 100u
+ibd vdd ibd 100u
 * vtune as the DAC drives it: Thevenin 40 kohm behind its 20 pF filter capacitor (static here)
 vtn vtn_s 0 {vt}
 rtn vtn_s vtune 40k

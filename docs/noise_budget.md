@@ -115,11 +115,10 @@ the row (phase noise from 10 kHz to 50 MHz) asks.
 
 ## Not in the budget
 - The reference's own jitter: the benches' reference is an ideal source through 50 ohm.
-- bias_beta's noise: the oscillator deck now takes bias_beta's outputs as the loop does, but
-  the budget's oscillator runs put the ideal 100 uA sources back in their place
-  (budget/sims.py, osc_deck): with bias_beta in them (a hand run at tt, 2026-12-19) the
-  free-running flicker and white parts did not cross within the budget's offsets and the
-  budget stopped there. bias_beta's output flicker would add to the tail's, which already
+- bias_beta's noise: the oscillator deck feeds the tail mirror from an ideal 100 uA source,
+  and the budget's oscillator runs keep it (budget/sims.py, osc_deck): with bias_beta in them
+  (a hand run at tt, 2026-12-19) the free-running flicker and white parts did not cross within
+  the budget's offsets and the budget stopped there. bias_beta's output flicker would add to the tail's, which already
   dominates the free-running flicker but is realigned to a few tens of fs; not estimated.
 - Supply noise; the noise of the divider chain, edge_gen and the GRO in the detector's
   windows (filtered by the 5 kHz loop; section 3.6.4 argues it small); the sigma-delta's

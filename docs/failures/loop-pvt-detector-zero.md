@@ -82,12 +82,17 @@ of the tuning range the change is small: band 31 at the DAC's bottom 2.81604 GHz
 (2.81797 ideal), band 0 at its top 3.59761 GHz at fast (3.59392 ideal), against the limits
 3.12 and 3.28 GHz.
 
-Fix: the oscillator deck (benches/blocks/osc_core.sp) feeds osc_core, div_cml2 and cml_buf
-from bias_beta, as the loop does, so the tuning sweep, the band choice, the model's band
-frequencies and the sweep over process, supply and temperature see the loop's tank.
+Tried: the oscillator deck (benches/blocks/osc_core.sp) feeding osc_core, div_cml2 and cml_buf
+from bias_beta, as the loop does, so that the tuning sweep, the band choice, the model's band
+frequencies and the sweep over process, supply and temperature see the loop's tank. Reverted:
+in the clean-clone CI run of that change (2026-12-19, commit 521448c, stopped after it) the
+blocks bench at fast failed in its tuning sweep: band 7 at the DAC's top, "Timestep too small;
+time = 3.99007e-09, timestep = 6.25e-24: trouble with node vtn#branch" (the ideal vtune
+source's branch, 10 ps before the run's end), a run that passes with the ideal bias. The deck
+is back at the ideal 100 uA; the fix waits for that transient failure's cause.
 
-After the fix (work tree, schematic, 2026-12-19 18:55 to 20:25 UTC, `make pvt` with two jobs,
-run folders build/pvt/POINT/): the sweep was stopped before its end, with 205 of its runs
+With that change (work tree, schematic, 2026-12-19 18:55 to 20:25 UTC, `make pvt` with two
+jobs, run folders build/pvt/POINT/): the sweep was stopped before its end, with 205 of its runs
 made, so docs/pvt.md (generated only at the end) still holds the sweep before the fix. The
 trim deck's P - F at the codes it reached (ps; the drift over the last period in brackets):
 
