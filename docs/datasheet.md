@@ -109,7 +109,25 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
   code 171, tt, in an earlier run of the blocks bench). At 3 ps steps the loop's spur and
   jitter are within about 1.5 dB and 0.1 ps of runs at 1.5 ps
   (docs/failures/loop-step-convergence.md).
-- The loop bench's time: about 37 minutes of wall time at tt in the clean-clone CI run with two simulations at once; the aim of 25 minutes on one core is not met, the trim deck's runs of the loop's circuit being most of the increase (docs/failures/loop-runtime.md).
+- The loop bench's time: about 65 minutes on one core at tt (a work-tree run, `--jobs 1`), of
+  which the loop run 23 and the model's two trim points of the loop's circuit 21; the aim of 25
+  minutes on one core is not met (docs/failures/loop-runtime.md).
+- Random jitter, from the noise budget (an estimate on the schematic at tt; budget/,
+  docs/noise_budget.md): the injection instant's timing noise is most of it (the RC delay's
+  rppd and inj_pulse's first inverter on the slow edge); bias_beta's noise is not in it.
+
+## The drawn oscillator core
+layout/osc_core.py draws osc_core with the kit's PCells (`make layout`; picture
+docs/osc_core_layout.png, drawn by the script). From a work-tree run of
+`signoff run signoff/osc_core.toml` (2026-12-19): 152.4 x 250.0 um = 38 105 um2; zero DRC
+errors in the kit's KLayout deck (antenna and density rules not run); LVS matched by netgen
+(60 devices after parallel merging, 12 ports); wiring capacitance from the extraction
+(capacitance only) 1086 fF in all, outp 105 fF and outn 107 fF (41 and 44 fF of it to the
+substrate, 9 fF between them), the injection's coupling nodes pi and ni 204 fF each. The
+extracted core's top frequency (bench `core`, band 0, the DAC's top code) misses the row:
+3.147 GHz at tt, 3.066 at slow, 3.230 at fast against at least 3.28 GHz (the schematic core in
+the same bench: 3.486 and 3.383 GHz at tt and slow); docs/failures/osc_core-extracted-fmax.md.
+The loop's benches still simulate the schematic core.
 
 ## Figures by block and corner
 The tables below are from the clean-clone CI run of 2026-12-19 at commit 1e330a9. At slow the
