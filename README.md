@@ -41,6 +41,13 @@ that signoff gave it and the run that made it. Rows not yet built read 'not meas
 on signoff/pending with their reasons. Jitter figures are estimates; the loop's jitter is
 deterministic jitter of a noiseless run, never random jitter.
 
+A later clean-clone CI run (commit 65da74b, started 2026-12-19 20:38 UTC) had not finished when
+this text was written, so the table below is still the earlier run's. Its bench logs then held
+the blocks bench at every corner with the table's tuning, cold-start and lock-loss figures, and
+the noise budget at tt, rj_ps = 1.170 ps (an estimate on the schematic; docs/noise_budget.md);
+its loops at tt and slow were running, and at fast the loop run's operating point had failed
+and was being rerun from the start run's solution (docs/failures/loop-fast-operating-point.md).
+
 In the run below (the clean-clone CI run at commit 1e330a9, about 44 minutes on 8 cores) the
 transistor loop starts from the codes that the real-number model settles on at its corner. At
 tt it locked (2.00 ps peak to peak at the reference edges over the last 20 periods, 32 cycles
