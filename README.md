@@ -115,7 +115,7 @@ above, whose random_jitter rows it therefore shows as not measured. In a work-tr
 on the schematic (the benches do not yet simulate the drawn core); with the band's lower end taken at 10 kHz
 itself, the same run's curves give 1.170 ps: the injection instant 1.119 ps (the RC delay's
 rppd and the first inverter of inj_pulse), TDC quantisation 0.341 ps, the realigned oscillator
-0.026 ps, the DAC 0.001 ps. Its phase noise by source: docs/phase_noise_tt.png
+0.026 ps, the DAC 0.001 ps. Its phase noise by source (drawn from the budget of the CI run at 65da74b, bench blocks at tt, 1.170 ps): docs/phase_noise_tt.png
 (made by budget/plot.py, generated).
 
 ![Lock transient at tt](docs/lock_tt.png)
