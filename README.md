@@ -45,8 +45,12 @@ A later clean-clone CI run (commit 65da74b, started 2026-12-19 20:38 UTC) had no
 this text was written, so the table below is still the earlier run's. Its bench logs then held
 the blocks bench at every corner with the table's tuning, cold-start and lock-loss figures, and
 the noise budget at tt, rj_ps = 1.170 ps (an estimate on the schematic; docs/noise_budget.md);
-its loops at tt and slow were running, and at fast the loop run's operating point had failed
-and was being rerun from the start run's solution (docs/failures/loop-fast-operating-point.md).
+its loop at tt had locked with the table's figures (2.00 ps peak to peak, dj 1.91 ps, spur
+-50.0 dBc, 11.23 mW, settling 4.89 %, phase 3.68 %; the loop's own detector read -0.49 ps at a
+mean code of 158.3, its zero 158.9); at slow it had not locked (7.26 ps peak to peak; the
+detector read -2.00 ps at code 145.8, its zero in that lock state 154.0); at fast the loop
+run's operating point had failed and was being rerun from the start run's solution
+(docs/failures/loop-fast-operating-point.md).
 
 In the run below (the clean-clone CI run at commit 1e330a9, about 44 minutes on 8 cores) the
 transistor loop starts from the codes that the real-number model settles on at its corner. At
