@@ -620,7 +620,8 @@ def run_model(bench, params, extra):
     bench.say("param_kvco_mhz_per_v", kv / 1e6)
     bench.say("param_kvco_khz_per_code", kv * lsb / 1e3)
     (bench.RUN / "model.json").write_text(json.dumps({
-        "corner": bench.CORNER, "source": "model (real-number), parameters from this run's schematic block decks",
+        "corner": bench.CORNER, "view": bench.ngrun.view(),
+        "source": f"model (real-number), parameters from this run's block decks ({bench.ngrun.view()})",
         "params": params, "coldstart": cold, "lockloss": loss,
         "kvco_hz_per_v": kv, "kvco_hz_per_code": kv * lsb, **extra}, indent=1))
     return cold, binary, kv

@@ -188,7 +188,7 @@ def blocks(only=None):
     say("preset_dac", code, "{:d}")
     say("preset_vtune_v", vt)
     (RUN / "tuning.json").write_text(json.dumps({
-        "corner": CORNER, "vtune_v": [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi],
+        "corner": CORNER, "view": ngrun.view(), "vtune_v": [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi],
         "freq_hz": f.tolist(), "overlap_pct": pct,
         "preset": {"band": band, "dac": code, "vtune_v": vt}}, indent=1))
     # the model's parameters from this run (each printed as handed over), then the model
@@ -488,7 +488,7 @@ def loop(blk, preset):
     say("loop_cycles_max", int(counts.max()), "{:d}")
     t_step = t_first + K_STEP * measure.TREF - measure.TREF / 2
     ph = measure.phase_at_ref(out, ref)
-    result = {"corner": CORNER, "preset": preset, "ref_s": ref.tolist(), "phase_s": ph.tolist(),
+    result = {"corner": CORNER, "view": ngrun.view(), "preset": preset, "ref_s": ref.tolist(), "phase_s": ph.tolist(),
               "t_step_s": t_step, "k_step": K_STEP, "t_first_s": t_first, "start": start,
               "counts": counts.tolist(), "locked": locked}
     result["detector"] = detector_reading(d, ref)
@@ -566,7 +566,7 @@ def main(argv):
     blk, preset, model = blocks(None if argv[1] == "blocks" else MODEL_DECKS)
     if argv[1] == "blocks" and CORNER == "tt":
         # the noise budget (row random_jitter, at tt only) from this run's figures and its own
-        # short simulations (budget/): an estimate, on the schematic
+        # short simulations (budget/): an estimate, on this run's netlist
         import budget.run
         budget.run.budget(sys.modules[__name__], blk, preset, model["params"], model["kvco_hz_per_v"])
     if argv[1] == "loop":

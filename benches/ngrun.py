@@ -57,6 +57,32 @@ def header_and_netlist(run_dir, corner_name):
     return header, netlist
 
 
+def osc_core_view(netlist_text):
+    """'extracted' when the netlist's osc_core is an extraction of its layout (devices with
+    pre_layout=0, as signoff's extraction writes them, or wiring capacitors), else
+    'schematic'. Raises ValueError when the netlist has no osc_core."""
+    import re
+    m = re.search(r"^\.subckt\s+osc_core\b[^\n]*\n(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError("the netlist has no .subckt osc_core")
+    body = m.group(1).lower()
+    if "pre_layout=0" in body or re.search(r"^c\S*\s", body, re.M):
+        return "extracted"
+    return "schematic"
+
+
+def view():
+    """Where this run's figures come from, for its printed notes: 'extracted osc_core (the other
+    blocks schematic)' under signoff with osc_core's layout key, else 'schematic'."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        text = "".join(p.read_text() + "\n" for p in sorted((ROOT / "circuits").glob("*.spice")))
+    if osc_core_view(text) == "extracted":
+        return "extracted osc_core (the other blocks schematic)"
+    return "schematic"
+
+
 def rooted(deck_text):
     """The deck with each relative .include or .lib path made absolute from the project's root."""
     out = []

@@ -1,5 +1,5 @@
 """Nepilo's noise budget: random jitter from 10 kHz to 50 MHz, an estimate from simulated
-sensitivities and device noise (schematic: the benches do not yet simulate the drawn core).
+sensitivities and device noise (on the run's netlist: under signoff the extracted osc_core, the other blocks' schematics).
 
 budget/model.py   the equations, one function a part (plain arrays in, BudgetError out)
 budget/sims.py    the simulations behind them (ngspice through benches/ngrun.py)

@@ -1,5 +1,6 @@
 """The noise budget's equations: random jitter from 10 kHz to 50 MHz as an estimate from
-simulated sensitivities and device noise (schematic at tt; the benches do not yet simulate the drawn core).
+simulated sensitivities and device noise (at tt, on the run's
+netlist: under signoff the extracted osc_core with the other blocks' schematics).
 
 Four parts, each a function of plain numbers and arrays that returns its phase noise L(f)
 (dBc/Hz as a ratio, one side of the carrier) at offsets f:

@@ -1,6 +1,7 @@
 """The noise budget of one bench run: what the blocks bench prints at tt (row random_jitter,
-blocks.rj_ps), from this run's own simulations and figures. An estimate, on the schematic
-(the benches do not yet simulate the drawn core).
+blocks.rj_ps), from this run's own simulations and figures. An estimate, on the netlist that
+the run simulates: under signoff osc_core's extraction with the other blocks' schematics (its
+printed notes say which, from benches/ngrun.py's view()).
 
 budget(bench, blk, preset, params, kvco) runs the budget's simulations (budget/sims.py) in
 the run folder's budget/, combines them (budget/model.py), prints 'name = number' lines,
@@ -64,6 +65,7 @@ def budget(bench, blk, preset, params, kvco):
                        positive=True)
     band, code, vt = int(preset["band"]), int(preset["dac"]), model.num("preset vtune", preset["vtune"])
     vdd = bench.VDD
+    where = bench.ngrun.view()
     f = model.freq_grid(PLOT_LO, model.F_HI, N_F)
 
     # part 4 first (the most runs, JOBS at once), then the oscillator's one long transient
@@ -95,10 +97,10 @@ def budget(bench, blk, preset, params, kvco):
     rj_total = model.jitter_rms(f, total)
     edge_fl = float(np.sqrt(np.trapezoid(s_fl[f >= model.F_LO], f[f >= model.F_LO])))
 
-    print("# noise budget: an estimate from simulated sensitivities and device noise, on the "
-          "schematic at tt (the benches do not yet simulate the drawn core); random jitter 10 kHz to 50 MHz, "
-          "this run's figures: injection strength {:.4f}, TDC step {:.2f} ps, Kv {:.2f} MHz/V, "
-          "band {} and DAC code {}".format(beta, t_raw * 1e12, kv / 1e6, band, code), flush=True)
+    print(f"# noise budget: an estimate from simulated sensitivities and device noise, {where}, at "
+          f"{bench.CORNER}; random jitter 10 kHz to 50 MHz, this run's figures: injection strength "
+          f"{beta:.4f}, TDC step {t_raw * 1e12:.2f} ps, Kv {kv / 1e6:.2f} MHz/V, band {band} and DAC "
+          f"code {code}", flush=True)
     _say(bench, "budget_osc_ps", rj["osc"] * 1e12,
          "estimate: the oscillator's noise (ISF of {} kicks, .noise at their positions) after the "
          "injection's realignment and the 5 kHz loop".format(osc["theta"].size))
@@ -136,11 +138,11 @@ def budget(bench, blk, preset, params, kvco):
     for name, vw, _ in sorted(by_dev, key=lambda x: -x[1])[:3]:
         print(f"# inj_pulse {name}: {np.sqrt(vw) * 1e12:.3f} ps rms white per pulse (estimate)", flush=True)
     _say(bench, "rj_ps", rj_total * 1e12,
-         "estimate (schematic at tt; the benches do not yet simulate the drawn core): random jitter 10 kHz to "
+         f"estimate ({where}, at {bench.CORNER}): random jitter 10 kHz to "
          "50 MHz, root sum of squares of the four parts")
 
     out = {"corner": bench.CORNER, "run": str(bench.RUN),
-           "source": "noise budget, estimate, schematic at tt (the benches do not yet simulate the drawn core)",
+           "source": f"noise budget, estimate, {where}, at {bench.CORNER}", "view": where,
            "inputs": {"inj_strength": beta, "tdc_step_s": t_raw, "kvco_hz_per_v": kv, "band": band,
                       "dac": code, "vtune_v": vt, "dac_noise_255_nv": dac_nv},
            "f_hz": f.tolist(), "l_free_osc": osc["l_free"].tolist(),

@@ -1,4 +1,4 @@
-"""The noise budget's simulations (schematic; the benches do not yet simulate the drawn core), each short
+"""The noise budget's simulations (on the run's netlist: under signoff the extracted osc_core), each short
 and limited by counts: ngspice through benches/ngrun.py at the bench's corner, one thread,
 the default sparse solver (KLU breaks .noise), run folders under the bench's run folder.
 
@@ -198,9 +198,35 @@ def osc_deck(bench):
 
 
 # the oscillator's devices whose flicker the budget follows with its sign: the pair, the tail
-# and its mirror diode (drain node, source node as top-level names)
-OSC_FLICKER = {"xosc.xm1": ("outp", "xosc.tail"), "xosc.xm2": ("outn", "xosc.tail"),
-               "xosc.xmt": ("xosc.tail", "0"), "xosc.xmd": ("ibias", "0")}
+# and its mirror diode. Each is found by its terminals in the netlist that the run simulates
+# (the schematic's one device with its fingers, or the extraction's one device a finger):
+# name: (drain node, source node as top-level names; gate net and channel nets inside osc_core)
+OSC_FLICKER = {"xm1": ("outp", "xosc.tail", "outn", {"outp", "tail"}),
+               "xm2": ("outn", "xosc.tail", "outp", {"outn", "tail"}),
+               "xmt": ("xosc.tail", "0", "ibias", {"tail", "vss"}),
+               "xmd": ("ibias", "0", "ibias", {"ibias", "vss"})}
+
+
+def osc_fingers(netlist_text):
+    """{name of OSC_FLICKER: [its instances as 'xosc.NAME', lower case]} from the osc_core
+    subcircuit of a netlist (instance lines 'xNAME d g s b sg13_lv_nmos ...'). Raises
+    BudgetError when the subcircuit is missing or a followed device has no instance."""
+    m = re.search(r"^\.subckt\s+osc_core\b[^\n]*\n(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise BudgetError("osc_fingers: no .subckt osc_core in the netlist")
+    out = {k: [] for k in OSC_FLICKER}
+    for ln in m.group(1).lower().splitlines():
+        w = ln.split()
+        if len(w) < 6 or not w[0].startswith("x") or w[5] != "sg13_lv_nmos":
+            continue
+        d, g, s_ = w[1], w[2], w[3]
+        for k, (_, _, gate, chan) in OSC_FLICKER.items():
+            if g == gate and {d, s_} == chan:
+                out[k].append("xosc." + w[0])
+    empty = [k for k, v in out.items() if not v]
+    if empty:
+        raise BudgetError(f"osc_fingers: no instance of {', '.join(empty)} in osc_core")
+    return out
 
 
 def osc_noise(bench, run_dir, band, vt, bias, f0, offsets):
@@ -229,7 +255,7 @@ hn nmid 0 vhn -0.5
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1
 """
-    for k, (dn, sn) in enumerate(OSC_FLICKER.values()):
+    for k, (dn, sn, _, _) in enumerate(OSC_FLICKER.values()):
         text += f"iac{k} {dn} {sn} dc 0 ac 0\n"
     ctl = [".control", "set filetype=ascii"]
     for j in range(n):
@@ -244,6 +270,8 @@ rnin nin 0 1
                     f'echo "acsign {j} {k} $&re"', f"alter iac{k} acmag = 0", "destroy all"]
     text += "\n".join(ctl) + "\n.endc\n.end\n"
     log = bench.ngrun.run(text, run_dir, bench.CORNER, "oscnoise")
+    _, netlist = bench.ngrun.header_and_netlist(pathlib.Path(run_dir), bench.CORNER)
+    fingers = osc_fingers(pathlib.Path(netlist).read_text())
     sign = np.zeros((n, len(OSC_FLICKER)))
     got = 0
     for ln in log.splitlines():
@@ -266,7 +294,8 @@ rnin nin 0 1
         white = device_noise(nw, dw, "onoise_n.") | device_noise(nw, dw, "onoise_r.")
         s_white[j] = sum(float(tot[0] - fl[0]) for tot, fl in white.values())
         for name, (tot, fl) in (device_noise(nf, df, "onoise_n.") | device_noise(nf, df, "onoise_r.")).items():
-            dev = next((d for d in OSC_FLICKER if name.startswith(d + ".")), None)
+            dev = next((d for d, insts in fingers.items()
+                        if any(name.startswith(i + ".") for i in insts)), None)
             if dev is not None:
                 found[dev] += 1
             if np.all(fl <= 0):
@@ -275,8 +304,9 @@ rnin nin 0 1
             if dev is None:
                 other[j] += amp ** 2
             else:
-                flick[dev][j] = np.sign(sign[j, list(OSC_FLICKER).index(dev)]) * amp
-    if any(v != n for v in found.values()):
+                # a device's fingers are uncorrelated: their powers add, under the device's sign
+                flick[dev][j] = np.sign(sign[j, list(OSC_FLICKER).index(dev)]) * np.hypot(flick[dev][j], amp)
+    if any(v != n * len(fingers[d]) for d, v in found.items()):
         raise BudgetError(f"osc_noise: a followed device is missing from the .noise output ({found})")
     if not np.all(s_white > 0):
         raise BudgetError("osc_noise: a bias point gave no white noise")

@@ -124,7 +124,7 @@ xmt tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=36
 xcib ibias vss cap_cmim w=15u l=15u
 xv1 vtune outp vtune vss sg13_lv_nmos w=20u l=0.25u ng=10 rfmode=1
 xv2 vtune outn vtune vss sg13_lv_nmos w=20u l=0.25u ng=10 rfmode=1
-xcfix outp outn cap_cmim w=18.8u l=18.8u
+xcfix outp outn cap_cmim w=15.2u l=15.2u
 xcip outp pi cap_cmim w=55u l=55u m=4
 xcin outn ni cap_cmim w=55u l=55u m=4
 xmi pi inj ni vss sg13_lv_nmos w=240u l=0.13u ng=120

@@ -2,7 +2,7 @@
 docs/cold_start_tt.png.
 
 Reads what the bench script wrote in its run folder (default build/run/bench.tt/, or the
-folder given as the first argument): tuning.json (the tuning sweep, schematic)
+folder given as the first argument): tuning.json (the tuning sweep, on the netlist that its "view" names)
 and loop.json (the loop bench's transistor run); the second argument names the run in the
 titles. Run `make loop` first; `make plots` runs this.
 `python3 docs/plots.py cold_start RUN NAME` (`make coldstart_plot`) draws the model's cold start
@@ -28,7 +28,7 @@ def tuning_plot(run, out, name):
         ax.plot(vt, [x / 1e9 for x in fb], "-", lw=0.8, color="C0" if b % 2 else "C1")
     ax.axhline(3.2, color="k", lw=0.6, ls="--")
     p = t["preset"]
-    ax.set_title(f"Tuning curves, 32 bands, {t['corner']}, schematic (the bench's tuning sweep)\n"
+    ax.set_title(f"Tuning curves, 32 bands, {t['corner']}, {t['view']} (the bench's tuning sweep)\n"
                  f"{name}\npreset for 3.2 GHz: band {p['band']}, DAC code {p['dac']}", fontsize=9)
     ax.set_xlabel("vtune (V), over the DAC's range")
     ax.set_ylabel("frequency (GHz)")
@@ -48,7 +48,7 @@ def lock_plot(run, out, name):
     ax.plot(ref[:len(ph)], ph, "o-", ms=3)
     ax.axvline(j["t_step_s"] * 1e9, color="k", lw=0.6, ls="--")
     ax.text(j["t_step_s"] * 1e9, max(ph), " reference step 31.25 ps", fontsize=8, va="top")
-    ax.set_title(f"Lock transient, {j['corner']}, schematic (transistors), locked = {j['locked']}\n"
+    ax.set_title(f"Lock transient, {j['corner']}, transistors: {j['view']}, locked = {j['locked']}\n"
                  f"bench 'loop', {name}", fontsize=9)
     ax.set_xlabel("time of the reference edge (ns)")
     ax.set_ylabel("output crossing - reference edge (ps)")
@@ -105,7 +105,7 @@ def cold_start_plot(run, out, name):
     axs[2].set_xlabel("time from reset release (us)")
     c = m["coldstart"]
     axs[0].set_title(f"Cold start, {m['corner']}, model (real-number) with this run's block parameters "
-                     f"(schematic)\n{name}\nlock flag at {c['coldstart_us']:.1f} us; settled at band "
+                     f"({m['view']})\n{name}\nlock flag at {c['coldstart_us']:.1f} us; settled at band "
                      f"{int(c['model_band'])}, DAC code {int(c['model_dac'])} + {c['model_dac_frac']:.3f}",
                      fontsize=8)
     for ax in axs:

@@ -22,6 +22,9 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import ngrun  # noqa: E402
+
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 CORNERS = ("tt", "slow", "fast")
 SOURCE = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted"}
@@ -43,6 +46,18 @@ def logged(spec_dir, figure, corner):
     bench, name = figure.split(".", 1)
     log = spec_dir / bench / corner / "command.log"
     return read_log(log).get(name) if log.exists() else None
+
+
+def bench_view(spec_dir, bench, corner):
+    """'extracted' or 'schematic': osc_core in the netlist that signoff gave the bench at corner
+    (BENCH/CORNER/cells.spice). Fails when that netlist is missing."""
+    cells = spec_dir / bench / corner / "cells.spice"
+    if not cells.exists():
+        raise SystemExit(f"results: {cells} is missing: can't tell which netlist the bench ran")
+    try:
+        return ngrun.osc_core_view(cells.read_text())
+    except ValueError as e:
+        raise SystemExit(f"results: {cells}: {e}") from None
 
 
 def replace_between(path, begin, end, body):
@@ -111,7 +126,7 @@ def table(spec_dir, run_name, config="nepilo"):
     body = []
     for r in rows:
         got = values.get(r["name"], {})
-        cells, from_log = [], False
+        cells, from_log = [], set()
         for c in CORNERS:
             if c in got:
                 cells.append(f"{float(got[c][0]):.4g}")
@@ -119,7 +134,7 @@ def table(spec_dir, run_name, config="nepilo"):
                 cells.append("(not a corner of this row)")
             elif (v := logged(spec_dir, r["figure"], c)) is not None:
                 cells.append(f"{v:.4g} (bench log)")
-                from_log = True
+                from_log |= {bench_view(spec_dir, r["figure"].split(".")[0], c)}
             else:
                 cells.append("not measured")
         bench = r["figure"].split(".")[0]
@@ -130,13 +145,14 @@ def table(spec_dir, run_name, config="nepilo"):
         elif bench == "flow":
             src = ["routed logic"]
         elif r["name"].startswith("model_"):
-            src = ["model against schematic"]
+            views = {bench_view(spec_dir, "loop", c) for c in CORNERS
+                     if (spec_dir / "loop" / c / "cells.spice").exists()} or {"-"}
+            src = [f"model against {v}" for v in sorted(views)]
         elif "(model" in r["about"]:
             src = ["model"]
         else:
-            # a figure from a bench's log is the schematic's: the benches simulate circuits/
-            src = sorted({SOURCE.get(n, n) for _, n in got.values()}
-                         | ({"schematic"} if from_log else set())) or ["-"]
+            # a figure from a bench's log: the netlist that signoff gave the bench at that corner
+            src = sorted({SOURCE.get(n, n) for _, n in got.values()} | from_log) or ["-"]
         st = status.get(r["name"])
         if st is None:
             raise SystemExit(f"results: no status for row {r['name']} in table.md")

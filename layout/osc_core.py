@@ -38,8 +38,8 @@ Floorplan, bottom to top (152.4 x 250.0 um = 38 105 um2)
                  like standard cells (shared vdd rail and NWell; b(k) enters each first
                  stage, its 2^k second stages beside it); the inputs b0..b4 leave on Metal4
                  lanes up the left strip to the top edge.
-  y 181 .. 201   the fixed MIM xcfix on the axis (top plate outp, bottom plate outn), the
-                 varactors xv1, xv2 beside it with their gate bars facing the spines; vtune
+  y 181 .. 201   the fixed MIM xcfix (15.2 um square) on the axis (top plate outp, bottom
+                 plate outn), the varactors xv1, xv2 beside it with their gate bars facing the spines; vtune
                  from their outer strips up the strips and across the top.
   y 201 .. 217   the tail mirror: 3 x 13 positions, the diode xmd at the centre of the
                  middle row and the 36 units of xmt around it (common centroid), sharing their
@@ -54,13 +54,13 @@ Matching: the tail mirror is a common centroid; the pair, the varactors, the ban
 injection path are mirror images about the axis (route lengths of outp and outn equal but
 for the fixed MIM's two plates and the gates' crossing). The bank's MIM units need no
 centroid: their steps are many MIM units of one size, and their parasitics are the same.
-Parasitics (signoff's extraction, capacitance only): 1086 fF of wiring in all; on the tank
-outp 105 fF, outn 107 fF (41 and 44 of it to the substrate, 9 between them, 6 of that in the
+Parasitics (signoff's extraction, capacitance only): 1084 fF of wiring in all; on the tank
+outp 104 fF, outn 104 fF (about 41 and 44 of it to the substrate, 6 between them in the
 pair), pi and ni 204 fF each (131 of it the plates to the substrate, 29 between them in the
 switch's own alternating finger strips), ap4/an4 67/71 fF (22 between them, the switches'
-finger strips). The extracted core runs 9.4 to 10 % slower than the
-schematic at band 0: core_fmax 3.147 (tt), 3.066 (slow), 3.230 (fast) GHz, short of 3.28
-while the fixed MIM keeps its schematic size (docs/failures/osc_core-extracted-fmax.md).
+finger strips). They take 9.4 to 10 % off the top band; the fixed MIM xcfix is 15.2 um square
+(18.8 um before the drawing) to give it back: core_fmax 3.467 (tt), 3.396 (slow), 3.539
+(fast) GHz on the extracted core (docs/failures/osc_core-extracted-fmax.md).
 """
 import os
 
@@ -548,8 +548,8 @@ INV_TOP = YJOG[4] + 0.6
 
 # ---- fixed MIM on the axis, the varactors beside it ----------------------------------------
 FIX_Y = INV_TOP + 1.0
-Frame(-9.4, FIX_Y).pcell("cmim", w="18.8u", l="18.8u")   # top plate outp, bottom plate outn
-box("m5", 9.4, FIX_Y + 7.0, 13.6, FIX_Y + 12.0)            # outn: its bottom plate to xv2's stack
+Frame(-7.6, FIX_Y).pcell("cmim", w="15.2u", l="15.2u")   # top plate outp, bottom plate outn
+box("m5", 7.6, FIX_Y + 7.0, 13.6, FIX_Y + 12.0)            # outn: its bottom plate to xv2's stack
 # xv1/xv2 20u/0.25u ng=10: turned so that the gate bar faces the axis; all strips (vtune) outward
 VAR_Y = FIX_Y + 6.0
 VAR = {}
@@ -656,8 +656,8 @@ for s in (1, -1):
               (12.9, 95.0, STRAP[0] + 0.5, 105.0)):         # spine to the coupling caps
         box("tm2", *(b if s > 0 else mirror_x(b)))
 # outp onto the fixed cap's top plate
-box("tm2", -13.5, FIX_Y + 0.6, -1.0, FIX_Y + 18.2)
-via_array("tv2", -9.0, FIX_Y + 0.6, -1.5, FIX_Y + 18.2, 0.9, 1.06, 0.5)
+box("tm2", -13.5, FIX_Y + 0.6, -1.0, FIX_Y + 14.6)
+via_array("tv2", -7.0, FIX_Y + 0.6, -1.5, FIX_Y + 14.6, 0.9, 1.06, 0.5)
 PORT_Y = RIS[1] + 4.0
 
 # ---- band inputs up the left strip; vtune across the top; ibias to xcib ----------------------

@@ -137,3 +137,20 @@ def test_solution_nodeset_fails_without_a_table_or_with_nan():
         nb.solution_nodeset(LOG.replace("0.925", "nan"))
     with pytest.raises(RuntimeError):
         nb.solution_nodeset(LOG.replace("xnep.", "top."))
+
+
+def test_osc_core_view():
+    import ngrun
+    root = pathlib.Path(__file__).resolve().parents[1]
+    schematic = (root / "circuits/osc_core.spice").read_text()
+    assert ngrun.osc_core_view(schematic) == "schematic"
+    extracted = ("* osc_core, extracted\n.subckt osc_core outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd vss\n"
+                 "X0 tail outn outp vss sg13_lv_nmos w=2u l=0.13u pre_layout=0\n"
+                 "Cw0 outp outn 1.3e-15\n.ends\n")
+    assert ngrun.osc_core_view(extracted) == "extracted"
+    assert ngrun.osc_core_view(extracted.replace(" pre_layout=0", "")) == "extracted"
+    assert ngrun.osc_core_view(extracted.replace("Cw0 outp outn 1.3e-15\n", "")) == "extracted"
+    plain = extracted.replace(" pre_layout=0", "").replace("Cw0 outp outn 1.3e-15\n", "")
+    assert ngrun.osc_core_view(plain) == "schematic"
+    with pytest.raises(ValueError, match="no .subckt osc_core"):
+        ngrun.osc_core_view(schematic.replace(".subckt osc_core", ".subckt osc_cor"))

@@ -265,6 +265,41 @@ def test_loglog():
     assert same(sims.loglog(fx, y, [3e4, 1e7, 1e3]), [1e-18 / 3, 1e-21, 1e-17], rel=1e-9)
 
 
+OSC_SCHEMATIC = """.subckt osc_core outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd vss
+xm1 outp outn tail vss sg13_lv_nmos w=60u l=0.13u ng=30
+xm2 outn outp tail vss sg13_lv_nmos w=60u l=0.13u ng=30
+xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmt tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=36
+xv1 vtune outp vtune vss sg13_lv_nmos w=20u l=0.25u ng=10 rfmode=1
+.ends osc_core
+"""
+# an extraction's form: one device a finger, drain and source either way round, upper case
+OSC_EXTRACTED = """.subckt osc_core outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd vss
+X7 outp outn tail vss sg13_lv_nmos w=2u l=0.13u
+X8 tail outn outp vss sg13_lv_nmos w=2u l=0.13u
+X9 outn outp tail vss sg13_lv_nmos w=2u l=0.13u
+X10 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u
+X11 vss ibias tail vss sg13_lv_nmos w=2u l=0.5u
+X12 tail ibias vss vss sg13_lv_nmos w=2u l=0.5u
+X13 outn tail outp vss sg13_lv_nmos w=2u l=0.13u
+.ends
+"""
+
+
+def test_osc_fingers_finds_each_followed_device():
+    assert sims.osc_fingers(OSC_SCHEMATIC) == {"xm1": ["xosc.xm1"], "xm2": ["xosc.xm2"],
+                                               "xmt": ["xosc.xmt"], "xmd": ["xosc.xmd"]}
+    # X13 has its gate on tail: none of the followed devices
+    assert sims.osc_fingers(OSC_EXTRACTED) == {"xm1": ["xosc.x7", "xosc.x8"], "xm2": ["xosc.x9"],
+                                               "xmt": ["xosc.x11", "xosc.x12"], "xmd": ["xosc.x10"]}
+    with pytest.raises(BudgetError, match="no instance of xm2"):
+        sims.osc_fingers(OSC_EXTRACTED.replace("X9 outn outp", "X9 outn vdd"))
+    with pytest.raises(BudgetError, match="no .subckt osc_core"):
+        sims.osc_fingers(OSC_SCHEMATIC.replace("osc_core", "osc_cor"))
+    with pytest.raises(BudgetError, match="no .subckt osc_core"):
+        sims.osc_fingers("")
+
+
 def test_the_run_refuses_missing_or_garbled_figures(tmp_path):
     """budget.run.budget checks this run's figures before it simulates anything."""
     import types

@@ -24,3 +24,21 @@ def test_logged_missing_or_garbled_is_none(tmp_path):
     assert results.logged(tmp_path, "loop.spur_dbc", "slow") is None      # garbled: no figure
     assert results.logged(tmp_path, "loop.spur_dbc", "tt") is None        # no log at all
     assert results.logged(tmp_path, "loop.power_mw", "slow") is None
+
+
+def test_bench_view_reads_the_netlist_the_bench_ran(tmp_path):
+    import pytest
+    root = pathlib.Path(__file__).resolve().parents[1]
+    _log(tmp_path, "tt", "spur_dbc = -47.24\n")
+    _log(tmp_path, "slow", "spur_dbc = -50.1\n")
+    (tmp_path / "loop/tt/cells.spice").write_text((root / "circuits/osc_core.spice").read_text())
+    (tmp_path / "loop/slow/cells.spice").write_text(
+        ".subckt osc_core outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd vss\n"
+        "X0 tail outn outp vss sg13_lv_nmos w=2u l=0.13u pre_layout=0\n.ends\n")
+    assert results.bench_view(tmp_path, "loop", "tt") == "schematic"
+    assert results.bench_view(tmp_path, "loop", "slow") == "extracted"
+    with pytest.raises(SystemExit, match="missing"):
+        results.bench_view(tmp_path, "loop", "fast")
+    (tmp_path / "loop/tt/cells.spice").write_text("* no cells\n")
+    with pytest.raises(SystemExit, match="no .subckt osc_core"):
+        results.bench_view(tmp_path, "loop", "tt")
