@@ -184,6 +184,88 @@ def test_edge_flicker_and_inj_part():
     assert model.jitter_rms(f, l) == approx(sig * math.sqrt(frac), rel=2e-3)
 
 
+# ---- the injection instant's netlist and grids (budget/sims.py) ------------------------------
+def test_spice_numbers():
+    assert sims.spice_num("0.13u") == approx(0.13e-6, rel=1e-12)
+    assert sims.spice_num("1.5f") == approx(1.5e-15, rel=1e-12)
+    assert sims.spice_num("21.4k") == approx(21.4e3, rel=1e-12)
+    assert sims.spice_num("3meg") == approx(3e6, rel=1e-12)
+    assert sims.spice_num("3m") == approx(3e-3, rel=1e-12)
+    assert sims.spice_num("2e-6") == approx(2e-6, rel=1e-12)
+    for bad in ("abc", "", "u1", "1.2.3u"):
+        with pytest.raises(BudgetError, match="not a SPICE number"):
+            sims.spice_num(bad)
+
+
+TINY = [("xr", ["ref", "r1", "vss"], "rhigh", "w=2u l=3u b=0"),
+        ("xc", ["vdd", "r1", "vdd", "vdd"], "sg13_lv_pmos", "w=10u l=1u ng=2"),
+        ("xn", ["q", "r1", "vss", "vss"], "sg13_lv_nmos", "w=1u l=0.13u"),
+        ("xp", ["q", "r1", "vdd", "vdd"], "sg13_lv_pmos", "w=2u l=0.13u"),
+        ("xm", ["q", "vss"], "cap_cmim", "w=10u l=10u"),
+        ("xs", ["q", "s", "vss"], "rppd", "w=1u l=1u b=0")]
+
+
+def test_inj_topology_caps_drives_and_rc_nodes():
+    cap, drives, rc = sims.inj_topology(TINY, [("cw_q", "q", "vss", 6e-15)], ("vdd", "vss"))
+    gate = lambda w, l: w * l * sims.C_OX + 2 * w * sims.C_OV
+    # r1: the MOS capacitor's gate and both inverter gates
+    assert cap["r1"] == approx(gate(10e-6, 1e-6) + gate(1e-6, 0.13e-6) + gate(2e-6, 0.13e-6), rel=1e-12)
+    # q: two drains, the MIM (100 um2) and its wire
+    assert cap["q"] == approx(3e-6 * sims.C_SD + 100e-12 * sims.C_MIM + 6e-15, rel=1e-12)
+    assert "vdd" not in cap and "vss" not in cap
+    assert drives == {"r1": {"q"}}
+    # r1 holds a resistor and a MOS capacitor; q a resistor and a MIM: both RC nodes; s none
+    assert rc == ["q", "r1"]
+    with pytest.raises(BudgetError, match="no w or l"):
+        sims.inj_topology([("xn", ["q", "r1", "vss", "vss"], "sg13_lv_nmos", "l=0.13u")], [], ("vdd", "vss"))
+    with pytest.raises(BudgetError, match="not 4"):
+        sims.inj_topology([("xn", ["q", "r1", "vss"], "sg13_lv_nmos", "w=1u l=0.13u")], [], ("vdd", "vss"))
+
+
+def _edge_waves():
+    """An RC node r (0.5 ns from a step at 1 ns), the inverter q it drives (a 20 ps tanh edge
+    at r's crossing plus 50 ps) and a node z that does not move."""
+    t = np.arange(0, 3e-9, 1e-12)
+    tau, t0 = 0.5e-9, 1e-9
+    r = np.where(t > t0, 1 - np.exp(-(t - t0) / tau), 0.0)
+    tx = t0 + tau * math.log(2)
+    q = 0.5 * (1 - np.tanh((t - tx - 50e-12) / 20e-12))
+    return t, {"r": r, "q": q, "z": np.full(t.size, 1.0)}, tau, t0, tx
+
+
+def test_inj_grids_of_an_rc_node_and_its_inverter():
+    t, v, tau, t0, tx = _edge_waves()
+    grids, tc = sims.inj_grids(t, v, 1.0, t0, 2.5e-9, {"r": {"q"}}, ["r"])
+    assert "z" not in grids and set(grids) == {"r", "q"}
+    assert tc["r"] == pytest.approx(tx, abs=1e-13)
+    assert tc["q"] == pytest.approx(tx + 50e-12, abs=1e-13)
+    g = np.array(grids["r"])
+    t_dep = t0 + tau * math.log(1 / 0.98)          # 2 % of vdd
+    assert g.size == 10
+    assert g[:3] == pytest.approx([t_dep - 0.6e-9, t_dep - 0.3e-9, t_dep - 0.02e-9], abs=1.5e-12)
+    assert g[6] == pytest.approx(tx, abs=1e-13)
+    # r's kicks matter until q, whose gate it drives, is within 10 % of its rail
+    q_arr = tx + 50e-12 + 20e-12 * math.atanh(0.8)
+    assert g[-1] == pytest.approx(q_arr, abs=1.5e-12)
+    gq = np.array(grids["q"])
+    assert gq[0] < tx + 50e-12 < gq[-1] and 3 <= gq.size <= 10 and np.all(np.diff(gq) > 0)
+    # an RC node that never crosses vdd/2 in the window can't give its grid
+    v["r"] = 0.4 * v["r"]
+    with pytest.raises(BudgetError, match="does not cross"):
+        sims.inj_grids(t, v, 1.0, t0, 2.5e-9, {"r": {"q"}}, ["r"])
+
+
+def test_inj_tail():
+    tau = 0.45e-9
+    times = np.array([0.3e-9, 0.6e-9, 0.88e-9])
+    h = -3e10 * np.exp((times - 1e-9) / tau)
+    assert sims.inj_tail(times, h) == approx(tau, rel=1e-12)
+    with pytest.raises(BudgetError, match="does not grow"):
+        sims.inj_tail(times, h[::-1])
+    with pytest.raises(BudgetError, match="does not grow"):
+        sims.inj_tail(times, np.array([1e10, -2e10, -3e10]))
+
+
 # ---- garbled inputs -------------------------------------------------------------------------
 @pytest.mark.parametrize("bad, why", [(None, "missing"), ([], "empty"), ("abc", "not numeric"),
                                       (["a", "b"], "not numeric"), ([1.0, float("nan")], "not finite")])
