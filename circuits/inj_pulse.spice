@@ -55,10 +55,8 @@
 *               (1.1 kohm in series with about 380 fF: at most 1.05 mA at the edge, decaying
 *               with the stage's 0.5 ns; about 0.46 pC an edge) and no gate
 *   en     in   injection enable from the logic (standard-cell edges); one 0.5u/1u inverter
-*   pulse  out  osc_core's inj: the injection switch gate (sg13_lv_nmos 240u/0.13u ng=40,
-*               about 290 fF at tt, 270 slow, 313 fast, as osc_core's deck measured it on the
-*               schematic; the extracted core adds its gate wiring: the blocks bench prints
-*               osc_core_inj_cgate_ff) plus
+*   pulse  out  osc_core's inj: the injection switch gate (sg13_lv_nmos 240u/0.13u ng=120,
+*               about 290 fF at tt, 270 slow, 313 fast, as osc_core's deck measures it) plus
 *               its route
 *   vdd, vss    supply
 *

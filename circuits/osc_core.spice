@@ -29,50 +29,26 @@
 *   vdd, vss           supply; the pair's current comes through the coil's centre tap
 *
 * Sizes and why
-*   xm1, xm2 60u/0.13u ng=10: at balance (tt, .op) 1.73 mA each with gm 15.2 mS (13.5 slow,
+*   xm1, xm2 60u/0.13u ng=30: at balance (tt, .op) 1.73 mA each with gm 15.2 mS (13.5 slow,
 *     16.6 fast): the pair's -gm/2 = -7.6 mS against a tank of about 450 ohm differential
 *     (2.2 mS with its loads) gives a start-up margin of 3 or more at every corner; minimum L
 *     for the least capacitance per gm.
-*     ng=10 (6 um fingers; ng=30 of 2 um before): the layout's extraction writes one transistor
-*     a finger, and these run the kit's NQS RF model there (their gates are the varactors'
-*     nets), about 0.5 s a finger per oscillator deck; 20 NQS fingers instead of 60. The gate
-*     resistance does not matter: salicided GatPoly is about 7 ohm/sq (the kit's rsil), a
-*     6 um finger 46 squares, 323 ohm end to end, contacted at one end (the bar on the source
-*     side): 108 ohm a finger, about 12 ohm for the 10 with their contacts. With about 0.1 pF
-*     of gate a side, RC is about 1.2 ps, w RC = 0.024 at 3.2 GHz (1.4 degrees of phase); as
-*     a loss, w^2 C^2 R is about 48 uS a side against the tank's 4.4 mS a side (450 ohm
-*     differential), about 1 % of the tank's loss (0.15 % with 2 um fingers): the start-up
-*     margin of 3 stays. Neither is in the extraction (capacitance only).
 *   xmd 2u/0.5u, xmt the same with m=36: 36 x 100 uA; at balance 3.46 mA (tail drain 0.51 V,
 *     diode 0.68 V). 3.6 mA into the 2.5 nH, Q 10 coil gives 0.93 to 1.26 V differential peak
 *     over the bands (tt), enough for div_cml2 (needs 88 mV a side at most) and cml_buf, well
 *     under the 6 mA allowed. L 0.5u for the tail's output resistance and mirror matching.
 *     Note: tank peaks reach vdd + 0.65 V (fast, top band), so the pair's gates see up to about
 *     1.9 V to vss and 1.3 V gate to drain, as for any gate on this tank.
-*   xcib cap_cmim 9u x 25u (0.34 pF; 15u x 15u before, the same area, reshaped for the strip
-*     beside the outp port where the layout has room): keeps the tank's second harmonic, coupled through the
+*   xcib cap_cmim 15u x 15u (0.34 pF): keeps the tank's second harmonic, coupled through the
 *     tail's drain-gate capacitance, off the mirror gate.
-*   xv1, xv2 20u/0.25u ng=4 (5 um fingers; ng=10 of 2 um before), rfmode=1: varactor range 2.1
-*     band steps at the top band at tt (1.8 slow, 2.5 fast; table below, with ng=10); 16u gave
-*     1.75 at tt and 1.5 at slow. L 0.25u: a short channel for Q with little overlap share.
-*     ng=4: 8 NQS fingers in the extraction instead of 20. Gate resistance: a 5 um finger is
-*     20 squares (140 ohm), contacted at the end facing the tank's spine: 47 ohm a finger,
-*     about 12 ohm for the 4; with at most about 80 fF, the varactor's Q from it is
-*     1/(w R C) = 52 at 3.2 GHz (about 330 with 2 um fingers). The varactor is about 4 % of a
-*     tank side's capacitance, so it adds 0.04/52 = 0.0008 to the tank's 1/Q of 0.1 (Q about
-*     10): under 1 % of the tank's loss. The channel's resistance is set by L, not by ng.
-*   xcfix cap_cmim 16.1u x 16.1u (0.39 pF differential): with the drawn core's wiring (about
-*     9 % off the top band) it centres the tuning range between the rows: extracted core,
-*     fmax 3.367 GHz at slow (code 0, DAC top; >= 3.28) and fmin 3.053 GHz at fast (band 31,
-*     DAC code 0; <= 3.12). History: 18.8u for the schematic alone (bands 2.92 to 3.48 GHz at
-*     tt, 85 to 100 MHz margin at the MIM +-10 % corners); 15.2u for the first drawing
-*     (1084 fF of wiring); 16.1u since its fingers were made longer (1009 fF).
+*   xv1, xv2 20u/0.25u ng=10 (2 um fingers), rfmode=1: varactor range 2.1 band steps at the top
+*     band at tt (1.8 slow, 2.5 fast; table below); 16u gave 1.75 at tt and 1.5 at slow.
+*     L 0.25u: a short channel for Q with little overlap share.
+*   xcfix cap_cmim 18.8u x 18.8u (0.53 pF differential): places the bands at 2.92 to 3.48 GHz
+*     (tt) so that the MIM +-10 % corners keep both end rows with 85 to 100 MHz margin.
 *   band unit: cap_cmim 4u x 4.4u (26.4 fF a side, 13.2 fF differential in series) with switch
-*     12u/0.13u ng=2 (71 ohm at Vgs 1.1 V, 0.1 V across, measured with ng=4: DC test; the
-*     channel is the same), unit branch Q = 2/(w C Ron) about 53 at 3.2 GHz. ng=2 (6 um
-*     fingers, ng=4 before): 62 extracted transistors instead of 124; the gate is static, so
-*     its resistance (about 13 ohm a unit, contacted at both ends) is in series with the
-*     inverter's kilohms and does nothing. Bit k uses m = 2^k of the same unit (cap, switch, driving
+*     12u/0.13u ng=4 (71 ohm at Vgs 1.1 V, 0.1 V across: DC test), unit branch Q = 2/(w C Ron)
+*     about 53 at 3.2 GHz. Bit k uses m = 2^k of the same unit (cap, switch, driving
 *     inverter), so that the bank stays binary with its parasitics. Band step 21.0 MHz at the
 *     top band, 13.2 MHz at the bottom (tt); 31 steps span 0.5 GHz.
 *   xrp(k), xrn(k) rhigh 0.5u x 17u (46 kohm): bias of the switch nodes; they load each tank
@@ -84,16 +60,11 @@
 *   xcip, xcin cap_cmim 4 x 55u x 55u each (18.2 pF): in series 9.1 pF, about 9 times the
 *     tank's differential capacitance (0.84 to 1.2 pF), so that a closed switch leaves about
 *     10 % of the tank voltage by charge sharing (6 pF a side left 25 %).
-*   xmi 240u/0.13u ng=40 (6 um fingers; ng=120 of 2 um before): 3.7 ohm on (from 11 ohm measured for 80u at Vgs
+*   xmi 240u/0.13u ng=120 (2 um fingers): 3.7 ohm on (from 11 ohm measured for 80u at Vgs
 *     1.1 V, 0.1 V across) and about 60 mA of saturation current, more than the inductor's peak
 *     current (23 mA at the top band) that flows on through the short. 80u and 160u were tried
 *     (injection sweep below): 80u left 60 to 80 % of the voltage, 160u gave a phase step that
 *     was not monotonic near the voltage peak.
-*     ng=40: 40 extracted transistors instead of 120. Its gate is driven by a 45 ps pulse with
-*     30 ps edges: a 6 um finger (46 squares, 323 ohm) is contacted at both ends, 27 ohm a
-*     finger, with about 7 fF of gate a finger (290 fF for 240u): 0.2 ps, and about 0.8 ohm
-*     for the whole gate with its 290 fF, 0.2 ps (0.5 ps at most with the poly bars between
-*     the contacts at every other finger). The drawn gate's wiring fell from 57 to 24 fF.
 *   xrip, xrin rhigh 0.5u x 1.3u (3.5 kohm): pi, ni bias; 7 kohm differential across the tank
 *     through the coupling caps (7 % of its conductance). The bias is also the memory of the
 *     injection: each pulse leaves a charge on the coupling caps that depends on the tank's
@@ -107,18 +78,14 @@
 * Estimated wire loads: none inside (the level above keeps cw_outp, cw_outn).
 *
 * Transistors: 32 MOSFET instances (pair 2, diode and tail 2, varactors 2, injection switch 1,
-*   band switches 5, band inverters 20); with m the inverters and switches are 72 and 31
-*   devices. Passives: 14 cap_cmim instances, 14 rhigh. The layout's extraction (one
-*   transistor a finger): 239 transistors, 28 of them NQS (rfmode=1: the pair 2 x 10, the
-*   varactors 2 x 4); 433 and 80 with the fingers drawn before.
+*   band switches 5, band inverters 20); with m the inverters and switches are 62 and 31
+*   devices. Passives: 14 cap_cmim instances, 14 rhigh.
 *
 * Start-up (the level above copies it; X is this instance):
 *   .ic v(outp)={vdd+0.05} v(outn)={vdd-0.05} v(X.pi)={0.25*vdd+0.05} v(X.ni)={0.25*vdd-0.05}
 *   The tank then starts near full amplitude (the coil carries about 20 mA at the kicked
 *   operating point). Kicking outp/outn alone leaves 0.1 V on the coupling caps for about 64 ns.
 *
-* The tables below are from before the fingers changed (pair ng=30, varactors ng=10, xmi ng=120,
-* band switches ng=4, xcib 15u x 15u) and with xcfix 18.8u; they are not rerun.
 * Simulated (schematic; benches/blocks/osc_core.sp through benches/ngrun.py: coil_pi, the real
 * cml_buf into 100 fF and div_cml2 with cml2cmos as they stood, 35 fF wire load a side, vtune
 * through 40 kohm with 20 pF, ibias 100 uA ideal):
@@ -150,17 +117,17 @@
 *   crossing, ps: shift, ps): 34: +43, 73: +65, 112: -24, 151: +8, 190: +41, 229: +66,
 *   268: -25, 307: +6.
 .subckt osc_core outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd vss
-xm1 outp outn tail vss sg13_lv_nmos w=60u l=0.13u ng=10
-xm2 outn outp tail vss sg13_lv_nmos w=60u l=0.13u ng=10
+xm1 outp outn tail vss sg13_lv_nmos w=60u l=0.13u ng=30
+xm2 outn outp tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmt tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=36
-xcib ibias vss cap_cmim w=9u l=25u
-xv1 vtune outp vtune vss sg13_lv_nmos w=20u l=0.25u ng=4 rfmode=1
-xv2 vtune outn vtune vss sg13_lv_nmos w=20u l=0.25u ng=4 rfmode=1
-xcfix outp outn cap_cmim w=16.1u l=16.1u
+xcib ibias vss cap_cmim w=15u l=15u
+xv1 vtune outp vtune vss sg13_lv_nmos w=20u l=0.25u ng=10 rfmode=1
+xv2 vtune outn vtune vss sg13_lv_nmos w=20u l=0.25u ng=10 rfmode=1
+xcfix outp outn cap_cmim w=18.8u l=18.8u
 xcip outp pi cap_cmim w=55u l=55u m=4
 xcin outn ni cap_cmim w=55u l=55u m=4
-xmi pi inj ni vss sg13_lv_nmos w=240u l=0.13u ng=40
+xmi pi inj ni vss sg13_lv_nmos w=240u l=0.13u ng=120
 xrip pi vbi vss rhigh w=0.5u l=1.3u b=0
 xrin ni vbi vss rhigh w=0.5u l=1.3u b=0
 xrbt vdd vbi vss rhigh w=0.5u l=20u b=0
@@ -171,7 +138,7 @@ xn20 g0 nb0 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1
 xp20 g0 nb0 vdd vdd sg13_lv_pmos w=1u l=0.13u m=1
 xcp0 outp ap0 cap_cmim w=4u l=4.4u m=1
 xcn0 outn an0 cap_cmim w=4u l=4.4u m=1
-xs0 ap0 g0 an0 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=1
+xs0 ap0 g0 an0 vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
 xrp0 ap0 nb0 vss rhigh w=0.5u l=17u b=0
 xrn0 an0 nb0 vss rhigh w=0.5u l=17u b=0
 xn11 nb1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -180,7 +147,7 @@ xn21 g1 nb1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2
 xp21 g1 nb1 vdd vdd sg13_lv_pmos w=1u l=0.13u m=2
 xcp1 outp ap1 cap_cmim w=4u l=4.4u m=2
 xcn1 outn an1 cap_cmim w=4u l=4.4u m=2
-xs1 ap1 g1 an1 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=2
+xs1 ap1 g1 an1 vss sg13_lv_nmos w=12u l=0.13u ng=4 m=2
 xrp1 ap1 nb1 vss rhigh w=0.5u l=17u b=0
 xrn1 an1 nb1 vss rhigh w=0.5u l=17u b=0
 xn12 nb2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -189,7 +156,7 @@ xn22 g2 nb2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4
 xp22 g2 nb2 vdd vdd sg13_lv_pmos w=1u l=0.13u m=4
 xcp2 outp ap2 cap_cmim w=4u l=4.4u m=4
 xcn2 outn an2 cap_cmim w=4u l=4.4u m=4
-xs2 ap2 g2 an2 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=4
+xs2 ap2 g2 an2 vss sg13_lv_nmos w=12u l=0.13u ng=4 m=4
 xrp2 ap2 nb2 vss rhigh w=0.5u l=17u b=0
 xrn2 an2 nb2 vss rhigh w=0.5u l=17u b=0
 xn13 nb3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -198,7 +165,7 @@ xn23 g3 nb3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8
 xp23 g3 nb3 vdd vdd sg13_lv_pmos w=1u l=0.13u m=8
 xcp3 outp ap3 cap_cmim w=4u l=4.4u m=8
 xcn3 outn an3 cap_cmim w=4u l=4.4u m=8
-xs3 ap3 g3 an3 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=8
+xs3 ap3 g3 an3 vss sg13_lv_nmos w=12u l=0.13u ng=4 m=8
 xrp3 ap3 nb3 vss rhigh w=0.5u l=17u b=0
 xrn3 an3 nb3 vss rhigh w=0.5u l=17u b=0
 xn14 nb4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -207,7 +174,7 @@ xn24 g4 nb4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16
 xp24 g4 nb4 vdd vdd sg13_lv_pmos w=1u l=0.13u m=16
 xcp4 outp ap4 cap_cmim w=4u l=4.4u m=16
 xcn4 outn an4 cap_cmim w=4u l=4.4u m=16
-xs4 ap4 g4 an4 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=16
+xs4 ap4 g4 an4 vss sg13_lv_nmos w=12u l=0.13u ng=4 m=16
 xrp4 ap4 nb4 vss rhigh w=0.5u l=17u b=0
 xrn4 an4 nb4 vss rhigh w=0.5u l=17u b=0
 .ends osc_core

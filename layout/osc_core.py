@@ -12,79 +12,57 @@ the ports outp, outn. Wires are straight boxes drawn here; every port is labelle
 in the top cell. Coordinates in um, x = 0 the axis of symmetry of the two tank sides: outp,
 and everything that belongs to it, on the left; outn and its mirror image on the right.
 
-Floorplan, bottom to top (152.4 x 232.1 um = 35 372 um2; 152.4 x 250.0 = 38 105 um2 with the
-fingers of 2 to 3 um drawn before)
+Floorplan, bottom to top (152.4 x 250.0 um = 38 105 um2)
   y -8.5 .. 4    bias of the coupling nodes: xrip, xrin (pi, ni to vbi) below the two
                  bridges, the divider xrbb / xrbt across the axis, the port inj.
   |x| > 20       the coupling caps: xcip (left) and xcin (right), 4 x 55 x 55 um each, in
-                 two columns (y -0.6 .. 223.6) that set the block's height. Their bottom plates
-                 (Metal5, pi and ni) are one plate a column; a TopMetal2 strap joins the top
-                 plates to the tank. They are the block's largest parasitic: 131 fF a side from
-                 Metal5 to the substrate, in series with 18 pF, so on the tank.
-  y 4 .. 25      the injection switch xmi on the axis between the columns: 40 fingers of 6 um
-                 across the axis, drains (pi) to the left, sources (ni) to the right, each to a
+                 two columns of the block's whole height. Their bottom plates (Metal5, pi and
+                 ni) are one plate a column; a TopMetal2 strap joins the top plates to the
+                 tank. They are the block's largest parasitic: 131 fF a side from Metal5 to the
+                 substrate, in series with 18 pF, so on the tank (about 3 % of fmax).
+  y 4 .. 66      the injection switch xmi on the axis between the columns, its fingers across
+                 the axis: drains (pi) to the left, sources (ni) to the right, each to a
                  collector and a Metal5 bridge straight into its column's plate. The loop
-                 outp - xcip - pi - xmi - ni - xcin - outn is 40 um wide and no longer than the
-                 switch (20.7 um; 61.5 um with 120 fingers of 2 um). Gate bars on both ends of
-                 the fingers, a contact at every other finger; the gate's Metal2 keeps 0.8 um
-                 from the collectors' Metal2; substrate ties 6.4 um either side of the axis.
-  y 29 .. 119    the band bank: 16 rows [xcp xcp | two switches | xcn xcn], mirrored, under
-                 the tank's TopMetal2 spines (one TopVia2 on each top plate). Each switch is
-                 12u ng=2: two 6 um fingers across the axis (|x| < 3), its collectors under
-                 stacks to the block plates at |x| 3.95 .. 5.1; the caps from |x| 5.7, 1.44 um
-                 apart (their top plates keep TopMetal1's 1.64 um). The units of a bit sit in
-                 one block of rows (bit 4 at the bottom, bit 0 at the top), so that their bottom
-                 plates (ap(k), an(k)) join by abutment and no wire is added to the switch
-                 nodes, whose capacitance the tank sees at code 0. Each unit is the same cap,
-                 switch and wiring (the bank stays binary with its parasitics). The gate lines
-                 g(k) run up the centre (Metal3); rp(k), rn(k) stand in two columns beside the
-                 bank (bits 4, 3, 2, 0 in the inner one, bit 1 in the outer), 1.32 um apart
-                 (SalBlock space), with the substrate ties (latch-up distance of the switches).
-  y 120 .. 139   a channel of Metal4 tracks (g(k), nb(k)) and the band inverters in two rows
+                 outp - xcip - pi - xmi - ni - xcin - outn is 40 um wide and no longer than
+                 the switch. Gate bars on both ends of the fingers, a contact at every other
+                 finger; the gate's Metal2 keeps 0.8 um from the collectors' Metal2.
+  y 70 .. 160    the band bank: 16 rows [xcp xcp | two switches | xcn xcn], mirrored, under
+                 the tank's TopMetal2 spines (one TopVia2 on each top plate). The units of a
+                 bit sit in one block of rows (bit 4 at the bottom, bit 0 at the top), so that
+                 their bottom plates (ap(k), an(k)) join by abutment and no wire is added to
+                 the switch nodes, whose capacitance the tank sees at code 0. Each unit is the
+                 same cap, switch and wiring (the bank stays binary with its parasitics).
+                 The gate lines g(k) run up the centre (Metal3); rp(k), rn(k) stand in strips
+                 beside the bank with the substrate ties (latch-up distance of the switches).
+  y 161 .. 180   a channel of Metal4 tracks (g(k), nb(k)) and the band inverters in two rows
                  like standard cells (shared vdd rail and NWell; b(k) enters each first
                  stage, its 2^k second stages beside it); the inputs b0..b4 leave on Metal4
-                 lanes up the left strip.
-  y 140 .. 157   the fixed MIM xcfix (16.1 um square) on the axis (top plate outp, bottom
-                 plate outn), the varactors xv1, xv2 beside it: 4 fingers of 5 um each, turned
-                 so that their gate bars face the spines (|x| 12.1 .. 12.6, a stack to
-                 TopMetal2 over it at 11 .. 13.5) and their strips (vtune) the outer edge; vtune
-                 from their outer collectors up the strips and across the top.
-  y 161 .. 175   the tail mirror: 3 x 13 positions, the diode xmd at the centre of the
+                 lanes up the left strip to the top edge.
+  y 181 .. 201   the fixed MIM xcfix on the axis (top plate outp, bottom plate outn), the
+                 varactors xv1, xv2 beside it with their gate bars facing the spines; vtune
+                 from their outer strips up the strips and across the top.
+  y 201 .. 217   the tail mirror: 3 x 13 positions, the diode xmd at the centre of the
                  middle row and the 36 units of xmt around it (common centroid), sharing their
                  ibias straps and vss rails; the top row's collector is the pair's source bar.
-  y 176 .. 185   the pair xm1 (left) and xm2 (right), mirrored on the axis, 10 fingers of 6 um
-                 a side (|x| 0.5 .. 5.9). Gate bars on the source side, so that the drains' side
-                 holds the drains and their risers alone (outp-outn 5 fF); the gates cross over
-                 to the other side through the gap on the axis (Metal3 and Metal4).
-  y 185 .. 189   outp, outn on TopMetal2 where the coil lands, 6 um either side of the axis,
-                 at the top of the centre strip (the coil's leads come down between the
-                 columns); vtune, b0..b4, vdd end there too.
-  y 192 .. 218   xcib, 9 x 25 um (the 0.34 pF of the 15 um square it replaces, drawn in the
-                 left strip beside the outp port, its bottom plate 0.4 um from xcip's); ibias
-                 reaches it through a stack below it and a TopMetal1 strap, vss up the left
-                 strip to its bottom plate.
-Fingers: the extraction writes one transistor a finger, and each finger whose gate is on
-outp/outn runs the kit's NQS RF model (rfmode=1), which dominates the simulation's time. The
-devices are drawn with the fewest fingers that their wiring allows: 239 extracted transistors
-(433 with the earlier fingers), 28 of them NQS (80): the pair 2 x 10, the varactors 2 x 4.
-The gate resistance that the longer fingers add (salicided GatPoly 7 ohm/sq, the kit's rsil)
-is in the schematic's header; none of it is extracted (capacitance only).
+  y 215 .. 225   the pair xm1 (left) and xm2 (right), mirrored on the axis, one 30-finger
+                 device a side. Gate bars on the source side, so that the drains' side holds
+                 the drains and their risers alone (outp-outn 20 -> 6 fF); the gates cross
+                 over to the other side through the gap on the axis (Metal3 and Metal4).
+  top edge       outp, outn on TopMetal2 where the coil lands, 6 um either side of the axis;
+                 vtune, ibias, b0..b4, vdd, vss. xcib sits above the left column.
 Matching: the tail mirror is a common centroid; the pair, the varactors, the bank and the
 injection path are mirror images about the axis (route lengths of outp and outn equal but
 for the fixed MIM's two plates and the gates' crossing). The bank's MIM units need no
 centroid: their steps are many MIM units of one size, and their parasitics are the same.
-Parasitics (signoff's extraction, capacitance only; signoff run of signoff/osc_core.toml, work
-tree, 2026-12-20, xcfix 16.1 um): 1009 fF of wiring in all (1084 with the earlier fingers);
-on the tank outp 90.2 fF, outn 90.3 fF (34 and 37 of it to the substrate, 5 between them),
-pi 174.7 and ni 171.0 fF (131 of it the plates to the substrate, 25.5 between them in the
-switch's own finger strips), ap4/an4 62.6/68.9 fF, the injection gate 24.4 fF (56.7 before).
-They take about 9 % off the top band; the fixed MIM xcfix is 16.1 um square (15.2 with the
-earlier fingers, 18.8 before the drawing) so that both ends of the tuning range keep their
-margin: core_fmax 3.447 (tt), 3.367 (slow), 3.530 (fast) GHz on the extracted core, and fmin
-3.053 GHz at fast (band 31, DAC code 0; docs/failures/osc_core-extraction-runtime.md).
+Parasitics (signoff's extraction, capacitance only): 1086 fF of wiring in all; on the tank
+outp 105 fF, outn 107 fF (41 and 44 of it to the substrate, 9 between them, 6 of that in the
+pair), pi and ni 204 fF each (131 of it the plates to the substrate, 29 between them in the
+switch's own alternating finger strips), ap4/an4 67/71 fF (22 between them, the switches'
+finger strips). The extracted core runs 9.4 to 10 % slower than the
+schematic at band 0: core_fmax 3.147 (tt), 3.066 (slow), 3.230 (fast) GHz, short of 3.28
+while the fixed MIM keeps its schematic size (docs/failures/osc_core-extracted-fmax.md).
 """
 import os
-import sys
 
 import klayout.db as db
 
@@ -105,12 +83,6 @@ METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 VIAS = [("v1", 0.19, 0.29, 0.05), ("v2", 0.19, 0.29, 0.05), ("v3", 0.19, 0.29, 0.05),
         ("v4", 0.19, 0.29, 0.05), ("tv1", 0.42, 0.42, 0.42), ("tv2", 0.9, 1.06, 0.5)]
 GRID = 0.005
-
-
-def fail(msg):
-    """Stop with msg and exit status 1 (klayout -zz -r would swallow a SystemExit and exit 0)."""
-    print(msg, file=sys.stderr, flush=True)
-    os._exit(1)
 
 
 def snap(v):
@@ -134,7 +106,7 @@ class Frame:
         if key not in _CELLS:
             cell = LY.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
             if cell is None:
-                fail(f"osc_core.py: the kit has no PCell {name} (is KLAYOUT_PATH set?)")
+                raise SystemExit(f"osc_core.py: the kit has no PCell {name} (is KLAYOUT_PATH set?)")
             _CELLS[key] = cell
         TOP.insert(db.DCellInstArray(_CELLS[key].cell_index(), self.t))
         return _CELLS[key]
@@ -163,7 +135,7 @@ def via_array(layer, x1, y1, x2, y2, size, space, enc):
     nx = int((x2 - x1 - 2 * enc + space + 1e-6) // (size + space))
     ny = int((y2 - y1 - 2 * enc + space + 1e-6) // (size + space))
     if nx < 1 or ny < 1:
-        fail(f"osc_core.py: no room for {layer} in ({x1}, {y1}; {x2}, {y2})")
+        raise SystemExit(f"osc_core.py: no room for {layer} in ({x1}, {y1}; {x2}, {y2})")
     x0 = snap((x1 + x2 - nx * size - (nx - 1) * space) / 2)
     y0 = snap((y1 + y2 - ny * size - (ny - 1) * space) / 2)
     for i in range(nx):
@@ -217,7 +189,7 @@ class Mos:
     contacts, Metal1 pads and a Metal2 strap) runs across the top and/or bottom ends of the
     fingers, with its contacts between the strips that pass it."""
 
-    def __init__(self, f, kind, w, l, ng, up, gate=("top",), cw=0.6, bar_m2=True, pad_step=1, min_col=0.0):
+    def __init__(self, f, kind, w, l, ng, up, gate=("top",), cw=0.6, bar_m2=True, pad_step=1):
         self.f, self.w, self.l, self.ng = f, w, l, ng
         f.pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
         self.fw = fw = round(w / ng, 4)
@@ -236,16 +208,12 @@ class Mos:
         if self.up:
             for i in self.up:
                 f.box("m1", self.x[i] - 0.08, fw, self.x[i] + 0.08, ytop)
-            a, b = self.x[self.up[0]] - 0.08, self.x[self.up[-1]] + 0.08
-            grow = max(0.0, (min_col - (b - a)) / 2)   # a lone strip's collector: room for its vias
-            self.top = (round(a - grow, 4), ytop, round(b + grow, 4), ytop + cw)
+            self.top = (self.x[self.up[0]] - 0.08, ytop, self.x[self.up[-1]] + 0.08, ytop + cw)
             f.box("m1", *self.top)
         if self.down:
             for i in self.down:
                 f.box("m1", self.x[i] - 0.08, ybot, self.x[i] + 0.08, 0)
-            a, b = self.x[self.down[0]] - 0.08, self.x[self.down[-1]] + 0.08
-            grow = max(0.0, (min_col - (b - a)) / 2)
-            self.bot = (round(a - grow, 4), ybot - cw, round(b + grow, 4), ybot)
+            self.bot = (self.x[self.down[0]] - 0.08, ybot - cw, self.x[self.down[-1]] + 0.08, ybot)
             f.box("m1", *self.bot)
         # gate bars
         for side, passing in (("top", self.up), ("bottom", self.down)):
@@ -303,15 +271,13 @@ for i in range(4):
     for b in ((STRAP[0], y1, STRAP[1], y2), mirror_x((STRAP[0], y1, STRAP[1], y2))):
         via_array("tv2", *b, 0.9, 1.06, 0.5)
 
-# xmi 240u/0.13u ng=40 (6 um fingers), turned so that its fingers run across the axis: drain strips (pi)
+# xmi 240u/0.13u ng=120, turned so that its fingers run across the axis: drain strips (pi)
 # to the left collector, source strips (ni) to the right one, gate bars on both ends.
 XMI_Y = 4.0
-XMI_NG = 40
-XMI_FW = 240 / XMI_NG
-fi = Frame(XMI_FW / 2, XMI_Y, rot=1)
-xmi = Mos(fi, "nmos", 240, 0.13, XMI_NG, up=lambda i: i % 2 == 1, gate=("top", "bottom"), cw=1.0,
+fi = Frame(1.0, XMI_Y, rot=1)
+xmi = Mos(fi, "nmos", 240, 0.13, 120, up=lambda i: i % 2 == 1, gate=("top", "bottom"), cw=1.0,
           pad_step=2)          # a gate contact at every other finger: less gate wiring by pi, ni
-pi_col = xmi.g(*xmi.top)      # x -4.75..-3.75
+pi_col = xmi.g(*xmi.top)      # x -2.75..-1.75
 ni_col = xmi.g(*xmi.bot)
 g_l, g_r = xmi.g(*xmi.straps["top"]), xmi.g(*xmi.straps["bottom"])
 ylo, yhi = pi_col[1], pi_col[3]
@@ -330,15 +296,14 @@ box("m2", *gj)
 box("m2", g_l[0], gj[1], g_l[2], g_l[3])
 box("m2", g_r[0], gj[1], g_r[2], g_r[3])
 # substrate ties along both sides of the switch (latch-up: every n+ within 20 um of a tie)
-XMI_TIE = 6.4                 # |x| of the ties' inner edge, clear of the collector stacks
 for s in (-1, 1):
-    x1 = XMI_TIE if s > 0 else -XMI_TIE - 0.6
-    ptap(x1, XMI_Y, x1 + 0.6, XMI_Y + xmi.len)
+    x1 = s * 3.1 if s > 0 else -3.7
+    ptap(x1, XMI_Y, x1 + 0.6, XMI_Y + 61.5)
 
 # ---- band bank: bits in blocks of rows, each row [xcp xcp | 2 switches | xcn xcn] ------------
 # Units of one bit sit in one block, so that their bottom plates (ap(k), an(k)) join by
 # abutment: no wire adds to the switch nodes, whose capacitance stays in the bank at code 0.
-BANK_Y = XMI_Y + xmi.len + 4.5
+BANK_Y = XMI_Y + 61.5 + 4.5
 ROW, ROW_GAP = 5.44, 6.2                # row pitch in a block, and between blocks
 rows, y = [], BANK_Y
 for bit in (4, 3, 2, 1, 0):
@@ -348,13 +313,10 @@ for bit in (4, 3, 2, 1, 0):
         y += ROW
     y += ROW_GAP - ROW
 BANK_TOP = rows[-1][2] + ROW
-SW_NG = 2
-SW_X = 12 / SW_NG / 2                    # the switches' Activ spans |x| < 3 (6 um fingers)
-STACK_X = (SW_X + 0.95, SW_X + 2.1)      # collector stacks from Metal1 to Metal5
+SW_X = 1.5                               # the switches' Activ spans |x| < 1.5
+STACK_X = (2.45, 3.6)                    # collector stacks from Metal1 to Metal5
 MIM_IN = STACK_X[1] + 0.6                # inner MIM edge of the bank's caps
-MIM_PITCH = 4 + 1.44                     # top plates 1.64 apart (TM1.b)
-BANK_OUT = MIM_IN + MIM_PITCH + 4.6      # |x| of the block plates' outer edge
-EDGE = BANK_OUT - 0.54                   # the plate-edge stacks' inner |x|
+MIM_PITCH = 4 + 1.44
 blocks = {}
 for bit, n, y in rows:
     blocks.setdefault(bit, []).append((n, y))
@@ -362,8 +324,8 @@ for bit, n, y in rows:
         ys = y + 0.2 + j * 2.8
         if bit == 0 and j == 1:
             continue
-        sw = Mos(Frame(SW_X, ys, rot=1), "nmos", 12, 0.13, SW_NG, up=lambda i: i % 2 == 1,
-                 gate=("top", "bottom"), min_col=0.5)
+        sw = Mos(Frame(SW_X, ys, rot=1), "nmos", 12, 0.13, 4, up=lambda i: i % 2 == 1,
+                 gate=("top", "bottom"))
         for col, s in ((sw.g(*sw.top), -1), (sw.g(*sw.bot), 1)):
             inner = col[0] + 0.4 if s < 0 else col[2] - 0.4     # 0.4 from the gate strap
             outer = col[0] if s < 0 else col[2]
@@ -385,7 +347,7 @@ for bit, items in blocks.items():
     n = caps[0][0]
     for s in (-1, 1):
         # the block's bottom plate (ap(k) left, an(k) right) and its collector stack
-        plate = (STACK_X[0], y1, BANK_OUT, y2)    # bit 0 too: its edge stack
+        plate = (STACK_X[0], y1, MIM_IN + MIM_PITCH + 4.6, y2)    # bit 0 too: its edge stack
         box("m5", *(plate if s > 0 else mirror_x(plate)))
         st = (STACK_X[0], y1 + 0.4, STACK_X[1], y2 - 0.4)
         stack(*(st if s > 0 else mirror_x(st)), "m2", "m5")
@@ -435,11 +397,10 @@ for bit, (y1, y2, sws) in BANK.items():
 
 # ---- bias resistors of the switch nodes: rp(k) left, rn(k) right, in the strips beside the bank
 # (column, bottom of the body, which end is ap(k)/an(k)); the other end is nb(k)
-RC = [-(BANK_OUT + 0.96), -(BANK_OUT + 2.28)]   # two columns, 1.32 apart (SalBlock space 0.42)
-RES = {4: (RC[0], BANK_Y + 1.0, "bottom"), 3: (RC[0], BANK[3][0] + 0.5 - 17.325, "top"),
-       2: (RC[0], BANK[2][0] + 0.4 - 17.325, "top"), 1: (RC[1], BANK[1][1] - 5.3 - 17.0, "top"),
-       0: (RC[0], BANK[0][1] - 4.4 - 17.0, "top")}
-LANE = {k: RC[0] - 0.6 * k for k in range(5)}          # nb(k) lanes (Metal4) up to the channel
+RES = {4: (-15.2, BANK_Y + 1.0, "bottom"), 3: (-15.2, BANK[3][0] + 1.3, "bottom"),
+       2: (-16.7, BANK[2][0] + 0.8, "bottom"), 1: (-18.2, BANK[1][1] - 5.3 - 17.0, "top"),
+       0: (-15.2, BANK[0][1] - 4.4 - 17.0, "top")}
+LANE = {k: -15.2 - 0.6 * k for k in range(5)}          # nb(k) lanes (Metal4) up to the channel
 for bit, (x0, yb, ap_end) in RES.items():
     for s in (-1, 1):
         fx = x0 if s < 0 else -x0 - 0.5
@@ -451,20 +412,20 @@ for bit, (x0, yb, ap_end) in RES.items():
             box("v1", fx + 0.155, yv - 0.095, fx + 0.345, yv + 0.095)
         # ap(k) / an(k): Metal2 to the block plate's edge, then Via2..Via4 up to the plate
         ya = ends[ap_end]
-        edge = EDGE if s > 0 else -EDGE
+        edge = 13.7 if s > 0 else -13.7
         box("m2", min(fx + 0.25, edge), ya - 0.15, max(fx + 0.25, edge), ya + 0.15)
         # nb(k): Via2 and a Metal3 jog to the lane, Via3, and the lane up to the channel
         yn = ends["top" if ap_end == "bottom" else "bottom"]
         xl = LANE[bit] if s < 0 else -LANE[bit]
         v2_at(fx + 0.25, yn, 0.4, 0.4)
-        box("m3", min(fx + 0.25, xl) - 0.2, yn - 0.2, max(fx + 0.25, xl) + 0.2, yn + 0.2)   # as tall as its pads
+        box("m3", min(fx + 0.25, xl) - 0.15, yn - 0.15, max(fx + 0.25, xl) + 0.15, yn + 0.15)
         v3_at(xl, yn)
         yt = TRK["nb", bit]
         box("m4", xl - 0.15, yn - 0.15, xl + 0.15, yt + 0.3)
     track("nb", bit, LANE[bit] - 0.15, -LANE[bit] + 0.15)
 for bit, (y1, y2, sws) in BANK.items():                # plate-edge stacks for the stubs above
     for s in (-1, 1):
-        b = (EDGE, y1 + 0.1, EDGE + 0.5, y2 - 0.1)
+        b = (13.7, y1 + 0.1, 14.2, y2 - 0.1)
         stack(*(b if s > 0 else mirror_x(b)), "m2", "m4")
         via_array("v4", *(b if s > 0 else mirror_x(b)), 0.19, 0.29, 0.05)
 # substrate ties in the strips (latch-up distance of the switches and the resistors' neighbours)
@@ -587,21 +548,18 @@ INV_TOP = YJOG[4] + 0.6
 
 # ---- fixed MIM on the axis, the varactors beside it ----------------------------------------
 FIX_Y = INV_TOP + 1.0
-FIX = 16.1                                                  # xcfix's side
-Frame(-FIX / 2, FIX_Y).pcell("cmim", w=f"{FIX}u", l=f"{FIX}u")   # top plate outp, bottom plate outn
-box("m5", FIX / 2, FIX_Y + 7.0, 13.6, FIX_Y + 12.0)        # outn: its bottom plate to xv2's stack
-# xv1/xv2 20u/0.25u ng=4 (5 um fingers): turned so that the gate bar faces the axis; all strips (vtune) outward
+Frame(-9.4, FIX_Y).pcell("cmim", w="18.8u", l="18.8u")   # top plate outp, bottom plate outn
+box("m5", 9.4, FIX_Y + 7.0, 13.6, FIX_Y + 12.0)            # outn: its bottom plate to xv2's stack
+# xv1/xv2 20u/0.25u ng=10: turned so that the gate bar faces the axis; all strips (vtune) outward
 VAR_Y = FIX_Y + 6.0
-VAR_NG = 4
-VAR_ST = (11.0, 13.5)          # |x| of the gate's stack to TopMetal2, over the gate bar's pads
 VAR = {}
 for s in (1, -1):
     f = Frame(17.75, VAR_Y, rot=1)
     f = f if s > 0 else f.mirrored()
-    v = Mos(f, "nmos", 20, 0.25, VAR_NG, up=lambda i: False, gate=("top",), cw=0.6, bar_m2=False)
-    bar = v.g(0.0, v.fw + 0.25, v.len, v.fw + 0.55)
+    v = Mos(f, "nmos", 20, 0.25, 10, up=lambda i: False, gate=("top",), cw=0.6, bar_m2=False)
+    bar = v.g(0.0, 2.25, v.len, 2.55)
     col = v.g(*v.bot)
-    st = (VAR_ST[0], bar[1], VAR_ST[1], bar[3]) if s > 0 else (-VAR_ST[1], bar[1], -VAR_ST[0], bar[3])
+    st = (13.5, bar[1], 15.5, bar[3]) if s > 0 else (-15.5, bar[1], -13.5, bar[3])
     via_array("v1", max(bar[0], st[0]), bar[1], min(bar[2], st[2]), bar[3], 0.19, 0.29, 0.05)
     stack(*st, "m2", "tm2")
     box("m2", *col)
@@ -613,7 +571,7 @@ for s in (-1, 1):
     ptap(*(b if s > 0 else mirror_x(b)))
 
 # ---- tail: 36 x 2u/0.5u mirrored from the diode at the centre of a 3 x 13 array ------------
-TAIL_Y = FIX_Y + FIX + 5.6
+TAIL_Y = FIX_Y + 20.8
 TROW = 4.8
 tail_rows = []
 for r in range(3):                       # r = 0 bottom .. 2 top (next to the pair)
@@ -657,12 +615,11 @@ for s in (-1, 1):
 # Gate bars on the source side: the drains' side holds nothing but the drains and their risers,
 # so that the gate wiring (the other tank node) stays away from them (20 -> 6 fF outp-outn).
 PY = tail_rows[-1] + 4.4
-PAIR_NG = 10
 pair = {}
 for s in (1, -1):
     f = Frame(0.5, PY) if s > 0 else Frame(0.5, PY).mirrored()
-    pair[s] = Mos(f, "nmos", 60, 0.13, PAIR_NG, up=lambda i: i % 2 == 1, gate=("bottom",), cw=0.8)
-RIS = (PY + pair[1].fw + 0.4, PY + pair[1].fw + 2.95)                     # drain risers from Metal2 to TopMetal2
+    pair[s] = Mos(f, "nmos", 60, 0.13, 30, up=lambda i: i % 2 == 1, gate=("bottom",), cw=0.8)
+RIS = (PY + 2.4, PY + 4.95)                     # drain risers from Metal2 to TopMetal2
 for s in (1, -1):
     m = pair[s]
     col = m.g(*m.top)
@@ -692,15 +649,15 @@ box("m4", -0.5, RIS[0], 0.2, RIS[0] + 0.7)
 
 # ---- the tank's TopMetal2: spines over the bank, up past the fixed cap to the pair, ports ----
 for s in (1, -1):
-    for b in ((MIM_IN + 0.7, BANK_Y - 0.2, MIM_IN + MIM_PITCH + 3.3, BANK_TOP),   # over the bank's top plates
+    for b in ((4.9, BANK_Y - 0.2, 12.9, BANK_TOP),          # over the bank's top plates
               (9.6, BANK_TOP - 4.0, 13.5, RIS[1]),          # up to the pair's risers
               (3.0, RIS[1] - 0.5, 9.0, RIS[1] + 4.0),      # the coil's landing (port)
               (STRAP[0], 0.41, STRAP[1], CAP_TOP - 1.0),    # over the coupling caps' top plates
-              (12.9, BANK_Y + 25.0, STRAP[0] + 0.5, BANK_Y + 35.0)):   # spine to the coupling caps
+              (12.9, 95.0, STRAP[0] + 0.5, 105.0)):         # spine to the coupling caps
         box("tm2", *(b if s > 0 else mirror_x(b)))
 # outp onto the fixed cap's top plate
-box("tm2", -13.5, FIX_Y + 0.6, -1.0, FIX_Y + FIX - 0.6)
-via_array("tv2", -FIX / 2 + 0.6, FIX_Y + 0.6, -1.5, FIX_Y + FIX - 0.6, 0.9, 1.06, 0.5)
+box("tm2", -13.5, FIX_Y + 0.6, -1.0, FIX_Y + 18.2)
+via_array("tv2", -9.0, FIX_Y + 0.6, -1.5, FIX_Y + 18.2, 0.9, 1.06, 0.5)
 PORT_Y = RIS[1] + 4.0
 
 # ---- band inputs up the left strip; vtune across the top; ibias to xcib ----------------------
@@ -716,13 +673,11 @@ for s in (1, -1):
     v2_at(xc, YV + 0.2)
 box("m3", VAR[-1][0], YV, VAR[1][2], YV + 0.4)
 label("m3", "vtune", 0.0, YV + 0.2)
-# xcib 9 x 25 um in the left strip above the band inputs' ends, beside the outp port (its plates
-# 0.4 um from xcip's bottom plate); ibias up to it through a stack below it and a TopMetal1 strap
-XCIB = (-19.0, PORT_Y + 3.6)
-Frame(*XCIB).pcell("cmim", w="9u", l="25u")              # top plate ibias, bottom plate vss
-box("m2", -16.9, tail_rows[-1] + 2.25, -16.6, PORT_Y + 2.5)
-stack(-16.9, PORT_Y + 0.5, -15.2, PORT_Y + 2.5, "m2", "tm1")
-box("tm1", -16.9, PORT_Y + 0.5, -15.2, XCIB[1] + 2.0)
+XCIB = (-33.0, PORT_Y + 1.0)
+Frame(*XCIB).pcell("cmim", w="15u", l="15u")            # top plate ibias, bottom plate vss
+box("m2", -16.9, tail_rows[-1] + 2.25, -16.6, PORT_Y + 2.0)
+stack(-16.9, PORT_Y + 2.0, -15.2, PORT_Y + 4.0, "m2", "tm1")   # up to a TopMetal1 strap
+box("tm1", XCIB[0] + 15.06 - 1.0, PORT_Y + 2.0, -15.2, PORT_Y + 4.0)
 label("m2", "ibias", -16.75, PORT_Y + 1.0)
 
 # ---- bias of the coupling nodes (bottom): xrip, xrin from pi, ni to vbi; divider xrbt/xrbb ---
@@ -757,9 +712,9 @@ box("m1", -19.6, YB, ends["vss"] + 0.175, YB + 0.3)                   # vss: lef
 box("m1", ends["vss"] - 0.175, YB, ends["vss"] + 0.175, yr + 0.3)
 box("m1", -19.6, YB, -19.2, BANK_Y - 0.5)                             # left vss trunk, lower part
 for s in (-1, 1):                                                    # xmi's ties to the trunks
-    b = (XMI_TIE, XMI_Y + xmi.len, 19.6, XMI_Y + xmi.len + 0.6)
+    b = (3.1, XMI_Y + 61.5, 19.6, XMI_Y + 62.1)
     box("m1", *(b if s > 0 else mirror_x(b)))
-    b = (19.2, XMI_Y + xmi.len, 19.6, BANK_Y - 0.5)
+    b = (19.2, XMI_Y + 61.5, 19.6, BANK_Y - 0.5)
     box("m1", *(b if s > 0 else mirror_x(b)))
 VDD_X = (19.9, 20.3)
 box("m2", VDD_X[0], YB, VDD_X[1], PORT_Y)                             # vdd trunk, right strip
@@ -774,9 +729,9 @@ for row in ("A", "B"):                                               # inverter 
     box("m2", 18.4, y1, VDD_X[1], y2)
     via_array("v1", 18.4, y1, 19.0, y2, 0.19, 0.29, 0.05)
 # vss up the left strip to the top, the port, and xcib's bottom plate
-box("m1", -19.6, tail_rows[-1] + 0.5, -19.2, XCIB[1] + 1.8)
-stack(-19.6, XCIB[1] + 0.6, -18.95, XCIB[1] + 1.8, "m1", "m5")
-label("m1", "vss", -19.4, XCIB[1] + 1.2)
+box("m1", -19.6, tail_rows[-1] + 0.5, -19.2, PORT_Y + 3.0)
+stack(-19.9, PORT_Y + 1.8, -18.9, PORT_Y + 3.0, "m1", "m5")
+label("m1", "vss", -19.4, PORT_Y + 2.4)
 for s, name in ((-1, "outp"), (1, "outn")):
     label("tm2", name, s * 6.0, PORT_Y - 1.0)
 
@@ -784,7 +739,6 @@ for s, name in ((-1, "outp"), (1, "outn")):
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 LY.write(OUT)
 bb = TOP.dbbox()
-print(f"osc_core.py: PORT_Y {PORT_Y:.2f} CAP_TOP {CAP_TOP:.2f} BANK_Y {BANK_Y:.2f} FIX_Y {FIX_Y:.2f} PY {PY:.2f}")
 print(f"osc_core.py: wrote {OUT}: {bb.width():.2f} x {bb.height():.2f} um = {bb.area():.0f} um2")
 if PNG:
     import klayout.lay as lay

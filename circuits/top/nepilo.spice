@@ -20,10 +20,9 @@
 *   q0 .. q3       out  GRO TDC count (q0 the LSB); p0 .. p4 out: held ring nodes
 *   vdd vss        supply
 * Estimated wire loads (0.15 fF per um of route, to vss):
-*   cw_outp, cw_outn  35 fF: the tank's routes outside the drawn osc_core, to cml_buf and
-*                     div_cml2 and between the coil's ports and the core's, about 230 um a side
-*                     (the coil sits beside the core; the buffer and divider at its edge); the
-*                     wiring inside the core is in its extraction (signoff/nepilo.toml), not here
+*   cw_outp, cw_outn  35 fF: the tank's routes to cml_buf and div_cml2 and between the coil's
+*                     ports and the core, about 230 um a side (the coil sits beside the core;
+*                     the buffer and divider at its edge)
 *   cw_injg           9 fF: inj_pulse's driver to the injection switch, 60 um
 *   cw_win            4.5 fF: edge_gen to gro_tdc, 30 um
 *   cw_vtune          15 fF: dac_r2r8's filter to the varactors, 100 um

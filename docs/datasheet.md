@@ -2,11 +2,11 @@
 
 3.2 GHz pulse injection-locked LC clock multiplier, 100 MHz reference x 32, IHP SG13G2 1.2 V
 CMOS (sg13_lv devices), the sampling clock of a receiver's ADC. The circuits' figures are from
-transistor netlists in ngspice: the oscillator core drawn (layout/osc_core.py) and extracted
-(capacitance only) in every bench, signed off on its own by signoff/osc_core.toml, and every
-other block its schematic. The logic's figures are from its RTL (Icarus, Verilator); the model's
-from the real-number model (model/) run with the parameters that the same run measured on
-those netlists at the same corner; random jitter from the noise budget (budget/), an estimate. The
+transistor netlists (schematic) in ngspice; the oscillator core is drawn (layout/osc_core.py)
+and judged on its own, extracted, by signoff/osc_core.toml, but the loop's benches still
+simulate its schematic. The logic's figures are from its RTL (Icarus, Verilator); the model's
+from the real-number model (model/) run with the parameters that the same run measured on the
+schematic at the same corner; random jitter from the noise budget (budget/), an estimate. The
 tables below are the clean-clone CI run named at the head of the figures. In the text, the
 figures come from that run or from the notes they name (each note names its runs); a few block
 figures (swings, node voltages) were read off the block decks' waveforms while the blocks were
@@ -114,7 +114,7 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
 - The loop bench's time: about 65 minutes on one core at tt (a work-tree run, `--jobs 1`), of
   which the loop run 23 and the model's two trim points of the loop's circuit 21; the aim of 25
   minutes on one core is not met (docs/failures/loop-runtime.md).
-- Random jitter, from the noise budget (an estimate at tt on the extracted core; budget/,
+- Random jitter, from the noise budget (an estimate at tt on the schematic; budget/,
   docs/noise_budget.md): before inj_pulse's delay was redrawn, the injection instant's timing
   noise was most of it (1.12 of 1.17 ps: a 2.6 ns RC's slow edge into its first inverter);
   with the four-stage delay that part is about 0.26 ps (docs/failures/inj_pulse-slow-edge.md);
@@ -123,17 +123,15 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
 ## The drawn oscillator core
 layout/osc_core.py draws osc_core with the kit's PCells (`make layout`; picture
 docs/osc_core_layout.png, drawn by the script). From a work-tree run of
-`signoff run signoff/osc_core.toml` (2026-12-20, the layout with the fewer, longer fingers:
-docs/failures/osc_core-extraction-runtime.md; SIGNOFF PASS): 152.4 x 232.1 um = 35 372 um2;
-zero DRC errors in the kit's KLayout deck (antenna and density rules not run); LVS matched by
-netgen; wiring capacitance from the extraction (capacitance only) 1009 fF in all, outp and
-outn 90 fF each, the injection's coupling nodes pi and ni 175 and 171 fF. The extraction has
-239 transistors (one a finger), 28 of them on the kit's RF (NQS) model card. The extracted
-core's top frequency (bench `core`, band 0, the DAC's top code): 3.447 GHz at tt, 3.367 at
-slow, 3.530 at fast, against at least 3.28 GHz; the fixed MIM is 16.1 um square, made smaller
-than the first drawing's 18.8 um to give back what the wiring takes
-(docs/failures/osc_core-extracted-fmax.md). Every bench of signoff/nepilo.toml simulates this
-extraction (osc_core's layout key); the other blocks are schematic.
+`signoff run signoff/osc_core.toml` (2026-12-19): 152.4 x 250.0 um = 38 105 um2; zero DRC
+errors in the kit's KLayout deck (antenna and density rules not run); LVS matched by netgen
+(60 devices after parallel merging, 12 ports); wiring capacitance from the extraction
+(capacitance only) 1086 fF in all, outp 105 fF and outn 107 fF (41 and 44 fF of it to the
+substrate, 9 fF between them), the injection's coupling nodes pi and ni 204 fF each. The
+extracted core's top frequency (bench `core`, band 0, the DAC's top code) misses the row:
+3.147 GHz at tt, 3.066 at slow, 3.230 at fast against at least 3.28 GHz (the schematic core in
+the same bench: 3.486 and 3.383 GHz at tt and slow); docs/failures/osc_core-extracted-fmax.md.
+The loop's benches still simulate the schematic core.
 
 ## Figures by block and corner
 The tables below are from the clean-clone CI run of 2026-12-19 at commit 1e330a9. At slow the

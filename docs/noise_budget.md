@@ -1,9 +1,10 @@
-# Noise budget: random jitter from 10 kHz to 50 MHz (estimate, schematic, tt)
+# Noise budget: random jitter from 10 kHz to 50 MHz (estimate, tt)
 
 The specification's row random_jitter (blocks.rj_ps, at tt, at most 1.5 ps rms; stretch 1.2 ps)
 is an estimate: ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the budget combines simulated sensitivities with the devices' noise from .noise.
-Everything here is on the schematic: the benches do not yet simulate the drawn core. The budget runs in the
+The budget simulates the netlist that its run gets: under signoff the extracted osc_core with
+every other block's schematic (the figures it prints say which). The budget runs in the
 blocks bench at tt only (budget/run.py, called by benches/nepilo_bench.py), from the figures
 that the same run measured (the preset band and DAC code, the injection strength, the TDC
 step, the oscillator's gain, the DAC deck's noise) and its own short simulations

@@ -97,3 +97,17 @@ model's parameters (two trim points of the loop's circuit, at 10 minutes each) c
 25 minutes at one corner on one core would need the trim points and the loop run both
 shorter, which the settling of the injection's coupling nodes (about 64 ns) and the lock
 criterion's 20 periods after the step do not allow as the benches stand.
+
+On the extracted core (2026-12-20, work tree, signoff sim of the loop bench at tt, slow and
+fast side by side with the blocks bench at tt, 8 ngspice runs on 8 cores): each 4 ns tuning run
+of the oscillator deck takes 20 to 27 s against about 3 s on the schematic
+(docs/failures/osc_core-extraction-runtime.md: 239 extracted transistors, 28 of them on the
+kit's NQS model, after the fingers were made fewer), so the 96 runs of the tuning sweep took
+about 31 minutes of wall time with two at once (00:21 to 00:52 UTC), and the model's parameter
+runs more than 10 minutes after it. The loop's circuit ran 2.9 times slower than on the
+schematic before the fingers changed (a 30 ns trim-deck run: 389 s against 133 s). In the clean-clone
+CI run at commit 9abfd2b (the extraction in every bench, time-out 180 minutes) the loop bench
+at tt was still in its trim runs after 70 minutes, about 3 hours a corner in all: that run was
+stopped, and the benches simulate the schematic core again (docs/failures/
+osc_core-extraction-runtime.md).
+

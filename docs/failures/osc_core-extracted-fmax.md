@@ -28,12 +28,9 @@ Attempts in the layout (fmax of schematic devices plus the wiring, tt):
 What is left is the devices' own finger strips and the coupling caps' plates: no placement
 removes them.
 
-Fix: the fixed MIM xcfix made smaller, 18.8 um to 15.2 um square, in circuits/osc_core.spice
-and in the layout (layout/osc_core.py; the cap keeps its place on the axis). Before it, in the
-extracted netlist with only xcfix's size changed: 14.7 um gave fmax 3.440 (slow), 3.510 (tt)
-GHz and fmin 3.083 GHz (fast, band 31, DAC code 0); 15.2 um gave fmax 3.393 (slow), 3.536
-(fast) GHz and fmin 3.055 GHz (fast), margins of 113 and 65 MHz like the schematic's 98 and 85.
-After it, signoff run signoff/osc_core.toml (main, 2026-12-19; DRC 0, LVS matched, 1084 fF of
-wiring): core_fmax 3.467 (tt), 3.396 (slow), 3.539 (fast) GHz, met at every corner. It raises
-the schematic core's band by as much, so signoff/nepilo.toml now simulates the extracted core
-in every bench (osc_core's layout key), and the tuning rows are judged on it.
+Fix (open): the fixed MIM xcfix made smaller in circuits/osc_core.spice, and the layout
+with it. In the extracted netlist with only xcfix's size changed: 14.7 um gives fmax
+3.440 (slow), 3.510 (tt) GHz and fmin 3.083 GHz (fast, band 31, DAC code 0); 15.2 um gives
+fmax 3.393 (slow), 3.536 (fast) GHz and fmin 3.055 GHz (fast), margins of 113 and 65 MHz
+like the schematic's 98 and 85. It raises the schematic core's band by as much, so it goes
+with signoff/nepilo.toml simulating the extracted core (the layout key of its osc_core).

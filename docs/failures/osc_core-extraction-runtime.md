@@ -1,5 +1,15 @@
 # osc_core: the extracted core simulated several times slower than the schematic
 
+Status: tried, not kept in this state. The layout, the schematic and signoff/nepilo.toml are
+back to the drawing with the fixed MIM at 18.8 um and the schematic core in every bench:
+even with the fewer, longer fingers below, a clean-clone CI run with the extraction in every
+bench (commit 9abfd2b, 2026-12-20) was still in the model's parameter runs of the loop bench
+after 70 minutes (the loop's circuit's trim runs 15 to 21 minutes each under CI's load), about
+3 hours a corner in all, beyond CI's time; it was stopped. The fixed MIM at 16.1 um that meets
+core_fmax on the drawing below needs that extracted loop, so it waits with it (the pending rows
+osc_core:spec:core_fmax and extracted_loop). Next: a loop bench whose parameter runs and loop
+run fit CI's time on the extracted core.
+
 Seen: with the drawn core's extraction in every bench (signoff's extraction, capacitance only),
 the oscillator deck's 4 ns tuning run (benches/blocks/osc_core.sp, inj=0, tstop 4.0n, tt) took
 47 s extracted against 2.6 s with the schematic core (15 s of it without the rfmode=1 fingers),
