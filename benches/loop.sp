@@ -23,9 +23,9 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 *   voltage for the preset code (vtune0: without it the operating point fails at the fast
 *   corner); the CML divider off its balance; the TSPC stages' floating nodes low; the GRO TDC
 *   at count 0, index 0 (s0..s4 = 1 1 0 1 0, its counter's inner nodes to match), which is
-*   the logic's PRESET_FINE = 0. inj_pulse needs no start of its own: every node of it settles
-*   to a rail within a half period, so its first pulse comes as late after its edge as the
-*   others. The free-running tank's phase at the first injection is
+*   the logic's PRESET_FINE = 0; inj_pulse's RC node at rc0 (the bench sets it so that it has
+*   decayed to its periodic low by edge 0; from rest at 0 V the first pulse comes 21 ps late,
+*   and the phase it sets with it). The free-running tank's phase at the first injection is
 *   set by tfirst: the bench places the first injection at the lock point from a short run of
 *   this deck (the design-failure note on the slow drift). The logic releases reset just
 *   after edge 0 and injects from edge 1 on.
@@ -51,6 +51,7 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 .param nref=28
 .param ttail=1.5n
 .param kick=0.05
+.param rc0=0
 * ---- fixed ----
 .param tref=10n
 .param tedge=50p
@@ -79,7 +80,7 @@ aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked]
 * start
 .ic v(xnep.outp)={vdd+kick} v(xnep.outn)={vdd-kick}
 + v(xnep.xosc.pi)={0.25*vdd+kick} v(xnep.xosc.ni)={0.25*vdd-kick}
-+ v(xnep.vtune)={vtune0} v(xnep.xdc.d16p)={vdd-0.05}
++ v(xnep.vtune)={vtune0} v(xnep.xdc.d16p)={vdd-0.05} v(xnep.xinj.rc)={rc0}
 + v(xnep.xtdc.s0)={vdd} v(xnep.xtdc.s1)={vdd} v(xnep.xtdc.s2)=0 v(xnep.xtdc.s3)={vdd}
 + v(xnep.xtdc.s4)=0 v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0
 + v(xnep.xtdc.c0x)=0 v(xnep.xtdc.c0y)={vdd} v(xnep.xtdc.xb1.y)={vdd}
@@ -128,12 +129,13 @@ set wr_vecnames
 * keep only the vectors written below (ngspice keeps every node of the run otherwise)
 save v(ref) v(outbp) v(outbn) i(vdd) v(xnep.outp) v(xnep.outn) v(xnep.vtune) v(xnep.injg)
 + v(xnep.xosc.pi) v(xnep.xosc.ni) v(xnep.xosc.vbi) v(xnep.ib_osc) v(xnep.win) v(xnep.clk16)
++ v(xnep.xinj.rc)
 + v(inj_en) v(sel) v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(p4)
 + v(b4) v(b3) v(b2) v(b1) v(b0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(div) v(locked)
 tran 2p $&tstop 0 3p
 wrdata loop.dat v(ref) v(outbp) v(outbn) i(vdd) v(xnep.outp) v(xnep.outn) v(xnep.vtune)
 + v(xnep.injg) v(xnep.xosc.pi) v(xnep.xosc.ni) v(xnep.xosc.vbi) v(xnep.ib_osc) v(xnep.win)
-+ v(xnep.clk16) v(inj_en) v(sel) v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(p4)
++ v(xnep.clk16) v(xnep.xinj.rc) v(inj_en) v(sel) v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(p4)
 + v(b4) v(b3) v(b2) v(b1) v(b0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(div) v(locked)
 .endc
 .end

@@ -226,20 +226,23 @@ def compile_logic(run_dir, preset):
     return vvp
 
 
-def loop_deck(vdd, preset, n_ref=N_REF, k_step=K_STEP, step=STEP, t_first=T_FIRST, t_tail=1.5e-9):
+def loop_deck(vdd, preset, n_ref=N_REF, k_step=K_STEP, step=STEP, t_first=T_FIRST, t_tail=1.5e-9,
+              start=None):
     """benches/loop.sp with its .params set: the preset codes, the reference's edges and step,
     the run's end (t_tail after the last edge) and the start (ngrun_ic)."""
     return set_params((ROOT / "benches/loop.sp").read_text(),
                       pband=preset["band"], pdac=preset["dac"], tfirst=f"{t_first:.6e}",
                       nstep=k_step, tstep=f"{step:.6e}", nref=n_ref, ttail=f"{t_tail:.4e}",
-                      **ngrun_ic(vdd, preset))
+                      **ngrun_ic(vdd, preset, start))
 
 
-def ngrun_ic(vdd, preset):
-    """The start's .params: the tank's kick and vtune at the DAC's voltage for the preset code.
-    The deck's header gives the rest of the start (inj_pulse needs none: every node of it
-    settles to a rail within a half period of the reference)."""
-    return {"kick": "0.05", "vtune0": f"{preset['vtune']:.6f}"}
+def ngrun_ic(vdd, preset, start=None):
+    """The start's .params: the tank's kick, vtune at the DAC's voltage for the preset code,
+    and inj_pulse's RC node (start: rc0 from lock_start, else at rest, 0 V). The deck's header
+    gives the rest of the start."""
+    start = start or {}
+    return {"kick": "0.05", "vtune0": f"{preset['vtune']:.6f}",
+            "rc0": f"{start.get('rc0', 0.0):.5f}"}
 
 
 # Starting guesses for the loop deck's operating point (bias_beta's core, cml2cmos's stages, the
@@ -353,8 +356,9 @@ def lock_start(preset):
     (docs/failures/loop-slow-drift.md). Here: the time from the tank's last zero crossing
     (either direction: the two lock points) to the pulse, at the last pulse of the short run,
     is the lock point; the same at the first pulse is where the free-running tank met it
-    (inj_pulse's nodes settle within a half period, so the first pulse comes as late after its
-    reference edge as the others). The loop run's reference is moved by their difference (at most a quarter of an output
+    (the first pulse comes about 20 ps later after its reference edge than the others, as
+    inj_pulse's RC node starts from rest, so the pulse and not the edge is the reference).
+    The loop run's reference is moved by their difference (at most a quarter of an output
     period), so that its first pulse comes at the lock point. Returns (t_first, figures)."""
     d = run_loop(RUN / "loop_start", preset, n_ref=N_PRE, k_step=N_PRE, t_tail=2.3e-9)
     t = d["time"]
@@ -378,11 +382,28 @@ def lock_start(preset):
             raise RuntimeError(f"no tank crossing before the pulse of edge {k}")
         return p - c[-1]
 
+    # the last pulse is periodic; the first comes later, as inj_pulse's RC node starts from
+    # rest. In the loop run the RC node starts at its periodic low (rc0 below), so its first
+    # pulse comes after edge 1 as the last one after its edge, and the lead is taken there
     k_last = N_PRE - 1
+    delay = pulses[k_last][0] - ref[k_last]
+    pulses[1] = np.array([ref[1] + delay])
     lead_first, lead_lock = lead(1), lead(k_last)
     # moving the reference by shift moves the pulse by shift against the free-running tank
     shift = (lead_lock - lead_first + half / 2) % half - half / 2
-    return T_FIRST + shift, {"lead_first_s": lead_first, "lead_lock_s": lead_lock, "shift_s": shift}
+    # the RC node's periodic low (at the last edge) and its time constant (its decay over the
+    # low half period before), so that it reaches that low at the loop run's edge 0
+    rc = d["v(xnep.xinj.rc)"]
+    t_fall = ref[k_last - 1] + measure.TREF / 2
+    r_low, r_high = np.interp(ref[k_last], t, rc), np.interp(t_fall, t, rc)
+    if not 0 < r_low < r_high:
+        raise RuntimeError("inj_pulse's RC node does not decay in the low half period")
+    tau = (ref[k_last] - t_fall) / np.log(r_high / r_low)
+    rc0 = r_low * np.exp((T_FIRST + shift) / tau)
+    if not 0 < rc0 < VDD:
+        raise RuntimeError(f"inj_pulse's RC node would start at {rc0:.3f} V")
+    return T_FIRST + shift, {"lead_first_s": lead_first, "lead_lock_s": lead_lock, "shift_s": shift,
+                             "rc0": rc0, "rc_tau_s": tau, "rc_low": r_low}
 
 
 def detector_reading(d, ref, n_last=20):
@@ -452,7 +473,7 @@ def loop(blk, preset):
     t_first, start = lock_start(preset)
     say("loop_start_shift_ps", start["shift_s"] * 1e12)
     d = run_loop(RUN / "loop", preset, guess=(RUN / "loop_start/loop.log").read_text(),
-                 t_first=t_first)
+                 t_first=t_first, start=start)
     t = d["time"]
     ref = measure.crossings(t, d["v(ref)"], VDD / 2, "rise")
     vout = d["v(outbp)"] - d["v(outbn)"]

@@ -350,52 +350,27 @@ wrdata dacnoise.dat onoise_spectrum
 
 
 # ---- part 4: the injection instant --------------------------------------------------------
-# Each kick moves its node by about INJ_KICK_V: its charge is that times the node's capacitance
-# as estimated from the netlist (inj_node_caps), so that the step is a fraction of a ps and
-# linear (checked at the two nodes of the largest steps with the opposite sign).
-INJ_KICK_V = 2e-3
+# kick charge a node (C): about 3 mV on the node, so that the step is a fraction of a ps and
+# linear (checked at the largest point of rc and s1 with the opposite sign)
+INJ_KICK_Q = {"rc": 0.2e-15, "s1": 0.02e-15, "s2": 0.05e-15, "s3": 0.1e-15, "s4": 0.2e-15,
+              "a": 0.5e-15, "s4r": 0.2e-15, "x1": 0.2e-15, "b": 0.5e-15, "o1": 0.5e-15,
+              "pulse": 1e-15}
 INJ_KICK_W = 1.5e-12
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim")
-# the estimate's densities: MIM 1.5 fF/um2; MOS gate 12.5 fF/um2 of channel plus 0.3 fF/um of
-# overlap a side; a drain or source 1 fF/um (junction and overlap)
-C_MIM, C_OX, C_OV, C_SD = 1.5e-3, 12.5e-3, 0.3e-9, 1.0e-9
-# the grids (seconds): a node's window opens PRE before it departs (2 % of vdd from its level
-# at the reference edge); an RC node (a resistor's terminal with a capacitor on it) gets three
-# points of its rest before that (TAIL_SPAN) for the exponential tail; points every GRID_DT
-TAIL_SPAN, PRE, POST, GRID_DT = 0.6e-9, 0.02e-9, 0.01e-9, 0.04e-9
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_num(x):
-    """A SPICE number ('0.13u', '1.5f', '21.4k', '2e-6', '3meg') as a float, or BudgetError."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", str(x).strip().lower())
-    if not m:
-        raise BudgetError(f"not a SPICE number: {x!r}")
-    return float(m.group(1)) * SPICE_SCALE.get(m.group(2) or "", 1.0)
-
-
-def _params(text):
-    return {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", text)}
 
 
 def inj_netlist(bench):
     """inj_pulse's devices from circuits/inj_pulse.spice: [(name, nodes, model, params)],
-    its ports, the deck's node for each port (its xdut line), and its plain capacitors (the
-    estimated wire loads) [(name, node, node, farads)]."""
+    its ports, and the deck's node for each port (its xdut line)."""
     text = (bench.ROOT / "circuits/inj_pulse.spice").read_text()
     m = re.search(r"^\.subckt\s+inj_pulse\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
     if not m:
         raise BudgetError("no .subckt inj_pulse in circuits/inj_pulse.spice")
     ports = m.group(1).split()
-    devs, wires = [], []
+    devs = []
     for ln in m.group(2).splitlines():
         w = ln.split()
-        if not w or w[0].startswith("*"):
-            continue
-        if w[0].lower().startswith("c") and len(w) >= 4:
-            wires.append((w[0], w[1], w[2], spice_num(w[3])))
-            continue
-        if not w[0].lower().startswith("x"):
+        if not w or not w[0].lower().startswith("x"):
             continue
         k = next((i for i, x in enumerate(w) if x in MODELS), None)
         if k is None:
@@ -406,114 +381,7 @@ def inj_netlist(bench):
     xl = re.search(r"^xdut\s+(.*)\s+inj_pulse\s*$", deck, re.M)
     if not xl or len(xl.group(1).split()) != len(ports):
         raise BudgetError("the inj_pulse deck has no xdut line with every port")
-    return devs, ports, dict(zip(ports, xl.group(1).split())), wires
-
-
-def inj_topology(devs, wires, rails):
-    """From the netlist: each node's estimated capacitance to the rest (F), the nodes whose
-    MOS gates each node drives ({gate node: {drain and source nodes}}, rails left out), and the
-    RC nodes: a resistor's terminal that also holds a capacitor device (a cap_cmim, or a MOS
-    capacitor: gate on the node, drain and source tied together; a wire load does not count)."""
-    cap, drives, has_r, has_c = {}, {}, set(), set()
-
-    def add(n, c):
-        if n not in rails:
-            cap[n] = cap.get(n, 0.0) + c
-    for name, nodes, model, params in devs:
-        p = _params(params)
-        if model.startswith("sg13_"):
-            if len(nodes) != 4:
-                raise BudgetError(f"inj_pulse: {name} has {len(nodes)} terminals, not 4")
-            d, g, s = nodes[0], nodes[1], nodes[2]
-            try:
-                w, l = spice_num(p["w"]), spice_num(p["l"])
-            except KeyError:
-                raise BudgetError(f"inj_pulse: {name} has no w or l") from None
-            add(g, w * l * C_OX + 2 * w * C_OV)
-            if d == s:
-                has_c.add(g)
-            else:
-                add(d, w * C_SD)
-                add(s, w * C_SD)
-                drives.setdefault(g, set()).update(n for n in (d, s) if n not in rails)
-        elif model == "cap_cmim":
-            c = spice_num(p["w"]) * spice_num(p["l"]) * C_MIM
-            for n in nodes[:2]:
-                add(n, c)
-                has_c.add(n)
-        else:
-            has_r.update(nodes[:2])
-    for _, a, b, c in wires:
-        add(a, c)
-        add(b, c)
-    rc = sorted((has_r & has_c) - set(rails))
-    return cap, drives, rc
-
-
-def inj_grids(t, v, vdd, t_ref, t_pf, drives, rc_nodes, skip=()):
-    """The kick times of each node that moves with the edge, from the reference run (t, v:
-    {node: waveform}). The window is the reference edge to just after the pulse's fall. A node
-    moves if it leaves its level at the edge by more than 5 % of vdd there; it departs when it
-    first leaves it by 2 %, and has arrived when it is within 10 % of vdd of the rail it went
-    to (a node that does not cross vdd/2: when it is back within 2 % of its level). A kick
-    matters from PRE before its node departs until the nodes whose gates it drives have
-    arrived (or, if it drives none, until it has arrived itself), at most POST after the
-    pulse's fall: points every GRID_DT or so, 3 to 10 of them. An RC node remembers charge:
-    three more points in its rest, TAIL_SPAN to PRE before it departs, for its exponential
-    tail; its edge gets 4 points up to its crossing and 3 after. Returns ({node: times},
-    {node: first vdd/2 crossing or None})."""
-    t = np.asarray(t, float)
-    t0, t1 = t_ref - 0.05e-9, t_pf + 0.02e-9
-    sl = (t >= t0) & (t <= t1)
-    ts = t[sl]
-    info = {}
-    for n, wave in v.items():
-        if n in skip:
-            continue
-        w = np.asarray(wave, float)[sl]
-        v0 = float(np.interp(t_ref, t, wave))
-        dev = np.abs(w - v0)
-        if dev.max() < 0.05 * vdd:
-            continue
-        k_dep = int(np.argmax(dev > 0.02 * vdd))
-        c = [(x, e) for e in ("rise", "fall") for x in crossings(ts, w, vdd / 2, e)]
-        tx, edge = min(c) if c else (None, None)
-        if tx is not None:
-            rail = vdd if edge == "rise" else 0.0
-            near = np.nonzero((ts > tx) & (np.abs(w - rail) < 0.1 * vdd))[0]
-        else:
-            near = np.nonzero((ts > ts[int(np.argmax(dev))]) & (dev < 0.02 * vdd))[0]
-        info[n] = (float(ts[k_dep]), tx, float(ts[near[0]]) if near.size else t1)
-    grids, tc = {}, {}
-    for n, (t_dep, tx, t_arr) in info.items():
-        tc[n] = tx
-        driven = [info[m][2] for m in drives.get(n, ()) if m in info and m != n]
-        t_end = min(max(driven) if driven else t_arr, t_pf + POST)
-        if n in rc_nodes:
-            if tx is None or not t_dep < tx < t_end:
-                raise BudgetError(f"inj_grids: the RC node {n} does not cross vdd/2 within its window")
-            g = ([t_dep - TAIL_SPAN, t_dep - TAIL_SPAN / 2, t_dep - PRE]
-                 + list(np.linspace(t_dep, tx, 5)[1:]) + list(np.linspace(tx, t_end, 4)[1:]))
-        else:
-            t_start = t_dep - PRE
-            if t_end <= t_start:
-                t_end = t_start + 2 * GRID_DT
-            k = int(np.clip(round((t_end - t_start) / GRID_DT) + 1, 3, 10))
-            g = list(np.linspace(t_start, t_end, k))
-        if g[0] <= 0 or np.any(np.diff(g) <= 0):
-            raise BudgetError(f"inj_grids: the kick times of {n} do not increase from after the start")
-        grids[n] = [float(x) for x in g]
-    return grids, tc
-
-
-def inj_tail(times, h):
-    """The exponential tail of an RC node's sensitivity before its first point, from its first
-    two points (both in its rest): time constant (s). The sensitivity must keep its sign and
-    grow towards the edge."""
-    h0, h1 = h[0], h[1]
-    if not (h0 * h1 > 0 and abs(h1) > abs(h0)):
-        raise BudgetError("inj_tail: the sensitivity does not grow over the rest before the edge")
-    return float((times[1] - times[0]) / np.log(h1 / h0))
+    return devs, ports, dict(zip(ports, xl.group(1).split()))
 
 
 def inj_deck(bench, tstop, kick=None, save=()):
@@ -537,21 +405,19 @@ wrdata k.dat v(pulse) {' '.join(f'v({s})' for s in save)}
 
 def inj_edge(bench, run_dir, vdd):
     """The injection instant's sensitivity and device noise along the edge. A reference run
-    of inj_pulse's deck (its first period: every node starts at rest) gives every node's
-    waveform; inj_grids gives, for each node that moves with the edge, its kick times; then
-    one run per kick, each a triangular charge (INJ_KICK_V times the node's estimated
-    capacitance) into the node: the shift of the pulse's centre (mean of its rising and falling
-    vdd/2 crossings) per charge is h (s/C). Then .noise of every device of inj_pulse,
-    terminals held at the reference run's voltages, at each time of its nodes' grids: its
-    channel's (or resistor's) noise current, white (at F_WHITE_EDGE less its flicker) and
-    flicker (at FL_FREQS). Returns, per device, its grid, h (of the node it drives, less that
-    of the node its current returns to), white noise and flicker [time, FL_FREQS], and the
-    exponential tail before its first point of the RC node it touches (a resistor's); the
-    tails of the RC nodes; and the reference run's timing."""
+    of inj_pulse's deck (its first period: the deck's start puts the RC node near its
+    periodic low at the first reference edge) gives every node's waveform and the crossing
+    times; then one run per kick, at each node's times along the edge (a grid from those
+    crossings), each a triangular charge INJ_KICK_Q into the node: the shift of the pulse's
+    centre (mean of its rising and falling vdd/2 crossings) per charge is h (s/C). Then
+    .noise of every device of inj_pulse, terminals held at the reference run's voltages, at
+    each time of its nodes' grids: its channel's (or resistor's) noise current, white (at
+    F_WHITE_EDGE less its flicker) and flicker (at FL_FREQS). Returns, per device, its grid,
+    h (of the node it drives, less that of the node its current returns to), white noise and
+    flicker [time, FL_FREQS]; the RC node's exponential tail before its first point; and the
+    reference run's timing."""
     run_dir = pathlib.Path(run_dir)
-    devs, ports, port_node, wires = inj_netlist(bench)
-    rails = ("vdd", "vss")
-    cap, drives, rc_nodes = inj_topology(devs, wires, rails)
+    devs, ports, port_node = inj_netlist(bench)
     internal = sorted({n for _, nodes, _, _ in devs for n in nodes if n not in ports})
     wave = {n: f"xdut.{n}" for n in internal}
     wave.update({p: port_node[p] for p in ports})
@@ -567,18 +433,31 @@ def inj_edge(bench, run_dir, vdd):
         if c.size < 1:
             raise BudgetError(f"inj_edge: {node} does not {edge} in the reference run")
         return float(c[0])
-    t_ref, t_pr, t_pf = cross("ref", "rise"), cross("pulse", "rise"), cross("pulse", "fall")
-    if not t_ref < t_pr < t_pf:
-        raise BudgetError("inj_edge: the reference run's pulse does not follow its edge")
-    kicked = internal + ["pulse"]
-    grids, tx = inj_grids(t, {n: d[f"v({wave[n]})"] for n in kicked}, vdd, t_ref, t_pf, drives,
-                          rc_nodes, skip=rails)
-    missing = [n for n in rc_nodes if n not in grids]
-    if missing:
-        raise BudgetError(f"inj_edge: the RC node(s) {', '.join(missing)} do not move with the edge")
-    tc = {"ref": t_ref, "pr": t_pr, "pf": t_pf, **{n: x for n, x in tx.items() if x is not None}}
-    q_kick = {n: INJ_KICK_V * cap.get(n, 1e-15) for n in grids}
-    tstop = t_pf + 0.06e-9
+    tc = {"ref": cross("ref", "rise"), "rc": cross("rc", "rise"), "s1": cross("s1", "fall"),
+          "s2": cross("s2", "rise"), "s3": cross("s3", "fall"), "s4": cross("s4", "rise"),
+          "a": cross("a", "fall"), "x1": cross("x1", "fall"), "b": cross("b", "rise"),
+          "pr": cross("pulse", "rise"), "pf": cross("pulse", "fall")}
+    ns = 1e-9
+    grids = {
+        # rc: two points in the low phase before the edge (the tail), the ramp, and on until s2
+        # has switched (i1 does not follow rc at once)
+        "rc": [0.15 * ns, tc["ref"] - 0.05 * ns, tc["ref"] + 0.35 * ns, tc["ref"] + 0.75 * ns,
+               tc["rc"] - 0.45 * ns, tc["rc"] - 0.25 * ns, tc["rc"] - 0.12 * ns, tc["rc"],
+               tc["rc"] + 0.08 * ns, tc["rc"] + 0.16 * ns, tc["s2"] + 0.05 * ns],
+        "s1": list(np.linspace(tc["rc"] - 0.55 * ns, tc["s2"] + 0.1 * ns, 10)),
+        "s2": list(np.linspace(tc["s1"] - 0.05 * ns, tc["s3"] + 0.05 * ns, 6)),
+        "s3": list(np.linspace(tc["s2"] - 0.06 * ns, tc["s4"] + 0.02 * ns, 3)),
+        "s4": list(np.linspace(tc["s3"] - 0.04 * ns, tc["a"] + 0.02 * ns, 3)),
+        "a": list(np.linspace(tc["s4"] - 0.03 * ns, tc["pr"] + 0.01 * ns, 3)),
+        "s4r": list(np.linspace(tc["s4"] - 0.02 * ns, tc["x1"] + 0.01 * ns, 2)),
+        "x1": list(np.linspace(tc["s4"] - 0.02 * ns, tc["b"] + 0.01 * ns, 3)),
+        "b": list(np.linspace(tc["x1"] - 0.02 * ns, tc["pf"] + 0.01 * ns, 3)),
+        "o1": list(np.linspace(tc["a"] - 0.03 * ns, tc["pr"] + 0.01 * ns, 2)),
+        "pulse": list(np.linspace(tc["pr"] - 0.03 * ns, tc["pf"] + 0.01 * ns, 3)),
+    }
+    if not (0 < grids["rc"][0] < grids["rc"][1] < tc["ref"]) or any(np.any(np.diff(g) <= 0) for g in grids.values()):
+        raise BudgetError("inj_edge: the kick grids do not increase (the deck's timing moved)")
+    tstop = tc["pf"] + 0.06 * ns
 
     def pulse_centre(tag, kick):
         rd = run_dir / tag
@@ -589,32 +468,28 @@ def inj_edge(bench, run_dir, vdd):
         if r.size < 1 or f.size < 1:
             raise BudgetError(f"inj_edge: no pulse in run {tag}")
         return 0.5 * (r[0] + f[0])
-    jobs = [("k0", None)] + [(f"k_{n}_{j:02d}", (wave[n], tk, q_kick[n]))
+    jobs = [("k0", None)] + [(f"k_{n}_{j:02d}", (wave[n], tk, INJ_KICK_Q[n]))
                              for n, g in grids.items() for j, tk in enumerate(g)]
     cent = dict(zip([j[0] for j in jobs], bench.pool_map(lambda j: pulse_centre(*j), jobs)))
     c0 = cent["k0"]
-    h = {n: np.array([(cent[f"k_{n}_{j:02d}"] - c0) / q_kick[n] for j in range(len(g))])
+    h = {n: np.array([(cent[f"k_{n}_{j:02d}"] - c0) / INJ_KICK_Q[n] for j in range(len(g))])
          for n, g in grids.items()}
-    # linearity: the largest point of the two nodes of the largest steps, with the opposite charge
+    # linearity: the largest point of rc and of s1 again with the opposite charge
     lin = {}
-    step = sorted(grids, key=lambda n: -np.max(np.abs(h[n])) * q_kick[n])
-    checks = [(n, int(np.argmax(np.abs(h[n])))) for n in step[:2]]
+    checks = [(n, int(np.argmax(np.abs(h[n])))) for n in ("rc", "s1")]
     back = bench.pool_map(lambda c: pulse_centre(f"lin_{c[0]}", (wave[c[0]], grids[c[0]][c[1]],
-                                                                  -q_kick[c[0]])), checks)
+                                                                  -INJ_KICK_Q[c[0]])), checks)
     for (n, j), cb in zip(checks, back):
-        hm = (cb - c0) / -q_kick[n]
+        hm = (cb - c0) / -INJ_KICK_Q[n]
         lin[n] = float(hm / h[n][j])
         if not 0.95 < lin[n] < 1.05:
             raise BudgetError(f"inj_edge: the kick on {n} is not linear (opposite charge gives "
                               f"{lin[n]:.3f} of the sensitivity)")
-    # each RC node's tail before its first point: its rest's decay, from its first two points
-    tails = {}
-    for n in rc_nodes:
-        try:
-            tails[n] = inj_tail(grids[n], h[n])
-        except BudgetError:
-            raise BudgetError(f"inj_edge: the RC node {n}'s sensitivity does not grow over its rest "
-                              "before the edge") from None
+    # the RC node's tail before its first point: the low phase's decay, from its first two points
+    h0, h1 = h["rc"][0], h["rc"][1]
+    if not (h0 * h1 > 0 and abs(h1) > abs(h0)):
+        raise BudgetError("inj_edge: the RC node's sensitivity does not grow over the low phase")
+    tail = (grids["rc"][1] - grids["rc"][0]) / np.log(h1 / h0)
     # every device: its grid (its kicked nodes' times), h = h(first node) - h(second node)
     def h_at(node, times):
         if node not in grids:
@@ -628,22 +503,17 @@ def inj_edge(bench, run_dir, vdd):
         a, b = nodes[0], nodes[2] if model.startswith("sg13_") else nodes[1]
         times = sorted(set(grids.get(a, [])) | set(grids.get(b, [])))
         if not times:
-            continue                          # no kicked node (en's inverter, a MOS capacitor)
-        tail = 0.0
-        if not model.startswith("sg13_"):
-            on = [n for n in (a, b) if n in tails]
-            if on:
-                # the tail of the RC node whose grid starts the device's times
-                tail = next((tails[n] for n in on if grids[n][0] == times[0]), 0.0)
-        plan.append((name, nodes, model, params, np.array(times), h_at(a, times) - h_at(b, times), tail))
+            continue                          # no kicked node (en's inverter, g1's PMOS)
+        plan.append((name, nodes, model, params, np.array(times),
+                     h_at(a, times) - h_at(b, times), "rc" in (a, b)))
     s_w, a_fl = _inj_device_noise(bench, run_dir / "noise", plan, t, d, wave, vdd)
     out = []
-    for (name, nodes, model, params, times, hh, tail), sw, af in zip(plan, s_w, a_fl):
+    for (name, nodes, model, params, times, hh, is_rc), sw, af in zip(plan, s_w, a_fl):
         out.append({"device": name, "tau_s": times, "h_s_per_c": hh, "s_white": sw,
-                    "flicker": af, "tail_s": tail})
+                    "flicker": af, "tail_s": tail if is_rc and model.startswith(("rppd", "rhigh")) else 0.0})
     return {"devices": out, "grids": {n: np.array(g) for n, g in grids.items()}, "h": h,
-            "crossings_s": tc, "delay_s": 0.5 * (t_pr + t_pf) - t_ref, "kick_c": q_kick,
-            "rc_nodes": rc_nodes, "linearity": lin, "tail_s": tails, "kick_runs": len(jobs) + len(checks)}
+            "crossings_s": tc, "delay_s": 0.5 * (tc["pr"] + tc["pf"]) - tc["ref"],
+            "linearity": lin, "tail_s": float(tail), "kick_runs": len(jobs) + len(checks)}
 
 
 def _inj_device_noise(bench, run_dir, plan, t, d, wave, vdd):

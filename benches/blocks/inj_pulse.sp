@@ -7,11 +7,11 @@ inj_pulse characterisation: delay, width and peak of the injection pulse into th
 *   and 35 fF of tank wire load a side (cw_outp, cw_outn); pulse on osc_core's inj port (the
 *   240u/0.13u switch gate, about 290 fF) plus cw_pulse, 60 um of route (9 fF).
 * Start: the tank's kick of the osc_core deck (+-50 mV about vdd on outp/outn, the same
-*   difference on the coupling nodes pi/ni about 0.25 vdd). inj_pulse itself starts from its
-*   operating point, which with ref low is its rest state: every node of it settles to a rail
-*   within a half period, so each period starts from the same state (the delay of the first
-*   and the second period agree within 0.3 ps at every corner, the tank's free-running phase
-*   under the pulse making the difference).
+*   difference on the coupling nodes pi/ni about 0.25 vdd), and the RC node xdut.rc started at
+*   0.29 V, which decays to about 0.21 V, its periodic low at tt, by the first ref rise at 1 ns
+*   (0.14 V at the fast corner, higher at the slow one). The start's error shrinks to about 3 %
+*   a period, so the second period (11 to 21 ns) is within about 1 mV of rc (a few ps of
+*   delay) of the settled state at every corner (fast: rc at the rises 0.191, 0.144, 0.144 V).
 * Prints (the second period, 11 to 21 ns, en high):
 *   inj_pulse_delay_ns      ref 50 % rise to pulse 50 % rise (vdd/2)
 *   inj_pulse_width_ps      pulse width at vdd/2 (half swing of the switch gate)
@@ -53,6 +53,7 @@ xosc outp outn vtune pulse b0 b1 b2 b3 b4 ibias vddo 0 osc_core
 cw_outp outp 0 35f
 cw_outn outn 0 35f
 .ic v(outp)={vdd+0.05} v(outn)={vdd-0.05} v(xosc.pi)={0.25*vdd+0.05} v(xosc.ni)={0.25*vdd-0.05}
++ v(xdut.rc)=0.29
 .options method=trap
 .control
 tran 1p 31n 0 2p

@@ -52,6 +52,16 @@ detector read -2.00 ps at code 145.8, its zero in that lock state 154.0); at fas
 run's operating point had failed and was being rerun from the start run's solution
 (docs/failures/loop-fast-operating-point.md).
 
+Two changes were tried after these runs and are not in this state, each for a reason found in
+a clean-clone CI run (2026-12-20): (1) every bench on the extracted oscillator core (osc_core's
+layout key, with the drawing's fixed MIM at 16.1 um and fewer, longer fingers, where core_fmax
+was met at every corner: 3.447, 3.367 and 3.530 GHz): the extraction's one transistor a finger,
+the tank-gated ones on the kit's NQS model, makes the loop bench about 3 hours a corner, beyond
+CI's time (docs/failures/osc_core-extraction-runtime.md); (2) inj_pulse's delay as four small
+RC stages with steep edges: its block deck met the contract at every corner and the noise
+budget at tt read rj_ps = 0.429 ps (the injection part 0.259 ps; estimates, schematic), but the
+loop bench's start run failed at every corner (docs/failures/inj_pulse-slow-edge.md).
+
 In the run below (the clean-clone CI run at commit 1e330a9, about 44 minutes on 8 cores) the
 transistor loop starts from the codes that the real-number model settles on at its corner. At
 tt it locked (2.00 ps peak to peak at the reference edges over the last 20 periods, 32 cycles

@@ -66,9 +66,8 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
 
 ## How it works
 - The LC tank (2.5 nH, Q 10; 5-bit MIM bank; MOS varactors on vtune) runs near 3.2 GHz. At each
-  rising reference edge, after a delay of about 1.95 ns (four small RC stages, each read by
-  restoring inverters, so that every edge that sets the instant is steep), inj_pulse drives a
-  35 to 56 ps pulse onto a 240 um NMOS switch that shorts the tank through two 18 pF MIM capacitors: the
+  rising reference edge, after an RC delay of about 1.93 ns, inj_pulse drives a 35 to 56 ps
+  pulse onto a 240 um NMOS switch that shorts the tank through two 18 pF MIM capacitors: the
   tank's phase is realigned to the reference every period.
 - edge_gen frames two windows of three clk1.6 cycles from the same flip-flops: one that holds
   the injection (sel = 1) and one free-running (sel = 0), in alternate periods. The GRO TDC
@@ -92,8 +91,7 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
   junctions slightly each cycle.
 - osc_core's bias diode sits at 0.6 to 0.77 V over corners at 100 uA: little headroom for
   bias_beta's PMOS outputs at slow.
-- inj_pulse's margins at the slow corner are a few percent: width 55.7 ps against at most 60,
-  peak 0.90 vdd against at least 0.85 (its block deck, schematic).
+- inj_pulse's margins are a few percent at the slow corner (delay, width, peak).
 - After a reference step the coupling capacitors of the injection switch take the step's
   charge and give it back with a time constant of 66 to 76 ns: a slow tail of about -1.5 to
   -2.8 ps in the output's phase (the loop bench fits and prints it: loop_tail_ps, loop_tail_ns;
@@ -115,10 +113,10 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
   which the loop run 23 and the model's two trim points of the loop's circuit 21; the aim of 25
   minutes on one core is not met (docs/failures/loop-runtime.md).
 - Random jitter, from the noise budget (an estimate at tt on the schematic; budget/,
-  docs/noise_budget.md): before inj_pulse's delay was redrawn, the injection instant's timing
-  noise was most of it (1.12 of 1.17 ps: a 2.6 ns RC's slow edge into its first inverter);
-  with the four-stage delay that part is about 0.26 ps (docs/failures/inj_pulse-slow-edge.md);
-  bias_beta's noise is not in it.
+  docs/noise_budget.md): the injection instant's timing noise is most of it (1.12 of 1.17 ps:
+  the RC delay's rppd and inj_pulse's first inverter on the slow edge); a four-stage delay of
+  steep edges brought that part to about 0.26 ps on its block deck but failed in the loop
+  (docs/failures/inj_pulse-slow-edge.md); bias_beta's noise is not in it.
 
 ## The drawn oscillator core
 layout/osc_core.py draws osc_core with the kit's PCells (`make layout`; picture

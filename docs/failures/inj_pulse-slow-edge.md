@@ -1,5 +1,18 @@
 # inj_pulse: one slow RC edge set the injection instant and most of the random jitter
 
+**Status: not kept.** In a clean-clone CI run with the four-stage delay below (commit 2609bd5,
+2026-12-20) the blocks bench ran it at every corner, and at tt its noise budget printed
+budget_inj_ps 0.259 and rj_ps 0.429 ps (estimates, schematic), but the loop bench's start run
+(the whole loop, 4 reference periods) failed at every corner: at tt and slow its transient
+stopped at the fourth reference edge (31.975 ns: "timestep too small", at the reference
+source's branch), at fast its operating point failed ("timestep too small" at the initial
+timepoint, bias_beta's node nn). The block deck, with its 50 ohm source and 40 ps edges, never
+failed. The cause is not found yet: the first stage's RC (1.1 kohm into a 345 fF MOS capacitor)
+loads the reference with up to 1 mA at each edge, and the loop deck's reference comes from two
+stacked pulse sources; that is where to look first. The block and the budget's general part 4
+are in the project's history (commit 2657f24); this state keeps the single-RC block, whose
+budget part is 1.119 ps.
+
 **Seen.** The noise budget (budget/, the blocks bench at tt) put the injection instant's timing
 noise at 1.119 ps rms of rj_ps 1.170 ps (estimates, schematic): 1.30 ps rms of white timing
 noise per pulse, 0.32 ps of flicker, which the realignment passes one to one. Its part 4 alone
