@@ -34,3 +34,11 @@ with it. In the extracted netlist with only xcfix's size changed: 14.7 um gives 
 fmax 3.393 (slow), 3.536 (fast) GHz and fmin 3.055 GHz (fast), margins of 113 and 65 MHz
 like the schematic's 98 and 85. It raises the schematic core's band by as much, so it goes
 with signoff/nepilo.toml simulating the extracted core (the layout key of its osc_core).
+
+Tried (2026-12-20, work tree): xcfix 15.2 um on this drawing gave core_fmax 3.467 (tt), 3.396
+(slow), 3.539 (fast) GHz; with the devices redrawn with fewer, longer fingers (1009 fF of
+wiring) and xcfix 16.1 um, 3.447, 3.367 and 3.530 GHz, SIGNOFF PASS of signoff/osc_core.toml,
+and on that extraction the tuning rows held at every corner (fmin at fast 3.052 GHz). Not kept:
+the loop's benches on that extraction take about 3 hours a corner
+(docs/failures/osc_core-extraction-runtime.md), and the smaller fixed MIM needs them; the
+drawing and the schematic stay at 18.8 um until the loop bench fits CI's time.
