@@ -53,8 +53,13 @@ def header_and_netlist(run_dir, corner_name):
     header = run_dir / "header.spice"
     header.write_text(dev_header(corner_name))
     netlist = run_dir / "cells.spice"
-    netlist.write_text("".join(p.read_text() + "\n" for p in sorted((ROOT / "circuits").glob("*.spice"))))
+    netlist.write_text(schematic_cells())
     return header, netlist
+
+
+def schematic_cells():
+    """Every cell's schematic in circuits/, one after another: the netlist of a hand run."""
+    return "".join(p.read_text() + "\n" for p in sorted((ROOT / "circuits").glob("*.spice")))
 
 
 def osc_core_view(netlist_text):
@@ -77,7 +82,7 @@ def view():
     if os.environ.get("SIGNOFF_NETLIST"):
         text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     else:
-        text = "".join(p.read_text() + "\n" for p in sorted((ROOT / "circuits").glob("*.spice")))
+        text = schematic_cells()
     if osc_core_view(text) == "extracted":
         return "extracted osc_core (the other blocks schematic)"
     return "schematic"
