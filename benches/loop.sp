@@ -7,9 +7,10 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 * jitter, reference spur, power, and the response to a step of the reference's phase.
 * Stimulus: the reference, 0 to vdd at 100 MHz, 50 % duty, 40 ps edges (10-90 %), from an
 *   off-chip source through 50 ohm; its first rising edge at tfirst. From edge nstep on (edges
-*   counted from 0) every edge comes tstep later: two pulse sources in series, the first
-*   making edges 0 .. nstep-1, the second the rest. nref edges; the run ends ttail after the
-*   last.
+*   counted from 0) every edge comes tstep later: one PWL source carries the whole train with
+*   its step (two pulse sources in series stopped the transient with "timestep too small" at a
+*   source breakpoint under KLU: docs/failures/inj_pulse-slow-edge.md). nref edges; the run
+*   ends ttail after the last.
 * Loads: the buffer's output into 100 fF differential (the ADC's clock input); div unloaded
 *   but for its route (nepilo.spice keeps the estimated wire loads).
 * The logic: image ctrl.vvp in the run folder (ngspice lowercases the deck's text, so the
@@ -57,9 +58,40 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 .param tedge=50p
 .param tstop={tfirst+(nref-1)*tref+ttail}
 vdd vdd 0 {vdd}
-* the reference: an off-chip source with 40 ps edges (10-90 %: 0.8 tedge) through 50 ohm
-vref1 refa 0 pulse(0 {vdd} {tfirst-tedge/2} {tedge} {tedge} {tref/2-tedge} {tref} {nstep})
-vref2 refs refa pulse(0 {vdd} {tfirst+nstep*tref+tstep-tedge/2} {tedge} {tedge} {tref/2-tedge} {tref})
+* the reference: an off-chip source with 40 ps edges (10-90 %: 0.8 tedge) through 50 ohm, one
+* PWL source that carries the step. The bench writes this line anew for each run's tfirst,
+* nstep, tstep and nref (benches/nepilo_bench.py, ref_pwl); as committed it is ref_pwl's line
+* for the defaults above (generated, not edited by hand)
+vref refs 0 pwl(0.000000e+00 0 1.975000e-09 0 2.025000e-09 {vdd} 6.975000e-09 {vdd}
++ 7.025000e-09 0 1.197500e-08 0 1.202500e-08 {vdd} 1.697500e-08 {vdd}
++ 1.702500e-08 0 2.197500e-08 0 2.202500e-08 {vdd} 2.697500e-08 {vdd}
++ 2.702500e-08 0 3.197500e-08 0 3.202500e-08 {vdd} 3.697500e-08 {vdd}
++ 3.702500e-08 0 4.197500e-08 0 4.202500e-08 {vdd} 4.697500e-08 {vdd}
++ 4.702500e-08 0 5.200625e-08 0 5.205625e-08 {vdd} 5.700625e-08 {vdd}
++ 5.705625e-08 0 6.200625e-08 0 6.205625e-08 {vdd} 6.700625e-08 {vdd}
++ 6.705625e-08 0 7.200625e-08 0 7.205625e-08 {vdd} 7.700625e-08 {vdd}
++ 7.705625e-08 0 8.200625e-08 0 8.205625e-08 {vdd} 8.700625e-08 {vdd}
++ 8.705625e-08 0 9.200625e-08 0 9.205625e-08 {vdd} 9.700625e-08 {vdd}
++ 9.705625e-08 0 1.020063e-07 0 1.020563e-07 {vdd} 1.070063e-07 {vdd}
++ 1.070563e-07 0 1.120063e-07 0 1.120563e-07 {vdd} 1.170063e-07 {vdd}
++ 1.170563e-07 0 1.220062e-07 0 1.220562e-07 {vdd} 1.270062e-07 {vdd}
++ 1.270563e-07 0 1.320062e-07 0 1.320562e-07 {vdd} 1.370062e-07 {vdd}
++ 1.370562e-07 0 1.420062e-07 0 1.420562e-07 {vdd} 1.470062e-07 {vdd}
++ 1.470562e-07 0 1.520062e-07 0 1.520562e-07 {vdd} 1.570062e-07 {vdd}
++ 1.570562e-07 0 1.620062e-07 0 1.620562e-07 {vdd} 1.670062e-07 {vdd}
++ 1.670562e-07 0 1.720062e-07 0 1.720562e-07 {vdd} 1.770062e-07 {vdd}
++ 1.770563e-07 0 1.820062e-07 0 1.820562e-07 {vdd} 1.870062e-07 {vdd}
++ 1.870562e-07 0 1.920062e-07 0 1.920562e-07 {vdd} 1.970062e-07 {vdd}
++ 1.970562e-07 0 2.020062e-07 0 2.020562e-07 {vdd} 2.070062e-07 {vdd}
++ 2.070562e-07 0 2.120062e-07 0 2.120562e-07 {vdd} 2.170062e-07 {vdd}
++ 2.170562e-07 0 2.220062e-07 0 2.220562e-07 {vdd} 2.270062e-07 {vdd}
++ 2.270562e-07 0 2.320062e-07 0 2.320562e-07 {vdd} 2.370062e-07 {vdd}
++ 2.370562e-07 0 2.420063e-07 0 2.420563e-07 {vdd} 2.470063e-07 {vdd}
++ 2.470563e-07 0 2.520062e-07 0 2.520562e-07 {vdd} 2.570062e-07 {vdd}
++ 2.570563e-07 0 2.620063e-07 0 2.620563e-07 {vdd} 2.670063e-07 {vdd}
++ 2.670563e-07 0 2.720063e-07 0 2.720563e-07 {vdd} 2.770063e-07 {vdd}
++ 2.770563e-07 0)
+
 rrefs refs ref 50
 xnep ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7
 + q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd 0 nepilo

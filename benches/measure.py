@@ -158,6 +158,33 @@ def dj_pp(rise_edges, fall_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
     return max(r, f), r, f
 
 
+def period_err(out_edges, ref_edges, n_last=20, t_free=TREF / 2, t_out=T0):
+    """The specification's period error: over each of the last n_last reference periods, the
+    mean output period over its second half (from t_free after the reference edge to the next
+    edge, where the tank runs free), from the first and last crossing there; the mean of those
+    over the periods, less t_out. Positive: the free-running tank is slow. out_edges are one
+    kind of crossing (rising); each half period must hold at least two. Returns
+    (error, per-period errors)."""
+    out_edges = np.asarray(out_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if out_edges.ndim != 1 or ref_edges.ndim != 1:
+        raise MeasureError("crossings and reference edges must be 1-D arrays")
+    if not (np.all(np.isfinite(out_edges)) and np.all(np.isfinite(ref_edges))):
+        raise MeasureError("a crossing or reference edge is not finite")
+    if np.any(np.diff(out_edges) <= 0) or np.any(np.diff(ref_edges) <= 0):
+        raise MeasureError("crossings and reference edges must increase")
+    if n_last < 1 or ref_edges.size < n_last + 1:
+        raise MeasureError(f"{ref_edges.size} reference edges: {n_last} periods need {n_last + 1}")
+    errs = []
+    for r0, r1 in zip(ref_edges[-(n_last + 1):-1], ref_edges[-n_last:]):
+        e = out_edges[(out_edges >= r0 + t_free) & (out_edges < r1)]
+        if e.size < 2:
+            raise MeasureError("a reference period's second half holds fewer than two crossings")
+        errs.append((e[-1] - e[0]) / (e.size - 1) - t_out)
+    errs = np.array(errs)
+    return float(errs.mean()), errs
+
+
 def lock_point(phase, t_out=T0):
     """Which of the two lock points the loop reached: phase holds the output's offset at the
     reference edges (phase_at_ref) over the periods judged. Returns (phase, half): the mean

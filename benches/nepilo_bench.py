@@ -226,14 +226,46 @@ def compile_logic(run_dir, preset):
     return vvp
 
 
+T_EDGE = 50e-12           # the reference's edge (0 to 100 %; 40 ps from 10 to 90 %)
+REF_LINE = re.compile(r"^vref refs 0 pwl\(.*?\)\n", re.M | re.S)
+
+
+def ref_pwl(n_ref, k_step, step, t_first, t_ref=measure.TREF, t_edge=T_EDGE):
+    """The loop deck's reference as one PWL source: n_ref rising edges from t_first, t_ref
+    apart, every edge from k_step on (counted from 0) step later, each with its falling edge
+    half a period after it; every edge t_edge long and centred on its instant. One source and
+    not two in series: two stacked pulse sources stop a long transient at a source breakpoint
+    under KLU (docs/failures/inj_pulse-slow-edge.md). Returns the deck's line (with '+'
+    continuations; the high level is the deck's {vdd})."""
+    if n_ref < 1 or not 0 <= k_step <= n_ref or t_first < t_edge:
+        raise ValueError("ref_pwl: n_ref >= 1, 0 <= k_step <= n_ref and t_first >= t_edge")
+    pts = [(0.0, "0")]
+    for k in range(n_ref):
+        tk = t_first + k * t_ref + (step if k >= k_step else 0.0)
+        for t, v in ((tk - t_edge / 2, "0"), (tk + t_edge / 2, "{vdd}"),
+                     (tk + t_ref / 2 - t_edge / 2, "{vdd}"), (tk + t_ref / 2 + t_edge / 2, "0")):
+            if t <= pts[-1][0]:
+                raise ValueError("ref_pwl: the edges overlap")
+            pts.append((t, v))
+    body = [f"{t:.6e} {v}" for t, v in pts]
+    lines = ["vref refs 0 pwl(" + " ".join(body[:4])]
+    lines += ["+ " + " ".join(body[i:i + 4]) for i in range(4, len(body), 4)]
+    return "\n".join(lines) + ")\n"
+
+
 def loop_deck(vdd, preset, n_ref=N_REF, k_step=K_STEP, step=STEP, t_first=T_FIRST, t_tail=1.5e-9,
               start=None):
-    """benches/loop.sp with its .params set: the preset codes, the reference's edges and step,
-    the run's end (t_tail after the last edge) and the start (ngrun_ic)."""
-    return set_params((ROOT / "benches/loop.sp").read_text(),
+    """benches/loop.sp with its .params set: the preset codes, the reference's edges and step
+    (its one PWL source written anew for them, ref_pwl), the run's end (t_tail after the last
+    edge) and the start (ngrun_ic)."""
+    deck = set_params((ROOT / "benches/loop.sp").read_text(),
                       pband=preset["band"], pdac=preset["dac"], tfirst=f"{t_first:.6e}",
                       nstep=k_step, tstep=f"{step:.6e}", nref=n_ref, ttail=f"{t_tail:.4e}",
                       **ngrun_ic(vdd, preset, start))
+    deck, n = REF_LINE.subn(lambda _: ref_pwl(n_ref, k_step, step, t_first), deck)
+    if n != 1:
+        raise SystemExit(f"nepilo_bench: the loop deck has {n} reference lines 'vref refs 0 pwl(', not one")
+    return deck
 
 
 def ngrun_ic(vdd, preset, start=None):
@@ -501,6 +533,9 @@ def loop(blk, preset):
         say("dj_rise_pp_ps", dj_rise * 1e12)
         say("dj_fall_pp_ps", dj_fall * 1e12)
         say("dj_pp_ps", dj * 1e12)
+        perr, _ = measure.period_err(out, ref, n_last=20)
+        say("period_err_ps", perr * 1e12)
+        result["period_err_s"] = perr
         t0 = ref[-17]
         say("spur_dbc", measure.spur_dbc(t, vout, t0, 16))
         say("power_mw", measure.mean_power(t, d["i(vdd)"], VDD, ref[-21], ref[-1]) * 1e3)

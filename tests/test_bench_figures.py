@@ -154,3 +154,48 @@ def test_osc_core_view():
     assert ngrun.osc_core_view(plain) == "schematic"
     with pytest.raises(ValueError, match="no .subckt osc_core"):
         ngrun.osc_core_view(schematic.replace(".subckt osc_core", ".subckt osc_cor"))
+
+
+def pwl_points(line):
+    """(time, level) pairs of a PWL line from ref_pwl, '{vdd}' read as 1."""
+    body = line.replace("\n+", " ").split("pwl(", 1)[1].rstrip().rstrip(")")
+    vals = body.replace("{vdd}", "1").split()
+    return np.array(vals, dtype=float).reshape(-1, 2)
+
+
+def test_ref_pwl_rising_edges_carry_the_step_from_its_edge_on():
+    pts = pwl_points(nb.ref_pwl(8, 5, 31.25e-12, 2e-9))
+    t, v = pts[:, 0], pts[:, 1]
+    assert np.all(np.diff(t) > 0)
+    rise = measure.crossings(t, v, 0.5, "rise")
+    fall = measure.crossings(t, v, 0.5, "fall")
+    want = 2e-9 + 10e-9 * np.arange(8) + np.where(np.arange(8) >= 5, 31.25e-12, 0.0)
+    assert rise == pytest.approx(want, abs=1e-16)
+    assert fall == pytest.approx(want + 5e-9, abs=1e-16)
+    # a step the other way, from edge 2 on
+    rise2 = measure.crossings(*pwl_points(nb.ref_pwl(4, 2, -31.25e-12, 2e-9)).T, 0.5, "rise")
+    assert rise2 == pytest.approx(2e-9 + 10e-9 * np.arange(4) - np.array([0, 0, 1, 1]) * 31.25e-12, abs=1e-16)
+
+
+def test_ref_pwl_edges_are_50_ps():
+    pts = pwl_points(nb.ref_pwl(2, 2, 0.0, 2e-9))
+    assert pts[1:3, 0] == pytest.approx([1.975e-9, 2.025e-9], abs=1e-18)
+
+
+def test_ref_pwl_refuses_impossible_trains():
+    with pytest.raises(ValueError):
+        nb.ref_pwl(0, 0, 0.0, 2e-9)
+    with pytest.raises(ValueError):
+        nb.ref_pwl(4, 5, 0.0, 2e-9)
+    with pytest.raises(ValueError):
+        nb.ref_pwl(4, 1, -6e-9, 2e-9)         # a step that runs an edge into the one before
+
+
+def test_loop_deck_has_one_reference_source_for_the_run():
+    preset = {"band": 14, "dac": 158, "vtune": 0.7}
+    deck = nb.loop_deck(1.2, preset, n_ref=4, k_step=4, t_first=2.01e-9)
+    assert deck.count("vref refs 0 pwl(") == 1 and "vref1" not in deck and "vref2" not in deck
+    line = deck[deck.index("vref refs 0 pwl("):]
+    line = line[:line.index(")\n") + 2]
+    rise = measure.crossings(*pwl_points(line).T, 0.5, "rise")
+    assert rise == pytest.approx(2.01e-9 + 10e-9 * np.arange(4), abs=1e-16)

@@ -439,3 +439,56 @@ def test_first_fall_after():
     assert d[1] == pytest.approx(3.5 / 1.6e9 - 2e-9, abs=0.01e-12)
     with pytest.raises(m.MeasureError):
         m.first_fall_after(t, v, [19.9e-9], 0.0)
+
+
+def realigned(ref, t_free, t_first_half=None, offset=50e-12):
+    """Rising crossings of a tank realigned at each reference edge (the first `offset` after
+    it), its period t_free; where t_first_half is given, the crossings before the period's
+    middle run at that period instead (a recovery after the pulse)."""
+    out = []
+    for r in ref[:-1]:
+        k = np.arange(m.N_DIV)
+        c = r + offset + k * t_free
+        if t_first_half is not None:
+            mid = r + TREF / 2
+            n_first = int(np.sum(c < mid))
+            c[:n_first] = r + offset + k[:n_first] * t_first_half
+        out.append(c)
+    return np.concatenate(out)
+
+
+@pytest.mark.parametrize("delta", [0.1e-12, -0.25e-12, 0.2e-12])
+def test_period_err_of_a_realigned_tank(delta):
+    ref = ref_edges(25)
+    err, per = m.period_err(realigned(ref, T0 + delta), ref)
+    assert err == pytest.approx(delta, abs=1e-16)
+    assert per.size == 20 and np.allclose(per, delta, atol=1e-16)
+
+
+def test_period_err_leaves_out_the_first_half():
+    """The cycles of the first half (a recovery after the pulse, 313.5 ps) do not enter."""
+    ref = ref_edges(25)
+    err, _ = m.period_err(realigned(ref, T0 + 0.05e-12, t_first_half=T0 + 1e-12), ref)
+    assert err == pytest.approx(0.05e-12, abs=1e-16)
+
+
+def test_period_err_takes_the_last_periods_only():
+    ref = ref_edges(25)
+    early = realigned(ref[:5], T0 + 2e-12)
+    late = realigned(ref[4:], T0 - 0.1e-12)
+    err, _ = m.period_err(np.concatenate((early, late)), ref, n_last=20)
+    assert err == pytest.approx(-0.1e-12, abs=1e-16)
+    assert m.period_err(np.concatenate((early, late)), ref, n_last=24)[0] > 0
+
+
+def test_period_err_refuses_bad_input():
+    ref = ref_edges(25)
+    good = realigned(ref, T0)
+    with pytest.raises(m.MeasureError):
+        m.period_err(good, ref[:10])                       # too few reference edges
+    with pytest.raises(m.MeasureError):
+        m.period_err(good[good < ref[3]], ref)             # crossings stop
+    with pytest.raises(m.MeasureError):
+        m.period_err(good[::-1], ref)                      # not increasing
+    with pytest.raises(m.MeasureError):
+        m.period_err(np.where(np.arange(good.size) == 7, np.nan, good), ref)
