@@ -58,6 +58,12 @@ def cases(p):
             ("TUNE after HOLD", lambda f, e: f["tune_seen"] == 1),
             ("the lock flag stays low in HOLD", lambda f, e: f["flag_in_hold"] == 0),
             ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500)]),
+        ("dead_oscillator", "oscstop", p, {}, [
+            ("lock flag falls", lambda f, e: f["osc_stop_fell"] == 1),
+            ("within 8 reference periods of the divided output's last rising edge",
+             lambda f, e: f["osc_stop_cycles"] <= 8),
+            ("the flag stays low while the oscillator is stopped", lambda f, e: f["osc_stop_rises"] == 0),
+            ("out of LOCKED", lambda f, e: f["osc_stop_mode"] != 3)]),
         ("loss_of_lock_relock", "relock", p, {"lock_win": 0}, [
             ("the flag falls when the error leaves the window", lambda f, e: f["lock_fell"] == 1),
             ("back to TUNE", lambda f, e: f["tune_seen"] == 1),

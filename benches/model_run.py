@@ -30,6 +30,7 @@ CASE_FIGURES = {
     "lockloss": ["coldstart_first_us", "lockloss_cycles"],
     "step": ["model_settled", "lock_half"],
     "relock": ["lock_fell", "tune_seen"],
+    "oscstop": ["coldstart_first_us", "osc_stop_fell", "osc_stop_rises", "osc_stop_mode"],
     "regs": ["reg_checks", "reg_errors"],
     "calfail": ["cal_fail", "tune_seen", "locked_seen", "inj_seen", "final_band", "final_mode"],
     "measure": ["meas_settled"],
@@ -42,7 +43,7 @@ class ModelError(RuntimeError):
 
 
 def sources(rtl=None):
-    rtl = sorted((ROOT / "rtl").glob("*.sv")) if rtl is None else [pathlib.Path(p) for p in rtl]
+    rtl = sorted((ROOT / "rtl").glob("*.sv")) if rtl is None else [pathlib.Path(p).resolve() for p in rtl]
     if not rtl:
         raise ModelError("no logic sources (rtl/*.sv)")
     return [ROOT / s for s in MODEL_SOURCES] + list(rtl)

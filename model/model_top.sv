@@ -33,6 +33,12 @@
 //              +back_edges=N the reference comes back N periods after its last edge: prints
 //              hold_seen and tune_seen (HOLD, TUNE entered after the return), flag_in_hold (the
 //              lock flag was seen high in HOLD), relock_us (the return to LOCKED with the flag).
+//   oscstop    coldstart, then after +hold_us (20) of steady lock the oscillator stops (the
+//              model's equation (8)) 8 ns after a reference edge, with no window open, and stays
+//              stopped for +dead_us (20). Prints osc_stop_fell (1 when the lock flag fell within
+//              2 us), osc_stop_cycles ((the flag's fall - div_clk's last rising edge) / 10 ns),
+//              osc_stop_rises (rises of the flag while stopped, after its fall) and
+//              osc_stop_mode (the mode at the end).
 //   step       start mode from +band, +dac, +frac (acc[11:0]), +fine, +gain (8); the reference
 //              edges from edge +step_edge (5) on come later by +step_ps (31.25); +edges (33)
 //              edges in all from edge 0. Prints edge_NNN_t_ns (from edge 0), edge_NNN_phase_ps
@@ -436,6 +442,24 @@ module model_top;
         end
     endtask
 
+    task automatic case_oscstop();
+        real t_stop;
+        cold_bring_up();
+        to_lock(argr("max_us", 600.0) * 1e-6);
+        say("coldstart_first_us", (t_lock_rise - t_edge0) * 1e6);
+        lock_figures(argr("hold_us", 20.0) * 1e-6);
+        t_stop = u_m.ref_time(u_m.k_ref) + 8e-9;
+        u_m.osc_stop_t = t_stop;
+        n_lock_fall = 0;
+        while (n_lock_fall == 0 && now() < t_stop + 2e-6) wait_s(1e-9);
+        sayi("osc_stop_fell", int'(n_lock_fall > 0));
+        if (n_lock_fall > 0) say("osc_stop_cycles", (t_lock_fall - u_m.last_div_rise) / TREF);
+        n_lock_rise = 0;
+        while (now() < t_stop + argr("dead_us", 20.0) * 1e-6) wait_s(10e-9);
+        sayi("osc_stop_rises", n_lock_rise);
+        sayi("osc_stop_mode", int'(mode));
+    endtask
+
     task automatic case_relock();
         real t_step, step;
         int k, win0;
@@ -661,6 +685,7 @@ module model_top;
         if (cname == "coldstart")     case_coldstart();
         else if (cname == "lockloss") case_lockloss();
         else if (cname == "relock")   case_relock();
+        else if (cname == "oscstop")  case_oscstop();
         else if (cname == "step")     case_step();
         else if (cname == "regs")     case_regs();
         else if (cname == "calfail")  case_calfail();

@@ -65,6 +65,9 @@
 //      stops.
 //  (7) Reference: rising edges at t_first_s + k * 10 ns (+ ref_step_s for k >= ref_step_edge),
 //      falling edges 5 ns later; none for ref_stop_edge <= k < ref_back_edge.
+//  (8) Stopped oscillator (a dead tank, set by the bench): from osc_stop_t on the phase no
+//      longer advances, so div_clk, the windows and the injections stop; the GRO holds its
+//      count (the logic reads the same tdc_q, tdc_p at every edge).
 //
 // Outputs to the logic: clk (the reference), div_clk, tdc_q, tdc_p. Inputs: band, dac, sel,
 // inj_en. The bench (model_top) sets the parameters and the reference's schedule and sets go.
@@ -93,6 +96,8 @@ module nepilo_model (
     int  ref_back_edge = -1;      // first edge that comes again (-1: never)
     real th0         = 0.0;       // oscillator phase at t = 0 (cycles)
     int  fine0       = 0;         // GRO fine count at t = 0
+    real osc_stop_t  = 1.0e30;    // (8) the oscillator stops at this time (1e30: never)
+    real last_div_rise = -1.0;    // time of div_clk's last rising edge
     bit  go          = 1'b0;
     // hold_req: the oscillator, the DAC filter and the GRO are held from t = 0 (phase frozen,
     // no windows, no injection) while the bench sets the logic up through its register port;
@@ -273,7 +278,8 @@ module nepilo_model (
         t_arm = INF; t_inj_ev = INF; t_look = INF;
         w_pend = 0; w_open = 0;
         forever begin
-            // earliest event: 0 rise, 1 fall, 2 arm, 3 injection, 4 code look-up, 5 div, 6 window
+            // earliest event: 0 rise, 1 fall, 2 arm, 3 injection, 4 code look-up, 5 div, 6 window,
+            // 7 the oscillator stops
             t_next = t_rise; which = 0;
             if (t_fall < t_next)   begin t_next = t_fall;   which = 1; end
             if (t_arm < t_next)    begin t_next = t_arm;    which = 2; end
@@ -285,6 +291,7 @@ module nepilo_model (
                 t_w = time_to(w_open ? w_th1 : w_th0);
                 if (t_w < t_next)  begin t_next = t_w;      which = 6; end
             end
+            if (osc_stop_t < t_next) begin t_next = osc_stop_t; which = 7; end
             if (t_next >= INF) $fatal(1, "nepilo_model: nothing left to happen");
             /* verilator lint_off ZERODLY */
             if (t_next > t) #((t_next - t) * 1e15);
@@ -351,6 +358,7 @@ module nepilo_model (
                 5: begin   // (6)
                     n_div = n_div + 1;
                     div_clk = n_div[0];
+                    if (div_clk) last_div_rise = t;
                 end
                 6: begin   // (4), (5)
                     if (!w_open) begin
@@ -375,6 +383,10 @@ module nepilo_model (
                         end
                         if (w_p && arm_inj && !p_has_inj) inj_outside_p++;
                     end
+                end
+                7: begin   // (8)
+                    osc_stop_t = INF;
+                    frozen = 1;
                 end
                 default: ;
             endcase

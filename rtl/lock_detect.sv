@@ -25,7 +25,22 @@
 // runs. alive falls when REF_TMO (3) samples in a row show none. Each fall of alive toggles
 // lost_t, which clk's domain sees once clk is back (loss_evt, one cycle).
 //
-// locked (the lock flag, a div_clk register) = lock_ok (synchronised) and alive, and not stale.
+// Oscillator watch (clk domain): the mirror of the reference watch. div_clk advances a 2-bit
+// Gray counter (div_g); clk samples it through a synchroniser and counts its own edges since
+// the sampled value last changed (dmiss). osc_ok falls when OSC_TMO (3) samples in a row show
+// no change: the divided output has stopped (a dead oscillator, or a divider that has stopped).
+// The same argument as above holds with the two clocks swapped (div_clk between 0.5 and 1.5
+// times clk). While osc_ok is 0 the lock blocks are cleared and lock_ok is held at 0: with no
+// div_clk there are no windows, the TDC holds its count, and P = F = 0 would otherwise read as
+// inside the lock window. osc_ok rises again once the count changes again and the lock flag's
+// div_clk register, seen through its synchroniser (locked_s), is low, so a flag frozen high in
+// the stopped div_clk domain never shows again. Right after reset, before the div_clk domain has
+// left its reset, osc_ok may fall for a few cycles; lock_ok is 0 then in any case.
+//
+// locked (the lock flag) = locked_d & osc_ok: locked_d is a div_clk register, lock_ok
+// (synchronised) and alive, and not stale; osc_ok is a clk register. Each register changes
+// only while the other is steady (osc_ok rises only once locked_d has been low for two clk
+// edges, and lock_ok then needs a whole block), so the AND does not glitch.
 // stale is set when alive falls and cleared once the synchronised lock_ok is seen low: while the
 // reference is stopped, clk's domain is frozen with its lock_ok, and when the reference returns
 // alive rises before clk's domain has seen the loss (HOLD, which clears lock_ok), so without
@@ -37,19 +52,24 @@
 //     later: at the 6th (7th) div_clk edge after t0, i.e. within 7 periods of 10 ns when
 //     div_clk is on frequency; the last edge of the reference is t0, or its falling edge 5 ns
 //     later.
+//   - when div_clk stops: after its last rising edge t0, by the same count with the clocks
+//     swapped, osc_ok falls at the 6th (7th) rising clk edge after t0, within 7 reference
+//     periods of div_clk's last rising edge.
 //
 // Crossings (each a single bit, or a Gray code, through two flip-flops):
 //   clk -> div_clk  ref_g[1:0] (Gray, one bit changes per clk edge)   rg1, rg2 (rg3 compares)
 //   clk -> div_clk  lock_ok                                           lk1, lk2
 //   div_clk -> clk  alive                                             al1, al2 -> alive_s
 //   div_clk -> clk  lost_t (toggle; each change is one loss)          lt1, lt2 (lt3 compares)
-//   div_clk -> clk  locked (for the STATUS register)                  lf1, lf2 -> locked_s
+//   div_clk -> clk  locked_d (for the STATUS register and osc_ok)     lf1, lf2 -> locked_s
+//   div_clk -> clk  div_g[1:0] (Gray, one bit changes per div_clk edge) dg1, dg2 (dg3 compares)
 // The div_clk domain's reset rst_d_n comes from rst_sync: asserted with rst_n, released on
-// div_clk. alive resets to 1, so no loss is seen before div_clk has run.
+// div_clk. alive and osc_ok reset to 1.
 `default_nettype none
 
 module lock_detect #(
-    parameter int REF_TMO = 3   // div_clk edges with no reference edge seen: reference lost
+    parameter int REF_TMO = 3,  // div_clk edges with no reference edge seen: reference lost
+    parameter int OSC_TMO = 3   // clk edges with no div_clk edge seen: divided output stopped
 ) (
     input  wire logic              clk,
     input  wire logic              rst_n,
@@ -69,6 +89,8 @@ module lock_detect #(
 );
     localparam int MW = $clog2(REF_TMO + 1);
     localparam logic [MW-1:0] TMO = MW'(REF_TMO);
+    localparam int OW = $clog2(OSC_TMO + 1);
+    localparam logic [OW-1:0] OTMO = OW'(OSC_TMO);
 
     // ===================== clk domain =====================
     // ---- blocks of in-window pairs, and the sum of e over each ----
@@ -86,12 +108,13 @@ module lock_detect #(
     assign sum_mag  = sum_next[24] ? 25'(-sum_next) : 25'(sum_next);
     assign blk_end  = ({1'b0, run_r} + 17'd1 >= lim);
 
+    logic osc_ok;   // clk domain: div_clk seen running (oscillator watch below)
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             run_r   <= 16'd0;
             sum_r   <= 25'sd0;
             lock_ok <= 1'b0;
-        end else if (!en) begin
+        end else if (!en || !osc_ok) begin
             run_r   <= 16'd0;
             sum_r   <= 25'sd0;
             lock_ok <= 1'b0;
@@ -120,6 +143,7 @@ module lock_detect #(
 
     // ---- from the div_clk domain ----
     logic al1, al2, lt1, lt2, lt3, lf1, lf2;
+    logic locked_d;     // div_clk domain: the lock flag's div_clk register
     logic lost_t;       // div_clk domain
     logic alive_r;      // div_clk domain
     always_ff @(posedge clk or negedge rst_n) begin
@@ -137,13 +161,36 @@ module lock_detect #(
             lt1 <= lost_t;
             lt2 <= lt1;
             lt3 <= lt2;
-            lf1 <= locked;
+            lf1 <= locked_d;
             lf2 <= lf1;
         end
     end
     assign alive_s  = al2;
     assign loss_evt = lt2 ^ lt3;
     assign locked_s = lf2;
+
+    // ---- oscillator watch: div_clk's Gray count, seen from clk ----
+    logic [1:0]    div_g, dg1, dg2, dg3;
+    logic [OW-1:0] dmiss, dmiss_next;
+    logic          osc_next;
+    assign dmiss_next = (dg2 != dg3) ? '0 : ((dmiss == OTMO) ? OTMO : dmiss + 1'b1);
+    assign osc_next   = (dmiss_next < OTMO) ? (osc_ok | ~locked_s) : 1'b0;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dg1    <= 2'b00;
+            dg2    <= 2'b00;
+            dg3    <= 2'b00;
+            dmiss  <= '0;
+            osc_ok <= 1'b1;
+        end else begin
+            dg1    <= div_g;
+            dg2    <= dg1;
+            dg3    <= dg2;
+            dmiss  <= dmiss_next;
+            osc_ok <= osc_next;
+        end
+    end
+    assign locked = locked_d & osc_ok;
 
     // ===================== div_clk domain =====================
     logic [1:0]    rg1, rg2, rg3;
@@ -166,7 +213,8 @@ module lock_detect #(
             alive_r <= 1'b1;
             lost_t  <= 1'b0;
             stale   <= 1'b0;
-            locked  <= 1'b0;
+            locked_d <= 1'b0;
+            div_g   <= 2'b00;
         end else begin
             rg1     <= ref_g;
             rg2     <= rg1;
@@ -178,7 +226,8 @@ module lock_detect #(
             if (alive_r && !alive_next) lost_t <= ~lost_t;
             if (alive_r && !alive_next) stale <= 1'b1;
             else if (!lk2)              stale <= 1'b0;
-            locked  <= lk2 & alive_next & ~stale;
+            locked_d <= lk2 & alive_next & ~stale;
+            div_g   <= {div_g[0], ~div_g[1]};
         end
     end
 endmodule

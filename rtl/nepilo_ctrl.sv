@@ -1,9 +1,10 @@
 // nepilo_ctrl: the logic of Nepilo, top level: sequencer, band search, lock and loss-of-lock
 // detector, register block, TDC decode, correlator, accumulator and sigma-delta into the DAC.
 //
-// Clocks: clk, the 100 MHz reference, clocks everything but the lock flag and the two counters
-// that watch the domains (band_search's div_clk counter, lock_detect's reference watch), which
-// div_clk clocks: the divided output, 100 MHz on frequency, running when the reference stops.
+// Clocks: clk, the 100 MHz reference, clocks everything but the lock flag's div_clk register and
+// the counters that watch the domains (band_search's div_clk counter, lock_detect's reference
+// watch and the Gray count that its oscillator watch samples), which div_clk clocks: the divided
+// output, 100 MHz on frequency, running when the reference stops.
 // The crossings are listed in band_search and lock_detect; the architecture page, "Clock domains
 // and crossings", has them all.
 // rst_n: active low, asserted asynchronously; its release must be synchronous to clk, between a
@@ -35,7 +36,8 @@
 //                         falling clk edge, so it is steady around each rising edge
 //   out inj_en            injection enable to inj_pulse: 0 in reset; the sequencer's inj_req,
 //                         launched on the falling clk edge like sel
-//   out locked            lock flag, a div_clk register (lock_detect)
+//   out locked            lock flag (lock_detect): a div_clk register ANDed with the clk domain's
+//                         oscillator watch, so it falls when either clock stops
 //   out cal_fail          band search found no band that brackets 3.2 GHz
 //   out mode[2:0]         0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD (sequencer)
 //

@@ -36,7 +36,9 @@
 // out (both signs), the flag following within 4 periods; a model of the rule checked at every
 // pair of the run; the reference stopped high and low at several div_clk phases and at 92, 100
 // and 108 MHz: the flag falls within 8 periods of the last edge, HOLD on the return with acc
-// kept, TUNE after STEADY periods, LOCKED again; one missing reference edge is no loss.
+// kept, TUNE after STEADY periods, LOCKED again; one missing reference edge is no loss;
+// div_clk stopped at 8 phases: the flag falls within 8 periods of its last rising edge, lock_ok
+// and the flag stay low while it is stopped, LOCKED again when it runs.
 // Ends with "N passed, N failed"; exits non-zero on any failure.
 module tb_ctrl;
     localparam int TCLK = 10000;   // 100 MHz, in ps
@@ -82,15 +84,24 @@ module tb_ctrl;
     real div_phase_ps = 3300.0;
     localparam real KDAC = 0.15e6;
     real t_div = 0.0;
+    bit  div_run = 1;          // 0: div_clk stops (holding its level), as a dead oscillator
+    time t_div_rise = 0;       // div_clk's last rising edge
     initial begin
         t_div = div_phase_ps;
         forever begin
             real f;
+            if (!div_run) begin
+                wait (div_run);
+                t_div = real'($time);
+            end
             f = (div_f_force > 0.0) ? div_f_force
                 : (tab_f[band] + KDAC * (real'(dac) - 128.0)) / 32.0;
             t_div += 0.5e12 / f;
             #(longint'(t_div) - $time);
-            div_clk = ~div_clk;
+            if (div_run) begin
+                div_clk = ~div_clk;
+                if (div_clk) t_div_rise = $time;
+            end
         end
     end
     // band steps from 21 MHz (band 0 to 1) to 13 MHz (band 30 to 31), band 0 at f_top
@@ -257,7 +268,8 @@ module tb_ctrl;
         int lim, mag;
         bit tune, stb;
         if (rst_n === 1'b1) begin
-            tune = (u.tune_en === 1'b1);
+            // the loop running and div_clk seen running (lock_detect's oscillator watch)
+            tune = (u.tune_en === 1'b1) && (u.u_lock.osc_ok === 1'b1);
             stb  = (u.e_stb === 1'b1);
             lim  = (u.lock_cnt == 16'd0) ? 1 : int'(u.lock_cnt);
             mag  = (u.e < 0) ? -int'(u.e) : int'(u.e);
@@ -439,6 +451,63 @@ module tb_ctrl;
         watch_ret = 1'b0;
         check(mode == 3'd3, $sformatf("ref stop %s: not LOCKED again", name));
         check(!flag_early, $sformatf("ref stop %s: lock flag high after the return before LOCKED", name));
+    endtask
+
+    // Stop div_clk (a dead oscillator) while LOCKED for 300 periods, at a set phase against the
+    // reference: the lock flag must fall within 8 reference periods of div_clk's last rising
+    // edge, LOCKED -> TUNE, and the flag and lock_ok stay low while it is stopped (the TDC holds,
+    // so P = F = 0 in every pair); then LOCKED again once it runs.
+    real worst_osc = 0.0;
+    task automatic div_stop(input int shift_ps, input string name);
+        int n, nrise;
+        time t_fall;
+        real per;
+        div_f_force = 100.0e6;
+        t_div += shift_ps;
+        cnt_p = 38;
+        cnt_f = 38;
+        wait_mode(3'd3, 200, n);
+        cycles(5);
+        check(mode == 3'd3 && locked === 1'b1, $sformatf("div stop %s: not LOCKED before", name));
+        @(posedge div_clk);
+        #1 div_run = 0;
+        t_fall = 0;
+        fork
+            begin : wait_ofall
+                @(negedge locked);
+                t_fall = $time;
+            end
+            begin : wait_olimit
+                #(20 * TCLK);
+            end
+        join_any
+        disable fork;
+        per = (t_fall == 0) ? 99.0 : real'(t_fall - t_div_rise) / TCLK;
+        if (per > worst_osc) worst_osc = per;
+        check(per <= 8.0, $sformatf("div stop %s: lock flag fell %0.2f periods after div_clk's last edge",
+                                    name, per));
+        cycles(4);                             // lock_ok falls, then LOCKED -> TUNE
+        nrise = 0;
+        mode_mask = 0;
+        fork
+            begin : mon3
+                forever begin
+                    @(posedge locked);
+                    nrise++;
+                end
+            end
+            begin
+                cycles(300);
+            end
+        join_any
+        disable mon3;
+        check(nrise == 0 && (mode_mask & 8) == 0 && mode == 3'd2 && u.lock_ok === 1'b0,
+              $sformatf("div stop %s: flag rose %0d times, or LOCKED, while div_clk was stopped", name, nrise));
+        div_run = 1;
+        wait_mode(3'd3, 200, n);
+        check(mode == 3'd3, $sformatf("div stop %s: not LOCKED again", name));
+        cycles(10);
+        check(locked === 1'b1, $sformatf("div stop %s: no lock flag again", name));
     endtask
 
     // ---- standalone sigma-delta ----
@@ -853,6 +922,9 @@ module tb_ctrl;
         ref_stop(1, 108.0e6, 0, "high, div 108 MHz");
         ref_stop(0, 108.0e6, 4000, "low, div 108 MHz");
         $display("lock flag after the reference's last edge: at most %0.2f periods", worst_fall);
+        // ===== div_clk stopped (a dead oscillator): flag falls within 8 periods =====
+        for (int k = 0; k < 8; k++) div_stop(1250 * k, $sformatf("div phase +%0d ps", 1250 * k));
+        $display("lock flag after div_clk's last rising edge: at most %0.2f periods", worst_osc);
         // one missing reference edge is not a loss
         begin : short_gap
             int nfall;

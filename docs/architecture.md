@@ -112,7 +112,10 @@ and the `mode` port give its state. What each mode drives:
   docs/failures/model-tdc-deadzone.md), falls at the end of a block whose sum is not, at the first pair
   outside the window, or within 8 reference periods of
   the reference's last edge (the logic's unit bench, RTL with a behavioural div_clk at 92 to
-  108 MHz, 13 stops, high and low, at several div_clk phases: at most 6.45 periods).
+  108 MHz, 13 stops, high and low, at several div_clk phases: at most 6.45 periods), or within
+  8 reference periods of the divided output's last rising edge when the oscillator stops (the
+  unit bench, div_clk stopped at 8 phases: at most 5.82 periods; the logic bench, the model's
+  oscillator stopped after lock: 5.71 periods).
 
 ## Clock domains and crossings
 Two clocks: clk, the 100 MHz reference, for all of the logic but the flip-flops listed below;
@@ -123,7 +126,10 @@ and then two div_clk flip-flops (rtl/rst_sync.sv).
 
 div_clk's flip-flops: band_search's div_clk counter and its Gray copy; lock_detect's reference
 watch (the synchroniser of the reference's Gray count, the missed-edge counter, alive, the
-loss toggle), the synchroniser of lock_ok, and the lock flag `locked` itself.
+loss toggle), the synchroniser of lock_ok, the lock flag's div_clk register `locked_d`, and the
+2-bit Gray count div_g that the oscillator watch samples. The lock flag `locked` is `locked_d`
+ANDed with the oscillator watch's `osc_ok` (a clk register), so it falls when either clock
+stops.
 
 | signal | from -> to | width, code | synchroniser | used for |
 |---|---|---|---|---|
@@ -133,13 +139,17 @@ loss toggle), the synchroniser of lock_ok, and the lock flag `locked` itself.
 | lock_ok | clk -> div_clk | 1 | two flip-flops | the lock flag |
 | alive | div_clk -> clk | 1 | two flip-flops | loss (reference gone), HOLD's steady count |
 | lost_t (loss toggle) | div_clk -> clk | 1, a toggle per loss | two flip-flops, a third to compare | loss event |
-| locked | div_clk -> clk | 1 | two flip-flops | STATUS[3] |
+| locked_d (the lock flag's div_clk register) | div_clk -> clk | 1 | two flip-flops | STATUS[3], osc_ok's return |
+| oscillator count div_g | div_clk -> clk | 2 bits, Gray | two flip-flops a bit, a third to compare | div_clk edges seen (osc_ok) |
 
 The band search's Gray count is sampled every reference period, so a sample is the count at
 that edge or one less; the difference of two samples is the count of div_clk edges in the
 window to within one. The reference's Gray count modulo 4 cannot be read twice alike for more
 than two div_clk edges in a row while the reference runs (div_clk between 0.5 and 1.5 times
-the reference), so three edges without a change mean the reference stopped.
+the reference), so three edges without a change mean the reference stopped. The oscillator
+watch is the same with the clocks swapped: three reference edges without a change of div_g
+mean that div_clk stopped (a dead oscillator); the lock blocks are then cleared and lock_ok
+held at 0, since with no windows the TDC holds its count and P = F = 0 would read as in lock.
 
 ## Blocks and ports
 Ports as in the block list of the specification's block page; where a block needs more, its header says.
