@@ -30,6 +30,12 @@ def scaled(p, factor):
     return {k: (v * factor if k.startswith("f_") else v) for k, v in p.items()}
 
 
+def end_scaled(p, band, key, target):
+    """Every band's frequencies scaled by one factor so that band's frequency at one end of the
+    DAC's range (key f_hi_hz at code 255, f_lo_hz at code 0) is target."""
+    return scaled(p, target / p[f"{key}.{band}"])
+
+
 def near(x, want, tol):
     return abs(x - want) <= tol
 
@@ -44,6 +50,19 @@ def cases(p):
             ("never TUNE", lambda f, e: f["tune_seen"] == 0),
             ("never locked", lambda f, e: f["locked_seen"] == 0),
             ("injection never on", lambda f, e: f["inj_seen"] == 0)]
+    slow = fail + [("failed at band 0 (the fastest)", lambda f, e: f["final_band"] == 0),
+                   ("failed as too slow (STATUS cal_fast 0)", lambda f, e: f["cal_fast"] == 0)]
+    fast = fail + [("failed at band 31 (the slowest)", lambda f, e: f["final_band"] == 31),
+                   ("failed as too fast (STATUS cal_fast 1)", lambda f, e: f["cal_fast"] == 1)]
+
+    def taken(band):
+        return [("cal_fail clear", lambda f, e: f["cal_fail"] == 0),
+                (f"band {band} taken", lambda f, e: f["final_band"] == band),
+                ("TUNE", lambda f, e: f["tune_seen"] == 1),
+                ("locked", lambda f, e: f["locked_seen"] == 1)]
+    # two counts of the band search (6.25 MHz) past and inside the threshold: the end band's
+    # frequency at the DAC's end code against 3.2 GHz
+    d = 2 * F0 / 1024
     return [
         ("coldstart_band31", "coldstart", p, {"start_band": 31}, cold),
         ("coldstart_band0", "coldstart", p, {"start_band": 0}, cold),
@@ -72,8 +91,12 @@ def cases(p):
             ("every register check", lambda f, e: f["reg_errors"] == 0),
             ("every rw register, read-only register and control bit checked",
              lambda f, e: f["reg_checks"] >= 30)]),
-        ("calfail_all_slow", "calfail", scaled(p, 0.85), {}, fail),
-        ("calfail_all_fast", "calfail", scaled(p, 1.15), {}, fail),
+        ("calfail_all_slow", "calfail", scaled(p, 0.85), {}, slow),
+        ("calfail_all_fast", "calfail", scaled(p, 1.15), {}, fast),
+        ("calfail_slow_just_past", "calfail", end_scaled(p, 0, "f_hi_hz", F0 - d), {}, slow),
+        ("band0_just_inside", "calfail", end_scaled(p, 0, "f_hi_hz", F0 + d), {"max_us": 400}, taken(0)),
+        ("calfail_fast_just_past", "calfail", end_scaled(p, 31, "f_lo_hz", F0 + d), {}, fast),
+        ("band31_just_inside", "calfail", end_scaled(p, 31, "f_lo_hz", F0 - d), {"max_us": 400}, taken(31)),
     ]
 
 

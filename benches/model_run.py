@@ -32,7 +32,7 @@ CASE_FIGURES = {
     "relock": ["lock_fell", "tune_seen"],
     "oscstop": ["coldstart_first_us", "osc_stop_fell", "osc_stop_rises", "osc_stop_mode"],
     "regs": ["reg_checks", "reg_errors"],
-    "calfail": ["cal_fail", "tune_seen", "locked_seen", "inj_seen", "final_band", "final_mode"],
+    "calfail": ["cal_fail", "cal_fast", "tune_seen", "locked_seen", "inj_seen", "final_band", "final_mode"],
     "measure": ["meas_settled"],
 }
 NO_MODEL = ("measure",)   # cases that run no model time, so print none of ALWAYS

@@ -55,13 +55,14 @@
 //              count); LOCK_WIN back to its value once the flag has fallen. Prints
 //              relock_step_ps, lock_fell (1 when the flag fell within 2 us) and lock_fall_ns
 //              (from the step), tune_seen, relock_us (step to LOCKED with the flag again).
-//   regs       every rw register (0..7 and the logic's SEARCH_TOL, 12) written with two
+//   regs       every rw register (0..7 and the logic's LOCK_SUM, 13) written with two
 //              patterns and read back during the band search (then restored); to lock;
 //              SEARCH_CNT (11) near 1024; STATUS, BAND and DAC read against the outputs;
 //              CTRL.hold (HOLD, then back to TUNE and lock), CTRL.inj_off (injection off, then
 //              on), CTRL.restart reading 0. Prints reg_checks and reg_errors.
-//   calfail    band search with start = 0 for +max_us (default 200); prints cal_fail,
-//              tune_seen, locked_seen, inj_seen, final_band, final_mode.
+//   calfail    band search with start = 0 for +max_us (default 200); prints cal_fail, cal_fast
+//              (STATUS[5]: with cal_fail, every band too fast), tune_seen, locked_seen, inj_seen,
+//              final_band, final_mode.
 //   measure    the settling measurement alone on a known signal (case_measure below).
 // Every case also prints inj_outside_p (post-injection windows whose span missed their
 // injection), injections, windows and model_t_us (model time at the end).
@@ -545,8 +546,8 @@ module model_top;
 
     task automatic case_regs();
         int n, bad, v, orig;
-        int addrs[$] = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_LWIN, A_LCNT, 12};
-        int masks[$] = '{'h1F, 'hFF, 'hFFF, 'hFF, 'hF, 'hFF, 'hFFFF, 'hF};
+        int addrs[$] = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_LWIN, A_LCNT, 13};
+        int masks[$] = '{'h1F, 'hFF, 'hFFF, 'hFF, 'hF, 'hFF, 'hFFFF, 'hFFFF};
         int pats[$]  = '{'h5555, 'h2AAA};
         bit ok;
         n = 0; bad = 0;
@@ -638,6 +639,11 @@ module model_top;
         tune_seen = 0; locked_seen = 0; inj_seen = 0;
         while (now() - t_edge0 < t_max) wait_s(100e-9);
         sayi("cal_fail", int'(cal_fail));
+        begin
+            int v;
+            reg_read(A_STATUS, v);
+            sayi("cal_fast", (v >> 5) & 1);
+        end
         sayi("tune_seen", int'(tune_seen));
         sayi("locked_seen", int'(locked_seen));
         sayi("inj_seen", int'(inj_seen));

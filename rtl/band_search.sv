@@ -21,13 +21,19 @@
 // count is n0 = WIN (100 MHz). A probe answers "fast" when n >= n0 and the search keeps its bit
 // set (the band sought is at that code or slower). After five probes c is the slowest band
 // found fast, and c + 1 (the fastest found slow) was probed too; the band taken is whichever of
-// the two has n nearer n0 (c on a tie).
-//   No band found fast: band 0 is probed (a sixth probe); if it is fast, c = 0 as above; if it
-//   is slow by more than tol counts, every band is too slow: fail.
-//   Every band fast (c = 31): if band 31 is fast by more than tol counts, every band is too fast:
-//   fail. (tol, register SEARCH_TOL, default 2 counts = 6.25 MHz at the output: how far beyond
-//   3.2 GHz the end band's mid-code frequency may be and its tuning range still reach 3.2 GHz.)
-// On fail, fail = 1 and the search stays idle (the sequencer stays in BAND) until en falls.
+// the two has n nearer n0 (c on a tie). Every probe is at DAC mid code except the end probes.
+//   No band found fast: band 0 is probed at mid code (a sixth probe); if it is fast, c = 0 as
+//   above. If it is slow, band 0 is probed again with the DAC at its top code 255 (rail_hi, the
+//   fastest point of its fine-tune range; DAC_WAIT periods for the filter, then WIN): if it is
+//   fast there (n >= n0), band 0 brackets 3.2 GHz and is taken; if not, no band reaches
+//   3.2 GHz: fail, every band too slow (fail_fast = 0).
+//   Every band fast (c = 31): band 31 is probed again with the DAC at code 0 (rail_lo, the
+//   slowest point of its range): if n <= n0 there, band 31 brackets 3.2 GHz and is taken; if
+//   not, fail, every band too fast (fail_fast = 1).
+// So fail = 1 means that no band brackets 3.2 GHz over its fine-tune range (the DAC's range, with
+// injection off), to within one count (3.125 MHz at the output) at the end band's end code.
+// On fail the search stays idle (the sequencer stays in BAND, the DAC back at mid code) until en
+// falls; the band shows the end band probed last (0 too slow, 31 too fast).
 //
 // Resolution, WIN = 1024: one count is 100 MHz / 1024 = 97.7 kHz at div_clk, 3.125 MHz at
 // 3.2 GHz, i.e. 0.24 of the smallest band step (13 MHz) and 0.15 of the largest (21 MHz). Each
@@ -36,12 +42,15 @@
 // 0.65 at 21 MHz) of 3.2 GHz; when 3.2 GHz lies nearer one of the two neighbours by more than
 // two counts, that neighbour is taken.
 // Time: 512 + 1024 + 4 * (32 + 1024) = 5760 periods, 57.6 us, from the start of BAND to the
-// band taken (a sixth probe, 68.2 us in all, only when no band is fast).
+// band taken; a sixth probe (no band fast) adds 1056 (68.2 us in all), an end probe at the DAC's
+// end code 1536 more (band 0: 83.5 us; band 31: 73.0 us).
 //
 // en: 1 while the sequencer is in BAND; a 0 for one cycle or more stops and clears the search,
 // and a rising en starts a new one. done: the search ended with a band (held while en stays 1).
 // band: the band probed, then the band taken (held after en falls, until the next search).
-// cnt: n at the band taken, 0 before done.
+// rail_hi, rail_lo: the DAC wanted at code 255 / 0 for an end probe (registered; nepilo_ctrl holds
+// the accumulator there instead of mid code). fail_fast: with fail, every band was too fast.
+// cnt: n at the band taken at mid code, 0 before done.
 `default_nettype none
 
 module band_search #(
@@ -55,10 +64,12 @@ module band_search #(
     input  wire logic          div_clk,
     input  wire logic          rst_d_n,
     input  wire logic          en,
-    input  wire logic [3:0]    tol,
     output logic      [4:0]    band,
     output logic               done,
     output logic               fail,
+    output logic               fail_fast,
+    output logic               rail_hi,
+    output logic               rail_lo,
     output logic      [CW-1:0] cnt
 );
     localparam logic [CW-1:0] N0 = CW'(WIN);
@@ -103,7 +114,7 @@ module band_search #(
     logic [CW-1:0] n_start;      // sample at the window's start
     logic [4:0]    probe;        // band probed
     logic [4:0]    c;            // slowest band found fast
-    logic          have_yes, have_no, extra;
+    logic          have_yes, have_no, extra, at_rail;
     logic [CW-1:0] n_yes, n_no;  // n at c, and the largest n of a slow probe (at c + 1)
     logic [2:0]    bitn;         // bit being decided (4..0)
 
@@ -132,20 +143,13 @@ module band_search #(
         end
     end
 
-    // the band taken once c, n_yes, n_no are final (have_yes = 1)
+    // the band taken once c, n_yes, n_no are final (have_yes = 1, have_no = 1)
     logic [4:0]    pick;
-    logic          pick_fail;
     logic [CW-1:0] d_yes, d_no;
     always_comb begin
-        d_yes     = nyes_new - N0;          // nyes_new >= N0
-        d_no      = N0 - nno_new;           // nno_new < N0
-        pick      = c_new;
-        pick_fail = 1'b0;
-        if (!no_new) begin                  // every band fast: c = 31
-            pick_fail = (d_yes > CW'(tol));
-        end else if (d_no < d_yes) begin
-            pick = c_new + 5'd1;
-        end
+        d_yes = nyes_new - N0;              // nyes_new >= N0
+        d_no  = N0 - nno_new;               // nno_new < N0
+        pick  = (d_no < d_yes) ? c_new + 5'd1 : c_new;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -159,16 +163,23 @@ module band_search #(
             have_yes <= 1'b0;
             have_no  <= 1'b0;
             extra    <= 1'b0;
+            at_rail  <= 1'b0;
+            rail_hi  <= 1'b0;
+            rail_lo  <= 1'b0;
             n_yes    <= '0;
             n_no     <= '0;
             bitn     <= 3'd4;
             done     <= 1'b0;
             fail     <= 1'b0;
+            fail_fast <= 1'b0;
             cnt      <= '0;
         end else if (!en) begin
-            st    <= S_IDLE;
-            done  <= 1'b0;
-            fail  <= 1'b0;
+            st       <= S_IDLE;
+            done     <= 1'b0;
+            fail     <= 1'b0;
+            fail_fast <= 1'b0;
+            rail_hi  <= 1'b0;
+            rail_lo  <= 1'b0;
         end else begin
             case (st)
                 S_IDLE: begin
@@ -178,6 +189,9 @@ module band_search #(
                     have_yes <= 1'b0;
                     have_no  <= 1'b0;
                     extra    <= 1'b0;
+                    at_rail  <= 1'b0;
+                    rail_hi  <= 1'b0;
+                    rail_lo  <= 1'b0;
                     bitn     <= 3'd4;
                     cnt      <= '0;
                     timer    <= T_DAC;
@@ -196,46 +210,60 @@ module band_search #(
                     if (timer != '0) begin
                         timer <= timer - 1'b1;
                     end else begin
-                        c        <= c_new;
-                        have_yes <= yes_new;
-                        have_no  <= no_new;
-                        n_yes    <= nyes_new;
-                        n_no     <= nno_new;
                         timer    <= T_SETTLE;
-                        if (extra) begin
-                            // band 0 probed after no band was found fast
-                            if (fast) begin
+                        if (at_rail) begin
+                            // the end band at the DAC's end code: it brackets 3.2 GHz or none does
+                            rail_hi <= 1'b0;
+                            rail_lo <= 1'b0;
+                            if (rail_hi ? fast : (n <= N0)) begin
+                                band <= probe;
+                                cnt  <= rail_hi ? n_no : n_yes;   // its count at mid code
+                                done <= 1'b1;
+                                st   <= S_DONE;
+                            end else begin
+                                fail      <= 1'b1;
+                                fail_fast <= rail_lo;
+                                st        <= S_FAIL;
+                            end
+                        end else begin
+                            c        <= c_new;
+                            have_yes <= yes_new;
+                            have_no  <= no_new;
+                            n_yes    <= nyes_new;
+                            n_no     <= nno_new;
+                            if (extra && !fast) begin
+                                // band 0 slow at mid code: probe it at the DAC's top code
+                                at_rail <= 1'b1;
+                                rail_hi <= 1'b1;
+                                timer   <= T_DAC;
+                                st      <= S_WAIT;
+                            end else if (extra) begin
                                 band <= pick;
                                 cnt  <= (pick == 5'd0) ? n : n_no;
                                 done <= 1'b1;
                                 st   <= S_DONE;
-                            end else if (N0 - n > CW'(tol)) begin
-                                fail <= 1'b1;
-                                st   <= S_FAIL;
+                            end else if (bitn != 3'd0) begin
+                                probe <= c_new | (5'd1 << (bitn - 3'd1));
+                                band  <= c_new | (5'd1 << (bitn - 3'd1));
+                                bitn  <= bitn - 3'd1;
+                                st    <= S_WAIT;
+                            end else if (!yes_new) begin
+                                probe <= 5'd0;
+                                band  <= 5'd0;
+                                extra <= 1'b1;
+                                st    <= S_WAIT;
+                            end else if (!no_new) begin
+                                // every band fast at mid code (c = 31): probe band 31 at code 0
+                                at_rail <= 1'b1;
+                                rail_lo <= 1'b1;
+                                timer   <= T_DAC;
+                                st      <= S_WAIT;
                             end else begin
-                                band <= 5'd0;
-                                cnt  <= n;
+                                band <= pick;
+                                cnt  <= (pick == c_new) ? nyes_new : nno_new;
                                 done <= 1'b1;
                                 st   <= S_DONE;
                             end
-                        end else if (bitn != 3'd0) begin
-                            probe <= c_new | (5'd1 << (bitn - 3'd1));
-                            band  <= c_new | (5'd1 << (bitn - 3'd1));
-                            bitn  <= bitn - 3'd1;
-                            st    <= S_WAIT;
-                        end else if (!yes_new) begin
-                            probe <= 5'd0;
-                            band  <= 5'd0;
-                            extra <= 1'b1;
-                            st    <= S_WAIT;
-                        end else if (pick_fail) begin
-                            fail <= 1'b1;
-                            st   <= S_FAIL;
-                        end else begin
-                            band <= pick;
-                            cnt  <= (pick == c_new) ? nyes_new : nno_new;
-                            done <= 1'b1;
-                            st   <= S_DONE;
                         end
                     end
                 end

@@ -17,7 +17,7 @@
 // low, even before any flip-flop has seen a reset edge.
 //
 // Parameters: RST_BAND, RST_ACC, RST_FINE, RST_GAIN, RST_START, RST_LOCK_WIN, RST_LOCK_CNT,
-// RST_SEARCH_TOL, RST_LOCK_SUM: the register block's reset values (see regs). SEARCH_WIN, SEARCH_SETTLE,
+// RST_LOCK_SUM: the register block's reset values (see regs). SEARCH_WIN, SEARCH_SETTLE,
 // SEARCH_DAC_WAIT: band_search's window and waits, in reference periods. STEADY: periods the
 // reference must be steady to leave HOLD. REF_TMO: div_clk periods with no reference edge
 // before the reference counts as lost.
@@ -38,7 +38,8 @@
 //                         launched on the falling clk edge like sel
 //   out locked            lock flag (lock_detect): a div_clk register ANDed with the clk domain's
 //                         oscillator watch, so it falls when either clock stops
-//   out cal_fail          band search found no band that brackets 3.2 GHz
+//   out cal_fail          band search found no band that brackets 3.2 GHz over its fine-tune
+//                         range (the DAC's range; STATUS[5] tells which way, band_search)
 //   out mode[2:0]         0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD (sequencer)
 //
 // Modes (sequencer): from reset with CTRL.start = 0, BAND (injection off, DAC at mid code, band
@@ -70,8 +71,9 @@
 //   L = 0.0625 * Kdac * 2^gain / 4096 (Kdac in MHz a code); bandwidth = L / (2 pi * 20 ns).
 //   gain 8: L = 4.7e-4 to 7.4e-4, 3.7 to 5.9 kHz around the 5 kHz target (6.3e-4);
 //   gain 7 gives half of that and gain 9 twice. RST_GAIN defaults to 8.
-// In BAND the accumulator is held at 128 << 12 (DAC mid code); in HOLD and RESET it does not
-// step (tune_en = 0).
+// In BAND the accumulator is held at 128 << 12 (DAC mid code), or at 255 << 12 or 0 while the
+// band search probes an end band at the DAC's end code (its rail_hi, rail_lo); in HOLD and
+// RESET it does not step (tune_en = 0).
 //
 // TDC read: fine = 10*q + index(p) (tdc_decode); an invalid p pattern holds the previous fine
 // value, and that window and the next are left out of the pairs (correlator). Nothing is
@@ -86,7 +88,6 @@ module nepilo_ctrl #(
     parameter logic        RST_START       = 1'b0,
     parameter logic [7:0]  RST_LOCK_WIN    = 8'd2,
     parameter logic [15:0] RST_LOCK_CNT    = 16'd256,
-    parameter logic [3:0]  RST_SEARCH_TOL  = 4'd2,
     parameter logic [15:0] RST_LOCK_SUM    = 16'd64,
     parameter int          SEARCH_WIN      = 1024,
     parameter int          SEARCH_SETTLE   = 32,
@@ -114,6 +115,7 @@ module nepilo_ctrl #(
 );
     localparam logic [19:0] ACC_MAX = 20'hFFFFF;
     localparam logic [19:0] ACC_MID = 20'h80000;   // DAC mid code 128, fraction 0
+    localparam logic [19:0] ACC_TOP = 20'hFF000;   // DAC top code 255, fraction 0
 
     // ---- registers ----
     logic        start, inj_off, hold, restart;
@@ -123,16 +125,16 @@ module nepilo_ctrl #(
     logic [3:0]  gain;
     logic [7:0]  lock_win;
     logic [15:0] lock_cnt;
-    logic [3:0]  search_tol;
     logic [15:0] lock_sum;
     logic        locked_s;
     logic [12:0] search_cnt;
     logic [19:0] acc;
+    logic        bs_fail_fast, bs_rail_hi, bs_rail_lo;   // band search (below)
 
     regs #(
         .RST_BAND(RST_BAND), .RST_ACC(RST_ACC), .RST_FINE(RST_FINE), .RST_GAIN(RST_GAIN),
         .RST_START(RST_START), .RST_LOCK_WIN(RST_LOCK_WIN), .RST_LOCK_CNT(RST_LOCK_CNT),
-        .RST_SEARCH_TOL(RST_SEARCH_TOL), .RST_LOCK_SUM(RST_LOCK_SUM)
+        .RST_LOCK_SUM(RST_LOCK_SUM)
     ) u_regs (
         .clk         (clk),
         .rst_n       (rst_n),
@@ -151,11 +153,11 @@ module nepilo_ctrl #(
         .gain        (gain),
         .lock_win    (lock_win),
         .lock_cnt    (lock_cnt),
-        .search_tol  (search_tol),
         .lock_sum    (lock_sum),
         .mode        (mode),
         .locked      (locked_s),
         .cal_fail    (cal_fail),
+        .cal_fast    (bs_fail_fast & rst_n),
         .band        (band),
         .dac_code    (acc[19:12]),
         .search_cnt  (search_cnt)
@@ -267,10 +269,12 @@ module nepilo_ctrl #(
         .div_clk (div_clk),
         .rst_d_n (rst_d_n),
         .en      (band_en),
-        .tol     (search_tol),
         .band    (bs_band),
         .done    (bs_done),
         .fail    (bs_fail),
+        .fail_fast (bs_fail_fast),
+        .rail_hi (bs_rail_hi),
+        .rail_lo (bs_rail_lo),
         .cnt     (search_cnt)
     );
 
@@ -320,7 +324,7 @@ module nepilo_ctrl #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)       acc_r <= 20'd0;
-        else if (acc_mid) acc_r <= ACC_MID;
+        else if (acc_mid) acc_r <= bs_rail_hi ? ACC_TOP : (bs_rail_lo ? 20'd0 : ACC_MID);
         else if (e_stb)   acc_r <= acc_next;
         else              acc_r <= acc;
     end

@@ -23,17 +23,16 @@
 //    7 LOCK_CNT    rw  [15:0]  in-window pairs in a row before the lock flag rises
 //                              (RST_LOCK_CNT; 0 counts as 1)
 //    8 STATUS      ro  [2:0] mode (0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD),
-//                      [3] locked (the lock flag, synchronised into clk's domain), [4] cal_fail
+//                      [3] locked (the lock flag, synchronised into clk's domain), [4] cal_fail,
+//                      [5] cal_fast (with cal_fail: every band too fast; 0: every band too slow)
 //    9 BAND        ro  [4:0]   band in use
 //   10 DAC         ro  [7:0]   DAC code in use (acc[19:12])
 //   11 SEARCH_CNT  ro  [12:0]  band search: div_clk edges counted over the window at the band
 //                              it chose (the search window's length on frequency); 0 before a
 //                              search has ended or when it failed
-//   12 SEARCH_TOL  rw  [3:0]   band search: counts by which the fastest band may be slow, or the
-//                              slowest fast, at mid code and still be taken (RST_SEARCH_TOL)
 //   13 LOCK_SUM    rw  [15:0]  |sum of e| over each block of LOCK_CNT in-window pairs within
 //                              which the loop counts as settled (RST_LOCK_SUM, 64; lock_detect)
-//   14..15         unused, read 0
+//   12, 14, 15     unused, read 0
 //
 // Every register resets asynchronously to its parameter. The outputs are the constants while
 // rst_n is low (not only once a flip-flop has seen a reset edge), so the presets are known in
@@ -50,7 +49,6 @@ module regs #(
     parameter logic        RST_START      = 1'b0,
     parameter logic [7:0]  RST_LOCK_WIN   = 8'd2,
     parameter logic [15:0] RST_LOCK_CNT   = 16'd256,
-    parameter logic [3:0]  RST_SEARCH_TOL = 4'd2,
     parameter logic [15:0] RST_LOCK_SUM   = 16'd64
 ) (
     input  wire logic        clk,
@@ -72,12 +70,12 @@ module regs #(
     output logic      [3:0]  gain,
     output logic      [7:0]  lock_win,
     output logic      [15:0] lock_cnt,
-    output logic      [3:0]  search_tol,
     output logic      [15:0] lock_sum,
     // status in
     input  wire logic [2:0]  mode,
     input  wire logic        locked,
     input  wire logic        cal_fail,
+    input  wire logic        cal_fast,
     input  wire logic [4:0]  band,
     input  wire logic [7:0]  dac_code,
     input  wire logic [12:0] search_cnt
@@ -85,7 +83,7 @@ module regs #(
     localparam logic [3:0] A_CTRL = 4'd0, A_PBAND = 4'd1, A_PDAC = 4'd2, A_PFRAC = 4'd3,
                            A_PFINE = 4'd4, A_GAIN = 4'd5, A_LWIN = 4'd6, A_LCNT = 4'd7,
                            A_STATUS = 4'd8, A_BAND = 4'd9, A_DAC = 4'd10, A_SCNT = 4'd11,
-                           A_STOL = 4'd12, A_LSUM = 4'd13;
+                           A_LSUM = 4'd13;
 
     logic        start_r, inj_off_r, hold_r;
     logic [4:0]  pband_r;
@@ -95,7 +93,6 @@ module regs #(
     logic [3:0]  gain_r;
     logic [7:0]  lwin_r;
     logic [15:0] lcnt_r;
-    logic [3:0]  stol_r;
     logic [15:0] lsum_r;
 
     logic wr;
@@ -113,7 +110,6 @@ module regs #(
             gain_r    <= RST_GAIN;
             lwin_r    <= RST_LOCK_WIN;
             lcnt_r    <= RST_LOCK_CNT;
-            stol_r    <= RST_SEARCH_TOL;
             lsum_r    <= RST_LOCK_SUM;
         end else if (wr) begin
             case (reg_addr)
@@ -129,7 +125,6 @@ module regs #(
                 A_GAIN:  gain_r  <= reg_wdata[3:0];
                 A_LWIN:  lwin_r  <= reg_wdata[7:0];
                 A_LCNT:  lcnt_r  <= reg_wdata;
-                A_STOL:  stol_r  <= reg_wdata[3:0];
                 A_LSUM:  lsum_r  <= reg_wdata;
                 default: ;
             endcase
@@ -151,7 +146,6 @@ module regs #(
     assign gain        = rst_n ? gain_r : RST_GAIN;
     assign lock_win    = rst_n ? lwin_r : RST_LOCK_WIN;
     assign lock_cnt    = rst_n ? lcnt_r : RST_LOCK_CNT;
-    assign search_tol  = rst_n ? stol_r : RST_SEARCH_TOL;
     assign lock_sum    = rst_n ? lsum_r : RST_LOCK_SUM;
 
     always_comb begin
@@ -164,11 +158,10 @@ module regs #(
             A_GAIN:   reg_rdata = {12'd0, gain};
             A_LWIN:   reg_rdata = {8'd0, lock_win};
             A_LCNT:   reg_rdata = lock_cnt;
-            A_STATUS: reg_rdata = {11'd0, cal_fail, locked, mode};
+            A_STATUS: reg_rdata = {10'd0, cal_fast, cal_fail, locked, mode};
             A_BAND:   reg_rdata = {11'd0, band};
             A_DAC:    reg_rdata = {8'd0, dac_code};
             A_SCNT:   reg_rdata = {3'd0, search_cnt};
-            A_STOL:   reg_rdata = {12'd0, search_tol};
             A_LSUM:   reg_rdata = lock_sum;
             default:  reg_rdata = 16'd0;
         endcase

@@ -28,9 +28,11 @@
 // TUNE -> LOCKED, LOCKED -> TUNE, TUNE and LOCKED -> HOLD (hold, lost reference), HOLD -> TUNE
 // (hold cleared; reference steady for STEADY periods), restart from BAND, TUNE, LOCKED, HOLD.
 // Band search: bands found on several tables (the nearest to 3.2 GHz; band 0 and band 31 at
-// the ends, inside and outside SEARCH_TOL), every band too slow and every band too fast
-// (cal_fail, BAND, injection off), injection off, dac 128 and acc at mid code while searching,
-// the search's length, SEARCH_CNT.
+// the ends, whose fine-tune range reaches 3.2 GHz only towards the DAC's end code, 5 MHz inside
+// it and 5 MHz past it), every band too slow and every band too fast (cal_fail, its direction in
+// STATUS[5], the end band, BAND, injection off), injection off, dac 128 and acc at mid code
+// while searching except at the end probes (dac 255 for band 0, 0 for band 31), the search's
+// length, SEARCH_CNT.
 // Lock detector: lock_ok after exactly LOCK_CNT in-window pairs whose sum is within LOCK_SUM
 // (a block summing to LOCK_SUM + 1 does not lock, one summing to LOCK_SUM does), |e| = LOCK_WIN in, LOCK_WIN + 1
 // out (both signs), the flag following within 4 periods; a model of the rule checked at every
@@ -336,11 +338,13 @@ module tb_ctrl;
 
     // Band search from a restart with start = 0 on the table with band 0 at f_top.
     // want: -2 the band nearest 3.2 GHz (either neighbour when within two counts, 6.25 MHz,
-    // of a tie), >= 0 that band, -1 no band brackets 3.2 GHz (cal_fail, never TUNE).
+    // of a tie), >= 0 that band, -1 no band brackets 3.2 GHz over its DAC range (cal_fail,
+    // never TUNE; too fast when band 31 at code 0 is above 3.2 GHz, else too slow).
     task automatic band_case(input real f_top, input int want, input string name);
-        int n, nbad_inj, nbad_dac, nbad_acc, best, other, exp_cnt, got_cnt;
+        int n, nbad_inj, nbad_dac, nbad_acc, best, other, exp_cnt, got_cnt, lim;
         real margin;
-        bit ok;
+        bit ok, exp_fast, rail_seen;
+        logic [7:0] dac_ok, dac_ok_prev, dac_ok_prev2;
         set_table(f_top);
         div_f_force = 0.0;
         cnt_p = 38;
@@ -348,26 +352,40 @@ module tb_ctrl;
         reg_write(4'd0, 16'h0008);            // start = 0, restart
         mode_mask = 0;
         nbad_inj = 0; nbad_dac = 0; nbad_acc = 0; n = 0;
-        while (n < 8000) begin
+        rail_seen = 0;
+        dac_ok = 8'd128;
+        dac_ok_prev = 8'd128;
+        while (n < 10000) begin
             @(posedge clk);
             #1;
             n++;
             if (mode != 3'd1 && mode != 3'd0) break;
+            // the code the search asks for: mid, or an end probe's end code (acc one cycle
+            // later, the registered DAC code two)
+            dac_ok_prev2 = dac_ok_prev;
+            dac_ok_prev = dac_ok;
+            dac_ok = (u.u_bs.rail_hi === 1'b1) ? 8'd255 : ((u.u_bs.rail_lo === 1'b1) ? 8'd0 : 8'd128);
+            if (dac_ok != 8'd128) rail_seen = 1;
             if (n > 1 && inj_en !== 1'b0) nbad_inj++;
-            if (n > 10 && dac !== 8'd128) nbad_dac++;
-            if (n > 2 && u.acc !== 20'h80000) nbad_acc++;
+            if (n > 10 && dac !== dac_ok && dac !== dac_ok_prev && dac !== dac_ok_prev2) nbad_dac++;
+            if (n > 2 && u.acc !== {dac_ok, 12'd0} && u.acc !== {dac_ok_prev, 12'd0}) nbad_acc++;
         end
         check(nbad_inj == 0 && nbad_dac == 0 && nbad_acc == 0,
               $sformatf("band search %s: in BAND %0d periods with injection on, %0d dac not 128, %0d acc moved",
                         name, nbad_inj, nbad_dac, nbad_acc));
         check((mode_mask & 2) != 0, $sformatf("band search %s: BAND not entered", name));
         if (want == -1) begin
+            exp_fast = (tab_f[31] - KDAC * 128.0 > 3.2e9);
             check(mode == 3'd1 && cal_fail === 1'b1 && (mode_mask & 12) == 0 && inj_en === 1'b0,
                   $sformatf("band search %s: expected cal_fail and BAND, got mode %0d cal_fail %b",
                             name, mode, cal_fail));
+            check(band == (exp_fast ? 5'd31 : 5'd0) && rail_seen,
+                  $sformatf("band search %s: failed at band %0d, expected %0d after an end probe",
+                            name, band, exp_fast ? 31 : 0));
             snap();
-            check(rb[4'd8] == {11'd0, 1'b1, locked, 3'd1} && rb[4'd11] == 16'd0,
-                  $sformatf("band search %s: STATUS or SEARCH_CNT read-back wrong", name));
+            check(rb[4'd8] == {10'd0, exp_fast, 1'b1, locked, 3'd1} && rb[4'd11] == 16'd0,
+                  $sformatf("band search %s: STATUS %h (expected cal_fast %b) or SEARCH_CNT read-back wrong",
+                            name, rb[4'd8], exp_fast));
         end else begin
             nearest(best, other, margin);
             if (want >= 0) ok = (band == 5'(want));
@@ -376,8 +394,12 @@ module tb_ctrl;
                   $sformatf("band search %s: mode %0d band %0d cal_fail %b, expected TUNE, band %0d",
                             name, mode, band, cal_fail, (want >= 0) ? want : best));
             check(u.acc == 20'h80000, $sformatf("band search %s: acc not at mid code in TUNE", name));
-            // five probes, or six when no band was fast (57.9 and 68.5 us)
-            check(n <= ((band == 5'd0) ? 6860 : 5800), $sformatf("band search %s: %0d periods", name, n));
+            // five probes, six when no band was fast (57.9 and 68.5 us), and an end probe at the
+            // DAC's end code 1536 periods more
+            lim = 5800 + ((band == 5'd0) ? 1060 : 0) + (rail_seen ? 1540 : 0);
+            check(n <= lim, $sformatf("band search %s: %0d periods", name, n));
+            check(rail_seen == ((band == 5'd0 && tab_f[0] < 3.2e9) || (band == 5'd31 && tab_f[31] > 3.2e9)),
+                  $sformatf("band search %s: end probe %0s", name, rail_seen ? "made, not wanted" : "missing"));
             exp_cnt = int'(1024.0 * tab_f[band] / 3.2e9 + 0.5);
             snap();
             got_cnt = int'(rb[4'd11]);
@@ -722,9 +744,9 @@ module tb_ctrl;
         // ===== power-up in start mode (RST_START = 1) was checked at the first start above;
         // ===== registers: write and read back every rw register =====
         begin : regs_case
-            static logic [3:0]  ra [9] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd12, 4'd13};
-            static logic [15:0] rm [9] = '{16'h001F, 16'h00FF, 16'h0FFF, 16'h00FF, 16'h000F,
-                                           16'h00FF, 16'hFFFF, 16'h000F, 16'hFFFF};
+            static logic [3:0]  ra [8] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd13};
+            static logic [15:0] rm [8] = '{16'h001F, 16'h00FF, 16'h0FFF, 16'h00FF, 16'h000F,
+                                           16'h00FF, 16'hFFFF, 16'hFFFF};
             static logic [15:0] pat [3] = '{16'hFFFF, 16'hA5A5, 16'h0000};
             logic [15:0] ro [4];
             start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
@@ -742,9 +764,9 @@ module tb_ctrl;
             // the presets and settings back
             reg_write(4'd1, 16'd7); reg_write(4'd2, 16'd100); reg_write(4'd3, 16'd0);
             reg_write(4'd4, 16'd0); reg_write(4'd5, 16'd8);   reg_write(4'd6, 16'd2);
-            reg_write(4'd7, 16'd256); reg_write(4'd12, 16'd2); reg_write(4'd13, 16'd8);
+            reg_write(4'd7, 16'd256); reg_write(4'd13, 16'd8);
             check(u.gain == 4'd8 && u.lock_win == 8'd2 && u.lock_cnt == 16'd256 && u.lock_sum == 16'd8 &&
-                  u.search_tol == 4'd2 && u.preset_band == 5'd7 && u.preset_acc_r == 20'h64000,
+                  u.preset_band == 5'd7 && u.preset_acc_r == 20'h64000,
                   "rw registers: the written values do not reach the logic");
             // CTRL: start, inj_off, hold read back; restart reads 0
             reg_write(4'd0, 16'h0007);
@@ -773,7 +795,7 @@ module tb_ctrl;
                   && rb[4'd10] == {8'd0, u.acc[19:12]}, "STATUS, BAND, DAC read-back");
             snap();
             foreach (ro[i]) ro[i] = rb[8 + i];
-            for (int a = 8; a < 16; a++) if (a != 12 && a != 13) reg_write(4'(a), 16'hFFFF);
+            for (int a = 8; a < 16; a++) if (a != 13) reg_write(4'(a), 16'hFFFF);
             bad = 0;
             snap();
             foreach (ro[i]) if (rb[8 + i] !== ro[i]) begin
@@ -781,7 +803,7 @@ module tb_ctrl;
                 $display("register %0d: %h, was %h", 8 + i, rb[8 + i], ro[i]);
             end
             snap();
-            for (int a = 14; a < 16; a++) if (rb[a] !== 16'd0) begin
+            for (int a = 12; a < 16; a++) if (a != 13 && rb[a] !== 16'd0) begin
                 bad++;
                 $display("register %0d: %h, expected 0", a, rb[a]);
             end
@@ -794,12 +816,16 @@ module tb_ctrl;
         band_case(3.300e9, -2, "table 3.30 GHz");
         band_case(3.391e9, -2, "table 3.391 GHz");
         band_case(3.205e9,  0, "band 0 5 MHz fast");
-        band_case(3.196e9,  0, "band 0 4 MHz slow (within SEARCH_TOL)");
-        band_case(3.730e9, 31, "band 31 3 MHz fast (within SEARCH_TOL)");
+        band_case(3.196e9,  0, "band 0 4 MHz slow at mid code");
+        band_case(3.730e9, 31, "band 31 3 MHz fast at mid code");
         band_case(3.100e9, -1, "every band too slow");
-        band_case(3.188e9, -1, "band 0 12 MHz slow");
+        band_case(3.188e9,  0, "band 0 12 MHz slow at mid code, 7 MHz fast at code 255");
+        band_case(3.18595e9, 0, "band 0 5 MHz fast at code 255 (just inside)");
+        band_case(3.17595e9, -1, "band 0 5 MHz slow at code 255 (just past)");
         band_case(3.800e9, -1, "every band too fast");
-        band_case(3.739e9, -1, "band 31 12 MHz fast");
+        band_case(3.739e9, 31, "band 31 12 MHz fast at mid code, 7 MHz slow at code 0");
+        band_case(3.7412e9, 31, "band 31 5 MHz slow at code 0 (just inside)");
+        band_case(3.7512e9, -1, "band 31 5 MHz fast at code 0 (just past)");
         // cal_fail holds BAND until a restart; a restart in start mode clears it
         cycles(2000);
         check(mode == 3'd1 && cal_fail === 1'b1 && (mode_mask & 12) == 0,

@@ -63,7 +63,7 @@ and the `mode` port give its state. What each mode drives:
 | mode | injection | loop (correlator, accumulator) | band | DAC |
 |---|---|---|---|---|
 | 0 RESET | only in start mode (so that falling edge 0 sets inj_en) | off | preset | preset (mid code without start mode) |
-| 1 BAND | off | off | band search's probe, then the band found | mid code 128, exactly (no dither) |
+| 1 BAND | off | off | band search's probe, then the band found | mid code 128, exactly (no dither); 255 or 0 for an end probe |
 | 2 TUNE | on (unless CTRL.inj_off) | on | held | acc[19:12] through the sigma-delta |
 | 3 LOCKED | on (unless CTRL.inj_off) | on | held | as TUNE |
 | 4 HOLD | on (unless CTRL.inj_off) | frozen: acc, and so the DAC's mean code, kept | held | as held |
@@ -103,8 +103,12 @@ and the `mode` port give its state. What each mode drives:
 - Band search: successive approximation on the five band bits at DAC mid code, counting div_clk
   over 1024 reference periods per probe (one count is 3.125 MHz at the output, 0.15 to 0.24 of a
   band step); it takes the nearer to 3.2 GHz of the slowest band found fast and the fastest found
-  slow: 57.6 us from the start of BAND (68.2 us when no band is fast). rtl/band_search.sv gives
-  its resolution and its failure rule.
+  slow: 57.6 us from the start of BAND (68.2 us when no band is fast). When no band is fast at
+  mid code and band 0 is slow there, band 0 is probed again with the DAC at code 255; when every
+  band is fast, band 31 is probed again at code 0 (1536 periods more each). cal_fail means that
+  the end band does not reach 3.2 GHz even at that end code, so no band brackets 3.2 GHz over its
+  fine-tune range (to within one count); STATUS[5] (cal_fast) says which way it failed, and the
+  band shows the end band. rtl/band_search.sv gives its resolution and this rule.
 - Lock: the pairs are taken in blocks of LOCK_CNT pairs in a row with |e| <= LOCK_WIN (reset
   values 256 and 2 TDC counts); the flag rises at the end of a block whose sum of e is within
   LOCK_SUM (reset value 64: the DAC code moved by at most 4 codes over the block, a mean P - F

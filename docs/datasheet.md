@@ -54,11 +54,11 @@ crossings too.
 | 5 | GAIN | rw | [3:0] loop-gain shift (8: about 5 kHz) |
 | 6 | LOCK_WIN | rw | [7:0] per-pair window, TDC counts (2) |
 | 7 | LOCK_CNT | rw | [15:0] pairs a block (256) |
-| 8 | STATUS | ro | [2:0] mode, [3] lock flag, [4] cal_fail |
+| 8 | STATUS | ro | [2:0] mode, [3] lock flag, [4] cal_fail, [5] cal_fast (with cal_fail: every band too fast) |
 | 9 | BAND | ro | [4:0] band in use |
 | 10 | DAC | ro | [7:0] DAC code in use |
 | 11 | SEARCH_CNT | ro | [12:0] div edges over the search window at the band taken |
-| 12 | SEARCH_TOL | rw | [3:0] band search tolerance, counts (2) |
+| 12 | - | - | unused, reads 0 |
 | 13 | LOCK_SUM | rw | [15:0] sum of e over a block within which the flag rises (64) |
 
 Operating corners (the specification's): tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, R and C
