@@ -99,7 +99,8 @@ module model_top;
     nepilo_checks u_chk (
         .clk(clk), .rst_n(rst_n), .mode(mode), .band(band), .dac(dac),
         .acc(u_ctrl.acc), .sd_y(u_ctrl.sd_y), .fine(u_ctrl.fine), .fine_ok(u_ctrl.fine_ok),
-        .start_bit(start_cfg));
+        .inj_en(inj_en), .rail_hi(u_ctrl.bs_rail_hi), .rail_lo(u_ctrl.bs_rail_lo),
+        .win_open(u_m.w_pend), .osc_run(!u_m.frozen), .start_bit(start_cfg));
 
     localparam logic [2:0] M_RESET = 3'd0, M_BAND = 3'd1, M_TUNE = 3'd2, M_LOCKED = 3'd3, M_HOLD = 3'd4;
     localparam int A_CTRL = 0, A_PBAND = 1, A_PDAC = 2, A_PFRAC = 3, A_PFINE = 4, A_GAIN = 5,

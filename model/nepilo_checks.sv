@@ -1,8 +1,8 @@
 `timescale 1fs/1fs
 // nepilo_checks: assertions on the logic inside the model (model_top connects it to
-// nepilo_ctrl's ports and to its accumulator, sigma-delta output and decoded TDC count). A
-// failed assertion stops the run with $fatal: the model exits non-zero and prints
-// "nepilo_model: assertion failed: ...".
+// nepilo_ctrl's ports, to its accumulator, sigma-delta output, decoded TDC count and the band
+// search's end-code requests, and to the model's window state). A failed assertion stops the
+// run with $fatal: the model exits non-zero and prints "nepilo_model: assertion failed: ...".
 //
 // Mode order (modes 0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD), checked at every rising clk
 // edge against the mode at the edge before:
@@ -13,9 +13,18 @@
 //   HOLD  -> TUNE                  (HOLD only from TUNE or LOCKED)
 //   any mode -> RESET              (reset or CTRL.restart)
 //   a mode outside 0..4 fails.
-// Code ranges, at every rising clk edge out of reset: band 0..31, DAC code 0..255, the
-// accumulator 0..2^20-1, the sigma-delta's output -1..+2, the decoded TDC fine count 0..159
-// (when its pattern is valid).
+// What each mode holds, at every rising clk edge out of reset (the values read at an edge are
+// those of the cycle before it; "two edges in a row" means a whole cycle in that mode):
+//   BAND:  injection off (inj_en = 0); from the second edge in a row in BAND the DAC code is
+//          the mid code 128, or the end code that the band search asks for (255 with rail_hi,
+//          0 with rail_lo) at this edge or one of the two before (the request reaches the
+//          accumulator one edge later and the registered DAC code two).
+//   outside BAND and RESET, two edges in a row: the band is held.
+//   HOLD, two edges in a row: the accumulator is frozen (the same value at both).
+//   the model's window closed at every TDC read (each rising clk edge while the oscillator
+//   runs): the count read is that of a whole window.
+// Ranges: the sigma-delta's output -1..+2, the decoded TDC fine count 0..159 (when its pattern
+// is valid).
 module nepilo_checks (
     input wire              clk,
     input wire              rst_n,
@@ -26,11 +35,19 @@ module nepilo_checks (
     input wire signed [2:0] sd_y,
     input wire [7:0]        fine,
     input wire              fine_ok,
+    input wire              inj_en,
+    input wire              rail_hi,    // band search: DAC wanted at 255 (end probe of band 0)
+    input wire              rail_lo,    // band search: DAC wanted at 0 (end probe of band 31)
+    input wire              win_open,   // the model: a window armed and not yet closed
+    input wire              osc_run,    // the model: the oscillator runs (not held or stopped)
     input wire              start_bit   // CTRL.start as the bench last wrote it (or RST_START)
 );
     localparam logic [2:0] RESET = 3'd0, BAND = 3'd1, TUNE = 3'd2, LOCKED = 3'd3, HOLD = 3'd4;
     logic [2:0] prev = RESET;
     logic       prev_start = 1'b0;
+    logic [4:0] prev_band = 5'd0;
+    logic [19:0] prev_acc = 20'd0;
+    logic [7:0] want = 8'd128, want1 = 8'd128, want2 = 8'd128;   // DAC code asked, now and before
     int         n_checked = 0;
 
     function automatic bit allowed(logic [2:0] a, logic [2:0] b, logic start);
@@ -61,21 +78,30 @@ module nepilo_checks (
                 else $fatal(1, "nepilo_model: assertion failed: mode %0d outside 0..4 at %0t fs", mode, $time);
             a_mode_order: assert (allowed(prev, mode, prev_start))
                 else $fatal(1, "nepilo_model: assertion failed: mode %s -> %s at %0t fs", mname(prev), mname(mode), $time);
-            // band, DAC code and accumulator are checked although their widths bound them: a
-            // wider port or signal in the logic would show here
-            /* verilator lint_off CMPCONST */
-            a_band: assert (band <= 5'd31)
-                else $fatal(1, "nepilo_model: assertion failed: band %0d", band);
-            a_dac: assert (dac <= 8'd255)
-                else $fatal(1, "nepilo_model: assertion failed: DAC code %0d", dac);
-            a_acc: assert (acc <= 20'hFFFFF)
-                else $fatal(1, "nepilo_model: assertion failed: accumulator %0d", acc);
-            /* verilator lint_on CMPCONST */
+            want2 = want1;
+            want1 = want;
+            want  = rail_hi ? 8'd255 : (rail_lo ? 8'd0 : 8'd128);
+            a_band_inj: assert (mode != BAND || !inj_en)
+                else $fatal(1, "nepilo_model: assertion failed: injection on in BAND at %0t fs", $time);
+            a_band_dac: assert (!(mode == BAND && prev == BAND) || dac == want || dac == want1 || dac == want2)
+                else $fatal(1, "nepilo_model: assertion failed: DAC code %0d in BAND (asked %0d) at %0t fs",
+                            dac, want, $time);
+            a_band_held: assert (mode == BAND || mode == RESET || prev == BAND || prev == RESET
+                                 || band == prev_band)
+                else $fatal(1, "nepilo_model: assertion failed: band %0d -> %0d in %s at %0t fs",
+                            prev_band, band, mname(mode), $time);
+            a_hold_acc: assert (!(mode == HOLD && prev == HOLD) || acc == prev_acc)
+                else $fatal(1, "nepilo_model: assertion failed: accumulator %0d -> %0d in HOLD at %0t fs",
+                            prev_acc, acc, $time);
+            a_win_closed: assert (!osc_run || !win_open)
+                else $fatal(1, "nepilo_model: assertion failed: a window open at the TDC read at %0t fs", $time);
             a_sdm: assert (sd_y >= -3'sd1 && sd_y <= 3'sd2)
                 else $fatal(1, "nepilo_model: assertion failed: sigma-delta output %0d outside -1..+2 at %0t fs", sd_y, $time);
             a_fine: assert (!fine_ok || fine <= 8'd159)
                 else $fatal(1, "nepilo_model: assertion failed: TDC fine count %0d outside 0..159", fine);
             prev = mode;
+            prev_band = band;
+            prev_acc = acc;
         end else begin
             prev = RESET;
         end
