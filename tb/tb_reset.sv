@@ -1,6 +1,6 @@
 `timescale 1ps/1ps
 // tb_reset: the reset test of the logic (Icarus): nepilo_ctrl from power-up through reset
-// release, every output bit checked for x or z.
+// release, every output bit and every flip-flop checked for x or z.
 //
 // Two instances: the default configuration (RST_START = 0: BAND, the band search, then TUNE)
 // and start mode (RST_START = 1, other reset values, as the co-simulation wrapper sets them).
@@ -10,14 +10,25 @@
 // search ends in TUNE; the start-mode instance's 100.4 MHz), each at its own phase, rst_n low from time 0, released 100 ps after the 10th rising clk edge (as the
 // level above releases it, synchronous to clk). No flip-flop is given a value by the bench.
 // After the release the outputs band, dac, sel, inj_en, locked, cal_fail, mode and reg_rdata at
-// every address (0 to 15, stepped on reg_addr, which the read is combinational of) are checked
-// for x or z at 13 points: just after the release, after 1, 2, 3, 5, 10, 30, 100, 600 and 2000
-// periods (band search running), after 7000 and 7500 (tuning, after the search), and 30 ns
-// before the end.
-// Prints one line per point with unknown bits, then `unknown_bits = N`, N the number of
-// unknown output bits seen over all points and both instances (each bit counted at each point
-// where it is unknown), and `reset_points = P` (points checked). Finishes normally (exit 0)
-// whenever it ran; the script benches/reset_bench.py makes the figure of it.
+// every address (0 to 15, stepped on reg_addr, which the read is combinational of), and every
+// flip-flop of both instances (the list ff_list.svh, which benches/reset_bench.py writes from
+// the synthesised netlist, compiled in with FF_LIST), are checked for x or z at 16 points: just
+// after the release, after 1, 2, 3, 5, 10, 30, 100, 600 and 2000 periods (band search running),
+// after 7000 and 7500 (tuning, after the search), in HOLD (CTRL.hold written once, both
+// instances in HOLD 20 periods later), after HOLD (hold cleared, back in TUNE after STEADY
+// periods), once more 100 periods on, and 30 ns before the end. Not reaching HOLD stops the
+// bench with an error (no figure); not leaving it is printed. Unknown state that no output
+// shows yet (a counter that acts only in HOLD, say) is seen in its flip-flop.
+// A third instance (u_c, the default configuration) has its own reset and no clock edge at all:
+// its rst_n falls at 1 ns, and at 2 ns its outputs and flip-flops are checked (one more point,
+// 17 in all): an asynchronous reset must set every flip-flop at once, so one without a reset
+// shows there even when a clock edge in reset would load it with a known value.
+// Prints one line per point with unknown bits (and each unknown flip-flop), then
+// `unknown_bits = N`, N the number of unknown output and flip-flop bits seen over all points and
+// both instances (each bit counted at each point where it is unknown), `reset_points = P`
+// (points checked) and `flip_flop_bits = F` (flip-flop bits checked at each point, 0 without
+// FF_LIST). Finishes normally (exit 0) whenever it ran; the script benches/reset_bench.py makes
+// the figure of it.
 module tb_reset;
     localparam int TCLK = 10000;
 
@@ -77,13 +88,53 @@ module tb_reset;
         .reg_rdata(rd_b), .band(band_b), .dac(dac_b), .sel(sel_b), .inj_en(inj_b),
         .locked(lk_b), .cal_fail(cf_b), .mode(mode_b));
 
-    function automatic int n_unknown(input logic [31:0] v, input int w);
+    function automatic int n_unknown(input logic [63:0] v, input int w);
         int n = 0;
         for (int i = 0; i < w; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) n++;
         return n;
     endfunction
 
-    int unknown_bits = 0, points = 0;
+    int unknown_bits = 0, points = 0, ff_bits = 0;
+
+`ifdef FF_LIST
+    `include "ff_list.svh"
+`else
+    task automatic ff_check(output int n, output int bits);
+        n = 0;
+        bits = 0;
+    endtask
+    task automatic ff_check_c(output int n, output int bits);
+        n = 0;
+        bits = 0;
+    endtask
+`endif
+
+    // ---- u_c: reset asserted with no clock edge ----
+    logic        rst_c = 1'b1;
+    wire  [15:0] rd_c;
+    wire  [4:0]  band_c;
+    wire  [7:0]  dac_c;
+    wire         sel_c, inj_c, lk_c, cf_c;
+    wire  [2:0]  mode_c;
+    nepilo_ctrl u_c (
+        .clk(1'b0), .rst_n(rst_c), .div_clk(1'b0), .tdc_q(tdc_q), .tdc_p(tdc_p),
+        .reg_en(1'b0), .reg_we(1'b0), .reg_addr(reg_addr), .reg_wdata(16'd0),
+        .reg_rdata(rd_c), .band(band_c), .dac(dac_c), .sel(sel_c), .inj_en(inj_c),
+        .locked(lk_c), .cal_fail(cf_c), .mode(mode_c));
+    int ff_bits_c = 0;
+    initial begin
+        int n, nf;
+        #1000 rst_c = 1'b0;
+        #1000;
+        n = n_unknown({27'd0, band_c}, 5) + n_unknown({24'd0, dac_c}, 8)
+            + n_unknown({28'd0, sel_c, inj_c, lk_c, cf_c}, 4) + n_unknown({29'd0, mode_c}, 3)
+            + n_unknown({16'd0, rd_c}, 16);
+        ff_check_c(nf, ff_bits_c);
+        n += nf;
+        points++;
+        unknown_bits += n;
+        if (n != 0) $display("reset point reset asserted, no clock edge (u_c): %0d unknown output and flip-flop bits", n);
+    end
 
     task automatic check_point(input string at);
         int n = 0;
@@ -97,15 +148,29 @@ module tb_reset;
             n += n_unknown({16'd0, rd_a}, 16) + n_unknown({16'd0, rd_b}, 16);
         end
         reg_addr = 4'd0;
+        begin
+            int nf;
+            ff_check(nf, ff_bits);
+            n += nf;
+        end
         points++;
         unknown_bits += n;
         if (n != 0)
-            $display("reset point %s: %0d unknown output bits (mode %b/%b, band %b/%b, dac %b/%b, sel %b%b inj %b%b locked %b%b cal_fail %b%b)",
+            $display("reset point %s: %0d unknown output and flip-flop bits (mode %b/%b, band %b/%b, dac %b/%b, sel %b%b inj %b%b locked %b%b cal_fail %b%b)",
                      at, n, mode_a, mode_b, band_a, band_b, dac_a, dac_b, sel_a, sel_b,
                      inj_a, inj_b, lk_a, lk_b, cf_a, cf_b);
     endtask
 
     int after [11] = '{1, 2, 3, 5, 10, 30, 100, 600, 2000, 7000, 7500};
+
+    // register port write at a rising edge (both instances share the port)
+    task automatic reg_write(input logic [3:0] a, input logic [15:0] d);
+        @(negedge clk);
+        reg_en = 1'b1; reg_we = 1'b1; reg_addr = a; reg_wdata = d;
+        @(posedge clk);
+        #100;
+        reg_en = 1'b0; reg_we = 1'b0; reg_wdata = 16'd0;
+    endtask
 
     initial begin
         repeat (10) @(posedge clk);
@@ -117,11 +182,28 @@ module tb_reset;
             #2000;
             check_point($sformatf("%0d periods", after[i]));
         end
+        // HOLD once: CTRL.hold (start stays as each instance left RESET; it acts only there)
+        reg_write(4'd0, 16'h0004);
+        repeat (20) @(posedge clk);
+        #2000;
+        if (mode_a !== 3'd4 || mode_b !== 3'd4)
+            $fatal(1, "reset bench: not in HOLD after CTRL.hold (modes %0d, %0d)", mode_a, mode_b);
+        check_point("HOLD");
+        reg_write(4'd0, 16'h0000);
+        repeat (100) @(posedge clk);
+        #2000;
+        if (mode_a === 3'd4 || mode_b === 3'd4)
+            $display("reset bench: still in HOLD 100 periods after hold cleared (modes %0d, %0d)", mode_a, mode_b);
+        check_point("after HOLD");
+        repeat (100) @(posedge clk);
+        #2000;
+        check_point("100 periods after HOLD");
         repeat (20) @(posedge clk);
         #(TCLK - 3000);
         check_point("end");
         $display("modes at the end: %0d (default), %0d (start mode)", mode_a, mode_b);
         $display("reset_points = %0d", points);
+        $display("flip_flop_bits = %0d", (ff_bits_c > 0) ? ff_bits : 0);
         $display("unknown_bits = %0d", unknown_bits);
         $finish;
     end
