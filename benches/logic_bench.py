@@ -3,12 +3,18 @@ around the real-number model (model/), built here from source with Verilator, wi
 parameters of tests/cases/model_tt.params. Each case checks its own expectations; a case
 whose expectations fail, or whose model run fails (a failed assertion, a state it could not
 reach), is a miss: it is listed, and `failures` counts its failed checks (all of its checks when
-its run failed). Prints `failures = N` and `cases = M` and exits 0 when every case ran; non-zero only when the bench could not run (no
-Verilator, a build that fails, no parameter file).
+its run failed).
+The logic's unit bench (tb/tb_ctrl.sv, Icarus, built here from source) is one more case: its
+count of failed checks is added to `failures`; a unit bench that does not build, does not run
+to its count line, or exits non-zero with a count of 0, counts as 1 failure, never as 0.
+Prints `failures = N` and `cases = M` and exits 0 when every case ran; non-zero only when the
+bench could not run (no Verilator, a model build that fails, no parameter file).
 Run folder: $SIGNOFF_DIR under signoff, else build/logic/.
 """
 import os
 import pathlib
+import re
+import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -100,6 +106,44 @@ def cases(p):
     ]
 
 
+UNIT_COUNT = re.compile(r"^(\d+) passed, (\d+) failed\s*$", re.M)
+
+
+def unit_failures(text, returncode):
+    """The unit bench's failure count from its output and exit code: (count, why). Its line
+    'N passed, M failed' must be there once; M is the count, but a run that exited non-zero
+    with M = 0, or printed no single count line, counts as 1."""
+    hits = UNIT_COUNT.findall(text)
+    if len(hits) != 1:
+        return 1, "the unit bench printed no single 'N passed, M failed' line"
+    passed, failed = int(hits[0][0]), int(hits[0][1])
+    if passed + failed == 0:
+        return 1, "the unit bench checked nothing"
+    if returncode != 0 and failed == 0:
+        return 1, f"the unit bench exited with {returncode} after 0 failed checks"
+    return failed, "; ".join(ln.strip() for ln in text.splitlines() if ln.startswith("FAIL"))[:2000]
+
+
+def run_unit(folder):
+    """Build and run tb/tb_ctrl.sv with rtl/*.sv in folder: (failures, why, summary)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "tb_ctrl.vvp"
+    src = [str(ROOT / "tb/tb_ctrl.sv")] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    try:
+        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_ctrl",
+                                "-o", str(vvp)] + src, capture_output=True, text=True)
+        if build.returncode != 0:
+            (folder / "build.log").write_text(build.stdout + build.stderr)
+            return 1, "the unit bench did not build (iverilog)", ""
+        sim = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=folder)
+    except OSError as e:
+        return 1, f"the unit bench could not run: {e}", ""
+    (folder / "tb_ctrl.log").write_text(sim.stdout + sim.stderr)
+    n, why = unit_failures(sim.stdout, sim.returncode)
+    hits = UNIT_COUNT.findall(sim.stdout)
+    return n, why, (f"{hits[-1][0]} passed, {hits[-1][1]} failed" if hits else "no count")
+
+
 def main():
     if not PARAMS.is_file():
         raise SystemExit(f"logic_bench: no parameter file {PARAMS}")
@@ -109,6 +153,13 @@ def main():
     except model_run.ModelError as e:
         raise SystemExit(f"logic_bench: {e}")
     misses, failures, done, earlier = [], 0, 0, {}
+    n, why, summary = run_unit(RUN / "unit")
+    done += 1
+    failures += n
+    print(f"case unit_bench (tb/tb_ctrl.sv): " + ("ok" if n == 0 else f"MISS: {n} failed") + f"  [{summary}]",
+          flush=True)
+    if n:
+        misses.append(f"unit_bench: {n} failed: {why}")
     for name, case, params, plusargs, expect in cases(p):
         if isinstance(plusargs, str):          # presets from an earlier case's settled codes
             src = earlier.get(plusargs.split()[-1])

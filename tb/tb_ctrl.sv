@@ -37,7 +37,8 @@
 // (a block summing to LOCK_SUM + 1 does not lock, one summing to LOCK_SUM does), |e| = LOCK_WIN in, LOCK_WIN + 1
 // out (both signs), the flag following within 4 periods; a model of the rule checked at every
 // pair of the run; the reference stopped high and low at several div_clk phases and at 92, 100
-// and 108 MHz: the flag falls within 8 periods of the last edge, HOLD on the return with acc
+// and 108 MHz: the flag falls within 8 periods of the last edge (and within 7 div_clk periods of
+// the last rising edge, lock_detect's own bound), HOLD on the return with acc
 // kept, TUNE after STEADY periods, LOCKED again; one missing reference edge is no loss;
 // div_clk stopped at 8 phases: the flag falls within 8 periods of its last rising edge, lock_ok
 // and the flag stay low while it is stopped, LOCKED again when it runs.
@@ -413,15 +414,15 @@ module tb_ctrl;
     // Stop the reference while LOCKED, holding it high (after a rising edge) or low (after a
     // falling edge) for 30 periods; the lock flag must fall within 8 periods of its last edge;
     // then HOLD on its return for STEADY periods (acc kept), back to TUNE, then LOCKED.
-    real worst_fall = 0.0;
+    real worst_fall = 0.0, worst_fall_d = 0.0;
     // from the reference's return until LOCKED again, the lock flag must not rise
     bit watch_ret = 1'b0, flag_early = 1'b0;
     always @(posedge locked) if (watch_ret && mode != 3'd3) flag_early = 1'b1;
     task automatic ref_stop(input bit high, input real fdiv, input int shift_ps, input string name);
         int n, n_hold;
-        time t_last, t_fall;
+        time t_last, t_fall, t_rise;
         logic [19:0] acc0;
-        real per;
+        real per, per_d;
         div_f_force = fdiv;
         t_div += shift_ps;
         cnt_p = 38;
@@ -433,6 +434,7 @@ module tb_ctrl;
         if (high) @(posedge clk);
         else      @(negedge clk);
         t_last = $time;
+        t_rise = high ? $time : $time - TCLK / 2;   // the reference's last rising edge
         acc0 = u.acc;
         #1 clk_run = 0;
         t_fall = 0;
@@ -450,6 +452,11 @@ module tb_ctrl;
         if (per > worst_fall) worst_fall = per;
         check(per <= 8.0, $sformatf("ref stop %s: lock flag fell %0.2f periods after the last edge",
                                     name, per));
+        // lock_detect's own bound: at the 6th (7th) div_clk edge after the last rising edge
+        per_d = (t_fall == 0) ? 99.0 : real'(t_fall - t_rise) * 1e-12 * fdiv;
+        if (per_d > worst_fall_d) worst_fall_d = per_d;
+        check(per_d <= 7.0, $sformatf("ref stop %s: lock flag fell %0.2f div_clk periods after the last rising edge, over 7",
+                                      name, per_d));
         #(5 * TCLK);
         cnt_p = 30;                            // e = -8 from the first windows after the return
         #(30 * TCLK - ($time - t_last));
@@ -507,6 +514,9 @@ module tb_ctrl;
         per = (t_fall == 0) ? 99.0 : real'(t_fall - t_div_rise) / TCLK;
         if (per > worst_osc) worst_osc = per;
         check(per <= 8.0, $sformatf("div stop %s: lock flag fell %0.2f periods after div_clk's last edge",
+                                    name, per));
+        // lock_detect's own bound: at the 6th (7th) rising clk edge after div_clk's last rising edge
+        check(per <= 7.0, $sformatf("div stop %s: lock flag fell %0.2f periods after div_clk's last edge, over 7",
                                     name, per));
         cycles(4);                             // lock_ok falls, then LOCKED -> TUNE
         nrise = 0;
@@ -948,6 +958,7 @@ module tb_ctrl;
         ref_stop(1, 108.0e6, 0, "high, div 108 MHz");
         ref_stop(0, 108.0e6, 4000, "low, div 108 MHz");
         $display("lock flag after the reference's last edge: at most %0.2f periods", worst_fall);
+        $display("lock flag after the reference's last rising edge: at most %0.2f div_clk periods", worst_fall_d);
         // ===== div_clk stopped (a dead oscillator): flag falls within 8 periods =====
         for (int k = 0; k < 8; k++) div_stop(1250 * k, $sformatf("div phase +%0d ps", 1250 * k));
         $display("lock flag after div_clk's last rising edge: at most %0.2f periods", worst_osc);

@@ -1,6 +1,7 @@
 """Tests of the real-number model (model/) through benches/model_run.py: its parameter file
 reader on good and bad files, its settling measurement on a known signal, and the model's
-injection and lock equations on a short run. The model is built once, in build/test_model/."""
+injection and lock equations on a short run, and the logic bench's count of the unit bench's
+failures. The model is built once, in build/test_model/."""
 import math
 import pathlib
 import sys
@@ -218,3 +219,24 @@ def test_pull_line_moves_the_settled_code(binary, params, tmp_path):
     hz_per_code = (b + 2 * c * u) * lsb
     assert c1 - c0 == pytest.approx(1e6 / hz_per_code, rel=0.25, abs=1e-15)
     assert c2 == pytest.approx(c1, abs=1.0)
+
+
+# ---- the logic bench's count of the unit bench's failures ---------------------------------
+def test_unit_failures_counted():
+    import logic_bench as lb
+    assert lb.unit_failures("FAIL at 10 ps: x\nFAIL at 20 ps: y\n268 passed, 2 failed\n", 1)[0] == 2
+    assert lb.unit_failures("268 passed, 0 failed\n", 0)[0] == 0
+    assert lb.unit_failures("1 passed, 5 failed\n", 1)[0] == 5
+
+
+@pytest.mark.parametrize("text, rc", [
+    ("", 0),                                             # no output
+    ("tb_ctrl: timeout\n", 1),                           # no count line
+    ("268 passed, 0 failed\n", 1),                       # exit non-zero with no failure counted
+    ("268 passed, x failed\n", 0),                       # garbled
+    ("268 passed, 0 failed\n268 passed, 0 failed\n", 0),  # two count lines
+    ("0 passed, 0 failed\n", 0),                         # nothing checked
+])
+def test_unit_bench_missing_or_garbled_is_a_failure(text, rc):
+    import logic_bench as lb
+    assert lb.unit_failures(text, rc)[0] >= 1

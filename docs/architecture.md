@@ -116,9 +116,10 @@ and the `mode` port give its state. What each mode drives:
   docs/failures/model-tdc-deadzone.md), falls at the end of a block whose sum is not, at the first pair
   outside the window, or within 8 reference periods of
   the reference's last edge (the logic's unit bench, RTL with a behavioural div_clk at 92 to
-  108 MHz, 13 stops, high and low, at several div_clk phases: at most 6.45 periods), or within
+  108 MHz, 13 stops, high and low, at several div_clk phases: at most 5.95 periods, and at most
+  5.95 div_clk periods after the last rising edge against lock_detect's bound of 7), or within
   8 reference periods of the divided output's last rising edge when the oscillator stops (the
-  unit bench, div_clk stopped at 8 phases: at most 5.82 periods; the logic bench, the model's
+  unit bench, div_clk stopped at 8 phases: at most 5.78 periods; the logic bench, the model's
   oscillator stopped after lock: 5.71 periods).
 
 ## Clock domains and crossings
