@@ -77,7 +77,9 @@
 //
 // TDC read: fine = 10*q + index(p) (tdc_decode); an invalid p pattern holds the previous fine
 // value, and that window and the next are left out of the pairs (correlator). Nothing is
-// flagged.
+// flagged. tdc_q and tdc_p cross from the ring's domain in binary with no synchroniser: they
+// are taken only at rising clk edges, when the ring is held (win low), by the timing rule of
+// the architecture page ("Clock domains and crossings").
 `default_nettype none
 
 module nepilo_ctrl #(

@@ -146,6 +146,7 @@ stops.
 | lost_t (loss toggle) | div_clk -> clk | 1, a toggle per loss | two flip-flops, a third to compare | loss event |
 | locked_d (the lock flag's div_clk register) | div_clk -> clk | 1 | two flip-flops | STATUS[3], osc_ok's return |
 | oscillator count div_g | div_clk -> clk | 2 bits, Gray | two flip-flops a bit, a third to compare | div_clk edges seen (osc_ok) |
+| TDC count tdc_q[3:0], held ring nodes tdc_p[4:0] | the ring (gro_tdc, gated by edge_gen's win on clk1.6) -> clk | 9 bits, binary count and ring state | none: a timing rule (below) | fine count, hence P, F and e |
 
 The band search's Gray count is sampled every reference period, so a sample is the count at
 that edge or one less; the difference of two samples is the count of div_clk edges in the
@@ -155,6 +156,30 @@ the reference), so three edges without a change mean the reference stopped. The 
 watch is the same with the clocks swapped: three reference edges without a change of div_g
 mean that div_clk stopped (a dead oscillator); the lock blocks are then cleared and lock_ok
 held at 0, since with no windows the TDC holds its count and P = F = 0 would read as in lock.
+
+The TDC's outputs cross in binary, without a synchroniser. How the logic takes them: at every
+rising clk edge, tdc_decode turns tdc_q and tdc_p into the fine count (combinationally), and the
+correlator's flip-flops (fine_prev_r, p_cnt_r, p_ok_r, skip_r), through e the lock detector's
+(run_r, sum_r, lock_ok) and the accumulator acc_r take that edge's value; no flip-flop samples
+them at any other time. The rule that makes this safe: tdc_q and tdc_p change only while win is
+high (the ring runs, and the ripple counter follows p0), and win is low across every rising
+reference edge. edge_gen's reference phase sweep (circuits/edge_gen.spice, its header) gives
+the free window, the later of the two, closing at the latest 5885, 5982 and 6125 ps after a
+reference edge (fast, tt, slow), and the next post-injection window opening at the earliest
+837, 925 and 1051 ps after the next edge; gro_tdc follows win to within about 140 ps (win to
+its footer gate at tt). So at each rising edge:
+- setup: the counts are steady from about 6.3 ns after the edge before (the latest close, the
+  ring's stop and the count's ripple through its four bits), so the paths from tdc_q and tdc_p
+  through the decode, the modulo-160 difference, e and the accumulator's and lock sums to those
+  flip-flops must settle within 10 ns less that, about 3.7 ns, less the flip-flop's setup time;
+- hold: the counts stay until the next post-injection window opens, at least 837 ps (fast)
+  after the edge, which must exceed the flip-flops' hold time (and the bridges' delay in the
+  co-simulation, 40 ps, is inside it);
+- both hold only while the free window closes before the next reference edge: its close comes
+  about 9 clk1.6 cycles after the edge, so clk1.6 must stay above about 1 GHz (the output above
+  about 2 GHz), which every band's range meets (the lowest, 2.82 GHz, at slow). The model
+  checks that the window is closed at each read (nepilo_checks, a_win_closed). The routed
+  logic's timing (flow rows, not yet measured) has not checked the setup figure.
 
 ## Blocks and ports
 Ports as in the block list of the specification's block page; where a block needs more, its header says.
