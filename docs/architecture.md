@@ -168,10 +168,11 @@ the free window, the later of the two, closing at the latest 5885, 5982 and 6125
 reference edge (fast, tt, slow), and the next post-injection window opening at the earliest
 837, 925 and 1051 ps after the next edge; gro_tdc follows win to within about 140 ps (win to
 its footer gate at tt). So at each rising edge:
-- setup: the counts are steady from about 6.3 ns after the edge before (the latest close, the
-  ring's stop and the count's ripple through its four bits), so the paths from tdc_q and tdc_p
-  through the decode, the modulo-160 difference, e and the accumulator's and lock sums to those
-  flip-flops must settle within 10 ns less that, about 3.7 ns, less the flip-flop's setup time;
+- setup: the counts are steady from the latest close plus the ring's stop, about 6.27 ns after
+  the edge before at slow, plus the count's ripple through its four bits (not measured here),
+  so the paths from tdc_q and tdc_p through the decode, the modulo-160 difference, e and the
+  accumulator's and lock sums to those flip-flops must settle within about 3.7 ns less that
+  ripple and the flip-flops' setup time;
 - hold: the counts stay until the next post-injection window opens, at least 837 ps (fast)
   after the edge, which must exceed the flip-flops' hold time (and the bridges' delay in the
   co-simulation, 40 ps, is inside it);
