@@ -30,12 +30,16 @@
 // the sampled value last changed (dmiss). osc_ok falls when OSC_TMO (3) samples in a row show
 // no change: the divided output has stopped (a dead oscillator, or a divider that has stopped).
 // The same argument as above holds with the two clocks swapped (div_clk between 0.5 and 1.5
-// times clk). While osc_ok is 0 the lock blocks are cleared and lock_ok is held at 0: with no
+// times clk). Until the count has been seen to change once after reset (armed), the limit is
+// OSC_START (16) samples instead: the div_clk domain leaves its reset two div_clk edges after
+// rc_n, and its first change reaches the compare about 8 reference periods after reset is
+// released (10 with div_clk at half the reference), so a running oscillator never trips the
+// watch at power-up (the lock blocks start as before), while one dead from power-up is caught
+// 16 periods after the release. While osc_ok is 0 the lock blocks are cleared and lock_ok is held at 0: with no
 // div_clk there are no windows, the TDC holds its count, and P = F = 0 would otherwise read as
 // inside the lock window. osc_ok rises again once the count changes again and the lock flag's
 // div_clk register, seen through its synchroniser (locked_s), is low, so a flag frozen high in
-// the stopped div_clk domain never shows again. Right after reset, before the div_clk domain has
-// left its reset, osc_ok may fall for a few cycles; lock_ok is 0 then in any case.
+// the stopped div_clk domain never shows again.
 //
 // locked (the lock flag) = locked_d & osc_ok: locked_d is a div_clk register, lock_ok
 // (synchronised) and alive, and not stale; osc_ok is a clk register. Each register changes
@@ -69,7 +73,8 @@
 
 module lock_detect #(
     parameter int REF_TMO = 3,  // div_clk edges with no reference edge seen: reference lost
-    parameter int OSC_TMO = 3   // clk edges with no div_clk edge seen: divided output stopped
+    parameter int OSC_TMO = 3,  // clk edges with no div_clk edge seen: divided output stopped
+    parameter int OSC_START = 16 // the same, before the first div_clk edge has been seen
 ) (
     input  wire logic              clk,
     input  wire logic              rst_n,
@@ -89,8 +94,9 @@ module lock_detect #(
 );
     localparam int MW = $clog2(REF_TMO + 1);
     localparam logic [MW-1:0] TMO = MW'(REF_TMO);
-    localparam int OW = $clog2(OSC_TMO + 1);
+    localparam int OW = $clog2(OSC_START + 1);
     localparam logic [OW-1:0] OTMO = OW'(OSC_TMO);
+    localparam logic [OW-1:0] OSTART = OW'(OSC_START);
 
     // ===================== clk domain =====================
     // ---- blocks of in-window pairs, and the sum of e over each ----
@@ -171,10 +177,11 @@ module lock_detect #(
 
     // ---- oscillator watch: div_clk's Gray count, seen from clk ----
     logic [1:0]    div_g, dg1, dg2, dg3;
-    logic [OW-1:0] dmiss, dmiss_next;
-    logic          osc_next;
-    assign dmiss_next = (dg2 != dg3) ? '0 : ((dmiss == OTMO) ? OTMO : dmiss + 1'b1);
-    assign osc_next   = (dmiss_next < OTMO) ? (osc_ok | ~locked_s) : 1'b0;
+    logic [OW-1:0] dmiss, dmiss_next, dlim;
+    logic          osc_next, armed;
+    assign dlim       = armed ? OTMO : OSTART;
+    assign dmiss_next = (dg2 != dg3) ? '0 : ((dmiss >= dlim) ? dlim : dmiss + 1'b1);
+    assign osc_next   = (dmiss_next < dlim) ? (osc_ok | ~locked_s) : 1'b0;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dg1    <= 2'b00;
@@ -182,12 +189,14 @@ module lock_detect #(
             dg3    <= 2'b00;
             dmiss  <= '0;
             osc_ok <= 1'b1;
+            armed  <= 1'b0;
         end else begin
             dg1    <= div_g;
             dg2    <= dg1;
             dg3    <= dg2;
             dmiss  <= dmiss_next;
             osc_ok <= osc_next;
+            if (dg2 != dg3) armed <= 1'b1;
         end
     end
     assign locked = locked_d & osc_ok;

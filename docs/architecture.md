@@ -154,7 +154,8 @@ window to within one. The reference's Gray count modulo 4 cannot be read twice a
 than two div_clk edges in a row while the reference runs (div_clk between 0.5 and 1.5 times
 the reference), so three edges without a change mean the reference stopped. The oscillator
 watch is the same with the clocks swapped: three reference edges without a change of div_g
-mean that div_clk stopped (a dead oscillator); the lock blocks are then cleared and lock_ok
+mean that div_clk stopped (a dead oscillator; sixteen until div_g has first been seen to change
+after reset, so that the div_clk domain's own reset release never trips it); the lock blocks are then cleared and lock_ok
 held at 0, since with no windows the TDC holds its count and P = F = 0 would read as in lock.
 
 The TDC's outputs cross in binary, without a synchroniser. How the logic takes them: at every
