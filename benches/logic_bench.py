@@ -1,6 +1,7 @@
 """Nepilo's logic bench (signoff bench "logic", no corners): the logic of rtl/ closes its loops
 around the real-number model (model/), built here from source with Verilator, with the typical
-parameters of tests/cases/model_tt.params. Each case checks its own expectations; a case
+parameters of tests/cases/model_tt.params (and, for one case, tests/cases/model_dac_rail.params,
+whose band search takes a band whose tuning runs the DAC to a rail). Each case checks its own expectations; a case
 whose expectations fail, or whose model run fails (a failed assertion, a state it could not
 reach), is a miss: it is listed, and `failures` counts its failed checks (all of its checks when
 its run failed).
@@ -23,6 +24,8 @@ import model_run  # noqa: E402
 ROOT = model_run.ROOT
 RUN = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
 PARAMS = ROOT / "tests/cases/model_tt.params"
+# the typical parameters with a 15 MHz injection pull: the band searched runs its DAC to code 0
+RAIL_PARAMS = ROOT / "tests/cases/model_dac_rail.params"
 F0 = 3.2e9
 
 
@@ -46,7 +49,7 @@ def near(x, want, tol):
     return abs(x - want) <= tol
 
 
-def cases(p):
+def cases(p, p_rail=None):
     """(name, case, params, plusargs, expectations: [(text, check(figs, earlier))])."""
     cold = [("lock within the specification's 500 us", lambda f, e: f["coldstart_us"] <= 500),
             ("the band found brackets 3.2 GHz", lambda f, e: brackets(p, int(f["model_band"]))),
@@ -93,6 +96,11 @@ def cases(p):
             ("the flag falls when the error leaves the window", lambda f, e: f["lock_fell"] == 1),
             ("back to TUNE", lambda f, e: f["tune_seen"] == 1),
             ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500)]),
+        ("dac_rail_band_step", "coldstart", p_rail, {"start_band": 31}, [
+            ("lock within the specification's 500 us", lambda f, e: f["coldstart_us"] <= 500),
+            ("one band step, towards the slower band, from the band searched",
+             lambda f, e: f["band_steps"] == 1 and f["model_band"] == f["searched_band"] + 1),
+            ("settled inside the DAC's range", lambda f, e: 0 < f["model_dac"] < 255)]),
         ("registers", "regs", p, {}, [
             ("every register check", lambda f, e: f["reg_errors"] == 0),
             ("every rw register, read-only register and control bit checked",
@@ -145,9 +153,11 @@ def run_unit(folder):
 
 
 def main():
-    if not PARAMS.is_file():
-        raise SystemExit(f"logic_bench: no parameter file {PARAMS}")
+    for f in (PARAMS, RAIL_PARAMS):
+        if not f.is_file():
+            raise SystemExit(f"logic_bench: no parameter file {f}")
     p = model_run.read_params(PARAMS)
+    p_rail = model_run.read_params(RAIL_PARAMS)
     try:
         binary = model_run.build(RUN / "model")
     except model_run.ModelError as e:
@@ -160,7 +170,7 @@ def main():
           flush=True)
     if n:
         misses.append(f"unit_bench: {n} failed: {why}")
-    for name, case, params, plusargs, expect in cases(p):
+    for name, case, params, plusargs, expect in cases(p, p_rail):
         if isinstance(plusargs, str):          # presets from an earlier case's settled codes
             src = earlier.get(plusargs.split()[-1])
             if src is None:

@@ -26,7 +26,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]
 ALWAYS = ["inj_outside_p", "injections", "windows", "model_t_us"]
 CASE_FIGURES = {
     "coldstart": ["coldstart_us", "model_band", "model_dac", "model_dac_frac", "model_acc",
-                  "lock_point_ps", "lock_half", "search_steps", "search_cnt"],
+                  "lock_point_ps", "lock_half", "search_steps", "searched_band", "band_steps",
+                  "search_cnt"],
     "lockloss": ["coldstart_first_us", "lockloss_cycles"],
     "step": ["model_settled", "lock_half"],
     "relock": ["lock_fell", "tune_seen"],

@@ -27,7 +27,9 @@
 //              it at the buffer's output, one buffer delay later), lock_half (0: the injection
 //              holds the rising zero crossing, 1: the falling one), each band-search step
 //              (search_NN_band, search_NN_us from edge 0) and search_cnt (the logic's SEARCH_CNT
-//              register: div_clk edges over its search window at the band it took).
+//              register: div_clk edges over its search window at the band it took), searched_band
+//              (the band at the search's BAND -> TUNE) and band_steps (band changes outside BAND
+//              and RESET: the sequencer's steps at a DAC rail).
 //   lockloss   coldstart, then the reference stops after +hold_us (20); prints lockloss_cycles =
 //              (lock flag falling - the reference's last rising edge) / 10 ns. With
 //              +back_edges=N the reference comes back N periods after its last edge: prints
@@ -195,6 +197,14 @@ module model_top;
         search_t.push_back(now() - t_edge0);
         search_b.push_back(int'(band));
     end
+    // the band the search took (at its BAND -> TUNE), and band changes outside BAND and RESET
+    int  search_band = -1, band_steps = 0;
+    logic [2:0] mode_was = M_RESET;
+    always @(mode) begin
+        if (t_edge0 >= 0 && mode == M_TUNE && mode_was == M_BAND) search_band = int'(band);
+        mode_was = mode;
+    end
+    always @(band) if (t_edge0 >= 0 && mode != M_BAND && mode != M_RESET) band_steps++;
     // the mean DAC code over the last avg_n reference periods of the locked stretch that runs
     // now (restarted when lock is lost)
     int  avg_n = 5000;
@@ -320,6 +330,8 @@ module model_top;
 
     task automatic search_figures();
         sayi("search_steps", search_b.size());
+        sayi("searched_band", search_band);
+        sayi("band_steps", band_steps);
         foreach (search_b[i]) begin
             sayi($sformatf("search_%02d_band", i), search_b[i]);
             say($sformatf("search_%02d_us", i), search_t[i] * 1e6);

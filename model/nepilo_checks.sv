@@ -8,7 +8,7 @@
 // edge against the mode at the edge before:
 //   RESET -> BAND (start = 0) or RESET -> TUNE (start mode: CTRL.start set when leaving RESET)
 //   BAND  -> TUNE                  (no mode skipped: BAND never goes straight to LOCKED)
-//   TUNE  -> LOCKED or HOLD
+//   TUNE  -> LOCKED or HOLD, or BAND (the rail rule at an end band: band search again)
 //   LOCKED -> TUNE or HOLD         (LOCKED only after TUNE)
 //   HOLD  -> TUNE                  (HOLD only from TUNE or LOCKED)
 //   any mode -> RESET              (reset or CTRL.restart)
@@ -19,7 +19,9 @@
 //          the mid code 128, or the end code that the band search asks for (255 with rail_hi,
 //          0 with rail_lo) at this edge or one of the two before (the request reaches the
 //          accumulator one edge later and the registered DAC code two).
-//   outside BAND and RESET, two edges in a row: the band is held.
+//   outside BAND and RESET, two edges in a row: the band is held, but for the sequencer's rail
+//          step in TUNE: one band slower (+1) when the DAC code was 0 (acc[19:12] = 0) at the
+//          edge before, one faster (-1) when it was 255, with the accumulator back at mid code.
 //   HOLD, two edges in a row: the accumulator is frozen (the same value at both).
 //   the model's window closed at every TDC read (each rising clk edge while the oscillator
 //   runs): the count read is that of a whole window.
@@ -56,7 +58,7 @@ module nepilo_checks (
         case (a)
             RESET:  return (b == BAND && !start) || (b == TUNE && start);
             BAND:   return b == TUNE;
-            TUNE:   return b == LOCKED || b == HOLD;
+            TUNE:   return b == LOCKED || b == HOLD || b == BAND;
             LOCKED: return b == TUNE || b == HOLD;
             HOLD:   return b == TUNE;
             default: return 0;
@@ -87,7 +89,10 @@ module nepilo_checks (
                 else $fatal(1, "nepilo_model: assertion failed: DAC code %0d in BAND (asked %0d) at %0t fs",
                             dac, want, $time);
             a_band_held: assert (mode == BAND || mode == RESET || prev == BAND || prev == RESET
-                                 || band == prev_band)
+                                 || band == prev_band
+                                 || (prev == TUNE && mode == TUNE && acc == 20'h80000
+                                     && ((prev_acc[19:12] == 8'd0 && band == prev_band + 5'd1)
+                                         || (prev_acc[19:12] == 8'd255 && band == prev_band - 5'd1))))
                 else $fatal(1, "nepilo_model: assertion failed: band %0d -> %0d in %s at %0t fs",
                             prev_band, band, mname(mode), $time);
             a_hold_acc: assert (!(mode == HOLD && prev == HOLD) || acc == prev_acc)

@@ -19,7 +19,8 @@
 // Parameters: RST_BAND, RST_ACC, RST_FINE, RST_GAIN, RST_START, RST_LOCK_WIN, RST_LOCK_CNT,
 // RST_LOCK_SUM: the register block's reset values (see regs). SEARCH_WIN, SEARCH_SETTLE,
 // SEARCH_DAC_WAIT: band_search's window and waits, in reference periods. STEADY: periods the
-// reference must be steady to leave HOLD. REF_TMO: div_clk periods with no reference edge
+// reference must be steady to leave HOLD. RAIL_WAIT: periods in TUNE with the DAC code at a rail
+// before the sequencer steps the band (sequencer). REF_TMO: div_clk periods with no reference edge
 // before the reference counts as lost.
 //
 // Ports
@@ -43,7 +44,9 @@
 //   out mode[2:0]         0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD (sequencer)
 //
 // Modes (sequencer): from reset with CTRL.start = 0, BAND (injection off, DAC at mid code, band
-// search), then TUNE from the band found at acc = 128 << 12; LOCKED when the lock detector says
+// search), then TUNE from the band found at acc = 128 << 12; in TUNE, a DAC code held at 0 or
+// 255 for RAIL_WAIT periods steps the band one towards the frequency and restarts from mid code
+// (at an end band: BAND again); LOCKED when the lock detector says
 // so, back to TUNE when a pair leaves the lock window; HOLD (loop frozen) while the reference
 // was lost or CTRL.hold is set, back to TUNE when the reference is steady again / hold is
 // cleared. With CTRL.start = 1 (reset value RST_START): out of reset straight to TUNE with the
@@ -95,6 +98,7 @@ module nepilo_ctrl #(
     parameter int          SEARCH_SETTLE   = 32,
     parameter int          SEARCH_DAC_WAIT = 512,
     parameter int          STEADY          = 64,
+    parameter int          RAIL_WAIT       = 1024,
     parameter int          REF_TMO         = 3
 ) (
     input  wire logic        clk,
@@ -177,9 +181,10 @@ module nepilo_ctrl #(
     logic tune_en;   // correlator and accumulator active (TUNE, LOCKED)
     logic rphase;    // entering RESET: sel restarts as from reset
     logic bs_done, bs_fail;
+    logic band_up, band_dn, acc_load;   // rail step (sequencer)
     logic lock_ok, alive_s, loss_evt;
 
-    sequencer #(.STEADY(STEADY)) u_seq (
+    sequencer #(.STEADY(STEADY), .RAIL_WAIT(RAIL_WAIT)) u_seq (
         .clk      (clk),
         .rst_n    (rst_n),
         .start    (start),
@@ -191,12 +196,19 @@ module nepilo_ctrl #(
         .lock_ok  (lock_ok),
         .loss_evt (loss_evt),
         .alive    (alive_s),
+        .rail_lo  (acc[19:12] == 8'd0),
+        .rail_hi  (acc[19:12] == 8'd255),
+        .band_min (band == 5'd0),
+        .band_max (band == 5'd31),
         .mode     (mode),
         .run      (run),
         .band_en  (band_en),
         .acc_mid  (acc_mid),
         .inj_req  (inj_req),
         .tune_en  (tune_en),
+        .band_up  (band_up),
+        .band_dn  (band_dn),
+        .acc_load (acc_load),
         .rphase   (rphase)
     );
 
@@ -306,6 +318,8 @@ module nepilo_ctrl #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)       band_r <= 5'd0;
         else if (band_en) band_r <= bs_band;
+        else if (band_up) band_r <= band + 5'd1;
+        else if (band_dn) band_r <= band - 5'd1;
         else              band_r <= band;
     end
     assign band = run ? band_r : preset_band;
@@ -327,6 +341,7 @@ module nepilo_ctrl #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)       acc_r <= 20'd0;
         else if (acc_mid) acc_r <= bs_rail_hi ? ACC_TOP : (bs_rail_lo ? 20'd0 : ACC_MID);
+        else if (acc_load) acc_r <= ACC_MID;
         else if (e_stb)   acc_r <= acc_next;
         else              acc_r <= acc;
     end

@@ -9,7 +9,7 @@
 //             128 << 12), band from band_search. Idle with injection off after a failure
 //             (cal_fail), until a restart.
 //   2 TUNE    injection on (unless CTRL.inj_off), loop on: the correlator uses the windows and
-//             steps the accumulator.
+//             steps the accumulator. At a DAC rail, a band step (below).
 //   3 LOCKED  as TUNE (the loop keeps tracking); the lock detector's lock_ok is 1.
 //   4 HOLD    injection on (unless CTRL.inj_off), loop frozen: the accumulator, hence the DAC
 //             code (and the sigma-delta's mean), is kept; the lock detector is cleared.
@@ -23,6 +23,8 @@
 //   BAND     -> TUNE    search done with a band (acc = 128 << 12, the band found)
 //   TUNE     -> HOLD    loss, or hold (CTRL.hold = 1)
 //   TUNE     -> LOCKED  lock_ok
+//   TUNE     -> TUNE    rail step: the band one towards the frequency, acc back to mid code
+//   TUNE     -> BAND    rail step at an end band (no band further that way): band search again
 //   LOCKED   -> HOLD    loss, or hold
 //   LOCKED   -> TUNE    !lock_ok (a pair's error left the lock window)
 //   HOLD     -> TUNE    !hold and the reference steady: STEADY periods in a row with alive
@@ -33,12 +35,31 @@
 // returns. It also gates tune_en at once (the cycle it is seen), so no pair straddling the gap
 // steps the accumulator.
 //
+// Rail rule (TUNE only): the DAC code at a rail means the band's fine-tune range does not hold
+// the frequency that the loop settles on (with injection on it can differ from the band
+// search's, made with injection off at mid code). When acc[19:12] has been 0 (rail_lo: the
+// oscillator fast even at the lowest code) or 255 (rail_hi: slow even at the top) for RAIL_WAIT
+// clk periods in a row in TUNE, the sequencer steps the band towards the frequency: band + 1
+// (slower) at code 0, band - 1 (faster) at code 255, for one cycle band_up or band_dn with
+// acc_load (nepilo_ctrl sets acc to mid code 128 << 12) and tune_en = 0 (the correlator drops a
+// held P, the lock detector its block), then tuning again from mid code in the new band. At an
+// end band (band 31 at code 0, band 0 at code 255) there is no band further: BAND, the band
+// search again. Any edge not at the rail, or not in TUNE (LOCKED, HOLD, a loss), restarts the
+// count. RAIL_WAIT = 1024 (10.24 us): 12.5 time constants of the DAC's RC filter (0.82 us), so
+// a code that touches the rail while the filter lags during a fast slew, or the sigma-delta's
+// code dithering near the end of the range, does not trip it; the loop's own settling is about
+// 32 us, so a code held at the rail for 10 us is not on its way back. The transistor loop's run
+// in start mode (28 reference periods from the model's settled code, mid-range) cannot reach
+// it: from a mid-range code the rail is many codes away, and the count alone is 1024 periods.
+// A loop that settles within its lock sum at the rail goes to LOCKED first and is left there.
+//
 // rphase = 1 at an edge that enters RESET: nepilo_ctrl then restarts its sel toggle as from
 // reset, so a restart in start mode has the first-edge timing of a power-up.
 `default_nettype none
 
 module sequencer #(
-    parameter int STEADY = 64   // reference periods the reference must be steady to leave HOLD
+    parameter int STEADY = 64,     // reference periods the reference must be steady to leave HOLD
+    parameter int RAIL_WAIT = 1024 // periods in TUNE with the DAC code at a rail before a band step
 ) (
     input  wire logic       clk,
     input  wire logic       rst_n,
@@ -51,12 +72,19 @@ module sequencer #(
     input  wire logic       lock_ok,
     input  wire logic       loss_evt,
     input  wire logic       alive,
+    input  wire logic       rail_lo,   // acc[19:12] == 0
+    input  wire logic       rail_hi,   // acc[19:12] == 255
+    input  wire logic       band_min,  // band == 0 (the fastest)
+    input  wire logic       band_max,  // band == 31 (the slowest)
     output logic      [2:0] mode,
     output logic            run,
     output logic            band_en,
     output logic            acc_mid,
     output logic            inj_req,
     output logic            tune_en,
+    output logic            band_up,   // rail step: band + 1 this edge
+    output logic            band_dn,   // rail step: band - 1 this edge
+    output logic            acc_load,  // rail step: acc to mid code this edge
     output logic            rphase
 );
     typedef enum logic [2:0] {
@@ -75,8 +103,22 @@ module sequencer #(
     logic [SW-1:0] steady_r;
     logic          steady;
 
+    localparam int RW = $clog2(RAIL_WAIT + 1);
+    localparam logic [RW-1:0] R_LAST = RW'(RAIL_WAIT - 1);
+    logic [RW-1:0] rail_r;      // periods in a row in TUNE at a rail, before this one
+    logic          at_rail, rail_step;
+
     assign loss   = loss_evt | ~alive;
     assign steady = (steady_r == S_MAX);
+    assign at_rail   = (st == M_TUNE) & (rail_lo | rail_hi) & ~loss & ~hold & ~lock_ok & ~restart;
+    assign rail_step = at_rail & (rail_r == R_LAST);
+
+    // ---- the rail rule's count ----
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                      rail_r <= '0;
+        else if (!at_rail || rail_step)  rail_r <= '0;
+        else                             rail_r <= rail_r + 1'b1;
+    end
 
     // ---- reference steady: periods in a row with alive and no loss ----
     always_ff @(posedge clk or negedge rst_n) begin
@@ -96,6 +138,8 @@ module sequencer #(
                 M_BAND:   if (bs_done && !loss) st_next = M_TUNE;
                 M_TUNE:   if (loss || hold)     st_next = M_HOLD;
                           else if (lock_ok)     st_next = M_LOCKED;
+                          else if (rail_step && ((rail_lo && band_max) || (rail_hi && band_min)))
+                                                st_next = M_BAND;
                 M_LOCKED: if (loss || hold)     st_next = M_HOLD;
                           else if (!lock_ok)    st_next = M_TUNE;
                 M_HOLD:   if (!hold && steady && !loss) st_next = M_TUNE;
@@ -115,7 +159,10 @@ module sequencer #(
     assign run     = rst_n & (st != M_RESET);
     assign band_en = rst_n & (st == M_BAND) & ~(loss & ~bs_fail);
     assign acc_mid = rst_n & (st == M_BAND);
-    assign tune_en = rst_n & ((st == M_TUNE) | (st == M_LOCKED)) & ~loss;
+    assign tune_en = rst_n & ((st == M_TUNE) | (st == M_LOCKED)) & ~loss & ~rail_step;
+    assign band_up  = rst_n & rail_step & rail_lo & ~band_max;
+    assign band_dn  = rst_n & rail_step & rail_hi & ~band_min;
+    assign acc_load = band_up | band_dn;
     assign inj_req = rst_n & ~inj_off & ((st == M_RESET) ? start :
                                          ((st == M_TUNE) | (st == M_LOCKED) | (st == M_HOLD)));
     assign rphase  = (st_next == M_RESET);

@@ -27,6 +27,8 @@
 // (band found), BAND held with cal_fail (never TUNE), BAND restarted by a lost reference,
 // TUNE -> LOCKED, LOCKED -> TUNE, TUNE and LOCKED -> HOLD (hold, lost reference), HOLD -> TUNE
 // (hold cleared; reference steady for STEADY periods), restart from BAND, TUNE, LOCKED, HOLD.
+// Rail rule: the code held at 0 (255) in TUNE for 1024 periods steps the band + 1 (- 1) and
+// restarts from mid code; at band 31 (0) it is BAND again.
 // Band search: bands found on several tables (the nearest to 3.2 GHz; band 0 and band 31 at
 // the ends, whose fine-tune range reaches 3.2 GHz only towards the DAC's end code, 5 MHz inside
 // it and 5 MHz past it), every band too slow and every band too fast (cal_fail, its direction in
@@ -41,7 +43,8 @@
 // the last rising edge, lock_detect's own bound), HOLD on the return with acc
 // kept, TUNE after STEADY periods, LOCKED again; one missing reference edge is no loss;
 // div_clk stopped at 8 phases: the flag falls within 8 periods of its last rising edge, lock_ok
-// and the flag stay low while it is stopped, LOCKED again when it runs.
+// and the flag stay low while it is stopped, LOCKED again when it runs; div_clk stopped from
+// power-up: the watch sees it 16 periods after the release, never LOCKED.
 // Ends with "N passed, N failed"; exits non-zero on any failure.
 module tb_ctrl;
     localparam int TCLK = 10000;   // 100 MHz, in ps
@@ -542,6 +545,37 @@ module tb_ctrl;
         check(locked === 1'b1, $sformatf("div stop %s: no lock flag again", name));
     endtask
 
+    // Rail rule: start mode from band b and acc a with a steady pair error (cnt_p - cnt_f) that
+    // drives the code to a rail; RAIL_WAIT (1024) periods after acc[19:12] reaches the rail the
+    // band steps by one towards the frequency (exp_band) with acc back at mid code and TUNE kept,
+    // or at an end band the mode is BAND (exp_band < 0).
+    task automatic rail_case(input logic [4:0] b, input logic [19:0] a, input int cp, input int cf,
+                             input int exp_band, input string name);
+        int n, n_rail;
+        bit early;
+        div_f_force = 100.0e6;
+        start(b, a, 0, 8, cp, cf);
+        n = 0;
+        while (u.acc[19:12] != 8'd0 && u.acc[19:12] != 8'd255 && n < 400) begin
+            @(posedge clk); #1; n++;
+        end
+        check(n < 400, $sformatf("rail %s: the code did not reach a rail", name));
+        n_rail = 0;
+        early = 0;
+        while (band == b && mode == 3'd2 && n_rail < 1100) begin
+            @(posedge clk); #1; n_rail++;
+        end
+        check(n_rail >= 1023 && n_rail <= 1026,
+              $sformatf("rail %s: band step or BAND %0d periods after the code reached the rail, expected 1024",
+                        name, n_rail));
+        if (exp_band >= 0)
+            check(band == 5'(exp_band) && mode == 3'd2 && u.acc == 20'h80000,
+                  $sformatf("rail %s: band %0d mode %0d acc %h, expected band %0d, TUNE, mid code",
+                            name, band, mode, u.acc, exp_band));
+        else
+            check(mode == 3'd1, $sformatf("rail %s: mode %0d, expected BAND (end band)", name, mode));
+    endtask
+
     // ---- standalone sigma-delta ----
     logic              sd_rst_n = 1'b0;
     logic [11:0]       sd_x = 12'd0;
@@ -821,6 +855,28 @@ module tb_ctrl;
             check(u.preset_band == 5'd7 && u.gain == 4'd8, "write to a read-only address moved a rw register");
         end
 
+        // ===== the rail rule: the DAC held at 0 or 255 in TUNE steps the band =====
+        rail_case(5'd7,  20'h03000, 40, 38,  8, "code 0, band 7 -> 8");
+        rail_case(5'd7,  20'hFC000, 36, 38,  6, "code 255, band 7 -> 6");
+        rail_case(5'd31, 20'h03000, 40, 38, -1, "code 0 at band 31: band search");
+        rail_case(5'd0,  20'hFC000, 36, 38, -1, "code 255 at band 0: band search");
+        // at the rail for 600 periods, then off it: no step
+        begin : rail_short
+            int n;
+            start(5'd7, 20'h01000, 0, 8, 40, 38);
+            cycles(600);
+            check(u.acc[19:12] == 8'd0 && band == 5'd7, "rail short: not at code 0 in band 7");
+            cnt_p = 36;
+            mode_mask = 0;
+            n = 0;
+            while (band == 5'd7 && n < 1500) begin
+                @(posedge clk); #1; n++;
+            end
+            check(band == 5'd7 && (mode_mask & 2) == 0 && u.acc[19:12] > 8'd0,
+                  $sformatf("rail short: band %0d after leaving the rail before 1024 periods", band));
+            cnt_p = 38;
+        end
+
         // ===== band search on a behavioural oscillator (band table, mid code) =====
         band_case(3.470e9, -2, "table 3.47 GHz");
         band_case(3.300e9, -2, "table 3.30 GHz");
@@ -1049,6 +1105,29 @@ module tb_ctrl;
         snap();
         check(rb[4'd1] == 16'(RB) && rb[4'd2] == 16'(RA[19:12]),
               "asynchronous reset: preset registers not at their reset values");
+
+        // ===== an oscillator dead from power-up: no windows (P = F = 0), never LOCKED =====
+        begin : dead_start
+            int n;
+            div_run = 0;
+            cnt_p = 0;
+            cnt_f = 0;
+            #(10 * TCLK);
+            @(posedge clk);
+            #100 rst_n = 1'b1;
+            mode_mask = 0;
+            n = 0;
+            while (u.u_lock.osc_ok === 1'b1 && n < 100) begin
+                @(posedge clk); #1; n++;
+            end
+            check(n >= 16 && n <= 18, $sformatf("dead from power-up: osc_ok fell %0d periods after the release, expected 16 to 18", n));
+            cycles(700);                       // 350 pairs of e = 0: more than a block of 256
+            check((mode_mask & 8) == 0 && mode == 3'd2 && u.lock_ok === 1'b0 && locked === 1'b0,
+                  "dead from power-up: LOCKED, lock_ok or the flag with no divided output");
+            div_run = 1;
+            cycles(20);
+            check(u.u_lock.osc_ok === 1'b1, "dead from power-up: osc_ok not back once div_clk runs");
+        end
 
         $display("%0d passed, %0d failed", n_pass, n_fail);
         if (n_fail != 0) $fatal(1, "tb_ctrl: %0d checks failed", n_fail);

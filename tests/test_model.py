@@ -240,3 +240,22 @@ def test_unit_failures_counted():
 def test_unit_bench_missing_or_garbled_is_a_failure(text, rc):
     import logic_bench as lb
     assert lb.unit_failures(text, rc)[0] >= 1
+
+
+# ---- the rail case's parameter file and the stopped oscillator's figure -------------------
+def test_dac_rail_case_differs_from_tt_only_in_its_pull(params):
+    """tests/cases/model_dac_rail.params is the typical file with a 15 MHz injection pull."""
+    rail = mr.read_params(CASE.parent / "model_dac_rail.params")
+    assert set(rail) == set(params)
+    assert {k for k in params if rail[k] != params[k]} == {"inj_pull_hz"}
+    assert rail["inj_pull_hz"] == 15e6
+
+
+def test_stopped_oscillator_counts_from_the_last_divided_edge(binary, params, tmp_path):
+    """After a lock the model's oscillator stops 8 ns after a reference edge; the lock flag falls
+    at the 6th or 7th reference edge after div_clk's last rising edge (lock_detect), so
+    osc_stop_cycles, (flag's fall - that edge) / 10 ns, lies in (5, 7]; the flag stays low."""
+    figs = mr.run(binary, params, "oscstop", tmp_path / "run", hold_us=5, dead_us=5)
+    assert figs["osc_stop_fell"] == 1
+    assert 5.0 < figs["osc_stop_cycles"] <= 7.0
+    assert figs["osc_stop_rises"] == 0 and figs["osc_stop_mode"] == 2

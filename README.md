@@ -159,8 +159,12 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 - The logic's self-checking bench (bench `logic`): the logic of rtl/ closes its loops around the
   real-number model of model/ (built by Verilator) at the typical parameters of
   tests/cases/model_tt.params: cold start from far bands, a reference phase step, a lost and
-  returning reference, loss of lock and relock, register writes and read-back, and calibration
-  failure with every band too slow or too fast; prints failures and cases (about 30 seconds):
+  returning reference, a stopped oscillator, loss of lock and relock, register writes and
+  read-back, calibration failure with every band too slow or too fast and with the end band two
+  counts past and two counts inside 3.2 GHz at the DAC's end code (flag, end band and
+  direction), and a band whose tuning runs the DAC to a rail (tests/cases/model_dac_rail.params);
+  it also runs the unit bench (tb/tb_ctrl.sv) and adds its failed checks; prints failures and
+  cases (about two minutes in a work-tree run):
 
       make logic
 

@@ -64,7 +64,7 @@ and the `mode` port give its state. What each mode drives:
 |---|---|---|---|---|
 | 0 RESET | only in start mode (so that falling edge 0 sets inj_en) | off | preset | preset (mid code without start mode) |
 | 1 BAND | off | off | band search's probe, then the band found | mid code 128, exactly (no dither); 255 or 0 for an end probe |
-| 2 TUNE | on (unless CTRL.inj_off) | on | held | acc[19:12] through the sigma-delta |
+| 2 TUNE | on (unless CTRL.inj_off) | on | held; one band step at a DAC rail | acc[19:12] through the sigma-delta |
 | 3 LOCKED | on (unless CTRL.inj_off) | on | held | as TUNE |
 | 4 HOLD | on (unless CTRL.inj_off) | frozen: acc, and so the DAC's mean code, kept | held | as held |
 
@@ -88,6 +88,16 @@ and the `mode` port give its state. What each mode drives:
                                                  | HOLD |<--------------------------+
                                                  +------+
 ```
+Not drawn: TUNE -> TUNE with one band step, and TUNE -> BAND at an end band (the rail rule).
+- Rail rule (TUNE): when the DAC code (acc[19:12]) has stayed at 0 or 255 for 1024 reference
+  periods in a row, the band's fine-tune range does not hold the frequency the loop settles on
+  (with injection on it can differ from the band search's, made with injection off). The
+  sequencer then steps the band one towards the frequency (code 0: one band slower, +1; code
+  255: one faster, -1) and tuning starts again from mid code; at band 31 (0) there is no band
+  further, and BAND (the band search) starts again. 1024 periods are 12.5 time constants of the
+  DAC's filter, so a code that touches the rail while the filter lags does not trip it; the
+  co-simulation's start mode (28 periods from a mid-range code) never reaches it.
+  rtl/sequencer.sv gives the rule.
 - Transitions are taken at a rising reference edge, in the order: restart; then per mode as
   drawn. TUNE and LOCKED go to HOLD on a loss or CTRL.hold before anything else. A loss in
   BAND starts the search again, unless it has failed (then cal_fail stays until a restart).

@@ -1,0 +1,21 @@
+# sequencer: tuning sat at a DAC rail and never locked
+
+Cause: the band search picks its band with injection off at DAC mid code; with injection on
+the loop can settle where the tank's free-running frequency lies outside that band's fine-tune
+range. The sequencer kept tuning in that band, so the accumulator saturated at a rail and stayed
+there: no lock, and no other band was tried. A model run at a point of process, supply and
+temperature outside docs/pvt.md's list showed it (band search took band 20, the DAC ran to code
+0, no lock in 600 us).
+
+Seen: the logic bench's case dac_rail_band_step on tests/cases/model_dac_rail.params (the typical
+parameters with a 15 MHz injection pull, made by hand: the loop settles where the free-running
+tank is at 3.185 GHz, below band 13's range; the search takes band 13). With the logic before
+the change: "no lock within 600.0 us (mode 2, band 13, DAC 0)".
+
+Fix: the rail rule (rtl/sequencer.sv): in TUNE, a DAC code (acc[19:12]) held at 0 or 255 for
+1024 reference periods in a row steps the band one towards the frequency (+1 at code 0, -1 at
+255) and restarts tuning from mid code; at an end band it starts the band search again. With the
+change the same case steps band 13 -> 14 once (band_steps 1), the flag first rises at 117.7 us
+and holds from 163.8 us, settled at code 77.9 in band 14; the unit bench's rail cases (both
+directions, both end bands, a code at the rail for 600 periods only) pass. The co-simulation
+wrapper in start mode gave outputs identical to the logic before, over 3 ms in Icarus.
