@@ -35,11 +35,14 @@ reg_wdata[15:0], reg_rdata[15:0]), band, dac, sel, inj_en, locked, cal_fail, mod
 
 ### Modes
 RESET, BAND (band search: injection off, DAC at mid code, successive approximation over the
-five band bits, 1024 reference periods a probe, 57.6 us), TUNE (injection on, the correlated
-double-sampling loop runs), LOCKED (as TUNE, lock flag high), HOLD (the loop frozen while the
+five band bits, 1024 reference periods a probe, 57.6 us; an end band probed again at the DAC's
+end code), TUNE (injection on, the correlated double-sampling loop runs; a DAC code held at 0 or
+255 for 1024 periods steps the band one towards the frequency), LOCKED (as TUNE, lock flag high), HOLD (the loop frozen while the
 reference was lost, or by CTRL.hold; back to TUNE after 64 steady periods). Start mode
 (CTRL.start) goes from RESET straight to TUNE with the preset codes: the transistor loop starts
-that way. No band bracketing 3.2 GHz: cal_fail, and the sequencer stays in BAND. The state
+that way. No band bracketing 3.2 GHz over its fine-tune range: cal_fail (STATUS[5] says which
+way), and the sequencer stays in BAND. The lock flag falls when the reference or the divided
+output stops. The state
 diagram and every transition are on the architecture page; the clock domains and their
 crossings too.
 
