@@ -72,6 +72,9 @@ def cases(p, p_rail=None):
     # two counts of the band search (6.25 MHz) past and inside the threshold: the end band's
     # frequency at the DAC's end code against 3.2 GHz
     d = 2 * F0 / 1024
+    # band 31 two counts inside at code 0 (injection off), and a 15 MHz injection pull: with
+    # injection on the loop wants a frequency below band 31's range, the DAC runs to code 0
+    end_pull = dict(end_scaled(p, 31, "f_lo_hz", F0 - d), inj_pull_hz=15e6)
     return [
         ("coldstart_band31", "coldstart", p, {"start_band": 31}, cold),
         ("coldstart_band0", "coldstart", p, {"start_band": 0}, cold),
@@ -101,6 +104,11 @@ def cases(p, p_rail=None):
             ("one band step, towards the slower band, from the band searched",
              lambda f, e: f["band_steps"] == 1 and f["model_band"] == f["searched_band"] + 1),
             ("settled inside the DAC's range", lambda f, e: 0 < f["model_dac"] < 255)]),
+        ("dac_rail_end_band", "calfail", end_pull, {"max_us": 300}, [
+            ("tuning reached code 0 at band 31 and the band search ran again",
+             lambda f, e: f["rail_searches"] >= 1),
+            ("no band step past the end band", lambda f, e: f["band_steps"] == 0),
+            ("cal_fail clear (band 31 brackets 3.2 GHz with injection off)", lambda f, e: f["cal_fail"] == 0)]),
         ("registers", "regs", p, {}, [
             ("every register check", lambda f, e: f["reg_errors"] == 0),
             ("every rw register, read-only register and control bit checked",

@@ -27,6 +27,7 @@ ALWAYS = ["inj_outside_p", "injections", "windows", "model_t_us"]
 CASE_FIGURES = {
     "coldstart": ["coldstart_us", "model_band", "model_dac", "model_dac_frac", "model_acc",
                   "lock_point_ps", "lock_half", "search_steps", "searched_band", "band_steps",
+                  "rail_searches",
                   "search_cnt"],
     "lockloss": ["coldstart_first_us", "lockloss_cycles"],
     "step": ["model_settled", "lock_half"],

@@ -28,8 +28,9 @@
 //              holds the rising zero crossing, 1: the falling one), each band-search step
 //              (search_NN_band, search_NN_us from edge 0) and search_cnt (the logic's SEARCH_CNT
 //              register: div_clk edges over its search window at the band it took), searched_band
-//              (the band at the search's BAND -> TUNE) and band_steps (band changes outside BAND
-//              and RESET: the sequencer's steps at a DAC rail).
+//              (the band at the search's BAND -> TUNE), band_steps (band changes outside BAND
+//              and RESET: the sequencer's steps at a DAC rail) and rail_searches (TUNE -> BAND:
+//              the rail rule at an end band).
 //   lockloss   coldstart, then the reference stops after +hold_us (20); prints lockloss_cycles =
 //              (lock flag falling - the reference's last rising edge) / 10 ns. With
 //              +back_edges=N the reference comes back N periods after its last edge: prints
@@ -198,10 +199,11 @@ module model_top;
         search_b.push_back(int'(band));
     end
     // the band the search took (at its BAND -> TUNE), and band changes outside BAND and RESET
-    int  search_band = -1, band_steps = 0;
+    int  search_band = -1, band_steps = 0, rail_searches = 0;
     logic [2:0] mode_was = M_RESET;
     always @(mode) begin
         if (t_edge0 >= 0 && mode == M_TUNE && mode_was == M_BAND) search_band = int'(band);
+        if (t_edge0 >= 0 && mode == M_BAND && mode_was == M_TUNE) rail_searches++;
         mode_was = mode;
     end
     always @(band) if (t_edge0 >= 0 && mode != M_BAND && mode != M_RESET) band_steps++;
@@ -332,6 +334,7 @@ module model_top;
         sayi("search_steps", search_b.size());
         sayi("searched_band", search_band);
         sayi("band_steps", band_steps);
+        sayi("rail_searches", rail_searches);
         foreach (search_b[i]) begin
             sayi($sformatf("search_%02d_band", i), search_b[i]);
             say($sformatf("search_%02d_us", i), search_t[i] * 1e6);

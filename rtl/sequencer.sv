@@ -44,7 +44,9 @@
 // acc_load (nepilo_ctrl sets acc to mid code 128 << 12) and tune_en = 0 (the correlator drops a
 // held P, the lock detector its block), then tuning again from mid code in the new band. At an
 // end band (band 31 at code 0, band 0 at code 255) there is no band further: BAND, the band
-// search again. Any edge not at the rail, or not in TUNE (LOCKED, HOLD, a loss), restarts the
+// search again (acc_load too, so the DAC is at mid code from BAND's first cycle). The search,
+// made with injection off, may take that end band again; the cycle then repeats (band search,
+// tuning to the rail, 1024 periods) with no flag set. Any edge not at the rail, or not in TUNE (LOCKED, HOLD, a loss), restarts the
 // count. RAIL_WAIT = 1024 (10.24 us): 12.5 time constants of the DAC's RC filter (0.82 us), so
 // a code that touches the rail while the filter lags during a fast slew, or the sigma-delta's
 // code dithering near the end of the range, does not trip it; the loop's own settling is about
@@ -84,7 +86,7 @@ module sequencer #(
     output logic            tune_en,
     output logic            band_up,   // rail step: band + 1 this edge
     output logic            band_dn,   // rail step: band - 1 this edge
-    output logic            acc_load,  // rail step: acc to mid code this edge
+    output logic            acc_load,  // rail step (either): acc to mid code this edge
     output logic            rphase
 );
     typedef enum logic [2:0] {
@@ -162,7 +164,7 @@ module sequencer #(
     assign tune_en = rst_n & ((st == M_TUNE) | (st == M_LOCKED)) & ~loss & ~rail_step;
     assign band_up  = rst_n & rail_step & rail_lo & ~band_max;
     assign band_dn  = rst_n & rail_step & rail_hi & ~band_min;
-    assign acc_load = band_up | band_dn;
+    assign acc_load = rst_n & rail_step;   // also into BAND: mid code from its first cycle
     assign inj_req = rst_n & ~inj_off & ((st == M_RESET) ? start :
                                          ((st == M_TUNE) | (st == M_LOCKED) | (st == M_HOLD)));
     assign rphase  = (st_next == M_RESET);

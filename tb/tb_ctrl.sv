@@ -572,8 +572,12 @@ module tb_ctrl;
             check(band == 5'(exp_band) && mode == 3'd2 && u.acc == 20'h80000,
                   $sformatf("rail %s: band %0d mode %0d acc %h, expected band %0d, TUNE, mid code",
                             name, band, mode, u.acc, exp_band));
-        else
-            check(mode == 3'd1, $sformatf("rail %s: mode %0d, expected BAND (end band)", name, mode));
+        else begin
+            check(mode == 3'd1 && u.acc == 20'h80000,
+                  $sformatf("rail %s: mode %0d acc %h, expected BAND (end band) at mid code", name, mode, u.acc));
+            cycles(2);
+            check(dac == 8'd128, $sformatf("rail %s: DAC code %0d two periods into BAND, expected 128", name, dac));
+        end
     endtask
 
     // ---- standalone sigma-delta ----

@@ -19,3 +19,12 @@ change the same case steps band 13 -> 14 once (band_steps 1), the flag first ris
 and holds from 163.8 us, settled at code 77.9 in band 14; the unit bench's rail cases (both
 directions, both end bands, a code at the rail for 600 periods only) pass. The co-simulation
 wrapper in start mode gave outputs identical to the logic before, over 3 ms in Icarus.
+
+A second failure, in the rule's first form: at an end band the step into BAND left the
+accumulator at the rail for BAND's first cycle, so the DAC showed code 0 (or 255) in BAND's
+second cycle. Seen: the model's check a_band_dac ("DAC code 0 in BAND (asked 128)") on the
+typical parameters scaled so that band 31 is 2 counts inside 3.2 GHz at code 0, with a 15 MHz
+injection pull (the logic bench's case dac_rail_end_band), and the unit bench's end-band rail
+cases (acc 00000 and fffff in BAND). Fix: acc_load on every rail step, into BAND too; the case
+then runs the band search again twice in 300 us with every check passing. Such a band is taken
+again each time (the search is made with injection off); the cycle repeats with no flag set.
