@@ -32,19 +32,21 @@
 // The same argument as above holds with the two clocks swapped (div_clk between 0.5 and 1.5
 // times clk). Until the count has been seen to change once after reset (armed), the limit is
 // OSC_START (16) samples instead: the div_clk domain leaves its reset two div_clk edges after
-// rc_n, and its first change reaches the compare about 8 reference periods after reset is
-// released (10 with div_clk at half the reference), so a running oscillator never trips the
+// rc_n, and its first change reaches the compare, counting the edges as above, about 8
+// reference periods after reset is released (10 with div_clk at half the reference; reasoned,
+// not measured), so a running oscillator never trips the
 // watch at power-up (the lock blocks start as before), while one dead from power-up is caught
-// 16 periods after the release. While osc_ok is 0 the lock blocks are cleared and lock_ok is held at 0: with no
-// div_clk there are no windows, the TDC holds its count, and P = F = 0 would otherwise read as
-// inside the lock window. osc_ok rises again once the count changes again and the lock flag's
-// div_clk register, seen through its synchroniser (locked_s), is low, so a flag frozen high in
-// the stopped div_clk domain never shows again.
+// 16 periods after the release. While osc_ok is 0 the lock blocks are cleared and lock_ok is
+// held at 0: with no div_clk there are no windows, the TDC holds its count, and P = F = 0 would
+// otherwise read as inside the lock window. osc_ok rises again once the count changes again
+// and the lock flag's div_clk register, seen through its synchroniser (locked_s), is low, so a
+// flag frozen high in the stopped div_clk domain never shows again.
 //
 // locked (the lock flag) = locked_d & osc_ok: locked_d is a div_clk register, lock_ok
 // (synchronised) and alive, and not stale; osc_ok is a clk register. Each register changes
 // only while the other is steady (osc_ok rises only once locked_d has been low for two clk
-// edges, and lock_ok then needs a whole block), so the AND does not glitch.
+// edges, and lock_ok then needs a whole block), so the AND does not glitch (by that order of
+// events; no gate-level run has checked it).
 // stale is set when alive falls and cleared once the synchronised lock_ok is seen low: while the
 // reference is stopped, clk's domain is frozen with its lock_ok, and when the reference returns
 // alive rises before clk's domain has seen the loss (HOLD, which clears lock_ok), so without

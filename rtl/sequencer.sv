@@ -46,13 +46,14 @@
 // end band (band 31 at code 0, band 0 at code 255) there is no band further: BAND, the band
 // search again (acc_load too, so the DAC is at mid code from BAND's first cycle). The search,
 // made with injection off, may take that end band again; the cycle then repeats (band search,
-// tuning to the rail, 1024 periods) with no flag set. Any edge not at the rail, or not in TUNE (LOCKED, HOLD, a loss), restarts the
-// count. RAIL_WAIT = 1024 (10.24 us): 12.5 time constants of the DAC's RC filter (0.82 us), so
-// a code that touches the rail while the filter lags during a fast slew, or the sigma-delta's
-// code dithering near the end of the range, does not trip it; the loop's own settling is about
-// 32 us, so a code held at the rail for 10 us is not on its way back. The transistor loop's run
-// in start mode (28 reference periods from the model's settled code, mid-range) cannot reach
-// it: from a mid-range code the rail is many codes away, and the count alone is 1024 periods.
+// tuning to the rail, 1024 periods) with no flag set. Any edge not at the rail, or not in TUNE
+// (LOCKED, HOLD, a loss), restarts the count.
+// RAIL_WAIT = 1024 (10.24 us): 12.5 time constants of the DAC's RC filter (0.82 us), so a code
+// that touches the rail while the filter lags during a fast slew, or the sigma-delta's code
+// dithering near the end of the range, does not trip it; and the count is a third of the loop's
+// time constant (1 / (2 pi 5 kHz), 32 us), so a stuck loop loses little time. The transistor
+// loop's run in start mode (28 reference periods from the model's settled code, mid-range)
+// cannot reach it: it starts many codes from either rail, and the count alone is 1024 periods.
 // A loop that settles within its lock sum at the rail goes to LOCKED first and is left there.
 //
 // rphase = 1 at an edge that enters RESET: nepilo_ctrl then restarts its sel toggle as from
