@@ -164,7 +164,7 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   counts past and two counts inside 3.2 GHz at the DAC's end code (flag, end band and
   direction), and a band whose tuning runs the DAC to a rail (tests/cases/model_dac_rail.params);
   it also runs the unit bench (tb/tb_ctrl.sv) and adds its failed checks; prints failures and
-  cases (about two minutes in a work-tree run):
+  cases (about a minute and a half in a work-tree run, the model's build included):
 
       make logic
 
