@@ -45,7 +45,8 @@ ref rise (t=0)                    injection (t = d_inj, about 1.93 ns)
 - The logic updates sel on the falling reference edge, so sel is steady from 5 ns before to
   5 ns after each rising edge; edge_gen captures it once more on its own retimed arm.
 - The logic reads the GRO TDC on each rising reference edge: the window of the period just
-  ended is complete 5 ns before the read.
+  ended is complete at least 3.8 ns before the read (edge_gen's free window closes by 5.9 to
+  6.1 ns over corners; "Clock domains and crossings" gives the rule).
 
 ## Correlated double sampling and the loop
 - Let P and F be the TDC's fine counts of a post-injection and a free window. P - F = Delta is
