@@ -1,14 +1,21 @@
 """Nepilo's logic bench (signoff bench "logic", no corners): the logic of rtl/ closes its loops
 around the real-number model (model/), built here from source with Verilator, with the typical
-parameters of tests/cases/model_tt.params. Each case checks its own expectations; a case
+parameters of tests/cases/model_tt.params (and, for one case, tests/cases/model_dac_rail.params,
+whose band search takes a band whose tuning runs the DAC to a rail). Each case checks its own expectations; a case
 whose expectations fail, or whose model run fails (a failed assertion, a state it could not
 reach), is a miss: it is listed, and `failures` counts its failed checks (all of its checks when
-its run failed). Prints `failures = N` and `cases = M` and exits 0 when every case ran; non-zero only when the bench could not run (no
-Verilator, a build that fails, no parameter file).
+its run failed).
+The logic's unit bench (tb/tb_ctrl.sv, Icarus, built here from source) is one more case: its
+count of failed checks is added to `failures`; a unit bench that does not build, does not run
+to its count line, or exits non-zero with a count of 0, counts as 1 failure, never as 0.
+Prints `failures = N` and `cases = M` and exits 0 when every case ran; non-zero only when the
+bench could not run (no Verilator, a model build that fails, no parameter file).
 Run folder: $SIGNOFF_DIR under signoff, else build/logic/.
 """
 import os
 import pathlib
+import re
+import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -17,6 +24,8 @@ import model_run  # noqa: E402
 ROOT = model_run.ROOT
 RUN = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
 PARAMS = ROOT / "tests/cases/model_tt.params"
+# the typical parameters with a 15 MHz injection pull: the band searched runs its DAC to code 0
+RAIL_PARAMS = ROOT / "tests/cases/model_dac_rail.params"
 F0 = 3.2e9
 
 
@@ -30,11 +39,17 @@ def scaled(p, factor):
     return {k: (v * factor if k.startswith("f_") else v) for k, v in p.items()}
 
 
+def end_scaled(p, band, key, target):
+    """Every band's frequencies scaled by one factor so that band's frequency at one end of the
+    DAC's range (key f_hi_hz at code 255, f_lo_hz at code 0) is target."""
+    return scaled(p, target / p[f"{key}.{band}"])
+
+
 def near(x, want, tol):
     return abs(x - want) <= tol
 
 
-def cases(p):
+def cases(p, p_rail=None):
     """(name, case, params, plusargs, expectations: [(text, check(figs, earlier))])."""
     cold = [("lock within the specification's 500 us", lambda f, e: f["coldstart_us"] <= 500),
             ("the band found brackets 3.2 GHz", lambda f, e: brackets(p, int(f["model_band"]))),
@@ -44,6 +59,22 @@ def cases(p):
             ("never TUNE", lambda f, e: f["tune_seen"] == 0),
             ("never locked", lambda f, e: f["locked_seen"] == 0),
             ("injection never on", lambda f, e: f["inj_seen"] == 0)]
+    slow = fail + [("failed at band 0 (the fastest)", lambda f, e: f["final_band"] == 0),
+                   ("failed as too slow (STATUS cal_fast 0)", lambda f, e: f["cal_fast"] == 0)]
+    fast = fail + [("failed at band 31 (the slowest)", lambda f, e: f["final_band"] == 31),
+                   ("failed as too fast (STATUS cal_fast 1)", lambda f, e: f["cal_fast"] == 1)]
+
+    def taken(band):
+        return [("cal_fail clear", lambda f, e: f["cal_fail"] == 0),
+                (f"band {band} taken", lambda f, e: f["final_band"] == band),
+                ("TUNE", lambda f, e: f["tune_seen"] == 1),
+                ("locked", lambda f, e: f["locked_seen"] == 1)]
+    # two counts of the band search (6.25 MHz) past and inside the threshold: the end band's
+    # frequency at the DAC's end code against 3.2 GHz
+    d = 2 * F0 / 1024
+    # band 31 two counts inside at code 0 (injection off), and a 15 MHz injection pull: with
+    # injection on the loop wants a frequency below band 31's range, the DAC runs to code 0
+    end_pull = dict(end_scaled(p, 31, "f_lo_hz", F0 - d), inj_pull_hz=15e6)
     return [
         ("coldstart_band31", "coldstart", p, {"start_band": 31}, cold),
         ("coldstart_band0", "coldstart", p, {"start_band": 0}, cold),
@@ -58,29 +89,96 @@ def cases(p):
             ("TUNE after HOLD", lambda f, e: f["tune_seen"] == 1),
             ("the lock flag stays low in HOLD", lambda f, e: f["flag_in_hold"] == 0),
             ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500)]),
+        ("dead_oscillator", "oscstop", p, {}, [
+            ("lock flag falls", lambda f, e: f["osc_stop_fell"] == 1),
+            ("within 8 reference periods of the divided output's last rising edge",
+             lambda f, e: f["osc_stop_cycles"] <= 8),
+            ("the flag stays low while the oscillator is stopped", lambda f, e: f["osc_stop_rises"] == 0),
+            ("out of LOCKED", lambda f, e: f["osc_stop_mode"] != 3)]),
         ("loss_of_lock_relock", "relock", p, {"lock_win": 0}, [
             ("the flag falls when the error leaves the window", lambda f, e: f["lock_fell"] == 1),
             ("back to TUNE", lambda f, e: f["tune_seen"] == 1),
             ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500)]),
+        ("dac_rail_band_step", "coldstart", p_rail, {"start_band": 31}, [
+            ("lock within the specification's 500 us", lambda f, e: f["coldstart_us"] <= 500),
+            ("one band step, towards the slower band, from the band searched",
+             lambda f, e: f["band_steps"] == 1 and f["model_band"] == f["searched_band"] + 1),
+            ("settled inside the DAC's range", lambda f, e: 0 < f["model_dac"] < 255)]),
+        ("dac_rail_end_band", "calfail", end_pull, {"max_us": 300}, [
+            ("tuning reached code 0 at band 31 and the band search ran again",
+             lambda f, e: f["rail_searches"] >= 1),
+            ("no band step past the end band", lambda f, e: f["band_steps"] == 0),
+            ("cal_fail clear (band 31 brackets 3.2 GHz with injection off)", lambda f, e: f["cal_fail"] == 0)]),
         ("registers", "regs", p, {}, [
             ("every register check", lambda f, e: f["reg_errors"] == 0),
             ("every rw register, read-only register and control bit checked",
              lambda f, e: f["reg_checks"] >= 30)]),
-        ("calfail_all_slow", "calfail", scaled(p, 0.85), {}, fail),
-        ("calfail_all_fast", "calfail", scaled(p, 1.15), {}, fail),
+        ("calfail_all_slow", "calfail", scaled(p, 0.85), {}, slow),
+        ("calfail_all_fast", "calfail", scaled(p, 1.15), {}, fast),
+        ("calfail_slow_just_past", "calfail", end_scaled(p, 0, "f_hi_hz", F0 - d), {}, slow),
+        ("band0_just_inside", "calfail", end_scaled(p, 0, "f_hi_hz", F0 + d), {"max_us": 400}, taken(0)),
+        ("calfail_fast_just_past", "calfail", end_scaled(p, 31, "f_lo_hz", F0 + d), {}, fast),
+        ("band31_just_inside", "calfail", end_scaled(p, 31, "f_lo_hz", F0 - d), {"max_us": 400}, taken(31)),
     ]
 
 
+UNIT_COUNT = re.compile(r"^(\d+) passed, (\d+) failed\s*$", re.M)
+
+
+def unit_failures(text, returncode):
+    """The unit bench's failure count from its output and exit code: (count, why). Its line
+    'N passed, M failed' must be there once; M is the count, but a run that exited non-zero
+    with M = 0, or printed no single count line, counts as 1."""
+    hits = UNIT_COUNT.findall(text)
+    if len(hits) != 1:
+        return 1, "the unit bench printed no single 'N passed, M failed' line"
+    passed, failed = int(hits[0][0]), int(hits[0][1])
+    if passed + failed == 0:
+        return 1, "the unit bench checked nothing"
+    if returncode != 0 and failed == 0:
+        return 1, f"the unit bench exited with {returncode} after 0 failed checks"
+    return failed, "; ".join(ln.strip() for ln in text.splitlines() if ln.startswith("FAIL"))[:2000]
+
+
+def run_unit(folder):
+    """Build and run tb/tb_ctrl.sv with rtl/*.sv in folder: (failures, why, summary)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "tb_ctrl.vvp"
+    src = [str(ROOT / "tb/tb_ctrl.sv")] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    try:
+        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_ctrl",
+                                "-o", str(vvp)] + src, capture_output=True, text=True)
+        if build.returncode != 0:
+            (folder / "build.log").write_text(build.stdout + build.stderr)
+            return 1, "the unit bench did not build (iverilog)", ""
+        sim = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=folder)
+    except OSError as e:
+        return 1, f"the unit bench could not run: {e}", ""
+    (folder / "tb_ctrl.log").write_text(sim.stdout + sim.stderr)
+    n, why = unit_failures(sim.stdout, sim.returncode)
+    hits = UNIT_COUNT.findall(sim.stdout)
+    return n, why, (f"{hits[-1][0]} passed, {hits[-1][1]} failed" if hits else "no count")
+
+
 def main():
-    if not PARAMS.is_file():
-        raise SystemExit(f"logic_bench: no parameter file {PARAMS}")
+    for f in (PARAMS, RAIL_PARAMS):
+        if not f.is_file():
+            raise SystemExit(f"logic_bench: no parameter file {f}")
     p = model_run.read_params(PARAMS)
+    p_rail = model_run.read_params(RAIL_PARAMS)
     try:
         binary = model_run.build(RUN / "model")
     except model_run.ModelError as e:
         raise SystemExit(f"logic_bench: {e}")
     misses, failures, done, earlier = [], 0, 0, {}
-    for name, case, params, plusargs, expect in cases(p):
+    n, why, summary = run_unit(RUN / "unit")
+    done += 1
+    failures += n
+    print(f"case unit_bench (tb/tb_ctrl.sv): " + ("ok" if n == 0 else f"MISS: {n} failed") + f"  [{summary}]",
+          flush=True)
+    if n:
+        misses.append(f"unit_bench: {n} failed: {why}")
+    for name, case, params, plusargs, expect in cases(p, p_rail):
         if isinstance(plusargs, str):          # presets from an earlier case's settled codes
             src = earlier.get(plusargs.split()[-1])
             if src is None:

@@ -26,12 +26,15 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]
 ALWAYS = ["inj_outside_p", "injections", "windows", "model_t_us"]
 CASE_FIGURES = {
     "coldstart": ["coldstart_us", "model_band", "model_dac", "model_dac_frac", "model_acc",
-                  "lock_point_ps", "lock_half", "search_steps", "search_cnt"],
+                  "lock_point_ps", "lock_half", "search_steps", "searched_band", "band_steps",
+                  "rail_searches",
+                  "search_cnt"],
     "lockloss": ["coldstart_first_us", "lockloss_cycles"],
     "step": ["model_settled", "lock_half"],
     "relock": ["lock_fell", "tune_seen"],
+    "oscstop": ["coldstart_first_us", "osc_stop_fell", "osc_stop_rises", "osc_stop_mode"],
     "regs": ["reg_checks", "reg_errors"],
-    "calfail": ["cal_fail", "tune_seen", "locked_seen", "inj_seen", "final_band", "final_mode"],
+    "calfail": ["cal_fail", "cal_fast", "tune_seen", "locked_seen", "inj_seen", "final_band", "final_mode"],
     "measure": ["meas_settled"],
 }
 NO_MODEL = ("measure",)   # cases that run no model time, so print none of ALWAYS
@@ -42,7 +45,7 @@ class ModelError(RuntimeError):
 
 
 def sources(rtl=None):
-    rtl = sorted((ROOT / "rtl").glob("*.sv")) if rtl is None else [pathlib.Path(p) for p in rtl]
+    rtl = sorted((ROOT / "rtl").glob("*.sv")) if rtl is None else [pathlib.Path(p).resolve() for p in rtl]
     if not rtl:
         raise ModelError("no logic sources (rtl/*.sv)")
     return [ROOT / s for s in MODEL_SOURCES] + list(rtl)

@@ -27,12 +27,21 @@
 //              it at the buffer's output, one buffer delay later), lock_half (0: the injection
 //              holds the rising zero crossing, 1: the falling one), each band-search step
 //              (search_NN_band, search_NN_us from edge 0) and search_cnt (the logic's SEARCH_CNT
-//              register: div_clk edges over its search window at the band it took).
+//              register: div_clk edges over its search window at the band it took), searched_band
+//              (the band at the search's BAND -> TUNE), band_steps (band changes outside BAND
+//              and RESET: the sequencer's steps at a DAC rail) and rail_searches (TUNE -> BAND:
+//              the rail rule at an end band).
 //   lockloss   coldstart, then the reference stops after +hold_us (20); prints lockloss_cycles =
 //              (lock flag falling - the reference's last rising edge) / 10 ns. With
 //              +back_edges=N the reference comes back N periods after its last edge: prints
 //              hold_seen and tune_seen (HOLD, TUNE entered after the return), flag_in_hold (the
 //              lock flag was seen high in HOLD), relock_us (the return to LOCKED with the flag).
+//   oscstop    coldstart, then after +hold_us (20) of steady lock the oscillator stops (the
+//              model's equation (8)) 8 ns after a reference edge, with no window open, and stays
+//              stopped for +dead_us (20). Prints osc_stop_fell (1 when the lock flag fell within
+//              2 us), osc_stop_cycles ((the flag's fall - div_clk's last rising edge) / 10 ns),
+//              osc_stop_rises (rises of the flag while stopped, after its fall) and
+//              osc_stop_mode (the mode at the end).
 //   step       start mode from +band, +dac, +frac (acc[11:0]), +fine, +gain (8); the reference
 //              edges from edge +step_edge (5) on come later by +step_ps (31.25); +edges (33)
 //              edges in all from edge 0. Prints edge_NNN_t_ns (from edge 0), edge_NNN_phase_ps
@@ -49,13 +58,14 @@
 //              count); LOCK_WIN back to its value once the flag has fallen. Prints
 //              relock_step_ps, lock_fell (1 when the flag fell within 2 us) and lock_fall_ns
 //              (from the step), tune_seen, relock_us (step to LOCKED with the flag again).
-//   regs       every rw register (0..7 and the logic's SEARCH_TOL, 12) written with two
+//   regs       every rw register (0..7 and the logic's LOCK_SUM, 13) written with two
 //              patterns and read back during the band search (then restored); to lock;
 //              SEARCH_CNT (11) near 1024; STATUS, BAND and DAC read against the outputs;
 //              CTRL.hold (HOLD, then back to TUNE and lock), CTRL.inj_off (injection off, then
 //              on), CTRL.restart reading 0. Prints reg_checks and reg_errors.
-//   calfail    band search with start = 0 for +max_us (default 200); prints cal_fail,
-//              tune_seen, locked_seen, inj_seen, final_band, final_mode.
+//   calfail    band search with start = 0 for +max_us (default 200); prints cal_fail, cal_fast
+//              (STATUS[5]: with cal_fail, every band too fast), tune_seen, locked_seen, inj_seen,
+//              final_band, final_mode.
 //   measure    the settling measurement alone on a known signal (case_measure below).
 // Every case also prints inj_outside_p (post-injection windows whose span missed their
 // injection), injections, windows and model_t_us (model time at the end).
@@ -92,7 +102,8 @@ module model_top;
     nepilo_checks u_chk (
         .clk(clk), .rst_n(rst_n), .mode(mode), .band(band), .dac(dac),
         .acc(u_ctrl.acc), .sd_y(u_ctrl.sd_y), .fine(u_ctrl.fine), .fine_ok(u_ctrl.fine_ok),
-        .start_bit(start_cfg));
+        .inj_en(inj_en), .rail_hi(u_ctrl.bs_rail_hi), .rail_lo(u_ctrl.bs_rail_lo),
+        .win_open(u_m.w_pend), .osc_run(!u_m.frozen), .start_bit(start_cfg));
 
     localparam logic [2:0] M_RESET = 3'd0, M_BAND = 3'd1, M_TUNE = 3'd2, M_LOCKED = 3'd3, M_HOLD = 3'd4;
     localparam int A_CTRL = 0, A_PBAND = 1, A_PDAC = 2, A_PFRAC = 3, A_PFINE = 4, A_GAIN = 5,
@@ -187,6 +198,15 @@ module model_top;
         search_t.push_back(now() - t_edge0);
         search_b.push_back(int'(band));
     end
+    // the band the search took (at its BAND -> TUNE), and band changes outside BAND and RESET
+    int  search_band = -1, band_steps = 0, rail_searches = 0;
+    logic [2:0] mode_was = M_RESET;
+    always @(mode) begin
+        if (t_edge0 >= 0 && mode == M_TUNE && mode_was == M_BAND) search_band = int'(band);
+        if (t_edge0 >= 0 && mode == M_BAND && mode_was == M_TUNE) rail_searches++;
+        mode_was = mode;
+    end
+    always @(band) if (t_edge0 >= 0 && mode != M_BAND && mode != M_RESET) band_steps++;
     // the mean DAC code over the last avg_n reference periods of the locked stretch that runs
     // now (restarted when lock is lost)
     int  avg_n = 5000;
@@ -312,6 +332,9 @@ module model_top;
 
     task automatic search_figures();
         sayi("search_steps", search_b.size());
+        sayi("searched_band", search_band);
+        sayi("band_steps", band_steps);
+        sayi("rail_searches", rail_searches);
         foreach (search_b[i]) begin
             sayi($sformatf("search_%02d_band", i), search_b[i]);
             say($sformatf("search_%02d_us", i), search_t[i] * 1e6);
@@ -436,6 +459,24 @@ module model_top;
         end
     endtask
 
+    task automatic case_oscstop();
+        real t_stop;
+        cold_bring_up();
+        to_lock(argr("max_us", 600.0) * 1e-6);
+        say("coldstart_first_us", (t_lock_rise - t_edge0) * 1e6);
+        lock_figures(argr("hold_us", 20.0) * 1e-6);
+        t_stop = u_m.ref_time(u_m.k_ref) + 8e-9;
+        u_m.osc_stop_t = t_stop;
+        n_lock_fall = 0;
+        while (n_lock_fall == 0 && now() < t_stop + 2e-6) wait_s(1e-9);
+        sayi("osc_stop_fell", int'(n_lock_fall > 0));
+        if (n_lock_fall > 0) say("osc_stop_cycles", (t_lock_fall - u_m.last_div_rise) / TREF);
+        n_lock_rise = 0;
+        while (now() < t_stop + argr("dead_us", 20.0) * 1e-6) wait_s(10e-9);
+        sayi("osc_stop_rises", n_lock_rise);
+        sayi("osc_stop_mode", int'(mode));
+    endtask
+
     task automatic case_relock();
         real t_step, step;
         int k, win0;
@@ -521,8 +562,8 @@ module model_top;
 
     task automatic case_regs();
         int n, bad, v, orig;
-        int addrs[$] = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_LWIN, A_LCNT, 12};
-        int masks[$] = '{'h1F, 'hFF, 'hFFF, 'hFF, 'hF, 'hFF, 'hFFFF, 'hF};
+        int addrs[$] = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_LWIN, A_LCNT, 13};
+        int masks[$] = '{'h1F, 'hFF, 'hFFF, 'hFF, 'hF, 'hFF, 'hFFFF, 'hFFFF};
         int pats[$]  = '{'h5555, 'h2AAA};
         bit ok;
         n = 0; bad = 0;
@@ -614,6 +655,11 @@ module model_top;
         tune_seen = 0; locked_seen = 0; inj_seen = 0;
         while (now() - t_edge0 < t_max) wait_s(100e-9);
         sayi("cal_fail", int'(cal_fail));
+        begin
+            int v;
+            reg_read(A_STATUS, v);
+            sayi("cal_fast", (v >> 5) & 1);
+        end
         sayi("tune_seen", int'(tune_seen));
         sayi("locked_seen", int'(locked_seen));
         sayi("inj_seen", int'(inj_seen));
@@ -661,6 +707,7 @@ module model_top;
         if (cname == "coldstart")     case_coldstart();
         else if (cname == "lockloss") case_lockloss();
         else if (cname == "relock")   case_relock();
+        else if (cname == "oscstop")  case_oscstop();
         else if (cname == "step")     case_step();
         else if (cname == "regs")     case_regs();
         else if (cname == "calfail")  case_calfail();

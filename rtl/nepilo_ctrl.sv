@@ -1,9 +1,10 @@
 // nepilo_ctrl: the logic of Nepilo, top level: sequencer, band search, lock and loss-of-lock
 // detector, register block, TDC decode, correlator, accumulator and sigma-delta into the DAC.
 //
-// Clocks: clk, the 100 MHz reference, clocks everything but the lock flag and the two counters
-// that watch the domains (band_search's div_clk counter, lock_detect's reference watch), which
-// div_clk clocks: the divided output, 100 MHz on frequency, running when the reference stops.
+// Clocks: clk, the 100 MHz reference, clocks everything but the lock flag's div_clk register and
+// the counters that watch the domains (band_search's div_clk counter, lock_detect's reference
+// watch and the Gray count that its oscillator watch samples), which div_clk clocks: the divided
+// output, 100 MHz on frequency, running when the reference stops.
 // The crossings are listed in band_search and lock_detect; the architecture page, "Clock domains
 // and crossings", has them all.
 // rst_n: active low, asserted asynchronously; its release must be synchronous to clk, between a
@@ -16,9 +17,10 @@
 // low, even before any flip-flop has seen a reset edge.
 //
 // Parameters: RST_BAND, RST_ACC, RST_FINE, RST_GAIN, RST_START, RST_LOCK_WIN, RST_LOCK_CNT,
-// RST_SEARCH_TOL, RST_LOCK_SUM: the register block's reset values (see regs). SEARCH_WIN, SEARCH_SETTLE,
+// RST_LOCK_SUM: the register block's reset values (see regs). SEARCH_WIN, SEARCH_SETTLE,
 // SEARCH_DAC_WAIT: band_search's window and waits, in reference periods. STEADY: periods the
-// reference must be steady to leave HOLD. REF_TMO: div_clk periods with no reference edge
+// reference must be steady to leave HOLD. RAIL_WAIT: periods in TUNE with the DAC code at a rail
+// before the sequencer steps the band (sequencer). REF_TMO: div_clk periods with no reference edge
 // before the reference counts as lost.
 //
 // Ports
@@ -35,12 +37,16 @@
 //                         falling clk edge, so it is steady around each rising edge
 //   out inj_en            injection enable to inj_pulse: 0 in reset; the sequencer's inj_req,
 //                         launched on the falling clk edge like sel
-//   out locked            lock flag, a div_clk register (lock_detect)
-//   out cal_fail          band search found no band that brackets 3.2 GHz
+//   out locked            lock flag (lock_detect): a div_clk register ANDed with the clk domain's
+//                         oscillator watch, so it falls when either clock stops
+//   out cal_fail          band search found no band that brackets 3.2 GHz over its fine-tune
+//                         range (the DAC's range; STATUS[5] tells which way, band_search)
 //   out mode[2:0]         0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD (sequencer)
 //
 // Modes (sequencer): from reset with CTRL.start = 0, BAND (injection off, DAC at mid code, band
-// search), then TUNE from the band found at acc = 128 << 12; LOCKED when the lock detector says
+// search), then TUNE from the band found at acc = 128 << 12; in TUNE, a DAC code held at 0 or
+// 255 for RAIL_WAIT periods steps the band one towards the frequency and restarts from mid code
+// (at an end band: BAND again); LOCKED when the lock detector says
 // so, back to TUNE when a pair leaves the lock window; HOLD (loop frozen) while the reference
 // was lost or CTRL.hold is set, back to TUNE when the reference is steady again / hold is
 // cleared. With CTRL.start = 1 (reset value RST_START): out of reset straight to TUNE with the
@@ -68,12 +74,15 @@
 //   L = 0.0625 * Kdac * 2^gain / 4096 (Kdac in MHz a code); bandwidth = L / (2 pi * 20 ns).
 //   gain 8: L = 4.7e-4 to 7.4e-4, 3.7 to 5.9 kHz around the 5 kHz target (6.3e-4);
 //   gain 7 gives half of that and gain 9 twice. RST_GAIN defaults to 8.
-// In BAND the accumulator is held at 128 << 12 (DAC mid code); in HOLD and RESET it does not
-// step (tune_en = 0).
+// In BAND the accumulator is held at 128 << 12 (DAC mid code), or at 255 << 12 or 0 while the
+// band search probes an end band at the DAC's end code (its rail_hi, rail_lo); in HOLD and
+// RESET it does not step (tune_en = 0).
 //
 // TDC read: fine = 10*q + index(p) (tdc_decode); an invalid p pattern holds the previous fine
 // value, and that window and the next are left out of the pairs (correlator). Nothing is
-// flagged.
+// flagged. tdc_q and tdc_p cross from the ring's domain in binary with no synchroniser: they
+// are taken only at rising clk edges, when the ring is held (win low), by the timing rule of
+// the architecture page ("Clock domains and crossings").
 `default_nettype none
 
 module nepilo_ctrl #(
@@ -84,12 +93,12 @@ module nepilo_ctrl #(
     parameter logic        RST_START       = 1'b0,
     parameter logic [7:0]  RST_LOCK_WIN    = 8'd2,
     parameter logic [15:0] RST_LOCK_CNT    = 16'd256,
-    parameter logic [3:0]  RST_SEARCH_TOL  = 4'd2,
     parameter logic [15:0] RST_LOCK_SUM    = 16'd64,
     parameter int          SEARCH_WIN      = 1024,
     parameter int          SEARCH_SETTLE   = 32,
     parameter int          SEARCH_DAC_WAIT = 512,
     parameter int          STEADY          = 64,
+    parameter int          RAIL_WAIT       = 1024,
     parameter int          REF_TMO         = 3
 ) (
     input  wire logic        clk,
@@ -112,6 +121,7 @@ module nepilo_ctrl #(
 );
     localparam logic [19:0] ACC_MAX = 20'hFFFFF;
     localparam logic [19:0] ACC_MID = 20'h80000;   // DAC mid code 128, fraction 0
+    localparam logic [19:0] ACC_TOP = 20'hFF000;   // DAC top code 255, fraction 0
 
     // ---- registers ----
     logic        start, inj_off, hold, restart;
@@ -121,16 +131,16 @@ module nepilo_ctrl #(
     logic [3:0]  gain;
     logic [7:0]  lock_win;
     logic [15:0] lock_cnt;
-    logic [3:0]  search_tol;
     logic [15:0] lock_sum;
     logic        locked_s;
     logic [12:0] search_cnt;
     logic [19:0] acc;
+    logic        bs_fail_fast, bs_rail_hi, bs_rail_lo;   // band search (below)
 
     regs #(
         .RST_BAND(RST_BAND), .RST_ACC(RST_ACC), .RST_FINE(RST_FINE), .RST_GAIN(RST_GAIN),
         .RST_START(RST_START), .RST_LOCK_WIN(RST_LOCK_WIN), .RST_LOCK_CNT(RST_LOCK_CNT),
-        .RST_SEARCH_TOL(RST_SEARCH_TOL), .RST_LOCK_SUM(RST_LOCK_SUM)
+        .RST_LOCK_SUM(RST_LOCK_SUM)
     ) u_regs (
         .clk         (clk),
         .rst_n       (rst_n),
@@ -149,11 +159,11 @@ module nepilo_ctrl #(
         .gain        (gain),
         .lock_win    (lock_win),
         .lock_cnt    (lock_cnt),
-        .search_tol  (search_tol),
         .lock_sum    (lock_sum),
         .mode        (mode),
         .locked      (locked_s),
         .cal_fail    (cal_fail),
+        .cal_fast    (bs_fail_fast & rst_n),
         .band        (band),
         .dac_code    (acc[19:12]),
         .search_cnt  (search_cnt)
@@ -171,9 +181,10 @@ module nepilo_ctrl #(
     logic tune_en;   // correlator and accumulator active (TUNE, LOCKED)
     logic rphase;    // entering RESET: sel restarts as from reset
     logic bs_done, bs_fail;
+    logic band_up, band_dn, acc_load;   // rail step (sequencer)
     logic lock_ok, alive_s, loss_evt;
 
-    sequencer #(.STEADY(STEADY)) u_seq (
+    sequencer #(.STEADY(STEADY), .RAIL_WAIT(RAIL_WAIT)) u_seq (
         .clk      (clk),
         .rst_n    (rst_n),
         .start    (start),
@@ -185,12 +196,19 @@ module nepilo_ctrl #(
         .lock_ok  (lock_ok),
         .loss_evt (loss_evt),
         .alive    (alive_s),
+        .rail_lo  (acc[19:12] == 8'd0),
+        .rail_hi  (acc[19:12] == 8'd255),
+        .band_min (band == 5'd0),
+        .band_max (band == 5'd31),
         .mode     (mode),
         .run      (run),
         .band_en  (band_en),
         .acc_mid  (acc_mid),
         .inj_req  (inj_req),
         .tune_en  (tune_en),
+        .band_up  (band_up),
+        .band_dn  (band_dn),
+        .acc_load (acc_load),
         .rphase   (rphase)
     );
 
@@ -265,10 +283,12 @@ module nepilo_ctrl #(
         .div_clk (div_clk),
         .rst_d_n (rst_d_n),
         .en      (band_en),
-        .tol     (search_tol),
         .band    (bs_band),
         .done    (bs_done),
         .fail    (bs_fail),
+        .fail_fast (bs_fail_fast),
+        .rail_hi (bs_rail_hi),
+        .rail_lo (bs_rail_lo),
         .cnt     (search_cnt)
     );
 
@@ -298,6 +318,8 @@ module nepilo_ctrl #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)       band_r <= 5'd0;
         else if (band_en) band_r <= bs_band;
+        else if (band_up) band_r <= band + 5'd1;
+        else if (band_dn) band_r <= band - 5'd1;
         else              band_r <= band;
     end
     assign band = run ? band_r : preset_band;
@@ -318,7 +340,8 @@ module nepilo_ctrl #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)       acc_r <= 20'd0;
-        else if (acc_mid) acc_r <= ACC_MID;
+        else if (acc_mid) acc_r <= bs_rail_hi ? ACC_TOP : (bs_rail_lo ? 20'd0 : ACC_MID);
+        else if (acc_load) acc_r <= ACC_MID;
         else if (e_stb)   acc_r <= acc_next;
         else              acc_r <= acc;
     end

@@ -27,16 +27,24 @@
 // (band found), BAND held with cal_fail (never TUNE), BAND restarted by a lost reference,
 // TUNE -> LOCKED, LOCKED -> TUNE, TUNE and LOCKED -> HOLD (hold, lost reference), HOLD -> TUNE
 // (hold cleared; reference steady for STEADY periods), restart from BAND, TUNE, LOCKED, HOLD.
+// Rail rule: the code held at 0 (255) in TUNE for 1024 periods steps the band + 1 (- 1) and
+// restarts from mid code; at band 31 (0) it is BAND again.
 // Band search: bands found on several tables (the nearest to 3.2 GHz; band 0 and band 31 at
-// the ends, inside and outside SEARCH_TOL), every band too slow and every band too fast
-// (cal_fail, BAND, injection off), injection off, dac 128 and acc at mid code while searching,
-// the search's length, SEARCH_CNT.
+// the ends, whose fine-tune range reaches 3.2 GHz only towards the DAC's end code, 5 MHz inside
+// it and 5 MHz past it), every band too slow and every band too fast (cal_fail, its direction in
+// STATUS[5], the end band, BAND, injection off), injection off, dac 128 and acc at mid code
+// while searching except at the end probes (dac 255 for band 0, 0 for band 31), the search's
+// length, SEARCH_CNT.
 // Lock detector: lock_ok after exactly LOCK_CNT in-window pairs whose sum is within LOCK_SUM
 // (a block summing to LOCK_SUM + 1 does not lock, one summing to LOCK_SUM does), |e| = LOCK_WIN in, LOCK_WIN + 1
 // out (both signs), the flag following within 4 periods; a model of the rule checked at every
 // pair of the run; the reference stopped high and low at several div_clk phases and at 92, 100
-// and 108 MHz: the flag falls within 8 periods of the last edge, HOLD on the return with acc
-// kept, TUNE after STEADY periods, LOCKED again; one missing reference edge is no loss.
+// and 108 MHz: the flag falls within 8 periods of the last edge (and within 7 div_clk periods of
+// the last rising edge, lock_detect's own bound), HOLD on the return with acc
+// kept, TUNE after STEADY periods, LOCKED again; one missing reference edge is no loss;
+// div_clk stopped at 8 phases: the flag falls within 8 periods of its last rising edge, lock_ok
+// and the flag stay low while it is stopped, LOCKED again when it runs; div_clk stopped from
+// power-up: the watch sees it 16 periods after the release, never LOCKED.
 // Ends with "N passed, N failed"; exits non-zero on any failure.
 module tb_ctrl;
     localparam int TCLK = 10000;   // 100 MHz, in ps
@@ -82,15 +90,24 @@ module tb_ctrl;
     real div_phase_ps = 3300.0;
     localparam real KDAC = 0.15e6;
     real t_div = 0.0;
+    bit  div_run = 1;          // 0: div_clk stops (holding its level), as a dead oscillator
+    time t_div_rise = 0;       // div_clk's last rising edge
     initial begin
         t_div = div_phase_ps;
         forever begin
             real f;
+            if (!div_run) begin
+                wait (div_run);
+                t_div = real'($time);
+            end
             f = (div_f_force > 0.0) ? div_f_force
                 : (tab_f[band] + KDAC * (real'(dac) - 128.0)) / 32.0;
             t_div += 0.5e12 / f;
             #(longint'(t_div) - $time);
-            div_clk = ~div_clk;
+            if (div_run) begin
+                div_clk = ~div_clk;
+                if (div_clk) t_div_rise = $time;
+            end
         end
     end
     // band steps from 21 MHz (band 0 to 1) to 13 MHz (band 30 to 31), band 0 at f_top
@@ -257,7 +274,8 @@ module tb_ctrl;
         int lim, mag;
         bit tune, stb;
         if (rst_n === 1'b1) begin
-            tune = (u.tune_en === 1'b1);
+            // the loop running and div_clk seen running (lock_detect's oscillator watch)
+            tune = (u.tune_en === 1'b1) && (u.u_lock.osc_ok === 1'b1);
             stb  = (u.e_stb === 1'b1);
             lim  = (u.lock_cnt == 16'd0) ? 1 : int'(u.lock_cnt);
             mag  = (u.e < 0) ? -int'(u.e) : int'(u.e);
@@ -324,11 +342,13 @@ module tb_ctrl;
 
     // Band search from a restart with start = 0 on the table with band 0 at f_top.
     // want: -2 the band nearest 3.2 GHz (either neighbour when within two counts, 6.25 MHz,
-    // of a tie), >= 0 that band, -1 no band brackets 3.2 GHz (cal_fail, never TUNE).
+    // of a tie), >= 0 that band, -1 no band brackets 3.2 GHz over its DAC range (cal_fail,
+    // never TUNE; too fast when band 31 at code 0 is above 3.2 GHz, else too slow).
     task automatic band_case(input real f_top, input int want, input string name);
-        int n, nbad_inj, nbad_dac, nbad_acc, best, other, exp_cnt, got_cnt;
+        int n, nbad_inj, nbad_dac, nbad_acc, best, other, exp_cnt, got_cnt, lim;
         real margin;
-        bit ok;
+        bit ok, exp_fast, rail_seen;
+        logic [7:0] dac_ok, dac_ok_prev, dac_ok_prev2;
         set_table(f_top);
         div_f_force = 0.0;
         cnt_p = 38;
@@ -336,26 +356,40 @@ module tb_ctrl;
         reg_write(4'd0, 16'h0008);            // start = 0, restart
         mode_mask = 0;
         nbad_inj = 0; nbad_dac = 0; nbad_acc = 0; n = 0;
-        while (n < 8000) begin
+        rail_seen = 0;
+        dac_ok = 8'd128;
+        dac_ok_prev = 8'd128;
+        while (n < 10000) begin
             @(posedge clk);
             #1;
             n++;
             if (mode != 3'd1 && mode != 3'd0) break;
+            // the code the search asks for: mid, or an end probe's end code (acc one cycle
+            // later, the registered DAC code two)
+            dac_ok_prev2 = dac_ok_prev;
+            dac_ok_prev = dac_ok;
+            dac_ok = (u.u_bs.rail_hi === 1'b1) ? 8'd255 : ((u.u_bs.rail_lo === 1'b1) ? 8'd0 : 8'd128);
+            if (dac_ok != 8'd128) rail_seen = 1;
             if (n > 1 && inj_en !== 1'b0) nbad_inj++;
-            if (n > 10 && dac !== 8'd128) nbad_dac++;
-            if (n > 2 && u.acc !== 20'h80000) nbad_acc++;
+            if (n > 10 && dac !== dac_ok && dac !== dac_ok_prev && dac !== dac_ok_prev2) nbad_dac++;
+            if (n > 2 && u.acc !== {dac_ok, 12'd0} && u.acc !== {dac_ok_prev, 12'd0}) nbad_acc++;
         end
         check(nbad_inj == 0 && nbad_dac == 0 && nbad_acc == 0,
               $sformatf("band search %s: in BAND %0d periods with injection on, %0d dac not 128, %0d acc moved",
                         name, nbad_inj, nbad_dac, nbad_acc));
         check((mode_mask & 2) != 0, $sformatf("band search %s: BAND not entered", name));
         if (want == -1) begin
+            exp_fast = (tab_f[31] - KDAC * 128.0 > 3.2e9);
             check(mode == 3'd1 && cal_fail === 1'b1 && (mode_mask & 12) == 0 && inj_en === 1'b0,
                   $sformatf("band search %s: expected cal_fail and BAND, got mode %0d cal_fail %b",
                             name, mode, cal_fail));
+            check(band == (exp_fast ? 5'd31 : 5'd0) && rail_seen,
+                  $sformatf("band search %s: failed at band %0d, expected %0d after an end probe",
+                            name, band, exp_fast ? 31 : 0));
             snap();
-            check(rb[4'd8] == {11'd0, 1'b1, locked, 3'd1} && rb[4'd11] == 16'd0,
-                  $sformatf("band search %s: STATUS or SEARCH_CNT read-back wrong", name));
+            check(rb[4'd8] == {10'd0, exp_fast, 1'b1, locked, 3'd1} && rb[4'd11] == 16'd0,
+                  $sformatf("band search %s: STATUS %h (expected cal_fast %b) or SEARCH_CNT read-back wrong",
+                            name, rb[4'd8], exp_fast));
         end else begin
             nearest(best, other, margin);
             if (want >= 0) ok = (band == 5'(want));
@@ -364,8 +398,12 @@ module tb_ctrl;
                   $sformatf("band search %s: mode %0d band %0d cal_fail %b, expected TUNE, band %0d",
                             name, mode, band, cal_fail, (want >= 0) ? want : best));
             check(u.acc == 20'h80000, $sformatf("band search %s: acc not at mid code in TUNE", name));
-            // five probes, or six when no band was fast (57.9 and 68.5 us)
-            check(n <= ((band == 5'd0) ? 6860 : 5800), $sformatf("band search %s: %0d periods", name, n));
+            // five probes, six when no band was fast (57.9 and 68.5 us), and an end probe at the
+            // DAC's end code 1536 periods more
+            lim = 5800 + ((band == 5'd0) ? 1060 : 0) + (rail_seen ? 1540 : 0);
+            check(n <= lim, $sformatf("band search %s: %0d periods", name, n));
+            check(rail_seen == ((band == 5'd0 && tab_f[0] < 3.2e9) || (band == 5'd31 && tab_f[31] > 3.2e9)),
+                  $sformatf("band search %s: end probe %0s", name, rail_seen ? "made, not wanted" : "missing"));
             exp_cnt = int'(1024.0 * tab_f[band] / 3.2e9 + 0.5);
             snap();
             got_cnt = int'(rb[4'd11]);
@@ -379,15 +417,15 @@ module tb_ctrl;
     // Stop the reference while LOCKED, holding it high (after a rising edge) or low (after a
     // falling edge) for 30 periods; the lock flag must fall within 8 periods of its last edge;
     // then HOLD on its return for STEADY periods (acc kept), back to TUNE, then LOCKED.
-    real worst_fall = 0.0;
+    real worst_fall = 0.0, worst_fall_d = 0.0;
     // from the reference's return until LOCKED again, the lock flag must not rise
     bit watch_ret = 1'b0, flag_early = 1'b0;
     always @(posedge locked) if (watch_ret && mode != 3'd3) flag_early = 1'b1;
     task automatic ref_stop(input bit high, input real fdiv, input int shift_ps, input string name);
         int n, n_hold;
-        time t_last, t_fall;
+        time t_last, t_fall, t_rise;
         logic [19:0] acc0;
-        real per;
+        real per, per_d;
         div_f_force = fdiv;
         t_div += shift_ps;
         cnt_p = 38;
@@ -399,6 +437,7 @@ module tb_ctrl;
         if (high) @(posedge clk);
         else      @(negedge clk);
         t_last = $time;
+        t_rise = high ? $time : $time - TCLK / 2;   // the reference's last rising edge
         acc0 = u.acc;
         #1 clk_run = 0;
         t_fall = 0;
@@ -416,6 +455,11 @@ module tb_ctrl;
         if (per > worst_fall) worst_fall = per;
         check(per <= 8.0, $sformatf("ref stop %s: lock flag fell %0.2f periods after the last edge",
                                     name, per));
+        // lock_detect's own bound: at the 6th (7th) div_clk edge after the last rising edge
+        per_d = (t_fall == 0) ? 99.0 : real'(t_fall - t_rise) * 1e-12 * fdiv;
+        if (per_d > worst_fall_d) worst_fall_d = per_d;
+        check(per_d <= 7.0, $sformatf("ref stop %s: lock flag fell %0.2f div_clk periods after the last rising edge, over 7",
+                                      name, per_d));
         #(5 * TCLK);
         cnt_p = 30;                            // e = -8 from the first windows after the return
         #(30 * TCLK - ($time - t_last));
@@ -439,6 +483,101 @@ module tb_ctrl;
         watch_ret = 1'b0;
         check(mode == 3'd3, $sformatf("ref stop %s: not LOCKED again", name));
         check(!flag_early, $sformatf("ref stop %s: lock flag high after the return before LOCKED", name));
+    endtask
+
+    // Stop div_clk (a dead oscillator) while LOCKED for 300 periods, at a set phase against the
+    // reference: the lock flag must fall within 8 reference periods of div_clk's last rising
+    // edge, LOCKED -> TUNE, and the flag and lock_ok stay low while it is stopped (the TDC holds,
+    // so P = F = 0 in every pair); then LOCKED again once it runs.
+    real worst_osc = 0.0;
+    task automatic div_stop(input int shift_ps, input string name);
+        int n, nrise;
+        time t_fall;
+        real per;
+        div_f_force = 100.0e6;
+        t_div += shift_ps;
+        cnt_p = 38;
+        cnt_f = 38;
+        wait_mode(3'd3, 200, n);
+        cycles(5);
+        check(mode == 3'd3 && locked === 1'b1, $sformatf("div stop %s: not LOCKED before", name));
+        @(posedge div_clk);
+        #1 div_run = 0;
+        t_fall = 0;
+        fork
+            begin : wait_ofall
+                @(negedge locked);
+                t_fall = $time;
+            end
+            begin : wait_olimit
+                #(20 * TCLK);
+            end
+        join_any
+        disable fork;
+        per = (t_fall == 0) ? 99.0 : real'(t_fall - t_div_rise) / TCLK;
+        if (per > worst_osc) worst_osc = per;
+        check(per <= 8.0, $sformatf("div stop %s: lock flag fell %0.2f periods after div_clk's last edge",
+                                    name, per));
+        // lock_detect's own bound: at the 6th (7th) rising clk edge after div_clk's last rising edge
+        check(per <= 7.0, $sformatf("div stop %s: lock flag fell %0.2f periods after div_clk's last edge, over 7",
+                                    name, per));
+        cycles(4);                             // lock_ok falls, then LOCKED -> TUNE
+        nrise = 0;
+        mode_mask = 0;
+        fork
+            begin : mon3
+                forever begin
+                    @(posedge locked);
+                    nrise++;
+                end
+            end
+            begin
+                cycles(300);
+            end
+        join_any
+        disable mon3;
+        check(nrise == 0 && (mode_mask & 8) == 0 && mode == 3'd2 && u.lock_ok === 1'b0,
+              $sformatf("div stop %s: flag rose %0d times, or LOCKED, while div_clk was stopped", name, nrise));
+        div_run = 1;
+        wait_mode(3'd3, 200, n);
+        check(mode == 3'd3, $sformatf("div stop %s: not LOCKED again", name));
+        cycles(10);
+        check(locked === 1'b1, $sformatf("div stop %s: no lock flag again", name));
+    endtask
+
+    // Rail rule: start mode from band b and acc a with a steady pair error (cnt_p - cnt_f) that
+    // drives the code to a rail; RAIL_WAIT (1024) periods after acc[19:12] reaches the rail the
+    // band steps by one towards the frequency (exp_band) with acc back at mid code and TUNE kept,
+    // or at an end band the mode is BAND (exp_band < 0).
+    task automatic rail_case(input logic [4:0] b, input logic [19:0] a, input int cp, input int cf,
+                             input int exp_band, input string name);
+        int n, n_rail;
+        bit early;
+        div_f_force = 100.0e6;
+        start(b, a, 0, 8, cp, cf);
+        n = 0;
+        while (u.acc[19:12] != 8'd0 && u.acc[19:12] != 8'd255 && n < 400) begin
+            @(posedge clk); #1; n++;
+        end
+        check(n < 400, $sformatf("rail %s: the code did not reach a rail", name));
+        n_rail = 0;
+        early = 0;
+        while (band == b && mode == 3'd2 && n_rail < 1100) begin
+            @(posedge clk); #1; n_rail++;
+        end
+        check(n_rail >= 1023 && n_rail <= 1026,
+              $sformatf("rail %s: band step or BAND %0d periods after the code reached the rail, expected 1024",
+                        name, n_rail));
+        if (exp_band >= 0)
+            check(band == 5'(exp_band) && mode == 3'd2 && u.acc == 20'h80000,
+                  $sformatf("rail %s: band %0d mode %0d acc %h, expected band %0d, TUNE, mid code",
+                            name, band, mode, u.acc, exp_band));
+        else begin
+            check(mode == 3'd1 && u.acc == 20'h80000,
+                  $sformatf("rail %s: mode %0d acc %h, expected BAND (end band) at mid code", name, mode, u.acc));
+            cycles(2);
+            check(dac == 8'd128, $sformatf("rail %s: DAC code %0d two periods into BAND, expected 128", name, dac));
+        end
     endtask
 
     // ---- standalone sigma-delta ----
@@ -653,9 +792,9 @@ module tb_ctrl;
         // ===== power-up in start mode (RST_START = 1) was checked at the first start above;
         // ===== registers: write and read back every rw register =====
         begin : regs_case
-            static logic [3:0]  ra [9] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd12, 4'd13};
-            static logic [15:0] rm [9] = '{16'h001F, 16'h00FF, 16'h0FFF, 16'h00FF, 16'h000F,
-                                           16'h00FF, 16'hFFFF, 16'h000F, 16'hFFFF};
+            static logic [3:0]  ra [8] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd13};
+            static logic [15:0] rm [8] = '{16'h001F, 16'h00FF, 16'h0FFF, 16'h00FF, 16'h000F,
+                                           16'h00FF, 16'hFFFF, 16'hFFFF};
             static logic [15:0] pat [3] = '{16'hFFFF, 16'hA5A5, 16'h0000};
             logic [15:0] ro [4];
             start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
@@ -673,9 +812,9 @@ module tb_ctrl;
             // the presets and settings back
             reg_write(4'd1, 16'd7); reg_write(4'd2, 16'd100); reg_write(4'd3, 16'd0);
             reg_write(4'd4, 16'd0); reg_write(4'd5, 16'd8);   reg_write(4'd6, 16'd2);
-            reg_write(4'd7, 16'd256); reg_write(4'd12, 16'd2); reg_write(4'd13, 16'd8);
+            reg_write(4'd7, 16'd256); reg_write(4'd13, 16'd8);
             check(u.gain == 4'd8 && u.lock_win == 8'd2 && u.lock_cnt == 16'd256 && u.lock_sum == 16'd8 &&
-                  u.search_tol == 4'd2 && u.preset_band == 5'd7 && u.preset_acc_r == 20'h64000,
+                  u.preset_band == 5'd7 && u.preset_acc_r == 20'h64000,
                   "rw registers: the written values do not reach the logic");
             // CTRL: start, inj_off, hold read back; restart reads 0
             reg_write(4'd0, 16'h0007);
@@ -704,7 +843,7 @@ module tb_ctrl;
                   && rb[4'd10] == {8'd0, u.acc[19:12]}, "STATUS, BAND, DAC read-back");
             snap();
             foreach (ro[i]) ro[i] = rb[8 + i];
-            for (int a = 8; a < 16; a++) if (a != 12 && a != 13) reg_write(4'(a), 16'hFFFF);
+            for (int a = 8; a < 16; a++) if (a != 13) reg_write(4'(a), 16'hFFFF);
             bad = 0;
             snap();
             foreach (ro[i]) if (rb[8 + i] !== ro[i]) begin
@@ -712,7 +851,7 @@ module tb_ctrl;
                 $display("register %0d: %h, was %h", 8 + i, rb[8 + i], ro[i]);
             end
             snap();
-            for (int a = 14; a < 16; a++) if (rb[a] !== 16'd0) begin
+            for (int a = 12; a < 16; a++) if (a != 13 && rb[a] !== 16'd0) begin
                 bad++;
                 $display("register %0d: %h, expected 0", a, rb[a]);
             end
@@ -720,17 +859,43 @@ module tb_ctrl;
             check(u.preset_band == 5'd7 && u.gain == 4'd8, "write to a read-only address moved a rw register");
         end
 
+        // ===== the rail rule: the DAC held at 0 or 255 in TUNE steps the band =====
+        rail_case(5'd7,  20'h03000, 40, 38,  8, "code 0, band 7 -> 8");
+        rail_case(5'd7,  20'hFC000, 36, 38,  6, "code 255, band 7 -> 6");
+        rail_case(5'd31, 20'h03000, 40, 38, -1, "code 0 at band 31: band search");
+        rail_case(5'd0,  20'hFC000, 36, 38, -1, "code 255 at band 0: band search");
+        // at the rail for 600 periods, then off it: no step
+        begin : rail_short
+            int n;
+            start(5'd7, 20'h01000, 0, 8, 40, 38);
+            cycles(600);
+            check(u.acc[19:12] == 8'd0 && band == 5'd7, "rail short: not at code 0 in band 7");
+            cnt_p = 36;
+            mode_mask = 0;
+            n = 0;
+            while (band == 5'd7 && n < 1500) begin
+                @(posedge clk); #1; n++;
+            end
+            check(band == 5'd7 && (mode_mask & 2) == 0 && u.acc[19:12] > 8'd0,
+                  $sformatf("rail short: band %0d after leaving the rail before 1024 periods", band));
+            cnt_p = 38;
+        end
+
         // ===== band search on a behavioural oscillator (band table, mid code) =====
         band_case(3.470e9, -2, "table 3.47 GHz");
         band_case(3.300e9, -2, "table 3.30 GHz");
         band_case(3.391e9, -2, "table 3.391 GHz");
         band_case(3.205e9,  0, "band 0 5 MHz fast");
-        band_case(3.196e9,  0, "band 0 4 MHz slow (within SEARCH_TOL)");
-        band_case(3.730e9, 31, "band 31 3 MHz fast (within SEARCH_TOL)");
+        band_case(3.196e9,  0, "band 0 4 MHz slow at mid code");
+        band_case(3.730e9, 31, "band 31 3 MHz fast at mid code");
         band_case(3.100e9, -1, "every band too slow");
-        band_case(3.188e9, -1, "band 0 12 MHz slow");
+        band_case(3.188e9,  0, "band 0 12 MHz slow at mid code, 7 MHz fast at code 255");
+        band_case(3.18595e9, 0, "band 0 5 MHz fast at code 255 (just inside)");
+        band_case(3.17595e9, -1, "band 0 5 MHz slow at code 255 (just past)");
         band_case(3.800e9, -1, "every band too fast");
-        band_case(3.739e9, -1, "band 31 12 MHz fast");
+        band_case(3.739e9, 31, "band 31 12 MHz fast at mid code, 7 MHz slow at code 0");
+        band_case(3.7412e9, 31, "band 31 5 MHz slow at code 0 (just inside)");
+        band_case(3.7512e9, -1, "band 31 5 MHz fast at code 0 (just past)");
         // cal_fail holds BAND until a restart; a restart in start mode clears it
         cycles(2000);
         check(mode == 3'd1 && cal_fail === 1'b1 && (mode_mask & 12) == 0,
@@ -853,6 +1018,10 @@ module tb_ctrl;
         ref_stop(1, 108.0e6, 0, "high, div 108 MHz");
         ref_stop(0, 108.0e6, 4000, "low, div 108 MHz");
         $display("lock flag after the reference's last edge: at most %0.2f periods", worst_fall);
+        $display("lock flag after the reference's last rising edge: at most %0.2f div_clk periods", worst_fall_d);
+        // ===== div_clk stopped (a dead oscillator): flag falls within 8 periods =====
+        for (int k = 0; k < 8; k++) div_stop(1250 * k, $sformatf("div phase +%0d ps", 1250 * k));
+        $display("lock flag after div_clk's last rising edge: at most %0.2f periods", worst_osc);
         // one missing reference edge is not a loss
         begin : short_gap
             int nfall;
@@ -940,6 +1109,29 @@ module tb_ctrl;
         snap();
         check(rb[4'd1] == 16'(RB) && rb[4'd2] == 16'(RA[19:12]),
               "asynchronous reset: preset registers not at their reset values");
+
+        // ===== an oscillator dead from power-up: no windows (P = F = 0), never LOCKED =====
+        begin : dead_start
+            int n;
+            div_run = 0;
+            cnt_p = 0;
+            cnt_f = 0;
+            #(10 * TCLK);
+            @(posedge clk);
+            #100 rst_n = 1'b1;
+            mode_mask = 0;
+            n = 0;
+            while (u.u_lock.osc_ok === 1'b1 && n < 100) begin
+                @(posedge clk); #1; n++;
+            end
+            check(n >= 16 && n <= 18, $sformatf("dead from power-up: osc_ok fell %0d periods after the release, expected 16 to 18", n));
+            cycles(700);                       // 350 pairs of e = 0: more than a block of 256
+            check((mode_mask & 8) == 0 && mode == 3'd2 && u.lock_ok === 1'b0 && locked === 1'b0,
+                  "dead from power-up: LOCKED, lock_ok or the flag with no divided output");
+            div_run = 1;
+            cycles(20);
+            check(u.u_lock.osc_ok === 1'b1, "dead from power-up: osc_ok not back once div_clk runs");
+        end
 
         $display("%0d passed, %0d failed", n_pass, n_fail);
         if (n_fail != 0) $fatal(1, "tb_ctrl: %0d checks failed", n_fail);

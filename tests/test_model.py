@@ -1,6 +1,7 @@
 """Tests of the real-number model (model/) through benches/model_run.py: its parameter file
 reader on good and bad files, its settling measurement on a known signal, and the model's
-injection and lock equations on a short run. The model is built once, in build/test_model/."""
+injection and lock equations on a short run, and the logic bench's count of the unit bench's
+failures. The model is built once, in build/test_model/."""
 import math
 import pathlib
 import sys
@@ -218,3 +219,43 @@ def test_pull_line_moves_the_settled_code(binary, params, tmp_path):
     hz_per_code = (b + 2 * c * u) * lsb
     assert c1 - c0 == pytest.approx(1e6 / hz_per_code, rel=0.25, abs=1e-15)
     assert c2 == pytest.approx(c1, abs=1.0)
+
+
+# ---- the logic bench's count of the unit bench's failures ---------------------------------
+def test_unit_failures_counted():
+    import logic_bench as lb
+    assert lb.unit_failures("FAIL at 10 ps: x\nFAIL at 20 ps: y\n268 passed, 2 failed\n", 1)[0] == 2
+    assert lb.unit_failures("268 passed, 0 failed\n", 0)[0] == 0
+    assert lb.unit_failures("1 passed, 5 failed\n", 1)[0] == 5
+
+
+@pytest.mark.parametrize("text, rc", [
+    ("", 0),                                             # no output
+    ("tb_ctrl: timeout\n", 1),                           # no count line
+    ("268 passed, 0 failed\n", 1),                       # exit non-zero with no failure counted
+    ("268 passed, x failed\n", 0),                       # garbled
+    ("268 passed, 0 failed\n268 passed, 0 failed\n", 0),  # two count lines
+    ("0 passed, 0 failed\n", 0),                         # nothing checked
+])
+def test_unit_bench_missing_or_garbled_is_a_failure(text, rc):
+    import logic_bench as lb
+    assert lb.unit_failures(text, rc)[0] >= 1
+
+
+# ---- the rail case's parameter file and the stopped oscillator's figure -------------------
+def test_dac_rail_case_differs_from_tt_only_in_its_pull(params):
+    """tests/cases/model_dac_rail.params is the typical file with a 15 MHz injection pull."""
+    rail = mr.read_params(CASE.parent / "model_dac_rail.params")
+    assert set(rail) == set(params)
+    assert {k for k in params if rail[k] != params[k]} == {"inj_pull_hz"}
+    assert rail["inj_pull_hz"] == 15e6
+
+
+def test_stopped_oscillator_counts_from_the_last_divided_edge(binary, params, tmp_path):
+    """After a lock the model's oscillator stops 8 ns after a reference edge; the lock flag falls
+    at the 6th or 7th reference edge after div_clk's last rising edge (lock_detect), so
+    osc_stop_cycles, (flag's fall - that edge) / 10 ns, lies in (5, 7]; the flag stays low."""
+    figs = mr.run(binary, params, "oscstop", tmp_path / "run", hold_us=5, dead_us=5)
+    assert figs["osc_stop_fell"] == 1
+    assert 5.0 < figs["osc_stop_cycles"] <= 7.0
+    assert figs["osc_stop_rises"] == 0 and figs["osc_stop_mode"] == 2

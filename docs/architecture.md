@@ -45,7 +45,8 @@ ref rise (t=0)                    injection (t = d_inj, about 1.93 ns)
 - The logic updates sel on the falling reference edge, so sel is steady from 5 ns before to
   5 ns after each rising edge; edge_gen captures it once more on its own retimed arm.
 - The logic reads the GRO TDC on each rising reference edge: the window of the period just
-  ended is complete 5 ns before the read.
+  ended is complete at least 3.8 ns before the read (edge_gen's free window closes by 5.9 to
+  6.1 ns over corners; "Clock domains and crossings" gives the rule).
 
 ## Correlated double sampling and the loop
 - Let P and F be the TDC's fine counts of a post-injection and a free window. P - F = Delta is
@@ -63,8 +64,8 @@ and the `mode` port give its state. What each mode drives:
 | mode | injection | loop (correlator, accumulator) | band | DAC |
 |---|---|---|---|---|
 | 0 RESET | only in start mode (so that falling edge 0 sets inj_en) | off | preset | preset (mid code without start mode) |
-| 1 BAND | off | off | band search's probe, then the band found | mid code 128, exactly (no dither) |
-| 2 TUNE | on (unless CTRL.inj_off) | on | held | acc[19:12] through the sigma-delta |
+| 1 BAND | off | off | band search's probe, then the band found | mid code 128, exactly (no dither); 255 or 0 for an end probe |
+| 2 TUNE | on (unless CTRL.inj_off) | on | held; one band step at a DAC rail | acc[19:12] through the sigma-delta |
 | 3 LOCKED | on (unless CTRL.inj_off) | on | held | as TUNE |
 | 4 HOLD | on (unless CTRL.inj_off) | frozen: acc, and so the DAC's mean code, kept | held | as held |
 
@@ -88,6 +89,16 @@ and the `mode` port give its state. What each mode drives:
                                                  | HOLD |<--------------------------+
                                                  +------+
 ```
+Not drawn: TUNE -> TUNE with one band step, and TUNE -> BAND at an end band (the rail rule).
+- Rail rule (TUNE): when the DAC code (acc[19:12]) has stayed at 0 or 255 for 1024 reference
+  periods in a row, the band's fine-tune range does not hold the frequency the loop settles on
+  (with injection on it can differ from the band search's, made with injection off). The
+  sequencer then steps the band one towards the frequency (code 0: one band slower, +1; code
+  255: one faster, -1) and tuning starts again from mid code; at band 31 (0) there is no band
+  further, and BAND (the band search) starts again. 1024 periods are 12.5 time constants of the
+  DAC's filter, so a code that touches the rail while the filter lags does not trip it; the
+  co-simulation's start mode (28 periods from a mid-range code) never reaches it.
+  rtl/sequencer.sv gives the rule.
 - Transitions are taken at a rising reference edge, in the order: restart; then per mode as
   drawn. TUNE and LOCKED go to HOLD on a loss or CTRL.hold before anything else. A loss in
   BAND starts the search again, unless it has failed (then cal_fail stays until a restart).
@@ -103,8 +114,12 @@ and the `mode` port give its state. What each mode drives:
 - Band search: successive approximation on the five band bits at DAC mid code, counting div_clk
   over 1024 reference periods per probe (one count is 3.125 MHz at the output, 0.15 to 0.24 of a
   band step); it takes the nearer to 3.2 GHz of the slowest band found fast and the fastest found
-  slow: 57.6 us from the start of BAND (68.2 us when no band is fast). rtl/band_search.sv gives
-  its resolution and its failure rule.
+  slow: 57.6 us from the start of BAND (68.2 us when no band is fast). When no band is fast at
+  mid code and band 0 is slow there, band 0 is probed again with the DAC at code 255; when every
+  band is fast, band 31 is probed again at code 0 (1536 periods more each). cal_fail means that
+  the end band does not reach 3.2 GHz even at that end code, so no band brackets 3.2 GHz over its
+  fine-tune range (to within one count); STATUS[5] (cal_fast) says which way it failed, and the
+  band shows the end band. rtl/band_search.sv gives its resolution and this rule.
 - Lock: the pairs are taken in blocks of LOCK_CNT pairs in a row with |e| <= LOCK_WIN (reset
   values 256 and 2 TDC counts); the flag rises at the end of a block whose sum of e is within
   LOCK_SUM (reset value 64: the DAC code moved by at most 4 codes over the block, a mean P - F
@@ -112,7 +127,11 @@ and the `mode` port give its state. What each mode drives:
   docs/failures/model-tdc-deadzone.md), falls at the end of a block whose sum is not, at the first pair
   outside the window, or within 8 reference periods of
   the reference's last edge (the logic's unit bench, RTL with a behavioural div_clk at 92 to
-  108 MHz, 13 stops, high and low, at several div_clk phases: at most 6.45 periods).
+  108 MHz, 13 stops, high and low, at several div_clk phases: at most 5.95 periods, and at most
+  5.95 div_clk periods after the last rising edge against lock_detect's bound of 7), or within
+  8 reference periods of the divided output's last rising edge when the oscillator stops (the
+  unit bench, div_clk stopped at 8 phases: at most 5.78 periods; the logic bench, the model's
+  oscillator stopped after lock: 5.71 periods).
 
 ## Clock domains and crossings
 Two clocks: clk, the 100 MHz reference, for all of the logic but the flip-flops listed below;
@@ -123,7 +142,10 @@ and then two div_clk flip-flops (rtl/rst_sync.sv).
 
 div_clk's flip-flops: band_search's div_clk counter and its Gray copy; lock_detect's reference
 watch (the synchroniser of the reference's Gray count, the missed-edge counter, alive, the
-loss toggle), the synchroniser of lock_ok, and the lock flag `locked` itself.
+loss toggle), the synchroniser of lock_ok, the lock flag's div_clk register `locked_d`, and the
+2-bit Gray count div_g that the oscillator watch samples. The lock flag `locked` is `locked_d`
+ANDed with the oscillator watch's `osc_ok` (a clk register), so it falls when either clock
+stops.
 
 | signal | from -> to | width, code | synchroniser | used for |
 |---|---|---|---|---|
@@ -133,13 +155,44 @@ loss toggle), the synchroniser of lock_ok, and the lock flag `locked` itself.
 | lock_ok | clk -> div_clk | 1 | two flip-flops | the lock flag |
 | alive | div_clk -> clk | 1 | two flip-flops | loss (reference gone), HOLD's steady count |
 | lost_t (loss toggle) | div_clk -> clk | 1, a toggle per loss | two flip-flops, a third to compare | loss event |
-| locked | div_clk -> clk | 1 | two flip-flops | STATUS[3] |
+| locked_d (the lock flag's div_clk register) | div_clk -> clk | 1 | two flip-flops | STATUS[3], osc_ok's return |
+| oscillator count div_g | div_clk -> clk | 2 bits, Gray | two flip-flops a bit, a third to compare | div_clk edges seen (osc_ok) |
+| TDC count tdc_q[3:0], held ring nodes tdc_p[4:0] | the ring (gro_tdc, gated by edge_gen's win on clk1.6) -> clk | 9 bits, binary count and ring state | none: a timing rule (below) | fine count, hence P, F and e |
 
 The band search's Gray count is sampled every reference period, so a sample is the count at
 that edge or one less; the difference of two samples is the count of div_clk edges in the
 window to within one. The reference's Gray count modulo 4 cannot be read twice alike for more
 than two div_clk edges in a row while the reference runs (div_clk between 0.5 and 1.5 times
-the reference), so three edges without a change mean the reference stopped.
+the reference), so three edges without a change mean the reference stopped. The oscillator
+watch is the same with the clocks swapped: three reference edges without a change of div_g
+mean that div_clk stopped (a dead oscillator; sixteen until div_g has first been seen to change
+after reset, so that the div_clk domain's own reset release never trips it); the lock blocks are then cleared and lock_ok
+held at 0, since with no windows the TDC holds its count and P = F = 0 would read as in lock.
+
+The TDC's outputs cross in binary, without a synchroniser. How the logic takes them: at every
+rising clk edge, tdc_decode turns tdc_q and tdc_p into the fine count (combinationally), and the
+correlator's flip-flops (fine_prev_r, p_cnt_r, p_ok_r, skip_r), through e the lock detector's
+(run_r, sum_r, lock_ok) and the accumulator acc_r take that edge's value; no flip-flop samples
+them at any other time. The rule that makes this safe: tdc_q and tdc_p change only while win is
+high (the ring runs, and the ripple counter follows p0), and win is low across every rising
+reference edge. edge_gen's reference phase sweep (circuits/edge_gen.spice, its header) gives
+the free window, the later of the two, closing at the latest 5885, 5982 and 6125 ps after a
+reference edge (fast, tt, slow), and the next post-injection window opening at the earliest
+837, 925 and 1051 ps after the next edge; gro_tdc follows win to within about 140 ps (win to
+its footer gate at tt). So at each rising edge:
+- setup: the counts are steady from the latest close plus the ring's stop, about 6.27 ns after
+  the edge before at slow, plus the count's ripple through its four bits (not measured here),
+  so the paths from tdc_q and tdc_p through the decode, the modulo-160 difference, e and the
+  accumulator's and lock sums to those flip-flops must settle within about 3.7 ns less that
+  ripple and the flip-flops' setup time;
+- hold: the counts stay until the next post-injection window opens, at least 837 ps (fast)
+  after the edge, which must exceed the flip-flops' hold time (and the bridges' delay in the
+  co-simulation, 40 ps, is inside it);
+- both hold only while the free window closes before the next reference edge: its close comes
+  about 9 clk1.6 cycles after the edge, so clk1.6 must stay above about 1 GHz (the output above
+  about 2 GHz), which every band's range meets (the lowest, 2.82 GHz, at slow). The model
+  checks that the window is closed at each read (nepilo_checks, a_win_closed). The routed
+  logic's timing (flow rows, not yet measured) has not checked the setup figure.
 
 ## Blocks and ports
 Ports as in the block list of the specification's block page; where a block needs more, its header says.

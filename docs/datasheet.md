@@ -35,11 +35,14 @@ reg_wdata[15:0], reg_rdata[15:0]), band, dac, sel, inj_en, locked, cal_fail, mod
 
 ### Modes
 RESET, BAND (band search: injection off, DAC at mid code, successive approximation over the
-five band bits, 1024 reference periods a probe, 57.6 us), TUNE (injection on, the correlated
-double-sampling loop runs), LOCKED (as TUNE, lock flag high), HOLD (the loop frozen while the
+five band bits, 1024 reference periods a probe, 57.6 us; an end band probed again at the DAC's
+end code), TUNE (injection on, the correlated double-sampling loop runs; a DAC code held at 0 or
+255 for 1024 periods steps the band one towards the frequency), LOCKED (as TUNE, lock flag high), HOLD (the loop frozen while the
 reference was lost, or by CTRL.hold; back to TUNE after 64 steady periods). Start mode
 (CTRL.start) goes from RESET straight to TUNE with the preset codes: the transistor loop starts
-that way. No band bracketing 3.2 GHz: cal_fail, and the sequencer stays in BAND. The state
+that way. No band bracketing 3.2 GHz over its fine-tune range: cal_fail (STATUS[5] says which
+way), and the sequencer stays in BAND. The lock flag falls when the reference or the divided
+output stops. The state
 diagram and every transition are on the architecture page; the clock domains and their
 crossings too.
 
@@ -54,11 +57,11 @@ crossings too.
 | 5 | GAIN | rw | [3:0] loop-gain shift (8: about 5 kHz) |
 | 6 | LOCK_WIN | rw | [7:0] per-pair window, TDC counts (2) |
 | 7 | LOCK_CNT | rw | [15:0] pairs a block (256) |
-| 8 | STATUS | ro | [2:0] mode, [3] lock flag, [4] cal_fail |
+| 8 | STATUS | ro | [2:0] mode, [3] lock flag, [4] cal_fail, [5] cal_fast (with cal_fail: every band too fast) |
 | 9 | BAND | ro | [4:0] band in use |
 | 10 | DAC | ro | [7:0] DAC code in use |
 | 11 | SEARCH_CNT | ro | [12:0] div edges over the search window at the band taken |
-| 12 | SEARCH_TOL | rw | [3:0] band search tolerance, counts (2) |
+| 12 | - | - | unused, reads 0 |
 | 13 | LOCK_SUM | rw | [15:0] sum of e over a block within which the flag rises (64) |
 
 Operating corners (the specification's): tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, R and C
