@@ -10,9 +10,9 @@ Extra runs (all at the corner of this run, one core each):
   - edge_gen's synchroniser aperture: the edge generator with its deck's sources and one
     falling clk1.6 edge a chosen delay after the reference edge, bisected between an edge that
     misses the reference and one that takes it (the window then opens a cycle sooner);
-  - band frequencies: the tuning sweep measures with 5 ps steps from 1.2 ns, which reads low.
-    The oscillator deck is run again at the loop's step (3 ps), measured from 30 ns (after the
-    start transient), at points spread over the bands and codes and at the preset point; the
+  - band frequencies: the tuning sweep measures at 3 ps steps from 1.2 ns, inside the start
+    transient. The oscillator deck is run again at the loop's step (3 ps), measured from 30 ns
+    (after the start transient), at points spread over the bands and codes and at the preset point; the
     correction rule (an offset or a ratio, whichever leaves the smaller residual) is fitted to
     those against the sweep's deck at the same points, and applied to every band's three points.
     At the code where the corrected curve of the preset band gives 3.2 GHz, the deck is run at
@@ -23,7 +23,7 @@ Extra runs (all at the corner of this run, one core each):
     the slope of the phase step there (1 is a full phase reset);
   - DAC time constant: the DAC deck's step response (dac_r2r8_tau_ns).
 Every key and where it comes from (this run, this corner):
-  f_lo/mid/hi_hz.K   the tuning sweep's three points a band, by the correction rule (5 ps from
+  f_lo/mid/hi_hz.K   the tuning sweep's three points a band, by the correction rule (3 ps from
                      1.2 ns to 3 ps from 30 ns; points: band 0 at code 255, 8 at 0, 16 at the
                      middle, 24 at 255, 31 at 0, and the sweep's preset point)
   vtune_lo/hi_v      dac_r2r8_vmin_v, _vmax_v;  dac_tau_s  dac_r2r8_tau_ns (step response)
@@ -288,7 +288,7 @@ def _freq(bench, tag, band, vt, kind):
     """Frequency without injection: kind 'sweep' (the tuning sweep's run), '3ps' or '1p5ps'
     (from 30 ns over 20 cycles; the pulse moved past the end)."""
     if kind == "sweep":
-        figs = _osc(bench, tag, band, vt, "5p", "1.2n", 6, "4.0n", inj=0, tinj="4.0n")
+        figs = _osc(bench, tag, band, vt, "3p", "1.2n", 6, "4.0n", inj=0, tinj="4.0n")
     else:
         figs = _osc(bench, tag, band, vt, {"3ps": "3p", "1p5ps": "1.5p"}[kind], "30n", 20, "38.5n",
                     inj=0, tinj="40n")

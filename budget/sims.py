@@ -183,8 +183,9 @@ IDEAL_BIAS = "iref vdd ibias 100u\nibb vdd ibb 100u\nibd vdd ibd 100u\n"
 
 
 def osc_deck(bench):
-    """The oscillator deck (benches/blocks/osc_core.sp) with ideal 100 uA sources (in place of
-    bias_beta's outputs where the deck has them): the budget's oscillator part is the core's, the coil's and its loads'
+    """The oscillator deck (benches/blocks/osc_core.sp) with ideal 100 uA sources in place of
+    bias_beta (the deck's own bias, as in the loop; an older deck with the ideal sources already
+    is taken as it is): the budget's oscillator part is the core's, the coil's and its loads'
     noise; bias_beta's own noise is left out. With bias_beta in the deck (a hand run at tt,
     2026-12-19) the free-running flicker and white parts did not cross within the budget's
     offsets, so the flicker corner could not be given; not examined further. Raises

@@ -1,7 +1,12 @@
 osc_core characterisation: frequency, amplitude, current and one injection pulse, one band and vtune
 * Stimulus and loads:
-*   coil_pi across outp/outn, centre tap at vdd; one 100 uA ideal source into each block's ibias
-*   (osc_core, cml_buf, div_cml2: bias_beta's outputs at typical); vtune from an ideal source
+*   coil_pi across outp/outn, centre tap at vdd; the real bias_beta (from vdd) with its three
+*   outputs into the blocks' ibias as in circuits/top/nepilo.spice (ib_osc into osc_core, ib_div
+*   into div_cml2, ib_buf into cml_buf) and the level above's 7.5 fF bias routes: its current
+*   moves with corner and temperature (94 to 109 uA at the three corners; its header), and the tank's amplitude and
+*   frequency with it, so the tuning sweep sees the loop's tank (with an ideal 100 uA instead,
+*   the sweep ran 7 to 20 MHz off the loop's circuit at the temperature ends;
+*   docs/failures/loop-pvt-detector-zero.md); vtune from an ideal source
 *   through 40 kohm with 20 pF to ground (the DAC's Thevenin output and filter capacitor); band
 *   bits static through 1 kohm (a standard cell's output); the real cml_buf with 100 fF between
 *   its outputs and the real div_cml2 with cml2cmos behind it (5 fF on clk16), as in the
@@ -11,12 +16,24 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *   swing, straight on the switch gate (an ideal source for the inj_pulse driver).
 * Start: .ic kick of +-50 mV about vdd on outp/outn and the same difference on the injection
 *   coupling nodes pi/ni (about 0.25 vdd); the divider's output leaves balance by 50 mV.
-* Prints (one tran of tstop, 5.3 ns, at most tmax, 5 ps, a step):
+*   bias_beta needs no .ic or .nodeset: the supplies are DC, and the operating point finds its
+*   working state (at fast, band 7: pg 0.7373 V, nn 0.4597 V, as its own deck's), which holds
+*   within 0.4 mV over the run.
+* Numerics: trap, at most 3 ps a step (104 an output cycle at 3.2 GHz), as the trim and loop
+*   decks. At 5 ps steps, the earlier setting, the internal nodes of the MOS varactors (the kit's
+*   rfmode=1 card) ring from step to step (the sign of the step alternates at a third of the
+*   steps; at 3 ps as often as a smooth wave's); with bias_beta in the deck that ringing, at the
+*   short step onto the corner of the pulse's rising edge, stopped the sweep's run at fast, band
+*   7, vtune at the DAC's top, 10 ps before its end ("timestep too small"; Newton failed at every
+*   step down to 6e-24 s; docs/failures/osc_core-deck-fast-band7.md). The tolerances and the
+*   solver (Sparse 1.3) are ngspice's defaults.
+* Prints (one tran of tstop, 5.3 ns, at most tmax, 3 ps, a step):
 *   osc_core_freq_ghz      6 cycles of v(outp)-v(outn) from the first rising crossing after
 *                          1.2 ns (the kick starts the tank near full amplitude)
 *   osc_core_amp_v         differential peak, (max - min)/2 over those cycles
 *   osc_core_idd_ma        mean current of the core's and coil's supply over those cycles
-*                          (without the 0.1 mA into ibias)
+*                          (bias_beta and its outputs run from the loads' supply, so not
+*                          counted here)
 *   osc_core_inj_shift_ps  step in the output's phase after the one pulse: mean of two rising
 *                          crossings 0.6 ns and more after it against the free-running grid of
 *                          the measured period; positive = later
@@ -36,7 +53,7 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 .param tmeas=1.2n
 .param ncyc=6
 .param tinj=4.0n
-.param tmax=5p
+.param tmax=3p
 .param tstop=5.3n
 .param inj=1
 * band bits from the band code (b4 the MSB, 1 = capacitor in)
@@ -49,10 +66,12 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 * supplies: vosc feeds the coil's centre tap and osc_core's vdd (measured); vsup the loads
 vosc vddo 0 {vdd}
 vsup vdd 0 {vdd}
-* bias references: 100 uA each, as bias_beta sources them at typical
-iref vdd ibias 100u
-ibb vdd ibb 100u
-ibd vdd ibd 100u
+* bias: the real bias_beta from the loads' supply, as the loop has it (ib_osc, ib_div, ib_buf)
+xbias ibias ibd ibb vdd 0 bias_beta
+* its routes to the clients, as in the level above (cw_ib_*: 50 um at 0.15 fF/um)
+cw_ib_osc ibias 0 7.5f
+cw_ib_div ibd 0 7.5f
+cw_ib_buf ibb 0 7.5f
 * vtune as the DAC drives it: Thevenin 40 kohm behind its 20 pF filter capacitor (static here)
 vtn vtn_s 0 {vt}
 rtn vtn_s vtune 40k

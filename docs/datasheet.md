@@ -102,11 +102,12 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
   README's open items, and docs/failures/model-tdc-deadzone.md, loop-detector-lock-state.md,
   loop-pvt-detector-zero.md.
 - The trapezoidal rule runs the simulated tank slow by (w h)^2 / 12: 0.97 MHz at the 3 ps steps
-  of the trim deck and the loop, about 7 DAC codes at tt (0.14 MHz a code), and 2.7 MHz at the
-  oscillator deck's 5 ps. The model's band frequencies are corrected to the loop's 3 ps steps
-  (the blocks bench's correction rule); the converged figure at 1.5 ps is printed beside it
-  (param_op_f_1p5ps_ghz against param_op_f_3ps_ghz: 3.20305 against 3.20232 GHz at band 14,
-  code 171, tt, in an earlier run of the blocks bench). At 3 ps steps the loop's spur and
+  of the trim deck, the loop and the oscillator deck (at 5 ps before; the figures below are
+  from a run at 5 ps), about 7 DAC codes at tt (0.14 MHz a code). The model's band frequencies
+  are corrected from the tuning sweep's runs (measured from 1.2 ns, inside the start transient)
+  to 3 ps runs measured from 30 ns (the blocks bench's correction rule); the converged figure
+  at 1.5 ps is printed beside it (param_op_f_1p5ps_ghz against param_op_f_3ps_ghz: 3.20305
+  against 3.20232 GHz at band 14, code 171, tt, in an earlier run of the blocks bench). At 3 ps steps the loop's spur and
   jitter are within about 1.5 dB and 0.1 ps of runs at 1.5 ps
   (docs/failures/loop-step-convergence.md).
 - The loop bench's time: about 65 minutes on one core at tt (a work-tree run, `--jobs 1`), of
