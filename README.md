@@ -188,11 +188,15 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   tank slipped at the tuning sweep's 3.2 GHz code, or the loop deck's operating point failed
   (1.26 V, -40 C). The loop's circuit ran 7 to 20 MHz off the oscillator deck at the
   temperature ends: bias_beta's current moves with temperature, and the deck had an ideal
-  100 uA. With the deck taking bias_beta's outputs as the loop does, a sweep (stopped before
-  its end, so docs/pvt.md still holds the one before) found a zero between the codes it tried
-  at 8 of 12 points, the trim deck's operating point failing at 1.26 V at the other four; the
-  change was reverted because the deck's transient then failed at fast, band 7
-  (docs/failures/loop-pvt-detector-zero.md).
+  100 uA. The deck now takes bias_beta's outputs as the loop does, at 3 ps steps: its first
+  try, at 5 ps, had stopped at fast, band 7, where the varactors' internal nodes ringing under
+  trap met the corner of the pulse's edge (docs/failures/osc_core-deck-fast-band7.md). Its
+  settled tank is within 0.032 ps of the loop's circuit at tt, 1.14 V, 105 C and -40 C, and
+  the blocks bench ran every point at tt, slow and fast with its rows met (work tree,
+  2026-12-20; docs/failures/loop-pvt-detector-zero.md). With the deck so biased (the first
+  try), a sweep (stopped before its end, so docs/pvt.md still holds the one before) found a
+  zero between the codes it tried at 8 of 12 points, the trim deck's operating point failing
+  at 1.26 V at the other four; `make pvt` has not been run again since.
 - The co-simulated logic runs in start mode (straight to tuning from the preset codes) in the
   transistor loop; its band search, sequencer and lock detector act in the logic's unit bench
   (RTL) and in the logic bench and the blocks bench (model). The lock flag needs 256 pairs,
