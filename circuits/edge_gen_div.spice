@@ -1,0 +1,478 @@
+* edge_gen_div -- window generator framed by the divider's own state: one post-injection (sel = 1)
+* or one free-running (sel = 0) window of three clk1.6 cycles for the GRO TDC, at a frame code
+* that the logic sets, and the framing sample fs of win at the injection pulse
+*
+* Topology (nothing in the window path samples the reference or the pulse):
+*   divider state c8 c4 c2 div (the TSPC chain's outputs) -> one small inverter each (s0n..s3n),
+*     a second for the true level (c8b, s1b, s2b, s3b); bit 0 once more from s0n (d0b)
+*   per code (fp, ff): mismatch bits y_j = (code bit j == state bit j), each a transmission-gate
+*     selector of the state's two levels steered by the static code bit
+*   pair register (one per code): hq = NOR3(y1, y2, y3) taken by a TSPC flip-flop clocked by
+*     c8b (c8 through two inverters), i.e. on c8's rising edge, the edge that starts a pair of
+*     clk1.6 cycles, before that edge's ripple reaches c4: it holds, for the two cycles of the
+*     current pair, the match of the upper three bits of the pair just left
+*   one-cycle match: m_p = NOR2(hqn_p, y0_p) (pair register and bit 0), m_f likewise;
+*     m = sel ? m_p : m_f (transmission-gate selector)
+*   clk -> six inverters -> ckr (rising with clk1.6, delayed so that it samples m in the middle
+*     of its valid cycle)
+*   r1 = (m or wi) retimed on ckr (TSPC flip-flop with a NOR2 first stage, output r1n);
+*     r2..r4 shift it (TSPC, inverting: r2, r3n, r4); wi = NOR2(r1n, r4) = r1 and not r4 holds
+*     r1 high until r4 has risen, so that r1 is high four cycles for a one-cycle m
+*   win = r1 and not r4 = NOR(r1n, r4): open three clk1.6 cycles; r1 makes the opening edge,
+*     r4 the closing edge, r1 falls one cycle after the closing edge
+*   framing sample: pls -> tap inverter (pt) -> one-shot (os set by pt low, latched, reset by
+*     its own state after five inverters) -> sck, scn -> static master-slave flip-flop (the old
+*     edge_gen synchroniser's cell) taking win on sck rising -> inverter -> fs, held until the
+*     next pulse
+*   Why a pair register: the chain is a ripple counter, so the whole four-bit state is valid
+*   only from the full ripple (up to 923 ps after the clk1.6 edge at slow) until c8 toggles
+*   again (811 ps): at slow no clk1.6 edge can take it in one decode (the project's failure
+*   note edge_gen_div-ripple). The upper bits change only on c8's rising edge and hold a pair,
+*   so they are registered on that edge; bit 0 (c8 through one or two inverters) picks the
+*   cycle.
+*
+* Decode map (the state as the chain presents it: c8 c4 c2 div are the div_tspc2 q outputs,
+*   high = 1; c8 toggles on each rising clk1.6 edge, c4 on each rising c8 edge, c2 on each
+*   rising c4 edge, div on each rising c2 edge: a ripple counter):
+*   S = c8 + 2 c4 + 4 c2 + 8 div counts DOWN by one at every rising clk1.6 edge (after the
+*   ripple, up to four TSPC delays). The block compares with its complement C = 15 - S (each bit
+*   of the code is matched against the inverted stage output), which counts UP by one a cycle.
+*   Code X (fp3..fp0 or ff3..ff0, bit 0 = fp0) opens its window D after the rising clk1.6 edge
+*   that ends the cycle C = X + 2 mod 16 (S = 13 - X mod 16: the edge after which the chain
+*   shows S = 12 - X), and the window lasts three cycles (until the edge that ends
+*   C = X + 5). Code X + k opens k clk1.6 cycles (k x 625 ps) LATER, mod 16; so ff = fp + M
+*   mod 16 opens M cycles after the post window. D = edge_gen_div_open*_clk_ps below.
+*   (Measured, block deck and the chain's own run with the same start, at every corner:
+*   code 2 opens after the clk1.6 edge at t_ref + 745 ps (tt), 855 (slow), 669 (fast), after
+*   which the chain shows S = 10; code 3 opens one cycle later, codes 12 and 13 ten cycles
+*   after codes 2 and 3.)
+*
+* Timing it serves (the logic's framing and the CDS; figures from the block deck below):
+*   Framing mode: sel = 1, fp stepped over 0..15, fs read each reference period. fs samples win
+*   at t_s = pulse rise + D_s (edge_gen_div_fs_delay_ps: 124 ps at tt, 228 at slow, 91 at
+*   fast; allowed 75 to 325). The window is W = 1875 + e wide (e = 36, 50, 27 ps at tt, slow,
+*   fast). The codes whose window holds t_s are three consecutive ones (four when t_s falls
+*   within e after an opening; then either inner one does); the middle one opens 625 + e to
+*   1250 + e before t_s and closes 625 to 1250 after it. Against the injection instant
+*   t_i = t_s - D_s it opens 625 + e - D_s to 1250 + e - D_s before (at least 537, 447, 561
+*   ps at tt, slow, fast; 300 required) and closes 625 + D_s to 1250 + D_s after (at least
+*   749, 853, 716 ps; 700 required), in every lock state: the tank's two lock points and the
+*   CML divider's two phases only move the clk1.6 grid, which the framing follows.
+*   With t_i = 1.95 ns (today's inj_pulse) the middle code's window opens 0.76 to 1.50 ns
+*   after the reference edge (over the three corners) and closes by 3.5 ns. In the block deck
+*   (pulse at t_ref + 1.95 ns) codes 1, 2 and 3 hold the sample at every corner, so code 2 is
+*   the framing's choice: its window opens 816, 547, 999 ps before the pulse and closes 1095,
+*   1378, 903 ps after it (tt, slow, fast; the sample falls 941, 775, 1090 ps after the
+*   opening).
+*   Free window: ff = fp + M. M must be EVEN: the chain's clk1.6 rising edges alternate by
+*   +-0.21 ps (tt), +-0.30 (slow), +-0.17 (fast) about their mean, and with M odd the two
+*   windows open on edges of opposite parity (edge_gen_div_diff_m9_ps 0.78, 0.64, 0.65 ps; the
+*   failure note edge_gen_div-odd-offset). With t_i = 1.95 ns: M = 10 (M = 9 as first planned
+*   is odd): the free window opens 7.0 to 7.8 ns after the reference edge (at least 5 ns after
+*   the pulse and after the TDC read at 5 ns) and closes by 9.7 ns (2.2 ns before the next
+*   pulse, before the read at 15 ns). With t_i about 0.15 ns: M = 12 (even): the post window
+*   opens 1.04 to 0.30 ns before the reference edge and closes by 1.7 ns after it; the free
+*   window opens 6.4 to 7.2 ns and closes by 9.2 ns (1.0 ns before the next pulse).
+*   sel (changes at about t_ref + 5.1 ns): m is high only in the clk1.6 cycle that ends at its
+*   sampling edge (it rises at least 236 ps before that edge and falls at least 151 ps after
+*   it, block deck, every corner; in the iteration deck every transition of m, glitches
+*   included, kept 247 ps before and 107 ps after every sampling edge over 25 cycles at each
+*   corner, and m was below 11 mV at every other sampling edge); its pair register loads at
+*   most two cycles before. Free window, t_i = 1.95 ns, M = 10: its sampling edge comes at
+*   least 6.59 ns after the reference edge, m_f rises after 5.96 ns, its pair register loads
+*   after 5.34 ns. t_i = 0.15 ns, M = 12: sampling edge after 6.04 ns, m_f rises after
+*   5.4 ns; its pair register may already hold the pair's match at 5.1 ns, which leaves m_f
+*   low (bit 0 switches before the register at the pair's first edge). The post window's m_p
+*   has fallen by 1.5 ns (t_i = 1.95 ns) or by the reference edge (t_i = 0.15 ns). At 5.1 ns
+*   neither selected match is under way.
+*
+* Ports (in order):
+*   clk        in   clk1.6, rail to rail (cml2cmos's output); loads: one inverter 1u/0.5u (1.5 um
+*                   of gate) plus cw_clk
+*   c8 c4 c2 div in the TSPC chain's stage outputs (the divider state); each loads only one
+*                   inverter (c8 1u/0.5u, the others 0.6u/0.3u) plus 0.75 fF of route inside
+*   fp0..fp3   in   post-injection frame code, fp0 the LSB; static while the loop tunes
+*   ff0..ff3   in   free frame code; static while the loop tunes (the logic sets ff = fp + M)
+*   sel        in   1 = post-injection window, 0 = free window; changes once a reference period
+*                   when neither selected match is under way (above)
+*                   (every logic input through the block's own 0.5u/0.3u inverter)
+*   pls        in   the injection switch's gate (inj_pulse's output): tapped by one inverter,
+*                   1u NMOS / 0.15u PMOS (1.15 um of gate, about 2 fF)
+*   win        out  the window, high three clk1.6 cycles; drives the gro_tdc win input
+*   fs         out  framing sample: win at the last pulse, held until the next; drives the
+*                   logic's bridge (2 fF)
+*   vdd, vss        supply
+*   Optional parameters (defaults are the design): rwn2, rwn3, rwp3, rwp2 the output and
+*   precharge sizes of r1 (rwn2, rwn3, rwp3 also r4); wpw, wnw1, wnw2 the output NOR.
+*
+* Sizes (every device l = 0.13u, the minimum: logic at 1.6 GHz; its mismatch does not enter the
+* window difference, both windows coming through the same r1..r4 and NOR):
+*   TSPC flip-flop (edge_gen_div_dff): edge_gen's cell and sizes (stage 1 PMOS 0.8u, NMOS 0.3u;
+*     stage 2 NMOS 0.8u, precharge 0.3u; stage 3 PMOS 0.8u, NMOS 0.3u), stage 3's clocked NMOS
+*     next to q (the project's failure notes on floating y).
+*   r1 (edge_gen_div_dffn2): the same cell with a NOR2 first stage (three PMOS in series 1.2u,
+*     1.5 times the two-in-series 0.8u, NMOS 0.3u each) and edge_gen's r1 sizes: stage 2 NMOS
+*     1.2u, stage 3 NMOS 1.0u, PMOS 1.5u (they make the opening edge and drive the NOR's 3 um of
+*     gate, wi's NOR and r2), precharge 1u (y at its rail at the sampling edge however late m
+*     came: edge_gen's failure note "the sel=1 window came out narrower at slow").
+*   r4: stage 2 NMOS 1.2u, stage 3 NMOS 1.0u, PMOS 1.5u (makes the closing edge).
+*   wi NOR2 0.6u PMOS in series, 0.3u NMOS: it only holds r1 (one cycle to settle).
+*   Output NOR: edge_gen's (series PMOS 2u each, NMOS 1u on r1n, 0.6u on r4).
+*   Clock: six inverters clk -> ckr (1u/0.5u, three of 0.6u/0.3u, 1u/0.5u, 3u/1.5u): the last
+*     drives r1..r4's clocks (4.4, 2.2, 2.2, 3.3 um of gate, 12.1 um) and 25 um of route with
+*     PMOS twice the NMOS; the five before it set ckr's delay (240 ps at tt, 343 at slow,
+*     172 at fast after the rising clk edge, iteration deck) so that r1
+*     samples m in the middle of the cycle in which it is valid: m rises 236 ps or more
+*     before the sampling edge and falls 151 ps or more after it (block deck, every corner).
+*     With four inverters (164 ps at tt) and bit 0 three inverters deep, m came 63 ps before
+*     the edge at slow and the two windows differed by 6 ps (iteration deck).
+*   State inverters: c8 -> s0n 1u/0.5u (it drives c8b's 1.8 um, d0b's 1.2 um and four
+*     transmission gates), c8b 1.2u/0.6u (the two pair registers' clocks, 2 x 2.9 um, and two
+*     transmission gates), d0b 0.8u/0.4u; the others 0.6u/0.3u. Each chain output sees one
+*     inverter, so that the ripple (the chain's timing) hardly moves.
+*   Bit 0 is taken from s0n (complement) and d0b (true, one inverter later): its mismatch bit
+*     changes 126 to 205 ps after c8 at tt (183 to 275 at slow), before the pair register's
+*     output (225 to 272 at tt, 319 to 381 at slow; iteration deck); with bit 0 three and four
+*     inverters deep it came up to 130 ps after the register at slow and was the late input
+*     (the failure note edge_gen_div-ripple).
+*   Pair registers: the TSPC cell with stage 2 NMOS 1u, stage 3 NMOS 0.6u, PMOS 0.8u,
+*     precharge 0.5u: their clock-to-output (about 100 ps at slow) is the decode's longest part.
+*   Transmission gates 0.3u NMOS / 0.5u PMOS (edge_gen's); the select 0.6u/1u (it drives m:
+*     r1's 1.5 um of input gate and 1.5 fF). NOR3 0.9u series PMOS / 0.3u (not on a timed
+*     path: the upper bits settle 736 ps after c8's rise at slow, 514 ps before the next one,
+*     by the chain's delays). Match NOR2 2u series PMOS /
+*     0.5u NMOS (its rise is on the critical path).
+*   Logic input inverters 0.5u/0.3u (edge_gen's sel inverter), the second inverter of each
+*     code bit and of sel the same: static nodes, their size sets no timing.
+*   Sampler: tap 1u NMOS / 0.15u PMOS (the pulse is 45 ps wide: the NMOS pulls pt down within
+*     it, the weak PMOS lets it recover over about 100 ps); set PMOS 1.5u; latch inverter
+*     0.6u/0.6u and keeper 0.3u whose pull-down is in series with a 0.3u NMOS gated by pt (no
+*     fight while pt is low); reset NMOS 0.6u in series with 0.6u gated by pt; five reset-delay
+*     inverters 0.3u/0.15u (the one-shot's width); sck 0.5u/0.25u from osb and scn 0.5u/0.3u
+*     (together they set the sampler's delay: D_s); the master-slave flip-flop is edge_gen's
+*     synchroniser cell (static: it holds fs for the 10 ns to the next pulse); fs inverter
+*     0.6u/0.3u.
+* Estimated wire loads (0.15 fF per um of route; every net that switches; the static code and
+*   sel nets have none): clk 10 um (cw_clk 1.5 fF), ck1..ckn 5 um each (0.75 fF), ckr 25 um
+*   (3.75 fF); c8, c4, c2, div 5 um from the cell's edge (0.75 fF; the route from the chain
+*   belongs to the level above); s0n, s1n, s1b, s2n, s2b, s3n, s3b, d0b 10 um (1.5 fF); c8b
+*   20 um (3 fF); the eight mismatch bits y and hp, hf 5 um (0.75 fF); hqnp, hqnf, mp, mf, m,
+*   wi, r1n, r4 10 um (1.5 fF); win 20 um to the cell's edge (3 fF); pls 5 um inside the cell
+*   (0.75 fF; the route to the switch belongs to the level above), pt, os, osb 5 um (0.75 fF),
+*   sck, scn 10 um (1.5 fF), fs 10 um to the cell's edge (1.5 fF).
+*
+* Start: nothing is reset. The flip-flops start from the operating point; r1 can hold itself
+*   (through wi) only until r4 has risen, so any start state is flushed within eight cycles,
+*   and the pair registers within two c8 cycles. The sampler's one-shot is a loop through
+*   its latch and reset delay: the block deck gives .ic os = 0, osb = vdd, osr = 0 (without
+*   it the operating point failed at slow, also with source stepping). The first reference
+*   period should not be used.
+*
+* Transistors: 234 MOSFETs (logic inputs 36, state inverters 18, mismatch gates 32, pair
+*   registers with their NOR3s 30, match NOR2s and select 12, clock inverters 12, r1..r4 with
+*   wi and the output NOR 46, framing sampler 48).
+*
+* Simulated (schematic, with the estimated wire loads; hand runs of the block deck
+* benches/blocks/edge_gen_div.sp through benches/ngrun.py, 2026-12-20, this commit's netlist:
+* the real divider chain from a 3.2 GHz sine through 100 ohm a side, codes and sel through
+* 1 kohm, pls a 45 ps pulse through 30 ohm into 290 fF, win into the real gro_tdc, fs into
+* 2 fF; the deck prints each row as edge_gen_div_NAME):
+*                                               tt        slow      fast
+*   width1_ps  (sel = 1, code 2, two windows)  1911.34   1925.46   1901.71
+*   width0_ps  (sel = 0, code 12, two windows) 1911.41   1925.45   1901.75
+*   diff_ps    (sel 1 - sel 0, M = 10)         -0.062    0.014     -0.044    (< 0.5 required)
+*   width1_c3_ps (code 3)                      1912.20   1926.11   1902.39
+*   width0_c13_ps (code 13)                    1912.24   1926.55   1902.44
+*   diff_c3_ps (code 3 - code 13, M = 10)      -0.048    -0.448    -0.042
+*   diff_m9_ps (code 3 - code 12, M = 9)       0.783     0.643     0.649     (M odd: fails)
+*   open1_clk_ps (code 2 after its clk edge)   381.67    540.90    275.53
+*   open0_clk_ps (code 12 after its clk edge)  381.60    540.89    275.49
+*   open1_ref_c2_ps / c3 (after t_ref)         1126.5 / 1751.1   1395.9 / 2020.8   944.1 / 1568.8
+*   step1_ps (code 2 -> 3)                     624.57    624.91    624.67
+*   open0_ref_c12_ps / c13 (after t_ref)       7376.5 / 8001.1   7645.9 / 8270.4   7194.1 / 7818.7
+*   step0_ps (code 12 -> 13)                   624.60    624.49    624.66
+*   setup_ps (m's rise to r1's sampling edge)  352.9     236.3     428.6
+*   hold_ps  (sampling edge to m's fall)       211.5     294.4     151.1
+*   glitch_mv (highest win outside windows)    40.3      41.8      45.6
+*   dip_mv   (lowest win inside, below vdd)    36.7      69.3      18.5
+*   fs_delay_ps (pls rise to the sampler clock) 124.1    228.3     90.7      (75 to 325 allowed)
+*   ts_after_open_ps / ts_before_close_ps      940.5 / 970.8   775.3 / 1150.1   1089.6 / 812.2
+*   fs_in (pulse inside code 2's window)       1 (1.20 V) 1 (1.14 V) 1 (1.26 V)
+*   fs_out (pulse in the next period, no window) 0 (0.2 uV) 0 (0.7 uV) 0 (-2.4 uV)
+*   idd_ua (block supply, four periods)        231.0     214.1     250.1
+*   The widths exceed three cycles by 27 to 50 ps (the closing edge, r4 then the NOR's NMOS,
+*   is slower than the opening edge), as in edge_gen; common to both windows.
+*   The margin of the decode at slow (the ripple and the decode against the clk1.6 period): m
+*   rises 236 ps before r1's sampling edge (r1's own setup time was not measured; with m 63
+*   and 126 ps before that edge at slow, an iteration deck's two windows differed by 6 ps).
+*   Code-dependent width at slow: codes 3 and 13 (both odd) came out 0.65 and 1.10 ps wider
+*   than codes 2 and 12 (even), so that their difference, -0.448 ps, is near the limit; at tt
+*   and fast every pair stays within 0.06 ps. A waveform run at slow (the block deck's
+*   sources with codes 3 and 13 from the start, nodes written out; widths at 0.585 V, so
+*   4 to 5 ps below the deck's, whose threshold is vdd/2 = 0.57 V) put the difference, -0.41
+*   ps, in the opening edge: code 3's came 0.45 ps later after its clk16 edge than code 13's,
+*   0.22 ps of it in the clock inverters (ckr) and 0.17 ps in the output NOR; the closing
+*   edges agreed within 0.03 ps, and m came 235 and 243 ps before the sampling edge. Not
+*   resolved. Candidates, not tested: the chain's state at the opening edge (code 13 opens on
+*   the edge where all four stages toggle, code 3 on one where two do), which can shape the
+*   clk16 edge through the first stage's coupling into its clock; and fs's state (0 at a post
+*   window's opening, 1 at a free window's), which loads win slightly differently through the
+*   sampler's master; a buffer between win and the sampler would remove the second.
+*   The block's clk1.6 rising edges come from the chain: their period-2 alternation
+*   (+-0.21/0.30/0.17 ps at tt/slow/fast, the same over a whole frame within 0.02 ps) is why M
+*   must be even.
+* With the kit's mismatch (hand runs of the block deck at tt, 2026-12-20: the kit's
+*   mos_tt_mismatch section in place of mos_tt, ngspice rndseed 1 to 4, one sample a run):
+*                                  seed 1    seed 2    seed 3    seed 4    (no mismatch)
+*   diff_ps (codes 2/12, M = 10)   -0.098    -0.053    -0.091    -0.091    -0.062
+*   diff_c3_ps (codes 3/13)        -0.060    -0.060    -0.038    -0.049    -0.048
+*   diff_m9_ps (M = 9)             0.758     0.838     0.797     0.676     0.783
+*   width1_ps                      1911.59   1912.49   1903.68   1910.79   1911.34
+*   open1_clk_ps                   385.07    370.47    389.82    382.26    381.67
+*   setup_ps / hold_ps             347.7/206.7 347.8/211.1 358.9/205.4 365.7/207.3 352.9/211.5
+*   fs_delay_ps                    126.97    124.97    127.09    123.81    124.1
+*   The widths move together by up to 8.8 ps; their difference stays within 0.10 ps
+*   (M = 10). Four samples only; slow and fast were not run with mismatch.
+* Not done: more mismatch samples, and slow and fast with mismatch; the loop, trim and
+*   detector decks with this block (it does not replace edge_gen yet); a framing sweep over
+*   all 16 codes (the deck runs codes 2, 3, 12, 13 only); r1's setup time; code pairs other than 2/12 and 3/13 for the
+*   code-dependent width at slow.
+.subckt edge_gen_div clk c8 c4 c2 div fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 sel pls win fs vdd vss
++ rwn2=1.2u rwn3=1u rwp3=1.5u rwp2=1u wpw=2u wnw1=1u wnw2=0.6u
+
+* ---- cells -------------------------------------------------------------------------------------
+* positive-edge TSPC flip-flop, 9 transistors, inverting: q = not(d) after each rising ck
+* (edge_gen's cell: stage 3 with its clocked NMOS next to q)
+.subckt edge_gen_div_dff d q ck vdd vss wn2=0.8u wn3=0.3u wp3=0.8u wp2=0.3u
+xp1 s1 d vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xp2 x ck s1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xn1 x d vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp3 y ck vdd vdd sg13_lv_pmos w={wp2} l=0.13u
+xn2 y x s2 vss sg13_lv_nmos w={wn2} l=0.13u
+xn3 s2 ck vss vss sg13_lv_nmos w={wn2} l=0.13u
+xp4 q y vdd vdd sg13_lv_pmos w={wp3} l=0.13u
+xn4 q ck s3 vss sg13_lv_nmos w={wn3} l=0.13u
+xn5 s3 y vss vss sg13_lv_nmos w={wn3} l=0.13u
+.ends edge_gen_div_dff
+
+* the same flip-flop with a NOR2 first stage, 11 transistors: q = not(u or v) after each
+* rising ck (stage 1: three PMOS in series, u, v, ck; two NMOS in parallel)
+.subckt edge_gen_div_dffn2 u v q ck vdd vss wn2=0.8u wn3=0.3u wp3=0.8u wp2=0.3u
+xp1 s1 u vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xp1b s1b v s1 vdd sg13_lv_pmos w=1.2u l=0.13u
+xp2 x ck s1b vdd sg13_lv_pmos w=1.2u l=0.13u
+xn1 x u vss vss sg13_lv_nmos w=0.3u l=0.13u
+xn1b x v vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp3 y ck vdd vdd sg13_lv_pmos w={wp2} l=0.13u
+xn2 y x s2 vss sg13_lv_nmos w={wn2} l=0.13u
+xn3 s2 ck vss vss sg13_lv_nmos w={wn2} l=0.13u
+xp4 q y vdd vdd sg13_lv_pmos w={wp3} l=0.13u
+xn4 q ck s3 vss sg13_lv_nmos w={wn3} l=0.13u
+xn5 s3 y vss vss sg13_lv_nmos w={wn3} l=0.13u
+.ends edge_gen_div_dffn2
+
+* static master-slave flip-flop with a NOR input, 22 transistors (edge_gen's synchroniser
+* cell): q = not(u or v) after each rising ck (ckn = not ck); both latches hold statically
+.subckt edge_gen_div_dffs u v q ck ckn vdd vss
+xp1 s1 u vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xp2 s2 v s1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xp3 mm ck s2 vdd sg13_lv_pmos w=0.6u l=0.13u
+xn1 mm ckn s3 vss sg13_lv_nmos w=0.3u l=0.13u
+xn2 s3 u vss vss sg13_lv_nmos w=0.3u l=0.13u
+xn3 s3 v vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp4 mn mm vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xn4 mn mm vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp5 s4 mn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xp6 mm ckn s4 vdd sg13_lv_pmos w=0.3u l=0.13u
+xn5 mm ck s5 vss sg13_lv_nmos w=0.3u l=0.13u
+xn6 s5 mn vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp7 s6 mn vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xp8 q ckn s6 vdd sg13_lv_pmos w=0.8u l=0.13u
+xn7 q ck s7 vss sg13_lv_nmos w=0.5u l=0.13u
+xn8 s7 mn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp9 qn q vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn9 qn q vss vss sg13_lv_nmos w=0.15u l=0.13u
+xp10 s8 qn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xp11 q ck s8 vdd sg13_lv_pmos w=0.3u l=0.13u
+xn10 q ckn s9 vss sg13_lv_nmos w=0.3u l=0.13u
+xn11 s9 qn vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends edge_gen_div_dffs
+
+* inverter
+.subckt edge_gen_div_inv a y vdd vss wp=0.5u wn=0.3u
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends edge_gen_div_inv
+
+* transmission-gate selector: y = s ? a : b (sn = not s)
+.subckt edge_gen_div_tgmux a b y s sn vdd vss wn=0.3u wp=0.5u
+xna y s a vss sg13_lv_nmos w={wn} l=0.13u
+xpa y sn a vdd sg13_lv_pmos w={wp} l=0.13u
+xnb y sn b vss sg13_lv_nmos w={wn} l=0.13u
+xpb y s b vdd sg13_lv_pmos w={wp} l=0.13u
+.ends edge_gen_div_tgmux
+
+* NOR2 and NOR3
+.subckt edge_gen_div_nor2 a b y vdd vss wp=1u wn=0.3u
+xpa s1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb y b s1 vdd sg13_lv_pmos w={wp} l=0.13u
+xna y a vss vss sg13_lv_nmos w={wn} l=0.13u
+xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends edge_gen_div_nor2
+.subckt edge_gen_div_nor3 a b c y vdd vss
+xpa s1 a vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+xpb s2 b s1 vdd sg13_lv_pmos w=0.9u l=0.13u
+xpc y c s2 vdd sg13_lv_pmos w=0.9u l=0.13u
+xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnc y c vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends edge_gen_div_nor3
+
+* ---- logic inputs: each through its own inverter, then a second for the true polarity -------
+xisel sel seln vdd vss edge_gen_div_inv
+xisb seln selb vdd vss edge_gen_div_inv
+xip0 fp0 fpn0 vdd vss edge_gen_div_inv
+xip1 fp1 fpn1 vdd vss edge_gen_div_inv
+xip2 fp2 fpn2 vdd vss edge_gen_div_inv
+xip3 fp3 fpn3 vdd vss edge_gen_div_inv
+xif0 ff0 ffn0 vdd vss edge_gen_div_inv
+xif1 ff1 ffn1 vdd vss edge_gen_div_inv
+xif2 ff2 ffn2 vdd vss edge_gen_div_inv
+xif3 ff3 ffn3 vdd vss edge_gen_div_inv
+xbp0 fpn0 fpb0 vdd vss edge_gen_div_inv
+xbp1 fpn1 fpb1 vdd vss edge_gen_div_inv
+xbp2 fpn2 fpb2 vdd vss edge_gen_div_inv
+xbp3 fpn3 fpb3 vdd vss edge_gen_div_inv
+xbf0 ffn0 ffb0 vdd vss edge_gen_div_inv
+xbf1 ffn1 ffb1 vdd vss edge_gen_div_inv
+xbf2 ffn2 ffb2 vdd vss edge_gen_div_inv
+xbf3 ffn3 ffb3 vdd vss edge_gen_div_inv
+
+* ---- divider state: each stage output through one small inverter (the chain's only load), then
+* a second for the true polarity; c8's second inverter is also the clock of the pair registers
+xs0n c8 s0n vdd vss edge_gen_div_inv wp=1u wn=0.5u
+xs0b s0n c8b vdd vss edge_gen_div_inv wp=1.2u wn=0.6u
+* bit 0 delayed by about the pair register's clock-to-output time, so that both inputs of the
+* one-cycle match change together and the match is valid for a whole clk1.6 cycle
+xd01 s0n d0b vdd vss edge_gen_div_inv wp=0.8u wn=0.4u
+xs1n c4 s1n vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
+xs1b s1n s1b vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
+xs2n c2 s2n vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
+xs2b s2n s2b vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
+xs3n div s3n vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
+xs3b s3n s3b vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
+
+* ---- mismatch bits: y = (code bit == state bit), i.e. the code bit differs from the count bit
+* C = not(state): code bit 1 passes the state's true level, code bit 0 its complement
+xyp0 d0b s0n yp0 fpb0 fpn0 vdd vss edge_gen_div_tgmux
+xyp1 s1b s1n yp1 fpb1 fpn1 vdd vss edge_gen_div_tgmux
+xyp2 s2b s2n yp2 fpb2 fpn2 vdd vss edge_gen_div_tgmux
+xyp3 s3b s3n yp3 fpb3 fpn3 vdd vss edge_gen_div_tgmux
+xyf0 d0b s0n yf0 ffb0 ffn0 vdd vss edge_gen_div_tgmux
+xyf1 s1b s1n yf1 ffb1 ffn1 vdd vss edge_gen_div_tgmux
+xyf2 s2b s2n yf2 ffb2 ffn2 vdd vss edge_gen_div_tgmux
+xyf3 s3b s3n yf3 ffb3 ffn3 vdd vss edge_gen_div_tgmux
+
+* ---- pair registers: the upper three bits' match, sampled on c8's rising edge (the edge that
+* starts the next pair, before its ripple reaches c4): hqn = not(match of the pair just left)
+xhp yp1 yp2 yp3 hp vdd vss edge_gen_div_nor3
+xhf yf1 yf2 yf3 hf vdd vss edge_gen_div_nor3
+xqp hp hqnp c8b vdd vss edge_gen_div_dff wn2=1u wn3=0.6u wp3=0.8u wp2=0.5u
+xqf hf hqnf c8b vdd vss edge_gen_div_dff wn2=1u wn3=0.6u wp3=0.8u wp2=0.5u
+* the match of one clk1.6 cycle: the pair register and bit 0
+xmp hqnp yp0 mp vdd vss edge_gen_div_nor2 wp=2u wn=0.5u
+xmf hqnf yf0 mf vdd vss edge_gen_div_nor2 wp=2u wn=0.5u
+* select
+xmux mp mf m selb seln vdd vss edge_gen_div_tgmux wn=0.6u wp=1u
+
+* ---- retiming chain on the rising clk1.6 edge --------------------------------------------------
+xck1 clk ck1 vdd vss edge_gen_div_inv wp=1u wn=0.5u
+xck2 ck1 ck2 vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
+xck3 ck2 ck3 vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
+xck4 ck3 ck4 vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
+xck5 ck4 ckn vdd vss edge_gen_div_inv wp=1u wn=0.5u
+xck6 ckn ckr vdd vss edge_gen_div_inv wp=3u wn=1.5u
+* r1 = (m or wi) retimed; wi = r1 and not r4 holds r1 until r4 has risen
+xr1 m wi r1n ckr vdd vss edge_gen_div_dffn2 wn2={rwn2} wn3={rwn3} wp3={rwp3} wp2={rwp2}
+xr2 r1n r2 ckr vdd vss edge_gen_div_dff
+xr3 r2 r3n ckr vdd vss edge_gen_div_dff
+xr4 r3n r4 ckr vdd vss edge_gen_div_dff wn2={rwn2} wn3={rwn3} wp3={rwp3}
+xwi r1n r4 wi vdd vss edge_gen_div_nor2 wp=0.6u wn=0.3u
+
+* ---- win = r1 and not r4 = nor(r1n, r4) -----------------------------------------------------
+xpw1 w1 r4 vdd vdd sg13_lv_pmos w={wpw} l=0.13u
+xpw2 win r1n w1 vdd sg13_lv_pmos w={wpw} l=0.13u
+xnw1 win r1n vss vss sg13_lv_nmos w={wnw1} l=0.13u
+xnw2 win r4 vss vss sg13_lv_nmos w={wnw2} l=0.13u
+
+* ---- framing sample: win taken on the injection pulse, delayed -------------------------------
+* tap, then a one-shot: os is set high by the tapped pulse (pt low) through xps, held by the
+* latch xol/xokp/xokn (its pull-down off while pt is low), and reset through xnr1/xnr2 by its
+* own state delayed (osr), once pt is high
+xtap pls pt vdd vss edge_gen_div_inv wp=0.15u wn=1u
+xps os pt vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xnr1 os osr sr vss sg13_lv_nmos w=0.6u l=0.13u
+xnr2 sr pt vss vss sg13_lv_nmos w=0.6u l=0.13u
+xol os osb vdd vss edge_gen_div_inv wp=0.6u wn=0.6u
+xokp os osb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xokn os osb sk vss sg13_lv_nmos w=0.3u l=0.13u
+xokt sk pt vss vss sg13_lv_nmos w=0.3u l=0.13u
+xod1 osb od1 vdd vss edge_gen_div_inv wp=0.3u wn=0.15u
+xod2 od1 od2 vdd vss edge_gen_div_inv wp=0.3u wn=0.15u
+xod3 od2 od3 vdd vss edge_gen_div_inv wp=0.3u wn=0.15u
+xod4 od3 od4 vdd vss edge_gen_div_inv wp=0.3u wn=0.15u
+xod5 od4 osr vdd vss edge_gen_div_inv wp=0.3u wn=0.15u
+* delay and the sampler's two clock phases (sck high while the one-shot is set)
+xsd1 osb sck vdd vss edge_gen_div_inv wp=0.5u wn=0.25u
+xsd2 sck scn vdd vss edge_gen_div_inv wp=0.5u wn=0.3u
+xsmp win vss fsn sck scn vdd vss edge_gen_div_dffs
+xfs fsn fs vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
+
+* ---- estimated wire loads ---------------------------------------------------------------------
+cw_clk clk vss 1.5f
+cw_ck1 ck1 vss 0.75f
+cw_ck2 ck2 vss 0.75f
+cw_ck3 ck3 vss 0.75f
+cw_ck4 ck4 vss 0.75f
+cw_ckn ckn vss 0.75f
+cw_ckr ckr vss 3.75f
+cw_c8 c8 vss 0.75f
+cw_c4 c4 vss 0.75f
+cw_c2 c2 vss 0.75f
+cw_div div vss 0.75f
+cw_s0n s0n vss 1.5f
+cw_d0b d0b vss 1.5f
+cw_c8b c8b vss 3f
+cw_s1n s1n vss 1.5f
+cw_s1b s1b vss 1.5f
+cw_s2n s2n vss 1.5f
+cw_s2b s2b vss 1.5f
+cw_s3n s3n vss 1.5f
+cw_s3b s3b vss 1.5f
+cw_yp0 yp0 vss 0.75f
+cw_yp1 yp1 vss 0.75f
+cw_yp2 yp2 vss 0.75f
+cw_yp3 yp3 vss 0.75f
+cw_yf0 yf0 vss 0.75f
+cw_yf1 yf1 vss 0.75f
+cw_yf2 yf2 vss 0.75f
+cw_yf3 yf3 vss 0.75f
+cw_hp hp vss 0.75f
+cw_hf hf vss 0.75f
+cw_hqnp hqnp vss 1.5f
+cw_hqnf hqnf vss 1.5f
+cw_mp mp vss 1.5f
+cw_mf mf vss 1.5f
+cw_m m vss 1.5f
+cw_wi wi vss 1.5f
+cw_r1n r1n vss 1.5f
+cw_r4 r4 vss 1.5f
+cw_win win vss 3f
+cw_pls pls vss 0.75f
+cw_pt pt vss 0.75f
+cw_os os vss 0.75f
+cw_osb osb vss 0.75f
+cw_sck sck vss 1.5f
+cw_scn scn vss 1.5f
+cw_fs fs vss 1.5f
+.ends edge_gen_div
