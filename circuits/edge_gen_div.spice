@@ -235,8 +235,8 @@
 *   (M = 10). Four samples only; slow and fast were not run with mismatch.
 * Not done: more mismatch samples, and slow and fast with mismatch; the loop, trim and
 *   detector decks with this block (it does not replace edge_gen yet); a framing sweep over
-*   all 16 codes (the deck runs codes 2, 3, 12, 13 only); r1's setup time; code pairs other than 2/12 and 3/13 for the
-*   code-dependent width at slow.
+*   all 16 codes (the deck runs codes 2, 3, 12, 13 only); r1's setup time; code pairs other
+*   than 2/12 and 3/13 for the code-dependent width at slow.
 .subckt edge_gen_div clk c8 c4 c2 div fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 sel pls win fs vdd vss
 + rwn2=1.2u rwn3=1u rwp3=1.5u rwp2=1u wpw=2u wnw1=1u wnw2=0.6u
 
