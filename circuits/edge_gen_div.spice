@@ -212,12 +212,14 @@
 *   4 to 5 ps below the deck's, whose threshold is vdd/2 = 0.57 V) put the difference, -0.41
 *   ps, in the opening edge: code 3's came 0.45 ps later after its clk16 edge than code 13's,
 *   0.22 ps of it in the clock inverters (ckr) and 0.17 ps in the output NOR; the closing
-*   edges agreed within 0.03 ps, and m came 235 and 243 ps before the sampling edge. Not
-*   resolved. Candidates, not tested: the chain's state at the opening edge (code 13 opens on
-*   the edge where all four stages toggle, code 3 on one where two do), which can shape the
-*   clk16 edge through the first stage's coupling into its clock; and fs's state (0 at a post
-*   window's opening, 1 at a free window's), which loads win slightly differently through the
-*   sampler's master; a buffer between win and the sampler would remove the second.
+*   edges agreed within 0.03 ps, and m came 235 and 243 ps before the sampling edge. Tried:
+*   a 0.3u/0.15u inverter between win and the sampler (so that fs's state, 0 at a post
+*   window's opening and 1 at a free window's, cannot load win differently): the same run
+*   gave -0.425 ps against -0.415 ps without it, so that is not the cause, and the buffer was
+*   not kept. Not resolved; the candidate left, not tested: the chain's state at the opening
+*   edge (code 13 opens on the edge where all four stages toggle, code 3 on one where two do),
+*   which can shape the clk16 edge through the first stage's coupling into its clock, and so
+*   the delay of the clock inverters.
 *   The block's clk1.6 rising edges come from the chain: their period-2 alternation
 *   (+-0.21/0.30/0.17 ps at tt/slow/fast, the same over a whole frame within 0.02 ps) is why M
 *   must be even.
