@@ -24,11 +24,16 @@ itself (through two inverters) on the edge that starts the next pair, before tha
 ripple reaches c4 (d2 later): the register holds the match of the pair just left during the
 whole current pair. Bit 0 (c8, through inverters matched to the register's clock-to-output
 time) then picks one cycle of that pair. The one-cycle match is valid for about a whole clk1.6
-cycle and is retimed on a rising clk1.6 edge delayed by four inverters. The price: the code
+cycle and is retimed on a rising clk1.6 edge delayed by six inverters. The price: the code
 opens the window two cycles after the state it names (the header's decode map).
 
 Second failure on the way (same work tree, iteration deck): with bit 0 delayed by six
 inverters after c8's clock buffer the bit-0 path was 350 ps (tt) and 490 ps (slow) after c8,
 150 to 220 ps later than the register, and at slow the free window's one-cycle match fell
-between two sampling edges (no window). Fix: bit 0 taken from the first inverter after c8
-(two inverters), so that it changes within about 20 to 80 ps of the register's output.
+between two sampling edges (no window); with three inverters it was still the late input at
+slow (m 63 ps before the sampling edge, the two windows 6 ps apart). Fix: bit 0's complement
+from the first inverter after c8 and its true level from a second one, so that its mismatch
+bit changes 126 to 205 ps after c8 at tt (183 to 275 at slow), ahead of the register's
+output (225 to 272, 319 to 381), and the clock of r1..r4 delayed by six inverters (240 ps at
+tt, 343 at slow): m then rises at least 236 ps before the sampling edge and falls at least
+151 ps after it at every corner (block deck).
