@@ -220,6 +220,9 @@
 *   edge (code 13 opens on the edge where all four stages toggle, code 3 on one where two do),
 *   which can shape the clk16 edge through the first stage's coupling into its clock, and so
 *   the delay of the clock inverters.
+*   One more pair at slow in such a waveform run (codes 0 and 10, widths at vdd/2): 1925.29
+*   and 1925.57 ps, -0.28 ps. So at slow the M = 10 pairs run measured so far lie between
+*   -0.45 and +0.01 ps (limit 0.5); other pairs were not run.
 *   The block's clk1.6 rising edges come from the chain: their period-2 alternation
 *   (+-0.21/0.30/0.17 ps at tt/slow/fast, the same over a whole frame within 0.02 ps) is why M
 *   must be even.
@@ -238,7 +241,7 @@
 * Not done: more mismatch samples, and slow and fast with mismatch; the loop, trim and
 *   detector decks with this block (it does not replace edge_gen yet); a framing sweep over
 *   all 16 codes (the deck runs codes 2, 3, 12, 13 only); r1's setup time; code pairs other
-*   than 2/12 and 3/13 for the code-dependent width at slow.
+*   than 2/12, 3/13 and 0/10 for the code-dependent width at slow.
 .subckt edge_gen_div clk c8 c4 c2 div fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 sel pls win fs vdd vss
 + rwn2=1.2u rwn3=1u rwp3=1.5u rwp2=1u wpw=2u wnw1=1u wnw2=0.6u
 
