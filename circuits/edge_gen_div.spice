@@ -2,6 +2,12 @@
 * or one free-running (sel = 0) window of three clk1.6 cycles for the GRO TDC, at a frame code
 * that the logic sets, and the framing sample fs of win at the injection pulse
 *
+* Status: characterised at block level only (its deck, benches/edge_gen_div.sp, run by hand or
+*   `make edge_gen_div`); it is not in the loop, the trim or the detector deck, where edge_gen
+*   (the reference-armed synchroniser framing) still makes the windows, and it is not a cell of
+*   signoff/nepilo.toml yet. Its use in the loop needs the logic's framing mode and frame codes
+*   and the TDC read at the falling reference edge (timing below).
+*
 * Topology (nothing in the window path samples the reference or the pulse):
 *   divider state c8 c4 c2 div (the TSPC chain's outputs) -> one small inverter each (s0n..s3n),
 *     a second for the true level (c8b, s1b, s2b, s3b); bit 0 once more from s0n (d0b)
@@ -173,7 +179,7 @@
 *   wi and the output NOR 46, framing sampler 48).
 *
 * Simulated (schematic, with the estimated wire loads; hand runs of the block deck
-* benches/blocks/edge_gen_div.sp through benches/ngrun.py, 2026-12-20, this commit's netlist:
+* benches/edge_gen_div.sp through benches/ngrun.py, 2026-12-20, this file as committed with its deck at commit c6d6967:
 * the real divider chain from a 3.2 GHz sine through 100 ohm a side, codes and sel through
 * 1 kohm, pls a 45 ps pulse through 30 ohm into 290 fF, win into the real gro_tdc, fs into
 * 2 fF; the deck prints each row as edge_gen_div_NAME):

@@ -49,7 +49,7 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *                              its level; _fs_out, _fs_out_v   after the pulse of the next
 *                              period (sel = 0, no window)
 *   edge_gen_div_idd_ua        mean current of the block's supply over four periods
-* Run: python3 benches/ngrun.py benches/blocks/edge_gen_div.sp --corner tt|slow|fast
+* Run: python3 benches/ngrun.py benches/edge_gen_div.sp --corner tt|slow|fast
 *   (about 7 minutes a corner on one core).
 .param tr0=3.108n ti=1.95n
 vdd vdd 0 {vdd}

@@ -60,7 +60,12 @@ the tank-gated ones on the kit's NQS model, makes the loop bench about 3 hours a
 CI's time (docs/failures/osc_core-extraction-runtime.md); (2) inj_pulse's delay as four small
 RC stages with steep edges: its block deck met the contract at every corner and the noise
 budget at tt read rj_ps = 0.429 ps (the injection part 0.259 ps; estimates, schematic), but the
-loop bench's start run failed at every corner (docs/failures/inj_pulse-slow-edge.md).
+loop bench's start run stopped at every corner. That stop was the loop deck's, not the block's:
+two pulse sources in series made the reference, and KLU stops a long transient at such a
+source's breakpoint. The deck now makes the reference with one PWL source; with it the
+four-stage block locked at tt and fast in work-tree runs (2026-12-20), but the model's settling
+against it read 29.97 % at tt, against 4.89 % with the single RC, so the single RC stays
+(docs/failures/inj_pulse-slow-edge.md).
 
 In the run below (the clean-clone CI run at commit 1e330a9, about 44 minutes on 8 cores) the
 transistor loop starts from the codes that the real-number model settles on at its corner. At

@@ -119,8 +119,11 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
 - Random jitter, from the noise budget (an estimate at tt on the schematic; budget/,
   docs/noise_budget.md): the injection instant's timing noise is most of it (1.12 of 1.17 ps:
   the RC delay's rppd and inj_pulse's first inverter on the slow edge); a four-stage delay of
-  steep edges brought that part to about 0.26 ps on its block deck but failed in the loop
-  (docs/failures/inj_pulse-slow-edge.md); bias_beta's noise is not in it.
+  steep edges brought that part to about 0.26 ps in a CI run's blocks bench. Its loop start
+  failed in that CI run through the loop deck's two stacked reference sources, not the circuit;
+  with one source it locked at tt and fast in work-tree runs, but the model's settling against
+  it missed at tt (29.97 %), so it is not in this state (docs/failures/inj_pulse-slow-edge.md);
+  bias_beta's noise is not in it.
 
 ## The drawn oscillator core
 layout/osc_core.py draws osc_core with the kit's PCells (`make layout`; picture

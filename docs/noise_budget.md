@@ -43,9 +43,12 @@ A redesign of inj_pulse's delay as four small RC stages (rhigh into MOS gate cap
 read by restoring inverters; every node that decides the instant crossing at 1.2 V/ns or
 faster) met the block's contract at every corner and, in a clean-clone CI run (commit 2609bd5,
 bench `blocks` at tt, schematic), brought the injection part to 0.259 ps and rj_ps to 0.429 ps
-(estimates; part 4 then took 140 runs of inj_pulse's deck). The same run's loop bench failed at
-every corner before its loop run (the start run's transient stopped at a reference edge:
-timestep too small), so the block, its part 4 and their figures are not in this state:
+(estimates; part 4 then took 140 runs of inj_pulse's deck). The same run's loop bench stopped at
+every corner before its loop run (the start run's transient at a reference edge: timestep too
+small); the cause was the loop deck's reference, two pulse sources in series under KLU, not the
+block. With the reference as one source the block locked in the loop at tt and fast (work-tree
+runs), but the model's settling against the transistors missed at tt (29.97 % against 4.89 %
+with the single RC), so the block, its part 4 and their figures are not in this state:
 docs/failures/inj_pulse-slow-edge.md.
 
 ## The four parts

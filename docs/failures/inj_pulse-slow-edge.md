@@ -1,17 +1,46 @@
 # inj_pulse: one slow RC edge set the injection instant and most of the random jitter
 
-**Status: not kept.** In a clean-clone CI run with the four-stage delay below (commit 2609bd5,
-2026-12-20) the blocks bench ran it at every corner, and at tt its noise budget printed
+**Status: not kept in this state, for the model's settling at tt; its loop failure in CI was the
+bench's, not the circuit's.** In a clean-clone CI run with the four-stage delay below (commit
+2609bd5, 2026-12-20) the blocks bench ran it at every corner, and at tt its noise budget printed
 budget_inj_ps 0.259 and rj_ps 0.429 ps (estimates, schematic), but the loop bench's start run
-(the whole loop, 4 reference periods) failed at every corner: at tt and slow its transient
-stopped at the fourth reference edge (31.975 ns: "timestep too small", at the reference
-source's branch), at fast its operating point failed ("timestep too small" at the initial
-timepoint, bias_beta's node nn). The block deck, with its 50 ohm source and 40 ps edges, never
-failed. The cause is not found yet: the first stage's RC (1.1 kohm into a 345 fF MOS capacitor)
-loads the reference with up to 1 mA at each edge, and the loop deck's reference comes from two
-stacked pulse sources; that is where to look first. The block and the budget's general part 4
-are in the project's history (commit 2657f24); this state keeps the single-RC block, whose
-budget part is 1.119 ps.
+(the whole loop, 4 reference periods) stopped at every corner: at tt and slow with "timestep
+too small" at the fourth reference edge (31.975 ns, at the reference source's branch), at fast
+in its operating point. Reruns of that start run at tt (band 14, code 158) reproduced the stop,
+and the same run passed with the deck's reference made by one source instead of two pulse
+sources in series (the second carrying the phase step), and also with Sparse 1.3 instead of
+KLU: two ideal sources in series stop a long transient at a source breakpoint under KLU. The
+loop deck now makes its reference with one PWL source that carries the step (benches/loop.sp,
+written by ref_pwl in benches/nepilo_bench.py, behind the same 50 ohm).
+
+With that deck, the four-stage block was run again (work-tree runs of bench `loop` through
+`signoff sim`, 2026-12-20, schematic, inj_pulse's rest-state nodes added to the operating
+point's guesses): the start and loop runs passed at tt and at fast, fast with no
+operating-point retry, and the loop locked at both:
+
+| bench loop | tt, four-stage | fast, four-stage | tt, single RC (this state) |
+|---|---|---|---|
+| locked, phase pp at the reference edges | 1, 2.21 ps | 1, 1.97 ps | 1, 2.00 ps |
+| dj_pp_ps (rising, falling) | 1.80 (1.80, 1.49) | 1.06 (1.01, 1.06) | 1.91 (1.91, 1.40) |
+| period_err_ps | -0.025 | -0.017 | -0.017 |
+| spur_dbc | -47.9 | -51.1 | -50.0 |
+| power_mw | 11.33 | 12.16 | 11.23 |
+| settling, transistors / model (ns) | 21.0 / 14.7 | 18.9 / 15.5 | 14.0 / 14.7 |
+| settle_err_pct, phase_err_pct | 29.97, 2.97 | 18.1, 4.70 | 4.89, 3.68 |
+
+Both locked at the same lock point against the pulse (lock_point_half 1 at tt; the output's
+crossing 169.7 ps after the reference edge with the four-stage block, 152.8 ps with the single
+RC: 17 ps apart, near the 19 ps between the two blocks' delays). The model's settling row misses at tt
+with the four-stage block: its first pulse after the 31.25 ps step brought the phase 25.8 ps
+back (to 4.5 ps short of where it settled), where the single RC's brought it 30.3 ps back and
+the model's 29.1 ps; the slow tail after it was about the same (-2.43 ps over 78 ns against
+-2.22 ps over 80 ns). Why the first correction is weaker with the four-stage block is not found
+(the two blocks' pulses are alike on the block deck: 43.4 and 44.0 ps wide, 1.12 V peak; the
+four-stage block loads the reference with up to 1 mA at each edge through its 50 ohm, which the
+single RC does not). Slow was not run. So this state keeps the single RC (rj_ps 1.170 ps, within
+both random-jitter rows), and the block that replaces it is the one with no long delay, once the
+windows are framed by the divider. The four-stage block and its budget part are in the
+project's history (commit 2657f24).
 
 **Seen.** The noise budget (budget/, the blocks bench at tt) put the injection instant's timing
 noise at 1.119 ps rms of rj_ps 1.170 ps (estimates, schematic): 1.30 ps rms of white timing
