@@ -176,6 +176,19 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 `make help` lists the other targets (blocks, detector, model, pvt, plots, noise_plot, results).
 
 ## Open items outside the specification's rows
+- The windows are still armed by the reference through edge_gen's synchroniser, which sets the
+  injection's 1.9 ns delay and the lock-state dependence below. Their replacement, edge_gen_div
+  (circuits/edge_gen_div.spice: the windows decoded from the divider chain's own state at a frame
+  code from the logic, retimed by clk1.6, and a framing sample of the window at the injection
+  pulse), is characterised at block level only, by hand (`make edge_gen_div`; its header has
+  the table at tt, slow and fast: window difference -0.06 / 0.01 / -0.04 ps with the free
+  window 10 codes after the post-injection one). It is not in the loop, the trim or the detector
+  deck and not a signoff cell: the logic has no framing mode or frame codes yet and reads the
+  TDC at the rising reference edge, where these windows need the falling one. The divider
+  chain is a ripple counter whose whole state is never valid at one instant at slow (its ripple
+  923 ps against the 625 ps clk1.6 period), so the decode is pipelined on c8
+  (docs/failures/edge_gen_div-ripple.md); at slow one code pair (3 and 13) reads -0.448 ps, near
+  the 0.5 ps limit, for a cause not found.
 - The GRO TDC's dead zone (docs/failures/model-tdc-deadzone.md): the ring holds its phase from
   window to window, and where a pair of windows advances it by nearly a whole number of steps
   (or a simple fraction) the residues repeat and the mean of the counted P - F is no longer the
@@ -217,7 +230,8 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 
 ## Layout of the project
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).
-- benches/: the bench script (benches/nepilo_bench.py, commands `blocks` and `loop`), block
+- benches/: the bench script (benches/nepilo_bench.py, commands `blocks` and `loop`; the loop bench
+  also prints period_err_ps, the free-running tank's mean period error between injections), block
   decks (benches/blocks/), the whole loop's deck (benches/loop.sp), the detector deck, the
   trim deck (benches/trim.sp: the loop's circuit with the logic held at one code), the sweep
   over process, supply and temperature (benches/pvt.py, `make pvt`, writes docs/pvt.md),
