@@ -120,11 +120,9 @@ def lock(out_edges, ref_edges, n_last=20, n_div=N_DIV, tol=0.02 * T0):
     return int(ok), counts, pp
 
 
-def dj_pp_edges(out_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
-    """One kind of crossing (rising or falling): in each of the last n_last reference periods,
-    the time error of each of those output crossings against an ideal grid of period t_out
-    aligned to that period's reference edge, peak to peak; the worst period's value. Each
-    period must hold n_div crossings."""
+def _last_periods(out_edges, ref_edges, n_last):
+    """Crossings and reference edges as arrays, checked: 1-D, finite, increasing, and at least
+    n_last + 1 reference edges (n_last whole periods)."""
     out_edges = np.asarray(out_edges, dtype=float)
     ref_edges = np.asarray(ref_edges, dtype=float)
     if out_edges.ndim != 1 or ref_edges.ndim != 1:
@@ -135,6 +133,15 @@ def dj_pp_edges(out_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
         raise MeasureError("crossings and reference edges must increase")
     if n_last < 1 or ref_edges.size < n_last + 1:
         raise MeasureError(f"{ref_edges.size} reference edges: {n_last} periods need {n_last + 1}")
+    return out_edges, ref_edges
+
+
+def dj_pp_edges(out_edges, ref_edges, n_last=10, n_div=N_DIV, t_out=T0):
+    """One kind of crossing (rising or falling): in each of the last n_last reference periods,
+    the time error of each of those output crossings against an ideal grid of period t_out
+    aligned to that period's reference edge, peak to peak; the worst period's value. Each
+    period must hold n_div crossings."""
+    out_edges, ref_edges = _last_periods(out_edges, ref_edges, n_last)
     worst = 0.0
     for r0, r1 in zip(ref_edges[-(n_last + 1):-1], ref_edges[-n_last:]):
         e = out_edges[(out_edges >= r0) & (out_edges < r1)]
@@ -165,16 +172,7 @@ def period_err(out_edges, ref_edges, n_last=20, t_free=TREF / 2, t_out=T0):
     over the periods, less t_out. Positive: the free-running tank is slow. out_edges are one
     kind of crossing (rising); each half period must hold at least two. Returns
     (error, per-period errors)."""
-    out_edges = np.asarray(out_edges, dtype=float)
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    if out_edges.ndim != 1 or ref_edges.ndim != 1:
-        raise MeasureError("crossings and reference edges must be 1-D arrays")
-    if not (np.all(np.isfinite(out_edges)) and np.all(np.isfinite(ref_edges))):
-        raise MeasureError("a crossing or reference edge is not finite")
-    if np.any(np.diff(out_edges) <= 0) or np.any(np.diff(ref_edges) <= 0):
-        raise MeasureError("crossings and reference edges must increase")
-    if n_last < 1 or ref_edges.size < n_last + 1:
-        raise MeasureError(f"{ref_edges.size} reference edges: {n_last} periods need {n_last + 1}")
+    out_edges, ref_edges = _last_periods(out_edges, ref_edges, n_last)
     errs = []
     for r0, r1 in zip(ref_edges[-(n_last + 1):-1], ref_edges[-n_last:]):
         e = out_edges[(out_edges >= r0 + t_free) & (out_edges < r1)]
