@@ -41,75 +41,85 @@ that signoff gave it and the run that made it. Rows not yet built read 'not meas
 on signoff/pending with their reasons. Jitter figures are estimates; the loop's jitter is
 deterministic jitter of a noiseless run, never random jitter.
 
-A later clean-clone CI run (commit 65da74b, started 2026-12-19 20:38 UTC) had not finished when
-this text was written, so the table below is still the earlier run's. Its bench logs then held
-the blocks bench at every corner with the table's tuning, cold-start and lock-loss figures, and
-the noise budget at tt, rj_ps = 1.170 ps (an estimate on the schematic; docs/noise_budget.md);
-its loop at tt had locked with the table's figures (2.00 ps peak to peak, dj 1.91 ps, spur
--50.0 dBc, 11.23 mW, settling 4.89 %, phase 3.68 %; the loop's own detector read -0.49 ps at a
-mean code of 158.3, its zero 158.9); at slow it had not locked (7.26 ps peak to peak; the
-detector read -2.00 ps at code 145.8, its zero in that lock state 154.0); at fast the loop
-run's operating point had failed and was being rerun from the start run's solution
-(docs/failures/loop-fast-operating-point.md).
+In the run below (the clean-clone CI run at commit 39e7ad9, started 2026-12-20 09:34 UTC:
+86 minutes on 8 cores, 391 core-minutes of CPU, user and system, by /usr/bin/time around
+`.ci/run`) the transistor loop starts from the codes that the real-number model settles on at
+its corner, the reference made by one PWL source. At tt it locked (2.00 ps peak to peak at the
+reference edges over the last 20 periods, 32 cycles every period; dj 1.90 ps, spur -50.6 dBc,
+11.23 mW, period error -0.015 ps) from band 14, code 158.3, its detector's zero 159.0; the
+model followed its 31.25 ps step within 4.9 % in settling time and 3.6 % in settled phase. At
+fast it locked too, for the first time in a CI run (3.06 ps peak to peak; dj 0.97 ps, spur
+-48.3 dBc, period error +0.030 ps; settling 2.7 %, phase 0.6 %), from band 21, code 150.1, its
+detector's zero 150.9. At slow it held 32 cycles every period but its phase moved 7.02 ps peak
+to peak, over the criterion's 6.25 ps: the model put it at code 130.3, where the loop's own
+detector read P - F = -4.13 ps, in a lock state (the first falling clk1.6 edge 369 ps after the
+reference edge) that neither of the model's two trim points (codes 161 and 173, at 195 and
+187 ps) was in, and the phase still rose 7 ps over the 20 periods after the step
+(docs/failures/loop-slow-corner-slip.md). Lock states: at tt and fast the output's rising crossing
+came nearer half an output period than a whole one after the reference edge (lock_point_half
+1), and the first falling clk1.6 edge 198 ps (tt) and 141 ps (fast) after it. signoff keeps no value for a row when one of
+its corners printed none, so the tt and fast figures of those rows are shown as the bench
+printed them, marked '(bench log)'; those rows stay open as a whole. The model's rows (cold
+start, lock loss) come from the model run with the parameters that the same run measured on
+the schematic at each corner. The loop's figures carry the time step's error: at 3 ps steps the
+spur and jitter are within about 1.5 dB and 0.1 ps of runs at 1.5 ps
+(docs/failures/loop-step-convergence.md). The detector is judged on 10 mismatch samples at tt
+only. The run's CPU time is over the 240 core-minutes within which CI lands in its 120 minutes
+on a 2-core machine: the tuning sweep now runs at 3 ps steps with bias_beta in its deck (about
+1.8 times as long a run; docs/failures/osc_core-deck-fast-band7.md), and the model's trim runs,
+the tuning sweep and the parameter runs are made twice a corner, by the blocks and the loop
+bench (docs/failures/loop-runtime.md).
 
-Two changes were tried after these runs and are not in this state, each for a reason found in
-a clean-clone CI run (2026-12-20): (1) every bench on the extracted oscillator core (osc_core's
-layout key, with the drawing's fixed MIM at 16.1 um and fewer, longer fingers, where core_fmax
-was met at every corner: 3.447, 3.367 and 3.530 GHz): the extraction's one transistor a finger,
-the tank-gated ones on the kit's NQS model, makes the loop bench about 3 hours a corner, beyond
-CI's time (docs/failures/osc_core-extraction-runtime.md); (2) inj_pulse's delay as four small
-RC stages with steep edges: its block deck met the contract at every corner and the noise
-budget at tt read rj_ps = 0.429 ps (the injection part 0.259 ps; estimates, schematic), but the
-loop bench's start run stopped at every corner. That stop was the loop deck's, not the block's:
-two pulse sources in series made the reference, and KLU stops a long transient at such a
-source's breakpoint. The deck now makes the reference with one PWL source; with it the
+Changes since the run before (commit 1e330a9), each in the run above: the locked limits' new
+row device_voltage (not built: pending); the loop deck's reference as one source and the loop
+bench's period_err_ps; the logic's repairs (an oscillator watch that drops the lock flag,
+band search's failure rule, the model's assertions, the reset test over every flip-flop, the
+unit bench counted in logic.failures, a band step when the DAC sits at a rail); the tuning
+sweep on bias_beta. After the run, only measure.py's input checks were made one function
+(pytest) and the texts and generated tables below were written.
+
+Two changes were tried and are not in this state: (1) every bench on the extracted oscillator
+core (osc_core's layout key, with the drawing's fixed MIM at 16.1 um and fewer, longer fingers,
+where core_fmax was met at every corner: 3.447, 3.367 and 3.530 GHz): the extraction's one
+transistor a finger, the tank-gated ones on the kit's NQS model, makes the loop bench about
+3 hours a corner, beyond CI's time (docs/failures/osc_core-extraction-runtime.md); (2)
+inj_pulse's delay as four small RC stages with steep edges: in a clean-clone CI run (commit
+2609bd5) the noise budget at tt read rj_ps = 0.429 ps with it (the injection part 0.259 ps;
+estimates, schematic), but the loop bench's start run stopped at every corner. That stop was
+the loop deck's, not the block's: two pulse sources in series made the reference, and KLU
+stops a long transient at such a source's breakpoint. With the reference as one source the
 four-stage block locked at tt and fast in work-tree runs (2026-12-20), but the model's settling
 against it read 29.97 % at tt, against 4.89 % with the single RC, so the single RC stays
 (docs/failures/inj_pulse-slow-edge.md).
-
-In the run below (the clean-clone CI run at commit 1e330a9, about 44 minutes on 8 cores) the
-transistor loop starts from the codes that the real-number model settles on at its corner. At
-tt it locked (2.00 ps peak to peak at the reference edges over the last 20 periods, 32 cycles
-every period; dj 1.91 ps, spur -50.0 dBc, 11.23 mW), from band 14, code 158.5, half a code from
-the trim deck's zero, and the model followed its 31.25 ps step within 4.9 % in settling time
-and 3.7 % in settled phase. At slow it held 32 cycles every period, but its phase moved
-7.26 ps peak to peak, over the criterion's 6.25 ps (docs/failures/loop-slow-corner-slip.md);
-at fast the loop deck's operating point failed before the run
-(docs/failures/loop-fast-operating-point.md). signoff keeps no value for a row when one of its
-corners printed none, so the tt figures of those rows are shown as the bench printed them,
-marked '(bench log)'; those rows stay open as a whole. The model's rows (cold start, lock loss)
-come from the model run with the parameters that the same run measured on the schematic at
-each corner. The loop's figures carry the time step's error: at 3 ps steps the spur and jitter
-are within about 1.5 dB and 0.1 ps of runs at 1.5 ps (docs/failures/loop-step-convergence.md).
-The detector is judged on 10 mismatch samples at tt only.
 
 <!-- results: begin -->
 <!-- generated by docs/results.py from signoff's spec/table.md and values.csv; do not edit by hand -->
 | Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| tune_low | blocks.fmin_ghz | <= 3.12 | GHz | 2.924 | 2.818 | 3.037 | schematic | met on the schematic | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| tune_high | blocks.fmax_ghz | >= 3.28 | GHz | 3.485 | 3.381 | 3.594 | schematic | met on the schematic | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| band_overlap | blocks.band_overlap_pct | >= 20 | % | 104.1 | 74.76 | 137.6 | schematic | met on the schematic | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| detector_offset | detector.offset_ps | <= 0.5 | ps | 0.063 | not measured | not measured | schematic | met on the schematic | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| cold_start | blocks.coldstart_us | <= 500 | us | 78.21 | 67.98 | 88.46 | model | met on the schematic | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| lock_loss | blocks.lockloss_cycles | <= 8 | cycles | 5.042 | 5.892 | 5.759 | model | met on the schematic | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| random_jitter | blocks.rj_ps | <= 1.5 | ps | not measured | (not a corner of this row) | (not a corner of this row) | model | not measured | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| random_jitter_stretch | blocks.rj_ps | <= 1.2 | ps | not measured | (not a corner of this row) | (not a corner of this row) | model | not measured (stretch) | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| lock_tt | loop.locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| lock_all | loop.locked | >= 1 |  | 1 (bench log) | 0 (bench log) | not measured | schematic | not measured | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| det_jitter | loop.dj_pp_ps | <= 3 | ps | (not a corner of this row) | not measured | (not a corner of this row) | - | not measured | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| det_jitter_every_corner | loop.dj_pp_ps | <= 3 | ps | 1.908 (bench log) | not measured | not measured | schematic | not measured (stretch) | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| ref_spur | loop.spur_dbc | <= -40 | dBc | -50 (bench log) | not measured | not measured | schematic | not measured | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| ref_spur_stretch | loop.spur_dbc | <= -45 | dBc | -50 (bench log) | not measured | not measured | schematic | not measured (stretch) | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| power | loop.power_mw | <= 36 | mW | 11.23 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| model_settling | loop.settle_err_pct | <= 20 | % | 4.893 (bench log) | not measured | not measured | model against schematic | not measured | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| model_phase | loop.phase_err_pct | <= 20 | % | 3.681 (bench log) | not measured | not measured | model against schematic | not measured | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| logic_bench | logic.failures | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| logic_cases | logic.cases | >= 4 |  | 8 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| reset_known | reset.unknown_bits | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL | met | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| flow_setup | flow.setup_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| flow_hold | flow.hold_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-19, commit 1e330a9 |
-| flow_route | flow.route_violations | <= 0 |  | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-19, commit 1e330a9 |
+| tune_low | blocks.fmin_ghz | <= 3.12 | GHz | 2.925 | 2.817 | 3.041 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| tune_high | blocks.fmax_ghz | >= 3.28 | GHz | 3.486 | 3.377 | 3.599 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| band_overlap | blocks.band_overlap_pct | >= 20 | % | 102.4 | 71.77 | 136.9 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| detector_offset | detector.offset_ps | <= 0.5 | ps | 0.063 | not measured | not measured | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| cold_start | blocks.coldstart_us | <= 500 | us | 78.22 | 62.85 | 78.22 | model | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| lock_loss | blocks.lockloss_cycles | <= 8 | cycles | 5.699 | 5.395 | 5.574 | model | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| random_jitter | blocks.rj_ps | <= 1.5 | ps | 1.17 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| random_jitter_stretch | blocks.rj_ps | <= 1.2 | ps | 1.17 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic (stretch) | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| lock_tt | loop.locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| lock_all | loop.locked | >= 1 |  | 1 | 0 | 1 | schematic | missed on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| det_jitter | loop.dj_pp_ps | <= 3 | ps | (not a corner of this row) | not measured | (not a corner of this row) | - | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| det_jitter_every_corner | loop.dj_pp_ps | <= 3 | ps | 1.902 (bench log) | not measured | 0.9744 (bench log) | schematic | not measured (stretch) | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| ref_spur | loop.spur_dbc | <= -40 | dBc | -50.55 (bench log) | not measured | -48.32 (bench log) | schematic | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| ref_spur_stretch | loop.spur_dbc | <= -45 | dBc | -50.55 (bench log) | not measured | -48.32 (bench log) | schematic | not measured (stretch) | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| power | loop.power_mw | <= 36 | mW | 11.23 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| model_settling | loop.settle_err_pct | <= 20 | % | 4.89 (bench log) | not measured | 2.684 (bench log) | model against schematic | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| model_phase | loop.phase_err_pct | <= 20 | % | 3.625 (bench log) | not measured | 0.6068 (bench log) | model against schematic | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| device_voltage | loop.worst_vmargin_v | >= 0 | V | not measured | not measured | not measured | - | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| logic_bench | logic.failures | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| logic_cases | logic.cases | >= 4 |  | 16 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| reset_known | reset.unknown_bits | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL | met | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| flow_setup | flow.setup_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| flow_hold | flow.hold_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| flow_route | flow.route_violations | <= 0 |  | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
 <!-- results: end -->
 
 The drawn oscillator core (signoff/osc_core.toml, kind analog: the kit's DRC deck, LVS by
@@ -119,23 +129,25 @@ layout is layout/osc_core.py, a klayout.db script with the kit's PCells (`make l
 its picture, docs/osc_core_layout.png, is drawn by the script.
 
 <!-- results osc_core: begin -->
+<!-- generated by docs/results.py from signoff's spec/table.md and values.csv; do not edit by hand -->
+| Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| core_fmax | core.fmax_ghz | >= 3.28 | GHz | 3.147 | 3.066 | 3.23 | extracted | missed | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
 <!-- results osc_core: end -->
 
-Plots (docs/, made by docs/plots.py from the run above, generated): the tuning curves of the 32
-bands (docs/tuning_tt.png, bench `loop` at tt, schematic), the lock transient, the output's
-crossing against each reference edge with the 31.25 ps step (docs/lock_tt.png, bench `loop` at
-tt, schematic), and the model's cold start at tt, band-search steps, DAC code and lock flag
-against time (docs/cold_start_tt.png, bench `blocks` at tt, model). The datasheet is
-docs/datasheet.md.
+Plots (docs/, generated from the run above by docs/plots.py and budget/plot.py): the tuning
+curves of the 32 bands (docs/tuning_tt.png, bench `loop` at tt, schematic), the lock transient,
+the output's crossing against each reference edge with the 31.25 ps step (docs/lock_tt.png,
+bench `loop` at tt, schematic), the model's cold start at tt, band-search steps, DAC code and
+lock flag against time (docs/cold_start_tt.png, bench `blocks` at tt, model) and the phase
+noise by source (docs/phase_noise_tt.png, bench `blocks` at tt, the noise budget: an
+estimate). The datasheet is docs/datasheet.md.
 
-The noise budget (budget/, in bench `blocks` at tt; docs/noise_budget.md) came after the run
-above, whose random_jitter rows it therefore shows as not measured. In a work-tree run of bench
-`blocks` at tt (commit 1ea1dca) it printed rj_ps = 1.169 ps from 10 kHz to 50 MHz, an estimate
-on the schematic (the benches do not yet simulate the drawn core); with the band's lower end taken at 10 kHz
-itself, the same run's curves give 1.170 ps: the injection instant 1.119 ps (the RC delay's
-rppd and the first inverter of inj_pulse), TDC quantisation 0.341 ps, the realigned oscillator
-0.026 ps, the DAC 0.001 ps. Its phase noise by source (drawn from the budget of the CI run at 65da74b, bench blocks at tt, 1.170 ps): docs/phase_noise_tt.png
-(made by budget/plot.py, generated).
+The noise budget (budget/, in bench `blocks` at tt; docs/noise_budget.md) printed rj_ps =
+1.170 ps from 10 kHz to 50 MHz in the run above, an estimate on the schematic (the benches do
+not yet simulate the drawn core): the injection instant 1.119 ps (the RC delay's rppd and the
+first inverter of inj_pulse), TDC quantisation 0.341 ps, the realigned oscillator 0.025 ps,
+the DAC 0.001 ps.
 
 ![Lock transient at tt](docs/lock_tt.png)
 

@@ -41,3 +41,8 @@ after the step, 161.5 to 164.3 ps; loop-slow-drift.md), the detector's own P - F
 the last 10 pairs at a mean code of 78.1. In the earlier work-tree run (build/run/fastcheck) the
 loop run's operating point had failed from the same codes; why it converged here and not there
 was not found, so the retry stays.
+
+In the clean-clone CI run at commit 39e7ad9 (2026-12-20; the loop deck's reference as one PWL
+source, the tuning sweep on bias_beta) the fast corner's start and loop runs passed without a
+retry and the loop locked: 3.06 ps peak to peak at the reference edges, from band 21, code
+150.1 (the detector's zero 150.9), dj 0.97 ps, spur -48.3 dBc.

@@ -139,3 +139,13 @@ synchroniser's aperture at slow) still read -11.9, -15.3, -37.4 and +1.9 ps at c
 158, 162 and 166: not monotonic. The change was not kept. What is left is the synchroniser's
 aperture against the lock states' placement, with a margin of two cycles between r1's fall
 and the closing edge (that note's list).
+
+In the clean-clone CI run at commit 39e7ad9 (2026-12-20; reference as one PWL source, tuning
+sweep on bias_beta; no change aimed at this corner, so not an attempt) slow did not lock again:
+7.02 ps peak to peak over the last 20 periods, 32 cycles in each. The model's settled code was
+130.3 (band 8), while the two trim points read P - F +8.09 ps at code 173 and +3.07 ps at 161
+(a line through them crosses zero near 154); the loop there read -4.13 ps, with its first falling
+clk1.6 edge 369 ps after the reference edge, in neither trim point's lock state (195 and
+187 ps), and after the step its phase rose from 225.4 to 232.4 ps over the 20 periods judged.
+The model's line through two points of one lock state does not hold in another; the windows
+framed by the divider (circuits/edge_gen_div.spice, block level) are the fix under way.
