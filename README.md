@@ -48,7 +48,7 @@ its corner, the reference made by one PWL source. At tt it locked (2.00 ps peak 
 reference edges over the last 20 periods, 32 cycles every period; dj 1.90 ps, spur -50.6 dBc,
 11.23 mW, period error -0.015 ps) from band 14, code 158.3, its detector's zero 159.0; the
 model followed its 31.25 ps step within 4.9 % in settling time and 3.6 % in settled phase. At
-fast it locked too, for the first time in a CI run (3.06 ps peak to peak; dj 0.97 ps, spur
+fast it locked too (3.06 ps peak to peak; dj 0.97 ps, spur
 -48.3 dBc, period error +0.030 ps; settling 2.7 %, phase 0.6 %), from band 21, code 150.1, its
 detector's zero 150.9. At slow it held 32 cycles every period but its phase moved 7.02 ps peak
 to peak, over the criterion's 6.25 ps: the model put it at code 130.3, where the loop's own
@@ -75,7 +75,8 @@ row device_voltage (not built: pending); the loop deck's reference as one source
 bench's period_err_ps; the logic's repairs (an oscillator watch that drops the lock flag,
 band search's failure rule, the model's assertions, the reset test over every flip-flop, the
 unit bench counted in logic.failures, a band step when the DAC sits at a rail); the tuning
-sweep on bias_beta. After the run, only measure.py's input checks were made one function
+sweep on bias_beta. The divider-framed edge generator (edge_gen_div, block level, by hand) is
+not in any bench of the run. After the run, only measure.py's input checks were made one function
 (pytest) and the texts and generated tables below were written.
 
 Two changes were tried and are not in this state: (1) every bench on the extracted oscillator
