@@ -417,6 +417,21 @@ module tb_ctrl;
     // Stop the reference while LOCKED, holding it high (after a rising edge) or low (after a
     // falling edge) for 30 periods; the lock flag must fall within 8 periods of its last edge;
     // then HOLD on its return for STEADY periods (acc kept), back to TUNE, then LOCKED.
+    // the time of the lock flag's next fall, or 0 when it has not fallen within 20 periods
+    task automatic wait_lock_fall(output time t_fall);
+        t_fall = 0;
+        fork
+            begin : wait_fall
+                @(negedge locked);
+                t_fall = $time;
+            end
+            begin : wait_limit
+                #(20 * TCLK);
+            end
+        join_any
+        disable fork;
+    endtask
+
     real worst_fall = 0.0, worst_fall_d = 0.0;
     // from the reference's return until LOCKED again, the lock flag must not rise
     bit watch_ret = 1'b0, flag_early = 1'b0;
@@ -440,17 +455,7 @@ module tb_ctrl;
         t_rise = high ? $time : $time - TCLK / 2;   // the reference's last rising edge
         acc0 = u.acc;
         #1 clk_run = 0;
-        t_fall = 0;
-        fork
-            begin : wait_fall
-                @(negedge locked);
-                t_fall = $time;
-            end
-            begin : wait_limit
-                #(20 * TCLK);
-            end
-        join_any
-        disable fork;
+        wait_lock_fall(t_fall);
         per = (t_fall == 0) ? 99.0 : real'(t_fall - t_last) / TCLK;
         if (per > worst_fall) worst_fall = per;
         check(per <= 8.0, $sformatf("ref stop %s: lock flag fell %0.2f periods after the last edge",
@@ -503,17 +508,7 @@ module tb_ctrl;
         check(mode == 3'd3 && locked === 1'b1, $sformatf("div stop %s: not LOCKED before", name));
         @(posedge div_clk);
         #1 div_run = 0;
-        t_fall = 0;
-        fork
-            begin : wait_ofall
-                @(negedge locked);
-                t_fall = $time;
-            end
-            begin : wait_olimit
-                #(20 * TCLK);
-            end
-        join_any
-        disable fork;
+        wait_lock_fall(t_fall);
         per = (t_fall == 0) ? 99.0 : real'(t_fall - t_div_rise) / TCLK;
         if (per > worst_osc) worst_osc = per;
         check(per <= 8.0, $sformatf("div stop %s: lock flag fell %0.2f periods after div_clk's last edge",
