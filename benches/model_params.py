@@ -280,7 +280,7 @@ def _osc(bench, tag, band, vt, tmax, tmeas, ncyc, tstop, **more):
     base = (bench.ROOT / "benches/blocks/osc_core.sp").read_text()
     deck = bench.set_params(base, band=band, vt=f"{vt:.6f}", tmax=tmax, tmeas=tmeas, ncyc=ncyc,
                             tstop=tstop, **more)
-    log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "osc")
+    log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "osc", share=True)
     return bench.figures(log, "osc_core_")
 
 
@@ -357,7 +357,7 @@ def trim_point(bench, band, code, vt, tag):
     base = (bench.ROOT / "benches/trim.sp").read_text()
     more = {"code": code} if re.search(r"^\.param\s+code\s*=", base, re.M | re.I) else {}
     deck = bench.set_params(base, band=band, vt=f"{vt:.6f}", **more)
-    log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "trim")
+    log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "trim", share=True)
     figs = bench.figures(log, "trim_")
     if "trim_e_ps" not in figs:
         raise measure.MeasureError(f"the trim deck gave no P - F at code {code}")
@@ -451,7 +451,7 @@ def aperture_runs(bench, lo=40e-12, hi=360e-12, steps=6):
         # falling 50 % of the clock source: tck + 282.5 ps + 30 ps + 15 ps, then every 625 ps
         tck = (11.02e-9 + delta - 327.5e-12) % T_CLK16
         deck = bench.set_params(APERTURE_DECK, tck=f"{tck * 1e12:.3f}p")
-        log = bench.ngrun.run(deck, bench.RUN / "params" / f"aperture_{delta * 1e12:.1f}", bench.CORNER, "ap")
+        log = bench.ngrun.run(deck, bench.RUN / "params" / f"aperture_{delta * 1e12:.1f}", bench.CORNER, "ap", share=True)
         op = bench.figures(log, "ap_open_ps").get("ap_open_ps")
         if op is None:
             raise measure.MeasureError(f"the aperture deck gave no opening (delta {delta * 1e12:.1f} ps)")
@@ -579,9 +579,25 @@ def search_band(bench, fm, dac, tdc, blk):
 
 
 def model_binary(bench):
-    """The model, built once in this run's folder (benches/model_run.py)."""
+    """The model, built once in this run's folder (benches/model_run.py). Within one signoff
+    run (ngrun.signoff_store()), the benches share one build of the same sources: the first
+    builds it in the store under a lock on the sources' hash, the others use that binary."""
+    import fcntl
+    import hashlib
     import model_run
-    return model_run.build(bench.RUN / "model_build")
+    store = bench.ngrun.signoff_store()
+    if store is None:
+        return model_run.build(bench.RUN / "model_build")
+    h = hashlib.sha256()
+    for src in model_run.sources():
+        h.update(str(src).encode() + b"\0" + src.read_bytes() + b"\0")
+    key = h.hexdigest()
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / f"model_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        binary = model_run.build(store / f"model_{key}")
+    (bench.RUN / "model_build.txt").write_text(f"the model's binary of this run: {binary}\n")
+    return binary
 
 
 def run_model(bench, params, extra):

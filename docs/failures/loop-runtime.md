@@ -111,3 +111,21 @@ at tt was still in its trim runs after 70 minutes, about 3 hours a corner in all
 stopped, and the benches simulate the schematic core again (docs/failures/
 osc_core-extraction-runtime.md).
 
+
+Within CI's time (2026-12-20): the clean-clone CI run at 39e7ad9 took 391 core-minutes of user
+plus system CPU (/usr/bin/time around `.ci/run`), against the 240 within which it lands on a
+2-core machine. Summed run times of that run's folders (wall time of each ngspice run, on 8
+busy cores): the loop bench about 83 minutes a corner, of which the loop and start runs 37 and
+the rest (the model decks, the tuning sweep, the correction, operating-point, trim, injection
+and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 samples 30.
+10. The loop bench's 46 minutes a corner were the blocks bench's runs made again: the same
+   decks, the same header and cells, the same corner. The two benches now share them within
+   one signoff run (benches/ngrun.py, run(share=True); the model's build likewise): each run
+   is keyed by a hash of its whole input, made once by whichever bench reaches it first and
+   copied by the other, which waits on the key's lock while it runs. No figure moves: the
+   runs are the same simulations. Check (work tree, both benches' blocks() at tt started 20 s
+   apart, two simulations each at once, signoff's folder layout under /tmp): 138 runs made once,
+   77 of them copied by the blocks side and 66 by the loop side; the two sides' model
+   parameters, preset (band 14, code 161) and cold start (78.2 us, settled code 158) equal, and
+   equal to the CI run at 39e7ad9; each side took 30.8 minutes of wall time. Expected saving:
+   the loop bench's 46 minutes a corner, about 115 core-minutes in all.
