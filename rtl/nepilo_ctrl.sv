@@ -1,5 +1,6 @@
-// nepilo_ctrl: the logic of Nepilo, top level: sequencer, band search, lock and loss-of-lock
-// detector, register block, TDC decode, correlator, accumulator and sigma-delta into the DAC.
+// nepilo_ctrl: the logic of Nepilo, top level: sequencer, band search, framing, lock and
+// loss-of-lock detector, register block, TDC decode, correlator, accumulator and sigma-delta into
+// the DAC.
 //
 // Clocks: clk, the 100 MHz reference, clocks everything but the lock flag's div_clk register and
 // the counters that watch the domains (band_search's div_clk counter, lock_detect's reference
@@ -18,7 +19,10 @@
 //
 // Parameters: RST_BAND, RST_ACC, RST_FINE, RST_GAIN, RST_START, RST_LOCK_WIN, RST_LOCK_CNT,
 // RST_LOCK_SUM: the register block's reset values (see regs). SEARCH_WIN, SEARCH_SETTLE,
-// SEARCH_DAC_WAIT: band_search's window and waits, in reference periods. STEADY: periods the
+// SEARCH_DAC_WAIT: band_search's window and waits, in reference periods. RST_FRAME: the frame
+// code's reset value (regs). FRAME_M: ff = fp + FRAME_M mod 16, even (framing). FRAME_START,
+// FRAME_SETTLE, FRAME_N: the framing's wait at the mode's entry, reads discarded and reads
+// taken at each code (framing, whose header gives why each). STEADY: periods the
 // reference must be steady to leave HOLD. RAIL_WAIT: periods in TUNE with the DAC code at a rail
 // before the sequencer steps the band (sequencer). REF_TMO: div_clk periods with no reference edge
 // before the reference counts as lost.
@@ -29,6 +33,8 @@
 //   in  div_clk           divided output (osc / 32)
 //   in  tdc_q[3:0]        GRO TDC count (wrapping count of rising edges of ring node s0)
 //   in  tdc_p[4:0]        GRO TDC held ring nodes, tdc_p[i] = s_i
+//   in  fs                framing sample of edge_gen_div: its window at the last injection
+//                         pulse, held until the next; read at the rising clk edge (framing)
 //   in  reg_en, reg_we, reg_addr[3:0], reg_wdata[15:0]   register port, sampled at posedge clk
 //   out reg_rdata[15:0]   combinational read of reg_addr (map in regs)
 //   out band[4:0]         coarse band to osc_core (b4 the MSB, 1 = capacitor in)
@@ -41,16 +47,25 @@
 //                         oscillator watch, so it falls when either clock stops
 //   out cal_fail          band search found no band that brackets 3.2 GHz over its fine-tune
 //                         range (the DAC's range; STATUS[5] tells which way, band_search)
-//   out mode[2:0]         0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD (sequencer)
+//   out mode[2:0]         0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD, 5 FRAME (sequencer)
+//   out fp[3:0]           post-injection frame code to edge_gen_div (fp0 the LSB): the preset
+//                         in RESET (PRESET_FRAME), the framing's code in FRAME, then held;
+//                         a register output, it changes just after a rising clk edge
+//   out ff[3:0]           free frame code, fp + FRAME_M mod 16 (combinational from fp)
 //
 // Modes (sequencer): from reset with CTRL.start = 0, BAND (injection off, DAC at mid code, band
-// search), then TUNE from the band found at acc = 128 << 12; in TUNE, a DAC code held at 0 or
+// search), then FRAME (injection on, loop off, sel = 1: the framing steps fp over 0..15 and
+// takes the middle of the codes whose window held the pulse; no qualifying set: STATUS[6]
+// frame_fail, idle with injection off until a restart), then TUNE from the band found at
+// acc = 128 << 12; in TUNE, a DAC code held at 0 or
 // 255 for RAIL_WAIT periods steps the band one towards the frequency and restarts from mid code
 // (at an end band: BAND again); LOCKED when the lock detector says
 // so, back to TUNE when a pair leaves the lock window; HOLD (loop frozen) while the reference
 // was lost or CTRL.hold is set, back to TUNE when the reference is steady again / hold is
-// cleared. With CTRL.start = 1 (reset value RST_START): out of reset straight to TUNE with the
-// preset band, acc and fine count. cal_fail: BAND stays idle, injection off, until a restart.
+// cleared; when the reference was lost, HOLD is left through FRAME (the reframe: the code in use
+// is checked first and kept when it still qualifies). With CTRL.start = 1 (reset value
+// RST_START): out of reset straight to TUNE with the preset band, acc, fine count and frame
+// code. cal_fail: BAND stays idle, injection off, until a restart.
 //
 // Timing (architecture page, "Timing of one reference period"). Rising edge k arms the
 // window of period k; edge_gen captures sel just after edge k, so the window is framed by
@@ -75,8 +90,11 @@
 //   gain 8: L = 4.7e-4 to 7.4e-4, 3.7 to 5.9 kHz around the 5 kHz target (6.3e-4);
 //   gain 7 gives half of that and gain 9 twice. RST_GAIN defaults to 8.
 // In BAND the accumulator is held at 128 << 12 (DAC mid code), or at 255 << 12 or 0 while the
-// band search probes an end band at the DAC's end code (its rail_hi, rail_lo); in HOLD and
-// RESET it does not step (tune_en = 0).
+// band search probes an end band at the DAC's end code (its rail_hi, rail_lo); in HOLD, FRAME
+// and RESET it does not step (tune_en = 0).
+// sel in FRAME: 1 in every period (the framing samples the post-injection window at code fp);
+// from the edge that leaves FRAME it toggles again, the first TUNE period with sel = 0 (a free
+// window the correlator drops, having no P), so the first pair is P then F as in TUNE.
 //
 // TDC read: fine = 10*q + index(p) (tdc_decode); an invalid p pattern holds the previous fine
 // value, and that window and the next are left out of the pairs (correlator). Nothing is
@@ -99,13 +117,19 @@ module nepilo_ctrl #(
     parameter int          SEARCH_DAC_WAIT = 512,
     parameter int          STEADY          = 64,
     parameter int          RAIL_WAIT       = 1024,
-    parameter int          REF_TMO         = 3
+    parameter int          REF_TMO         = 3,
+    parameter logic [3:0]  RST_FRAME       = 4'd2,
+    parameter int          FRAME_M         = 10,
+    parameter int          FRAME_START     = 16,
+    parameter int          FRAME_SETTLE    = 2,
+    parameter int          FRAME_N         = 8
 ) (
     input  wire logic        clk,
     input  wire logic        rst_n,
     input  wire logic        div_clk,
     input  wire logic [3:0]  tdc_q,
     input  wire logic [4:0]  tdc_p,
+    input  wire logic        fs,
     input  wire logic        reg_en,
     input  wire logic        reg_we,
     input  wire logic [3:0]  reg_addr,
@@ -117,7 +141,9 @@ module nepilo_ctrl #(
     output logic             inj_en,
     output logic             locked,
     output logic             cal_fail,
-    output logic      [2:0]  mode
+    output logic      [2:0]  mode,
+    output logic      [3:0]  fp,
+    output logic      [3:0]  ff
 );
     localparam logic [19:0] ACC_MAX = 20'hFFFFF;
     localparam logic [19:0] ACC_MID = 20'h80000;   // DAC mid code 128, fraction 0
@@ -136,11 +162,14 @@ module nepilo_ctrl #(
     logic [12:0] search_cnt;
     logic [19:0] acc;
     logic        bs_fail_fast, bs_rail_hi, bs_rail_lo;   // band search (below)
+    logic [3:0]  preset_frame;
+    logic        fr_done, fr_fail;                       // framing (below)
+    logic [15:0] fr_map;
 
     regs #(
         .RST_BAND(RST_BAND), .RST_ACC(RST_ACC), .RST_FINE(RST_FINE), .RST_GAIN(RST_GAIN),
         .RST_START(RST_START), .RST_LOCK_WIN(RST_LOCK_WIN), .RST_LOCK_CNT(RST_LOCK_CNT),
-        .RST_LOCK_SUM(RST_LOCK_SUM)
+        .RST_LOCK_SUM(RST_LOCK_SUM), .RST_FRAME(RST_FRAME)
     ) u_regs (
         .clk         (clk),
         .rst_n       (rst_n),
@@ -160,13 +189,18 @@ module nepilo_ctrl #(
         .lock_win    (lock_win),
         .lock_cnt    (lock_cnt),
         .lock_sum    (lock_sum),
+        .preset_frame (preset_frame),
         .mode        (mode),
         .locked      (locked_s),
         .cal_fail    (cal_fail),
         .cal_fast    (bs_fail_fast & rst_n),
         .band        (band),
         .dac_code    (acc[19:12]),
-        .search_cnt  (search_cnt)
+        .search_cnt  (search_cnt),
+        .frame_fail  (fr_fail & rst_n),
+        .fp          (fp),
+        .ff          (ff),
+        .frame_map   (fr_map)
     );
 
     // ---- div_clk domain reset ----
@@ -183,6 +217,7 @@ module nepilo_ctrl #(
     logic bs_done, bs_fail;
     logic band_up, band_dn, acc_load;   // rail step (sequencer)
     logic lock_ok, alive_s, loss_evt;
+    logic fr_en, fr_keep, fr_sel;       // framing (sequencer)
 
     sequencer #(.STEADY(STEADY), .RAIL_WAIT(RAIL_WAIT)) u_seq (
         .clk      (clk),
@@ -209,18 +244,24 @@ module nepilo_ctrl #(
         .band_up  (band_up),
         .band_dn  (band_dn),
         .acc_load (acc_load),
-        .rphase   (rphase)
+        .rphase   (rphase),
+        .fr_done  (fr_done),
+        .fr_fail  (fr_fail),
+        .fr_en    (fr_en),
+        .fr_keep  (fr_keep),
+        .fr_sel   (fr_sel)
     );
 
     // ---- sel and inj_en: decided at the rising edge, launched at the falling edge ----
     // sel_p is the sel value for the next period: it toggles at every active rising edge and is
-    // 1 out of reset (and from an edge that enters RESET), so falling edge 0 launches sel = 1.
+    // 1 out of reset (and from an edge that enters RESET), so falling edge 0 launches sel = 1;
+    // 1 at every edge that ends in FRAME (the framing's periods all have sel = 1).
     // The falling-edge flops only copy rising-edge state, so they are defined at their first
     // edge even without a reset edge.
     logic sel_p, sel_n, inj_n;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)      sel_p <= 1'b1;
-        else if (rphase) sel_p <= 1'b1;
+        else if (rphase || fr_sel) sel_p <= 1'b1;
         else             sel_p <= ~sel_p;
     end
     always_ff @(negedge clk or negedge rst_n) begin
@@ -293,6 +334,24 @@ module nepilo_ctrl #(
     );
 
     assign cal_fail = bs_fail & rst_n;
+
+    // ---- framing: the frame code (FRAME), the preset in RESET ----
+    framing #(
+        .M(FRAME_M), .START(FRAME_START), .SETTLE(FRAME_SETTLE), .N(FRAME_N)
+    ) u_fr (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .init   (~run),
+        .preset (preset_frame),
+        .en     (fr_en),
+        .keep   (fr_keep),
+        .fs     (fs),
+        .fp     (fp),
+        .ff     (ff),
+        .done   (fr_done),
+        .fail   (fr_fail),
+        .map    (fr_map)
+    );
 
     // ---- lock and loss-of-lock detector ----
     lock_detect #(.REF_TMO(REF_TMO)) u_lock (

@@ -22,17 +22,26 @@
 //                              (RST_LOCK_WIN)
 //    7 LOCK_CNT    rw  [15:0]  in-window pairs in a row before the lock flag rises
 //                              (RST_LOCK_CNT; 0 counts as 1)
-//    8 STATUS      ro  [2:0] mode (0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD),
+//    8 STATUS      ro  [2:0] mode (0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD, 5 FRAME),
 //                      [3] locked (the lock flag, synchronised into clk's domain), [4] cal_fail,
-//                      [5] cal_fast (with cal_fail: every band too fast; 0: every band too slow)
+//                      [5] cal_fast (with cal_fail: every band too fast; 0: every band too slow),
+//                      [6] frame_fail (the framing found no qualifying set of codes: FRAME idle,
+//                      injection off, until a restart)
 //    9 BAND        ro  [4:0]   band in use
 //   10 DAC         ro  [7:0]   DAC code in use (acc[19:12])
 //   11 SEARCH_CNT  ro  [12:0]  band search: div_clk edges counted over the window at the band
 //                              it chose (the search window's length on frequency); 0 before a
 //                              search has ended or when it failed
+//   12 PRESET_FRAME rw [3:0]   post-injection frame code fp at start (RST_FRAME): taken in start
+//                              mode with the band, DAC and TDC presets; in RESET fp shows it;
+//                              the first code a reframe checks when no FRAME ran before
 //   13 LOCK_SUM    rw  [15:0]  |sum of e| over each block of LOCK_CNT in-window pairs within
 //                              which the loop counts as settled (RST_LOCK_SUM, 64; lock_detect)
-//   12, 14, 15     unused, read 0
+//   14 FRAME       ro  [3:0]   fp in use (the framing's choice, or the preset), [7:4] ff in use
+//                              (fp + M mod 16), [8] frame_fail (as STATUS[6])
+//   15 FRAME_MAP   ro  [15:0]  bit c: code c held the pulse (fs = 1 in the majority of its
+//                              reads) in the last full sweep of the framing; 0 before one
+//   (12, 14 and 15 were unused before the framing; the other addresses are as they were)
 //
 // Every register resets asynchronously to its parameter. The outputs are the constants while
 // rst_n is low (not only once a flip-flop has seen a reset edge), so the presets are known in
@@ -49,7 +58,8 @@ module regs #(
     parameter logic        RST_START      = 1'b0,
     parameter logic [7:0]  RST_LOCK_WIN   = 8'd2,
     parameter logic [15:0] RST_LOCK_CNT   = 16'd256,
-    parameter logic [15:0] RST_LOCK_SUM   = 16'd64
+    parameter logic [15:0] RST_LOCK_SUM   = 16'd64,
+    parameter logic [3:0]  RST_FRAME      = 4'd2
 ) (
     input  wire logic        clk,
     input  wire logic        rst_n,
@@ -71,6 +81,7 @@ module regs #(
     output logic      [7:0]  lock_win,
     output logic      [15:0] lock_cnt,
     output logic      [15:0] lock_sum,
+    output logic      [3:0]  preset_frame,
     // status in
     input  wire logic [2:0]  mode,
     input  wire logic        locked,
@@ -78,12 +89,17 @@ module regs #(
     input  wire logic        cal_fast,
     input  wire logic [4:0]  band,
     input  wire logic [7:0]  dac_code,
-    input  wire logic [12:0] search_cnt
+    input  wire logic [12:0] search_cnt,
+    input  wire logic        frame_fail,
+    input  wire logic [3:0]  fp,
+    input  wire logic [3:0]  ff,
+    input  wire logic [15:0] frame_map
 );
     localparam logic [3:0] A_CTRL = 4'd0, A_PBAND = 4'd1, A_PDAC = 4'd2, A_PFRAC = 4'd3,
                            A_PFINE = 4'd4, A_GAIN = 4'd5, A_LWIN = 4'd6, A_LCNT = 4'd7,
                            A_STATUS = 4'd8, A_BAND = 4'd9, A_DAC = 4'd10, A_SCNT = 4'd11,
-                           A_LSUM = 4'd13;
+                           A_LSUM = 4'd13, A_PFRAME = 4'd12, A_FRAME = 4'd14,
+                           A_FMAP = 4'd15;
 
     logic        start_r, inj_off_r, hold_r;
     logic [4:0]  pband_r;
@@ -94,6 +110,7 @@ module regs #(
     logic [7:0]  lwin_r;
     logic [15:0] lcnt_r;
     logic [15:0] lsum_r;
+    logic [3:0]  pframe_r;
 
     logic wr;
     assign wr = reg_en & reg_we;
@@ -111,6 +128,7 @@ module regs #(
             lwin_r    <= RST_LOCK_WIN;
             lcnt_r    <= RST_LOCK_CNT;
             lsum_r    <= RST_LOCK_SUM;
+            pframe_r  <= RST_FRAME;
         end else if (wr) begin
             case (reg_addr)
                 A_CTRL: begin
@@ -126,6 +144,7 @@ module regs #(
                 A_LWIN:  lwin_r  <= reg_wdata[7:0];
                 A_LCNT:  lcnt_r  <= reg_wdata;
                 A_LSUM:  lsum_r  <= reg_wdata;
+                A_PFRAME: pframe_r <= reg_wdata[3:0];
                 default: ;
             endcase
         end
@@ -147,6 +166,7 @@ module regs #(
     assign lock_win    = rst_n ? lwin_r : RST_LOCK_WIN;
     assign lock_cnt    = rst_n ? lcnt_r : RST_LOCK_CNT;
     assign lock_sum    = rst_n ? lsum_r : RST_LOCK_SUM;
+    assign preset_frame = rst_n ? pframe_r : RST_FRAME;
 
     always_comb begin
         case (reg_addr)
@@ -158,11 +178,14 @@ module regs #(
             A_GAIN:   reg_rdata = {12'd0, gain};
             A_LWIN:   reg_rdata = {8'd0, lock_win};
             A_LCNT:   reg_rdata = lock_cnt;
-            A_STATUS: reg_rdata = {10'd0, cal_fast, cal_fail, locked, mode};
+            A_STATUS: reg_rdata = {9'd0, frame_fail, cal_fast, cal_fail, locked, mode};
             A_BAND:   reg_rdata = {11'd0, band};
             A_DAC:    reg_rdata = {8'd0, dac_code};
             A_SCNT:   reg_rdata = {3'd0, search_cnt};
             A_LSUM:   reg_rdata = lock_sum;
+            A_PFRAME: reg_rdata = {12'd0, preset_frame};
+            A_FRAME:  reg_rdata = {7'd0, frame_fail, ff, fp};
+            A_FMAP:   reg_rdata = frame_map;
             default:  reg_rdata = 16'd0;
         endcase
     end

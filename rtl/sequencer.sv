@@ -13,6 +13,11 @@
 //   3 LOCKED  as TUNE (the loop keeps tracking); the lock detector's lock_ok is 1.
 //   4 HOLD    injection on (unless CTRL.inj_off), loop frozen: the accumulator, hence the DAC
 //             code (and the sigma-delta's mean), is kept; the lock detector is cleared.
+//   5 FRAME   framing (fr_en = 1, rtl/framing.sv): injection on (unless CTRL.inj_off), loop off
+//             (tune_en = 0: the accumulator, hence the DAC code, is kept), sel = 1 in every
+//             period (fr_sel), the frame code stepped by the framing block. Idle with injection
+//             off after a failure (no code qualifies: fr_fail, STATUS[6]), until a restart.
+//             Code 5, the next free one: 0..4 keep their meaning for software.
 //
 // Transitions (checked at each rising clk edge, in this order; rst_n low forces RESET):
 //   any      -> RESET   restart (CTRL.restart written with 1)
@@ -20,7 +25,11 @@
 //   RESET    -> BAND    start = 0
 //   BAND     -> BAND    loss (the reference was lost, seen on its return): the search restarts,
 //                       unless it has failed (cal_fail stays, idle, until a restart)
-//   BAND     -> TUNE    search done with a band (acc = 128 << 12, the band found)
+//   BAND     -> FRAME   search done with a band (acc = 128 << 12, the band found); the framing
+//                       starts with a full sweep (fr_keep = 0)
+//   FRAME    -> FRAME   loss: the framing restarts (with the same fr_keep), unless it has failed
+//                       (fr_fail stays, idle, injection off, until a restart)
+//   FRAME    -> TUNE    framing done (the frame code found, or kept)
 //   TUNE     -> HOLD    loss, or hold (CTRL.hold = 1)
 //   TUNE     -> LOCKED  lock_ok
 //   TUNE     -> TUNE    rail step: the band one towards the frequency, acc back to mid code
@@ -28,9 +37,28 @@
 //   LOCKED   -> HOLD    loss, or hold
 //   LOCKED   -> TUNE    !lock_ok (a pair's error left the lock window)
 //   HOLD     -> TUNE    !hold and the reference steady: STEADY periods in a row with alive
-//                       (the div_clk domain sees reference edges) and no loss
-// CTRL.hold does not act in BAND or RESET (HOLD follows as soon as TUNE is entered); CTRL.start
-// acts only when RESET is left.
+//                       (the div_clk domain sees reference edges) and no loss, when no loss was
+//                       seen since TUNE or LOCKED was left (HOLD from CTRL.hold alone)
+//   HOLD     -> FRAME   the same, when a loss was seen in TUNE, LOCKED or HOLD (lost_r): the
+//                       reframe, which checks the frame code in use first (fr_keep = 1)
+// CTRL.hold does not act in BAND, FRAME or RESET (HOLD follows as soon as TUNE is entered);
+// CTRL.start acts only when RESET is left.
+//
+// Reframe rule. The lock state (which of the tank's two lock points and which of the CML
+// divider's two phases the loop holds, four states whose clk1.6 grids lie 156 ps apart against
+// the reference; and the TSPC chain's count against the reference) decides which frame code's
+// window holds the injection. The logic cannot see the lock state itself. What it sees: a loss
+// of the reference (lock_detect's loss_evt, or alive = 0). While the reference is away there
+// are no pulses, the oscillator runs free, and at its return the injection takes whichever
+// lock state the phase then falls in, and the chain's count against the reference has moved
+// by an unknown number of cycles: the state may have changed. So a loss sets lost_r, and HOLD
+// is left through FRAME, whose framing checks fp - 1, fp and fp + 1 first and keeps fp when
+// all three hold the sample (the state, or one that puts the injection in the same cycle, is
+// back), else sweeps all sixteen codes. What it does not see: a lock state change without a
+// reference loss (a slip of the tank to its other lock point under a disturbance, LOCKED ->
+// TUNE on a pair outside the lock window, the oscillator stopping and running again, a band
+// step at a DAC rail): those stay in TUNE with the frame code they had. HOLD from CTRL.hold
+// alone (injection and reference kept) is left to TUNE directly.
 // Loss is lock_detect's loss_evt, or alive = 0: seen in the first cycles after the reference
 // returns. It also gates tune_en at once (the cycle it is seen), so no pair straddling the gap
 // steps the accumulator.
@@ -79,6 +107,8 @@ module sequencer #(
     input  wire logic       rail_hi,   // acc[19:12] == 255
     input  wire logic       band_min,  // band == 0 (the fastest)
     input  wire logic       band_max,  // band == 31 (the slowest)
+    input  wire logic       fr_done,   // framing: a frame code found (or kept)
+    input  wire logic       fr_fail,   // framing: no code qualifies
     output logic      [2:0] mode,
     output logic            run,
     output logic            band_en,
@@ -88,14 +118,18 @@ module sequencer #(
     output logic            band_up,   // rail step: band + 1 this edge
     output logic            band_dn,   // rail step: band - 1 this edge
     output logic            acc_load,  // rail step (either): acc to mid code this edge
-    output logic            rphase
+    output logic            rphase,
+    output logic            fr_en,     // framing running (FRAME)
+    output logic            fr_keep,   // framing: check the code in use first (a reframe)
+    output logic            fr_sel     // FRAME at this edge's end: the next period's sel is 1
 );
     typedef enum logic [2:0] {
         M_RESET  = 3'd0,
         M_BAND   = 3'd1,
         M_TUNE   = 3'd2,
         M_LOCKED = 3'd3,
-        M_HOLD   = 3'd4
+        M_HOLD   = 3'd4,
+        M_FRAME  = 3'd5
     } mode_t;
 
     localparam int SW = $clog2(STEADY + 1);
@@ -123,6 +157,22 @@ module sequencer #(
         else                             rail_r <= rail_r + 1'b1;
     end
 
+    // ---- a loss seen since TUNE or LOCKED was left (the reframe rule) ----
+    logic lost_r, keep_r;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                                      lost_r <= 1'b0;
+        else if (st_next == M_RESET || st_next == M_FRAME
+                 || st_next == M_BAND)                   lost_r <= 1'b0;
+        else if (loss && (st == M_TUNE || st == M_LOCKED || st == M_HOLD))
+                                                         lost_r <= 1'b1;
+    end
+    // fr_keep: 1 when FRAME is entered from HOLD (a reframe), 0 from BAND; kept through FRAME
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                                        keep_r <= 1'b0;
+        else if (st_next == M_FRAME && st == M_HOLD)       keep_r <= 1'b1;
+        else if (st_next == M_FRAME && st != M_FRAME)      keep_r <= 1'b0;
+    end
+
     // ---- reference steady: periods in a row with alive and no loss ----
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)       steady_r <= S_MAX;
@@ -138,14 +188,18 @@ module sequencer #(
             case (st)
                 M_RESET:  if (start) st_next = M_TUNE;
                           else       st_next = M_BAND;
-                M_BAND:   if (bs_done && !loss) st_next = M_TUNE;
+                M_BAND:   if (bs_done && !loss) st_next = M_FRAME;
+                M_FRAME:  if (fr_done && !loss) st_next = M_TUNE;
                 M_TUNE:   if (loss || hold)     st_next = M_HOLD;
                           else if (lock_ok)     st_next = M_LOCKED;
                           else if (rail_step && ((rail_lo && band_max) || (rail_hi && band_min)))
                                                 st_next = M_BAND;
                 M_LOCKED: if (loss || hold)     st_next = M_HOLD;
                           else if (!lock_ok)    st_next = M_TUNE;
-                M_HOLD:   if (!hold && steady && !loss) st_next = M_TUNE;
+                M_HOLD:   if (!hold && steady && !loss) begin
+                              if (lost_r) st_next = M_FRAME;
+                              else        st_next = M_TUNE;
+                          end
                 default:  st_next = M_RESET;
             endcase
         end
@@ -167,8 +221,12 @@ module sequencer #(
     assign band_dn  = rst_n & rail_step & rail_hi & ~band_min;
     assign acc_load = rst_n & rail_step;   // also into BAND: mid code from its first cycle
     assign inj_req = rst_n & ~inj_off & ((st == M_RESET) ? start :
-                                         ((st == M_TUNE) | (st == M_LOCKED) | (st == M_HOLD)));
+                                         ((st == M_TUNE) | (st == M_LOCKED) | (st == M_HOLD)
+                                          | ((st == M_FRAME) & ~fr_fail)));
     assign rphase  = (st_next == M_RESET);
+    assign fr_en   = rst_n & (st == M_FRAME) & ~(loss & ~fr_fail);
+    assign fr_keep = keep_r;
+    assign fr_sel  = rst_n & (st_next == M_FRAME);
 endmodule
 
 `default_nettype wire

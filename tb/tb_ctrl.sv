@@ -29,6 +29,20 @@
 // (hold cleared; reference steady for STEADY periods), restart from BAND, TUNE, LOCKED, HOLD.
 // Rail rule: the code held at 0 (255) in TUNE for 1024 periods steps the band + 1 (- 1) and
 // restarts from mid code; at band 31 (0) it is BAND again.
+// Framing (FRAME, mode 5): a behavioural framing sample fs: at each pulse (inj_en captured at
+// the rising edge), 2.05 ns after the edge, fs = sel & hold_mask[code], the code being the fp
+// the logic showed before that rising edge (one period late: the block's window of a period can
+// be decoded with the code of the period before), held until the next pulse; one code can be
+// made to read 1 in only some of every 8 periods (flaky_code, flaky_ones: the majority rule).
+// Cases: BAND -> FRAME -> TUNE after every band search that finds a band (fp the middle code of
+// the default set); HOLD after a lost reference -> FRAME -> TUNE with sets of 3 and 4 codes, with
+// and without wrap-around (the middle code, of 4 the lower inner), an outer code at 3 and at 5 of
+// 8 reads, the code in use kept when it still qualifies (68 periods) and swept again when not;
+// no qualifying set (none, two runs, 2 codes, 5 codes, all 16): frame_fail (STATUS[6], FRAME[8]),
+// FRAME idle with injection off, not restarted by a lost reference, cleared by a restart; a loss
+// during FRAME restarts the framing; HOLD from CTRL.hold alone goes back to TUNE without FRAME;
+// in FRAME sel = 1, the loop off and the accumulator kept; start mode takes PRESET_FRAME; ff =
+// fp + 10 throughout; the FRAME and FRAME_MAP read-back.
 // Band search: bands found on several tables (the nearest to 3.2 GHz; band 0 and band 31 at
 // the ends, whose fine-tune range reaches 3.2 GHz only towards the DAC's end code, 5 MHz inside
 // it and 5 MHz past it), every band too slow and every band too fast (cal_fail, its direction in
@@ -54,6 +68,7 @@ module tb_ctrl;
     localparam logic [19:0] RA = 20'hA5_3C1;
     localparam logic [7:0]  RF = 8'd77;
     localparam int          STEADY = 64;
+    localparam logic [3:0]  RFR = 4'd6;          // PRESET_FRAME's reset value
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        div_clk = 1'b0;
@@ -67,13 +82,15 @@ module tb_ctrl;
     wire  [7:0]  dac;
     wire         sel, inj_en, locked, cal_fail;
     wire  [2:0]  mode;
+    logic        fs = 1'b0;
+    wire  [3:0]  fp, ff;
 
     nepilo_ctrl #(.RST_BAND(RB), .RST_ACC(RA), .RST_FINE(RF), .RST_GAIN(4'd8), .RST_START(1'b1),
-                  .STEADY(STEADY)) u (
-        .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p),
+                  .STEADY(STEADY), .RST_FRAME(RFR)) u (
+        .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(fs),
         .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(reg_rdata), .band(band), .dac(dac), .sel(sel), .inj_en(inj_en),
-        .locked(locked), .cal_fail(cal_fail), .mode(mode));
+        .locked(locked), .cal_fail(cal_fail), .mode(mode), .fp(fp), .ff(ff));
 
     // the reference: stops (holding its level) while clk_run = 0, on the same 5 ns grid
     bit clk_run = 1;
@@ -162,6 +179,33 @@ module tb_ctrl;
         end
     end
 
+    // ---- behavioural framing sample (edge_gen_div's fs) ----
+    logic [15:0] hold_mask = 16'h00E0;   // codes 5, 6, 7: fp 6 (RFR)
+    int  flaky_code = -1, flaky_ones = 0;
+    int  fs_per = 0;
+    logic [3:0] fp_last = 4'd0, fp_dec;
+    always @(negedge clk) fp_last = fp;
+    always begin
+        logic s_c, i_c;
+        @(posedge clk);
+        fp_dec = fp_last;                      // the code before this edge
+        #600;
+        s_c = sel;
+        i_c = inj_en;
+        #1450;                                 // the pulse at 1.95 ns, the sampler 0.1 ns later
+        if (i_c === 1'b1) begin
+            fs_per++;
+            if (int'(fp_dec) == flaky_code) fs = s_c & ((fs_per % 8) < flaky_ones);
+            else                            fs = s_c & hold_mask[fp_dec];
+        end
+    end
+    // a mask of n consecutive codes from a, mod 16
+    function automatic logic [15:0] run_mask(input int a, input int n);
+        logic [15:0] m = 16'd0;
+        for (int i = 0; i < n; i++) m[(a + i) % 16] = 1'b1;
+        return m;
+    endfunction
+
     // ---- monitors: sel and inj_en change only at falling clk edges, sel toggles each period ----
     time t_neg = 0;
     int  n_launch_bad = 0, n_toggle_bad = 0, n_neg = 0;
@@ -169,12 +213,20 @@ module tb_ctrl;
     always @(sel or inj_en) if (rst_n === 1'b1 && $time > 0)
         if (!(clk === 1'b0 && $time == t_neg)) n_launch_bad++;
     bit rphase_seen = 0;       // the last rising edge entered RESET (sel restarts at 1)
-    always @(posedge clk) rphase_seen = (u.rphase === 1'b1);
+    bit frsel_seen = 0;        // the last rising edge ended in FRAME (sel 1)
+    int n_frsel = 0, n_frsel_bad = 0;
+    always @(posedge clk) begin
+        rphase_seen = (u.rphase === 1'b1);
+        frsel_seen = (u.fr_sel === 1'b1);
+    end
     always @(negedge clk) begin : toggle_mon
         logic s0;
         s0 = sel;
         #1;
-        if (rst_n === 1'b1 && !rphase_seen) begin
+        if (rst_n === 1'b1 && frsel_seen) begin
+            n_frsel++;
+            if (sel !== 1'b1) n_frsel_bad++;
+        end else if (rst_n === 1'b1 && !rphase_seen) begin
             n_neg++;
             if (sel !== ~s0) n_toggle_bad++;
         end
@@ -345,7 +397,7 @@ module tb_ctrl;
     // of a tie), >= 0 that band, -1 no band brackets 3.2 GHz over its DAC range (cal_fail,
     // never TUNE; too fast when band 31 at code 0 is above 3.2 GHz, else too slow).
     task automatic band_case(input real f_top, input int want, input string name);
-        int n, nbad_inj, nbad_dac, nbad_acc, best, other, exp_cnt, got_cnt, lim;
+        int n, nbad_inj, nbad_dac, nbad_acc, best, other, exp_cnt, got_cnt, lim, n_fr;
         real margin;
         bit ok, exp_fast, rail_seen;
         logic [7:0] dac_ok, dac_ok_prev, dac_ok_prev2;
@@ -359,10 +411,17 @@ module tb_ctrl;
         rail_seen = 0;
         dac_ok = 8'd128;
         dac_ok_prev = 8'd128;
+        hold_mask = run_mask(int'(RFR) - 1, 3);
+        flaky_code = -1;
+        n_fr = 0;
         while (n < 10000) begin
             @(posedge clk);
             #1;
             n++;
+            if (mode == 3'd5) begin
+                n_fr++;
+                continue;
+            end
             if (mode != 3'd1 && mode != 3'd0) break;
             // the code the search asks for: mid, or an end probe's end code (acc one cycle
             // later, the registered DAC code two)
@@ -397,6 +456,11 @@ module tb_ctrl;
             check(mode == 3'd2 && cal_fail === 1'b0 && ok,
                   $sformatf("band search %s: mode %0d band %0d cal_fail %b, expected TUNE, band %0d",
                             name, mode, band, cal_fail, (want >= 0) ? want : best));
+            // then FRAME (176 periods from a band search: no code to keep), fp the middle code
+            check((mode_mask & 32) != 0 && n_fr >= 176 && n_fr <= 178 && fp == RFR && ff == RFR + 4'd10,
+                  $sformatf("band search %s: FRAME for %0d periods, fp %0d ff %0d, expected 176, %0d, %0d",
+                            name, n_fr, fp, ff, RFR, RFR + 4'd10));
+            n = n - n_fr;
             check(u.acc == 20'h80000, $sformatf("band search %s: acc not at mid code in TUNE", name));
             // five probes, six when no band was fast (57.9 and 68.5 us), and an end probe at the
             // DAC's end code 1536 periods more
@@ -440,7 +504,11 @@ module tb_ctrl;
         int n, n_hold;
         time t_last, t_fall, t_rise;
         logic [19:0] acc0;
+        logic [3:0] fp0;
         real per, per_d;
+        fp0 = fp;
+        hold_mask = run_mask(int'(fp) + 15, 3);   // fp - 1, fp, fp + 1
+        flaky_code = -1;
         div_f_force = fdiv;
         t_div += shift_ps;
         cnt_p = 38;
@@ -482,8 +550,17 @@ module tb_ctrl;
             n_hold++;
         end
         check(u.acc == acc0, $sformatf("ref stop %s: acc moved in HOLD", name));
-        check(mode == 3'd2 && n_hold >= STEADY && n_hold <= STEADY + 4,
-              $sformatf("ref stop %s: HOLD for %0d periods, then mode %0d", name, n_hold, mode));
+        check(mode == 3'd5 && n_hold >= STEADY && n_hold <= STEADY + 4,
+              $sformatf("ref stop %s: HOLD for %0d periods, then mode %0d (expected FRAME)", name, n_hold, mode));
+        // the reframe keeps the code in use (fp - 2 .. fp + 2 read 01110): 68 periods
+        n_hold = 0;
+        while (mode == 3'd5 && n_hold < 300) begin
+            @(posedge clk);
+            #1;
+            n_hold++;
+        end
+        check(mode == 3'd2 && n_hold >= 68 && n_hold <= 69 && fp == fp0 && u.acc == acc0,
+              $sformatf("ref stop %s: FRAME for %0d periods, fp %0d (was %0d), then mode %0d", name, n_hold, fp, fp0, mode));
         wait_mode(3'd3, 100, n);
         watch_ret = 1'b0;
         check(mode == 3'd3, $sformatf("ref stop %s: not LOCKED again", name));
@@ -575,6 +652,95 @@ module tb_ctrl;
         end
     endtask
 
+    // Framing after a lost reference: start mode from band 7 (P = F), the reference stopped for
+    // 20 periods, HOLD on its return, then FRAME (the reframe: fp - 1, fp, fp + 1 first) with
+    // the set mask (and flaky_code at fones of 8 reads); exp_fp >= 0: TUNE with fp = exp_fp,
+    // ff = fp + 10, after exp_len periods of FRAME (+-1), FRAME_MAP = exp_map unless the code
+    // was kept (keep: the map as before); exp_fp < 0: frame_fail, FRAME idle with injection off.
+    // stop_at > 0: the reference is stopped once more, 20 periods, stop_at periods into FRAME.
+    task automatic frame_case(input logic [15:0] mask, input int fcode, input int fones,
+                              input int exp_fp, input int exp_len, input logic [15:0] exp_map,
+                              input bit keep, input int stop_at, input string name);
+        int n, nf, nbad;
+        logic [19:0] acc0;
+        logic [15:0] map0;
+        div_f_force = 100.0e6;
+        hold_mask = mask;
+        flaky_code = fcode;
+        flaky_ones = fones;
+        if (mode != 3'd2 && mode != 3'd3) start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
+        cycles(4);
+        snap();
+        map0 = rb[4'd15];
+        @(posedge clk);
+        #1 clk_run = 0;
+        #(20 * TCLK);
+        clk_run = 1;
+        wait_mode(3'd4, 10, n);
+        check(mode == 3'd4, $sformatf("frame %s: no HOLD after the lost reference", name));
+        acc0 = u.acc;
+        mode_mask = 0;
+        wait_mode(3'd5, STEADY + 10, n);
+        check(mode == 3'd5 && (mode_mask & 12) == 0,
+              $sformatf("frame %s: HOLD -> mode %0d, expected FRAME", name, mode));
+        nf = 0;
+        nbad = 0;
+        while (mode == 3'd5 && u.u_fr.fail !== 1'b1 && nf < 600) begin
+            if (stop_at > 0 && nf == stop_at) begin
+                @(posedge clk);
+                #1 clk_run = 0;
+                #(20 * TCLK);
+                clk_run = 1;
+                #1;
+            end
+            @(posedge clk);
+            #1;
+            nf++;
+            if (mode == 3'd5 && (u.tune_en !== 1'b0 || u.acc !== acc0 || ff !== fp + 4'd10)) nbad++;
+            if (nf > 2 && mode == 3'd5 && inj_en !== 1'b1) nbad++;
+        end
+        check(nbad == 0, $sformatf("frame %s: %0d periods in FRAME with the loop on, acc moved, ff != fp + 10 or injection wrong",
+                                   name, nbad));
+        snap();
+        if (exp_fp >= 0) begin
+            check(mode == 3'd2 && fp == 4'(exp_fp) && ff == 4'(exp_fp + 10) && rb[4'd14] == {7'd0, 1'b0, ff, fp},
+                  $sformatf("frame %s: mode %0d fp %0d ff %0d (FRAME %h), expected TUNE, fp %0d", name, mode, fp, ff,
+                            rb[4'd14], exp_fp));
+            check(stop_at > 0 ? (nf >= exp_len && nf <= exp_len + 70) : (nf >= exp_len && nf <= exp_len + 1),
+                  $sformatf("frame %s: FRAME for %0d periods, expected %0d", name, nf, exp_len));
+            $display("frame %s: fp %0d after %0d periods of FRAME", name, fp, nf);
+            check(rb[4'd15] == (keep ? map0 : exp_map),
+                  $sformatf("frame %s: FRAME_MAP %h, expected %h", name, rb[4'd15], keep ? map0 : exp_map));
+            check(rb[4'd8][6] == 1'b0, $sformatf("frame %s: STATUS frame_fail set", name));
+        end else begin
+            check(mode == 3'd5 && u.u_fr.fail === 1'b1 && rb[4'd8] == {9'd0, 1'b1, 1'b0, cal_fail, locked, 3'd5}
+                  && rb[4'd14][8] == 1'b1 && rb[4'd15] == exp_map,
+                  $sformatf("frame %s: mode %0d STATUS %h FRAME %h FRAME_MAP %h, expected frame_fail in FRAME, map %h",
+                            name, mode, rb[4'd8], rb[4'd14], rb[4'd15], exp_map));
+            check(nf >= exp_len && nf <= exp_len + 1,
+                  $sformatf("frame %s: failed after %0d periods of FRAME, expected %0d", name, nf, exp_len));
+            $display("frame %s: frame_fail after %0d periods of FRAME", name, nf);
+            // idle: injection off, loop off, until a restart; a lost reference does not restart it
+            mode_mask = 0;
+            cycles(2);
+            check(inj_en === 1'b0, $sformatf("frame %s: injection on after the failure", name));
+            cycles(300);
+            @(posedge clk);
+            #1 clk_run = 0;
+            #(20 * TCLK);
+            clk_run = 1;
+            cycles(100);
+            check(mode == 3'd5 && (mode_mask & ~32) == 0 && inj_en === 1'b0 && u.tune_en === 1'b0
+                  && u.u_fr.fail === 1'b1,
+                  $sformatf("frame %s: left FRAME, or injection or the loop on, after the failure", name));
+            reg_write(4'd0, 16'h0009);
+            @(posedge clk); #1;
+            check(mode == 3'd2 && u.u_fr.fail === 1'b0 && inj_en === 1'b1,
+                  $sformatf("frame %s: restart after the failure: mode %0d", name, mode));
+        end
+        flaky_code = -1;
+    endtask
+
     // ---- standalone sigma-delta ----
     logic              sd_rst_n = 1'b0;
     logic [11:0]       sd_x = 12'd0;
@@ -604,6 +770,7 @@ module tb_ctrl;
         check(!$isunknown({band, dac, sel, inj_en}), "reset at time 0: an output is unknown");
         check(band == RB && dac == RA[19:12] && sel == 1'b0 && inj_en == 1'b0,
               "reset at time 0: outputs are not the presets / 0");
+        check(fp === RFR && ff === RFR + 4'd10, "reset at time 0: fp, ff not the frame preset and preset + 10");
         repeat (3) @(posedge clk);
         #3000;
         check(!$isunknown({band, dac, sel, inj_en}) && band == RB && dac == RA[19:12] &&
@@ -787,11 +954,12 @@ module tb_ctrl;
         // ===== power-up in start mode (RST_START = 1) was checked at the first start above;
         // ===== registers: write and read back every rw register =====
         begin : regs_case
-            static logic [3:0]  ra [8] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd13};
-            static logic [15:0] rm [8] = '{16'h001F, 16'h00FF, 16'h0FFF, 16'h00FF, 16'h000F,
-                                           16'h00FF, 16'hFFFF, 16'hFFFF};
+            static logic [3:0]  ra [9] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd13, 4'd12};
+            static logic [15:0] rm [9] = '{16'h001F, 16'h00FF, 16'h0FFF, 16'h00FF, 16'h000F,
+                                           16'h00FF, 16'hFFFF, 16'hFFFF, 16'h000F};
+            static logic [3:0]  roa [6] = '{4'd8, 4'd9, 4'd10, 4'd11, 4'd14, 4'd15};
             static logic [15:0] pat [3] = '{16'hFFFF, 16'hA5A5, 16'h0000};
-            logic [15:0] ro [4];
+            logic [15:0] ro [6];
             start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
             bad = 0;
             foreach (ra[i])
@@ -807,7 +975,7 @@ module tb_ctrl;
             // the presets and settings back
             reg_write(4'd1, 16'd7); reg_write(4'd2, 16'd100); reg_write(4'd3, 16'd0);
             reg_write(4'd4, 16'd0); reg_write(4'd5, 16'd8);   reg_write(4'd6, 16'd2);
-            reg_write(4'd7, 16'd256); reg_write(4'd13, 16'd8);
+            reg_write(4'd7, 16'd256); reg_write(4'd13, 16'd8); reg_write(4'd12, 16'(RFR));
             check(u.gain == 4'd8 && u.lock_win == 8'd2 && u.lock_cnt == 16'd256 && u.lock_sum == 16'd8 &&
                   u.preset_band == 5'd7 && u.preset_acc_r == 20'h64000,
                   "rw registers: the written values do not reach the logic");
@@ -837,20 +1005,17 @@ module tb_ctrl;
             check(rb[4'd8] == {11'd0, cal_fail, locked, mode} && rb[4'd9] == {11'd0, band}
                   && rb[4'd10] == {8'd0, u.acc[19:12]}, "STATUS, BAND, DAC read-back");
             snap();
-            foreach (ro[i]) ro[i] = rb[8 + i];
-            for (int a = 8; a < 16; a++) if (a != 13) reg_write(4'(a), 16'hFFFF);
+            foreach (ro[i]) ro[i] = rb[roa[i]];
+            foreach (roa[i]) reg_write(roa[i], 16'hFFFF);
             bad = 0;
             snap();
-            foreach (ro[i]) if (rb[8 + i] !== ro[i]) begin
+            foreach (ro[i]) if (rb[roa[i]] !== ro[i]) begin
                 bad++;
-                $display("register %0d: %h, was %h", 8 + i, rb[8 + i], ro[i]);
+                $display("register %0d: %h, was %h", roa[i], rb[roa[i]], ro[i]);
             end
-            snap();
-            for (int a = 12; a < 16; a++) if (a != 13 && rb[a] !== 16'd0) begin
-                bad++;
-                $display("register %0d: %h, expected 0", a, rb[a]);
-            end
-            check(bad == 0, "read-only or unused registers changed by a write / unused not 0");
+            check(bad == 0, "read-only registers changed by a write");
+            check(rb[4'd14] == {7'd0, 1'b0, ff, fp} && fp == RFR && ff == RFR + 4'd10,
+                  $sformatf("FRAME read-back %h, fp %0d ff %0d", rb[4'd14], fp, ff));
             check(u.preset_band == 5'd7 && u.gain == 4'd8, "write to a read-only address moved a rw register");
         end
 
@@ -926,6 +1091,64 @@ module tb_ctrl;
                             mode, band, n));
         end
         reg_write(4'd0, 16'h0001);
+
+        // ===== framing (FRAME): after a lost reference; BAND -> FRAME is in every band case =====
+        begin : framing_cases
+            int n;
+            // start mode takes PRESET_FRAME with the other presets; fp shows it in RESET
+            reg_write(4'd12, 16'd11);
+            start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
+            cycles(3);
+            snap();
+            check(mode == 3'd2 && fp == 4'd11 && ff == 4'd5 && rb[4'd14] == 16'h005B && rb[4'd12] == 16'd11,
+                  $sformatf("start mode: fp %0d ff %0d FRAME %h, expected 11, 5, 005b", fp, ff, rb[4'd14]));
+            // Periods of FRAME: 18 (the edge that enters the mode, its first edge and START) + 10 a code read, the
+            // reframe's check first (fp - 2 .. fp + 2, up to the first of fp - 1 .. fp + 1 that
+            // does not hold), then the sweep (16 codes); a failure is seen one edge earlier
+            // than TUNE. fp 11 (the preset) first.
+            // three codes 9..11 from fp 11: the check reads 9, 10, 11, 12 (no), then the sweep
+            frame_case(run_mask(9, 3), -1, 0, 10, 218, run_mask(9, 3), 0, 0, "three codes 9..11");
+            // the same set from fp 10: 8 9 10 11 12 read 01110, kept
+            frame_case(run_mask(9, 3), -1, 0, 10, 68, 16'h0, 1, 0, "three codes 9..11 again (kept)");
+            // four codes 3..6 from 10: the check reads 8, 9 (no); the lower inner one, 4
+            frame_case(run_mask(3, 4), -1, 0, 4, 198, run_mask(3, 4), 0, 0, "four codes 3..6");
+            // wrap-around: 14, 15, 0, 1 -> 15 (lower inner); 15, 0, 1 -> 0
+            frame_case(run_mask(14, 4), -1, 0, 15, 198, run_mask(14, 4), 0, 0, "four codes 14..1");
+            frame_case(run_mask(15, 3), -1, 0, 0, 198, run_mask(15, 3), 0, 0, "three codes 15..1");
+            // four codes 14..1 from fp 0, its upper inner code: 14 15 0 1 2 read 11110, kept
+            frame_case(run_mask(14, 4), -1, 0, 0, 68, 16'h0, 1, 0, "four codes 14..1 (upper inner kept)");
+            // an outer code read 1 in 3 of 8 periods: not held (7..9 -> 8)
+            frame_case(run_mask(7, 3), 10, 3, 8, 198, run_mask(7, 3), 0, 0, "7..9, code 10 at 3 of 8");
+            // in 5 of 8: held; from fp 8, 6 7 8 9 10 read 01111, kept
+            frame_case(run_mask(7, 3), 10, 5, 8, 68, 16'h0, 1, 0, "7..9, code 10 at 5 of 8 (kept)");
+            // the set moved: from 8 the check reads 6, 7 (no); the sweep finds 12..14 -> 13
+            frame_case(run_mask(12, 3), -1, 0, 13, 198, run_mask(12, 3), 0, 0, "moved to 12..14");
+            // from 13, 7..10 with code 10 at 5 of 8: the sweep, the lower inner one of four, 8
+            frame_case(run_mask(7, 3), 10, 5, 8, 198, run_mask(7, 4), 0, 0, "7..10 (code 10 at 5 of 8)");
+            // a lost reference 70 periods into FRAME (the sweep at code 3) restarts the framing
+            // with its check, from the code it had reached: 1 2 3 4 5 read 01110, 3 kept
+            frame_case(run_mask(2, 3), -1, 0, 3, 70 + 68, 16'h0, 1, 70, "lost reference during FRAME");
+            // no qualifying set: none (from fp 3), then from fp 11 (the preset, after each
+            // failure's restart): two runs, two codes, five codes, all sixteen (the check reads
+            // 11111: not kept)
+            frame_case(16'h0000, -1, 0, -1, 197, 16'h0000, 0, 0, "no code holds");
+            frame_case(run_mask(2, 3) | run_mask(9, 3), -1, 0, -1, 217, run_mask(2, 3) | run_mask(9, 3), 0, 0, "two runs");
+            frame_case(run_mask(5, 2), -1, 0, -1, 197, run_mask(5, 2), 0, 0, "two codes");
+            frame_case(run_mask(5, 5), -1, 0, -1, 197, run_mask(5, 5), 0, 0, "five codes");
+            frame_case(16'hFFFF, -1, 0, -1, 227, 16'hFFFF, 0, 0, "all sixteen codes");
+            // HOLD from CTRL.hold alone (no loss): back to TUNE, no FRAME
+            start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
+            cycles(4);
+            mode_mask = 0;
+            reg_write(4'd0, 16'h0005);
+            cycles(4);
+            check(mode == 3'd4, "CTRL.hold: not HOLD");
+            reg_write(4'd0, 16'h0001);
+            cycles(4);
+            check(mode == 3'd2 && (mode_mask & 32) == 0, "CTRL.hold cleared: FRAME entered, or not TUNE");
+            reg_write(4'd12, 16'(RFR));
+            hold_mask = run_mask(int'(RFR) - 1, 3);
+        end
 
         // ===== lock detector: rises after LOCK_CNT in-window pairs, falls when e leaves =====
         begin : lock_case
@@ -1088,6 +1311,8 @@ module tb_ctrl;
         // ===== sel and inj_en timing, over all the runs since the last start =====
         check(n_launch_bad == 0, "sel/inj_en changed away from a falling clk edge");
         check(n_neg > 0 && n_toggle_bad == 0, "sel did not toggle at a falling edge");
+        check(n_frsel > 1000 && n_frsel_bad == 0,
+              $sformatf("sel not 1 in FRAME at %0d of %0d falling edges", n_frsel_bad, n_frsel));
         check(inj_en === 1'b1, "inj_en not 1 after reset");
         check(n_tag_bad == 0, "window tags differ from what edge_gen captured");
 

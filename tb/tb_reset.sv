@@ -7,21 +7,25 @@
 // Power-up: every input driven from time 0 (the register port idle, the TDC inputs stepping
 // through valid ring states, once a period), clk (100 MHz) and div_clk running (the default
 // instance's from a band table, 3.47 GHz at band 0 and 16.5 MHz lower a band, so that its band
-// search ends in TUNE; the start-mode instance's 100.4 MHz), each at its own phase, rst_n low from time 0, released 100 ps after the 10th rising clk edge (as the
+// search ends in FRAME, then TUNE; the start-mode instance's 100.4 MHz), each at its own phase,
+// the framing sample fs of each instance from its own frame code (1 for codes 3, 4 and 5, set
+// 2 ns after each rising clk edge from the code shown before it, 0 from time 0), so that the
+// default instance's framing finds code 4, rst_n low from time 0, released 100 ps after the 10th rising clk edge (as the
 // level above releases it, synchronous to clk). No flip-flop is given a value by the bench.
-// After the release the outputs band, dac, sel, inj_en, locked, cal_fail, mode and reg_rdata at
+// After the release the outputs band, dac, sel, inj_en, locked, cal_fail, mode, fp, ff and reg_rdata at
 // every address (0 to 15, stepped on reg_addr, which the read is combinational of), and every
 // flip-flop of both instances (the list ff_list.svh, which benches/reset_bench.py writes from
-// the synthesised netlist, compiled in with FF_LIST), are checked for x or z at 16 points: just
+// the synthesised netlist, compiled in with FF_LIST), are checked for x or z at 17 points: just
 // after the release, after 1, 2, 3, 5, 10, 30, 100, 600 and 2000 periods (band search running),
-// after 7000 and 7500 (tuning, after the search), in HOLD (CTRL.hold written once, both
+// 80 periods into the default instance's FRAME (after its band search), after 7000 and 7500
+// (tuning, after the search and the framing), in HOLD (CTRL.hold written once, both
 // instances in HOLD 20 periods later), after HOLD (hold cleared, back in TUNE after STEADY
 // periods), once more 100 periods on, and 30 ns before the end. Not reaching HOLD stops the
 // bench with an error (no figure); not leaving it is printed. Unknown state that no output
 // shows yet (a counter that acts only in HOLD, say) is seen in its flip-flop.
 // A third instance (u_c, the default configuration) has its own reset and no clock edge at all:
 // its rst_n falls at 1 ns, and at 2 ns its outputs and flip-flops are checked (one more point,
-// 17 in all): an asynchronous reset must set every flip-flop at once, so one without a reset
+// 18 in all): an asynchronous reset must set every flip-flop at once, so one without a reset
 // shows there even when a clock edge in reset would load it with a known value.
 // Prints one line per point with unknown bits (and each unknown flip-flop), then
 // `unknown_bits = N`, N the number of unknown output and flip-flop bits seen over all points and
@@ -74,16 +78,35 @@ module tb_reset;
     wire [7:0]  dac_a, dac_b;
     wire        sel_a, sel_b, inj_a, inj_b, lk_a, lk_b, cf_a, cf_b;
     wire [2:0]  mode_a, mode_b;
+    wire [3:0]  fp_a, fp_b, ff_a, ff_b;
+    logic       fs_a = 1'b0, fs_b = 1'b0;
+    // the framing sample: codes 3, 4, 5 hold the pulse; one period late, as the block
+    logic [3:0] fpl_a = 4'd0, fpl_b = 4'd0;
+    always @(negedge clk) begin
+        fpl_a = fp_a;
+        fpl_b = fp_b;
+    end
+    always begin
+        logic [3:0] ca, cb;
+        @(posedge clk);
+        ca = fpl_a;
+        cb = fpl_b;
+        #2000;
+        fs_a = (ca >= 4'd3 && ca <= 4'd5);
+        fs_b = (cb >= 4'd3 && cb <= 4'd5);
+    end
 
     nepilo_ctrl u_a (
-        .clk(clk), .rst_n(rst_n), .div_clk(div_a), .tdc_q(tdc_q), .tdc_p(tdc_p),
+        .clk(clk), .rst_n(rst_n), .div_clk(div_a), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(fs_a),
+        .fp(fp_a), .ff(ff_a),
         .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(rd_a), .band(band_a), .dac(dac_a), .sel(sel_a), .inj_en(inj_a),
         .locked(lk_a), .cal_fail(cf_a), .mode(mode_a));
 
     nepilo_ctrl #(.RST_BAND(5'd11), .RST_ACC(20'h6B123), .RST_FINE(8'd0), .RST_GAIN(4'd8),
                   .RST_START(1'b1)) u_b (
-        .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p),
+        .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(fs_b),
+        .fp(fp_b), .ff(ff_b),
         .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(rd_b), .band(band_b), .dac(dac_b), .sel(sel_b), .inj_en(inj_b),
         .locked(lk_b), .cal_fail(cf_b), .mode(mode_b));
@@ -116,8 +139,10 @@ module tb_reset;
     wire  [7:0]  dac_c;
     wire         sel_c, inj_c, lk_c, cf_c;
     wire  [2:0]  mode_c;
+    wire  [3:0]  fp_c, ff_c;
     nepilo_ctrl u_c (
-        .clk(1'b0), .rst_n(rst_c), .div_clk(1'b0), .tdc_q(tdc_q), .tdc_p(tdc_p),
+        .clk(1'b0), .rst_n(rst_c), .div_clk(1'b0), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(1'b0),
+        .fp(fp_c), .ff(ff_c),
         .reg_en(1'b0), .reg_we(1'b0), .reg_addr(reg_addr), .reg_wdata(16'd0),
         .reg_rdata(rd_c), .band(band_c), .dac(dac_c), .sel(sel_c), .inj_en(inj_c),
         .locked(lk_c), .cal_fail(cf_c), .mode(mode_c));
@@ -128,7 +153,7 @@ module tb_reset;
         #1000;
         n = n_unknown({27'd0, band_c}, 5) + n_unknown({24'd0, dac_c}, 8)
             + n_unknown({28'd0, sel_c, inj_c, lk_c, cf_c}, 4) + n_unknown({29'd0, mode_c}, 3)
-            + n_unknown({16'd0, rd_c}, 16);
+            + n_unknown({16'd0, rd_c}, 16) + n_unknown({56'd0, fp_c, ff_c}, 8);
         ff_check_c(nf, ff_bits_c);
         n += nf;
         points++;
@@ -141,6 +166,7 @@ module tb_reset;
         n += n_unknown({27'd0, band_a}, 5) + n_unknown({24'd0, dac_a}, 8);
         n += n_unknown({28'd0, sel_a, inj_a, lk_a, cf_a}, 4) + n_unknown({29'd0, mode_a}, 3);
         n += n_unknown({27'd0, band_b}, 5) + n_unknown({24'd0, dac_b}, 8);
+        n += n_unknown({48'd0, fp_a, ff_a, fp_b, ff_b}, 16);
         n += n_unknown({28'd0, sel_b, inj_b, lk_b, cf_b}, 4) + n_unknown({29'd0, mode_b}, 3);
         for (int a = 0; a < 16; a++) begin
             reg_addr = 4'(a);
@@ -178,7 +204,21 @@ module tb_reset;
         rst_n = 1'b1;
         check_point("release");
         foreach (after[i]) begin
-            repeat (after[i] - ((i == 0) ? 0 : after[i-1])) @(posedge clk);
+            int np;
+            np = after[i] - ((i == 0) ? 0 : after[i-1]);
+            if (after[i] == 7000) begin
+                // the default instance's FRAME (after its band search): a point 80 periods in
+                while (mode_a !== 3'd5 && np > 100) begin
+                    @(posedge clk);
+                    np--;
+                end
+                if (mode_a !== 3'd5) $fatal(1, "reset bench: the default instance never entered FRAME");
+                repeat (80) @(posedge clk);
+                np -= 80;
+                #2000;
+                check_point($sformatf("FRAME (default instance, %0d periods)", 7000 - np));
+            end
+            repeat (np) @(posedge clk);
             #2000;
             check_point($sformatf("%0d periods", after[i]));
         end
@@ -202,6 +242,7 @@ module tb_reset;
         #(TCLK - 3000);
         check_point("end");
         $display("modes at the end: %0d (default), %0d (start mode)", mode_a, mode_b);
+        $display("frame codes at the end: fp %0d ff %0d (default), fp %0d ff %0d (start mode)", fp_a, ff_a, fp_b, ff_b);
         $display("reset_points = %0d", points);
         $display("flip_flop_bits = %0d", (ff_bits_c > 0) ? ff_bits : 0);
         $display("unknown_bits = %0d", unknown_bits);

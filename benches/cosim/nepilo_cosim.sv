@@ -16,6 +16,11 @@
 // and the GRO's state at that time must be PRESET_FINE. Start ref low in the deck.
 // Start mode (RST_START = 1): out of reset straight to TUNE with the presets, no band search.
 // The register port is idle (reg_en = 0), so the registers keep their reset values.
+// Framing: the loop's decks frame the TDC windows with edge_gen (armed by the reference), not
+// with the divider-framed edge_gen_div, and start mode never enters FRAME, so the logic's
+// framing is not exercised here: its input fs is tied to 0 (no framing sample; it would only be
+// read in FRAME) and its outputs fp, ff (the frame codes, the PRESET_FRAME reset value and
+// fp + 10) go to no node. din and dout, hence the decks' d_cosim A-lines, are as before.
 //
 // Presets are parameters, set per run (they become nepilo_ctrl's register reset values), e.g.
 //   iverilog -g2012 -s nepilo_cosim -P nepilo_cosim.PRESET_BAND=16 -P nepilo_cosim.GAIN=8 ...
@@ -41,6 +46,7 @@ module nepilo_cosim #(
     wire [7:0]  dac;
     wire        sel, inj_en, locked, cal_fail;
     wire [2:0]  mode;
+    wire [3:0]  fp, ff;   // frame codes: no node in the loop's decks (edge_gen, not edge_gen_div)
 
     nepilo_ctrl #(
         .RST_BAND  (PRESET_BAND),
@@ -54,6 +60,7 @@ module nepilo_cosim #(
         .div_clk   (div_clk),
         .tdc_q     (tdc_q),
         .tdc_p     (tdc_p),
+        .fs        (1'b0),
         .reg_en    (1'b0),
         .reg_we    (1'b0),
         .reg_addr  (4'd0),
@@ -65,7 +72,9 @@ module nepilo_cosim #(
         .inj_en    (inj_en),
         .locked    (locked),
         .cal_fail  (cal_fail),
-        .mode      (mode)
+        .mode      (mode),
+        .fp        (fp),
+        .ff        (ff)
     );
 
     assign dout = {inj_en, sel, band, dac, locked};

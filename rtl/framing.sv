@@ -1,0 +1,246 @@
+// framing: the sequencer's FRAME mode: finds the post-injection frame code fp of the
+// divider-framed edge generator (circuits/edge_gen_div.spice) whose window holds the injection
+// with the most margin, from the block's framing sample fs.
+//
+// What it works from (edge_gen_div's header): for each 4-bit code X the block's window opens in
+// a fixed clk1.6 cycle of the divider's count (625 ps cycles, 16 of them per 10 ns reference
+// period on frequency) and lasts three cycles; code X + 1 opens one cycle later. fs is win
+// (with sel = 1, the post-injection window at code fp) sampled at the injection pulse and held
+// until the next pulse. With the oscillator injection-locked, the codes whose window holds the
+// sample are three consecutive ones, mod 16, or four when the sample falls within about 50 ps
+// (the window's extra width e) after an opening; the middle one of three (of four, either inner
+// one) opens at least 625 + e ps before the sample and closes at least 625 ps after it.
+//
+// Timing of fs: it changes at the pulse plus the sampler's delay, about 2.1 ns (tt) to 2.6 ns
+// (slow) after the rising reference edge, and holds for the 10 ns to the next pulse; it is read
+// here at the rising clk edge (7.4 ns or more after its change, 2.1 ns or more before the next
+// one), with no synchroniser: a timing rule, as for the TDC's outputs. A read at edge k is the
+// pulse of period k - 1.
+//
+// Decision. At each code: the code is set (fp) at a rising edge k; the reads at edges k + 1
+// and k + 2 are discarded (SETTLE = 2): the read at k + 1 is the pulse of period k, whose window
+// may have been decoded with the old code (fp changes about 40 ps after edge k, and the block's
+// pair register, loaded up to two clk1.6 cycles before a window's sampling edge, can load before
+// it); the read at k + 2 is the first whole period with the new code, and it is discarded too,
+// one period of margin for the sampler's first pulse on the new code. Then N = 8 reads (edges
+// k + 3 .. k + 10); the code holds the sample when more than half of them (5 or more of 8) read
+// fs = 1. With the tank injection-locked fs does not change from period to period but at a code
+// whose window edge lies within the pulse's jitter of the sample (the outer codes of four); the
+// majority takes whichever the edge gives more often. So each code takes SETTLE + N = 10
+// periods.
+// Sweep: codes 0 to 15 in order (160 periods), after START = 16 periods from the mode's entry
+// (the injection, off in BAND, is on from the first FRAME period: sixteen pulses at an
+// injection strength of 0.83 to 0.9 leave less than 1e-12 of a phase error that was at the edge
+// of the lock range, and the TSPC chain's pair registers and r1..r4 are flushed within eight
+// clk1.6 cycles). The set of codes that held the sample qualifies when it has 3 or 4 codes and
+// they are consecutive mod 16 (wrap-around allowed: one rising edge around the circle of 16
+// bits). With a the first code of the run (the code that held, whose code - 1 did not): fp =
+// a + 1 mod 16, the middle of three and the lower inner one of four (the inner one whose window
+// opened earlier: it closes 625 + e ps or more after the sample, against 300 ps (opening) and
+// 700 ps (closing, from the injection instant) that the block's header requires).
+// Resolution: one code is one clk1.6 cycle, 625 ps; the choice is the middle code of the run, so
+// the sample lies 625 + e to 1250 + e ps after its window's opening and 625 to 1250 ps before
+// its close (the block's header).
+// No qualifying set (no code held, or the codes that held are not one run, or more than four,
+// or fewer than three): fail = 1, the code shows 15 (the last tried), and the block stays idle
+// (the sequencer keeps FRAME with injection off) until en falls, as band_search does.
+// Reframe (keep = 1 when the mode is entered, the sequencer's rule after a loss): the code in use
+// is checked first: fp - 2, fp - 1, fp, fp + 1 and fp + 2 in that order, SETTLE + N periods
+// each. fp is kept when fp - 1, fp and fp + 1 hold the sample and fp - 2 and fp + 2 do not both
+// hold it: the five codes read 01110, 11110 or 01111, i.e. fp is the middle code of a set of
+// three or an inner code of a set of four, as far as five codes show (at least one cycle of
+// margin on both sides, the same as the sweep's choice; of four it may be the upper inner one,
+// which the header of edge_gen_div allows as well). Kept: 50 periods after START. At the first
+// of fp - 1, fp, fp + 1 that does not hold, or with all five held, the full sweep above runs. A
+// kept code leaves map as it was.
+// Time: START + 16 (SETTLE + N) = 176 periods (1.76 us) for a sweep; a reframe that keeps its
+// code START + 5 (SETTLE + N) = 66 periods, one that does not at most 66 + 160.
+//
+// en: 1 while the sequencer is in FRAME; a 0 for one cycle or more stops and clears the search
+// (fp keeps its value), and a rising en starts a new one. init: 1 in RESET (the code is the
+// register preset then, held when RESET is left). done: a code was found (held while en stays
+// 1). map: bit c set when code c held the sample in the last full sweep (0 before one).
+// M: ff = fp + M mod 16 (nepilo_ctrl); it must be even (edge_gen_div's header: with M odd the two
+// windows open on clk1.6 edges of opposite parity, which differ by 0.6 to 0.8 ps): an odd M
+// stops the elaboration.
+`default_nettype none
+
+module framing #(
+    parameter int M      = 10,  // free code ff = fp + M mod 16 (even)
+    parameter int START  = 16,  // periods from the mode's entry to the first code
+    parameter int SETTLE = 2,   // reads discarded after each code change
+    parameter int N      = 8    // reads of fs taken at each code
+) (
+    input  wire logic        clk,
+    input  wire logic        rst_n,
+    input  wire logic        init,     // RESET: the code follows the preset
+    input  wire logic  [3:0] preset,
+    input  wire logic        en,
+    input  wire logic        keep,     // taken when a search starts: check the code in use first
+    input  wire logic        fs,
+    output logic       [3:0] fp,
+    output logic       [3:0] ff,
+    output logic             done,
+    output logic             fail,
+    output logic      [15:0] map
+);
+    if (M % 2 != 0) begin : g_m_odd
+        $error("framing: M must be even (edge_gen_div: windows on clk1.6 edges of one parity)");
+    end
+    if (N < 1 || SETTLE < 0 || START < 1) begin : g_bad_counts
+        $error("framing: N and START must be 1 or more, SETTLE 0 or more");
+    end
+
+    localparam int LAST = SETTLE + N - 1;           // the last read at a code
+    localparam int TW   = $clog2((START > LAST ? START : LAST) + 1);
+    localparam logic [TW-1:0] T_START = TW'(START - 1);
+    localparam logic [TW-1:0] T_LAST  = TW'(LAST);
+    localparam logic [TW-1:0] T_FIRST = TW'(SETTLE);   // the first read that counts
+    localparam int CWD = $clog2(N + 1);
+    localparam logic [CWD-1:0] MAJ = CWD'(N / 2 + 1);  // reads of 1 that make a hold
+
+    typedef enum logic [2:0] {F_IDLE, F_START, F_CHECK, F_SWEEP, F_DONE, F_FAIL} st_t;
+    st_t            st;
+    logic [3:0]     fp_r, base;
+    logic [TW-1:0]  timer;
+    logic [CWD-1:0] ones;
+    logic [2:0]     idx;          // reframe check: 0..4 for fp - 2 .. fp + 2
+    logic           end_hit;      // the check: fp - 2 held
+    logic           keep_r;
+    logic [15:0]    hits;         // the sweep so far
+
+    // this code's decision at its last read
+    logic [CWD-1:0] ones_next;
+    logic           hit;
+    assign ones_next = ones + ((timer >= T_FIRST) ? CWD'(fs) : CWD'(0));
+    assign hit       = (ones_next >= MAJ);
+
+    // the set at the end of the sweep (code 15 decided now): one run of 3 or 4 codes
+    logic [15:0] fin;
+    logic [4:0]  cnt;
+    logic [4:0]  rises;
+    logic [3:0]  first;
+    logic        qual;
+    always_comb begin
+        fin = hits;
+        fin[15] = hit;
+        cnt = 5'd0;
+        rises = 5'd0;
+        first = 4'd0;
+        for (int c = 0; c < 16; c++) begin
+            cnt = cnt + 5'(fin[c]);
+            if (fin[c] && !fin[(c + 15) % 16]) begin
+                rises = rises + 5'd1;
+                first = 4'(c);
+            end
+        end
+        qual = (cnt == 5'd3 || cnt == 5'd4) && (rises == 5'd1);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            st     <= F_IDLE;
+            fp_r   <= 4'd0;
+            base   <= 4'd0;
+            timer  <= '0;
+            ones   <= '0;
+            idx    <= 3'd0;
+            end_hit <= 1'b0;
+            keep_r <= 1'b0;
+            hits   <= 16'd0;
+            map    <= 16'd0;
+            done   <= 1'b0;
+            fail   <= 1'b0;
+        end else if (init) begin
+            st     <= F_IDLE;
+            fp_r   <= preset;
+            done   <= 1'b0;
+            fail   <= 1'b0;
+            map    <= 16'd0;
+        end else if (!en) begin
+            st     <= F_IDLE;
+            done   <= 1'b0;
+            fail   <= 1'b0;
+        end else begin
+            case (st)
+                F_IDLE: begin
+                    keep_r <= keep;
+                    timer  <= T_START;
+                    ones   <= '0;
+                    st     <= F_START;
+                end
+                F_START: begin
+                    if (timer != '0) begin
+                        timer <= timer - 1'b1;
+                    end else begin
+                        timer <= '0;
+                        ones  <= '0;
+                        hits  <= 16'd0;
+                        if (keep_r) begin
+                            base <= fp_r;
+                            fp_r <= fp_r - 4'd2;
+                            idx  <= 3'd0;
+                            st   <= F_CHECK;
+                        end else begin
+                            fp_r <= 4'd0;
+                            st   <= F_SWEEP;
+                        end
+                    end
+                end
+                F_CHECK: begin
+                    if (timer != T_LAST) begin
+                        timer <= timer + 1'b1;
+                        ones  <= ones_next;
+                    end else begin
+                        timer <= '0;
+                        ones  <= '0;
+                        if (idx == 3'd0) begin
+                            end_hit <= hit;          // fp - 2
+                            fp_r    <= fp_r + 4'd1;
+                            idx     <= 3'd1;
+                        end else if ((!hit && idx != 3'd4) || (idx == 3'd4 && hit && end_hit)) begin
+                            fp_r <= 4'd0;            // not kept: the full sweep
+                            st   <= F_SWEEP;
+                        end else if (idx == 3'd4) begin
+                            fp_r <= base;            // 01110, 11110 or 01111: kept
+                            done <= 1'b1;
+                            st   <= F_DONE;
+                        end else begin
+                            fp_r <= fp_r + 4'd1;
+                            idx  <= idx + 3'd1;
+                        end
+                    end
+                end
+                F_SWEEP: begin
+                    if (timer != T_LAST) begin
+                        timer <= timer + 1'b1;
+                        ones  <= ones_next;
+                    end else begin
+                        timer <= '0;
+                        ones  <= '0;
+                        hits[fp_r] <= hit;
+                        if (fp_r != 4'd15) begin
+                            fp_r <= fp_r + 4'd1;
+                        end else begin
+                            map <= fin;
+                            if (qual) begin
+                                fp_r <= first + 4'd1;
+                                done <= 1'b1;
+                                st   <= F_DONE;
+                            end else begin
+                                fail <= 1'b1;
+                                st   <= F_FAIL;
+                            end
+                        end
+                    end
+                end
+                default: ;   // F_DONE, F_FAIL: idle until en falls
+            endcase
+        end
+    end
+
+    assign fp = init ? preset : fp_r;
+    assign ff = fp + 4'(M % 16);
+endmodule
+
+`default_nettype wire
