@@ -8,6 +8,16 @@ its run failed).
 The logic's unit bench (tb/tb_ctrl.sv, Icarus, built here from source) is one more case: its
 count of failed checks is added to `failures`; a unit bench that does not build, does not run
 to its count line, or exits non-zero with a count of 0, counts as 1 failure, never as 0.
+Framing cases (the sequencer's FRAME mode, between the band search and tuning): a cold start in
+each of the model's four lock states (lock_state 0..3: the tank's lock point and the CML
+divider's phase, set at the first injection; each with another count of the TSPC chain, chain0,
+as after another power-up), where the logic's frame code must be an inner code of the model's
+own set of codes whose window holds the injection (so the choice follows the state) with the
+window opening 300 ps or more before the injection and closing 700 ps or more after it
+(edge_gen_div's header); a cold start whose framing sample is held low (no code qualifies: the
+failure flag, FRAME idle with injection off); a lost reference after which the model takes
+another lock state and chain count (the reframe must find the new code); the phase step in start
+mode from the cold start's presets, its frame code among them.
 Prints `failures = N` and `cases = M` and exits 0 when every case ran; non-zero only when the
 bench could not run (no Verilator, a model build that fails, no parameter file).
 Run folder: $SIGNOFF_DIR under signoff, else build/logic/.
@@ -24,7 +34,7 @@ import model_run  # noqa: E402
 ROOT = model_run.ROOT
 RUN = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
 PARAMS = ROOT / "tests/cases/model_tt.params"
-# the typical parameters with a 15 MHz injection pull: the band searched runs its DAC to code 0
+# the typical parameters with a 10 MHz injection pull: the band searched runs its DAC to code 0
 RAIL_PARAMS = ROOT / "tests/cases/model_dac_rail.params"
 F0 = 3.2e9
 
@@ -49,12 +59,35 @@ def near(x, want, tol):
     return abs(x - want) <= tol
 
 
+def inner(code, mapping):
+    """code is an inner code of the set mapping (bit c: code c): code - 1, code and code + 1 in it."""
+    c, m = int(code), int(mapping)
+    return all((m >> ((c + k) % 16)) & 1 for k in (-1, 0, 1))
+
+
+def framed(suffix=""):
+    """The framing's checks on a cold start's (or a return's, suffix "_back") figures."""
+    return [(f"frame code{suffix} an inner code of the model's set (the state's)",
+             lambda f, e: inner(f[f"frame_fp{suffix}"], f[f"model_frame_map{suffix}"])),
+            (f"ff{suffix} = fp + 10 mod 16",
+             lambda f, e: f[f"frame_ff{suffix}"] == (f[f"frame_fp{suffix}"] + 10) % 16),
+            (f"frame window{suffix} opens 300 ps or more before the injection",
+             lambda f, e: f[f"frame_open_ps{suffix}"] >= 300),
+            (f"frame window{suffix} closes 700 ps or more after the injection",
+             lambda f, e: f[f"frame_close_ps{suffix}"] >= 700),
+            (f"no frame failure{suffix}", lambda f, e: f[f"frame_fail{suffix}"] == 0)]
+
+
 def cases(p, p_rail=None):
     """(name, case, params, plusargs, expectations: [(text, check(figs, earlier))])."""
     cold = [("lock within the specification's 500 us", lambda f, e: f["coldstart_us"] <= 500),
             ("the band found brackets 3.2 GHz", lambda f, e: brackets(p, int(f["model_band"]))),
             ("the search moved from the start band", lambda f, e: f["search_steps"] >= 1),
-            ("every post-injection window held its injection", lambda f, e: f["inj_outside_p"] == 0)]
+            ("every post-injection window held its injection", lambda f, e: f["inj_outside_p"] == 0),
+            ("FRAME once, between the band search and tuning", lambda f, e: f["frames"] == 1)] + framed()
+
+    def state(s):
+        return cold + [(f"lock state {s} taken", lambda f, e: f["lock_state"] == s)]
     fail = [("cal_fail set", lambda f, e: f["cal_fail"] == 1),
             ("never TUNE", lambda f, e: f["tune_seen"] == 0),
             ("never locked", lambda f, e: f["locked_seen"] == 0),
@@ -78,7 +111,23 @@ def cases(p, p_rail=None):
     return [
         ("coldstart_band31", "coldstart", p, {"start_band": 31}, cold),
         ("coldstart_band0", "coldstart", p, {"start_band": 0}, cold),
+        # the four lock states, each with another chain count (as after another power-up)
+        ("frame_state0", "coldstart", p, {"start_band": 31, "lock_state": 0, "chain0": 0, "hold_us": 50}, state(0)),
+        ("frame_state1", "coldstart", p, {"start_band": 31, "lock_state": 1, "chain0": 5, "hold_us": 50}, state(1)),
+        ("frame_state2", "coldstart", p, {"start_band": 31, "lock_state": 2, "chain0": 10, "hold_us": 50}, state(2)),
+        ("frame_state3", "coldstart", p, {"start_band": 31, "lock_state": 3, "chain0": 15, "hold_us": 50}, state(3)),
+        ("frame_none_qualifies", "calfail", p, {"start_band": 31, "fs_stuck": 0, "max_us": 150}, [
+            ("FRAME entered", lambda f, e: f["frame_seen"] == 1),
+            ("frame_fail set (STATUS[6])", lambda f, e: f["frame_fail"] == 1),
+            ("no code in the sweep's map", lambda f, e: f["frame_map"] == 0),
+            ("cal_fail clear", lambda f, e: f["cal_fail"] == 0),
+            ("idle in FRAME", lambda f, e: f["final_mode"] == 5),
+            ("injection off after the failure", lambda f, e: f["inj_end"] == 0),
+            ("never TUNE", lambda f, e: f["tune_seen"] == 0),
+            ("never locked", lambda f, e: f["locked_seen"] == 0)]),
         ("phase_step", "step", p, "from coldstart_band31", [
+            ("start mode took the frame preset", lambda f, e: f["frame_fp"] == e["coldstart_band31"]["frame_fp"]),
+            ("every post-injection window held its injection", lambda f, e: f["inj_outside_p"] == 0),
             ("settled after the step", lambda f, e: f["model_settled"] == 1),
             ("settled within 100 ns", lambda f, e: f["model_settle_ns"] <= 100),
             ("the output follows the 31.25 ps step within 10 %",
@@ -88,7 +137,20 @@ def cases(p, p_rail=None):
             ("HOLD when the reference comes back", lambda f, e: f["hold_seen"] == 1),
             ("TUNE after HOLD", lambda f, e: f["tune_seen"] == 1),
             ("the lock flag stays low in HOLD", lambda f, e: f["flag_in_hold"] == 0),
-            ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500)]),
+            ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500),
+            ("FRAME (the reframe) after the return", lambda f, e: f["frames_back"] >= 1),
+            ("every post-injection window after it held its injection",
+             lambda f, e: f["inj_outside_p_back"] == 0)] + framed("_back")),
+        # the reference lost, and at its return another lock state and chain count: the code
+        # in use no longer qualifies and the reframe's sweep must find the new one
+        ("reframe_after_loss", "lockloss", p, {"back_edges": 200, "relock_state": 1, "reframe_code": 9}, [
+            ("lock flag falls within 8 reference periods", lambda f, e: f["lockloss_cycles"] <= 8),
+            ("FRAME (the reframe) after the return", lambda f, e: f["frames_back"] >= 1),
+            ("lock state 1 after the return", lambda f, e: f["lock_state_back"] == 1),
+            ("the code changed to the new state's", lambda f, e: f["frame_fp_back"] != f["frame_fp"]),
+            ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500),
+            ("every post-injection window after it held its injection",
+             lambda f, e: f["inj_outside_p_back"] == 0)] + framed("_back")),
         ("dead_oscillator", "oscstop", p, {}, [
             ("lock flag falls", lambda f, e: f["osc_stop_fell"] == 1),
             ("within 8 reference periods of the divided output's last rising edge",
@@ -188,7 +250,10 @@ def main():
                 done += 1
                 continue
             plusargs = {"band": int(src["model_band"]), "dac": int(src["model_dac"]),
-                        "frac": int(round(src["model_dac_frac"] * 4096)) % 4096}
+                        "frac": int(round(src["model_dac_frac"] * 4096)) % 4096,
+                        # start mode's frame code, and the model's state that it was framed in
+                        "fp": int(src["frame_fp"]), "lock_state": int(src["lock_state"]),
+                        "frame_code": int(src["frame_fp"])}
         done += 1
         try:
             figs = model_run.run(binary, params, case, RUN / name, **plusargs)

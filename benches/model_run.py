@@ -23,18 +23,20 @@ BINARY = "nepilo_model"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$")
 
 # figures each case prints whenever it runs to its end (model/model_top.sv, header)
-ALWAYS = ["inj_outside_p", "injections", "windows", "model_t_us"]
+ALWAYS = ["inj_outside_p", "windows_skipped", "injections", "windows", "model_t_us"]
 CASE_FIGURES = {
     "coldstart": ["coldstart_us", "model_band", "model_dac", "model_dac_frac", "model_acc",
                   "lock_point_ps", "lock_half", "search_steps", "searched_band", "band_steps",
                   "rail_searches",
-                  "search_cnt"],
-    "lockloss": ["coldstart_first_us", "lockloss_cycles"],
+                  "search_cnt", "frame_fp", "frame_ff", "frame_fail", "frame_map", "model_frame_fp",
+                  "model_frame_map", "lock_state", "frame_open_ps", "frame_close_ps"],
+    "lockloss": ["coldstart_first_us", "lockloss_cycles", "frame_fp", "lock_state"],
     "step": ["model_settled", "lock_half"],
     "relock": ["lock_fell", "tune_seen"],
     "oscstop": ["coldstart_first_us", "osc_stop_fell", "osc_stop_rises", "osc_stop_mode"],
     "regs": ["reg_checks", "reg_errors"],
-    "calfail": ["cal_fail", "cal_fast", "tune_seen", "locked_seen", "inj_seen", "final_band", "final_mode"],
+    "calfail": ["cal_fail", "cal_fast", "tune_seen", "locked_seen", "inj_seen", "final_band", "final_mode",
+                "frame_seen", "frame_fail", "inj_end", "frame_map"],
     "measure": ["meas_settled"],
 }
 NO_MODEL = ("measure",)   # cases that run no model time, so print none of ALWAYS

@@ -2,7 +2,8 @@
 // model_params: the model's parameter file, "key = value" lines in SI units.
 //
 // Format: one "key = value" a line; '#' starts a comment (to the end of the line); blank lines
-// are ignored. Every key below is required once; an unknown key, a missing one, a repeated one,
+// are ignored. Every key below is required once, but for the optional ones (given at most once,
+// their default otherwise); an unknown key, a missing required one, a repeated one,
 // a line that is not "key = value" or a value that is not a plain decimal number (sign, digits,
 // one point, exponent) stops the run with the file, the line and the reason.
 //
@@ -29,6 +30,13 @@
 //                                   crossing at the lock point (osc_core's injection sweep)
 //   win_aperture_s                  edge_gen's synchroniser aperture: the reference edge is
 //                                   taken by the first falling clk1.6 edge this long after it
+//                                   (read and range-checked; the divider-framed windows of the
+//                                   model no longer use it)
+// Optional keys (default: edge_gen_div's block deck at tt, its header):
+//   frame_open_s                    the frame window's opening after its clk1.6 edge
+//                                   (edge_gen_div_open1_clk_ps; default 382e-12)
+//   fs_delay_s                      the framing sampler's delay after the pulse
+//                                   (edge_gen_div_fs_delay_ps; default 124e-12)
 package model_params;
     function automatic bit is_digit(byte c);
         return c >= "0" && c <= "9";
@@ -95,14 +103,22 @@ package model_params;
         end
     endfunction
 
+    // the optional keys and their defaults
+    function automatic void optional(ref real d[string]);
+        d["frame_open_s"] = 382e-12;
+        d["fs_delay_s"]   = 124e-12;
+    endfunction
+
     // Read path into p; on any error return a non-empty message.
     function automatic string load(string path, ref real p[string]);
         int fd, ln, eq, hash;
         string line, key, val;
         bit req[string];
+        real opt[string];
         int nmiss;
         string miss;
         required(req);
+        optional(opt);
         fd = $fopen(path, "r");
         if (fd == 0) return $sformatf("can't open the parameter file '%s'", path);
         ln = 0;
@@ -128,7 +144,7 @@ package model_params;
                 $fclose(fd);
                 return $sformatf("%s line %0d: '%s' is not a key", path, ln, key);
             end
-            if (!req.exists(key)) begin
+            if (!req.exists(key) && !opt.exists(key)) begin
                 $fclose(fd);
                 return $sformatf("%s line %0d: unknown key '%s'", path, ln, key);
             end
@@ -152,7 +168,12 @@ package model_params;
         if (nmiss > 0)
             return $sformatf("%s: %0d required key(s) missing: %s%s", path, nmiss, miss,
                              (nmiss > 5) ? ", ..." : "");
+        foreach (opt[k]) if (!p.exists(k)) p[k] = opt[k];
         // ranges
+        if (!(p["frame_open_s"] >= 0.0 && p["frame_open_s"] < 1e-9))
+            return $sformatf("%s: frame_open_s must be within 0..1 ns", path);
+        if (!(p["fs_delay_s"] >= 0.0 && p["fs_delay_s"] < 1e-9))
+            return $sformatf("%s: fs_delay_s must be within 0..1 ns", path);
         if (!(p["vtune_hi_v"] > p["vtune_lo_v"])) return $sformatf("%s: vtune_hi_v must exceed vtune_lo_v", path);
         if (!(p["dac_tau_s"] > 0.0)) return $sformatf("%s: dac_tau_s must be positive", path);
         if (!(p["tdc_lsb_s"] > 0.0)) return $sformatf("%s: tdc_lsb_s must be positive", path);

@@ -16,7 +16,8 @@
 // Cases and their plusargs (times in us unless named _ns or _ps):
 //   coldstart  start = 0 with PRESET_BAND = +start_band (default 31): the oscillator starts at
 //              that band, far from the right one (the logic shows it in RESET), then the band
-//              search (the logic's own order of probes) and tuning to the lock flag (at most
+//              search (the logic's own order of probes), the framing (FRAME, 1.76 us) and
+//              tuning to the lock flag (at most
 //              +max_us, default 600); then until the flag has held for +hold_us (300) without a
 //              break. Prints coldstart_us (edge 0 to the rise of the flag that held),
 //              coldstart_first_us (edge 0 to its first rise), lock_rises, model_band, model_dac and model_dac_frac (the mean DAC code over
@@ -28,21 +29,42 @@
 //              holds the rising zero crossing, 1: the falling one), each band-search step
 //              (search_NN_band, search_NN_us from edge 0) and search_cnt (the logic's SEARCH_CNT
 //              register: div_clk edges over its search window at the band it took), searched_band
-//              (the band at the search's BAND -> TUNE), band_steps (band changes outside BAND
+//              (the band at the search's BAND -> FRAME), band_steps (band changes outside BAND
 //              and RESET: the sequencer's steps at a DAC rail) and rail_searches (TUNE -> BAND:
-//              the rail rule at an end band).
+//              the rail rule at an end band), and the framing's figures (frame_figures below).
+//   Framing figures (coldstart, lockloss, step; lockloss prints them again after the return with
+//              the suffix _back): frame_fp, frame_ff, frame_fail (the logic's FRAME register),
+//              frame_map (FRAME_MAP: the codes that held the pulse in the logic's last sweep),
+//              model_frame_map and model_frame_fp (the model's own set of codes whose window
+//              holds the last injection's sample, and its middle code, nepilo_model (4a)),
+//              lock_state (0..3, (4b)), frame_open_ps and frame_close_ps (code fp's window
+//              opened that long before the last injection and closes that long after it),
+//              frames (FRAME entries since the start, or since the reference stopped) and
+//              frame_us (the last FRAME's length).
+//   Lock state plusargs (nepilo_model (4), (4b)): +chain0 (0..15, the TSPC chain's count at the
+//              model's phase origin, default 0); +lock_state, +frame_code (at the first injection
+//              after a gap: the first of the run, in FRAME or, in start mode, at edge 1's period)
+//              and +relock_state, +reframe_code (at the later gaps: the reference's return);
+//              -1 (the default) leaves each as the phase gives it. +fs_stuck=0|1 holds the
+//              framing sample at that level (a dead sampler: no code qualifies at 0).
 //   lockloss   coldstart, then the reference stops after +hold_us (20); prints lockloss_cycles =
 //              (lock flag falling - the reference's last rising edge) / 10 ns. With
 //              +back_edges=N the reference comes back N periods after its last edge: prints
 //              hold_seen and tune_seen (HOLD, TUNE entered after the return), flag_in_hold (the
-//              lock flag was seen high in HOLD), relock_us (the return to LOCKED with the flag).
+//              lock flag was seen high in HOLD), relock_us (the return to LOCKED with the flag),
+//              the framing figures again with _back (the reframe, HOLD -> FRAME -> TUNE) and
+//              inj_outside_p_back (P windows that missed their injection over the +after_us
+//              (20) after the relock).
 //   oscstop    coldstart, then after +hold_us (20) of steady lock the oscillator stops (the
 //              model's equation (8)) 8 ns after a reference edge, with no window open, and stays
 //              stopped for +dead_us (20). Prints osc_stop_fell (1 when the lock flag fell within
 //              2 us), osc_stop_cycles ((the flag's fall - div_clk's last rising edge) / 10 ns),
 //              osc_stop_rises (rises of the flag while stopped, after its fall) and
 //              osc_stop_mode (the mode at the end).
-//   step       start mode from +band, +dac, +frac (acc[11:0]), +fine, +gain (8); the reference
+//   step       start mode from +band, +dac, +frac (acc[11:0]), +fine, +gain (8), +fp
+//              (PRESET_FRAME, 2; the chain's count is set at the first injection so that this
+//              code is the middle one, +frame_code unless given; +lock_state the lock state);
+//              the reference
 //              edges from edge +step_edge (5) on come later by +step_ps (31.25); +edges (33)
 //              edges in all from edge 0. Prints edge_NNN_t_ns (from edge 0), edge_NNN_phase_ps
 //              (the output's first rising crossing after the edge, unwrapped by whole output
@@ -57,18 +79,25 @@
 //              phase error of -0.22 output cycle, inside the lock range: an error of more than a
 //              count); LOCK_WIN back to its value once the flag has fallen. Prints
 //              relock_step_ps, lock_fell (1 when the flag fell within 2 us) and lock_fall_ns
-//              (from the step), tune_seen, relock_us (step to LOCKED with the flag again).
-//   regs       every rw register (0..7 and the logic's LOCK_SUM, 13) written with two
+//              (from the step), tune_seen, relock_us (step to LOCKED with the flag again). The
+//              step comes at an edge whose period has sel = 1: with divider-framed windows only
+//              that period's P window holds the injection's correction.
+//   regs       every rw register (0..7, PRESET_FRAME 12 and LOCK_SUM 13) written with two
 //              patterns and read back during the band search (then restored); to lock;
-//              SEARCH_CNT (11) near 1024; STATUS, BAND and DAC read against the outputs;
+//              SEARCH_CNT (11) near 1024; STATUS (with frame_fail), BAND, DAC and FRAME (fp, ff
+//              = fp + 10) read against the outputs;
 //              CTRL.hold (HOLD, then back to TUNE and lock), CTRL.inj_off (injection off, then
 //              on), CTRL.restart reading 0. Prints reg_checks and reg_errors.
 //   calfail    band search with start = 0 for +max_us (default 200); prints cal_fail, cal_fast
 //              (STATUS[5]: with cal_fail, every band too fast), tune_seen, locked_seen, inj_seen,
-//              final_band, final_mode.
+//              final_band, final_mode, frame_seen (FRAME entered), frame_fail (STATUS[6]),
+//              frame_map (FRAME_MAP) and inj_end (inj_en at the end); with +fs_stuck=0 it is the
+//              framing's failure case.
 //   measure    the settling measurement alone on a known signal (case_measure below).
-// Every case also prints inj_outside_p (post-injection windows whose span missed their
-// injection), injections, windows and model_t_us (model time at the end).
+// Every case also prints inj_outside_p (post-injection windows taken while the loop ran whose
+// span missed their injection), windows_skipped (reference edges that took no window, the last
+// still open: BAND and FRAME, off frequency or at a stepped code), injections, windows and
+// model_t_us (model time at the end).
 // +trace=FILE writes a CSV (time_us, mode, band, dac, dac_mean, locked): every 100 ns and at
 // every change of mode, band or the lock flag.
 module model_top;
@@ -87,27 +116,33 @@ module model_top;
     wire [7:0]  dac;
     wire        sel, inj_en, locked, cal_fail;
     wire [2:0]  mode;
+    wire        fs;
+    wire [3:0]  fp, ff;
     logic       start_cfg = 1'b0;
 
     nepilo_ctrl u_ctrl (
-        .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p),
+        .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(fs),
         .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(reg_rdata), .band(band), .dac(dac), .sel(sel), .inj_en(inj_en),
-        .locked(locked), .cal_fail(cal_fail), .mode(mode));
+        .locked(locked), .cal_fail(cal_fail), .mode(mode), .fp(fp), .ff(ff));
 
     nepilo_model u_m (
-        .clk(clk), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p),
-        .band(band), .dac(dac), .sel(sel), .inj_en(inj_en));
+        .clk(clk), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(fs),
+        .band(band), .dac(dac), .sel(sel), .inj_en(inj_en), .fp(fp), .ff(ff),
+        .loop_on(u_ctrl.tune_en));
 
     nepilo_checks u_chk (
         .clk(clk), .rst_n(rst_n), .mode(mode), .band(band), .dac(dac),
         .acc(u_ctrl.acc), .sd_y(u_ctrl.sd_y), .fine(u_ctrl.fine), .fine_ok(u_ctrl.fine_ok),
         .inj_en(inj_en), .rail_hi(u_ctrl.bs_rail_hi), .rail_lo(u_ctrl.bs_rail_lo),
-        .win_open(u_m.w_pend), .osc_run(!u_m.frozen), .start_bit(start_cfg));
+        .win_open(u_m.w_pend), .osc_run(!u_m.frozen), .e_stb(u_ctrl.e_stb),
+        .start_bit(start_cfg));
 
-    localparam logic [2:0] M_RESET = 3'd0, M_BAND = 3'd1, M_TUNE = 3'd2, M_LOCKED = 3'd3, M_HOLD = 3'd4;
+    localparam logic [2:0] M_RESET = 3'd0, M_BAND = 3'd1, M_TUNE = 3'd2, M_LOCKED = 3'd3, M_HOLD = 3'd4,
+                           M_FRAME = 3'd5;
     localparam int A_CTRL = 0, A_PBAND = 1, A_PDAC = 2, A_PFRAC = 3, A_PFINE = 4, A_GAIN = 5,
-                   A_LWIN = 6, A_LCNT = 7, A_STATUS = 8, A_BAND = 9, A_DAC = 10;
+                   A_LWIN = 6, A_LCNT = 7, A_STATUS = 8, A_BAND = 9, A_DAC = 10, A_PFRAME = 12,
+                   A_FRAME = 14, A_FMAP = 15;
 
     // ---- helpers ----
     function automatic real now();
@@ -186,9 +221,20 @@ module model_top;
     always @(negedge locked) if (t_edge0 >= 0) begin
         t_lock_fall = now(); n_lock_fall++;
     end
+    bit  frame_seen = 0;
+    int  n_frames = 0;
+    real t_frame_in = -1.0, frame_us = -1.0;
     always @(mode) if (t_edge0 >= 0) begin
         if (mode == M_TUNE) tune_seen = 1;
         if (mode == M_HOLD) hold_seen = 1;
+        if (mode == M_FRAME) begin
+            frame_seen = 1;
+            n_frames++;
+            t_frame_in = now();
+        end else if (t_frame_in >= 0) begin
+            frame_us = (now() - t_frame_in) * 1e6;
+            t_frame_in = -1.0;
+        end
     end
     always @(posedge inj_en) if (t_edge0 >= 0) inj_seen = 1;
     // the lock flag high while the logic is in HOLD (it must stay low until LOCKED again)
@@ -198,11 +244,11 @@ module model_top;
         search_t.push_back(now() - t_edge0);
         search_b.push_back(int'(band));
     end
-    // the band the search took (at its BAND -> TUNE), and band changes outside BAND and RESET
+    // the band the search took (at its BAND -> FRAME), and band changes outside BAND and RESET
     int  search_band = -1, band_steps = 0, rail_searches = 0;
     logic [2:0] mode_was = M_RESET;
     always @(mode) begin
-        if (t_edge0 >= 0 && mode == M_TUNE && mode_was == M_BAND) search_band = int'(band);
+        if (t_edge0 >= 0 && mode == M_FRAME && mode_was == M_BAND) search_band = int'(band);
         if (t_edge0 >= 0 && mode == M_BAND && mode_was == M_TUNE) rail_searches++;
         mode_was = mode;
     end
@@ -330,6 +376,26 @@ module model_top;
         end
     endtask
 
+    // the framing's figures: the logic's frame codes (FRAME register), its last sweep's map
+    // (FRAME_MAP), STATUS's frame_fail, and the model's own set and middle code at its last
+    // injection (4a) and its lock state (4b); suffix names a second set (after a return)
+    task automatic frame_figures(string suffix);
+        int v;
+        reg_read(A_FRAME, v);
+        sayi({"frame_fp", suffix}, v & 15);
+        sayi({"frame_ff", suffix}, (v >> 4) & 15);
+        sayi({"frame_fail", suffix}, (v >> 8) & 1);
+        reg_read(A_FMAP, v);
+        sayi({"frame_map", suffix}, v);
+        sayi({"model_frame_fp", suffix}, u_m.frame_mid);
+        sayi({"model_frame_map", suffix}, u_m.frame_map);
+        sayi({"lock_state", suffix}, u_m.lock_state);
+        say({"frame_open_ps", suffix}, u_m.frame_open_t * 1e12);
+        say({"frame_close_ps", suffix}, u_m.frame_close_t * 1e12);
+        sayi({"frames", suffix}, n_frames);
+        say({"frame_us", suffix}, frame_us);
+    endtask
+
     task automatic search_figures();
         sayi("search_steps", search_b.size());
         sayi("searched_band", search_band);
@@ -343,6 +409,7 @@ module model_top;
 
     task automatic common_figures();
         sayi("inj_outside_p", u_m.inj_outside_p);
+        sayi("windows_skipped", u_m.windows_skipped);
         sayi("injections", u_m.n_inj);
         sayi("windows", u_m.n_windows);
         say("model_t_us", (now() - t_edge0) * 1e6);
@@ -421,6 +488,7 @@ module model_top;
             sayi("search_cnt", v);
         end
         lock_figures(argr("hold_us", 300.0) * 1e-6);
+        frame_figures("");
         // the cold start ends where the flag rose for good (the steady stretch's rise)
         say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
     endtask
@@ -433,6 +501,7 @@ module model_top;
         to_lock(argr("max_us", 600.0) * 1e-6);
         say("coldstart_first_us", (t_lock_rise - t_edge0) * 1e6);
         lock_figures(argr("hold_us", 20.0) * 1e-6);
+        frame_figures("");
         // the next edge is already scheduled; the one after it does not come
         k_last = u_m.k_ref;
         back = argi("back_edges", 0);
@@ -440,6 +509,7 @@ module model_top;
         if (back > 0) u_m.ref_back_edge = k_last + back;
         t_last = u_m.ref_time(k_last);
         hold_seen = 0; tune_seen = 0;
+        n_frames = 0;
         n_lock_fall = 0;
         while (n_lock_fall == 0 && now() < t_last + 2e-6) wait_s(1e-9);
         if (n_lock_fall == 0) fail("the lock flag did not fall within 2 us of the reference's last edge");
@@ -456,6 +526,14 @@ module model_top;
             sayi("flag_in_hold", int'(flag_in_hold));
             if (!(mode == M_LOCKED && locked)) fail("no lock after the reference came back");
             say("relock_us", (t_lock_rise - t_back) * 1e6);
+            // the reframe after the return; the lock state taken then (4b); the P windows after it
+            frame_figures("_back");
+            begin
+                int o0;
+                o0 = u_m.inj_outside_p;
+                wait_s(argr("after_us", 20.0) * 1e-6);
+                sayi("inj_outside_p_back", u_m.inj_outside_p - o0);
+            end
         end
     endtask
 
@@ -490,7 +568,12 @@ module model_top;
         // -0.22 output cycle (inside the lock range of +-1/4 cycle, the largest correction that
         // keeps this lock point), unless +step_ps gives the step
         step = argr("step_ps", (u_m.last_x + 0.22) * T0 * 1e12) * 1e-12;
-        k = u_m.k_ref + 1;
+        // at an edge whose period has sel = 1: with the divider-framed windows only the P
+        // window of the step's period holds the injection's correction (an F period's window
+        // does not, and the next P sees a tenth of it); sel now is the next edge's (k_ref)
+        @(negedge clk);
+        #1000;
+        k = sel ? u_m.k_ref + 2 : u_m.k_ref + 1;
         u_m.ref_step = step;
         u_m.ref_step_edge = k;
         t_step = u_m.ref_time(k);
@@ -512,9 +595,14 @@ module model_top;
         real step, t_step, ts, shift, t_now;
         real rt[$], ph[$];
         bit ok;
-        a = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN};
-        d = '{argi("band", 16), argi("dac", 128), argi("frac", 0), argi("fine", 0), argi("gain", 8)};
+        a = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_PFRAME};
+        d = '{argi("band", 16), argi("dac", 128), argi("frac", 0), argi("fine", 0), argi("gain", 8),
+              argi("fp", 2)};
         u_m.fine0 = argi("fine", 0);
+        // start mode's frame code is taken as right for the state the run takes (a preset made
+        // for it): unless +frame_code says otherwise, the chain's count is set at the first
+        // injection so that the preset code is the middle of those whose window holds it
+        if (u_m.force_code < 0) u_m.force_code = argi("fp", 2);
         step_edge = argi("step_edge", 5);
         edges = argi("edges", 33);
         step = argr("step_ps", 31.25) * 1e-12;
@@ -550,6 +638,7 @@ module model_top;
             say("model_shift_ps", (st_shift + step) * 1e12);
         end
         sayi("lock_half", u_m.lock_half);
+        frame_figures("");
     endtask
 
     task automatic check_reg(string what, int got, int want, inout int n, inout int bad);
@@ -562,8 +651,8 @@ module model_top;
 
     task automatic case_regs();
         int n, bad, v, orig;
-        int addrs[$] = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_LWIN, A_LCNT, 13};
-        int masks[$] = '{'h1F, 'hFF, 'hFFF, 'hFF, 'hF, 'hFF, 'hFFFF, 'hFFFF};
+        int addrs[$] = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_LWIN, A_LCNT, 13, A_PFRAME};
+        int masks[$] = '{'h1F, 'hFF, 'hFFF, 'hFF, 'hF, 'hFF, 'hFFFF, 'hFFFF, 'hF};
         int pats[$]  = '{'h5555, 'h2AAA};
         bit ok;
         n = 0; bad = 0;
@@ -593,6 +682,10 @@ module model_top;
         @(negedge clk);
         reg_en = 1'b1; reg_we = 1'b0; reg_addr = 4'(A_STATUS); #1000;
         check_reg("STATUS", int'(reg_rdata[4:0]), int'({cal_fail, locked, mode}), n, bad);
+        check_reg("STATUS frame_fail", int'(reg_rdata[6]), int'(u_ctrl.fr_fail), n, bad);
+        reg_addr = 4'(A_FRAME); #1000;
+        check_reg("FRAME (fp, ff)", int'(reg_rdata[7:0]), int'({ff, fp}), n, bad);
+        check_reg("ff = fp + 10", int'(ff), (int'(fp) + 10) % 16, n, bad);
         reg_addr = 4'(A_BAND); #1000;
         check_reg("BAND", int'(reg_rdata[4:0]), int'(band), n, bad);
         reg_addr = 4'(A_DAC); #1000;
@@ -665,6 +758,15 @@ module model_top;
         sayi("inj_seen", int'(inj_seen));
         sayi("final_band", int'(band));
         sayi("final_mode", int'(mode));
+        sayi("frame_seen", int'(frame_seen));
+        sayi("inj_end", int'(inj_en));
+        begin
+            int v;
+            reg_read(A_STATUS, v);
+            sayi("frame_fail", (v >> 6) & 1);
+            reg_read(A_FMAP, v);
+            sayi("frame_map", v);
+        end
         search_figures();
     endtask
 
@@ -695,6 +797,14 @@ module model_top;
         u_m.t_inj        = p["t_inj_s"];
         u_m.inj_lead     = p["inj_lead_s"];
         u_m.win_aperture = p["win_aperture_s"];
+        u_m.frame_open   = p["frame_open_s"];
+        u_m.fs_delay     = p["fs_delay_s"];
+        u_m.chain0       = argi("chain0", 0);
+        u_m.force_state  = argi("lock_state", -1);
+        u_m.force_code   = argi("frame_code", -1);
+        u_m.force_state2 = argi("relock_state", -1);
+        u_m.force_code2  = argi("reframe_code", -1);
+        u_m.fs_stuck     = argi("fs_stuck", -1);
         u_m.th0          = argr("phase0", 0.0);
         avg_n            = int'(argr("avg_us", 50.0) * 1e-6 / TREF);
         u_m.t_first      = argr("t_first_ns", 2.0) * 1e-9;

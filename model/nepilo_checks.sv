@@ -4,15 +4,16 @@
 // search's end-code requests, and to the model's window state). A failed assertion stops the
 // run with $fatal: the model exits non-zero and prints "nepilo_model: assertion failed: ...".
 //
-// Mode order (modes 0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD), checked at every rising clk
-// edge against the mode at the edge before:
+// Mode order (modes 0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD, 5 FRAME), checked at every
+// rising clk edge against the mode at the edge before:
 //   RESET -> BAND (start = 0) or RESET -> TUNE (start mode: CTRL.start set when leaving RESET)
-//   BAND  -> TUNE                  (no mode skipped: BAND never goes straight to LOCKED)
+//   BAND  -> FRAME                 (no mode skipped: BAND never goes straight to TUNE or LOCKED)
+//   FRAME -> TUNE                  (the framing done)
 //   TUNE  -> LOCKED or HOLD, or BAND (the rail rule at an end band: band search again)
 //   LOCKED -> TUNE or HOLD         (LOCKED only after TUNE)
-//   HOLD  -> TUNE                  (HOLD only from TUNE or LOCKED)
+//   HOLD  -> TUNE or FRAME         (HOLD only from TUNE or LOCKED; FRAME after a loss)
 //   any mode -> RESET              (reset or CTRL.restart)
-//   a mode outside 0..4 fails.
+//   a mode outside 0..5 fails.
 // What each mode holds, at every rising clk edge out of reset (the values read at an edge are
 // those of the cycle before it; "two edges in a row" means a whole cycle in that mode):
 //   BAND:  injection off (inj_en = 0); from the second edge in a row in BAND the DAC code is
@@ -22,9 +23,13 @@
 //   outside BAND and RESET, two edges in a row: the band is held, but for the sequencer's rail
 //          step in TUNE: one band slower (+1) when the DAC code was 0 (acc[19:12] = 0) at the
 //          edge before, one faster (-1) when it was 255, with the accumulator back at mid code.
-//   HOLD, two edges in a row: the accumulator is frozen (the same value at both).
-//   the model's window closed at every TDC read (each rising clk edge while the oscillator
-//   runs): the count read is that of a whole window.
+//   HOLD or FRAME, two edges in a row: the accumulator is frozen (the same value at both).
+//   the model's window closed at every TDC read that the loop uses (the two reads of each pair
+//   that steps the accumulator, e_stb: the F read at this edge and the P read at the edge
+//   before, while the oscillator runs): the count read is that of a whole window.
+//   (With the divider-framed windows the window of a period opens where the chain's count puts
+//   its code: in BAND, with the oscillator off frequency and injection off, and in FRAME, whose
+//   codes step over all sixteen, a window may straddle a reference edge; the loop is off then.)
 // Ranges: the sigma-delta's output -1..+2, the decoded TDC fine count 0..159 (when its pattern
 // is valid).
 module nepilo_checks (
@@ -42,25 +47,29 @@ module nepilo_checks (
     input wire              rail_lo,    // band search: DAC wanted at 0 (end probe of band 31)
     input wire              win_open,   // the model: a window armed and not yet closed
     input wire              osc_run,    // the model: the oscillator runs (not held or stopped)
+    input wire              e_stb,      // the logic's pair strobe: this edge's read ends a pair
     input wire              start_bit   // CTRL.start as the bench last wrote it (or RST_START)
 );
-    localparam logic [2:0] RESET = 3'd0, BAND = 3'd1, TUNE = 3'd2, LOCKED = 3'd3, HOLD = 3'd4;
+    localparam logic [2:0] RESET = 3'd0, BAND = 3'd1, TUNE = 3'd2, LOCKED = 3'd3, HOLD = 3'd4,
+                           FRAME = 3'd5;
     logic [2:0] prev = RESET;
     logic       prev_start = 1'b0;
     logic [4:0] prev_band = 5'd0;
     logic [19:0] prev_acc = 20'd0;
     logic [7:0] want = 8'd128, want1 = 8'd128, want2 = 8'd128;   // DAC code asked, now and before
     int         n_checked = 0;
+    logic       open_prev = 1'b0;   // a window was open at the read of the edge before
 
     function automatic bit allowed(logic [2:0] a, logic [2:0] b, logic start);
         if (a == b) return 1;
         if (b == RESET) return 1;
         case (a)
             RESET:  return (b == BAND && !start) || (b == TUNE && start);
-            BAND:   return b == TUNE;
+            BAND:   return b == FRAME;
+            FRAME:  return b == TUNE;
             TUNE:   return b == LOCKED || b == HOLD || b == BAND;
             LOCKED: return b == TUNE || b == HOLD;
-            HOLD:   return b == TUNE;
+            HOLD:   return b == TUNE || b == FRAME;
             default: return 0;
         endcase
     endfunction
@@ -68,7 +77,7 @@ module nepilo_checks (
     function automatic string mname(logic [2:0] m);
         case (m)
             RESET: return "RESET"; BAND: return "BAND"; TUNE: return "TUNE";
-            LOCKED: return "LOCKED"; HOLD: return "HOLD";
+            LOCKED: return "LOCKED"; HOLD: return "HOLD"; FRAME: return "FRAME";
             default: return $sformatf("mode %0d", m);
         endcase
     endfunction
@@ -76,8 +85,8 @@ module nepilo_checks (
     always @(posedge clk) begin
         if (rst_n) begin
             n_checked++;
-            a_mode_range: assert (mode <= HOLD)
-                else $fatal(1, "nepilo_model: assertion failed: mode %0d outside 0..4 at %0t fs", mode, $time);
+            a_mode_range: assert (mode <= FRAME)
+                else $fatal(1, "nepilo_model: assertion failed: mode %0d outside 0..5 at %0t fs", mode, $time);
             a_mode_order: assert (allowed(prev, mode, prev_start))
                 else $fatal(1, "nepilo_model: assertion failed: mode %s -> %s at %0t fs", mname(prev), mname(mode), $time);
             want2 = want1;
@@ -95,15 +104,17 @@ module nepilo_checks (
                                          || (prev_acc[19:12] == 8'd255 && band == prev_band - 5'd1))))
                 else $fatal(1, "nepilo_model: assertion failed: band %0d -> %0d in %s at %0t fs",
                             prev_band, band, mname(mode), $time);
-            a_hold_acc: assert (!(mode == HOLD && prev == HOLD) || acc == prev_acc)
-                else $fatal(1, "nepilo_model: assertion failed: accumulator %0d -> %0d in HOLD at %0t fs",
-                            prev_acc, acc, $time);
-            a_win_closed: assert (!osc_run || !win_open)
+            a_hold_acc: assert (!((mode == HOLD && prev == HOLD) || (mode == FRAME && prev == FRAME))
+                                || acc == prev_acc)
+                else $fatal(1, "nepilo_model: assertion failed: accumulator %0d -> %0d in %s at %0t fs",
+                            prev_acc, acc, mname(mode), $time);
+            a_win_closed: assert (!e_stb || !(open_prev || (osc_run && win_open)))
                 else $fatal(1, "nepilo_model: assertion failed: a window open at the TDC read at %0t fs", $time);
             a_sdm: assert (sd_y >= -3'sd1 && sd_y <= 3'sd2)
                 else $fatal(1, "nepilo_model: assertion failed: sigma-delta output %0d outside -1..+2 at %0t fs", sd_y, $time);
             a_fine: assert (!fine_ok || fine <= 8'd159)
                 else $fatal(1, "nepilo_model: assertion failed: TDC fine count %0d outside 0..159", fine);
+            open_prev = osc_run && win_open;
             prev = mode;
             prev_band = band;
             prev_acc = acc;

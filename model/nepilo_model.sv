@@ -41,19 +41,57 @@
 //      The lock points are th(t_inj + inj_lead_s) = 0 or 1/2 mod 1 (output rising or falling
 //      zero crossing inj_lead_s after the injection instant); which one the run holds is
 //      lock_half (0 or 1).
-//  (4) Windows (edge_gen, architecture page "Timing of one reference period"): clk1.6's
-//      sampling edges are at even th. The reference edge is taken by the first of them at or
-//      after t_ref + win_aperture_s; the window opens one clk1.6 cycle later, at phase
-//        th_open = 2 ceil(th(t_ref + win_aperture_s)/2) + 2,
-//      and spans 6 output cycles: [th_open, th_open + 6] if sel was 1 at the reference edge
-//      (post-injection, P: it holds the injection), [th_open + 8, th_open + 14] if sel was 0
-//      (free, F: 4 clk1.6 cycles later). Its width is the time the oscillator takes over that
-//      phase span (the injection's jump included), plus what edge_gen adds to both windows
-//      (win_extra_s: its closing edge is slower than its opening edge) and the detector offset
-//      det_offset_s for a P window:
-//        w = t(th_end) - t(th_start) + win_extra_s + det_offset_s * sel.
-//      The divider's and the retiming's delay moves both edges of both windows alike and is
-//      left out; inj_outside_p counts P windows whose phase span did not hold the injection.
+//  (4) Windows, framed by the divider's own state at a frame code (edge_gen_div, its header):
+//      clk1.6's rising edges are at even th, th = 2 j (j counts them from the model's phase
+//      origin; which of two output cycles they fall on is the CML divider's phase, folded into
+//      the lock state below). The TSPC chain's count after edge j is C(j) = (j + chain0) mod 16
+//      (C = 15 - S, S the chain's state c8 + 2 c4 + 4 c2 + 8 div, counting down). Code X opens
+//      its window frame_open_s after the edge at which C becomes X + 3 and closes frame_open_s
+//      + win_extra_s after the edge at which C becomes X + 6: three clk1.6 cycles, 6 output
+//      cycles; code X + 1 opens one clk1.6 cycle later. frame_open_s (the opening after the
+//      tank's crossing that makes the clk1.6 edge: edge_gen_div_open1_clk_ps, 382 ps at tt,
+//      the divider's and cml2cmos's own delay left out) only places the windows in time.
+//      Each rising reference edge takes one window for its period: code fp if sel was 1 at the
+//      edge (P, post-injection), ff if it was 0 (F), the first opening of that code at or after
+//      the edge: th_open = 2 j, the first j with 2 j >= th(t_ref) - frame_open_s f and
+//      C(j) = X + 3. (edge_gen_div takes sel when the selected match is under way, which for the
+//      free window comes after the falling edge's sel change; the model gives each period the
+//      window that its sel at the rising edge selects, which is what the loop needs once the
+//      TDC is read at the falling edge; here the logic still reads it at the rising edge, and
+//      with the framed code the free window closes before it.) When the window of the period
+//      before has not closed yet (a code whose window straddles the reference edge: an unlocked
+//      oscillator, a wrong code), the edge takes none (windows_skipped). Its width is the time
+//      the oscillator takes over the phase span [th_open, th_open + 6] (the injection's jump
+//      included), plus what the generator adds to both windows (win_extra_s: its closing edge is
+//      slower than its opening edge) and the detector offset det_offset_s for a P window:
+//        w = t(th_open + 6) - t(th_open) + win_extra_s + det_offset_s * sel.
+//      The TDC's count changes when the window has closed in time (frame_open_s + win_extra_s
+//      after the phase th_open + 6). inj_outside_p counts P windows, taken while the loop runs
+//      (loop_on: TUNE, LOCKED), that did not hold their injection: the injection instant t_i
+//      inside [t(th_open) + frame_open_s, t(th_open + 6) + frame_open_s + win_extra_s].
+//  (4a) Framing sample fs (edge_gen_div's sampler): at each injection, win at code fp (with
+//      sel = 1 at the edge; 0 with sel = 0, the free window being elsewhere) at the instant
+//      t_s = t_i + fs_delay_s, held until the next injection (set at t_i). With th_s the
+//      phase at t_s - frame_open_s (the phase before the injection's jump, moved on at f) and
+//      j0 = floor(th_s / 2), phi = th_s / 2 - j0, C* = C(j0): code X holds the sample when
+//      C* - X - 3 mod 16 is 0, 1 or 2, or 3 with phi * 2 / f <= win_extra_s (the window's
+//      extra width: four codes). model_frame_map is that set at the last injection, and
+//      model_frame_fp its middle code (of four, the lower inner one: the logic's rule);
+//      frame_open_ps and frame_close_ps say how long before the last injection instant t_i the
+//      window of code fp (the logic's) opened and how long after it it closes (edge_gen_div's
+//      header requires 300 and 700 ps).
+//  (4b) Lock states: the tank's two lock points (th at the lock instant t_i + inj_lead_s is 0
+//      or 1/2 mod 1) times the CML divider's two phases (which of two output cycles a clk1.6
+//      edge follows) put the lock instant at four places on the clk1.6 grid, half an output
+//      cycle (156 ps) apart: lock_state = round(2 ((th(t_i) + inj_lead_s f) mod 2)) mod 4 =
+//      2 (divider phase) + (tank lock point). Which one a run takes follows from its phase at
+//      the first injection after a gap (no injection in the period before: the first of FRAME
+//      after the band search, the first after the reference came back). A bench can choose it
+//      there: force_state (0..3, -1 none) moves th forward by less than 2 cycles so that this
+//      injection meets that state's lock point with no error; force_code (0..15, -1 none) sets
+//      chain0 so that the middle code of the set above is that code (the chain's count against
+//      the tank is arbitrary at power-up); force_state2 and force_code2 do the same at the
+//      gaps after the first (the reference's return).
 //  (5) GRO TDC (gro_tdc): the ring runs for w - tdc_offset_s in each window and holds its phase
 //      between windows, so the quantisation error is carried:
 //        n = floor((r + w - tdc_offset_s) / tdc_lsb_s),  r <- r + w - tdc_offset_s - n*tdc_lsb_s
@@ -69,17 +107,21 @@
 //      longer advances, so div_clk, the windows and the injections stop; the GRO holds its
 //      count (the logic reads the same tdc_q, tdc_p at every edge).
 //
-// Outputs to the logic: clk (the reference), div_clk, tdc_q, tdc_p. Inputs: band, dac, sel,
-// inj_en. The bench (model_top) sets the parameters and the reference's schedule and sets go.
+// Outputs to the logic: clk (the reference), div_clk, tdc_q, tdc_p, fs. Inputs: band, dac, sel,
+// inj_en, fp, ff; loop_on (the logic's tune_en) only for the inj_outside_p count. The bench (model_top) sets the parameters and the reference's schedule and sets go.
 module nepilo_model (
     output logic       clk,
     output logic       div_clk,
     output logic [3:0] tdc_q,
     output logic [4:0] tdc_p,
+    output logic       fs,
     input  wire  [4:0] band,
     input  wire  [7:0] dac,
     input  wire        sel,
-    input  wire        inj_en
+    input  wire        inj_en,
+    input  wire  [3:0] fp,
+    input  wire  [3:0] ff,
+    input  wire        loop_on
 );
     localparam real TREF = 10e-9;
     localparam real INF  = 1.0e30;
@@ -88,6 +130,12 @@ module nepilo_model (
     real f_lo [32], f_mid [32], f_hi [32];
     real vtune_lo, vtune_hi, dac_tau, tdc_lsb, tdc_offset, det_offset, win_extra;
     real inj_strength, inj_pull, inj_pull_slope, inj_pull_f, t_inj, inj_lead, win_aperture;
+    real frame_open  = 382e-12;   // (4) frame_open_s
+    real fs_delay    = 124e-12;   // (4a) fs_delay_s
+    // (4), (4b) the chain's count and the lock state (set by the bench before go)
+    int  chain0      = 0;
+    int  force_state = -1, force_code = -1, force_state2 = -1, force_code2 = -1;
+    int  fs_stuck    = -1;        // 0 or 1: fs held at that level (a dead sampler); -1: the sample
     // reference schedule and start state (set by the bench before go)
     real t_first     = 2e-9;
     int  ref_step_edge = -1;      // first edge that is later by ref_step (-1: none)
@@ -129,11 +177,22 @@ module nepilo_model (
     bit  w_pend, w_open, w_p;     // a window is pending / open / it is a P window
     real w_th0, w_th1, w_t0;      // its phase span and its opening time
     bit  p_has_inj;               // the P window being measured holds its injection
+    bit  w_closing;               // closed in phase, its close in time still to come
+    bit  arm_loop;                // loop_on at the edge that took the window
+    real t_wdone;                 // the window's close in time (INF: none pending)
+    real t_last_inj = -1.0;       // the last injection (-1: none yet)
+    int  n_gaps = 0;              // injections after a gap so far
 
     // ---- figures the bench reads ----
     int  lock_half = -1;          // lock point of the last injection: 0 rising, 1 falling crossing
     real last_x = 0.0;            // phase error (cycles) before the last injection
     int  inj_outside_p = 0;       // P windows that did not hold their injection
+    int  windows_skipped = 0;     // reference edges that took no window (the last still open)
+    int  lock_state = -1;         // (4b) at the last injection
+    int  frame_map = 0;           // (4a) codes whose window held the last sample
+    int  frame_mid = -1;          // (4a) its middle code (of four the lower inner one)
+    real frame_open_t = 0.0;      // (4a) code fp's window at the last injection: opened this
+    real frame_close_t = 0.0;     //      long before the injection instant, closes this long after
     int  n_inj = 0;
     int  n_windows = 0;
     real last_rise = -1.0;        // time of the last rising reference edge
@@ -213,6 +272,34 @@ module nepilo_model (
         return x - 0.5 * $floor(2.0 * x + 0.5);
     endfunction
 
+    function automatic int mod16(input longint v);
+        return int'(((v % 16) + 16) % 16);
+    endfunction
+
+    // (4) the first opening of code x at or after phase th_min: its clk1.6 edge 2 j
+    function automatic real code_open(input int x, input real th_min);
+        longint j;
+        j = longint'($ceil(th_min / 2.0));
+        j = j + longint'(mod16(longint'(x) + 3 - longint'(chain0) - j));
+        return 2.0 * real'(j);
+    endfunction
+
+    // (4a) the sample at phase th_s (at t_s - frame_open_s): the set of codes that hold it and
+    // its middle code; hold(x) for one code
+    task automatic frame_sample(input real th_s, input real fx, output int map, output int mid,
+                                output int cstar, output bit four);
+        longint j0;
+        real phi;
+        j0 = longint'($floor(th_s / 2.0));
+        phi = th_s / 2.0 - real'(j0);
+        cstar = mod16(j0 + longint'(chain0));
+        four = (phi * 2.0 / fx <= win_extra);
+        map = 0;
+        for (int k = 3; k <= 5; k++) map |= 1 << mod16(longint'(cstar) - longint'(k));
+        if (four) map |= 1 << mod16(longint'(cstar) - 64'sd6);
+        mid = four ? mod16(longint'(cstar) - 64'sd5) : mod16(longint'(cstar) - 64'sd4);
+    endtask
+
     function automatic real ref_time(input int k);                               // (7)
         return t_first + real'(k) * TREF + ((ref_step_edge >= 0 && k >= ref_step_edge) ? ref_step : 0.0);
     endfunction
@@ -251,6 +338,7 @@ module nepilo_model (
         clk = 1'b0;
         div_clk = 1'b0;
         fine = 0;
+        fs = 1'b0;
         set_tdc();
         wait (go);
         // coefficients of each band's parabola
@@ -275,8 +363,9 @@ module nepilo_model (
         k_ref = next_edge(0);
         t_rise = (k_ref >= 0) ? ref_time(k_ref) : INF;
         t_fall = INF;
-        t_arm = INF; t_inj_ev = INF; t_look = INF;
-        w_pend = 0; w_open = 0;
+        t_arm = INF; t_inj_ev = INF; t_look = INF; t_wdone = INF;
+        w_pend = 0; w_open = 0; w_closing = 0;
+        fs = (fs_stuck == 1);
         forever begin
             // earliest event: 0 rise, 1 fall, 2 arm, 3 injection, 4 code look-up, 5 div, 6 window,
             // 7 the oscillator stops
@@ -287,11 +376,12 @@ module nepilo_model (
             if (t_look < t_next)   begin t_next = t_look;   which = 4; end
             t_div = time_to(16.0 * real'(n_div + 1));
             if (t_div < t_next)    begin t_next = t_div;    which = 5; end
-            if (w_pend) begin
+            if (w_pend && !w_closing) begin
                 t_w = time_to(w_open ? w_th1 : w_th0);
                 if (t_w < t_next)  begin t_next = t_w;      which = 6; end
             end
             if (osc_stop_t < t_next) begin t_next = osc_stop_t; which = 7; end
+            if (t_wdone < t_next)  begin t_next = t_wdone;  which = 8; end
             if (t_next >= INF) $fatal(1, "nepilo_model: nothing left to happen");
             /* verilator lint_off ZERODLY */
             if (t_next > t) #((t_next - t) * 1e15);
@@ -315,7 +405,8 @@ module nepilo_model (
                     end
                     clk = 1'b1;
                     t_fall = ref_time(k_ref) + TREF / 2.0;
-                    t_arm = t + win_aperture;
+                    arm_loop = loop_on;
+                    t_arm = t + 1e-12;  // (4) this period's window, taken 1 ps after the edge (after the logic's read)
                     t_inj_ev = arm_inj ? t + t_inj : INF;
                     t_look = t + 1e-12;
                     k = next_edge(k_ref + 1);
@@ -327,25 +418,67 @@ module nepilo_model (
                     t_fall = INF;
                     t_look = t + 1e-12;
                 end
-                2: if (!frozen) begin   // (4) edge_gen takes the edge on clk1.6
+                2: if (!frozen) begin   // (4) the period's window at its frame code
                     t_arm = INF;
-                    if (w_pend) $fatal(1, "nepilo_model: a window was armed before the last one closed (t = %g s)", t);
-                    w_p = arm_sel;
-                    w_th0 = 2.0 * $ceil(th / 2.0) + 2.0 + (arm_sel ? 0.0 : 8.0);
-                    w_th1 = w_th0 + 6.0;
-                    w_pend = 1; w_open = 0;
-                    p_has_inj = 0;
+                    if (w_pend) windows_skipped++;
+                    else begin
+                        w_p = arm_sel;
+                        w_th0 = code_open(arm_sel ? int'(fp) : int'(ff), th - frame_open * freq(v));
+                        w_th1 = w_th0 + 6.0;
+                        w_pend = 1; w_open = 0; w_closing = 0;
+                        p_has_inj = 0;
+                    end
                 end else t_arm = INF;
                 3: if (frozen) t_inj_ev = INF; else begin   // (3) injection
                     real x, fx;
+                    real th_d, th_s, sm;
+                    int mp, md, cs, fst, fcd;
+                    bit four;
                     t_inj_ev = INF;
                     fx = freq(v);
+                    // (4b) the first injection after a gap: the bench's lock state and code
+                    if (t_last_inj < 0.0 || t - t_last_inj > 1.5 * TREF) begin
+                        fst = (n_gaps == 0) ? force_state : force_state2;
+                        fcd = (n_gaps == 0) ? force_code : force_code2;
+                        n_gaps++;
+                        if (fst >= 0) begin
+                            sm = th + inj_lead * fx;
+                            sm = sm - 2.0 * $floor(sm / 2.0);              // mod 2
+                            sm = 0.5 * real'(fst) - sm;
+                            th = th + (sm - 2.0 * $floor(sm / 2.0));       // forward, < 2 cycles
+                        end
+                        if (fcd >= 0) begin
+                            th_s = th + (fs_delay - frame_open) * fx;
+                            chain0 = 0;
+                            frame_sample(th_s, fx, mp, md, cs, four);
+                            chain0 = mod16(longint'(fcd) - longint'(md));
+                        end
+                    end
+                    t_last_inj = t;
                     x = th + inj_lead * fx;
                     lock_half = int'($floor(2.0 * x + 0.5)) & 1;
+                    lock_state = int'($floor(2.0 * (x - 2.0 * $floor(x / 2.0)) + 0.5)) % 4;
+                    // (4a) the framing sample, from the phase before the jump
+                    th_s = th + (fs_delay - frame_open) * fx;
+                    frame_sample(th_s, fx, mp, md, cs, four);
+                    frame_map = mp;
+                    frame_mid = md;
+                    if (fs_stuck >= 0) fs = (fs_stuck == 1);
+                    else fs = arm_sel && (mod16(longint'(cs) - longint'(fp) - 3) < 3
+                                          || (four && mod16(longint'(cs) - longint'(fp) - 3) == 3));
+                    // (4) the P window holds the injection: t_i - frame_open_s inside its span
+                    th_d = th - frame_open * fx;
+                    begin   // (4a) code fp's last opening at or before t_i, and its close
+                        longint jd, ja;
+                        jd = longint'($floor(th_d / 2.0));
+                        ja = jd - longint'(mod16(jd + longint'(chain0) - longint'(fp) - 3));
+                        frame_open_t  = (th_d - 2.0 * real'(ja)) / fx;
+                        frame_close_t = (2.0 * real'(ja) + 6.0 - th_d) / fx + win_extra;
+                    end
+                    if (w_pend && w_p && th_d >= w_th0 && th_d <= w_th1 + win_extra * fx) p_has_inj = 1;
                     last_x = wrap_quarter(x);
                     th = th - inj_strength * last_x;
                     n_inj++;
-                    if (w_pend && w_p && w_open) p_has_inj = 1;
                 end
                 4: begin
                     t_look = INF;
@@ -366,13 +499,14 @@ module nepilo_model (
                         w_t0 = t;
                     end else begin
                         real w, run, n;
-                        w_pend = 0; w_open = 0;
+                        w_open = 0;
+                        w_closing = 1;
                         w = t - w_t0 + win_extra + (w_p ? det_offset : 0.0);
                         run = r_gro + w - tdc_offset;
                         n = $floor(run / tdc_lsb);
                         r_gro = run - n * tdc_lsb;
                         fine = (fine + int'(n)) % 160;
-                        set_tdc();
+                        t_wdone = t + frame_open + win_extra;   // the window's close in time
                         n_windows++;
                         if (w_p) begin
                             wp_q.push_back(w);
@@ -381,12 +515,18 @@ module nepilo_model (
                             wf_q.push_back(w);
                             if (wf_q.size() > w_keep) void'(wf_q.pop_front());
                         end
-                        if (w_p && arm_inj && !p_has_inj) inj_outside_p++;
+                        if (w_p && arm_inj && arm_loop && !p_has_inj) inj_outside_p++;
                     end
                 end
                 7: begin   // (8)
                     osc_stop_t = INF;
                     frozen = 1;
+                end
+                8: begin   // (4), (5): the window has closed, the TDC's count is out
+                    t_wdone = INF;
+                    w_pend = 0;
+                    w_closing = 0;
+                    set_tdc();
                 end
                 default: ;
             endcase

@@ -30,9 +30,10 @@
 // periods.
 // Sweep: codes 0 to 15 in order (160 periods), after START = 16 periods from the mode's entry
 // (the injection, off in BAND, is on from the first FRAME period: sixteen pulses at an
-// injection strength of 0.83 to 0.9 leave less than 1e-12 of a phase error that was at the edge
-// of the lock range, and the TSPC chain's pair registers and r1..r4 are flushed within eight
-// clk1.6 cycles). The set of codes that held the sample qualifies when it has 3 or 4 codes and
+// injection strength of 0.83 to 0.9 (osc_core's injection sweep, the model) leave (1 - 0.83)^16,
+// below 1e-12, of the first pulse's phase error, so the tank sits at its lock point, off it only
+// by the steady error of its frequency offset; and the block's pair registers and r1..r4 are
+// flushed within eight clk1.6 cycles). The set of codes that held the sample qualifies when it has 3 or 4 codes and
 // they are consecutive mod 16 (wrap-around allowed: one rising edge around the circle of 16
 // bits). With a the first code of the run (the code that held, whose code - 1 did not): fp =
 // a + 1 mod 16, the middle of three and the lower inner one of four (the inner one whose window
@@ -54,7 +55,12 @@
 // of fp - 1, fp, fp + 1 that does not hold, or with all five held, the full sweep above runs. A
 // kept code leaves map as it was.
 // Time: START + 16 (SETTLE + N) = 176 periods (1.76 us) for a sweep; a reframe that keeps its
-// code START + 5 (SETTLE + N) = 66 periods, one that does not at most 66 + 160.
+// code START + 5 (SETTLE + N) = 66 periods, one that does not at most 66 + 160 (plus the
+// edges that enter and leave the mode: 178 and 68 in the unit bench).
+// The tank must be injection-locked while the codes are read: the loop is off, so at the band
+// search's DAC code its frequency (with the injection's pull) must lie within about 0.9 x 1/4
+// output cycle a period (22 MHz) of 3.2 GHz; otherwise the sample slips from period to period
+// and no set qualifies (fail).
 //
 // en: 1 while the sequencer is in FRAME; a 0 for one cycle or more stops and clears the search
 // (fp keeps its value), and a rising en starts a new one. init: 1 in RESET (the code is the

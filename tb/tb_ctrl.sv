@@ -23,10 +23,11 @@
 // Registers: write and read-back of every rw register (all ones, a pattern, zero) and that the
 // values reach the logic; CTRL's bits (hold, inj_off, restart reading 0); read-only registers
 // follow the logic and ignore writes; unused addresses read 0.
-// Sequencer, each transition: RESET -> TUNE (start), RESET -> BAND (no start), BAND -> TUNE
+// Sequencer, each transition: RESET -> TUNE (start), RESET -> BAND (no start), BAND -> FRAME -> TUNE
 // (band found), BAND held with cal_fail (never TUNE), BAND restarted by a lost reference,
 // TUNE -> LOCKED, LOCKED -> TUNE, TUNE and LOCKED -> HOLD (hold, lost reference), HOLD -> TUNE
-// (hold cleared; reference steady for STEADY periods), restart from BAND, TUNE, LOCKED, HOLD.
+// (hold cleared), HOLD -> FRAME -> TUNE (a lost reference: reference steady for STEADY periods,
+// then the reframe), restart from BAND, TUNE, LOCKED, HOLD.
 // Rail rule: the code held at 0 (255) in TUNE for 1024 periods steps the band + 1 (- 1) and
 // restarts from mid code; at band 31 (0) it is BAND again.
 // Framing (FRAME, mode 5): a behavioural framing sample fs: at each pulse (inj_en captured at

@@ -53,6 +53,9 @@ def test_good_file_is_read(binary, tmp_path):
     (lambda t: t.replace("dac_tau_s = 8.186814e-07", "dac_tau_s 8.186814e-07"), "not 'key = value'"),
     (lambda t: t.replace("inj_strength = 0.9", "inj_strength = 1.5"), "inj_strength must be within"),
     (lambda t: "", "missing"),
+    # the optional keys (edge_gen_div's figures, tt defaults): range-checked, not given twice
+    (lambda t: t + "frame_open_s = 2e-9\n", "frame_open_s must be within"),
+    (lambda t: t + "fs_delay_s = 1e-10\nfs_delay_s = 1e-10\n", "key 'fs_delay_s' given twice"),
 ])
 def test_bad_file_fails_with_its_reason(binary, tmp_path, edit, words):
     rc, out = run_text(binary, tmp_path, edit(CASE.read_text()))
@@ -177,10 +180,10 @@ def test_divided_output_counts_the_band_frequency(binary, params, tmp_path):
 
 
 def test_a_failed_assertion_fails_the_run(params, tmp_path):
-    """A copy of the checks that refuses BAND -> TUNE (as if the logic skipped a mode) makes the
+    """A copy of the checks that refuses BAND -> FRAME (as if the logic skipped a mode) makes the
     cold start exit non-zero with the assertion's message."""
     src = (mr.ROOT / "model/nepilo_checks.sv").read_text()
-    bad = src.replace("BAND:   return b == TUNE;", "BAND:   return 0;")
+    bad = src.replace("BAND:   return b == FRAME;", "BAND:   return 0;")
     assert bad != src
     (tmp_path / "nepilo_checks.sv").write_text(bad)
     sources = [s for s in mr.MODEL_SOURCES if "checks" not in s]
@@ -190,7 +193,7 @@ def test_a_failed_assertion_fails_the_run(params, tmp_path):
         binary = mr.build(tmp_path / "build")
     finally:
         mr.MODEL_SOURCES = old
-    with pytest.raises(mr.ModelError, match="assertion failed: mode BAND -> TUNE"):
+    with pytest.raises(mr.ModelError, match="assertion failed: mode BAND -> FRAME"):
         mr.run(binary, params, "coldstart", tmp_path / "run")
 
 
@@ -222,6 +225,16 @@ def test_pull_line_moves_the_settled_code(binary, params, tmp_path):
 
 
 # ---- the logic bench's count of the unit bench's failures ---------------------------------
+def test_frame_inner_code():
+    """The logic bench's frame check: the code and both neighbours in the set, mod 16."""
+    import logic_bench as lb
+    assert lb.inner(10, 0b111 << 9)
+    assert not lb.inner(9, 0b111 << 9) and not lb.inner(11, 0b111 << 9)
+    assert lb.inner(0, (1 << 15) | 0b11)          # 15, 0, 1
+    assert lb.inner(15, (0b11 << 14) | 0b1)       # 14, 15, 0
+    assert not lb.inner(3, 0)
+
+
 def test_unit_failures_counted():
     import logic_bench as lb
     assert lb.unit_failures("FAIL at 10 ps: x\nFAIL at 20 ps: y\n268 passed, 2 failed\n", 1)[0] == 2
@@ -244,11 +257,11 @@ def test_unit_bench_missing_or_garbled_is_a_failure(text, rc):
 
 # ---- the rail case's parameter file and the stopped oscillator's figure -------------------
 def test_dac_rail_case_differs_from_tt_only_in_its_pull(params):
-    """tests/cases/model_dac_rail.params is the typical file with a 15 MHz injection pull."""
+    """tests/cases/model_dac_rail.params is the typical file with a 10 MHz injection pull."""
     rail = mr.read_params(CASE.parent / "model_dac_rail.params")
     assert set(rail) == set(params)
     assert {k for k in params if rail[k] != params[k]} == {"inj_pull_hz"}
-    assert rail["inj_pull_hz"] == 15e6
+    assert rail["inj_pull_hz"] == 10e6
 
 
 def test_stopped_oscillator_counts_from_the_last_divided_edge(binary, params, tmp_path):

@@ -196,8 +196,10 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   pulse), is characterised at block level only, by hand (`make edge_gen_div`; its header has
   the table at tt, slow and fast: window difference -0.06 / 0.01 / -0.04 ps with the free
   window 10 codes after the post-injection one). It is not in the loop, the trim or the detector
-  deck and not a signoff cell: the logic has no framing mode or frame codes yet and reads the
-  TDC at the rising reference edge, where these windows need the falling one. The divider
+  deck and not a signoff cell. The logic has its framing mode (FRAME, rtl/framing.sv: the frame
+  codes fp, ff and the framing sample fs) and the model frames its windows that way, but the
+  logic still reads the TDC at the rising reference edge, where these windows need the falling
+  one, and the loop's decks tie fs to 0 (the co-simulation runs in start mode). The divider
   chain is a ripple counter whose whole state is never valid at one instant at slow (its ripple
   923 ps against the 625 ps clk1.6 period), so the decode is pipelined on c8
   (docs/failures/edge_gen_div-ripple.md); at slow one code pair (3 and 13) reads -0.448 ps, near

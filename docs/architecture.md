@@ -68,6 +68,12 @@ and the `mode` port give its state. What each mode drives:
 | 2 TUNE | on (unless CTRL.inj_off) | on | held; one band step at a DAC rail | acc[19:12] through the sigma-delta |
 | 3 LOCKED | on (unless CTRL.inj_off) | on | held | as TUNE |
 | 4 HOLD | on (unless CTRL.inj_off) | frozen: acc, and so the DAC's mean code, kept | held | as held |
+| 5 FRAME | on (unless CTRL.inj_off); off after a framing failure | off: acc kept | held | as held (mid code after the band search) |
+
+Mode 5 is the next free code: 0 to 4 keep their meaning. In FRAME sel is 1 in every period and
+the framing (rtl/framing.sv) steps the post-injection frame code fp; ff = fp + 10 mod 16 follows
+it (both go to edge_gen_div, the divider-framed edge generator, which is not yet in the loop's
+decks: there edge_gen still makes the windows).
 
 ```
                  rst_n low, or CTRL.restart from any mode
@@ -77,17 +83,21 @@ and the `mode` port give its state. What each mode drives:
                  start = 0    | RESET |    start = 1 (start mode)
               +---------------+-------+----------------+
               v                                        v
-          +------+        band found               +------+      lock_ok       +--------+
-   loss:  | BAND |-------------------------------->| TUNE |------------------->| LOCKED |
-   again  |      |        (acc = 128 << 12)        |      |<-------------------|        |
-   +----->+------+                                 +------+      !lock_ok      +--------+
-   |        |  |                                    |    ^                          |
-   +--------+  | no band brackets 3.2 GHz:   loss or|    | !hold and reference      | loss or
-               | cal_fail = 1, stays in BAND   hold |    | steady (64 periods)      | hold
-               v (idle, injection off)              v    |                          |
-            (until a restart)                    +------+                           |
-                                                 | HOLD |<--------------------------+
-                                                 +------+
+          +------+ band found  +-------+ code    +------+      lock_ok       +--------+
+   loss:  | BAND |------------>| FRAME |-------->| TUNE |------------------->| LOCKED |
+   again  |      | (acc = 128  |       | found   |      |<-------------------|        |
+   +----->+------+  << 12)     +-------+         +------+      !lock_ok      +--------+
+   |        |  |       loss: again |  |  ^        |    ^                          |
+   +--------+  |       +-----------+  |  |  loss or|    | !hold, reference steady  | loss or
+               |       |   no code    |  |    hold |    | (64 periods), no loss    | hold
+               |       |   qualifies: |  |         v    | since TUNE was left      |
+               |       +->frame_fail, |  |      +------+                           |
+               |          idle, inj.  |  +------| HOLD |<--------------------------+
+               |          off         |  a loss +------+
+               | no band brackets     |  was seen: the reframe
+               | 3.2 GHz: cal_fail,   v
+               | idle, injection off (until a restart)
+               v (until a restart)
 ```
 Not drawn: TUNE -> TUNE with one band step, and TUNE -> BAND at an end band (the rail rule).
 - Rail rule (TUNE): when the DAC code (acc[19:12]) has stayed at 0 or 255 for 1024 reference
@@ -101,13 +111,41 @@ Not drawn: TUNE -> TUNE with one band step, and TUNE -> BAND at an end band (the
   rtl/sequencer.sv gives the rule.
 - Transitions are taken at a rising reference edge, in the order: restart; then per mode as
   drawn. TUNE and LOCKED go to HOLD on a loss or CTRL.hold before anything else. A loss in
-  BAND starts the search again, unless it has failed (then cal_fail stays until a restart).
-  CTRL.hold does not act in RESET or BAND.
+  BAND starts the search again, unless it has failed (then cal_fail stays until a restart); a
+  loss in FRAME starts the framing again, unless it has failed (frame_fail stays).
+  CTRL.hold does not act in RESET, BAND or FRAME.
+- Framing (FRAME, rtl/framing.sv gives the rule, its resolution and its timing): the
+  divider-framed windows open in a fixed clk1.6 cycle of the divider's count for each 4-bit code
+  (code X + 1 one cycle later, three cycles long); fs is the post-injection window sampled at
+  the pulse. After 16 periods at the mode's entry (injection on), each code is set for 10
+  periods: 2 reads of fs discarded (the block's window of the period in which the code changes
+  may be decoded with the old code), then 8 reads, a code holding the pulse when 5 or more of
+  them are 1. The codes that held must be 3 or 4 consecutive ones mod 16; fp is the first of
+  them plus one (the middle of three, the lower inner one of four): 625 + e to 1250 + e ps of
+  margin before the sample and 625 to 1250 ps after it (one code is one clk1.6 cycle, 625 ps).
+  176 periods (1.76 us). No such set: frame_fail (STATUS[6]), FRAME idle with injection off
+  until a restart, as the band search's failure. The loop is off in FRAME, so the tank must
+  injection-lock at the band search's DAC mid code: its frequency there, with the injection's
+  pull, within about 0.9 x 1/4 output cycle a period (22 MHz) of 3.2 GHz. The band search
+  leaves at most about 0.74 of a band step (10 to 16 MHz) without a pull; in the model a 15 MHz
+  pull on top of band 13's 8.7 MHz slipped and the framing failed (tests/cases/model_dac_rail.params
+  uses 10 MHz for that reason).
+- Reframe: the lock state (the tank's two lock points and the CML divider's two phases, four
+  clk1.6 grids 156 ps apart, and the TSPC chain's count against the reference) decides which
+  code holds the pulse. The logic cannot see it; what it sees is a loss of the reference, after
+  which the free-running oscillator may come back in any state. So when a loss was seen since
+  TUNE or LOCKED was left, HOLD is left through FRAME, whose framing reads fp - 2 .. fp + 2 first
+  and keeps fp when fp - 1, fp and fp + 1 hold the pulse and not both outer ones do (66 periods),
+  else sweeps the sixteen codes. A state change without a reference loss (a slip of the tank to
+  its other lock point, LOCKED -> TUNE on a pair outside the lock window, an oscillator that
+  stopped and runs again, a band step at a rail) is not seen and not reframed. HOLD from
+  CTRL.hold alone is left to TUNE.
 - "Reference lost" is the lock detector's: the div_clk domain saw no reference edge for three
   div_clk periods. The reference domain sees it in the first cycles after the reference returns
   (it cannot act while its clock is stopped); the loop is frozen from the cycle it is seen, so
   no pair that straddles the gap moves the accumulator.
-- Start mode (CTRL.start, reset value RST_START; the co-simulation sets it) keeps the first
+- Start mode (CTRL.start, reset value RST_START; the co-simulation sets it) takes the preset
+  band, DAC code, TDC fine count and frame code (PRESET_FRAME) and keeps the first
   edges of the loop as they were before the sequencer: window 0 armed with sel = 0 and
   inj_en = 0, falling edge 0 sets inj_en = 1 and sel = 1, the first accumulator step at edge 3.
   A restart repeats that timing from the edge that samples the write.
@@ -132,6 +170,30 @@ Not drawn: TUNE -> TUNE with one band step, and TUNE -> BAND at an end band (the
   8 reference periods of the divided output's last rising edge when the oscillator stops (the
   unit bench, div_clk stopped at 8 phases: at most 5.78 periods; the logic bench, the model's
   oscillator stopped after lock: 5.71 periods).
+
+## Register map
+16-bit registers at a 4-bit address on one synchronous port in the reference's domain
+(rtl/regs.sv gives the access rules); unused bits read 0, writes to read-only registers do
+nothing. Addresses 12, 14 and 15 and STATUS[6] came with the framing; the others are unchanged.
+
+| address | name | access | fields |
+|---|---|---|---|
+| 0 | CTRL | rw | [0] start (start mode), [1] inj_off, [2] hold, [3] restart (write 1; reads 0) |
+| 1 | PRESET_BAND | rw | [4:0] band at start |
+| 2 | PRESET_DAC | rw | [7:0] acc[19:12] at start |
+| 3 | PRESET_FRAC | rw | [11:0] acc[11:0] at start |
+| 4 | PRESET_FINE | rw | [7:0] the TDC's fine count at start |
+| 5 | GAIN | rw | [3:0] loop-gain shift |
+| 6 | LOCK_WIN | rw | [7:0] per-pair lock window (TDC counts) |
+| 7 | LOCK_CNT | rw | [15:0] in-window pairs per lock block |
+| 8 | STATUS | ro | [2:0] mode (0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD, 5 FRAME), [3] locked, [4] cal_fail, [5] cal_fast, [6] frame_fail |
+| 9 | BAND | ro | [4:0] band in use |
+| 10 | DAC | ro | [7:0] acc[19:12] |
+| 11 | SEARCH_CNT | ro | [12:0] the band search's count at the band taken |
+| 12 | PRESET_FRAME | rw | [3:0] post-injection frame code fp at start (reset value RST_FRAME, 2: the block deck's choice with the pulse at 1.95 ns) |
+| 13 | LOCK_SUM | rw | [15:0] the lock block's sum limit |
+| 14 | FRAME | ro | [3:0] fp in use, [7:4] ff in use (fp + 10 mod 16), [8] frame_fail |
+| 15 | FRAME_MAP | ro | [15:0] bit c: code c held the pulse in the last full sweep |
 
 ## Clock domains and crossings
 Two clocks: clk, the 100 MHz reference, for all of the logic but the flip-flops listed below;
@@ -158,6 +220,8 @@ stops.
 | locked_d (the lock flag's div_clk register) | div_clk -> clk | 1 | two flip-flops | STATUS[3], osc_ok's return |
 | oscillator count div_g | div_clk -> clk | 2 bits, Gray | two flip-flops a bit, a third to compare | div_clk edges seen (osc_ok) |
 | TDC count tdc_q[3:0], held ring nodes tdc_p[4:0] | the ring (gro_tdc, gated by edge_gen's win on clk1.6) -> clk | 9 bits, binary count and ring state | none: a timing rule (below) | fine count, hence P, F and e |
+| framing sample fs | edge_gen_div's sampler (clocked by the injection pulse) -> clk | 1 | none: a timing rule (below) | the framing's reads |
+| frame codes fp[3:0], ff[3:0] | clk -> edge_gen_div | 4 + 4 bits, static | none: changed only in FRAME, once per code (10 periods); the block's pair registers load from them | the windows' placement |
 
 The band search's Gray count is sampled every reference period, so a sample is the count at
 that edge or one less; the difference of two samples is the count of div_clk edges in the
@@ -193,6 +257,20 @@ its footer gate at tt). So at each rising edge:
   about 2 GHz), which every band's range meets (the lowest, 2.82 GHz, at slow). The model
   checks that the window is closed at each read (nepilo_checks, a_win_closed). The routed
   logic's timing (flow rows, not yet measured) has not checked the setup figure.
+
+The framing sample fs changes only at an injection pulse plus the sampler's delay: 1.93 + 0.12
+ns (tt) to 2.30 + 0.23 ns (slow) after the rising reference edge (inj_pulse's delay and
+edge_gen_div's fs_delay), and holds until the next pulse, so at the rising edge that reads it
+it has been steady for 7.4 ns or more and stays so for 2.1 ns or more: no synchroniser. fp
+changes at a rising edge and the framing discards the two reads after each change (the
+window of the period in which it changed may have been decoded with either code).
+
+Timing of FRAME: sel = 1 in every FRAME period (launched on the falling edge as always); the
+first TUNE period after FRAME has sel = 0 (a free window the correlator drops, holding no P),
+so the pairs keep their P-then-F order. The TDC is still read at the rising edge: with
+edge_gen_div in the loop that read must move to the falling edge (its header: the free window
+closes by 9.7 ns at M = 10, and edge_gen_div takes sel when a match is under way, after the
+falling edge for the free window), which this logic does not do yet.
 
 ## Blocks and ports
 Ports as in the block list of the specification's block page; where a block needs more, its header says.
