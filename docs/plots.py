@@ -99,7 +99,7 @@ def cold_start_plot(run, out, name):
         axs[1].legend(fontsize=7, loc="upper left")
     axs[1].set_ylabel("DAC code")
     axs[2].step(t, tr["locked"], where="post", color="C2", label="lock flag")
-    axs[2].step(t, tr["mode"], where="post", color="C3", lw=0.8, label="mode (0 reset .. 4 hold)")
+    axs[2].step(t, tr["mode"], where="post", color="C3", lw=0.8, label="mode (0 reset .. 4 hold, 5 frame)")
     axs[2].set_ylabel("flag, mode")
     axs[2].legend(fontsize=7, loc="upper left")
     axs[2].set_xlabel("time from reset release (us)")
