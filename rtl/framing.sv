@@ -11,10 +11,11 @@
 // (the window's extra width e) after an opening; the middle one of three (of four, either inner
 // one) opens at least 625 + e ps before the sample and closes at least 625 ps after it.
 //
-// Timing of fs: it changes at the pulse plus the sampler's delay, about 2.1 ns (tt) to 2.6 ns
-// (slow) after the rising reference edge, and holds for the 10 ns to the next pulse; it is read
-// here at the rising clk edge (7.4 ns or more after its change, 2.1 ns or more before the next
-// one), with no synchroniser: a timing rule, as for the TDC's outputs. A read at edge k is the
+// Timing of fs: it changes at the pulse plus the sampler's delay, 1.64 + 0.09 ns (fast), 1.93 +
+// 0.12 ns (tt) to 2.30 + 0.23 ns (slow) after the rising reference edge (inj_pulse's delay and
+// edge_gen_div's fs_delay), and holds for the 10 ns to the next pulse; it is read here at the
+// rising clk edge (7.4 ns or more after its change, 1.7 ns or more before the next one), with no
+// synchroniser: a timing rule, as for the TDC's outputs. A read at edge k is the
 // pulse of period k - 1.
 //
 // Decision. At each code: the code is set (fp) at a rising edge k; the reads at edges k + 1

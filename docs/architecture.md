@@ -81,23 +81,22 @@ decks: there edge_gen still makes the windows).
                                   v
                               +-------+
                  start = 0    | RESET |    start = 1 (start mode)
-              +---------------+-------+----------------+
-              v                                        v
-          +------+ band found  +-------+ code    +------+      lock_ok       +--------+
-   loss:  | BAND |------------>| FRAME |-------->| TUNE |------------------->| LOCKED |
-   again  |      | (acc = 128  |       | found   |      |<-------------------|        |
-   +----->+------+  << 12)     +-------+         +------+      !lock_ok      +--------+
-   |        |  |       loss: again |  |  ^        |    ^                          |
-   +--------+  |       +-----------+  |  |  loss or|    | !hold, reference steady  | loss or
-               |       |   no code    |  |    hold |    | (64 periods), no loss    | hold
-               |       |   qualifies: |  |         v    | since TUNE was left      |
-               |       +->frame_fail, |  |      +------+                           |
-               |          idle, inj.  |  +------| HOLD |<--------------------------+
-               |          off         |  a loss +------+
-               | no band brackets     |  was seen: the reframe
-               | 3.2 GHz: cal_fail,   v
-               | idle, injection off (until a restart)
-               v (until a restart)
+              +---------------+-------+---------------------+
+              v                                             v
+          +------+ band found  +-------+   code found    +------+      lock_ok       +--------+
+   loss:  | BAND |------------>| FRAME |---------------->| TUNE |------------------->| LOCKED |
+   again  |      | (acc =      |       |                 |      |<-------------------|        |
+   +----->+------+  128 << 12) +-------+                 +------+      !lock_ok      +--------+
+   |        |  |        loss:  ^  |  |  ^                 |    ^                          |
+   +--------+  |        again  +--+  |  |          loss or|    | !hold, reference steady, | loss or
+               |                     |  |             hold|    | no loss seen (64         | hold
+               | no band brackets    |  |                 v    | periods)                 |
+               | 3.2 GHz: cal_fail,  |  |  a loss seen +------+                          |
+               | idle, injection off |  +--------------| HOLD |<-------------------------+
+               v (until a restart)   |    (!hold,      +------+
+                                     |    reference steady): the reframe
+                                     | no code qualifies: frame_fail,
+                                     v idle, injection off (until a restart)
 ```
 Not drawn: TUNE -> TUNE with one band step, and TUNE -> BAND at an end band (the rail rule).
 - Rail rule (TUNE): when the DAC code (acc[19:12]) has stayed at 0 or 255 for 1024 reference
@@ -127,9 +126,10 @@ Not drawn: TUNE -> TUNE with one band step, and TUNE -> BAND at an end band (the
   until a restart, as the band search's failure. The loop is off in FRAME, so the tank must
   injection-lock at the band search's DAC mid code: its frequency there, with the injection's
   pull, within about 0.9 x 1/4 output cycle a period (22 MHz) of 3.2 GHz. The band search
-  leaves at most about 0.74 of a band step (10 to 16 MHz) without a pull; in the model a 15 MHz
-  pull on top of band 13's 8.7 MHz slipped and the framing failed (tests/cases/model_dac_rail.params
-  uses 10 MHz for that reason).
+  leaves at most about 0.74 of a band step (10 to 16 MHz) without a pull; in the model, with a
+  15 MHz pull on top of band 13's 8.7 MHz (23.7 MHz, above that estimate), the framing failed:
+  frame_fail, no code holding the pulse in most of its reads (FRAME_MAP 0), FRAME idle
+  (tests/cases/model_dac_rail.params uses 10 MHz for that reason).
 - Reframe: the lock state (the tank's two lock points and the CML divider's two phases, four
   clk1.6 grids 156 ps apart, and the TSPC chain's count against the reference) decides which
   code holds the pulse. The logic cannot see it; what it sees is a loss of the reference, after
@@ -258,10 +258,11 @@ its footer gate at tt). So at each rising edge:
   checks that the window is closed at each read (nepilo_checks, a_win_closed). The routed
   logic's timing (flow rows, not yet measured) has not checked the setup figure.
 
-The framing sample fs changes only at an injection pulse plus the sampler's delay: 1.93 + 0.12
-ns (tt) to 2.30 + 0.23 ns (slow) after the rising reference edge (inj_pulse's delay and
-edge_gen_div's fs_delay), and holds until the next pulse, so at the rising edge that reads it
-it has been steady for 7.4 ns or more and stays so for 2.1 ns or more: no synchroniser. fp
+The framing sample fs changes only at an injection pulse plus the sampler's delay: 1.64 + 0.09
+ns (fast), 1.93 + 0.12 ns (tt) to 2.30 + 0.23 ns (slow) after the rising reference edge
+(inj_pulse's delay and edge_gen_div's fs_delay), and holds until the next pulse, so at the
+rising edge that reads it it has been steady for 7.4 ns or more and stays so for 1.7 ns or
+more: no synchroniser. fp
 changes at a rising edge and the framing discards the two reads after each change (the
 window of the period in which it changed may have been decoded with either code).
 
