@@ -17,7 +17,11 @@ window opening 300 ps or more before the injection and closing 700 ps or more af
 (edge_gen_div's header); a cold start whose framing sample is held low (no code qualifies: the
 failure flag, FRAME idle with injection off); a lost reference after which the model takes
 another lock state and chain count (the reframe must find the new code); the phase step in start
-mode from the cold start's presets, its frame code among them.
+mode from the cold start's presets, its frame code among them. Framing retries: with
+tests/cases/model_dac_rail.params (a 15 MHz pull) the tank is not injection-locked at the band
+search's mid code, and the framing must find its set at its first retry (DAC code 64) and tune
+from there; with a 60 MHz pull no DAC code of the band locks, and the framing fails only after
+all four retries (frame_fail, FRAME[11:9] = 4).
 Prints `failures = N` and `cases = M` and exits 0 when every case ran; non-zero only when the
 bench could not run (no Verilator, a model build that fails, no parameter file).
 Run folder: $SIGNOFF_DIR under signoff, else build/logic/.
@@ -34,7 +38,7 @@ import model_run  # noqa: E402
 ROOT = model_run.ROOT
 RUN = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
 PARAMS = ROOT / "tests/cases/model_tt.params"
-# the typical parameters with a 10 MHz injection pull: the band searched runs its DAC to code 0
+# the typical parameters with a 15 MHz injection pull: the band searched runs its DAC to code 0
 RAIL_PARAMS = ROOT / "tests/cases/model_dac_rail.params"
 F0 = 3.2e9
 
@@ -171,6 +175,23 @@ def cases(p, p_rail=None):
              lambda f, e: f["rail_searches"] >= 1),
             ("no band step past the end band", lambda f, e: f["band_steps"] == 0),
             ("cal_fail clear (band 31 brackets 3.2 GHz with injection off)", lambda f, e: f["cal_fail"] == 0)]),
+        # the 15 MHz pull leaves the tank 23.7 MHz fast at mid code (no lock): the retry at 64
+        ("frame_retry", "calfail", p_rail, {"start_band": 31, "max_us": 110}, [
+            ("cal_fail clear", lambda f, e: f["cal_fail"] == 0),
+            ("no frame failure", lambda f, e: f["frame_fail"] == 0),
+            ("the framing retried once: set at DAC code 64", lambda f, e: f["frame_try_max"] == 1),
+            ("TUNE started at DAC code 64", lambda f, e: f["frame_dac_first"] == 64),
+            ("TUNE", lambda f, e: f["tune_seen"] == 1),
+            ("every post-injection window held its injection (locked into tuning)",
+             lambda f, e: f["inj_outside_p"] == 0)]),
+        # a 60 MHz pull: no DAC code of the band searched locks; frame_fail after every retry
+        ("frame_retry_none", "calfail", dict(p_rail, inj_pull_hz=60e6), {"start_band": 31, "max_us": 150}, [
+            ("FRAME entered", lambda f, e: f["frame_seen"] == 1),
+            ("frame_fail set (STATUS[6])", lambda f, e: f["frame_fail"] == 1),
+            ("every retry made (FRAME[11:9] = 4)", lambda f, e: f["frame_try"] == 4),
+            ("idle in FRAME", lambda f, e: f["final_mode"] == 5),
+            ("injection off after the failure", lambda f, e: f["inj_end"] == 0),
+            ("never TUNE", lambda f, e: f["tune_seen"] == 0)]),
         ("registers", "regs", p, {}, [
             ("every register check", lambda f, e: f["reg_errors"] == 0),
             ("every rw register, read-only register and control bit checked",

@@ -16,7 +16,10 @@
 // Cases and their plusargs (times in us unless named _ns or _ps):
 //   coldstart  start = 0 with PRESET_BAND = +start_band (default 31): the oscillator starts at
 //              that band, far from the right one (the logic shows it in RESET), then the band
-//              search (the logic's own order of probes), the framing (FRAME, 1.76 us) and
+//              search (the logic's own order of probes), the framing (FRAME, 1.76 us at the
+//              band search's mid code; when no set qualifies there, 6.72 us more for each of its
+//              retries with the DAC at 64, 192, 0, 255: the model's tank follows the DAC code
+//              through (1) and (2) and locks there when it can) and
 //              tuning to the lock flag (at most
 //              +max_us, default 600); then until the flag has held for +hold_us (300) without a
 //              break. Prints coldstart_us (edge 0 to the rise of the flag that held),
@@ -39,8 +42,12 @@
 //              holds the last injection's sample, and its middle code, nepilo_model (4a)),
 //              lock_state (0..3, (4b)), frame_open_ps and frame_close_ps (code fp's window
 //              opened that long before the last injection and closes that long after it),
-//              frames (FRAME entries since the start, or since the reference stopped) and
-//              frame_us (the last FRAME's length).
+//              frames (FRAME entries since the start, or since the reference stopped),
+//              frame_us (the last FRAME's length), frame_try (FRAME[11:9]: the try that ended
+//              the last FRAME, 0 at the DAC code it was entered with, 1..4 its retries),
+//              frame_try_max (the highest try seen in FRAME over the same span as frames),
+//              frame_dac_first and frame_dac (the DAC code, acc[19:12], at which the first and
+//              the last FRAME of that span went to TUNE: where tuning started; -1 none).
 //   Lock state plusargs (nepilo_model (4), (4b)): +chain0 (0..15, the TSPC chain's count at the
 //              model's phase origin, default 0); +lock_state, +frame_code (at the first injection
 //              after a gap: the first of the run, in FRAME or, in start mode, at edge 1's period)
@@ -91,8 +98,9 @@
 //   calfail    band search with start = 0 for +max_us (default 200); prints cal_fail, cal_fast
 //              (STATUS[5]: with cal_fail, every band too fast), tune_seen, locked_seen, inj_seen,
 //              final_band, final_mode, frame_seen (FRAME entered), frame_fail (STATUS[6]),
-//              frame_map (FRAME_MAP) and inj_end (inj_en at the end); with +fs_stuck=0 it is the
-//              framing's failure case.
+//              frame_map (FRAME_MAP), frame_try (FRAME[11:9]), frame_try_max, frame_dac_first
+//              and inj_end (inj_en at the end); with +fs_stuck=0 it is the framing's failure
+//              case (every retry made: frame_try 4).
 //   measure    the settling measurement alone on a known signal (case_measure below).
 // Every case also prints inj_outside_p (post-injection windows taken while the loop ran whose
 // span missed their injection), windows_skipped (reference edges that took no window, the last
@@ -136,6 +144,7 @@ module model_top;
         .acc(u_ctrl.acc), .sd_y(u_ctrl.sd_y), .fine(u_ctrl.fine), .fine_ok(u_ctrl.fine_ok),
         .inj_en(inj_en), .rail_hi(u_ctrl.bs_rail_hi), .rail_lo(u_ctrl.bs_rail_lo),
         .win_open(u_m.w_pend), .osc_run(!u_m.frozen), .e_stb(u_ctrl.e_stb),
+        .fr_code(u_ctrl.fr_dac_code), .fr_try(u_ctrl.fr_try),
         .start_bit(start_cfg));
 
     localparam logic [2:0] M_RESET = 3'd0, M_BAND = 3'd1, M_TUNE = 3'd2, M_LOCKED = 3'd3, M_HOLD = 3'd4,
@@ -224,7 +233,14 @@ module model_top;
     bit  frame_seen = 0;
     int  n_frames = 0;
     real t_frame_in = -1.0, frame_us = -1.0;
+    int  frame_try_max = 0, frame_dac_first = -1, frame_dac = -1;
+    always @(posedge clk) if (t_edge0 >= 0 && mode == M_FRAME && int'(u_ctrl.fr_try) > frame_try_max)
+        frame_try_max = int'(u_ctrl.fr_try);
     always @(mode) if (t_edge0 >= 0) begin
+        if (mode == M_TUNE && t_frame_in >= 0) begin   // FRAME -> TUNE: tuning starts at this code
+            frame_dac = int'(u_ctrl.acc[19:12]);
+            if (frame_dac_first < 0) frame_dac_first = frame_dac;
+        end
         if (mode == M_TUNE) tune_seen = 1;
         if (mode == M_HOLD) hold_seen = 1;
         if (mode == M_FRAME) begin
@@ -394,6 +410,11 @@ module model_top;
         say({"frame_close_ps", suffix}, u_m.frame_close_t * 1e12);
         sayi({"frames", suffix}, n_frames);
         say({"frame_us", suffix}, frame_us);
+        reg_read(A_FRAME, v);
+        sayi({"frame_try", suffix}, (v >> 9) & 7);
+        sayi({"frame_try_max", suffix}, frame_try_max);
+        sayi({"frame_dac_first", suffix}, frame_dac_first);
+        sayi({"frame_dac", suffix}, frame_dac);
     endtask
 
     task automatic search_figures();
@@ -510,6 +531,7 @@ module model_top;
         t_last = u_m.ref_time(k_last);
         hold_seen = 0; tune_seen = 0;
         n_frames = 0;
+        frame_try_max = 0; frame_dac_first = -1; frame_dac = -1;
         n_lock_fall = 0;
         while (n_lock_fall == 0 && now() < t_last + 2e-6) wait_s(1e-9);
         if (n_lock_fall == 0) fail("the lock flag did not fall within 2 us of the reference's last edge");
@@ -766,7 +788,11 @@ module model_top;
             sayi("frame_fail", (v >> 6) & 1);
             reg_read(A_FMAP, v);
             sayi("frame_map", v);
+            reg_read(A_FRAME, v);
+            sayi("frame_try", (v >> 9) & 7);
         end
+        sayi("frame_try_max", frame_try_max);
+        sayi("frame_dac_first", frame_dac_first);
         search_figures();
     endtask
 

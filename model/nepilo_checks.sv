@@ -9,7 +9,8 @@
 //   RESET -> BAND (start = 0) or RESET -> TUNE (start mode: CTRL.start set when leaving RESET)
 //   BAND  -> FRAME                 (no mode skipped: BAND never goes straight to TUNE or LOCKED)
 //   FRAME -> TUNE                  (the framing done)
-//   TUNE  -> LOCKED or HOLD, or BAND (the rail rule at an end band: band search again)
+//   TUNE  -> LOCKED or HOLD, or FRAME (the rail rule's band step), or BAND (the rail rule at an
+//            end band: band search again)
 //   LOCKED -> TUNE or HOLD         (LOCKED only after TUNE)
 //   HOLD  -> TUNE or FRAME         (HOLD only from TUNE or LOCKED; FRAME after a loss)
 //   any mode -> RESET              (reset or CTRL.restart)
@@ -21,9 +22,11 @@
 //          0 with rail_lo) at this edge or one of the two before (the request reaches the
 //          accumulator one edge later and the registered DAC code two).
 //   outside BAND and RESET, two edges in a row: the band is held, but for the sequencer's rail
-//          step in TUNE: one band slower (+1) when the DAC code was 0 (acc[19:12] = 0) at the
-//          edge before, one faster (-1) when it was 255, with the accumulator back at mid code.
-//   HOLD or FRAME, two edges in a row: the accumulator is frozen (the same value at both).
+//          step, TUNE -> FRAME: one band slower (+1) when the DAC code was 0 (acc[19:12] = 0) at
+//          the edge before, one faster (-1) when it was 255, with the accumulator back at mid code.
+//   HOLD, two edges in a row: the accumulator is frozen (the same value at both). FRAME, two
+//          edges in a row: the same, but for the framing's retry, which sets it to the DAC
+//          code that the framing asks for (fr_code << 12: 64, 192, 0 or 255; fr_try 1..4).
 //   the model's window closed at every TDC read that the loop uses (the two reads of each pair
 //   that steps the accumulator, e_stb: the F read at this edge and the P read at the edge
 //   before, while the oscillator runs): the count read is that of a whole window.
@@ -48,6 +51,8 @@ module nepilo_checks (
     input wire              win_open,   // the model: a window armed and not yet closed
     input wire              osc_run,    // the model: the oscillator runs (not held or stopped)
     input wire              e_stb,      // the logic's pair strobe: this edge's read ends a pair
+    input wire [7:0]        fr_code,    // the framing's retry code (its try 1..4)
+    input wire [2:0]        fr_try,     // the framing's try (0: the code in use at FRAME's entry)
     input wire              start_bit   // CTRL.start as the bench last wrote it (or RST_START)
 );
     localparam logic [2:0] RESET = 3'd0, BAND = 3'd1, TUNE = 3'd2, LOCKED = 3'd3, HOLD = 3'd4,
@@ -67,7 +72,7 @@ module nepilo_checks (
             RESET:  return (b == BAND && !start) || (b == TUNE && start);
             BAND:   return b == FRAME;
             FRAME:  return b == TUNE;
-            TUNE:   return b == LOCKED || b == HOLD || b == BAND;
+            TUNE:   return b == LOCKED || b == HOLD || b == BAND || b == FRAME;
             LOCKED: return b == TUNE || b == HOLD;
             HOLD:   return b == TUNE || b == FRAME;
             default: return 0;
@@ -99,13 +104,14 @@ module nepilo_checks (
                             dac, want, $time);
             a_band_held: assert (mode == BAND || mode == RESET || prev == BAND || prev == RESET
                                  || band == prev_band
-                                 || (prev == TUNE && mode == TUNE && acc == 20'h80000
+                                 || (prev == TUNE && mode == FRAME && acc == 20'h80000
                                      && ((prev_acc[19:12] == 8'd0 && band == prev_band + 5'd1)
                                          || (prev_acc[19:12] == 8'd255 && band == prev_band - 5'd1))))
                 else $fatal(1, "nepilo_model: assertion failed: band %0d -> %0d in %s at %0t fs",
                             prev_band, band, mname(mode), $time);
             a_hold_acc: assert (!((mode == HOLD && prev == HOLD) || (mode == FRAME && prev == FRAME))
-                                || acc == prev_acc)
+                                || acc == prev_acc
+                                || (mode == FRAME && fr_try != 3'd0 && acc == {fr_code, 12'd0}))
                 else $fatal(1, "nepilo_model: assertion failed: accumulator %0d -> %0d in %s at %0t fs",
                             prev_acc, acc, mname(mode), $time);
             a_win_closed: assert (!e_stb || !(open_prev || (osc_run && win_open)))

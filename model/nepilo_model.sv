@@ -32,6 +32,9 @@
 //        v(t) = vdac + (v0 - vdac) exp(-(t - t0)/dac_tau_s),
 //      and (1) is integrated exactly over that exponential (phase_gain below). The sigma-delta's
 //      dither reaches the oscillator through this filter only.
+//      The code is the logic's dac in every mode: in FRAME the framing's retries at codes 64,
+//      192, 0 and 255 move vtune too, and the tank locks at a retry's code when its frequency
+//      there, with the pull, lies within the lock range of (3).
 //  (3) Injection (inj_pulse into osc_core's switch): at t_inj = t_ref + t_inj_s after each
 //      rising reference edge at which inj_en is high, the phase error against the nearer of the
 //      two lock points (the switch shorts the differential tank, so they repeat every half

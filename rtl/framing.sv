@@ -44,29 +44,62 @@
 // the sample lies 625 + e to 1250 + e ps after its window's opening and 625 to 1250 ps before
 // its close (the block's header).
 // No qualifying set (no code held, or the codes that held are not one run, or more than four,
-// or fewer than three): fail = 1, the code shows 15 (the last tried), and the block stays idle
-// (the sequencer keeps FRAME with injection off) until en falls, as band_search does.
-// Reframe (keep = 1 when the mode is entered, the sequencer's rule after a loss): the code in use
-// is checked first: fp - 2, fp - 1, fp, fp + 1 and fp + 2 in that order, SETTLE + N periods
-// each. fp is kept when fp - 1, fp and fp + 1 hold the sample and fp - 2 and fp + 2 do not both
-// hold it: the five codes read 01110, 11110 or 01111, i.e. fp is the middle code of a set of
-// three or an inner code of a set of four, as far as five codes show (at least one cycle of
-// margin on both sides, the same as the sweep's choice; of four it may be the upper inner one,
-// which the header of edge_gen_div allows as well). Kept: 50 periods after START. At the first
-// of fp - 1, fp, fp + 1 that does not hold, or with all five held, the full sweep above runs. A
-// kept code leaves map as it was.
+// or fewer than three) at the DAC code in use: the retry below; when no try qualifies, fail = 1,
+// the code shows 15 (the last tried), and the block stays idle (the sequencer keeps FRAME with
+// injection off) until en falls, as band_search does.
+// Retry at other DAC codes. The loop is off in FRAME, so the tank is injection-locked only when
+// its frequency with the injection's pull lies within the lock range of 3.2 GHz (about 22 MHz at
+// an injection strength of 0.9, below). The band search, made with injection off, leaves the
+// band's mid-code frequency within about 8.5 MHz (half a band step) of 3.2 GHz; the pull with
+// injection on (15 MHz or more, of either sign: not known to the logic) can put the mid code
+// outside the lock range, and then no code holds the sample. So when the sweep at the code in use
+// (try 0) finds no qualifying set, the block moves the DAC and sweeps again, at the quarter points
+// and then at the two ends of the range, in a fixed order: try 1 code 64, try 2 code 192, try 3
+// code 0, try 4 code 255 (dac_ld for one cycle with dac_code: nepilo_ctrl sets acc to
+// dac_code << 12). The nearer codes first (a quarter of the range moves a band's frequency by
+// about 9 MHz, the ends by about 15 below and 20 MHz above the mid code's; with the lock range
+// of about 22 MHz the five codes cover a pull of up to about 35 MHz either way when the band's
+// mid code is near 3.2 GHz, less its offset otherwise); of each pair the slower code first (the
+// DAC's frequency rises with its code; the injection's pull in the model's rail case is upward,
+// so the slower code is the likelier of the two). A code that qualifies ends the framing there:
+// the DAC stays at that code (acc = code << 12) and TUNE starts from it, so the tank stays
+// locked into tuning. Before each
+// retry's sweep the block waits DAC_WAIT periods (512: 6.25 time constants of the DAC's RC
+// filter, 0.82 us, as band_search's DAC_WAIT) with the injection on, so the tank settles and
+// locks at the new code before its codes are read. A retry always sweeps all sixteen codes (no
+// keep check). After a failure the DAC stays at the last code tried (255). A search restarted
+// (en low, then high: a lost reference in FRAME) begins again at try 0, at the DAC code then in
+// use.
+// wait_dac (taken when a search starts, with keep): the first wait is DAC_WAIT periods instead of
+// START: the sequencer sets it when the DAC code has just been moved at the mode's entry (the
+// rail step's band step with acc back at mid code), so the keep check reads the codes with the
+// tank settled at the code where tuning restarts.
+// try: the try in progress or last made (0 at the code in use at the mode's entry, 1..4 the
+// retries above; FRAME[11:9]).
+// Reframe (keep = 1 when the mode is entered, the sequencer's rule after a loss or a rail step):
+// the code in use is checked first: fp - 2, fp - 1, fp, fp + 1 and fp + 2 in that order, SETTLE + N
+// periods each. fp is kept when fp - 1, fp and fp + 1 hold the sample and fp - 2 and fp + 2 do not
+// both hold it: the five codes read 01110, 11110 or 01111, i.e. fp is the middle code of a set of
+// three or an inner code of a set of four, as far as five codes show (at least one cycle of margin
+// on both sides, the same as the sweep's choice; of four it may be the upper inner one, which the
+// header of edge_gen_div allows as well). Kept: 50 periods after START. At the first of fp - 1, fp,
+// fp + 1 that does not hold, or with all five held, the full sweep above runs. A kept code leaves
+// map as it was.
 // Time: START + 16 (SETTLE + N) = 176 periods (1.76 us) for a sweep; a reframe that keeps its
 // code START + 5 (SETTLE + N) = 66 periods, one that does not at most 66 + 160 (plus the
-// edges that enter and leave the mode: 178 and 68 in the unit bench).
-// The tank must be injection-locked while the codes are read: the loop is off, so at the band
-// search's DAC code its frequency (with the injection's pull) must lie within about 0.9 x 1/4
+// edges that enter and leave the mode: 178 and 68 in the unit bench); each retry DAC_WAIT + 160
+// = 672 periods more (6.72 us; a failure after all four retries: 176 + 4 x 672 = 2864 periods,
+// 28.6 us, from a band search); with wait_dac, DAC_WAIT - START = 496 periods more at the start.
+// The tank must be injection-locked while the codes are read: the loop is off, so at the DAC
+// code of the try its frequency (with the injection's pull) must lie within about 0.9 x 1/4
 // output cycle a period (22 MHz) of 3.2 GHz; otherwise the sample slips from period to period
-// and no set qualifies (fail).
+// and no set qualifies at that code (the next try).
 //
 // en: 1 while the sequencer is in FRAME; a 0 for one cycle or more stops and clears the search
 // (fp keeps its value), and a rising en starts a new one. init: 1 in RESET (the code is the
 // register preset then, held when RESET is left). done: a code was found (held while en stays
-// 1). map: bit c set when code c held the sample in the last full sweep (0 before one).
+// 1). map: bit c set when code c held the sample in the last full sweep (0 before one; the last
+// try's sweep).
 // M: ff = fp + M mod 16 (nepilo_ctrl); it must be even (edge_gen_div's header: with M odd the two
 // windows open on clk1.6 edges of opposite parity, which differ by 0.6 to 0.8 ps): an odd M
 // stops the elaboration.
@@ -76,7 +109,8 @@ module framing #(
     parameter int M      = 10,  // free code ff = fp + M mod 16 (even)
     parameter int START  = 16,  // periods from the mode's entry to the first code
     parameter int SETTLE = 2,   // reads discarded after each code change
-    parameter int N      = 8    // reads of fs taken at each code
+    parameter int N      = 8,   // reads of fs taken at each code
+    parameter int DAC_WAIT = 512 // periods at a new DAC code before its codes are read
 ) (
     input  wire logic        clk,
     input  wire logic        rst_n,
@@ -84,23 +118,31 @@ module framing #(
     input  wire logic  [3:0] preset,
     input  wire logic        en,
     input  wire logic        keep,     // taken when a search starts: check the code in use first
+    input  wire logic        wait_dac, // taken when a search starts: first wait DAC_WAIT, not START
     input  wire logic        fs,
     output logic       [3:0] fp,
     output logic       [3:0] ff,
     output logic             done,
     output logic             fail,
-    output logic      [15:0] map
+    output logic      [15:0] map,
+    output logic       [2:0] try_n,    // the try in progress or last made (0..4)
+    output logic             dac_ld,   // one cycle: set the DAC (acc) to dac_code << 12
+    output logic       [7:0] dac_code  // the retry's DAC code (try 1..4: 64, 192, 0, 255)
 );
     if (M % 2 != 0) begin : g_m_odd
         $error("framing: M must be even (edge_gen_div: windows on clk1.6 edges of one parity)");
     end
-    if (N < 1 || SETTLE < 0 || START < 1) begin : g_bad_counts
-        $error("framing: N and START must be 1 or more, SETTLE 0 or more");
+    if (N < 1 || SETTLE < 0 || START < 1 || DAC_WAIT < 1) begin : g_bad_counts
+        $error("framing: N, START and DAC_WAIT must be 1 or more, SETTLE 0 or more");
     end
 
     localparam int LAST = SETTLE + N - 1;           // the last read at a code
-    localparam int TW   = $clog2((START > LAST ? START : LAST) + 1);
+    localparam int TMAX = (START > LAST ? START : LAST) > DAC_WAIT
+                          ? (START > LAST ? START : LAST) : DAC_WAIT;
+    localparam int TW   = $clog2(TMAX + 1);
     localparam logic [TW-1:0] T_START = TW'(START - 1);
+    localparam logic [TW-1:0] T_DAC   = TW'(DAC_WAIT - 1);
+    localparam logic [2:0]    LAST_TRY = 3'd4;
     localparam logic [TW-1:0] T_LAST  = TW'(LAST);
     localparam logic [TW-1:0] T_FIRST = TW'(SETTLE);   // the first read that counts
     localparam int CWD = $clog2(N + 1);
@@ -114,6 +156,7 @@ module framing #(
     logic [2:0]     idx;          // reframe check: 0..4 for fp - 2 .. fp + 2
     logic           end_hit;      // the check: fp - 2 held
     logic           keep_r;
+    logic [2:0]     try_r;        // 0: the code in use; 1..4: the retries
     logic [15:0]    hits;         // the sweep so far
 
     // this code's decision at its last read
@@ -154,6 +197,8 @@ module framing #(
             idx    <= 3'd0;
             end_hit <= 1'b0;
             keep_r <= 1'b0;
+            try_r  <= 3'd0;
+            dac_ld <= 1'b0;
             hits   <= 16'd0;
             map    <= 16'd0;
             done   <= 1'b0;
@@ -161,18 +206,23 @@ module framing #(
         end else if (init) begin
             st     <= F_IDLE;
             fp_r   <= preset;
+            try_r  <= 3'd0;
+            dac_ld <= 1'b0;
             done   <= 1'b0;
             fail   <= 1'b0;
             map    <= 16'd0;
         end else if (!en) begin
             st     <= F_IDLE;
+            dac_ld <= 1'b0;
             done   <= 1'b0;
             fail   <= 1'b0;
         end else begin
+            dac_ld <= 1'b0;
             case (st)
                 F_IDLE: begin
                     keep_r <= keep;
-                    timer  <= T_START;
+                    try_r  <= 3'd0;
+                    timer  <= wait_dac ? T_DAC : T_START;
                     ones   <= '0;
                     st     <= F_START;
                 end
@@ -234,6 +284,13 @@ module framing #(
                                 fp_r <= first + 4'd1;
                                 done <= 1'b1;
                                 st   <= F_DONE;
+                            end else if (try_r != LAST_TRY) begin
+                                // the next try: the DAC to its code, DAC_WAIT periods, a sweep
+                                try_r  <= try_r + 3'd1;
+                                dac_ld <= 1'b1;
+                                keep_r <= 1'b0;
+                                timer  <= T_DAC;
+                                st     <= F_START;
                             end else begin
                                 fail <= 1'b1;
                                 st   <= F_FAIL;
@@ -248,6 +305,15 @@ module framing #(
 
     assign fp = init ? preset : fp_r;
     assign ff = fp + 4'(M % 16);
+    assign try_n = try_r;
+    always_comb begin
+        case (try_r)
+            3'd1:    dac_code = 8'd64;
+            3'd2:    dac_code = 8'd192;
+            3'd3:    dac_code = 8'd0;
+            default: dac_code = 8'd255;   // try 4 (try 0 loads nothing)
+        endcase
+    end
 endmodule
 
 `default_nettype wire

@@ -22,7 +22,8 @@
 // SEARCH_DAC_WAIT: band_search's window and waits, in reference periods. RST_FRAME: the frame
 // code's reset value (regs). FRAME_M: ff = fp + FRAME_M mod 16, even (framing). FRAME_START,
 // FRAME_SETTLE, FRAME_N: the framing's wait at the mode's entry, reads discarded and reads
-// taken at each code (framing, whose header gives why each). STEADY: periods the
+// taken at each code; FRAME_DAC_WAIT: its wait at a new DAC code (a retry, or the entry after a
+// rail step) before the codes are read (framing, whose header gives why each). STEADY: periods the
 // reference must be steady to leave HOLD. RAIL_WAIT: periods in TUNE with the DAC code at a rail
 // before the sequencer steps the band (sequencer). REF_TMO: div_clk periods with no reference edge
 // before the reference counts as lost.
@@ -55,10 +56,12 @@
 //
 // Modes (sequencer): from reset with CTRL.start = 0, BAND (injection off, DAC at mid code, band
 // search), then FRAME (injection on, loop off, sel = 1: the framing steps fp over 0..15 and
-// takes the middle of the codes whose window held the pulse; no qualifying set: STATUS[6]
-// frame_fail, idle with injection off until a restart), then TUNE from the band found at
-// acc = 128 << 12; in TUNE, a DAC code held at 0 or
-// 255 for RAIL_WAIT periods steps the band one towards the frequency and restarts from mid code
+// takes the middle of the codes whose window held the pulse; no qualifying set at mid code: the
+// same sweep with the DAC at 64, 192, 0 and 255 in turn; none at any: STATUS[6] frame_fail, idle
+// with injection off until a restart), then TUNE from the band found at the DAC code where the
+// framing found its set (acc = that code << 12); in TUNE, a DAC code held at 0 or
+// 255 for RAIL_WAIT periods steps the band one towards the frequency, sets acc to mid code and
+// goes through FRAME (the code in use checked first) before tuning again
 // (at an end band: BAND again); LOCKED when the lock detector says
 // so, back to TUNE when a pair leaves the lock window; HOLD (loop frozen) while the reference
 // was lost or CTRL.hold is set, back to TUNE when the reference is steady again / hold is
@@ -91,7 +94,8 @@
 //   gain 7 gives half of that and gain 9 twice. RST_GAIN defaults to 8.
 // In BAND the accumulator is held at 128 << 12 (DAC mid code), or at 255 << 12 or 0 while the
 // band search probes an end band at the DAC's end code (its rail_hi, rail_lo); in HOLD, FRAME
-// and RESET it does not step (tune_en = 0).
+// and RESET it does not step (tune_en = 0); in FRAME the framing's retry sets it to its DAC code
+// << 12 (fr_dac_ld, one cycle), and TUNE goes on from there.
 // sel in FRAME: 1 in every period (the framing samples the post-injection window at code fp);
 // from the edge that leaves FRAME it toggles again, the first TUNE period with sel = 0 (a free
 // window the correlator drops, having no P), so the first pair is P then F as in TUNE.
@@ -122,7 +126,8 @@ module nepilo_ctrl #(
     parameter int          FRAME_M         = 10,
     parameter int          FRAME_START     = 16,
     parameter int          FRAME_SETTLE    = 2,
-    parameter int          FRAME_N         = 8
+    parameter int          FRAME_N         = 8,
+    parameter int          FRAME_DAC_WAIT  = 512
 ) (
     input  wire logic        clk,
     input  wire logic        rst_n,
@@ -165,6 +170,9 @@ module nepilo_ctrl #(
     logic [3:0]  preset_frame;
     logic        fr_done, fr_fail;                       // framing (below)
     logic [15:0] fr_map;
+    logic [2:0]  fr_try;
+    logic        fr_dac_ld;
+    logic [7:0]  fr_dac_code;
 
     regs #(
         .RST_BAND(RST_BAND), .RST_ACC(RST_ACC), .RST_FINE(RST_FINE), .RST_GAIN(RST_GAIN),
@@ -200,7 +208,8 @@ module nepilo_ctrl #(
         .frame_fail  (fr_fail & rst_n),
         .fp          (fp),
         .ff          (ff),
-        .frame_map   (fr_map)
+        .frame_map   (fr_map),
+        .frame_try   (fr_try)
     );
 
     // ---- div_clk domain reset ----
@@ -217,7 +226,7 @@ module nepilo_ctrl #(
     logic bs_done, bs_fail;
     logic band_up, band_dn, acc_load;   // rail step (sequencer)
     logic lock_ok, alive_s, loss_evt;
-    logic fr_en, fr_keep, fr_sel;       // framing (sequencer)
+    logic fr_en, fr_keep, fr_wait, fr_sel;   // framing (sequencer)
 
     sequencer #(.STEADY(STEADY), .RAIL_WAIT(RAIL_WAIT)) u_seq (
         .clk      (clk),
@@ -249,6 +258,7 @@ module nepilo_ctrl #(
         .fr_fail  (fr_fail),
         .fr_en    (fr_en),
         .fr_keep  (fr_keep),
+        .fr_wait  (fr_wait),
         .fr_sel   (fr_sel)
     );
 
@@ -337,7 +347,8 @@ module nepilo_ctrl #(
 
     // ---- framing: the frame code (FRAME), the preset in RESET ----
     framing #(
-        .M(FRAME_M), .START(FRAME_START), .SETTLE(FRAME_SETTLE), .N(FRAME_N)
+        .M(FRAME_M), .START(FRAME_START), .SETTLE(FRAME_SETTLE), .N(FRAME_N),
+        .DAC_WAIT(FRAME_DAC_WAIT)
     ) u_fr (
         .clk    (clk),
         .rst_n  (rst_n),
@@ -345,12 +356,16 @@ module nepilo_ctrl #(
         .preset (preset_frame),
         .en     (fr_en),
         .keep   (fr_keep),
+        .wait_dac (fr_wait),
         .fs     (fs),
         .fp     (fp),
         .ff     (ff),
         .done   (fr_done),
         .fail   (fr_fail),
-        .map    (fr_map)
+        .map    (fr_map),
+        .try_n  (fr_try),
+        .dac_ld (fr_dac_ld),
+        .dac_code (fr_dac_code)
     );
 
     // ---- lock and loss-of-lock detector ----
@@ -401,6 +416,7 @@ module nepilo_ctrl #(
         if (!rst_n)       acc_r <= 20'd0;
         else if (acc_mid) acc_r <= bs_rail_hi ? ACC_TOP : (bs_rail_lo ? 20'd0 : ACC_MID);
         else if (acc_load) acc_r <= ACC_MID;
+        else if (fr_dac_ld) acc_r <= {fr_dac_code, 12'd0};   // the framing's retry (FRAME)
         else if (e_stb)   acc_r <= acc_next;
         else              acc_r <= acc;
     end

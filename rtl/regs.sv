@@ -38,7 +38,10 @@
 //   13 LOCK_SUM    rw  [15:0]  |sum of e| over each block of LOCK_CNT in-window pairs within
 //                              which the loop counts as settled (RST_LOCK_SUM, 64; lock_detect)
 //   14 FRAME       ro  [3:0]   fp in use (the framing's choice, or the preset), [7:4] ff in use
-//                              (fp + M mod 16), [8] frame_fail (as STATUS[6])
+//                              (fp + M mod 16), [8] frame_fail (as STATUS[6]), [11:9] try: the
+//                              framing's try in progress or last made (0 at the DAC code in use
+//                              when FRAME was entered, 1..4 its retries at DAC codes 64, 192, 0,
+//                              255; 0 in RESET); a new field, bits 9 to 11 read 0 before it
 //   15 FRAME_MAP   ro  [15:0]  bit c: code c held the pulse (fs = 1 in the majority of its
 //                              reads) in the last full sweep of the framing; 0 before one
 //   (12, 14 and 15 were unused before the framing; the other addresses are as they were)
@@ -93,7 +96,8 @@ module regs #(
     input  wire logic        frame_fail,
     input  wire logic [3:0]  fp,
     input  wire logic [3:0]  ff,
-    input  wire logic [15:0] frame_map
+    input  wire logic [15:0] frame_map,
+    input  wire logic [2:0]  frame_try
 );
     localparam logic [3:0] A_CTRL = 4'd0, A_PBAND = 4'd1, A_PDAC = 4'd2, A_PFRAC = 4'd3,
                            A_PFINE = 4'd4, A_GAIN = 4'd5, A_LWIN = 4'd6, A_LCNT = 4'd7,
@@ -184,7 +188,7 @@ module regs #(
             A_SCNT:   reg_rdata = {3'd0, search_cnt};
             A_LSUM:   reg_rdata = lock_sum;
             A_PFRAME: reg_rdata = {12'd0, preset_frame};
-            A_FRAME:  reg_rdata = {7'd0, frame_fail, ff, fp};
+            A_FRAME:  reg_rdata = {4'd0, frame_try, frame_fail, ff, fp};
             A_FMAP:   reg_rdata = frame_map;
             default:  reg_rdata = 16'd0;
         endcase

@@ -9,15 +9,19 @@
 //             128 << 12), band from band_search. Idle with injection off after a failure
 //             (cal_fail), until a restart.
 //   2 TUNE    injection on (unless CTRL.inj_off), loop on: the correlator uses the windows and
-//             steps the accumulator. At a DAC rail, a band step (below).
+//             steps the accumulator, from the DAC code that FRAME left (acc = that code << 12:
+//             the band search's mid code, or the framing's retry code) or the presets (start
+//             mode). At a DAC rail, a band step through FRAME (below).
 //   3 LOCKED  as TUNE (the loop keeps tracking); the lock detector's lock_ok is 1.
 //   4 HOLD    injection on (unless CTRL.inj_off), loop frozen: the accumulator, hence the DAC
 //             code (and the sigma-delta's mean), is kept; the lock detector is cleared.
 //   5 FRAME   framing (fr_en = 1, rtl/framing.sv): injection on (unless CTRL.inj_off), loop off
-//             (tune_en = 0: the accumulator, hence the DAC code, is kept), sel = 1 in every
-//             period (fr_sel), the frame code stepped by the framing block. Idle with injection
-//             off after a failure (no code qualifies: fr_fail, STATUS[6]), until a restart.
-//             Code 5, the next free one: 0..4 keep their meaning for software.
+//             (tune_en = 0: the accumulator is kept, but for the framing's retries: when no
+//             set of codes qualifies at the DAC code in use, the framing sets acc to 64, 192, 0
+//             and 255 << 12 in turn and sweeps again at each), sel = 1 in every period
+//             (fr_sel), the frame code stepped by the framing block. Idle with injection off
+//             after a failure (no code qualifies at any of the five DAC codes: fr_fail,
+//             STATUS[6]), until a restart. Code 5, the next free one: 0..4 keep their meaning.
 //
 // Transitions (checked at each rising clk edge, in this order; rst_n low forces RESET):
 //   any      -> RESET   restart (CTRL.restart written with 1)
@@ -29,10 +33,13 @@
 //                       starts with a full sweep (fr_keep = 0)
 //   FRAME    -> FRAME   loss: the framing restarts (with the same fr_keep), unless it has failed
 //                       (fr_fail stays, idle, injection off, until a restart)
-//   FRAME    -> TUNE    framing done (the frame code found, or kept)
+//   FRAME    -> TUNE    framing done (the frame code found, or kept), at the DAC code where it
+//                       was found (acc kept from FRAME: the loop starts where the tank is locked)
 //   TUNE     -> HOLD    loss, or hold (CTRL.hold = 1)
 //   TUNE     -> LOCKED  lock_ok
-//   TUNE     -> TUNE    rail step: the band one towards the frequency, acc back to mid code
+//   TUNE     -> FRAME   rail step: the band one towards the frequency, acc back to mid code; the
+//                       framing checks the code in use first (fr_keep = 1) after DAC_WAIT
+//                       periods for the DAC's move from the rail (fr_wait = 1)
 //   TUNE     -> BAND    rail step at an end band (no band further that way): band search again
 //   LOCKED   -> HOLD    loss, or hold
 //   LOCKED   -> TUNE    !lock_ok (a pair's error left the lock window)
@@ -54,11 +61,13 @@
 // by an unknown number of cycles: the state may have changed. So a loss sets lost_r, and HOLD
 // is left through FRAME, whose framing checks fp - 1, fp and fp + 1 first and keeps fp when
 // all three hold the sample (the state, or one that puts the injection in the same cycle, is
-// back), else sweeps all sixteen codes. What it does not see: a lock state change without a
-// reference loss (a slip of the tank to its other lock point under a disturbance, LOCKED ->
-// TUNE on a pair outside the lock window, the oscillator stopping and running again, a band
-// step at a DAC rail): those stay in TUNE with the frame code they had. HOLD from CTRL.hold
-// alone (injection and reference kept) is left to TUNE directly.
+// back), else sweeps all sixteen codes. The same check follows the rail step (below): the band
+// step moves the tank by about a band step (13 to 21 MHz) at once and the DAC's return to mid
+// code moves it back over its RC filter's time constant, which can change the lock state. What
+// it does not see: a lock state change without a reference loss or a rail step (a slip of the
+// tank to its other lock point under a disturbance, LOCKED -> TUNE on a pair outside the lock
+// window, the oscillator stopping and running again): those stay in TUNE with the frame code
+// they had. HOLD from CTRL.hold alone (injection and reference kept) is left to TUNE directly.
 // Loss is lock_detect's loss_evt, or alive = 0: seen in the first cycles after the reference
 // returns. It also gates tune_en at once (the cycle it is seen), so no pair straddling the gap
 // steps the accumulator.
@@ -70,18 +79,28 @@
 // clk periods in a row in TUNE, the sequencer steps the band towards the frequency: band + 1
 // (slower) at code 0, band - 1 (faster) at code 255, for one cycle band_up or band_dn with
 // acc_load (nepilo_ctrl sets acc to mid code 128 << 12) and tune_en = 0 (the correlator drops a
-// held P, the lock detector its block), then tuning again from mid code in the new band. At an
+// held P, the lock detector its block), then FRAME in the new band: DAC_WAIT periods for the
+// DAC's move from the rail to mid code (fr_wait), the check of the frame code in use
+// (fr_keep), a full sweep when it no longer qualifies, the framing's retries at other DAC codes
+// when no set qualifies at mid code; then tuning again from the code FRAME ends at. At an
 // end band (band 31 at code 0, band 0 at code 255) there is no band further: BAND, the band
-// search again (acc_load too, so the DAC is at mid code from BAND's first cycle). The search,
-// made with injection off, may take that end band again; the cycle then repeats (band search,
-// tuning to the rail, 1024 periods) with no flag set. Any edge not at the rail, or not in TUNE
-// (LOCKED, HOLD, a loss), restarts the count.
+// search again (acc_load too, so the DAC is at mid code from BAND's first cycle), then FRAME
+// (a full sweep). The search, made with injection off, may take that end band again; the cycle
+// then repeats (band search, framing, tuning to the rail, 1024 periods) with no flag set. Any
+// edge not at the rail, or not in TUNE (LOCKED, HOLD, a loss), restarts the count.
+// The acc and the rail rule after FRAME: TUNE starts from acc as FRAME left it, which is the
+// DAC code at which the framing found its set (acc = code << 12, fraction 0): the mid code, or
+// a retry's 64, 192, 0 or 255. A start at code 0 or 255 is at a rail: the count runs from
+// TUNE's first edge, so a loop that moves off the rail within RAIL_WAIT periods goes on tuning,
+// and one that stays there steps the band as from any other start.
 // RAIL_WAIT = 1024 (10.24 us): 12.5 time constants of the DAC's RC filter (0.82 us), so a code
 // that touches the rail while the filter lags during a fast slew, or the sigma-delta's code
 // dithering near the end of the range, does not trip it; and the count is a third of the loop's
 // time constant (1 / (2 pi 5 kHz), 32 us), so a stuck loop loses little time. The transistor
 // loop's run in start mode (28 reference periods from the model's settled code, mid-range)
 // cannot reach it: it starts many codes from either rail, and the count alone is 1024 periods.
+// So start mode is as before: RESET -> TUNE with the presets, no FRAME (a rail step in start
+// mode, out of the co-simulation's reach, would go through FRAME like any other).
 // A loop that settles within its lock sum at the rail goes to LOCKED first and is left there.
 //
 // rphase = 1 at an edge that enters RESET: nepilo_ctrl then restarts its sel toggle as from
@@ -121,6 +140,7 @@ module sequencer #(
     output logic            rphase,
     output logic            fr_en,     // framing running (FRAME)
     output logic            fr_keep,   // framing: check the code in use first (a reframe)
+    output logic            fr_wait,   // framing: wait for the DAC first (after a rail step)
     output logic            fr_sel     // FRAME at this edge's end: the next period's sel is 1
 );
     typedef enum logic [2:0] {
@@ -166,11 +186,18 @@ module sequencer #(
         else if (loss && (st == M_TUNE || st == M_LOCKED || st == M_HOLD))
                                                          lost_r <= 1'b1;
     end
-    // fr_keep: 1 when FRAME is entered from HOLD (a reframe), 0 from BAND; kept through FRAME
+    // fr_keep: 1 when FRAME is entered from HOLD (a reframe) or from TUNE (a rail step), 0 from
+    // BAND; fr_wait: 1 when entered from TUNE (the DAC moved from the rail to mid code); both kept
+    // through FRAME
+    logic wait_r;
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                                        keep_r <= 1'b0;
-        else if (st_next == M_FRAME && st == M_HOLD)       keep_r <= 1'b1;
-        else if (st_next == M_FRAME && st != M_FRAME)      keep_r <= 1'b0;
+        if (!rst_n) begin
+            keep_r <= 1'b0;
+            wait_r <= 1'b0;
+        end else if (st_next == M_FRAME && st != M_FRAME) begin
+            keep_r <= (st == M_HOLD) || (st == M_TUNE);
+            wait_r <= (st == M_TUNE);
+        end
     end
 
     // ---- reference steady: periods in a row with alive and no loss ----
@@ -192,8 +219,11 @@ module sequencer #(
                 M_FRAME:  if (fr_done && !loss) st_next = M_TUNE;
                 M_TUNE:   if (loss || hold)     st_next = M_HOLD;
                           else if (lock_ok)     st_next = M_LOCKED;
-                          else if (rail_step && ((rail_lo && band_max) || (rail_hi && band_min)))
+                          else if (rail_step) begin
+                              if ((rail_lo && band_max) || (rail_hi && band_min))
                                                 st_next = M_BAND;
+                              else              st_next = M_FRAME;
+                          end
                 M_LOCKED: if (loss || hold)     st_next = M_HOLD;
                           else if (!lock_ok)    st_next = M_TUNE;
                 M_HOLD:   if (!hold && steady && !loss) begin
@@ -226,6 +256,7 @@ module sequencer #(
     assign rphase  = (st_next == M_RESET);
     assign fr_en   = rst_n & (st == M_FRAME) & ~(loss & ~fr_fail);
     assign fr_keep = keep_r;
+    assign fr_wait = wait_r;
     assign fr_sel  = rst_n & (st_next == M_FRAME);
 endmodule
 

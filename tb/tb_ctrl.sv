@@ -28,13 +28,17 @@
 // TUNE -> LOCKED, LOCKED -> TUNE, TUNE and LOCKED -> HOLD (hold, lost reference), HOLD -> TUNE
 // (hold cleared), HOLD -> FRAME -> TUNE (a lost reference: reference steady for STEADY periods,
 // then the reframe), restart from BAND, TUNE, LOCKED, HOLD.
-// Rail rule: the code held at 0 (255) in TUNE for 1024 periods steps the band + 1 (- 1) and
-// restarts from mid code; at band 31 (0) it is BAND again.
+// Rail rule: the code held at 0 (255) in TUNE for 1024 periods steps the band + 1 (- 1) with
+// acc at mid code and goes through FRAME (the check of the code in use after the DAC's wait,
+// 564 periods, the code kept; or, the set moved, the sweep's new code), then TUNE from mid code;
+// at band 31 (0) it is BAND again.
 // Framing (FRAME, mode 5): a behavioural framing sample fs: at each pulse (inj_en captured at
 // the rising edge), 2.05 ns after the edge, fs = sel & hold_mask[code], the code being the fp
 // the logic showed before that rising edge (one period late: the block's window of a period can
 // be decoded with the code of the period before), held until the next pulse; one code can be
-// made to read 1 in only some of every 8 periods (flaky_code, flaky_ones: the majority rule).
+// made to read 1 in only some of every 8 periods (flaky_code, flaky_ones: the majority rule);
+// and only while the DAC code lies within lock_lo..lock_hi (the tank injection-locked only over
+// part of the DAC's range; 0..255 unless a case sets it).
 // Cases: BAND -> FRAME -> TUNE after every band search that finds a band (fp the middle code of
 // the default set); HOLD after a lost reference -> FRAME -> TUNE with sets of 3 and 4 codes, with
 // and without wrap-around (the middle code, of 4 the lower inner), an outer code at 3 and at 5 of
@@ -42,8 +46,13 @@
 // no qualifying set (none, two runs, 2 codes, 5 codes, all 16): frame_fail (STATUS[6], FRAME[8]),
 // FRAME idle with injection off, not restarted by a lost reference, cleared by a restart; a loss
 // during FRAME restarts the framing; HOLD from CTRL.hold alone goes back to TUNE without FRAME;
-// in FRAME sel = 1, the loop off and the accumulator kept; start mode takes PRESET_FRAME; ff =
-// fp + 10 throughout; the FRAME and FRAME_MAP read-back.
+// in FRAME sel = 1, the loop off and the accumulator kept but for the retries; start mode takes
+// PRESET_FRAME; ff = fp + 10 throughout; the FRAME and FRAME_MAP read-back.
+// Retries at other DAC codes: with no qualifying set at the code in use, the DAC (acc) at 64,
+// 192, 0 and 255 in that order, each after 512 periods at the code; the failures above visit all
+// four (2688 periods more) before frame_fail (FRAME[11:9] = 4); a band search whose mid code has
+// no set and code 64 has one (FRAME[11:9] = 1, TUNE from acc = 64 << 12, the loop's steps from
+// there); a reframe whose set is only at code 255 (try 4, TUNE from 255 << 12).
 // Band search: bands found on several tables (the nearest to 3.2 GHz; band 0 and band 31 at
 // the ends, whose fine-tune range reaches 3.2 GHz only towards the DAC's end code, 5 MHz inside
 // it and 5 MHz past it), every band too slow and every band too fast (cal_fail, its direction in
@@ -183,6 +192,7 @@ module tb_ctrl;
     // ---- behavioural framing sample (edge_gen_div's fs) ----
     logic [15:0] hold_mask = 16'h00E0;   // codes 5, 6, 7: fp 6 (RFR)
     int  flaky_code = -1, flaky_ones = 0;
+    int  lock_lo = 0, lock_hi = 255;     // the DAC codes at which the tank is locked
     int  fs_per = 0;
     logic [3:0] fp_last = 4'd0, fp_dec;
     always @(negedge clk) fp_last = fp;
@@ -196,10 +206,20 @@ module tb_ctrl;
         #1450;                                 // the pulse at 1.95 ns, the sampler 0.1 ns later
         if (i_c === 1'b1) begin
             fs_per++;
-            if (int'(fp_dec) == flaky_code) fs = s_c & ((fs_per % 8) < flaky_ones);
+            if (int'(dac) < lock_lo || int'(dac) > lock_hi) fs = 1'b0;   // not locked: no set
+            else if (int'(fp_dec) == flaky_code) fs = s_c & ((fs_per % 8) < flaky_ones);
             else                            fs = s_c & hold_mask[fp_dec];
         end
     end
+    // the framing's retry codes (try 1..4)
+    function automatic logic [7:0] retry_code(input logic [2:0] t);
+        case (t)
+            3'd1: return 8'd64;
+            3'd2: return 8'd192;
+            3'd3: return 8'd0;
+            default: return 8'd255;
+        endcase
+    endfunction
     // a mask of n consecutive codes from a, mod 16
     function automatic logic [15:0] run_mask(input int a, input int n);
         logic [15:0] m = 16'd0;
@@ -620,14 +640,21 @@ module tb_ctrl;
 
     // Rail rule: start mode from band b and acc a with a steady pair error (cnt_p - cnt_f) that
     // drives the code to a rail; RAIL_WAIT (1024) periods after acc[19:12] reaches the rail the
-    // band steps by one towards the frequency (exp_band) with acc back at mid code and TUNE kept,
-    // or at an end band the mode is BAND (exp_band < 0).
+    // band steps by one towards the frequency (exp_band) with acc back at mid code and FRAME
+    // entered: the framing waits for the DAC (512 periods) and checks the code in use; with the
+    // set as before (moved = 0) it is kept (564 periods of FRAME), with the set moved by 6 codes
+    // the sweep takes the new middle code (694 periods); then TUNE from mid code. At an end band
+    // the mode is BAND (exp_band < 0).
     task automatic rail_case(input logic [4:0] b, input logic [19:0] a, input int cp, input int cf,
-                             input int exp_band, input string name);
-        int n, n_rail;
+                             input int exp_band, input bit moved, input string name);
+        int n, n_rail, nf, nbad;
         bit early;
+        logic [3:0] fp0;
         div_f_force = 100.0e6;
+        hold_mask = run_mask(int'(u.preset_frame) - 1, 3);
+        flaky_code = -1;
         start(b, a, 0, 8, cp, cf);
+        fp0 = fp;
         n = 0;
         while (u.acc[19:12] != 8'd0 && u.acc[19:12] != 8'd255 && n < 400) begin
             @(posedge clk); #1; n++;
@@ -641,11 +668,27 @@ module tb_ctrl;
         check(n_rail >= 1023 && n_rail <= 1026,
               $sformatf("rail %s: band step or BAND %0d periods after the code reached the rail, expected 1024",
                         name, n_rail));
-        if (exp_band >= 0)
-            check(band == 5'(exp_band) && mode == 3'd2 && u.acc == 20'h80000,
-                  $sformatf("rail %s: band %0d mode %0d acc %h, expected band %0d, TUNE, mid code",
+        if (exp_band >= 0) begin
+            check(band == 5'(exp_band) && mode == 3'd5 && u.acc == 20'h80000 && u.fr_keep === 1'b1
+                  && u.fr_wait === 1'b1,
+                  $sformatf("rail %s: band %0d mode %0d acc %h, expected band %0d, FRAME (keep, wait), mid code",
                             name, band, mode, u.acc, exp_band));
-        else begin
+            if (moved) hold_mask = run_mask(int'(fp0) + 5, 3);
+            nf = 0;
+            nbad = 0;
+            while (mode == 3'd5 && nf < 1000) begin
+                @(posedge clk); #1; nf++;
+                if (mode == 3'd5 && (u.tune_en !== 1'b0 || u.acc !== 20'h80000 || band !== 5'(exp_band))) nbad++;
+                if (nf > 2 && mode == 3'd5 && inj_en !== 1'b1) nbad++;
+            end
+            check(nbad == 0, $sformatf("rail %s: %0d periods in FRAME with the loop on, acc or band moved, or no injection",
+                                       name, nbad));
+            check(mode == 3'd2 && fp == (moved ? fp0 + 4'd6 : fp0) && u.acc == 20'h80000
+                  && (moved ? (nf >= 694 && nf <= 695) : (nf >= 564 && nf <= 565)),
+                  $sformatf("rail %s: after %0d periods of FRAME mode %0d fp %0d (was %0d) acc %h, expected TUNE, fp %0d, %0d periods",
+                            name, nf, mode, fp, fp0, u.acc, moved ? fp0 + 4'd6 : fp0, moved ? 694 : 564));
+            $display("rail %s: FRAME for %0d periods after the band step, fp %0d", name, nf, fp);
+        end else begin
             check(mode == 3'd1 && u.acc == 20'h80000,
                   $sformatf("rail %s: mode %0d acc %h, expected BAND (end band) at mid code", name, mode, u.acc));
             cycles(2);
@@ -659,12 +702,18 @@ module tb_ctrl;
     // ff = fp + 10, after exp_len periods of FRAME (+-1), FRAME_MAP = exp_map unless the code
     // was kept (keep: the map as before); exp_fp < 0: frame_fail, FRAME idle with injection off.
     // stop_at > 0: the reference is stopped once more, 20 periods, stop_at periods into FRAME.
+    // exp_try: the try that ends the framing (0 at the code in use; 1..4 the retries at DAC codes
+    // 64, 192, 0, 255, each visited in that order up to it; a failure visits all four): TUNE
+    // starts from that try's code (acc = code << 12).
     task automatic frame_case(input logic [15:0] mask, input int fcode, input int fones,
                               input int exp_fp, input int exp_len, input logic [15:0] exp_map,
-                              input bit keep, input int stop_at, input string name);
-        int n, nf, nbad;
-        logic [19:0] acc0;
+                              input bit keep, input int stop_at, input string name,
+                              input int exp_try = 0);
+        int n, nf, nbad, nvis;
+        logic [19:0] acc0, acc_prev;
         logic [15:0] map0;
+        logic [7:0] vis [4];
+        bit vis_ok;
         div_f_force = 100.0e6;
         hold_mask = mask;
         flaky_code = fcode;
@@ -686,7 +735,9 @@ module tb_ctrl;
               $sformatf("frame %s: HOLD -> mode %0d, expected FRAME", name, mode));
         nf = 0;
         nbad = 0;
-        while (mode == 3'd5 && u.u_fr.fail !== 1'b1 && nf < 600) begin
+        nvis = 0;
+        acc_prev = acc0;
+        while (mode == 3'd5 && u.u_fr.fail !== 1'b1 && nf < 3400) begin
             if (stop_at > 0 && nf == stop_at) begin
                 @(posedge clk);
                 #1 clk_run = 0;
@@ -697,16 +748,34 @@ module tb_ctrl;
             @(posedge clk);
             #1;
             nf++;
-            if (mode == 3'd5 && (u.tune_en !== 1'b0 || u.acc !== acc0 || ff !== fp + 4'd10)) nbad++;
+            // the accumulator kept, but for a retry's load of its code
+            if (mode == 3'd5 && u.acc !== acc_prev) begin
+                if (u.u_fr.try_n == 3'd0 || u.acc !== {retry_code(u.u_fr.try_n), 12'd0} || nvis >= 4) nbad++;
+                else begin
+                    vis[nvis] = u.acc[19:12];
+                    nvis++;
+                end
+                acc_prev = u.acc;
+            end
+            if (mode == 3'd5 && (u.tune_en !== 1'b0 || ff !== fp + 4'd10)) nbad++;
             if (nf > 2 && mode == 3'd5 && inj_en !== 1'b1) nbad++;
         end
+        // the retries visited, in order: 64, 192, 0, 255 up to the try that ended it
+        vis_ok = (nvis == ((exp_fp < 0) ? 4 : exp_try));
+        for (int i = 0; i < nvis && i < 4; i++) if (vis[i] != retry_code(3'(i + 1))) vis_ok = 0;
+        check(vis_ok, $sformatf("frame %s: %0d retries visited (the DAC codes %0d %0d %0d %0d), expected %0d in order 64, 192, 0, 255",
+                                name, nvis, vis[0], vis[1], vis[2], vis[3], (exp_fp < 0) ? 4 : exp_try));
         check(nbad == 0, $sformatf("frame %s: %0d periods in FRAME with the loop on, acc moved, ff != fp + 10 or injection wrong",
                                    name, nbad));
         snap();
         if (exp_fp >= 0) begin
-            check(mode == 3'd2 && fp == 4'(exp_fp) && ff == 4'(exp_fp + 10) && rb[4'd14] == {7'd0, 1'b0, ff, fp},
-                  $sformatf("frame %s: mode %0d fp %0d ff %0d (FRAME %h), expected TUNE, fp %0d", name, mode, fp, ff,
-                            rb[4'd14], exp_fp));
+            check(mode == 3'd2 && fp == 4'(exp_fp) && ff == 4'(exp_fp + 10)
+                  && rb[4'd14] == {4'd0, 3'(exp_try), 1'b0, ff, fp},
+                  $sformatf("frame %s: mode %0d fp %0d ff %0d (FRAME %h), expected TUNE, fp %0d, try %0d", name, mode, fp, ff,
+                            rb[4'd14], exp_fp, exp_try));
+            // TUNE starts from the code FRAME ended at: the one in use, or the retry's
+            check(u.acc == ((exp_try == 0) ? acc0 : {retry_code(3'(exp_try)), 12'd0}),
+                  $sformatf("frame %s: acc %h at TUNE's start, expected the code of try %0d", name, u.acc, exp_try));
             check(stop_at > 0 ? (nf >= exp_len && nf <= exp_len + 70) : (nf >= exp_len && nf <= exp_len + 1),
                   $sformatf("frame %s: FRAME for %0d periods, expected %0d", name, nf, exp_len));
             $display("frame %s: fp %0d after %0d periods of FRAME", name, fp, nf);
@@ -715,7 +784,8 @@ module tb_ctrl;
             check(rb[4'd8][6] == 1'b0, $sformatf("frame %s: STATUS frame_fail set", name));
         end else begin
             check(mode == 3'd5 && u.u_fr.fail === 1'b1 && rb[4'd8] == {9'd0, 1'b1, 1'b0, cal_fail, locked, 3'd5}
-                  && rb[4'd14][8] == 1'b1 && rb[4'd15] == exp_map,
+                  && rb[4'd14][8] == 1'b1 && rb[4'd14][11:9] == 3'd4 && rb[4'd15] == exp_map
+                  && u.acc == {8'd255, 12'd0},
                   $sformatf("frame %s: mode %0d STATUS %h FRAME %h FRAME_MAP %h, expected frame_fail in FRAME, map %h",
                             name, mode, rb[4'd8], rb[4'd14], rb[4'd15], exp_map));
             check(nf >= exp_len && nf <= exp_len + 1,
@@ -740,6 +810,70 @@ module tb_ctrl;
                   $sformatf("frame %s: restart after the failure: mode %0d", name, mode));
         end
         flaky_code = -1;
+        lock_lo = 0;
+        lock_hi = 255;
+    endtask
+
+    // The framing's retry from a band search: the tank locked only for DAC codes lock_lo..lock_hi
+    // (not at mid code): BAND, FRAME at mid code (no set), the retries up to exp_try (the DAC at
+    // its code, 512 periods, a sweep), TUNE from acc = that code << 12 with fp the middle of the
+    // default set; the loop's steps (e = cnt_p - cnt_f) from there.
+    task automatic retry_band_case(input int lo, input int hi, input int exp_try, input string name);
+        int n, nf, nvis, nbad;
+        logic [19:0] acc_prev;
+        logic [7:0] vis [4];
+        bit vis_ok;
+        set_table(3.47e9);
+        div_f_force = 0.0;
+        cnt_p = 38;
+        cnt_f = 38;
+        hold_mask = run_mask(int'(RFR) - 1, 3);
+        flaky_code = -1;
+        lock_lo = lo;
+        lock_hi = hi;
+        reg_write(4'd0, 16'h0008);            // start = 0, restart
+        wait_mode(3'd5, 10000, n);
+        check(mode == 3'd5 && u.acc == 20'h80000, $sformatf("retry %s: no FRAME at mid code after the band search", name));
+        nf = 0; nvis = 0; nbad = 0;
+        acc_prev = u.acc;
+        while (mode == 3'd5 && nf < 3400) begin
+            @(posedge clk); #1; nf++;
+            if (mode == 3'd5 && u.acc !== acc_prev) begin
+                if (nvis >= 4 || u.acc !== {retry_code(u.u_fr.try_n), 12'd0}) nbad++;
+                else begin
+                    vis[nvis] = u.acc[19:12];
+                    nvis++;
+                end
+                acc_prev = u.acc;
+            end
+            if (mode == 3'd5 && (u.tune_en !== 1'b0 || (nf > 2 && inj_en !== 1'b1))) nbad++;
+        end
+        vis_ok = (nvis == exp_try) && nbad == 0;
+        for (int i = 0; i < nvis && i < 4; i++) if (vis[i] != retry_code(3'(i + 1))) vis_ok = 0;
+        check(vis_ok, $sformatf("retry %s: %0d retries (%0d %0d %0d %0d), %0d bad periods, expected %0d in order 64, 192, 0, 255",
+                                name, nvis, vis[0], vis[1], vis[2], vis[3], nbad, exp_try));
+        snap();
+        check(mode == 3'd2 && fp == RFR && u.acc == {retry_code(3'(exp_try)), 12'd0}
+              && rb[4'd14] == {4'd0, 3'(exp_try), 1'b0, ff, fp} && rb[4'd10] == {8'd0, retry_code(3'(exp_try))}
+              && rb[4'd8][6] == 1'b0,
+              $sformatf("retry %s: mode %0d fp %0d acc %h FRAME %h DAC %h, expected TUNE, fp %0d, the code of try %0d",
+                        name, mode, fp, u.acc, rb[4'd14], rb[4'd10], RFR, exp_try));
+        // 176 periods at mid code (+1, the edges in and out), then 672 a retry
+        check(nf >= 176 + 672 * exp_try && nf <= 178 + 672 * exp_try,
+              $sformatf("retry %s: FRAME for %0d periods, expected %0d", name, nf, 177 + 672 * exp_try));
+        $display("retry %s: TUNE from DAC code %0d (try %0d) after %0d periods of FRAME", name,
+                 u.acc[19:12], exp_try, nf);
+        // the loop steps from there: a slow oscillator (P < F by 2 counts) raises the code
+        cnt_p = 36;
+        n_stb = 0; n_e_bad = 0;
+        cycles(40);
+        check(n_stb > 10 && n_e_bad == 0 && mode == 3'd2
+              && u.acc == 20'(acc_after({12'd0, retry_code(3'(exp_try)), 12'd0}, n_stb, -2, 8)),
+              $sformatf("retry %s: acc %h after %0d pair steps from the framing's code, expected %h", name, u.acc,
+                        n_stb, acc_after({12'd0, retry_code(3'(exp_try)), 12'd0}, n_stb, -2, 8)));
+        cnt_p = 38;
+        lock_lo = 0;
+        lock_hi = 255;
     endtask
 
     // ---- standalone sigma-delta ----
@@ -1021,10 +1155,12 @@ module tb_ctrl;
         end
 
         // ===== the rail rule: the DAC held at 0 or 255 in TUNE steps the band =====
-        rail_case(5'd7,  20'h03000, 40, 38,  8, "code 0, band 7 -> 8");
-        rail_case(5'd7,  20'hFC000, 36, 38,  6, "code 255, band 7 -> 6");
-        rail_case(5'd31, 20'h03000, 40, 38, -1, "code 0 at band 31: band search");
-        rail_case(5'd0,  20'hFC000, 36, 38, -1, "code 255 at band 0: band search");
+        rail_case(5'd7,  20'h03000, 40, 38,  8, 0, "code 0, band 7 -> 8");
+        rail_case(5'd7,  20'hFC000, 36, 38,  6, 0, "code 255, band 7 -> 6");
+        rail_case(5'd7,  20'h03000, 40, 38,  8, 1, "code 0, band 7 -> 8, the set moved");
+        rail_case(5'd31, 20'h03000, 40, 38, -1, 0, "code 0 at band 31: band search");
+        rail_case(5'd0,  20'hFC000, 36, 38, -1, 0, "code 255 at band 0: band search");
+        hold_mask = run_mask(int'(RFR) - 1, 3);
         // at the rail for 600 periods, then off it: no step
         begin : rail_short
             int n;
@@ -1057,6 +1193,13 @@ module tb_ctrl;
         band_case(3.739e9, 31, "band 31 12 MHz fast at mid code, 7 MHz slow at code 0");
         band_case(3.7412e9, 31, "band 31 5 MHz slow at code 0 (just inside)");
         band_case(3.7512e9, -1, "band 31 5 MHz fast at code 0 (just past)");
+        // the framing's retry after a band search: no set at mid code (the tank locked only for
+        // DAC codes 50..70 here), a set at code 64 (try 1); TUNE from 64 << 12
+        retry_band_case(50, 70, 1, "set at DAC 64");
+        // locked only for 0..10: mid, 64 and 192 hold no set, code 0 does (try 3): TUNE at a rail
+        retry_band_case(0, 10, 3, "set at DAC 0");
+        // restore the failed search's state for the cases after (cal_fail held in BAND)
+        band_case(3.7512e9, -1, "band 31 5 MHz fast at code 0 (just past), again");
         // cal_fail holds BAND until a restart; a restart in start mode clears it
         cycles(2000);
         check(mode == 3'd1 && cal_fail === 1'b1 && (mode_mask & 12) == 0,
@@ -1132,11 +1275,21 @@ module tb_ctrl;
             // no qualifying set: none (from fp 3), then from fp 11 (the preset, after each
             // failure's restart): two runs, two codes, five codes, all sixteen (the check reads
             // 11111: not kept)
-            frame_case(16'h0000, -1, 0, -1, 197, 16'h0000, 0, 0, "no code holds");
-            frame_case(run_mask(2, 3) | run_mask(9, 3), -1, 0, -1, 217, run_mask(2, 3) | run_mask(9, 3), 0, 0, "two runs");
-            frame_case(run_mask(5, 2), -1, 0, -1, 197, run_mask(5, 2), 0, 0, "two codes");
-            frame_case(run_mask(5, 5), -1, 0, -1, 197, run_mask(5, 5), 0, 0, "five codes");
-            frame_case(16'hFFFF, -1, 0, -1, 227, 16'hFFFF, 0, 0, "all sixteen codes");
+            // failure (frame_fail, FRAME idle) only after the sweeps at all four retry codes too:
+            // 4 x 672 periods more, the DAC left at 255 (the maps are the last sweep's)
+            frame_case(16'h0000, -1, 0, -1, 197 + 2688, 16'h0000, 0, 0, "no code holds");
+            frame_case(run_mask(2, 3) | run_mask(9, 3), -1, 0, -1, 217 + 2688, run_mask(2, 3) | run_mask(9, 3), 0, 0, "two runs");
+            frame_case(run_mask(5, 2), -1, 0, -1, 197 + 2688, run_mask(5, 2), 0, 0, "two codes");
+            frame_case(run_mask(5, 5), -1, 0, -1, 197 + 2688, run_mask(5, 5), 0, 0, "five codes");
+            frame_case(16'hFFFF, -1, 0, -1, 227 + 2688, 16'hFFFF, 0, 0, "all sixteen codes");
+            // the retries on a reframe: the tank locked only near the top code (DAC 240..255):
+            // no set at code 100 (the check, 2 codes, then the sweep), 64, 192 or 0; at 255 codes
+            // 9..11: fp 10, try 4, TUNE from 255 << 12
+            lock_lo = 240;
+            frame_case(run_mask(9, 3), -1, 0, 10, 198 + 2688, run_mask(9, 3), 0, 0, "set only at DAC 255 (try 4)", 4);
+            // locked for 180..200: a set at 192 (try 2)
+            lock_lo = 180; lock_hi = 200;
+            frame_case(run_mask(3, 3), -1, 0, 4, 198 + 1344, run_mask(3, 3), 0, 0, "set only at DAC 192 (try 2)", 2);
             // HOLD from CTRL.hold alone (no loss): back to TUNE, no FRAME
             start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
             cycles(4);
@@ -1356,7 +1509,7 @@ module tb_ctrl;
 
         $display("%0d passed, %0d failed", n_pass, n_fail);
         if (n_fail != 0) $fatal(1, "tb_ctrl: %0d checks failed", n_fail);
-        $finish;
+        $finish(0);   // no simulator line after the count
     end
 
     initial begin

@@ -9,15 +9,17 @@
 // instance's from a band table, 3.47 GHz at band 0 and 16.5 MHz lower a band, so that its band
 // search ends in FRAME, then TUNE; the start-mode instance's 100.4 MHz), each at its own phase,
 // the framing sample fs of each instance from its own frame code (1 for codes 3, 4 and 5, set
-// 2 ns after each rising clk edge from the code shown before it, 0 from time 0), so that the
-// default instance's framing finds code 4, rst_n low from time 0, released 100 ps after the 10th rising clk edge (as the
+// 2 ns after each rising clk edge from the code shown before it, 0 from time 0; the default
+// instance's 0 while its DAC code is 128), so that the default instance's framing finds no set
+// at mid code and code 4 at its first retry (DAC code 64), rst_n low from time 0, released 100 ps after the 10th rising clk edge (as the
 // level above releases it, synchronous to clk). No flip-flop is given a value by the bench.
 // After the release the outputs band, dac, sel, inj_en, locked, cal_fail, mode, fp, ff and reg_rdata at
 // every address (0 to 15, stepped on reg_addr, which the read is combinational of), and every
 // flip-flop of both instances (the list ff_list.svh, which benches/reset_bench.py writes from
-// the synthesised netlist, compiled in with FF_LIST), are checked for x or z at 17 points: just
+// the synthesised netlist, compiled in with FF_LIST), are checked for x or z at 18 points: just
 // after the release, after 1, 2, 3, 5, 10, 30, 100, 600 and 2000 periods (band search running),
-// 80 periods into the default instance's FRAME (after its band search), after 7000 and 7500
+// 80 periods into the default instance's FRAME (after its band search), 400 periods into it
+// (its first retry, the DAC at code 64: not there stops the bench with an error), after 7000 and 7500
 // (tuning, after the search and the framing), in HOLD (CTRL.hold written once, both
 // instances in HOLD 20 periods later), after HOLD (hold cleared, back in TUNE after STEADY
 // periods), once more 100 periods on, and 30 ns before the end. Not reaching HOLD stops the
@@ -25,7 +27,7 @@
 // shows yet (a counter that acts only in HOLD, say) is seen in its flip-flop.
 // A third instance (u_c, the default configuration) has its own reset and no clock edge at all:
 // its rst_n falls at 1 ns, and at 2 ns its outputs and flip-flops are checked (one more point,
-// 18 in all): an asynchronous reset must set every flip-flop at once, so one without a reset
+// 19 in all): an asynchronous reset must set every flip-flop at once, so one without a reset
 // shows there even when a clock edge in reset would load it with a known value.
 // Prints one line per point with unknown bits (and each unknown flip-flop), then
 // `unknown_bits = N`, N the number of unknown output and flip-flop bits seen over all points and
@@ -92,7 +94,7 @@ module tb_reset;
         ca = fpl_a;
         cb = fpl_b;
         #2000;
-        fs_a = (ca >= 4'd3 && ca <= 4'd5);
+        fs_a = (ca >= 4'd3 && ca <= 4'd5) && dac_a != 8'd128;   // not locked at mid code
         fs_b = (cb >= 4'd3 && cb <= 4'd5);
     end
 
@@ -217,6 +219,14 @@ module tb_reset;
                 np -= 80;
                 #2000;
                 check_point($sformatf("FRAME (default instance, %0d periods)", 7000 - np));
+                // its first retry: no set at mid code, the DAC at code 64
+                repeat (320) @(posedge clk);
+                np -= 320;
+                #2000;
+                if (mode_a !== 3'd5 || u_a.u_fr.try_n !== 3'd1 || dac_a !== 8'd64)
+                    $fatal(1, "reset bench: the default instance's framing not at its first retry (mode %0d, DAC %0d)",
+                           mode_a, dac_a);
+                check_point($sformatf("FRAME retry at DAC code 64 (default instance, %0d periods)", 7000 - np));
             end
             repeat (np) @(posedge clk);
             #2000;

@@ -257,11 +257,11 @@ def test_unit_bench_missing_or_garbled_is_a_failure(text, rc):
 
 # ---- the rail case's parameter file and the stopped oscillator's figure -------------------
 def test_dac_rail_case_differs_from_tt_only_in_its_pull(params):
-    """tests/cases/model_dac_rail.params is the typical file with a 10 MHz injection pull."""
+    """tests/cases/model_dac_rail.params is the typical file with a 15 MHz injection pull."""
     rail = mr.read_params(CASE.parent / "model_dac_rail.params")
     assert set(rail) == set(params)
     assert {k for k in params if rail[k] != params[k]} == {"inj_pull_hz"}
-    assert rail["inj_pull_hz"] == 10e6
+    assert rail["inj_pull_hz"] == 15e6
 
 
 def test_stopped_oscillator_counts_from_the_last_divided_edge(binary, params, tmp_path):

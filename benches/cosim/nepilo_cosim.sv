@@ -16,11 +16,13 @@
 // and the GRO's state at that time must be PRESET_FINE. Start ref low in the deck.
 // Start mode (RST_START = 1): out of reset straight to TUNE with the presets, no band search.
 // The register port is idle (reg_en = 0), so the registers keep their reset values.
-// Framing: the loop's decks frame the TDC windows with edge_gen (armed by the reference), not
-// with the divider-framed edge_gen_div, and start mode never enters FRAME, so the logic's
-// framing is not exercised here: its input fs is tied to 0 (no framing sample; it would only be
-// read in FRAME) and its outputs fp, ff (the frame codes, the PRESET_FRAME reset value and
-// fp + 10) go to no node. din and dout, hence the decks' d_cosim A-lines, are as before.
+// Framing: the loop's decks frame the TDC windows with edge_gen (armed by the reference), not with
+// the divider-framed edge_gen_div, and start mode enters FRAME only through the rail rule's band
+// step (1024 periods with the DAC code at a rail, beyond the decks' runs of tens of periods from a
+// mid-range code), so the logic's framing is not exercised here: its input fs is tied to 0 (no
+// framing sample; it would only be read in FRAME) and its outputs fp, ff (the frame codes, the
+// PRESET_FRAME reset value and fp + 10) go to no node. din and dout, hence the decks' d_cosim
+// A-lines, are as before.
 //
 // Presets are parameters, set per run (they become nepilo_ctrl's register reset values), e.g.
 //   iverilog -g2012 -s nepilo_cosim -P nepilo_cosim.PRESET_BAND=16 -P nepilo_cosim.GAIN=8 ...

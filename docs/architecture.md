@@ -65,10 +65,10 @@ and the `mode` port give its state. What each mode drives:
 |---|---|---|---|---|
 | 0 RESET | only in start mode (so that falling edge 0 sets inj_en) | off | preset | preset (mid code without start mode) |
 | 1 BAND | off | off | band search's probe, then the band found | mid code 128, exactly (no dither); 255 or 0 for an end probe |
-| 2 TUNE | on (unless CTRL.inj_off) | on | held; one band step at a DAC rail | acc[19:12] through the sigma-delta |
+| 2 TUNE | on (unless CTRL.inj_off) | on, from the DAC code that FRAME left (or the presets in start mode) | held; one band step at a DAC rail (then FRAME) | acc[19:12] through the sigma-delta |
 | 3 LOCKED | on (unless CTRL.inj_off) | on | held | as TUNE |
 | 4 HOLD | on (unless CTRL.inj_off) | frozen: acc, and so the DAC's mean code, kept | held | as held |
-| 5 FRAME | on (unless CTRL.inj_off); off after a framing failure | off: acc kept | held | as held (mid code after the band search) |
+| 5 FRAME | on (unless CTRL.inj_off); off after a framing failure | off: acc kept, but for the framing's retries | held | as held (mid code after the band search or a rail step); the retries' 64, 192, 0, 255 when no set qualifies there; TUNE starts at the code where the set was found |
 
 Mode 5 is the next free code: 0 to 4 keep their meaning. In FRAME sel is 1 in every period and
 the framing (rtl/framing.sv) steps the post-injection frame code fp; ff = fp + 10 mod 16 follows
@@ -85,9 +85,9 @@ decks: there edge_gen still makes the windows).
               v                                             v
           +------+ band found  +-------+   code found    +------+      lock_ok       +--------+
    loss:  | BAND |------------>| FRAME |---------------->| TUNE |------------------->| LOCKED |
-   again  |      | (acc =      |       |                 |      |<-------------------|        |
-   +----->+------+  128 << 12) +-------+                 +------+      !lock_ok      +--------+
-   |        |  |        loss:  ^  |  |  ^                 |    ^                          |
+   again  |      | (acc =      |       |<----------------|      |<-------------------|        |
+   +----->+------+  128 << 12) +-------+ rail step: band +------+      !lock_ok      +--------+
+   |        |  |        loss:  ^  |  |  ^ +-1, acc = mid  |    ^                          |
    +--------+  |        again  +--+  |  |          loss or|    | !hold, reference steady, | loss or
                |                     |  |             hold|    | no loss seen (64         | hold
                | no band brackets    |  |                 v    | periods)                 |
@@ -95,18 +95,25 @@ decks: there edge_gen still makes the windows).
                | idle, injection off |  +--------------| HOLD |<-------------------------+
                v (until a restart)   |    (!hold,      +------+
                                      |    reference steady): the reframe
-                                     | no code qualifies: frame_fail,
-                                     v idle, injection off (until a restart)
+                                     | no code qualifies at any of the five DAC codes
+                                     v (the retries): frame_fail, idle, injection off
+                                       (until a restart)
 ```
-Not drawn: TUNE -> TUNE with one band step, and TUNE -> BAND at an end band (the rail rule).
+TUNE starts at the DAC code where FRAME found its set (acc kept: mid code, or a retry's code).
+Not drawn: TUNE -> BAND at an end band (the rail rule).
 - Rail rule (TUNE): when the DAC code (acc[19:12]) has stayed at 0 or 255 for 1024 reference
   periods in a row, the band's fine-tune range does not hold the frequency the loop settles on
   (with injection on it can differ from the band search's, made with injection off). The
   sequencer then steps the band one towards the frequency (code 0: one band slower, +1; code
-  255: one faster, -1) and tuning starts again from mid code; at band 31 (0) there is no band
-  further, and BAND (the band search) starts again. 1024 periods are 12.5 time constants of the
-  DAC's filter, so a code that touches the rail while the filter lags does not trip it; the
-  co-simulation's start mode (28 periods from a mid-range code) never reaches it.
+  255: one faster, -1) with acc at mid code and goes through FRAME: the band step moves the tank
+  by about a band step and can change the lock state, so the framing waits 512 periods for the
+  DAC's move from the rail, checks the frame code in use (kept: 564 periods in the unit bench)
+  and sweeps when it no longer qualifies (with the retries below when no set qualifies at mid
+  code); tuning then starts again from the code FRAME ends at. At band 31 (0) there is no band
+  further, and BAND (the band search) starts again, then FRAME. 1024 periods are 12.5 time
+  constants of the DAC's filter, so a code that touches the rail while the filter lags does not
+  trip it; the co-simulation's start mode (28 periods from a mid-range code) never reaches it,
+  so start mode is as before: RESET -> TUNE with the presets, no FRAME.
   rtl/sequencer.sv gives the rule.
 - Transitions are taken at a rising reference edge, in the order: restart; then per mode as
   drawn. TUNE and LOCKED go to HOLD on a loss or CTRL.hold before anything else. A loss in
@@ -122,24 +129,38 @@ Not drawn: TUNE -> TUNE with one band step, and TUNE -> BAND at an end band (the
   them are 1. The codes that held must be 3 or 4 consecutive ones mod 16; fp is the first of
   them plus one (the middle of three, the lower inner one of four): 625 + e to 1250 + e ps of
   margin before the sample and 625 to 1250 ps after it (one code is one clk1.6 cycle, 625 ps).
-  176 periods (1.76 us). No such set: frame_fail (STATUS[6]), FRAME idle with injection off
-  until a restart, as the band search's failure. The loop is off in FRAME, so the tank must
-  injection-lock at the band search's DAC mid code: its frequency there, with the injection's
-  pull, within about 0.9 x 1/4 output cycle a period (22 MHz) of 3.2 GHz. The band search
-  leaves at most about 0.74 of a band step (10 to 16 MHz) without a pull; in the model, with a
-  15 MHz pull on top of band 13's 8.7 MHz (23.7 MHz, above that estimate), the framing failed:
-  frame_fail, no code holding the pulse in most of its reads (FRAME_MAP 0), FRAME idle
-  (tests/cases/model_dac_rail.params uses 10 MHz for that reason).
+  176 periods (1.76 us). The loop is off in FRAME, so the tank must injection-lock at the DAC
+  code in use: its frequency there, with the injection's pull, within about 0.9 x 1/4 output
+  cycle a period (22 MHz) of 3.2 GHz. The band search, made with injection off, leaves at most
+  about 0.74 of a band step (10 to 16 MHz) at mid code; a pull with injection on of 15 MHz or
+  more can put the tank outside the lock range there (in the model,
+  tests/cases/model_dac_rail.params: a 15 MHz pull on top of band 13's 8.7 MHz, 23.7 MHz fast,
+  and no code holds the pulse).
+- Framing retries: when the sweep at the DAC code in use finds no qualifying set, the framing
+  sets the DAC (acc = code << 12) to 64, then 192, then 0, then 255 (the quarter points first,
+  the slower of each pair first), waits 512 periods at each (6.25 time constants of the DAC's
+  filter, with injection on, so the tank settles and locks) and sweeps the sixteen codes again:
+  672 periods a retry. The first code with a qualifying set ends FRAME, and TUNE starts from it
+  (acc kept), so the tank stays locked into tuning; a start at 0 or 255 is at a rail, and the
+  rail rule counts from TUNE's first edge as from any start. The five codes cover a pull of up
+  to about 35 MHz either way when the band's mid code is near 3.2 GHz (less its offset
+  otherwise). FRAME[11:9] shows the try (0 the code in use, 1 to 4 the
+  retries). No set at any of the five codes: frame_fail (STATUS[6]) after 176 + 4 x 672 = 2864
+  periods (28.6 us), FRAME idle with injection off and the DAC at 255 until a restart, as the
+  band search's failure. In the model with the 15 MHz pull the set is found at the first retry
+  (code 64, 15.4 MHz fast: locked), tuning runs the DAC to code 0, the rail step takes band 14,
+  whose FRAME keeps its code at mid code.
 - Reframe: the lock state (the tank's two lock points and the CML divider's two phases, four
   clk1.6 grids 156 ps apart, and the TSPC chain's count against the reference) decides which
   code holds the pulse. The logic cannot see it; what it sees is a loss of the reference, after
   which the free-running oscillator may come back in any state. So when a loss was seen since
   TUNE or LOCKED was left, HOLD is left through FRAME, whose framing reads fp - 2 .. fp + 2 first
   and keeps fp when fp - 1, fp and fp + 1 hold the pulse and not both outer ones do (66 periods),
-  else sweeps the sixteen codes. A state change without a reference loss (a slip of the tank to
-  its other lock point, LOCKED -> TUNE on a pair outside the lock window, an oscillator that
-  stopped and runs again, a band step at a rail) is not seen and not reframed. HOLD from
-  CTRL.hold alone is left to TUNE.
+  else sweeps the sixteen codes (and retries at other DAC codes when no set qualifies). A band
+  step at a rail goes through the same check. A state change without a reference loss or a
+  rail step (a slip of the tank to its other lock point, LOCKED -> TUNE on a pair outside the
+  lock window, an oscillator that stopped and runs again) is not seen and not reframed. HOLD
+  from CTRL.hold alone is left to TUNE.
 - "Reference lost" is the lock detector's: the div_clk domain saw no reference edge for three
   div_clk periods. The reference domain sees it in the first cycles after the reference returns
   (it cannot act while its clock is stopped); the loop is frozen from the cycle it is seen, so
@@ -192,7 +213,7 @@ nothing. Addresses 12, 14 and 15 and STATUS[6] came with the framing; the others
 | 11 | SEARCH_CNT | ro | [12:0] the band search's count at the band taken |
 | 12 | PRESET_FRAME | rw | [3:0] post-injection frame code fp at start (reset value RST_FRAME, 2: the block deck's choice with the pulse at 1.95 ns) |
 | 13 | LOCK_SUM | rw | [15:0] the lock block's sum limit |
-| 14 | FRAME | ro | [3:0] fp in use, [7:4] ff in use (fp + 10 mod 16), [8] frame_fail |
+| 14 | FRAME | ro | [3:0] fp in use, [7:4] ff in use (fp + 10 mod 16), [8] frame_fail, [11:9] try: the framing's try in progress or last made (0 at the DAC code in use when FRAME was entered, 1 to 4 its retries at DAC codes 64, 192, 0, 255) |
 | 15 | FRAME_MAP | ro | [15:0] bit c: code c held the pulse in the last full sweep |
 
 ## Clock domains and crossings

@@ -28,3 +28,6 @@ injection pull (the logic bench's case dac_rail_end_band), and the unit bench's 
 cases (acc 00000 and fffff in BAND). Fix: acc_load on every rail step, into BAND too; the case
 then runs the band search again twice in 300 us with every check passing. Such a band is taken
 again each time (the search is made with injection off); the cycle repeats with no flag set.
+
+Later: the rail step goes through FRAME before tuning again (the band step can change the lock
+state), and TUNE starts from the code FRAME ends at (docs/failures/framing-no-lock-at-mid-code.md).
