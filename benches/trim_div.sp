@@ -29,7 +29,8 @@ Nepilo trim with edge_gen_div: the loop's circuit with the divider-framed window
 * Measures (win at half swing at the gro_tdc input; outp - outn crossings of the tank):
 *   the pair measured is in period n = npair (odd): P after reference edge n, F after edge
 *   n + 5 ns; the run ends 11.5 ns after edge n. A figure is printed only when every measure
-*   that it uses succeeded and the windows are one each in their half periods.
+*   that it uses succeeded and the windows are one each in their half periods (F may close up
+*   to 0.5 ns after edge n + 1, before the next pulse: frame code 3 with M = 10 closes there).
 *   trim_p_ps, trim_f_ps, trim_e_ps, trim_e_prev_ps (pair n - 2), trim_inj_ns, trim_tfree_ps,
 *   trim_tinj_ps, trim_drift_ps, trim_tank_ph_ps, trim_clk_ph_ps as benches/trim.sp (drift:
 *   the tank's first rising crossing after edge n + 1 less that after edge n, less 10 ns), and
@@ -193,7 +194,7 @@ let tc3 = -1
 meas tran tc1 when vd=0 rise=1 td=$&tc
 meas tran tc2 when vd=0 rise=2 td=$&tc
 meas tran tc3 when vd=0 rise=3 td=$&tc
-let wins = po gt tp and pc gt po and pc lt th and fo gt th and fc gt fo and fc lt tf and wx gt tp - 1p and wx lt th
+let wins = po gt tp and pc gt po and pc lt th and fo gt th and fc gt fo and fc lt tf + 0.5n and wx gt tp - 1p and wx lt th
 if pw gt 0 and fw gt 0 and pwq gt 0 and fwq gt 0 and wins and ti gt tp and ti lt tmax and ts gt ti and tb gt ta and ta gt 0 and rp gt 0 and rf gt 0 and cp gt 0 and tc1 gt 0 and tc3 gt tc2
   let e = (pw-fw)*1e12
   let eq = (pwq-fwq)*1e12

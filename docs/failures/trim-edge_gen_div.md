@@ -15,7 +15,9 @@ Cause: the clk1.6 edges that the divider chain makes in the first nanosecond aft
 are displaced by -12.0 to +9.7 ps (div_cml2's delay while the tank recovers), and the middle
 framing code's post window closes on one of them (its closing clk1.6 edge comes 381 to 917 ps
 after the pulse in every state run but fast s2, where it comes 991 ps after and is not
-displaced). Taking that displacement out, the tank's own part of P - F has its zero at
+displaced). With the latest of the codes that hold the sample (middle + 1) the post window
+closes past that transient: at tt the zero's period error was then +0.032 ps (s1) and +0.013
+ps (s2), the two states run with it. Taking the displacement out, the tank's own part of P - F has its zero at
 the same code in every lock state of a corner (tt 156.3 to 156.9, slow 160.7 to 161.3, fast
 151.2 to 151.4), where the tank runs within +0.009 to +0.031 ps of 312.5 ps.
 
@@ -100,11 +102,14 @@ F still closes by 9.87 ns.
 | tt_s3_c158_fp2 | tt | 156.25 | 14 | 158 | 2 / 12 | +1.502 | +1.547 | 1910.61 | 1909.11 | 312.491 | -0.005 | 313.93 | 0.24 | 248.5 | 37.6 | -563 / 1347 | 7622 / 9531 | 686 / 1225 |
 | tt_s4_c158_fp2 | tt | 468.75 | 14 | 158 | 2 / 12 | -0.742 | -0.709 | 1908.39 | 1909.13 | 312.491 | -0.005 | 313.93 | 0.24 | 248.5 | 350.3 | -876 / 1033 | 7310 / 9219 | 998 / 910 |
 | tt_s4_c161_fp2 | tt | 468.75 | 14 | 161 | 2 / 12 | +1.045 | +1.073 | 1909.78 | 1908.74 | 312.427 | -0.068 | 315.80 | 0.19 | 245.7 | 347.5 | -879 / 1031 | 7308 / 9216 | 1001 / 909 |
+| tt_s2_c158_fp3 | tt | 312.5 | 14 | 158 | 3 / 13 | +0.51 (waveform) | - | 1910.44 | 1909.93 | 312.493 | -0.004 | 302.48 | 0.18 | 92.2 | 506.5 | -95 / 1815 | 8090 / 9999 | 226 / 1690 |
+| tt_s2_c161_fp3 | tt | 312.5 | 14 | 161 | 3 / 13 | +2.439 | +2.459 | 1911.99 | 1909.55 | 312.427 | -0.068 | 303.91 | 0.19 | 89.4 | 503.6 | -98 / 1814 | 8088 / 9998 | 224 / 1688 |
 | slow_c161_fp2 | slow | 0 | 8 | 161 | 2 / 12 | -1.097 | -1.036 | 1922.06 | 1923.16 | 312.503 | +0.012 | 313.09 | -0.32 | 303.1 | 187.5 | -600 / 1322 | 7943 / 9866 | 787 / 1135 |
 | slow_c165_fp2 | slow | 0 | 8 | 165 | 2 / 12 | +0.771 | +0.777 | 1923.52 | 1922.75 | 312.436 | -0.054 | 315.04 | -0.39 | 300.2 | 184.7 | -603 / 1320 | 7941 / 9863 | 791 / 1133 |
 | slow_s2_c163_fp2 | slow | 312.5 | 8 | 163 | 2 / 12 | -2.903 | -2.773 | 1920.04 | 1922.94 | 312.472 | -0.021 | 314.06 | -0.35 | 301.6 | 498.9 | -914 / 1006 | 7629 / 9552 | 1101 / 819 |
 | slow_s2_c169_fp2 | slow | 312.5 | 8 | 169 | 2 / 12 | -2.250 | -2.149 | 1920.06 | 1922.31 | 312.369 | -0.123 | 317.06 | -0.46 | 297.3 | 494.5 | -919 / 1001 | 7626 / 9548 | 1106 / 814 |
 | slow_s2_c181_fp2 | slow | 312.5 | 8 | 181 | 2 / 12 | -0.859 | -0.827 | 1920.10 | 1920.95 | 312.149 | -0.340 | 323.58 | -0.75 | 288.1 | 485.5 | -928 / 992 | 7619 / 9540 | 1116 / 804 |
+| slow_s3_c148_fp2 | slow | 156.25 | 8 | 148 | 2 / 12 | -7.249 | -6.669 | 1917.30 | 1924.55 | 312.732 | +0.238 | 307.71 | 1.10 | 303.8 | 187.8 | -600 / 1318 | 7942 / 9867 | 786 / 1131 |
 | slow_s3_c152_fp2 | slow | 156.25 | 8 | 152 | 2 / 12 | +0.337 | +0.107 | 1924.23 | 1923.89 | 312.626 | +0.114 | 306.39 | -0.85 | 155.7 | 39.9 | -748 / 1176 | 7794 / 9717 | 934 / 990 |
 | slow_s3_c158_fp2 | slow | 156.25 | 8 | 158 | 2 / 12 | +1.448 | +1.510 | 1924.89 | 1923.44 | 312.555 | +0.060 | 302.09 | -0.33 | 149.1 | 33.4 | -754 / 1171 | 7788 / 9712 | 941 / 984 |
 | slow_s3_c163_fp2 | slow | 156.25 | 8 | 163 | 2 / 12 | +2.681 | +2.719 | 1925.63 | 1922.95 | 312.470 | -0.021 | 302.55 | -0.35 | 145.4 | 29.9 | -758 / 1168 | 7785 / 9708 | 945 / 980 |
@@ -117,7 +122,11 @@ F still closes by 9.87 ns.
 | fast_s3_c155_fp1 | fast | 156.25 | 21 | 155 | 1 / 11 | +1.525 | +1.615 | 1902.34 | 1900.81 | 312.429 | -0.069 | 315.58 | 0.27 | 257.5 | 600.9 | -1070 / 833 | 6821 / 8722 | 1156 / 746 |
 
 (tfree = trim_tfree_ps; Tinj = trim_tinj_ps, the rising-to-rising cycle in which the pulse
-starts; trim_inj_ns was 1.935 at tt, 2.294 at slow, 1.639 at fast.) Runs of the same corner,
+starts; trim_inj_ns was 1.935 at tt, 2.294 at slow, 1.639 at fast.) tt_s2_c158_fp3 printed no
+figure: its F closed 9999.4 ps after the reference edge, 0.6 ps after the deck's check allowed
+then (edge n + 10 ns as the deck places it); its P and F are read from its waveform (the same
+reading gives tt_s2_c161_fp3's to 0.01 ps), and the check now allows 0.5 ns more.
+slow_s3_c148_fp2 landed in slow s1's lock state (tank 304, clk1.6 188 ps), not in s3. Runs of the same corner,
 code and tsh have the same tank to 0.3 fs (fp changes only the window path). The tank's phase
 still crept by 0.2 to 0.5 ps a period at period 9 (drift), as in trim.sp with edge_gen; E moved
 by at most 0.13 ps from period 7 to 9, except slow_s3_c152_fp2 (+0.23 ps), whose tank was
@@ -135,6 +144,7 @@ periods 4 to 9 held 32 each.
 | tt s2, fp 2 (middle) | 158, 161 | 0.790 | 0.704 | 160.15 | 312.446 | -0.050 | -1.59 |
 | tt s3, fp 2 (middle) | 155, 158 | 0.692 | 0.640 | 155.83 | 312.534 | +0.041 | +1.30 |
 | tt s4, fp 2 (middle) | 158, 161 | 0.596 | 0.683 | 159.25 | 312.464 | -0.031 | -0.99 |
+| tt s2, fp 3 (middle + 1) | 158, 161 | 0.643 | 0.704 | 157.21 | 312.510 | +0.013 | +0.40 |
 | slow s1, fp 2 (middle) | 161, 165 | 0.467 | 0.536 | 163.35 | 312.464 | -0.027 | -0.87 |
 | slow s2, fp 2 (middle) | 169, 181 | 0.116 | 0.587 | not reached (linear: 188) | - | - | - |
 | slow s3, fp 2 (middle) | 152, 158 | 0.185 | 0.379 | 150.18 (extrapolated) | 312.648 | +0.130 | +4.17 |
@@ -219,7 +229,8 @@ also takes source stepping); no other solver was needed.
 ## Not run
 
 The fourth lock state at slow and fast; slow s2 above code 181 (its zero, if any, lies beyond);
-the middle + 1 framing beyond tt s1 and fast s1 (one code there); other frame offsets
+the middle + 1 framing in other states than tt s1, tt s2 and fast s1 (one code there); slow s3
+below code 152 in that state (code 148 took s1's); other frame offsets
 than M = 10; the loop deck (benches/loop.sp) and the detector deck with edge_gen_div; the
 logic's framing mode (codes were framed by hand from the waveforms); mismatch; the extracted
 core. The loop bench and signoff still use nepilo with edge_gen.
@@ -233,9 +244,10 @@ edge 23 ps before the pulse, tt s4, was not displaced). Two ways, neither tried 
   (middle + 1) instead of the middle one: by edge_gen_div's header its window opens e - D_s to
   625 + e - D_s before the pulse (at tt up to 88 ps after it), so its opening clk1.6 edge comes
   about 290 to 920 ps before the pulse and its closing edge about 960 to 1580 ps after it. In
-  the two such runs here (tt s1 and fast s1 with fp 2, closing edges 1071 and 1304 ps after
-  the pulse) the divider's part was +0.46 and +0.03 ps, and at tt s1 the zero's period error
-  +0.032 ps against +0.136 with the middle code. Its margin for the framing sample (its window
+  the runs here with it (tt s1 and fast s1 with fp 2, tt s2 with fp 3; closing edges 1071,
+  1304 and 1382 ps after the pulse) the divider's part was +0.46, +0.03 and -0.08 ps, and the
+  zero's period error +0.032 ps (tt s1) and +0.013 ps (tt s2) against +0.136 and -0.050 with
+  the middle code. Its margin for the framing sample (its window
   opens as little as e, 36 ps at tt, before the sample) would need checking in every state.
 - Windows of four clk1.6 cycles for both P and F: the pulse could then sit 1.0 ns or more
   before the closing edge and after the opening edge with the middle code.
