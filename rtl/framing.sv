@@ -43,6 +43,15 @@
 // Resolution: one code is one clk1.6 cycle, 625 ps; the choice is the middle code of the run, so
 // the sample lies 625 + e to 1250 + e ps after its window's opening and 625 to 1250 ps before
 // its close (the block's header).
+// Open question for the loop (the trim deck on edge_gen_div, benches/trim_div.sp, by hand,
+// docs/failures/trim-edge_gen_div.md): with the middle code the post window closes 381 to
+// 917 ps after the pulse, on a clk1.6 edge that the divider still displaces by up to 12 ps
+// while the tank recovers, and at the detector's zero the tank ran up to 0.136 ps a cycle off
+// 312.5 ps (tt, one of four lock states); with the latest code of the run (a + 2 of three)
+// the window closes past that transient and the error was +0.032 and +0.013 ps in the two
+// states run.
+// Its margin for the framing sample in every state is not yet known, so the rule stays a + 1
+// until the windows are framed this way in the loop.
 // No qualifying set (no code held, or the codes that held are not one run, or more than four,
 // or fewer than three) at the DAC code in use: the retry below; when no try qualifies, fail = 1,
 // the code shows 15 (the last tried), and the block stays idle (the sequencer keeps FRAME with

@@ -180,8 +180,10 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   returning reference, a stopped oscillator, loss of lock and relock, register writes and
   read-back, calibration failure with every band too slow or too fast and with the end band two
   counts past and two counts inside 3.2 GHz at the DAC's end code (flag, end band and
-  direction), and a band whose tuning runs the DAC to a rail (tests/cases/model_dac_rail.params);
-  it also runs the unit bench (tb/tb_ctrl.sv) and adds its failed checks; prints failures and
+  direction), a band whose tuning runs the DAC to a rail (tests/cases/model_dac_rail.params),
+  the framing mode in each of the four lock states, with no code that qualifies, with the tank
+  outside the injection's lock range at mid code (the retries at other DAC codes) and after a
+  lost reference; it also runs the unit bench (tb/tb_ctrl.sv) and adds its failed checks; prints failures and
   cases (about a minute and a half in a work-tree run, the model's build included):
 
       make logic
@@ -199,11 +201,19 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   deck and not a signoff cell. The logic has its framing mode (FRAME, rtl/framing.sv: the frame
   codes fp, ff and the framing sample fs) and the model frames its windows that way, but the
   logic still reads the TDC at the rising reference edge, where these windows need the falling
-  one, and the loop's decks tie fs to 0 (the co-simulation runs in start mode). The divider
+  one, and the co-simulation wrapper ties fs to 0 (the transistor loop runs in start mode,
+  which never enters FRAME; its windows are edge_gen's, not the model's). The divider
   chain is a ripple counter whose whole state is never valid at one instant at slow (its ripple
   923 ps against the 625 ps clk1.6 period), so the decode is pipelined on c8
   (docs/failures/edge_gen_div-ripple.md); at slow one code pair (3 and 13) reads -0.448 ps, near
-  the 0.5 ps limit, for a cause not found.
+  the 0.5 ps limit, for a cause not found. In the trim deck on the loop's circuit with
+  edge_gen_div (benches/trim_div.sp, circuits/top/nepilo_div.spice, 31 hand runs of the
+  schematic at static frame codes, not a signoff bench) the detector's zero is not yet the
+  tank's: with the framing's middle code the post window closes on clk1.6 edges that the
+  divider displaces by up to 12 ps after the pulse, and at the zero the tank ran -0.050 to
+  +0.136 ps a cycle off 312.5 ps over four lock states at tt (at slow one state had no zero up to
+  code 181); the latest code of the set closed the window past that transient in the two
+  states run (+0.032 and +0.013 ps) (docs/failures/trim-edge_gen_div.md).
 - The GRO TDC's dead zone (docs/failures/model-tdc-deadzone.md): the ring holds its phase from
   window to window, and where a pair of windows advances it by nearly a whole number of steps
   (or a simple fraction) the residues repeat and the mean of the counted P - F is no longer the

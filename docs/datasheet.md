@@ -31,17 +31,25 @@ README's tables of results; the open ones are on signoff/pending.
 
 The logic, `nepilo_ctrl` (rtl/, 100 MHz on the reference, the lock detector's reference watch on
 div): ports clk, rst_n, div_clk, tdc_q, tdc_p, the register port (reg_en, reg_we, reg_addr[3:0],
-reg_wdata[15:0], reg_rdata[15:0]), band, dac, sel, inj_en, locked, cal_fail, mode[2:0].
+reg_wdata[15:0], reg_rdata[15:0]), band, dac, sel, inj_en, locked, cal_fail, mode[2:0], and
+for the divider-framed windows fs (in: the framing sample) and fp[3:0], ff[3:0] (out: the frame
+codes; in the transistor loop's co-simulation fs is tied to 0 and fp, ff go to no node, as its
+windows still come from edge_gen).
 
 ### Modes
 RESET, BAND (band search: injection off, DAC at mid code, successive approximation over the
 five band bits, 1024 reference periods a probe, 57.6 us; an end band probed again at the DAC's
-end code), TUNE (injection on, the correlated double-sampling loop runs; a DAC code held at 0 or
-255 for 1024 periods steps the band one towards the frequency), LOCKED (as TUNE, lock flag high), HOLD (the loop frozen while the
-reference was lost, or by CTRL.hold; back to TUNE after 64 steady periods). Start mode
-(CTRL.start) goes from RESET straight to TUNE with the preset codes: the transistor loop starts
-that way. No band bracketing 3.2 GHz over its fine-tune range: cal_fail (STATUS[5] says which
-way), and the sequencer stays in BAND. The lock flag falls when the reference or the divided
+end code), FRAME (mode 5, after BAND: injection on, loop off, sel 1; the frame code fp stepped
+over 0..15, 10 periods each, and the middle of the 3 or 4 consecutive codes whose window holds
+the pulse taken, 1.76 us; where no set qualifies, retries with the DAC at codes 64, 192, 0 and
+255, then frame_fail, STATUS[6]), TUNE (injection on, the correlated double-sampling loop runs
+from the code where FRAME found its set; a DAC code held at 0 or 255 for 1024 periods steps the
+band one towards the frequency, through FRAME), LOCKED (as TUNE, lock flag high), HOLD (the
+loop frozen while the reference was lost, or by CTRL.hold; back to TUNE after 64 steady
+periods, through FRAME after a lost reference). Start mode (CTRL.start) goes from RESET
+straight to TUNE with the preset codes, frame code included: the transistor loop starts that
+way. No band bracketing 3.2 GHz over its fine-tune range: cal_fail (STATUS[5] says which way),
+and the sequencer stays in BAND. The lock flag falls when the reference or the divided
 output stops. The state
 diagram and every transition are on the architecture page; the clock domains and their
 crossings too.
@@ -57,12 +65,14 @@ crossings too.
 | 5 | GAIN | rw | [3:0] loop-gain shift (8: about 5 kHz) |
 | 6 | LOCK_WIN | rw | [7:0] per-pair window, TDC counts (2) |
 | 7 | LOCK_CNT | rw | [15:0] pairs a block (256) |
-| 8 | STATUS | ro | [2:0] mode, [3] lock flag, [4] cal_fail, [5] cal_fast (with cal_fail: every band too fast) |
+| 8 | STATUS | ro | [2:0] mode (5 FRAME), [3] lock flag, [4] cal_fail, [5] cal_fast (with cal_fail: every band too fast), [6] frame_fail |
 | 9 | BAND | ro | [4:0] band in use |
 | 10 | DAC | ro | [7:0] DAC code in use |
 | 11 | SEARCH_CNT | ro | [12:0] div edges over the search window at the band taken |
-| 12 | - | - | unused, reads 0 |
+| 12 | PRESET_FRAME | rw | [3:0] frame code fp at start (2) |
 | 13 | LOCK_SUM | rw | [15:0] sum of e over a block within which the flag rises (64) |
+| 14 | FRAME | ro | [3:0] fp in use, [7:4] ff = fp + 10 mod 16, [8] frame_fail, [11:9] the framing's try (0 the code in use, 1..4 the retries) |
+| 15 | FRAME_MAP | ro | [15:0] bit c: code c held the pulse in the last full sweep |
 
 Operating corners (the specification's): tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, R and C
 worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).

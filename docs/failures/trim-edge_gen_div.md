@@ -36,9 +36,9 @@ the same code in every lock state of a corner (tt 156.3 to 156.9, slow 160.7 to 
   measures the pair of period 9 and, as trim_e_prev_ps, that of period 7, the tank figures of
   trim.sp (trim_tfree_ps: 22 cycles from 4 ns after the edge), the windows' edges against the
   pulse and the reference edge, the framing sample fs, and writes the waveforms.
-- Each run: schematic, by `build/trimdiv_run.py NAME CORNER band= code= fp= [tsh=]` (a few
-  lines around nepilo_bench.set_params and benches/ngrun.py, not committed; vt = code x vdd /
-  256 as the loop bench sets it), run folder build/run/NAME of the work tree, KLU and trap as
+- Each run: schematic, by `benches/trim_div_run.py NAME CORNER band= code= fp= [tsh=]` (a few
+  lines around nepilo_bench.set_params and benches/ngrun.py; vt = code x vdd / 256, about the
+  DAC's voltage at the code), run folder build/run/NAME of the work tree, KLU and trap as
   trim.sp, 9 to 12 minutes a run on one core, 2026-12-20. period_err below is
   measure.period_err on the tank's rising crossings over periods 7 to 9 of the run (5 ns after
   each reference edge to the next), beside the deck's trim_tfree_ps. Every figure below was
@@ -162,7 +162,7 @@ with trim_tfree 312.474 ps (-0.026 ps).
 With the windows made of clk1.6 edges, E splits into the tank's part (the differences of the
 tank crossings that set the four edges making P and F), the divider's part (those edges'
 delays after their tank crossing: div_cml2 and cml2cmos) and a rest (edge_gen_div's own path).
-For the middle framing codes (build/trimdiv_split.py of the work tree on each run's waveform):
+For the middle framing codes (a short script of the work tree on each run's waveform, not kept):
 
 | run | P's closing clk1.6 edge after the pulse (ps) | E | tank | divider | rest |
 |---|---|---|---|---|---|
