@@ -7,7 +7,7 @@ BUILD := build
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
-	@echo "make test      build, run the tests (pytest, logic unit and reset benches), draw the core, then signoff run, whole, on nepilo.toml and osc_core.toml"
+	@echo "make test      build, pytest, draw the core, then signoff run, whole, on nepilo.toml and osc_core.toml (its logic and reset benches run the unit bench and the reset test)"
 	@echo "make unit      the logic's self-checking unit bench (tb/tb_ctrl.sv, Icarus)"
 	@echo "make reset     the logic's reset test (tb/tb_reset.sv, Icarus): unknown_bits = N"
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
@@ -50,7 +50,7 @@ unit: rtl
 reset: rtl
 	$(PYTHON) benches/reset_bench.py
 
-test: build unit reset pytest layout signoff
+test: build pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

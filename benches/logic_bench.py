@@ -250,7 +250,7 @@ def main():
     p = model_run.read_params(PARAMS)
     p_rail = model_run.read_params(RAIL_PARAMS)
     try:
-        binary = model_run.build(RUN / "model")
+        binary = model_run.build_shared(RUN / "model")
     except model_run.ModelError as e:
         raise SystemExit(f"logic_bench: {e}")
     misses, failures, done, earlier = [], 0, 0, {}

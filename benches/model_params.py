@@ -364,10 +364,17 @@ def trim_point(bench, band, code, vt, tag):
     return figs
 
 
+# the corner at which the oscillator deck also runs at 1.5 ps steps beside the 3 ps run: a check
+# of the time step's frequency error ((w h)^2 / 12, nearly the same at every corner) that no
+# row and no parameter takes, so it is made at one corner only, to keep CI's time
+CHECK_1P5PS_CORNER = "tt"
+
+
 def operating_point_runs(bench, fm, vts, band):
     """At the DAC code nearest the vtune where the corrected curve of band gives 3.2 GHz (the
-    free-running 3.2 GHz code): the oscillator deck at 3 ps and 1.5 ps, and the trim deck's
-    P - F (injection on). Returns (code, vt, f_3ps, f_1p5ps, trim figures)."""
+    free-running 3.2 GHz code): the oscillator deck at 3 ps (and at 1.5 ps at
+    CHECK_1P5PS_CORNER), and the trim deck's P - F (injection on). Returns (code, vt, f_3ps,
+    f_1p5ps or None, trim figures)."""
     lsb = (vts[2] - vts[0]) / 255
     code = int(np.clip(round((vtune_for(vts, fm[band], F0) - vts[0]) / lsb), 0, 255))
     vt = vts[0] + code * lsb
@@ -377,7 +384,10 @@ def operating_point_runs(bench, fm, vts, band):
             return trim_point(bench, band, code, vt, "trim_free")
         return _freq(bench, f"op_{kind}", band, vt, kind)
 
-    f3, f15, tr = bench.pool_map(one, ["trim", "1p5ps", "3ps"])[::-1]
+    if bench.CORNER == CHECK_1P5PS_CORNER:
+        f3, f15, tr = bench.pool_map(one, ["trim", "1p5ps", "3ps"])[::-1]
+    else:
+        (f3, tr), f15 = bench.pool_map(one, ["trim", "3ps"])[::-1], None
     return code, vt, f3, f15, tr
 
 
@@ -482,7 +492,10 @@ def hand_over(bench, blk, f, vts, preset):
     bench.say("param_op_vtune_v", vt_op)
     # the converged figure (1.5 ps steps) beside the loop's (3 ps), both after the start transient
     bench.say("param_op_f_3ps_ghz", f3_op / 1e9, "{:.6f}")
-    bench.say("param_op_f_1p5ps_ghz", f15_op / 1e9, "{:.6f}")
+    if f15_op is not None:
+        bench.say("param_op_f_1p5ps_ghz", f15_op / 1e9, "{:.6f}")
+    else:
+        print(f"# param_op_f_1p5ps_ghz: the 1.5 ps check runs at {CHECK_1P5PS_CORNER} only", flush=True)
     # the model's frequency there (the corrected parabola through the band's three points)
     # less the oscillator deck's at 3 ps: what the model's settled code inherits
     f_model = float(np.polyval(parabola(vts, fm[band]), vt_op))
@@ -493,15 +506,14 @@ def hand_over(bench, blk, f, vts, preset):
     pull = inj_pull_hz(tr["trim_e_ps"] * 1e-12, f_model)
     bench.say("param_op_trim_e_ps", tr["trim_e_ps"])
     # the pull's slope: a second trim point PULL_STEP codes towards the zero that P - F points
-    # to (P - F > 0: the tank runs fast between injections, so a lower code), with the
-    # oscillator deck at 3 ps there; the model's pull is the line through the two points
+    # to (P - F > 0: the tank runs fast between injections, so a lower code); the model's pull
+    # is the line through the two points
     lsb = (vts[2] - vts[0]) / 255
     code2 = int(np.clip(code_op - PULL_STEP * np.sign(tr["trim_e_ps"]), 0, 255))
     if code2 == code_op:
         code2 = code_op + (PULL_STEP if code_op < 255 - PULL_STEP else -PULL_STEP)
     vt2 = vts[0] + code2 * lsb
-    tr2, f3_2 = bench.pool_map(lambda k: trim_point(bench, band, code2, vt2, "trim_pull") if k
-                               else _freq(bench, "op2_3ps", band, vt2, "3ps"), [1, 0])
+    tr2 = trim_point(bench, band, code2, vt2, "trim_pull")
     f_model2 = float(np.polyval(parabola(vts, fm[band]), vt2))
     pull2 = inj_pull_hz(tr2["trim_e_ps"] * 1e-12, f_model2)
     # the line holds within one lock state of the tank and divider (their P - F curves differ,
@@ -511,7 +523,6 @@ def hand_over(bench, blk, f, vts, preset):
     slope_pull = pull_slope(f_model, pull, f_model2, pull2) if same else 0.0
     bench.say("param_op2_dac", code2, "{:d}")
     bench.say("param_op2_trim_e_ps", tr2["trim_e_ps"])
-    bench.say("param_op2_f_3ps_ghz", f3_2 / 1e9, "{:.6f}")
     bench.say("param_op2_pull_mhz", pull2 / 1e6)
     if "trim_tfree_ps" in tr:
         # the trim deck's own period between injections, as a check of the pull from P - F
@@ -549,7 +560,7 @@ def hand_over(bench, blk, f, vts, preset):
     bench.say("param_dac_lsb_v", (params["vtune_hi_v"] - params["vtune_lo_v"]) / 255)
     extra = {"correction": corr, "op": {"band": band, "dac": code_op, "vtune_v": vt_op, "f_3ps_hz": f3_op,
                                         "f_1p5ps_hz": f15_op, "trim": tr},
-             "op2": {"dac": code2, "vtune_v": vt2, "f_3ps_hz": f3_2, "trim": tr2, "pull_hz": pull2},
+             "op2": {"dac": code2, "vtune_v": vt2, "trim": tr2, "pull_hz": pull2},
              "inj": {"slope": slope, "zero_at_s": x0, "period_s": period},
              "aperture": {"aperture_s": aperture, "retime_s": retime}}
     return params, extra
@@ -579,26 +590,10 @@ def search_band(bench, fm, dac, tdc, blk):
 
 
 def model_binary(bench):
-    """The model, built once in this run's folder (benches/model_run.py). Within one signoff
-    run (ngrun.signoff_store()), the benches share one build of the same sources: the first
-    builds it in the store under a lock on the sources' hash, the others use that binary."""
-    import fcntl
-    import hashlib
+    """The model, built once in this run's folder, or shared by the benches of one signoff run
+    (benches/model_run.py, build_shared)."""
     import model_run
-    store = bench.ngrun.signoff_store()
-    if store is None:
-        return model_run.build(bench.RUN / "model_build")
-    h = hashlib.sha256()
-    for src in model_run.sources():
-        h.update(str(src).encode() + b"\0" + src.read_bytes() + b"\0")
-    key = h.hexdigest()
-    store.mkdir(parents=True, exist_ok=True)
-    with open(store / f"model_{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        binary = model_run.build(store / f"model_{key}")
-    (bench.RUN / "model_build.txt").write_text(f"the model's binary of this run: {binary}\n")
-    return binary
-
+    return model_run.build_shared(bench.RUN / "model_build")
 
 def run_model(bench, params, extra):
     """The model's cold start (with its trace) and lock loss at this corner's parameters;

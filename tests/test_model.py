@@ -17,7 +17,7 @@ CASE = pathlib.Path(__file__).resolve().parent / "cases/model_tt.params"
 
 @pytest.fixture(scope="module")
 def binary():
-    return mr.build(mr.ROOT / "build/test_model")
+    return mr.build(mr.ROOT / "build/model")   # make build's model, reused when newer than every source
 
 
 @pytest.fixture(scope="module")

@@ -169,8 +169,9 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 
       make loop
 
-- The tests (builds everything from source, runs the logic's unit and reset benches and pytest, then
-  `signoff run signoff/nepilo.toml` whole; CI runs this):
+- The tests (builds everything from source, runs pytest, draws the core, then `signoff run`
+  whole on signoff/nepilo.toml and signoff/osc_core.toml, whose benches logic and reset run the
+  logic's unit bench and reset test; CI runs this):
 
       make test
 

@@ -119,7 +119,8 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
   from a run at 5 ps), about 7 DAC codes at tt (0.14 MHz a code). The model's band frequencies
   are corrected from the tuning sweep's runs (measured from 1.2 ns, inside the start transient)
   to 3 ps runs measured from 30 ns (the blocks bench's correction rule); the converged figure
-  at 1.5 ps is printed beside it (param_op_f_1p5ps_ghz against param_op_f_3ps_ghz: 3.20305
+  at 1.5 ps is printed beside it at tt only (param_op_f_1p5ps_ghz against param_op_f_3ps_ghz; a
+  check that no row or parameter takes, made at one corner to keep CI's time: 3.20305
   against 3.20232 GHz at band 14, code 171, tt, in an earlier run of the blocks bench). At 3 ps steps the loop's spur and
   jitter are within about 1.5 dB and 0.1 ps of runs at 1.5 ps
   (docs/failures/loop-step-convergence.md).

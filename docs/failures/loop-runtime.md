@@ -129,3 +129,24 @@ and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 sam
    parameters, preset (band 14, code 161) and cold start (78.2 us, settled code 158) equal, and
    equal to the CI run at 39e7ad9; each side took 30.8 minutes of wall time. Expected saving:
    the loop bench's 46 minutes a corner, about 115 core-minutes in all.
+   The clean-clone CI run at 30f9146 (2026-12-20, 8 cores, with the sharing): 69.6 minutes,
+   241.7 core-minutes of user plus system CPU (/usr/bin/time around `.ci/run`; other
+   simulations ran on the machine for its first 55 minutes), against 391 at 39e7ad9. Every
+   figure of the loop and blocks benches as at 39e7ad9 (tt locked 2.00 ps peak to peak, fast
+   3.06 ps, slow not locked at 7.02 ps; the tuning rows and the model's codes unchanged).
+11. Still 1.7 core-minutes over 240. Cut next, with no figure that a row or a parameter takes:
+   `make test` ran the unit bench and the reset test, which signoff's logic and reset benches
+   run again (48 and 9 s); the logic bench and pytest each built the model again (about 50 s
+   each; now the logic bench takes the signoff run's shared build and pytest the build of
+   `make build`); the oscillator deck's 1.5 ps check at the operating point runs at tt only
+   (38.5 ns at 1.5 ps steps, about 80 s a corner); the 3 ps oscillator run at the second trim
+   point, whose frequency only was printed (param_op2_f_3ps_ghz), is gone. Together about 8
+   core-minutes.
+   Not cut, measured: the detector deck's print step (1 ps against 2.5 ps: the same figures
+   and 124 against 128 s of CPU); its operating point takes 10 of its 124 s.
+   What remains, by the runs' folder times: the loop and start runs about 25 core-minutes a
+   corner, the two trim runs of the loop's circuit about 16 a corner, the tuning sweep about
+   7 a corner, the detector's 10 samples about 21, the correction, injection and aperture
+   runs about 8 a corner. The next large cuts need the trim runs shorter (a start at the lock
+   point, as the loop bench's start run gives the loop, would settle the coupling nodes in
+   fewer periods) or fewer runs of the loop's circuit.
