@@ -41,43 +41,47 @@ that signoff gave it and the run that made it. Rows not yet built read 'not meas
 on signoff/pending with their reasons. Jitter figures are estimates; the loop's jitter is
 deterministic jitter of a noiseless run, never random jitter.
 
-In the run below (the clean-clone CI run at commit 39e7ad9, started 2026-12-20 09:34 UTC:
-86 minutes on 8 cores, 391 core-minutes of CPU, user and system, by /usr/bin/time around
+In the run below (the clean-clone CI run at commit d22fea1, started 2026-12-20 15:19 UTC:
+69 minutes on 8 cores, 243.0 core-minutes of CPU, user and system, by /usr/bin/time around
 `.ci/run`) the transistor loop starts from the codes that the real-number model settles on at
 its corner, the reference made by one PWL source. At tt it locked (2.00 ps peak to peak at the
 reference edges over the last 20 periods, 32 cycles every period; dj 1.90 ps, spur -50.6 dBc,
 11.23 mW, period error -0.015 ps) from band 14, code 158.3, its detector's zero 159.0; the
 model followed its 31.25 ps step within 4.9 % in settling time and 3.6 % in settled phase. At
-fast it locked too (3.06 ps peak to peak; dj 0.97 ps, spur
--48.3 dBc, period error +0.030 ps; settling 2.7 %, phase 0.6 %), from band 21, code 150.1, its
-detector's zero 150.9. At slow it held 32 cycles every period but its phase moved 7.02 ps peak
-to peak, over the criterion's 6.25 ps: the model put it at code 130.3, where the loop's own
-detector read P - F = -4.13 ps, in a lock state (the first falling clk1.6 edge 369 ps after the
-reference edge) that neither of the model's two trim points (codes 161 and 173, at 195 and
-187 ps) was in, and the phase still rose 7 ps over the 20 periods after the step
-(docs/failures/loop-slow-corner-slip.md). Lock states: at tt and fast the output's rising crossing
-came nearer half an output period than a whole one after the reference edge (lock_point_half
-1), and the first falling clk1.6 edge 198 ps (tt) and 141 ps (fast) after it. signoff keeps no value for a row when one of
-its corners printed none, so the tt and fast figures of those rows are shown as the bench
-printed them, marked '(bench log)'; those rows stay open as a whole. The model's rows (cold
-start, lock loss) come from the model run with the parameters that the same run measured on
-the schematic at each corner. The loop's figures carry the time step's error: at 3 ps steps the
-spur and jitter are within about 1.5 dB and 0.1 ps of runs at 1.5 ps
-(docs/failures/loop-step-convergence.md). The detector is judged on 10 mismatch samples at tt
-only. The run's CPU time is over the 240 core-minutes within which CI lands in its 120 minutes
-on a 2-core machine: the tuning sweep now runs at 3 ps steps with bias_beta in its deck (about
-1.8 times as long a run; docs/failures/osc_core-deck-fast-band7.md), and the model's trim runs,
-the tuning sweep and the parameter runs are made twice a corner, by the blocks and the loop
-bench (docs/failures/loop-runtime.md).
+fast it locked too (3.06 ps peak to peak; dj 0.96 ps, spur -48.4 dBc, period error +0.029 ps;
+settling 2.7 %, phase 0.6 %), from band 21, code 150.1, its detector's zero 150.9. At slow it
+held 32 cycles every period but its phase moved 7.02 ps peak to peak, over the criterion's
+6.25 ps: the model put it at code 130.3, where the loop's own detector read P - F = -4.13 ps,
+in a lock state (the first falling clk1.6 edge 369 ps after the reference edge) that neither
+of the model's two trim points (codes 161 and 173, at 195 and 187 ps) was in, and the phase
+still rose 7 ps over the 20 periods after the step (docs/failures/loop-slow-corner-slip.md).
+Lock states: at tt and fast the output's rising crossing came nearer half an output period
+than a whole one after the reference edge (lock_point_half 1), and the first falling clk1.6
+edge 198 ps (tt) and 141 ps (fast) after it. signoff keeps no value for a row when one of its
+corners printed none, so the tt and fast figures of those rows are shown as the bench printed
+them, marked '(bench log)'; those rows stay open as a whole. The model's rows (cold start, lock
+loss) come from the model run with the parameters that the same run measured on the schematic
+at each corner; its cold start now passes through the framing mode (FRAME, about 1.8 us). The
+loop's figures carry the time step's error: at 3 ps steps the spur and jitter are within about
+1.5 dB and 0.1 ps of runs at 1.5 ps (docs/failures/loop-step-convergence.md). The detector is
+judged on 10 mismatch samples at tt only. The run's CPU time, 243.0 core-minutes, is still
+just over the 240 within which CI lands in its 120 minutes on a 2-core machine (391 at
+39e7ad9): the blocks and loop benches now share their block-deck, tuning-sweep and parameter
+runs within one signoff run instead of making them twice; the run before at 30f9146, with the
+sharing but not the last few cuts, read 241.7 with other simulations on the machine, so the
+figure varies by a few core-minutes from run to run (docs/failures/loop-runtime.md, tries 10
+and 11).
 
-Changes since the run before (commit 1e330a9), each in the run above: the locked limits' new
-row device_voltage (not built: pending); the loop deck's reference as one source and the loop
-bench's period_err_ps; the logic's repairs (an oscillator watch that drops the lock flag,
-band search's failure rule, the model's assertions, the reset test over every flip-flop, the
-unit bench counted in logic.failures, a band step when the DAC sits at a rail); the tuning
-sweep on bias_beta. The divider-framed edge generator (edge_gen_div, block level, by hand) is
-not in any bench of the run. After the run, only measure.py's input checks were made one function
-(pytest) and the texts and generated tables below were written.
+Changes since the run before (commit 39e7ad9), each in the run above: the benches' shared runs
+(benches/ngrun.py) and the cuts of tries 10 and 11 in docs/failures/loop-runtime.md; the
+sequencer's framing mode (FRAME, rtl/framing.sv: the divider-framed windows' frame code found
+from the framing sample, retries at other DAC codes, a reframe after a lost reference and a
+rail step) with its registers, the model's divider-framed windows and four lock states, and
+their unit, reset and logic-bench cases (the loop's co-simulation runs in start mode and never
+enters FRAME: its start-run waveform was bit-identical with and without these logic changes in
+work-tree runs). The trim deck on the divider-framed windows (benches/trim_div.sp) is a hand
+experiment, in no bench of the run. After the run only texts and the generated tables and
+plots changed.
 
 Two changes were tried and are not in this state: (1) every bench on the extracted oscillator
 core (osc_core's layout key, with the drawing's fixed MIM at 16.1 um and fewer, longer fingers,
@@ -97,30 +101,30 @@ against it read 29.97 % at tt, against 4.89 % with the single RC, so the single 
 <!-- generated by docs/results.py from signoff's spec/table.md and values.csv; do not edit by hand -->
 | Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| tune_low | blocks.fmin_ghz | <= 3.12 | GHz | 2.925 | 2.817 | 3.041 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| tune_high | blocks.fmax_ghz | >= 3.28 | GHz | 3.486 | 3.377 | 3.599 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| band_overlap | blocks.band_overlap_pct | >= 20 | % | 102.4 | 71.77 | 136.9 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| detector_offset | detector.offset_ps | <= 0.5 | ps | 0.063 | not measured | not measured | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| cold_start | blocks.coldstart_us | <= 500 | us | 78.22 | 62.85 | 78.22 | model | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| lock_loss | blocks.lockloss_cycles | <= 8 | cycles | 5.699 | 5.395 | 5.574 | model | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| random_jitter | blocks.rj_ps | <= 1.5 | ps | 1.17 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| random_jitter_stretch | blocks.rj_ps | <= 1.2 | ps | 1.17 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic (stretch) | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| lock_tt | loop.locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| lock_all | loop.locked | >= 1 |  | 1 | 0 | 1 | schematic | missed on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| det_jitter | loop.dj_pp_ps | <= 3 | ps | (not a corner of this row) | not measured | (not a corner of this row) | - | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| det_jitter_every_corner | loop.dj_pp_ps | <= 3 | ps | 1.902 (bench log) | not measured | 0.9744 (bench log) | schematic | not measured (stretch) | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| ref_spur | loop.spur_dbc | <= -40 | dBc | -50.55 (bench log) | not measured | -48.32 (bench log) | schematic | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| ref_spur_stretch | loop.spur_dbc | <= -45 | dBc | -50.55 (bench log) | not measured | -48.32 (bench log) | schematic | not measured (stretch) | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| power | loop.power_mw | <= 36 | mW | 11.23 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| model_settling | loop.settle_err_pct | <= 20 | % | 4.89 (bench log) | not measured | 2.684 (bench log) | model against schematic | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| model_phase | loop.phase_err_pct | <= 20 | % | 3.625 (bench log) | not measured | 0.6068 (bench log) | model against schematic | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| device_voltage | loop.worst_vmargin_v | >= 0 | V | not measured | not measured | not measured | - | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| logic_bench | logic.failures | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| logic_cases | logic.cases | >= 4 |  | 16 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| reset_known | reset.unknown_bits | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL | met | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| flow_setup | flow.setup_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| flow_hold | flow.hold_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
-| flow_route | flow.route_violations | <= 0 |  | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| tune_low | blocks.fmin_ghz | <= 3.12 | GHz | 2.925 | 2.817 | 3.041 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| tune_high | blocks.fmax_ghz | >= 3.28 | GHz | 3.486 | 3.377 | 3.599 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| band_overlap | blocks.band_overlap_pct | >= 20 | % | 102.4 | 71.77 | 136.9 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| detector_offset | detector.offset_ps | <= 0.5 | ps | 0.063 | not measured | not measured | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| cold_start | blocks.coldstart_us | <= 500 | us | 79.98 | 64.61 | 74.86 | model | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| lock_loss | blocks.lockloss_cycles | <= 8 | cycles | 5.699 | 5.395 | 5.574 | model | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| random_jitter | blocks.rj_ps | <= 1.5 | ps | 1.17 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| random_jitter_stretch | blocks.rj_ps | <= 1.2 | ps | 1.17 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic (stretch) | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| lock_tt | loop.locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| lock_all | loop.locked | >= 1 |  | 1 | 0 | 1 | schematic | missed on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| det_jitter | loop.dj_pp_ps | <= 3 | ps | (not a corner of this row) | not measured | (not a corner of this row) | - | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| det_jitter_every_corner | loop.dj_pp_ps | <= 3 | ps | 1.902 (bench log) | not measured | 0.9604 (bench log) | schematic | not measured (stretch) | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| ref_spur | loop.spur_dbc | <= -40 | dBc | -50.56 (bench log) | not measured | -48.44 (bench log) | schematic | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| ref_spur_stretch | loop.spur_dbc | <= -45 | dBc | -50.56 (bench log) | not measured | -48.44 (bench log) | schematic | not measured (stretch) | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| power | loop.power_mw | <= 36 | mW | 11.23 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| model_settling | loop.settle_err_pct | <= 20 | % | 4.89 (bench log) | not measured | 2.67 (bench log) | model against schematic | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| model_phase | loop.phase_err_pct | <= 20 | % | 3.624 (bench log) | not measured | 0.5993 (bench log) | model against schematic | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| device_voltage | loop.worst_vmargin_v | >= 0 | V | not measured | not measured | not measured | - | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| logic_bench | logic.failures | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| logic_cases | logic.cases | >= 4 |  | 24 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| reset_known | reset.unknown_bits | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL | met | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| flow_setup | flow.setup_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| flow_hold | flow.hold_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| flow_route | flow.route_violations | <= 0 |  | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
 <!-- results: end -->
 
 The drawn oscillator core (signoff/osc_core.toml, kind analog: the kit's DRC deck, LVS by
@@ -133,7 +137,7 @@ its picture, docs/osc_core_layout.png, is drawn by the script.
 <!-- generated by docs/results.py from signoff's spec/table.md and values.csv; do not edit by hand -->
 | Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| core_fmax | core.fmax_ghz | >= 3.28 | GHz | 3.147 | 3.066 | 3.23 | extracted | missed | clean-clone CI run, 2026-12-20, commit 39e7ad9 |
+| core_fmax | core.fmax_ghz | >= 3.28 | GHz | 3.147 | 3.066 | 3.23 | extracted | missed | clean-clone CI run, 2026-12-20, commit d22fea1 |
 <!-- results osc_core: end -->
 
 Plots (docs/, generated from the run above by docs/plots.py and budget/plot.py): the tuning
@@ -252,14 +256,19 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 - Design questions found while building the blocks are listed in the datasheet.
 - The loop bench's time: about 65 minutes on one core at tt (work-tree run, `--jobs 1`), of which
   the loop run 23 and the model's two trim points of the loop's circuit 21; the aim of 25
-  minutes at one corner on one core is not met (docs/failures/loop-runtime.md).
+  minutes at one corner on one core is not met (docs/failures/loop-runtime.md). Under signoff
+  the loop bench takes the blocks bench's runs of the same corner (shared, not made twice), so
+  in CI it adds about 25 core-minutes a corner; CI in all read 243.0 core-minutes, just over
+  the 240 within which it lands on a 2-core machine.
 
 ## Layout of the project
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).
-- benches/: the bench script (benches/nepilo_bench.py, commands `blocks` and `loop`; the loop bench
+- benches/: the bench script (benches/nepilo_bench.py, commands `blocks` and `loop`, which share
+  their common runs within one signoff run through benches/ngrun.py; the loop bench
   also prints period_err_ps, the free-running tank's mean period error between injections), block
   decks (benches/blocks/), the whole loop's deck (benches/loop.sp), the detector deck, the
-  trim deck (benches/trim.sp: the loop's circuit with the logic held at one code), the sweep
+  trim deck (benches/trim.sp: the loop's circuit with the logic held at one code; benches/trim_div.sp
+  the same on the divider-framed windows, a hand experiment with its runner benches/trim_div_run.py), the sweep
   over process, supply and temperature (benches/pvt.py, `make pvt`, writes docs/pvt.md),
   measurement code (benches/measure.py), the model's parameters from the block decks and the
   model against the transistors (benches/model_params.py).

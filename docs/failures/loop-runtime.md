@@ -150,3 +150,8 @@ and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 sam
    runs about 8 a corner. The next large cuts need the trim runs shorter (a start at the lock
    point, as the loop bench's start run gives the loop, would settle the coupling nodes in
    fewer periods) or fewer runs of the loop's circuit.
+   The clean-clone CI run at d22fea1 (2026-12-20, 8 cores, nothing else on the machine):
+   68.6 minutes, 243.0 core-minutes, with about 8 core-minutes fewer runs than the run at
+   30f9146 that read 241.7: the figure varies by a few core-minutes between runs here, and
+   240 is not met with margin. Every loop and blocks figure as at 30f9146 (the model's cold
+   start 80.0, 64.6 and 74.9 us at tt, slow and fast, with the framing mode).
