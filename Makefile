@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl model logic test pytest unit reset signoff blocks loop detector edge_gen_div pvt plots coldstart_plot noise_plot results layout layout_plot clean
+.PHONY: help build rtl model logic test pytest unit reset signoff blocks loop detector edge_gen_div inj_pulse_edge pvt plots coldstart_plot noise_plot results layout layout_plot clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
@@ -14,6 +14,7 @@ help:
 	@echo "make blocks    every block's deck, the tuning curves, the model's parameters and the model at CORNER"
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
 	@echo "make edge_gen_div  the divider-framed edge generator's block deck at CORNER (not yet in the loop)"
+	@echo "make inj_pulse_edge  the injection pulse generator at the reference edge: its block deck at CORNER (not yet in the loop)"
 	@echo "make model     build the real-number model around the logic (Verilator, build/model/)"
 	@echo "make logic     the logic's self-checking bench: its cases run the model (tests/cases/model_tt.params)"
 	@echo "make pvt       the detector's zero and the loop's start over process, supply and temperature: docs/pvt.md (hours on 3 cores)"
@@ -71,6 +72,12 @@ detector:
 # the divider-framed edge generator at block level (not yet in the loop): its deck at CORNER
 edge_gen_div:
 	$(PYTHON) benches/ngrun.py benches/edge_gen_div.sp --corner $(CORNER) --dir $(BUILD)/run/edge_gen_div.$(CORNER)
+
+# the injection pulse generator at the reference edge, for the divider-framed windows (block
+# level only): its deck at CORNER; benches/inj_pulse_edge_run.py also runs the deck on today's
+# inj_pulse and the noise budget's injection part on either
+inj_pulse_edge:
+	$(PYTHON) benches/inj_pulse_edge_run.py deck $(CORNER)
 
 # longer than CI allows: its result, docs/pvt.md, is committed
 JOBS ?= 3
