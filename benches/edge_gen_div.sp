@@ -23,7 +23,8 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 * Windows (one in each sel period): P1, P2 code 2 (windows at about t_ref + 1.1 ns of the
 *   periods from tr0 + 10 and + 30 ns), F1, F2 code 12 (about t_ref + 7.4 ns, periods from
 *   tr0 + 10 and + 30 ns), P3 code 3 (from tr0 + 50 ns), F3 code 13 (from tr0 + 50 ns).
-*   The run ends at tr0 + 60.6 ns, after F3 has closed.
+*   Each window lasts four clk1.6 cycles (about 2.5 ns); F3 closes up to about 10.8 ns after
+*   its reference edge (slow). The run ends at tr0 + 61.5 ns, after F3 has closed.
 * Prints (win at half swing at the gro_tdc input; a figure is printed only when every
 *   measure that it uses succeeded; nothing when a window is missing or outside its period):
 *   edge_gen_div_width1_ps, _width0_ps   mean width of P1, P2 and of F1, F2 (trig-targ)
@@ -109,12 +110,12 @@ cl_fs fs 0 2f
 .option method=trap
 .control
 let tr0 = 3.108n
-let tend = tr0 + 60.6n
+let tend = tr0 + 61.5n
 set s_tend = $&tend
 tran 1p $s_tend 0 2.5p
 let vh = 0.5*v(vdd)[0]
 let tr0 = 3.108n
-let tend = tr0 + 60.6n
+let tend = tr0 + 61.5n
 * one window in each sel period: P1, F1, P2, F2 (codes 2 and 11), P3, F3 (codes 3 and 12)
 let ok = 1
 let k = 0

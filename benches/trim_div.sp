@@ -13,9 +13,10 @@ Nepilo trim with edge_gen_div: the loop's circuit with the divider-framed window
 * 0 and toggling at each falling edge).
 * Windows: edge_gen_div takes sel directly, so with this sel both windows of a pair fall in one
 * reference period: period n odd (sel = 1 from 5.04 ns before its rising edge to 5.04 ns after
-* it) frames P about 0.6 to 1.8 ns after its rising edge, then (sel = 0) F about 6.8 to 8.0 ns
-* after it (the ranges met in docs/failures/trim-edge_gen_div.md over codes 1 and 2, four lock
-* states and three corners); even periods have no window. The TDC would be read at the
+* it) frames P, opening about 0.5 to 1.9 ns after its rising edge, then (sel = 0) F, opening
+* about 6.7 to 8.2 ns after it; each lasts four clk1.6 cycles (about 2.55 ns), so that F closes
+* up to about 10.7 ns after the edge (slow), before the next pulse (edge_gen_div's header;
+* docs/failures/trim-edge_gen_div.md); even periods have no window. The TDC would be read at the
 * falling reference edges (P at 5 ns, F at 15 ns). sel changes about 5.04 ns after the rising
 * reference edge, inside the interval that edge_gen_div's header allows (m_p has fallen by
 * 1.5 ns; m_f's pair register loads after 5.34 ns and m_f rises after 5.96 ns).
@@ -29,8 +30,8 @@ Nepilo trim with edge_gen_div: the loop's circuit with the divider-framed window
 * Measures (win at half swing at the gro_tdc input; outp - outn crossings of the tank):
 *   the pair measured is in period n = npair (odd): P after reference edge n, F after edge
 *   n + 5 ns; the run ends 11.5 ns after edge n. A figure is printed only when every measure
-*   that it uses succeeded and the windows are one each in their half periods (F may close up
-*   to 0.5 ns after edge n + 1, before the next pulse: frame code 3 with M = 10 closes there).
+*   that it uses succeeded and the windows are one each in their half periods (F may close
+*   after edge n + 1, but before the next pulse, taken as this period's pulse + 10 ns).
 *   trim_p_ps, trim_f_ps, trim_e_ps, trim_e_prev_ps (pair n - 2), trim_inj_ns, trim_tfree_ps,
 *   trim_tinj_ps, trim_drift_ps, trim_tank_ph_ps, trim_clk_ph_ps as benches/trim.sp (drift:
 *   the tank's first rising crossing after edge n + 1 less that after edge n, less 10 ns), and
@@ -39,6 +40,7 @@ Nepilo trim with edge_gen_div: the loop's circuit with the divider-framed window
 *   trim_ts_open_ps, trim_ts_close_ps        the framing sample (edge_gen_div's sampler clock
 *                                            sck rising after the pulse) after P's opening,
 *                                            and P's closing after it
+*   trim_f_close_next_pulse_ps               the next pulse (this one + 10 ns) less F's closing
 *   trim_fs_v                                fs 4 ns after edge n (vdd: the pulse in P)
 *   trim_fs_even_v                           fs 4 ns after edge n - 1 (no window: 0)
 * Writes trim_div.dat (wrdata): the tank, clk16, the chain's outputs, win, injg, sel, fs and
@@ -194,7 +196,8 @@ let tc3 = -1
 meas tran tc1 when vd=0 rise=1 td=$&tc
 meas tran tc2 when vd=0 rise=2 td=$&tc
 meas tran tc3 when vd=0 rise=3 td=$&tc
-let wins = po gt tp and pc gt po and pc lt th and fo gt th and fc gt fo and fc lt tf + 0.5n and wx gt tp - 1p and wx lt th
+let tnx = ti + 10n
+let wins = po gt tp and pc gt po and pc lt th and fo gt th and fc gt fo and fc lt tnx and wx gt tp - 1p and wx lt th
 if pw gt 0 and fw gt 0 and pwq gt 0 and fwq gt 0 and wins and ti gt tp and ti lt tmax and ts gt ti and tb gt ta and ta gt 0 and rp gt 0 and rf gt 0 and cp gt 0 and tc1 gt 0 and tc3 gt tc2
   let e = (pw-fw)*1e12
   let eq = (pwq-fwq)*1e12
@@ -230,6 +233,8 @@ if pw gt 0 and fw gt 0 and pwq gt 0 and fwq gt 0 and wins and ti gt tp and ti lt
   echo "trim_p_close_inj_ps = $&pci"
   echo "trim_f_open_ps = $&fop"
   echo "trim_f_close_ps = $&fcp"
+  let fcn = (tnx-fc)*1e12
+  echo "trim_f_close_next_pulse_ps = $&fcn"
   echo "trim_ts_open_ps = $&tso"
   echo "trim_ts_close_ps = $&tsc"
   echo "trim_fs_v = $&fsv"

@@ -1,11 +1,13 @@
 * edge_gen_div -- window generator framed by the divider's own state: one post-injection (sel = 1)
-* or one free-running (sel = 0) window of three clk1.6 cycles for the GRO TDC, at a frame code
+* or one free-running (sel = 0) window of four clk1.6 cycles for the GRO TDC, at a frame code
 * that the logic sets, and the framing sample fs of win at the injection pulse
 *
-* Status: characterised at block level only (its deck, benches/edge_gen_div.sp, run by hand or
-*   `make edge_gen_div`); it is not in the loop, the trim or the detector deck, where edge_gen
-*   (the reference-armed synchroniser framing) still makes the windows, and it is not a cell of
-*   signoff/nepilo.toml yet. Its use in the loop needs the logic's framing mode and frame codes
+* Status: still not in the loop. Run only by its block deck (benches/edge_gen_div.sp, by hand
+*   or `make edge_gen_div`) and by hand trim runs of the loop's circuit with it
+*   (benches/trim_div.sp on circuits/top/nepilo_div.spice, frame codes set by hand; the project's
+*   failure note trim-edge_gen_div). The loop, the detector deck and signoff still use edge_gen
+*   (the reference-armed synchroniser framing), and it is not a cell of signoff/nepilo.toml
+*   yet. Its use in the loop needs the logic's framing mode (the rule below) and frame codes
 *   and the TDC read at the falling reference edge (timing below).
 *
 * Topology (nothing in the window path samples the reference or the pulse):
@@ -22,10 +24,11 @@
 *   clk -> six inverters -> ckr (rising with clk1.6, delayed so that it samples m in the middle
 *     of its valid cycle)
 *   r1 = (m or wi) retimed on ckr (TSPC flip-flop with a NOR2 first stage, output r1n);
-*     r2..r4 shift it (TSPC, inverting: r2, r3n, r4); wi = NOR2(r1n, r4) = r1 and not r4 holds
-*     r1 high until r4 has risen, so that r1 is high four cycles for a one-cycle m
-*   win = r1 and not r4 = NOR(r1n, r4): open three clk1.6 cycles; r1 makes the opening edge,
-*     r4 the closing edge, r1 falls one cycle after the closing edge
+*     r2..r5 shift it (TSPC, inverting: r2, r3n, r4, then one inverter r4n and r5, so that r5
+*     is r1 four cycles later, true); wi = NOR2(r1n, r5) = r1 and not r5 holds r1 high until
+*     r5 has risen, so that r1 is high five cycles for a one-cycle m
+*   win = r1 and not r5 = NOR(r1n, r5): open four clk1.6 cycles; r1 makes the opening edge,
+*     r5 the closing edge, r1 falls one cycle after the closing edge
 *   framing sample: pls -> tap inverter (pt) -> one-shot (os set by pt low, latched, reset by
 *     its own state after five inverters) -> sck, scn -> static master-slave flip-flop (the old
 *     edge_gen synchroniser's cell) taking win on sck rising -> inverter -> fs, held until the
@@ -45,52 +48,69 @@
 *   of the code is matched against the inverted stage output), which counts UP by one a cycle.
 *   Code X (fp3..fp0 or ff3..ff0, bit 0 = fp0) opens its window D after the rising clk1.6 edge
 *   that ends the cycle C = X + 2 mod 16 (S = 13 - X mod 16: the edge after which the chain
-*   shows S = 12 - X), and the window lasts three cycles (until the edge that ends
-*   C = X + 5). Code X + k opens k clk1.6 cycles (k x 625 ps) LATER, mod 16; so ff = fp + M
+*   shows S = 12 - X), and the window lasts four cycles (until the edge that ends
+*   C = X + 6). Code X + k opens k clk1.6 cycles (k x 625 ps) LATER, mod 16; so ff = fp + M
 *   mod 16 opens M cycles after the post window. D = edge_gen_div_open*_clk_ps below.
 *   (Measured, block deck and the chain's own run with the same start, at every corner:
 *   code 2 opens after the clk1.6 edge at t_ref + 745 ps (tt), 855 (slow), 669 (fast), after
 *   which the chain shows S = 10; code 3 opens one cycle later, codes 12 and 13 ten cycles
-*   after codes 2 and 3.)
+*   after codes 2 and 3; the same edges with three- and four-cycle windows.)
 *
-* Timing it serves (the logic's framing and the CDS; figures from the block deck below):
+* Timing it serves (the logic's framing and the CDS; figures from the block deck below unless
+*   a loop run is named):
 *   Framing mode: sel = 1, fp stepped over 0..15, fs read each reference period. fs samples win
-*   at t_s = pulse rise + D_s (edge_gen_div_fs_delay_ps: 124 ps at tt, 228 at slow, 91 at
-*   fast; allowed 75 to 325). The window is W = 1875 + e wide (e = 36, 50, 27 ps at tt, slow,
-*   fast). The codes whose window holds t_s are three consecutive ones (four when t_s falls
-*   within e after an opening; then either inner one does); the middle one opens 625 + e to
-*   1250 + e before t_s and closes 625 to 1250 after it. Against the injection instant
-*   t_i = t_s - D_s it opens 625 + e - D_s to 1250 + e - D_s before (at least 537, 447, 561
-*   ps at tt, slow, fast; 300 required) and closes 625 + D_s to 1250 + D_s after (at least
-*   749, 853, 716 ps; 700 required), in every lock state: the tank's two lock points and the
-*   CML divider's two phases only move the clk1.6 grid, which the framing follows.
-*   With t_i = 1.95 ns (today's inj_pulse) the middle code's window opens 0.76 to 1.50 ns
-*   after the reference edge (over the three corners) and closes by 3.5 ns. In the block deck
-*   (pulse at t_ref + 1.95 ns) codes 1, 2 and 3 hold the sample at every corner, so code 2 is
-*   the framing's choice: its window opens 816, 547, 999 ps before the pulse and closes 1095,
-*   1378, 903 ps after it (tt, slow, fast; the sample falls 941, 775, 1090 ps after the
-*   opening).
-*   Free window: ff = fp + M. M must be EVEN: the chain's clk1.6 rising edges alternate by
-*   +-0.21 ps (tt), +-0.30 (slow), +-0.17 (fast) about their mean, and with M odd the two
-*   windows open on edges of opposite parity (edge_gen_div_diff_m9_ps 0.78, 0.64, 0.65 ps; the
-*   failure note edge_gen_div-odd-offset). With t_i = 1.95 ns: M = 10 (M = 9 as first planned
-*   is odd): the free window opens 7.0 to 7.8 ns after the reference edge (at least 5 ns after
-*   the pulse and after the TDC read at 5 ns) and closes by 9.7 ns (2.2 ns before the next
-*   pulse, before the read at 15 ns). With t_i about 0.15 ns: M = 12 (even): the post window
-*   opens 1.04 to 0.30 ns before the reference edge and closes by 1.7 ns after it; the free
-*   window opens 6.4 to 7.2 ns and closes by 9.2 ns (1.0 ns before the next pulse).
-*   sel (changes at about t_ref + 5.1 ns): m is high only in the clk1.6 cycle that ends at its
-*   sampling edge (it rises at least 236 ps before that edge and falls at least 151 ps after
-*   it, block deck, every corner; in the iteration deck every transition of m, glitches
-*   included, kept 247 ps before and 107 ps after every sampling edge over 25 cycles at each
-*   corner, and m was below 11 mV at every other sampling edge); its pair register loads at
-*   most two cycles before. Free window, t_i = 1.95 ns, M = 10: its sampling edge comes at
-*   least 6.59 ns after the reference edge, m_f rises after 5.96 ns, its pair register loads
-*   after 5.34 ns. t_i = 0.15 ns, M = 12: sampling edge after 6.04 ns, m_f rises after
-*   5.4 ns; its pair register may already hold the pair's match at 5.1 ns, which leaves m_f
-*   low (bit 0 switches before the register at the pair's first edge). The post window's m_p
-*   has fallen by 1.5 ns (t_i = 1.95 ns) or by the reference edge (t_i = 0.15 ns). At 5.1 ns
-*   neither selected match is under way.
+*   at t_s = pulse rise + D_s (edge_gen_div_fs_delay_ps: 124 ps at tt, 228 at slow, 91 at fast
+*   with the block deck's ideal 45 ps pulse; allowed 75 to 325). The window is W = 2500 + e
+*   wide (e = 38, 52, 28 ps at tt, slow, fast). It opens D after its clk1.6 edge (D =
+*   edge_gen_div_open1_clk_ps: 387, 548, 279 ps) and closes D + e after the clk1.6 edge four
+*   cycles later.
+*   Framing rule, the second latest code of the holding set: the codes whose window holds t_s
+*   are four consecutive ones, a..a+3 (five, a..a+4, when t_s falls within e after an
+*   opening); the framing takes the one before the latest-opening one: a+2 of four, a+3 of
+*   five. It opens 625 to 1250 ps before t_s and closes 1250 + e to 1875 + e after it. Against
+*   the injection instant t_i = t_s - D_s it opens 625 - D_s to 1250 - D_s before (at least
+*   501, 397, 534 ps at tt, slow, fast; 300 required) and closes 1250 + e + D_s to
+*   1875 + e + D_s after (at least 1412, 1530, 1369 ps; 700 required), in every lock state:
+*   the tank's two lock points and the CML divider's two phases only move the clk1.6 grid,
+*   which the framing follows. Its closing clk1.6 edge comes 1250 + D_s - D or more after the
+*   pulse (987, 930, 1062 ps), past the clk1.6 edges that the CML divider displaces while the
+*   tank recovers from the pulse (within 0.5 ps from about 1 ns after it; the project's
+*   failure note trim-edge_gen_div).
+*   With inj_pulse's pulse (t_i = 1.64, 1.94, 2.29 ns after the reference edge at fast, tt,
+*   slow) the chosen window opens t_i - 1250 + D_s to t_i - 625 + D_s after the reference
+*   edge: 0.48 to 1.11 ns (fast), 0.81 to 1.44 (tt), 1.27 to 1.89 (slow), and closes by 3.6,
+*   4.0, 4.5 ns, before the TDC read at the falling reference edge (5 ns).
+*   Free window: ff = fp + M, M = 10: it opens 6.73 to 7.36 ns (fast), 7.06 to 7.69 (tt), 7.52
+*   to 8.14 (slow) after the reference edge, 1.7 ns or more after the TDC read at 5 ns, and
+*   closes by 9.88, 10.23, 10.70 ns: at tt and slow after the next reference edge, but at least
+*   1.59 ns before the next pulse (11.64, 11.94, 12.29 ns) and long before the read at the next
+*   falling edge (15 ns); it sees no pulse. M must be EVEN: the chain's clk1.6 rising edges
+*   alternate by +-0.21 ps (tt), +-0.30 (slow), +-0.17 (fast) about their mean (the failure
+*   note edge_gen_div-odd-offset). With four-cycle windows both edges of a window have the
+*   same parity, so that the alternation cancels within each window (M = 9: -0.19, -0.64,
+*   -0.11 ps, edge_gen_div_diff_m9_ps, against 0.78, 0.64, 0.65 with three-cycle windows), but
+*   at slow the code-dependent opening below still separates the two parities.
+*   With the pulse moved to about t_i = 0.15 ns after the reference edge: M = 12 (even). The
+*   post window then opens -1.01 to -0.38 ns (fast), -0.98 to -0.35 (tt), -0.87 to -0.25 (slow)
+*   from the reference edge and closes by 2.14, 2.19, 2.31 ns; the free window opens 6.49 to
+*   7.12, 6.52 to 7.15, 6.63 to 7.25 ns and closes by 9.64, 9.69, 9.81 ns, at least 0.34 ns
+*   before the next pulse (10.15 ns). M = 10 would open the free window from 5.24 ns (fast),
+*   with its m_f rising before a sel change at 5.04 ns; M = 14 would close it after the next
+*   pulse (up to 11.05 ns).
+*   sel (changes 5.04 ns after the reference edge, 40 ps after the falling one): m is high only
+*   in the clk1.6 cycle that ends at its sampling edge (it rises at least 240 ps before that
+*   edge and falls at least 149 ps after it, block deck, every corner); its pair register
+*   loads at most two cycles before. t_i = 1.64 to 2.29 ns, M = 10: the post window's m_p has
+*   fallen by about 2.5 ns (slow); the free window's sampling edge comes at least 6.6 ns after the
+*   reference edge (fast: opening 6.73 ns less D plus ckr's 172 ps), so m_f rises after
+*   about 6.2 ns and its pair register loads after about 5.4 ns; the loop runs (the failure
+*   note trim-edge_gen_div, section "Four-cycle windows and the second-latest code") had m,
+*   m_p and m_f below 20 mV at every sel change and no transition of them within 2.3 ns of
+*   one. t_i = 0.15 ns, M = 12: m_p has fallen by the reference edge; the free window's
+*   sampling edge comes after about 6.38 ns (fast), m_f rises after about 5.95 ns, and its
+*   pair register may already hold the pair's match at 5.04 ns, which leaves m_f low (bit 0
+*   switches before the register at the pair's first edge). At 5.04 ns neither selected
+*   match is under way.
 *
 * Ports (in order):
 *   clk        in   clk1.6, rail to rail (cml2cmos's output); loads: one inverter 1u/0.5u (1.5 um
@@ -104,15 +124,15 @@
 *                   (every logic input through the block's own 0.5u/0.3u inverter)
 *   pls        in   the injection switch's gate (inj_pulse's output): tapped by one inverter,
 *                   1u NMOS / 0.15u PMOS (1.15 um of gate, about 2 fF)
-*   win        out  the window, high three clk1.6 cycles; drives the gro_tdc win input
+*   win        out  the window, high four clk1.6 cycles; drives the gro_tdc win input
 *   fs         out  framing sample: win at the last pulse, held until the next; drives the
 *                   logic's bridge (2 fF)
 *   vdd, vss        supply
 *   Optional parameters (defaults are the design): rwn2, rwn3, rwp3, rwp2 the output and
-*   precharge sizes of r1 (rwn2, rwn3, rwp3 also r4); wpw, wnw1, wnw2 the output NOR.
+*   precharge sizes of r1 (rwn2, rwn3, rwp3 also r5); wpw, wnw1, wnw2 the output NOR.
 *
 * Sizes (every device l = 0.13u, the minimum: logic at 1.6 GHz; its mismatch does not enter the
-* window difference, both windows coming through the same r1..r4 and NOR):
+* window difference, both windows coming through the same r1..r5 and NOR):
 *   TSPC flip-flop (edge_gen_div_dff): edge_gen's cell and sizes (stage 1 PMOS 0.8u, NMOS 0.3u;
 *     stage 2 NMOS 0.8u, precharge 0.3u; stage 3 PMOS 0.8u, NMOS 0.3u), stage 3's clocked NMOS
 *     next to q (the project's failure notes on floating y).
@@ -121,11 +141,19 @@
 *     1.2u, stage 3 NMOS 1.0u, PMOS 1.5u (they make the opening edge and drive the NOR's 3 um of
 *     gate, wi's NOR and r2), precharge 1u (y at its rail at the sampling edge however late m
 *     came: edge_gen's failure note "the sel=1 window came out narrower at slow").
-*   r4: stage 2 NMOS 1.2u, stage 3 NMOS 1.0u, PMOS 1.5u (makes the closing edge).
+*   r5: stage 2 NMOS 1.2u, stage 3 NMOS 1.0u, PMOS 1.5u (makes the closing edge: the sizes that
+*     r4 had with three-cycle windows, so that the closing edge is made as before).
+*   r2, r3, r4: the plain cell. They only shift: each output drives one flip-flop input (r4
+*     the inverter r4n) and has a whole clk1.6 cycle to settle, so they need no more than
+*     r2 and r3 had; r4, which made the closing edge of three-cycle windows, is now such a
+*     shift stage and is sized like r2 and r3. r4n 0.6u/0.3u (one 1.1 um flip-flop input).
+*     r4n is the inverter, and not r5's own cell, because the TSPC cell inverts: a fifth
+*     inverting stage alone would give not r5, and an inverter after it would put its delay
+*     in the closing edge; inside the shift register it is in no timed path.
 *   wi NOR2 0.6u PMOS in series, 0.3u NMOS: it only holds r1 (one cycle to settle).
-*   Output NOR: edge_gen's (series PMOS 2u each, NMOS 1u on r1n, 0.6u on r4).
+*   Output NOR: edge_gen's (series PMOS 2u each, NMOS 1u on r1n, 0.6u on r5).
 *   Clock: six inverters clk -> ckr (1u/0.5u, three of 0.6u/0.3u, 1u/0.5u, 3u/1.5u): the last
-*     drives r1..r4's clocks (4.4, 2.2, 2.2, 3.3 um of gate, 12.1 um) and 25 um of route with
+*     drives r1..r5's clocks (4.4, 2.2, 2.2, 2.2, 3.3 um of gate, 14.3 um) and 25 um of route with
 *     PMOS twice the NMOS; the five before it set ckr's delay (240 ps at tt, 343 at slow,
 *     172 at fast after the rising clk edge, iteration deck) so that r1
 *     samples m in the middle of the cycle in which it is valid: m rises 236 ps or more
@@ -163,77 +191,77 @@
 *   (3.75 fF); c8, c4, c2, div 5 um from the cell's edge (0.75 fF; the route from the chain
 *   belongs to the level above); s0n, s1n, s1b, s2n, s2b, s3n, s3b, d0b 10 um (1.5 fF); c8b
 *   20 um (3 fF); the eight mismatch bits y and hp, hf 5 um (0.75 fF); hqnp, hqnf, mp, mf, m,
-*   wi, r1n, r4 10 um (1.5 fF); win 20 um to the cell's edge (3 fF); pls 5 um inside the cell
+*   wi, r1n, r5 10 um (1.5 fF); r4, r4n 5 um (0.75 fF); win 20 um to the cell's edge (3 fF); pls 5 um inside the cell
 *   (0.75 fF; the route to the switch belongs to the level above), pt, os, osb 5 um (0.75 fF),
 *   sck, scn 10 um (1.5 fF), fs 10 um to the cell's edge (1.5 fF).
 *
 * Start: nothing is reset. The flip-flops start from the operating point; r1 can hold itself
-*   (through wi) only until r4 has risen, so any start state is flushed within eight cycles,
+*   (through wi) only until r5 has risen, so any start state is flushed within ten cycles,
 *   and the pair registers within two c8 cycles. The sampler's one-shot is a loop through
 *   its latch and reset delay: the block deck gives .ic os = 0, osb = vdd, osr = 0 (without
 *   it the operating point failed at slow, also with source stepping). The first reference
 *   period should not be used.
 *
-* Transistors: 234 MOSFETs (logic inputs 36, state inverters 18, mismatch gates 32, pair
-*   registers with their NOR3s 30, match NOR2s and select 12, clock inverters 12, r1..r4 with
-*   wi and the output NOR 46, framing sampler 48).
+* Transistors: 245 MOSFETs (logic inputs 36, state inverters 18, mismatch gates 32, pair
+*   registers with their NOR3s 30, match NOR2s and select 12, clock inverters 12, r1..r5 with
+*   r4n, wi and the output NOR 57, framing sampler 48).
 *
 * Simulated (schematic, with the estimated wire loads; hand runs of the block deck
-* benches/edge_gen_div.sp through benches/ngrun.py, 2026-12-20, this file as committed with its deck at commit c6d6967:
-* the real divider chain from a 3.2 GHz sine through 100 ohm a side, codes and sel through
-* 1 kohm, pls a 45 ps pulse through 30 ohm into 290 fF, win into the real gro_tdc, fs into
-* 2 fF; the deck prints each row as edge_gen_div_NAME):
+* benches/edge_gen_div.sp through benches/ngrun.py, 2026-12-20, four-cycle windows, run folders
+* build/run/egd4.tt, egd4.slow, egd4.fast: the real divider chain from a 3.2 GHz sine through
+* 100 ohm a side, codes and sel through 1 kohm, pls a 45 ps pulse through 30 ohm into 290 fF,
+* win into the real gro_tdc, fs into 2 fF; the deck prints each row as edge_gen_div_NAME):
 *                                               tt        slow      fast
-*   width1_ps  (sel = 1, code 2, two windows)  1911.34   1925.46   1901.71
-*   width0_ps  (sel = 0, code 12, two windows) 1911.41   1925.45   1901.75
-*   diff_ps    (sel 1 - sel 0, M = 10)         -0.062    0.014     -0.044    (< 0.5 required)
-*   width1_c3_ps (code 3)                      1912.20   1926.11   1902.39
-*   width0_c13_ps (code 13)                    1912.24   1926.55   1902.44
-*   diff_c3_ps (code 3 - code 13, M = 10)      -0.048    -0.448    -0.042
-*   diff_m9_ps (code 3 - code 12, M = 9)       0.783     0.643     0.649     (M odd: fails)
-*   open1_clk_ps (code 2 after its clk edge)   381.67    540.90    275.53
-*   open0_clk_ps (code 12 after its clk edge)  381.60    540.89    275.49
-*   open1_ref_c2_ps / c3 (after t_ref)         1126.5 / 1751.1   1395.9 / 2020.8   944.1 / 1568.8
+*   width1_ps  (sel = 1, code 2, two windows)  2537.76   2552.21   2527.72
+*   width0_ps  (sel = 0, code 12, two windows) 2537.95   2552.35   2527.82
+*   diff_ps    (sel 1 - sel 0, M = 10)         -0.179    -0.135    -0.104    (< 0.5 required)
+*   width1_c3_ps (code 3)                      2537.75   2551.72   2527.71
+*   width0_c13_ps (code 13)                    2537.88   2552.29   2527.82
+*   diff_c3_ps (code 3 - code 13, M = 10)      -0.126    -0.567    -0.114    (slow: FAILS 0.5)
+*   diff_m9_ps (code 3 - code 12, M = 9)       -0.191    -0.638    -0.105
+*   open1_clk_ps (code 2 after its clk edge)   387.05    548.13    279.40
+*   open0_clk_ps (code 12 after its clk edge)  386.87    547.99    279.30
+*   open1_ref_c2_ps / c3 (after t_ref)         1131.9 / 1756.5   1403.2 / 2028.1   948.0 / 1572.6
 *   step1_ps (code 2 -> 3)                     624.57    624.91    624.67
-*   open0_ref_c12_ps / c13 (after t_ref)       7376.5 / 8001.1   7645.9 / 8270.4   7194.1 / 7818.7
-*   step0_ps (code 12 -> 13)                   624.60    624.49    624.66
-*   setup_ps (m's rise to r1's sampling edge)  352.9     236.3     428.6
-*   hold_ps  (sampling edge to m's fall)       211.5     294.4     151.1
-*   glitch_mv (highest win outside windows)    40.3      41.8      45.6
-*   dip_mv   (lowest win inside, below vdd)    36.7      69.3      18.5
+*   open0_ref_c12_ps / c13 (after t_ref)       7381.7 / 8006.4   7653.0 / 8277.5   7197.9 / 7822.5
+*   step0_ps (code 12 -> 13)                   624.63    624.48    624.66
+*   setup_ps (m's rise to r1's sampling edge)  356.0     240.2     430.9
+*   hold_ps  (sampling edge to m's fall)       208.4     290.3     148.8
+*   glitch_mv (highest win outside windows)    40.2      42.3      45.5
+*   dip_mv   (lowest win inside, below vdd)    36.6      68.5      18.9
 *   fs_delay_ps (pls rise to the sampler clock) 124.1    228.3     90.7      (75 to 325 allowed)
-*   ts_after_open_ps / ts_before_close_ps      940.5 / 970.8   775.3 / 1150.1   1089.6 / 812.2
+*   ts_after_open_ps / ts_before_close_ps      935.1 / 1602.6  768.1 / 1784.1  1085.7 / 1442.0
 *   fs_in (pulse inside code 2's window)       1 (1.20 V) 1 (1.14 V) 1 (1.26 V)
-*   fs_out (pulse in the next period, no window) 0 (0.2 uV) 0 (0.7 uV) 0 (-2.4 uV)
-*   idd_ua (block supply, four periods)        231.0     214.1     250.1
-*   The widths exceed three cycles by 27 to 50 ps (the closing edge, r4 then the NOR's NMOS,
-*   is slower than the opening edge), as in edge_gen; common to both windows.
-*   The margin of the decode at slow (the ripple and the decode against the clk1.6 period): m
-*   rises 236 ps before r1's sampling edge (r1's own setup time was not measured; with m 63
-*   and 126 ps before that edge at slow, an iteration deck's two windows differed by 6 ps).
-*   Code-dependent width at slow: codes 3 and 13 (both odd) came out 0.65 and 1.10 ps wider
-*   than codes 2 and 12 (even), so that their difference, -0.448 ps, is near the limit; at tt
-*   and fast every pair stays within 0.06 ps. A waveform run at slow (the block deck's
-*   sources with codes 3 and 13 from the start, nodes written out; widths at 0.585 V, so
-*   4 to 5 ps below the deck's, whose threshold is vdd/2 = 0.57 V) put the difference, -0.41
-*   ps, in the opening edge: code 3's came 0.45 ps later after its clk16 edge than code 13's,
-*   0.22 ps of it in the clock inverters (ckr) and 0.17 ps in the output NOR; the closing
-*   edges agreed within 0.03 ps, and m came 235 and 243 ps before the sampling edge. Tried:
-*   a 0.3u/0.15u inverter between win and the sampler (so that fs's state, 0 at a post
-*   window's opening and 1 at a free window's, cannot load win differently): the same run
-*   gave -0.425 ps against -0.415 ps without it, so that is not the cause, and the buffer was
-*   not kept. Not resolved; the candidate left, not tested: the chain's state at the opening
-*   edge (code 13 opens on the edge where all four stages toggle, code 3 on one where two do),
-*   which can shape the clk16 edge through the first stage's coupling into its clock, and so
-*   the delay of the clock inverters.
-*   One more pair at slow in such a waveform run (codes 0 and 10, widths at vdd/2): 1925.29
-*   and 1925.57 ps, -0.28 ps. So at slow the M = 10 pairs run measured so far lie between
-*   -0.45 and +0.01 ps (limit 0.5); other pairs were not run.
+*   fs_out (pulse in the next period, no window) 0 (0.2 uV) 0 (0.7 uV) 0 (-2.2 uV)
+*   idd_ua (block supply, four periods)        241.1     223.1     261.2
+*   The widths exceed four cycles by e = 28 to 52 ps (the closing edge, r5 then the NOR's
+*   NMOS, is slower than the opening edge), common to both windows; the openings are those of
+*   the three-cycle windows within 4 to 7 ps (ckr drives one flip-flop more).
+*   Code-dependent opening at slow: code 3's window came 0.49 ps narrower than code 2's, code
+*   13's 0.06 ps narrower than code 12's, so that codes 3/13 (M = 10) differ by -0.567 ps,
+*   past the 0.5 ps limit. A waveform run of the block deck at slow (build/run/egd4_wave.slow,
+*   the deck with the nodes written out) put it in the opening edge: the closing edges of
+*   every window took the same time after their clk1.6 edge within 0.3 ps (605.8 to 606.1),
+*   with no stage differing by more than 0.01 ps between a post and a free window; at the
+*   opening code 3's took 0.57 ps longer than code 13's (545.79 against 545.22), 0.27 ps of
+*   it in ckr's last inverter, 0.15 ps in r1 and 0.21 ps in the output NOR, while the five
+*   inverters before them agreed within 0.05 ps. m reached r1 later for code 3 (242.5 ps
+*   before the sampling edge against 250.2 for code 13; 255.9 and 251.9 for codes 2 and 12),
+*   and r1's first-stage node x was still falling: 468 mV 100 ps before the edge for code 3
+*   against 359 mV for code 13 (278 and 334 mV for codes 2 and 12). So the opening edge
+*   depends on how far r1's first stage has settled at its sampling edge (through r1's clock
+*   load on ckr and its own delay), and m's slow rise through the select gate leaves it
+*   settling in the last 100 ps at slow; with three-cycle windows the same pair differed by
+*   -0.448 ps at slow.
 *   The block's clk1.6 rising edges come from the chain: their period-2 alternation
-*   (+-0.21/0.30/0.17 ps at tt/slow/fast, the same over a whole frame within 0.02 ps) is why M
-*   must be even.
-* With the kit's mismatch (hand runs of the block deck at tt, 2026-12-20: the kit's
-*   mos_tt_mismatch section in place of mos_tt, ngspice rndseed 1 to 4, one sample a run):
+*   (+-0.21/0.30/0.17 ps at tt/slow/fast, the same over a whole frame within 0.02 ps) cancels
+*   within a four-cycle window.
+* Three-cycle windows (the commit before four-cycle windows, c6d6967's deck): width1 1911.34,
+*   1925.46, 1901.71 ps; diff -0.062, 0.014, -0.044; diff_c3 -0.048, -0.448, -0.042; diff_m9
+*   0.783, 0.643, 0.649 (tt, slow, fast); a pair at slow with codes 0 and 10: -0.28 ps.
+* With the kit's mismatch, three-cycle windows (not rerun with four; hand runs of the block
+*   deck at tt, 2026-12-20: the kit's mos_tt_mismatch section in place of mos_tt, ngspice
+*   rndseed 1 to 4, one sample a run):
 *                                  seed 1    seed 2    seed 3    seed 4    (no mismatch)
 *   diff_ps (codes 2/12, M = 10)   -0.098    -0.053    -0.091    -0.091    -0.062
 *   diff_c3_ps (codes 3/13)        -0.060    -0.060    -0.038    -0.049    -0.048
@@ -244,8 +272,9 @@
 *   fs_delay_ps                    126.97    124.97    127.09    123.81    124.1
 *   The widths move together by up to 8.8 ps; their difference stays within 0.10 ps
 *   (M = 10). Four samples only; slow and fast were not run with mismatch.
-* Not done: more mismatch samples, and slow and fast with mismatch; the loop, trim and
-*   detector decks with this block (it does not replace edge_gen yet); a framing sweep over
+* Not done: mismatch with four-cycle windows, more samples, and slow and fast with mismatch;
+*   the loop and detector decks with this block (it does not replace edge_gen yet; the trim
+*   deck benches/trim_div.sp was run with it by hand); a framing sweep over
 *   all 16 codes (the deck runs codes 2, 3, 12, 13 only); r1's setup time; code pairs other
 *   than 2/12, 3/13 and 0/10 for the code-dependent width at slow.
 .subckt edge_gen_div clk c8 c4 c2 div fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 sel pls win fs vdd vss
@@ -403,18 +432,22 @@ xck3 ck2 ck3 vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
 xck4 ck3 ck4 vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
 xck5 ck4 ckn vdd vss edge_gen_div_inv wp=1u wn=0.5u
 xck6 ckn ckr vdd vss edge_gen_div_inv wp=3u wn=1.5u
-* r1 = (m or wi) retimed; wi = r1 and not r4 holds r1 until r4 has risen
+* r1 = (m or wi) retimed; wi = r1 and not r5 holds r1 until r5 has risen
+* (the flip-flops invert: r1n, r2 = r1 one cycle later, r3n, r4 = r1 three cycles later; r4
+* through one inverter (r4n), so that the fifth flip-flop gives r5 = r1 four cycles later)
 xr1 m wi r1n ckr vdd vss edge_gen_div_dffn2 wn2={rwn2} wn3={rwn3} wp3={rwp3} wp2={rwp2}
 xr2 r1n r2 ckr vdd vss edge_gen_div_dff
 xr3 r2 r3n ckr vdd vss edge_gen_div_dff
-xr4 r3n r4 ckr vdd vss edge_gen_div_dff wn2={rwn2} wn3={rwn3} wp3={rwp3}
-xwi r1n r4 wi vdd vss edge_gen_div_nor2 wp=0.6u wn=0.3u
+xr4 r3n r4 ckr vdd vss edge_gen_div_dff
+xr4i r4 r4n vdd vss edge_gen_div_inv wp=0.6u wn=0.3u
+xr5 r4n r5 ckr vdd vss edge_gen_div_dff wn2={rwn2} wn3={rwn3} wp3={rwp3}
+xwi r1n r5 wi vdd vss edge_gen_div_nor2 wp=0.6u wn=0.3u
 
-* ---- win = r1 and not r4 = nor(r1n, r4) -----------------------------------------------------
-xpw1 w1 r4 vdd vdd sg13_lv_pmos w={wpw} l=0.13u
+* ---- win = r1 and not r5 = nor(r1n, r5) -----------------------------------------------------
+xpw1 w1 r5 vdd vdd sg13_lv_pmos w={wpw} l=0.13u
 xpw2 win r1n w1 vdd sg13_lv_pmos w={wpw} l=0.13u
 xnw1 win r1n vss vss sg13_lv_nmos w={wnw1} l=0.13u
-xnw2 win r4 vss vss sg13_lv_nmos w={wnw2} l=0.13u
+xnw2 win r5 vss vss sg13_lv_nmos w={wnw2} l=0.13u
 
 * ---- framing sample: win taken on the injection pulse, delayed -------------------------------
 * tap, then a one-shot: os is set high by the tapped pulse (pt low) through xps, held by the
@@ -477,7 +510,9 @@ cw_mf mf vss 1.5f
 cw_m m vss 1.5f
 cw_wi wi vss 1.5f
 cw_r1n r1n vss 1.5f
-cw_r4 r4 vss 1.5f
+cw_r4 r4 vss 0.75f
+cw_r4n r4n vss 0.75f
+cw_r5 r5 vss 1.5f
 cw_win win vss 3f
 cw_pls pls vss 0.75f
 cw_pt pt vss 0.75f
