@@ -128,3 +128,6 @@ near = min(abs(x - c) for x in mt[mt > tp - 20e-9] for c in ck)
 print(f"m high at {len(hi)} ckr edges from period {npair - 2} on; the nearest transition of m to a "
       f"ckr edge: {near * ps:.1f} ps; m at other ckr edges max "
       f"{max(np.interp(c, t, m) for c in ck if np.interp(c, t, m) < vh) * 1e3:.1f} mV")
+print("clk1.6 rising edges from 0.5 ns before the pulse to 3 ns after it (time after the pulse, displacement):")
+print("  " + "; ".join(f"{(e - ti) * ps:.0f} {(delay(e) - d0) * ps:+.2f}"
+                      for e in clk[(clk > ti - 0.5e-9) & (clk < ti + 3e-9)]))

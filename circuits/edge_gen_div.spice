@@ -61,8 +61,8 @@
 *   Framing mode: sel = 1, fp stepped over 0..15, fs read each reference period. fs samples win
 *   at t_s = pulse rise + D_s (edge_gen_div_fs_delay_ps: 124 ps at tt, 228 at slow, 91 at fast
 *   with the block deck's ideal 45 ps pulse; allowed 75 to 325). The window is W = 2500 + e
-*   wide (e = 38, 52, 28 ps at tt, slow, fast). It opens D after its clk1.6 edge (D =
-*   edge_gen_div_open1_clk_ps: 387, 548, 279 ps) and closes D + e after the clk1.6 edge four
+*   wide (e = 38, 53, 28 ps at tt, slow, fast). It opens D after its clk1.6 edge (D =
+*   edge_gen_div_open1_clk_ps: 388, 549, 280 ps) and closes D + e after the clk1.6 edge four
 *   cycles later.
 *   Framing rule, the second latest code of the holding set: the codes whose window holds t_s
 *   are four consecutive ones, a..a+3 (five, a..a+4, when t_s falls within e after an
@@ -70,10 +70,10 @@
 *   five. It opens 625 to 1250 ps before t_s and closes 1250 + e to 1875 + e after it. Against
 *   the injection instant t_i = t_s - D_s it opens 625 - D_s to 1250 - D_s before (at least
 *   501, 397, 534 ps at tt, slow, fast; 300 required) and closes 1250 + e + D_s to
-*   1875 + e + D_s after (at least 1412, 1530, 1369 ps; 700 required), in every lock state:
+*   1875 + e + D_s after (at least 1412, 1531, 1369 ps; 700 required), in every lock state:
 *   the tank's two lock points and the CML divider's two phases only move the clk1.6 grid,
 *   which the framing follows. Its closing clk1.6 edge comes 1250 + D_s - D or more after the
-*   pulse (987, 930, 1062 ps), past the clk1.6 edges that the CML divider displaces while the
+*   pulse (986, 929, 1061 ps), past the clk1.6 edges that the CML divider displaces while the
 *   tank recovers from the pulse (within 0.5 ps from about 1 ns after it; the project's
 *   failure note trim-edge_gen_div).
 *   With inj_pulse's pulse (t_i = 1.64, 1.94, 2.29 ns after the reference edge at fast, tt,
@@ -137,7 +137,12 @@
 *     stage 2 NMOS 0.8u, precharge 0.3u; stage 3 PMOS 0.8u, NMOS 0.3u), stage 3's clocked NMOS
 *     next to q (the project's failure notes on floating y).
 *   r1 (edge_gen_div_dffn2): the same cell with a NOR2 first stage (three PMOS in series 1.2u,
-*     1.5 times the two-in-series 0.8u, NMOS 0.3u each) and edge_gen's r1 sizes: stage 2 NMOS
+*     1.5 times the two-in-series 0.8u, NMOS 0.3u each; the clocked PMOS at vdd, then u (m)
+*     and v (wi) towards x, so that the clocked PMOS's drain stays at vdd while ck is low
+*     whatever the inputs do, and r1's load on ckr and its delay do not depend on when m
+*     came: with the clocked PMOS next to x, as in edge_gen_div_dff, the stack was still
+*     settling at slow when m came 240 ps before the sampling edge, and codes 3/13 differed by
+*     -0.567 ps, block deck at slow, see below) and edge_gen's r1 sizes: stage 2 NMOS
 *     1.2u, stage 3 NMOS 1.0u, PMOS 1.5u (they make the opening edge and drive the NOR's 3 um of
 *     gate, wi's NOR and r2), precharge 1u (y at its rail at the sampling edge however late m
 *     came: edge_gen's failure note "the sel=1 window came out narrower at slow").
@@ -207,52 +212,61 @@
 *   r4n, wi and the output NOR 57, framing sampler 48).
 *
 * Simulated (schematic, with the estimated wire loads; hand runs of the block deck
-* benches/edge_gen_div.sp through benches/ngrun.py, 2026-12-20, four-cycle windows, run folders
-* build/run/egd4.tt, egd4.slow, egd4.fast: the real divider chain from a 3.2 GHz sine through
-* 100 ohm a side, codes and sel through 1 kohm, pls a 45 ps pulse through 30 ohm into 290 fF,
-* win into the real gro_tdc, fs into 2 fF; the deck prints each row as edge_gen_div_NAME):
+* benches/edge_gen_div.sp through benches/ngrun.py, 2026-12-20, four-cycle windows and r1's
+* stack as above, run folders build/run/egdm2_wave.tt, egdm2_wave.slow, egdm2_wave.fast (the
+* block deck with this cell included from a copy of it, build/diag/egdm2.spice, and the
+* nodes written out; the deck's figures unchanged): the real divider chain from a 3.2 GHz
+* sine through 100 ohm a side, codes and sel through 1 kohm, pls a 45 ps pulse through 30 ohm
+* into 290 fF, win into the real gro_tdc, fs into 2 fF; the deck prints each row as
+* edge_gen_div_NAME):
 *                                               tt        slow      fast
-*   width1_ps  (sel = 1, code 2, two windows)  2537.76   2552.21   2527.72
-*   width0_ps  (sel = 0, code 12, two windows) 2537.95   2552.35   2527.82
-*   diff_ps    (sel 1 - sel 0, M = 10)         -0.179    -0.135    -0.104    (< 0.5 required)
-*   width1_c3_ps (code 3)                      2537.75   2551.72   2527.71
-*   width0_c13_ps (code 13)                    2537.88   2552.29   2527.82
-*   diff_c3_ps (code 3 - code 13, M = 10)      -0.126    -0.567    -0.114    (slow: FAILS 0.5)
-*   diff_m9_ps (code 3 - code 12, M = 9)       -0.191    -0.638    -0.105
-*   open1_clk_ps (code 2 after its clk edge)   387.05    548.13    279.40
-*   open0_clk_ps (code 12 after its clk edge)  386.87    547.99    279.30
-*   open1_ref_c2_ps / c3 (after t_ref)         1131.9 / 1756.5   1403.2 / 2028.1   948.0 / 1572.6
-*   step1_ps (code 2 -> 3)                     624.57    624.91    624.67
-*   open0_ref_c12_ps / c13 (after t_ref)       7381.7 / 8006.4   7653.0 / 8277.5   7197.9 / 7822.5
-*   step0_ps (code 12 -> 13)                   624.63    624.48    624.66
-*   setup_ps (m's rise to r1's sampling edge)  356.0     240.2     430.9
-*   hold_ps  (sampling edge to m's fall)       208.4     290.3     148.8
-*   glitch_mv (highest win outside windows)    40.2      42.3      45.5
-*   dip_mv   (lowest win inside, below vdd)    36.6      68.5      18.9
+*   width1_ps  (sel = 1, code 2, two windows)  2537.95   2553.44   2528.01
+*   width0_ps  (sel = 0, code 12, two windows) 2538.08   2553.69   2528.11
+*   diff_ps    (sel 1 - sel 0, M = 10)         -0.133    -0.239    -0.103    (< 0.5 required)
+*   width1_c3_ps (code 3)                      2537.96   2553.32   2528.00
+*   width0_c13_ps (code 13)                    2538.17   2553.66   2528.11
+*   diff_c3_ps (code 3 - code 13, M = 10)      -0.204    -0.340    -0.115    (< 0.5 required)
+*   diff_m9_ps (code 3 - code 12, M = 9)       -0.122    -0.378    -0.107
+*   open1_clk_ps (code 2 after its clk edge)   388.20    548.58    280.12
+*   open0_clk_ps (code 12 after its clk edge)  388.07    548.33    280.02
+*   open1_ref_c2_ps / c3 (after t_ref)         1133.1 / 1757.6   1403.6 / 2028.2   948.7 / 1573.4
+*   step1_ps (code 2 -> 3)                     624.55    624.54    624.67
+*   open0_ref_c12_ps / c13 (after t_ref)       7382.9 / 8007.4   7653.4 / 8277.8   7198.6 / 7823.2
+*   step0_ps (code 12 -> 13)                   624.48    624.45    624.66
+*   setup_ps (m's rise to r1's sampling edge)  359.2     245.2     433.3
+*   hold_ps  (sampling edge to m's fall)       206.3     287.7     146.9
+*   glitch_mv (highest win outside windows)    42.7      41.9      47.4
+*   dip_mv   (lowest win inside, below vdd)    37.1      68.9      19.1
 *   fs_delay_ps (pls rise to the sampler clock) 124.1    228.3     90.7      (75 to 325 allowed)
-*   ts_after_open_ps / ts_before_close_ps      935.1 / 1602.6  768.1 / 1784.1  1085.7 / 1442.0
+*   ts_after_open_ps / ts_before_close_ps      934.0 / 1604.0  767.6 / 1785.8  1085.0 / 1443.0
 *   fs_in (pulse inside code 2's window)       1 (1.20 V) 1 (1.14 V) 1 (1.26 V)
-*   fs_out (pulse in the next period, no window) 0 (0.2 uV) 0 (0.7 uV) 0 (-2.2 uV)
-*   idd_ua (block supply, four periods)        241.1     223.1     261.2
-*   The widths exceed four cycles by e = 28 to 52 ps (the closing edge, r5 then the NOR's
+*   fs_out (pulse in the next period, no window) 0 (0.2 uV) 0 (0.7 uV) 0 (-2.5 uV)
+*   idd_ua (block supply, four periods)        242.5     223.8     262.9
+*   The widths exceed four cycles by e = 28 to 53 ps (the closing edge, r5 then the NOR's
 *   NMOS, is slower than the opening edge), common to both windows; the openings are those of
-*   the three-cycle windows within 4 to 7 ps (ckr drives one flip-flop more).
-*   Code-dependent opening at slow: code 3's window came 0.49 ps narrower than code 2's, code
-*   13's 0.06 ps narrower than code 12's, so that codes 3/13 (M = 10) differ by -0.567 ps,
-*   past the 0.5 ps limit. A waveform run of the block deck at slow (build/run/egd4_wave.slow,
-*   the deck with the nodes written out) put it in the opening edge: the closing edges of
-*   every window took the same time after their clk1.6 edge within 0.3 ps (605.8 to 606.1),
-*   with no stage differing by more than 0.01 ps between a post and a free window; at the
-*   opening code 3's took 0.57 ps longer than code 13's (545.79 against 545.22), 0.27 ps of
-*   it in ckr's last inverter, 0.15 ps in r1 and 0.21 ps in the output NOR, while the five
-*   inverters before them agreed within 0.05 ps. m reached r1 later for code 3 (242.5 ps
-*   before the sampling edge against 250.2 for code 13; 255.9 and 251.9 for codes 2 and 12),
-*   and r1's first-stage node x was still falling: 468 mV 100 ps before the edge for code 3
-*   against 359 mV for code 13 (278 and 334 mV for codes 2 and 12). So the opening edge
-*   depends on how far r1's first stage has settled at its sampling edge (through r1's clock
-*   load on ckr and its own delay), and m's slow rise through the select gate leaves it
+*   the three-cycle windows within 4 to 8 ps (ckr drives one flip-flop more).
+*   Code-dependent opening at slow, before r1's stack was reordered (the same deck with the
+*   clocked PMOS next to x, run folders build/run/egd4.tt, egd4.slow, egd4.fast): diff -0.179,
+*   -0.135, -0.104 ps, diff_c3 -0.126, -0.567 (past the 0.5 ps limit), -0.114, diff_m9 -0.191,
+*   -0.638, -0.105 (tt, slow, fast); widths 2537.76, 2552.21, 2527.72 ps. A waveform run of it
+*   at slow (build/run/egd4_wave.slow, the deck with the nodes written out; crossings at
+*   vdd/2) put the difference in the opening edge: the closing edges of every window took the
+*   same time after their clk1.6 edge within 0.3 ps (600.0 to 600.4), with no stage differing by more than 0.01 ps between a post and a free
+*   window; at the opening code 3's took 0.57 ps longer than code 13's (548.33 against
+*   547.76), 0.26 ps of it in ckr's last inverter, 0.15 ps in r1 and 0.21 ps in the output
+*   NOR, while the five inverters before them agreed within 0.05 ps. m reached r1 later for
+*   code 3 (240.2 ps before the sampling edge against 248.0 for code 13; 253.9 and 249.9 for
+*   codes 2 and 12), and r1's first-stage node x was still falling: 438 mV 100 ps before the
+*   edge for code 3 against 329 mV for code 13 (250 and 304 mV for codes 2 and 12). The output
+*   NOR's part is the same 0.2 ps in both pairs (a post window's opening against a free
+*   window's), the ckr and r1 parts follow m's arrival. So the opening edge depends on how far
+*   r1's first stage has settled at its sampling edge (through r1's clock load on ckr and its
+*   own delay), and m's slow rise through the select gate leaves it
 *   settling in the last 100 ps at slow; with three-cycle windows the same pair differed by
-*   -0.448 ps at slow.
+*   -0.448 ps at slow. Tried first: two inverters (0.6u/0.3u, 1u/0.5u) between m and r1, for a
+*   sharp input edge (build/run/egdm_wave.slow): they delayed r1's input by about 140 ps at
+*   slow (setup 103 ps) and made diff_c3 -1.154 ps; not kept. Kept: r1's stack reordered (the
+*   clocked PMOS at vdd), which gave the table above.
 *   The block's clk1.6 rising edges come from the chain: their period-2 alternation
 *   (+-0.21/0.30/0.17 ps at tt/slow/fast, the same over a whole frame within 0.02 ps) cancels
 *   within a four-cycle window.
@@ -296,11 +310,11 @@ xn5 s3 y vss vss sg13_lv_nmos w={wn3} l=0.13u
 .ends edge_gen_div_dff
 
 * the same flip-flop with a NOR2 first stage, 11 transistors: q = not(u or v) after each
-* rising ck (stage 1: three PMOS in series, u, v, ck; two NMOS in parallel)
+* rising ck (stage 1: three PMOS in series from vdd, ck, u, v; two NMOS in parallel)
 .subckt edge_gen_div_dffn2 u v q ck vdd vss wn2=0.8u wn3=0.3u wp3=0.8u wp2=0.3u
-xp1 s1 u vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xp1b s1b v s1 vdd sg13_lv_pmos w=1.2u l=0.13u
-xp2 x ck s1b vdd sg13_lv_pmos w=1.2u l=0.13u
+xp1 s1 ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xp1b s1b u s1 vdd sg13_lv_pmos w=1.2u l=0.13u
+xp2 x v s1b vdd sg13_lv_pmos w=1.2u l=0.13u
 xn1 x u vss vss sg13_lv_nmos w=0.3u l=0.13u
 xn1b x v vss vss sg13_lv_nmos w=0.3u l=0.13u
 xp3 y ck vdd vdd sg13_lv_pmos w={wp2} l=0.13u
