@@ -76,6 +76,17 @@
 *   pulse (986, 929, 1061 ps), past the clk1.6 edges that the CML divider displaces while the
 *   tank recovers from the pulse (within 0.5 ps from about 1 ns after it; the project's
 *   failure note trim-edge_gen_div).
+*   In the loop (hand trim runs of benches/trim_div.sp with this framing, four-cycle windows,
+*   2026-12-20, schematic; the project's failure note trim-edge_gen_div, section "Four-cycle
+*   windows and the second-latest code"): D_s 122, 187, 87 ps at tt, slow, fast with
+*   inj_pulse's pulse; the window opened 403, 570, 290 ps after its clk1.6 edge and closed
+*   438, 619, 317 ps after its closing one; W 2534 to 2553 ps; every state held four codes
+*   (slow s4 at the boundary of five); the chosen window opened 437 to 1066 ps before the
+*   pulse and closed 1485 to 2112 ps after it; its closing clk1.6 edge came 866 to 1617 ps
+*   after the pulse. Period error at the detector's zero within +-0.05 ps a cycle at tt (four
+*   states), fast (s1, s2) and slow s1 and s4, but +0.060 and +0.070 ps in slow s2 and s3: at
+*   slow the clk1.6 edges 0.87 to 1.2 ns after the pulse were still displaced by up to 2.2 ps,
+*   and the closing edge came there (see the note).
 *   With inj_pulse's pulse (t_i = 1.64, 1.94, 2.29 ns after the reference edge at fast, tt,
 *   slow) the chosen window opens t_i - 1250 + D_s to t_i - 625 + D_s after the reference
 *   edge: 0.48 to 1.11 ns (fast), 0.81 to 1.44 (tt), 1.27 to 1.89 (slow), and closes by 3.6,
@@ -87,9 +98,10 @@
 *   falling edge (15 ns); it sees no pulse. M must be EVEN: the chain's clk1.6 rising edges
 *   alternate by +-0.21 ps (tt), +-0.30 (slow), +-0.17 (fast) about their mean (the failure
 *   note edge_gen_div-odd-offset). With four-cycle windows both edges of a window have the
-*   same parity, so that the alternation cancels within each window (M = 9: -0.19, -0.64,
-*   -0.11 ps, edge_gen_div_diff_m9_ps, against 0.78, 0.64, 0.65 with three-cycle windows), but
-*   at slow the code-dependent opening below still separates the two parities.
+*   same parity, so that the alternation cancels within each window (edge_gen_div_diff_m9_ps,
+*   M = 9: -0.12, -0.38, -0.11 ps at tt, slow, fast; -0.19, -0.64, -0.11 before r1's stack was
+*   reordered; 0.78, 0.64, 0.65 with three-cycle windows). M = 10 is kept: M = 9 was measured
+*   with one code pair only, and the margins below are worked out for M = 10.
 *   With the pulse moved to about t_i = 0.15 ns after the reference edge: M = 12 (even). The
 *   post window then opens -1.01 to -0.38 ns (fast), -0.98 to -0.35 (tt), -0.87 to -0.25 (slow)
 *   from the reference edge and closes by 2.14, 2.19, 2.31 ns; the free window opens 6.49 to
@@ -105,8 +117,9 @@
 *   reference edge (fast: opening 6.73 ns less D plus ckr's 172 ps), so m_f rises after
 *   about 6.2 ns and its pair register loads after about 5.4 ns; the loop runs (the failure
 *   note trim-edge_gen_div, section "Four-cycle windows and the second-latest code") had m,
-*   m_p and m_f below 20 mV at every sel change and no transition of them within 2.3 ns of
-*   one. t_i = 0.15 ns, M = 12: m_p has fallen by the reference edge; the free window's
+*   m_p and m_f at most 18 mV at every sel change, their last transition at least 2.55 ns
+*   before one and their next at least 1.35 ns after it. t_i = 0.15 ns, M = 12: m_p has
+*   fallen by the reference edge; the free window's
 *   sampling edge comes after about 6.38 ns (fast), m_f rises after about 5.95 ns, and its
 *   pair register may already hold the pair's match at 5.04 ns, which leaves m_f low (bit 0
 *   switches before the register at the pair's first edge). At 5.04 ns neither selected

@@ -11,6 +11,11 @@ cycles of a reference period). At fast (three lock states) the period error at t
 and in a third (slow s2) P - F moves by only 0.12 ps a code and was still -0.86 ps at code 181,
 where the tank already runs 0.34 ps a cycle fast: no zero within the codes run.
 
+Four-cycle windows with the second-latest framing code (last section, 2026-12-20, schematic):
+within +-0.05 ps a cycle at tt (four states) and fast (s1, s2), at slow in s1 and s4, not in
+slow s2 and s3 (+0.060, +0.070 ps), where the closing clk1.6 edge still comes on a displaced
+edge 1.0 to 1.2 ns after the pulse.
+
 Cause: the clk1.6 edges that the divider chain makes in the first nanosecond after the pulse
 are displaced by -12.0 to +9.7 ps (div_cml2's delay while the tank recovers), and the middle
 framing code's post window closes on one of them (its closing clk1.6 edge comes 381 to 917 ps
@@ -252,3 +257,186 @@ edge 23 ps before the pulse, tt s4, was not displaced). Two ways, neither tried 
 - Windows of four clk1.6 cycles for both P and F: the pulse could then sit 1.0 ns or more
   before the closing edge and after the opening edge with the middle code.
 The tank's own uneven period (+0.009 to +0.031 ps here) stays with any framing.
+
+## Four-cycle windows and the second-latest code
+
+2026-12-20, schematic. edge_gen_div's windows were made four clk1.6 cycles long (P and F, the
+same flip-flops making both edges: r1..r4 extended by r5, win = r1 and not r5; commit 99af732),
+and the framing code taken is the second latest of the holding set: with four-cycle windows
+the codes whose window holds the framing sample t_s are four consecutive codes a..a+3 (five,
+a..a+4, when t_s falls within e of an opening); the one before the latest-opening one is taken
+(a+2 of four, a+3 of five). By the geometry its window opens 625 - D_s to 1250 - D_s before
+the pulse and closes 1250 + e + D_s to 1875 + e + D_s after it. M = 10 (ff = fp + 10), today's
+inj_pulse.
+
+### What was run
+
+- The block deck benches/edge_gen_div.sp at tt, slow and fast (build/run/egd4.tt, egd4.slow,
+  egd4.fast), its run end moved to tr0 + 61.5 ns for the longer F3. At slow it failed the
+  0.5 ps limit with codes 3/13 (diff_c3 -0.567 ps; diff -0.135, codes 2/12). A waveform run
+  (build/run/egd4_wave.slow) put it in the opening edge: r1's first stage still settling at
+  its sampling edge when m came 240 to 254 ps before it (m's arrival differs by 8 ps between
+  codes 3 and 13), through r1's load on ckr and its own delay. Two inverters between m and r1
+  made it worse (diff_c3 -1.154 ps, setup 103 ps; build/run/egdm_wave.slow); r1's PMOS stack
+  reordered with the clocked PMOS at vdd mended it: diff -0.133, -0.239, -0.103 ps, diff_c3
+  -0.204, -0.340, -0.115 ps at tt, slow, fast (build/run/egdm2_wave.tt, .slow, .fast: the
+  block deck with the mended cell from a copy, build/diag/egdm2.spice, nodes written out).
+  The mended cell's openings moved by 0.5 ps or less (open1_clk 388.20, 548.58, 280.12 ps
+  against 387.05, 548.13, 279.40). edge_gen_div.spice's header has both tables.
+- The trim deck benches/trim_div.sp (its F check now: F closes before the next pulse, taken as
+  this pulse + 10 ns; trim_f_close_next_pulse_ps printed) through benches/trim_div_run.py on
+  circuits/top/nepilo_div.spice with edge_gen_div as committed at 99af732 (four-cycle windows,
+  r1's stack NOT yet reordered; the reorder moves the openings by 0.5 ps or less and is not
+  in these runs), run folders build/run/w4_CORNER_sSTATE_cCODE_fpFP, one core each, 12 to 20
+  minutes a run. tsh = 0, 312.5p, 156.25p, 468.75p (s1..s4; the runner takes tsh with its
+  unit: a bare 312.5 is 312.5 s). Each run was read from its waveform by
+  benches/trim_div_wave.py (clk1.6 edges against the tank's crossings, the windows and the
+  clk1.6 edges that make them, the holding set, the tank's phase at each reference edge and
+  its cycles per period, period_err as measure.period_err over periods 7 to 9, m, m_p and m_f
+  at the sel changes).
+- Displacement of a clk1.6 edge: its delay after the tank's last rising crossing less the
+  median of that delay over the clk1.6 edges 4 to 9 ns after the pulse (the period-2
+  alternation, +-0.15 ps at slow, is in it; both edges of a window have the same parity).
+  Divider's part of P - F: P's closing less P's opening displacement, less F's.
+
+### Framing by hand
+
+ts = the framing sampler's clock (sck rising), D_s = ts - pulse: 122 ps at tt, 187 at slow,
+87 at fast in the loop (inj_pulse's own pulse; the block deck's ideal pulse gives 124, 228,
+91). Code fp + k opens 625k ps after fp's window, each window as wide as the run's P
+(W = 2534 to 2537 ps at tt, 2547 to 2553 at slow, 2525 to 2527 at fast: e = 34 to 37, 47 to
+53, 25 to 27),
+so the codes holding ts are those with 0 <= ts - (P open + 625k) <= W. Every state held four
+codes; slow s4 sits at the boundary of five: code fp + 2 = 4 opened 1.2 ps after ts at code
+161 and 3.7 ps before it at code 167 (inside e), so that the rule takes fp 2 at code 161 and
+fp 3 at code 167; both were run. fs was vdd after every P pulse and below 1.2 uV after the
+others in every run.
+
+| corner, state (tsh) | tank / clk1.6 phase, period 9 (ps) | ts - P open, fp (ps) | codes holding ts | chosen fp | P open / close - pulse (ps) | closing clk1.6 edge after the pulse (ps) / displacement (ps) |
+|---|---|---|---|---|---|---|
+| slow s1 (0) | 302-305 / 186-189 | 778-782 | 0, 1, 2, 3 | 2 | -592 to -595 / 1955 to 1957 | 1336-1337 / +0.04, -0.13 |
+| slow s2 (312.5) | 302-305 / 499-502 | 1091-1094 | 0, 1, 2, 3 | 2 | -904 to -907 / 1646 to 1647 | 1026-1027 / +1.85, +2.13 |
+| slow s3 (156.25) | 145-148 / 30-33 | 935-938 | 0, 1, 2, 3 | 2 | -748 to -751 / 1801 to 1803 | 1182-1183 / +2.05, +1.81 |
+| slow s4 (468.75), code 161 | 147 / 344 | 1249 (fp 2) | 0, 1, 2, 3 | 2 | -1062 / 1485 | 866 / -2.15 |
+| slow s4, code 167 | 143 / 340 | 1254 (fp 2) | 0, 1, 2, 3, 4 | 3 | fp 3: -437 / 2112 (code 161) | fp 3: 1492 / -0.30 (code 161) |
+| tt s1 (0) | 92-95 / 194-196 | 1147-1149 (fp 1) | 15, 0, 1, 2 | 1 | -1024 to -1027 / 1510 to 1511 | 1071-1073 / +0.40, +0.36 |
+| tt s2 (312.5) | 92-95 / 506-509 | 834-837 | 0, 1, 2, 3 | 2 | -711 to -714 / 1822 to 1823 | 1384-1385 / +0.10, +0.08 |
+| tt s3 (156.25) | 249-251 / 38-40 | 677-680 | 0, 1, 2, 3 | 2 | -555 to -558 / 1978 to 1979 | 1540-1541 / -0.25, -0.22 |
+| tt s4 (468.75) | 249-251 / 350-353 | 990-993 | 0, 1, 2, 3 | 2 | -868 to -870 / 1666 to 1667 | 1227-1229 / -0.03, -0.06 |
+| fast s1 (0) | 103-107 / 134-137 | 991-994 (fp 1) | 15, 0, 1, 2 | 1 | -904 to -907 / 1620 to 1622 | 1304-1305 / +0.00, -0.04 |
+| fast s2 (312.5) | 103-107 / 447-450 | 678-681 | 0, 1, 2, 3 | 2 | -591 to -594 / 1933 to 1934 | 1616-1617 / -0.18, -0.15 |
+
+Every state met the placement: the chosen window opened 437 to 1066 ps before the pulse (at
+least 0.3 ns) and closed 1485 to 2112 ps after it (at least 0.7 ns). The free window closed
+9.5 to 10.7 ns after the reference edge, 1.64 to 2.27 ns before the next pulse (taken as this
+pulse + 10 ns) and long before the TDC read at the next falling edge, and held no pulse in any
+run. sel (5.04 ns after the reference edge): over every run, m, m_p and m_f were at most 18 mV
+at every sel change, their last transition came at least 2.55 ns before one and their next at
+least 1.35 ns after it; m was high at exactly one ckr edge per window (four from period 7 on)
+and at most 46 mV at every other, and no transition of m came within 119 ps of a ckr edge.
+The tank held 32 cycles in every reference period from period 4 on (slow s1 and s2 slipped one
+cycle in period 3, 33 cycles, while pulling in), and its phase at the reference edges crept by
+0.3 to 0.5 ps a period at period 9 (drift), as before.
+
+### Runs (period 9; E = trim_e_ps = P - F; ps unless a code)
+
+| run folder | corner | tsh | code | fp / ff | E | E prev | P | F | tfree | period_err | drift | tank ph | clk ph | P open / close - pulse | P closing clk1.6 edge - pulse / displacement | divider's part | ts - P open / P close - ts | F open / close - ref | next pulse - F close | pulses in F |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| w4_slow_s1_c159_fp2 | slow | 0 | 159 | 2 / 12 | -1.683 | -1.682 | 2548.68 | 2550.37 | 312.537 | +0.0437 | -0.31 | 304.61 | 188.98 | -591.64 / 1957.05 | 1337.4 / +0.04 | -0.113 | 778.48 / 1770.21 | 7951.03 / 10501.4 | 1792.28 | 0 |
+| w4_slow_s1_c163_fp2 | slow | 0 | 163 | 2 / 12 | 0.166 | 0.114 | 2550 | 2549.84 | 312.472 | -0.0210 | -0.35 | 301.65 | 186.12 | -594.62 / 1955.38 | 1335.8 / -0.13 | -0.287 | 781.8 / 1768.2 | 7948.76 / 10498.6 | 1795.03 | 0 |
+| w4_slow_s2_c159_fp2 | slow | 312.5 | 159 | 2 / 12 | 0.588 | 0.475 | 2550.94 | 2550.35 | 312.537 | +0.0437 | -0.31 | 304.61 | 501.79 | -904.14 / 1646.8 | 1026.9 / +1.85 | +1.694 | 1090.92 / 1460.02 | 7638.49 / 10188.8 | 2104.88 | 0 |
+| w4_slow_s2_c163_fp2 | slow | 312.5 | 163 | 2 / 12 | 2.93 | 2.769 | 2552.76 | 2549.83 | 312.472 | -0.0210 | -0.35 | 301.65 | 498.86 | -907.06 / 1645.7 | 1025.7 / +2.13 | +1.986 | 1094.18 / 1458.58 | 7636.29 / 10186.1 | 2107.53 | 0 |
+| w4_slow_s3_c159_fp2 | slow | 156.25 | 159 | 2 / 12 | 0.699 | 0.646 | 2551.06 | 2550.36 | 312.539 | +0.0440 | -0.38 | 148.33 | 32.68 | -747.87 / 1803.19 | 1183.2 / +2.05 | +1.890 | 934.72 / 1616.34 | 7794.75 / 10345.2 | 1948.52 | 0 |
+| w4_slow_s3_c163_fp2 | slow | 156.25 | 163 | 2 / 12 | 2.463 | 2.376 | 2552.3 | 2549.84 | 312.47 | -0.0210 | -0.35 | 145.4 | 29.86 | -750.82 / 1801.48 | 1181.6 / +1.81 | +1.653 | 938.03 / 1614.27 | 7792.51 / 10342.3 | 1951.27 | 0 |
+| w4_slow_s4_c161_fp2 | slow | 468.75 | 161 | 2 / 12 | -2.774 | -2.834 | 2547.34 | 2550.11 | 312.505 | +0.0116 | -0.41 | 146.86 | 344.02 | -1061.87 / 1485.47 | 866.0 / -2.15 | -2.311 | 1248.85 / 1298.49 | 7481.08 / 10031.1 | 2262.5 | 0 |
+| w4_slow_s4_c167_fp2 | slow | 468.75 | 167 | 2 / 12 | 1.493 | 1.291 | 2550.79 | 2549.29 | 312.405 | -0.0888 | -0.46 | 142.51 | 339.73 | -1066.16 / 1484.62 | 865.0 / -1.14 | -1.302 | 1253.7 / 1297.08 | 7477.88 / 10027.1 | 2266.43 | 0 |
+| w4_slow_s4_c161_fp3 | slow | 468.75 | 161 | 3 / 13 | -1.246 | -1.303 | 2548.79 | 2550.03 | 312.505 | +0.0116 | -0.41 | 146.86 | 344.02 | -436.97 / 2111.82 | 1492.5 / -0.30 | -0.184 | 624.09 / 1924.7 | 8105.65 / 10655.6 | 1638 | 0 |
+| w4_slow_s4_c165_fp3 | slow | 468.75 | 165 | 3 / 13 | 0.809 | 0.687 | 2550.3 | 2549.49 | 312.44 | -0.0546 | -0.41 | 143.96 | 341.16 | -439.96 / 2110.34 | 1491.0 / -0.33 | -0.218 | 627.45 / 1922.85 | 8103.35 / 10652.8 | 1640.75 | 0 |
+| w4_tt_s1_c155_fp1 | tt | 0 | 155 | 1 / 11 | -0.953 | -0.879 | 2535.18 | 2536.13 | 312.554 | +0.0587 | 0.31 | 94.89 | 196.44 | -1024.31 / 1510.87 | 1072.7 / +0.40 | +0.506 | 1146.67 / 1388.51 | 7160.31 / 9696.4 | 2238.82 | 0 |
+| w4_tt_s1_c158_fp1 | tt | 0 | 158 | 1 / 11 | 0.912 | 0.977 | 2536.54 | 2535.63 | 312.493 | -0.0043 | 0.18 | 92.22 | 193.82 | -1026.97 / 1509.56 | 1071.4 / +0.36 | +0.459 | 1149.38 / 1387.15 | 7158.32 / 9693.9 | 2241.3 | 0 |
+| w4_tt_s2_c155_fp2 | tt | 312.5 | 155 | 2 / 12 | -1.558 | -1.488 | 2534.59 | 2536.15 | 312.554 | +0.0587 | 0.31 | 94.89 | 509.17 | -711.38 / 1823.21 | 1384.9 / +0.10 | -0.004 | 833.76 / 1700.83 | 7473.29 / 10009.4 | 1925.82 | 0 |
+| w4_tt_s2_c158_fp2 | tt | 312.5 | 158 | 2 / 12 | 0.318 | 0.386 | 2535.97 | 2535.65 | 312.493 | -0.0042 | 0.18 | 92.22 | 506.48 | -714.11 / 1821.86 | 1383.5 / +0.08 | -0.046 | 836.55 / 1699.42 | 7471.22 / 10006.9 | 1928.3 | 0 |
+| w4_tt_s3_c155_fp2 | tt | 156.25 | 155 | 2 / 12 | -1.959 | -1.878 | 2534.18 | 2536.14 | 312.551 | +0.0581 | 0.25 | 251.2 | 40.22 | -555.07 / 1979.11 | 1540.8 / -0.25 | -0.388 | 677.49 / 1856.69 | 7629.61 / 10165.7 | 1769.47 | 0 |
+| w4_tt_s3_c158_fp2 | tt | 156.25 | 158 | 2 / 12 | -0.021 | 0.051 | 2535.62 | 2535.64 | 312.491 | -0.0047 | 0.24 | 248.51 | 37.63 | -557.82 / 1977.8 | 1539.5 / -0.22 | -0.365 | 680.29 / 1855.33 | 7627.52 / 10163.1 | 1772.05 | 0 |
+| w4_tt_s4_c155_fp2 | tt | 468.75 | 155 | 2 / 12 | -1.648 | -1.579 | 2534.5 | 2536.15 | 312.551 | +0.0580 | 0.25 | 251.2 | 352.93 | -867.62 / 1666.89 | 1228.6 / -0.03 | -0.115 | 990 / 1544.51 | 7317.05 / 9853.15 | 2082.07 | 0 |
+| w4_tt_s4_c158_fp2 | tt | 468.75 | 158 | 2 / 12 | 0.221 | 0.292 | 2535.88 | 2535.65 | 312.491 | -0.0047 | 0.24 | 248.51 | 350.28 | -870.3 / 1665.57 | 1227.2 / -0.06 | -0.155 | 992.73 / 1543.14 | 7315.02 / 9850.65 | 2084.55 | 0 |
+| w4_fast_s1_c150_fp1 | fast | 0 | 150 | 1 / 11 | -1.112 | -1.001 | 2525.84 | 2526.95 | 312.546 | +0.0490 | 0.35 | 106.55 | 137.34 | -904.13 / 1621.7 | 1305.0 / +0.00 | +0.074 | 990.62 / 1535.21 | 6985.03 / 9512 | 2127.47 | 0 |
+| w4_fast_s1_c153_fp1 | fast | 0 | 153 | 1 / 11 | 1.028 | 1.126 | 2527.42 | 2526.39 | 312.476 | -0.0218 | 0.28 | 103.42 | 134.26 | -907.28 / 1620.14 | 1303.5 / -0.04 | +0.027 | 993.77 / 1533.65 | 6982.66 / 9509.1 | 2130.36 | 0 |
+| w4_fast_s2_c150_fp2 | fast | 312.5 | 150 | 2 / 12 | -1.471 | -1.363 | 2525.45 | 2526.92 | 312.546 | +0.0490 | 0.35 | 106.55 | 450.04 | -591.24 / 1934.2 | 1617.3 / -0.18 | -0.242 | 677.75 / 1847.69 | 7297.93 / 9824.9 | 1814.57 | 0 |
+| w4_fast_s2_c153_fp2 | fast | 312.5 | 153 | 2 / 12 | 0.754 | 0.846 | 2527.11 | 2526.35 | 312.476 | -0.0217 | 0.29 | 103.41 | 446.89 | -594.46 / 1932.65 | 1615.8 / -0.15 | -0.216 | 680.97 / 1846.14 | 7295.49 / 9821.8 | 1817.66 | 0 |
+
+(tfree = trim_tfree_ps; period_err from the waveform; tank ph / clk ph = trim_tank_ph_ps,
+trim_clk_ph_ps; the closing clk1.6 edge is P's; "next pulse - F close" = trim_f_close_next_pulse_ps.)
+Runs of the same corner and code have the same tank in every state (tfree and period_err
+agree to 0.3 fs between s1 and s2, and to 0.6 fs between s1 and s3), so period_err against
+the code is one line per corner.
+
+### The zero against the tank (linear between the two codes of each line)
+
+| corner, state, fp | codes | dE/dcode | zero (code) | tfree there | period_err there | x 32 | tank-only zero |
+|---|---|---|---|---|---|---|---|
+| slow s1 fp2 | 159, 163 | 0.462 | 162.64 | 312.478 | -0.015 | -0.49 | 162.10 |
+| slow s2 fp2 | 159, 163 | 0.586 | 158.00 (extrapolated) | 312.553 | +0.060 | +1.92 | 161.16 |
+| slow s3 fp2 | 159, 163 | 0.441 | 157.41 (extrapolated) | 312.566 | +0.070 | +2.23 | 161.38 |
+| slow s4 fp2 | 161, 167 | 0.711 | 164.90 | 312.440 | -0.054 | -1.72 | 161.85 |
+| slow s4 fp3 | 161, 165 | 0.514 | 163.43 | 312.466 | -0.029 | -0.91 | 163.03 |
+| tt s1 fp1 | 155, 158 | 0.622 | 156.53 | 312.523 | +0.027 | +0.85 | 157.29 |
+| tt s2 fp2 | 155, 158 | 0.625 | 157.49 | 312.503 | +0.006 | +0.21 | 157.43 |
+| tt s3 fp2 | 155, 158 | 0.646 | 158.03 (extrapolated) | 312.490 | -0.005 | -0.17 | 157.46 |
+| tt s4 fp2 | 155, 158 | 0.623 | 157.65 | 312.498 | +0.003 | +0.09 | 157.41 |
+| fast s1 fp1 | 150, 153 | 0.713 | 151.56 | 312.510 | +0.012 | +0.39 | 151.63 |
+| fast s2 fp2 | 150, 153 | 0.742 | 151.98 | 312.500 | +0.002 | +0.07 | 151.68 |
+
+(tank-only zero: the zero of E less the divider's part.) slow s4 with fp 2 is the rule's choice
+at code 161 and fp 3 at codes 165 and 167 (the zero, 163.4 with fp 3, lies where the set holds
+five codes, code 4 opening about 1.5 ps before ts), so slow s4's zero under the rule is fp 3's.
+
+### Result
+
+- tt: all four states within the aim: period_err at the zero +0.027, +0.006, -0.005, +0.003 ps
+  a cycle (s1..s4; middle code before: +0.136, -0.050, +0.041, -0.031), the zeros at codes
+  156.5 to 158.0, within 1.5 codes of each other. The closing clk1.6 edges came 1071 to 1541 ps
+  after the pulse, displaced by +0.40 ps at most (tt s1 at 1071 ps); the divider's part of
+  P - F was -0.39 to +0.51 ps.
+- fast: s1 +0.012, s2 +0.002 ps (closing edges at 1304 and 1617 ps, displaced by 0.18 ps at
+  most). s3 and s4 were not run.
+- slow: s1 -0.015 ps and s4 -0.029 ps (fp 3, the rule's choice there; fp 2 would give -0.054)
+  are within the aim; s2 +0.060 and s3 +0.070 ps are not (both zeros extrapolated by 1.0 and
+  1.6 codes below code 159). Cause, from the waveforms: at slow the clk1.6 edges that the
+  CML divider makes while the tank recovers stay displaced longer than at tt and fast. After
+  the pulse (edge time after the pulse: displacement, ps; code 159 unless named):
+  - slow s1: 89: +0.13, 712: -1.11, 1337: +0.04, 1962: -0.02
+  - slow s2: 398: -2.97, 1027: +1.85, 1649: -0.67, 2274: -0.40, 2899: -0.30
+  - slow s3: 559: +2.36, 1183: +2.05, 1805: -0.89, 2430: -0.53 (code 163: 1182: +1.81)
+  - slow s4 (code 161): 242: +9.18, 866: -2.15, 1493: -0.30, 2118: +0.51
+  - tt s1 (code 155): 450: +2.04, 1073: +0.40, 1697: -0.38; tt s3: 289: -2.53, 917: +0.52,
+    1541: -0.25; fast s1: 678: -2.20, 1305: 0.00, 1930: +0.17
+  The second-latest code's closing edge comes 1250 + D_s - D or more after the pulse, 866 ps at
+  slow in the loop (D_s 187, D 570), and in slow s2, s3 and s4 (fp 2) it came at 866 to 1183 ps,
+  displaced by -2.15 to +2.13 ps: the divider's part of P - F was +1.65 to +1.99 ps in s2 and
+  s3 and -1.30 to -2.31 ps in s4 (fp 2), which moves the zero by 3 to 4 codes (0.05 to 0.065 ps
+  of tank period) from the tank-only zero (161.2 to 161.9 in those states). Where the closing edge came 1.34 ns
+  or more after the pulse (slow s1, s4 with fp 3) the divider's part was -0.29 to -0.11 ps and
+  the zero within the aim. At slow the displaced edges reach to about 1.2 ns after the pulse
+  (-0.9 ps still at 1.8 ns in s3), not the 1 ns seen at tt and fast.
+- Set sizes: four codes in every state; five in slow s4 at codes 165 and 167 (code 4 opening 2.4
+  and 3.7 ps before ts, against e = 47 to 53 ps), four at code 161 (code 4 opening
+  1.2 ps after ts): the rule's choice there flips with the code within the loop's tuning range.
+- What is left at the zero besides the divider: the tank-only zeros lie at tt 157.3 to 157.5
+  (period_err about +0.01), slow 161.2 to 163.0, fast 151.6 to 151.7 (+0.01): the tank's own
+  uneven period after the pulse.
+
+Figures the logic's framing and the model need (loop runs, schematic): W = 2500 + e with
+e = 34 to 37 ps (tt), 47 to 53 (slow), 25 to 27 (fast) in the loop (block deck: 38, 53, 28);
+D_s = 122, 187, 87 ps (tt, slow, fast; block deck 124, 228, 91); the window opens D = 403,
+570, 290 ps after its clk1.6 edge (block deck 388, 549, 280) and closes 438, 619, 317 ps after
+its closing clk1.6 edge four cycles later; the set held four codes in every state run, five in
+slow s4 near its zero.
+
+### Not run
+
+fast s3 and s4; a second bracket below code 159 for slow s2 and s3 (their zeros are
+extrapolated); the trim runs with r1's reordered stack (f5e8e74; they were made at 99af732);
+the latest code (a+3 of four) at slow, whose closing edge would come about 1.5 to 1.8 ns after
+the pulse (displacements -0.3 to -0.9 ps in the runs above); a window of five cycles; the loop
+deck and the logic's framing mode with this block; mismatch with four-cycle windows.
