@@ -49,7 +49,9 @@ Nepilo trim with edge_gen_div: the loop's circuit with the divider-framed window
 *   `.param fp=`, `.param tsh=` (keep each alone on its line).
 * Measured (schematic, 2026-12-20, codes framed by hand): docs/failures/trim-edge_gen_div.md;
 *   P - F = 0 does not put the tank at 312.5 ps (-0.05 to +0.14 ps a cycle at tt over four lock
-*   states).
+*   states, three-cycle windows and the middle code); with four-cycle windows and the second
+*   latest code: -0.005 to +0.027 ps at tt (four states), +0.002 and +0.012 at fast (s1, s2),
+*   -0.029 to +0.070 at slow (four states; s2 and s3 past 0.05).
 * Run: python3 benches/ngrun.py benches/trim_div.sp --corner tt --dir build/run/NAME
 .param band=14
 .param code=158

@@ -20,9 +20,10 @@
 *   reference edge (about 5.04 ns after the rising one), inside the interval that
 *   edge_gen_div's header allows (m_p has fallen by 1.5 ns, m_f's pair register loads after
 *   5.34 ns, with the pulse at about 1.95 ns). With a sel that toggles each reference period
-*   the two windows of a pair fall in one reference period: P about 0.6 to 1.8 ns after the
-*   rising edge of the period whose first half has sel = 1, F about 6.8 to 8.0 ns after it
-*   (sel = 0 by then; benches/trim_div.sp); the TDC is read at the falling reference edges.
+*   the two windows of a pair fall in one reference period: P opening about 0.5 to 1.9 ns after
+*   the rising edge of the period whose first half has sel = 1, F about 6.7 to 8.2 ns after it
+*   (sel = 0 by then), each four clk1.6 cycles long, F closing by about 10.7 ns, before the next
+*   pulse (benches/trim_div.sp); the TDC is read at the falling reference edges.
 * Estimated wire loads (0.15 fF per um of route, to vss): nepilo's, and
 *   cw_clk16_eg       4.5 fF: clk1.6 from the divider chain to edge_gen_div, 30 um (as the
 *                     block deck benches/edge_gen_div.sp)
