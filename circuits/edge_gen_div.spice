@@ -226,9 +226,9 @@
 *
 * Simulated (schematic, with the estimated wire loads; hand runs of the block deck
 * benches/edge_gen_div.sp through benches/ngrun.py, 2026-12-20, four-cycle windows and r1's
-* stack as above, run folders build/run/egdm2_wave.tt, egdm2_wave.slow, egdm2_wave.fast (the
-* block deck with this cell included from a copy of it, build/diag/egdm2.spice, and the
-* nodes written out; the deck's figures unchanged): the real divider chain from a 3.2 GHz
+* stack as above, this file as committed at f5e8e74, run folders build/run/egd4m.tt,
+* egd4m.slow, egd4m.fast; the same figures to the last digit as build/run/egdm2_wave.* (the
+* deck with a copy of this cell and its nodes written out): the real divider chain from a 3.2 GHz
 * sine through 100 ohm a side, codes and sel through 1 kohm, pls a 45 ps pulse through 30 ohm
 * into 290 fF, win into the real gro_tdc, fs into 2 fF; the deck prints each row as
 * edge_gen_div_NAME):

@@ -279,8 +279,9 @@ inj_pulse.
   codes 3 and 13), through r1's load on ckr and its own delay. Two inverters between m and r1
   made it worse (diff_c3 -1.154 ps, setup 103 ps; build/run/egdm_wave.slow); r1's PMOS stack
   reordered with the clocked PMOS at vdd mended it: diff -0.133, -0.239, -0.103 ps, diff_c3
-  -0.204, -0.340, -0.115 ps at tt, slow, fast (build/run/egdm2_wave.tt, .slow, .fast: the
-  block deck with the mended cell from a copy, build/diag/egdm2.spice, nodes written out).
+  -0.204, -0.340, -0.115 ps at tt, slow, fast (build/run/egd4m.tt, .slow, .fast: the block
+  deck on the mended file at f5e8e74; build/run/egdm2_wave.* with a copy of the cell and its
+  nodes written out gave the same figures to the last digit).
   The mended cell's openings moved by 0.5 ps or less (open1_clk 388.20, 548.58, 280.12 ps
   against 387.05, 548.13, 279.40). edge_gen_div.spice's header has both tables.
 - The trim deck benches/trim_div.sp (its F check now: F closes before the next pulse, taken as
