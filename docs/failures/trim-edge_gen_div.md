@@ -308,7 +308,7 @@ ts = the framing sampler's clock (sck rising), D_s = ts - pulse: 122 ps at tt, 1
 (W = 2534 to 2537 ps at tt, 2547 to 2553 at slow, 2525 to 2527 at fast: e = 34 to 37, 47 to
 53, 25 to 27),
 so the codes holding ts are those with 0 <= ts - (P open + 625k) <= W. Every state held four
-codes; slow s4 sits at the boundary of five: code fp + 2 = 4 opened 1.2 ps after ts at code
+codes but slow s4, which sits at the boundary of five: code fp + 2 = 4 opened 1.2 ps after ts at code
 161 and 3.7 ps before it at code 167 (inside e), so that the rule takes fp 2 at code 161 and
 fp 3 at code 167; both were run. fs was vdd after every P pulse and below 1.2 uV after the
 others in every run.
