@@ -434,10 +434,15 @@ D_s = 122, 187, 87 ps (tt, slow, fast; block deck 124, 228, 91); the window open
 its closing clk1.6 edge four cycles later; the set held four codes in every state run, five in
 slow s4 near its zero.
 
+With r1's stack reordered (the file at f5e8e74), two runs repeated (build/run/w4m_slow_s2_c159_fp2,
+w4m_tt_s1_c155_fp1): E = +0.489 and -0.867 ps against +0.588 and -0.953 at 99af732, tfree
+unchanged (312.537, 312.554): the zero moves by about 0.15 code (slow s2 to about 158.2,
+period_err +0.057; tt s1 to about 156.4, +0.030), 0.003 ps a cycle or less.
+
 ### Not run
 
 fast s3 and s4; a second bracket below code 159 for slow s2 and s3 (their zeros are
-extrapolated); the trim runs with r1's reordered stack (f5e8e74; they were made at 99af732);
+extrapolated); the other trim runs with r1's reordered stack (f5e8e74; they were made at 99af732);
 the latest code (a+3 of four) at slow, whose closing edge would come about 1.5 to 1.8 ns after
 the pulse (displacements -0.3 to -0.9 ps in the runs above); a window of five cycles; the loop
 deck and the logic's framing mode with this block; mismatch with four-cycle windows.
