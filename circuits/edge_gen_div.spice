@@ -286,6 +286,11 @@
 * Three-cycle windows (the commit before four-cycle windows, c6d6967's deck): width1 1911.34,
 *   1925.46, 1901.71 ps; diff -0.062, 0.014, -0.044; diff_c3 -0.048, -0.448, -0.042; diff_m9
 *   0.783, 0.643, 0.649 (tt, slow, fast); a pair at slow with codes 0 and 10: -0.28 ps.
+* With the kit's mismatch, four-cycle windows: in a work tree's detector bench on this block's
+*   short deck (ten samples at tt, 2026-12-20) eight samples gave |P - F| 0.132 to 0.209 ps, one
+*   (seed 8) no window after the start-up period: its match m and r1 worked, but r5 stayed high, so
+*   win = NOR(r1n, r5) stayed low and r1 was not held (docs/failures/loop-edge_gen_div.md);
+*   the shift stages r2..r5 and r4n are not yet sized for mismatch.
 * With the kit's mismatch, three-cycle windows (not rerun with four; hand runs of the block
 *   deck at tt, 2026-12-20: the kit's mos_tt_mismatch section in place of mos_tt, ngspice
 *   rndseed 1 to 4, one sample a run):

@@ -41,8 +41,8 @@ that signoff gave it and the run that made it. Rows not yet built read 'not meas
 on signoff/pending with their reasons. Jitter figures are estimates; the loop's jitter is
 deterministic jitter of a noiseless run, never random jitter.
 
-In the run below (the clean-clone CI run at commit d22fea1, started 2026-12-20 15:19 UTC:
-69 minutes on 8 cores, 243.0 core-minutes of CPU, user and system, by /usr/bin/time around
+In the run below (the clean-clone CI run at commit 07e8795, started 2026-12-20 20:50 UTC:
+52 minutes on 8 cores, 190.2 core-minutes of CPU, user and system, by /usr/bin/time around
 `.ci/run`) the transistor loop starts from the codes that the real-number model settles on at
 its corner, the reference made by one PWL source. At tt it locked (2.00 ps peak to peak at the
 reference edges over the last 20 periods, 32 cycles every period; dj 1.90 ps, spur -50.6 dBc,
@@ -64,26 +64,24 @@ loss) come from the model run with the parameters that the same run measured on 
 at each corner; its cold start now passes through the framing mode (FRAME, about 1.8 us). The
 loop's figures carry the time step's error: at 3 ps steps the spur and jitter are within about
 1.5 dB and 0.1 ps of runs at 1.5 ps (docs/failures/loop-step-convergence.md). The detector is
-judged on 10 mismatch samples at tt only. The run's CPU time, 243.0 core-minutes, is still
-just over the 240 within which CI lands in its 120 minutes on a 2-core machine (391 at
-39e7ad9): the blocks and loop benches now share their block-deck, tuning-sweep and parameter
-runs within one signoff run instead of making them twice; the run before at 30f9146, with the
-sharing but not the last few cuts, read 241.7 with other simulations on the machine, so the
-figure varies by a few core-minutes from run to run (docs/failures/loop-runtime.md, tries 10
-and 11).
+judged on 10 mismatch samples at tt only. The run's CPU time, 190.2 core-minutes, is within
+the 240 in which CI lands in its 120 minutes on a 2-core machine, but the same benches read
+243.0 core-minutes in the run at d22fea1 (nothing else on the machine then; two hand runs at
+the lowest priority beside this one): every kind of run took less CPU
+this time (the loop runs 58 against 66 core-minutes, the trim runs 41 against 59, the
+detector's samples 23 against 29, by the run folders' times), with no deck or circuit of the
+benches changed, so the figure moves by a fifth between runs on this machine's virtual CPUs
+and 240 is not yet met with margin (docs/failures/loop-runtime.md).
 
-Changes since the run before (commit 39e7ad9), each in the run above: the benches' shared runs
-(benches/ngrun.py) and the cuts of tries 10 and 11 in docs/failures/loop-runtime.md; the
-sequencer's framing mode (FRAME, rtl/framing.sv: the divider-framed windows' frame code found
-from the framing sample, retries at other DAC codes, a reframe after a lost reference and a
-rail step) with its registers, the model's divider-framed windows and four lock states, and
-their unit, reset and logic-bench cases (the loop's co-simulation runs in start mode and never
-enters FRAME: its start-run waveform was bit-identical with and without these logic changes in
-work-tree runs). The trim deck on the divider-framed windows (benches/trim_div.sp) is a hand
-experiment, in no bench of the run. After the run only texts and the generated tables and
-plots changed.
+Changes since the run before (commit d22fea1), each in the run above: edge_gen_div's windows
+made four clk1.6 cycles long (a fifth flip-flop; r1's clocked PMOS moved to the supply end) and
+its characterisation and hand trim runs in four lock states a corner
+(docs/failures/trim-edge_gen_div.md), and the injection pulse generator at the reference edge,
+inj_pulse_edge, with its deck; both block level, in no signoff bench, so the run's benches and
+circuits are those of d22fea1. After the run only texts and the generated tables and plots
+changed.
 
-Two changes were tried and are not in this state: (1) every bench on the extracted oscillator
+Three changes were tried and are not in this state: (1) every bench on the extracted oscillator
 core (osc_core's layout key, with the drawing's fixed MIM at 16.1 um and fewer, longer fingers,
 where core_fmax was met at every corner: 3.447, 3.367 and 3.530 GHz): the extraction's one
 transistor a finger, the tank-gated ones on the kit's NQS model, makes the loop bench about
@@ -95,36 +93,41 @@ the loop deck's, not the block's: two pulse sources in series made the reference
 stops a long transient at such a source's breakpoint. With the reference as one source the
 four-stage block locked at tt and fast in work-tree runs (2026-12-20), but the model's settling
 against it read 29.97 % at tt, against 4.89 % with the single RC, so the single RC stays
-(docs/failures/inj_pulse-slow-edge.md).
+(docs/failures/inj_pulse-slow-edge.md); (3) the loop on edge_gen_div (its windows in the loop's
+circuit, the TDC read at the falling reference edge, the framing's second latest code taken
+from each run's own start run, the GRO's step dithered from pair to pair): its clean-clone CI
+run was stopped after 35 minutes because the detector bench lost one of its ten mismatch
+samples to the four-cycle window's shift register (r5 stayed high: no window) and another to an
+operating point that did not converge (docs/failures/loop-edge_gen_div.md).
 
 <!-- results: begin -->
 <!-- generated by docs/results.py from signoff's spec/table.md and values.csv; do not edit by hand -->
 | Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| tune_low | blocks.fmin_ghz | <= 3.12 | GHz | 2.925 | 2.817 | 3.041 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| tune_high | blocks.fmax_ghz | >= 3.28 | GHz | 3.486 | 3.377 | 3.599 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| band_overlap | blocks.band_overlap_pct | >= 20 | % | 102.4 | 71.77 | 136.9 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| detector_offset | detector.offset_ps | <= 0.5 | ps | 0.063 | not measured | not measured | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| cold_start | blocks.coldstart_us | <= 500 | us | 79.98 | 64.61 | 74.86 | model | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| lock_loss | blocks.lockloss_cycles | <= 8 | cycles | 5.699 | 5.395 | 5.574 | model | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| random_jitter | blocks.rj_ps | <= 1.5 | ps | 1.17 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| random_jitter_stretch | blocks.rj_ps | <= 1.2 | ps | 1.17 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic (stretch) | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| lock_tt | loop.locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| lock_all | loop.locked | >= 1 |  | 1 | 0 | 1 | schematic | missed on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| det_jitter | loop.dj_pp_ps | <= 3 | ps | (not a corner of this row) | not measured | (not a corner of this row) | - | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| det_jitter_every_corner | loop.dj_pp_ps | <= 3 | ps | 1.902 (bench log) | not measured | 0.9604 (bench log) | schematic | not measured (stretch) | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| ref_spur | loop.spur_dbc | <= -40 | dBc | -50.56 (bench log) | not measured | -48.44 (bench log) | schematic | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| ref_spur_stretch | loop.spur_dbc | <= -45 | dBc | -50.56 (bench log) | not measured | -48.44 (bench log) | schematic | not measured (stretch) | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| power | loop.power_mw | <= 36 | mW | 11.23 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| model_settling | loop.settle_err_pct | <= 20 | % | 4.89 (bench log) | not measured | 2.67 (bench log) | model against schematic | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| model_phase | loop.phase_err_pct | <= 20 | % | 3.624 (bench log) | not measured | 0.5993 (bench log) | model against schematic | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| device_voltage | loop.worst_vmargin_v | >= 0 | V | not measured | not measured | not measured | - | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| logic_bench | logic.failures | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| logic_cases | logic.cases | >= 4 |  | 24 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| reset_known | reset.unknown_bits | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL | met | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| flow_setup | flow.setup_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| flow_hold | flow.hold_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
-| flow_route | flow.route_violations | <= 0 |  | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| tune_low | blocks.fmin_ghz | <= 3.12 | GHz | 2.925 | 2.817 | 3.041 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| tune_high | blocks.fmax_ghz | >= 3.28 | GHz | 3.486 | 3.377 | 3.599 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| band_overlap | blocks.band_overlap_pct | >= 20 | % | 102.4 | 71.77 | 136.9 | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| detector_offset | detector.offset_ps | <= 0.5 | ps | 0.063 | not measured | not measured | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| cold_start | blocks.coldstart_us | <= 500 | us | 79.98 | 64.61 | 74.86 | model | met on the schematic | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| lock_loss | blocks.lockloss_cycles | <= 8 | cycles | 5.699 | 5.395 | 5.574 | model | met on the schematic | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| random_jitter | blocks.rj_ps | <= 1.5 | ps | 1.17 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| random_jitter_stretch | blocks.rj_ps | <= 1.2 | ps | 1.17 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic (stretch) | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| lock_tt | loop.locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| lock_all | loop.locked | >= 1 |  | 1 | 0 | 1 | schematic | missed on the schematic | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| det_jitter | loop.dj_pp_ps | <= 3 | ps | (not a corner of this row) | not measured | (not a corner of this row) | - | not measured | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| det_jitter_every_corner | loop.dj_pp_ps | <= 3 | ps | 1.902 (bench log) | not measured | 0.9604 (bench log) | schematic | not measured (stretch) | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| ref_spur | loop.spur_dbc | <= -40 | dBc | -50.56 (bench log) | not measured | -48.44 (bench log) | schematic | not measured | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| ref_spur_stretch | loop.spur_dbc | <= -45 | dBc | -50.56 (bench log) | not measured | -48.44 (bench log) | schematic | not measured (stretch) | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| power | loop.power_mw | <= 36 | mW | 11.23 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| model_settling | loop.settle_err_pct | <= 20 | % | 4.89 (bench log) | not measured | 2.67 (bench log) | model against schematic | not measured | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| model_phase | loop.phase_err_pct | <= 20 | % | 3.624 (bench log) | not measured | 0.5993 (bench log) | model against schematic | not measured | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| device_voltage | loop.worst_vmargin_v | >= 0 | V | not measured | not measured | not measured | - | not measured | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| logic_bench | logic.failures | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| logic_cases | logic.cases | >= 4 |  | 24 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| reset_known | reset.unknown_bits | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL | met | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| flow_setup | flow.setup_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| flow_hold | flow.hold_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit 07e8795 |
+| flow_route | flow.route_violations | <= 0 |  | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-20, commit 07e8795 |
 <!-- results: end -->
 
 The drawn oscillator core (signoff/osc_core.toml, kind analog: the kit's DRC deck, LVS by
@@ -137,7 +140,7 @@ its picture, docs/osc_core_layout.png, is drawn by the script.
 <!-- generated by docs/results.py from signoff's spec/table.md and values.csv; do not edit by hand -->
 | Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| core_fmax | core.fmax_ghz | >= 3.28 | GHz | 3.147 | 3.066 | 3.23 | extracted | missed | clean-clone CI run, 2026-12-20, commit d22fea1 |
+| core_fmax | core.fmax_ghz | >= 3.28 | GHz | 3.147 | 3.066 | 3.23 | extracted | missed | clean-clone CI run, 2026-12-20, commit 07e8795 |
 <!-- results osc_core: end -->
 
 Plots (docs/, generated from the run above by docs/plots.py and budget/plot.py): the tuning
@@ -198,27 +201,34 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 ## Open items outside the specification's rows
 - The windows are still armed by the reference through edge_gen's synchroniser, which sets the
   injection's 1.9 ns delay and the lock-state dependence below. Their replacement, edge_gen_div
-  (circuits/edge_gen_div.spice: the windows decoded from the divider chain's own state at a frame
-  code from the logic, retimed by clk1.6, and a framing sample of the window at the injection
-  pulse), is characterised at block level only, by hand (`make edge_gen_div`; its header has
-  the table at tt, slow and fast: window difference -0.06 / 0.01 / -0.04 ps with the free
-  window 10 codes after the post-injection one). It is not in the loop, the trim or the detector
-  deck and not a signoff cell. The logic has its framing mode (FRAME, rtl/framing.sv: the frame
-  codes fp, ff and the framing sample fs) and the model frames its windows that way, but the
-  logic still reads the TDC at the rising reference edge, where these windows need the falling
-  one, and the co-simulation wrapper ties fs to 0 (the transistor loop runs in start mode,
-  which never enters FRAME; its windows are edge_gen's, not the model's). The divider
-  chain is a ripple counter whose whole state is never valid at one instant at slow (its ripple
-  923 ps against the 625 ps clk1.6 period), so the decode is pipelined on c8
-  (docs/failures/edge_gen_div-ripple.md); at slow one code pair (3 and 13) reads -0.448 ps, near
-  the 0.5 ps limit, for a cause not found. In the trim deck on the loop's circuit with
-  edge_gen_div (benches/trim_div.sp, circuits/top/nepilo_div.spice, 31 hand runs of the
-  schematic at static frame codes, not a signoff bench) the detector's zero is not yet the
-  tank's: with the framing's middle code the post window closes on clk1.6 edges that the
-  divider displaces by up to 12 ps after the pulse, and at the zero the tank ran -0.050 to
-  +0.136 ps a cycle off 312.5 ps over four lock states at tt (at slow one state had no zero up to
-  code 181); the latest code of the set closed the window past that transient in the two
-  states run (+0.032 and +0.013 ps) (docs/failures/trim-edge_gen_div.md).
+  (circuits/edge_gen_div.spice: the windows, now four clk1.6 cycles, decoded from the divider
+  chain's own state at a frame code from the logic, retimed by clk1.6, and a framing sample of
+  the window at the injection pulse), is characterised at block level (`make edge_gen_div`; its
+  header has the table at tt, slow and fast: window difference -0.133 / -0.239 / -0.103 ps with
+  the free window 10 codes after the post-injection one, every code pair within 0.5 ps after r1's
+  clocked PMOS was moved to the supply end) and in hand runs of the loop's circuit with it
+  (benches/trim_div.sp, circuits/top/nepilo_div.spice, static frame codes, not a signoff bench;
+  docs/failures/trim-edge_gen_div.md): with the framing's second latest code of the 4 or 5 that
+  hold the sample, the window opened 437 to 1066 ps before the pulse and closed 1485 to 2112 ps
+  after it in all 10 lock states run, and at the detector's zero the tank ran -0.029 to +0.027
+  ps a cycle off 312.5 ps in 8 of them (four at tt, two at fast, two at slow) but +0.060 and
+  +0.070 ps in slow s2 and s3, where the divider still displaces the window's closing clk1.6
+  edge by about 2 ps 0.9 to 1.2 ns after the pulse. The logic in this state frames with the
+  middle of 3 or 4 codes (rtl/framing.sv) and reads the TDC at the rising edge; the loop with
+  edge_gen_div, the second latest code, the falling-edge read and the GRO's dither was built in
+  a work tree and is not in this state: its detector bench lost two of its ten mismatch samples
+  (no window in one, an operating point that did not converge in the other;
+  docs/failures/loop-edge_gen_div.md). The divider chain is a ripple counter whose whole state is
+  never valid at one instant at slow (its ripple 923 ps against the 625 ps clk1.6 period), so
+  the decode is pipelined on c8 (docs/failures/edge_gen_div-ripple.md).
+- The injection pulse at the reference edge: inj_pulse_edge (circuits/inj_pulse_edge.spice, its
+  deck benches/inj_pulse_edge.sp, `make inj_pulse_edge`; block level only, for the
+  divider-framed windows) drives the switch's gate to 0.98 to 1.02 vdd 0.115 to 0.208 ns after
+  the reference edge through its own input inverters, with no RC delay; the noise budget's
+  injection part computed on it the way the blocks bench computes it on inj_pulse reads 0.034 ps
+  at tt (1.114 ps on inj_pulse by the same calculation; estimates, schematic, hand runs). It is
+  not in the loop: inj_pulse's delay serves edge_gen, which must open its window before the
+  pulse.
 - The GRO TDC's dead zone (docs/failures/model-tdc-deadzone.md): the ring holds its phase from
   window to window, and where a pair of windows advances it by nearly a whole number of steps
   (or a simple fraction) the residues repeat and the mean of the counted P - F is no longer the
@@ -258,8 +268,9 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   the loop run 23 and the model's two trim points of the loop's circuit 21; the aim of 25
   minutes at one corner on one core is not met (docs/failures/loop-runtime.md). Under signoff
   the loop bench takes the blocks bench's runs of the same corner (shared, not made twice), so
-  in CI it adds about 25 core-minutes a corner; CI in all read 243.0 core-minutes, just over
-  the 240 within which it lands on a 2-core machine.
+  in CI it adds about 25 core-minutes a corner; CI in all read 190.2 core-minutes in the run
+  above and 243.0 in the run before with the same benches, against the 240 within which it
+  lands on a 2-core machine.
 
 ## Layout of the project
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).

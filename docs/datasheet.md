@@ -139,7 +139,7 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
 ## The drawn oscillator core
 layout/osc_core.py draws osc_core with the kit's PCells (`make layout`; picture
 docs/osc_core_layout.png, drawn by the script). From a work-tree run of
-`signoff run signoff/osc_core.toml` (2026-12-19; the clean-clone CI run at d22fea1 read the same area, DRC and LVS): 152.4 x 250.0 um = 38 105 um2; zero DRC
+`signoff run signoff/osc_core.toml` (2026-12-19; the clean-clone CI run at 07e8795 read the same area, DRC and LVS): 152.4 x 250.0 um = 38 105 um2; zero DRC
 errors in the kit's KLayout deck (antenna and density rules not run); LVS matched by netgen
 (60 devices after parallel merging, 12 ports); wiring capacitance from the extraction
 (capacitance only) 1086 fF in all, outp 105 fF and outn 107 fF (41 and 44 fF of it to the
@@ -150,7 +150,7 @@ the same bench: 3.486 and 3.383 GHz at tt and slow); docs/failures/osc_core-extr
 The loop's benches still simulate the schematic core.
 
 ## Figures by block and corner
-The tables below are from the clean-clone CI run of 2026-12-20 at commit d22fea1. At slow the
+The tables below are from the clean-clone CI run of 2026-12-20 at commit 07e8795. At slow the
 loop did not lock (its phase moved 7.02 ps peak to peak over the last 20 periods), so it
 printed no jitter, spur, power or settling there; tt and fast locked. The loop's jitter is
 deterministic jitter of a noiseless run, an estimate; loop_settle_ns and loop_out_shift_ps are

@@ -155,3 +155,19 @@ and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 sam
    30f9146 that read 241.7: the figure varies by a few core-minutes between runs here, and
    240 is not met with margin. Every loop and blocks figure as at 30f9146 (the model's cold
    start 80.0, 64.6 and 74.9 us at tt, slow and fast, with the framing mode).
+12. The loop on edge_gen_div (built in a work tree, not in this state;
+   docs/failures/loop-edge_gen_div.md) would not cut CI's time: the aperture runs go (about 9
+   core-minutes over three corners), but edge_gen_div's short deck (one pair of windows after a
+   start-up period, 24.6 ns) costs about what the old detector deck did (186 against 162 s of
+   CPU at tt on a busy machine), its blocks-bench run takes about a minute more a corner than
+   edge_gen's deck, and the framing needs a start run of the loop's circuit before the trim
+   points at every corner (three periods, about 4 core-minutes). A start of the trim points at
+   the lock point that this run found did not let them settle sooner (P - F still moved 0.15 to
+   0.2 ps a pair at period 9), so they keep nine periods.
+   The clean-clone CI run at 07e8795 (2026-12-20, 8 cores; the benches and circuits of d22fea1,
+   the new blocks of that commit in no bench; two hand simulations at the lowest priority beside
+   it): 52.2 minutes, 190.2 core-minutes of user plus system CPU, against 243.0 at d22fea1 with
+   nothing else on the machine. Every kind of run took less CPU (by the run folders' times: the
+   loop runs 58 against 66 core-minutes, the trim runs 41 against 59, the detector's samples 23
+   against 29), with the same decks and circuits, so the figure moves by about a fifth between
+   runs on this machine's virtual CPUs. 240 is met in this run, not with margin over runs.
