@@ -57,8 +57,17 @@ Both trim points of every corner took the start run's frame code and lock state.
 161 (162.2). The model then settled at band 14, code 157.61 (tt, cold start 85.1 us) and band 8,
 code 162.32 (slow, 100.5 us); the loop's own start runs at those codes took the same frame codes
 (windows opening 1103 and 608 ps before the pulse, closing 1487 and 1952 ps after it). The loop
-runs themselves were stopped before they ended (the CI run above took the machine), so no loop
-figure of this design exists yet.
+runs at tt and slow were stopped before they ended (the CI run above took the machine); a second
+hand run at tt of the same work tree (`benches/nepilo_bench.py loop`, started 20:50 UTC at the
+lowest priority, its loop run 21:38 to 22:05) locked: 2.25 ps peak to peak at the reference
+edges over the last 20 periods, 32 cycles in every period, dj 1.85 ps (deterministic jitter of a
+noiseless run, an estimate), spur -57.6 dBc, 11.32 mW, period_err +0.0015 ps, the model's
+settling within 4.94 % and its settled phase within 2.47 %; the loop ran at frame code 1 (its
+start run's) and kept it (the rule's code in its last periods: 1, the window opening 1025 ps
+before the pulse and closing 1511 ps after it), the loop's own detector reading P - F = +0.49 ps
+at a mean code of 156.67, lock state 194 ps (first falling clk1.6 edge after the reference edge).
+Beside the CI run at 07e8795 at tt (edge_gen: 2.00 ps, dj 1.90 ps, -50.6 dBc, period_err
+-0.015 ps), the spur is 7 dB lower. slow and fast were not run to the end.
 
 The start at the lock point did not shorten the trims: P - F still rose by 0.15 to 0.2 ps a pair
 at period 9 (tt +7.82, +8.02, +8.19, +8.36 ps over periods 3, 5, 7, 9; slow +4.81 to +5.45; fast
