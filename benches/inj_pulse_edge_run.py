@@ -75,6 +75,7 @@ def run_deck(corner, block):
 # pulse by tens of fs, where the transient's own step errors (a few fs) spoil the linearity
 # check, so the kick is 10 mV by default (--kick-mv; the check with the opposite charge stays)
 INJ_KICK_V = 10e-3
+INJ_KICK_W = sims.INJ_KICK_W
 MODELS = sims.MODELS
 # the estimate's densities: MIM 1.5 fF/um2; MOS gate 12.5 fF/um2 of channel plus 0.3 fF/um of
 # overlap a side; a drain or source 1 fF/um (junction and overlap)
