@@ -196,8 +196,19 @@ def grids_of(t, v, vdd, t_ref, t_pf, drives, rc_nodes):
 
 
 def kick_deck(deck, tstop, kick=None, save=()):
-    """The block deck with budget/sims.py's kick transient (sims.inj_deck on this deck text)."""
-    return sims.inj_deck(None, tstop, kick, save, deck=deck)
+    text = sims.body(deck)
+    if kick:
+        node, tk, q = kick
+        text += (f"* one charge kick into {node}\nikick 0 {node} pwl(0 0 {tk - INJ_KICK_W:.7e} 0 "
+                 f"{tk:.7e} {q / INJ_KICK_W:.7e} {tk + INJ_KICK_W:.7e} 0)\n")
+    return text + f""".control
+tran 1p {tstop:.7e} 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata k.dat v(pulse) {' '.join(f'v({s})' for s in save)}
+.endc
+.end
+"""
 
 
 class Bench:

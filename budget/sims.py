@@ -385,12 +385,10 @@ def inj_netlist(bench):
     return devs, ports, dict(zip(ports, xl.group(1).split()))
 
 
-def inj_deck(bench, tstop, kick=None, save=(), deck=None):
-    """inj_pulse's deck (or the deck text given) with its own transient (its 2 ps largest step)
-    to tstop and, if given, one kick (node, time, charge) as a triangular current into that
-    node."""
-    if deck is None:
-        deck = (bench.ROOT / "benches/blocks/inj_pulse.sp").read_text()
+def inj_deck(bench, tstop, kick=None, save=()):
+    """inj_pulse's deck with its own transient (its 2 ps largest step) to tstop and, if given,
+    one kick (node, time, charge) as a triangular current into that node."""
+    deck = (bench.ROOT / "benches/blocks/inj_pulse.sp").read_text()
     text = body(deck)
     if kick:
         node, tk, q = kick
