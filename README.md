@@ -206,8 +206,9 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   the window at the injection pulse), is characterised at block level (`make edge_gen_div`; its
   header has the table at tt, slow and fast: window difference -0.133 / -0.239 / -0.103 ps with
   the free window 10 codes after the post-injection one, every code pair within 0.5 ps after r1's
-  clocked PMOS was moved to the supply end) and in hand runs of the loop's circuit with it
-  (benches/trim_div.sp, circuits/top/nepilo_div.spice, static frame codes, not a signoff bench;
+  clocked PMOS was moved to the supply end; schematic, hand runs of 2026-12-20) and in hand
+  runs of the loop's circuit with it (schematic; benches/trim_div.sp,
+  circuits/top/nepilo_div.spice, static frame codes, not a signoff bench;
   docs/failures/trim-edge_gen_div.md): with the framing's second latest code of the 4 or 5 that
   hold the sample, the window opened 437 to 1066 ps before the pulse and closed 1485 to 2112 ps
   after it in all 10 lock states run, and at the detector's zero the tank ran -0.029 to +0.027
