@@ -11,10 +11,13 @@ to its count line, or exits non-zero with a count of 0, counts as 1 failure, nev
 Framing cases (the sequencer's FRAME mode, between the band search and tuning): a cold start in
 each of the model's four lock states (lock_state 0..3: the tank's lock point and the CML
 divider's phase, set at the first injection; each with another count of the TSPC chain, chain0,
-as after another power-up), where the logic's frame code must be an inner code of the model's
-own set of codes whose window holds the injection (so the choice follows the state) with the
-window opening 300 ps or more before the injection and closing 700 ps or more after it
-(edge_gen_div's header); a cold start whose framing sample is held low (no code qualifies: the
+as after another power-up), where the logic's frame code must be the second latest code of the
+model's own set of codes whose window holds the injection (one run of four or five: the framing
+rule, so the choice follows the state) and the model's own rule code, with the window opening
+300 ps or more before the injection and closing 700 ps or more after it (edge_gen_div's header);
+each state again with its windows moved (frame_open_s) so that the framing reads a run of four
+and a run of five codes (the sample mid-cycle, and 15 ps after an opening), where the logic's
+sweep must find the model's set at FRAME's end and take its second latest code; a cold start whose framing sample is held low (no code qualifies: the
 failure flag, FRAME idle with injection off); a lost reference after which the model takes
 another lock state and chain count (the reframe must find the new code); the phase step in start
 mode from the cold start's presets, its frame code among them. Framing retries: with
@@ -63,18 +66,31 @@ def near(x, want, tol):
     return abs(x - want) <= tol
 
 
-def inner(code, mapping):
-    """code is an inner code of the set mapping (bit c: code c): code - 1, code and code + 1 in it."""
-    c, m = int(code), int(mapping)
-    return all((m >> ((c + k) % 16)) & 1 for k in (-1, 0, 1))
+def run_of(mapping):
+    """(a, n) when the set mapping (bit c: code c) is one run a..a+n-1 mod 16, else None."""
+    m = int(mapping)
+    codes = [c for c in range(16) if (m >> c) & 1]
+    starts = [c for c in codes if not (m >> ((c - 1) % 16)) & 1]
+    if len(starts) != 1 or not 0 < len(codes) < 16:
+        return None
+    return starts[0], len(codes)
+
+
+def second_latest(code, mapping):
+    """The framing rule: the set is one run of 4 or 5 codes and code is its second latest (a + 2
+    of a..a+3, a + 3 of a..a+4)."""
+    r = run_of(mapping)
+    return r is not None and r[1] in (4, 5) and int(code) == (r[0] + r[1] - 2) % 16
 
 
 def framed(suffix=""):
     """The framing's checks on a cold start's (or a return's, suffix "_back") figures."""
-    return [(f"frame code{suffix} an inner code of the model's set (the state's)",
-             lambda f, e: inner(f[f"frame_fp{suffix}"], f[f"model_frame_map{suffix}"])),
-            (f"ff{suffix} = fp + 10 mod 16",
-             lambda f, e: f[f"frame_ff{suffix}"] == (f[f"frame_fp{suffix}"] + 10) % 16),
+    return [(f"frame code{suffix} the second latest of the model's set (the state's)",
+             lambda f, e: second_latest(f[f"frame_fp{suffix}"], f[f"model_frame_map{suffix}"])),
+            (f"frame code{suffix} the model's rule code",
+             lambda f, e: f[f"frame_fp{suffix}"] == f[f"model_frame_fp{suffix}"]),
+            (f"ff{suffix} = fp + 12 mod 16",
+             lambda f, e: f[f"frame_ff{suffix}"] == (f[f"frame_fp{suffix}"] + 12) % 16),
             (f"frame window{suffix} opens 300 ps or more before the injection",
              lambda f, e: f[f"frame_open_ps{suffix}"] >= 300),
             (f"frame window{suffix} closes 700 ps or more after the injection",
@@ -92,6 +108,16 @@ def cases(p, p_rail=None):
 
     def state(s):
         return cold + [(f"lock state {s} taken", lambda f, e: f["lock_state"] == s)]
+
+    def state_run(s, n):
+        # the set when FRAME ended (the tank locked with the loop off, not yet tuned): the one
+        # the logic's sweep read
+        return [c for c in state(s) if not c[0].startswith("frame code")] + [
+            (f"the model's set at FRAME's end has {n} codes",
+             lambda f, e: run_of(f["model_frame_map_end"]) is not None and run_of(f["model_frame_map_end"])[1] == n),
+            ("the logic's sweep found the model's set", lambda f, e: f["frame_map"] == f["model_frame_map_end"]),
+            ("frame code the second latest of that set",
+             lambda f, e: second_latest(f["frame_fp"], f["model_frame_map_end"]))]
     fail = [("cal_fail set", lambda f, e: f["cal_fail"] == 1),
             ("never TUNE", lambda f, e: f["tune_seen"] == 0),
             ("never locked", lambda f, e: f["locked_seen"] == 0),
@@ -120,6 +146,15 @@ def cases(p, p_rail=None):
         ("frame_state1", "coldstart", p, {"start_band": 31, "lock_state": 1, "chain0": 5, "hold_us": 50}, state(1)),
         ("frame_state2", "coldstart", p, {"start_band": 31, "lock_state": 2, "chain0": 10, "hold_us": 50}, state(2)),
         ("frame_state3", "coldstart", p, {"start_band": 31, "lock_state": 3, "chain0": 15, "hold_us": 50}, state(3)),
+    ] + [
+        # each state again with the windows moved (frame_open_s) so that the sample falls in the
+        # middle of a clk1.6 cycle (a run of four codes) and 15 ps after an opening (five:
+        # within win_extra_s) while the framing reads the codes; the move is taken from that
+        # state's run above (its sample at FRAME's end)
+        (f"frame{n}_state{s}", "coldstart", ("frame_open", f"frame_state{s}", n),
+         {"start_band": 31, "lock_state": s, "chain0": 5 * s, "hold_us": 50}, state_run(s, n))
+        for s in range(4) for n in (4, 5)
+    ] + [
         ("frame_none_qualifies", "calfail", p, {"start_band": 31, "fs_stuck": 0, "max_us": 150}, [
             ("FRAME entered", lambda f, e: f["frame_seen"] == 1),
             ("frame_fail set (STATUS[6])", lambda f, e: f["frame_fail"] == 1),
@@ -205,6 +240,19 @@ def cases(p, p_rail=None):
     ]
 
 
+def moved_open(p, ts, n):
+    """frame_open_s that puts the framing sample (ts after the latest opening with p's
+    frame_open_s) in the middle of a clk1.6 cycle (n = 4: a run of four codes) or 15 ps after an
+    opening (n = 5: five codes, within win_extra_s), moving the windows by less than half a cycle
+    either way."""
+    cyc = 625e-12
+    want = cyc / 2 if n == 4 else 15e-12
+    d = (ts - want) % cyc              # windows later by d puts the sample at want
+    if d > cyc / 2:
+        d -= cyc                       # or earlier by cyc - d
+    return p["frame_open_s"] + d
+
+
 UNIT_COUNT = re.compile(r"^(\d+) passed, (\d+) failed\s*$", re.M)
 
 
@@ -262,6 +310,15 @@ def main():
     if n:
         misses.append(f"unit_bench: {n} failed: {why}")
     for name, case, params, plusargs, expect in cases(p, p_rail):
+        if isinstance(params, tuple):          # windows moved from an earlier case's sample
+            src = earlier.get(params[1])
+            if src is None:
+                misses.append(f"{name}: no sample time (the case it starts from failed)")
+                print(f"case {name}: MISS (no sample time)", flush=True)
+                failures += len(expect)
+                done += 1
+                continue
+            params = dict(p, frame_open_s=moved_open(p, src["frame_sample_end_ps"] * 1e-12, params[2]))
         if isinstance(plusargs, str):          # presets from an earlier case's settled codes
             src = earlier.get(plusargs.split()[-1])
             if src is None:

@@ -14,10 +14,13 @@
 //   dac_tau_s                       DAC filter time constant (dac_r2r8)
 //   tdc_lsb_s tdc_offset_s          GRO step and count offset: a window of width w adds
 //                                   (w - offset)/lsb counts (gro_tdc's fit)
-//   det_offset_s                    P window - F window at equal periods (edge_gen)
-//   win_extra_s                     what edge_gen adds to both windows beyond their three clk1.6
-//                                   cycles (its closing edge is slower than its opening edge):
-//                                   edge_gen's F window width less 1875 ps at 1.6 GHz
+//   det_offset_s                    P window - F window at equal periods: edge_gen_div's
+//                                   edge_gen_div_diff_ps (block deck; it was edge_gen's
+//                                   edge_gen_diff_ps before the divider-framed windows)
+//   win_extra_s                     what edge_gen_div adds to both windows beyond their four
+//                                   clk1.6 cycles (its closing edge is slower than its opening
+//                                   edge): edge_gen_div_width0_ps less 2500 ps (four 625 ps
+//                                   cycles; it was edge_gen's F width less 1875 ps)
 //   inj_strength                    share of the phase error one injection removes, 0..1
 //                                   (osc_core's injection sweep: slope at the lock point)
 //   inj_pull_hz                     frequency pull while injection is on (0 if not measured),
@@ -25,18 +28,20 @@
 //   inj_pull_f_hz                   the free-running frequency at which inj_pull_hz holds
 //   inj_pull_slope                  the pull's change per Hz of free-running frequency (trim
 //                                   deck at two codes; 0 if measured at one)
-//   t_inj_s                         injection instant after the rising reference edge (inj_pulse)
+//   t_inj_s                         injection instant after the rising reference edge
+//                                   (inj_pulse_edge's delay, about 0.15 ns; it was inj_pulse's
+//                                   1.9 ns)
 //   inj_lead_s                      time from the injection instant to the output's zero
 //                                   crossing at the lock point (osc_core's injection sweep)
-//   win_aperture_s                  edge_gen's synchroniser aperture: the reference edge is
-//                                   taken by the first falling clk1.6 edge this long after it
-//                                   (read and range-checked; the divider-framed windows of the
-//                                   model no longer use it)
 // Optional keys (default: edge_gen_div's block deck at tt, its header):
 //   frame_open_s                    the frame window's opening after its clk1.6 edge
-//                                   (edge_gen_div_open1_clk_ps; default 382e-12)
+//                                   (edge_gen_div_open1_clk_ps; default 388e-12)
 //   fs_delay_s                      the framing sampler's delay after the pulse
 //                                   (edge_gen_div_fs_delay_ps; default 124e-12)
+//   win_aperture_s                  no longer meaningful: edge_gen's synchroniser aperture, and
+//                                   nothing samples the reference now; accepted (range-checked,
+//                                   0..1 ns) so that older files still load, and unused
+//                                   (default 0)
 package model_params;
     function automatic bit is_digit(byte c);
         return c >= "0" && c <= "9";
@@ -94,7 +99,7 @@ package model_params;
         string names[$] = '{"vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s",
                             "det_offset_s", "win_extra_s", "inj_strength", "inj_pull_hz", "inj_pull_f_hz",
                             "inj_pull_slope", "t_inj_s",
-                            "inj_lead_s", "win_aperture_s"};
+                            "inj_lead_s"};
         foreach (names[i]) req[names[i]] = 1;
         for (int k = 0; k < 32; k++) begin
             req[$sformatf("f_lo_hz.%0d", k)] = 1;
@@ -105,8 +110,9 @@ package model_params;
 
     // the optional keys and their defaults
     function automatic void optional(ref real d[string]);
-        d["frame_open_s"] = 382e-12;
+        d["frame_open_s"] = 388e-12;
         d["fs_delay_s"]   = 124e-12;
+        d["win_aperture_s"] = 0.0;
     endfunction
 
     // Read path into p; on any error return a non-empty message.

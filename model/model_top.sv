@@ -39,7 +39,11 @@
 //              the suffix _back): frame_fp, frame_ff, frame_fail (the logic's FRAME register),
 //              frame_map (FRAME_MAP: the codes that held the pulse in the logic's last sweep),
 //              model_frame_map and model_frame_fp (the model's own set of codes whose window
-//              holds the last injection's sample, and its middle code, nepilo_model (4a)),
+//              holds the last injection's sample, and the rule's code of it, the second latest,
+//              nepilo_model (4a)), frame_sample_ps (the sample's time, less frame_open_s, after
+//              the clk1.6 edge before it: the latest code's opening; within win_extra_s of it
+//              the set has five codes), model_frame_map_end and frame_sample_end_ps (the
+//              same two when the last FRAME ended, the tank not yet tuned: -1 before one),
 //              lock_state (0..3, (4b)), frame_open_ps and frame_close_ps (code fp's window
 //              opened that long before the last injection and closes that long after it),
 //              frames (FRAME entries since the start, or since the reference stopped),
@@ -92,7 +96,7 @@
 //   regs       every rw register (0..7, PRESET_FRAME 12 and LOCK_SUM 13) written with two
 //              patterns and read back during the band search (then restored); to lock;
 //              SEARCH_CNT (11) near 1024; STATUS (with frame_fail), BAND, DAC and FRAME (fp, ff
-//              = fp + 10) read against the outputs;
+//              = fp + 12) read against the outputs;
 //              CTRL.hold (HOLD, then back to TUNE and lock), CTRL.inj_off (injection off, then
 //              on), CTRL.restart reading 0. Prints reg_checks and reg_errors.
 //   calfail    band search with start = 0 for +max_us (default 200); prints cal_fail, cal_fast
@@ -234,6 +238,8 @@ module model_top;
     int  n_frames = 0;
     real t_frame_in = -1.0, frame_us = -1.0;
     int  frame_try_max = 0, frame_dac_first = -1, frame_dac = -1;
+    int  frame_map_end = -1;        // the model's set (4a) when the last FRAME ended
+    real frame_ts_end = -1.0;       // its sample's time after the latest opening then (s)
     always @(posedge clk) if (t_edge0 >= 0 && mode == M_FRAME && int'(u_ctrl.fr_try) > frame_try_max)
         frame_try_max = int'(u_ctrl.fr_try);
     always @(mode) if (t_edge0 >= 0) begin
@@ -250,6 +256,8 @@ module model_top;
         end else if (t_frame_in >= 0) begin
             frame_us = (now() - t_frame_in) * 1e6;
             t_frame_in = -1.0;
+            frame_map_end = u_m.frame_map;
+            frame_ts_end = u_m.frame_ts;
         end
     end
     always @(posedge inj_en) if (t_edge0 >= 0) inj_seen = 1;
@@ -393,7 +401,7 @@ module model_top;
     endtask
 
     // the framing's figures: the logic's frame codes (FRAME register), its last sweep's map
-    // (FRAME_MAP), STATUS's frame_fail, and the model's own set and middle code at its last
+    // (FRAME_MAP), STATUS's frame_fail, and the model's own set and rule's code at its last
     // injection (4a) and its lock state (4b); suffix names a second set (after a return)
     task automatic frame_figures(string suffix);
         int v;
@@ -408,6 +416,9 @@ module model_top;
         sayi({"lock_state", suffix}, u_m.lock_state);
         say({"frame_open_ps", suffix}, u_m.frame_open_t * 1e12);
         say({"frame_close_ps", suffix}, u_m.frame_close_t * 1e12);
+        say({"frame_sample_ps", suffix}, u_m.frame_ts * 1e12);
+        sayi({"model_frame_map_end", suffix}, frame_map_end);
+        say({"frame_sample_end_ps", suffix}, frame_ts_end * 1e12);
         sayi({"frames", suffix}, n_frames);
         say({"frame_us", suffix}, frame_us);
         reg_read(A_FRAME, v);
@@ -707,7 +718,7 @@ module model_top;
         check_reg("STATUS frame_fail", int'(reg_rdata[6]), int'(u_ctrl.fr_fail), n, bad);
         reg_addr = 4'(A_FRAME); #1000;
         check_reg("FRAME (fp, ff)", int'(reg_rdata[7:0]), int'({ff, fp}), n, bad);
-        check_reg("ff = fp + 10", int'(ff), (int'(fp) + 10) % 16, n, bad);
+        check_reg("ff = fp + 12", int'(ff), (int'(fp) + 12) % 16, n, bad);
         reg_addr = 4'(A_BAND); #1000;
         check_reg("BAND", int'(reg_rdata[4:0]), int'(band), n, bad);
         reg_addr = 4'(A_DAC); #1000;

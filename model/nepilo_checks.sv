@@ -28,8 +28,10 @@
 //          edges in a row: the same, but for the framing's retry, which sets it to the DAC
 //          code that the framing asks for (fr_code << 12: 64, 192, 0 or 255; fr_try 1..4).
 //   the model's window closed at every TDC read that the loop uses (the two reads of each pair
-//   that steps the accumulator, e_stb: the F read at this edge and the P read at the edge
-//   before, while the oscillator runs): the count read is that of a whole window.
+//   that steps the accumulator, e_stb: the logic reads at falling edges and takes a read two
+//   rising edges later, so a step at rising edge n uses the F read of falling edge n - 2 and
+//   the P read of falling edge n - 3, while the oscillator runs): the count read is that of a
+//   whole window.
 //   (With the divider-framed windows the window of a period opens where the chain's count puts
 //   its code: in BAND, with the oscillator off frequency and injection off, and in FRAME, whose
 //   codes step over all sixteen, a window may straddle a reference edge; the loop is off then.)
@@ -63,7 +65,8 @@ module nepilo_checks (
     logic [19:0] prev_acc = 20'd0;
     logic [7:0] want = 8'd128, want1 = 8'd128, want2 = 8'd128;   // DAC code asked, now and before
     int         n_checked = 0;
-    logic       open_prev = 1'b0;   // a window was open at the read of the edge before
+    logic [2:0] open_rd = 3'b000;   // a window open at the reads of the last three falling edges
+    always @(negedge clk) open_rd <= {open_rd[1:0], osc_run && win_open};
 
     function automatic bit allowed(logic [2:0] a, logic [2:0] b, logic start);
         if (a == b) return 1;
@@ -114,13 +117,12 @@ module nepilo_checks (
                                 || (mode == FRAME && fr_try != 3'd0 && acc == {fr_code, 12'd0}))
                 else $fatal(1, "nepilo_model: assertion failed: accumulator %0d -> %0d in %s at %0t fs",
                             prev_acc, acc, mname(mode), $time);
-            a_win_closed: assert (!e_stb || !(open_prev || (osc_run && win_open)))
+            a_win_closed: assert (!e_stb || !(open_rd[1] || open_rd[2]))
                 else $fatal(1, "nepilo_model: assertion failed: a window open at the TDC read at %0t fs", $time);
             a_sdm: assert (sd_y >= -3'sd1 && sd_y <= 3'sd2)
                 else $fatal(1, "nepilo_model: assertion failed: sigma-delta output %0d outside -1..+2 at %0t fs", sd_y, $time);
             a_fine: assert (!fine_ok || fine <= 8'd159)
                 else $fatal(1, "nepilo_model: assertion failed: TDC fine count %0d outside 0..159", fine);
-            open_prev = osc_run && win_open;
             prev = mode;
             prev_band = band;
             prev_acc = acc;

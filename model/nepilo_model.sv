@@ -35,10 +35,11 @@
 //      The code is the logic's dac in every mode: in FRAME the framing's retries at codes 64,
 //      192, 0 and 255 move vtune too, and the tank locks at a retry's code when its frequency
 //      there, with the pull, lies within the lock range of (3).
-//  (3) Injection (inj_pulse into osc_core's switch): at t_inj = t_ref + t_inj_s after each
-//      rising reference edge at which inj_en is high, the phase error against the nearer of the
-//      two lock points (the switch shorts the differential tank, so they repeat every half
-//      output cycle) is cut by the injection strength:
+//  (3) Injection (inj_pulse_edge into osc_core's switch): at t_inj = t_ref + t_inj_s after each
+//      rising reference edge at which inj_en is high (t_inj_s about 0.15 ns: the pulse at the
+//      reference edge), the phase error against the nearer of the two lock points (the switch
+//      shorts the differential tank, so they repeat every half output cycle) is cut by the
+//      injection strength:
 //        x  = th(t_inj) + inj_lead_s * f - (lock point), wrapped to [-1/4, 1/4) cycle,
 //        th <- th - inj_strength * x.
 //      The lock points are th(t_inj + inj_lead_s) = 0 or 1/2 mod 1 (output rising or falling
@@ -49,37 +50,40 @@
 //      origin; which of two output cycles they fall on is the CML divider's phase, folded into
 //      the lock state below). The TSPC chain's count after edge j is C(j) = (j + chain0) mod 16
 //      (C = 15 - S, S the chain's state c8 + 2 c4 + 4 c2 + 8 div, counting down). Code X opens
-//      its window frame_open_s after the edge at which C becomes X + 3 and closes frame_open_s
-//      + win_extra_s after the edge at which C becomes X + 6: three clk1.6 cycles, 6 output
-//      cycles; code X + 1 opens one clk1.6 cycle later. frame_open_s (the opening after the
-//      tank's crossing that makes the clk1.6 edge: edge_gen_div_open1_clk_ps, 382 ps at tt,
-//      the divider's and cml2cmos's own delay left out) only places the windows in time.
-//      Each rising reference edge takes one window for its period: code fp if sel was 1 at the
-//      edge (P, post-injection), ff if it was 0 (F), the first opening of that code at or after
-//      the edge: th_open = 2 j, the first j with 2 j >= th(t_ref) - frame_open_s f and
-//      C(j) = X + 3. (edge_gen_div takes sel when the selected match is under way, which for the
-//      free window comes after the falling edge's sel change; the model gives each period the
-//      window that its sel at the rising edge selects, which is what the loop needs once the
-//      TDC is read at the falling edge; here the logic still reads it at the rising edge, and
-//      with the framed code the free window closes before it.) When the window of the period
-//      before has not closed yet (a code whose window straddles the reference edge: an unlocked
-//      oscillator, a wrong code), the edge takes none (windows_skipped). Its width is the time
-//      the oscillator takes over the phase span [th_open, th_open + 6] (the injection's jump
-//      included), plus what the generator adds to both windows (win_extra_s: its closing edge is
-//      slower than its opening edge) and the detector offset det_offset_s for a P window:
-//        w = t(th_open + 6) - t(th_open) + win_extra_s + det_offset_s * sel.
+//      its window frame_open_s after the edge at which C becomes X + 3 (the edge that ends the
+//      cycle C = X + 2) and closes frame_open_s + win_extra_s after the edge at which C becomes
+//      X + 7 (the edge that ends C = X + 6): four clk1.6 cycles, 8 output cycles; code X + 1
+//      opens one clk1.6 cycle later. frame_open_s (the opening after the tank's crossing that
+//      makes the clk1.6 edge: edge_gen_div_open1_clk_ps, 388 ps at tt, the divider's and
+//      cml2cmos's own delay left out) only places the windows in time.
+//      Each falling reference edge takes one window, for the interval up to the next falling
+//      edge: code fp if sel (launched at that falling edge, taken 1 ps after it, after the
+//      logic's TDC read) is 1 (P, post-injection: on lock it opens 0.35 to 1.0 ns before the
+//      next rising edge and holds its pulse), ff if it is 0 (F: it opens 6.5 to 7.25 ns after
+//      the rising edge before), the first opening of that code at or after the falling edge:
+//      th_open = 2 j, the first j with 2 j >= th(t_fall) - frame_open_s f and C(j) = X + 3.
+//      When the window of the interval before has not closed yet (a code whose window
+//      straddles the falling edge: an unlocked oscillator, a wrong code), the edge takes none
+//      (windows_skipped). Its width is the time the oscillator takes over the phase span
+//      [th_open, th_open + 8] (the injection's jump included), plus what the generator adds to
+//      both windows (win_extra_s: its closing edge is slower than its opening edge) and the
+//      detector offset det_offset_s for a P window:
+//        w = t(th_open + 8) - t(th_open) + win_extra_s + det_offset_s * sel.
 //      The TDC's count changes when the window has closed in time (frame_open_s + win_extra_s
-//      after the phase th_open + 6). inj_outside_p counts P windows, taken while the loop runs
-//      (loop_on: TUNE, LOCKED), that did not hold their injection: the injection instant t_i
-//      inside [t(th_open) + frame_open_s, t(th_open + 6) + frame_open_s + win_extra_s].
+//      after the phase th_open + 8); the logic reads it at the falling edge that ends the
+//      interval. inj_outside_p counts P windows, taken while the loop runs (loop_on: TUNE,
+//      LOCKED), that did not hold their injection: the injection instant t_i inside
+//      [t(th_open) + frame_open_s, t(th_open + 8) + frame_open_s + win_extra_s].
 //  (4a) Framing sample fs (edge_gen_div's sampler): at each injection, win at code fp (with
-//      sel = 1 at the edge; 0 with sel = 0, the free window being elsewhere) at the instant
-//      t_s = t_i + fs_delay_s, held until the next injection (set at t_i). With th_s the
+//      sel = 1 at the rising edge; 0 with sel = 0, the free window being elsewhere) at the
+//      instant t_s = t_i + fs_delay_s, held until the next injection (set at t_i). With th_s the
 //      phase at t_s - frame_open_s (the phase before the injection's jump, moved on at f) and
 //      j0 = floor(th_s / 2), phi = th_s / 2 - j0, C* = C(j0): code X holds the sample when
-//      C* - X - 3 mod 16 is 0, 1 or 2, or 3 with phi * 2 / f <= win_extra_s (the window's
-//      extra width: four codes). model_frame_map is that set at the last injection, and
-//      model_frame_fp its middle code (of four, the lower inner one: the logic's rule);
+//      C* - X - 3 mod 16 is 0, 1, 2 or 3, or 4 with phi * 2 / f <= win_extra_s (the window's
+//      extra width: five codes). The framing rule (the logic's, rtl/framing.sv, and
+//      edge_gen_div's header): the second latest code of the run, a + 2 of four a..a+3, a + 3 of
+//      five a..a+4; both are C* - 4, the code that opened one clk1.6 cycle before the latest.
+//      model_frame_map is that set at the last injection, and model_frame_fp the rule's code;
 //      frame_open_ps and frame_close_ps say how long before the last injection instant t_i the
 //      window of code fp (the logic's) opened and how long after it it closes (edge_gen_div's
 //      header requires 300 and 700 ps).
@@ -92,7 +96,7 @@
 //      after the band search, the first after the reference came back). A bench can choose it
 //      there: force_state (0..3, -1 none) moves th forward by less than 2 cycles so that this
 //      injection meets that state's lock point with no error; force_code (0..15, -1 none) sets
-//      chain0 so that the middle code of the set above is that code (the chain's count against
+//      chain0 so that the rule's code of the set above is that code (the chain's count against
 //      the tank is arbitrary at power-up); force_state2 and force_code2 do the same at the
 //      gaps after the first (the reference's return).
 //  (5) GRO TDC (gro_tdc): the ring runs for w - tdc_offset_s in each window and holds its phase
@@ -100,7 +104,7 @@
 //        n = floor((r + w - tdc_offset_s) / tdc_lsb_s),  r <- r + w - tdc_offset_s - n*tdc_lsb_s
 //        fine <- (fine + n) mod 160, tdc_q = fine / 10, tdc_p = ring state (fine mod 10)
 //      (architecture page, "GRO TDC code"), set when the window closes and read by the logic at
-//      the next rising reference edge.
+//      the next falling reference edge.
 //  (6) Divided output (divider chain): div_clk toggles at th = 16 k, i.e. f/32, from the
 //      oscillator's own phase (injection jumps included); it keeps running when the reference
 //      stops.
@@ -109,6 +113,14 @@
 //  (8) Stopped oscillator (a dead tank, set by the bench): from osc_stop_t on the phase no
 //      longer advances, so div_clk, the windows and the injections stop; the GRO holds its
 //      count (the logic reads the same tdc_q, tdc_p at every edge).
+//  While the reference is stopped (7) the model takes no window (it arms them at falling
+//      edges); edge_gen_div would go on making one a period, which the logic drops by its
+//      alive rule (rtl/nepilo_ctrl.sv, "Timing"): the model does not imitate those windows.
+// Parameter keys whose meaning changed with edge_gen_div and inj_pulse_edge (model_params.sv):
+//      t_inj_s the pulse after the rising edge (inj_pulse_edge_delay, about 0.15 ns);
+//      det_offset_s edge_gen_div's P - F window difference (edge_gen_div_diff_ps);
+//      win_extra_s edge_gen_div's window width less four 625 ps cycles (edge_gen_div_width0_ps
+//      - 2500); win_aperture_s no longer used (nothing samples the reference), read if given.
 //
 // Outputs to the logic: clk (the reference), div_clk, tdc_q, tdc_p, fs. Inputs: band, dac, sel,
 // inj_en, fp, ff; loop_on (the logic's tune_en) only for the inj_outside_p count. The bench (model_top) sets the parameters and the reference's schedule and sets go.
@@ -133,7 +145,7 @@ module nepilo_model (
     real f_lo [32], f_mid [32], f_hi [32];
     real vtune_lo, vtune_hi, dac_tau, tdc_lsb, tdc_offset, det_offset, win_extra;
     real inj_strength, inj_pull, inj_pull_slope, inj_pull_f, t_inj, inj_lead, win_aperture;
-    real frame_open  = 382e-12;   // (4) frame_open_s
+    real frame_open  = 388e-12;   // (4) frame_open_s
     real fs_delay    = 124e-12;   // (4a) fs_delay_s
     // (4), (4b) the chain's count and the lock state (set by the bench before go)
     int  chain0      = 0;
@@ -176,7 +188,7 @@ module nepilo_model (
     int  k_ref;                   // index of the next reference edge
     real t_rise, t_fall;          // next rising and falling reference edges (INF: none)
     real t_arm, t_inj_ev, t_look; // pending arm, injection and code look-up instants
-    bit  arm_sel, arm_inj;        // sel and inj_en at the edge that armed the window
+    bit  arm_sel, arm_inj;        // sel and inj_en at the last rising edge (the pulse, fs)
     bit  w_pend, w_open, w_p;     // a window is pending / open / it is a P window
     real w_th0, w_th1, w_t0;      // its phase span and its opening time
     bit  p_has_inj;               // the P window being measured holds its injection
@@ -193,9 +205,10 @@ module nepilo_model (
     int  windows_skipped = 0;     // reference edges that took no window (the last still open)
     int  lock_state = -1;         // (4b) at the last injection
     int  frame_map = 0;           // (4a) codes whose window held the last sample
-    int  frame_mid = -1;          // (4a) its middle code (of four the lower inner one)
+    int  frame_mid = -1;          // (4a) the rule's code: the second latest of the run
     real frame_open_t = 0.0;      // (4a) code fp's window at the last injection: opened this
     real frame_close_t = 0.0;     //      long before the injection instant, closes this long after
+    real frame_ts = 0.0;          // (4a) the sample's time after the latest opening (s)
     int  n_inj = 0;
     int  n_windows = 0;
     real last_rise = -1.0;        // time of the last rising reference edge
@@ -287,20 +300,20 @@ module nepilo_model (
         return 2.0 * real'(j);
     endfunction
 
-    // (4a) the sample at phase th_s (at t_s - frame_open_s): the set of codes that hold it and
-    // its middle code; hold(x) for one code
+    // (4a) the sample at phase th_s (at t_s - frame_open_s): the set of codes that hold it (four,
+    // or five when five = 1) and the rule's code, the second latest of the run
     task automatic frame_sample(input real th_s, input real fx, output int map, output int mid,
-                                output int cstar, output bit four);
+                                output int cstar, output bit five);
         longint j0;
         real phi;
         j0 = longint'($floor(th_s / 2.0));
         phi = th_s / 2.0 - real'(j0);
         cstar = mod16(j0 + longint'(chain0));
-        four = (phi * 2.0 / fx <= win_extra);
+        five = (phi * 2.0 / fx <= win_extra);
         map = 0;
-        for (int k = 3; k <= 5; k++) map |= 1 << mod16(longint'(cstar) - longint'(k));
-        if (four) map |= 1 << mod16(longint'(cstar) - 64'sd6);
-        mid = four ? mod16(longint'(cstar) - 64'sd5) : mod16(longint'(cstar) - 64'sd4);
+        for (int k = 3; k <= 6; k++) map |= 1 << mod16(longint'(cstar) - longint'(k));
+        if (five) map |= 1 << mod16(longint'(cstar) - 64'sd7);
+        mid = mod16(longint'(cstar) - 64'sd4);   // a + 2 of a..a+3, a + 3 of a..a+4
     endtask
 
     function automatic real ref_time(input int k);                               // (7)
@@ -391,7 +404,7 @@ module nepilo_model (
             /* verilator lint_on ZERODLY */
             advance($realtime * 1e-15);
             case (which)
-                0: begin   // rising reference edge: inj_en and sel as they stand arm this period
+                0: begin   // rising reference edge: inj_en as it stands fires this period's pulse
                     if (frozen && start_at_rise) begin   // the oscillator starts at this edge
                         frozen = 0;
                         start_at_rise = 0;
@@ -408,26 +421,26 @@ module nepilo_model (
                     end
                     clk = 1'b1;
                     t_fall = ref_time(k_ref) + TREF / 2.0;
-                    arm_loop = loop_on;
-                    t_arm = t + 1e-12;  // (4) this period's window, taken 1 ps after the edge (after the logic's read)
                     t_inj_ev = arm_inj ? t + t_inj : INF;
                     t_look = t + 1e-12;
                     k = next_edge(k_ref + 1);
                     k_ref = k;
                     t_rise = (k >= 0) ? ref_time(k) : INF;
                 end
-                1: begin
+                1: begin   // falling edge: the logic reads the TDC, then launches sel and inj_en
                     clk = 1'b0;
                     t_fall = INF;
                     t_look = t + 1e-12;
+                    t_arm = t + 1e-12;  // (4) the next interval's window, 1 ps after the edge
                 end
-                2: if (!frozen) begin   // (4) the period's window at its frame code
+                2: if (!frozen) begin   // (4) the interval's window at its frame code
                     t_arm = INF;
                     if (w_pend) windows_skipped++;
                     else begin
-                        w_p = arm_sel;
-                        w_th0 = code_open(arm_sel ? int'(fp) : int'(ff), th - frame_open * freq(v));
-                        w_th1 = w_th0 + 6.0;
+                        w_p = sel;
+                        arm_loop = loop_on;
+                        w_th0 = code_open(sel ? int'(fp) : int'(ff), th - frame_open * freq(v));
+                        w_th1 = w_th0 + 8.0;
                         w_pend = 1; w_open = 0; w_closing = 0;
                         p_has_inj = 0;
                     end
@@ -436,7 +449,7 @@ module nepilo_model (
                     real x, fx;
                     real th_d, th_s, sm;
                     int mp, md, cs, fst, fcd;
-                    bit four;
+                    bit five;
                     t_inj_ev = INF;
                     fx = freq(v);
                     // (4b) the first injection after a gap: the bench's lock state and code
@@ -453,7 +466,7 @@ module nepilo_model (
                         if (fcd >= 0) begin
                             th_s = th + (fs_delay - frame_open) * fx;
                             chain0 = 0;
-                            frame_sample(th_s, fx, mp, md, cs, four);
+                            frame_sample(th_s, fx, mp, md, cs, five);
                             chain0 = mod16(longint'(fcd) - longint'(md));
                         end
                     end
@@ -463,12 +476,13 @@ module nepilo_model (
                     lock_state = int'($floor(2.0 * (x - 2.0 * $floor(x / 2.0)) + 0.5)) % 4;
                     // (4a) the framing sample, from the phase before the jump
                     th_s = th + (fs_delay - frame_open) * fx;
-                    frame_sample(th_s, fx, mp, md, cs, four);
+                    frame_sample(th_s, fx, mp, md, cs, five);
                     frame_map = mp;
+                    frame_ts = (th_s / 2.0 - $floor(th_s / 2.0)) * 2.0 / fx;
                     frame_mid = md;
                     if (fs_stuck >= 0) fs = (fs_stuck == 1);
-                    else fs = arm_sel && (mod16(longint'(cs) - longint'(fp) - 3) < 3
-                                          || (four && mod16(longint'(cs) - longint'(fp) - 3) == 3));
+                    else fs = arm_sel && (mod16(longint'(cs) - longint'(fp) - 3) < 4
+                                          || (five && mod16(longint'(cs) - longint'(fp) - 3) == 4));
                     // (4) the P window holds the injection: t_i - frame_open_s inside its span
                     th_d = th - frame_open * fx;
                     begin   // (4a) code fp's last opening at or before t_i, and its close
@@ -476,7 +490,7 @@ module nepilo_model (
                         jd = longint'($floor(th_d / 2.0));
                         ja = jd - longint'(mod16(jd + longint'(chain0) - longint'(fp) - 3));
                         frame_open_t  = (th_d - 2.0 * real'(ja)) / fx;
-                        frame_close_t = (2.0 * real'(ja) + 6.0 - th_d) / fx + win_extra;
+                        frame_close_t = (2.0 * real'(ja) + 8.0 - th_d) / fx + win_extra;
                     end
                     if (w_pend && w_p && th_d >= w_th0 && th_d <= w_th1 + win_extra * fx) p_has_inj = 1;
                     last_x = wrap_quarter(x);

@@ -4,57 +4,64 @@
 //
 // What it works from (edge_gen_div's header): for each 4-bit code X the block's window opens in
 // a fixed clk1.6 cycle of the divider's count (625 ps cycles, 16 of them per 10 ns reference
-// period on frequency) and lasts three cycles; code X + 1 opens one cycle later. fs is win
-// (with sel = 1, the post-injection window at code fp) sampled at the injection pulse and held
-// until the next pulse. With the oscillator injection-locked, the codes whose window holds the
-// sample are three consecutive ones, mod 16, or four when the sample falls within about 50 ps
-// (the window's extra width e) after an opening; the middle one of three (of four, either inner
-// one) opens at least 625 + e ps before the sample and closes at least 625 ps after it.
+// period on frequency) and lasts four cycles (2500 ps plus e, the window's extra width, 28 to
+// 53 ps); code X + 1 opens one cycle later. fs is win (with sel = 1, the post-injection window
+// at code fp) sampled at the injection pulse and held until the next pulse.
+// The rule (the same in edge_gen_div's header and in the model, nepilo_model (4a)): with the
+// oscillator injection-locked, the codes whose window holds the sample are four consecutive
+// ones, a..a+3 mod 16, or five, a..a+4, when the sample falls within e after an opening (e.g.
+// at slow, in one lock state); the framing takes the second latest code of the run, the one
+// before the latest-opening one: a + 2 of four, a + 3 of five. Its window opened 625 to 1250 ps
+// before the sample and closes 1250 + e to 1875 + e ps after it. Runs of other lengths (fewer
+// than four codes, more than five) and two runs or more are no qualifying set.
 //
-// Timing of fs: it changes at the pulse plus the sampler's delay, 1.64 + 0.09 ns (fast), 1.93 +
-// 0.12 ns (tt) to 2.30 + 0.23 ns (slow) after the rising reference edge (inj_pulse's delay and
-// edge_gen_div's fs_delay), and holds for the 10 ns to the next pulse; it is read here at the
-// rising clk edge (7.4 ns or more after its change, 1.7 ns or more before the next one), with no
-// synchroniser: a timing rule, as for the TDC's outputs. A read at edge k is the
+// Timing of fs: it changes at the pulse plus the sampler's delay, about 0.2 to 0.45 ns after the
+// rising reference edge (inj_pulse_edge's 0.115 to 0.21 ns and edge_gen_div's fs_delay, 91 to
+// 228 ps), and holds for the 10 ns to the next pulse; nepilo_ctrl takes it at the falling clk
+// edge (4.5 ns or more from either change), with no synchroniser: a timing rule, as for the TDC's
+// outputs; this block reads that copy at the next rising edge. A read at rising edge k is the
 // pulse of period k - 1.
 //
 // Decision. At each code: the code is set (fp) at a rising edge k; the reads at edges k + 1
 // and k + 2 are discarded (SETTLE = 2): the read at k + 1 is the pulse of period k, whose window
-// may have been decoded with the old code (fp changes about 40 ps after edge k, and the block's
-// pair register, loaded up to two clk1.6 cycles before a window's sampling edge, can load before
-// it); the read at k + 2 is the first whole period with the new code, and it is discarded too,
+// was decoded with the old code (it opens 0.35 to 1.0 ns before edge k, and the block's pair
+// register loads up to two clk1.6 cycles before a window's sampling edge); the read at k + 2 is the first whole period with the new code, and it is discarded too,
 // one period of margin for the sampler's first pulse on the new code. Then N = 8 reads (edges
 // k + 3 .. k + 10); the code holds the sample when more than half of them (5 or more of 8) read
 // fs = 1. With the tank injection-locked fs does not change from period to period but at a code
-// whose window edge lies within the pulse's jitter of the sample (the outer codes of four); the
+// whose window edge lies within the pulse's jitter of the sample (the outer codes of a run); the
 // majority takes whichever the edge gives more often. So each code takes SETTLE + N = 10
 // periods.
-// Sweep: codes 0 to 15 in order (160 periods), after START = 16 periods from the mode's entry
+// Sweep: the sixteen codes in steps of 5 mod 16 (0, 5, 10, 15, 4, 9, 14, 3, 8, 13, 2, 7, 12, 1, 6,
+// 11: 160 periods), after START = 16 periods from the mode's entry
 // (the injection, off in BAND, is on from the first FRAME period: sixteen pulses at an
 // injection strength of 0.83 to 0.9 (osc_core's injection sweep, the model) leave (1 - 0.83)^16,
 // below 1e-12, of the first pulse's phase error, so the tank sits at its lock point, off it only
 // by the steady error of its frequency offset; and the block's pair registers and r1..r4 are
-// flushed within eight clk1.6 cycles). The set of codes that held the sample qualifies when it has 3 or 4 codes and
-// they are consecutive mod 16 (wrap-around allowed: one rising edge around the circle of 16
-// bits). With a the first code of the run (the code that held, whose code - 1 did not): fp =
-// a + 1 mod 16, the middle of three and the lower inner one of four (the inner one whose window
-// opened earlier: it closes 625 + e ps or more after the sample, against 300 ps (opening) and
-// 700 ps (closing, from the injection instant) that the block's header requires).
-// Resolution: one code is one clk1.6 cycle, 625 ps; the choice is the middle code of the run, so
-// the sample lies 625 + e to 1250 + e ps after its window's opening and 625 to 1250 ps before
-// its close (the block's header).
-// Open question for the loop (the trim deck on edge_gen_div, benches/trim_div.sp, by hand,
-// docs/failures/trim-edge_gen_div.md): with the middle code the post window closes 381 to
-// 917 ps after the pulse, on a clk1.6 edge that the divider still displaces by up to 12 ps
-// while the tank recovers, and at the detector's zero the tank ran up to 0.136 ps a cycle off
-// 312.5 ps (tt, one of four lock states); with the latest code of the run (a + 2 of three)
-// the window closes past that transient and the error was +0.032 and +0.013 ps in the two
-// states run.
-// Its margin for the framing sample in every state is not yet known, so the rule stays a + 1
-// until the windows are framed this way in the loop.
-// No qualifying set (no code held, or the codes that held are not one run, or more than four,
-// or fewer than three) at the DAC code in use: the retry below; when no try qualifies, fail = 1,
-// the code shows 15 (the last tried), and the block stays idle (the sequencer keeps FRAME with
+// flushed within ten clk1.6 cycles). Why steps of 5: a tank that is not injection-locked slips
+// against the reference, so its sample moves along the codes from period to period; with
+// four-cycle windows and the codes read in order (code X + 1 one cycle later, 10 periods
+// later), a slip of about one clk1.6 cycle in 10 periods (74 ps a period: 23.7 MHz off, the
+// model's rail case at mid code) kept pace with the sweep and made a run of four or five codes
+// (the logic bench, model with tests/cases/model_dac_rail.params: a set found at mid code, then
+// tuning with the window across the read). In steps of 5 such a slip scatters the codes that
+// hold; a hand count of the rule on a uniformly slipping sample (slips of 0.015 to 1 clk1.6
+// cycle a period, 20 phases each) gave a run of 4 or 5 in 203 of 3940 sweeps in order and in
+// 27 in steps of 5, all of those at slips of 0.03 cycle a period or less (6 MHz off or less,
+// inside the injection's lock range). A locked tank gives the same set in either order.
+// The set of codes that held the sample qualifies when it has
+// 4 or 5 codes and they are consecutive mod 16 (wrap-around allowed: one rising edge around the
+// circle of 16 bits). With a the first code of the run (the code that held, whose code - 1 did
+// not) and n its length: fp = a + n - 2 mod 16, the second latest (a + 2 of four, a + 3 of
+// five). Against the injection instant t_i = t_s - D_s its window opens 625 - D_s ps or more
+// before (at least 397 ps at slow) and closes 1250 + e + D_s ps or more after (at least 1369 ps
+// at fast), against the 300 ps and 700 ps that the block's header requires, in every lock
+// state; its closing clk1.6 edge comes past the edges that the CML divider displaces while the
+// tank recovers from the pulse (edge_gen_div's header).
+// Resolution: one code is one clk1.6 cycle, 625 ps.
+// No qualifying set (no code held, or the codes that held are not one run, or more than five,
+// or fewer than four) at the DAC code in use: the retry below; when no try qualifies, fail = 1,
+// the code shows 11 (the last tried), and the block stays idle (the sequencer keeps FRAME with
 // injection off) until en falls, as band_search does.
 // Retry at other DAC codes. The loop is off in FRAME, so the tank is injection-locked only when
 // its frequency with the injection's pull lies within the lock range of 3.2 GHz (about 22 MHz at
@@ -87,13 +94,12 @@
 // retries above; FRAME[11:9]).
 // Reframe (keep = 1 when the mode is entered, the sequencer's rule after a loss or a rail step):
 // the code in use is checked first: fp - 2, fp - 1, fp, fp + 1 and fp + 2 in that order, SETTLE + N
-// periods each. fp is kept when fp - 1, fp and fp + 1 hold the sample and fp - 2 and fp + 2 do not
-// both hold it: the five codes read 01110, 11110 or 01111, i.e. fp is the middle code of a set of
-// three or an inner code of a set of four, as far as five codes show (at least one cycle of margin
-// on both sides, the same as the sweep's choice; of four it may be the upper inner one, which the
-// header of edge_gen_div allows as well). Kept: 50 periods after START. At the first of fp - 1, fp,
-// fp + 1 that does not hold, or with all five held, the full sweep above runs. A kept code leaves
-// map as it was.
+// periods each. fp is kept when fp - 2, fp - 1, fp and fp + 1 hold the sample and fp + 2 does not:
+// the five codes read 11110, i.e. fp is the second latest code of a run of four or more, as far
+// as five codes show (a run of four a..a+3 with fp = a + 2, or of five a..a+4 with fp = a + 3:
+// the sweep's choice, with the same margins). Kept: 50 periods after START. At the first of
+// fp - 2 .. fp + 1 that does not hold, or with fp + 2 held, the full sweep above runs. A kept code
+// leaves map as it was.
 // Time: START + 16 (SETTLE + N) = 176 periods (1.76 us) for a sweep; a reframe that keeps its
 // code START + 5 (SETTLE + N) = 66 periods, one that does not at most 66 + 160 (plus the
 // edges that enter and leave the mode: 178 and 68 in the unit bench); each retry DAC_WAIT + 160
@@ -109,13 +115,17 @@
 // register preset then, held when RESET is left). done: a code was found (held while en stays
 // 1). map: bit c set when code c held the sample in the last full sweep (0 before one; the last
 // try's sweep).
-// M: ff = fp + M mod 16 (nepilo_ctrl); it must be even (edge_gen_div's header: with M odd the two
-// windows open on clk1.6 edges of opposite parity, which differ by 0.6 to 0.8 ps): an odd M
-// stops the elaboration.
+// M: ff = fp + M mod 16 (nepilo_ctrl); it must be even (edge_gen_div's header: the chain's clk1.6
+// rising edges alternate by +-0.17 to +-0.30 ps about their mean, and with M even both windows
+// open and close on edges of one parity); an odd M stops the elaboration. M = 12 with the pulse
+// at the reference edge (inj_pulse_edge): the free window then opens 6.5 to 7.25 ns after the
+// rising edge, after the falling edge's sel change and read, and closes by about 9.8 ns, before
+// the next pulse; M = 10 would open it from 5.24 ns (fast), with its match under way at the sel
+// change, and M = 14 would close it after the next pulse.
 `default_nettype none
 
 module framing #(
-    parameter int M      = 10,  // free code ff = fp + M mod 16 (even)
+    parameter int M      = 12,  // free code ff = fp + M mod 16 (even)
     parameter int START  = 16,  // periods from the mode's entry to the first code
     parameter int SETTLE = 2,   // reads discarded after each code change
     parameter int N      = 8,   // reads of fs taken at each code
@@ -163,10 +173,10 @@ module framing #(
     logic [TW-1:0]  timer;
     logic [CWD-1:0] ones;
     logic [2:0]     idx;          // reframe check: 0..4 for fp - 2 .. fp + 2
-    logic           end_hit;      // the check: fp - 2 held
     logic           keep_r;
     logic [2:0]     try_r;        // 0: the code in use; 1..4: the retries
     logic [15:0]    hits;         // the sweep so far
+    logic [3:0]     slot;         // the sweep's step: code = 5 x slot mod 16
 
     // this code's decision at its last read
     logic [CWD-1:0] ones_next;
@@ -174,7 +184,7 @@ module framing #(
     assign ones_next = ones + ((timer >= T_FIRST) ? CWD'(fs) : CWD'(0));
     assign hit       = (ones_next >= MAJ);
 
-    // the set at the end of the sweep (code 15 decided now): one run of 3 or 4 codes
+    // the set at the end of the sweep (its last code, 11, decided now): one run of 4 or 5 codes
     logic [15:0] fin;
     logic [4:0]  cnt;
     logic [4:0]  rises;
@@ -182,7 +192,7 @@ module framing #(
     logic        qual;
     always_comb begin
         fin = hits;
-        fin[15] = hit;
+        fin[fp_r] = hit;
         cnt = 5'd0;
         rises = 5'd0;
         first = 4'd0;
@@ -193,7 +203,7 @@ module framing #(
                 first = 4'(c);
             end
         end
-        qual = (cnt == 5'd3 || cnt == 5'd4) && (rises == 5'd1);
+        qual = (cnt == 5'd4 || cnt == 5'd5) && (rises == 5'd1);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -204,11 +214,11 @@ module framing #(
             timer  <= '0;
             ones   <= '0;
             idx    <= 3'd0;
-            end_hit <= 1'b0;
             keep_r <= 1'b0;
             try_r  <= 3'd0;
             dac_ld <= 1'b0;
             hits   <= 16'd0;
+            slot   <= 4'd0;
             map    <= 16'd0;
             done   <= 1'b0;
             fail   <= 1'b0;
@@ -249,6 +259,7 @@ module framing #(
                             st   <= F_CHECK;
                         end else begin
                             fp_r <= 4'd0;
+                            slot <= 4'd0;
                             st   <= F_SWEEP;
                         end
                     end
@@ -260,15 +271,12 @@ module framing #(
                     end else begin
                         timer <= '0;
                         ones  <= '0;
-                        if (idx == 3'd0) begin
-                            end_hit <= hit;          // fp - 2
-                            fp_r    <= fp_r + 4'd1;
-                            idx     <= 3'd1;
-                        end else if ((!hit && idx != 3'd4) || (idx == 3'd4 && hit && end_hit)) begin
+                        if ((!hit && idx != 3'd4) || (hit && idx == 3'd4)) begin
                             fp_r <= 4'd0;            // not kept: the full sweep
+                            slot <= 4'd0;
                             st   <= F_SWEEP;
                         end else if (idx == 3'd4) begin
-                            fp_r <= base;            // 01110, 11110 or 01111: kept
+                            fp_r <= base;            // 11110: kept
                             done <= 1'b1;
                             st   <= F_DONE;
                         end else begin
@@ -285,12 +293,13 @@ module framing #(
                         timer <= '0;
                         ones  <= '0;
                         hits[fp_r] <= hit;
-                        if (fp_r != 4'd15) begin
-                            fp_r <= fp_r + 4'd1;
+                        if (slot != 4'd15) begin
+                            fp_r <= fp_r + 4'd5;
+                            slot <= slot + 4'd1;
                         end else begin
                             map <= fin;
                             if (qual) begin
-                                fp_r <= first + 4'd1;
+                                fp_r <= first + cnt[3:0] - 4'd2;   // a + 2 of 4, a + 3 of 5
                                 done <= 1'b1;
                                 st   <= F_DONE;
                             end else if (try_r != LAST_TRY) begin

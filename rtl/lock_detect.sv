@@ -66,6 +66,7 @@
 //   clk -> div_clk  ref_g[1:0] (Gray, one bit changes per clk edge)   rg1, rg2 (rg3 compares)
 //   clk -> div_clk  lock_ok                                           lk1, lk2
 //   div_clk -> clk  alive                                             al1, al2 -> alive_s
+//   div_clk -> clk  alive (falling clk edges, for the TDC read)       an1, an2 -> alive_n
 //   div_clk -> clk  lost_t (toggle; each change is one loss)          lt1, lt2 (lt3 compares)
 //   div_clk -> clk  locked_d (for the STATUS register and osc_ok)     lf1, lf2 -> locked_s
 //   div_clk -> clk  div_g[1:0] (Gray, one bit changes per div_clk edge) dg1, dg2 (dg3 compares)
@@ -92,6 +93,7 @@ module lock_detect #(
     output logic                   locked,
     output logic                   locked_s,
     output logic                   alive_s,
+    output logic                   alive_n,
     output logic                   loss_evt
 );
     localparam int MW = $clog2(REF_TMO + 1);
@@ -174,6 +176,22 @@ module lock_detect #(
         end
     end
     assign alive_s  = al2;
+
+    // ---- alive again, through two falling-edge flip-flops, for the TDC read (nepilo_ctrl) ----
+    // an1 takes alive at each falling clk edge, an2 one falling edge later: after falling edge
+    // k + 1, an2 is alive as it stood at falling edge k, the edge of the read that the correlator
+    // takes at rising edge k + 2 (nepilo_ctrl, "TDC read").
+    logic an1, an2;
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            an1 <= 1'b1;
+            an2 <= 1'b1;
+        end else begin
+            an1 <= alive_r;
+            an2 <= an1;
+        end
+    end
+    assign alive_n = an2;
     assign loss_evt = lt2 ^ lt3;
     assign locked_s = lf2;
 

@@ -35,15 +35,17 @@
 //   in  tdc_q[3:0]        GRO TDC count (wrapping count of rising edges of ring node s0)
 //   in  tdc_p[4:0]        GRO TDC held ring nodes, tdc_p[i] = s_i
 //   in  fs                framing sample of edge_gen_div: its window at the last injection
-//                         pulse, held until the next; read at the rising clk edge (framing)
+//                         pulse, held until the next; taken at the falling clk edge, read
+//                         by the framing at the next rising edge
 //   in  reg_en, reg_we, reg_addr[3:0], reg_wdata[15:0]   register port, sampled at posedge clk
 //   out reg_rdata[15:0]   combinational read of reg_addr (map in regs)
 //   out band[4:0]         coarse band to osc_core (b4 the MSB, 1 = capacitor in)
 //   out dac[7:0]          DAC code to dac_r2r8 (d7 the MSB)
-//   out sel               window select to edge_gen: 1 post-injection, 0 free; changes on the
-//                         falling clk edge, so it is steady around each rising edge
-//   out inj_en            injection enable to inj_pulse: 0 in reset; the sequencer's inj_req,
-//                         launched on the falling clk edge like sel
+//   out sel               window select to edge_gen_div: 1 post-injection, 0 free; changes on
+//                         the falling clk edge (just after the TDC read), so it selects the
+//                         window of the interval up to the next falling edge
+//   out inj_en            injection enable to inj_pulse_edge: 0 in reset; the sequencer's
+//                         inj_req, launched on the falling clk edge like sel
 //   out locked            lock flag (lock_detect): a div_clk register ANDed with the clk domain's
 //                         oscillator watch, so it falls when either clock stops
 //   out cal_fail          band search found no band that brackets 3.2 GHz over its fine-tune
@@ -56,7 +58,8 @@
 //
 // Modes (sequencer): from reset with CTRL.start = 0, BAND (injection off, DAC at mid code, band
 // search), then FRAME (injection on, loop off, sel = 1: the framing steps fp over 0..15 and
-// takes the middle of the codes whose window held the pulse; no qualifying set at mid code: the
+// takes the second latest of the 4 or 5 codes whose window held the pulse; no qualifying set at
+// mid code: the
 // same sweep with the DAC at 64, 192, 0 and 255 in turn; none at any: STATUS[6] frame_fail, idle
 // with injection off until a restart), then TUNE from the band found at the DAC code where the
 // framing found its set (acc = that code << 12); in TUNE, a DAC code held at 0 or
@@ -70,18 +73,31 @@
 // RST_START): out of reset straight to TUNE with the preset band, acc, fine count and frame
 // code. cal_fail: BAND stays idle, injection off, until a restart.
 //
-// Timing (architecture page, "Timing of one reference period"). Rising edge k arms the
-// window of period k; edge_gen captures sel just after edge k, so the window is framed by
-// the sel value present at edge k, and inj_pulse injects in period k if inj_en was high at
-// edge k. At edge k+1 the TDC is read: its count is that window's. So at each rising edge
-// win_sel_r <= sel and win_inj_r <= inj_en register the tags of the window being armed, and
-// the next edge reads the count together with those tags.
-// Sequence from reset in start mode (released just after rising edge 0): window 0 is armed
-// with sel = 0, inj_en = 0 and is not used; falling edge 0 sets inj_en = 1 (the sequencer asks
-// for injection in RESET when start = 1), sel = 1; edge 1 leaves RESET for TUNE; window 1 gives
-// P (read at edge 2), window 2 gives F (read at edge 3), and the accumulator takes its first
-// step at edge 3; from then on one step every second edge. A CTRL.restart written at edge r
-// repeats this with edge r in the place of edge 0 (sel restarts at 1 on falling edge r).
+// Timing (architecture page, "Timing of one reference period"). edge_gen_div frames the TDC's
+// windows from the divider chain's own state at the frame codes fp and ff = fp + FRAME_M, four
+// clk1.6 cycles each; inj_pulse_edge fires 0.115 to 0.21 ns after rising edge k when inj_en is
+// high at that edge. The post-injection window of period k (sel = 1) opens 0.35 to 1.0 ns before
+// rising edge k and closes by about 2.3 ns after it; the free window (sel = 0) opens 6.5 to
+// 7.25 ns after edge k and closes by about 9.8 ns. So the interval between falling edges k - 1
+// and k holds exactly one window, the one that sel, launched at falling edge k - 1, selects: P
+// (the window that holds rising edge k and its pulse) when sel = 1, F when sel = 0. The TDC is
+// read at the FALLING edge that ends the interval, with the tags of its window taken at the same
+// edge: sel (which window) and inj_en (injection on at the pulse of rising edge k), both as they
+// stood through the interval (they change again about 40 ps after that falling edge).
+// The read of falling edge k is held one more falling edge and taken by the correlator at
+// rising edge k + 2, together with the reference watch's alive as it stood at falling edge k
+// (lock_detect's alive_n, through two falling-edge flip-flops): a read across a stop of the
+// reference counts every window that edge_gen_div made while the reference was away (the
+// divider runs on), and the div_clk domain's alive is low at the first falling edge after the
+// reference returns (it rises two div_clk edges or more after the first reference edge), so
+// that read is dropped, with a held P; the sequencer sees the loss from the next rising edge.
+// Sequence from reset in start mode (released just after rising edge 0): falling edge 0 reads a
+// window framed in reset (sel = 0, inj_en = 0: not used) and sets inj_en = 1, sel = 1; edge 1
+// leaves RESET for TUNE and fires the first pulse; falling edge 1 reads P (its window holds
+// edge 1), falling edge 2 reads F; the correlator takes them at edges 3 and 4, and the
+// accumulator takes its first step at edge 4; from then on one step every second edge. A
+// CTRL.restart written at edge r repeats this with edge r in the place of edge 0 (sel restarts
+// at 1 on falling edge r).
 //
 // Loop (architecture page, "Correlated double sampling and the loop"): e = P - F per pair;
 // acc <= sat(acc - (e <<< gain)), saturating at 0 and 2^20 - 1, so a slow oscillator
@@ -103,8 +119,10 @@
 // TDC read: fine = 10*q + index(p) (tdc_decode); an invalid p pattern holds the previous fine
 // value, and that window and the next are left out of the pairs (correlator). Nothing is
 // flagged. tdc_q and tdc_p cross from the ring's domain in binary with no synchroniser: they
-// are taken only at rising clk edges, when the ring is held (win low), by the timing rule of
-// the architecture page ("Clock domains and crossings").
+// are taken only at falling clk edges, when the ring is held (win low), by the timing rule of
+// the architecture page ("Clock domains and crossings"). fs (edge_gen_div's framing sample)
+// crosses the same way: it changes at the pulse plus the sampler's delay (0.2 to 0.45 ns after
+// the rising edge) and is taken at the falling edge, 4.5 ns or more from either change.
 `default_nettype none
 
 module nepilo_ctrl #(
@@ -123,7 +141,7 @@ module nepilo_ctrl #(
     parameter int          RAIL_WAIT       = 1024,
     parameter int          REF_TMO         = 3,
     parameter logic [3:0]  RST_FRAME       = 4'd2,
-    parameter int          FRAME_M         = 10,
+    parameter int          FRAME_M         = 12,
     parameter int          FRAME_START     = 16,
     parameter int          FRAME_SETTLE    = 2,
     parameter int          FRAME_N         = 8,
@@ -286,15 +304,36 @@ module nepilo_ctrl #(
     assign sel    = sel_n & rst_n;
     assign inj_en = inj_n & rst_n;
 
-    // ---- tags of the window armed at this rising edge, used when it is read at the next ----
-    logic win_sel_r, win_inj_r;
-    always_ff @(posedge clk or negedge rst_n) begin
+    // ---- the TDC read at the falling edge, with its window's tags ----
+    // rd_*: taken at falling edge k (the ring held: win low between the windows); sel_n and
+    // inj_n are then still the values launched at falling edge k - 1, those of the window read.
+    // rd2_*: the same read one falling edge later, when lock_detect's alive_n shows alive as it
+    // stood at falling edge k; the correlator takes both at rising edge k + 2.
+    logic [3:0] rd_q, rd2_q;
+    logic [4:0] rd_p, rd2_p;
+    logic       rd_sel, rd_inj, rd2_sel, rd2_inj;
+    logic       fs_n;    // framing sample, taken at the falling edge
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            win_sel_r <= 1'b0;   // sel in reset: window 0 is framed by it
-            win_inj_r <= 1'b0;   // inj_en in reset
+            rd_q    <= 4'd0;
+            rd_p    <= 5'd0;
+            rd_sel  <= 1'b0;
+            rd_inj  <= 1'b0;
+            rd2_q   <= 4'd0;
+            rd2_p   <= 5'd0;
+            rd2_sel <= 1'b0;
+            rd2_inj <= 1'b0;
+            fs_n    <= 1'b0;
         end else begin
-            win_sel_r <= sel;
-            win_inj_r <= inj_en;
+            rd_q    <= tdc_q;
+            rd_p    <= tdc_p;
+            rd_sel  <= sel_n;
+            rd_inj  <= inj_n;
+            rd2_q   <= rd_q;
+            rd2_p   <= rd_p;
+            rd2_sel <= rd_sel;
+            rd2_inj <= rd_inj;
+            fs_n    <= fs;
         end
     end
 
@@ -303,10 +342,11 @@ module nepilo_ctrl #(
     logic              fine_ok;
     logic signed [8:0] e;
     logic              e_stb;
+    logic              alive_n;   // lock_detect: alive at the read's falling edge
 
     tdc_decode u_dec (
-        .q     (tdc_q),
-        .p     (tdc_p),
+        .q     (rd2_q),
+        .p     (rd2_p),
         .fine  (fine),
         .valid (fine_ok)
     );
@@ -318,8 +358,8 @@ module nepilo_ctrl #(
         .preset_fine (preset_fine),
         .fine        (fine),
         .fine_ok     (fine_ok),
-        .win_sel     (win_sel_r),
-        .win_use     (win_inj_r & tune_en),
+        .win_sel     (rd2_sel),
+        .win_use     (rd2_inj & tune_en & alive_n),
         .e           (e),
         .e_stb       (e_stb)
     );
@@ -357,7 +397,7 @@ module nepilo_ctrl #(
         .en     (fr_en),
         .keep   (fr_keep),
         .wait_dac (fr_wait),
-        .fs     (fs),
+        .fs     (fs_n),
         .fp     (fp),
         .ff     (ff),
         .done   (fr_done),
@@ -384,6 +424,7 @@ module nepilo_ctrl #(
         .locked   (locked),
         .locked_s (locked_s),
         .alive_s  (alive_s),
+        .alive_n  (alive_n),
         .loss_evt (loss_evt)
     );
 

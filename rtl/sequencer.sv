@@ -59,9 +59,10 @@
 // are no pulses, the oscillator runs free, and at its return the injection takes whichever
 // lock state the phase then falls in, and the chain's count against the reference has moved
 // by an unknown number of cycles: the state may have changed. So a loss sets lost_r, and HOLD
-// is left through FRAME, whose framing checks fp - 1, fp and fp + 1 first and keeps fp when
-// all three hold the sample (the state, or one that puts the injection in the same cycle, is
-// back), else sweeps all sixteen codes. The same check follows the rail step (below): the band
+// is left through FRAME, whose framing checks fp - 2 .. fp + 2 first and keeps fp when it is
+// still the second latest code of the run that holds the sample (fp - 2 .. fp + 1 hold it, fp + 2
+// does not: the state, or one that puts the injection in the same cycle, is back), else sweeps
+// all sixteen codes. The same check follows the rail step (below): the band
 // step moves the tank by about a band step (13 to 21 MHz) at once and the DAC's return to mid
 // code moves it back over its RC filter's time constant, which can change the lock state. What
 // it does not see: a lock state change without a reference loss or a rail step (a slip of the

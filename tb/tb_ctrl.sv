@@ -1,11 +1,14 @@
 `timescale 1ps/1ps
 // tb_ctrl: self-checking unit bench of nepilo_ctrl (Icarus).
 //
-// A behavioural GRO and edge generator close the loop around the logic: just after each
-// rising clk edge the bench captures sel and inj_en as edge_gen and inj_pulse would, and
-// later in that period it advances the GRO's fine count by CNT_P (a post-injection window:
-// sel and inj_en both 1 at arming) or CNT_F (any other window). The count goes out on tdc_q
-// and tdc_p through the ten ring states, typed here from the architecture page.
+// A behavioural GRO and edge generator (edge_gen_div's timing) close the loop around the logic:
+// 0.6 ns after each falling clk edge the bench captures sel and inj_en (the window of the
+// interval up to the next falling edge, and the pulse of the rising edge inside it), and 7 ns
+// after the falling edge it advances the GRO's fine count by CNT_P (a post-injection window: sel
+// and inj_en both 1) or CNT_F (any other window); at the next falling edge it checks that the
+// logic's read took those tags. While the reference is stopped the block goes on making one
+// window a period (CNT_F each, no pulse), as the divider keeps running. The count goes out on
+// tdc_q and tdc_p through the ten ring states, typed here from the architecture page.
 //
 // The logic starts in start mode (RST_START = 1) from reset; each case loads its presets through
 // the register port and restarts (CTRL = start | restart), which repeats the power-up timing
@@ -17,9 +20,10 @@
 // Cases: TDC decode of every state and count (and every invalid pattern); the modulo-160 wrap;
 // the correlator's sign (a slow oscillator, P < F, raises the code; a fast one lowers it), with
 // the exact accumulator value; the sigma-delta's mean over 4096 cycles, alone and through the
-// top; accumulator saturation at both ends; sel and inj_en timing and the window tags; an
-// invalid TDC pattern; outputs known and equal to the presets in reset; the first pair step at
-// edge 3 from power-up.
+// top; accumulator saturation at both ends; sel and inj_en timing and the window tags (read at
+// the falling edge); an invalid TDC pattern; outputs known and equal to the presets in reset;
+// the first pair step at edge 4 from power-up; a read across a stopped reference (the windows
+// made while it was away) dropped: the accumulator does not move before HOLD.
 // Registers: write and read-back of every rw register (all ones, a pattern, zero) and that the
 // values reach the logic; CTRL's bits (hold, inj_off, restart reading 0); read-only registers
 // follow the logic and ignore writes; unused addresses read 0.
@@ -33,21 +37,22 @@
 // 564 periods, the code kept; or, the set moved, the sweep's new code), then TUNE from mid code;
 // at band 31 (0) it is BAND again.
 // Framing (FRAME, mode 5): a behavioural framing sample fs: at each pulse (inj_en captured at
-// the rising edge), 2.05 ns after the edge, fs = sel & hold_mask[code], the code being the fp
+// the rising edge), 0.3 ns after the edge, fs = sel & hold_mask[code], the code being the fp
 // the logic showed before that rising edge (one period late: the block's window of a period can
 // be decoded with the code of the period before), held until the next pulse; one code can be
 // made to read 1 in only some of every 8 periods (flaky_code, flaky_ones: the majority rule);
 // and only while the DAC code lies within lock_lo..lock_hi (the tank injection-locked only over
 // part of the DAC's range; 0..255 unless a case sets it).
-// Cases: BAND -> FRAME -> TUNE after every band search that finds a band (fp the middle code of
-// the default set); HOLD after a lost reference -> FRAME -> TUNE with sets of 3 and 4 codes, with
-// and without wrap-around (the middle code, of 4 the lower inner), an outer code at 3 and at 5 of
-// 8 reads, the code in use kept when it still qualifies (68 periods) and swept again when not;
-// no qualifying set (none, two runs, 2 codes, 5 codes, all 16): frame_fail (STATUS[6], FRAME[8]),
+// Cases: BAND -> FRAME -> TUNE after every band search that finds a band (fp the second latest
+// code of the default set of four); HOLD after a lost reference -> FRAME -> TUNE with sets of 4
+// and 5 codes, with and without wrap-around (the second latest: a + 2 of four, a + 3 of five),
+// an outer code at 3 and at 5 of 8 reads, the code in use kept when it still qualifies (68
+// periods) and swept again when not; no qualifying set (none, two runs, 2, 3 and 6 codes, all
+// 16): frame_fail (STATUS[6], FRAME[8]),
 // FRAME idle with injection off, not restarted by a lost reference, cleared by a restart; a loss
 // during FRAME restarts the framing; HOLD from CTRL.hold alone goes back to TUNE without FRAME;
 // in FRAME sel = 1, the loop off and the accumulator kept but for the retries; start mode takes
-// PRESET_FRAME; ff = fp + 10 throughout; the FRAME and FRAME_MAP read-back.
+// PRESET_FRAME; ff = fp + 12 throughout; the FRAME and FRAME_MAP read-back.
 // Retries at other DAC codes: with no qualifying set at the code in use, the DAC (acc) at 64,
 // 192, 0 and 255 in that order, each after 512 periods at the code; the failures above visit all
 // four (2688 periods more) before frame_fail (FRAME[11:9] = 4); a band search whose mid code has
@@ -175,22 +180,47 @@ module tb_ctrl;
         tdc_p = garble ? 5'b00000 : pattern(gro_fine % 10);
     end
 
+    // edge_gen_div: one window in each interval between falling edges, the one that sel (launched
+    // at the falling edge that starts the interval) selects; a P window holds the pulse of the
+    // rising edge inside the interval when inj_en is high there. The bench advances the count 7 ns
+    // after the falling edge (2 ns after that rising edge), with the tags captured 0.6 ns after
+    // the falling edge, and checks at the next falling edge that the logic's read took those tags.
+    // While the reference is stopped the divider runs on, and so does the block: one window a
+    // period with sel as it stands and no pulse (gap_tick below).
+    logic exp_sel = 1'b0, exp_inj = 1'b0;
+    bit   have_exp = 0;
+    time  t_edge = 0;           // the reference's last edge
+    int   n_gap_win = 0;        // windows made while the reference was stopped
+    always @(clk) t_edge = $time;
     always begin
-        @(posedge clk);
-        #600;                                  // edge_gen's arm, one clk1.6 cycle later
+        @(negedge clk);
+        #1;
+        if (rst_n === 1'b1 && have_exp) begin
+            n_tag++;
+            if (u.rd_sel !== exp_sel || u.rd_inj !== exp_inj) n_tag_bad++;
+        end
+        #599;
         cap_sel = sel;
         cap_inj = inj_en;
-        #2400;                                 // the window is over by now
+        #6400;
         gro_fine = (gro_fine + ((cap_sel && cap_inj) ? cnt_p : cnt_f)) % 160;
-        // the tag the logic registered for this window must be what edge_gen captured
-        if (rst_n) begin
-            n_tag++;
-            if (u.win_sel_r !== cap_sel || u.win_inj_r !== cap_inj) n_tag_bad++;
+        exp_sel = cap_sel;
+        exp_inj = cap_inj;
+        have_exp = (rst_n === 1'b1);
+    end
+    initial begin : gap_tick
+        #2500;
+        forever begin
+            #10000;
+            if ($time - t_edge > 10000) begin
+                gro_fine = (gro_fine + cnt_f) % 160;
+                n_gap_win++;
+            end
         end
     end
 
     // ---- behavioural framing sample (edge_gen_div's fs) ----
-    logic [15:0] hold_mask = 16'h00E0;   // codes 5, 6, 7: fp 6 (RFR)
+    logic [15:0] hold_mask = 16'h00F0;   // codes 4..7: fp 6 (RFR), the second latest
     int  flaky_code = -1, flaky_ones = 0;
     int  lock_lo = 0, lock_hi = 255;     // the DAC codes at which the tank is locked
     int  fs_per = 0;
@@ -200,10 +230,9 @@ module tb_ctrl;
         logic s_c, i_c;
         @(posedge clk);
         fp_dec = fp_last;                      // the code before this edge
-        #600;
         s_c = sel;
         i_c = inj_en;
-        #1450;                                 // the pulse at 1.95 ns, the sampler 0.1 ns later
+        #300;                                  // the pulse at 0.15 ns, the sampler 0.15 ns later
         if (i_c === 1'b1) begin
             fs_per++;
             if (int'(dac) < lock_lo || int'(dac) > lock_hi) fs = 1'b0;   // not locked: no set
@@ -432,7 +461,7 @@ module tb_ctrl;
         rail_seen = 0;
         dac_ok = 8'd128;
         dac_ok_prev = 8'd128;
-        hold_mask = run_mask(int'(RFR) - 1, 3);
+        hold_mask = run_mask(int'(RFR) - 2, 4);
         flaky_code = -1;
         n_fr = 0;
         while (n < 10000) begin
@@ -477,10 +506,10 @@ module tb_ctrl;
             check(mode == 3'd2 && cal_fail === 1'b0 && ok,
                   $sformatf("band search %s: mode %0d band %0d cal_fail %b, expected TUNE, band %0d",
                             name, mode, band, cal_fail, (want >= 0) ? want : best));
-            // then FRAME (176 periods from a band search: no code to keep), fp the middle code
-            check((mode_mask & 32) != 0 && n_fr >= 176 && n_fr <= 178 && fp == RFR && ff == RFR + 4'd10,
+            // then FRAME (176 periods from a band search: no code to keep), fp the second latest code
+            check((mode_mask & 32) != 0 && n_fr >= 176 && n_fr <= 178 && fp == RFR && ff == RFR + 4'd12,
                   $sformatf("band search %s: FRAME for %0d periods, fp %0d ff %0d, expected 176, %0d, %0d",
-                            name, n_fr, fp, ff, RFR, RFR + 4'd10));
+                            name, n_fr, fp, ff, RFR, RFR + 4'd12));
             n = n - n_fr;
             check(u.acc == 20'h80000, $sformatf("band search %s: acc not at mid code in TUNE", name));
             // five probes, six when no band was fast (57.9 and 68.5 us), and an end probe at the
@@ -528,7 +557,7 @@ module tb_ctrl;
         logic [3:0] fp0;
         real per, per_d;
         fp0 = fp;
-        hold_mask = run_mask(int'(fp) + 15, 3);   // fp - 1, fp, fp + 1
+        hold_mask = run_mask(int'(fp) + 14, 4);   // fp - 2 .. fp + 1: fp the second latest
         flaky_code = -1;
         div_f_force = fdiv;
         t_div += shift_ps;
@@ -573,7 +602,7 @@ module tb_ctrl;
         check(u.acc == acc0, $sformatf("ref stop %s: acc moved in HOLD", name));
         check(mode == 3'd5 && n_hold >= STEADY && n_hold <= STEADY + 4,
               $sformatf("ref stop %s: HOLD for %0d periods, then mode %0d (expected FRAME)", name, n_hold, mode));
-        // the reframe keeps the code in use (fp - 2 .. fp + 2 read 01110): 68 periods
+        // the reframe keeps the code in use (fp - 2 .. fp + 2 read 11110): 68 periods
         n_hold = 0;
         while (mode == 3'd5 && n_hold < 300) begin
             @(posedge clk);
@@ -643,7 +672,7 @@ module tb_ctrl;
     // band steps by one towards the frequency (exp_band) with acc back at mid code and FRAME
     // entered: the framing waits for the DAC (512 periods) and checks the code in use; with the
     // set as before (moved = 0) it is kept (564 periods of FRAME), with the set moved by 6 codes
-    // the sweep takes the new middle code (694 periods); then TUNE from mid code. At an end band
+    // the sweep takes the new second latest code (684 periods); then TUNE from mid code. At an end band
     // the mode is BAND (exp_band < 0).
     task automatic rail_case(input logic [4:0] b, input logic [19:0] a, input int cp, input int cf,
                              input int exp_band, input bit moved, input string name);
@@ -651,7 +680,7 @@ module tb_ctrl;
         bit early;
         logic [3:0] fp0;
         div_f_force = 100.0e6;
-        hold_mask = run_mask(int'(u.preset_frame) - 1, 3);
+        hold_mask = run_mask(int'(u.preset_frame) - 2, 4);
         flaky_code = -1;
         start(b, a, 0, 8, cp, cf);
         fp0 = fp;
@@ -673,7 +702,7 @@ module tb_ctrl;
                   && u.fr_wait === 1'b1,
                   $sformatf("rail %s: band %0d mode %0d acc %h, expected band %0d, FRAME (keep, wait), mid code",
                             name, band, mode, u.acc, exp_band));
-            if (moved) hold_mask = run_mask(int'(fp0) + 5, 3);
+            if (moved) hold_mask = run_mask(int'(fp0) + 4, 4);   // fp0 + 4 .. fp0 + 7: fp0 + 6
             nf = 0;
             nbad = 0;
             while (mode == 3'd5 && nf < 1000) begin
@@ -684,9 +713,9 @@ module tb_ctrl;
             check(nbad == 0, $sformatf("rail %s: %0d periods in FRAME with the loop on, acc or band moved, or no injection",
                                        name, nbad));
             check(mode == 3'd2 && fp == (moved ? fp0 + 4'd6 : fp0) && u.acc == 20'h80000
-                  && (moved ? (nf >= 694 && nf <= 695) : (nf >= 564 && nf <= 565)),
+                  && (moved ? (nf >= 684 && nf <= 685) : (nf >= 564 && nf <= 565)),
                   $sformatf("rail %s: after %0d periods of FRAME mode %0d fp %0d (was %0d) acc %h, expected TUNE, fp %0d, %0d periods",
-                            name, nf, mode, fp, fp0, u.acc, moved ? fp0 + 4'd6 : fp0, moved ? 694 : 564));
+                            name, nf, mode, fp, fp0, u.acc, moved ? fp0 + 4'd6 : fp0, moved ? 684 : 564));
             $display("rail %s: FRAME for %0d periods after the band step, fp %0d", name, nf, fp);
         end else begin
             check(mode == 3'd1 && u.acc == 20'h80000,
@@ -699,7 +728,7 @@ module tb_ctrl;
     // Framing after a lost reference: start mode from band 7 (P = F), the reference stopped for
     // 20 periods, HOLD on its return, then FRAME (the reframe: fp - 1, fp, fp + 1 first) with
     // the set mask (and flaky_code at fones of 8 reads); exp_fp >= 0: TUNE with fp = exp_fp,
-    // ff = fp + 10, after exp_len periods of FRAME (+-1), FRAME_MAP = exp_map unless the code
+    // ff = fp + 12, after exp_len periods of FRAME (+-1), FRAME_MAP = exp_map unless the code
     // was kept (keep: the map as before); exp_fp < 0: frame_fail, FRAME idle with injection off.
     // stop_at > 0: the reference is stopped once more, 20 periods, stop_at periods into FRAME.
     // exp_try: the try that ends the framing (0 at the code in use; 1..4 the retries at DAC codes
@@ -757,7 +786,7 @@ module tb_ctrl;
                 end
                 acc_prev = u.acc;
             end
-            if (mode == 3'd5 && (u.tune_en !== 1'b0 || ff !== fp + 4'd10)) nbad++;
+            if (mode == 3'd5 && (u.tune_en !== 1'b0 || ff !== fp + 4'd12)) nbad++;
             if (nf > 2 && mode == 3'd5 && inj_en !== 1'b1) nbad++;
         end
         // the retries visited, in order: 64, 192, 0, 255 up to the try that ended it
@@ -765,11 +794,11 @@ module tb_ctrl;
         for (int i = 0; i < nvis && i < 4; i++) if (vis[i] != retry_code(3'(i + 1))) vis_ok = 0;
         check(vis_ok, $sformatf("frame %s: %0d retries visited (the DAC codes %0d %0d %0d %0d), expected %0d in order 64, 192, 0, 255",
                                 name, nvis, vis[0], vis[1], vis[2], vis[3], (exp_fp < 0) ? 4 : exp_try));
-        check(nbad == 0, $sformatf("frame %s: %0d periods in FRAME with the loop on, acc moved, ff != fp + 10 or injection wrong",
+        check(nbad == 0, $sformatf("frame %s: %0d periods in FRAME with the loop on, acc moved, ff != fp + 12 or injection wrong",
                                    name, nbad));
         snap();
         if (exp_fp >= 0) begin
-            check(mode == 3'd2 && fp == 4'(exp_fp) && ff == 4'(exp_fp + 10)
+            check(mode == 3'd2 && fp == 4'(exp_fp) && ff == 4'(exp_fp + 12)
                   && rb[4'd14] == {4'd0, 3'(exp_try), 1'b0, ff, fp},
                   $sformatf("frame %s: mode %0d fp %0d ff %0d (FRAME %h), expected TUNE, fp %0d, try %0d", name, mode, fp, ff,
                             rb[4'd14], exp_fp, exp_try));
@@ -827,7 +856,7 @@ module tb_ctrl;
         div_f_force = 0.0;
         cnt_p = 38;
         cnt_f = 38;
-        hold_mask = run_mask(int'(RFR) - 1, 3);
+        hold_mask = run_mask(int'(RFR) - 2, 4);
         flaky_code = -1;
         lock_lo = lo;
         lock_hi = hi;
@@ -905,7 +934,7 @@ module tb_ctrl;
         check(!$isunknown({band, dac, sel, inj_en}), "reset at time 0: an output is unknown");
         check(band == RB && dac == RA[19:12] && sel == 1'b0 && inj_en == 1'b0,
               "reset at time 0: outputs are not the presets / 0");
-        check(fp === RFR && ff === RFR + 4'd10, "reset at time 0: fp, ff not the frame preset and preset + 10");
+        check(fp === RFR && ff === RFR + 4'd12, "reset at time 0: fp, ff not the frame preset and preset + 12");
         repeat (3) @(posedge clk);
         #3000;
         check(!$isunknown({band, dac, sel, inj_en}) && band == RB && dac == RA[19:12] &&
@@ -917,10 +946,11 @@ module tb_ctrl;
         @(posedge clk);
         #100;
         rst_n = 1'b1;
-        // power-up in start mode: the first pair step at edge 3, as before any sequencer
+        // power-up in start mode: the first pair step at edge 4 (P read at falling edge 1, F at
+        // falling edge 2, each taken by the correlator two rising edges later)
         cycles(12);
-        check(first_stb_edge == 3 && n_e_bad == 0,
-              $sformatf("power-up: first pair step at edge %0d, expected 3", first_stb_edge));
+        check(first_stb_edge == 4 && n_e_bad == 0,
+              $sformatf("power-up: first pair step at edge %0d, expected 4", first_stb_edge));
         check(mode == 3'd2 && (mode_mask & 2) == 0, "power-up in start mode: not TUNE, or BAND seen");
         check(n_tag > 0 && n_tag_bad == 0, "power-up: window tags differ from what edge_gen captured");
 
@@ -950,6 +980,7 @@ module tb_ctrl;
 
         // ===== modulo wrap: P = F = 37 from fine 150 crosses 159 -> 0 every few windows =====
         start(5'd7, {8'd100, 12'd0}, 150, 8, 37, 37);
+        @(posedge clk);                        // edge 1 takes the read before the restart
         bad = 0;
         for (int k = 0; k < 40; k++) begin
             @(posedge clk);
@@ -969,7 +1000,7 @@ module tb_ctrl;
         check(u.acc > {8'd100, 12'd0}, "slow oscillator did not raise acc");
         dac_sum(64, s);
         check(s > 64 * 110, $sformatf("slow: mean dac %0.2f, expected above 110", s / 64.0));
-        check(first_stb_edge == 3, $sformatf("first pair step at edge %0d, expected 3", first_stb_edge));
+        check(first_stb_edge == 4, $sformatf("first pair step at edge %0d, expected 4", first_stb_edge));
         check(n_tag > 0 && n_tag_bad == 0, "window tags differ from the sel/inj_en edge_gen captured");
 
         // ===== sign, fast oscillator: P = 40 > F = 38 lowers acc =====
@@ -1052,27 +1083,32 @@ module tb_ctrl;
         check(u.acc == 20'(acc_after(0, n_stb, -159, 15)), "largest step: acc wrong");
 
         // ===== invalid TDC pattern: fine held, window dropped, the next one too =====
-        // one invalid read at a post-injection window (edge 10), one at a free window (edge 21)
+        // one invalid read at a post-injection window (falling edge 9, taken at rising edge 11),
+        // one at a free window (falling edge 20, taken at rising edge 22)
         start(5'd7, {8'd100, 12'd0}, 0, 8, 36, 38);
-        cycles(9);
+        cycles(8);
         @(negedge clk);
-        garble = 1;                            // held over rising edge 10
-        fp_before = u.u_corr.fine_prev_r;
+        #2000 garble = 1;                      // held over falling edge 9
         @(negedge clk);
-        garble = 0;
-        check(u.u_corr.fine_prev_r == fp_before, "invalid pattern at edge 10: fine not held");
-        cycles(10);
+        #2000 garble = 0;
+        @(posedge clk);
+        #1 fp_before = u.u_corr.fine_prev_r;
+        @(posedge clk);
+        #1 check(u.u_corr.fine_prev_r == fp_before, "invalid pattern at falling edge 9: fine not held");
+        cycles(8);
         @(negedge clk);
-        garble = 1;                            // held over rising edge 21
-        fp_before = u.u_corr.fine_prev_r;
+        #2000 garble = 1;                      // held over falling edge 20
         @(negedge clk);
-        garble = 0;
-        check(u.u_corr.fine_prev_r == fp_before, "invalid pattern at edge 21: fine not held");
-        cycles(9);
+        #2000 garble = 0;
+        @(posedge clk);
+        #1 fp_before = u.u_corr.fine_prev_r;
+        @(posedge clk);
+        #1 check(u.u_corr.fine_prev_r == fp_before, "invalid pattern at falling edge 20: fine not held");
+        cycles(8);
         check(n_e_bad == 0, "invalid pattern: a pair step with the wrong e");
         check(u.acc == 20'(acc_after({8'd100, 12'd0}, n_stb, -2, 8)), "invalid pattern: acc wrong");
-        // steps at edges 3, 5, .. 29 (14) less 11 (its P at 10 is invalid), 21 (invalid F) and
-        // 23 (its P, read at 22, spans two windows and is dropped)
+        // steps at edges 4, 6, .. 30 (14) less 12 (its P, window 9, is invalid), 22 (invalid F,
+        // window 20) and 24 (its P, window 21, spans two windows and is dropped)
         check(n_stb == 11, $sformatf("invalid pattern: %0d steps in 30 edges, expected 11", n_stb));
 
         // ===== injection off (the sequencer's band search): no window is used, acc holds =====
@@ -1149,7 +1185,7 @@ module tb_ctrl;
                 $display("register %0d: %h, was %h", roa[i], rb[roa[i]], ro[i]);
             end
             check(bad == 0, "read-only registers changed by a write");
-            check(rb[4'd14] == {7'd0, 1'b0, ff, fp} && fp == RFR && ff == RFR + 4'd10,
+            check(rb[4'd14] == {7'd0, 1'b0, ff, fp} && fp == RFR && ff == RFR + 4'd12,
                   $sformatf("FRAME read-back %h, fp %0d ff %0d", rb[4'd14], fp, ff));
             check(u.preset_band == 5'd7 && u.gain == 4'd8, "write to a read-only address moved a rw register");
         end
@@ -1160,7 +1196,7 @@ module tb_ctrl;
         rail_case(5'd7,  20'h03000, 40, 38,  8, 1, "code 0, band 7 -> 8, the set moved");
         rail_case(5'd31, 20'h03000, 40, 38, -1, 0, "code 0 at band 31: band search");
         rail_case(5'd0,  20'hFC000, 36, 38, -1, 0, "code 255 at band 0: band search");
-        hold_mask = run_mask(int'(RFR) - 1, 3);
+        hold_mask = run_mask(int'(RFR) - 2, 4);
         // at the rail for 600 periods, then off it: no step
         begin : rail_short
             int n;
@@ -1244,52 +1280,55 @@ module tb_ctrl;
             start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
             cycles(3);
             snap();
-            check(mode == 3'd2 && fp == 4'd11 && ff == 4'd5 && rb[4'd14] == 16'h005B && rb[4'd12] == 16'd11,
-                  $sformatf("start mode: fp %0d ff %0d FRAME %h, expected 11, 5, 005b", fp, ff, rb[4'd14]));
-            // Periods of FRAME: 18 (the edge that enters the mode, its first edge and START) + 10 a code read, the
-            // reframe's check first (fp - 2 .. fp + 2, up to the first of fp - 1 .. fp + 1 that
-            // does not hold), then the sweep (16 codes); a failure is seen one edge earlier
-            // than TUNE. fp 11 (the preset) first.
-            // three codes 9..11 from fp 11: the check reads 9, 10, 11, 12 (no), then the sweep
-            frame_case(run_mask(9, 3), -1, 0, 10, 218, run_mask(9, 3), 0, 0, "three codes 9..11");
-            // the same set from fp 10: 8 9 10 11 12 read 01110, kept
-            frame_case(run_mask(9, 3), -1, 0, 10, 68, 16'h0, 1, 0, "three codes 9..11 again (kept)");
-            // four codes 3..6 from 10: the check reads 8, 9 (no); the lower inner one, 4
-            frame_case(run_mask(3, 4), -1, 0, 4, 198, run_mask(3, 4), 0, 0, "four codes 3..6");
-            // wrap-around: 14, 15, 0, 1 -> 15 (lower inner); 15, 0, 1 -> 0
-            frame_case(run_mask(14, 4), -1, 0, 15, 198, run_mask(14, 4), 0, 0, "four codes 14..1");
-            frame_case(run_mask(15, 3), -1, 0, 0, 198, run_mask(15, 3), 0, 0, "three codes 15..1");
-            // four codes 14..1 from fp 0, its upper inner code: 14 15 0 1 2 read 11110, kept
-            frame_case(run_mask(14, 4), -1, 0, 0, 68, 16'h0, 1, 0, "four codes 14..1 (upper inner kept)");
-            // an outer code read 1 in 3 of 8 periods: not held (7..9 -> 8)
-            frame_case(run_mask(7, 3), 10, 3, 8, 198, run_mask(7, 3), 0, 0, "7..9, code 10 at 3 of 8");
-            // in 5 of 8: held; from fp 8, 6 7 8 9 10 read 01111, kept
-            frame_case(run_mask(7, 3), 10, 5, 8, 68, 16'h0, 1, 0, "7..9, code 10 at 5 of 8 (kept)");
-            // the set moved: from 8 the check reads 6, 7 (no); the sweep finds 12..14 -> 13
-            frame_case(run_mask(12, 3), -1, 0, 13, 198, run_mask(12, 3), 0, 0, "moved to 12..14");
-            // from 13, 7..10 with code 10 at 5 of 8: the sweep, the lower inner one of four, 8
-            frame_case(run_mask(7, 3), 10, 5, 8, 198, run_mask(7, 4), 0, 0, "7..10 (code 10 at 5 of 8)");
-            // a lost reference 70 periods into FRAME (the sweep at code 3) restarts the framing
-            // with its check, from the code it had reached: 1 2 3 4 5 read 01110, 3 kept
-            frame_case(run_mask(2, 3), -1, 0, 3, 70 + 68, 16'h0, 1, 70, "lost reference during FRAME");
+            check(mode == 3'd2 && fp == 4'd11 && ff == 4'd7 && rb[4'd14] == 16'h007B && rb[4'd12] == 16'd11,
+                  $sformatf("start mode: fp %0d ff %0d FRAME %h, expected 11, 7, 007b", fp, ff, rb[4'd14]));
+            // Periods of FRAME: 18 (the edge that enters the mode, its first edge and START) + 10 a
+            // code read, the reframe's check first (fp - 2 .. fp + 2, up to the first of
+            // fp - 2 .. fp + 1 that does not hold, or all five), then the sweep (16 codes); a
+            // failure is seen one edge earlier than TUNE. The rule: a run of 4 (a..a+3) gives
+            // a + 2, a run of 5 (a..a+4) a + 3. fp 11 (the preset) first.
+            // four codes 8..11 from fp 11: the check reads 9, 10, 11, 12 (no), then the sweep: 10
+            frame_case(run_mask(8, 4), -1, 0, 10, 218, run_mask(8, 4), 0, 0, "four codes 8..11");
+            // the same set from fp 10: 8 9 10 11 12 read 11110, kept
+            frame_case(run_mask(8, 4), -1, 0, 10, 68, 16'h0, 1, 0, "four codes 8..11 again (kept)");
+            // five codes 3..7 from 10: the check reads 8 (no); the sweep: 6 (a + 3)
+            frame_case(run_mask(3, 5), -1, 0, 6, 188, run_mask(3, 5), 0, 0, "five codes 3..7");
+            // the same five from 6: 4 5 6 7 8 read 11110, kept
+            frame_case(run_mask(3, 5), -1, 0, 6, 68, 16'h0, 1, 0, "five codes 3..7 again (kept)");
+            // wrap-around: 14, 15, 0, 1 -> 0 (from 6: the check reads 4, no)
+            frame_case(run_mask(14, 4), -1, 0, 0, 188, run_mask(14, 4), 0, 0, "four codes 14..1");
+            // five codes 13..1 from fp 0 (a + 3): 14 15 0 1 2 read 11110, kept
+            frame_case(run_mask(13, 5), -1, 0, 0, 68, 16'h0, 1, 0, "five codes 13..1 (kept)");
+            // five codes 15..3 from 0: the check reads 14 (no); the sweep: 2
+            frame_case(run_mask(15, 5), -1, 0, 2, 188, run_mask(15, 5), 0, 0, "five codes 15..3");
+            // an outer code read 1 in 3 of 8 periods: not held (7..10 -> 9; from 2 the check reads 0)
+            frame_case(run_mask(7, 4), 11, 3, 9, 188, run_mask(7, 4), 0, 0, "7..10, code 11 at 3 of 8");
+            // in 5 of 8: held; from fp 9, 7 8 9 10 11 read 11111, not kept; the sweep: 7..11 -> 10
+            frame_case(run_mask(7, 4), 11, 5, 10, 228, run_mask(7, 5), 0, 0, "7..11 (code 11 at 5 of 8)");
+            // the set moved: from 10 the check reads 8 (no); the sweep finds 12..15 -> 14
+            frame_case(run_mask(12, 4), -1, 0, 14, 188, run_mask(12, 4), 0, 0, "moved to 12..15");
+            // a lost reference 70 periods into FRAME (the sweep at code 4) restarts the framing
+            // with its check, from the code it had reached: 2 3 4 5 6 read 11110, 4 kept
+            frame_case(run_mask(2, 4), -1, 0, 4, 70 + 68, 16'h0, 1, 70, "lost reference during FRAME");
             // no qualifying set: none (from fp 3), then from fp 11 (the preset, after each
-            // failure's restart): two runs, two codes, five codes, all sixteen (the check reads
-            // 11111: not kept)
+            // failure's restart): two runs, three codes, two codes, six codes (5..10: the check
+            // reads 9, 10, 11, no), all sixteen (the check reads 11111: not kept)
             // failure (frame_fail, FRAME idle) only after the sweeps at all four retry codes too:
             // 4 x 672 periods more, the DAC left at 255 (the maps are the last sweep's)
-            frame_case(16'h0000, -1, 0, -1, 197 + 2688, 16'h0000, 0, 0, "no code holds");
-            frame_case(run_mask(2, 3) | run_mask(9, 3), -1, 0, -1, 217 + 2688, run_mask(2, 3) | run_mask(9, 3), 0, 0, "two runs");
-            frame_case(run_mask(5, 2), -1, 0, -1, 197 + 2688, run_mask(5, 2), 0, 0, "two codes");
-            frame_case(run_mask(5, 5), -1, 0, -1, 197 + 2688, run_mask(5, 5), 0, 0, "five codes");
+            frame_case(16'h0000, -1, 0, -1, 187 + 2688, 16'h0000, 0, 0, "no code holds");
+            frame_case(run_mask(2, 4) | run_mask(12, 4), -1, 0, -1, 187 + 2688, run_mask(2, 4) | run_mask(12, 4), 0, 0, "two runs");
+            frame_case(run_mask(5, 3), -1, 0, -1, 187 + 2688, run_mask(5, 3), 0, 0, "three codes");
+            frame_case(run_mask(5, 2), -1, 0, -1, 187 + 2688, run_mask(5, 2), 0, 0, "two codes");
+            frame_case(run_mask(5, 6), -1, 0, -1, 207 + 2688, run_mask(5, 6), 0, 0, "six codes");
             frame_case(16'hFFFF, -1, 0, -1, 227 + 2688, 16'hFFFF, 0, 0, "all sixteen codes");
             // the retries on a reframe: the tank locked only near the top code (DAC 240..255):
-            // no set at code 100 (the check, 2 codes, then the sweep), 64, 192 or 0; at 255 codes
-            // 9..11: fp 10, try 4, TUNE from 255 << 12
+            // no set at code 100 (the check, 1 code, then the sweep), 64, 192 or 0; at 255 codes
+            // 9..12: fp 11, try 4, TUNE from 255 << 12
             lock_lo = 240;
-            frame_case(run_mask(9, 3), -1, 0, 10, 198 + 2688, run_mask(9, 3), 0, 0, "set only at DAC 255 (try 4)", 4);
+            frame_case(run_mask(9, 4), -1, 0, 11, 188 + 2688, run_mask(9, 4), 0, 0, "set only at DAC 255 (try 4)", 4);
             // locked for 180..200: a set at 192 (try 2)
             lock_lo = 180; lock_hi = 200;
-            frame_case(run_mask(3, 3), -1, 0, 4, 198 + 1344, run_mask(3, 3), 0, 0, "set only at DAC 192 (try 2)", 2);
+            frame_case(run_mask(3, 4), -1, 0, 5, 188 + 1344, run_mask(3, 4), 0, 0, "set only at DAC 192 (try 2)", 2);
             // HOLD from CTRL.hold alone (no loss): back to TUNE, no FRAME
             start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
             cycles(4);
@@ -1301,7 +1340,7 @@ module tb_ctrl;
             cycles(4);
             check(mode == 3'd2 && (mode_mask & 32) == 0, "CTRL.hold cleared: FRAME entered, or not TUNE");
             reg_write(4'd12, 16'(RFR));
-            hold_mask = run_mask(int'(RFR) - 1, 3);
+            hold_mask = run_mask(int'(RFR) - 2, 4);
         end
 
         // ===== lock detector: rises after LOCK_CNT in-window pairs, falls when e leaves =====

@@ -8,10 +8,11 @@
 // through valid ring states, once a period), clk (100 MHz) and div_clk running (the default
 // instance's from a band table, 3.47 GHz at band 0 and 16.5 MHz lower a band, so that its band
 // search ends in FRAME, then TUNE; the start-mode instance's 100.4 MHz), each at its own phase,
-// the framing sample fs of each instance from its own frame code (1 for codes 3, 4 and 5, set
-// 2 ns after each rising clk edge from the code shown before it, 0 from time 0; the default
-// instance's 0 while its DAC code is 128), so that the default instance's framing finds no set
-// at mid code and code 4 at its first retry (DAC code 64), rst_n low from time 0, released 100 ps after the 10th rising clk edge (as the
+// the framing sample fs of each instance from its own frame code (1 for codes 3 to 6, set
+// 0.3 ns after each rising clk edge (the pulse at the edge) from the code shown before it, 0
+// from time 0; the default instance's 0 while its DAC code is 128), so that the default
+// instance's framing finds no set at mid code and code 5 (the second latest of 3..6) at its
+// first retry (DAC code 64), rst_n low from time 0, released 100 ps after the 10th rising clk edge (as the
 // level above releases it, synchronous to clk). No flip-flop is given a value by the bench.
 // After the release the outputs band, dac, sel, inj_en, locked, cal_fail, mode, fp, ff and reg_rdata at
 // every address (0 to 15, stepped on reg_addr, which the read is combinational of), and every
@@ -82,7 +83,7 @@ module tb_reset;
     wire [2:0]  mode_a, mode_b;
     wire [3:0]  fp_a, fp_b, ff_a, ff_b;
     logic       fs_a = 1'b0, fs_b = 1'b0;
-    // the framing sample: codes 3, 4, 5 hold the pulse; one period late, as the block
+    // the framing sample: codes 3 to 6 hold the pulse; one period late, as the block
     logic [3:0] fpl_a = 4'd0, fpl_b = 4'd0;
     always @(negedge clk) begin
         fpl_a = fp_a;
@@ -93,9 +94,9 @@ module tb_reset;
         @(posedge clk);
         ca = fpl_a;
         cb = fpl_b;
-        #2000;
-        fs_a = (ca >= 4'd3 && ca <= 4'd5) && dac_a != 8'd128;   // not locked at mid code
-        fs_b = (cb >= 4'd3 && cb <= 4'd5);
+        #300;
+        fs_a = (ca >= 4'd3 && ca <= 4'd6) && dac_a != 8'd128;   // not locked at mid code
+        fs_b = (cb >= 4'd3 && cb <= 4'd6);
     end
 
     nepilo_ctrl u_a (

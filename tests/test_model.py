@@ -54,7 +54,7 @@ def test_good_file_is_read(binary, tmp_path):
     (lambda t: t.replace("inj_strength = 0.9", "inj_strength = 1.5"), "inj_strength must be within"),
     (lambda t: "", "missing"),
     # the optional keys (edge_gen_div's figures, tt defaults): range-checked, not given twice
-    (lambda t: t + "frame_open_s = 2e-9\n", "frame_open_s must be within"),
+    (lambda t: t.replace("frame_open_s = 388.2e-12", "frame_open_s = 2e-9"), "frame_open_s must be within"),
     (lambda t: t + "fs_delay_s = 1e-10\nfs_delay_s = 1e-10\n", "key 'fs_delay_s' given twice"),
 ])
 def test_bad_file_fails_with_its_reason(binary, tmp_path, edit, words):
@@ -146,7 +146,7 @@ def test_lock_point_follows_the_injection_instant(binary, params, tmp_path):
     pts = []
     code = code_for(params, 14, 3.2e9)
     dac, frac = int(code), int((code - int(code)) * 4096)
-    for t_inj in (1.93278e-9, 2.03278e-9):
+    for t_inj in (0.152e-9, 0.252e-9):
         p = dict(params, t_inj_s=t_inj)
         figs = mr.run(binary, p, "step", tmp_path / f"t{t_inj:.3e}", band=14, dac=dac, frac=frac,
                       step_edge=20, edges=27)
@@ -225,14 +225,39 @@ def test_pull_line_moves_the_settled_code(binary, params, tmp_path):
 
 
 # ---- the logic bench's count of the unit bench's failures ---------------------------------
-def test_frame_inner_code():
-    """The logic bench's frame check: the code and both neighbours in the set, mod 16."""
+def test_frame_second_latest_code():
+    """The logic bench's frame check, the framing rule: one run of 4 or 5 codes (mod 16), the
+    code the second latest of it (a + 2 of a..a+3, a + 3 of a..a+4); runs of 3 or 6, two runs,
+    none or all sixteen are no set."""
     import logic_bench as lb
-    assert lb.inner(10, 0b111 << 9)
-    assert not lb.inner(9, 0b111 << 9) and not lb.inner(11, 0b111 << 9)
-    assert lb.inner(0, (1 << 15) | 0b11)          # 15, 0, 1
-    assert lb.inner(15, (0b11 << 14) | 0b1)       # 14, 15, 0
-    assert not lb.inner(3, 0)
+    assert lb.run_of(0b1111 << 9) == (9, 4)
+    assert lb.second_latest(11, 0b1111 << 9)
+    assert not lb.second_latest(10, 0b1111 << 9) and not lb.second_latest(12, 0b1111 << 9)
+    assert lb.second_latest(12, 0b11111 << 9)                       # 9..13 -> 12
+    assert not lb.second_latest(11, 0b11111 << 9)
+    assert lb.second_latest(0, (0b11 << 14) | 0b11)                 # 14, 15, 0, 1 -> 0
+    assert lb.second_latest(0, (0b111 << 13) | 0b11)                # 13, 14, 15, 0, 1 -> 0
+    assert not lb.second_latest(15, (0b111 << 13) | 0b11)
+    assert lb.run_of((0b111 << 13) | 0b11) == (13, 5)
+    assert not lb.second_latest(10, 0b111 << 9)                     # three codes
+    assert not lb.second_latest(11, 0b111111 << 7)                  # six codes
+    assert not lb.second_latest(3, 0b1111 | (0b1111 << 8))          # two runs
+    assert not lb.second_latest(3, 0) and not lb.second_latest(3, 0xFFFF)
+
+
+def test_moved_opening_puts_the_sample_where_asked():
+    """The logic bench's window move: a sample ts after the latest opening lands in the middle
+    of the cycle (four codes) or 15 ps after an opening (five), by a move of at most half a
+    cycle either way."""
+    import logic_bench as lb
+    p = {"frame_open_s": 388e-12}
+    for ts in (0.0, 10e-12, 200e-12, 312.5e-12, 400e-12, 620e-12):
+        for n, want in ((4, 312.5e-12), (5, 15e-12)):
+            fo = lb.moved_open(p, ts, n)
+            d = fo - p["frame_open_s"]
+            assert abs(d) <= 312.5e-12 + 1e-18
+            assert (ts - d - want) % 625e-12 == pytest.approx(0.0, abs=1e-16) or \
+                (ts - d - want) % 625e-12 == pytest.approx(625e-12, abs=1e-16)
 
 
 def test_unit_failures_counted():

@@ -1,8 +1,9 @@
 """Bench PWL sources that imitate the GRO TDC for the co-simulation smoke deck.
 
-The GRO's fine count starts at PRESET_FINE and, 3 ns into each reference period, advances by
-that period's window count: P for a post-injection window, F for a free one
-(window k is framed by sel = k mod 2 from reset; window 0 has no injection and counts F).
+The GRO's fine count starts at PRESET_FINE and advances once between each two falling reference
+edges, 1 ns after the rising edge between them, by that interval's window count: P for a
+post-injection window, F for a free one (window k, read at falling edge k, is framed by
+sel = k mod 2 from reset; window 0 has no injection and counts F).
 Its state goes out as the counter bits q3..q0 and the held ring nodes p4..p0 (p_i = s_i) with
 the ring states of the architecture page ("GRO TDC code"), each a PWL source with 30 ps edges.
 
@@ -14,10 +15,11 @@ import sys
 VDD = 1.2
 T_REF = 10e-9           # reference period
 T_FIRST = 2e-9          # first rising reference edge (edge 0)
-# where in the period the held state moves: 3 ns after the reference edge, long before the
-# logic reads it at the next rising edge; the sources imitate the counts, not the windows'
-# timing (edge_gen's F window opens about 4 ns after the edge)
-T_STEP = 3e-9
+# where in the period the held state moves: 1 ns after the rising reference edge, 4 ns before
+# the logic reads it at the falling edge; the sources imitate the counts, not the windows'
+# timing (edge_gen_div's P window holds the rising edge, its F window lies 1.5 to 4.8 ns after
+# a falling edge)
+T_STEP = 1e-9
 T_EDGE = 30e-12         # source edges
 PRESET_FINE = 0
 # (first window, last window, P, F): slow, then fast, then on frequency

@@ -17,36 +17,52 @@ change here is a change to every block that it names.
 - Coil: centre-tapped, differential pi model, Q 10 at 3.2 GHz, centre tap at vdd.
 
 ## Timing of one reference period
+The windows are framed by the divider chain's own state (edge_gen_div) and the pulse comes at
+the reference edge (inj_pulse_edge). Times from rising reference edge k (t = 0), over the
+corners and lock states (edge_gen_div's header, block deck and hand trim runs; inj_pulse_edge's
+header):
 ```
-ref rise (t=0)                    injection (t = d_inj, about 1.93 ns)
- |   a: ref retimed by clk1.6        |
- |   |  post-injection window (sel=1): 3 cycles of clk1.6, opens before and closes after d_inj
- |   |  [=======|=======]                     free window (sel=0): 3 cycles, 4 cycles later
- |   |                                        [=====================]
- 0   ~0.6  0.9..1.6     d_inj   2.8..3.5               3.4..4.1 .. 5.3..6.0     (tt, ns)
+falling k-1                 rise k (t=0)                      falling k                        rise k+1
+ (-5 ns)                     | injection 0.115..0.21 ns          (5 ns)                           (10 ns)
+  | sel=1 launched             |                                   | TDC read (P), sel=0 launched  |
+  |        post window (sel=1): [=====|====]                       |      free window (sel=0):     |
+  |        4 cycles of clk1.6, opens -1.0..-0.35, closes by 2.3    |      [===========]            |
+  |                                                                |      opens 6.5..7.25,         |
+  |                                                                |      closes by 9.8            |
 ```
-- inj_pulse fires its pulse d_inj after each rising reference edge: an RC delay (rppd with
-  cap_cmim, so that it moves with R and C by about +-15 % rather than with the MOS corner)
-  followed by the delay-and-AND pulse former. The delay exists so that a window armed by the
-  same reference edge opens before the injection: the window's first edge comes one to two
-  clk1.6 cycles after the reference edge. Target d_inj = 1.9 ns at typical, pulse width
-  40 to 47 ps at typical (15 % of T0, 47 ps, at most), measured at half swing of the switch gate.
-- edge_gen arms on the reference edge, selects, then retimes: every window edge is made by the
-  same flip-flops clocked by clk1.6, so the select path adds no offset to the difference of the
-  two windows. Its chain: a = ref retimed by clk1.6; b, c, d, e = a delayed by 1 to 4 cycles;
-  sel_q = sel captured on the rising edge of a; m = sel_q ? a : e; r1..r4 = m retimed by 1 to 4
-  cycles; win = r1 and not r4. The post-injection window thus covers 3 cycles of clk1.6
-  (6 output cycles, 1.875 ns) and contains the injection instant with at least 150 ps on each
-  side over corners (where in its range the window opens depends on the reference's phase
-  against clk1.6; with inj_pulse's delays of 1.93, 2.30 and 1.64 ns at tt, slow and fast the
-  least margins are 330, 580 and 155 ps); the free window covers 3 cycles starting 4 clk1.6
-  cycles later and ends by 6.0 ns (tt) to 6.1 ns (slow), and every flip-flop is low again
-  about 1.1 ns before the next reference edge.
-- The logic updates sel on the falling reference edge, so sel is steady from 5 ns before to
-  5 ns after each rising edge; edge_gen captures it once more on its own retimed arm.
-- The logic reads the GRO TDC on each rising reference edge: the window of the period just
-  ended is complete at least 3.8 ns before the read (edge_gen's free window closes by 5.9 to
-  6.1 ns over corners; "Clock domains and crossings" gives the rule).
+- inj_pulse_edge fires its pulse 0.115 to 0.21 ns after each rising reference edge at which
+  inj_en is high (its pulse former, with no delay line): 0.152 ns at tt, width 45.0 ps at tt.
+- edge_gen_div decodes the divider chain's count at the frame codes fp and ff = fp + 12 mod 16
+  (M = 12, even: the chain's clk1.6 edges alternate by +-0.17 to +-0.30 ps about their mean, and
+  both edges of a four-cycle window have one parity); nothing in the window path samples the
+  reference or the pulse. Its post-injection window (code fp, sel = 1) lasts four clk1.6 cycles
+  (2500 ps plus 28 to 53 ps) and, with the framing's code, opens 0.35 to 1.0 ns before the
+  rising edge and closes by about 2.3 ns after it; its free window (code ff, sel = 0) opens
+  M = 12 cycles later, 6.5 to 7.25 ns after the edge, and closes by about 9.8 ns, before the
+  next pulse.
+- So each interval between two falling reference edges holds exactly one window, the one that
+  sel (launched at the falling edge that starts the interval) selects: P, which holds the rising
+  edge inside the interval and its pulse, when sel = 1; F, of the period that began at the
+  rising edge before, when sel = 0. sel toggles at every falling edge, so a P interval is
+  followed by an F interval: the pair P then F.
+- The logic reads the GRO TDC at each falling reference edge, with the window's tags (sel and
+  inj_en as they stood through the interval) taken at the same edge; sel and inj_en change about
+  40 ps after that edge (the launch flip-flops' and bridges' delay). The read is held one more
+  falling edge and the correlator takes it at the second rising edge after it, with the
+  reference watch's alive of the read's edge (below and "Clock domains and crossings"): from a
+  start at rising edge 0, falling edge 1 reads P, falling edge 2 reads F, and the accumulator
+  takes its first step at rising edge 4.
+- A read across a stop of the reference: the divider keeps running while the reference is away,
+  and edge_gen_div keeps making one window a period (sel as it stood, no pulse), so the first
+  read after the return counts all of them. The div_clk domain's alive is low then (it rises two
+  div_clk edges or more after the first returning reference edge), and the read is taken with
+  alive as it stood at its own falling edge (through two falling-edge flip-flops), so it is
+  dropped, with a held P; the sequencer sees the loss from the rising edges after it (HOLD). A
+  stop too short for the watch (fewer than three div_clk periods with no reference edge) is not
+  seen, and the read after it is used with the extra windows in its count.
+- The framing sample fs changes at the pulse plus edge_gen_div's sampler delay (0.2 to 0.45 ns
+  after the rising edge); the logic takes it at the falling edge, and the framing reads that
+  copy at the next rising edge.
 
 ## Correlated double sampling and the loop
 - Let P and F be the TDC's fine counts of a post-injection and a free window. P - F = Delta is
@@ -71,9 +87,8 @@ and the `mode` port give its state. What each mode drives:
 | 5 FRAME | on (unless CTRL.inj_off); off after a framing failure | off: acc kept, but for the framing's retries | held | as held (mid code after the band search or a rail step); the retries' 64, 192, 0, 255 when no set qualifies there; TUNE starts at the code where the set was found |
 
 Mode 5 is the next free code: 0 to 4 keep their meaning. In FRAME sel is 1 in every period and
-the framing (rtl/framing.sv) steps the post-injection frame code fp; ff = fp + 10 mod 16 follows
-it (both go to edge_gen_div, the divider-framed edge generator, which is not yet in the loop's
-decks: there edge_gen still makes the windows).
+the framing (rtl/framing.sv) steps the post-injection frame code fp; ff = fp + 12 mod 16 follows
+it (both go to edge_gen_div, the divider-framed edge generator).
 
 ```
                  rst_n low, or CTRL.restart from any mode
@@ -122,13 +137,18 @@ Not drawn: TUNE -> BAND at an end band (the rail rule).
   CTRL.hold does not act in RESET, BAND or FRAME.
 - Framing (FRAME, rtl/framing.sv gives the rule, its resolution and its timing): the
   divider-framed windows open in a fixed clk1.6 cycle of the divider's count for each 4-bit code
-  (code X + 1 one cycle later, three cycles long); fs is the post-injection window sampled at
+  (code X + 1 one cycle later, four cycles long); fs is the post-injection window sampled at
   the pulse. After 16 periods at the mode's entry (injection on), each code is set for 10
   periods: 2 reads of fs discarded (the block's window of the period in which the code changes
   may be decoded with the old code), then 8 reads, a code holding the pulse when 5 or more of
-  them are 1. The codes that held must be 3 or 4 consecutive ones mod 16; fp is the first of
-  them plus one (the middle of three, the lower inner one of four): 625 + e to 1250 + e ps of
-  margin before the sample and 625 to 1250 ps after it (one code is one clk1.6 cycle, 625 ps).
+  them are 1. The codes that held must be 4 or 5 consecutive ones mod 16 (the sample within e,
+  the window's extra width, after an opening gives five); fp is the second latest of them
+  (a + 2 of a..a+3, a + 3 of a..a+4; the same rule as edge_gen_div's header and the model): its
+  window opened 625 to 1250 ps before the sample and closes 1250 + e to 1875 + e ps after it (one
+  code is one clk1.6 cycle, 625 ps). Runs of other lengths and two runs are no qualifying set.
+  The sweep reads the codes in steps of 5 mod 16 (0, 5, 10, 15, 4, ..., 11), so that a tank
+  that is not injection-locked, whose sample slips along the codes, does not make a run by
+  keeping pace with the sweep (docs/failures/framing-sweep-slip.md).
   176 periods (1.76 us). The loop is off in FRAME, so the tank must injection-lock at the DAC
   code in use: its frequency there, with the injection's pull, within about 0.9 x 1/4 output
   cycle a period (22 MHz) of 3.2 GHz. The band search, made with injection off, leaves at most
@@ -155,7 +175,8 @@ Not drawn: TUNE -> BAND at an end band (the rail rule).
   code holds the pulse. The logic cannot see it; what it sees is a loss of the reference, after
   which the free-running oscillator may come back in any state. So when a loss was seen since
   TUNE or LOCKED was left, HOLD is left through FRAME, whose framing reads fp - 2 .. fp + 2 first
-  and keeps fp when fp - 1, fp and fp + 1 hold the pulse and not both outer ones do (66 periods),
+  and keeps fp when fp - 2 .. fp + 1 hold the pulse and fp + 2 does not (fp still the second
+  latest of its run; 66 periods),
   else sweeps the sixteen codes (and retries at other DAC codes when no set qualifies). A band
   step at a rail goes through the same check. A state change without a reference loss or a
   rail step (a slip of the tank to its other lock point, LOCKED -> TUNE on a pair outside the
@@ -211,9 +232,9 @@ nothing. Addresses 12, 14 and 15 and STATUS[6] came with the framing; the others
 | 9 | BAND | ro | [4:0] band in use |
 | 10 | DAC | ro | [7:0] acc[19:12] |
 | 11 | SEARCH_CNT | ro | [12:0] the band search's count at the band taken |
-| 12 | PRESET_FRAME | rw | [3:0] post-injection frame code fp at start (reset value RST_FRAME, 2: the block deck's choice with the pulse at 1.95 ns) |
+| 12 | PRESET_FRAME | rw | [3:0] post-injection frame code fp at start (reset value RST_FRAME, 2; the co-simulation sets it as its parameter PRESET_FRAME) |
 | 13 | LOCK_SUM | rw | [15:0] the lock block's sum limit |
-| 14 | FRAME | ro | [3:0] fp in use, [7:4] ff in use (fp + 10 mod 16), [8] frame_fail, [11:9] try: the framing's try in progress or last made (0 at the DAC code in use when FRAME was entered, 1 to 4 its retries at DAC codes 64, 192, 0, 255) |
+| 14 | FRAME | ro | [3:0] fp in use, [7:4] ff in use (fp + 12 mod 16), [8] frame_fail, [11:9] try: the framing's try in progress or last made (0 at the DAC code in use when FRAME was entered, 1 to 4 its retries at DAC codes 64, 192, 0, 255) |
 | 15 | FRAME_MAP | ro | [15:0] bit c: code c held the pulse in the last full sweep |
 
 ## Clock domains and crossings
@@ -240,8 +261,9 @@ stops.
 | lost_t (loss toggle) | div_clk -> clk | 1, a toggle per loss | two flip-flops, a third to compare | loss event |
 | locked_d (the lock flag's div_clk register) | div_clk -> clk | 1 | two flip-flops | STATUS[3], osc_ok's return |
 | oscillator count div_g | div_clk -> clk | 2 bits, Gray | two flip-flops a bit, a third to compare | div_clk edges seen (osc_ok) |
-| TDC count tdc_q[3:0], held ring nodes tdc_p[4:0] | the ring (gro_tdc, gated by edge_gen's win on clk1.6) -> clk | 9 bits, binary count and ring state | none: a timing rule (below) | fine count, hence P, F and e |
-| framing sample fs | edge_gen_div's sampler (clocked by the injection pulse) -> clk | 1 | none: a timing rule (below) | the framing's reads |
+| alive (for the TDC read) | div_clk -> clk (falling edges) | 1 | two falling-edge flip-flops (an1, an2) | a read across a stop of the reference dropped |
+| TDC count tdc_q[3:0], held ring nodes tdc_p[4:0] | the ring (gro_tdc, gated by edge_gen_div's win on clk1.6) -> clk (falling edges) | 9 bits, binary count and ring state | none: a timing rule (below) | fine count, hence P, F and e |
+| framing sample fs | edge_gen_div's sampler (clocked by the injection pulse) -> clk (falling edges) | 1 | none: a timing rule (below) | the framing's reads |
 | frame codes fp[3:0], ff[3:0] | clk -> edge_gen_div | 4 + 4 bits, static | none: changed only in FRAME, once per code (10 periods); the block's pair registers load from them | the windows' placement |
 
 The band search's Gray count is sampled every reference period, so a sample is the count at
@@ -255,44 +277,44 @@ after reset, so that the div_clk domain's own reset release never trips it); the
 held at 0, since with no windows the TDC holds its count and P = F = 0 would read as in lock.
 
 The TDC's outputs cross in binary, without a synchroniser. How the logic takes them: at every
-rising clk edge, tdc_decode turns tdc_q and tdc_p into the fine count (combinationally), and the
-correlator's flip-flops (fine_prev_r, p_cnt_r, p_ok_r, skip_r), through e the lock detector's
-(run_r, sum_r, lock_ok) and the accumulator acc_r take that edge's value; no flip-flop samples
-them at any other time. The rule that makes this safe: tdc_q and tdc_p change only while win is
-high (the ring runs, and the ripple counter follows p0), and win is low across every rising
-reference edge. edge_gen's reference phase sweep (circuits/edge_gen.spice, its header) gives
-the free window, the later of the two, closing at the latest 5885, 5982 and 6125 ps after a
-reference edge (fast, tt, slow), and the next post-injection window opening at the earliest
-837, 925 and 1051 ps after the next edge; gro_tdc follows win to within about 140 ps (win to
-its footer gate at tt). So at each rising edge:
-- setup: the counts are steady from the latest close plus the ring's stop, about 6.27 ns after
-  the edge before at slow, plus the count's ripple through its four bits (not measured here),
-  so the paths from tdc_q and tdc_p through the decode, the modulo-160 difference, e and the
-  accumulator's and lock sums to those flip-flops must settle within about 3.7 ns less that
-  ripple and the flip-flops' setup time;
-- hold: the counts stay until the next post-injection window opens, at least 837 ps (fast)
-  after the edge, which must exceed the flip-flops' hold time (and the bridges' delay in the
-  co-simulation, 40 ps, is inside it);
-- both hold only while the free window closes before the next reference edge: its close comes
-  about 9 clk1.6 cycles after the edge, so clk1.6 must stay above about 1 GHz (the output above
-  about 2 GHz), which every band's range meets (the lowest, 2.82 GHz, at slow). The model
-  checks that the window is closed at each read (nepilo_checks, a_win_closed). The routed
-  logic's timing (flow rows, not yet measured) has not checked the setup figure.
+falling clk edge the read flip-flops (nepilo_ctrl's rd_q, rd_p, with the tags rd_sel, rd_inj)
+take tdc_q and tdc_p, and no other flip-flop samples them; one falling edge later rd2_* copy
+them, and at the next rising edge tdc_decode turns that copy into the fine count and the
+correlator, the lock detector and the accumulator take it (a path of half a period, from a
+falling-edge flip-flop to rising-edge ones, inside clk's domain). The rule that makes the read
+safe: tdc_q and tdc_p change only while win is high (the ring runs, and the ripple counter
+follows p0), and win is low across every falling reference edge. With edge_gen_div at the
+framing's code and the pulse at the reference edge (edge_gen_div's header, the trim runs and
+block deck figures it gives), the post-injection window closes by about 2.3 ns after the rising
+edge and the free window opens 6.5 ns or more after it; gro_tdc follows win to within about
+140 ps (win to its footer gate at tt). So at each falling edge (5 ns):
+- setup: the counts are steady from the post window's close plus the ring's stop, about 2.45 ns
+  after the rising edge, plus the count's ripple through its four bits (not measured here), so
+  they are steady about 2.5 ns before the read, less that ripple and the flip-flops' setup time;
+- hold: the counts stay until the free window opens, 1.5 ns or more after the falling edge,
+  which must exceed the flip-flops' hold time (and the bridges' delay in the co-simulation,
+  40 ps, is inside it);
+- both hold only while the framing's code places the windows as above: the post window holds
+  the rising edge, and the free window lies between the falling edge and the next pulse. A wrong
+  code, or an oscillator off lock (BAND, FRAME's sweep, a tank that has slipped), can put a
+  window across a falling edge; the loop uses no read in BAND and FRAME, and the model checks
+  that the window is closed at each read that the loop uses (nepilo_checks, a_win_closed). The
+  routed logic's timing (flow rows, not yet measured) has not checked these figures.
 
-The framing sample fs changes only at an injection pulse plus the sampler's delay: 1.64 + 0.09
-ns (fast), 1.93 + 0.12 ns (tt) to 2.30 + 0.23 ns (slow) after the rising reference edge
-(inj_pulse's delay and edge_gen_div's fs_delay), and holds until the next pulse, so at the
-rising edge that reads it it has been steady for 7.4 ns or more and stays so for 1.7 ns or
-more: no synchroniser. fp
-changes at a rising edge and the framing discards the two reads after each change (the
-window of the period in which it changed may have been decoded with either code).
+The framing sample fs changes only at an injection pulse plus the sampler's delay, 0.2 to 0.45 ns
+after the rising reference edge (inj_pulse_edge's 0.115 to 0.21 ns and edge_gen_div's
+fs_delay, 91 to 228 ps), and holds until the next pulse, so at the falling edge that takes it
+it has been steady for 4.5 ns or more and stays so for 5.1 ns or more: no synchroniser. fp
+changes at a rising edge and the framing discards the two reads after each change (the window
+of the period in which it changed opened before the change and was decoded with the old code).
+
+The alive bit the TDC read takes (lock_detect's an1, an2) is a second synchroniser of the
+reference watch's alive, on falling clk edges: after falling edge k + 1 it shows alive as it
+stood at falling edge k, the edge of the read that the correlator takes at rising edge k + 2.
 
 Timing of FRAME: sel = 1 in every FRAME period (launched on the falling edge as always); the
 first TUNE period after FRAME has sel = 0 (a free window the correlator drops, holding no P),
-so the pairs keep their P-then-F order. The TDC is still read at the rising edge: with
-edge_gen_div in the loop that read must move to the falling edge (its header: the free window
-closes by 9.7 ns at M = 10, and edge_gen_div takes sel when a match is under way, after the
-falling edge for the free window), which this logic does not do yet.
+so the pairs keep their P-then-F order.
 
 ## Blocks and ports
 Ports as in the block list of the specification's block page; where a block needs more, its header says.

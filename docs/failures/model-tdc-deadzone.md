@@ -55,3 +55,19 @@ is taken 300 us after the flag. At slow the model then settled with P - F at -9.
 the dead zone's bias. Open with the dead zone: a dither of the GRO's ring phase from pair to
 pair (for instance a small switched load on one ring node, changed between pairs by a
 pseudo-random bit of the logic) would spread the residues whatever the count's fraction.
+
+## With edge_gen_div's four-cycle windows (model, this work tree, 2026-12-21)
+
+The windows are now 2500 ps plus win_extra_s (38.08 ps at tt, edge_gen_div's block deck) long,
+and the pair advances (2 x 2538.08 - 0.13 - 2 x 63.37) ps / 50.0192 ps = 98.95 counts, a whole
+number to 0.05. The cold start at tt (tests/cases/model_tt.params with the window keys of
+edge_gen_div and inj_pulse_edge) settled with P - F = 6.05 ps in time (model_pf_ps, the logic
+bench's coldstart_band31, band 13 at code 77.3), and pytest's test_pull_line_moves_the_settled_code
+failed: with a pull of -1 MHz the loop settled at code 85.50, with the equivalent slope of 0.25
+about 3.205 GHz at 82.42, 3.08 codes apart against the test's one code (hand runs of the model's
+coldstart, /tmp/pull, hold_us 300, avg_us 50). With only the GRO step changed to 50.50 ps and
+49.50 ps (pair advances 98.0 and 99.9 counts) the same three runs gave P - F of 0.12 to 0.28 ps
+and the two codes 0.21 and 0.34 codes apart. So the four-cycle window at tt sits on the dead
+zone. Fix: open, as above; dithering the ring's step from pair to pair (a small load switched
+onto a ring node by a pseudo-random bit from the logic) is a change of gro_tdc and of the
+logic's outputs, not made here.
