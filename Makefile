@@ -28,12 +28,16 @@ help:
 
 build: rtl model
 
-# The logic: lint, synthesis with no latch, the unit and reset benches and the co-simulation
-# wrapper.
+# The logic: lint, synthesis with no latch, the clock-domain crossings of the flattened netlist
+# (two flip-flops in series at every crossing's destination: benches/crossings.py), the unit and
+# reset benches and the co-simulation wrapper.
 rtl:
 	@mkdir -p $(BUILD)/rtl
 	verilator --lint-only -Wall --top-module nepilo_ctrl rtl/*.sv
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang rtl/*.sv; synth -top nepilo_ctrl; select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$_SR_*; stat"
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv; synth -flatten -top nepilo_ctrl; write_json $(BUILD)/rtl/nepilo_ctrl.json"
+	$(PYTHON) benches/crossings.py $(BUILD)/rtl/nepilo_ctrl.json nepilo_ctrl > $(BUILD)/rtl/crossings.log || { cat $(BUILD)/rtl/crossings.log; exit 1; }
+	@tail -2 $(BUILD)/rtl/crossings.log
 	iverilog -g2012 -Wall -Wno-timescale -s tb_ctrl -o $(BUILD)/rtl/tb_ctrl.vvp tb/tb_ctrl.sv rtl/*.sv
 	iverilog -g2012 -Wall -Wno-timescale -s tb_reset -o $(BUILD)/rtl/tb_reset.vvp tb/tb_reset.sv rtl/*.sv
 	iverilog -g2012 -s nepilo_cosim -o $(BUILD)/rtl/nepilo_cosim.vvp benches/cosim/nepilo_cosim.sv rtl/*.sv

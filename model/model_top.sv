@@ -145,11 +145,11 @@ module model_top;
 
     nepilo_checks u_chk (
         .clk(clk), .rst_n(rst_n), .mode(mode), .band(band), .dac(dac),
-        .acc(u_ctrl.acc), .sd_y(u_ctrl.sd_y), .fine(u_ctrl.fine), .fine_ok(u_ctrl.fine_ok),
-        .inj_en(inj_en), .rail_hi(u_ctrl.bs_rail_hi), .rail_lo(u_ctrl.bs_rail_lo),
+        .acc(u_ctrl.acc), .fine(u_ctrl.fine), .fine_ok(u_ctrl.fine_ok),
+        .inj_en(inj_en),
         .win_open(u_m.w_pend), .osc_run(!u_m.frozen), .e_stb(u_ctrl.e_stb),
         .fr_code(u_ctrl.fr_dac_code), .fr_try(u_ctrl.fr_try),
-        .start_bit(start_cfg));
+        .start_bit(start_cfg), .model_fine(8'(u_m.fine_out)));
 
     localparam logic [2:0] M_RESET = 3'd0, M_BAND = 3'd1, M_TUNE = 3'd2, M_LOCKED = 3'd3, M_HOLD = 3'd4,
                            M_FRAME = 3'd5;

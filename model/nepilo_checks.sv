@@ -1,7 +1,7 @@
 `timescale 1fs/1fs
 // nepilo_checks: assertions on the logic inside the model (model_top connects it to
-// nepilo_ctrl's ports, to its accumulator, sigma-delta output, decoded TDC count and the band
-// search's end-code requests, and to the model's window state). A failed assertion stops the
+// nepilo_ctrl's ports, to its accumulator and decoded TDC count, and to the model's window
+// state and displayed TDC count). A failed assertion stops the
 // run with $fatal: the model exits non-zero and prints "nepilo_model: assertion failed: ...".
 //
 // Mode order (modes 0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD, 5 FRAME), checked at every
@@ -9,8 +9,10 @@
 //   RESET -> BAND (start = 0) or RESET -> TUNE (start mode: CTRL.start set when leaving RESET)
 //   BAND  -> FRAME                 (no mode skipped: BAND never goes straight to TUNE or LOCKED)
 //   FRAME -> TUNE                  (the framing done)
-//   TUNE  -> LOCKED or HOLD, or FRAME (the rail rule's band step), or BAND (the rail rule at an
-//            end band: band search again)
+//   TUNE  -> LOCKED or HOLD; TUNE -> FRAME only as the rail rule's band step (the DAC code,
+//            acc[19:12], at 0 or 255 at the edge before, and the band moved by one since: +1 from
+//            code 0, -1 from code 255); TUNE -> BAND only as the rail rule at an end band (code 0
+//            at band 31, or code 255 at band 0, at the edge before)
 //   LOCKED -> TUNE or HOLD         (LOCKED only after TUNE)
 //   HOLD  -> TUNE or FRAME         (HOLD only from TUNE or LOCKED; FRAME after a loss)
 //   any mode -> RESET              (reset or CTRL.restart)
@@ -18,9 +20,12 @@
 // What each mode holds, at every rising clk edge out of reset (the values read at an edge are
 // those of the cycle before it; "two edges in a row" means a whole cycle in that mode):
 //   BAND:  injection off (inj_en = 0); from the second edge in a row in BAND the DAC code is
-//          the mid code 128, or the end code that the band search asks for (255 with rail_hi,
-//          0 with rail_lo) at this edge or one of the two before (the request reaches the
-//          accumulator one edge later and the registered DAC code two).
+//          the mid code 128, or 255 with band 0 shown, or 0 with band 31 shown, at this edge or
+//          one of the two before (the band search's end probes: band 0 at the top code, band 31
+//          at the bottom; the code reaches the accumulator one edge after the band and the
+//          registered DAC code two). This is the architecture page's rule, not the band
+//          search's own request (rail_hi, rail_lo), so a request for the wrong code or at the
+//          wrong band fails.
 //   outside BAND and RESET, two edges in a row: the band is held, but for the sequencer's rail
 //          step, TUNE -> FRAME: one band slower (+1) when the DAC code was 0 (acc[19:12] = 0) at
 //          the edge before, one faster (-1) when it was 255, with the accumulator back at mid code.
@@ -35,8 +40,26 @@
 //   (With the divider-framed windows the window of a period opens where the chain's count puts
 //   its code: in BAND, with the oscillator off frequency and injection off, and in FRAME, whose
 //   codes step over all sixteen, a window may straddle a reference edge; the loop is off then.)
-// Ranges: the sigma-delta's output -1..+2, the decoded TDC fine count 0..159 (when its pattern
-// is valid).
+// The DAC code's mean (the sigma-delta and the DAC register): over every stretch of edges whose
+//   cycle before was outside RESET and BAND with acc[19:12] within 1..253 (so that
+//   acc[19:12] + the modulator's -1..+2 is never clamped), the sum of (dac - acc of the cycle
+//   before, acc / 4096) stays within +-2 codes: MASH 1-1's output sums to its input's to within
+//   stage 1's residue (< 1) and stage 2's carry (0 or 1), for any input sequence. A modulator
+//   whose mean is not its input, or a DAC code taken from the wrong bits or cycle, walks off.
+// The TDC read: from the third falling edge after reset on, the fine count the correlator takes
+//   at each rising edge (tdc_decode of the read two falling edges back) is valid and equals the
+//   count the model showed on tdc_q, tdc_p at that falling edge (model_fine): a read taken at
+//   the wrong edge or stage, or a decode that maps a ring state wrongly, fails.
+// Each of a_sdm_mean, a_tdc_read, a_band_dac and TUNE's two rules in a_mode_order was run against
+//   a slip on a scratch copy of rtl/ (model, this work tree, 2026-12-21, tests/cases/model_tt.params):
+//   the modulator's output without its second stage's delayed carry (a_sdm_mean stopped the cold
+//   start at 59.66 us, the sum 2.5 codes off), tdc_decode on the first read stage instead of the
+//   second (a_tdc_read at 62 ns), the band search's end codes swapped (a_band_dac at 68.31 us,
+//   code 0 at band 0, the case band0_just_inside), the rail count without its rail condition
+//   (a_mode_order, TUNE -> FRAME at 69.75 us); each passes on the design (the logic bench).
+// Removed, with the reason: the sigma-delta's output range -1..+2 and the decoded count's bound
+//   0..159 followed from the RTL's structure (three carries; 10 q + index of a 4-bit q and a
+//   0..9 index) and could not fail; the checks above test what those blocks compute.
 module nepilo_checks (
     input wire              clk,
     input wire              rst_n,
@@ -44,18 +67,16 @@ module nepilo_checks (
     input wire [4:0]        band,
     input wire [7:0]        dac,
     input wire [19:0]       acc,
-    input wire signed [2:0] sd_y,
     input wire [7:0]        fine,
     input wire              fine_ok,
     input wire              inj_en,
-    input wire              rail_hi,    // band search: DAC wanted at 255 (end probe of band 0)
-    input wire              rail_lo,    // band search: DAC wanted at 0 (end probe of band 31)
     input wire              win_open,   // the model: a window armed and not yet closed
     input wire              osc_run,    // the model: the oscillator runs (not held or stopped)
     input wire              e_stb,      // the logic's pair strobe: this edge's read ends a pair
     input wire [7:0]        fr_code,    // the framing's retry code (its try 1..4)
     input wire [2:0]        fr_try,     // the framing's try (0: the code in use at FRAME's entry)
-    input wire              start_bit   // CTRL.start as the bench last wrote it (or RST_START)
+    input wire              start_bit,  // CTRL.start as the bench last wrote it (or RST_START)
+    input wire [7:0]        model_fine  // the model: the count tdc_q, tdc_p show now
 );
     localparam logic [2:0] RESET = 3'd0, BAND = 3'd1, TUNE = 3'd2, LOCKED = 3'd3, HOLD = 3'd4,
                            FRAME = 3'd5;
@@ -63,19 +84,36 @@ module nepilo_checks (
     logic       prev_start = 1'b0;
     logic [4:0] prev_band = 5'd0;
     logic [19:0] prev_acc = 20'd0;
-    logic [7:0] want = 8'd128, want1 = 8'd128, want2 = 8'd128;   // DAC code asked, now and before
+    logic [4:0] band1 = 5'd16, band2 = 5'd16;   // the band at the two edges before
+    real        sd_sum = 0.0;                   // the DAC code's sum less acc's, this stretch
+    logic [19:0] acc_c = 20'd0;                 // acc of the cycle before this edge
+    logic [2:0] mode_c = RESET;
+    logic [7:0] fine_rd [3];                    // the model's count at the last falling edges
+    int         n_neg = 0;                      // falling edges since reset
+    always @(negedge clk) begin
+        if (!rst_n) n_neg = 0;
+        else n_neg++;
+        fine_rd[2] = fine_rd[1];
+        fine_rd[1] = fine_rd[0];
+        fine_rd[0] = model_fine;
+    end
     int         n_checked = 0;
     logic [2:0] open_rd = 3'b000;   // a window open at the reads of the last three falling edges
     always @(negedge clk) open_rd <= {open_rd[1:0], osc_run && win_open};
 
-    function automatic bit allowed(logic [2:0] a, logic [2:0] b, logic start);
+    function automatic bit allowed(logic [2:0] a, logic [2:0] b, logic start, logic [7:0] code0,
+                                   logic [4:0] band0, logic [4:0] band_now);
         if (a == b) return 1;
         if (b == RESET) return 1;
         case (a)
             RESET:  return (b == BAND && !start) || (b == TUNE && start);
             BAND:   return b == FRAME;
             FRAME:  return b == TUNE;
-            TUNE:   return b == LOCKED || b == HOLD || b == BAND || b == FRAME;
+            TUNE:   return b == LOCKED || b == HOLD
+                           || (b == FRAME && ((code0 == 8'd0 && band_now == band0 + 5'd1)
+                                              || (code0 == 8'd255 && band_now == band0 - 5'd1)))
+                           || (b == BAND && ((code0 == 8'd0 && band0 == 5'd31)
+                                             || (code0 == 8'd255 && band0 == 5'd0)));
             LOCKED: return b == TUNE || b == HOLD;
             HOLD:   return b == TUNE || b == FRAME;
             default: return 0;
@@ -95,16 +133,15 @@ module nepilo_checks (
             n_checked++;
             a_mode_range: assert (mode <= FRAME)
                 else $fatal(1, "nepilo_model: assertion failed: mode %0d outside 0..5 at %0t fs", mode, $time);
-            a_mode_order: assert (allowed(prev, mode, prev_start))
+            a_mode_order: assert (allowed(prev, mode, prev_start, prev_acc[19:12], prev_band, band))
                 else $fatal(1, "nepilo_model: assertion failed: mode %s -> %s at %0t fs", mname(prev), mname(mode), $time);
-            want2 = want1;
-            want1 = want;
-            want  = rail_hi ? 8'd255 : (rail_lo ? 8'd0 : 8'd128);
             a_band_inj: assert (mode != BAND || !inj_en)
                 else $fatal(1, "nepilo_model: assertion failed: injection on in BAND at %0t fs", $time);
-            a_band_dac: assert (!(mode == BAND && prev == BAND) || dac == want || dac == want1 || dac == want2)
-                else $fatal(1, "nepilo_model: assertion failed: DAC code %0d in BAND (asked %0d) at %0t fs",
-                            dac, want, $time);
+            a_band_dac: assert (!(mode == BAND && prev == BAND) || dac == 8'd128
+                                || (dac == 8'd255 && (band == 5'd0 || band1 == 5'd0 || band2 == 5'd0))
+                                || (dac == 8'd0 && (band == 5'd31 || band1 == 5'd31 || band2 == 5'd31)))
+                else $fatal(1, "nepilo_model: assertion failed: DAC code %0d in BAND at band %0d at %0t fs",
+                            dac, band, $time);
             a_band_held: assert (mode == BAND || mode == RESET || prev == BAND || prev == RESET
                                  || band == prev_band
                                  || (prev == TUNE && mode == FRAME && acc == 20'h80000
@@ -119,15 +156,28 @@ module nepilo_checks (
                             prev_acc, acc, mname(mode), $time);
             a_win_closed: assert (!e_stb || !(open_rd[1] || open_rd[2]))
                 else $fatal(1, "nepilo_model: assertion failed: a window open at the TDC read at %0t fs", $time);
-            a_sdm: assert (sd_y >= -3'sd1 && sd_y <= 3'sd2)
-                else $fatal(1, "nepilo_model: assertion failed: sigma-delta output %0d outside -1..+2 at %0t fs", sd_y, $time);
-            a_fine: assert (!fine_ok || fine <= 8'd159)
-                else $fatal(1, "nepilo_model: assertion failed: TDC fine count %0d outside 0..159", fine);
+            // the DAC code's mean against acc (the cycle before's acc and mode)
+            if (mode_c != RESET && mode_c != BAND && mode != RESET && mode != BAND
+                && acc_c[19:12] >= 8'd1 && acc_c[19:12] <= 8'd253) begin
+                sd_sum += real'(dac) - real'(acc_c[19:12]) - real'(acc_c[11:0]) / 4096.0;
+                a_sdm_mean: assert (sd_sum <= 2.0 && sd_sum >= -2.0)
+                    else $fatal(1, "nepilo_model: assertion failed: the DAC code's sum off acc's by %0.3f codes at %0t fs",
+                                sd_sum, $time);
+            end else sd_sum = 0.0;
+            a_tdc_read: assert (n_neg < 3 || (fine_ok && fine == fine_rd[1]))
+                else $fatal(1, "nepilo_model: assertion failed: TDC count %0d (valid %b) taken, the model showed %0d at the read at %0t fs",
+                            fine, fine_ok, fine_rd[1], $time);
             prev = mode;
+            band2 = band1;
+            band1 = band;
             prev_band = band;
             prev_acc = acc;
+            acc_c = acc;
+            mode_c = mode;
         end else begin
             prev = RESET;
+            mode_c = RESET;
+            sd_sum = 0.0;
         end
         prev_start = start_bit;
     end

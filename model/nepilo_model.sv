@@ -337,9 +337,11 @@ module nepilo_model (
         pull_on = inj_en;
     endtask
 
+    int  fine_out = 0;            // (5) the count that tdc_q, tdc_p show
     task automatic set_tdc();                                                     // (5)
         tdc_q = 4'(fine / 10);
         tdc_p = pattern(fine % 10);
+        fine_out = fine;
     endtask
 
     // the output's first rising crossing (integer th) after now, less now

@@ -25,7 +25,8 @@
 // the first pair step at edge 4 from power-up; a read across a stopped reference (the windows
 // made while it was away) dropped: the accumulator does not move before HOLD.
 // Registers: write and read-back of every rw register (all ones, a pattern, zero) and that the
-// values reach the logic; CTRL's bits (hold, inj_off, restart reading 0); read-only registers
+// values reach the logic; CTRL's bits (hold, inj_off, restart reading 0; hold and inj_off
+// written unequal in both orders, each read back in its own bit and acting alone); read-only registers
 // follow the logic and ignore writes; unused addresses read 0.
 // Sequencer, each transition: RESET -> TUNE (start), RESET -> BAND (no start), BAND -> FRAME -> TUNE
 // (band found), BAND held with cal_fail (never TUNE), BAND restarted by a lost reference,
@@ -46,11 +47,13 @@
 // Cases: BAND -> FRAME -> TUNE after every band search that finds a band (fp the second latest
 // code of the default set of four); HOLD after a lost reference -> FRAME -> TUNE with sets of 4
 // and 5 codes, with and without wrap-around (the second latest: a + 2 of four, a + 3 of five),
-// an outer code at 3 and at 5 of 8 reads, the code in use kept when it still qualifies (68
+// an outer code at 3, 4 (half: not held) and 5 of 8 reads, the code in use kept when it still qualifies (68
 // periods) and swept again when not; no qualifying set (none, two runs, 2, 3 and 6 codes, all
 // 16): frame_fail (STATUS[6], FRAME[8]),
 // FRAME idle with injection off, not restarted by a lost reference, cleared by a restart; a loss
-// during FRAME restarts the framing; HOLD from CTRL.hold alone goes back to TUNE without FRAME;
+// during FRAME restarts the framing; HOLD from CTRL.hold alone goes back to TUNE without FRAME,
+// but a loss of the reference seen while in that HOLD makes its end (hold cleared) go through
+// FRAME (the reframe);
 // in FRAME sel = 1, the loop off and the accumulator kept but for the retries; start mode takes
 // PRESET_FRAME; ff = fp + 12 throughout; the FRAME and FRAME_MAP read-back.
 // Retries at other DAC codes: with no qualifying set at the code in use, the DAC (acc) at 64,
@@ -1165,6 +1168,22 @@ module tb_ctrl;
             check(mode == 3'd2, "CTRL.hold cleared: not TUNE");
             @(negedge clk); #1;
             check(inj_en === 1'b1, "CTRL.inj_off cleared: inj_en not 1");
+            // hold and inj_off unequal, in both orders: each reads back in its own bit and acts
+            // alone (hold: HOLD with injection on; inj_off: injection off, still tuning)
+            reg_write(4'd0, 16'h0005);         // start, hold
+            snap();
+            check(rb[4'd0] == 16'h0005, $sformatf("CTRL: read-back of 0x0005 (hold alone) is %h", rb[4'd0]));
+            @(posedge clk); #1;
+            @(negedge clk); #1;
+            check(mode == 3'd4 && inj_en === 1'b1, "CTRL.hold alone: not HOLD with injection on");
+            reg_write(4'd0, 16'h0003);         // start, inj_off
+            snap();
+            check(rb[4'd0] == 16'h0003, $sformatf("CTRL: read-back of 0x0003 (inj_off alone) is %h", rb[4'd0]));
+            @(posedge clk); #1;
+            @(negedge clk); #1;
+            check(mode == 3'd2 && inj_en === 1'b0, "CTRL.inj_off alone: not TUNE with injection off");
+            reg_write(4'd0, 16'h0001);
+            cycles(2);
             reg_write(4'd0, 16'h0009);         // restart in start mode
             snap();
             check(rb[4'd0] == 16'h0001 && mode == 3'd0, "CTRL.restart: reads 1 or no RESET");
@@ -1303,6 +1322,8 @@ module tb_ctrl;
             frame_case(run_mask(15, 5), -1, 0, 2, 188, run_mask(15, 5), 0, 0, "five codes 15..3");
             // an outer code read 1 in 3 of 8 periods: not held (7..10 -> 9; from 2 the check reads 0)
             frame_case(run_mask(7, 4), 11, 3, 9, 188, run_mask(7, 4), 0, 0, "7..10, code 11 at 3 of 8");
+            // in 4 of 8 (half): not held, the majority is 5 of 8 (from 9: 7 8 9 10 11 read 11110, kept)
+            frame_case(run_mask(7, 4), 11, 4, 9, 68, 16'h0, 1, 0, "7..10, code 11 at 4 of 8 (kept)");
             // in 5 of 8: held; from fp 9, 7 8 9 10 11 read 11111, not kept; the sweep: 7..11 -> 10
             frame_case(run_mask(7, 4), 11, 5, 10, 228, run_mask(7, 5), 0, 0, "7..11 (code 11 at 5 of 8)");
             // the set moved: from 10 the check reads 8 (no); the sweep finds 12..15 -> 14
@@ -1339,6 +1360,34 @@ module tb_ctrl;
             reg_write(4'd0, 16'h0001);
             cycles(4);
             check(mode == 3'd2 && (mode_mask & 32) == 0, "CTRL.hold cleared: FRAME entered, or not TUNE");
+            // a loss of the reference seen in HOLD (entered by CTRL.hold): the reference stopped
+            // for 20 periods and back while hold is set; HOLD stays while hold is set, and when
+            // it is cleared HOLD is left through FRAME (the reframe: the code in use checked, kept)
+            begin : hold_loss
+                int nh;
+                logic [3:0] fph;
+                lock_lo = 0;
+                lock_hi = 255;
+                fph = fp;
+                hold_mask = run_mask(int'(fph) + 14, 4);   // fp the second latest: kept
+                cycles(4);
+                reg_write(4'd0, 16'h0005);
+                cycles(4);
+                check(mode == 3'd4, "hold, then loss: not HOLD");
+                @(posedge clk);
+                #1 clk_run = 0;
+                #(20 * TCLK);
+                clk_run = 1;
+                cycles(STEADY + 10);
+                check(mode == 3'd4, $sformatf("hold, then loss: mode %0d with hold still set, expected HOLD", mode));
+                mode_mask = 0;
+                reg_write(4'd0, 16'h0001);
+                wait_mode(3'd5, 4, nh);
+                check(mode == 3'd5 && (mode_mask & 4) == 0,
+                      $sformatf("hold, then loss, hold cleared: mode %0d (modes seen %b), expected HOLD -> FRAME", mode, mode_mask));
+                wait_mode(3'd2, 100, nh);
+                check(mode == 3'd2 && fp == fph, $sformatf("hold, then loss: after the reframe mode %0d fp %0d, expected TUNE, fp %0d", mode, fp, fph));
+            end
             reg_write(4'd12, 16'(RFR));
             hold_mask = run_mask(int'(RFR) - 2, 4);
         end

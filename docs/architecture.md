@@ -259,12 +259,25 @@ stops.
 | lock_ok | clk -> div_clk | 1 | two flip-flops | the lock flag |
 | alive | div_clk -> clk | 1 | two flip-flops | loss (reference gone), HOLD's steady count |
 | lost_t (loss toggle) | div_clk -> clk | 1, a toggle per loss | two flip-flops, a third to compare | loss event |
-| locked_d (the lock flag's div_clk register) | div_clk -> clk | 1 | two flip-flops | STATUS[3], osc_ok's return |
+| locked_d (the lock flag's div_clk register) | div_clk -> clk | 1 | two flip-flops (a structural rule, below: a simulation cannot tell one from two) | STATUS[3], osc_ok's return |
 | oscillator count div_g | div_clk -> clk | 2 bits, Gray | two flip-flops a bit, a third to compare | div_clk edges seen (osc_ok) |
 | alive (for the TDC read) | div_clk -> clk (falling edges) | 1 | two falling-edge flip-flops (an1, an2) | a read across a stop of the reference dropped |
 | TDC count tdc_q[3:0], held ring nodes tdc_p[4:0] | the ring (gro_tdc, gated by edge_gen_div's win on clk1.6) -> clk (falling edges) | 9 bits, binary count and ring state | none: a timing rule (below) | fine count, hence P, F and e |
 | framing sample fs | edge_gen_div's sampler (clocked by the injection pulse) -> clk (falling edges) | 1 | none: a timing rule (below) | the framing's reads |
 | frame codes fp[3:0], ff[3:0] | clk -> edge_gen_div | 4 + 4 bits, static | none: changed only in FRAME, once per code (10 periods); the block's pair registers load from them | the windows' placement |
+
+Structural rule: at every crossing from a flip-flop of one clock to a flip-flop of the other,
+the first flip-flop of the destination takes the source register's output with no gate between
+and no enable, and its output goes to nothing but the second flip-flop's D (two in series); the
+div_clk domain's reset release likewise reaches the domain through two flip-flops (r1, then
+rst_d_n). No simulation can see a crossing taken through one flip-flop instead of two (the
+lock flag's locked_d through lf1 alone, say): the check is on the synthesised netlist.
+benches/crossings.py reads yosys's flattened netlist (write_json) and checks every crossing it
+finds; `make rtl` runs it (build/rtl/crossings.log; on this state 22 data crossings, one a bit,
+and the reset release, no violation), and tests/test_crossings.py runs it on the design and on
+a small netlist of its own (tests/cases/crossing_flag.sv), which fails with one flip-flop and
+passes with two. The inputs tdc_q, tdc_p and fs are timing rules (below), not flip-flop
+crossings, and are not in that check.
 
 The band search's Gray count is sampled every reference period, so a sample is the count at
 that edge or one less; the difference of two samples is the count of div_clk edges in the
