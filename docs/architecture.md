@@ -22,13 +22,12 @@ the reference edge (inj_pulse_edge). Times from rising reference edge k (t = 0),
 corners and lock states (edge_gen_div's header, block deck and hand trim runs; inj_pulse_edge's
 header):
 ```
-falling k-1                 rise k (t=0)                      falling k                        rise k+1
- (-5 ns)                     | injection 0.115..0.21 ns          (5 ns)                           (10 ns)
-  | sel=1 launched             |                                   | TDC read (P), sel=0 launched  |
-  |        post window (sel=1): [=====|====]                       |      free window (sel=0):     |
-  |        4 cycles of clk1.6, opens -1.0..-0.35, closes by 2.3    |      [===========]            |
-  |                                                                |      opens 6.5..7.25,         |
-  |                                                                |      closes by 9.8            |
+falling k-1        rise k, pulse 0.115..0.21 ns        falling k                        rise k+1
+ -5 ns              0                                    5 ns                             10 ns
+ | sel = 1           |                                   | read P, sel = 0               |
+ |       [=====post window=====]                         |      [=====free window=====]  |
+ |       -1.0..-0.35       ..2.3                         |      6.5..7.25        ..9.8   |
+ |<------------- interval read at falling k ------------>|<-- read at falling k + 1 --->|
 ```
 - inj_pulse_edge fires its pulse 0.115 to 0.21 ns after each rising reference edge at which
   inj_en is high (its pulse former, with no delay line): 0.152 ns at tt, width 45.0 ps at tt.
