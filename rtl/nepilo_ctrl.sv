@@ -113,8 +113,13 @@
 // and RESET it does not step (tune_en = 0); in FRAME the framing's retry sets it to its DAC code
 // << 12 (fr_dac_ld, one cycle), and TUNE goes on from there.
 // sel in FRAME: 1 in every period (the framing samples the post-injection window at code fp);
-// from the edge that leaves FRAME it toggles again, the first TUNE period with sel = 0 (a free
-// window the correlator drops, having no P), so the first pair is P then F as in TUNE.
+// from the edge that leaves FRAME it toggles again: the falling edge after it launches sel = 0.
+// The correlator takes each read two rising edges after its falling edge, so the reads of
+// FRAME's last intervals (P windows with injection on) reach it in TUNE: each is held as P, the
+// next replacing it, and the first F (the interval after the edge that leaves FRAME) pairs with
+// the last of them, a P and F of consecutive intervals as in TUNE; the first step comes at the
+// third rising edge after the edge that leaves FRAME. A read taken in FRAME's earlier periods
+// reaches the correlator while tune_en is 0 and is dropped.
 //
 // TDC read: fine = 10*q + index(p) (tdc_decode); an invalid p pattern holds the previous fine
 // value, and that window and the next are left out of the pairs (correlator). Nothing is

@@ -325,8 +325,10 @@ reference watch's alive, on falling clk edges: after falling edge k + 1 it shows
 stood at falling edge k, the edge of the read that the correlator takes at rising edge k + 2.
 
 Timing of FRAME: sel = 1 in every FRAME period (launched on the falling edge as always); the
-first TUNE period after FRAME has sel = 0 (a free window the correlator drops, holding no P),
-so the pairs keep their P-then-F order.
+falling edge after the edge that leaves FRAME launches sel = 0. Since the correlator takes a
+read two rising edges after its falling edge, the last FRAME intervals' P reads reach it in
+TUNE (each held as P, the next replacing it), and the first F pairs with the last of them, a P
+and an F of consecutive intervals as in TUNE: the pairs keep their P-then-F order.
 
 ## Blocks and ports
 Ports as in the block list of the specification's block page; where a block needs more, its header says.
