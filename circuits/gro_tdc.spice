@@ -8,6 +8,10 @@
 *     (g_i-vss, gate en); input s_(i-1). While win is high the ring runs; while win is low
 *     every stage's header and footer are off and each node holds its charge, a node caught
 *     mid-swing included; it resumes from there at the next window.
+*   step dither: dith -> inverter (xdip, xdin) -> dn -> gate of the PMOS switch xsw between s2
+*     and ld; ld carries a small load (the drain junction of xcl, an NMOS held off). dith = 1
+*     puts the load on s2 and lengthens the step by about 0.4 %; dith = 0 leaves only the switch's
+*     own junction on s2.
 *   read: s_i -> inverter -> r_i -> inverter -> p_i (p_i = s_i as a logic level); p0 has a
 *     weak keeper inverter p0 -> r0, so a held s0 near mid-swing still gives p0 at a rail.
 *   count: bit 0 = rising-edge TSPC toggle clocked by p0 (its stage-3 node is q0); bits 1..3 =
@@ -24,6 +28,10 @@
 *                   (inverter A) plus the route of the level above
 *   q0..q3     out  count of rising edges of s0, q0 the LSB, wrapping; read while win is low
 *   p0..p4     out  held ring nodes s0..s4 as rail-to-rail levels; read while win is low
+*   dith       in   step dither from the logic (a pseudo-random bit, changed once per pair of
+*                   windows at a falling reference edge, when the ring is held): 1 = the ring's
+*                   step about 0.4 % longer. Last before the supplies, so that the older ports
+*                   keep their places. 0.45 um of gate (its inverter).
 *   vdd, vss        supply
 *
 * Sizes (l = 0.13u unless given):
@@ -49,6 +57,33 @@
 *     6 fF. Measured at tt: win to en 140 ps (rising) and 131 ps (falling), win to winb 120
 *     and 111 ps, so the ring's on time follows the window to within 9 ps; en edges 63/44 ps,
 *     winb edges 106/131 ps (20 to 80 %).
+*   step dither (why it is there: the ring holds its phase from window to window, and where a
+*     pair of windows advances it by nearly a whole number of steps or a simple fraction, at
+*     some corner or temperature, the residues repeat and the mean of P - F is biased; the
+*     logic's dith changes the step from pair to pair, never within a pair, so that the
+*     residues spread and P - F itself carries no dither; architecture page, "GRO TDC code"):
+*     the change wanted is about 0.4 % of the step: about 0.4 step a pair of windows (99 steps
+*     at tt), so the residue wanders over a whole step in a few tens of pairs, while the
+*     pair's own error stays zero. Node s2 carries about 8 fF (the next stage's 2.4 um of gate,
+*     its own drains, the read inverter and 1.5 fF of wire: an estimate), and one node's two
+*     edges are a fifth of the period, so 0.4 % of the step is about 2 % of s2's load, 0.15 fF.
+*     Switch: a PMOS (xsw, 0.15u, the least width), so that one inverter gives on for dith =
+*     1; it passes s2 from vdd down to about its threshold, enough for a load on one node.
+*     Load: the drain junction of a 0.15u NMOS held off (xcl); a gate was too large. Tried at
+*     tt (schematic, this block's deck, hand runs 2026-12-21, gro_tdc_dith_pct):
+*       switch 0.3u, NMOS gate 0.3u / 0.13u (source, drain at vss) on ld       1.04 %
+*       switch 0.15u, NMOS gate 0.22u                                           0.70 %
+*       switch 0.15u, NMOS gate 0.15u                                           0.59 %
+*       switch 0.15u, PMOS gate 0.15u (source, drain, bulk at vdd)              0.47 %
+*       switch 0.15u, NMOS 0.15u held off, its drain junction (chosen)          0.44 %
+*       switch 0.15u alone (its own junction on ld)                             0.29 %
+*     The switch's junction on s2 is there at either dith: against the block without the
+*     dither the step at dith = 0 is 0.26 % longer at tt (ring period over the windows, 50.45
+*     -> 50.58 ps) and 0.28 % at slow (70.38 -> 70.58 ps), same deck, hand runs 2026-12-21.
+*     dn's inverter xdip 0.3u / xdin 0.15u: the least load on the logic's output; it drives
+*     only the switch's gate. A change of dith while the ring is held shares ld's charge with
+*     s2: ld's junction is about 1/50 of s2's load, so at most about 25 mV on a held node
+*     (estimate, not simulated: the deck holds dith steady through each of its two runs).
 *   read inverters xra* 0.4u / 0.2u: the least load on the ring node (0.6 um of gate);
 *     xrb1..4 0.6u / 0.3u drive the logic's bridge (2 fF); xrb0 1.2u / 0.6u drives bit 0's
 *     clock (2.3 um of gate) and the bridge; keeper xrk0p 0.15u/0.4u, xrk0n 0.15u/0.8u, weak
@@ -80,8 +115,8 @@
 *   increments within 1 of round(width/lsb) and all 7 reads valid at every corner.
 *   Expect the extracted ring at 0.45 to 0.8 of this speed (the known figure for rings here).
 *
-* Transistors: 84 MOSFETs (driver 6, ring 20, read buffers 22, counter 36).
-.subckt gro_tdc win q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd vss
+* Transistors: 88 MOSFETs (driver 6, ring 20, step dither 4, read buffers 22, counter 36).
+.subckt gro_tdc win q0 q1 q2 q3 p0 p1 p2 p3 p4 dith vdd vss
 * ---- gate driver: en (footers) = win after two inverters; winb (headers) = wa after an
 * always-on transmission gate, so that both enables follow win with about the same delay
 xmwp wa win vdd vdd sg13_lv_pmos w=3u l=0.13u
@@ -159,6 +194,12 @@ xm9 c y vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xb1 q0 q1 vdd vss gro_tdc_nbit
 xb2 q1 q2 vdd vss gro_tdc_nbit
 xb3 q2 q3 vdd vss gro_tdc_nbit
+* ---- step dither: dith -> inverter -> dn; PMOS switch s2 - ld (gate dn, on when dith = 1);
+* the load on ld is the drain junction of an NMOS held off (gate, source and bulk at vss)
+xdip dn dith vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xdin dn dith vss vss sg13_lv_nmos w=0.15u l=0.13u
+xsw  ld dn s2 vdd sg13_lv_pmos w=0.15u l=0.13u
+xcl  ld vss vss vss sg13_lv_nmos w=0.15u l=0.13u
 * ---- estimated wire loads (0.15 fF per um)
 cw_s0 s0 vss 1.5f
 cw_s1 s1 vss 1.5f

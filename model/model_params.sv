@@ -38,11 +38,20 @@
 //                                   (edge_gen_div_open1_clk_ps; default 388e-12)
 //   fs_delay_s                      the framing sampler's delay after the pulse
 //                                   (edge_gen_div_fs_delay_ps; default 124e-12)
+//   tdc_dith_frac                   the GRO step's change with the logic's dith = 1, as a share
+//                                   of the step (gro_tdc_dith_pct / 100, gro_tdc's block deck);
+//                                   default DITH_FRAC_TT below, a typed-in design value; 0 turns
+//                                   the dither off; within -0.05..0.05
 //   win_aperture_s                  no longer meaningful: edge_gen's synchroniser aperture, and
 //                                   nothing samples the reference now; accepted (range-checked,
 //                                   0..1 ns) so that older files still load, and unused
 //                                   (default 0)
 package model_params;
+    // tdc_dith_frac's default, a typed-in design value: gro_tdc_dith_pct = 0.43743 at tt
+    // (schematic; gro_tdc's block deck, hand run at tt in this work tree on 2026-12-21, run
+    // folder build/run/gro_tdc.tt; gro_tdc's header gives the slow and fast figures)
+    localparam real DITH_FRAC_TT = 0.0043743;
+
     function automatic bit is_digit(byte c);
         return c >= "0" && c <= "9";
     endfunction
@@ -112,6 +121,7 @@ package model_params;
     function automatic void optional(ref real d[string]);
         d["frame_open_s"] = 388e-12;
         d["fs_delay_s"]   = 124e-12;
+        d["tdc_dith_frac"] = DITH_FRAC_TT;
         d["win_aperture_s"] = 0.0;
     endfunction
 
@@ -178,6 +188,8 @@ package model_params;
         // ranges
         if (!(p["frame_open_s"] >= 0.0 && p["frame_open_s"] < 1e-9))
             return $sformatf("%s: frame_open_s must be within 0..1 ns", path);
+        if (!(p["tdc_dith_frac"] >= -0.05 && p["tdc_dith_frac"] <= 0.05))
+            return $sformatf("%s: tdc_dith_frac must be within -0.05..0.05", path);
         if (!(p["fs_delay_s"] >= 0.0 && p["fs_delay_s"] < 1e-9))
             return $sformatf("%s: fs_delay_s must be within 0..1 ns", path);
         if (!(p["vtune_hi_v"] > p["vtune_lo_v"])) return $sformatf("%s: vtune_hi_v must exceed vtune_lo_v", path);

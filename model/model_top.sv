@@ -130,17 +130,18 @@ module model_top;
     wire [2:0]  mode;
     wire        fs;
     wire [3:0]  fp, ff;
+    wire        dith;
     logic       start_cfg = 1'b0;
 
     nepilo_ctrl u_ctrl (
         .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(fs),
         .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(reg_rdata), .band(band), .dac(dac), .sel(sel), .inj_en(inj_en),
-        .locked(locked), .cal_fail(cal_fail), .mode(mode), .fp(fp), .ff(ff));
+        .locked(locked), .cal_fail(cal_fail), .mode(mode), .fp(fp), .ff(ff), .dith(dith));
 
     nepilo_model u_m (
         .clk(clk), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(fs),
-        .band(band), .dac(dac), .sel(sel), .inj_en(inj_en), .fp(fp), .ff(ff),
+        .band(band), .dac(dac), .sel(sel), .inj_en(inj_en), .fp(fp), .ff(ff), .dith(dith),
         .loop_on(u_ctrl.tune_en));
 
     nepilo_checks u_chk (
@@ -825,6 +826,7 @@ module model_top;
         u_m.dac_tau      = p["dac_tau_s"];
         u_m.tdc_lsb      = p["tdc_lsb_s"];
         u_m.tdc_offset   = p["tdc_offset_s"];
+        u_m.tdc_dith_frac = p["tdc_dith_frac"];
         u_m.det_offset   = p["det_offset_s"];
         u_m.win_extra    = p["win_extra_s"];
         u_m.inj_strength = p["inj_strength"];

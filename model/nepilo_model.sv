@@ -100,9 +100,16 @@
 //      the tank is arbitrary at power-up); force_state2 and force_code2 do the same at the
 //      gaps after the first (the reference's return).
 //  (5) GRO TDC (gro_tdc): the ring runs for w - tdc_offset_s in each window and holds its phase
-//      between windows, so the quantisation error is carried:
-//        n = floor((r + w - tdc_offset_s) / tdc_lsb_s),  r <- r + w - tdc_offset_s - n*tdc_lsb_s
+//      between windows, so the quantisation error is carried; the step is lengthened by the
+//      share tdc_dith_frac while the logic's dith is 1 (gro_tdc's switched load on ring node s2;
+//      dith taken when the window is armed, 1 ps after the falling edge, with sel: the logic
+//      changes it only at the falling edge that launches sel = 1, so both windows of a pair see
+//      one value). With r the ring's phase in steps beyond its last count:
+//        lsb = tdc_lsb_s * (1 + tdc_dith_frac * dith)
+//        n = floor(r + (w - tdc_offset_s) / lsb),  r <- r + (w - tdc_offset_s) / lsb - n
 //        fine <- (fine + n) mod 160, tdc_q = fine / 10, tdc_p = ring state (fine mod 10)
+//      (the held phase is the ring's state, so it is carried in steps, not in time, across a
+//      change of the step)
 //      (architecture page, "GRO TDC code"), set when the window closes and read by the logic at
 //      the next falling reference edge.
 //  (6) Divided output (divider chain): div_clk toggles at th = 16 k, i.e. f/32, from the
@@ -123,7 +130,7 @@
 //      - 2500); win_aperture_s no longer used (nothing samples the reference), read if given.
 //
 // Outputs to the logic: clk (the reference), div_clk, tdc_q, tdc_p, fs. Inputs: band, dac, sel,
-// inj_en, fp, ff; loop_on (the logic's tune_en) only for the inj_outside_p count. The bench (model_top) sets the parameters and the reference's schedule and sets go.
+// inj_en, fp, ff, dith; loop_on (the logic's tune_en) only for the inj_outside_p count. The bench (model_top) sets the parameters and the reference's schedule and sets go.
 module nepilo_model (
     output logic       clk,
     output logic       div_clk,
@@ -136,6 +143,7 @@ module nepilo_model (
     input  wire        inj_en,
     input  wire  [3:0] fp,
     input  wire  [3:0] ff,
+    input  wire        dith,
     input  wire        loop_on
 );
     localparam real TREF = 10e-9;
@@ -145,6 +153,7 @@ module nepilo_model (
     real f_lo [32], f_mid [32], f_hi [32];
     real vtune_lo, vtune_hi, dac_tau, tdc_lsb, tdc_offset, det_offset, win_extra;
     real inj_strength, inj_pull, inj_pull_slope, inj_pull_f, t_inj, inj_lead, win_aperture;
+    real tdc_dith_frac = 0.0;     // (5) tdc_dith_frac
     real frame_open  = 388e-12;   // (4) frame_open_s
     real fs_delay    = 124e-12;   // (4a) fs_delay_s
     // (4), (4b) the chain's count and the lock state (set by the bench before go)
@@ -180,7 +189,7 @@ module nepilo_model (
     real vmid;
     int  band_q;                  // band in use
     bit  pull_on;                 // inj_en as the oscillator sees it
-    real r_gro;                   // GRO ring phase carried between windows (s)
+    real r_gro;                   // GRO ring phase carried between windows (steps, 0..1)
     int  fine;                    // GRO fine count 0..159
     longint n_div;                // div_clk edges so far (div_clk toggles at th = 16 n_div)
 
@@ -190,6 +199,7 @@ module nepilo_model (
     real t_arm, t_inj_ev, t_look; // pending arm, injection and code look-up instants
     bit  arm_sel, arm_inj;        // sel and inj_en at the last rising edge (the pulse, fs)
     bit  w_pend, w_open, w_p;     // a window is pending / open / it is a P window
+    bit  w_dith;                  // (5) dith as the window was armed
     real w_th0, w_th1, w_t0;      // its phase span and its opening time
     bit  p_has_inj;               // the P window being measured holds its injection
     bit  w_closing;               // closed in phase, its close in time still to come
@@ -218,7 +228,7 @@ module nepilo_model (
     bit  log_edges = 1'b1;
     // the last widths of P and F windows (s), for the mean P - F that the loop settles on
     real wp_q [$], wf_q [$];
-    int  w_keep = 2500;
+    int  w_keep = 50000;
 
     // ---- ring states (s0 s1 s2 s3 s4), index 0..9, architecture page "GRO TDC code" ----
     /* verilator lint_off ASCRANGE */
@@ -440,6 +450,7 @@ module nepilo_model (
                     if (w_pend) windows_skipped++;
                     else begin
                         w_p = sel;
+                        w_dith = dith;
                         arm_loop = loop_on;
                         w_th0 = code_open(sel ? int'(fp) : int'(ff), th - frame_open * freq(v));
                         w_th1 = w_th0 + 8.0;
@@ -517,13 +528,14 @@ module nepilo_model (
                         w_open = 1;
                         w_t0 = t;
                     end else begin
-                        real w, run, n;
+                        real w, run, n, lsb;
                         w_open = 0;
                         w_closing = 1;
                         w = t - w_t0 + win_extra + (w_p ? det_offset : 0.0);
-                        run = r_gro + w - tdc_offset;
-                        n = $floor(run / tdc_lsb);
-                        r_gro = run - n * tdc_lsb;
+                        lsb = tdc_lsb * (1.0 + (w_dith ? tdc_dith_frac : 0.0));
+                        run = r_gro + (w - tdc_offset) / lsb;
+                        n = $floor(run);
+                        r_gro = run - n;
                         fine = (fine + int'(n)) % 160;
                         t_wdone = t + frame_open + win_extra;   // the window's close in time
                         n_windows++;

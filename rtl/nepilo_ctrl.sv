@@ -23,7 +23,8 @@
 // code's reset value (regs). FRAME_M: ff = fp + FRAME_M mod 16, even (framing). FRAME_START,
 // FRAME_SETTLE, FRAME_N: the framing's wait at the mode's entry, reads discarded and reads
 // taken at each code; FRAME_DAC_WAIT: its wait at a new DAC code (a retry, or the entry after a
-// rail step) before the codes are read (framing, whose header gives why each). STEADY: periods the
+// rail step) before the codes are read (framing, whose header gives why each). RST_DITH: the step
+// dither's LFSR state in reset (any nonzero value; bit 14, dith's first value, is 0). STEADY: periods the
 // reference must be steady to leave HOLD. RAIL_WAIT: periods in TUNE with the DAC code at a rail
 // before the sequencer steps the band (sequencer). REF_TMO: div_clk periods with no reference edge
 // before the reference counts as lost.
@@ -55,6 +56,13 @@
 //                         in RESET (PRESET_FRAME), the framing's code in FRAME, then held;
 //                         a register output, it changes just after a rising clk edge
 //   out ff[3:0]           free frame code, fp + FRAME_M mod 16 (combinational from fp)
+//   out dith              the GRO's step dither to gro_tdc (1 = its switched load on ring node
+//                         s2, the step about 0.4 % longer): bit 14 of a 15-bit maximal-length
+//                         LFSR (x^15 + x^14 + 1, period 32767), stepped at each falling clk
+//                         edge that launches sel = 1, so that it holds over the two windows of
+//                         a pair (a P and the F after it) and changes after the F's read, with
+//                         no window open (below, "Timing"); 0 in reset (gated with rst_n), the
+//                         LFSR's reset state RST_DITH
 //
 // Modes (sequencer): from reset with CTRL.start = 0, BAND (injection off, DAC at mid code, band
 // search), then FRAME (injection on, loop off, sel = 1: the framing steps fp over 0..15 and
@@ -91,6 +99,18 @@
 // divider runs on), and the div_clk domain's alive is low at the first falling edge after the
 // reference returns (it rises two div_clk edges or more after the first reference edge), so
 // that read is dropped, with a held P; the sequencer sees the loss from the next rising edge.
+// Step dither (dith): the ring holds its phase from window to window, so when a pair's advance
+// (P + F less twice the ring's dead time, in steps) is near a whole number or a simple fraction
+// the residues repeat and the mean of e is biased (the dead zone, architecture page, "GRO TDC
+// code"). dith changes the step by about 0.4 % from pair to pair at random, which spreads the
+// residues; within a pair the step is the same in both windows, so e carries no dither of its
+// own. The LFSR steps at the falling edge that launches sel = 1, the edge that reads the last
+// interval's window (an F in TUNE) and opens the interval of the next P: no window is open at a
+// falling edge (the P window closed by about 2.3 ns after the rising edge before it, the F window
+// opens 6.5 ns or more after it), and the next P opens about 4 ns later. The correlator pairs an
+// F with the interval just before it, which was launched with sel = 1 at the edge that stepped
+// the LFSR: both windows of every pair see one dith value. In FRAME (sel = 1 every period) it
+// steps every period; nothing pairs there.
 // Sequence from reset in start mode (released just after rising edge 0): falling edge 0 reads a
 // window framed in reset (sel = 0, inj_en = 0: not used) and sets inj_en = 1, sel = 1; edge 1
 // leaves RESET for TUNE and fires the first pulse; falling edge 1 reads P (its window holds
@@ -150,7 +170,8 @@ module nepilo_ctrl #(
     parameter int          FRAME_START     = 16,
     parameter int          FRAME_SETTLE    = 2,
     parameter int          FRAME_N         = 8,
-    parameter int          FRAME_DAC_WAIT  = 512
+    parameter int          FRAME_DAC_WAIT  = 512,
+    parameter logic [14:0] RST_DITH        = 15'h2B5D
 ) (
     input  wire logic        clk,
     input  wire logic        rst_n,
@@ -171,7 +192,8 @@ module nepilo_ctrl #(
     output logic             cal_fail,
     output logic      [2:0]  mode,
     output logic      [3:0]  fp,
-    output logic      [3:0]  ff
+    output logic      [3:0]  ff,
+    output logic             dith
 );
     localparam logic [19:0] ACC_MAX = 20'hFFFFF;
     localparam logic [19:0] ACC_MID = 20'h80000;   // DAC mid code 128, fraction 0
@@ -308,6 +330,15 @@ module nepilo_ctrl #(
     end
     assign sel    = sel_n & rst_n;
     assign inj_en = inj_n & rst_n;
+
+    // ---- step dither: a 15-bit maximal-length LFSR, stepped at the falling edge that launches
+    // sel = 1 (the start of a pair), so that dith holds over the pair's two windows ----
+    logic [14:0] dith_sr;
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)     dith_sr <= RST_DITH;
+        else if (sel_p) dith_sr <= {dith_sr[13:0], dith_sr[14] ^ dith_sr[13]};
+    end
+    assign dith = dith_sr[14] & rst_n;
 
     // ---- the TDC read at the falling edge, with its window's tags ----
     // rd_*: taken at falling edge k (the ring held: win low between the windows); sel_n and

@@ -77,6 +77,11 @@
 // div_clk stopped at 8 phases: the flag falls within 8 periods of its last rising edge, lock_ok
 // and the flag stay low while it is stopped, LOCKED again when it runs; div_clk stopped from
 // power-up: the watch sees it 16 periods after the release, never LOCKED.
+// Step dither (dith), watched over the whole run at every falling clk edge (0.6 ns after it):
+// 0 whenever rst_n is low; the same in an interval launched with sel = 0 (an F) as in the
+// interval before it (its P); equal to bit 14 of a model LFSR (x^15 + x^14 + 1) that starts at
+// the reset state 0x2B5D at each reset and steps at each falling edge that launches sel = 1;
+// and 1 in 40 to 60 % of the pairs (checked at the end).
 // Ends with "N passed, N failed"; exits non-zero on any failure.
 module tb_ctrl;
     localparam int TCLK = 10000;   // 100 MHz, in ps
@@ -102,13 +107,38 @@ module tb_ctrl;
     wire  [2:0]  mode;
     logic        fs = 1'b0;
     wire  [3:0]  fp, ff;
+    wire         dith;
 
     nepilo_ctrl #(.RST_BAND(RB), .RST_ACC(RA), .RST_FINE(RF), .RST_GAIN(4'd8), .RST_START(1'b1),
                   .STEADY(STEADY), .RST_FRAME(RFR)) u (
         .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(fs),
         .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(reg_rdata), .band(band), .dac(dac), .sel(sel), .inj_en(inj_en),
-        .locked(locked), .cal_fail(cal_fail), .mode(mode), .fp(fp), .ff(ff));
+        .locked(locked), .cal_fail(cal_fail), .mode(mode), .fp(fp), .ff(ff), .dith(dith));
+
+    // ---- step dither: held over each pair, stepped only where sel = 1 is launched ----
+    localparam logic [14:0] DITH_RST = 15'h2B5D;   // nepilo_ctrl's RST_DITH
+    logic [14:0] dith_m = DITH_RST;
+    logic        dith_last = 1'b0;
+    int          dith_reads = 0, dith_seq_bad = 0, dith_pair_bad = 0, dith_rst_bad = 0;
+    int          dith_pairs = 0, dith_ones = 0;
+    always @(negedge rst_n) dith_m = DITH_RST;
+    always @(negedge clk) begin
+        #600;
+        if (rst_n !== 1'b1) begin
+            if (dith !== 1'b0) dith_rst_bad++;
+            dith_m = DITH_RST;
+        end else begin
+            if (sel === 1'b1) begin
+                dith_m = {dith_m[13:0], dith_m[14] ^ dith_m[13]};
+                dith_pairs++;
+                if (dith === 1'b1) dith_ones++;
+            end else if (dith !== dith_last) dith_pair_bad++;
+            if (dith !== dith_m[14]) dith_seq_bad++;
+            dith_reads++;
+        end
+        dith_last = dith;
+    end
 
     // the reference: stops (holding its level) while clk_run = 0, on the same 5 ns grid
     bit clk_run = 1;
@@ -1595,6 +1625,14 @@ module tb_ctrl;
             check(u.u_lock.osc_ok === 1'b1, "dead from power-up: osc_ok not back once div_clk runs");
         end
 
+        // ===== step dither over the whole run =====
+        check(dith_reads > 1000 && dith_seq_bad == 0,
+              $sformatf("dith: %0d of %0d falling-edge reads off the LFSR's sequence", dith_seq_bad, dith_reads));
+        check(dith_pair_bad == 0, $sformatf("dith: changed within a pair %0d times", dith_pair_bad));
+        check(dith_rst_bad == 0, $sformatf("dith: not 0 in reset at %0d reads", dith_rst_bad));
+        check(dith_pairs > 1000 && dith_ones * 10 >= dith_pairs * 4 && dith_ones * 10 <= dith_pairs * 6,
+              $sformatf("dith: 1 in %0d of %0d pairs, expected 40 to 60 %%", dith_ones, dith_pairs));
+        $display("dith: %0d reads, %0d pair starts, %0d of them with dith = 1", dith_reads, dith_pairs, dith_ones);
         $display("%0d passed, %0d failed", n_pass, n_fail);
         if (n_fail != 0) $fatal(1, "tb_ctrl: %0d checks failed", n_fail);
         $finish(0);   // no simulator line after the count

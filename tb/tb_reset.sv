@@ -14,7 +14,7 @@
 // instance's framing finds no set at mid code and code 5 (the second latest of 3..6) at its
 // first retry (DAC code 64), rst_n low from time 0, released 100 ps after the 10th rising clk edge (as the
 // level above releases it, synchronous to clk). No flip-flop is given a value by the bench.
-// After the release the outputs band, dac, sel, inj_en, locked, cal_fail, mode, fp, ff and reg_rdata at
+// After the release the outputs band, dac, sel, inj_en, locked, cal_fail, mode, fp, ff, dith and reg_rdata at
 // every address (0 to 15, stepped on reg_addr, which the read is combinational of), and every
 // flip-flop of both instances (the list ff_list.svh, which benches/reset_bench.py writes from
 // the synthesised netlist, compiled in with FF_LIST), are checked for x or z at 18 points: just
@@ -82,6 +82,7 @@ module tb_reset;
     wire        sel_a, sel_b, inj_a, inj_b, lk_a, lk_b, cf_a, cf_b;
     wire [2:0]  mode_a, mode_b;
     wire [3:0]  fp_a, fp_b, ff_a, ff_b;
+    wire        dith_a, dith_b;
     logic       fs_a = 1'b0, fs_b = 1'b0;
     // the framing sample: codes 3 to 6 hold the pulse; one period late, as the block
     logic [3:0] fpl_a = 4'd0, fpl_b = 4'd0;
@@ -101,7 +102,7 @@ module tb_reset;
 
     nepilo_ctrl u_a (
         .clk(clk), .rst_n(rst_n), .div_clk(div_a), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(fs_a),
-        .fp(fp_a), .ff(ff_a),
+        .fp(fp_a), .ff(ff_a), .dith(dith_a),
         .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(rd_a), .band(band_a), .dac(dac_a), .sel(sel_a), .inj_en(inj_a),
         .locked(lk_a), .cal_fail(cf_a), .mode(mode_a));
@@ -109,7 +110,7 @@ module tb_reset;
     nepilo_ctrl #(.RST_BAND(5'd11), .RST_ACC(20'h6B123), .RST_FINE(8'd0), .RST_GAIN(4'd8),
                   .RST_START(1'b1)) u_b (
         .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(fs_b),
-        .fp(fp_b), .ff(ff_b),
+        .fp(fp_b), .ff(ff_b), .dith(dith_b),
         .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(rd_b), .band(band_b), .dac(dac_b), .sel(sel_b), .inj_en(inj_b),
         .locked(lk_b), .cal_fail(cf_b), .mode(mode_b));
@@ -143,9 +144,10 @@ module tb_reset;
     wire         sel_c, inj_c, lk_c, cf_c;
     wire  [2:0]  mode_c;
     wire  [3:0]  fp_c, ff_c;
+    wire         dith_c;
     nepilo_ctrl u_c (
         .clk(1'b0), .rst_n(rst_c), .div_clk(1'b0), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(1'b0),
-        .fp(fp_c), .ff(ff_c),
+        .fp(fp_c), .ff(ff_c), .dith(dith_c),
         .reg_en(1'b0), .reg_we(1'b0), .reg_addr(reg_addr), .reg_wdata(16'd0),
         .reg_rdata(rd_c), .band(band_c), .dac(dac_c), .sel(sel_c), .inj_en(inj_c),
         .locked(lk_c), .cal_fail(cf_c), .mode(mode_c));
@@ -156,7 +158,7 @@ module tb_reset;
         #1000;
         n = n_unknown({27'd0, band_c}, 5) + n_unknown({24'd0, dac_c}, 8)
             + n_unknown({28'd0, sel_c, inj_c, lk_c, cf_c}, 4) + n_unknown({29'd0, mode_c}, 3)
-            + n_unknown({16'd0, rd_c}, 16) + n_unknown({56'd0, fp_c, ff_c}, 8);
+            + n_unknown({16'd0, rd_c}, 16) + n_unknown({55'd0, fp_c, ff_c, dith_c}, 9);
         ff_check_c(nf, ff_bits_c);
         n += nf;
         points++;
@@ -169,7 +171,7 @@ module tb_reset;
         n += n_unknown({27'd0, band_a}, 5) + n_unknown({24'd0, dac_a}, 8);
         n += n_unknown({28'd0, sel_a, inj_a, lk_a, cf_a}, 4) + n_unknown({29'd0, mode_a}, 3);
         n += n_unknown({27'd0, band_b}, 5) + n_unknown({24'd0, dac_b}, 8);
-        n += n_unknown({48'd0, fp_a, ff_a, fp_b, ff_b}, 16);
+        n += n_unknown({46'd0, fp_a, ff_a, fp_b, ff_b, dith_a, dith_b}, 18);
         n += n_unknown({28'd0, sel_b, inj_b, lk_b, cf_b}, 4) + n_unknown({29'd0, mode_b}, 3);
         for (int a = 0; a < 16; a++) begin
             reg_addr = 4'(a);

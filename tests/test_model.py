@@ -224,6 +224,45 @@ def test_pull_line_moves_the_settled_code(binary, params, tmp_path):
     assert c2 == pytest.approx(c1, abs=1.0)
 
 
+def pair_advance(p, lsb):
+    """The ring's advance over a pair of windows, in steps: (P + F + 2 win_extra - 2 offset) /
+    lsb at lock (P and F four 625 ps cycles each, P with det_offset)."""
+    w = 4 * 625e-12 + p["win_extra_s"]
+    return (2 * w + p["det_offset_s"] - 2 * p["tdc_offset_s"]) / lsb
+
+
+def test_step_dither_removes_the_dead_zone(binary, params, tmp_path):
+    """The GRO holds its phase from window to window; where a pair of windows advances the ring
+    by nearly a whole number of steps (tt's own step: 98.95 a pair) or a half (a 49.75 ps step:
+    99.48), the residues repeat and, with no dither (tdc_dith_frac = 0), the loop settles with
+    the windows' mean P - F off zero (6.05 and 2.07 ps: the dead zone). With the logic's dith and
+    the default tdc_dith_frac (gro_tdc's deck at tt) the step changes from pair to pair, and the
+    mean P - F over 400 us of the settled loop is within 1 ps of zero at both steps (the dither's
+    own noise of the mean is about 1 ps over 50 us, about half of that over 400 us)."""
+    pf = {}
+    for lsb in (params["tdc_lsb_s"], 49.75e-12):
+        assert pair_advance(params, lsb) % 1.0 == pytest.approx(0.0, abs=0.06) or \
+            pair_advance(params, lsb) % 1.0 == pytest.approx(1.0, abs=0.06) or \
+            pair_advance(params, lsb) % 1.0 == pytest.approx(0.5, abs=0.06)
+        for frac in (0.0, None):
+            keys = dict(tdc_lsb_s=lsb) if frac is None else dict(tdc_lsb_s=lsb, tdc_dith_frac=frac)
+            figs = mr.run(binary, dict(params, **keys), "coldstart", tmp_path / f"l{lsb * 1e12:.4f}_{frac}",
+                          hold_us=800, avg_us=400, steady_max_us=1500)
+            pf[(round(lsb * 1e12, 4), frac)] = figs["model_pf_ps"]
+    for lsb in (round(params["tdc_lsb_s"] * 1e12, 4), 49.75):
+        assert abs(pf[(lsb, 0.0)]) > 1.5, pf     # on the dead zone without the dither
+        assert abs(pf[(lsb, None)]) < 1.0, pf    # off it with the dither
+
+
+def test_dither_share_is_range_checked(binary, tmp_path):
+    rc, out = run_text(binary, tmp_path, CASE.read_text() + "tdc_dith_frac = 0.5\n")
+    assert rc != 0 and "tdc_dith_frac must be within" in out
+    rc, out = run_text(binary, tmp_path, CASE.read_text() + "tdc_dith_frac = 0.004\ntdc_dith_frac = 0\n")
+    assert rc != 0 and "given twice" in out
+    rc, out = run_text(binary, tmp_path, CASE.read_text() + "tdc_dith_frac = -0.004\n")
+    assert rc == 0, out
+
+
 # ---- the logic bench's count of the unit bench's failures ---------------------------------
 def test_frame_second_latest_code():
     """The logic bench's frame check, the framing rule: one run of 4 or 5 codes (mod 16), the

@@ -18,6 +18,11 @@ gro_tdc characterisation: decode of held ring state and count over windows of kn
 *   gro_tdc_idd_ua         mean current of the block's vdd pin from 1 ns before the first window
 *                          to the end (6 windows, 19 % of the time running)
 *   gro_tdc_margin_mv      least distance of any sampled q or p from vdd/2
+*   gro_tdc_count_errors   windows whose count change (q3..q0, mod 16) differs from the rising
+*                          crossings of p0 at vdd/2 between the two reads (counted on the
+*                          waveform's samples): the counter against its clock, the node that
+*                          also gives the index's s0 (s0 itself can drift across vdd/2 while
+*                          held mid-swing, where p0's keeper holds it)
 *   gro_tdc_fit_lsb_ps, gro_tdc_fit_offset_ps  least-squares line width = lsb*inc + offset
 *   and, per window, a line "window k: ..." with its width, reads and increment.
 * Run: python3 benches/ngrun.py benches/blocks/gro_tdc.sp --corner tt|slow|fast
@@ -35,7 +40,11 @@ xdp2 win a dw1 vdd sg13_lv_pmos w=2u l=0.13u
 xdn1 win a 0 0 sg13_lv_nmos w=1u l=0.13u
 xdn2 win 0 0 0 sg13_lv_nmos w=0.6u l=0.13u
 cw_win win 0 4.5f
-xdut win q0 q1 q2 q3 p0 p1 p2 p3 p4 vdde 0 gro_tdc
+* dith: the logic's bit, an ideal level (0 in the first run, vdd in the second) into the block's
+* own inverter, through the logic's output bridge (2 fF)
+vdith dith 0 dc 0
+cdith dith 0 2f
+xdut win q0 q1 q2 q3 p0 p1 p2 p3 p4 dith vdde 0 gro_tdc
 * the logic's input bridges: about 2 fF each
 cq0 q0 0 2f
 cq1 q1 0 2f
@@ -145,16 +154,112 @@ while k lt nw
   let wps = wm[k]*1e12
   let f0 = fine[k]
   let f1 = fine[k+1]
-  let p0 = pat[k+1]
+  let pk = pat[k+1]
   let v1 = valid[k+1]
   let ik = inc[k]
-  echo "window $&kk: width_ps $&wps, fine $&f0 -> $&f1 (pattern $&p0, valid $&v1), increment $&ik"
+  echo "window $&kk: width_ps $&wps, fine $&f0 -> $&f1 (pattern $&pk, valid $&v1), increment $&ik"
   let k = k + 1
 end
+* the counter against its clock: rising crossings of p0 (s0 buffered, with its keeper's
+* hysteresis: the node that clocks bit 0 and gives the index's s0) at vdd/2 between two reads,
+* from the waveform's samples, against the read count's change mod 16
+let hs = v(p0) gt vh
+let ns = length(hs)
+let nm1 = ns - 1
+let nm2 = ns - 2
+let hsa = hs[1,$&nm1]
+let hsb = hs[0,$&nm2]
+let tt1 = time[1,$&nm1]
+let rs = hsa*(1 - hsb)
+let cerr = 0
+let k = 0
+while k lt nw
+  let t0 = ts[k]
+  let t1 = ts[k+1]
+  let nr0 = mean(rs*(tt1 gt t0)*(tt1 le t1))*length(rs)
+  let nrr = floor(nr0 + 0.5)
+  let dc = cnt[k+1] - cnt[k]
+  let dc = dc - 16*floor(dc/16)
+  let dr = nrr - 16*floor(nrr/16)
+  let cerr = cerr + (dc ne dr)
+  let kk = k + 1
+  echo "window $&kk: p0 rises $&nrr, count change $&dc"
+  let k = k + 1
+end
+echo "gro_tdc_count_errors = $&cerr"
 let mmv = margin*1000
 echo "gro_tdc_margin_mv = $&mmv"
 meas tran iavg avg i(vdde) from=1n to=61.5n
 let idd = -iavg*1e6
 echo "gro_tdc_idd_ua = $&idd"
+* ---- the ring's step with dith = 0 (this run) and dith = 1 (a second run): the time of np
+* whole periods of s0 (rising crossings at vdd/2), from the first rise 0.3 ns after the window
+* opens, in each window of 1.8 ns or more; np = floor((width - 0.5 ns)/(10 x fit lsb)) - 1 (the
+* last counted rise a period or more before the window closes), the same np in both runs; step = sum of those times / (10 x sum of np)
+let lsbg = fa*1e-12
+let npw = vector(nw)
+let tsum = 0
+let nsum = 0
+let k = 0
+while k lt nw
+  let npw[k] = 0
+  if wm[k] ge 1.8n
+    let npw[k] = floor((wm[k] - 0.5n)/(10*lsbg)) - 1
+    let kk = k + 1
+    meas tran wr when v(win)=$&vh rise=$&kk
+    let ta = wr + 0.3n
+    let nr = npw[k] + 1
+    meas tran t1 when v(xdut.s0)=$&vh rise=1 td=$&ta
+    meas tran t2 when v(xdut.s0)=$&vh rise=$&nr td=$&ta
+    let tsum = tsum + (t2 - t1)
+    let nsum = nsum + npw[k]
+    let npk = npw[k]
+    let t1ns = t1*1e9
+    let t2ns = t2*1e9
+    let wfns = (wr + wm[k])*1e9
+    echo "dith 0, window $&kk: s0 rises at $&t1ns ns and $&npk periods later at $&t2ns ns (window closes $&wfns ns)"
+  end
+  let k = k + 1
+end
+let step0 = tsum/(10*nsum)*1e12
+set step0s = "$&step0"
+set nps = ( $&npw )
+let vd = v(vdd)[0]
+alter vdith dc = $&vd
+tran 1p 61.5n 0 6.25p
+let vh = 0.5*v(vdd)[0]
+compose npw values $nps
+let nw = length(npw)
+let tsum = 0
+let nsum = 0
+let k = 0
+while k lt nw
+  if npw[k] gt 0
+    let kk = k + 1
+    meas tran wr when v(win)=$&vh rise=$&kk
+    let ta = wr + 0.3n
+    let nr = npw[k] + 1
+    meas tran t1 when v(xdut.s0)=$&vh rise=1 td=$&ta
+    meas tran t2 when v(xdut.s0)=$&vh rise=$&nr td=$&ta
+    meas tran wf when v(win)=$&vh fall=$&kk
+    if t2 gt wf
+      echo "gro_tdc: window $&kk: the last counted rise of s0 after the window closed"
+    end
+    let tsum = tsum + (t2 - t1)
+    let nsum = nsum + npw[k]
+    let npk = npw[k]
+    let t1ns = t1*1e9
+    let t2ns = t2*1e9
+    let wfns = wf*1e9
+    echo "dith 1, window $&kk: s0 rises at $&t1ns ns and $&npk periods later at $&t2ns ns (window closes $&wfns ns)"
+  end
+  let k = k + 1
+end
+let step1 = tsum/(10*nsum)*1e12
+let step0 = $step0s
+let pct = 100*(step1/step0 - 1)
+echo "gro_tdc_step_dith0_ps = $&step0"
+echo "gro_tdc_step_dith1_ps = $&step1"
+echo "gro_tdc_dith_pct = $&pct"
 .endc
 .end

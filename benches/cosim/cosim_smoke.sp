@@ -3,7 +3,9 @@ Nepilo co-simulation smoke test: nepilo_ctrl in Icarus behind d_cosim, fed by a 
 * adc_bridge inputs and dac_bridge outputs; sel toggles on the falling reference edge, where the
 * logic reads the TDC; the frame codes fp and ff come out at their presets (start mode); the DAC
 * code rises while the post-injection count P is below the free count F (a slow oscillator),
-* falls while P > F, holds when P = F, and the sigma-delta dithers a half code.
+* falls while P > F, holds when P = F, and the sigma-delta dithers a half code; the GRO's step
+* dither dith holds over the two windows of each pair, changes only at the falling edge that
+* launches sel = 1 (after the pair's F has been read), and follows the LFSR from its reset state.
 * Stimulus: bench sources only. ref is a 100 MHz pulse with 30 ps edges, first rising edge at
 * 2 ns (edge k at 2 + 10k ns, falling edge k at 7 + 10k ns). The GRO's q3..q0, p4..p0 are PWL
 * sources written by benches/cosim/gro_pwl.py: fine count from 0, window k (its count moves
@@ -20,6 +22,11 @@ Nepilo co-simulation smoke test: nepilo_ctrl in Icarus behind d_cosim, fed by a 
 * Expected (from the logic's timing, see rtl/nepilo_ctrl.sv): the correlator takes the read of
 * falling edge k at rising edge k + 2, so steps at edges 4, 6, ..; acc 148.5 after edge 22,
 * 127.5 after edge 36; dac is registered, one edge later.
+* dith (nepilo_ctrl's header): 0 in reset; the LFSR (x^15 + x^14 + 1, reset state 0x2B5D)
+* steps at falling edges 0, 2, 4, .. (each launches sel = 1), so pair j (windows 2j + 1 and
+* 2j + 2) sees bit 14 of the state after j + 1 steps: pairs 0..15 give 1 0 1 0 1 1 0 1 0 1 1 1
+* 0 1 1 1 (pair 0 the LSB: 61109, worked out by hand from the recurrence). Sampled 0.6 ns
+* after rising edges 1..32; its first edge is checked against the falling edge before it.
 * Bridges: standard-cell edges, 30 ps rise and fall (dac_bridge), 40 ps delay (d_cosim).
 * Build and run (from the project root):
 *   mkdir -p build/dev/nepilo_ctrl/cosim && cd build/dev/nepilo_ctrl/cosim
@@ -113,15 +120,16 @@ aadc [ref div fs gq3 gq2 gq1 gq0 gp4 gp3 gp2 gp1 gp0]
 .model adc_std adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1p fall_delay=1p)
 
 * din = [ref div fs q3 q2 q1 q0 p4 p3 p2 p1 p0],
-* dout = [inj_en sel b4..b0 d7..d0 locked fp3..fp0 ff3..ff0], MSB first
+* dout = [inj_en sel b4..b0 d7..d0 locked fp3..fp0 ff3..ff0 dith], MSB first
 adut [dref ddiv dfs dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
 + [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked
-+ dfp3 dfp2 dfp1 dfp0 dff3 dff2 dff1 dff0] null nepilo
++ dfp3 dfp2 dfp1 dfp0 dff3 dff2 dff1 dff0 ddith] null nepilo
 .model nepilo d_cosim simulation="ivlng" sim_args=["nepilo_cosim_smoke.vvp"] delay=40p
 
 adac [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked
-+ dfp3 dfp2 dfp1 dfp0 dff3 dff2 dff1 dff0]
-+ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 locked fp3 fp2 fp1 fp0 ff3 ff2 ff1 ff0] dac_std
++ dfp3 dfp2 dfp1 dfp0 dff3 dff2 dff1 dff0 ddith]
++ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 locked fp3 fp2 fp1 fp0 ff3 ff2 ff1 ff0 dith]
++ dac_std
 .model dac_std dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
 
 .control
@@ -190,6 +198,37 @@ echo cosim_sel_fall_delay_ps = $&cosim_sel_fall_delay_ps
 echo cosim_sel_rise20_ns = $&cosim_sel_rise20_ns
 echo cosim_inj_en_delay_ps = $&cosim_inj_en_delay_ps
 echo cosim_locked_max = $&cosim_locked_max
+* dith: the value of each pair's two windows, 0.6 ns after rising edges 2j + 1 and 2j + 2
+meas tran cosim_dith_reset find v(dith) at=1n
+let dword = 0
+let dsplit = 0
+let pw = 1
+let j = 0
+while j lt 16
+  let ta = 2.6e-9 + 1e-8*(2*j + 1)
+  let tb = ta + 1e-8
+  meas tran dpa find v(dith) at=$&ta
+  meas tran dpb find v(dith) at=$&tb
+  let dsplit = dsplit + ((dpa gt 0.6) ne (dpb gt 0.6))
+  let dword = dword + pw*(dpa gt 0.6)
+  let pw = 2*pw
+  let j = j + 1
+end
+let cosim_dith_word = dword
+let cosim_dith_split_pairs = dsplit
+* the first edge of dith (a rise, at falling edge 0) after its falling reference edge, and sel
+* just after it (1: the edge launched sel = 1)
+meas tran tdith1 when v(dith)=0.6 cross=1
+let tfe = 7.015e-9 + 1e-8*floor((tdith1 - 7.015e-9)/1e-8)
+let cosim_dith_delay_ps = (tdith1 - tfe)*1e12
+let tsa = tdith1 + 1e-9
+meas tran seld find v(sel) at=$&tsa
+let cosim_dith_sel = seld/1.2
+echo cosim_dith_reset = $&cosim_dith_reset
+echo cosim_dith_word = $&cosim_dith_word
+echo cosim_dith_split_pairs = $&cosim_dith_split_pairs
+echo cosim_dith_delay_ps = $&cosim_dith_delay_ps
+echo cosim_dith_sel = $&cosim_dith_sel
 * expected values (see the header); each figure off its value counts one error
 let errs = 0
 if abs(cosim_dac_reset - 128) > 0.01
@@ -242,6 +281,23 @@ end
 * the lock flag stays 0 over the run (from the first reference edge on: before it, in reset,
 * the div_clk register is not reset yet)
 if cosim_locked_max > 0.01
+  let errs = errs + 1
+end
+* dith: 0 in reset, the pairs' word 61109, no pair split, its first edge 50 to 70 ps after a
+* falling reference edge that launched sel = 1
+if cosim_dith_reset > 0.01
+  let errs = errs + 1
+end
+if abs(cosim_dith_word - 61109) > 0.01
+  let errs = errs + 1
+end
+if cosim_dith_split_pairs > 0
+  let errs = errs + 1
+end
+if (cosim_dith_delay_ps < 50) | (cosim_dith_delay_ps > 70)
+  let errs = errs + 1
+end
+if abs(cosim_dith_sel - 1) > 0.01
   let errs = errs + 1
 end
 echo cosim_errors = $&errs

@@ -7,11 +7,13 @@
 //   din  (12 bits) = [ref div fs q3 q2 q1 q0 p4 p3 p2 p1 p0]
 //        din[11] ref, din[10] div (the divided output, div_clk), din[9] fs (edge_gen_div's
 //        framing sample), din[8:5] tdc_q[3:0], din[4:0] tdc_p[4:0] (p_i = ring node s_i)
-//   dout (24 bits) = [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 locked
-//                     fp3 fp2 fp1 fp0 ff3 ff2 ff1 ff0]
-//        dout[23] inj_en, dout[22] sel, dout[21:17] band[4:0], dout[16:9] dac[7:0],
-//        dout[8] locked (the lock flag), dout[7:4] fp[3:0] (post-injection frame code),
-//        dout[3:0] ff[3:0] (free frame code, fp + 12 mod 16), to edge_gen_div's code inputs
+//   dout (25 bits) = [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 locked
+//                     fp3 fp2 fp1 fp0 ff3 ff2 ff1 ff0 dith]
+//        dout[24] inj_en, dout[23] sel, dout[22:18] band[4:0], dout[17:10] dac[7:0],
+//        dout[9] locked (the lock flag), dout[8:5] fp[3:0] (post-injection frame code),
+//        dout[4:1] ff[3:0] (free frame code, fp + 12 mod 16), to edge_gen_div's code inputs,
+//        dout[0] dith (the GRO's step dither, to gro_tdc's dith input: a pseudo-random bit that
+//        changes at the falling edge that launches sel = 1, once a pair; 0 in reset)
 //
 // Power-on reset: rst_n is 0 from time 0 and is released right after the first rising edge
 // of ref (that edge still sees reset). Start ref low in the deck. The logic's timing from there
@@ -40,7 +42,7 @@ module nepilo_cosim #(
     parameter logic [3:0]  GAIN         = 4'd8
 ) (
     input  wire  [11:0] din,
-    output wire  [23:0] dout
+    output wire  [24:0] dout
 );
     wire       clk = din[11];
     wire       div_clk = din[10];
@@ -54,7 +56,7 @@ module nepilo_cosim #(
     wire [15:0] reg_rdata;
     wire [4:0]  band;
     wire [7:0]  dac;
-    wire        sel, inj_en, locked, cal_fail;
+    wire        sel, inj_en, locked, cal_fail, dith;
     wire [2:0]  mode;
     wire [3:0]  fp, ff;
 
@@ -85,8 +87,9 @@ module nepilo_cosim #(
         .cal_fail  (cal_fail),
         .mode      (mode),
         .fp        (fp),
-        .ff        (ff)
+        .ff        (ff),
+        .dith      (dith)
     );
 
-    assign dout = {inj_en, sel, band, dac, locked, fp, ff};
+    assign dout = {inj_en, sel, band, dac, locked, fp, ff, dith};
 endmodule

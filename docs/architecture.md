@@ -263,6 +263,7 @@ stops.
 | alive (for the TDC read) | div_clk -> clk (falling edges) | 1 | two falling-edge flip-flops (an1, an2) | a read across a stop of the reference dropped |
 | TDC count tdc_q[3:0], held ring nodes tdc_p[4:0] | the ring (gro_tdc, gated by edge_gen_div's win on clk1.6) -> clk (falling edges) | 9 bits, binary count and ring state | none: a timing rule (below) | fine count, hence P, F and e |
 | framing sample fs | edge_gen_div's sampler (clocked by the injection pulse) -> clk (falling edges) | 1 | none: a timing rule (below) | the framing's reads |
+| step dither dith | clk (falling edges) -> gro_tdc's ring | 1 | none: changed only at a falling edge, when no window is open (the ring is held) | the GRO step from pair to pair |
 | frame codes fp[3:0], ff[3:0] | clk -> edge_gen_div | 4 + 4 bits, static | none: changed only in FRAME, once per code (10 periods); the block's pair registers load from them | the windows' placement |
 
 Structural rule: at every crossing from a flip-flop of one clock to a flip-flop of the other,
@@ -342,7 +343,7 @@ Ports as in the block list of the specification's block page; where a block need
 | cml2cmos | inp inn out vdd vss | out is clk1.6, rail to rail, drives div_tspc2 and edge_gen |
 | div_tspc2 | clk q vdd vss | four in a row: 1.6 GHz to 100 MHz |
 | edge_gen | clk ref sel win vdd vss | clk = clk1.6; sel through its own inverter |
-| gro_tdc | win q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd vss | q3..q0 a 4-bit wrapping count of rising edges of ring node s0; p0..p4 the held ring nodes s0..s4 |
+| gro_tdc | win q0 q1 q2 q3 p0 p1 p2 p3 p4 dith vdd vss | q3..q0 a 4-bit wrapping count of rising edges of ring node s0; p0..p4 the held ring nodes s0..s4; dith (the logic's step dither) through the block's own inverter: 1 switches a small load onto ring node s2 |
 | dac_r2r8 | d0 d1 d2 d3 d4 d5 d6 d7 vtune vdd vss | d7 the MSB; its own inverters; RC filter inside |
 | bias_beta | ib_osc ib_div ib_buf vdd vss | each output sources 100 uA (typical) into its client's NMOS diode |
 | cml_buf | inp inn outp outn ibias vdd vss | into 100 fF differential |
@@ -362,6 +363,19 @@ index 0 to 9, and then back to index 0 with the count one higher:
 5 00101   6 01101   7 01001   8 01011   9 01010
 ```
 Fine count = 10 x count + index, modulo 160; one step is one stage delay (the raw resolution).
+
+Step dither. The ring holds its phase from window to window, so each count carries the last
+window's quantisation error and e = P - F is the difference of two consecutive counts. When a
+pair of windows advances the ring by nearly a whole number of steps, or a simple fraction, the
+residues repeat with a short period and the mean of e is no longer (P - F) / step: the loop
+settles where that bias cancels a true P - F (the dead zone; with edge_gen_div's four-cycle
+windows a pair advances 98.95 steps at tt, and the model settled with P - F = 6 ps in time). The
+logic's output dith, a pseudo-random bit (a 15-bit maximal-length LFSR), switches a small load
+onto ring node s2 and so lengthens the step by about 0.4 % (gro_tdc's header gives the figure
+at each corner). It changes once a pair, at the falling reference edge that reads the pair's F
+and launches sel = 1 for the next P (no window is open at a falling edge), so both windows of a
+pair count with one step and e carries no dither of its own; from pair to pair the ring's
+advance changes by about 0.4 step at random, and the residue wanders over the whole step.
 
 ## Conventions
 - Kit devices only: sg13_lv_nmos, sg13_lv_pmos (rfmode=1 for the varactors), rppd, rhigh,
