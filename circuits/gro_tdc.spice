@@ -104,15 +104,29 @@
 *
 * Measured (schematic, benches/blocks/gro_tdc.sp: win from a NOR2 like edge_gen's output,
 * six windows of 0.9, 1.875, 2.5, 1.25, 3.1, 1.875 ns each followed by an 8 ns hold, q and p
-* read 0.2 ns before the next window, decoded with the logic's table):
-*   corner  lsb ps  decode errors  fit lsb ps  fit offset ps  idd uA  output margin mV
-*   tt      52.2    0              50.0        63             58.2    600
-*   slow    73.5    0              70.6        55             41.0    570
-*   fast    37.4    0              36.7        27             83.0    630
+* read 0.2 ns before the next window, decoded with the logic's table; dith = 0 but for the
+* last two columns; hand runs of the deck on this file, 2026-12-21, python3 benches/ngrun.py
+* benches/blocks/gro_tdc.sp --corner C, run folders build/run/gro_tdc.tt, .slow, .fast):
+*   corner  lsb ps  decode  count   fit lsb  fit offset  idd uA  margin  step ps       dith
+*                   errors  errors  ps       ps                  mV      dith 0 / 1    pct
+*   tt      52.0    0       0       50.95    29.5        59.1    598     50.58 / 50.80  0.437
+*   slow    74.1    1       0       68.87    111.2       40.5    570     70.58 / 70.88  0.416
+*   fast    37.6    0       0       36.43    47.4        85.1    630     36.80 / 36.97  0.470
 *   lsb = mean of width/increment; fit = least-squares width = lsb*increment + offset (the
 *   offset, about one step, is the start and stop dead time of the ring; it is the same for
-*   both windows and cancels in their difference). idd: win high 19 % of the time; 6 of 6
-*   increments within 1 of round(width/lsb) and all 7 reads valid at every corner.
+*   both windows and cancels in their difference); step = the ring's period over the windows
+*   / 10 (the deck's header), the figure that the dither's share comes from. idd: win high
+*   19 % of the time. All 7 reads valid at every corner; the count's change in every window
+*   equal to the rising edges of p0, the counter's clock, at every corner (count errors 0).
+*   slow's decode error: window 5 (3062 ps) counted 43 against round(3062 / 74.12) = 41; the
+*   ring's own period gives 3062 ps = 43.4 steps of 70.58 ps, and the window before it left a
+*   residue that the next count carries, so the count is right and the check's prediction
+*   (lsb = mean of width / increment, which includes the dead time) is two low: the check
+*   is kept as it was. The block before the dither (the same deck with a dith port that goes
+*   nowhere, hand runs 2026-12-21): tt 52.17 / 0 / 50.02 / 63.37, slow 73.46 / 0 / 70.59 /
+*   55.27 (lsb, decode errors, fit lsb, fit offset), steps 50.45 and 70.38 ps: the fit's
+*   figures move by a count in one window or two (the residues carried with a 0.26 % longer
+*   step), not by the ring, whose step moved by 0.26 and 0.28 %.
 *   Expect the extracted ring at 0.45 to 0.8 of this speed (the known figure for rings here).
 *
 * Transistors: 88 MOSFETs (driver 6, ring 20, step dither 4, read buffers 22, counter 36).

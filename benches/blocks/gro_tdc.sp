@@ -11,6 +11,8 @@ gro_tdc characterisation: decode of held ring state and count over windows of kn
 * ends (7.8 ns after the last window closed), each as 1 above vdd/2. Decode as the logic
 * (architecture, "GRO TDC code"): index from p0..p4 by the table, fine = 10*count + index;
 * increment of a window = (fine after - fine before) mod 160. An invalid pattern is an error.
+* Two runs of the same stimulus: dith = 0 (every figure below but the last three), then dith =
+* vdd (the step dither's load on ring node s2), for the step figures only.
 * Prints:
 *   gro_tdc_lsb_ps         mean over the windows of (width of win at vdd/2) / increment
 *   gro_tdc_decode_errors  windows whose increment differs from round(width/lsb) by more than
@@ -24,6 +26,12 @@ gro_tdc characterisation: decode of held ring state and count over windows of kn
 *                          also gives the index's s0 (s0 itself can drift across vdd/2 while
 *                          held mid-swing, where p0's keeper holds it)
 *   gro_tdc_fit_lsb_ps, gro_tdc_fit_offset_ps  least-squares line width = lsb*inc + offset
+*   gro_tdc_step_dith0_ps, gro_tdc_step_dith1_ps  the ring's step at dith = 0 and 1: in each
+*                          window of 1.8 ns or more, the time of np whole periods of s0 (its
+*                          rising crossings at vdd/2, from the first 0.3 ns after the window
+*                          opens; np as below, the same in both runs), summed over the windows,
+*                          over 10 x the sum of np (lines "dith d, window k: ..." give each)
+*   gro_tdc_dith_pct       100 x (step at dith = 1 / step at dith = 0 - 1)
 *   and, per window, a line "window k: ..." with its width, reads and increment.
 * Run: python3 benches/ngrun.py benches/blocks/gro_tdc.sp --corner tt|slow|fast
 vsup vdd 0 {vdd}

@@ -71,3 +71,55 @@ and the two codes 0.21 and 0.34 codes apart. So the four-cycle window at tt sits
 zone. Fix: open, as above; dithering the ring's step from pair to pair (a small load switched
 onto a ring node by a pseudo-random bit from the logic) is a change of gro_tdc and of the
 logic's outputs, not made here.
+
+## Fix: the GRO's step dithered from pair to pair (schematic and model, this work tree, 2026-12-21)
+
+Built: gro_tdc has an input dith (last before the supplies) that, through its own inverter and a
+0.15 um PMOS switch, puts a small load (the drain junction of a 0.15 um NMOS held off) on ring
+node s2; the logic's output dith is bit 14 of a 15-bit maximal-length LFSR, stepped at each
+falling reference edge that launches sel = 1, so both windows of a pair count with one step and
+the step changes only between pairs, with no window open. gro_tdc's block deck (hand runs,
+schematic, 2026-12-21) gives gro_tdc_dith_pct 0.437 at tt, 0.416 at slow, 0.470 at fast; the
+model's step is tdc_lsb_s x (1 + tdc_dith_frac x dith), tdc_dith_frac by default 0.0043743 (the
+tt figure, typed in), the ring's held phase carried in steps.
+
+Model results (tests/cases/model_tt.params, the work tree's model):
+- The logic bench (python3 benches/logic_bench.py, failures = 0, cases = 32): coldstart_band31
+  settled at band 13, code 61.52, P - F 0.30 ps (6.05 ps and code 77.3 before), the flag held
+  from 115.8 us (267.7 us before); coldstart_band0 57.90, P - F -0.94 ps.
+- pytest's test_pull_line_moves_the_settled_code passes as it stands; test_model.py's
+  test_step_dither_removes_the_dead_zone runs tt's step (98.95 steps a pair) and 49.75 ps (99.48)
+  with and without the dither over 400 us of the settled loop (hold_us 800, avg_us 400):
+  +6.05 and +2.07 ps without, +0.05 and -0.21 ps with.
+- A sweep of the GRO step from 45 to 57 ps in 0.25 ps steps (hand runs of the coldstart case,
+  hold_us 300, avg_us 50, build/sweep/): without the dither P - F lay between -0.13 and +6.77 ps
+  (15 of 49 steps above 1 ps, all of them positive: a bias); with it between -1.09 and +1.48 ps
+  (4 of 48 beyond 1 ps, 8 beyond 0.6 ps, both signs), the settled code 57.5 to 64.9 against 60.3
+  to 79.2. At 55.5 ps the dithered loop's flag rose 4 times in 600 us and did not hold for 300 us
+  (the case's limit); with 1500 us allowed it held from 489.6 us.
+- Longer means shrink: over 400 us (hold_us 800) at 51.0, 49.75, 50.02 and 48.0 ps, P - F with
+  the dither was -0.75, -0.21, +0.05, -0.11 ps (without: +0.05, +2.07, +6.05, +0.13).
+
+What is left: the dither turns the bias into noise. With random residues, e's error is twice
+the difference of the mean residue at the pairs' ends and at their middle, white at low
+frequency, about 0.8 count rms a pair; over 2500 pairs (50 us) that is about 1 ps in time (a
+Python estimate of the residues alone, open loop, P = F, steps of 50.02, 51 and 49.75 ps, 40
+seeds each: 0.95 to 1.16 ps at a 0.44 % dither). Another share does not lower it much: the same
+estimate at six steps from 46 to 57 ps (24 seeds) gave 0.40 to 1.95 ps at 0.2 %, 0.58 to 1.09
+at 0.44 %, 0.64 to 1.29 at 0.7 %, 0.27 to 0.79 at 1 % and 0.13 to 1.23 at 1.5 % (the scripts
+build/sweep/resid.py and resid2.py, not kept in the tree). A ring whose own jitter randomised
+the residues would show the same. So the figure "P - F within 0.6 ps at every step from 45 to 57 ps" is not met on 50 us
+means (8 of 48 steps beyond it); the DAC code wanders by a few codes over tens of us, and the
+lock flag can fall and rise again (the 55.5 ps run). Open: whether that wander fits the
+specification's deterministic jitter (about 1 ps of P - F is about 0.3 MHz, a ramp of about
+1 ps a period), and a dither that spreads the residues with less low-frequency noise (a
+sequence with less weight at low frequency than the LFSR's; not tried). The transistor loop
+has not been run with the dither (the loop and trim decks and the top cell need the new port).
+
+The block deck's own check: at slow the deck's decode check counts one error, window 5's count
+(43) against its prediction round(3062 ps / 74.12 ps) = 41; the counter agrees with its clock's
+edges in every window at every corner (gro_tdc_count_errors = 0, a check added to the deck), and
+the ring's period over the windows (70.58 ps) gives 43.4 steps: the switch's junction, there at
+either dith, lengthens the step by 0.26 to 0.28 % and moves the carried residues, and the
+prediction, whose lsb includes the ring's dead time, is two low for the longest window. The check
+is kept as it was; gro_tdc's header has the figures.
