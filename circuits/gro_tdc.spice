@@ -82,8 +82,12 @@
 *     -> 50.58 ps) and 0.28 % at slow (70.38 -> 70.58 ps), same deck, hand runs 2026-12-21.
 *     dn's inverter xdip 0.3u / xdin 0.15u: the least load on the logic's output; it drives
 *     only the switch's gate. A change of dith while the ring is held shares ld's charge with
-*     s2: ld's junction is about 1/50 of s2's load, so at most about 25 mV on a held node
-*     (estimate, not simulated: the deck holds dith steady through each of its two runs).
+*     s2 (ld's junction is about 1/50 of s2's load) and couples dn's edge through xsw's
+*     overlap: the deck's third run (dith changed in each hold, before the read) moved the
+*     held s2 by 0.3 to 56 mV at tt (56 mV at the first change, ld floating before it), 9 to
+*     17 mV at slow and 11 to 50 mV at fast, with every read valid, the counts equal to p0's edges and the read margin
+*     unchanged (the table below). A held node moved so shifts the ring's phase between two
+*     pairs, never within one (the logic changes dith only between pairs).
 *   read inverters xra* 0.4u / 0.2u: the least load on the ring node (0.6 um of gate);
 *     xrb1..4 0.6u / 0.3u drive the logic's bridge (2 fF); xrb0 1.2u / 0.6u drives bit 0's
 *     clock (2.3 um of gate) and the bridge; keeper xrk0p 0.15u/0.4u, xrk0n 0.15u/0.8u, weak
@@ -118,6 +122,9 @@
 *   / 10 (the deck's header), the figure that the dither's share comes from. idd: win high
 *   19 % of the time. All 7 reads valid at every corner; the count's change in every window
 *   equal to the rising edges of p0, the counter's clock, at every corner (count errors 0).
+*   Third run, dith changed in each hold (the deck's toggle figures): invalid reads 0, count
+*   errors 0, read margin 600 / 570 / 630 mV, held s2 moved by at most 55.8 / 16.6 / 49.9 mV
+*   (tt / slow / fast).
 *   slow's decode error: window 5 (3062 ps) counted 43 against round(3062 / 74.12) = 41; the
 *   ring's own period gives 3062 ps = 43.4 steps of 70.58 ps, and the window before it left a
 *   residue that the next count carries, so the count is right and the check's prediction

@@ -11,8 +11,9 @@ gro_tdc characterisation: decode of held ring state and count over windows of kn
 * ends (7.8 ns after the last window closed), each as 1 above vdd/2. Decode as the logic
 * (architecture, "GRO TDC code"): index from p0..p4 by the table, fine = 10*count + index;
 * increment of a window = (fine after - fine before) mod 160. An invalid pattern is an error.
-* Two runs of the same stimulus: dith = 0 (every figure below but the last three), then dith =
-* vdd (the step dither's load on ring node s2), for the step figures only.
+* Three runs of the same stimulus: dith = 0 (the figures down to the step's), then dith = vdd
+* (the step dither's load on ring node s2) for the step figures, then dith changed in each hold
+* (the toggle figures).
 * Prints:
 *   gro_tdc_lsb_ps         mean over the windows of (width of win at vdd/2) / increment
 *   gro_tdc_decode_errors  windows whose increment differs from round(width/lsb) by more than
@@ -32,6 +33,13 @@ gro_tdc characterisation: decode of held ring state and count over windows of kn
 *                          opens; np as below, the same in both runs), summed over the windows,
 *                          over 10 x the sum of np (lines "dith d, window k: ..." give each)
 *   gro_tdc_dith_pct       100 x (step at dith = 1 / step at dith = 0 - 1)
+*   and from a third run with dith changed in each hold (1, 0, 1, 0, 1, 0 at 3.1 ns after each
+*   window closes, before the next read, with 30 ps edges):
+*   gro_tdc_toggle_invalid, gro_tdc_toggle_count_errors, gro_tdc_toggle_margin_mv  as above
+*                          (reads with an invalid pattern; windows whose count change differs
+*                          from p0's rises; least distance of a read from vdd/2)
+*   gro_tdc_toggle_s2_mv   the largest change of the held node s2 from 0.1 ns before a change
+*                          of dith to 1 ns after it (lines "dith change k: ..." give each)
 *   and, per window, a line "window k: ..." with its width, reads and increment.
 * Run: python3 benches/ngrun.py benches/blocks/gro_tdc.sp --corner tt|slow|fast
 vsup vdd 0 {vdd}
@@ -233,6 +241,7 @@ let step0 = tsum/(10*nsum)*1e12
 set step0s = "$&step0"
 set nps = ( $&npw )
 let vd = v(vdd)[0]
+set vds = "$&vd"
 alter vdith dc = $&vd
 tran 1p 61.5n 0 6.25p
 let vh = 0.5*v(vdd)[0]
@@ -269,5 +278,84 @@ let pct = 100*(step1/step0 - 1)
 echo "gro_tdc_step_dith0_ps = $&step0"
 echo "gro_tdc_step_dith1_ps = $&step1"
 echo "gro_tdc_dith_pct = $&pct"
+* ---- a third run with dith changed in every hold, 3.1 ns after each window closed (as the
+* logic changes it between windows; here before the read, the harsher case): 1, 0, 1, 0, 1, 0
+alter @vdith[pwl] = [ 0 0 6n 0 6.03n $vds 15.9n $vds 15.93n 0 26.4n 0 26.43n $vds 35.6n $vds 35.63n 0 46.7n 0 46.73n $vds 56.6n $vds 56.63n 0 ]
+tran 1p 61.5n 0 6.25p
+let vh = 0.5*v(vdd)[0]
+compose tw values 2n 10.9n 20.775n 31.275n 40.525n 51.625n
+compose tg values 6n 15.9n 26.4n 35.6n 46.7n 56.6n
+let nw = length(tw)
+let ts = vector(nw+1)
+let k = 0
+while k lt nw
+  let ts[k] = tw[k] - 0.2n
+  let k = k + 1
+end
+let ts[nw] = 61.3n
+let cnt = vector(nw+1)
+let tinv = 0
+let tmarg = 10
+let k = 0
+while k le nw
+  let tk = ts[k]
+  meas tran rq0 find v(q0) at=$&tk
+  meas tran rq1 find v(q1) at=$&tk
+  meas tran rq2 find v(q2) at=$&tk
+  meas tran rq3 find v(q3) at=$&tk
+  meas tran rp0 find v(p0) at=$&tk
+  meas tran rp1 find v(p1) at=$&tk
+  meas tran rp2 find v(p2) at=$&tk
+  meas tran rp3 find v(p3) at=$&tk
+  meas tran rp4 find v(p4) at=$&tk
+  let m1 = min(min(min(abs(rq0-vh), abs(rq1-vh)), min(abs(rq2-vh), abs(rq3-vh))), min(min(abs(rp0-vh), abs(rp1-vh)), min(min(abs(rp2-vh), abs(rp3-vh)), abs(rp4-vh))))
+  let tmarg = min(tmarg, m1)
+  let cnt[k] = 8*(rq3 gt vh) + 4*(rq2 gt vh) + 2*(rq1 gt vh) + (rq0 gt vh)
+  let s = 16*(rp0 gt vh) + 8*(rp1 gt vh) + 4*(rp2 gt vh) + 2*(rp3 gt vh) + (rp4 gt vh)
+  let ok = (s eq 26) + (s eq 18) + (s eq 22) + (s eq 20) + (s eq 21) + (s eq 5) + (s eq 13) + (s eq 9) + (s eq 11) + (s eq 10)
+  let tinv = tinv + (ok eq 0)
+  let k = k + 1
+end
+let hs = v(p0) gt vh
+let ns = length(hs)
+let nm1 = ns - 1
+let nm2 = ns - 2
+let hsa = hs[1,$&nm1]
+let hsb = hs[0,$&nm2]
+let tt1 = time[1,$&nm1]
+let rs = hsa*(1 - hsb)
+let tcerr = 0
+let k = 0
+while k lt nw
+  let t0 = ts[k]
+  let t1 = ts[k+1]
+  let nrr = floor(mean(rs*(tt1 gt t0)*(tt1 le t1))*length(rs) + 0.5)
+  let dc = cnt[k+1] - cnt[k]
+  let dc = dc - 16*floor(dc/16)
+  let dr = nrr - 16*floor(nrr/16)
+  let tcerr = tcerr + (dc ne dr)
+  let k = k + 1
+end
+* the held ring node s2 0.1 ns before and 1 ns after each change of dith
+let ds2 = 0
+let k = 0
+while k lt nw
+  let ta = tg[k] - 0.1n
+  let tb = tg[k] + 1n
+  meas tran s2a find v(xdut.s2) at=$&ta
+  meas tran s2b find v(xdut.s2) at=$&tb
+  let ds2 = max(ds2, abs(s2b - s2a))
+  let s2amv = s2a*1000
+  let s2bmv = s2b*1000
+  let kk = k + 1
+  echo "dith change $&kk: s2 $&s2amv mV before, $&s2bmv mV after"
+  let k = k + 1
+end
+let tmmv = tmarg*1000
+let ds2mv = ds2*1000
+echo "gro_tdc_toggle_invalid = $&tinv"
+echo "gro_tdc_toggle_count_errors = $&tcerr"
+echo "gro_tdc_toggle_margin_mv = $&tmmv"
+echo "gro_tdc_toggle_s2_mv = $&ds2mv"
 .endc
 .end
