@@ -58,7 +58,8 @@
 //   out ff[3:0]           free frame code, fp + FRAME_M mod 16 (combinational from fp)
 //   out dith              the GRO's step dither to gro_tdc (1 = its switched load on ring node
 //                         s2, the step about 0.4 % longer): bit 14 of a 15-bit maximal-length
-//                         LFSR (x^15 + x^14 + 1, period 32767), stepped at each falling clk
+//                         LFSR (x^15 + x^14 + 1, period 32767: the recurrence stepped from
+//                         RST_DITH until it came back, in Python), stepped at each falling clk
 //                         edge that launches sel = 1, so that it holds over the two windows of
 //                         a pair (a P and the F after it) and changes after the F's read, with
 //                         no window open (below, "Timing"); 0 in reset (gated with rst_n), the

@@ -81,7 +81,13 @@ falling reference edge that launches sel = 1, so both windows of a pair count wi
 the step changes only between pairs, with no window open. gro_tdc's block deck (hand runs,
 schematic, 2026-12-21) gives gro_tdc_dith_pct 0.437 at tt, 0.416 at slow, 0.470 at fast; the
 model's step is tdc_lsb_s x (1 + tdc_dith_frac x dith), tdc_dith_frac by default 0.0043743 (the
-tt figure, typed in), the ring's held phase carried in steps.
+tt figure, typed in), the ring's held phase carried in steps. The unit bench (make unit: 631
+passed, 0 failed) watches dith at every falling edge against a model of the LFSR, within each
+pair and in reset; on scratch copies of the logic, the LFSR stepped at every falling edge gave
+2 failures (sequence, pairs split) and dith taken from bit 13 without the reset gate gave 2
+(sequence, reset). The co-simulation smoke deck (cosim_errors = 0) checks the pairs' word, that
+no pair is split, and the first change 58.5 ps after a falling reference edge that launched
+sel = 1.
 
 Model results (tests/cases/model_tt.params, the work tree's model):
 - The logic bench (python3 benches/logic_bench.py, failures = 0, cases = 32): coldstart_band31
