@@ -14,7 +14,7 @@ help:
 	@echo "make blocks    every block's deck, the tuning curves, the model's parameters and the model at CORNER"
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
 	@echo "make edge_gen_div  the divider-framed edge generator's block deck at CORNER (not yet in the loop)"
-	@echo "make inj_pulse_edge  the injection pulse generator at the reference edge: its block deck at CORNER (not yet in the loop)"
+	@echo "make inj_pulse_edge  the injection pulse generator at the reference edge: its block deck at CORNER"
 	@echo "make model     build the real-number model around the logic (Verilator, build/model/)"
 	@echo "make logic     the logic's self-checking bench: its cases run the model (tests/cases/model_tt.params)"
 	@echo "make pvt       the detector's zero and the loop's start over process, supply and temperature: docs/pvt.md (hours on 3 cores)"
@@ -73,11 +73,10 @@ detector:
 edge_gen_div:
 	$(PYTHON) benches/ngrun.py benches/edge_gen_div.sp --corner $(CORNER) --dir $(BUILD)/run/edge_gen_div.$(CORNER)
 
-# the injection pulse generator at the reference edge, for the divider-framed windows (block
-# level only): its deck at CORNER; benches/inj_pulse_edge_run.py also runs the deck on today's
-# inj_pulse and the noise budget's injection part on either
+# the injection pulse generator at the reference edge: its block deck (one of the blocks
+# bench's, benches/blocks/) alone at CORNER
 inj_pulse_edge:
-	$(PYTHON) benches/inj_pulse_edge_run.py deck $(CORNER)
+	$(PYTHON) benches/ngrun.py benches/blocks/inj_pulse_edge.sp --corner $(CORNER) --dir $(BUILD)/run/inj_pulse_edge.$(CORNER)
 
 # longer than CI allows: its result, docs/pvt.md, is committed
 JOBS ?= 3

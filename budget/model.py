@@ -19,7 +19,9 @@ import numpy as np
 
 F0 = 3.2e9          # output frequency
 FREF = 100e6        # reference: the injection's and the TDC's rate
-BW_LOOP = 5e3       # tuning loop bandwidth (docs/architecture.md, the loop gain's shift)
+BW_LOOP = 5e3       # the specification's aim for the tuning loop's bandwidth (the run's own is
+                    # loop_bandwidth of its figures; the functions' default where none is given)
+ACC_FRAC_BITS = 12  # the accumulator's bits below the DAC code (acc[19:12] is the code)
 F_LO, F_HI = 10e3, 50e6
 
 
@@ -72,6 +74,36 @@ def vec(name, x, size=None, ndim=1, positive=False, nonneg=False):
 def freq_grid(lo=F_LO, hi=F_HI, n=400):
     """n offsets from lo to hi, evenly spaced in log f."""
     return np.geomspace(num("lo", lo, positive=True), num("hi", hi, positive=True), int(n))
+
+
+# ---- the tuning loop's bandwidth ----------------------------------------------------------
+def loop_gain(beta, kdac, t_lsb, gain, fref=FREF, f0=F0, frac_bits=ACC_FRAC_BITS):
+    """The tuning loop's gain per pair of reference periods (the fraction of a frequency error
+    that one accumulator step removes). A free frequency error df accumulates f0/fref df/f0^2
+    = df/(f0 fref) of time over a reference period; the injection corrects beta of it in the
+    cycle after the pulse, so P - F = -beta df/(f0 fref), in TDC counts of t_lsb; the
+    accumulator takes it shifted by gain, the DAC its code frac_bits above, kdac (Hz a code):
+        L = beta / (f0 fref t_lsb) * 2^gain / 2^frac_bits * kdac"""
+    beta = num("injection strength", beta, lo=1e-6, hi=1.0)
+    kdac = num("DAC step in frequency", kdac, positive=True)
+    t_lsb = num("TDC step", t_lsb, positive=True)
+    gain = num("loop-gain shift", gain, lo=0, hi=15)
+    if gain != int(gain):
+        raise BudgetError(f"loop-gain shift: {gain:g} is not a whole number")
+    fref, f0 = num("reference frequency", fref, positive=True), num("f0", f0, positive=True)
+    return beta / (f0 * fref * t_lsb) * 2.0 ** (int(gain) - int(frac_bits)) * kdac
+
+
+def loop_bandwidth(beta, kdac, t_lsb, gain, fref=FREF, f0=F0, frac_bits=ACC_FRAC_BITS):
+    """The tuning loop's -3 dB bandwidth (Hz) from its gain L per pair (loop_gain): a
+    first-order loop that leaves (1 - L) of the error each pair, 2/fref apart, has its pole at
+    -ln(1 - L) fref/2 rad/s, so   BW = -ln(1 - L) fref / (4 pi)   (L fref / (4 pi) for small
+    L). L must lie in (0, 1): a loop that removes more than the whole error each pair has no
+    such bandwidth."""
+    lg = loop_gain(beta, kdac, t_lsb, gain, fref, f0, frac_bits)
+    if not 0 < lg < 1:
+        raise BudgetError(f"loop bandwidth: the loop gain per pair {lg:.3g} is outside (0, 1)")
+    return -math.log1p(-lg) * num("reference frequency", fref, positive=True) / (4 * math.pi)
 
 
 # ---- part 1: the oscillator --------------------------------------------------------------

@@ -50,35 +50,12 @@ def oscillator(bench, run, band, vt, f):
             "flicker_mean_gamma_a": g_eff}
 
 
-def budget(bench, blk, preset, params, kvco):
-    """The four parts from this run: preset (band, dac, vtune: the blocks bench's preset near
-    3.2 GHz), params (the model's parameters handed over by this run: inj_strength), kvco
-    (Hz/V, param_kvco_mhz_per_v), blk (this run's block figures: gro_tdc_fit_lsb_ps,
-    dac_r2r8_noise_nv). Prints the figures and returns them."""
-    run = bench.RUN / "budget"
-    run.mkdir(parents=True, exist_ok=True)
-    beta = model.num("injection strength (param_inj_strength)", params.get("inj_strength"), lo=1e-6, hi=1.0)
-    t_raw = model.num("TDC step (gro_tdc_fit_lsb_ps)", blk.get("gro_tdc", {}).get("gro_tdc_fit_lsb_ps"),
-                      positive=True) * 1e-12
-    kv = model.num("oscillator gain (param_kvco_mhz_per_v)", kvco, positive=True)
-    dac_nv = model.num("DAC deck noise (dac_r2r8_noise_nv)", blk.get("dac_r2r8", {}).get("dac_r2r8_noise_nv"),
-                       positive=True)
-    band, code, vt = int(preset["band"]), int(preset["dac"]), model.num("preset vtune", preset["vtune"])
-    vdd = bench.VDD
-    where = bench.ngrun.view()
-    f = model.freq_grid(PLOT_LO, model.F_HI, N_F)
-
-    # part 4 first (the most runs, JOBS at once), then the oscillator's one long transient
+def injection(bench, run, vdd, f, beta):
+    """Part 4 from its simulations (sims.inj_edge on the pulse block, in run/inj): the white
+    variance per pulse and the flicker spectrum summed over the block's devices, and the part's
+    phase noise through the realignment of strength beta. Returns (edge, var_white, s_flicker,
+    [(device, white variance, flicker spectrum)], L_inj)."""
     edge = sims.inj_edge(bench, run / "inj", vdd)
-    osc = oscillator(bench, run, band, vt, f)
-    s_preset, s_255 = sims.dac_noise(bench, run / "dac", [code, 255], np.array([1e4, *f]))
-    dac255, dac_v = np.sqrt(s_255[0]) * 1e9, s_preset[1:]
-    # the DAC deck measures vtune's noise at 10 kHz at code 255: the budget's deck must agree
-    if abs(dac255 / dac_nv - 1) > 0.03:
-        raise BudgetError(f"the DAC noise deck reads {dac255:.2f} nV/rtHz at code 255, 10 kHz, "
-                          f"the DAC deck {dac_nv:.2f}")
-
-    # the injection instant: white variance per pulse and flicker, summed over its devices
     var_w, s_fl, by_dev = 0.0, np.zeros(f.size), []
     for dv in edge["devices"]:
         vw = model.edge_white(dv["tau_s"], dv["h_s_per_c"], dv["s_white"], dv["tail_s"])
@@ -87,11 +64,51 @@ def budget(bench, blk, preset, params, kvco):
         var_w += vw
         s_fl += sf
         by_dev.append((dv["device"], vw, sf))
+    return edge, var_w, s_fl, by_dev, model.inj_part(f, var_w, s_fl, beta)
 
-    parts = {"osc": model.osc_part(f, osc["l_free"], beta),
-             "tdc": model.tdc_part(f, t_raw),
-             "dac": model.dac_part(f, dac_v, kv, beta),
-             "inj": model.inj_part(f, var_w, s_fl, beta)}
+
+def budget(bench, blk, preset, params, kvco):
+    """The four parts from this run: preset (band, dac, vtune: the blocks bench's preset near
+    3.2 GHz), params (the model's parameters handed over by this run: inj_strength,
+    vtune_lo_v and vtune_hi_v, the DAC's range), kvco (Hz/V, param_kvco_mhz_per_v), blk (this
+    run's block figures: gro_tdc_fit_lsb_ps, dac_r2r8_noise_nv), bench.GAIN (the loop-gain
+    shift). The tuning loop's bandwidth comes from these (model.loop_bandwidth: the injection
+    strength, the TDC step, the DAC's step in frequency Kv x its LSB, the shift), not the
+    specification's 5 kHz aim, which is printed beside it. Prints the figures and returns them."""
+    run = bench.RUN / "budget"
+    run.mkdir(parents=True, exist_ok=True)
+    beta = model.num("injection strength (param_inj_strength)", params.get("inj_strength"), lo=1e-6, hi=1.0)
+    t_raw = model.num("TDC step (gro_tdc_fit_lsb_ps)", blk.get("gro_tdc", {}).get("gro_tdc_fit_lsb_ps"),
+                      positive=True) * 1e-12
+    kv = model.num("oscillator gain (param_kvco_mhz_per_v)", kvco, positive=True)
+    dac_nv = model.num("DAC deck noise (dac_r2r8_noise_nv)", blk.get("dac_r2r8", {}).get("dac_r2r8_noise_nv"),
+                       positive=True)
+    vlo = model.num("DAC range (param_vtune_lo_v)", params.get("vtune_lo_v"))
+    vhi = model.num("DAC range (param_vtune_hi_v)", params.get("vtune_hi_v"))
+    if not vhi > vlo:
+        raise BudgetError(f"DAC range: vtune_hi_v {vhi:g} is not above vtune_lo_v {vlo:g}")
+    kdac = kv * (vhi - vlo) / 255
+    gain = model.num("loop-gain shift (the bench's GAIN)", getattr(bench, "GAIN", None), lo=0, hi=15)
+    bw = model.loop_bandwidth(beta, kdac, t_raw, gain)
+    band, code, vt = int(preset["band"]), int(preset["dac"]), model.num("preset vtune", preset["vtune"])
+    vdd = bench.VDD
+    where = bench.ngrun.view()
+    f = model.freq_grid(PLOT_LO, model.F_HI, N_F)
+
+    # part 4 first (the most runs, JOBS at once), then the oscillator's one long transient
+    edge, var_w, s_fl, by_dev, l_inj = injection(bench, run, vdd, f, beta)
+    osc = oscillator(bench, run, band, vt, f)
+    s_preset, s_255 = sims.dac_noise(bench, run / "dac", [code, 255], np.array([1e4, *f]))
+    dac255, dac_v = np.sqrt(s_255[0]) * 1e9, s_preset[1:]
+    # the DAC deck measures vtune's noise at 10 kHz at code 255: the budget's deck must agree
+    if abs(dac255 / dac_nv - 1) > 0.03:
+        raise BudgetError(f"the DAC noise deck reads {dac255:.2f} nV/rtHz at code 255, 10 kHz, "
+                          f"the DAC deck {dac_nv:.2f}")
+
+    parts = {"osc": model.osc_part(f, osc["l_free"], beta, bw),
+             "tdc": model.tdc_part(f, t_raw, bw),
+             "dac": model.dac_part(f, dac_v, kv, beta, bw),
+             "inj": l_inj}
     total = sum(parts.values())
     rj = {k: model.jitter_rms(f, v) for k, v in parts.items()}
     rj_total = model.jitter_rms(f, total)
@@ -100,10 +117,14 @@ def budget(bench, blk, preset, params, kvco):
     print(f"# noise budget: an estimate from simulated sensitivities and device noise, {where}, at "
           f"{bench.CORNER}; random jitter 10 kHz to 50 MHz, this run's figures: injection strength "
           f"{beta:.4f}, TDC step {t_raw * 1e12:.2f} ps, Kv {kv / 1e6:.2f} MHz/V, band {band} and DAC "
-          f"code {code}", flush=True)
+          f"code {code}, DAC step {kdac / 1e3:.1f} kHz a code, loop-gain shift {int(gain)}", flush=True)
+    _say(bench, "budget_loop_bw_khz", bw / 1e3,
+         f"estimate: the tuning loop's bandwidth from this run's figures (injection strength, TDC "
+         f"step, DAC step, shift {int(gain)}), {100 * (bw / model.BW_LOOP - 1):+.1f} % against the "
+         f"specification's {model.BW_LOOP / 1e3:g} kHz")
     _say(bench, "budget_osc_ps", rj["osc"] * 1e12,
          "estimate: the oscillator's noise (ISF of {} kicks, .noise at their positions) after the "
-         "injection's realignment and the 5 kHz loop".format(osc["theta"].size))
+         "injection's realignment and the {:.2f} kHz loop".format(osc["theta"].size, bw / 1e3))
     _say(bench, "budget_osc_gamma_rms", osc["gamma_rms"], "estimate: ISF rms (q_max = C_tank x amplitude)")
     _say(bench, "budget_osc_gamma_dc", osc["gamma_dc"], "estimate: ISF mean")
     i1m = int(np.argmin(np.abs(f - 1e6)))
@@ -122,21 +143,21 @@ def budget(bench, blk, preset, params, kvco):
     _say(bench, "budget_osc_1f3_corner_mhz", corner / 1e6,
          "estimate: offset where the free-running flicker part equals the white part")
     _say(bench, "budget_tdc_ps", rj["tdc"] * 1e12,
-         "estimate: TDC quantisation through the 5 kHz loop, 10 kHz to 50 MHz")
-    _say(bench, "budget_tdc_teff_ps", model.t_eff(t_raw) * 1e12,
-         "estimate: T_eff = T_raw sqrt(2 BW / F) of that step at 5 kHz and 100 MHz (all offsets)")
+         f"estimate: TDC quantisation (T_raw^2 a sample) through the {bw / 1e3:.2f} kHz loop, 10 kHz to 50 MHz")
+    _say(bench, "budget_tdc_teff_ps", model.t_eff(t_raw, bw) * 1e12,
+         f"estimate: T_eff = T_raw sqrt(2 BW / F) of that step at {bw / 1e3:.2f} kHz and 100 MHz (all offsets)")
     _say(bench, "budget_dac_ps", rj["dac"] * 1e12,
          "estimate: the DAC's noise at vtune through Kv, the realignment and the loop")
     _say(bench, "budget_dac_noise_10khz_nv", float(np.sqrt(np.interp(1e4, f, dac_v))) * 1e9,
          f"estimate: vtune's noise density at 10 kHz at code {code}, nV/rtHz (.noise)")
     _say(bench, "budget_inj_ps", rj["inj"] * 1e12,
-         "estimate: the injection instant's timing noise through the realignment")
+         f"estimate: the injection instant's timing noise ({edge['block']}'s edge) through the realignment")
     _say(bench, "budget_inj_edge_white_ps", np.sqrt(var_w) * 1e12,
          "estimate: the instant's white timing noise per pulse, rms")
     _say(bench, "budget_inj_edge_flicker_ps", edge_fl * 1e12,
          "estimate: the instant's flicker timing noise, 10 kHz to 50 MHz, rms")
     for name, vw, _ in sorted(by_dev, key=lambda x: -x[1])[:3]:
-        print(f"# inj_pulse {name}: {np.sqrt(vw) * 1e12:.3f} ps rms white per pulse (estimate)", flush=True)
+        print(f"# {edge['block']} {name}: {np.sqrt(vw) * 1e12:.3f} ps rms white per pulse (estimate)", flush=True)
     _say(bench, "rj_ps", rj_total * 1e12,
          f"estimate ({where}, at {bench.CORNER}): random jitter 10 kHz to "
          "50 MHz, root sum of squares of the four parts")
@@ -144,7 +165,8 @@ def budget(bench, blk, preset, params, kvco):
     out = {"corner": bench.CORNER, "run": str(bench.RUN),
            "source": f"noise budget, estimate, {where}, at {bench.CORNER}", "view": where,
            "inputs": {"inj_strength": beta, "tdc_step_s": t_raw, "kvco_hz_per_v": kv, "band": band,
-                      "dac": code, "vtune_v": vt, "dac_noise_255_nv": dac_nv},
+                      "dac": code, "vtune_v": vt, "dac_noise_255_nv": dac_nv, "dac_step_hz": kdac,
+                      "gain_shift": int(gain), "loop_bw_hz": bw, "loop_bw_spec_hz": model.BW_LOOP},
            "f_hz": f.tolist(), "l_free_osc": osc["l_free"].tolist(),
            "l": {k: v.tolist() for k, v in parts.items()}, "l_total": total.tolist(),
            "rj_s": {**rj, "total": rj_total},
@@ -152,8 +174,8 @@ def budget(bench, blk, preset, params, kvco):
                    "gamma_dc": osc["gamma_dc"], "theta": osc["theta"].tolist(), "gamma": osc["gamma"].tolist(),
                    "s_white": osc["s_white"].tolist(), "fit_resid_s": osc["isf"]["resid_s"],
                    "amp_v": osc["isf"]["amp_v"]},
-           "inj": {"white_var_s2": var_w, "flicker_rms_s": edge_fl, "delay_s": edge["delay_s"],
-                   "linearity": edge["linearity"], "tail_s": edge["tail_s"], "runs": edge["kick_runs"],
+           "inj": {"block": edge["block"], "white_var_s2": var_w, "flicker_rms_s": edge_fl, "delay_s": edge["delay_s"],
+                   "linearity": edge["linearity"], "tails_s": edge["tails_s"], "runs": edge["kick_runs"],
                    "by_device_white_s": {n: float(np.sqrt(v)) for n, v, _ in by_dev},
                    "h": {n: {"t_s": edge["grids"][n].tolist(), "h_s_per_c": edge["h"][n].tolist()}
                          for n in edge["h"]}}}

@@ -9,8 +9,9 @@ bench is benches/nepilo_bench.py as a module (ROOT, CORNER, ngrun, set_params, p
   coil_henry     the coil's differential inductance (AC of coil_pi), for the tank's q_max
   osc_noise      .noise at the cycle's bias points: the noise current into the tank
   dac_noise      .noise of dac_r2r8 at vtune at a code
-  inj_edge       inj_pulse's deck: a reference run, then one run per kick (a node, a time
-                 along the edge), and .noise of every device at the edge's bias points
+  inj_edge       inj_pulse_edge's deck (benches/blocks/inj_pulse_edge.sp): a reference run,
+                 then one run per kick (a node, a time along the edge), and .noise of every
+                 device at the edge's bias points
 """
 import pathlib
 import re
@@ -351,51 +352,181 @@ wrdata dacnoise.dat onoise_spectrum
 
 
 # ---- part 4: the injection instant --------------------------------------------------------
-# kick charge a node (C): about 3 mV on the node, so that the step is a fraction of a ps and
-# linear (checked at the largest point of rc and s1 with the opposite sign)
-INJ_KICK_Q = {"rc": 0.2e-15, "s1": 0.02e-15, "s2": 0.05e-15, "s3": 0.1e-15, "s4": 0.2e-15,
-              "a": 0.5e-15, "s4r": 0.2e-15, "x1": 0.2e-15, "b": 0.5e-15, "o1": 0.5e-15,
-              "pulse": 1e-15}
+# the block that makes the injection pulse, and its deck in the blocks bench (load: the real
+# osc_core's switch gate; reference from 50 ohm with 40 ps edges)
+INJ_BLOCK = "inj_pulse_edge"
+INJ_DECK = "benches/blocks/inj_pulse_edge.sp"
+# each kick moves its node by about INJ_KICK_V (charge = INJ_KICK_V x the node's estimated C).
+# The block's nodes cross at 18 to 64 V/ns: a 2 mV kick moves the pulse by tens of fs, where
+# the transient's own step errors (a few fs) spoil the check with the opposite charge, so the
+# kick is 10 mV (that check stays, at the two nodes with the largest steps)
+INJ_KICK_V = 10e-3
 INJ_KICK_W = 1.5e-12
+# the kick runs' largest time step: with the block deck's 2 ps the pulse's centre carries an
+# error of about 18 fs against a 0.4 ps step (s1's largest kick at tt read 417 and -398 fs,
+# 0.956 in the check with the opposite charge); with 0.5 ps 399 and -402 fs (1.009; hand runs
+# at tt, 2026-12-21, build/run/lin_check)
+INJ_TMAX = "0.5p"
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim")
+# the node capacitance estimate's densities: MIM 1.5 fF/um2; MOS gate 12.5 fF/um2 of channel
+# plus 0.3 fF/um of overlap a side; a drain or source 1 fF/um (junction and overlap)
+C_MIM, C_OX, C_OV, C_SD = 1.5e-3, 12.5e-3, 0.3e-9, 1.0e-9
+# kick grids: an RC node's tail span before its departure, the lead before a node departs, the
+# time after the pulse's fall, the grid's spacing
+TAIL_SPAN, PRE, POST, GRID_DT = 0.6e-9, 0.02e-9, 0.01e-9, 0.04e-9
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-def inj_netlist(bench):
-    """inj_pulse's devices from circuits/inj_pulse.spice: [(name, nodes, model, params)],
-    its ports, and the deck's node for each port (its xdut line)."""
-    text = (bench.ROOT / "circuits/inj_pulse.spice").read_text()
-    m = re.search(r"^\.subckt\s+inj_pulse\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+def spice_num(x):
+    """A SPICE number ('4.9u', '1e-3', '2meg') as a float, or BudgetError."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", str(x).strip().lower())
     if not m:
-        raise BudgetError("no .subckt inj_pulse in circuits/inj_pulse.spice")
+        raise BudgetError(f"not a SPICE number: {x!r}")
+    return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
+
+
+def inj_netlist(block_text, deck_text, block=INJ_BLOCK):
+    """The pulse block's devices [(name, nodes, model, params)] from its subcircuit, its ports,
+    the deck's node of each port (its xdut line) and its plain capacitors [(name, a, b, farad)]
+    (wire loads). Raises BudgetError on a missing subcircuit, an unknown device model or a
+    deck without the block's xdut line with every port."""
+    m = re.search(rf"^\.subckt\s+{block}\s+([^\n]*)\n(.*?)^\.ends", block_text, re.M | re.S | re.I)
+    if not m:
+        raise BudgetError(f"no .subckt {block} in its file")
     ports = m.group(1).split()
-    devs = []
+    devs, wires = [], []
     for ln in m.group(2).splitlines():
         w = ln.split()
-        if not w or not w[0].lower().startswith("x"):
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower().startswith("c") and len(w) >= 4:
+            wires.append((w[0], w[1], w[2], spice_num(w[3])))
+            continue
+        if not w[0].lower().startswith("x"):
             continue
         k = next((i for i, x in enumerate(w) if x in MODELS), None)
         if k is None:
-            raise BudgetError(f"inj_pulse: no known device model in line {ln.strip()!r}")
-        model = w[k]
-        devs.append((w[0], w[1:k], model, " ".join(w[k + 1:])))
-    deck = (bench.ROOT / "benches/blocks/inj_pulse.sp").read_text()
-    xl = re.search(r"^xdut\s+(.*)\s+inj_pulse\s*$", deck, re.M)
+            raise BudgetError(f"{block}: no known device model in line {ln.strip()!r}")
+        devs.append((w[0], w[1:k], w[k], " ".join(w[k + 1:])))
+    if not devs:
+        raise BudgetError(f"{block}: no device in its subcircuit")
+    xl = re.search(rf"^xdut\s+(.*)\s+{block}\s*$", deck_text, re.M)
     if not xl or len(xl.group(1).split()) != len(ports):
-        raise BudgetError("the inj_pulse deck has no xdut line with every port")
-    return devs, ports, dict(zip(ports, xl.group(1).split()))
+        raise BudgetError(f"the deck has no xdut line of {block} with every port")
+    return devs, ports, dict(zip(ports, xl.group(1).split())), wires
+
+
+def inj_topology(devs, wires, rails=("vdd", "vss")):
+    """Each node's estimated capacitance (F; MOS gates, drains and sources, MIM plates, wire
+    loads), the nodes whose channels each node's gate controls, and the RC nodes (a resistor's
+    terminal that also holds a capacitor: a MIM plate or a MOS capacitor, drain tied to source)."""
+    cap, drives, has_r, has_c = {}, {}, set(), set()
+
+    def add(n, c):
+        if n not in rails:
+            cap[n] = cap.get(n, 0.0) + c
+    for name, nodes, mdl, params in devs:
+        p = {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", params)}
+        if mdl.startswith("sg13_"):
+            if len(nodes) != 4 or "w" not in p or "l" not in p:
+                raise BudgetError(f"{name}: a MOS device needs four nodes, w and l")
+            d, g, s = nodes[0], nodes[1], nodes[2]
+            w, l = spice_num(p["w"]), spice_num(p["l"])
+            add(g, w * l * C_OX + 2 * w * C_OV)
+            if d == s:
+                has_c.add(g)
+            else:
+                add(d, w * C_SD)
+                add(s, w * C_SD)
+                drives.setdefault(g, set()).update(n for n in (d, s) if n not in rails)
+        elif mdl == "cap_cmim":
+            c = spice_num(p["w"]) * spice_num(p["l"]) * C_MIM
+            for n in nodes[:2]:
+                add(n, c)
+                has_c.add(n)
+        else:
+            has_r.update(nodes[:2])
+    for _, a, b, c in wires:
+        add(a, c)
+        add(b, c)
+    return cap, drives, sorted((has_r & has_c) - set(rails))
+
+
+def inj_grids(t, v, vdd, t_ref, t_pf, drives, rc_nodes):
+    """Kick times of each node that moves with the edge. A node moves when it leaves its value
+    at the reference's crossing by 5 % of vdd before the pulse ends; its grid runs from just
+    before it departs (by 2 % of vdd) until the nodes that it drives have arrived (within 10 %
+    of vdd of their rail after their last vdd/2 crossing in the window; a node that drives
+    none, the pulse, until it has arrived itself), at most until POST after the pulse's fall,
+    every GRID_DT or so (3 to 10 points). An RC node's grid has two points before it
+    departs (its tail) and four along its ramp and three after its crossing. Returns
+    ({node: times}, {node: its first vdd/2 crossing or None})."""
+    t = np.asarray(t, float)
+    t0, t1 = t_ref - 0.05e-9, t_pf + 0.02e-9
+    sl = (t >= t0) & (t <= t1)
+    ts = t[sl]
+    if ts.size < 3:
+        raise BudgetError("inj_grids: the reference run has no points along the edge")
+    info = {}
+    for n, wave in v.items():
+        w = np.asarray(wave, float)[sl]
+        v0 = float(np.interp(t_ref, t, wave))
+        dev = np.abs(w - v0)
+        if dev.max() < 0.05 * vdd:
+            continue
+        k_dep = int(np.argmax(dev > 0.02 * vdd))
+        c = sorted((x, e) for e in ("rise", "fall") for x in crossings(ts, w, vdd / 2, e))
+        tx = c[0][0] if c else None
+        if c:
+            # it arrives after its last crossing in the window (the pulse: after its fall)
+            t_last, edge = c[-1]
+            rail = vdd if edge == "rise" else 0.0
+            near = np.nonzero((ts > t_last) & (np.abs(w - rail) < 0.1 * vdd))[0]
+        else:
+            near = np.nonzero((ts > ts[int(np.argmax(dev))]) & (dev < 0.02 * vdd))[0]
+        info[n] = (float(ts[k_dep]), tx, float(ts[near[0]]) if near.size else t1)
+    grids, tc = {}, {}
+    for n, (t_dep, tx, t_arr) in info.items():
+        tc[n] = tx
+        driven = [info[m][2] for m in drives.get(n, ()) if m in info and m != n]
+        t_end = min(max(driven) if driven else t_arr, t_pf + POST)
+        if n in rc_nodes:
+            if tx is None or not t_dep < tx < t_end:
+                raise BudgetError(f"inj_grids: the RC node {n} does not cross vdd/2 within its window")
+            g = ([t_dep - TAIL_SPAN, t_dep - TAIL_SPAN / 2, t_dep - PRE]
+                 + list(np.linspace(t_dep, tx, 5)[1:]) + list(np.linspace(tx, t_end, 4)[1:]))
+        else:
+            t_start = t_dep - PRE
+            if t_end <= t_start:
+                t_end = t_start + 2 * GRID_DT
+            k = int(np.clip(round((t_end - t_start) / GRID_DT) + 1, 3, 10))
+            g = list(np.linspace(t_start, t_end, k))
+        if g[0] <= 0 or np.any(np.diff(g) <= 0):
+            raise BudgetError(f"inj_grids: the kick times of {n} do not increase from after the start")
+        grids[n] = [float(x) for x in g]
+    return grids, tc
+
+
+def rc_tail(times, h, node):
+    """An RC node's sensitivity before its first kick: the exponential through its first two
+    points, h = h0 exp((t - t0) / tail); returns tail (s). Raises BudgetError unless the two
+    points have one sign and grow."""
+    h0, h1 = float(h[0]), float(h[1])
+    if not (h0 * h1 > 0 and abs(h1) > abs(h0)):
+        raise BudgetError(f"the RC node {node}'s sensitivity does not grow over its rest before the edge")
+    return float((times[1] - times[0]) / np.log(h1 / h0))
 
 
 def inj_deck(bench, tstop, kick=None, save=()):
-    """inj_pulse's deck with its own transient (its 2 ps largest step) to tstop and, if given,
-    one kick (node, time, charge) as a triangular current into that node."""
-    deck = (bench.ROOT / "benches/blocks/inj_pulse.sp").read_text()
-    text = body(deck)
+    """The pulse block's circuit with a transient to tstop (largest step INJ_TMAX) and, if
+    given, one kick (node, time, charge) as a triangular current into that node."""
+    text = body((bench.ROOT / INJ_DECK).read_text())
     if kick:
         node, tk, q = kick
         text += (f"* one charge kick into {node}\nikick 0 {node} pwl(0 0 {tk - INJ_KICK_W:.7e} 0 "
                  f"{tk:.7e} {q / INJ_KICK_W:.7e} {tk + INJ_KICK_W:.7e} 0)\n")
     return text + f""".control
-tran 1p {tstop:.7e} 0 2p
+tran 0.5p {tstop:.7e} 0 {INJ_TMAX}
 set wr_singlescale
 set wr_vecnames
 wrdata k.dat v(pulse) {' '.join(f'v({s})' for s in save)}
@@ -404,27 +535,29 @@ wrdata k.dat v(pulse) {' '.join(f'v({s})' for s in save)}
 """
 
 
-def inj_edge(bench, run_dir, vdd):
-    """The injection instant's sensitivity and device noise along the edge. A reference run
-    of inj_pulse's deck (its first period: the deck's start puts the RC node near its
-    periodic low at the first reference edge) gives every node's waveform and the crossing
-    times; then one run per kick, at each node's times along the edge (a grid from those
-    crossings), each a triangular charge INJ_KICK_Q into the node: the shift of the pulse's
-    centre (mean of its rising and falling vdd/2 crossings) per charge is h (s/C). Then
-    .noise of every device of inj_pulse, terminals held at the reference run's voltages, at
-    each time of its nodes' grids: its channel's (or resistor's) noise current, white (at
-    F_WHITE_EDGE less its flicker) and flicker (at FL_FREQS). Returns, per device, its grid,
-    h (of the node it drives, less that of the node its current returns to), white noise and
-    flicker [time, FL_FREQS]; the RC node's exponential tail before its first point; and the
-    reference run's timing."""
+def inj_edge(bench, run_dir, vdd, kick_v=INJ_KICK_V):
+    """The injection instant's sensitivity and device noise along the edge of the pulse block
+    (INJ_BLOCK in its deck INJ_DECK). A reference run of the deck (its first period: the block's
+    operating point with ref low is its rest state) gives every node's waveform and crossings;
+    the kick grids follow from them (inj_grids); then one run per kick, each a triangular
+    charge of kick_v times the node's estimated capacitance (inj_topology): the shift of the
+    pulse's centre (mean of its rising and falling vdd/2 crossings) per charge is h (s/C); the
+    two nodes with the largest steps again with the opposite charge (linear within 5 % or
+    BudgetError). Then .noise of every device on a kicked node, terminals held at the
+    reference run's voltages, at each time of its nodes' grids: its channel's (or resistor's)
+    noise current, white (at F_WHITE_EDGE less its flicker) and flicker (at FL_FREQS). Returns,
+    per device, its grid, h (of its first node, less that of the node its current returns
+    to), white noise and flicker [time, FL_FREQS] and its RC tail; the reference run's timing."""
     run_dir = pathlib.Path(run_dir)
-    devs, ports, port_node = inj_netlist(bench)
+    deck = (bench.ROOT / INJ_DECK).read_text()
+    devs, ports, port_node, wires = inj_netlist((bench.ROOT / f"circuits/{INJ_BLOCK}.spice").read_text(), deck)
+    rails = ("vdd", "vss")
+    cap, drives, rc_nodes = inj_topology(devs, wires, rails)
     internal = sorted({n for _, nodes, _, _ in devs for n in nodes if n not in ports})
     wave = {n: f"xdut.{n}" for n in internal}
     wave.update({p: port_node[p] for p in ports})
     save = sorted({w for w in wave.values() if w != "0"})
-    ref = inj_deck(bench, 5e-9, None, save)
-    bench.ngrun.run(ref, run_dir / "ref", bench.CORNER, "inj")
+    bench.ngrun.run(inj_deck(bench, 5e-9, None, save), run_dir / "ref", bench.CORNER, "inj")
     d = wrdata(run_dir / "ref/k.dat")
     t = d["time"]
     vh = vdd / 2
@@ -434,31 +567,13 @@ def inj_edge(bench, run_dir, vdd):
         if c.size < 1:
             raise BudgetError(f"inj_edge: {node} does not {edge} in the reference run")
         return float(c[0])
-    tc = {"ref": cross("ref", "rise"), "rc": cross("rc", "rise"), "s1": cross("s1", "fall"),
-          "s2": cross("s2", "rise"), "s3": cross("s3", "fall"), "s4": cross("s4", "rise"),
-          "a": cross("a", "fall"), "x1": cross("x1", "fall"), "b": cross("b", "rise"),
-          "pr": cross("pulse", "rise"), "pf": cross("pulse", "fall")}
-    ns = 1e-9
-    grids = {
-        # rc: two points in the low phase before the edge (the tail), the ramp, and on until s2
-        # has switched (i1 does not follow rc at once)
-        "rc": [0.15 * ns, tc["ref"] - 0.05 * ns, tc["ref"] + 0.35 * ns, tc["ref"] + 0.75 * ns,
-               tc["rc"] - 0.45 * ns, tc["rc"] - 0.25 * ns, tc["rc"] - 0.12 * ns, tc["rc"],
-               tc["rc"] + 0.08 * ns, tc["rc"] + 0.16 * ns, tc["s2"] + 0.05 * ns],
-        "s1": list(np.linspace(tc["rc"] - 0.55 * ns, tc["s2"] + 0.1 * ns, 10)),
-        "s2": list(np.linspace(tc["s1"] - 0.05 * ns, tc["s3"] + 0.05 * ns, 6)),
-        "s3": list(np.linspace(tc["s2"] - 0.06 * ns, tc["s4"] + 0.02 * ns, 3)),
-        "s4": list(np.linspace(tc["s3"] - 0.04 * ns, tc["a"] + 0.02 * ns, 3)),
-        "a": list(np.linspace(tc["s4"] - 0.03 * ns, tc["pr"] + 0.01 * ns, 3)),
-        "s4r": list(np.linspace(tc["s4"] - 0.02 * ns, tc["x1"] + 0.01 * ns, 2)),
-        "x1": list(np.linspace(tc["s4"] - 0.02 * ns, tc["b"] + 0.01 * ns, 3)),
-        "b": list(np.linspace(tc["x1"] - 0.02 * ns, tc["pf"] + 0.01 * ns, 3)),
-        "o1": list(np.linspace(tc["a"] - 0.03 * ns, tc["pr"] + 0.01 * ns, 2)),
-        "pulse": list(np.linspace(tc["pr"] - 0.03 * ns, tc["pf"] + 0.01 * ns, 3)),
-    }
-    if not (0 < grids["rc"][0] < grids["rc"][1] < tc["ref"]) or any(np.any(np.diff(g) <= 0) for g in grids.values()):
-        raise BudgetError("inj_edge: the kick grids do not increase (the deck's timing moved)")
-    tstop = tc["pf"] + 0.06 * ns
+    t_ref, t_pr, t_pf = cross("ref", "rise"), cross("pulse", "rise"), cross("pulse", "fall")
+    if not t_ref < t_pr < t_pf:
+        raise BudgetError("inj_edge: the reference run's pulse does not follow the reference edge")
+    kicked = [n for n in internal if n not in rails] + ["pulse"]
+    grids, tc = inj_grids(t, {n: d[f"v({wave[n]})"] for n in kicked}, vdd, t_ref, t_pf, drives, rc_nodes)
+    q_kick = {n: kick_v * cap.get(n, 1e-15) for n in grids}
+    tstop = t_pf + 0.06e-9
 
     def pulse_centre(tag, kick):
         rd = run_dir / tag
@@ -469,58 +584,56 @@ def inj_edge(bench, run_dir, vdd):
         if r.size < 1 or f.size < 1:
             raise BudgetError(f"inj_edge: no pulse in run {tag}")
         return 0.5 * (r[0] + f[0])
-    jobs = [("k0", None)] + [(f"k_{n}_{j:02d}", (wave[n], tk, INJ_KICK_Q[n]))
+    jobs = [("k0", None)] + [(f"k_{n}_{j:02d}", (wave[n], tk, q_kick[n]))
                              for n, g in grids.items() for j, tk in enumerate(g)]
+    print(f"# budget part 4: {INJ_BLOCK}, {len(jobs)} kick runs on {len(grids)} nodes "
+          f"({', '.join(grids)})", flush=True)
     cent = dict(zip([j[0] for j in jobs], bench.pool_map(lambda j: pulse_centre(*j), jobs)))
     c0 = cent["k0"]
-    h = {n: np.array([(cent[f"k_{n}_{j:02d}"] - c0) / INJ_KICK_Q[n] for j in range(len(g))])
+    h = {n: np.array([(cent[f"k_{n}_{j:02d}"] - c0) / q_kick[n] for j in range(len(g))])
          for n, g in grids.items()}
-    # linearity: the largest point of rc and of s1 again with the opposite charge
+    # linearity: the largest point of the two nodes with the largest steps, opposite charge
     lin = {}
-    checks = [(n, int(np.argmax(np.abs(h[n])))) for n in ("rc", "s1")]
+    step = sorted(grids, key=lambda n: -np.max(np.abs(h[n])) * q_kick[n])
+    checks = [(n, int(np.argmax(np.abs(h[n])))) for n in step[:2]]
     back = bench.pool_map(lambda c: pulse_centre(f"lin_{c[0]}", (wave[c[0]], grids[c[0]][c[1]],
-                                                                  -INJ_KICK_Q[c[0]])), checks)
+                                                                  -q_kick[c[0]])), checks)
     for (n, j), cb in zip(checks, back):
-        hm = (cb - c0) / -INJ_KICK_Q[n]
-        lin[n] = float(hm / h[n][j])
+        lin[n] = float(((cb - c0) / -q_kick[n]) / h[n][j])
         if not 0.95 < lin[n] < 1.05:
             raise BudgetError(f"inj_edge: the kick on {n} is not linear (opposite charge gives "
                               f"{lin[n]:.3f} of the sensitivity)")
-    # the RC node's tail before its first point: the low phase's decay, from its first two points
-    h0, h1 = h["rc"][0], h["rc"][1]
-    if not (h0 * h1 > 0 and abs(h1) > abs(h0)):
-        raise BudgetError("inj_edge: the RC node's sensitivity does not grow over the low phase")
-    tail = (grids["rc"][1] - grids["rc"][0]) / np.log(h1 / h0)
-    # every device: its grid (its kicked nodes' times), h = h(first node) - h(second node)
+    tails = {n: rc_tail(grids[n], h[n], n) for n in rc_nodes}
+
     def h_at(node, times):
         if node not in grids:
             return np.zeros(len(times))
-        g = np.array(grids[node])
-        return np.interp(times, g, h[node], left=0.0, right=0.0)
+        return np.interp(times, np.array(grids[node]), h[node], left=0.0, right=0.0)
     plan = []
-    for name, nodes, model, params in devs:
-        if model.startswith("cap_"):
+    for name, nodes, mdl, params in devs:
+        if mdl.startswith("cap_"):
             continue                          # a capacitor (its series resistance is negligible)
-        a, b = nodes[0], nodes[2] if model.startswith("sg13_") else nodes[1]
+        a, b = nodes[0], nodes[2] if mdl.startswith("sg13_") else nodes[1]
         times = sorted(set(grids.get(a, [])) | set(grids.get(b, [])))
         if not times:
-            continue                          # no kicked node (en's inverter, g1's PMOS)
-        plan.append((name, nodes, model, params, np.array(times),
-                     h_at(a, times) - h_at(b, times), "rc" in (a, b)))
+            continue                          # no kicked node (en's inverter, the NOR2's PMOS on enb)
+        tail = 0.0
+        if not mdl.startswith("sg13_"):
+            on = [n for n in (a, b) if n in tails]
+            tail = next((tails[n] for n in on if grids[n][0] == times[0]), 0.0)
+        plan.append((name, nodes, mdl, params, np.array(times), h_at(a, times) - h_at(b, times), tail))
     s_w, a_fl = _inj_device_noise(bench, run_dir / "noise", plan, t, d, wave, vdd)
-    out = []
-    for (name, nodes, model, params, times, hh, is_rc), sw, af in zip(plan, s_w, a_fl):
-        out.append({"device": name, "tau_s": times, "h_s_per_c": hh, "s_white": sw,
-                    "flicker": af, "tail_s": tail if is_rc and model.startswith(("rppd", "rhigh")) else 0.0})
-    return {"devices": out, "grids": {n: np.array(g) for n, g in grids.items()}, "h": h,
-            "crossings_s": tc, "delay_s": 0.5 * (tc["pr"] + tc["pf"]) - tc["ref"],
-            "linearity": lin, "tail_s": float(tail), "kick_runs": len(jobs) + len(checks)}
+    out = [{"device": p[0], "tau_s": p[4], "h_s_per_c": p[5], "s_white": sw, "flicker": af, "tail_s": p[6]}
+           for p, sw, af in zip(plan, s_w, a_fl)]
+    return {"block": INJ_BLOCK, "devices": out, "grids": {n: np.array(g) for n, g in grids.items()},
+            "h": h, "kick_c": q_kick, "crossings_s": tc, "delay_s": 0.5 * (t_pr + t_pf) - t_ref,
+            "linearity": lin, "tails_s": tails, "kick_runs": len(jobs) + len(checks)}
 
 
 def _inj_device_noise(bench, run_dir, plan, t, d, wave, vdd):
     """.noise of each device of plan at each of its times, terminals held by voltage sources
     at the reference run's voltages, all in one deck: white (A²/Hz) and flicker [time, FL_FREQS]."""
-    lines, sense, names = ["inj_pulse devices at the edge's bias points"], [], []
+    lines, sense, names = [f"{INJ_BLOCK} devices at the edge's bias points"], [], []
     idx = 0
     for name, nodes, model, params, times, _, _ in plan:
         for tk in times:

@@ -4,7 +4,7 @@
 * Topology
 *   ref -> i1 -> s1 -> i2 -> s2 -> i3 -> s3 -> i4 -> s4 -> i5 -> a     input buffer chain, 5 inverters
 *         (s1 falls, s2 rises, s3 falls, s4 rises, a falls at each rising ref edge)
-*   s4 --rppd 3u x 0.2u--> s4r;  NOR2(s4r on the NMOS, s4 on the PMOS, enb) -> x1 -> i6 -> b
+*   s4 --rppd 4.9u x 0.5u--> s4r;  NOR2(s4r on the NMOS, s4 on the PMOS, enb) -> x1 -> i6 -> b
 *                                                                   the delayed, gated edge
 *   output NOR2(a, b): pulse = not a and not b
 *        vdd --P(b)--o1--P(a)-- pulse --N(a)||N(b)-- vss
@@ -24,8 +24,8 @@
 *   states of x1 and b, so en may change at any time except during a pulse, which here means
 *   within about 0.3 ns after a rising ref edge (the ref edge's travel to the pulse's end). The
 *   logic launches inj_en at the falling reference edge (rtl/nepilo_ctrl.sv), 5 ns from it; the
-*   block deck drops en at 19.04 ns, 3 ns after a falling edge (benches/blocks/inj_pulse.sp
-*   drops it 40 ps after a rising edge, which here is the pulse's own propagation).
+*   block deck drops en at 19.04 ns, 3 ns after a falling edge (not 40 ps after a rising edge,
+*   which here is the pulse's own propagation).
 *
 * Ports (in order)
 *   ref    in   100 MHz reference, rail to rail; loads the source with i1's gate only, 3u + 6u
@@ -38,6 +38,10 @@
 *   vdd, vss    supply
 *
 * Sizes and why (all l = 0.13u; fingers at most 8 um)
+*   The kit's least sizes (its layout rules): MOS gate length 0.13 um (Gat.a), active width
+*   0.15 um (Act.a); rppd width and length 0.5 um (Rppd.a, Rppd.e). Every MOS here has
+*   l = 0.13u and 0.5 to 8 um a finger (xne 0.5u the narrowest); xrg 4.9u x 0.5u. Checked by
+*   hand against the netlist below, not by a layout run.
 *   i1 xn1/xp1 3u/6u: the reference pin's only load, about 17 fF (0.85 ps of RC on the 50 ohm
 *     source); s1 (its output into i2's 20u) is the noisiest node of the block (xn1 and xp1 give
 *     0.027 and 0.011 ps rms of the 0.039 ps white per pulse at tt), so i1 is not made smaller.
@@ -45,11 +49,17 @@
 *     a, which drives P(a) (1024u, about 2.3 pF of gate); each stage strong on the edge that
 *     fires the pulse (i1 NMOS, i2 PMOS, i3 NMOS, i4 PMOS, i5 NMOS) and weak on the other, so
 *     every node crosses vdd/2 at 23 V/ns or faster at tt (table below).
-*   xrg rppd 3u x 0.2u (40.6 ohm tt, 40.9 slow, 40.2 fast by an operating-point check of the
-*     kit's model, build/run/proto_rppd.*; 3u x 0.3u gives 49.2 ohm) into the 200u NMOS gate
-*     (about 440 fF): an RC of about 18 ps in the
-*     a-to-b delay that moves with R and C only. With it the width spreads x1.22 / x0.85 over
-*     slow / fast (today's block x1.28 / x0.81).
+*   xrg rppd 4.9u x 0.5u (40.8 ohm tt, 42.8 slow, 38.8 fast by an operating-point check of the
+*     kit's model, hand runs of 2026-12-21, build/run/rppd_op.*) into the 200u NMOS gate (about
+*     440 fF): an RC of about 18 ps in the a-to-b delay that moves with R and C only. Why this
+*     size: 0.5 um is the kit's least length (layout rule Rppd.e, least salicide-block length;
+*     Rppd.a, least width, is 0.5 um too). The kit's rppd model (resistors_mod.lib) gives
+*     R = rsh l / (w + 0.006u) + 2 x 35 ohm um / w: rsh 260 ohm/sq at tt (234 and 286 at the
+*     resistor corners) and 35 ohm um of end resistance at each end. At l = 0.5u, 4.9u of width
+*     keeps the 40.6 ohm that the width was tuned with at 3u x 0.2u (a length the kit can't
+*     draw); 5u x 0.5u gives 39.9 ohm, 4.8u 41.6. The body is now 65 % of R (43 % at 3u x
+*     0.2u), so R moves more over the corners (+5 % / -5 % against +0.7 % / -1 %), and the width
+*     with it: x1.23 / x0.83 over slow / fast (x1.22 / x0.85 at 3u x 0.2u).
 *   NOR2 (s4r, enb): PMOS 12u + 12u in series (x1 rises only at the falling ref edge; it must
 *     settle within the half period), NMOS on s4r 200u (x1 falls, which starts b: the width
 *     knob), NMOS on enb 2u (holds x1 low with en low), as inj_pulse's four-stage version of
@@ -149,7 +159,7 @@ xp4 s4 s3 vdd vdd sg13_lv_pmos w=192u l=0.13u ng=24
 xn5 a s4 vss vss sg13_lv_nmos w=384u l=0.13u ng=48
 xp5 a s4 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=12
 * NOR2(s4 through xrg, enb) -> x1, then b = not x1
-xrg s4 s4r vss rppd w=3u l=0.2u b=0
+xrg s4 s4r vss rppd w=4.9u l=0.5u b=0
 xpg1 g1 enb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3
 xpg2 x1 s4 g1 vdd sg13_lv_pmos w=12u l=0.13u ng=3
 xng1 x1 s4r vss vss sg13_lv_nmos w=200u l=0.13u ng=40

@@ -148,12 +148,66 @@ def test_realignment_high_pass_and_low_pass():
 
 
 def test_dac_part():
-    f = np.array([1e4, 1e6, 1e7])
-    s_v = np.full(3, (25e-9) ** 2)
-    l = model.dac_part(f, s_v, 30e6, 0.93)
-    hp = np.abs(1 - model.realign(f, 0.93)) ** 2 * np.abs(1 - model.loop_lowpass(f)) ** 2
-    assert same(l, (30e6) ** 2 * s_v / (2 * f ** 2) * hp, rel=1e-12)
-    assert same(model.dac_part(f, s_v, 60e6, 0.93), 4 * l, rel=1e-12)
+    # an independent answer: white noise S_v at vtune is white frequency noise Kv^2 S_v (Hz^2/Hz),
+    # whose phase noise is L = Kv^2 S_v / (2 f^2) (phase 2 pi Kv int v dt, one side). At half
+    # the reference rate with a full realignment (beta = 1) G_ref = -j 2/pi, so |1 - G_ref|^2 =
+    # 1 + 4/pi^2, and the 5 kHz loop's 1 - G is 1 to within 1e-8 there
+    kv, s_v = 30e6, (25e-9) ** 2
+    l = model.dac_part(np.array([50e6]), np.array([s_v]), kv, 1.0)
+    assert l[0] == approx(0.5625 / (2 * 2.5e15) * (1 + 4 / math.pi ** 2), rel=1e-7)
+    assert l[0] == approx(1.58094e-16, rel=1e-5)
+    # far inside the loop both high-passes act: (pi f T (2 - beta)/beta)^2 from the realignment
+    # (its low-offset form) and (f/BW)^2 from the loop, so L rises as f^2 there:
+    # Kv^2 S_v / 2 (pi T (2 - beta)/beta)^2 f^2 / BW^2
+    f = np.array([10.0, 20.0])
+    for beta in (1.0, 0.5):
+        want = kv ** 2 * s_v / 2 * (math.pi * 1e-8 * (2 - beta) / beta) ** 2 * f ** 2 / 5e3 ** 2
+        got = model.dac_part(f, np.full(2, s_v), kv, beta)
+        assert same(got, want, rel=2e-5)
+        # the loop's bandwidth enters squared, Kv squared
+        assert same(model.dac_part(f, np.full(2, s_v), kv, beta, bw=10e3), want / 4, rel=2e-5)
+        assert same(model.dac_part(f, np.full(2, s_v), 2 * kv, beta), 4 * want, rel=2e-5)
+
+
+def test_osc_part_known_answers():
+    # at half the reference rate, beta = 1: |1 - G_ref|^2 = 1 + 4/pi^2 and the loop passes all
+    f = np.array([50e6])
+    assert model.osc_part(f, [1e-15], 1.0)[0] == approx(1e-15 * (1 + 4 / math.pi ** 2), rel=1e-7)
+    # at the loop's bandwidth |1 - G|^2 = 1/2, with the realignment's low-offset (omega T/2)^2
+    # (beta = 1): L_free (pi f T)^2 / 2
+    got = model.osc_part(np.array([5e3]), [1e-9], 1.0)[0]
+    assert got == approx(1e-9 * (math.pi * 5e3 * 1e-8) ** 2 / 2, rel=1e-6)
+    # beta = 0.5: the realignment leaves (omega T (2 - beta)/(2 beta))^2 = (3 pi f T)^2
+    got = model.osc_part(np.array([5e3]), [1e-9], 0.5)[0]
+    assert got == approx(1e-9 * (3 * math.pi * 5e3 * 1e-8) ** 2 / 2, rel=1e-6)
+    # a 10 kHz loop at 5 kHz: |1 - G|^2 = (1/2)^2 / (1 + (1/2)^2) = 1/5
+    got = model.osc_part(np.array([5e3]), [1e-9], 1.0, bw=10e3)[0]
+    assert got == approx(1e-9 * (math.pi * 5e3 * 1e-8) ** 2 / 5, rel=1e-6)
+
+
+def test_loop_bandwidth_of_the_logics_estimate():
+    # the logic's estimate (rtl/nepilo_ctrl.sv): one fine count of 50 ps, a 1 MHz error gives
+    # 3.125 ps = 0.0625 counts a reference period; L = 0.0625 Kdac[MHz a code] 2^gain / 4096;
+    # bandwidth L / (2 pi 20 ns). With 0.16 MHz a code, gain 8, full injection: L = 6.25e-4
+    lg = model.loop_gain(1.0, 0.16e6, 50e-12, 8)
+    assert lg == approx(6.25e-4, rel=1e-12)
+    bw = model.loop_bandwidth(1.0, 0.16e6, 50e-12, 8)
+    assert bw == approx(6.25e-4 / (2 * math.pi * 20e-9), rel=4e-4)          # 4.97 kHz
+    assert bw == approx(-math.log(1 - 6.25e-4) * 1e8 / (4 * math.pi), rel=1e-12)
+    # each figure moves it as the loop does: the injection strength and the DAC step in
+    # proportion, the TDC step inversely, one more shift twice
+    assert model.loop_bandwidth(0.5, 0.16e6, 50e-12, 8) == approx(bw / 2, rel=4e-4)
+    assert model.loop_bandwidth(1.0, 0.32e6, 50e-12, 8) == approx(2 * bw, rel=4e-4)
+    assert model.loop_bandwidth(1.0, 0.16e6, 100e-12, 8) == approx(bw / 2, rel=4e-4)
+    assert model.loop_bandwidth(1.0, 0.16e6, 50e-12, 9) == approx(2 * bw, rel=4e-4)
+    with pytest.raises(BudgetError, match="whole number"):
+        model.loop_bandwidth(1.0, 0.16e6, 50e-12, 8.5)
+    with pytest.raises(BudgetError, match="outside"):
+        model.loop_bandwidth(1.0, 1e12, 50e-12, 8)
+    with pytest.raises(BudgetError, match="positive"):
+        model.loop_bandwidth(1.0, -0.16e6, 50e-12, 8)
+    with pytest.raises(BudgetError, match="missing"):
+        model.loop_bandwidth(None, 0.16e6, 50e-12, 8)
 
 
 # ---- the injection instant ------------------------------------------------------------------
@@ -304,14 +358,121 @@ def test_the_run_refuses_missing_or_garbled_figures(tmp_path):
     """budget.run.budget checks this run's figures before it simulates anything."""
     import types
     from budget import run
-    bench = types.SimpleNamespace(RUN=tmp_path, VDD=1.2, CORNER="tt")
+    bench = types.SimpleNamespace(RUN=tmp_path, VDD=1.2, CORNER="tt", GAIN=8)
+    par = {"inj_strength": 0.93, "vtune_lo_v": 0.1, "vtune_hi_v": 1.1}
     good = dict(blk={"gro_tdc": {"gro_tdc_fit_lsb_ps": 50.0}, "dac_r2r8": {"dac_r2r8_noise_nv": 25.7}},
-                preset={"band": 14, "dac": 168, "vtune": 0.7875}, params={"inj_strength": 0.93}, kvco=33e6)
+                preset={"band": 14, "dac": 168, "vtune": 0.7875}, params=par, kvco=33e6)
     for change, why in [({"blk": {"dac_r2r8": {"dac_r2r8_noise_nv": 25.7}}}, "gro_tdc_fit_lsb_ps.*missing"),
-                        ({"params": {"inj_strength": "strong"}}, "inj_strength.*not a number"),
-                        ({"params": {"inj_strength": 1.7}}, "inj_strength.*outside"),
+                        ({"params": {**par, "inj_strength": "strong"}}, "inj_strength.*not a number"),
+                        ({"params": {**par, "inj_strength": 1.7}}, "inj_strength.*outside"),
+                        ({"params": {"inj_strength": 0.93, "vtune_hi_v": 1.1}}, "vtune_lo_v.*missing"),
+                        ({"params": {**par, "vtune_hi_v": 0.05}}, "not above"),
                         ({"kvco": None}, "param_kvco_mhz_per_v.*missing"),
                         ({"blk": {"gro_tdc": {"gro_tdc_fit_lsb_ps": 50.0}, "dac_r2r8": {}}}, "dac_r2r8_noise_nv.*missing")]:
         args = {**good, **change}
         with pytest.raises(BudgetError, match=why):
             run.budget(bench, **args)
+    with pytest.raises(BudgetError, match="GAIN.*missing"):
+        run.budget(types.SimpleNamespace(RUN=tmp_path, VDD=1.2, CORNER="tt"), **good)
+
+
+# ---- part 4's netlist, node and grid readers -------------------------------------------------
+PULSE_BLOCK = """* a header line
+.subckt inj_pulse_edge ref en pulse vdd vss
+* a comment
+xn1 s1 ref vss vss sg13_lv_nmos w=2u l=0.13u
+xp1 s1 ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xrg s1 s1r vss rppd w=4.9u l=0.5u b=0
+xc s1r s1r s1r vss sg13_lv_nmos w=1u l=1u
+xn2 pulse s1r vss vss sg13_lv_nmos w=1u l=0.13u
+cw_s1 s1 vss 3f
+.ends inj_pulse_edge
+"""
+PULSE_DECK = "v1 a 0 0\nxdut ref en pulse vddd 0 inj_pulse_edge\n.end\n"
+
+
+def test_spice_numbers():
+    assert sims.spice_num("4.9u") == approx(4.9e-6)
+    assert sims.spice_num("2meg") == approx(2e6)
+    assert sims.spice_num("3f") == approx(3e-15)
+    assert sims.spice_num("1.5e-3") == approx(1.5e-3)
+    assert sims.spice_num("10k") == approx(1e4)
+    for bad in ("abc", "", "u3"):
+        with pytest.raises(BudgetError, match="not a SPICE number"):
+            sims.spice_num(bad)
+
+
+def test_inj_netlist_reads_the_block_and_its_deck():
+    devs, ports, port_node, wires = sims.inj_netlist(PULSE_BLOCK, PULSE_DECK)
+    assert ports == ["ref", "en", "pulse", "vdd", "vss"]
+    assert port_node == {"ref": "ref", "en": "en", "pulse": "pulse", "vdd": "vddd", "vss": "0"}
+    assert [d[0] for d in devs] == ["xn1", "xp1", "xrg", "xc", "xn2"]
+    assert devs[2] == ("xrg", ["s1", "s1r", "vss"], "rppd", "w=4.9u l=0.5u b=0")
+    assert wires == [("cw_s1", "s1", "vss", pytest.approx(3e-15))]
+    with pytest.raises(BudgetError, match="no .subckt inj_pulse_edge"):
+        sims.inj_netlist(PULSE_BLOCK.replace(".subckt inj_pulse_edge", ".subckt inj_pulse"), PULSE_DECK)
+    with pytest.raises(BudgetError, match="no known device model"):
+        sims.inj_netlist(PULSE_BLOCK.replace("sg13_lv_pmos", "sg13_lv_pmosx"), PULSE_DECK)
+    with pytest.raises(BudgetError, match="no xdut line"):
+        sims.inj_netlist(PULSE_BLOCK, PULSE_DECK.replace(" vddd 0 ", " vddd "))
+    with pytest.raises(BudgetError, match="no xdut line"):
+        sims.inj_netlist(PULSE_BLOCK, PULSE_DECK.replace("inj_pulse_edge", "inj_pulse"))
+
+
+def test_inj_topology_capacitances_and_rc_nodes():
+    devs, _, _, wires = sims.inj_netlist(PULSE_BLOCK, PULSE_DECK)
+    cap, drives, rc = sims.inj_topology(devs, wires)
+    # a gate: 12.5 fF/um2 of channel plus 0.3 fF/um of overlap a side; a drain 1 fF/um
+    gate = lambda w, l: w * l * 12.5e-3 + 2 * w * 0.3e-9
+    assert cap["ref"] == approx(gate(2e-6, 0.13e-6) + gate(4e-6, 0.13e-6))
+    assert cap["s1"] == approx(2e-6 * 1e-9 + 4e-6 * 1e-9 + 3e-15)
+    # s1r: the MOS capacitor's gate (drain tied to source adds no drain) and xn2's gate
+    assert cap["s1r"] == approx(gate(1e-6, 1e-6) + gate(1e-6, 0.13e-6))
+    assert "vdd" not in cap and "vss" not in cap
+    assert drives["ref"] == {"s1"} and drives["s1r"] == {"pulse"}
+    # the resistor's far end holds the MOS capacitor: an RC node; its near end does not
+    assert rc == ["s1r"]
+    with pytest.raises(BudgetError, match="four nodes, w and l"):
+        sims.inj_topology([("xm", ["a", "b", "c", "d"], "sg13_lv_nmos", "l=0.13u")], [])
+
+
+def ramp(t, t0, dur, up, vdd=1.2):
+    """A linear edge from t0 over dur, rising (up) or falling."""
+    x = np.clip((t - t0) / dur, 0, 1)
+    return vdd * (x if up else 1 - x)
+
+
+def test_inj_grids_follow_each_node_until_the_nodes_it_drives_arrive():
+    t = np.arange(0, 3e-9, 1e-12)
+    v = {"s1": ramp(t, 1.02e-9, 40e-12, False), "s2": ramp(t, 1.05e-9, 40e-12, True),
+         "pulse": ramp(t, 1.10e-9, 20e-12, True) - ramp(t, 1.15e-9, 20e-12, True),
+         "quiet": np.full(t.size, 1.2)}
+    grids, tc = sims.inj_grids(t, v, 1.2, 1.0e-9, 1.16e-9, {"s1": {"s2"}}, [])
+    assert "quiet" not in grids
+    # s1 departs (2 % of vdd) at about 1.0208 ns, starts PRE before; ends when s2 is within 10 %
+    # of vdd of its rail (1.05 ns + 0.9 x 40 ps), 3 points at least
+    g = grids["s1"]
+    assert g[0] == pytest.approx(1.0208e-9 - 20e-12, abs=1.5e-12)
+    assert g[-1] == pytest.approx(1.086e-9, abs=1.5e-12)
+    assert len(g) == 3 and np.all(np.diff(g) > 0)
+    assert tc["s1"] == pytest.approx(1.04e-9, abs=1e-13) and tc["s2"] == pytest.approx(1.07e-9, abs=1e-13)
+    # the pulse's own grid: from PRE before it departs (1.1004 ns) until it is back within 10 %
+    # of vdd of 0 after its fall (1.168 ns, the first point after it; POST after the fall would
+    # be 1.17 ns), not just after its rise
+    assert grids["pulse"][0] == pytest.approx(1.1004e-9 - 20e-12, abs=1.5e-12)
+    assert grids["pulse"][-1] == pytest.approx(1.169e-9, abs=1e-15)
+    assert tc["pulse"] == pytest.approx(1.11e-9, abs=1e-13)
+    # an RC node that never crosses vdd/2 in its window is refused
+    v["s1"] = 1.2 - 0.3 * ramp(t, 1.02e-9, 40e-12, True)
+    with pytest.raises(BudgetError, match="RC node s1"):
+        sims.inj_grids(t, v, 1.2, 1.0e-9, 1.16e-9, {}, ["s1"])
+
+
+def test_rc_tail_of_an_exponential():
+    tau = 0.8e-9
+    times = np.array([1e-9, 1.3e-9])
+    h = -2e4 * np.exp((times - 2e-9) / tau)
+    assert sims.rc_tail(times, h, "rc") == approx(tau, rel=1e-12)
+    for bad in ([-2e4, 1e4], [-2e4, -1e4], [0.0, 1e4]):
+        with pytest.raises(BudgetError, match="does not grow"):
+            sims.rc_tail(times, np.array(bad), "rc")

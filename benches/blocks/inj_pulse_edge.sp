@@ -1,12 +1,12 @@
 inj_pulse_edge characterisation: delay, width, peak and edge rates of the injection pulse at the reference edge into the real oscillator core
-* A hand deck (not in benches/blocks/, whose decks the blocks bench runs on signoff's cells: inj_pulse_edge
-*   is not a cell yet; it goes in with edge_gen_div). The same stimulus, load and figures as
-*   benches/blocks/inj_pulse.sp, with the prefix inj_pulse_edge_, plus the edge rates.
+* The blocks bench's deck of inj_pulse_edge (the bench runs every deck in benches/blocks/ and
+*   reads its figures named inj_pulse_edge_*; the noise budget's injection part runs this deck's
+*   circuit, its kicks and its first period, budget/sims.py).
 * Stimulus: ref 0 to vdd, 100 MHz, 40 ps edges, rising at 1, 11 and 21 ns, from a 50 ohm source.
 *   en from 1 kohm (a standard cell's output resistance) with 30 ps edges: high from the start,
 *   falling at 19.04 ns, 3 ns after the falling ref edge at 16 ns (the logic launches inj_en at
 *   the falling edge; en may change at any time except during a pulse, and this block's pulse
-*   comes within 0.3 ns of the rising edge, where benches/blocks/inj_pulse.sp drops en), so
+*   comes within 0.3 ns of the rising edge, so en is not dropped just after a rising edge), so
 *   that 19.1 to 31 ns holds one whole period with en low (the rising edge at 21 ns, the falling
 *   at 26 ns).
 * Load: the real osc_core (band 16, bits static through 1 kohm; vtune 0.6 V through 40 kohm
@@ -27,20 +27,19 @@ inj_pulse_edge characterisation: delay, width, peak and edge rates of the inject
 *   inj_pulse_edge_idd_ua        mean current of the block's vdd over 9 to 19 ns (one period with en high)
 *   inj_pulse_edge_ref_cin_ff    the charge that the ref source gives over 10.9 to 11.5 ns (its rising
 *                                edge) over vdd: the ref pin's load as a capacitance (a gate's,
-*                                Miller included; today's inj_pulse charges its RC for ns, so there
-*                                it is only that RC's first 0.5 ns)
+*                                Miller included)
 *   inj_pulse_edge_resid_pct     |v(outp)-v(outn)| at the pulse's falling vdd/2 crossing over the
 *                                tank's differential peak ((max-min)/2 over the 0.95 ns, 3 tank
-*                                cycles, that end 50 ps before the pulse's rise; inj_pulse's deck
-*                                starts it at 11.3 ns, which is after this block's pulse); it
+*                                cycles, that end 50 ps before the pulse's rise); it
 *                                depends on where the pulse lands in the free-running tank's cycle,
 *                                a sample, not a corner figure
 *   inj_pulse_edge_slope_NODE_vns  |dv/dt| in V/ns at the node's vdd/2 crossing on the edge that
 *                                fires the pulse (ref and s2, s4, s4r, b rising; s1, s3, a, x1
 *                                falling; pulse_rise and pulse_fall the pulse's two edges)
-* Run: python3 benches/ngrun.py benches/inj_pulse_edge.sp --corner tt|slow|fast (make inj_pulse_edge
-*   CORNER=...); benches/inj_pulse_edge_run.py runs it, the same deck on today's inj_pulse, and
-*   the noise budget's injection part on either.
+*   A measure that fails prints nothing: each figure is printed only when its crossings were
+*   found (sentinels), and the bench then reports the figure as missing.
+* Run: python3 benches/ngrun.py benches/blocks/inj_pulse_edge.sp --corner tt|slow|fast
+*   (make inj_pulse_edge CORNER=...), or the blocks bench (every deck of benches/blocks/).
 vsup vdd 0 {vdd}
 vdut vddd 0 {vdd}
 vosc vddo 0 {vdd}
