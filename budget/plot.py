@@ -21,7 +21,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from budget import model  # noqa: E402
 LABELS = {"osc": "oscillator (ISF, .noise), realigned", "tdc": "TDC quantisation, through the loop",
-          "dac": "DAC noise at vtune", "inj": "injection instant (inj_pulse's edge)"}
+          "dac": "DAC noise at vtune", "inj": "injection instant (the pulse block's edge)"}
 
 
 def db(x):
@@ -37,7 +37,10 @@ def phase_noise_plot(run, out, name):
     fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=80)
     ax.semilogx(f, db(j["l_free_osc"]), "--", color="0.55", lw=0.9,
                 label="oscillator free-running (before realignment)")
-    for k, lab in LABELS.items():
+    labels = dict(LABELS)
+    if j.get("inj", {}).get("block"):
+        labels["inj"] = f"injection instant ({j['inj']['block']}'s edge)"
+    for k, lab in labels.items():
         ax.semilogx(f, db(j["l"][k]), lw=1.1, label=f"{lab}: {rj[k] * 1e12:.3f} ps")
     ax.semilogx(f, db(j["l_total"]), "k", lw=1.6, label=f"sum: {rj['total'] * 1e12:.3f} ps rms")
     ax.axvspan(1e4, 5e7, color="C2", alpha=0.07, lw=0)

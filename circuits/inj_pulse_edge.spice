@@ -86,58 +86,64 @@
 * Transistors: 22 MOSFETs (en inverter 2, buffer chain 10, NOR2 4, b inverter 2, output 4),
 *   1 rppd.
 *
-* Status: block level only. Not in the loop, the trim or the detector deck, where inj_pulse
-*   with its RC still serves edge_gen (whose windows are armed by the reference edge and open
-*   1 to 2 clk1.6 cycles after it); it goes in with edge_gen_div, whose windows are framed by
-*   the divider and need no delay (benches/edge_gen_div.sp places its stand-in pulse 1.95 ns
-*   after the reference; with this block it comes about 0.15 ns after). Not a signoff cell:
-*   its deck is benches/inj_pulse_edge.sp (not in benches/blocks/, which the blocks bench runs
-*   on signoff's cells), run by hand (make inj_pulse_edge CORNER=..., or
-*   benches/inj_pulse_edge_run.py).
+* Status: a block with its deck in the blocks bench (benches/blocks/inj_pulse_edge.sp), which
+*   the noise budget's injection part runs on (budget/sims.py). Not yet in the loop, the trim
+*   or the detector deck, where inj_pulse with its RC still serves edge_gen (whose windows are
+*   armed by the reference edge and open 1 to 2 clk1.6 cycles after it); it goes in with
+*   edge_gen_div, whose windows are framed by the divider and need no delay
+*   (benches/edge_gen_div.sp places its stand-in pulse 1.95 ns after the reference; with this
+*   block it comes about 0.15 ns after).
 *
-* Measured (schematic; benches/inj_pulse_edge.sp through benches/inj_pulse_edge_run.py deck,
-*   run folders build/run/inj_pulse_edge.tt, .slow, .fast: ref 100 MHz from 50 ohm with 40 ps
-*   edges, en from 1 kohm with 30 ps edges; load the real osc_core at band 16, vtune 0.6 V
-*   through 40 kohm with 20 pF, ibias 100 uA, coil_pi with its centre tap at vdd, 35 fF of tank
-*   wire a side, the tank kicked as in osc_core's deck, plus 9 fF on pulse; second period):
+* Measured (schematic; hand runs in the work tree on 2026-12-21, with xrg 4.9u x 0.5u:
+*   python3 benches/ngrun.py benches/blocks/inj_pulse_edge.sp --corner C, run folders
+*   build/run/inj_pulse_edge.tt, .slow, .fast: ref 100 MHz from 50 ohm with 40 ps edges, en from
+*   1 kohm with 30 ps edges; load the real osc_core at band 16, vtune 0.6 V through 40 kohm with
+*   20 pF, ibias 100 uA, coil_pi with its centre tap at vdd, 35 fF of tank wire a side, the
+*   tank kicked as in osc_core's deck, plus 9 fF on pulse; second period):
 *   corner  delay ns  width ps  peak V (/vdd)   fall peak V  off peak V  idd uA  ref pin fF  resid %
-*   tt      0.152     45.0      1.198 (0.999)   0.005        0.044       1330    17.0        24.5
-*   slow    0.208     54.9      1.120 (0.982)   0.004        0.036       1183    16.2        30.7
-*   fast    0.115     38.2      1.282 (1.018)   0.006        0.048       1508    17.9        21.3
+*   tt      0.1525    45.10     1.199 (0.999)   0.005        0.044       1330    17.0        24.6
+*   slow    0.2077    55.67     1.124 (0.986)   0.004        0.036       1184    16.2        31.0
+*   fast    0.1146    37.64     1.280 (1.016)   0.006        0.048       1507    17.9        21.2
+*   (with the undrawable 3u x 0.2u, the earlier hand runs: 0.152 / 0.208 / 0.115 ns,
+*   45.0 / 54.9 / 38.2 ps, 0.999 / 0.982 / 1.018 vdd.) The tt waveform (the budget's reference
+*   run of the same circuit, its first period, build/run/budget_inj.tt/inj/ref): pulse crosses
+*   vdd/2 at 1.1732 and 1.2183 ns (45.1 ps, as the second period), peaks at 1.201 V at about
+*   1.200 ns, and dips to -0.17 V at about 1.16 ns, just before it rises: a's fall coupled
+*   through xpo2's gate overlap, which only turns the switch harder off.
 *   Edge rates at vdd/2, V/ns, on the edge that fires the pulse (ref, s1, s2, s3, s4, a, s4r, x1,
 *   b, then the pulse's rise and fall):
-*   tt      29.8  35.0  23.0  31.4  27.8  51.2  18.2  26.5  38.3   63.7  62.8
-*   slow    28.4  24.2  16.6  22.4  19.9  35.9  14.8  19.3  28.7   44.6  45.5
-*   fast    31.2  46.8  31.6  43.0  38.9  70.7  21.9  35.0  50.4   89.9  84.5
-*   The same deck on today's inj_pulse (build/run/inj_pulse_edge_on_inj_pulse.tt, .slow, .fast):
-*   delay 1.933 / 2.296 / 1.637 ns, width 44.0 / 56.2 / 35.6 ps, peak 0.932 / 0.902 / 0.964 vdd,
-*   idd 656 / 577 / 751 uA (tt / slow / fast); its RC node crosses at 0.18 / 0.15 / 0.23 V/ns
-*   and s1 at 1.7 / 1.3 / 2.3 V/ns.
-*   Contract (docs/architecture.md): width 40 to 47 ps at tt at half swing: 45.0 ps, 4.2 % under
-*   47; at the corners within the bounds inj_pulse's header keeps, 60 ps at slow (8.5 % under)
-*   and 28 ps at fast (36 % over). The width spreads x1.22 / x0.85 (today's block x1.28 / x0.81).
+*   tt      29.8  35.0  23.0  31.4  27.8  51.2  18.2  26.5  38.3   63.6  62.8
+*   slow    28.4  24.2  16.6  22.4  19.9  36.0  14.6  19.3  28.6   44.5  45.5
+*   fast    31.2  46.8  31.6  43.1  38.9  70.6  22.3  35.2  50.8   89.9  85.2
+*   The earlier block inj_pulse in the same stimulus and load (hand runs before this block's
+*   resize, with its RC delay): delay 1.933 / 2.296 / 1.637 ns, width 44.0 / 56.2 / 35.6 ps,
+*   peak 0.932 / 0.902 / 0.964 vdd, idd 656 / 577 / 751 uA (tt / slow / fast); its RC node
+*   crosses at 0.18 / 0.15 / 0.23 V/ns and s1 at 1.7 / 1.3 / 2.3 V/ns.
+*   Contract (docs/architecture.md): width 40 to 47 ps at tt at half swing: 45.10 ps, 4.0 % under
+*   47; at the corners within the bounds inj_pulse's header keeps, 60 ps at slow (7.2 % under)
+*   and 28 ps at fast (34 % over). The width spreads x1.23 / x0.83 (inj_pulse x1.28 / x0.81).
 *   delay: ref 50 % rise to pulse 50 % rise; width at vdd/2; peak the largest pulse voltage;
 *   fall peak the largest after the falling ref edge (en high); off peak the largest from en's
 *   fall (at 19.04 ns) over a whole period with en low (both ref edges); idd the mean vdd current
-*   over one period with en high (9 to 19 ns), twice today's block's: it charges b, a, x1 and s4
-*   once each period (about 4.3, 2.7, 2.2 and 1.3 pF by the budget runner's estimate from the
-*   netlist: gates 12.5 fF/um2 plus overlap, drains 1 fF/um); resid as the deck's header says
-*   (a sample of where the pulse lands in the free-running tank's cycle).
-*   Noise budget, part 4 (the injection instant), estimate, schematic, by
-*   benches/inj_pulse_edge_run.py budget (budget/sims.py's kicks and .noise at the edge's bias
-*   points, budget/model.py's equations, the kick grids found from the reference run; injection
-*   strength 0.9295, the clean-clone CI run's at d22fea1, tt, measured with inj_pulse's pulse):
-*             budget_inj_ps  white per pulse ps  flicker ps  run folder
-*   tt        0.034          0.039               0.012       build/run/inj_pulse_edge_budget_inj_pulse_edge_k10mv.tt
-*   slow      0.057          0.065               0.019       (the same, .slow)
-*   fast      0.021          0.023               0.009       (the same, .fast)
-*   inj_pulse 1.114          1.291               0.319       build/run/inj_pulse_edge_budget_inj_pulse_k2mv.tt (tt;
-*                                                            the blocks bench's CI run: 1.119, 1.296, 0.320)
-*   At tt the white part is xn1 0.027 ps, xp2 0.024, xp1 0.011, every other device under 0.007;
-*   the largest sensitivity is on s1, 0.78 ps/fC (today's RC node about -30 ps/fC). The kicks
-*   move each node by about 10 mV: with 2 mV (the general part 4's) the steps here are tens of
-*   fs and the opposite-charge check gave 1.133 on s2, with 5 mV 0.943 on s1 (outside 0.95 to
-*   1.05, so no figure), though the 5 mV sensitivities are within a few % of the 10 mV ones.
+*   over one period with en high (9 to 19 ns), twice inj_pulse's: it charges b, a, x1 and s4
+*   once each period (about 4.3, 2.7, 2.2 and 1.3 pF by the budget's estimate from the netlist,
+*   budget/sims.py inj_topology: gates 12.5 fF/um2 plus overlap, drains 1 fF/um); resid as the
+*   deck's header says (a sample of where the pulse lands in the free-running tank's cycle).
+*   Noise budget, part 4 (the injection instant), estimate, schematic, by the budget's own code
+*   (budget/run.py injection: budget/sims.py inj_edge's kicks and .noise at the edge's bias
+*   points on this deck, budget/model.py's equations), hand run at tt in the work tree on
+*   2026-12-21 with the injection strength 0.9295 (the clean-clone CI run's at d22fea1, tt,
+*   measured with inj_pulse's pulse), run folder build/run/budget_inj.tt: budget_inj_ps 0.0338,
+*   white per pulse 0.0385 ps, flicker 0.0116 ps; 44 runs (10 nodes, kicks of about 10 mV,
+*   0.5 ps steps; the opposite charge's check 1.011 on s1, 1.009 on s2). With the deck's 2 ps
+*   step (build/run/budget_inj_2ps.tt) it read 0.0341 ps, 0.0389, 0.0116, the figures of the
+*   earlier hand calculation (0.034, 0.039, 0.012 at tt; 0.057 / 0.021 ps at slow / fast with
+*   3u x 0.2u, not run again), but its check on s1 read 0.956, near the 0.95 bound, from the
+*   step's error. The blocks bench's figure at tt: docs/noise_budget.md.
+*   At tt the white part is xn1 0.026 ps, xp2 0.024, xp1 0.012, every other device under 0.007
+*   (xrg 0.0035); the largest sensitivity is on s1, 0.78 ps/fC (inj_pulse's RC node about
+*   -30 ps/fC). The kicks move each node by about 10 mV: with 2 mV the steps here are tens of
+*   fs and the transient's own step errors spoil the check with the opposite charge.
 *   No initial condition or .nodeset is needed: the operating point with ref low is the rest
 *   state (a high, b low, pulse low), and every node settles to a rail within the half period:
 *   the slowest, x1 (rising through the 12u + 12u PMOS into i6's 880u of gate after the falling
