@@ -13,3 +13,8 @@ gate oxide only. 44.0 ps at tt, 56.1 ps slow, 35.5 ps fast (x1.28, x0.81). Tried
 dropped: a b edge sensed from the pulse itself (x1 too heavy, 84 to 130 ps), b from a
 delayed copy of a through a NAND, and a branch at s2 (edges there are still 200 to 300 ps
 slow from the RC input, so everything after them is slow).
+
+**Later.** 3u x 0.3u is shorter than the kit can draw (its least salicide-block length is
+0.5 um, layout rule Rppd.e); inj_pulse_edge, which took this resistor over, met the same
+failure and its fix: docs/failures/inj_pulse_edge-rppd-length.md. inj_pulse's own resistor
+was not resized here.
