@@ -13,7 +13,7 @@ help:
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
 	@echo "make blocks    every block's deck, the tuning curves, the model's parameters and the model at CORNER"
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
-	@echo "make edge_gen_div  the divider-framed edge generator's block deck at CORNER (not yet in the loop)"
+	@echo "make edge_gen_div  the divider-framed edge generator's block deck (benches/blocks/edge_gen_div.sp) at CORNER"
 	@echo "make inj_pulse_edge  the injection pulse generator at the reference edge: its block deck at CORNER (not yet in the loop)"
 	@echo "make model     build the real-number model around the logic (Verilator, build/model/)"
 	@echo "make logic     the logic's self-checking bench: its cases run the model (tests/cases/model_tt.params)"
@@ -71,7 +71,7 @@ detector:
 
 # the divider-framed edge generator at block level (not yet in the loop): its deck at CORNER
 edge_gen_div:
-	$(PYTHON) benches/ngrun.py benches/edge_gen_div.sp --corner $(CORNER) --dir $(BUILD)/run/edge_gen_div.$(CORNER)
+	$(PYTHON) benches/ngrun.py benches/blocks/edge_gen_div.sp --corner $(CORNER) --dir $(BUILD)/run/edge_gen_div.$(CORNER)
 
 # the injection pulse generator at the reference edge, for the divider-framed windows (block
 # level only): its deck at CORNER; benches/inj_pulse_edge_run.py also runs the deck on today's

@@ -1,0 +1,390 @@
+edge_gen_div characterisation: windows framed by the divider's state, their widths, openings and the framing sample
+* Stimulus (each source through a real source impedance):
+*   a clean 3.2 GHz differential sine (common mode vdd, 0.5 V peak per side) through 100 ohm
+*   per side into the real divider chain (circuits/top/div_chain.spice), ibias 100 uA from an
+*   ideal bench source (standing for bias_beta); the chain's clk16, c8, c4, c2 and div drive the
+*   block through routes of 30 um (clk16, 4.5 fF) and 10 um each (1.5 fF; 0.15 fF per um), div
+*   also the logic's bridge (5 fF).
+*   A 100 MHz reference (40 ps edges, 50 % at half swing, first rising edge at tr0 = 3.108 ns;
+*   the sine is exactly 32 periods of it) through 50 ohm into the real injection pulse
+*   generator (circuits/inj_pulse_edge.spice, en high through 1 kohm); its pulse drives 290 fF
+*   (osc_core's injection switch gate at tt), 9 fF of route to the switch and a 30 um tap
+*   (4.5 fF) to the block's pls. A pulse comes in every period.
+*   sel through 1 kohm with 30 ps edges as the logic launches it: 0 in the first period, then
+*   toggling 40 ps after each falling reference edge (50 % at tr0 + 5.04 ns + 10 ns k).
+*   Frame codes through 1 kohm each (standard-cell outputs), 30 ps edges: fp = 15, then 0
+*   from tr0 + 40 ns; ff = fp + 12 mod 16 = 11, then 12 from tr0 + 50 ns (each changes in a
+*   period whose sel does not select it). Code 15 is the framing rule's code for this deck's
+*   start at every corner (edge_gen_div_frame_code below).
+* Loads: win drives the real gro_tdc (circuits/gro_tdc.spice, outputs open); fs 2 fF (the
+*   logic's bridge). The block has its own ideal supply (vdde) for its current.
+* Start (a defined state; nothing in the chain or the block is reset): .ic on the chain's
+*   div_cml2 output (vdd - 50 mV), clk16 (0), the four div_tspc2 d nodes (vdd: every stage
+*   output low, each stage holding with its clock low), r1..r5 (r1n vdd, r2 0, r3n vdd, r4 0,
+*   r5 0: no window), the state register (the pair before the chain's start state: q1n 0, q2n
+*   and q3n vdd), win (0) and the sampler's one-shot (os 0, osb vdd, osr 0); .nodeset hints on
+*   div_cml2's and cml2cmos's inner nodes. The first period (sel = 0) is not measured.
+* Windows (one in each sel period): P1, P2 code 15 (periods from tr0 + 10 and + 30 ns, opening
+*   about 1 ns before the reference edge), F1, F2 code 11 (7.5 ns after them), P3 code 0
+*   (period from tr0 + 50 ns), F3 code 12. The run ends at tr0 + 60.5 ns, after F3 has closed.
+* Prints (win at half swing at the gro_tdc input; a figure is printed only when every
+*   measure that it uses succeeded; nothing when a window is missing or outside its sel period):
+*   edge_gen_div_width1_ps, _width0_ps   mean width of P1, P2 and of F1, F2 (trig-targ)
+*   edge_gen_div_diff_ps       mean of P1-F1, P2-F1, P2-F2 (M = 12): the detector offset
+*   edge_gen_div_width1_next_ps, _width0_next_ps, _diff_next_ps   P3, F3, P3-F3 (M = 12)
+*   edge_gen_div_diff_m11_ps   P3 (code 0) - F2 (code 11): an odd frame distance, M = 11
+*   edge_gen_div_open1_clk_ps, _open0_clk_ps   P1 and F1 opening after the rising clk16 edge
+*                              (block pin) that makes it: D
+*   edge_gen_div_close1_clk_ps, _close0_clk_ps   P1 and F1 closing after the rising clk16 edge
+*                              that closes them: D + e
+*   edge_gen_div_open1_ref_ps, _open1_ref_next_ps   P1 and P3 opening after their reference
+*                              edge (negative: before it); _step1_ps their difference less 10 ns
+*                              (one code step: one clk1.6 cycle)
+*   edge_gen_div_open0_ref_ps, _open0_ref_next_ps, _step0_ps   the same for F1 and F3
+*   edge_gen_div_setup_ps      least time from m's rise to r1's sampling edge (ckr at half
+*                              swing), over the six windows, before r1's own setup time
+*   edge_gen_div_hold_ps       least time from that sampling edge to m's fall
+*   edge_gen_div_sel_m_ps      least time from sel's change (half swing at the pin) to the
+*                              selected match's rise, over the six windows
+*   edge_gen_div_m1_ref_ps, _m0_ref_ps   P1's and F1's match (m's rise before r1's sampling
+*                              edge) after P1's reference edge
+*   edge_gen_div_glitch_mv     highest win outside the windows (from tr0 + 5.04 ns, 150 ps
+*                              guard at each edge)
+*   edge_gen_div_dip_mv        lowest win inside P1, F1, P2, F2, below vdd (edges excluded)
+*   edge_gen_div_ti_ps         reference edge (half swing at the generator's pin) to the pulse's
+*                              rise (half swing), P1's period
+*   edge_gen_div_fs_delay_ps   pulse rise to the sampler's clock sck (half swing): D_s, mean of
+*                              the pulses in P1 and in the period after it
+*   edge_gen_div_ts_after_open_ps, _ts_before_close_ps   that sampling instant in P1
+*   edge_gen_div_ti_after_open_ps, _ti_before_close_ps   the pulse's rise in P1 (at least 300
+*                              and 700 ps wanted)
+*   edge_gen_div_close1_before_fall_ps   P1's close before the falling reference edge (the
+*                              TDC read); _open0_after_fall_ps F1's opening after it;
+*                              _close0_before_fall_ps F1's close before the next falling edge
+*   edge_gen_div_close0_before_pulse_ps   F1's close before the next pulse's rise
+*   edge_gen_div_frame_code    the framing rule's code from P1 and the sample: the latest code
+*                              opening before the sample is 15 + floor((ts - P1 open)/625 ps),
+*                              the rule takes the one before it; _frame_codes_held (4 or 5)
+*   edge_gen_div_fs_in, _fs_in_v   fs (1 above vdd/2) 2 ns after the pulse inside P1, and
+*                              its level; _fs_out, _fs_out_v   after the pulse of the next
+*                              period (sel = 0, no window)
+*   edge_gen_div_idd_ua        mean current of the block's supply over four periods
+* Run: python3 benches/ngrun.py benches/blocks/edge_gen_div.sp --corner tt|slow|fast
+*   (make edge_gen_div CORNER=...; the blocks bench runs it with the other block decks).
+.param tr0=3.108n
+vdd vdd 0 {vdd}
+vdde vdde 0 {vdd}
+* 3.2 GHz, 0.5 V peak per side around vdd, through 100 ohm per side, into the real divider chain
+vinp sp 0 sin({vdd} 0.5 3.2g 0 0 0)
+vinn sn 0 sin({vdd} 0.5 3.2g 0 0 180)
+rinp sp inp 100
+rinn sn inn 100
+iib vdd ibias dc 100u
+.include circuits/top/div_chain.spice
+.include circuits/edge_gen_div.spice
+.include circuits/inj_pulse_edge.spice
+xdc inp inn clk16 c8 c4 c2 div ibias vdd 0 div_chain
+* routes from the chain to the block: clk1.6 30 um, each stage output 10 um (0.15 fF per um)
+cw_clk16_eg clk16 0 4.5f
+cw_c8_eg c8 0 1.5f
+cw_c4_eg c4 0 1.5f
+cw_c2_eg c2 0 1.5f
+cw_div_eg div 0 1.5f
+* the logic's input bridge on div
+cl_div div 0 5f
+* reference: 100 MHz, 40 ps edges, 50 % at half swing, first rising edge at tr0, 50 ohm
+vref ref0 0 pulse(0 {vdd} {tr0-20p} 40p 40p 4.96n 10n)
+rref ref0 ref 50
+ven en0 0 dc {vdd}
+ren en0 en 1k
+xip ref en pls vdd 0 inj_pulse_edge
+* the injection switch's gate (osc_core, about 290 fF at tt), 60 um of route to it, 30 um of tap
+cl_sw pls 0 290f
+cw_pls_sw pls 0 9f
+cw_pls_eg pls 0 4.5f
+* sel: 0, then toggling 40 ps after each falling reference edge (30 ps edges, 1 kohm)
+vsel sel0 0 pulse(0 {vdd} {tr0+5.04n-15p} 30p 30p {10n-30p} 20n)
+rsel sel0 sel 1k
+* frame codes: fp = 15 until tr0 + 40 ns, then 0; ff = fp + 12 = 11 until tr0 + 50 ns, then 12
+vfp0 fp00 0 pwl(0 {vdd} {tr0+40n} {vdd} {tr0+40.03n} 0)
+vfp1 fp10 0 pwl(0 {vdd} {tr0+40n} {vdd} {tr0+40.03n} 0)
+vfp2 fp20 0 pwl(0 {vdd} {tr0+40n} {vdd} {tr0+40.03n} 0)
+vfp3 fp30 0 pwl(0 {vdd} {tr0+40n} {vdd} {tr0+40.03n} 0)
+rfp0 fp00 fp0 1k
+rfp1 fp10 fp1 1k
+rfp2 fp20 fp2 1k
+rfp3 fp30 fp3 1k
+vff0 ff00 0 pwl(0 {vdd} {tr0+50n} {vdd} {tr0+50.03n} 0)
+vff1 ff10 0 pwl(0 {vdd} {tr0+50n} {vdd} {tr0+50.03n} 0)
+vff2 ff20 0 pwl(0 0 {tr0+50n} 0 {tr0+50.03n} {vdd})
+vff3 ff30 0 dc {vdd}
+rff0 ff00 ff0 1k
+rff1 ff10 ff1 1k
+rff2 ff20 ff2 1k
+rff3 ff30 ff3 1k
+xeg clk16 c8 c4 c2 div fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 sel pls win fs vdde 0 edge_gen_div
+xgro win q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd 0 gro_tdc
+cl_fs fs 0 2f
+* the defined start state
+.ic v(xdc.d16p)={vdd-0.05} v(clk16)=0 v(win)=0
+.ic v(xdc.xt1.d)={vdd} v(xdc.xt2.d)={vdd} v(xdc.xt3.d)={vdd} v(xdc.xt4.d)={vdd}
+.ic v(xeg.r1n)={vdd} v(xeg.r2)=0 v(xeg.r3n)={vdd} v(xeg.r4)=0 v(xeg.r5)=0
+.ic v(xeg.q1n)=0 v(xeg.q2n)={vdd} v(xeg.q3n)={vdd}
+.ic v(xeg.os)=0 v(xeg.osb)={vdd} v(xeg.osr)=0
+* operating-point hints for div_cml2 and cml2cmos (their values at tt, scaled with vdd)
+.nodeset v(xdc.xc2c.g1)={0.514*vdd} v(xdc.xc2c.x)={0.514*vdd} v(xdc.xc2c.g2)={0.514*vdd}
+.nodeset v(xdc.xc2c.y)={0.514*vdd} v(xdc.xc2c.z)={0.506*vdd}
+.nodeset v(xdc.xdiv.mp)={vdd-0.45} v(xdc.xdiv.mn)={vdd-0.02} v(xdc.d16n)={vdd-0.22}
+.nodeset v(xdc.xdiv.tm)=0.3 v(xdc.xdiv.ts)=0.3
+.option method=trap
+.control
+let tr0 = 3.108n
+let tend = tr0 + 60.5n
+set s_tend = $&tend
+tran 1p $s_tend 0 2.5p
+let vh = 0.5*v(vdd)[0]
+let tr0 = 3.108n
+let tend = tr0 + 60.5n
+* one window in each sel period: P1, F1, P2, F2 (codes 15 and 11), P3, F3 (codes 0 and 12)
+let ok = 1
+let k = 0
+while k lt 6
+  let tdk = tr0 + 5.04n + k*10n
+  let tek = tdk + 10n
+  let tsk = tdk - 300p
+  let wr = -1
+  let wf = -1
+  let wd = -1
+  meas tran wr when v(win)=$&vh rise=1 td=$&tdk
+  meas tran wf when v(win)=$&vh fall=1 td=$&tdk
+  meas tran wd trig v(win) val=$&vh rise=1 td=$&tdk targ v(win) val=$&vh fall=1 td=$&tdk
+  if (wr lt tdk) | (wf lt wr) | (wd lt 0) | (wf gt tek)
+    let ok = 0
+  end
+  * the clk1.6 rising edges that open and close it (the last one before each, at the block pin)
+  let tb = wr - 625p
+  let ce = -1
+  meas tran ce when v(clk16)=$&vh rise=1 td=$&tb
+  let tb = wf - 625p
+  let cc = -1
+  meas tran cc when v(clk16)=$&vh rise=1 td=$&tb
+  * r1's sampling edge (ckr rising before r1n falls), and m's last rise before it
+  let r1f = -1
+  meas tran r1f when v(xeg.r1n)=$&vh fall=1 td=$&tdk
+  let tb = r1f - 625p
+  let se = -1
+  meas tran se when v(xeg.ckr)=$&vh rise=1 td=$&tb
+  let tb = se - 625p
+  let mr = -1
+  let mf = -1
+  meas tran mr when v(xeg.m)=$&vh rise=1 td=$&tb
+  meas tran mf when v(xeg.m)=$&vh fall=1 td=$&se
+  * sel's change at the pin that starts this sel period
+  let sc = -1
+  meas tran sc when v(sel)=$&vh cross=1 td=$&tsk
+  if (ce lt wr - 625p) | (ce gt wr) | (cc lt wf - 625p) | (cc gt wf) | (se lt 0) | (mr lt tb) | (mr gt se) | (mf lt se) | (sc lt tsk) | (sc gt mr)
+    let ok = 0
+  end
+  if k eq 0
+    let wr_a = wr
+    let wf_a = wf
+    let wd_a = wd
+    let ce_a = ce
+    let cc_a = cc
+    let su_a = se - mr
+    let ho_a = mf - se
+    let sm_a = mr - sc
+    let mr_a = mr
+  end
+  if k eq 1
+    let wr_b = wr
+    let wf_b = wf
+    let wd_b = wd
+    let ce_b = ce
+    let cc_b = cc
+    let su_b = se - mr
+    let ho_b = mf - se
+    let sm_b = mr - sc
+    let mr_b = mr
+  end
+  if k eq 2
+    let wr_c = wr
+    let wf_c = wf
+    let wd_c = wd
+    let su_c = se - mr
+    let ho_c = mf - se
+    let sm_c = mr - sc
+  end
+  if k eq 3
+    let wr_d = wr
+    let wf_d = wf
+    let wd_d = wd
+    let su_d = se - mr
+    let ho_d = mf - se
+    let sm_d = mr - sc
+  end
+  if k eq 4
+    let wr_e = wr
+    let wf_e = wf
+    let wd_e = wd
+    let su_e = se - mr
+    let ho_e = mf - se
+    let sm_e = mr - sc
+  end
+  if k eq 5
+    let wr_f = wr
+    let wf_f = wf
+    let wd_f = wd
+    let su_f = se - mr
+    let ho_f = mf - se
+    let sm_f = mr - sc
+  end
+  let k = k + 1
+end
+if ok
+  let width1 = 0.5*(wd_a + wd_c)*1e12
+  let width0 = 0.5*(wd_b + wd_d)*1e12
+  let diff = ((wd_a - wd_b) + (wd_c - wd_b) + (wd_c - wd_d))*1e12/3
+  let width1_next = wd_e*1e12
+  let width0_next = wd_f*1e12
+  let diff_next = (wd_e - wd_f)*1e12
+  let diff_m11 = (wd_e - wd_d)*1e12
+  echo "edge_gen_div_width1_ps = $&width1"
+  echo "edge_gen_div_width0_ps = $&width0"
+  echo "edge_gen_div_diff_ps = $&diff"
+  echo "edge_gen_div_width1_next_ps = $&width1_next"
+  echo "edge_gen_div_width0_next_ps = $&width0_next"
+  echo "edge_gen_div_diff_next_ps = $&diff_next"
+  echo "edge_gen_div_diff_m11_ps = $&diff_m11"
+  let open1_clk = (wr_a - ce_a)*1e12
+  let open0_clk = (wr_b - ce_b)*1e12
+  let close1_clk = (wf_a - cc_a)*1e12
+  let close0_clk = (wf_b - cc_b)*1e12
+  let open1_ref = (wr_a - tr0 - 10n)*1e12
+  let open1_ref_next = (wr_e - tr0 - 50n)*1e12
+  let step1 = open1_ref_next - open1_ref
+  let open0_ref = (wr_b - tr0 - 10n)*1e12
+  let open0_ref_next = (wr_f - tr0 - 50n)*1e12
+  let step0 = open0_ref_next - open0_ref
+  echo "edge_gen_div_open1_clk_ps = $&open1_clk"
+  echo "edge_gen_div_open0_clk_ps = $&open0_clk"
+  echo "edge_gen_div_close1_clk_ps = $&close1_clk"
+  echo "edge_gen_div_close0_clk_ps = $&close0_clk"
+  echo "edge_gen_div_open1_ref_ps = $&open1_ref"
+  echo "edge_gen_div_open1_ref_next_ps = $&open1_ref_next"
+  echo "edge_gen_div_step1_ps = $&step1"
+  echo "edge_gen_div_open0_ref_ps = $&open0_ref"
+  echo "edge_gen_div_open0_ref_next_ps = $&open0_ref_next"
+  echo "edge_gen_div_step0_ps = $&step0"
+  let setup_ps = 1e12*min(min(min(su_a, su_b), min(su_c, su_d)), min(su_e, su_f))
+  let hold_ps = 1e12*min(min(min(ho_a, ho_b), min(ho_c, ho_d)), min(ho_e, ho_f))
+  let sel_m_ps = 1e12*min(min(min(sm_a, sm_b), min(sm_c, sm_d)), min(sm_e, sm_f))
+  let m1_ref_ps = (mr_a - tr0 - 10n)*1e12
+  let m0_ref_ps = (mr_b - tr0 - 10n)*1e12
+  echo "edge_gen_div_setup_ps = $&setup_ps"
+  echo "edge_gen_div_hold_ps = $&hold_ps"
+  echo "edge_gen_div_sel_m_ps = $&sel_m_ps"
+  echo "edge_gen_div_m1_ref_ps = $&m1_ref_ps"
+  echo "edge_gen_div_m0_ref_ps = $&m0_ref_ps"
+  * win outside the windows (150 ps guard at the edges) and inside
+  let g0 = wr_a - 150p
+  let g1 = wf_a + 150p
+  let g2 = wr_b - 150p
+  let g3 = wf_b + 150p
+  let g4 = wr_c - 150p
+  let g5 = wf_c + 150p
+  let g6 = wr_d - 150p
+  let g7 = wf_d + 150p
+  let g8 = wr_e - 150p
+  let g9 = wf_e + 150p
+  let g10 = wr_f - 150p
+  let g11 = wf_f + 150p
+  let gs = tr0 + 5.04n
+  meas tran gla max v(win) from=$&gs to=$&g0
+  meas tran glb max v(win) from=$&g1 to=$&g2
+  meas tran glc max v(win) from=$&g3 to=$&g4
+  meas tran gld max v(win) from=$&g5 to=$&g6
+  meas tran gle max v(win) from=$&g7 to=$&g8
+  meas tran glf max v(win) from=$&g9 to=$&g10
+  meas tran glg max v(win) from=$&g11 to=$&tend
+  let glitch_mv = 1e3*max(max(max(gla, glb), max(glc, gld)), max(max(gle, glf), glg))
+  let i0 = wr_a + 150p
+  let i1 = wf_a - 150p
+  let i2 = wr_b + 150p
+  let i3 = wf_b - 150p
+  let i4 = wr_c + 150p
+  let i5 = wf_c - 150p
+  let i6 = wr_d + 150p
+  let i7 = wf_d - 150p
+  meas tran dpa min v(win) from=$&i0 to=$&i1
+  meas tran dpb min v(win) from=$&i2 to=$&i3
+  meas tran dpc min v(win) from=$&i4 to=$&i5
+  meas tran dpd min v(win) from=$&i6 to=$&i7
+  let dip_mv = 1e3*(v(vdd)[0] - min(min(dpa, dpb), min(dpc, dpd)))
+  echo "edge_gen_div_glitch_mv = $&glitch_mv"
+  echo "edge_gen_div_dip_mv = $&dip_mv"
+  * the pulse and the framing sample: in P1's period (inside) and in the period after it (outside)
+  let tp1 = tr0 + 10n - 300p
+  let tp2 = tr0 + 20n - 300p
+  let ra = -1
+  let pa = -1
+  let sa = -1
+  let pb = -1
+  let sb = -1
+  meas tran ra when v(ref)=$&vh rise=1 td=$&tp1
+  meas tran pa when v(pls)=$&vh rise=1 td=$&tp1
+  meas tran sa when v(xeg.sck)=$&vh rise=1 td=$&tp1
+  meas tran pb when v(pls)=$&vh rise=1 td=$&tp2
+  meas tran sb when v(xeg.sck)=$&vh rise=1 td=$&tp2
+  if (ra gt tp1) & (pa gt ra) & (sa gt pa) & (pb gt tp2) & (sb gt pb) & (sa lt tp2)
+    let ti_ps = (pa - ra)*1e12
+    let fs_delay_ps = 0.5*((sa - pa) + (sb - pb))*1e12
+    let ts_after_open_ps = (sa - wr_a)*1e12
+    let ts_before_close_ps = (wf_a - sa)*1e12
+    let ti_after_open_ps = (pa - wr_a)*1e12
+    let ti_before_close_ps = (wf_a - pa)*1e12
+    let close1_before_fall_ps = (tr0 + 15n - wf_a)*1e12
+    let open0_after_fall_ps = (wr_b - tr0 - 15n)*1e12
+    let close0_before_fall_ps = (tr0 + 25n - wf_b)*1e12
+    let close0_before_pulse_ps = (pb - wf_b)*1e12
+    let kl = floor((sa - wr_a)/625p)
+    let fc = 15 + kl - 1
+    let frame_code = fc - 16*floor(fc/16)
+    let frame_codes_held = kl - floor((sa - wr_a - wd_a)/625p)
+    let ta = sa + 2n
+    let tb = sb + 2n
+    meas tran fsa find v(fs) at=$&ta
+    meas tran fsb find v(fs) at=$&tb
+    let fs_in = fsa gt vh
+    let fs_out = fsb gt vh
+    let fs_in_v = fsa
+    let fs_out_v = fsb
+    echo "edge_gen_div_ti_ps = $&ti_ps"
+    echo "edge_gen_div_fs_delay_ps = $&fs_delay_ps"
+    echo "edge_gen_div_ts_after_open_ps = $&ts_after_open_ps"
+    echo "edge_gen_div_ts_before_close_ps = $&ts_before_close_ps"
+    echo "edge_gen_div_ti_after_open_ps = $&ti_after_open_ps"
+    echo "edge_gen_div_ti_before_close_ps = $&ti_before_close_ps"
+    echo "edge_gen_div_close1_before_fall_ps = $&close1_before_fall_ps"
+    echo "edge_gen_div_open0_after_fall_ps = $&open0_after_fall_ps"
+    echo "edge_gen_div_close0_before_fall_ps = $&close0_before_fall_ps"
+    echo "edge_gen_div_close0_before_pulse_ps = $&close0_before_pulse_ps"
+    echo "edge_gen_div_frame_code = $&frame_code"
+    echo "edge_gen_div_frame_codes_held = $&frame_codes_held"
+    echo "edge_gen_div_fs_in = $&fs_in"
+    echo "edge_gen_div_fs_in_v = $&fs_in_v"
+    echo "edge_gen_div_fs_out = $&fs_out"
+    echo "edge_gen_div_fs_out_v = $&fs_out_v"
+  end
+else
+  echo "edge_gen_div: the windows are not one a sel period"
+end
+let ia = tr0 + 5.04n
+let ib = tr0 + 45.04n
+meas tran iavg avg i(vdde) from=$&ia to=$&ib
+if iavg lt 0
+  let idd_ua = -iavg*1e6
+  echo "edge_gen_div_idd_ua = $&idd_ua"
+end
+.endc
+.end

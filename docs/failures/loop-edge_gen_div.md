@@ -26,19 +26,20 @@ fell into a transient operating point that had not finished after 27 minutes. Th
 edge_gen had needed .nodeset hints on the divider's CML stages for the same reason;
 edge_gen_div's dynamic flip-flops add floating nodes that those hints do not cover.
 
-Sample 8 is the circuit's, not the deck's: rerun by hand (the kit's mismatch sections and
-.option seed=8, as signoff's header for that sample had them; the waveform written), its
-operating point converged and it
-again gave no window after the start-up period. The decode worked: the post window's match m
-rose at 8.75 ns and 9.90 ns (sel high from 8.21 ns), and r1 took it (r1n fell at 9.16 ns), but
-win = NOR(r1n, r5) stayed low while r1n was low (9.16 to 9.82 ns), so r5 was high, and r1 was
-not held for the window's four cycles (its hold wi = NOR(r1n, r5) needs r5 low too): the new
-fifth stage, or the small inverter r4n before it (r4 made a plain shift stage when r5 was
-added), stayed high after the start-up period's one window (win rose once, at 5.48 ns) in that
-sample. So the four-cycle window's shift
-register fails under the kit's mismatch in one sample of ten at tt, and the block needs its
-stages sized for mismatch (or a reset of r2..r5) before the loop takes it; sample 10's operating
-point is for the deck to mend (hints on the flip-flops' floating nodes).
+Sample 8, rerun by hand (the kit's mismatch sections and .option seed=8, as signoff's header
+for that sample had them; the waveform written): its operating point converged and it again
+gave no window after the start-up period. The decode worked: the post window's match m rose at
+8.75 ns and 9.90 ns (sel high from 8.21 ns), and r1 took it (r1n fell at 9.16 ns), but win =
+NOR(r1n, r5) stayed low while r1n was low (9.16 to 9.82 ns), so r5 was high, and r1 was not
+held. That is the block's re-arm lockout, not a fault of the shift register's sizing (as this
+note first said): the start-up period's window (win rose at 5.48 ns) had set r1 about 4 ns
+before, so r5 was high for the four cycles in which this match came, and a match taken while r5
+is high opens no window and is not held (the failure note edge_gen_div-rearm-lockout). It came
+there because the chain started with another count in that sample: the deck left the chain's
+floating d nodes to a .nodeset that the operating point does not keep, and fixed frame codes
+put the post window wherever that start put it. Sample 10's operating point failed for the same
+floating nodes. The decks now start from a defined state (.ic) and the detector bench frames
+each sample as the logic does (benches/detector.sp, the block's header).
 
 ## What the work-tree runs showed (schematic, hand runs of `benches/nepilo_bench.py loop` of that
 tree at tt and slow, 2026-12-20, before r1's mend in edge_gen_div)
