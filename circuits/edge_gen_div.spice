@@ -42,8 +42,8 @@
 *   so they are registered on that edge; bit 0 picks the cycle.
 *   Why the state and not the match is registered: with the code compared before the register
 *   (one register of the upper bits' match), the free window's register would load its match
-*   as early as 20 ps after sel's change at slow framing positions, before the new code is
-*   through (the project's failure note edge_gen_div-one-comparator). Compared after the
+*   as early as about 20 ps after sel's change (tt and fast, at the earliest framing position),
+*   before the new code is through (the project's failure note edge_gen_div-one-comparator). Compared after the
 *   register, the selected code has until the free match's cycle: 0.87 ns or more (below).
 *
 * Decode map (the state as the chain presents it: c8 c4 c2 div are the div_tspc2 q outputs,
@@ -104,7 +104,7 @@
 *     about their mean, and with four-cycle windows both edges of a window have the same parity,
 *     the failure note edge_gen_div-odd-offset; at least 10: the lockout): it opens 7.5 ns after
 *     the post window, 6.4 ns or more after the reference edge (after the TDC read at 5 ns), and
-*     closes at most 9.375 + D_s + e ns after t_i, so that it ends 625 - D_s - e before the next
+*     closes at most 9375 ps + D_s + e after t_i, so that it ends 625 - D_s - e before the next
 *     pulse: at least 506, 461, 392 ps at fast, tt, slow (the margin the sampler's delay and the
 *     closing edge leave; a smaller D_s would widen it but bring the post window's closing clk1.6
 *     edge as much nearer the pulse: the two margins add up to 1875 - D - e). It closes long
