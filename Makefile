@@ -13,8 +13,8 @@ help:
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
 	@echo "make blocks    every block's deck, the tuning curves, the model's parameters and the model at CORNER"
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
-	@echo "make edge_gen_div  the divider-framed edge generator's block deck at CORNER (not yet in the loop)"
-	@echo "make inj_pulse_edge  the injection pulse generator at the reference edge: its block deck at CORNER"
+	@echo "make edge_gen_div  the divider-framed edge generator's block deck (benches/blocks/edge_gen_div.sp) at CORNER"
+	@echo "make inj_pulse_edge  the injection pulse generator at the reference edge: its block deck (benches/blocks/inj_pulse_edge.sp) at CORNER"
 	@echo "make model     build the real-number model around the logic (Verilator, build/model/)"
 	@echo "make logic     the logic's self-checking bench: its cases run the model (tests/cases/model_tt.params)"
 	@echo "make pvt       the detector's zero and the loop's start over process, supply and temperature: docs/pvt.md (hours on 3 cores)"
@@ -73,9 +73,9 @@ loop:
 detector:
 	$(PYTHON) benches/ngrun.py benches/detector.sp --corner $(CORNER)
 
-# the divider-framed edge generator at block level (not yet in the loop): its deck at CORNER
+# the divider-framed edge generator's block deck (one of the blocks bench's) alone at CORNER
 edge_gen_div:
-	$(PYTHON) benches/ngrun.py benches/edge_gen_div.sp --corner $(CORNER) --dir $(BUILD)/run/edge_gen_div.$(CORNER)
+	$(PYTHON) benches/ngrun.py benches/blocks/edge_gen_div.sp --corner $(CORNER) --dir $(BUILD)/run/edge_gen_div.$(CORNER)
 
 # the injection pulse generator at the reference edge: its block deck (one of the blocks
 # bench's, benches/blocks/) alone at CORNER
