@@ -1,45 +1,55 @@
 Nepilo closed loop: every analog block as transistors, the logic co-simulated
 * What it is: the whole multiplier (circuits/top/nepilo.spice: bias, coil and oscillator core,
-* injection pulse generator, output buffer, divider chain, edge generator, GRO TDC, DAC) with
-* the logic (rtl/, behind benches/cosim/nepilo_cosim.sv) co-simulated in Icarus through
-* ngspice's d_cosim. The loop starts from preset codes trimmed to its equilibrium (the trim deck)
-* and is judged by the bench script on the waveform this deck writes: lock, deterministic
-* jitter, reference spur, power, and the response to a step of the reference's phase.
+* the injection pulse generator at the reference edge (inj_pulse_edge), output buffer, divider
+* chain, the divider-framed window generator (edge_gen_div), GRO TDC, DAC) with the logic (rtl/,
+* behind benches/cosim/nepilo_cosim.sv) co-simulated in Icarus through ngspice's d_cosim. The
+* loop starts from preset codes (the model's settled band and DAC code, and the frame code that
+* the framing rule takes from a short start run of this deck) and is judged by the bench script
+* on the waveform this deck writes: lock, deterministic jitter, reference spur, power, the
+* response to a step of the reference's phase, and its own detector reading.
 * Stimulus: the reference, 0 to vdd at 100 MHz, 50 % duty, 40 ps edges (10-90 %), from an
 *   off-chip source through 50 ohm; its first rising edge at tfirst. From edge nstep on (edges
 *   counted from 0) every edge comes tstep later: one PWL source carries the whole train with
 *   its step (two pulse sources in series stopped the transient with "timestep too small" at a
 *   source breakpoint under KLU: docs/failures/inj_pulse-slow-edge.md). nref edges; the run
 *   ends ttail after the last.
-* Loads: the buffer's output into 100 fF differential (the ADC's clock input); div unloaded
-*   but for its route (nepilo.spice keeps the estimated wire loads).
+* Loads: the buffer's output into 100 fF differential (the ADC's clock input); div and fs
+*   unloaded but for their routes (nepilo.spice keeps the estimated wire loads) and the
+*   bridges.
 * The logic: image ctrl.vvp in the run folder (ngspice lowercases the deck's text, so the
-*   image is named relative to the folder ngspice runs in). Its preset band, DAC code and
-*   loop gain are compiled into the image (benches/nepilo_bench.py, compile_logic); pband and
-*   pdac below are the same codes, for the start. Bridges with standard-cell edges; the input
-*   bridge has one threshold (vdd/2), so that the logic never sees an unknown state.
+*   image is named relative to the folder ngspice runs in). Its preset band, DAC code, frame
+*   code (PRESET_FRAME: fp, taken in start mode; ff = fp + 12 mod 16) and loop gain are
+*   compiled into the image (benches/nepilo_bench.py, compile_logic); pband and pdac below
+*   are the same codes, for the start. Bridges with standard-cell edges (30 ps, the
+*   co-simulation's 40 ps delay); the input bridge has one threshold (vdd/2), so that the
+*   logic never sees an unknown state. Every analog input that the logic drives goes through
+*   its block's own inverters (osc_core's bank, dac_r2r8's, edge_gen_div's code and sel
+*   inverters, inj_pulse_edge's en inverter).
 * Start (.ic from the .params below): the tank kicked by a small difference (kick), the
 *   injection switch's coupling nodes pi, ni moved with it around their bias (osc_core's
-*   header); the band bank and the DAC at the preset codes (below) and vtune at the DAC's
-*   voltage for the preset code (vtune0: without it the operating point fails at the fast
-*   corner); the CML divider off its balance; the TSPC stages' floating nodes low; the GRO TDC
-*   at count 0, index 0 (s0..s4 = 1 1 0 1 0, its counter's inner nodes to match), which is
-*   the logic's PRESET_FINE = 0; inj_pulse's RC node at rc0 (the bench sets it so that it has
-*   decayed to its periodic low by edge 0; from rest at 0 V the first pulse comes 21 ps late,
-*   and the phase it sets with it). The free-running tank's phase at the first injection is
-*   set by tfirst: the bench places the first injection at the lock point from a short run of
-*   this deck (the design-failure note on the slow drift). The logic releases reset just
-*   after edge 0 and injects from edge 1 on.
+*   header); the band bank and the DAC at the preset codes (below; edge_gen_div's frame-code
+*   inverters are static nodes that settle within the bridges' first 70 ps) and vtune at the DAC's voltage for the preset code (vtune0: without it the
+*   operating point fails at the fast corner); the CML divider off its balance; a defined start
+*   of the dynamic nodes that nothing resets: the TSPC chain's floating d nodes low (each stage's
+*   q high), edge_gen_div's shift register at rest (r1n, r3n, r4n high, r2, r4, r5 low: no
+*   window) and its framing one-shot at rest (os 0, osb vdd, osr 0), as edge_gen_div's block
+*   deck; the GRO TDC at count 0, index 0 (s0..s4 = 1 1 0 1 0, its counter's inner nodes to
+*   match), which is the logic's PRESET_FINE = 0. inj_pulse_edge has no slow node (its
+*   operating point with ref low is its rest state). The free-running tank's phase at the first
+*   injection is set by tfirst: the bench places the first injection at the lock point from a
+*   short run of this deck (the design-failure note on the slow drift). The logic releases
+*   reset just after edge 0 and injects from edge 1 on.
 * Writes: loop.dat (wrdata, one scale, vector names in the first line): the reference, the
 *   buffered and tank outputs, the supply current, vtune, the injection gate, the coupling
-*   nodes, the window and clk16, the logic's inputs and outputs.
-* Run by hand: python3 benches/nepilo_bench.py loop (trims the preset, compiles the logic,
-*   sets the .params, runs this deck for 4 edges in build/run/bench.CORNER/loop_start/ to
-*   find the start, then in build/run/bench.CORNER/loop/). By hand with the
-*   defaults below: compile the image into a folder (iverilog -g2012 -s nepilo_cosim -o
-*   DIR/ctrl.vvp -Pnepilo_cosim.PRESET_BAND=14 -Pnepilo_cosim.PRESET_ACC=638976
-*   -Pnepilo_cosim.PRESET_FINE=0 -Pnepilo_cosim.GAIN=8 benches/cosim/nepilo_cosim.sv rtl/*.sv),
-*   then python3 benches/ngrun.py benches/loop.sp --corner tt --dir DIR.
+*   nodes, the window, clk16 and the divider's state, edge_gen_div's framing sampler clock, the
+*   logic's inputs and outputs.
+* Run by hand: python3 benches/nepilo_bench.py loop (the model's codes, the start run in
+*   build/run/bench.CORNER/loop_start/ for the lock point and the frame code, then the loop in
+*   build/run/bench.CORNER/loop/). By hand with the defaults below: compile the image into a
+*   folder (iverilog -g2012 -s nepilo_cosim -o DIR/ctrl.vvp -Pnepilo_cosim.PRESET_BAND=14
+*   -Pnepilo_cosim.PRESET_ACC=638976 -Pnepilo_cosim.PRESET_FINE=0
+*   -Pnepilo_cosim.PRESET_FRAME=2 -Pnepilo_cosim.GAIN=8 benches/cosim/nepilo_cosim.sv
+*   rtl/*.sv), then python3 benches/ngrun.py benches/loop.sp --corner tt --dir DIR.
 .include circuits/top/div_chain.spice
 .include circuits/top/nepilo.spice
 * ---- set by the bench (benches/nepilo_bench.py, loop_deck) ----
@@ -52,7 +62,6 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 .param nref=28
 .param ttail=1.5n
 .param kick=0.05
-.param rc0=0
 * ---- fixed ----
 .param tref=10n
 .param tedge=50p
@@ -94,25 +103,28 @@ vref refs 0 pwl(0.000000e+00 0 1.975000e-09 0 2.025000e-09 {vdd} 6.975000e-09 {v
 
 rrefs refs ref 50
 xnep ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7
-+ q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd 0 nepilo
++ q0 q1 q2 q3 p0 p1 p2 p3 p4 fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 fs vdd 0 nepilo
 * the ADC's clock input: 100 fF differential
 cload outbp outbn 100f
 * the logic, behind one input and one output vector; bridges with standard-cell edges
-* din = [ref div q3 q2 q1 q0 p4 p3 p2 p1 p0], dout = [inj_en sel b4..b0 d7..d0 locked]
-* (benches/cosim/nepilo_cosim.sv); div, the divider chain's 100 MHz, clocks the lock detector's
-* reference watch
-aref [ref div q3 q2 q1 q0 p4 p3 p2 p1 p0] [dref ddiv dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0] tobits
+* din = [ref div fs q3 q2 q1 q0 p4 p3 p2 p1 p0],
+* dout = [inj_en sel b4..b0 d7..d0 locked fp3..fp0 ff3..ff0] (benches/cosim/nepilo_cosim.sv);
+* div, the divider chain's 100 MHz, clocks the lock detector's reference watch; fs is read only
+* in the framing mode, which start mode does not enter
+aref [ref div fs q3 q2 q1 q0 p4 p3 p2 p1 p0] [dref ddiv dfs dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0] tobits
 .model tobits adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
-actrl [dref ddiv dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
-+ [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked] null ctrl
+actrl [dref ddiv dfs dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
++ [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked dfp3 dfp2 dfp1 dfp0
++ dff3 dff2 dff1 dff0] null ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=40p
-aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked]
-+ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 locked] tovolts
+aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked dfp3 dfp2 dfp1 dfp0
++ dff3 dff2 dff1 dff0]
++ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 locked fp3 fp2 fp1 fp0 ff3 ff2 ff1 ff0] tovolts
 .model tovolts dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 * start
 .ic v(xnep.outp)={vdd+kick} v(xnep.outn)={vdd-kick}
 + v(xnep.xosc.pi)={0.25*vdd+kick} v(xnep.xosc.ni)={0.25*vdd-kick}
-+ v(xnep.vtune)={vtune0} v(xnep.xdc.d16p)={vdd-0.05} v(xnep.xinj.rc)={rc0}
++ v(xnep.vtune)={vtune0} v(xnep.xdc.d16p)={vdd-0.05}
 + v(xnep.xtdc.s0)={vdd} v(xnep.xtdc.s1)={vdd} v(xnep.xtdc.s2)=0 v(xnep.xtdc.s3)={vdd}
 + v(xnep.xtdc.s4)=0 v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0
 + v(xnep.xtdc.c0x)=0 v(xnep.xtdc.c0y)={vdd} v(xnep.xtdc.xb1.y)={vdd}
@@ -145,7 +157,12 @@ aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked]
 .ic v(xnep.xdac.d2b)={vdd*(1-db2)} v(xnep.xdac.g2)={vdd*db2} v(xnep.xdac.d3b)={vdd*(1-db3)} v(xnep.xdac.g3)={vdd*db3}
 .ic v(xnep.xdac.d4b)={vdd*(1-db4)} v(xnep.xdac.g4)={vdd*db4} v(xnep.xdac.d5b)={vdd*(1-db5)} v(xnep.xdac.g5)={vdd*db5}
 .ic v(xnep.xdac.d6b)={vdd*(1-db6)} v(xnep.xdac.g6)={vdd*db6} v(xnep.xdac.d7b)={vdd*(1-db7)} v(xnep.xdac.g7)={vdd*db7}
-.nodeset v(xnep.xdc.xt1.d)=0 v(xnep.xdc.xt2.d)=0 v(xnep.xdc.xt3.d)=0 v(xnep.xdc.xt4.d)=0
+* the defined start of the nodes that nothing resets (edge_gen_div's block deck): the TSPC
+* chain's floating d nodes low, edge_gen_div's shift register at rest and its one-shot at rest
+.ic v(xnep.xdc.xt1.d)=0 v(xnep.xdc.xt2.d)=0 v(xnep.xdc.xt3.d)=0 v(xnep.xdc.xt4.d)=0
+.ic v(xnep.xeg.r1n)={vdd} v(xnep.xeg.r2)=0 v(xnep.xeg.r3n)={vdd} v(xnep.xeg.r4)=0
++ v(xnep.xeg.r4n)={vdd} v(xnep.xeg.r5)=0
+.ic v(xnep.xeg.os)=0 v(xnep.xeg.osb)={vdd} v(xnep.xeg.osr)=0
 .csparam tstop={tstop}
 * KLU: the waveform of Sparse 1.3 (crossings within 0.001 ps over 20 ns; the loop's figures at tt
 * within 0.01 ps and 0.01 dB over the whole run), a quarter faster at this size
@@ -161,13 +178,14 @@ set wr_vecnames
 * keep only the vectors written below (ngspice keeps every node of the run otherwise)
 save v(ref) v(outbp) v(outbn) i(vdd) v(xnep.outp) v(xnep.outn) v(xnep.vtune) v(xnep.injg)
 + v(xnep.xosc.pi) v(xnep.xosc.ni) v(xnep.xosc.vbi) v(xnep.ib_osc) v(xnep.win) v(xnep.clk16)
-+ v(xnep.xinj.rc)
++ v(xnep.c8) v(xnep.c4) v(xnep.c2) v(xnep.xeg.sck) v(fs) v(fp0) v(fp1) v(fp2) v(fp3)
 + v(inj_en) v(sel) v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(p4)
 + v(b4) v(b3) v(b2) v(b1) v(b0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(div) v(locked)
 tran 2p $&tstop 0 3p
 wrdata loop.dat v(ref) v(outbp) v(outbn) i(vdd) v(xnep.outp) v(xnep.outn) v(xnep.vtune)
 + v(xnep.injg) v(xnep.xosc.pi) v(xnep.xosc.ni) v(xnep.xosc.vbi) v(xnep.ib_osc) v(xnep.win)
-+ v(xnep.clk16) v(xnep.xinj.rc) v(inj_en) v(sel) v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(p4)
++ v(xnep.clk16) v(xnep.c8) v(xnep.c4) v(xnep.c2) v(xnep.xeg.sck) v(fs) v(fp0) v(fp1) v(fp2)
++ v(fp3) v(inj_en) v(sel) v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(p4)
 + v(b4) v(b3) v(b2) v(b1) v(b0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(div) v(locked)
 .endc
 .end

@@ -304,32 +304,98 @@ def slow_tail(phase, k_from, t_ref=TREF, min_tail=0.05e-12):
 
 
 
-def window_pairs(t, win, sel, ref_edges, level):
-    """The detector's windows as the GRO sees them: in each whole reference period
-    [ref_k, ref_k+1) the one window (win high through level, rising then falling), and sel at
-    its opening (above level: the post-injection window P, else the free window F). The logic
-    pairs P in one period with F in the next. Returns a list of (k, p, f): the period of P and
-    the two widths, for every such pair. A period that holds no window, more than one, or one
-    still open at the next reference edge raises MeasureError."""
+def windows(t, win, level):
+    """Every whole window of win (high through level: a rising, then the next falling
+    crossing): arrays of the openings and closings. A window still open at the run's end, or
+    one open from its start, is left out."""
+    t, win = _check(t, win)
+    rises = crossings(t, win, level, "rise")
+    falls = crossings(t, win, level, "fall")
+    opens, closes = [], []
+    for r in rises:
+        after = falls[falls > r]
+        if after.size:
+            opens.append(r)
+            closes.append(after[0])
+    return np.array(opens), np.array(closes)
+
+
+def window_pairs(t, win, sel, read_edges, level):
+    """The detector's windows as the GRO sees them, read at the falling reference edges: in
+    each interval [read_k, read_k+1) between two reads the one window (win high through level,
+    rising then falling before read_k+1), and sel at its opening (above level: the
+    post-injection window P, else the free window F). The logic pairs the P read at one edge
+    with the F read at the next. Returns a list of (k, p, f): the interval of P and the two
+    widths, for every such pair. An interval that holds no window, more than one, or one still
+    open at the next read raises MeasureError."""
     t, win = _check(t, win)
     _, sel = _check(t, sel)
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    if ref_edges.ndim != 1 or ref_edges.size < 3 or np.any(np.diff(ref_edges) <= 0):
-        raise MeasureError("window pairs need three increasing reference edges or more")
+    read_edges = np.asarray(read_edges, dtype=float)
+    if read_edges.ndim != 1 or read_edges.size < 3 or np.any(np.diff(read_edges) <= 0):
+        raise MeasureError("window pairs need three increasing read edges or more")
     rises = crossings(t, win, level, "rise")
     falls = crossings(t, win, level, "fall")
     widths, is_p = [], []
-    for k, (r0, r1) in enumerate(zip(ref_edges[:-1], ref_edges[1:])):
+    for k, (r0, r1) in enumerate(zip(read_edges[:-1], read_edges[1:])):
         up = rises[(rises >= r0) & (rises < r1)]
         if up.size != 1:
-            raise MeasureError(f"reference period {k} holds {up.size} window openings, not one")
+            raise MeasureError(f"read interval {k} holds {up.size} window openings, not one")
         down = falls[falls > up[0]]
         if down.size == 0 or down[0] >= r1:
-            raise MeasureError(f"the window of reference period {k} is still open at the next edge")
+            raise MeasureError(f"the window of read interval {k} is still open at the next read")
         widths.append(down[0] - up[0])
         is_p.append(bool(np.interp(up[0], t, sel) > level))
     return [(k, widths[k], widths[k + 1]) for k in range(len(widths) - 1)
             if is_p[k] and not is_p[k + 1]]
+
+
+T16 = 2 * T0      # clk1.6 period: one frame code
+
+
+def window_sel(t, sel, t_open, level, span=(1.2e-9, 0.25e-9)):
+    """Which code a window of edge_gen_div was framed with: the match that opens it is taken by
+    r1 in the clk1.6 cycle that ends its sampling edge, about 0.3 to 0.55 ns before the opening,
+    so sel over [t_open - span[0], t_open - span[1]] chose it. Returns 1 (sel high there: the
+    post code fp), 0 (low: ff) or None (sel changed within that stretch, or it lies outside the
+    run)."""
+    t, sel = _check(t, sel)
+    t0, t1 = t_open - span[0], t_open - span[1]
+    if t0 < t[0] or t1 > t[-1]:
+        return None
+    i = (t >= t0) & (t <= t1)
+    vals = np.concatenate(([np.interp(t0, t, sel), np.interp(t1, t, sel)], sel[i]))
+    if np.all(vals > level):
+        return 1
+    if np.all(vals < level):
+        return 0
+    return None
+
+
+def frame_rule(w_open, w_close, t_s, code, n_codes=16, t16=T16):
+    """The framing rule (the logic's): the codes whose window holds the framing sample t_s are
+    4 (or 5) consecutive ones; the rule takes the second latest. The window of code X + k
+    opens k clk1.6 cycles (t16) after that of code X, mod n_codes, so one window [w_open,
+    w_close] of code X gives every code's. Returns a dict: codes (the holding set, earliest
+    opening first), frame (the rule's code), open_s and close_s (the chosen window's opening
+    and closing less t_s) and k (the chosen code less X, in cycles). A window shorter than
+    three cycles or longer than six, or a set that is not 4 or 5 codes, raises MeasureError."""
+    vals = [float(x) for x in (w_open, w_close, t_s)]
+    if not all(np.isfinite(vals)):
+        raise MeasureError("the framing rule needs a finite window and sample")
+    o, c, ts = vals
+    if not 3 * t16 < c - o < 6 * t16:
+        raise MeasureError(f"the window ({(c - o) * 1e12:.0f} ps) is not four clk1.6 cycles long")
+    if int(code) != code or not 0 <= code < n_codes:
+        raise MeasureError(f"the window's code {code} is not one of 0..{n_codes - 1}")
+    # code X + k holds t_s when o + k t16 <= t_s <= c + k t16
+    k_lo = int(np.ceil((ts - c) / t16))
+    k_hi = int(np.floor((ts - o) / t16))
+    ks = list(range(k_lo, k_hi + 1))
+    if len(ks) not in (4, 5):
+        raise MeasureError(f"{len(ks)} codes hold the framing sample, not 4 or 5")
+    k = ks[-2]
+    return {"codes": [int((code + j) % n_codes) for j in ks], "frame": int((code + k) % n_codes),
+            "open_s": o + k * t16 - ts, "close_s": c + k * t16 - ts, "k": k}
 
 
 def first_fall_after(t, v, edges, level):

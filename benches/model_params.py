@@ -7,9 +7,6 @@ each as it is handed over ("param_* = number") and writes them into the model's 
 ("key = value" lines, the model's own format) in the run folder. Then it runs the model there.
 
 Extra runs (all at the corner of this run, one core each):
-  - edge_gen's synchroniser aperture: the edge generator with its deck's sources and one
-    falling clk1.6 edge a chosen delay after the reference edge, bisected between an edge that
-    misses the reference and one that takes it (the window then opens a cycle sooner);
   - band frequencies: the tuning sweep measures at 3 ps steps from 1.2 ns, inside the start
     transient. The oscillator deck is run again at the loop's step (3 ps), measured from 30 ns
     (after the start transient), at points spread over the bands and codes and at the preset point; the
@@ -17,7 +14,9 @@ Extra runs (all at the corner of this run, one core each):
     those against the sweep's deck at the same points, and applied to every band's three points.
     At the code where the corrected curve of the preset band gives 3.2 GHz, the deck is run at
     3 ps (the model's frequency there against the transistors') and at 1.5 ps (the converged
-    figure, for the datasheet), and the trim deck gives the injection's pull on the tank;
+    figure, for the datasheet), and the trim deck gives the injection's pull on the tank, each
+    trim run at the frame code that the framing rule takes from its own start run (the trim
+    deck for three periods at the same codes; benches/nepilo_bench.py, frame_code);
   - injection strength: the oscillator deck's one pulse at positions across the cycle near its
     lock point (the zero of the phase step with rising slope), at the preset band and vtune;
     the slope of the phase step there (1 is a full phase reset);
@@ -28,7 +27,9 @@ Every key and where it comes from (this run, this corner):
                      middle, 24 at 255, 31 at 0, and the sweep's preset point)
   vtune_lo/hi_v      dac_r2r8_vmin_v, _vmax_v;  dac_tau_s  dac_r2r8_tau_ns (step response)
   tdc_lsb/offset_s   gro_tdc_fit_lsb_ps, _fit_offset_ps (the line width = lsb * count + offset)
-  det_offset_s       edge_gen_diff_ps;  win_extra_s  edge_gen_win0_ps less three 625 ps cycles
+  det_offset_s       edge_gen_div_diff_ps;  win_extra_s  edge_gen_div_width0_ps less four 625 ps
+                     cycles;  frame_open_s  edge_gen_div_open1_clk_ps;  fs_delay_s
+                     edge_gen_div_fs_delay_ps (edge_gen_div's block deck)
   inj_strength       slope of the injection sweep's phase step at its rising zero
   inj_pull_hz        from the trim deck's P - F at the free-running 3.2 GHz code: locked, the
                      32 periods between injections and the injection's step make 10 ns, and P
@@ -40,10 +41,9 @@ Every key and where it comes from (this run, this corner):
   inj_pull_slope     the same at a second code, PULL_STEP codes towards the zero that P - F
                      points to: the pull's change per Hz of free-running frequency (the pull
                      is a line through the two points; it is not the same at every code)
-  t_inj_s            inj_pulse_delay_ns (ref 50 % to pulse 50 % rise)
-  inj_lead_s         half of inj_pulse_width_ps (to the pulse's centre) plus the sweep's lead of
-                     the centre before the output's zero crossing at the lock point
-  win_aperture_s     the bisected aperture
+  t_inj_s            inj_pulse_edge_delay_ns (ref 50 % to pulse 50 % rise)
+  inj_lead_s         half of inj_pulse_edge_width_ps (to the pulse's centre) plus the sweep's
+                     lead of the centre before the output's zero crossing at the lock point
 The model's figures (cold start, lock loss, settled codes, lock point) follow, and for the loop
 bench the step case from the transistor loop's preset, against the transistors' settling.
 """
@@ -65,8 +65,30 @@ LOCK_GUESS = 17e-12     # the lock point sits about this far before a zero cross
 KEYS = ([f"f_{p}_hz.{k}" for k in range(N_BANDS) for p in ("lo", "mid", "hi")]
         + ["vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s", "det_offset_s",
            "win_extra_s", "inj_strength", "inj_pull_hz", "inj_pull_f_hz", "inj_pull_slope", "t_inj_s",
-           "inj_lead_s", "win_aperture_s"])
+           "inj_lead_s", "frame_open_s", "fs_delay_s"])
 T_CLK16 = 625e-12       # clk1.6 period
+WIN_CYCLES = 4          # edge_gen_div's windows: four clk1.6 cycles
+
+
+def window_params(egd):
+    """The model's window keys from edge_gen_div's block deck figures (ps): det_offset_s the
+    P window less the F window (edge_gen_div_diff_ps), win_extra_s what the block adds to both
+    windows beyond their four cycles of the deck's 1.6 GHz (edge_gen_div_width0_ps less
+    2500 ps), frame_open_s the opening after its clk1.6 edge (edge_gen_div_open1_clk_ps),
+    fs_delay_s the framing sampler's delay after the pulse (edge_gen_div_fs_delay_ps). A
+    missing figure raises MeasureError."""
+    names = ("edge_gen_div_diff_ps", "edge_gen_div_width0_ps", "edge_gen_div_open1_clk_ps",
+             "edge_gen_div_fs_delay_ps")
+    vals = {}
+    for n in names:
+        v = egd.get(n)
+        if v is None or not math.isfinite(float(v)):
+            raise measure.MeasureError(f"edge_gen_div's deck gave no {n}")
+        vals[n] = float(v) * 1e-12
+    return {"det_offset_s": vals["edge_gen_div_diff_ps"],
+            "win_extra_s": vals["edge_gen_div_width0_ps"] - WIN_CYCLES * T_CLK16,
+            "frame_open_s": vals["edge_gen_div_open1_clk_ps"],
+            "fs_delay_s": vals["edge_gen_div_fs_delay_ps"]}
 PULL_STEP = 12          # codes between the two trim points of the pull's line
 
 
@@ -164,31 +186,6 @@ def inj_slope(positions, shifts, window=25e-12):
     if slope <= 0:
         raise measure.MeasureError("inj_slope: the fitted slope at the zero is not positive")
     return float(slope), float(x0 + z)
-
-
-def aperture_bisect(probe, lo, hi, steps=6):
-    """The synchroniser's aperture: the least delay from the reference edge to a falling clk1.6
-    edge with which that edge takes the reference. probe(delta) gives the window's opening
-    after the reference edge; an edge that takes it opens the window one clk1.6 cycle sooner
-    (against delta) than one that misses it. lo must miss and hi take (checked: the two
-    openings less delta differ by a cycle); then steps bisections. Returns (aperture, retiming
-    delay from the taking edge to the opening, less one cycle)."""
-    if not lo < hi:
-        raise measure.MeasureError("aperture: the bracket is empty")
-    a_lo, a_hi = probe(lo) - lo, probe(hi) - hi
-    if not abs((a_lo - a_hi) - T_CLK16) < 0.2 * T_CLK16:
-        raise measure.MeasureError(f"aperture: the bracket's openings ({a_lo * 1e12:.0f} and "
-                                   f"{a_hi * 1e12:.0f} ps after the edge) are not one cycle apart")
-    for _ in range(steps):
-        mid = 0.5 * (lo + hi)
-        a = probe(mid) - mid
-        if abs(a - a_hi) < 0.2 * T_CLK16:
-            hi = mid
-        elif abs(a - a_lo) < 0.2 * T_CLK16:
-            lo = mid
-        else:
-            raise measure.MeasureError(f"aperture: an opening {a * 1e12:.0f} ps after the edge fits neither")
-    return 0.5 * (lo + hi), a_hi - T_CLK16
 
 
 def parabola(vts, f3):
@@ -352,15 +349,39 @@ def trim_points(extra, band):
     return out
 
 
+TRIM_START_NPAIR = 3    # the trim's start run: three periods (pulses at edges 1 to 3)
+
+
 def trim_point(bench, band, code, vt, tag):
-    """The trim deck (injection on, the loop's circuit with the logic held) at one code."""
+    """The trim deck (injection on, the loop's circuit with the logic held) at one code, at
+    the frame code that the framing rule takes from the run's own start run: the same deck
+    at the same codes for TRIM_START_NPAIR periods at frame code FRAME_START, the rule on
+    its windows at its last pulse (bench.frame_code). Returns the trim figures with
+    frame_code (and the start run's frame figures under 'frame')."""
     base = (bench.ROOT / "benches/trim.sp").read_text()
-    more = {"code": code} if re.search(r"^\.param\s+code\s*=", base, re.M | re.I) else {}
-    deck = bench.set_params(base, band=band, vt=f"{vt:.6f}", **more)
+    deck = bench.set_params(base, band=band, code=code, vt=f"{vt:.6f}", fp=bench.FRAME_START,
+                            npair=TRIM_START_NPAIR, domeas=0)
+    run_dir = bench.RUN / "params" / f"{tag}_start"
+    bench.ngrun.run(deck, run_dir, bench.CORNER, "trim", share=True)
+    d = measure.read_wrdata(run_dir / "trim.dat")
+    t = d["time"]
+    inj = measure.crossings(t, d["v(xnep.injg)"], bench.VDD / 2, "rise")
+    t_last = (2 + 10 * TRIM_START_NPAIR) * 1e-9
+    last = inj[(inj > t_last) & (inj < t_last + 3e-9)]
+    if last.size != 1:
+        raise measure.MeasureError(f"the trim's start run at code {code} has no pulse after edge {TRIM_START_NPAIR}")
+    try:
+        rule = bench.frame_code(t, d["v(xnep.win)"], d["v(sel)"], float(last[0]), bench.FRAME_START,
+                                bench.VDD, sck=d.get(bench.SCK), label=f"param_{tag}_frame")
+    except RuntimeError as e:
+        raise measure.MeasureError(str(e)) from None
+    deck = bench.set_params(base, band=band, code=code, vt=f"{vt:.6f}", fp=rule["frame"])
     log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "trim", share=True)
     figs = bench.figures(log, "trim_")
     if "trim_e_ps" not in figs:
-        raise measure.MeasureError(f"the trim deck gave no P - F at code {code}")
+        raise measure.MeasureError(f"the trim deck gave no P - F at code {code}, frame code {rule['frame']}")
+    figs["frame_code"] = rule["frame"]
+    figs["frame"] = {k: rule[k] for k in ("codes", "frame", "open_s", "close_s", "ts_s", "pulse_s")}
     return figs
 
 
@@ -422,60 +443,14 @@ def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-1
     return slope, x0, period
 
 
-APERTURE_DECK = """edge_gen aperture: one falling clk1.6 edge delta after the reference edge (sources of edge_gen's deck)
-.param tck=0.1n
-vdd vdd 0 {vdd}
-vdde vdde 0 {vdd}
-vck ck0 0 pulse(0 {vdd} {tck} 30p 30p 282.5p 625p)
-rck ck0 clk 200
-vref ref0 0 pulse(0 {vdd} 1n 40p 40p 4.96n 10n)
-rref ref0 ref 50
-vsel sel0 0 {vdd}
-rsel sel0 sel 1k
-xeg clk ref sel win vdde 0 edge_gen
-cl_gro_est win 0 10f
-.control
-option method=trap
-tran 1p 13.2n 0 2.5p
-let vh = 0.5*v(vdd)[0]
-let tr = -1
-let tw = -1
-meas tran tr when v(ref)=$&vh rise=1 td=10.5n
-meas tran tw when v(win)=$&vh rise=1 td=10.5n
-if tr > 0 and tw > tr
-  let op = (tw - tr)*1e12
-  echo "ap_open_ps = $&op"
-end
-.endc
-.end
-"""
-
-
-def aperture_runs(bench, lo=40e-12, hi=360e-12, steps=6):
-    """edge_gen's synchroniser aperture at this corner: the edge generator with the sources of
-    its deck (clk through 200 ohm, ref through 50 ohm, sel high), the clock placed so that a
-    falling edge (50 % of the source) comes delta after the second reference edge's 50 %
-    (11.02 ns; the first period is start-up); the sel = 1 window's opening after that edge,
-    bisected over delta."""
-    def probe(delta):
-        # falling 50 % of the clock source: tck + 282.5 ps + 30 ps + 15 ps, then every 625 ps
-        tck = (11.02e-9 + delta - 327.5e-12) % T_CLK16
-        deck = bench.set_params(APERTURE_DECK, tck=f"{tck * 1e12:.3f}p")
-        log = bench.ngrun.run(deck, bench.RUN / "params" / f"aperture_{delta * 1e12:.1f}", bench.CORNER, "ap", share=True)
-        op = bench.figures(log, "ap_open_ps").get("ap_open_ps")
-        if op is None:
-            raise measure.MeasureError(f"the aperture deck gave no opening (delta {delta * 1e12:.1f} ps)")
-        return op * 1e-12
-    return aperture_bisect(probe, lo, hi, steps)
-
-
 def hand_over(bench, blk, f, vts, preset):
     """Every parameter of the model from this run, each printed; the params dict and the
     figures behind it (for model.json)."""
     need = {"dac_r2r8": ("dac_r2r8_vmin_v", "dac_r2r8_vmax_v", "dac_r2r8_tau_ns"),
             "gro_tdc": ("gro_tdc_fit_lsb_ps", "gro_tdc_fit_offset_ps"),
-            "edge_gen": ("edge_gen_diff_ps", "edge_gen_win0_ps"),
-            "inj_pulse": ("inj_pulse_delay_ns", "inj_pulse_width_ps")}
+            "edge_gen_div": ("edge_gen_div_diff_ps", "edge_gen_div_width0_ps",
+                             "edge_gen_div_open1_clk_ps", "edge_gen_div_fs_delay_ps"),
+            "inj_pulse_edge": ("inj_pulse_edge_delay_ns", "inj_pulse_edge_width_ps")}
     for deck, names in need.items():
         for n in names:
             if n not in blk.get(deck, {}):
@@ -505,6 +480,7 @@ def hand_over(bench, blk, f, vts, preset):
     # (the loop's circuit) measured, whatever its parabola's error at the code
     pull = inj_pull_hz(tr["trim_e_ps"] * 1e-12, f_model)
     bench.say("param_op_trim_e_ps", tr["trim_e_ps"])
+    bench.say("param_op_frame_code", tr["frame_code"], "{:d}")
     # the pull's slope: a second trim point PULL_STEP codes towards the zero that P - F points
     # to (P - F > 0: the tank runs fast between injections, so a lower code); the model's pull
     # is the line through the two points
@@ -523,6 +499,7 @@ def hand_over(bench, blk, f, vts, preset):
     slope_pull = pull_slope(f_model, pull, f_model2, pull2) if same else 0.0
     bench.say("param_op2_dac", code2, "{:d}")
     bench.say("param_op2_trim_e_ps", tr2["trim_e_ps"])
+    bench.say("param_op2_frame_code", tr2["frame_code"], "{:d}")
     bench.say("param_op2_pull_mhz", pull2 / 1e6)
     if "trim_tfree_ps" in tr:
         # the trim deck's own period between injections, as a check of the pull from P - F
@@ -531,8 +508,6 @@ def hand_over(bench, blk, f, vts, preset):
     bench.say("param_inj_lock_at_ps", x0 * 1e12)
     before = period / 2 - x0
     bench.say("param_inj_lock_before_zero_ps", before * 1e12)
-    aperture, retime = aperture_runs(bench)
-    bench.say("param_edge_gen_retime_ps", retime * 1e12)
     params = {}
     for k in range(N_BANDS):
         for j, p in enumerate(("lo", "mid", "hi")):
@@ -541,17 +516,14 @@ def hand_over(bench, blk, f, vts, preset):
         "vtune_lo_v": dac["dac_r2r8_vmin_v"], "vtune_hi_v": dac["dac_r2r8_vmax_v"],
         "dac_tau_s": dac["dac_r2r8_tau_ns"] * 1e-9,
         "tdc_lsb_s": tdc["gro_tdc_fit_lsb_ps"] * 1e-12, "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
-        "det_offset_s": blk["edge_gen"]["edge_gen_diff_ps"] * 1e-12,
-        # what edge_gen adds to both windows beyond three cycles of its deck's ideal 1.6 GHz clock
-        "win_extra_s": blk["edge_gen"]["edge_gen_win0_ps"] * 1e-12 - 3 * T_CLK16,
+        **window_params(blk["edge_gen_div"]),
         "inj_strength": slope, "inj_pull_hz": pull, "inj_pull_f_hz": f_model,
         "inj_pull_slope": slope_pull,
-        "t_inj_s": blk["inj_pulse"]["inj_pulse_delay_ns"] * 1e-9,
+        "t_inj_s": blk["inj_pulse_edge"]["inj_pulse_edge_delay_ns"] * 1e-9,
         # t_inj_s is the pulse's 50 % rise; the lock point's zero crossing comes half the
         # pulse's width later (its centre, as the oscillator deck places its pulse) plus the
         # sweep's lead of the centre before the zero crossing
-        "inj_lead_s": blk["inj_pulse"]["inj_pulse_width_ps"] * 0.5e-12 + before,
-        "win_aperture_s": aperture})
+        "inj_lead_s": blk["inj_pulse_edge"]["inj_pulse_edge_width_ps"] * 0.5e-12 + before})
     for k in range(N_BANDS):
         print(f"param_band {k:2d}: " + " ".join(f"{params[f'f_{p}_hz.{k}'] / 1e9:.6f}"
                                                for p in ("lo", "mid", "hi")) + " GHz", flush=True)
@@ -561,8 +533,7 @@ def hand_over(bench, blk, f, vts, preset):
     extra = {"correction": corr, "op": {"band": band, "dac": code_op, "vtune_v": vt_op, "f_3ps_hz": f3_op,
                                         "f_1p5ps_hz": f15_op, "trim": tr},
              "op2": {"dac": code2, "vtune_v": vt2, "trim": tr2, "pull_hz": pull2},
-             "inj": {"slope": slope, "zero_at_s": x0, "period_s": period},
-             "aperture": {"aperture_s": aperture, "retime_s": retime}}
+             "inj": {"slope": slope, "zero_at_s": x0, "period_s": period}}
     return params, extra
 
 
@@ -578,10 +549,10 @@ def search_band(bench, fm, dac, tdc, blk):
                   "dac_tau_s": dac["dac_r2r8_tau_ns"] * 1e-9,
                   "tdc_lsb_s": tdc["gro_tdc_fit_lsb_ps"] * 1e-12,
                   "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
-                  "det_offset_s": 0.0, "win_extra_s": 0.0, "inj_strength": 0.9, "inj_pull_hz": 0.0,
+                  "inj_strength": 0.9, "inj_pull_hz": 0.0,
                   "inj_pull_f_hz": F0, "inj_pull_slope": 0.0,
-                  "t_inj_s": blk["inj_pulse"]["inj_pulse_delay_ns"] * 1e-9, "inj_lead_s": 0.0,
-                  "win_aperture_s": 130e-12})
+                  "t_inj_s": blk["inj_pulse_edge"]["inj_pulse_edge_delay_ns"] * 1e-9,
+                  "inj_lead_s": 0.0, **window_params(blk["edge_gen_div"])})
     figs = model_run.run(model_binary(bench), probe, "calfail", bench.RUN / "model" / "band_search",
                          max_us=100)
     if figs.get("cal_fail") != 0 or "final_band" not in figs:

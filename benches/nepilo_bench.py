@@ -216,14 +216,16 @@ GAIN = 8                  # the loop-gain shift (5 kHz)
 
 
 def compile_logic(run_dir, preset):
-    """The logic's co-simulation image for this run's preset codes, as run_dir/ctrl.vvp (the
-    name the loop deck gives)."""
+    """The logic's co-simulation image for this run's preset codes (band, DAC code, frame code
+    preset['frame']: PRESET_FRAME, fp's reset value, taken in start mode), as run_dir/ctrl.vvp
+    (the name the loop deck gives)."""
     import subprocess
     vvp = run_dir / "ctrl.vvp"
     args = ["iverilog", "-g2012", "-s", "nepilo_cosim", "-o", str(vvp),
             f"-Pnepilo_cosim.PRESET_BAND={preset['band']}",
             f"-Pnepilo_cosim.PRESET_ACC={preset['dac'] << 12}",
             "-Pnepilo_cosim.PRESET_FINE=0",
+            f"-Pnepilo_cosim.PRESET_FRAME={preset['frame']}",
             f"-Pnepilo_cosim.GAIN={GAIN}",
             str(ROOT / "benches/cosim/nepilo_cosim.sv")] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     proc = subprocess.run(args, capture_output=True, text=True)
@@ -275,12 +277,11 @@ def loop_deck(vdd, preset, n_ref=N_REF, k_step=K_STEP, step=STEP, t_first=T_FIRS
 
 
 def ngrun_ic(vdd, preset, start=None):
-    """The start's .params: the tank's kick, vtune at the DAC's voltage for the preset code,
-    and inj_pulse's RC node (start: rc0 from lock_start, else at rest, 0 V). The deck's header
-    gives the rest of the start."""
-    start = start or {}
-    return {"kick": "0.05", "vtune0": f"{preset['vtune']:.6f}",
-            "rc0": f"{start.get('rc0', 0.0):.5f}"}
+    """The start's .params: the tank's kick and vtune at the DAC's voltage for the preset code.
+    The deck's header gives the rest of the start (the defined start of the nodes that nothing
+    resets among them); inj_pulse_edge has no slow node to set. start is not used (the lock
+    point is set by the reference's first edge, t_first)."""
+    return {"kick": "0.05", "vtune0": f"{preset['vtune']:.6f}"}
 
 
 # Starting guesses for the loop deck's operating point (bias_beta's core, cml2cmos's stages, the
@@ -385,6 +386,57 @@ def crossings_near(t, v, t0, t1):
     return np.sort(c)
 
 
+FRAME_M = 12              # the logic's FRAME_M: ff = fp + FRAME_M mod 16
+FRAME_START = 2           # the frame code of a start run (any code serves: the rule shifts it)
+SCK = "v(xnep.xeg.sck)"   # edge_gen_div's framing sampler clock in the decks' waveforms
+
+
+def frame_code(t, win, sel, pulse, fp, vdd, sck=None, fs_delay=None, m=FRAME_M, label="frame"):
+    """The framing rule on one run of the loop's circuit (the logic's rule): the codes whose
+    four-cycle window holds the framing sample are 4 (or 5) consecutive ones, and the rule takes
+    the second latest. The sample t_s is edge_gen_div's sampler clock (sck rising) after the
+    pulse, or the pulse plus fs_delay where the waveform has no sck. The run's own windows
+    give the clk1.6 grid: the window nearest t_s (within 12 ns) whose code is known (sel steady over the
+    cycle in which its match was taken: fp with sel high, ff = fp + m with sel low; a post
+    window preferred) is shifted by whole clk1.6 cycles (625 ps, one code each,
+    measure.frame_rule). Prints the figures as LABEL_*; returns frame_rule's dict with t_s,
+    the pulse and the window used."""
+    if sck is not None:
+        up = measure.crossings(t, sck, vdd / 2, "rise")
+        up = up[(up > pulse) & (up < pulse + 1e-9)]
+        if up.size == 0:
+            raise RuntimeError(f"{label}: no framing sampler clock within 1 ns after the pulse")
+        ts = float(up[0])
+    elif fs_delay is not None:
+        ts = pulse + fs_delay
+    else:
+        raise RuntimeError(f"{label}: no framing sampler clock and no fs delay")
+    opens, closes = measure.windows(t, win, vdd / 2)
+    known = []
+    for o, c in zip(opens, closes):
+        if abs(o - ts) > 12e-9:
+            continue
+        kind = measure.window_sel(t, sel, o, vdd / 2)
+        if kind is not None:
+            known.append((0 if kind else 1, abs(o - ts), o, c, fp if kind else (fp + m) % 16, kind))
+    if not known:
+        raise RuntimeError(f"{label}: no whole window whose code is known")
+    # a post window first (its shift is the smallest), then the one nearest t_s
+    _, _, o, c, code, kind = min(known)
+    rule = measure.frame_rule(o, c, ts, code)
+    rule.update(ts_s=ts, pulse_s=pulse, window_s=(float(o), float(c)), window_code=code,
+                window_post=bool(kind))
+    say(f"{label}_code", rule["frame"], "{:d}")
+    say(f"{label}_set_size", len(rule["codes"]), "{:d}")
+    say(f"{label}_fs_delay_ps", (ts - pulse) * 1e12)
+    say(f"{label}_open_inj_ps", (rule["open_s"] + ts - pulse) * 1e12)
+    say(f"{label}_close_inj_ps", (rule["close_s"] + ts - pulse) * 1e12)
+    print(f"# {label}: codes holding the sample {rule['codes']} (from the "
+          f"{'post' if kind else 'free'} window of code {code}, opening "
+          f"{(o - pulse) * 1e9:+.3f} ns from the pulse at {pulse * 1e9:.3f} ns)", flush=True)
+    return rule
+
+
 def lock_start(preset):
     """The start of the loop run, from a short run of the loop deck (N_PRE edges, no step):
     the tank starts free-running from its kick, and the logic injects from edge 1 on, so the
@@ -394,19 +446,21 @@ def lock_start(preset):
     (docs/failures/loop-slow-drift.md). Here: the time from the tank's last zero crossing
     (either direction: the two lock points) to the pulse, at the last pulse of the short run,
     is the lock point; the same at the first pulse is where the free-running tank met it
-    (the first pulse comes about 20 ps later after its reference edge than the others, as
-    inj_pulse's RC node starts from rest, so the pulse and not the edge is the reference).
-    The loop run's reference is moved by their difference (at most a quarter of an output
-    period), so that its first pulse comes at the lock point. Returns (t_first, figures)."""
-    d = run_loop(RUN / "loop_start", preset, n_ref=N_PRE, k_step=N_PRE, t_tail=2.3e-9)
+    (inj_pulse_edge has no slow node, so its first pulse comes as late after its edge as the
+    others). The loop run's reference is moved by their difference (at most a quarter of an
+    output period), so that its first pulse comes at the lock point.
+    The same run gives the loop's frame code (frame_code, at the last pulse: the framing rule
+    on the start run's windows, made at FRAME_START): moving the reference moves the pulse and
+    the tank, which the divider follows, together. Returns (t_first, figures, frame rule)."""
+    start_preset = dict(preset, frame=FRAME_START)
+    d = run_loop(RUN / "loop_start", start_preset, n_ref=N_PRE, k_step=N_PRE, t_tail=3.0e-9)
     t = d["time"]
     tank = d["v(xnep.outp)"] - d["v(xnep.outn)"]
     ref = measure.crossings(t, d["v(ref)"], VDD / 2, "rise")
     inj = measure.crossings(t, d["v(xnep.injg)"], VDD / 2, "rise")
     if ref.size != N_PRE:
         raise RuntimeError(f"the start run has {ref.size} reference edges, not {N_PRE}")
-    # one pulse in each period from edge 1 on (the logic enables injection at falling edge 0);
-    # the run ends 2.3 ns after its last edge, after that edge's pulse
+    # one pulse in each period from edge 1 on (the logic enables injection at falling edge 0)
     pulses = [inj[(inj > r) & (inj < r + measure.TREF)] for r in ref]
     if pulses[0].size != 0 or any(p.size != 1 for p in pulses[1:]):
         raise RuntimeError("the start run does not hold one injection pulse a period from edge 1 on")
@@ -420,42 +474,31 @@ def lock_start(preset):
             raise RuntimeError(f"no tank crossing before the pulse of edge {k}")
         return p - c[-1]
 
-    # the last pulse is periodic; the first comes later, as inj_pulse's RC node starts from
-    # rest. In the loop run the RC node starts at its periodic low (rc0 below), so its first
-    # pulse comes after edge 1 as the last one after its edge, and the lead is taken there
     k_last = N_PRE - 1
-    delay = pulses[k_last][0] - ref[k_last]
-    pulses[1] = np.array([ref[1] + delay])
     lead_first, lead_lock = lead(1), lead(k_last)
     # moving the reference by shift moves the pulse by shift against the free-running tank
     shift = (lead_lock - lead_first + half / 2) % half - half / 2
-    # the RC node's periodic low (at the last edge) and its time constant (its decay over the
-    # low half period before), so that it reaches that low at the loop run's edge 0
-    rc = d["v(xnep.xinj.rc)"]
-    t_fall = ref[k_last - 1] + measure.TREF / 2
-    r_low, r_high = np.interp(ref[k_last], t, rc), np.interp(t_fall, t, rc)
-    if not 0 < r_low < r_high:
-        raise RuntimeError("inj_pulse's RC node does not decay in the low half period")
-    tau = (ref[k_last] - t_fall) / np.log(r_high / r_low)
-    rc0 = r_low * np.exp((T_FIRST + shift) / tau)
-    if not 0 < rc0 < VDD:
-        raise RuntimeError(f"inj_pulse's RC node would start at {rc0:.3f} V")
-    return T_FIRST + shift, {"lead_first_s": lead_first, "lead_lock_s": lead_lock, "shift_s": shift,
-                             "rc0": rc0, "rc_tau_s": tau, "rc_low": r_low}
+    rule = frame_code(t, d["v(xnep.win)"], d["v(sel)"], pulses[k_last][0], FRAME_START, VDD,
+                      sck=d.get(SCK), label="loop_start_frame")
+    return T_FIRST + shift, {"lead_first_s": lead_first, "lead_lock_s": lead_lock,
+                             "shift_s": shift, "delay_s": float(pulses[k_last][0] - ref[k_last])}, rule
 
 
 def detector_reading(d, ref, n_last=20):
     """The loop's own detector over the last n_last periods: the windows' difference P - F at
-    the GRO input (win at half swing, as the trim deck measures it) of each pair, the DAC code
-    that the logic puts out (its bits at each window's reference edge plus 1 ns) and the lock
-    state (the first falling clk1.6 crossing after each reference edge, as trim_clk_ph_ps).
-    In 270 ns the 5 kHz loop hardly moves its code, so this is the trim deck's reading at the
-    loop's code, in the lock state that the loop took. Returns a dict, or None (and says why)
-    when the waveform gives no such reading."""
+    the GRO input (win at half swing, as the trim deck measures it) of each pair read at the
+    falling reference edges (measure.window_pairs), the DAC code that the logic puts out (its
+    bits 1 ns after the read that starts P's interval) and the lock state (the first falling
+    clk1.6 crossing after each rising reference edge, as trim_clk_ph_ps). In 270 ns the 5 kHz
+    loop hardly moves its code, so this is the trim deck's reading at the loop's code, in the
+    lock state that the loop took. Returns a dict, or None (and says why) when the waveform
+    gives no such reading."""
     t = d["time"]
     last = ref[-(n_last + 1):]
+    falls = measure.crossings(t, d["v(ref)"], VDD / 2, "fall")
+    reads = falls[falls > last[0] - measure.TREF]
     try:
-        pairs = measure.window_pairs(t, d["v(xnep.win)"], d["v(sel)"], last, VDD / 2)
+        pairs = measure.window_pairs(t, d["v(xnep.win)"], d["v(sel)"], reads, VDD / 2)
         clk = measure.first_fall_after(t, d["v(xnep.clk16)"], last[:-1], VDD / 2)
     except measure.MeasureError as e:
         print(f"loop_e: not measured ({e})", flush=True)
@@ -465,7 +508,7 @@ def detector_reading(d, ref, n_last=20):
         return None
     e = np.array([p - f for _, p, f in pairs])
     bits = [f"v(d{i})" for i in range(8)]
-    codes = [sum((np.interp(last[k] + 1e-9, t, d[b]) > VDD / 2) << i for i, b in enumerate(bits))
+    codes = [sum((np.interp(reads[k] + 1e-9, t, d[b]) > VDD / 2) << i for i, b in enumerate(bits))
              for k, _, _ in pairs]
     t16 = 2 * measure.T0
     ph = clk % t16
@@ -508,10 +551,12 @@ def detector_zero(reading, known):
 
 
 def loop(blk, preset):
-    t_first, start = lock_start(preset)
+    t_first, start, rule = lock_start(preset)
     say("loop_start_shift_ps", start["shift_s"] * 1e12)
+    preset = dict(preset, frame=rule["frame"])
+    say("loop_frame_code", preset["frame"], "{:d}")
     d = run_loop(RUN / "loop", preset, guess=(RUN / "loop_start/loop.log").read_text(),
-                 t_first=t_first, start=start)
+                 t_first=t_first)
     t = d["time"]
     ref = measure.crossings(t, d["v(ref)"], VDD / 2, "rise")
     vout = d["v(outbp)"] - d["v(outbn)"]
@@ -528,8 +573,18 @@ def loop(blk, preset):
     ph = measure.phase_at_ref(out, ref)
     result = {"corner": CORNER, "view": ngrun.view(), "preset": preset, "ref_s": ref.tolist(), "phase_s": ph.tolist(),
               "t_step_s": t_step, "k_step": K_STEP, "t_first_s": t_first, "start": start,
-              "counts": counts.tolist(), "locked": locked}
+              "start_frame": rule, "counts": counts.tolist(), "locked": locked}
     result["detector"] = detector_reading(d, ref)
+    # the framing rule on the loop's own last pulse, with the frame code it ran at: the code
+    # that the logic's framing would take there (a check that the start run's code held)
+    inj = measure.crossings(t, d["v(xnep.injg)"], VDD / 2, "rise")
+    try:
+        end = frame_code(t, d["v(xnep.win)"], d["v(sel)"], float(inj[inj > ref[-2]][0]),
+                         preset["frame"], VDD, sck=d.get(SCK), label="loop_end_frame")
+    except (RuntimeError, measure.MeasureError, IndexError) as e:
+        print(f"loop_end_frame: not measured ({e})", flush=True)
+        end = None
+    result["end_frame"] = end
     if locked:
         lp, lp_half = measure.lock_point(ph[-20:])
         say("lock_point_ps", lp * 1e12)
@@ -572,7 +627,7 @@ def loop(blk, preset):
 
 
 # the decks whose figures the model needs (the loop bench runs these, not every block's)
-MODEL_DECKS = ("dac_r2r8", "gro_tdc", "edge_gen", "inj_pulse")
+MODEL_DECKS = ("dac_r2r8", "gro_tdc", "edge_gen_div", "inj_pulse_edge")
 
 
 def model_against_loop(model, preset):

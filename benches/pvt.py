@@ -190,24 +190,43 @@ with_hints = nb.with_hints
 
 
 def trim_at(p, band, code):
-    """The trim deck at one code; where its operating point fails, once more with OP_HINTS
-    (marked 'op_hints')."""
+    """The trim deck at one code, at the frame code that the framing rule takes from its own
+    start run (the same deck for three periods at frame code nb.FRAME_START: the loop bench's
+    rule, nb.frame_code); where an operating point fails, once more with OP_HINTS (marked
+    'op_hints')."""
     vdd = p[1]
     base = (ROOT / "benches/trim.sp").read_text()
-    deck = nb.set_params(base, band=band, code=code, vt=f"{code * vdd / 256:.6f}", npair=NPAIR)
+    vt = f"{code * vdd / 256:.6f}"
     hints = False
-    try:
-        log = run(deck, BUILD / name(p) / "trim" / f"c{code:03d}", p, "trim")
-    except (RunFailed, subprocess.TimeoutExpired) as e:
-        if not op_failed(e):
-            return {"fail": str(e)}
+
+    def one(deck, folder):
+        nonlocal hints
         try:
-            log = run(with_hints(deck), BUILD / name(p) / "trim" / f"c{code:03d}_hints", p, "trim")
+            return run(deck, folder, p, "trim"), folder
+        except (RunFailed, subprocess.TimeoutExpired) as e:
+            if not op_failed(e):
+                raise
             hints = True
-        except (RunFailed, subprocess.TimeoutExpired) as e2:
-            return {"fail": f"{e}; with the hints: {e2}"}
+            hinted = folder.with_name(folder.name + "_hints")
+            return run(with_hints(deck), hinted, p, "trim"), hinted
+
+    try:
+        start = nb.set_params(base, band=band, code=code, vt=vt, npair=3, fp=nb.FRAME_START, domeas=0)
+        _, folder = one(start, BUILD / name(p) / "trim" / f"c{code:03d}_start")
+        d = nb.measure.read_wrdata(folder / "trim.dat")
+        inj = nb.measure.crossings(d["time"], d["v(xnep.injg)"], vdd / 2, "rise")
+        last = inj[(inj > 32e-9) & (inj < 35e-9)]
+        if last.size != 1:
+            return {"fail": "the start run has no pulse after edge 3"}
+        rule = nb.frame_code(d["time"], d["v(xnep.win)"], d["v(sel)"], float(last[0]),
+                             nb.FRAME_START, vdd, sck=d.get(nb.SCK), label=f"pvt_{name(p)}_c{code}_frame")
+        deck = nb.set_params(base, band=band, code=code, vt=vt, npair=NPAIR, fp=rule["frame"])
+        log, _ = one(deck, BUILD / name(p) / "trim" / f"c{code:03d}")
+    except (RunFailed, subprocess.TimeoutExpired, RuntimeError, nb.measure.MeasureError) as e:
+        return {"fail": str(e)}
     figs = nb.figures(log, "trim_")
     figs["op_hints"] = hints
+    figs["frame_code"] = rule["frame"]
     if "trim_e_ps" not in figs:
         return {"fail": "no P - F measured (a window or the pulse missing)"}
     figs["held"] = held(figs["trim_drift_ps"])
@@ -292,7 +311,7 @@ def loop_start(p, band, code):
     vdd = p[1]
     run_dir = BUILD / name(p) / "loopstart"
     run_dir.mkdir(parents=True, exist_ok=True)
-    preset = {"band": band, "dac": code, "vtune": code * vdd / 256}
+    preset = {"band": band, "dac": code, "vtune": code * vdd / 256, "frame": nb.FRAME_START}
     try:
         vvp = nb.compile_logic(run_dir, preset)        # run_dir/ctrl.vvp, as benches/loop.sp names it
         deck = nb.loop_deck(vdd, preset)

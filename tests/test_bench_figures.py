@@ -199,3 +199,47 @@ def test_loop_deck_has_one_reference_source_for_the_run():
     line = line[:line.index(")\n") + 2]
     rise = measure.crossings(*pwl_points(line).T, 0.5, "rise")
     assert rise == pytest.approx(2.01e-9 + 10e-9 * np.arange(4), abs=1e-16)
+
+
+# ---- the framing rule on a run's waveform (frame_code) ---------------------------------------
+def framed_run(p_open, width=2538e-12, fp=2, with_post=True, dt=1e-12):
+    """A start run's waveform: rising reference edge at 12 ns with its pulse 150 ps after it
+    and the sampler clock 124 ps after the pulse; sel high from 7.04 to 17.04 ns; code fp's
+    post window opening p_open after the edge, and code fp + 12's free window 7.5 ns later."""
+    t = np.arange(0, 27e-9, dt)
+    sel = np.where((t > 7.04e-9) & (t < 17.04e-9), 1.2, 0.0)
+    win = np.zeros_like(t)
+    o = 12e-9 + p_open
+    if with_post:
+        win[(t >= o) & (t < o + width)] = 1.2
+    win[(t >= o + 7.5e-9) & (t < o + 7.5e-9 + width)] = 1.2
+    pulse = 12.15e-9
+    sck = np.where((t > pulse + 124e-12) & (t < pulse + 400e-12), 1.2, 0.0)
+    return t, win, sel, sck, pulse
+
+
+def test_frame_code_from_the_post_window():
+    # code 2 opens 1.2 ns after the edge: 1.174 ns after the sample, so the codes that hold the
+    # sample lie 2 to 5 cycles earlier (13, 14, 15, 0) and the rule takes 15
+    t, win, sel, sck, pulse = framed_run(1.2e-9)
+    r = nb.frame_code(t, win, sel, pulse, 2, 1.2, sck=sck, label="t")
+    assert r["codes"] == [13, 14, 15, 0] and r["frame"] == 15 and r["window_post"]
+    assert r["ts_s"] == pytest.approx(pulse + 124e-12, abs=1.5e-12)
+    assert -1250e-12 <= r["open_s"] <= -625e-12
+
+
+def test_frame_code_from_the_free_window_when_no_post_window_is_known():
+    t, win, sel, sck, pulse = framed_run(1.2e-9, with_post=False)
+    r = nb.frame_code(t, win, sel, pulse, 2, 1.2, sck=sck, label="t")
+    assert not r["window_post"] and r["window_code"] == 14
+    assert r["frame"] == 15                      # the same grid, the same code
+
+
+def test_frame_code_fs_delay_stands_in_for_the_sampler_clock_and_missing_input_fails():
+    t, win, sel, sck, pulse = framed_run(-0.9e-9)
+    r = nb.frame_code(t, win, sel, pulse, 2, 1.2, fs_delay=124e-12, label="t")
+    assert r["codes"] == [0, 1, 2, 3] and r["frame"] == 2
+    with pytest.raises(RuntimeError):
+        nb.frame_code(t, win, sel, pulse, 2, 1.2, label="t")          # no sample instant
+    with pytest.raises(RuntimeError):
+        nb.frame_code(t, np.zeros_like(t), sel, pulse, 2, 1.2, sck=sck, label="t")   # no window

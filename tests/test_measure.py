@@ -492,3 +492,73 @@ def test_period_err_refuses_bad_input():
         m.period_err(good[::-1], ref)                      # not increasing
     with pytest.raises(m.MeasureError):
         m.period_err(np.where(np.arange(good.size) == 7, np.nan, good), ref)
+
+
+# ---- edge_gen_div's windows and the framing rule ------------------------------------------
+def test_windows_whole_ones_only():
+    t = np.arange(0, 10e-9, 1e-12)
+    win = np.where(((t > 1e-9) & (t < 3.5e-9)) | ((t > 6e-9) & (t < 8.54e-9)) | (t > 9.5e-9), 1.2, 0.0)
+    o, c = m.windows(t, win, 0.6)
+    assert o.size == 2 and c.size == 2                     # the last one is still open
+    assert c[0] - o[0] == pytest.approx(2.5e-9, abs=2e-12)
+    assert c[1] - o[1] == pytest.approx(2.54e-9, abs=2e-12)
+    with pytest.raises(m.MeasureError):
+        m.windows(t[:1], win[:1], 0.6)
+
+
+def test_window_sel_post_free_and_unknown():
+    t = np.arange(0, 20e-9, 1e-12)
+    sel = np.where((t > 5.04e-9) & (t < 15.04e-9), 1.2, 0.0)   # high from one falling edge to the next
+    assert m.window_sel(t, sel, 11.2e-9, 0.6) == 1      # its match taken well inside sel = 1
+    assert m.window_sel(t, sel, 17.0e-9, 0.6) == 0      # inside sel = 0
+    assert m.window_sel(t, sel, 5.8e-9, 0.6) is None    # sel changed while its match was taken
+    assert m.window_sel(t, sel, 15.6e-9, 0.6) is None
+    assert m.window_sel(t, sel, 0.5e-9, 0.6) is None    # before the run
+
+
+def test_frame_rule_four_codes_second_latest():
+    # code 2's window opens 900 ps before the sample and closes 1640 ps after it:
+    # codes 0..3 hold it (code 3 opens 275 ps before, code 4 350 after)
+    r = m.frame_rule(-900e-12, 1640e-12, 0.0, 2)
+    assert r["codes"] == [0, 1, 2, 3] and r["frame"] == 2 and r["k"] == 0
+    assert r["open_s"] == pytest.approx(-900e-12) and r["close_s"] == pytest.approx(1640e-12)
+    # the same grid seen through a window five codes earlier (code 13 on the far side of 0)
+    r2 = m.frame_rule(-900e-12 - 5 * 625e-12, 1640e-12 - 5 * 625e-12, 0.0, 13)
+    assert r2["codes"] == [0, 1, 2, 3] and r2["frame"] == 2 and r2["k"] == 5
+
+
+def test_frame_rule_wraps_mod_16_and_takes_the_second_latest_of_five():
+    # a window of 2530 ps whose code X opens 10 ps before the sample: codes X-4..X hold it
+    r = m.frame_rule(-10e-12, 2520e-12, 0.0, 1)
+    assert r["codes"] == [13, 14, 15, 0, 1] and r["frame"] == 0
+    assert r["open_s"] == pytest.approx(-635e-12)
+    # a later sample: the set moves to later codes, four of them
+    r = m.frame_rule(-10e-12, 2520e-12, 700e-12, 1)
+    assert r["codes"] == [15, 0, 1, 2] and r["frame"] == 1
+
+
+@pytest.mark.parametrize("args", [(0.0, 1.0e-9, 0.0, 2), (0.0, 4.0e-9, 0.0, 2), (0.0, 2.5e-9, 0.0, 16),
+                                  (float("nan"), 2.5e-9, 0.0, 2), (0.0, 2.5e-9, 0.0, 2.5)])
+def test_frame_rule_refuses_a_garbled_window(args):
+    with pytest.raises(m.MeasureError):
+        m.frame_rule(*args)
+
+
+def test_window_pairs_read_at_falling_edges():
+    # P about each odd rising edge (opening 700 ps before it), F 6.6 ns after it; read at the
+    # falling edges: each interval between two reads holds one window
+    t = np.arange(0, 62e-9, 1e-12)
+    rise = 2e-9 + TREF * np.arange(6)
+    win = np.zeros_like(t)
+    sel = np.zeros_like(t)
+    widths = {1: (2560e-12, 2540e-12), 3: (2520e-12, 2550e-12)}
+    for k, (wp, wf) in widths.items():
+        r = rise[k]
+        win[(t >= r - 0.7e-9) & (t < r - 0.7e-9 + wp)] = 1.2
+        win[(t >= r + 6.6e-9) & (t < r + 6.6e-9 + wf)] = 1.2
+        sel[(t >= r - 4.96e-9) & (t < r + 5.04e-9)] = 1.2
+    reads = rise[:-1] + TREF / 2
+    pairs = m.window_pairs(t, win, sel, reads[:5], 0.6)
+    assert [k for k, _, _ in pairs] == [0, 2]
+    assert pairs[0][1] - pairs[0][2] == pytest.approx(+20e-12, abs=2.1e-12)
+    assert pairs[1][1] - pairs[1][2] == pytest.approx(-30e-12, abs=2.1e-12)

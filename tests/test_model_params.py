@@ -143,7 +143,7 @@ def full_params():
 def test_params_text_has_every_key_once():
     text = mp.params_text(full_params())
     keys = [ln.split("=")[0].strip() for ln in text.splitlines() if not ln.startswith("#")]
-    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 14
+    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 15
 
 
 @pytest.mark.parametrize("change", ["missing", "unknown", "nan"])
@@ -187,38 +187,28 @@ def test_compare_step_from_loop_json():
         mp.compare_step({"model_settle_ns": 44.0}, loop)
 
 
-# ---- synchroniser aperture ------------------------------------------------------------------
-def synchroniser(aperture, retime=180 * ps):
-    """Window opening after the reference edge for a falling clk1.6 edge delta after it: that
-    edge takes the reference when delta >= aperture, else the next one does; the window opens
-    one cycle after the taking edge plus retime."""
-    def probe(delta):
-        take = delta if delta >= aperture else delta + mp.T_CLK16
-        return take + mp.T_CLK16 + retime
-    return probe
+# ---- the window keys from edge_gen_div's block deck -----------------------------------------
+EGD = {"edge_gen_div_diff_ps": -0.133, "edge_gen_div_width0_ps": 2538.08,
+       "edge_gen_div_open1_clk_ps": 388.2, "edge_gen_div_fs_delay_ps": 124.1}
 
 
-@pytest.mark.parametrize("aperture", [84 * ps, 134 * ps, 203 * ps])
-def test_aperture_is_found_within_the_bisection_step(aperture):
-    a, d = mp.aperture_bisect(synchroniser(aperture), 40 * ps, 360 * ps, steps=6)
-    assert abs(a - aperture) <= 320 * ps / 2 ** 7 + 1e-18
-    assert d == pytest.approx(180 * ps, rel=1e-6, abs=1e-15)
+def test_window_params_from_the_block_deck():
+    w = mp.window_params(EGD)
+    assert w["det_offset_s"] == pytest.approx(-0.133e-12, abs=1e-18)
+    # four cycles, not three: the extra is 38 ps, not 663 ps
+    assert w["win_extra_s"] == pytest.approx(38.08e-12, abs=1e-17)
+    assert w["frame_open_s"] == pytest.approx(388.2e-12, abs=1e-17)
+    assert w["fs_delay_s"] == pytest.approx(124.1e-12, abs=1e-17)
+    assert set(w) <= set(mp.KEYS)
 
 
-def test_aperture_fails_when_the_bracket_does_not_hold_it():
-    with pytest.raises(measure.MeasureError):
-        mp.aperture_bisect(synchroniser(400 * ps), 40 * ps, 360 * ps)     # both miss
-    with pytest.raises(measure.MeasureError):
-        mp.aperture_bisect(synchroniser(20 * ps), 40 * ps, 360 * ps)      # both take
-    with pytest.raises(measure.MeasureError):
-        mp.aperture_bisect(synchroniser(100 * ps), 360 * ps, 40 * ps)     # empty bracket
-
-
-def test_aperture_fails_on_an_opening_that_fits_neither():
-    good = synchroniser(134 * ps)
-    with pytest.raises(measure.MeasureError):
-        mp.aperture_bisect(lambda d: good(d) if d in (40 * ps, 360 * ps) else good(d) + 300 * ps,
-                           40 * ps, 360 * ps)
+@pytest.mark.parametrize("drop", sorted(EGD))
+def test_window_params_fail_without_a_figure(drop):
+    figs = {k: v for k, v in EGD.items() if k != drop}
+    with pytest.raises(mp.measure.MeasureError):
+        mp.window_params(figs)
+    with pytest.raises(mp.measure.MeasureError):
+        mp.window_params(dict(EGD, **{drop: float("nan")}))
 
 
 def test_compare_step_fails_on_an_unlocked_transistor_run():
