@@ -352,9 +352,9 @@ def window_pairs(t, win, sel, read_edges, level):
 T16 = 2 * T0      # clk1.6 period: one frame code
 
 
-def window_sel(t, sel, t_open, level, span=(1.2e-9, 0.25e-9)):
+def window_sel(t, sel, t_open, level, span=(1.3e-9, 0.25e-9)):
     """Which code a window of edge_gen_div was framed with: the match that opens it is taken by
-    r1 in the clk1.6 cycle that ends its sampling edge, about 0.3 to 0.55 ns before the opening,
+    r1 in the clk1.6 cycle that ends its sampling edge, about 0.3 to 0.6 ns before the opening,
     so sel over [t_open - span[0], t_open - span[1]] chose it. Returns 1 (sel high there: the
     post code fp), 0 (low: ff) or None (sel changed within that stretch, or it lies outside the
     run)."""

@@ -352,12 +352,13 @@ def trim_points(extra, band):
 TRIM_START_NPAIR = 3    # the trim's start run: three periods (pulses at edges 1 to 3)
 
 
-def trim_point(bench, band, code, vt, tag):
-    """The trim deck (injection on, the loop's circuit with the logic held) at one code, at
-    the frame code that the framing rule takes from the run's own start run: the same deck
-    at the same codes for TRIM_START_NPAIR periods at frame code FRAME_START, the rule on
-    its windows at its last pulse (bench.frame_code). Returns the trim figures with
-    frame_code (and the start run's frame figures under 'frame')."""
+def trim_start(bench, band, code, vt, tag):
+    """The start run of a trim point: the trim deck at the same codes for TRIM_START_NPAIR
+    periods at frame code FRAME_START, no measures (domeas 0); the framing rule on its windows
+    at its last pulse (bench.frame_code). Returns the rule's dict with tb_s, the tank's mean
+    period between injections in its last whole period (22 rising crossings from 2.15 ns after
+    the pulse of edge TRIM_START_NPAIR - 1, as the trim deck's trim_tfree_ps): a first look at
+    which side of the zero the code lies (P - F is about 32 (T0 - tb))."""
     base = (bench.ROOT / "benches/trim.sp").read_text()
     deck = bench.set_params(base, band=band, code=code, vt=f"{vt:.6f}", fp=bench.FRAME_START,
                             npair=TRIM_START_NPAIR, domeas=0)
@@ -366,23 +367,44 @@ def trim_point(bench, band, code, vt, tag):
     d = measure.read_wrdata(run_dir / "trim.dat")
     t = d["time"]
     inj = measure.crossings(t, d["v(xnep.injg)"], bench.VDD / 2, "rise")
-    t_last = (2 + 10 * TRIM_START_NPAIR) * 1e-9
-    last = inj[(inj > t_last) & (inj < t_last + 3e-9)]
-    if last.size != 1:
-        raise measure.MeasureError(f"the trim's start run at code {code} has no pulse after edge {TRIM_START_NPAIR}")
+    edges = [(2 + 10 * k) * 1e-9 for k in (TRIM_START_NPAIR - 1, TRIM_START_NPAIR)]
+    got = [inj[(inj > e) & (inj < e + 3e-9)] for e in edges]
+    if any(g.size != 1 for g in got):
+        raise measure.MeasureError(f"the trim's start run at code {code} has no pulse after edges "
+                                   f"{TRIM_START_NPAIR - 1} and {TRIM_START_NPAIR}")
     try:
-        rule = bench.frame_code(t, d["v(xnep.win)"], d["v(sel)"], float(last[0]), bench.FRAME_START,
+        rule = bench.frame_code(t, d["v(xnep.win)"], d["v(sel)"], float(got[1][0]), bench.FRAME_START,
                                 bench.VDD, sck=d.get(bench.SCK), label=f"param_{tag}_frame")
     except RuntimeError as e:
         raise measure.MeasureError(str(e)) from None
+    up = measure.crossings(t, d["v(xnep.outp)"] - d["v(xnep.outn)"], 0.0, "rise")
+    up = up[up > got[0][0] + 2.15e-9]
+    if up.size < 23 or up[22] > got[1][0]:
+        raise measure.MeasureError(f"the trim's start run at code {code} has no 22 free tank cycles")
+    rule["tb_s"] = float((up[22] - up[0]) / 22)
+    bench.say(f"param_{tag}_start_tfree_ps", rule["tb_s"] * 1e12)
+    return rule
+
+
+def trim_run(bench, band, code, vt, tag, rule):
+    """The trim deck at one code at the frame code of its start run's rule (trim_start).
+    Returns the trim figures with frame_code (and the start's frame figures under 'frame')."""
+    base = (bench.ROOT / "benches/trim.sp").read_text()
     deck = bench.set_params(base, band=band, code=code, vt=f"{vt:.6f}", fp=rule["frame"])
     log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "trim", share=True)
     figs = bench.figures(log, "trim_")
     if "trim_e_ps" not in figs:
         raise measure.MeasureError(f"the trim deck gave no P - F at code {code}, frame code {rule['frame']}")
     figs["frame_code"] = rule["frame"]
-    figs["frame"] = {k: rule[k] for k in ("codes", "frame", "open_s", "close_s", "ts_s", "pulse_s")}
+    figs["frame"] = {k: rule[k] for k in ("codes", "frame", "open_s", "close_s", "ts_s", "pulse_s", "tb_s")}
     return figs
+
+
+def trim_point(bench, band, code, vt, tag):
+    """The trim deck (injection on, the loop's circuit with the logic held) at one code, at
+    the frame code that the framing rule takes from the run's own start run (trim_start, then
+    trim_run)."""
+    return trim_run(bench, band, code, vt, tag, trim_start(bench, band, code, vt, tag))
 
 
 # the corner at which the oscillator deck also runs at 1.5 ps steps beside the 3 ps run: a check
@@ -394,15 +416,16 @@ CHECK_1P5PS_CORNER = "tt"
 def operating_point_runs(bench, fm, vts, band):
     """At the DAC code nearest the vtune where the corrected curve of band gives 3.2 GHz (the
     free-running 3.2 GHz code): the oscillator deck at 3 ps (and at 1.5 ps at
-    CHECK_1P5PS_CORNER), and the trim deck's P - F (injection on). Returns (code, vt, f_3ps,
-    f_1p5ps or None, trim figures)."""
+    CHECK_1P5PS_CORNER), and the trim deck's start run there (trim_start; the trim run itself
+    follows in hand_over, beside the second point's). Returns (code, vt, f_3ps, f_1p5ps or
+    None, the start run's rule)."""
     lsb = (vts[2] - vts[0]) / 255
     code = int(np.clip(round((vtune_for(vts, fm[band], F0) - vts[0]) / lsb), 0, 255))
     vt = vts[0] + code * lsb
 
     def one(kind):
         if kind == "trim":
-            return trim_point(bench, band, code, vt, "trim_free")
+            return trim_start(bench, band, code, vt, "trim_free")
         return _freq(bench, f"op_{kind}", band, vt, kind)
 
     if bench.CORNER == CHECK_1P5PS_CORNER:
@@ -461,7 +484,7 @@ def hand_over(bench, blk, f, vts, preset):
     # code, so only the band frequencies matter): the pull and the injection are measured there
     band = search_band(bench, fm, dac, tdc, blk)
     bench.say("param_search_band", band, "{:d}")
-    code_op, vt_op, f3_op, f15_op, tr = operating_point_runs(bench, fm, vts, band)
+    code_op, vt_op, f3_op, f15_op, start_op = operating_point_runs(bench, fm, vts, band)
     bench.say("param_op_band", band, "{:d}")
     bench.say("param_op_dac", code_op, "{:d}")
     bench.say("param_op_vtune_v", vt_op)
@@ -475,21 +498,25 @@ def hand_over(bench, blk, f, vts, preset):
     # less the oscillator deck's at 3 ps: what the model's settled code inherits
     f_model = float(np.polyval(parabola(vts, fm[band]), vt_op))
     bench.say("param_op_model_ferr_mhz", (f_model - f3_op) / 1e6)
+    # the pull's slope: a second trim point PULL_STEP codes towards the zero (P - F > 0: the
+    # tank runs fast between injections, so a lower code); the model's pull is the line through
+    # the two points. The side is taken from the first point's start run (P - F is about
+    # 32 (T0 - tb)), so that the two trim runs go side by side
+    lsb = (vts[2] - vts[0]) / 255
+    e_start = N_DIV * (1 / F0 - start_op["tb_s"])
+    code2 = int(np.clip(code_op - PULL_STEP * np.sign(e_start), 0, 255))
+    if code2 == code_op:
+        code2 = code_op + (PULL_STEP if code_op < 255 - PULL_STEP else -PULL_STEP)
+    vt2 = vts[0] + code2 * lsb
+    tr, tr2 = bench.pool_map(lambda job: job(), [
+        lambda: trim_run(bench, band, code_op, vt_op, "trim_free", start_op),
+        lambda: trim_point(bench, band, code2, vt2, "trim_pull")])
     # the pull is taken against the model's own curve at that code (not the oscillator deck's
     # frequency there): the model then runs, between pulses, at the frequency that the trim deck
     # (the loop's circuit) measured, whatever its parabola's error at the code
     pull = inj_pull_hz(tr["trim_e_ps"] * 1e-12, f_model)
     bench.say("param_op_trim_e_ps", tr["trim_e_ps"])
     bench.say("param_op_frame_code", tr["frame_code"], "{:d}")
-    # the pull's slope: a second trim point PULL_STEP codes towards the zero that P - F points
-    # to (P - F > 0: the tank runs fast between injections, so a lower code); the model's pull
-    # is the line through the two points
-    lsb = (vts[2] - vts[0]) / 255
-    code2 = int(np.clip(code_op - PULL_STEP * np.sign(tr["trim_e_ps"]), 0, 255))
-    if code2 == code_op:
-        code2 = code_op + (PULL_STEP if code_op < 255 - PULL_STEP else -PULL_STEP)
-    vt2 = vts[0] + code2 * lsb
-    tr2 = trim_point(bench, band, code2, vt2, "trim_pull")
     f_model2 = float(np.polyval(parabola(vts, fm[band]), vt2))
     pull2 = inj_pull_hz(tr2["trim_e_ps"] * 1e-12, f_model2)
     # the line holds within one lock state of the tank and divider (their P - F curves differ,

@@ -11,7 +11,9 @@ corners of the specification's limits do: ss with wcs, ff with bcs, tt, sf and f
      neighbours at both ends of vtune; the band whose range holds 3.2 GHz nearest its middle
      (the rule of the loop bench's preset), and the code for 3.2 GHz from its three points
   2. the detector: the trim deck (benches/trim.sp: the loop's circuit with the logic held at
-     one code, the windows as the GRO sees them) at three codes, measured in
+     one code and a static frame code, the windows as the GRO sees them; each run at the frame
+     code that the framing rule takes from its own three-period start run) at three codes,
+     measured in
      periods 5 and 6 (the loop bench's trim: 9 and 10; at slow the pair 9, 10 read 1 ps more
      negative at code 147 and about 2.5 ps near 155: the sweep's budget): the 3.2 GHz code, then 30
      codes towards the zero that its P - F points to, then the secant's zero if the two
@@ -437,9 +439,10 @@ def write_doc(results, started):
         "at that code). In brackets after each P - F: the lock state, as the tank's first rising "
         "crossing and the first falling clk1.6 crossing after the reference edge (ps): the "
         "injection acts alike on both half cycles, so the tank has two lock points half an output "
-        "period apart, and the divider two states an output period apart; edge_gen captures the "
-        "reference on the first falling clk1.6 edge at least its aperture (about 124 to 203 ps over "
-        "the three corners) after it. '(op with hints)': the deck's operating point failed, and the "
+        "period apart, and the divider two states an output period apart; edge_gen_div frames the "
+        "windows from the divider's state at the frame code that the framing rule takes from each "
+        "trim run's own start run (the second latest of the codes whose window holds the framing "
+        "sample). '(op with hints)': the deck's operating point failed, and the "
         "run was made again with .nodeset hints for bias_beta's core and the divider's CML stages "
         "(benches/pvt.py, OP_HINTS); the first run's failure is kept in its folder.",
         "",
