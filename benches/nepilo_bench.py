@@ -84,6 +84,9 @@ def pool_map(fn, items):
 def block_decks(only=None):
     """Run every deck in benches/blocks/ (or those named in only) and return {block: {figure: value}}."""
     decks = sorted(d for d in (ROOT / "benches/blocks").glob("*.sp") if only is None or d.stem in only)
+    # edge_gen_div's deck until it moves into benches/blocks/ (its own branch moves it)
+    if only is not None and "edge_gen_div" in only and not any(d.stem == "edge_gen_div" for d in decks):
+        decks.append(ROOT / "benches/edge_gen_div.sp")
     if not decks:
         raise SystemExit("nepilo_bench: no block decks in benches/blocks/")
 
@@ -550,8 +553,11 @@ def detector_zero(reading, known):
     return float(c2 - e2 * (c2 - c1) / (e2 - e1)), c1
 
 
-def loop(blk, preset):
-    t_first, start, rule = lock_start(preset)
+def loop(blk, preset, started=None):
+    """The transistor loop from preset (band, dac, vtune): its start run (lock_start, or
+    started, a result of it already made in RUN / loop_start), then the loop run, its figures
+    printed and written to loop.json."""
+    t_first, start, rule = started or lock_start(preset)
     say("loop_start_shift_ps", start["shift_s"] * 1e12)
     preset = dict(preset, frame=rule["frame"])
     say("loop_frame_code", preset["frame"], "{:d}")
