@@ -30,10 +30,10 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 *   header); the band bank and the DAC at the preset codes (below; edge_gen_div's frame-code
 *   inverters are static nodes that settle within the bridges' first 70 ps) and vtune at the DAC's voltage for the preset code (vtune0: without it the
 *   operating point fails at the fast corner); the CML divider off its balance; a defined start
-*   of the dynamic nodes that nothing resets: the TSPC chain's floating d nodes low (each stage's
-*   q high), edge_gen_div's shift register at rest (r1n, r3n, r4n high, r2, r4, r5 low: no
-*   window) and its framing one-shot at rest (os 0, osb vdd, osr 0), as edge_gen_div's block
-*   deck; the GRO TDC at count 0, index 0 (s0..s4 = 1 1 0 1 0, its counter's inner nodes to
+*   of the dynamic nodes that nothing resets, as edge_gen_div's block deck gives it: the TSPC
+*   chain's floating d nodes at vdd (each stage's q low), edge_gen_div's shift register at rest
+*   (r1n, r3n high, r2, r4, r5 low: no window), its state register to match (q1n low, q2n, q3n
+*   high) and its framing one-shot at rest (os 0, osb vdd, osr 0); the GRO TDC at count 0, index 0 (s0..s4 = 1 1 0 1 0, its counter's inner nodes to
 *   match), which is the logic's PRESET_FINE = 0. inj_pulse_edge has no slow node (its
 *   operating point with ref low is its rest state). The free-running tank's phase at the first
 *   injection is set by tfirst: the bench places the first injection at the lock point from a
@@ -158,10 +158,10 @@ aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked dfp3
 .ic v(xnep.xdac.d4b)={vdd*(1-db4)} v(xnep.xdac.g4)={vdd*db4} v(xnep.xdac.d5b)={vdd*(1-db5)} v(xnep.xdac.g5)={vdd*db5}
 .ic v(xnep.xdac.d6b)={vdd*(1-db6)} v(xnep.xdac.g6)={vdd*db6} v(xnep.xdac.d7b)={vdd*(1-db7)} v(xnep.xdac.g7)={vdd*db7}
 * the defined start of the nodes that nothing resets (edge_gen_div's block deck): the TSPC
-* chain's floating d nodes low, edge_gen_div's shift register at rest and its one-shot at rest
-.ic v(xnep.xdc.xt1.d)=0 v(xnep.xdc.xt2.d)=0 v(xnep.xdc.xt3.d)=0 v(xnep.xdc.xt4.d)=0
-.ic v(xnep.xeg.r1n)={vdd} v(xnep.xeg.r2)=0 v(xnep.xeg.r3n)={vdd} v(xnep.xeg.r4)=0
-+ v(xnep.xeg.r4n)={vdd} v(xnep.xeg.r5)=0
+* chain's floating d nodes, edge_gen_div's shift register, state register and one-shot
+.ic v(xnep.xdc.xt1.d)={vdd} v(xnep.xdc.xt2.d)={vdd} v(xnep.xdc.xt3.d)={vdd} v(xnep.xdc.xt4.d)={vdd}
+.ic v(xnep.xeg.r1n)={vdd} v(xnep.xeg.r2)=0 v(xnep.xeg.r3n)={vdd} v(xnep.xeg.r4)=0 v(xnep.xeg.r5)=0
+.ic v(xnep.xeg.q1n)=0 v(xnep.xeg.q2n)={vdd} v(xnep.xeg.q3n)={vdd}
 .ic v(xnep.xeg.os)=0 v(xnep.xeg.osb)={vdd} v(xnep.xeg.osr)=0
 .csparam tstop={tstop}
 * KLU: the waveform of Sparse 1.3 (crossings within 0.001 ps over 20 ns; the loop's figures at tt

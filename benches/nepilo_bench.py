@@ -84,9 +84,6 @@ def pool_map(fn, items):
 def block_decks(only=None):
     """Run every deck in benches/blocks/ (or those named in only) and return {block: {figure: value}}."""
     decks = sorted(d for d in (ROOT / "benches/blocks").glob("*.sp") if only is None or d.stem in only)
-    # edge_gen_div's deck until it moves into benches/blocks/ (its own branch moves it)
-    if only is not None and "edge_gen_div" in only and not any(d.stem == "edge_gen_div" for d in decks):
-        decks.append(ROOT / "benches/edge_gen_div.sp")
     if not decks:
         raise SystemExit("nepilo_bench: no block decks in benches/blocks/")
 

@@ -29,9 +29,9 @@ Nepilo trim: the loop's circuit with the logic held at one code and one frame co
 *   both (the lock states of docs/failures/trim-edge_gen_div.md).
 * Start: the loop bench's start (benches/loop.sp: tank kick, injection coupling nodes, CML
 *   divider state, GRO at count 0 index 0, vtune at the DAC's voltage for the code) with its
-*   defined start of the nodes that nothing resets (the TSPC chain's d nodes low,
-*   edge_gen_div's shift register and framing one-shot at rest), so that the tank and divider
-*   take the same lock state as in the loop.
+*   defined start of the nodes that nothing resets (the TSPC chain's d nodes at vdd,
+*   edge_gen_div's shift register, state register and framing one-shot at rest, as its block
+*   deck), so that the tank and divider take the same lock state as in the loop.
 * Why so long: each pulse leaves a charge on the injection's coupling capacitors (osc_core's
 *   header, about 64 ns to forget), and the lock point and with it P - F settle over about six
 *   periods; the pair of periods 9 and 7 show how far it still moves.
@@ -154,9 +154,9 @@ cfs fs 0 2f
 + v(xnep.xtdc.c0y)={vdd} v(xnep.xtdc.xb1.y)={vdd} v(xnep.xtdc.xb2.y)={vdd}
 + v(xnep.xtdc.xb3.y)={vdd}
 * the defined start of the nodes that nothing resets, as benches/loop.sp
-.ic v(xnep.xdc.xt1.d)=0 v(xnep.xdc.xt2.d)=0 v(xnep.xdc.xt3.d)=0 v(xnep.xdc.xt4.d)=0
-.ic v(xnep.xeg.r1n)={vdd} v(xnep.xeg.r2)=0 v(xnep.xeg.r3n)={vdd} v(xnep.xeg.r4)=0
-+ v(xnep.xeg.r4n)={vdd} v(xnep.xeg.r5)=0
+.ic v(xnep.xdc.xt1.d)={vdd} v(xnep.xdc.xt2.d)={vdd} v(xnep.xdc.xt3.d)={vdd} v(xnep.xdc.xt4.d)={vdd}
+.ic v(xnep.xeg.r1n)={vdd} v(xnep.xeg.r2)=0 v(xnep.xeg.r3n)={vdd} v(xnep.xeg.r4)=0 v(xnep.xeg.r5)=0
+.ic v(xnep.xeg.q1n)=0 v(xnep.xeg.q2n)={vdd} v(xnep.xeg.q3n)={vdd}
 .ic v(xnep.xeg.os)=0 v(xnep.xeg.osb)={vdd} v(xnep.xeg.osr)=0
 .csparam vh={vdd/2}
 .csparam npair={npair}
