@@ -1,7 +1,6 @@
 """Build and run Nepilo's real-number model (model/, around the logic in rtl/) from Python.
 
     binary = build(folder)                       Verilator, once in that folder
-    binary = build_shared(folder)                the same, shared by the benches of one signoff run
     figs = run(binary, params, case, run_dir, **plusargs)
 
 params is a dict of the model's parameters (keys and units: model/model_params.sv); run writes
@@ -120,29 +119,6 @@ def figures(text):
             out[mt.group(1)] = float(mt.group(2))
     return out
 
-
-def build_shared(folder, rtl=None):
-    """build(folder, rtl), but within one signoff run (benches/ngrun.py, signoff_store()) the
-    benches share one build of the same sources: the first builds it in the store under a lock
-    on the sources' hash (their paths and text), the others use that binary."""
-    import fcntl
-    import hashlib
-    import ngrun
-    store = ngrun.signoff_store()
-    if store is None:
-        return build(folder, rtl)
-    h = hashlib.sha256()
-    for src in sources(rtl):
-        h.update(str(src).encode() + b"\0" + src.read_bytes() + b"\0")
-    key = h.hexdigest()
-    store.mkdir(parents=True, exist_ok=True)
-    with open(store / f"model_{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        binary = build(store / f"model_{key}", rtl)
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_build.txt").write_text(f"the model's binary of this run: {binary}\n")
-    return binary
 
 def run(binary, params, case, run_dir, **plusargs):
     """Run one case of the model in run_dir with params (a dict) and plusargs; its figures."""

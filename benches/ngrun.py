@@ -102,60 +102,12 @@ def rooted(deck_text):
     return "\n".join(out) + "\n"
 
 
-def signoff_store():
-    """The folder where the benches of one signoff run hand each other their runs, or None.
-
-    Under `signoff run`, SIGNOFF_DIR is build/signoff/NAME/spec/BENCH/CORNER[_sample_K], and
-    signoff empties build/signoff/NAME/ before every run, so a store there lives for one run:
-    build/signoff/NAME/shared_runs/. By hand (no SIGNOFF_DIR) there is no store."""
-    d = os.environ.get("SIGNOFF_DIR")
-    if not d:
-        return None
-    p = pathlib.Path(d).resolve()
-    for up in p.parents:
-        if up.name == "spec" and up.parent.parent.name == "signoff":
-            return up.parent / "shared_runs"
-    return None
-
-
-def _uncommented(text):
-    """text without its comment lines ('*' first): signoff titles each bench's netlist with the
-    bench's name, which changes no simulation."""
-    return "".join(ln for ln in text.splitlines(keepends=True) if not ln.lstrip().startswith("*"))
-
-
-def run_key(deck_text, header_text, netlist_text, spiceinit_text, name):
-    """The key of a run: a hash of everything that ngspice reads for it (the deck as written,
-    with the text of each file that it includes from the project, the header, the cells
-    without their comment lines, the .spiceinit, the deck's file name). Two runs with one key
-    are the same simulation."""
-    import hashlib
-    h = hashlib.sha256()
-    parts = [deck_text, header_text, _uncommented(netlist_text), spiceinit_text, name]
-    for line in deck_text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
-            path = pathlib.Path(words[1].strip("'\""))
-            if ROOT in path.parents:
-                parts.append(path.read_text())
-    for part in parts:
-        h.update(part.encode())
-        h.update(b"\0")
-    return h.hexdigest()
-
-
-def run(deck_text, run_dir, corner_name=None, name="run", timeout=3600, share=False):
+def run(deck_text, run_dir, corner_name=None, name="run", timeout=3600):
     """Write deck_text (title first) into run_dir with the header and netlist, run it, return the log.
 
     Raises RuntimeError when ngspice fails or prints an error: a run that fails is never a result.
-
-    share=True (decks that read no file but the header, the cells and the kit: the block decks,
-    the tuning sweep and the model's parameter runs): within one signoff run, the blocks and loop
-    benches at one corner make the same runs; the first to reach a run makes it and leaves its
-    folder in signoff_store(), and the other takes a copy of that folder (log and data files)
-    instead of simulating it again. A lock on the run's key makes the second wait while the
-    first simulates. A run that failed leaves nothing, so the second runs it again itself. The
-    copied log ends with a comment line naming the folder it came from.
+    Every run is simulated here: no bench takes another's runs, and nothing is kept for a later
+    run.
     """
     corner_name = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
     run_dir = pathlib.Path(run_dir).resolve()
@@ -166,36 +118,15 @@ def run(deck_text, run_dir, corner_name=None, name="run", timeout=3600, share=Fa
     title, _, body = rooted(deck_text).partition("\n")
     deck = run_dir / f"{name}.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    store = signoff_store() if share else None
-    if store is None:
-        return _simulate(deck, run_dir, name, timeout)
-    import fcntl
-    import shutil
-    key = run_key(f"{title}\n{body}", header.read_text(), netlist.read_text(), spiceinit, name)
-    store.mkdir(parents=True, exist_ok=True)
-    done = store / key
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (done / "source").is_file():
-            source = (done / "source").read_text().strip()
-            for f in done.iterdir():
-                if f.name != "source":
-                    shutil.copy2(f, run_dir / f.name)
-            log = (run_dir / f"{name}.log").read_text()
-            log += f"\n* nepilo ngrun: this run's input is that of {source}; its log and files are copied from there\n"
-            (run_dir / f"{name}.log").write_text(log)
-            return log
-        log = _simulate(deck, run_dir, name, timeout)
-        tmp = store / f"{key}.tmp"
-        shutil.rmtree(tmp, ignore_errors=True)
-        tmp.mkdir()
-        skip = {deck.name, ".spiceinit", "header.spice", "cells.spice"}
-        for f in run_dir.iterdir():
-            if f.is_file() and f.name not in skip:
-                shutil.copy2(f, tmp / f.name)
-        (tmp / "source").write_text(str(run_dir) + "\n")
-        tmp.rename(done)
-        return log
+    return _simulate(deck, run_dir, name, timeout)
+
+
+def cpu_minutes():
+    """User plus system CPU time, in minutes, of every child process that this process has
+    waited for so far (its ngspice, Icarus and model runs): what a bench prints as its cost."""
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (r.ru_utime + r.ru_stime) / 60.0
 
 
 def _simulate(deck, run_dir, name, timeout):

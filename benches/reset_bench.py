@@ -127,6 +127,10 @@ def main():
     except ValueError as err:
         sys.exit(str(err))
     print(f"unknown_bits = {bits}")
+    # the bench's cost: user plus system CPU of its yosys, iverilog and vvp runs
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(r.ru_utime + r.ru_stime) / 60:.3f}")
 
 
 if __name__ == "__main__":
