@@ -62,7 +62,7 @@ rref ref0 ref 50
 vsel sel0 0 pulse(0 {vdd} 8.148n 30p 30p 9.97n 20n)
 rsel sel0 sel 1k
 xeg clk16 ref sel win vdd 0 edge_gen
-xgro win q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd 0 gro_tdc
+xgro win q0 q1 q2 q3 p0 p1 p2 p3 p4 0 vdd 0 gro_tdc
 .nodeset v(xdc.xt1.d)=0 v(xdc.xt2.d)=0 v(xdc.xt3.d)=0 v(xdc.xt4.d)=0
 .ic v(xdc.d16p)={vdd-0.05} v(clk16)=0 v(win)=0
 * operating-point hints for div_cml2 and cml2cmos (their values at tt, scaled with vdd)

@@ -298,7 +298,7 @@ def main():
     p = model_run.read_params(PARAMS)
     p_rail = model_run.read_params(RAIL_PARAMS)
     try:
-        binary = model_run.build_shared(RUN / "model")
+        binary = model_run.build(RUN / "model")
     except model_run.ModelError as e:
         raise SystemExit(f"logic_bench: {e}")
     misses, failures, done, earlier = [], 0, 0, {}
@@ -359,6 +359,10 @@ def main():
         print(f"miss: {m}")
     print(f"failures = {failures}")
     print(f"cases = {done}")
+    # the bench's cost: user plus system CPU of its model build, unit bench and model runs
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(r.ru_utime + r.ru_stime) / 60:.3f}")
 
 
 if __name__ == "__main__":

@@ -103,23 +103,23 @@ vref refs 0 pwl(0.000000e+00 0 1.975000e-09 0 2.025000e-09 {vdd} 6.975000e-09 {v
 
 rrefs refs ref 50
 xnep ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7
-+ q0 q1 q2 q3 p0 p1 p2 p3 p4 fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 fs vdd 0 nepilo
++ q0 q1 q2 q3 p0 p1 p2 p3 p4 fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 fs dith vdd 0 nepilo
 * the ADC's clock input: 100 fF differential
 cload outbp outbn 100f
 * the logic, behind one input and one output vector; bridges with standard-cell edges
 * din = [ref div fs q3 q2 q1 q0 p4 p3 p2 p1 p0],
-* dout = [inj_en sel b4..b0 d7..d0 locked fp3..fp0 ff3..ff0] (benches/cosim/nepilo_cosim.sv);
+* dout = [inj_en sel b4..b0 d7..d0 locked fp3..fp0 ff3..ff0 dith] (benches/cosim/nepilo_cosim.sv);
 * div, the divider chain's 100 MHz, clocks the lock detector's reference watch; fs is read only
 * in the framing mode, which start mode does not enter
 aref [ref div fs q3 q2 q1 q0 p4 p3 p2 p1 p0] [dref ddiv dfs dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0] tobits
 .model tobits adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
 actrl [dref ddiv dfs dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
 + [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked dfp3 dfp2 dfp1 dfp0
-+ dff3 dff2 dff1 dff0] null ctrl
++ dff3 dff2 dff1 dff0 ddith] null ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=40p
 aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked dfp3 dfp2 dfp1 dfp0
-+ dff3 dff2 dff1 dff0]
-+ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 locked fp3 fp2 fp1 fp0 ff3 ff2 ff1 ff0] tovolts
++ dff3 dff2 dff1 dff0 ddith]
++ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 locked fp3 fp2 fp1 fp0 ff3 ff2 ff1 ff0 dith] tovolts
 .model tovolts dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 * start
 .ic v(xnep.outp)={vdd+kick} v(xnep.outn)={vdd-kick}

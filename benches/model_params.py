@@ -27,6 +27,7 @@ Every key and where it comes from (this run, this corner):
                      middle, 24 at 255, 31 at 0, and the sweep's preset point)
   vtune_lo/hi_v      dac_r2r8_vmin_v, _vmax_v;  dac_tau_s  dac_r2r8_tau_ns (step response)
   tdc_lsb/offset_s   gro_tdc_fit_lsb_ps, _fit_offset_ps (the line width = lsb * count + offset)
+  tdc_dith_frac      gro_tdc_dith_pct / 100: the step's change with the logic's dither bit
   det_offset_s       edge_gen_div_diff_ps;  win_extra_s  edge_gen_div_width0_ps less four 625 ps
                      cycles;  frame_open_s  edge_gen_div_open1_clk_ps;  fs_delay_s
                      edge_gen_div_fs_delay_ps (edge_gen_div's block deck)
@@ -65,7 +66,7 @@ LOCK_GUESS = 17e-12     # the lock point sits about this far before a zero cross
 KEYS = ([f"f_{p}_hz.{k}" for k in range(N_BANDS) for p in ("lo", "mid", "hi")]
         + ["vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s", "det_offset_s",
            "win_extra_s", "inj_strength", "inj_pull_hz", "inj_pull_f_hz", "inj_pull_slope", "t_inj_s",
-           "inj_lead_s", "frame_open_s", "fs_delay_s"])
+           "inj_lead_s", "frame_open_s", "fs_delay_s", "tdc_dith_frac"])
 T_CLK16 = 625e-12       # clk1.6 period
 WIN_CYCLES = 4          # edge_gen_div's windows: four clk1.6 cycles
 
@@ -277,7 +278,7 @@ def _osc(bench, tag, band, vt, tmax, tmeas, ncyc, tstop, **more):
     base = (bench.ROOT / "benches/blocks/osc_core.sp").read_text()
     deck = bench.set_params(base, band=band, vt=f"{vt:.6f}", tmax=tmax, tmeas=tmeas, ncyc=ncyc,
                             tstop=tstop, **more)
-    log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "osc", share=True)
+    log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "osc")
     return bench.figures(log, "osc_core_")
 
 
@@ -363,7 +364,7 @@ def trim_start(bench, band, code, vt, tag):
     deck = bench.set_params(base, band=band, code=code, vt=f"{vt:.6f}", fp=bench.FRAME_START,
                             npair=TRIM_START_NPAIR, domeas=0)
     run_dir = bench.RUN / "params" / f"{tag}_start"
-    bench.ngrun.run(deck, run_dir, bench.CORNER, "trim", share=True)
+    bench.ngrun.run(deck, run_dir, bench.CORNER, "trim")
     d = measure.read_wrdata(run_dir / "trim.dat")
     t = d["time"]
     inj = measure.crossings(t, d["v(xnep.injg)"], bench.VDD / 2, "rise")
@@ -391,7 +392,7 @@ def trim_run(bench, band, code, vt, tag, rule):
     Returns the trim figures with frame_code (and the start's frame figures under 'frame')."""
     base = (bench.ROOT / "benches/trim.sp").read_text()
     deck = bench.set_params(base, band=band, code=code, vt=f"{vt:.6f}", fp=rule["frame"])
-    log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "trim", share=True)
+    log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "trim")
     figs = bench.figures(log, "trim_")
     if "trim_e_ps" not in figs:
         raise measure.MeasureError(f"the trim deck gave no P - F at code {code}, frame code {rule['frame']}")
@@ -470,7 +471,7 @@ def hand_over(bench, blk, f, vts, preset):
     """Every parameter of the model from this run, each printed; the params dict and the
     figures behind it (for model.json)."""
     need = {"dac_r2r8": ("dac_r2r8_vmin_v", "dac_r2r8_vmax_v", "dac_r2r8_tau_ns"),
-            "gro_tdc": ("gro_tdc_fit_lsb_ps", "gro_tdc_fit_offset_ps"),
+            "gro_tdc": ("gro_tdc_fit_lsb_ps", "gro_tdc_fit_offset_ps", "gro_tdc_dith_pct"),
             "edge_gen_div": ("edge_gen_div_diff_ps", "edge_gen_div_width0_ps",
                              "edge_gen_div_open1_clk_ps", "edge_gen_div_fs_delay_ps"),
             "inj_pulse_edge": ("inj_pulse_edge_delay_ns", "inj_pulse_edge_width_ps")}
@@ -543,6 +544,7 @@ def hand_over(bench, blk, f, vts, preset):
         "vtune_lo_v": dac["dac_r2r8_vmin_v"], "vtune_hi_v": dac["dac_r2r8_vmax_v"],
         "dac_tau_s": dac["dac_r2r8_tau_ns"] * 1e-9,
         "tdc_lsb_s": tdc["gro_tdc_fit_lsb_ps"] * 1e-12, "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
+        "tdc_dith_frac": tdc["gro_tdc_dith_pct"] / 100,
         **window_params(blk["edge_gen_div"]),
         "inj_strength": slope, "inj_pull_hz": pull, "inj_pull_f_hz": f_model,
         "inj_pull_slope": slope_pull,
@@ -576,6 +578,7 @@ def search_band(bench, fm, dac, tdc, blk):
                   "dac_tau_s": dac["dac_r2r8_tau_ns"] * 1e-9,
                   "tdc_lsb_s": tdc["gro_tdc_fit_lsb_ps"] * 1e-12,
                   "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
+                  "tdc_dith_frac": tdc["gro_tdc_dith_pct"] / 100,
                   "inj_strength": 0.9, "inj_pull_hz": 0.0,
                   "inj_pull_f_hz": F0, "inj_pull_slope": 0.0,
                   "t_inj_s": blk["inj_pulse_edge"]["inj_pulse_edge_delay_ns"] * 1e-9,
@@ -588,10 +591,9 @@ def search_band(bench, fm, dac, tdc, blk):
 
 
 def model_binary(bench):
-    """The model, built once in this run's folder, or shared by the benches of one signoff run
-    (benches/model_run.py, build_shared)."""
+    """The model, built once in this run's folder (benches/model_run.py)."""
     import model_run
-    return model_run.build_shared(bench.RUN / "model_build")
+    return model_run.build(bench.RUN / "model_build")
 
 def run_model(bench, params, extra):
     """The model's cold start (with its trace) and lock loss at this corner's parameters;

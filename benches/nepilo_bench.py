@@ -12,15 +12,12 @@
     ... --jobs N                             N simulations at once (default 1, or NEPILO_JOBS)
 
 Every figure printed ("name = number") comes from a simulation of this signoff run at
-$SIGNOFF_CORNER (tt by hand). Within one signoff run the two benches at a corner make the
-same block-deck, tuning-sweep and parameter runs; each such run is made once, by whichever
-bench reaches it first, and the other takes a copy of its folder (benches/ngrun.py, run with
-share=True: keyed by a hash of the run's whole input, kept in build/signoff/NAME/shared_runs/,
-which signoff empties before each run; the copied log names the folder it came from). The
-model's build is shared the same way. Nothing is kept from one signoff run to the next, and
-by hand nothing is shared. A simulation that fails, or a figure that can't be measured, ends
-the bench with a non-zero exit and prints no value for it. By hand, run folders go to
-build/run/bench.CORNER/.
+$SIGNOFF_CORNER (tt by hand), made by this bench itself: the blocks and loop benches take no
+run of each other's and keep nothing for a later run, so the loop bench makes its own
+block-deck, tuning-sweep and parameter runs and builds its own model. A simulation that
+fails, or a figure that can't be measured, ends the bench with a non-zero exit and prints no
+value for it. Last it prints cpu_minutes, the user plus system CPU time of every simulation
+and model run it made (its cost). By hand, run folders go to build/run/bench.CORNER/.
 """
 import concurrent.futures
 import json
@@ -88,7 +85,7 @@ def block_decks(only=None):
         raise SystemExit("nepilo_bench: no block decks in benches/blocks/")
 
     def one(deck):
-        log = ngrun.run(deck.read_text(), RUN / "blocks" / deck.stem, CORNER, deck.stem, share=True)
+        log = ngrun.run(deck.read_text(), RUN / "blocks" / deck.stem, CORNER, deck.stem)
         figs = figures(log, deck.stem + "_")
         if not figs:
             raise SystemExit(f"nepilo_bench: {deck.name} printed no figure")
@@ -102,7 +99,7 @@ def osc_freq(band, vt, tag):
     """The oscillator deck's frequency (Hz) at one band code and vtune, without injection."""
     base = (ROOT / "benches/blocks/osc_core.sp").read_text()
     deck = set_params(base, band=band, vt=f"{vt:.6f}", inj=0, tstop="4.0n")
-    log = ngrun.run(deck, RUN / "tuning" / tag, CORNER, "osc", share=True)
+    log = ngrun.run(deck, RUN / "tuning" / tag, CORNER, "osc")
     f = figures(log, "osc_core_freq_ghz").get("osc_core_freq_ghz")
     if f is None:
         raise SystemExit(f"nepilo_bench: no frequency for band {band} at vtune {vt:.3f} V")
@@ -690,3 +687,6 @@ if __name__ == "__main__":
         main(sys.argv)
     except (RuntimeError, measure.MeasureError, BudgetError) as e:
         raise SystemExit(f"nepilo_bench: {e}")
+    finally:
+        # the bench's cost, printed whether or not it ended well
+        say("cpu_minutes", ngrun.cpu_minutes(), "{:.3f}")

@@ -109,7 +109,7 @@ vdd vdd 0 {vdd}
 vrefs refs 0 pulse(0 {vdd} {1.975n+tsh} 50p 50p 4.95n 10n)
 rrefs refs ref 50
 xnep ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7
-+ q0 q1 q2 q3 p0 p1 p2 p3 p4 fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 fs vdd 0 nepilo
++ q0 q1 q2 q3 p0 p1 p2 p3 p4 fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 fs 0 vdd 0 nepilo
 cload outbp outbn 100f
 * the logic's outputs: inj_en and sel 40 ps after the falling reference edge (7 ns), 30 ps edges
 ven inj_en 0 pwl(0 0 {7.025n+tsh} 0 {7.055n+tsh} {vdd})

@@ -123,7 +123,7 @@ rff1 ff10 ff1 1k
 rff2 ff20 ff2 1k
 rff3 ff30 ff3 1k
 xeg clk16 c8 c4 c2 div fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 sel pls win fs vdde 0 edge_gen_div
-xgro win q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd 0 gro_tdc
+xgro win q0 q1 q2 q3 p0 p1 p2 p3 p4 0 vdd 0 gro_tdc
 cl_fs fs 0 2f
 * the defined start state
 .ic v(xdc.d16p)={vdd-0.05} v(clk16)=0 v(win)=0

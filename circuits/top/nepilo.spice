@@ -7,7 +7,8 @@
 *   tank outp/outn --> div_chain: div_cml2 -> cml2cmos (clk16, 1.6 GHz) -> div_tspc2 x4 -> c8,
 *     c4, c2, div (the divider's state; div also to the logic)
 *   clk16, c8, c4, c2, div (div_chain), fp, ff, sel (the logic), injg (a tap of the injection
-*     switch's gate) --> edge_gen_div --win--> gro_tdc --> q3..q0, p4..p0 (to the logic);
+*     switch's gate) --> edge_gen_div --win--> gro_tdc --> q3..q0, p4..p0 (to the logic;
+*     dith from the logic dithers the GRO's step once a pair);
 *     edge_gen_div --fs--> the logic (the framing sample)
 *   Nothing in the window path takes the reference: ref drives inj_pulse_edge only, and the
 *     windows are framed by the divider's own state at the frame codes that the logic sets.
@@ -29,6 +30,8 @@
 *                       FRAME_M = 12, even, for inj_pulse_edge's pulse about 0.15 ns after the
 *                       reference edge: edge_gen_div's header)
 *   fs             out  framing sample (win at the last pulse) to the logic
+*   dith           in   the GRO's step dither from the logic (a pseudo-random bit that changes
+*                       once a pair, between a pair's F and the next P: gro_tdc's header)
 *   vdd vss        supply
 * Timing (edge_gen_div's and inj_pulse_edge's headers; the logic's rtl/): the pulse comes about
 *   0.15 ns after the rising reference edge. The logic reads the TDC at the falling reference
@@ -61,7 +64,7 @@
 *   d nodes, edge_gen_div's shift register and its framing one-shot at rest.
 
 .subckt nepilo ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7
-+ q0 q1 q2 q3 p0 p1 p2 p3 p4 fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 fs vdd vss
++ q0 q1 q2 q3 p0 p1 p2 p3 p4 fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 fs dith vdd vss
 xbias ib_osc ib_div ib_buf vdd vss bias_beta
 xcoil outp outn vdd vss coil_pi
 xosc outp outn vtune injg b0 b1 b2 b3 b4 ib_osc vdd vss osc_core
@@ -69,7 +72,7 @@ xinj ref inj_en injg vdd vss inj_pulse_edge
 xbuf outp outn outbp outbn ib_buf vdd vss cml_buf
 xdc outp outn clk16 c8 c4 c2 div ib_div vdd vss div_chain
 xeg clk16 c8 c4 c2 div fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 sel injg win fs vdd vss edge_gen_div
-xtdc win q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd vss gro_tdc
+xtdc win q0 q1 q2 q3 p0 p1 p2 p3 p4 dith vdd vss gro_tdc
 xdac d0 d1 d2 d3 d4 d5 d6 d7 vtune vdd vss dac_r2r8
 cw_outp outp vss 35f
 cw_outn outn vss 35f
