@@ -1,47 +1,63 @@
-detector: window offset of the divider chain and edge generator at the GRO input
+detector: window offset of the divider chain and edge_gen_div at the GRO input, framed as the logic frames
 * Stimulus: a clean 3.2 GHz differential sine (common mode vdd, 0.5 V peak per side) through a
 *   real source impedance, 100 ohm per side (as the tank drives div_cml2), runs the divider
 *   chain (circuits/top/div_chain.spice: div_cml2, cml2cmos, four div_tspc2), with 100 uA into
-*   its ibias (an ideal bench source standing for bias_beta). Its clk16 (clk1.6) drives
-*   edge_gen through 30 um of route (cw_clk16_eg 4.5 fF, 0.15 fF per um). A 100 MHz reference
-*   coherent with the sine (exactly 32 periods), 40 ps edges, 50 % at half swing, through 50
-*   ohm, drives edge_gen's ref. sel changes 40 ps after each falling reference edge with 30 ps
-*   edges through 1 kohm (the logic's bridge and a standard cell's output).
-* Load: edge_gen's win drives the real gro_tdc input (circuits/gro_tdc.spice); its outputs are
-*   left open.
-* Start: .ic v(xdc.d16p) = vdd - 50 mV, so that the balanced div_cml2 leaves its balance in a
-*   fixed state; .nodeset 0 V on the four div_tspc2 d nodes (they float while their clk is
-*   low); .ic 0 V on clk16 and win (without them cml2cmos's self-biased output sits at mid-rail
-*   in the operating point, every flip-flop of edge_gen and the enabled GRO ring with it, and
-*   at fast even source stepping failed); .nodeset hints on div_cml2's and cml2cmos's inner
-*   nodes (their operating-point values at tt, scaled with vdd): without them source stepping
-*   failed in two of ten mismatch samples at tt and ngspice fell back to a transient
-*   operating point that did not finish in 9 minutes. The operating point still needs source
-*   stepping (gmin stepping fails), which ngspice does by itself.
-* Reference phase: the first reference edge is at tr0 = 3.108 ns at half swing. From the
-*   operating point above, a falling clk16 edge (edge_gen's flip-flops sample on them) comes
-*   441 ps after each reference edge at tt, 366 ps at fast and 545 ps at slow (within 10 ps
-*   over mismatch samples), while the synchroniser's aperture lies 84 to 104 ps (fast), 124 to
-*   144 ps (tt) and 184 to 203 ps (slow) before a falling clk edge: every reference edge is at
-*   least 250 ps from it. (An earlier version found the clk16 phase in a first short run and
-*   ran again; the second operating point, started from the first run's last state, failed
-*   in one mismatch sample at tt.)
-* Periods: reference edges at tr0 (about 3 ns), tr0 + 10 ns, tr0 + 20 ns; sel = 0 in the first
-*   period (start-up: every flip-flop has been flushed low by then), 1 in the second, 0 in the
-*   third. The run ends 7 ns after the third edge, when its window has closed.
-* Prints (win at half swing, at the gro_tdc input; analog figures, so each mismatch sample
-* gives its own values):
-*   width_sel1_ps   width of the sel = 1 (post-injection) window, second period
-*   width_sel0_ps   width of the sel = 0 (free) window, third period
+*   its ibias (an ideal bench source standing for bias_beta). Its clk16, c8, c4, c2 and div
+*   drive edge_gen_div through routes of 30 um (clk16, 4.5 fF) and 10 um (1.5 fF each; 0.15 fF
+*   per um); div also the logic's bridge (5 fF). A 100 MHz reference coherent with the sine
+*   (exactly 32 periods), 40 ps edges, 50 % at half swing, first rising edge at tr0 = 3.108 ns,
+*   through 50 ohm drives the injection pulse generator (circuits/inj_pulse_edge.spice, en high
+*   through 1 kohm); its pulse drives 290 fF (osc_core's injection switch gate at tt), 9 fF of
+*   route to it and a 30 um tap (4.5 fF) to edge_gen_div's pls. sel through 1 kohm with 30 ps
+*   edges: 1 until 40 ps after the second falling reference edge (tr0 + 15.04 ns, the logic's
+*   timing), then 0. Frame codes from dc sources through 1 kohm each (standard-cell outputs),
+*   set by the .control below.
+* Load: edge_gen_div's win drives the real gro_tdc input (circuits/gro_tdc.spice; its outputs
+*   open); fs 2 fF (the logic's bridge).
+* Start (a defined state; nothing is reset): .ic on the chain's div_cml2 output (vdd - 50 mV),
+*   clk16 (0), the four div_tspc2 d nodes (vdd: every stage output low, each stage holding with
+*   its clock low), edge_gen_div's r1..r5 (no window), its state register and win, and the
+*   framing sampler's one-shot; .nodeset hints on div_cml2's and cml2cmos's inner nodes (their
+*   values at tt, scaled with vdd). The first period is start-up: a post window measured in it
+*   (opening 5.3 to 5.8 ns after the start, with the first reference edge at 6.233 ns) came
+*   out 0.11 to 0.19 ps narrower than the block deck's windows of the same code parity in
+*   later periods, and offset_ps read 0.234, 0.269, 0.145 ps at tt, slow, fast (hand runs,
+*   2026-12-21, build/run/det1.*), so the
+*   framing uses the first period's pulse and the measured pair is the second period's.
+* Framing, as the logic frames (edge_gen_div's header, framing rule), in two transients from
+*   the same start: 1) sel = 1, fp = X0 = 15, run to tr0 + 0.7 ns: the last opening of win before
+*   the framing sample ts (the sampler's clock sck after the pulse at tr0) and ts give the
+*   latest code whose window holds ts, X0 + floor((ts - opening)/625 ps) (code X0 + k opens k
+*   clk1.6 cycles later), and the rule's frame code is the one before it. 2) fp = that code,
+*   ff = fp + 12 mod 16, the same start, run to tr0 + 20.1 ns: the post window P of the second
+*   period (opening around the reference edge at tr0 + 10 ns, holding its pulse; sixteen cycles
+*   after the first period's, so clear of the lockout) and the free window F (7.5 ns later).
+* Prints (win at half swing at the gro_tdc input; each mismatch sample gives its own values):
+*   width_sel1_ps   width of P (trig-targ: 0.001 ps resolution)
+*   width_sel0_ps   width of F
 *   offset_ps       |width_sel1_ps - width_sel0_ps|  (the specification's detector.offset_ps)
-*   open_sel1_ps, open_sel0_ps   reference edge (half swing at its pin) to the window's opening
-* The widths are trig-targ measures (0.001 ps resolution; ngspice keeps 7 significant digits
-* of a measure), printed with `print` (full precision).
-* Nothing is printed when a window is missing, doubled or outside its period.
-* Measured (schematic, no mismatch): offset_ps 0.068 (tt), 0.033 (slow), 0.050 (fast); with
-*   the kit's mismatch, 10 samples at tt through signoff: 0.048 to 0.063.
+*   frame_code      the frame code taken (a count), with frame_ts_after_open_ps (ts after the
+*                   latest code's opening, first transient) and fs_frame_v (fs after the first
+*                   transient's pulse, code X0), the analog figures behind it
+*   open_sel1_ps, open_sel0_ps   reference edge (half swing at its pin) to P's and F's opening
+*   ti_after_open_ps, ti_before_close_ps   the pulse's rise (half swing) after P's opening and
+*                   before its close (300 and 700 ps wanted)
+*   ts_after_open_ps  the framing sample after P's opening (625 to 1250 ps by the rule);
+*                   fs_p_v  fs after it (P holds the pulse: near vdd)
+*   close_sel0_before_pulse_ps   F's close before the next pulse (P's pulse's rise + 10 ns)
+* Nothing is printed when a window is missing, doubled or outside its half period (P in
+*   tr0 + 8.4 ns to tr0 + 15.04 ns and the first window after tr0 + 5.04 ns, F after it and
+*   closing before the run's end), or when the first transient finds no opening of code X0
+*   before the sample.
+* Measured (schematic, 2026-12-21): by hand without mismatch (build/run/det2.tt, .slow, .fast)
+*   offset_ps 0.031, 0.062, 0.012 at tt, slow, fast, frame code 15 at each; with the kit's
+*   mismatch, 10 samples at tt through signoff (build/signoff/egd_det): 0.017 to 0.046, frame
+*   code 15 in each. Every operating point here needs ngspice's source stepping (gmin stepping
+*   fails) and converges with it. CPU: 3.6 to 3.7 minutes a run (two operating points, 3.8 and
+*   23.2 ns of transient), 37 minutes for the 10 samples.
 * Run: python3 benches/ngrun.py benches/detector.sp --corner tt|slow|fast --dir RUNFOLDER
-*   (signoff runs it as bench "detector", with its mismatch samples.)
+*   (signoff runs it as bench "detector", with its mismatch samples).
+.param tr0=3.108n
 vdd vdd 0 {vdd}
 * 3.2 GHz, 0.5 V peak per side around vdd, through 100 ohm per side
 vinp sp 0 sin({vdd} 0.5 3.2g 0 0 0)
@@ -51,20 +67,56 @@ rinn sn inn 100
 * bias: the 100 uA that bias_beta sources into div_cml2's diode
 iib vdd ibias dc 100u
 .include circuits/top/div_chain.spice
+.include circuits/edge_gen_div.spice
+.include circuits/inj_pulse_edge.spice
 xdc inp inn clk16 c8 c4 c2 div ibias vdd 0 div_chain
-* route from the chain to edge_gen, 30 um
+* routes from the chain to edge_gen_div: clk1.6 30 um, each stage output 10 um
 cw_clk16_eg clk16 0 4.5f
+cw_c8_eg c8 0 1.5f
+cw_c4_eg c4 0 1.5f
+cw_c2_eg c2 0 1.5f
+cw_div_eg div 0 1.5f
 * the logic's input bridge on div
 cl_div div 0 5f
-* reference: 100 MHz, 40 ps edges, 50 % at half swing (first at tr0 = 3.108 ns), 50 ohm
-vref ref0 0 pulse(0 {vdd} 3.088n 40p 40p 4.96n 10n)
+* reference: 100 MHz, 40 ps edges, 50 % at half swing (first rising edge at tr0), 50 ohm
+vref ref0 0 pulse(0 {vdd} {tr0-20p} 40p 40p 4.96n 10n)
 rref ref0 ref 50
-vsel sel0 0 pulse(0 {vdd} 8.148n 30p 30p 9.97n 20n)
+ven en0 0 dc {vdd}
+ren en0 en 1k
+xip ref en pls vdd 0 inj_pulse_edge
+* the injection switch's gate (osc_core, about 290 fF at tt), 60 um of route to it, 30 um of tap
+cl_sw pls 0 290f
+cw_pls_sw pls 0 9f
+cw_pls_eg pls 0 4.5f
+* sel: 1, then 0 from 40 ps after the second falling reference edge (30 ps edges, 1 kohm)
+vsel sel0 0 pulse({vdd} 0 {tr0+15.04n-15p} 30p 30p 20n 40n)
 rsel sel0 sel 1k
-xeg clk16 ref sel win vdd 0 edge_gen
+* frame codes: fp = X0 = 15, ff = 11 for the first transient; the .control sets them for the second
+vfp0 fp00 0 dc {vdd}
+vfp1 fp10 0 dc {vdd}
+vfp2 fp20 0 dc {vdd}
+vfp3 fp30 0 dc {vdd}
+vff0 ff00 0 dc {vdd}
+vff1 ff10 0 dc {vdd}
+vff2 ff20 0 dc 0
+vff3 ff30 0 dc {vdd}
+rfp0 fp00 fp0 1k
+rfp1 fp10 fp1 1k
+rfp2 fp20 fp2 1k
+rfp3 fp30 fp3 1k
+rff0 ff00 ff0 1k
+rff1 ff10 ff1 1k
+rff2 ff20 ff2 1k
+rff3 ff30 ff3 1k
+xeg clk16 c8 c4 c2 div fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 sel pls win fs vdd 0 edge_gen_div
 xgro win q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd 0 gro_tdc
-.nodeset v(xdc.xt1.d)=0 v(xdc.xt2.d)=0 v(xdc.xt3.d)=0 v(xdc.xt4.d)=0
+cl_fs fs 0 2f
+* the defined start state
 .ic v(xdc.d16p)={vdd-0.05} v(clk16)=0 v(win)=0
+.ic v(xdc.xt1.d)={vdd} v(xdc.xt2.d)={vdd} v(xdc.xt3.d)={vdd} v(xdc.xt4.d)={vdd}
+.ic v(xeg.r1n)={vdd} v(xeg.r2)=0 v(xeg.r3n)={vdd} v(xeg.r4)=0 v(xeg.r5)=0
+.ic v(xeg.q1n)=0 v(xeg.q2n)={vdd} v(xeg.q3n)={vdd}
+.ic v(xeg.os)=0 v(xeg.osb)={vdd} v(xeg.osr)=0
 * operating-point hints for div_cml2 and cml2cmos (their values at tt, scaled with vdd)
 .nodeset v(xdc.xc2c.g1)={0.514*vdd} v(xdc.xc2c.x)={0.514*vdd} v(xdc.xc2c.g2)={0.514*vdd}
 .nodeset v(xdc.xc2c.y)={0.514*vdd} v(xdc.xc2c.z)={0.506*vdd}
@@ -73,59 +125,145 @@ xgro win q0 q1 q2 q3 p0 p1 p2 p3 p4 vdd 0 gro_tdc
 .option method=trap
 .control
 let tr0 = 3.108n
-let t1 = tr0 + 10n
-let t2 = tr0 + 20n
-let tend = tr0 + 27n
-set s_tend = $&tend
-set s_t1 = $&t1
-set s_t2 = $&t2
-tran 1p $s_tend 0 2.5p
+* ---- first transient: the framing sample at code X0 = 15 (fp = 1111, ff = X0 + 12 = 1011, as
+* the sources stand)
+let x0 = 15
+let t1end = tr0 + 0.7n
+set s_t1end = $&t1end
+tran 1p $s_t1end 0 2.5p
 let vh = 0.5*v(vdd)[0]
-let t1 = $s_t1
-let t2 = $s_t2
-let tend = $s_tend
-* win level at each reference edge: low, so that a window that opens later is this period's
-let wl1 = 1
-let wl2 = 1
-meas tran wl1 find v(win) at=$&t1
-meas tran wl2 find v(win) at=$&t2
-let wr1 = -1
-let wf1 = -1
-let wr2 = -1
-let wf2 = -1
-let ra1 = -1
-let ra2 = -1
-meas tran wr1 when v(win)=$&vh rise=1 td=$&t1
-meas tran wf1 when v(win)=$&vh fall=1 td=$&t1
-meas tran wr2 when v(win)=$&vh rise=1 td=$&t2
-meas tran wf2 when v(win)=$&vh fall=1 td=$&t2
-* the widths as trig-targ intervals: a measure keeps 7 significant digits, so an interval
-* resolves 0.001 ps where a difference of two absolute times near 20 ns resolves 0.01 ps
-let wd1 = -1
-let wd0 = -1
-meas tran wd1 trig v(win) val=$&vh rise=1 td=$&t1 targ v(win) val=$&vh fall=1 td=$&t1
-meas tran wd0 trig v(win) val=$&vh rise=1 td=$&t2 targ v(win) val=$&vh fall=1 td=$&t2
-let tb1 = t1 - 300p
-let tb2 = t2 - 300p
-meas tran ra1 when v(ref)=$&vh rise=1 td=$&tb1
-meas tran ra2 when v(ref)=$&vh rise=1 td=$&tb2
-* one window a period, each opening and closing within its own period
-let ok = (wl1 lt vh) & (wl2 lt vh)
-let ok = ok & (wr1 gt t1) & (wf1 gt wr1) & (wr2 gt wf1) & (wf2 gt wr2) & (wr2 gt t2) & (wf2 lt tend)
-let ok = ok & (wf1 lt t2) & (ra1 gt 0) & (ra2 gt 0) & (wd1 gt 0) & (wd0 gt 0)
-if ok
-  let width_sel1_ps = wd1*1e12
-  let width_sel0_ps = wd0*1e12
-  let offset_ps = abs(width_sel1_ps - width_sel0_ps)
-  let open_sel1_ps = (wr1 - ra1)*1e12
-  let open_sel0_ps = (wr2 - ra2)*1e12
-  print offset_ps
-  print width_sel1_ps
-  print width_sel0_ps
-  print open_sel1_ps
-  print open_sel0_ps
+let tr0 = 3.108n
+let tb = tr0 - 300p
+let ra = -1
+let pa = -1
+let sa = -1
+let wo = -1
+meas tran ra when v(ref)=$&vh rise=1 td=$&tb
+meas tran pa when v(pls)=$&vh rise=1 td=$&tb
+meas tran sa when v(xeg.sck)=$&vh rise=1 td=$&tb
+meas tran wo when v(win)=$&vh rise=last
+let t1end = tr0 + 0.7n
+meas tran fsf find v(fs) at=$&t1end
+let fok = (ra gt tb) & (pa gt ra) & (sa gt pa) & (wo gt 1n) & (wo lt sa)
+if fok
+  let kl = floor((sa - wo)/625p)
+  let fc = x0 + kl - 1
+  let frame_code = fc - 16*floor(fc/16)
+  let frame_ts_after_open_ps = (sa - wo - kl*625p)*1e12
+  let fs_frame_v = fsf
+  * kept as variables: the second transient makes a new current plot
+  set s_fc = $&frame_code
+  set s_fto = $&frame_ts_after_open_ps
+  set s_fsf = $&fs_frame_v
+  * ---- second transient: fp = the frame code, ff = fp + 12 mod 16, the same start
+  let vv = v(vdd)[0]
+  let fcf = frame_code + 12
+  let ffc = fcf - 16*floor(fcf/16)
+  let c = frame_code
+  let bit = c - 2*floor(c/2)
+  let vb = bit*vv
+  alter vfp0 dc = $&vb
+  let c = floor(c/2)
+  let bit = c - 2*floor(c/2)
+  let vb = bit*vv
+  alter vfp1 dc = $&vb
+  let c = floor(c/2)
+  let bit = c - 2*floor(c/2)
+  let vb = bit*vv
+  alter vfp2 dc = $&vb
+  let c = floor(c/2)
+  let bit = c - 2*floor(c/2)
+  let vb = bit*vv
+  alter vfp3 dc = $&vb
+  let c = ffc
+  let bit = c - 2*floor(c/2)
+  let vb = bit*vv
+  alter vff0 dc = $&vb
+  let c = floor(c/2)
+  let bit = c - 2*floor(c/2)
+  let vb = bit*vv
+  alter vff1 dc = $&vb
+  let c = floor(c/2)
+  let bit = c - 2*floor(c/2)
+  let vb = bit*vv
+  alter vff2 dc = $&vb
+  let c = floor(c/2)
+  let bit = c - 2*floor(c/2)
+  let vb = bit*vv
+  alter vff3 dc = $&vb
+  let t2end = tr0 + 20.1n
+  set s_t2end = $&t2end
+  tran 1p $s_t2end 0 2.5p
+  let vh = 0.5*v(vdd)[0]
+  let tr0 = 3.108n
+  let frame_code = $s_fc
+  let frame_ts_after_open_ps = $s_fto
+  let fs_frame_v = $s_fsf
+  let t2end = tr0 + 20.1n
+  let tp0 = tr0 + 8.4n
+  let tsel = tr0 + 15.04n
+  let tfirst = tr0 + 5.04n
+  let tb = tr0 + 10n - 300p
+  let wl0 = 1
+  let wl1 = 1
+  meas tran wl0 find v(win) at=$&tp0
+  meas tran wl1 find v(win) at=$&tsel
+  let wr1 = -1
+  let wf1 = -1
+  let wr2 = -1
+  let wf2 = -1
+  let wx = -1
+  meas tran wr1 when v(win)=$&vh rise=1 td=$&tp0
+  meas tran wf1 when v(win)=$&vh fall=1 td=$&tp0
+  meas tran wr2 when v(win)=$&vh rise=1 td=$&tsel
+  meas tran wf2 when v(win)=$&vh fall=1 td=$&tsel
+  meas tran wx when v(win)=$&vh rise=1 td=$&tfirst
+  let wd1 = -1
+  let wd0 = -1
+  meas tran wd1 trig v(win) val=$&vh rise=1 td=$&tp0 targ v(win) val=$&vh fall=1 td=$&tp0
+  meas tran wd0 trig v(win) val=$&vh rise=1 td=$&tsel targ v(win) val=$&vh fall=1 td=$&tsel
+  let ra2 = -1
+  let pa2 = -1
+  let sa2 = -1
+  meas tran ra2 when v(ref)=$&vh rise=1 td=$&tb
+  meas tran pa2 when v(pls)=$&vh rise=1 td=$&tb
+  meas tran sa2 when v(xeg.sck)=$&vh rise=1 td=$&tb
+  * one window in each half: P opens after tr0 + 8.4 ns (the first after tr0 + 5.04 ns) and
+  * closes before sel's change; F opens after it and closes before the run's end
+  let ok = (wl0 lt vh) & (wl1 lt vh) & (wx eq wr1) & (wr1 gt tp0) & (wf1 gt wr1) & (wf1 lt tsel)
+  let ok = ok & (wr2 gt tsel) & (wf2 gt wr2) & (wf2 lt t2end) & (wd1 gt 0) & (wd0 gt 0)
+  let ok = ok & (ra2 gt tb) & (pa2 gt ra2) & (sa2 gt pa2)
+  if ok
+    let tq = sa2 + 300p
+    meas tran fsp find v(fs) at=$&tq
+    let width_sel1_ps = wd1*1e12
+    let width_sel0_ps = wd0*1e12
+    let offset_ps = abs(width_sel1_ps - width_sel0_ps)
+    let open_sel1_ps = (wr1 - ra2)*1e12
+    let open_sel0_ps = (wr2 - ra2)*1e12
+    let ti_after_open_ps = (pa2 - wr1)*1e12
+    let ti_before_close_ps = (wf1 - pa2)*1e12
+    let ts_after_open_ps = (sa2 - wr1)*1e12
+    let fs_p_v = fsp
+    let close_sel0_before_pulse_ps = (pa2 + 10n - wf2)*1e12
+    print offset_ps
+    print width_sel1_ps
+    print width_sel0_ps
+    print frame_code
+    print frame_ts_after_open_ps
+    print fs_frame_v
+    print open_sel1_ps
+    print open_sel0_ps
+    print ti_after_open_ps
+    print ti_before_close_ps
+    print ts_after_open_ps
+    print fs_p_v
+    print close_sel0_before_pulse_ps
+  else
+    echo "detector: the windows are not one a half period"
+  end
 else
-  echo "detector: the windows are not one a period"
+  echo "detector: the framing transient found no opening of code X0 before the sample"
 end
 .endc
 .end

@@ -275,6 +275,20 @@
 *   windows; 15 is the framing rule's code for this start at every corner (frame_code), four
 *   codes holding the sample. Nothing above 51 mV outside the windows (glitch_mv), fs after
 *   the pulse inside P1 at vdd and a period later at 0 V.
+* Detector bench (benches/detector.sp: the same chain, start and sources, the post window of
+*   the second period framed from the first period's pulse by the rule, codes through the
+*   block's selector; schematic, 2026-12-21): hand runs through benches/ngrun.py without
+*   mismatch (build/run/det2.tt, .slow, .fast), frame code 15 at every corner:
+*                                   tt        slow      fast
+*     width_sel1_ps (P)             2545.032  2563.819  2532.973
+*     width_sel0_ps (F)             2545.063  2563.881  2532.985
+*     offset_ps                     0.031     0.062     0.012
+*     ti_after_open_ps              894.8     679.2     1041.3
+*     ti_before_close_ps            1650.3    1884.6    1491.7
+*     close_sel0_before_pulse_ps    849.7     615.4     1008.3
+*   With the kit's mismatch (signoff sim signoff/nepilo.toml detector --corner tt, 10 samples,
+*   build/signoff/egd_det): offset_ps 0.017 to 0.046 ps (P narrower than F in every sample),
+*   widths 2541.18 to 2552.89 ps, frame code 15 in every sample; 3.7 CPU minutes a sample.
 * Not done: mismatch samples at slow and fast; a framing sweep over all 16 codes in one run
 *   (the block deck runs codes 15, 0, 11, 12; the detector bench frames from one window); the
 *   loop's circuit and the trim runs with this comparator (the trim runs in the project's

@@ -70,7 +70,9 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *                              period (sel = 0, no window)
 *   edge_gen_div_idd_ua        mean current of the block's supply over four periods
 * Run: python3 benches/ngrun.py benches/blocks/edge_gen_div.sp --corner tt|slow|fast
-*   (make edge_gen_div CORNER=...; the blocks bench runs it with the other block decks).
+*   (make edge_gen_div CORNER=...; the blocks bench runs it with the other block decks):
+*   6.3 to 6.6 CPU minutes a corner (hand runs, 2026-12-21). Its figures at tt, slow and fast
+*   stand in edge_gen_div's header.
 .param tr0=3.108n
 vdd vdd 0 {vdd}
 vdde vdde 0 {vdd}

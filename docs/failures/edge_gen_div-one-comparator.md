@@ -1,6 +1,6 @@
 # edge_gen_div: two comparators put their own devices into P - F, and one comparator before the register loads too early
 
-Symptom (design review of the state before 2026-12-21): the post and the free window were
+Symptom (the netlist as it stood on 2026-12-20): the post and the free window were
 decoded by separate devices, each code with its own mismatch gates, NOR3, pair register and
 match NOR2 (xyp/xyf, xhp/xhf, xqp/xqf, xmp/xmf), and only the select gate after them was
 shared. The header said that mismatch does not enter the window difference; through the

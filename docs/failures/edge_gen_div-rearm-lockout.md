@@ -14,12 +14,13 @@ At edge k+9 r1's rise and r5's fall share an edge, and the window's opening is m
 later of the two. That is a lockout of nine cycles after each window, which the logic's timing
 must keep clear of (the block's header, section "Re-arm lockout").
 Why it struck one sample: the decks gave the divider chain's four floating div_tspc2 d nodes
-only a .nodeset (0 V), which the operating point does not keep. So the chain's
-start count followed from leakage, and under the kit's mismatch from the sample. A chain
+only a .nodeset (0 V), which the operating point does not keep (operating points of
+2026-12-20 in another work tree: all four at 1.006 V at tt, and the most significant stage's d
+node between 0.09 and 1.13 V over 20 mismatch seeds; not rerun here). So the chain's start
+count followed from leakage, and under the kit's mismatch from the sample. A chain
 that starts with another count puts a fixed frame code's windows elsewhere against the
 reference; in sample 8 the bench's fixed codes put the post window's match inside the
-lockout after the start-up window. The floating nodes are also what left the operating
-point to source stepping.
+lockout after the start-up window.
 
 Fix:
 - The decks start from a defined state: .ic on the four d nodes (vdd: every stage output low,
@@ -36,4 +37,6 @@ Fix:
 With the .ic start (hand runs of the block deck's stimulus, work tree, 2026-12-21) the four d
 nodes start at vdd and the chain counts from there: the block deck and the detector bench give
 the same frame code at tt, slow and fast (the block's header). gmin stepping still fails in
-their operating points and ngspice's source stepping then converges.
+their operating points, and ngspice's source stepping then converges, in every hand run and
+every mismatch sample of the detector bench (2026-12-21); which node keeps gmin stepping from
+converging was not found (the floating d nodes are held now).
