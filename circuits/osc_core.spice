@@ -41,9 +41,12 @@
 *     1.9 V to vss and 1.3 V gate to drain, as for any gate on this tank.
 *   xcib cap_cmim 15u x 15u (0.34 pF): keeps the tank's second harmonic, coupled through the
 *     tail's drain-gate capacitance, off the mirror gate.
-*   xv1, xv2 20u/0.25u ng=10 (2 um fingers), rfmode=1: varactor range 2.1 band steps at the top
-*     band at tt (1.8 slow, 2.5 fast; table below); 16u gave 1.75 at tt and 1.5 at slow.
-*     L 0.25u: a short channel for Q with little overlap share.
+*   xv1, xv2 20u/0.25u ng=10 (2 um fingers), the kit's plain card (rfmode=0, see Device cards):
+*     varactor range 1.90 band steps at the top band at tt (1.61 slow, 2.24 fast; table below).
+*     Sized on the RF card (rfmode=1), where it gave 2.1 (1.8 slow, 2.5 fast) and 16u gave 1.75
+*     at tt and 1.5 at slow; with the plain card's smaller range the least overlap is still
+*     54 % at slow against the 20 % row, so the width stays. L 0.25u: a short channel for Q
+*     with little overlap share.
 *   xcfix cap_cmim 18.8u x 18.8u (0.53 pF differential): places the bands at 2.92 to 3.48 GHz
 *     (tt) so that the MIM +-10 % corners keep both end rows with 85 to 100 MHz margin.
 *   band unit: cap_cmim 4u x 4.4u (26.4 fF a side, 13.2 fF differential in series) with switch
@@ -77,6 +80,34 @@
 *     junction conduction, and the high side stays below the gate drive's reach when inj is low.
 * Estimated wire loads: none inside (the level above keeps cw_outp, cw_outn).
 *
+* Device cards (rfmode): every MOSFET here is on the kit's plain sg13_lv card (rfmode=0, the
+*   default). The varactors were on the RF card (rfmode=1) until 2026-12-21; no other device
+*   was. The RF card adds a non-quasi-static channel (swnqs 5: internal nodes), gate, bulk and
+*   junction resistances, and other charge-model width and fringe terms (sg13g2_moslv_parm.lib:
+*   dwq, cfrw, rshg, rgo, rbulko, rjunso). What the plain card changes here (schematic, hand
+*   runs of the tuning sweep at 3 ps, bands 0, 7, 14, 31 at the DAC's ends and middle, every
+*   corner; the failure note "osc_core: the varactors' RF card and the tank decks' time step"):
+*   the frequency 1.9 to 7.9 MHz higher (most at the DAC's bottom), the amplitude 0.4 to 2.9 %
+*   higher (the RF card's resistances' loss gone) and the varactor range 8.6 to 11.1 % smaller;
+*   every tuning row is met with either card (least overlap at slow 71.8 % with the RF card,
+*   53.6 % with the plain one). What the RF card cost: its stiff internal nodes rang at 5 ps
+*   steps and stopped the oscillator and trim decks ("timestep too small"; the failure notes on
+*   the oscillator deck's stop at fast, band 7, and on the loop's "timestep too small" at the
+*   varactor's gate node), which held every tank deck at 3 ps; and signoff's extraction puts
+*   every finger gated by an RF-card gate net on the RF card as well, the pair's 2 x 30 with the
+*   varactors' 2 x 10 (earlier hand runs, one thread each on a loaded machine, CPU to about a
+*   fifth: the extracted oscillator deck 10.6 times the schematic's CPU, 6.0 times with the
+*   plain card throughout; the trim deck 2.8 and 2.1 times). Neither card is measured silicon;
+*   the overlap's margin covers the range between them, so the plain card is taken for its cost.
+*   The pair xm1/xm2 was never on the RF card in the schematic: only the extraction gave it the
+*   card, through the varactors' gate nets outp/outn, and with the varactors plain no net here
+*   carries an RF-card device. On the extracted core the pair on the RF card read 0.4 % faster
+*   than without it (the failure note on the extracted core's core_fmax), nothing that a row
+*   needs. The band switches, the tail and the inverters sit at DC. The injection switch was
+*   sized and its figures (shift, residual, gate charge) measured on the plain card, which
+*   leaves out its gate resistance; it was not run on the RF card.
+*   The instances give no rfmode (the default, 0), as the kit's schematic devices do.
+*
 * Transistors: 32 MOSFET instances (pair 2, diode and tail 2, varactors 2, injection switch 1,
 *   band switches 5, band inverters 20); with m the inverters and switches are 62 and 31
 *   devices. Passives: 14 cap_cmim instances, 14 rhigh.
@@ -86,44 +117,51 @@
 *   The tank then starts near full amplitude (the coil carries about 20 mA at the kicked
 *   operating point). Kicking outp/outn alone leaves 0.1 V on the coupling caps for about 64 ns.
 *
-* Simulated (schematic; benches/blocks/osc_core.sp through benches/ngrun.py: coil_pi, the real
-* cml_buf into 100 fF and div_cml2 with cml2cmos as they stood, 35 fF wire load a side, vtune
-* through 40 kohm with 20 pF, ibias 100 uA ideal):
-*   the deck as it stands (band 16, vtune 0.6 V):
+* Simulated (schematic; benches/blocks/osc_core.sp: coil_pi, the real cml_buf into 100 fF and
+* div_cml2 with cml2cmos as they stood, 35 fF wire load a side, vtune through 40 kohm with 20 pF,
+* bias_beta's ib_osc; hand runs of the work tree, 2026-12-21, plain-card varactors, the deck's
+* 5 ps steps unless a column says otherwise):
+*   the deck as it stands (band 16, vtune 0.6 V, one pulse):
 *   corner  freq GHz  amp V (diff peak)  idd mA  inj shift ps  pulse at ps  residual %  cgate fF
-*   tt      3.1573    1.028              3.597   +45.0         36.2         13.9        292
-*   slow    3.0546    0.941              3.482   +64.2         229.7        17.7        271
-*   fast    3.2661    1.108              3.695   +30.4         168.6        10.2        312
+*   tt      3.1620    1.039              3.580   +49.7         42.0         14.3        290
+*   slow    3.0550    1.015              3.775   +63.6         230.6        17.7        271
+*   fast    3.2742    1.082              3.509   +38.3         177.9        11.7        317
+*   (at 1.5 ps: 3.1644, 3.0571, 3.2768 GHz, amplitude the same to 0.1 mV; the shift moves with
+*   where the pulse falls, 45.0, 233.3 and 180.9 ps there: +52.0, +63.2, +40.6 ps. With the RF
+*   card at 3 ps: 3.1589, 3.0525, 3.2704 GHz, 1.025, 1.003, 1.063 V.)
 *   idd is the vdd pin of core and coil (pair, inverters, vbi divider); ibias's 0.1 mA on top.
-*   Tuning, every band at vtune = DAC code 0, 128 and 255 (0 V, vdd/2, vdd*255/256), run with
-*   the earlier 7.5u bias resistors (the deck's frequency above moved by +0.06 % with 1.3u; the
-*   blocks bench measures the sweep afresh at every corner):
-*   corner  code 31 @ 0 V   code 0 @ top   least overlap  varactor range in steps (top/bottom)
-*   tt      2.9223 GHz      3.4811 GHz     102.7 %        2.12 / 2.22
-*   slow    2.8174 GHz      3.3777 GHz     74.5 %         1.81 / 1.89
-*   fast    3.0348 GHz      3.5903 GHz     136.1 %        2.50 / 2.59
-*   (rows: <= 3.12, >= 3.28, >= 20 %; sweep run with the frequency window from 1.4 ns, the
-*   deck now starts it at 1.2 ns: slow code 31 @ 0 V 2.8173, code 0 @ top 3.3777 GHz rerun).
-*   Least overlap at the pair 7/8 at every corner. Band step (mid vtune) at the top 21.0 MHz
-*   (tt), 21.3 (slow), 20.4 (fast), at the MSB 17.5 (tt); differential peak 0.93 to 1.26 V
-*   (tt), 0.83 to 1.18 V (slow), 1.02 to 1.33 V (fast). Diode xmd at 100 uA: 0.68 V (tt),
-*   0.77 V (slow), 0.61 V (fast).
-*   Injection (one 50 ps pulse, 30 ps edges, 0 to vdd on inj; band 16, mid vtune, eight pulse
-*   positions over a period): the phase step is a sawtooth of period T/2 (the switch acts on
-*   both half cycles alike), about -30 to +66 ps; its zero with rising slope, the lock point,
-*   puts the pulse centre 17 ps (tt), 14 ps (slow), 18 ps (fast) before a zero crossing of
-*   v(outp)-v(outn); slope there 0.83, 0.88, 0.90 (1 is a full phase reset). Residual voltage
-*   at the end of the pulse's top 1 to 19 % of the amplitude. tt table (pulse after the rising
-*   crossing, ps: shift, ps): 34: +43, 73: +65, 112: -24, 151: +8, 190: +41, 229: +66,
-*   268: -25, 307: +6.
+*   Tuning, every band at the DAC's bottom, middle and top (dac_r2r8's deck's vmin, their mean
+*   and vmax at the corner, 0 V to 1.195 V at tt), the deck's runs as the blocks bench's tuning
+*   sweep makes them:
+*   corner  fmin (code 31, bottom)  fmax (code 0, top)  least overlap (pair)  steps top/bottom
+*   tt      2.9291 GHz             3.4873 GHz          82.0 % (15/16)        1.90 / 1.96
+*   slow    2.8207 GHz             3.3780 GHz          53.6 % (15/16)        1.61 / 1.66
+*   fast    3.0452 GHz             3.6005 GHz          115.0 % (15/16)       2.24 / 2.34
+*   (rows: <= 3.12, >= 3.28, >= 20 %). At 5 ps the frequency reads 1.7 to 3.4 MHz below runs
+*   at 1.5 ps (fmin about 1.9 MHz low at tt, fmax about 3.2 MHz). The RF card at 3 ps (the
+*   same runs): 2.9250 / 3.4865 GHz / 102.4 % (7/8) at tt, 2.8172 / 3.3773 / 71.8 % (15/16)
+*   slow, 3.0408 / 3.5993 / 137.0 % (7/8) fast, range 2.10, 1.79, 2.47 steps at the top.
+*   Least overlap at the pair 15/16 (the MSB's change) at every corner, the pair 7/8 within 1.1
+*   points. "steps": the varactor's range in band steps at the top and bottom bands. Band step
+*   (mid vtune) at the top 21.0 MHz (tt), 21.4 (slow), 20.5 (fast), at the MSB 17.6 (tt);
+*   differential peak 0.91 to 1.23 V (tt), 0.88 to 1.22 V (slow), 0.96 to 1.26 V (fast). Diode
+*   xmd at 100 uA (earlier runs): 0.68 V (tt), 0.77 V (slow), 0.61 V (fast).
+*   Injection (earlier runs, RF-card varactors, 3 ps steps; one 50 ps pulse, 30 ps edges, 0 to
+*   vdd on inj; band 16, mid vtune, eight pulse positions over a period): the phase step is a
+*   sawtooth of period T/2 (the switch acts on both half cycles alike), about -30 to +66 ps; its
+*   zero with rising slope, the lock point, puts the pulse centre 17 ps (tt), 14 ps (slow), 18
+*   ps (fast) before a zero crossing of v(outp)-v(outn); slope there 0.83, 0.88, 0.90 (1 is a
+*   full phase reset). Residual voltage at the end of the pulse's top 1 to 19 % of the
+*   amplitude. tt table (pulse after the rising crossing, ps: shift, ps): 34: +43, 73: +65, 112:
+*   -24, 151: +8, 190: +41, 229: +66, 268: -25, 307: +6.
 .subckt osc_core outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd vss
 xm1 outp outn tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 xm2 outn outp tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmt tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=36
 xcib ibias vss cap_cmim w=15u l=15u
-xv1 vtune outp vtune vss sg13_lv_nmos w=20u l=0.25u ng=10 rfmode=1
-xv2 vtune outn vtune vss sg13_lv_nmos w=20u l=0.25u ng=10 rfmode=1
+xv1 vtune outp vtune vss sg13_lv_nmos w=20u l=0.25u ng=10
+xv2 vtune outn vtune vss sg13_lv_nmos w=20u l=0.25u ng=10
 xcfix outp outn cap_cmim w=18.8u l=18.8u
 xcip outp pi cap_cmim w=55u l=55u m=4
 xcin outn ni cap_cmim w=55u l=55u m=4

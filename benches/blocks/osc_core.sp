@@ -19,15 +19,20 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *   bias_beta needs no .ic or .nodeset: the supplies are DC, and the operating point finds its
 *   working state (at fast, band 7: pg 0.7373 V, nn 0.4597 V, as its own deck's), which holds
 *   within 0.4 mV over the run.
-* Numerics: trap, at most 3 ps a step (104 an output cycle at 3.2 GHz), as the trim and loop
-*   decks. At 5 ps steps, the earlier setting, the internal nodes of the MOS varactors (the kit's
-*   rfmode=1 card) ring from step to step (the sign of the step alternates at a third of the
-*   steps; at 3 ps as often as a smooth wave's); with bias_beta in the deck that ringing, at the
-*   short step onto the corner of the pulse's rising edge, stopped the sweep's run at fast, band
-*   7, vtune at the DAC's top, 10 ps before its end ("timestep too small"; Newton failed at every
-*   step down to 6e-24 s; docs/failures/osc_core-deck-fast-band7.md). The tolerances and the
-*   solver (Sparse 1.3) are ngspice's defaults.
-* Prints (one tran of tstop, 5.3 ns, at most tmax, 3 ps, a step):
+* Numerics: trap, at most 5 ps a step (62 an output cycle at 3.2 GHz, 55 at the top band's 3.60
+*   GHz at fast), the tolerances and the solver (Sparse 1.3) ngspice's defaults. The trapezoidal
+*   rule reads the tank's frequency low by about (w h)^2/12: against runs at 1.5 ps, 1.7 to 3.4
+*   MHz low at 5 ps (bands 0, 7, 14 and 31 at the DAC's bottom, middle and top at tt, slow and
+*   fast), 0.5 to 1.0 MHz at 3 ps and 2.7 to 5.5 MHz at 6.25 ps; the amplitude within 0.12 % at
+*   every step (the failure note "osc_core: the varactors' RF card and the tank decks' time
+*   step"). The deck ran at 3 ps while osc_core's varactors were on the kit's RF card
+*   (rfmode=1): its stiff internal nodes rang from step to step at 5 ps and stopped the sweep's
+*   run at fast, band 7, at the DAC's top (the failure note on that stop at fast, band 7). With
+*   the plain card the sweep ran all 96 points at each corner at 5 ps and at 6.25 ps (hand runs,
+*   2026-12-21). 5 ps rather than 6.25: 6.25 ps falls under 50 steps a cycle above 3.2 GHz,
+*   reads the frequency 1.6 times as far off, misreads the injection's gate charge by 5 %, and
+*   saved only about a tenth of the sweep's CPU (that note's tables).
+* Prints (one tran of tstop, 5.3 ns, at most tmax, 5 ps, a step):
 *   osc_core_freq_ghz      6 cycles of v(outp)-v(outn) from the first rising crossing after
 *                          1.2 ns (the kick starts the tank near full amplitude)
 *   osc_core_amp_v         differential peak, (max - min)/2 over those cycles
@@ -53,7 +58,7 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 .param tmeas=1.2n
 .param ncyc=6
 .param tinj=4.0n
-.param tmax=3p
+.param tmax=5p
 .param tstop=5.3n
 .param inj=1
 * band bits from the band code (b4 the MSB, 1 = capacitor in)

@@ -43,3 +43,15 @@ lock_point_ps and lock_point_half (0: the output's rising crossing near the refe
 1: half an output period after it). In the runs since (docs/failures/loop-slow-drift.md, runs 3 to 5) the
 loop reached the T0/2 lock point at tt and fast, and the rising crossings were the worse:
 1.84 against 0.62 ps at tt, 0.69 against 0.41 ps at fast.
+
+Later (2026-12-21): with osc_core's varactors on the kit's plain card (rfmode=0) the tank
+decks no longer need 3 ps, and the step was checked against 1.5 ps in the oscillator deck at
+every corner and in the trim deck at tt (schematic, hand runs of the work tree; the failure
+note "osc_core: the varactors' RF card and the tank decks' time step"). At one code the step
+acts on the trim deck as a shift of the tank's frequency, the trapezoidal rule's: 5 ps
+lengthens the tank's period between injections by 0.32 ps against 1.5 ps (3 ps by 0.10 ps),
+and P - F follows it at about 28 ps per ps. At the trim's zero, in the loop's lock state at
+tt, 5 ps and 1.5 ps read the same tank period (312.47 and 312.46 ps), lock point (91.6 and
+91.5 ps) and clk1.6 phase (198.4 and 198.3 ps), the zero 12.8 DAC codes apart. The trim deck
+took 367 to 376 CPU s at 5 ps against 502 s at 3 ps and 1046 to 1120 s at 1.5 ps. The closed
+loop's jitter and spur were not run at 5 ps: this note's table holds for 3 ps only.

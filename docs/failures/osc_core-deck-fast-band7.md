@@ -52,3 +52,8 @@ long (5.3 against 2.9 s at that point, one hand run each).
 
 Checked (schematic, work tree, `signoff sim signoff/nepilo.toml blocks --corner C`, one corner
 at a time): the figures are in the last section of loop-pvt-detector-zero.md.
+
+Later (2026-12-21): the varactors are on the kit's plain card (rfmode=0), which has none of
+the internal nodes that rang, and the deck runs at 5 ps again: all 96 sweep points ran at
+each corner at 5 ps and at 6.25 ps (hand runs; the failure note "osc_core: the varactors' RF
+card and the tank decks' time step").
