@@ -20,7 +20,8 @@
 *                  0.4 V differential peak, behind its 1.3 kohm rppd loads; input capacitance
 *                  inp 7.3 fF, inn 7.1 fF (tt; 5.8/7.7 fF slow, 9.4/6.5 fF fast, with inp's
 *                  Miller part moving over corners; the inverter's gate behind xcc1)
-*   out       out  clk1.6, rail to rail: the first div_tspc2's clk and edge_gen's clk
+*   out       out  clk1.6, rail to rail: the first div_tspc2's clk and edge_gen_div's clk
+*                  (one inverter 1u/0.5u, 1.5 um of gate, and its 1.5 fF of clk route)
 *   vdd, vss       supply
 *
 * Sizes and why (l = 0.13u, the minimum, for every MOSFET, for speed):
@@ -47,39 +48,59 @@
 *     (0.6 ns); x swings nearly rail to rail, so 25 fF against stage 2's 3 fF is plenty.
 *   xmn2/xmp2 1u/2u: stage 2 squares x (0.08 to 1.13 V at tt) to full swing at the least load.
 *   xmn3/xmp3 2u/4.5u, xmn4/xmp4 4u/8u (2 fingers): a taper of about 2 to 2.5 per stage from
-*     stage 2 to the load on out: the first div_tspc2's clk (3.2 fF), edge_gen's two clock
-*     inverters (3u/1.5u each) and its clk route and synchroniser gates, and the routes to
-*     them, about 25 to 30 fF. P:N 2.25 and 2 balance rise and fall: 20-80 % edges of 31/28 ps
-*     (tt), 48/43 ps (slow), 23/21 ps (fast) into that load.
+*     stage 2 to the load on out, sized for the earlier window generator edge_gen (the first
+*     div_tspc2's clk, 3.2 fF, edge_gen's two 3u/1.5u clock inverters, its clk route and
+*     synchroniser gates, and the routes to them, about 25 to 30 fF; 20-80 % edges of 31/28 ps
+*     at tt, 48/43 ps slow, 23/21 ps fast into it). The load now (edge_gen_div): the first
+*     div_tspc2's clk (3.2 fF) and its 10 um route (1.5 fF), edge_gen_div's one clock inverter
+*     1u/0.5u (1.5 um of gate) and its 1.5 fF of clk route, the 30 um route to it (4.5 fF), and
+*     out's own 1.5 fF: about 15 fF. The stages were not resized for it: rise and fall edges are
+*     now 24/21 ps (tt), 39/34 ps (slow), 17/15 ps (fast) (the table below; the stages'
+*     current is about 16 to 19 % lower than into edge_gen's load); P:N 2.25 and 2 still
+*     balance rise and fall.
 *   xcd cap_cmim 2u x 2u (6.3 fF): matches inp's input capacitance at tt (7.3 against 7.1 fF
 *     with the wire loads) so that the divider's two outputs see about the same load.
 *   xcc1 and xcc2 have their top plate (PLUS) on the inverter inputs g1, g2, xcd on inn; the
 *     plates' parasitics are left to extraction (the kit's model has none).
 * Estimated wire loads (0.15 fF per um of route, inside the cell): inp, inn 5 um each
 *   (0.75 fF); g1, x, g2, y 5 um each (0.75 fF); z 8 um (1.2 fF); out 10 um to the cell's edge
-*   (1.5 fF). The routes to div_cml2, div_tspc2 and edge_gen belong to the level above.
+*   (1.5 fF). The routes to div_cml2, div_tspc2 and edge_gen_div belong to the level above.
 *
 * Measured (schematic, benches/blocks/cml2cmos.sp: a real div_cml2 driven by a 3.2 GHz
 * differential sine at vdd common mode, 0.5 V peak per side through 100 ohm per side, with
-* the divider's start condition; out loaded by a real div_tspc2, edge_gen's two clock
-* inverters as devices, edge_gen's clk route and synchroniser gates and routes; 16 cycles
-* from 4 ns; figures as the deck prints them):
-*                                         tt       slow     fast
-*   cml2cmos_fout_ghz                     1.600    1.600    1.600
-*   cml2cmos_duty_pct (at vdd/2)          50.0     49.0     50.6
-*   cml2cmos_low_v (worst cycle minimum)  -0.026   -0.019   -0.028
-*   cml2cmos_high_v (worst cycle maximum) 1.241    1.170    1.305
-*   cml2cmos_idd_ua                       209      174      247
-*   cml2cmos_delay_ps (inp-inn to out)    190      295      117
-*   cml2cmos_settle_ns (from t = 0)       1.98     2.73     1.91
-*   cml2cmos_vin_mv (input, diff peak)    390      388      378
-*   The settling time includes the divider's own start; the first output edge comes at
-*   0.6 to 0.9 ns. A tank at 2.9 and 3.5 GHz (the deck with the drive's frequency changed)
-*   gives 1.450 and 1.750 GHz out, duty 49.6/48.6 % (slow) to 50.7/50.6 % (fast), still
-*   rail to rail, delay 108 to 301 ps, settling 1.4 to 3.1 ns over the three corners.
-* Least input (the recorded sweep's source, 1.6 GHz; rail to rail and duty 40 to 60 %): below
-*   50 mV differential peak at tt and fast (50 mV: duty 51.5 %, low 0.02 V at tt), about
-*   150 mV at slow (100 mV fails: low 0.33 V, duty 65 %).
+* the divider's start condition; out loaded as by the level above: a real div_tspc2 (its q,
+* c8, with edge_gen_div's c8 inverter as a device), edge_gen_div's first clock inverter
+* 1u/0.5u as a device, its clk route and the 30 um route to it; 16 cycles from 4 ns; figures as
+* the deck prints them; hand runs in the work tree, 2026-12-21, python3 benches/ngrun.py
+* benches/blocks/cml2cmos.sp --corner C --dir build/run/cml2cmos.C, about 10 s each; in
+* brackets the same deck with the earlier edge_gen's load, its two 3u/1.5u clock inverters,
+* 3 fF of its clk route and 2 fF of synchroniser gates, run beside them the same day,
+* build/run/cml2cmos_old.C, the figures this header gave before):
+*                                         tt             slow           fast
+*   cml2cmos_fout_ghz                     1.600 (1.600)  1.600 (1.600)  1.600 (1.600)
+*   cml2cmos_duty_pct (at vdd/2)          50.1 (50.0)    49.2 (49.0)    50.6 (50.6)
+*   cml2cmos_low_v (worst cycle minimum)  -0.029 (-0.026) -0.022 (-0.019) -0.031 (-0.028)
+*   cml2cmos_high_v (worst cycle maximum) 1.246 (1.241)  1.175 (1.170)  1.310 (1.305)
+*   cml2cmos_idd_ua                       173 (209)      141 (174)      207 (247)
+*   cml2cmos_delay_ps (inp-inn to out)    182 (190)      284 (295)      111 (117)
+*   cml2cmos_trise_ps (out 20-80 %)       24.4 (31.5)    39.1 (48.4)    17.1 (22.5)
+*   cml2cmos_tfall_ps                     21.2 (28.0)    34.0 (43.1)    15.3 (20.5)
+*   cml2cmos_settle_ns (from t = 0)       1.97 (1.98)    2.71 (2.73)    1.90 (1.91)
+*   cml2cmos_vin_mv (input, diff peak)    390 (390)      388 (388)      378 (378)
+*   cml2cmos_edges                        16             16             16
+*   Duty 49.1 to 50.7 % over the 16 cycles at every corner (duty_min, duty_max), out rail to
+*   rail; the waveform (the same deck writing v(out), v(q1) and the inverter's output, hand
+*   runs build/wave/cml2cmos.C, 2026-12-21): out's 16 periods 624.5 to 625.5 ps, q1 (c8)
+*   1250 ps and rail to rail at every corner. The lighter load takes 16 to 19 % less current
+*   and makes the edges 19 to 24 % faster. The settling time includes the divider's own start; the
+*   first output edge comes at 0.6 to 0.9 ns. With the earlier edge_gen's load (not run again
+*   with this one): a tank at 2.9 and 3.5 GHz (the deck with the drive's frequency changed)
+*   gave 1.450 and 1.750 GHz out, duty 49.6/48.6 % (slow) to 50.7/50.6 % (fast), still rail to
+*   rail, delay 108 to 301 ps, settling 1.4 to 3.1 ns over the three corners.
+* Least input (the recorded sweep's source, 1.6 GHz; rail to rail and duty 40 to 60 %; with the
+*   earlier edge_gen's load, not run again): below 50 mV differential peak at tt and fast
+*   (50 mV: duty 51.5 %, low 0.02 V at tt), about 150 mV at slow (100 mV fails: low 0.33 V,
+*   duty 65 %).
 *
 * Transistors: 8 MOSFETs (4 inverters), 2 rhigh, 3 cap_cmim.
 .subckt cml2cmos inp inn out vdd vss

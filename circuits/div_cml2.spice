@@ -39,11 +39,20 @@
 *   gates and the output port 20 um (3 fF).
 *
 * Measured (schematic, benches/blocks/div_cml2.sp: 3.2 GHz, 0.5 V peak per side through
-* 100 ohm per side, loaded by cml2cmos):
+* 100 ohm per side, loaded by cml2cmos, whose clk1.6 carries the first div_tspc2's clk, the
+* routes and edge_gen_div's first clock inverter as in the level above; hand runs in the work
+* tree, 2026-12-21, python3 benches/ngrun.py benches/blocks/div_cml2.sp --corner C --dir
+* build/run/div_cml2.C):
 *   corner  fout GHz  swing mV (diff peak)  out cm mV  idd mA  cin fF per side
-*   tt      1.600     395                   963        0.723   9.13
-*   slow    1.600     393                   898        0.667   8.86
-*   fast    1.600     385                   1033       0.769   9.48
+*   tt      1.600     389.6                 962.8      0.723   9.14
+*   slow    1.600     385.6                 898.3      0.666   8.87
+*   fast    1.600     379.4                 1032.5     0.769   9.48
+*   The same deck with the earlier 5 fF on clk1.6 (for edge_gen), run beside them the same day
+*   (build/run/div_cml2_old.C), gave the same figures to within 0.02 mV, 0.01 fF and 1 uA: the
+*   divider does not see cml2cmos's output load. This header gave 395, 393 and 385 mV of swing
+*   before, from an earlier state of the blocks (not dated); the deck as it stood gives 389.6,
+*   385.6, 379.4 mV now. The tt waveform (the deck writing v(outp) - v(outn), build/wave/
+*   div_cml2.tt) peaks at 389.6 mV, and clk1.6 swings -0.03 to 1.25 V.
 *   idd is the vdd pin; the 0.1 mA reference comes from bias_beta on top.
 * Divide range, least input and self-oscillation: table in the header of
 *   benches/blocks/div_cml2.sp (development sweeps of that deck). In short, with 0.4 V peak per

@@ -24,8 +24,8 @@
 *     one step is one stage delay. Checked against the logic's decode table in the deck.
 *
 * Ports (in order):
-*   win        in   window, high = ring runs; from edge_gen's NOR output; about 4.5 um of gate
-*                   (inverter A) plus the route of the level above
+*   win        in   window, high = ring runs; from edge_gen_div's output NOR (four clk1.6 cycles);
+*                   about 4.5 um of gate (inverter A) plus the route of the level above
 *   q0..q3     out  count of rising edges of s0, q0 the LSB, wrapping; read while win is low
 *   p0..p4     out  held ring nodes s0..s4 as rail-to-rail levels; read while win is low
 *   dith       in   step dither from the logic (a pseudo-random bit, changed once per pair of

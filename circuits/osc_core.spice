@@ -21,7 +21,7 @@
 * Ports (in order)
 *   outp, outn  inout  tank nodes; to coil_pi la, lb; loaded by cml_buf and div_cml2
 *   vtune       in     fine tuning, 0 V to vdd from dac_r2r8 (draws no DC current); up = faster
-*   inj         in     injection switch gate, driven rail to rail by inj_pulse (35 to 56 ps pulses over corners);
+*   inj         in     injection switch gate, driven rail to rail by inj_pulse_edge (38 to 56 ps pulses over corners);
 *                      about 290 fF of gate charge-equivalent load (tt; 270 slow, 313 fast)
 *   b0..b4      in     band code, logic levels, b4 the MSB, 1 = capacitor in (code 0 highest band);
 *                      each enters through the block's own inverter pair

@@ -19,8 +19,8 @@ from results import bench_view, read_log, replace_between
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BEGIN, END = "<!-- figures: begin -->", "<!-- figures: end -->"
 CORNERS = ("tt", "slow", "fast")
-BLOCKS = ("osc_core", "inj_pulse", "div_cml2", "cml2cmos", "div_tspc2", "edge_gen", "gro_tdc",
-          "dac_r2r8", "bias_beta", "cml_buf")
+BLOCKS = ("osc_core", "inj_pulse_edge", "div_cml2", "cml2cmos", "div_tspc2", "edge_gen_div",
+          "gro_tdc", "dac_r2r8", "bias_beta", "cml_buf")
 
 
 MODEL_FIGURES = ("coldstart_us", "coldstart_first_us", "lock_rises", "lockloss_cycles")
@@ -76,7 +76,7 @@ def main():
              f"corner (param_*).\n"]
     for b in BLOCKS:
         # the decks that load their block with the real osc_core (benches/blocks/*.sp)
-        where = vb if b in ("osc_core", "inj_pulse") else "schematic"
+        where = vb if b in ("osc_core", "inj_pulse_edge") else "schematic"
         parts.append(section(spec_dir, "blocks", f"{b} ({where}; its deck, benches/blocks/{b}.sp)",
                              lambda n, b=b: n.startswith(b + "_")))
     parts.append(section(spec_dir, "blocks", f"Tuning and preset codes ({vb}; bench blocks)",

@@ -1,10 +1,12 @@
 // correlator: per-window TDC count and the pair difference e = P - F.
 //
-// Each rising clk edge reads the GRO TDC (fine, fine_ok) once. The count of the window that
-// just ended is diff = (fine - fine_prev) mod 160. The window read at rising edge k+1 was
-// armed at rising edge k; its tags win_sel (the sel value edge_gen captured for it) and
-// win_use (injection was enabled for its period, and the loop is tuning) come from
-// nepilo_ctrl, which registers them at edge k.
+// Each rising clk edge takes one read of the GRO TDC (fine, fine_ok), decoded from the copy that
+// nepilo_ctrl holds: the TDC is read at a falling clk edge, when no window is open, held one more
+// falling edge and taken here at the second rising edge after its read. The count of the window
+// that the read closes is diff = (fine - fine_prev) mod 160. Its tags come from nepilo_ctrl,
+// read at the same falling edge: win_sel (the sel that selected edge_gen_div's window of the
+// interval up to that edge) and win_use (injection was enabled at the interval's rising edge,
+// the loop is tuning and the reference was there).
 //   win_use & win_sel = 1: a post-injection window, its count is stored as P.
 //   win_use & win_sel = 0: a free window, count F; if a P is held, e = P - F is output for
 //                          this edge (e_stb = 1) and the pair is consumed.
@@ -15,8 +17,11 @@
 // window is dropped, and so is the next one (its diff spans two windows); a held P is dropped.
 // Nothing is flagged yet (a lock detector may count these later).
 //
-// init = 1 on the first active edge after reset: fine_prev is then taken from preset_fine
-// (the TDC's fine count when the run starts), so the first window is counted right.
+// init = 1 on the first active edge after reset: fine_prev is then taken from preset_fine. In
+// nepilo_ctrl that edge sees the read registers' reset value (p = 00000, an invalid pattern), so
+// the next diff is dropped (skip_r) and fine_prev is then the read of falling edge 0: the first
+// window used counts from the GRO's own count at that read, and preset_fine need not match the
+// ring's start state (it stays as the register's reset value).
 `default_nettype none
 
 module correlator (

@@ -4,8 +4,8 @@
 //
 // What it works from (edge_gen_div's header): for each 4-bit code X the block's window opens in
 // a fixed clk1.6 cycle of the divider's count (625 ps cycles, 16 of them per 10 ns reference
-// period on frequency) and lasts four cycles (2500 ps plus e, the window's extra width, 28 to
-// 53 ps); code X + 1 opens one cycle later. fs is win (with sel = 1, the post-injection window
+// period on frequency) and lasts four cycles (2500 ps plus e, the window's extra width, 33 to
+// 64 ps); code X + 1 opens one cycle later. fs is win (with sel = 1, the post-injection window
 // at code fp) sampled at the injection pulse and held until the next pulse.
 // The rule (the same in edge_gen_div's header and in the model, nepilo_model (4a)): with the
 // oscillator injection-locked, the codes whose window holds the sample are four consecutive
@@ -16,16 +16,16 @@
 // than four codes, more than five) and two runs or more are no qualifying set.
 //
 // Timing of fs: it changes at the pulse plus the sampler's delay, about 0.2 to 0.45 ns after the
-// rising reference edge (inj_pulse_edge's 0.115 to 0.21 ns and edge_gen_div's fs_delay, 91 to
-// 228 ps), and holds for the 10 ns to the next pulse; nepilo_ctrl takes it at the falling clk
+// rising reference edge (inj_pulse_edge's 0.115 to 0.21 ns and edge_gen_div's fs_delay, 86 to
+// 169 ps), and holds for the 10 ns to the next pulse; nepilo_ctrl takes it at the falling clk
 // edge (4.5 ns or more from either change), with no synchroniser: a timing rule, as for the TDC's
 // outputs; this block reads that copy at the next rising edge. A read at rising edge k is the
 // pulse of period k - 1.
 //
 // Decision. At each code: the code is set (fp) at a rising edge k; the reads at edges k + 1
 // and k + 2 are discarded (SETTLE = 2): the read at k + 1 is the pulse of period k, whose window
-// was decoded with the old code (it opens 0.35 to 1.0 ns before edge k, and the block's pair
-// register loads up to two clk1.6 cycles before a window's sampling edge); the read at k + 2 is the first whole period with the new code, and it is discarded too,
+// was decoded with the old code (it opens 0.25 to 1.05 ns before edge k, and the block's match
+// on the selected code, which starts it, comes before that opening); the read at k + 2 is the first whole period with the new code, and it is discarded too,
 // one period of margin for the sampler's first pulse on the new code. Then N = 8 reads (edges
 // k + 3 .. k + 10); the code holds the sample when more than half of them (5 or more of 8) read
 // fs = 1. With the tank injection-locked fs does not change from period to period but at a code
@@ -37,7 +37,7 @@
 // (the injection, off in BAND, is on from the first FRAME period: sixteen pulses at an
 // injection strength of 0.83 to 0.9 (osc_core's injection sweep, the model) leave (1 - 0.83)^16,
 // below 1e-12, of the first pulse's phase error, so the tank sits at its lock point, off it only
-// by the steady error of its frequency offset; and the block's pair registers and r1..r4 are
+// by the steady error of its frequency offset; and the block's state register and r1..r5 are
 // flushed within ten clk1.6 cycles). Why steps of 5: a tank that is not injection-locked slips
 // against the reference, so its sample moves along the codes from period to period; with
 // four-cycle windows and the codes read in order (code X + 1 one cycle later, 10 periods
@@ -54,7 +54,7 @@
 // circle of 16 bits). With a the first code of the run (the code that held, whose code - 1 did
 // not) and n its length: fp = a + n - 2 mod 16, the second latest (a + 2 of four, a + 3 of
 // five). Against the injection instant t_i = t_s - D_s its window opens 625 - D_s ps or more
-// before (at least 397 ps at slow) and closes 1250 + e + D_s ps or more after (at least 1369 ps
+// before (at least 456 ps at slow) and closes 1250 + e + D_s ps or more after (at least 1369 ps
 // at fast), against the 300 ps and 700 ps that the block's header requires, in every lock
 // state; its closing clk1.6 edge comes past the edges that the CML divider displaces while the
 // tank recovers from the pulse (edge_gen_div's header).
@@ -118,7 +118,7 @@
 // M: ff = fp + M mod 16 (nepilo_ctrl); it must be even (edge_gen_div's header: the chain's clk1.6
 // rising edges alternate by +-0.17 to +-0.30 ps about their mean, and with M even both windows
 // open and close on edges of one parity); an odd M stops the elaboration. M = 12 with the pulse
-// at the reference edge (inj_pulse_edge): the free window then opens 6.5 to 7.25 ns after the
+// at the reference edge (inj_pulse_edge): the free window then opens 6.45 to 7.25 ns after the
 // rising edge, after the falling edge's sel change and read, and closes by about 9.8 ns, before
 // the next pulse; M = 10 would open it from 5.24 ns (fast), with its match under way at the sel
 // change, and M = 14 would close it after the next pulse.

@@ -85,8 +85,8 @@
 // Timing (architecture page, "Timing of one reference period"). edge_gen_div frames the TDC's
 // windows from the divider chain's own state at the frame codes fp and ff = fp + FRAME_M, four
 // clk1.6 cycles each; inj_pulse_edge fires 0.115 to 0.21 ns after rising edge k when inj_en is
-// high at that edge. The post-injection window of period k (sel = 1) opens 0.35 to 1.0 ns before
-// rising edge k and closes by about 2.3 ns after it; the free window (sel = 0) opens 6.5 to
+// high at that edge. The post-injection window of period k (sel = 1) opens 0.25 to 1.05 ns before
+// rising edge k and closes by about 2.3 ns after it; the free window (sel = 0) opens 6.45 to
 // 7.25 ns after edge k and closes by about 9.8 ns. So the interval between falling edges k - 1
 // and k holds exactly one window, the one that sel, launched at falling edge k - 1, selects: P
 // (the window that holds rising edge k and its pulse) when sel = 1, F when sel = 0. The TDC is
@@ -108,7 +108,7 @@
 // own. The LFSR steps at the falling edge that launches sel = 1, the edge that reads the last
 // interval's window (an F in TUNE) and opens the interval of the next P: no window is open at a
 // falling edge (the P window closed by about 2.3 ns after the rising edge before it, the F window
-// opens 6.5 ns or more after it), and the next P opens about 4 ns later. The correlator pairs an
+// opens 6.45 ns or more after it), and the next P opens about 4 ns later. The correlator pairs an
 // F with the interval just before it, which was launched with sel = 1 at the edge that stepped
 // the LFSR: both windows of every pair see one dith value. In FRAME (sel = 1 every period) it
 // steps every period; nothing pairs there.

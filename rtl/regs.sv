@@ -16,7 +16,9 @@
 //    1 PRESET_BAND rw  [4:0]   band at start (RST_BAND)
 //    2 PRESET_DAC  rw  [7:0]   accumulator's integer part acc[19:12] at start (RST_ACC[19:12])
 //    3 PRESET_FRAC rw  [11:0]  accumulator's fraction acc[11:0] at start (RST_ACC[11:0])
-//    4 PRESET_FINE rw  [7:0]   the TDC's fine count at start, 0..159 (RST_FINE)
+//    4 PRESET_FINE rw  [7:0]   the TDC's fine count at start, 0..159 (RST_FINE): the correlator's
+//                              first fine_prev, which the read of falling edge 0 replaces before
+//                              any window is counted, so it need not match the ring's start
 //    5 GAIN        rw  [3:0]   loop-gain shift (RST_GAIN)
 //    6 LOCK_WIN    rw  [7:0]   |e| (TDC counts) within which a pair counts as in lock
 //                              (RST_LOCK_WIN)

@@ -878,8 +878,8 @@ module tb_ctrl;
 
     // The framing's retry from a band search: the tank locked only for DAC codes lock_lo..lock_hi
     // (not at mid code): BAND, FRAME at mid code (no set), the retries up to exp_try (the DAC at
-    // its code, 512 periods, a sweep), TUNE from acc = that code << 12 with fp the middle of the
-    // default set; the loop's steps (e = cnt_p - cnt_f) from there.
+    // its code, 512 periods, a sweep), TUNE from acc = that code << 12 with fp the second latest
+    // code of the default set; the loop's steps (e = cnt_p - cnt_f) from there.
     task automatic retry_band_case(input int lo, input int hi, input int exp_try, input string name);
         int n, nf, nvis, nbad;
         logic [19:0] acc_prev;
@@ -985,7 +985,7 @@ module tb_ctrl;
         check(first_stb_edge == 4 && n_e_bad == 0,
               $sformatf("power-up: first pair step at edge %0d, expected 4", first_stb_edge));
         check(mode == 3'd2 && (mode_mask & 2) == 0, "power-up in start mode: not TUNE, or BAND seen");
-        check(n_tag > 0 && n_tag_bad == 0, "power-up: window tags differ from what edge_gen captured");
+        check(n_tag > 0 && n_tag_bad == 0, "power-up: window tags differ from what the window generator captured");
 
         // ===== TDC decode: all ten states at every count, and every invalid pattern =====
         bad = 0;
@@ -1034,7 +1034,7 @@ module tb_ctrl;
         dac_sum(64, s);
         check(s > 64 * 110, $sformatf("slow: mean dac %0.2f, expected above 110", s / 64.0));
         check(first_stb_edge == 4, $sformatf("first pair step at edge %0d, expected 4", first_stb_edge));
-        check(n_tag > 0 && n_tag_bad == 0, "window tags differ from the sel/inj_en edge_gen captured");
+        check(n_tag > 0 && n_tag_bad == 0, "window tags differ from the sel/inj_en the window generator captured");
 
         // ===== sign, fast oscillator: P = 40 > F = 38 lowers acc =====
         start(5'd7, {8'd100, 12'd0}, 5, 8, 40, 38);
@@ -1586,7 +1586,7 @@ module tb_ctrl;
         check(n_frsel > 1000 && n_frsel_bad == 0,
               $sformatf("sel not 1 in FRAME at %0d of %0d falling edges", n_frsel_bad, n_frsel));
         check(inj_en === 1'b1, "inj_en not 1 after reset");
-        check(n_tag_bad == 0, "window tags differ from what edge_gen captured");
+        check(n_tag_bad == 0, "window tags differ from what the window generator captured");
 
         // ===== asynchronous reset assert mid-period returns the presets at once =====
         reg_write(4'd1, 16'd7);

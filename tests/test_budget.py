@@ -409,6 +409,8 @@ def test_inj_netlist_reads_the_block_and_its_deck():
     assert [d[0] for d in devs] == ["xn1", "xp1", "xrg", "xc", "xn2"]
     assert devs[2] == ("xrg", ["s1", "s1r", "vss"], "rppd", "w=4.9u l=0.5u b=0")
     assert wires == [("cw_s1", "s1", "vss", pytest.approx(3e-15))]
+    # the earlier block's name (inj_pulse, the RC-delay design, no longer in circuits/) is taken
+    # for no block: the helper reads inj_pulse_edge only
     with pytest.raises(BudgetError, match="no .subckt inj_pulse_edge"):
         sims.inj_netlist(PULSE_BLOCK.replace(".subckt inj_pulse_edge", ".subckt inj_pulse"), PULSE_DECK)
     with pytest.raises(BudgetError, match="no known device model"):

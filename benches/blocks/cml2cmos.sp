@@ -1,4 +1,4 @@
-cml2cmos characterisation: a real div_cml2 in, clk1.6 into a real div_tspc2 and edge_gen's clock inverters
+cml2cmos characterisation: a real div_cml2 in, clk1.6 into a real div_tspc2 and edge_gen_div's clock inverter
 * Stimulus: a 3.2 GHz differential sine, common mode vdd, 0.5 V peak per side, through 100 ohm
 *   per side (the tank's drive, as in the div_cml2 deck), into a real div_cml2 with 100 uA into
 *   its ibias (an ideal bench source standing for bias_beta). The divider's 1.6 GHz CML output
@@ -12,12 +12,18 @@ cml2cmos characterisation: a real div_cml2 in, clk1.6 into a real div_tspc2 and 
 *   - route to the first div_tspc2, 10 um (cw_out_t1 1.5 fF, as in the divider chain level);
 *     a real div_tspc2 (xt1), its q loaded by the next stage's clk (3.2 fF, the div_tspc2
 *     deck's input capacitance) and 5 um of route (0.75 fF): cl_q1 4 fF;
-*   - route to edge_gen, 30 um (cw_out_eg 4.5 fF) and edge_gen's own clk route (its cw_clk,
-*     3 fF: cl_egclk);
-*   - edge_gen's two clock inverters as devices (3u/1.5u PMOS/NMOS, l = 0.13u: xpa/xna and
-*     xpr/xnr), each output loaded by 15 fF (its route, 4.5 or 3.75 fF, and about 10 um of
-*     flip-flop clock gates);
-*   - the four clk-driven gates of edge_gen's synchroniser (1.7 um of gate): cl_egsync 2 fF.
+*   - route to edge_gen_div, 30 um (cw_out_eg 4.5 fF, the nepilo level's cw_clk16_eg) and
+*     edge_gen_div's own clk route (its cw_clk, 1.5 fF: cl_egclk);
+*   - edge_gen_div's one clock input, its first clock inverter, as a device (1u/0.5u PMOS/NMOS,
+*     l = 0.13u, 1.5 um of gate: xpa/xna), its output cka loaded as in edge_gen_div: its cw_ck1
+*     (0.75 fF: cl_cka) and the next inverter (0.6u/0.3u) as a device (xpb/xnb), whose output
+*     carries 2 fF (cl_ckb: the third inverter's 0.9 um of gate and 5 um of route, an estimate);
+*   - c8 (q1, the first div_tspc2's output) also carries edge_gen_div's state inverter on c8
+*     (1u/0.5u as a device: xps/xns) with its route inside the cell (0.75 fF) and the 10 um
+*     from the chain in the level above (1.5 fF, cw_c8_eg): cl_q1_eg 2.25 fF; the inverter's
+*     output 3 fF (cl_s0n: the next two inverters' 3 um of gate and its 1.5 fF route).
+*   (The earlier window generator edge_gen, armed by the reference, loaded clk1.6 with two
+*   3u/1.5u clock inverters, 3 fF of its own route and 2 fF of synchroniser gates.)
 * Each of cml2cmos, div_cml2 and the loads has its own supply source.
 * Prints (window: 16 output cycles from the first rising out edge after 4 ns; out at vdd/2):
 *   cml2cmos_fout_ghz     16 cycles over their time
@@ -53,16 +59,20 @@ xdut inp inn out vddc 0 cml2cmos
 cw_out_t1 out 0 1.5f
 xt1 out q1 vdd 0 div_tspc2
 cl_q1 q1 0 4f
-* loads: edge_gen's clock inputs with the route to them
+* loads: edge_gen_div's clock input (its first clock inverter) with the route to it
 cw_out_eg out 0 4.5f
-cl_egclk out 0 3f
-cl_egsync out 0 2f
-xpa cka out vdd vdd sg13_lv_pmos w=3u l=0.13u
-xna cka out 0 0 sg13_lv_nmos w=1.5u l=0.13u
-xpr ckr out vdd vdd sg13_lv_pmos w=3u l=0.13u
-xnr ckr out 0 0 sg13_lv_nmos w=1.5u l=0.13u
-cl_cka cka 0 15f
-cl_ckr ckr 0 15f
+cl_egclk out 0 1.5f
+xpa cka out vdd vdd sg13_lv_pmos w=1u l=0.13u
+xna cka out 0 0 sg13_lv_nmos w=0.5u l=0.13u
+cl_cka cka 0 0.75f
+xpb ckb cka vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xnb ckb cka 0 0 sg13_lv_nmos w=0.3u l=0.13u
+cl_ckb ckb 0 2f
+* loads: edge_gen_div's state inverter on c8 (q1) with its routes
+cl_q1_eg q1 0 2.25f
+xps s0n q1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xns s0n q1 0 0 sg13_lv_nmos w=0.5u l=0.13u
+cl_s0n s0n 0 3f
 .ic v(inp)={vdd-0.05}
 .nodeset v(xt1.d)=0
 .option method=trap

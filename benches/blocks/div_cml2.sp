@@ -1,8 +1,14 @@
 div_cml2 characterisation: 3.2 GHz tank-like drive, 1.6 GHz output
 * The tank is stood in for by a differential sine at vdd common mode, 0.5 V peak per side,
 * through 100 ohm per side. ibias is a 100 uA source standing for bias_beta's mirror output.
-* Load: the real next stage, cml2cmos (inp on outp, inn on outn), its output loaded by 5 fF,
-* an estimate of the clock inputs of div_tspc2 and edge_gen with their route.
+* Load: the real next stage, cml2cmos (inp on outp, inn on outn), its output clk1.6 loaded as in
+* the divider chain and the nepilo level: the first div_tspc2's clk (3.2 fF, the div_tspc2 deck's
+* input capacitance) and its 10 um route (1.5 fF), the 30 um route to edge_gen_div (4.5 fF, the
+* nepilo level's cw_clk16_eg) and edge_gen_div's own clk route (its cw_clk, 1.5 fF): cl_clk16
+* 10.7 fF; and edge_gen_div's clock input, its first clock inverter 1u/0.5u (1.5 um of gate), as
+* a device, its output loaded by its cw_ck1 (0.75 fF) and the next inverter's 0.9 um of gate
+* (about 1.5 fF, an estimate): cl_cka 2.25 fF. (Until the window generator framed by the
+* divider replaced edge_gen, this was 5 fF for div_tspc2's and edge_gen's clock inputs.)
 * Prints: div_cml2_fout_ghz (16 output cycles), div_cml2_swing_mv (differential peak),
 * div_cml2_vcm_mv (output common mode), div_cml2_idd_ma (the block's vdd pin, without the
 * 0.1 mA reference), div_cml2_cin_ff (input capacitance per side at 3.2 GHz: the quadrature
@@ -39,8 +45,12 @@ rsp sp inp 100
 rsn sn inn 100
 xdut inp inn outp outn ibias vddd 0 div_cml2
 xload outp outn clk16 vdd 0 cml2cmos
-* estimate: clock inputs of div_tspc2 and edge_gen with their route
-cl_clk16 clk16 0 5f
+* clk1.6's loads: the first div_tspc2's clk and the routes (estimate), edge_gen_div's first
+* clock inverter as a device
+cl_clk16 clk16 0 10.7f
+xpa cka clk16 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xna cka clk16 0 0 sg13_lv_nmos w=0.5u l=0.13u
+cl_cka cka 0 2.25f
 * start condition: a small offset at outp so that the symmetric circuit leaves its balance
 .ic v(outp)={vdd-0.05}
 .options method=trap

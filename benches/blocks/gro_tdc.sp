@@ -1,8 +1,8 @@
 gro_tdc characterisation: decode of held ring state and count over windows of known width
 * Stimulus: an ideal 30 ps-edge PWL source a (high between windows) into a NOR2 like
-* edge_gen's output stage (PMOS 2u + 2u in series, NMOS 1u and 0.6u, l 0.13u; second input at
-* vss), whose output is win: win = not a. Load on win: the block's input plus cw_win 4.5 fF
-* (the 30 um route from edge_gen in the level above).
+* edge_gen_div's output NOR (PMOS 2u + 2u in series, NMOS 1u and 0.6u, l 0.13u, the earlier
+* edge_gen's sizes; second input at vss), whose output is win: win = not a. Load on win: the
+* block's input plus cw_win 4.5 fF (the 30 um route from edge_gen_div in the level above).
 * Windows (width between the 50 % points of a): 0.9, 1.875, 2.5, 1.25, 3.1, 1.875 ns, the
 * first opening at 2 ns, each next one 8 ns after the previous closes (the hold before the
 * logic's read). The ring starts from index 0, count 0 (.ic s0..s4 = 1 1 0 1 0, q = 0, and
@@ -50,7 +50,7 @@ va a 0 pwl(0 {vdd} 2n {vdd} 2.03n 0 2.9n 0 2.93n {vdd}
 + 31.275n {vdd} 31.305n 0 32.525n 0 32.555n {vdd}
 + 40.525n {vdd} 40.555n 0 43.625n 0 43.655n {vdd}
 + 51.625n {vdd} 51.655n 0 53.5n 0 53.53n {vdd})
-* driver: NOR2 as edge_gen's win output, second input tied low
+* driver: NOR2 as edge_gen_div's win output, second input tied low
 xdp1 dw1 0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdp2 win a dw1 vdd sg13_lv_pmos w=2u l=0.13u
 xdn1 win a 0 0 sg13_lv_nmos w=1u l=0.13u

@@ -13,7 +13,7 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *   div_cml2 deck; wire loads cw_outp, cw_outn 35 fF each (0.15 fF/um x about 230 um of route
 *   a side: coil to core, core to buffer and to divider).
 *   inj: one rail-to-rail PWL pulse at tinj = 4 ns, 30 ps edges, 20 ps top, 50 ps wide at half
-*   swing, straight on the switch gate (an ideal source for the inj_pulse driver).
+*   swing, straight on the switch gate (an ideal source for the inj_pulse_edge driver).
 * Start: .ic kick of +-50 mV about vdd on outp/outn and the same difference on the injection
 *   coupling nodes pi/ni (about 0.25 vdd); the divider's output leaves balance by 50 mV.
 *   bias_beta needs no .ic or .nodeset: the supplies are DC, and the operating point finds its
@@ -40,7 +40,7 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *   osc_core_inj_at_ps     where the pulse centre fell, after the last free-running rising crossing
 *   osc_core_inj_resid_pct |v(outp)-v(outn)| at the end of the pulse's top over the amplitude
 *   osc_core_inj_cgate_ff  charge into the inj gate from the start of the pulse to 15 ps into its
-*                          top, over vdd (the load inj_pulse drives)
+*                          top, over vdd (the load inj_pulse_edge drives)
 *   The shift depends on where the pulse falls in the cycle (see the block's header for its curve).
 * benches/nepilo_bench.py rewrites the lines `.param band=` and `.param vt=` (keep each alone);
 * for its tuning sweep it also sets `.param inj=0` (no injection figures) and `.param tstop=4.0n`.

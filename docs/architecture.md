@@ -26,19 +26,27 @@ falling k-1        rise k, pulse 0.115..0.21 ns        falling k                
  -5 ns              0                                    5 ns                             10 ns
  | sel = 1           |                                   | read P, sel = 0               |
  |       [=====post window=====]                         |      [=====free window=====]  |
- |       -1.0..-0.35       ..2.3                         |      6.5..7.25        ..9.8   |
+ |       -1.05..-0.25      ..2.3                         |      6.45..7.25       ..9.8   |
  |<------------- interval read at falling k ------------>|<-- read at falling k + 1 --->|
 ```
 - inj_pulse_edge fires its pulse 0.115 to 0.21 ns after each rising reference edge at which
-  inj_en is high (its pulse former, with no delay line): 0.152 ns at tt, width 45.0 ps at tt.
+  inj_en is high (its pulse former, with no delay line): 0.153 ns at tt (0.208 slow, 0.115
+  fast), width 45.1 ps at tt (55.7 slow, 37.6 fast), its block deck's hand runs. Pulse width:
+  40 to 47 ps at typical (15 % of T0, 47 ps, at most), measured at half swing of the switch
+  gate; at the corners at most 60 ps at slow and at least 28 ps at fast (the bounds kept from
+  the earlier inj_pulse, inj_pulse_edge's header).
 - edge_gen_div decodes the divider chain's count at the frame codes fp and ff = fp + 12 mod 16
   (M = 12, even: the chain's clk1.6 edges alternate by +-0.17 to +-0.30 ps about their mean, and
   both edges of a four-cycle window have one parity); nothing in the window path samples the
-  reference or the pulse. Its post-injection window (code fp, sel = 1) lasts four clk1.6 cycles
-  (2500 ps plus 28 to 53 ps) and, with the framing's code, opens 0.35 to 1.0 ns before the
-  rising edge and closes by about 2.3 ns after it; its free window (code ff, sel = 0) opens
-  M = 12 cycles later, 6.5 to 7.25 ns after the edge, and closes by about 9.8 ns, before the
-  next pulse.
+  reference or the pulse (its framing sampler alone takes a tap of the pulse, for fs). Its
+  post-injection window (code fp, sel = 1) lasts four clk1.6 cycles (2500 ps plus e, 33, 45 and
+  64 ps at fast, tt and slow) and, with the framing's code, opens 625 to 1250 ps before the
+  framing's sample t_s (the pulse plus the sampler's delay, 0.20, 0.27 and 0.38 ns after the
+  edge at fast, tt and slow): 0.42 to 1.05 ns before the rising edge at fast, 0.35 to 0.98 at
+  tt, 0.25 to 0.87 at slow, holding the pulse with at least 456 ps before it and 1369 ps after
+  it; it closes by about 2.3 ns after the edge. Its free window (code ff, sel = 0) opens
+  M = 12 cycles (7.5 ns) later, 6.45 to 7.25 ns after the edge, and closes by about 9.8 ns, at
+  least 392 ps before the next pulse.
 - So each interval between two falling reference edges holds exactly one window, the one that
   sel (launched at the falling edge that starts the interval) selects: P, which holds the rising
   edge inside the interval and its pulse, when sel = 1; F, of the period that began at the
@@ -62,6 +70,13 @@ falling k-1        rise k, pulse 0.115..0.21 ns        falling k                
 - The framing sample fs changes at the pulse plus edge_gen_div's sampler delay (0.2 to 0.45 ns
   after the rising edge); the logic takes it at the falling edge, and the framing reads that
   copy at the next rising edge.
+- The logic steps the step dither dith (gro_tdc's input) at the falling edge that launches
+  sel = 1, the edge that reads a pair's F; no window is open at a falling edge, so both windows
+  of a pair count with one dith ("GRO TDC code").
+- Before these blocks, the windows came from edge_gen, armed by the reference edge through a
+  synchroniser on clk1.6, and the pulse from inj_pulse, about 1.9 ns after the reference edge
+  through an RC delay; the TDC was read at the rising edges. docs/pvt.md and the failure notes
+  of that time describe that design.
 
 ## Correlated double sampling and the loop
 - Let P and F be the TDC's fine counts of a post-injection and a free window. P - F = Delta is
@@ -264,7 +279,7 @@ stops.
 | TDC count tdc_q[3:0], held ring nodes tdc_p[4:0] | the ring (gro_tdc, gated by edge_gen_div's win on clk1.6) -> clk (falling edges) | 9 bits, binary count and ring state | none: a timing rule (below) | fine count, hence P, F and e |
 | framing sample fs | edge_gen_div's sampler (clocked by the injection pulse) -> clk (falling edges) | 1 | none: a timing rule (below) | the framing's reads |
 | step dither dith | clk (falling edges) -> gro_tdc's ring | 1 | none: changed only at a falling edge, when no window is open (the ring is held) | the GRO step from pair to pair |
-| frame codes fp[3:0], ff[3:0] | clk -> edge_gen_div | 4 + 4 bits, static | none: changed only in FRAME, once per code (10 periods); the block's pair registers load from them | the windows' placement |
+| frame codes fp[3:0], ff[3:0] | clk -> edge_gen_div | 4 + 4 bits, static | none: changed only in FRAME, once per code (10 periods); the block's one comparator takes the code that sel selects against its registered divider state, and the framing discards the two reads after a change | the windows' placement |
 
 Structural rule: at every crossing from a flip-flop of one clock to a flip-flop of the other,
 the first flip-flop of the destination takes the source register's output with no gate between
@@ -299,12 +314,12 @@ safe: tdc_q and tdc_p change only while win is high (the ring runs, and the ripp
 follows p0), and win is low across every falling reference edge. With edge_gen_div at the
 framing's code and the pulse at the reference edge (edge_gen_div's header, the trim runs and
 block deck figures it gives), the post-injection window closes by about 2.3 ns after the rising
-edge and the free window opens 6.5 ns or more after it; gro_tdc follows win to within about
+edge and the free window opens 6.45 ns or more after it; gro_tdc follows win to within about
 140 ps (win to its footer gate at tt). So at each falling edge (5 ns):
 - setup: the counts are steady from the post window's close plus the ring's stop, about 2.45 ns
   after the rising edge, plus the count's ripple through its four bits (not measured here), so
   they are steady about 2.5 ns before the read, less that ripple and the flip-flops' setup time;
-- hold: the counts stay until the free window opens, 1.5 ns or more after the falling edge,
+- hold: the counts stay until the free window opens, 1.45 ns or more after the falling edge,
   which must exceed the flip-flops' hold time (and the bridges' delay in the co-simulation,
   40 ps, is inside it);
 - both hold only while the framing's code places the windows as above: the post window holds
@@ -315,8 +330,8 @@ edge and the free window opens 6.5 ns or more after it; gro_tdc follows win to w
   routed logic's timing (flow rows, not yet measured) has not checked these figures.
 
 The framing sample fs changes only at an injection pulse plus the sampler's delay, 0.2 to 0.45 ns
-after the rising reference edge (inj_pulse_edge's 0.115 to 0.21 ns and edge_gen_div's
-fs_delay, 91 to 228 ps), and holds until the next pulse, so at the falling edge that takes it
+after the rising reference edge (inj_pulse_edge's 0.115 to 0.21 ns, edge_gen_div's
+fs_delay, 86 to 169 ps, and its sampler's flip-flop), and holds until the next pulse, so at the falling edge that takes it
 it has been steady for 4.5 ns or more and stays so for 5.1 ns or more: no synchroniser. fp
 changes at a rising edge and the framing discards the two reads after each change (the window
 of the period in which it changed opened before the change and was decoded with the old code).
@@ -333,17 +348,22 @@ and an F of consecutive intervals as in TUNE: the pairs keep their P-then-F orde
 
 ## Blocks and ports
 Ports as in the block list of the specification's block page; where a block needs more, its header says.
+Two blocks of that page are built under other names: its inj_pulse as inj_pulse_edge (the pulse
+at the reference edge, with no delay line), and its edge_gen as edge_gen_div (windows framed by
+the divider's own state at frame codes that the logic sets). The earlier designs, inj_pulse (an
+RC delay of about 1.9 ns before its pulse former) and edge_gen (windows armed by the reference
+through a synchroniser on clk1.6; ports clk ref sel win vdd vss), are no longer in circuits/.
 
 | block | ports | notes |
 |---|---|---|
-| osc_core | outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd vss | b0..b4 through the block's own inverters; inj is the switch gate, driven by inj_pulse |
+| osc_core | outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd vss | b0..b4 through the block's own inverters; inj is the switch gate, driven by inj_pulse_edge |
 | coil_pi | la lb ct vss | model only; ct to vdd in the level above |
-| inj_pulse | ref en pulse vdd vss | en through its own inverter; pulse drives the injection switch gate |
+| inj_pulse_edge | ref en pulse vdd vss | en through its own inverter; pulse drives the injection switch gate, about 0.15 ns after each rising ref edge (0.115 to 0.21 ns over the corners), 38 to 56 ps wide; ref enters the block's own inverter chain directly (no RC delay) |
 | div_cml2 | inp inn outp outn ibias vdd vss | input common mode is vdd (the tank's) |
-| cml2cmos | inp inn out vdd vss | out is clk1.6, rail to rail, drives div_tspc2 and edge_gen |
+| cml2cmos | inp inn out vdd vss | out is clk1.6, rail to rail, drives div_tspc2 and edge_gen_div's clk |
 | div_tspc2 | clk q vdd vss | four in a row: 1.6 GHz to 100 MHz |
-| edge_gen | clk ref sel win vdd vss | clk = clk1.6; sel through its own inverter |
-| gro_tdc | win q0 q1 q2 q3 p0 p1 p2 p3 p4 dith vdd vss | q3..q0 a 4-bit wrapping count of rising edges of ring node s0; p0..p4 the held ring nodes s0..s4; dith (the logic's step dither) through the block's own inverter: 1 switches a small load onto ring node s2 |
+| edge_gen_div | clk c8 c4 c2 div fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 sel pls win fs vdd vss | clk = clk1.6 (one inverter 1u/0.5u); c8, c4, c2, div the divider chain's state (one small inverter each); fp, ff the frame codes from the logic (ff = fp + 12 mod 16) and sel, each through its own inverter; pls a tap of the injection switch's gate (inj_pulse_edge's output), used only by the framing sampler; win, four clk1.6 cycles, to gro_tdc; fs, win sampled at the pulse and held to the next, to the logic. Nothing in the window path takes the reference |
+| gro_tdc | win q0 q1 q2 q3 p0 p1 p2 p3 p4 dith vdd vss | win from edge_gen_div; q3..q0 a 4-bit wrapping count of rising edges of ring node s0; p0..p4 the held ring nodes s0..s4, read at the falling reference edges while win is low; dith (the logic's step dither, last before the supplies) through the block's own inverter: 1 switches a small load onto ring node s2, the step about 0.4 % longer |
 | dac_r2r8 | d0 d1 d2 d3 d4 d5 d6 d7 vtune vdd vss | d7 the MSB; its own inverters; RC filter inside |
 | bias_beta | ib_osc ib_div ib_buf vdd vss | each output sources 100 uA (typical) into its client's NMOS diode |
 | cml_buf | inp inn outp outn ibias vdd vss | into 100 fF differential |

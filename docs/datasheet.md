@@ -23,25 +23,35 @@ README's tables of results; the open ones are on signoff/pending.
 | ref | in | 100 MHz reference, rail to rail |
 | outbp, outbn | out | 3.2 GHz differential CML clock into the ADC's 100 fF |
 | div | out | 100 MHz from the divider chain (the logic's band search and lock detector) |
-| inj_en, sel | in | from the logic: injection enable, window select |
+| inj_en, sel | in | from the logic: injection enable (to inj_pulse_edge), window select (to edge_gen_div: 1 post-injection, 0 free) |
 | b0..b4 | in | band code (b4 the MSB, 1 = capacitor in, code 0 the highest band) |
 | d0..d7 | in | DAC code (d7 the MSB) |
-| q0..q3, p0..p4 | out | GRO TDC: 4-bit count, held ring nodes |
+| q0..q3, p0..p4 | out | GRO TDC: 4-bit count, held ring nodes (read at the falling reference edges) |
+| fp0..fp3 | in | post-injection frame code from the logic (fp0 the LSB), to edge_gen_div |
+| ff0..ff3 | in | free frame code from the logic, ff = fp + 12 mod 16, to edge_gen_div |
+| fs | out | framing sample: edge_gen_div's window at the last injection pulse, held to the next |
+| dith | in | the GRO's step dither from the logic (changes once a pair, between a pair's F and the next P) |
 | vdd, vss | | 1.2 V supply |
+
+Ports in order: ref outbp outbn div inj_en sel b0..b4 d0..d7 q0..q3 p0..p4 fp0..fp3 ff0..ff3 fs
+dith vdd vss.
 
 The logic, `nepilo_ctrl` (rtl/, 100 MHz on the reference, the lock detector's reference watch on
 div): ports clk, rst_n, div_clk, tdc_q, tdc_p, the register port (reg_en, reg_we, reg_addr[3:0],
 reg_wdata[15:0], reg_rdata[15:0]), band, dac, sel, inj_en, locked, cal_fail, mode[2:0], and
-for the divider-framed windows fs (in: the framing sample) and fp[3:0], ff[3:0] (out: the frame
-codes; in the transistor loop's co-simulation fs is tied to 0 and fp, ff go to no node, as its
-windows still come from edge_gen).
+for the divider-framed windows fs (in: the framing sample), fp[3:0], ff[3:0] (out: the frame
+codes) and dith (out: the GRO's step dither). In the transistor loop's co-simulation fs, fp, ff
+and dith are wired to the nepilo level's ports; it runs in start mode, so the frame code is
+PRESET_FRAME throughout and fs is carried but read only in FRAME, which the decks' runs do not
+reach. The logic reads the TDC at each falling reference edge and changes sel and inj_en about
+40 ps after it.
 
 ### Modes
 RESET, BAND (band search: injection off, DAC at mid code, successive approximation over the
 five band bits, 1024 reference periods a probe, 57.6 us; an end band probed again at the DAC's
 end code), FRAME (mode 5, after BAND: injection on, loop off, sel 1; the frame code fp stepped
-over 0..15, 10 periods each, and the middle of the 3 or 4 consecutive codes whose window holds
-the pulse taken, 1.76 us; where no set qualifies, retries with the DAC at codes 64, 192, 0 and
+over 0..15 in steps of 5, 10 periods each, and the second latest of the 4 or 5 consecutive
+codes whose window holds the pulse taken, 1.76 us; where no set qualifies, retries with the DAC at codes 64, 192, 0 and
 255, then frame_fail, STATUS[6]), TUNE (injection on, the correlated double-sampling loop runs
 from the code where FRAME found its set; a DAC code held at 0 or 255 for 1024 periods steps the
 band one towards the frequency, through FRAME), LOCKED (as TUNE, lock flag high), HOLD (the
@@ -61,7 +71,7 @@ crossings too.
 | 1 | PRESET_BAND | rw | [4:0] |
 | 2 | PRESET_DAC | rw | [7:0] accumulator's integer part |
 | 3 | PRESET_FRAC | rw | [11:0] accumulator's fraction |
-| 4 | PRESET_FINE | rw | [7:0] TDC fine count at start |
+| 4 | PRESET_FINE | rw | [7:0] the correlator's first fine count in start mode; the first window used counts from the TDC's read at falling edge 0, so it no longer needs to match the ring's start (kept as the register's reset value, 0) |
 | 5 | GAIN | rw | [3:0] loop-gain shift (8: about 5 kHz) |
 | 6 | LOCK_WIN | rw | [7:0] per-pair window, TDC counts (2) |
 | 7 | LOCK_CNT | rw | [15:0] pairs a block (256) |
@@ -71,7 +81,7 @@ crossings too.
 | 11 | SEARCH_CNT | ro | [12:0] div edges over the search window at the band taken |
 | 12 | PRESET_FRAME | rw | [3:0] frame code fp at start (2) |
 | 13 | LOCK_SUM | rw | [15:0] sum of e over a block within which the flag rises (64) |
-| 14 | FRAME | ro | [3:0] fp in use, [7:4] ff = fp + 10 mod 16, [8] frame_fail, [11:9] the framing's try (0 the code in use, 1..4 the retries) |
+| 14 | FRAME | ro | [3:0] fp in use, [7:4] ff = fp + 12 mod 16, [8] frame_fail, [11:9] the framing's try (0 the code in use, 1..4 the retries) |
 | 15 | FRAME_MAP | ro | [15:0] bit c: code c held the pulse in the last full sweep |
 
 Operating corners (the specification's): tt (1.2 V, 27 C), slow (ss, 1.14 V, 105 C, R and C
@@ -79,14 +89,24 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
 
 ## How it works
 - The LC tank (2.5 nH, Q 10; 5-bit MIM bank; MOS varactors on vtune) runs near 3.2 GHz. At each
-  rising reference edge, after an RC delay of about 1.93 ns, inj_pulse drives a 35 to 56 ps
-  pulse onto a 240 um NMOS switch that shorts the tank through two 18 pF MIM capacitors: the
-  tank's phase is realigned to the reference every period.
-- edge_gen frames two windows of three clk1.6 cycles from the same flip-flops: one that holds
-  the injection (sel = 1) and one free-running (sel = 0), in alternate periods. The GRO TDC
-  (about 50 ps a step at tt) measures both; the logic correlates P - F, integrates it and drives
-  the DAC through a MASH 1-1 modulator and an RC filter (194 kHz), so that the injected cycle
-  is as long as a free one: the tank is centred on 32 x fref.
+  rising reference edge inj_pulse_edge drives a 38 to 56 ps pulse, about 0.15 ns after the edge
+  (0.115 to 0.21 ns over the corners; no delay line), onto a 240 um NMOS switch that shorts the
+  tank through two 18 pF MIM capacitors: the tank's phase is realigned to the reference every
+  period.
+- edge_gen_div frames two windows of four clk1.6 cycles from the divider chain's own state, at
+  the frame codes fp and ff = fp + 12 mod 16 that the logic sets, through one comparator and the
+  same flip-flops: one that holds the injection (sel = 1; it opens 0.25 to 1.05 ns before the
+  rising reference edge and closes by about 2.3 ns after it) and one free-running (sel = 0; 6.45
+  to 7.25 ns after the edge until about 9.8 ns), in alternate periods. The framing (FRAME) finds
+  fp from fs, the window sampled at the pulse. The GRO TDC (about 50 ps a step at tt, its step
+  dithered by about 0.4 % from pair to pair) measures both, read at the falling reference edges;
+  the logic correlates P - F, integrates it and drives the DAC through a MASH 1-1 modulator and
+  an RC filter (194 kHz), so that the injected cycle is as long as a free one: the tank is
+  centred on 32 x fref.
+- The tables below come from the clean-clone CI run at commit 07e8795, made with the earlier
+  design: the windows from edge_gen (armed by the reference through a synchroniser, three
+  clk1.6 cycles) and the pulse from inj_pulse (after an RC delay of about 1.93 ns, 35 to 56 ps
+  wide). They have not been run on the blocks above.
 - The loop's bandwidth is about 5 kHz (gain shift 8). A transistor run covers 28 reference
   periods, far too short for the loop to settle by itself, so the loop bench starts it from
   the codes that the real-number model settles on at the same corner, with its parameters from
@@ -104,7 +124,10 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
   junctions slightly each cycle.
 - osc_core's bias diode sits at 0.6 to 0.77 V over corners at 100 uA: little headroom for
   bias_beta's PMOS outputs at slow.
-- inj_pulse's margins are a few percent at the slow corner (delay, width, peak).
+- inj_pulse_edge's width is 45.1 ps at tt, 4.0 % under the architecture page's 47 ps, and
+  55.7 ps at slow, 7.2 % under its 60 ps bound (the block's header, hand runs of its deck,
+  schematic, 2026-12-21); the earlier inj_pulse's margins were a few percent at the slow
+  corner too (delay, width, peak).
 - After a reference step the coupling capacitors of the injection switch take the step's
   charge and give it back with a time constant of 66 to 76 ns: a slow tail of about -1.5 to
   -2.8 ps in the output's phase (the loop bench fits and prints it: loop_tail_ps, loop_tail_ns;
@@ -128,13 +151,14 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
   which the loop run 23 and the model's two trim points of the loop's circuit 21; the aim of 25
   minutes on one core is not met (docs/failures/loop-runtime.md).
 - Random jitter, from the noise budget (an estimate at tt on the schematic; budget/,
-  docs/noise_budget.md): the injection instant's timing noise is most of it (1.12 of 1.17 ps:
-  the RC delay's rppd and inj_pulse's first inverter on the slow edge); a four-stage delay of
-  steep edges brought that part to about 0.26 ps in a CI run's blocks bench. Its loop start
-  failed in that CI run through the loop deck's two stacked reference sources, not the circuit;
-  with one source it locked at tt and fast in work-tree runs, but the model's settling against
-  it missed at tt (29.97 %), so it is not in this state (docs/failures/inj_pulse-slow-edge.md);
-  bias_beta's noise is not in it.
+  docs/noise_budget.md): in the clean-clone CI run at 07e8795, with the earlier inj_pulse, the
+  injection instant's timing noise was most of it (1.12 of 1.17 ps: the RC delay's rppd and
+  inj_pulse's first inverter on the slow edge); a four-stage delay of steep edges brought that
+  part to about 0.26 ps in a CI run's blocks bench, but the model's settling against it missed
+  at tt (29.97 %), so it was not kept (docs/failures/inj_pulse-slow-edge.md). With
+  inj_pulse_edge, whose pulse has no delay line, the part is 0.034 ps and rj_ps 0.316 ps in a
+  work-tree run of the blocks bench at tt (the noise budget page, "Figures of the run"), not
+  yet in a CI run; bias_beta's noise is not in it.
 
 ## The drawn oscillator core
 layout/osc_core.py draws osc_core with the kit's PCells (`make layout`; picture
@@ -150,7 +174,10 @@ the same bench: 3.486 and 3.383 GHz at tt and slow); docs/failures/osc_core-extr
 The loop's benches still simulate the schematic core.
 
 ## Figures by block and corner
-The tables below are from the clean-clone CI run of 2026-12-20 at commit 07e8795. At slow the
+The tables below are from the clean-clone CI run of 2026-12-20 at commit 07e8795, made with the
+earlier inj_pulse and edge_gen (their sections below carry those names and decks, no longer in
+this state); inj_pulse_edge's and edge_gen_div's figures are in their headers (hand runs of
+their block decks) until the next CI run. At slow the
 loop did not lock (its phase moved 7.02 ps peak to peak over the last 20 periods), so it
 printed no jitter, spur, power or settling there; tt and fast locked. The loop's jitter is
 deterministic jitter of a noiseless run, an estimate; loop_settle_ns and loop_out_shift_ps are
