@@ -201,10 +201,13 @@ Not drawn: TUNE -> BAND at an end band (the rail rule).
   (it cannot act while its clock is stopped); the loop is frozen from the cycle it is seen, so
   no pair that straddles the gap moves the accumulator.
 - Start mode (CTRL.start, reset value RST_START; the co-simulation sets it) takes the preset
-  band, DAC code, TDC fine count and frame code (PRESET_FRAME) and keeps the first
-  edges of the loop as they were before the sequencer: window 0 armed with sel = 0 and
-  inj_en = 0, falling edge 0 sets inj_en = 1 and sel = 1, the first accumulator step at edge 3.
-  A restart repeats that timing from the edge that samples the write.
+  band, DAC code and frame code (PRESET_FRAME), and PRESET_FINE as the correlator's first fine
+  count, which no longer needs to match the ring's start: the read registers' reset pattern is
+  invalid, so the first window used counts from the TDC's read at falling edge 0. Falling
+  edge 0 reads a window framed in reset (sel = 0, inj_en = 0: not used) and sets inj_en = 1 and
+  sel = 1; rising edge 1 fires the first pulse; falling edges 1 and 2 read P and F; the first
+  accumulator step comes at rising edge 4. A restart repeats that timing from the edge that
+  samples the write.
 - Band search: successive approximation on the five band bits at DAC mid code, counting div_clk
   over 1024 reference periods per probe (one count is 3.125 MHz at the output, 0.15 to 0.24 of a
   band step); it takes the nearer to 3.2 GHz of the slowest band found fast and the fastest found
@@ -238,7 +241,7 @@ nothing. Addresses 12, 14 and 15 and STATUS[6] came with the framing; the others
 | 1 | PRESET_BAND | rw | [4:0] band at start |
 | 2 | PRESET_DAC | rw | [7:0] acc[19:12] at start |
 | 3 | PRESET_FRAC | rw | [11:0] acc[11:0] at start |
-| 4 | PRESET_FINE | rw | [7:0] the TDC's fine count at start |
+| 4 | PRESET_FINE | rw | [7:0] the correlator's first fine count at start; it need not match the ring's start (the first window used counts from the read at falling edge 0) |
 | 5 | GAIN | rw | [3:0] loop-gain shift |
 | 6 | LOCK_WIN | rw | [7:0] per-pair lock window (TDC counts) |
 | 7 | LOCK_CNT | rw | [15:0] in-window pairs per lock block |
