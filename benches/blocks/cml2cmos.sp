@@ -21,7 +21,8 @@ cml2cmos characterisation: a real div_cml2 in, clk1.6 into a real div_tspc2 and 
 *   - c8 (q1, the first div_tspc2's output) also carries edge_gen_div's state inverter on c8
 *     (1u/0.5u as a device: xps/xns) with its route inside the cell (0.75 fF) and the 10 um
 *     from the chain in the level above (1.5 fF, cw_c8_eg): cl_q1_eg 2.25 fF; the inverter's
-*     output 3 fF (cl_s0n: the next two inverters' 3 um of gate and its 1.5 fF route).
+*     output 3 fF (cl_s0n: its 1.5 fF route and 1.5 fF for the next two inverters' 3 um of
+*     gate, a low estimate; only the inverter's Miller part of it reaches c8).
 *   (The earlier window generator edge_gen, armed by the reference, loaded clk1.6 with two
 *   3u/1.5u clock inverters, 3 fF of its own route and 2 fF of synchroniser gates.)
 * Each of cml2cmos, div_cml2 and the loads has its own supply source.
