@@ -198,98 +198,41 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 
 `make help` lists the other targets (blocks, detector, model, pvt, plots, noise_plot, results).
 
-## Open items outside the specification's rows
-- The windows are still armed by the reference through edge_gen's synchroniser, which sets the
-  injection's 1.9 ns delay and the lock-state dependence below. Their replacement, edge_gen_div
-  (circuits/edge_gen_div.spice: the windows, now four clk1.6 cycles, decoded from the divider
-  chain's own state at a frame code from the logic, retimed by clk1.6, and a framing sample of
-  the window at the injection pulse), is characterised at block level (`make edge_gen_div`; its
-  header has the table at tt, slow and fast: window difference -0.133 / -0.239 / -0.103 ps with
-  the free window 10 codes after the post-injection one, every code pair within 0.5 ps after r1's
-  clocked PMOS was moved to the supply end; schematic, hand runs of 2026-12-20) and in hand
-  runs of the loop's circuit with it (schematic; benches/trim_div.sp,
-  circuits/top/nepilo_div.spice, static frame codes, not a signoff bench;
-  docs/failures/trim-edge_gen_div.md): with the framing's second latest code of the 4 or 5 that
-  hold the sample, the window opened 437 to 1066 ps before the pulse and closed 1485 to 2112 ps
-  after it in all 10 lock states run, and at the detector's zero the tank ran -0.029 to +0.027
-  ps a cycle off 312.5 ps in 8 of them (four at tt, two at fast, two at slow) but +0.060 and
-  +0.070 ps in slow s2 and s3, where the divider still displaces the window's closing clk1.6
-  edge by about 2 ps 0.9 to 1.2 ns after the pulse. The logic in this state frames with the
-  middle of 3 or 4 codes (rtl/framing.sv) and reads the TDC at the rising edge; the loop with
-  edge_gen_div, the second latest code, the falling-edge read and the GRO's dither was built in
-  a work tree and is not in this state: its detector bench lost two of its ten mismatch samples
-  (no window in one, an operating point that did not converge in the other;
-  docs/failures/loop-edge_gen_div.md). The divider chain is a ripple counter whose whole state is
-  never valid at one instant at slow (its ripple 923 ps against the 625 ps clk1.6 period), so
-  the decode is pipelined on c8 (docs/failures/edge_gen_div-ripple.md).
-- The injection pulse at the reference edge: inj_pulse_edge (circuits/inj_pulse_edge.spice, its
-  deck benches/inj_pulse_edge.sp, `make inj_pulse_edge`; block level only, for the
-  divider-framed windows) drives the switch's gate to 0.98 to 1.02 vdd 0.115 to 0.208 ns after
-  the reference edge through its own input inverters, with no RC delay; the noise budget's
-  injection part computed on it the way the blocks bench computes it on inj_pulse reads 0.034 ps
-  at tt (1.114 ps on inj_pulse by the same calculation; estimates, schematic, hand runs). It is
-  not in the loop: inj_pulse's delay serves edge_gen, which must open its window before the
-  pulse.
-- The GRO TDC's dead zone (docs/failures/model-tdc-deadzone.md): the ring holds its phase from
-  window to window, and where a pair of windows advances it by nearly a whole number of steps
-  (or a simple fraction) the residues repeat and the mean of the counted P - F is no longer the
-  windows' difference in time. In the model the loop then stalls or settles off zero: at the
-  slow corner's parameters with P - F at about -9 ps in time, and with a tight lock sum
-  (LOCK_SUM 8) the lock flag rose and fell 19 times in 600 us. The lock detector's reset value
-  LOCK_SUM is 64 (the DAC moved by at most 4 codes over a block of 256 pairs) until the ring's
-  phase is dithered from pair to pair; the transistor loop's 280 ns are far too short to show it.
-- The detector's reading depends on the lock state that the tank and divider take (the
-  injection's two lock points, the divider's two states): at slow its slope against the DAC
-  code differs about sixfold between two of them, and in one the reference edge falls inside
-  edge_gen's synchroniser aperture (docs/failures/loop-detector-lock-state.md). The model's
-  injection pull is a line through two trim points only when both are in one state. Windows of
-  four clk1.6 cycles instead of three were tried and not kept: they mended one state, not the
-  one inside the aperture (docs/failures/edge_gen-window-length.md).
-- Over process, supply and temperature (`make pvt`, hours on three cores; docs/pvt.md,
-  generated, with every point and its failures): the detector had one zero with a monotonic
-  slope at 6 of 12 points. At the others the zero lay at or beyond code 255, the trim deck's
-  tank slipped at the tuning sweep's 3.2 GHz code, or the loop deck's operating point failed
-  (1.26 V, -40 C). The loop's circuit ran 7 to 20 MHz off the oscillator deck at the
-  temperature ends: bias_beta's current moves with temperature, and the deck had an ideal
-  100 uA. The deck now takes bias_beta's outputs as the loop does, at 3 ps steps: its first
-  try, at 5 ps, had stopped at fast, band 7, where the varactors' internal nodes ringing under
-  trap met the corner of the pulse's edge (docs/failures/osc_core-deck-fast-band7.md). Its
-  settled tank is within 0.032 ps of the loop's circuit at tt, 1.14 V, 105 C and -40 C, and
-  the blocks bench ran every point at tt, slow and fast with its rows met (work tree,
-  2026-12-20; docs/failures/loop-pvt-detector-zero.md). With the deck so biased (the first
-  try), a sweep (stopped before its end, so docs/pvt.md still holds the one before) found a
-  zero between the codes it tried at 8 of 12 points, the trim deck's operating point failing
-  at 1.26 V at the other four; `make pvt` has not been run again since.
-- The co-simulated logic runs in start mode (straight to tuning from the preset codes) in the
-  transistor loop; its band search, sequencer and lock detector act in the logic's unit bench
-  (RTL) and in the logic bench and the blocks bench (model). The lock flag needs 256 pairs,
-  more than the transistor run holds.
-- Design questions found while building the blocks are listed in the datasheet.
-- The loop bench's time: about 65 minutes on one core at tt (work-tree run, `--jobs 1`), of which
-  the loop run 23 and the model's two trim points of the loop's circuit 21; the aim of 25
-  minutes at one corner on one core is not met (docs/failures/loop-runtime.md). Under signoff
-  the loop bench takes the blocks bench's runs of the same corner (shared, not made twice), so
-  in CI it adds about 25 core-minutes a corner; CI in all read 190.2 core-minutes in the run
-  above and 243.0 in the run before with the same benches, against the 240 within which it
-  lands on a 2-core machine.
+## What is not covered
+
+signoff/pending is the one list of what is unmet or not built, printed by CI with each reason;
+docs/failures/ holds each design failure with its cause and fix. In short:
+- The benches simulate the schematic oscillator core, not its extraction (extracted_loop); the
+  drawn core misses core_fmax on its extraction, and the loop's device voltages
+  (device_voltage) are not measured yet.
+- The logic has not been through the OpenROAD flow (flow, flow_setup, flow_hold, flow_route),
+  and the four planted faults are not built.
+- The detector is judged on 10 mismatch samples at tt only; the sweep over process, supply and
+  temperature (`make pvt`, docs/pvt.md) was made on the earlier framing and has not been rerun.
+- The co-simulated logic runs in start mode (straight to tuning from the preset codes and the
+  frame code) in the transistor loop; its band search, framing, sequencer and lock detector act
+  in the logic's unit bench (RTL) and in the logic and blocks benches (model). The lock flag
+  needs 256 pairs, more than a transistor run holds.
+- The GRO's step dither removes the TDC's dead zone's bias in the model but leaves a slow
+  wander of the settled code (about 1 ps of P - F on 50 us means; docs/failures/
+  model-tdc-deadzone.md).
 
 ## Layout of the project
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).
-- benches/: the bench script (benches/nepilo_bench.py, commands `blocks` and `loop`, which share
-  their common runs within one signoff run through benches/ngrun.py; the loop bench
-  also prints period_err_ps, the free-running tank's mean period error between injections), block
-  decks (benches/blocks/), the whole loop's deck (benches/loop.sp), the detector deck, the
-  trim deck (benches/trim.sp: the loop's circuit with the logic held at one code; benches/trim_div.sp
-  the same on the divider-framed windows, a hand experiment with its runner benches/trim_div_run.py), the sweep
-  over process, supply and temperature (benches/pvt.py, `make pvt`, writes docs/pvt.md),
+- benches/: the bench script (benches/nepilo_bench.py, commands `blocks` and `loop`; each makes
+  its own runs and prints its CPU minutes), block decks (benches/blocks/), the whole loop's deck
+  (benches/loop.sp), the detector deck (benches/detector.sp), the trim deck (benches/trim.sp:
+  the loop's circuit with the logic held at one code and one frame code), the sweep over
+  process, supply and temperature (benches/pvt.py, `make pvt`, writes docs/pvt.md),
   measurement code (benches/measure.py), the model's parameters from the block decks and the
-  model against the transistors (benches/model_params.py).
+  model against the transistors (benches/model_params.py), the clock-domain crossing check on
+  the synthesised logic (benches/crossings.py).
 - layout/: layout/osc_core.py, the drawn oscillator core (a klayout.db script with the kit's
   PCells; `make layout` writes build/layout/osc_core.gds, never committed); benches/core.sp, the
   bench `core` of the drawn core's configuration signoff/osc_core.toml.
-- budget/: the noise budget (its equations in budget/model.py, its simulations in
-  budget/sims.py, the budget of one bench run in budget/run.py, the phase noise plot in
-  budget/plot.py); docs/noise_budget.md.
+- budget/: the noise budget (random jitter, an estimate): its equations, one function a part
+  (budget/model.py), its short simulations (budget/sims.py), the budget of a blocks run at tt
+  (budget/run.py) and the phase noise plot's generator (budget/plot.py); docs/noise_budget.md.
 - rtl/: the logic; tb/: its unit bench and reset test (benches/reset_bench.py);
   benches/cosim/: its co-simulation wrapper.
 - model/: the real-number model of the analog loop around the logic (nepilo_model.sv, its
@@ -301,12 +244,7 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 - docs/: architecture, datasheet, plots, design failures (docs/failures/), and the generators
   of the README's table (docs/results.py), the datasheet's figures (docs/datasheet.py) and the
   plots (docs/plots.py).
-- budget/: the noise budget (random jitter, an estimate): its equations, one function a part
-  (budget/model.py), its short simulations (budget/sims.py), the budget of a blocks run at tt
-  (budget/run.py) and the phase noise plot's generator (budget/plot.py).
-- tests/: pytest tests of the measurement code, of the bench's tuning figures, of the README
-  table's generator, of the model (its parameter reader, its settling measurement, its
-  injection and lock equations) and of the parameter hand-over (correction rule, injection
-  slope, aperture, pull, model-against-transistors agreement) and of the noise budget's
-  equations (tests/test_budget.py); tests/cases/: the model's
-  typical parameters and test inputs, each with the run it was read from.
+- tests/: pytest tests of the measurement code, the bench's tuning figures and framing rule,
+  the README table's generator, the model, the parameter hand-over, the noise budget's
+  equations, the crossing check and the bench's CPU count; tests/cases/: the model's typical
+  parameters and test inputs, each with the run it was read from.
