@@ -414,12 +414,12 @@ def trim_point(bench, band, code, vt, tag):
 CHECK_1P5PS_CORNER = "tt"
 
 
-def operating_point_runs(bench, fm, vts, band):
+def operating_point_runs(bench, fm, vts, band, trims=True):
     """At the DAC code nearest the vtune where the corrected curve of band gives 3.2 GHz (the
     free-running 3.2 GHz code): the oscillator deck at 3 ps (and at 1.5 ps at
     CHECK_1P5PS_CORNER), and the trim deck's start run there (trim_start; the trim run itself
     follows in hand_over, beside the second point's). Returns (code, vt, f_3ps, f_1p5ps or
-    None, the start run's rule)."""
+    None, the start run's rule, or None without trims)."""
     lsb = (vts[2] - vts[0]) / 255
     code = int(np.clip(round((vtune_for(vts, fm[band], F0) - vts[0]) / lsb), 0, 255))
     vt = vts[0] + code * lsb
@@ -429,11 +429,9 @@ def operating_point_runs(bench, fm, vts, band):
             return trim_start(bench, band, code, vt, "trim_free")
         return _freq(bench, f"op_{kind}", band, vt, kind)
 
-    if bench.CORNER == CHECK_1P5PS_CORNER:
-        f3, f15, tr = bench.pool_map(one, ["trim", "1p5ps", "3ps"])[::-1]
-    else:
-        (f3, tr), f15 = bench.pool_map(one, ["trim", "3ps"])[::-1], None
-    return code, vt, f3, f15, tr
+    kinds = (["trim"] if trims else []) + (["1p5ps"] if bench.CORNER == CHECK_1P5PS_CORNER else []) + ["3ps"]
+    got = dict(zip(kinds, bench.pool_map(one, kinds)))
+    return code, vt, got["3ps"], got.get("1p5ps"), got.get("trim")
 
 
 def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-12, 18e-12, 27e-12)):
@@ -467,9 +465,15 @@ def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-1
     return slope, x0, period
 
 
-def hand_over(bench, blk, f, vts, preset):
+def hand_over(bench, blk, f, vts, preset, trims=True):
     """Every parameter of the model from this run, each printed; the params dict and the
-    figures behind it (for model.json)."""
+    figures behind it (for model.json).
+
+    trims=False (the blocks bench): the model's parameters from the block decks alone, as the
+    specification lists them; the injection's pull on the tank between pulses, which only runs
+    of the whole loop's circuit give (the trim deck), is left at none (inj_pull_hz 0, slope 0),
+    and the bench says so. The loop bench takes the trims, since its transistor loop starts
+    from the codes that the model settles on."""
     need = {"dac_r2r8": ("dac_r2r8_vmin_v", "dac_r2r8_vmax_v", "dac_r2r8_tau_ns"),
             "gro_tdc": ("gro_tdc_fit_lsb_ps", "gro_tdc_fit_offset_ps", "gro_tdc_dith_pct"),
             "edge_gen_div": ("edge_gen_div_diff_ps", "edge_gen_div_width0_ps",
@@ -485,7 +489,7 @@ def hand_over(bench, blk, f, vts, preset):
     # code, so only the band frequencies matter): the pull and the injection are measured there
     band = search_band(bench, fm, dac, tdc, blk)
     bench.say("param_search_band", band, "{:d}")
-    code_op, vt_op, f3_op, f15_op, start_op = operating_point_runs(bench, fm, vts, band)
+    code_op, vt_op, f3_op, f15_op, start_op = operating_point_runs(bench, fm, vts, band, trims)
     bench.say("param_op_band", band, "{:d}")
     bench.say("param_op_dac", code_op, "{:d}")
     bench.say("param_op_vtune_v", vt_op)
@@ -499,39 +503,44 @@ def hand_over(bench, blk, f, vts, preset):
     # less the oscillator deck's at 3 ps: what the model's settled code inherits
     f_model = float(np.polyval(parabola(vts, fm[band]), vt_op))
     bench.say("param_op_model_ferr_mhz", (f_model - f3_op) / 1e6)
-    # the pull's slope: a second trim point PULL_STEP codes towards the zero (P - F > 0: the
-    # tank runs fast between injections, so a lower code); the model's pull is the line through
-    # the two points. The side is taken from the first point's start run (P - F is about
-    # 32 (T0 - tb)), so that the two trim runs go side by side
-    lsb = (vts[2] - vts[0]) / 255
-    e_start = N_DIV * (1 / F0 - start_op["tb_s"])
-    code2 = int(np.clip(code_op - PULL_STEP * np.sign(e_start), 0, 255))
-    if code2 == code_op:
-        code2 = code_op + (PULL_STEP if code_op < 255 - PULL_STEP else -PULL_STEP)
-    vt2 = vts[0] + code2 * lsb
-    tr, tr2 = bench.pool_map(lambda job: job(), [
-        lambda: trim_run(bench, band, code_op, vt_op, "trim_free", start_op),
-        lambda: trim_point(bench, band, code2, vt2, "trim_pull")])
-    # the pull is taken against the model's own curve at that code (not the oscillator deck's
-    # frequency there): the model then runs, between pulses, at the frequency that the trim deck
-    # (the loop's circuit) measured, whatever its parabola's error at the code
-    pull = inj_pull_hz(tr["trim_e_ps"] * 1e-12, f_model)
-    bench.say("param_op_trim_e_ps", tr["trim_e_ps"])
-    bench.say("param_op_frame_code", tr["frame_code"], "{:d}")
-    f_model2 = float(np.polyval(parabola(vts, fm[band]), vt2))
-    pull2 = inj_pull_hz(tr2["trim_e_ps"] * 1e-12, f_model2)
-    # the line holds within one lock state of the tank and divider (their P - F curves differ,
-    # docs/failures/loop-detector-lock-state.md): two points in different states give no slope
-    same = same_state(tr, tr2)
-    bench.say("param_pull_same_state", int(same), "{:d}")
-    slope_pull = pull_slope(f_model, pull, f_model2, pull2) if same else 0.0
-    bench.say("param_op2_dac", code2, "{:d}")
-    bench.say("param_op2_trim_e_ps", tr2["trim_e_ps"])
-    bench.say("param_op2_frame_code", tr2["frame_code"], "{:d}")
-    bench.say("param_op2_pull_mhz", pull2 / 1e6)
-    if "trim_tfree_ps" in tr:
-        # the trim deck's own period between injections, as a check of the pull from P - F
-        bench.say("param_op_pull_tfree_mhz", (1e12 / tr["trim_tfree_ps"] - f3_op) / 1e6)
+    if not trims:
+        print("# param_pull: none (the blocks bench's model takes the block decks' figures only; "
+              "the loop bench measures the pull with the trim deck)", flush=True)
+        pull, slope_pull, code2, vt2, tr, tr2, pull2 = 0.0, 0.0, None, None, None, None, None
+    else:
+        # the pull's slope: a second trim point PULL_STEP codes towards the zero (P - F > 0: the
+        # tank runs fast between injections, so a lower code); the model's pull is the line through
+        # the two points. The side is taken from the first point's start run (P - F is about
+        # 32 (T0 - tb)), so that the two trim runs go side by side
+        lsb = (vts[2] - vts[0]) / 255
+        e_start = N_DIV * (1 / F0 - start_op["tb_s"])
+        code2 = int(np.clip(code_op - PULL_STEP * np.sign(e_start), 0, 255))
+        if code2 == code_op:
+            code2 = code_op + (PULL_STEP if code_op < 255 - PULL_STEP else -PULL_STEP)
+        vt2 = vts[0] + code2 * lsb
+        tr, tr2 = bench.pool_map(lambda job: job(), [
+            lambda: trim_run(bench, band, code_op, vt_op, "trim_free", start_op),
+            lambda: trim_point(bench, band, code2, vt2, "trim_pull")])
+        # the pull is taken against the model's own curve at that code (not the oscillator deck's
+        # frequency there): the model then runs, between pulses, at the frequency that the trim deck
+        # (the loop's circuit) measured, whatever its parabola's error at the code
+        pull = inj_pull_hz(tr["trim_e_ps"] * 1e-12, f_model)
+        bench.say("param_op_trim_e_ps", tr["trim_e_ps"])
+        bench.say("param_op_frame_code", tr["frame_code"], "{:d}")
+        f_model2 = float(np.polyval(parabola(vts, fm[band]), vt2))
+        pull2 = inj_pull_hz(tr2["trim_e_ps"] * 1e-12, f_model2)
+        # the line holds within one lock state of the tank and divider (their P - F curves differ,
+        # docs/failures/loop-detector-lock-state.md): two points in different states give no slope
+        same = same_state(tr, tr2)
+        bench.say("param_pull_same_state", int(same), "{:d}")
+        slope_pull = pull_slope(f_model, pull, f_model2, pull2) if same else 0.0
+        bench.say("param_op2_dac", code2, "{:d}")
+        bench.say("param_op2_trim_e_ps", tr2["trim_e_ps"])
+        bench.say("param_op2_frame_code", tr2["frame_code"], "{:d}")
+        bench.say("param_op2_pull_mhz", pull2 / 1e6)
+        if "trim_tfree_ps" in tr:
+            # the trim deck's own period between injections, as a check of the pull from P - F
+            bench.say("param_op_pull_tfree_mhz", (1e12 / tr["trim_tfree_ps"] - f3_op) / 1e6)
     slope, x0, period = injection_runs(bench, band, vt_op)
     bench.say("param_inj_lock_at_ps", x0 * 1e12)
     before = period / 2 - x0

@@ -172,7 +172,11 @@ def preset_codes(f, vt_lo, vt_hi, target=F0):
     return b, code, vt_lo + code * lsb    # the DAC's own voltage at that code
 
 
-def blocks(only=None):
+def blocks(only=None, trims=False):
+    """The block decks (only those named in only, or every one), the tuning curves, the model's
+    parameters and the model. trims: the model's injection pull from two trim-deck runs of the
+    loop's circuit (the loop bench); without, the blocks bench's model takes the block decks'
+    figures alone (model_params.hand_over)."""
     blk = block_decks(only)
     for name in sorted(blk):
         for fig, value in sorted(blk[name].items()):
@@ -197,7 +201,7 @@ def blocks(only=None):
     # the model's parameters from this run (each printed as handed over), then the model
     preset = {"band": band, "dac": code, "vtune": vt}
     params, extra = model_params.hand_over(sys.modules[__name__], blk, f,
-                                           [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi], preset)
+                                           [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi], preset, trims)
     cold, binary, kvco = model_params.run_model(sys.modules[__name__], params, extra)
     return blk, preset, {"params": params, "cold": cold, "binary": binary, "extra": extra,
                          "kvco_hz_per_v": kvco}
@@ -659,7 +663,8 @@ def main(argv):
     RUN.mkdir(parents=True, exist_ok=True)
     # the loop bench measures the tuning curves and the figures the model needs as blocks
     # does, without the other blocks' decks (the blocks bench runs those), to keep its time down
-    blk, preset, model = blocks(None if argv[1] == "blocks" else MODEL_DECKS)
+    blk, preset, model = (blocks() if argv[1] == "blocks"
+                          else blocks(MODEL_DECKS, trims=True))
     if argv[1] == "blocks" and CORNER == "tt":
         # the noise budget (row random_jitter, at tt only) from this run's figures and its own
         # short simulations (budget/): an estimate, on this run's netlist
