@@ -68,6 +68,10 @@ KEYS = ([f"f_{p}_hz.{k}" for k in range(N_BANDS) for p in ("lo", "mid", "hi")]
            "win_extra_s", "inj_strength", "inj_pull_hz", "inj_pull_f_hz", "inj_pull_slope", "t_inj_s",
            "inj_lead_s", "frame_open_s", "fs_delay_s", "tdc_dith_frac"])
 T_CLK16 = 625e-12       # clk1.6 period
+# the tuning sweep's largest step (benches/nepilo_bench.py's osc_freq sets it): the correction
+# runs' 'sweep' kind repeats the sweep's run exactly, so that the correction rule maps the
+# sweep's figures, at its step, onto the loop's step after the start transient
+SWEEP_TMAX = "5p"
 WIN_CYCLES = 4          # edge_gen_div's windows: four clk1.6 cycles
 
 
@@ -286,7 +290,7 @@ def _freq(bench, tag, band, vt, kind):
     """Frequency without injection: kind 'sweep' (the tuning sweep's run), '3ps' or '1p5ps'
     (from 30 ns over 20 cycles; the pulse moved past the end)."""
     if kind == "sweep":
-        figs = _osc(bench, tag, band, vt, "3p", "1.2n", 6, "4.0n", inj=0, tinj="4.0n")
+        figs = _osc(bench, tag, band, vt, SWEEP_TMAX, "1.2n", 6, "4.0n", inj=0, tinj="4.0n")
     else:
         figs = _osc(bench, tag, band, vt, {"3ps": "3p", "1p5ps": "1.5p"}[kind], "30n", 20, "38.5n",
                     inj=0, tinj="40n")

@@ -98,7 +98,7 @@ def block_decks(only=None):
 def osc_freq(band, vt, tag):
     """The oscillator deck's frequency (Hz) at one band code and vtune, without injection."""
     base = (ROOT / "benches/blocks/osc_core.sp").read_text()
-    deck = set_params(base, band=band, vt=f"{vt:.6f}", inj=0, tstop="4.0n")
+    deck = set_params(base, band=band, vt=f"{vt:.6f}", inj=0, tstop="4.0n", tmax=model_params.SWEEP_TMAX)
     log = ngrun.run(deck, RUN / "tuning" / tag, CORNER, "osc")
     f = figures(log, "osc_core_freq_ghz").get("osc_core_freq_ghz")
     if f is None:
