@@ -16,8 +16,10 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   open); fs 2 fF (the logic's bridge).
 * Start (a defined state; nothing is reset): .ic on the chain's div_cml2 output (vdd - 50 mV),
 *   clk16 (0), the four div_tspc2 d nodes (vdd: every stage output low, each stage holding with
-*   its clock low), edge_gen_div's r1..r5 (no window), its state register and win, and the
-*   framing sampler's one-shot; .nodeset hints on div_cml2's and cml2cmos's inner nodes (their
+*   its clock low), edge_gen_div's r1..r5 (no window), its state register and win, the
+*   framing sampler's one-shot, and gro_tdc's ring (index 0), count and counter nodes as its
+*   header gives them (without these the operating point failed gmin stepping and took
+*   source stepping); .nodeset hints on div_cml2's and cml2cmos's inner nodes (their
 *   values at tt, scaled with vdd). The first period is start-up: a post window measured in it
 *   (opening 5.3 to 5.8 ns after the start, with the first reference edge at 6.233 ns) came
 *   out 0.11 to 0.19 ps narrower than the block deck's windows of the same code parity in
@@ -49,12 +51,14 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   tr0 + 8.4 ns to tr0 + 15.04 ns and the first window after tr0 + 5.04 ns, F after it and
 *   closing before the run's end), or when the first transient finds no opening of code X0
 *   before the sample.
-* Measured (schematic, 2026-12-21): by hand without mismatch (build/run/det2.tt, .slow, .fast)
-*   offset_ps 0.031, 0.062, 0.012 at tt, slow, fast, frame code 15 at each; with the kit's
-*   mismatch, 10 samples at tt through signoff (build/signoff/egd_det): 0.017 to 0.046, frame
-*   code 15 in each. Every operating point here needs ngspice's source stepping (gmin stepping
-*   fails) and converges with it. CPU: 3.6 to 3.7 minutes a run (two operating points, 3.8 and
-*   23.2 ns of transient), 37 minutes for the 10 samples.
+* Measured (schematic, 2026-12-21): by hand without mismatch (build/run/det3.tt, .slow, .fast)
+*   offset_ps 0.039, 0.073, 0.014 at tt, slow, fast, frame code 15 at each; with the kit's
+*   mismatch, 10 samples at tt through signoff (build/signoff/egd_det3): offset_ps 0.014 to
+*   0.047 (P narrower than F in every sample), widths 2541.2 to 2552.9 ps, frame code 15 in
+*   each; 33.7 CPU minutes for the 10.
+*   The operating points converge by gmin stepping. CPU: 3.3 to 3.4 minutes a run (two
+*   operating points, 3.8 and 23.2 ns of transient). Before gro_tdc's .ic (build/run/det2.*,
+*   build/signoff/egd_det): 0.031, 0.062, 0.012 by hand, 0.017 to 0.046 over the samples.
 * Run: python3 benches/ngrun.py benches/detector.sp --corner tt|slow|fast --dir RUNFOLDER
 *   (signoff runs it as bench "detector", with its mismatch samples).
 .param tr0=3.108n
@@ -117,6 +121,10 @@ cl_fs fs 0 2f
 .ic v(xeg.r1n)={vdd} v(xeg.r2)=0 v(xeg.r3n)={vdd} v(xeg.r4)=0 v(xeg.r5)=0
 .ic v(xeg.q1n)=0 v(xeg.q2n)={vdd} v(xeg.q3n)={vdd}
 .ic v(xeg.os)=0 v(xeg.osb)={vdd} v(xeg.osr)=0
+* gro_tdc at index 0, count 0, its counter's floating nodes as its header gives them
+.ic v(xgro.s0)={vdd} v(xgro.s1)={vdd} v(xgro.s2)=0 v(xgro.s3)={vdd} v(xgro.s4)=0
+.ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0
+.ic v(xgro.c0x)=0 v(xgro.c0y)={vdd} v(xgro.xb1.y)={vdd} v(xgro.xb2.y)={vdd} v(xgro.xb3.y)={vdd}
 * operating-point hints for div_cml2 and cml2cmos (their values at tt, scaled with vdd)
 .nodeset v(xdc.xc2c.g1)={0.514*vdd} v(xdc.xc2c.x)={0.514*vdd} v(xdc.xc2c.g2)={0.514*vdd}
 .nodeset v(xdc.xc2c.y)={0.514*vdd} v(xdc.xc2c.z)={0.506*vdd}

@@ -214,7 +214,9 @@
 * Start: nothing is reset. The flip-flops and the chain start from the operating point, and a
 *   floating node's start value comes from leakage (under mismatch, from the sample): a deck
 *   that needs a known start gives .ic on the chain's d nodes, r1..r5, the state register and
-*   the sampler's one-shot (the block deck and the detector bench do: their headers). r1 can
+*   the sampler's one-shot (the block deck and the detector bench do: their headers; the
+*   detector bench also gives gro_tdc's, which lets its operating point converge by gmin
+*   stepping). r1 can
 *   hold itself (through wi) only until r5 has risen, so any start state is flushed within ten
 *   cycles; the first reference period should not be used. The logic must not rely on a start
 *   count: it frames (the rule above).
@@ -275,20 +277,24 @@
 *   windows; 15 is the framing rule's code for this start at every corner (frame_code), four
 *   codes holding the sample. Nothing above 51 mV outside the windows (glitch_mv), fs after
 *   the pulse inside P1 at vdd and a period later at 0 V.
-* Detector bench (benches/detector.sp: the same chain, start and sources, the post window of
-*   the second period framed from the first period's pulse by the rule, codes through the
-*   block's selector; schematic, 2026-12-21): hand runs through benches/ngrun.py without
-*   mismatch (build/run/det2.tt, .slow, .fast), frame code 15 at every corner:
+* Detector bench (benches/detector.sp: the same chain, start and sources, gro_tdc started at
+*   its index 0, the post window of the second period framed from the first period's pulse by
+*   the rule, codes through the block's selector; schematic, 2026-12-21): hand runs through
+*   benches/ngrun.py without mismatch (build/run/det3.tt, .slow, .fast), frame code 15 at
+*   every corner:
 *                                   tt        slow      fast
-*     width_sel1_ps (P)             2545.032  2563.819  2532.973
-*     width_sel0_ps (F)             2545.063  2563.881  2532.985
-*     offset_ps                     0.031     0.062     0.012
+*     width_sel1_ps (P)             2545.011  2563.818  2532.973
+*     width_sel0_ps (F)             2545.050  2563.891  2532.987
+*     offset_ps                     0.039     0.073     0.014
 *     ti_after_open_ps              894.8     679.2     1041.3
-*     ti_before_close_ps            1650.3    1884.6    1491.7
-*     close_sel0_before_pulse_ps    849.7     615.4     1008.3
+*     ti_before_close_ps            1650.2    1884.6    1491.7
+*     close_sel0_before_pulse_ps    849.8     615.4     1008.3
 *   With the kit's mismatch (signoff sim signoff/nepilo.toml detector --corner tt, 10 samples,
-*   build/signoff/egd_det): offset_ps 0.017 to 0.046 ps (P narrower than F in every sample),
-*   widths 2541.18 to 2552.89 ps, frame code 15 in every sample; 3.7 CPU minutes a sample.
+*   build/signoff/egd_det3): offset_ps 0.014 to 0.047 ps (P narrower than F in every sample),
+*   widths 2541.2 to 2552.9 ps, frame code 15 in every sample, every operating point by gmin
+*   stepping; 3.4 CPU minutes a sample. (Before gro_tdc's start was given: 0.031, 0.062,
+*   0.012 by hand and 0.017 to 0.046 over the same samples, build/run/det2.*,
+*   build/signoff/egd_det.)
 * Not done: mismatch samples at slow and fast; a framing sweep over all 16 codes in one run
 *   (the block deck runs codes 15, 0, 11, 12; the detector bench frames from one window); the
 *   loop's circuit and the trim runs with this comparator (the trim runs in the project's

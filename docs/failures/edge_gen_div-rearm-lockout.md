@@ -36,7 +36,13 @@ Fix:
 
 With the .ic start (hand runs of the block deck's stimulus, work tree, 2026-12-21) the four d
 nodes start at vdd and the chain counts from there: the block deck and the detector bench give
-the same frame code at tt, slow and fast (the block's header). gmin stepping still fails in
-their operating points, and ngspice's source stepping then converges, in every hand run and
-every mismatch sample of the detector bench (2026-12-21); which node keeps gmin stepping from
-converging was not found (the floating d nodes are held now).
+the same frame code at tt, slow and fast (the block's header). gmin stepping still failed in
+their operating points (ngspice's source stepping then converged, in every hand run and in the
+ten mismatch samples of a first version of the detector bench, build/signoff/egd_det). The node
+that kept it from converging was in gro_tdc, whose header asks the level above for .ic on its
+ring (index 0) and its counter's floating nodes: the block deck's start without gro_tdc
+converged by dynamic gmin stepping (a short transient, tt, build/cal/op_nogro2), without
+inj_pulse_edge it still failed (build/cal/op_noip2). The detector bench now gives gro_tdc
+those .ic, and its operating points converge by gmin stepping at tt, slow and fast and in its
+mismatch samples. The block deck does not give them yet (its operating points take source
+stepping).
