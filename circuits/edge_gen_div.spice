@@ -214,9 +214,8 @@
 * Start: nothing is reset. The flip-flops and the chain start from the operating point, and a
 *   floating node's start value comes from leakage (under mismatch, from the sample): a deck
 *   that needs a known start gives .ic on the chain's d nodes, r1..r5, the state register and
-*   the sampler's one-shot (the block deck and the detector bench do: their headers; the
-*   detector bench also gives gro_tdc's, which lets its operating point converge by gmin
-*   stepping). r1 can
+*   the sampler's one-shot (the block deck and the detector bench do: their headers; both
+*   also give gro_tdc's, which lets their operating points converge by gmin stepping). r1 can
 *   hold itself (through wi) only until r5 has risen, so any start state is flushed within ten
 *   cycles; the first reference period should not be used. The logic must not rely on a start
 *   count: it frames (the rule above).
@@ -227,47 +226,48 @@
 *
 * Simulated (schematic, with the estimated wire loads; hand runs of the block deck
 *   benches/blocks/edge_gen_div.sp through benches/ngrun.py, 2026-12-21, run folders
-*   build/run/egdd.tt, egdd.slow, egdd.fast of the work tree, about 6.5 CPU minutes a corner:
-*   the real divider chain from a 3.2 GHz sine through 100 ohm a side, the defined start state,
+*   build/run/egde.tt, egde.slow, egde.fast of the work tree, about 6.5 CPU minutes a corner:
+*   the real divider chain from a 3.2 GHz sine through 100 ohm a side, the defined start state
+*   (gro_tdc's included),
 *   the reference into the real inj_pulse_edge, its pulse into 290 fF plus routes and pls, codes
 *   and sel through 1 kohm as the logic drives them, win into the real gro_tdc, fs into 2 fF;
 *   codes 15 (P1, P2), 11 (F1, F2), 0 (P3) and 12 (F3); the deck prints each row as
 *   edge_gen_div_NAME):
 *                                                         tt      slow      fast
-*   width1_ps (sel = 1, code 15, two windows)          2544.94   2563.69   2532.91
-*   width0_ps (sel = 0, code 11, two windows)          2545.07   2563.89   2533.00
-*   diff_ps (sel 1 - sel 0, M = 12)                     -0.104    -0.164    -0.076
-*   width1_next_ps (code 0)                            2544.95   2562.86   2532.96
-*   width0_next_ps (code 12)                           2545.00   2562.88   2532.98
-*   diff_next_ps (code 0 - code 12, M = 12)             -0.047    -0.018    -0.024
-*   diff_m11_ps (code 0 - code 11, M = 11)              -0.112    -1.038    -0.031
-*   open1_clk_ps (D: code 15 after its clk edge)        389.87    550.89    281.42
-*   open0_clk_ps (code 11)                              389.66    550.59    281.30
-*   close1_clk_ps (D + e: close after its clk edge)     434.74    614.46    314.28
-*   close0_clk_ps                                       434.74    614.47    314.31
+*   width1_ps (sel = 1, code 15, two windows)          2544.92   2563.69   2532.91
+*   width0_ps (sel = 0, code 11, two windows)          2545.05   2563.90   2533.00
+*   diff_ps (sel 1 - sel 0, M = 12)                     -0.104    -0.167    -0.076
+*   width1_next_ps (code 0)                            2544.94   2562.86   2532.96
+*   width0_next_ps (code 12)                           2544.99   2562.88   2532.98
+*   diff_next_ps (code 0 - code 12, M = 12)             -0.050    -0.016    -0.024
+*   diff_m11_ps (code 0 - code 11, M = 11)              -0.109    -1.038    -0.030
+*   open1_clk_ps (D: code 15 after its clk edge)        389.87    550.90    281.42
+*   open0_clk_ps (code 11)                              389.67    550.59    281.30
+*   close1_clk_ps (D + e: close after its clk edge)     434.71    614.46    314.28
+*   close0_clk_ps                                       434.71    614.48    314.31
 *   open1_ref_ps (code 15 after t_ref)                  -740.5    -469.4    -925.2
 *   open1_ref_next_ps (code 0)                          -115.1     157.0    -299.9
-*   step1_ps (code 15 -> 0)                             625.34    626.33    625.26
+*   step1_ps (code 15 -> 0)                             625.34    626.32    625.26
 *   open0_ref_ps (code 11 after t_ref)                  6759.3    7030.3    6574.7
 *   open0_ref_next_ps (code 12)                         7384.8    7656.9    7200.1
-*   step0_ps (code 11 -> 12)                            625.50    626.61    625.35
+*   step0_ps (code 11 -> 12)                            625.49    626.61    625.35
 *   setup_ps (m's rise to r1's sampling edge)            284.5     152.3     378.1
 *   hold_ps (sampling edge to m's fall)                  261.3     367.8     190.6
 *   sel_m_ps (sel's change to the match)                1213.8    1544.5     988.9
 *   m1_ref_ps (P's match after t_ref)                  -1245.2    -914.6   -1469.9
 *   m0_ref_ps (F's match after t_ref)                   6254.9    6585.6    6030.2
 *   glitch_mv (highest win outside)                       46.6      46.6      50.3
-*   dip_mv (lowest win inside, below vdd)                 36.6      68.4      18.7
+*   dip_mv (lowest win inside, below vdd)                 36.7      68.4      18.8
 *   ti_ps (t_ref to the pulse)                           153.5     209.0     115.3
 *   fs_delay_ps (D_s: pulse to sck)                      119.1     168.6      86.0
-*   ts_after_open_ps (t_s after P1 opens)               1013.8     847.7    1127.2
+*   ts_after_open_ps (t_s after P1 opens)               1013.8     847.6    1127.2
 *   ts_before_close_ps                                  1531.1    1715.9    1405.6
 *   ti_after_open_ps (t_i after P1 opens)                894.6     679.0    1041.2
-*   ti_before_close_ps                                  1650.3    1884.6    1491.7
+*   ti_before_close_ps                                  1650.2    1884.6    1491.7
 *   close1_before_fall_ps (P1 closes before 5 ns)       3195.6    2905.8    3392.3
 *   open0_after_fall_ps (F1 opens after 5 ns)           1759.3    2030.3    1574.7
 *   close0_before_fall_ps (F1 closes before 15 ns)      5695.6    5405.8    5892.3
-*   close0_before_pulse_ps (F1 closes before the pulse)     849.7     615.4    1008.3
+*   close0_before_pulse_ps (F1 closes before the pulse)     849.8     615.4    1008.3
 *   frame_code (the rule's code)                            15        15        15
 *   frame_codes_held                                         4         4         4
 *   fs_in_v (fs after P1's pulse, V)                     1.200     1.140     1.260

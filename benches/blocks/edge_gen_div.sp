@@ -22,8 +22,9 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   div_cml2 output (vdd - 50 mV), clk16 (0), the four div_tspc2 d nodes (vdd: every stage
 *   output low, each stage holding with its clock low), r1..r5 (r1n vdd, r2 0, r3n vdd, r4 0,
 *   r5 0: no window), the state register (the pair before the chain's start state: q1n 0, q2n
-*   and q3n vdd), win (0) and the sampler's one-shot (os 0, osb vdd, osr 0); .nodeset hints on
-*   div_cml2's and cml2cmos's inner nodes. The first period (sel = 0) is not measured.
+*   and q3n vdd), win (0), the sampler's one-shot (os 0, osb vdd, osr 0) and gro_tdc's ring
+*   (index 0), count and counter nodes as its header gives them; .nodeset hints on div_cml2's
+*   and cml2cmos's inner nodes. The first period (sel = 0) is not measured.
 * Windows (one in each sel period): P1, P2 code 15 (periods from tr0 + 10 and + 30 ns, opening
 *   about 1 ns before the reference edge), F1, F2 code 11 (7.5 ns after them), P3 code 0
 *   (period from tr0 + 50 ns), F3 code 12. The run ends at tr0 + 60.5 ns, after F3 has closed.
@@ -133,6 +134,10 @@ cl_fs fs 0 2f
 .ic v(xeg.r1n)={vdd} v(xeg.r2)=0 v(xeg.r3n)={vdd} v(xeg.r4)=0 v(xeg.r5)=0
 .ic v(xeg.q1n)=0 v(xeg.q2n)={vdd} v(xeg.q3n)={vdd}
 .ic v(xeg.os)=0 v(xeg.osb)={vdd} v(xeg.osr)=0
+* gro_tdc at index 0, count 0, its counter's floating nodes as its header gives them
+.ic v(xgro.s0)={vdd} v(xgro.s1)={vdd} v(xgro.s2)=0 v(xgro.s3)={vdd} v(xgro.s4)=0
+.ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0
+.ic v(xgro.c0x)=0 v(xgro.c0y)={vdd} v(xgro.xb1.y)={vdd} v(xgro.xb2.y)={vdd} v(xgro.xb3.y)={vdd}
 * operating-point hints for div_cml2 and cml2cmos (their values at tt, scaled with vdd)
 .nodeset v(xdc.xc2c.g1)={0.514*vdd} v(xdc.xc2c.x)={0.514*vdd} v(xdc.xc2c.g2)={0.514*vdd}
 .nodeset v(xdc.xc2c.y)={0.514*vdd} v(xdc.xc2c.z)={0.506*vdd}

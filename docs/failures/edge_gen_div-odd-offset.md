@@ -20,8 +20,8 @@ t_i about 0.15 ns M = 12 is even already.
 
 With the pulse from inj_pulse_edge (0.115 to 0.21 ns after the reference edge) the design uses
 M = 12 (the block's header, timing). Block deck with one comparator, four-cycle windows
-(schematic, hand runs, work tree, 2026-12-21, build/run/egdd.tt, .slow, .fast): diff_ps
-(codes 15/11, M = 12) -0.104, -0.164, -0.076 ps and diff_next_ps (codes 0/12) -0.047,
--0.018, -0.024 at tt, slow, fast; diff_m11_ps (codes 0/11, M = 11) -0.112, -1.038, -0.031,
+(schematic, hand runs, work tree, 2026-12-21, build/run/egde.tt, .slow, .fast): diff_ps
+(codes 15/11, M = 12) -0.104, -0.167, -0.076 ps and diff_next_ps (codes 0/12) -0.050,
+-0.016, -0.024 at tt, slow, fast; diff_m11_ps (codes 0/11, M = 11) -0.109, -1.038, -0.030,
 where at slow an even and an odd code's windows also differ by their match's arrival (the
 failure note edge_gen_div-one-comparator).

@@ -28,7 +28,7 @@ gates and NOR4; only the transmission-gate halves of the code bits in which fp a
 (bits 2 and 3 at M = 12) and the selectors' halves differ between them. 242 MOSFETs against 245.
 
 Cost, hand runs (schematic, work tree, 2026-12-21; build/cal/c2*..c7* runs of a short deck at
-code 0 with the block deck's stimulus, and the block deck, build/run/egdb.*, egdc.*): the
+code 0 with the block deck's stimulus, and the block deck, build/run/egdb.*, egdc.*, egdd.*, egde.*): the
 register's output reaches m through one more inverter, a transmission gate and a NOR4 (where the
 old pair register drove the match NOR2 directly), so an even code's m (which rises with the
 register) rose 120 ps later at tt: with the old bit-0 timing its setup to r1's sampling edge

@@ -44,5 +44,4 @@ ring (index 0) and its counter's floating nodes: the block deck's start without 
 converged by dynamic gmin stepping (a short transient, tt, build/cal/op_nogro2), without
 inj_pulse_edge it still failed (build/cal/op_noip2). The detector bench now gives gro_tdc
 those .ic, and its operating points converge by gmin stepping at tt, slow and fast and in its
-mismatch samples. The block deck does not give them yet (its operating points take source
-stepping).
+mismatch samples; so do the block deck's (build/run/egde.*).
