@@ -123,6 +123,7 @@ them).
 | 5 ps | 149 | +1.51 (+1.56) | 312.425 | 304.23 | 89.7 | 196.6 | +0.13 | 21974 | 376 |
 | 1.5 ps | 133 | -0.56 (-0.52) | 312.481 | 302.33 | 92.2 | 199.0 | +0.18 | 72832 | 1120 |
 | 6.25 ps | 158 | +2.17 (+2.25) | 312.405 | 304.88 | 88.8 | 195.8 | +0.16 | 17624 | 375 |
+| 3 ps | 138 | +0.20 (+0.24) | 312.460 | 303.05 | 91.3 | 198.1 | +0.21 | 36514 | 628 |
 
 At one code the step acts as a shift of the tank's frequency: 5 ps lengthens the tank's
 period between injections by 0.32 ps (3.2 MHz) against 1.5 ps, 3 ps by 0.10 ps, 6.25 ps by
@@ -141,10 +142,16 @@ trim's zero sits 12.8 codes above the 1.5 ps one (about 0.23 ps a cycle, the tan
 frequency error; 2.4 MHz, as the oscillator deck reads at band 14); the loop's detector and the
 tank read the same state there. 6.25 ps at code 158 (+2.17 ps) puts its zero at code 154.6,
 20.7 codes above 1.5 ps, and there the tank's period 312.47 ps, its phase 91.5 ps, clk1.6
-198.5 ps, the injected cycle 303.9 ps.
+198.5 ps, the injected cycle 303.9 ps. 3 ps at code 138 (+0.20 ps) puts it at code 137.7,
+3.8 codes above 1.5 ps, with the tank's period 312.46 ps, its phase 91.3 ps and clk1.6
+198.1 ps. The zero's code moves as the step squared (3.8, 12.8, 20.7 codes at 3, 5, 6.25 ps,
+about 0.56 codes per ps squared over 1.5 ps): 5 ps puts it 9 codes (about 1.7 MHz) above the
+3 ps trim's. A loop run at one step started from a trim at another would start that far from
+its zero, which its 5 kHz loop does not take up in a transistor run: the trim and loop decks
+(and the model's runs of the same tank) need one step.
 
-CPU of the trim deck: 5 ps 367 to 376 s, 6.25 ps 271 and 375 s, 3 ps 502 s (RF card 562 s),
-1.5 ps 1046 to 1120 s; the machine's load moved between runs, so the time points are the
+CPU of the trim deck: 5 ps 367 to 376 s, 6.25 ps 271 and 375 s, 3 ps 502 and 628 s (RF card
+562 s), 1.5 ps 1046 to 1120 s; the machine's load moved between runs, so the time points are the
 steadier measure of the cost: 5 ps takes 60 % of the 3 ps runs' points, 6.25 ps 48 %.
 
 ## The extracted core
@@ -170,8 +177,9 @@ schematic), inj=0, 4 ns, hand runs:
 
 The extracted core at RF card and 3 ps reads core_fmax's 3.147 GHz of the CI run at 07e8795.
 On the extraction the plain card reads 14.7 MHz (0.47 %) lower at band 0 at the same 3 ps,
-where the schematic reads 3.1 MHz higher (3 ps, the card's table above): the extraction's fingers (pre_layout=0) on the RF
-card include the pair's 60, which the schematic never had on it (the failure note on the
+where the schematic reads 3.1 MHz higher (3 ps, the card's table above): the extraction's
+fingers (pre_layout=0) on the RF card include the pair's 60, which the schematic never had
+on it (the failure note on the
 extracted core's core_fmax measured that pair's RF card at 0.4 % of the frequency). With the
 plain card the schematic and its extraction use one card for every device. core_fmax, already
 missed on this drawing, would read about 16 MHz lower at 5 ps; the drawing with the 16.1 um
