@@ -95,17 +95,25 @@
 *   the oscillator deck's stop at fast, band 7, and on the loop's "timestep too small" at the
 *   varactor's gate node), which held every tank deck at 3 ps; and signoff's extraction puts
 *   every finger gated by an RF-card gate net on the RF card as well, the pair's 2 x 30 with the
-*   varactors' 2 x 10 (earlier hand runs, one thread each on a loaded machine, CPU to about a
-*   fifth: the extracted oscillator deck 10.6 times the schematic's CPU, 6.0 times with the
-*   plain card throughout; the trim deck 2.8 and 2.1 times). Neither card is measured silicon;
+*   varactors' 2 x 10 (hand runs at tt, 2026-12-21, one each: the deck's 4 ns sweep run on
+*   the extracted core took 12.3 times the schematic's CPU with the RF card at 3 ps, 5.7
+*   times with the plain card at 5 ps; 67 s against 20 s). Neither card is measured silicon;
 *   the overlap's margin covers the range between them, so the plain card is taken for its cost.
 *   The pair xm1/xm2 was never on the RF card in the schematic: only the extraction gave it the
 *   card, through the varactors' gate nets outp/outn, and with the varactors plain no net here
-*   carries an RF-card device. On the extracted core the pair on the RF card read 0.4 % faster
-*   than without it (the failure note on the extracted core's core_fmax), nothing that a row
-*   needs. The band switches, the tail and the inverters sit at DC. The injection switch was
-*   sized and its figures (shift, residual, gate charge) measured on the plain card, which
-*   leaves out its gate resistance; it was not run on the RF card.
+*   carries an RF-card device (signoff's extraction of the drawing: 80 RF-card fingers before,
+*   none now). The card would move the pair's figures without a row asking for it: on the
+*   schematic (pre_layout=1, ng=30, whose RF terms add charge-width and fringe capacitance) the
+*   pair on the RF card reads the tank 1.1 % slower and 6 % smaller (band 0 at the DAC's top,
+*   tt, 3 ps: 3.4506 against 3.4896 GHz, 1.156 against 1.228 V; hand runs), while on the
+*   extracted core (one finger a device, pre_layout=0, the wiring extracted) the RF-card pair
+*   read faster: at core_fmax's point (band 0, the DAC's top, tt, 3 ps) the extraction with the
+*   plain card throughout reads 3.1325 GHz against 3.1472 with the varactors and the pair on
+*   the RF card, 0.47 % lower, where the schematic reads 3.1 MHz higher. The drawing's tank is set from its extraction, so the fixed MIM's
+*   re-centring for the drawing (core_fmax, open on this drawing) has to take that 0.47 % in.
+*   The band switches, the tail and the inverters sit at DC. The injection switch was sized and
+*   its figures (shift, residual, gate charge) measured on the plain card, which leaves out its
+*   gate resistance; it was not run on the RF card.
 *   The instances give no rfmode (the default, 0), as the kit's schematic devices do.
 *
 * Transistors: 32 MOSFET instances (pair 2, diode and tail 2, varactors 2, injection switch 1,

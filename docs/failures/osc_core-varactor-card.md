@@ -188,6 +188,21 @@ time) would keep about 70 MHz over its row at slow if it moves as much; not run.
 deck cost 3.3 times less (20 to 21 s against 67 to 69 s), 5.7 times the schematic's against
 12.3 times.
 
+## The pair on the RF card (schematic)
+
+Hand runs at tt, 3 ps, the sweep's 4 ns run, the pair xm1/xm2 given rfmode=1 by hand:
+
+| pair, varactors | band 0, DAC top: GHz, V | band 16, 0.6 V: GHz, V | CPU s (the two) |
+|---|---|---|---|
+| plain, plain | 3.48958, 1.2284 | 3.16364, 1.0392 | 4.9, 4.6 |
+| RF, plain | 3.45057, 1.1557 | 3.12978, 0.9912 | 6.8, 7.0 |
+| RF, RF | 3.44741, 1.1467 | 3.12475, 0.9778 | 6.9, 5.2 |
+
+On the schematic (pre_layout=1, ng=30) the RF card puts about 1.1 % on the pair's frequency
+and 6 % on the amplitude; on the extraction (pre_layout=0, one finger a device) the RF-card
+pair read faster instead (the section above). The schematic's pair has always been plain, so
+its figures do not move with this change.
+
 ## Not run
 
 - The closed loop (benches/loop.sp) at 5 ps: its jitter and spur were compared with 1.5 ps
