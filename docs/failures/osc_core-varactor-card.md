@@ -154,6 +154,22 @@ CPU of the trim deck: 5 ps 367 to 376 s, 6.25 ps 271 and 375 s, 3 ps 502 and 628
 562 s), 1.5 ps 1046 to 1120 s; the machine's load moved between runs, so the time points are the
 steadier measure of the cost: 5 ps takes 60 % of the 3 ps runs' points, 6.25 ps 48 %.
 
+At slow and fast the trim deck ran through at 5 ps with the plain card (the corner where the
+RF card had stopped it at 5 ps, loop-timestep-varactor's second occurrence, is fast), at the
+band and code of the blocks bench's preset rule applied to this sweep (vt the DAC's voltage):
+
+| corner, band, code | step | P - F ps (pair before) | tank period ps | tank phase ps | clk1.6 phase ps | drift ps | time points | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| fast, 21, 148 | 5 ps | +7.43 (+7.59) | 312.293 | 94.8 | 129.8 | +0.21 | 21984 | 419 |
+| slow, 8, 159 | 5 ps | +6.46 (+6.16) | 312.341 | 296.5 | 188.6 | -0.52 | 21974 | 366 |
+| fast, 21, 148 | 6.25 ps | +2.47 (+2.53) | 312.447 | 102.5 | 137.5 | +0.22 | 17646 | 343 |
+| fast, 21, 148 | 1.5 ps | +12.86 (+12.44) | 312.061 | 248.1 | 595.3 | -1.25 | 72832 | 1128 |
+
+At fast, code 148, 5 ps lengthens the tank's period between injections by 0.23 ps against
+1.5 ps (6.25 ps by 0.39 ps), as at tt; the 1.5 ps run there took another lock state (clk1.6
+595 ps after the reference edge, the tank's lock point moving 1.25 ps a period), so its P - F
+is not comparable with the 5 ps one, and no run near the zero was made at fast.
+
 ## The extracted core
 
 signoff's extraction (`signoff extract signoff/osc_core.toml osc_core`, the drawing of
@@ -209,7 +225,7 @@ its figures do not move with this change.
   only at 3 ps (the failure note "Loop: the spur figure had not converged in the time step").
   A 5 ps loop run against the 1.5 ps rows of that note is needed before the loop bench takes
   5 ps.
-- The trim deck at slow and fast, and benches/trim_div.sp.
+- The trim deck against 1.5 ps at slow (and at fast only at one code), and benches/trim_div.sp.
 - The core bench (benches/core.sp, 15 ns) and signoff/osc_core.toml with the plain card; the
   extracted core at slow and fast.
 - The injection sweep of the header (eight pulse positions) on the plain card; the model's
