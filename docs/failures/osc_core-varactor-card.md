@@ -7,8 +7,8 @@ trim deck with "timestep too small" (the failure notes "osc_core deck: the tunin
 stopped at fast, band 7, with bias_beta in the deck" and "Loop: "timestep too small" at the
 varactor's gate node"). The same card made signoff's extraction put the cross-coupled pair
 on the RF card too (its gates are on the varactors' gate nets), so the extracted oscillator
-deck cost 10.6 times the schematic's CPU, against 6.0 times with the plain card throughout
-(earlier hand runs, one thread each on a loaded machine).
+deck cost 12.3 times the schematic's CPU, against 5.7 times with the plain card throughout at
+5 ps (the section on the extracted core below).
 
 Cause: the RF card (sg13g2_moslv_parm.lib, rfmode terms) adds a non-quasi-static channel
 (swnqs 5, internal nodes), gate, bulk and junction resistances, and other charge-model width
