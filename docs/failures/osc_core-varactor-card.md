@@ -7,8 +7,8 @@ trim deck with "timestep too small" (the failure notes "osc_core deck: the tunin
 stopped at fast, band 7, with bias_beta in the deck" and "Loop: "timestep too small" at the
 varactor's gate node"). The same card made signoff's extraction put the cross-coupled pair
 on the RF card too (its gates are on the varactors' gate nets), so the extracted oscillator
-deck cost 10.6 times the schematic's CPU, against 6.0 times with the plain card throughout
-(earlier hand runs, one thread each on a loaded machine).
+deck cost 12.3 times the schematic's CPU, against 5.7 times with the plain card throughout at
+5 ps (the section on the extracted core below).
 
 Cause: the RF card (sg13g2_moslv_parm.lib, rfmode terms) adds a non-quasi-static channel
 (swnqs 5, internal nodes), gate, bulk and junction resistances, and other charge-model width
@@ -123,6 +123,7 @@ them).
 | 5 ps | 149 | +1.51 (+1.56) | 312.425 | 304.23 | 89.7 | 196.6 | +0.13 | 21974 | 376 |
 | 1.5 ps | 133 | -0.56 (-0.52) | 312.481 | 302.33 | 92.2 | 199.0 | +0.18 | 72832 | 1120 |
 | 6.25 ps | 158 | +2.17 (+2.25) | 312.405 | 304.88 | 88.8 | 195.8 | +0.16 | 17624 | 375 |
+| 3 ps | 138 | +0.20 (+0.24) | 312.460 | 303.05 | 91.3 | 198.1 | +0.21 | 36514 | 628 |
 
 At one code the step acts as a shift of the tank's frequency: 5 ps lengthens the tank's
 period between injections by 0.32 ps (3.2 MHz) against 1.5 ps, 3 ps by 0.10 ps, 6.25 ps by
@@ -141,11 +142,33 @@ trim's zero sits 12.8 codes above the 1.5 ps one (about 0.23 ps a cycle, the tan
 frequency error; 2.4 MHz, as the oscillator deck reads at band 14); the loop's detector and the
 tank read the same state there. 6.25 ps at code 158 (+2.17 ps) puts its zero at code 154.6,
 20.7 codes above 1.5 ps, and there the tank's period 312.47 ps, its phase 91.5 ps, clk1.6
-198.5 ps, the injected cycle 303.9 ps.
+198.5 ps, the injected cycle 303.9 ps. 3 ps at code 138 (+0.20 ps) puts it at code 137.7,
+3.8 codes above 1.5 ps, with the tank's period 312.46 ps, its phase 91.3 ps and clk1.6
+198.1 ps. The zero's code moves as the step squared (3.8, 12.8, 20.7 codes at 3, 5, 6.25 ps,
+about 0.56 codes per ps squared over 1.5 ps): 5 ps puts it 9 codes (about 1.7 MHz) above the
+3 ps trim's. A loop run at one step started from a trim at another would start that far from
+its zero, which its 5 kHz loop does not take up in a transistor run: the trim and loop decks
+(and the model's runs of the same tank) need one step.
 
-CPU of the trim deck: 5 ps 367 to 376 s, 6.25 ps 271 and 375 s, 3 ps 502 s (RF card 562 s),
-1.5 ps 1046 to 1120 s; the machine's load moved between runs, so the time points are the
+CPU of the trim deck: 5 ps 367 to 376 s, 6.25 ps 271 and 375 s, 3 ps 502 and 628 s (RF card
+562 s), 1.5 ps 1046 to 1120 s; the machine's load moved between runs, so the time points are the
 steadier measure of the cost: 5 ps takes 60 % of the 3 ps runs' points, 6.25 ps 48 %.
+
+At slow and fast the trim deck ran through at 5 ps with the plain card (the corner where the
+RF card had stopped it at 5 ps, loop-timestep-varactor's second occurrence, is fast), at the
+band and code of the blocks bench's preset rule applied to this sweep (vt the DAC's voltage):
+
+| corner, band, code | step | P - F ps (pair before) | tank period ps | tank phase ps | clk1.6 phase ps | drift ps | time points | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| fast, 21, 148 | 5 ps | +7.43 (+7.59) | 312.293 | 94.8 | 129.8 | +0.21 | 21984 | 419 |
+| slow, 8, 159 | 5 ps | +6.46 (+6.16) | 312.341 | 296.5 | 188.6 | -0.52 | 21974 | 366 |
+| fast, 21, 148 | 6.25 ps | +2.47 (+2.53) | 312.447 | 102.5 | 137.5 | +0.22 | 17646 | 343 |
+| fast, 21, 148 | 1.5 ps | +12.86 (+12.44) | 312.061 | 248.1 | 595.3 | -1.25 | 72832 | 1128 |
+
+At fast, code 148, 5 ps lengthens the tank's period between injections by 0.23 ps against
+1.5 ps (6.25 ps by 0.39 ps), as at tt; the 1.5 ps run there took another lock state (clk1.6
+595 ps after the reference edge, the tank's lock point moving 1.25 ps a period), so its P - F
+is not comparable with the 5 ps one, and no run near the zero was made at fast.
 
 ## The extracted core
 
@@ -170,8 +193,9 @@ schematic), inj=0, 4 ns, hand runs:
 
 The extracted core at RF card and 3 ps reads core_fmax's 3.147 GHz of the CI run at 07e8795.
 On the extraction the plain card reads 14.7 MHz (0.47 %) lower at band 0 at the same 3 ps,
-where the schematic reads 3.1 MHz higher (3 ps, the card's table above): the extraction's fingers (pre_layout=0) on the RF
-card include the pair's 60, which the schematic never had on it (the failure note on the
+where the schematic reads 3.1 MHz higher (3 ps, the card's table above): the extraction's
+fingers (pre_layout=0) on the RF card include the pair's 60, which the schematic never had
+on it (the failure note on the
 extracted core's core_fmax measured that pair's RF card at 0.4 % of the frequency). With the
 plain card the schematic and its extraction use one card for every device. core_fmax, already
 missed on this drawing, would read about 16 MHz lower at 5 ps; the drawing with the 16.1 um
@@ -180,13 +204,28 @@ time) would keep about 70 MHz over its row at slow if it moves as much; not run.
 deck cost 3.3 times less (20 to 21 s against 67 to 69 s), 5.7 times the schematic's against
 12.3 times.
 
+## The pair on the RF card (schematic)
+
+Hand runs at tt, 3 ps, the sweep's 4 ns run, the pair xm1/xm2 given rfmode=1 by hand:
+
+| pair, varactors | band 0, DAC top: GHz, V | band 16, 0.6 V: GHz, V | CPU s (the two) |
+|---|---|---|---|
+| plain, plain | 3.48958, 1.2284 | 3.16364, 1.0392 | 4.9, 4.6 |
+| RF, plain | 3.45057, 1.1557 | 3.12978, 0.9912 | 6.8, 7.0 |
+| RF, RF | 3.44741, 1.1467 | 3.12475, 0.9778 | 6.9, 5.2 |
+
+On the schematic (pre_layout=1, ng=30) the RF card puts about 1.1 % on the pair's frequency
+and 6 % on the amplitude; on the extraction (pre_layout=0, one finger a device) the RF-card
+pair read faster instead (the section above). The schematic's pair has always been plain, so
+its figures do not move with this change.
+
 ## Not run
 
 - The closed loop (benches/loop.sp) at 5 ps: its jitter and spur were compared with 1.5 ps
   only at 3 ps (the failure note "Loop: the spur figure had not converged in the time step").
   A 5 ps loop run against the 1.5 ps rows of that note is needed before the loop bench takes
   5 ps.
-- The trim deck at slow and fast, and benches/trim_div.sp.
+- The trim deck against 1.5 ps at slow (and at fast only at one code), and benches/trim_div.sp.
 - The core bench (benches/core.sp, 15 ns) and signoff/osc_core.toml with the plain card; the
   extracted core at slow and fast.
 - The injection sweep of the header (eight pulse positions) on the plain card; the model's
