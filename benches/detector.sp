@@ -273,5 +273,8 @@ if fok
 else
   echo "detector: the framing transient found no opening of code X0 before the sample"
 end
+* the run's cost: ngspice's total analysis time (its own CPU count of both transients and their
+* operating points), printed as "Total analysis time (seconds) = ..."
+rusage time
 .endc
 .end
