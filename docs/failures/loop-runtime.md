@@ -171,3 +171,23 @@ and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 sam
    loop runs 58 against 66 core-minutes, the trim runs 41 against 59, the detector's samples 23
    against 29), with the same decks and circuits, so the figure moves by about a fifth between
    runs on this machine's virtual CPUs. 240 is met in this run, not with margin over runs.
+13. No runs shared between benches (2026-12-21). The store of try 10 (runs keyed by their whole
+   input and copied by the other bench) was a cache, which benches may not keep: it is gone
+   (benches/ngrun.py, benches/model_run.py), and the loop bench makes its own block-deck,
+   tuning-sweep and parameter runs and builds its own model. What pays for it, with no figure
+   that a row takes moved by a tolerance:
+   - the blocks bench's model takes the block decks' figures alone, as the specification lists
+     the model's parameters: its two trim runs of the loop's circuit (19 of its 50 minutes at tt
+     in a work-tree run of 2026-12-21) go, and the injection pull, which only those runs give,
+     is left at none there. The loop bench keeps them: its transistor loop starts from the codes
+     its model settles on;
+   - edge_gen's aperture runs went with edge_gen (3.6 minutes a corner);
+   - the oscillator deck and the tuning sweep at 5 ps largest steps with the varactors on the
+     plain card (osc_core's header; the failure note osc_core-varactor-card): the sweep 295
+     against 417 CPU s at tt; the loop and trim decks stay at 3 ps (that note: the trim's zero
+     moves with the step, and the loop has not been compared with 1.5 ps at 5 ps);
+   - each bench prints cpu_minutes (user plus system CPU of its ngspice, Icarus and model runs;
+     the detector deck ngspice's total analysis time).
+   Added: edge_gen_div's block deck (about 7 CPU minutes a corner, in both benches) and the
+   detector deck on edge_gen_div with its framing transient (3.4 CPU minutes a sample, 34 for
+   the 10, against the aim of 12). The clean-clone CI run of this state gives the whole.
