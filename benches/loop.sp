@@ -43,21 +43,23 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 *   buffered and tank outputs, the supply current, vtune, the injection gate, the coupling
 *   nodes, the window, clk16 and the divider's state, edge_gen_div's framing sampler clock, the
 *   logic's inputs and outputs.
-* Measured (schematic; hand runs of the bench's start run and loop run, lock_start and loop of
-*   benches/nepilo_bench.py, from a preset that the bench did not choose: band 14, DAC code 158
-*   (vtune 158 x vdd / 256, near the trim deck's zero at tt), 2026-12-21, work tree of this
-*   branch at commit 38ec18c (edge_gen_div with one comparator, inj_pulse_edge with its 4.9u x
-*   0.5u rppd), run folder build/run/hand_loop.tt): the start run at frame code 2 put the
-*   framing rule's set at codes 12..15 (four), frame code 14, its window opening 549 ps before
-*   the pulse and closing 1993 ps after it (the pulse 155 ps after the reference edge, the
-*   sampler's clock 119 ps after the pulse); the loop at frame code 14 locked: 32 cycles in
-*   every period, 1.93 ps peak to peak at the reference edges over the last 20 periods, dj 1.66
-*   ps (deterministic jitter of a noiseless run), spur -51.0 dBc, 12.14 mW, period error -0.009
-*   ps, its own detector P - F = +0.108 ps (10 pairs, 0.131 ps peak to peak) at a mean code of
-*   157.8, lock state 136.6 ps (first falling clk1.6 edge after the reference edge), the
-*   rule's code at its last P window still 14. The same runs with the edge_gen_div before (two
-*   comparators, build/run/hand_loop_oldegd.tt): frame code 14, locked, 1.91 ps, dj 1.66 ps,
-*   -50.9 dBc, 12.12 mW, period error -0.009 ps, P - F +0.094 ps at 158.1.
+* Measured (schematic): the bench's own run at tt (`SIGNOFF_CORNER=tt python3
+*   benches/nepilo_bench.py loop --jobs 3`, work tree of commit 4e6ad6f's circuits and benches,
+*   2026-12-21, run folder build/run/bench.tt): the model's codes band 14, DAC 136.67; the start
+*   run put the framing rule's set at codes 12..15 (four), frame code 14, the window opening
+*   549 ps before the pulse and closing 1993 ps after it (the pulse 155 ps after the reference
+*   edge); the loop at frame code 14 locked: 32 cycles in every period, 1.97 ps peak to peak at
+*   the reference edges over the last 20 periods, dj 1.47 ps (rising 1.23, falling 1.47;
+*   deterministic jitter of a noiseless run, an estimate), spur -50.1 dBc, 12.13 mW, period
+*   error -0.012 ps, its own detector P - F = +0.195 ps (10 pairs) at a mean code of 136.3, the
+*   detector's zero at code 135.9 (0.76 codes under the preset), lock state 136.5 ps (first
+*   falling clk1.6 edge after the reference edge), lock_point_half 1; the post window opened
+*   0.395 ns before the reference edge and closed 2.147 ns after it, the free window 7.105 to
+*   9.647 ns, 0.51 ns before the next pulse; the model's settling within 1.26 % and its settled
+*   phase within 4.12 % of the transistors'. Earlier hand runs from a preset chosen by hand
+*   (band 14, code 158, with the varactors still on the kit's RF card, commit 38ec18c; run
+*   folder build/run/hand_loop.tt of that work tree): frame code 14, locked, 1.93 ps, dj 1.66
+*   ps, -51.0 dBc, 12.14 mW, period error -0.009 ps.
 * Run by hand: python3 benches/nepilo_bench.py loop (the model's codes, the start run in
 *   build/run/bench.CORNER/loop_start/ for the lock point and the frame code, then the loop in
 *   build/run/bench.CORNER/loop/). By hand with the defaults below: compile the image into a
