@@ -41,64 +41,16 @@ that signoff gave it and the run that made it. Rows not yet built read 'not meas
 on signoff/pending with their reasons. Jitter figures are estimates; the loop's jitter is
 deterministic jitter of a noiseless run, never random jitter.
 
-In the run below (the clean-clone CI run at commit 07e8795, started 2026-12-20 20:50 UTC:
-52 minutes on 8 cores, 190.2 core-minutes of CPU, user and system, by /usr/bin/time around
-`.ci/run`) the transistor loop starts from the codes that the real-number model settles on at
-its corner, the reference made by one PWL source. At tt it locked (2.00 ps peak to peak at the
-reference edges over the last 20 periods, 32 cycles every period; dj 1.90 ps, spur -50.6 dBc,
-11.23 mW, period error -0.015 ps) from band 14, code 158.3, its detector's zero 159.0; the
-model followed its 31.25 ps step within 4.9 % in settling time and 3.6 % in settled phase. At
-fast it locked too (3.06 ps peak to peak; dj 0.96 ps, spur -48.4 dBc, period error +0.029 ps;
-settling 2.7 %, phase 0.6 %), from band 21, code 150.1, its detector's zero 150.9. At slow it
-held 32 cycles every period but its phase moved 7.02 ps peak to peak, over the criterion's
-6.25 ps: the model put it at code 130.3, where the loop's own detector read P - F = -4.13 ps,
-in a lock state (the first falling clk1.6 edge 369 ps after the reference edge) that neither
-of the model's two trim points (codes 161 and 173, at 195 and 187 ps) was in, and the phase
-still rose 7 ps over the 20 periods after the step (docs/failures/loop-slow-corner-slip.md).
-Lock states: at tt and fast the output's rising crossing came nearer half an output period
-than a whole one after the reference edge (lock_point_half 1), and the first falling clk1.6
-edge 198 ps (tt) and 141 ps (fast) after it. signoff keeps no value for a row when one of its
-corners printed none, so the tt and fast figures of those rows are shown as the bench printed
-them, marked '(bench log)'; those rows stay open as a whole. The model's rows (cold start, lock
-loss) come from the model run with the parameters that the same run measured on the schematic
-at each corner; its cold start now passes through the framing mode (FRAME, about 1.8 us). The
-loop's figures carry the time step's error: at 3 ps steps the spur and jitter are within about
-1.5 dB and 0.1 ps of runs at 1.5 ps (docs/failures/loop-step-convergence.md). The detector is
-judged on 10 mismatch samples at tt only. The run's CPU time, 190.2 core-minutes, is within
-the 240 in which CI lands in its 120 minutes on a 2-core machine, but the same benches read
-243.0 core-minutes in the run at d22fea1 (nothing else on the machine then; two hand runs at
-the lowest priority beside this one): every kind of run took less CPU
-this time (the loop runs 58 against 66 core-minutes, the trim runs 41 against 59, the
-detector's samples 23 against 29, by the run folders' times), with no deck or circuit of the
-benches changed, so the figure moves by a fifth between runs on this machine's virtual CPUs
-and 240 is not yet met with margin (docs/failures/loop-runtime.md).
+In the run below (RUNNAME) the transistor loop runs on the divider-framed windows
+(edge_gen_div, the frame code taken by the framing rule from each run's own start run) and the
+pulse at the reference edge (inj_pulse_edge), and starts from the codes that the real-number
+model settles on at its corner. LOOPTEXT
 
-Changes since the run before (commit d22fea1), each in the run above: edge_gen_div's windows
-made four clk1.6 cycles long (a fifth flip-flop; r1's clocked PMOS moved to the supply end) and
-its characterisation and hand trim runs in four lock states a corner
-(docs/failures/trim-edge_gen_div.md), and the injection pulse generator at the reference edge,
-inj_pulse_edge, with its deck; both block level, in no signoff bench, so the run's benches and
-circuits are those of d22fea1. After the run only texts and the generated tables and plots
-changed.
-
-Three changes were tried and are not in this state: (1) every bench on the extracted oscillator
-core (osc_core's layout key, with the drawing's fixed MIM at 16.1 um and fewer, longer fingers,
-where core_fmax was met at every corner: 3.447, 3.367 and 3.530 GHz): the extraction's one
-transistor a finger, the tank-gated ones on the kit's NQS model, makes the loop bench about
-3 hours a corner, beyond CI's time (docs/failures/osc_core-extraction-runtime.md); (2)
-inj_pulse's delay as four small RC stages with steep edges: in a clean-clone CI run (commit
-2609bd5) the noise budget at tt read rj_ps = 0.429 ps with it (the injection part 0.259 ps;
-estimates, schematic), but the loop bench's start run stopped at every corner. That stop was
-the loop deck's, not the block's: two pulse sources in series made the reference, and KLU
-stops a long transient at such a source's breakpoint. With the reference as one source the
-four-stage block locked at tt and fast in work-tree runs (2026-12-20), but the model's settling
-against it read 29.97 % at tt, against 4.89 % with the single RC, so the single RC stays
-(docs/failures/inj_pulse-slow-edge.md); (3) the loop on edge_gen_div (its windows in the loop's
-circuit, the TDC read at the falling reference edge, the framing's second latest code taken
-from each run's own start run, the GRO's step dithered from pair to pair): its clean-clone CI
-run was stopped after 35 minutes because the detector bench lost one of its ten mismatch
-samples to the four-cycle window's shift register (r5 stayed high: no window) and another to an
-operating point that did not converge (docs/failures/loop-edge_gen_div.md).
+The model's rows (cold start, lock loss) come from the model run with the block decks' figures
+of the same corner (the blocks bench's model takes no run of the whole loop's circuit; the
+loop bench's model adds the injection pull from two trim-deck runs, for its preset). The loop's
+figures carry the time step's error (3 ps steps; docs/failures/loop-step-convergence.md). The
+detector is judged on 10 mismatch samples at tt only. No bench takes another's runs. CPUTEXT
 
 <!-- results: begin -->
 <!-- generated by docs/results.py from signoff's spec/table.md and values.csv; do not edit by hand -->
@@ -152,10 +104,10 @@ noise by source (docs/phase_noise_tt.png, bench `blocks` at tt, the noise budget
 estimate). The datasheet is docs/datasheet.md.
 
 The noise budget (budget/, in bench `blocks` at tt; docs/noise_budget.md) printed rj_ps =
-1.170 ps from 10 kHz to 50 MHz in the run above, an estimate on the schematic (the benches do
-not yet simulate the drawn core): the injection instant 1.119 ps (the RC delay's rppd and the
-first inverter of inj_pulse), TDC quantisation 0.341 ps, the realigned oscillator 0.025 ps,
-the DAC 0.001 ps.
+0.272 ps from 10 kHz to 50 MHz in the run above, an estimate on the schematic (the benches do
+not yet simulate the drawn core): TDC quantisation 0.268 ps, the injection instant 0.034 ps
+(inj_pulse_edge's devices), the realigned oscillator 0.025 ps, the DAC 0.001 ps, with the loop
+bandwidth the run's figures give (3.81 kHz, against the specification's 5 kHz).
 
 ![Lock transient at tt](docs/lock_tt.png)
 
@@ -167,12 +119,14 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 `SIGNOFF OPEN` means every failure is on the pending list, signoff/pending.
 
 - The main job, the closed transistor loop at the typical corner (prints locked, dj_pp_ps,
-  spur_dbc, power_mw and the model against the transistors): the DAC and block decks the model
-  needs, the tuning sweep of 32 bands, the model's parameters (with two trim-deck runs of the
-  loop's circuit), the model's cold start for the preset codes, then 28 reference periods of
-  the whole loop, whose own detector reading at the model's code, with the model's trim point
-  in the same lock state, gives the detector's zero as the check of the model's code (about
-  65 minutes on one core at tt in a work-tree run; docs/failures/loop-runtime.md):
+  spur_dbc, power_mw, period_err_ps, the frame code and lock state, and the model against the
+  transistors): the block decks the model needs, the tuning sweep of 32 bands, the model's
+  parameters (with two trim-deck runs of the loop's circuit for the injection pull), the
+  model's cold start for the preset codes, a start run of the loop's circuit that gives the lock
+  point and the frame code, then 28 reference periods of the whole loop, whose own detector
+  reading at the model's code, with the trim point in the same lock state, gives the detector's
+  zero as the check of the model's code (96 CPU minutes at tt in a work-tree run with three
+  simulations at once, 2026-12-21; docs/failures/loop-runtime.md):
 
       make loop
 
