@@ -191,3 +191,12 @@ and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 sam
    Added: edge_gen_div's block deck (about 7 CPU minutes a corner, in both benches) and the
    detector deck on edge_gen_div with its framing transient (3.4 CPU minutes a sample, 34 for
    the 10, against the aim of 12). The clean-clone CI run of this state gives the whole.
+   The clean-clone CI run at 4e6ad6f (2026-12-21, 8 cores; other simulations on the machine
+   for its first 45 minutes): 96.7 minutes, 425.5 core-minutes of user plus system CPU
+   (/usr/bin/time around `.ci/run`), against 190.2 at 07e8795 with the store. By the benches'
+   own cpu_minutes: blocks 35.8 / 27.4 / 28.2 and loop 95.8 / 93.4 / 97.4 at tt / slow / fast,
+   the detector's samples 282 to 385 s each. Over the 240 within which CI lands on a 2-core
+   machine: open. The loop bench's own block and parameter runs are about 45 of its 95
+   minutes; the next cuts named by these figures are the loop and trim decks at 5 ps (the
+   failure note osc_core-varactor-card: 60 % of the 3 ps time points, needing the loop's check
+   against 1.5 ps first) and a detector deck without its framing transient's start-up period.
