@@ -13,23 +13,27 @@ ngspice.
 ## Block diagram
 
 ```
- ref 100 MHz ─┬─────────────► inj_pulse ──pulse──► osc_core ◄──► coil_pi (pi model, Q 10, centre tap at vdd)
-              │  (RC delay      ▲ en                │ outp / outn  3.2 GHz
-              │   ~1.9 ns)      │                   ├──► cml_buf ──► 100 fF differential load (ADC clock)
-              │                 │                   └──► div_cml2 ─► cml2cmos ─► div_tspc2 x4 ─► div 100 MHz ──► logic (band search, lock detector)
-              │                 │                                     │ clk1.6
-              ├────────────────────────────────────────────► edge_gen ◄┘ sel
-              │                 │                                │ win: post-injection or free window
-              │                 │                             gro_tdc ─── count, ring phase ──┐
-              ▼                 │                                                              ▼
-   logic (SystemVerilog, 100 MHz): TDC decode · pair correlator (+1 after injection, -1 free) · accumulator
-                                   · 2nd-order sigma-delta (MASH 1-1) · sequencer · band search (div
-                                   against ref) · lock and loss-of-lock detector · registers
+ ref 100 MHz ──► inj_pulse_edge ──pulse, 0.15 ns after the rising edge──► osc_core ◄──► coil_pi (pi model, Q 10, centre tap at vdd)
+                   ▲ en       │                                            │ outp / outn  3.2 GHz
+                   │          │                                            ├──► cml_buf ──► 100 fF differential load (ADC clock)
+                   │          │                                            └──► div_cml2 ─► cml2cmos ─► div_tspc2 x4 ─► div 100 MHz ──► logic
+                   │          │                                                               │ clk1.6 and the chain's state c8 c4 c2 div
+                   │          └── pls (the framing sample's clock) ──► edge_gen_div ◄──────────┘
+                   │                                                    ▲ fp, ff (frame codes), sel   │ fs (framing sample) ──► logic
+                   │                                                    │                             │ win: four clk1.6 cycles, post-injection (sel 1) or free (sel 0)
+                   │                                                    │                          gro_tdc ◄── dith (step dither, once a pair)
+                   │                                                    │                             │ count, ring phase (read at the falling reference edge)
+                   │                                                    │                             ▼
+   logic (SystemVerilog, 100 MHz): TDC decode · pair correlator (+1 after injection, -1 free) · accumulator · 2nd-order sigma-delta (MASH 1-1)
+                                   · sequencer (reset, band search, framing, tune, locked, hold) · band search (div against ref)
+                                   · lock and loss-of-lock detector · registers
               band b4..b0 ──► osc_core          dac d7..d0 ──► dac_r2r8 ── vtune (RC-filtered) ──► osc_core
  bias_beta ── ib_osc, ib_div, ib_buf ──► osc_core, div_cml2, cml_buf
 ```
 
-The timing of one reference period and every block's ports are in
+The windows are framed by the divider chain's own state, not by the reference: nothing in the
+window path samples the reference, and both windows pass through one comparator, one register
+chain and one output gate. The timing of one reference period and every block's ports are in
 [docs/architecture.md](docs/architecture.md).
 
 ## Results
