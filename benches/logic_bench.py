@@ -310,23 +310,22 @@ def main():
     if n:
         misses.append(f"unit_bench: {n} failed: {why}")
     for name, case, params, plusargs, expect in cases(p, p_rail):
+        # a case that starts from an earlier case's figures (its sample time, or its settled
+        # codes as presets) is a miss when that case gave none
+        deps = (([(params[1], "sample time")] if isinstance(params, tuple) else [])
+                + ([(plusargs.split()[-1], "presets")] if isinstance(plusargs, str) else []))
+        lost = [what for src, what in deps if earlier.get(src) is None]
+        if lost:
+            misses.append(f"{name}: no {lost[0]} (the case it starts from failed)")
+            print(f"case {name}: MISS (no {lost[0]})", flush=True)
+            failures += len(expect)
+            done += 1
+            continue
         if isinstance(params, tuple):          # windows moved from an earlier case's sample
-            src = earlier.get(params[1])
-            if src is None:
-                misses.append(f"{name}: no sample time (the case it starts from failed)")
-                print(f"case {name}: MISS (no sample time)", flush=True)
-                failures += len(expect)
-                done += 1
-                continue
+            src = earlier[params[1]]
             params = dict(p, frame_open_s=moved_open(p, src["frame_sample_end_ps"] * 1e-12, params[2]))
         if isinstance(plusargs, str):          # presets from an earlier case's settled codes
-            src = earlier.get(plusargs.split()[-1])
-            if src is None:
-                misses.append(f"{name}: no presets (the case it starts from failed)")
-                print(f"case {name}: MISS (no presets)", flush=True)
-                failures += len(expect)
-                done += 1
-                continue
+            src = earlier[plusargs.split()[-1]]
             plusargs = {"band": int(src["model_band"]), "dac": int(src["model_dac"]),
                         "frac": int(round(src["model_dac_frac"] * 4096)) % 4096,
                         # start mode's frame code, and the model's state that it was framed in

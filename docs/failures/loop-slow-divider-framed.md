@@ -16,6 +16,14 @@ last 20 periods (under the 6.25 ps of the lock criterion), so it printed locked 
 within 10 % when the 20 judged periods began, so the bench stopped ("the step had not settled
 when the 20 periods judged began") and signoff took no value for any loop row at slow.
 
+The waveform (loop.dat of that run, read afterwards): the pulse 210 ps after each reference
+edge, the tank's differential peak 1.105 V, the DAC code 129 to 131 (the modulator's dither
+about 130); the output's crossing against the reference edges rose from 156.9 to 166.3 ps over
+the five periods before the step (the start not yet at the lock point), fell to 135.3 ps at the
+step, came back to 164.0 ps one period later and then crept up by 3.8 ps more over the last 21
+periods (167.8 ps at the end): the slow tail held the phase outside 10 % of the step (3.1 ps)
+until edge 8, after the 20 judged periods had begun at edge 7.
+
 Cause (from these figures; no further run was made): the loop ran about 2.6 codes below
 the detector's zero (P - F -1.54 ps at the trims' slope of 0.58 ps a code: the zero near code
 132.5), and the tank ran 0.121 ps a cycle long between pulses, so each
