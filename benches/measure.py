@@ -407,3 +407,22 @@ def first_fall_after(t, v, edges, level):
     if edges.size < 1 or np.any(i >= falls.size):
         raise MeasureError("an edge has no falling crossing after it")
     return falls[i] - edges
+
+
+def code_wander(t, code, t0, t1, block):
+    """Peak-to-peak spread of the means of code over consecutive blocks of length block within
+    [t0, t1] (any one time unit): how far a locked loop's code wanders beyond its modulator's
+    dither. Needs at least two whole blocks, each with a sample."""
+    t, code = _check(t, code)
+    if not (block > 0 and t1 > t0):
+        raise MeasureError("code_wander: block > 0 and t1 > t0")
+    n = int((t1 - t0) // block)
+    if n < 2:
+        raise MeasureError("code_wander: fewer than two whole blocks in the window")
+    means = []
+    for k in range(n):
+        sl = (t >= t0 + k * block) & (t < t0 + (k + 1) * block)
+        if not np.any(sl):
+            raise MeasureError(f"code_wander: no sample in block {k}")
+        means.append(float(np.mean(code[sl])))
+    return float(np.ptp(means))

@@ -14,9 +14,10 @@ Extra runs (all at the corner of this run, one core each):
     those against the sweep's deck at the same points, and applied to every band's three points.
     At the code where the corrected curve of the preset band gives 3.2 GHz, the deck is run at
     3 ps (the model's frequency there against the transistors') and at 1.5 ps (the converged
-    figure, for the datasheet), and the trim deck gives the injection's pull on the tank, each
-    trim run at the frame code that the framing rule takes from its own start run (the trim
-    deck for three periods at the same codes; benches/nepilo_bench.py, frame_code);
+    figure, for the datasheet), and the trim deck gives the injection's pull on the tank, both
+    trim runs at the frame code that the framing rule takes from one start run (the trim deck
+    for three periods at the first point's codes; benches/nepilo_bench.py, frame_code), each
+    checked by the same rule on its own last pulse;
   - injection strength: the oscillator deck's one pulse at positions across the cycle near its
     lock point (the zero of the phase step with rising slope), at the preset band and vtune;
     the slope of the phase step there (1 is a full phase reset);
@@ -392,24 +393,44 @@ def trim_start(bench, band, code, vt, tag):
 
 
 def trim_run(bench, band, code, vt, tag, rule):
-    """The trim deck at one code at the frame code of its start run's rule (trim_start).
-    Returns the trim figures with frame_code (and the start's frame figures under 'frame')."""
+    """The trim deck at one code at the frame code of a start run's rule (trim_start), then the
+    framing rule on the run's own last pulse (the pulse of edge npair, from its trim.dat): the
+    code that the logic's framing would take there. Where that is another code, the run is made
+    once more at it, and the bench says so; a second disagreement fails. Returns the trim
+    figures with frame_code (and the start's frame figures under 'frame')."""
     base = (bench.ROOT / "benches/trim.sp").read_text()
-    deck = bench.set_params(base, band=band, code=code, vt=f"{vt:.6f}", fp=rule["frame"])
-    log = bench.ngrun.run(deck, bench.RUN / "params" / tag, bench.CORNER, "trim")
-    figs = bench.figures(log, "trim_")
-    if "trim_e_ps" not in figs:
-        raise measure.MeasureError(f"the trim deck gave no P - F at code {code}, frame code {rule['frame']}")
-    figs["frame_code"] = rule["frame"]
+    npair = int(re.search(r"^\.param npair=(\d+)", base, re.M).group(1))
+    frame = rule["frame"]
+    for attempt in (0, 1):
+        deck = bench.set_params(base, band=band, code=code, vt=f"{vt:.6f}", fp=frame)
+        run_dir = bench.RUN / "params" / (tag if attempt == 0 else f"{tag}_reframed")
+        log = bench.ngrun.run(deck, run_dir, bench.CORNER, "trim")
+        figs = bench.figures(log, "trim_")
+        if "trim_e_ps" not in figs:
+            raise measure.MeasureError(f"the trim deck gave no P - F at code {code}, frame code {frame}")
+        d = measure.read_wrdata(run_dir / "trim.dat")
+        t = d["time"]
+        edge = (2 + 10 * npair) * 1e-9
+        inj = measure.crossings(t, d["v(xnep.injg)"], bench.VDD / 2, "rise")
+        inj = inj[(inj > edge) & (inj < edge + 3e-9)]
+        if inj.size != 1:
+            raise measure.MeasureError(f"the trim run at code {code} has no pulse after edge {npair}")
+        try:
+            end = bench.frame_code(t, d["v(xnep.win)"], d["v(sel)"], float(inj[0]), frame, bench.VDD,
+                                   sck=d.get(bench.SCK), label=f"param_{tag}_end_frame")
+        except RuntimeError as e:
+            raise measure.MeasureError(str(e)) from None
+        if end["frame"] == frame:
+            break
+        if attempt == 1:
+            raise measure.MeasureError(f"the trim run at code {code} frames at {end['frame']} when run at "
+                                       f"its own earlier frame code {frame}")
+        print(f"# {tag}: the framing rule on the run's own last pulse takes code {end['frame']}, not "
+              f"the start run's {frame}: run again at {end['frame']}", flush=True)
+        frame = end["frame"]
+    figs["frame_code"] = frame
     figs["frame"] = {k: rule[k] for k in ("codes", "frame", "open_s", "close_s", "ts_s", "pulse_s", "tb_s")}
     return figs
-
-
-def trim_point(bench, band, code, vt, tag):
-    """The trim deck (injection on, the loop's circuit with the logic held) at one code, at
-    the frame code that the framing rule takes from the run's own start run (trim_start, then
-    trim_run)."""
-    return trim_run(bench, band, code, vt, tag, trim_start(bench, band, code, vt, tag))
 
 
 # the corner at which the oscillator deck also runs at 1.5 ps steps beside the 3 ps run: a check
@@ -515,7 +536,10 @@ def hand_over(bench, blk, f, vts, preset, trims=True):
         # the pull's slope: a second trim point PULL_STEP codes towards the zero (P - F > 0: the
         # tank runs fast between injections, so a lower code); the model's pull is the line through
         # the two points. The side is taken from the first point's start run (P - F is about
-        # 32 (T0 - tb)), so that the two trim runs go side by side
+        # 32 (T0 - tb)), so that the two trim runs go side by side. Both take that start run's
+        # frame code: they start as the same circuit from the same state at codes 12 apart, so
+        # the divider takes the same state against the reference; each checks it on its own
+        # last pulse (trim_run)
         lsb = (vts[2] - vts[0]) / 255
         e_start = N_DIV * (1 / F0 - start_op["tb_s"])
         code2 = int(np.clip(code_op - PULL_STEP * np.sign(e_start), 0, 255))
@@ -524,7 +548,7 @@ def hand_over(bench, blk, f, vts, preset, trims=True):
         vt2 = vts[0] + code2 * lsb
         tr, tr2 = bench.pool_map(lambda job: job(), [
             lambda: trim_run(bench, band, code_op, vt_op, "trim_free", start_op),
-            lambda: trim_point(bench, band, code2, vt2, "trim_pull")])
+            lambda: trim_run(bench, band, code2, vt2, "trim_pull", start_op)])
         # the pull is taken against the model's own curve at that code (not the oscillator deck's
         # frequency there): the model then runs, between pulses, at the frequency that the trim deck
         # (the loop's circuit) measured, whatever its parabola's error at the code
@@ -615,12 +639,16 @@ def run_model(bench, params, extra):
     import model_run
     (bench.RUN / "model.params").write_text(params_text(params, f"corner {bench.CORNER}, run {bench.RUN}"))
     binary = model_binary(bench)
-    # the settled code is the mean over the last 50 us of a 300 us hold after the lock flag:
+    # the settled code is the mean over the last 250 us of a 400 us hold after the lock flag:
     # the 5 kHz loop still moves the code for about 150 us after the flag rises (tt: code 147.0
-    # after a 50 us hold against 159.8 after 200 us and after 600 us)
+    # after a 50 us hold against 159.8 after 200 us and after 600 us), and the locked code
+    # wanders under the GRO's carried quantisation with a period near 100 us (slow, 2026-12-21:
+    # 50 us means from 130.7 to 134.3 codes between 135 and 385 us, their 250 us mean 132.5,
+    # where the trim points' line put the detector's zero at 133.2), so a mean over 50 us can
+    # sit two codes off the zero (docs/failures/loop-slow-divider-framed.md)
+    trace = bench.RUN / "model" / "coldstart_trace.csv"
     cold = model_run.run(binary, params, "coldstart", bench.RUN / "model" / "coldstart",
-                         trace=str((bench.RUN / "model" / "coldstart_trace.csv").resolve()),
-                         hold_us=300, avg_us=50)
+                         trace=str(trace.resolve()), hold_us=SETTLE_HOLD_US, avg_us=SETTLE_AVG_US)
     loss = model_run.run(binary, params, "lockloss", bench.RUN / "model" / "lockloss")
     for name in ("coldstart_us", "model_band", "model_dac", "model_dac_frac", "lock_point_ps", "lock_half"):
         if name not in cold:
@@ -632,6 +660,11 @@ def run_model(bench, params, extra):
     bench.say("model_band", int(cold["model_band"]), "{:d}")
     bench.say("model_dac", int(cold["model_dac"]), "{:d}")
     bench.say("model_dac_frac", cold["model_dac_frac"])
+    # how far the locked code wanders: the spread of its 10 us means over the averaging window
+    t_us, dac = trace_codes(trace)
+    t_end = float(t_us[-1])
+    bench.say("model_dac_wander_codes",
+              measure.code_wander(t_us, dac, t_end - SETTLE_AVG_US, t_end, block=10.0))
     # the lock point (model): phase at the reference edges, and which of the two it is
     bench.say("model_lock_point_ps", cold["lock_point_ps"])
     bench.say("model_lock_half", int(cold["lock_half"]), "{:d}")
@@ -649,6 +682,25 @@ def run_model(bench, params, extra):
         "params": params, "coldstart": cold, "lockloss": loss,
         "kvco_hz_per_v": kv, "kvco_hz_per_code": kv * lsb, **extra}, indent=1))
     return cold, binary, kv
+
+
+SETTLE_HOLD_US = 400     # the cold start's hold after the lock flag (run_model)
+SETTLE_AVG_US = 250      # the settled code's averaging window, the last of the hold
+
+
+def trace_codes(path):
+    """The model's cold-start trace (time_us, ..., dac, ...): its times (us) and DAC codes.
+    Raises MeasureError on a missing file, a missing column or no rows."""
+    import csv
+    try:
+        rows = list(csv.DictReader(open(path)))
+        t = np.array([float(r["time_us"]) for r in rows])
+        dac = np.array([float(r["dac"]) for r in rows])
+    except (OSError, KeyError, ValueError, TypeError) as e:
+        raise measure.MeasureError(f"the model's trace {path} can't be read: {e}") from None
+    if t.size == 0:
+        raise measure.MeasureError(f"the model's trace {path} has no rows")
+    return t, dac
 
 
 def model_preset(params, cold):

@@ -3,8 +3,9 @@ Nepilo trim: the loop's circuit with the logic held at one code and one frame co
 * being equal. The bench script (benches/nepilo_bench.py, with benches/model_params.py) runs
 * this deck at two DAC codes of the band that the logic's search takes, for the injection's
 * pull on the tank (the model's inj_pull_*): at a code, P - F and the tank's period between
-* injections. Each such run takes its frame code by the framing rule from its own start run
-* (this deck, npair = 3, at the same codes: benches/nepilo_bench.py, frame_rule).
+* injections. Both runs take their frame code by the framing rule from one start run (this
+* deck, npair = 3, at the first point's codes: benches/nepilo_bench.py, frame_code), and the
+* bench checks it with the same rule on each run's own last pulse (model_params.trim_run).
 * Circuit: the whole loop as the loop bench has it (circuits/top/nepilo.spice: every analog
 * block, the wire loads, the real DAC, inj_pulse_edge's pulse at the reference edge,
 * edge_gen_div's windows framed by the divider at static frame codes into the real gro_tdc,

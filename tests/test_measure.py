@@ -562,3 +562,45 @@ def test_window_pairs_read_at_falling_edges():
     assert [k for k, _, _ in pairs] == [0, 2]
     assert pairs[0][1] - pairs[0][2] == pytest.approx(+20e-12, abs=2.1e-12)
     assert pairs[1][1] - pairs[1][2] == pytest.approx(-30e-12, abs=2.1e-12)
+
+
+def test_code_wander_of_a_slow_sine_under_dither():
+    """A code of 132 + 2 sin(2 pi t / 100 us) with a +-1 square dither every 0.1 us: the 10 us
+    means spread about 4 codes over 200 us (the dither averages out); twice the amplitude gives
+    twice the figure."""
+    t = np.arange(0.0, 400.0, 0.1)
+    dith = np.where(np.arange(t.size) % 2, 1.0, -1.0)
+    one = m.code_wander(t, 132 + 2 * np.sin(2 * np.pi * t / 100) + dith, 150.0, 350.0, 10.0)
+    two = m.code_wander(t, 132 + 4 * np.sin(2 * np.pi * t / 100) + dith, 150.0, 350.0, 10.0)
+    assert 3.6 < one < 4.0
+    assert two == pytest.approx(2 * one, rel=0.02)
+    assert m.code_wander(t, 132 + dith, 150.0, 350.0, 10.0) < 0.05
+
+
+def test_code_wander_refuses_a_short_window_or_a_gap():
+    t = np.arange(0.0, 100.0, 0.1)
+    with pytest.raises(m.MeasureError):
+        m.code_wander(t, np.zeros_like(t), 0.0, 15.0, 10.0)
+    gap = (t < 30) | (t > 50)
+    with pytest.raises(m.MeasureError):
+        m.code_wander(t[gap], np.zeros(gap.sum()), 0.0, 90.0, 10.0)
+    with pytest.raises(m.MeasureError):
+        m.code_wander(t, np.full_like(t, np.nan), 0.0, 90.0, 10.0)
+
+
+def test_trace_codes_reads_and_refuses(tmp_path):
+    import model_params as mp
+    good = tmp_path / "trace.csv"
+    good.write_text("time_us,mode,band,dac,dac_mean,locked\n0.1,1,8,130,130.0,0\n0.2,3,8,131,130.5,1\n")
+    t, dac = mp.trace_codes(good)
+    assert list(t) == [0.1, 0.2] and list(dac) == [130.0, 131.0]
+    bad = tmp_path / "bad.csv"
+    bad.write_text("time_us,mode,band\n0.1,1,8\n")
+    with pytest.raises(m.MeasureError):
+        mp.trace_codes(bad)
+    with pytest.raises(m.MeasureError):
+        mp.trace_codes(tmp_path / "missing.csv")
+    empty = tmp_path / "empty.csv"
+    empty.write_text("time_us,mode,band,dac,dac_mean,locked\n")
+    with pytest.raises(m.MeasureError):
+        mp.trace_codes(empty)
