@@ -59,6 +59,12 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   The operating points converge by gmin stepping. CPU: 3.3 to 3.4 minutes a run (two
 *   operating points, 3.8 and 23.2 ns of transient). Before gro_tdc's .ic (build/run/det2.*,
 *   build/signoff/egd_det): 0.031, 0.062, 0.012 by hand, 0.017 to 0.046 over the samples.
+*   (The figures above were made at 2.5 ps steps.)
+* Time step: at most 5 ps (64 steps of the 3.2 GHz input, an ideal source; no tank here). Hand
+*   runs of this deck without mismatch at tt and slow (2026-12-21): 2.5 ps read offset_ps
+*   0.044 and 0.077, widths 2545.02 / 2545.06 and 2563.83 / 2563.91 ps, 112 and 111 CPU s;
+*   5 ps read 0.050 and 0.077, widths 2544.96 / 2545.01 and 2563.80 / 2563.88 ps, 62 and 61
+*   CPU s, frame code 15 in all four.
 * Run: python3 benches/ngrun.py benches/detector.sp --corner tt|slow|fast --dir RUNFOLDER
 *   (signoff runs it as bench "detector", with its mismatch samples).
 .param tr0=3.108n
@@ -138,7 +144,7 @@ let tr0 = 3.108n
 let x0 = 15
 let t1end = tr0 + 0.7n
 set s_t1end = $&t1end
-tran 1p $s_t1end 0 2.5p
+tran 1p $s_t1end 0 5p
 let vh = 0.5*v(vdd)[0]
 let tr0 = 3.108n
 let tb = tr0 - 300p
@@ -201,7 +207,7 @@ if fok
   alter vff3 dc = $&vb
   let t2end = tr0 + 20.1n
   set s_t2end = $&t2end
-  tran 1p $s_t2end 0 2.5p
+  tran 1p $s_t2end 0 5p
   let vh = 0.5*v(vdd)[0]
   let tr0 = 3.108n
   let frame_code = $s_fc

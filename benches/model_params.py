@@ -435,14 +435,15 @@ def trim_run(bench, band, code, vt, tag, rule):
 
 # the corner at which the oscillator deck also runs at 1.5 ps steps beside the 3 ps run: a check
 # of the time step's frequency error ((w h)^2 / 12, nearly the same at every corner) that no
-# row and no parameter takes, so it is made at one corner only, to keep CI's time
+# row and no parameter takes, so it is made at one corner only, and by the blocks bench only
+# (the loop bench, which holds the same oscillator deck, leaves it out), to keep CI's time
 CHECK_1P5PS_CORNER = "tt"
 
 
 def operating_point_runs(bench, fm, vts, band, trims=True):
     """At the DAC code nearest the vtune where the corrected curve of band gives 3.2 GHz (the
     free-running 3.2 GHz code): the oscillator deck at 3 ps (and at 1.5 ps at
-    CHECK_1P5PS_CORNER), and the trim deck's start run there (trim_start; the trim run itself
+    CHECK_1P5PS_CORNER in the blocks bench, trims=False), and the trim deck's start run there (trim_start; the trim run itself
     follows in hand_over, beside the second point's). Returns (code, vt, f_3ps, f_1p5ps or
     None, the start run's rule, or None without trims)."""
     lsb = (vts[2] - vts[0]) / 255
@@ -454,7 +455,8 @@ def operating_point_runs(bench, fm, vts, band, trims=True):
             return trim_start(bench, band, code, vt, "trim_free")
         return _freq(bench, f"op_{kind}", band, vt, kind)
 
-    kinds = (["trim"] if trims else []) + (["1p5ps"] if bench.CORNER == CHECK_1P5PS_CORNER else []) + ["3ps"]
+    check = bench.CORNER == CHECK_1P5PS_CORNER and not trims
+    kinds = (["trim"] if trims else []) + (["1p5ps"] if check else []) + ["3ps"]
     got = dict(zip(kinds, bench.pool_map(one, kinds)))
     return code, vt, got["3ps"], got.get("1p5ps"), got.get("trim")
 
@@ -523,7 +525,8 @@ def hand_over(bench, blk, f, vts, preset, trims=True):
     if f15_op is not None:
         bench.say("param_op_f_1p5ps_ghz", f15_op / 1e9, "{:.6f}")
     else:
-        print(f"# param_op_f_1p5ps_ghz: the 1.5 ps check runs at {CHECK_1P5PS_CORNER} only", flush=True)
+        print(f"# param_op_f_1p5ps_ghz: the 1.5 ps check runs in the blocks bench at "
+              f"{CHECK_1P5PS_CORNER} only", flush=True)
     # the model's frequency there (the corrected parabola through the band's three points)
     # less the oscillator deck's at 3 ps: what the model's settled code inherits
     f_model = float(np.polyval(parabola(vts, fm[band]), vt_op))

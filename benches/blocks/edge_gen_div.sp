@@ -72,8 +72,13 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   edge_gen_div_idd_ua        mean current of the block's supply over four periods
 * Run: python3 benches/ngrun.py benches/blocks/edge_gen_div.sp --corner tt|slow|fast
 *   (make edge_gen_div CORNER=...; the blocks bench runs it with the other block decks):
-*   6.3 to 6.6 CPU minutes a corner (hand runs, 2026-12-21). Its figures at tt, slow and fast
-*   stand in edge_gen_div's header.
+*   3.0 to 3.3 CPU minutes a corner (hand runs, 2026-12-21). Its figures at tt, slow and fast
+*   stand in edge_gen_div's header (made at 2.5 ps steps; see Time step).
+* Time step: at most 5 ps (64 steps of the 3.2 GHz input; the sine is an ideal source, so the
+*   step sets no tank frequency here). Against 2.5 ps, hand runs at tt and slow (2026-12-21)
+*   read the model's figures within 0.006 ps (diff), 0.06 ps (widths), 0.05 ps (fs delay) and
+*   0.24 ps (the opening after clk1.6), every opening and closing within 0.33 ps, the frame
+*   code the same, at half the CPU time (195 and 181 s against 6.3 to 6.6 minutes).
 .param tr0=3.108n
 vdd vdd 0 {vdd}
 vdde vdde 0 {vdd}
@@ -148,7 +153,7 @@ cl_fs fs 0 2f
 let tr0 = 3.108n
 let tend = tr0 + 60.5n
 set s_tend = $&tend
-tran 1p $s_tend 0 2.5p
+tran 1p $s_tend 0 5p
 let vh = 0.5*v(vdd)[0]
 let tr0 = 3.108n
 let tend = tr0 + 60.5n
