@@ -426,3 +426,29 @@ def code_wander(t, code, t0, t1, block):
             raise MeasureError(f"code_wander: no sample in block {k}")
         means.append(float(np.mean(code[sl])))
     return float(np.ptp(means))
+
+
+def clk_windows(clk_rises, pulse, fs_delay, open_clk, m=12, n_win=4):
+    """The detector's post and free windows at one pulse, on the rising clk1.6 edges
+    (clk_rises) that open and close them, as the framing rule places them: the framing sample
+    is the pulse plus fs_delay; a window opens open_clk after a rising edge and lasts n_win
+    cycles; the latest window opening before the sample, and the one before it, hold it, and the
+    rule takes that one (the second latest) as P; F opens m cycles after P. Returns
+    (P - F, P's span, F's span, P's opening less the pulse) in seconds, the spans edge to
+    edge (what the windows add beyond them is edge_gen_div's). Raises MeasureError where the
+    edges do not reach the windows."""
+    c = np.asarray(clk_rises, dtype=float)
+    if c.ndim != 1 or c.size < 2 or not np.all(np.isfinite(c)) or np.any(np.diff(c) <= 0):
+        raise MeasureError("clk_windows: the clk1.6 edges must be finite and rising in time")
+    if not all(np.isfinite([pulse, fs_delay, open_clk])) or not n_win >= 1 or not m >= n_win:
+        raise MeasureError("clk_windows: a finite pulse, fs delay and opening, m >= n_win >= 1")
+    ts = pulse + fs_delay
+    before = np.nonzero(c + open_clk < ts)[0]
+    if before.size < 2:
+        raise MeasureError("clk_windows: no clk1.6 edge opens a window before the framing sample")
+    k = int(before[-1]) - 1
+    if k + m + n_win >= c.size:
+        raise MeasureError("clk_windows: the run ends before the free window closes")
+    p = c[k + n_win] - c[k]
+    f = c[k + m + n_win] - c[k + m]
+    return float(p - f), float(p), float(f), float(c[k] + open_clk - pulse)

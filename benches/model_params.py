@@ -14,10 +14,10 @@ Extra runs (all at the corner of this run, one core each):
     those against the sweep's deck at the same points, and applied to every band's three points.
     At the code where the corrected curve of the preset band gives 3.2 GHz, the deck is run at
     3 ps (the model's frequency there against the transistors') and at 1.5 ps (the converged
-    figure, for the datasheet), and the trim deck gives the injection's pull on the tank, both
-    trim runs at the frame code that the framing rule takes from one start run (the trim deck
-    for three periods at the first point's codes; benches/nepilo_bench.py, frame_code), each
-    checked by the same rule on its own last pulse;
+    figure, for the datasheet; the blocks bench only), and the pull deck (benches/pull.sp, the
+    tank side of the loop's circuit with injection on) gives the injection's pull on the tank
+    (the loop bench only), its windows placed on clk1.6 by the framing rule with edge_gen_div's
+    block figures (pull_figures);
   - injection strength: the oscillator deck's one pulse at positions across the cycle near its
     lock point (the zero of the phase step with rising slope), at the preset band and vtune;
     the slope of the phase step there (1 is a full phase reset);
@@ -33,13 +33,14 @@ Every key and where it comes from (this run, this corner):
                      cycles;  frame_open_s  edge_gen_div_open1_clk_ps;  fs_delay_s
                      edge_gen_div_fs_delay_ps (edge_gen_div's block deck)
   inj_strength       slope of the injection sweep's phase step at its rising zero
-  inj_pull_hz        from the trim deck's P - F at the free-running 3.2 GHz code: locked, the
+  inj_pull_hz        from the pull deck's P - F at the free-running 3.2 GHz code (its windows'
+                     spans on clk1.6, without det_offset_s, which the model adds): locked, the
                      32 periods between injections and the injection's step make 10 ns, and P
                      holds the step, so the period between injections is T0 - (P - F)/32; its
                      frequency less the model's own free-running frequency at that code
   inj_pull_f_hz      the model's own free-running frequency at that code (the corrected
                      parabola); the pull is taken against it, so that the model's frequency
-                     between pulses is the trim deck's there whatever the parabola's error
+                     between pulses is the pull deck's there whatever the parabola's error
   inj_pull_slope     the same at a second code, PULL_STEP codes towards the zero that P - F
                      points to: the pull's change per Hz of free-running frequency (the pull
                      is a line through the two points; it is not the same at every code)
@@ -95,7 +96,7 @@ def window_params(egd):
             "win_extra_s": vals["edge_gen_div_width0_ps"] - WIN_CYCLES * T_CLK16,
             "frame_open_s": vals["edge_gen_div_open1_clk_ps"],
             "fs_delay_s": vals["edge_gen_div_fs_delay_ps"]}
-PULL_STEP = 12          # codes between the two trim points of the pull's line
+PULL_STEP = 12          # codes between the two pull points of the pull's line
 
 
 # ---- measurements (plain numbers in, MeasureError on an input that can't give the figure) ----
@@ -219,7 +220,7 @@ def vtune_for(vts, f3, target=F0):
 
 
 def inj_pull_hz(p_minus_f, f_free, f0=F0, n_div=N_DIV):
-    """The injection's pull on the tank from the trim deck's windows. Locked, the output's 32
+    """The injection's pull on the tank from the detector's windows. Locked, the output's 32
     periods between injections (T_b each) plus the injection's phase step d make one reference
     period 32 T0; P holds the step and F does not, so P - F = d = 32 (T0 - T_b). Returns the
     frequency between injections 1/T_b less the free-running frequency f_free at that code."""
@@ -324,112 +325,106 @@ def correction_runs(bench, f, vts, preset):
 
 
 def pull_slope(f1, pull1, f2, pull2):
-    """The pull's change per Hz of free-running frequency from two trim points (free-running
+    """The pull's change per Hz of free-running frequency from two pull points (free-running
     frequency and pull at each); the two frequencies must differ."""
     vals = [float(x) for x in (f1, pull1, f2, pull2)]
     if not all(math.isfinite(x) for x in vals):
-        raise measure.MeasureError("pull_slope: the trim points must be finite")
+        raise measure.MeasureError("pull_slope: the pull points must be finite")
     if vals[0] == vals[2]:
-        raise measure.MeasureError("pull_slope: the two trim points have the same frequency")
+        raise measure.MeasureError("pull_slope: the two pull points have the same frequency")
     return (vals[3] - vals[1]) / (vals[2] - vals[0])
 
 
 def same_state(a, b, t16=2 * 312.5):
-    """Two trim runs in the same lock state: the first falling clk1.6 edges after the reference
-    edge (trim_clk_ph_ps) within an eighth of a clk1.6 period (t16, ps) of each other, modulo a
+    """Two runs in the same lock state: the first falling clk1.6 edges after the reference
+    edge (pull_clk_ph_ps) within an eighth of a clk1.6 period (t16, ps) of each other, modulo a
     period. A run without that figure fails."""
-    if "trim_clk_ph_ps" not in a or "trim_clk_ph_ps" not in b:
-        raise measure.MeasureError("same_state: a trim run gave no clk1.6 phase")
-    d = (float(a["trim_clk_ph_ps"]) - float(b["trim_clk_ph_ps"])) % t16
+    if "pull_clk_ph_ps" not in a or "pull_clk_ph_ps" not in b:
+        raise measure.MeasureError("same_state: a run gave no clk1.6 phase")
+    d = (float(a["pull_clk_ph_ps"]) - float(b["pull_clk_ph_ps"])) % t16
     return min(d, t16 - d) < t16 / 8
 
 
-def trim_points(extra, band):
-    """The trim deck's runs that the hand-over made at band ({code: figures}), for the trim's
-    search to use as its own."""
+def pull_points(extra, band):
+    """The pull deck's runs that the hand-over made at band ({code: figures})."""
     out = {}
     for key in ("op", "op2"):
         part = extra.get(key, {})
-        if part.get("trim") is not None and extra["op"].get("band") == band:
-            out[int(part["dac"])] = part["trim"]
+        if part.get("pull") is not None and extra["op"].get("band") == band:
+            out[int(part["dac"])] = part["pull"]
     return out
 
 
-TRIM_START_NPAIR = 3    # the trim's start run: three periods (pulses at edges 1 to 3)
-
-
-def trim_start(bench, band, code, vt, tag):
-    """The start run of a trim point: the trim deck at the same codes for TRIM_START_NPAIR
-    periods at frame code FRAME_START, no measures (domeas 0); the framing rule on its windows
-    at its last pulse (bench.frame_code). Returns the rule's dict with tb_s, the tank's mean
-    period between injections in its last whole period (22 rising crossings from 2.15 ns after
-    the pulse of edge TRIM_START_NPAIR - 1, as the trim deck's trim_tfree_ps): a first look at
-    which side of the zero the code lies (P - F is about 32 (T0 - tb))."""
-    base = (bench.ROOT / "benches/trim.sp").read_text()
-    deck = bench.set_params(base, band=band, code=code, vt=f"{vt:.6f}", fp=bench.FRAME_START,
-                            npair=TRIM_START_NPAIR, domeas=0)
-    run_dir = bench.RUN / "params" / f"{tag}_start"
-    bench.ngrun.run(deck, run_dir, bench.CORNER, "trim")
-    d = measure.read_wrdata(run_dir / "trim.dat")
+def pull_figures(d, vdd, npair, win):
+    """The pull deck's figures (ps, ns) from its waveform d (pull.dat): at rising reference edge
+    n = npair (2 ns + 10 ns n) and its pulse, the detector's windows on clk1.6 as the framing
+    rule places them (measure.clk_windows, with edge_gen_div's fs_delay_s and frame_open_s from
+    win, window_params): pull_span_e_ps, P's span less F's, and pull_e_ps, that plus
+    edge_gen_div's det_offset_s (the detector's P - F as the model takes it); the same at edge
+    n - 2 (pull_e_prev_ps: how far it still moves); pull_p_open_inj_ps, P's opening less the
+    pulse; pull_inj_ns, the pulse after the edge; pull_tfree_ps, the tank's mean period over 22
+    cycles from 2.3 ns after edge n; pull_tinj_ps, the tank's cycle in which the pulse starts;
+    pull_drift_ps, the tank's first rising crossing after edge n + 1 less that after edge n, less
+    10 ns (about +-312 ps where the lock slipped); pull_tank_ph_ps and pull_clk_ph_ps, the
+    tank's first rising and clk1.6's first falling crossing after edge n (the lock state).
+    Raises MeasureError where the waveform gives no such figure."""
+    lost = [k for k in ("time", "v(outp)", "v(outn)", "v(clk16)", "v(injg)") if k not in d]
+    if lost:
+        raise measure.MeasureError(f"the pull run's waveform has no {', '.join(lost)}")
     t = d["time"]
-    inj = measure.crossings(t, d["v(xnep.injg)"], bench.VDD / 2, "rise")
-    edges = [(2 + 10 * k) * 1e-9 for k in (TRIM_START_NPAIR - 1, TRIM_START_NPAIR)]
-    got = [inj[(inj > e) & (inj < e + 3e-9)] for e in edges]
-    if any(g.size != 1 for g in got):
-        raise measure.MeasureError(f"the trim's start run at code {code} has no pulse after edges "
-                                   f"{TRIM_START_NPAIR - 1} and {TRIM_START_NPAIR}")
-    try:
-        rule = bench.frame_code(t, d["v(xnep.win)"], d["v(sel)"], float(got[1][0]), bench.FRAME_START,
-                                bench.VDD, sck=d.get(bench.SCK), label=f"param_{tag}_frame")
-    except RuntimeError as e:
-        raise measure.MeasureError(str(e)) from None
-    up = measure.crossings(t, d["v(xnep.outp)"] - d["v(xnep.outn)"], 0.0, "rise")
-    up = up[up > got[0][0] + 2.15e-9]
-    if up.size < 23 or up[22] > got[1][0]:
-        raise measure.MeasureError(f"the trim's start run at code {code} has no 22 free tank cycles")
-    rule["tb_s"] = float((up[22] - up[0]) / 22)
-    bench.say(f"param_{tag}_start_tfree_ps", rule["tb_s"] * 1e12)
-    return rule
+    tank = d["v(outp)"] - d["v(outn)"]
+    clk = measure.crossings(t, d["v(clk16)"], vdd / 2, "rise")
+    clk_f = measure.crossings(t, d["v(clk16)"], vdd / 2, "fall")
+    inj = measure.crossings(t, d["v(injg)"], vdd / 2, "rise")
+    up = measure.crossings(t, tank, 0.0, "rise")
+
+    def edge(n):
+        return (2 + 10 * n) * 1e-9
+
+    def pulse(n):
+        p = inj[(inj > edge(n)) & (inj < edge(n) + 3e-9)]
+        if p.size != 1:
+            raise measure.MeasureError(f"the pull run has {p.size} pulses after reference edge {n}, not one")
+        return float(p[0])
+
+    def after(x, t0):
+        x = x[x > t0]
+        if x.size == 0:
+            raise measure.MeasureError("the pull run ends before a crossing it needs")
+        return float(x[0])
+
+    n = int(npair)
+    p = pulse(n)
+    e, _, _, p_open = measure.clk_windows(clk, p, win["fs_delay_s"], win["frame_open_s"])
+    e_prev = measure.clk_windows(clk, pulse(n - 2), win["fs_delay_s"], win["frame_open_s"])[0]
+    free = up[up > edge(n) + 2.3e-9]
+    if free.size < 23 or free[22] > edge(n + 1):
+        raise measure.MeasureError("the pull run has no 22 free tank cycles after the pulse")
+    cyc = up[up <= p]
+    if cyc.size == 0:
+        raise measure.MeasureError("the pull run has no tank crossing before the pulse")
+    ph_n, ph_n1 = after(up, edge(n)), after(up, edge(n + 1))
+    return {"pull_span_e_ps": e * 1e12, "pull_e_ps": (e + win["det_offset_s"]) * 1e12,
+            "pull_e_prev_ps": (e_prev + win["det_offset_s"]) * 1e12,
+            "pull_p_open_inj_ps": p_open * 1e12, "pull_inj_ns": (p - edge(n)) * 1e9,
+            "pull_tfree_ps": float(free[22] - free[0]) / 22 * 1e12,
+            "pull_tinj_ps": float(after(up, cyc[-1]) - cyc[-1]) * 1e12,
+            "pull_drift_ps": (ph_n1 - ph_n - 10e-9) * 1e12,
+            "pull_tank_ph_ps": (ph_n - edge(n)) * 1e12,
+            "pull_clk_ph_ps": (after(clk_f, edge(n)) - edge(n)) * 1e12}
 
 
-def trim_run(bench, band, code, vt, tag, rule):
-    """The trim deck at one code at the frame code of a start run's rule (trim_start), then the
-    framing rule on the run's own last pulse (the pulse of edge npair, from its trim.dat): the
-    code that the logic's framing would take there. Where that is another code, the run is made
-    once more at it, and the bench says so; a second disagreement fails. Returns the trim
-    figures with frame_code (and the start's frame figures under 'frame')."""
-    base = (bench.ROOT / "benches/trim.sp").read_text()
+def pull_run(bench, band, code, vt, tag, win):
+    """The pull deck (benches/pull.sp: the tank side of the loop's circuit, injection on) at one
+    band and DAC code, its figures printed as param_TAG_* (pull_figures, win: window_params)."""
+    base = (bench.ROOT / "benches/pull.sp").read_text()
     npair = int(re.search(r"^\.param npair=(\d+)", base, re.M).group(1))
-    frame = rule["frame"]
-    for attempt in (0, 1):
-        deck = bench.set_params(base, band=band, code=code, vt=f"{vt:.6f}", fp=frame)
-        run_dir = bench.RUN / "params" / (tag if attempt == 0 else f"{tag}_reframed")
-        log = bench.ngrun.run(deck, run_dir, bench.CORNER, "trim")
-        figs = bench.figures(log, "trim_")
-        if "trim_e_ps" not in figs:
-            raise measure.MeasureError(f"the trim deck gave no P - F at code {code}, frame code {frame}")
-        d = measure.read_wrdata(run_dir / "trim.dat")
-        t = d["time"]
-        edge = (2 + 10 * npair) * 1e-9
-        inj = measure.crossings(t, d["v(xnep.injg)"], bench.VDD / 2, "rise")
-        inj = inj[(inj > edge) & (inj < edge + 3e-9)]
-        if inj.size != 1:
-            raise measure.MeasureError(f"the trim run at code {code} has no pulse after edge {npair}")
-        try:
-            end = bench.frame_code(t, d["v(xnep.win)"], d["v(sel)"], float(inj[0]), frame, bench.VDD,
-                                   sck=d.get(bench.SCK), label=f"param_{tag}_end_frame")
-        except RuntimeError as e:
-            raise measure.MeasureError(str(e)) from None
-        if end["frame"] == frame:
-            break
-        if attempt == 1:
-            raise measure.MeasureError(f"the trim run at code {code} frames at {end['frame']} when run at "
-                                       f"its own earlier frame code {frame}")
-        print(f"# {tag}: the framing rule on the run's own last pulse takes code {end['frame']}, not "
-              f"the start run's {frame}: run again at {end['frame']}", flush=True)
-        frame = end["frame"]
-    figs["frame_code"] = frame
-    figs["frame"] = {k: rule[k] for k in ("codes", "frame", "open_s", "close_s", "ts_s", "pulse_s", "tb_s")}
+    deck = bench.set_params(base, band=band, code=code, vt=f"{vt:.6f}")
+    run_dir = bench.RUN / "params" / tag
+    bench.ngrun.run(deck, run_dir, bench.CORNER, "pull")
+    figs = pull_figures(measure.read_wrdata(run_dir / "pull.dat"), bench.VDD, npair, win)
+    for k, v in figs.items():
+        bench.say(f"param_{tag}_{k[len('pull_'):]}", v)
     return figs
 
 
@@ -440,25 +435,25 @@ def trim_run(bench, band, code, vt, tag, rule):
 CHECK_1P5PS_CORNER = "tt"
 
 
-def operating_point_runs(bench, fm, vts, band, trims=True):
+def operating_point_runs(bench, fm, vts, band, win=None):
     """At the DAC code nearest the vtune where the corrected curve of band gives 3.2 GHz (the
     free-running 3.2 GHz code): the oscillator deck at 3 ps (and at 1.5 ps at
-    CHECK_1P5PS_CORNER in the blocks bench, trims=False), and the trim deck's start run there (trim_start; the trim run itself
-    follows in hand_over, beside the second point's). Returns (code, vt, f_3ps, f_1p5ps or
-    None, the start run's rule, or None without trims)."""
+    CHECK_1P5PS_CORNER in the blocks bench, win None), and with win (window_params: the loop
+    bench) the pull deck there (pull_run). Returns (code, vt, f_3ps, f_1p5ps or None, the pull
+    run's figures or None)."""
     lsb = (vts[2] - vts[0]) / 255
     code = int(np.clip(round((vtune_for(vts, fm[band], F0) - vts[0]) / lsb), 0, 255))
     vt = vts[0] + code * lsb
 
     def one(kind):
-        if kind == "trim":
-            return trim_start(bench, band, code, vt, "trim_free")
+        if kind == "pull":
+            return pull_run(bench, band, code, vt, "pull_op", win)
         return _freq(bench, f"op_{kind}", band, vt, kind)
 
-    check = bench.CORNER == CHECK_1P5PS_CORNER and not trims
-    kinds = (["trim"] if trims else []) + (["1p5ps"] if check else []) + ["3ps"]
+    check = bench.CORNER == CHECK_1P5PS_CORNER and win is None
+    kinds = (["pull"] if win is not None else []) + (["1p5ps"] if check else []) + ["3ps"]
     got = dict(zip(kinds, bench.pool_map(one, kinds)))
-    return code, vt, got["3ps"], got.get("1p5ps"), got.get("trim")
+    return code, vt, got["3ps"], got.get("1p5ps"), got.get("pull")
 
 
 def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-12, 18e-12, 27e-12)):
@@ -492,15 +487,15 @@ def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-1
     return slope, x0, period
 
 
-def hand_over(bench, blk, f, vts, preset, trims=True):
+def hand_over(bench, blk, f, vts, preset, pull=True):
     """Every parameter of the model from this run, each printed; the params dict and the
     figures behind it (for model.json).
 
-    trims=False (the blocks bench): the model's parameters from the block decks alone, as the
-    specification lists them; the injection's pull on the tank between pulses, which only runs
-    of the whole loop's circuit give (the trim deck), is left at none (inj_pull_hz 0, slope 0),
-    and the bench says so. The loop bench takes the trims, since its transistor loop starts
-    from the codes that the model settles on."""
+    pull=False (the blocks bench): the model's parameters from the block decks alone, as the
+    specification lists them; the injection's pull on the tank between pulses, which only a run
+    with injection gives (the pull deck), is left at none (inj_pull_hz 0, slope 0), and the
+    bench says so. The loop bench takes the pull, since its transistor loop starts from the
+    codes that the model settles on."""
     need = {"dac_r2r8": ("dac_r2r8_vmin_v", "dac_r2r8_vmax_v", "dac_r2r8_tau_ns"),
             "gro_tdc": ("gro_tdc_fit_lsb_ps", "gro_tdc_fit_offset_ps", "gro_tdc_dith_pct"),
             "edge_gen_div": ("edge_gen_div_diff_ps", "edge_gen_div_width0_ps",
@@ -516,7 +511,8 @@ def hand_over(bench, blk, f, vts, preset, trims=True):
     # code, so only the band frequencies matter): the pull and the injection are measured there
     band = search_band(bench, fm, dac, tdc, blk)
     bench.say("param_search_band", band, "{:d}")
-    code_op, vt_op, f3_op, f15_op, start_op = operating_point_runs(bench, fm, vts, band, trims)
+    win = window_params(blk["edge_gen_div"])
+    code_op, vt_op, f3_op, f15_op, pl = operating_point_runs(bench, fm, vts, band, win if pull else None)
     bench.say("param_op_band", band, "{:d}")
     bench.say("param_op_dac", code_op, "{:d}")
     bench.say("param_op_vtune_v", vt_op)
@@ -531,47 +527,37 @@ def hand_over(bench, blk, f, vts, preset, trims=True):
     # less the oscillator deck's at 3 ps: what the model's settled code inherits
     f_model = float(np.polyval(parabola(vts, fm[band]), vt_op))
     bench.say("param_op_model_ferr_mhz", (f_model - f3_op) / 1e6)
-    if not trims:
+    if not pull:
         print("# param_pull: none (the blocks bench's model takes the block decks' figures only; "
-              "the loop bench measures the pull with the trim deck)", flush=True)
-        pull, slope_pull, code2, vt2, tr, tr2, pull2 = 0.0, 0.0, None, None, None, None, None
+              "the loop bench measures the pull with the pull deck)", flush=True)
+        f_pull, slope_pull, code2, vt2, pl, pl2, pull2 = 0.0, 0.0, None, None, None, None, None
     else:
-        # the pull's slope: a second trim point PULL_STEP codes towards the zero (P - F > 0: the
-        # tank runs fast between injections, so a lower code); the model's pull is the line through
-        # the two points. The side is taken from the first point's start run (P - F is about
-        # 32 (T0 - tb)), so that the two trim runs go side by side. Both take that start run's
-        # frame code: they start as the same circuit from the same state at codes 12 apart, so
-        # the divider takes the same state against the reference; each checks it on its own
-        # last pulse (trim_run)
+        # the pull's slope: a second pull point PULL_STEP codes towards the zero that the first
+        # point's P - F points to (P - F > 0: the tank runs fast between injections, so a lower
+        # code); the model's pull is the line through the two points
         lsb = (vts[2] - vts[0]) / 255
-        e_start = N_DIV * (1 / F0 - start_op["tb_s"])
-        code2 = int(np.clip(code_op - PULL_STEP * np.sign(e_start), 0, 255))
+        code2 = int(np.clip(code_op - PULL_STEP * np.sign(pl["pull_e_ps"]), 0, 255))
         if code2 == code_op:
             code2 = code_op + (PULL_STEP if code_op < 255 - PULL_STEP else -PULL_STEP)
         vt2 = vts[0] + code2 * lsb
-        tr, tr2 = bench.pool_map(lambda job: job(), [
-            lambda: trim_run(bench, band, code_op, vt_op, "trim_free", start_op),
-            lambda: trim_run(bench, band, code2, vt2, "trim_pull", start_op)])
-        # the pull is taken against the model's own curve at that code (not the oscillator deck's
-        # frequency there): the model then runs, between pulses, at the frequency that the trim deck
-        # (the loop's circuit) measured, whatever its parabola's error at the code
-        pull = inj_pull_hz(tr["trim_e_ps"] * 1e-12, f_model)
-        bench.say("param_op_trim_e_ps", tr["trim_e_ps"])
-        bench.say("param_op_frame_code", tr["frame_code"], "{:d}")
+        pl2 = pull_run(bench, band, code2, vt2, "pull_op2", win)
+        # the pull is taken from the windows' spans, without edge_gen_div's det_offset_s, which
+        # the model adds to its P windows itself; and against the model's own curve at that code
+        # (not the oscillator deck's frequency there): the model then runs, between pulses, at the
+        # frequency that the pull deck (the loop's tank side) measured, whatever its parabola's
+        # error at the code
+        f_pull = inj_pull_hz(pl["pull_span_e_ps"] * 1e-12, f_model)
         f_model2 = float(np.polyval(parabola(vts, fm[band]), vt2))
-        pull2 = inj_pull_hz(tr2["trim_e_ps"] * 1e-12, f_model2)
+        pull2 = inj_pull_hz(pl2["pull_span_e_ps"] * 1e-12, f_model2)
         # the line holds within one lock state of the tank and divider (their P - F curves differ,
         # docs/failures/loop-detector-lock-state.md): two points in different states give no slope
-        same = same_state(tr, tr2)
+        same = same_state(pl, pl2)
         bench.say("param_pull_same_state", int(same), "{:d}")
-        slope_pull = pull_slope(f_model, pull, f_model2, pull2) if same else 0.0
+        slope_pull = pull_slope(f_model, f_pull, f_model2, pull2) if same else 0.0
         bench.say("param_op2_dac", code2, "{:d}")
-        bench.say("param_op2_trim_e_ps", tr2["trim_e_ps"])
-        bench.say("param_op2_frame_code", tr2["frame_code"], "{:d}")
         bench.say("param_op2_pull_mhz", pull2 / 1e6)
-        if "trim_tfree_ps" in tr:
-            # the trim deck's own period between injections, as a check of the pull from P - F
-            bench.say("param_op_pull_tfree_mhz", (1e12 / tr["trim_tfree_ps"] - f3_op) / 1e6)
+        # the pull deck's own period between injections, as a check of the pull from P - F
+        bench.say("param_op_pull_tfree_mhz", (1e12 / pl["pull_tfree_ps"] - f3_op) / 1e6)
     slope, x0, period = injection_runs(bench, band, vt_op)
     bench.say("param_inj_lock_at_ps", x0 * 1e12)
     before = period / 2 - x0
@@ -586,7 +572,7 @@ def hand_over(bench, blk, f, vts, preset, trims=True):
         "tdc_lsb_s": tdc["gro_tdc_fit_lsb_ps"] * 1e-12, "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
         "tdc_dith_frac": tdc["gro_tdc_dith_pct"] / 100,
         **window_params(blk["edge_gen_div"]),
-        "inj_strength": slope, "inj_pull_hz": pull, "inj_pull_f_hz": f_model,
+        "inj_strength": slope, "inj_pull_hz": f_pull, "inj_pull_f_hz": f_model,
         "inj_pull_slope": slope_pull,
         "t_inj_s": blk["inj_pulse_edge"]["inj_pulse_edge_delay_ns"] * 1e-9,
         # t_inj_s is the pulse's 50 % rise; the lock point's zero crossing comes half the
@@ -600,8 +586,8 @@ def hand_over(bench, blk, f, vts, preset, trims=True):
         bench.say("param_" + key.replace(".", "_"), params[key])
     bench.say("param_dac_lsb_v", (params["vtune_hi_v"] - params["vtune_lo_v"]) / 255)
     extra = {"correction": corr, "op": {"band": band, "dac": code_op, "vtune_v": vt_op, "f_3ps_hz": f3_op,
-                                        "f_1p5ps_hz": f15_op, "trim": tr},
-             "op2": {"dac": code2, "vtune_v": vt2, "trim": tr2, "pull_hz": pull2},
+                                        "f_1p5ps_hz": f15_op, "pull": pl},
+             "op2": {"dac": code2, "vtune_v": vt2, "pull": pl2, "pull_hz": pull2},
              "inj": {"slope": slope, "zero_at_s": x0, "period_s": period}}
     return params, extra
 
@@ -647,7 +633,7 @@ def run_model(bench, params, extra):
     # after a 50 us hold against 159.8 after 200 us and after 600 us), and the locked code
     # wanders under the GRO's carried quantisation with a period near 100 us (slow, 2026-12-21:
     # 50 us means from 130.7 to 134.3 codes between 135 and 385 us, their 250 us mean 132.5,
-    # where the trim points' line put the detector's zero at 133.2), so a mean over 50 us can
+    # where the trim points' line, the pull's two points then, put the detector's zero at 133.2), so a mean over 50 us can
     # sit two codes off the zero (docs/failures/loop-slow-divider-framed.md)
     trace = bench.RUN / "model" / "coldstart_trace.csv"
     cold = model_run.run(binary, params, "coldstart", bench.RUN / "model" / "coldstart",

@@ -172,11 +172,11 @@ def preset_codes(f, vt_lo, vt_hi, target=F0):
     return b, code, vt_lo + code * lsb    # the DAC's own voltage at that code
 
 
-def blocks(only=None, trims=False):
+def blocks(only=None, pull=False):
     """The block decks (only those named in only, or every one), the tuning curves, the model's
-    parameters and the model. trims: the model's injection pull from two trim-deck runs of the
-    loop's circuit (the loop bench); without, the blocks bench's model takes the block decks'
-    figures alone (model_params.hand_over)."""
+    parameters and the model. pull: the model's injection pull from two runs of the pull deck
+    (benches/pull.sp, the tank side of the loop's circuit; the loop bench); without, the blocks
+    bench's model takes the block decks' figures alone (model_params.hand_over)."""
     blk = block_decks(only)
     for name in sorted(blk):
         for fig, value in sorted(blk[name].items()):
@@ -201,7 +201,7 @@ def blocks(only=None, trims=False):
     # the model's parameters from this run (each printed as handed over), then the model
     preset = {"band": band, "dac": code, "vtune": vt}
     params, extra = model_params.hand_over(sys.modules[__name__], blk, f,
-                                           [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi], preset, trims)
+                                           [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi], preset, pull)
     cold, binary, kvco = model_params.run_model(sys.modules[__name__], params, extra)
     return blk, preset, {"params": params, "cold": cold, "binary": binary, "extra": extra,
                          "kvco_hz_per_v": kvco}
@@ -487,12 +487,11 @@ def lock_start(preset):
 
 def detector_reading(d, ref, n_last=20):
     """The loop's own detector over the last n_last periods: the windows' difference P - F at
-    the GRO input (win at half swing, as the trim deck measures it) of each pair read at the
-    falling reference edges (measure.window_pairs), the DAC code that the logic puts out (its
-    bits 1 ns after the read that starts P's interval) and the lock state (the first falling
-    clk1.6 crossing after each rising reference edge, as trim_clk_ph_ps). In 270 ns the 5 kHz
-    loop hardly moves its code, so this is the trim deck's reading at the loop's code, in the
-    lock state that the loop took. Returns a dict, or None (and says why) when the waveform
+    the GRO input (win at half swing) of each pair read at the falling reference edges
+    (measure.window_pairs), the DAC code that the logic puts out (its bits 1 ns after the read
+    that starts P's interval) and the lock state (the first falling clk1.6 crossing after each
+    rising reference edge, as pull_clk_ph_ps). In 270 ns the 5 kHz loop hardly moves its code,
+    so this is the detector's reading at the loop's code, in the lock state that the loop took. Returns a dict, or None (and says why) when the waveform
     gives no such reading."""
     t = d["time"]
     last = ref[-(n_last + 1):]
@@ -527,22 +526,24 @@ def detector_reading(d, ref, n_last=20):
 
 def detector_zero(reading, known):
     """The DAC code where the detector reads P - F = 0, in the loop's lock state: the secant
-    through the loop's own reading (detector_reading) and the trim deck's point in the same
-    state nearest it (known: {code: trim figures}, the model's two pull points). P - F rises
-    with the code. Returns (code, trim code used), or None (and says why)."""
+    through the loop's own reading (detector_reading) and the pull deck's point in the same
+    state nearest it (known: {code: pull figures}, the model's two pull points, their
+    pull_e_ps: the spans on clk1.6 plus edge_gen_div's det_offset_s, the detector as the model
+    takes it). P - F rises with the code. Returns (code, pull code used), or None (and says
+    why)."""
     if reading is None:
         print("detector_zero: not measured (no detector reading of the loop)", flush=True)
         return None
-    here = {"trim_clk_ph_ps": reading["clk_ph_s"] * 1e12}
+    here = {"pull_clk_ph_ps": reading["clk_ph_s"] * 1e12}
     same = [c for c in known if model_params.same_state(known[c], here)
             and abs(c - reading["code_mean"]) >= 0.5]
     if not same:
-        pts = ", ".join(f"code {c} at {known[c]['trim_clk_ph_ps']:.1f} ps" for c in sorted(known))
-        print(f"detector_zero: not measured (no trim point in the loop's lock state, clk1.6 phase "
+        pts = ", ".join(f"code {c} at {known[c]['pull_clk_ph_ps']:.1f} ps" for c in sorted(known))
+        print(f"detector_zero: not measured (no pull point in the loop's lock state, clk1.6 phase "
               f"{reading['clk_ph_s'] * 1e12:.1f} ps; the points: {pts or 'none'})", flush=True)
         return None
     c1 = min(same, key=lambda c: abs(c - reading["code_mean"]))
-    e1 = known[c1]["trim_e_ps"] * 1e-12
+    e1 = known[c1]["pull_e_ps"] * 1e-12
     c2, e2 = reading["code_mean"], reading["e_s"]
     if (e2 - e1) * (c2 - c1) <= 0:
         print(f"detector_zero: not measured (P - F does not rise from code {c1} to the loop's "
@@ -664,7 +665,7 @@ def main(argv):
     # the loop bench measures the tuning curves and the figures the model needs as blocks
     # does, without the other blocks' decks (the blocks bench runs those), to keep its time down
     blk, preset, model = (blocks() if argv[1] == "blocks"
-                          else blocks(MODEL_DECKS, trims=True))
+                          else blocks(MODEL_DECKS, pull=True))
     if argv[1] == "blocks" and CORNER == "tt":
         # the noise budget (row random_jitter, at tt only) from this run's figures and its own
         # short simulations (budget/): an estimate, on this run's netlist
@@ -672,17 +673,17 @@ def main(argv):
         budget.run.budget(sys.modules[__name__], blk, preset, model["params"], model["kvco_hz_per_v"])
     if argv[1] == "loop":
         # the transistor loop starts from the model's settled codes; its own detector's P - F
-        # there, with the trim deck's point of the same lock state that the model's pull was
+        # there, with the pull deck's point of the same lock state that the model's pull was
         # measured from, gives the detector's zero: the check of the model's code
         preset = model_params.model_preset(model["params"], model["cold"])
-        known = model_params.trim_points(model["extra"], preset["band"])
+        known = model_params.pull_points(model["extra"], preset["band"])
         loop_preset = {k: preset[k] for k in ("band", "dac", "vtune")}
         loop(blk, loop_preset)
         reading = json.loads((RUN / "loop.json").read_text()).get("detector")
         zero = detector_zero(reading, known)
         if zero is not None:
             say("detector_zero_code", zero[0])
-            say("detector_zero_from_trim_code", zero[1], "{:d}")
+            say("detector_zero_from_pull_code", zero[1], "{:d}")
             say("preset_zero_diff_codes", preset["dac"] + preset["frac"] - zero[0])
         model_against_loop(model, loop_preset)
 

@@ -1,11 +1,11 @@
 Nepilo trim: the loop's circuit with the logic held at one code and one frame code, and the windows' difference as the GRO sees it
 * What it is for: the loop's equilibrium is P = F, the two windows that the GRO TDC measures
-* being equal. The bench script (benches/nepilo_bench.py, with benches/model_params.py) runs
-* this deck at two DAC codes of the band that the logic's search takes, for the injection's
-* pull on the tank (the model's inj_pull_*): at a code, P - F and the tank's period between
-* injections. Both runs take their frame code by the framing rule from one start run (this
-* deck, npair = 3, at the first point's codes: benches/nepilo_bench.py, frame_code), and the
-* bench checks it with the same rule on each run's own last pulse (model_params.trim_run).
+* being equal. The PVT sweep (benches/pvt.py, make pvt) runs this deck at a few DAC codes of a
+* point's band for the detector's P - F there, each run at the frame code that the framing
+* rule takes from its own start run (this deck, npair = 3, domeas = 0). The loop bench takes
+* the injection's pull for the model from the pull deck instead (benches/pull.sp: the tank side
+* of this circuit, its windows' spans on clk1.6), which read the same spans as this deck to
+* 0.01 ps at tt and slow at about a quarter of the CPU time (pull.sp's header).
 * Circuit: the whole loop as the loop bench has it (circuits/top/nepilo.spice: every analog
 * block, the wire loads, the real DAC, inj_pulse_edge's pulse at the reference edge,
 * edge_gen_div's windows framed by the divider at static frame codes into the real gro_tdc,

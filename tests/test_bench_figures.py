@@ -68,25 +68,25 @@ def test_figures_of_an_empty_log_are_empty():
     assert nb.figures("", "osc_core_") == {}
 
 
-def trim_run(e, clk_ph):
-    return {"trim_e_ps": e, "trim_clk_ph_ps": clk_ph}
+def pull_point(e, clk_ph):
+    return {"pull_e_ps": e, "pull_clk_ph_ps": clk_ph}
 
 
 def test_lock_states_156_ps_apart_differ_and_wrap_at_625():
     same = nb.model_params.same_state
-    assert same(trim_run(0, 352.8), trim_run(0, 360.0))
-    assert not same(trim_run(0, 352.8), trim_run(0, 199.7))    # the other lock point
-    assert same(trim_run(0, 620.0), trim_run(0, 10.0))         # one clk1.6 period wraps
+    assert same(pull_point(0, 352.8), pull_point(0, 360.0))
+    assert not same(pull_point(0, 352.8), pull_point(0, 199.7))    # the other lock point
+    assert same(pull_point(0, 620.0), pull_point(0, 10.0))         # one clk1.6 period wraps
 
 
-# ---- the detector's zero from the loop's reading and a trim point ----------------------
+# ---- the detector's zero from the loop's reading and a pull point ----------------------
 def _reading(code, e_ps, clk_ps):
     return {"code_mean": code, "e_s": e_ps * 1e-12, "clk_ph_s": clk_ps * 1e-12}
 
 
 def test_detector_zero_secant():
-    known = {142: {"trim_e_ps": -3.0, "trim_clk_ph_ps": 350.0},
-             154: {"trim_e_ps": -10.0, "trim_clk_ph_ps": 200.0}}
+    known = {142: {"pull_e_ps": -3.0, "pull_clk_ph_ps": 350.0},
+             154: {"pull_e_ps": -10.0, "pull_clk_ph_ps": 200.0}}
     # the loop at 146 in 142's state (clk1.6 phase 352 ps): P - F -2 ps; the line through
     # (142, -3) and (146, -2) crosses 0 at 154
     code, used = nb.detector_zero(_reading(146.0, -2.0, 352.0), known)
@@ -100,7 +100,7 @@ def test_detector_zero_secant():
 
 
 def test_detector_zero_refuses_other_state_or_wrong_slope():
-    known = {142: {"trim_e_ps": -3.0, "trim_clk_ph_ps": 350.0}}
+    known = {142: {"pull_e_ps": -3.0, "pull_clk_ph_ps": 350.0}}
     assert nb.detector_zero(_reading(146.0, -2.0, 200.0), known) is None     # another state
     assert nb.detector_zero(_reading(146.0, -4.0, 350.0), known) is None     # falls with the code
     assert nb.detector_zero(None, known) is None

@@ -604,3 +604,39 @@ def test_trace_codes_reads_and_refuses(tmp_path):
     empty.write_text("time_us,mode,band,dac,dac_mean,locked\n")
     with pytest.raises(m.MeasureError):
         mp.trace_codes(empty)
+
+
+def test_clk_windows_on_a_known_grid():
+    """clk1.6 edges every 625 ps from 0, each cycle from the 20th on 0.1 ps longer: the
+    pulse at 10.15 ns, the sample 120 ps later; a window opens 390 ps after its edge. The
+    latest opening before 10.27 ns is that of the edge at 9.375 ns (k = 15), so P opens at
+    the edge k = 14 (8.75 ns, 1.01 ns before the pulse) and spans cycles 14..18, F 26..30:
+    P - F = -0.4 ps (F's four cycles are each 0.1 ps longer)."""
+    per = np.full(40, 625e-12)
+    per[20:] += 0.1e-12
+    c = np.concatenate(([0.0], np.cumsum(per)))
+    e, p, f, o = m.clk_windows(c, 10.15e-9, 120e-12, 390e-12)
+    assert e == pytest.approx(-0.4e-12, abs=1e-16)
+    assert p == pytest.approx(2500e-12, abs=1e-16)
+    assert o == pytest.approx(8.75e-9 + 390e-12 - 10.15e-9, abs=1e-16)
+    # the longer cycles in P instead: the sign turns
+    per2 = np.full(40, 625e-12)
+    per2[:20] += 0.1e-12
+    c2 = np.concatenate(([0.0], np.cumsum(per2)))
+    e2, _, _, _ = m.clk_windows(c2, 10.15e-9, 120e-12, 390e-12)
+    assert e2 == pytest.approx(+0.4e-12, abs=1e-16)
+    # a sample one cycle later moves both windows one edge on
+    _, _, _, o3 = m.clk_windows(c, 10.15e-9, 120e-12 + 625e-12, 390e-12)
+    assert o3 == pytest.approx(o + 625e-12, abs=1e-16)
+
+
+def test_clk_windows_refuses_short_or_garbled_edges():
+    c = np.arange(0, 20) * 625e-12
+    with pytest.raises(m.MeasureError):
+        m.clk_windows(c, 9e-9, 120e-12, 390e-12)          # F runs past the last edge
+    with pytest.raises(m.MeasureError):
+        m.clk_windows(c, 0.1e-9, 120e-12, 390e-12)        # no edge before the sample
+    with pytest.raises(m.MeasureError):
+        m.clk_windows(c[::-1], 5e-9, 120e-12, 390e-12)
+    with pytest.raises(m.MeasureError):
+        m.clk_windows(c, float("nan"), 120e-12, 390e-12)

@@ -237,19 +237,70 @@ def test_pull_slope_bad_input_fails():
 
 
 def test_same_state_by_clk_phase_both_orders():
-    a = {"trim_clk_ph_ps": 195.0}
-    assert mp.same_state(a, {"trim_clk_ph_ps": 190.0}) and mp.same_state({"trim_clk_ph_ps": 190.0}, a)
+    a = {"pull_clk_ph_ps": 195.0}
+    assert mp.same_state(a, {"pull_clk_ph_ps": 190.0}) and mp.same_state({"pull_clk_ph_ps": 190.0}, a)
     # 156 ps apart (the other lock point) is another state, either order
-    assert not mp.same_state(a, {"trim_clk_ph_ps": 39.0})
-    assert not mp.same_state({"trim_clk_ph_ps": 39.0}, a)
+    assert not mp.same_state(a, {"pull_clk_ph_ps": 39.0})
+    assert not mp.same_state({"pull_clk_ph_ps": 39.0}, a)
     # modulo one clk1.6 period (625 ps)
-    assert mp.same_state({"trim_clk_ph_ps": 5.0}, {"trim_clk_ph_ps": 620.0})
+    assert mp.same_state({"pull_clk_ph_ps": 5.0}, {"pull_clk_ph_ps": 620.0})
     with pytest.raises(mp.measure.MeasureError):
         mp.same_state({}, a)
 
 
-def test_trim_points_only_of_the_band():
-    extra = {"op": {"band": 8, "dac": 147, "trim": {"trim_e_ps": -1.8}},
-             "op2": {"dac": 159, "trim": {"trim_e_ps": 2.0}}}
-    assert mp.trim_points(extra, 8) == {147: {"trim_e_ps": -1.8}, 159: {"trim_e_ps": 2.0}}
-    assert mp.trim_points(extra, 9) == {}
+def test_pull_points_only_of_the_band():
+    extra = {"op": {"band": 8, "dac": 147, "pull": {"pull_e_ps": -1.8}},
+             "op2": {"dac": 159, "pull": {"pull_e_ps": 2.0}}}
+    assert mp.pull_points(extra, 8) == {147: {"pull_e_ps": -1.8}, 159: {"pull_e_ps": 2.0}}
+    assert mp.pull_points(extra, 9) == {}
+
+
+def _pull_wave(f_p=3.2e9, f_f=3.2e9, npair=3, vdd=1.2, late=0.0):
+    """A pull deck's waveform: the tank a sine whose frequency is f_p for 2.5 ns from 0.6 ns
+    before each pulse and f_f elsewhere, clk1.6 a square wave from the tank's rising crossings
+    (every second one), the pulse 0.15 ns after each rising reference edge (plus late)."""
+    dt = 1e-12
+    t = np.arange(0.0, (2 + 10 * npair) * 1e-9 + 10.6e-9, dt)
+    pulses = np.array([(2 + 10 * k) * 1e-9 + 0.15e-9 + late for k in range(1, npair + 2)])
+    f = np.full_like(t, f_f)
+    for p in pulses:
+        f[(t > p - 0.6e-9) & (t < p + 1.9e-9)] = f_p
+    ph = 2 * np.pi * np.cumsum(f) * dt
+    tank = 0.5 * np.sin(ph)
+    clk = np.where(np.floor(ph / (2 * np.pi)) % 2 < 1, vdd, 0.0)
+    inj = np.zeros_like(t)
+    for p in pulses:
+        inj[(t >= p) & (t < p + 0.2e-9)] = vdd
+    return {"time": t, "v(outp)": vdd + tank / 2, "v(outn)": vdd - tank / 2, "v(clk16)": clk,
+            "v(injg)": inj}
+
+
+WIN = {"fs_delay_s": 120e-12, "frame_open_s": 390e-12, "det_offset_s": -0.1e-12}
+
+
+def test_pull_figures_of_a_known_wave():
+    """Equal frequencies: P - F of the spans near zero, pull_e_ps the det_offset; the tank
+    faster around the pulse gives a shorter P, so P - F goes negative, by about the part of P
+    that the fast stretch covers; the tank's free period is 312.5 ps."""
+    eq = mp.pull_figures(_pull_wave(), 1.2, 3, WIN)
+    assert abs(eq["pull_span_e_ps"]) < 0.05
+    assert eq["pull_e_ps"] == pytest.approx(eq["pull_span_e_ps"] - 0.1, abs=1e-9)
+    assert eq["pull_tfree_ps"] == pytest.approx(312.5, abs=0.05)
+    assert abs(eq["pull_drift_ps"]) < 0.5
+    assert -1.3e3 < eq["pull_p_open_inj_ps"] < -0.3e3
+    fast = mp.pull_figures(_pull_wave(f_p=3.2e9 * 1.001), 1.2, 3, WIN)
+    # P lies inside the fast stretch for most of its 2.5 ns: about 2.5 ns x 0.001 shorter
+    assert -2.6 < fast["pull_span_e_ps"] < -1.5
+    slow = mp.pull_figures(_pull_wave(f_p=3.2e9 / 1.001), 1.2, 3, WIN)
+    assert slow["pull_span_e_ps"] == pytest.approx(-fast["pull_span_e_ps"], rel=0.05)
+
+
+def test_pull_figures_refuse_a_missing_pulse_or_signal():
+    d = _pull_wave()
+    d["v(injg)"] = np.zeros_like(d["time"])
+    with pytest.raises(mp.measure.MeasureError):
+        mp.pull_figures(d, 1.2, 3, WIN)
+    d = _pull_wave()
+    del d["v(clk16)"]
+    with pytest.raises(mp.measure.MeasureError):
+        mp.pull_figures(d, 1.2, 3, WIN)
