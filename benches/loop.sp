@@ -76,7 +76,7 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 .param tfirst=2n
 .param nstep=5
 .param tstep=31.25p
-.param nref=28
+.param nref=30
 .param ttail=1.5n
 .param kick=0.05
 * ---- fixed ----
@@ -116,7 +116,9 @@ vref refs 0 pwl(0.000000e+00 0 1.975000e-09 0 2.025000e-09 {vdd} 6.975000e-09 {v
 + 2.470563e-07 0 2.520062e-07 0 2.520562e-07 {vdd} 2.570062e-07 {vdd}
 + 2.570563e-07 0 2.620063e-07 0 2.620563e-07 {vdd} 2.670063e-07 {vdd}
 + 2.670563e-07 0 2.720063e-07 0 2.720563e-07 {vdd} 2.770063e-07 {vdd}
-+ 2.770563e-07 0)
++ 2.770563e-07 0 2.820063e-07 0 2.820563e-07 {vdd} 2.870063e-07 {vdd}
++ 2.870563e-07 0 2.920063e-07 0 2.920563e-07 {vdd} 2.970063e-07 {vdd}
++ 2.970563e-07 0)
 
 rrefs refs ref 50
 xnep ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7

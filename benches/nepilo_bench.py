@@ -209,7 +209,9 @@ def blocks(only=None, pull=False):
 
 # ---- the closed loop ------------------------------------------------------------------
 T_FIRST = 2e-9            # first rising reference edge, before the lock-point shift
-N_REF = 28                # reference edges in the run: lock, step, settle, then 20 periods held
+N_REF = 30                # reference edges in the run: lock, step, settle, then 20 periods held
+# (the step before edge 5 leaves edges 5 to 9 to settle before the 20 judged periods; at slow
+# the loop settled 24.0 ns after the step, a run of 28 edges' deadline being 25 ns)
 K_STEP = 5                # the step comes before reference edge K_STEP (edges counted from 0)
 N_PRE = 4                 # edges of the start run (lock_start): its pulses at edges 1 to 3
 STEP = 31.25e-12          # a tenth of an output period
@@ -490,7 +492,7 @@ def detector_reading(d, ref, n_last=20):
     the GRO input (win at half swing) of each pair read at the falling reference edges
     (measure.window_pairs), the DAC code that the logic puts out (its bits 1 ns after the read
     that starts P's interval) and the lock state (the first falling clk1.6 crossing after each
-    rising reference edge, as pull_clk_ph_ps). In 270 ns the 5 kHz loop hardly moves its code,
+    rising reference edge, as pull_clk_ph_ps). In 290 ns the 5 kHz loop hardly moves its code,
     so this is the detector's reading at the loop's code, in the lock state that the loop took. Returns a dict, or None (and says why) when the waveform
     gives no such reading."""
     t = d["time"]

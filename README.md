@@ -149,10 +149,11 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
 - The main job, the closed transistor loop at the typical corner (prints locked, dj_pp_ps,
   spur_dbc, power_mw, period_err_ps, the frame code and lock state, and the model against the
   transistors): the block decks the model needs, the tuning sweep of 32 bands, the model's
-  parameters (with two trim-deck runs of the loop's circuit for the injection pull), the
+  parameters (with two runs of the pull deck, the tank side of the loop's circuit, for the
+  injection pull), the
   model's cold start for the preset codes, a start run of the loop's circuit that gives the lock
-  point and the frame code, then 28 reference periods of the whole loop, whose own detector
-  reading at the model's code, with the trim point in the same lock state, gives the detector's
+  point and the frame code, then 30 reference periods of the whole loop, whose own detector
+  reading at the model's code, with the pull point in the same lock state, gives the detector's
   zero as the check of the model's code (96 CPU minutes at tt in a work-tree run with three
   simulations at once, 2026-12-21; docs/failures/loop-runtime.md):
 
@@ -203,8 +204,10 @@ docs/failures/ holds each design failure with its cause and fix. In short:
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).
 - benches/: the bench script (benches/nepilo_bench.py, commands `blocks` and `loop`; each makes
   its own runs and prints its CPU minutes), block decks (benches/blocks/), the whole loop's deck
-  (benches/loop.sp), the detector deck (benches/detector.sp), the trim deck (benches/trim.sp:
-  the loop's circuit with the logic held at one code and one frame code), the sweep over
+  (benches/loop.sp), the detector deck (benches/detector.sp), the pull deck (benches/pull.sp:
+  the tank side of the loop's circuit with injection on, for the model's injection pull), the
+  trim deck (benches/trim.sp: the loop's circuit with the logic held at one code and one frame
+  code, for the PVT sweep), the sweep over
   process, supply and temperature (benches/pvt.py, `make pvt`, writes docs/pvt.md),
   measurement code (benches/measure.py), the model's parameters from the block decks and the
   model against the transistors (benches/model_params.py), the clock-domain crossing check on

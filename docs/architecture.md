@@ -141,7 +141,7 @@ Not drawn: TUNE -> BAND at an end band (the rail rule).
   code); tuning then starts again from the code FRAME ends at. At band 31 (0) there is no band
   further, and BAND (the band search) starts again, then FRAME. 1024 periods are 12.5 time
   constants of the DAC's filter, so a code that touches the rail while the filter lags does not
-  trip it; the co-simulation's start mode (28 periods from a mid-range code) never reaches it,
+  trip it; the co-simulation's start mode (30 periods from a mid-range code) never reaches it,
   so start mode is as before: RESET -> TUNE with the presets, no FRAME.
   rtl/sequencer.sv gives the rule.
 - Transitions are taken at a rising reference edge, in the order: restart; then per mode as
