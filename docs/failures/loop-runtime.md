@@ -200,3 +200,22 @@ and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 sam
    minutes; the next cuts named by these figures are the loop and trim decks at 5 ps (the
    failure note osc_core-varactor-card: 60 % of the 3 ps time points, needing the loop's check
    against 1.5 ps first) and a detector deck without its framing transient's start-up period.
+14. The cuts named by try 13's figures (2026-12-21), none loosening a tolerance that a figure
+   takes:
+   - the injection's pull from the pull deck (benches/pull.sp: the tank side of the loop's
+     circuit, 105 of its 310 transistors and no ring oscillator, the windows' spans read on
+     clk1.6) in place of the trim deck's start run and two trim runs (about 31 of the loop
+     bench's minutes a corner in the CI run at 4e6ad6f). On the trim runs' own codes it read
+     their clk1.6 spans within 0.008 ps at 114 to 117 CPU s a run (pull.sp's header);
+   - edge_gen_div's block deck and the detector deck at 5 ps steps: their figures within
+     0.006 ps (P - F) and 0.33 ps (every opening and closing) of 2.5 ps at tt and slow, at
+     about half (edge_gen_div, 195 against about 390 CPU s) and a little over half (detector,
+     62 against 112 s a sample) the CPU;
+   - the 1.5 ps check of the oscillator deck in the blocks bench only.
+   Work-tree runs through `signoff sim` (several benches side by side on the 8 cores):
+   blocks at tt 28.0 CPU minutes (with the noise budget; 35.8 in the CI run), loop 59.1 at tt
+   and 56.9 at slow (28 edges; 95.8 and 93.4), the detector's 10 samples 14.9 (about 55). Still
+   over the aims (blocks 12, loop 35, detector 12): the blocks bench's tuning sweep (96 runs,
+   about 6 minutes), its model's parameter runs (about 6) and edge_gen_div's deck (about 4)
+   are what its model takes; the loop bench's own transistor run is about 31 minutes of its 59
+   and its start run 4, which no figure can do without.

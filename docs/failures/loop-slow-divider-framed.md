@@ -32,7 +32,52 @@ phase after the step then crept on with the coupling capacitors' slow tail
 (docs/failures/loop-slow-drift.md). At tt (P - F +0.195 ps, period error -0.012 ps) and fast
 (+0.750 ps, -0.026 ps) the same rule put the loop within 0.05 ps a cycle.
 
-Fix: open. The model's preset at slow is off by the trim line's error between its two points
-(the model's pull is a line through codes 144 and 132, and the model settled at 131 where the line's zero, by the loop's own reading, lies near 132.5); a third trim
-point nearer the model's code, or the trim points placed on either side of the model's code
-after a first cold start, would give the preset the detector's zero. Not tried in this state.
+Attempts (2026-12-21, bench `loop` at slow through `signoff sim ... --corner slow`, work-tree
+runs on the schematic, each from its own blocks, sweep, parameters and model; jitter is the
+deterministic jitter of noiseless runs, an estimate):
+
+1. The model's settled code over a longer mean. The model's locked code wanders: its 50 us
+   means ran from 130.7 to 134.3 codes between 135 and 385 us of the CI run's cold start (their
+   250 us mean 132.5), so a 50 us mean can sit two codes off. The cold start now holds 400 us
+   after the lock flag and takes the mean over the last 250 us, and prints the spread of the
+   10 us means over that window (model_dac_wander_codes: 9.34 codes at slow, 3.62 at tt, 2.5
+   at fast on the CI run's parameters). With the trim points as before the model gave code
+   132.80; the loop locked (3.35 ps peak to peak, its detector at P - F -0.52 ps at code
+   132.2), but period error +0.092 ps, dj 4.22 ps (falling crossings; rising 2.13), spur
+   -38.6 dBc, and the step settled between edges 7 and 8, after the 20 judged periods began
+   at edge 7: no value again (77.3 CPU minutes).
+2. The pull from the pull deck (benches/pull.sp, the tank side of the loop's circuit, its
+   windows' spans on clk1.6; the model adds edge_gen_div's det_offset_s itself, where the trim
+   deck's P - F already held the block's offset once): the model gave code 134.39 (pull points
+   at 144, +5.95 ps, and 132, -1.00 ps, in one lock state). The loop locked and its step
+   settled 24.0 ns after the step, 1 ns before the judged periods began: dj 3.67 ps (falling;
+   rising 1.49), spur -40.9 dBc, period error +0.066 ps, power 11.47 mW, its detector at
+   P - F +0.42 ps at code 134.3 (its zero 133.63 by the secant through the pull point at 132:
+   the preset 0.76 codes above it), the model's settling 14.7 ns against the transistors'
+   24.0 ns (38.9 %), its phase within 2.2 %; 56.9 CPU minutes.
+3. 30 reference edges instead of 28 (five periods after the step before the 20 judged, for
+   the 1 ns margin of attempt 2), at commit b2c2a93: the same preset (band 8, code 134.39,
+   frame code 14), locked (2.15 ps peak to peak over the last 20 periods, 32 cycles in every
+   period), the step settled 24.6 ns after it, 20 ns before the judged periods; dj 3.64 ps
+   (falling; rising 1.49), spur -40.96 dBc, period error +0.066 ps, 11.47 mW, its detector at
+   P - F +0.34 ps (the preset 0.67 codes above its zero at 133.72), the model's settling
+   14.7 ns against 24.6 ns (40.2 %), its phase within 2.3 %, the slow tail 3.2 ps over 55 ns;
+   61.8 CPU minutes. The waveform: the pulse 210 ps after every reference edge, the DAC code
+   133 to 135, the tank's differential peak 1.106 V, the phase at the reference edges 164.2 ps
+   before the step, 133.1 at it, 161.3 one period later and 164.9 at the end. tt and fast in
+   the same state: locked, dj 1.47 and 0.93 ps, spur -50.6 and -52.2 dBc, period error -0.010
+   ps at both.
+
+What is left at slow, from attempts 1 and 2: the detector's zero is not the tank's centre
+there. With P - F near zero (-0.52 and +0.42 ps) the tank's period over the free half of the
+reference period read +0.092 and +0.066 ps long, so each pulse still corrects about 2 to 3 ps,
+which the falling crossings' dj shows; at tt and fast the same rule puts the period within
+0.02 ps. Centring the tank would take about code 139 (the period error falls about 0.013 ps a
+code), where the detector reads about +3 ps. The transistors' slow tail (the coupling
+capacitors, docs/failures/loop-slow-drift.md: 3.2 ps over 55 ns in attempt 2) makes their
+settling longer than the model's, which has no such memory. Both come from the core's
+coupling capacitors and the switch's bias, which the core's next sizing takes up with its
+device voltages (the pending rows device_voltage and extracted_loop). Fix: open for the
+jitter, the period error and the model's settling at slow; the lock held in attempt 2. The model's code wander at slow (about 9 codes of 10 us means) is not
+explained: the GRO's advance over a pair of windows is 71.23 counts at slow (98.75 at tt, 136.45
+at fast), no nearer a simple fraction than at tt (docs/failures/model-tdc-deadzone.md).
