@@ -154,8 +154,8 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
   model's cold start for the preset codes, a start run of the loop's circuit that gives the lock
   point and the frame code, then 30 reference periods of the whole loop, whose own detector
   reading at the model's code, with the pull point in the same lock state, gives the detector's
-  zero as the check of the model's code (96 CPU minutes at tt in a work-tree run with three
-  simulations at once, 2026-12-21; docs/failures/loop-runtime.md):
+  zero as the check of the model's code (63 CPU minutes at tt in a `signoff sim` run of
+  2026-12-21 with the three corners side by side; docs/failures/loop-runtime.md):
 
       make loop
 
@@ -197,8 +197,13 @@ docs/failures/ holds each design failure with its cause and fix. In short:
   in the logic's unit bench (RTL) and in the logic and blocks benches (model). The lock flag
   needs 256 pairs, more than a transistor run holds.
 - The GRO's step dither removes the TDC's dead zone's bias in the model but leaves a slow
-  wander of the settled code (about 1 ps of P - F on 50 us means; docs/failures/
-  model-tdc-deadzone.md).
+  wander of the locked code: its 10 us means spread 3.6 codes at tt and 9.4 at slow
+  (model_dac_wander_codes, about 2 and 5 ps of P - F), not explained (docs/failures/
+  model-tdc-deadzone.md, loop-slow-divider-framed.md). The transistor loop runs from the
+  model's mean code over 250 us.
+- At slow the detector's zero is not the tank's centre: at P - F near zero the tank's period
+  over the free half of the reference period is 0.066 ps long, so each pulse corrects about
+  2 ps (det_jitter missed there; docs/failures/loop-slow-divider-framed.md).
 
 ## Layout of the project
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).
