@@ -45,69 +45,74 @@ that signoff gave it and the run that made it. Rows not yet built read 'not meas
 on signoff/pending with their reasons. Jitter figures are estimates; the loop's jitter is
 deterministic jitter of a noiseless run, never random jitter.
 
-In the run below (the clean-clone CI run at commit 4e6ad6f, started 2026-12-21 03:22 UTC: 96.7 minutes on 8 cores, 425.5 core-minutes of CPU, user and system, by /usr/bin/time around `.ci/run`, SIGNOFF OPEN on both configurations) the transistor loop runs on the divider-framed windows
-(edge_gen_div, the frame code taken by the framing rule from each run's own start run) and the
-pulse at the reference edge (inj_pulse_edge), and starts from the codes that the real-number
-model settles on at its corner. At tt it locked from band 14, code 136.67, frame code 14 (the rule's set 12 to 15,
-the post window opening 549 ps before the pulse and closing 1993 ps after it): 1.97 ps peak to
-peak at the reference edges over the last 20 periods, 32 cycles every period, dj 1.47 ps
-(rising 1.23, falling 1.47), spur -50.1 dBc, 12.13 mW, period error -0.012 ps, its detector's
-zero at code 135.9; the model followed the 31.25 ps step within 1.3 % in settling time and
-4.1 % in settled phase; lock state 136.5 ps (first falling clk1.6 edge after the reference
-edge), the output's crossing nearer half an output period after the edge (lock_point_half 1).
-At fast it locked from band 21, code 131.63, frame code 14: 1.80 ps, dj 1.41 ps, spur
--47.9 dBc, period error -0.026 ps, settling 4.0 %, phase 5.4 %, its detector's zero at code
-128.6 (3.1 codes under the preset), lock state 22.5 ps, lock_point_half 0. At slow it held 32
-cycles in every period and its phase moved 3.58 ps peak to peak (under the criterion's 6.25),
-from band 8, code 130.97, frame code 14 (the window 896 ps before the pulse to 1665 after), but
-the step had not settled when the 20 judged periods began, so the bench stopped with no
-settling figure and signoff took no value from it at slow: there dj read 4.82 ps (falling
-crossings; rising 2.85), spur -36.6 dBc and period error +0.121 ps, and its own detector read
-P - F = -1.54 ps at code 129.9, lock state 298.2 ps (docs/failures/loop-slow-divider-framed.md).
-signoff keeps no value for a row when one of its corners printed none, so the tt and fast
-figures of those rows are shown as the bench printed them, marked '(bench log)'; those rows
-stay open as a whole.
+In the run below (the clean-clone CI run at commit 7976058, started 2026-12-21 08:57 UTC:
+55.8 minutes on 8 cores, 243.8 core-minutes of CPU, user and system, by /usr/bin/time around
+`.ci/run`, with no other simulation on the machine, SIGNOFF OPEN on both configurations) the
+transistor loop runs on the divider-framed windows (edge_gen_div, the frame code taken by the
+framing rule from the loop's own start run) and the pulse at the reference edge
+(inj_pulse_edge), and starts from the codes that the real-number model settles on at its
+corner (its mean code over 250 us of lock). It locked at every corner, each at frame code 14
+(the rule's set 12 to 15 in each start run, and the same rule on the loop's own last pulse took
+14 again):
+- tt: band 14, code 136.54; the post window from 549 ps before the pulse to 1993 ps after it;
+  1.50 ps peak to peak at the reference edges over the last 20 periods, 32 cycles every
+  period, dj 1.47 ps (rising 1.17, falling 1.47), spur -50.6 dBc, 12.13 mW, period error
+  -0.010 ps; its detector's zero at code 136.2 (0.34 codes under the preset); the model
+  followed the 31.25 ps step within 1.3 % in settling time and 4.0 % in settled phase; lock
+  state 136.8 ps (first falling clk1.6 edge after the reference edge), the output's crossing
+  nearer half an output period after the edge (lock_point_half 1).
+- fast: band 21, code 130.92; the window from 734 ps before the pulse to 1794 ps after;
+  1.55 ps, dj 0.93 ps (rising 0.92, falling 0.93), spur -52.2 dBc, period error -0.010 ps,
+  settling 2.9 %, phase 4.2 %, its detector's zero at code 129.3 (1.6 codes under the preset),
+  lock state 23.5 ps, lock_point_half 0.
+- slow: band 8, code 134.39; the window from 910 ps before the pulse to 1660 ps after;
+  2.15 ps, dj 3.64 ps (rising 1.49, falling 3.64: over det_jitter's 3 ps), spur -41.0 dBc,
+  period error +0.066 ps, settling 40.2 % (over model_settling's 20: the transistors' slow
+  tail of 3.2 ps over 55 ns from the coupling capacitors, which the model lacks), phase 2.3 %,
+  its detector's zero at code 133.7 (0.67 codes under the preset), lock state 295.8 ps,
+  lock_point_half 1. There the detector's zero is not the tank's centre (What is not covered;
+  docs/failures/loop-slow-divider-framed.md).
 
 The model's rows (cold start, lock loss) come from the model run with the block decks' figures
-of the same corner (the blocks bench's model takes no run of the whole loop's circuit; the
-loop bench's model adds the injection pull from two trim-deck runs, for its preset). The loop's
-figures carry the time step's error (3 ps steps; docs/failures/loop-step-convergence.md). The
-detector is judged on 10 mismatch samples at tt only. No bench takes another's runs. Each bench printed its CPU minutes: blocks 35.8 (tt, with the noise budget), 27.4 (slow),
-28.2 (fast); loop 95.8, 93.4, 97.4; the detector's 10 samples 282 to 385 s each (ngspice's
-analysis time), about 55 in all; logic 2.0, reset 0.04. The aims (blocks 12 and loop 35 a
-corner, the detector 12, the whole run 150 core-minutes and 40 minutes on 8 cores) are not met,
-and the run's 425.5 core-minutes are over the 240 within which CI lands on a 2-core machine
-(other simulations shared the machine for its first 45 minutes; docs/failures/loop-runtime.md,
-try 13).
+of the same corner (the blocks bench's model takes no run with injection; the loop bench's
+model adds the injection pull from two runs of the pull deck, the tank side of the loop's
+circuit, for its preset). The loop's figures carry the time step's error (3 ps steps;
+docs/failures/loop-step-convergence.md). The detector is judged on 10 mismatch samples at tt
+only. No bench takes another's runs. Each bench printed its CPU minutes: blocks 26.2 (tt, with the noise budget), 19.4 (slow), 20.5 (fast); loop 49.2, 49.3, 51.3; the detector's 10 samples 132 to 148 s each (ngspice's analysis time), 23.5 in all; logic 2.0, reset 0.05. The aims
+(blocks 12 and loop 35 a corner, the detector 12, the whole run 150 core-minutes and 40 minutes
+on 8 cores) are not met: the blocks bench's tuning sweep, model parameters and edge_gen_div
+deck, and the loop bench's own transistor run (about 31 of its minutes) with its start run,
+are what the figures take (docs/failures/loop-runtime.md, try 14). The run's 243.8 core-minutes (425.5 at commit 4e6ad6f) are
+3.8 over the 240 within which CI lands on a 2-core machine.
 
 <!-- results: begin -->
 <!-- generated by docs/results.py from signoff's spec/table.md and values.csv; do not edit by hand -->
 | Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| tune_low | blocks.fmin_ghz | <= 3.12 | GHz | 2.929 | 2.821 | 3.045 | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| tune_high | blocks.fmax_ghz | >= 3.28 | GHz | 3.487 | 3.378 | 3.6 | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| band_overlap | blocks.band_overlap_pct | >= 20 | % | 81.96 | 53.64 | 115 | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| detector_offset | detector.offset_ps | <= 0.5 | ps | 0.044 | not measured | not measured | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| cold_start | blocks.coldstart_us | <= 500 | us | 64.62 | 64.63 | 64.62 | model | met on the schematic | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| lock_loss | blocks.lockloss_cycles | <= 8 | cycles | 5.13 | 5.652 | 5.047 | model | met on the schematic | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| random_jitter | blocks.rj_ps | <= 1.5 | ps | 0.2716 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| random_jitter_stretch | blocks.rj_ps | <= 1.2 | ps | 0.2716 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic (stretch) | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| lock_tt | loop.locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| lock_all | loop.locked | >= 1 |  | 1 (bench log) | 1 (bench log) | 1 (bench log) | schematic | not measured | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| det_jitter | loop.dj_pp_ps | <= 3 | ps | (not a corner of this row) | 4.818 (bench log) | (not a corner of this row) | schematic | not measured | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| det_jitter_every_corner | loop.dj_pp_ps | <= 3 | ps | 1.474 (bench log) | 4.818 (bench log) | 1.412 (bench log) | schematic | not measured (stretch) | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| ref_spur | loop.spur_dbc | <= -40 | dBc | -50.11 (bench log) | -36.58 (bench log) | -47.88 (bench log) | schematic | not measured | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| ref_spur_stretch | loop.spur_dbc | <= -45 | dBc | -50.11 (bench log) | -36.58 (bench log) | -47.88 (bench log) | schematic | not measured (stretch) | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| power | loop.power_mw | <= 36 | mW | 12.13 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| model_settling | loop.settle_err_pct | <= 20 | % | 1.258 (bench log) | not measured | 4.005 (bench log) | model against schematic | not measured | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| model_phase | loop.phase_err_pct | <= 20 | % | 4.125 (bench log) | not measured | 5.449 (bench log) | model against schematic | not measured | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| device_voltage | loop.worst_vmargin_v | >= 0 | V | not measured | not measured | not measured | - | not measured | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| logic_bench | logic.failures | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| logic_cases | logic.cases | >= 4 |  | 32 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| reset_known | reset.unknown_bits | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL | met | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| flow_setup | flow.setup_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| flow_hold | flow.hold_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
-| flow_route | flow.route_violations | <= 0 |  | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
+| tune_low | blocks.fmin_ghz | <= 3.12 | GHz | 2.929 | 2.821 | 3.045 | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| tune_high | blocks.fmax_ghz | >= 3.28 | GHz | 3.487 | 3.378 | 3.6 | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| band_overlap | blocks.band_overlap_pct | >= 20 | % | 81.96 | 53.64 | 115 | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| detector_offset | detector.offset_ps | <= 0.5 | ps | 0.055 | not measured | not measured | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| cold_start | blocks.coldstart_us | <= 500 | us | 64.62 | 64.63 | 64.62 | model | met on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| lock_loss | blocks.lockloss_cycles | <= 8 | cycles | 5.13 | 5.653 | 5.047 | model | met on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| random_jitter | blocks.rj_ps | <= 1.5 | ps | 0.2716 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| random_jitter_stretch | blocks.rj_ps | <= 1.2 | ps | 0.2716 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic (stretch) | clean-clone CI run, 2026-12-21, commit 7976058 |
+| lock_tt | loop.locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| lock_all | loop.locked | >= 1 |  | 1 | 1 | 1 | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| det_jitter | loop.dj_pp_ps | <= 3 | ps | (not a corner of this row) | 3.638 | (not a corner of this row) | schematic | missed on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| det_jitter_every_corner | loop.dj_pp_ps | <= 3 | ps | 1.472 | 3.638 | 0.9343 | schematic | missed on the schematic (stretch) | clean-clone CI run, 2026-12-21, commit 7976058 |
+| ref_spur | loop.spur_dbc | <= -40 | dBc | -50.64 | -40.96 | -52.22 | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| ref_spur_stretch | loop.spur_dbc | <= -45 | dBc | -50.64 | -40.96 | -52.22 | schematic | missed on the schematic (stretch) | clean-clone CI run, 2026-12-21, commit 7976058 |
+| power | loop.power_mw | <= 36 | mW | 12.13 | (not a corner of this row) | (not a corner of this row) | schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| model_settling | loop.settle_err_pct | <= 20 | % | 1.307 | 40.23 | 2.9 | model against schematic | missed on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| model_phase | loop.phase_err_pct | <= 20 | % | 3.962 | 2.273 | 4.221 | model against schematic | met on the schematic | clean-clone CI run, 2026-12-21, commit 7976058 |
+| device_voltage | loop.worst_vmargin_v | >= 0 | V | not measured | not measured | not measured | - | not measured | clean-clone CI run, 2026-12-21, commit 7976058 |
+| logic_bench | logic.failures | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-21, commit 7976058 |
+| logic_cases | logic.cases | >= 4 |  | 32 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-21, commit 7976058 |
+| reset_known | reset.unknown_bits | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL | met | clean-clone CI run, 2026-12-21, commit 7976058 |
+| flow_setup | flow.setup_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-21, commit 7976058 |
+| flow_hold | flow.hold_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-21, commit 7976058 |
+| flow_route | flow.route_violations | <= 0 |  | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | clean-clone CI run, 2026-12-21, commit 7976058 |
 <!-- results: end -->
 
 The drawn oscillator core (signoff/osc_core.toml, kind analog: the kit's DRC deck, LVS by
@@ -120,7 +125,7 @@ its picture, docs/osc_core_layout.png, is drawn by the script.
 <!-- generated by docs/results.py from signoff's spec/table.md and values.csv; do not edit by hand -->
 | Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| core_fmax | core.fmax_ghz | >= 3.28 | GHz | 3.132 | 3.05 | 3.219 | extracted | missed | clean-clone CI run, 2026-12-21, commit 4e6ad6f |
+| core_fmax | core.fmax_ghz | >= 3.28 | GHz | 3.132 | 3.05 | 3.219 | extracted | missed | clean-clone CI run, 2026-12-21, commit 7976058 |
 <!-- results osc_core: end -->
 
 Plots (docs/, generated from the run above by docs/plots.py and budget/plot.py): the tuning

@@ -219,3 +219,11 @@ and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 sam
    about 6 minutes), its model's parameter runs (about 6) and edge_gen_div's deck (about 4)
    are what its model takes; the loop bench's own transistor run is about 31 minutes of its 59
    and its start run 4, which no figure can do without.
+   The clean-clone CI run at 7976058 (2026-12-21 08:57 UTC, 8 cores, nothing else on the
+   machine): 55.8 minutes, 243.8 core-minutes of user plus system CPU (/usr/bin/time around
+   `.ci/run`), 3.8 over the 240 within which CI lands on a 2-core machine (425.5 at 4e6ad6f).
+   By the benches' cpu_minutes: blocks 26.2 / 19.4 / 20.5 and loop 49.2 / 49.3 / 51.3 at tt /
+   slow / fast (30 reference edges now), the detector's 10 samples 23.5 (132 to 148 s each),
+   logic 2.0, reset 0.05. The wall time follows the loop bench's chain at a corner (its block
+   decks, sweep and parameters, the start run, then the transistor run), on three cores at the
+   end. Open: the 240, with no margin over runs, and the aims above (blocks 12, loop 35, detector 12).

@@ -66,7 +66,8 @@ deterministic jitter of noiseless runs, an estimate):
    133 to 135, the tank's differential peak 1.106 V, the phase at the reference edges 164.2 ps
    before the step, 133.1 at it, 161.3 one period later and 164.9 at the end. tt and fast in
    the same state: locked, dj 1.47 and 0.93 ps, spur -50.6 and -52.2 dBc, period error -0.010
-   ps at both.
+   ps at both. The clean-clone CI run at commit 7976058 gave the same figures at all three
+   corners.
 
 What is left at slow, from attempts 1 and 2: the detector's zero is not the tank's centre
 there. With P - F near zero (-0.52 and +0.42 ps) the tank's period over the free half of the
