@@ -51,7 +51,8 @@ In the run below (the clean-clone CI run at commit 7976058, started 2026-12-21 0
 transistor loop runs on the divider-framed windows (edge_gen_div, the frame code taken by the
 framing rule from the loop's own start run) and the pulse at the reference edge
 (inj_pulse_edge), and starts from the codes that the real-number model settles on at its
-corner (its mean code over 250 us of lock). It locked at every corner, each at frame code 14
+corner (its mean code over 250 us of lock). On the schematic, it locked at every corner (the
+jitter below is deterministic jitter of noiseless runs, an estimate), each at frame code 14
 (the rule's set 12 to 15 in each start run, and the same rule on the loop's own last pulse took
 14 again):
 - tt: band 14, code 136.54; the post window from 549 ps before the pulse to 1993 ps after it;
