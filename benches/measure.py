@@ -452,3 +452,52 @@ def clk_windows(clk_rises, pulse, fs_delay, open_clk, m=12, n_win=4):
     p = c[k + n_win] - c[k]
     f = c[k + m + n_win] - c[k + m]
     return float(p - f), float(p), float(f), float(c[k] + open_clk - pulse)
+
+
+RATING_V = 1.65   # thin-oxide MOS: |Vgs| at most 1.65 V (SG13G2 Process Specification, 2.1, 2.2)
+PAIRS = (("gs", 2, 1), ("gd", 0, 1), ("ds", 2, 0))   # (name, index of the - node, of the + node)
+
+
+def worst_vmargin(t, v, devices, t0, t1, rating=RATING_V):
+    """The device-voltage figure: over t0 <= t <= t1, for every device (name, d, g, s) with its
+    nodes' waveforms in v (node name -> array on t; node '0' is ground), the largest |Vgs|,
+    |Vgd| and |Vds|; the margin is rating less the largest. Returns (margin, device, pair,
+    peak, t_peak) of the least margin (negative: past the rating), and a list of (margin,
+    device, pair, peak, t_peak) for every device, least margin first. A missing node, an empty
+    window or a device list with no device raises MeasureError."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) < 0):
+        raise MeasureError("the time must be a finite, non-decreasing 1-D array of two samples or more")
+    if not devices:
+        raise MeasureError("no device to measure")
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 2:
+        raise MeasureError(f"the window {t0:.4g} to {t1:.4g} s holds fewer than two samples")
+    zero = np.zeros(int(sel.sum()))
+
+    def wave(n):
+        if n == "0":
+            return zero
+        if n not in v:
+            raise MeasureError(f"no waveform for node {n}")
+        w = np.asarray(v[n], dtype=float)
+        if w.shape != t.shape or not np.all(np.isfinite(w)):
+            raise MeasureError(f"node {n}: its waveform is not a finite array on the time")
+        return w[sel]
+    ts = t[sel]
+    rows = []
+    for dev in devices:
+        if len(dev) != 4:
+            raise MeasureError(f"a device is (name, d, g, s), not {dev!r}")
+        name, *ns = dev
+        w = [wave(n) for n in ns]
+        best = None
+        for pair, lo, hi in PAIRS:
+            x = np.abs(w[hi] - w[lo])
+            k = int(np.argmax(x))
+            if best is None or x[k] > best[2]:
+                best = (pair, k, float(x[k]))
+        pair, k, peak = best
+        rows.append((rating - peak, name, pair, peak, float(ts[k])))
+    rows.sort(key=lambda r: r[0])
+    return rows[0], rows

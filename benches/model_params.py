@@ -301,15 +301,30 @@ def _freq(bench, tag, band, vt, kind):
     return figs["osc_core_freq_ghz"] * 1e9
 
 
+def sweep_deck_same(bench, band, vt):
+    """True when the deck that _freq's 'sweep' kind runs is, to the character, the one that the
+    bench's tuning sweep runs at the same band and vtune (bench.sweep_deck)."""
+    base = (bench.ROOT / "benches/blocks/osc_core.sp").read_text()
+    mine = bench.set_params(base, band=band, vt=f"{vt:.6f}", tmax=SWEEP_TMAX, tmeas="1.2n",
+                            ncyc=6, tstop="4.0n", inj=0, tinj="4.0n")
+    return mine == bench.sweep_deck(band, vt)
+
+
 def correction_runs(bench, f, vts, preset):
     """The correction rule from runs at 3 ps after the start transient, against the sweep's
     deck at the same points; the band frequencies handed to the model."""
     pts = [(0, 2), (8, 0), (16, 1), (24, 2), (31, 0)]
     runs = [(b, vts[j], f"b{b:02d}_{j}") for b, j in pts]
     runs.append((preset["band"], preset["vtune"], f"b{preset['band']:02d}_preset"))
-    jobs = [(b, v, tag, kind) for b, v, tag in runs for kind in ("sweep", "3ps")]
+    # the sweep's frequency at the sweep's own points is the tuning sweep's run of the same
+    # deck (sweep_deck_same, tested), taken from f; only the preset's point runs the sweep's deck
+    for b, j in pts:
+        if not sweep_deck_same(bench, b, vts[j]):
+            raise measure.MeasureError(f"the sweep's deck at band {b}, vtune {vts[j]:.4f} V is not the tuning sweep's")
+    jobs = [(b, v, tag, "3ps") for b, v, tag in runs] + [runs[-1] + ("sweep",)]
     got = bench.pool_map(lambda p: _freq(bench, f"{p[2]}_{p[3]}", p[0], p[1], p[3]), jobs)
-    fs, f3 = np.array(got[0::2]), np.array(got[1::2])
+    fs = np.array([f[b, j] for b, j in pts] + [got[-1]])
+    f3 = np.array(got[:-1])
     corr = fit_correction(fs, f3)
     for (b, v, _), a, c in zip(runs, fs, f3):
         print(f"param_fcorr_point band {b} vtune {v:.4f} V: sweep {a / 1e9:.6f} GHz, 3 ps from 30 ns "

@@ -7,7 +7,9 @@
     python3 benches/nepilo_bench.py loop     the decks the model needs, the tuning curves, the
                                              parameters and the model as blocks does, then the whole
                                              transistor loop from the model's settled codes, its
-                                             detector's own P - F there as their check, and the
+                                             detector's own P - F there as their check, the
+                                             device voltages over its locked periods
+                                             (worst_vmargin_v, benches/stress.py), and the
                                              model against it
     ... --jobs N                             N simulations at once (default 1, or NEPILO_JOBS)
 
@@ -33,6 +35,7 @@ sys.path.insert(1, str(pathlib.Path(__file__).resolve().parents[1]))
 import ngrun  # noqa: E402
 import measure  # noqa: E402
 import model_params  # noqa: E402
+import stress  # noqa: E402
 from budget.model import BudgetError  # noqa: E402
 
 ROOT = ngrun.ROOT
@@ -95,11 +98,15 @@ def block_decks(only=None):
 
 
 # ---- tuning curves --------------------------------------------------------------------
+def sweep_deck(band, vt):
+    """The tuning sweep's oscillator deck at one band code and vtune, without injection."""
+    base = (ROOT / "benches/blocks/osc_core.sp").read_text()
+    return set_params(base, band=band, vt=f"{vt:.6f}", inj=0, tstop="4.0n", tmax=model_params.SWEEP_TMAX)
+
+
 def osc_freq(band, vt, tag):
     """The oscillator deck's frequency (Hz) at one band code and vtune, without injection."""
-    base = (ROOT / "benches/blocks/osc_core.sp").read_text()
-    deck = set_params(base, band=band, vt=f"{vt:.6f}", inj=0, tstop="4.0n", tmax=model_params.SWEEP_TMAX)
-    log = ngrun.run(deck, RUN / "tuning" / tag, CORNER, "osc")
+    log = ngrun.run(sweep_deck(band, vt), RUN / "tuning" / tag, CORNER, "osc")
     f = figures(log, "osc_core_freq_ghz").get("osc_core_freq_ghz")
     if f is None:
         raise SystemExit(f"nepilo_bench: no frequency for band {band} at vtune {vt:.3f} V")
@@ -276,6 +283,8 @@ def loop_deck(vdd, preset, n_ref=N_REF, k_step=K_STEP, step=STEP, t_first=T_FIRS
     deck, n = REF_LINE.subn(lambda _: ref_pwl(n_ref, k_step, step, t_first), deck)
     if n != 1:
         raise SystemExit(f"nepilo_bench: the loop deck has {n} reference lines 'vref refs 0 pwl(', not one")
+    # the device-voltage nodes of the run's own netlist (an extracted osc_core names others)
+    deck, _ = stress.with_stress(deck, ngrun.netlist_text())
     return deck
 
 
@@ -554,6 +563,28 @@ def detector_zero(reading, known):
     return float(c2 - e2 * (c2 - c1) / (e2 - e1)), c1
 
 
+def device_voltage(t0, t1, n_list=6):
+    """worst_vmargin_v over t0..t1 (the locked periods) from the loop run's stress.dat: every
+    MOSFET of the blocks that the tank reaches (benches/stress.py), its |Vgs|, |Vgd| and |Vds|
+    against 1.65 V. Prints the figure, the device and its terminal pair, and the n_list least
+    margins; returns them."""
+    devs = stress.loop_devices((ROOT / "benches/loop.sp").read_text(), ngrun.netlist_text())
+    v = measure.read_wrdata(RUN / "loop" / "stress.dat")
+    worst, rows = measure.worst_vmargin(v["time"], v, [(n, *(f"v({x})" if x != "0" else "0"
+                                                            for x in ns)) for n, *ns in devs],
+                                        t0, t1)
+    say("worst_vmargin_v", worst[0])
+    for r in rows[:n_list]:
+        print(f"# device_voltage: {r[1]} |V{r[2]}| {r[3]:.4f} V at {r[4] * 1e9:.4f} ns: margin "
+              f"{r[0]:+.4f} V", flush=True)
+    print(f"# device_voltage: {len(rows)} MOSFETs of {', '.join(stress.STRESS_BLOCKS)} over "
+          f"{t0 * 1e9:.3f} to {t1 * 1e9:.3f} ns (the lock criterion's 20 periods)", flush=True)
+    return {"margin_v": worst[0], "device": worst[1], "pair": worst[2], "peak_v": worst[3],
+            "t_s": worst[4], "n_devices": len(rows),
+            "least": [dict(zip(("margin_v", "device", "pair", "peak_v", "t_s"), r))
+                      for r in rows[:n_list]]}
+
+
 def loop(blk, preset, started=None):
     """The transistor loop from preset (band, dac, vtune): its start run (lock_start, or
     started, a result of it already made in RUN / loop_start), then the loop run, its figures
@@ -607,6 +638,7 @@ def loop(blk, preset, started=None):
         t0 = ref[-17]
         say("spur_dbc", measure.spur_dbc(t, vout, t0, 16))
         say("power_mw", measure.mean_power(t, d["i(vdd)"], VDD, ref[-21], ref[-1]) * 1e3)
+        result["device_voltage"] = device_voltage(ref[-21], ref[-1])
         # phase is output less reference, so the output's own shift is the change plus the
         # step; before the step only its last edge counts (the earlier ones are the start)
         ts, shift = measure.settling(ref, ph, t_step, STEP, n_before=1)
@@ -693,7 +725,7 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (RuntimeError, measure.MeasureError, BudgetError) as e:
+    except (RuntimeError, measure.MeasureError, BudgetError, stress.StressError) as e:
         raise SystemExit(f"nepilo_bench: {e}")
     finally:
         # the bench's cost, printed whether or not it ended well

@@ -76,14 +76,17 @@ def osc_core_view(netlist_text):
     return "schematic"
 
 
+def netlist_text():
+    """The cell netlist that this run includes: signoff's under signoff, else the schematics."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return schematic_cells()
+
+
 def view():
     """Where this run's figures come from, for its printed notes: 'extracted osc_core (the other
     blocks schematic)' under signoff with osc_core's layout key, else 'schematic'."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        text = schematic_cells()
-    if osc_core_view(text) == "extracted":
+    if osc_core_view(netlist_text()) == "extracted":
         return "extracted osc_core (the other blocks schematic)"
     return "schematic"
 

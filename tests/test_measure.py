@@ -640,3 +640,69 @@ def test_clk_windows_refuses_short_or_garbled_edges():
         m.clk_windows(c[::-1], 5e-9, 120e-12, 390e-12)
     with pytest.raises(m.MeasureError):
         m.clk_windows(c, float("nan"), 120e-12, 390e-12)
+
+
+# ---- device voltages ----------------------------------------------------------------
+def stress_waves(amp_a=0.5, amp_b=0.3, vdd=1.2):
+    """A tank node a about vdd with amp_a, a node b about vdd with amp_b in antiphase, a
+    static node c at 0.2 V: known peaks of every pair."""
+    t = np.linspace(0, 4e-9, 4001)
+    w = 2 * np.pi * 1e9 * t
+    return t, {"a": vdd + amp_a * np.sin(w), "b": vdd - amp_b * np.sin(w),
+               "c": np.full_like(t, 0.2), "vdd": np.full_like(t, vdd)}
+
+
+def test_worst_vmargin_finds_the_known_device_and_pair():
+    t, v = stress_waves()
+    devs = [("m_gd", "a", "b", "c"),    # gate b, drain a: |Vgd| peak 0.8, |Vds| 1.5, |Vgs| 1.3
+            ("m_gs", "c", "a", "0"),    # gate a, source ground: |Vgs| peak 1.7
+            ("m_ok", "vdd", "c", "0")]  # static: 1.2 V at most
+    worst, rows = m.worst_vmargin(t, v, devs, 0, 4e-9)
+    assert worst[1] == "m_gs" and worst[2] == "gs"
+    assert worst[3] == pytest.approx(1.7, abs=1e-4) and worst[0] == pytest.approx(-0.05, abs=1e-4)
+    by = {r[1]: r for r in rows}
+    assert by["m_gd"][2] == "ds" and by["m_gd"][3] == pytest.approx(1.5, abs=1e-4)
+    assert by["m_ok"][3] == pytest.approx(1.2, abs=1e-9)
+    # the peak's time: a at its top, a quarter of the period
+    assert worst[4] % 1e-9 == pytest.approx(0.25e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_vmargin_picks_the_worst_in_either_order(order):
+    t, v = stress_waves(amp_a=0.5, amp_b=0.3)
+    devs = [("m_a", "c", "a", "0"), ("m_b", "c", "b", "0")]   # |Vgs| 1.7 and 1.5
+    worst, _ = m.worst_vmargin(t, v, devs if order == 0 else devs[::-1], 0, 4e-9)
+    assert worst[1] == "m_a" and worst[0] == pytest.approx(1.65 - 1.7, abs=1e-4)
+
+
+def test_worst_vmargin_takes_the_sign_of_neither_order():
+    # a node below ground: |Vgs| counts the source above the gate as much as below
+    t, v = stress_waves()
+    v["n"] = -0.4 + 0 * t
+    worst, _ = m.worst_vmargin(t, v, [("m", "vdd", "n", "vdd")], 0, 4e-9)
+    assert worst[2] == "gs" and worst[3] == pytest.approx(1.6, abs=1e-9)
+
+
+def test_worst_vmargin_keeps_to_its_window():
+    t, v = stress_waves()
+    v["a"] = np.where(t < 1e-9, 2.0, 1.2)   # 2 V only before the window
+    worst, _ = m.worst_vmargin(t, v, [("m", "c", "a", "0")], 1.5e-9, 4e-9)
+    assert worst[3] == pytest.approx(1.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("devs,t0,t1", [([("m", "c", "nowhere", "0")], 0, 4e-9),   # missing node
+                                        ([], 0, 4e-9),                              # no device
+                                        ([("m", "c", "a")], 0, 4e-9),               # garbled
+                                        ([("m", "c", "a", "0")], 5e-9, 6e-9)])      # empty window
+def test_worst_vmargin_refuses_what_it_cant_measure(devs, t0, t1):
+    t, v = stress_waves()
+    with pytest.raises(m.MeasureError):
+        m.worst_vmargin(t, v, devs, t0, t1)
+
+
+def test_worst_vmargin_refuses_a_non_finite_waveform():
+    t, v = stress_waves()
+    v["a"] = v["a"].copy()
+    v["a"][10] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.worst_vmargin(t, v, [("m", "c", "a", "0")], 0, 4e-9)

@@ -304,3 +304,17 @@ def test_pull_figures_refuse_a_missing_pulse_or_signal():
     del d["v(clk16)"]
     with pytest.raises(mp.measure.MeasureError):
         mp.pull_figures(d, 1.2, 3, WIN)
+
+
+def test_the_correction_takes_the_tuning_sweeps_own_deck():
+    # correction_runs takes the sweep's frequency at the sweep's points from the tuning sweep:
+    # valid only while the two decks are the same text
+    import nepilo_bench as nb
+    for band, vt in ((0, 1.1953125), (8, 0.0), (31, 0.597656)):
+        assert mp.sweep_deck_same(nb, band, vt)
+    # a sweep whose deck differs (another stop time) is not taken
+    other = type("Other", (), {"ROOT": nb.ROOT, "set_params": staticmethod(nb.set_params),
+                               "sweep_deck": staticmethod(lambda b, v: nb.sweep_deck(b, v).replace(
+                                   ".param tstop=4.0n", ".param tstop=5.0n"))})
+    assert nb.sweep_deck(8, 0.0) != other.sweep_deck(8, 0.0)
+    assert not mp.sweep_deck_same(other, 8, 0.0)
