@@ -8,10 +8,23 @@ Four parts, each a function of plain numbers and arrays that returns its phase n
              injection's realignment and the tuning loop
   tdc_part   TDC quantisation through the tuning loop (T_eff = T_raw sqrt(2 BW / F))
   dac_part   DAC noise at vtune (its filter included) through the oscillator's gain
-  inj_part   the injection instant's own timing noise, which the realignment passes on
+  inj_part   the injection instant's timing noise, which the realignment passes on
 jitter_rms integrates any of them. Transfer functions: Techniques for Low Jitter Clock
-Multiplication (B. M. Helal), section 3.6.1 (noise model, eqs. 3.2 to 3.21). Every input is
-checked: a missing, empty, non-numeric or mis-sized one raises BudgetError.
+Multiplication (B. M. Helal), section 3.6.1 (noise model, eqs. 3.2 to 3.21). The tuning loop's
+bandwidth is loop_bandwidth of the run's own figures (section 3.6.5, eq. 3.26); every function
+that needs it takes it as an argument, with no default: BW_LOOP is the specification's aim,
+for printing beside it only. Every input is checked: a missing, empty, non-numeric or
+mis-sized one raises BudgetError.
+
+Left out, with a bound: the injection switch's own channel noise while the pulse holds it on
+(osc_core's xmi between the coupling nodes). The oscillator's noise is taken with the switch
+off and the injection part kicks the pulse block's nodes only, so it is in neither; while the
+switch conducts it sets the tank's state (the realignment), so the free tank's ISF does not
+hold there. Its thermal noise, 4kTg with g about 0.28 S at 0.9 V of gate drive (square law),
+over the 45 ps pulse leaves sqrt(2 kT g t) = 0.32 fC on the coupling nodes; against q_max =
+1.04 pC and a sensitivity of at most 1 that is at most 3.1e-4 rad, 15 fs rms a pulse, against
+the pulse edge's 38.5 fs: added it would raise the injection part by at most about 8 % (at tt
+0.034 to 0.036 ps), under 0.1 % of rj_ps. docs/noise_budget.md, "Not in the budget".
 """
 import math
 
@@ -19,8 +32,8 @@ import numpy as np
 
 F0 = 3.2e9          # output frequency
 FREF = 100e6        # reference: the injection's and the TDC's rate
-BW_LOOP = 5e3       # the specification's aim for the tuning loop's bandwidth (the run's own is
-                    # loop_bandwidth of its figures; the functions' default where none is given)
+BW_LOOP = 5e3       # the specification's aim for the tuning loop's bandwidth, printed beside the
+                    # run's own (loop_bandwidth of its figures), never used in its place
 ACC_FRAC_BITS = 12  # the accumulator's bits below the DAC code (acc[19:12] is the code)
 F_LO, F_HI = 10e3, 50e6
 
@@ -77,30 +90,47 @@ def freq_grid(lo=F_LO, hi=F_HI, n=400):
 
 
 # ---- the tuning loop's bandwidth ----------------------------------------------------------
-def loop_gain(beta, kdac, t_lsb, gain, fref=FREF, f0=F0, frac_bits=ACC_FRAC_BITS):
-    """The tuning loop's gain per pair of reference periods (the fraction of a frequency error
-    that one accumulator step removes). A free frequency error df accumulates f0/fref df/f0^2
-    = df/(f0 fref) of time over a reference period; the injection corrects beta of it in the
-    cycle after the pulse, so P - F = -beta df/(f0 fref), in TDC counts of t_lsb; the
-    accumulator takes it shifted by gain, the DAC its code frac_bits above, kdac (Hz a code):
-        L = beta / (f0 fref t_lsb) * 2^gain / 2^frac_bits * kdac"""
-    beta = num("injection strength", beta, lo=1e-6, hi=1.0)
+def loop_gain(kdac, t_lsb, gain, fref=FREF, f0=F0, frac_bits=ACC_FRAC_BITS):
+    """The tuning loop's gain per pair of reference periods: the fraction of a frequency error
+    that one accumulator step removes (Techniques for Low Jitter Clock Multiplication, section
+    3.6.5, the period-based model, eq. 3.26). A frequency error df leaves a time error of
+    N df / f0^2 = df / (f0 fref) per reference period (N = f0 / fref cycles). Once the
+    realignment has settled (its pole is at (1 - beta) a period: a few periods, against the
+    loop's thousands) each pulse corrects exactly that drift, whatever the injection strength
+    beta: the error left after a pulse is (1 - beta) x, so x = df / (f0 fref beta) before it
+    and beta x = df / (f0 fref). The correlator's P - F is that correction, in TDC counts of
+    t_lsb; the accumulator takes it shifted by gain (the logic's acc <= acc - (e <<< gain)),
+    the DAC its code frac_bits above (acc[19:12]), each code moving the tank by kdac (Hz):
+
+        L = 2^gain / 2^frac_bits * kdac / (f0 fref t_lsb)
+
+    (rtl/nepilo_ctrl.sv's estimate: 0.0625 counts a period for 1 MHz at 50 ps,
+    L = 0.0625 Kdac[MHz] 2^gain / 4096). The project's model (model/nepilo_model.sv, whose
+    injection cuts the phase error by inj_strength) gives the same rate with beta from 0.5 to
+    1 (docs/noise_budget.md, "The tuning loop's bandwidth")."""
     kdac = num("DAC step in frequency", kdac, positive=True)
     t_lsb = num("TDC step", t_lsb, positive=True)
     gain = num("loop-gain shift", gain, lo=0, hi=15)
     if gain != int(gain):
         raise BudgetError(f"loop-gain shift: {gain:g} is not a whole number")
+    frac_bits = num("accumulator's fraction bits", frac_bits, lo=0, hi=32)
+    if frac_bits != int(frac_bits):
+        raise BudgetError(f"accumulator's fraction bits: {frac_bits:g} is not a whole number")
     fref, f0 = num("reference frequency", fref, positive=True), num("f0", f0, positive=True)
-    return beta / (f0 * fref * t_lsb) * 2.0 ** (int(gain) - int(frac_bits)) * kdac
+    return 2.0 ** (int(gain) - int(frac_bits)) * kdac / (f0 * fref * t_lsb)
 
 
-def loop_bandwidth(beta, kdac, t_lsb, gain, fref=FREF, f0=F0, frac_bits=ACC_FRAC_BITS):
+def loop_bandwidth(kdac, t_lsb, gain, fref=FREF, f0=F0, frac_bits=ACC_FRAC_BITS):
     """The tuning loop's -3 dB bandwidth (Hz) from its gain L per pair (loop_gain): a
-    first-order loop that leaves (1 - L) of the error each pair, 2/fref apart, has its pole at
-    -ln(1 - L) fref/2 rad/s, so   BW = -ln(1 - L) fref / (4 pi)   (L fref / (4 pi) for small
-    L). L must lie in (0, 1): a loop that removes more than the whole error each pair has no
+    first-order loop (the accumulator is its one integrator) that leaves (1 - L) of the error
+    each pair, 2/fref apart, has its pole at -ln(1 - L) fref/2 rad/s, so
+
+        BW = -ln(1 - L) fref / (4 pi)      (L fref / (4 pi) for small L: eq. 3.26 with
+                                            F_acc = fref/2, K_ext = 2^gain, FS/2^B Kv = kdac/2^frac_bits)
+
+    L must lie in (0, 1): a loop that removes more than the whole error each pair has no
     such bandwidth."""
-    lg = loop_gain(beta, kdac, t_lsb, gain, fref, f0, frac_bits)
+    lg = loop_gain(kdac, t_lsb, gain, fref, f0, frac_bits)
     if not 0 < lg < 1:
         raise BudgetError(f"loop bandwidth: the loop gain per pair {lg:.3g} is outside (0, 1)")
     return -math.log1p(-lg) * num("reference frequency", fref, positive=True) / (4 * math.pi)
@@ -233,14 +263,14 @@ def realign(f, beta, fref=FREF):
     return beta / (1 - (1 - beta) * z1) * np.exp(-0.5j * w * t) * np.sinc(f * t)
 
 
-def loop_lowpass(f, bw=BW_LOOP):
+def loop_lowpass(f, bw):
     """The tuning loop's closed-loop response G = 1 / (1 + j f / BW): first order (the
     accumulator is its one integrator), -3 dB at BW."""
     f = vec("offsets", f, positive=True)
     return 1.0 / (1.0 + 1j * f / num("loop bandwidth", bw, positive=True))
 
 
-def osc_part(f, l_free, beta, bw=BW_LOOP, fref=FREF):
+def osc_part(f, l_free, beta, bw, fref=FREF):
     """Part 1: the oscillator's phase noise at the output (eq. 3.13):
         L_out = L_free |1 - G_ref|² |1 - G|²"""
     f = vec("offsets", f, positive=True)
@@ -249,7 +279,7 @@ def osc_part(f, l_free, beta, bw=BW_LOOP, fref=FREF):
 
 
 # ---- part 2: TDC quantisation -------------------------------------------------------------
-def t_eff(t_raw, bw=BW_LOOP, rate=FREF):
+def t_eff(t_raw, bw, rate=FREF):
     """The TDC's effective resolution through the loop (section 3.4.1, eq. 3.1):
         T_eff = T_raw sqrt(2 BW / F)   (50 ps at 100 MHz in 10 kHz: 0.71 ps)"""
     t_raw = num("TDC step", t_raw, positive=True)
@@ -259,12 +289,18 @@ def t_eff(t_raw, bw=BW_LOOP, rate=FREF):
     return t_raw * math.sqrt(2 * bw / rate)
 
 
-def tdc_part(f, t_raw, bw=BW_LOOP, rate=FREF, f0=F0):
-    """Part 2: TDC quantisation through the tuning loop. The TDC's error is white with the
-    per-sample variance T_raw² that T_eff assumes, S_t = 2 T_raw² / F (single-sided, so that
-    S_t BW = T_eff²); the loop nulls the detector's reading, error and all, so the output's
-    time error is that error through the loop's low-pass G (eq. 3.11):
-        L(f) = (2π f0)² S_t |G(f)|² / 2"""
+def tdc_part(f, t_raw, bw, rate=FREF, f0=F0):
+    """Part 2: TDC quantisation through the tuning loop. The budget takes the TDC's error as
+    white with the per-sample variance T_raw^2 at the TDC's rate F, the variance that T_eff
+    (eq. 3.1) assumes: S_t = 2 T_raw^2 / F (single-sided, so that S_t BW = T_eff^2), and passes
+    it to the output's time error with the loop's low-pass G alone (eq. 3.11):
+        L(f) = (2π f0)^2 S_t |G(f)|^2 / 2
+    This leans high on purpose: the reference's noise-shaped TDC after the correlator (eq. 3.15,
+    T^2/12 times 4 = T^2/3 a sample) is a third of it, and a GRO whose carried residues were
+    white would give this detector (e = P - F, one per pair) 8/3 T_raw^2 / F, with an output
+    offset of only (2 - beta)/(2 beta) of the drift it reads (0.58 at beta = 0.93): 0.44 of
+    this power. The dithered GRO's residues are not white (they wander, and repeat near a
+    whole-number advance), so neither smaller figure is a bound; docs/noise_budget.md, part 2."""
     f = vec("offsets", f, positive=True)
     t_raw = num("TDC step", t_raw, positive=True)
     t_eff(t_raw, bw, rate)          # the same checks
@@ -273,7 +309,7 @@ def tdc_part(f, t_raw, bw=BW_LOOP, rate=FREF, f0=F0):
 
 
 # ---- part 3: DAC noise --------------------------------------------------------------------
-def dac_part(f, s_v, kvco, beta, bw=BW_LOOP, fref=FREF):
+def dac_part(f, s_v, kvco, beta, bw, fref=FREF):
     """Part 3: the DAC's noise at vtune (S_v, V²/Hz single-sided, its RC filter included) as
     frequency noise through the oscillator's gain Kv (Hz/V): phase 2π Kv ∫ v dt, shaped by
     the injection's realignment and the tuning loop (eq. 3.12):

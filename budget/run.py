@@ -72,9 +72,11 @@ def budget(bench, blk, preset, params, kvco):
     3.2 GHz), params (the model's parameters handed over by this run: inj_strength,
     vtune_lo_v and vtune_hi_v, the DAC's range), kvco (Hz/V, param_kvco_mhz_per_v), blk (this
     run's block figures: gro_tdc_fit_lsb_ps, dac_r2r8_noise_nv), bench.GAIN (the loop-gain
-    shift). The tuning loop's bandwidth comes from these (model.loop_bandwidth: the injection
-    strength, the TDC step, the DAC's step in frequency Kv x its LSB, the shift), not the
-    specification's 5 kHz aim, which is printed beside it. Prints the figures and returns them."""
+    shift). The tuning loop's bandwidth comes from these (model.loop_bandwidth: the TDC step,
+    the DAC's step in frequency Kv x its LSB, the shift; the injection strength does not enter
+    it, as each pulse corrects the whole drift of a period once the realignment has settled),
+    not the specification's 5 kHz aim, which is only printed beside it. Prints the figures and
+    returns them."""
     run = bench.RUN / "budget"
     run.mkdir(parents=True, exist_ok=True)
     beta = model.num("injection strength (param_inj_strength)", params.get("inj_strength"), lo=1e-6, hi=1.0)
@@ -89,7 +91,7 @@ def budget(bench, blk, preset, params, kvco):
         raise BudgetError(f"DAC range: vtune_hi_v {vhi:g} is not above vtune_lo_v {vlo:g}")
     kdac = kv * (vhi - vlo) / 255
     gain = model.num("loop-gain shift (the bench's GAIN)", getattr(bench, "GAIN", None), lo=0, hi=15)
-    bw = model.loop_bandwidth(beta, kdac, t_raw, gain)
+    bw = model.loop_bandwidth(kdac, t_raw, gain)
     band, code, vt = int(preset["band"]), int(preset["dac"]), model.num("preset vtune", preset["vtune"])
     vdd = bench.VDD
     where = bench.ngrun.view()
@@ -119,9 +121,10 @@ def budget(bench, blk, preset, params, kvco):
           f"{beta:.4f}, TDC step {t_raw * 1e12:.2f} ps, Kv {kv / 1e6:.2f} MHz/V, band {band} and DAC "
           f"code {code}, DAC step {kdac / 1e3:.1f} kHz a code, loop-gain shift {int(gain)}", flush=True)
     _say(bench, "budget_loop_bw_khz", bw / 1e3,
-         f"estimate: the tuning loop's bandwidth from this run's figures (injection strength, TDC "
-         f"step, DAC step, shift {int(gain)}), {100 * (bw / model.BW_LOOP - 1):+.1f} % against the "
-         f"specification's {model.BW_LOOP / 1e3:g} kHz")
+         f"estimate: the tuning loop's bandwidth from this run's figures (TDC step "
+         f"{t_raw * 1e12:.2f} ps, DAC step {kdac / 1e3:.1f} kHz a code, shift {int(gain)}), "
+         f"{100 * (bw / model.BW_LOOP - 1):+.1f} % against the specification's aim of "
+         f"{model.BW_LOOP / 1e3:g} kHz")
     _say(bench, "budget_osc_ps", rj["osc"] * 1e12,
          "estimate: the oscillator's noise (ISF of {} kicks, .noise at their positions) after the "
          "injection's realignment and the {:.2f} kHz loop".format(osc["theta"].size, bw / 1e3))

@@ -55,13 +55,16 @@ def test_flat_phase_noise_integrates_to_its_rms_jitter():
 
 def test_tdc_part_is_t_eff_shaped_by_the_loop():
     f = model.freq_grid(1.0, 50e6, 4000)
-    l = model.tdc_part(f, 50e-12)
+    l = model.tdc_part(f, 50e-12, 5e3)
     s_t = 2 * l / (2 * math.pi * 3.2e9) ** 2
     # over all offsets, T_eff^2 times the first-order loop's noise bandwidth (pi/2 of its -3 dB)
-    assert math.sqrt(np.trapezoid(s_t, f)) == approx(model.t_eff(50e-12) * math.sqrt(math.pi / 2), rel=2e-3)
+    assert math.sqrt(np.trapezoid(s_t, f)) == approx(model.t_eff(50e-12, 5e3) * math.sqrt(math.pi / 2), rel=2e-3)
     # from 10 kHz: pi/2 - atan(10 kHz / 5 kHz) of it
     band = math.sqrt((math.pi / 2 - math.atan(2.0)) * 2 * (50e-12) ** 2 / 100e6 * 5e3)
     assert model.jitter_rms(f, l) == approx(band, rel=2e-3)
+    # twice the bandwidth: from 10 kHz, pi/2 - atan(1) of twice the noise bandwidth
+    band2 = math.sqrt((math.pi / 2 - math.atan(1.0)) * 2 * (50e-12) ** 2 / 100e6 * 10e3)
+    assert model.jitter_rms(f, model.tdc_part(f, 50e-12, 10e3)) == approx(band2, rel=2e-3)
 
 
 # ---- the ISF of a pure sine ---------------------------------------------------------------
@@ -147,67 +150,175 @@ def test_realignment_high_pass_and_low_pass():
     assert abs(1 - model.realign([1e6], 0.5)[0]) > abs(1 - model.realign([1e6], 0.93)[0])
 
 
-def test_dac_part():
-    # an independent answer: white noise S_v at vtune is white frequency noise Kv^2 S_v (Hz^2/Hz),
-    # whose phase noise is L = Kv^2 S_v / (2 f^2) (phase 2 pi Kv int v dt, one side). At half
-    # the reference rate with a full realignment (beta = 1) G_ref = -j 2/pi, so |1 - G_ref|^2 =
-    # 1 + 4/pi^2, and the 5 kHz loop's 1 - G is 1 to within 1e-8 there
-    kv, s_v = 30e6, (25e-9) ** 2
-    l = model.dac_part(np.array([50e6]), np.array([s_v]), kv, 1.0)
-    assert l[0] == approx(0.5625 / (2 * 2.5e15) * (1 + 4 / math.pi ** 2), rel=1e-7)
-    assert l[0] == approx(1.58094e-16, rel=1e-5)
-    # far inside the loop both high-passes act: (pi f T (2 - beta)/beta)^2 from the realignment
-    # (its low-offset form) and (f/BW)^2 from the loop, so L rises as f^2 there:
-    # Kv^2 S_v / 2 (pi T (2 - beta)/beta)^2 f^2 / BW^2
-    f = np.array([10.0, 20.0])
-    for beta in (1.0, 0.5):
-        want = kv ** 2 * s_v / 2 * (math.pi * 1e-8 * (2 - beta) / beta) ** 2 * f ** 2 / 5e3 ** 2
-        got = model.dac_part(f, np.full(2, s_v), kv, beta)
-        assert same(got, want, rel=2e-5)
-        # the loop's bandwidth enters squared, Kv squared
-        assert same(model.dac_part(f, np.full(2, s_v), kv, beta, bw=10e3), want / 4, rel=2e-5)
-        assert same(model.dac_part(f, np.full(2, s_v), 2 * kv, beta), 4 * want, rel=2e-5)
+def test_dac_part_of_white_noise_through_a_one_pole_filter():
+    # An independent answer in closed form. White noise S0 (V^2/Hz) through a one-pole filter
+    # at p gives vtune S0 / (1 + (f/p)^2); through Kv it is frequency noise, its phase noise
+    # Kv^2 S_v / (2 f^2) (phase 2 pi Kv int v dt, one side). Between the loop's bandwidth B
+    # and the reference rate the realignment's high-pass is its low-offset form
+    # (pi f T (2 - beta) / beta)^2 (Techniques for Low Jitter Clock Multiplication, 3.6.1: the
+    # phase error left after each pulse), and the first-order loop's 1 - G leaves
+    # (f/B)^2 / (1 + (f/B)^2). The f^2 cancels, and
+    #   int L df = Kv^2 S0 (pi T (2 - beta)/beta)^2 / 2 * p^2 / (p^2 - B^2)
+    #              * [p (atan(b/p) - atan(a/p)) - B (atan(b/B) - atan(a/B))]
+    kv, s0, p, bw, beta, t = 30e6, (25e-9) ** 2, 195e3, 4e3, 0.9, 1e-8
+    lo, hi = 10e3, 2e6
+    f = model.freq_grid(lo, hi, 6000)
+    l = model.dac_part(f, s0 / (1 + (f / p) ** 2), kv, beta, bw)
+    k = kv ** 2 * s0 * (math.pi * t * (2 - beta) / beta) ** 2 / 2
+    integral = k * p ** 2 / (p ** 2 - bw ** 2) * (p * (math.atan(hi / p) - math.atan(lo / p))
+                                                  - bw * (math.atan(hi / bw) - math.atan(lo / bw)))
+    want = math.sqrt(2 * integral) / (2 * math.pi * 3.2e9)
+    assert model.jitter_rms(f, l, lo=lo, hi=hi) == approx(want, rel=2e-3)
+    # Kv enters once in the jitter, S0 as its root; the loop's 1 - G is a high-pass, so a
+    # wider loop takes more away (here, with B = 8 kHz, the closed form again)
+    assert model.jitter_rms(f, model.dac_part(f, s0 / (1 + (f / p) ** 2), 2 * kv, beta, bw),
+                            lo=lo, hi=hi) == approx(2 * want, rel=2e-3)
+    bw2 = 8e3
+    integral2 = k * p ** 2 / (p ** 2 - bw2 ** 2) * (p * (math.atan(hi / p) - math.atan(lo / p))
+                                                    - bw2 * (math.atan(hi / bw2) - math.atan(lo / bw2)))
+    assert model.jitter_rms(f, model.dac_part(f, s0 / (1 + (f / p) ** 2), kv, beta, bw2), lo=lo, hi=hi) \
+        == approx(math.sqrt(2 * integral2) / (2 * math.pi * 3.2e9), rel=2e-3)
+    # at half the reference rate with a full realignment (beta = 1) G_ref = -j 2/pi, so
+    # |1 - G_ref|^2 = 1 + 4/pi^2, and a 5 kHz loop's 1 - G is 1 to within 1e-8 there
+    l50 = model.dac_part(np.array([50e6]), np.array([s0]), kv, 1.0, 5e3)
+    assert l50[0] == approx(kv ** 2 * s0 / (2 * 50e6 ** 2) * (1 + 4 / math.pi ** 2), rel=1e-7)
 
 
 def test_osc_part_known_answers():
-    # at half the reference rate, beta = 1: |1 - G_ref|^2 = 1 + 4/pi^2 and the loop passes all
+    # Each factor by a known answer of its own. At half the reference rate with beta = 1 the
+    # realignment's G_ref = -j 2/pi (the hold's sinc at pi/2, its half-period delay), so
+    # |1 - G_ref|^2 = 1 + 4/pi^2 = 1.405, while the loop's 1 - G is 1 to within 1e-8
     f = np.array([50e6])
-    assert model.osc_part(f, [1e-15], 1.0)[0] == approx(1e-15 * (1 + 4 / math.pi ** 2), rel=1e-7)
-    # at the loop's bandwidth |1 - G|^2 = 1/2, with the realignment's low-offset (omega T/2)^2
-    # (beta = 1): L_free (pi f T)^2 / 2
-    got = model.osc_part(np.array([5e3]), [1e-9], 1.0)[0]
+    assert model.osc_part(f, [1e-15], 1.0, 5e3)[0] == approx(1e-15 * (1 + 4 / math.pi ** 2), rel=1e-7)
+    # Far below the reference rate the realignment leaves (omega T (2 - beta)/(2 beta))^2: the
+    # phase error left after each pulse, (1 - beta) of the error before it, is held between
+    # pulses. At the loop's bandwidth |1 - G|^2 = |j / (1 + j)|^2 = 1/2. So with beta = 1:
+    # L_free (pi f T)^2 / 2 at f = BW
+    got = model.osc_part(np.array([5e3]), [1e-9], 1.0, 5e3)[0]
     assert got == approx(1e-9 * (math.pi * 5e3 * 1e-8) ** 2 / 2, rel=1e-6)
-    # beta = 0.5: the realignment leaves (omega T (2 - beta)/(2 beta))^2 = (3 pi f T)^2
-    got = model.osc_part(np.array([5e3]), [1e-9], 0.5)[0]
+    # beta = 0.5: (3 pi f T)^2, nine times the full realignment's
+    got = model.osc_part(np.array([5e3]), [1e-9], 0.5, 5e3)[0]
     assert got == approx(1e-9 * (3 * math.pi * 5e3 * 1e-8) ** 2 / 2, rel=1e-6)
     # a 10 kHz loop at 5 kHz: |1 - G|^2 = (1/2)^2 / (1 + (1/2)^2) = 1/5
-    got = model.osc_part(np.array([5e3]), [1e-9], 1.0, bw=10e3)[0]
+    got = model.osc_part(np.array([5e3]), [1e-9], 1.0, 10e3)[0]
     assert got == approx(1e-9 * (math.pi * 5e3 * 1e-8) ** 2 / 5, rel=1e-6)
+    # far inside the loop both high-passes act: (pi f T)^2 (f / BW)^2 at f = 50 Hz, BW 5 kHz
+    got = model.osc_part(np.array([50.0]), [1e-3], 1.0, 5e3)[0]
+    assert got == approx(1e-3 * (math.pi * 50 * 1e-8) ** 2 * 1e-4 / (1 + 1e-4), rel=1e-6)
+
+
+def test_osc_part_integrates_to_a_closed_form():
+    # Free-running white phase noise L0 (f1/f)^2 through the realignment's low-offset form
+    # (pi f T (2 - beta)/beta)^2 and the loop's (f/B)^2 / (1 + (f/B)^2): the f^2 cancels, and
+    # from a to b the integral is L0 f1^2 (pi T (2 - beta)/beta)^2 (b - a - B (atan(b/B) - atan(a/B)))
+    l0, f1, beta, bw, t = 1e-11, 1e6, 0.93, 4.6e3, 1e-8
+    lo, hi = 1e3, 100e3
+    f = model.freq_grid(lo, hi, 6000)
+    l = model.osc_part(f, l0 * (f1 / f) ** 2, beta, bw)
+    c = l0 * f1 ** 2 * (math.pi * t * (2 - beta) / beta) ** 2
+    integral = c * (hi - lo - bw * (math.atan(hi / bw) - math.atan(lo / bw)))
+    want = math.sqrt(2 * integral) / (2 * math.pi * 3.2e9)
+    # the low-offset form is good to about (omega T)^2 / 12 relative: 3e-5 at 100 kHz
+    assert model.jitter_rms(f, l, lo=lo, hi=hi) == approx(want, rel=1e-3)
+    # without the loop's factor the band would hold c (b - a): 3 % more jitter; without the
+    # realignment's, some 1e6 times more: both far outside the tolerance
+    assert math.sqrt(2 * c * (hi - lo)) / (2 * math.pi * 3.2e9) > want * 1.02
 
 
 def test_loop_bandwidth_of_the_logics_estimate():
     # the logic's estimate (rtl/nepilo_ctrl.sv): one fine count of 50 ps, a 1 MHz error gives
     # 3.125 ps = 0.0625 counts a reference period; L = 0.0625 Kdac[MHz a code] 2^gain / 4096;
-    # bandwidth L / (2 pi 20 ns). With 0.16 MHz a code, gain 8, full injection: L = 6.25e-4
-    lg = model.loop_gain(1.0, 0.16e6, 50e-12, 8)
+    # bandwidth L / (2 pi 20 ns). With 0.16 MHz a code, gain 8: L = 6.25e-4, 4.97 kHz
+    lg = model.loop_gain(0.16e6, 50e-12, 8)
     assert lg == approx(6.25e-4, rel=1e-12)
-    bw = model.loop_bandwidth(1.0, 0.16e6, 50e-12, 8)
+    bw = model.loop_bandwidth(0.16e6, 50e-12, 8)
     assert bw == approx(6.25e-4 / (2 * math.pi * 20e-9), rel=4e-4)          # 4.97 kHz
     assert bw == approx(-math.log(1 - 6.25e-4) * 1e8 / (4 * math.pi), rel=1e-12)
-    # each figure moves it as the loop does: the injection strength and the DAC step in
-    # proportion, the TDC step inversely, one more shift twice
-    assert model.loop_bandwidth(0.5, 0.16e6, 50e-12, 8) == approx(bw / 2, rel=4e-4)
-    assert model.loop_bandwidth(1.0, 0.32e6, 50e-12, 8) == approx(2 * bw, rel=4e-4)
-    assert model.loop_bandwidth(1.0, 0.16e6, 100e-12, 8) == approx(bw / 2, rel=4e-4)
-    assert model.loop_bandwidth(1.0, 0.16e6, 50e-12, 9) == approx(2 * bw, rel=4e-4)
+    # each figure moves it as the loop does: the DAC step in proportion, the TDC step
+    # inversely, one more shift twice
+    assert model.loop_bandwidth(0.32e6, 50e-12, 8) == approx(2 * bw, rel=4e-4)
+    assert model.loop_bandwidth(0.16e6, 100e-12, 8) == approx(bw / 2, rel=4e-4)
+    assert model.loop_bandwidth(0.16e6, 50e-12, 9) == approx(2 * bw, rel=4e-4)
+    assert model.loop_bandwidth(0.16e6, 50e-12, 7) == approx(bw / 2, rel=4e-4)
+
+
+def pulse_loop(beta, kdac, t_lsb, gain, df0, pairs, f0=3.2e9, fref=100e6):
+    """The loop as the logic and the model run it, period by period, with no quantisation: a
+    frequency error df drifts the output's time error by -df/(f0 fref) a period; each pulse
+    cuts the error before it by beta; in the P period of each pair the correlator's P - F is
+    minus the pulse's correction, in counts of t_lsb; the accumulator takes it shifted by gain,
+    the DAC 12 bits above, each code kdac. Returns df after each pair."""
+    y, df, out = 0.0, df0, []
+    for _ in range(pairs):
+        corr = 0.0
+        for k in range(2):
+            y -= df / (f0 * fref)         # a fast oscillator's edges come early
+            c = beta * y                  # the pulse's correction
+            y -= c
+            if k == 0:
+                corr = c                  # P holds the pulse: P - F = -c
+        e = -corr / t_lsb
+        df -= kdac * (e * 2.0 ** gain) / 2 ** 12     # acc <= acc - (e <<< gain)
+        out.append(df)
+    return np.array(out)
+
+
+def test_loop_gain_is_the_pulse_loops_rate_whatever_the_injection_strength():
+    # once the realignment has settled, each pulse corrects the whole drift of its period, so
+    # the frequency error falls by (1 - L) a pair at any beta: the simulated rate over pairs
+    # 200 to 2200 against loop_gain (a factor beta in L would miss by 2 at beta = 0.5)
+    lg = model.loop_gain(0.135e6, 50e-12, 8)
+    for beta in (0.5, 0.93, 1.0):
+        df = pulse_loop(beta, 0.135e6, 50e-12, 8, 2e6, 2200)
+        assert df[-1] > 0
+        rate = 1 - (df[-1] / df[199]) ** (1 / 2000)
+        assert rate == approx(lg, rel=1e-3)
+    # a swapped sign in the detector runs away instead
+    assert pulse_loop(1.0, -0.135e6, 50e-12, 8, 2e6, 200)[-1] > 2e6
+
+
+def test_loop_bandwidth_refuses_garbled_figures():
     with pytest.raises(BudgetError, match="whole number"):
-        model.loop_bandwidth(1.0, 0.16e6, 50e-12, 8.5)
+        model.loop_bandwidth(0.16e6, 50e-12, 8.5)
     with pytest.raises(BudgetError, match="outside"):
-        model.loop_bandwidth(1.0, 1e12, 50e-12, 8)
+        model.loop_bandwidth(1e12, 50e-12, 8)
     with pytest.raises(BudgetError, match="positive"):
-        model.loop_bandwidth(1.0, -0.16e6, 50e-12, 8)
+        model.loop_bandwidth(-0.16e6, 50e-12, 8)
+    with pytest.raises(BudgetError, match="positive"):
+        model.loop_bandwidth(0.16e6, 0.0, 8)
     with pytest.raises(BudgetError, match="missing"):
-        model.loop_bandwidth(None, 0.16e6, 50e-12, 8)
+        model.loop_bandwidth(None, 50e-12, 8)
+    with pytest.raises(BudgetError, match="missing"):
+        model.loop_bandwidth(0.16e6, 50e-12, None)
+    with pytest.raises(BudgetError, match="not a number"):
+        model.loop_bandwidth(0.16e6, "50 ps", 8)
+    with pytest.raises(BudgetError, match="outside"):
+        model.loop_bandwidth(0.16e6, 50e-12, 16)
+
+
+def test_every_part_needs_the_bandwidth():
+    """No part falls back to the specification's 5 kHz: a missing bandwidth fails."""
+    f = model.freq_grid(1e3, 50e6, 20)
+    for call in (lambda: model.osc_part(f, np.ones(20), 0.9, None),
+                 lambda: model.tdc_part(f, 50e-12, None),
+                 lambda: model.dac_part(f, np.ones(20), 30e6, 0.9, None),
+                 lambda: model.t_eff(50e-12, None),
+                 lambda: model.loop_lowpass(f, None)):
+        with pytest.raises(BudgetError, match="loop bandwidth: missing"):
+            call()
+    for call in (lambda: model.osc_part(f, np.ones(20), 0.9),
+                 lambda: model.tdc_part(f, 50e-12),
+                 lambda: model.dac_part(f, np.ones(20), 30e6, 0.9)):
+        with pytest.raises(TypeError):
+            call()
+    with pytest.raises(BudgetError, match="free-running phase noise: missing"):
+        model.osc_part(f, None, 0.9, 5e3)
+    with pytest.raises(BudgetError, match="injection strength: missing"):
+        model.osc_part(f, np.ones(20), None, 5e3)
+    with pytest.raises(BudgetError, match="19 values, not 20"):
+        model.osc_part(f, np.ones(19), 0.9, 5e3)
+    with pytest.raises(BudgetError, match="not numeric"):
+        model.dac_part(f, ["a"] * 20, 30e6, 0.9, 5e3)
 
 
 # ---- the injection instant ------------------------------------------------------------------
@@ -250,7 +361,7 @@ def test_garbled_arrays_fail(bad, why):
                                       (-5e-12, "positive"), ([1, 2], "not a number")])
 def test_garbled_numbers_fail(bad, why):
     with pytest.raises(BudgetError, match=why):
-        model.t_eff(bad)
+        model.t_eff(bad, 5e3)
 
 
 def test_mis_sized_inputs_fail():
@@ -258,7 +369,7 @@ def test_mis_sized_inputs_fail():
     with pytest.raises(BudgetError, match="49 values, not 50"):
         model.jitter_rms(f, np.ones(49))
     with pytest.raises(BudgetError, match="values, not"):
-        model.dac_part(f, np.ones(10), 30e6, 0.9)
+        model.dac_part(f, np.ones(10), 30e6, 0.9, 5e3)
     with pytest.raises(BudgetError, match="offsets"):
         model.osc_free_running(f, [0, 1, 2], [1, 0, -1], 1e-12, [1, 1, 1], [np.ones((3, 4))])
     with pytest.raises(BudgetError, match="do not span"):

@@ -24,12 +24,19 @@ loop-gain shift 8. All figures are estimates.
 
 | part | rms jitter, 10 kHz to 50 MHz | what sets it |
 |---|---|---|
-| tuning loop's bandwidth | 4.58 kHz | from the figures above (budget_loop_bw_khz), 8.5 % under the specification's 5 kHz |
+| tuning loop's bandwidth | 4.58 kHz | from the figures above (budget_loop_bw_khz) with the injection strength as a factor, which the budget no longer takes (next section): 4.92 kHz from the same figures now |
 | oscillator (ISF and .noise), after the realignment | 0.025 ps | the realignment's high-pass: free running it is -110.0 dBc/Hz at 1 MHz, its 1/f^3 corner 14.9 MHz |
 | TDC quantisation through the loop | 0.313 ps | T_raw^2 a sample (part 2 says why); T_eff = 0.478 ps over all offsets |
 | DAC noise at vtune | 0.001 ps | 26.0 nV/rtHz at 10 kHz at code 161, then realigned |
 | injection instant (inj_pulse_edge's edge) | 0.034 ps | 0.0385 ps rms of white timing noise per pulse, 0.0116 ps of flicker |
 | **rj_ps** (root sum of squares) | **0.316 ps** | under the row's 1.5 ps and the stretch's 1.2 ps |
+
+This run's loop bandwidth took the injection strength as a factor of the loop's gain; the
+budget now computes it without (the next section says why): the same figures give 4.92 kHz,
+1.5 % under the specification's 5 kHz. The TDC part, which depends on the TDC step and the
+bandwidth alone, is then 0.336 ps (recomputed from the run's figures with budget/model.py, not a
+bench run), and rj_ps about 0.338 ps with the other parts held at the run's figures (the
+oscillator's part falls slightly with the wider loop). Not re-run on the bench.
 
 budget_inj_ps = 0.0338 ps, the figure that the hand run of the same code gave (part 4 below),
 within the 0.2 ps that the injection part may take. With the specification's 5 kHz in place of
@@ -81,28 +88,57 @@ docs/failures/inj_pulse-slow-edge.md.
 
 ## The tuning loop's bandwidth
 
-The specification aims at 5 kHz (budget/model.py keeps it as BW_LOOP, the aim, and as the
-functions' default); the budget takes the bandwidth that this run's own figures give
-(model.loop_bandwidth) and prints it, budget_loop_bw_khz, with its difference from the aim. A
-free frequency error df accumulates df / (f0 fref) of time over a reference period; the
-injection corrects beta of it in the cycle after the pulse, so the correlator's P - F is
--beta df / (f0 fref), in TDC counts of T_raw; the accumulator takes it shifted by the loop-gain
-shift (the bench's GAIN, 8, the logic's reset value) and the DAC its code 12 bits above; each
-code moves the tank by the DAC's step in frequency, Kdac = Kv x the DAC's LSB (vtune_hi_v -
-vtune_lo_v) / 255. So each pair of periods removes
+The specification aims at 5 kHz; budget/model.py keeps it as BW_LOOP, the aim, printed beside
+the run's own figure and never used in its place (no function of the budget has a default
+bandwidth). The budget takes the bandwidth that this run's own figures give
+(model.loop_bandwidth) and prints it, budget_loop_bw_khz, with its difference from the aim.
+It is the period-based model of Techniques for Low Jitter Clock Multiplication, section 3.6.5
+(eq. 3.26). A frequency error df leaves a time error of df / (f0 fref) per reference period. Once
+the realignment has settled (the error left after a pulse is (1 - beta) times the error before
+it, so it settles in a few periods, against the loop's thousands) each pulse corrects exactly
+that drift: the error before a pulse is df / (f0 fref beta) and the pulse removes beta of it.
+The correlator's P - F is that correction, in TDC counts of T_raw, whatever the injection
+strength beta; the accumulator takes it shifted by the loop-gain shift (the bench's GAIN, 8, the
+logic's reset value) and the DAC its code 12 bits above; each code moves the tank by the DAC's
+step in frequency, Kdac = Kv x the DAC's LSB (vtune_hi_v - vtune_lo_v) / 255. So each pair of
+periods removes
 
-    L = beta / (f0 fref T_raw) x 2^gain / 2^12 x Kdac
+    L = 2^gain / 2^12 x Kdac / (f0 fref T_raw)
 
 of the error, and the loop's first-order pole (one step each 2/fref) is at
-BW = -ln(1 - L) fref / (4 pi), L fref / (4 pi) for small L. With beta = 1 this is the
-period-based model of Techniques for Low Jitter Clock Multiplication, section 3.6.5 (eq. 3.26,
-with F_acc = fref/2, one step a pair, K_ext = 2^gain and FS/2^B Kv = Kdac/2^12); the factor beta
-is the share of the accumulated error that one pulse removes, as the project's real-number
-model takes it (its th <- th - inj_strength x). The same section notes that its phase-based
-model's bandwidth differs from the period-based one by a factor that depends on beta (up to 2
-at beta = 1), not examined here. The logic's own estimate (rtl/nepilo_ctrl.sv) is this with
-beta = 1: 0.16 MHz a code gives 4.97 kHz, and the tests take it as their known answer. The loop's response in the budget stays first order, 1 / (1 + j f /
-BW): the DAC's filter (195 kHz) and the modulator are far above it.
+BW = -ln(1 - L) fref / (4 pi), L fref / (4 pi) for small L: eq. 3.26 with F_acc = fref/2 (one
+step a pair), K_ext = 2^gain and FS/2^B Kv = Kdac/2^12. The logic's own estimate
+(rtl/nepilo_ctrl.sv) is this formula: 0.16 MHz a code gives 4.97 kHz, and the tests take it as
+their known answer, with a period-by-period simulation of the pulses and the accumulator at
+beta = 0.5, 0.93 and 1 as a second one. The loop's response in the budget stays first order,
+1 / (1 + j f / BW): the DAC's filter (195 kHz) and the modulator are far above it.
+
+The earlier budget multiplied L by beta (the pulse's share of the drift, not of the error
+before it), 7 % low at tt. The reference notes that its phase-based model's bandwidth differs
+from the period-based one by a factor that depends on beta (up to 2 at beta = 1): a detector
+that read the output's mean time offset, (2 - beta)/(2 beta) of the drift, would give the loop
+that factor. The project's real-number model settles which one this loop has. It was run here
+(model/ and rtl/ of the work tree at commit 83b9bf3, the model's own binary; case step in start
+mode from band 13, DAC code 110, no reference step, 30 000 reference edges, 300 us, one core,
+under a second each; the tt parameters of tests/cases/model_tt.params with inj_strength set to
+0.5, 0.7, 0.9 and 1.0, and the TDC step made 10 ps with a loop-gain shift of 6 so that the
+quantisation does not blur the reading; run folders build/run/budget_fix/m1). A fit of the
+100 ns means of the DAC code from 3 us to 150 us to dc/dt = -K (f(c) - f(c_end)), f the
+model's own tuning curve of band 13, gives K at 1.050, 1.028, 1.002 and 1.013 times
+2^(gain - 12) / (2 f0 T_raw), the rate of L above, for beta = 0.5, 0.7, 0.9 and 1.0. With beta as
+a factor it would be 0.5 to 1.0 times; with the phase-based detector 1.5 to 0.5 times. The same
+runs at the tt TDC step (50.02 ps, shift 8, from DAC code 91) gave 1.21, 0.77 and 0.94 times for
+beta = 0.5, 0.9 and 1.0, with residuals of 1 to 1.5 codes: the quantised GRO's mean reading of
+an error under one count is not proportional to it (its residues repeat near a whole-number
+advance: docs/failures/model-tdc-deadzone.md), which moves the loop's rate by up to about
+25 % in the model. That is left open: the budget takes the linear detector.
+
+At the figures of the run above (T_raw 50.02 ps, Kdac 158.4 kHz a code, shift 8) L = 6.19e-4 and
+BW = 4.92 kHz; at those of the clean-clone CI run at commit 7976058 (the datasheet's: T_raw
+50.95 ps, Kv 28.84 MHz/V over 1.195 V, so Kdac 135.2 kHz a code) L = 5.18e-4 and BW = 4.13 kHz,
+where that run printed 3.809 kHz with beta = 0.9235 as a factor; its TDC part would move from
+0.268 ps to 0.290 ps and its rj_ps from 0.272 ps to about 0.293 ps (recomputed from its figures,
+the other parts held; not re-run).
 
 ## The four parts
 
@@ -139,20 +175,31 @@ sigma_t = sqrt(2 integral L df) / (2 pi f0).
    H_rl = 1 - G_ref (a high-pass, j omega T (2 - beta)/(2 beta) at low offsets) and the tuning
    loop's 1 - G (at the run's bandwidth) leave the part's figure (0.026 ps in the earlier run).
 2. TDC quantisation. T_eff = T_raw sqrt(2 BW / F) (section 3.4.1, eq. 3.1; 50 ps at 100 MHz in
-   10 kHz gives 0.71 ps), at the run's bandwidth. As a spectrum: the TDC's error is white, and
-   the budget takes its per-sample variance as T_raw^2, the variance that T_eff assumes (its
-   single-sided density 2 T_raw^2 / F), which reaches the output's time error through the
-   loop's first-order low-pass (eq. 3.11: the loop nulls the detector's reading, error and
-   all). Which variance, and why: the reference (Techniques for Low Jitter Clock
-   Multiplication, section 3.6.1, eqs. 3.14 and 3.15) takes a white quantiser's T^2/12 and, for
-   the GRO's first-order noise shaping after the correlator (which moves the shaped peak to
-   DC), four times that, T^2/3. The budget takes T_raw^2, three times the reference's power
-   (sqrt(3) in jitter): the GRO here is not shown to scramble its error as the reference's
-   does (its ring keeps its phase from window to window, and where a pair of windows advances
-   it by about a whole number of steps the residues repeat: docs/failures/model-tdc-deadzone.md),
-   and the reference's own prototype found the GRO's mismatch noise, not its step, to set the
-   effective quantisation (section 6.4). With the reference's T^2/3 the part would be
-   1/sqrt(3) of the figure printed (0.58 of it); the budget leans high here on purpose.
+   10 kHz gives 0.71 ps), at the run's bandwidth. As a spectrum the budget takes the TDC's
+   error as white with a per-sample variance of T_raw^2 at the TDC's rate F = 100 MHz, the
+   variance that T_eff assumes (a single-sided density of 2 T_raw^2 / F), and passes it to the
+   output's time error through the loop's first-order low-pass G alone (eq. 3.11, the
+   phase-based transfer: the loop nulls the detector's reading, error and all).
+   Which variance, and why. The reference (section 3.6.1, eqs. 3.14 and 3.15) takes a white
+   quantiser's T^2/12 and, for the GRO's first-order noise shaping after the correlator (which
+   moves the shaped peak to DC), four times that, T^2/3: a third of the budget's power, so
+   1/sqrt(3) of its TDC jitter (0.194 ps at 4.92 kHz and 50.02 ps instead of 0.336 ps).
+   Worked out for this detector (not in the reference; checked by a Monte Carlo of 4 million
+   pairs, 2.650 against 8/3): with r_n the GRO's carried residue after window n, in steps,
+   e = P - F = Delta / T_raw + r_2k + r_2k+2 - 2 r_2k+1 for the pair k, so white uniform residues
+   give e a density of 8/3 T_raw^2 / F at low offsets; the loop makes the drift Delta follow
+   that error, and the output's mean time offset is (2 - beta)/(2 beta) of the drift (0.576
+   at beta = 0.9295), so the output would get 0.44 of the budget's power (0.67 of its jitter).
+   The budget keeps T_raw^2 with the unit transfer, the largest of the three, on purpose:
+   neither smaller figure is a bound here. The residues are not white: the GRO keeps its phase
+   from window to window and the dither changes its step by only 0.44 % from pair to pair
+   (about 0.2 step over a window of some 50 steps), so the residues wander over many pairs and,
+   where a pair advances the ring by about a whole number of steps, repeat
+   (docs/failures/model-tdc-deadzone.md); and the reference's own prototype found the GRO's
+   mismatch noise (about 20 ps against its 6 ps step), not its step, to set the effective
+   quantisation (section 6.4). A test holds the figure to T_raw^2 (tests/test_budget.py,
+   test_tdc_part_is_t_eff_shaped_by_the_loop): T^2/3 or the white-residue figure would be a
+   change of the budget with its test.
 3. DAC noise. .noise of dac_r2r8 at vtune as its deck loads it (200 fF, inputs through
    1 kohm) at the preset code: 25.9 nV/rtHz at 10 kHz, the 195 kHz filter beyond. A second
    .noise at code 255 must agree with the DAC deck's own figure of the same run
@@ -220,9 +267,10 @@ the row (phase noise from 10 kHz to 50 MHz) asks.
   of gate drive the square law gives the switch about 0.28 S; its thermal noise over the
   45 ps pulse leaves sqrt(2 kT g t) = 0.32 fC on the coupling nodes, which the 18.2 pF
   coupling capacitors pass to the tank; against q_max = 1.04 pC and a sensitivity of at most
-  1 that is at most 3.1e-4 rad, 15 fs rms per pulse, and less in fact as the realignment
-  removes most of what comes before the pulse's end. Added to the edge's 0.039 ps per pulse
-  it would raise the injection part by at most about 7 % (0.034 to 0.036 ps at tt).
+  1 that is at most 3.1e-4 rad, 15 fs rms per pulse (taking the channel's noise as 4kTg), and
+  less in fact as the realignment removes most of what comes before the pulse's end. Added to
+  the edge's 0.0385 ps per pulse it would raise the injection part by at most about 8 % (0.034
+  to 0.036 ps at tt), and rj_ps by under 0.1 %. budget/model.py's docstring says the same.
 - Devices of inj_pulse_edge on no kicked node: en's inverter (xne, xpe) and the NOR2's PMOS on
   enb (xpg1, node g1), whose nodes sit at a rail through the edge; and the deck's 50 ohm
   reference source (the reference's own noise, above).
