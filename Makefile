@@ -3,11 +3,12 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl model logic test pytest unit reset signoff blocks loop detector edge_gen_div inj_pulse_edge pvt plots coldstart_plot noise_plot results layout layout_plot clean
+.PHONY: help build rtl model logic test pytest unit reset signoff rfmode_check blocks loop detector edge_gen_div inj_pulse_edge pvt plots coldstart_plot noise_plot results layout layout_plot clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
 	@echo "make test      build, pytest, draw the core, then signoff run, whole, on nepilo.toml and osc_core.toml (its logic and reset benches run the unit bench and the reset test)"
+	@echo "make rfmode_check  after signoff's osc_core run: each extracted transistor's rfmode against its schematic device's; where any differs, the core bench rerun with the schematic's"
 	@echo "make unit      the logic's self-checking unit bench (tb/tb_ctrl.sv, Icarus)"
 	@echo "make reset     the logic's reset test (tb/tb_reset.sv, Icarus): unknown_bits = N"
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
@@ -60,9 +61,15 @@ test: build pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run whole, each to its verdict; either failing fails the target
+# both configurations run whole, each to its verdict, then the rfmode check on osc_core's
+# extraction; any of them failing fails the target
 signoff:
-	rc=0; signoff run signoff/nepilo.toml || rc=1; signoff run signoff/osc_core.toml || rc=1; exit $$rc
+	rc=0; signoff run signoff/nepilo.toml || rc=1; signoff run signoff/osc_core.toml || rc=1; $(RFMODE_CHECK) || rc=1; exit $$rc
+
+# signoff's extraction of osc_core against the schematic's rfmode (benches/rfmode_check.py)
+RFMODE_CHECK = $(PYTHON) benches/rfmode_check.py $(BUILD)/signoff/osc_core
+rfmode_check:
+	$(RFMODE_CHECK)
 
 blocks:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/nepilo_bench.py blocks
