@@ -12,8 +12,9 @@ osc_core drawn: the highest oscillation frequency of the extracted core (band co
 *   with cml2cmos and 5 fF behind it; the routes outside the drawn cell as cw_outp, cw_outn
 *   35 fF each (0.15 fF/um x about 230 um a side: coil to core, core to buffer and divider),
 *   the level above's estimate (circuits/top/nepilo.spice).
-* Start: .ic kick of +-50 mV about vdd on outp/outn and the same difference on the injection
-*   coupling nodes pi/ni (about 0.25 vdd), as the core's header gives it; the divider leaves
+* Start: .ic kick of +-20 mV about vdd on outp/outn and the same difference on the injection
+*   coupling nodes pi/ni (about 0.25 vdd), as osc_core's block deck (benches/blocks/osc_core.sp,
+*   its start); the divider leaves
 *   its balance by 50 mV. The DAC and its filter start at their operating point.
 * Prints: fmax_ghz   ncyc cycles of v(outp)-v(outn) from the first rising crossing after
 *                    tmeas, at the loop deck's largest time step (3 ps, trap). The start
@@ -71,7 +72,7 @@ xc2c dp dn clk16 vdd 0 cml2cmos
 cl_clk16 clk16 0 5f
 
 * start: a 0.1 V differential kick on the tank; the divider leaves its balance by 50 mV
-.ic v(outp)={vdd+0.05} v(outn)={vdd-0.05} v(xosc.pi)={0.25*vdd+0.05} v(xosc.ni)={0.25*vdd-0.05}
+.ic v(outp)={vdd+0.02} v(outn)={vdd-0.02} v(xosc.pi)={0.25*vdd+0.02} v(xosc.ni)={0.25*vdd-0.02}
 + v(dp)={vdd-0.05}
 .csparam tstop={tstop}
 .csparam tmax={tmax}

@@ -173,3 +173,14 @@ def with_stress(deck_text, netlist_text):
         if n != 1:
             raise StressError(f"the deck has {n} blocks '{marks[0]}', not one")
     return deck_text, devs
+
+
+if __name__ == "__main__":
+    # rewrite the committed loop deck's two blocks for the schematic cells (circuits/)
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import ngrun
+    deck = ROOT / "benches/loop.sp"
+    text, devs = with_stress(deck.read_text(), ngrun.schematic_cells())
+    deck.write_text(text)
+    print(f"benches/loop.sp: {len(devs)} MOSFETs, {len(nodes(devs))} nodes")

@@ -3,15 +3,18 @@
 *
 * Topology
 *   outp, outn: the tank nodes (coil_pi across them, its centre tap at vdd in the level above).
-*   xm1, xm2     cross-coupled NMOS pair, sources at tail; xmt NMOS tail (36 x the diode xmd at
-*                ibias, which bias_beta's ib_osc feeds with 100 uA); xcib decouples ibias.
+*   xm1, xm2     cross-coupled NMOS pair, sources at tail; xmt NMOS tail, 36 x the diode xmd at
+*                ibias, which bias_beta's ib_osc feeds with 42 uA (tt).
+*   tail filter  xmd's gate (ibias) --xrf (1 Mohm)-- tg, xcib (1.2 pF) from tg to vss, tg on the
+*                36 tail units' gates: the diode's and bias_beta's noise reach the tail through a
+*                pole near 0.14 MHz. The tail gate draws no DC, so tg sits at ibias.
 *   xcfix        fixed MIM across outp-outn (sets the band centre; reserve for extraction).
 *   xv1, xv2     MOS varactors: gate on the tank node, source and drain on vtune, bulk vss.
 *                vtune up lowers the gate-to-channel voltage and the capacitance: frequency up.
 *   band bit k   outp --Cp(k)-- ap(k) --[NMOS switch xs(k), gate g(k)]-- an(k) --Cn(k)-- outn,
 *                each cap m = 2^k units of 4u x 4.4u; ap(k), an(k) biased through 46 kohm rhigh
 *                to nb(k) = not b(k). bk = 1: nodes at 0 V, gate at vdd: capacitor in.
-*                bk = 0: nodes at vdd, gate at 0 V (Vgs -1.2 V, junctions reverse biased): out.
+*                bk = 0: nodes at vdd, gate at 0 V (Vgs -vdd, junctions reverse biased): out.
 *                b(k) -> inverter xn1k/xp1k -> nb(k) -> inverter xn2k/xp2k (m = 2^k) -> g(k).
 *   injection    outp --xcip (18.2 pF)-- pi --[xmi, gate inj]-- ni --xcin (18.2 pF)-- outn;
 *                pi, ni biased at vbi = 0.25 vdd through 3.5 kohm rhigh each (divider xrbt/xrbb),
@@ -21,39 +24,59 @@
 * Ports (in order)
 *   outp, outn  inout  tank nodes; to coil_pi la, lb; loaded by cml_buf and div_cml2
 *   vtune       in     fine tuning, 0 V to vdd from dac_r2r8 (draws no DC current); up = faster
-*   inj         in     injection switch gate, driven rail to rail by inj_pulse_edge (38 to 56 ps pulses over corners);
-*                      about 290 fF of gate charge-equivalent load (tt; 270 slow, 313 fast)
+*   inj         in     injection switch gate, driven rail to rail by inj_pulse_edge; about 290 fF
+*                      of gate charge-equivalent load (earlier runs of the deck; xmi unchanged)
 *   b0..b4      in     band code, logic levels, b4 the MSB, 1 = capacitor in (code 0 highest band);
 *                      each enters through the block's own inverter pair
-*   ibias       in     100 uA (typical) sourced by bias_beta into the diode xmd (0.68 V at tt)
+*   ibias       in     42 uA (tt; 47 slow, 40 fast) sourced by bias_beta into the diode xmd
+*                      (0.54 V at tt, 0.61 slow, 0.49 fast); no capacitor on it (xcib is on tg)
 *   vdd, vss           supply; the pair's current comes through the coil's centre tap
 *
+* Device voltages. The thin-oxide MOS (sg13_lv) are rated at 1.65 V on |Vgs|, |Vgd| and |Vds|
+*   (SG13G2 Process Specification, sections 2.1 and 2.2). The tank is centred at vdd, so every
+*   gate on it sees vdd plus half the differential amplitude: the varactors' gate to channel at
+*   vtune = 0 and the off band switches (gate 0, nodes at vdd plus most of the swing) are the
+*   highest. The tank is current-limited, so its swing is set by the tail current: 1.52 mA (tt),
+*   1.69 (slow), 1.44 (fast) at balance (.op), from bias_beta's 42 uA output. With the earlier
+*   100 uA (3.5 mA of tail) the tank's single-ended peak reached 1.89 V at fast
+*   (docs/failures/osc_core-device-voltage.md).
+*
 * Sizes and why
-*   xm1, xm2 60u/0.13u ng=30: at balance (tt, .op) 1.73 mA each with gm 15.2 mS (13.5 slow,
-*     16.6 fast): the pair's -gm/2 = -7.6 mS against a tank of about 450 ohm differential
-*     (2.2 mS with its loads) gives a start-up margin of 3 or more at every corner; minimum L
-*     for the least capacitance per gm.
-*   xmd 2u/0.5u, xmt the same with m=36: 36 x 100 uA; at balance 3.46 mA (tail drain 0.51 V,
-*     diode 0.68 V). 3.6 mA into the 2.5 nH, Q 10 coil gives 0.93 to 1.26 V differential peak
-*     over the bands (tt), enough for div_cml2 (needs 88 mV a side at most) and cml_buf, well
-*     under the 6 mA allowed. L 0.5u for the tail's output resistance and mirror matching.
-*     Note: tank peaks reach vdd + 0.65 V (fast, top band), so the pair's gates see up to about
-*     1.9 V to vss and 1.3 V gate to drain, as for any gate on this tank.
-*   xcib cap_cmim 15u x 15u (0.34 pF): keeps the tank's second harmonic, coupled through the
-*     tail's drain-gate capacitance, off the mirror gate.
+*   xm1, xm2 60u/0.13u ng=30: at balance (.op) 0.76 mA each with gm 8.7 mS (tt), 8.4 (slow),
+*     9.2 (fast). Start-up margin, the pair's gm/2 over the tank's loss (the real part of the
+*     tank's admittance across outp-outn at its resonance, AC at the operating point, plus gm/2):
+*     band 31 (lowest): 1.52 (tt), 1.36 (slow, 3.10 mS: 323 ohm), 1.74 (fast); band 0: 1.87
+*     (slow), 2.28 (fast). The oscillator starts at every corner and band, but the margin is below
+*     2 at slow in the low bands: the margin falls as about I^0.6 while the amplitude falls as I,
+*     so the 2 kept at the earlier 3.5 mA (gm 13.5 mS at slow) can't be kept with this pair at a
+*     current that holds the device voltages. Minimum L for the least capacitance per gm.
+*   xmd 2u/0.5u, xmt the same with m=36: 36 x 42 uA. L 0.5u for the tail's output resistance and
+*     mirror matching. The tail current (and so the swing) is set by bias_beta's ib_osc
+*     (xmo1 20u/1u, 5/12 of its other outputs) rather than by the mirror, so that the drawn
+*     mirror's common centroid stays as it is.
+*   xrf rhigh 0.5u x 20u, 16 stripes (b=15: 337.7 um of centre line, about 0.98 Mohm at typical
+*     sheet resistance) and xcib cap_cmim 36u x 22u (about 1.2 pF): pole about 0.14 MHz, time
+*     constant about 1.2 us. Tail current noise (tt, .noise of the tail's drain current with
+*     bias_beta, the diode and the tail alone, the tail's drain held at 0.5 V; hand runs
+*     2026-12-21), nA/sqrt(Hz), before (xcib 15u x 15u on the diode's gate, no resistor) and now:
+*     100 kHz 0.92 / 1.26 (the resistor's own noise under its pole), 1 MHz 0.41 / 0.16,
+*     3 MHz 0.34 / 0.057, 10 MHz 0.28 / 0.022, 50 MHz 0.11 / 0.013: above the pole the tail's
+*     own 36 units are what is left. 1 pF with 1 Mohm read 0.164 nA at 1 MHz, 2 pF 0.10: the cap
+*     was taken as large as the place above the left coupling column holds. xcib also keeps the
+*     tank's second harmonic, coupled through the tail's drain-gate capacitance, off the tail
+*     gate: 5 mV peak to peak on tg (fast, band 0). After a supply step the tail current takes
+*     about 5 time constants (6 us) to settle; the benches start from the operating point
+*     (.ic, no uic), where tg = ibias.
 *   xv1, xv2 20u/0.25u ng=10 (2 um fingers), the kit's plain card (rfmode=0, see Device cards):
-*     varactor range 1.90 band steps at the top band at tt (1.61 slow, 2.24 fast; table below).
-*     Sized on the RF card (rfmode=1), where it gave 2.1 (1.8 slow, 2.5 fast) and 16u gave 1.75
-*     at tt and 1.5 at slow; with the plain card's smaller range the least overlap is still
-*     54 % at slow against the 20 % row, so the width stays. L 0.25u: a short channel for Q
+*     varactor range at the overlap's pair 15/16 enough for 79.5 % (tt), 52.2 % (slow), 114 %
+*     (fast) of a band step (table below) against the 20 % row. L 0.25u: a short channel for Q
 *     with little overlap share.
-*   xcfix cap_cmim 18.8u x 18.8u (0.53 pF differential): places the bands at 2.92 to 3.48 GHz
-*     (tt) so that the MIM +-10 % corners keep both end rows with 85 to 100 MHz margin.
+*   xcfix cap_cmim 18.8u x 18.8u (0.53 pF differential): places the bands at 2.94 to 3.53 GHz
+*     (tt) so that the MIM +-10 % corners keep both end rows with margin.
 *   band unit: cap_cmim 4u x 4.4u (26.4 fF a side, 13.2 fF differential in series) with switch
 *     12u/0.13u ng=4 (71 ohm at Vgs 1.1 V, 0.1 V across: DC test), unit branch Q = 2/(w C Ron)
 *     about 53 at 3.2 GHz. Bit k uses m = 2^k of the same unit (cap, switch, driving
-*     inverter), so that the bank stays binary with its parasitics. Band step 21.0 MHz at the
-*     top band, 13.2 MHz at the bottom (tt); 31 steps span 0.5 GHz.
+*     inverter), so that the bank stays binary with its parasitics.
 *   xrp(k), xrn(k) rhigh 0.5u x 17u (46 kohm): bias of the switch nodes; they load each tank
 *     side with about 46 kohm per bit (about 3 % of the tank's conductance for all five). Time
 *     constant after a band change: about 1.5 ns per unit times m for ap/an: up to about 25 ns
@@ -65,109 +88,90 @@
 *     10 % of the tank voltage by charge sharing (6 pF a side left 25 %).
 *   xmi 240u/0.13u ng=120 (2 um fingers): 3.7 ohm on (from 11 ohm measured for 80u at Vgs
 *     1.1 V, 0.1 V across) and about 60 mA of saturation current, more than the inductor's peak
-*     current (23 mA at the top band) that flows on through the short. 80u and 160u were tried
-*     (injection sweep below): 80u left 60 to 80 % of the voltage, 160u gave a phase step that
-*     was not monotonic near the voltage peak.
+*     current that flows on through the short. 80u and 160u were tried (earlier injection
+*     sweeps): 80u left 60 to 80 % of the voltage, 160u gave a phase step that was not monotonic
+*     near the voltage peak.
 *   xrip, xrin rhigh 0.5u x 1.3u (3.5 kohm): pi, ni bias; 7 kohm differential across the tank
 *     through the coupling caps (7 % of its conductance). The bias is also the memory of the
 *     injection: each pulse leaves a charge on the coupling caps that depends on the tank's
-*     phase at the pulse, and it leaks away with the caps' time constant. With 20 kohm (360 ns)
-*     the closed loop's phase was still drifting 15 ps over the 20 periods after a reference
-*     step; 3.5 kohm (about 64 ns) costs about 3 % of the amplitude (runs of the trim deck with
-*     0.95u, 1.9u, 3.75u and 7.5u: 1.031, 1.061, 1.078 and 1.088 V differential peak at tt).
+*     phase at the pulse, and it leaks away with the caps' time constant (about 64 ns); 20 kohm
+*     (360 ns) left the closed loop's phase drifting 15 ps over 20 periods after a reference step.
 *   xrbt, xrbb rhigh 0.5u x 20u and 0.5u x 6.7u (72 kohm in all, 16 uA): vbi = 0.25 vdd
-*     (0.303 V tt). pi, ni swing vbi +- 0.65 V: the low side goes to about -0.35 V, short of
-*     junction conduction, and the high side stays below the gate drive's reach when inj is low.
+*     (0.30 V tt). pi and ni swing vbi +- half the differential amplitude: free running their
+*     lowest is -0.03 V (slow) to -0.02 V (tt, fast), so the switch's junctions are not forward
+*     biased; around an injection pulse they dip to -0.21 V (fast), -0.18 (tt, slow), still short
+*     of junction conduction. Their highest, 0.67 V free running and 0.91 V around a pulse, stays
+*     below the gate drive's reach when inj is low.
 * Estimated wire loads: none inside (the level above keeps cw_outp, cw_outn).
 *
 * Device cards (rfmode): every MOSFET here is on the kit's plain sg13_lv card (rfmode=0, the
-*   default). The varactors were on the RF card (rfmode=1) until 2026-12-21; no other device
-*   was. The RF card adds a non-quasi-static channel (swnqs 5: internal nodes), gate, bulk and
-*   junction resistances, and other charge-model width and fringe terms (sg13g2_moslv_parm.lib:
-*   dwq, cfrw, rshg, rgo, rbulko, rjunso). What the plain card changes here (schematic, hand
-*   runs of the tuning sweep at 3 ps, bands 0, 7, 14, 31 at the DAC's ends and middle, every
-*   corner; the failure note "osc_core: the varactors' RF card and the tank decks' time step"):
-*   the frequency 1.9 to 7.9 MHz higher (most at the DAC's bottom), the amplitude 0.4 to 2.9 %
-*   higher (the RF card's resistances' loss gone) and the varactor range 8.6 to 11.1 % smaller;
-*   every tuning row is met with either card (least overlap at slow 71.8 % with the RF card,
-*   53.6 % with the plain one). What the RF card cost: its stiff internal nodes rang at 5 ps
-*   steps and stopped the oscillator and trim decks ("timestep too small"; the failure notes on
-*   the oscillator deck's stop at fast, band 7, and on the loop's "timestep too small" at the
-*   varactor's gate node), which held every tank deck at 3 ps; and signoff's extraction puts
-*   every finger gated by an RF-card gate net on the RF card as well, the pair's 2 x 30 with the
-*   varactors' 2 x 10 (hand runs at tt, 2026-12-21, one each: the deck's 4 ns sweep run on
-*   the extracted core took 12.3 times the schematic's CPU with the RF card at 3 ps, 5.7
-*   times with the plain card at 5 ps; 67 s against 20 s). Neither card is measured silicon;
-*   the overlap's margin covers the range between them, so the plain card is taken for its cost.
-*   The pair xm1/xm2 was never on the RF card in the schematic: only the extraction gave it the
-*   card, through the varactors' gate nets outp/outn, and with the varactors plain no net here
-*   carries an RF-card device (signoff's extraction of the drawing: 80 RF-card fingers before,
-*   none now). The card would move the pair's figures without a row asking for it: on the
-*   schematic (pre_layout=1, ng=30, whose RF terms add charge-width and fringe capacitance) the
-*   pair on the RF card reads the tank 1.1 % slower and 6 % smaller (band 0 at the DAC's top,
-*   tt, 3 ps: 3.4506 against 3.4896 GHz, 1.156 against 1.228 V; hand runs), while on the
-*   extracted core (one finger a device, pre_layout=0, the wiring extracted) the RF-card pair
-*   read faster: at core_fmax's point (band 0, the DAC's top, tt, 3 ps) the extraction with the
-*   plain card throughout reads 3.1325 GHz against 3.1472 with the varactors and the pair on
-*   the RF card, 0.47 % lower, where the schematic reads 3.1 MHz higher. The drawing's tank is set from its extraction, so the fixed MIM's
-*   re-centring for the drawing (core_fmax, open on this drawing) has to take that 0.47 % in.
-*   The band switches, the tail and the inverters sit at DC. The injection switch was sized and
-*   its figures (shift, residual, gate charge) measured on the plain card, which leaves out its
-*   gate resistance; it was not run on the RF card.
-*   The instances give no rfmode (the default, 0), as the kit's schematic devices do.
+*   default); the instances give no rfmode, as the kit's schematic devices do. The varactors
+*   were on the RF card (rfmode=1) until 2026-12-21: its stiff internal nodes rang at 5 ps
+*   steps and stopped the tank decks ("timestep too small"), and signoff's extraction put every
+*   finger gated by an RF-card gate net on the RF card as well (the pair's and the varactors'
+*   80 fingers; the extracted core's sweep run took 12.3 times the schematic's CPU at 3 ps
+*   against 5.7 times with the plain card at 5 ps). The plain card read the frequency 1.9 to
+*   7.9 MHz higher and the varactor range 8.6 to 11.1 % smaller than the RF card; every tuning
+*   row is met with either (the failure note "osc_core: the varactors' RF card and the tank
+*   decks' time step"). Neither card is measured silicon.
 *
 * Transistors: 32 MOSFET instances (pair 2, diode and tail 2, varactors 2, injection switch 1,
 *   band switches 5, band inverters 20); with m the inverters and switches are 62 and 31
-*   devices. Passives: 14 cap_cmim instances, 14 rhigh.
+*   devices. Passives: 14 cap_cmim instances, 15 rhigh.
 *
-* Start-up (the level above copies it; X is this instance):
-*   .ic v(outp)={vdd+0.05} v(outn)={vdd-0.05} v(X.pi)={0.25*vdd+0.05} v(X.ni)={0.25*vdd-0.05}
-*   The tank then starts near full amplitude (the coil carries about 20 mA at the kicked
-*   operating point). Kicking outp/outn alone leaves 0.1 V on the coupling caps for about 64 ns.
+* Start-up (the level above copies it; X is this instance, k the kick):
+*   .ic v(outp)={vdd+k} v(outn)={vdd-k} v(X.pi)={0.25*vdd+k} v(X.ni)={0.25*vdd-k}
+*   The block decks (benches/blocks/osc_core.sp, benches/core.sp), which measure from 1.2 ns,
+*   take k = 20 mV: the kick's operating point then puts about the tank's steady peak current in
+*   the coil, and the tank starts near its steady amplitude (k = 50 mV, the kick of the earlier
+*   3.5 mA tail, put about 20 mA in the coil against about 11 mA steady at fast, band 0: the
+*   single-ended peak 1.81 V in the first cycles, about 1.67 V from 1.2 to 4 ns and 1.576 V from
+*   8.5 to 10 ns; at vtune 1.25 V the differential peak at 1.2 ns 0.757 V against 0.642 V with
+*   25 mV and 0.623 V with 15 mV, hand runs, build/run/kick). The loop-level decks (loop, pull,
+*   trim) keep 50 mV: their first judged period comes tens of ns later.
 *
 * Simulated (schematic; benches/blocks/osc_core.sp: coil_pi, the real cml_buf into 100 fF and
-* div_cml2 with cml2cmos as they stood, 35 fF wire load a side, vtune through 40 kohm with 20 pF,
-* bias_beta's ib_osc; hand runs of the work tree, 2026-12-21, plain-card varactors, the deck's
-* 5 ps steps unless a column says otherwise):
-*   the deck as it stands (band 16, vtune 0.6 V, one pulse):
-*   corner  freq GHz  amp V (diff peak)  idd mA  inj shift ps  pulse at ps  residual %  cgate fF
-*   tt      3.1620    1.039              3.580   +49.7         42.0         14.3        290
-*   slow    3.0550    1.015              3.775   +63.6         230.6        17.7        271
-*   fast    3.2742    1.082              3.509   +38.3         177.9        11.7        317
-*   (at 1.5 ps: 3.1644, 3.0571, 3.2768 GHz, amplitude the same to 0.1 mV; the shift moves with
-*   where the pulse falls, 45.0, 233.3 and 180.9 ps there: +52.0, +63.2, +40.6 ps. With the RF
-*   card at 3 ps: 3.1589, 3.0525, 3.2704 GHz, 1.025, 1.003, 1.063 V.)
-*   idd is the vdd pin of core and coil (pair, inverters, vbi divider); ibias's 0.1 mA on top.
-*   Tuning, every band at the DAC's bottom, middle and top (dac_r2r8's deck's vmin, their mean
-*   and vmax at the corner, 0 V to 1.195 V at tt), the deck's runs as the blocks bench's tuning
-*   sweep makes them:
-*   corner  fmin (code 31, bottom)  fmax (code 0, top)  least overlap (pair)  steps top/bottom
-*   tt      2.9291 GHz             3.4873 GHz          82.0 % (15/16)        1.90 / 1.96
-*   slow    2.8207 GHz             3.3780 GHz          53.6 % (15/16)        1.61 / 1.66
-*   fast    3.0452 GHz             3.6005 GHz          115.0 % (15/16)       2.24 / 2.34
-*   (rows: <= 3.12, >= 3.28, >= 20 %). At 5 ps the frequency reads 1.7 to 3.4 MHz below runs
-*   at 1.5 ps (fmin about 1.9 MHz low at tt, fmax about 3.2 MHz). The RF card at 3 ps (the
-*   same runs): 2.9250 / 3.4865 GHz / 102.4 % (7/8) at tt, 2.8172 / 3.3773 / 71.8 % (15/16)
-*   slow, 3.0408 / 3.5993 / 137.0 % (7/8) fast, range 2.10, 1.79, 2.47 steps at the top.
-*   Least overlap at the pair 15/16 (the MSB's change) at every corner, the pair 7/8 within 1.1
-*   points. "steps": the varactor's range in band steps at the top and bottom bands. Band step
-*   (mid vtune) at the top 21.0 MHz (tt), 21.4 (slow), 20.5 (fast), at the MSB 17.6 (tt);
-*   differential peak 0.91 to 1.23 V (tt), 0.88 to 1.22 V (slow), 0.96 to 1.26 V (fast). Diode
-*   xmd at 100 uA (earlier runs): 0.68 V (tt), 0.77 V (slow), 0.61 V (fast).
-*   Injection (earlier runs, RF-card varactors, 3 ps steps; one 50 ps pulse, 30 ps edges, 0 to
-*   vdd on inj; band 16, mid vtune, eight pulse positions over a period): the phase step is a
-*   sawtooth of period T/2 (the switch acts on both half cycles alike), about -30 to +66 ps; its
-*   zero with rising slope, the lock point, puts the pulse centre 17 ps (tt), 14 ps (slow), 18
-*   ps (fast) before a zero crossing of v(outp)-v(outn); slope there 0.83, 0.88, 0.90 (1 is a
-*   full phase reset). Residual voltage at the end of the pulse's top 1 to 19 % of the
-*   amplitude. tt table (pulse after the rising crossing, ps: shift, ps): 34: +43, 73: +65, 112:
-*   -24, 151: +8, 190: +41, 229: +66, 268: -25, 307: +6.
+* div_cml2 with cml2cmos, 35 fF wire load a side, vtune through 40 kohm with 20 pF, bias_beta's
+* ib_osc; hand runs of the work tree, 2026-12-21, the deck's 5 ps steps; device voltages from a
+* copy of the deck that writes every MOSFET terminal, run to 10 ns, the steady window 8.5 to 10 ns):
+*   Device voltages, free running, bands 0, 1, 2, 4, 7, 8, 14, 15, 16, 21, 24, 31 at vtune 0 and
+*   at the DAC's top (1.195 V tt, 1.136 slow, 1.255 fast); largest |Vgs|, |Vgd|, |Vds| (V):
+*   corner  band 0, vtune 0     band 0, top          loop band (vtune 0 / top)     tank peak
+*   tt      1.497 xv2 gate      1.471 xs4 (off) gs   14: 1.434 xv2 / 1.421 xs4     1.506
+*   slow    1.432 xv2 gate      1.409 xs4 gs          8: 1.387 xv2 / 1.375 xs4     1.438
+*   fast    1.576 xv2 gate      1.541 xs4 gs         21: 1.494 xv1 / 1.467 xs3     1.588
+*   Worst margin 74 mV (fast, band 0, vtune 0, the varactor's gate to channel). Other devices,
+*   all cases: pair at most 0.78 V, tail and diode 0.83, xmi 0.69, inverters vdd plus 0.07,
+*   cml_buf's and div_cml2's input pairs 1.25 V (slow, div_cml2's xmc pair, gate to source).
+*   Differential peak (steady) 0.35 to 0.60 V (tt), 0.33 to 0.59 (slow), 0.41 to 0.65 (fast)
+*   from band 31 to band 0; at least 165 mV a side, over div_cml2's 88 mV.
+*   Around one injection pulse (the deck's 50 ps pulse, 30 ps edges, at 8 positions over a
+*   period from 8.0 ns; window from 0.1 ns before the pulse to 2 ns after): the switch's channel
+*   charge, drawn from pi/ni at the rising edge and returned at the falling one, reaches the
+*   tank's common mode through the coupling caps; the common mode, held only by the coil's
+*   centre tap, dips about 0.3 V and rings back up to about 0.3 V over vdd. Largest (V):
+*   tt 1.729 (band 0, vtune 0, xv2), 1.670 (band 14, vtune 0), 1.519 (band 14, mid vtune);
+*   slow 1.635, 1.598 (band 8), 1.441; fast 1.849 (band 0, vtune 0, xv1), 1.664 (band 0, top,
+*   xs4), 1.743 (band 21, vtune 0), 1.589 (band 21, mid vtune). Over 1.65 V at vtune near 0
+*   (tt, fast) and at fast's top band: the tail current does not set this excursion; it is
+*   open (docs/failures/osc_core-device-voltage.md).
+*   Tuning (the deck as the blocks bench's sweep runs it: 4 ns, no injection; the points that
+*   set the rows; DAC bottom about 0 V, top as above):
+*   corner  fmin (31, bottom)  fmax (0, top)  overlap 15/16  overlap 7/8   (rows <= 3.12 GHz, >= 3.28 GHz, >= 20 %)
+*   tt      2.9384 GHz         3.5346 GHz     79.5 %         84.8 %
+*   slow    2.8274 GHz         3.4180 GHz     52.2 %         56.3 %
+*   fast    3.0619 GHz         3.6566 GHz     114.1 %        120.7 %
+*   These points were read with the deck's earlier 50 mV kick, 1.2 ns after it, while the tank
+*   was still above its steady amplitude (band 0, vtune 0 at fast: 0.739 V differential read,
+*   about 0.62 V steady); the deck now kicks 20 mV (Start-up above), and the blocks bench's
+*   sweep gives the rows' figures.
 .subckt osc_core outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd vss
 xm1 outp outn tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 xm2 outn outp tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xmt tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=36
-xcib ibias vss cap_cmim w=15u l=15u
+xmt tail tg vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=36
+xrf ibias tg vss rhigh w=0.5u l=20u b=15
+xcib tg vss cap_cmim w=36u l=22u
 xv1 vtune outp vtune vss sg13_lv_nmos w=20u l=0.25u ng=10
 xv2 vtune outn vtune vss sg13_lv_nmos w=20u l=0.25u ng=10
 xcfix outp outn cap_cmim w=18.8u l=18.8u

@@ -12,7 +12,7 @@ the ports outp, outn. Wires are straight boxes drawn here; every port is labelle
 in the top cell. Coordinates in um, x = 0 the axis of symmetry of the two tank sides: outp,
 and everything that belongs to it, on the left; outn and its mirror image on the right.
 
-Floorplan, bottom to top (152.4 x 250.0 um = 38 105 um2)
+Floorplan, bottom to top (152.4 x 258.0 um = 39 319 um2)
   y -8.5 .. 4    bias of the coupling nodes: xrip, xrin (pi, ni to vbi) below the two
                  bridges, the divider xrbb / xrbt across the axis, the port inj.
   |x| > 20       the coupling caps: xcip (left) and xcin (right), 4 x 55 x 55 um each, in
@@ -43,18 +43,26 @@ Floorplan, bottom to top (152.4 x 250.0 um = 38 105 um2)
                  from their outer strips up the strips and across the top.
   y 201 .. 217   the tail mirror: 3 x 13 positions, the diode xmd at the centre of the
                  middle row and the 36 units of xmt around it (common centroid), sharing their
-                 ibias straps and vss rails; the top row's collector is the pair's source bar.
+                 vss rails; the units' gate straps (tg) are joined at both ends, the diode's
+                 own strap (ibias) is cut out of its row and leaves on Metal5 up the left
+                 strip; the top row's collector is the pair's source bar.
   y 215 .. 225   the pair xm1 (left) and xm2 (right), mirrored on the axis, one 30-finger
                  device a side. Gate bars on the source side, so that the drains' side holds
                  the drains and their risers alone (outp-outn 20 -> 6 fF); the gates cross
                  over to the other side through the gap on the axis (Metal3 and Metal4).
   top edge       outp, outn on TopMetal2 where the coil lands, 6 um either side of the axis;
-                 vtune, ibias, b0..b4, vdd, vss. xcib sits above the left column.
+                 vtune, b0..b4, vdd, vss.
+  y 225 .. 250   above the left column, the tail gate's filter: xrf (rhigh 0.5u x 20u, 16
+                 stripes, both ends at its bottom) and xcib (36 x 22 um, top plate tg on the
+                 TopMetal1 strap from the tail straps' riser, bottom plate vss); ibias comes
+                 along the Metal5 lane under them (port ibias on Metal5) to xrf's right end,
+                 and tg leaves its left end on Metal3 for the riser.
 Matching: the tail mirror is a common centroid; the pair, the varactors, the bank and the
 injection path are mirror images about the axis (route lengths of outp and outn equal but
 for the fixed MIM's two plates and the gates' crossing). The bank's MIM units need no
 centroid: their steps are many MIM units of one size, and their parasitics are the same.
-Parasitics (signoff's extraction, capacitance only): 1086 fF of wiring in all; on the tank
+Parasitics (signoff's extraction, capacitance only, of the drawing before the tail filter was
+added; the tank's wiring is the same): 1086 fF of wiring in all; on the tank
 outp 105 fF, outn 107 fF (41 and 44 of it to the substrate, 9 between them, 6 of that in the
 pair), pi and ni 204 fF each (131 of it the plates to the substrate, 29 between them in the
 switch's own alternating finger strips), ap4/an4 67/71 fF (22 between them, the switches'
@@ -598,9 +606,21 @@ for r in range(3):                       # r = 0 bottom .. 2 top (next to the pa
     box("m1", -19.6, y - 1.05, 19.6, y - 0.45)
     box("m2", -10.6, y - 1.05, 10.6, y - 0.45)
     via_array("v1", -10.4, y - 1.05, 10.4, y - 0.45, 0.19, 0.29, 0.05)
-    box("m2", -11.3 if r < 2 else -16.9, y + 2.25, 10.0, y + 2.55)
+    if r == 1:                           # tg, split about the diode, whose gate is ibias
+        box("m2", -11.3, y + 2.25, -1.6, y + 2.55)
+        box("m2", 0.95, y + 2.25, 11.3, y + 2.55)
+    else:
+        box("m2", -11.3 if r < 2 else -16.9, y + 2.25, 11.3, y + 2.55)
     tail_rows.append(y)
-box("m2", -11.3, TAIL_Y + 2.25, -11.0, TAIL_Y + 2 * TROW + 2.55)       # ibias straps joined
+box("m2", -11.3, TAIL_Y + 2.25, -11.0, TAIL_Y + 2 * TROW + 2.55)       # tail gate straps (tg) joined
+box("m2", 11.0, TAIL_Y + 2.25, 11.3, TAIL_Y + 2 * TROW + 2.55)
+# the diode's gate (ibias) from its own strap up to Metal5, then left and up the strip (IB_X)
+DIODE_Y = TAIL_Y + TROW + 2.4
+IB_X = (-17.35, -16.95)
+for lay, vl in (("v2", "m3"), ("v3", "m4"), ("v4", "m5")):
+    box(vl, -0.2, DIODE_Y - 0.2, 0.2, DIODE_Y + 0.2)
+    box(lay, -0.095, DIODE_Y - 0.095, 0.095, DIODE_Y + 0.095)
+box("m5", IB_X[0], DIODE_Y - 0.25, 0.2, DIODE_Y + 0.25)
 for x in (-8.0, -3.2, 3.2, 8.0):                                        # tail collectors joined
     for y in tail_rows:
         box("m2", x - 0.2, y + 2.8, x + 0.2, y + 3.35)
@@ -673,12 +693,31 @@ for s in (1, -1):
     v2_at(xc, YV + 0.2)
 box("m3", VAR[-1][0], YV, VAR[1][2], YV + 0.4)
 label("m3", "vtune", 0.0, YV + 0.2)
-XCIB = (-33.0, PORT_Y + 1.0)
-Frame(*XCIB).pcell("cmim", w="15u", l="15u")            # top plate ibias, bottom plate vss
+# the tail gate's filter above the left column: xrf (rhigh, 16 stripes, both ends at its
+# bottom) from ibias to tg, and xcib (tg to vss) between it and the strip
+YF = CAP_TOP + 1.2                       # the filter's bottom lane, 1.2 above the column's plate
+XRF = -72.0
+Frame(XRF, YF + 0.45).pcell("rhigh", w="0.5u", l="20u", b=15)
+RF_A, RF_B = XRF + 0.25, XRF + 10.45     # its two ends (tg, ibias), contacts at y YF .. YF + 0.26
+XCIB = (-56.0, YF + 2.1)
+Frame(*XCIB).pcell("cmim", w="36u", l="22u")            # top plate tg, bottom plate vss
+# tg: the tail straps' riser, a TopMetal1 strap onto the cap's top plate; the resistor's end
+# by Metal3 just above the ibias lane
 box("m2", -16.9, tail_rows[-1] + 2.25, -16.6, PORT_Y + 2.0)
 stack(-16.9, PORT_Y + 2.0, -15.2, PORT_Y + 4.0, "m2", "tm1")   # up to a TopMetal1 strap
-box("tm1", XCIB[0] + 15.06 - 1.0, PORT_Y + 2.0, -15.2, PORT_Y + 4.0)
-label("m2", "ibias", -16.75, PORT_Y + 1.0)
+box("tm1", XCIB[0] + 35.64 - 1.0, PORT_Y + 2.0, -15.2, PORT_Y + 4.0)
+YT = YF + 0.95                           # tg's Metal3 lane
+box("m1", RF_A - 0.3, YF - 0.2, RF_A + 0.3, YF + 0.4)
+stack(RF_A - 0.3, YF - 0.2, RF_A + 0.3, YF + 0.4, "m1", "m3")
+box("m3", RF_A - 0.3, YF - 0.2, RF_A + 0.3, YT + 0.3)
+box("m3", RF_A - 0.3, YT, -16.6, YT + 0.3)
+box("v2", -16.845, YT + 0.055, -16.655, YT + 0.245)
+# ibias: Metal5 up the strip from the diode, along the bottom lane to the resistor's other end
+box("m5", IB_X[0], DIODE_Y - 0.25, IB_X[1], YF + 0.4)
+box("m5", RF_B - 0.3, YF - 0.2, IB_X[1], YF + 0.4)
+box("m1", RF_B - 0.3, YF - 0.2, RF_B + 0.3, YF + 0.4)
+stack(RF_B - 0.3, YF - 0.2, RF_B + 0.3, YF + 0.4, "m1", "m5")
+label("m5", "ibias", -30.0, YF + 0.1)
 
 # ---- bias of the coupling nodes (bottom): xrip, xrin from pi, ni to vbi; divider xrbt/xrbb ---
 for s in (-1, 1):

@@ -3,7 +3,8 @@ bias_beta characterisation: start-up from a supply ramp and from a supply step, 
 * source is changed to vdd from t=0 and a second transient runs with uic (every node at 0 at
 * t=0), also to 400 ns.
 * Loads: each output through a 0 V sense source into its client's real input, as of the
-* clients' current files: osc_core (diode 2u/0.5u, tail 2u/0.5u x36, ibias cap_cmim 15u x 15u),
+* clients' current files: osc_core (diode 2u/0.5u; its flicker filter, rhigh 0.5u x 20u with 15
+* bends into the tail's gate node with cap_cmim 36u x 22u; tail 2u/0.5u x36 on that node),
 * div_cml2 (diode 6u/0.3u ng 2, two tails 24u/0.3u ng 8), cml_buf (diode 12u/0.3u ng 4, tails
 * 96u/0.3u ng 32 and 360u/0.3u ng 120). The tails' drains go to their own source vtl at vdd, so
 * that vsup carries the block's current alone; the tails are there for their gate capacitance.
@@ -25,10 +26,11 @@ vo ib_osc l_osc 0
 vd ib_div l_div 0
 vb ib_buf l_buf 0
 xdut ib_osc ib_div ib_buf vdd 0 bias_beta
-* osc_core client: diode, tail (x36), decoupling capacitor
+* osc_core client: diode, the filter into the tail's gate node, tail (x36)
 xo_d l_osc l_osc 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-xo_t vtl l_osc 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=36
-xo_c l_osc 0 cap_cmim w=15u l=15u
+xo_r l_osc l_otg 0 rhigh w=0.5u l=20u b=15
+xo_c l_otg 0 cap_cmim w=36u l=22u
+xo_t vtl l_otg 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=36
 * div_cml2 client: diode and two tails
 xd_d l_div l_div 0 0 sg13_lv_nmos w=6u l=0.3u ng=2
 xd_t1 vtl l_div 0 0 sg13_lv_nmos w=24u l=0.3u ng=8

@@ -14,8 +14,13 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *   a side: coil to core, core to buffer and to divider).
 *   inj: one rail-to-rail PWL pulse at tinj = 4 ns, 30 ps edges, 20 ps top, 50 ps wide at half
 *   swing, straight on the switch gate (an ideal source for the inj_pulse_edge driver).
-* Start: .ic kick of +-50 mV about vdd on outp/outn and the same difference on the injection
-*   coupling nodes pi/ni (about 0.25 vdd); the divider's output leaves balance by 50 mV.
+* Start: .ic kick of +-20 mV about vdd on outp/outn and the same difference on the injection
+*   coupling nodes pi/ni (about 0.25 vdd); the divider's output leaves balance by 50 mV. The kick
+*   puts the coil's current near its steady value at the tail's 1.5 mA (osc_core's header): with
+*   +-50 mV (the kick of the earlier 3.5 mA tail) the tank started at about twice its current and
+*   still read 0.757 V differential peak at 1.2 ns against 0.62 V settled, 2.4 MHz low (fast,
+*   band 0, vtune 1.25 V; hand runs of this deck, build/run/kick, 2026-12-21: +-25 mV 0.642 V,
+*   +-15 mV 0.623 V, the frequency within 0.5 MHz of each other).
 *   bias_beta needs no .ic or .nodeset: the supplies are DC, and the operating point finds its
 *   working state (at fast, band 7: pg 0.7373 V, nn 0.4597 V, as its own deck's), which holds
 *   within 0.4 mV over the run.
@@ -108,7 +113,7 @@ xc2c dp dn clk16 vdd 0 cml2cmos
 cl_clk16 clk16 0 5f
 
 * start: a 0.1 V differential kick on the tank; the divider leaves its balance by 50 mV
-.ic v(outp)={vdd+0.05} v(outn)={vdd-0.05} v(xosc.pi)={0.25*vdd+0.05} v(xosc.ni)={0.25*vdd-0.05}
+.ic v(outp)={vdd+0.02} v(outn)={vdd-0.02} v(xosc.pi)={0.25*vdd+0.02} v(xosc.ni)={0.25*vdd-0.02}
 + v(dp)={vdd-0.05}
 .csparam tstop={tstop}
 .csparam tmax={tmax}

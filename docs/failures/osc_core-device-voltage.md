@@ -1,0 +1,48 @@
+# osc_core: the tank's device voltages over the thin-oxide rating
+
+## What was wrong
+The thin-oxide MOS (sg13_lv) are rated at 1.65 V on |Vgs|, |Vgd| and |Vds| (SG13G2 Process
+Specification, sections 2.1 and 2.2). osc_core's tank is centred at vdd (the coil's centre tap)
+and swung about 0.6 V a side: with 36 x 100 uA of tail current (3.5 mA) the single-ended peak
+reached 1.89 V at fast (ff, 1.26 V, -40 C), 1.80 V at tt and 1.70 V at slow (schematic, band 0,
+vtune 0, injection off). Every gate on the tank saw it: the varactors' gate to channel 1.89 V
+at fast (vtune 0), an off band switch's drain to gate 1.74 V.
+
+## Cause
+The tank is current-limited: its swing scales with the tail current. The current had been set
+for start-up margin and amplitude, and nothing bounded the peak against the rating.
+
+## Fix
+bias_beta's ib_osc output (xmo1) goes from two 24u/1u units to one 20u/1u device: 42.3 uA
+(tt), 46.8 (slow), 40.0 (fast) instead of 99.6, 109.4, 94.4 (benches/blocks/bias_beta.sp, hand
+runs 2026-12-21). The tail at balance is 1.52 mA (tt), 1.69 (slow), 1.44 (fast). The drawn
+mirror is unchanged. At the same time the tail gate got an RC filter from the diode
+(xrf rhigh, about 1 Mohm; xcib 1.2 pF on the tail gate; pole about 0.14 MHz).
+
+## Figures after the fix (schematic, benches/blocks/osc_core.sp, copies that write every MOSFET terminal, run to 10 ns, steady window 8.5 to 10 ns; hand runs 2026-12-21)
+| corner | worst, band 0, vtune 0 | band 0, DAC top | loop band, vtune 0 / top | differential peak |
+|---|---|---|---|---|
+| tt | 1.497 V (xv2, gate to channel) | 1.471 V (xs4 off, gate to source) | band 14: 1.434 / 1.421 V | 0.35 to 0.60 V |
+| slow | 1.432 V (xv2) | 1.409 V (xs4) | band 8: 1.387 / 1.375 V | 0.33 to 0.59 V |
+| fast | 1.576 V (xv2) | 1.541 V (xs4) | band 21: 1.494 / 1.467 V | 0.41 to 0.65 V |
+
+Bands 0, 1, 2, 4, 7, 8, 14, 15, 16, 21, 24 and 31 were run; the worst is at band 0, vtune 0,
+fast: 74 mV of margin. pi/ni go no lower than -0.03 V free running (the switch's junctions are
+not forward biased). Tuning rows (the sweep's points that set them): fmin 2.938 / 2.827 /
+3.062 GHz, fmax 3.535 / 3.418 / 3.657 GHz, least overlap 79.5 / 52.2 / 114.1 % (tt / slow /
+fast). Layout: DRC 0 errors, LVS matched; 152.4 x 258.0 um.
+
+## Still open
+- Start-up margin (the pair's gm/2 over the tank's loss, AC at the operating point) at band 31
+  is 1.52 (tt), 1.36 (slow), 1.74 (fast); 1.87 and 2.28 at band 0 (slow, fast). It was about
+  2.2 at slow with 3.5 mA. The margin falls as about I^0.6 and the swing as I, so the pair as it
+  is can't keep 2 at slow with a current that holds the rating; a wider pair (higher gm/Id)
+  with the fixed MIM re-centred, or a tail current that rises at slow and falls at fast, would.
+- Around an injection pulse (the deck's 50 ps pulse, 30 ps edges, 8 positions over a period) the
+  switch's channel charge reaches the tank's common mode through the coupling caps. The common
+  mode, held only by the coil's centre tap, dips about 0.3 V and rings back up to about 0.3 V
+  over vdd. The largest device voltages are then 1.849 V at fast (band 0, vtune 0, varactor),
+  1.664 V (fast, band 0, DAC top, off band switch), 1.743 V (fast, band 21, vtune 0) and
+  1.729 V at tt (band 0, vtune 0). At mid vtune near the loop's bands they stay under the
+  rating: 1.589 (fast, band 21), 1.519 (tt, band 14), 1.441 V (slow, band 8). pi/ni dip to
+  -0.21 V. The tail current does not set this excursion.
