@@ -8,7 +8,7 @@ each as it is handed over ("param_* = number") and writes them into the model's 
 
 Extra runs (all at the corner of this run, one core each):
   - band frequencies: the tuning sweep measures at 3 ps steps from 1.2 ns, inside the start
-    transient. The oscillator deck is run again at the loop's step (3 ps), measured from 30 ns
+    transient. The oscillator deck is run again at the loop's step (3 ps), measured from 15 ns
     (after the start transient), at points spread over the bands and codes and at the preset point; the
     correction rule (an offset or a ratio, whichever leaves the smaller residual) is fitted to
     those against the sweep's deck at the same points, and applied to every band's three points.
@@ -24,7 +24,7 @@ Extra runs (all at the corner of this run, one core each):
   - DAC time constant: the DAC deck's step response (dac_r2r8_tau_ns).
 Every key and where it comes from (this run, this corner):
   f_lo/mid/hi_hz.K   the tuning sweep's three points a band, by the correction rule (3 ps from
-                     1.2 ns to 3 ps from 30 ns; points: band 0 at code 255, 8 at 0, 16 at the
+                     1.2 ns to 3 ps from 15 ns; points: band 0 at code 255, 8 at 0, 16 at the
                      middle, 24 at 255, 31 at 0, and the sweep's preset point)
   vtune_lo/hi_v      dac_r2r8_vmin_v, _vmax_v;  dac_tau_s  dac_r2r8_tau_ns (step response)
   tdc_lsb/offset_s   gro_tdc_fit_lsb_ps, _fit_offset_ps (the line width = lsb * count + offset)
@@ -290,11 +290,15 @@ def _osc(bench, tag, band, vt, tmax, tmeas, ncyc, tstop, **more):
 
 def _freq(bench, tag, band, vt, kind):
     """Frequency without injection: kind 'sweep' (the tuning sweep's run), '3ps' or '1p5ps'
-    (from 30 ns over 20 cycles; the pulse moved past the end)."""
+    (from 15 ns over 20 cycles; the pulse moved past the end). From 15 ns rather than 30: with
+    the block deck's 20 mV kick the tank starts near its steady amplitude, and from 15 ns the
+    frequency read within 0.02 MHz and the amplitude within 0.2 mV of the reading from 30 ns
+    (schematic, hand runs 2026-12-21, build/run/t15: tt band 15 at 0.67 V and band 0 at the DAC's
+    top, slow band 9 at 0.64 V and band 31 at 0 V, fast band 22 at 0.85 V and band 0 at the top)."""
     if kind == "sweep":
         figs = _osc(bench, tag, band, vt, SWEEP_TMAX, "1.2n", 6, "4.0n", inj=0, tinj="4.0n")
     else:
-        figs = _osc(bench, tag, band, vt, {"3ps": "3p", "1p5ps": "1.5p"}[kind], "30n", 20, "38.5n",
+        figs = _osc(bench, tag, band, vt, {"3ps": "3p", "1p5ps": "1.5p"}[kind], "15n", 20, "23.5n",
                     inj=0, tinj="40n")
     if "osc_core_freq_ghz" not in figs:
         raise measure.MeasureError(f"no frequency from the oscillator deck ({tag})")
@@ -327,7 +331,7 @@ def correction_runs(bench, f, vts, preset):
     f3 = np.array(got[:-1])
     corr = fit_correction(fs, f3)
     for (b, v, _), a, c in zip(runs, fs, f3):
-        print(f"param_fcorr_point band {b} vtune {v:.4f} V: sweep {a / 1e9:.6f} GHz, 3 ps from 30 ns "
+        print(f"param_fcorr_point band {b} vtune {v:.4f} V: sweep {a / 1e9:.6f} GHz, 3 ps from 15 ns "
               f"{c / 1e9:.6f} GHz", flush=True)
     bench.say("param_fcorr_rule_ratio", 1 if corr["rule"] == "ratio" else 0, "{:d}")
     bench.say("param_fcorr_offset_mhz", corr["offset_hz"] / 1e6)

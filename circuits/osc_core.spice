@@ -8,7 +8,8 @@
 *   tail filter  xmd's gate (ibias) --xrf (1 Mohm)-- tg, xcib (1.2 pF) from tg to vss, tg on the
 *                36 tail units' gates: the diode's and bias_beta's noise reach the tail through a
 *                pole near 0.14 MHz. The tail gate draws no DC, so tg sits at ibias.
-*   xcfix        fixed MIM across outp-outn (sets the band centre; reserve for extraction).
+*   xcfixa/b     fixed MIM, one from each tank node to vss (sets the band centre; reserve for
+*                extraction): 0.53 pF differential as two single-ended halves of 1.07 pF.
 *   xv1, xv2     MOS varactors: gate on the tank node, source and drain on vtune, bulk vss.
 *                vtune up lowers the gate-to-channel voltage and the capacitance: frequency up.
 *   band bit k   outp --Cp(k)-- ap(k) --[NMOS switch xs(k), gate g(k)]-- an(k) --Cn(k)-- outn,
@@ -71,8 +72,27 @@
 *     varactor range at the overlap's pair 15/16 enough for 79.5 % (tt), 52.2 % (slow), 114 %
 *     (fast) of a band step (table below) against the 20 % row. L 0.25u: a short channel for Q
 *     with little overlap share.
-*   xcfix cap_cmim 18.8u x 18.8u (0.53 pF differential): places the bands at 2.94 to 3.53 GHz
-*     (tt) so that the MIM +-10 % corners keep both end rows with margin.
+*   xcfixa, xcfixb cap_cmim 26.61u x 26.61u each, xcfixa from outp to vss, xcfixb from outn
+*     to vss (0.53 pF differential in all): places the bands at about 2.94 to 3.53 GHz (tt) so
+*     that the MIM +-10 % corners keep both end rows with margin. Single-ended rather than one
+*     cap across the tank, for the tank's common mode: the injection switch's channel charge
+*     (drawn from pi/ni as inj rises, given back as it falls) reaches the tank's common mode
+*     through the coupling caps, and with only the devices' and loads' capacitance there, held
+*     by the coil's centre tap alone, the common mode dipped about 0.3 V and rang back up to
+*     about 0.3 V over vdd after each pulse. The two halves add 1.07 pF a side to the common
+*     mode and nothing to the differential mode. One pulse on the free-running tank at fast,
+*     band 0, vtune 0 (the deck's 50 ps pulse; schematic, hand runs of a copy of the block deck
+*     that writes every MOSFET terminal, 2026-12-21, build/run/cm): the largest device voltage
+*     after the pulse 1.608 and 1.649 V at two pulse positions against 1.825 and 1.849 V with
+*     the cap across the tank (two anti-parallel halves then); free running 1.566 against
+*     1.578 V. Each bottom plate is on vss, so neither tank node carries a bottom plate's
+*     parasitic (one 18.8u x 18.8u cap across the tank put it all on outn). Sized by the kit's
+*     model (capacitors_mod.lib: cmim_core, C = CJ w l + CJSW 2 (w + l), CJ = cap_carea = 1.5
+*     fF/um2 at typical, CJSW = 0.04 fF/um; w, l in um) to half the earlier 18.8u x 18.8u
+*     across the tank, each twice its value:
+*       18.8 x 18.8 across: 1.5 x 353.44 + 0.04 x 75.2 = 530.160 + 3.008 = 533.168 fF
+*       26.61 x 26.61 to vss: 1.5 x 708.09 + 0.04 x 106.44 = 1062.14 + 4.26 = 1066.40 fF,
+*       differential 533.20 fF (+0.006 %).
 *   band unit: cap_cmim 4u x 4.4u (26.4 fF a side, 13.2 fF differential in series) with switch
 *     12u/0.13u ng=4 (71 ohm at Vgs 1.1 V, 0.1 V across: DC test), unit branch Q = 2/(w C Ron)
 *     about 53 at 3.2 GHz. Bit k uses m = 2^k of the same unit (cap, switch, driving
@@ -117,7 +137,7 @@
 *
 * Transistors: 32 MOSFET instances (pair 2, diode and tail 2, varactors 2, injection switch 1,
 *   band switches 5, band inverters 20); with m the inverters and switches are 62 and 31
-*   devices. Passives: 14 cap_cmim instances, 15 rhigh.
+*   devices. Passives: 15 cap_cmim instances, 15 rhigh.
 *
 * Start-up (the level above copies it; X is this instance, k the kick):
 *   .ic v(outp)={vdd+k} v(outn)={vdd-k} v(X.pi)={0.25*vdd+k} v(X.ni)={0.25*vdd-k}
@@ -174,7 +194,8 @@ xrf ibias tg vss rhigh w=0.5u l=20u b=15
 xcib tg vss cap_cmim w=36u l=22u
 xv1 vtune outp vtune vss sg13_lv_nmos w=20u l=0.25u ng=10
 xv2 vtune outn vtune vss sg13_lv_nmos w=20u l=0.25u ng=10
-xcfix outp outn cap_cmim w=18.8u l=18.8u
+xcfixa outp vss cap_cmim w=26.61u l=26.61u
+xcfixb outn vss cap_cmim w=26.61u l=26.61u
 xcip outp pi cap_cmim w=55u l=55u m=4
 xcin outn ni cap_cmim w=55u l=55u m=4
 xmi pi inj ni vss sg13_lv_nmos w=240u l=0.13u ng=120
