@@ -119,8 +119,8 @@
 *   xrbt, xrbb rhigh 0.5u x 20u and 0.5u x 6.7u (72 kohm in all, 16 uA): vbi = 0.25 vdd
 *     (0.30 V tt). pi and ni swing vbi +- half the differential amplitude: free running their
 *     lowest is -0.03 V (slow) to -0.02 V (tt, fast), so the switch's junctions are not forward
-*     biased; around an injection pulse they dip to -0.21 V (fast), -0.18 (tt, slow), still short
-*     of junction conduction. Their highest, 0.67 V free running and 0.91 V around a pulse, stays
+*     biased; around an injection pulse (the single-ended fixed MIM holding the common mode)
+*     no lower than -0.02 V (with the MIM across the tank they dipped to -0.21 V). Their highest, 0.67 V free running and 0.91 V around a pulse, stays
 *     below the gate drive's reach when inj is low.
 * Estimated wire loads: none inside (the level above keeps cw_outp, cw_outn).
 *
@@ -166,15 +166,19 @@
 *   Differential peak (steady) 0.35 to 0.60 V (tt), 0.33 to 0.59 (slow), 0.41 to 0.65 (fast)
 *   from band 31 to band 0; at least 165 mV a side, over div_cml2's 88 mV.
 *   Around one injection pulse (the deck's 50 ps pulse, 30 ps edges, at 8 positions over a
-*   period from 8.0 ns; window from 0.1 ns before the pulse to 2 ns after): the switch's channel
-*   charge, drawn from pi/ni at the rising edge and returned at the falling one, reaches the
-*   tank's common mode through the coupling caps; the common mode, held only by the coil's
-*   centre tap, dips about 0.3 V and rings back up to about 0.3 V over vdd. Largest (V):
-*   tt 1.729 (band 0, vtune 0, xv2), 1.670 (band 14, vtune 0), 1.519 (band 14, mid vtune);
-*   slow 1.635, 1.598 (band 8), 1.441; fast 1.849 (band 0, vtune 0, xv1), 1.664 (band 0, top,
-*   xs4), 1.743 (band 21, vtune 0), 1.589 (band 21, mid vtune). Over 1.65 V at vtune near 0
-*   (tt, fast) and at fast's top band: the tail current does not set this excursion; it is
-*   open (docs/failures/osc_core-device-voltage.md).
+*   period from 8.0 ns, on the free-running tank, so most positions are far from the lock point
+*   and give the tank a large phase step; window from 0.1 ns before the pulse to 2 ns after;
+*   build/run/oscv, SE_batch): the switch's channel charge, drawn from pi/ni as inj rises and
+*   given back as it falls, reaches the tank's common mode through the coupling caps; the
+*   single-ended fixed MIM (xcfixa, xcfixb) holds it. Largest over the 8 positions (V):
+*   fast 1.648 (band 0, vtune 0, xv1), 1.554 (band 0, top, xs4), 1.581 (band 22, vtune 0);
+*   tt 1.546 (band 0, vtune 0), 1.499 (band 15, vtune 0); slow 1.463 (band 0, vtune 0). Every
+*   device stays within 1.65 V; the least margin, 2 mV, at fast's top band at the DAC's bottom
+*   with a pulse far from the lock point (a start, not the locked state, which the loop bench
+*   measures: worst_vmargin_v). With the fixed MIM across the tank instead, the common mode dipped
+*   about 0.3 V and rang back up to about 0.3 V over vdd: 1.849 V at fast (band 0, vtune 0),
+*   1.729 at tt (docs/failures/osc_core-device-voltage.md). pi and ni go no lower than -0.02 V
+*   around these pulses.
 *   Tuning (the deck as the blocks bench's sweep runs it: 4 ns, no injection; the points that
 *   set the rows; DAC bottom about 0 V, top as above):
 *   corner  fmin (31, bottom)  fmax (0, top)  overlap 15/16  overlap 7/8   (rows <= 3.12 GHz, >= 3.28 GHz, >= 20 %)

@@ -12,11 +12,19 @@ the ports outp, outn. Wires are straight boxes drawn here; every port is labelle
 in the top cell. Coordinates in um, x = 0 the axis of symmetry of the two tank sides: outp,
 and everything that belongs to it, on the left; outn and its mirror image on the right.
 
-Floorplan, bottom to top (152.4 x 258.0 um = 39 319 um2)
+Floorplan, bottom to top (152.4 x 279.71 um = 42 628 um2)
+  y -30.2 .. -2  under the coupling columns, the fixed MIM: xcfixa (left, 26.61 x 26.61 um,
+                 top plate outp, bottom plate vss) and xcfixb (right, its mirror image, top
+                 plate outn), MIM at 23.1 < |x| < 49.71, 0.8 um of Metal5 space below the
+                 columns' plates. Each top plate takes TopVia2 to its own side's TopMetal2
+                 strap over the column (the tank node's spine down the column), extended down
+                 over it; each bottom plate has a Metal5 tab along its lower edge, stacked
+                 down to a Metal1 vss rail under both caps, which rises to the left vss trunk.
+                 The port inj runs down on Metal2 over that rail to the bottom edge.
   y -8.5 .. 4    bias of the coupling nodes: xrip, xrin (pi, ni to vbi) below the two
-                 bridges, the divider xrbb / xrbt across the axis, the port inj.
+                 bridges, the divider xrbb / xrbt across the axis.
   |x| > 20       the coupling caps: xcip (left) and xcin (right), 4 x 55 x 55 um each, in
-                 two columns of the block's whole height. Their bottom plates (Metal5, pi and
+                 two columns from y -0.6 to 223.6. Their bottom plates (Metal5, pi and
                  ni) are one plate a column; a TopMetal2 strap joins the top plates to the
                  tank. They are the block's largest parasitic: 131 fF a side from Metal5 to the
                  substrate, in series with 18 pF, so on the tank (about 3 % of fmax).
@@ -38,9 +46,11 @@ Floorplan, bottom to top (152.4 x 258.0 um = 39 319 um2)
                  like standard cells (shared vdd rail and NWell; b(k) enters each first
                  stage, its 2^k second stages beside it); the inputs b0..b4 leave on Metal4
                  lanes up the left strip to the top edge.
-  y 181 .. 201   the fixed MIM xcfix on the axis (top plate outp, bottom plate outn), the
-                 varactors xv1, xv2 beside it with their gate bars facing the spines; vtune
-                 from their outer strips up the strips and across the top.
+  y 181 .. 201   the varactors xv1, xv2 at 13.5 < |x| < 18.7 with their gate bars facing
+                 the spines (a stack from Metal2 to TopMetal2 onto each spine); vtune from
+                 their outer strips up the strips and across the top. Between the spines the
+                 row is empty: a fixed MIM of 26.61 um a side does not fit between the
+                 columns (40 um in all) twice, so it went under them.
   y 201 .. 217   the tail mirror: 3 x 13 positions, the diode xmd at the centre of the
                  middle row and the 36 units of xmt around it (common centroid), sharing their
                  vss rails; the units' gate straps (tg) are joined at both ends, the diode's
@@ -49,7 +59,9 @@ Floorplan, bottom to top (152.4 x 258.0 um = 39 319 um2)
   y 215 .. 225   the pair xm1 (left) and xm2 (right), mirrored on the axis, one 30-finger
                  device a side. Gate bars on the source side, so that the drains' side holds
                  the drains and their risers alone (outp-outn 20 -> 6 fF); the gates cross
-                 over to the other side through the gap on the axis (Metal3 and Metal4).
+                 over to the other side through the 1 um gap on the axis, both the same way:
+                 Metal3 on the strap and a leg up, a Metal4 bridge over the axis, a Metal3
+                 leg up into the other drain riser; the two bridges at two heights.
   top edge       outp, outn on TopMetal2 where the coil lands, 6 um either side of the axis;
                  vtune, b0..b4, vdd, vss.
   y 225 .. 250   above the left column, the tail gate's filter: xrf (rhigh 0.5u x 20u, 16
@@ -57,18 +69,49 @@ Floorplan, bottom to top (152.4 x 258.0 um = 39 319 um2)
                  TopMetal1 strap from the tail straps' riser, bottom plate vss); ibias comes
                  along the Metal5 lane under them (port ibias on Metal5) to xrf's right end,
                  and tg leaves its left end on Metal3 for the riser.
-Matching: the tail mirror is a common centroid; the pair, the varactors, the bank and the
-injection path are mirror images about the axis (route lengths of outp and outn equal but
-for the fixed MIM's two plates and the gates' crossing). The bank's MIM units need no
-centroid: their steps are many MIM units of one size, and their parasitics are the same.
-Parasitics (signoff's extraction, capacitance only, of the drawing before the tail filter was
-added; the tank's wiring is the same): 1086 fF of wiring in all; on the tank
-outp 105 fF, outn 107 fF (41 and 44 of it to the substrate, 9 between them, 6 of that in the
-pair), pi and ni 204 fF each (131 of it the plates to the substrate, 29 between them in the
-switch's own alternating finger strips), ap4/an4 67/71 fF (22 between them, the switches'
-finger strips). The extracted core runs 9.4 to 10 % slower than the
-schematic at band 0: core_fmax 3.147 (tt), 3.066 (slow), 3.230 (fast) GHz, short of 3.28
-while the fixed MIM keeps its schematic size (docs/failures/osc_core-extracted-fmax.md).
+Matching: the tail mirror is a common centroid; the pair, the fixed MIM, the varactors, the
+bank and the injection path are mirror images about the axis, and so are the route lengths of
+outp and outn by layer; the pair's two gate crossings differ only in the heights at which they
+cross. The bank's MIM units need no centroid: their steps are many MIM units of one size, and
+their parasitics are the same. The left strip holds the lanes of b0..b4, ibias and tg and the
+tail filter above the left column; the right strip the vdd trunk and, as the left lanes'
+mirror images, vss dummies: five Metal4 lanes where b0..b4 run (joined at the top edge) and a
+Metal5 lane with its branch under the tail where ibias runs, tied to the top tail row's vss
+rail (they add 0.81 fF to outn, extraction below). tg is a DC node held by xcib (1.2 pF to vss):
+what a tank node couples to it is capacitance to an AC ground, which counts in that node's
+total below like its capacitance to vss, and the difference of the two sides' coupling,
+about 1.4 fF, puts the fundamental on tg at about 1.4 fF / 1.2 pF = 0.1 % of a side's swing
+(well under a millivolt), below the tail's own second harmonic there (5 mV, schematic).
+The filter's place does not move a tank node's total by more than that difference; a
+mirror-image tg riser beside xm2 and a mirror-image tg lane above the right column were
+tried and removed: they moved outn's coupling to tg by 0.22 and 0.08 fF only (the rest is
+xcib and its strap above the left column, extraction of 2026-12-21).
+Parasitics (signoff's extraction, `signoff extract signoff/osc_core.toml osc_core`, capacitance
+only, 2026-12-21, run build/run/layout_se; the figures are the sums of the extracted netlist's
+capacitors on each net): 1134.8 fF of wiring in all. On the tank, this drawing against the
+one before it (the fixed MIM as two anti-parallel halves across the tank on the axis, their
+bottom plates crossed to the far side on Metal4 straps, run build/run/layout_fix of the same
+day) and the same drawing without the right strip's vss dummies:
+                     halves            single-ended,      single-ended
+                                       no dummies         (this drawing)
+  outp total         112.21 fF         105.44 fF          105.49 fF
+  outn total         111.05 fF         104.22 fF          105.03 fF
+  outp, outn to vss  41.99 / 43.54     43.39 / 44.92      43.45 / 45.97 fF
+  outp-outn          13.81 fF          5.73 fF            5.73 fF
+  to tg              2.23 / 0.86       2.14 / 0.77        2.14 / 0.76 fF
+  to the tail        11.50 / 11.52     11.42 / 11.45      11.42 / 11.45 fF
+The sides differ by 0.46 fF: outp keeps the left strip's lanes (b0..b4 1.42 fF against 0.08 on
+outn, ibias 0.57 against 0.04, tg 2.14 against 0.76), outn the right side's larger share to vss
+(2.52 fF) and vdd (0.17 fF). Without the dummies they differed by 1.22 fF; a vss dummy of the
+tg riser and TopMetal1 strap on the right as well added 0.07 fF more and was left out. Dropping
+the halves (their crossed straps and MIM edges) took 8.1 fF off outp-outn. pi and ni 207.0 /
+208.3 fF (131.0 / 134.4 to vss, 28.8 between them in the switch's own alternating finger
+strips; the dummies add 3.1 fF to ni's share to vss, the fixed MIM's vss plates beside the
+columns about 1.1 fF to each), ap4/an4 66.9 / 70.5 fF (22.0 between them, the switches' finger
+strips). The extracted core ran 9.4 to 10 % slower than the schematic at band 0 in an earlier
+drawing: core_fmax 3.147 (tt), 3.066 (slow), 3.230 (fast) GHz, short of 3.28 while the fixed
+MIM keeps its schematic size (docs/failures/osc_core-extracted-fmax.md); not rerun on this
+drawing.
 """
 import os
 
@@ -554,10 +597,8 @@ for bit in range(5):
     box("m4", BLANE[bit] - 0.15, YJOG[bit], x + 0.15, YJOG[bit] + 0.3)
 INV_TOP = YJOG[4] + 0.6
 
-# ---- fixed MIM on the axis, the varactors beside it ----------------------------------------
-FIX_Y = INV_TOP + 1.0
-Frame(-9.4, FIX_Y).pcell("cmim", w="18.8u", l="18.8u")   # top plate outp, bottom plate outn
-box("m5", 9.4, FIX_Y + 7.0, 13.6, FIX_Y + 12.0)            # outn: its bottom plate to xv2's stack
+# ---- the varactors beside the axis (the fixed MIM is drawn under the coupling columns) -------
+FIX_Y = INV_TOP + 1.0                    # base of the varactors' row
 # xv1/xv2 20u/0.25u ng=10: turned so that the gate bar faces the axis; all strips (vtune) outward
 VAR_Y = FIX_Y + 6.0
 VAR = {}
@@ -573,7 +614,7 @@ for s in (1, -1):
     box("m2", *col)
     via_array("v1", *col, 0.19, 0.29, 0.05)
     VAR[s] = col
-# substrate tie for the varactors and the fixed cap's neighbours (latch-up)
+# substrate tie for the varactors and their neighbours (latch-up)
 for s in (-1, 1):
     b = (19.2, BANK_TOP, 19.6, VAR_Y + 8.0)
     ptap(*(b if s > 0 else mirror_x(b)))
@@ -653,21 +694,31 @@ for s in (1, -1):
     via_array("v3", lo5, RIS[0], hi5, RIS[1], 0.19, 0.29, 0.05)
     stack(lo5, RIS[0], hi5, RIS[1], "m5", "tm2")
     via_array("v4", lo5, RIS[0], hi5, RIS[1], 0.19, 0.29, 0.05)
-# cross-coupling through the gap on the axis: xm1's gate strap to outn in Metal3, xm2's to outp
-# in Metal4 (over Metal3 pads on its strap)
-g1, g2 = pair[-1].g(*pair[-1].straps["bottom"]), pair[1].g(*pair[1].straps["bottom"])
-box("m3", g1[0], g1[1], 0.1, g1[3])
-via_array("v2", g1[0], g1[1], g1[2], g1[3], 0.19, 0.29, 0.05)
-box("m3", -0.2, g1[1], 0.1, RIS[0] + 0.7)
-box("m3", -0.2, RIS[0], 0.5, RIS[0] + 0.7)
-box("m3", g2[0] + 0.05, g2[1], g2[2], g2[3])
-via_array("v2", g2[0] + 0.05, g2[1], g2[2], g2[3], 0.19, 0.29, 0.05)
-via_array("v3", g2[0] + 0.05, g2[1], g2[2], g2[3], 0.19, 0.29, 0.05)
-box("m4", -0.1, g2[1], g2[2], g2[3])
-box("m4", -0.1, g2[1], 0.2, RIS[0] + 0.7)
-box("m4", -0.5, RIS[0], 0.2, RIS[0] + 0.7)
+# cross-coupling through the gap on the axis, the two sides alike: each gate strap carries Metal3
+# to an inner leg beside the axis, which rises to a Metal4 bridge across the axis, and an outer
+# leg in Metal3 rises from the bridge's far end into the other side's drain riser. The bridges
+# lie at two heights (xm1's gate, outn, the lower one), so that each leg's length goes to the
+# other wire's leg of the same layer: both wires have the same Metal3 and Metal4 lengths
+# (3.55 um of legs and 1.37 um of bridge each), and one side's is the other's mirror image but
+# for the two bridges' heights.
+XLEG_IN, XLEG_OUT = (0.13, 0.43), (0.64, 0.94)          # |x| of the inner and outer legs
+YBR = {-1: PY + 0.32, 1: PY + 1.12}                      # bottoms of the bridges (0.3 high)
+LEG_TOP = RIS[0] + 0.3
+for s in (-1, 1):                    # s: the side of the gate strap (the drain it crosses to: -s)
+    g = pair[s].g(*pair[s].straps["bottom"])
+    inner = (s * XLEG_IN[0], s * XLEG_IN[1])
+    outer = (-s * XLEG_OUT[0], -s * XLEG_OUT[1])
+    yb = YBR[s]
+    box("m3", min(g[0], *inner), g[1], max(g[2], *inner), g[3])           # over the strap
+    via_array("v2", g[0], g[1], g[2], g[3], 0.19, 0.29, 0.05)
+    box("m3", min(inner), g[1], max(inner), yb + 0.3)                      # inner leg
+    box("m4", min(*inner, *outer), yb, max(*inner, *outer), yb + 0.3)      # bridge
+    box("m3", min(outer), yb, max(outer), LEG_TOP)                         # outer leg
+    for leg in (inner, outer):
+        xc = (leg[0] + leg[1]) / 2
+        box("v3", xc - 0.095, yb + 0.055, xc + 0.095, yb + 0.245)
 
-# ---- the tank's TopMetal2: spines over the bank, up past the fixed cap to the pair, ports ----
+# ---- the tank's TopMetal2: spines over the bank, up past the varactors to the pair, ports ----
 for s in (1, -1):
     for b in ((4.9, BANK_Y - 0.2, 12.9, BANK_TOP),          # over the bank's top plates
               (9.6, BANK_TOP - 4.0, 13.5, RIS[1]),          # up to the pair's risers
@@ -675,9 +726,6 @@ for s in (1, -1):
               (STRAP[0], 0.41, STRAP[1], CAP_TOP - 1.0),    # over the coupling caps' top plates
               (12.9, 95.0, STRAP[0] + 0.5, 105.0)):         # spine to the coupling caps
         box("tm2", *(b if s > 0 else mirror_x(b)))
-# outp onto the fixed cap's top plate
-box("tm2", -13.5, FIX_Y + 0.6, -1.0, FIX_Y + 18.2)
-via_array("tv2", -9.0, FIX_Y + 0.6, -1.5, FIX_Y + 18.2, 0.9, 1.06, 0.5)
 PORT_Y = RIS[1] + 4.0
 
 # ---- band inputs up the left strip; vtune across the top; ibias to xcib ----------------------
@@ -719,6 +767,19 @@ box("m1", RF_B - 0.3, YF - 0.2, RF_B + 0.3, YF + 0.4)
 stack(RF_B - 0.3, YF - 0.2, RF_B + 0.3, YF + 0.4, "m1", "m5")
 label("m5", "ibias", -30.0, YF + 0.1)
 
+# vss dummies in the right strip, mirror images of the left strip's lanes that run beside outp:
+# the five Metal4 lanes of b0..b4 (joined at the top edge) and the Metal5 lane of ibias with its
+# branch under the tail, each tied to the top tail row's vss rail. They give outn the
+# capacitance to AC ground that the lanes give outp (extraction: 0.81 fF more on outn).
+for bit in range(5):
+    x = -BLANE[bit]
+    box("m4", x - 0.15, YJOG[bit], x + 0.15, PORT_Y)
+box("m4", -BLANE[4] - 0.15, PORT_Y - 0.3, -BLANE[0] + 0.15, PORT_Y)
+stack(19.25, tail_rows[2] - 1.05, 19.55, tail_rows[2] - 0.45, "m1", "m4")
+box("m5", 0.6, DIODE_Y - 0.25, -IB_X[0], DIODE_Y + 0.25)
+box("m5", -IB_X[1], DIODE_Y - 0.25, -IB_X[0], YF + 0.4)
+stack(-IB_X[1], tail_rows[2] - 1.05, -IB_X[0], tail_rows[2] - 0.45, "m1", "m5")
+
 # ---- bias of the coupling nodes (bottom): xrip, xrin from pi, ni to vbi; divider xrbt/xrbb ---
 for s in (-1, 1):
     x0 = -15.25 if s < 0 else 14.75
@@ -744,6 +805,30 @@ for name, xv in ends.items():
 # the switch's gate down to the port inj
 box("m2", -0.25, -8.5, 0.25, gj[3])
 label("m2", "inj", 0.0, -8.2)
+
+# ---- fixed MIM: xcfixa (outp to vss, left) and xcfixb (outn to vss, right), mirrored, under the
+# coupling columns. Each top plate takes TopVia2 to its own side's TopMetal2 strap over the
+# column (the tank node's spine down the column), extended down onto it; each bottom plate
+# (Metal5, vss) goes down at its lower edge to a Metal1 vss rail under both caps.
+FIXW = 26.61
+FIX_X = CAP_IN + 3.1                     # inner MIM edge (|x|), its Metal5 from CAP_IN + 2.5
+FIX_TOP = -2.0                           # MIM top: its Metal5 0.8 below the column's plate
+FIX_BOT = FIX_TOP - FIXW
+for s in (-1, 1):
+    Frame(FIX_X if s > 0 else -FIX_X - FIXW, FIX_BOT).pcell("cmim", w=f"{FIXW}u", l=f"{FIXW}u")
+    strap = (STRAP[0], FIX_BOT + 0.075, STRAP[1], 0.41)          # TopMetal2 down the column
+    box("tm2", *(strap if s > 0 else mirror_x(strap)))
+    tv = (FIX_X + 0.075, FIX_BOT + 0.075, STRAP[1], FIX_TOP - 0.075)
+    via_array("tv2", *(tv if s > 0 else mirror_x(tv)), 0.9, 1.06, 0.5)
+    tab = (FIX_X - 0.6, FIX_BOT - 1.6, FIX_X + FIXW + 0.6, FIX_BOT - 0.6)   # the plate's Metal5 tab
+    box("m5", *(tab if s > 0 else mirror_x(tab)))
+    stack(*(tab if s > 0 else mirror_x(tab)), "m1", "m4")
+    via_array("v4", *(tab if s > 0 else mirror_x(tab)), 0.19, 0.29, 0.05)
+FIX_RAIL = (FIX_BOT - 1.6, FIX_BOT - 1.0)
+box("m1", -(FIX_X + FIXW + 0.6), FIX_RAIL[0], FIX_X + FIXW + 0.6, FIX_RAIL[1])  # vss rail
+box("m1", -19.6, FIX_RAIL[0], -19.2, -2.0)                       # up to the left vss trunk
+BOT = FIX_BOT - 1.6                      # the block's bottom edge
+box("m2", -0.25, BOT, 0.25, -8.5)        # the port inj down to it (Metal2 over the vss rail)
 
 # ---- supplies -------------------------------------------------------------------------------
 YB = -2.3                                                            # bottom rails

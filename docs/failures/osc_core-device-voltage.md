@@ -38,11 +38,20 @@ fast). Layout: DRC 0 errors, LVS matched; 152.4 x 258.0 um.
   2.2 at slow with 3.5 mA. The margin falls as about I^0.6 and the swing as I, so the pair as it
   is can't keep 2 at slow with a current that holds the rating; a wider pair (higher gm/Id)
   with the fixed MIM re-centred, or a tail current that rises at slow and falls at fast, would.
-- Around an injection pulse (the deck's 50 ps pulse, 30 ps edges, 8 positions over a period) the
-  switch's channel charge reaches the tank's common mode through the coupling caps. The common
-  mode, held only by the coil's centre tap, dips about 0.3 V and rings back up to about 0.3 V
-  over vdd. The largest device voltages are then 1.849 V at fast (band 0, vtune 0, varactor),
-  1.664 V (fast, band 0, DAC top, off band switch), 1.743 V (fast, band 21, vtune 0) and
-  1.729 V at tt (band 0, vtune 0). At mid vtune near the loop's bands they stay under the
-  rating: 1.589 (fast, band 21), 1.519 (tt, band 14), 1.441 V (slow, band 8). pi/ni dip to
-  -0.21 V. The tail current does not set this excursion.
+- Around an injection pulse (the deck's 50 ps pulse, 30 ps edges, 8 positions over a period)
+  the switch's channel charge reached the tank's common mode through the coupling caps. The
+  common mode, held only by the coil's centre tap, dipped about 0.3 V and rang back up to about
+  0.3 V over vdd: 1.849 V at fast (band 0, vtune 0, varactor), 1.664 V (fast, band 0, DAC top,
+  off band switch), 1.743 V (fast, band 21, vtune 0), 1.729 V at tt (band 0, vtune 0); pi/ni
+  dipped to -0.21 V. The tail current does not set this excursion.
+
+## Second fix: the fixed MIM single-ended
+The fixed MIM across the tank (then two anti-parallel halves) gave the common mode nothing. As
+two single-ended caps to vss, each twice the value (26.61u x 26.61u, xcfixa on outp, xcfixb on
+outn; the same 0.53 pF differential), it holds 1.07 pF more a side in the common mode. The same
+8 positions (schematic, build/run/oscv, SE_batch, 2026-12-21): fast 1.648 V (band 0, vtune 0),
+1.554 (band 0, top), 1.581 (band 22, vtune 0); tt 1.546 (band 0), 1.499 (band 15); slow 1.463
+(band 0): every device within 1.65 V, the least margin 2 mV at fast's top band at the DAC's
+bottom with a pulse far from the lock point. pi/ni no lower than -0.02 V. The drawing follows
+(layout/osc_core.py; DRC clean, LVS matched; 152.4 x 279.7 um). The locked loop's own figure
+is worst_vmargin_v of the loop bench.
