@@ -24,18 +24,18 @@ def _say(bench, name, value, what):
     bench.say(name, value)
 
 
-def oscillator(bench, run, band, vt, f):
+def oscillator(bench, run, band, vt, f, bias_ua):
     """Part 1's simulations and its free-running phase noise L_free(f) (model.osc_free_running):
     the ISF from one transient with kicks, q_max from the coil's inductance and the amplitude,
     the noise current at the kicks' own positions on a clean cycle."""
-    isf_run = sims.osc_isf(bench, run / "osc_isf", band, vt)
+    isf_run = sims.osc_isf(bench, run / "osc_isf", band, vt, bias_ua)
     l_coil = sims.coil_henry(bench, run / "coil")
     f_osc = 1.0 / isf_run["period_s"]
     c_tank = 1.0 / ((2 * np.pi * f_osc) ** 2 * l_coil)
     q_max = c_tank * isf_run["amp_v"]
     gamma = model.isf(isf_run["dt_s"], isf_run["period_s"], isf_run["dq_c"], q_max)
     g_rms, g_dc = model.gamma_stats(isf_run["theta"], gamma)
-    s_w, flick, other = sims.osc_noise(bench, run / "osc_noise", band, vt, isf_run["bias"], f_osc, f)
+    s_w, flick, other = sims.osc_noise(bench, run / "osc_noise", band, vt, bias_ua, isf_run["bias"], f_osc, f)
     theta = isf_run["theta"]
     # the followed devices with their signs; every other device's flicker signless against |Γ|,
     # so that its share is an upper bound
@@ -99,7 +99,9 @@ def budget(bench, blk, preset, params, kvco):
 
     # part 4 first (the most runs, JOBS at once), then the oscillator's one long transient
     edge, var_w, s_fl, by_dev, l_inj = injection(bench, run, vdd, f, beta)
-    osc = oscillator(bench, run, band, vt, f)
+    bb = blk.get("bias_beta", {})
+    bias_ua = {k: bb.get(f"bias_beta_i{k}_ua") for k in ("osc", "div", "buf")}
+    osc = oscillator(bench, run, band, vt, f, bias_ua)
     s_preset, s_255 = sims.dac_noise(bench, run / "dac", [code, 255], np.array([1e4, *f]))
     dac255, dac_v = np.sqrt(s_255[0]) * 1e9, s_preset[1:]
     # the DAC deck measures vtune's noise at 10 kHz at code 255: the budget's deck must agree

@@ -18,7 +18,7 @@ import re
 
 import numpy as np
 
-from budget.model import BudgetError
+from budget.model import BudgetError, num
 
 KICK_W = 5e-12             # half base of the tank kicks' triangle
 FL_FREQS = (1e4, 1e5, 1e6, 1e7)   # .noise offsets for flicker (log-log between them)
@@ -108,7 +108,7 @@ def no_ic(text):
 
 
 # ---- part 1: the oscillator -------------------------------------------------------------
-def osc_isf(bench, run_dir, band, vt, n_kicks=24, cycles=16, settle=12, t_start=12e-9,
+def osc_isf(bench, run_dir, band, vt, bias_ua, n_kicks=24, cycles=16, settle=12, t_start=12e-9,
             dq=10e-15, tmax="3p", f_guess=3.2e9):
     """One transient of the oscillator deck (injection off, its pulse moved past the end) at
     band and vt, with n_kicks triangular charge kicks of dq (KICK_W half base) pushed into
@@ -125,7 +125,7 @@ def osc_isf(bench, run_dir, band, vt, n_kicks=24, cycles=16, settle=12, t_start=
     for t in kicks:
         pts += [f"{t - KICK_W:.7e} 0", f"{t:.7e} {dq / KICK_W:.7e}", f"{t + KICK_W:.7e} 0"]
     src = "* charge kicks across the tank (into outp, out of outn)\nikick outn outp pwl(" + " ".join(pts) + ")\n"
-    deck = bench.set_params(osc_deck(bench), band=band,
+    deck = bench.set_params(osc_deck(bench, bias_ua), band=band,
                             vt=f"{vt:.6f}", inj=0, tmax=tmax, tstop=f"{tstop * 1e9:.4f}n",
                             tinj=f"{(tstop + 1e-9) * 1e9:.4f}n")
     deck = body(deck) + src + f""".control
@@ -180,23 +180,29 @@ echo "coil_lh = $&lh"
 
 
 BIAS_BETA = "xbias ibias ibd ibb vdd 0 bias_beta\n"
-IDEAL_BIAS = "iref vdd ibias 100u\nibb vdd ibb 100u\nibd vdd ibd 100u\n"
 
 
-def osc_deck(bench):
-    """The oscillator deck (benches/blocks/osc_core.sp) with ideal 100 uA sources in place of
-    bias_beta (the deck's own bias, as in the loop; an older deck with the ideal sources already
-    is taken as it is): the budget's oscillator part is the core's, the coil's and its loads'
-    noise; bias_beta's own noise is left out. With bias_beta in the deck (a hand run at tt,
-    2026-12-19) the free-running flicker and white parts did not cross within the budget's
-    offsets, so the flicker corner could not be given; not examined further. Raises
-    BudgetError when the deck's bias line is not the one it replaces."""
+def ideal_bias(bias_ua):
+    """The ideal sources in place of bias_beta: bias_ua {'osc', 'div', 'buf'} in uA, the run's
+    own bias_beta outputs (its block deck's bias_beta_iosc_ua, _idiv_ua, _ibuf_ua)."""
+    vals = {k: num(f"bias_beta's {k} output (uA)", bias_ua.get(k) if bias_ua else None, positive=True)
+            for k in ("osc", "div", "buf")}
+    return (f"iref vdd ibias {vals['osc']:.4g}u\nibb vdd ibb {vals['buf']:.4g}u\n"
+            f"ibd vdd ibd {vals['div']:.4g}u\n")
+
+
+def osc_deck(bench, bias_ua):
+    """The oscillator deck (benches/blocks/osc_core.sp) with ideal sources at this run's
+    bias_beta output currents (bias_ua, ideal_bias) in place of bias_beta itself: the budget's
+    oscillator part is the core's, the coil's and its loads' noise; bias_beta's own noise is
+    left out. With bias_beta in the deck (a hand run at tt, 2026-12-19) the free-running flicker
+    and white parts did not cross within the budget's offsets, so the flicker corner could not
+    be given; not examined further. Raises BudgetError when the deck's bias line is not the one
+    it replaces."""
     text = (bench.ROOT / "benches/blocks/osc_core.sp").read_text()
-    if text.count(IDEAL_BIAS) == 1:
-        return text
     if text.count(BIAS_BETA) != 1:
-        raise BudgetError("osc_deck: the oscillator deck has neither the ideal bias lines nor bias_beta's")
-    return text.replace(BIAS_BETA, IDEAL_BIAS)
+        raise BudgetError("osc_deck: the oscillator deck has no line of bias_beta's to replace")
+    return text.replace(BIAS_BETA, ideal_bias(bias_ua))
 
 
 # the oscillator's devices whose flicker the budget follows with its sign: the pair, the tail
@@ -205,7 +211,7 @@ def osc_deck(bench):
 # name: (drain node, source node as top-level names; gate net and channel nets inside osc_core)
 OSC_FLICKER = {"xm1": ("outp", "xosc.tail", "outn", {"outp", "tail"}),
                "xm2": ("outn", "xosc.tail", "outp", {"outn", "tail"}),
-               "xmt": ("xosc.tail", "0", "ibias", {"tail", "vss"}),
+               "xmt": ("xosc.tail", "0", "tg", {"tail", "vss"}),
                "xmd": ("ibias", "0", "ibias", {"ibias", "vss"})}
 
 
@@ -231,7 +237,7 @@ def osc_fingers(netlist_text):
     return out
 
 
-def osc_noise(bench, run_dir, band, vt, bias, f0, offsets):
+def osc_noise(bench, run_dir, band, vt, bias_ua, bias, f0, offsets):
     """.noise of the oscillator deck's circuit at each of the cycle's bias points: outp and
     outn held by voltage sources (the tank's port, short at AC), the coupling nodes pi, ni
     held at DC through 1 kH (open at AC); the rest of the circuit takes its operating point
@@ -242,7 +248,7 @@ def osc_noise(bench, run_dir, band, vt, bias, f0, offsets):
     1e4 Hz); every other device's flicker, signless. Returns s_white [point], flicker
     {device: signed amplitude [point, offset]}, other flicker [point, offset]."""
     n = len(bias["outp"])
-    deck = bench.set_params(osc_deck(bench), band=band,
+    deck = bench.set_params(osc_deck(bench, bias_ua), band=band,
                             vt=f"{vt:.6f}", inj=0)
     text = no_ic(body(deck)) + """* the tank's port held (short at AC); pi, ni held at DC only
 vhp outp 0 dc 1.2

@@ -434,7 +434,7 @@ OSC_SCHEMATIC = """.subckt osc_core outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd
 xm1 outp outn tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 xm2 outn outp tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xmt tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=36
+xmt tail tg vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=36
 xv1 vtune outp vtune vss sg13_lv_nmos w=20u l=0.25u ng=10 rfmode=1
 .ends osc_core
 """
@@ -444,8 +444,8 @@ X7 outp outn tail vss sg13_lv_nmos w=2u l=0.13u
 X8 tail outn outp vss sg13_lv_nmos w=2u l=0.13u
 X9 outn outp tail vss sg13_lv_nmos w=2u l=0.13u
 X10 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u
-X11 vss ibias tail vss sg13_lv_nmos w=2u l=0.5u
-X12 tail ibias vss vss sg13_lv_nmos w=2u l=0.5u
+X11 vss tg tail vss sg13_lv_nmos w=2u l=0.5u
+X12 tail tg vss vss sg13_lv_nmos w=2u l=0.5u
 X13 outn tail outp vss sg13_lv_nmos w=2u l=0.13u
 .ends
 """
@@ -589,3 +589,12 @@ def test_rc_tail_of_an_exponential():
     for bad in ([-2e4, 1e4], [-2e4, -1e4], [0.0, 1e4]):
         with pytest.raises(BudgetError, match="does not grow"):
             sims.rc_tail(times, np.array(bad), "rc")
+
+
+def test_ideal_bias_takes_the_runs_own_currents_and_refuses_a_missing_one():
+    text = sims.ideal_bias({"osc": 42.3, "div": 99.6, "buf": 98.1})
+    assert "iref vdd ibias 42.3u" in text and "ibd vdd ibd 99.6u" in text and "ibb vdd ibb 98.1u" in text
+    for bad in (None, {"osc": 42.3, "div": 99.6}, {"osc": "x", "div": 99.6, "buf": 98.1},
+                {"osc": -1.0, "div": 99.6, "buf": 98.1}):
+        with pytest.raises(BudgetError):
+            sims.ideal_bias(bad)
