@@ -249,8 +249,10 @@ the row (phase noise from 10 kHz to 50 MHz) asks.
 ## Not in the budget
 - The reference's own jitter: the benches' reference is an ideal source through 50 ohm.
 - bias_beta's noise: the oscillator deck takes bias_beta's outputs as the loop does, but the
-  budget's oscillator runs put ideal 100 uA sources in their place (budget/sims.py, osc_deck),
-  so the tail mirror is fed without noise: with bias_beta in them
+  budget's oscillator runs put ideal sources at the run's own bias_beta output currents in their
+  place (budget/sims.py, osc_deck; 42 uA into osc_core at tt), so the tail mirror is fed
+  without noise (osc_core's filter, 1 Mohm and 1.2 pF into the tail's gate, would take
+  bias_beta's noise above about 0.14 MHz down with the diode's): with bias_beta in them
   (a hand run at tt, 2026-12-19) the free-running flicker and white parts did not cross within
   the budget's offsets and the budget stopped there. bias_beta's output flicker would add to the tail's, which already
   dominates the free-running flicker but is realigned to a few tens of fs; not estimated.
