@@ -116,13 +116,23 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
   the detector's zero as the check of the model's code.
 
 ## Open design questions found while building the blocks
-- Gate stress: the tank swings to about vdd + 0.65 V, so the cross-coupled pair, cml_buf's
-  input pair and div_cml2's clock pair see gate voltages up to about 1.9 V, above the 1.2 V
-  devices' nominal supply. A thick-oxide or capacitively coupled input is the fix to weigh.
-- The injection switch's coupled nodes swing about 0.3 V below vss, forward-biasing its
-  junctions slightly each cycle.
-- osc_core's bias diode sits at 0.6 to 0.77 V over corners at 100 uA: little headroom for
-  bias_beta's PMOS outputs at slow.
+- Device voltages: the thin-oxide devices are rated at 1.65 V on |Vgs|, |Vgd| and |Vds| (SG13G2
+  Process Specification, sections 2.1 and 2.2). The tank is centred at vdd and current-limited:
+  with 3.5 mA of tail current it swung to 1.89 V at fast (the varactors' gate to channel at
+  vtune 0), and the injection switch's channel charge rang the tank's common mode up to 0.3 V
+  over vdd after each pulse. The tail now runs at 1.5 mA (bias_beta's ib_osc 42 uA) and the
+  fixed MIM is two single-ended caps that hold the common mode: free running 1.576 V at most
+  (fast, band 0, vtune 0), 1.648 V at most one pulse after the worst of eight positions over a
+  period at the same point (schematic, osc_core's header and
+  docs/failures/osc_core-device-voltage.md). The loop bench measures every MOSFET that the tank
+  reaches over its locked periods (worst_vmargin_v, in the tables). The start-up margin (the
+  pair's gm/2 over the tank's loss) fell with the current: 1.36 at slow, band 31 (1.52 tt, 1.74
+  fast), against about 2.2 before.
+- The injection switch's coupled nodes pi, ni stay above -0.02 V free running and around a
+  pulse: its junctions are not forward biased.
+- osc_core's bias diode sits at 0.49 to 0.61 V over corners at 42 uA, leaving bias_beta's PMOS
+  output more headroom than at 100 uA; its gate reaches the tail through a 1 Mohm, 1.2 pF
+  filter (pole 0.14 MHz) that keeps the diode's flicker out of the tail current.
 - inj_pulse_edge's width is 45.1 ps at tt, 4.0 % under the architecture page's 47 ps, and
   55.7 ps at slow, 7.2 % under its 60 ps bound (the block's header, hand runs of its deck,
   schematic, 2026-12-21); the earlier inj_pulse's margins were a few percent at the slow
@@ -140,7 +150,8 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
   of the pull deck, the loop and the oscillator deck (at 5 ps before; the figures below are
   from a run at 5 ps), about 7 DAC codes at tt (0.14 MHz a code). The model's band frequencies
   are corrected from the tuning sweep's runs (measured from 1.2 ns, inside the start transient)
-  to 3 ps runs measured from 30 ns (the blocks bench's correction rule); the converged figure
+  to 3 ps runs measured from 15 ns (the blocks bench's correction rule; within 0.02 MHz of
+  runs measured from 30 ns); the converged figure
   at 1.5 ps is printed beside it at tt only (param_op_f_1p5ps_ghz against param_op_f_3ps_ghz; a
   check that no row or parameter takes, made at one corner to keep CI's time: 3.20305
   against 3.20232 GHz at band 14, code 171, tt, in an earlier run of the blocks bench). At 3 ps steps the loop's spur and
@@ -162,15 +173,19 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
 ## The drawn oscillator core
 layout/osc_core.py draws osc_core with the kit's PCells (`make layout`; picture
 docs/osc_core_layout.png, drawn by the script). From a work-tree run of
-`signoff run signoff/osc_core.toml` (2026-12-19; the clean-clone CI run at 07e8795 read the same area, DRC and LVS): 152.4 x 250.0 um = 38 105 um2; zero DRC
+`signoff run signoff/osc_core.toml` (2026-12-21): 152.4 x 279.71 um = 42 628 um2; zero DRC
 errors in the kit's KLayout deck (antenna and density rules not run); LVS matched by netgen
-(60 devices after parallel merging, 12 ports); wiring capacitance from the extraction
-(capacitance only) 1086 fF in all, outp 105 fF and outn 107 fF (41 and 44 fF of it to the
-substrate, 9 fF between them), the injection's coupling nodes pi and ni 204 fF each. The
+(62 devices after parallel merging, 12 ports); wiring capacitance from `signoff extract`
+(capacitance only, the layout script's docstring): outp 105.49 fF and outn 105.03 fF (43.5 and
+46.0 fF of it to the substrate, 5.7 fF between them; the left strip's lanes mirrored by vss
+dummies on the right). The fixed MIM is two single-ended caps under the coupling columns, each
+bottom plate on vss; the cross-coupling of the pair is drawn alike on both sides. The
 extracted core's top frequency (bench `core`, band 0, the DAC's top code) misses the row:
-3.147 GHz at tt, 3.066 at slow, 3.230 at fast against at least 3.28 GHz (the schematic core in
-the same bench: 3.486 and 3.383 GHz at tt and slow); docs/failures/osc_core-extracted-fmax.md.
-The loop's benches still simulate the schematic core.
+3.134 GHz at tt, 3.051 at slow, 3.220 at fast against at least 3.28 GHz (that run); the
+schematic core's top band in the blocks bench reads about 3.53 GHz at tt
+(docs/failures/osc_core-extracted-fmax.md). The loop's benches still simulate the schematic
+core. benches/rfmode_check.py, run after signoff's extraction, found every one of the 433
+extracted transistors on the plain card as its schematic device is (no rerun needed).
 
 ## Figures by block and corner
 The tables below are from the clean-clone CI run of 2026-12-20 at commit 07e8795, made with the
