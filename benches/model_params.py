@@ -33,6 +33,9 @@ Every key and where it comes from (this run, this corner):
                      cycles;  frame_open_s  edge_gen_div_open1_clk_ps;  fs_delay_s
                      edge_gen_div_fs_delay_ps (edge_gen_div's block deck)
   inj_strength       slope of the injection sweep's phase step at its rising zero
+  inj_curv           its curvature there per output cycle (the parabola's x^2 coefficient times
+                     the period): a pulse that meets the tank x cycles past the lock point
+                     moves it by inj_strength x + inj_curv x^2
   inj_pull_hz        from the pull deck's P - F at the free-running 3.2 GHz code (its windows'
                      spans on clk1.6, without det_offset_s, which the model adds): locked, the
                      32 periods between injections and the injection's step make 10 ns, and P
@@ -67,7 +70,7 @@ LOCK_GUESS = 17e-12     # the lock point sits about this far before a zero cross
 
 KEYS = ([f"f_{p}_hz.{k}" for k in range(N_BANDS) for p in ("lo", "mid", "hi")]
         + ["vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s", "det_offset_s",
-           "win_extra_s", "inj_strength", "inj_pull_hz", "inj_pull_f_hz", "inj_pull_slope", "t_inj_s",
+           "win_extra_s", "inj_strength", "inj_curv", "inj_pull_hz", "inj_pull_f_hz", "inj_pull_slope", "t_inj_s",
            "inj_lead_s", "frame_open_s", "fs_delay_s", "tdc_dith_frac"])
 T_CLK16 = 625e-12       # clk1.6 period
 # the tuning sweep's largest step (benches/nepilo_bench.py's osc_freq sets it): the correction
@@ -145,6 +148,12 @@ def apply_correction(corr, f):
 
 
 def inj_slope(positions, shifts, window=25e-12):
+    """(slope, zero position) of inj_fit: the injection strength and the lock point."""
+    slope, x0, _ = inj_fit(positions, shifts, window)
+    return slope, x0
+
+
+def inj_fit(positions, shifts, window=25e-12):
     """Injection strength from a sweep of one pulse's position in the cycle: shifts[k] is the
     output's phase step (positive = later) for a pulse at positions[k] (any order).
 
@@ -153,7 +162,9 @@ def inj_slope(positions, shifts, window=25e-12):
     on one ramp, the earlier below zero); the strength is the slope there (1 is a full phase
     reset): of a least-squares parabola through the ramp's points within window of the zero
     when there are four or more, else of a line. With two such zeros the one with the most
-    points on its ramp is taken. Returns (slope, zero position)."""
+    points on its ramp is taken. Returns (slope, zero position, curvature): the curvature is
+    the parabola's x^2 coefficient (1/s; 0 for a line), the step at an offset d from the zero
+    being slope d + curvature d^2 near it."""
     x, y = _finite("inj_slope", positions, shifts)
     if x.size < 3:
         raise measure.MeasureError("inj_slope: three positions or more are needed")
@@ -187,12 +198,14 @@ def inj_slope(positions, shifts, window=25e-12):
             raise measure.MeasureError("inj_slope: the fitted ramp has no zero")
         z = min(roots, key=abs)
         slope = float(np.polyval(np.polyder(c), z))
+        curv = float(c[0])
     else:
         slope, icpt = np.polyfit(xs, ys, 1)
         z = -icpt / slope if slope != 0 else 0.0
+        curv = 0.0
     if slope <= 0:
         raise measure.MeasureError("inj_slope: the fitted slope at the zero is not positive")
-    return float(slope), float(x0 + z)
+    return float(slope), float(x0 + z), curv
 
 
 def parabola(vts, f3):
@@ -502,8 +515,8 @@ def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-1
     for a, s in sorted(zip(pos, sh)):
         print(f"param_inj_point pulse {a * 1e12:.1f} ps after a rising crossing: step {s * 1e12:+.2f} ps",
               flush=True)
-    slope, x0 = inj_slope(pos, sh)
-    return slope, x0, period
+    slope, x0, curv = inj_fit(pos, sh)
+    return slope, x0, period, curv
 
 
 def hand_over(bench, blk, f, vts, preset, pull=True):
@@ -577,8 +590,11 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
         bench.say("param_op2_pull_mhz", pull2 / 1e6)
         # the pull deck's own period between injections, as a check of the pull from P - F
         bench.say("param_op_pull_tfree_mhz", (1e12 / pl["pull_tfree_ps"] - f3_op) / 1e6)
-    slope, x0, period = injection_runs(bench, band, vt_op)
+    slope, x0, period, curv = injection_runs(bench, band, vt_op)
     bench.say("param_inj_lock_at_ps", x0 * 1e12)
+    # the step's curvature about the lock point, per output cycle: the model's realignment is
+    # slope x + curvature x^2 (x the phase error in cycles), as the sweep's parabola gives it
+    bench.say("param_inj_curv_per_cycle", curv * period)
     before = period / 2 - x0
     bench.say("param_inj_lock_before_zero_ps", before * 1e12)
     params = {}
@@ -591,7 +607,7 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
         "tdc_lsb_s": tdc["gro_tdc_fit_lsb_ps"] * 1e-12, "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
         "tdc_dith_frac": tdc["gro_tdc_dith_pct"] / 100,
         **window_params(blk["edge_gen_div"]),
-        "inj_strength": slope, "inj_pull_hz": f_pull, "inj_pull_f_hz": f_model,
+        "inj_strength": slope, "inj_curv": curv * period, "inj_pull_hz": f_pull, "inj_pull_f_hz": f_model,
         "inj_pull_slope": slope_pull,
         "t_inj_s": blk["inj_pulse_edge"]["inj_pulse_edge_delay_ns"] * 1e-9,
         # t_inj_s is the pulse's 50 % rise; the lock point's zero crossing comes half the
@@ -624,7 +640,7 @@ def search_band(bench, fm, dac, tdc, blk):
                   "tdc_lsb_s": tdc["gro_tdc_fit_lsb_ps"] * 1e-12,
                   "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
                   "tdc_dith_frac": tdc["gro_tdc_dith_pct"] / 100,
-                  "inj_strength": 0.9, "inj_pull_hz": 0.0,
+                  "inj_strength": 0.9, "inj_curv": 0.0, "inj_pull_hz": 0.0,
                   "inj_pull_f_hz": F0, "inj_pull_slope": 0.0,
                   "t_inj_s": blk["inj_pulse_edge"]["inj_pulse_edge_delay_ns"] * 1e-9,
                   "inj_lead_s": 0.0, **window_params(blk["edge_gen_div"])})

@@ -23,6 +23,9 @@
 //                                   cycles; it was edge_gen's F width less 1875 ps)
 //   inj_strength                    share of the phase error one injection removes, 0..1
 //                                   (osc_core's injection sweep: slope at the lock point)
+//   inj_curv                        the sweep's curvature at the lock point, per output cycle:
+//                                   an injection x cycles past the lock point removes
+//                                   inj_strength x + inj_curv x^2 (0: a straight step)
 //   inj_pull_hz                     frequency pull while injection is on (0 if not measured),
 //                                   at the free-running frequency inj_pull_f_hz (trim deck)
 //   inj_pull_f_hz                   the free-running frequency at which inj_pull_hz holds
@@ -106,7 +109,7 @@ package model_params;
 
     function automatic void required(ref bit req[string]);
         string names[$] = '{"vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s",
-                            "det_offset_s", "win_extra_s", "inj_strength", "inj_pull_hz", "inj_pull_f_hz",
+                            "det_offset_s", "win_extra_s", "inj_strength", "inj_curv", "inj_pull_hz", "inj_pull_f_hz",
                             "inj_pull_slope", "t_inj_s",
                             "inj_lead_s"};
         foreach (names[i]) req[names[i]] = 1;
@@ -197,6 +200,8 @@ package model_params;
         if (!(p["tdc_lsb_s"] > 0.0)) return $sformatf("%s: tdc_lsb_s must be positive", path);
         if (!(p["inj_strength"] >= 0.0 && p["inj_strength"] <= 1.0))
             return $sformatf("%s: inj_strength must be within 0..1", path);
+        if (!(p["inj_curv"] >= -2.0 && p["inj_curv"] <= 2.0))
+            return $sformatf("%s: inj_curv must be within -2..2 a cycle", path);
         if (!(p["t_inj_s"] > 0.0 && p["t_inj_s"] < 5e-9)) return $sformatf("%s: t_inj_s must be within 0..5 ns", path);
         if (!(p["win_aperture_s"] >= 0.0 && p["win_aperture_s"] < 1e-9))
             return $sformatf("%s: win_aperture_s must be within 0..1 ns", path);

@@ -830,6 +830,7 @@ module model_top;
         u_m.det_offset   = p["det_offset_s"];
         u_m.win_extra    = p["win_extra_s"];
         u_m.inj_strength = p["inj_strength"];
+        u_m.inj_curv     = p["inj_curv"];
         u_m.inj_pull     = p["inj_pull_hz"];
         u_m.inj_pull_f   = p["inj_pull_f_hz"];
         u_m.inj_pull_slope = p["inj_pull_slope"];

@@ -41,7 +41,10 @@
 //      shorts the differential tank, so they repeat every half output cycle) is cut by the
 //      injection strength:
 //        x  = th(t_inj) + inj_lead_s * f - (lock point), wrapped to [-1/4, 1/4) cycle,
-//        th <- th - inj_strength * x.
+//        th <- th - (inj_strength * x + inj_curv * x^2),
+//      the injection sweep's parabola about the lock point (its slope and curvature; the step
+//      grows faster on the side where the pulse comes late: a pulse 31.25 ps late leaves 9 %
+//      at tt, one 31.25 ps early 25 %, with the slope alone 17 % both ways).
 //      The lock points are th(t_inj + inj_lead_s) = 0 or 1/2 mod 1 (output rising or falling
 //      zero crossing inj_lead_s after the injection instant); which one the run holds is
 //      lock_half (0 or 1).
@@ -152,7 +155,7 @@ module nepilo_model (
     // ---- parameters (set by the bench before go) ----
     real f_lo [32], f_mid [32], f_hi [32];
     real vtune_lo, vtune_hi, dac_tau, tdc_lsb, tdc_offset, det_offset, win_extra;
-    real inj_strength, inj_pull, inj_pull_slope, inj_pull_f, t_inj, inj_lead, win_aperture;
+    real inj_strength, inj_curv, inj_pull, inj_pull_slope, inj_pull_f, t_inj, inj_lead, win_aperture;
     real tdc_dith_frac = 0.0;     // (5) tdc_dith_frac
     real frame_open  = 388e-12;   // (4) frame_open_s
     real fs_delay    = 124e-12;   // (4a) fs_delay_s
@@ -507,7 +510,7 @@ module nepilo_model (
                     end
                     if (w_pend && w_p && th_d >= w_th0 && th_d <= w_th1 + win_extra * fx) p_has_inj = 1;
                     last_x = wrap_quarter(x);
-                    th = th - inj_strength * last_x;
+                    th = th - (inj_strength * last_x + inj_curv * last_x * last_x);
                     n_inj++;
                 end
                 4: begin

@@ -128,6 +128,28 @@ def test_injection_cuts_the_phase_error_by_its_strength(binary, params, tmp_path
     assert out[0.5] > out[0.9]
 
 
+def test_injection_curvature_corrects_a_late_pulse_more(binary, params, tmp_path):
+    """With inj_curv, the first pulse after a 31.25 ps step (the reference later: the pulse
+    meets the tank x = 0.1 cycle past the lock point) removes inj_strength x + inj_curv x^2 of
+    it; with the step the other way (-31.25 ps, x = -0.1) inj_strength |x| - inj_curv x^2."""
+    s, c = 0.83, 0.8
+    left = {}
+    for step in (31.25e-12, -31.25e-12):
+        p = dict(params, inj_strength=s, inj_curv=c)
+        tag = "late" if step > 0 else "early"
+        figs = mr.run(binary, p, "step", tmp_path / tag, band=14, dac=168, step_edge=15, edges=45,
+                      step_ps=step * 1e12)
+        ph = [figs[f"edge_{k:03d}_phase_ps"] for k in range(45)]
+        fin = sum(ph[-5:]) / 5
+        left[tag] = (ph[16] - fin) / (ph[15] - fin)
+    # about the locked state's own offset x0 (the case's pull): a step of +-x leaves
+    # 1 - s - c (2 x0 +- x) of it, so the two differ by 2 c x whatever x0 is, and their mean
+    # is 1 - s - 2 c x0
+    x = 0.1
+    assert left["early"] - left["late"] == pytest.approx(2 * c * x, abs=0.02)      # 0.16
+    assert 0.5 * (left["early"] + left["late"]) == pytest.approx(1 - s, abs=0.06)
+
+
 def code_for(p, band, f):
     """The DAC code (a real number) at which band's parabola gives f."""
     lo, hi = p["vtune_lo_v"], p["vtune_hi_v"]

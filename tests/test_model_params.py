@@ -143,7 +143,7 @@ def full_params():
 def test_params_text_has_every_key_once():
     text = mp.params_text(full_params())
     keys = [ln.split("=")[0].strip() for ln in text.splitlines() if not ln.startswith("#")]
-    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 16
+    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 17
 
 
 @pytest.mark.parametrize("change", ["missing", "unknown", "nan"])
