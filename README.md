@@ -194,9 +194,16 @@ minute and a half in a work-tree run, the model's build included):
 
 signoff/pending is the one list of what is unmet or not built, printed by CI with each reason;
 docs/failures/ holds each design failure with its cause and fix. In short:
-- The benches simulate the schematic oscillator core, not its extraction (extracted_loop); the
-  drawn core misses core_fmax on its extraction, and the loop's device voltages
-  (device_voltage) are not measured yet.
+- The benches simulate the schematic oscillator core, not its extraction (extracted_loop): on
+  the extraction (one transistor a finger, 433 of them) the loop bench would run several times
+  over CI's time. The drawn core misses core_fmax on its extraction; the fixed MIM that would
+  re-centre it would move the schematic's bands past tune_low, so it waits for the extracted
+  loop. benches/rfmode_check.py checks signoff's extraction against the schematic's device
+  cards (tool_pex_rfmode).
+- The tank's swing is held within the thin-oxide rating (device_voltage, measured over the
+  loop's locked periods; osc_core's header has the free-running and one-pulse checks over
+  bands and the DAC's range), and that cost start-up margin: the pair's gm/2 over the tank's
+  loss is 1.36 at slow, band 31 (docs/failures/osc_core-device-voltage.md).
 - The logic has not been through the OpenROAD flow (flow, flow_setup, flow_hold, flow_route),
   and the four planted faults are not built.
 - The detector is judged on 10 mismatch samples at tt only; the sweep over process, supply and

@@ -227,3 +227,16 @@ and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 sam
    logic 2.0, reset 0.05. The wall time follows the loop bench's chain at a corner (its block
    decks, sweep and parameters, the start run, then the transistor run), on three cores at the
    end. Open: the 240, with no margin over runs, and the aims above (blocks 12, loop 35, detector 12).
+15. Cuts with the core at the lower swing (2026-12-21), none loosening a tolerance that a figure
+   takes:
+   - the correction runs (the oscillator deck at 3 ps after the start transient, six a bench
+     run, and the 1.5 ps check) measured from 15 ns instead of 30 (tstop 23.5 instead of 38.5
+     ns): with the block decks' 20 mV kick the tank starts near its steady amplitude, and from
+     15 ns the frequency read within 0.02 MHz and the amplitude within 0.2 mV of the reading
+     from 30 ns at two points a corner (build/run/t15);
+   - the correction's sweep-kind points taken from the tuning sweep's own runs of the same deck
+     (five runs a bench run; the decks are compared to the character before they are taken).
+   Work-tree runs through `signoff sim` (the three loop corners and blocks at tt side by side
+   on the 8 cores): blocks at tt 17.6 CPU minutes with the noise budget (26.2 in the CI run at
+   7976058), loop 40.1, 40.4 and 40.4 at tt, slow and fast (49.2, 49.3, 51.3), the loop's
+   device-voltage waveform (66 nodes, stress.dat) included.
