@@ -672,7 +672,8 @@ def run_model(bench, params, extra):
     # sit two codes off the zero (docs/failures/loop-slow-divider-framed.md)
     trace = bench.RUN / "model" / "coldstart_trace.csv"
     cold = model_run.run(binary, params, "coldstart", bench.RUN / "model" / "coldstart",
-                         trace=str(trace.resolve()), hold_us=SETTLE_HOLD_US, avg_us=SETTLE_AVG_US)
+                         trace=str(trace.resolve()), hold_us=SETTLE_HOLD_US, avg_us=SETTLE_AVG_US,
+                         steady_max_us=SETTLE_MAX_US)
     loss = model_run.run(binary, params, "lockloss", bench.RUN / "model" / "lockloss")
     for name in ("coldstart_us", "model_band", "model_dac", "model_dac_frac", "lock_point_ps", "lock_half"):
         if name not in cold:
@@ -710,6 +711,12 @@ def run_model(bench, params, extra):
 
 SETTLE_HOLD_US = 400     # the cold start's hold after the lock flag (run_model)
 SETTLE_AVG_US = 250      # the settled code's averaging window, the last of the hold
+# the time after the first lock within which the hold must be found: the flag can fall when the
+# locked code wanders under the GRO's carried quantisation (docs/failures/model-tdc-deadzone.md)
+# and the hold starts again at each rise; with the loop bench's parameters at slow
+# (2026-12-21, the pull 4.77 MHz, curvature 0.56) it rose at 64.6, 80.0 and 274.5 us, 10 us too
+# late for the model's default of 600 us. A hold that is found earlier gives the same figures.
+SETTLE_MAX_US = 1200
 
 
 def trace_codes(path):
