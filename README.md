@@ -216,7 +216,10 @@ docs/failures/ holds each design failure with its cause and fix. In short:
   wander of the locked code: its 10 us means spread 3.6 codes at tt and 9.4 at slow
   (model_dac_wander_codes, about 2 and 5 ps of P - F), not explained (docs/failures/
   model-tdc-deadzone.md, loop-slow-divider-framed.md). The transistor loop runs from the
-  model's mean code over 250 us.
+  model's mean code over 250 us. With the loop bench's parameters at slow (the injection's pull
+  and curvature) the model's lock flag fell twice after it first rose (at 75 and 269 us) as the
+  code wandered: a false loss of lock in the model, not explained either; the bench waits up to
+  1200 us for the flag's 400 us hold (benches/model_params.py, SETTLE_MAX_US).
 - At slow the detector's zero is not the tank's centre: at P - F near zero the tank's period
   over the free half of the reference period is 0.066 ps long, so each pulse corrects about
   2 ps (det_jitter missed there; docs/failures/loop-slow-divider-framed.md).
