@@ -682,12 +682,23 @@ def run_model(bench, params, extra):
         raise measure.MeasureError("the model's lock-loss case printed no lockloss_cycles")
     bench.say("coldstart_us", cold["coldstart_us"])
     bench.say("lockloss_cycles", loss["lockloss_cycles"])
+    t_us, dac = trace_codes(trace)
+    t_end = float(t_us[-1])
+    if int(cold.get("lock_rises", 1)) > 1:
+        # the flag fell and the hold began again: the last SETTLE_AVG_US of the final hold cover
+        # only part of the locked code's wander, so the settled code is the trace's mean from
+        # SETTLE_HOLD_US - SETTLE_AVG_US after the first lock to the end, as one unbroken hold's
+        # window would start (with one rise the model's own mean, over the same window)
+        t_lock = first_lock_us(trace)
+        m = trace_mean(t_us, dac, t_lock + SETTLE_HOLD_US - SETTLE_AVG_US, t_end)
+        bench.say("model_dac_final_hold", int(cold["model_dac"]) + float(cold["model_dac_frac"]))
+        print(f"# model_dac: the flag rose {int(cold['lock_rises'])} times; the settled code is the "
+              f"mean from {t_lock + SETTLE_HOLD_US - SETTLE_AVG_US:.1f} to {t_end:.1f} us", flush=True)
+        cold = dict(cold, model_dac=float(int(m)), model_dac_frac=m - int(m))
     bench.say("model_band", int(cold["model_band"]), "{:d}")
     bench.say("model_dac", int(cold["model_dac"]), "{:d}")
     bench.say("model_dac_frac", cold["model_dac_frac"])
     # how far the locked code wanders: the spread of its 10 us means over the averaging window
-    t_us, dac = trace_codes(trace)
-    t_end = float(t_us[-1])
     bench.say("model_dac_wander_codes",
               measure.code_wander(t_us, dac, t_end - SETTLE_AVG_US, t_end, block=10.0))
     # the lock point (model): phase at the reference edges, and which of the two it is
@@ -732,6 +743,31 @@ def trace_codes(path):
     if t.size == 0:
         raise measure.MeasureError(f"the model's trace {path} has no rows")
     return t, dac
+
+
+def first_lock_us(path):
+    """The time (us) of the first row of the model's cold-start trace with the lock flag high.
+    Raises MeasureError on a missing file or column, or a trace where the flag never rose."""
+    import csv
+    try:
+        rows = list(csv.DictReader(open(path)))
+        hit = [float(r["time_us"]) for r in rows if int(r["locked"]) == 1]
+    except (OSError, KeyError, ValueError, TypeError) as e:
+        raise measure.MeasureError(f"the model's trace {path} can't be read: {e}") from None
+    if not hit:
+        raise measure.MeasureError(f"the model's trace {path}: the lock flag never rose")
+    return hit[0]
+
+
+def trace_mean(t, code, t0, t1):
+    """The time-weighted mean of a stepwise code (each value held until the next row) over
+    t0..t1. Raises MeasureError when the window holds fewer than two rows."""
+    t, code = _finite("trace_mean", t, code)
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 2:
+        raise measure.MeasureError(f"trace_mean: fewer than two rows within {t0:.4g} to {t1:.4g}")
+    ts, cs = t[sel], code[sel]
+    return float(np.sum(cs[:-1] * np.diff(ts)) / (ts[-1] - ts[0]))
 
 
 def model_preset(params, cold):

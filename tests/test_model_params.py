@@ -318,3 +318,27 @@ def test_the_correction_takes_the_tuning_sweeps_own_deck():
                                    ".param tstop=4.0n", ".param tstop=5.0n"))})
     assert nb.sweep_deck(8, 0.0) != other.sweep_deck(8, 0.0)
     assert not mp.sweep_deck_same(other, 8, 0.0)
+
+
+def test_trace_mean_weights_each_code_by_its_time():
+    t = np.array([0.0, 10.0, 30.0, 40.0])
+    code = np.array([100.0, 110.0, 90.0, 90.0])
+    # 100 for 10, 110 for 20, 90 for 10 over 0..40
+    assert mp.trace_mean(t, code, 0.0, 40.0) == pytest.approx((1000 + 2200 + 900) / 40)
+    assert mp.trace_mean(t, code, 10.0, 40.0) == pytest.approx((2200 + 900) / 30)
+    with pytest.raises(measure.MeasureError):
+        mp.trace_mean(t, code, 35.0, 40.0)                 # one row in the window
+    with pytest.raises(measure.MeasureError):
+        mp.trace_mean(t, code[:3], 0.0, 40.0)              # unequal lengths
+
+
+def test_first_lock_is_the_first_row_with_the_flag(tmp_path):
+    p = tmp_path / "t.csv"
+    p.write_text("time_us,mode,band,dac,dac_mean,locked\n1,1,9,128,128,0\n64.5,3,9,125,125,1\n"
+                 "75,2,9,127,127,0\n80,3,9,131,130,1\n")
+    assert mp.first_lock_us(p) == 64.5
+    p.write_text("time_us,mode,band,dac,dac_mean,locked\n1,1,9,128,128,0\n")
+    with pytest.raises(measure.MeasureError):
+        mp.first_lock_us(p)
+    with pytest.raises(measure.MeasureError):
+        mp.first_lock_us(tmp_path / "none.csv")
