@@ -240,3 +240,12 @@ and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 sam
    on the 8 cores): blocks at tt 17.6 CPU minutes with the noise budget (26.2 in the CI run at
    7976058), loop 40.1, 40.4 and 40.4 at tt, slow and fast (49.2, 49.3, 51.3), the loop's
    device-voltage waveform (66 nodes, stress.dat) included.
+   The clean-clone CI run at 751567e (2026-12-21 13:36 UTC, 8 cores, nothing else on the
+   machine): 82.5 minutes, 326.4 core-minutes of user plus system CPU (/usr/bin/time around
+   `.ci/run`); by the benches' cpu_minutes blocks 31.6 / 22.9 / 24.3 and loop 70.2 / 69.1 / 72.9
+   at tt / slow / fast, logic 2.2, reset 0.04. The same benches read 17.6 to 19.1 (blocks at tt)
+   and 50.6 to 56.4 (loop) in the `signoff sim` runs above with fewer benches beside them: with
+   every bench at once (a load of about 11 on the 8 cores) each run's CPU time grew by 40 to
+   65 %. Open: the 240 and the 60 minutes, over by 86 core-minutes and 22 minutes; the loop's
+   transistor run is the largest part, and the next cut to weigh is fewer benches at once in
+   CI's order (the loop's three corners first) rather than fewer runs.
