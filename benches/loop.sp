@@ -47,23 +47,15 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 *   (benches/stress.py, which writes the two blocks of these nodes below for the run's own
 *   netlist): the device-voltage figure, worst_vmargin_v, each device's |Vgs|, |Vgd| and |Vds|
 *   against 1.65 V over the lock criterion's 20 periods.
-* Measured (schematic): the bench's own run at tt (`SIGNOFF_CORNER=tt python3
-*   benches/nepilo_bench.py loop --jobs 3`, work tree of commit 4e6ad6f's circuits and benches,
-*   2026-12-21, run folder build/run/bench.tt): the model's codes band 14, DAC 136.67; the start
-*   run put the framing rule's set at codes 12..15 (four), frame code 14, the window opening
-*   549 ps before the pulse and closing 1993 ps after it (the pulse 155 ps after the reference
-*   edge); the loop at frame code 14 locked: 32 cycles in every period, 1.97 ps peak to peak at
-*   the reference edges over the last 20 periods, dj 1.47 ps (rising 1.23, falling 1.47;
-*   deterministic jitter of a noiseless run, an estimate), spur -50.1 dBc, 12.13 mW, period
-*   error -0.012 ps, its own detector P - F = +0.195 ps (10 pairs) at a mean code of 136.3, the
-*   detector's zero at code 135.9 (0.76 codes under the preset), lock state 136.5 ps (first
-*   falling clk1.6 edge after the reference edge), lock_point_half 1; the post window opened
-*   0.395 ns before the reference edge and closed 2.147 ns after it, the free window 7.105 to
-*   9.647 ns, 0.51 ns before the next pulse; the model's settling within 1.26 % and its settled
-*   phase within 4.12 % of the transistors'. Earlier hand runs from a preset chosen by hand
-*   (band 14, code 158, with the varactors still on the kit's RF card, commit 38ec18c; run
-*   folder build/run/hand_loop.tt of that work tree): frame code 14, locked, 1.93 ps, dj 1.66
-*   ps, -51.0 dBc, 12.14 mW, period error -0.009 ps.
+* Measured (schematic): the clean-clone CI run at commit 751567e (2026-12-21), bench loop at
+*   tt: the model's codes band 15, DAC 138 (its mean 138.20); the start run put the framing
+*   rule's set at codes 12..15, frame code 14, the window opening 556 ps before the pulse and
+*   closing 1987 ps after it; the loop at frame code 14 locked: 32 cycles in every period, 2.15
+*   ps peak to peak at the reference edges over the last 20 periods, dj 0.49 ps (deterministic
+*   jitter of a noiseless run, an estimate), spur -44.5 dBc, 9.62 mW, period error -0.022 ps,
+*   worst_vmargin_v 0.235 V (osc_core's off band switch xs4, |Vgs|, from stress.dat), its
+*   detector's zero at code 138.26; the model's settling within 0.26 % and its settled phase
+*   within 0.45 % of the transistors'. Slow and fast: the README's table of that run.
 * Run by hand: python3 benches/nepilo_bench.py loop (the model's codes, the start run in
 *   build/run/bench.CORNER/loop_start/ for the lock point and the frame code, then the loop in
 *   build/run/bench.CORNER/loop/). By hand with the defaults below: compile the image into a
