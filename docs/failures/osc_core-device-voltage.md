@@ -55,3 +55,9 @@ outn; the same 0.53 pF differential), it holds 1.07 pF more a side in the common
 bottom with a pulse far from the lock point. pi/ni no lower than -0.02 V. The drawing follows
 (layout/osc_core.py; DRC clean, LVS matched; 152.4 x 279.7 um). The locked loop's own figure
 is worst_vmargin_v of the loop bench.
+
+## In the loop
+The loop bench's worst_vmargin_v over the lock criterion's 20 periods, every MOSFET of
+osc_core, cml_buf, div_cml2 and inj_pulse_edge (clean-clone CI run at 751567e, schematic):
++0.235 V at tt (xs4, an off band switch, |Vgs| 1.415 V), +0.303 V at slow (xs4, 1.347 V),
++0.168 V at fast (xs3, 1.482 V): the row device_voltage met at every corner.
