@@ -129,3 +129,16 @@ the ring's period over the windows (70.58 ps) gives 43.4 steps: the switch's jun
 either dith, lengthens the step by 0.26 to 0.28 % and moves the carried residues, and the
 prediction, whose lsb includes the ring's dead time, is two low for the longest window. The check
 is kept as it was; gro_tdc's header has the figures.
+
+## The flag at slow with the loop bench's parameters (2026-12-21)
+Seen: with osc_core's tail at 1.5 mA, the loop bench's model at slow (the injection's pull 4.77
+MHz, its curvature 0.56 a cycle) raised the lock flag at 64.6 us, lost it at 74.9 and 269.4 us
+as the code wandered (6.4 codes over 10 us means), and held it only from 274.5 us: no 400 us
+hold within the 600 us that the model then allowed, and the loop bench stopped (a `signoff sim`
+run of the work tree). Its mean over the final hold's last 250 us was 139.26, 1.1 codes over the
+transistors' detector zero, and the transistor loop from code 139 read -38.7 dBc of spur.
+Cause: the wander of the locked code under the GRO's carried quantisation (above), not
+explained. Fix, at the bench: the hold may be found within 1200 us (SETTLE_MAX_US), and when
+the flag rose more than once the settled code is the trace's mean from 150 us after the first
+lock (137.73; the transistor loop from 137 read -42.0 dBc in the clean-clone CI run at
+751567e). Open: the false loss of lock itself.
