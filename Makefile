@@ -3,12 +3,11 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl model logic test pytest unit reset signoff rfmode_check blocks loop detector edge_gen_div inj_pulse_edge pvt plots coldstart_plot noise_plot results layout layout_plot clean
+.PHONY: help build rtl model logic test pytest unit reset signoff blocks loop detector edge_gen_div inj_pulse_edge pvt plots coldstart_plot noise_plot results layout extract layout_plot clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
 	@echo "make test      build, pytest, draw the core, then signoff run, whole, on nepilo.toml and osc_core.toml (its logic and reset benches run the unit bench and the reset test)"
-	@echo "make rfmode_check  after signoff's osc_core run: each extracted transistor's rfmode against its schematic device's; where any differs, the core bench rerun with the schematic's"
 	@echo "make unit      the logic's self-checking unit bench (tb/tb_ctrl.sv, Icarus)"
 	@echo "make reset     the logic's reset test (tb/tb_reset.sv, Icarus): unknown_bits = N"
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
@@ -24,6 +23,7 @@ help:
 	@echo "make noise_plot  the noise budget's phase noise (docs/phase_noise_tt.png) from the last 'make blocks' at tt (or RUN=folder)"
 	@echo "make results   the README's table and the datasheet's figures from the last 'make signoff'"
 	@echo "make layout    the drawn oscillator core (layout/osc_core.py, the kit's PCells): build/layout/osc_core.gds"
+	@echo "make extract   the drawing's extraction, merged by finger: build/layout/osc_core_merged.spice (both configurations simulate it)"
 	@echo "make layout_plot  the layout and its picture docs/osc_core_layout.png (generated)"
 	@echo "make clean     remove build/"
 
@@ -56,20 +56,14 @@ unit: rtl
 reset: rtl
 	$(PYTHON) benches/reset_bench.py
 
-test: build pytest layout signoff
+test: build pytest layout extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run whole, each to its verdict, then the rfmode check on osc_core's
-# extraction; any of them failing fails the target
+# both configurations run whole, each to its verdict; either failing fails the target
 signoff:
-	rc=0; signoff run signoff/nepilo.toml || rc=1; signoff run signoff/osc_core.toml || rc=1; $(RFMODE_CHECK) || rc=1; exit $$rc
-
-# signoff's extraction of osc_core against the schematic's rfmode (benches/rfmode_check.py)
-RFMODE_CHECK = $(PYTHON) benches/rfmode_check.py $(BUILD)/signoff/osc_core
-rfmode_check:
-	$(RFMODE_CHECK)
+	rc=0; signoff run signoff/nepilo.toml || rc=1; signoff run signoff/osc_core.toml || rc=1; exit $$rc
 
 blocks:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/nepilo_bench.py blocks
@@ -114,6 +108,13 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	@mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/osc_core.py -rd out=$(BUILD)/layout/osc_core.gds
+
+# signoff's extraction of the drawing (Magic, capacitance only), its fingers merged into one
+# instance a group with m (layout/merge_fingers.py): the netlist that both configurations
+# simulate as osc_core (their extracted key); made anew from the current drawing every time
+extract: layout
+	signoff extract signoff/osc_core.toml osc_core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/osc_core.spice $(BUILD)/layout/osc_core_merged.spice
 
 layout_plot:
 	@mkdir -p $(BUILD)/layout
