@@ -113,7 +113,7 @@ layout:
 # instance a group with m (layout/merge_fingers.py): the netlist that both configurations
 # simulate as osc_core (their extracted key); made anew from the current drawing every time
 extract: layout
-	signoff extract signoff/osc_core.toml osc_core
+	signoff extract -D merged= signoff/osc_core.toml osc_core
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/osc_core.spice $(BUILD)/layout/osc_core_merged.spice
 
 layout_plot:
