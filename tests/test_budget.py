@@ -349,6 +349,22 @@ def test_edge_flicker_and_inj_part():
     assert model.jitter_rms(f, l) == approx(sig * math.sqrt(frac), rel=2e-3)
 
 
+def test_inj_part_flicker_and_white_add():
+    # a 1/f timing flicker S_fl = k / f (s^2/Hz, one side), full realignment: the band holds
+    # int_lo^hi k/f sinc^2(f/F) df; with white pulses beside it the variances add
+    from scipy.integrate import quad
+    f = model.freq_grid(10e3, 50e6, 3000)
+    k = 1e-24 * 1e4                       # 1e-24 s^2/Hz at 10 kHz
+    # in u = ln f: int k sinc^2(e^u / F) du
+    var_fl = quad(lambda u: k * np.sinc(np.exp(u) / model.FREF) ** 2, math.log(10e3), math.log(50e6))[0]
+    l = model.inj_part(f, 0.0, k / f, 1.0)
+    assert model.jitter_rms(f, l) == approx(math.sqrt(var_fl), rel=3e-3)
+    sig = 1e-12
+    frac = 2 * quad(lambda x: np.sinc(x) ** 2, 1e-4, 0.5)[0]
+    l2 = model.inj_part(f, sig ** 2, k / f, 1.0)
+    assert model.jitter_rms(f, l2) == approx(math.sqrt(var_fl + sig ** 2 * frac), rel=3e-3)
+
+
 # ---- garbled inputs -------------------------------------------------------------------------
 @pytest.mark.parametrize("bad, why", [(None, "missing"), ([], "empty"), ("abc", "not numeric"),
                                       (["a", "b"], "not numeric"), ([1.0, float("nan")], "not finite")])

@@ -1,14 +1,28 @@
 # osc_core: the extracted core simulated several times slower than the schematic
 
-Status: tried, not kept in this state. The layout, the schematic and signoff/nepilo.toml are
-back to the drawing with the fixed MIM at 18.8 um and the schematic core in every bench:
+Status: fixed by merging the extraction's fingers (2026-12-21). signoff's extraction is kept
+as it is (one transistor a finger, 433 of them); layout/merge_fingers.py writes it again with
+the fingers of each device as one instance with m = N (fingers that share model, gate, bulk,
+w, l and the drain/source pair in either order: the schematic's 32 instances), and both
+configurations simulate that netlist as osc_core's `extracted` (make extract, after make
+layout, at every make test). On the core bench at tt (benches/core.sp, hand runs of this
+state's drawing, one thread each, 2026-12-21) the merged netlist read fmax 3.13394 GHz and
+amplitude 1.05854 V, the raw extraction's figures to every printed digit, in 11.2 CPU s against
+50.8 s raw and 9.9 s on the schematic. Two traps of the merge are in its header: fingers
+extracted with as = 0 get their four junction values from w as the kit's wrapper computes them,
+and the merge keeps one finger's w with m (w = N w with ng = N is another device in the kit's
+card). Every device of osc_core is on the plain card (rfmode=0) since the varactors left the RF
+card, so signoff's rule that gives rfmode=1 to fingers gated by an RF-card net meets nothing in
+this design; the rfmode check that stood beside signoff's extraction (it found 433 of 433
+fingers matched to their schematic devices, none on another card) was removed with the
+pending row on that rule.
+
+Earlier status (2026-12-20): tried, not kept. The layout, the schematic and signoff/nepilo.toml
+went back to the drawing with the fixed MIM at 18.8 um and the schematic core in every bench:
 even with the fewer, longer fingers below, a clean-clone CI run with the extraction in every
 bench (commit 9abfd2b, 2026-12-20) was still in the model's parameter runs of the loop bench
 after 70 minutes (the loop's circuit's trim runs 15 to 21 minutes each under CI's load), about
-3 hours a corner in all, beyond CI's time; it was stopped. The fixed MIM at 16.1 um that meets
-core_fmax on the drawing below needs that extracted loop, so it waits with it (the pending rows
-osc_core:spec:core_fmax and extracted_loop). Next: a loop bench whose parameter runs and loop
-run fit CI's time on the extracted core.
+3 hours a corner in all, beyond CI's time; it was stopped.
 
 Seen: with the drawn core's extraction in every bench (signoff's extraction, capacitance only),
 the oscillator deck's 4 ns tuning run (benches/blocks/osc_core.sp, inj=0, tstop 4.0n, tt) took
