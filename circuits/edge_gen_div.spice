@@ -4,9 +4,11 @@
 *
 * Benches: its block deck benches/blocks/edge_gen_div.sp (`make edge_gen_div`), the detector
 *   bench benches/detector.sp (the chain, this block, inj_pulse_edge and gro_tdc, framed per
-*   sample as the logic frames), and the hand trim runs of benches/trim_div.sp on
-*   circuits/top/nepilo_div.spice (the project's failure note trim-edge_gen_div; run before the
-*   single comparator below).
+*   sample as the logic frames), and the loop's circuit circuits/top/nepilo.spice (xeg) in the
+*   trim, pull and loop decks (benches/trim.sp, benches/pull.sp, benches/loop.sp). The first
+*   trim runs of this block, made before the single comparator below, ran on development copies
+*   of the trim deck and of the loop's circuit that are not kept (the failure note "Trim deck
+*   with edge_gen_div", section What was run).
 *
 * Topology (nothing in the window path samples the reference or the pulse):
 *   divider state c8 c4 c2 div (the TSPC chain's outputs) -> one small inverter each (s0n..s3n),

@@ -86,13 +86,16 @@
 * Transistors: 22 MOSFETs (en inverter 2, buffer chain 10, NOR2 4, b inverter 2, output 4),
 *   1 rppd.
 *
-* Status: a block with its deck in the blocks bench (benches/blocks/inj_pulse_edge.sp), which
-*   the noise budget's injection part runs on (budget/sims.py). Not yet in the loop, the trim
-*   or the detector deck, where inj_pulse with its RC still serves edge_gen (whose windows are
-*   armed by the reference edge and open 1 to 2 clk1.6 cycles after it); it goes in with
-*   edge_gen_div, whose windows are framed by the divider and need no delay
-*   (benches/edge_gen_div.sp places its stand-in pulse 1.95 ns after the reference; with this
-*   block it comes about 0.15 ns after).
+* Status: in the loop's circuit (circuits/top/nepilo.spice: xinj, its pulse injg on osc_core's
+*   injection switch, with a 30 um tap to edge_gen_div's pls), so in the trim, pull and loop
+*   decks (benches/trim.sp, pull.sp, loop.sp); its block deck is in the blocks bench
+*   (benches/blocks/inj_pulse_edge.sp), which the noise budget's injection part runs on
+*   (budget/sims.py). The detector deck (benches/detector.sp) and edge_gen_div's block deck
+*   (benches/blocks/edge_gen_div.sp) run it between their reference and the injection switch
+*   as a device; edge_gen_div's windows are framed by the divider and need no delay, and the
+*   pulse comes about 0.15 ns after the reference edge there (edge_gen_div_ti_ps 153.2 ps at
+*   tt, 208.2 ps at slow in that deck; hand runs of 2026-12-21). The earlier inj_pulse (an RC
+*   delay for the reference-armed edge_gen) and edge_gen are no longer in circuits/.
 *
 * Measured (schematic; hand runs in the work tree on 2026-12-21, with xrg 4.9u x 0.5u:
 *   python3 benches/ngrun.py benches/blocks/inj_pulse_edge.sp --corner C, run folders
