@@ -1,17 +1,52 @@
 detector: window offset of the divider chain and edge_gen_div at the GRO input, framed as the logic frames
-* Stimulus: a clean 3.2 GHz differential sine (common mode vdd, 0.5 V peak per side) through a
-*   real source impedance, 100 ohm per side (as the tank drives div_cml2), runs the divider
-*   chain (circuits/top/div_chain.spice: div_cml2, cml2cmos, four div_tspc2), with 100 uA into
-*   its ibias (an ideal bench source standing for bias_beta). Its clk16, c8, c4, c2 and div
+* Stimulus: the tank stand-in below, a clean 3.2 GHz sine through a real source impedance (the
+*   tank's resistance at resonance) at the loop's tank swing of the corner, runs the divider
+*   chain (circuits/top/div_chain.spice: div_cml2, cml2cmos, four div_tspc2), its ibias from the
+*   real bias_beta (below). Its clk16, c8, c4, c2 and div
 *   drive edge_gen_div through routes of 30 um (clk16, 4.5 fF) and 10 um (1.5 fF each; 0.15 fF
 *   per um); div also the logic's bridge (5 fF). A 100 MHz reference coherent with the sine
 *   (exactly 32 periods), 40 ps edges, 50 % at half swing, first rising edge at tr0 = 3.108 ns,
 *   through 50 ohm drives the injection pulse generator (circuits/inj_pulse_edge.spice, en high
-*   through 1 kohm); its pulse drives 290 fF (osc_core's injection switch gate at tt), 9 fF of
+*   through 1 kohm); its pulse drives the real injection switch (osc_core's xmi 240u/0.13u ng=120 as
+*   a device, its channel ends pi, ni on osc_core's bias network, 3.5 kohm to vbi = 0.25 vdd
+*   from the rhigh divider, and on its 18.2 pF coupling caps, their tank ends at vdd; in place of
+*   the earlier linear 290 fF), 9 fF of
 *   route to it and a 30 um tap (4.5 fF) to edge_gen_div's pls. sel through 1 kohm with 30 ps
 *   edges: 1 until 40 ps after the second falling reference edge (tr0 + 15.04 ns, the logic's
 *   timing), then 0. Frame codes from dc sources through 1 kohm each (standard-cell outputs),
 *   set by the .control below.
+* Tank stand-in (the same in the div_cml2, cml2cmos, edge_gen_div and detector decks): a 3.2 GHz
+*   differential sine at vdd common mode, each side through half the tank's resistance at
+*   resonance, at the swing of the loop's tank at the corner, by corner (.param vtk, rtk, keyed
+*   by the header's vdd: 1.14 V slow, 1.26 V fast, else tt):
+*     corner  loop band, DAC code (vtune)  swing, peak per side  tank at resonance (diff.)
+*     tt      15, 138 (0.6469 V)           235.6 mV              467 ohm (233.5 ohm a side)
+*     slow     9, 137 (0.6101 V)           247.7 mV              466 ohm (233 ohm)
+*     fast    23, 129 (0.6349 V)           231.8 mV              460 ohm (230 ohm)
+*   The band and code are the loop's lock at each corner (the clean-clone CI run at 751567e);
+*   vtune = vdd code/256 (dac_r2r8's transfer). Swing: copies of osc_core's block deck at that
+*   band and vtune, no pulse, run to 11 ns, half of osc_core_amp_v over six cycles from 8.5 ns
+*   (0.4712, 0.4955, 0.4636 V differential peak; hand runs of 2026-12-21, build/run/osc_tt,
+*   osc_slow, osc_fast). Resistance: the same copies with an AC analysis at the operating point,
+*   1 A of AC current between outp and outn, the tail off (osc_core's ibias held at 0 V,
+*   bias_beta's ib_osc into a diode of its own) so that the pair's negative conductance is out:
+*   |Z| peaks at 466.9 ohm at 3.209 GHz (tt), 465.8 at 3.210 (slow), 460.3 at 3.195 (fast)
+*   (build/run/osac_*): the coil, varactors, bank and injection network with the tank's real
+*   loads (cml_buf, div_cml2 and cml2cmos, the 35 fF routes). Beside it, the running
+*   oscillator's large-signal output resistance, R_L (V/V' - 1) from the swing's drop under a
+*   resistor R_L across the tank: 621 ohm (4 kohm) and 608 ohm (8 kohm) at tt, 628 ohm at slow,
+*   601 ohm at fast (4 kohm; build/run/oscR_*, oscR8_tt). The deck prints the swing at the
+*   divider's input (vtank_mv with the deck's prefix, peak per side): within 0.2 % of the
+*   source's. Left out: the tank's capacitance, which shunts the harmonics of the divider's
+*   input current that the resistor turns into voltage, and the tank's answer to the injection
+*   pulse (the loop and pull decks hold the real tank). The copies of osc_core's deck: its
+*   .param band and vt set as above, tmeas=8.5n, tstop=11n, tinj=20n, inj=0 (and for the
+*   resistance, its .control replaced by op and ac lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s
+*   maximum); they are not kept.
+* Bias: the real bias_beta (circuits/bias_beta.spice) from the loads' supply, as the loop has it:
+*   ib_div into the divider's ibias, ib_osc and ib_buf into their clients' diodes (osc_core's
+*   xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4), each route 50 um (cw_ib_*, 7.5 fF, as the nepilo
+*   level); ib_div is 100.9 uA (tt), 112.1 (slow), 95.3 (fast) in bias_beta's header.
 * Load: edge_gen_div's win drives the real gro_tdc input (circuits/gro_tdc.spice; its outputs
 *   open); fs 2 fF (the logic's bridge).
 * Start (a defined state; nothing is reset): .ic on the chain's div_cml2 output (vdd - 50 mV),
@@ -47,12 +82,23 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   ts_after_open_ps  the framing sample after P's opening (625 to 1250 ps by the rule);
 *                   fs_p_v  fs after it (P holds the pulse: near vdd)
 *   close_sel0_before_pulse_ps   F's close before the next pulse (P's pulse's rise + 10 ns)
+*   vtank_mv        the stand-in's swing at the chain's input (peak per side), second transient
 * Nothing is printed when a window is missing, doubled or outside its half period (P in
 *   tr0 + 8.4 ns to tr0 + 15.04 ns and the first window after tr0 + 5.04 ns, F after it and
 *   closing before the run's end), or when the first transient finds no opening of code X0
 *   before the sample.
-* Measured (schematic, 2026-12-21): by hand without mismatch (build/run/det3.tt, .slow, .fast)
-*   offset_ps 0.039, 0.073, 0.014 at tt, slow, fast, frame code 15 at each; with the kit's
+* Measured (schematic, 2026-12-21), with the stand-in, bias and switch above: by hand without
+*   mismatch at 5 ps (build/run/new_detector_tt, _slow, _fast), tt / slow / fast:
+*     offset_ps       0.035 / 0.080 / 0.028     (before: 0.050 / 0.077 / 0.028)
+*     width_sel1_ps   2544.974 / 2563.618 / 2532.924   (2544.964 / 2563.800 / 2532.923)
+*     width_sel0_ps   2545.009 / 2563.698 / 2532.952   (2545.014 / 2563.877 / 2532.951)
+*     ti_after_open_ps  894.9 / 688.0 / 1040.9  (894.7 / 679.1 / 1041.2)
+*     vtank_mv        235.3 / 247.5 / 231.5
+*   frame code 15 at each; 54, 86 and 63 s of analysis time (ngspice's count; 51, 46 and 65 s
+*   before, on a shared machine). "Before" is the deck as it stood (0.5 V a side through
+*   100 ohm, an ideal 100 uA, 290 fF for the switch; build/run/base_detector_*, the same day).
+*   Earlier, with that stand-in at 2.5 ps: by hand without mismatch (build/run/det3.tt, .slow,
+*   .fast) offset_ps 0.039, 0.073, 0.014 at tt, slow, fast, frame code 15 at each; with the kit's
 *   mismatch, 10 samples at tt through signoff (build/signoff/egd_det3): offset_ps 0.014 to
 *   0.047 (P narrower than F in every sample), widths 2541.2 to 2552.9 ps, frame code 15 in
 *   each; 33.7 CPU minutes for the 10.
@@ -60,8 +106,8 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   operating points, 3.8 and 23.2 ns of transient). Before gro_tdc's .ic (build/run/det2.*,
 *   build/signoff/egd_det): 0.031, 0.062, 0.012 by hand, 0.017 to 0.046 over the samples.
 *   (The figures above were made at 2.5 ps steps.)
-* Time step: at most 5 ps (64 steps of the 3.2 GHz input, an ideal source; no tank here). Hand
-*   runs of this deck without mismatch at tt and slow (2026-12-21): 2.5 ps read offset_ps
+* Time step: at most 5 ps (64 steps of the 3.2 GHz input; no tank here). Hand runs of this
+*   deck with its earlier stand-in, without mismatch at tt and slow (2026-12-21): 2.5 ps read offset_ps
 *   0.044 and 0.077, widths 2545.02 / 2545.06 and 2563.83 / 2563.91 ps, 112 and 111 CPU s;
 *   5 ps read 0.050 and 0.077, widths 2544.96 / 2545.01 and 2563.80 / 2563.88 ps, 62 and 61
 *   CPU s, frame code 15 in all four.
@@ -69,13 +115,24 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   (signoff runs it as bench "detector", with its mismatch samples).
 .param tr0=3.108n
 vdd vdd 0 {vdd}
-* 3.2 GHz, 0.5 V peak per side around vdd, through 100 ohm per side
-vinp sp 0 sin({vdd} 0.5 3.2g 0 0 0)
-vinn sn 0 sin({vdd} 0.5 3.2g 0 0 180)
-rinp sp inp 100
-rinn sn inn 100
-* bias: the 100 uA that bias_beta sources into div_cml2's diode
-iib vdd ibias dc 100u
+* tank stand-in: a 3.2 GHz sine at vdd common mode, each side through half the tank's
+* differential resistance at resonance, by corner (keyed by the header's vdd: 1.14 slow, 1.26
+* fast, else tt)
+.param vtk={vdd < 1.17 ? 0.2477 : (vdd > 1.23 ? 0.2318 : 0.2356)}
+.param rtk={vdd < 1.17 ? 233 : (vdd > 1.23 ? 230 : 233.5)}
+vsp sp 0 sin({vdd} {vtk} 3.2e9 0 0 0)
+vsn sn 0 sin({vdd} {vtk} 3.2e9 0 0 180)
+rsp sp inp {rtk}
+rsn sn inn {rtk}
+* bias: the real bias_beta from the loads' supply, ib_div into the divider's ibias, with the
+* level above's 50 um bias routes (7.5 fF each); ib_osc and ib_buf into their clients' diodes
+* (osc_core's xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4)
+xbias ibo ibias ibb vdd 0 bias_beta
+cw_ib_osc ibo 0 7.5f
+cw_ib_div ibias 0 7.5f
+cw_ib_buf ibb 0 7.5f
+xdo ibo ibo 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xdb ibb ibb 0 0 sg13_lv_nmos w=12u l=0.3u ng=4
 .include circuits/top/div_chain.spice
 .include circuits/edge_gen_div.spice
 .include circuits/inj_pulse_edge.spice
@@ -94,8 +151,18 @@ rref ref0 ref 50
 ven en0 0 dc {vdd}
 ren en0 en 1k
 xip ref en pls vdd 0 inj_pulse_edge
-* the injection switch's gate (osc_core, about 290 fF at tt), 60 um of route to it, 30 um of tap
-cl_sw pls 0 290f
+* the injection switch (osc_core's xmi 240u/0.13u ng=120) as a device on the pulse, its channel
+* ends swpi, swni (its pi, ni) on osc_core's bias network (xrip, xrin 3.5 kohm to swvb from
+* xrbt, xrbb) and its
+* coupling caps (xcip, xcin 18.2 pF), whose tank ends sit at vdd, the tank's common mode
+xmi swpi pls swni 0 sg13_lv_nmos w=240u l=0.13u ng=120
+xrip swpi swvb 0 rhigh w=0.5u l=1.3u b=0
+xrin swni swvb 0 rhigh w=0.5u l=1.3u b=0
+xrbt vdd swvb 0 rhigh w=0.5u l=20u b=0
+xrbb swvb 0 0 rhigh w=0.5u l=6.7u b=0
+xcip vdd swpi cap_cmim w=55u l=55u m=4
+xcin vdd swni cap_cmim w=55u l=55u m=4
+* 60 um of route to the switch, 30 um of tap to edge_gen_div
 cw_pls_sw pls 0 9f
 cw_pls_eg pls 0 4.5f
 * sel: 1, then 0 from 40 ps after the second falling reference edge (30 ps edges, 1 kohm)
@@ -273,6 +340,9 @@ if fok
     print ts_after_open_ps
     print fs_p_v
     print close_sel0_before_pulse_ps
+    let vtk = v(inp)-v(inn)
+    let vtank_mv = (vecmax(vtk)-vecmin(vtk))/4*1000
+    print vtank_mv
   else
     echo "detector: the windows are not one a half period"
   end

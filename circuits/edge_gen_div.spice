@@ -227,80 +227,83 @@
 *   inverters 12, r1..r5 with r4n, wi and the output NOR 57, framing sampler 48).
 *
 * Simulated (schematic, with the estimated wire loads; hand runs of the block deck
-*   benches/blocks/edge_gen_div.sp through benches/ngrun.py, 2026-12-21, run folders
-*   build/run/egde.tt, egde.slow, egde.fast of the work tree, about 6.5 CPU minutes a corner:
-*   the real divider chain from a 3.2 GHz sine through 100 ohm a side, the defined start state
-*   (gro_tdc's included),
-*   the reference into the real inj_pulse_edge, its pulse into 290 fF plus routes and pls, codes
-*   and sel through 1 kohm as the logic drives them, win into the real gro_tdc, fs into 2 fF;
+*   benches/blocks/edge_gen_div.sp through benches/ngrun.py, 2026-12-21, at the deck's 5 ps
+*   steps, run folders build/run/new_edge_gen_div_tt, _slow, _fast of the work tree: the real
+*   divider chain from the deck's tank stand-in (a 3.2 GHz sine at the loop's tank swing of the
+*   corner, 235.6, 247.7, 231.8 mV peak a side, through half the tank's resistance at resonance a
+*   side, 233.5, 233, 230 ohm; the deck's header), its ibias from the real bias_beta, the
+*   defined start state (gro_tdc's included), the reference into the real inj_pulse_edge, its
+*   pulse into the injection switch as a device (osc_core's 240u/0.13u with its bias network
+*   and coupling caps) plus routes and pls, codes and sel through 1 kohm as the logic drives
+*   them, win into the real gro_tdc, fs into 2 fF;
 *   codes 15 (P1, P2), 11 (F1, F2), 0 (P3) and 12 (F3); the deck prints each row as
 *   edge_gen_div_NAME):
 *                                                         tt      slow      fast
-*   width1_ps (sel = 1, code 15, two windows)          2544.92   2563.69   2532.91
-*   width0_ps (sel = 0, code 11, two windows)          2545.05   2563.90   2533.00
-*   diff_ps (sel 1 - sel 0, M = 12)                     -0.104    -0.167    -0.076
-*   width1_next_ps (code 0)                            2544.94   2562.86   2532.96
-*   width0_next_ps (code 12)                           2544.99   2562.88   2532.98
-*   diff_next_ps (code 0 - code 12, M = 12)             -0.050    -0.016    -0.024
-*   diff_m11_ps (code 0 - code 11, M = 11)              -0.109    -1.038    -0.030
-*   open1_clk_ps (D: code 15 after its clk edge)        389.87    550.90    281.42
-*   open0_clk_ps (code 11)                              389.67    550.59    281.30
-*   close1_clk_ps (D + e: close after its clk edge)     434.71    614.46    314.28
-*   close0_clk_ps                                       434.71    614.48    314.31
-*   open1_ref_ps (code 15 after t_ref)                  -740.5    -469.4    -925.2
-*   open1_ref_next_ps (code 0)                          -115.1     157.0    -299.9
-*   step1_ps (code 15 -> 0)                             625.34    626.32    625.26
-*   open0_ref_ps (code 11 after t_ref)                  6759.3    7030.3    6574.7
-*   open0_ref_next_ps (code 12)                         7384.8    7656.9    7200.1
-*   step0_ps (code 11 -> 12)                            625.49    626.61    625.35
-*   setup_ps (m's rise to r1's sampling edge)            284.5     152.3     378.1
-*   hold_ps (sampling edge to m's fall)                  261.3     367.8     190.6
-*   sel_m_ps (sel's change to the match)                1213.8    1544.5     988.9
-*   m1_ref_ps (P's match after t_ref)                  -1245.2    -914.6   -1469.9
-*   m0_ref_ps (F's match after t_ref)                   6254.9    6585.6    6030.2
-*   glitch_mv (highest win outside)                       46.6      46.6      50.3
-*   dip_mv (lowest win inside, below vdd)                 36.7      68.4      18.8
-*   ti_ps (t_ref to the pulse)                           153.5     209.0     115.3
-*   fs_delay_ps (D_s: pulse to sck)                      119.1     168.6      86.0
-*   ts_after_open_ps (t_s after P1 opens)               1013.8     847.6    1127.2
-*   ts_before_close_ps                                  1531.1    1715.9    1405.6
-*   ti_after_open_ps (t_i after P1 opens)                894.6     679.0    1041.2
-*   ti_before_close_ps                                  1650.2    1884.6    1491.7
-*   close1_before_fall_ps (P1 closes before 5 ns)       3195.6    2905.8    3392.3
-*   open0_after_fall_ps (F1 opens after 5 ns)           1759.3    2030.3    1574.7
-*   close0_before_fall_ps (F1 closes before 15 ns)      5695.6    5405.8    5892.3
-*   close0_before_pulse_ps (F1 closes before the pulse)     849.8     615.4    1008.3
+*   width1_ps (sel = 1, code 15, two windows)          2544.88   2563.49   2532.87
+*   width0_ps (sel = 0, code 11, two windows)          2545.01   2563.70   2532.92
+*   diff_ps (sel 1 - sel 0, M = 12)                     -0.099    -0.170    -0.028
+*   width1_next_ps (code 0)                            2544.91   2562.61   2532.91
+*   width0_next_ps (code 12)                           2544.95   2562.61   2532.94
+*   diff_next_ps (code 0 - code 12, M = 12)             -0.043     0.000    -0.031
+*   diff_m11_ps (code 0 - code 11, M = 11)              -0.106    -1.093    -0.009
+*   open1_clk_ps (D: code 15 after its clk edge)        390.09    551.07    281.86
+*   open0_clk_ps (code 11)                              389.87    550.76    281.74
+*   close1_clk_ps (D + e: close after its clk edge)     434.87    614.43    314.70
+*   close0_clk_ps                                       434.89    614.46    314.66
+*   open1_ref_ps (code 15 after t_ref)                  -740.9    -478.9    -924.7
+*   open1_ref_next_ps (code 0)                          -115.5     147.5    -299.4
+*   step1_ps (code 15 -> 0)                             625.35    626.38    625.26
+*   open0_ref_ps (code 11 after t_ref)                  6758.9    7020.8    6575.2
+*   open0_ref_next_ps (code 12)                         7384.4    7647.4    7200.5
+*   step0_ps (code 11 -> 12)                            625.50    626.68    625.34
+*   setup_ps (m's rise to r1's sampling edge)            284.5     151.6     378.2
+*   hold_ps (sampling edge to m's fall)                  261.2     368.3     190.5
+*   sel_m_ps (sel's change to the match)                1213.2    1535.0     989.3
+*   m1_ref_ps (P's match after t_ref)                  -1245.7    -924.1   -1469.5
+*   m0_ref_ps (F's match after t_ref)                   6254.4    6576.1    6030.6
+*   glitch_mv (highest win outside)                       46.5      46.4      50.1
+*   dip_mv (lowest win inside, below vdd)                 35.8      68.5      18.6
+*   ti_ps (t_ref to the pulse)                           153.2     208.2     115.4
+*   fs_delay_ps (D_s: pulse to sck)                      119.2     167.9      86.0
+*   ts_after_open_ps (t_s after P1 opens)               1014.0     855.8    1126.9
+*   ts_before_close_ps                                  1530.8    1707.6    1405.9
+*   ti_after_open_ps (t_i after P1 opens)                894.7     687.8    1040.8
+*   ti_before_close_ps                                  1650.1    1875.6    1492.0
+*   close1_before_fall_ps (P1 closes before 5 ns)       3196.1    2915.6    3391.9
+*   open0_after_fall_ps (F1 opens after 5 ns)           1758.9    2020.8    1575.2
+*   close0_before_fall_ps (F1 closes before 15 ns)      5696.1    5415.5    5891.9
+*   close0_before_pulse_ps (F1 closes before the pulse)     849.9     624.4    1008.0
 *   frame_code (the rule's code)                            15        15        15
 *   frame_codes_held                                         4         4         4
 *   fs_in_v (fs after P1's pulse, V)                     1.200     1.140     1.260
-*   fs_out_v (fs a period later, V)                   -4.0e-08   6.6e-07   4.9e-07
-*   idd_ua (block supply, four periods)                  253.4     234.4     274.8
+*   fs_out_v (fs a period later, V)                   -2.6e-08   6.7e-07   5.3e-07
+*   idd_ua (block supply, four periods)                  253.4     234.4     274.9
 *   The widths exceed four cycles by e = 33 to 64 ps (close_clk - open_clk), common to both
 *   windows; 15 is the framing rule's code for this start at every corner (frame_code), four
 *   codes holding the sample. Nothing above 51 mV outside the windows (glitch_mv), fs after
 *   the pulse inside P1 at vdd and a period later at 0 V.
-* Detector bench (benches/detector.sp: the same chain, start and sources, gro_tdc started at
-*   its index 0, the post window of the second period framed from the first period's pulse by
-*   the rule, codes through the block's selector; schematic, 2026-12-21): hand runs through
-*   benches/ngrun.py without mismatch (build/run/det3.tt, .slow, .fast), frame code 15 at
-*   every corner:
+* Detector bench (benches/detector.sp: the same chain, stand-in, bias, switch, start and
+*   sources, gro_tdc started at its index 0, the post window of the second period framed from
+*   the first period's pulse by the rule, codes through the block's selector; schematic,
+*   2026-12-21): hand runs through benches/ngrun.py without mismatch at the deck's 5 ps steps
+*   (build/run/new_detector_tt, _slow, _fast), frame code 15 at every corner:
 *                                   tt        slow      fast
-*     width_sel1_ps (P)             2545.011  2563.818  2532.973
-*     width_sel0_ps (F)             2545.050  2563.891  2532.987
-*     offset_ps                     0.039     0.073     0.014
-*     ti_after_open_ps              894.8     679.2     1041.3
-*     ti_before_close_ps            1650.2    1884.6    1491.7
-*     close_sel0_before_pulse_ps    849.8     615.4     1008.3
-*   With the kit's mismatch (signoff sim signoff/nepilo.toml detector --corner tt, 10 samples,
-*   build/signoff/egd_det3): offset_ps 0.014 to 0.047 ps (P narrower than F in every sample),
-*   widths 2541.2 to 2552.9 ps, frame code 15 in every sample, every operating point by gmin
-*   stepping; 3.4 CPU minutes a sample. (Before gro_tdc's start was given: 0.031, 0.062,
-*   0.012 by hand and 0.017 to 0.046 over the same samples, build/run/det2.*,
-*   build/signoff/egd_det.)
+*     width_sel1_ps (P)             2544.974  2563.618  2532.924
+*     width_sel0_ps (F)             2545.009  2563.698  2532.952
+*     offset_ps                     0.035     0.080     0.028
+*     ti_after_open_ps              894.9     688.0     1040.9
+*     ti_before_close_ps            1650.1    1875.6    1492.0
+*     close_sel0_before_pulse_ps    849.9     624.4     1008.0
+*   With the deck's earlier stand-in (0.5 V a side through 100 ohm, an ideal 100 uA, 290 fF
+*   for the switch; build/run/base_detector_*, the same day, 5 ps): offset_ps 0.050, 0.077,
+*   0.028. With the kit's mismatch, on that earlier stand-in at 2.5 ps (signoff sim
+*   signoff/nepilo.toml detector --corner tt, 10 samples, build/signoff/egd_det3): offset_ps
+*   0.014 to 0.047 ps (P narrower than F in every sample), widths 2541.2 to 2552.9 ps, frame
+*   code 15 in every sample, every operating point by gmin stepping; 3.4 CPU minutes a sample.
 * Not done: mismatch samples at slow and fast; a framing sweep over all 16 codes in one run
-*   (the block deck runs codes 15, 0, 11, 12; the detector bench frames from one window); the
-*   loop's circuit and the trim runs with this comparator (the trim runs in the project's
-*   failure note trim-edge_gen_div used the two-comparator design and inj_pulse's pulse).
+*   (the block deck runs codes 15, 0, 11, 12; the detector bench frames from one window). The
+*   trim runs in the project's failure note trim-edge_gen_div used the two-comparator design
+*   and inj_pulse's pulse; the loop's circuit (circuits/top/nepilo.spice) has this comparator.
 .subckt edge_gen_div clk c8 c4 c2 div fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 sel pls win fs vdd vss
 + rwn2=1.2u rwn3=1u rwp3=1.5u rwp2=1u wpw=2u wnw1=1u wnw2=0.6u
 

@@ -1,10 +1,40 @@
 cml2cmos characterisation: a real div_cml2 in, clk1.6 into a real div_tspc2 and edge_gen_div's clock inverter
-* Stimulus: a 3.2 GHz differential sine, common mode vdd, 0.5 V peak per side, through 100 ohm
-*   per side (the tank's drive, as in the div_cml2 deck), into a real div_cml2 with 100 uA into
-*   its ibias (an ideal bench source standing for bias_beta). The divider's 1.6 GHz CML output
-*   (common mode about 0.96 V, about 0.4 V differential peak, behind its 1.3 kohm rppd loads)
-*   drives cml2cmos through 10 um of route per side (cw_inp, cw_inn 1.5 fF, as in the divider
-*   chain level).
+* Stimulus: the tank stand-in below (cp, cn) into a real div_cml2, biased by the real bias_beta
+*   (below). The divider's 1.6 GHz CML output (common mode about 0.96 V, about 0.34 V
+*   differential peak at tt, behind its 1.3 kohm rppd loads) drives cml2cmos through 10 um of
+*   route per side (cw_inp, cw_inn 1.5 fF, as in the divider chain level).
+* Tank stand-in (the same in the div_cml2, cml2cmos, edge_gen_div and detector decks): a 3.2 GHz
+*   differential sine at vdd common mode, each side through half the tank's resistance at
+*   resonance, at the swing of the loop's tank at the corner, by corner (.param vtk, rtk, keyed
+*   by the header's vdd: 1.14 V slow, 1.26 V fast, else tt):
+*     corner  loop band, DAC code (vtune)  swing, peak per side  tank at resonance (diff.)
+*     tt      15, 138 (0.6469 V)           235.6 mV              467 ohm (233.5 ohm a side)
+*     slow     9, 137 (0.6101 V)           247.7 mV              466 ohm (233 ohm)
+*     fast    23, 129 (0.6349 V)           231.8 mV              460 ohm (230 ohm)
+*   The band and code are the loop's lock at each corner (the clean-clone CI run at 751567e);
+*   vtune = vdd code/256 (dac_r2r8's transfer). Swing: copies of osc_core's block deck at that
+*   band and vtune, no pulse, run to 11 ns, half of osc_core_amp_v over six cycles from 8.5 ns
+*   (0.4712, 0.4955, 0.4636 V differential peak; hand runs of 2026-12-21, build/run/osc_tt,
+*   osc_slow, osc_fast). Resistance: the same copies with an AC analysis at the operating point,
+*   1 A of AC current between outp and outn, the tail off (osc_core's ibias held at 0 V,
+*   bias_beta's ib_osc into a diode of its own) so that the pair's negative conductance is out:
+*   |Z| peaks at 466.9 ohm at 3.209 GHz (tt), 465.8 at 3.210 (slow), 460.3 at 3.195 (fast)
+*   (build/run/osac_*): the coil, varactors, bank and injection network with the tank's real
+*   loads (cml_buf, div_cml2 and cml2cmos, the 35 fF routes). Beside it, the running
+*   oscillator's large-signal output resistance, R_L (V/V' - 1) from the swing's drop under a
+*   resistor R_L across the tank: 621 ohm (4 kohm) and 608 ohm (8 kohm) at tt, 628 ohm at slow,
+*   601 ohm at fast (4 kohm; build/run/oscR_*, oscR8_tt). The deck prints the swing at the
+*   divider's input (vtank_mv with the deck's prefix, peak per side): within 0.2 % of the
+*   source's. Left out: the tank's capacitance, which shunts the harmonics of the divider's
+*   input current that the resistor turns into voltage, and the tank's answer to the injection
+*   pulse (the loop and pull decks hold the real tank). The copies of osc_core's deck: its
+*   .param band and vt set as above, tmeas=8.5n, tstop=11n, tinj=20n, inj=0 (and for the
+*   resistance, its .control replaced by op and ac lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s
+*   maximum); they are not kept.
+* Bias: the real bias_beta (circuits/bias_beta.spice) from the loads' supply, as the loop has it:
+*   ib_div into the divider's ibias, ib_osc and ib_buf into their clients' diodes (osc_core's
+*   xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4), each route 50 um (cw_ib_*, 7.5 fF, as the nepilo
+*   level); ib_div is 100.9 uA (tt), 112.1 (slow), 95.3 (fast) in bias_beta's header.
 * Start-up: the div_cml2 deck's condition, .ic v(inp) = vdd - 50 mV on the divider's outp, so
 *   that the balanced divider leaves its balance; .nodeset of the div_tspc2 d node (it floats
 *   while clk is low). Everything starts from the operating point at t = 0.
@@ -36,6 +66,8 @@ cml2cmos characterisation: a real div_cml2 in, clk1.6 into a real div_tspc2 and 
 *                         falling delay over the 16 cycles (both printed: _rise, _fall)
 *   cml2cmos_trise_ps, cml2cmos_tfall_ps   out 20-80 %, first cycle of the window
 *   cml2cmos_vin_mv       differential input peak (half of max - min of inp - inn)
+*   cml2cmos_vtank_mv     the stand-in's swing at the divider's input cp, cn (peak per side,
+*                         a quarter of max - min of cp - cn over the run)
 *   cml2cmos_settle_ns    start of the first output cycle from which every cycle up to the
 *                         end of the run (16 ns) has duty 40 to 60 %, a minimum below 0.1 vdd,
 *                         a maximum above 0.9 vdd and a period within 1 % of 625 ps
@@ -43,14 +75,45 @@ cml2cmos characterisation: a real div_cml2 in, clk1.6 into a real div_tspc2 and 
 *                         inp - inn crossings): 16 when out follows the divider exactly
 * A figure whose measure did not run is not printed.
 * Run: python3 benches/ngrun.py benches/blocks/cml2cmos.sp --corner tt|slow|fast --dir RUNFOLDER
+* Measured (schematic; hand runs of this deck, 2026-12-21, build/run/new_cml2cmos_tt, _slow,
+*   _fast), and in brackets the deck as it stood before (0.5 V a side through 100 ohm into the
+*   divider, an ideal 100 uA; build/run/base_cml2cmos_*, the same day):
+*     figure           tt                slow              fast
+*     vin_mv           337.8 (390.3)     359.5 (387.8)     313.4 (378.0)
+*     vtank_mv         235.3             247.5             231.5
+*     fout_ghz         1.600 (1.600)     1.600 (1.600)     1.600 (1.600)
+*     duty_pct         50.29 (50.14)     50.17 (49.15)     50.61 (50.64)
+*     low_v            -0.028 (-0.029)   -0.023 (-0.022)   -0.029 (-0.031)
+*     high_v           1.243 (1.246)     1.174 (1.175)     1.304 (1.310)
+*     idd_ua           170.5 (172.5)     138.9 (140.6)     206.0 (206.8)
+*     delay_ps         183.2 (182.0)     279.4 (284.0)     111.8 (111.1)
+*     delay_rise_ps    181.5 (180.9)     278.2 (286.1)     109.0 (108.2)
+*     delay_fall_ps    184.9 (183.1)     280.5 (281.8)     114.6 (114.0)
+*     trise_ps         24.3 (24.4)       39.2 (39.1)       17.5 (17.1)
+*     tfall_ps         21.9 (21.2)       35.7 (34.0)       16.0 (15.3)
+*     settle_ns        1.974 (1.973)     2.704 (2.713)     1.901 (1.900)
+*     edges            16 (16)           16 (16)           16 (16)
 vsup vdd 0 {vdd}
 vdiv vddd 0 {vdd}
 vdut vddc 0 {vdd}
-ib vdd ibias dc 100u
-vsp sp 0 sin({vdd} 0.5 3.2e9 0 0 0)
-vsn sn 0 sin({vdd} 0.5 3.2e9 0 0 180)
-rsp sp cp 100
-rsn sn cn 100
+* tank stand-in: a 3.2 GHz sine at vdd common mode, each side through half the tank's
+* differential resistance at resonance, by corner (keyed by the header's vdd: 1.14 slow, 1.26
+* fast, else tt)
+.param vtk={vdd < 1.17 ? 0.2477 : (vdd > 1.23 ? 0.2318 : 0.2356)}
+.param rtk={vdd < 1.17 ? 233 : (vdd > 1.23 ? 230 : 233.5)}
+vsp sp 0 sin({vdd} {vtk} 3.2e9 0 0 0)
+vsn sn 0 sin({vdd} {vtk} 3.2e9 0 0 180)
+rsp sp cp {rtk}
+rsn sn cn {rtk}
+* bias: the real bias_beta from the loads' supply, ib_div into the divider's ibias, with the
+* level above's 50 um bias routes (7.5 fF each); ib_osc and ib_buf into their clients' diodes
+* (osc_core's xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4)
+xbias ibo ibias ibb vdd 0 bias_beta
+cw_ib_osc ibo 0 7.5f
+cw_ib_div ibias 0 7.5f
+cw_ib_buf ibb 0 7.5f
+xdo ibo ibo 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xdb ibb ibb 0 0 sg13_lv_nmos w=12u l=0.3u ng=4
 xdiv cp cn inp inn ibias vddd 0 div_cml2
 cw_inp inp 0 1.5f
 cw_inn inn 0 1.5f
@@ -91,6 +154,9 @@ let vmx = vecmax(vd)
 let vmn = vecmin(vd)
 let cml2cmos_vin_mv = (vmx-vmn)/2*1000
 print cml2cmos_vin_mv
+let vtk = v(cp)-v(cn)
+let cml2cmos_vtank_mv = (vecmax(vtk)-vecmin(vtk))/4*1000
+print cml2cmos_vtank_mv
 * rising edges of out, counted from the saved vector (never fails)
 let a = v(out) gt vh
 let n = length(a)

@@ -1,6 +1,36 @@
 div_cml2 characterisation: 3.2 GHz tank-like drive, 1.6 GHz output
-* The tank is stood in for by a differential sine at vdd common mode, 0.5 V peak per side,
-* through 100 ohm per side. ibias is a 100 uA source standing for bias_beta's mirror output.
+* Tank stand-in (the same in the div_cml2, cml2cmos, edge_gen_div and detector decks): a 3.2 GHz
+*   differential sine at vdd common mode, each side through half the tank's resistance at
+*   resonance, at the swing of the loop's tank at the corner, by corner (.param vtk, rtk, keyed
+*   by the header's vdd: 1.14 V slow, 1.26 V fast, else tt):
+*     corner  loop band, DAC code (vtune)  swing, peak per side  tank at resonance (diff.)
+*     tt      15, 138 (0.6469 V)           235.6 mV              467 ohm (233.5 ohm a side)
+*     slow     9, 137 (0.6101 V)           247.7 mV              466 ohm (233 ohm)
+*     fast    23, 129 (0.6349 V)           231.8 mV              460 ohm (230 ohm)
+*   The band and code are the loop's lock at each corner (the clean-clone CI run at 751567e);
+*   vtune = vdd code/256 (dac_r2r8's transfer). Swing: copies of osc_core's block deck at that
+*   band and vtune, no pulse, run to 11 ns, half of osc_core_amp_v over six cycles from 8.5 ns
+*   (0.4712, 0.4955, 0.4636 V differential peak; hand runs of 2026-12-21, build/run/osc_tt,
+*   osc_slow, osc_fast). Resistance: the same copies with an AC analysis at the operating point,
+*   1 A of AC current between outp and outn, the tail off (osc_core's ibias held at 0 V,
+*   bias_beta's ib_osc into a diode of its own) so that the pair's negative conductance is out:
+*   |Z| peaks at 466.9 ohm at 3.209 GHz (tt), 465.8 at 3.210 (slow), 460.3 at 3.195 (fast)
+*   (build/run/osac_*): the coil, varactors, bank and injection network with the tank's real
+*   loads (cml_buf, div_cml2 and cml2cmos, the 35 fF routes). Beside it, the running
+*   oscillator's large-signal output resistance, R_L (V/V' - 1) from the swing's drop under a
+*   resistor R_L across the tank: 621 ohm (4 kohm) and 608 ohm (8 kohm) at tt, 628 ohm at slow,
+*   601 ohm at fast (4 kohm; build/run/oscR_*, oscR8_tt). The deck prints the swing at the
+*   divider's input (vtank_mv with the deck's prefix, peak per side): within 0.2 % of the
+*   source's. Left out: the tank's capacitance, which shunts the harmonics of the divider's
+*   input current that the resistor turns into voltage, and the tank's answer to the injection
+*   pulse (the loop and pull decks hold the real tank). The copies of osc_core's deck: its
+*   .param band and vt set as above, tmeas=8.5n, tstop=11n, tinj=20n, inj=0 (and for the
+*   resistance, its .control replaced by op and ac lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s
+*   maximum); they are not kept.
+* Bias: the real bias_beta (circuits/bias_beta.spice) from the loads' supply, as the loop has it:
+*   ib_div into the divider's ibias, ib_osc and ib_buf into their clients' diodes (osc_core's
+*   xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4), each route 50 um (cw_ib_*, 7.5 fF, as the nepilo
+*   level); ib_div is 100.9 uA (tt), 112.1 (slow), 95.3 (fast) in bias_beta's header.
 * Load: the real next stage, cml2cmos (inp on outp, inn on outn), its output clk1.6 loaded as in
 * the divider chain and the nepilo level: the first div_tspc2's clk (3.2 fF, the div_tspc2 deck's
 * input capacitance) and its 10 um route (1.5 fF), the 30 um route to edge_gen_div (4.5 fF, the
@@ -10,14 +40,25 @@ div_cml2 characterisation: 3.2 GHz tank-like drive, 1.6 GHz output
 * (about 1.5 fF, an estimate): cl_cka 2.25 fF. (Until the window generator framed by the
 * divider replaced edge_gen, this was 5 fF for div_tspc2's and edge_gen's clock inputs.)
 * Prints: div_cml2_fout_ghz (16 output cycles), div_cml2_swing_mv (differential peak),
+* div_cml2_vtank_mv (the stand-in's swing at inp, inn: peak per side, half the differential),
 * div_cml2_vcm_mv (output common mode), div_cml2_idd_ma (the block's vdd pin, without the
-* 0.1 mA reference), div_cml2_cin_ff (input capacitance per side at 3.2 GHz: the quadrature
-* part of the fundamental of the inp current over the fundamental of v(inp), over 32 input
-* cycles).
+* 0.1 mA reference from bias_beta), div_cml2_cin_ff (input capacitance per side at 3.2 GHz:
+* the quadrature part of the fundamental of the inp current, (v(sp) - v(inp))/rtk, over the
+* fundamental of v(inp), over 32 input cycles).
 * Run: python3 benches/ngrun.py benches/blocks/div_cml2.sp --corner tt|slow|fast
+* Measured (schematic; hand runs of this deck, 2026-12-21, build/run/new_div_cml2_tt, _slow,
+*   _fast), and in brackets the deck as it stood before (0.5 V a side through 100 ohm, an ideal
+*   100 uA; build/run/base_div_cml2_*, the same day):
+*     corner  fout GHz  swing mV        vcm mV           idd mA          cin fF        vtank mV
+*     tt      1.600     335.2 (389.6)   963.6 (962.8)    0.721 (0.723)   9.23 (9.14)   235.3
+*     slow    1.600     355.8 (385.6)   881.3 (898.3)    0.713 (0.666)   8.89 (8.87)   247.5
+*     fast    1.600     312.3 (379.4)   1044.1 (1032.5)  0.730 (0.769)   9.63 (9.48)   231.5
+*   The output's swing falls with the lower drive; idd and the common mode follow bias_beta's
+*   ib_div (about 12 % over 100 uA at slow, 5 % under at fast). The two causes were not run apart.
 *
 * Development sweeps (this deck with the drive's frequency and amplitude changed, the same
-* cml2cmos load; settle 20 input cycles and at least 8 ns, then 10 output cycles; "divides" =
+* cml2cmos load, but the deck's earlier stand-in: the sine through 100 ohm per side and an ideal
+* 100 uA into ibias; not rerun with the tank's resistance and bias_beta; settle 20 input cycles and at least 8 ns, then 10 output cycles; "divides" =
 * output frequency within 0.2 % of fin/2 and at least 100 mV differential peak). Grid points:
 * 0.1, 0.15 (0.6 V only), 0.2, 0.3, 0.4, 0.5, 0.7, 1.0, 2.9, 3.2, 3.5, then 5.0 to 7.0 GHz in
 * 0.5 GHz steps; the next grid point outside each range fails unless noted. 1.0 to 2.9 GHz was
@@ -38,11 +79,24 @@ div_cml2 characterisation: 3.2 GHz tank-like drive, 1.6 GHz output
 *   miscount; above the highest the output no longer follows.
 vsup vdd 0 {vdd}
 vdiv vddd 0 {vdd}
-ib vdd ibias dc 100u
-vsp sp 0 sin({vdd} 0.5 3.2e9 0 0 0)
-vsn sn 0 sin({vdd} 0.5 3.2e9 0 0 180)
-rsp sp inp 100
-rsn sn inn 100
+* tank stand-in: a 3.2 GHz sine at vdd common mode, each side through half the tank's
+* differential resistance at resonance, by corner (keyed by the header's vdd: 1.14 slow, 1.26
+* fast, else tt)
+.param vtk={vdd < 1.17 ? 0.2477 : (vdd > 1.23 ? 0.2318 : 0.2356)}
+.param rtk={vdd < 1.17 ? 233 : (vdd > 1.23 ? 230 : 233.5)}
+vsp sp 0 sin({vdd} {vtk} 3.2e9 0 0 0)
+vsn sn 0 sin({vdd} {vtk} 3.2e9 0 0 180)
+rsp sp inp {rtk}
+rsn sn inn {rtk}
+* bias: the real bias_beta from the loads' supply, ib_div into the divider's ibias, with the
+* level above's 50 um bias routes (7.5 fF each); ib_osc and ib_buf into their clients' diodes
+* (osc_core's xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4)
+xbias ibo ibias ibb vdd 0 bias_beta
+cw_ib_osc ibo 0 7.5f
+cw_ib_div ibias 0 7.5f
+cw_ib_buf ibb 0 7.5f
+xdo ibo ibo 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xdb ibb ibb 0 0 sg13_lv_nmos w=12u l=0.3u ng=4
 xdut inp inn outp outn ibias vddd 0 div_cml2
 xload outp outn clk16 vdd 0 cml2cmos
 * clk1.6's loads: the first div_tspc2's clk and the routes (estimate), edge_gen_div's first
@@ -53,6 +107,7 @@ xna cka clk16 0 0 sg13_lv_nmos w=0.5u l=0.13u
 cl_cka cka 0 2.25f
 * start condition: a small offset at outp so that the symmetric circuit leaves its balance
 .ic v(outp)={vdd-0.05}
+.csparam rtkv={rtk}
 .options method=trap
 .control
 tran 1p 19n 0 3.125p
@@ -74,8 +129,13 @@ meas tran vmax max vd from=8n to=18n
 meas tran vmin min vd from=8n to=18n
 meas tran vcm avg v(outp) from=8n to=18n
 meas tran iavg avg i(vdiv) from=8n to=18n
+let vin = v(inp)-v(inn)
+let vinmax = -1
+let vinmin = 1
+meas tran vinmax max vin from=8n to=18n
+meas tran vinmin min vin from=8n to=18n
 let w = 2*pi*3.2e9
-let ii = (v(sp)-v(inp))/100
+let ii = (v(sp)-v(inp))/rtkv
 let ic = ii*cos(w*time)
 let is = ii*sin(w*time)
 let vc = (v(inp)-v(vdd))*cos(w*time)
@@ -96,6 +156,10 @@ if vmax > vmin
       end
     end
   end
+end
+if vinmax > vinmin
+  let div_cml2_vtank_mv = (vinmax-vinmin)/4*1000
+  print div_cml2_vtank_mv
 end
 if vcm > 0
   let div_cml2_vcm_mv = vcm*1000

@@ -1,14 +1,16 @@
 edge_gen_div characterisation: windows framed by the divider's state, their widths, openings and the framing sample
 * Stimulus (each source through a real source impedance):
-*   a clean 3.2 GHz differential sine (common mode vdd, 0.5 V peak per side) through 100 ohm
-*   per side into the real divider chain (circuits/top/div_chain.spice), ibias 100 uA from an
-*   ideal bench source (standing for bias_beta); the chain's clk16, c8, c4, c2 and div drive the
+*   the tank stand-in below (a clean 3.2 GHz sine through the tank's resistance at resonance)
+*   into the real divider chain (circuits/top/div_chain.spice), its ibias from the real
+*   bias_beta (below); the chain's clk16, c8, c4, c2 and div drive the
 *   block through routes of 30 um (clk16, 4.5 fF) and 10 um each (1.5 fF; 0.15 fF per um), div
 *   also the logic's bridge (5 fF).
 *   A 100 MHz reference (40 ps edges, 50 % at half swing, first rising edge at tr0 = 3.108 ns;
 *   the sine is exactly 32 periods of it) through 50 ohm into the real injection pulse
-*   generator (circuits/inj_pulse_edge.spice, en high through 1 kohm); its pulse drives 290 fF
-*   (osc_core's injection switch gate at tt), 9 fF of route to the switch and a 30 um tap
+*   generator (circuits/inj_pulse_edge.spice, en high through 1 kohm); its pulse drives the real injection switch (osc_core's xmi 240u/0.13u ng=120 as
+*   a device, its channel ends pi, ni on osc_core's bias network, 3.5 kohm to vbi = 0.25 vdd
+*   from the rhigh divider, and on its 18.2 pF coupling caps, their tank ends at vdd; in place of
+*   the earlier linear 290 fF), 9 fF of route to the switch and a 30 um tap
 *   (4.5 fF) to the block's pls. A pulse comes in every period.
 *   sel through 1 kohm with 30 ps edges as the logic launches it: 0 in the first period, then
 *   toggling 40 ps after each falling reference edge (50 % at tr0 + 5.04 ns + 10 ns k).
@@ -16,6 +18,38 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   from tr0 + 40 ns; ff = fp + 12 mod 16 = 11, then 12 from tr0 + 50 ns (each changes in a
 *   period whose sel does not select it). Code 15 is the framing rule's code for this deck's
 *   start at every corner (edge_gen_div_frame_code below).
+* Tank stand-in (the same in the div_cml2, cml2cmos, edge_gen_div and detector decks): a 3.2 GHz
+*   differential sine at vdd common mode, each side through half the tank's resistance at
+*   resonance, at the swing of the loop's tank at the corner, by corner (.param vtk, rtk, keyed
+*   by the header's vdd: 1.14 V slow, 1.26 V fast, else tt):
+*     corner  loop band, DAC code (vtune)  swing, peak per side  tank at resonance (diff.)
+*     tt      15, 138 (0.6469 V)           235.6 mV              467 ohm (233.5 ohm a side)
+*     slow     9, 137 (0.6101 V)           247.7 mV              466 ohm (233 ohm)
+*     fast    23, 129 (0.6349 V)           231.8 mV              460 ohm (230 ohm)
+*   The band and code are the loop's lock at each corner (the clean-clone CI run at 751567e);
+*   vtune = vdd code/256 (dac_r2r8's transfer). Swing: copies of osc_core's block deck at that
+*   band and vtune, no pulse, run to 11 ns, half of osc_core_amp_v over six cycles from 8.5 ns
+*   (0.4712, 0.4955, 0.4636 V differential peak; hand runs of 2026-12-21, build/run/osc_tt,
+*   osc_slow, osc_fast). Resistance: the same copies with an AC analysis at the operating point,
+*   1 A of AC current between outp and outn, the tail off (osc_core's ibias held at 0 V,
+*   bias_beta's ib_osc into a diode of its own) so that the pair's negative conductance is out:
+*   |Z| peaks at 466.9 ohm at 3.209 GHz (tt), 465.8 at 3.210 (slow), 460.3 at 3.195 (fast)
+*   (build/run/osac_*): the coil, varactors, bank and injection network with the tank's real
+*   loads (cml_buf, div_cml2 and cml2cmos, the 35 fF routes). Beside it, the running
+*   oscillator's large-signal output resistance, R_L (V/V' - 1) from the swing's drop under a
+*   resistor R_L across the tank: 621 ohm (4 kohm) and 608 ohm (8 kohm) at tt, 628 ohm at slow,
+*   601 ohm at fast (4 kohm; build/run/oscR_*, oscR8_tt). The deck prints the swing at the
+*   divider's input (vtank_mv with the deck's prefix, peak per side): within 0.2 % of the
+*   source's. Left out: the tank's capacitance, which shunts the harmonics of the divider's
+*   input current that the resistor turns into voltage, and the tank's answer to the injection
+*   pulse (the loop and pull decks hold the real tank). The copies of osc_core's deck: its
+*   .param band and vt set as above, tmeas=8.5n, tstop=11n, tinj=20n, inj=0 (and for the
+*   resistance, its .control replaced by op and ac lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s
+*   maximum); they are not kept.
+* Bias: the real bias_beta (circuits/bias_beta.spice) from the loads' supply, as the loop has it:
+*   ib_div into the divider's ibias, ib_osc and ib_buf into their clients' diodes (osc_core's
+*   xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4), each route 50 um (cw_ib_*, 7.5 fF, as the nepilo
+*   level); ib_div is 100.9 uA (tt), 112.1 (slow), 95.3 (fast) in bias_beta's header.
 * Loads: win drives the real gro_tdc (circuits/gro_tdc.spice, outputs open); fs 2 fF (the
 *   logic's bridge). The block has its own ideal supply (vdde) for its current.
 * Start (a defined state; nothing in the chain or the block is reset): .ic on the chain's
@@ -70,24 +104,51 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *                              its level; _fs_out, _fs_out_v   after the pulse of the next
 *                              period (sel = 0, no window)
 *   edge_gen_div_idd_ua        mean current of the block's supply over four periods
+*   edge_gen_div_vtank_mv      the stand-in's swing at the chain's input (peak per side)
 * Run: python3 benches/ngrun.py benches/blocks/edge_gen_div.sp --corner tt|slow|fast
 *   (make edge_gen_div CORNER=...; the blocks bench runs it with the other block decks):
 *   3.0 to 3.3 CPU minutes a corner (hand runs, 2026-12-21). Its figures at tt, slow and fast
-*   stand in edge_gen_div's header (made at 2.5 ps steps; see Time step).
-* Time step: at most 5 ps (64 steps of the 3.2 GHz input; the sine is an ideal source, so the
-*   step sets no tank frequency here). Against 2.5 ps, hand runs at tt and slow (2026-12-21)
+*   stand in edge_gen_div's header (hand runs at 5 ps steps with the stand-in, bias and switch
+*   below, build/run/new_edge_gen_div_tt, _slow, _fast).
+* Before and after the stand-in at the loop's swing through the tank's resistance, bias_beta
+*   and the switch as a device (the deck as it stood before, 0.5 V a side through 100 ohm, an
+*   ideal 100 uA and 290 fF, build/run/base_edge_gen_div_*; both at 5 ps, 2026-12-21), the
+*   model's figures, tt / slow / fast:
+*     diff_ps          -0.112 / -0.169 / -0.025   now   -0.099 / -0.170 / -0.028
+*     width0_ps        2545.01 / 2563.88 / 2532.92     2545.01 / 2563.70 / 2532.92
+*     open1_clk_ps     390.11 / 551.07 / 281.74        390.09 / 551.07 / 281.86
+*     fs_delay_ps      119.06 / 168.33 / 85.84         119.21 / 167.94 / 86.03
+*   Elsewhere: the windows open 0.75 ps (tt), 9.8 ps (slow) and 0.01 ps (fast) earlier against
+*   the reference (open1_ref_ps), the divider chain's delay at the lower drive and bias_beta's
+*   current; ti_ps (the pulse into the real switch) 0.56, 0.85, 0.31 ps earlier; frame code 15
+*   and four codes held at every corner, as before.
+* Time step: at most 5 ps (64 steps of the 3.2 GHz input; the stand-in has no tank, so the
+*   step sets no tank frequency here). Against 2.5 ps, hand runs at tt and slow (2026-12-21,
+*   the earlier stand-in)
 *   read the model's figures within 0.006 ps (diff), 0.06 ps (widths), 0.05 ps (fs delay) and
 *   0.24 ps (the opening after clk1.6), every opening and closing within 0.33 ps, the frame
 *   code the same, at half the CPU time (195 and 181 s against 6.3 to 6.6 minutes).
 .param tr0=3.108n
 vdd vdd 0 {vdd}
 vdde vdde 0 {vdd}
-* 3.2 GHz, 0.5 V peak per side around vdd, through 100 ohm per side, into the real divider chain
-vinp sp 0 sin({vdd} 0.5 3.2g 0 0 0)
-vinn sn 0 sin({vdd} 0.5 3.2g 0 0 180)
-rinp sp inp 100
-rinn sn inn 100
-iib vdd ibias dc 100u
+* tank stand-in: a 3.2 GHz sine at vdd common mode, each side through half the tank's
+* differential resistance at resonance, by corner (keyed by the header's vdd: 1.14 slow, 1.26
+* fast, else tt)
+.param vtk={vdd < 1.17 ? 0.2477 : (vdd > 1.23 ? 0.2318 : 0.2356)}
+.param rtk={vdd < 1.17 ? 233 : (vdd > 1.23 ? 230 : 233.5)}
+vsp sp 0 sin({vdd} {vtk} 3.2e9 0 0 0)
+vsn sn 0 sin({vdd} {vtk} 3.2e9 0 0 180)
+rsp sp inp {rtk}
+rsn sn inn {rtk}
+* bias: the real bias_beta from the loads' supply, ib_div into the divider's ibias, with the
+* level above's 50 um bias routes (7.5 fF each); ib_osc and ib_buf into their clients' diodes
+* (osc_core's xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4)
+xbias ibo ibias ibb vdd 0 bias_beta
+cw_ib_osc ibo 0 7.5f
+cw_ib_div ibias 0 7.5f
+cw_ib_buf ibb 0 7.5f
+xdo ibo ibo 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xdb ibb ibb 0 0 sg13_lv_nmos w=12u l=0.3u ng=4
 .include circuits/top/div_chain.spice
 .include circuits/edge_gen_div.spice
 .include circuits/inj_pulse_edge.spice
@@ -106,8 +167,18 @@ rref ref0 ref 50
 ven en0 0 dc {vdd}
 ren en0 en 1k
 xip ref en pls vdd 0 inj_pulse_edge
-* the injection switch's gate (osc_core, about 290 fF at tt), 60 um of route to it, 30 um of tap
-cl_sw pls 0 290f
+* the injection switch (osc_core's xmi 240u/0.13u ng=120) as a device on the pulse, its channel
+* ends swpi, swni (its pi, ni) on osc_core's bias network (xrip, xrin 3.5 kohm to swvb from
+* xrbt, xrbb) and its
+* coupling caps (xcip, xcin 18.2 pF), whose tank ends sit at vdd, the tank's common mode
+xmi swpi pls swni 0 sg13_lv_nmos w=240u l=0.13u ng=120
+xrip swpi swvb 0 rhigh w=0.5u l=1.3u b=0
+xrin swni swvb 0 rhigh w=0.5u l=1.3u b=0
+xrbt vdd swvb 0 rhigh w=0.5u l=20u b=0
+xrbb swvb 0 0 rhigh w=0.5u l=6.7u b=0
+xcip vdd swpi cap_cmim w=55u l=55u m=4
+xcin vdd swni cap_cmim w=55u l=55u m=4
+* 60 um of route to the switch, 30 um of tap to edge_gen_div
 cw_pls_sw pls 0 9f
 cw_pls_eg pls 0 4.5f
 * sel: 0, then toggling 40 ps after each falling reference edge (30 ps edges, 1 kohm)
@@ -155,6 +226,9 @@ let tend = tr0 + 60.5n
 set s_tend = $&tend
 tran 1p $s_tend 0 5p
 let vh = 0.5*v(vdd)[0]
+let vtk = v(inp)-v(inn)
+let vtank = (vecmax(vtk)-vecmin(vtk))/4*1000
+echo "edge_gen_div_vtank_mv = $&vtank"
 let tr0 = 3.108n
 let tend = tr0 + 60.5n
 * one window in each sel period: P1, F1, P2, F2 (codes 15 and 11), P3, F3 (codes 0 and 12)
