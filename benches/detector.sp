@@ -7,11 +7,11 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   per um); div also the logic's bridge (5 fF). A 100 MHz reference coherent with the sine
 *   (exactly 32 periods), 40 ps edges, 50 % at half swing, first rising edge at tr0 = 3.108 ns,
 *   through 50 ohm drives the injection pulse generator (circuits/inj_pulse_edge.spice, en high
-*   through 1 kohm); its pulse drives the real injection switch (osc_core's xmi 240u/0.13u ng=120 as
-*   a device, its channel ends pi, ni on osc_core's bias network, 3.5 kohm to vbi = 0.25 vdd
-*   from the rhigh divider, and on its 18.2 pF coupling caps, their tank ends at vdd; in place of
-*   the earlier linear 290 fF), 9 fF of
-*   route to it and a 30 um tap (4.5 fF) to edge_gen_div's pls. sel through 1 kohm with 30 ps
+*   through 1 kohm); its pulse drives the real injection switch (osc_core's xmi 240u/0.13u
+*   ng=120 as a device, its channel ends on osc_core's bias network, 3.5 kohm each to 0.25 vdd
+*   from the rhigh divider, and on its 18.2 pF coupling caps, their tank ends at vdd; in place
+*   of the earlier linear 290 fF), 9 fF of route to it and a 30 um tap (4.5 fF) to
+*   edge_gen_div's pls. sel through 1 kohm with 30 ps
 *   edges: 1 until 40 ps after the second falling reference edge (tr0 + 15.04 ns, the logic's
 *   timing), then 0. Frame codes from dc sources through 1 kohm each (standard-cell outputs),
 *   set by the .control below.
@@ -97,6 +97,11 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   frame code 15 at each; 54, 86 and 63 s of analysis time (ngspice's count; 51, 46 and 65 s
 *   before, on a shared machine). "Before" is the deck as it stood (0.5 V a side through
 *   100 ohm, an ideal 100 uA, 290 fF for the switch; build/run/base_detector_*, the same day).
+*   With the kit's mismatch, 10 samples at tt (signoff sim signoff/nepilo.toml detector
+*   --corner tt -j 2, build/signoff/det_fe; the header's mismatch sections, .option seed=1 to
+*   10): offset_ps 0.022 to 0.048 (P narrower than F in every sample; detector_offset met),
+*   widths 2540.9 to 2547.7 ps, frame code 15 in each, vtank_mv 235.23 to 235.34; 8.8 CPU
+*   minutes for the 10 (524 s user time of the command, two at a time).
 *   Earlier, with that stand-in at 2.5 ps: by hand without mismatch (build/run/det3.tt, .slow,
 *   .fast) offset_ps 0.039, 0.073, 0.014 at tt, slow, fast, frame code 15 at each; with the kit's
 *   mismatch, 10 samples at tt through signoff (build/signoff/egd_det3): offset_ps 0.014 to
@@ -107,8 +112,8 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   build/signoff/egd_det): 0.031, 0.062, 0.012 by hand, 0.017 to 0.046 over the samples.
 *   (The figures above were made at 2.5 ps steps.)
 * Time step: at most 5 ps (64 steps of the 3.2 GHz input; no tank here). Hand runs of this
-*   deck with its earlier stand-in, without mismatch at tt and slow (2026-12-21): 2.5 ps read offset_ps
-*   0.044 and 0.077, widths 2545.02 / 2545.06 and 2563.83 / 2563.91 ps, 112 and 111 CPU s;
+*   deck with its earlier stand-in, without mismatch at tt and slow (2026-12-21): 2.5 ps read
+*   offset_ps 0.044 and 0.077, widths 2545.02 / 2545.06 and 2563.83 / 2563.91 ps, 112 and 111 CPU s;
 *   5 ps read 0.050 and 0.077, widths 2544.96 / 2545.01 and 2563.80 / 2563.88 ps, 62 and 61
 *   CPU s, frame code 15 in all four.
 * Run: python3 benches/ngrun.py benches/detector.sp --corner tt|slow|fast --dir RUNFOLDER
@@ -153,8 +158,8 @@ ren en0 en 1k
 xip ref en pls vdd 0 inj_pulse_edge
 * the injection switch (osc_core's xmi 240u/0.13u ng=120) as a device on the pulse, its channel
 * ends swpi, swni (its pi, ni) on osc_core's bias network (xrip, xrin 3.5 kohm to swvb from
-* xrbt, xrbb) and its
-* coupling caps (xcip, xcin 18.2 pF), whose tank ends sit at vdd, the tank's common mode
+* xrbt, xrbb) and its coupling caps (xcip, xcin 18.2 pF), whose tank ends sit at vdd, the tank's
+* common mode
 xmi swpi pls swni 0 sg13_lv_nmos w=240u l=0.13u ng=120
 xrip swpi swvb 0 rhigh w=0.5u l=1.3u b=0
 xrin swni swvb 0 rhigh w=0.5u l=1.3u b=0

@@ -296,7 +296,10 @@
 *     close_sel0_before_pulse_ps    849.9     624.4     1008.0
 *   With the deck's earlier stand-in (0.5 V a side through 100 ohm, an ideal 100 uA, 290 fF
 *   for the switch; build/run/base_detector_*, the same day, 5 ps): offset_ps 0.050, 0.077,
-*   0.028. With the kit's mismatch, on that earlier stand-in at 2.5 ps (signoff sim
+*   0.028. With the kit's mismatch and the new stand-in (signoff sim signoff/nepilo.toml
+*   detector --corner tt, 10 samples, build/signoff/det_fe, 5 ps): offset_ps 0.022 to 0.048 ps
+*   (P narrower than F in every sample), widths 2540.9 to 2547.7 ps, frame code 15 in every
+*   sample, 0.9 CPU minutes a sample. On the earlier stand-in at 2.5 ps (signoff sim
 *   signoff/nepilo.toml detector --corner tt, 10 samples, build/signoff/egd_det3): offset_ps
 *   0.014 to 0.047 ps (P narrower than F in every sample), widths 2541.2 to 2552.9 ps, frame
 *   code 15 in every sample, every operating point by gmin stepping; 3.4 CPU minutes a sample.

@@ -58,7 +58,8 @@ div_cml2 characterisation: 3.2 GHz tank-like drive, 1.6 GHz output
 *
 * Development sweeps (this deck with the drive's frequency and amplitude changed, the same
 * cml2cmos load, but the deck's earlier stand-in: the sine through 100 ohm per side and an ideal
-* 100 uA into ibias; not rerun with the tank's resistance and bias_beta; settle 20 input cycles and at least 8 ns, then 10 output cycles; "divides" =
+* 100 uA into ibias; not rerun with the tank's resistance and bias_beta; settle 20 input cycles
+* and at least 8 ns, then 10 output cycles; "divides" =
 * output frequency within 0.2 % of fin/2 and at least 100 mV differential peak). Grid points:
 * 0.1, 0.15 (0.6 V only), 0.2, 0.3, 0.4, 0.5, 0.7, 1.0, 2.9, 3.2, 3.5, then 5.0 to 7.0 GHz in
 * 0.5 GHz steps; the next grid point outside each range fails unless noted. 1.0 to 2.9 GHz was

@@ -7,11 +7,12 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   also the logic's bridge (5 fF).
 *   A 100 MHz reference (40 ps edges, 50 % at half swing, first rising edge at tr0 = 3.108 ns;
 *   the sine is exactly 32 periods of it) through 50 ohm into the real injection pulse
-*   generator (circuits/inj_pulse_edge.spice, en high through 1 kohm); its pulse drives the real injection switch (osc_core's xmi 240u/0.13u ng=120 as
-*   a device, its channel ends pi, ni on osc_core's bias network, 3.5 kohm to vbi = 0.25 vdd
-*   from the rhigh divider, and on its 18.2 pF coupling caps, their tank ends at vdd; in place of
-*   the earlier linear 290 fF), 9 fF of route to the switch and a 30 um tap
-*   (4.5 fF) to the block's pls. A pulse comes in every period.
+*   generator (circuits/inj_pulse_edge.spice, en high through 1 kohm); its pulse drives the
+*   real injection switch (osc_core's xmi 240u/0.13u ng=120 as a device, its channel ends on
+*   osc_core's bias network, 3.5 kohm each to 0.25 vdd from the rhigh divider, and on its
+*   18.2 pF coupling caps, their tank ends at vdd; in place of the earlier linear 290 fF), 9 fF
+*   of route to the switch and a 30 um tap (4.5 fF) to the block's pls. A pulse comes in every
+*   period.
 *   sel through 1 kohm with 30 ps edges as the logic launches it: 0 in the first period, then
 *   toggling 40 ps after each falling reference edge (50 % at tr0 + 5.04 ns + 10 ns k).
 *   Frame codes through 1 kohm each (standard-cell outputs), 30 ps edges: fp = 15, then 0
@@ -118,10 +119,10 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *     width0_ps        2545.01 / 2563.88 / 2532.92     2545.01 / 2563.70 / 2532.92
 *     open1_clk_ps     390.11 / 551.07 / 281.74        390.09 / 551.07 / 281.86
 *     fs_delay_ps      119.06 / 168.33 / 85.84         119.21 / 167.94 / 86.03
-*   Elsewhere: the windows open 0.75 ps (tt), 9.8 ps (slow) and 0.01 ps (fast) earlier against
-*   the reference (open1_ref_ps), the divider chain's delay at the lower drive and bias_beta's
-*   current; ti_ps (the pulse into the real switch) 0.56, 0.85, 0.31 ps earlier; frame code 15
-*   and four codes held at every corner, as before.
+*   Elsewhere: the windows open 0.75 ps (tt) and 9.8 ps (slow) earlier against the reference
+*   and 0.01 ps later at fast (open1_ref_ps): the divider chain's delay at the lower drive and
+*   bias_beta's current; ti_ps (the pulse into the real switch) 0.56, 0.85, 0.31 ps earlier;
+*   frame code 15 and four codes held at every corner, as before.
 * Time step: at most 5 ps (64 steps of the 3.2 GHz input; the stand-in has no tank, so the
 *   step sets no tank frequency here). Against 2.5 ps, hand runs at tt and slow (2026-12-21,
 *   the earlier stand-in)
@@ -169,8 +170,8 @@ ren en0 en 1k
 xip ref en pls vdd 0 inj_pulse_edge
 * the injection switch (osc_core's xmi 240u/0.13u ng=120) as a device on the pulse, its channel
 * ends swpi, swni (its pi, ni) on osc_core's bias network (xrip, xrin 3.5 kohm to swvb from
-* xrbt, xrbb) and its
-* coupling caps (xcip, xcin 18.2 pF), whose tank ends sit at vdd, the tank's common mode
+* xrbt, xrbb) and its coupling caps (xcip, xcin 18.2 pF), whose tank ends sit at vdd, the tank's
+* common mode
 xmi swpi pls swni 0 sg13_lv_nmos w=240u l=0.13u ng=120
 xrip swpi swvb 0 rhigh w=0.5u l=1.3u b=0
 xrin swni swvb 0 rhigh w=0.5u l=1.3u b=0
