@@ -47,6 +47,11 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   .param band and vt set as above, tmeas=8.5n, tstop=11n, tinj=20n, inj=0 (and for the
 *   resistance, its .control replaced by op and ac lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s
 *   maximum); they are not kept.
+*   Check of the stand-in against the real tank: in the same copies (osc_core with its real
+*   cml_buf and div_cml2 with cml2cmos on the tank), div_cml2's output over the six tank cycles
+*   from 8.5 ns read 335.5, 355.8, 312.9 mV differential peak and 963.7, 881.2, 1043.9 mV common
+*   mode at tt, slow, fast (build/run/oscD_*), against 335.2, 355.8, 312.3 mV and 963.6, 881.3,
+*   1044.1 mV from the div_cml2 deck with this stand-in.
 * Bias: the real bias_beta (circuits/bias_beta.spice) from the loads' supply, as the loop has it:
 *   ib_div into the divider's ibias, ib_osc and ib_buf into their clients' diodes (osc_core's
 *   xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4), each route 50 um (cw_ib_*, 7.5 fF, as the nepilo

@@ -51,6 +51,12 @@ schematic, 2026-12-21; tt / slow / fast):
   before, 50.29 / 50.17 / 50.61 % after; delay 182.0 / 284.0 / 111.1 ps before, 183.2 / 279.4 /
   111.8 ps after.
 
+Check against the real tank: in the copies of osc_core's deck (its real cml_buf and div_cml2
+with cml2cmos on the tank), div_cml2's output over six tank cycles from 8.5 ns read 335.5,
+355.8, 312.9 mV differential peak and 963.7, 881.2, 1043.9 mV common mode at tt, slow, fast,
+against 335.2, 355.8, 312.3 mV and 963.6, 881.3, 1044.1 mV in the div_cml2 deck with the new
+stand-in (389.6, 385.6, 379.4 mV with the old one).
+
 Left out by the stand-in: the tank's capacitance, which shunts the harmonics of the divider's
 input current that a resistor turns into voltage, and the tank's answer to the injection pulse;
 the loop and pull decks hold the real tank.
