@@ -2,18 +2,17 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 * Stimulus: the tank stand-in below, a clean 3.2 GHz sine through a real source impedance (the
 *   tank's resistance at resonance) at the loop's tank swing of the corner, runs the divider
 *   chain (circuits/top/div_chain.spice: div_cml2, cml2cmos, four div_tspc2), its ibias from the
-*   real bias_beta (below). Its clk16, c8, c4, c2 and div
-*   drive edge_gen_div through routes of 30 um (clk16, 4.5 fF) and 10 um (1.5 fF each; 0.15 fF
-*   per um); div also the logic's bridge (5 fF). A 100 MHz reference coherent with the sine
+*   real bias_beta (below). Its clk16, c8, c4, c2 and div drive edge_gen_div through routes of
+*   30 um (clk16, 4.5 fF) and 10 um (1.5 fF each; 0.15 fF per um); div also the logic's bridge
+*   (5 fF). A 100 MHz reference coherent with the sine
 *   (exactly 32 periods), 40 ps edges, 50 % at half swing, first rising edge at tr0 = 3.108 ns,
 *   through 50 ohm drives the injection pulse generator (circuits/inj_pulse_edge.spice, en high
 *   through 1 kohm); its pulse drives the real injection switch (osc_core's xmi 240u/0.13u
 *   ng=120 as a device, its channel ends on osc_core's bias network, 3.5 kohm each to 0.25 vdd
 *   from the rhigh divider, and on its 18.2 pF coupling caps, their tank ends at vdd; in place
 *   of the earlier linear 290 fF), 9 fF of route to it and a 30 um tap (4.5 fF) to
-*   edge_gen_div's pls. sel through 1 kohm with 30 ps
-*   edges: 1 until 40 ps after the second falling reference edge (tr0 + 15.04 ns, the logic's
-*   timing), then 0. Frame codes from dc sources through 1 kohm each (standard-cell outputs),
+*   edge_gen_div's pls. sel through 1 kohm with 30 ps edges: 1 until 40 ps after the second
+*   falling reference edge (tr0 + 15.04 ns, the logic's timing), then 0. Frame codes from dc sources through 1 kohm each (standard-cell outputs),
 *   set by the .control below.
 * Tank stand-in (the same in the div_cml2, cml2cmos, edge_gen_div and detector decks): a 3.2 GHz
 *   differential sine at vdd common mode, each side through half the tank's resistance at

@@ -2,9 +2,9 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 * Stimulus (each source through a real source impedance):
 *   the tank stand-in below (a clean 3.2 GHz sine through the tank's resistance at resonance)
 *   into the real divider chain (circuits/top/div_chain.spice), its ibias from the real
-*   bias_beta (below); the chain's clk16, c8, c4, c2 and div drive the
-*   block through routes of 30 um (clk16, 4.5 fF) and 10 um each (1.5 fF; 0.15 fF per um), div
-*   also the logic's bridge (5 fF).
+*   bias_beta (below); the chain's clk16, c8, c4, c2 and div drive the block through routes of
+*   30 um (clk16, 4.5 fF) and 10 um each (1.5 fF; 0.15 fF per um), div also the logic's bridge
+*   (5 fF).
 *   A 100 MHz reference (40 ps edges, 50 % at half swing, first rising edge at tr0 = 3.108 ns;
 *   the sine is exactly 32 periods of it) through 50 ohm into the real injection pulse
 *   generator (circuits/inj_pulse_edge.spice, en high through 1 kohm); its pulse drives the
