@@ -1,156 +1,201 @@
-cml_buf characterisation: 3.2 GHz tank-like drive, 100 fF differential load
-* The tank is stood in for by a differential sine at vdd common mode, amp peak per side
-* (0.5 V, the low end of the tank's 0.5 to 0.7 V), through 100 ohm per side. ibias is a
-* 100 uA source standing for bias_beta's mirror output. The block has its own supply source
-* (vbuf) so that its current is measured alone.
-* Load: 100 fF between outp and outn (the ADC's sampling-clock input). Settles 2 ns; run
-* tmax 1 ps (trap).
-* Prints (window: 16 input cycles after 2 ns of settling):
+cml_buf characterisation: driven by the real oscillator at the loop's band, biased from bias_beta
+* Stimulus: the buffer's input is the loop's own tank, not a stand-in: coil_pi, osc_core (injection
+*   off: its inj gate held low through 1 kohm) and the real bias_beta with its three outputs into
+*   the blocks' ibias (ib_osc into osc_core, ib_div into div_cml2, ib_buf into cml_buf) and the
+*   level above's 7.5 fF bias routes, as benches/blocks/osc_core.sp has them; so the buffer sees
+*   the tank's own swing (about 0.23 to 0.25 V peak per side at these points), its own source
+*   impedance and the bias current that bias_beta gives at the corner. The tank carries its
+*   other loads: div_cml2 with cml2cmos and 5 fF behind it, the wire loads cw_outp, cw_outn
+*   (35 fF a side). vtune from an ideal source through 40 kohm with 20 pF (the DAC's Thevenin
+*   output and filter); band bits static through 1 kohm.
+* Band and vtune: the band that the loop locked in at each corner in the clean-clone CI run at
+*   751567e (tt 15, slow 9, fast 23), chosen from the corner's vdd (1.2, 1.14, 1.26 V), at a
+*   vtune that puts the free-running tank within 1 MHz of 3.2 GHz in this deck (tt 0.6467 V,
+*   the DAC's code 138; slow 0.6103 V, code 137; fast 0.8295 V, hand runs of 2026-12-21:
+*   3.2008, 3.2005, 3.2008 GHz). The fundamentals below are taken at the tank's own measured
+*   frequency over whole cycles.
+* Load: 100 fF between outp and outn (the ADC's sampling-clock input). The block has its own
+*   supply source (vbuf) so that its current is measured alone; its input current is read by
+*   two 0 V sources (vmp, vmn) between the tank and the buffer's inputs.
+* Start: .ic kick of +-20 mV about vdd on the tank and the same on the injection coupling nodes
+*   (the oscillator deck's start); measured over ncyc (16) tank cycles from the first rising
+*   input crossing after tmeas (2 ns). Numerics: trap, at most 1 ps a step.
+* Prints (window: ncyc whole input cycles):
+*   cml_buf_fin_ghz     the tank's frequency over the window
+*   cml_buf_vin_v       the tank's swing at inp, (max - min)/2, V peak per side
 *   cml_buf_swing_v     differential output, (max - min)/2, V
 *   cml_buf_gain        fundamental of v(outp)-v(outn) over fundamental of v(inp)-v(inn)
 *   cml_buf_duty_pct    duty cycle of v(outp)-v(outn) at its zero crossings, %
 *   cml_buf_delay_ps    output zero crossing after input zero crossing (mean of rise and fall)
 *   cml_buf_edge_ps     20-80 % rise time of v(outp)-v(outn)
 *   cml_buf_vcm_v       output common mode (mean of v(outp))
-*   cml_buf_idd_ma      the block's vdd pin, without the 0.1 mA reference
-*   cml_buf_cin_ff      input capacitance per side at fin: quadrature part of the fundamental
-*                       of the inp current over the fundamental of v(inp)
-*   cml_buf_rin_kohm    input resistance per side at fin: in-phase part of the same
+*   cml_buf_idd_ma      the block's vdd pin, without its reference current from bias_beta
+*   cml_buf_cin_ff      input capacitance per side at the tank's frequency: quadrature part of
+*                       the fundamental of the inp current over the fundamental of v(inp)
+*   cml_buf_rin_kohm    input resistance per side at that frequency: in-phase part of the same
 * Run: python3 benches/ngrun.py benches/blocks/cml_buf.sp --corner tt|slow|fast
-* The drive's frequency is set twice: .param fin and "let fin" in the control block.
-*
-* Development sweeps (this deck with amp and fin changed, 27 runs): differential output swing,
-* V peak, at 2.9 / 3.2 / 3.5 GHz
-*   peak per side   tt                    slow                  fast
-*   0.4 V           0.555 0.529 0.502     0.514 0.484 0.456     0.569 0.546 0.522
-*   0.5 V           0.576 0.550 0.524     0.542 0.513 0.484     0.586 0.564 0.541
-*   0.7 V           0.597 0.572 0.547     0.569 0.541 0.513     0.603 0.583 0.561
-* Over the same grid: input capacitance 6.8 to 7.7 fF per side (it falls with amplitude),
-*   idd 3.13 to 3.73 mA, delay 55 to 70 ps, duty cycle 50.0 %.
-* Input offset: the two sources' common modes at vdd +- 10 mV (tt, 0.5 V) give 50.8 % duty.
-.param amp=0.5 fin=3.2e9
+* Measured (schematic, hand runs of this deck, 2026-12-21):
+*   corner  f GHz   vin V  swing V  gain  duty %  delay ps  edge ps  vcm V  idd mA  cin fF  rin k
+*   tt      3.2008   0.235  0.551    1.16  50.0    117.9     65.2     0.869  4.04    7.75    57.3
+*   slow    3.2005   0.247  0.565    1.13  50.0    125.1     67.0     0.780  4.01    7.60    55.1
+*   fast    3.2008   0.234  0.535    1.14  50.0    112.5     63.6     0.954  4.15    7.97    60.1
+*   The two-stage buffer before it (the circuit's header) read in this deck swing 0.434, 0.410,
+*   0.440 V, cin 7.69, 7.45, 7.94 fF, idd 3.39, 3.31, 3.50 mA (tt, slow, fast).
+* The earlier deck of this name drove the buffer with an ideal 0.5 V-per-side sine through
+*   100 ohm and an ideal 100 uA bias: twice the swing that the tank gives with its 1.5 mA tail,
+*   so it hid how little the buffer limited at the real swing (failure note "cml_buf: the tank's
+*   AM passed at the lower swing").
+.param band={vdd < 1.17 ? 9 : vdd > 1.23 ? 23 : 15}
+.param vt={vdd < 1.17 ? 0.6103 : vdd > 1.23 ? 0.8295 : 0.6467}
+.param ncyc=16
+.param tmeas=2n
+.param bit0={band-2*floor(band/2)}
+.param bit1={floor(band/2)-2*floor(band/4)}
+.param bit2={floor(band/4)-2*floor(band/8)}
+.param bit3={floor(band/8)-2*floor(band/16)}
+.param bit4={floor(band/16)-2*floor(band/32)}
+vosc vddo 0 {vdd}
 vsup vdd 0 {vdd}
 vbuf vddb 0 {vdd}
-ib vdd ibias dc 100u
-vsp sp 0 sin({vdd} {amp} {fin} 0 0 0)
-vsn sn 0 sin({vdd} {amp} {fin} 0 0 180)
-rsp sp inp 100
-rsn sn inn 100
-xdut inp inn outp outn ibias vddb 0 cml_buf
-cload outp outn 100f
+xbias ibias ibd ibb vdd 0 bias_beta
+cw_ib_osc ibias 0 7.5f
+cw_ib_div ibd 0 7.5f
+cw_ib_buf ibb 0 7.5f
+vtn vtn_s 0 {vt}
+rtn vtn_s vtune 40k
+ctn vtune 0 20p
+vb0 b0_s 0 {vdd*bit0}
+vb1 b1_s 0 {vdd*bit1}
+vb2 b2_s 0 {vdd*bit2}
+vb3 b3_s 0 {vdd*bit3}
+vb4 b4_s 0 {vdd*bit4}
+rb0 b0_s b0 1k
+rb1 b1_s b1 1k
+rb2 b2_s b2 1k
+rb3 b3_s b3 1k
+rb4 b4_s b4 1k
+vinj inj_s 0 0
+rinj inj_s inj 1k
+xcoil outp outn vddo 0 coil_pi
+xosc outp outn vtune inj b0 b1 b2 b3 b4 ibias vddo 0 osc_core
+cw_outp outp 0 35f
+cw_outn outn 0 35f
+xdiv outp outn dp dn ibd vdd 0 div_cml2
+xc2c dp dn clk16 vdd 0 cml2cmos
+cl_clk16 clk16 0 5f
+vmp outp inp 0
+vmn outn inn 0
+xdut inp inn bop bon ibb vddb 0 cml_buf
+cload bop bon 100f
+.ic v(outp)={vdd+0.02} v(outn)={vdd-0.02} v(xosc.pi)={0.25*vdd+0.02} v(xosc.ni)={0.25*vdd-0.02}
++ v(dp)={vdd-0.05}
+.csparam ncyc={ncyc}
+.csparam ncyc1={ncyc+1}
+.csparam tmeas={tmeas}
 .options method=trap
 .control
-let fin = 3.2e9
-let tper = 1/fin
-let t0 = 2n
-let t1 = t0 + 16*tper
-let tstop = t1 + 2*tper
+let tstop = tmeas + (ncyc + 3)*340p
 tran 0.5p $&tstop 0 1p
 let vdi = v(inp)-v(inn)
-let vdo = v(outp)-v(outn)
-* sentinels: a failed measure keeps these, and a figure is printed only when its measure held
-let vmax = -1
-let vmin = 1
-let tir = -1
-let tif = -1
-let tor = -1
-let tof = -1
-let tor2 = -1
-let vcm = -1
-let iavg = 1
-meas tran vmax max vdo from=$&t0 to=$&t1
-meas tran vmin min vdo from=$&t0 to=$&t1
-meas tran tir when vdi=0 rise=1 td=$&t0
-meas tran tor when vdo=0 rise=1 td=$&tir
-meas tran tof when vdo=0 fall=1 td=$&tor
-meas tran tor2 when vdo=0 rise=1 td=$&tof
-meas tran tif when vdi=0 fall=1 td=$&tir
-meas tran vcm avg v(outp) from=$&t0 to=$&t1
-let tr = -1
-if vmax > vmin
-  let lo = vmin + 0.2*(vmax-vmin)
-  let hi = vmin + 0.8*(vmax-vmin)
-  meas tran tr trig vdo val=$&lo rise=1 td=$&tof targ vdo val=$&hi rise=1 td=$&tof
-end
-meas tran iavg avg i(vbuf) from=$&t0 to=$&t1
-let w = 2*pi*fin
-* fundamentals as integrals over whole cycles: x = Re(X exp(jwt)), Xr ~ int(x cos), Xi ~ -int(x sin)
-let ii = (v(sp)-v(inp))/100
-let ic = ii*cos(w*time)
-let is = ii*sin(w*time)
-let vc = (v(inp)-v(vdd))*cos(w*time)
-let vs = (v(inp)-v(vdd))*sin(w*time)
-let dic = vdi*cos(w*time)
-let dis = vdi*sin(w*time)
-let doc = vdo*cos(w*time)
-let dos = vdo*sin(w*time)
-let qic = 0
-let qis = 0
-let qvc = 0
-let qvs = 0
-let qdic = 0
-let qdis = 0
-let qdoc = 0
-let qdos = 0
-meas tran qic integ ic from=$&t0 to=$&t1
-meas tran qis integ is from=$&t0 to=$&t1
-meas tran qvc integ vc from=$&t0 to=$&t1
-meas tran qvs integ vs from=$&t0 to=$&t1
-meas tran qdic integ dic from=$&t0 to=$&t1
-meas tran qdis integ dis from=$&t0 to=$&t1
-meas tran qdoc integ doc from=$&t0 to=$&t1
-meas tran qdos integ dos from=$&t0 to=$&t1
-if vmax > vmin
-  let cml_buf_swing_v = (vmax-vmin)/2
-  print cml_buf_swing_v
-end
-let min2 = qdic*qdic+qdis*qdis
-if min2 > 0
-  let cml_buf_gain = sqrt((qdoc*qdoc+qdos*qdos)/min2)
-  print cml_buf_gain
-end
-if tor > 0
-  if tof > tor
-    if tor2 > tof
-      let cml_buf_duty_pct = (tof-tor)/(tor2-tor)*100
-      print cml_buf_duty_pct
-    end
+let vdo = v(bop)-v(bon)
+let ta = -1
+let tb = -1
+meas tran ta when vdi=0 rise=1 td=$&tmeas
+meas tran tb when vdi=0 rise=$&ncyc1 td=$&tmeas
+if ta > 0 and tb > ta
+  let fin = ncyc/(tb-ta)
+  let w = 2*pi*fin
+  let vmax = -1
+  let vmin = 1
+  let tor = -1
+  let tof = -1
+  let tor2 = -1
+  let tif = -1
+  let vcm = -1
+  let iavg = 1
+  meas tran vmax max vdo from=$&ta to=$&tb
+  meas tran vmin min vdo from=$&ta to=$&tb
+  meas tran vinmax max v(inp) from=$&ta to=$&tb
+  meas tran vinmin min v(inp) from=$&ta to=$&tb
+  meas tran tor when vdo=0 rise=1 td=$&ta
+  meas tran tof when vdo=0 fall=1 td=$&tor
+  meas tran tor2 when vdo=0 rise=1 td=$&tof
+  meas tran tif when vdi=0 fall=1 td=$&ta
+  meas tran vcm avg v(bop) from=$&ta to=$&tb
+  let tr = -1
+  if vmax > vmin
+    let lo = vmin + 0.2*(vmax-vmin)
+    let hi = vmin + 0.8*(vmax-vmin)
+    meas tran tr trig vdo val=$&lo rise=1 td=$&tof targ vdo val=$&hi rise=1 td=$&tof
   end
-end
-if tir > 0
-  if tif > tir
-    if tof > tor
-      let dr = tor-tir
-      let df = tof-tif
-      let cml_buf_delay_ps = (dr+df)/2*1e12
-      print cml_buf_delay_ps
-    end
+  meas tran iavg avg i(vbuf) from=$&ta to=$&tb
+  let vcmi = 0
+  meas tran vcmi avg v(inp) from=$&ta to=$&tb
+  let ii = i(vmp)
+  let ic = ii*cos(w*time)
+  let is = ii*sin(w*time)
+  let vc = (v(inp)-vcmi)*cos(w*time)
+  let vs = (v(inp)-vcmi)*sin(w*time)
+  let dic = vdi*cos(w*time)
+  let dis = vdi*sin(w*time)
+  let doc = vdo*cos(w*time)
+  let dos = vdo*sin(w*time)
+  meas tran qic integ ic from=$&ta to=$&tb
+  meas tran qis integ is from=$&ta to=$&tb
+  meas tran qvc integ vc from=$&ta to=$&tb
+  meas tran qvs integ vs from=$&ta to=$&tb
+  meas tran qdic integ dic from=$&ta to=$&tb
+  meas tran qdis integ dis from=$&ta to=$&tb
+  meas tran qdoc integ doc from=$&ta to=$&tb
+  meas tran qdos integ dos from=$&ta to=$&tb
+  let cml_buf_fin_ghz = fin/1e9
+  print cml_buf_fin_ghz
+  let cml_buf_vin_v = (vinmax-vinmin)/2
+  print cml_buf_vin_v
+  if vmax > vmin
+    let cml_buf_swing_v = (vmax-vmin)/2
+    print cml_buf_swing_v
   end
-end
-if tr > 0
-  let cml_buf_edge_ps = tr*1e12
-  print cml_buf_edge_ps
-end
-if vcm > 0
-  let cml_buf_vcm_v = vcm
-  print cml_buf_vcm_v
-end
-if iavg < 0
-  let cml_buf_idd_ma = -iavg*1000
-  print cml_buf_idd_ma
-end
-let vr = qvc
-let vi = -qvs
-let ir = qic
-let iq = -qis
-let vmag = vr*vr+vi*vi
-if vmag > 0
-  let cml_buf_cin_ff = (iq*vr-ir*vi)/vmag/w*1e15
-  print cml_buf_cin_ff
-  let gin = (ir*vr+iq*vi)/vmag
-  if gin > 0
-    let cml_buf_rin_kohm = 1/gin/1000
-    print cml_buf_rin_kohm
+  let min2 = qdic*qdic+qdis*qdis
+  if min2 > 0
+    let cml_buf_gain = sqrt((qdoc*qdoc+qdos*qdos)/min2)
+    print cml_buf_gain
+  end
+  if tor > ta and tof > tor and tor2 > tof
+    let cml_buf_duty_pct = (tof-tor)/(tor2-tor)*100
+    print cml_buf_duty_pct
+  end
+  if tif > ta and tor > ta and tof > tor
+    let dr = tor-ta
+    let df = tof-tif
+    let cml_buf_delay_ps = (dr+df)/2*1e12
+    print cml_buf_delay_ps
+  end
+  if tr > 0
+    let cml_buf_edge_ps = tr*1e12
+    print cml_buf_edge_ps
+  end
+  if vcm > 0
+    let cml_buf_vcm_v = vcm
+    print cml_buf_vcm_v
+  end
+  if iavg < 0
+    let cml_buf_idd_ma = -iavg*1000
+    print cml_buf_idd_ma
+  end
+  let vr = qvc
+  let vi = -qvs
+  let ir = qic
+  let iq = -qis
+  let vmag = vr*vr+vi*vi
+  if vmag > 0
+    let cml_buf_cin_ff = (iq*vr-ir*vi)/vmag/w*1e15
+    print cml_buf_cin_ff
+    let gin = (ir*vr+iq*vi)/vmag
+    if gin > 0
+      let cml_buf_rin_kohm = 1/gin/1000
+      print cml_buf_rin_kohm
+    end
   end
 end
 .endc
