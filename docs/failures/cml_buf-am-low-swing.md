@@ -20,8 +20,8 @@ input at the fundamental) was 0.54, 5.4 dB of suppression, where at the old swin
 
 Fix: a four-stage tapered limiter (tails x2, x4, x8, x30 of the bias diode, each stage about
 twice the one before, 0.54 V I*R steps), the input pair kept at 3u/0.13u so that the tank's
-load stays 7.6 to 8.0 fF per side: 24 to 44 dB of AM suppression from 0.2 to 0.3 V per side at
-every corner. On the same spur runs: -52.8 dBc (tt), -52.3 (slow), -53.3 (fast); amplitude
+load stays 7.6 to 8.0 fF per side: 23.8 to 44.3 dB of AM suppression from 0.2 to 0.3 V per side
+at every corner. On the same spur runs: -52.8 dBc (tt), -52.3 (slow), -53.3 (fast); amplitude
 parts -74.3, -68.9, -76.4 dBc; the rest is the tank's phase (-53.4, -53.0, -53.9). The block
 deck now drives the buffer from the real oscillator at the loop's band and biases it from
 bias_beta. Sizes and figures are in the cml_buf circuit's header.
