@@ -205,7 +205,8 @@ save v(xnep.outp) v(xnep.outn) v(xnep.xosc.tail) v(xnep.ib_osc) v(xnep.xosc.tg) 
 + v(xnep.xosc.nb4) v(b4) v(xnep.xosc.g4) v(xnep.xosc.ap4) v(xnep.xosc.an4) v(xnep.xinj.enb)
 + v(inj_en) v(xnep.xinj.s1) v(ref) v(xnep.xinj.s2) v(xnep.xinj.s3) v(xnep.xinj.s4)
 + v(xnep.xinj.a) v(xnep.xinj.g1) v(xnep.xinj.x1) v(xnep.xinj.s4r) v(xnep.xinj.b) v(xnep.xinj.o1)
-+ v(xnep.ib_buf) v(xnep.xbuf.t1) v(xnep.xbuf.t2) v(xnep.xbuf.an) v(xnep.xbuf.ap) v(outbn)
++ v(xnep.ib_buf) v(xnep.xbuf.t1) v(xnep.xbuf.t2) v(xnep.xbuf.t3) v(xnep.xbuf.t4) v(xnep.xbuf.an)
++ v(xnep.xbuf.ap) v(xnep.xbuf.bp) v(xnep.xbuf.bn) v(xnep.xbuf.cn) v(xnep.xbuf.cp) v(outbn)
 + v(outbp) v(xnep.ib_div) v(xnep.xdc.xdiv.tm) v(xnep.xdc.xdiv.ts) v(xnep.xdc.xdiv.am) v(xnep.xdc.xdiv.bm)
 + v(xnep.xdc.xdiv.mp) v(xnep.xdc.d16p) v(xnep.xdc.xdiv.mn) v(xnep.xdc.d16n) v(xnep.xdc.xdiv.as) v(xnep.xdc.xdiv.bs)
 * ---- device-voltage nodes, kept: end ----
@@ -224,7 +225,8 @@ wrdata stress.dat v(xnep.outp) v(xnep.outn) v(xnep.xosc.tail) v(xnep.ib_osc) v(x
 + v(xnep.xosc.nb4) v(b4) v(xnep.xosc.g4) v(xnep.xosc.ap4) v(xnep.xosc.an4) v(xnep.xinj.enb)
 + v(inj_en) v(xnep.xinj.s1) v(ref) v(xnep.xinj.s2) v(xnep.xinj.s3) v(xnep.xinj.s4)
 + v(xnep.xinj.a) v(xnep.xinj.g1) v(xnep.xinj.x1) v(xnep.xinj.s4r) v(xnep.xinj.b) v(xnep.xinj.o1)
-+ v(xnep.ib_buf) v(xnep.xbuf.t1) v(xnep.xbuf.t2) v(xnep.xbuf.an) v(xnep.xbuf.ap) v(outbn)
++ v(xnep.ib_buf) v(xnep.xbuf.t1) v(xnep.xbuf.t2) v(xnep.xbuf.t3) v(xnep.xbuf.t4) v(xnep.xbuf.an)
++ v(xnep.xbuf.ap) v(xnep.xbuf.bp) v(xnep.xbuf.bn) v(xnep.xbuf.cn) v(xnep.xbuf.cp) v(outbn)
 + v(outbp) v(xnep.ib_div) v(xnep.xdc.xdiv.tm) v(xnep.xdc.xdiv.ts) v(xnep.xdc.xdiv.am) v(xnep.xdc.xdiv.bm)
 + v(xnep.xdc.xdiv.mp) v(xnep.xdc.d16p) v(xnep.xdc.xdiv.mn) v(xnep.xdc.d16n) v(xnep.xdc.xdiv.as) v(xnep.xdc.xdiv.bs)
 * ---- device-voltage nodes, written: end ----
