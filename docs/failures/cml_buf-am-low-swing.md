@@ -1,8 +1,8 @@
 # cml_buf: the tank's AM passed at the lower swing
 
-Seen: when the oscillator's tail went from 3.5 mA to 1.5 mA (to hold the tank within the thin-
-oxide rating), the reference spur at the buffer's output rose to -44.5 dBc at tt, -42.0 at slow
-and -46.1 at fast in the clean-clone CI run at 751567e (the limit -40 met, the stretch -45
+Seen: when the oscillator's tail went from 3.5 mA to 1.5 mA (to hold the tank within the
+thin-oxide rating), the reference spur at the buffer's output rose to -44.5 dBc at tt, -42.0 at
+slow and -46.1 at fast in the clean-clone CI run at 751567e (the limit -40 met, the stretch -45
 missed). On the pull deck's circuit with injection on (the tank side of the loop's circuit,
 cml_buf into 100 fF), at the loop's band and free-running period at each corner (hand runs,
 schematic, 2026-12-21; FFT of the buffer's differential output over the last 8 of 16 reference
