@@ -3,8 +3,12 @@ osc_core drawn: the highest oscillation frequency of the extracted core (band co
 * extracted from the layout (build/layout/osc_core.gds, layout/osc_core.py); every other block
 * is its schematic, included below.
 * Stimulus and loads (as benches/blocks/osc_core.sp has them, the tank's real loads):
-*   coil_pi across outp/outn, centre tap at vdd; one 100 uA ideal source into each block's
-*   ibias (osc_core, cml_buf, div_cml2: bias_beta's outputs at typical); band bits b0..b4 at
+*   coil_pi across outp/outn, centre tap at vdd; the real bias_beta (circuits/bias_beta.spice,
+*   from the loads' supply) with its three outputs into the blocks' ibias as in the level above
+*   (ib_osc into osc_core, 42 uA at tt, 47 slow, 40 fast: the tail's 1.5 mA; ib_div into
+*   div_cml2, ib_buf into cml_buf, about 100 uA each) and the level above's 7.5 fF bias routes
+*   (cw_ib_*); until 2026-12-21 this deck fed each ibias an ideal 100 uA, which is a 3.6 mA
+*   tail, the core's design point before its tail went to 1.5 mA; band bits b0..b4 at
 *   0 V through 1 kohm (a standard cell's output): band code 0, every capacitor of the bank out;
 *   vtune from the real DAC (circuits/dac_r2r8.spice, its R-2R ladder, drivers and RC filter)
 *   at code 255, its top, with d0..d7 at vdd through 1 kohm; the injection switch's gate held
@@ -32,14 +36,18 @@ osc_core drawn: the highest oscillation frequency of the extracted core (band co
 .include circuits/div_cml2.spice
 .include circuits/cml2cmos.spice
 .include circuits/dac_r2r8.spice
+.include circuits/bias_beta.spice
 
 * supplies: vosc feeds the coil's centre tap and osc_core's vdd; vsup the loads and the DAC
 vosc vddo 0 {vdd}
 vsup vdd 0 {vdd}
-* bias references: 100 uA each, as bias_beta sources them at typical
-iref vdd ibias 100u
-ibb vdd ibb 100u
-ibd vdd ibd 100u
+* bias: the real bias_beta from the loads' supply, as the loop has it (ib_osc into osc_core,
+* ib_div into div_cml2, ib_buf into cml_buf), and its routes to the clients as in the level
+* above (cw_ib_*: 50 um at 0.15 fF/um)
+xbias ibias ibd ibb vdd 0 bias_beta
+cw_ib_osc ibias 0 7.5f
+cw_ib_div ibd 0 7.5f
+cw_ib_buf ibb 0 7.5f
 * band code 0: static logic lows through 1 kohm
 rb0 b0 0 1k
 rb1 b1 0 1k

@@ -10,7 +10,8 @@ inj_pulse_edge characterisation: delay, width, peak and edge rates of the inject
 *   that 19.1 to 31 ns holds one whole period with en low (the rising edge at 21 ns, the falling
 *   at 26 ns).
 * Load: the real osc_core (band 16, bits static through 1 kohm; vtune 0.6 V through 40 kohm
-*   with 20 pF; ibias from a 100 uA source) with coil_pi across outp/outn, centre tap at vdd,
+*   with 20 pF; ibias from the real bias_beta's ib_osc, 42 uA at tt, the tail's 1.5 mA, over
+*   7.5 fF of route; until 2026-12-21 an ideal 100 uA, a 3.6 mA tail) with coil_pi across outp/outn, centre tap at vdd,
 *   and 35 fF of tank wire load a side (cw_outp, cw_outn); pulse on osc_core's inj port (the
 *   240u/0.13u switch gate, about 290 fF) plus cw_pulse, 60 um of route (9 fF).
 * Start: the tank's kick of the osc_core deck (+-50 mV about vdd on outp/outn, the same
@@ -49,8 +50,11 @@ ven ens 0 pwl(0 {vdd} 19.04n {vdd} 19.07n 0)
 ren ens en 1k
 xdut ref en pulse vddd 0 inj_pulse_edge
 cw_pulse pulse 0 9f
-* the oscillator core as the load: band 16 (b4 = 1), vtune 0.6 V, ibias 100 uA
-iref vdd ibias 100u
+* the oscillator core as the load: band 16 (b4 = 1), vtune 0.6 V, ibias from the real
+* bias_beta's ib_osc (its other two outputs have no client here and carry no current) over
+* the level above's 7.5 fF route
+xbias ibias ibd ibb vdd 0 bias_beta
+cw_ib_osc ibias 0 7.5f
 vtn vtn_s 0 0.6
 rtn vtn_s vtune 40k
 ctn vtune 0 20p
