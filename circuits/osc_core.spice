@@ -198,10 +198,10 @@ xrf ibias tg vss rhigh w=0.5u l=20u b=15
 xcib tg vss cap_cmim w=36u l=22u
 xv1 vtune outp vtune vss sg13_lv_nmos w=20u l=0.25u ng=10
 xv2 vtune outn vtune vss sg13_lv_nmos w=20u l=0.25u ng=10
-xcfixa outp vss cap_cmim w=26.61u l=26.61u
-xcfixb outn vss cap_cmim w=26.61u l=26.61u
-xcip outp pi cap_cmim w=55u l=55u m=4
-xcin outn ni cap_cmim w=55u l=55u m=4
+xcfixa outp vss cap_cmim w=22.5u l=22.5u
+xcfixb outn vss cap_cmim w=22.5u l=22.5u
+xcip outp pi cap_cmim w=41.25u l=55u m=4
+xcin outn ni cap_cmim w=41.25u l=55u m=4
 xmi pi inj ni vss sg13_lv_nmos w=240u l=0.13u ng=120
 xrip pi vbi vss rhigh w=0.5u l=1.3u b=0
 xrin ni vbi vss rhigh w=0.5u l=1.3u b=0

@@ -307,12 +307,13 @@ def both(layer, x1, y1, x2, y2):
 CAP_IN = 20.0                 # inner edge (|x|) of the coupling caps' Metal5 plates
 CAP_GAP = 1.0                 # MIM to MIM in a column
 CAP_X = CAP_IN + 0.6          # inner edge of their MIM
+CAPW = 41.25                  # each MIM's width (across the column); 55 um along it
 for side in (-1, 1):
-    x0 = CAP_X if side > 0 else -CAP_X - 55
+    x0 = CAP_X if side > 0 else -CAP_X - CAPW
     for i in range(4):
-        Frame(x0, i * (55 + CAP_GAP)).pcell("cmim", w="55u", l="55u")
+        Frame(x0, i * (55 + CAP_GAP)).pcell("cmim", w=f"{CAPW}u", l="55u")
     # one Metal5 plate under the column (the bottom plates, pi or ni)
-    plate = (CAP_IN, -0.6, CAP_IN + 56.2, 4 * 55 + 3 * CAP_GAP + 0.6)
+    plate = (CAP_IN, -0.6, CAP_X + CAPW + 0.6, 4 * 55 + 3 * CAP_GAP + 0.6)
     box("m5", *(plate if side > 0 else mirror_x(plate)))
 CAP_TOP = 4 * 55 + 3 * CAP_GAP + 0.6
 # top plates (TopMetal1, outp / outn) joined by a TopMetal2 strap with TopVia2 on each
@@ -810,15 +811,16 @@ label("m2", "inj", 0.0, -8.2)
 # coupling columns. Each top plate takes TopVia2 to its own side's TopMetal2 strap over the
 # column (the tank node's spine down the column), extended down onto it; each bottom plate
 # (Metal5, vss) goes down at its lower edge to a Metal1 vss rail under both caps.
-FIXW = 26.61
+FIXW = 22.5
 FIX_X = CAP_IN + 3.1                     # inner MIM edge (|x|), its Metal5 from CAP_IN + 2.5
 FIX_TOP = -2.0                           # MIM top: its Metal5 0.8 below the column's plate
 FIX_BOT = FIX_TOP - FIXW
 for s in (-1, 1):
-    Frame(FIX_X if s > 0 else -FIX_X - FIXW, FIX_BOT).pcell("cmim", w=f"{FIXW}u", l=f"{FIXW}u")
-    strap = (STRAP[0], FIX_BOT + 0.075, STRAP[1], 0.41)          # TopMetal2 down the column
-    box("tm2", *(strap if s > 0 else mirror_x(strap)))
-    tv = (FIX_X + 0.075, FIX_BOT + 0.075, STRAP[1], FIX_TOP - 0.075)
+    cell = Frame(FIX_X if s > 0 else -FIX_X - FIXW, FIX_BOT).pcell("cmim", w=f"{FIXW}u", l=f"{FIXW}u")
+    tm = cell.dbbox_per_layer(LY.layer(*L["tm1"]))              # the PCell's top plate (its inset
+    strap = (STRAP[0], FIX_BOT + tm.bottom, STRAP[1], 0.41)      # depends on the size)
+    box("tm2", *(strap if s > 0 else mirror_x(strap)))          # TopMetal2 down the column
+    tv = (FIX_X + tm.left, FIX_BOT + tm.bottom, STRAP[1], FIX_BOT + tm.top)
     via_array("tv2", *(tv if s > 0 else mirror_x(tv)), 0.9, 1.06, 0.5)
     tab = (FIX_X - 0.6, FIX_BOT - 1.6, FIX_X + FIXW + 0.6, FIX_BOT - 0.6)   # the plate's Metal5 tab
     box("m5", *(tab if s > 0 else mirror_x(tab)))
