@@ -193,7 +193,7 @@
 xm1 outp outn tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 xm2 outn outp tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xmt tail tg vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=36
+xmt tail tg vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=32
 xrf ibias tg vss rhigh w=0.5u l=20u b=15
 xcib tg vss cap_cmim w=36u l=22u
 xv1 vtune outp vtune vss sg13_lv_nmos w=20u l=0.25u ng=10

@@ -620,7 +620,7 @@ for s in (-1, 1):
     b = (19.2, BANK_TOP, 19.6, VAR_Y + 8.0)
     ptap(*(b if s > 0 else mirror_x(b)))
 
-# ---- tail: 36 x 2u/0.5u mirrored from the diode at the centre of a 3 x 13 array ------------
+# ---- tail: 32 x 2u/0.5u mirrored from the diode at the centre of a 3-row array (10, 12, 10) --
 TAIL_Y = FIX_Y + 20.8
 TROW = 4.8
 tail_rows = []
@@ -628,7 +628,7 @@ for r in range(3):                       # r = 0 bottom .. 2 top (next to the pa
     y = TAIL_Y + r * TROW
     strips = []
     for p in range(-6, 7):
-        if p == 0 and r != 1:
+        if (p == 0 and r != 1) or (abs(p) == 6 and r != 1):   # the outer rows end at |p| = 5
             continue
         xu = 1.6 * p - 0.59
         diode = (p == 0 and r == 1)
@@ -663,7 +663,7 @@ for lay, vl in (("v2", "m3"), ("v3", "m4"), ("v4", "m5")):
     box(vl, -0.2, DIODE_Y - 0.2, 0.2, DIODE_Y + 0.2)
     box(lay, -0.095, DIODE_Y - 0.095, 0.095, DIODE_Y + 0.095)
 box("m5", IB_X[0], DIODE_Y - 0.25, 0.2, DIODE_Y + 0.25)
-for x in (-8.0, -3.2, 3.2, 8.0):                                        # tail collectors joined
+for x in (-7.0, -3.2, 3.2, 7.0):                                        # tail collectors joined
     for y in tail_rows:
         box("m2", x - 0.2, y + 2.8, x + 0.2, y + 3.35)
         box("v1", x - 0.095, y + 2.98, x + 0.095, y + 3.17)
