@@ -3,24 +3,30 @@
 *
 * Topology
 *   outp, outn: the tank nodes (coil_pi across them, its centre tap at vdd in the level above).
-*   xm1, xm2     cross-coupled NMOS pair, sources at tail; xmt NMOS tail, 36 x the diode xmd at
+*   xm1, xm2     cross-coupled NMOS pair, sources at tail; xmt NMOS tail, 32 x the diode xmd at
 *                ibias, which bias_beta's ib_osc feeds with 42 uA (tt).
-*   tail filter  xmd's gate (ibias) --xrf (1 Mohm)-- tg, xcib (1.2 pF) from tg to vss, tg on the
-*                36 tail units' gates: the diode's and bias_beta's noise reach the tail through a
-*                pole near 0.14 MHz. The tail gate draws no DC, so tg sits at ibias.
-*   xcfixa/b     fixed MIM, one from each tank node to vss (sets the band centre; reserve for
-*                extraction): 0.53 pF differential as two single-ended halves of 1.07 pF.
+*   tail filter  xmd's gate (ibias) --xrf (1.07 Mohm)-- tg, xcib (1.19 pF) from tg to vss, tg on
+*                the 32 tail units' gates: the diode's and bias_beta's noise reach the tail through
+*                a pole near 125 kHz. The tail gate draws no DC, so tg sits at ibias.
+*   xcfixa/b     fixed MIM, one from each tank node to vss (sets the band centre on the
+*                drawing's extraction): 0.38 pF differential as two single-ended halves of 0.76 pF.
 *   xv1, xv2     MOS varactors: gate on the tank node, source and drain on vtune, bulk vss.
 *                vtune up lowers the gate-to-channel voltage and the capacitance: frequency up.
 *   band bit k   outp --Cp(k)-- ap(k) --[NMOS switch xs(k), gate g(k)]-- an(k) --Cn(k)-- outn,
-*                each cap m = 2^k units of 4u x 4.4u; ap(k), an(k) biased through 46 kohm rhigh
-*                to nb(k) = not b(k). bk = 1: nodes at 0 V, gate at vdd: capacitor in.
+*                each cap m = 2^k units of 4u x 4.4u; ap(k), an(k) biased through 55.4 kohm
+*                rhigh to nb(k) = not b(k). bk = 1: nodes at 0 V, gate at vdd: capacitor in.
 *                bk = 0: nodes at vdd, gate at 0 V (Vgs -vdd, junctions reverse biased): out.
 *                b(k) -> inverter xn1k/xp1k -> nb(k) -> inverter xn2k/xp2k (m = 2^k) -> g(k).
-*   injection    outp --xcip (18.2 pF)-- pi --[xmi, gate inj]-- ni --xcin (18.2 pF)-- outn;
-*                pi, ni biased at vbi = 0.25 vdd through 3.5 kohm rhigh each (divider xrbt/xrbb),
-*                so that inj at vdd gives the switch 0.9 V of gate drive although the tank sits
-*                at vdd. A pulse on inj shorts the tank.
+*   injection    outp --xcip (13.6 pF)-- pi --[xmi, gate inj]-- ni --xcin (13.6 pF)-- outn;
+*                pi, ni biased at vbi = 0.253 vdd through 4.53 kohm rhigh each (divider
+*                xrbt/xrbb), so that inj at vdd gives the switch 0.9 V of gate drive although the
+*                tank sits at vdd. A pulse on inj shorts the tank.
+*   Resistor values here are the kit models' (end resistance included), from a .op of each
+*   resistor at tt (slow, fast in brackets) with 1 V across: xrip/xrin 4.53 kohm (4.65, 4.05),
+*   xrp/xrn 55.4 kohm (57.6, 48.4), xrbt + xrbb 87.1 kohm (90.6, 76.2), xrf 1.07 Mohm (1.11,
+*   0.93); capacitances from an .ac of each cap_cmim at 1 MHz, tt (slow +10 %, fast -10 %):
+*   xcib 1.193 pF, xcfixa/b 0.763 pF each, xcip/xcin 4 x 3.411 pF = 13.64 pF each
+*   (hand runs of the work tree, 2026-12-21).
 *
 * Ports (in order)
 *   outp, outn  inout  tank nodes; to coil_pi la, lb; loaded by cml_buf and div_cml2
@@ -37,92 +43,118 @@
 *   (SG13G2 Process Specification, sections 2.1 and 2.2). The tank is centred at vdd, so every
 *   gate on it sees vdd plus half the differential amplitude: the varactors' gate to channel at
 *   vtune = 0 and the off band switches (gate 0, nodes at vdd plus most of the swing) are the
-*   highest. The tank is current-limited, so its swing is set by the tail current: 1.52 mA (tt),
-*   1.69 (slow), 1.44 (fast) at balance (.op), from bias_beta's 42 uA output. With the earlier
-*   100 uA (3.5 mA of tail) the tank's single-ended peak reached 1.89 V at fast
-*   (docs/failures/osc_core-device-voltage.md).
+*   highest. The tank is current-limited, so its swing is set by the tail current: 32 x
+*   bias_beta's ib_osc (42.3 uA at tt, 46.8 slow, 40.0 fast); the core's and coil's supply
+*   current while oscillating, osc_core_idd_ma of the block deck at band 16, vtune 0.6 V
+*   (extracted, the blocks bench's runs below): 1.421 mA (tt), 1.503 (slow), 1.417 (fast),
+*   the tail's current and the 13.8 uA of the vbi divider. With the earlier 100 uA (3.5 mA of tail)
+*   the tank's single-ended peak reached 1.89 V at fast (the failure note "osc_core: the tank's
+*   device voltages over the thin-oxide rating"); with 36 units of 42 uA one pulse far from the
+*   lock point took the re-centred top bands to 1.672 V at fast (its third part), so the tail
+*   has 32.
 *
 * Sizes and why
-*   xm1, xm2 60u/0.13u ng=30: at balance (.op) 0.76 mA each with gm 8.7 mS (tt), 8.4 (slow),
-*     9.2 (fast). Start-up margin, the pair's gm/2 over the tank's loss (the real part of the
-*     tank's admittance across outp-outn at its resonance, AC at the operating point, plus gm/2):
-*     band 31 (lowest): 1.52 (tt), 1.36 (slow, 3.10 mS: 323 ohm), 1.74 (fast); band 0: 1.87
-*     (slow), 2.28 (fast). The oscillator starts at every corner and band, but the margin is below
-*     2 at slow in the low bands: the margin falls as about I^0.6 while the amplitude falls as I,
-*     so the 2 kept at the earlier 3.5 mA (gm 13.5 mS at slow) can't be kept with this pair at a
-*     current that holds the device voltages. Minimum L for the least capacitance per gm.
-*   xmd 2u/0.5u, xmt the same with m=36: 36 x 42 uA. L 0.5u for the tail's output resistance and
-*     mirror matching. The tail current (and so the swing) is set by bias_beta's ib_osc
-*     (xmo1 20u/1u, 5/12 of its other outputs) rather than by the mirror, so that the drawn
-*     mirror's common centroid stays as it is.
-*   xrf rhigh 0.5u x 20u, 16 stripes (b=15: 337.7 um of centre line, about 0.98 Mohm at typical
-*     sheet resistance) and xcib cap_cmim 36u x 22u (about 1.2 pF): pole about 0.14 MHz, time
-*     constant about 1.2 us. Tail current noise (tt, .noise of the tail's drain current with
-*     bias_beta, the diode and the tail alone, the tail's drain held at 0.5 V; hand runs
-*     2026-12-21), nA/sqrt(Hz), before (xcib 15u x 15u on the diode's gate, no resistor) and now:
-*     100 kHz 0.92 / 1.26 (the resistor's own noise under its pole), 1 MHz 0.41 / 0.16,
-*     3 MHz 0.34 / 0.057, 10 MHz 0.28 / 0.022, 50 MHz 0.11 / 0.013: above the pole the tail's
-*     own 36 units are what is left. 1 pF with 1 Mohm read 0.164 nA at 1 MHz, 2 pF 0.10: the cap
-*     was taken as large as the place above the left coupling column holds. xcib also keeps the
-*     tank's second harmonic, coupled through the tail's drain-gate capacitance, off the tail
-*     gate: 5 mV peak to peak on tg (fast, band 0). After a supply step the tail current takes
-*     about 5 time constants (6 us) to settle; the benches start from the operating point
-*     (.ic, no uic), where tg = ibias.
+*   xm1, xm2 60u/0.13u ng=30: minimum L for the least capacitance per gm. Start-up margin, the
+*     pair's gm/2 over the tank's loss (the real part of the tank's admittance across outp-outn
+*     at its resonance, AC at the operating point, plus gm/2; schematic, 36 tail units, the
+*     earlier sizes): band 31 (lowest) 1.52 (tt), 1.36 (slow), 1.74 (fast); band 0: 1.87 (slow),
+*     2.28 (fast). Not re-measured with 32 units; from a 1 mV kick at slow, band 31, vtune 0
+*     (extracted, hand runs, 2026-12-21) the envelope grew by 1.99 from 2 to 4 ns with 32 units
+*     and by 2.53 with 36, so the margin's excess over 1 is about 0.75 of the 36-unit one: about
+*     1.27 at slow, band 31. The oscillator starts at every band and corner of the blocks bench's
+*     sweeps below. Its steady differential peak there (slow, band 31, vtune 0) is 0.298 V (0.356
+*     V with 36 units), 149 mV a side against div_cml2's 88 mV.
+*   xmd 2u/0.5u, xmt the same with m=32: 32 x 42 uA. L 0.5u for the tail's output resistance and
+*     mirror matching. 32 rather than 36 units: the re-centred top bands have a higher tank
+*     impedance, and one pulse far from the lock point (fast, band 0, vtune 0, extracted) took a
+*     varactor's gate to channel to 1.672 V with 36 units, 1.655 with 34 and 1.636 with 32 (the
+*     one-pulse checks below). The common centroid keeps its centre: the two outer rows lose
+*     their end units.
+*   xrf rhigh 0.5u x 20u, 16 stripes (b=15: 337.7 um of centre line, 1.07 Mohm by the kit's
+*     model at tt, end resistance included) and xcib cap_cmim 36u x 22u (1.19 pF): pole 125 kHz,
+*     time constant 1.28 us. Tail current noise (tt, .noise of the tail's drain current with
+*     bias_beta, the diode and the tail alone, the tail's drain held at 0.5 V; schematic, 36
+*     units, hand runs 2026-12-21), nA/sqrt(Hz), before (xcib 15u x 15u on the diode's gate, no
+*     resistor) and with the filter: 100 kHz 0.92 / 1.26 (the resistor's own noise under its
+*     pole), 1 MHz 0.41 / 0.16, 3 MHz 0.34 / 0.057, 10 MHz 0.28 / 0.022, 50 MHz 0.11 / 0.013:
+*     above the pole the tail's own units are what is left. 1 pF with 1 Mohm read 0.164 nA at
+*     1 MHz, 2 pF 0.10: the cap was taken as large as the place above the left coupling column
+*     holds. xcib also keeps the tank's second harmonic, coupled through the tail's drain-gate
+*     capacitance, off the tail gate: 5 mV peak to peak on tg (schematic, fast, band 0). After a
+*     supply step the tail current takes about 5 time constants (6 us) to settle; the benches
+*     start from the operating point (.ic, no uic), where tg = ibias.
 *   xv1, xv2 20u/0.25u ng=10 (2 um fingers), the kit's plain card (rfmode=0, see Device cards):
-*     varactor range at the overlap's pair 15/16 enough for 79.5 % (tt), 52.2 % (slow), 114 %
-*     (fast) of a band step (table below) against the 20 % row. L 0.25u: a short channel for Q
-*     with little overlap share.
-*   xcfixa, xcfixb cap_cmim 26.61u x 26.61u each, xcfixa from outp to vss, xcfixb from outn
-*     to vss (0.53 pF differential in all): places the bands at about 2.94 to 3.53 GHz (tt) so
-*     that the MIM +-10 % corners keep both end rows with margin. Single-ended rather than one
-*     cap across the tank, for the tank's common mode: the injection switch's channel charge
-*     (drawn from pi/ni as inj rises, given back as it falls) reaches the tank's common mode
-*     through the coupling caps, and with only the devices' and loads' capacitance there, held
-*     by the coil's centre tap alone, the common mode dipped about 0.3 V and rang back up to
-*     about 0.3 V over vdd after each pulse. The two halves add 1.07 pF a side to the common
-*     mode and nothing to the differential mode. One pulse on the free-running tank at fast,
-*     band 0, vtune 0 (the deck's 50 ps pulse; schematic, hand runs of a copy of the block deck
-*     that writes every MOSFET terminal, 2026-12-21, build/run/cm): the largest device voltage
-*     after the pulse 1.608 and 1.649 V at two pulse positions against 1.825 and 1.849 V with
-*     the cap across the tank (two anti-parallel halves then); free running 1.566 against
-*     1.578 V. Each bottom plate is on vss, so neither tank node carries a bottom plate's
-*     parasitic (one 18.8u x 18.8u cap across the tank put it all on outn). Sized by the kit's
-*     model (capacitors_mod.lib: cmim_core, C = CJ w l + CJSW 2 (w + l), CJ = cap_carea = 1.5
-*     fF/um2 at typical, CJSW = 0.04 fF/um; w, l in um) to half the earlier 18.8u x 18.8u
-*     across the tank, each twice its value:
-*       18.8 x 18.8 across: 1.5 x 353.44 + 0.04 x 75.2 = 530.160 + 3.008 = 533.168 fF
-*       26.61 x 26.61 to vss: 1.5 x 708.09 + 0.04 x 106.44 = 1062.14 + 4.26 = 1066.40 fF,
-*       differential 533.20 fF (+0.006 %).
+*     the varactor range gives the least band overlap in the tuning table below (extracted)
+*     against the 20 % row. L 0.25u: a short channel for Q with little overlap share.
+*   xcfixa, xcfixb cap_cmim 22.5u x 22.5u each (0.763 pF by the kit's model at tt), xcfixa
+*     from outp to vss, xcfixb from outn to vss (0.38 pF differential in all): sized on the
+*     drawing's extraction, which puts about 100 fF of wiring on each tank node and 181 fF on
+*     each coupling node: 22.5 um puts fmax at slow and fmin at fast each about 77 MHz inside
+*     their rows (hand runs of the extraction with the fixed MIM edited: 26.61 um read fmax
+*     3.057 GHz at slow, 22 um 3.368, 18 um 3.654; the failure note "osc_core: the extracted core
+*     misses core_fmax at every corner"). Single-ended rather than one cap across the tank, for
+*     the tank's common mode: the injection switch's channel charge (drawn from pi/ni as inj
+*     rises, given back as it falls) reaches the tank's common mode through the coupling caps,
+*     and with only the devices' and loads' capacitance there, held by the coil's centre tap
+*     alone, the common mode dipped about 0.3 V and rang back up to about 0.3 V over vdd after
+*     each pulse (schematic, the cap across the tank: 1.849 V at fast, band 0, vtune 0, against
+*     1.649 V single-ended, hand runs of 2026-12-21 at the 26.61 um size). The two halves add to
+*     the common mode and nothing to the differential mode beyond their series value. Each
+*     bottom plate is on vss, so neither tank node carries a bottom plate's parasitic. The
+*     kit's model (capacitors_mod.lib: cmim_core, C = CJ w l + CJSW 2 (w + l), CJ = 1.5 fF/um2
+*     at typical, CJSW = 0.04 fF/um): 1.5 x 506.25 + 0.04 x 90 = 759.38 + 3.60 = 762.98 fF.
 *   band unit: cap_cmim 4u x 4.4u (26.4 fF a side, 13.2 fF differential in series) with switch
 *     12u/0.13u ng=4 (71 ohm at Vgs 1.1 V, 0.1 V across: DC test), unit branch Q = 2/(w C Ron)
 *     about 53 at 3.2 GHz. Bit k uses m = 2^k of the same unit (cap, switch, driving
 *     inverter), so that the bank stays binary with its parasitics.
-*   xrp(k), xrn(k) rhigh 0.5u x 17u (46 kohm): bias of the switch nodes; they load each tank
-*     side with about 46 kohm per bit (about 3 % of the tank's conductance for all five). Time
-*     constant after a band change: about 1.5 ns per unit times m for ap/an: up to about 25 ns
-*     for b4 (band changes are rare and far from the measured windows).
+*   xrp(k), xrn(k) rhigh 0.5u x 17u (55.4 kohm by the kit's model at tt): bias of the switch
+*     nodes; they load each tank side with about 55 kohm per bit (about 3 % of the tank's
+*     conductance for all five). Time constant after a band change: 55.4 kohm x 26.4 fF =
+*     1.5 ns per unit times m for ap/an: up to about 23 ns for b4 (band changes are rare and far
+*     from the measured windows).
 *   inverters: first 0.5u/1u (n/p), second 0.5u/1u with m = 2^k (drives 2^k switch gates);
 *     static inputs, minimum size.
-*   xcip, xcin cap_cmim 4 x 55u x 55u each (18.2 pF): in series 9.1 pF, about 9 times the
-*     tank's differential capacitance (0.84 to 1.2 pF), so that a closed switch leaves about
-*     10 % of the tank voltage by charge sharing (6 pF a side left 25 %).
+*   xcip, xcin cap_cmim 4 x 41.25u x 55u each (13.64 pF by the kit's model at tt): in series
+*     6.8 pF across a tank of about 0.8 to 1.2 pF differential. The coupling cap trades the
+*     injection's strength against its memory and the bottom plates' load on the tank. One
+*     pulse of the block deck at 8 positions 40 ps apart (band 16, vtune 0.6 V; extracted, 32
+*     tail units, the plates' share of pi/ni to vss scaled with the area for the other sizes;
+*     hand runs 2026-12-21): residual tank voltage at the pulse's top (osc_core_inj_resid_pct)
+*     largest / mean over the positions, and the span of the phase step (ps):
+*       a side   slow resid    slow step span   tt resid      tt step span   memory (slow)
+*       18.2 pF  23.4 / 15.3   -28.5 .. 41.7    17.2 / 11.4   -26.0 .. 60.4  94.9 ns
+*       13.6 pF  25.4 / 16.0   -28.8 .. 50.5    19.8 / 12.7   -25.7 .. 58.4  71.6 ns
+*        9.1 pF  29.0 / 18.1   -17.2 .. 42.4    24.6 / 15.0   -12.7 .. 47.9  (48 ns, computed)
+*     13.6 pF keeps the phase step's span of 18.2 pF (9.1 pF loses a quarter of it) and the
+*     residual within 2 points, takes 23 fF off each coupling node's load to vss (the tank
+*     sees it in series with the cap) and 6000 um2 off the drawing, and shortens the memory by
+*     a quarter. The memory, the decay of pi - ni from a 0.1 V offset with the tank at rest
+*     (tail off; extracted, hand runs 2026-12-21; 1/e time, the 1/e^2 time twice it): 13.6 pF
+*     63.5 ns (tt), 71.6 (slow), 51.2 (fast); 18.2 pF 84.2, 94.9, 67.8 ns. It is R C of xrip
+*     (xrin) and one coupling cap: 4.65 kohm x 15.0 pF = 70 ns at slow. The closed loop's
+*     settling after a reference phase step at slow, which this memory slows, was not rerun.
 *   xmi 240u/0.13u ng=120 (2 um fingers): 3.7 ohm on (from 11 ohm measured for 80u at Vgs
 *     1.1 V, 0.1 V across) and about 60 mA of saturation current, more than the inductor's peak
 *     current that flows on through the short. 80u and 160u were tried (earlier injection
 *     sweeps): 80u left 60 to 80 % of the voltage, 160u gave a phase step that was not monotonic
 *     near the voltage peak.
-*   xrip, xrin rhigh 0.5u x 1.3u (3.5 kohm): pi, ni bias; 7 kohm differential across the tank
-*     through the coupling caps (7 % of its conductance). The bias is also the memory of the
-*     injection: each pulse leaves a charge on the coupling caps that depends on the tank's
-*     phase at the pulse, and it leaks away with the caps' time constant (about 64 ns); 20 kohm
-*     (360 ns) left the closed loop's phase drifting 15 ps over 20 periods after a reference step.
-*   xrbt, xrbb rhigh 0.5u x 20u and 0.5u x 6.7u (72 kohm in all, 16 uA): vbi = 0.25 vdd
-*     (0.30 V tt). pi and ni swing vbi +- half the differential amplitude: free running their
-*     lowest is -0.03 V (slow) to -0.02 V (tt, fast), so the switch's junctions are not forward
-*     biased; around an injection pulse (the single-ended fixed MIM holding the common mode)
-*     no lower than -0.02 V (with the MIM across the tank they dipped to -0.21 V). Their highest, 0.67 V free running and 0.91 V around a pulse, stays
-*     below the gate drive's reach when inj is low.
-* Estimated wire loads: none inside (the level above keeps cw_outp, cw_outn).
+*   xrip, xrin rhigh 0.5u x 1.3u (4.53 kohm by the kit's model at tt, end resistance included;
+*     about 3.5 kohm by sheet resistance alone): pi, ni bias; 9.1 kohm differential across the
+*     tank through the coupling caps. The bias is also the memory of the injection: each pulse
+*     leaves a charge on the coupling caps that depends on the tank's phase at the pulse, and it
+*     leaks away with the time constant above; 20 kohm (then with 18.2 pF, 360 ns) left the
+*     closed loop's phase drifting 15 ps over 20 periods after a reference step.
+*   xrbt, xrbb rhigh 0.5u x 20u and 0.5u x 6.7u (87.1 kohm in all by the kit's model at tt,
+*     13.8 uA): vbi = 0.253 vdd (0.303 V tt). pi and ni swing vbi +- half the differential
+*     amplitude; around one pulse at 8 positions (extracted, hand runs 2026-12-21) their lowest
+*     is 0.014 V (fast, band 0, vtune 0), 0.012 V (slow, band 0, vtune 0), 0.045 V (tt, band 16,
+*     vtune 0.6 V), so the switch's junctions are not forward biased; pi's highest 0.68 V (fast)
+*     stays below the gate drive's reach when inj is low.
+* Estimated wire loads: none in the schematic (the level above keeps cw_outp, cw_outn, the
+*   routes outside the cell); the drawing's extraction, which every bench simulates as
+*   osc_core, carries its own: 100.4 fF on outp and 99.9 fF on outn, 181.2 / 182.6 fF on pi /
+*   ni (signoff's extraction of the drawing, capacitance only, 2026-12-21; 105.5 / 105.0 and
+*   207.0 / 208.3 fF in the drawing before, with 18.2 pF coupling caps).
 *
 * Device cards (rfmode): every MOSFET here is on the kit's plain sg13_lv card (rfmode=0, the
 *   default); the instances give no rfmode, as the kit's schematic devices do. The varactors
@@ -150,45 +182,48 @@
 *   25 mV and 0.623 V with 15 mV, hand runs, build/run/kick). The loop-level decks (loop, pull,
 *   trim) keep 50 mV: their first judged period comes tens of ns later.
 *
-* Simulated (schematic; benches/blocks/osc_core.sp: coil_pi, the real cml_buf into 100 fF and
-* div_cml2 with cml2cmos, 35 fF wire load a side, vtune through 40 kohm with 20 pF, bias_beta's
-* ib_osc; hand runs of the work tree, 2026-12-21, the deck's 5 ps steps; device voltages from a
-* copy of the deck that writes every MOSFET terminal, run to 10 ns, the steady window 8.5 to 10 ns):
-*   Device voltages, free running, bands 0, 1, 2, 4, 7, 8, 14, 15, 16, 21, 24, 31 at vtune 0 and
-*   at the DAC's top (1.195 V tt, 1.136 slow, 1.255 fast); largest |Vgs|, |Vgd|, |Vds| (V):
-*   corner  band 0, vtune 0     band 0, top          loop band (vtune 0 / top)     tank peak
-*   tt      1.497 xv2 gate      1.471 xs4 (off) gs   14: 1.434 xv2 / 1.421 xs4     1.506
-*   slow    1.432 xv2 gate      1.409 xs4 gs          8: 1.387 xv2 / 1.375 xs4     1.438
-*   fast    1.576 xv2 gate      1.541 xs4 gs         21: 1.494 xv1 / 1.467 xs3     1.588
-*   Worst margin 74 mV (fast, band 0, vtune 0, the varactor's gate to channel). Other devices,
-*   all cases: pair at most 0.78 V, tail and diode 0.83, xmi 0.69, inverters vdd plus 0.07,
-*   cml_buf's and div_cml2's input pairs 1.25 V (slow, div_cml2's xmc pair, gate to source).
-*   Differential peak (steady) 0.35 to 0.60 V (tt), 0.33 to 0.59 (slow), 0.41 to 0.65 (fast)
-*   from band 31 to band 0; at least 165 mV a side, over div_cml2's 88 mV.
-*   Around one injection pulse (the deck's 50 ps pulse, 30 ps edges, at 8 positions over a
-*   period from 8.0 ns, on the free-running tank, so most positions are far from the lock point
-*   and give the tank a large phase step; window from 0.1 ns before the pulse to 2 ns after;
-*   build/run/oscv, SE_batch): the switch's channel charge, drawn from pi/ni as inj rises and
-*   given back as it falls, reaches the tank's common mode through the coupling caps; the
-*   single-ended fixed MIM (xcfixa, xcfixb) holds it. Largest over the 8 positions (V):
-*   fast 1.648 (band 0, vtune 0, xv1), 1.554 (band 0, top, xs4), 1.581 (band 22, vtune 0);
-*   tt 1.546 (band 0, vtune 0), 1.499 (band 15, vtune 0); slow 1.463 (band 0, vtune 0). Every
-*   device stays within 1.65 V; the least margin, 2 mV, at fast's top band at the DAC's bottom
-*   with a pulse far from the lock point (a start, not the locked state, which the loop bench
-*   measures: worst_vmargin_v). With the fixed MIM across the tank instead, the common mode dipped
-*   about 0.3 V and rang back up to about 0.3 V over vdd: 1.849 V at fast (band 0, vtune 0),
-*   1.729 at tt (docs/failures/osc_core-device-voltage.md). pi and ni go no lower than -0.02 V
-*   around these pulses.
-*   Tuning (the deck as the blocks bench's sweep runs it: 4 ns, no injection; the points that
-*   set the rows; DAC bottom about 0 V, top as above):
+* Simulated (extracted: the drawing's extraction merged by finger, the other blocks schematic;
+* benches/blocks/osc_core.sp: coil_pi, the real cml_buf into 100 fF and div_cml2 with cml2cmos,
+* 35 fF wire load a side outside the cell, vtune through 40 kohm with 20 pF, bias_beta's ib_osc
+* over 7.5 fF; 5 ps steps):
+*   Tuning, the blocks bench's sweep (`signoff sim signoff/nepilo.toml blocks --corner X` of the
+*   work tree, 2026-12-21, one run a corner; 4 ns, no injection, the DAC's bottom and top from
+*   the DAC deck of the same run); the points that set the rows:
 *   corner  fmin (31, bottom)  fmax (0, top)  overlap 15/16  overlap 7/8   (rows <= 3.12 GHz, >= 3.28 GHz, >= 20 %)
-*   tt      2.9384 GHz         3.5346 GHz     79.5 %         84.8 %
-*   slow    2.8274 GHz         3.4180 GHz     52.2 %         56.3 %
-*   fast    3.0619 GHz         3.6566 GHz     114.1 %        120.7 %
-*   These points were read with the deck's earlier 50 mV kick, 1.2 ns after it, while the tank
-*   was still above its steady amplitude (band 0, vtune 0 at fast: 0.739 V differential read,
-*   about 0.62 V steady); the deck now kicks 20 mV (Start-up above), and the blocks bench's
-*   sweep gives the rows' figures.
+*   tt      2.9359 GHz         3.4452 GHz     65.2 %         68.1 %
+*   slow    2.8388 GHz         3.3565 GHz     39.5 %         41.7 %
+*   fast    3.0422 GHz         3.5387 GHz     97.5 %         101.3 %
+*   Margins: fmin 78 MHz (fast), fmax 77 MHz (slow), overlap 19.5 points (slow). Band 16 at
+*   vtune 0.6 V (the block deck's own point): 3.1439 / 3.0530 / 3.2417 GHz, differential peak
+*   0.400 / 0.385 / 0.432 V, core and coil supply 1.421 / 1.503 / 1.417 mA (tt / slow / fast);
+*   the model's preset bands 13 / 7 / 20. The same runs' injection figures at their one pulse
+*   (a sample of where the pulse lands): osc_core_inj_resid_pct 16.0 / 25.4 / 4.5 %,
+*   inj_pulse_edge_resid_pct 21.4 / 43.0 / 3.3 % (the real pulse, read at its falling edge).
+*   core_fmax (bench core of signoff/osc_core.toml: band 0, the real DAC at code 255, 3 ps,
+*   from 8 ns; `signoff run signoff/osc_core.toml`, 2026-12-21): 3.4481 (tt), 3.3594 (slow),
+*   3.5418 (fast) GHz against >= 3.28.
+*   Device voltages (hand runs of a copy of the block deck that measures |Vgs|, |Vgd|, |Vds| of
+*   every MOSFET of the extracted osc_core, 2026-12-21): free running over 8.5 to 10 ns, and
+*   one pulse of the deck (50 ps, 30 ps edges) at 8 positions 37 ps apart from 8.0 ns on the
+*   free-running tank (most positions far from the lock point: a start, not the locked state),
+*   window 0.1 ns before to 2 ns after the pulse; largest over the positions (V):
+*   corner  band, vtune         free running      one pulse
+*   fast    0, 0 V              1.524 (xv2)       1.636 (xv1, gate to channel)
+*   fast    8, 0 V              1.498             1.615
+*   fast    16, 0 V             1.475             1.595
+*   fast    31, 0 V             1.442             1.564
+*   fast    0, top 1.255 V      1.449 (xs4 off)   1.496
+*   tt      0, 0 V              1.451             1.549
+*   tt      16, 0 V             1.397             1.495
+*   tt      0, top 1.195 V      1.384 (xs4)       1.412
+*   slow    0, 0 V              1.390             1.457
+*   slow    31, 0 V             1.288             1.381
+*   Every device within 1.65 V; the least margin 14 mV (fast, band 0, vtune 0, after a pulse far
+*   from the lock point); the largest are always a varactor's gate to channel (vtune 0) or an
+*   off band switch (DAC top). The locked loop's own figure is worst_vmargin_v of the loop
+*   bench, not run on this core. The schematic's figures at the earlier sizes (fixed MIM
+*   26.61u, coupling caps 18.2 pF, 36 tail units) are in the failure note "osc_core: the tank's
+*   device voltages over the thin-oxide rating".
 .subckt osc_core outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd vss
 xm1 outp outn tail vss sg13_lv_nmos w=60u l=0.13u ng=30
 xm2 outn outp tail vss sg13_lv_nmos w=60u l=0.13u ng=30

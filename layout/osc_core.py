@@ -12,10 +12,10 @@ the ports outp, outn. Wires are straight boxes drawn here; every port is labelle
 in the top cell. Coordinates in um, x = 0 the axis of symmetry of the two tank sides: outp,
 and everything that belongs to it, on the left; outn and its mirror image on the right.
 
-Floorplan, bottom to top (152.4 x 279.71 um = 42 628 um2)
-  y -30.2 .. -2  under the coupling columns, the fixed MIM: xcfixa (left, 26.61 x 26.61 um,
+Floorplan, bottom to top (134.65 x 275.6 um = 37 110 um2)
+  y -26.1 .. -2  under the coupling columns, the fixed MIM: xcfixa (left, 22.5 x 22.5 um,
                  top plate outp, bottom plate vss) and xcfixb (right, its mirror image, top
-                 plate outn), MIM at 23.1 < |x| < 49.71, 0.8 um of Metal5 space below the
+                 plate outn), MIM at 23.1 < |x| < 45.6, 0.8 um of Metal5 space below the
                  columns' plates. Each top plate takes TopVia2 to its own side's TopMetal2
                  strap over the column (the tank node's spine down the column), extended down
                  over it; each bottom plate has a Metal5 tab along its lower edge, stacked
@@ -23,11 +23,12 @@ Floorplan, bottom to top (152.4 x 279.71 um = 42 628 um2)
                  The port inj runs down on Metal2 over that rail to the bottom edge.
   y -8.5 .. 4    bias of the coupling nodes: xrip, xrin (pi, ni to vbi) below the two
                  bridges, the divider xrbb / xrbt across the axis.
-  |x| > 20       the coupling caps: xcip (left) and xcin (right), 4 x 55 x 55 um each, in
-                 two columns from y -0.6 to 223.6. Their bottom plates (Metal5, pi and
-                 ni) are one plate a column; a TopMetal2 strap joins the top plates to the
-                 tank. They are the block's largest parasitic: 131 fF a side from Metal5 to the
-                 substrate, in series with 18 pF, so on the tank (about 3 % of fmax).
+  |x| > 20       the coupling caps: xcip (left) and xcin (right), 4 x 41.25 x 55 um each
+                 (41.25 across the column), in two columns from y -0.6 to 223.6, MIM at
+                 20.6 < |x| < 61.85. Their bottom plates (Metal5, pi and ni) are one plate a
+                 column; a TopMetal2 strap joins the top plates to the tank. They are the
+                 block's largest parasitic: 108 / 111 fF from pi / ni to the substrate (131
+                 with the earlier 55 um columns), in series with 13.6 pF, so on the tank.
   y 4 .. 66      the injection switch xmi on the axis between the columns, its fingers across
                  the axis: drains (pi) to the left, sources (ni) to the right, each to a
                  collector and a Metal5 bridge straight into its column's plate. The loop
@@ -49,10 +50,11 @@ Floorplan, bottom to top (152.4 x 279.71 um = 42 628 um2)
   y 181 .. 201   the varactors xv1, xv2 at 13.5 < |x| < 18.7 with their gate bars facing
                  the spines (a stack from Metal2 to TopMetal2 onto each spine); vtune from
                  their outer strips up the strips and across the top. Between the spines the
-                 row is empty: a fixed MIM of 26.61 um a side does not fit between the
+                 row is empty: a fixed MIM of 22.5 um a side does not fit between the
                  columns (40 um in all) twice, so it went under them.
-  y 201 .. 217   the tail mirror: 3 x 13 positions, the diode xmd at the centre of the
-                 middle row and the 36 units of xmt around it (common centroid), sharing their
+  y 201 .. 217   the tail mirror: three rows (10, 12 and the diode, 10 units), the diode xmd
+                 at the centre of the middle row and the 32 units of xmt around it (common
+                 centroid: the outer rows are the middle row less its two end units), sharing their
                  vss rails; the units' gate straps (tg) are joined at both ends, the diode's
                  own strap (ibias) is cut out of its row and leaves on Metal5 up the left
                  strip; the top row's collector is the pair's source bar.
@@ -86,32 +88,18 @@ The filter's place does not move a tank node's total by more than that differenc
 mirror-image tg riser beside xm2 and a mirror-image tg lane above the right column were
 tried and removed: they moved outn's coupling to tg by 0.22 and 0.08 fF only (the rest is
 xcib and its strap above the left column, extraction of 2026-12-21).
-Parasitics (signoff's extraction, `signoff extract signoff/osc_core.toml osc_core`, capacitance
-only, 2026-12-21, run build/run/layout_se; the figures are the sums of the extracted netlist's
-capacitors on each net): 1134.8 fF of wiring in all. On the tank, this drawing against the
-one before it (the fixed MIM as two anti-parallel halves across the tank on the axis, their
-bottom plates crossed to the far side on Metal4 straps, run build/run/layout_fix of the same
-day) and the same drawing without the right strip's vss dummies:
-                     halves            single-ended,      single-ended
-                                       no dummies         (this drawing)
-  outp total         112.21 fF         105.44 fF          105.49 fF
-  outn total         111.05 fF         104.22 fF          105.03 fF
-  outp, outn to vss  41.99 / 43.54     43.39 / 44.92      43.45 / 45.97 fF
-  outp-outn          13.81 fF          5.73 fF            5.73 fF
-  to tg              2.23 / 0.86       2.14 / 0.77        2.14 / 0.76 fF
-  to the tail        11.50 / 11.52     11.42 / 11.45      11.42 / 11.45 fF
-The sides differ by 0.46 fF: outp keeps the left strip's lanes (b0..b4 1.42 fF against 0.08 on
-outn, ibias 0.57 against 0.04, tg 2.14 against 0.76), outn the right side's larger share to vss
-(2.52 fF) and vdd (0.17 fF). Without the dummies they differed by 1.22 fF; a vss dummy of the
-tg riser and TopMetal1 strap on the right as well added 0.07 fF more and was left out. Dropping
-the halves (their crossed straps and MIM edges) took 8.1 fF off outp-outn. pi and ni 207.0 /
-208.3 fF (131.0 / 134.4 to vss, 28.8 between them in the switch's own alternating finger
-strips; the dummies add 3.1 fF to ni's share to vss, the fixed MIM's vss plates beside the
-columns about 1.1 fF to each), ap4/an4 66.9 / 70.5 fF (22.0 between them, the switches' finger
-strips). The extracted core ran 9.4 to 10 % slower than the schematic at band 0 in an earlier
-drawing: core_fmax 3.147 (tt), 3.066 (slow), 3.230 (fast) GHz, short of 3.28 while the fixed
-MIM keeps its schematic size (docs/failures/osc_core-extracted-fmax.md); not rerun on this
-drawing.
+Parasitics (signoff's extraction, `make extract`, capacitance only, 2026-12-21; the sums of the
+merged netlist's capacitors on each net): 1074.4 fF of wiring in all. On the tank: outp 100.36,
+outn 99.91 fF in all (41.20 / 43.64 to vss, 5.73 outp-outn, 11.40 / 11.42 to the tail, 2.11 /
+0.75 to tg); pi 181.19, ni 182.61 fF (108.13 / 111.49 to vss, mostly the coupling caps' Metal5
+bottom plates, 28.82 between them in the switch's own alternating finger strips); ap4 / an4
+66.86 / 70.48 fF (21.99 between them, the switches' finger strips). The drawing before this one
+(coupling caps 4 x 55 x 55 um, fixed MIM 26.61 um, 36 tail units) read outp 105.49, outn 105.03,
+pi 207.0, ni 208.3 fF. The sides differ by 0.45 fF: outp keeps the left strip's lanes (b0..b4,
+ibias, tg), outn the right side's larger share to vss; the vss dummies of the right strip
+halve that difference (1.22 fF without them, an earlier extraction). The extracted core against
+its schematic and the band placement: osc_core's header and the failure note "osc_core: the
+extracted core misses core_fmax at every corner".
 """
 import os
 

@@ -61,3 +61,43 @@ The loop bench's worst_vmargin_v over the lock criterion's 20 periods, every MOS
 osc_core, cml_buf, div_cml2 and inj_pulse_edge (clean-clone CI run at 751567e, schematic):
 +0.235 V at tt (xs4, an off band switch, |Vgs| 1.415 V), +0.303 V at slow (xs4, 1.347 V),
 +0.168 V at fast (xs3, 1.482 V): the row device_voltage met at every corner.
+
+## Third: the re-centred top bands over the rating after one pulse
+Seen (2026-12-21): with the core re-centred on its extraction (fixed MIM 22.5u a side, coupling
+caps 13.6 pF a side; the failure note "osc_core: the extracted core misses core_fmax at every
+corner") one pulse of the block deck on the free-running tank at fast, band 0, vtune 0 took a
+varactor's gate to channel to 1.672 V (8 positions 37 ps apart from 8.0 ns, window 0.1 ns
+before to 2 ns after the pulse; extracted core, 36 tail units, bias_beta's 42 uA; hand runs of
+a copy of benches/blocks/osc_core.sp that measures |Vgs|, |Vgd|, |Vds| of every MOSFET of the
+extracted osc_core). Band 8 read 1.649 V, band 16 1.626 V, tt band 0 1.582 V, slow band 0
+1.494 V; free running the worst was 1.562 V (fast, band 0, vtune 0).
+
+Cause: the smaller fixed MIM raises the top bands' frequency and tank impedance, and with them
+the swing that follows a pulse far from the lock point (a start, not the locked state). Not the
+coupling caps: the same case with 18.2 pF (the extraction's plate share scaled) read 1.668 V;
+with the fixed MIM back at 26.61u it read 1.593 V (but then the top band misses core_fmax).
+
+Attempts (same case, the tail's unit count edited in the merged extraction): 34 units 1.655 V,
+32 units 1.637 V.
+
+Fix: the tail 32 units (xmt m=32; the drawing's outer mirror rows lose their end units, the
+centroid stays). The same checks on the extraction of that drawing (hand runs 2026-12-21),
+free running / worst of the 8 pulse positions (V; the device):
+| corner | band, vtune | free running | one pulse |
+|---|---|---|---|
+| fast | 0, 0 V | 1.524 (xv2) | 1.636 (xv1, gate to channel) |
+| fast | 8, 0 V | 1.498 | 1.615 |
+| fast | 16, 0 V | 1.475 | 1.595 |
+| fast | 31, 0 V | 1.442 | 1.564 |
+| fast | 0, DAC top 1.255 V | 1.449 (xs4, off, gate to drain) | 1.496 |
+| tt | 0, 0 V | 1.451 | 1.549 |
+| tt | 16, 0 V | 1.397 | 1.495 |
+| tt | 0, DAC top 1.195 V | 1.384 (xs4) | 1.412 |
+| slow | 0, 0 V | 1.390 | 1.457 |
+| slow | 31, 0 V | 1.288 | 1.381 |
+Least margin 14 mV (fast, band 0, vtune 0, a pulse far from the lock point). pi/ni no lower
+than 0.012 V around these pulses. Cost: about 11 % less swing and start-up margin; at slow,
+band 31, vtune 0 the steady differential peak is 0.298 V (0.356 V with 36 units) and the
+envelope from a 1 mV kick grew by 1.99 from 2 to 4 ns (2.53 with 36): the margin's excess over
+1 about three quarters of what it was (about 1.27 against 1.36). The loop bench's
+worst_vmargin_v on this core has not been run.
