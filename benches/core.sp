@@ -22,8 +22,9 @@ osc_core drawn: the highest oscillation frequency of the extracted core (band co
 *   its balance by 50 mV. The DAC and its filter start at their operating point.
 * Prints: fmax_ghz   ncyc cycles of v(outp)-v(outn) from the first rising crossing after
 *                    tmeas, at the loop deck's largest time step (3 ps, trap). The start
-*                    transient has settled by then: with the schematic core at slow, 3.38274 GHz
-*                    measured from 5 ns, 3.38278 from 10 ns and from 20 ns.
+*                    transient has settled by then: with the extracted core at slow and
+*                    bias_beta's current, 3.35938 GHz measured from 5 ns, 3.35940 from 8, 10
+*                    and 20 ns (hand runs of this deck, 2026-12-21).
 *         core_amp_v differential peak over the same cycles
 * Run by hand (schematic core): python3 benches/ngrun.py benches/core.sp --corner tt|slow|fast
 .param tmeas=8n
