@@ -92,7 +92,12 @@
 *     each coupling node: 22.5 um puts fmax at slow and fmin at fast each about 77 MHz inside
 *     their rows (hand runs of the extraction with the fixed MIM edited: 26.61 um read fmax
 *     3.057 GHz at slow, 22 um 3.368, 18 um 3.654; the failure note "osc_core: the extracted core
-*     misses core_fmax at every corner"). Single-ended rather than one cap across the tank, for
+*     misses core_fmax at every corner"). The schematic alone, without that wiring, runs about
+*     11 % faster and misses tune_low: fmin (band 31, vtune 0) 3.1502 GHz at tt, 3.2769 at fast,
+*     fmax (band 0, DAC top) 3.9242 at tt, 3.8073 at slow (hand runs of the block deck's sweep
+*     point, 2026-12-21); every bench of both configurations simulates the extraction, and a hand
+*     run of a deck on the schematics (benches/ngrun.py outside signoff) reads these high bands.
+*     Single-ended rather than one cap across the tank, for
 *     the tank's common mode: the injection switch's channel charge (drawn from pi/ni as inj
 *     rises, given back as it falls) reaches the tank's common mode through the coupling caps,
 *     and with only the devices' and loads' capacitance there, held by the coil's centre tap
