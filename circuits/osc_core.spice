@@ -31,8 +31,10 @@
 * Ports (in order)
 *   outp, outn  inout  tank nodes; to coil_pi la, lb; loaded by cml_buf and div_cml2
 *   vtune       in     fine tuning, 0 V to vdd from dac_r2r8 (draws no DC current); up = faster
-*   inj         in     injection switch gate, driven rail to rail by inj_pulse_edge; about 290 fF
-*                      of gate charge-equivalent load (earlier runs of the deck; xmi unchanged)
+*   inj         in     injection switch gate, driven rail to rail by inj_pulse_edge; about 320 fF
+*                      of gate charge-equivalent load with the extraction's gate wiring
+*                      (osc_core_inj_cgate_ff of the blocks bench's runs below: 321.8 fF tt,
+*                      308.3 slow, 333.1 fast)
 *   b0..b4      in     band code, logic levels, b4 the MSB, 1 = capacitor in (code 0 highest band);
 *                      each enters through the block's own inverter pair
 *   ibias       in     42 uA (tt; 47 slow, 40 fast) sourced by bias_beta into the diode xmd
