@@ -66,35 +66,40 @@
 *   (0.75 fF); g1, x, g2, y 5 um each (0.75 fF); z 8 um (1.2 fF); out 10 um to the cell's edge
 *   (1.5 fF). The routes to div_cml2, div_tspc2 and edge_gen_div belong to the level above.
 *
-* Measured (schematic, benches/blocks/cml2cmos.sp: a real div_cml2 driven by a 3.2 GHz
-* differential sine at vdd common mode, 0.5 V peak per side through 100 ohm per side, with
-* the divider's start condition; out loaded as by the level above: a real div_tspc2 (its q,
-* c8, with edge_gen_div's c8 inverter as a device), edge_gen_div's first clock inverter
-* 1u/0.5u as a device, its clk route and the 30 um route to it; 16 cycles from 4 ns; figures as
-* the deck prints them; hand runs in the work tree, 2026-12-21, python3 benches/ngrun.py
-* benches/blocks/cml2cmos.sp --corner C --dir build/run/cml2cmos.C, about 10 s each; in
-* brackets the same deck with the earlier edge_gen's load, its two 3u/1.5u clock inverters,
-* 3 fF of its clk route and 2 fF of synchroniser gates, run beside them the same day,
-* build/run/cml2cmos_old.C, the figures this header gave before):
-*                                         tt             slow           fast
-*   cml2cmos_fout_ghz                     1.600 (1.600)  1.600 (1.600)  1.600 (1.600)
-*   cml2cmos_duty_pct (at vdd/2)          50.1 (50.0)    49.2 (49.0)    50.6 (50.6)
-*   cml2cmos_low_v (worst cycle minimum)  -0.029 (-0.026) -0.022 (-0.019) -0.031 (-0.028)
-*   cml2cmos_high_v (worst cycle maximum) 1.246 (1.241)  1.175 (1.170)  1.310 (1.305)
-*   cml2cmos_idd_ua                       173 (209)      141 (174)      207 (247)
-*   cml2cmos_delay_ps (inp-inn to out)    182 (190)      284 (295)      111 (117)
-*   cml2cmos_trise_ps (out 20-80 %)       24.4 (31.5)    39.1 (48.4)    17.1 (22.5)
-*   cml2cmos_tfall_ps                     21.2 (28.0)    34.0 (43.1)    15.3 (20.5)
-*   cml2cmos_settle_ns (from t = 0)       1.97 (1.98)    2.71 (2.73)    1.90 (1.91)
-*   cml2cmos_vin_mv (input, diff peak)    390 (390)      388 (388)      378 (378)
-*   cml2cmos_edges                        16             16             16
-*   Duty 49.1 to 50.7 % over the 16 cycles at every corner (duty_min, duty_max), out rail to
-*   rail; the waveform (the same deck writing v(out), v(q1) and the inverter's output, hand
-*   runs build/wave/cml2cmos.C, 2026-12-21): out's 16 periods 624.5 to 625.5 ps, q1 (c8)
-*   1250 ps and rail to rail at every corner. The lighter load takes 16 to 19 % less current
-*   and makes the edges 19 to 24 % faster. The settling time includes the divider's own start; the
-*   first output edge comes at 0.6 to 0.9 ns. With the earlier edge_gen's load (not run again
-*   with this one): a tank at 2.9 and 3.5 GHz (the deck with the drive's frequency changed)
+* Measured (schematic, benches/blocks/cml2cmos.sp: a real div_cml2 driven by its tank stand-in,
+* a 3.2 GHz differential sine at vdd common mode at the drawn oscillator core's swing, 210.6 mV
+* (tt), 223.6 mV (slow), 209.1 mV (fast) peak per side, through half the tank's resistance at
+* resonance (233.5, 233, 230 ohm), the real bias_beta into the divider's ibias, with the
+* divider's start condition; out loaded as by the level above: a real div_tspc2 (its q, c8,
+* with edge_gen_div's c8 inverter as a device), edge_gen_div's first clock inverter 1u/0.5u as
+* a device, its clk route and the 30 um route to it; 16 cycles from 4 ns; figures as the deck
+* prints them; hand runs in the work tree, 2026-12-21, python3 benches/ngrun.py
+* benches/blocks/cml2cmos.sp --corner C --dir build/run/c2c_C, 4.5 to 6.2 CPU s each; in
+* brackets the figures this header gave before, from the earlier stand-in, 0.5 V peak per side
+* through 100 ohm and an ideal 100 uA, with the same load):
+*                                         tt              slow            fast
+*   cml2cmos_fout_ghz                     1.600 (1.600)   1.600 (1.600)   1.600 (1.600)
+*   cml2cmos_duty_pct (at vdd/2)          50.3 (50.1)     50.3 (49.2)     50.6 (50.6)
+*   cml2cmos_low_v (worst cycle minimum)  -0.028 (-0.029) -0.022 (-0.022) -0.029 (-0.031)
+*   cml2cmos_high_v (worst cycle maximum) 1.242 (1.246)   1.173 (1.175)   1.303 (1.310)
+*   cml2cmos_idd_ua                       170 (173)       138 (141)       206 (207)
+*   cml2cmos_delay_ps (inp-inn to out)    184 (182)       280 (284)       112 (111)
+*   cml2cmos_trise_ps (out 20-80 %)       24.4 (24.4)     39.6 (39.1)     17.6 (17.1)
+*   cml2cmos_tfall_ps                     22.1 (21.2)     36.3 (34.0)     16.0 (15.3)
+*   cml2cmos_settle_ns (from t = 0)       1.97 (1.97)     2.70 (2.71)     1.90 (1.90)
+*   cml2cmos_vin_mv (input, diff peak)    333 (390)       354 (388)       309 (378)
+*   cml2cmos_vtank_mv (stand-in, a side)  210.3           223.4           208.8
+*   cml2cmos_edges                        16              16              16
+*   Duty 50.26 to 50.58 % over the 16 cycles at every corner (duty_min, duty_max; these runs),
+*   out rail to rail. From the earlier stand-in only (not rerun with the present one): the
+*   waveform (the same deck writing v(out), v(q1) and the inverter's output, hand runs
+*   build/wave/cml2cmos.C, 2026-12-21): out's 16 periods 624.5 to 625.5 ps, q1 (c8) 1250 ps and
+*   rail to rail at every corner; against the earlier edge_gen's load (its two 3u/1.5u clock
+*   inverters, 3 fF of clk route and 2 fF of synchroniser gates), the present lighter load took
+*   16 to 19 % less current and made the edges 19 to 24 % faster. The settling time includes
+*   the divider's own start; the first output edge comes at 0.6 to 0.9 ns. With the earlier
+*   edge_gen's load and the earlier stand-in (not run again with these): a tank at 2.9 and
+*   3.5 GHz (the deck with the drive's frequency changed)
 *   gave 1.450 and 1.750 GHz out, duty 49.6/48.6 % (slow) to 50.7/50.6 % (fast), still rail to
 *   rail, delay 108 to 301 ps, settling 1.4 to 3.1 ns over the three corners.
 * Least input (the recorded sweep's source, 1.6 GHz; rail to rail and duty 40 to 60 %; with the

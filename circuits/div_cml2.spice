@@ -38,31 +38,27 @@
 *   the slave's track gates 15 um (2.25 fF); slave outputs outp, outn to the master's track
 *   gates and the output port 20 um (3 fF).
 *
-* Measured (schematic, benches/blocks/div_cml2.sp: 3.2 GHz, 0.5 V peak per side through
-* 100 ohm per side, loaded by cml2cmos, whose clk1.6 carries the first div_tspc2's clk, the
-* routes and edge_gen_div's first clock inverter as in the level above; hand runs in the work
-* tree, 2026-12-21, python3 benches/ngrun.py benches/blocks/div_cml2.sp --corner C --dir
-* build/run/div_cml2.C):
+* Measured (schematic, benches/blocks/div_cml2.sp: its tank stand-in, a 3.2 GHz sine at the
+* drawn oscillator core's swing, 210.6 mV (tt), 223.6 mV (slow), 209.1 mV (fast) peak per side,
+* through half the tank's resistance at resonance (233.5, 233, 230 ohm); the real bias_beta into
+* ibias; loaded by cml2cmos, whose clk1.6 carries the first div_tspc2's clk, the routes and
+* edge_gen_div's first clock inverter as in the level above; hand runs in the work tree,
+* 2026-12-21, python3 benches/ngrun.py benches/blocks/div_cml2.sp --corner C, build/run/div_C):
 *   corner  fout GHz  swing mV (diff peak)  out cm mV  idd mA  cin fF per side
-*   tt      1.600     389.6                 962.8      0.723   9.14
-*   slow    1.600     385.6                 898.3      0.666   8.87
-*   fast    1.600     379.4                 1032.5     0.769   9.48
-*   The same deck with the earlier 5 fF on clk1.6 (for edge_gen), run beside them the same day
-*   (build/run/div_cml2_old.C), gave the same figures to within 0.02 mV, 0.01 fF and 1 uA: the
-*   divider does not see cml2cmos's output load. This header gave 395, 393 and 385 mV of swing
-*   before, from an earlier state of the blocks (not dated); the deck as it stood gives 389.6,
-*   385.6, 379.4 mV now. The tt waveform (the deck writing v(outp) - v(outn), build/wave/
-*   div_cml2.tt) peaks at 389.6 mV, and clk1.6 swings -0.03 to 1.25 V.
-*   idd is the vdd pin; the 0.1 mA reference comes from bias_beta on top.
+*   tt      1.600     329.2                 963.9      0.720   9.20
+*   slow    1.600     349.5                 881.7      0.712   8.86
+*   fast    1.600     307.4                 1044.3     0.730   9.60
+*   idd is the vdd pin; the 0.1 mA reference comes from bias_beta on top. The deck's header
+*   compares these with its earlier stand-in at the schematic core's swing.
 * Divide range, least input and self-oscillation: table in the header of
-*   benches/blocks/div_cml2.sp (development sweeps of that deck). In short, with 0.4 V peak per
-*   side it divides from 0.3 to 6.5 GHz (tt), 0.4 to 6.0 GHz (slow), 0.3 to 6.5 GHz (fast);
+*   benches/blocks/div_cml2.sp (development sweeps of that deck, with the earlier stand-in).
+*   In short, with 0.4 V peak per side it divides from 0.3 to 6.5 GHz (tt), 0.4 to 6.0 GHz (slow), 0.3 to 6.5 GHz (fast);
 *   it needs at most 88 mV peak per side from 2.9 to 3.5 GHz; it self-oscillates at 1.96 GHz
 *   (tt), 1.85 GHz (slow), 2.05 GHz (fast) with both inputs held at vdd.
-* Output crossings follow input crossings by 75 ps (tt), 80 ps (slow), 72 ps (fast); output
-*   duty cycle 49.8 %.
-* Clock gates see vgs up to 1.39 V (tt, 0.5 V peak) and 1.50 V (slow, 0.6 V peak): above the
-*   1.2 V supply, as for any gate on this tank.
+* From the earlier stand-in only (0.5 V peak per side through 100 ohm, an ideal 100 uA; not
+*   rerun with the present one): output crossings follow input crossings by 75 ps (tt), 80 ps
+*   (slow), 72 ps (fast); output duty cycle 49.8 %. Clock gates see vgs up to 1.39 V (tt, 0.5 V
+*   peak) and 1.50 V (slow, 0.6 V peak): above the 1.2 V supply, as for any gate on this tank.
 *
 * Transistors: 15 MOSFETs (1 diode, 2 tails, 4 clock, 8 pair), 4 rppd.
 .subckt div_cml2 inp inn outp outn ibias vdd vss

@@ -4,10 +4,11 @@ bias_beta characterisation: start-up from a supply ramp and from a supply step, 
 * t=0), also to 400 ns.
 * Loads: each output through a 0 V sense source into its client's real input, as of the
 * clients' current files: osc_core (diode 2u/0.5u; its flicker filter, rhigh 0.5u x 20u with 15
-* bends into the tail's gate node with cap_cmim 36u x 22u; tail 2u/0.5u x36 on that node),
-* div_cml2 (diode 6u/0.3u ng 2, two tails 24u/0.3u ng 8), cml_buf (diode 12u/0.3u ng 4, tails
-* 96u/0.3u ng 32 and 360u/0.3u ng 120). The tails' drains go to their own source vtl at vdd, so
-* that vsup carries the block's current alone; the tails are there for their gate capacitance.
+* bends into the tail's gate node with cap_cmim 36u x 22u; tail 2u/0.5u x32 on that node, its
+* xmt m=32), div_cml2 (diode 6u/0.3u ng 2, two tails 24u/0.3u ng 8), cml_buf (diode 12u/0.3u
+* ng 4, its four tails 24u/0.3u ng 8, 48u/0.3u ng 16, 96u/0.3u ng 32 and 360u/0.3u ng 120:
+* 528 um of gate). The tails' drains go to their own source vtl at vdd, so that vsup carries
+* the block's current alone; the tails are there for their gate capacitance.
 * Prints (steady values: averages from 350 to 400 ns, which also average out the undamped
 * step-to-step ringing that trap integration leaves in the current of the cap_cmim branch):
 *   bias_beta_iosc_ua, bias_beta_idiv_ua, bias_beta_ibuf_ua   output currents, ramp run
@@ -20,25 +21,39 @@ bias_beta characterisation: start-up from a supply ramp and from a supply step, 
 *   in the first step of the uic run and rings with trap afterwards, which would give false
 *   crossings (the steady values use i(vo)).
 * Run: python3 benches/ngrun.py benches/blocks/bias_beta.sp --corner tt|slow|fast
+* Measured (hand runs of this deck, 2026-12-21, build/run/bb_after_tt, _slow, _fast; figures as
+*   printed, and in brackets the deck before, with cml_buf's earlier two tails, 456 um of gate,
+*   and osc_core's tail at x36, build/run/bb_before_*, the same day):
+*     figure        tt                slow              fast
+*     iosc_ua       42.26 (42.26)     46.83 (46.83)     40.02 (40.02)
+*     idiv_ua       100.88 (100.88)   112.13 (112.13)   95.29 (95.29)
+*     ibuf_ua       101.22 (101.22)   112.62 (112.62)   95.56 (95.56)
+*     idd_ua        102.09 (102.09)   113.12 (113.12)   96.80 (96.80)
+*     start_ns      120.419 (120.419) 132.672 (132.677) 107.748 (107.747)
+*     uic_start_ns  42.839 (42.841)   52.861 (52.864)   34.137 (34.139)
+*   The uic run's currents equal the ramp run's to 0.01 %. The loads' gate capacitance moved
+*   neither the currents nor the start times (within 0.005 ns).
 vsup vdd 0 pwl(0 0 100n {vdd})
 vtl vtl 0 {vdd}
 vo ib_osc l_osc 0
 vd ib_div l_div 0
 vb ib_buf l_buf 0
 xdut ib_osc ib_div ib_buf vdd 0 bias_beta
-* osc_core client: diode, the filter into the tail's gate node, tail (x36)
+* osc_core client: diode, the filter into the tail's gate node, tail (x32)
 xo_d l_osc l_osc 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 xo_r l_osc l_otg 0 rhigh w=0.5u l=20u b=15
 xo_c l_otg 0 cap_cmim w=36u l=22u
-xo_t vtl l_otg 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=36
+xo_t vtl l_otg 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=32
 * div_cml2 client: diode and two tails
 xd_d l_div l_div 0 0 sg13_lv_nmos w=6u l=0.3u ng=2
 xd_t1 vtl l_div 0 0 sg13_lv_nmos w=24u l=0.3u ng=8
 xd_t2 vtl l_div 0 0 sg13_lv_nmos w=24u l=0.3u ng=8
-* cml_buf client: diode and two tails
+* cml_buf client: diode and its four tails (528 um of gate)
 xb_d l_buf l_buf 0 0 sg13_lv_nmos w=12u l=0.3u ng=4
-xb_t1 vtl l_buf 0 0 sg13_lv_nmos w=96u l=0.3u ng=32
-xb_t2 vtl l_buf 0 0 sg13_lv_nmos w=360u l=0.3u ng=120
+xb_t1 vtl l_buf 0 0 sg13_lv_nmos w=24u l=0.3u ng=8
+xb_t2 vtl l_buf 0 0 sg13_lv_nmos w=48u l=0.3u ng=16
+xb_t3 vtl l_buf 0 0 sg13_lv_nmos w=96u l=0.3u ng=32
+xb_t4 vtl l_buf 0 0 sg13_lv_nmos w=360u l=0.3u ng=120
 .options method=trap
 .control
 * sentinels: a failed measure keeps these and prints nothing

@@ -3,17 +3,24 @@ cml_buf characterisation: driven by the real oscillator at the loop's band, bias
 *   off: its inj gate held low through 1 kohm) and the real bias_beta with its three outputs into
 *   the blocks' ibias (ib_osc into osc_core, ib_div into div_cml2, ib_buf into cml_buf) and the
 *   level above's 7.5 fF bias routes, as benches/blocks/osc_core.sp has them; so the buffer sees
-*   the tank's own swing (about 0.23 to 0.25 V peak per side at these points), its own source
+*   the tank's own swing (0.21 to 0.22 V peak per side at these points), its own source
 *   impedance and the bias current that bias_beta gives at the corner. The tank carries its
 *   other loads: div_cml2 with cml2cmos and 5 fF behind it, the wire loads cw_outp, cw_outn
 *   (35 fF a side). vtune from an ideal source through 40 kohm with 20 pF (the DAC's Thevenin
 *   output and filter); band bits static through 1 kohm.
-* Band and vtune: the band that the loop locked in at each corner in the clean-clone CI run at
-*   751567e (tt 15, slow 9, fast 23), chosen from the corner's vdd (1.2, 1.14, 1.26 V), at a
-*   vtune that puts the free-running tank within 1 MHz of 3.2 GHz in this deck (tt 0.6467 V,
-*   the DAC's code 138; slow 0.6103 V, code 137; fast 0.8295 V, hand runs of 2026-12-21:
-*   3.2008, 3.2005, 3.2008 GHz). The fundamentals below are taken at the tank's own measured
-*   frequency over whole cycles.
+* Band and vtune: the loop's preset band and DAC code at each corner for the drawn core (the
+*   blocks bench on osc_core's extraction merged by finger): tt band 13, code 154; slow band 7,
+*   code 108; fast band 20, code 168, chosen from the corner's vdd (1.2, 1.14, 1.26 V), with
+*   vtune = vdd code/256 (dac_r2r8's transfer: 0.7219, 0.4809, 0.8269 V). The fundamentals below
+*   are taken at the tank's own measured frequency over whole cycles.
+* Which osc_core: the deck holds osc_core, so the bands above are right only for the drawn core.
+*   Through signoff's header and cell netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST) osc_core is the
+*   configuration's, whose cell has the extracted netlist (signoff/nepilo.toml, osc_core's
+*   extracted key): the drawn core. No bench of that configuration runs this deck. By hand,
+*   benches/ngrun.py builds its cells from circuits/, the schematic core, whose bands sit higher:
+*   run it by hand with SIGNOFF_HEADER set to ngrun's header for the corner and SIGNOFF_NETLIST
+*   to ngrun's cells with the osc_core subcircuit replaced by build/layout/osc_core_merged.spice
+*   (make extract), as for the figures below.
 * Load: 100 fF between outp and outn (the ADC's sampling-clock input). The block has its own
 *   supply source (vbuf) so that its current is measured alone; its input current is read by
 *   two 0 V sources (vmp, vmn) between the tank and the buffer's inputs.
@@ -34,19 +41,31 @@ cml_buf characterisation: driven by the real oscillator at the loop's band, bias
 *                       the fundamental of the inp current over the fundamental of v(inp)
 *   cml_buf_rin_kohm    input resistance per side at that frequency: in-phase part of the same
 * Run: python3 benches/ngrun.py benches/blocks/cml_buf.sp --corner tt|slow|fast
-* Measured (schematic, hand runs of this deck, 2026-12-21):
+* Measured (the drawn core, extracted and merged by finger, with the schematic's other blocks;
+*   hand runs of this deck with the netlist above, 2026-12-21, build/run/cmlbuf_tt, _slow,
+*   _fast, 17 to 20 CPU s each):
 *   corner  f GHz   vin V  swing V  gain  duty %  delay ps  edge ps  vcm V  idd mA  cin fF  rin k
+*   tt      3.2026   0.211  0.548    1.29  50.0    118.5     65.0     0.870  4.04    7.86    53.8
+*   slow    3.2028   0.223  0.562    1.24  50.0    125.7     66.7     0.781  4.00    7.68    52.5
+*   fast    3.2025   0.209  0.532    1.27  50.0    113.1     63.4     0.954  4.14    8.09    55.8
+*   Before (the schematic core at the earlier bands 15, 9, 23 and vtune 0.6467, 0.6103,
+*   0.8295 V; hand runs of this deck, 2026-12-21):
 *   tt      3.2008   0.235  0.551    1.16  50.0    117.9     65.2     0.869  4.04    7.75    57.3
 *   slow    3.2005   0.247  0.565    1.13  50.0    125.1     67.0     0.780  4.01    7.60    55.1
 *   fast    3.2008   0.234  0.535    1.14  50.0    112.5     63.6     0.954  4.15    7.97    60.1
+*   The tank's swing is 10 % lower; the output swing falls about 0.5 % at each corner:
+*   the buffer limits, and its gain (fundamental over fundamental) rises to 1.24 to 1.29. The
+*   tank here runs 2.5 to 2.8 MHz above 3.2 GHz over its 16 cycles from 2 ns (osc_core's deck
+*   reads 3.19996, 3.20023, 3.19991 GHz over six cycles from 8.5 ns at the same points).
 *   The two-stage buffer before it (the circuit's header) read in this deck swing 0.434, 0.410,
 *   0.440 V, cin 7.69, 7.45, 7.94 fF, idd 3.39, 3.31, 3.50 mA (tt, slow, fast).
 * The earlier deck of this name drove the buffer with an ideal 0.5 V-per-side sine through
 *   100 ohm and an ideal 100 uA bias: twice the swing that the tank gives with its 1.5 mA tail,
 *   so it hid how little the buffer limited at the real swing (failure note "cml_buf: the tank's
 *   AM passed at the lower swing").
-.param band={vdd < 1.17 ? 9 : vdd > 1.23 ? 23 : 15}
-.param vt={vdd < 1.17 ? 0.6103 : vdd > 1.23 ? 0.8295 : 0.6467}
+.param band={vdd < 1.17 ? 7 : vdd > 1.23 ? 20 : 13}
+.param code={vdd < 1.17 ? 108 : vdd > 1.23 ? 168 : 154}
+.param vt={vdd*code/256}
 .param ncyc=16
 .param tmeas=2n
 .param bit0={band-2*floor(band/2)}

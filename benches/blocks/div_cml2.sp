@@ -4,34 +4,41 @@ div_cml2 characterisation: 3.2 GHz tank-like drive, 1.6 GHz output
 *   resonance, at the swing of the loop's tank at the corner, by corner (.param vtk, rtk, keyed
 *   by the header's vdd: 1.14 V slow, 1.26 V fast, else tt):
 *     corner  loop band, DAC code (vtune)  swing, peak per side  tank at resonance (diff.)
-*     tt      15, 138 (0.6469 V)           235.6 mV              467 ohm (233.5 ohm a side)
-*     slow     9, 137 (0.6101 V)           247.7 mV              466 ohm (233 ohm)
-*     fast    23, 129 (0.6349 V)           231.8 mV              460 ohm (230 ohm)
-*   The band and code are the loop's lock at each corner (the clean-clone CI run at 751567e);
-*   vtune = vdd code/256 (dac_r2r8's transfer). Swing: copies of osc_core's block deck at that
-*   band and vtune, no pulse, run to 11 ns, half of osc_core_amp_v over six cycles from 8.5 ns
-*   (0.4712, 0.4955, 0.4636 V differential peak; hand runs of 2026-12-21, build/run/osc_tt,
-*   osc_slow, osc_fast). Resistance: the same copies with an AC analysis at the operating point,
-*   1 A of AC current between outp and outn, the tail off (osc_core's ibias held at 0 V,
-*   bias_beta's ib_osc into a diode of its own) so that the pair's negative conductance is out:
-*   |Z| peaks at 466.9 ohm at 3.209 GHz (tt), 465.8 at 3.210 (slow), 460.3 at 3.195 (fast)
-*   (build/run/osac_*): the coil, varactors, bank and injection network with the tank's real
-*   loads (cml_buf, div_cml2 and cml2cmos, the 35 fF routes). Beside it, the running
-*   oscillator's large-signal output resistance, R_L (V/V' - 1) from the swing's drop under a
-*   resistor R_L across the tank: 621 ohm (4 kohm) and 608 ohm (8 kohm) at tt, 628 ohm at slow,
-*   601 ohm at fast (4 kohm; build/run/oscR_*, oscR8_tt). The deck prints the swing at the
-*   divider's input (vtank_mv with the deck's prefix, peak per side): within 0.2 % of the
-*   source's. Left out: the tank's capacitance, which shunts the harmonics of the divider's
-*   input current that the resistor turns into voltage, and the tank's answer to the injection
-*   pulse (the loop and pull decks hold the real tank). The copies of osc_core's deck: its
-*   .param band and vt set as above, tmeas=8.5n, tstop=11n, tinj=20n, inj=0 (and for the
-*   resistance, its .control replaced by op and ac lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s
-*   maximum); they are not kept.
-*   Check of the stand-in against the real tank: in the same copies (osc_core with its real
-*   cml_buf and div_cml2 with cml2cmos on the tank), div_cml2's output over the six tank cycles
-*   from 8.5 ns read 335.5, 355.8, 312.9 mV differential peak and 963.7, 881.2, 1043.9 mV common
-*   mode at tt, slow, fast (build/run/oscD_*), against 335.2, 355.8, 312.3 mV and 963.6, 881.3,
-*   1044.1 mV from the div_cml2 deck with this stand-in.
+*     tt      13, 154 (0.7219 V)           210.6 mV              467.0 ohm (rtk 233.5 ohm)
+*     slow     7, 108 (0.4809 V)           223.6 mV              469.7 ohm (rtk 233 ohm)
+*     fast    20, 168 (0.8269 V)           209.1 mV              463.2 ohm (rtk 230 ohm)
+*   The drawn core: osc_core as its extraction merged by finger (fixed MIM 22.5u x 22.5u a side,
+*   injection coupling caps 41.25u x 55u m=4, 13.64 pF; tail 32 units), as the configurations
+*   simulate it. The band and code are the loop's preset at each corner on that extraction (the
+*   blocks bench); vtune = vdd code/256 (dac_r2r8's transfer). Swing: copies of osc_core's block
+*   deck at that band and vtune on the extracted core, no pulse (inj=0, tinj=20n), tmeas=8.5n,
+*   tstop=10.5n, half of osc_core_amp_v over six cycles from 8.5 ns (0.4212, 0.4472, 0.4183 V
+*   differential peak at 3.19996, 3.20023, 3.19991 GHz; hand runs of 2026-12-21,
+*   build/run/oscsw_tt, _slow, _fast). Resistance: the same copies with an AC analysis at the
+*   operating point, 1 A of AC current between outp and outn, the tail off (osc_core's ibias held
+*   at 0 V, bias_beta's ib_osc into a diode of its own) so that the pair's negative conductance is
+*   out: |Z| peaks at 467.0 ohm at 3.205 GHz (tt), 469.7 at 3.2075 (slow), 463.2 at 3.205 (fast)
+*   (hand runs of 2026-12-21, build/run/osac_*): the coil, varactors, bank and injection network
+*   with the tank's real loads (cml_buf, div_cml2 and cml2cmos, the 35 fF routes). rtk is half of
+*   the earlier measurement on the schematic core at the earlier bands (tt 15, slow 9, fast 23;
+*   466.9, 465.8, 460.3 ohm): the drawn core's moved 0.02, 0.8 and 0.6 %, under 2 %, so rtk was
+*   kept. (Before the drawn core, the stand-in's swing was 235.6, 247.7, 231.8 mV a side, the
+*   schematic core with its 36-unit tail at those bands.) The deck prints the swing at the
+*   divider's input (vtank_mv with the deck's prefix, peak per side). Left out: the tank's
+*   capacitance, which shunts the harmonics of the divider's input current that the resistor
+*   turns into voltage, and the tank's answer to the injection pulse (the loop and pull decks hold
+*   the real tank). The copies of osc_core's deck: its .param band, vt, tmeas, tstop, tinj and inj
+*   set as above (and for the resistance, the changes above and its .control replaced by op and ac
+*   lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s maximum); they are not kept.
+*   From the earlier state only (the schematic core, tail 36, at the earlier bands; not rerun on
+*   the drawn core): the running oscillator's large-signal output resistance, R_L (V/V' - 1)
+*   from the swing's drop under a resistor R_L across the tank, read 621 ohm (4 kohm) and 608 ohm
+*   (8 kohm) at tt, 628 ohm at slow, 601 ohm at fast (4 kohm; build/run/oscR_*, oscR8_tt); and
+*   the check of the stand-in against the real tank (osc_core with its real cml_buf and div_cml2
+*   with cml2cmos on the tank) read div_cml2's output over the six tank cycles from 8.5 ns at
+*   335.5, 355.8, 312.9 mV differential peak and 963.7, 881.2, 1043.9 mV common mode at tt,
+*   slow, fast (build/run/oscD_*), against 335.2, 355.8, 312.3 mV and 963.6, 881.3, 1044.1 mV
+*   from the div_cml2 deck with the stand-in of that state.
 * Bias: the real bias_beta (circuits/bias_beta.spice) from the loads' supply, as the loop has it:
 *   ib_div into the divider's ibias, ib_osc and ib_buf into their clients' diodes (osc_core's
 *   xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4), each route 50 um (cw_ib_*, 7.5 fF, as the nepilo
@@ -51,15 +58,17 @@ div_cml2 characterisation: 3.2 GHz tank-like drive, 1.6 GHz output
 * the quadrature part of the fundamental of the inp current, (v(sp) - v(inp))/rtk, over the
 * fundamental of v(inp), over 32 input cycles).
 * Run: python3 benches/ngrun.py benches/blocks/div_cml2.sp --corner tt|slow|fast
-* Measured (schematic; hand runs of this deck, 2026-12-21, build/run/new_div_cml2_tt, _slow,
-*   _fast), and in brackets the deck as it stood before (0.5 V a side through 100 ohm, an ideal
-*   100 uA; build/run/base_div_cml2_*, the same day):
+* Measured (schematic div_cml2 and cml2cmos, the stand-in at the drawn core's swing above; hand
+*   runs of this deck, 2026-12-21, build/run/div_tt, div_slow, div_fast, 3.7 to 6.5 CPU s each),
+*   and in brackets the deck before, with the stand-in at the schematic core's swing (235.6,
+*   247.7, 231.8 mV a side; build/run/new_div_cml2_*, the same day):
 *     corner  fout GHz  swing mV        vcm mV           idd mA          cin fF        vtank mV
-*     tt      1.600     335.2 (389.6)   963.6 (962.8)    0.721 (0.723)   9.23 (9.14)   235.3
-*     slow    1.600     355.8 (385.6)   881.3 (898.3)    0.713 (0.666)   8.89 (8.87)   247.5
-*     fast    1.600     312.3 (379.4)   1044.1 (1032.5)  0.730 (0.769)   9.63 (9.48)   231.5
-*   The output's swing falls with the lower drive; idd and the common mode follow bias_beta's
-*   ib_div (about 12 % over 100 uA at slow, 5 % under at fast). The two causes were not run apart.
+*     tt      1.600     329.2 (335.2)   963.9 (963.6)    0.720 (0.721)   9.20 (9.23)   210.3 (235.3)
+*     slow    1.600     349.5 (355.8)   881.7 (881.3)    0.712 (0.713)   8.86 (8.89)   223.4 (247.5)
+*     fast    1.600     307.4 (312.3)   1044.3 (1044.1)  0.730 (0.730)   9.60 (9.63)   208.8 (231.5)
+*   The drive about 10 % lower takes 1.6 to 1.8 % off the output's swing: the divider limits.
+*   vtank is within 0.2 % of the source's swing. idd and the common mode follow bias_beta's
+*   ib_div (about 12 % over 100 uA at slow, 5 % under at fast), as before.
 *
 * Development sweeps (this deck with the drive's frequency and amplitude changed, the same
 * cml2cmos load, but the deck's earlier stand-in: the sine through 100 ohm per side and an ideal
@@ -88,7 +97,7 @@ vdiv vddd 0 {vdd}
 * tank stand-in: a 3.2 GHz sine at vdd common mode, each side through half the tank's
 * differential resistance at resonance, by corner (keyed by the header's vdd: 1.14 slow, 1.26
 * fast, else tt)
-.param vtk={vdd < 1.17 ? 0.2477 : (vdd > 1.23 ? 0.2318 : 0.2356)}
+.param vtk={vdd < 1.17 ? 0.2236 : (vdd > 1.23 ? 0.2091 : 0.2106)}
 .param rtk={vdd < 1.17 ? 233 : (vdd > 1.23 ? 230 : 233.5)}
 vsp sp 0 sin({vdd} {vtk} 3.2e9 0 0 0)
 vsn sn 0 sin({vdd} {vtk} 3.2e9 0 0 180)
