@@ -8,8 +8,9 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   (exactly 32 periods), 40 ps edges, 50 % at half swing, first rising edge at tr0 = 3.108 ns,
 *   through 50 ohm drives the injection pulse generator (circuits/inj_pulse_edge.spice, en high
 *   through 1 kohm); its pulse drives the real injection switch (osc_core's xmi 240u/0.13u
-*   ng=120 as a device, its channel ends on osc_core's bias network, 3.5 kohm each to 0.25 vdd
-*   from the rhigh divider, and on its 18.2 pF coupling caps, their tank ends at vdd; in place
+*   ng=120 as a device, its channel ends on osc_core's bias network, 4.53 kohm each (rhigh
+*   0.5u x 1.3u by the kit's model) to 0.25 vdd from the rhigh divider, and on its 13.64 pF
+*   coupling caps (41.25u x 55u m=4, as drawn), their tank ends at vdd; in place
 *   of the earlier linear 290 fF), 9 fF of route to it and a 30 um tap (4.5 fF) to
 *   edge_gen_div's pls. sel through 1 kohm with 30 ps edges: 1 until 40 ps after the second
 *   falling reference edge (tr0 + 15.04 ns, the logic's timing), then 0. Frame codes from dc sources through 1 kohm each (standard-cell outputs),
@@ -19,34 +20,41 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   resonance, at the swing of the loop's tank at the corner, by corner (.param vtk, rtk, keyed
 *   by the header's vdd: 1.14 V slow, 1.26 V fast, else tt):
 *     corner  loop band, DAC code (vtune)  swing, peak per side  tank at resonance (diff.)
-*     tt      15, 138 (0.6469 V)           235.6 mV              467 ohm (233.5 ohm a side)
-*     slow     9, 137 (0.6101 V)           247.7 mV              466 ohm (233 ohm)
-*     fast    23, 129 (0.6349 V)           231.8 mV              460 ohm (230 ohm)
-*   The band and code are the loop's lock at each corner (the clean-clone CI run at 751567e);
-*   vtune = vdd code/256 (dac_r2r8's transfer). Swing: copies of osc_core's block deck at that
-*   band and vtune, no pulse, run to 11 ns, half of osc_core_amp_v over six cycles from 8.5 ns
-*   (0.4712, 0.4955, 0.4636 V differential peak; hand runs of 2026-12-21, build/run/osc_tt,
-*   osc_slow, osc_fast). Resistance: the same copies with an AC analysis at the operating point,
-*   1 A of AC current between outp and outn, the tail off (osc_core's ibias held at 0 V,
-*   bias_beta's ib_osc into a diode of its own) so that the pair's negative conductance is out:
-*   |Z| peaks at 466.9 ohm at 3.209 GHz (tt), 465.8 at 3.210 (slow), 460.3 at 3.195 (fast)
-*   (build/run/osac_*): the coil, varactors, bank and injection network with the tank's real
-*   loads (cml_buf, div_cml2 and cml2cmos, the 35 fF routes). Beside it, the running
-*   oscillator's large-signal output resistance, R_L (V/V' - 1) from the swing's drop under a
-*   resistor R_L across the tank: 621 ohm (4 kohm) and 608 ohm (8 kohm) at tt, 628 ohm at slow,
-*   601 ohm at fast (4 kohm; build/run/oscR_*, oscR8_tt). The deck prints the swing at the
-*   divider's input (vtank_mv with the deck's prefix, peak per side): within 0.2 % of the
-*   source's. Left out: the tank's capacitance, which shunts the harmonics of the divider's
-*   input current that the resistor turns into voltage, and the tank's answer to the injection
-*   pulse (the loop and pull decks hold the real tank). The copies of osc_core's deck: its
-*   .param band and vt set as above, tmeas=8.5n, tstop=11n, tinj=20n, inj=0 (and for the
-*   resistance, its .control replaced by op and ac lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s
-*   maximum); they are not kept.
-*   Check of the stand-in against the real tank: in the same copies (osc_core with its real
-*   cml_buf and div_cml2 with cml2cmos on the tank), div_cml2's output over the six tank cycles
-*   from 8.5 ns read 335.5, 355.8, 312.9 mV differential peak and 963.7, 881.2, 1043.9 mV common
-*   mode at tt, slow, fast (build/run/oscD_*), against 335.2, 355.8, 312.3 mV and 963.6, 881.3,
-*   1044.1 mV from the div_cml2 deck with this stand-in.
+*     tt      13, 154 (0.7219 V)           210.6 mV              467.0 ohm (rtk 233.5 ohm)
+*     slow     7, 108 (0.4809 V)           223.6 mV              469.7 ohm (rtk 233 ohm)
+*     fast    20, 168 (0.8269 V)           209.1 mV              463.2 ohm (rtk 230 ohm)
+*   The drawn core: osc_core as its extraction merged by finger (fixed MIM 22.5u x 22.5u a side,
+*   injection coupling caps 41.25u x 55u m=4, 13.64 pF; tail 32 units), as the configurations
+*   simulate it. The band and code are the loop's preset at each corner on that extraction (the
+*   blocks bench); vtune = vdd code/256 (dac_r2r8's transfer). Swing: copies of osc_core's block
+*   deck at that band and vtune on the extracted core, no pulse (inj=0, tinj=20n), tmeas=8.5n,
+*   tstop=10.5n, half of osc_core_amp_v over six cycles from 8.5 ns (0.4212, 0.4472, 0.4183 V
+*   differential peak at 3.19996, 3.20023, 3.19991 GHz; hand runs of 2026-12-21,
+*   build/run/oscsw_tt, _slow, _fast). Resistance: the same copies with an AC analysis at the
+*   operating point, 1 A of AC current between outp and outn, the tail off (osc_core's ibias held
+*   at 0 V, bias_beta's ib_osc into a diode of its own) so that the pair's negative conductance is
+*   out: |Z| peaks at 467.0 ohm at 3.205 GHz (tt), 469.7 at 3.2075 (slow), 463.2 at 3.205 (fast)
+*   (hand runs of 2026-12-21, build/run/osac_*): the coil, varactors, bank and injection network
+*   with the tank's real loads (cml_buf, div_cml2 and cml2cmos, the 35 fF routes). rtk is half of
+*   the earlier measurement on the schematic core at the earlier bands (tt 15, slow 9, fast 23;
+*   466.9, 465.8, 460.3 ohm): the drawn core's moved 0.02, 0.8 and 0.6 %, under 2 %, so rtk was
+*   kept. (Before the drawn core, the stand-in's swing was 235.6, 247.7, 231.8 mV a side, the
+*   schematic core with its 36-unit tail at those bands.) The deck prints the swing at the
+*   divider's input (vtank_mv with the deck's prefix, peak per side). Left out: the tank's
+*   capacitance, which shunts the harmonics of the divider's input current that the resistor
+*   turns into voltage, and the tank's answer to the injection pulse (the loop and pull decks hold
+*   the real tank). The copies of osc_core's deck: its .param band, vt, tmeas, tstop, tinj and inj
+*   set as above (and for the resistance, the changes above and its .control replaced by op and ac
+*   lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s maximum); they are not kept.
+*   From the earlier state only (the schematic core, tail 36, at the earlier bands; not rerun on
+*   the drawn core): the running oscillator's large-signal output resistance, R_L (V/V' - 1)
+*   from the swing's drop under a resistor R_L across the tank, read 621 ohm (4 kohm) and 608 ohm
+*   (8 kohm) at tt, 628 ohm at slow, 601 ohm at fast (4 kohm; build/run/oscR_*, oscR8_tt); and
+*   the check of the stand-in against the real tank (osc_core with its real cml_buf and div_cml2
+*   with cml2cmos on the tank) read div_cml2's output over the six tank cycles from 8.5 ns at
+*   335.5, 355.8, 312.9 mV differential peak and 963.7, 881.2, 1043.9 mV common mode at tt,
+*   slow, fast (build/run/oscD_*), against 335.2, 355.8, 312.3 mV and 963.6, 881.3, 1044.1 mV
+*   from the div_cml2 deck with the stand-in of that state.
 * Bias: the real bias_beta (circuits/bias_beta.spice) from the loads' supply, as the loop has it:
 *   ib_div into the divider's ibias, ib_osc and ib_buf into their clients' diodes (osc_core's
 *   xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4), each route 50 um (cw_ib_*, 7.5 fF, as the nepilo
@@ -91,17 +99,21 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   tr0 + 8.4 ns to tr0 + 15.04 ns and the first window after tr0 + 5.04 ns, F after it and
 *   closing before the run's end), or when the first transient finds no opening of code X0
 *   before the sample.
-* Measured (schematic, 2026-12-21), with the stand-in, bias and switch above: by hand without
-*   mismatch at 5 ps (build/run/new_detector_tt, _slow, _fast), tt / slow / fast:
-*     offset_ps       0.035 / 0.080 / 0.028     (before: 0.050 / 0.077 / 0.028)
-*     width_sel1_ps   2544.974 / 2563.618 / 2532.924   (2544.964 / 2563.800 / 2532.923)
-*     width_sel0_ps   2545.009 / 2563.698 / 2532.952   (2545.014 / 2563.877 / 2532.951)
-*     ti_after_open_ps  894.9 / 688.0 / 1040.9  (894.7 / 679.1 / 1041.2)
-*     vtank_mv        235.3 / 247.5 / 231.5
-*   frame code 15 at each; 54, 86 and 63 s of analysis time (ngspice's count; 51, 46 and 65 s
-*   before, on a shared machine). "Before" is the deck as it stood (0.5 V a side through
-*   100 ohm, an ideal 100 uA, 290 fF for the switch; build/run/base_detector_*, the same day).
-*   With the kit's mismatch, 10 samples at tt (signoff sim signoff/nepilo.toml detector
+* Measured (schematic, 2026-12-21), with the stand-in at the drawn core's swing, bias and switch
+*   above: by hand without mismatch at 5 ps (build/run/det_tt, _slow, _fast), tt / slow / fast:
+*     offset_ps       0.035 / 0.082 / 0.028     (before: 0.035 / 0.080 / 0.028)
+*     width_sel1_ps   2544.975 / 2563.595 / 2532.918   (2544.974 / 2563.618 / 2532.924)
+*     width_sel0_ps   2545.010 / 2563.677 / 2532.946   (2545.009 / 2563.698 / 2532.952)
+*     ti_after_open_ps  895.2 / 687.8 / 1041.4  (894.9 / 688.0 / 1040.9)
+*     vtank_mv        210.3 / 223.4 / 208.8     (235.3 / 247.5 / 231.5)
+*   frame code 15 at each; 50.5, 54.1 and 56.8 s of analysis time (ngspice's count; 54, 86 and
+*   63 s before, on a shared machine). "Before" is the deck with the stand-in at the schematic
+*   core's swing (235.6, 247.7, 231.8 mV a side) and the switch's coupling caps at 55u x 55u
+*   m=4, 18.2 pF (build/run/new_detector_*, the same day). The deck with the earlier 0.5 V-a-side
+*   stand-in through 100 ohm, an ideal 100 uA and 290 fF for the switch read 0.050 / 0.077 /
+*   0.028 (build/run/base_detector_*, the same day).
+*   From the stand-in at the schematic core's swing only (not rerun with the drawn core's):
+*   with the kit's mismatch, 10 samples at tt (signoff sim signoff/nepilo.toml detector
 *   --corner tt -j 2, build/signoff/det_fe; the header's mismatch sections, .option seed=1 to
 *   10): offset_ps 0.022 to 0.048 (P narrower than F in every sample; detector_offset met),
 *   widths 2540.9 to 2547.7 ps, frame code 15 in each, vtank_mv 235.23 to 235.34; 8.8 CPU
@@ -127,7 +139,7 @@ vdd vdd 0 {vdd}
 * tank stand-in: a 3.2 GHz sine at vdd common mode, each side through half the tank's
 * differential resistance at resonance, by corner (keyed by the header's vdd: 1.14 slow, 1.26
 * fast, else tt)
-.param vtk={vdd < 1.17 ? 0.2477 : (vdd > 1.23 ? 0.2318 : 0.2356)}
+.param vtk={vdd < 1.17 ? 0.2236 : (vdd > 1.23 ? 0.2091 : 0.2106)}
 .param rtk={vdd < 1.17 ? 233 : (vdd > 1.23 ? 230 : 233.5)}
 vsp sp 0 sin({vdd} {vtk} 3.2e9 0 0 0)
 vsn sn 0 sin({vdd} {vtk} 3.2e9 0 0 180)
@@ -161,16 +173,17 @@ ven en0 0 dc {vdd}
 ren en0 en 1k
 xip ref en pls vdd 0 inj_pulse_edge
 * the injection switch (osc_core's xmi 240u/0.13u ng=120) as a device on the pulse, its channel
-* ends swpi, swni (its pi, ni) on osc_core's bias network (xrip, xrin 3.5 kohm to swvb from
-* xrbt, xrbb) and its coupling caps (xcip, xcin 18.2 pF), whose tank ends sit at vdd, the tank's
+* ends swpi, swni (its pi, ni) on osc_core's bias network (xrip, xrin 4.53 kohm by the kit's
+* model to swvb from xrbt, xrbb) and its coupling caps (xcip, xcin 41.25u x 55u m=4, 13.64 pF),
+* whose tank ends sit at vdd, the tank's
 * common mode
 xmi swpi pls swni 0 sg13_lv_nmos w=240u l=0.13u ng=120
 xrip swpi swvb 0 rhigh w=0.5u l=1.3u b=0
 xrin swni swvb 0 rhigh w=0.5u l=1.3u b=0
 xrbt vdd swvb 0 rhigh w=0.5u l=20u b=0
 xrbb swvb 0 0 rhigh w=0.5u l=6.7u b=0
-xcip vdd swpi cap_cmim w=55u l=55u m=4
-xcin vdd swni cap_cmim w=55u l=55u m=4
+xcip vdd swpi cap_cmim w=41.25u l=55u m=4
+xcin vdd swni cap_cmim w=41.25u l=55u m=4
 * 60 um of route to the switch, 30 um of tap to edge_gen_div
 cw_pls_sw pls 0 9f
 cw_pls_eg pls 0 4.5f

@@ -228,56 +228,57 @@
 *
 * Simulated (schematic, with the estimated wire loads; hand runs of the block deck
 *   benches/blocks/edge_gen_div.sp through benches/ngrun.py, 2026-12-21, at the deck's 5 ps
-*   steps, run folders build/run/new_edge_gen_div_tt, _slow, _fast of the work tree: the real
-*   divider chain from the deck's tank stand-in (a 3.2 GHz sine at the loop's tank swing of the
-*   corner, 235.6, 247.7, 231.8 mV peak a side, through half the tank's resistance at resonance a
-*   side, 233.5, 233, 230 ohm; the deck's header), its ibias from the real bias_beta, the
+*   steps, run folders build/run/egd_tt, _slow, _fast of the work tree: the real divider chain
+*   from the deck's tank stand-in (a 3.2 GHz sine at the drawn oscillator core's swing at the
+*   loop's preset band of the corner, 210.6, 223.6, 209.1 mV peak a side, through half the
+*   tank's resistance at resonance a side, 233.5, 233, 230 ohm; the deck's header), its ibias
+*   from the real bias_beta, the
 *   defined start state (gro_tdc's included), the reference into the real inj_pulse_edge, its
-*   pulse into the injection switch as a device (osc_core's 240u/0.13u with its bias network
-*   and coupling caps) plus routes and pls, codes and sel through 1 kohm as the logic drives
-*   them, win into the real gro_tdc, fs into 2 fF;
+*   pulse into the injection switch as a device (osc_core's 240u/0.13u with its bias network,
+*   4.53 kohm a side, and its 13.64 pF coupling caps, as drawn) plus routes and pls, codes and
+*   sel through 1 kohm as the logic drives them, win into the real gro_tdc, fs into 2 fF;
 *   codes 15 (P1, P2), 11 (F1, F2), 0 (P3) and 12 (F3); the deck prints each row as
 *   edge_gen_div_NAME):
 *                                                         tt      slow      fast
-*   width1_ps (sel = 1, code 15, two windows)          2544.88   2563.49   2532.87
-*   width0_ps (sel = 0, code 11, two windows)          2545.01   2563.70   2532.92
-*   diff_ps (sel 1 - sel 0, M = 12)                     -0.099    -0.170    -0.028
-*   width1_next_ps (code 0)                            2544.91   2562.61   2532.91
-*   width0_next_ps (code 12)                           2544.95   2562.61   2532.94
-*   diff_next_ps (code 0 - code 12, M = 12)             -0.043     0.000    -0.031
-*   diff_m11_ps (code 0 - code 11, M = 11)              -0.106    -1.093    -0.009
-*   open1_clk_ps (D: code 15 after its clk edge)        390.09    551.07    281.86
-*   open0_clk_ps (code 11)                              389.87    550.76    281.74
-*   close1_clk_ps (D + e: close after its clk edge)     434.87    614.43    314.70
-*   close0_clk_ps                                       434.89    614.46    314.66
-*   open1_ref_ps (code 15 after t_ref)                  -740.9    -478.9    -924.7
-*   open1_ref_next_ps (code 0)                          -115.5     147.5    -299.4
-*   step1_ps (code 15 -> 0)                             625.35    626.38    625.26
-*   open0_ref_ps (code 11 after t_ref)                  6758.9    7020.8    6575.2
-*   open0_ref_next_ps (code 12)                         7384.4    7647.4    7200.5
-*   step0_ps (code 11 -> 12)                            625.50    626.68    625.34
-*   setup_ps (m's rise to r1's sampling edge)            284.5     151.6     378.2
-*   hold_ps (sampling edge to m's fall)                  261.2     368.3     190.5
-*   sel_m_ps (sel's change to the match)                1213.2    1535.0     989.3
-*   m1_ref_ps (P's match after t_ref)                  -1245.7    -924.1   -1469.5
-*   m0_ref_ps (F's match after t_ref)                   6254.4    6576.1    6030.6
-*   glitch_mv (highest win outside)                       46.5      46.4      50.1
-*   dip_mv (lowest win inside, below vdd)                 35.8      68.5      18.6
+*   width1_ps (sel = 1, code 15, two windows)          2544.88   2563.47   2532.87
+*   width0_ps (sel = 0, code 11, two windows)          2545.01   2563.68   2532.93
+*   diff_ps (sel 1 - sel 0, M = 12)                     -0.099    -0.170    -0.042
+*   width1_next_ps (code 0)                            2544.90   2562.58   2532.91
+*   width0_next_ps (code 12)                           2544.95   2562.58   2532.94
+*   diff_next_ps (code 0 - code 12, M = 12)             -0.044     0.000    -0.030
+*   diff_m11_ps (code 0 - code 11, M = 11)              -0.109    -1.105    -0.024
+*   open1_clk_ps (D: code 15 after its clk edge)        390.09    551.24    281.88
+*   open0_clk_ps (code 11)                              389.88    550.93    281.76
+*   close1_clk_ps (D + e: close after its clk edge)     434.89    614.58    314.72
+*   close0_clk_ps                                       434.89    614.61    314.69
+*   open1_ref_ps (code 15 after t_ref)                  -741.2    -478.7    -925.3
+*   open1_ref_next_ps (code 0)                          -115.8     147.7    -300.0
+*   step1_ps (code 15 -> 0)                             625.35    626.39    625.26
+*   open0_ref_ps (code 11 after t_ref)                  6758.6    7021.0    6574.6
+*   open0_ref_next_ps (code 12)                         7384.1    7647.7    7199.9
+*   step0_ps (code 11 -> 12)                            625.51    626.70    625.34
+*   setup_ps (m's rise to r1's sampling edge)            284.4     151.5     378.2
+*   hold_ps (sampling edge to m's fall)                  261.2     368.4     190.6
+*   sel_m_ps (sel's change to the match)                1213.0    1535.3     988.7
+*   m1_ref_ps (P's match after t_ref)                  -1246.0    -923.8   -1470.0
+*   m0_ref_ps (F's match after t_ref)                   6254.2    6576.4    6030.0
+*   glitch_mv (highest win outside)                       46.5      46.3      50.0
+*   dip_mv (lowest win inside, below vdd)                 35.7      68.8      18.5
 *   ti_ps (t_ref to the pulse)                           153.2     208.2     115.4
 *   fs_delay_ps (D_s: pulse to sck)                      119.2     167.9      86.0
-*   ts_after_open_ps (t_s after P1 opens)               1014.0     855.8    1126.9
-*   ts_before_close_ps                                  1530.8    1707.6    1405.9
-*   ti_after_open_ps (t_i after P1 opens)                894.7     687.8    1040.8
-*   ti_before_close_ps                                  1650.1    1875.6    1492.0
-*   close1_before_fall_ps (P1 closes before 5 ns)       3196.1    2915.6    3391.9
-*   open0_after_fall_ps (F1 opens after 5 ns)           1758.9    2020.8    1575.2
-*   close0_before_fall_ps (F1 closes before 15 ns)      5696.1    5415.5    5891.9
-*   close0_before_pulse_ps (F1 closes before the pulse)     849.9     624.4    1008.0
+*   ts_after_open_ps (t_s after P1 opens)               1014.3     855.6    1127.5
+*   ts_before_close_ps                                  1530.5    1707.8    1405.3
+*   ti_after_open_ps (t_i after P1 opens)                895.0     687.5    1041.3
+*   ti_before_close_ps                                  1649.8    1875.8    1491.5
+*   close1_before_fall_ps (P1 closes before 5 ns)       3196.4    2915.4    3392.4
+*   open0_after_fall_ps (F1 opens after 5 ns)           1758.6    2021.0    1574.6
+*   close0_before_fall_ps (F1 closes before 15 ns)      5696.4    5415.3    5892.5
+*   close0_before_pulse_ps (F1 closes before the pulse)     850.2     624.2    1008.5
 *   frame_code (the rule's code)                            15        15        15
 *   frame_codes_held                                         4         4         4
 *   fs_in_v (fs after P1's pulse, V)                     1.200     1.140     1.260
-*   fs_out_v (fs a period later, V)                   -2.6e-08   6.7e-07   5.3e-07
-*   idd_ua (block supply, four periods)                  253.4     234.4     274.9
+*   fs_out_v (fs a period later, V)                   -1.8e-08   6.7e-07   5.2e-07
+*   idd_ua (block supply, four periods)                  253.4     234.4     274.8
 *   The widths exceed four cycles by e = 33 to 64 ps (close_clk - open_clk), common to both
 *   windows; 15 is the framing rule's code for this start at every corner (frame_code), four
 *   codes holding the sample. Nothing above 51 mV outside the windows (glitch_mv), fs after
@@ -286,17 +287,21 @@
 *   sources, gro_tdc started at its index 0, the post window of the second period framed from
 *   the first period's pulse by the rule, codes through the block's selector; schematic,
 *   2026-12-21): hand runs through benches/ngrun.py without mismatch at the deck's 5 ps steps
-*   (build/run/new_detector_tt, _slow, _fast), frame code 15 at every corner:
+*   (build/run/det_tt, _slow, _fast; the stand-in at the drawn core's swing), frame code 15 at
+*   every corner:
 *                                   tt        slow      fast
-*     width_sel1_ps (P)             2544.974  2563.618  2532.924
-*     width_sel0_ps (F)             2545.009  2563.698  2532.952
-*     offset_ps                     0.035     0.080     0.028
-*     ti_after_open_ps              894.9     688.0     1040.9
-*     ti_before_close_ps            1650.1    1875.6    1492.0
-*     close_sel0_before_pulse_ps    849.9     624.4     1008.0
-*   With the deck's earlier stand-in (0.5 V a side through 100 ohm, an ideal 100 uA, 290 fF
-*   for the switch; build/run/base_detector_*, the same day, 5 ps): offset_ps 0.050, 0.077,
-*   0.028. With the kit's mismatch and the new stand-in (signoff sim signoff/nepilo.toml
+*     width_sel1_ps (P)             2544.975  2563.595  2532.918
+*     width_sel0_ps (F)             2545.010  2563.677  2532.946
+*     offset_ps                     0.035     0.082     0.028
+*     ti_after_open_ps              895.2     687.8     1041.4
+*     ti_before_close_ps            1649.8    1875.8    1491.5
+*     close_sel0_before_pulse_ps    850.2     624.2     1008.5
+*   With the stand-in at the schematic core's swing (235.6, 247.7, 231.8 mV a side; the switch's
+*   coupling caps then 55u x 55u m=4, 18.2 pF; build/run/new_detector_*, the same day, 5 ps):
+*   offset_ps 0.035, 0.080, 0.028; with the earlier 0.5 V-a-side stand-in (an ideal 100 uA,
+*   290 fF for the switch; build/run/base_detector_*): 0.050, 0.077, 0.028. The mismatch
+*   samples below are of the schematic core's stand-in, not rerun. With the kit's mismatch and
+*   that stand-in (signoff sim signoff/nepilo.toml
 *   detector --corner tt, 10 samples, build/signoff/det_fe, 5 ps): offset_ps 0.022 to 0.048 ps
 *   (P narrower than F in every sample), widths 2540.9 to 2547.7 ps, frame code 15 in every
 *   sample, 0.9 CPU minutes a sample. On the earlier stand-in at 2.5 ps (signoff sim

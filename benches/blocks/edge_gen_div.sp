@@ -9,8 +9,9 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   the sine is exactly 32 periods of it) through 50 ohm into the real injection pulse
 *   generator (circuits/inj_pulse_edge.spice, en high through 1 kohm); its pulse drives the
 *   real injection switch (osc_core's xmi 240u/0.13u ng=120 as a device, its channel ends on
-*   osc_core's bias network, 3.5 kohm each to 0.25 vdd from the rhigh divider, and on its
-*   18.2 pF coupling caps, their tank ends at vdd; in place of the earlier linear 290 fF), 9 fF
+*   osc_core's bias network, 4.53 kohm each (rhigh 0.5u x 1.3u by the kit's model) to 0.25 vdd
+*   from the rhigh divider, and on its 13.64 pF coupling caps (41.25u x 55u m=4, as drawn),
+*   their tank ends at vdd; in place of the earlier linear 290 fF), 9 fF
 *   of route to the switch and a 30 um tap (4.5 fF) to the block's pls. A pulse comes in every
 *   period.
 *   sel through 1 kohm with 30 ps edges as the logic launches it: 0 in the first period, then
@@ -24,34 +25,41 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   resonance, at the swing of the loop's tank at the corner, by corner (.param vtk, rtk, keyed
 *   by the header's vdd: 1.14 V slow, 1.26 V fast, else tt):
 *     corner  loop band, DAC code (vtune)  swing, peak per side  tank at resonance (diff.)
-*     tt      15, 138 (0.6469 V)           235.6 mV              467 ohm (233.5 ohm a side)
-*     slow     9, 137 (0.6101 V)           247.7 mV              466 ohm (233 ohm)
-*     fast    23, 129 (0.6349 V)           231.8 mV              460 ohm (230 ohm)
-*   The band and code are the loop's lock at each corner (the clean-clone CI run at 751567e);
-*   vtune = vdd code/256 (dac_r2r8's transfer). Swing: copies of osc_core's block deck at that
-*   band and vtune, no pulse, run to 11 ns, half of osc_core_amp_v over six cycles from 8.5 ns
-*   (0.4712, 0.4955, 0.4636 V differential peak; hand runs of 2026-12-21, build/run/osc_tt,
-*   osc_slow, osc_fast). Resistance: the same copies with an AC analysis at the operating point,
-*   1 A of AC current between outp and outn, the tail off (osc_core's ibias held at 0 V,
-*   bias_beta's ib_osc into a diode of its own) so that the pair's negative conductance is out:
-*   |Z| peaks at 466.9 ohm at 3.209 GHz (tt), 465.8 at 3.210 (slow), 460.3 at 3.195 (fast)
-*   (build/run/osac_*): the coil, varactors, bank and injection network with the tank's real
-*   loads (cml_buf, div_cml2 and cml2cmos, the 35 fF routes). Beside it, the running
-*   oscillator's large-signal output resistance, R_L (V/V' - 1) from the swing's drop under a
-*   resistor R_L across the tank: 621 ohm (4 kohm) and 608 ohm (8 kohm) at tt, 628 ohm at slow,
-*   601 ohm at fast (4 kohm; build/run/oscR_*, oscR8_tt). The deck prints the swing at the
-*   divider's input (vtank_mv with the deck's prefix, peak per side): within 0.2 % of the
-*   source's. Left out: the tank's capacitance, which shunts the harmonics of the divider's
-*   input current that the resistor turns into voltage, and the tank's answer to the injection
-*   pulse (the loop and pull decks hold the real tank). The copies of osc_core's deck: its
-*   .param band and vt set as above, tmeas=8.5n, tstop=11n, tinj=20n, inj=0 (and for the
-*   resistance, its .control replaced by op and ac lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s
-*   maximum); they are not kept.
-*   Check of the stand-in against the real tank: in the same copies (osc_core with its real
-*   cml_buf and div_cml2 with cml2cmos on the tank), div_cml2's output over the six tank cycles
-*   from 8.5 ns read 335.5, 355.8, 312.9 mV differential peak and 963.7, 881.2, 1043.9 mV common
-*   mode at tt, slow, fast (build/run/oscD_*), against 335.2, 355.8, 312.3 mV and 963.6, 881.3,
-*   1044.1 mV from the div_cml2 deck with this stand-in.
+*     tt      13, 154 (0.7219 V)           210.6 mV              467.0 ohm (rtk 233.5 ohm)
+*     slow     7, 108 (0.4809 V)           223.6 mV              469.7 ohm (rtk 233 ohm)
+*     fast    20, 168 (0.8269 V)           209.1 mV              463.2 ohm (rtk 230 ohm)
+*   The drawn core: osc_core as its extraction merged by finger (fixed MIM 22.5u x 22.5u a side,
+*   injection coupling caps 41.25u x 55u m=4, 13.64 pF; tail 32 units), as the configurations
+*   simulate it. The band and code are the loop's preset at each corner on that extraction (the
+*   blocks bench); vtune = vdd code/256 (dac_r2r8's transfer). Swing: copies of osc_core's block
+*   deck at that band and vtune on the extracted core, no pulse (inj=0, tinj=20n), tmeas=8.5n,
+*   tstop=10.5n, half of osc_core_amp_v over six cycles from 8.5 ns (0.4212, 0.4472, 0.4183 V
+*   differential peak at 3.19996, 3.20023, 3.19991 GHz; hand runs of 2026-12-21,
+*   build/run/oscsw_tt, _slow, _fast). Resistance: the same copies with an AC analysis at the
+*   operating point, 1 A of AC current between outp and outn, the tail off (osc_core's ibias held
+*   at 0 V, bias_beta's ib_osc into a diode of its own) so that the pair's negative conductance is
+*   out: |Z| peaks at 467.0 ohm at 3.205 GHz (tt), 469.7 at 3.2075 (slow), 463.2 at 3.205 (fast)
+*   (hand runs of 2026-12-21, build/run/osac_*): the coil, varactors, bank and injection network
+*   with the tank's real loads (cml_buf, div_cml2 and cml2cmos, the 35 fF routes). rtk is half of
+*   the earlier measurement on the schematic core at the earlier bands (tt 15, slow 9, fast 23;
+*   466.9, 465.8, 460.3 ohm): the drawn core's moved 0.02, 0.8 and 0.6 %, under 2 %, so rtk was
+*   kept. (Before the drawn core, the stand-in's swing was 235.6, 247.7, 231.8 mV a side, the
+*   schematic core with its 36-unit tail at those bands.) The deck prints the swing at the
+*   divider's input (vtank_mv with the deck's prefix, peak per side). Left out: the tank's
+*   capacitance, which shunts the harmonics of the divider's input current that the resistor
+*   turns into voltage, and the tank's answer to the injection pulse (the loop and pull decks hold
+*   the real tank). The copies of osc_core's deck: its .param band, vt, tmeas, tstop, tinj and inj
+*   set as above (and for the resistance, the changes above and its .control replaced by op and ac
+*   lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s maximum); they are not kept.
+*   From the earlier state only (the schematic core, tail 36, at the earlier bands; not rerun on
+*   the drawn core): the running oscillator's large-signal output resistance, R_L (V/V' - 1)
+*   from the swing's drop under a resistor R_L across the tank, read 621 ohm (4 kohm) and 608 ohm
+*   (8 kohm) at tt, 628 ohm at slow, 601 ohm at fast (4 kohm; build/run/oscR_*, oscR8_tt); and
+*   the check of the stand-in against the real tank (osc_core with its real cml_buf and div_cml2
+*   with cml2cmos on the tank) read div_cml2's output over the six tank cycles from 8.5 ns at
+*   335.5, 355.8, 312.9 mV differential peak and 963.7, 881.2, 1043.9 mV common mode at tt,
+*   slow, fast (build/run/oscD_*), against 335.2, 355.8, 312.3 mV and 963.6, 881.3, 1044.1 mV
+*   from the div_cml2 deck with the stand-in of that state.
 * Bias: the real bias_beta (circuits/bias_beta.spice) from the loads' supply, as the loop has it:
 *   ib_div into the divider's ibias, ib_osc and ib_buf into their clients' diodes (osc_core's
 *   xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4), each route 50 um (cw_ib_*, 7.5 fF, as the nepilo
@@ -113,21 +121,22 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   edge_gen_div_vtank_mv      the stand-in's swing at the chain's input (peak per side)
 * Run: python3 benches/ngrun.py benches/blocks/edge_gen_div.sp --corner tt|slow|fast
 *   (make edge_gen_div CORNER=...; the blocks bench runs it with the other block decks):
-*   3.0 to 3.3 CPU minutes a corner (hand runs, 2026-12-21). Its figures at tt, slow and fast
-*   stand in edge_gen_div's header (hand runs at 5 ps steps with the stand-in, bias and switch
-*   below, build/run/new_edge_gen_div_tt, _slow, _fast).
-* Before and after the stand-in at the loop's swing through the tank's resistance, bias_beta
-*   and the switch as a device (the deck as it stood before, 0.5 V a side through 100 ohm, an
-*   ideal 100 uA and 290 fF, build/run/base_edge_gen_div_*; both at 5 ps, 2026-12-21), the
-*   model's figures, tt / slow / fast:
-*     diff_ps          -0.112 / -0.169 / -0.025   now   -0.099 / -0.170 / -0.028
-*     width0_ps        2545.01 / 2563.88 / 2532.92     2545.01 / 2563.70 / 2532.92
-*     open1_clk_ps     390.11 / 551.07 / 281.74        390.09 / 551.07 / 281.86
-*     fs_delay_ps      119.06 / 168.33 / 85.84         119.21 / 167.94 / 86.03
-*   Elsewhere: the windows open 0.75 ps (tt) and 9.8 ps (slow) earlier against the reference
-*   and 0.01 ps later at fast (open1_ref_ps): the divider chain's delay at the lower drive and
-*   bias_beta's current; ti_ps (the pulse into the real switch) 0.56, 0.85, 0.31 ps earlier;
-*   frame code 15 and four codes held at every corner, as before.
+*   2.2 to 2.3 CPU minutes a corner (hand runs, 2026-12-21). Its figures at tt, slow and fast
+*   stand in edge_gen_div's header (hand runs at 5 ps steps with the stand-in at the drawn
+*   core's swing, bias and switch below, build/run/egd_tt, _slow, _fast, 2026-12-21).
+* Before and after the stand-in at the drawn core's swing (210.6, 223.6, 209.1 mV a side) and
+*   the switch's network as drawn (13.64 pF coupling caps), against the deck before (the
+*   schematic core's swing, 235.6, 247.7, 231.8 mV, and 18.2 pF; build/run/new_edge_gen_div_*;
+*   both at 5 ps, 2026-12-21), the model's figures, tt / slow / fast:
+*     figure           before                          now
+*     diff_ps          -0.099 / -0.170 / -0.028        -0.099 / -0.170 / -0.042
+*     width0_ps        2545.01 / 2563.70 / 2532.92     2545.01 / 2563.68 / 2532.93
+*     open1_clk_ps     390.09 / 551.07 / 281.86        390.09 / 551.24 / 281.88
+*     fs_delay_ps      119.21 / 167.94 / 86.03         119.20 / 167.93 / 86.03
+*   Elsewhere: the windows open within 0.6 ps of before against the reference (open1_ref_ps
+*   -741.2, -478.7, -925.3 ps, against -740.9, -478.9, -924.7); ti_ps 153.2, 208.2, 115.4 ps,
+*   as before to 0.1 ps; frame code 15 and four codes held at every corner, as before; vtank_mv
+*   210.3, 223.4, 208.8, within 0.2 % of the source's swing.
 * Time step: at most 5 ps (64 steps of the 3.2 GHz input; the stand-in has no tank, so the
 *   step sets no tank frequency here). Against 2.5 ps, hand runs at tt and slow (2026-12-21,
 *   the earlier stand-in)
@@ -140,7 +149,7 @@ vdde vdde 0 {vdd}
 * tank stand-in: a 3.2 GHz sine at vdd common mode, each side through half the tank's
 * differential resistance at resonance, by corner (keyed by the header's vdd: 1.14 slow, 1.26
 * fast, else tt)
-.param vtk={vdd < 1.17 ? 0.2477 : (vdd > 1.23 ? 0.2318 : 0.2356)}
+.param vtk={vdd < 1.17 ? 0.2236 : (vdd > 1.23 ? 0.2091 : 0.2106)}
 .param rtk={vdd < 1.17 ? 233 : (vdd > 1.23 ? 230 : 233.5)}
 vsp sp 0 sin({vdd} {vtk} 3.2e9 0 0 0)
 vsn sn 0 sin({vdd} {vtk} 3.2e9 0 0 180)
@@ -174,16 +183,17 @@ ven en0 0 dc {vdd}
 ren en0 en 1k
 xip ref en pls vdd 0 inj_pulse_edge
 * the injection switch (osc_core's xmi 240u/0.13u ng=120) as a device on the pulse, its channel
-* ends swpi, swni (its pi, ni) on osc_core's bias network (xrip, xrin 3.5 kohm to swvb from
-* xrbt, xrbb) and its coupling caps (xcip, xcin 18.2 pF), whose tank ends sit at vdd, the tank's
+* ends swpi, swni (its pi, ni) on osc_core's bias network (xrip, xrin 4.53 kohm by the kit's
+* model to swvb from xrbt, xrbb) and its coupling caps (xcip, xcin 41.25u x 55u m=4, 13.64 pF),
+* whose tank ends sit at vdd, the tank's
 * common mode
 xmi swpi pls swni 0 sg13_lv_nmos w=240u l=0.13u ng=120
 xrip swpi swvb 0 rhigh w=0.5u l=1.3u b=0
 xrin swni swvb 0 rhigh w=0.5u l=1.3u b=0
 xrbt vdd swvb 0 rhigh w=0.5u l=20u b=0
 xrbb swvb 0 0 rhigh w=0.5u l=6.7u b=0
-xcip vdd swpi cap_cmim w=55u l=55u m=4
-xcin vdd swni cap_cmim w=55u l=55u m=4
+xcip vdd swpi cap_cmim w=41.25u l=55u m=4
+xcin vdd swni cap_cmim w=41.25u l=55u m=4
 * 60 um of route to the switch, 30 um of tap to edge_gen_div
 cw_pls_sw pls 0 9f
 cw_pls_eg pls 0 4.5f
