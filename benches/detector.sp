@@ -112,12 +112,15 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   m=4, 18.2 pF (build/run/new_detector_*, the same day). The deck with the earlier 0.5 V-a-side
 *   stand-in through 100 ohm, an ideal 100 uA and 290 fF for the switch read 0.050 / 0.077 /
 *   0.028 (build/run/base_detector_*, the same day).
-*   From the stand-in at the schematic core's swing only (not rerun with the drawn core's):
-*   with the kit's mismatch, 10 samples at tt (signoff sim signoff/nepilo.toml detector
-*   --corner tt -j 2, build/signoff/det_fe; the header's mismatch sections, .option seed=1 to
-*   10): offset_ps 0.022 to 0.048 (P narrower than F in every sample; detector_offset met),
-*   widths 2540.9 to 2547.7 ps, frame code 15 in each, vtank_mv 235.23 to 235.34; 8.8 CPU
-*   minutes for the 10 (524 s user time of the command, two at a time).
+*   With the kit's mismatch, 10 samples at tt (signoff sim signoff/nepilo.toml detector --corner
+*   tt -j 2 --out build/signoff/det_rf, 2026-12-21; the header's mismatch sections, .option
+*   seed=1 to 10): offset_ps 0.014 to 0.052 (worst: sample 4; P narrower than F in every
+*   sample; detector_offset met), widths 2540.9 to 2547.8 ps, frame code 15 in each, vtank_mv
+*   210.23 to 210.34; 10.5 CPU minutes for the 10 (632 s user time of the command, two at a
+*   time). Before, with the stand-in at the schematic core's swing (build/signoff/det_fe):
+*   offset_ps 0.022 to 0.048, widths 2540.9 to 2547.7 ps, frame code 15 in each, vtank_mv
+*   235.23 to 235.34; 8.8 CPU minutes for the 10.
+*   From the earlier stand-ins only (not rerun with the drawn core's):
 *   Earlier, with that stand-in at 2.5 ps: by hand without mismatch (build/run/det3.tt, .slow,
 *   .fast) offset_ps 0.039, 0.073, 0.014 at tt, slow, fast, frame code 15 at each; with the kit's
 *   mismatch, 10 samples at tt through signoff (build/signoff/egd_det3): offset_ps 0.014 to

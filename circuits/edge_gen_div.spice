@@ -299,9 +299,12 @@
 *   With the stand-in at the schematic core's swing (235.6, 247.7, 231.8 mV a side; the switch's
 *   coupling caps then 55u x 55u m=4, 18.2 pF; build/run/new_detector_*, the same day, 5 ps):
 *   offset_ps 0.035, 0.080, 0.028; with the earlier 0.5 V-a-side stand-in (an ideal 100 uA,
-*   290 fF for the switch; build/run/base_detector_*): 0.050, 0.077, 0.028. The mismatch
-*   samples below are of the schematic core's stand-in, not rerun. With the kit's mismatch and
-*   that stand-in (signoff sim signoff/nepilo.toml
+*   290 fF for the switch; build/run/base_detector_*): 0.050, 0.077, 0.028. With the kit's
+*   mismatch and the drawn core's stand-in (signoff sim signoff/nepilo.toml detector --corner
+*   tt -j 2, 10 samples, build/signoff/det_rf, 5 ps, 2026-12-21): offset_ps 0.014 to 0.052 ps
+*   (P narrower than F in every sample), widths 2540.9 to 2547.8 ps, frame code 15 in every
+*   sample, 1.05 CPU minutes a sample. With the kit's mismatch and the schematic core's
+*   stand-in (signoff sim signoff/nepilo.toml
 *   detector --corner tt, 10 samples, build/signoff/det_fe, 5 ps): offset_ps 0.022 to 0.048 ps
 *   (P narrower than F in every sample), widths 2540.9 to 2547.7 ps, frame code 15 in every
 *   sample, 0.9 CPU minutes a sample. On the earlier stand-in at 2.5 ps (signoff sim
