@@ -14,7 +14,9 @@ div_cml2 characterisation: 3.2 GHz tank-like drive, 1.6 GHz output
 *   deck at that band and vtune on the extracted core, no pulse (inj=0, tinj=20n), tmeas=8.5n,
 *   tstop=10.5n, half of osc_core_amp_v over six cycles from 8.5 ns (0.4212, 0.4472, 0.4183 V
 *   differential peak at 3.19996, 3.20023, 3.19991 GHz; hand runs of 2026-12-21,
-*   build/run/oscsw_tt, _slow, _fast). Resistance: the same copies with an AC analysis at the
+*   build/run/oscsw_tt, _slow, _fast, through benches/ngrun.py with SIGNOFF_HEADER its header
+*   for the corner and SIGNOFF_NETLIST its cells with the osc_core subcircuit replaced by the
+*   merged extraction of make extract). Resistance: the same copies with an AC analysis at the
 *   operating point, 1 A of AC current between outp and outn, the tail off (osc_core's ibias held
 *   at 0 V, bias_beta's ib_osc into a diode of its own) so that the pair's negative conductance is
 *   out: |Z| peaks at 467.0 ohm at 3.205 GHz (tt), 469.7 at 3.2075 (slow), 463.2 at 3.205 (fast)
@@ -24,21 +26,24 @@ div_cml2 characterisation: 3.2 GHz tank-like drive, 1.6 GHz output
 *   466.9, 465.8, 460.3 ohm): the drawn core's moved 0.02, 0.8 and 0.6 %, under 2 %, so rtk was
 *   kept. (Before the drawn core, the stand-in's swing was 235.6, 247.7, 231.8 mV a side, the
 *   schematic core with its 36-unit tail at those bands.) The deck prints the swing at the
-*   divider's input (vtank_mv with the deck's prefix, peak per side). Left out: the tank's
+*   divider's input (vtank_mv with the deck's prefix, peak per side): within 0.2 % of the
+*   source's (210.3, 223.4, 208.8 mV in these decks' runs). Left out: the tank's
 *   capacitance, which shunts the harmonics of the divider's input current that the resistor
 *   turns into voltage, and the tank's answer to the injection pulse (the loop and pull decks hold
 *   the real tank). The copies of osc_core's deck: its .param band, vt, tmeas, tstop, tinj and inj
 *   set as above (and for the resistance, the changes above and its .control replaced by op and ac
-*   lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s maximum); they are not kept.
+*   lin 801 2.8g 3.8g, |v(outp)-v(outn)|'s maximum; for the check below, measures of
+*   v(dp)-v(dn) and v(dp) over the same six cycles); they are not kept.
+*   Check of the stand-in against the real tank: in the same copies of osc_core's deck on the
+*   extracted core (its real cml_buf and div_cml2 with cml2cmos on the tank), div_cml2's output
+*   over the six tank cycles from 8.5 ns read 329.2, 349.3, 307.5 mV differential peak and
+*   963.7, 881.6, 1044.1 mV common mode at tt, slow, fast (hand runs of 2026-12-21,
+*   build/run/oscD_*), against 329.2, 349.5, 307.4 mV and 963.9, 881.7, 1044.3 mV from the
+*   div_cml2 deck with this stand-in (8 to 18 ns).
 *   From the earlier state only (the schematic core, tail 36, at the earlier bands; not rerun on
 *   the drawn core): the running oscillator's large-signal output resistance, R_L (V/V' - 1)
 *   from the swing's drop under a resistor R_L across the tank, read 621 ohm (4 kohm) and 608 ohm
-*   (8 kohm) at tt, 628 ohm at slow, 601 ohm at fast (4 kohm; build/run/oscR_*, oscR8_tt); and
-*   the check of the stand-in against the real tank (osc_core with its real cml_buf and div_cml2
-*   with cml2cmos on the tank) read div_cml2's output over the six tank cycles from 8.5 ns at
-*   335.5, 355.8, 312.9 mV differential peak and 963.7, 881.2, 1043.9 mV common mode at tt,
-*   slow, fast (build/run/oscD_*), against 335.2, 355.8, 312.3 mV and 963.6, 881.3, 1044.1 mV
-*   from the div_cml2 deck with the stand-in of that state.
+*   (8 kohm) at tt, 628 ohm at slow, 601 ohm at fast (4 kohm; build/run/oscR_*, oscR8_tt).
 * Bias: the real bias_beta (circuits/bias_beta.spice) from the loads' supply, as the loop has it:
 *   ib_div into the divider's ibias, ib_osc and ib_buf into their clients' diodes (osc_core's
 *   xmd 2u/0.5u, cml_buf's xmd 12u/0.3u ng=4), each route 50 um (cw_ib_*, 7.5 fF, as the nepilo

@@ -38,7 +38,11 @@ Measured after (hand runs, 2026-12-21, tt / slow / fast): detector offset_ps 0.0
 0.028 (before 0.035 / 0.080 / 0.028), frame code 15 at each; edge_gen_div diff_ps -0.099 /
 -0.170 / -0.042 (before -0.099 / -0.170 / -0.028); div_cml2 swing 329.2 / 349.5 / 307.4 mV
 (before 335.2 / 355.8 / 312.3); cml_buf swing 0.548 / 0.562 / 0.532 V (before 0.551 / 0.565 /
-0.535).
+0.535). Against the real tank (osc_core's block deck on the extraction with div_cml2 and
+cml2cmos on it), div_cml2's output read 329.2 / 349.3 / 307.5 mV differential peak and 963.7 /
+881.6 / 1044.1 mV common mode, against 329.2 / 349.5 / 307.4 and 963.9 / 881.7 / 1044.3 mV from
+the div_cml2 deck with the new stand-in. With the kit's mismatch, 10 samples at tt through
+signoff sim: detector offset_ps 0.014 to 0.052 ps (before 0.022 to 0.048).
 
 A second, smaller failure on the way: a hand run of benches/ngrun.py with SIGNOFF_NETLIST given
 as a path relative to the project stopped at once with "Could not find include file". The deck
