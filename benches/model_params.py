@@ -309,10 +309,10 @@ def _freq(bench, tag, band, vt, kind):
     (schematic, hand runs 2026-12-21, build/run/t15: tt band 15 at 0.67 V and band 0 at the DAC's
     top, slow band 9 at 0.64 V and band 31 at 0 V, fast band 22 at 0.85 V and band 0 at the top)."""
     if kind == "sweep":
-        figs = _osc(bench, tag, band, vt, SWEEP_TMAX, "1.2n", 6, "4.0n", inj=0, tinj="4.0n")
+        figs = _osc(bench, tag, band, vt, SWEEP_TMAX, "1.2n", 6, "4.0n", inj=0)
     else:
         figs = _osc(bench, tag, band, vt, {"3ps": "3p", "1p5ps": "1.5p"}[kind], "15n", 20, "23.5n",
-                    inj=0, tinj="40n")
+                    inj=0, tref="40n")
     if "osc_core_freq_ghz" not in figs:
         raise measure.MeasureError(f"no frequency from the oscillator deck ({tag})")
     return figs["osc_core_freq_ghz"] * 1e9
@@ -323,7 +323,7 @@ def sweep_deck_same(bench, band, vt):
     bench's tuning sweep runs at the same band and vtune (bench.sweep_deck)."""
     base = (bench.ROOT / "benches/blocks/osc_core.sp").read_text()
     mine = bench.set_params(base, band=band, vt=f"{vt:.6f}", tmax=SWEEP_TMAX, tmeas="1.2n",
-                            ncyc=6, tstop="4.0n", inj=0, tinj="4.0n")
+                            ncyc=6, tstop="4.0n", inj=0)
     return mine == bench.sweep_deck(band, vt)
 
 
@@ -491,21 +491,24 @@ def operating_point_runs(bench, fm, vts, band, win=None):
 def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-12, 18e-12, 27e-12)):
     """One pulse at positions near the expected lock point (LOCK_GUESS before the falling zero
     crossing of the differential output, half a period after the rising one), plus the deck's
-    own position; the slope of the phase step at its rising zero."""
-    def one(tinj):
-        figs = _osc(bench, f"inj_{tinj * 1e12:.0f}", band, vt, "3p", "1.2n", 6,
-                    f"{(tinj + 1.4e-9) * 1e9:.4f}n", inj=1, tinj=f"{tinj * 1e9:.5f}n")
+    own position; the slope of the phase step at its rising zero. The pulse is inj_pulse_edge's
+    from one reference edge at tref (the oscillator deck's header): the pulse follows the edge
+    by the block's own delay, so moving tref moves the pulse by as much, and each run's pulse
+    position (osc_core_inj_at_ps) is the one measured on the switch's gate."""
+    def one(tref):
+        figs = _osc(bench, f"inj_{tref * 1e12:.0f}", band, vt, "3p", "1.2n", 6,
+                    f"{(tref + 1.6e-9) * 1e9:.4f}n", inj=1, tref=f"{tref * 1e9:.5f}n")
         need = ("osc_core_freq_ghz", "osc_core_inj_at_ps", "osc_core_inj_shift_ps")
         if any(k not in figs for k in need):
-            raise measure.MeasureError(f"the oscillator deck gave no injection figures (pulse at {tinj:.4g} s)")
+            raise measure.MeasureError(f"the oscillator deck gave no injection figures (reference edge at {tref:.4g} s)")
         return figs
-    t0 = 4.0e-9
+    t0 = 3.825e-9
     first = one(t0)
     period = 1e-9 / first["osc_core_freq_ghz"]
     target = period / 2 - LOCK_GUESS
     at0 = first["osc_core_inj_at_ps"] * 1e-12
-    tinjs = [t0 + (target + d - at0) % period for d in offsets]
-    rest = bench.pool_map(one, tinjs)
+    trefs = [t0 + (target + d - at0) % period for d in offsets]
+    rest = bench.pool_map(one, trefs)
     pos, sh = [], []
     for figs in [first] + rest:
         at = figs["osc_core_inj_at_ps"] * 1e-12
@@ -781,15 +784,31 @@ def model_preset(params, cold):
             "vtune": params["vtune_lo_v"] + (dac + frac) * lsb}
 
 
+ACC_FRAC_BITS = 12        # the accumulator's fraction below the DAC code (rtl/nepilo_ctrl.sv: acc[11:0])
+
+
+def acc_preset(preset):
+    """The accumulator's 20-bit preset for a preset's DAC code and its fraction: code << 12 plus
+    the fraction in 1/4096 (rounded, at most 4095), the one value that the transistor loop's
+    logic (PRESET_ACC) and the model's step case (dac, frac) both start from, and whose DAC
+    voltage is the start's vtune. Raises ValueError for a code outside 0..255 or a fraction
+    outside [0, 1)."""
+    dac, frac = int(preset["dac"]), float(preset.get("frac", 0.0))
+    if not (0 <= dac <= 255 and 0.0 <= frac < 1.0) or float(preset["dac"]) != dac:
+        raise ValueError(f"acc_preset: code {preset['dac']!r} and fraction {frac!r} out of range")
+    return (dac << ACC_FRAC_BITS) + min(int(round(frac * (1 << ACC_FRAC_BITS))), (1 << ACC_FRAC_BITS) - 1)
+
+
 def run_step(bench, binary, params, preset, k_step, step, n_ref, gain):
     """The model's step case from the transistor loop's preset (band, DAC code and its
     fraction as the accumulator, fine count 0, the loop-gain shift gain), its reference edges
     later by step from edge k_step on (the transistor bench's numbering: edge 0 the first),
     n_ref edges in all, as the transistor run has them."""
     import model_run
-    frac = min(int(round(float(preset.get("frac", 0.0)) * 4096)), 4095)
+    acc = acc_preset(preset)
+    frac = acc & ((1 << ACC_FRAC_BITS) - 1)
     figs = model_run.run(binary, params, "step", bench.RUN / "model" / "step",
-                         band=int(preset["band"]), dac=int(preset["dac"]), frac=frac, fine=0,
+                         band=int(preset["band"]), dac=acc >> ACC_FRAC_BITS, frac=frac, fine=0,
                          gain=int(gain), step_edge=int(k_step), step_ps=step * 1e12, edges=int(n_ref))
     for name in ("model_settle_ns", "model_shift_ps"):
         if name not in figs:

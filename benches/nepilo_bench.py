@@ -233,7 +233,7 @@ def compile_logic(run_dir, preset):
     vvp = run_dir / "ctrl.vvp"
     args = ["iverilog", "-g2012", "-s", "nepilo_cosim", "-o", str(vvp),
             f"-Pnepilo_cosim.PRESET_BAND={preset['band']}",
-            f"-Pnepilo_cosim.PRESET_ACC={preset['dac'] << 12}",
+            f"-Pnepilo_cosim.PRESET_ACC={model_params.acc_preset(preset)}",
             "-Pnepilo_cosim.PRESET_FINE=0",
             f"-Pnepilo_cosim.PRESET_FRAME={preset['frame']}",
             f"-Pnepilo_cosim.GAIN={GAIN}",
@@ -711,7 +711,9 @@ def main(argv):
         # measured from, gives the detector's zero: the check of the model's code
         preset = model_params.model_preset(model["params"], model["cold"])
         known = model_params.pull_points(model["extra"], preset["band"])
-        loop_preset = {k: preset[k] for k in ("band", "dac", "vtune")}
+        # the code with its fraction: the accumulator's preset (model_params.acc_preset), the
+        # start's vtune and the model's step case all start from code + fraction
+        loop_preset = {k: preset[k] for k in ("band", "dac", "frac", "vtune")}
         loop(blk, loop_preset)
         reading = json.loads((RUN / "loop.json").read_text()).get("detector")
         zero = detector_zero(reading, known)

@@ -342,3 +342,23 @@ def test_first_lock_is_the_first_row_with_the_flag(tmp_path):
         mp.first_lock_us(p)
     with pytest.raises(measure.MeasureError):
         mp.first_lock_us(tmp_path / "none.csv")
+
+
+# ---- the accumulator's preset: code and fraction, as the logic and the model start ----------
+def test_acc_preset_keeps_the_fraction():
+    # code 138 + 0.20: 138 << 12 = 565248, 0.20 x 4096 = 819.2 -> 819
+    assert mp.acc_preset({"dac": 138, "frac": 0.20}) == 565248 + 819
+    # the fraction is the low 12 bits; the code the high 8 (not swapped)
+    acc = mp.acc_preset({"dac": 1, "frac": 0.5})
+    assert acc >> 12 == 1 and acc & 4095 == 2048
+    # no fraction: the code alone; a fraction just under 1 stays under the next code
+    assert mp.acc_preset({"dac": 128}) == 128 << 12
+    assert mp.acc_preset({"dac": 7, "frac": 0.99999}) == (7 << 12) + 4095
+
+
+@pytest.mark.parametrize("bad", [{"dac": 256, "frac": 0.0}, {"dac": -1, "frac": 0.0},
+                                 {"dac": 10, "frac": 1.0}, {"dac": 10, "frac": -0.1},
+                                 {"dac": 10.5, "frac": 0.0}, {"dac": "x"}, {"frac": 0.2}])
+def test_acc_preset_refuses_garbled_codes(bad):
+    with pytest.raises((ValueError, KeyError)):
+        mp.acc_preset(bad)
