@@ -13,16 +13,18 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 *   its step (two pulse sources in series stopped the transient with "timestep too small" at a
 *   source breakpoint under KLU: docs/failures/inj_pulse-slow-edge.md). nref edges; the run
 *   ends ttail after the last.
-* Loads: the buffer's output into 100 fF differential (the ADC's clock input); div and fs
-*   unloaded but for their routes (nepilo.spice keeps the estimated wire loads) and the
-*   bridges.
+* Loads: the buffer's output into 100 fF differential (the ADC's clock input); every analog
+*   output that the logic reads (ref, div, fs, q3..q0, p4..p0) loaded by one standard-cell
+*   input, 3 fF (the A input of sg13g2_inv_1 in the kit's typical liberty, 2.87 fF), beside its
+*   route (nepilo.spice keeps the estimated wire loads).
 * The logic: image ctrl.vvp in the run folder (ngspice lowercases the deck's text, so the
 *   image is named relative to the folder ngspice runs in). Its preset band, DAC code, frame
 *   code (PRESET_FRAME: fp, taken in start mode; ff = fp + 12 mod 16) and loop gain are
 *   compiled into the image (benches/nepilo_bench.py, compile_logic); pband and pdac below
 *   are the same codes, for the start. Bridges with standard-cell edges (30 ps, the
-*   co-simulation's 40 ps delay); the input bridge has one threshold (vdd/2), so that the
-*   logic never sees an unknown state. Every analog input that the logic drives goes through
+*   co-simulation's 40 ps delay); each output bridge drives its analog input through 1 kohm,
+*   a standard cell's output resistance (the bridge itself is an ideal source); the input
+*   bridge has one threshold (vdd/2), so that the logic never sees an unknown state. Every analog input that the logic drives goes through
 *   its block's own inverters (osc_core's bank, dac_r2r8's, edge_gen_div's code and sel
 *   inverters, inj_pulse_edge's en inverter).
 * Start (.ic from the .params below): the tank kicked by a small difference (kick), the
@@ -134,8 +136,50 @@ actrl [dref ddiv dfs dq3 dq2 dq1 dq0 dp4 dp3 dp2 dp1 dp0]
 .model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=40p
 aout [dinj dsel db4 db3 db2 db1 db0 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlocked dfp3 dfp2 dfp1 dfp0
 + dff3 dff2 dff1 dff0 ddith]
-+ [inj_en sel b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 locked fp3 fp2 fp1 fp0 ff3 ff2 ff1 ff0 dith] tovolts
++ [inj_en_l sel_l b4_l b3_l b2_l b1_l b0_l d7_l d6_l d5_l d4_l d3_l
++ d2_l d1_l d0_l locked_l fp3_l fp2_l fp1_l fp0_l ff3_l ff2_l ff1_l ff0_l dith_l] tovolts
 .model tovolts dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
+* the logic's outputs through a standard cell's output resistance (about 1 kohm) into the
+* analog inputs (each block's own inverters; locked into its route alone)
+ro_inj_en inj_en_l inj_en 1k
+ro_sel sel_l sel 1k
+ro_b4 b4_l b4 1k
+ro_b3 b3_l b3 1k
+ro_b2 b2_l b2 1k
+ro_b1 b1_l b1 1k
+ro_b0 b0_l b0 1k
+ro_d7 d7_l d7 1k
+ro_d6 d6_l d6 1k
+ro_d5 d5_l d5 1k
+ro_d4 d4_l d4 1k
+ro_d3 d3_l d3 1k
+ro_d2 d2_l d2 1k
+ro_d1 d1_l d1 1k
+ro_d0 d0_l d0 1k
+ro_locked locked_l locked 1k
+ro_fp3 fp3_l fp3 1k
+ro_fp2 fp2_l fp2 1k
+ro_fp1 fp1_l fp1 1k
+ro_fp0 fp0_l fp0 1k
+ro_ff3 ff3_l ff3 1k
+ro_ff2 ff2_l ff2 1k
+ro_ff1 ff1_l ff1 1k
+ro_ff0 ff0_l ff0 1k
+ro_dith dith_l dith 1k
+* the analog outputs that the logic reads, each loaded by one standard-cell input (3 fF: the
+* A input of sg13g2_inv_1, 2.87 fF in the kit's typical liberty)
+ci_ref ref 0 3f
+ci_div div 0 3f
+ci_fs fs 0 3f
+ci_q3 q3 0 3f
+ci_q2 q2 0 3f
+ci_q1 q1 0 3f
+ci_q0 q0 0 3f
+ci_p4 p4 0 3f
+ci_p3 p3 0 3f
+ci_p2 p2 0 3f
+ci_p1 p1 0 3f
+ci_p0 p0 0 3f
 * start
 .ic v(xnep.outp)={vdd+kick} v(xnep.outn)={vdd-kick}
 + v(xnep.xosc.pi)={0.25*vdd+kick} v(xnep.xosc.ni)={0.25*vdd-kick}

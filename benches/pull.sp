@@ -15,9 +15,11 @@ Nepilo pull: the tank side of the loop's circuit at one code with injection on, 
 *   since they take no signal back to the tank or to clk1.6: the other three div_tspc2,
 *   edge_gen_div (its clk1.6 input, one inverter of 1u + 0.5u, and its 10 um route stand as
 *   3.5 fF on clk16, an estimate: 1.5 fF of route and about 2 fF of gate), gro_tdc, the logic,
-*   and dac_r2r8, which stands as its output's Thevenin equivalent (its header: 40 kohm behind
-*   its 20 pF filter, at the DAC's voltage for the code). Band code from static sources, inj_en
+*   and the real dac_r2r8 at the code (its ladder, drivers and filter; the code is on its
+*   grid here, so the real DAC gives the pull point's vtune). The logic's outputs from sources
+*   through a standard cell's output resistance (1 kohm): the band and DAC codes static, inj_en
 *   as the logic drives it from reset (40 ps after falling reference edge 0, 30 ps edges).
+*   edge_gen_div's tap inverter on injg (wn 1u, wp 0.15u, 5 um inside: 2.5 fF, an estimate).
 * Why not the whole loop (hand runs, 2026-12-21, schematic; the trim runs of the clean-clone CI
 *   run at commit 4e6ad6f, benches/trim.sp, the whole loop's circuit with the logic held):
 *   - in the trim runs' own waveforms the windows at the GRO input differ from their clk1.6
@@ -30,8 +32,8 @@ Nepilo pull: the tank side of the loop's circuit at one code with injection on, 
 *     spans within 0.001 ps (tt) and 0.008 ps (slow) at every pair from 1 to 9, and the tank's
 *     period between injections, its injected cycle, lock point and clk1.6 phase within
 *     0.04 ps, in 114 and 117 CPU s (the trim deck: 502 s at tt at 3 ps steps,
-*     docs/failures/loop-step-convergence.md). It holds 105 of
-*     the loop's 310 transistors and no ring oscillator.
+*     docs/failures/loop-step-convergence.md). It held 105 of
+*     the loop's 310 transistors and no ring oscillator; with the real DAC, 137.
 * Stimulus: the reference, 0 to vdd, 100 MHz, 50 ps edges (0 to 100 %), first rising edge at
 *   2 ns at half swing, through 50 ohm, as benches/trim.sp; no injection in period 0.
 * Start: the loop bench's start (tank kick, injection coupling nodes, the CML divider off its
@@ -56,20 +58,49 @@ Nepilo pull: the tank side of the loop's circuit at one code with injection on, 
 .param bit2={floor(band/4)-2*floor(band/8)}
 .param bit3={floor(band/8)-2*floor(band/16)}
 .param bit4={floor(band/16)-2*floor(band/32)}
+.param dk0={code-2*floor(code/2)}
+.param dk1={floor(code/2)-2*floor(code/4)}
+.param dk2={floor(code/4)-2*floor(code/8)}
+.param dk3={floor(code/8)-2*floor(code/16)}
+.param dk4={floor(code/16)-2*floor(code/32)}
+.param dk5={floor(code/32)-2*floor(code/64)}
+.param dk6={floor(code/64)-2*floor(code/128)}
+.param dk7={floor(code/128)-2*floor(code/256)}
 vdd vdd 0 {vdd}
 vrefs refs 0 pulse(0 {vdd} 1.975n 50p 50p 4.95n 10n)
 rrefs refs ref 50
 cw_ref ref 0 15f
-ven inj_en 0 pwl(0 0 7.025n 0 7.055n {vdd})
-vb0 b0 0 {vdd*bit0}
-vb1 b1 0 {vdd*bit1}
-vb2 b2 0 {vdd*bit2}
-vb3 b3 0 {vdd*bit3}
-vb4 b4 0 {vdd*bit4}
-* dac_r2r8's output: its voltage at the code through 40 kohm, behind its 20 pF filter
-vdac vdac 0 {vt}
-rdac vdac vtune 40k
-cdac vtune 0 20p
+* the logic's outputs through 1 kohm (a standard cell's output)
+ven inj_en_s 0 pwl(0 0 7.025n 0 7.055n {vdd})
+ro_inj_en inj_en_s inj_en 1k
+vb0 b0_s 0 {vdd*bit0}
+vb1 b1_s 0 {vdd*bit1}
+vb2 b2_s 0 {vdd*bit2}
+vb3 b3_s 0 {vdd*bit3}
+vb4 b4_s 0 {vdd*bit4}
+ro_b0 b0_s b0 1k
+ro_b1 b1_s b1 1k
+ro_b2 b2_s b2 1k
+ro_b3 b3_s b3 1k
+ro_b4 b4_s b4 1k
+vd0 d0_s 0 {vdd*dk0}
+vd1 d1_s 0 {vdd*dk1}
+vd2 d2_s 0 {vdd*dk2}
+vd3 d3_s 0 {vdd*dk3}
+vd4 d4_s 0 {vdd*dk4}
+vd5 d5_s 0 {vdd*dk5}
+vd6 d6_s 0 {vdd*dk6}
+vd7 d7_s 0 {vdd*dk7}
+ro_d0 d0_s d0 1k
+ro_d1 d1_s d1 1k
+ro_d2 d2_s d2 1k
+ro_d3 d3_s d3 1k
+ro_d4 d4_s d4 1k
+ro_d5 d5_s d5 1k
+ro_d6 d6_s d6 1k
+ro_d7 d7_s d7 1k
+* the real DAC at the code, its filter to vtune
+xdac d0 d1 d2 d3 d4 d5 d6 d7 vtune vdd 0 dac_r2r8
 cw_vtune vtune 0 15f
 xbias ib_osc ib_div ib_buf vdd 0 bias_beta
 xcoil outp outn vdd 0 coil_pi
@@ -94,6 +125,7 @@ cw_outp outp 0 35f
 cw_outn outn 0 35f
 cw_injg injg 0 9f
 cw_injg_eg injg 0 4.5f
+ceg_pls injg 0 2.5f
 cw_ib_osc ib_osc 0 7.5f
 cw_ib_div ib_div 0 7.5f
 cw_ib_buf ib_buf 0 7.5f

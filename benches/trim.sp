@@ -10,8 +10,9 @@ Nepilo trim: the loop's circuit with the logic held at one code and one frame co
 * block, the wire loads, the real DAC, inj_pulse_edge's pulse at the reference edge,
 * edge_gen_div's windows framed by the divider at static frame codes into the real gro_tdc,
 * cml_buf into 100 fF); only the logic is replaced by sources at its outputs, standard-cell
-* edges (30 ps): the band, DAC and frame codes static (fp from .param fp, ff = fp + 12 mod 16,
-* the logic's FRAME_M = 12), inj_en and sel as the logic drives them from reset (both launched
+* edges (30 ps) through a standard cell's output resistance (1 kohm), and each analog output it
+* reads loaded by one standard-cell input (3 fF): the band, DAC and frame codes static (fp
+* from .param fp, ff = fp + 12 mod 16, the logic's FRAME_M = 12), inj_en and sel as the logic drives them from reset (both launched
 * 40 ps after the falling reference edge: inj_en high from falling edge 0, sel = 1 from falling
 * edge 0 and toggling at each falling edge).
 * Windows: edge_gen_div takes sel directly, so a sel = 1 half (from the falling edge before an
@@ -110,44 +111,72 @@ vdd vdd 0 {vdd}
 vrefs refs 0 pulse(0 {vdd} {1.975n+tsh} 50p 50p 4.95n 10n)
 rrefs refs ref 50
 xnep ref outbp outbn div inj_en sel b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7
-+ q0 q1 q2 q3 p0 p1 p2 p3 p4 fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 fs 0 vdd 0 nepilo
++ q0 q1 q2 q3 p0 p1 p2 p3 p4 fp0 fp1 fp2 fp3 ff0 ff1 ff2 ff3 fs dith vdd 0 nepilo
 cload outbp outbn 100f
-* the logic's outputs: inj_en and sel 40 ps after the falling reference edge (7 ns), 30 ps edges
-ven inj_en 0 pwl(0 0 {7.025n+tsh} 0 {7.055n+tsh} {vdd})
-vsel sel 0 pulse(0 {vdd} {7.025n+tsh} 30p 30p 9.97n 20n)
+* the logic's outputs, each through a standard cell's output resistance (about 1 kohm): inj_en
+* and sel 40 ps after the falling reference edge (7 ns), 30 ps edges; dith held low
+vdith dith_s 0 0
+ro_dith dith_s dith 1k
+ven inj_en_s 0 pwl(0 0 {7.025n+tsh} 0 {7.055n+tsh} {vdd})
+ro_inj_en inj_en_s inj_en 1k
+vsel sel_s 0 pulse(0 {vdd} {7.025n+tsh} 30p 30p 9.97n 20n)
+ro_sel sel_s sel 1k
 * the frame codes (static; fp0 and ff0 the LSBs)
-vfp0 fp0 0 {vdd*fb0}
-vfp1 fp1 0 {vdd*fb1}
-vfp2 fp2 0 {vdd*fb2}
-vfp3 fp3 0 {vdd*fb3}
-vff0 ff0 0 {vdd*gb0}
-vff1 ff1 0 {vdd*gb1}
-vff2 ff2 0 {vdd*gb2}
-vff3 ff3 0 {vdd*gb3}
-vb0 b0 0 {vdd*bit0}
-vb1 b1 0 {vdd*bit1}
-vb2 b2 0 {vdd*bit2}
-vb3 b3 0 {vdd*bit3}
-vb4 b4 0 {vdd*bit4}
-vd0 d0 0 {vdd*dk0}
-vd1 d1 0 {vdd*dk1}
-vd2 d2 0 {vdd*dk2}
-vd3 d3 0 {vdd*dk3}
-vd4 d4 0 {vdd*dk4}
-vd5 d5 0 {vdd*dk5}
-vd6 d6 0 {vdd*dk6}
-vd7 d7 0 {vdd*dk7}
-* the logic's input bridges on the GRO's outputs, div and fs (a few fF)
-cq0 q0 0 2f
-cq1 q1 0 2f
-cq2 q2 0 2f
-cq3 q3 0 2f
-cp0 p0 0 2f
-cp1 p1 0 2f
-cp2 p2 0 2f
-cp3 p3 0 2f
-cp4 p4 0 2f
-cfs fs 0 2f
+vfp0 fp0_s 0 {vdd*fb0}
+ro_fp0 fp0_s fp0 1k
+vfp1 fp1_s 0 {vdd*fb1}
+ro_fp1 fp1_s fp1 1k
+vfp2 fp2_s 0 {vdd*fb2}
+ro_fp2 fp2_s fp2 1k
+vfp3 fp3_s 0 {vdd*fb3}
+ro_fp3 fp3_s fp3 1k
+vff0 ff0_s 0 {vdd*gb0}
+ro_ff0 ff0_s ff0 1k
+vff1 ff1_s 0 {vdd*gb1}
+ro_ff1 ff1_s ff1 1k
+vff2 ff2_s 0 {vdd*gb2}
+ro_ff2 ff2_s ff2 1k
+vff3 ff3_s 0 {vdd*gb3}
+ro_ff3 ff3_s ff3 1k
+vb0 b0_s 0 {vdd*bit0}
+ro_b0 b0_s b0 1k
+vb1 b1_s 0 {vdd*bit1}
+ro_b1 b1_s b1 1k
+vb2 b2_s 0 {vdd*bit2}
+ro_b2 b2_s b2 1k
+vb3 b3_s 0 {vdd*bit3}
+ro_b3 b3_s b3 1k
+vb4 b4_s 0 {vdd*bit4}
+ro_b4 b4_s b4 1k
+vd0 d0_s 0 {vdd*dk0}
+ro_d0 d0_s d0 1k
+vd1 d1_s 0 {vdd*dk1}
+ro_d1 d1_s d1 1k
+vd2 d2_s 0 {vdd*dk2}
+ro_d2 d2_s d2 1k
+vd3 d3_s 0 {vdd*dk3}
+ro_d3 d3_s d3 1k
+vd4 d4_s 0 {vdd*dk4}
+ro_d4 d4_s d4 1k
+vd5 d5_s 0 {vdd*dk5}
+ro_d5 d5_s d5 1k
+vd6 d6_s 0 {vdd*dk6}
+ro_d6 d6_s d6 1k
+vd7 d7_s 0 {vdd*dk7}
+ro_d7 d7_s d7 1k
+* the logic's inputs on the GRO's outputs, div and fs: one standard-cell input each (3 fF: the
+* A input of sg13g2_inv_1, 2.87 fF in the kit's typical liberty)
+cdiv div 0 3f
+cq0 q0 0 3f
+cq1 q1 0 3f
+cq2 q2 0 3f
+cq3 q3 0 3f
+cp0 p0 0 3f
+cp1 p1 0 3f
+cp2 p2 0 3f
+cp3 p3 0 3f
+cp4 p4 0 3f
+cfs fs 0 3f
 .ic v(xnep.outp)={vdd+0.05} v(xnep.outn)={vdd-0.05} v(xnep.xosc.pi)={0.25*vdd+0.05}
 + v(xnep.xosc.ni)={0.25*vdd-0.05} v(xnep.xdc.d16p)={vdd-0.05} v(xnep.vtune)={vt}
 + v(xnep.xtdc.s0)={vdd} v(xnep.xtdc.s1)={vdd} v(xnep.xtdc.s2)=0 v(xnep.xtdc.s3)={vdd}

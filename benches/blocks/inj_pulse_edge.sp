@@ -2,17 +2,23 @@ inj_pulse_edge characterisation: delay, width, peak and edge rates of the inject
 * The blocks bench's deck of inj_pulse_edge (the bench runs every deck in benches/blocks/ and
 *   reads its figures named inj_pulse_edge_*; the noise budget's injection part runs this deck's
 *   circuit, its kicks and its first period, budget/sims.py).
-* Stimulus: ref 0 to vdd, 100 MHz, 40 ps edges, rising at 1, 11 and 21 ns, from a 50 ohm source.
+* Stimulus: ref 0 to vdd, 100 MHz, 40 ps edges, rising at 1, 11 and 21 ns, from a 50 ohm source,
+*   with the level above's 15 fF route on ref (cw_ref, circuits/top/nepilo.spice).
 *   en from 1 kohm (a standard cell's output resistance) with 30 ps edges: high from the start,
 *   falling at 19.04 ns, 3 ns after the falling ref edge at 16 ns (the logic launches inj_en at
 *   the falling edge; en may change at any time except during a pulse, and this block's pulse
 *   comes within 0.3 ns of the rising edge, so en is not dropped just after a rising edge), so
 *   that 19.1 to 31 ns holds one whole period with en low (the rising edge at 21 ns, the falling
 *   at 26 ns).
-* Load: the real osc_core (band 16, bits static through 1 kohm; vtune 0.6 V through 40 kohm
-*   with 20 pF; ibias from a 100 uA source) with coil_pi across outp/outn, centre tap at vdd,
+* Load: the real osc_core (band 16, bits static through 1 kohm; vtune 0.6 V behind dac_r2r8's
+*   output network in the kit's parts, as the oscillator deck has it: one ladder resistor for
+*   the ladder's Thevenin resistance, the DAC's own rppd and cap_cmim filter, its route and the
+*   level above's, 40.04 kohm at tt like the real DAC's, the oscillator deck's header; ibias
+*   from a 100 uA source) with coil_pi across outp/outn, centre tap at vdd,
 *   and 35 fF of tank wire load a side (cw_outp, cw_outn); pulse on osc_core's inj port (the
-*   240u/0.13u switch gate, about 290 fF) plus cw_pulse, 60 um of route (9 fF).
+*   240u/0.13u switch gate, about 290 fF) plus the level above's routes on it (cw_pulse, 60 um,
+*   9 fF; cw_injg_eg, the tap to edge_gen_div, 30 um, 4.5 fF) and edge_gen_div's tap inverter
+*   on it (wn 1u, wp 0.15u, and its 5 um inside the cell: 2.5 fF, an estimate).
 * Start: the tank's kick of the osc_core deck (+-50 mV about vdd on outp/outn, the same
 *   difference on the coupling nodes pi/ni about 0.25 vdd). The block has no slow node: its
 *   operating point with ref low is its rest state, so every period is the settled one.
@@ -45,15 +51,24 @@ vdut vddd 0 {vdd}
 vosc vddo 0 {vdd}
 vref refs 0 pulse(0 {vdd} 1n 40p 40p 4.96n 10n)
 rref refs ref 50
+cw_ref ref 0 15f
 ven ens 0 pwl(0 {vdd} 19.04n {vdd} 19.07n 0)
 ren ens en 1k
 xdut ref en pulse vddd 0 inj_pulse_edge
 cw_pulse pulse 0 9f
+cw_injg_eg pulse 0 4.5f
+ceg_pls pulse 0 2.5f
 * the oscillator core as the load: band 16 (b4 = 1), vtune 0.6 V, ibias 100 uA
 iref vdd ibias 100u
 vtn vtn_s 0 0.6
-rtn vtn_s vtune 40k
-ctn vtune 0 20p
+xrth vtn_s vtn_l 0 rppd w=1.4u l=54.23u b=0
+xrf vtn_l vtune 0 rppd w=1u l=116.5u b=0
+xcf1 vtune 0 cap_cmim w=58u l=58u
+xcf2 vtune 0 cap_cmim w=58u l=58u
+xcf3 vtune 0 cap_cmim w=58u l=58u
+xcf4 vtune 0 cap_cmim w=58u l=58u
+cw_vtune vtune 0 15f
+cw_vtune_dac vtune 0 15f
 vb0 b0_s 0 0
 vb1 b1_s 0 0
 vb2 b2_s 0 0

@@ -6,14 +6,37 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *   moves with corner and temperature (94 to 109 uA at the three corners; its header), and the tank's amplitude and
 *   frequency with it, so the tuning sweep sees the loop's tank (with an ideal 100 uA instead,
 *   the sweep ran 7 to 20 MHz off the loop's circuit at the temperature ends;
-*   docs/failures/loop-pvt-detector-zero.md); vtune from an ideal source
-*   through 40 kohm with 20 pF to ground (the DAC's Thevenin output and filter capacitor); band
+*   docs/failures/loop-pvt-detector-zero.md); vtune through dac_r2r8's output network in the
+*   kit's parts (below, The DAC's output); band
 *   bits static through 1 kohm (a standard cell's output); the real cml_buf with 100 fF between
 *   its outputs and the real div_cml2 with cml2cmos behind it (5 fF on clk16), as in the
 *   div_cml2 deck; wire loads cw_outp, cw_outn 35 fF each (0.15 fF/um x about 230 um of route
 *   a side: coil to core, core to buffer and to divider).
-*   inj: one rail-to-rail PWL pulse at tinj = 4 ns, 30 ps edges, 20 ps top, 50 ps wide at half
-*   swing, straight on the switch gate (an ideal source for the inj_pulse_edge driver).
+*   inj: the real inj_pulse_edge (circuits/inj_pulse_edge.spice) drives the switch's gate, as
+*   in circuits/top/nepilo.spice, with the level above's routes (cw_injg 9 fF, cw_injg_eg
+*   4.5 fF) and edge_gen_div's tap inverter (2.5 fF, an estimate); its ref from one reference
+*   edge, 0 to vdd with 50 ps edges (40 ps 10-90 %) through 50 ohm (an off-chip source) and
+*   cw_ref 15 fF, rising through vdd/2 at tref (the pulse comes
+*   about 0.15 ns after it: 0.11 to 0.21 ns over the corners, inj_pulse_edge's header); en
+*   static through 1 kohm (a standard cell's output), high with inj = 1. With inj = 0 (the
+*   tuning sweep) ref stays low and en low: the block at rest holds the gate low through its own
+*   output stage, as between pulses in the loop. The position of the pulse in the cycle is set
+*   by tref. A 0 V source (vmi) between the block's output route and the switch's gate is a
+*   current probe only, for osc_core_inj_cgate_ff.
+* The DAC's output (the tuning sweep needs vtune at exact values, the three points vmin,
+*   (vmin + vmax)/2 and vmax of every band: the middle one is code 127.5, off the real DAC's
+*   code grid): a static source at vt behind dac_r2r8's output network in the kit's parts, its
+*   ladder's Thevenin resistance as one ladder resistor (rppd 1.4u x 54.23u, the R of the R-2R
+*   ladder, whose output resistance is R with the drivers' Ron absorbed, dac_r2r8's header),
+*   then the DAC's own filter, rppd 1u x 116.5u and 4 cap_cmim 58u x 58u, and the 15 fF route
+*   (cw_vtune) of the level above. Measured (schematic, tt, hand runs 2026-12-21, build/run/
+*   dacth_*, osc_realdac.*, osc_standin.*): the real dac_r2r8 (bits through 1 kohm) reads
+*   40.04 / 44.71 / 35.70 kohm at vtune at tt / slow / fast (codes 0, 128 and 255 within
+*   0.01 %), this network 40.04 / 44.71 / 35.71 (the ideal 40 kohm it replaces was 12 % off at
+*   slow and fast); this deck at band 15 with the real DAC at code 128 and with this network at
+*   the real DAC's voltage there (0.600013 / 0.569854 / 0.630268 V) read the same frequency,
+*   amplitude, current and injection figures to the 6 digits printed at each corner, at half
+*   the CPU time (2.0 s against 3.8 s a run).
 * Start: .ic kick of +-20 mV about vdd on outp/outn and the same difference on the injection
 *   coupling nodes pi/ni (about 0.25 vdd); the divider's output leaves balance by 50 mV. The kick
 *   puts the coil's current near its steady value at the tail's 1.5 mA (osc_core's header): with
@@ -44,25 +67,28 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *   osc_core_idd_ma        mean current of the core's and coil's supply over those cycles
 *                          (bias_beta and its outputs run from the loads' supply, so not
 *                          counted here)
+*   The pulse's centre (tpc) is the mean of its rising and falling vdd/2 crossings on the
+*   switch's gate, the pulse's top ends where it falls through 0.9 of its peak.
 *   osc_core_inj_shift_ps  step in the output's phase after the one pulse: mean of two rising
-*                          crossings 0.6 ns and more after it against the free-running grid of
-*                          the measured period; positive = later
+*                          crossings 0.6 ns and more after its centre against the free-running
+*                          grid of the measured period; positive = later
 *   osc_core_inj_at_ps     where the pulse centre fell, after the last free-running rising crossing
 *   osc_core_inj_resid_pct |v(outp)-v(outn)| at the end of the pulse's top over the amplitude
-*   osc_core_inj_cgate_ff  charge into the inj gate from the start of the pulse to 15 ps into its
-*                          top, over vdd (the load inj_pulse_edge drives)
+*   osc_core_inj_cgate_ff  charge into the inj gate (through vmi) from the pulse's lowest point
+*                          in the 100 ps before its rising vdd/2 crossing to its peak, over that
+*                          swing (the load inj_pulse_edge drives, as a capacitance)
 *   The shift depends on where the pulse falls in the cycle (see the block's header for its curve).
 * benches/nepilo_bench.py rewrites the lines `.param band=` and `.param vt=` (keep each alone);
 * for its tuning sweep it also sets `.param inj=0` (no injection figures) and `.param tstop=4.0n`.
-* benches/model_params.py (the model's parameters) also sets tmeas, ncyc, tinj and tmax (the
-* largest time step): frequency at 3 ps and 1.5 ps from 30 ns over 20 cycles, with the pulse past
-* the end; and one pulse at chosen positions with 3 ps steps, for the injection's strength.
+* benches/model_params.py (the model's parameters) also sets tmeas, ncyc, tref and tmax (the
+* largest time step): frequency at 3 ps and 1.5 ps from 15 ns over 20 cycles, injection off;
+* and one pulse at chosen positions (tref) with 3 ps steps, for the injection's strength.
 * Run: python3 benches/ngrun.py benches/blocks/osc_core.sp --corner tt|slow|fast
 .param band=16
 .param vt=0.6
 .param tmeas=1.2n
 .param ncyc=6
-.param tinj=4.0n
+.param tref=3.825n
 .param tmax=5p
 .param tstop=5.3n
 .param inj=1
@@ -82,10 +108,18 @@ xbias ibias ibd ibb vdd 0 bias_beta
 cw_ib_osc ibias 0 7.5f
 cw_ib_div ibd 0 7.5f
 cw_ib_buf ibb 0 7.5f
-* vtune as the DAC drives it: Thevenin 40 kohm behind its 20 pF filter capacitor (static here)
+* vtune as the DAC drives it (static here): its voltage behind the ladder's Thevenin resistance
+* and the DAC's own filter, the kit's parts of dac_r2r8 (header: The DAC's output)
 vtn vtn_s 0 {vt}
-rtn vtn_s vtune 40k
-ctn vtune 0 20p
+xrth vtn_s vtn_l 0 rppd w=1.4u l=54.23u b=0
+xrf vtn_l vtune 0 rppd w=1u l=116.5u b=0
+xcf1 vtune 0 cap_cmim w=58u l=58u
+xcf2 vtune 0 cap_cmim w=58u l=58u
+xcf3 vtune 0 cap_cmim w=58u l=58u
+xcf4 vtune 0 cap_cmim w=58u l=58u
+cw_vtune vtune 0 15f
+* dac_r2r8's own route on vtune (its cw_vtune)
+cw_vtune_dac vtune 0 15f
 * band bits: static logic levels through 1 kohm (a standard cell's output)
 vb0 b0_s 0 {vdd*bit0}
 vb1 b1_s 0 {vdd*bit1}
@@ -97,8 +131,20 @@ rb1 b1_s b1 1k
 rb2 b2_s b2 1k
 rb3 b3_s b3 1k
 rb4 b4_s b4 1k
-* injection gate: one rail-to-rail pulse, 30 ps edges, 50 ps wide at half swing, centre at tinj
-vinj inj 0 pwl(0 0 {tinj-40p} 0 {tinj-10p} {vdd} {tinj+10p} {vdd} {tinj+40p} 0)
+* injection: the real inj_pulse_edge from one reference edge at tref (50 ohm, 50 ps edges),
+* en static through 1 kohm; with inj = 0 ref and en stay low (the block at rest)
+vrefs refs 0 pwl(0 0 {tref-25p} 0 {tref+25p} {vdd*inj})
+rrefs refs ref 50
+cw_ref ref 0 15f
+ven ens 0 {vdd*inj}
+ren ens en 1k
+xinj ref en injd vdd 0 inj_pulse_edge
+cw_injg injd 0 9f
+cw_injg_eg injd 0 4.5f
+* edge_gen_div's tap inverter on the switch's gate (wn 1u, wp 0.15u, 5 um inside: an estimate)
+ceg_pls injd 0 2.5f
+* current probe (0 V) into the switch's gate
+vmi injd inj 0
 
 xcoil outp outn vddo 0 coil_pi
 xosc outp outn vtune inj b0 b1 b2 b3 b4 ibias vddo 0 osc_core
@@ -120,7 +166,7 @@ cl_clk16 clk16 0 5f
 .csparam tmeas={tmeas}
 .csparam ncyc={ncyc}
 .csparam ncyc1={ncyc+1}
-.csparam tinj={tinj}
+.csparam tref={tref}
 .csparam injm={inj}
 .csparam vddv={vdd}
 .options method=trap
@@ -131,7 +177,7 @@ let t1 = -1
 let t2 = -1
 meas tran t1 when vd=0 rise=1 td=$&tmeas
 meas tran t2 when vd=0 rise=$&ncyc1 td=$&tmeas
-if t1 > 0 and t2 > t1 and t2 < tinj - 0.15n
+if t1 > 0 and t2 > t1 and t2 < tref
   let tp = (t2-t1)/ncyc
   let fghz = 1/tp/1e9
   meas tran vmax max vd from=$&t1 to=$&t2
@@ -143,32 +189,55 @@ if t1 > 0 and t2 > t1 and t2 < tinj - 0.15n
   echo "osc_core_amp_v = $&amp"
   echo "osc_core_idd_ma = $&idd"
   if injm > 0
-  * injection: free-running grid from t2 and the measured period; shift from the mean of two
-  * rising crossings 0.6 ns and more after the pulse
+  * injection: the pulse's centre tpc from its vdd/2 crossings on the gate; free-running grid
+  * from t2 and the measured period; shift from the mean of two rising crossings 0.6 ns and
+  * more after the pulse
+  let vh = vddv/2
+  let tpr = -1
+  let tpf = -1
+  let tpk = -1
+  let pk = -1
+  meas tran tpr when v(inj)=$&vh rise=1 td=$&tref
+  meas tran tpf when v(inj)=$&vh fall=1 td=$&tref
+  if tpr > tref and tpf > tpr
+  let tpc = (tpr + tpf)/2
+  meas tran pk max v(inj) from=$&tpr to=$&tpf
+  meas tran tpk max_at v(inj) from=$&tpr to=$&tpf
+  let v09 = 0.9*pk
+  let tw1 = -1
+  meas tran tw1 when v(inj)=$&v09 fall=1 td=$&tpr
+  let tq0a = tpr - 100p
+  let vlo = 10
+  meas tran vlo min v(inj) from=$&tq0a to=$&tpr
+  let tq0 = -1
+  meas tran tq0 min_at v(inj) from=$&tq0a to=$&tpr
   let tb = -1
   let tc = -1
   let ta = t2
-  let tpo = tinj + 0.6n
+  let tpo = tpc + 0.6n
   meas tran tb when vd=0 rise=1 td=$&tpo
   meas tran tc when vd=0 rise=2 td=$&tpo
-  let tq0 = tinj - 45p
-  let tq1 = tinj + 5p
-  meas tran qg integ i(vinj) from=$&tq0 to=$&tq1
-  let tw1 = tinj + 10p
+  let qg = -1
+  let vres = -1
   let vda = abs(vd)
+  if tq0 > tq0a and tpk > tq0 and tw1 > tpr
+  meas tran qg integ i(vmi) from=$&tq0 to=$&tpk
   meas tran vres find vda at=$&tw1
-  if ta > 0 and ta < tinj and tb > 0 and tc > tb
+  end
+  let tinj = tpc
+  if ta > 0 and ta < tinj and tb > 0 and tc > tb and qg > 0 and vres > -0.5 and pk > vlo
     let tlast = ta + floor((tinj - ta)/tp)*tp
     let at = (tinj - tlast)*1e12
     let tbc = (tb + tc - tp)/2
     let m = floor((tbc - ta)/tp + 0.5)
     let sh = (tbc - ta - m*tp)*1e12
     let res = vres/amp*100
-    let cg = -qg/vddv*1e15
+    let cg = qg/(pk-vlo)*1e15
     echo "osc_core_inj_shift_ps = $&sh"
     echo "osc_core_inj_at_ps = $&at"
     echo "osc_core_inj_resid_pct = $&res"
     echo "osc_core_inj_cgate_ff = $&cg"
+  end
   end
   end
 end
