@@ -2,8 +2,9 @@ inj_pulse_edge characterisation: delay, width, peak and edge rates of the inject
 * The blocks bench's deck of inj_pulse_edge (the bench runs every deck in benches/blocks/ and
 *   reads its figures named inj_pulse_edge_*; the noise budget's injection part runs this deck's
 *   circuit, its kicks and its first period, budget/sims.py).
-* Stimulus: ref 0 to vdd, 100 MHz, 40 ps edges, rising at 1, 11 and 21 ns, from a 50 ohm source,
-*   with the level above's 15 fF route on ref (cw_ref, circuits/top/nepilo.spice).
+* Stimulus: ref 0 to vdd, 100 MHz, 40 ps edges, rising at 1, 11 and 21 ns, from a 50 ohm source
+*   (the level above's 15 fF route on ref is left out: inj_pulse_edge_ref_cin_ff is the pin's
+*   own load).
 *   en from 1 kohm (a standard cell's output resistance) with 30 ps edges: high from the start,
 *   falling at 19.04 ns, 3 ns after the falling ref edge at 16 ns (the logic launches inj_en at
 *   the falling edge; en may change at any time except during a pulse, and this block's pulse
@@ -51,7 +52,6 @@ vdut vddd 0 {vdd}
 vosc vddo 0 {vdd}
 vref refs 0 pulse(0 {vdd} 1n 40p 40p 4.96n 10n)
 rref refs ref 50
-cw_ref ref 0 15f
 ven ens 0 pwl(0 {vdd} 19.04n {vdd} 19.07n 0)
 ren ens en 1k
 xdut ref en pulse vddd 0 inj_pulse_edge
