@@ -23,6 +23,19 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *   output stage, as between pulses in the loop. The position of the pulse in the cycle is set
 *   by tref. A 0 V source (vmi) between the block's output route and the switch's gate is a
 *   current probe only, for osc_core_inj_cgate_ff.
+*   Measured against the ideal pulse it replaces (rail to rail, 30 ps edges, 50 ps at half
+*   swing; schematic, hand runs 2026-12-21 in the work tree, the bench's injection sweep of
+*   benches/model_params.py, injection_runs, at the model's codes of the clean-clone CI run at
+*   751567e: tt band 15 code 138, slow band 9 code 137, fast band 23 code 129; run folders
+*   build/run/injcmp_before.*, injcmp_after.*): the injection strength (the step's slope at
+*   the lock point) 0.8288 -> 0.8354 at tt, 0.8367 -> 0.8187 at slow, 0.8007 -> 0.8431 at
+*   fast; the lock point 144.89 -> 146.08, 147.60 -> 145.16, 143.01 -> 147.60 ps after a rising
+*   crossing; the curvature per cycle 0.809 -> 0.744, 0.596 -> 0.735, 0.861 -> 0.572. At the
+*   deck's defaults (tt, band 16, vt 0.6 V): at 57.44 -> 61.88 ps, shift 60.86 -> 60.01 ps,
+*   resid 16.15 -> 16.79 %, cgate 250.9 -> 238.8 fF (the old figure the charge of a 0-to-vdd
+*   swing and 15 ps of the top, over vdd). The tuning sweep's run (inj = 0, 4 ns): the same
+*   frequency to 6 digits (3.19448 GHz at band 15, 0.6 V), at about 1.3 times the CPU time
+*   (the block's 22 MOSFETs at rest; 1.9 s against 1.5 s a run, medians of three).
 * The DAC's output (the tuning sweep needs vtune at exact values, the three points vmin,
 *   (vmin + vmax)/2 and vmax of every band: the middle one is code 127.5, off the real DAC's
 *   code grid): a static source at vt behind dac_r2r8's output network in the kit's parts, its
