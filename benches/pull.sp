@@ -20,6 +20,13 @@ Nepilo pull: the tank side of the loop's circuit at one code with injection on, 
 *   through a standard cell's output resistance (1 kohm): the band and DAC codes static, inj_en
 *   as the logic drives it from reset (40 ps after falling reference edge 0, 30 ps edges).
 *   edge_gen_div's tap inverter on injg (wn 1u, wp 0.15u, 5 um inside: 2.5 fF, an estimate).
+*   With the real DAC and the 1 kohm sources in place of the DAC's ideal Thevenin equivalent
+*   (40 kohm, 20 pF) and ideal logic levels (schematic, tt, band 15, code 138, hand runs
+*   2026-12-21, build/run/pull_before.tt, pull_after.tt; the figures of
+*   benches/model_params.py, pull_figures, with edge_gen_div's block figures of a hand run at
+*   tt): P - F on clk1.6 -0.0747 -> -0.0738 ps, the period between injections 312.4916 ps both,
+*   the injected cycle 312.5959 -> 312.5974 ps, the lock state (tank 33.640 -> 33.637 ps, clk1.6
+*   134.977 -> 134.974 ps after the edge); 74.9 -> 104.6 CPU s a run.
 * Why not the whole loop (hand runs, 2026-12-21, schematic; the trim runs of the clean-clone CI
 *   run at commit 4e6ad6f, benches/trim.sp, the whole loop's circuit with the logic held):
 *   - in the trim runs' own waveforms the windows at the GRO input differ from their clk1.6
