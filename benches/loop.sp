@@ -58,6 +58,14 @@ Nepilo closed loop: every analog block as transistors, the logic co-simulated
 *   worst_vmargin_v 0.235 V (osc_core's off band switch xs4, |Vgs|, from stress.dat), its
 *   detector's zero at code 138.26; the model's settling within 0.26 % and its settled phase
 *   within 0.45 % of the transistors'. Slow and fast: the README's table of that run.
+*   With the logic's outputs through 1 kohm, its inputs loaded with 3 fF, the accumulator's
+*   preset carrying the model's fraction and the model's injection taken through the real
+*   inj_pulse_edge (schematic, tt, a hand run of 2026-12-21, python3 benches/nepilo_bench.py loop
+*   --jobs 2, its loop deck rerun by hand in build/run/bench.tt/loop after the bench was stopped
+*   from outside, its figures by the bench's own loop and model_against_loop): the model's
+*   code 138.05 (PRESET_ACC 565471), frame code 14, locked, 2.13 ps pp, dj 0.52 ps, spur
+*   -44.9 dBc, 9.64 mW, period error -0.018 ps, worst_vmargin_v 0.235 V, detector's zero at
+*   138.26; settling within 0.33 %, settled phase within 0.31 %.
 * Run by hand: python3 benches/nepilo_bench.py loop (the model's codes, the start run in
 *   build/run/bench.CORNER/loop_start/ for the lock point and the frame code, then the loop in
 *   build/run/bench.CORNER/loop/). By hand with the defaults below: compile the image into a
