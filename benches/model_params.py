@@ -47,6 +47,14 @@ Every key and where it comes from (this run, this corner):
   inj_pull_slope     the same at a second code, PULL_STEP codes towards the zero that P - F
                      points to: the pull's change per Hz of free-running frequency (the pull
                      is a line through the two points; it is not the same at every code)
+  inj_mem_tau_s      the coupling capacitors' memory (the model's (3a)): the pull-step deck
+  inj_mem_gain       (benches/pull_step.sp, the pull deck's circuit at pull_op's band, code and
+                     length, the reference later by 31.25 ps from edge MEM_STEP_EDGE on): the
+                     tank's last crossing before each pulse less pull_op's (memory_figures),
+                     fitted by the model's recursion with its own inj_strength and inj_curv
+                     about the pull's steady correction (memory_fit): the time constant and the
+                     lock point's move a pulse leaves per cycle of its correction (the loop
+                     bench only; the blocks bench's model has none: gain 0, 100 ns)
   t_inj_s            inj_pulse_edge_delay_ns (ref 50 % to pulse 50 % rise)
   inj_lead_s         half of inj_pulse_edge_width_ps (to the pulse's centre) plus the sweep's
                      lead of the centre before the output's zero crossing at the lock point
@@ -71,7 +79,8 @@ LOCK_GUESS = 17e-12     # the lock point sits about this far before a zero cross
 KEYS = ([f"f_{p}_hz.{k}" for k in range(N_BANDS) for p in ("lo", "mid", "hi")]
         + ["vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s", "det_offset_s",
            "win_extra_s", "inj_strength", "inj_curv", "inj_pull_hz", "inj_pull_f_hz", "inj_pull_slope", "t_inj_s",
-           "inj_lead_s", "frame_open_s", "fs_delay_s", "tdc_dith_frac"])
+           "inj_lead_s", "frame_open_s", "fs_delay_s", "tdc_dith_frac", "inj_mem_gain",
+           "inj_mem_tau_s", "inj_mem_self"])
 T_CLK16 = 625e-12       # clk1.6 period
 # the tuning sweep's largest step (benches/nepilo_bench.py's osc_freq sets it): the correction
 # runs' 'sweep' kind repeats the sweep's run exactly, so that the correction rule maps the
@@ -244,6 +253,195 @@ def inj_pull_hz(p_minus_f, f_free, f0=F0, n_div=N_DIV):
     if tb <= 0:
         raise measure.MeasureError("inj_pull_hz: P - F is larger than the period allows")
     return 1.0 / tb - ff
+
+
+MEM_STEP_EDGE = 3        # the pull-step deck's first later reference edge (edges from 0 at 2 ns)
+MEM_AFTER = 0.5e-9       # the tank's crossing after a pulse is read this long after it (past its 55 ps)
+MEM_BEFORE = 0.1e-9      # and before it, this long before it
+
+
+def memory_figures(base, step, vdd, k_step=MEM_STEP_EDGE, step_s=STEP, t0=1 / F0,
+                   after=MEM_AFTER, before=MEM_BEFORE):
+    """The step's own response from the pull-step run (step: its waveform, pull_step.dat) and
+    the pull deck's run at the same code (base: pull.dat), two runs of one circuit from one
+    start that differ by the reference's step from edge k_step on. For each pulse of the base
+    run, the tank's last rising crossing earlier than before the pulse and its first later than
+    after it, and the step run's crossings nearest them: the step run's less the base run's is
+    the output's move before and after the pulse. Returns a dict (cycles of t0, from the
+    step's first pulse on: what the output still lacks of the step, (step_s - move) / t0):
+    x before each pulse, y after it; pre_max_s (the largest move before the step), pulses, and
+    pini_v (the step run's mean of pi - ni over each reference period from edge 1, when the run
+    has them). MeasureError when a waveform lacks a node, the runs' pulses differ in number,
+    the runs differ before the step by over 0.1 ps (not the same circuit and start) or the step
+    run's output does not move within half a cycle of the base's."""
+    for name, d in (("pull run", base), ("pull-step run", step)):
+        lost = [k for k in ("time", "v(outp)", "v(outn)", "v(injg)") if k not in d]
+        if lost:
+            raise measure.MeasureError(f"the {name}'s waveform has no {', '.join(lost)}")
+    tb, ts = base["time"], step["time"]
+    up_b = measure.crossings(tb, base["v(outp)"] - base["v(outn)"], 0.0, "rise")
+    up_s = measure.crossings(ts, step["v(outp)"] - step["v(outn)"], 0.0, "rise")
+    inj_b = measure.crossings(tb, base["v(injg)"], vdd / 2, "rise")
+    inj_s = measure.crossings(ts, step["v(injg)"], vdd / 2, "rise")
+    if inj_b.size < k_step + 3 or inj_b.size != inj_s.size:
+        raise measure.MeasureError(f"the pull and pull-step runs have {inj_b.size} and {inj_s.size} "
+                                   f"pulses, not the same number, {k_step + 3} or more")
+    t_end = min(tb[-1], ts[-1])
+
+    def moved(cb):
+        if up_s.size == 0:
+            raise measure.MeasureError("the pull-step run's tank has no crossing")
+        cs = float(up_s[np.argmin(np.abs(up_s - cb))])
+        if abs(cs - cb) > t0 / 2:
+            raise measure.MeasureError("the pull-step run's tank is not within half a cycle of the pull run's")
+        return cs - cb
+
+    pre_m, post_m = [], []
+    for p in inj_b:
+        ca, cz = up_b[up_b < p - before], up_b[up_b > p + after]
+        if ca.size == 0 or cz.size == 0 or cz[0] > t_end - t0:
+            break
+        pre_m.append(moved(float(ca[-1])))
+        post_m.append(moved(float(cz[0])))
+    pre_m, post_m = np.array(pre_m), np.array(post_m)
+    # pulse n is that of reference edge n + 1 (the decks inject from edge 1 on)
+    k0 = k_step - 1
+    if pre_m.size < k0 + 6:
+        raise measure.MeasureError("the runs hold too few pulses after the step")
+    pre = float(max(np.max(np.abs(pre_m[:k0 + 1])), np.max(np.abs(post_m[:k0])))) if k0 > 0 else 0.0
+    if pre > 0.1e-12:
+        raise measure.MeasureError(f"the pull and pull-step runs differ by {pre * 1e12:.3f} ps before "
+                                   "the step: not the same circuit and start")
+    out = {"pulses": int(pre_m.size), "x": ((step_s - pre_m[k0:]) / t0).tolist(),
+           "y": ((step_s - post_m[k0:]) / t0).tolist(), "pre_max_s": pre}
+    if "v(xosc.pi)" in step and "v(xosc.ni)" in step:
+        dv = step["v(xosc.pi)"] - step["v(xosc.ni)"]
+        means = []
+        for n in range(1, 200):
+            a, b = (2 + 10 * n) * 1e-9, (12 + 10 * n) * 1e-9
+            if b > ts[-1]:
+                break
+            sel = (ts >= a) & (ts <= b)
+            means.append(float(np.sum(0.5 * (dv[sel][1:] + dv[sel][:-1]) * np.diff(ts[sel])) / (ts[sel][-1] - ts[sel][0])))
+        out["pini_v"] = means
+    return out
+
+
+def _law(e, s, curv):
+    return s * e + curv * e * e
+
+
+def steady_error(c_ss, s, curv):
+    """The error x_ss (cycles) before each pulse at which the injection's law (3) corrects c_ss
+    a period, the root nearest c_ss / s."""
+    if curv == 0:
+        return c_ss / s
+    d = s * s + 4 * curv * c_ss
+    if d < 0:
+        raise measure.MeasureError("steady_error: no error gives that correction")
+    return (-s + math.sqrt(d)) / (2 * curv)
+
+
+def _correction(w, k, s, curv, c_ss=0.0):
+    """The correction q (less c_ss) that the law s e + curv e^2 makes at e = w - k q: the
+    root of curv k^2 q^2 - (1 + s k + 2 curv w k) q + (s w + curv w^2 - c_ss) = 0 that goes to
+    the plain law as k goes to 0 (nan where there is none)."""
+    a = curv * k * k
+    b = -(1 + s * k + 2 * curv * w * k)
+    d = s * w + curv * w * w - c_ss
+    disc = b * b - 4 * a * d
+    with np.errstate(invalid="ignore", divide="ignore"):
+        return np.where(disc >= 0, 2 * d / (-b + np.sqrt(np.abs(disc))), np.nan)
+
+
+def memory_response(x0, n, tau, gain, self_, s, curv=0.0, x_ss=0.0, t_ref=measure.TREF):
+    """The model's recursion (3), (3a) after a step, as deviations from a steady lock: x0 the
+    error (cycles, positive: the output ahead) before the first pulse after it; each pulse
+    corrects c (less the steady c_ss = law(x_ss)) where the law (s e + curv e^2) takes
+    e = x_ss + x - u - self_ gain c (its own charge), u <- u + gain c, and u decays with tau
+    until the next pulse. Returns x before each of n pulses (x[0] = x0). Vectorised: tau,
+    gain and self_ may be arrays of one shape."""
+    tau, gain, self_ = np.broadcast_arrays(np.asarray(tau, float), np.asarray(gain, float),
+                                           np.asarray(self_, float))
+    a = np.exp(-t_ref / tau)
+    x = np.full(tau.shape, float(x0))
+    u = np.zeros(tau.shape)
+    out = []
+    for _ in range(n):
+        out.append(x)
+        c = _correction_dev(x_ss, x - u, self_ * gain, s, curv)
+        x = x - c
+        u = (u + gain * c) * a
+    return np.array(out)
+
+
+def _correction_dev(x_ss, z, k, s, curv):
+    """The deviation q of the correction about the steady lock (error x_ss, correction
+    law(x_ss)): law(x_ss + z - k q) - law(x_ss) = q, solved as _correction does."""
+    return _correction(x_ss + z, k, s, curv, _law(x_ss, s, curv))
+
+
+def memory_fit(x, x0, s, curv=0.0, c_ss=0.0, t_ref=measure.TREF):
+    """The memory's time constant, gain and self share from the step's response x
+    (memory_figures: the error before each pulse from the step's, cycles; x0 the step in
+    cycles) with the model's own injection law (s, curv: inj_strength, inj_curv) about the
+    steady correction c_ss (the static pull's, cycles a period): least squares of
+    memory_response over x[1:], tau, gain and the self share on grids, refined about the best.
+    Returns a dict: tau_s, gain, self, rms (cycles), x1_plain (the law's own residue after the
+    first pulse, with no memory), tail_x (the fit at x[2]), x_ss and lam_tau_s (the slow
+    decay of the closed recursion: what the phase's tail shows). MeasureError when x holds
+    fewer than 6 points or is not finite, x0 is 0, x[0] is not x0 within 2 % (the step is not
+    the deck's), the best lies on a grid's edge, or the fit misses x[1:] by over a tenth of the
+    tail."""
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or x.size < 6 or not np.all(np.isfinite(x)):
+        raise measure.MeasureError("memory_fit: six finite points or more are needed")
+    if not math.isfinite(x0) or x0 == 0:
+        raise measure.MeasureError("memory_fit: the step must be finite and not 0")
+    if abs(x[0] - x0) > 0.02 * abs(x0):
+        raise measure.MeasureError(f"memory_fit: the error before the step's first pulse, {x[0]:.4g} "
+                                   f"cycles, is not the step's {x0:.4g}")
+    if not 0 < s <= 1.5:
+        raise measure.MeasureError("memory_fit: the injection strength must be within 0..1.5")
+    x_ss = steady_error(c_ss, s, curv)
+    n = x.size
+    lt = np.linspace(np.log(5e-9), np.log(2e-6), 81)            # tau on a log grid
+    gg = np.linspace(-0.5, 0.5, 101)                             # the model's range
+    hh = np.linspace(0.0, 4.0, 41)
+    step = {"lt": lt[1] - lt[0], "g": gg[1] - gg[0], "h": hh[1] - hh[0]}
+    best = None
+    for it in range(8):
+        if best is not None:
+            f = 0.35 ** it
+            lt = np.log(best[1]) + np.linspace(-4, 4, 25) * step["lt"] * f
+            gg = best[2] + np.linspace(-4, 4, 25) * step["g"] * f
+            hh = np.clip(best[3] + np.linspace(-4, 4, 25) * step["h"] * f, 0.0, 4.0)
+        T, G, H = np.meshgrid(np.exp(lt), gg, hh, indexing="ij")
+        r = memory_response(x0, n, T, G, H, s, curv, x_ss, t_ref)
+        err = np.sum((r[1:] - x[1:, None, None, None]) ** 2, axis=0)
+        err = np.where(np.isfinite(err), err, np.inf)
+        i, j, k = np.unravel_index(np.argmin(err), err.shape)
+        if it == 0 and (i in (0, lt.size - 1) or j in (0, gg.size - 1) or k == hh.size - 1):
+            raise measure.MeasureError("memory_fit: the best fit lies on the edge of its grid")
+        best = (float(err[i, j, k]), float(np.exp(lt[i])), float(gg[j]), float(hh[k]))
+    err, tau, gain, self_ = best
+    xf = memory_response(x0, n, tau, gain, self_, s, curv, x_ss, t_ref)
+    x1_plain = float(memory_response(x0, 2, tau, 0.0, 0.0, s, curv, x_ss, t_ref)[1])
+    rms = float(np.sqrt(err / (n - 1)))
+    tail = float(xf[2])
+    if not math.isfinite(rms) or rms > 0.1 * max(abs(tail), 1e-4):
+        raise measure.MeasureError(f"memory_fit: the recursion misses the response by {rms:.2e} cycles rms")
+    # the closed recursion's slow eigenvalue, linear about x_ss: with s' the law's slope there
+    # and the self term, c = s'' (x - u), s'' = s' / (1 + s' self gain);
+    # x' = x - s'' (x - u), u' = a (u + gain s'' (x - u))
+    a = math.exp(-t_ref / tau)
+    sl = s + 2 * curv * x_ss
+    sl = sl / (1 + sl * self_ * gain)
+    mat = np.array([[1 - sl, sl], [a * gain * sl, a * (1 - gain * sl)]])
+    lam = float(np.max(np.abs(np.linalg.eigvals(mat))))
+    return {"tau_s": tau, "gain": gain, "self": self_, "rms": rms, "x1_plain": x1_plain,
+            "tail_x": tail, "x_ss": x_ss,
+            "lam_tau_s": float(-t_ref / math.log(lam)) if 0 < lam < 1 else float("inf")}
 
 
 def agreement(model, transistors):
@@ -460,6 +658,53 @@ def pull_run(bench, band, code, vt, tag, win):
     return figs
 
 
+def pull_step_run(bench, band, code, vt, tag="pull_step"):
+    """The pull-step deck (benches/pull_step.sp) at one band and DAC code, as long as the pull
+    deck (its npair), the reference later by STEP from edge MEM_STEP_EDGE on (the bench's
+    ref_pwl, the pull deck's edges otherwise). Returns its waveform (pull_step.dat)."""
+    npair = int(re.search(r"^\.param npair=(\d+)", (bench.ROOT / "benches/pull.sp").read_text(),
+                          re.M).group(1))
+    base = (bench.ROOT / "benches/pull_step.sp").read_text()
+    deck = bench.set_params(base, band=band, code=code, vt=f"{vt:.6f}", npair=npair)
+    deck, n = bench.REF_LINE.subn(lambda _: bench.ref_pwl(npair + 2, MEM_STEP_EDGE, STEP, 2e-9), deck)
+    if n != 1:
+        raise measure.MeasureError(f"the pull-step deck has {n} reference lines, not one")
+    run_dir = bench.RUN / "params" / tag
+    bench.ngrun.run(deck, run_dir, bench.CORNER, "pull_step")
+    return measure.read_wrdata(run_dir / "pull_step.dat")
+
+
+def memory_params(bench, base, step, s, curv, c_ss, tag="mem"):
+    """The memory's keys (inj_mem_tau_s, inj_mem_gain) from the pull run's and the pull-step
+    run's waveforms (memory_figures, memory_fit with the model's injection law s, curv about
+    the steady correction c_ss), each figure printed as param_TAG_*."""
+    figs = memory_figures(base, step, bench.VDD)
+    fit = memory_fit(figs["x"], STEP * F0, s, curv, c_ss)
+    bench.say(f"param_{tag}_pre_max_ps", figs["pre_max_s"] * 1e12)
+    for key, when in (("x", "before"), ("y", "0.5 ns after")):
+        print(f"param_{tag}_{key} {when} each pulse from the step's (ps): "
+              + " ".join(f"{v / F0 * 1e12:+.3f}" for v in figs[key]), flush=True)
+    xf = memory_response(STEP * F0, len(figs["x"]), fit["tau_s"], fit["gain"], fit["self"], s, curv,
+                         fit["x_ss"])
+    print(f"param_{tag}_fit before each pulse (ps): " + " ".join(f"{v / F0 * 1e12:+.3f}" for v in xf),
+          flush=True)
+    bench.say(f"param_{tag}_tau_ns", fit["tau_s"] * 1e9)
+    bench.say(f"param_{tag}_gain", fit["gain"])
+    bench.say(f"param_{tag}_rms_ps", fit["rms"] / F0 * 1e12)
+    bench.say(f"param_{tag}_tail_ps", fit["tail_x"] / F0 * 1e12)
+    bench.say(f"param_{tag}_x1_ps", figs["x"][1] / F0 * 1e12)
+    bench.say(f"param_{tag}_self", fit["self"])
+    bench.say(f"param_{tag}_x1_plain_ps", fit["x1_plain"] / F0 * 1e12)
+    bench.say(f"param_{tag}_phase_tau_ns", fit["lam_tau_s"] * 1e9)
+    bench.say(f"param_{tag}_steady_ps", fit["gain"] * c_ss * math.exp(-measure.TREF / fit["tau_s"])
+              / (1 - math.exp(-measure.TREF / fit["tau_s"])) / F0 * 1e12)
+    pini = figs.get("pini_v")
+    if pini:
+        print(f"param_{tag}_pini_mv a period from edge 1: " + " ".join(f"{v * 1e3:+.2f}" for v in pini),
+              flush=True)
+    return fit, figs
+
+
 # the corner at which the oscillator deck also runs at 1.5 ps steps beside the 3 ps run: a check
 # of the time step's frequency error ((w h)^2 / 12, nearly the same at every corner) that no
 # row and no parameter takes, so it is made at one corner only, and by the blocks bench only
@@ -480,12 +725,14 @@ def operating_point_runs(bench, fm, vts, band, win=None):
     def one(kind):
         if kind == "pull":
             return pull_run(bench, band, code, vt, "pull_op", win)
+        if kind == "pull_step":
+            return pull_step_run(bench, band, code, vt)
         return _freq(bench, f"op_{kind}", band, vt, kind)
 
     check = bench.CORNER == CHECK_1P5PS_CORNER and win is None
-    kinds = (["pull"] if win is not None else []) + (["1p5ps"] if check else []) + ["3ps"]
+    kinds = (["pull", "pull_step"] if win is not None else []) + (["1p5ps"] if check else []) + ["3ps"]
     got = dict(zip(kinds, bench.pool_map(one, kinds)))
-    return code, vt, got["3ps"], got.get("1p5ps"), got.get("pull")
+    return code, vt, got["3ps"], got.get("1p5ps"), got.get("pull"), got.get("pull_step")
 
 
 def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-12, 18e-12, 27e-12)):
@@ -544,7 +791,8 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
     band = search_band(bench, fm, dac, tdc, blk)
     bench.say("param_search_band", band, "{:d}")
     win = window_params(blk["edge_gen_div"])
-    code_op, vt_op, f3_op, f15_op, pl = operating_point_runs(bench, fm, vts, band, win if pull else None)
+    code_op, vt_op, f3_op, f15_op, pl, pl_step = operating_point_runs(bench, fm, vts, band,
+                                                                      win if pull else None)
     bench.say("param_op_band", band, "{:d}")
     bench.say("param_op_dac", code_op, "{:d}")
     bench.say("param_op_vtune_v", vt_op)
@@ -597,6 +845,16 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
     bench.say("param_inj_curv_per_cycle", curv * period)
     before = period / 2 - x0
     bench.say("param_inj_lock_before_zero_ps", before * 1e12)
+    mem = None
+    if pull:
+        # the coupling capacitors' memory (the model's (3a)): the pull-step run against pull_op
+        # at the same code, fitted with the model's own law (3) about the correction that the
+        # pull at that code needs a period (the model's frequency there with the pull, times
+        # 10 ns, less 32 cycles)
+        c_ss = (f_model + f_pull) * measure.TREF - N_DIV
+        bench.say("param_mem_c_ss_ps", c_ss / F0 * 1e12)
+        mem, _ = memory_params(bench, measure.read_wrdata(bench.RUN / "params" / "pull_op" / "pull.dat"),
+                               pl_step, slope, curv * period, c_ss)
     params = {}
     for k in range(N_BANDS):
         for j, p in enumerate(("lo", "mid", "hi")):
@@ -609,6 +867,10 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
         **window_params(blk["edge_gen_div"]),
         "inj_strength": slope, "inj_curv": curv * period, "inj_pull_hz": f_pull, "inj_pull_f_hz": f_model,
         "inj_pull_slope": slope_pull,
+        # the coupling capacitors' memory (the model's (1a)): the pull-step run against pull_op
+        "inj_mem_gain": mem["gain"] if mem else 0.0,
+        "inj_mem_tau_s": mem["tau_s"] if mem else 100e-9,
+        "inj_mem_self": mem["self"] if mem else 0.0,
         "t_inj_s": blk["inj_pulse_edge"]["inj_pulse_edge_delay_ns"] * 1e-9,
         # t_inj_s is the pulse's 50 % rise; the lock point's zero crossing comes half the
         # pulse's width later (its centre, as the oscillator deck places its pulse) plus the
@@ -620,7 +882,7 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
     for key in KEYS[3 * N_BANDS:]:
         bench.say("param_" + key.replace(".", "_"), params[key])
     bench.say("param_dac_lsb_v", (params["vtune_hi_v"] - params["vtune_lo_v"]) / 255)
-    extra = {"correction": corr, "op": {"band": band, "dac": code_op, "vtune_v": vt_op, "f_3ps_hz": f3_op,
+    extra = {"memory": mem, "correction": corr, "op": {"band": band, "dac": code_op, "vtune_v": vt_op, "f_3ps_hz": f3_op,
                                         "f_1p5ps_hz": f15_op, "pull": pl},
              "op2": {"dac": code2, "vtune_v": vt2, "pull": pl2, "pull_hz": pull2},
              "inj": {"slope": slope, "zero_at_s": x0, "period_s": period}}
@@ -641,7 +903,8 @@ def search_band(bench, fm, dac, tdc, blk):
                   "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
                   "tdc_dith_frac": tdc["gro_tdc_dith_pct"] / 100,
                   "inj_strength": 0.9, "inj_curv": 0.0, "inj_pull_hz": 0.0,
-                  "inj_pull_f_hz": F0, "inj_pull_slope": 0.0,
+                  "inj_pull_f_hz": F0, "inj_pull_slope": 0.0, "inj_mem_gain": 0.0,
+                  "inj_mem_tau_s": 100e-9, "inj_mem_self": 0.0,
                   "t_inj_s": blk["inj_pulse_edge"]["inj_pulse_edge_delay_ns"] * 1e-9,
                   "inj_lead_s": 0.0, **window_params(blk["edge_gen_div"])})
     figs = model_run.run(model_binary(bench), probe, "calfail", bench.RUN / "model" / "band_search",
@@ -790,7 +1053,8 @@ def run_step(bench, binary, params, preset, k_step, step, n_ref, gain):
     frac = min(int(round(float(preset.get("frac", 0.0)) * 4096)), 4095)
     figs = model_run.run(binary, params, "step", bench.RUN / "model" / "step",
                          band=int(preset["band"]), dac=int(preset["dac"]), frac=frac, fine=0,
-                         gain=int(gain), step_edge=int(k_step), step_ps=step * 1e12, edges=int(n_ref))
+                         gain=int(gain), step_edge=int(k_step), step_ps=step * 1e12, edges=int(n_ref),
+                         align=1)
     for name in ("model_settle_ns", "model_shift_ps"):
         if name not in figs:
             raise measure.MeasureError(f"the model's step case printed no {name}")

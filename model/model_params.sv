@@ -45,6 +45,14 @@
 //                                   of the step (gro_tdc_dith_pct / 100, gro_tdc's block deck);
 //                                   default DITH_FRAC_TT below, a typed-in design value; 0 turns
 //                                   the dither off; within -0.05..0.05
+//   inj_mem_gain                    the coupling capacitors' memory (nepilo_model.sv (3a)): the
+//                                   lock point's move that a pulse leaves per cycle of the
+//                                   correction it makes (cycles a cycle; default 0, no memory),
+//   inj_mem_tau_s                   and its time constant (default 100e-9); both from the
+//                                   pull-step deck (benches/pull_step.sp); inj_mem_gain within
+//                                   -0.5..0.5, inj_mem_tau_s within 1 ns..10 us
+//   inj_mem_self                    the share of its own charge's lock-point move that a pulse
+//                                   realigns to (default 0; within 0..4; pull-step deck)
 //   win_aperture_s                  no longer meaningful: edge_gen's synchroniser aperture, and
 //                                   nothing samples the reference now; accepted (range-checked,
 //                                   0..1 ns) so that older files still load, and unused
@@ -126,6 +134,9 @@ package model_params;
         d["fs_delay_s"]   = 124e-12;
         d["tdc_dith_frac"] = DITH_FRAC_TT;
         d["win_aperture_s"] = 0.0;
+        d["inj_mem_gain"] = 0.0;
+        d["inj_mem_tau_s"] = 100e-9;
+        d["inj_mem_self"] = 0.0;
     endfunction
 
     // Read path into p; on any error return a non-empty message.
@@ -203,6 +214,12 @@ package model_params;
         if (!(p["inj_curv"] >= -2.0 && p["inj_curv"] <= 2.0))
             return $sformatf("%s: inj_curv must be within -2..2 a cycle", path);
         if (!(p["t_inj_s"] > 0.0 && p["t_inj_s"] < 5e-9)) return $sformatf("%s: t_inj_s must be within 0..5 ns", path);
+        if (!(p["inj_mem_tau_s"] >= 1e-9 && p["inj_mem_tau_s"] <= 10e-6))
+            return $sformatf("%s: inj_mem_tau_s must be within 1 ns..10 us", path);
+        if (!(p["inj_mem_gain"] >= -0.5 && p["inj_mem_gain"] <= 0.5))
+            return $sformatf("%s: inj_mem_gain must be within -0.5..0.5", path);
+        if (!(p["inj_mem_self"] >= 0.0 && p["inj_mem_self"] <= 4.0))
+            return $sformatf("%s: inj_mem_self must be within 0..4", path);
         if (!(p["win_aperture_s"] >= 0.0 && p["win_aperture_s"] < 1e-9))
             return $sformatf("%s: win_aperture_s must be within 0..1 ns", path);
         foreach (req[kk]) if (kk.substr(0, 1) == "f_" && !(p[kk] > 0.0))

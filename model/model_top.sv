@@ -74,7 +74,9 @@
 //              osc_stop_mode (the mode at the end).
 //   step       start mode from +band, +dac, +frac (acc[11:0]), +fine, +gain (8), +fp
 //              (PRESET_FRAME, 2; the chain's count is set at the first injection so that this
-//              code is the middle one, +frame_code unless given; +lock_state the lock state);
+//              code is the middle one, +frame_code unless given; +lock_state the lock state;
+//              +align 1: the first injection meets the tank where it corrects what the tank
+//              needs a period, as the transistor loop's start places it, nepilo_model.sv (3a));
 //              the reference
 //              edges from edge +step_edge (5) on come later by +step_ps (31.25); +edges (33)
 //              edges in all from edge 0. Prints edge_NNN_t_ns (from edge 0), edge_NNN_phase_ps
@@ -834,6 +836,9 @@ module model_top;
         u_m.inj_pull     = p["inj_pull_hz"];
         u_m.inj_pull_f   = p["inj_pull_f_hz"];
         u_m.inj_pull_slope = p["inj_pull_slope"];
+        u_m.inj_mem_gain = p["inj_mem_gain"];
+        u_m.inj_mem_tau  = p["inj_mem_tau_s"];
+        u_m.inj_mem_self = p["inj_mem_self"];
         u_m.t_inj        = p["t_inj_s"];
         u_m.inj_lead     = p["inj_lead_s"];
         u_m.win_aperture = p["win_aperture_s"];
@@ -845,6 +850,7 @@ module model_top;
         u_m.force_state2 = argi("relock_state", -1);
         u_m.force_code2  = argi("reframe_code", -1);
         u_m.fs_stuck     = argi("fs_stuck", -1);
+        u_m.align_first  = argi("align", 0) != 0;
         u_m.th0          = argr("phase0", 0.0);
         avg_n            = int'(argr("avg_us", 50.0) * 1e-6 / TREF);
         u_m.t_first      = argr("t_first_ns", 2.0) * 1e-9;

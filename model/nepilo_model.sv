@@ -40,14 +40,39 @@
 //      reference edge), the phase error against the nearer of the two lock points (the switch
 //      shorts the differential tank, so they repeat every half output cycle) is cut by the
 //      injection strength:
-//        x  = th(t_inj) + inj_lead_s * f - (lock point), wrapped to [-1/4, 1/4) cycle,
-//        th <- th - (inj_strength * x + inj_curv * x^2),
+//        x  = th(t_inj) + inj_lead_s * f - (lock point) - u, wrapped to [-1/4, 1/4) cycle,
+//        c  = inj_strength e + inj_curv e^2,  e = x - inj_mem_self * inj_mem_gain * c,
+//        th <- th - c,   u <- u + inj_mem_gain * c   (c the root that is the plain law's,
+//        inj_strength x + inj_curv x^2, with no memory),
 //      the injection sweep's parabola about the lock point (its slope and curvature; the step
 //      grows faster on the side where the pulse comes late: a pulse 31.25 ps late leaves 9 %
 //      at tt, one 31.25 ps early 25 %, with the slope alone 17 % both ways).
 //      The lock points are th(t_inj + inj_lead_s) = 0 or 1/2 mod 1 (output rising or falling
 //      zero crossing inj_lead_s after the injection instant); which one the run holds is
 //      lock_half (0 or 1).
+//  (3a) Memory of the injection switch's coupling capacitors (osc_core's xcip, xcin, 18.2 pF,
+//      biased through xrip, xrin): each pulse leaves on them a charge that grows with the
+//      correction c it makes, and the next pulses realign the tank to the phase where its
+//      voltage meets that charge: the lock point is moved by u (cycles; u > 0 holds the
+//      output ahead, as a correction c > 0 has retarded it), set
+//      at each injection as in (3) and leaking between them:
+//        u(t) = u(t0) exp(-(t - t0) / inj_mem_tau_s);
+//      the pulse realigns to where its own charge puts the lock point as it makes it, a share
+//      inj_mem_self of inj_mem_gain c (e in (3)): a large correction leaves more of the error
+//      than the single-pulse sweep's law (at slow the pull-step deck's first pulse after the
+//      31.25 ps step left 4.47 ps where the law leaves 1.32).
+//      Locked, every pulse corrects c_ss (the static pull of (1), unchanged: the memory moves
+//      no frequency, so the settled code does not move with it), and u before a pulse holds
+//      u_ss = inj_mem_gain c_ss a / (1 - a), a = exp(-10 ns / inj_mem_tau_s): the locked phase
+//      lies u_ss + inj_mem_self inj_mem_gain c_ss ahead of where it lies without it. After a reference step the step's own corrections
+//      charge u, and the phase follows its decay (the step's slow tail); from the start u
+//      builds up to u_ss (the capacitors start uncharged, as the transistor decks start
+//      them). inj_mem_gain (cycles of lock point a cycle of correction), inj_mem_tau_s and
+//      inj_mem_self:
+//      the pull-step deck (benches/pull_step.sp, the pull deck's circuit with a 31.25 ps
+//      reference step), its phase before each pulse less the pull deck's run at the same
+//      code, fitted by this recursion with (3)'s slope and curvature about the pull's own
+//      steady correction (benches/model_params.py, memory_fit). Defaults 0, 100 ns, 0: none.
 //  (4) Windows, framed by the divider's own state at a frame code (edge_gen_div, its header):
 //      clk1.6's rising edges are at even th, th = 2 j (j counts them from the model's phase
 //      origin; which of two output cycles they fall on is the CML divider's phase, folded into
@@ -156,12 +181,16 @@ module nepilo_model (
     real f_lo [32], f_mid [32], f_hi [32];
     real vtune_lo, vtune_hi, dac_tau, tdc_lsb, tdc_offset, det_offset, win_extra;
     real inj_strength, inj_curv, inj_pull, inj_pull_slope, inj_pull_f, t_inj, inj_lead, win_aperture;
+    real inj_mem_gain = 0.0;      // (3a) inj_mem_gain (cycles of lock point a cycle of correction)
+    real inj_mem_tau  = 100e-9;   // (3a) inj_mem_tau_s
+    real inj_mem_self = 0.0;      // (3a) inj_mem_self (the share of its own charge a pulse sees)
     real tdc_dith_frac = 0.0;     // (5) tdc_dith_frac
     real frame_open  = 388e-12;   // (4) frame_open_s
     real fs_delay    = 124e-12;   // (4a) fs_delay_s
     // (4), (4b) the chain's count and the lock state (set by the bench before go)
     int  chain0      = 0;
     int  force_state = -1, force_code = -1, force_state2 = -1, force_code2 = -1;
+    bit  align_first = 1'b0;      // (3a) the first injection as in lock (the step case's start)
     int  fs_stuck    = -1;        // 0 or 1: fs held at that level (a dead sampler); -1: the sample
     // reference schedule and start state (set by the bench before go)
     real t_first     = 2e-9;
@@ -188,6 +217,7 @@ module nepilo_model (
 
     // ---- state ----
     real t, th, v, vt;            // time, phase, vtune, its target
+    real mu = 0.0;                // (3a) the coupling capacitors' memory at t: the lock point's move (cycles)
     real ca [32], cb [32], cc [32];   // parabola coefficients per band around vmid
     real vmid;
     int  band_q;                  // band in use
@@ -280,6 +310,7 @@ module nepilo_model (
         else if (dt > 0.0) begin
             th = th + phase_gain(dt);
             v  = vt + (v - vt) * $exp(-dt / dac_tau);
+            mu = mu * $exp(-dt / inj_mem_tau);                                  // (3a)
             t  = t_new;
         end
     endtask
@@ -479,6 +510,21 @@ module nepilo_model (
                             sm = 0.5 * real'(fst) - sm;
                             th = th + (sm - 2.0 * $floor(sm / 2.0));       // forward, < 2 cycles
                         end
+                        // (3a) align_first: the first injection meets the tank where its
+                        // correction is the one the tank needs a period (fx T - 32, the
+                        // static pull's), about the nearest lock point: the transistor loop's
+                        // start, whose reference is placed by a start run so that its first
+                        // pulse meets the tank as in lock
+                        if (align_first && n_gaps == 1 && fst < 0) begin
+                            real c0, x0, dsc;
+                            c0 = fx * TREF - 32.0;
+                            if (c0 > 0.2) c0 = 0.2;
+                            if (c0 < -0.2) c0 = -0.2;
+                            dsc = inj_strength * inj_strength + 4.0 * inj_curv * c0;
+                            x0 = (inj_curv != 0.0 && dsc >= 0.0)
+                                 ? (-inj_strength + $sqrt(dsc)) / (2.0 * inj_curv) : c0 / inj_strength;
+                            th = th - wrap_quarter(th + inj_lead * fx) + x0;
+                        end
                         if (fcd >= 0) begin
                             th_s = th + (fs_delay - frame_open) * fx;
                             chain0 = 0;
@@ -509,8 +555,20 @@ module nepilo_model (
                         frame_close_t = (2.0 * real'(ja) + 8.0 - th_d) / fx + win_extra;
                     end
                     if (w_pend && w_p && th_d >= w_th0 && th_d <= w_th1 + win_extra * fx) p_has_inj = 1;
-                    last_x = wrap_quarter(x);
-                    th = th - (inj_strength * last_x + inj_curv * last_x * last_x);
+                    // (3), (3a): the error against the lock point moved by the memory, and by
+                    // the charge this pulse leaves itself (the law's root for c)
+                    last_x = wrap_quarter(x - mu);
+                    begin
+                        real kk, qa, qb, qd, disc, c;
+                        kk = inj_mem_self * inj_mem_gain;
+                        qa = inj_curv * kk * kk;
+                        qb = -(1.0 + inj_strength * kk + 2.0 * inj_curv * last_x * kk);
+                        qd = inj_strength * last_x + inj_curv * last_x * last_x;
+                        disc = qb * qb - 4.0 * qa * qd;
+                        c = (disc >= 0.0) ? 2.0 * qd / (-qb + $sqrt(disc)) : qd / (1.0 + inj_strength * kk);
+                        th = th - c;
+                        mu = mu + inj_mem_gain * c;
+                    end
                     n_inj++;
                 end
                 4: begin

@@ -358,3 +358,67 @@ def test_stopped_oscillator_counts_from_the_last_divided_edge(binary, params, tm
     assert figs["osc_stop_fell"] == 1
     assert 5.0 < figs["osc_stop_cycles"] <= 7.0
     assert figs["osc_stop_rises"] == 0 and figs["osc_stop_mode"] == 2
+
+
+# ---- the coupling capacitors' memory (nepilo_model.sv (1a)) --------------------------------
+def test_memory_gives_the_step_its_tail(binary, params, tmp_path):
+    """With the memory (inj_mem_gain, inj_mem_tau_s, inj_mem_self) the phase after a 31.25 ps
+    step follows the recursion that the pull-step deck is fitted by
+    (model_params.memory_response): before the pulses 1 to 6 after the step within 5 % of it
+    (of 0.2 ps), on its side; twice the gain, a tail about twice as large; without memory, no
+    tail. At the code where the band gives 3.2 GHz (no pull in the case: nothing is corrected
+    in lock) and with the first pulse aligned (+align), so that the start leaves no charge."""
+    import model_params as mp
+    code = code_for(params, 14, 3.2e9)
+    dac, frac = int(code), int((code - int(code)) * 4096)
+    k, n, t0 = 15, 45, measure.T0
+    s = params["inj_strength"]
+    tails = {}
+    for gain, self_ in ((0.0, 0.0), (0.04, 1.0), (0.08, 1.0)):
+        p = dict(params, inj_mem_gain=gain, inj_mem_tau_s=100e-9, inj_mem_self=self_)
+        figs = mr.run(binary, p, "step", tmp_path / f"g{gain}", band=14, dac=dac, frac=frac,
+                      step_edge=k, edges=n, align=1)
+        ph = [figs[f"edge_{i:03d}_phase_ps"] * 1e-12 for i in range(n)]
+        # what the output still lacks of the step, in cycles, against its phase before the step
+        x = [-(ph[i] - ph[k - 1]) / t0 for i in range(k, n)]
+        assert abs(ph[k - 1] - ph[k - 5]) < 0.05e-12          # steady before the step
+        assert x[0] == pytest.approx(0.1, abs=0.002)
+        want = mp.memory_response(0.1, 8, 100e-9, gain, self_, s)
+        for i in range(1, 7):
+            assert x[i] == pytest.approx(want[i], rel=0.05, abs=0.2e-12 / t0)
+        tails[gain] = x[4]
+    assert abs(tails[0.0]) < 0.0005
+    assert tails[0.04] > 0.002
+    assert 1.8 < tails[0.08] / tails[0.04] < 2.3
+
+
+def test_memory_keeps_the_settled_code(binary, params, tmp_path):
+    """The memory moves the lock point, not the frequency: the loop settles at the code of the
+    static pull alone, within the locked code's own wander. With a slope of 0.25 about
+    3.205 GHz (1.25 f - 0.25 x 3.205 GHz), without memory and with three memories about
+    slow's pull-step deck's (gain 0.07, 0.079, 0.09; 123 ns; self 1.47), the settled codes (250
+    us means) each within 2.5 codes and their mean within 1.5 codes of the code without (in a
+    run of this state 68.37 without, 68.57, 69.98 and 69.23 with; gain 0.01 alone read 69.18:
+    the GRO's carried quantisation moves a 250 us mean by a code or two as the dynamics
+    change, model-tdc-deadzone.md)."""
+    def settled(**keys):
+        p = dict(params, inj_pull_hz=0.0, inj_pull_slope=0.25, inj_pull_f_hz=3.205e9, **keys)
+        figs = mr.run(binary, p, "coldstart", tmp_path / ("m" + "_".join(f"{v:g}" for v in keys.values())),
+                      hold_us=400, avg_us=250)
+        return int(figs["model_band"]), figs["model_dac"] + figs["model_dac_frac"]
+    b0, c0 = settled()
+    got = [settled(inj_mem_gain=g, inj_mem_tau_s=123e-9, inj_mem_self=1.47) for g in (0.07, 0.079, 0.09)]
+    assert all(b == b0 for b, _ in got)
+    for _, c in got:
+        assert c == pytest.approx(c0, abs=2.5)
+    assert sum(c for _, c in got) / 3 == pytest.approx(c0, abs=1.5)
+
+
+def test_memory_keys_are_range_checked(binary, tmp_path):
+    text = CASE.read_text()
+    rc, out = run_text(binary, tmp_path, text + "inj_mem_gain = 0.7\n")
+    assert rc != 0 and "inj_mem_gain must be within" in out
+    rc, out = run_text(binary, tmp_path, text + "inj_mem_self = -1\n")
+    assert rc != 0 and "inj_mem_self must be within" in out
+    rc, out = run_text(binary, tmp_path, text + "inj_mem_tau_s = 0\n")
+    assert rc != 0 and "inj_mem_tau_s must be within" in out

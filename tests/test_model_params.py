@@ -143,7 +143,7 @@ def full_params():
 def test_params_text_has_every_key_once():
     text = mp.params_text(full_params())
     keys = [ln.split("=")[0].strip() for ln in text.splitlines() if not ln.startswith("#")]
-    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 17
+    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 20
 
 
 @pytest.mark.parametrize("change", ["missing", "unknown", "nan"])
@@ -342,3 +342,123 @@ def test_first_lock_is_the_first_row_with_the_flag(tmp_path):
         mp.first_lock_us(p)
     with pytest.raises(measure.MeasureError):
         mp.first_lock_us(tmp_path / "none.csv")
+
+
+# ---- the coupling capacitors' memory (the model's (3a)) -----------------------------------
+S_SLOW, C_SLOW = 0.839, 0.562    # the injection's law at slow (the loop bench's sweep, 2026-12-21)
+
+
+@pytest.mark.parametrize("tau, gain, self_, c_ss", [(123e-9, 0.079, 1.47, 0.048), (89e-9, 0.09, 0.0, 0.0),
+                                                    (60e-9, -0.05, 0.5, 0.02)])
+def test_memory_fit_finds_a_known_recursion(tau, gain, self_, c_ss):
+    """The recursion's own response to a 0.1-cycle step (pulses at 10 ns) gives back its time
+    constant, gain (its sign with it) and self share."""
+    x_ss = mp.steady_error(c_ss, S_SLOW, C_SLOW)
+    x = mp.memory_response(0.1, 7, tau, gain, self_, S_SLOW, C_SLOW, x_ss)
+    f = mp.memory_fit(x, 0.1, S_SLOW, C_SLOW, c_ss)
+    assert f["tau_s"] == pytest.approx(tau, rel=0.02)
+    assert f["gain"] == pytest.approx(gain, rel=0.02)
+    assert f["self"] == pytest.approx(self_, abs=0.03)
+    assert f["rms"] < 1e-6
+    assert f["x_ss"] == pytest.approx(x_ss, rel=1e-9, abs=1e-15)
+
+
+def test_steady_error_corrects_the_steady_correction():
+    x = mp.steady_error(0.048, S_SLOW, C_SLOW)
+    assert S_SLOW * x + C_SLOW * x * x == pytest.approx(0.048, rel=1e-9)
+    assert mp.steady_error(0.05, 0.8, 0.0) == pytest.approx(0.0625, rel=1e-12)
+
+
+def test_memory_response_tail_follows_its_gain():
+    """The memory holds the lock point off after the step: the tail before the third pulse is
+    about gain x the step's correction, decayed; twice the gain, about twice the tail; the
+    other sign, the other side; no gain, only the law's fast part."""
+    tails = {g: mp.memory_response(0.1, 6, 100e-9, g, 0.0, 0.9)[3] for g in (0.0, 0.04, 0.08, -0.04)}
+    assert abs(tails[0.0]) < 2e-4                  # 0.1 x 0.1^3
+    assert 1.8 < tails[0.08] / tails[0.04] < 2.2
+    assert -1.2 < tails[-0.04] / tails[0.04] < -0.8
+    a = np.exp(-0.1)
+    assert tails[0.04] == pytest.approx(0.04 * 0.1 * a ** 3, rel=0.3)
+    # the self share: the first pulse leaves more of the step, c = 0.9 x / (1 + 0.9 self gain)
+    x = mp.memory_response(0.1, 2, 100e-9, 0.08, 1.5, 0.9)
+    assert x[1] == pytest.approx(0.1 - 0.09 / (1 + 0.9 * 1.5 * 0.08), rel=1e-9)
+
+
+def test_memory_fit_refuses_a_garbled_response():
+    x = mp.memory_response(0.1, 7, 123e-9, 0.079, 1.47, S_SLOW, C_SLOW)
+    with pytest.raises(measure.MeasureError):
+        mp.memory_fit(x[:5], 0.1, S_SLOW, C_SLOW)         # too few points
+    bad = x.copy()
+    bad[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        mp.memory_fit(bad, 0.1, S_SLOW, C_SLOW)
+    with pytest.raises(measure.MeasureError):
+        mp.memory_fit(x, 0.05, S_SLOW, C_SLOW)            # not the deck's step
+    with pytest.raises(measure.MeasureError):
+        mp.memory_fit(x + 0.004 * np.cos(np.arange(x.size) * 2.0) * (np.arange(x.size) > 0), 0.1,
+                      S_SLOW, C_SLOW)                     # not the recursion
+    with pytest.raises(measure.MeasureError):
+        mp.memory_fit(x, 0.1, 0.0, C_SLOW)                # no injection strength
+
+
+def memory_waves(move_pre, move_post, k_step, step, n=10, t0=1 / 3.2e9, pulses=None):
+    """A pull run and a pull-step run as waveforms: the tank a sine at 1/t0, pulses on injg
+    0.15 ns after each reference edge from edge 1 (2 ns + 10 ns k; the step run's from edge
+    k_step on later by step); in the step run the tank moved later by move_pre[j] just before
+    pulse j and move_post[j] just after it (linear between pulses)."""
+    t = np.arange(0, (2 + 10 * n + 0.6) * 1e-9, 1e-12)
+    p_b = np.array([(2 + 10 * k + 0.15) * 1e-9 for k in range(1, n + 1)])
+    p_s = p_b + np.array([step if k >= k_step else 0.0 for k in range(1, n + 1)])
+    if pulses is not None:
+        p_s = p_s[:pulses]
+    # the move: move_pre[j] over the 0.5 ns before pulse j, move_post[j] over the 1 ns after
+    # it, a ramp between (the crossings read lie within those spans)
+    m = p_s.size
+    d = np.interp(t, (p_s[:, None] + np.array([-0.5e-9, -1e-13, 1e-13, 1e-9])).ravel(),
+                  np.column_stack((move_pre[:m], move_pre[:m], move_post[:m], move_post[:m])).ravel())
+
+    def injg(ps_):
+        v = np.zeros_like(t)
+        for p in ps_:
+            v[(t >= p - 27e-12) & (t <= p + 28e-12)] = 1.2
+        return v
+    base = {"time": t, "v(outp)": 0.5 * np.sin(2 * np.pi * t / t0), "v(outn)": -0.5 * np.sin(2 * np.pi * t / t0),
+            "v(injg)": injg(p_b)}
+    stp = {"time": t, "v(outp)": 0.5 * np.sin(2 * np.pi * (t - d) / t0),
+           "v(outn)": -0.5 * np.sin(2 * np.pi * (t - d) / t0), "v(injg)": injg(p_s)}
+    return base, stp
+
+
+def test_memory_figures_of_known_waves():
+    """The output's move before and after each pulse, read from the tank's crossings of the
+    two runs, gives back the errors (step - move) / t0 from the step's pulse on."""
+    k, step, t0 = 3, 31.25e-12, 1 / 3.2e9
+    x = mp.memory_response(step / t0, 8, 93e-9, 0.09, 1.0, 0.9)
+    y = 0.9 * x[:-1] + 0.01                       # any values after the pulses
+    y = np.append(y, y[-1])
+    pre = np.concatenate(([0.0, 0.0], step - x * t0))
+    post = np.concatenate(([0.0, 0.0], step - y * t0))
+    base, stp = memory_waves(pre, post, k, step)
+    f = mp.memory_figures(base, stp, 1.2, k_step=k, step_s=step, t0=t0)
+    assert f["pre_max_s"] < 0.01e-12
+    assert np.allclose(f["x"], x[:len(f["x"])], atol=0.005e-12 / t0)
+    assert np.allclose(f["y"], y[:len(f["y"])], atol=0.005e-12 / t0)
+    assert len(f["x"]) >= 7
+
+
+def test_memory_figures_refuse_a_missing_node_or_other_runs():
+    k, step = 3, 31.25e-12
+    pre = np.array([0.0] * 2 + [0.0] + [20e-12] * 7)
+    base, stp = memory_waves(pre, pre + 5e-12 * (np.arange(10) >= 2), k, step)
+    with pytest.raises(measure.MeasureError):
+        mp.memory_figures(base, {k_: v for k_, v in stp.items() if k_ != "v(injg)"}, 1.2, k_step=k)
+    # the runs differ before the step: not the same circuit and start
+    bad = pre.copy()
+    bad[1] = 1e-12
+    base, stp = memory_waves(bad, bad, k, step)
+    with pytest.raises(measure.MeasureError, match="before the step"):
+        mp.memory_figures(base, stp, 1.2, k_step=k)
+    # a pulse missing in the step run
+    base, stp = memory_waves(pre, pre, k, step, pulses=8)
+    with pytest.raises(measure.MeasureError, match="pulses"):
+        mp.memory_figures(base, stp, 1.2, k_step=k)
