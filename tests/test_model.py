@@ -415,10 +415,16 @@ def test_memory_keeps_the_settled_code(binary, params, tmp_path):
 
 
 def test_memory_keys_are_range_checked(binary, tmp_path):
+    """The memory's keys are optional (their defaults: no memory) and range-checked."""
+    import re
     text = CASE.read_text()
-    rc, out = run_text(binary, tmp_path, text + "inj_mem_gain = 0.7\n")
+    bare = re.sub(r"^inj_mem_.*\n", "", text, flags=re.M)
+    assert bare != text
+    rc, out = run_text(binary, tmp_path, bare)
+    assert rc == 0, out
+    rc, out = run_text(binary, tmp_path, bare + "inj_mem_gain = 0.7\n")
     assert rc != 0 and "inj_mem_gain must be within" in out
-    rc, out = run_text(binary, tmp_path, text + "inj_mem_self = -1\n")
+    rc, out = run_text(binary, tmp_path, bare + "inj_mem_self = -1\n")
     assert rc != 0 and "inj_mem_self must be within" in out
-    rc, out = run_text(binary, tmp_path, text + "inj_mem_tau_s = 0\n")
+    rc, out = run_text(binary, tmp_path, bare + "inj_mem_tau_s = 0\n")
     assert rc != 0 and "inj_mem_tau_s must be within" in out
