@@ -400,7 +400,7 @@ def test_memory_keeps_the_settled_code(binary, params, tmp_path):
     us means) each within 2.5 codes and their mean within 1.5 codes of the code without (in a
     run of this state 68.37 without, 68.57, 69.98 and 69.23 with; gain 0.01 alone read 69.18:
     the GRO's carried quantisation moves a 250 us mean by a code or two as the dynamics
-    change, model-tdc-deadzone.md)."""
+    change: the failure note on the model's TDC dead zone)."""
     def settled(**keys):
         p = dict(params, inj_pull_hz=0.0, inj_pull_slope=0.25, inj_pull_f_hz=3.205e9, **keys)
         figs = mr.run(binary, p, "coldstart", tmp_path / ("m" + "_".join(f"{v:g}" for v in keys.values())),

@@ -1,0 +1,85 @@
+# Model: the step's slow tail from the injection's coupling capacitors
+
+## Seen
+In `make loop CORNER=slow` (schematic, hand run of this work tree, 2026-12-21, run folder
+build/run/bench.slow/, 31.6 CPU minutes) the transistor loop settled 26.94 ns after the
+31.25 ps reference step, its phase creeping on with a tail of -3.85 ps at the second edge after
+the step that decayed with 116 ns (loop_tail_ps, loop_tail_ns), 0.69 ps of it still left at the
+run's end; the model (no part for it) settled in 15.78 ns: model_settling 41.4 % (over its 20),
+model_phase 4.46 %. The same figures as the clean-clone CI run at 751567e.
+
+## Cause
+Each pulse leaves on the injection switch's coupling capacitors (osc_core's xcip, xcin,
+18.2 pF each, biased through xrip, xrin) a charge that grows with the correction it makes; it
+leaks through the bias resistors, and the pulses meanwhile realign the tank to the phase where
+its voltage meets that charge. The model had only the static pull (its equation (1)), the
+memory's steady state, and none of its dynamics.
+
+## What the block deck shows
+The pull-step deck (benches/pull_step.sp: the pull deck's circuit to the character, the
+reference one PWL source with every edge from edge 3 on 31.25 ps later) at the band, code and
+vtune of the loop bench's pull run pull_op, and as long, read against that run: the tank's last
+rising crossing at least 0.1 ns before each pulse and its first 0.5 ns after it, the step run's
+less the pull run's. Before the step the two runs differ by under 0.002 ps (the start's own
+transient and the coupling nodes' common mode, about 0.6 us, are taken out). What the output
+still lacks of the step before each pulse from the step's on (slow, band 9, code 152, vtune
+0.6769 V, hand run, build/run/mem.slow/, 1.7 minutes wall):
+
+    31.25  4.47  2.36  2.08  1.90  1.73  1.58 ps
+    (0.5 ns after the pulses: 6.57 2.53 2.18 1.99 1.82 1.66 1.52 ps)
+
+The error just after a pulse is nearly the error before the next: from the second pulse on the
+pulses remove 4 to 8 % of what is left, and the rest leaks away at 0.91 a period (111 ns). The
+mean of pi - ni over each period (+44.5, +58.0, +84.6, +89.6, ... +104.2 mV from edge 1) moves
+with the start's charge and the step's together; the deck has no pull run without the step to
+take the start's part out of it, so it is printed, not fitted.
+
+## Tries
+1. A frequency offset m (Hz) charged by each correction (m <- m + g c) and decaying with tau
+   between pulses, the static pull taken so that the steady state is unchanged. Fitted to the
+   slow deck's errors before the pulses with the model's own law (inj_strength 0.839,
+   inj_curv 0.562 about the pull's steady correction, 15.4 ps a period at code 152): tau
+   35 ns, 0.26 ps rms; the pulses, at a strength near 0.9, take such an offset out at each
+   pulse and leave no 111 ns tail. Dropped.
+2. A move u of the lock point (cycles), u <- u + g c at each pulse, decaying with tau: tau
+   88.6 ns, gain 0.091, the tail from the second pulse on within 0.03 ps; but the first pulse
+   leaves the law's 1.32 ps where the deck leaves 4.47.
+3. As 2, and the pulse realigns to a share (self) of the lock point's move its own charge
+   makes (e = x - u - self g c): tau 123.2 ns, gain 0.0793, self 1.47, 0.030 ps rms over the
+   six errors after the step (the fit: 31.25 4.47 2.41 2.04 1.87 1.73 1.61 ps). Taken.
+
+## Fix
+The model's equation (3a) (model/nepilo_model.sv), keys inj_mem_gain, inj_mem_tau_s,
+inj_mem_self (model/model_params.sv; optional, none by default, so the logic bench's cases
+and the blocks bench's model are unchanged): at each injection the error is taken against the
+lock point moved by u, the correction c solves c = inj_strength e + inj_curv e^2 with
+e = x - u - inj_mem_self inj_mem_gain c, and u <- u + inj_mem_gain c; between injections u
+decays with inj_mem_tau_s. The frequency is untouched: the static pull of (1) holds as it
+was, so the settled code does not move; the locked phase moves by the memory's steady state
+(at the loop's code, where the pull's correction is near 0, by a few ps). u starts at 0, as
+the decks start the capacitors. The loop bench measures the keys at its corner: the
+pull-step run beside pull_op (the same pool, one run of about 2 CPU minutes), fitted by
+benches/model_params.py (memory_figures, memory_fit, memory_params; param_mem_* printed).
+The step case starts with its first pulse where it corrects what the tank needs a period
+(+align, as the transistor loop's start run places it), so that the model's start leaves no
+charge that the transistors' start does not.
+
+The model's step case against the transistor loop of build/run/bench.slow (its model.params
+with the memory's keys from the slow deck above; the model's preset band 9, code 137.73):
+settled in 22.78 ns against 26.94 (15.5 %, from 41.4 %), settled shift 30.87 ps against
+31.97 (3.4 %, from 4.5 %). After the step the model leaves 5.73, 2.44, 1.74, 1.49 ps before
+the next pulses, the transistors 4.33, 3.31, 2.95, 2.66 (against each one's last 5 edges):
+the model's first residue is larger and its tail smaller, since the deck is fitted at pull_op's
+code (its steady correction 15.4 ps a period) and the loop runs at its detector's zero (near
+0). The model's cold start at slow with these keys: 64.6 us, one rise of the lock flag (three
+without), code 137.87 (137.35 over the final hold without), lock loss 5.71 cycles.
+
+Fast (hand run of the loop bench's parameter part, build/run/mem.fast/, band 22, code at
+pull_op's, its steady correction 0.09 ps): errors 31.25 3.72 3.18 2.79 2.46 2.17 1.92 ps,
+tau 70.1 ns, gain 0.127, self 0.061, 0.0002 ps rms; the model's step case with them settled in
+21.54 ns (16.16 without).
+
+## Open
+The memory is fitted at pull_op's code, not at the loop's: at slow the loop's first residue
+and tail differ from the model's by about 1 ps. A pull-step run at the second pull point's
+code (nearer the loop's) would be nearer; not tried.
