@@ -381,7 +381,7 @@ def _correction_dev(x_ss, z, k, s, curv):
     return _correction(x_ss + z, k, s, curv, _law(x_ss, s, curv))
 
 
-def memory_fit(x, x0, s, curv=0.0, c_ss=0.0, t_ref=measure.TREF):
+def memory_fit(x, x0, s, curv=0.0, c_ss=0.0, t_ref=measure.TREF, self_max=4.0):
     """The memory's time constant, gain and self share from the step's response x
     (memory_figures: the error before each pulse from the step's, cycles; x0 the step in
     cycles) with the model's own injection law (s, curv: inj_strength, inj_curv) about the
@@ -405,29 +405,32 @@ def memory_fit(x, x0, s, curv=0.0, c_ss=0.0, t_ref=measure.TREF):
         raise measure.MeasureError("memory_fit: the injection strength must be within 0..1.5")
     x_ss = steady_error(c_ss, s, curv)
     n = x.size
+    # with no self share the first pulse's residue is the law's whatever the memory: the fit
+    # takes the errors from the second on
+    first = 1 if self_max > 0 else 2
     lt = np.linspace(np.log(5e-9), np.log(2e-6), 81)            # tau on a log grid
     gg = np.linspace(-0.5, 0.5, 101)                             # the model's range
-    hh = np.linspace(0.0, 4.0, 41)
-    step = {"lt": lt[1] - lt[0], "g": gg[1] - gg[0], "h": hh[1] - hh[0]}
+    hh = np.linspace(0.0, self_max, 41 if self_max > 0 else 1)
+    step = {"lt": lt[1] - lt[0], "g": gg[1] - gg[0], "h": (hh[1] - hh[0]) if hh.size > 1 else 0.0}
     best = None
     for it in range(8):
         if best is not None:
             f = 0.35 ** it
             lt = np.log(best[1]) + np.linspace(-4, 4, 25) * step["lt"] * f
             gg = best[2] + np.linspace(-4, 4, 25) * step["g"] * f
-            hh = np.clip(best[3] + np.linspace(-4, 4, 25) * step["h"] * f, 0.0, 4.0)
+            hh = np.clip(best[3] + np.linspace(-4, 4, 25) * step["h"] * f, 0.0, self_max)
         T, G, H = np.meshgrid(np.exp(lt), gg, hh, indexing="ij")
         r = memory_response(x0, n, T, G, H, s, curv, x_ss, t_ref)
-        err = np.sum((r[1:] - x[1:, None, None, None]) ** 2, axis=0)
+        err = np.sum((r[first:] - x[first:, None, None, None]) ** 2, axis=0)
         err = np.where(np.isfinite(err), err, np.inf)
         i, j, k = np.unravel_index(np.argmin(err), err.shape)
-        if it == 0 and (i in (0, lt.size - 1) or j in (0, gg.size - 1) or k == hh.size - 1):
+        if it == 0 and (i in (0, lt.size - 1) or j in (0, gg.size - 1) or (k == hh.size - 1 and self_max > 0)):
             raise measure.MeasureError("memory_fit: the best fit lies on the edge of its grid")
         best = (float(err[i, j, k]), float(np.exp(lt[i])), float(gg[j]), float(hh[k]))
     err, tau, gain, self_ = best
     xf = memory_response(x0, n, tau, gain, self_, s, curv, x_ss, t_ref)
     x1_plain = float(memory_response(x0, 2, tau, 0.0, 0.0, s, curv, x_ss, t_ref)[1])
-    rms = float(np.sqrt(err / (n - 1)))
+    rms = float(np.sqrt(err / (n - first)))
     tail = float(xf[2])
     if not math.isfinite(rms) or rms > 0.1 * max(abs(tail), 1e-4):
         raise measure.MeasureError(f"memory_fit: the recursion misses the response by {rms:.2e} cycles rms")

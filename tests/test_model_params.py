@@ -462,3 +462,15 @@ def test_memory_figures_refuse_a_missing_node_or_other_runs():
     base, stp = memory_waves(pre, pre, k, step, pulses=8)
     with pytest.raises(measure.MeasureError, match="pulses"):
         mp.memory_figures(base, stp, 1.2, k_step=k)
+
+
+def test_memory_fit_without_self_share_takes_the_tail():
+    """With the self share held at 0 the first pulse's residue is the law's own, and the fit
+    takes the errors from the second on: a response with no self share gives its tau and gain
+    back even with its first residue moved."""
+    x = mp.memory_response(0.1, 7, 89e-9, 0.09, 0.0, S_SLOW, C_SLOW)
+    x[1] += 0.01
+    f = mp.memory_fit(x, 0.1, S_SLOW, C_SLOW, self_max=0.0)
+    assert f["self"] == 0.0
+    assert f["tau_s"] == pytest.approx(89e-9, rel=0.02)
+    assert f["gain"] == pytest.approx(0.09, rel=0.02)
