@@ -255,6 +255,12 @@ def inj_pull_hz(p_minus_f, f_free, f0=F0, n_div=N_DIV):
     return 1.0 / tb - ff
 
 
+# the memory's keys are measured and printed at every corner but handed to the model only with
+# MEM_HAND_OVER: fitted at pull_op's code, they brought the model's settling at slow within
+# 15.5 % of the transistors' (41.4 without) but took tt to 36.3 % and fast to 74.8 % (0.26 and
+# 13.1 without) in the loop benches of 2026-12-21 (the failure note on the coupling
+# capacitors' memory): the form does not yet hold at the loop's own operating point
+MEM_HAND_OVER = False
 MEM_STEP_EDGE = 3        # the pull-step deck's first later reference edge (edges from 0 at 2 ns)
 MEM_AFTER = 0.5e-9       # the tank's crossing after a pulse is read this long after it (past its 55 ps)
 MEM_BEFORE = 0.1e-9      # and before it, this long before it
@@ -858,6 +864,8 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
         bench.say("param_mem_c_ss_ps", c_ss / F0 * 1e12)
         mem, _ = memory_params(bench, measure.read_wrdata(bench.RUN / "params" / "pull_op" / "pull.dat"),
                                pl_step, slope, curv * period, c_ss)
+        if not MEM_HAND_OVER:
+            print("# param_mem: measured, not handed to the model (MEM_HAND_OVER)", flush=True)
     params = {}
     for k in range(N_BANDS):
         for j, p in enumerate(("lo", "mid", "hi")):
@@ -871,9 +879,9 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
         "inj_strength": slope, "inj_curv": curv * period, "inj_pull_hz": f_pull, "inj_pull_f_hz": f_model,
         "inj_pull_slope": slope_pull,
         # the coupling capacitors' memory (the model's (1a)): the pull-step run against pull_op
-        "inj_mem_gain": mem["gain"] if mem else 0.0,
-        "inj_mem_tau_s": mem["tau_s"] if mem else 100e-9,
-        "inj_mem_self": mem["self"] if mem else 0.0,
+        "inj_mem_gain": mem["gain"] if mem and MEM_HAND_OVER else 0.0,
+        "inj_mem_tau_s": mem["tau_s"] if mem and MEM_HAND_OVER else 100e-9,
+        "inj_mem_self": mem["self"] if mem and MEM_HAND_OVER else 0.0,
         "t_inj_s": blk["inj_pulse_edge"]["inj_pulse_edge_delay_ns"] * 1e-9,
         # t_inj_s is the pulse's 50 % rise; the lock point's zero crossing comes half the
         # pulse's width later (its centre, as the oscillator deck places its pulse) plus the
