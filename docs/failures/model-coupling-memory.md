@@ -79,7 +79,41 @@ pull_op's, its steady correction 0.09 ps): errors 31.25 3.72 3.18 2.79 2.46 2.17
 tau 70.1 ns, gain 0.127, self 0.061, 0.0002 ps rms; the model's step case with them settled in
 21.54 ns (16.16 without).
 
+## Against the transistor loop at every corner
+`make loop CORNER=tt` and `make loop CORNER=fast` (schematic, hand runs of this work tree,
+2026-12-21, NEPILO_JOBS=1 each, side by side; 31.5 CPU minutes each, the pull-step run beside
+pull_op included) measured the memory at their corners and handed it to their models:
+
+| corner | pull-step deck: band, code, steady correction | tau ns | gain | self | errors before the pulses after the step, ps | transistor loop settle ns, tail ps / ns | model settle ns, with / without | model_settling % with / without | model_phase % with / without |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 15, 150, 13.1 ps | 87.5 | 0.0875 | 0.659 | 31.25 2.21 2.26 2.05 1.85 1.67 1.50 | 14.98, -3.03 / 94.4 | 20.43 / 14.92 | 36.3 / 0.41 | 0.70 / 0.01 |
+| slow | 9, 152, 15.4 ps | 123.2 | 0.0793 | 1.47 | 31.25 4.47 2.36 2.08 1.90 1.73 1.58 | 26.94, -3.85 / 116.1 | 22.78 / 15.22 | 15.5 / 43.5 | 3.4 / 2.8 |
+| fast | 22, 130, 0.09 ps | 70.1 | 0.127 | 0.061 | 31.25 3.72 3.18 2.79 2.46 2.17 1.92 | 14.86, -2.96 / 92.5 | 25.98 / 16.16 | 74.8 / 8.7 | 1.8 / 0.9 |
+
+(slow: its loop bench ran before the memory was built, so its model took the keys of the hand
+run of the deck above, offline, against that bench's loop.json; "without" is the step case with
+the keys at none and the first pulse aligned, offline, against each corner's loop.json. The
+fast bench's own step case read 25.98 ns with the keys, the offline one 21.54.)
+
+So the memory's tail is in every corner's deck (2.3 to 3.2 ps two pulses after the step,
+decaying with 80 to 130 ns in the closed recursion), but the deck at pull_op's code does not
+predict the loop: at tt and fast the transistor loop settles within a period of the step (its
+error after the first pulse under the 3.1 ps band) where the deck leaves 2.2 and 3.7 ps and
+the fitted model 4.3 ps and more; at slow the loop's tail (3.3 ps two pulses after the step) is
+larger than the deck's (2.4 ps). The self share, fitted at a code whose steady correction is
+13 to 15 ps a period (tt, slow), weakens the model's pulse at the loop's code, where that
+correction is near 0. With the self share held at 0 (the tail from the second pulse on: tt
+85.9 ns, 0.0894; slow 88.7 ns, 0.0913; fast 69.0 ns, 0.129) the model read 1.0 % at tt, 44.3 %
+at slow and 34.6 % at fast.
+
+Decision for this state: the loop bench measures the memory and prints it (param_mem_*) at
+every corner, and hands the model no memory (benches/model_params.py, MEM_HAND_OVER): rows met
+today stay met; model_settling at slow stays missed.
+
 ## Open
-The memory is fitted at pull_op's code, not at the loop's: at slow the loop's first residue
-and tail differ from the model's by about 1 ps. A pull-step run at the second pull point's
-code (nearer the loop's) would be nearer; not tried.
+The deck's operating point: the loop runs at its detector's zero, where the pull's steady
+correction is near 0 (slow 0.0005, tt 0.0001, fast 0.00005 cycles a period at the models'
+presets), pull_op at the free-running 3.2 GHz code (tt and slow 13 to 15 ps a period). The
+pull deck and the pull-step deck at the loop's own preset (a run pair more a corner) are the
+next try; and why the fast loop's first residue (under 3.1 ps) is below its deck's (3.72 ps at
+nearly the same steady correction) is not explained.
