@@ -53,8 +53,10 @@ Every key and where it comes from (this run, this corner):
                      tank's last crossing before each pulse less pull_op's (memory_figures),
                      fitted by the model's recursion with its own inj_strength and inj_curv
                      about the pull's steady correction (memory_fit): the time constant and the
-                     lock point's move a pulse leaves per cycle of its correction (the loop
-                     bench only; the blocks bench's model has none: gain 0, 100 ns)
+                     lock point's move a pulse leaves per cycle of its correction, and
+  inj_mem_self       the share of its own charge's move a pulse realigns to (the loop bench
+                     measures them and prints them; handed over only with MEM_HAND_OVER, off
+                     in this state; the blocks bench's model has none: 0, 100 ns, 0)
   t_inj_s            inj_pulse_edge_delay_ns (ref 50 % to pulse 50 % rise)
   inj_lead_s         half of inj_pulse_edge_width_ps (to the pulse's centre) plus the sweep's
                      lead of the centre before the output's zero crossing at the lock point

@@ -73,6 +73,9 @@
 //      reference step), its phase before each pulse less the pull deck's run at the same
 //      code, fitted by this recursion with (3)'s slope and curvature about the pull's own
 //      steady correction (benches/model_params.py, memory_fit). Defaults 0, 100 ns, 0: none.
+//      The loop bench measures them at its corner and, in this state, hands the model none:
+//      fitted at pull_op's code they bring slow's settling within 15.5 % of the transistors'
+//      but take tt and fast past 20 % (the failure note on the coupling capacitors' memory).
 //  (4) Windows, framed by the divider's own state at a frame code (edge_gen_div, its header):
 //      clk1.6's rising edges are at even th, th = 2 j (j counts them from the model's phase
 //      origin; which of two output cycles they fall on is the CML divider's phase, folded into
