@@ -110,6 +110,26 @@ Decision for this state: the loop bench measures the memory and prints it (param
 every corner, and hands the model no memory (benches/model_params.py, MEM_HAND_OVER): rows met
 today stay met; model_settling at slow stays missed.
 
+## At the loop's own code (a fourth try, hand runs)
+The pull deck and the pull-step deck at each loop's preset vtune (slow band 9, 0.613326 V,
+code 137.73; tt band 15, 0.647354 V, code 138.10; the pull's steady correction there 0.0005
+and 0.0001 cycles a period), hand runs of the bench's own functions (build/run/pair.slow,
+pair.tt, 1.6 CPU minutes a pair), fitted as the bench fits:
+
+| corner | errors before the pulses after the step, ps | tau ns | gain | self | the law's own first residue, ps | model settle ns (loop) | model_settling % | model_phase % |
+|---|---|---|---|---|---|---|---|---|
+| slow | 31.25 3.66 2.67 2.41 2.21 2.02 1.85 | 105.9 | 0.0988 | 0.158 | 3.24 | 17.17 (26.94) | 36.3 | 3.3 |
+| tt | 31.25 3.07 2.81 2.54 2.30 2.08 1.88 | 89.5 | 0.109 | 0.086 | 2.81 | 14.88 (14.98) | 0.66 | 1.1 |
+
+(fast's pull_op, code 130, already sat at a steady correction of 0.09 ps: its keys above, model
+settling 44.9 %). At the loop's code the self share is small at every corner (0.06 to 0.16),
+and tt is met; but the transistor loops at slow and fast do not follow their own tank side:
+slow's loop leaves 4.33 and 3.31 ps after the first two pulses where its deck leaves 3.66 and
+2.67, and fast's loop settles within a period (14.86 ns) where its deck leaves 3.72 and 3.18
+ps. What the loop adds to the tank side there (the divider chain's and the GRO's loads, the
+DAC's filter, the buffered output the loop's phase is read on, against the deck's tank) is not
+found.
+
 ## Open
 The deck's operating point: the loop runs at its detector's zero, where the pull's steady
 correction is near 0 (slow 0.0005, tt 0.0001, fast 0.00005 cycles a period at the models'
