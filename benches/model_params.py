@@ -232,6 +232,31 @@ def gain_hz_per_v(vts, f3, v):
     return float(np.polyval(np.polyder(parabola(vts, f3)), v))
 
 
+def tuning_band(fm, band, target=F0):
+    """The band that the logic goes on tuning in after its band search took band: band itself
+    when target lies within its range (the least and the largest of its three points, fm[band]:
+    [band, 3] in Hz, the DAC's bottom, middle and top), else the neighbour one band towards the
+    frequency, as the sequencer's rail rule steps (band + 1 when even the bottom is too fast,
+    band - 1 when even the top is too slow), which must then hold target. The search decides by
+    the mid-code counts alone, within a count of 3.125 MHz, and the varactors give less range
+    below mid code than above it, so the search's band can miss target by a few MHz."""
+    fm = np.asarray(fm, dtype=float)
+    if fm.ndim != 2 or fm.shape[1] != 3 or not np.all(np.isfinite(fm)):
+        raise measure.MeasureError("tuning_band: the band frequencies must be a finite [bands, 3] array")
+    if not 0 <= int(band) < fm.shape[0]:
+        raise measure.MeasureError(f"tuning_band: no band {band}")
+    def holds(b):
+        return 0 <= b < fm.shape[0] and fm[b].min() <= target <= fm[b].max()
+    b = int(band)
+    if holds(b):
+        return b
+    step = 1 if fm[b].min() > target else -1
+    if not holds(b + step):
+        raise measure.MeasureError(f"tuning_band: neither band {b} nor its rail step {b + step} "
+                                   f"holds {target:.6g} Hz")
+    return b + step
+
+
 def vtune_for(vts, f3, target=F0):
     """The one vtune within the points' range where the band's parabola gives target."""
     c = parabola(vts, f3)
@@ -804,6 +829,10 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
     # code, so only the band frequencies matter): the pull and the injection are measured there
     band = search_band(bench, fm, dac, tdc, blk)
     bench.say("param_search_band", band, "{:d}")
+    # the band that the logic tunes in: the search's, or, where 3.2 GHz lies outside its corrected
+    # range, the neighbour that the sequencer's rail rule steps to (one band towards the frequency)
+    band = tuning_band(fm, band)
+    bench.say("param_tune_band", band, "{:d}")
     win = window_params(blk["edge_gen_div"])
     code_op, vt_op, f3_op, f15_op, pl, pl_step = operating_point_runs(bench, fm, vts, band,
                                                                       win if pull else None)

@@ -494,3 +494,25 @@ def test_memory_fit_without_self_share_takes_the_tail():
     assert f["self"] == 0.0
     assert f["tau_s"] == pytest.approx(89e-9, rel=0.02)
     assert f["gain"] == pytest.approx(0.09, rel=0.02)
+
+
+# ---- the band the logic tunes in after its search (the rail rule's one step) ---------------
+def test_tuning_band_keeps_a_band_that_holds_3g2_and_steps_towards_it_otherwise():
+    import numpy as np
+    fm = np.array([[3.2300e9, 3.2400e9, 3.2600e9],     # 0: all above 3.2 GHz
+                   [3.2007e9, 3.2083e9, 3.2321e9],     # 1: its bottom 0.7 MHz too fast
+                   [3.1855e9, 3.1929e9, 3.2164e9],     # 2: holds 3.2 GHz
+                   [3.1700e9, 3.1770e9, 3.1990e9]])    # 3: its top 1 MHz too slow
+    assert mp.tuning_band(fm, 2) == 2
+    assert mp.tuning_band(fm, 1) == 2       # too fast even at the bottom: one band slower
+    assert mp.tuning_band(fm, 3) == 2       # too slow even at the top: one band faster
+    with pytest.raises(measure.MeasureError):
+        mp.tuning_band(fm, 0)               # its step (band 1) does not hold 3.2 GHz either
+    with pytest.raises(measure.MeasureError):
+        mp.tuning_band(fm, 4)
+    with pytest.raises(measure.MeasureError):
+        mp.tuning_band(fm[:, :2], 2)
+    bad = fm.copy()
+    bad[2, 1] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        mp.tuning_band(bad, 2)
