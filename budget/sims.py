@@ -127,7 +127,7 @@ def osc_isf(bench, run_dir, band, vt, bias_ua, n_kicks=24, cycles=16, settle=12,
     src = "* charge kicks across the tank (into outp, out of outn)\nikick outn outp pwl(" + " ".join(pts) + ")\n"
     deck = bench.set_params(osc_deck(bench, bias_ua), band=band,
                             vt=f"{vt:.6f}", inj=0, tmax=tmax, tstop=f"{tstop * 1e9:.4f}n",
-                            tinj=f"{(tstop + 1e-9) * 1e9:.4f}n")
+                            tref=f"{(tstop + 1e-9) * 1e9:.4f}n")
     deck = body(deck) + src + f""".control
 tran 1p {tstop:.7e} 0 {tmax}
 set wr_singlescale
