@@ -55,8 +55,8 @@ Every key and where it comes from (this run, this corner):
                      about the pull's steady correction (memory_fit): the time constant and the
                      lock point's move a pulse leaves per cycle of its correction, and
   inj_mem_self       the share of its own charge's move a pulse realigns to (the loop bench
-                     measures them and prints them; handed over only with MEM_HAND_OVER, off
-                     in this state; the blocks bench's model has none: 0, 100 ns, 0)
+                     measures them only with MEM_HAND_OVER, off in this state: then the
+                     model has none, 0, 100 ns, 0, as the blocks bench's model)
   t_inj_s            inj_pulse_edge_delay_ns (ref 50 % to pulse 50 % rise)
   inj_lead_s         half of inj_pulse_edge_width_ps (to the pulse's centre) plus the sweep's
                      lead of the centre before the output's zero crossing at the lock point
@@ -282,11 +282,12 @@ def inj_pull_hz(p_minus_f, f_free, f0=F0, n_div=N_DIV):
     return 1.0 / tb - ff
 
 
-# the memory's keys are measured and printed at every corner but handed to the model only with
-# MEM_HAND_OVER: fitted at pull_op's code, they brought the model's settling at slow within
+# the memory's keys are measured (the pull-step run) and handed to the model only with
+# MEM_HAND_OVER; without it the loop bench makes no pull-step run. Fitted at pull_op's code, they brought the model's settling at slow within
 # 15.5 % of the transistors' (41.4 without) but took tt to 36.3 % and fast to 74.8 % (0.26 and
 # 13.1 without) in the loop benches of 2026-12-21 (the failure note on the coupling
-# capacitors' memory): the form does not yet hold at the loop's own operating point
+# capacitors' memory): the form does not yet hold at the loop's own operating point; on the
+# re-centred drawing's extraction at tt the fit fell on the edge of its grid (2026-12-21)
 MEM_HAND_OVER = False
 MEM_STEP_EDGE = 3        # the pull-step deck's first later reference edge (edges from 0 at 2 ns)
 MEM_AFTER = 0.5e-9       # the tank's crossing after a pulse is read this long after it (past its 55 ps)
@@ -766,7 +767,10 @@ def operating_point_runs(bench, fm, vts, band, win=None):
         return _freq(bench, f"op_{kind}", band, vt, kind)
 
     check = bench.CORNER == CHECK_1P5PS_CORNER and win is None
-    kinds = (["pull", "pull_step"] if win is not None else []) + (["1p5ps"] if check else []) + ["3ps"]
+    # the pull-step run only where its memory figures are handed to the model (MEM_HAND_OVER):
+    # no figure of the bench needs it otherwise
+    kinds = ((["pull"] + (["pull_step"] if MEM_HAND_OVER else [])) if win is not None else []) \
+        + (["1p5ps"] if check else []) + ["3ps"]
     got = dict(zip(kinds, bench.pool_map(one, kinds)))
     return code, vt, got["3ps"], got.get("1p5ps"), got.get("pull"), got.get("pull_step")
 
@@ -889,7 +893,7 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
     before = period / 2 - x0
     bench.say("param_inj_lock_before_zero_ps", before * 1e12)
     mem = None
-    if pull:
+    if pull and MEM_HAND_OVER:
         # the coupling capacitors' memory (the model's (3a)): the pull-step run against pull_op
         # at the same code, fitted with the model's own law (3) about the correction that the
         # pull at that code needs a period (the model's frequency there with the pull, times
@@ -898,8 +902,9 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
         bench.say("param_mem_c_ss_ps", c_ss / F0 * 1e12)
         mem, _ = memory_params(bench, measure.read_wrdata(bench.RUN / "params" / "pull_op" / "pull.dat"),
                                pl_step, slope, curv * period, c_ss)
-        if not MEM_HAND_OVER:
-            print("# param_mem: measured, not handed to the model (MEM_HAND_OVER)", flush=True)
+    if pull and not MEM_HAND_OVER:
+        print("# param_mem: the coupling capacitors' memory is not measured here: it is handed to "
+              "the model only with MEM_HAND_OVER (benches/pull_step.sp, memory_fit)", flush=True)
     params = {}
     for k in range(N_BANDS):
         for j, p in enumerate(("lo", "mid", "hi")):
