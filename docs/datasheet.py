@@ -76,7 +76,7 @@ def main():
              f"corner (param_*).\n"]
     for b in BLOCKS:
         # the decks that load their block with the real osc_core (benches/blocks/*.sp)
-        where = vb if b in ("osc_core", "inj_pulse_edge") else "schematic"
+        where = vb if b in ("osc_core", "inj_pulse_edge", "cml_buf") else "schematic"
         parts.append(section(spec_dir, "blocks", f"{b} ({where}; its deck, benches/blocks/{b}.sp)",
                              lambda n, b=b: n.startswith(b + "_")))
     parts.append(section(spec_dir, "blocks", f"Tuning and preset codes ({vb}; bench blocks)",

@@ -93,9 +93,21 @@ The drawn oscillator core's row (signoff/osc_core.toml):
 ## Use
 
 Needs the tools of this machine's image (ngspice 45, Icarus Verilog, Verilator, Yosys with
-read_slang, the IHP SG13G2 kit under $PDK_ROOT) and `signoff`, the project's sign-off command,
-which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means every failure is on the pending list, signoff/pending.
+read_slang, KLayout, Magic and netgen, the IHP SG13G2 kit under $PDK_ROOT) and `signoff`, the
+project's sign-off command, which is installed on the image. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list,
+signoff/pending. The Python packages (numpy, scipy, matplotlib, pytest) go into a virtual
+environment under build/, whose bin/ comes first on PATH, as .ci/run does:
+
+      python3 -m venv build/venv && build/venv/bin/pip install numpy scipy matplotlib pytest
+      export PATH=$PWD/build/venv/bin:$PATH
+
+Every bench that holds osc_core simulates its drawing: `make extract` draws it
+(layout/osc_core.py), extracts it with signoff (capacitance only) and merges the extraction's
+fingers into one instance a device (layout/merge_fingers.py) into
+build/layout/osc_core_merged.spice, which both configurations name as osc_core's extraction;
+`make test` makes it anew each time. Hand runs through benches/ngrun.py outside signoff use
+the schematics, whose bands now lie higher than the drawing's (osc_core's header).
 
 - The main job, the closed transistor loop at the typical corner (prints locked, dj_pp_ps,
   spur_dbc, power_mw, period_err_ps, the frame code and lock state, and the model against the
@@ -117,7 +129,7 @@ which is installed on the image. Only a run whose last line is `SIGNOFF PASS` is
       make test
 
 `make help` lists the other targets: the logic's self-checking bench (`make logic`), blocks,
-detector, model, pvt, plots, noise_plot, results, rfmode_check.
+detector, model, pvt, plots, noise_plot, results, layout, extract.
 
 ## The last run in detail
 

@@ -7,8 +7,8 @@ change here is a change to every block that it names.
 ## Frequency plan
 - Output 3.2 GHz = 32 x 100 MHz; output period T0 = 312.5 ps; reference period 10 ns.
 - Coarse tuning: 5-bit binary cap_cmim bank (b4 the MSB, 1 = capacitor in, so code 0 is the
-  highest band). Fine tuning: MOS varactors (sg13_lv_nmos, rfmode=1) driven by vtune from
-  the 8-bit DAC, 0 V to vdd; vtune up gives frequency up.
+  highest band). Fine tuning: MOS varactors (sg13_lv_nmos on the plain card, rfmode=0)
+  driven by vtune from the 8-bit DAC, 0 V to vdd; vtune up gives frequency up.
 - Rows to meet at every corner: lowest band at vtune low reaches 3.12 GHz or lower, highest
   band at vtune high reaches 3.28 GHz or higher, and each pair of adjacent bands overlaps by at
   least 20 % of their band step. MIM capacitance moves +-10 % with the cap corner, so the
@@ -401,10 +401,14 @@ pair count with one step and e carries no dither of its own; from pair to pair t
 advance changes by about 0.4 step at random, and the residue wanders over the whole step.
 
 ## Conventions
-- Kit devices only: sg13_lv_nmos, sg13_lv_pmos (rfmode=1 for the varactors), rppd, rhigh,
+- Kit devices only: sg13_lv_nmos, sg13_lv_pmos (all on the plain card, rfmode=0), rppd, rhigh,
   cap_cmim. Junction areas are left unset (the kit computes them from w, l and ng).
 - Estimated wire loads are capacitors named cw_* to vss, with the rule: 0.15 fF per um of
-  estimated route, lengths in the header. osc_core keeps none inside; the level above holds its.
+  estimated route, lengths in the header. osc_core is drawn: every bench simulates its
+  extraction (merged by finger, make extract), which carries its own wiring; the level above
+  keeps the routes outside the cell.
 - Logic signals come from the co-simulated logic through bridges with the standard cells'
-  edges (30 ps rise and fall, 40 ps delay) and enter each block through its own inverters.
+  edges (30 ps rise and fall, 40 ps delay), through 1 kohm (a standard cell's output), and
+  enter each block through its own inverters; each input that the logic reads carries 3 fF (a
+  standard cell's input).
 - Every deck runs with trap integration, one thread, at most 6.25 ps steps (50 an output cycle).
