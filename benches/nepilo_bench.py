@@ -704,7 +704,16 @@ def main(argv):
         # the noise budget (row random_jitter, at tt only) from this run's figures and its own
         # short simulations (budget/): an estimate, on this run's netlist
         import budget.run
-        budget.run.budget(sys.modules[__name__], blk, preset, model["params"], model["kvco_hz_per_v"])
+        # the oscillator's gain at the budget's own point, the preset band and code (where the
+        # tank runs free at 3.2 GHz, the loop's operating point): the model's settled code can
+        # lie elsewhere (at tt on the drawn core this bench's model, without the injection's
+        # pull, settled in band 12 near the DAC's bottom; docs/failures/model-search-band-rail-step.md)
+        par = model["params"]
+        vts = [par["vtune_lo_v"], 0.5 * (par["vtune_lo_v"] + par["vtune_hi_v"]), par["vtune_hi_v"]]
+        f3 = [par[f"f_{p}_hz.{int(preset['band'])}"] for p in ("lo", "mid", "hi")]
+        kv = model_params.gain_hz_per_v(vts, f3, preset["vtune"])
+        say("budget_kvco_mhz_per_v", kv / 1e6)
+        budget.run.budget(sys.modules[__name__], blk, preset, par, kv)
     if argv[1] == "loop":
         # the transistor loop starts from the model's settled codes; its own detector's P - F
         # there, with the pull deck's point of the same lock state that the model's pull was

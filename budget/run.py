@@ -70,8 +70,8 @@ def injection(bench, run, vdd, f, beta):
 def budget(bench, blk, preset, params, kvco):
     """The four parts from this run: preset (band, dac, vtune: the blocks bench's preset near
     3.2 GHz), params (the model's parameters handed over by this run: inj_strength,
-    vtune_lo_v and vtune_hi_v, the DAC's range), kvco (Hz/V, param_kvco_mhz_per_v), blk (this
-    run's block figures: gro_tdc_fit_lsb_ps, dac_r2r8_noise_nv), bench.GAIN (the loop-gain
+    vtune_lo_v and vtune_hi_v, the DAC's range), kvco (Hz/V, the oscillator's gain at the
+    preset band and vtune, budget_kvco_mhz_per_v), blk (this run's block figures: gro_tdc_fit_lsb_ps, dac_r2r8_noise_nv), bench.GAIN (the loop-gain
     shift). The tuning loop's bandwidth comes from these (model.loop_bandwidth: the TDC step,
     the DAC's step in frequency Kv x its LSB, the shift; the injection strength does not enter
     it, as each pulse corrects the whole drift of a period once the realignment has settled),
@@ -82,7 +82,7 @@ def budget(bench, blk, preset, params, kvco):
     beta = model.num("injection strength (param_inj_strength)", params.get("inj_strength"), lo=1e-6, hi=1.0)
     t_raw = model.num("TDC step (gro_tdc_fit_lsb_ps)", blk.get("gro_tdc", {}).get("gro_tdc_fit_lsb_ps"),
                       positive=True) * 1e-12
-    kv = model.num("oscillator gain (param_kvco_mhz_per_v)", kvco, positive=True)
+    kv = model.num("oscillator gain (budget_kvco_mhz_per_v)", kvco, positive=True)
     dac_nv = model.num("DAC deck noise (dac_r2r8_noise_nv)", blk.get("dac_r2r8", {}).get("dac_r2r8_noise_nv"),
                        positive=True)
     vlo = model.num("DAC range (param_vtune_lo_v)", params.get("vtune_lo_v"))

@@ -494,7 +494,7 @@ def test_the_run_refuses_missing_or_garbled_figures(tmp_path):
                         ({"params": {**par, "inj_strength": 1.7}}, "inj_strength.*outside"),
                         ({"params": {"inj_strength": 0.93, "vtune_hi_v": 1.1}}, "vtune_lo_v.*missing"),
                         ({"params": {**par, "vtune_hi_v": 0.05}}, "not above"),
-                        ({"kvco": None}, "param_kvco_mhz_per_v.*missing"),
+                        ({"kvco": None}, "budget_kvco_mhz_per_v.*missing"),
                         ({"blk": {"gro_tdc": {"gro_tdc_fit_lsb_ps": 50.0}, "dac_r2r8": {}}}, "dac_r2r8_noise_nv.*missing")]:
         args = {**good, **change}
         with pytest.raises(BudgetError, match=why):

@@ -25,6 +25,19 @@ rule's one step towards it (printed as param_tune_band beside param_search_band)
 In the same clean clone the blocks bench at tt then ran on: search band 12, tuning band 13,
 preset band 13, code 155, cold start 161.9 us, lock loss 5.75 cycles.
 
+Seen after the fix, in a clean-clone CI run of this state stopped part way (2026-12-21): the
+loop bench's model (with the pull deck's injection pull, measured in band 13) settled in band
+13 at code 142.2 at tt, its transistor loop's start; the blocks bench's model, which takes no
+pull, settled in band 12 near the DAC's bottom (its code's mean 7.5 over the last 250 us, the
+lock flag rising three times), where the injection holds the tank 0.7 MHz under band 12's
+free-running bottom and the rail rule, which needs the code at 0 for 1024 periods in a row,
+never acts. Its noise budget then took the oscillator's gain at that code (0.59 MHz/V, against
+29 at the loop's code), which put the tuning loop's bandwidth at 84 Hz and rj_ps at 0.046 ps: not
+an estimate of this design. Fix: the budget takes the oscillator's gain at its own point, the
+preset band and vtune where the tank runs free at 3.2 GHz (budget_kvco_mhz_per_v, benches/
+nepilo_bench.py). The blocks bench's model at band 12 stays open (signoff/pending,
+band_search_margin).
+
 Open: the search's rule (the band whose mid-code count is nearer the target) does not
 guarantee a band that brackets 3.2 GHz when the bands' ranges are this asymmetric about mid
 code; the rail step costs about 100 us of the cold start. A search at a code nearer the middle
