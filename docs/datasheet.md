@@ -2,11 +2,12 @@
 
 3.2 GHz pulse injection-locked LC clock multiplier, 100 MHz reference x 32, IHP SG13G2 1.2 V
 CMOS (sg13_lv devices), the sampling clock of a receiver's ADC. The circuits' figures are from
-transistor netlists (schematic) in ngspice; the oscillator core is drawn (layout/osc_core.py)
-and judged on its own, extracted, by signoff/osc_core.toml, but the loop's benches still
-simulate its schematic. The logic's figures are from its RTL (Icarus, Verilator); the model's
-from the real-number model (model/) run with the parameters that the same run measured on the
-schematic at the same corner; random jitter from the noise budget (budget/), an estimate. The
+transistor netlists in ngspice: the oscillator core is drawn (layout/osc_core.py), and every
+bench that holds it simulates its extraction (capacitance only, its fingers merged into one
+instance a device: make extract, layout/merge_fingers.py), labelled 'extracted'; the other
+blocks are schematics. The logic's figures are from its RTL (Icarus, Verilator); the model's
+from the real-number model (model/) run with the parameters that the same run measured on
+those netlists at the same corner; random jitter from the noise budget (budget/), an estimate. The
 tables below are the clean-clone CI run named at the head of the figures. In the text, the
 figures come from that run or from the notes they name (each note names its runs); a few block
 figures (swings, node voltages) were read off the block decks' waveforms while the blocks were
@@ -120,19 +121,21 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
   Process Specification, sections 2.1 and 2.2). The tank is centred at vdd and current-limited:
   with 3.5 mA of tail current it swung to 1.89 V at fast (the varactors' gate to channel at
   vtune 0), and the injection switch's channel charge rang the tank's common mode up to 0.3 V
-  over vdd after each pulse. The tail now runs at 1.5 mA (bias_beta's ib_osc 42 uA) and the
-  fixed MIM is two single-ended caps that hold the common mode: free running 1.576 V at most
-  (fast, band 0, vtune 0), 1.648 V at most one pulse after the worst of eight positions over a
-  period at the same point (schematic, osc_core's header and
-  docs/failures/osc_core-device-voltage.md). The loop bench measures every MOSFET that the tank
-  reaches over its locked periods (worst_vmargin_v, in the tables). The start-up margin (the
-  pair's gm/2 over the tank's loss) fell with the current: 1.36 at slow, band 31 (1.52 tt, 1.74
-  fast), against about 2.2 before.
-- The injection switch's coupled nodes pi, ni stay above -0.02 V free running and around a
-  pulse: its junctions are not forward biased.
+  over vdd after each pulse. The tail now runs at 1.35 mA at tt (32 units of bias_beta's ib_osc,
+  42 uA) and the fixed MIM is two single-ended caps that hold the common mode. On the drawing
+  re-centred on its extraction (fixed MIM 22.5 um a side, coupling caps 13.64 pF a side; hand
+  runs on the extracted core, osc_core's header): free running 1.549 V at most (tt), one pulse
+  far from the lock point at the worst of eight positions 1.636 V (fast, band 0, vtune 0; 36
+  tail units read 1.672 V there, 34 units 1.655 V). The loop bench measures every MOSFET that
+  the tank reaches over its locked periods (worst_vmargin_v, in the tables). The start-up
+  margin (the pair's gm/2 over the tank's loss) is about 1.27 at slow, band 31 (from the
+  envelope's growth after a 1 mV kick), against about 2.2 at the earlier 3.5 mA.
+- The injection switch's coupled nodes pi, ni stay above 0.012 V free running and around a
+  pulse on the drawn core: its junctions are not forward biased.
 - osc_core's bias diode sits at 0.49 to 0.61 V over corners at 42 uA, leaving bias_beta's PMOS
-  output more headroom than at 100 uA; its gate reaches the tail through a 1 Mohm, 1.2 pF
-  filter (pole 0.14 MHz) that keeps the diode's flicker out of the tail current.
+  output more headroom than at 100 uA; its gate reaches the tail through a 1.07 Mohm, 1.19 pF
+  filter (the kit's models: pole 125 kHz) that keeps the diode's flicker out of the tail
+  current.
 - inj_pulse_edge's width is 45.1 ps at tt, 4.0 % under the architecture page's 47 ps, and
   55.7 ps at slow, 7.2 % under its 60 ps bound (the block's header, hand runs of its deck,
   schematic, 2026-12-21); the earlier inj_pulse's margins were a few percent at the slow
