@@ -118,9 +118,10 @@ L = {"act": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0),
      "v1": (19, 0), "v2": (29, 0), "m3": (30, 0), "nw": (31, 0), "v3": (49, 0), "m4": (50, 0),
      "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0)}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
-# via between METALS[i] and METALS[i+1]: layer, size, space, enclosure (both metals)
-VIAS = [("v1", 0.19, 0.29, 0.05), ("v2", 0.19, 0.29, 0.05), ("v3", 0.19, 0.29, 0.05),
-        ("v4", 0.19, 0.29, 0.05), ("tv1", 0.42, 0.42, 0.42), ("tv2", 0.9, 1.06, 0.5)]
+VIAS = ["v1", "v2", "v3", "v4", "tv1", "tv2"]          # VIAS[i] joins METALS[i] and METALS[i+1]
+# cuts: size, space, enclosure (by both metals; for cont, by Activ or GatPoly)
+CUT = {"cont": (0.16, 0.2, 0.07), **{v: (0.19, 0.29, 0.05) for v in VIAS[:4]},
+       "tv1": (0.42, 0.42, 0.42), "tv2": (0.9, 1.06, 0.5)}
 GRID = 0.005
 
 
@@ -156,20 +157,30 @@ class Frame:
         f.t = db.DTrans.M90 * self.t
         return f
 
-    def point(self, x, y):
-        return self.t * db.DPoint(x, y)
-
 
 _CELLS = {}
 G = Frame()
 
 
 def box(layer, x1, y1, x2, y2):
+    """A box in the top cell; its corners may come in any order."""
     return G.box(layer, x1, y1, x2, y2)
 
 
-def via_array(layer, x1, y1, x2, y2, size, space, enc):
-    """Vias of one kind filling a box with the enclosure enc on every side (none if it is too small)."""
+def side(b, s):
+    """The box b (x1, y1, x2, y2) on side s: as it is (s > 0) or mirrored about the axis (s < 0)."""
+    return b if s > 0 else (-b[2], b[1], -b[0], b[3])
+
+
+def both(layer, *b):
+    """A box and its mirror image about the axis."""
+    for s in (1, -1):
+        box(layer, *side(b, s))
+
+
+def via_array(layer, x1, y1, x2, y2):
+    """Cuts of one kind filling a box with their enclosure on every side (an error if none fits)."""
+    size, space, enc = CUT[layer]
     x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
     nx = int((x2 - x1 - 2 * enc + space + 1e-6) // (size + space))
     ny = int((y2 - y1 - 2 * enc + space + 1e-6) // (size + space))
@@ -183,19 +194,35 @@ def via_array(layer, x1, y1, x2, y2, size, space, enc):
                 x0 + i * (size + space) + size, y0 + j * (size + space) + size)
 
 
-def stack(x1, y1, x2, y2, lo, hi, metal=True):
-    """Metals lo..hi (names in METALS) over the box, with the vias between them."""
+def cut(layer, x, y):
+    """One cut centred at (x, y)."""
+    h = CUT[layer][0] / 2
+    box(layer, x - h, y - h, x + h, y + h)
+
+
+def stack(x1, y1, x2, y2, lo, hi, skip=()):
+    """Metals lo..hi (names in METALS) over the box, with the vias between them; the metals in
+    skip are not drawn (the wire under or over the box is already there)."""
     a, b = METALS.index(lo), METALS.index(hi)
     for i in range(a, b + 1):
-        if metal:
+        if METALS[i] not in skip:
             box(METALS[i], x1, y1, x2, y2)
         if i < b:
-            via_array(*((VIAS[i][0], x1, y1, x2, y2) + VIAS[i][1:]))
+            via_array(VIAS[i], x1, y1, x2, y2)
 
 
-def contacts(x1, y1, x2, y2, enc=0.07):
-    """Cont (0.16) filling a box of Activ or GatPoly with the enclosure enc."""
-    via_array("cont", x1, y1, x2, y2, 0.16, 0.2, enc)
+def via_at(lo, x, y, w=0.4, h=0.4):
+    """One via from the metal lo to the next, with pads w x h on both, centred at (x, y)."""
+    hi = METALS[METALS.index(lo) + 1]
+    for m in (lo, hi):
+        box(m, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    cut(VIAS[METALS.index(lo)], x, y)
+
+
+def rpad(x, y, turned=False):
+    """The box of a resistor's contact end centred at (x, y): 0.6 x 0.35 (0.35 x 0.6 turned)."""
+    w, h = (0.175, 0.3) if turned else (0.3, 0.175)
+    return (x - w, y - h, x + w, y + h)
 
 
 def label(layer, text, x, y):
@@ -205,17 +232,16 @@ def label(layer, text, x, y):
 
 def ptap(x1, y1, x2, y2):
     """Substrate tie: Activ in pSD with contacts and Metal1 over the box."""
-    box("act", x1, y1, x2, y2)
+    x1, y1, x2, y2 = min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
     box("psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    contacts(x1, y1, x2, y2)
-    box("m1", x1, y1, x2, y2)
+    ntap(x1, y1, x2, y2)
 
 
 def ntap(x1, y1, x2, y2):
     """NWell tie: Activ (n+) with contacts and Metal1; the caller draws the NWell around it."""
-    box("act", x1, y1, x2, y2)
-    contacts(x1, y1, x2, y2)
-    box("m1", x1, y1, x2, y2)
+    for layer in ("act", "m1"):
+        box(layer, x1, y1, x2, y2)
+    via_array("cont", x1, y1, x2, y2)
 
 
 # ---- multi-finger MOS with straight wiring ------------------------------------------------
@@ -229,36 +255,32 @@ class Mos:
     fingers, with its contacts between the strips that pass it."""
 
     def __init__(self, f, kind, w, l, ng, up, gate=("top",), cw=0.6, bar_m2=True, pad_step=1):
-        self.f, self.w, self.l, self.ng = f, w, l, ng
+        self.f = f
         f.pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
-        self.fw = fw = round(w / ng, 4)
-        self.pitch = p = round(l + 0.38, 4)
+        fw = round(w / ng, 4)
+        p = round(l + 0.38, 4)
         self.len = ng * p + 0.30
         strips = range(ng + 1)
         self.x = [round(0.15 + i * p, 4) for i in strips]          # strip centres
         self.up = [i for i in strips if up(i)]
         self.down = [i for i in strips if up(i) is False]
         self.straps = {}
-        top_gate, bot_gate = "top" in gate, "bottom" in gate
-        # collectors (Metal1)
-        ytop = fw + (0.75 if top_gate else 0.30)
-        ybot = -(0.75 if bot_gate else 0.30)
-        self.top = self.bot = None
-        if self.up:
-            for i in self.up:
-                f.box("m1", self.x[i] - 0.08, fw, self.x[i] + 0.08, ytop)
-            self.top = (self.x[self.up[0]] - 0.08, ytop, self.x[self.up[-1]] + 0.08, ytop + cw)
-            f.box("m1", *self.top)
-        if self.down:
-            for i in self.down:
-                f.box("m1", self.x[i] - 0.08, ybot, self.x[i] + 0.08, 0)
-            self.bot = (self.x[self.down[0]] - 0.08, ybot - cw, self.x[self.down[-1]] + 0.08, ybot)
-            f.box("m1", *self.bot)
+        # collectors (Metal1): strips sel from y1 to y2, and their bar from c1 to c2
+        def collect(sel, y1, y2, c1, c2):
+            for i in sel:
+                f.box("m1", self.x[i] - 0.08, y1, self.x[i] + 0.08, y2)
+            if sel:
+                f.box("m1", self.x[sel[0]] - 0.08, c1, self.x[sel[-1]] + 0.08, c2)
+                return (self.x[sel[0]] - 0.08, c1, self.x[sel[-1]] + 0.08, c2)
+        ytop = fw + (0.75 if "top" in gate else 0.30)
+        ybot = -(0.75 if "bottom" in gate else 0.30)
+        self.top = collect(self.up, fw, ytop, ytop, ytop + cw)
+        self.bot = collect(self.down, ybot, 0, ybot - cw, ybot)
         # gate bars
-        for side, passing in (("top", self.up), ("bottom", self.down)):
-            if side not in gate:
+        for end, passing in (("top", self.up), ("bottom", self.down)):
+            if end not in gate:
                 continue
-            y0 = fw + 0.18 if side == "top" else -0.62
+            y0 = fw + 0.18 if end == "top" else -0.62
             pads = [i for i in strips if i not in passing][::pad_step]
             f.box("poly", min(self.x[pads[0]] - 0.15, 0.34), y0, max(self.x[pads[-1]] + 0.15, self.len - 0.34), y0 + 0.44)
             for i in pads:
@@ -267,11 +289,12 @@ class Mos:
                 f.box("m1", xc - 0.15, y0 + 0.07, xc + 0.15, y0 + 0.37)
                 if bar_m2:
                     f.box("v1", xc - 0.095, y0 + 0.125, xc + 0.095, y0 + 0.315)
+            bar = (self.x[pads[0]] - 0.15, y0 + 0.07, self.x[pads[-1]] + 0.15, y0 + 0.37)
             if not passing:   # nothing crosses: one Metal1 bar
-                f.box("m1", self.x[pads[0]] - 0.15, y0 + 0.07, self.x[pads[-1]] + 0.15, y0 + 0.37)
+                f.box("m1", *bar)
             if bar_m2:
-                self.straps[side] = (self.x[pads[0]] - 0.15, y0 + 0.07, self.x[pads[-1]] + 0.15, y0 + 0.37)
-                f.box("m2", *self.straps[side])
+                self.straps[end] = bar
+                f.box("m2", *bar)
 
     def g(self, x1, y1, x2, y2):
         """A box of the device's frame in global coordinates (x1, y1, x2, y2)."""
@@ -279,16 +302,10 @@ class Mos:
         return (snap(b.left), snap(b.bottom), snap(b.right), snap(b.top))
 
 
-
-def mirror_x(b):
-    """The box b mirrored about the tank's axis x = 0."""
-    return (-b[2], b[1], -b[0], b[3])
-
-
-def both(layer, x1, y1, x2, y2):
-    """A box and its mirror image about the axis."""
-    box(layer, x1, y1, x2, y2)
-    box(layer, -x2, y1, -x1, y2)
+def collector(col, s, cut_back):
+    """A collector's outer end (x) on side s and its inner end cut back by cut_back."""
+    outer = col[0] if s < 0 else col[2]
+    return outer, outer - s * cut_back
 
 
 # ---- injection: coupling caps xcip | switch xmi | xcin -----------------------------------
@@ -296,26 +313,23 @@ CAP_IN = 20.0                 # inner edge (|x|) of the coupling caps' Metal5 pl
 CAP_GAP = 1.0                 # MIM to MIM in a column
 CAP_X = CAP_IN + 0.6          # inner edge of their MIM
 CAPW = 41.25                  # each MIM's width (across the column); 55 um along it
-for side in (-1, 1):
-    x0 = CAP_X if side > 0 else -CAP_X - CAPW
-    for i in range(4):
-        Frame(x0, i * (55 + CAP_GAP)).pcell("cmim", w=f"{CAPW}u", l="55u")
-    # one Metal5 plate under the column (the bottom plates, pi or ni)
-    plate = (CAP_IN, -0.6, CAP_X + CAPW + 0.6, 4 * 55 + 3 * CAP_GAP + 0.6)
-    box("m5", *(plate if side > 0 else mirror_x(plate)))
 CAP_TOP = 4 * 55 + 3 * CAP_GAP + 0.6
+for s in (-1, 1):
+    for i in range(4):
+        Frame(CAP_X if s > 0 else -CAP_X - CAPW, i * (55 + CAP_GAP)).pcell("cmim", w=f"{CAPW}u", l="55u")
+    # one Metal5 plate under the column (the bottom plates, pi or ni)
+    box("m5", *side((CAP_IN, -0.6, CAP_X + CAPW + 0.6, CAP_TOP), s))
 # top plates (TopMetal1, outp / outn) joined by a TopMetal2 strap with TopVia2 on each
 STRAP = (CAP_IN + 1.5, CAP_IN + 21.0)
 for i in range(4):
-    y1, y2 = i * (55 + CAP_GAP) + 0.41, i * (55 + CAP_GAP) + 54.59
-    for b in ((STRAP[0], y1, STRAP[1], y2), mirror_x((STRAP[0], y1, STRAP[1], y2))):
-        via_array("tv2", *b, 0.9, 1.06, 0.5)
+    for s in (1, -1):
+        via_array("tv2", *side((STRAP[0], i * (55 + CAP_GAP) + 0.41, STRAP[1], i * (55 + CAP_GAP) + 54.59), s))
 
 # xmi 240u/0.13u ng=120, turned so that its fingers run across the axis: drain strips (pi)
 # to the left collector, source strips (ni) to the right one, gate bars on both ends.
 XMI_Y = 4.0
-fi = Frame(1.0, XMI_Y, rot=1)
-xmi = Mos(fi, "nmos", 240, 0.13, 120, up=lambda i: i % 2 == 1, gate=("top", "bottom"), cw=1.0,
+xmi = Mos(Frame(1.0, XMI_Y, rot=1), "nmos", 240, 0.13, 120, up=lambda i: i % 2 == 1,
+          gate=("top", "bottom"), cw=1.0,
           pad_step=2)          # a gate contact at every other finger: less gate wiring by pi, ni
 pi_col = xmi.g(*xmi.top)      # x -2.75..-1.75
 ni_col = xmi.g(*xmi.bot)
@@ -323,117 +337,84 @@ g_l, g_r = xmi.g(*xmi.straps["top"]), xmi.g(*xmi.straps["bottom"])
 ylo, yhi = pi_col[1], pi_col[3]
 # collectors up to Metal5, and Metal5 bridges to the coupling caps' plates
 for col, s in ((pi_col, -1), (ni_col, 1)):
-    inner = col[0] + 0.4 if s < 0 else col[2] - 0.4     # Metal2 keeps 0.8 from the gate strap
-    outer = col[0] if s < 0 else col[2]
-    via_array("v1", outer, ylo, inner, yhi, 0.19, 0.29, 0.05)
-    far = outer + s * 1.2
-    stack(min(far, inner), ylo, max(far, inner), yhi, "m2", "m4")
-    via_array("v4", min(far, inner), ylo, max(far, inner), yhi, 0.19, 0.29, 0.05)
-    box("m5", min(inner, s * CAP_IN), ylo, max(inner, s * CAP_IN), yhi)
+    outer, inner = collector(col, s, 0.4)     # Metal2 keeps 0.8 from the gate strap
+    via_array("v1", outer, ylo, inner, yhi)
+    stack(outer + s * 1.2, ylo, inner, yhi, "m2", "m5", skip=("m5",))
+    box("m5", inner, ylo, s * CAP_IN, yhi)
 # gate: both straps joined below the device, and down to the port inj
 gj = (g_l[0], XMI_Y - 1.3, g_r[2], XMI_Y - 0.8)
 box("m2", *gj)
-box("m2", g_l[0], gj[1], g_l[2], g_l[3])
-box("m2", g_r[0], gj[1], g_r[2], g_r[3])
+for g in (g_l, g_r):
+    box("m2", g[0], gj[1], g[2], g[3])
 # substrate ties along both sides of the switch (latch-up: every n+ within 20 um of a tie)
 for s in (-1, 1):
-    x1 = s * 3.1 if s > 0 else -3.7
-    ptap(x1, XMI_Y, x1 + 0.6, XMI_Y + 61.5)
+    ptap(*side((3.1, XMI_Y, 3.7, XMI_Y + 61.5), s))
 
 # ---- band bank: bits in blocks of rows, each row [xcp xcp | 2 switches | xcn xcn] ------------
 # Units of one bit sit in one block, so that their bottom plates (ap(k), an(k)) join by
 # abutment: no wire adds to the switch nodes, whose capacitance stays in the bank at code 0.
 BANK_Y = XMI_Y + 61.5 + 4.5
 ROW, ROW_GAP = 5.44, 6.2                # row pitch in a block, and between blocks
-rows, y = [], BANK_Y
-for bit in (4, 3, 2, 1, 0):
-    units = 2 ** bit
-    for r in range(max(1, units // 2)):
-        rows.append((bit, min(2, units), y))
-        y += ROW
-    y += ROW_GAP - ROW
-BANK_TOP = rows[-1][2] + ROW
 SW_X = 1.5                               # the switches' Activ spans |x| < 1.5
 STACK_X = (2.45, 3.6)                    # collector stacks from Metal1 to Metal5
 MIM_IN = STACK_X[1] + 0.6                # inner MIM edge of the bank's caps
 MIM_PITCH = 4 + 1.44
-blocks = {}
-for bit, n, y in rows:
-    blocks.setdefault(bit, []).append((n, y))
-    for j in range(2):                   # two switches a row, stacked
-        ys = y + 0.2 + j * 2.8
-        if bit == 0 and j == 1:
-            continue
-        sw = Mos(Frame(SW_X, ys, rot=1), "nmos", 12, 0.13, 4, up=lambda i: i % 2 == 1,
-                 gate=("top", "bottom"))
-        for col, s in ((sw.g(*sw.top), -1), (sw.g(*sw.bot), 1)):
-            inner = col[0] + 0.4 if s < 0 else col[2] - 0.4     # 0.4 from the gate strap
-            outer = col[0] if s < 0 else col[2]
-            box("m2", min(outer, inner), col[1], max(outer, inner), col[3])
-            via_array("v1", min(outer, inner), col[1], max(outer, inner), col[3], 0.19, 0.29, 0.05)
-        blocks[bit].append(("sw", sw.g(*sw.straps["top"]), sw.g(*sw.straps["bottom"])))
-    for k in range(n):                   # caps: k = 0 inner, 1 outer
-        xm = MIM_IN + k * MIM_PITCH
-        for s in (-1, 1):
-            c = Frame(xm if s > 0 else -xm - 4, y + 0.52).pcell("cmim", w="4u", l="4.4u")
-            # one TopVia2 on each top plate, up to the tank's TopMetal2 spine
-            xc = s * (xm + 2)
-            box("tv2", xc - 0.45, y + 2.27, xc + 0.45, y + 3.17)
-BANK = {}
-for bit, items in blocks.items():
-    caps = [it for it in items if it[0] != "sw"]
-    sws = [it for it in items if it[0] == "sw"]
-    y1, y2 = caps[0][1] + 0.52 - 0.6, caps[-1][1] + 4.92 + 0.6
-    n = caps[0][0]
+BANK, y = {}, BANK_Y
+for bit in (4, 3, 2, 1, 0):
+    units, sws, ys = 2 ** bit, [], []
+    for _ in range(max(1, units // 2)):
+        ys.append(y)
+        for j in range(2 if bit else 1):  # two switches a row, stacked (bit 0: one)
+            sw = Mos(Frame(SW_X, y + 0.2 + j * 2.8, rot=1), "nmos", 12, 0.13, 4, up=lambda i: i % 2 == 1,
+                     gate=("top", "bottom"))
+            for col, s in ((sw.g(*sw.top), -1), (sw.g(*sw.bot), 1)):
+                outer, inner = collector(col, s, 0.4)     # 0.4 from the gate strap
+                stack(outer, col[1], inner, col[3], "m1", "m2", skip=("m1",))
+            sws.append((sw.g(*sw.straps["top"]), sw.g(*sw.straps["bottom"])))
+        for k in range(min(2, units)):   # caps: k = 0 inner, 1 outer
+            xm = MIM_IN + k * MIM_PITCH
+            for s in (-1, 1):
+                Frame(xm if s > 0 else -xm - 4, y + 0.52).pcell("cmim", w="4u", l="4.4u")
+                # one TopVia2 on each top plate, up to the tank's TopMetal2 spine
+                cut("tv2", s * (xm + 2), y + 2.72)
+        y += ROW
+    y += ROW_GAP - ROW
+    y1, y2 = ys[0] + 0.52 - 0.6, ys[-1] + 4.92 + 0.6
     for s in (-1, 1):
         # the block's bottom plate (ap(k) left, an(k) right) and its collector stack
-        plate = (STACK_X[0], y1, MIM_IN + MIM_PITCH + 4.6, y2)    # bit 0 too: its edge stack
-        box("m5", *(plate if s > 0 else mirror_x(plate)))
-        st = (STACK_X[0], y1 + 0.4, STACK_X[1], y2 - 0.4)
-        stack(*(st if s > 0 else mirror_x(st)), "m2", "m5")
+        box("m5", *side((STACK_X[0], y1, MIM_IN + MIM_PITCH + 4.6, y2), s))    # bit 0 too: its edge stack
+        stack(*side((STACK_X[0], y1 + 0.4, STACK_X[1], y2 - 0.4), s), "m2", "m5")
         # gate straps of the block's switches, joined along it
-        gx = sws[0][1] if s < 0 else sws[0][2]
-        box("m2", gx[0], min(it[1 if s < 0 else 2][1] for it in sws), gx[2], max(it[1 if s < 0 else 2][3] for it in sws))
+        gs = [g[0 if s < 0 else 1] for g in sws]
+        box("m2", gs[0][0], min(g[1] for g in gs), gs[0][2], max(g[3] for g in gs))
+        # its edge stack, where the bias resistor's Metal2 (ap(k) / an(k), below) lands
+        stack(*side((13.7, y1 + 0.1, 14.2, y2 - 0.1), s), "m2", "m5", skip=("m5",))
     BANK[bit] = (y1, y2, sws)
+BANK_TOP = ys[-1] + ROW
 
 # ---- switch gates: one Metal3 line a bit up the bank's centre, a Metal4 stub onto each block
 XG = {0: -1.1, 1: -0.55, 2: 0.0, 3: 0.55, 4: 1.1}      # g(k) lines
 TRACK0 = BANK_TOP + 0.6                                 # routing channel above the bank
-TRK = {**{("g", k): TRACK0 + 0.6 * k for k in range(5)}, **{("nb", k): TRACK0 + 3.0 + 0.6 * k for k in range(5)}}
+TRK = {(net, k): TRACK0 + dy + 0.6 * k for net, dy in (("g", 0.0), ("nb", 3.0)) for k in range(5)}
 
 
 def track(name, k, x1, x2):
     """A Metal4 track of the channel from x1 to x2 (0.3 wide)."""
-    y = TRK[name, k]
-    box("m4", min(x1, x2), y, max(x1, x2), y + 0.3)
-    return y
+    box("m4", x1, TRK[name, k], x2, TRK[name, k] + 0.3)
 
 
-def v3_at(x, y, w=0.4, h=0.4):
-    """Via3 with Metal3 and Metal4 pads centred at (x, y)."""
-    box("m3", x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-    box("m4", x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-    box("v3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def v2_at(x, y, w=0.4, h=0.4):
-    box("m2", x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-    box("m3", x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-    box("v2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-for bit, (y1, y2, sws) in BANK.items():
-    top_l, top_r = sws[-1][1], sws[-1][2]          # the block's topmost switch's gate straps
+for bit, (_, _, sws) in BANK.items():
+    top_l, top_r = sws[-1]                     # the block's topmost switch's gate straps
     ys = (top_l[1] + top_l[3]) / 2
     for st in (top_l, top_r):
         xc = (st[0] + st[2]) / 2
-        v2_at(xc, ys, 0.3, 0.5)
-        v3_at(xc, ys, 0.3, 0.5)
+        via_at("m2", xc, ys, 0.3, 0.5)
+        via_at("m3", xc, ys, 0.3, 0.5)
     box("m4", (top_l[0] + top_l[2]) / 2 - 0.15, ys - 0.15, (top_r[0] + top_r[2]) / 2 + 0.15, ys + 0.15)
     yt = TRK["g", bit] + 0.15
     box("m3", XG[bit] - 0.15, ys - 0.15, XG[bit] + 0.15, yt + 0.15)
-    box("v3", XG[bit] - 0.095, ys - 0.095, XG[bit] + 0.095, ys + 0.095)
-    box("v3", XG[bit] - 0.095, yt - 0.095, XG[bit] + 0.095, yt + 0.095)
+    cut("v3", XG[bit], ys)
+    cut("v3", XG[bit], yt)
 
 # ---- bias resistors of the switch nodes: rp(k) left, rn(k) right, in the strips beside the bank
 # (column, bottom of the body, which end is ap(k)/an(k)); the other end is nb(k)
@@ -445,33 +426,21 @@ for bit, (x0, yb, ap_end) in RES.items():
     for s in (-1, 1):
         fx = x0 if s < 0 else -x0 - 0.5
         Frame(fx, yb).pcell("rhigh", w="0.5u", l="17u", b=0)
+        xc = fx + 0.25
         ends = {"bottom": yb - 0.325, "top": yb + 17.325}
-        for end, yv in ends.items():
-            box("m1", fx - 0.05, yv - 0.175, fx + 0.55, yv + 0.175)
-            box("m2", fx - 0.05, yv - 0.175, fx + 0.55, yv + 0.175)
-            box("v1", fx + 0.155, yv - 0.095, fx + 0.345, yv + 0.095)
+        for yv in ends.values():
+            stack(*rpad(xc, yv), "m1", "m2")
         # ap(k) / an(k): Metal2 to the block plate's edge, then Via2..Via4 up to the plate
         ya = ends[ap_end]
-        edge = 13.7 if s > 0 else -13.7
-        box("m2", min(fx + 0.25, edge), ya - 0.15, max(fx + 0.25, edge), ya + 0.15)
+        box("m2", xc, ya - 0.15, s * 13.7, ya + 0.15)
         # nb(k): Via2 and a Metal3 jog to the lane, Via3, and the lane up to the channel
         yn = ends["top" if ap_end == "bottom" else "bottom"]
-        xl = LANE[bit] if s < 0 else -LANE[bit]
-        v2_at(fx + 0.25, yn, 0.4, 0.4)
-        box("m3", min(fx + 0.25, xl) - 0.15, yn - 0.15, max(fx + 0.25, xl) + 0.15, yn + 0.15)
-        v3_at(xl, yn)
-        yt = TRK["nb", bit]
-        box("m4", xl - 0.15, yn - 0.15, xl + 0.15, yt + 0.3)
+        xl = -s * LANE[bit]
+        via_at("m2", xc, yn)
+        box("m3", min(xc, xl) - 0.15, yn - 0.15, max(xc, xl) + 0.15, yn + 0.15)
+        via_at("m3", xl, yn)
+        box("m4", xl - 0.15, yn - 0.15, xl + 0.15, TRK["nb", bit] + 0.3)
     track("nb", bit, LANE[bit] - 0.15, -LANE[bit] + 0.15)
-for bit, (y1, y2, sws) in BANK.items():                # plate-edge stacks for the stubs above
-    for s in (-1, 1):
-        b = (13.7, y1 + 0.1, 14.2, y2 - 0.1)
-        stack(*(b if s > 0 else mirror_x(b)), "m2", "m4")
-        via_array("v4", *(b if s > 0 else mirror_x(b)), 0.19, 0.29, 0.05)
-# substrate ties in the strips (latch-up distance of the switches and the resistors' neighbours)
-for s in (-1, 1):
-    b = (19.2, BANK_Y - 0.5, 19.6, BANK_TOP)
-    ptap(*(b if s > 0 else mirror_x(b)))
 
 # ---- band inverters: two rows like standard cells, sharing their vdd rail and NWell ---------
 # Unit: nmos 0.5u/0.13u at y 0 .. 0.5, pmos 1u/0.13u at y 2.2 .. 3.2, gates joined by poly with an
@@ -487,70 +456,59 @@ def inverter(f):
     fp = Frame()
     fp.t = f.t * db.DTrans(db.DVector(0, 2.2))
     fp.pcell("pmos", w="1u", l="0.13u", ng=1)
-    f.box("poly", 0.34, 0.68, 0.47, 2.02)
-    f.box("poly", 0.0, 0.73, 0.47, 1.03)
-    f.box("cont", 0.07, 0.80, 0.23, 0.96)
-    f.box("m1", -0.03, 0.70, 0.33, 1.06)
-    f.box("v1", 0.055, 0.785, 0.245, 0.975)
-    f.box("m1", 0.58, 0.5, 0.74, 2.2)
-    f.box("m1", 0.50, 1.35, 0.80, 1.75)
-    f.box("v1", 0.555, 1.455, 0.745, 1.645)
-    f.box("m1", 0.07, -0.45, 0.23, 0.0)
-    f.box("m1", 0.07, 3.2, 0.23, 3.65)
+    for layer, b in (("poly", (0.34, 0.68, 0.47, 2.02)), ("poly", (0.0, 0.73, 0.47, 1.03)),
+                     ("cont", (0.07, 0.80, 0.23, 0.96)), ("m1", (-0.03, 0.70, 0.33, 1.06)),
+                     ("v1", (0.055, 0.785, 0.245, 0.975)), ("m1", (0.58, 0.5, 0.74, 2.2)),
+                     ("m1", (0.50, 1.35, 0.80, 1.75)), ("v1", (0.555, 1.455, 0.745, 1.645)),
+                     ("m1", (0.07, -0.45, 0.23, 0.0)), ("m1", (0.07, 3.2, 0.23, 3.65))):
+        f.box(layer, *b)
 
 
-def row_frame(y0, flip):
-    return (lambda x: Frame(x, y0, rot=0, mirror=flip))
-
-
-# row A holds bits 4 and 0 (first stage, then its 2^k second stages), row B bits 3, 2 and 1
-ROWS = {"A": (ROW_A, False, [("1", 4), *[("2", 4)] * 16, ("1", 0), ("2", 0)]),
-        "B": (ROW_B, True, [("1", 3), *[("2", 3)] * 8, ("1", 2), *[("2", 2)] * 4, ("1", 1), *[("2", 1)] * 2])}
+# row A holds bits 4 and 0, row B bits 3, 2 and 1: each bit's first stage, then its 2^k second
+# stages
+ROWS = {"A": (ROW_A, False, (4, 0)), "B": (ROW_B, True, (3, 2, 1))}
 INV = {}
-for name, (y0, flip, units) in ROWS.items():
-    x0 = -round((len(units) - 1) * UNIT + 0.81, 4) / 2
-    x0 = snap(x0)
-    mk = row_frame(y0, flip)
+for name, (y0, flip, bits) in ROWS.items():
+    n = sum(1 + 2 ** bit for bit in bits)
+    x0 = snap(-round((n - 1) * UNIT + 0.81, 4) / 2)
+    xe = x0 + (n - 1) * UNIT + 0.81
     sgn = -1 if flip else 1
-    yy = (lambda y0, sgn: (lambda v: y0 + sgn * v))(y0, sgn)
-    for u, (stage, bit) in enumerate(units):
-        inverter(mk(x0 + u * UNIT))
-    xe = x0 + (len(units) - 1) * UNIT + 0.81
+    yy = (lambda y0, sgn: lambda v: y0 + sgn * v)(y0, sgn)      # row y to global y
+    for u in range(n):
+        inverter(Frame(x0 + u * UNIT, y0, rot=0, mirror=flip))
     # rails: vss (ptap) below the nmos, vdd (ntap) above the pmos, NWell and pSD over the pmos
-    ptap(x0 - 0.6, min(yy(-1.0), yy(-0.5)), xe + 0.6, max(yy(-1.0), yy(-0.5)))
-    box("m1", -19.6, min(yy(-1.05), yy(-0.45)), 19.6, max(yy(-1.05), yy(-0.45)))
-    box("m2", -19.6, min(yy(-1.05), yy(-0.45)), 19.6, max(yy(-1.05), yy(-0.45)))
-    via_array("v1", x0 - 0.6, min(yy(-1.05), yy(-0.45)), xe + 0.6, max(yy(-1.05), yy(-0.45)), 0.19, 0.29, 0.05)
-    ntap(x0 - 0.6, min(yy(3.7), yy(4.2)), xe + 0.6, max(yy(3.7), yy(4.2)))
-    box("m1", x0 - 0.6, min(yy(3.65), yy(4.25)), xe + 0.6, max(yy(3.65), yy(4.25)))
-    box("nw", x0 - 0.95, min(yy(1.89), yy(4.6)), xe + 0.95, max(yy(1.89), yy(4.6)))
-    box("psd", x0 - 0.18, min(yy(1.9), yy(3.5)), xe + 0.18, max(yy(1.9), yy(3.5)))
-    INV[name] = (x0, y0, flip, units, yy)
-
-
-def seg(row, track, u1, u2, x_lo=None, x_hi=None):
-    """The Metal2 of one track of a row over units u1..u2 (pads included), widened to x_lo/x_hi."""
-    x0, y0, flip, units, yy = INV[row]
-    t = IN_T if track == "in" else OUT_T
-    px = (-0.03, 0.33) if track == "in" else (0.50, 0.80)
-    if u1 == u2 and x_lo is None and x_hi is None:
-        px = (px[0] - 0.1, px[1] + 0.1)          # a lone pad: Metal2 area
-    a = x0 + u1 * UNIT + px[0] if x_lo is None else x_lo
-    b = x0 + u2 * UNIT + px[1] if x_hi is None else x_hi
-    box("m2", a, min(yy(t[0]), yy(t[1])), b, max(yy(t[0]), yy(t[1])))
-    return (min(yy(t[0]), yy(t[1])) + max(yy(t[0]), yy(t[1]))) / 2
+    ptap(x0 - 0.6, yy(-1.0), xe + 0.6, yy(-0.5))
+    for layer in ("m1", "m2"):
+        box(layer, -19.6, yy(-1.05), 19.6, yy(-0.45))
+    via_array("v1", x0 - 0.6, yy(-1.05), xe + 0.6, yy(-0.45))
+    ntap(x0 - 0.6, yy(3.7), xe + 0.6, yy(4.2))
+    box("m1", x0 - 0.6, yy(3.65), xe + 0.6, yy(4.25))
+    box("nw", x0 - 0.95, yy(1.89), xe + 0.95, yy(4.6))
+    box("psd", x0 - 0.18, yy(1.9), xe + 0.18, yy(3.5))
+    INV[name] = (x0, xe, bits, yy)
 
 
 def ux(row, u, dx):
     return INV[row][0] + u * UNIT + dx
 
 
+def seg(row, track, u1, u2, x_lo=None, x_hi=None):
+    """The Metal2 of one track of a row over units u1..u2 (pads included), widened to x_lo/x_hi."""
+    yy = INV[row][3]
+    t = IN_T if track == "in" else OUT_T
+    px = (-0.03, 0.33) if track == "in" else (0.50, 0.80)
+    if u1 == u2 and x_lo is None and x_hi is None:
+        px = (px[0] - 0.1, px[1] + 0.1)          # a lone pad: Metal2 area
+    box("m2", ux(row, u1, px[0]) if x_lo is None else x_lo, yy(t[0]),
+        ux(row, u2, px[1]) if x_hi is None else x_hi, yy(t[1]))
+    return (yy(t[0]) + yy(t[1])) / 2
+
+
 # groups: first stage at unit i, its m second stages at i+1 .. i+m; a Metal3 jumper between them
-DROPS = {}                      # net: (x, y of the row's track) where a Metal3 line leaves the row
-for row, (y0, flip, units, *_) in ((r, INV[r][1:]) for r in INV):
+DROPS, B_IN = {}, {}    # (net, k) / k: (x, y of the row's track) where a Metal3 line leaves the row
+for row, (x0, xe, bits, yy) in INV.items():
     u = 0
-    while u < len(units):
-        stage, bit = units[u]
+    for bit in bits:
         m = 2 ** bit
         yin_b = seg(row, "in", u, u)                                   # b(k)
         yout_nb = seg(row, "out", u, u, x_hi=ux(row, u, 1.15))          # nb(k), first stage
@@ -559,30 +517,28 @@ for row, (y0, flip, units, *_) in ((r, INV[r][1:]) for r in INV):
         xj = ux(row, u, 1.0)
         box("m3", xj - 0.15, min(yin_nb, yout_nb) - 0.15, xj + 0.15, max(yin_nb, yout_nb) + 0.15)
         for yv in (yin_nb, yout_nb):
-            box("v2", xj - 0.095, yv - 0.095, xj + 0.095, yv + 0.095)
+            cut("v2", xj, yv)
         DROPS["nb", bit] = (xj, yout_nb)
-        DROPS["b", bit] = (ux(row, u, 0.15), yin_b)
+        B_IN[bit] = (ux(row, u, 0.15), yin_b)
         DROPS["g", bit] = (ux(row, u + 1 + (m // 2 if m > 2 else 0), 0.65), yout_g)
         u += 1 + m
 # drops into the channel: nb(k) from its jumper, g(k) from its group's output track
 for (net, bit), (x, y) in DROPS.items():
-    if net == "b":
-        continue
     yt = TRK[net, bit] + 0.15
-    box("v2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    cut("v2", x, y)
     box("m2", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
     box("m3", x - 0.15, yt - 0.15, x + 0.15, y + 0.15)
-    box("v3", x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+    cut("v3", x, yt)
     if net == "g":
         track("g", bit, min(x, XG[bit]) - 0.15, max(x, XG[bit]) + 0.15)
 # band inputs b(k): Metal3 up from the first stage's input, a Metal4 jog, then a lane at the left
 BLANE = {k: -17.75 - 0.55 * (4 - k) for k in range(5)}
 YJOG = {k: ROW_B + 1.5 + 0.6 * k for k in range(5)}
 for bit in range(5):
-    x, y = DROPS["b", bit]
-    box("v2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    x, y = B_IN[bit]
+    cut("v2", x, y)
     box("m3", x - 0.15, y - 0.15, x + 0.15, YJOG[bit] + 0.3)
-    box("v3", x - 0.095, YJOG[bit] + 0.055, x + 0.095, YJOG[bit] + 0.245)
+    cut("v3", x, YJOG[bit] + 0.15)
     box("m4", BLANE[bit] - 0.15, YJOG[bit], x + 0.15, YJOG[bit] + 0.3)
 INV_TOP = YJOG[4] + 0.6
 
@@ -593,96 +549,75 @@ VAR_Y = FIX_Y + 6.0
 VAR = {}
 for s in (1, -1):
     f = Frame(17.75, VAR_Y, rot=1)
-    f = f if s > 0 else f.mirrored()
-    v = Mos(f, "nmos", 20, 0.25, 10, up=lambda i: False, gate=("top",), cw=0.6, bar_m2=False)
+    v = Mos(f if s > 0 else f.mirrored(), "nmos", 20, 0.25, 10, up=lambda i: False, gate=("top",),
+            cw=0.6, bar_m2=False)
     bar = v.g(0.0, 2.25, v.len, 2.55)
-    col = v.g(*v.bot)
-    st = (13.5, bar[1], 15.5, bar[3]) if s > 0 else (-15.5, bar[1], -13.5, bar[3])
-    via_array("v1", max(bar[0], st[0]), bar[1], min(bar[2], st[2]), bar[3], 0.19, 0.29, 0.05)
+    st = side((13.5, bar[1], 15.5, bar[3]), s)
+    via_array("v1", max(bar[0], st[0]), bar[1], min(bar[2], st[2]), bar[3])
     stack(*st, "m2", "tm2")
-    box("m2", *col)
-    via_array("v1", *col, 0.19, 0.29, 0.05)
-    VAR[s] = col
-# substrate tie for the varactors and their neighbours (latch-up)
-for s in (-1, 1):
-    b = (19.2, BANK_TOP, 19.6, VAR_Y + 8.0)
-    ptap(*(b if s > 0 else mirror_x(b)))
+    VAR[s] = v.g(*v.bot)
+    stack(*VAR[s], "m1", "m2", skip=("m1",))
 
 # ---- tail: 32 x 2u/0.5u mirrored from the diode at the centre of a 3-row array (10, 12, 10) --
 TAIL_Y = FIX_Y + 20.8
 TROW = 4.8
-tail_rows = []
-for r in range(3):                       # r = 0 bottom .. 2 top (next to the pair)
-    y = TAIL_Y + r * TROW
-    strips = []
-    for p in range(-6, 7):
-        if (p == 0 and r != 1) or (abs(p) == 6 and r != 1):   # the outer rows end at |p| = 5
-            continue
+tail_rows = [TAIL_Y + r * TROW for r in range(3)]      # r = 0 bottom .. 2 top (next to the pair)
+for r, y in enumerate(tail_rows):
+    ps = [p for p in range(-6, 7) if r == 1 or p not in (-6, 0, 6)]   # the outer rows end at |p| = 5
+    for p in ps:
         xu = 1.6 * p - 0.59
-        diode = (p == 0 and r == 1)
-        m = Mos(Frame(xu, y), "nmos", 2, 0.5, 1, up=(lambda i: None if i == 1 else False) if diode
-                else (lambda i: i == 1 if i == 1 else False), gate=("top",), cw=0.6)
-        if diode:
-            box("m1", xu + 0.95, y + 2.0, xu + 1.11, y + 2.3)     # drain to its own gate: ibias
-        strips.append((p, xu + 1.03))
-    # tail collector (split at the diode), vss rail with ties, ibias strap
-    xs = [x for p, x in strips if not (p == 0 and r == 1)]
-    if r == 1:
-        box("m1", xs[0] - 0.08, y + 2.75, max(x for p, x in strips if p < 0) + 0.08, y + 3.35)
-        box("m1", min(x for p, x in strips if p > 0) - 0.08, y + 2.75, xs[-1] + 0.08, y + 3.35)
-    else:
-        box("m1", xs[0] - 0.08, y + 2.75, xs[-1] + 0.08, y + 3.35)
+        Mos(Frame(xu, y), "nmos", 2, 0.5, 1, up=(lambda i: None if i == 1 else False) if p == 0
+            else (lambda i: i == 1), gate=("top",))
+        if p == 0:                       # the diode: its drain to its own gate, ibias
+            box("m1", xu + 0.95, y + 2.0, xu + 1.11, y + 2.3)
+    # tail collector (split at the diode), vss rail with ties, gate strap (tg)
+    drain = (lambda p: 1.6 * p - 0.59 + 1.03)          # a unit's drain strip
+    for a, b in ((ps[0], -1), (1, ps[-1])) if r == 1 else ((ps[0], ps[-1]),):
+        box("m1", drain(a) - 0.08, y + 2.75, drain(b) + 0.08, y + 3.35)
     ptap(-10.4, y - 1.0, 10.4, y - 0.5)
     box("m1", -19.6, y - 1.05, 19.6, y - 0.45)
     box("m2", -10.6, y - 1.05, 10.6, y - 0.45)
-    via_array("v1", -10.4, y - 1.05, 10.4, y - 0.45, 0.19, 0.29, 0.05)
+    via_array("v1", -10.4, y - 1.05, 10.4, y - 0.45)
     if r == 1:                           # tg, split about the diode, whose gate is ibias
         box("m2", -11.3, y + 2.25, -1.6, y + 2.55)
         box("m2", 0.95, y + 2.25, 11.3, y + 2.55)
     else:
         box("m2", -11.3 if r < 2 else -16.9, y + 2.25, 11.3, y + 2.55)
-    tail_rows.append(y)
-box("m2", -11.3, TAIL_Y + 2.25, -11.0, TAIL_Y + 2 * TROW + 2.55)       # tail gate straps (tg) joined
-box("m2", 11.0, TAIL_Y + 2.25, 11.3, TAIL_Y + 2 * TROW + 2.55)
+both("m2", 11.0, TAIL_Y + 2.25, 11.3, TAIL_Y + 2 * TROW + 2.55)       # tail gate straps (tg) joined
 # the diode's gate (ibias) from its own strap up to Metal5, then left and up the strip (IB_X)
 DIODE_Y = TAIL_Y + TROW + 2.4
 IB_X = (-17.35, -16.95)
 for lay, vl in (("v2", "m3"), ("v3", "m4"), ("v4", "m5")):
     box(vl, -0.2, DIODE_Y - 0.2, 0.2, DIODE_Y + 0.2)
-    box(lay, -0.095, DIODE_Y - 0.095, 0.095, DIODE_Y + 0.095)
+    cut(lay, 0.0, DIODE_Y)
 box("m5", IB_X[0], DIODE_Y - 0.25, 0.2, DIODE_Y + 0.25)
 for x in (-7.0, -3.2, 3.2, 7.0):                                        # tail collectors joined
     for y in tail_rows:
         box("m2", x - 0.2, y + 2.8, x + 0.2, y + 3.35)
-        box("v1", x - 0.095, y + 2.98, x + 0.095, y + 3.17)
-        box("v2", x - 0.095, y + 2.98, x + 0.095, y + 3.17)
+        cut("v1", x, y + 3.075)
+        cut("v2", x, y + 3.075)
     box("m3", x - 0.2, tail_rows[0] + 2.8, x + 0.2, tail_rows[-1] + 3.35)
-for s in (-1, 1):
-    b = (19.2, VAR_Y + 8.0, 19.6, tail_rows[-1] + 0.5)
-    ptap(*(b if s > 0 else mirror_x(b)))
+# substrate ties in the strips (latch-up), in three lengths: beside the bank (distance of the
+# switches and the resistors' neighbours), the varactors and their neighbours, and the tail
+for y1, y2 in ((BANK_Y - 0.5, BANK_TOP), (BANK_TOP, VAR_Y + 8.0), (VAR_Y + 8.0, tail_rows[-1] + 0.5)):
+    for s in (-1, 1):
+        ptap(*side((19.2, y1, 19.6, y2), s))
 
 # ---- the cross-coupled pair: xm1 (left, drain outp) and xm2 (right, drain outn), mirrored ---
 # Gate bars on the source side: the drains' side holds nothing but the drains and their risers,
 # so that the gate wiring (the other tank node) stays away from them (20 -> 6 fF outp-outn).
 PY = tail_rows[-1] + 4.4
+RIS = (PY + 2.4, PY + 4.95)                     # drain risers from Metal2 to TopMetal2
 pair = {}
 for s in (1, -1):
-    f = Frame(0.5, PY) if s > 0 else Frame(0.5, PY).mirrored()
-    pair[s] = Mos(f, "nmos", 60, 0.13, 30, up=lambda i: i % 2 == 1, gate=("bottom",), cw=0.8)
-RIS = (PY + 2.4, PY + 4.95)                     # drain risers from Metal2 to TopMetal2
-for s in (1, -1):
-    m = pair[s]
+    f = Frame(0.5, PY)
+    m = pair[s] = Mos(f if s > 0 else f.mirrored(), "nmos", 60, 0.13, 30, up=lambda i: i % 2 == 1,
+                      gate=("bottom",), cw=0.8)
     col = m.g(*m.top)
-    lo, hi = (0.5, 16.0) if s > 0 else (-16.0, -0.5)
-    box("m2", col[0], RIS[0], col[2], col[3])
-    via_array("v1", col[0], RIS[0], col[2], col[3], 0.19, 0.29, 0.05)
+    stack(col[0], RIS[0], col[2], col[3], "m1", "m3", skip=("m1", "m3"))   # the drains' collector
     for lay in ("m3", "m4"):
-        box(lay, lo, RIS[0], hi, RIS[1])
-    via_array("v2", col[0], RIS[0], col[2], col[3], 0.19, 0.29, 0.05)
-    lo5, hi5 = (1.0, 16.0) if s > 0 else (-16.0, -1.0)
-    via_array("v3", lo5, RIS[0], hi5, RIS[1], 0.19, 0.29, 0.05)
-    stack(lo5, RIS[0], hi5, RIS[1], "m5", "tm2")
-    via_array("v4", lo5, RIS[0], hi5, RIS[1], 0.19, 0.29, 0.05)
+        box(lay, *side((0.5, RIS[0], 16.0, RIS[1]), s))
+    stack(*side((1.0, RIS[0], 16.0, RIS[1]), s), "m3", "tm2", skip=("m3", "m4"))
 # cross-coupling through the gap on the axis, the two sides alike: each gate strap carries Metal3
 # to an inner leg beside the axis, which rises to a Metal4 bridge across the axis, and an outer
 # leg in Metal3 rises from the bridge's far end into the other side's drain riser. The bridges
@@ -699,22 +634,20 @@ for s in (-1, 1):                    # s: the side of the gate strap (the drain 
     outer = (-s * XLEG_OUT[0], -s * XLEG_OUT[1])
     yb = YBR[s]
     box("m3", min(g[0], *inner), g[1], max(g[2], *inner), g[3])           # over the strap
-    via_array("v2", g[0], g[1], g[2], g[3], 0.19, 0.29, 0.05)
-    box("m3", min(inner), g[1], max(inner), yb + 0.3)                      # inner leg
+    via_array("v2", *g)
+    box("m3", inner[0], g[1], inner[1], yb + 0.3)                          # inner leg
     box("m4", min(*inner, *outer), yb, max(*inner, *outer), yb + 0.3)      # bridge
-    box("m3", min(outer), yb, max(outer), LEG_TOP)                         # outer leg
+    box("m3", outer[0], yb, outer[1], LEG_TOP)                             # outer leg
     for leg in (inner, outer):
-        xc = (leg[0] + leg[1]) / 2
-        box("v3", xc - 0.095, yb + 0.055, xc + 0.095, yb + 0.245)
+        cut("v3", (leg[0] + leg[1]) / 2, yb + 0.15)
 
 # ---- the tank's TopMetal2: spines over the bank, up past the varactors to the pair, ports ----
-for s in (1, -1):
-    for b in ((4.9, BANK_Y - 0.2, 12.9, BANK_TOP),          # over the bank's top plates
-              (9.6, BANK_TOP - 4.0, 13.5, RIS[1]),          # up to the pair's risers
-              (3.0, RIS[1] - 0.5, 9.0, RIS[1] + 4.0),      # the coil's landing (port)
-              (STRAP[0], 0.41, STRAP[1], CAP_TOP - 1.0),    # over the coupling caps' top plates
-              (12.9, 95.0, STRAP[0] + 0.5, 105.0)):         # spine to the coupling caps
-        box("tm2", *(b if s > 0 else mirror_x(b)))
+for b in ((4.9, BANK_Y - 0.2, 12.9, BANK_TOP),          # over the bank's top plates
+          (9.6, BANK_TOP - 4.0, 13.5, RIS[1]),          # up to the pair's risers
+          (3.0, RIS[1] - 0.5, 9.0, RIS[1] + 4.0),      # the coil's landing (port)
+          (STRAP[0], 0.41, STRAP[1], CAP_TOP - 1.0),    # over the coupling caps' top plates
+          (12.9, 95.0, STRAP[0] + 0.5, 105.0)):         # spine to the coupling caps
+    both("tm2", *b)
 PORT_Y = RIS[1] + 4.0
 
 # ---- band inputs up the left strip; vtune across the top; ibias to xcib ----------------------
@@ -727,7 +660,7 @@ for s in (1, -1):
     col = VAR[s]
     xc = (col[0] + col[2]) / 2
     box("m2", xc - 0.15, col[1], xc + 0.15, YV + 0.4)
-    v2_at(xc, YV + 0.2)
+    via_at("m2", xc, YV + 0.2)
 box("m3", VAR[-1][0], YV, VAR[1][2], YV + 0.4)
 label("m3", "vtune", 0.0, YV + 0.2)
 # the tail gate's filter above the left column: xrf (rhigh, 16 stripes, both ends at its
@@ -744,15 +677,13 @@ box("m2", -16.9, tail_rows[-1] + 2.25, -16.6, PORT_Y + 2.0)
 stack(-16.9, PORT_Y + 2.0, -15.2, PORT_Y + 4.0, "m2", "tm1")   # up to a TopMetal1 strap
 box("tm1", XCIB[0] + 35.64 - 1.0, PORT_Y + 2.0, -15.2, PORT_Y + 4.0)
 YT = YF + 0.95                           # tg's Metal3 lane
-box("m1", RF_A - 0.3, YF - 0.2, RF_A + 0.3, YF + 0.4)
 stack(RF_A - 0.3, YF - 0.2, RF_A + 0.3, YF + 0.4, "m1", "m3")
 box("m3", RF_A - 0.3, YF - 0.2, RF_A + 0.3, YT + 0.3)
 box("m3", RF_A - 0.3, YT, -16.6, YT + 0.3)
-box("v2", -16.845, YT + 0.055, -16.655, YT + 0.245)
+cut("v2", -16.75, YT + 0.15)
 # ibias: Metal5 up the strip from the diode, along the bottom lane to the resistor's other end
 box("m5", IB_X[0], DIODE_Y - 0.25, IB_X[1], YF + 0.4)
 box("m5", RF_B - 0.3, YF - 0.2, IB_X[1], YF + 0.4)
-box("m1", RF_B - 0.3, YF - 0.2, RF_B + 0.3, YF + 0.4)
 stack(RF_B - 0.3, YF - 0.2, RF_B + 0.3, YF + 0.4, "m1", "m5")
 label("m5", "ibias", -30.0, YF + 0.1)
 
@@ -774,22 +705,20 @@ for s in (-1, 1):
     x0 = -15.25 if s < 0 else 14.75
     Frame(x0, 0.6).pcell("rhigh", w="0.5u", l="1.3u", b=0)
     yt, yb = 0.6 + 1.3 + 0.325, 0.6 - 0.325
-    for yv in (yt, yb):
-        box("m1", x0 - 0.05, yv - 0.175, x0 + 0.55, yv + 0.175)
-    stack(x0 - 0.05, yt - 0.175, x0 + 0.55, yt + 0.175, "m1", "m5")
+    stack(*rpad(x0 + 0.25, yt), "m1", "m5")
     box("m5", x0 - 0.05, yt - 0.175, x0 + 0.55, XMI_Y + 0.6)     # up into the pi / ni bridge
-    stack(x0 - 0.05, yb - 0.175, x0 + 0.55, yb + 0.175, "m1", "m3")
+    stack(*rpad(x0 + 0.25, yb), "m1", "m3")
 YVB = 0.6 - 0.325
 box("m3", -15.3, YVB - 0.175, 15.3, YVB + 0.175)                    # vbi
 RB_Y = -3.5
 Frame(21.5, RB_Y, rot=1).pcell("rhigh", w="0.5u", l="20u", b=0)     # xrbt: vdd (right end) to vbi
 Frame(-1.5, RB_Y, rot=1).pcell("rhigh", w="0.5u", l="6.7u", b=0)    # xrbb: vbi to vss (left end)
-ends = {"vbi_t": 1.5 - 0.325, "vdd": 21.5 + 0.325, "vbi_b": -1.5 + 0.325, "vss": -1.5 - 6.7 - 0.325}
+RB_ENDS = {"vbi_t": 1.5 - 0.325, "vdd": 21.5 + 0.325, "vbi_b": -1.5 + 0.325, "vss": -1.5 - 6.7 - 0.325}
 yr = RB_Y + 0.25
-for name, xv in ends.items():
-    box("m1", xv - 0.175, yr - 0.3, xv + 0.175, yr + 0.3)
-    stack(xv - 0.175, yr - 0.3, xv + 0.175, yr + 0.3, "m1", "m3" if name.startswith("vbi") else "m2")
-    if name.startswith("vbi"):
+for name, xv in RB_ENDS.items():
+    vbi = name.startswith("vbi")
+    stack(*rpad(xv, yr, turned=True), "m1", "m3" if vbi else "m2")
+    if vbi:
         box("m3", xv - 0.175, yr - 0.3, xv + 0.175, YVB + 0.175)
 # the switch's gate down to the port inj
 box("m2", -0.25, -8.5, 0.25, gj[3])
@@ -805,15 +734,11 @@ FIX_TOP = -2.0                           # MIM top: its Metal5 0.8 below the col
 FIX_BOT = FIX_TOP - FIXW
 for s in (-1, 1):
     cell = Frame(FIX_X if s > 0 else -FIX_X - FIXW, FIX_BOT).pcell("cmim", w=f"{FIXW}u", l=f"{FIXW}u")
-    tm = cell.dbbox_per_layer(LY.layer(*L["tm1"]))              # the PCell's top plate (its inset
-    strap = (STRAP[0], FIX_BOT + tm.bottom, STRAP[1], 0.41)      # depends on the size)
-    box("tm2", *(strap if s > 0 else mirror_x(strap)))          # TopMetal2 down the column
-    tv = (FIX_X + tm.left, FIX_BOT + tm.bottom, STRAP[1], FIX_BOT + tm.top)
-    via_array("tv2", *(tv if s > 0 else mirror_x(tv)), 0.9, 1.06, 0.5)
+    tm = cell.dbbox_per_layer(LY.layer(*L["tm1"]))   # the PCell's top plate (its inset depends on the size)
+    box("tm2", *side((STRAP[0], FIX_BOT + tm.bottom, STRAP[1], 0.41), s))          # TopMetal2 down the column
+    via_array("tv2", *side((FIX_X + tm.left, FIX_BOT + tm.bottom, STRAP[1], FIX_BOT + tm.top), s))
     tab = (FIX_X - 0.6, FIX_BOT - 1.6, FIX_X + FIXW + 0.6, FIX_BOT - 0.6)   # the plate's Metal5 tab
-    box("m5", *(tab if s > 0 else mirror_x(tab)))
-    stack(*(tab if s > 0 else mirror_x(tab)), "m1", "m4")
-    via_array("v4", *(tab if s > 0 else mirror_x(tab)), 0.19, 0.29, 0.05)
+    stack(*side(tab, s), "m1", "m5")                                        # down to the vss rail
 FIX_RAIL = (FIX_BOT - 1.6, FIX_BOT - 1.0)
 box("m1", -(FIX_X + FIXW + 0.6), FIX_RAIL[0], FIX_X + FIXW + 0.6, FIX_RAIL[1])  # vss rail
 box("m1", -19.6, FIX_RAIL[0], -19.2, -2.0)                       # up to the left vss trunk
@@ -822,26 +747,21 @@ box("m2", -0.25, BOT, 0.25, -8.5)        # the port inj down to it (Metal2 over 
 
 # ---- supplies -------------------------------------------------------------------------------
 YB = -2.3                                                            # bottom rails
-box("m1", -19.6, YB, ends["vss"] + 0.175, YB + 0.3)                   # vss: left trunk to xrbb
-box("m1", ends["vss"] - 0.175, YB, ends["vss"] + 0.175, yr + 0.3)
+VSS_X, VDD_XR = RB_ENDS["vss"], RB_ENDS["vdd"]
+box("m1", -19.6, YB, VSS_X + 0.175, YB + 0.3)                         # vss: left trunk to xrbb
+box("m1", VSS_X - 0.175, YB, VSS_X + 0.175, yr + 0.3)
 box("m1", -19.6, YB, -19.2, BANK_Y - 0.5)                             # left vss trunk, lower part
-for s in (-1, 1):                                                    # xmi's ties to the trunks
-    b = (3.1, XMI_Y + 61.5, 19.6, XMI_Y + 62.1)
-    box("m1", *(b if s > 0 else mirror_x(b)))
-    b = (19.2, XMI_Y + 61.5, 19.6, BANK_Y - 0.5)
-    box("m1", *(b if s > 0 else mirror_x(b)))
+both("m1", 3.1, XMI_Y + 61.5, 19.6, XMI_Y + 62.1)                     # xmi's ties to the trunks
+both("m1", 19.2, XMI_Y + 61.5, 19.6, BANK_Y - 0.5)
 VDD_X = (19.9, 20.3)
 box("m2", VDD_X[0], YB, VDD_X[1], PORT_Y)                             # vdd trunk, right strip
-box("m2", VDD_X[0], YB, ends["vdd"] + 0.175, YB + 0.3)
-box("m2", ends["vdd"] - 0.175, YB, ends["vdd"] + 0.175, yr + 0.3)
+box("m2", VDD_X[0], YB, VDD_XR + 0.175, YB + 0.3)
+box("m2", VDD_XR - 0.175, YB, VDD_XR + 0.175, yr + 0.3)
 label("m2", "vdd", (VDD_X[0] + VDD_X[1]) / 2, PORT_Y - 0.3)
-for row in ("A", "B"):                                               # inverter rows' vdd rails
-    x0, y0, flip, units, yy = INV[row]
-    xe = x0 + (len(units) - 1) * UNIT + 0.81
-    y1, y2 = min(yy(3.65), yy(4.25)), max(yy(3.65), yy(4.25))
-    box("m1", xe + 0.6, y1, 19.0, y2)
-    box("m2", 18.4, y1, VDD_X[1], y2)
-    via_array("v1", 18.4, y1, 19.0, y2, 0.19, 0.29, 0.05)
+for x0, xe, bits, yy in INV.values():                                # inverter rows' vdd rails
+    box("m1", xe + 0.6, yy(3.65), 19.0, yy(4.25))
+    box("m2", 18.4, yy(3.65), VDD_X[1], yy(4.25))
+    via_array("v1", 18.4, yy(3.65), 19.0, yy(4.25))
 # vss up the left strip to the top, the port, and xcib's bottom plate
 box("m1", -19.6, tail_rows[-1] + 0.5, -19.2, PORT_Y + 3.0)
 stack(-19.9, PORT_Y + 1.8, -18.9, PORT_Y + 3.0, "m1", "m5")
