@@ -227,6 +227,28 @@ def parabola(vts, f3):
     return np.polyfit(vts, f3, 2)
 
 
+def through_point(vts, f3, v, f):
+    """The band's three points (f3 at vts: the DAC's bottom, middle and top) with the middle one
+    moved so that the model's parabola through them passes through (v, f), a measured point
+    between them: the ends stay. The varactors' curve is flat near the DAC's bottom and steep
+    near its top, so the parabola through the three points alone reads the frequency between
+    the middle and the top several MHz low (the drawn core at tt, band 13: 5 MHz at 0.73 V),
+    and the model's lock code and the pull runs' codes with it; through the measured point at
+    the loop's operating point the model holds the frequency there."""
+    vts, f3 = _finite("through_point", vts, f3)
+    v, f = float(v), float(f)
+    if vts.size != 3 or len(set(vts.tolist())) != 3 or not (math.isfinite(v) and math.isfinite(f)):
+        raise measure.MeasureError("through_point: three distinct vtune points and a finite point are needed")
+    lo, mid, hi = vts
+    if not min(lo, hi) < v < max(lo, hi):
+        raise measure.MeasureError(f"through_point: {v:g} V is not between the ends")
+    # Lagrange basis on (lo, mid, hi) at v; the middle's weight is zero only at the ends
+    w_lo = (v - mid) * (v - hi) / ((lo - mid) * (lo - hi))
+    w_mid = (v - lo) * (v - hi) / ((mid - lo) * (mid - hi))
+    w_hi = (v - lo) * (v - mid) / ((hi - lo) * (hi - mid))
+    return np.array([f3[0], (f - w_lo * f3[0] - w_hi * f3[2]) / w_mid, f3[2]])
+
+
 def gain_hz_per_v(vts, f3, v):
     """Slope of the band's parabola at vtune v (Hz/V)."""
     return float(np.polyval(np.polyder(parabola(vts, f3)), v))
@@ -588,6 +610,7 @@ def correction_runs(bench, f, vts, preset):
     bench.say("param_fcorr_resid_max_mhz", corr["resid_max_hz"] / 1e6)
     bench.say("param_fcorr_resid_other_mhz",
               (corr["resid_ratio_hz"] if corr["rule"] == "offset" else corr["resid_offset_hz"]) / 1e6)
+    corr = dict(corr, preset_3ps_hz=float(f3[-1]))
     return corr, apply_correction(corr, f)
 
 
@@ -837,6 +860,13 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
     # range, the neighbour that the sequencer's rail rule steps to (one band towards the frequency)
     band = tuning_band(fm, band)
     bench.say("param_tune_band", band, "{:d}")
+    # the tuning band's parabola through the 3 ps run at the preset point (where the sweep's
+    # deck runs at 3.2 GHz), so that the model's curve holds the frequency at the loop's code
+    if band == int(preset["band"]):
+        old_mid = fm[band, 1]
+        fm = fm.copy()
+        fm[band] = through_point(vts, fm[band], preset["vtune"], corr["preset_3ps_hz"])
+        bench.say("param_fit_mid_shift_mhz", (fm[band, 1] - old_mid) / 1e6)
     win = window_params(blk["edge_gen_div"])
     code_op, vt_op, f3_op, f15_op, pl, pl_step = operating_point_runs(bench, fm, vts, band,
                                                                       win if pull else None)

@@ -516,3 +516,29 @@ def test_tuning_band_keeps_a_band_that_holds_3g2_and_steps_towards_it_otherwise(
     bad[2, 1] = float("nan")
     with pytest.raises(measure.MeasureError):
         mp.tuning_band(bad, 2)
+
+
+# ---- the tuning band's parabola through a measured point ----------------------------------
+def test_through_point_passes_through_the_point_and_keeps_the_ends():
+    import numpy as np
+    vts = [0.0, 0.6, 1.2]
+    f3 = [3.1855e9, 3.1929e9, 3.2164e9]
+    new = mp.through_point(vts, f3, 0.7266, 3.2020e9)
+    assert new[0] == f3[0] and new[2] == f3[2]
+    assert np.polyval(mp.parabola(vts, new), 0.7266) == pytest.approx(3.2020e9, abs=1.0)
+    # the old parabola read 3.1966 GHz there: the middle point moves up, by more than the gap
+    old_at = np.polyval(mp.parabola(vts, f3), 0.7266)
+    assert 3.1960e9 < old_at < 3.1970e9
+    assert new[1] > f3[1] + (3.2020e9 - old_at)
+    # a point already on the parabola leaves the points as they are
+    assert mp.through_point(vts, f3, 0.3, np.polyval(mp.parabola(vts, f3), 0.3)) == pytest.approx(f3)
+
+
+@pytest.mark.parametrize("args", [([0.0, 0.6, 1.2], [3.1e9, 3.2e9, 3.3e9], 1.3, 3.2e9),
+                                  ([0.0, 0.6, 1.2], [3.1e9, 3.2e9, 3.3e9], 0.0, 3.2e9),
+                                  ([0.0, 0.6, 0.6], [3.1e9, 3.2e9, 3.3e9], 0.3, 3.2e9),
+                                  ([0.0, 0.6, 1.2], [3.1e9, float("nan"), 3.3e9], 0.3, 3.2e9),
+                                  ([0.0, 0.6, 1.2], [3.1e9, 3.2e9, 3.3e9], 0.3, float("inf"))])
+def test_through_point_refuses_points_it_cannot_use(args):
+    with pytest.raises(measure.MeasureError):
+        mp.through_point(*args)
