@@ -35,7 +35,11 @@ never acts. Its noise budget then took the oscillator's gain at that code (0.59 
 29 at the loop's code), which put the tuning loop's bandwidth at 84 Hz and rj_ps at 0.046 ps: not
 an estimate of this design. Fix: the budget takes the oscillator's gain at its own point, the
 preset band and vtune where the tank runs free at 3.2 GHz (budget_kvco_mhz_per_v, benches/
-nepilo_bench.py). The blocks bench's model at band 12 stays open (signoff/pending,
+nepilo_bench.py). Since the tuning band's parabola is drawn through the loop's operating point
+(model-parabola-lock-band.md), the model reads band 13's mid code 5.7 MHz higher than the
+sweep, and both benches' models take band 13 at once at tt (the blocks bench's: code 137.9,
+cold start 64.6 us; signoff sim runs of this state, 2026-12-21); the logic on the real tank
+would still meet band 12 first. The search's margin stays open (signoff/pending,
 band_search_margin).
 
 Open: the search's rule (the band whose mid-code count is nearer the target) does not
