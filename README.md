@@ -203,36 +203,37 @@ minute and a half in a work-tree run, the model's build included):
 
 signoff/pending is the one list of what is unmet or not built, printed by CI with each reason;
 docs/failures/ holds each design failure with its cause and fix. In short:
-- The benches simulate the schematic oscillator core, not its extraction (extracted_loop): on
-  the extraction (one transistor a finger, 433 of them) the loop bench would run several times
-  over CI's time. The drawn core misses core_fmax on its extraction; the fixed MIM that would
-  re-centre it would move the schematic's bands past tune_low, so it waits for the extracted
-  loop. benches/rfmode_check.py checks signoff's extraction against the schematic's device
-  cards (tool_pex_rfmode).
-- The tank's swing is held within the thin-oxide rating (device_voltage, measured over the
-  loop's locked periods; osc_core's header has the free-running and one-pulse checks over
-  bands and the DAC's range), and that cost start-up margin: the pair's gm/2 over the tank's
-  loss is 1.36 at slow, band 31 (docs/failures/osc_core-device-voltage.md).
+- model_settling is missed at tt and slow (28.7 and 28.9 % against 20; fast 18.4 %): the
+  transistors' phase creeps on after the reference step with a tail of about 3.3 ps over 74 to
+  81 ns from the injection switch's coupling capacitors, which the model has no part for. The
+  model's part for that memory (its equation (3a), measured by benches/pull_step.sp) is built
+  and tested but not handed over: on the schematic it brought slow within 15.5 % and took tt and
+  fast past 20 % (docs/failures/model-coupling-memory.md).
+- The band search takes the band whose mid-code count is nearer 3.2 GHz, and the varactors
+  give each band less range below mid code than above it: at tt on the drawn core the mid-code
+  frequencies put band 12 first, which misses 3.2 GHz by 0.7 MHz, and only the rail rule would
+  step to band 13 (band_search_margin). The model draws its tuning band's parabola through the
+  loop's operating point, where the three-point parabola read 5 MHz low
+  (docs/failures/model-parabola-lock-band.md), and reads that band's mid code 5.7 MHz higher
+  than the sweep as the price.
+- The tank's swing is held within the thin-oxide rating (device_voltage over the loop's locked
+  periods; osc_core's header has the free-running and one-pulse checks), with the tail at 32
+  units (1.35 mA at tt): one pulse far from the lock point at fast, band 0, vtune 0 leaves 14 mV
+  of margin, and the start-up margin at slow, band 31 is about 1.27.
 - The logic has not been through the OpenROAD flow (flow, flow_setup, flow_hold, flow_route),
   and the four planted faults are not built.
 - The detector is judged on 10 mismatch samples at tt only; the sweep over process, supply and
-  temperature (`make pvt`, docs/pvt.md) was made on the earlier framing and has not been rerun.
+  temperature (`make pvt`, docs/pvt.md) was made on the earlier framing and the schematic core
+  and has not been rerun; by hand (outside signoff) the benches take the schematics, whose
+  bands now lie higher than the drawing's.
 - The co-simulated logic runs in start mode (straight to tuning from the preset codes and the
   frame code) in the transistor loop; its band search, framing, sequencer and lock detector act
   in the logic's unit bench (RTL) and in the logic and blocks benches (model). The lock flag
   needs 256 pairs, more than a transistor run holds.
 - The GRO's step dither removes the TDC's dead zone's bias in the model but leaves a slow
-  wander of the locked code: its 10 us means spread 3.6 codes at tt and 9.4 at slow
-  (model_dac_wander_codes, about 2 and 5 ps of P - F), not explained (docs/failures/
-  model-tdc-deadzone.md, loop-slow-divider-framed.md). The transistor loop runs from the
-  model's mean code over 250 us. With the loop bench's parameters at slow (the injection's pull
-  and curvature) the model's lock flag fell twice after it first rose (at 75 and 269 us) as the
-  code wandered: a false loss of lock in the model, not explained either; the bench waits up to
-  1200 us for the flag's 400 us hold (benches/model_params.py, SETTLE_MAX_US).
-- At slow the detector's zero is not the tank's centre (docs/failures/loop-slow-divider-framed.md):
-  the spur there depends on how near the model's preset lands to the centre (-42.0 dBc at code
-  137 in the run above; -38.7 dBc at code 139 in a `signoff sim` run of the state before the
-  settled code's rule for a falling flag), and the model's code wanders by 6.4 codes there.
+  wander of the locked code (model_dac_wander_codes), not explained (docs/failures/
+  model-tdc-deadzone.md, loop-slow-divider-framed.md); the transistor loop runs from the
+  model's mean code over 250 us.
 
 ## Layout of the project
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).
@@ -240,15 +241,19 @@ docs/failures/ holds each design failure with its cause and fix. In short:
   its own runs and prints its CPU minutes), block decks (benches/blocks/), the whole loop's deck
   (benches/loop.sp), the detector deck (benches/detector.sp), the pull deck (benches/pull.sp:
   the tank side of the loop's circuit with injection on, for the model's injection pull), the
-  trim deck (benches/trim.sp: the loop's circuit with the logic held at one code and one frame
+  pull-step deck (benches/pull_step.sp: the same with a reference step, for the model's memory
+  part, run only where that part is handed over), the trim deck (benches/trim.sp: the loop's circuit with the logic held at one code and one frame
   code, for the PVT sweep), the sweep over
   process, supply and temperature (benches/pvt.py, `make pvt`, writes docs/pvt.md),
   measurement code (benches/measure.py), the model's parameters from the block decks and the
   model against the transistors (benches/model_params.py), the clock-domain crossing check on
   the synthesised logic (benches/crossings.py).
 - layout/: layout/osc_core.py, the drawn oscillator core (a klayout.db script with the kit's
-  PCells; `make layout` writes build/layout/osc_core.gds, never committed); benches/core.sp, the
-  bench `core` of the drawn core's configuration signoff/osc_core.toml.
+  PCells; `make layout` writes build/layout/osc_core.gds, never committed), and
+  layout/merge_fingers.py, which writes signoff's extraction of it with each device's fingers
+  as one instance (`make extract`: build/layout/osc_core_merged.spice, never committed, the
+  netlist that both configurations simulate); benches/core.sp, the bench `core` of the drawn
+  core's configuration signoff/osc_core.toml.
 - budget/: the noise budget (random jitter, an estimate): its equations, one function a part
   (budget/model.py), its short simulations (budget/sims.py), the budget of a blocks run at tt
   (budget/run.py) and the phase noise plot's generator (budget/plot.py); docs/noise_budget.md.
@@ -265,5 +270,5 @@ docs/failures/ holds each design failure with its cause and fix. In short:
   plots (docs/plots.py).
 - tests/: pytest tests of the measurement code, the bench's tuning figures and framing rule,
   the README table's generator, the model, the parameter hand-over, the noise budget's
-  equations, the crossing check and the bench's CPU count; tests/cases/: the model's typical
+  equations, the crossing check, the extraction's merge and the bench's CPU count; tests/cases/: the model's typical
   parameters and test inputs, each with the run it was read from.
