@@ -3,8 +3,8 @@
 The specification's row random_jitter (blocks.rj_ps, at tt, at most 1.5 ps rms; stretch 1.2 ps)
 is an estimate: ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the budget combines simulated sensitivities with the devices' noise from .noise.
-The budget simulates the netlist that its run gets (under signoff the schematic of every
-block; the figures it prints say which). The budget runs in the
+The budget simulates the netlist that its run gets (under signoff osc_core's extraction,
+merged by finger, and the other blocks' schematics; the figures it prints say which). The budget runs in the
 blocks bench at tt only (budget/run.py, called by benches/nepilo_bench.py), from the figures
 that the same run measured (the preset band and DAC code, the injection strength, the TDC
 step, the oscillator's gain, the DAC deck's noise) and its own short simulations
@@ -12,6 +12,31 @@ step, the oscillator's gain, the DAC deck's noise) and its own short simulations
 tests/test_budget.py.
 
 ## Figures of the run
+
+Bench `blocks` at tt on the drawn core (osc_core extracted, the other blocks schematic), a
+`signoff sim signoff/nepilo.toml blocks --corner tt` run of the work tree at commit ed7f114's
+circuits and benches (2026-12-21; the clean-clone CI run of the same state prints the same
+figures: the README's table). This run's figures: preset band 13, DAC code 155 (vtune 0.7266
+V), the model's injection strength 0.8061 (inj_pulse_edge driving the switch in the oscillator
+deck), TDC step 50.95 ps, Kv 27.58 MHz/V at the preset band and vtune (budget_kvco_mhz_per_v:
+the budget takes the oscillator's gain at its own point, not at the model's settled code), the
+DAC's step 129.3 kHz a code, loop-gain shift 8. All figures are estimates.
+
+| part | rms jitter, 10 kHz to 50 MHz | what sets it |
+|---|---|---|
+| tuning loop's bandwidth | 3.94 kHz | budget_loop_bw_khz, from the TDC step, the DAC's step in frequency and the shift (the specification's aim is 5 kHz) |
+| oscillator (ISF and .noise), after the realignment | 0.033 ps | free running -114.7 dBc/Hz at 1 MHz, its 1/f^3 corner 0.24 MHz |
+| TDC quantisation through the loop | 0.277 ps | T_eff = 0.453 ps over all offsets |
+| DAC noise at vtune | 0.001 ps | 26.0 nV/rtHz at 10 kHz |
+| injection instant (inj_pulse_edge's edge) | 0.031 ps | 0.0384 ps rms of white timing noise per pulse, 0.0115 ps of flicker |
+| **rj_ps** (root sum of squares) | **0.281 ps** | under the row's 1.5 ps and the stretch's 1.2 ps |
+
+The TDC is still almost all of the budget; its part falls with the narrower loop (3.94 kHz
+against 4.95 kHz on the schematic core, from the lower gain of the drawn core's varactors at the
+operating point). The plot docs/phase_noise_tt.png is drawn from this run's
+budget/budget.json (`make noise_plot RUN=folder`).
+
+### The run on the schematic core, commit 8e90388
 
 Bench `blocks` at tt, a work-tree run at commit 8e90388 (c63bbf5 after it changed comments, docs
 and the plot only) with its budget on inj_pulse_edge
@@ -42,9 +67,7 @@ budget_inj_ps = 0.0338 ps, the figure that the hand run of the same code gave (p
 within the 0.2 ps that the injection part may take. With the specification's 5 kHz in place of
 the run's 4.58 kHz the same curves give 0.341 ps for the TDC and 0.343 ps in all (the
 oscillator's part 0.025 ps either way). With the reference's T^2/3 a sample the TDC part would
-be 0.181 ps. The TDC is now almost all of the budget. The plot docs/phase_noise_tt.png is still
-the earlier run's below (budget/plot.py draws it from a run's budget/budget.json; `make
-noise_plot RUN=folder`).
+be 0.181 ps. The TDC was then almost all of the budget.
 
 ### The earlier run, with inj_pulse's edge and a typed-in 5 kHz loop
 
