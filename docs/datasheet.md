@@ -175,20 +175,19 @@ worst-case slow), fast (ff, 1.26 V, -40 C, R and C best case).
 
 ## The drawn oscillator core
 layout/osc_core.py draws osc_core with the kit's PCells (`make layout`; picture
-docs/osc_core_layout.png, drawn by the script). From a work-tree run of
-`signoff run signoff/osc_core.toml` (2026-12-21): 152.4 x 279.71 um = 42 628 um2; zero DRC
+docs/osc_core_layout.png, drawn by the script). From the clean-clone CI run of this state
+(`signoff run signoff/osc_core.toml`, 2026-12-21): 134.65 x 275.60 um = 37 110 um2; zero DRC
 errors in the kit's KLayout deck (antenna and density rules not run); LVS matched by netgen
-(62 devices after parallel merging, 12 ports); wiring capacitance from `signoff extract`
-(capacitance only, the layout script's docstring): outp 105.49 fF and outn 105.03 fF (43.5 and
-46.0 fF of it to the substrate, 5.7 fF between them; the left strip's lanes mirrored by vss
-dummies on the right). The fixed MIM is two single-ended caps under the coupling columns, each
-bottom plate on vss; the cross-coupling of the pair is drawn alike on both sides. The
-extracted core's top frequency (bench `core`, band 0, the DAC's top code) misses the row:
-3.134 GHz at tt, 3.051 at slow, 3.220 at fast against at least 3.28 GHz (that run); the
-schematic core's top band in the blocks bench reads about 3.53 GHz at tt
-(docs/failures/osc_core-extracted-fmax.md). The loop's benches still simulate the schematic
-core. benches/rfmode_check.py, run after signoff's extraction, found every one of the 433
-extracted transistors on the plain card as its schematic device is (no rerun needed).
+(62 devices after parallel merging, 12 ports); wiring capacitance from signoff's extraction
+(capacitance only): 1074 fF in all, 100.4 fF on outp and 99.9 fF on outn, about 181 and 183 fF
+on the coupling nodes pi and ni (osc_core's header). The fixed MIM is two single-ended caps of
+22.5 um a side (0.763 pF each), re-centred on the extraction, and the injection's coupling caps
+4 x 41.25 x 55 um a side (13.64 pF). The extracted core's top frequency (bench `core`, band 0,
+the DAC's top code, the design's bias from bias_beta) meets the row: 3.448 GHz at tt, 3.359 at
+slow, 3.542 at fast against at least 3.28 GHz (core_fmax). Every bench of signoff/nepilo.toml
+that holds osc_core simulates the same extraction, its fingers merged into one instance a
+device (layout/merge_fingers.py: the raw extraction's figures to every printed digit in the
+core bench, at about the schematic's cost).
 
 ## Figures by block and corner
 The tables below are from the clean-clone CI run of 2026-12-20 at commit 07e8795, made with the
