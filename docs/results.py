@@ -27,7 +27,6 @@ import ngrun  # noqa: E402
 
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 CORNERS = ("tt", "slow", "fast")
-SOURCE = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted"}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 
 
@@ -48,14 +47,24 @@ def logged(spec_dir, figure, corner):
     return read_log(log).get(name) if log.exists() else None
 
 
-def bench_view(spec_dir, bench, corner):
+def bench_view(spec_dir, bench, corner, core_needed=True):
     """'extracted' or 'schematic': osc_core in the netlist that signoff gave the bench at corner
-    (BENCH/CORNER/cells.spice). Fails when that netlist is missing."""
+    (BENCH/CORNER/cells.spice, or a mismatch bench's first CORNER_sample_N/cells.spice). Fails
+    when that netlist is missing or, with core_needed, holds no osc_core; without it a netlist
+    of other subcircuits alone (a bench without the core) is 'schematic'."""
     cells = spec_dir / bench / corner / "cells.spice"
+    samples = sorted((spec_dir / bench).glob(f"{corner}_sample_*/cells.spice"))
+    if not cells.exists() and samples:
+        cells = samples[0]       # a bench with mismatch samples: one folder a sample, one netlist
     if not cells.exists():
         raise SystemExit(f"results: {cells} is missing: can't tell which netlist the bench ran")
+    text = cells.read_text()
+    if not core_needed and not re.search(r"^\.subckt\s+\S", text, re.M):
+        raise SystemExit(f"results: {cells} holds no subcircuit")
+    if not core_needed and not re.search(r"^\.subckt\s+osc_core\b", text, re.M | re.I):
+        return "schematic"       # a bench without osc_core (the detector): every cell its schematic
     try:
-        return ngrun.osc_core_view(cells.read_text())
+        return ngrun.osc_core_view(text)
     except ValueError as e:
         raise SystemExit(f"results: {cells}: {e}") from None
 
@@ -151,8 +160,10 @@ def table(spec_dir, run_name, config="nepilo"):
         elif "(model" in r["about"]:
             src = ["model"]
         else:
-            # a figure from a bench's log: the netlist that signoff gave the bench at that corner
-            src = sorted({SOURCE.get(n, n) for _, n in got.values()} | from_log) or ["-"]
+            # a transistor figure: the netlist that signoff gave the bench at each corner with a
+            # figure, read from the bench's own cells.spice (signoff's values.csv calls a netlist
+            # 'schematic' whenever most of the bench's cells are, with osc_core extracted too)
+            src = sorted({bench_view(spec_dir, bench, c, core_needed=False) for c in got} | from_log) or ["-"]
         st = status.get(r["name"])
         if st is None:
             raise SystemExit(f"results: no status for row {r['name']} in table.md")

@@ -42,3 +42,16 @@ def test_bench_view_reads_the_netlist_the_bench_ran(tmp_path):
     (tmp_path / "loop/tt/cells.spice").write_text("* no cells\n")
     with pytest.raises(SystemExit, match="no .subckt osc_core"):
         results.bench_view(tmp_path, "loop", "tt")
+
+
+def test_bench_view_without_the_core_and_with_samples(tmp_path):
+    import pytest
+    d = tmp_path / "detector" / "tt_sample_1"
+    d.mkdir(parents=True)
+    (d / "cells.spice").write_text(".subckt div_cml2 inp inn outp outn ibias vdd vss\n.ends\n")
+    assert results.bench_view(tmp_path, "detector", "tt", core_needed=False) == "schematic"
+    with pytest.raises(SystemExit, match="no .subckt osc_core"):
+        results.bench_view(tmp_path, "detector", "tt")
+    (d / "cells.spice").write_text("* garbled, no subcircuit\n")
+    with pytest.raises(SystemExit, match="no subcircuit"):
+        results.bench_view(tmp_path, "detector", "tt", core_needed=False)

@@ -249,3 +249,15 @@ and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 sam
    65 %. Open: the 240 and the 60 minutes, over by 86 core-minutes and 22 minutes; the loop's
    transistor run is the largest part, and the next cut to weigh is fewer benches at once in
    CI's order (the loop's three corners first) rather than fewer runs.
+16. The drawn core in every bench (2026-12-21): the extraction merged by finger
+   (layout/merge_fingers.py; the core bench 11.2 CPU s against 50.8 raw and 9.9 on the
+   schematic), the pull deck on the real DAC and the bridges' 1 kohm (74.9 to 104.6 CPU s a
+   run), the oscillator deck with inj_pulse_edge (about 1.3 times a sweep run), the four-stage
+   buffer (the pull deck's circuit 15 % more), and no pull-step run while the model's memory
+   part is not handed over. The clean-clone CI run at ed7f114 (2026-12-21 22:39 UTC, 8 cores,
+   nothing else on the machine): 29.6 minutes, 129.5 core-minutes of user plus system CPU
+   (/usr/bin/time around `.ci/run`); by the benches' cpu_minutes blocks 14.7 / 9.9 / 10.4 and
+   loop 27.4 / 27.7 / 28.0 at tt / slow / fast, logic 0.9, reset 0.02. Within the aim of 200
+   core-minutes and 30 minutes on this machine; on a machine 1.7 times slower the same run
+   would take about 220 core-minutes, within the 240 that a 2-core machine lands in 120
+   minutes.
