@@ -28,8 +28,8 @@ def tuning_plot(run, out, name):
         ax.plot(vt, [x / 1e9 for x in fb], "-", lw=0.8, color="C0" if b % 2 else "C1")
     ax.axhline(3.2, color="k", lw=0.6, ls="--")
     p = t["preset"]
-    ax.set_title(f"Tuning curves, 32 bands, {t['corner']}, {t['view']} (the bench's tuning sweep)\n"
-                 f"{name}\npreset for 3.2 GHz: band {p['band']}, DAC code {p['dac']}", fontsize=9)
+    ax.set_title(f"Tuning curves, 32 bands, {t['corner']} (the bench's tuning sweep)\n{t['view']}\n"
+                 f"{name}; preset for 3.2 GHz: band {p['band']}, DAC code {p['dac']}", fontsize=9)
     ax.set_xlabel("vtune (V), over the DAC's range")
     ax.set_ylabel("frequency (GHz)")
     ax.grid(alpha=0.3)
@@ -42,14 +42,14 @@ def lock_plot(run, out, name):
     j = json.loads((run / "loop.json").read_text())
     ref = [x * 1e9 for x in j["ref_s"]]
     ph = [x * 1e12 for x in j["phase_s"]]
-    fig, ax = plt.subplots(figsize=(6, 3.5), dpi=100)
+    fig, ax = plt.subplots(figsize=(6, 3.8), dpi=100)
     ax.axvspan(ref[-21], ref[-1], color="C2", alpha=0.12, lw=0)
     ax.text(ref[-21], min(ph), " last 20 periods: lock judged here", fontsize=8, va="bottom")
     ax.plot(ref[:len(ph)], ph, "o-", ms=3)
     ax.axvline(j["t_step_s"] * 1e9, color="k", lw=0.6, ls="--")
     ax.text(j["t_step_s"] * 1e9, max(ph), " reference step 31.25 ps", fontsize=8, va="top")
-    ax.set_title(f"Lock transient, {j['corner']}, transistors: {j['view']}, locked = {j['locked']}\n"
-                 f"bench 'loop', {name}", fontsize=9)
+    ax.set_title(f"Lock transient, {j['corner']}, locked = {j['locked']}\n"
+                 f"transistors: {j['view']}\nbench 'loop', {name}", fontsize=9)
     ax.set_xlabel("time of the reference edge (ns)")
     ax.set_ylabel("output crossing - reference edge (ps)")
     ax.grid(alpha=0.3)
@@ -104,8 +104,8 @@ def cold_start_plot(run, out, name):
     axs[2].legend(fontsize=7, loc="upper left")
     axs[2].set_xlabel("time from reset release (us)")
     c = m["coldstart"]
-    axs[0].set_title(f"Cold start, {m['corner']}, model (real-number) with this run's block parameters "
-                     f"({m['view']})\n{name}\nlock flag at {c['coldstart_us']:.1f} us; settled at band "
+    axs[0].set_title(f"Cold start, {m['corner']}, model (real-number) with this run's block parameters\n"
+                     f"({m['view']}), {name}\nlock flag at {c['coldstart_us']:.1f} us; settled at band "
                      f"{int(c['model_band'])}, DAC code {int(c['model_dac'])} + {c['model_dac_frac']:.3f}",
                      fontsize=8)
     for ax in axs:
