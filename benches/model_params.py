@@ -254,6 +254,14 @@ def gain_hz_per_v(vts, f3, v):
     return float(np.polyval(np.polyder(parabola(vts, f3)), v))
 
 
+def model_gain(params, band, v):
+    """The oscillator's gain (Hz/V) at vtune v in band, from the model's own parameters (its
+    band's parabola through f_lo, f_mid, f_hi at the DAC's bottom, middle and top)."""
+    lo, hi = params["vtune_lo_v"], params["vtune_hi_v"]
+    f3 = [params[f"f_{p}_hz.{int(band)}"] for p in ("lo", "mid", "hi")]
+    return gain_hz_per_v([lo, 0.5 * (lo + hi), hi], f3, v)
+
+
 def tuning_band(fm, band, target=F0):
     """The band that the logic goes on tuning in after its band search took band: band itself
     when target lies within its range (the least and the largest of its three points, fm[band]:
@@ -1047,12 +1055,9 @@ def run_model(bench, params, extra):
     # the lock point (model): phase at the reference edges, and which of the two it is
     bench.say("model_lock_point_ps", cold["lock_point_ps"])
     bench.say("model_lock_half", int(cold["lock_half"]), "{:d}")
-    b = int(cold["model_band"])
-    vts = [params["vtune_lo_v"], 0.5 * (params["vtune_lo_v"] + params["vtune_hi_v"]), params["vtune_hi_v"]]
     lsb = (params["vtune_hi_v"] - params["vtune_lo_v"]) / 255
     code = int(cold["model_dac"]) + float(cold["model_dac_frac"])
-    f3 = [params[f"f_{p}_hz.{b}"] for p in ("lo", "mid", "hi")]
-    kv = gain_hz_per_v(vts, f3, params["vtune_lo_v"] + code * lsb)
+    kv = model_gain(params, cold["model_band"], params["vtune_lo_v"] + code * lsb)
     bench.say("param_kvco_mhz_per_v", kv / 1e6)
     bench.say("param_kvco_khz_per_code", kv * lsb / 1e3)
     (bench.RUN / "model.json").write_text(json.dumps({

@@ -706,12 +706,11 @@ def main(argv):
         import budget.run
         # the oscillator's gain at the budget's own point, the preset band and code (where the
         # tank runs free at 3.2 GHz, the loop's operating point): the model's settled code can
-        # lie elsewhere (at tt on the drawn core this bench's model, without the injection's
-        # pull, settled in band 12 near the DAC's bottom; docs/failures/model-search-band-rail-step.md)
+        # lie elsewhere (at tt on the drawn core, before the tuning band's parabola was drawn
+        # through the preset point, this bench's model settled in band 12 near the DAC's
+        # bottom; docs/failures/model-search-band-rail-step.md)
         par = model["params"]
-        vts = [par["vtune_lo_v"], 0.5 * (par["vtune_lo_v"] + par["vtune_hi_v"]), par["vtune_hi_v"]]
-        f3 = [par[f"f_{p}_hz.{int(preset['band'])}"] for p in ("lo", "mid", "hi")]
-        kv = model_params.gain_hz_per_v(vts, f3, preset["vtune"])
+        kv = model_params.model_gain(par, preset["band"], preset["vtune"])
         say("budget_kvco_mhz_per_v", kv / 1e6)
         budget.run.budget(sys.modules[__name__], blk, preset, par, kv)
     if argv[1] == "loop":

@@ -542,3 +542,15 @@ def test_through_point_passes_through_the_point_and_keeps_the_ends():
 def test_through_point_refuses_points_it_cannot_use(args):
     with pytest.raises(measure.MeasureError):
         mp.through_point(*args)
+
+
+def test_model_gain_is_the_band_parabola_slope():
+    # f = 3.1e9 + 1e7 v + 2e7 v^2 through the DAC's 0, 0.6, 1.2 V: slope 1e7 + 4e7 v
+    par = {"vtune_lo_v": 0.0, "vtune_hi_v": 1.2}
+    for b, k in ((3, 1.0), (4, 2.0)):
+        for p, v in (("lo", 0.0), ("mid", 0.6), ("hi", 1.2)):
+            par[f"f_{p}_hz.{b}"] = 3.1e9 + k * (1e7 * v + 2e7 * v * v)
+    assert mp.model_gain(par, 3, 0.5) == pytest.approx(3e7, rel=1e-9)
+    assert mp.model_gain(par, 4, 0.5) == pytest.approx(6e7, rel=1e-9)   # the band asked for
+    with pytest.raises(KeyError):
+        mp.model_gain(par, 5, 0.5)
