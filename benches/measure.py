@@ -501,3 +501,23 @@ def worst_vmargin(t, v, devices, t0, t1, rating=RATING_V):
         rows.append((rating - peak, name, pair, peak, float(ts[k])))
     rows.sort(key=lambda r: r[0])
     return rows[0], rows
+
+
+def worst_by_block(rows, owners, blocks):
+    """The least margin of each block: rows as worst_vmargin returns them (margin, device,
+    pair, peak, t_peak), owners {device: block}. Returns {block: row} for every block of
+    blocks. A row whose device has no block, a block of blocks with no row, or a block not in
+    blocks raises MeasureError."""
+    out = {}
+    for r in rows:
+        if r[1] not in owners:
+            raise MeasureError(f"device {r[1]} belongs to no block")
+        b = owners[r[1]]
+        if b not in blocks:
+            raise MeasureError(f"device {r[1]}: its block {b} is not one of {', '.join(blocks)}")
+        if b not in out or r[0] < out[b][0]:
+            out[b] = r
+    missing = [b for b in blocks if b not in out]
+    if missing:
+        raise MeasureError(f"no device of {', '.join(missing)}")
+    return out

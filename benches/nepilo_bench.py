@@ -568,12 +568,20 @@ def device_voltage(t0, t1, n_list=6):
     MOSFET of the blocks that the tank reaches (benches/stress.py), its |Vgs|, |Vgd| and |Vds|
     against 1.65 V. Prints the figure, the device and its terminal pair, and the n_list least
     margins; returns them."""
-    devs = stress.loop_devices((ROOT / "benches/loop.sp").read_text(), ngrun.netlist_text())
+    owners = {}
+    devs = stress.loop_devices((ROOT / "benches/loop.sp").read_text(), ngrun.netlist_text(),
+                               owners=owners)
     v = measure.read_wrdata(RUN / "loop" / "stress.dat")
     worst, rows = measure.worst_vmargin(v["time"], v, [(n, *(f"v({x})" if x != "0" else "0"
                                                             for x in ns)) for n, *ns in devs],
                                         t0, t1)
     say("worst_vmargin_v", worst[0])
+    # the least margin of each block that the tank reaches (vmargin_BLOCK_v), its device in a comment
+    by_block = measure.worst_by_block(rows, owners, stress.STRESS_BLOCKS)
+    for b in stress.STRESS_BLOCKS:
+        r = by_block[b]
+        say(f"vmargin_{b}_v", r[0])
+        print(f"# device_voltage: {b}: {r[1]} |V{r[2]}| {r[3]:.4f} V", flush=True)
     for r in rows[:n_list]:
         print(f"# device_voltage: {r[1]} |V{r[2]}| {r[3]:.4f} V at {r[4] * 1e9:.4f} ns: margin "
               f"{r[0]:+.4f} V", flush=True)
@@ -581,6 +589,8 @@ def device_voltage(t0, t1, n_list=6):
           f"{t0 * 1e9:.3f} to {t1 * 1e9:.3f} ns (the lock criterion's 20 periods)", flush=True)
     return {"margin_v": worst[0], "device": worst[1], "pair": worst[2], "peak_v": worst[3],
             "t_s": worst[4], "n_devices": len(rows),
+            "by_block": {b: dict(zip(("margin_v", "device", "pair", "peak_v", "t_s"), r))
+                         for b, r in by_block.items()},
             "least": [dict(zip(("margin_v", "device", "pair", "peak_v", "t_s"), r))
                       for r in rows[:n_list]]}
 

@@ -83,10 +83,11 @@ def instance(card):
     return w[0], w[1:k - 1], w[k - 1]
 
 
-def devices(top_cards, subs, blocks=STRESS_BLOCKS):
+def devices(top_cards, subs, blocks=STRESS_BLOCKS, owners=None):
     """[(device, d, g, s)] of every MOSFET inside an instance of a block in blocks, flattened
-    from top_cards (the deck's own cards) through subs. Raises StressError when a block has
-    no instance, or one of its instances has no MOSFET."""
+    from top_cards (the deck's own cards) through subs. With owners (a dict), each device's
+    block (the outermost instance of blocks that holds it) is written into it. Raises
+    StressError when a block has no instance, or one of its instances has no MOSFET."""
     out, seen = [], set()
 
     def walk(path, sub, nodes, inside):
@@ -108,9 +109,11 @@ def devices(top_cards, subs, blocks=STRESS_BLOCKS):
                     if len(ns) != 4:
                         raise StressError(f"{full}: a MOSFET with {len(ns)} nodes, not 4")
                     out.append((full, node(ns[0]), node(ns[1]), node(ns[2])))
+                    if owners is not None:
+                        owners[full] = inside
                     found += 1
             elif model in subs:
-                here = inside or model in blocks
+                here = inside or (model if model in blocks else None)
                 if model in blocks:
                     seen.add(model)
                 n0 = len(out)
@@ -126,23 +129,24 @@ def devices(top_cards, subs, blocks=STRESS_BLOCKS):
         if model in subs:
             if model in blocks:
                 seen.add(model)
-            walk(name, model, ["0" if n in ("0", "gnd") else n for n in ns], model in blocks)
+            walk(name, model, ["0" if n in ("0", "gnd") else n for n in ns],
+                 model if model in blocks else None)
     missing = [b for b in blocks if b not in seen]
     if missing:
         raise StressError(f"no instance of {', '.join(missing)} in the deck's circuit")
     return out
 
 
-def loop_devices(deck_text, netlist_text):
+def loop_devices(deck_text, netlist_text, owners=None):
     """The device list of the loop deck: its cards, with the subcircuits of the run's netlist
-    and of the levels above that the deck includes (circuits/top/)."""
+    and of the levels above that the deck includes (circuits/top/); owners as devices()."""
     text = netlist_text
     for c in cards(deck_text):
         w = c.split()
         if w[0] in (".include", ".inc") and len(w) > 1:
             p = pathlib.Path(w[1].strip("'\""))
             text += "\n" + (p if p.is_absolute() else ROOT / p).read_text()
-    return devices(cards(deck_text), subckts(text))
+    return devices(cards(deck_text), subckts(text), owners=owners)
 
 
 def nodes(devs):

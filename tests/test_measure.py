@@ -706,3 +706,26 @@ def test_worst_vmargin_refuses_a_non_finite_waveform():
     v["a"][10] = np.nan
     with pytest.raises(m.MeasureError):
         m.worst_vmargin(t, v, [("m", "c", "a", "0")], 0, 4e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_by_block_keeps_each_blocks_least_margin_in_either_order(order):
+    t, v = stress_waves(amp_a=0.5, amp_b=0.3)
+    devs = [("x1.m_a", "c", "a", "0"),       # |Vgs| 1.7: margin -0.05
+            ("x1.m_b", "c", "b", "0"),       # |Vgs| 1.5: margin 0.15
+            ("x2.m_c", "vdd", "c", "0")]     # 1.2 V: margin 0.45
+    owners = {"x1.m_a": "core", "x1.m_b": "core", "x2.m_c": "buf"}
+    _, rows = m.worst_vmargin(t, v, devs if order == 0 else devs[::-1], 0, 4e-9)
+    got = m.worst_by_block(rows if order == 0 else rows[::-1], owners, ("core", "buf"))
+    assert got["core"][1] == "x1.m_a" and got["core"][0] == pytest.approx(-0.05, abs=1e-4)
+    assert got["buf"][1] == "x2.m_c" and got["buf"][0] == pytest.approx(0.45, abs=1e-9)
+
+
+def test_worst_by_block_fails_on_a_device_or_block_it_cannot_place():
+    row = (0.1, "x1.m", "gs", 1.55, 0.0)
+    with pytest.raises(m.MeasureError):
+        m.worst_by_block([row], {}, ("core",))                      # device of no block
+    with pytest.raises(m.MeasureError):
+        m.worst_by_block([row], {"x1.m": "core"}, ("core", "buf"))  # buf has no device
+    with pytest.raises(m.MeasureError):
+        m.worst_by_block([row], {"x1.m": "other"}, ("core",))       # a block not asked for

@@ -40,6 +40,13 @@ def test_devices_flattens_ports_ground_and_nested_subcircuits():
     devs = stress.devices(stress.cards(DECK), stress.subckts(CELLS), blocks=("outer",))
     assert ("xtop.xi.xn", "xtop.mid", "vdd", "0") in devs and len(devs) == 3
     assert stress.nodes(devs) == ["n1", "n2", "xtop.xc.t", "xtop.mid", "vdd"]
+    # each device's block: the outermost instance of the blocks asked for
+    owners = {}
+    stress.devices(stress.cards(DECK), stress.subckts(CELLS), blocks=("outer", "core"), owners=owners)
+    assert owners == {"xtop.xc.xm1": "outer", "xtop.xc.xm2": "outer", "xtop.xi.xn": "outer"}
+    owners = {}
+    stress.devices(stress.cards(DECK), stress.subckts(CELLS), blocks=("core", "logic"), owners=owners)
+    assert owners == {"xtop.xc.xm1": "core", "xtop.xc.xm2": "core", "xlog.xp": "logic"}
 
 
 def test_devices_refuses_a_missing_block_or_one_without_mosfets():
@@ -75,6 +82,11 @@ def test_the_loop_decks_blocks_are_the_generators_for_the_schematic():
                  "xnep.xbuf.xm1", "xnep.xdc.xdiv.xmc1", "xnep.xinj.xpo2"):
         assert must in names
     assert ("xnep.xosc.xv1", "xnep.vtune", "xnep.outp", "xnep.vtune") in devs
+    owners = {}
+    stress.loop_devices(deck, ngrun.schematic_cells(), owners=owners)
+    assert set(owners) == set(names) and set(owners.values()) == set(stress.STRESS_BLOCKS)
+    assert owners["xnep.xosc.xm1"] == "osc_core" and owners["xnep.xbuf.xm1"] == "cml_buf"
+    assert owners["xnep.xdc.xdiv.xmc1"] == "div_cml2" and owners["xnep.xinj.xpo2"] == "inj_pulse_edge"
 
 
 def test_with_stress_refuses_a_deck_without_its_blocks():
