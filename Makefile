@@ -21,7 +21,7 @@ help:
 	@echo "make plots     the datasheet's plots (docs/*.png) from the last 'make loop' (or RUN=folder)"
 	@echo "make coldstart_plot  the model's cold start (docs/cold_start_tt.png) from the last 'make blocks' (or RUN=folder)"
 	@echo "make noise_plot  the noise budget's phase noise (docs/phase_noise_tt.png) from the last 'make blocks' at tt (or RUN=folder)"
-	@echo "make results   the README's table and the datasheet's figures from the last 'make signoff'"
+	@echo "make results   the README's tables and the datasheet (docs/datasheet.md, whole) from the last 'make signoff' (RUN_NAME names the run)"
 	@echo "make layout    the drawn oscillator core (layout/osc_core.py, the kit's PCells): build/layout/osc_core.gds"
 	@echo "make extract   the drawing's extraction, merged by finger: build/layout/osc_core_merged.spice (both configurations simulate it)"
 	@echo "make layout_plot  the layout and its picture docs/osc_core_layout.png (generated)"
@@ -99,9 +99,9 @@ noise_plot:
 	$(PYTHON) budget/plot.py $(RUN)
 
 results:
-	$(PYTHON) docs/results.py build/signoff/nepilo/spec
-	$(PYTHON) docs/results.py build/signoff/osc_core/spec "" osc_core
-	$(PYTHON) docs/datasheet.py build/signoff/nepilo/spec
+	$(PYTHON) docs/results.py build/signoff/nepilo/spec "$(RUN_NAME)"
+	$(PYTHON) docs/results.py build/signoff/osc_core/spec "$(RUN_NAME)" osc_core
+	$(PYTHON) docs/datasheet.py build/signoff "$(RUN_NAME)"
 
 # The drawn core: KLayout runs the script with the kit's PCell library (SG13_dev).
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
