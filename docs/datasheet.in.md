@@ -156,6 +156,25 @@ Each plot names the run that made it in its title.
 - Phase noise by source (noise budget, model estimate): ![phase noise](phase_noise_tt.png)
 - Layout of osc_core: ![layout](osc_core_layout.png)
 
+## How the figures are made, and their limits
+- The transistor runs use 3 ps steps with the trapezoidal rule, which runs a simulated tank
+  slow by (w h)^2 / 12 (about 1 MHz at 3.2 GHz and 3 ps, worked out from the formula, not
+  simulated). The model's band frequencies are corrected from the tuning sweep's short runs to
+  3 ps runs measured from 15 ns (benches/model_params.py); at 1.5 ps the loop's spur and jitter
+  moved by about 1.5 dB and 0.1 ps in the runs of docs/failures/loop-step-convergence.md.
+- The block decks run each block where the loop runs it: at the tank's swing, through the
+  tank's resistance, with bias_beta's currents, the real switch gate, the DAC's output network
+  and the bridges' 1 kohm / 3 fF (benches/blocks/).
+- The co-simulated logic runs in start mode in the transistor loop (straight to tuning from the
+  model's settled codes and frame code); its band search, framing, sequencer and lock detector
+  act in the unit bench (RTL) and in the logic and blocks benches (model). The lock flag needs
+  256 pairs, more than a transistor run holds: the loop's 'locked' is the bench's criterion
+  (periods of 32 output cycles and the phase held over the last 20 periods).
+- Random jitter and phase noise come from the noise budget: ngspice has no periodic noise
+  analysis, so the budget combines simulated sensitivities with the devices' noise from .noise
+  (docs/noise_budget.md). They are estimates.
+- The detector's offset is judged on 10 fixed-seed mismatch samples at tt.
+
 ## Pins, modes and registers
 
 ### Top level
