@@ -24,6 +24,17 @@
 // between 0.5 and 1.5 times clk no more than two samples in a row show no change while clk
 // runs. alive falls when REF_TMO (3) samples in a row show none. Each fall of alive toggles
 // lost_t, which clk's domain sees once clk is back (loss_evt, one cycle).
+// Until the sampled count has been seen to change once after the domain's reset (rarmed), the
+// limit is REF_START (16) samples instead, as in the oscillator watch below: the synchroniser's
+// reset value 00 is no sample of the reference, and when the first sample after the reset also
+// reads 00 the argument above does not hold for it (that sample and the reset value show no
+// change, and two more samples may show none), so without the guard alive fell and lost_t
+// toggled at power-up with the reference running (found by an Icarus probe: 4 of 16 start times
+// of a late div_clk at each of 92, 100 and 108 MHz, and 5 of 20 phases of a div_clk running
+// from t = 0 at 92 MHz; TUNE, HOLD, FRAME in start mode; the unit bench's case "reference
+// watch at power-up", docs/failures/lock_detect-start-false-loss.md). A reference that stops
+// before its first change is seen is still caught, REF_START div_clk edges after the domain
+// leaves its reset.
 //
 // Oscillator watch (clk domain): the mirror of the reference watch. div_clk advances a 2-bit
 // Gray counter (div_g); clk samples it through a synchroniser and counts its own edges since
@@ -76,6 +87,7 @@
 
 module lock_detect #(
     parameter int REF_TMO = 3,  // div_clk edges with no reference edge seen: reference lost
+    parameter int REF_START = 16, // the same, before the first reference edge has been seen
     parameter int OSC_TMO = 3,  // clk edges with no div_clk edge seen: divided output stopped
     parameter int OSC_START = 16 // the same, before the first div_clk edge has been seen
 ) (
@@ -96,8 +108,9 @@ module lock_detect #(
     output logic                   alive_n,
     output logic                   loss_evt
 );
-    localparam int MW = $clog2(REF_TMO + 1);
+    localparam int MW = $clog2(REF_START + 1);
     localparam logic [MW-1:0] TMO = MW'(REF_TMO);
+    localparam logic [MW-1:0] RSTART = MW'(REF_START);
     localparam int OW = $clog2(OSC_START + 1);
     localparam logic [OW-1:0] OTMO = OW'(OSC_TMO);
     localparam logic [OW-1:0] OSTART = OW'(OSC_START);
@@ -224,12 +237,14 @@ module lock_detect #(
     // ===================== div_clk domain =====================
     logic [1:0]    rg1, rg2, rg3;
     logic          lk1, lk2;
-    logic [MW-1:0] miss, miss_next;
+    logic [MW-1:0] miss, miss_next, rlim;
     logic          alive_next;
+    logic          rarmed;      // the sampled reference count seen to change since the reset
     logic          stale;       // lk2 still holds the lock_ok of before a loss
 
-    assign miss_next  = (rg2 != rg3) ? '0 : ((miss == TMO) ? TMO : miss + 1'b1);
-    assign alive_next = (miss_next < TMO);
+    assign rlim       = rarmed ? TMO : RSTART;
+    assign miss_next  = (rg2 != rg3) ? '0 : ((miss >= rlim) ? rlim : miss + 1'b1);
+    assign alive_next = (miss_next < rlim);
 
     always_ff @(posedge div_clk or negedge rst_d_n) begin
         if (!rst_d_n) begin
@@ -239,6 +254,7 @@ module lock_detect #(
             lk1     <= 1'b0;
             lk2     <= 1'b0;
             miss    <= '0;
+            rarmed  <= 1'b0;
             alive_r <= 1'b1;
             lost_t  <= 1'b0;
             stale   <= 1'b0;
@@ -251,6 +267,7 @@ module lock_detect #(
             lk1     <= lock_ok;
             lk2     <= lk1;
             miss    <= miss_next;
+            if (rg2 != rg3) rarmed <= 1'b1;
             alive_r <= alive_next;
             if (alive_r && !alive_next) lost_t <= ~lost_t;
             if (alive_r && !alive_next) stale <= 1'b1;

@@ -76,7 +76,10 @@
 // kept, TUNE after STEADY periods, LOCKED again; one missing reference edge is no loss;
 // div_clk stopped at 8 phases: the flag falls within 8 periods of its last rising edge, lock_ok
 // and the flag stay low while it is stopped, LOCKED again when it runs; div_clk stopped from
-// power-up: the watch sees it 16 periods after the release, never LOCKED.
+// power-up: the watch sees it 16 periods after the release, never LOCKED. The reference watch
+// at power-up: start mode from reset with div_clk started late (16 start times) or running
+// through the reset (20 phases), at 92, 100 and 108 MHz: no false loss (lost_t 0, no HOLD,
+// FRAME or BAND); a reference stopped before the watch saw it change is caught after REF_START.
 // Step dither (dith), watched over the whole run at every falling clk edge (0.6 ns after it):
 // 0 whenever rst_n is low; the same in an interval launched with sel = 0 (an F) as in the
 // interval before it (its P); equal to bit 14 of a model LFSR (x^15 + x^14 + 1) that starts at
@@ -1623,6 +1626,89 @@ module tb_ctrl;
             div_run = 1;
             cycles(20);
             check(u.u_lock.osc_ok === 1'b1, "dead from power-up: osc_ok not back once div_clk runs");
+        end
+
+        // ===== the reference watch at power-up: no false loss of the reference =====
+        // Start mode from reset at 92, 100 and 108 MHz div_clk: (a) div_clk stopped through the
+        // reset and started 0 to 61.5 ns after the release (16 start times, 4.1 ns apart); (b)
+        // div_clk running through the reset, at 20 phases a twentieth of its period apart.
+        // With the reference running the div_clk domain must never see it lost: lost_t stays
+        // 0, and the sequencer goes on from TUNE (LOCKED) with no HOLD, FRAME or BAND.
+        begin : start_watch
+            real fdivs [3];
+            int trips_late, trips_run, total_late, total_run;
+            int n;
+            fdivs[0] = 92.0e6;
+            fdivs[1] = 100.0e6;
+            fdivs[2] = 108.0e6;
+            total_late = 0;
+            total_run = 0;
+            for (int i = 0; i < 3; i++) begin
+                trips_late = 0;
+                trips_run = 0;
+                for (int v = 0; v < 2; v++) begin
+                    for (int k = 0; k < ((v == 0) ? 16 : 20); k++) begin
+                        bit trip;
+                        rst_n = 1'b0;
+                        cnt_p = 38;
+                        cnt_f = 38;
+                        div_f_force = fdivs[i];
+                        if (v == 0) div_run = 0;
+                        else        t_div += (1.0e12 / fdivs[i]) / 20.0 * k;
+                        #(10 * TCLK);
+                        @(posedge clk);
+                        #100 rst_n = 1'b1;
+                        mode_mask = 0;
+                        if (v == 0) begin
+                            #(4100 * k);
+                            div_run = 1;
+                        end
+                        cycles(80);
+                        trip = (u.u_lock.lost_t !== 1'b0) || ((mode_mask & 16'h32) != 0)
+                               || !(mode == 3'd2 || mode == 3'd3);
+                        if (trip) begin
+                            if (v == 0) trips_late++;
+                            else        trips_run++;
+                        end
+                        check(!trip, $sformatf("reference watch at power-up, div %0.0f MHz, %s %0d: lost_t %b, modes seen %b, mode %0d",
+                                               fdivs[i] * 1e-6, (v == 0) ? "div_clk started late, start" : "div_clk running, phase",
+                                               k, u.u_lock.lost_t, 6'(mode_mask), mode));
+                    end
+                end
+                $display("reference watch at power-up, div %0.0f MHz: a false loss at %0d of 16 late starts, %0d of 20 phases",
+                         fdivs[i] * 1e-6, trips_late, trips_run);
+                total_late += trips_late;
+                total_run += trips_run;
+            end
+            $display("reference watch at power-up: a false loss at %0d of 48 late starts, %0d of 60 phases",
+                     total_late, total_run);
+            div_f_force = 100.0e6;
+            // the guard still sees a reference that stops before the watch has seen it change:
+            // div_clk stopped through the reset, the reference stopped just after the fourth
+            // rising edge after the release (its Gray count back at 00), then div_clk started:
+            // the domain leaves its reset and samples 00 at every edge, and alive falls after
+            // REF_START (16) samples, 18 div_clk edges after the start counting the reset's
+            // release, and lost_t toggles
+            rst_n = 1'b0;
+            div_run = 0;
+            #(10 * TCLK);
+            @(posedge clk);
+            #100 rst_n = 1'b1;
+            repeat (4) @(posedge clk);
+            #1 clk_run = 0;
+            check(u.u_lock.ref_g == 2'b00, "reference stopped at the release: its Gray count not 00");
+            #(2 * TCLK);
+            div_run = 1;
+            n = 0;
+            while (u.u_lock.alive_r === 1'b1 && n < 40) begin
+                @(posedge div_clk); #1; n++;
+            end
+            check(n >= 17 && n <= 19 && u.u_lock.lost_t === 1'b1,
+                  $sformatf("reference stopped at the release: alive fell after %0d div_clk edges (17 to 19 expected), lost_t %b",
+                            n, u.u_lock.lost_t));
+            $display("reference stopped at the release: alive fell after %0d div_clk edges", n);
+            clk_run = 1;
+            cycles(10);
         end
 
         // ===== step dither over the whole run =====
