@@ -50,14 +50,20 @@
 // 16 periods after the release. While osc_ok is 0 the lock blocks are cleared and lock_ok is
 // held at 0: with no div_clk there are no windows, the TDC holds its count, and P = F = 0 would
 // otherwise read as inside the lock window. osc_ok rises again once the count changes again
-// and the lock flag's div_clk register, seen through its synchroniser (locked_s), is low, so a
-// flag frozen high in the stopped div_clk domain never shows again.
+// and the lock flag's div_clk register, seen through its synchroniser (locked_s), is low (osc_ok
+// low clears that register at once, below, so this holds osc_ok low at most the synchroniser's
+// two clk edges after its fall).
 //
-// locked (the lock flag) = locked_d & osc_ok: locked_d is a div_clk register, lock_ok
-// (synchronised) and alive, and not stale; osc_ok is a clk register. Each register changes
-// only while the other is steady (osc_ok rises only once locked_d has been low for two clk
-// edges, and lock_ok then needs a whole block), so the AND does not glitch (by that order of
-// events; no gate-level run has checked it).
+// locked (the lock flag) is one div_clk register, locked_d (lock_ok, synchronised, and alive,
+// and not stale), with an asynchronous clear from the clk domain's oscillator watch: osc_ok low
+// clears os1 and os2 (two div_clk flip-flops, a reset synchroniser as rst_sync's) at once, and
+// os2 clears locked_d; when osc_ok rises again os2 is released at the second div_clk edge after
+// it, synchronously to div_clk, so locked_d leaves its clear on a div_clk edge with its D low
+// (lock_ok has been held low while osc_ok was 0, and lk2 takes two div_clk edges to follow it).
+// So the flag falls when either clock stops: when the reference stops, through alive in the
+// div_clk domain; when div_clk stops, through osc_ok's clear, which needs no div_clk edge. The
+// output pin comes from that one flip-flop (before, it was locked_d & osc_ok, a gate joining
+// the two domains on an output pin).
 // stale is set when alive falls and cleared once the synchronised lock_ok is seen low: while the
 // reference is stopped, clk's domain is frozen with its lock_ok, and when the reference returns
 // alive rises before clk's domain has seen the loss (HOLD, which clears lock_ok), so without
@@ -71,7 +77,7 @@
 //     later.
 //   - when div_clk stops: after its last rising edge t0, by the same count with the clocks
 //     swapped, osc_ok falls at the 6th (7th) rising clk edge after t0, within 7 reference
-//     periods of div_clk's last rising edge.
+//     periods of div_clk's last rising edge, and clears locked_d at once (os1, os2).
 //
 // Crossings (each a single bit, or a Gray code, through two flip-flops):
 //   clk -> div_clk  ref_g[1:0] (Gray, one bit changes per clk edge)   rg1, rg2 (rg3 compares)
@@ -81,6 +87,7 @@
 //   div_clk -> clk  lost_t (toggle; each change is one loss)          lt1, lt2 (lt3 compares)
 //   div_clk -> clk  locked_d (for the STATUS register and osc_ok)     lf1, lf2 -> locked_s
 //   div_clk -> clk  div_g[1:0] (Gray, one bit changes per div_clk edge) dg1, dg2 (dg3 compares)
+//   clk -> div_clk  osc_ok (an asynchronous clear, released on div_clk)  os1, os2 -> locked_d
 // The div_clk domain's reset rst_d_n comes from rst_sync: asserted with rst_n, released on
 // div_clk. alive and osc_ok reset to 1.
 `default_nettype none
@@ -232,7 +239,7 @@ module lock_detect #(
             if (dg2 != dg3) armed <= 1'b1;
         end
     end
-    assign locked = locked_d & osc_ok;
+    assign locked = locked_d;
 
     // ===================== div_clk domain =====================
     logic [1:0]    rg1, rg2, rg3;
@@ -258,7 +265,6 @@ module lock_detect #(
             alive_r <= 1'b1;
             lost_t  <= 1'b0;
             stale   <= 1'b0;
-            locked_d <= 1'b0;
             div_g   <= 2'b00;
         end else begin
             rg1     <= ref_g;
@@ -272,9 +278,25 @@ module lock_detect #(
             if (alive_r && !alive_next) lost_t <= ~lost_t;
             if (alive_r && !alive_next) stale <= 1'b1;
             else if (!lk2)              stale <= 1'b0;
-            locked_d <= lk2 & alive_next & ~stale;
             div_g   <= {div_g[0], ~div_g[1]};
         end
+    end
+
+    // ---- the lock flag: cleared at once while osc_ok is low, released on div_clk ----
+    logic os_rn, os1, os2;
+    assign os_rn = rst_d_n & osc_ok;
+    always_ff @(posedge div_clk or negedge os_rn) begin
+        if (!os_rn) begin
+            os1 <= 1'b0;
+            os2 <= 1'b0;
+        end else begin
+            os1 <= 1'b1;
+            os2 <= os1;
+        end
+    end
+    always_ff @(posedge div_clk or negedge os2) begin
+        if (!os2) locked_d <= 1'b0;
+        else      locked_d <= lk2 & alive_next & ~stale;
     end
 endmodule
 

@@ -47,8 +47,8 @@
 //                         window of the interval up to the next falling edge
 //   out inj_en            injection enable to inj_pulse_edge: 0 in reset; the sequencer's
 //                         inj_req, launched on the falling clk edge like sel
-//   out locked            lock flag (lock_detect): a div_clk register ANDed with the clk domain's
-//                         oscillator watch, so it falls when either clock stops
+//   out locked            lock flag (lock_detect): one div_clk register, cleared at once by the
+//                         clk domain's oscillator watch, so it falls when either clock stops
 //   out cal_fail          band search found no band that brackets 3.2 GHz over its fine-tune
 //                         range (the DAC's range; STATUS[5] tells which way, band_search)
 //   out mode[2:0]         0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD, 5 FRAME (sequencer)

@@ -38,9 +38,11 @@ def test_the_design_passes(tmp_path):
     res = crossings.check(crossings.load(net, "nepilo_ctrl"))
     assert res and all(ok for _, ok in res), [t for t, ok in res if not ok]
     text = "\n".join(t for t, _ in res)
-    # the lock flag's div_clk register and the reset release are among the crossings seen
-    assert "u_lock.locked_d (div_clk) -> u_lock.lf1 (clk)" in text
+    # the lock flag's div_clk register (named by the output port it drives alone), the reset
+    # release and the oscillator watch's clear of the flag are among the crossings seen
+    assert "locked (div_clk) -> u_lock.lf1 (clk)" in text
     assert "reset crossing u_rst_d.rc_n (clk)" in text
+    assert "reset crossing u_lock.osc_ok (clk) -> u_lock.os1 -> u_lock.os2 (div_clk): ok" in text
 
 
 @needs_yosys

@@ -264,9 +264,11 @@ and then two div_clk flip-flops (rtl/rst_sync.sv).
 div_clk's flip-flops: band_search's div_clk counter and its Gray copy; lock_detect's reference
 watch (the synchroniser of the reference's Gray count, the missed-edge counter, alive, the
 loss toggle), the synchroniser of lock_ok, the lock flag's div_clk register `locked_d`, and the
-2-bit Gray count div_g that the oscillator watch samples. The lock flag `locked` is `locked_d`
-ANDed with the oscillator watch's `osc_ok` (a clk register), so it falls when either clock
-stops.
+2-bit Gray count div_g that the oscillator watch samples, and os1, os2, which release the
+lock flag's clear. The lock flag `locked` is the one flip-flop `locked_d`; the oscillator
+watch's `osc_ok` (a clk register) clears it at once through os1 and os2 (asserted
+asynchronously, released on div_clk), so it falls when either clock stops, and no gate joins the
+two domains on the output pin.
 
 | signal | from -> to | width, code | synchroniser | used for |
 |---|---|---|---|---|
@@ -278,6 +280,7 @@ stops.
 | lost_t (loss toggle) | div_clk -> clk | 1, a toggle per loss | two flip-flops, a third to compare | loss event |
 | locked_d (the lock flag's div_clk register) | div_clk -> clk | 1 | two flip-flops (a structural rule, below: a simulation cannot tell one from two) | STATUS[3], osc_ok's return |
 | oscillator count div_g | div_clk -> clk | 2 bits, Gray | two flip-flops a bit, a third to compare | div_clk edges seen (osc_ok) |
+| osc_ok (the oscillator watch) | clk -> div_clk | 1 | asynchronous assert, released through two flip-flops (os1, os2) | the lock flag's clear |
 | alive (for the TDC read) | div_clk -> clk (falling edges) | 1 | two falling-edge flip-flops (an1, an2) | a read across a stop of the reference dropped |
 | TDC count tdc_q[3:0], held ring nodes tdc_p[4:0] | the ring (gro_tdc, gated by edge_gen_div's win on clk1.6) -> clk (falling edges) | 9 bits, binary count and ring state | none: a timing rule (below) | fine count, hence P, F and e |
 | framing sample fs | edge_gen_div's sampler (clocked by the injection pulse) -> clk (falling edges) | 1 | none: a timing rule (below) | the framing's reads |
