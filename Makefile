@@ -30,8 +30,8 @@ help:
 build: rtl model
 
 # The logic: lint, synthesis with no latch, the clock-domain crossings of the flattened netlist
-# (two flip-flops in series at every crossing's destination: benches/crossings.py), the unit and
-# reset benches and the co-simulation wrapper.
+# (two flip-flops in series at every crossing's destination, buses Gray or handshaked:
+# benches/crossings.py), the unit and reset benches and the co-simulation wrapper.
 rtl:
 	@mkdir -p $(BUILD)/rtl
 	verilator --lint-only -Wall --top-module nepilo_ctrl rtl/*.sv

@@ -287,18 +287,30 @@ two domains on the output pin.
 | step dither dith | clk (falling edges) -> gro_tdc's ring | 1 | none: changed only at a falling edge, when no window is open (the ring is held) | the GRO step from pair to pair |
 | frame codes fp[3:0], ff[3:0] | clk -> edge_gen_div | 4 + 4 bits, static | none: changed only in FRAME, once per code (10 periods); the block's one comparator takes the code that sel selects against its registered divider state, and the framing discards the two reads after a change | the windows' placement |
 
-Structural rule: at every crossing from a flip-flop of one clock to a flip-flop of the other,
+Structural rules: at every crossing from a flip-flop of one clock to a flip-flop of the other,
 the first flip-flop of the destination takes the source register's output with no gate between
 and no enable, and its output goes to nothing but the second flip-flop's D (two in series); the
 div_clk domain's reset release likewise reaches the domain through two flip-flops (r1, then
-rst_d_n). No simulation can see a crossing taken through one flip-flop instead of two (the
-lock flag's locked_d through lf1 alone, say): the check is on the synthesised netlist.
+rst_d_n), and so does the release of the lock flag's clear (os1, then os2). A bus (the bits of
+one register crossing together) is a Gray code, one bit changing a cycle, or is captured on a
+synchronised flag from a register held at its source (a handshake); no output pin is made by
+gates from both domains. No simulation can see a crossing taken through one flip-flop instead
+of two (the lock flag's locked_d through lf1 alone, say), nor a binary count synchronised bit by
+bit, which changes several bits at once only now and then: the check is on the synthesised
+netlist.
 benches/crossings.py reads yosys's flattened netlist (write_json) and checks every crossing it
-finds; `make rtl` runs it (build/rtl/crossings.log; on this state 22 data crossings, one a bit,
-and the reset release, no violation), and tests/test_crossings.py runs it on the design and on
-a small netlist of its own (tests/cases/crossing_flag.sv), which fails with one flip-flop and
-passes with two. The inputs tdc_q, tdc_p and fs are timing rules (below), not flip-flop
-crossings, and are not in that check.
+finds; it groups the first stages into buses by their register's and their source's names and
+simulates each synchronised bus's source logic (from reset, other inputs random from a fixed
+seed) to see that one bit changes a cycle. `make rtl` runs it (build/rtl/crossings.log; on this
+state 22 data crossings, one a bit, three buses, band_search's 13-bit count and the watches'
+2-bit counts, each Gray, and two reset crossings, the release and the flag's clear: 27 lines,
+no violation), and tests/test_crossings.py runs it on the design, on the design with band
+search's Gray copy replaced by its binary count (fails), and on small netlists of its own:
+tests/cases/crossing_flag.sv fails with one flip-flop and passes with two;
+tests/cases/crossing_bus.sv passes with a Gray count and a toggle handshake, and fails with a
+binary count, a capture on an unsynchronised flag and an output pin joining the domains. The
+inputs tdc_q, tdc_p and fs are timing rules (below), not flip-flop crossings, and are not in
+that check.
 
 The band search's Gray count is sampled every reference period, so a sample is the count at
 that edge or one less; the difference of two samples is the count of div_clk edges in the
