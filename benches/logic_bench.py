@@ -25,6 +25,10 @@ tests/cases/model_dac_rail.params (a 15 MHz pull) the tank is not injection-lock
 search's mid code, and the framing must find its set at its first retry (DAC code 64) and tune
 from there; with a 60 MHz pull no DAC code of the band locks, and the framing fails only after
 all four retries (frame_fail, FRAME[11:9] = 4).
+A drift onto a rail (dac_rail_drift): locked at tt, the model's tank then drifts 8 MHz faster
+(nepilo_model.sv (1b)), the loop tracks it with the flag high down to DAC code 0, where the band
+is still too fast; the rail rule must step the band from LOCKED and the loop lock again inside
+the DAC's range.
 Prints `failures = N` and `cases = M` and exits 0 when every case ran; non-zero only when the
 bench could not run (no Verilator, a model build that fails, no parameter file).
 Run folder: $SIGNOFF_DIR under signoff, else build/logic/.
@@ -205,6 +209,16 @@ def cases(p, p_rail=None):
             ("one band step, towards the slower band, from the band searched",
              lambda f, e: f["band_steps"] == 1 and f["model_band"] == f["searched_band"] + 1),
             ("settled inside the DAC's range", lambda f, e: 0 < f["model_dac"] < 255)]),
+        # locked at tt (code 81 of band 13), then the tank drifts 8 MHz faster over 200 us from
+        # 120 us (model (1b)): the loop tracks it with the flag high (about 1.4 codes a lock
+        # block) down to code 0, where band 13 is still 2.2 MHz fast; the rail rule must step
+        # to band 14 from LOCKED too, and the loop lock again inside the DAC's range there
+        ("dac_rail_drift", "coldstart", dict(p, drift_hz=8e6, drift_start_s=120e-6, drift_time_s=200e-6),
+         {"start_band": 31, "hold_us": 300, "steady_max_us": 900}, [
+            ("locked before the drift", lambda f, e: f["coldstart_first_us"] <= 120),
+            ("one band step, towards the slower band, from the band searched",
+             lambda f, e: f["band_steps"] == 1 and f["model_band"] == f["searched_band"] + 1),
+            ("locked again inside the DAC's range", lambda f, e: 0 < f["model_dac"] < 255)]),
         ("dac_rail_end_band", "calfail", end_pull, {"max_us": 300}, [
             ("tuning reached code 0 at band 31 and the band search ran again",
              lambda f, e: f["rail_searches"] >= 1),

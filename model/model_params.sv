@@ -53,6 +53,11 @@
 //                                   -0.5..0.5, inj_mem_tau_s within 1 ns..10 us
 //   inj_mem_self                    the share of its own charge's lock-point move that a pulse
 //                                   realigns to (default 0; within 0..4; pull-step deck)
+//   drift_hz, drift_start_s,        a drift of the tank (nepilo_model.sv (1b)): its frequency
+//   drift_time_s                    moves by drift_hz over drift_time_s from drift_start_s in a
+//                                   ramp, then holds (defaults 0, 0, 1e-6: none); a case's
+//                                   setting, not a block's figure; drift_hz within -200..200
+//                                   MHz, drift_start_s 0 or more, drift_time_s within 1 ns..1 s
 //   win_aperture_s                  no longer meaningful: edge_gen's synchroniser aperture, and
 //                                   nothing samples the reference now; accepted (range-checked,
 //                                   0..1 ns) so that older files still load, and unused
@@ -137,6 +142,9 @@ package model_params;
         d["inj_mem_gain"] = 0.0;
         d["inj_mem_tau_s"] = 100e-9;
         d["inj_mem_self"] = 0.0;
+        d["drift_hz"] = 0.0;
+        d["drift_start_s"] = 0.0;
+        d["drift_time_s"] = 1e-6;
     endfunction
 
     // Read path into p; on any error return a non-empty message.
@@ -220,6 +228,11 @@ package model_params;
             return $sformatf("%s: inj_mem_gain must be within -0.5..0.5", path);
         if (!(p["inj_mem_self"] >= 0.0 && p["inj_mem_self"] <= 4.0))
             return $sformatf("%s: inj_mem_self must be within 0..4", path);
+        if (!(p["drift_hz"] >= -200e6 && p["drift_hz"] <= 200e6))
+            return $sformatf("%s: drift_hz must be within -200..200 MHz", path);
+        if (!(p["drift_start_s"] >= 0.0)) return $sformatf("%s: drift_start_s must be 0 or more", path);
+        if (!(p["drift_time_s"] >= 1e-9 && p["drift_time_s"] <= 1.0))
+            return $sformatf("%s: drift_time_s must be within 1 ns..1 s", path);
         if (!(p["win_aperture_s"] >= 0.0 && p["win_aperture_s"] < 1e-9))
             return $sformatf("%s: win_aperture_s must be within 0..1 ns", path);
         foreach (req[kk]) if (kk.substr(0, 1) == "f_" && !(p[kk] > 0.0))

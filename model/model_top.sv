@@ -33,8 +33,9 @@
 //              (search_NN_band, search_NN_us from edge 0) and search_cnt (the logic's SEARCH_CNT
 //              register: div_clk edges over its search window at the band it took), searched_band
 //              (the band at the search's BAND -> FRAME), band_steps (band changes outside BAND
-//              and RESET: the sequencer's steps at a DAC rail) and rail_searches (TUNE -> BAND:
-//              the rail rule at an end band), and the framing's figures (frame_figures below).
+//              and RESET: the sequencer's steps at a DAC rail) and rail_searches (TUNE or LOCKED
+//              -> BAND: the rail rule at an end band), both counted to the end of the case, and
+//              the framing's figures (frame_figures below).
 //   Framing figures (coldstart, lockloss, step; lockloss prints them again after the return with
 //              the suffix _back): frame_fp, frame_ff, frame_fail (the logic's FRAME register),
 //              frame_map (FRAME_MAP: the codes that held the pulse in the logic's last sweep),
@@ -276,7 +277,7 @@ module model_top;
     logic [2:0] mode_was = M_RESET;
     always @(mode) begin
         if (t_edge0 >= 0 && mode == M_FRAME && mode_was == M_BAND) search_band = int'(band);
-        if (t_edge0 >= 0 && mode == M_BAND && mode_was == M_TUNE) rail_searches++;
+        if (t_edge0 >= 0 && mode == M_BAND && (mode_was == M_TUNE || mode_was == M_LOCKED)) rail_searches++;
         mode_was = mode;
     end
     always @(band) if (t_edge0 >= 0 && mode != M_BAND && mode != M_RESET) band_steps++;
@@ -516,13 +517,13 @@ module model_top;
         cold_bring_up();
         to_lock(argr("max_us", 600.0) * 1e-6);
         say("coldstart_first_us", (t_lock_rise - t_edge0) * 1e6);
-        search_figures();
         begin
             int v;
             reg_read(11, v);
             sayi("search_cnt", v);
         end
         lock_figures(argr("hold_us", 300.0) * 1e-6);
+        search_figures();       // at the end: band_steps and rail_searches over the whole case
         frame_figures("");
         // the cold start ends where the flag rose for good (the steady stretch's rise)
         say("coldstart_us", (t_lock_rise - t_edge0) * 1e6);
@@ -637,7 +638,8 @@ module model_top;
         u_m.fine0 = argi("fine", 0);
         // start mode's frame code is taken as right for the state the run takes (a preset made
         // for it): unless +frame_code says otherwise, the chain's count is set at the first
-        // injection so that the preset code is the middle of those whose window holds it
+        // injection (force_code, nepilo_model (4b)) so that the preset code is the framing
+        // rule's code of those whose window holds it, the second latest of the run
         if (u_m.force_code < 0) u_m.force_code = argi("fp", 2);
         step_edge = argi("step_edge", 5);
         edges = argi("edges", 33);
@@ -839,6 +841,9 @@ module model_top;
         u_m.inj_mem_gain = p["inj_mem_gain"];
         u_m.inj_mem_tau  = p["inj_mem_tau_s"];
         u_m.inj_mem_self = p["inj_mem_self"];
+        u_m.drift_hz     = p["drift_hz"];
+        u_m.drift_start  = p["drift_start_s"];
+        u_m.drift_time   = p["drift_time_s"];
         u_m.t_inj        = p["t_inj_s"];
         u_m.inj_lead     = p["inj_lead_s"];
         u_m.win_aperture = p["win_aperture_s"];

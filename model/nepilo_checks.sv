@@ -13,10 +13,18 @@
 //            acc[19:12], at 0 or 255 at the edge before, and the band moved by one since: +1 from
 //            code 0, -1 from code 255); TUNE -> BAND only as the rail rule at an end band (code 0
 //            at band 31, or code 255 at band 0, at the edge before)
-//   LOCKED -> TUNE or HOLD         (LOCKED only after TUNE)
-//   HOLD  -> TUNE or FRAME         (HOLD only from TUNE or LOCKED; FRAME after a loss)
+//   LOCKED -> TUNE or HOLD         (LOCKED only after TUNE); LOCKED -> FRAME and LOCKED -> BAND
+//            as TUNE's (the rail rule acts in LOCKED too)
+//   HOLD  -> FRAME only after a loss of the reference, HOLD -> TUNE only without one (HOLD
+//            only from TUNE or LOCKED). The loss is the checks' own, from the reference that
+//            the model makes (clk): a gap of 8 missing rising edges or more, ended while the mode
+//            was TUNE, LOCKED or HOLD (the logic sees a loss when the reference returns, its
+//            clock domain frozen in the mode it had), must be followed by FRAME when HOLD is
+//            left; one of 2 or more may be (the reference watch's limit is 3 div_clk edges with
+//            no change, so a gap of 2 or 3 periods can be seen as a loss); with none HOLD is left
+//            to TUNE (CTRL.hold alone). A gap is forgotten when FRAME, BAND or RESET is entered
+//            (the sequencer's lost_r).
 //   any mode -> RESET              (reset or CTRL.restart)
-//   a mode outside 0..5 fails.
 // What each mode holds, at every rising clk edge out of reset (the values read at an edge are
 // those of the cycle before it; "two edges in a row" means a whole cycle in that mode):
 //   BAND:  injection off (inj_en = 0); from the second edge in a row in BAND the DAC code is
@@ -27,7 +35,7 @@
 //          search's own request (rail_hi, rail_lo), so a request for the wrong code or at the
 //          wrong band fails.
 //   outside BAND and RESET, two edges in a row: the band is held, but for the sequencer's rail
-//          step, TUNE -> FRAME: one band slower (+1) when the DAC code was 0 (acc[19:12] = 0) at
+//          step, TUNE or LOCKED -> FRAME: one band slower (+1) when the DAC code was 0 (acc[19:12] = 0) at
 //          the edge before, one faster (-1) when it was 255, with the accumulator back at mid code.
 //   HOLD, two edges in a row: the accumulator is frozen (the same value at both). FRAME, two
 //          edges in a row: the same, but for the framing's retry, which sets it to the DAC
@@ -57,9 +65,16 @@
 //   second (a_tdc_read at 62 ns), the band search's end codes swapped (a_band_dac at 68.31 us,
 //   code 0 at band 0, the case band0_just_inside), the rail count without its rail condition
 //   (a_mode_order, TUNE -> FRAME at 69.75 us); each passes on the design (the logic bench).
+//   HOLD's exit tied to the loss (a_mode_order) was run the same way (2026-12-22): the sequencer
+//   leaving HOLD to TUNE after a loss (lost_r ignored) stopped the case lost_reference at 123.18
+//   us, and leaving it to FRAME always stopped the case registers (CTRL.hold alone) at 100.63 us.
 // Removed, with the reason: the sigma-delta's output range -1..+2 and the decoded count's bound
 //   0..159 followed from the RTL's structure (three carries; 10 q + index of a 4-bit q and a
-//   0..9 index) and could not fail; the checks above test what those blocks compute.
+//   0..9 index) and could not fail; the checks above test what those blocks compute. The mode's
+//   range 0..5 (a_mode_range) could not fail either: the mode is the sequencer's state
+//   register, loaded only from its next-state logic, whose every branch is one of the six
+//   values (its default goes to RESET), and shown as RESET while rst_n is low; a_mode_order
+//   checks the order of those values.
 module nepilo_checks (
     input wire              clk,
     input wire              rst_n,
@@ -98,24 +113,32 @@ module nepilo_checks (
         fine_rd[0] = model_fine;
     end
     int         n_checked = 0;
+    // the reference's gaps (missing rising edges), ended in TUNE, LOCKED or HOLD, since FRAME,
+    // BAND or RESET was last entered: 2 or more (a loss the logic may see), 8 or more (one it
+    // must see)
+    localparam real TREF_FS = 10e6;             // the reference period, 10 ns, in fs
+    realtime    t_rise = 0;                     // the last rising edge
+    bit         rise_seen = 1'b0;
+    bit         lost_any = 1'b0, lost_long = 1'b0;
+    int         missing;
     logic [2:0] open_rd = 3'b000;   // a window open at the reads of the last three falling edges
     always @(negedge clk) open_rd <= {open_rd[1:0], osc_run && win_open};
 
     function automatic bit allowed(logic [2:0] a, logic [2:0] b, logic start, logic [7:0] code0,
-                                   logic [4:0] band0, logic [4:0] band_now);
+                                   logic [4:0] band0, logic [4:0] band_now, bit lost_any, bit lost_long);
         if (a == b) return 1;
         if (b == RESET) return 1;
         case (a)
             RESET:  return (b == BAND && !start) || (b == TUNE && start);
             BAND:   return b == FRAME;
             FRAME:  return b == TUNE;
-            TUNE:   return b == LOCKED || b == HOLD
+            TUNE, LOCKED:
+                    return (b == LOCKED && a == TUNE) || (b == TUNE && a == LOCKED) || b == HOLD
                            || (b == FRAME && ((code0 == 8'd0 && band_now == band0 + 5'd1)
                                               || (code0 == 8'd255 && band_now == band0 - 5'd1)))
                            || (b == BAND && ((code0 == 8'd0 && band0 == 5'd31)
                                              || (code0 == 8'd255 && band0 == 5'd0)));
-            LOCKED: return b == TUNE || b == HOLD;
-            HOLD:   return b == TUNE || b == FRAME;
+            HOLD:   return (b == TUNE && !lost_long) || (b == FRAME && lost_any);
             default: return 0;
         endcase
     endfunction
@@ -131,10 +154,21 @@ module nepilo_checks (
     always @(posedge clk) begin
         if (rst_n) begin
             n_checked++;
-            a_mode_range: assert (mode <= FRAME)
-                else $fatal(1, "nepilo_model: assertion failed: mode %0d outside 0..5 at %0t fs", mode, $time);
-            a_mode_order: assert (allowed(prev, mode, prev_start, prev_acc[19:12], prev_band, band))
-                else $fatal(1, "nepilo_model: assertion failed: mode %s -> %s at %0t fs", mname(prev), mname(mode), $time);
+            // a gap that ends at this edge, in the mode of the edge before
+            missing = rise_seen ? int'(($realtime - t_rise) / TREF_FS + 0.5) - 1 : 0;
+            if (prev == TUNE || prev == LOCKED || prev == HOLD) begin
+                if (missing >= 2) lost_any = 1'b1;
+                if (missing >= 8) lost_long = 1'b1;
+            end
+            a_mode_order: assert (allowed(prev, mode, prev_start, prev_acc[19:12], prev_band, band,
+                                          lost_any, lost_long))
+                else $fatal(1, "nepilo_model: assertion failed: mode %s -> %s at %0t fs%s", mname(prev), mname(mode), $time,
+                            (prev == HOLD) ? (lost_long ? " (after a loss of the reference)"
+                                              : (lost_any ? "" : " (no loss of the reference seen)")) : "");
+            if (mode == FRAME || mode == BAND) begin
+                lost_any = 1'b0;
+                lost_long = 1'b0;
+            end
             a_band_inj: assert (mode != BAND || !inj_en)
                 else $fatal(1, "nepilo_model: assertion failed: injection on in BAND at %0t fs", $time);
             a_band_dac: assert (!(mode == BAND && prev == BAND) || dac == 8'd128
@@ -144,7 +178,7 @@ module nepilo_checks (
                             dac, band, $time);
             a_band_held: assert (mode == BAND || mode == RESET || prev == BAND || prev == RESET
                                  || band == prev_band
-                                 || (prev == TUNE && mode == FRAME && acc == 20'h80000
+                                 || ((prev == TUNE || prev == LOCKED) && mode == FRAME && acc == 20'h80000
                                      && ((prev_acc[19:12] == 8'd0 && band == prev_band + 5'd1)
                                          || (prev_acc[19:12] == 8'd255 && band == prev_band - 5'd1))))
                 else $fatal(1, "nepilo_model: assertion failed: band %0d -> %0d in %s at %0t fs",
@@ -178,7 +212,15 @@ module nepilo_checks (
             prev = RESET;
             mode_c = RESET;
             sd_sum = 0.0;
+            lost_any = 1'b0;
+            lost_long = 1'b0;
         end
+        if (mode == RESET) begin
+            lost_any = 1'b0;
+            lost_long = 1'b0;
+        end
+        t_rise = $realtime;
+        rise_seen = 1'b1;
         prev_start = start_bit;
     end
 endmodule

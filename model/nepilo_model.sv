@@ -27,6 +27,14 @@
 //        So with injection on dth/dt = (1 + inj_pull_slope) f + inj_pull_hz
 //                                      - inj_pull_slope * inj_pull_f_hz.
 //      A band change takes effect at once (its bias nodes settle in about 25 ns, osc_core).
+//  (1b) Drift (a slow move of the tank, as with temperature; set by a case, none by default):
+//        f(b, v, t) = f(b, v) + drift(t),
+//        drift(t) = drift_hz * min(max((t - drift_start_s) / drift_time_s, 0), 1),
+//      a ramp of drift_hz over drift_time_s from drift_start_s, then held; its phase, the
+//      integral D(t) of drift from drift_start_s, is added to (1)'s exactly:
+//        D(t) = drift_hz (t - s)^2 / (2 T) for s <= t <= s + T, drift_hz (t - s - T/2) after,
+//      s = drift_start_s, T = drift_time_s (and with injection on times (1 + inj_pull_slope),
+//      as the rest of f).
 //  (2) DAC (dac_r2r8): vdac(code) = vtune_lo_v + code * (vtune_hi_v - vtune_lo_v)/255,
 //        filtered: dv/dt = (vdac - v)/dac_tau_s; between code changes
 //        v(t) = vdac + (v0 - vdac) exp(-(t - t0)/dac_tau_s),
@@ -188,6 +196,9 @@ module nepilo_model (
     real inj_mem_tau  = 100e-9;   // (3a) inj_mem_tau_s
     real inj_mem_self = 0.0;      // (3a) inj_mem_self (the share of its own charge a pulse sees)
     real tdc_dith_frac = 0.0;     // (5) tdc_dith_frac
+    real drift_hz    = 0.0;       // (1b) drift_hz
+    real drift_start = 0.0;       // (1b) drift_start_s
+    real drift_time  = 1e-6;      // (1b) drift_time_s
     real frame_open  = 388e-12;   // (4) frame_open_s
     real fs_delay    = 124e-12;   // (4a) fs_delay_s
     // (4), (4b) the chain's count and the lock state (set by the bench before go)
@@ -282,10 +293,24 @@ module nepilo_model (
         return vtune_lo + real'(code) * (vtune_hi - vtune_lo) / 255.0;
     endfunction
 
+    function automatic real drift_at(input real tt);                            // (1b)
+        real x;
+        x = (tt - drift_start) / drift_time;
+        return drift_hz * ((x < 0.0) ? 0.0 : ((x > 1.0) ? 1.0 : x));
+    endfunction
+
+    function automatic real drift_phase(input real tt);                         // (1b) D(t)
+        real x;
+        x = tt - drift_start;
+        if (x <= 0.0) return 0.0;
+        if (x <= drift_time) return drift_hz * x * x / (2.0 * drift_time);
+        return drift_hz * (x - drift_time / 2.0);
+    endfunction
+
     function automatic real freq(input real vv);                                // (1)
         real u, f;
         u = vv - vmid;
-        f = ca[band_q] + cb[band_q] * u + cc[band_q] * u * u;
+        f = ca[band_q] + cb[band_q] * u + cc[band_q] * u * u + drift_at(t);
         return pull_on ? (1.0 + inj_pull_slope) * f + inj_pull - inj_pull_slope * inj_pull_f : f;
     endfunction
 
@@ -302,7 +327,8 @@ module nepilo_model (
         d  = v - vt;
         e1 = $exp(-dt / dac_tau);
         g  = (a + b * ut + c * ut * ut) * dt + (b + 2.0 * c * ut) * d * dac_tau * (1.0 - e1)
-             + c * d * d * dac_tau / 2.0 * (1.0 - e1 * e1);
+             + c * d * d * dac_tau / 2.0 * (1.0 - e1 * e1)
+             + drift_phase(t + dt) - drift_phase(t);                            // (1b)
         return pull_on ? (1.0 + inj_pull_slope) * g + (inj_pull - inj_pull_slope * inj_pull_f) * dt : g;
     endfunction
 

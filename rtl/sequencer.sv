@@ -36,12 +36,14 @@
 //   FRAME    -> TUNE    framing done (the frame code found, or kept), at the DAC code where it
 //                       was found (acc kept from FRAME: the loop starts where the tank is locked)
 //   TUNE     -> HOLD    loss, or hold (CTRL.hold = 1)
-//   TUNE     -> LOCKED  lock_ok
 //   TUNE     -> FRAME   rail step: the band one towards the frequency, acc back to mid code; the
 //                       framing checks the code in use first (fr_keep = 1) after DAC_WAIT
 //                       periods for the DAC's move from the rail (fr_wait = 1)
 //   TUNE     -> BAND    rail step at an end band (no band further that way): band search again
+//   TUNE     -> LOCKED  lock_ok
 //   LOCKED   -> HOLD    loss, or hold
+//   LOCKED   -> FRAME   rail step, as from TUNE
+//   LOCKED   -> BAND    rail step at an end band, as from TUNE
 //   LOCKED   -> TUNE    !lock_ok (a pair's error left the lock window)
 //   HOLD     -> TUNE    !hold and the reference steady: STEADY periods in a row with alive
 //                       (the div_clk domain sees reference edges) and no loss, when no loss was
@@ -73,11 +75,12 @@
 // returns. It also gates tune_en at once (the cycle it is seen), so no pair straddling the gap
 // steps the accumulator.
 //
-// Rail rule (TUNE only): the DAC code at a rail means the band's fine-tune range does not hold
-// the frequency that the loop settles on (with injection on it can differ from the band
-// search's, made with injection off at mid code). When acc[19:12] has been 0 (rail_lo: the
-// oscillator fast even at the lowest code) or 255 (rail_hi: slow even at the top) for RAIL_WAIT
-// clk periods in a row in TUNE, the sequencer steps the band towards the frequency: band + 1
+// Rail rule (TUNE and LOCKED): the DAC code at a rail means the band's fine-tune range does not
+// hold the frequency that the loop settles on (with injection on it can differ from the band
+// search's, made with injection off at mid code), or no longer holds it (a drift of the tank
+// after lock). When acc[19:12] has been 0 (rail_lo: the oscillator fast even at the lowest
+// code) or 255 (rail_hi: slow even at the top) for RAIL_WAIT clk periods in a row in TUNE or
+// LOCKED, the sequencer steps the band towards the frequency: band + 1
 // (slower) at code 0, band - 1 (faster) at code 255, for one cycle band_up or band_dn with
 // acc_load (nepilo_ctrl sets acc to mid code 128 << 12) and tune_en = 0 (the correlator drops a
 // held P, the lock detector its block), then FRAME in the new band: DAC_WAIT periods for the
@@ -88,7 +91,8 @@
 // search again (acc_load too, so the DAC is at mid code from BAND's first cycle), then FRAME
 // (a full sweep). The search, made with injection off, may take that end band again; the cycle
 // then repeats (band search, framing, tuning to the rail, 1024 periods) with no flag set. Any
-// edge not at the rail, or not in TUNE (LOCKED, HOLD, a loss), restarts the count.
+// edge not at the rail, or not in TUNE or LOCKED (HOLD, a loss, hold, a restart), restarts the
+// count; TUNE -> LOCKED and LOCKED -> TUNE at the rail do not.
 // The acc and the rail rule after FRAME: TUNE starts from acc as FRAME left it, which is the
 // DAC code at which the framing found its set (acc = code << 12, fraction 0): the mid code, or
 // a retry's 64, 192, 0 or 255. A start at code 0 or 255 is at a rail: the count runs from
@@ -102,7 +106,12 @@
 // cannot reach it: it starts many codes from either rail, and the count alone is 1024 periods.
 // So start mode is as before: RESET -> TUNE with the presets, no FRAME (a rail step in start
 // mode, out of the co-simulation's reach, would go through FRAME like any other).
-// A loop that settles within its lock sum at the rail goes to LOCKED first and is left there.
+// A loop that settles within its lock sum at the rail goes to LOCKED and steps from there:
+// injection-locked a few MHz past the rail's frequency, its pairs' mean error is a fraction of a
+// TDC count, so the lock sum holds and the flag would stay high with no fine-tune range left
+// (the rule acted in TUNE only until a logic-bench case with the model's drift showed it: the
+// loop locked at code 81 of band 13, the tank drifted 8 MHz faster, and the flag held for 300 us
+// at code 0 with the band unchanged; docs/failures/sequencer-rail-locked.md).
 //
 // rphase = 1 at an edge that enters RESET: nepilo_ctrl then restarts its sel toggle as from
 // reset, so a restart in start mode has the first-edge timing of a power-up.
@@ -168,7 +177,7 @@ module sequencer #(
 
     assign loss   = loss_evt | ~alive;
     assign steady = (steady_r == S_MAX);
-    assign at_rail   = (st == M_TUNE) & (rail_lo | rail_hi) & ~loss & ~hold & ~lock_ok & ~restart;
+    assign at_rail   = ((st == M_TUNE) | (st == M_LOCKED)) & (rail_lo | rail_hi) & ~loss & ~hold & ~restart;
     assign rail_step = at_rail & (rail_r == R_LAST);
 
     // ---- the rail rule's count ----
@@ -187,17 +196,17 @@ module sequencer #(
         else if (loss && (st == M_TUNE || st == M_LOCKED || st == M_HOLD))
                                                          lost_r <= 1'b1;
     end
-    // fr_keep: 1 when FRAME is entered from HOLD (a reframe) or from TUNE (a rail step), 0 from
-    // BAND; fr_wait: 1 when entered from TUNE (the DAC moved from the rail to mid code); both kept
-    // through FRAME
+    // fr_keep: 1 when FRAME is entered from HOLD (a reframe) or from TUNE or LOCKED (a rail
+    // step), 0 from BAND; fr_wait: 1 when entered from TUNE or LOCKED (the DAC moved from the rail
+    // to mid code); both kept through FRAME
     logic wait_r;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             keep_r <= 1'b0;
             wait_r <= 1'b0;
         end else if (st_next == M_FRAME && st != M_FRAME) begin
-            keep_r <= (st == M_HOLD) || (st == M_TUNE);
-            wait_r <= (st == M_TUNE);
+            keep_r <= (st == M_HOLD) || (st == M_TUNE) || (st == M_LOCKED);
+            wait_r <= (st == M_TUNE) || (st == M_LOCKED);
         end
     end
 
@@ -218,15 +227,15 @@ module sequencer #(
                           else       st_next = M_BAND;
                 M_BAND:   if (bs_done && !loss) st_next = M_FRAME;
                 M_FRAME:  if (fr_done && !loss) st_next = M_TUNE;
-                M_TUNE:   if (loss || hold)     st_next = M_HOLD;
-                          else if (lock_ok)     st_next = M_LOCKED;
+                M_TUNE, M_LOCKED:
+                          if (loss || hold)     st_next = M_HOLD;
                           else if (rail_step) begin
                               if ((rail_lo && band_max) || (rail_hi && band_min))
                                                 st_next = M_BAND;
                               else              st_next = M_FRAME;
                           end
-                M_LOCKED: if (loss || hold)     st_next = M_HOLD;
-                          else if (!lock_ok)    st_next = M_TUNE;
+                          else if (lock_ok)     st_next = M_LOCKED;
+                          else                  st_next = M_TUNE;
                 M_HOLD:   if (!hold && steady && !loss) begin
                               if (lost_r) st_next = M_FRAME;
                               else        st_next = M_TUNE;
