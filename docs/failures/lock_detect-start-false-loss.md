@@ -23,3 +23,12 @@ OSC_START (rtl/lock_detect.sv). With the change the same case reads 0 of 48 and 
 reference stopped before the watch saw it change (div_clk started after the reference's fourth
 edge, its count back at 00) is still caught: alive falls 18 div_clk edges after div_clk starts
 (2 for the domain's reset, 16 samples) and lost_t toggles.
+
+In the model the cold start showed it too: its first band probe ended 50 ns late. With the
+change the model's cold starts run on another timing (coldstart_band31 first locks at 100.4 us,
+was 115.8 us), and two statistical tests of tests/test_model.py, run on the commit of the change
+and on the commit before it (82d572b), read outside their bounds only after it:
+test_step_dither_removes_the_dead_zone, the dithered mean P - F at tt's step 1.068 ps against
+its bound of 1 ps (the other three figures as before: 6.050, 2.066, -0.298 ps), and
+test_pull_line_moves_the_settled_code, the settled code's move with a -1 MHz pull 6.61 codes
+(before: 7.59) against 8.86 +- 25 % (6.65 to 11.08). Both are left as they are, failing: open.
