@@ -96,7 +96,7 @@ and the `mode` port give its state. What each mode drives:
 | 0 RESET | only in start mode (so that falling edge 0 sets inj_en) | off | preset | preset (mid code without start mode) |
 | 1 BAND | off | off | band search's probe, then the band found | mid code 128, exactly (no dither); 255 or 0 for an end probe |
 | 2 TUNE | on (unless CTRL.inj_off) | on, from the DAC code that FRAME left (or the presets in start mode) | held; one band step at a DAC rail (then FRAME) | acc[19:12] through the sigma-delta |
-| 3 LOCKED | on (unless CTRL.inj_off) | on | held | as TUNE |
+| 3 LOCKED | on (unless CTRL.inj_off) | on | held; one band step at a DAC rail (then FRAME), as TUNE | as TUNE |
 | 4 HOLD | on (unless CTRL.inj_off) | frozen: acc, and so the DAC's mean code, kept | held | as held |
 | 5 FRAME | on (unless CTRL.inj_off); off after a framing failure | off: acc kept, but for the framing's retries | held | as held (mid code after the band search or a rail step); the retries' 64, 192, 0, 255 when no set qualifies there; TUNE starts at the code where the set was found |
 
@@ -129,10 +129,14 @@ it (both go to edge_gen_div, the divider-framed edge generator).
                                        (until a restart)
 ```
 TUNE starts at the DAC code where FRAME found its set (acc kept: mid code, or a retry's code).
-Not drawn: TUNE -> BAND at an end band (the rail rule).
-- Rail rule (TUNE): when the DAC code (acc[19:12]) has stayed at 0 or 255 for 1024 reference
-  periods in a row, the band's fine-tune range does not hold the frequency the loop settles on
-  (with injection on it can differ from the band search's, made with injection off). The
+Not drawn: TUNE -> BAND at an end band (the rail rule), and LOCKED -> FRAME and LOCKED -> BAND
+(the rail rule acts in LOCKED as in TUNE).
+- Rail rule (TUNE and LOCKED): when the DAC code (acc[19:12]) has stayed at 0 or 255 for 1024
+  reference periods in a row in TUNE or LOCKED, the band's fine-tune range does not hold the
+  frequency the loop settles on (with injection on it can differ from the band search's, made
+  with injection off), or no longer holds it (a drift after lock: a loop injection-locked a few
+  MHz past the rail keeps its lock sum, so the flag alone would stay high; the logic bench's
+  case dac_rail_drift). The
   sequencer then steps the band one towards the frequency (code 0: one band slower, +1; code
   255: one faster, -1) with acc at mid code and goes through FRAME: the band step moves the tank
   by about a band step and can change the lock state, so the framing waits 512 periods for the
