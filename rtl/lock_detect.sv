@@ -24,6 +24,17 @@
 // between 0.5 and 1.5 times clk no more than two samples in a row show no change while clk
 // runs. alive falls when REF_TMO (3) samples in a row show none. Each fall of alive toggles
 // lost_t, which clk's domain sees once clk is back (loss_evt, one cycle).
+// Until the sampled count has been seen to change once after the domain's reset (rarmed), the
+// limit is REF_START (16) samples instead, as in the oscillator watch below: the synchroniser's
+// reset value 00 is no sample of the reference, and when the first sample after the reset also
+// reads 00 the argument above does not hold for it (that sample and the reset value show no
+// change, and two more samples may show none), so without the guard alive fell and lost_t
+// toggled at power-up with the reference running (found by an Icarus probe: 4 of 16 start times
+// of a late div_clk at each of 92, 100 and 108 MHz, and 5 of 20 phases of a div_clk running
+// from t = 0 at 92 MHz; TUNE, HOLD, FRAME in start mode; the unit bench's case "reference
+// watch at power-up", docs/failures/lock_detect-start-false-loss.md). A reference that stops
+// before its first change is seen is still caught, REF_START div_clk edges after the domain
+// leaves its reset.
 //
 // Oscillator watch (clk domain): the mirror of the reference watch. div_clk advances a 2-bit
 // Gray counter (div_g); clk samples it through a synchroniser and counts its own edges since
@@ -39,14 +50,20 @@
 // 16 periods after the release. While osc_ok is 0 the lock blocks are cleared and lock_ok is
 // held at 0: with no div_clk there are no windows, the TDC holds its count, and P = F = 0 would
 // otherwise read as inside the lock window. osc_ok rises again once the count changes again
-// and the lock flag's div_clk register, seen through its synchroniser (locked_s), is low, so a
-// flag frozen high in the stopped div_clk domain never shows again.
+// and the lock flag's div_clk register, seen through its synchroniser (locked_s), is low (osc_ok
+// low clears that register at once, below, so this holds osc_ok low at most the synchroniser's
+// two clk edges after its fall).
 //
-// locked (the lock flag) = locked_d & osc_ok: locked_d is a div_clk register, lock_ok
-// (synchronised) and alive, and not stale; osc_ok is a clk register. Each register changes
-// only while the other is steady (osc_ok rises only once locked_d has been low for two clk
-// edges, and lock_ok then needs a whole block), so the AND does not glitch (by that order of
-// events; no gate-level run has checked it).
+// locked (the lock flag) is one div_clk register, locked_d (lock_ok, synchronised, and alive,
+// and not stale), with an asynchronous clear from the clk domain's oscillator watch: osc_ok low
+// clears os1 and os2 (two div_clk flip-flops, a reset synchroniser as rst_sync's) at once, and
+// os2 clears locked_d; when osc_ok rises again os2 is released at the second div_clk edge after
+// it, synchronously to div_clk, so locked_d leaves its clear on a div_clk edge with its D low
+// (lock_ok has been held low while osc_ok was 0, and lk2 takes two div_clk edges to follow it).
+// So the flag falls when either clock stops: when the reference stops, through alive in the
+// div_clk domain; when div_clk stops, through osc_ok's clear, which needs no div_clk edge. The
+// output pin comes from that one flip-flop (before, it was locked_d & osc_ok, a gate joining
+// the two domains on an output pin).
 // stale is set when alive falls and cleared once the synchronised lock_ok is seen low: while the
 // reference is stopped, clk's domain is frozen with its lock_ok, and when the reference returns
 // alive rises before clk's domain has seen the loss (HOLD, which clears lock_ok), so without
@@ -60,7 +77,7 @@
 //     later.
 //   - when div_clk stops: after its last rising edge t0, by the same count with the clocks
 //     swapped, osc_ok falls at the 6th (7th) rising clk edge after t0, within 7 reference
-//     periods of div_clk's last rising edge.
+//     periods of div_clk's last rising edge, and clears locked_d at once (os1, os2).
 //
 // Crossings (each a single bit, or a Gray code, through two flip-flops):
 //   clk -> div_clk  ref_g[1:0] (Gray, one bit changes per clk edge)   rg1, rg2 (rg3 compares)
@@ -70,12 +87,14 @@
 //   div_clk -> clk  lost_t (toggle; each change is one loss)          lt1, lt2 (lt3 compares)
 //   div_clk -> clk  locked_d (for the STATUS register and osc_ok)     lf1, lf2 -> locked_s
 //   div_clk -> clk  div_g[1:0] (Gray, one bit changes per div_clk edge) dg1, dg2 (dg3 compares)
+//   clk -> div_clk  osc_ok (an asynchronous clear, released on div_clk)  os1, os2 -> locked_d
 // The div_clk domain's reset rst_d_n comes from rst_sync: asserted with rst_n, released on
 // div_clk. alive and osc_ok reset to 1.
 `default_nettype none
 
 module lock_detect #(
     parameter int REF_TMO = 3,  // div_clk edges with no reference edge seen: reference lost
+    parameter int REF_START = 16, // the same, before the first reference edge has been seen
     parameter int OSC_TMO = 3,  // clk edges with no div_clk edge seen: divided output stopped
     parameter int OSC_START = 16 // the same, before the first div_clk edge has been seen
 ) (
@@ -96,8 +115,9 @@ module lock_detect #(
     output logic                   alive_n,
     output logic                   loss_evt
 );
-    localparam int MW = $clog2(REF_TMO + 1);
+    localparam int MW = $clog2(REF_START + 1);
     localparam logic [MW-1:0] TMO = MW'(REF_TMO);
+    localparam logic [MW-1:0] RSTART = MW'(REF_START);
     localparam int OW = $clog2(OSC_START + 1);
     localparam logic [OW-1:0] OTMO = OW'(OSC_TMO);
     localparam logic [OW-1:0] OSTART = OW'(OSC_START);
@@ -219,17 +239,19 @@ module lock_detect #(
             if (dg2 != dg3) armed <= 1'b1;
         end
     end
-    assign locked = locked_d & osc_ok;
+    assign locked = locked_d;
 
     // ===================== div_clk domain =====================
     logic [1:0]    rg1, rg2, rg3;
     logic          lk1, lk2;
-    logic [MW-1:0] miss, miss_next;
+    logic [MW-1:0] miss, miss_next, rlim;
     logic          alive_next;
+    logic          rarmed;      // the sampled reference count seen to change since the reset
     logic          stale;       // lk2 still holds the lock_ok of before a loss
 
-    assign miss_next  = (rg2 != rg3) ? '0 : ((miss == TMO) ? TMO : miss + 1'b1);
-    assign alive_next = (miss_next < TMO);
+    assign rlim       = rarmed ? TMO : RSTART;
+    assign miss_next  = (rg2 != rg3) ? '0 : ((miss >= rlim) ? rlim : miss + 1'b1);
+    assign alive_next = (miss_next < rlim);
 
     always_ff @(posedge div_clk or negedge rst_d_n) begin
         if (!rst_d_n) begin
@@ -239,10 +261,10 @@ module lock_detect #(
             lk1     <= 1'b0;
             lk2     <= 1'b0;
             miss    <= '0;
+            rarmed  <= 1'b0;
             alive_r <= 1'b1;
             lost_t  <= 1'b0;
             stale   <= 1'b0;
-            locked_d <= 1'b0;
             div_g   <= 2'b00;
         end else begin
             rg1     <= ref_g;
@@ -251,13 +273,30 @@ module lock_detect #(
             lk1     <= lock_ok;
             lk2     <= lk1;
             miss    <= miss_next;
+            if (rg2 != rg3) rarmed <= 1'b1;
             alive_r <= alive_next;
             if (alive_r && !alive_next) lost_t <= ~lost_t;
             if (alive_r && !alive_next) stale <= 1'b1;
             else if (!lk2)              stale <= 1'b0;
-            locked_d <= lk2 & alive_next & ~stale;
             div_g   <= {div_g[0], ~div_g[1]};
         end
+    end
+
+    // ---- the lock flag: cleared at once while osc_ok is low, released on div_clk ----
+    logic os_rn, os1, os2;
+    assign os_rn = rst_d_n & osc_ok;
+    always_ff @(posedge div_clk or negedge os_rn) begin
+        if (!os_rn) begin
+            os1 <= 1'b0;
+            os2 <= 1'b0;
+        end else begin
+            os1 <= 1'b1;
+            os2 <= os1;
+        end
+    end
+    always_ff @(posedge div_clk or negedge os2) begin
+        if (!os2) locked_d <= 1'b0;
+        else      locked_d <= lk2 & alive_next & ~stale;
     end
 endmodule
 

@@ -96,7 +96,7 @@ and the `mode` port give its state. What each mode drives:
 | 0 RESET | only in start mode (so that falling edge 0 sets inj_en) | off | preset | preset (mid code without start mode) |
 | 1 BAND | off | off | band search's probe, then the band found | mid code 128, exactly (no dither); 255 or 0 for an end probe |
 | 2 TUNE | on (unless CTRL.inj_off) | on, from the DAC code that FRAME left (or the presets in start mode) | held; one band step at a DAC rail (then FRAME) | acc[19:12] through the sigma-delta |
-| 3 LOCKED | on (unless CTRL.inj_off) | on | held | as TUNE |
+| 3 LOCKED | on (unless CTRL.inj_off) | on | held; one band step at a DAC rail (then FRAME), as TUNE | as TUNE |
 | 4 HOLD | on (unless CTRL.inj_off) | frozen: acc, and so the DAC's mean code, kept | held | as held |
 | 5 FRAME | on (unless CTRL.inj_off); off after a framing failure | off: acc kept, but for the framing's retries | held | as held (mid code after the band search or a rail step); the retries' 64, 192, 0, 255 when no set qualifies there; TUNE starts at the code where the set was found |
 
@@ -129,10 +129,14 @@ it (both go to edge_gen_div, the divider-framed edge generator).
                                        (until a restart)
 ```
 TUNE starts at the DAC code where FRAME found its set (acc kept: mid code, or a retry's code).
-Not drawn: TUNE -> BAND at an end band (the rail rule).
-- Rail rule (TUNE): when the DAC code (acc[19:12]) has stayed at 0 or 255 for 1024 reference
-  periods in a row, the band's fine-tune range does not hold the frequency the loop settles on
-  (with injection on it can differ from the band search's, made with injection off). The
+Not drawn: TUNE -> BAND at an end band (the rail rule), and LOCKED -> FRAME and LOCKED -> BAND
+(the rail rule acts in LOCKED as in TUNE).
+- Rail rule (TUNE and LOCKED): when the DAC code (acc[19:12]) has stayed at 0 or 255 for 1024
+  reference periods in a row in TUNE or LOCKED, the band's fine-tune range does not hold the
+  frequency the loop settles on (with injection on it can differ from the band search's, made
+  with injection off), or no longer holds it (a drift after lock: a loop injection-locked a few
+  MHz past the rail keeps its lock sum, so the flag alone would stay high; the logic bench's
+  case dac_rail_drift). The
   sequencer then steps the band one towards the frequency (code 0: one band slower, +1; code
   255: one faster, -1) with acc at mid code and goes through FRAME: the band step moves the tank
   by about a band step and can change the lock state, so the framing waits 512 periods for the
@@ -264,9 +268,11 @@ and then two div_clk flip-flops (rtl/rst_sync.sv).
 div_clk's flip-flops: band_search's div_clk counter and its Gray copy; lock_detect's reference
 watch (the synchroniser of the reference's Gray count, the missed-edge counter, alive, the
 loss toggle), the synchroniser of lock_ok, the lock flag's div_clk register `locked_d`, and the
-2-bit Gray count div_g that the oscillator watch samples. The lock flag `locked` is `locked_d`
-ANDed with the oscillator watch's `osc_ok` (a clk register), so it falls when either clock
-stops.
+2-bit Gray count div_g that the oscillator watch samples, and os1, os2, which release the
+lock flag's clear. The lock flag `locked` is the one flip-flop `locked_d`; the oscillator
+watch's `osc_ok` (a clk register) clears it at once through os1 and os2 (asserted
+asynchronously, released on div_clk), so it falls when either clock stops, and no gate joins the
+two domains on the output pin.
 
 | signal | from -> to | width, code | synchroniser | used for |
 |---|---|---|---|---|
@@ -278,24 +284,37 @@ stops.
 | lost_t (loss toggle) | div_clk -> clk | 1, a toggle per loss | two flip-flops, a third to compare | loss event |
 | locked_d (the lock flag's div_clk register) | div_clk -> clk | 1 | two flip-flops (a structural rule, below: a simulation cannot tell one from two) | STATUS[3], osc_ok's return |
 | oscillator count div_g | div_clk -> clk | 2 bits, Gray | two flip-flops a bit, a third to compare | div_clk edges seen (osc_ok) |
+| osc_ok (the oscillator watch) | clk -> div_clk | 1 | asynchronous assert, released through two flip-flops (os1, os2) | the lock flag's clear |
 | alive (for the TDC read) | div_clk -> clk (falling edges) | 1 | two falling-edge flip-flops (an1, an2) | a read across a stop of the reference dropped |
 | TDC count tdc_q[3:0], held ring nodes tdc_p[4:0] | the ring (gro_tdc, gated by edge_gen_div's win on clk1.6) -> clk (falling edges) | 9 bits, binary count and ring state | none: a timing rule (below) | fine count, hence P, F and e |
 | framing sample fs | edge_gen_div's sampler (clocked by the injection pulse) -> clk (falling edges) | 1 | none: a timing rule (below) | the framing's reads |
 | step dither dith | clk (falling edges) -> gro_tdc's ring | 1 | none: changed only at a falling edge, when no window is open (the ring is held) | the GRO step from pair to pair |
 | frame codes fp[3:0], ff[3:0] | clk -> edge_gen_div | 4 + 4 bits, static | none: changed only in FRAME, once per code (10 periods); the block's one comparator takes the code that sel selects against its registered divider state, and the framing discards the two reads after a change | the windows' placement |
 
-Structural rule: at every crossing from a flip-flop of one clock to a flip-flop of the other,
+Structural rules: at every crossing from a flip-flop of one clock to a flip-flop of the other,
 the first flip-flop of the destination takes the source register's output with no gate between
 and no enable, and its output goes to nothing but the second flip-flop's D (two in series); the
 div_clk domain's reset release likewise reaches the domain through two flip-flops (r1, then
-rst_d_n). No simulation can see a crossing taken through one flip-flop instead of two (the
-lock flag's locked_d through lf1 alone, say): the check is on the synthesised netlist.
+rst_d_n), and so does the release of the lock flag's clear (os1, then os2). A bus (the bits of
+one register crossing together) is a Gray code, one bit changing a cycle, or is captured on a
+synchronised flag from a register held at its source (a handshake); no output pin is made by
+gates from both domains. No simulation can see a crossing taken through one flip-flop instead
+of two (the lock flag's locked_d through lf1 alone, say), nor a binary count synchronised bit by
+bit, which changes several bits at once only now and then: the check is on the synthesised
+netlist.
 benches/crossings.py reads yosys's flattened netlist (write_json) and checks every crossing it
-finds; `make rtl` runs it (build/rtl/crossings.log; on this state 22 data crossings, one a bit,
-and the reset release, no violation), and tests/test_crossings.py runs it on the design and on
-a small netlist of its own (tests/cases/crossing_flag.sv), which fails with one flip-flop and
-passes with two. The inputs tdc_q, tdc_p and fs are timing rules (below), not flip-flop
-crossings, and are not in that check.
+finds; it groups the first stages into buses by their register's and their source's names and
+simulates each synchronised bus's source logic (from reset, other inputs random from a fixed
+seed) to see that one bit changes a cycle. `make rtl` runs it (build/rtl/crossings.log; on this
+state 22 data crossings, one a bit, three buses, band_search's 13-bit count and the watches'
+2-bit counts, each Gray, and two reset crossings, the release and the flag's clear: 27 lines,
+no violation), and tests/test_crossings.py runs it on the design, on the design with band
+search's Gray copy replaced by its binary count (fails), and on small netlists of its own:
+tests/cases/crossing_flag.sv fails with one flip-flop and passes with two;
+tests/cases/crossing_bus.sv passes with a Gray count and a toggle handshake, and fails with a
+binary count, a capture on an unsynchronised flag and an output pin joining the domains. The
+inputs tdc_q, tdc_p and fs are timing rules (below), not flip-flop crossings, and are not in
+that check.
 
 The band search's Gray count is sampled every reference period, so a sample is the count at
 that edge or one less; the difference of two samples is the count of div_clk edges in the
