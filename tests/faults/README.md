@@ -48,6 +48,32 @@ hold 400 us, average 250 us, steady limit 1200 us; lock loss with its defaults):
     pulse): they would need over 1500 and about 48 times their rms. Without the DAC's filter
     caps a hand estimate from the same equations gives about 0.007 ps for the DAC (its 26
     nV/rtHz then flat to about 18 MHz, under the realignment's high-pass).
+  - slips in inj_pulse_edge's reference path, the injection instant's part alone: hand runs at
+    tt of the block deck (`benches/ngrun.py benches/blocks/inj_pulse_edge.sp`) and of the
+    budget's injection part (budget/run.py injection, its kicks and .noise on that deck, with
+    the strength 0.8061; osc_core's schematic as the load unless said), on scratch copies,
+    2026-12-22. rj_ps passes 1.5 ps only when the part reaches about 1.47 ps (about 1.9 ps of
+    white timing noise per pulse).
+    - xn1 (i1's NMOS, the edge that fires the pulse at the noisiest node s1) at l=13u instead
+      of 0.13u: s1 falls at 0.18 V/ns instead of 35, the pulse comes 1.665 ns after the
+      reference edge (0.1525 before), 46.84 ps wide, peak 1.011 vdd. The part read 0.938 ps
+      (white 1.239 ps a pulse: xn1 1.126, xp1 0.390, xp2 0.302; flicker 0.174 ps), so rj_ps
+      about 0.98 ps with the other parts as they are. The whole blocks bench at tt on a copy
+      so patched (signoff sim, osc_core extracted) stopped at osc_core's own deck, whose
+      pulse measures run from its reference edge at 3.825 ns to the deck's end at 5.3 ns
+      (the pulse now comes later), after 3.83 CPU minutes.
+    - xn1 at w=0.3u (a tenth): s1 at 2.55 V/ns, the pulse at 0.415 ns; the budget's part was
+      not run on it (its edge is 14 times slower, against 200 times at l=13u).
+    - xn1 at w=0.03u (a hundredth, under the kit's least width of 0.15 um): s1 at 0.51 V/ns,
+      the pulse at 0.852 ns; the budget's kick runs stopped (ngspice: timestep too small at
+      the start of the kick on node a), on the schematic core and on the extracted one.
+    - xp2 (i2's PMOS, the next firing edge) at l=13u: the pulse comes 5.20 ns after the
+      reference edge, past its falling edge (peak 0.0008 vdd in the deck's window); at l=1.3u:
+      s2 at 1.49 V/ns instead of 23, the pulse at 0.614 ns, and the budget's kick on node a
+      stopped the same way (schematic core); at w=0.16u: no pulse in the budget's reference run.
+    - xn3 (i3's NMOS) at l=13u: the pulse at 3.32 ns and 94.4 ps wide (twice the width, so
+      another injection strength); the budget stopped (no pulse edge in one of its kicked
+      runs, a kick on s2).
 - cold_start (64.63 us against 500) and lock_loss (5.894 cycles against 8): the cold start is the
   logic's band search (5 probes of 10.56 us), the framing (1.78 us) and the lock detector's
   blocks; the flag falls 6 to 7 div_clk periods after the reference's last edge (rtl/
@@ -62,3 +88,14 @@ hold 400 us, average 250 us, steady limit 1200 us; lock loss with its defaults):
   at -52 to -56 ps, 127 us at -58 ps, 640 us at -60 ps, a stop at -62 ps, 210 us at -64 ps, a
   stop at -75 ps, and stops from +60 to +400 ps; a fault there would hang on a few ps at one
   corner, and cold_start is judged at all three.
+  What the stops are (the logs of those model runs, and +100 and -200 ps run again with the
+  model's trace, 2026-12-22): at -62 ps the flag rose 22 times and never held 400 us
+  within the 1200 us (model_top.sv steady_lock: "no steady lock of 400.0 us within 1200.0
+  us"); at -75, -78, -80, -90, -100 and -200 ps, and at +60 to +400 ps, the assertion
+  a_win_closed of model/nepilo_checks.sv (a window open at a TDC read that the loop uses), in
+  TUNE with the DAC code still moving by a code or two every 100 ns (+100 ps: band 14, code
+  163 at 126.2 us; -200 ps: band 12, code 229 at 98.76 us). That assertion says the count that the
+  loop takes is no longer a whole window's, the count that the model's TDC stands for; it is
+  not a run that ended without the lock flag, so the bench's cold-start reader is left as it
+  is. A slip that moves the detector offset by hundreds of ps (a window one clk1.6 cycle,
+  625 ps, longer in one mode) lies in the range of that assertion at every corner.
