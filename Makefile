@@ -3,13 +3,14 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: help build rtl model logic test pytest unit reset signoff blocks loop detector edge_gen_div inj_pulse_edge pvt plots coldstart_plot noise_plot results layout extract layout_plot clean
+.PHONY: help build rtl model logic test pytest unit reset flow signoff blocks loop detector edge_gen_div inj_pulse_edge pvt plots coldstart_plot noise_plot results layout extract layout_plot clean
 
 help:
 	@echo "make build     build everything from source (RTL checks, co-simulation and unit benches)"
 	@echo "make test      build, pytest, draw the core, then signoff run, whole, on nepilo.toml and osc_core.toml (its logic and reset benches run the unit bench and the reset test)"
 	@echo "make unit      the logic's self-checking unit bench (tb/tb_ctrl.sv, Icarus)"
 	@echo "make reset     the logic's reset test (tb/tb_reset.sv, Icarus): unknown_bits = N"
+	@echo "make flow      the logic through the kit's stock OpenROAD flow (flow/flow.py, build/flow/): slack at slow and fast, route violations, area, power"
 	@echo "make loop      the main job: the closed transistor loop at CORNER (default tt): lock, jitter, spur, power"
 	@echo "make blocks    every block's deck, the tuning curves, the model's parameters and the model at CORNER"
 	@echo "make detector  the divider chain and edge generator's window offset at CORNER"
@@ -55,6 +56,10 @@ unit: rtl
 
 reset: rtl
 	$(PYTHON) benches/reset_bench.py
+
+# the logic through the stock OpenROAD flow (ORFS in $FLOW_HOME, 2 threads), its bench alone
+flow:
+	$(PYTHON) flow/flow.py
 
 test: build pytest layout extract signoff
 
