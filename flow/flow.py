@@ -27,7 +27,9 @@ Figures, read from the flow's reports of the routed design (after fill):
                                   each corner, setup with recovery and output checks, hold with
                                   removal), after checking that the constraints as the session
                                   held them (6_corners.sdc) carry the 5 % derate and the clock
-                                  groups; also setup_slack_slow_ns and so on, each corner alone
+                                  groups, and against the final report's own worst slacks over
+                                  all corners (6_report.json); also setup_slack_slow_ns and so
+                                  on, each corner alone
   route_violations                violations left after detailed routing (the detailed
                                   router's last count in logs/.../5_2_route.log)
   area_um2, cell_count            the final report's design area (logs/.../6_report.log) and
@@ -161,6 +163,19 @@ def instance_count(metrics):
     raise FlowError("flow: no instance count in the final report's metrics")
 
 
+def cross_check(setup, hold, metrics, tol=0.005):
+    """The corner report's worst slacks against the final report's own worst slacks over all
+    corners (6_report.json's finish__timing__setup__ws and __hold__ws): a path that the corner
+    report missed shows here. FlowError when either is absent or they differ by more than tol."""
+    for name, value in (("setup", setup), ("hold", hold)):
+        key = f"finish__timing__{name}__ws"
+        if not isinstance(metrics.get(key), (int, float)):
+            raise FlowError(f"flow: no {key} in the final report's metrics")
+        if abs(metrics[key] - value) > tol:
+            raise FlowError(f"flow: worst {name} slack {value:.4f} ns of the corner report against "
+                            f"{metrics[key]:.4f} ns of the final report")
+
+
 def corner_power(text, corners=CORNERS):
     """{corner: total power in mW} from 6_finish.rpt's report_power section: each 'Corner: C'
     line followed by OpenSTA's table, whose 'Total' row ends with the total in W and '100.0%'.
@@ -196,6 +211,7 @@ def figures(reports, logs):
     except json.JSONDecodeError as err:
         raise FlowError(f"flow: final metrics unreadable: {err}") from err
     cells = instance_count(metrics)
+    cross_check(setup, hold, metrics)
     power = corner_power(read(reports / "6_finish.rpt"))
     out = [("setup_slack_ns", setup, "{:.4f}"), ("hold_slack_ns", hold, "{:.4f}")]
     for corner in CORNERS:

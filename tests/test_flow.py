@@ -160,6 +160,18 @@ def test_area_and_cells():
             flow.instance_count(bad)
 
 
+METRICS = {"finish__design__instance__count__stdcell": 6120,
+           "finish__timing__setup__ws": 0.50004, "finish__timing__hold__ws": 0.0801}
+
+
+def test_cross_check():
+    flow.cross_check(0.5, 0.08, METRICS)
+    for setup, hold, metrics in ((0.6, 0.08, METRICS), (0.5, 0.02, METRICS),
+                                 (0.5, 0.08, {"finish__timing__setup__ws": 0.5})):
+        with pytest.raises(flow.FlowError):
+            flow.cross_check(setup, hold, metrics)
+
+
 def test_figures_of_a_run_folder(tmp_path):
     """A whole run folder with every report: the figures in their order; one report taken
     away at a time, the run fails."""
@@ -169,7 +181,7 @@ def test_figures_of_a_run_folder(tmp_path):
     files = {reports / "6_corners.sdc": SDC, reports / "6_corners.rpt": report(FOUR),
              logs / "5_2_route.log": ROUTE,
              logs / "6_report.log": "Design area 80251 um^2 33% utilization.\n",
-             logs / "6_report.json": json.dumps({"finish__design__instance__count__stdcell": 6120}),
+             logs / "6_report.json": json.dumps(METRICS),
              reports / "6_finish.rpt": POWER}
     for p, text in files.items():
         p.write_text(text)
@@ -185,5 +197,8 @@ def test_figures_of_a_run_folder(tmp_path):
             flow.figures(reports, logs)
         p.write_text(text)
     (logs / "6_report.json").write_text("{not json")
+    with pytest.raises(flow.FlowError):
+        flow.figures(reports, logs)
+    (logs / "6_report.json").write_text(json.dumps(dict(METRICS, finish__timing__setup__ws=-1.0)))
     with pytest.raises(flow.FlowError):
         flow.figures(reports, logs)
