@@ -41,8 +41,14 @@ Figures, read from the flow's reports of the routed design (after fill):
 A figure that can't be read (a missing report, an unparsed line, a failed step) stops the
 bench with a non-zero exit and no figure printed.
 
-Cost: see the last runs' figures in docs/failures/flow-*.md and this header's line below.
-  Measured: (filled in from the committed run)
+Cost, measured (signoff sim of bench flow on this state, 2026-12-22, one run on this machine
+shared with other jobs): 19.7 CPU minutes, 10.9 minutes of wall time; detailed routing 11.2
+CPU minutes, global routing with its repair 3.2, the clock tree with its repair 2.3, the rest
+3. The repairs' share comes mostly from the paths that can't be met (docs/failures/
+flow-half-period-read.md): 2.4 CPU minutes less with the TDC read's path removed
+(flow-setup-rd2-rising.md). OpenROAD's logs read up to 250 % CPU in the repair steps with
+NUM_CORES = 2. Figures of that run: setup -3.09 ns (slow; fast +0.04), hold +0.050 ns (fast;
+slow +0.19), no route violation, 83,925 um2, 6,073 cells, 10.7 mW (fast; slow 7.0).
 
 Usage: python3 flow/flow.py
 """

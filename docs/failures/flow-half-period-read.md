@@ -6,7 +6,7 @@ on sel: flow-sel-launch.md). About 80 to 120 endpoints violate before repair, al
 family: from the falling-edge registers rd2_q, rd2_p (the TDC read held one falling edge) to the
 rising-edge registers of the correlator (p_cnt_r, fine_prev_r), the lock detector (lock_ok,
 sum_r, run_r) and the accumulator (acc_r). The worst at the end of the flow: rd2_p[0] to
-acc_r[10], 8.2 ns of logic at slow against the 5 ns between a falling edge and the next rising
+acc_r[10], about 8 ns of logic at slow against the 5 ns between a falling edge and the next rising
 edge.
 
 Cause: rtl/nepilo_ctrl.sv takes the held read rd2_* at a falling edge and the correlator,

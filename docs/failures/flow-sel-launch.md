@@ -2,8 +2,8 @@
 
 What was seen: in the routed logic (flow/flow.py, 2026-12-22, the stock flow's final report
 with its extracted parasitics; a session of our own on 6_final.odb and 6_final.spef for the
-per-port figures) the output sel misses its requirement at the slow corner by 0.78 ns (0.76
-in the first run, at 35 % utilisation) and meets it at the fast corner by 0.04 ns (after the
+per-port figures) the output sel misses its requirement at the slow corner by 0.77 ns (signoff
+sim's run of bench flow; 0.78 and 0.76 in two earlier runs) and meets it at the fast corner by 0.04 ns (after the
 flow's repair had upsized its gates). The corner report shows it at fast only: at slow the
 path group's worst is the TDC read's (flow-half-period-read.md).
 
