@@ -10,7 +10,8 @@ detailed routing, flow/prefill.tcl), metal density fill, the final report with t
 that OpenRCX extracts with the platform's rules, the merged GDS. Timing at two corners in one
 session (CORNERS = slow fast: the kit's sg13g2_stdcell slow 1.08 V 125 C and fast 1.32 V -40 C
 Liberty), with the constraints of flow/nepilo_ctrl.sdc (5 % derate early and late). The flow's
-`make lvs` fails as installed and `make drc` is not part of this bench: neither is run.
+`make lvs` fails as installed (noted on this machine, not tried again here); neither it nor
+`make drc` is run by this bench.
 Build products go to $SIGNOFF_DIR/orfs under signoff, else build/flow/orfs; the folder is
 emptied first (no earlier run is reused). ORFS runs with NUM_CORES = 2.
 
