@@ -16,7 +16,7 @@
 // Cases and their plusargs (times in us unless named _ns or _ps):
 //   coldstart  start = 0 with PRESET_BAND = +start_band (default 31): the oscillator starts at
 //              that band, far from the right one (the logic shows it in RESET), then the band
-//              search (the logic's own order of probes), the framing (FRAME, 1.76 us at the
+//              search (the logic's own order of probes), the framing (FRAME, 1.77 us at the
 //              band search's mid code; when no set qualifies there, 6.72 us more for each of its
 //              retries with the DAC at 64, 192, 0, 255: the model's tank follows the DAC code
 //              through (1) and (2) and locks there when it can) and

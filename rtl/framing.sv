@@ -31,7 +31,7 @@
 // fs = 1. With the tank injection-locked fs does not change from period to period but at a code
 // whose window edge lies within the pulse's jitter of the sample (the outer codes of a run); the
 // majority takes whichever the edge gives more often. So each code takes SETTLE + N = 10
-// periods.
+// periods, and the set is judged one period after the last code (F_EVAL).
 // Sweep: the sixteen codes in steps of 5 mod 16 (0, 5, 10, 15, 4, 9, 14, 3, 8, 13, 2, 7, 12, 1, 6,
 // 11: 160 periods), after START = 16 periods from the mode's entry
 // (the injection, off in BAND, is on from the first FRAME period: sixteen pulses at an
@@ -100,11 +100,12 @@
 // the sweep's choice, with the same margins). Kept: 50 periods after START. At the first of
 // fp - 2 .. fp + 1 that does not hold, or with fp + 2 held, the full sweep above runs. A kept code
 // leaves map as it was.
-// Time: START + 16 (SETTLE + N) = 176 periods (1.76 us) for a sweep; a reframe that keeps its
-// code START + 5 (SETTLE + N) = 66 periods, one that does not at most 66 + 160 (plus the
-// edges that enter and leave the mode: 178 and 68 in the unit bench); each retry DAC_WAIT + 160
-// = 672 periods more (6.72 us; a failure after all four retries: 176 + 4 x 672 = 2864 periods,
-// 28.6 us, from a band search); with wait_dac, DAC_WAIT - START = 496 periods more at the start.
+// Time: START + 16 (SETTLE + N) + 1 = 177 periods (1.77 us) for a sweep (the last period
+// judges the set, F_EVAL); a reframe that keeps its code START + 5 (SETTLE + N) = 66 periods,
+// one that does not at most 66 + 161 (plus the edges that enter and leave the mode: 179 and 68
+// in the unit bench); each retry DAC_WAIT + 161 = 673 periods more (6.73 us; a failure after all
+// four retries: 177 + 4 x 673 = 2869 periods, 28.7 us, from a band search); with wait_dac,
+// DAC_WAIT - START = 496 periods more at the start.
 // The tank must be injection-locked while the codes are read: the loop is off, so at the DAC
 // code of the try its frequency (with the injection's pull) must lie within about 0.9 x 1/4
 // output cycle a period (22 MHz) of 3.2 GHz; otherwise the sample slips from period to period
@@ -167,7 +168,7 @@ module framing #(
     localparam int CWD = $clog2(N + 1);
     localparam logic [CWD-1:0] MAJ = CWD'(N / 2 + 1);  // reads of 1 that make a hold
 
-    typedef enum logic [2:0] {F_IDLE, F_START, F_CHECK, F_SWEEP, F_DONE, F_FAIL} st_t;
+    typedef enum logic [2:0] {F_IDLE, F_START, F_CHECK, F_SWEEP, F_EVAL, F_DONE, F_FAIL} st_t;
     st_t            st;
     logic [3:0]     fp_r, base;
     logic [TW-1:0]  timer;
@@ -184,7 +185,11 @@ module framing #(
     assign ones_next = ones + ((timer >= T_FIRST) ? CWD'(fs) : CWD'(0));
     assign hit       = (ones_next >= MAJ);
 
-    // the set at the end of the sweep (its last code, 11, decided now): one run of 4 or 5 codes
+    // the set at the end of the sweep, judged in F_EVAL one period after the last code's
+    // decision (11) went into hits, so that the count over the sixteen codes starts from
+    // registers: fs's copy is taken at the falling edge, and its path through this code's
+    // majority into that count and the next state did not fit the half period at the slow
+    // corner (docs/failures/flow-fs-half-period.md). One run of 4 or 5 codes.
     logic [15:0] fin;
     logic [4:0]  cnt;
     logic [4:0]  rises;
@@ -192,7 +197,6 @@ module framing #(
     logic        qual;
     always_comb begin
         fin = hits;
-        fin[fp_r] = hit;
         cnt = 5'd0;
         rises = 5'd0;
         first = 4'd0;
@@ -297,23 +301,26 @@ module framing #(
                             fp_r <= fp_r + 4'd5;
                             slot <= slot + 4'd1;
                         end else begin
-                            map <= fin;
-                            if (qual) begin
-                                fp_r <= first + cnt[3:0] - 4'd2;   // a + 2 of 4, a + 3 of 5
-                                done <= 1'b1;
-                                st   <= F_DONE;
-                            end else if (try_r != LAST_TRY) begin
-                                // the next try: the DAC to its code, DAC_WAIT periods, a sweep
-                                try_r  <= try_r + 3'd1;
-                                dac_ld <= 1'b1;
-                                keep_r <= 1'b0;
-                                timer  <= T_DAC;
-                                st     <= F_START;
-                            end else begin
-                                fail <= 1'b1;
-                                st   <= F_FAIL;
-                            end
+                            st <= F_EVAL;
                         end
+                    end
+                end
+                F_EVAL: begin
+                    map <= fin;
+                    if (qual) begin
+                        fp_r <= first + cnt[3:0] - 4'd2;   // a + 2 of 4, a + 3 of 5
+                        done <= 1'b1;
+                        st   <= F_DONE;
+                    end else if (try_r != LAST_TRY) begin
+                        // the next try: the DAC to its code, DAC_WAIT periods, a sweep
+                        try_r  <= try_r + 3'd1;
+                        dac_ld <= 1'b1;
+                        keep_r <= 1'b0;
+                        timer  <= T_DAC;
+                        st     <= F_START;
+                    end else begin
+                        fail <= 1'b1;
+                        st   <= F_FAIL;
                     end
                 end
                 default: ;   // F_DONE, F_FAIL: idle until en falls

@@ -542,9 +542,10 @@ module tb_ctrl;
             check(mode == 3'd2 && cal_fail === 1'b0 && ok,
                   $sformatf("band search %s: mode %0d band %0d cal_fail %b, expected TUNE, band %0d",
                             name, mode, band, cal_fail, (want >= 0) ? want : best));
-            // then FRAME (176 periods from a band search: no code to keep), fp the second latest code
-            check((mode_mask & 32) != 0 && n_fr >= 176 && n_fr <= 178 && fp == RFR && ff == RFR + 4'd12,
-                  $sformatf("band search %s: FRAME for %0d periods, fp %0d ff %0d, expected 176, %0d, %0d",
+            // then FRAME (177 periods from a band search: no code to keep, the set judged one period
+            // after the last code), fp the second latest code
+            check((mode_mask & 32) != 0 && n_fr >= 177 && n_fr <= 179 && fp == RFR && ff == RFR + 4'd12,
+                  $sformatf("band search %s: FRAME for %0d periods, fp %0d ff %0d, expected 177, %0d, %0d",
                             name, n_fr, fp, ff, RFR, RFR + 4'd12));
             n = n - n_fr;
             check(u.acc == 20'h80000, $sformatf("band search %s: acc not at mid code in TUNE", name));
@@ -923,9 +924,9 @@ module tb_ctrl;
               && rb[4'd8][6] == 1'b0,
               $sformatf("retry %s: mode %0d fp %0d acc %h FRAME %h DAC %h, expected TUNE, fp %0d, the code of try %0d",
                         name, mode, fp, u.acc, rb[4'd14], rb[4'd10], RFR, exp_try));
-        // 176 periods at mid code (+1, the edges in and out), then 672 a retry
-        check(nf >= 176 + 672 * exp_try && nf <= 178 + 672 * exp_try,
-              $sformatf("retry %s: FRAME for %0d periods, expected %0d", name, nf, 177 + 672 * exp_try));
+        // 177 periods at mid code (+1, the edges in and out), then 673 a retry
+        check(nf >= 177 + 673 * exp_try && nf <= 179 + 673 * exp_try,
+              $sformatf("retry %s: FRAME for %0d periods, expected %0d", name, nf, 178 + 673 * exp_try));
         $display("retry %s: TUNE from DAC code %0d (try %0d) after %0d periods of FRAME", name,
                  u.acc[19:12], exp_try, nf);
         // the loop steps from there: a slow oscillator (P < F by 2 counts) raises the code
@@ -1318,9 +1319,12 @@ module tb_ctrl;
             clk_run = 1;
             wait_mode(3'd2, 7000, n);
             nearest(best, other, margin);
-            check(mode == 3'd2 && band == 5'(best) && (mode_mask & 28) == 0 && n > 5700,
-                  $sformatf("band search with the reference lost: mode %0d band %0d after %0d periods",
-                            mode, band, n));
+            // no LOCKED or HOLD on the way (TUNE's own bit is left out: wait_mode ends at the
+            // first TUNE, and the mask's block may or may not have seen that edge yet, in either
+            // order of two processes woken by one edge)
+            check(mode == 3'd2 && band == 5'(best) && (mode_mask & 24) == 0 && n > 5700,
+                  $sformatf("band search with the reference lost: mode %0d band %0d after %0d periods (best %0d, modes seen %h)",
+                            mode, band, n, best, mode_mask));
         end
         reg_write(4'd0, 16'h0001);
 
@@ -1368,21 +1372,21 @@ module tb_ctrl;
             // failure's restart): two runs, three codes, two codes, six codes (5..10: the check
             // reads 9, 10, 11, no), all sixteen (the check reads 11111: not kept)
             // failure (frame_fail, FRAME idle) only after the sweeps at all four retry codes too:
-            // 4 x 672 periods more, the DAC left at 255 (the maps are the last sweep's)
-            frame_case(16'h0000, -1, 0, -1, 187 + 2688, 16'h0000, 0, 0, "no code holds");
-            frame_case(run_mask(2, 4) | run_mask(12, 4), -1, 0, -1, 187 + 2688, run_mask(2, 4) | run_mask(12, 4), 0, 0, "two runs");
-            frame_case(run_mask(5, 3), -1, 0, -1, 187 + 2688, run_mask(5, 3), 0, 0, "three codes");
-            frame_case(run_mask(5, 2), -1, 0, -1, 187 + 2688, run_mask(5, 2), 0, 0, "two codes");
-            frame_case(run_mask(5, 6), -1, 0, -1, 207 + 2688, run_mask(5, 6), 0, 0, "six codes");
-            frame_case(16'hFFFF, -1, 0, -1, 227 + 2688, 16'hFFFF, 0, 0, "all sixteen codes");
+            // 4 x 673 periods more, the DAC left at 255 (the maps are the last sweep's)
+            frame_case(16'h0000, -1, 0, -1, 188 + 2692, 16'h0000, 0, 0, "no code holds");
+            frame_case(run_mask(2, 4) | run_mask(12, 4), -1, 0, -1, 188 + 2692, run_mask(2, 4) | run_mask(12, 4), 0, 0, "two runs");
+            frame_case(run_mask(5, 3), -1, 0, -1, 188 + 2692, run_mask(5, 3), 0, 0, "three codes");
+            frame_case(run_mask(5, 2), -1, 0, -1, 188 + 2692, run_mask(5, 2), 0, 0, "two codes");
+            frame_case(run_mask(5, 6), -1, 0, -1, 208 + 2692, run_mask(5, 6), 0, 0, "six codes");
+            frame_case(16'hFFFF, -1, 0, -1, 228 + 2692, 16'hFFFF, 0, 0, "all sixteen codes");
             // the retries on a reframe: the tank locked only near the top code (DAC 240..255):
             // no set at code 100 (the check, 1 code, then the sweep), 64, 192 or 0; at 255 codes
             // 9..12: fp 11, try 4, TUNE from 255 << 12
             lock_lo = 240;
-            frame_case(run_mask(9, 4), -1, 0, 11, 188 + 2688, run_mask(9, 4), 0, 0, "set only at DAC 255 (try 4)", 4);
+            frame_case(run_mask(9, 4), -1, 0, 11, 188 + 2692, run_mask(9, 4), 0, 0, "set only at DAC 255 (try 4)", 4);
             // locked for 180..200: a set at 192 (try 2)
             lock_lo = 180; lock_hi = 200;
-            frame_case(run_mask(3, 4), -1, 0, 5, 188 + 1344, run_mask(3, 4), 0, 0, "set only at DAC 192 (try 2)", 2);
+            frame_case(run_mask(3, 4), -1, 0, 5, 188 + 1346, run_mask(3, 4), 0, 0, "set only at DAC 192 (try 2)", 2);
             // HOLD from CTRL.hold alone (no loss): back to TUNE, no FRAME
             start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
             cycles(4);

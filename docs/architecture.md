@@ -167,7 +167,8 @@ Not drawn: TUNE -> BAND at an end band (the rail rule), and LOCKED -> FRAME and 
   The sweep reads the codes in steps of 5 mod 16 (0, 5, 10, 15, 4, ..., 11), so that a tank
   that is not injection-locked, whose sample slips along the codes, does not make a run by
   keeping pace with the sweep (docs/failures/framing-sweep-slip.md).
-  176 periods (1.76 us). The loop is off in FRAME, so the tank must injection-lock at the DAC
+  177 periods (1.77 us: sixteen codes of 10 periods after 16 periods of start, and one period
+  that judges the set from registers). The loop is off in FRAME, so the tank must injection-lock at the DAC
   code in use: its frequency there, with the injection's pull, within about 0.9 x 1/4 output
   cycle a period (22 MHz) of 3.2 GHz. The band search, made with injection off, leaves at most
   about 0.74 of a band step (10 to 16 MHz) at mid code; a pull with injection on of 15 MHz or
@@ -178,13 +179,13 @@ Not drawn: TUNE -> BAND at an end band (the rail rule), and LOCKED -> FRAME and 
   sets the DAC (acc = code << 12) to 64, then 192, then 0, then 255 (the quarter points first,
   the slower of each pair first), waits 512 periods at each (6.25 time constants of the DAC's
   filter, with injection on, so the tank settles and locks) and sweeps the sixteen codes again:
-  672 periods a retry. The first code with a qualifying set ends FRAME, and TUNE starts from it
+  673 periods a retry. The first code with a qualifying set ends FRAME, and TUNE starts from it
   (acc kept), so the tank stays locked into tuning; a start at 0 or 255 is at a rail, and the
   rail rule counts from TUNE's first edge as from any start. The five codes cover a pull of up
   to about 35 MHz either way when the band's mid code is near 3.2 GHz (less its offset
   otherwise). FRAME[11:9] shows the try (0 the code in use, 1 to 4 the
-  retries). No set at any of the five codes: frame_fail (STATUS[6]) after 176 + 4 x 672 = 2864
-  periods (28.6 us), FRAME idle with injection off and the DAC at 255 until a restart, as the
+  retries). No set at any of the five codes: frame_fail (STATUS[6]) after 177 + 4 x 673 = 2869
+  periods (28.7 us), FRAME idle with injection off and the DAC at 255 until a restart, as the
   band search's failure. In the model with the 15 MHz pull the set is found at the first retry
   (code 64, 15.4 MHz fast: locked), tuning runs the DAC to code 0, the rail step takes band 14,
   whose FRAME keeps its code at mid code.

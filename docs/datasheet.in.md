@@ -213,7 +213,7 @@ RESET, BAND (band search: injection off, DAC at mid code, successive approximati
 five band bits, 1024 reference periods a probe, 57.6 us; an end band probed again at the DAC's
 end code), FRAME (mode 5, after BAND: injection on, loop off, sel 1; the frame code fp stepped
 over 0..15 in steps of 5, 10 periods each, and the second latest of the 4 or 5 consecutive
-codes whose window holds the pulse taken, 1.76 us; where no set qualifies, retries with the DAC at codes 64, 192, 0 and
+codes whose window holds the pulse taken, 1.77 us; where no set qualifies, retries with the DAC at codes 64, 192, 0 and
 255, then frame_fail, STATUS[6]), TUNE (injection on, the correlated double-sampling loop runs
 from the code where FRAME found its set; a DAC code held at 0 or 255 for 1024 periods steps the
 band one towards the frequency, through FRAME), LOCKED (as TUNE, lock flag high), HOLD (the

@@ -11,7 +11,12 @@ reads that saw the pulse), hit (its majority against MAJ), fin (the sweep's map 
 hit), its population count and run count over 16 codes, qual, and the next fp_r, try_r and
 timer: about 6 ns at slow.
 
-Fix (not made here: rtl/ is its owners'): give the path a whole period, either with a
-rising-edge copy of fs_n that the framing reads one period later (the framing then discards
-one read more after each code change: FRAME_SETTLE's reads must cover it), or by registering
-hit, so that the map's count starts from a register.
+Fix: rtl/framing.sv judges the set one period after the last code (a state of its own,
+F_EVAL), from the sixteen codes' decisions already held in hits: what is left between fs_n and
+a rising-edge register is this code's count (ones_next), its majority (hit) and the write into
+hits or, in the reframe check, the next code. A sweep takes 177 periods (1.77 us) in place of
+176 and a retry 673 in place of 672; the unit bench's timing checks follow (741 passed), the
+logic bench read 0 failures in 33 cases and the reset test 0 unknown bits (work-tree runs,
+2026-12-22). A rising-edge copy of fs_n was the other way; it would have needed one more read
+discarded after each code change (SETTLE 3) to keep the margin that the first whole period
+with the new code gives.
