@@ -287,15 +287,67 @@ def tuning_band(fm, band, target=F0):
     return b + step
 
 
-def vtune_for(vts, f3, target=F0):
-    """The one vtune within the points' range where the band's parabola gives target."""
+def _crossings(vts, f3, target):
     c = parabola(vts, f3)
     lo, hi = min(vts), max(vts)
-    roots = [r.real for r in np.roots(c - np.array([0, 0, target]))
-             if abs(r.imag) < 1e-9 and lo - 1e-9 <= r.real <= hi + 1e-9]
+    return [r.real for r in np.roots(c - np.array([0, 0, target]))
+            if abs(r.imag) < 1e-9 and lo - 1e-9 <= r.real <= hi + 1e-9]
+
+
+def vtune_for(vts, f3, target=F0):
+    """The one vtune within the points' range where the band's parabola gives target."""
+    roots = _crossings(vts, f3, target)
     if len(roots) != 1:
         raise measure.MeasureError(f"vtune_for: the curve crosses {target:.6g} Hz {len(roots)} times")
     return float(roots[0])
+
+
+def vtune_or_rail(vts, f3, target=F0):
+    """(vtune, side): vtune_for's vtune and side None where the band's parabola crosses target
+    once; where it does not cross it at all, the DAC's end that the logic's loop runs to, as
+    the band search's end probe takes it (rtl/band_search.sv: every band too fast, band 31 at
+    code 0; too slow, band 0 at code 255): the bottom (vts[0]) and 'fast' when the curve lies
+    above target over the whole range, the top (vts[2]) and 'slow' when below. Two crossings
+    raise MeasureError as vtune_for does."""
+    vts_a, f3_a = _finite("vtune_or_rail", vts, f3)
+    roots = _crossings(vts_a, f3_a, target)
+    if len(roots) == 1:
+        return float(roots[0]), None
+    if roots:
+        raise measure.MeasureError(f"vtune_or_rail: the curve crosses {target:.6g} Hz {len(roots)} times")
+    # no crossing: the parabola is on one side of target over the range; its value at the
+    # middle point says which
+    side = "fast" if f3_a[1] > target else "slow"
+    return float(vts_a[0] if side == "fast" else vts_a[2]), side
+
+
+def rail_preset(f, vts, target=F0):
+    """Where no band's range holds target (the sweep's f: [band, 3], Hz at vts, the DAC's
+    bottom, middle and top), the band and code that the logic's band search ends at, as the
+    parameters' runs then take them (rtl/band_search.sv: its end probe, band 31 at DAC code 0
+    when every band is too fast, band 0 at code 255 when every band is too slow, then cal_fail):
+    a dict band, dac, vtune (the DAC's voltage at that code) and rail ('fast' or 'slow').
+    None where a band's range holds target (the normal preset applies); MeasureError where no
+    band holds it but bands lie on both sides of it (a gap between two bands, which the band
+    search does not end in cal_fail)."""
+    f = np.asarray(f, dtype=float)
+    if f.ndim != 2 or f.shape != (N_BANDS, 3) or not np.all(np.isfinite(f)):
+        raise measure.MeasureError(f"rail_preset: the band frequencies must be a finite [{N_BANDS}, 3] array")
+    lo, hi = f.min(axis=1), f.max(axis=1)
+    if np.any((lo <= target) & (target <= hi)):
+        return None
+    if np.all(lo > target):
+        band, code, side = N_BANDS - 1, 0, "fast"
+    elif np.all(hi < target):
+        band, code, side = 0, 255, "slow"
+    else:
+        raise measure.MeasureError(f"rail_preset: no band holds {target:.6g} Hz, but bands lie on "
+                                   "both sides of it (a gap between bands)")
+    v_lo, v_hi = float(vts[0]), float(vts[2])
+    return {"band": band, "dac": code, "vtune": v_lo + code * (v_hi - v_lo) / 255, "rail": side}
+
+
+RAIL_WORDS = {"fast": "every band too fast", "slow": "every band too slow"}
 
 
 def inj_pull_hz(p_minus_f, f_free, f0=F0, n_div=N_DIV):
@@ -780,14 +832,24 @@ def memory_params(bench, base, step, s, curv, c_ss, tag="mem"):
 CHECK_1P5PS_CORNER = "tt"
 
 
-def operating_point_runs(bench, fm, vts, band, win=None):
+def operating_point_runs(bench, fm, vts, band, win=None, rail=None):
     """At the DAC code nearest the vtune where the corrected curve of band gives 3.2 GHz (the
     free-running 3.2 GHz code): the oscillator deck at 3 ps (and at 1.5 ps at
     CHECK_1P5PS_CORNER in the blocks bench, win None), and with win (window_params: the loop
-    bench) the pull deck there (pull_run). Returns (code, vt, f_3ps, f_1p5ps or None, the pull
-    run's figures or None)."""
+    bench) the pull deck there (pull_run). rail ('fast' or 'slow': no band's range holds
+    3.2 GHz, rail_preset): where the curve does not cross 3.2 GHz, the DAC's end code that the
+    logic runs to (vtune_or_rail) instead; without rail a curve that does not cross it fails.
+    Returns (code, vt, f_3ps, f_1p5ps or None, the pull run's figures or None)."""
     lsb = (vts[2] - vts[0]) / 255
-    code = int(np.clip(round((vtune_for(vts, fm[band], F0) - vts[0]) / lsb), 0, 255))
+    if rail is None:
+        v_op = vtune_for(vts, fm[band], F0)
+    else:
+        v_op, side = vtune_or_rail(vts, fm[band], F0)
+        if side is not None:
+            print(f"# param_op: band {band}'s corrected curve does not cross 3.2 GHz ({RAIL_WORDS[side]}): "
+                  f"the runs below are at the DAC's end code that the logic runs to, not at a "
+                  f"free-running 3.2 GHz code", flush=True)
+    code = int(np.clip(round((v_op - vts[0]) / lsb), 0, 255))
     vt = vts[0] + code * lsb
 
     def one(kind):
@@ -862,22 +924,36 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
     corr, fm = correction_runs(bench, f, vts, preset)
     # the band that the logic's own search takes (the model's band search: injection off, mid
     # code, so only the band frequencies matter): the pull and the injection are measured there
-    band = search_band(bench, fm, dac, tdc, blk)
-    bench.say("param_search_band", band, "{:d}")
-    # the band that the logic tunes in: the search's, or, where 3.2 GHz lies outside its corrected
-    # range, the neighbour that the sequencer's rail rule steps to (one band towards the frequency)
-    band = tuning_band(fm, band)
-    bench.say("param_tune_band", band, "{:d}")
+    rail = preset.get("rail")
+    band = search_band(bench, fm, dac, tdc, blk, rail)
+    if rail is None:
+        bench.say("param_search_band", band, "{:d}")
+        # the band that the logic tunes in: the search's, or, where 3.2 GHz lies outside its
+        # corrected range, the neighbour that the sequencer's rail rule steps to (one band
+        # towards the frequency)
+        band = tuning_band(fm, band)
+        bench.say("param_tune_band", band, "{:d}")
+    else:
+        # no band's range holds 3.2 GHz (rail_preset): the search ends with cal_fail at its end
+        # band, and the parameters' runs take that band at the end probe's DAC code
+        print(f"# param_search_band, param_tune_band: none: the model's band search ended with "
+              f"cal_fail ({RAIL_WORDS[rail]}) at band {band}, the end band it probed last; the "
+              f"runs below take band {band} at DAC code {preset['dac']}, its end probe's code",
+              flush=True)
     # the tuning band's parabola through the 3 ps run at the preset point (where the sweep's
-    # deck runs at 3.2 GHz), so that the model's curve holds the frequency at the loop's code
-    if band == int(preset["band"]):
+    # deck runs at 3.2 GHz), so that the model's curve holds the frequency at the loop's code;
+    # a preset at the DAC's end code (rail) is an end point of the parabola already
+    if rail is not None:
+        print("# param_fit_mid_shift_mhz: none: the preset point is the DAC's end code, an end "
+              "point of the band's parabola", flush=True)
+    elif band == int(preset["band"]):
         old_mid = fm[band, 1]
         fm = fm.copy()
         fm[band] = through_point(vts, fm[band], preset["vtune"], corr["preset_3ps_hz"])
         bench.say("param_fit_mid_shift_mhz", (fm[band, 1] - old_mid) / 1e6)
     win = window_params(blk["edge_gen_div"])
     code_op, vt_op, f3_op, f15_op, pl, pl_step = operating_point_runs(bench, fm, vts, band,
-                                                                      win if pull else None)
+                                                                      win if pull else None, rail)
     bench.say("param_op_band", band, "{:d}")
     bench.say("param_op_dac", code_op, "{:d}")
     bench.say("param_op_vtune_v", vt_op)
@@ -977,11 +1053,14 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
     return params, extra
 
 
-def search_band(bench, fm, dac, tdc, blk):
+def search_band(bench, fm, dac, tdc, blk, rail=None):
     """The band that the model's band search takes with these band frequencies: the model's
     calfail case (band search with start mode off, then what follows) for 100 us, read at its
     end. The keys that only matter with injection on are given neutral values (no injection in
-    the search). Fails when the search found no band."""
+    the search). Fails when the search found no band, unless rail ('fast' or 'slow': the sweep
+    puts every band on that side of 3.2 GHz, rail_preset) says so too: then the end band that
+    the search ended at with cal_fail, which must be rail's end band with the logic's cal_fast
+    (STATUS[5]) saying the same side."""
     import model_run
     probe = {f"f_{p}_hz.{k}": float(fm[k, j]) for k in range(N_BANDS)
              for j, p in enumerate(("lo", "mid", "hi"))}
@@ -997,9 +1076,23 @@ def search_band(bench, fm, dac, tdc, blk):
                   "inj_lead_s": 0.0, **window_params(blk["edge_gen_div"])})
     figs = model_run.run(model_binary(bench), probe, "calfail", bench.RUN / "model" / "band_search",
                          max_us=100)
-    if figs.get("cal_fail") != 0 or "final_band" not in figs:
+    return search_result(figs, rail)
+
+
+def search_result(figs, rail=None):
+    """search_band's reading of the calfail case's figures (see there)."""
+    if "final_band" not in figs or figs.get("cal_fail") not in (0, 1):
+        raise measure.MeasureError("the model's band search printed no final band or cal_fail")
+    if figs["cal_fail"] == 0:
+        return int(figs["final_band"])
+    if rail is None:
         raise measure.MeasureError("the model's band search found no band at this corner")
-    return int(figs["final_band"])
+    end = N_BANDS - 1 if rail == "fast" else 0
+    if figs.get("cal_fast") != (1 if rail == "fast" else 0) or int(figs["final_band"]) != end:
+        raise measure.MeasureError(
+            f"the model's band search ended with cal_fail at band {figs['final_band']:g}, cal_fast "
+            f"{figs.get('cal_fast')}, where the sweep puts {RAIL_WORDS[rail]} (end band {end})")
+    return end
 
 
 def model_binary(bench):
@@ -1022,9 +1115,9 @@ def run_model(bench, params, extra):
     # where the trim points' line, the pull's two points then, put the detector's zero at 133.2), so a mean over 50 us can
     # sit two codes off the zero (docs/failures/loop-slow-divider-framed.md)
     trace = bench.RUN / "model" / "coldstart_trace.csv"
-    cold = model_run.run(binary, params, "coldstart", bench.RUN / "model" / "coldstart",
-                         trace=str(trace.resolve()), hold_us=SETTLE_HOLD_US, avg_us=SETTLE_AVG_US,
-                         steady_max_us=SETTLE_MAX_US)
+    cold = coldstart(binary, params, bench.RUN / "model" / "coldstart", trace)
+    if not cold["locked"]:
+        return no_lock_figures(bench, params, extra, cold, binary)
     loss = model_run.run(binary, params, "lockloss", bench.RUN / "model" / "lockloss")
     for name in ("coldstart_us", "model_band", "model_dac", "model_dac_frac", "lock_point_ps", "lock_half"):
         if name not in cold:
@@ -1066,6 +1159,109 @@ def run_model(bench, params, extra):
         "params": params, "coldstart": cold, "lockloss": loss,
         "kvco_hz_per_v": kv, "kvco_hz_per_code": kv * lsb, **extra}, indent=1))
     return cold, binary, kv
+
+
+# the cold start's longest wait for the lock flag (the model's +max_us, its own default): above
+# the specification's 500 us (row cold_start; tests/test_model_params.py reads the row's
+# bound), so that the wait, printed as coldstart_us for a cold start that never locked, can
+# only fail the row
+COLDSTART_MAX_US = 600.0
+
+
+def coldstart(binary, params, run_dir, trace):
+    """The model's cold start (run_model's hold, average and steady limits, its trace) with
+    the lock flag awaited for COLDSTART_MAX_US: its figures and locked = True; or, where the run
+    ended without the lock flag and with cal_fail (no_lock_stop on its output), that reading
+    and locked = False. Any other stop raises."""
+    import model_run
+    try:
+        figs = model_run.run(binary, params, "coldstart", run_dir, trace=str(pathlib.Path(trace).resolve()),
+                             hold_us=SETTLE_HOLD_US, avg_us=SETTLE_AVG_US, steady_max_us=SETTLE_MAX_US,
+                             max_us=COLDSTART_MAX_US)
+    except model_run.ModelError as e:
+        log = pathlib.Path(run_dir) / "model.log"
+        if not log.is_file():
+            raise
+        try:
+            stop = no_lock_stop(log.read_text(), COLDSTART_MAX_US)
+        except measure.MeasureError as why:
+            raise measure.MeasureError(f"{e} ({why})") from None
+        return dict(stop, locked=False)
+    return dict(figs, locked=True)
+
+
+NO_LOCK_LINE = re.compile(r"^nepilo_model: no lock within ([0-9.]+) us "
+                          r"\(mode (\d+), band (\d+), DAC (\d+)\)\s*$")
+# the model's own lines of a cold start that waited for the flag to the end (model_top.sv)
+NO_LOCK_OK = (re.compile(r"^nepilo_model: case coldstart, parameters "),
+              re.compile(r"^nepilo_model: oscillator started at "), NO_LOCK_LINE)
+M_BAND = 1              # the sequencer's BAND mode, where it idles after cal_fail (rtl/sequencer.sv)
+
+
+def no_lock_stop(log, max_us=COLDSTART_MAX_US):
+    """The output (model.log) of the model's cold-start case that exited non-zero, read as a
+    cold start that ended without the lock flag: the case waited max_us for the flag
+    ('no lock within max_us us (mode M, band B, DAC D)', the model's to_lock), the flag never
+    rose (lock_rises_seen = 0), cal_fail is set (cal_fail_seen = 1) and the logic idles in BAND
+    (mode 1), as it does after cal_fail. Returns {wait_us, cal_fast (STATUS[5]: 1 every band
+    too fast, 0 too slow), mode, band, dac}. Raises MeasureError on any other output: another
+    stop (an assertion, no steady lock after a lock, a parameter refused), a wait other than
+    max_us, a missing or garbled figure, the flag seen, or no cal_fail."""
+    import model_run
+    lines = log.splitlines()
+    own = [ln.strip() for ln in lines if ln.strip().startswith("nepilo_model:")]
+    other = [ln for ln in own if not any(rx.match(ln) for rx in NO_LOCK_OK)]
+    if other:
+        raise measure.MeasureError(f"the cold start stopped otherwise: {other[0]}")
+    stops = [NO_LOCK_LINE.match(ln) for ln in own if NO_LOCK_LINE.match(ln)]
+    if len(stops) != 1:
+        raise measure.MeasureError(f"the cold start's output has {len(stops)} lines 'no lock within', not one")
+    fatal = [ln for ln in lines if "%Fatal" in ln]
+    if len(fatal) != 1 or "nepilo_model: the case could not run to its end" not in fatal[0]:
+        raise measure.MeasureError("the cold start's output has no single stop of the case itself")
+    wait, mode, band, dac = float(stops[0].group(1)), int(stops[0].group(2)), int(stops[0].group(3)), \
+        int(stops[0].group(4))
+    if abs(wait - max_us) > 0.05:
+        raise measure.MeasureError(f"the cold start waited {wait:g} us for the flag, not the {max_us:g} us asked")
+    figs = model_run.figures(log)
+    for name in ("cal_fail_seen", "cal_fast_seen", "lock_rises_seen"):
+        hits = [ln for ln in lines if re.match(rf"^\s*{name}\s*=", ln)]
+        if len(hits) != 1 or name not in figs:
+            raise measure.MeasureError(f"the cold start's output has no single figure {name}")
+    if figs["lock_rises_seen"] != 0:
+        raise measure.MeasureError(f"the cold start saw the lock flag rise {figs['lock_rises_seen']:g} times")
+    if figs["cal_fail_seen"] != 1:
+        raise measure.MeasureError(f"the cold start ended without the lock flag and without cal_fail "
+                                   f"(cal_fail_seen {figs['cal_fail_seen']:g})")
+    if figs["cal_fast_seen"] not in (0, 1):
+        raise measure.MeasureError(f"the cold start's cal_fast_seen is {figs['cal_fast_seen']:g}, not 0 or 1")
+    if mode != M_BAND:
+        raise measure.MeasureError(f"the cold start ended with cal_fail in mode {mode}, not BAND")
+    return {"wait_us": wait, "cal_fast": int(figs["cal_fast_seen"]), "mode": mode, "band": band, "dac": dac}
+
+
+def no_lock_figures(bench, params, extra, stop, binary):
+    """run_model's figures for a cold start that never locked (no_lock_stop): coldstart_us is
+    the wait, a bound that fails the cold_start row; the figures that need a lock (the lock-loss
+    case's, the settled codes, the lock point, the gain at the settled code) print nothing. The
+    lock-loss case starts from the same cold start and its lock, so it is not run. Writes
+    model.json; returns (stop, binary, None)."""
+    side = "every band too fast" if stop["cal_fast"] else "every band too slow"
+    print(f"# cold start: no lock flag within {stop['wait_us']:g} us; cal_fail ({side}); the logic idles "
+          f"in BAND at band {stop['band']}, DAC {stop['dac']}", flush=True)
+    print(f"# coldstart_us: the cold start's whole wait for the lock flag, {stop['wait_us']:g} us, "
+          "a bound below the lock time that never came (not a lock time)", flush=True)
+    bench.say("coldstart_us", stop["wait_us"])
+    print("# lockloss_cycles: not measured: the lock-loss case starts from the cold start's lock, "
+          "and the cold start never locked (case not run)", flush=True)
+    print("# model_band, model_dac, model_dac_frac, model_dac_wander_codes, model_lock_point_ps, "
+          "model_lock_half, param_kvco_mhz_per_v, param_kvco_khz_per_code: not measured (no lock)",
+          flush=True)
+    (bench.RUN / "model.json").write_text(json.dumps({
+        "corner": bench.CORNER, "view": bench.ngrun.view(),
+        "source": f"model (real-number), parameters from this run's block decks ({bench.ngrun.view()})",
+        "params": params, "coldstart": stop, "lockloss": None, "kvco_hz_per_v": None, **extra}, indent=1))
+    return stop, binary, None
 
 
 SETTLE_HOLD_US = 400     # the cold start's hold after the lock flag (run_model)
@@ -1121,6 +1317,8 @@ def trace_mean(t, code, t0, t1):
 def model_preset(params, cold):
     """The transistor loop's preset from the model's settled codes: band, DAC code, its
     fraction, and the DAC's voltage at code + fraction."""
+    if not cold.get("locked", True) or "model_dac" not in cold:
+        raise measure.MeasureError("the model's cold start never locked: it gives no settled codes")
     lsb = (params["vtune_hi_v"] - params["vtune_lo_v"]) / 255
     dac, frac = int(cold["model_dac"]), float(cold["model_dac_frac"])
     if not (0 <= dac <= 255 and 0 <= frac < 1):

@@ -197,16 +197,29 @@ def blocks(only=None, pull=False):
     say("fmin_ghz", fmin / 1e9)
     say("fmax_ghz", fmax / 1e9)
     say("band_overlap_pct", overlap)
-    band, code, vt = preset_codes(f, vt_lo, vt_hi)
-    say("preset_band", band, "{:d}")
-    say("preset_dac", code, "{:d}")
-    say("preset_vtune_v", vt)
+    # where no band's range holds 3.2 GHz there is no preset (a band and code where the tank
+    # runs at 3.2 GHz): the parameters' runs then take the band and DAC code that the logic's
+    # band search ends at before cal_fail (model_params.rail_preset), and the figures of the
+    # preset print nothing
+    rail = model_params.rail_preset(f, [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi])
+    if rail is None:
+        band, code, vt = preset_codes(f, vt_lo, vt_hi)
+        say("preset_band", band, "{:d}")
+        say("preset_dac", code, "{:d}")
+        say("preset_vtune_v", vt)
+        preset = {"band": band, "dac": code, "vtune": vt}
+    else:
+        preset = rail
+        print(f"# preset_band, preset_dac, preset_vtune_v, preset_ferr_mhz: none: no band's range "
+              f"holds 3.2 GHz ({model_params.RAIL_WORDS[rail['rail']]}: fmin {fmin / 1e9:.5f}, fmax "
+              f"{fmax / 1e9:.5f} GHz); the model's parameters take band {rail['band']} at DAC code "
+              f"{rail['dac']}, where the logic's band search ends before cal_fail", flush=True)
     (RUN / "tuning.json").write_text(json.dumps({
         "corner": CORNER, "view": ngrun.view(), "vtune_v": [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi],
         "freq_hz": f.tolist(), "overlap_pct": pct,
-        "preset": {"band": band, "dac": code, "vtune_v": vt}}, indent=1))
+        "preset": {"band": preset["band"], "dac": preset["dac"], "vtune_v": preset["vtune"],
+                   **({"rail": rail["rail"]} if rail else {})}}, indent=1))
     # the model's parameters from this run (each printed as handed over), then the model
-    preset = {"band": band, "dac": code, "vtune": vt}
     params, extra = model_params.hand_over(sys.modules[__name__], blk, f,
                                            [vt_lo, 0.5 * (vt_lo + vt_hi), vt_hi], preset, pull)
     cold, binary, kvco = model_params.run_model(sys.modules[__name__], params, extra)
@@ -710,7 +723,11 @@ def main(argv):
     # does, without the other blocks' decks (the blocks bench runs those), to keep its time down
     blk, preset, model = (blocks() if argv[1] == "blocks"
                           else blocks(MODEL_DECKS, pull=True))
-    if argv[1] == "blocks" and CORNER == "tt":
+    if argv[1] == "blocks" and CORNER == "tt" and preset.get("rail"):
+        print("# rj_ps and the budget's figures: not measured: the noise budget is taken at the "
+              "preset (a band and DAC code where the tank runs at 3.2 GHz), and no band's range "
+              "holds 3.2 GHz", flush=True)
+    elif argv[1] == "blocks" and CORNER == "tt":
         # the noise budget (row random_jitter, at tt only) from this run's figures and its own
         # short simulations (budget/): an estimate, on this run's netlist
         import budget.run

@@ -462,7 +462,16 @@ module model_top;
         bit ok;
         wait_lock(t_max, ok);
         if (!ok) begin
+            // what the bench's cold-start reader takes for a run that ended without the flag
+            // (benches/model_params.py, no_lock_stop): cal_fail, STATUS[5] (with cal_fail,
+            // every band too fast) and the lock flag's rises (0: it never rose)
             sayi("cal_fail_seen", int'(cal_fail));
+            begin
+                int v;
+                reg_read(A_STATUS, v);
+                sayi("cal_fast_seen", (v >> 5) & 1);
+            end
+            sayi("lock_rises_seen", n_lock_rise);
             search_figures();
             fail($sformatf("no lock within %.1f us (mode %0d, band %0d, DAC %0d)", t_max * 1e6, mode, band, dac));
         end

@@ -436,3 +436,38 @@ def test_memory_keys_are_range_checked(binary, tmp_path):
     assert rc != 0 and "inj_mem_self must be within" in out
     rc, out = run_text(binary, tmp_path, bare + "inj_mem_tau_s = 0\n")
     assert rc != 0 and "inj_mem_tau_s must be within" in out
+
+
+# ---- the bench's cold start (benches/model_params.py coldstart) ----------------------------
+def test_bench_cold_start_that_locks_gives_its_time_as_before(binary, params, tmp_path):
+    """The bench's cold start (its wait for the flag given as COLDSTART_MAX_US, the model's own
+    default) reads the same figures as the case run with the defaults."""
+    import model_params as mp
+    cold = mp.coldstart(binary, params, tmp_path / "a", tmp_path / "a.csv")
+    plain = mr.run(binary, params, "coldstart", tmp_path / "b", trace=str(tmp_path / "b.csv"),
+                   hold_us=mp.SETTLE_HOLD_US, avg_us=mp.SETTLE_AVG_US, steady_max_us=mp.SETTLE_MAX_US)
+    assert cold["locked"] is True
+    assert cold["coldstart_us"] == plain["coldstart_us"] < 500
+    assert {k: v for k, v in cold.items() if k != "locked"} == plain
+
+
+def test_bench_cold_start_with_every_band_fast_is_a_cal_fail_bound(binary, params, tmp_path):
+    """Every band 15 % fast (logic bench case calfail_all_fast): the cold start waits the whole
+    COLDSTART_MAX_US without the flag and ends with cal_fail, every band too fast; the
+    reading is that wait (above the cold_start row's 500 us), not a lock time."""
+    import model_params as mp
+    fast = {k: (v * 1.15 if k.startswith("f_") else v) for k, v in params.items()}
+    cold = mp.coldstart(binary, fast, tmp_path / "a", tmp_path / "a.csv")
+    assert cold == {"locked": False, "wait_us": mp.COLDSTART_MAX_US, "cal_fast": 1, "mode": 1,
+                    "band": 31, "dac": 128}
+    slow = {k: (v * 0.85 if k.startswith("f_") else v) for k, v in params.items()}
+    cold = mp.coldstart(binary, slow, tmp_path / "s", tmp_path / "s.csv")
+    assert cold["locked"] is False and cold["cal_fast"] == 0 and cold["band"] == 0
+
+
+def test_bench_cold_start_stopped_otherwise_fails(binary, params, tmp_path):
+    """A cold start that ends by another stop (here a parameter the model refuses) is no
+    reading: the bench ends with an error."""
+    import model_params as mp
+    with pytest.raises(measure.MeasureError, match="inj_strength must be within"):
+        mp.coldstart(binary, dict(params, inj_strength=1.5), tmp_path / "a", tmp_path / "a.csv")

@@ -554,3 +554,106 @@ def test_model_gain_is_the_band_parabola_slope():
     assert mp.model_gain(par, 4, 0.5) == pytest.approx(6e7, rel=1e-9)   # the band asked for
     with pytest.raises(KeyError):
         mp.model_gain(par, 5, 0.5)
+
+
+# ---- no band holds 3.2 GHz: the logic's end band and code, the cold start without a lock ----
+def test_vtune_or_rail_is_vtune_for_with_a_crossing_and_the_rail_without():
+    vts = [0.0, 0.6, 1.2]
+    f = [3.1e9 + 40e6 * v + 10e6 * v * v for v in vts]           # 3.100 to 3.1624 GHz
+    t = 3.1e9 + 40e6 * 0.7 + 10e6 * 0.49
+    assert mp.vtune_or_rail(vts, f, t) == (mp.vtune_for(vts, f, t), None)
+    assert mp.vtune_or_rail(vts, f, 3.05e9) == (0.0, "fast")    # above it everywhere: code 0
+    assert mp.vtune_or_rail(vts, f, 3.2e9) == (1.2, "slow")     # below it everywhere: code 255
+    with pytest.raises(measure.MeasureError):
+        mp.vtune_for(vts, f, 3.05e9)                            # vtune_for itself still refuses
+    bowl = [3.21e9, 3.19e9, 3.21e9]                              # crosses 3.2 GHz twice
+    with pytest.raises(measure.MeasureError):
+        mp.vtune_or_rail(vts, bowl, 3.2e9)
+    with pytest.raises(measure.MeasureError):
+        mp.vtune_or_rail(vts, [3.1e9, float("nan"), 3.2e9], 3.2e9)
+
+
+def bands(lo, step=-15e6):
+    """32 bands whose bottoms fall by step a band from lo, each 60 and 120 MHz wide to mid and top."""
+    return np.array([[lo + k * step, lo + k * step + 60e6, lo + k * step + 120e6] for k in range(32)])
+
+
+def test_rail_preset_only_where_no_band_holds_3g2():
+    vts = [0.0, 0.6, 1.195]
+    assert mp.rail_preset(bands(3.5e9), vts) is None              # band 20's range holds 3.2 GHz
+    fast = mp.rail_preset(bands(3.7e9), vts)                      # band 31's bottom 3.235 GHz
+    assert fast == {"band": 31, "dac": 0, "vtune": 0.0, "rail": "fast"}
+    slow = mp.rail_preset(bands(3.0e9, step=-1e6), vts)           # band 0's top 3.12 GHz
+    assert slow == {"band": 0, "dac": 255, "vtune": pytest.approx(1.195), "rail": "slow"}
+    gap = bands(3.51e9, step=-150e6)                              # bands on both sides, none holds it
+    with pytest.raises(measure.MeasureError):
+        mp.rail_preset(gap, vts)
+    with pytest.raises(measure.MeasureError):
+        mp.rail_preset(bands(3.7e9)[:31], vts)
+
+
+def test_search_result_takes_cal_fail_only_where_the_sweep_says_so():
+    assert mp.search_result({"cal_fail": 0, "cal_fast": 0, "final_band": 13}) == 13
+    assert mp.search_result({"cal_fail": 0, "final_band": 13}, "fast") == 13   # as before
+    end = {"cal_fail": 1, "cal_fast": 1, "final_band": 31}
+    assert mp.search_result(end, "fast") == 31
+    for figs, rail in ((end, None), (end, "slow"), (dict(end, cal_fast=0), "fast"),
+                       (dict(end, final_band=30), "fast"), ({"cal_fail": 1}, "fast"), ({}, "fast")):
+        with pytest.raises(measure.MeasureError):
+            mp.search_result(figs, rail)
+
+
+# the output of the model's cold start with every band 15 % fast (tests/cases/model_tt.params
+# scaled, the work tree's model, 2026-12-23), shortened: its search figures left out
+NO_LOCK_LOG = """\
+nepilo_model: case coldstart, parameters /tmp/cs_fast/model.params
+nepilo_model: oscillator started at 32.000 ns (edge 0); mode 1, band 31, DAC 128 after edge 1
+cal_fail_seen = 1
+cal_fast_seen = 1
+lock_rises_seen = 0
+search_steps = 5
+searched_band = -1
+nepilo_model: no lock within 600.0 us (mode 1, band 31, DAC 128)
+[600037001000] %Fatal: model_top.sv:179: Assertion failed in model_top.fail: nepilo_model: the case could not run to its end
+%Error: /work/model/model_top.sv:179: Verilog $stop
+Aborting...
+"""
+
+
+def test_no_lock_stop_reads_a_cold_start_that_ended_in_cal_fail():
+    got = mp.no_lock_stop(NO_LOCK_LOG, 600.0)
+    assert got == {"wait_us": 600.0, "cal_fast": 1, "mode": 1, "band": 31, "dac": 128}
+    slow = NO_LOCK_LOG.replace("cal_fast_seen = 1", "cal_fast_seen = 0")
+    assert mp.no_lock_stop(slow, 600.0)["cal_fast"] == 0
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("cal_fail_seen = 1", "cal_fail_seen = 0"),          # no cal_fail
+    lambda t: t.replace("lock_rises_seen = 0", "lock_rises_seen = 2"),      # the flag rose
+    lambda t: t.replace("cal_fail_seen = 1\n", ""),                         # a figure missing
+    lambda t: t.replace("lock_rises_seen = 0\n", ""),
+    lambda t: t.replace("cal_fast_seen = 1\n", "cal_fast_seen = x\n"),      # garbled
+    lambda t: t.replace("cal_fail_seen = 1\n", "cal_fail_seen = 1\ncal_fail_seen = 1\n"),
+    lambda t: t.replace("within 600.0 us", "within 300.0 us"),              # another wait
+    lambda t: t.replace("(mode 1, band 31", "(mode 2, band 31"),            # not idle in BAND
+    lambda t: t.replace("nepilo_model: no lock within", "nepilo_model: no lock in"),
+    lambda t: t.replace("%Fatal", "%Warning"),                              # no stop of the case
+    lambda t: t.replace("searched_band = -1\n", "searched_band = -1\nnepilo_model: assertion "
+                        "failed: a window open at the TDC read at 98760000000 fs\n"),
+    lambda t: t.replace("nepilo_model: no lock within 600.0 us (mode 1, band 31, DAC 128)",
+                        "nepilo_model: no steady lock of 400.0 us within 1200.0 us (the flag rose 22 times)"),
+    lambda t: t.split("cal_fail_seen")[0],                                  # cut short
+    lambda t: "",
+])
+def test_no_lock_stop_refuses_any_other_output(edit):
+    with pytest.raises(measure.MeasureError):
+        mp.no_lock_stop(edit(NO_LOCK_LOG), 600.0)
+
+
+def test_the_cold_starts_wait_fails_the_cold_start_row():
+    import tomllib
+    rows = tomllib.loads((mp.pathlib.Path(__file__).resolve().parents[1]
+                          / "signoff/nepilo.limits.toml").read_text())["spec"]
+    row = [r for r in rows if r["name"] == "cold_start"]
+    assert len(row) == 1 and row[0]["figure"] == "blocks.coldstart_us"
+    assert mp.COLDSTART_MAX_US > row[0]["max"]
