@@ -62,6 +62,16 @@ Every key and where it comes from (this run, this corner):
                      lead of the centre before the output's zero crossing at the lock point
 The model's figures (cold start, lock loss, settled codes, lock point) follow, and for the loop
 bench the step case from the transistor loop's preset, against the transistors' settling.
+
+Where no band's range holds 3.2 GHz (rail_preset: every band too fast, or every band too slow)
+there is no preset and no free-running 3.2 GHz code: the runs above take the band and DAC code
+at which the logic's band search ends before it sets cal_fail (band 31 at code 0, or band 0 at
+code 255), with a note; the figures of the preset, the search's band and the fitted mid point
+print nothing. The model's cold start then waits its whole COLDSTART_MAX_US (600 us) without
+the lock flag and stops with cal_fail (no_lock_stop reads that from the model's own output):
+coldstart_us is printed as that wait, a bound above the cold_start row's 500 us, with a note;
+the lock-loss case (it starts from a lock) is not run and its figure, the settled codes and the
+gain there print nothing. Any other stop of the model ends the bench with an error.
 """
 import json
 import math

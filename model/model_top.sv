@@ -35,7 +35,11 @@
 //              (the band at the search's BAND -> FRAME), band_steps (band changes outside BAND
 //              and RESET: the sequencer's steps at a DAC rail) and rail_searches (TUNE or LOCKED
 //              -> BAND: the rail rule at an end band), both counted to the end of the case, and
-//              the framing's figures (frame_figures below).
+//              the framing's figures (frame_figures below). With no lock flag within +max_us
+//              the case stops (exit 1) after printing cal_fail_seen, cal_fast_seen (STATUS[5]),
+//              lock_rises_seen (the flag's rises, 0: it never rose), the search's figures and
+//              'no lock within N us (mode M, band B, DAC D)'; lockloss, oscstop and the other
+//              cases that start with a lock stop the same way.
 //   Framing figures (coldstart, lockloss, step; lockloss prints them again after the return with
 //              the suffix _back): frame_fp, frame_ff, frame_fail (the logic's FRAME register),
 //              frame_map (FRAME_MAP: the codes that held the pulse in the logic's last sweep),

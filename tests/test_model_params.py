@@ -604,7 +604,7 @@ def test_search_result_takes_cal_fail_only_where_the_sweep_says_so():
 
 
 # the output of the model's cold start with every band 15 % fast (tests/cases/model_tt.params
-# scaled, the work tree's model, 2026-12-23), shortened: its search figures left out
+# scaled, the work tree's model, 2026-12-22), shortened: its search figures left out
 NO_LOCK_LOG = """\
 nepilo_model: case coldstart, parameters /tmp/cs_fast/model.params
 nepilo_model: oscillator started at 32.000 ns (edge 0); mode 1, band 31, DAC 128 after edge 1
