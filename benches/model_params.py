@@ -1184,6 +1184,8 @@ def coldstart(binary, params, run_dir, trace):
     ended without the lock flag and with cal_fail (no_lock_stop on its output), that reading
     and locked = False. Any other stop raises."""
     import model_run
+    # a log of an earlier run in the folder is never read as this run's
+    (pathlib.Path(run_dir) / "model.log").unlink(missing_ok=True)
     try:
         figs = model_run.run(binary, params, "coldstart", run_dir, trace=str(pathlib.Path(trace).resolve()),
                              hold_us=SETTLE_HOLD_US, avg_us=SETTLE_AVG_US, steady_max_us=SETTLE_MAX_US,

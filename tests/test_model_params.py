@@ -657,3 +657,10 @@ def test_the_cold_starts_wait_fails_the_cold_start_row():
     row = [r for r in rows if r["name"] == "cold_start"]
     assert len(row) == 1 and row[0]["figure"] == "blocks.coldstart_us"
     assert mp.COLDSTART_MAX_US > row[0]["max"]
+
+
+def test_cold_start_never_reads_an_earlier_log(tmp_path):
+    import model_run
+    (tmp_path / "model.log").write_text(NO_LOCK_LOG)        # an earlier run's no-lock stop
+    with pytest.raises(model_run.ModelError):
+        mp.coldstart(tmp_path / "no_binary", {"a": 1.0}, tmp_path, tmp_path / "t.csv")
