@@ -9,6 +9,7 @@ applied to the product. Each patch's opening text says what the slip is and what
 |---|---|---|---|---|---|---|
 | fault_circuit | osc_core_bank_gate.patch | signoff/osc_core.toml | circuits/osc_core.spice: bit 3's band switch xs3 gated by g2 instead of g3 | lvs | LVS passes / fails: g2 and g3 of the schematic unmatched | 7.4 s (0.12 min) |
 | fault_layout | osc_core_cap_gap.patch | signoff/osc_core.toml (build `make layout`) | layout/osc_core.py: the coupling caps' MIM units 0.5 um apart in a column instead of 1.0 um | drc | DRC passes / 6 MIM.b (0.60 um) and 6 TM1.b (1.64 um) violations | 39.8 s (0.66 min) |
+| fault_circuit_model | coil_short_inductance.patch | signoff/nepilo.toml | circuits/coil_pi.spice: the half-coil inductances L1, L2 typed 0.58125n for 0.78125n (Ldiff 1.86 nH for 2.5) | spec:cold_start (blocks bench, the model's cold start) | cold start 64.6 us at tt / 600 us, no lock flag and cal_fail (every band too fast) at tt, slow and fast | 29.4 CPU min (the bench's cpu_minutes: tt 10.0, slow 9.5, fast 9.8) |
 
 The costs are the user and system CPU time of `signoff run signoff/osc_core.toml --only faults`
 with one fault at a time in the configuration (a copy of the tree, 2026-12-22); with both, the
@@ -18,7 +19,57 @@ same command took 21 s of wall time and 50.8 CPU s, and printed:
             pass fault_circuit: caught by lvs:osc_core: unmatched nets of the layout: ...; unmatched nets of the schematic: g2 (...), g3 (...)
             pass fault_layout: caught by drc:osc_core/MIM.b: KLayout: 6 of 'Min. MIM space = 0.60' at ...
 
-## fault_circuit_model: not built
+## fault_circuit_model: the coil's inductance slip
+
+A slip that moves every band past 3.2 GHz: circuits/coil_pi.spice's L1 and L2 typed 0.58125n
+instead of 0.78125n (the patch's opening text gives the figures). The tank still oscillates
+(amplitude 0.284 V against 0.400 V at tt, oscillator deck) and every block deck and the tuning
+sweep run to their ends; the tuning range moves to tt 3.388 to 3.976 GHz, slow 3.278 to 3.873,
+fast 3.510 to 4.085 (clean: 2.936 to 3.445, 2.839 to 3.356, 3.042 to 3.539). No band's range
+holds 3.2 GHz, so the logic's band search ends at band 31 with the DAC at code 0 and sets
+cal_fail (every band too fast).
+
+The blocks bench then runs to its end where it used to stop ('no band brackets 3.2 GHz', the
+preset): where no band's range holds 3.2 GHz the parameters' runs take the band and code at
+which the band search ends (benches/model_params.py rail_preset, vtune_or_rail,
+search_result), and the figures of the preset, the search's band and the noise budget (it needs
+the preset) print nothing. The model's cold start waits its whole 600 us (COLDSTART_MAX_US, the
+model's default) for the lock flag; where its own output says the flag never rose
+(lock_rises_seen 0) and cal_fail is set (cal_fail_seen 1), with cal_fast_seen telling which way
+(model/model_top.sv prints them at that stop; no_lock_stop reads them, and any other stop, an
+assertion or a garbled output, still ends the bench with an error), the bench prints
+coldstart_us = 600 with '# cold start: no lock flag within 600 us; cal_fail (every band too
+fast)': a bound above the row's 500 us. The lock-loss case starts from a lock, so it is not run
+and lockloss_cycles prints nothing. Runs of `signoff sim signoff/nepilo.toml blocks --corner C`
+on patched scratch copies (2026-12-22; slow and fast with the bench's --jobs 1, two at once):
+
+| corner | fmin / fmax (GHz) | cold_start | lock_loss | random_jitter | tune_low | cpu_minutes |
+|---|---|---|---|---|---|---|
+| tt | 3.388 / 3.976 | missed: 600 us (at most 500) | not measured | not measured | missed: 3.388 GHz (at most 3.12) | 10.04 |
+| slow | 3.278 / 3.873 | missed: 600 us | not measured | (tt only) | missed: 3.278 GHz | 9.54 |
+| fast | 3.510 / 4.085 | missed: 600 us | not measured | (tt only) | missed: 3.510 GHz | 9.82 |
+
+`signoff run signoff/nepilo.toml --only faults -v -j 2` on a scratch copy that held this fault
+alone (its blocks command with --jobs 1, so that two corners ran one simulation each), started
+2026-12-22 01:48: the patched copy's run (`--only =spec --items=cold_start`) took 1168 s of
+wall time (the bench's cpu_minutes: tt 10.27, slow 9.49, fast 9.91) and printed
+
+    FAIL  spec         0 of 5 items passed, 1168 s
+            fail cold_start: 600 us (at most 500) at tt; 3 values from 600 to 600, 3 outside
+
+(its other four items are the pending rows, which a run limited to one row leaves with nothing
+under them). The clean side then ran as `--only =spec --items=` with no item named, so the
+whole spec group: its blocks bench gave cold_start 64.578 us at tt, 69.6996 at slow and
+64.5775 at fast (the tt log's figures equal those of the blocks run at tt in the main tree,
+cpu_minutes aside; 15.69, 10.51 and 11.85 CPU minutes), and it went on to the loop bench at two
+corners at once, which was stopped by hand after 46 minutes of wall time in all (74.6 user CPU
+minutes): the faults check then read ERROR (signoff exited with 143). The check's own verdict
+(pass: caught by spec:cold_start) was therefore not read; what was read is the patched run's
+line above and the clean blocks bench's cold_start within its row at all three corners. A faults
+run to its end needs the time of the clean side's whole spec group, the loop bench at three
+corners included (about 80 minutes of wall time a corner).
+
+### What was tried before (no slip found with the bench as it was)
 
 No slip in a block netlist other than osc_core was found that fails a model row (cold_start,
 lock_loss, random_jitter) while the blocks bench runs to its end. What was run, against a blocks
