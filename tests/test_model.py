@@ -257,10 +257,11 @@ def pair_advance(p, lsb):
 
 
 @pytest.mark.xfail(strict=False, reason=(
-    "a listed miss (signoff/pending, model_dither_half_step): at the 49.75 ps step, where a pair "
-    "advances the ring by nearly a half step, the dithered loop's mean P - F read 1.07 ps over "
-    "400 us and 1.51 ps over 1200 us against 1 ps (3.02 ps without the dither); at tt's own "
-    "step 0.51 ps (1200 us)"))
+    "a listed miss (signoff/pending, model_dither_half_step): with the dither the settled "
+    "loop's mean P - F wanders by about 1.5 ps from one cold start's timing to another's, so it "
+    "sits at the test's 1 ps: at the 49.75 ps step 1.07 (400 us) and 1.51 ps (1200 us) with the "
+    "logic's start-up guard, -0.27 and 1.38 ps with the framing's judging period added; at tt's "
+    "own step 0.51, then -0.56 and 1.03 ps; without the dither 2.07 to 6.47 ps"))
 def test_step_dither_removes_the_dead_zone(binary, params, tmp_path):
     """The GRO holds its phase from window to window; where a pair of windows advances the ring
     by nearly a whole number of steps (tt's own step: 98.95 a pair) or a half (a 49.75 ps step:
