@@ -1,8 +1,8 @@
 // correlator: per-window TDC count and the pair difference e = P - F.
 //
 // Each rising clk edge takes one read of the GRO TDC (fine, fine_ok), decoded from the copy that
-// nepilo_ctrl holds: the TDC is read at a falling clk edge, when no window is open, held one more
-// falling edge and taken here at the second rising edge after its read. The count of the window
+// nepilo_ctrl holds: the TDC is read at a falling clk edge, when no window is open, copied at the
+// next rising edge and taken here at the second rising edge after its read. The count of the window
 // that the read closes is diff = (fine - fine_prev) mod 160. Its tags come from nepilo_ctrl,
 // read at the same falling edge: win_sel (the sel that selected edge_gen_div's window of the
 // interval up to that edge) and win_use (injection was enabled at the interval's rising edge,

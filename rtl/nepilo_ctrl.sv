@@ -93,8 +93,10 @@
 // read at the FALLING edge that ends the interval, with the tags of its window taken at the same
 // edge: sel (which window) and inj_en (injection on at the pulse of rising edge k), both as they
 // stood through the interval (they change again about 40 ps after that falling edge).
-// The read of falling edge k is held one more falling edge and taken by the correlator at
-// rising edge k + 2, together with the reference watch's alive as it stood at falling edge k
+// The read of falling edge k is copied at rising edge k + 1 (rd2_*: half a period with no logic
+// between the two registers) and taken by the correlator at rising edge k + 2, so that the TDC
+// decode, the correlator, the lock detector and the accumulator have a whole period; it is taken
+// together with the reference watch's alive as it stood at falling edge k
 // (lock_detect's alive_n, through two falling-edge flip-flops): a read across a stop of the
 // reference counts every window that edge_gen_div made while the reference was away (the
 // divider runs on), and the div_clk domain's alive is low at the first falling edge after the
@@ -344,8 +346,10 @@ module nepilo_ctrl #(
     // ---- the TDC read at the falling edge, with its window's tags ----
     // rd_*: taken at falling edge k (the ring held: win low between the windows); sel_n and
     // inj_n are then still the values launched at falling edge k - 1, those of the window read.
-    // rd2_*: the same read one falling edge later, when lock_detect's alive_n shows alive as it
-    // stood at falling edge k; the correlator takes both at rising edge k + 2.
+    // rd2_*: the same read copied at rising edge k + 1 (half a period, no logic between), held
+    // to rising edge k + 2, where the correlator, the lock detector and the accumulator take
+    // tdc_decode's fine count of it, together with lock_detect's alive_n, which shows alive as
+    // it stood at falling edge k: decode and arithmetic get a whole period.
     logic [3:0] rd_q, rd2_q;
     logic [4:0] rd_p, rd2_p;
     logic       rd_sel, rd_inj, rd2_sel, rd2_inj;
@@ -356,21 +360,26 @@ module nepilo_ctrl #(
             rd_p    <= 5'd0;
             rd_sel  <= 1'b0;
             rd_inj  <= 1'b0;
-            rd2_q   <= 4'd0;
-            rd2_p   <= 5'd0;
-            rd2_sel <= 1'b0;
-            rd2_inj <= 1'b0;
             fs_n    <= 1'b0;
         end else begin
             rd_q    <= tdc_q;
             rd_p    <= tdc_p;
             rd_sel  <= sel_n;
             rd_inj  <= inj_n;
+            fs_n    <= fs;
+        end
+    end
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rd2_q   <= 4'd0;
+            rd2_p   <= 5'd0;
+            rd2_sel <= 1'b0;
+            rd2_inj <= 1'b0;
+        end else begin
             rd2_q   <= rd_q;
             rd2_p   <= rd_p;
             rd2_sel <= rd_sel;
             rd2_inj <= rd_inj;
-            fs_n    <= fs;
         end
     end
 

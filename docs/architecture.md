@@ -54,8 +54,8 @@ falling k-1        rise k, pulse 0.115..0.21 ns        falling k                
   followed by an F interval: the pair P then F.
 - The logic reads the GRO TDC at each falling reference edge, with the window's tags (sel and
   inj_en as they stood through the interval) taken at the same edge; sel and inj_en change about
-  40 ps after that edge (the launch flip-flops' and bridges' delay). The read is held one more
-  falling edge and the correlator takes it at the second rising edge after it, with the
+  40 ps after that edge (the launch flip-flops' and bridges' delay). The read is copied at the
+  next rising edge and the correlator takes it at the second rising edge after it, with the
   reference watch's alive of the read's edge (below and "Clock domains and crossings"): from a
   start at rising edge 0, falling edge 1 reads P, falling edge 2 reads F, and the accumulator
   takes its first step at rising edge 4.
@@ -328,10 +328,11 @@ held at 0, since with no windows the TDC holds its count and P = F = 0 would rea
 
 The TDC's outputs cross in binary, without a synchroniser. How the logic takes them: at every
 falling clk edge the read flip-flops (nepilo_ctrl's rd_q, rd_p, with the tags rd_sel, rd_inj)
-take tdc_q and tdc_p, and no other flip-flop samples them; one falling edge later rd2_* copy
-them, and at the next rising edge tdc_decode turns that copy into the fine count and the
-correlator, the lock detector and the accumulator take it (a path of half a period, from a
-falling-edge flip-flop to rising-edge ones, inside clk's domain). The rule that makes the read
+take tdc_q and tdc_p, and no other flip-flop samples them; at the next rising edge rd2_* copy
+them (a path of half a period with no logic, from falling-edge flip-flops to rising-edge ones,
+inside clk's domain), and at the rising edge after that the correlator, the lock detector and the
+accumulator take tdc_decode's fine count of that copy (a whole period for the decode and the
+arithmetic after it). The rule that makes the read
 safe: tdc_q and tdc_p change only while win is high (the ring runs, and the ripple counter
 follows p0), and win is low across every falling reference edge. With edge_gen_div at the
 framing's code and the pulse at the reference edge (edge_gen_div's header, the trim runs and
