@@ -13,7 +13,8 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   coupling caps (41.25u x 55u m=4, as drawn), their tank ends at vdd; in place
 *   of the earlier linear 290 fF), 9 fF of route to it and a 30 um tap (4.5 fF) to
 *   edge_gen_div's pls. sel through 1 kohm with 30 ps edges: 1 until 40 ps after the second
-*   falling reference edge (tr0 + 15.04 ns, the logic's timing), then 0. Frame codes from dc sources through 1 kohm each (standard-cell outputs),
+*   rising reference edge (tr0 + 10.04 ns, the logic's timing: the rising edge of the measured
+*   pair's post window, inside that window), then 0. Frame codes from dc sources through 1 kohm each (standard-cell outputs),
 *   set by the .control below.
 * Tank stand-in (the same in the div_cml2, cml2cmos, edge_gen_div and detector decks): a 3.2 GHz
 *   differential sine at vdd common mode, each side through half the tank's resistance at
@@ -100,10 +101,10 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *                   fs_p_v  fs after it (P holds the pulse: near vdd)
 *   close_sel0_before_pulse_ps   F's close before the next pulse (P's pulse's rise + 10 ns)
 *   vtank_mv        the stand-in's swing at the chain's input (peak per side), second transient
-* Nothing is printed when a window is missing, doubled or outside its half period (P in
-*   tr0 + 8.4 ns to tr0 + 15.04 ns and the first window after tr0 + 5.04 ns, F after it and
-*   closing before the run's end), or when the first transient finds no opening of code X0
-*   before the sample.
+* Nothing is printed when a window is missing, doubled or outside its interval between the
+*   TDC's reads (P in tr0 + 8.4 ns to tr0 + 15.04 ns, 40 ps after the falling edge, and the
+*   first window after tr0 + 5.04 ns, F after it and closing before the run's end), or when the
+*   first transient finds no opening of code X0 before the sample.
 * Measured (schematic, 2026-12-21), with the stand-in at the drawn core's swing, bias and switch
 *   above: by hand without mismatch at 5 ps (build/run/det_tt, _slow, _fast), tt / slow / fast:
 *     offset_ps       0.035 / 0.082 / 0.028     (before: 0.035 / 0.080 / 0.028)
@@ -125,6 +126,13 @@ detector: window offset of the divider chain and edge_gen_div at the GRO input, 
 *   time). Before, with the stand-in at the schematic core's swing (build/signoff/det_fe):
 *   offset_ps 0.022 to 0.048, widths 2540.9 to 2547.7 ps, frame code 15 in each, vtank_mv
 *   235.23 to 235.34; 8.8 CPU minutes for the 10.
+*   sel's fall moved from 40 ps after the falling edge (tr0 + 15.04 ns) to 40 ps after the
+*   rising edge (tr0 + 10.04 ns, the logic's rising-edge launch), 10 samples at tt each way
+*   (signoff sim signoff/nepilo.toml detector --corner tt, 2026-12-22, seeds 1 to 10): offset_ps
+*   0.014 to 0.052 both (worst sample 4, 0.052 both; P narrower than F in every sample); eight
+*   samples read the same widths to 0.001 ps, sample 1 a P 0.011 ps wider (offset 0.039 to
+*   0.028) and sample 2 0.001 ps wider (0.023 to 0.022); F's widths, the openings and the frame
+*   code (15) unchanged, ti_after_open_ps 0.02 to 0.03 ps more.
 *   From the earlier stand-ins only (not rerun with the drawn core's):
 *   Earlier, with that stand-in at 2.5 ps: by hand without mismatch (build/run/det3.tt, .slow,
 *   .fast) offset_ps 0.039, 0.073, 0.014 at tt, slow, fast, frame code 15 at each; with the kit's
@@ -195,8 +203,8 @@ xcin vdd swni cap_cmim w=41.25u l=55u m=4
 * 60 um of route to the switch, 30 um of tap to edge_gen_div
 cw_pls_sw pls 0 9f
 cw_pls_eg pls 0 4.5f
-* sel: 1, then 0 from 40 ps after the second falling reference edge (30 ps edges, 1 kohm)
-vsel sel0 0 pulse({vdd} 0 {tr0+15.04n-15p} 30p 30p 20n 40n)
+* sel: 1, then 0 from 40 ps after the second rising reference edge (30 ps edges, 1 kohm)
+vsel sel0 0 pulse({vdd} 0 {tr0+10.04n-15p} 30p 30p 20n 40n)
 rsel sel0 sel 1k
 * frame codes: fp = X0 = 15, ff = 11 for the first transient; the .control sets them for the second
 vfp0 fp00 0 dc {vdd}
@@ -312,13 +320,14 @@ if fok
   let fs_frame_v = $s_fsf
   let t2end = tr0 + 20.1n
   let tp0 = tr0 + 8.4n
-  let tsel = tr0 + 15.04n
+  * the TDC's read between the two windows: 40 ps after the falling edge at tr0 + 15 ns
+  let trd = tr0 + 15.04n
   let tfirst = tr0 + 5.04n
   let tb = tr0 + 10n - 300p
   let wl0 = 1
   let wl1 = 1
   meas tran wl0 find v(win) at=$&tp0
-  meas tran wl1 find v(win) at=$&tsel
+  meas tran wl1 find v(win) at=$&trd
   let wr1 = -1
   let wf1 = -1
   let wr2 = -1
@@ -326,23 +335,23 @@ if fok
   let wx = -1
   meas tran wr1 when v(win)=$&vh rise=1 td=$&tp0
   meas tran wf1 when v(win)=$&vh fall=1 td=$&tp0
-  meas tran wr2 when v(win)=$&vh rise=1 td=$&tsel
-  meas tran wf2 when v(win)=$&vh fall=1 td=$&tsel
+  meas tran wr2 when v(win)=$&vh rise=1 td=$&trd
+  meas tran wf2 when v(win)=$&vh fall=1 td=$&trd
   meas tran wx when v(win)=$&vh rise=1 td=$&tfirst
   let wd1 = -1
   let wd0 = -1
   meas tran wd1 trig v(win) val=$&vh rise=1 td=$&tp0 targ v(win) val=$&vh fall=1 td=$&tp0
-  meas tran wd0 trig v(win) val=$&vh rise=1 td=$&tsel targ v(win) val=$&vh fall=1 td=$&tsel
+  meas tran wd0 trig v(win) val=$&vh rise=1 td=$&trd targ v(win) val=$&vh fall=1 td=$&trd
   let ra2 = -1
   let pa2 = -1
   let sa2 = -1
   meas tran ra2 when v(ref)=$&vh rise=1 td=$&tb
   meas tran pa2 when v(pls)=$&vh rise=1 td=$&tb
   meas tran sa2 when v(xeg.sck)=$&vh rise=1 td=$&tb
-  * one window in each half: P opens after tr0 + 8.4 ns (the first after tr0 + 5.04 ns) and
-  * closes before sel's change; F opens after it and closes before the run's end
-  let ok = (wl0 lt vh) & (wl1 lt vh) & (wx eq wr1) & (wr1 gt tp0) & (wf1 gt wr1) & (wf1 lt tsel)
-  let ok = ok & (wr2 gt tsel) & (wf2 gt wr2) & (wf2 lt t2end) & (wd1 gt 0) & (wd0 gt 0)
+  * one window in each interval: P opens after tr0 + 8.4 ns (the first after tr0 + 5.04 ns) and
+  * closes before the read; F opens after it and closes before the run's end
+  let ok = (wl0 lt vh) & (wl1 lt vh) & (wx eq wr1) & (wr1 gt tp0) & (wf1 gt wr1) & (wf1 lt trd)
+  let ok = ok & (wr2 gt trd) & (wf2 gt wr2) & (wf2 lt t2end) & (wd1 gt 0) & (wd0 gt 0)
   let ok = ok & (ra2 gt tb) & (pa2 gt ra2) & (sa2 gt pa2)
   if ok
     let tq = sa2 + 300p

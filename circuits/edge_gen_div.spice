@@ -71,13 +71,18 @@
 *   (the project's failure note edge_gen_div-rearm-lockout). Consequences:
 *   (1) M (ff = fp + M mod 16) is at least 10 (at M = 9 the free window's r1 rise shares an edge
 *       with the post window's r5 fall); the post window after the free one has 32 - M cycles.
-*   (2) The free window's match must come after sel's change at 5.04 ns (otherwise it is taken
-*       with the post code, or lost): F's match comes M x 625 ps after P's, so P's match may
-*       come at most 5.04 - M x 0.625 ns before its reference edge, 1.21 ns at the least M = 10
-*       (2.46 ns at M = 12), less the comparator's delay from sel. Measured (block deck): P's
-*       match comes at most 1.59, 1.48, 1.32 ns before the reference edge at fast, tt, slow
-*       over the framing's positions, so M = 10 would put F's match before sel's change (from
-*       4.66 ns at fast); at M = 12 it comes 0.87 ns or more after it.
+*   (2) The free window's match must come after sel's change that selects it (otherwise it is
+*       taken with the post code, or lost), and the post window's must be taken before sel
+*       changes again. sel changes just after each rising reference edge (the logic's rising-
+*       edge register: 40 ps after it in the decks and the co-simulation, up to about 1.4 ns
+*       behind the routed clock tree at slow). F's match comes M x 625 ps after P's; measured
+*       (block deck), P's match comes at most 1.59, 1.48, 1.32 ns before the reference edge at
+*       fast, tt, slow over the framing's positions, so at M = 12 F's comes 5.91 ns or more
+*       after the rising edge, 4.5 ns or more after sel's change. P's match is taken by r1
+*       before its window opens, 0.25 ns or more before the reference edge, and r1 then holds
+*       itself, so sel's change after the edge reaches no window. (When sel changed 40 ps after
+*       the falling edge, at 5.04 ns, F's match had to come after 5.04 ns: M = 10 put it
+*       before, from 4.66 ns at fast, and M = 12 0.87 ns or more after it.)
 *
 * Timing it serves (the logic's framing and the CDS; figures from the block deck's hand runs
 *   below, schematic, 2026-12-21, unless named; t_i the pulse's rise after the reference edge
@@ -110,15 +115,28 @@
 *     pulse: at least 506, 461, 392 ps at fast, tt, slow (the margin the sampler's delay and the
 *     closing edge leave; a smaller D_s would widen it but bring the post window's closing clk1.6
 *     edge as much nearer the pulse: the two margins add up to 1875 - D - e). It closes long
-*     before the read at the next falling edge (15 ns). M = 10 would put the free match before
-*     sel's change (from 4.66 ns at fast); M = 14 would close the free window after the next
-*     pulse.
-*   sel (changes 5.04 ns after the rising reference edge, 40 ps after the falling one): only the
-*     comparator's code follows sel; the state register holds the state, not a match, so the
-*     new code has until the selected match's cycle. The free match rose 989, 1214, 1545 ps
-*     after sel's change at fast, tt, slow at the deck's framing position, and would at the
-*     earliest framing position 866, 977, 1142 ps after it; the post match 3.4 ns or more
-*     after sel's rise. At 5.04 ns neither selected match is under way.
+*     before the read at the next falling edge (15 ns). M = 10 would open the free window
+*     1.25 ns earlier, from about 5.2 ns, just after the TDC read at 5 ns (the read's hold; and
+*     before sel's change when sel changed at the falling edge); M = 14 would close the free
+*     window after the next pulse.
+*   sel (changes 40 ps after each rising reference edge in the decks, as the logic's rising-edge
+*     register launches it; up to about 1.4 ns after it behind the routed clock tree at slow):
+*     only the comparator's code follows sel; the state register holds the state, not a match,
+*     so the new code has until the selected match's cycle. Both selected matches lie between a
+*     falling reference edge and the next rising edge, where sel does not change: P's before
+*     the rising edge inside its window's read interval, F's 0.87 ns or more after the falling
+*     edge that starts its own. sel falls inside the post window, after r1 has taken its match;
+*     it rises again after the free window has closed. Block deck at tt (signoff sim
+*     signoff/nepilo.toml blocks --corner tt, 2026-12-22, not yet run at slow and fast): the
+*     selected match rose 6213.0 ps or more after sel's change (edge_gen_div_sel_m_ps, F's;
+*     P's 8712.8 ps), and sel changed next 928.1 ps after r1's sampling edge of the post
+*     window at code 15 (the framing's code of the deck's start, opening 741 ps before the
+*     reference edge), 302.5 ps at code 0 (opening 116 ps before it, later than any framing
+*     position), 3428.1 and 2802.5 ps after the free windows' (edge_gen_div_m_sel_ps, the
+*     least: 302.5 ps). With sel changing 40 ps after the falling edge instead (the deck
+*     before), the free match rose 989, 1214, 1545 ps after sel's change at fast, tt, slow at
+*     the deck's framing position, and would at the earliest framing position 866, 977,
+*     1142 ps after it; the post match 3.4 ns or more after sel's rise.
 *   m is high for one clk1.6 cycle: even codes' m rises with the state register's output (one
 *     cycle after its load) and falls with bit 0, odd codes' rises with bit 0 and falls with the
 *     register (two cycles after the load). r1 samples it with setup (m's rise to ckr's edge)
@@ -134,8 +152,9 @@
 *                   inverter (c8 1u/0.5u, the others 0.6u/0.3u) plus 0.75 fF of route inside
 *   fp0..fp3   in   post-injection frame code, fp0 the LSB; static while the loop tunes
 *   ff0..ff3   in   free frame code; static while the loop tunes (the logic sets ff = fp + M)
-*   sel        in   1 = post-injection window, 0 = free window; changes once a reference period
-*                   when neither selected match is under way (above)
+*   sel        in   1 = post-injection window, 0 = free window; changes once a reference period,
+*                   just after the rising reference edge, when neither selected match is
+*                   under way (above)
 *                   (every logic input through the block's own 0.5u/0.3u inverter)
 *   pls        in   the injection switch's gate (inj_pulse_edge's output): tapped by one
 *                   inverter, 1u NMOS / 0.15u PMOS (1.15 um of gate, about 2 fF)
@@ -259,7 +278,8 @@
 *   step0_ps (code 11 -> 12)                            625.51    626.70    625.34
 *   setup_ps (m's rise to r1's sampling edge)            284.4     151.5     378.2
 *   hold_ps (sampling edge to m's fall)                  261.2     368.4     190.6
-*   sel_m_ps (sel's change to the match)                1213.0    1535.3     988.7
+*   sel_m_ps (sel's change to the match; sel then     1213.0    1535.3     988.7
+*     40 ps after the falling edge)
 *   m1_ref_ps (P's match after t_ref)                  -1246.0    -923.8   -1470.0
 *   m0_ref_ps (F's match after t_ref)                   6254.2    6576.4    6030.0
 *   glitch_mv (highest win outside)                       46.5      46.3      50.0

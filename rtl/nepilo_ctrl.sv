@@ -42,11 +42,15 @@
 //   out reg_rdata[15:0]   combinational read of reg_addr (map in regs)
 //   out band[4:0]         coarse band to osc_core (b4 the MSB, 1 = capacitor in)
 //   out dac[7:0]          DAC code to dac_r2r8 (d7 the MSB)
-//   out sel               window select to edge_gen_div: 1 post-injection, 0 free; changes on
-//                         the falling clk edge (just after the TDC read), so it selects the
-//                         window of the interval up to the next falling edge
+//   out sel               window select to edge_gen_div: 1 post-injection, 0 free; a register
+//                         output, it changes just after a rising clk edge, so it selects the
+//                         window whose match comes before the next rising edge: the window of
+//                         the interval from the falling edge in between to the falling edge after
+//                         it (the post window's match precedes the rising edge, the free
+//                         window's follows the falling edge)
 //   out inj_en            injection enable to inj_pulse_edge: 0 in reset; the sequencer's
-//                         inj_req, launched on the falling clk edge like sel
+//                         inj_req, launched on the falling clk edge (half a period from the
+//                         rising edge at which inj_pulse_edge takes it)
 //   out locked            lock flag (lock_detect): one div_clk register, cleared at once by the
 //                         clk domain's oscillator watch, so it falls when either clock stops
 //   out cal_fail          band search found no band that brackets 3.2 GHz over its fine-tune
@@ -60,7 +64,7 @@
 //                         s2, the step about 0.4 % longer): bit 14 of a 15-bit maximal-length
 //                         LFSR (x^15 + x^14 + 1, period 32767: the recurrence stepped from
 //                         RST_DITH until it came back, in Python), stepped at each falling clk
-//                         edge that launches sel = 1, so that it holds over the two windows of
+//                         edge that starts a P interval (sel = 1), so that it holds over the two windows of
 //                         a pair (a P and the F after it) and changes after the F's read, with
 //                         no window open (below, "Timing"); 0 in reset (gated with rst_n), the
 //                         LFSR's reset state RST_DITH
@@ -88,11 +92,18 @@
 // high at that edge. The post-injection window of period k (sel = 1) opens 0.25 to 1.05 ns before
 // rising edge k and closes by about 2.3 ns after it; the free window (sel = 0) opens 6.45 to
 // 7.25 ns after edge k and closes by about 9.8 ns. So the interval between falling edges k - 1
-// and k holds exactly one window, the one that sel, launched at falling edge k - 1, selects: P
-// (the window that holds rising edge k and its pulse) when sel = 1, F when sel = 0. The TDC is
-// read at the FALLING edge that ends the interval, with the tags of its window taken at the same
-// edge: sel (which window) and inj_en (injection on at the pulse of rising edge k), both as they
-// stood through the interval (they change again about 40 ps after that falling edge).
+// and k holds exactly one window, the one that sel selects: P (the window that holds rising edge
+// k and its pulse) when sel = 1, F when sel = 0. edge_gen_div's comparator takes sel at the
+// window's match only (the state register holds the divider state, not a match): P's match is
+// sampled 0.25 ns or more before rising edge k, F's comes 0.87 ns or more after falling edge
+// k - 1, both in the half period from falling edge k - 1 to rising edge k. sel is launched at
+// rising edge k - 1 and changes again just after rising edge k, after P's match and 4.5 ns or
+// more before the next free match (after falling edge k); its change comes 0.04 ns after the
+// rising edge in the co-simulation and up to about 1.4 ns after it behind the routed clock tree.
+// The TDC is read at the FALLING edge that ends the interval, with the tags of its window taken
+// at the same edge: sel (which window: sel_n, sel's copy at falling edge k - 1) and inj_en
+// (injection on at the pulse of rising edge k, launched at falling edge k - 1), both as they
+// stood through the interval.
 // The read of falling edge k is copied at rising edge k + 1 (rd2_*: half a period with no logic
 // between the two registers) and taken by the correlator at rising edge k + 2, so that the TDC
 // decode, the correlator, the lock detector and the accumulator have a whole period; it is taken
@@ -107,20 +118,22 @@
 // the residues repeat and the mean of e is biased (the dead zone, architecture page, "GRO TDC
 // code"). dith changes the step by about 0.4 % from pair to pair at random, which spreads the
 // residues; within a pair the step is the same in both windows, so e carries no dither of its
-// own. The LFSR steps at the falling edge that launches sel = 1, the edge that reads the last
-// interval's window (an F in TUNE) and opens the interval of the next P: no window is open at a
+// own. The LFSR steps at the falling edge that opens the interval of a P (sel = 1 since the
+// rising edge before), the edge that reads the last interval's window (an F in TUNE): no window is open at a
 // falling edge (the P window closed by about 2.3 ns after the rising edge before it, the F window
 // opens 6.45 ns or more after it), and the next P opens about 4 ns later. The correlator pairs an
-// F with the interval just before it, which was launched with sel = 1 at the edge that stepped
-// the LFSR: both windows of every pair see one dith value. In FRAME (sel = 1 every period) it
+// F with the interval just before it, a P interval, which began at the edge that stepped the
+// LFSR: both windows of every pair see one dith value. In FRAME (sel = 1 every period) it
 // steps every period; nothing pairs there.
 // Sequence from reset in start mode (released just after rising edge 0): falling edge 0 reads a
-// window framed in reset (sel = 0, inj_en = 0: not used) and sets inj_en = 1, sel = 1; edge 1
+// window framed in reset (sel = 0, inj_en = 0: not used) and sets inj_en = 1; sel is 1 from
+// the release (sel_p's reset value; no window's match lies between the release and falling
+// edge 0, so the first that sees it is the P match before rising edge 1); edge 1
 // leaves RESET for TUNE and fires the first pulse; falling edge 1 reads P (its window holds
 // edge 1), falling edge 2 reads F; the correlator takes them at edges 3 and 4, and the
 // accumulator takes its first step at edge 4; from then on one step every second edge. A
 // CTRL.restart written at edge r repeats this with edge r in the place of edge 0 (sel restarts
-// at 1 on falling edge r).
+// at 1 at rising edge r, for the interval read at falling edge r + 1).
 //
 // Loop (architecture page, "Correlated double sampling and the loop"): e = P - F per pair;
 // acc <= sat(acc - (e <<< gain)), saturating at 0 and 2^20 - 1, so a slow oscillator
@@ -136,7 +149,8 @@
 // and RESET it does not step (tune_en = 0); in FRAME the framing's retry sets it to its DAC code
 // << 12 (fr_dac_ld, one cycle), and TUNE goes on from there.
 // sel in FRAME: 1 in every period (the framing samples the post-injection window at code fp);
-// from the edge that leaves FRAME it toggles again: the falling edge after it launches sel = 0.
+// from the edge that leaves FRAME it toggles again: that edge launches sel = 0 (the next
+// interval's F).
 // The correlator takes each read two rising edges after its falling edge, so the reads of
 // FRAME's last intervals (P windows with injection on) reach it in TUNE: each is held as P, the
 // next replacing it, and the first F (the interval after the edge that leaves FRAME) pairs with
@@ -310,12 +324,21 @@ module nepilo_ctrl #(
         .fr_sel   (fr_sel)
     );
 
-    // ---- sel and inj_en: decided at the rising edge, launched at the falling edge ----
-    // sel_p is the sel value for the next period: it toggles at every active rising edge and is
-    // 1 out of reset (and from an edge that enters RESET), so falling edge 0 launches sel = 1;
-    // 1 at every edge that ends in FRAME (the framing's periods all have sel = 1).
-    // The falling-edge flops only copy rising-edge state, so they are defined at their first
-    // edge even without a reset edge.
+    // ---- sel: launched at the rising edge; inj_en: decided at the rising edge, launched at the
+    // falling edge ----
+    // sel_p is sel itself: it toggles at every active rising edge and is 1 out of reset (and from
+    // an edge that enters RESET), so the interval read at falling edge 1 has sel = 1; 1 at every
+    // edge that ends in FRAME (the framing's periods all have sel = 1). edge_gen_div's comparator
+    // uses sel only at its two matches of a period, the post window's (before the rising edge)
+    // and the free window's (0.87 ns or more after the falling edge), both between a falling edge
+    // and the next rising edge, where sel_p equals its falling-edge copy sel_n: each window gets
+    // the same sel as from a falling-edge launch, and sel's changes come after the post window's
+    // sampling edge (0.25 ns or more before the rising edge) and 4.5 ns or more before the free
+    // match (the architecture page, "Timing of one reference period").
+    // sel_n, the falling-edge copy, is the window's tag for the TDC read (rd_sel), and inj_n is
+    // launched at the falling edge: inj_pulse_edge takes en at the rising edge, half a period
+    // from either change. The falling-edge flops only copy rising-edge state, so they are
+    // defined at their first edge even without a reset edge.
     logic sel_p, sel_n, inj_n;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)      sel_p <= 1'b1;
@@ -331,11 +354,12 @@ module nepilo_ctrl #(
             inj_n <= inj_req;
         end
     end
-    assign sel    = sel_n & rst_n;
+    assign sel    = sel_p & rst_n;
     assign inj_en = inj_n & rst_n;
 
-    // ---- step dither: a 15-bit maximal-length LFSR, stepped at the falling edge that launches
-    // sel = 1 (the start of a pair), so that dith holds over the pair's two windows ----
+    // ---- step dither: a 15-bit maximal-length LFSR, stepped at the falling edge that starts a
+    // P interval (sel = 1 since the rising edge before: the start of a pair), so that dith holds
+    // over the pair's two windows; it stays on the falling edge, when no window is open ----
     logic [14:0] dith_sr;
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)     dith_sr <= RST_DITH;
@@ -345,7 +369,8 @@ module nepilo_ctrl #(
 
     // ---- the TDC read at the falling edge, with its window's tags ----
     // rd_*: taken at falling edge k (the ring held: win low between the windows); sel_n and
-    // inj_n are then still the values launched at falling edge k - 1, those of the window read.
+    // inj_n are then still the values copied at falling edge k - 1, those of the window read
+    // (sel itself, sel_p, changed at rising edge k, after the window's match).
     // rd2_*: the same read copied at rising edge k + 1 (half a period, no logic between), held
     // to rising edge k + 2, where the correlator, the lock detector and the accumulator take
     // tdc_decode's fine count of it, together with lock_detect's alive_n, which shows alive as

@@ -3,7 +3,9 @@
 //
 // A behavioural GRO and edge generator (edge_gen_div's timing) close the loop around the logic:
 // 0.6 ns after each falling clk edge the bench captures sel and inj_en (the window of the
-// interval up to the next falling edge, and the pulse of the rising edge inside it), and 7 ns
+// interval up to the next falling edge, and the pulse of the rising edge inside it; sel changes
+// at rising edges, so it holds from before the free window's match after the falling edge to
+// after the post window's match before the rising edge, and inj_en at falling edges), and 7 ns
 // after the falling edge it advances the GRO's fine count by CNT_P (a post-injection window: sel
 // and inj_en both 1) or CNT_F (any other window); at the next falling edge it checks that the
 // logic's read took those tags. While the reference is stopped the block goes on making one
@@ -20,8 +22,9 @@
 // Cases: TDC decode of every state and count (and every invalid pattern); the modulo-160 wrap;
 // the correlator's sign (a slow oscillator, P < F, raises the code; a fast one lowers it), with
 // the exact accumulator value; the sigma-delta's mean over 4096 cycles, alone and through the
-// top; accumulator saturation at both ends; sel and inj_en timing and the window tags (read at
-// the falling edge); an invalid TDC pattern; outputs known and equal to the presets in reset;
+// top; accumulator saturation at both ends; sel and inj_en timing (sel changes only at rising
+// edges and toggles at each but in FRAME, where it is 1; inj_en changes only at falling edges)
+// and the window tags (read at the falling edge); an invalid TDC pattern; outputs known and equal to the presets in reset;
 // the first pair step at edge 4 from power-up; a read across a stopped reference (the windows
 // made while it was away) dropped: the accumulator does not move before HOLD.
 // Registers: write and read-back of every rw register (all ones, a pattern, zero) and that the
@@ -83,7 +86,8 @@
 // Step dither (dith), watched over the whole run at every falling clk edge (0.6 ns after it):
 // 0 whenever rst_n is low; the same in an interval launched with sel = 0 (an F) as in the
 // interval before it (its P); equal to bit 14 of a model LFSR (x^15 + x^14 + 1) that starts at
-// the reset state 0x2B5D at each reset and steps at each falling edge that launches sel = 1;
+// the reset state 0x2B5D at each reset and steps at each falling edge that opens an interval
+// with sel = 1;
 // and 1 in 40 to 60 % of the pairs (checked at the end).
 // Ends with "N passed, N failed"; exits non-zero on any failure.
 module tb_ctrl;
@@ -119,7 +123,7 @@ module tb_ctrl;
         .reg_rdata(reg_rdata), .band(band), .dac(dac), .sel(sel), .inj_en(inj_en),
         .locked(locked), .cal_fail(cal_fail), .mode(mode), .fp(fp), .ff(ff), .dith(dith));
 
-    // ---- step dither: held over each pair, stepped only where sel = 1 is launched ----
+    // ---- step dither: held over each pair, stepped only where an interval with sel = 1 opens ----
     localparam logic [14:0] DITH_RST = 15'h2B5D;   // nepilo_ctrl's RST_DITH
     logic [14:0] dith_m = DITH_RST;
     logic        dith_last = 1'b0;
@@ -216,8 +220,9 @@ module tb_ctrl;
         tdc_p = garble ? 5'b00000 : pattern(gro_fine % 10);
     end
 
-    // edge_gen_div: one window in each interval between falling edges, the one that sel (launched
-    // at the falling edge that starts the interval) selects; a P window holds the pulse of the
+    // edge_gen_div: one window in each interval between falling edges, the one that sel (as it
+    // stands from the falling edge that starts the interval to the rising edge inside it, where
+    // both windows' matches lie) selects; a P window holds the pulse of the
     // rising edge inside the interval when inj_en is high there. The bench advances the count 7 ns
     // after the falling edge (2 ns after that rising edge), with the tags captured 0.6 ns after
     // the falling edge, and checks at the next falling edge that the logic's read took those tags.
@@ -292,12 +297,17 @@ module tb_ctrl;
         return m;
     endfunction
 
-    // ---- monitors: sel and inj_en change only at falling clk edges, sel toggles each period ----
-    time t_neg = 0;
+    // ---- monitors: sel changes only at rising clk edges (or with rst_n's release, which gates
+    // it), inj_en only at falling clk edges; sel toggles each period ----
+    time t_neg = 0, t_pos = 0, t_rel = -1;
     int  n_launch_bad = 0, n_toggle_bad = 0, n_neg = 0;
     always @(negedge clk) t_neg = $time;
-    always @(sel or inj_en) if (rst_n === 1'b1 && $time > 0)
+    always @(posedge clk) t_pos = $time;
+    always @(posedge rst_n) t_rel = $time;
+    always @(inj_en) if (rst_n === 1'b1 && $time > 0)
         if (!(clk === 1'b0 && $time == t_neg)) n_launch_bad++;
+    always @(sel) if (rst_n === 1'b1 && $time > 0)
+        if (!(clk === 1'b1 && $time == t_pos) && $time != t_rel) n_launch_bad++;
     bit rphase_seen = 0;       // the last rising edge entered RESET (sel restarts at 1)
     bit frsel_seen = 0;        // the last rising edge ended in FRAME (sel 1)
     int n_frsel = 0, n_frsel_bad = 0;
@@ -305,11 +315,15 @@ module tb_ctrl;
         rphase_seen = (u.rphase === 1'b1);
         frsel_seen = (u.fr_sel === 1'b1);
     end
-    always @(negedge clk) begin : toggle_mon
+    always @(posedge clk) begin : toggle_mon
         logic s0;
+        bit   r0;
         s0 = sel;
+        r0 = (rst_n === 1'b1);
         #1;
-        if (rst_n === 1'b1 && frsel_seen) begin
+        if (!r0) begin
+            // the edge before the release: nothing to compare
+        end else if (rst_n === 1'b1 && frsel_seen) begin
             n_frsel++;
             if (sel !== 1'b1) n_frsel_bad++;
         end else if (rst_n === 1'b1 && !rphase_seen) begin
@@ -1584,10 +1598,10 @@ module tb_ctrl;
         reg_write(4'd7, 16'd256);
 
         // ===== sel and inj_en timing, over all the runs since the last start =====
-        check(n_launch_bad == 0, "sel/inj_en changed away from a falling clk edge");
-        check(n_neg > 0 && n_toggle_bad == 0, "sel did not toggle at a falling edge");
+        check(n_launch_bad == 0, "sel changed away from a rising clk edge or inj_en away from a falling one");
+        check(n_neg > 0 && n_toggle_bad == 0, "sel did not toggle at a rising edge");
         check(n_frsel > 1000 && n_frsel_bad == 0,
-              $sformatf("sel not 1 in FRAME at %0d of %0d falling edges", n_frsel_bad, n_frsel));
+              $sformatf("sel not 1 in FRAME at %0d of %0d rising edges", n_frsel_bad, n_frsel));
         check(inj_en === 1'b1, "inj_en not 1 after reset");
         check(n_tag_bad == 0, "window tags differ from what the window generator captured");
 

@@ -14,11 +14,15 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   their tank ends at vdd; in place of the earlier linear 290 fF), 9 fF
 *   of route to the switch and a 30 um tap (4.5 fF) to the block's pls. A pulse comes in every
 *   period.
-*   sel through 1 kohm with 30 ps edges as the logic launches it: 0 in the first period, then
-*   toggling 40 ps after each falling reference edge (50 % at tr0 + 5.04 ns + 10 ns k).
+*   sel through 1 kohm with 30 ps edges as the logic launches it: 0 until the first reference
+*   edge, then toggling 40 ps after each rising reference edge (50 % at tr0 + 0.04 ns + 10 ns k:
+*   sel = 1 from the rising edge before a post window's, 0 from the post window's own rising
+*   edge, inside that window, to the next rising edge, after the free window).
 *   Frame codes through 1 kohm each (standard-cell outputs), 30 ps edges: fp = 15, then 0
-*   from tr0 + 40 ns; ff = fp + 12 mod 16 = 11, then 12 from tr0 + 50 ns (each changes in a
-*   period whose sel does not select it). Code 15 is the framing rule's code for this deck's
+*   from tr0 + 35 ns; ff = fp + 12 mod 16 = 11, then 12 from tr0 + 47 ns (each changes while
+*   sel does not select it, sel = 0 from tr0 + 30.04 ns and 1 from tr0 + 40.04 ns, 3 ns or more
+*   from sel's changes, fp inside the current's four periods and ff after them, as before;
+*   they changed at tr0 + 40 and + 50 ns when sel toggled at the falling edges). Code 15 is the framing rule's code for this deck's
 *   start at every corner (edge_gen_div_frame_code below).
 * Tank stand-in (the same in the div_cml2, cml2cmos, edge_gen_div and detector decks): a 3.2 GHz
 *   differential sine at vdd common mode, each side through half the tank's resistance at
@@ -77,12 +81,16 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   r5 0: no window), the state register (the pair before the chain's start state: q1n 0, q2n
 *   and q3n vdd), win (0), the sampler's one-shot (os 0, osb vdd, osr 0) and gro_tdc's ring
 *   (index 0), count and counter nodes as its header gives them; .nodeset hints on div_cml2's
-*   and cml2cmos's inner nodes. The first period (sel = 0) is not measured.
-* Windows (one in each sel period): P1, P2 code 15 (periods from tr0 + 10 and + 30 ns, opening
+*   and cml2cmos's inner nodes. The first period (up to the falling reference edge at tr0 + 5 ns)
+*   is not measured.
+* Windows (one in each interval between two falling reference edges, the TDC's reads, measured
+*   from 40 ps after each: tr0 + 5.04 ns + 10 ns k): P1, P2 code 15 (periods from tr0 + 10 and + 30 ns, opening
 *   about 1 ns before the reference edge), F1, F2 code 11 (7.5 ns after them), P3 code 0
 *   (period from tr0 + 50 ns), F3 code 12. The run ends at tr0 + 60.5 ns, after F3 has closed.
 * Prints (win at half swing at the gro_tdc input; a figure is printed only when every
-*   measure that it uses succeeded; nothing when a window is missing or outside its sel period):
+*   measure that it uses succeeded; nothing when a window is missing or outside its interval,
+*   or when sel's change that selects a window does not come before its match, or the next
+*   change before the end of its interval):
 *   edge_gen_div_width1_ps, _width0_ps   mean width of P1, P2 and of F1, F2 (trig-targ)
 *   edge_gen_div_diff_ps       mean of P1-F1, P2-F1, P2-F2 (M = 12): the detector offset
 *   edge_gen_div_width1_next_ps, _width0_next_ps, _diff_next_ps   P3, F3, P3-F3 (M = 12)
@@ -100,6 +108,10 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   edge_gen_div_hold_ps       least time from that sampling edge to m's fall
 *   edge_gen_div_sel_m_ps      least time from sel's change (half swing at the pin) to the
 *                              selected match's rise, over the six windows
+*   edge_gen_div_m_sel_ps      least time from the selected match's sampling edge (r1's, ckr
+*                              at half swing) to sel's next change at the pin, over the six
+*                              windows (P's: sel changes inside the window, after the rising
+*                              edge)
 *   edge_gen_div_m1_ref_ps, _m0_ref_ps   P1's and F1's match (m's rise before r1's sampling
 *                              edge) after P1's reference edge
 *   edge_gen_div_glitch_mv     highest win outside the windows (from tr0 + 5.04 ns, 150 ps
@@ -129,6 +141,19 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   2.2 to 2.3 CPU minutes a corner (hand runs, 2026-12-21). Its figures at tt, slow and fast
 *   stand in edge_gen_div's header (hand runs at 5 ps steps with the stand-in at the drawn
 *   core's swing, bias and switch below, build/run/egd_tt, _slow, _fast, 2026-12-21).
+* sel at the rising edges: the deck with sel toggling 40 ps after each rising reference edge
+*   (and fp's, ff's changes at tr0 + 35 and + 47 ns), against the deck with sel 40 ps after the
+*   falling edges (fp, ff at + 40 and + 50 ns), both in the blocks bench at tt (signoff sim
+*   signoff/nepilo.toml blocks --corner tt, 2026-12-22, the same header and cells): widths,
+*   openings and closings within 0.04 ps (width0_next 2544.95 to 2544.91; diff -0.0987 to
+*   -0.0983, diff_next -0.044 to -0.019, diff_m11 -0.109 to -0.117 ps); open1_ref -741.18
+*   both, open0_ref 6758.61 both; fs_delay 119.195 both; ti 153.17 to 153.19 ps; frame code 15
+*   and four codes held, glitch_mv 46.45 and dip_mv 35.72 both; hold_ps 261.23 both; setup_ps
+*   284.45 to 277.89 (the least, F3 at code 12: its m rose 6.6 ps later, P3's at code 0 3.8 ps
+*   later, the four windows before them within 0.1 ps; the two windows after the code change,
+*   cause not found); sel_m_ps 1212.96 to 6212.96 (sel's change 5 ns earlier); m_sel_ps (new)
+*   302.54 (P3; P1 and P2 at code 15 928.1); idd_ua 253.42 to 254.47 (four sel edges in its
+*   four periods, three before).
 * Before and after the stand-in at the drawn core's swing (210.6, 223.6, 209.1 mV a side) and
 *   the switch's network as drawn (13.64 pF coupling caps), against the deck before (the
 *   schematic core's swing, 235.6, 247.7, 231.8 mV, and 18.2 pF; build/run/new_edge_gen_div_*;
@@ -202,21 +227,21 @@ xcin vdd swni cap_cmim w=41.25u l=55u m=4
 * 60 um of route to the switch, 30 um of tap to edge_gen_div
 cw_pls_sw pls 0 9f
 cw_pls_eg pls 0 4.5f
-* sel: 0, then toggling 40 ps after each falling reference edge (30 ps edges, 1 kohm)
-vsel sel0 0 pulse(0 {vdd} {tr0+5.04n-15p} 30p 30p {10n-30p} 20n)
+* sel: 0, then toggling 40 ps after each rising reference edge (30 ps edges, 1 kohm)
+vsel sel0 0 pulse(0 {vdd} {tr0+0.04n-15p} 30p 30p {10n-30p} 20n)
 rsel sel0 sel 1k
-* frame codes: fp = 15 until tr0 + 40 ns, then 0; ff = fp + 12 = 11 until tr0 + 50 ns, then 12
-vfp0 fp00 0 pwl(0 {vdd} {tr0+40n} {vdd} {tr0+40.03n} 0)
-vfp1 fp10 0 pwl(0 {vdd} {tr0+40n} {vdd} {tr0+40.03n} 0)
-vfp2 fp20 0 pwl(0 {vdd} {tr0+40n} {vdd} {tr0+40.03n} 0)
-vfp3 fp30 0 pwl(0 {vdd} {tr0+40n} {vdd} {tr0+40.03n} 0)
+* frame codes: fp = 15 until tr0 + 35 ns, then 0; ff = fp + 12 = 11 until tr0 + 47 ns, then 12
+vfp0 fp00 0 pwl(0 {vdd} {tr0+35n} {vdd} {tr0+35.03n} 0)
+vfp1 fp10 0 pwl(0 {vdd} {tr0+35n} {vdd} {tr0+35.03n} 0)
+vfp2 fp20 0 pwl(0 {vdd} {tr0+35n} {vdd} {tr0+35.03n} 0)
+vfp3 fp30 0 pwl(0 {vdd} {tr0+35n} {vdd} {tr0+35.03n} 0)
 rfp0 fp00 fp0 1k
 rfp1 fp10 fp1 1k
 rfp2 fp20 fp2 1k
 rfp3 fp30 fp3 1k
-vff0 ff00 0 pwl(0 {vdd} {tr0+50n} {vdd} {tr0+50.03n} 0)
-vff1 ff10 0 pwl(0 {vdd} {tr0+50n} {vdd} {tr0+50.03n} 0)
-vff2 ff20 0 pwl(0 0 {tr0+50n} 0 {tr0+50.03n} {vdd})
+vff0 ff00 0 pwl(0 {vdd} {tr0+47n} {vdd} {tr0+47.03n} 0)
+vff1 ff10 0 pwl(0 {vdd} {tr0+47n} {vdd} {tr0+47.03n} 0)
+vff2 ff20 0 pwl(0 0 {tr0+47n} 0 {tr0+47.03n} {vdd})
 vff3 ff30 0 dc {vdd}
 rff0 ff00 ff0 1k
 rff1 ff10 ff1 1k
@@ -252,13 +277,14 @@ let vtank = (vecmax(vtk)-vecmin(vtk))/4*1000
 echo "edge_gen_div_vtank_mv = $&vtank"
 let tr0 = 3.108n
 let tend = tr0 + 60.5n
-* one window in each sel period: P1, F1, P2, F2 (codes 15 and 11), P3, F3 (codes 0 and 12)
+* one window in each interval between falling edges: P1, F1, P2, F2 (codes 15 and 11), P3, F3
+* (codes 0 and 12); sel's change that selects it comes at the rising edge before the interval's
 let ok = 1
 let k = 0
 while k lt 6
   let tdk = tr0 + 5.04n + k*10n
   let tek = tdk + 10n
-  let tsk = tdk - 300p
+  let tsk = tdk - 5n - 300p
   let wr = -1
   let wf = -1
   let wd = -1
@@ -286,10 +312,14 @@ while k lt 6
   let mf = -1
   meas tran mr when v(xeg.m)=$&vh rise=1 td=$&tb
   meas tran mf when v(xeg.m)=$&vh fall=1 td=$&se
-  * sel's change at the pin that starts this sel period
+  * sel's change at the pin that selects this window (40 ps after the rising edge before the
+  * interval), and its next change after r1's sampling edge (40 ps after the rising edge inside
+  * the interval)
   let sc = -1
   meas tran sc when v(sel)=$&vh cross=1 td=$&tsk
-  if (ce lt wr - 625p) | (ce gt wr) | (cc lt wf - 625p) | (cc gt wf) | (se lt 0) | (mr lt tb) | (mr gt se) | (mf lt se) | (sc lt tsk) | (sc gt mr)
+  let sn = -1
+  meas tran sn when v(sel)=$&vh cross=1 td=$&se
+  if (ce lt wr - 625p) | (ce gt wr) | (cc lt wf - 625p) | (cc gt wf) | (se lt 0) | (mr lt tb) | (mr gt se) | (mf lt se) | (sc lt tsk) | (sc gt mr) | (sn lt se) | (sn gt tek)
     let ok = 0
   end
   if k eq 0
@@ -301,6 +331,7 @@ while k lt 6
     let su_a = se - mr
     let ho_a = mf - se
     let sm_a = mr - sc
+    let ms_a = sn - se
     let mr_a = mr
   end
   if k eq 1
@@ -312,6 +343,7 @@ while k lt 6
     let su_b = se - mr
     let ho_b = mf - se
     let sm_b = mr - sc
+    let ms_b = sn - se
     let mr_b = mr
   end
   if k eq 2
@@ -321,6 +353,7 @@ while k lt 6
     let su_c = se - mr
     let ho_c = mf - se
     let sm_c = mr - sc
+    let ms_c = sn - se
   end
   if k eq 3
     let wr_d = wr
@@ -329,6 +362,7 @@ while k lt 6
     let su_d = se - mr
     let ho_d = mf - se
     let sm_d = mr - sc
+    let ms_d = sn - se
   end
   if k eq 4
     let wr_e = wr
@@ -337,6 +371,7 @@ while k lt 6
     let su_e = se - mr
     let ho_e = mf - se
     let sm_e = mr - sc
+    let ms_e = sn - se
   end
   if k eq 5
     let wr_f = wr
@@ -345,6 +380,7 @@ while k lt 6
     let su_f = se - mr
     let ho_f = mf - se
     let sm_f = mr - sc
+    let ms_f = sn - se
   end
   let k = k + 1
 end
@@ -386,11 +422,13 @@ if ok
   let setup_ps = 1e12*min(min(min(su_a, su_b), min(su_c, su_d)), min(su_e, su_f))
   let hold_ps = 1e12*min(min(min(ho_a, ho_b), min(ho_c, ho_d)), min(ho_e, ho_f))
   let sel_m_ps = 1e12*min(min(min(sm_a, sm_b), min(sm_c, sm_d)), min(sm_e, sm_f))
+  let m_sel_ps = 1e12*min(min(min(ms_a, ms_b), min(ms_c, ms_d)), min(ms_e, ms_f))
   let m1_ref_ps = (mr_a - tr0 - 10n)*1e12
   let m0_ref_ps = (mr_b - tr0 - 10n)*1e12
   echo "edge_gen_div_setup_ps = $&setup_ps"
   echo "edge_gen_div_hold_ps = $&hold_ps"
   echo "edge_gen_div_sel_m_ps = $&sel_m_ps"
+  echo "edge_gen_div_m_sel_ps = $&m_sel_ps"
   echo "edge_gen_div_m1_ref_ps = $&m1_ref_ps"
   echo "edge_gen_div_m0_ref_ps = $&m0_ref_ps"
   * win outside the windows (150 ps guard at the edges) and inside
@@ -484,7 +522,7 @@ if ok
     echo "edge_gen_div_fs_out_v = $&fs_out_v"
   end
 else
-  echo "edge_gen_div: the windows are not one a sel period"
+  echo "edge_gen_div: the windows are not one an interval"
 end
 let ia = tr0 + 5.04n
 let ib = tr0 + 45.04n

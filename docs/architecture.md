@@ -24,7 +24,8 @@ header):
 ```
 falling k-1        rise k, pulse 0.115..0.21 ns        falling k                        rise k+1
  -5 ns              0                                    5 ns                             10 ns
- | sel = 1           |                                   | read P, sel = 0               |
+ | sel = 1 (from     | sel = 0                           | read P                        | sel = 1
+ |  rise k-1)        |                                   |                               |
  |       [=====post window=====]                         |      [=====free window=====]  |
  |       -1.05..-0.25      ..2.3                         |      6.45..7.25       ..9.8   |
  |<------------- interval read at falling k ------------>|<-- read at falling k + 1 --->|
@@ -48,13 +49,23 @@ falling k-1        rise k, pulse 0.115..0.21 ns        falling k                
   M = 12 cycles (7.5 ns) later, 6.45 to 7.25 ns after the edge, and closes by about 9.8 ns, at
   least 392 ps before the next pulse.
 - So each interval between two falling reference edges holds exactly one window, the one that
-  sel (launched at the falling edge that starts the interval) selects: P, which holds the rising
-  edge inside the interval and its pulse, when sel = 1; F, of the period that began at the
-  rising edge before, when sel = 0. sel toggles at every falling edge, so a P interval is
+  sel selects: P, which holds the rising edge inside the interval and its pulse, when sel = 1;
+  F, of the period that began at the rising edge before, when sel = 0. edge_gen_div's
+  comparator takes sel only at the window's match (its state register holds the divider state,
+  not a match): P's match is sampled 0.25 ns or more before the rising edge inside the interval
+  (its window opens 0.25 ns or more before it, edge_gen_div's header), F's comes 0.87 ns or more
+  after the falling edge that starts the interval; both lie between that falling edge and the
+  next rising edge. sel is launched at the rising edge (a rising-edge register; 40 ps in the
+  co-simulation, up to about 1.4 ns behind the routed clock tree at slow), so it changes after
+  P's match (inside the P window, where only r1's own hold keeps the window) and 4.5 ns or more
+  before the next F's match, and it stands unchanged from the falling edge that starts each
+  interval to the rising edge inside it. sel toggles at every rising edge, so a P interval is
   followed by an F interval: the pair P then F.
 - The logic reads the GRO TDC at each falling reference edge, with the window's tags (sel and
-  inj_en as they stood through the interval) taken at the same edge; sel and inj_en change about
-  40 ps after that edge (the launch flip-flops' and bridges' delay). The read is copied at the
+  inj_en as they stood through the interval) taken at the same edge: sel's tag from its copy at
+  the falling edge that started the interval, inj_en itself, which changes about 40 ps after
+  the falling edge (the launch flip-flop's and bridge's delay; inj_pulse_edge takes it at the
+  rising edge, half a period from its change). The read is copied at the
   next rising edge and the correlator takes it at the second rising edge after it, with the
   reference watch's alive of the read's edge (below and "Clock domains and crossings"): from a
   start at rising edge 0, falling edge 1 reads P, falling edge 2 reads F, and the accumulator
@@ -70,8 +81,8 @@ falling k-1        rise k, pulse 0.115..0.21 ns        falling k                
 - The framing sample fs changes at the pulse plus edge_gen_div's sampler delay (0.2 to 0.45 ns
   after the rising edge); the logic takes it at the falling edge, and the framing reads that
   copy at the next rising edge.
-- The logic steps the step dither dith (gro_tdc's input) at the falling edge that launches
-  sel = 1, the edge that reads a pair's F; no window is open at a falling edge, so both windows
+- The logic steps the step dither dith (gro_tdc's input) at the falling edge that opens a P
+  interval (sel = 1 since the rising edge before), the edge that reads a pair's F; no window is open at a falling edge, so both windows
   of a pair count with one dith ("GRO TDC code").
 - Before these blocks, the windows came from edge_gen, armed by the reference edge through a
   synchroniser on clk1.6, and the pulse from inj_pulse, about 1.9 ns after the reference edge
@@ -208,8 +219,9 @@ Not drawn: TUNE -> BAND at an end band (the rail rule), and LOCKED -> FRAME and 
   band, DAC code and frame code (PRESET_FRAME), and PRESET_FINE as the correlator's first fine
   count, which no longer needs to match the ring's start: the read registers' reset pattern is
   invalid, so the first window used counts from the TDC's read at falling edge 0. Falling
-  edge 0 reads a window framed in reset (sel = 0, inj_en = 0: not used) and sets inj_en = 1 and
-  sel = 1; rising edge 1 fires the first pulse; falling edges 1 and 2 read P and F; the first
+  edge 0 reads a window framed in reset (sel = 0, inj_en = 0: not used) and sets inj_en = 1
+  (sel is 1 from the release, which comes between rising edge 0 and falling edge 0, where no
+  window's match lies); rising edge 1 fires the first pulse; falling edges 1 and 2 read P and F; the first
   accumulator step comes at rising edge 4. A restart repeats that timing from the edge that
   samples the write.
 - Band search: successive approximation on the five band bits at DAC mid code, counting div_clk
@@ -363,8 +375,8 @@ The alive bit the TDC read takes (lock_detect's an1, an2) is a second synchronis
 reference watch's alive, on falling clk edges: after falling edge k + 1 it shows alive as it
 stood at falling edge k, the edge of the read that the correlator takes at rising edge k + 2.
 
-Timing of FRAME: sel = 1 in every FRAME period (launched on the falling edge as always); the
-falling edge after the edge that leaves FRAME launches sel = 0. Since the correlator takes a
+Timing of FRAME: sel = 1 in every FRAME period (launched at the rising edge as always); the
+edge that leaves FRAME launches sel = 0, for the interval from the falling edge after it. Since the correlator takes a
 read two rising edges after its falling edge, the last FRAME intervals' P reads reach it in
 TUNE (each held as P, the next replacing it), and the first F pairs with the last of them, a P
 and an F of consecutive intervals as in TUNE: the pairs keep their P-then-F order.
@@ -416,7 +428,7 @@ windows a pair advances 98.95 steps at tt, and the model settled with P - F = 6 
 logic's output dith, a pseudo-random bit (a 15-bit maximal-length LFSR), switches a small load
 onto ring node s2 and so lengthens the step by about 0.4 % (gro_tdc's header gives the figure
 at each corner). It changes once a pair, at the falling reference edge that reads the pair's F
-and launches sel = 1 for the next P (no window is open at a falling edge), so both windows of a
+and opens the interval of the next P (sel = 1 since the rising edge before; no window is open at a falling edge), so both windows of a
 pair count with one step and e carries no dither of its own; from pair to pair the ring's
 advance changes by about 0.4 step at random, and the residue wanders over the whole step.
 
