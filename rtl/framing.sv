@@ -119,9 +119,9 @@
 // rising edges alternate by +-0.17 to +-0.30 ps about their mean, and with M even both windows
 // open and close on edges of one parity); an odd M stops the elaboration. M = 12 with the pulse
 // at the reference edge (inj_pulse_edge): the free window then opens 6.45 to 7.25 ns after the
-// rising edge, after the falling edge's sel change and read, and closes by about 9.8 ns, before
-// the next pulse; M = 10 would open it from 5.24 ns (fast), with its match under way at the sel
-// change, and M = 14 would close it after the next pulse.
+// rising edge, after the falling edge's read, and closes by about 9.8 ns, before the next pulse
+// and before sel's change at the next rising edge; M = 10 would open it from 5.24 ns (fast),
+// just after the read, and M = 14 would close it after the next pulse.
 `default_nettype none
 
 module framing #(

@@ -84,7 +84,7 @@
 // through the reset (20 phases), at 92, 100 and 108 MHz: no false loss (lost_t 0, no HOLD,
 // FRAME or BAND); a reference stopped before the watch saw it change is caught after REF_START.
 // Step dither (dith), watched over the whole run at every falling clk edge (0.6 ns after it):
-// 0 whenever rst_n is low; the same in an interval launched with sel = 0 (an F) as in the
+// 0 whenever rst_n is low; the same in an interval with sel = 0 (an F) as in the
 // interval before it (its P); equal to bit 14 of a model LFSR (x^15 + x^14 + 1) that starts at
 // the reset state 0x2B5D at each reset and steps at each falling edge that opens an interval
 // with sel = 1;
