@@ -363,7 +363,9 @@ edge and the free window opens 6.45 ns or more after it; gro_tdc follows win to 
   code, or an oscillator off lock (BAND, FRAME's sweep, a tank that has slipped), can put a
   window across a falling edge; the loop uses no read in BAND and FRAME, and the model checks
   that the window is closed at each read that the loop uses (nepilo_checks, a_win_closed). The
-  routed logic's timing (flow rows, not yet measured) has not checked these figures.
+  routed logic's timing (bench flow: flow/flow.py and its SDC, flow/nepilo_ctrl.sdc) takes
+  these figures as the TDC ports' input delays, with the clock tree's latency from the clk port;
+  the flow's rows and their figures are in the README's table.
 
 The framing sample fs changes only at an injection pulse plus the sampler's delay, 0.2 to 0.45 ns
 after the rising reference edge (inj_pulse_edge's 0.115 to 0.21 ns, edge_gen_div's
