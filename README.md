@@ -99,7 +99,8 @@ The drawn oscillator core's row (signoff/osc_core.toml):
 ## Use
 
 Needs the tools of this machine's image (ngspice 45, Icarus Verilog, Verilator, Yosys with
-read_slang, KLayout, Magic and netgen, the IHP SG13G2 kit under $PDK_ROOT) and `signoff`, the
+read_slang, KLayout, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the
+IHP SG13G2 kit under $PDK_ROOT) and `signoff`, the
 project's sign-off command, which is installed on the image. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list,
 signoff/pending. The Python packages (numpy, scipy, matplotlib, pytest) go into a virtual
@@ -135,65 +136,28 @@ the schematics, whose bands now lie higher than the drawing's (osc_core's header
       make test
 
 `make help` lists the other targets: the logic's self-checking bench (`make logic`), blocks,
-detector, model, pvt, plots, noise_plot, results, layout, extract.
+detector, model, flow, pvt, plots, noise_plot, results, layout, extract.
 
 ## The last run in detail
 
-In the run above every bench that holds osc_core simulates its drawing's extraction, merged by
-finger (make extract), with the other blocks' schematics. The transistor loop runs on the
-divider-framed windows (edge_gen_div, the frame code taken by the framing rule from the loop's
-own start run) and the pulse at the reference edge (inj_pulse_edge), and starts from the codes
-that the real-number model settles on at its corner. The core runs its tail at 1.35 mA at tt
-(32 units), within the thin-oxide rating. It locked at every corner, each at frame code 14;
-the jitter is deterministic jitter of noiseless runs, an estimate:
-- tt: band 13, code 150 (the model's 150.29); 2.39 ps peak to peak at the reference edges over
-  the last 20 periods, dj 1.19 ps (rising 0.77, falling 1.19), spur -51.0 dBc, 10.20 mW,
-  period error -0.031 ps, the least device-voltage margin 0.267 V (the band switch of bit 4,
-  |Vgd|); its detector's zero at code 149.46 (0.83 codes under the preset); the model's
-  settling 28.7 % off the transistors' (17.8 against 25.0 ns: the transistors' tail of 3.3 ps
-  over 74 ns from the coupling capacitors, which the model lacks), settled phase 0.54 %.
-- slow: band 7, code 94 (94.93); 2.42 ps, dj 1.15 ps (rising 1.15, falling 1.01), spur -48.1
-  dBc, period error -0.042 ps, margin 0.333 V, zero at 94.32; settling 28.9 % (18.2 against
-  25.6 ns, tail 3.4 ps over 81 ns), phase 0.17 %.
-- fast: band 19, code 105 (105.56); 2.10 ps, dj 1.86 ps (rising 0.80, falling 1.86), spur -51.0
-  dBc, period error -0.031 ps, margin 0.203 V (the band switch of bit 3, |Vgs|), zero at 103.57;
-  settling 18.4 %, phase 3.4 %.
+The datasheet, [docs/datasheet.md](docs/datasheet.md), is generated from the same run
+(docs/datasheet.py, from its typed description docs/datasheet.in.md): every figure that the
+benches printed at each corner with its source (extracted, schematic, model, RTL, routed logic),
+the lock state and frame code that each corner reached, power by block, the device-voltage
+margins by block, the drawn core's and the logic's area, the misses with their reasons, and
+every check that did not run. In that run every bench that holds osc_core simulates its
+drawing's extraction, merged by finger (make extract), with the other blocks' schematics; the
+transistor loop runs on the divider-framed windows and the pulse at the reference edge, and
+starts from the codes that the real-number model settles on at its corner. The loop's jitter
+is deterministic jitter of noiseless runs, an estimate; random jitter comes from the noise
+budget (budget/, docs/noise_budget.md), an estimate too.
 
-The buffer (cml_buf, four CML stages) limits at the tank's swing of about 0.21 V a side, so
-the spur is near its phase part at every corner: -51.0 / -48.1 / -51.0 dBc at tt / slow / fast,
-against -44.5 / -42.0 / -46.1 with the earlier two-stage buffer on the schematic core. The
-model's rows (cold start, lock
-loss) come from the model run with the block decks' figures of the same corner (the blocks
-bench's model takes no run with injection; the loop bench's model adds the injection pull from
-two runs of the pull deck, the tank side of the loop's circuit, at its tuning band). The
-tuning band's parabola passes through the 3 ps run at the preset point
-(docs/failures/model-parabola-lock-band.md); at tt the band search's mid-code counts put band
-12 first, which misses 3.2 GHz by 0.7 MHz (band_search_margin on signoff/pending). The loop's
-figures carry the time step's error (3 ps steps; docs/failures/loop-step-convergence.md). The
-detector is judged on 10 mismatch samples at tt only (0.014 to 0.052 ps). No bench takes
-another's runs. Each bench printed its CPU minutes: blocks 14.7 (tt, with the noise budget),
-9.9 (slow), 10.4 (fast); loop 27.4, 27.7, 28.0; logic 0.9, reset 0.02.
-
-The drawn oscillator core (signoff/osc_core.toml, kind analog: the kit's DRC deck, LVS by
-netgen, extraction of capacitance only, and its one row from bench `core`, the extracted core
-with coil_pi outside it, its real tank loads and bias_beta's current, at band code 0 and the
-DAC's top code): 37 110 um2, DRC and LVS clean, core_fmax 3.448 / 3.359 / 3.542 GHz. The layout
-is layout/osc_core.py, a klayout.db script with the kit's PCells (`make layout`); its picture,
-docs/osc_core_layout.png, is drawn by the script.
-
-Plots (docs/, generated from the run above by docs/plots.py and budget/plot.py): the tuning
-curves of the 32 bands (docs/tuning_tt.png, bench `loop` at tt, extracted core), the lock
-transient, the output's crossing against each reference edge with the 31.25 ps step
-(docs/lock_tt.png, bench `loop` at tt, extracted core), the model's cold start at tt,
-band-search steps, DAC code and lock flag against time (docs/cold_start_tt.png, bench `blocks`
-at tt, model) and the phase noise by source (docs/phase_noise_tt.png, bench `blocks` at tt, the
-noise budget: an estimate). The datasheet is docs/datasheet.md.
-
-The noise budget (budget/, in bench `blocks` at tt; docs/noise_budget.md) printed rj_ps =
-0.281 ps from 10 kHz to 50 MHz in the run above, an estimate on the extracted core: TDC
-quantisation 0.277 ps, the realigned oscillator 0.033 ps, the injection instant 0.031 ps
-(inj_pulse_edge's devices), the DAC 0.001 ps, with the loop bandwidth the run's figures give
-(3.94 kHz, against the specification's aim of 5 kHz).
+Plots (docs/, generated from the run above by docs/plots.py and budget/plot.py, each naming
+its run in its title): the tuning curves of the 32 bands (docs/tuning_tt.png, bench `loop` at
+tt, extracted core), the lock transient, the output's crossing against each reference edge with
+the 31.25 ps step (docs/lock_tt.png, bench `loop` at tt, extracted core), the model's cold
+start at tt (docs/cold_start_tt.png, bench `blocks`, model) and the phase noise by source
+(docs/phase_noise_tt.png, bench `blocks` at tt, the noise budget: an estimate).
 
 ![Lock transient at tt](docs/lock_tt.png)
 
@@ -202,50 +166,62 @@ loops around the real-number model of model/ (built by Verilator) at the typical
 tests/cases/model_tt.params: cold start from far bands, a reference phase step, a lost and
 returning reference, a stopped oscillator, loss of lock and relock, register writes and read-
 back, calibration failure with every band too slow or too fast and with the end band two counts
-past and two counts inside 3.2 GHz at the DAC's end code (flag, end band and direction), a band
-whose tuning runs the DAC to a rail (tests/cases/model_dac_rail.params), the framing mode in
-each of the four lock states, with no code that qualifies, with the tank outside the injection's
-lock range at mid code (the retries at other DAC codes) and after a lost reference; it also runs
-the unit bench (tb/tb_ctrl.sv) and adds its failed checks; prints failures and cases (about a
-minute and a half in a work-tree run, the model's build included):
+past and two counts inside 3.2 GHz at the DAC's end code, a band whose tuning runs the DAC to a
+rail before lock and one that drifts onto a rail after it, the framing mode in each of the four
+lock states, with no code that qualifies, outside the injection's lock range at mid code and
+after a lost reference; it also runs the unit bench (tb/tb_ctrl.sv, with its cases over the
+reference watch's start times and phases) and adds its failed checks; prints failures and
+cases:
 
       make logic
 
+The logic through the kit's stock OpenROAD flow, `make flow` (bench `flow`, flow/flow.py):
+synthesis of rtl/ with read_slang, floorplan, placement, clock tree, routing and fill on
+sg13g2_stdcell, timed at the slow and fast corners with a 5 % derate; it prints the worst setup
+and hold slack, the violations left after routing, the area, the cell count and the power.
+
+Planted faults (tests/faults/, each a patch that signoff applies to a copy; tests/faults/
+README.md): fault_circuit_model, a slip in coil_pi's inductance that moves every band past
+3.2 GHz, caught by the model's cold start (cold_start); fault_circuit, a slip in osc_core's
+band bank, caught by LVS; fault_layout, the coupling caps' MIM units drawn too close, caught by
+DRC; fault_logic, the lock detector's block one pair late, caught by the logic bench.
+
 ## What is not covered
 
-signoff/pending is the one list of what is unmet or not built, printed by CI with each reason;
-docs/failures/ holds each design failure with its cause and fix. In short:
-- model_settling is missed at tt and slow (28.7 and 28.9 % against 20; fast 18.4 %): the
-  transistors' phase creeps on after the reference step with a tail of about 3.3 ps over 74 to
-  81 ns from the injection switch's coupling capacitors, which the model has no part for. The
-  model's part for that memory (its equation (3a), measured by benches/pull_step.sp) is built
-  and tested but not handed over: on the schematic it brought slow within 15.5 % and took tt and
-  fast past 20 % (docs/failures/model-coupling-memory.md).
+signoff/pending is the one list of what is unmet, printed by CI with each reason; docs/failures/
+holds each design failure with its cause and fix, and each missed row's recorded attempts. In
+short (the figures are in the tables above and in the datasheet):
+- model_settling is missed at tt and slow: the transistors' phase creeps on after the reference
+  step with a tail of about 3.3 ps over 74 to 81 ns from the injection switch's coupling
+  capacitors, which the model has no part for. The model's part for that memory (its equation
+  (3a), measured by benches/pull_step.sp) is built and tested but not handed over: on the
+  schematic it brought slow within 15.5 % and took tt and fast past 20 %
+  (docs/failures/model-coupling-memory.md, four tries).
 - The band search takes the band whose mid-code count is nearer 3.2 GHz, and the varactors
-  give each band less range below mid code than above it: at tt on the drawn core the mid-code
-  frequencies put band 12 first, which misses 3.2 GHz by 0.7 MHz, and only the rail rule would
-  step to band 13 (band_search_margin). The model draws its tuning band's parabola through the
-  loop's operating point, where the three-point parabola read 5 MHz low
-  (docs/failures/model-parabola-lock-band.md), and reads that band's mid code 5.7 MHz higher
-  than the sweep as the price.
-- The tank's swing is held within the thin-oxide rating (device_voltage over the loop's locked
-  periods; osc_core's header has the free-running and one-pulse checks), with the tail at 32
-  units (1.35 mA at tt): one pulse far from the lock point at fast, band 0, vtune 0 leaves 14 mV
-  of margin, and the start-up margin at slow, band 31 is about 1.27.
-- The logic has not been through the OpenROAD flow (flow, flow_setup, flow_hold, flow_route),
-  and the four planted faults are not built.
-- The detector is judged on 10 mismatch samples at tt only; the sweep over process, supply and
-  temperature (`make pvt`, docs/pvt.md) was made on the earlier framing and the schematic core
-  and has not been rerun; by hand (outside signoff) the benches take the schematics, whose
-  bands now lie higher than the drawing's.
+  give each band less range below mid code than above it, so the band taken can miss 3.2 GHz by
+  a few MHz and leave the rail rule to step it (band_search_margin).
+- With the GRO's step dither the model's settled mean P - F wanders by about 1.5 ps with the
+  cold start's timing, so the model test of the dead zone at a half step passes or fails with
+  it (model_dither_half_step, a listed miss); the locked code's slow wander
+  (model_dac_wander_codes) is not explained (docs/failures/model-tdc-deadzone.md).
+- signoff labels every row of the blocks and loop benches 'on the schematic' although their
+  netlist holds osc_core's extraction (tool_status_view); the Source column reads each bench's
+  own netlist.
+- The sweep over process, supply and temperature (`make pvt`, docs/pvt.md) was made on the
+  earlier framing and the schematic core and has not been rerun; the three corners of the
+  limits pair slow process with hot and low supply and fast with cold and high, which are not
+  the extremes of the beta multiplier's current. By hand (outside signoff) the benches take
+  the schematics, whose bands lie higher than the drawing's.
+- The detector is judged on 10 mismatch samples at tt only.
 - The co-simulated logic runs in start mode (straight to tuning from the preset codes and the
-  frame code) in the transistor loop; its band search, framing, sequencer and lock detector act
-  in the logic's unit bench (RTL) and in the logic and blocks benches (model). The lock flag
+  frame code) in the transistor loop; its band search, framing, sequencer and lock detector
+  act in the logic's unit bench (RTL) and in the logic and blocks benches (model). The lock flag
   needs 256 pairs, more than a transistor run holds.
-- The GRO's step dither removes the TDC's dead zone's bias in the model but leaves a slow
-  wander of the locked code (model_dac_wander_codes), not explained (docs/failures/
-  model-tdc-deadzone.md, loop-slow-divider-framed.md); the transistor loop runs from the
-  model's mean code over 250 us.
+- The logic's flow times the stock flow's own slow and fast Liberty corners; its clock-domain
+  crossings are cut by clock groups, so the skew of the Gray-coded buses' bits is not bounded
+  by a max-delay constraint (the crossings check, benches/crossings.py, holds the structure:
+  two flip-flops, Gray or handshake). The flow's LVS and DRC (`make lvs` fails as installed)
+  are not run.
 
 ## Layout of the project
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).
@@ -280,6 +256,9 @@ docs/failures/ holds each design failure with its cause and fix. In short:
 - docs/: architecture, datasheet, plots, design failures (docs/failures/), and the generators
   of the README's table (docs/results.py), the datasheet's figures (docs/datasheet.py) and the
   plots (docs/plots.py).
+- flow/: the logic through the kit's stock OpenROAD flow (flow/flow.py, bench `flow`; its
+  config.mk, SDC and small Tcl hooks).
+- tests/faults/: the planted faults, a patch each (tests/faults/README.md).
 - tests/: pytest tests of the measurement code, the bench's tuning figures and framing rule,
   the README table's generator, the model, the parameter hand-over, the noise budget's
   equations, the crossing check, the extraction's merge and the bench's CPU count; tests/cases/: the model's typical
