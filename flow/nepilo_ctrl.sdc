@@ -21,7 +21,7 @@ set clk_period 10.0
 
 # ---- Clocks ---------------------------------------------------------------------------------
 # The 100 MHz reference, 50 % duty (the analog blocks' timing uses both edges: the logic reads
-# the TDC at the falling edge and launches sel, inj_en and dith there).
+# the TDC at the falling edge and launches inj_en and dith there, sel at the rising edge).
 create_clock -name clk -period $clk_period -waveform {0 5} [get_ports clk]
 # The divided output: 100 MHz on frequency, but during the band search the tank runs at any
 # band and DAC code, and the reference watch is designed for div_clk between 0.5 and 1.5 times
@@ -112,21 +112,22 @@ set_input_delay -clock clk -min 0.0 [get_ports {reg_en reg_we reg_addr[*] reg_wd
 set_output_delay -clock clk -max 3.0 [get_ports {reg_rdata[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {reg_rdata[*]}]
 # Status outputs locked, cal_fail, mode[2:0]: to the level above's registers in clk's domain
-# (the same budget as the register port). locked is the div_clk register locked_d ANDed with
-# the clk register osc_ok: its clk part is timed here, its div_clk part is a crossing that the
-# level above takes through its own synchroniser (as STATUS[3] does inside, regs).
+# (the same budget as the register port). locked is the div_clk register locked_d alone
+# (rtl/lock_detect.sv): a crossing that the level above takes through its own synchroniser (as
+# STATUS[3] does inside, regs), cut from clk by the clock groups; cal_fail and mode are timed.
 set_output_delay -clock clk -max 3.0 [get_ports {locked cal_fail mode[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {locked cal_fail mode[*]}]
-# sel: to edge_gen_div, launched at the falling edge; only its comparator's selected code
-# follows it, and that code has until the free window's match, which comes 866 ps (fast),
-# 977 (tt) and 1142 (slow) after sel's change at its earliest framing position, sel changing
-# 40 ps after the falling edge (edge_gen_div's header). Less the block's input inverter and
-# code selector (about 0.1 ns) and 50 ps of margin, sel must be steady at the block 0.75 ns
-# after the falling edge: against the next falling edge (10 ns on), -max 10 - 0.75 = 9.25.
-# Its hold: the window before sel's change closed 2.7 ns or more before it (the post window by
-# 2.3 ns after the rising edge, the free window by 9.8 ns): none beyond the edge itself.
-set_output_delay -clock clk -clock_fall -max 9.25 [get_ports sel]
-set_output_delay -clock clk -clock_fall -min 0.0 [get_ports sel]
+# sel: to edge_gen_div, launched at the rising edge (rtl/nepilo_ctrl.sv, sel_p); only its
+# comparator's selected code follows it (edge_gen_div's header). The selected matches lie
+# between a falling edge and the next rising edge: the post window's is taken by r1 0.25 ns or
+# more before the rising edge, the free window's comes 866 ps (fast), 977 (tt) and 1142 (slow)
+# or more after the falling edge at its earliest framing position. So sel may change from the
+# rising edge on, and must be steady before the free match: 5.866 ns after the rising edge
+# less the block's input inverter and code selector (about 0.1 ns) and 50 ps of margin, 5.72
+# ns: against the next rising edge, -max 10 - 5.72 = 4.28. Its hold: the post match was taken
+# before the edge: none beyond the edge itself.
+set_output_delay -clock clk -max 4.28 [get_ports sel]
+set_output_delay -clock clk -min 0.0 [get_ports sel]
 # inj_en: to inj_pulse_edge's en, launched at the falling edge; it may change at any time but
 # during a pulse, which ends within about 0.3 ns after a rising edge (inj_pulse_edge's header).
 # So it must be steady 0.3 ns before the rising edge (through the block's own inverter into its

@@ -96,8 +96,9 @@
 //      makes the clk1.6 edge: edge_gen_div_open1_clk_ps, 388 ps at tt, the divider's and
 //      cml2cmos's own delay left out) only places the windows in time.
 //      Each falling reference edge takes one window, for the interval up to the next falling
-//      edge: code fp if sel (launched at that falling edge, taken 1 ps after it, after the
-//      logic's TDC read) is 1 (P, post-injection: on lock it opens 0.35 to 1.0 ns before the
+//      edge: code fp if sel (launched at the rising edge before, taken 1 ps after the falling
+//      edge, after the logic's TDC read; the same value between a falling edge and the next
+//      rising edge, where the comparator uses it) is 1 (P, post-injection: on lock it opens 0.35 to 1.0 ns before the
 //      next rising edge and holds its pulse), ff if it is 0 (F: it opens 6.5 to 7.25 ns after
 //      the rising edge before), the first opening of that code at or after the falling edge:
 //      th_open = 2 j, the first j with 2 j >= th(t_fall) - frame_open_s f and C(j) = X + 3.
@@ -142,7 +143,8 @@
 //      between windows, so the quantisation error is carried; the step is lengthened by the
 //      share tdc_dith_frac while the logic's dith is 1 (gro_tdc's switched load on ring node s2;
 //      dith taken when the window is armed, 1 ps after the falling edge, with sel: the logic
-//      changes it only at the falling edge that launches sel = 1, so both windows of a pair see
+//      changes it only at the falling edge after the rising edge that launches sel = 1, so
+//      both windows of a pair see
 //      one value). With r the ring's phase in steps beyond its last count:
 //        lsb = tdc_lsb_s * (1 + tdc_dith_frac * dith)
 //        n = floor(r + (w - tdc_offset_s) / lsb),  r <- r + (w - tdc_offset_s) / lsb - n
@@ -502,7 +504,7 @@ module nepilo_model (
                     k_ref = k;
                     t_rise = (k >= 0) ? ref_time(k) : INF;
                 end
-                1: begin   // falling edge: the logic reads the TDC, then launches sel and inj_en
+                1: begin   // falling edge: the logic reads the TDC, then launches inj_en (sel it launched at the rising edge)
                     clk = 1'b0;
                     t_fall = INF;
                     t_look = t + 1e-12;

@@ -13,7 +13,8 @@
 //        dout[9] locked (the lock flag), dout[8:5] fp[3:0] (post-injection frame code),
 //        dout[4:1] ff[3:0] (free frame code, fp + 12 mod 16), to edge_gen_div's code inputs,
 //        dout[0] dith (the GRO's step dither, to gro_tdc's dith input: a pseudo-random bit that
-//        changes at the falling edge that launches sel = 1, once a pair; 0 in reset)
+//        changes at the falling edge after the rising edge that launches sel = 1, once a
+//        pair; 0 in reset)
 //
 // Power-on reset: rst_n is 0 from time 0 and is released right after the first rising edge
 // of ref (that edge still sees reset). Start ref low in the deck. The logic's timing from there
