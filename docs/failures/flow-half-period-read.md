@@ -22,8 +22,10 @@ Attempts in the flow (each its own note): flow-setup-swap-arith.md (the stock fl
 adders), flow-setup-abc-period.md (synthesis mapped for 5 ns), flow-setup-rd2-rising.md (the
 change in rtl/ that removes the cause, run on a copy under build/ only).
 
-Fix: in rtl/ (not made here): clock rd2_* on the rising edge. rd_* still take the TDC at the
+Fix, made in rtl/: clock rd2_* on the rising edge. rd_* still take the TDC at the
 falling edge; rd2_* copy them at the next rising edge (a half-period path with no logic) and
 hold the same read that the correlator takes one rising edge later, as now, so that the cycle
 timing does not change (the unit bench's output was byte-identical with that change, below),
 and decode, correlator, lock detector and accumulator get a whole period.
+
+After the fixes in rtl/ (the held read rd2_* on the rising edge; sel launched at the rising edge, with its output delay counted from that edge in flow/nepilo_ctrl.sdc; the framing's set judged one period after its last code, flow-fs-half-period.md), flow/flow.py on the work tree (2026-12-22) read setup +0.250 ns at slow and +2.082 ns at fast, hold +0.202 and +0.049 ns, no route violation, 79,705 um2, 5,566 cells, 17.0 CPU minutes: flow_setup met.

@@ -24,7 +24,7 @@ co-simulation bridges' delay); a register behind a balanced clock tree of about 
 launches it one clock latency later. No flow setting removes the tree's latency from one
 register without skewing the rest (the stock flow builds a balanced tree).
 
-Fix (not made here: it is a change in rtl/ or in edge_gen_div's timing, for their owners):
+Fixes that were open (the first made: rtl/nepilo_ctrl.sv launches sel at the rising edge):
 - sel's fall (P to F) may come anywhere between the post window's match (about 1.5 ns before
   the rising edge) and the free window's match (0.87 ns or more after the falling edge), and
   its rise (F to P) between the free match and the next post match (3.4 ns or more after the
@@ -33,4 +33,5 @@ Fix (not made here: it is a change in rtl/ or in edge_gen_div's timing, for thei
   at the falling edge from the rising-edge register, as now; or
 - edge_gen_div takes sel at a later point of its cycle (its own register), so that the code
   has a whole clk1.6 pair after a change that comes up to about 1.5 ns after the falling edge.
-The flow_setup row stays pending on this and flow-half-period-read.md.
+
+After the fixes in rtl/ (the held read rd2_* on the rising edge; sel launched at the rising edge, with its output delay counted from that edge in flow/nepilo_ctrl.sdc; the framing's set judged one period after its last code, flow-fs-half-period.md), flow/flow.py on the work tree (2026-12-22) read setup +0.250 ns at slow and +2.082 ns at fast, hold +0.202 and +0.049 ns, no route violation, 79,705 um2, 5,566 cells, 17.0 CPU minutes: flow_setup met.
