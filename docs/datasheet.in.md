@@ -205,8 +205,10 @@ for the divider-framed windows fs (in: the framing sample), fp[3:0], ff[3:0] (ou
 codes) and dith (out: the GRO's step dither). In the transistor loop's co-simulation fs, fp, ff
 and dith are wired to the nepilo level's ports; it runs in start mode, so the frame code is
 PRESET_FRAME throughout and fs is carried but read only in FRAME, which the decks' runs do not
-reach. The logic reads the TDC at each falling reference edge and changes sel and inj_en about
-40 ps after it.
+reach. The logic reads the TDC at each falling reference edge and changes inj_en and dith about
+40 ps after it (the co-simulation's bridges); it launches sel at the rising edge, so that its
+change lies between the post window's match, taken before the edge, and the free window's,
+0.87 ns or more after the falling edge (edge_gen_div's header).
 
 ### Modes
 RESET, BAND (band search: injection off, DAC at mid code, successive approximation over the
