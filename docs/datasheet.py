@@ -15,7 +15,7 @@ of the design. Every figure in the datasheet comes from the run through a field 
                             tt / slow / fast)'
     {{report:NAME.FIGURE}}  a figure of signoff's report of the configuration NAME
     {{table:KIND}}          a generated table: rows, rows_osc_core, misses, not_run, area,
-                            power, vmargin, lock, logic, blocks
+                            power, vmargin, lock, logic, faults, blocks
 
 A bench that has no log at a corner reads 'not run'. A field that names a figure which the
 bench's log lacks, a field that can't be read, or a report or limits file that is missing
@@ -294,6 +294,21 @@ def t_not_run(run):
     return "\n".join(out) + "\n"
 
 
+def t_faults(run):
+    """Each planted fault of either configuration and how signoff judged it."""
+    out = ["| configuration | fault | status | what caught it (signoff) |", "|---|---|---|---|"]
+    for cfg, rep in run.reports.items():
+        c = rep["checks"].get("faults")
+        if c is None:
+            raise DatasheetError(f"datasheet: signoff's report of {cfg} has no faults check")
+        for i in c.get("items", []):
+            text = i["text"] if len(i["text"]) <= 160 else i["text"][:157] + "..."
+            out.append(f"| {cfg} | {i['name']} | {i['status']} | {text.replace('|', '/')} |")
+        if not c.get("items"):
+            out.append(f"| {cfg} | - | {c['status']} | " + ("; ".join(c.get("notes", [])) or "-") + " |")
+    return "\n".join(out) + "\n"
+
+
 def t_area(run):
     core = run.report_figure("osc_core", "osc_core.area_um2")
     out = ["| part | area (um2) | source |", "|---|---|---|",
@@ -306,7 +321,7 @@ def t_area(run):
             if n not in logic:
                 raise DatasheetError(f"datasheet: the flow printed no {n}")
         out.append(f"| nepilo_ctrl, standard cells | {logic['area_um2']:.0f} | routed logic, "
-                   f"{logic['cell_count']:.0f} cells (bench flow, OpenROAD) |")
+                   f"{logic['cell_count']:.0f} cells, their area without fill (bench flow, OpenROAD) |")
     return "\n".join(out) + "\n"
 
 
@@ -440,7 +455,8 @@ def t_blocks(run):
 
 TABLES = {"rows": t_rows, "rows_osc_core": lambda run: t_rows(run, "osc_core"),
           "misses": t_misses, "not_run": t_not_run, "area": t_area, "power": t_power,
-          "vmargin": t_vmargin, "lock": t_lock, "blocks": t_blocks, "logic": t_logic}
+          "vmargin": t_vmargin, "lock": t_lock, "blocks": t_blocks, "logic": t_logic,
+          "faults": t_faults}
 RUN_NAME = "signoff run"
 
 

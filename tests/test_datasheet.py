@@ -99,3 +99,17 @@ def test_the_vmargin_table_keeps_each_block_and_corner_apart(tmp_path):
     assert rows["osc_core"] == ["0.2", "not run", "0.3"]
     assert rows["inj_pulse_edge"] == ["0.33", "not run", "0.1"]
     assert rows["all (row device_voltage)"] == ["0.2", "not run", "0.1"]
+
+
+def test_the_faults_table_lists_each_fault_and_fails_without_the_check(tmp_path):
+    run = make_run(tmp_path, {})
+    for cfg in ("nepilo", "osc_core"):
+        rep = json.loads((tmp_path / cfg / "report.json").read_text())
+        rep["checks"]["faults"] = {"status": "pass", "items": [
+            {"name": f"f_{cfg}", "status": "pass", "text": "caught by lvs:osc_core: g2 | g3"}]}
+        (tmp_path / cfg / "report.json").write_text(json.dumps(rep))
+    rows = datasheet.t_faults(datasheet.Run(tmp_path)).splitlines()[2:]
+    assert rows == ["| nepilo | f_nepilo | pass | caught by lvs:osc_core: g2 / g3 |",
+                    "| osc_core | f_osc_core | pass | caught by lvs:osc_core: g2 / g3 |"]
+    with pytest.raises(SystemExit, match="no faults check"):
+        datasheet.t_faults(run)

@@ -40,6 +40,12 @@ signoff/pending:
 
 {{table:misses}}
 
+### Planted faults
+Each a patch that signoff applies to a copy of the project (tests/faults/, tests/faults/README.md),
+with the check that caught it:
+
+{{table:faults}}
+
 ### Checks that did not run
 Every check that judged nothing, and what each check left out, as signoff's reports say:
 
@@ -145,6 +151,10 @@ input periods, over 10 fixed-seed mismatch samples (bench detector, schematic):
 {{row:nepilo.detector_offset}}.
 
 ## The logic
+The logic's benches take no analog corner; the flow's slack is the worse of the stock flow's
+slow and fast corners (sg13g2_stdcell, 5 % derate), which the results table shows in its tt
+column.
+
 {{table:logic}}
 
 ## Plots

@@ -4,7 +4,7 @@
 3.2 GHz pulse injection-locked LC clock multiplier, 100 MHz reference x 32, IHP SG13G2 1.2 V
 CMOS (sg13_lv devices), the sampling clock of a receiver's ADC.
 
-**The run.** Every figure on this page is from one run, the clean-clone CI run at commit ed7f114 (2026-12-21): the command logs, reports and
+**The run.** Every figure on this page is from one run, the clean-clone CI run at commit 0c4b3e9 (2026-12-22): the command logs, reports and
 tables that `signoff run signoff/nepilo.toml` and `signoff run signoff/osc_core.toml` left.
 docs/datasheet.py wrote this page from that run and from its typed description of the design
 (docs/datasheet.in.md); no figure here is typed in by hand. Each figure says where it comes from:
@@ -31,37 +31,37 @@ Every row of the specification, its figure at each corner, its source, and signo
 
 | Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| tune_low | blocks.fmin_ghz | <= 3.12 | GHz | 2.936 | 2.839 | 3.042 | extracted | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| tune_high | blocks.fmax_ghz | >= 3.28 | GHz | 3.445 | 3.356 | 3.539 | extracted | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| band_overlap | blocks.band_overlap_pct | >= 20 | % | 65.17 | 39.53 | 97.43 | extracted | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| detector_offset | detector.offset_ps | <= 0.5 | ps | 0.052 | not measured | not measured | schematic | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| cold_start | blocks.coldstart_us | <= 500 | us | 64.63 | 64.62 | 64.63 | model | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| lock_loss | blocks.lockloss_cycles | <= 8 | cycles | 5.894 | 5.192 | 5.684 | model | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| random_jitter | blocks.rj_ps | <= 1.5 | ps | 0.2811 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| random_jitter_stretch | blocks.rj_ps | <= 1.2 | ps | 0.2811 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic (stretch) | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| lock_tt | loop.locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | extracted | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| lock_all | loop.locked | >= 1 |  | 1 | 1 | 1 | extracted | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| det_jitter | loop.dj_pp_ps | <= 3 | ps | (not a corner of this row) | 1.147 | (not a corner of this row) | extracted | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| det_jitter_every_corner | loop.dj_pp_ps | <= 3 | ps | 1.19 | 1.147 | 1.863 | extracted | met on the schematic (stretch) | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| ref_spur | loop.spur_dbc | <= -40 | dBc | -50.98 | -48.07 | -51.04 | extracted | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| ref_spur_stretch | loop.spur_dbc | <= -45 | dBc | -50.98 | -48.07 | -51.04 | extracted | met on the schematic (stretch) | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| power | loop.power_mw | <= 36 | mW | 10.2 | (not a corner of this row) | (not a corner of this row) | extracted | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| model_settling | loop.settle_err_pct | <= 20 | % | 28.71 | 28.95 | 18.43 | model against extracted | missed on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| model_phase | loop.phase_err_pct | <= 20 | % | 0.5426 | 0.1716 | 3.378 | model against extracted | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| device_voltage | loop.worst_vmargin_v | >= 0 | V | 0.2669 | 0.3331 | 0.2025 | extracted | met on the schematic | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| logic_bench | logic.failures | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| logic_cases | logic.cases | >= 4 |  | 32 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| reset_known | reset.unknown_bits | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL | met | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| flow_setup | flow.setup_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| flow_hold | flow.hold_slack_ns | >= 0 | ns | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | the clean-clone CI run at commit ed7f114 (2026-12-21) |
-| flow_route | flow.route_violations | <= 0 |  | not measured | (not a corner of this row) | (not a corner of this row) | routed logic | not measured | the clean-clone CI run at commit ed7f114 (2026-12-21) |
+| tune_low | blocks.fmin_ghz | <= 3.12 | GHz | 2.936 | 2.839 | 3.042 | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| tune_high | blocks.fmax_ghz | >= 3.28 | GHz | 3.445 | 3.356 | 3.539 | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| band_overlap | blocks.band_overlap_pct | >= 20 | % | 65.17 | 39.53 | 97.43 | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| detector_offset | detector.offset_ps | <= 0.5 | ps | 0.052 | not measured | not measured | schematic | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| cold_start | blocks.coldstart_us | <= 500 | us | 64.59 | 64.59 | 74.83 | model | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| lock_loss | blocks.lockloss_cycles | <= 8 | cycles | 5.801 | 5.957 | 5.747 | model | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| random_jitter | blocks.rj_ps | <= 1.5 | ps | 0.2811 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| random_jitter_stretch | blocks.rj_ps | <= 1.2 | ps | 0.2811 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic (stretch) | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| lock_tt | loop.locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| lock_all | loop.locked | >= 1 |  | 1 | 1 | 1 | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| det_jitter | loop.dj_pp_ps | <= 3 | ps | (not a corner of this row) | 1.156 | (not a corner of this row) | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| det_jitter_every_corner | loop.dj_pp_ps | <= 3 | ps | 1.288 | 1.156 | 1.912 | extracted | met on the schematic (stretch) | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| ref_spur | loop.spur_dbc | <= -40 | dBc | -50.05 | -53.95 | -50.6 | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| ref_spur_stretch | loop.spur_dbc | <= -45 | dBc | -50.05 | -53.95 | -50.6 | extracted | met on the schematic (stretch) | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| power | loop.power_mw | <= 36 | mW | 10.2 | (not a corner of this row) | (not a corner of this row) | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| model_settling | loop.settle_err_pct | <= 20 | % | 24.92 | 56.22 | 18.18 | model against extracted | missed on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| model_phase | loop.phase_err_pct | <= 20 | % | 0.6712 | 3.337 | 3.469 | model against extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| device_voltage | loop.worst_vmargin_v | >= 0 | V | 0.267 | 0.3323 | 0.2025 | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| logic_bench | logic.failures | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| logic_cases | logic.cases | >= 4 |  | 33 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| reset_known | reset.unknown_bits | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| flow_setup | flow.setup_slack_ns | >= 0 | ns | 0.2499 | (not a corner of this row) | (not a corner of this row) | routed logic | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| flow_hold | flow.hold_slack_ns | >= 0 | ns | 0.0488 | (not a corner of this row) | (not a corner of this row) | routed logic | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| flow_route | flow.route_violations | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | routed logic | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
 
 
 The drawn core's configuration (signoff/osc_core.toml):
 
 | Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| core_fmax | core.fmax_ghz | >= 3.28 | GHz | 3.448 | 3.359 | 3.542 | extracted | met | the clean-clone CI run at commit ed7f114 (2026-12-21) |
+| core_fmax | core.fmax_ghz | >= 3.28 | GHz | 3.448 | 3.359 | 3.542 | extracted | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
 
 
 ### Misses and open items
@@ -70,22 +70,27 @@ signoff/pending:
 
 | configuration | row | limit | tt | slow | fast | status | reason (signoff/pending) |
 |---|---|---|---|---|---|---|---|
-| nepilo | model_settling | <= 20 % | 28.71 | 28.95 | 18.43 | fail: 28.9466 % (at most 20) at slow; 3 values from 18.425 to 28.947, 2 outside | missed at tt and slow: 28.7 % and 28.9 % against 20 (fast 18.4 %); the transistors settle in 25.0 ns (tt) and 25.6 ns (slow) after the 31.25 ps step, the model in 17.8 and 18.2 ns: their phase creeps on with a tail of 3.3 ps over 74 ns (tt) and 3.4 ps over 81 ns (slow) from the injection switch's coupling capacitors (13.64 pF a side through 4.53 kohm), a memory that the model takes no part of; the model's part for it (equation (3a), its deck benches/pull_step.sp) read slow within 15.5 % but tt 36.3 % and fast 74.8 % on the schematic, so it is not handed over (docs/failures/model-coupling-memory.md, loop-slow-drift.md); signoff sim runs of the loop bench at each corner on this state (2026-12-21, osc_core extracted) |
-| nepilo | flow_setup | >= 0 ns | not measured | - | - | fail: there is no [[bench]] named flow yet | not measured: the OpenROAD flow of the logic is not built yet |
-| nepilo | flow_hold | >= 0 ns | not measured | - | - | fail: there is no [[bench]] named flow yet | not measured: the OpenROAD flow of the logic is not built yet |
-| nepilo | flow_route | <= 0  | not measured | - | - | fail: there is no [[bench]] named flow yet | not measured: the OpenROAD flow of the logic is not built yet |
+| nepilo | model_settling | <= 20 % | 24.92 | 56.22 | 18.18 | fail: 56.2156 % (at most 20) at slow; 3 values from 18.183 to 56.216, 2 outside | missed at tt and slow: 24.9 % and 56.2 % against 20 (fast 18.2 %) in the clean-clone CI run at 0c4b3e9 (2026-12-22); the transistors settle in 23.6 ns (tt) and 43.1 ns (slow) after the 31.25 ps step, the model in 17.7 and 18.9 ns: their phase creeps on with a tail of 3.3 ps over 74 ns (tt) and 4.4 ps over 83 ns (slow) from the injection switch's coupling capacitors (13.64 pF a side through 4.53 kohm), a memory that the model takes no part of; at slow the figure moved from 28.9 % (run at ed7f114: preset code 94, tail 3.4 ps) to 56.2 % (code 90, tail 4.4 ps), the tail lying near the settling band's edge; the model's part for it (equation (3a), its deck benches/pull_step.sp) read slow within 15.5 % but tt 36.3 % and fast 74.8 % on the schematic, so it is not handed over; four tries recorded (docs/failures/model-coupling-memory.md, loop-slow-drift.md) |
 
 The project's own open items and the parts not built (signoff/pending):
 
 | item | reason |
 |---|---|
-| tool_status_view | tool: signoff's status of every row of the blocks and loop benches reads 'met on the schematic' (values.csv: netlist 'schematic') although the netlist that it gives those benches holds osc_core's extraction, merged by finger, beside the other blocks' schematics (seen in the clean-clone CI run at commit ed7f114, 2026-12-21; signoff's own note lists the cells simulated with no layout extracted); the README's Source column reads each bench's own cells.spice (docs/results.py, bench_view) and says 'extracted' there |
-| band_search_margin | the band search takes the band whose mid-code count is nearer 3.2 GHz, but the varactors give each band less range below mid code than above it (tt: 7.4 MHz below, 23.5 above, against a 15 MHz band step), so the band taken can miss 3.2 GHz by a few MHz: on the drawn core at tt the mid-code frequencies (the sweep's) put band 12 first, whose bottom is 0.7 MHz above 3.2 GHz, and only the rail rule (code 0 for 1024 periods) would then step to band 13; the model's cold start takes band 13 at once because its tuning band's parabola is drawn through the loop's operating point, which reads band 13's mid code 5.7 MHz higher than the sweep. A search rule that weighs the range above and below mid code, or a probe at the middle of a band's frequency range, is not built (docs/failures/model-search-band-rail-step.md, model-parabola-lock-band.md) |
-| flow | not built: no OpenROAD flow of the logic (bench flow) |
-| fault_circuit_model | not built: the planted circuit fault that must move a model row |
-| fault_circuit | not built: the second planted circuit fault |
-| fault_logic | not built: the planted logic fault |
-| fault_layout | not built: the planted layout fault |
+| tool_status_view | tool: signoff's status of every row of the blocks and loop benches reads 'met on the schematic' (values.csv: netlist 'schematic') although the netlist that it gives those benches holds osc_core's extraction, merged by finger, beside the other blocks' schematics (seen in the clean-clone CI runs at commits ed7f114, 2026-12-21, and 0c4b3e9, 2026-12-22; signoff's own note lists the cells simulated with no layout extracted); the README's Source column reads each bench's own cells.spice (docs/results.py, bench_view) and says 'extracted' there |
+| band_search_margin | the band search takes the band whose mid-code count is nearer 3.2 GHz, but the varactors give each band less range below mid code than above it (tt: 7.4 MHz below, 23.5 above, against a 15 MHz band step), so the band taken can miss 3.2 GHz by a few MHz and leave the rail rule (code 0 or 255 for 1024 periods) to step it. In the clean-clone CI run at 0c4b3e9 the search took bands 13, 7 and 19 (tt, slow, fast), each holding 3.2 GHz, from the same sweep frequencies that gave band 12 at tt (0.7 MHz short) in the run at ed7f114, before the logic's start-up repair; the fast corner's cold start (74.8 us against 64.6) spent three lock blocks tuning from mid code to 116. A search rule that weighs the range above and below mid code, or a probe at the middle of a band's frequency range, is not built (docs/failures/model-search-band-rail-step.md, model-parabola-lock-band.md) |
+| model_dither_half_step | a listed miss of the model's tests (tests/test_model.py, test_step_dither_removes_the_dead_zone, marked xfail, not strict): with the GRO's step dither (tdc_dith_frac of gro_tdc's deck at tt, 0.44 %) the settled loop's mean P - F over 400 or 1200 us wanders by about 1.5 ps from one cold start's timing to another's, against the test's 1 ps: at a 49.75 ps step (a pair advances the ring by nearly a half step) 1.07 and 1.51 ps with the logic's start-up guard, -0.27 and 1.38 ps once the framing judges its set one period later; at tt's own step (50.02 ps) 0.51, then -0.56 and 1.03 ps; without the dither 2.07 to 6.47 ps (the dead zone). So the test passes or fails with the cold start's timing; the wander is the one the README lists (model_dac_wander_codes), not explained; a dither that removes it is not built (model runs of the work tree, 2026-12-22) |
+
+
+### Planted faults
+Each a patch that signoff applies to a copy of the project (tests/faults/, tests/faults/README.md),
+with the check that caught it:
+
+| configuration | fault | status | what caught it (signoff) |
+|---|---|---|---|
+| nepilo | fault_logic | pass | caught by spec:logic_bench: 3 (at most 0) at tt |
+| nepilo | fault_circuit_model | pass | caught by spec:cold_start: 600 us (at most 500) at tt; 3 values from 600 to 600, 3 outside |
+| osc_core | fault_circuit | pass | caught by lvs:osc_core: unmatched nets of the layout: net@(-11.135,167.78) (1 sg13_lv_nmos gate, 1 sg13_lv_nmos source/drain, 1 sg13_lv_pmos source/drain), n... |
+| osc_core | fault_layout | pass | caught by drc:osc_core/MIM.b: KLayout: 6 of 'Min. MIM space = 0.60' at (-41.225, 55.25), (-41.225, 110.75), (-41.225, 166.25) and 3 more |
 
 
 ### Checks that did not run
@@ -97,16 +102,14 @@ Every check that judged nothing, and what each check left out, as signoff's repo
 | nepilo | liberty | n/a | no Liberty is given, and [[spec]] rows judge the model: the blocks are analog and mixed-signal; the specification's [[spec]] rows judge them through their benches, not a Liberty view |
 | nepilo | arcs | n/a | no Liberty is given, and [[spec]] rows judge the model: the blocks are analog and mixed-signal; the specification's [[spec]] rows judge them through their benches, not a Liberty view |
 | nepilo | reference | n/a | no Liberty is given, and [[spec]] rows judge the model: the blocks are analog and mixed-signal; the specification's [[spec]] rows judge them through their benches, not a Liberty view |
-| nepilo | spec | open | coil_pi, inj_pulse_edge, div_cml2, cml2cmos, div_tspc2 and 5 more: simulated from the SPICE netlist, with no layout extracted; bias_beta, inj_pulse_edge, edge_gen_div, gro_tdc, div_cml2 and 2 more: simulated from the SPICE netlist, with no layout extracted; random_jitter: the specification sets random jitter at the typical corner; stretch row random_jitter_stretch, met on the schematic: 0.28108 ps (at most 1.2) at tt; lock_tt: the first closed loop is held at the typical corner alone; lock_all holds every corner; det_jitter: the specification sets deterministic jitter at the slow corner, with the extracted core; stretch row det_jitter_every_corner, met on the schematic: 1.86315 ps (at most 3) at fast; 3 values from 1.1474 to 1.8632; stretch row ref_spur_stretch, met on the schematic: -48.0691 dBc (at most -45) at slow; 3 values from -51.042 to -48.069; power: the specification sets power at the typical corner; logic_bench: the logic's self-checking bench takes no analog corner; logic_cases: the logic's self-checking bench takes no analog corner; reset_known: the Icarus reset test takes no analog corner; flow_setup: the stock OpenROAD flow times its own slow and fast corners; flow_hold: the stock OpenROAD flow times its own slow and fast corners; flow_route: the stock OpenROAD flow has no analog corner; commands that simulate no corner: logic (the logic's self-checking bench runs the model with the typical case inputs of tests/cases/), reset (the logic's reset in Icarus takes no analog corner); the project's own commands, whose figures are taken as printed: blocks, loop, logic, reset |
+| nepilo | spec | open | coil_pi, inj_pulse_edge, div_cml2, cml2cmos, div_tspc2 and 5 more: simulated from the SPICE netlist, with no layout extracted; bias_beta, inj_pulse_edge, edge_gen_div, gro_tdc, div_cml2 and 2 more: simulated from the SPICE netlist, with no layout extracted; random_jitter: the specification sets random jitter at the typical corner; stretch row random_jitter_stretch, met on the schematic: 0.28108 ps (at most 1.2) at tt; lock_tt: the first closed loop is held at the typical corner alone; lock_all holds every corner; det_jitter: the specification sets deterministic jitter at the slow corner, with the extracted core; stretch row det_jitter_every_corner, met on the schematic: 1.91217 ps (at most 3) at fast; 3 values from 1.1558 to 1.9122; stretch row ref_spur_stretch, met on the schematic: -50.0504 dBc (at most -45) at tt; 3 values from -53.954 to -50.05; power: the specification sets power at the typical corner; logic_bench: the logic's self-checking bench takes no analog corner; logic_cases: the logic's self-checking bench takes no analog corner; reset_known: the Icarus reset test takes no analog corner; flow_setup: the stock OpenROAD flow times its own slow and fast corners; flow_hold: the stock OpenROAD flow times its own slow and fast corners; flow_route: the stock OpenROAD flow has no analog corner; commands that simulate no corner: logic (the logic's self-checking bench runs the model with the typical case inputs of tests/cases/), reset (the logic's reset in Icarus takes no analog corner), flow (the stock OpenROAD flow times its own slow and fast corners (the kit's sg13g2_stdcell slow and fast Liberty) in one run; it takes no analog corner); the project's own commands, whose figures are taken as printed: blocks, loop, logic, reset, flow |
 | nepilo | rebuilt | n/a | no [[rebuilt]] view is listed |
 | nepilo | goals | n/a | no [[goal]] has a bound |
-| nepilo | faults | n/a | no [[fault]] is listed for this run |
 | osc_core | drc | pass | density rules run only on cells with density = true; antenna rules are not run |
 | osc_core | lef | n/a | no block is handed over with a LEF |
 | osc_core | spec | pass | decks with kit devices that are in no layout: core (130); mismatch was not simulated |
 | osc_core | rebuilt | n/a | no [[rebuilt]] view is listed |
 | osc_core | goals | n/a | no [[goal]] has a bound |
-| osc_core | faults | n/a | no [[fault]] is listed for this run |
 
 
 ## How it works
@@ -147,24 +150,24 @@ preset that the model settled on:
 |---|---|---|---|
 | locked (1) at the run's end | 1 | 1 | 1 |
 | band (the model's settled, the run's preset) | 13 | 7 | 19 |
-| DAC code preset (the model's settled) | 150 | 94 | 105 |
-| DAC code, mean over the run | 150.2 | 95.7 | 105.5 |
+| DAC code preset (the model's settled) | 150 | 90 | 105 |
+| DAC code, mean over the run | 150.4 | 89.7 | 105.5 |
 | frame code at the start | 14 | 14 | 14 |
 | frame code at the end | 14 | 14 | 14 |
 | lock state: lock point's half period (0 or 1) | 1 | 1 | 1 |
-| lock point, tank phase after the edge (ps) | 148.7 | 216.3 | 100.7 |
-| the detector's zero (code) | 149.5 | 94.32 | 103.6 |
+| lock point, tank phase after the edge (ps) | 148.5 | 219.2 | 100.6 |
+| the detector's zero (code) | 149.6 | 92.84 | 103.5 |
 
 
 The model's cold start (band search, framing and tuning to the lock flag) takes
-64.63 / 64.62 / 64.63 us (model; tt / slow / fast); the lock flag falls 5.894 / 5.192 / 5.684 cycles (model; tt / slow / fast) after the reference
+64.59 / 64.59 / 74.83 us (model; tt / slow / fast); the lock flag falls 5.801 / 5.957 / 5.747 cycles (model; tt / slow / fast) after the reference
 stops.
 
 ## Jitter, spur and phase noise
 - Deterministic jitter of the locked loop, peak to peak over its last 20 periods (an estimate,
-  noiseless run): 1.19 / 1.147 / 1.863 ps (extracted; tt / slow / fast); rising crossings 0.7715 / 1.147 / 0.8008 ps (extracted; tt / slow / fast), falling
-  1.19 / 1.01 / 1.863 ps (extracted; tt / slow / fast). Period error -0.03108 / -0.04235 / -0.0308 ps (extracted; tt / slow / fast).
-- Reference spur at the output buffer: -50.98 / -48.07 / -51.04 dBc (extracted; tt / slow / fast).
+  noiseless run): 1.288 / 1.156 / 1.912 ps (extracted; tt / slow / fast); rising crossings 0.8577 / 0.5621 / 0.832 ps (extracted; tt / slow / fast), falling
+  1.288 / 1.156 / 1.912 ps (extracted; tt / slow / fast). Period error -0.03482 / 0.0006012 / -0.03271 ps (extracted; tt / slow / fast).
+- Reference spur at the output buffer: -50.05 / -53.95 / -50.6 dBc (extracted; tt / slow / fast).
 - Random jitter, 10 kHz to 50 MHz (an estimate at tt, the noise budget: budget/,
   docs/noise_budget.md): 0.2811 ps (model estimate, tt); of it the TDC's quantisation through the loop
   0.2774 ps (model estimate, tt), the injection instant 0.03062 ps (model estimate, tt), the realigned
@@ -172,17 +175,17 @@ stops.
   oscillator's phase noise at 1 MHz: -114.7 dBc/Hz (model estimate, tt), its 1/f^3 corner
   0.2445 MHz (model estimate, tt).
 - The model against the transistors after a reference step of a tenth of an output period:
-  settling 25.04 / 25.59 / 15.01 ns (extracted; tt / slow / fast) (transistors) against 17.85 / 18.19 / 17.77 ns (model; tt / slow / fast) (model), an
-  error of 28.71 / 28.95 / 18.43 % (model against extracted; tt / slow / fast); settled phase error 0.5426 / 0.1716 / 3.378 % (model against extracted; tt / slow / fast). The
-  transistors' slow tail after the step: -3.342 / -3.434 / -2.988 ps (extracted; tt / slow / fast) with a time constant of
-  73.63 / 80.73 / 61.98 ns (extracted; tt / slow / fast) (the injection switch's coupling capacitors; docs/failures/
+  settling 23.64 / 43.06 / 15 ns (extracted; tt / slow / fast) (transistors) against 17.75 / 18.85 / 17.73 ns (model; tt / slow / fast) (model), an
+  error of 24.92 / 56.22 / 18.18 % (model against extracted; tt / slow / fast); settled phase error 0.6712 / 3.337 / 3.469 % (model against extracted; tt / slow / fast). The
+  transistors' slow tail after the step: -3.29 / -4.395 / -2.965 ps (extracted; tt / slow / fast) with a time constant of
+  73.63 / 83.01 / 61.53 ns (extracted; tt / slow / fast) (the injection switch's coupling capacitors; docs/failures/
   loop-slow-drift.md, model-coupling-memory.md).
 
 ## Tuning
 - Lowest frequency (lowest band, fine tune at its low end): 2.936 / 2.839 / 3.042 GHz (extracted; tt / slow / fast); highest:
   3.445 / 3.356 / 3.539 GHz (extracted; tt / slow / fast); least overlap of adjacent bands 65.17 / 39.53 / 97.43 % (extracted; tt / slow / fast).
 - The drawn core alone at band 0 and the DAC's top code (bench core): 3.448 / 3.359 / 3.542 GHz (extracted; tt / slow / fast).
-- The oscillator's gain at the model's settled point: 26.51 / 18.71 / 19.11 MHz/V (extracted, handed to the model; tt / slow / fast).
+- The oscillator's gain at the model's settled point: 26.61 / 18.49 / 19.19 MHz/V (extracted, handed to the model; tt / slow / fast).
 
 ## Power
 Each block's supply current from its own deck (at the loop's swing and the design's bias)
@@ -196,13 +199,14 @@ and their sum:
 | div_cml2 | 0.864 | 0.812 | 0.919 | its deck, schematic |
 | cml2cmos | 0.204 | 0.158 | 0.26 | its deck, schematic |
 | div_tspc2 | 0.0353 | 0.0314 | 0.0397 | its deck, schematic |
-| edge_gen_div | 0.304 | 0.267 | 0.346 | its deck, schematic |
+| edge_gen_div | 0.305 | 0.268 | 0.348 | its deck, schematic |
 | gro_tdc | 0.0709 | 0.0461 | 0.107 | its deck, schematic |
 | dac_r2r8 | 0.143 | 0.116 | 0.177 | its deck, schematic |
 | bias_beta | 0.123 | 0.129 | 0.122 | its deck, schematic |
 | cml_buf | 4.84 | 4.56 | 5.22 | its deck, extracted |
-| whole transistor loop (row power) | 10.2 | 9.5 | 11.2 | bench loop, extracted |
-| nepilo_ctrl (logic) | not run | | | bench flow did not run |
+| whole transistor loop (row power) | 10.2 | 9.51 | 11.2 | bench loop, extracted |
+| nepilo_ctrl (logic) | 11.3 | - | - | routed logic at 100 MHz (bench flow, OpenROAD; its own corner) |
+| sum: loop and logic | 21.5 | - | - | the two rows above at tt |
 
 
 ## Area
@@ -210,7 +214,7 @@ and their sum:
 | part | area (um2) | source |
 |---|---|---|
 | osc_core, drawn | 37110 | the drawing's bounding box (signoff's report of osc_core) |
-| nepilo_ctrl, standard cells | not run | bench flow did not run |
+| nepilo_ctrl, standard cells | 79705 | routed logic, 5566 cells, their area without fill (bench flow, OpenROAD) |
 
 
 ## Device voltages
@@ -221,11 +225,11 @@ periods; the least margin of each block:
 
 | block | tt (V) | slow (V) | fast (V) | source |
 |---|---|---|---|---|
-| osc_core | not printed by this run's bench | not printed by this run's bench | not printed by this run's bench | bench loop over its 20 locked periods, extracted |
-| cml_buf | not printed by this run's bench | not printed by this run's bench | not printed by this run's bench | bench loop over its 20 locked periods, extracted |
-| div_cml2 | not printed by this run's bench | not printed by this run's bench | not printed by this run's bench | bench loop over its 20 locked periods, extracted |
-| inj_pulse_edge | not printed by this run's bench | not printed by this run's bench | not printed by this run's bench | bench loop over its 20 locked periods, extracted |
-| all (row device_voltage) | 0.2669 | 0.3331 | 0.2025 | bench loop over its 20 locked periods, extracted |
+| osc_core | 0.267 | 0.3323 | 0.2025 | bench loop over its 20 locked periods, extracted |
+| cml_buf | 0.6999 | 0.654 | 0.7279 | bench loop over its 20 locked periods, extracted |
+| div_cml2 | 0.4701 | 0.4266 | 0.496 | bench loop over its 20 locked periods, extracted |
+| inj_pulse_edge | 0.3348 | 0.3957 | 0.2664 | bench loop over its 20 locked periods, extracted |
+| all (row device_voltage) | 0.267 | 0.3323 | 0.2025 | bench loop over its 20 locked periods, extracted |
 
 
 The other blocks (cml2cmos, div_tspc2, edge_gen_div, gro_tdc, dac_r2r8, bias_beta) are CMOS or
@@ -245,16 +249,32 @@ input periods, over 10 fixed-seed mismatch samples (bench detector, schematic):
 0.052 ps at tt (row detector_offset, the worst sample at each corner).
 
 ## The logic
+The logic's benches take no analog corner; the flow's slack is the worse of the stock flow's
+slow and fast corners (sg13g2_stdcell, 5 % derate), which the results table shows in its tt
+column.
+
 | bench | figure | value | source |
 |---|---|---|---|
 | logic | failures | 0  | RTL around the model |
-| logic | cases | 32  | RTL around the model |
-| logic | cpu_minutes | 0.783  | RTL around the model |
+| logic | cases | 33  | RTL around the model |
+| logic | cpu_minutes | 1.017  | RTL around the model |
 | reset | reset_points | 19  | RTL |
-| reset | flip_flop_bits | 1062  | RTL |
+| reset | flip_flop_bits | 1074  | RTL |
 | reset | unknown_bits | 0  | RTL |
 | reset | cpu_minutes | 0.013  | RTL |
-| flow | - | not run | - |
+| flow | setup_slack_ns | 0.2499 ns | routed logic, OpenROAD |
+| flow | hold_slack_ns | 0.0488 ns | routed logic, OpenROAD |
+| flow | setup_slack_slow_ns | 0.2499 ns | routed logic, OpenROAD |
+| flow | hold_slack_slow_ns | 0.2018 ns | routed logic, OpenROAD |
+| flow | setup_slack_fast_ns | 2.082 ns | routed logic, OpenROAD |
+| flow | hold_slack_fast_ns | 0.0488 ns | routed logic, OpenROAD |
+| flow | route_violations | 0  | routed logic, OpenROAD |
+| flow | area_um2 | 79705 um2 | routed logic, OpenROAD |
+| flow | cell_count | 5566  | routed logic, OpenROAD |
+| flow | power_mw | 11.3 mW | routed logic, OpenROAD |
+| flow | power_slow_mw | 7.35 mW | routed logic, OpenROAD |
+| flow | power_fast_mw | 11.3 mW | routed logic, OpenROAD |
+| flow | cpu_minutes | 17.96  | routed logic, OpenROAD |
 
 
 ## Plots
@@ -315,15 +335,17 @@ for the divider-framed windows fs (in: the framing sample), fp[3:0], ff[3:0] (ou
 codes) and dith (out: the GRO's step dither). In the transistor loop's co-simulation fs, fp, ff
 and dith are wired to the nepilo level's ports; it runs in start mode, so the frame code is
 PRESET_FRAME throughout and fs is carried but read only in FRAME, which the decks' runs do not
-reach. The logic reads the TDC at each falling reference edge and changes sel and inj_en about
-40 ps after it.
+reach. The logic reads the TDC at each falling reference edge and changes inj_en and dith about
+40 ps after it (the co-simulation's bridges); it launches sel at the rising edge, so that its
+change lies between the post window's match, taken before the edge, and the free window's,
+0.87 ns or more after the falling edge (edge_gen_div's header).
 
 ### Modes
 RESET, BAND (band search: injection off, DAC at mid code, successive approximation over the
 five band bits, 1024 reference periods a probe, 57.6 us; an end band probed again at the DAC's
 end code), FRAME (mode 5, after BAND: injection on, loop off, sel 1; the frame code fp stepped
 over 0..15 in steps of 5, 10 periods each, and the second latest of the 4 or 5 consecutive
-codes whose window holds the pulse taken, 1.76 us; where no set qualifies, retries with the DAC at codes 64, 192, 0 and
+codes whose window holds the pulse taken, 1.77 us; where no set qualifies, retries with the DAC at codes 64, 192, 0 and
 255, then frame_fail, STATUS[6]), TUNE (injection on, the correlated double-sampling loop runs
 from the code where FRAME found its set; a DAC code held at 0 or 255 for 1024 periods steps the
 band one towards the frequency, through FRAME), LOCKED (as TUNE, lock flag high), HOLD (the
@@ -468,9 +490,9 @@ Every figure that the blocks and loop benches printed, at each corner.
 | edge_gen_div_close0_clk_ps | 434.9 | 614.6 | 314.7 |
 | edge_gen_div_close1_before_fall_ps | 3196 | 2915 | 3392 |
 | edge_gen_div_close1_clk_ps | 434.9 | 614.6 | 314.7 |
-| edge_gen_div_diff_m11_ps | -0.109 | -1.105 | -0.024 |
-| edge_gen_div_diff_next_ps | -0.044 | 0 | -0.03 |
-| edge_gen_div_diff_ps | -0.09867 | -0.17 | -0.042 |
+| edge_gen_div_diff_m11_ps | -0.117 | -1.286 | -0.022 |
+| edge_gen_div_diff_next_ps | -0.019 | 0.212 | -0.035 |
+| edge_gen_div_diff_ps | -0.09833 | -0.1703 | -0.04533 |
 | edge_gen_div_dip_mv | 35.72 | 68.84 | 18.47 |
 | edge_gen_div_frame_code | 15 | 15 | 15 |
 | edge_gen_div_frame_codes_held | 4 | 4 | 4 |
@@ -478,32 +500,33 @@ Every figure that the blocks and loop benches printed, at each corner.
 | edge_gen_div_fs_in | 1 | 1 | 1 |
 | edge_gen_div_fs_in_v | 1.2 | 1.14 | 1.26 |
 | edge_gen_div_fs_out | 0 | 0 | 0 |
-| edge_gen_div_fs_out_v | -1.844e-08 | 6.7e-07 | 5.182e-07 |
-| edge_gen_div_glitch_mv | 46.45 | 46.35 | 50.05 |
+| edge_gen_div_fs_out_v | -1.845e-08 | 6.699e-07 | 5.276e-07 |
+| edge_gen_div_glitch_mv | 46.45 | 46.35 | 50.02 |
 | edge_gen_div_hold_ps | 261.2 | 368.4 | 190.6 |
-| edge_gen_div_idd_ua | 253.4 | 234.4 | 274.8 |
+| edge_gen_div_idd_ua | 254.5 | 235.2 | 276.1 |
 | edge_gen_div_m0_ref_ps | 6254 | 6576 | 6030 |
 | edge_gen_div_m1_ref_ps | -1246 | -923.8 | -1470 |
+| edge_gen_div_m_sel_ps | 302.5 | 95.88 | 448.1 |
 | edge_gen_div_open0_after_fall_ps | 1759 | 2021 | 1575 |
 | edge_gen_div_open0_clk_ps | 389.9 | 550.9 | 281.8 |
 | edge_gen_div_open0_ref_next_ps | 7384 | 7648 | 7200 |
 | edge_gen_div_open0_ref_ps | 6759 | 7021 | 6575 |
 | edge_gen_div_open1_clk_ps | 390.1 | 551.2 | 281.9 |
-| edge_gen_div_open1_ref_next_ps | -115.8 | 147.7 | -300 |
+| edge_gen_div_open1_ref_next_ps | -115.8 | 147.9 | -300 |
 | edge_gen_div_open1_ref_ps | -741.2 | -478.7 | -925.3 |
-| edge_gen_div_sel_m_ps | 1213 | 1535 | 988.7 |
-| edge_gen_div_setup_ps | 284.4 | 151.5 | 378.2 |
-| edge_gen_div_step0_ps | 625.5 | 626.7 | 625.3 |
-| edge_gen_div_step1_ps | 625.4 | 626.4 | 625.3 |
+| edge_gen_div_sel_m_ps | 6213 | 6535 | 5989 |
+| edge_gen_div_setup_ps | 277.9 | 141.7 | 373.9 |
+| edge_gen_div_step0_ps | 625.5 | 627.1 | 625.3 |
+| edge_gen_div_step1_ps | 625.4 | 626.6 | 625.3 |
 | edge_gen_div_ti_after_open_ps | 895 | 687.5 | 1041 |
 | edge_gen_div_ti_before_close_ps | 1650 | 1876 | 1491 |
-| edge_gen_div_ti_ps | 153.2 | 208.2 | 115.4 |
-| edge_gen_div_ts_after_open_ps | 1014 | 855.6 | 1127 |
+| edge_gen_div_ti_ps | 153.2 | 208.2 | 115.3 |
+| edge_gen_div_ts_after_open_ps | 1014 | 855.5 | 1127 |
 | edge_gen_div_ts_before_close_ps | 1530 | 1708 | 1405 |
 | edge_gen_div_vtank_mv | 210.3 | 223.4 | 208.8 |
-| edge_gen_div_width0_next_ps | 2545 | 2563 | 2533 |
+| edge_gen_div_width0_next_ps | 2545 | 2562 | 2533 |
 | edge_gen_div_width0_ps | 2545 | 2564 | 2533 |
-| edge_gen_div_width1_next_ps | 2545 | 2563 | 2533 |
+| edge_gen_div_width1_next_ps | 2545 | 2562 | 2533 |
 | edge_gen_div_width1_ps | 2545 | 2563 | 2533 |
 
 ### gro_tdc (schematic; its deck, benches/blocks/gro_tdc.sp)
@@ -580,7 +603,7 @@ Every figure that the blocks and loop benches printed, at each corner.
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band_overlap_pct | 65.17 | 39.53 | 97.43 |
-| cpu_minutes | 13.1 | 9.097 | 9.521 |
+| cpu_minutes | 15.83 | 11.36 | 11.75 |
 | fmax_ghz | 3.445 | 3.356 | 3.539 |
 | fmin_ghz | 2.936 | 2.839 | 3.042 |
 | preset_band | 13 | 7 | 20 |
@@ -613,17 +636,17 @@ Every figure that the blocks and loop benches printed, at each corner.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| coldstart_us | 64.63 | 64.62 | 64.63 |
-| lockloss_cycles | 5.894 | 5.192 | 5.684 |
+| coldstart_us | 64.59 | 64.59 | 74.83 |
+| lockloss_cycles | 5.801 | 5.957 | 5.747 |
 | model_band | 13 | 7 | 19 |
-| model_dac | 137 | 87 | 101 |
-| model_dac_frac | 0.8822 | 0.9919 | 0.4034 |
-| model_dac_wander_codes | 3.15 | 11.26 | 3.05 |
-| model_lock_half | 0 | 1 | 1 |
-| model_lock_point_ps | 186.3 | 90.06 | 299.2 |
+| model_dac | 139 | 86 | 101 |
+| model_dac_frac | 0.558 | 0.7626 | 0.6984 |
+| model_dac_wander_codes | 4.64 | 11.42 | 3.05 |
+| model_lock_half | 0 | 0 | 1 |
+| model_lock_point_ps | 186 | 246.3 | 299.3 |
 | param_dac_lsb_v | 0.004687 | 0.004453 | 0.004922 |
 | param_dac_tau_s | 8.187e-07 | 1.005e-06 | 6.578e-07 |
-| param_det_offset_s | -9.867e-14 | -1.7e-13 | -4.2e-14 |
+| param_det_offset_s | -9.833e-14 | -1.703e-13 | -4.533e-14 |
 | param_fcorr_offset_mhz | 1.708 | 1.517 | 2.05 |
 | param_fcorr_ratio | 1.001 | 1.001 | 1.001 |
 | param_fcorr_resid_max_mhz | 1.088 | 1.618 | 0.8939 |
@@ -632,7 +655,7 @@ Every figure that the blocks and loop benches printed, at each corner.
 | param_fcorr_rule_ratio | 1 | 1 | 1 |
 | param_fit_mid_shift_mhz | 5.673 | -1.077 | - |
 | param_frame_open_s | 3.901e-10 | 5.512e-10 | 2.819e-10 |
-| param_fs_delay_s | 1.192e-10 | 1.679e-10 | 8.603e-11 |
+| param_fs_delay_s | 1.192e-10 | 1.679e-10 | 8.602e-11 |
 | param_inj_curv | 0.6 | 0.7194 | 0.5793 |
 | param_inj_curv_per_cycle | 0.6 | 0.7194 | 0.5793 |
 | param_inj_lead_s | 3.21e-11 | 3.788e-11 | 2.765e-11 |
@@ -645,15 +668,15 @@ Every figure that the blocks and loop benches printed, at each corner.
 | param_inj_pull_hz | 0 | 0 | 0 |
 | param_inj_pull_slope | 0 | 0 | 0 |
 | param_inj_strength | 0.8061 | 0.7875 | 0.8111 |
-| param_kvco_khz_per_code | 124.3 | 83.33 | 94.06 |
-| param_kvco_mhz_per_v | 26.51 | 18.71 | 19.11 |
+| param_kvco_khz_per_code | 124.7 | 82.35 | 94.47 |
+| param_kvco_mhz_per_v | 26.61 | 18.49 | 19.19 |
 | param_op_band | 13 | 7 | 19 |
 | param_op_dac | 139 | 85 | 101 |
 | param_op_f_1p5ps_ghz | 3.197 | - | - |
 | param_op_f_3ps_ghz | 3.196 | 3.2 | 3.2 |
 | param_op_model_ferr_mhz | 3.699 | 0.4179 | -0.01335 |
 | param_op_vtune_v | 0.6516 | 0.3785 | 0.4971 |
-| param_search_band | 12 | 7 | 19 |
+| param_search_band | 13 | 7 | 19 |
 | param_t_inj_s | 1.533e-10 | 2.087e-10 | 1.152e-10 |
 | param_tdc_dith_frac | 0.004374 | 0.004165 | 0.004702 |
 | param_tdc_lsb_s | 5.095e-11 | 6.887e-11 | 3.643e-11 |
@@ -668,61 +691,65 @@ Every figure that the blocks and loop benches printed, at each corner.
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band_overlap_pct | 65.17 | 39.53 | 97.43 |
-| cpu_minutes | 24.79 | 24.6 | 25.68 |
-| detector_zero_code | 149.5 | 94.32 | 103.6 |
-| detector_zero_from_pull_code | 151 | 97 | 101 |
-| dj_fall_pp_ps | 1.19 | 1.01 | 1.863 |
-| dj_pp_ps | 1.19 | 1.147 | 1.863 |
-| dj_rise_pp_ps | 0.7715 | 1.147 | 0.8008 |
+| cpu_minutes | 30.02 | 29.92 | 29.71 |
+| detector_zero_code | 149.6 | 92.84 | 103.5 |
+| detector_zero_from_pull_code | 151 | 85 | 101 |
+| dj_fall_pp_ps | 1.288 | 1.156 | 1.912 |
+| dj_pp_ps | 1.288 | 1.156 | 1.912 |
+| dj_rise_pp_ps | 0.8577 | 0.5621 | 0.832 |
 | fmax_ghz | 3.445 | 3.356 | 3.539 |
 | fmin_ghz | 2.936 | 2.839 | 3.042 |
 | lock_point_half | 1 | 1 | 1 |
-| lock_point_ps | 148.7 | 216.3 | 100.7 |
+| lock_point_ps | 148.5 | 219.2 | 100.6 |
 | locked | 1 | 1 | 1 |
-| loop_clk_ph_ps | 131.2 | 292.9 | 14.37 |
+| loop_clk_ph_ps | 131 | 295.8 | 14.28 |
 | loop_cycles_max | 32 | 32 | 32 |
 | loop_cycles_min | 32 | 32 | 32 |
-| loop_dac_mean | 150.2 | 95.7 | 105.5 |
+| loop_dac_mean | 150.4 | 89.7 | 105.5 |
 | loop_e_pairs | 10 | 10 | 10 |
-| loop_e_pp_ps | 0.2581 | 0.2216 | 0.3049 |
-| loop_e_ps | 0.5564 | 0.7381 | 0.6351 |
-| loop_end_frame_close_inj_ps | 1985 | 1654 | 1781 |
+| loop_e_pp_ps | 0.2638 | 0.3302 | 0.319 |
+| loop_e_ps | 0.6619 | -0.8687 | 0.6802 |
+| loop_end_frame_close_inj_ps | 1985 | 1656 | 1781 |
 | loop_end_frame_code | 14 | 14 | 14 |
-| loop_end_frame_fs_delay_ps | 119.2 | 168.8 | 85.92 |
-| loop_end_frame_open_inj_ps | -557.4 | -907.2 | -751.3 |
+| loop_end_frame_fs_delay_ps | 119.2 | 168.8 | 85.91 |
+| loop_end_frame_open_inj_ps | -557.6 | -904.4 | -751.4 |
 | loop_end_frame_set_size | 4 | 4 | 4 |
 | loop_frame_code | 14 | 14 | 14 |
-| loop_out_shift_ps | 30.98 | 31.23 | 30.19 |
-| loop_phase_pp_ps | 2.388 | 2.423 | 2.096 |
-| loop_settle_ns | 25.04 | 25.59 | 15.01 |
-| loop_shift_ps | 30.98 | 31.23 | 30.19 |
+| loop_out_shift_ps | 30.92 | 32.33 | 30.14 |
+| loop_phase_pp_ps | 2.339 | 3.127 | 2.069 |
+| loop_settle_ns | 23.64 | 43.06 | 15 |
+| loop_shift_ps | 30.92 | 32.33 | 30.14 |
 | loop_start_frame_close_inj_ps | 1985 | 1649 | 1788 |
 | loop_start_frame_code | 14 | 14 | 14 |
-| loop_start_frame_fs_delay_ps | 119.3 | 168.8 | 85.99 |
-| loop_start_frame_open_inj_ps | -558 | -915.8 | -735.8 |
+| loop_start_frame_fs_delay_ps | 119.3 | 168.8 | 85.91 |
+| loop_start_frame_open_inj_ps | -558 | -914 | -735.9 |
 | loop_start_frame_set_size | 4 | 4 | 4 |
-| loop_start_shift_ps | -4.007 | -59.7 | 31.48 |
-| loop_tail_left_ps | 0.2224 | 0.2964 | 0.1167 |
-| loop_tail_ns | 73.63 | 80.73 | 61.98 |
-| loop_tail_ps | -3.342 | -3.434 | -2.988 |
+| loop_start_shift_ps | -3.967 | -59.64 | 31.49 |
+| loop_tail_left_ps | 0.2214 | 0.4007 | 0.1128 |
+| loop_tail_ns | 73.63 | 83.01 | 61.53 |
+| loop_tail_ps | -3.29 | -4.395 | -2.965 |
 | model_band | 13 | 7 | 19 |
-| model_dac | 150 | 94 | 105 |
-| model_dac_final_hold | - | 94.87 | - |
-| model_dac_frac | 0.2885 | 0.9306 | 0.5573 |
-| model_dac_wander_codes | 3.85 | 8.76 | 2.82 |
-| model_lock_half | 0 | 1 | 1 |
-| model_lock_point_ps | 184.5 | 90.38 | 298.6 |
-| model_settle_ns | 17.85 | 18.19 | 17.77 |
-| model_shift_ps | 31.15 | 31.18 | 31.21 |
-| period_err_ps | -0.03108 | -0.04235 | -0.0308 |
-| phase_err_pct | 0.5426 | 0.1716 | 3.378 |
-| power_mw | 10.2 | 9.504 | 11.2 |
+| model_dac | 150 | 90 | 105 |
+| model_dac_final_hold | - | 90.22 | - |
+| model_dac_frac | 0.3864 | 0.02796 | 0.7839 |
+| model_dac_wander_codes | 3.17 | 8.31 | 4.39 |
+| model_lock_half | 0 | 0 | 1 |
+| model_lock_point_ps | 184.5 | 247 | 299.2 |
+| model_settle_ns | 17.75 | 18.85 | 17.73 |
+| model_shift_ps | 31.12 | 31.25 | 31.19 |
+| period_err_ps | -0.03482 | 0.0006012 | -0.03271 |
+| phase_err_pct | 0.6712 | 3.337 | 3.469 |
+| power_mw | 10.2 | 9.513 | 11.19 |
 | preset_band | 13 | 7 | 20 |
 | preset_dac | 155 | 110 | 168 |
 | preset_ferr_mhz | 0.17 | 0.01 | -0.2 |
 | preset_vtune_v | 0.7266 | 0.4898 | 0.8269 |
-| preset_zero_diff_codes | 0.8295 | 0.6105 | 1.985 |
-| settle_err_pct | 28.71 | 28.95 | 18.43 |
-| spur_dbc | -50.98 | -48.07 | -51.04 |
-| worst_vmargin_v | 0.2669 | 0.3331 | 0.2025 |
+| preset_zero_diff_codes | 0.7878 | -2.811 | 2.284 |
+| settle_err_pct | 24.92 | 56.22 | 18.18 |
+| spur_dbc | -50.05 | -53.95 | -50.6 |
+| vmargin_cml_buf_v | 0.6999 | 0.654 | 0.7279 |
+| vmargin_div_cml2_v | 0.4701 | 0.4266 | 0.496 |
+| vmargin_inj_pulse_edge_v | 0.3348 | 0.3957 | 0.2664 |
+| vmargin_osc_core_v | 0.267 | 0.3323 | 0.2025 |
+| worst_vmargin_v | 0.267 | 0.3323 | 0.2025 |
 

@@ -261,3 +261,16 @@ and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 sam
    core-minutes and 30 minutes on this machine; on a machine 1.7 times slower the same run
    would take about 220 core-minutes, within the 240 that a 2-core machine lands in 120
    minutes.
+17. The logic's flow and the planted faults in CI (2026-12-22): bench flow (one ORFS run on 2
+   threads), the logic fault (the logic bench again), the circuit fault on a model row (the
+   blocks bench again at tt, slow and fast on the patched copy) and osc_core's two faults (LVS,
+   DRC). The clean-clone CI run at 0c4b3e9 (2026-12-22 03:34 UTC, 8 cores, nothing else on the
+   machine): 38.9 minutes, 191.2 core-minutes of user plus system CPU (/usr/bin/time around
+   `.ci/run`); by the benches' cpu_minutes blocks 15.8 / 11.4 / 11.8 and loop 30.0 / 29.9 / 29.7
+   at tt / slow / fast, flow 18.0, logic 1.0, reset 0.01; signoff's faults check of
+   signoff/nepilo.toml took 363 s of wall time. Within the aim of 200 core-minutes on this
+   machine, by 9; over the 30 minutes by 9. On a machine 1.7 times slower the same run would
+   take about 325 core-minutes, over the 240 that a 2-core machine lands in 120 minutes: open.
+   The largest parts are the loop's three transistor runs (90) and the blocks bench's six runs
+   (three clean, three for the circuit fault, about 70); the flow's detailed routing is 11 of
+   its 18.
