@@ -223,6 +223,11 @@ short (the figures are in the tables above and in the datasheet):
   two flip-flops, Gray or handshake). The flow's LVS and DRC (`make lvs` fails as installed)
   are not run.
 
+- CI's time: 191.2 core-minutes and 38.9 minutes in the last clean-clone run on this machine's
+  8 cores (docs/failures/loop-runtime.md, try 17), within the aim of 200 core-minutes but over
+  the 30 minutes; on a machine 1.7 times slower the same run would take about 325 core-minutes,
+  more than a 2-core machine gives in 120 minutes.
+
 ## Layout of the project
 - circuits/: one block a file; circuits/top/ the levels above (divider chain, whole loop).
 - benches/: the bench script (benches/nepilo_bench.py, commands `blocks` and `loop`; each makes

@@ -10,8 +10,11 @@ applied to the product. Each patch's opening text says what the slip is and what
 | fault_circuit | osc_core_bank_gate.patch | signoff/osc_core.toml | circuits/osc_core.spice: bit 3's band switch xs3 gated by g2 instead of g3 | lvs | LVS passes / fails: g2 and g3 of the schematic unmatched | 7.4 s (0.12 min) |
 | fault_layout | osc_core_cap_gap.patch | signoff/osc_core.toml (build `make layout`) | layout/osc_core.py: the coupling caps' MIM units 0.5 um apart in a column instead of 1.0 um | drc | DRC passes / 6 MIM.b (0.60 um) and 6 TM1.b (1.64 um) violations | 39.8 s (0.66 min) |
 | fault_circuit_model | coil_short_inductance.patch | signoff/nepilo.toml | circuits/coil_pi.spice: the half-coil inductances L1, L2 typed 0.58125n for 0.78125n (Ldiff 1.86 nH for 2.5) | spec:cold_start (blocks bench, the model's cold start) | cold start 64.6 us at tt / 600 us, no lock flag and cal_fail (every band too fast) at tt, slow and fast | 29.4 CPU min (the bench's cpu_minutes: tt 10.0, slow 9.5, fast 9.8) |
+| fault_logic | lock_block_off_by_one.patch | signoff/nepilo.toml | rtl/lock_detect.sv: the lock detector's block ends one in-window pair late (run_r + 1 > lim for >=) | spec:logic_bench (the unit bench, run as a case of the logic bench) | 0 failures / 3 failed checks | the logic bench once, about 1 CPU minute (193 s of wall time with --only faults, 2026-12-22) |
 
-The costs are the user and system CPU time of `signoff run signoff/osc_core.toml --only faults`
+In the clean-clone CI run at 0c4b3e9 (2026-12-22) signoff caught all four: fault_logic and fault_circuit_model in
+signoff/nepilo.toml's faults check (363 s of wall time), fault_circuit and fault_layout in osc_core's (12 s).
+The osc_core costs are the user and system CPU time of `signoff run signoff/osc_core.toml --only faults`
 with one fault at a time in the configuration (a copy of the tree, 2026-12-22); with both, the
 same command took 21 s of wall time and 50.8 CPU s, and printed:
 
