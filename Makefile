@@ -18,7 +18,7 @@ help:
 	@echo "make inj_pulse_edge  the injection pulse generator at the reference edge: its block deck (benches/blocks/inj_pulse_edge.sp) at CORNER"
 	@echo "make model     build the real-number model around the logic (Verilator, build/model/)"
 	@echo "make logic     the logic's self-checking bench: its cases run the model (tests/cases/model_tt.params)"
-	@echo "make pvt       the detector's zero and the loop's start over process, supply and temperature: docs/pvt.md (hours on 3 cores)"
+	@echo "make pvt       the loop bench over process, supply and temperature, 14 points, 7 at once: docs/pvt.md (about 80 minutes on 8 cores)"
 	@echo "make plots     the datasheet's plots (docs/*.png) from the last 'make loop' (or RUN=folder)"
 	@echo "make coldstart_plot  the model's cold start (docs/cold_start_tt.png) from the last 'make blocks' (or RUN=folder)"
 	@echo "make noise_plot  the noise budget's phase noise (docs/phase_noise_tt.png) from the last 'make blocks' at tt (or RUN=folder)"
@@ -88,10 +88,10 @@ edge_gen_div:
 inj_pulse_edge:
 	$(PYTHON) benches/ngrun.py benches/blocks/inj_pulse_edge.sp --corner $(CORNER) --dir $(BUILD)/run/inj_pulse_edge.$(CORNER)
 
-# longer than CI allows: its result, docs/pvt.md, is committed
-JOBS ?= 3
-pvt:
-	$(PYTHON) benches/pvt.py --jobs $(JOBS)
+# longer than CI allows: its result, docs/pvt.md, is committed; one point a core
+PVT_JOBS ?= 7
+pvt: extract
+	$(PYTHON) benches/pvt.py --jobs $(PVT_JOBS)
 
 RUN ?= build/run/bench.tt
 plots:

@@ -230,6 +230,27 @@ def mean_power(t, i_supply, vdd, t0, t1):
     return float(-vdd * np.trapezoid(ii, tt) / (t1 - t0))
 
 
+def half_cycle_peaks(t, v, t0, t1, min_half=50e-12):
+    """The peak of |v| in every whole half-cycle of v (between successive zero crossings, either
+    edge) inside [t0, t1]: a differential swing's peak each half-cycle. Returns (mean, least,
+    largest) in v's unit. Raises MeasureError when the window holds fewer than four whole
+    half-cycles, or a half-cycle shorter than min_half (a glitch, not a swing)."""
+    t, v = _check(t, v)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError("the swing window is not inside the run")
+    edges = np.sort(np.concatenate((crossings(t, v, 0.0, "rise"), crossings(t, v, 0.0, "fall"))))
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    if edges.size < 5:
+        raise MeasureError(f"{max(edges.size - 1, 0)} whole half-cycles in the swing window, not 4 or more")
+    if np.any(np.diff(edges) < min_half):
+        raise MeasureError("a half-cycle shorter than the glitch bound in the swing window")
+    k = np.searchsorted(t, edges)
+    peaks = np.array([np.abs(v[a:b]).max() for a, b in zip(k[:-1], k[1:]) if b > a])
+    if peaks.size < 4:
+        raise MeasureError("too few samples between the crossings of the swing window")
+    return float(peaks.mean()), float(peaks.min()), float(peaks.max())
+
+
 def settling(ref_edges, phase, t_step, step, n_settled=5, frac=0.1, n_before=None):
     """Response of the output phase at the reference edges to a reference phase step at t_step.
 

@@ -275,26 +275,32 @@ def model_gain(params, band, v):
 def tuning_band(fm, band, target=F0):
     """The band that the logic goes on tuning in after its band search took band: band itself
     when target lies within its range (the least and the largest of its three points, fm[band]:
-    [band, 3] in Hz, the DAC's bottom, middle and top), else the neighbour one band towards the
-    frequency, as the sequencer's rail rule steps (band + 1 when even the bottom is too fast,
-    band - 1 when even the top is too slow), which must then hold target. The search decides by
-    the mid-code counts alone, within a count of 3.125 MHz, and the varactors give less range
-    below mid code than above it, so the search's band can miss target by a few MHz."""
+    [band, 3] in Hz, the DAC's bottom, middle and top), else the first band that holds it one
+    rail step after another towards the frequency, as the sequencer's rail rule steps (in TUNE a
+    DAC code held at a rail steps the band one towards the frequency, and again at the next
+    band's rail: band + 1 when even the bottom is too fast, band - 1 when even the top is too
+    slow). Fails where the steps reach the end band without a band that holds target, or turn
+    back (a gap between two bands, where the rail rule would step to and fro). The search
+    decides by the mid-code counts alone, within a count of 3.125 MHz, and the varactors give
+    less range below mid code than above it, so the search's band can miss target by a few MHz;
+    at a process, supply and temperature point away from the three corners, by more."""
     fm = np.asarray(fm, dtype=float)
     if fm.ndim != 2 or fm.shape[1] != 3 or not np.all(np.isfinite(fm)):
         raise measure.MeasureError("tuning_band: the band frequencies must be a finite [bands, 3] array")
     if not 0 <= int(band) < fm.shape[0]:
         raise measure.MeasureError(f"tuning_band: no band {band}")
-    def holds(b):
-        return 0 <= b < fm.shape[0] and fm[b].min() <= target <= fm[b].max()
     b = int(band)
-    if holds(b):
-        return b
     step = 1 if fm[b].min() > target else -1
-    if not holds(b + step):
-        raise measure.MeasureError(f"tuning_band: neither band {b} nor its rail step {b + step} "
-                                   f"holds {target:.6g} Hz")
-    return b + step
+    while not fm[b].min() <= target <= fm[b].max():
+        here = 1 if fm[b].min() > target else -1
+        if here != step:
+            raise measure.MeasureError(f"tuning_band: the rail steps from band {band} turn back at band {b}: "
+                                       f"no band between holds {target:.6g} Hz (a gap)")
+        if not 0 <= b + step < fm.shape[0]:
+            raise measure.MeasureError(f"tuning_band: the rail steps from band {band} reach end band {b}, "
+                                       f"which does not hold {target:.6g} Hz")
+        b += step
+    return b
 
 
 def _crossings(vts, f3, target):

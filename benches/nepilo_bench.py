@@ -608,6 +608,42 @@ def device_voltage(t0, t1, n_list=6):
                       for r in rows[:n_list]]}
 
 
+def swing(d, t0, t1):
+    """The swing and the currents that set it over t0..t1 (the lock criterion's 20 periods),
+    printed whether or not the loop locked: the tank's differential peak each half-cycle (the
+    input of div_cml2 and cml_buf), div_cml2's differential output (cml2cmos's input) from
+    stress.dat, cml2cmos's output levels, and bias_beta's three outputs and osc_core's tail
+    from currents.dat (benches/stress.py, CURRENTS). A figure that can't be measured is said
+    so and left out (a tank that does not swing has no peak)."""
+    out = {}
+    t = d["time"]
+    s = measure.read_wrdata(RUN / "loop" / "stress.dat")
+    for name, tt, v in (("tank_peak", t, d["v(xnep.outp)"] - d["v(xnep.outn)"]),
+                        ("div16_peak", s["time"], s["v(xnep.xdc.d16p)"] - s["v(xnep.xdc.d16n)"])):
+        try:
+            mean, least, most = measure.half_cycle_peaks(tt, v, t0, t1)
+        except measure.MeasureError as e:
+            print(f"{name}: not measured ({e})", flush=True)
+            continue
+        say(f"{name}_mv", mean * 1e3)
+        say(f"{name}_min_mv", least * 1e3)
+        say(f"{name}_max_mv", most * 1e3)
+        out[name] = {"mean_v": mean, "min_v": least, "max_v": most}
+    sl = (t >= t0) & (t <= t1)
+    say("clk16_min_v", float(d["v(xnep.clk16)"][sl].min()))
+    say("clk16_max_v", float(d["v(xnep.clk16)"][sl].max()))
+    c = measure.read_wrdata(RUN / "loop" / "currents.dat")
+    for label, vec in stress.current_vectors((ROOT / "benches/loop.sp").read_text(), ngrun.netlist_text()):
+        if vec not in c:
+            raise RuntimeError(f"currents.dat has no {vec}")
+        tc = c["time"]
+        sc = (tc >= t0) & (tc <= t1)
+        i = float(np.trapezoid(np.abs(c[vec][sc]), tc[sc]) / (tc[sc][-1] - tc[sc][0]))
+        say(f"{label}_ua", i * 1e6)
+        out[label + "_a"] = i
+    return out
+
+
 def loop(blk, preset, started=None):
     """The transistor loop from preset (band, dac, vtune): its start run (lock_start, or
     started, a result of it already made in RUN / loop_start), then the loop run, its figures
@@ -646,6 +682,7 @@ def loop(blk, preset, started=None):
         print(f"loop_end_frame: not measured ({e})", flush=True)
         end = None
     result["end_frame"] = end
+    result["swing"] = swing(d, ref[-21], ref[-1])
     if locked:
         lp, lp_half = measure.lock_point(ph[-20:])
         say("lock_point_ps", lp * 1e12)

@@ -1,70 +1,84 @@
-"""Nepilo over process, supply and temperature: the detector's P - F against the DAC code of the
-chosen band, and the start of the whole loop deck, at points between and beyond the three
-corners; writes docs/pvt.md.
+"""Nepilo over process, supply and temperature: the loop bench at points between and beyond the
+specification's three corners; writes docs/pvt.md (generated: do not edit it by hand).
 
-    python3 benches/pvt.py [--jobs N] [--only NAME,NAME]      (make pvt)
+    python3 benches/pvt.py [--jobs N] [--only NAME,NAME] [--signoff DIR] [--doc]   (make pvt)
 
-At each point (process corner of the MOS models; passives, HBT and diodes move with it as the
-corners of the specification's limits do: ss with wcs, ff with bcs, tt, sf and fs typical):
-  1. the band: the oscillator deck (benches/blocks/osc_core.sp, no injection) at mid vtune,
-     bisection over the 32 bands for the one nearest 3.2 GHz, then that band and its two
-     neighbours at both ends of vtune; the band whose range holds 3.2 GHz nearest its middle
-     (the rule of the loop bench's preset), and the code for 3.2 GHz from its three points
-  2. the detector: the trim deck (benches/trim.sp: the loop's circuit with the logic held at
-     one code and a static frame code, the windows as the GRO sees them; each run at the frame
-     code that the framing rule takes from its own three-period start run) at three codes,
-     measured in
-     periods 5 and 6 (the loop bench's trim: 9 and 10; at slow the pair 9, 10 read 1 ps more
-     negative at code 147 and about 2.5 ps near 155: the sweep's budget): the 3.2 GHz code, then 30
-     codes towards the zero that its P - F points to, then the secant's zero if the two
-     bracket one, else 30 codes further (next_code); a fourth code when the three do not
-     bracket a zero (extra_code); each
-     giving P - F, the tank's period between injections and the injected cycle, and whether
-     the tank held its lock (drift within 2 % of an output period over a reference period)
-  3. the loop's start: the whole loop deck of the loop bench (the logic co-simulated) from the
-     code nearest the detector's zero, its operating point and first 4 ns
-DAC voltages are taken as code * vdd / 256 (the DAC's range is 0 to vdd * 255/256; the DAC
-deck measures it within 0.1 LSB). Every run is a schematic simulation made by this command;
-a run that fails is written into the table as a failure, never left out.
+The points: process tt, ss, ff, sf and fs, each at both ends of the temperature range (-40 and
+105 C), with the supply that is worst for it (1.14 V for ss and sf, 1.26 V for ff and fs, both
+for tt), and sf and fs at 1.2 V, 27 C. Two of them are CI's slow (ss, 1.14 V, 105 C) and fast
+(ff, 1.26 V, -40 C) corners: their figures, and tt's, are read from the signoff run in DIR
+(default build/signoff/nepilo/spec, the loop bench's command.log at each corner) where it holds
+them, and simulated here where it does not. Passives and the HBT move with the process as the
+specification's corners move them (ss with wcs, ff with bcs, tt, sf and fs typical); the kit's
+diode corners are tt, ss and ff only, so sf and fs take the diodes' tt section (the page says so).
+
+At each point the loop bench (benches/nepilo_bench.py loop, one simulation at a time) runs as
+under signoff: its header is this point's model sections, temperature and supply; its netlist is
+the drawn core's extraction (build/layout/osc_core_merged.spice, `make extract`) with every other
+block's schematic. Everything that the bench prints is kept in build/pvt/NAME/command.log and its
+runs in build/pvt/NAME/run/. A point that does not lock, or whose bench stops, is a result: the
+page gives the step at which it stopped and the bench's own reason, or, for a loop that ran and
+did not lock, what its waveform showed (cycles per reference period and the phase's travel).
+
+The points run side by side, --jobs at once (default 7: one point a core, one core left on 8).
+The sweep is not a gate of CI; its page names the commit it ran on and its CPU time.
+--doc writes docs/pvt.md again from the command logs in build/pvt/ without running anything.
 """
 import argparse
 import concurrent.futures
 import datetime
+import json
 import os
 import pathlib
 import re
 import subprocess
 import sys
-import threading
+import time
 
-import numpy as np
-
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import ngrun  # noqa: E402
-import nepilo_bench as nb  # noqa: E402
 
-ROOT = ngrun.ROOT
 BUILD = ROOT / "build/pvt"
 DOC = ROOT / "docs/pvt.md"
-F0 = 3.2e9
+EXTRACTED = ROOT / "build/layout/osc_core_merged.spice"
 PASSIVE = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
 DIODE = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
-# every process corner at both ends of the range, tt at all four supply and temperature ends
-POINTS = ([(p, 1.14, 105) for p in ("tt", "ss", "ff", "sf", "fs")]
-          + [(p, 1.26, -40) for p in ("tt", "ss", "ff", "sf", "fs")]
-          + [("tt", 1.14, -40), ("tt", 1.26, 105)])
-STEP = 30                # codes between the first trim runs of a point
-NPAIR = 5                # the trim deck's measured pair: periods 5 and 6 (the bench: 9 and 10)
+POINTS = [("tt", 1.14, -40), ("tt", 1.14, 105), ("tt", 1.26, -40), ("tt", 1.26, 105),
+          ("ss", 1.14, -40), ("ss", 1.14, 105), ("ff", 1.26, -40), ("ff", 1.26, 105),
+          ("sf", 1.14, -40), ("sf", 1.14, 105), ("sf", 1.2, 27),
+          ("fs", 1.26, -40), ("fs", 1.26, 105), ("fs", 1.2, 27)]
+# the points that are the specification's corners: read from the signoff run where it has them
+CORNERS = {("tt", 1.2, 27): "tt", ("ss", 1.14, 105): "slow", ("ff", 1.26, -40): "fast"}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+# the bench's steps in order, each with the figure that it prints last: a point stopped at the
+# first step whose figure is missing
+STEPS = (("the block decks", "inj_pulse_edge_width_ps"),
+         ("the tuning sweep", "band_overlap_pct"),
+         ("the preset", "preset_dac"),
+         ("the model's parameters", "param_dac_lsb_v"),
+         ("the model's cold start", "model_band"),
+         ("the loop's start run", "loop_frame_code"),
+         ("the loop run", "locked"),
+         ("the loop's figures", "power_mw"),
+         ("the model against the transistors", "phase_err_pct"))
+TOL_PS = 0.02 * 312.5   # the lock criterion's phase tolerance (measure.lock)
 
 
 def name(p):
     return f"{p[0]}_{p[1]:.2f}V_{p[2]}C".replace("-", "m")
 
 
+def label(p):
+    return f"{p[0]} {p[1]:.2f} V {p[2]} C"
+
+
 def header(p):
+    """The point's header, as signoff writes one for a corner."""
     proc, vdd, temp = p
-    pas = PASSIVE[proc]
-    models = ngrun.MODELS
+    if proc not in PASSIVE:
+        raise ValueError(f"no process corner {proc!r}")
+    pas, models = PASSIVE[proc], ngrun.MODELS
     return "\n".join([
         f"* pvt point {name(p)}: mos {proc}, res/cap/hbt {pas}, dio {DIODE[proc]}, {vdd} V, {temp} C",
         f".lib {models}/cornerMOSlv.lib mos_{proc}",
@@ -73,435 +87,266 @@ def header(p):
         f".lib {models}/cornerCAP.lib cap_{pas}",
         f".lib {models}/cornerHBT.lib hbt_{pas}",
         f".lib {models}/cornerDIO.lib dio_{DIODE[proc]}",
+        f".include {models}/sg13g2_bondpad.lib",
+        ".option seed=1",
         f".temp {temp}",
         f".param vdd={vdd}", ""])
 
 
-class RunFailed(RuntimeError):
-    def __init__(self, msg, log=""):
-        super().__init__(msg)
-        self.log = log
+def netlist():
+    """The drawn core's extraction and every other block's schematic: the netlist of CI's runs."""
+    if not EXTRACTED.exists():
+        raise SystemExit(f"pvt: no {EXTRACTED.relative_to(ROOT)}: run `make extract` first")
+    cells = [p for p in sorted((ROOT / "circuits").glob("*.spice")) if p.stem != "osc_core"]
+    return ("* The cells of the pvt sweep\n* osc_core, extracted by the project\n"
+            + EXTRACTED.read_text() + "\n" + "".join(p.read_text() + "\n" for p in cells))
 
 
-SLOTS = threading.Semaphore(3)     # ngspice processes at once (--jobs)
-REUSE = False                      # --reuse: a run folder whose deck is this deck, and whose log is complete, is not run again
-RUNS = {"made": 0, "reused": 0}
+def run_point(p):
+    """The loop bench at point p; returns (exit code, wall seconds)."""
+    d = BUILD / name(p)
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "header.spice").write_text(header(p))
+    (d / "cells.spice").write_text(netlist())
+    env = dict(os.environ, SIGNOFF_HEADER=str(d / "header.spice"), SIGNOFF_NETLIST=str(d / "cells.spice"),
+               SIGNOFF_CORNER=name(p), SIGNOFF_VDD=str(p[1]), SIGNOFF_DIR=str(d / "run"), NEPILO_JOBS="1")
+    t0 = time.time()
+    with open(d / "command.log", "w") as log:
+        rc = subprocess.call([sys.executable, "benches/nepilo_bench.py", "loop", "--jobs", "1"],
+                             cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
+    (d / "rc").write_text(f"{rc} {time.time() - t0:.0f}\n")
+    return rc, time.time() - t0
 
 
-def run(deck_text, run_dir, p, deck_name):
-    """ngrun.run's way (kit OSDI models, one thread, the project's cells), with this point's header."""
-    run_dir = pathlib.Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    title, _, body = ngrun.rooted(deck_text).partition("\n")
-    files = {
-        "header.spice": header(p),
-        "cells.spice": "".join(f.read_text() + "\n" for f in sorted((ROOT / "circuits").glob("*.spice"))),
-        ".spiceinit": "".join(f"osdi '{ngrun.KIT}/libs.tech/ngspice/osdi/{f}'\n" for f in ngrun.OSDI)
-                      + "set num_threads=1\n",
-        f"{deck_name}.sp": f"{title}\n.include {run_dir / 'header.spice'}\n"
-                           f".include {run_dir / 'cells.spice'}\n{body}"}
-    logf = run_dir / f"{deck_name}.log"
-    if REUSE and logf.exists() and all(
-            (run_dir / n).exists() and (run_dir / n).read_text() == t
-            and logf.stat().st_mtime >= (run_dir / n).stat().st_mtime for n, t in files.items()):
-        RUNS["reused"] += 1
-        return check(logf.read_text(), 0)
-    for n, t in files.items():
-        (run_dir / n).write_text(t)
-    with SLOTS:
-        proc = subprocess.run(["ngspice", "-b", f"{deck_name}.sp"], cwd=run_dir,
-                              capture_output=True, text=True, timeout=3 * 3600)
-    log = proc.stdout + proc.stderr
-    logf.write_text(log)
-    RUNS["made"] += 1
-    return check(log, proc.returncode)
+def read_log(text):
+    """(figures, comment lines, error lines) of a loop bench's output."""
+    figs, notes, errors = {}, [], []
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+        elif line.startswith("#") or ": not measured" in line:
+            notes.append(line)
+        elif line.startswith(("nepilo_bench:", "Traceback", "SystemExit")) or "Error" in line:
+            errors.append(line)
+    return figs, notes, errors
 
 
-def check(log, returncode):
-    """The log, or RunFailed when ngspice failed or printed an error."""
-    bad = [ln for ln in log.splitlines()
-           if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln
-           or "failed!" in ln or "timestep too small" in ln]
-    if returncode != 0 or bad:
-        op = [ln for ln in bad if "operating point" in ln or "initial timepoint" in ln]
-        raise RunFailed("; ".join((op or bad)[:3]) or f"ngspice exit {returncode}", log)
-    return log
+def worst_device(notes):
+    """(device, terminal pair, margin V) of the least device-voltage margin the bench listed."""
+    for n in notes:
+        m = re.match(r"# device_voltage: (\S+) \|V(\w+)\| [-+0-9.]+ V at [-+0-9.]+ ns: margin ([-+0-9.]+) V", n)
+        if m:
+            return m.group(1), m.group(2), float(m.group(3))
+    return None
 
 
-def osc_freq(p, band, vt, tag):
-    base = (ROOT / "benches/blocks/osc_core.sp").read_text()
-    deck = nb.set_params(base, band=band, vt=f"{vt:.6f}", inj=0, tstop="4.0n")
-    log = run(deck, BUILD / name(p) / "tuning" / tag, p, "osc")
-    f = nb.figures(log, "osc_core_freq_ghz").get("osc_core_freq_ghz")
-    if f is None:
-        raise RunFailed(f"no frequency for band {band} at vtune {vt:.3f} V")
-    return f * 1e9
-
-
-def choose_band(p):
-    """The band and its three frequencies (vtune low, mid, high), and the 3.2 GHz code."""
-    vdd = p[1]
-    vlo, vhi = 0.0, vdd * 255 / 256
-    vmid = 0.5 * (vlo + vhi)
-    lo, hi = 0, nb.N_BANDS - 1       # frequency falls with the band code
-    fmid = {}
-    while hi - lo > 1:
-        b = (lo + hi) // 2
-        fmid[b] = osc_freq(p, b, vmid, f"b{b:02d}_1")
-        if fmid[b] > F0:
-            lo = b
+def judge(text, rc):
+    """A point's result from its bench's output and exit code: a dict with figures, the step at
+    which it stopped (None when every step ran), why, and the lock verdict."""
+    if not text.strip():
+        return {"figs": {}, "stopped": STEPS[0][0], "why": "the bench printed nothing", "locked": None,
+                "device": None}
+    figs, notes, errors = read_log(text)
+    if "cpu_minutes" not in figs:
+        errors.append("the bench did not print its cpu_minutes (killed?)")
+    stopped = next((s for s, f in STEPS if f not in figs), None)
+    r = {"figs": figs, "stopped": None, "why": None, "device": worst_device(notes),
+         "locked": None if "locked" not in figs else bool(figs["locked"])}
+    if stopped == STEPS[-1][0] and r["locked"] is False:
+        stopped = None    # a loop that did not lock gives no model-against-transistors figure
+    if rc != 0 or stopped is not None or "cpu_minutes" not in figs:
+        r["stopped"] = stopped or "after its last step"
+        why = [e for e in errors if e.startswith("nepilo_bench:")] or errors[-1:]
+        r["why"] = (why[0].replace("nepilo_bench: ", "") if why else "no reason printed") + (f" (exit {rc})" if rc else "")
+    if r["locked"] is False:
+        lo, hi, pp = figs.get("loop_cycles_min"), figs.get("loop_cycles_max"), figs.get("loop_phase_pp_ps")
+        if lo is not None and hi is not None and (lo != 32 or hi != 32):
+            r["unlock"] = f"{lo:.0f} to {hi:.0f} cycles a reference period over the last 20 (slips)"
+        elif pp is not None:
+            r["unlock"] = (f"32 cycles every period, but the phase at the reference edges travels "
+                           f"{pp:.2f} ps peak to peak over the last 20 periods (tolerance {TOL_PS:.2f} ps)")
         else:
-            hi = b
-    f = {}
-    for b in sorted({max(lo - 1, 0), lo, hi, min(hi + 1, nb.N_BANDS - 1)}):
-        f[b] = [osc_freq(p, b, vlo, f"b{b:02d}_0"),
-                fmid.get(b) or osc_freq(p, b, vmid, f"b{b:02d}_1"),
-                osc_freq(p, b, vhi, f"b{b:02d}_2")]
-    best = None
-    for b, fb in f.items():
-        a, z = sorted((fb[0], fb[2]))
-        if a <= F0 <= z:
-            margin = min(F0 - a, z - F0) / (z - a)
-            if best is None or margin > best[1]:
-                best = (b, margin)
-    if best is None:
-        raise RunFailed("no band brackets 3.2 GHz: " + ", ".join(
-            f"band {b} {fb[0] / 1e9:.4f}-{fb[2] / 1e9:.4f} GHz" for b, fb in sorted(f.items())))
-    b = best[0]
-    c = np.polyfit([vlo, vmid, vhi], f[b], 2)
-    roots = [r.real for r in np.roots(c - np.array([0, 0, F0]))
-             if abs(r.imag) < 1e-9 and vlo - 1e-6 <= r.real <= vhi + 1e-6]
-    if len(roots) != 1:
-        raise RunFailed(f"band {b}'s curve does not cross 3.2 GHz once")
-    code = int(round(roots[0] / vdd * 256))
-    return b, f[b], min(max(code, 0), 255)
+            r["unlock"] = "the bench printed no cycle count"
+    return r
 
 
-# operating-point hints for a start whose operating point failed: bias_beta's core and the
-# divider's CML stages near their values at tt, scaled with vdd (the detector deck's hints)
-OP_HINTS = nb.OP_HINTS   # the loop bench's operating-point guesses
+def fmt(figs, key, spec="{:.2f}"):
+    v = figs.get(key)
+    return "-" if v is None else spec.format(v)
 
 
-def op_failed(err):
-    """The run failed at its operating point (the transient's start)."""
-    text = getattr(err, "log", "") or str(err)
-    return "operating point could not" in text or "initial timepoint" in text
-
-
-with_hints = nb.with_hints
-
-
-def trim_at(p, band, code):
-    """The trim deck at one code, at the frame code that the framing rule takes from its own
-    start run (the same deck for three periods at frame code nb.FRAME_START: the loop bench's
-    rule, nb.frame_code); where an operating point fails, once more with OP_HINTS (marked
-    'op_hints')."""
-    vdd = p[1]
-    base = (ROOT / "benches/trim.sp").read_text()
-    vt = f"{code * vdd / 256:.6f}"
-    hints = False
-
-    def one(deck, folder):
-        nonlocal hints
-        try:
-            return run(deck, folder, p, "trim"), folder
-        except (RunFailed, subprocess.TimeoutExpired) as e:
-            if not op_failed(e):
-                raise
-            hints = True
-            hinted = folder.with_name(folder.name + "_hints")
-            return run(with_hints(deck), hinted, p, "trim"), hinted
-
-    try:
-        start = nb.set_params(base, band=band, code=code, vt=vt, npair=3, fp=nb.FRAME_START, domeas=0)
-        _, folder = one(start, BUILD / name(p) / "trim" / f"c{code:03d}_start")
-        d = nb.measure.read_wrdata(folder / "trim.dat")
-        inj = nb.measure.crossings(d["time"], d["v(xnep.injg)"], vdd / 2, "rise")
-        last = inj[(inj > 32e-9) & (inj < 35e-9)]
-        if last.size != 1:
-            return {"fail": "the start run has no pulse after edge 3"}
-        rule = nb.frame_code(d["time"], d["v(xnep.win)"], d["v(sel)"], float(last[0]),
-                             nb.FRAME_START, vdd, sck=d.get(nb.SCK), label=f"pvt_{name(p)}_c{code}_frame")
-        deck = nb.set_params(base, band=band, code=code, vt=vt, npair=NPAIR, fp=rule["frame"])
-        log, _ = one(deck, BUILD / name(p) / "trim" / f"c{code:03d}")
-    except (RunFailed, subprocess.TimeoutExpired, RuntimeError, nb.measure.MeasureError) as e:
-        return {"fail": str(e)}
-    figs = nb.figures(log, "trim_")
-    figs["op_hints"] = hints
-    figs["frame_code"] = rule["frame"]
-    if "trim_e_ps" not in figs:
-        return {"fail": "no P - F measured (a window or the pulse missing)"}
-    figs["held"] = held(figs["trim_drift_ps"])
-    return figs
-
-
-def held(drift_ps):
-    """The tank held its lock: its phase moved by at most 2 % of an output period in a period."""
-    return abs(drift_ps) <= 0.02 * nb.measure.T0 * 1e12
-
-
-def next_code(tried):
-    """The next trim code of a point: STEP codes from the first run towards the zero its P - F
-    points to (P - F rises with the code); then the secant's zero of the two if they bracket
-    one, else STEP codes further on (or, at the end of the range, STEP codes the other way)."""
-    def e(c):
-        return tried[c].get("trim_e_ps")
-    codes = list(tried)
-    c0 = codes[0]
-    if e(c0) is None:
-        return None
-    up = e(c0) < 0
-    if len(codes) == 1:
-        c1 = min(max(c0 + STEP if up else c0 - STEP, 0), 255)
-        if c1 == c0:
-            c1 = c0 - STEP if up else c0 + STEP
-        return c1
-    c1 = codes[1]
-    if e(c1) is not None and (e(c0) < 0) != (e(c1) < 0):
-        c = int(round(c1 - e(c1) * (c1 - c0) / (e(c1) - e(c0))))
-        if c in tried:
-            c = (c0 + c1) // 2
-        return None if c in tried else c
-    c2 = min(max(c1 + (c1 - c0), 0), 255)
-    if c2 == c1:
-        c2 = min(max(c0 - (c1 - c0), 0), 255)
-    return None if c2 in tried else c2
-
-
-def extra_code(tried):
-    """With no sign change of P - F among the runs that held their lock: the zero of the line
-    through the two of them of least |P - F|, at most STEP codes beyond the nearer one, in 0..255; None if P - F
-    changes sign already, the line is flat, or the code was tried."""
-    pts = sorted((c, t["trim_e_ps"]) for c, t in tried.items()
-                 if t.get("trim_e_ps") is not None and t.get("held", True))
-    if len(pts) < 2 or len({e < 0 for _, e in pts}) > 1:
-        return None
-    (c1, e1), (c2, e2) = sorted(pts, key=lambda q: abs(q[1]))[:2]
-    if e1 == e2:
-        return None
-    z = c1 - e1 * (c2 - c1) / (e2 - e1)
-    c = int(round(min(max(z, c1 - STEP), c1 + STEP)))
-    c = min(max(c, 0), 255)
-    return None if c in tried else c
-
-
-def detector(codes, es, held):
-    """Zero, slope and monotonicity of P - F over the held codes (sorted by code)."""
-    if not (len(codes) == len(es) == len(held)) or list(codes) != sorted(set(codes)):
-        raise ValueError("detector: codes, P - F and held must be equal lists, codes rising")
-    pts = [(c, e) for c, e, h in zip(codes, es, held) if h and e is not None]
-    out = {"zero": None, "slope": None, "monotonic": None, "zeros": 0}
-    if len(pts) < 2:
-        return out
-    c = np.array([q[0] for q in pts], dtype=float)
-    e = np.array([q[1] for q in pts], dtype=float)
-    d = np.diff(e)
-    out["monotonic"] = bool(np.all(d > 0) or np.all(d < 0))
-    sign = np.sign(e)
-    cross = [k for k in range(len(e) - 1) if sign[k] != sign[k + 1] or e[k] == 0]
-    out["zeros"] = len(cross)
-    if cross:
-        k = cross[0]
-        out["zero"] = float(c[k] - e[k] * (c[k + 1] - c[k]) / (e[k + 1] - e[k]))
-        out["slope"] = float((e[k + 1] - e[k]) / (c[k + 1] - c[k]))
-    return out
-
-
-def loop_start(p, band, code):
-    """The loop bench's whole deck (logic co-simulated) from (band, code): operating point and
-    the first 4 ns. Returns 'ok' or the failure."""
-    vdd = p[1]
-    run_dir = BUILD / name(p) / "loopstart"
-    run_dir.mkdir(parents=True, exist_ok=True)
-    preset = {"band": band, "dac": code, "vtune": code * vdd / 256, "frame": nb.FRAME_START}
-    try:
-        vvp = nb.compile_logic(run_dir, preset)        # run_dir/ctrl.vvp, as benches/loop.sp names it
-        deck = nb.loop_deck(vdd, preset)
-        deck, n = re.subn(r"^tran 2p \S+ 0 (\S+)$", r"tran 2p 4n 0 \1", deck, flags=re.M)
-        if n != 1:
-            return "failed: the loop deck has no 'tran 2p TSTOP 0 TMAX' line to shorten"
+def rows(results):
+    """The page's three tables, a row a point in POINTS's order."""
+    lock, swing, model = [], [], []
+    for p, src, r in results:
+        f = r["figs"]
+        state = "-"
+        if "lock_point_half" in f:
+            state = "T0/2" if f["lock_point_half"] else "0"
+        verdict = {True: "yes", False: "**no**", None: "-"}[r["locked"]]
         note = ""
-        try:
-            run(deck, run_dir, p, "loop")
-        except RunFailed as e:
-            if not op_failed(e):
-                raise
-            hint_dir = run_dir.parent / "loopstart_hints"
-            hint_dir.mkdir(parents=True, exist_ok=True)
-            (hint_dir / vvp.name).write_bytes(vvp.read_bytes())
-            run(with_hints(deck), hint_dir, p, "loop")
-            run_dir = hint_dir
-            note = f"; its operating point failed ({str(e)[:80]}) and needed the hints"
-        dat = nb.measure.read_wrdata(run_dir / "loop.dat")
-        vd = dat["v(xnep.outp)"] - dat["v(xnep.outn)"]
-        late = dat["time"] > 3e-9
-        amp = 0.5 * np.ptp(vd[late])
-        if amp < 0.3:
-            return f"failed: tank amplitude {amp:.2f} V at 3 to 4 ns"
-        return f"ok (operating point; tank {amp:.2f} V peak at 3 to 4 ns{note})"
-    except (RunFailed, RuntimeError, subprocess.TimeoutExpired, nb.measure.MeasureError) as e:
-        return f"failed: {e}"
+        if r.get("unlock"):
+            note = r["unlock"]
+        if r["stopped"]:
+            note = (note + "; " if note else "") + f"stopped at {r['stopped']}: {r['why']}"
+        dev = r["device"]
+        lock.append(f"| {label(p)} | {src} | {fmt(f, 'model_band', '{:.0f}')} / {fmt(f, 'model_dac', '{:.0f}')} | "
+                    f"{fmt(f, 'loop_frame_code', '{:.0f}')} / {fmt(f, 'loop_end_frame_code', '{:.0f}')} | "
+                    f"{state} | {verdict} | {fmt(f, 'loop_phase_pp_ps')} | {fmt(f, 'dj_rise_pp_ps')} / "
+                    f"{fmt(f, 'dj_fall_pp_ps')} | {fmt(f, 'spur_dbc', '{:.1f}')} | {fmt(f, 'period_err_ps', '{:.3f}')} | "
+                    f"{note or '-'} |")
+        swing.append(f"| {label(p)} | {fmt(f, 'tank_peak_mv', '{:.0f}')} ({fmt(f, 'tank_peak_min_mv', '{:.0f}')} to "
+                     f"{fmt(f, 'tank_peak_max_mv', '{:.0f}')}) | {fmt(f, 'div16_peak_mv', '{:.0f}')} "
+                     f"({fmt(f, 'div16_peak_min_mv', '{:.0f}')}) | {fmt(f, 'clk16_min_v', '{:.3f}')} / "
+                     f"{fmt(f, 'clk16_max_v', '{:.3f}')} | {fmt(f, 'ib_osc_ua', '{:.1f}')} | {fmt(f, 'ib_div_ua', '{:.1f}')} | "
+                     f"{fmt(f, 'ib_buf_ua', '{:.1f}')} | {fmt(f, 'osc_tail_ua', '{:.0f}')} | "
+                     f"{fmt(f, 'worst_vmargin_v', '{:.3f}')}"
+                     + (f" ({dev[0]}, V{dev[1]})" if dev else "") + f" | {fmt(f, 'power_mw')} |")
+        model.append(f"| {label(p)} | {fmt(f, 'coldstart_us', '{:.1f}')} | {fmt(f, 'model_settle_ns')} / "
+                     f"{fmt(f, 'loop_settle_ns')} | {fmt(f, 'settle_err_pct', '{:.1f}')} | "
+                     f"{fmt(f, 'phase_err_pct', '{:.2f}')} | {fmt(f, 'preset_band', '{:.0f}')} / "
+                     f"{fmt(f, 'param_search_band', '{:.0f}')} / {fmt(f, 'param_tune_band', '{:.0f}')} | "
+                     f"{fmt(f, 'cpu_minutes', '{:.1f}')} |")
+    return lock, swing, model
 
 
-def point(p):
-    res = {"point": p}
+def commit():
     try:
-        band, fb, c0 = choose_band(p)
-    except (RunFailed, subprocess.TimeoutExpired) as e:
-        res["fail"] = f"band choice failed: {e}"
-        return res
-    res.update(band=band, fband=fb, c0=c0)
-    tried = {c0: trim_at(p, band, c0)}
-    while len(tried) < 3:
-        c = next_code(tried)
-        if c is None:
-            break
-        tried[c] = trim_at(p, band, c)
-    if len(tried) == 3:
-        c = extra_code(tried)      # a fourth run when the three do not bracket a zero
-        if c is not None:
-            tried[c] = trim_at(p, band, c)
-    codes = sorted(tried)
-    trims = [tried[c] for c in codes]
-    res["codes"] = codes
-    res["trims"] = trims
-    es = [t.get("trim_e_ps") for t in trims]
-    held = [("fail" not in t) and t.get("held", False) for t in trims]
-    res["det"] = detector(codes, es, held)
-    z = res["det"]["zero"]
-    c_start = int(round(z)) if z is not None else c0
-    res["c_start"] = min(max(c_start, 0), 255)
-    res["start"] = loop_start(p, band, res["c_start"])
-    return res
+        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "rtl",
+                                "model", "layout"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git commit (not a work tree)"
+    return h + (" with uncommitted changes to circuits/, benches/, rtl/, model/ or layout/" if dirty else "")
 
 
-def verdict(r):
-    if "fail" in r:
-        return "FAIL: " + r["fail"]
-    d = r["det"]
-    why = []
-    if d["zeros"] != 1:
-        why.append(f"{d['zeros']} zeros of P - F over the held codes")
-    if d["monotonic"] is None:
-        why.append("fewer than two codes held their lock")
-    elif d["monotonic"] is not True:
-        why.append("P - F not monotonic over the held codes")
-    if d["zero"] is not None and not (0 <= d["zero"] <= 255):
-        why.append("zero outside the fine-tune range")
-    if any("fail" in t for t in r["trims"]):
-        why.append("a trim run failed")
-    if not r["start"].startswith("ok"):
-        why.append("loop start failed")
-    return "met" if not why else "FAIL: " + "; ".join(why)
-
-
-def fmt(x, f="{:.2f}"):
-    return "-" if x is None else f.format(x)
-
-
-def log_span():
-    """', made from HH:MM to HH:MM UTC': the times of the sweep's ngspice logs."""
-    times = [f.stat().st_mtime for f in BUILD.glob("*/*/*/*.log")] + \
-            [f.stat().st_mtime for f in BUILD.glob("*/*/*.log")]
-    if not times:
-        return ""
-    fmt = lambda x: datetime.datetime.fromtimestamp(x, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
-    return f"; the runs' logs are dated {fmt(min(times))} to {fmt(max(times))} UTC"
-
-
-def write_doc(results, started):
-    lines = [
-        "# Nepilo over process, supply and temperature: the detector's zero and the loop's start",
+def page(results, run):
+    lock, swing, model = rows(results)
+    n_lock = sum(1 for _, _, r in results if r["locked"])
+    missed = [label(p) for p, _, r in results if not r["locked"]]
+    cpu = sum(r["figs"].get("cpu_minutes", 0.0) for p, src, r in results if src.startswith("this sweep"))
+    made, wall_s = run["made"], run["wall_s"]
+    out = [
+        "# Nepilo over process, supply and temperature: the loop bench at each point",
         "",
         "<!-- generated by benches/pvt.py (make pvt); do not edit by hand -->",
         "",
-        f"Generated by `{' '.join(['python3', 'benches/pvt.py'] + sys.argv[1:])}` (the command of "
-        f"`make pvt`, which runs every simulation afresh) on {started} UTC from the work tree's "
-        "circuits; every figure is a schematic simulation. "
-        "At each point: the band chosen by the loop bench's rule (oscillator deck, no injection; "
-        "the 3.2 GHz code from the band's three points), the trim deck's P - F at three or four DAC codes "
-        "of that band, chosen towards its zero (the 3.2 GHz code, 30 codes towards the zero its "
-        "P - F points to, then the secant's zero or 30 codes further, and a fourth towards the "
-        "zero where the three do not bracket it) "
-        "(benches/trim.sp: the loop's circuit with the logic held at one code, "
-        f"the windows as the GRO sees them; measured in periods {NPAIR} and {NPAIR + 1}, where the "
-        "injection's coupling nodes have not quite settled: at slow the loop bench's pair 9 and "
-        "10 read P - F 1.0 ps lower at code 147 and, near 155, about 2.5 ps lower), and the start of the whole loop deck (the logic "
-        "co-simulated, operating point and 4 ns) from the code nearest the detector's zero. "
-        "Passives, HBT and diodes move with the process corner as the specification's corners do "
-        "(ss with wcs, ff with bcs, tt, sf and fs typical). The specification asks, at every point: "
-        "one zero of P - F inside the fine-tune range (codes 0 to 255), with a monotonic slope, and "
-        "a loop that starts.",
+        f"Generated by benches/pvt.py from the sweep `{run['cmd']}` (`make pvt`), run on {run['date']} "
+        f"at commit {run['commit']}. Each row is the loop bench "
+        "(benches/nepilo_bench.py loop) at one point: the drawn core's extraction with every other "
+        "block's schematic, the model's cold start and settled codes from this point's own block "
+        "decks, tuning sweep and parameters, then the whole transistor loop from those codes with "
+        "the logic co-simulated. Jitter is the deterministic jitter of a noiseless run (an estimate, "
+        "not random jitter). Passives and the HBT move with the process (ss with wcs, ff with bcs, "
+        "tt, sf and fs typical); the kit's diode models have no sf or fs section, so sf and fs take "
+        "the diodes' tt section.",
         "",
-        "A code 'slips' where the trim deck's tank did not hold its lock (its phase moved by more "
-        "than 2 % of an output period over the last reference period): its P - F is not used for the "
-        "zero. tfree is the tank's period between injections, tinj the injected cycle (trim deck, "
-        "at that code). In brackets after each P - F: the lock state, as the tank's first rising "
-        "crossing and the first falling clk1.6 crossing after the reference edge (ps): the "
-        "injection acts alike on both half cycles, so the tank has two lock points half an output "
-        "period apart, and the divider two states an output period apart; edge_gen_div frames the "
-        "windows from the divider's state at the frame code that the framing rule takes from each "
-        "trim run's own start run (the second latest of the codes whose window holds the framing "
-        "sample). '(op with hints)': the deck's operating point failed, and the "
-        "run was made again with .nodeset hints for bias_beta's core and the divider's CML stages "
-        "(benches/pvt.py, OP_HINTS); the first run's failure is kept in its folder.",
+        f"**{n_lock} of {len(results)} points locked.**"
+        + (f" Not locked: {', '.join(missed)}." if missed else ""),
         "",
-        "| point | band | band range (GHz) | 3.2 GHz code | P - F (ps) at code: held or slips | zero (code) | slope (ps/code) | tfree / tinj at the code nearest the zero (ps) | loop start | verdict |",
-        "|---|---|---|---|---|---|---|---|---|---|"]
-    for r in results:
-        p = r["point"]
-        pn = f"{p[0]} {p[1]:.2f} V {p[2]} C"
-        if "fail" in r and "band" not in r:
-            lines.append(f"| {pn} | - | - | - | - | - | - | - | - | {verdict(r)} |")
-            continue
-        cells = []
-        for c, t in zip(r["codes"], r["trims"]):
-            if "fail" in t:
-                cells.append(f"{c}: failed ({t['fail'][:60]})")
-            else:
-                ph = (f" [{t['trim_tank_ph_ps']:.0f}/{t['trim_clk_ph_ps']:.0f}]"
-                      if "trim_tank_ph_ps" in t and "trim_clk_ph_ps" in t else "")
-                cells.append(f"{c}: {t['trim_e_ps']:+.2f}{ph}" + ("" if t["held"] else " slips")
-                             + (" (op with hints)" if t.get("op_hints") else ""))
-        d = r["det"]
-        near = min(range(len(r["codes"])), key=lambda k: abs(r["codes"][k] - r["c_start"]))
-        tn = r["trims"][near]
-        tft = "-" if "fail" in tn else f"{tn['trim_tfree_ps']:.3f} / {tn['trim_tinj_ps']:.2f} (code {r['codes'][near]})"
-        lines.append(f"| {pn} | {r['band']} | {r['fband'][0] / 1e9:.4f} - {r['fband'][2] / 1e9:.4f} | "
-                     f"{r['c0']} | {'; '.join(cells)} | {fmt(d['zero'], '{:.1f}')} | "
-                     f"{fmt(d['slope'], '{:.3f}')} | {tft} | {r['start']} | {verdict(r)} |")
-    n_bad = sum(1 for r in results if verdict(r) != "met")
-    lines += ["", f"{len(results) - n_bad} of {len(results)} points met; run folders under "
-              f"build/pvt/POINT/. Simulations: {RUNS['made']} made by this invocation, "
-              f"{RUNS['reused']} taken from run folders whose deck, header and cells were the ones "
-              "this invocation would have written (`--reuse`)" + log_span() + ".", ""]
-    DOC.write_text("\n".join(lines))
+        f"This sweep simulated {made} points in {wall_s / 60:.0f} minutes of wall time, "
+        f"{cpu:.0f} CPU minutes (the benches' own cpu_minutes). The source column names where a "
+        "row comes from: this sweep's run folder (build/pvt/POINT/), or the signoff run whose loop "
+        "bench ran that corner.",
+        "",
+        "## Lock",
+        "",
+        "Band / code: the model's settled band and DAC code, the transistor loop's preset. Frame "
+        "code: the start run's, and the framing rule's on the loop's last pulse. Lock state: the "
+        "lock point near 0 or near T0/2 of the output period. Phase pp over the last 20 reference "
+        "periods; dj on rising / falling output crossings over the last 10.",
+        "",
+        "| point | source | band / code | frame code start / end | lock state | locked | phase pp (ps) "
+        "| dj rise / fall (ps) | spur (dBc) | period error (ps) | stopped, or why not locked |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ] + lock + [
+        "",
+        "## Swing, currents, device voltage and power",
+        "",
+        "Over the lock criterion's 20 periods, from the loop run itself. Tank: the differential "
+        "peak each half-cycle at outp - outn (div_cml2's and cml_buf's input), mean (least to "
+        "largest) in mV. div16: div_cml2's differential output (cml2cmos's input), mean (least). "
+        "clk16: cml2cmos's output, lowest / highest. Currents: bias_beta's three outputs and "
+        "osc_core's tail, mean drain currents in uA. Device margin: the least margin of any "
+        "device to 1.65 V (|Vgs|, |Vgd|, |Vds|), its device and pair.",
+        "",
+        "| point | tank peak (mV) | div16 peak (mV) | clk16 (V) | ib_osc (uA) | ib_div (uA) | "
+        "ib_buf (uA) | tail (uA) | device margin (V) | power (mW) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ] + swing + [
+        "",
+        "## The model against the transistors",
+        "",
+        "Cold start: the model's, in us. Settling: the model's / the transistors' after the "
+        "reference phase step, and their difference in % of the transistors'; phase: the settled "
+        "shift's difference in %. Bands: the preset (the band that holds 3.2 GHz nearest its "
+        "middle), the model's band search, and the band it tunes in after the rail rule.",
+        "",
+        "| point | cold start (us) | settling model / loop (ns) | settling error (%) | phase error (%) "
+        "| bands preset / search / tune | CPU (min) |",
+        "|---|---|---|---|---|---|---|",
+    ] + model + [""]
+    return "\n".join(out)
 
 
-def main():
+def source_of(p, signoff_dir):
+    """(source label, command.log path, exit code or None) of point p."""
+    c = CORNERS.get(p)
+    if c:
+        log = signoff_dir / "loop" / c / "command.log"
+        if log.exists():
+            return f"signoff run {signoff_dir.relative_to(ROOT) if signoff_dir.is_relative_to(ROOT) else signoff_dir}, corner {c}", log, None
+    d = BUILD / name(p)
+    rc = None
+    if (d / "rc").exists():
+        rc = int((d / "rc").read_text().split()[0])
+    return f"this sweep, build/pvt/{name(p)}", d / "command.log", rc
+
+
+def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=int(os.environ.get("NEPILO_JOBS", "3")))
-    ap.add_argument("--only", default="", help="comma-separated point names (default: all)")
-    ap.add_argument("--reuse", action="store_true",
-                    help="take a run folder's log where its deck is the one this run would write")
-    a = ap.parse_args()
-    global REUSE
-    REUSE = a.reuse
-    pts = [p for p in POINTS if not a.only or name(p) in a.only.split(",")]
-    if not pts:
-        raise SystemExit("pvt: no point selected")
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
-    global SLOTS
-    SLOTS = threading.Semaphore(a.jobs)
-    # every point in its own thread; at most --jobs ngspice processes run at once
-    with concurrent.futures.ThreadPoolExecutor(len(pts)) as pool:
-        results = list(pool.map(point, pts))
-    for r in results:
-        print(f"{name(r['point'])}: {verdict(r)}", flush=True)
-    write_doc(results, started)
-    print(f"pvt: wrote {DOC.relative_to(ROOT)}")
-    if any(verdict(r) != "met" for r in results):
-        raise SystemExit(1)
+    ap.add_argument("--jobs", type=int, default=7)
+    ap.add_argument("--only", default="", help="comma-separated point names (e.g. ss_1.14V_m40C)")
+    ap.add_argument("--signoff", default=str(ROOT / "build/signoff/nepilo/spec"))
+    ap.add_argument("--doc", action="store_true", help="write docs/pvt.md from build/pvt/ alone")
+    a = ap.parse_args(argv)
+    signoff_dir = pathlib.Path(a.signoff).resolve()
+    only = [x for x in a.only.split(",") if x]
+    known = {name(p) for p in POINTS}
+    if any(o not in known for o in only):
+        raise SystemExit(f"pvt: unknown point(s) {', '.join(o for o in only if o not in known)}; "
+                         f"the points: {', '.join(sorted(known))}")
+    todo = [p for p in POINTS if (not only or name(p) in only)
+            and not (p in CORNERS and (signoff_dir / "loop" / CORNERS[p] / "command.log").exists())]
+    t0 = time.time()
+    if not a.doc:
+        netlist()     # fails early without the extraction
+        with concurrent.futures.ThreadPoolExecutor(max(1, a.jobs)) as pool:
+            for p, (rc, s) in zip(todo, pool.map(run_point, todo)):
+                print(f"pvt: {name(p)}: exit {rc} after {s / 60:.1f} minutes", flush=True)
+    wall = time.time() - t0
+    sweep = BUILD / "sweep.json"
+    cmd = "python3 benches/pvt.py" + f" --jobs {a.jobs}" + (f" --only {a.only}" if only else "")
+    if not a.doc:
+        BUILD.mkdir(parents=True, exist_ok=True)
+        sweep.write_text(json.dumps({"made": len(todo), "wall_s": wall, "cmd": cmd, "commit": commit(),
+                                     "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}))
+    if not sweep.exists():
+        raise SystemExit(f"pvt: no {sweep.relative_to(ROOT)}: --doc needs a sweep made before")
+    run = json.loads(sweep.read_text())
+    results = []
+    for p in POINTS:
+        src, log, rc = source_of(p, signoff_dir)
+        if not log.exists():
+            results.append((p, src, {"figs": {}, "stopped": "before it began", "locked": None, "device": None,
+                                     "why": f"no {log.relative_to(ROOT) if log.is_relative_to(ROOT) else log} (not run)"}))
+            continue
+        results.append((p, src, judge(log.read_text(), 0 if rc is None else rc)))
+    DOC.write_text(page(results, run))
+    print(f"pvt: wrote {DOC.relative_to(ROOT)}: {sum(1 for *_, r in results if r['locked'])} of "
+          f"{len(results)} points locked", flush=True)
 
 
 if __name__ == "__main__":

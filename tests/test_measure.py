@@ -729,3 +729,30 @@ def test_worst_by_block_fails_on_a_device_or_block_it_cannot_place():
         m.worst_by_block([row], {"x1.m": "core"}, ("core", "buf"))  # buf has no device
     with pytest.raises(m.MeasureError):
         m.worst_by_block([row], {"x1.m": "other"}, ("core",))       # a block not asked for
+
+
+def test_half_cycle_peaks_of_a_known_swing():
+    # 0.4 V peak at 3.2 GHz, its amplitude dipping to 0.3 V in one half-cycle
+    t = np.linspace(0, 5e-9, 50001)
+    a = 0.4 - 0.1 * ((t > 2.0e-9) & (t < 2.0e-9 + T0 / 2))
+    v = a * np.sin(2 * np.pi * t / T0)
+    mean, least, most = m.half_cycle_peaks(t, v, 0.5e-9, 4.5e-9)
+    assert abs(most - 0.4) < 1e-3
+    assert abs(least - 0.3) < 0.02
+    assert 0.39 < mean < 0.4
+    # a factor of 2 in the swing is seen
+    assert abs(m.half_cycle_peaks(t, 2 * v, 0.5e-9, 4.5e-9)[2] - 0.8) < 2e-3
+
+
+def test_half_cycle_peaks_refuses_a_short_window_a_glitch_or_garbled_input():
+    t = np.linspace(0, 5e-9, 50001)
+    v = 0.4 * np.sin(2 * np.pi * t / T0)
+    with pytest.raises(m.MeasureError):
+        m.half_cycle_peaks(t, v, 1e-9, 1.4e-9)          # two half-cycles
+    with pytest.raises(m.MeasureError):
+        m.half_cycle_peaks(t, v, 1e-9, 6e-9)            # outside the run
+    g = v + 0.5 * ((t > 2.0e-9) & (t < 2.01e-9)) * np.sign(-v)  # a 10 ps glitch across zero
+    with pytest.raises(m.MeasureError):
+        m.half_cycle_peaks(t, g, 0.5e-9, 4.5e-9)
+    with pytest.raises(m.MeasureError):
+        m.half_cycle_peaks(t[:-1], v, 0.5e-9, 4.5e-9)

@@ -506,10 +506,21 @@ def test_tuning_band_keeps_a_band_that_holds_3g2_and_steps_towards_it_otherwise(
     assert mp.tuning_band(fm, 2) == 2
     assert mp.tuning_band(fm, 1) == 2       # too fast even at the bottom: one band slower
     assert mp.tuning_band(fm, 3) == 2       # too slow even at the top: one band faster
-    with pytest.raises(measure.MeasureError):
-        mp.tuning_band(fm, 0)               # its step (band 1) does not hold 3.2 GHz either
+    assert mp.tuning_band(fm, 0) == 2       # two rail steps: band 1 does not hold it either
     with pytest.raises(measure.MeasureError):
         mp.tuning_band(fm, 4)
+    # the steps reach an end band that does not hold 3.2 GHz
+    with pytest.raises(measure.MeasureError):
+        mp.tuning_band(fm[:2], 0)
+    with pytest.raises(measure.MeasureError):
+        mp.tuning_band(fm[3:], 0)
+    # a gap: band 1 too fast at its bottom, band 2 too slow at its top; the steps turn back
+    gap = fm.copy()
+    gap[2] = [3.1800e9, 3.1870e9, 3.1990e9]
+    with pytest.raises(measure.MeasureError):
+        mp.tuning_band(gap, 1)
+    with pytest.raises(measure.MeasureError):
+        mp.tuning_band(gap, 2)
     with pytest.raises(measure.MeasureError):
         mp.tuning_band(fm[:, :2], 2)
     bad = fm.copy()

@@ -94,3 +94,25 @@ def test_with_stress_refuses_a_deck_without_its_blocks():
     cut = deck.replace(stress.WRITE[0], "* gone")
     with pytest.raises(stress.StressError):
         stress.with_stress(cut, ngrun.schematic_cells())
+
+
+def test_current_vectors_find_the_bias_outputs_and_the_tail_by_their_nodes():
+    deck = (ROOT / "benches/loop.sp").read_text()
+    got = dict(stress.current_vectors(deck, ngrun.schematic_cells()))
+    assert got == {"ib_osc": "@n.xnep.xbias.xmo1.nsg13_lv_pmos[ids]",
+                   "ib_div": "@n.xnep.xbias.xmo2.nsg13_lv_pmos[ids]",
+                   "ib_buf": "@n.xnep.xbias.xmo3.nsg13_lv_pmos[ids]",
+                   "osc_tail": "@n.xnep.xosc.xmt.nsg13_lv_nmos[ids]"}
+    # an extraction names its devices otherwise: the tail is found by its drain and gate
+    cells = ngrun.schematic_cells().replace("xmt tail tg vss vss", "X7 tail tg vss vss")
+    assert dict(stress.current_vectors(deck, cells))["osc_tail"] == "@n.xnep.xosc.x7.nsg13_lv_nmos[ids]"
+
+
+def test_current_vectors_refuse_a_missing_or_doubled_device():
+    deck = (ROOT / "benches/loop.sp").read_text()
+    cells = ngrun.schematic_cells()
+    with pytest.raises(stress.StressError):
+        stress.current_vectors(deck, cells.replace("xmt tail tg vss vss", "xmt tail ibias vss vss"))
+    doubled = cells.replace("xmo1 ib_osc pg vdd vdd", "xmo0 ib_osc pg vdd vdd sg13_lv_pmos w=1u l=1u\nxmo1 ib_osc pg vdd vdd")
+    with pytest.raises(stress.StressError):
+        stress.current_vectors(deck, doubled)
