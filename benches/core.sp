@@ -5,7 +5,7 @@ osc_core drawn: the highest oscillation frequency of the extracted core (band co
 * Stimulus and loads (as benches/blocks/osc_core.sp has them, the tank's real loads):
 *   coil_pi across outp/outn, centre tap at vdd; the real bias_beta (circuits/bias_beta.spice,
 *   from the loads' supply) with its three outputs into the blocks' ibias as in the level above
-*   (ib_osc into osc_core, 42 uA at tt, 47 slow, 40 fast: the tail's 1.5 mA; ib_div into
+*   (ib_osc into osc_core, 41.7 uA at tt, 38.3 slow, 46.2 fast: the tail's 1.2 to 1.5 mA; ib_div into
 *   div_cml2, ib_buf into cml_buf, about 100 uA each) and the level above's 7.5 fF bias routes
 *   (cw_ib_*); until 2026-12-21 this deck fed each ibias an ideal 100 uA, which is a 3.6 mA
 *   tail, the core's design point before its tail went to 1.5 mA; band bits b0..b4 at

@@ -35,7 +35,7 @@
 *                   per side, sine, 3.2 GHz
 *   outp, outn out  differential CML clock into 100 fF between outp and outn (the ADC's
 *                   sampling-clock input with its route); outp is in phase with inp
-*   ibias      in   reference current from bias_beta's ib_buf (100 uA typical, 94 to 109 uA over
+*   ibias      in   reference current from bias_beta's ib_buf (100 uA typical, 92 to 110 uA over
 *                   the corners) into the diode xmd
 *   vdd, vss        supply
 *

@@ -4,7 +4,7 @@
 * Topology
 *   outp, outn: the tank nodes (coil_pi across them, its centre tap at vdd in the level above).
 *   xm1, xm2     cross-coupled NMOS pair, sources at tail; xmt NMOS tail, 32 x the diode xmd at
-*                ibias, which bias_beta's ib_osc feeds with 42 uA (tt).
+*                ibias, which bias_beta's ib_osc feeds with 41.7 uA (tt).
 *   tail filter  xmd's gate (ibias) --xrf (1.07 Mohm)-- tg, xcib (1.19 pF) from tg to vss, tg on
 *                the 32 tail units' gates: the diode's and bias_beta's noise reach the tail through
 *                a pole near 125 kHz. The tail gate draws no DC, so tg sits at ibias.
@@ -37,8 +37,10 @@
 *                      308.3 slow, 333.1 fast)
 *   b0..b4      in     band code, logic levels, b4 the MSB, 1 = capacitor in (code 0 highest band);
 *                      each enters through the block's own inverter pair
-*   ibias       in     42 uA (tt; 47 slow, 40 fast) sourced by bias_beta into the diode xmd
-*                      (0.54 V at tt, 0.61 slow, 0.49 fast); no capacitor on it (xcib is on tg)
+*   ibias       in     41.7 uA (tt; 38.3 slow, 46.2 fast; 38.3 to 47.0 over the PVT sweep's
+*                      points, bias_beta's header) sourced by bias_beta into the diode xmd (0.54 V
+*                      at tt, 0.61 slow, 0.49 fast at the earlier 42.3, 46.8, 40.0 uA); no
+*                      capacitor on it (xcib is on tg)
 *   vdd, vss           supply; the pair's current comes through the coil's centre tap
 *
 * Device voltages. The thin-oxide MOS (sg13_lv) are rated at 1.65 V on |Vgs|, |Vgd| and |Vds|
@@ -46,7 +48,8 @@
 *   gate on it sees vdd plus half the differential amplitude: the varactors' gate to channel at
 *   vtune = 0 and the off band switches (gate 0, nodes at vdd plus most of the swing) are the
 *   highest. The tank is current-limited, so its swing is set by the tail current: 32 x
-*   bias_beta's ib_osc (42.3 uA at tt, 46.8 slow, 40.0 fast); the core's and coil's supply
+*   bias_beta's ib_osc (41.7 uA at tt, 38.3 slow, 46.2 fast; before bias_beta's CTAT share,
+*   42.3, 46.8, 40.0, and 26.5 to 69.5 uA over the PVT sweep's points); the core's and coil's supply
 *   current while oscillating, osc_core_idd_ma of the block deck at band 16, vtune 0.6 V
 *   (extracted, the blocks bench's runs below): 1.421 mA (tt), 1.503 (slow), 1.417 (fast),
 *   the tail's current and the 13.8 uA of the vbi divider. With the earlier 100 uA (3.5 mA of tail)
@@ -56,17 +59,34 @@
 *   has 32.
 *
 * Sizes and why
-*   xm1, xm2 60u/0.13u ng=30: minimum L for the least capacitance per gm. Start-up margin, the
-*     pair's gm/2 over the tank's loss (the real part of the tank's admittance across outp-outn
-*     at its resonance, AC at the operating point, plus gm/2; schematic, 36 tail units, the
-*     earlier sizes): band 31 (lowest) 1.52 (tt), 1.36 (slow), 1.74 (fast); band 0: 1.87 (slow),
-*     2.28 (fast). Not re-measured with 32 units; from a 1 mV kick at slow, band 31, vtune 0
-*     (extracted, hand runs, 2026-12-21) the envelope grew by 1.99 from 2 to 4 ns with 32 units
-*     and by 2.53 with 36, so the margin's excess over 1 is about 0.75 of the 36-unit one: about
-*     1.27 at slow, band 31. The oscillator starts at every band and corner of the blocks bench's
-*     sweeps below. Its steady differential peak there (slow, band 31, vtune 0) is 0.298 V (0.356
-*     V with 36 units), 149 mV a side against div_cml2's 88 mV.
-*   xmd 2u/0.5u, xmt the same with m=32: 32 x 42 uA. L 0.5u for the tail's output resistance and
+*   xm1, xm2 60u/0.13u ng=30: minimum L for the least capacitance per gm. Start-up margin: the
+*     pair's negative conductance gm/2 (gm of one device at the balanced operating point, .op
+*     of the block deck, injection off) times the tank's resistance at resonance Rp (the peak of
+*     |Z| across outp-outn, AC with the tail off: osc_core's ibias held at 0 V, so that the
+*     pair's conductance is out; the coil, varactors, bank, injection network and the tank's
+*     real loads in), at band 31 and vtune 0, the tank's lowest Rp (extracted, 32 tail units,
+*     bias_beta with its CTAT share; hand runs of 2026-12-22 with benches/pvt.py's headers):
+*       point            tail mA  gm mS  Rp ohm  margin   (beta multiplier alone: tail, margin)
+*       ss 1.14 V 105 C  1.212    6.83   365.6   1.25     (1.463, 1.42)
+*       ss 1.14 V -40 C  1.237    8.29   373.7   1.55     (0.828, 1.17)
+*       tt 1.14 V 105 C  1.320    7.10   387.9   1.38     (1.754, 1.68)
+*       sf 1.14 V 105 C  1.378    7.38   387.4   1.43     (1.752, 1.69)
+*       tt 1.2 V 27 C    1.357    7.94   394.6   1.57     (1.373, 1.58)
+*       fs 1.2 V 27 C    1.303    7.75   394.4   1.53     (1.376, 1.59)
+*       fs 1.26 V 105 C  1.369    7.27   390.3   1.42     (1.890, 1.77)
+*       ff 1.26 V -40 C  1.547    9.32   422.3   1.97     (1.355, 1.79)
+*       ff 1.26 V 105 C  1.585    8.08   412.0   1.66     (2.277, 2.14)
+*     (Rp from the new bias's runs; the old margins with the same Rp.) The least margin, 1.25
+*     at the slow corner, is where the current and the mobility are both lowest; with the beta
+*     multiplier alone the least was 1.17 at ss, 1.14 V, -40 C, where its current fell to 0.83
+*     mA. A larger pair or tail would raise it, but the tail's current is bound by the device
+*     voltages at the fast, high-supply end (below), and the pair's capacitance by the tuning
+*     range. The oscillator starts at every band and corner of the blocks bench's sweeps below.
+*     Its steady differential peak at band 31, vtune 0 (the lowest Rp; block deck, inj=0, from
+*     8.5 ns): 0.206 V at ss, 1.14 V, 105 C (103 mV a side against div_cml2's 88 mV), 0.280 V
+*     at ss, 1.14 V, -40 C, 0.394 V at ff, 1.26 V, 105 C; at the loop's band near 3.2 GHz the
+*     slow corner's is 0.353 V (band 7, vtune 0.481 V), the PVT sweep's tank figure.
+*   xmd 2u/0.5u, xmt the same with m=32: 32 x 41.7 uA. L 0.5u for the tail's output resistance and
 *     mirror matching. 32 rather than 36 units: the re-centred top bands have a higher tank
 *     impedance, and one pulse far from the lock point (fast, band 0, vtune 0, extracted) took a
 *     varactor's gate to channel to 1.672 V with 36 units, 1.655 with 34 and 1.636 with 32 (the

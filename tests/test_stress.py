@@ -113,6 +113,6 @@ def test_current_vectors_refuse_a_missing_or_doubled_device():
     cells = ngrun.schematic_cells()
     with pytest.raises(stress.StressError):
         stress.current_vectors(deck, cells.replace("xmt tail tg vss vss", "xmt tail ibias vss vss"))
-    doubled = cells.replace("xmo1 ib_osc pg vdd vdd", "xmo0 ib_osc pg vdd vdd sg13_lv_pmos w=1u l=1u\nxmo1 ib_osc pg vdd vdd")
+    doubled = cells.replace("xmo1 ib_osc pc vdd vdd", "xmo0 ib_osc pc vdd vdd sg13_lv_pmos w=1u l=1u\nxmo1 ib_osc pc vdd vdd")
     with pytest.raises(stress.StressError):
         stress.current_vectors(deck, doubled)

@@ -21,18 +21,17 @@ bias_beta characterisation: start-up from a supply ramp and from a supply step, 
 *   in the first step of the uic run and rings with trap afterwards, which would give false
 *   crossings (the steady values use i(vo)).
 * Run: python3 benches/ngrun.py benches/blocks/bias_beta.sp --corner tt|slow|fast
-* Measured (hand runs of this deck, 2026-12-21, build/run/bb_after_tt, _slow, _fast; figures as
-*   printed, and in brackets the deck before, with cml_buf's earlier two tails, 456 um of gate,
-*   and osc_core's tail at x36, build/run/bb_before_*, the same day):
+* Measured (hand runs of this deck, 2026-12-22, with the temperature-compensated bias_beta; figures
+*   as printed, and in brackets the same deck on the beta multiplier alone, 2026-12-21):
 *     figure        tt                slow              fast
-*     iosc_ua       42.26 (42.26)     46.83 (46.83)     40.02 (40.02)
-*     idiv_ua       100.88 (100.88)   112.13 (112.13)   95.29 (95.29)
-*     ibuf_ua       101.22 (101.22)   112.62 (112.62)   95.56 (95.56)
-*     idd_ua        102.09 (102.09)   113.12 (113.12)   96.80 (96.80)
-*     start_ns      120.419 (120.419) 132.672 (132.677) 107.748 (107.747)
-*     uic_start_ns  42.839 (42.841)   52.861 (52.864)   34.137 (34.139)
-*   The uic run's currents equal the ramp run's to 0.01 %. The loads' gate capacitance moved
-*   neither the currents nor the start times (within 0.005 ns).
+*     iosc_ua       41.73 (42.26)     38.32 (46.83)     46.21 (40.02)
+*     idiv_ua       99.63 (100.88)    91.67 (112.13)    110.06 (95.29)
+*     ibuf_ua       99.96 (101.22)    92.02 (112.62)    110.39 (95.56)
+*     idd_ua        154.87 (102.09)   162.59 (113.12)   154.16 (96.80)
+*     start_ns      115.938 (120.419) 122.518 (132.672) 106.047 (107.748)
+*     uic_start_ns  42.733 (42.839)   46.941 (52.861)   36.840 (34.137)
+*   The uic run's currents equal the ramp run's to 0.01 %. bias_beta's header gives the same
+*   deck at the PVT sweep's points.
 vsup vdd 0 pwl(0 0 100n {vdd})
 vtl vtl 0 {vdd}
 vo ib_osc l_osc 0

@@ -29,17 +29,19 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   resonance, at the swing of the loop's tank at the corner, by corner (.param vtk, rtk, keyed
 *   by the header's vdd: 1.14 V slow, 1.26 V fast, else tt):
 *     corner  loop band, DAC code (vtune)  swing, peak per side  tank at resonance (diff.)
-*     tt      13, 154 (0.7219 V)           210.6 mV              467.0 ohm (rtk 233.5 ohm)
-*     slow     7, 108 (0.4809 V)           223.6 mV              469.7 ohm (rtk 233 ohm)
-*     fast    20, 168 (0.8269 V)           209.1 mV              463.2 ohm (rtk 230 ohm)
+*     tt      13, 154 (0.7219 V)           207.7 mV              467.0 ohm (rtk 233.5 ohm)
+*     slow     7, 108 (0.4809 V)           176.6 mV              469.7 ohm (rtk 233 ohm)
+*     fast    20, 168 (0.8269 V)           243.1 mV              463.2 ohm (rtk 230 ohm)
 *   The drawn core: osc_core as its extraction merged by finger (fixed MIM 22.5u x 22.5u a side,
 *   injection coupling caps 41.25u x 55u m=4, 13.64 pF; tail 32 units), as the configurations
 *   simulate it. The band and code are the loop's preset at each corner on that extraction (the
 *   blocks bench); vtune = vdd code/256 (dac_r2r8's transfer). Swing: copies of osc_core's block
-*   deck at that band and vtune on the extracted core, no pulse (inj=0, tinj=20n), tmeas=8.5n,
-*   tstop=10.5n, half of osc_core_amp_v over six cycles from 8.5 ns (0.4212, 0.4472, 0.4183 V
-*   differential peak at 3.19996, 3.20023, 3.19991 GHz; hand runs of 2026-12-21,
-*   build/run/oscsw_tt, _slow, _fast, through benches/ngrun.py with SIGNOFF_HEADER its header
+*   deck at that band and vtune on the extracted core, no pulse (inj=0, tref=20n), tmeas=8.5n,
+*   tstop=10.5n, half of osc_core_amp_v over six cycles from 8.5 ns, with bias_beta's
+*   temperature-compensated current (0.4155, 0.3532, 0.4862 V differential peak at 3.19971,
+*   3.19590, 3.20213 GHz; hand runs of 2026-12-22; with the beta multiplier alone before it,
+*   0.4212, 0.4472, 0.4183 V, 210.6, 223.6, 209.1 mV a side, the runs of 2026-12-21,
+*   build/run/oscsw_tt, _slow, _fast), through benches/ngrun.py with SIGNOFF_HEADER its header
 *   for the corner and SIGNOFF_NETLIST its cells with the osc_core subcircuit replaced by the
 *   merged extraction of make extract). Resistance: the same copies with an AC analysis at the
 *   operating point, 1 A of AC current between outp and outn, the tail off (osc_core's ibias held
@@ -52,7 +54,7 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   kept. (Before the drawn core, the stand-in's swing was 235.6, 247.7, 231.8 mV a side, the
 *   schematic core with its 36-unit tail at those bands.) The deck prints the swing at the
 *   divider's input (vtank_mv with the deck's prefix, peak per side): within 0.2 % of the
-*   source's (210.3, 223.4, 208.8 mV in these decks' runs). Left out: the tank's
+*   source's (210.3, 223.4, 208.8 mV in these decks' runs at the earlier swing). Left out: the tank's
 *   capacitance, which shunts the harmonics of the divider's input current that the resistor
 *   turns into voltage, and the tank's answer to the injection pulse (the loop and pull decks hold
 *   the real tank). The copies of osc_core's deck: its .param band, vt, tmeas, tstop, tinj and inj
@@ -86,7 +88,10 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 * Windows (one in each interval between two falling reference edges, the TDC's reads, measured
 *   from 40 ps after each: tr0 + 5.04 ns + 10 ns k): P1, P2 code 15 (periods from tr0 + 10 and + 30 ns, opening
 *   about 1 ns before the reference edge), F1, F2 code 11 (7.5 ns after them), P3 code 0
-*   (period from tr0 + 50 ns), F3 code 12. The run ends at tr0 + 60.5 ns, after F3 has closed.
+*   (period from tr0 + 50 ns), F3 code 12. The run ends at tr0 + 62 ns, after F3 has closed: at
+*   tt F3 closes at about tr0 + 59.9 ns, and where the chain runs slower it closes later (at tt,
+*   1.14 V, -40 C, with the earlier bias's 77 uA into div_cml2 (100 at tt), at tr0 + 60.72 ns: an end at
+*   tr0 + 60.5 ns cut it off and the deck printed no figure; the PVT sweep's failure note).
 * Prints (win at half swing at the gro_tdc input; a figure is printed only when every
 *   measure that it uses succeeded; nothing when a window is missing or outside its interval,
 *   or when sel's change that selects a window does not come before its match, or the next
@@ -179,7 +184,7 @@ vdde vdde 0 {vdd}
 * tank stand-in: a 3.2 GHz sine at vdd common mode, each side through half the tank's
 * differential resistance at resonance, by corner (keyed by the header's vdd: 1.14 slow, 1.26
 * fast, else tt)
-.param vtk={vdd < 1.17 ? 0.2236 : (vdd > 1.23 ? 0.2091 : 0.2106)}
+.param vtk={vdd < 1.17 ? 0.1766 : (vdd > 1.23 ? 0.2431 : 0.2077)}
 .param rtk={vdd < 1.17 ? 233 : (vdd > 1.23 ? 230 : 233.5)}
 vsp sp 0 sin({vdd} {vtk} 3.2e9 0 0 0)
 vsn sn 0 sin({vdd} {vtk} 3.2e9 0 0 180)
@@ -268,7 +273,7 @@ cl_fs fs 0 2f
 .option method=trap
 .control
 let tr0 = 3.108n
-let tend = tr0 + 60.5n
+let tend = tr0 + 62n
 set s_tend = $&tend
 tran 1p $s_tend 0 5p
 let vh = 0.5*v(vdd)[0]
@@ -276,7 +281,7 @@ let vtk = v(inp)-v(inn)
 let vtank = (vecmax(vtk)-vecmin(vtk))/4*1000
 echo "edge_gen_div_vtank_mv = $&vtank"
 let tr0 = 3.108n
-let tend = tr0 + 60.5n
+let tend = tr0 + 62n
 * one window in each interval between falling edges: P1, F1, P2, F2 (codes 15 and 11), P3, F3
 * (codes 0 and 12); sel's change that selects it comes at the rising edge before the interval's
 let ok = 1

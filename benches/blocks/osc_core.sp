@@ -3,7 +3,7 @@ osc_core characterisation: frequency, amplitude, current and one injection pulse
 *   coil_pi across outp/outn, centre tap at vdd; the real bias_beta (from vdd) with its three
 *   outputs into the blocks' ibias as in circuits/top/nepilo.spice (ib_osc into osc_core, ib_div
 *   into div_cml2, ib_buf into cml_buf) and the level above's 7.5 fF bias routes: its current
-*   moves with corner and temperature (94 to 109 uA at the three corners; its header), and the tank's amplitude and
+*   moves with corner and temperature (92 to 110 uA at the three corners; its header), and the tank's amplitude and
 *   frequency with it, so the tuning sweep sees the loop's tank (with an ideal 100 uA instead,
 *   the sweep ran 7 to 20 MHz off the loop's circuit at the temperature ends;
 *   docs/failures/loop-pvt-detector-zero.md); vtune through dac_r2r8's output network in the
