@@ -141,6 +141,15 @@ def worst_device(notes):
     return None
 
 
+def short(text, n=240):
+    """A reason for the page: paths from the project's root, ngspice's own exit code left out,
+    at most n characters."""
+    text = re.sub(r"/\S*?/build/pvt/", "build/pvt/", text)
+    text = re.sub(r"\s*\(exit -?\d+\)\s*$", "", text.replace(str(ROOT) + "/", ""))
+    text = re.sub(r"\s+", " ", text).strip()
+    return text if len(text) <= n else text[:n - 3].rstrip() + "..."
+
+
 def judge(text, rc):
     """A point's result from its bench's output and exit code: a dict with figures, the step at
     which it stopped (None when every step ran), why, and the lock verdict."""
@@ -158,7 +167,7 @@ def judge(text, rc):
     if rc != 0 or stopped is not None or "cpu_minutes" not in figs:
         r["stopped"] = stopped or "after its last step"
         why = [e for e in errors if e.startswith("nepilo_bench:")] or errors[-1:]
-        r["why"] = (why[0].replace("nepilo_bench: ", "") if why else "no reason printed") + (f" (exit {rc})" if rc else "")
+        r["why"] = short(why[0].replace("nepilo_bench: ", "") if why else "no reason printed") + (f" (exit {rc})" if rc else "")
     if r["locked"] is False:
         lo, hi, pp = figs.get("loop_cycles_min"), figs.get("loop_cycles_max"), figs.get("loop_phase_pp_ps")
         if lo is not None and hi is not None and (lo != 32 or hi != 32):
@@ -188,7 +197,9 @@ def rows(results):
         note = ""
         if r.get("unlock"):
             note = r["unlock"]
-        if r["stopped"]:
+        if r["stopped"] == "before it began":
+            note = f"not run: {r['why']}"
+        elif r["stopped"]:
             note = (note + "; " if note else "") + f"stopped at {r['stopped']}: {r['why']}"
         dev = r["device"]
         lock.append(f"| {label(p)} | {src} | {fmt(f, 'model_band', '{:.0f}')} / {fmt(f, 'model_dac', '{:.0f}')} | "
@@ -205,7 +216,8 @@ def rows(results):
                      + (f" ({dev[0]}, V{dev[1]})" if dev else "") + f" | {fmt(f, 'power_mw')} |")
         model.append(f"| {label(p)} | {fmt(f, 'coldstart_us', '{:.1f}')} | {fmt(f, 'model_settle_ns')} / "
                      f"{fmt(f, 'loop_settle_ns')} | {fmt(f, 'settle_err_pct', '{:.1f}')} | "
-                     f"{fmt(f, 'phase_err_pct', '{:.2f}')} | {fmt(f, 'preset_band', '{:.0f}')} / "
+                     f"{fmt(f, 'phase_err_pct', '{:.2f}')} | {fmt(f, 'loop_dac_mean', '{:.1f}')} / "
+                     f"{fmt(f, 'detector_zero_code', '{:.1f}')} | {fmt(f, 'preset_band', '{:.0f}')} / "
                      f"{fmt(f, 'param_search_band', '{:.0f}')} / {fmt(f, 'param_tune_band', '{:.0f}')} | "
                      f"{fmt(f, 'cpu_minutes', '{:.1f}')} |")
     return lock, swing, model
@@ -225,7 +237,9 @@ def commit():
 def page(results, run):
     lock, swing, model = rows(results)
     n_lock = sum(1 for _, _, r in results if r["locked"])
-    missed = [label(p) for p, _, r in results if not r["locked"]]
+    unlocked = [label(p) for p, _, r in results if r["locked"] is False]
+    stopped = [label(p) for p, _, r in results if r["locked"] is None and r["stopped"] != "before it began"]
+    not_run = [label(p) for p, _, r in results if r["stopped"] == "before it began"]
     cpu = sum(r["figs"].get("cpu_minutes", 0.0) for p, src, r in results if src.startswith("this sweep"))
     made, wall_s = run["made"], run["wall_s"]
     out = [
@@ -244,7 +258,9 @@ def page(results, run):
         "the diodes' tt section.",
         "",
         f"**{n_lock} of {len(results)} points locked.**"
-        + (f" Not locked: {', '.join(missed)}." if missed else ""),
+        + (f" The loop ran and did not lock: {', '.join(unlocked)}." if unlocked else "")
+        + (f" The bench stopped before the loop was judged: {', '.join(stopped)}." if stopped else "")
+        + (f" Not run: {', '.join(not_run)}." if not_run else ""),
         "",
         f"This sweep simulated {made} points in {wall_s / 60:.0f} minutes of wall time, "
         f"{cpu:.0f} CPU minutes (the benches' own cpu_minutes). The source column names where a "
@@ -281,12 +297,15 @@ def page(results, run):
         "",
         "Cold start: the model's, in us. Settling: the model's / the transistors' after the "
         "reference phase step, and their difference in % of the transistors'; phase: the settled "
-        "shift's difference in %. Bands: the preset (the band that holds 3.2 GHz nearest its "
-        "middle), the model's band search, and the band it tunes in after the rail rule.",
+        "shift's difference in %. Codes: the transistor loop's mean DAC code over its last periods "
+        "against its own detector's zero (the code where its P - F is nil, from the loop's reading "
+        "and the pull deck's point in the same lock state), the preset held against the loop's own "
+        "steady state. Bands: the preset (the band that holds 3.2 GHz nearest its middle), the "
+        "model's band search, and the band it tunes in after the rail rule.",
         "",
         "| point | cold start (us) | settling model / loop (ns) | settling error (%) | phase error (%) "
-        "| bands preset / search / tune | CPU (min) |",
-        "|---|---|---|---|---|---|---|",
+        "| loop code / detector zero | bands preset / search / tune | CPU (min) |",
+        "|---|---|---|---|---|---|---|---|",
     ] + model + [""]
     return "\n".join(out)
 

@@ -93,3 +93,25 @@ def test_an_empty_or_killed_log_is_a_stop_not_a_result():
     assert r["stopped"] == "after its last step" and "cpu_minutes" in r["why"]
     r = pvt.judge(LOCKED, -9)
     assert r["stopped"] and "exit -9" in r["why"]
+
+
+def test_a_reason_is_shortened_and_rooted():
+    long = "ngspice failed in /work/x/build/pvt/tt_1.14V_m40C/run/a.sp: " + "meas failed! " * 40 + "(exit 0)"
+    got = pvt.short(long)
+    assert got.startswith("ngspice failed in build/pvt/tt_1.14V_m40C/run/a.sp") and len(got) <= 240
+    assert got.endswith("...") and "(exit 0)" not in got
+
+
+def test_the_page_counts_locked_unlocked_stopped_and_not_run_points():
+    locked = pvt.judge(LOCKED, 0)
+    unlocked = pvt.judge(LOCKED.replace("locked = 1", "locked = 0").replace("loop_cycles_max = 32", "loop_cycles_max = 31"), 0)
+    stopped = pvt.judge("\n".join(LOCKED.splitlines()[:5]) + "\nnepilo_bench: no band\ncpu_minutes = 1\n", 1)
+    not_run = {"figs": {}, "stopped": "before it began", "locked": None, "device": None, "why": "no log"}
+    pts = [("tt", 1.14, -40), ("ss", 1.14, -40), ("ff", 1.26, 105), ("fs", 1.2, 27)]
+    run = {"made": 4, "wall_s": 600, "cmd": "python3 benches/pvt.py --jobs 7", "commit": "abc1234", "date": "2026-12-22 06:00 UTC"}
+    text = pvt.page([(p, "this sweep", r) for p, r in zip(pts, (locked, unlocked, stopped, not_run))], run)
+    assert "**1 of 4 points locked.**" in text
+    assert "did not lock: ss 1.14 V -40 C." in text
+    assert "stopped before the loop was judged: ff 1.26 V 105 C." in text
+    assert "Not run: fs 1.20 V 27 C." in text
+    assert "abc1234" in text and "| 0.267 (xnep.xosc.x4, Vgd) |" in text
