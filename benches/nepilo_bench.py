@@ -88,6 +88,8 @@ def block_decks(only=None):
         raise SystemExit("nepilo_bench: no block decks in benches/blocks/")
 
     def one(deck):
+        if deck.stem == "edge_gen_div":
+            return deck.stem, edge_gen_div_framed(deck)
         log = ngrun.run(deck.read_text(), RUN / "blocks" / deck.stem, CORNER, deck.stem)
         figs = figures(log, deck.stem + "_")
         if not figs:
@@ -95,6 +97,39 @@ def block_decks(only=None):
         return deck.stem, figs
 
     return dict(pool_map(one, decks))
+
+
+def edge_gen_div_framed(deck):
+    """edge_gen_div's block deck, framed as the logic frames: its codes are the framing rule's
+    for a divider chain that counts every clk1.6 cycle from the deck's defined start; where the
+    chain's start drops cycles (cml2cmos's AC-coupled first stage starting off its trip point),
+    every window comes as many cycles later against the reference and the deck's windows no
+    longer come one an interval (it prints no edge_gen_div_diff_ps, or a measure fails). Then
+    the deck runs again with the reference, sel and the codes' changes k clk1.6 cycles later
+    (.param tshift = k x 625 ps, k = 1 to 15), as the logic's framing steps its code, until
+    they do; the deck prints the shift (edge_gen_div_ref_shift_ps). Fails where no shift
+    frames it."""
+    text = deck.read_text()
+    missed = []
+    for k in range(16):
+        run_dir = RUN / "blocks" / (deck.stem if k == 0 else f"{deck.stem}_shift{k}")
+        try:
+            log = ngrun.run(set_params(text, tshift=f"{k * 625}p"), run_dir, CORNER, deck.stem)
+        except RuntimeError as e:
+            if "meas tran" not in str(e):
+                raise
+            missed.append(f"{k}: a measure failed")
+            continue
+        figs = figures(log, deck.stem + "_")
+        if "edge_gen_div_diff_ps" in figs:
+            if k:
+                print(f"# edge_gen_div: its windows came one an interval with the reference {k} "
+                      f"clk1.6 cycles later ({k * 625} ps; the chain's start dropped cycles); "
+                      f"before: {'; '.join(missed)}", flush=True)
+            return figs
+        missed.append(f"{k}: no window pair")
+    raise SystemExit("nepilo_bench: edge_gen_div's deck gave no window one an interval at any "
+                     "reference shift of 0 to 15 clk1.6 cycles")
 
 
 # ---- tuning curves --------------------------------------------------------------------

@@ -59,7 +59,9 @@
 *   edge_gen_div_open1_clk_ps below. Even codes take m in the first cycle of a pair (their m
 *   rises with the state register's output, one cycle after its load), odd codes in the second
 *   (m rises with bit 0, two cycles after the load). Measured (block deck, its defined start):
-*   code 15 opens 740 ps before the reference edge at tt (469 slow, 925 fast), code 0 one cycle
+*   code 15 opens 740 ps before the reference edge at tt (469 slow, 925 fast with the earlier
+*   beta-multiplier bias; 461 at slow with bias_beta's CTAT share, the deck's reference one
+*   clk1.6 cycle later: its Framing), code 0 one cycle
 *   later (625.3 to 626.3 ps), code 11 7.5 ns after code 15.
 *
 * Re-arm lockout: a selected match sets r1 at any sampling edge, but r1 holds itself only while

@@ -108,7 +108,7 @@ def test_the_page_counts_locked_unlocked_stopped_and_not_run_points():
     stopped = pvt.judge("\n".join(LOCKED.splitlines()[:5]) + "\nnepilo_bench: no band\ncpu_minutes = 1\n", 1)
     not_run = {"figs": {}, "stopped": "before it began", "locked": None, "device": None, "why": "no log"}
     pts = [("tt", 1.14, -40), ("ss", 1.14, -40), ("ff", 1.26, 105), ("fs", 1.2, 27)]
-    run = {"made": 4, "wall_s": 600, "cmd": "python3 benches/pvt.py --jobs 7", "commit": "abc1234", "date": "2026-12-22 06:00 UTC"}
+    run = [{"points": ["a", "b", "c", "d"], "wall_s": 600, "cmd": "python3 benches/pvt.py --jobs 7", "commit": "abc1234", "date": "2026-12-22 06:00 UTC"}]
     text = pvt.page([(p, "this sweep", r) for p, r in zip(pts, (locked, unlocked, stopped, not_run))], run)
     assert "**1 of 4 points locked.**" in text
     assert "did not lock: ss 1.14 V -40 C." in text

@@ -22,8 +22,19 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   from tr0 + 35 ns; ff = fp + 12 mod 16 = 11, then 12 from tr0 + 47 ns (each changes while
 *   sel does not select it, sel = 0 from tr0 + 30.04 ns and 1 from tr0 + 40.04 ns, 3 ns or more
 *   from sel's changes, fp inside the current's four periods and ff after them, as before;
-*   they changed at tr0 + 40 and + 50 ns when sel toggled at the falling edges). Code 15 is the framing rule's code for this deck's
-*   start at every corner (edge_gen_div_frame_code below).
+*   they changed at tr0 + 40 and + 50 ns when sel toggled at the falling edges). Code 15 is the
+*   framing rule's code for this deck's start (edge_gen_div_frame_code below) where the chain
+*   counts every clk1.6 cycle from the defined start.
+* Framing (tshift): where the chain's start drops clk1.6 cycles, every window comes that many
+*   cycles later against the reference, P's match comes after sel's change and the windows are
+*   not one an interval. The bench (benches/nepilo_bench.py, edge_gen_div_framed) then runs the
+*   deck again with tr0, and with it the reference, sel and the codes' changes, tshift = k x 625
+*   ps later (k = 1 to 15), as the logic's framing steps its code, until they are; the 3.2 GHz
+*   stand-in is 2 tank cycles a clk1.6 cycle, so the reference keeps its phase to the tank. At
+*   slow with bias_beta's CTAT share (its lower current gives div_cml2 less swing and cml2cmos's
+*   AC-coupled first stage starts off its trip point) the chain drops one cycle: k = 1, the
+*   windows as at the other corners (frame code 15, P1 opening 461 ps before the reference
+*   edge; hand runs of 2026-12-22). Printed: edge_gen_div_ref_shift_ps.
 * Tank stand-in (the same in the div_cml2, cml2cmos, edge_gen_div and detector decks): a 3.2 GHz
 *   differential sine at vdd common mode, each side through half the tank's resistance at
 *   resonance, at the swing of the loop's tank at the corner, by corner (.param vtk, rtk, keyed
@@ -178,7 +189,12 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   read the model's figures within 0.006 ps (diff), 0.06 ps (widths), 0.05 ps (fs delay) and
 *   0.24 ps (the opening after clk1.6), every opening and closing within 0.33 ps, the frame
 *   code the same, at half the CPU time (195 and 181 s against 6.3 to 6.6 minutes).
-.param tr0=3.108n
+* tshift: the reference, sel and the codes' changes (all from tr0) later by a whole number of
+* clk1.6 cycles, set by the bench where the chain's start drops cycles (the header, Framing)
+.param tshift=0
+.param tr0={3.108n+tshift}
+.csparam tr0c={tr0}
+.csparam tshiftc={tshift}
 vdd vdd 0 {vdd}
 vdde vdde 0 {vdd}
 * tank stand-in: a 3.2 GHz sine at vdd common mode, each side through half the tank's
@@ -272,7 +288,10 @@ cl_fs fs 0 2f
 .nodeset v(xdc.xdiv.tm)=0.3 v(xdc.xdiv.ts)=0.3
 .option method=trap
 .control
-let tr0 = 3.108n
+let tr0 = tr0c
+set s_tr0 = $&tr0c
+let edge_gen_div_ref_shift_ps = tshiftc*1e12
+echo "edge_gen_div_ref_shift_ps = $&edge_gen_div_ref_shift_ps"
 let tend = tr0 + 62n
 set s_tend = $&tend
 tran 1p $s_tend 0 5p
@@ -280,7 +299,7 @@ let vh = 0.5*v(vdd)[0]
 let vtk = v(inp)-v(inn)
 let vtank = (vecmax(vtk)-vecmin(vtk))/4*1000
 echo "edge_gen_div_vtank_mv = $&vtank"
-let tr0 = 3.108n
+let tr0 = $s_tr0
 let tend = tr0 + 62n
 * one window in each interval between falling edges: P1, F1, P2, F2 (codes 15 and 11), P3, F3
 * (codes 0 and 12); sel's change that selects it comes at the rising edge before the interval's
