@@ -247,8 +247,22 @@
 *   slow    31, 0 V             1.288             1.381
 *   Every device within 1.65 V; the least margin 14 mV (fast, band 0, vtune 0, after a pulse far
 *   from the lock point); the largest are always a varactor's gate to channel (vtune 0) or an
-*   off band switch (DAC top). The locked loop's own figure is worst_vmargin_v of the loop
-*   bench, not run on this core. The schematic's figures at the earlier sizes (fixed MIM
+*   off band switch (DAC top). (These runs with the beta multiplier alone, 40.0 uA at fast.)
+*   With bias_beta's CTAT share, at the band the loop takes at each 1.26 V point of the PVT
+*   sweep and vtune 0, the DAC's bottom (hand runs of the same kind, 2026-12-22: one pulse of
+*   the block deck at 8 positions 37 ps apart from 8.0 ns, window 0.05 to 2.15 ns after the
+*   reference edge; free running 8.5 to 10 ns; the least margin to 1.65 V, always varactor
+*   x38's gate to channel):
+*   point             band  ib_osc uA  free running  one pulse   (beta multiplier alone)
+*   ff 1.26 V -40 C   20    46.2       0.152 V       0.050 V     (40.0 uA: 0.185, 0.082)
+*   ff 1.26 V 105 C   19    47.0       0.167         0.072       (69.5 uA: 0.059, -0.025)
+*   tt 1.26 V -40 C   13    43.7       0.165         0.067       (33.5 uA: 0.222, 0.122)
+*   fs 1.26 V -40 C   13    41.3       0.176         0.077
+*   (fast band 0, vtune 0, not a band the loop takes at fast: 0.086, 0.001.) With the beta
+*   multiplier alone, one pulse at ff, 1.26 V, 105 C took the varactor 25 mV over the rating
+*   and the free-running tank within 59 mV of it; with the CTAT share every point of the sweep
+*   keeps 0.15 V free running and 0.05 V after a pulse far from the lock point. The locked
+*   loop's own figure is worst_vmargin_v of the loop bench at each point (docs/pvt.md). The schematic's figures at the earlier sizes (fixed MIM
 *   26.61u, coupling caps 18.2 pF, 36 tail units) are in the failure note "osc_core: the tank's
 *   device voltages over the thin-oxide rating".
 .subckt osc_core outp outn vtune inj b0 b1 b2 b3 b4 ibias vdd vss

@@ -238,8 +238,9 @@ short (the figures are in the tables above and in the datasheet):
   the tank side of the loop's circuit with injection on, for the model's injection pull), the
   pull-step deck (benches/pull_step.sp: the same with a reference step, for the model's memory
   part, run only where that part is handed over), the trim deck (benches/trim.sp: the loop's circuit with the logic held at one code and one frame
-  code, for the PVT sweep), the sweep over
-  process, supply and temperature (benches/pvt.py, `make pvt`, writes docs/pvt.md),
+  code, run by hand), the sweep over
+  process, supply and temperature (benches/pvt.py, `make pvt`: the loop bench at fourteen
+  points, writes docs/pvt.md),
   measurement code (benches/measure.py), the model's parameters from the block decks and the
   model against the transistors (benches/model_params.py), the clock-domain crossing check on
   the synthesised logic (benches/crossings.py).

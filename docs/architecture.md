@@ -86,8 +86,8 @@ falling k-1        rise k, pulse 0.115..0.21 ns        falling k                
   of a pair count with one dith ("GRO TDC code").
 - Before these blocks, the windows came from edge_gen, armed by the reference edge through a
   synchroniser on clk1.6, and the pulse from inj_pulse, about 1.9 ns after the reference edge
-  through an RC delay; the TDC was read at the rising edges. docs/pvt.md and the failure notes
-  of that time describe that design.
+  through an RC delay; the TDC was read at the rising edges. The failure notes of that time
+  describe that design (docs/pvt.md is the loop bench on this one).
 
 ## Correlated double sampling and the loop
 - Let P and F be the TDC's fine counts of a post-injection and a free window. P - F = Delta is
@@ -407,9 +407,12 @@ through a synchroniser on clk1.6; ports clk ref sel win vdd vss), are no longer 
 | cml_buf | inp inn outp outn ibias vdd vss | into 100 fF differential |
 
 ### Bias
-bias_beta's PMOS mirror outputs source a reference current (100 uA at typical) into the
-client's `ibias` port; each client has its own diode-connected NMOS there and mirrors it to its
-tails with a ratio its header gives.
+bias_beta's PMOS mirror outputs source a reference current (100 uA at typical; ib_osc 41.7
+uA) into the client's `ibias` port; each client has its own diode-connected NMOS there and
+mirrors it to its tails with a ratio its header gives. The reference is the sum of a beta
+multiplier's current, which rises with temperature, and a Vgs/R current, which falls with it:
+the tank is current-limited, so its swing follows the tail current, and the sum holds it
+within -8 % and +13 % over process, supply and temperature (bias_beta's header).
 
 ### GRO TDC code
 The ring has five inverting stages s0 -> s1 -> s2 -> s3 -> s4 -> s0, running while win is

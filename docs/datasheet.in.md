@@ -77,9 +77,11 @@ Every check that judged nothing, and what each check left out, as signoff's repo
   oscillator gain, TDC step and offset, the detector's windows, injection strength, the DAC's
   range and filter, and the injection's pull (benches/pull.sp). The loop's own detector reading
   gives the detector's zero as the check of the model's code (the lock table below).
-- bias_beta, a beta multiplier with a start-up branch, sets the currents: ib_osc
+- bias_beta, a beta multiplier (its current rising with temperature) summed with a Vgs/R
+  branch (falling with it), with a start-up branch, sets the currents: ib_osc
   {{blocks.bias_beta_iosc_ua}}, into 32 tail units of osc_core; ib_div and ib_buf for the
-  divider and the output buffer.
+  divider and the output buffer. Over the PVT sweep's fourteen points (docs/pvt.md) ib_osc stays
+  within -8 % and +13 % of its typical value, so the tank's swing does too.
 
 ## Lock at each corner
 The state that the transistor loop reached at each corner (bench loop, extracted), from the
