@@ -115,3 +115,13 @@ def test_the_page_counts_locked_unlocked_stopped_and_not_run_points():
     assert "stopped before the loop was judged: ff 1.26 V 105 C." in text
     assert "Not run: fs 1.20 V 27 C." in text
     assert "abc1234" in text and "| 0.267 (xnep.xosc.x4, Vgd) |" in text
+
+
+def test_a_model_check_that_stops_the_bench_is_named_by_its_own_words():
+    text = "\n".join(LOCKED.splitlines()[:5]) + ("\nnepilo_bench: the model's case coldstart exited with 1: nepilo_model: case "
+            "coldstart, parameters x.params; [79722000000] %Fatal: nepilo_checks.sv:192: Assertion failed in "
+            "model_top.u_chk.a_win_closed: nepilo_model: assertion failed: a window open at the TDC read at 79722000000 fs; "
+            "%Error: x\ncpu_minutes = 3\n")
+    r = pvt.judge(text, 1)
+    assert r["stopped"] == "the model's parameters"
+    assert "the model's check failed: a window open at the TDC read" in r["why"] and "%Error" not in r["why"]

@@ -209,11 +209,15 @@ short (the figures are in the tables above and in the datasheet):
 - signoff labels every row of the blocks and loop benches 'on the schematic' although their
   netlist holds osc_core's extraction (tool_status_view); the Source column reads each bench's
   own netlist.
-- The sweep over process, supply and temperature (`make pvt`, docs/pvt.md) was made on the
-  earlier framing and the schematic core and has not been rerun; the three corners of the
-  limits pair slow process with hot and low supply and fast with cold and high, which are not
-  the extremes of the beta multiplier's current. By hand (outside signoff) the benches take
-  the schematics, whose bands lie higher than the drawing's.
+- Over process, supply and temperature (`make pvt`, docs/pvt.md: the loop bench at fourteen
+  points, not a gate of CI) the loop locks at 13 of the 14 points. At ss, 1.14 V, -40 C the
+  bench stops in the model's cold start: the model's framing found no set at DAC codes 128, 64
+  and 192, took one at code 0, and a pair later read the TDC with a window open (the model's
+  check a_win_closed), so the transistor loop, which starts from the model's codes, was not
+  run there (docs/failures/pvt-bias-swing.md). The sweep's block decks take the tank
+  stand-in's swing of the corner with the same supply (1.14 V slow, 1.26 V fast), not the
+  point's own. By hand (outside signoff) the benches take the schematics, whose bands lie
+  higher than the drawing's.
 - The detector is judged on 10 mismatch samples at tt only.
 - The co-simulated logic runs in start mode (straight to tuning from the preset codes and the
   frame code) in the transistor loop; its band search, framing, sequencer and lock detector
