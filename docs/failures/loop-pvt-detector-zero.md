@@ -1,5 +1,9 @@
 # Loop: over process, supply and temperature the detector's zero is not found everywhere
 
+(This note is about the sweep as it stood on 2026-12-19, on the earlier framing. `make pvt` now
+runs the whole loop bench at fourteen points; its results and misses are in docs/pvt.md and
+docs/failures/pvt-bias-swing.md.)
+
 Symptom: earlier runs of the loop bench at points between and beyond the corners (with the
 earlier trim deck: third period, windows from rising clk1.6 crossings) found P - F negative at
 every code tried at one point, not monotonic at another, a slope of about 7 ps a code at a
