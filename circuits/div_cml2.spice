@@ -39,17 +39,18 @@
 *   gates and the output port 20 um (3 fF).
 *
 * Measured (schematic, benches/blocks/div_cml2.sp: its tank stand-in, a 3.2 GHz sine at the
-* drawn oscillator core's swing, 210.6 mV (tt), 223.6 mV (slow), 209.1 mV (fast) peak per side,
-* through half the tank's resistance at resonance (233.5, 233, 230 ohm); the real bias_beta into
-* ibias; loaded by cml2cmos, whose clk1.6 carries the first div_tspc2's clk, the routes and
-* edge_gen_div's first clock inverter as in the level above; hand runs in the work tree,
-* 2026-12-21, python3 benches/ngrun.py benches/blocks/div_cml2.sp --corner C, build/run/div_C):
+* drawn oscillator core's swing with bias_beta's temperature-compensated current, 207.7 mV (tt),
+* 176.6 mV (slow), 243.1 mV (fast) peak per side, through half the tank's resistance at
+* resonance (233.5, 233, 230 ohm); the real bias_beta into ibias; loaded by cml2cmos (its 2u/4u
+* first stage), whose clk1.6 carries the first div_tspc2's clk, the routes and edge_gen_div's
+* first clock inverter as in the level above; hand runs, 2026-12-22, python3 benches/ngrun.py
+* benches/blocks/div_cml2.sp --corner C, build/run/div_C):
 *   corner  fout GHz  swing mV (diff peak)  out cm mV  idd mA  cin fF per side
-*   tt      1.600     329.2                 963.9      0.720   9.20
-*   slow    1.600     349.5                 881.7      0.712   8.86
-*   fast    1.600     307.4                 1044.3     0.730   9.60
+*   tt      1.600     317.1                 966.3      0.712   9.23
+*   slow    1.600     279.8                 918.3      0.612   8.88
+*   fast    1.600     349.6                 1015.2     0.828   9.61
 *   idd is the vdd pin; the 0.1 mA reference comes from bias_beta on top. The deck's header
-*   compares these with its earlier stand-in at the schematic core's swing.
+*   gives the same runs with cml2cmos's earlier first stage and with the earlier stand-in.
 * Divide range, least input and self-oscillation: table in the header of
 *   benches/blocks/div_cml2.sp (development sweeps of that deck, with the earlier stand-in).
 *   In short, with 0.4 V peak per side it divides from 0.3 to 6.5 GHz (tt), 0.4 to 6.0 GHz (slow), 0.3 to 6.5 GHz (fast);

@@ -248,10 +248,11 @@
 *   inverters 12, r1..r5 with r4n, wi and the output NOR 57, framing sampler 48).
 *
 * Simulated (schematic, with the estimated wire loads; hand runs of the block deck
-*   benches/blocks/edge_gen_div.sp through benches/ngrun.py, 2026-12-21, at the deck's 5 ps
-*   steps, run folders build/run/egd_tt, _slow, _fast of the work tree: the real divider chain
-*   from the deck's tank stand-in (a 3.2 GHz sine at the drawn oscillator core's swing at the
-*   loop's preset band of the corner, 210.6, 223.6, 209.1 mV peak a side, through half the
+*   benches/blocks/edge_gen_div.sp through benches/ngrun.py, 2026-12-22, at the deck's 5 ps
+*   steps, run folders build/run/egd_tt, _slow, _fast: the real divider chain, cml2cmos with its
+*   2u/4u first stage, from the deck's tank stand-in (a 3.2 GHz sine at the drawn oscillator
+*   core's swing at the loop's preset band of the corner with bias_beta's temperature-
+*   compensated current, 207.7, 176.6, 243.1 mV peak a side, through half the
 *   tank's resistance at resonance a side, 233.5, 233, 230 ohm; the deck's header), its ibias
 *   from the real bias_beta, the
 *   defined start state (gro_tdc's included), the reference into the real inj_pulse_edge, its
@@ -261,46 +262,53 @@
 *   codes 15 (P1, P2), 11 (F1, F2), 0 (P3) and 12 (F3); the deck prints each row as
 *   edge_gen_div_NAME):
 *                                                         tt      slow      fast
-*   width1_ps (sel = 1, code 15, two windows)          2544.88   2563.47   2532.87
-*   width0_ps (sel = 0, code 11, two windows)          2545.01   2563.68   2532.93
-*   diff_ps (sel 1 - sel 0, M = 12)                     -0.099    -0.170    -0.042
-*   width1_next_ps (code 0)                            2544.90   2562.58   2532.91
-*   width0_next_ps (code 12)                           2544.95   2562.58   2532.94
-*   diff_next_ps (code 0 - code 12, M = 12)             -0.044     0.000    -0.030
-*   diff_m11_ps (code 0 - code 11, M = 11)              -0.109    -1.105    -0.024
-*   open1_clk_ps (D: code 15 after its clk edge)        390.09    551.24    281.88
-*   open0_clk_ps (code 11)                              389.88    550.93    281.76
-*   close1_clk_ps (D + e: close after its clk edge)     434.89    614.58    314.72
-*   close0_clk_ps                                       434.89    614.61    314.69
-*   open1_ref_ps (code 15 after t_ref)                  -741.2    -478.7    -925.3
-*   open1_ref_next_ps (code 0)                          -115.8     147.7    -300.0
-*   step1_ps (code 15 -> 0)                             625.35    626.39    625.26
-*   open0_ref_ps (code 11 after t_ref)                  6758.6    7021.0    6574.6
-*   open0_ref_next_ps (code 12)                         7384.1    7647.7    7199.9
-*   step0_ps (code 11 -> 12)                            625.51    626.70    625.34
-*   setup_ps (m's rise to r1's sampling edge)            284.4     151.5     378.2
-*   hold_ps (sampling edge to m's fall)                  261.2     368.4     190.6
-*   sel_m_ps (sel's change to the match; sel then     1213.0    1535.3     988.7
-*     40 ps after the falling edge)
-*   m1_ref_ps (P's match after t_ref)                  -1246.0    -923.8   -1470.0
-*   m0_ref_ps (F's match after t_ref)                   6254.2    6576.4    6030.0
-*   glitch_mv (highest win outside)                       46.5      46.3      50.0
-*   dip_mv (lowest win inside, below vdd)                 35.7      68.8      18.5
-*   ti_ps (t_ref to the pulse)                           153.2     208.2     115.4
+*   width1_ps (sel = 1, code 15, two windows)          2544.89   2563.49   2532.88
+*   width0_ps (sel = 0, code 11, two windows)          2545.01   2563.71   2532.94
+*   diff_ps (sel 1 - sel 0, M = 12)                     -0.099    -0.169    -0.048
+*   width1_next_ps (code 0)                            2544.91   2562.44   2532.92
+*   width0_next_ps (code 12)                           2544.92   2562.23   2532.96
+*   diff_next_ps (code 0 - code 12, M = 12)             -0.016     0.210    -0.039
+*   diff_m11_ps (code 0 - code 11, M = 11)              -0.110    -1.270    -0.022
+*   open1_clk_ps (D: code 15 after its clk edge)        389.63    549.67    281.60
+*   open0_clk_ps (code 11)                              389.42    549.36    281.48
+*   close1_clk_ps (D + e: close after its clk edge)     434.42    613.03    314.44
+*   close0_clk_ps                                       434.43    613.06    314.43
+*   open1_ref_ps (code 15 after t_ref)                  -760.8    -499.7    -940.2
+*   open1_ref_next_ps (code 0)                          -135.5     126.9    -315.0
+*   step1_ps (code 15 -> 0)                             625.34    626.53    625.25
+*   open0_ref_ps (code 11 after t_ref)                  6739.0    7000.0    6559.7
+*   open0_ref_next_ps (code 12)                         7364.5    7627.1    7185.0
+*   step0_ps (code 11 -> 12)                            625.52    627.03    625.32
+*   setup_ps (m's rise to r1's sampling edge)            278.1     142.1     374.0
+*   hold_ps (sampling edge to m's fall)                  261.0     368.0     190.4
+*   sel_m_ps (sel's change to the match; sel now     6193.2    6513.8    5973.7
+*     40 ps after the rising edge)
+*   m1_ref_ps (P's match after t_ref)                  -1265.8    -945.3   -1485.1
+*   m0_ref_ps (F's match after t_ref)                   6234.4    6554.9    6015.0
+*   glitch_mv (highest win outside)                       46.5      46.3      50.1
+*   dip_mv (lowest win inside, below vdd)                 35.9      67.6      18.5
+*   ti_ps (t_ref to the pulse)                           153.2     208.2     115.3
 *   fs_delay_ps (D_s: pulse to sck)                      119.2     167.9      86.0
-*   ts_after_open_ps (t_s after P1 opens)               1014.3     855.6    1127.5
-*   ts_before_close_ps                                  1530.5    1707.8    1405.3
-*   ti_after_open_ps (t_i after P1 opens)                895.0     687.5    1041.3
-*   ti_before_close_ps                                  1649.8    1875.8    1491.5
-*   close1_before_fall_ps (P1 closes before 5 ns)       3196.4    2915.4    3392.4
-*   open0_after_fall_ps (F1 opens after 5 ns)           1758.6    2021.0    1574.6
-*   close0_before_fall_ps (F1 closes before 15 ns)      5696.4    5415.3    5892.5
-*   close0_before_pulse_ps (F1 closes before the pulse)     850.2     624.2    1008.5
+*   ts_after_open_ps (t_s after P1 opens)               1034.0     876.5    1142.4
+*   ts_before_close_ps                                  1510.8    1686.9    1390.4
+*   ti_after_open_ps (t_i after P1 opens)                914.6     708.5    1056.3
+*   ti_before_close_ps                                  1630.2    1854.9    1476.5
+*   close1_before_fall_ps (P1 closes before 5 ns)       3216.0    2936.3    3407.4
+*   open0_after_fall_ps (F1 opens after 5 ns)           1739.0    2000.0    1559.7
+*   close0_before_fall_ps (F1 closes before 15 ns)      5716.0    5436.3    5907.4
+*   close0_before_pulse_ps (F1 closes before the pulse)     869.9     645.1    1023.5
 *   frame_code (the rule's code)                            15        15        15
 *   frame_codes_held                                         4         4         4
 *   fs_in_v (fs after P1's pulse, V)                     1.200     1.140     1.260
-*   fs_out_v (fs a period later, V)                   -1.8e-08   6.7e-07   5.2e-07
-*   idd_ua (block supply, four periods)                  253.4     234.4     274.8
+*   fs_out_v (fs a period later, V)                    1.5e-06   6.6e-07   3.1e-07
+*   idd_ua (block supply, four periods)                  254.5     235.3     276.0
+*   The table before (2026-12-21: the stand-in of the beta multiplier alone, 210.6, 223.6,
+*   209.1 mV, cml2cmos's earlier 1u/2u first stage, sel 40 ps after the falling edge) read
+*   open1_ref -741.2 / -478.7 / -925.3 ps and ti_after_open 895.0 / 687.5 / 1041.3 ps; the
+*   other rows but sel_m (sel's new timing) moved by less than 25 ps. With the present stand-in
+*   and the earlier cml2cmos the
+*   deck at slow needed its reference one clk1.6 cycle later (the chain's start dropped one:
+*   nepilo_bench.py, edge_gen_div_framed); with the present cml2cmos it frames at once.
 *   The widths exceed four cycles by e = 33 to 64 ps (close_clk - open_clk), common to both
 *   windows; 15 is the framing rule's code for this start at every corner (frame_code), four
 *   codes holding the sample. Nothing above 51 mV outside the windows (glitch_mv), fs after

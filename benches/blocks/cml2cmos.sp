@@ -95,25 +95,25 @@ cml2cmos characterisation: a real div_cml2 in, clk1.6 into a real div_tspc2 and 
 * A figure whose measure did not run is not printed.
 * Run: python3 benches/ngrun.py benches/blocks/cml2cmos.sp --corner tt|slow|fast --dir RUNFOLDER
 * Measured (schematic div_cml2, cml2cmos and loads, the stand-in at the drawn core's swing
-*   above; hand runs of this deck, 2026-12-21, build/run/c2c_tt, c2c_slow, c2c_fast, 4.5 to 6.2
-*   CPU s each), and in brackets the deck before, with the stand-in at the schematic core's
-*   swing (235.6, 247.7, 231.8 mV a side; build/run/new_cml2cmos_*, the same day):
+*   above; hand runs of this deck, 2026-12-22, build/run/c2c_tt, c2c_slow, c2c_fast), and in
+*   brackets the same deck with cml2cmos's earlier stage 1 (1u/2u; its header says why it
+*   became 2u/4u):
 *     figure           tt                slow              fast
-*     vin_mv           332.5 (337.8)     354.0 (359.5)     309.1 (313.4)
-*     vtank_mv         210.3 (235.3)     223.4 (247.5)     208.8 (231.5)
+*     vin_mv           320.4 (328.4)     283.4 (290.6)     350.3 (354.4)
+*     vtank_mv         207.4 (207.4)     176.4 (176.4)     242.8 (242.7)
 *     fout_ghz         1.600 (1.600)     1.600 (1.600)     1.600 (1.600)
-*     duty_pct         50.31 (50.29)     50.30 (50.17)     50.57 (50.61)
-*     low_v            -0.028 (-0.028)   -0.022 (-0.023)   -0.029 (-0.029)
-*     high_v           1.242 (1.243)     1.173 (1.174)     1.303 (1.304)
-*     idd_ua           170.1 (170.5)     138.3 (138.9)     206.0 (206.0)
-*     delay_ps         183.6 (183.2)     280.2 (279.4)     111.7 (111.8)
-*     delay_rise_ps    181.8 (181.5)     278.6 (278.2)     109.1 (109.0)
-*     delay_fall_ps    185.4 (184.9)     281.8 (280.5)     114.4 (114.6)
-*     trise_ps         24.4 (24.3)       39.6 (39.2)       17.6 (17.5)
-*     tfall_ps         22.1 (21.9)       36.3 (35.7)       16.0 (16.0)
-*     settle_ns        1.974 (1.974)     2.704 (2.704)     1.901 (1.901)
+*     duty_pct         50.16 (50.32)     50.12 (50.68)     50.28 (50.35)
+*     low_v            -0.033 (-0.028)   -0.027 (-0.018)   -0.033 (-0.031)
+*     high_v           1.250 (1.242)     1.179 (1.166)     1.310 (1.306)
+*     idd_ua           195.3 (169.9)     155.4 (132.8)     245.7 (206.4)
+*     delay_ps         162.3 (184.3)     258.9 (296.0)     94.5 (108.4)
+*     delay_rise_ps    160.8 (182.5)     257.8 (293.3)     92.7 (106.3)
+*     delay_fall_ps    163.7 (186.1)     260.0 (298.7)     96.3 (110.5)
+*     trise_ps         22.9 (24.5)       35.4 (45.5)       16.7 (17.2)
+*     tfall_ps         20.6 (22.1)       32.2 (42.6)       15.0 (15.6)
+*     settle_ns        1.954 (1.975)     2.687 (2.721)     1.885 (1.896)
 *     edges            16 (16)           16 (16)           16 (16)
-*   duty_min_pct, duty_max_pct: 50.30, 50.33 (tt); 50.26, 50.38 (slow); 50.56, 50.58 (fast).
+*   duty_min_pct, duty_max_pct: 50.14, 50.17 (tt); 50.10, 50.14 (slow); 50.26, 50.29 (fast).
 vsup vdd 0 {vdd}
 vdiv vddd 0 {vdd}
 vdut vddc 0 {vdd}

@@ -65,17 +65,19 @@ div_cml2 characterisation: 3.2 GHz tank-like drive, 1.6 GHz output
 * the quadrature part of the fundamental of the inp current, (v(sp) - v(inp))/rtk, over the
 * fundamental of v(inp), over 32 input cycles).
 * Run: python3 benches/ngrun.py benches/blocks/div_cml2.sp --corner tt|slow|fast
-* Measured (schematic div_cml2 and cml2cmos, the stand-in at the drawn core's swing above; hand
-*   runs of this deck, 2026-12-21, build/run/div_tt, div_slow, div_fast, 3.7 to 6.5 CPU s each),
-*   and in brackets the deck before, with the stand-in at the schematic core's swing (235.6,
-*   247.7, 231.8 mV a side; build/run/new_div_cml2_*, the same day):
+* Measured (schematic div_cml2 and cml2cmos, the stand-in at the drawn core's swing above, with
+*   bias_beta's temperature-compensated current; hand runs of this deck, 2026-12-22,
+*   build/run/div_tt, div_slow, div_fast), and in brackets the same deck with cml2cmos's
+*   earlier 1u/2u stage 1 (its header says why it became 2u/4u):
 *     corner  fout GHz  swing mV        vcm mV           idd mA          cin fF        vtank mV
-*     tt      1.600     329.2 (335.2)   963.9 (963.6)    0.720 (0.721)   9.20 (9.23)   210.3 (235.3)
-*     slow    1.600     349.5 (355.8)   881.7 (881.3)    0.712 (0.713)   8.86 (8.89)   223.4 (247.5)
-*     fast    1.600     307.4 (312.3)   1044.3 (1044.1)  0.730 (0.730)   9.60 (9.63)   208.8 (231.5)
-*   The drive about 10 % lower takes 1.6 to 1.8 % off the output's swing: the divider limits.
-*   vtank is within 0.2 % of the source's swing. idd and the common mode follow bias_beta's
-*   ib_div (about 12 % over 100 uA at slow, 5 % under at fast), as before.
+*     tt      1.600     317.1 (325.0)   966.3 (966.5)    0.712 (0.712)   9.23 (9.20)   207.4 (207.4)
+*     slow    1.600     279.8 (288.4)   918.3 (918.3)    0.612 (0.612)   8.88 (8.85)   176.4 (176.4)
+*     fast    1.600     349.6 (354.5)   1015.2 (1015.0)  0.828 (0.828)   9.61 (9.59)   242.7 (242.7)
+*   cml2cmos's larger first stage takes 1.4 to 3.0 % off the output's swing. Against the
+*   stand-in of the beta multiplier alone (210.3, 223.4, 208.8 mV a side, the runs of
+*   2026-12-21 with the earlier cml2cmos): 329.2, 349.5, 307.4 mV of swing, 963.9, 881.7,
+*   1044.3 mV of common mode and 0.720, 0.712, 0.730 mA; the swing follows the drive and
+*   ib_div, and idd and the common mode follow ib_div.
 *
 * Development sweeps (this deck with the drive's frequency and amplitude changed, the same
 * cml2cmos load, but the deck's earlier stand-in: the sine through 100 ohm per side and an ideal

@@ -32,9 +32,11 @@ edge_gen_div characterisation: windows framed by the divider's state, their widt
 *   ps later (k = 1 to 15), as the logic's framing steps its code, until they are; the 3.2 GHz
 *   stand-in is 2 tank cycles a clk1.6 cycle, so the reference keeps its phase to the tank. At
 *   slow with bias_beta's CTAT share (its lower current gives div_cml2 less swing and cml2cmos's
-*   AC-coupled first stage starts off its trip point) the chain drops one cycle: k = 1, the
-*   windows as at the other corners (frame code 15, P1 opening 461 ps before the reference
-*   edge; hand runs of 2026-12-22). Printed: edge_gen_div_ref_shift_ps.
+*   AC-coupled first stage starts off its trip point) the chain dropped one cycle with
+*   cml2cmos's earlier 1u/2u first stage: k = 1, the windows as at the other corners (frame code
+*   15, P1 opening 461 ps before the reference edge; hand runs of 2026-12-22). With its 2u/4u
+*   first stage the deck frames at k = 0 at tt, slow and fast (hand runs of 2026-12-22; the PVT
+*   page gives each point's k). Printed: edge_gen_div_ref_shift_ps.
 * Tank stand-in (the same in the div_cml2, cml2cmos, edge_gen_div and detector decks): a 3.2 GHz
 *   differential sine at vdd common mode, each side through half the tank's resistance at
 *   resonance, at the swing of the loop's tank at the corner, by corner (.param vtk, rtk, keyed

@@ -37,7 +37,8 @@
 * edges of every output counted over 60 ns after 20 ns; current over 5 cycles of div;
 * with div_cml2 and cml2cmos as they stood on the day, so rerun when either changes; a run of
 * 2026-12-18, before edge_gen_div, so the stage outputs carried none of its inverters; not
-* rerun since):
+* rerun since, nor after cml2cmos's first stage went from 1u/2u to 2u/4u on 2026-12-22, which
+* took 25 uA more at tt in cml2cmos's own deck):
 *                                        tt      slow    fast
 *   div frequency (MHz)                  100     100     100    (every stage divides by 2)
 *   clk16 duty at vdd/2 (%)              49.3    49.0    49.7
