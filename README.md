@@ -211,10 +211,11 @@ short (the figures are in the tables above and in the datasheet):
   own netlist.
 - Over process, supply and temperature (`make pvt`, docs/pvt.md: the loop bench at fourteen
   points, not a gate of CI) the loop locks at 13 of the 14 points. At ss, 1.14 V, -40 C the
-  bench stops in the model's cold start: the model's framing found no set at DAC codes 128, 64
-  and 192, took one at code 0, and a pair later read the TDC with a window open (the model's
-  check a_win_closed), so the transistor loop, which starts from the model's codes, was not
-  run there (docs/failures/pvt-bias-swing.md). The sweep's block decks take the tank
+  model locks, but the transistor loop started from its code does not: the model's parabola
+  for band 8 misses that point's S-shaped tuning curve by 12 MHz near the loop's code, and the
+  tank runs about 14 MHz low, beyond what the injection holds
+  (docs/failures/pvt-ss-cold-tuning-curve.md; the two attempts before it,
+  docs/failures/pvt-bias-swing.md, cml2cmos-cold-cycle-drop.md). The sweep's block decks take the tank
   stand-in's swing of the corner with the same supply (1.14 V slow, 1.26 V fast), not the
   point's own. By hand (outside signoff) the benches take the schematics, whose bands lie
   higher than the drawing's.

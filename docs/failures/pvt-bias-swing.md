@@ -17,7 +17,8 @@ come from its command logs) showed them.
 - osc_core's start-up margin (gm/2 times the tank's resistance at band 31, vtune 0) and its
   device voltages at the loop's bands, free running and after one pulse far from the lock point,
   with each bias (osc_core's header).
-- Sweep 2, with the temperature-compensated bias: the same fourteen points (docs/pvt.md).
+- Sweep 2, with the temperature-compensated bias: the same fourteen points (below), and sweep 3
+  with cml2cmos's fix (docs/pvt.md).
 
 ## What sweep 1 found (beta multiplier alone)
 
@@ -92,8 +93,8 @@ shift search to free the cores for CI, so that point has no figure with this bia
    223.6 and 209.1 before.
 
 ## After
-Sweep 2 with the compensated bias (docs/pvt.md; 1ab97de, with the slow-process points run again
-at 0720689 after the deck's fix):
+Sweep 2 with the compensated bias (1ab97de, with the slow-process points run again at 0720689
+after the deck's fix; docs/pvt.md held it until sweep 3, below):
 
 | point | locked | ib_osc uA | tail uA | tank peak mV | div16 peak mV | device margin V | spur dBc | power mW | band / code |
 |---|---|---|---|---|---|---|---|---|---|
@@ -129,14 +130,18 @@ at 0720689 after the deck's fix):
   - power 10.18 / 8.45 / 12.33 mW;
   - device margin 0.268 / 0.359 / 0.184 V, against 0.267 / 0.332 / 0.203.
   - model_settling, already a listed miss, read 47.5 / 52.4 / 19.2 % against 24.9 / 56.2 / 18.2.
-- Still missed:
-  - ss, 1.14 V, -40 C (attempt 1: the deck's framing above). The deck now frames with the
-    reference six cycles later. The bench then stops in the model's cold start: the model's
-    framing found no set at DAC codes 128, 64 and 192, took one at code 0 and went to TUNE at
-    79.62 us, and at 79.72 us the model's check a_win_closed found a window open at the TDC
-    read.
-  - The transistor loop starts from the model's settled codes, so it was not run at this
-    point. Whether the design locks there is not known.
-  - Not yet done: the model's framing trace at this point (which code it took at DAC 0, and
-    where that code's windows lie against the falling edge with this point's frame_open_s of
-    558 ps and win_extra_s of 71 ps).
+- Still missed with this sweep: ss, 1.14 V, -40 C (attempt 1: the deck's framing above). The deck
+  framed with the reference six cycles later. The bench then stopped in the model's cold start:
+  the model's framing found no set at DAC codes 128, 64 and 192, took one at code 0 and went to
+  TUNE at 79.62 us, and at 79.72 us the model's check a_win_closed found a window open at the
+  TDC read. The transistor loop, which starts from the model's settled codes, was not run.
+
+## Attempt 2 at ss, 1.14 V, -40 C, and sweep 3
+The next run at that point (2026-12-22, at c67051b) showed the cause of the model's stop: the
+pull deck's clk1.6 lost a cycle after every pulse, so the model took a pull of 223 MHz. The
+fault was cml2cmos's first stage, now 2u/4u (docs/failures/cml2cmos-cold-cycle-drop.md).
+Sweep 3 ran every point again with that fix (`make pvt` on a clean clone at 605027c; docs/pvt.md
+holds its figures; the table above is sweep 2's). At ss, 1.14 V, -40 C the model now locks
+(74.8 us, band 8, code 108) and the transistor loop runs, but it does not lock: the model's
+curve for band 8 is 12 MHz off at that point
+(docs/failures/pvt-ss-cold-tuning-curve.md).
