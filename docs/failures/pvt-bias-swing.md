@@ -145,3 +145,14 @@ holds its figures; the table above is sweep 2's). At ss, 1.14 V, -40 C the model
 (74.8 us, band 8, code 108) and the transistor loop runs, but it does not lock: the model's
 curve for band 8 is 12 MHz off at that point
 (docs/failures/pvt-ss-cold-tuning-curve.md).
+
+Sweep 3 against sweep 2, at the 13 points that locked in both:
+- tank peak 350 to 482 mV (unchanged: the divider chain does not load the tank differently);
+- div_cml2's output into cml2cmos 276 to 347 mV mean, 266 mV at its least half-cycle (against
+  284 to 352 and 274: cml2cmos's larger first stage loads it more);
+- clk1.6 rail to rail at every point; device margin 0.184 to 0.359 V; power 8.48 to 13.42 mW
+  (about 0.03 mW more); spur -46.2 to -57.6 dBc;
+- the corners' figures in the sweep equal those of the clean-clone CI run at the same commit.
+- Time: for its first 106 minutes the sweep shared the 8 cores with that CI run. Its 824 CPU
+  minutes are twice sweep 2's 411, and its 165 minutes of wall time compare with 80 and 32
+  minutes for sweep 2's two runs.

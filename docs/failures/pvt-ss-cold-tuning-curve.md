@@ -19,8 +19,9 @@ Cause: the model's tuning curve for band 8 is wrong by about 12 MHz near the loo
   - 3.2051 GHz at 0.735 V (code 165, the preset);
   - 3.2088 GHz at the top, 1.1355 V (the tuning sweep, corrected).
 - So the curve rises 8.6 MHz over the first 0.52 V, 17 MHz over the next 0.22 V, and 3.7 MHz
-  over the last 0.40 V. It is an S, steep in the middle. At the other points the bands' curves
-  are convex, and the parabola holds them.
+  over the last 0.40 V. It is an S, steep in the middle. At the other 13 points the model's
+  curve missed the operating point's measured frequency by 4.1 MHz or less
+  (param_op_model_ferr_mhz: -0.9 to +4.1), and the loop locked.
 - The parabola through the three points puts 3.2 GHz near code 116. There the transistors run
   12 MHz low (param_op_model_ferr_mhz = 11.95). The model's pull deck and its settled code
   lie on that wrong part of the curve.
