@@ -102,6 +102,27 @@ def phase_at_ref(out_edges, ref_edges, t_out=T0):
     return ph - t_out * np.round((ph - ph[-1]) / t_out)
 
 
+def mid_shift(out_edges, ref_edges, n_last, t_out=T0):
+    """The time (0 to t_out) by which to move the last n_last + 1 reference edges so that the
+    output's crossings lie half an output period from them: T/2 less the circular mean of each
+    edge's time to its first crossing (modulo t_out). Counting crossings between edges that lie
+    within a few ps of a crossing can read a locked tank's period as 31 or 33 cycles; between
+    the moved edges it cannot."""
+    out_edges = np.asarray(out_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < n_last + 1 or n_last < 1:
+        raise MeasureError(f"{ref_edges.size} reference edges: {n_last} periods need {n_last + 1}")
+    if not (np.all(np.isfinite(out_edges)) and np.all(np.isfinite(ref_edges))) or out_edges.size < 1:
+        raise MeasureError("the edges must be finite and there must be output crossings")
+    last = ref_edges[-(n_last + 1):]
+    i = np.searchsorted(out_edges, last)
+    if np.any(i >= out_edges.size):
+        raise MeasureError("a reference edge has no output crossing after it")
+    a = 2 * np.pi * ((out_edges[i] - last) % t_out) / t_out
+    m = (np.angle(np.mean(np.exp(1j * a))) % (2 * np.pi)) / (2 * np.pi) * t_out
+    return float((m + t_out / 2) % t_out)
+
+
 def lock(out_edges, ref_edges, n_last=20, n_div=N_DIV, tol=0.02 * T0):
     """The specification's lock criterion over the last n_last reference periods.
 

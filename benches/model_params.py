@@ -26,16 +26,27 @@ Every key and where it comes from (this run, this corner):
   f_lo/mid/hi_hz.K   the tuning sweep's three points a band, by the correction rule (3 ps from
                      1.2 ns to 3 ps from 15 ns; points: band 0 at code 255, 8 at 0, 16 at the
                      middle, 24 at 255, 31 at 0, and the sweep's preset point)
+  f_code_hz.K.C      dense points of the band that the logic tunes in and its two neighbours:
+                     the sweep's deck at DENSE_CODES (every 16 codes), by the same rule, and the
+                     3 ps run at the preset point (dense_runs)
   vtune_lo/hi_v      dac_r2r8_vmin_v, _vmax_v;  dac_tau_s  dac_r2r8_tau_ns (step response)
   tdc_lsb/offset_s   gro_tdc_fit_lsb_ps, _fit_offset_ps (the line width = lsb * count + offset)
   tdc_dith_frac      gro_tdc_dith_pct / 100: the step's change with the logic's dither bit
   det_offset_s       edge_gen_div_diff_ps;  win_extra_s  edge_gen_div_width0_ps less four 625 ps
                      cycles;  frame_open_s  edge_gen_div_open1_clk_ps;  fs_delay_s
                      edge_gen_div_fs_delay_ps (edge_gen_div's block deck)
-  inj_strength       slope of the injection sweep's phase step at its rising zero
-  inj_curv           its curvature there per output cycle (the parabola's x^2 coefficient times
-                     the period): a pulse that meets the tank x cycles past the lock point
-                     moves it by inj_strength x + inj_curv x^2
+  inj_strength       the injection's strength in lock: the two pull runs' corrections a period
+                     against the tank's phase where their pulses meet it (lock_strength); the
+                     injection sweep's slope at its rising zero is the single pulse's, printed
+                     beside it (param_inj_single_slope)
+  inj_curv           the sweep's curvature there per output cycle (the parabola's x^2
+                     coefficient times the period), scaled as the strength: a pulse that meets
+                     the tank x cycles past the lock point moves it by inj_strength x +
+                     inj_curv x^2
+  inj_cmax_fast      the largest correction a pulse makes in lock, retarding a fast tank and
+  inj_cmax_slow      advancing a slow one: LOCK_EDGE_FAST and LOCK_EDGE_SLOW (the shares that the
+                     lock-range runs at tt showed) of the sweep's largest steps a side
+                     (step_extremes, from pulses further from the lock point: EXTREME_OFFSETS)
   inj_pull_hz        from the pull deck's P - F at the free-running 3.2 GHz code (its windows'
                      spans on clk1.6, without det_offset_s, which the model adds): locked, the
                      32 periods between injections and the injection's step make 10 ns, and P
@@ -44,8 +55,8 @@ Every key and where it comes from (this run, this corner):
   inj_pull_f_hz      the model's own free-running frequency at that code (the corrected
                      parabola); the pull is taken against it, so that the model's frequency
                      between pulses is the pull deck's there whatever the parabola's error
-  inj_pull_slope     the same at a second code, PULL_STEP codes towards the zero that P - F
-                     points to: the pull's change per Hz of free-running frequency (the pull
+  inj_pull_slope     the same at a second code, PULL_STEP codes above the first (below it at the
+                     DAC's top): the pull's change per Hz of free-running frequency (the pull
                      is a line through the two points; it is not the same at every code)
   inj_mem_tau_s      the coupling capacitors' memory (the model's (3a)): the pull-step deck
   inj_mem_gain       (benches/pull_step.sp, the pull deck's circuit at pull_op's band, code and
@@ -91,8 +102,10 @@ LOCK_GUESS = 17e-12     # the lock point sits about this far before a zero cross
 KEYS = ([f"f_{p}_hz.{k}" for k in range(N_BANDS) for p in ("lo", "mid", "hi")]
         + ["vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s", "det_offset_s",
            "win_extra_s", "inj_strength", "inj_curv", "inj_pull_hz", "inj_pull_f_hz", "inj_pull_slope", "t_inj_s",
-           "inj_lead_s", "frame_open_s", "fs_delay_s", "tdc_dith_frac", "inj_mem_gain",
+           "inj_lead_s", "frame_open_s", "fs_delay_s", "tdc_dith_frac", "inj_cmax_fast", "inj_cmax_slow",
+           "inj_mem_gain",
            "inj_mem_tau_s", "inj_mem_self"])
+DENSE_KEY = re.compile(r"^f_code_hz\.(?:[0-9]|[12][0-9]|3[01])\.(?:[0-9]{1,2}|1[0-9]{2}|2[0-4][0-9]|25[0-5])$")
 T_CLK16 = 625e-12       # clk1.6 period
 # the tuning sweep's largest step (benches/nepilo_bench.py's osc_freq sets it): the correction
 # runs' 'sweep' kind repeats the sweep's run exactly, so that the correction rule maps the
@@ -120,7 +133,7 @@ def window_params(egd):
             "win_extra_s": vals["edge_gen_div_width0_ps"] - WIN_CYCLES * T_CLK16,
             "frame_open_s": vals["edge_gen_div_open1_clk_ps"],
             "fs_delay_s": vals["edge_gen_div_fs_delay_ps"]}
-PULL_STEP = 12          # codes between the two pull points of the pull's line
+PULL_STEP = 8           # codes between the two pull points of the pull's line
 
 
 # ---- measurements (plain numbers in, MeasureError on an input that can't give the figure) ----
@@ -229,47 +242,64 @@ def inj_fit(positions, shifts, window=25e-12):
     return float(slope), float(x0 + z), curv
 
 
-def parabola(vts, f3):
-    """Coefficients (highest first) of the parabola through a band's three points."""
-    vts, f3 = _finite("parabola", vts, f3)
+# the tuning sweep's dense points: the oscillator deck at these DAC codes of the band that the
+# logic tunes in and its two neighbours (the model's (1): a band's straight lines through its
+# points; the varactors' S-shaped curve is flat near the DAC's ends and steep between, and three
+# points miss it between them by up to about 12 MHz)
+DENSE_CODES = tuple(range(16, 256, 16))
+
+
+def code_vtune(vts, code):
+    """The DAC's voltage at code (a real number; vts: the DAC's bottom, middle and top)."""
+    return float(vts[0]) + float(code) * (float(vts[2]) - float(vts[0])) / 255
+
+
+def curve(vts, f3, dense=None):
+    """A band's points in the order of vtune, as the model takes them (its equation (1)): the
+    three sweep points f3 at vts (the DAC's bottom, middle and top) and dense, {DAC code: Hz}
+    (the codes at the DAC's voltage, code_vtune). Returns (v, f) arrays."""
+    vts, f3 = _finite("curve", vts, f3)
     if vts.size != 3 or len(set(vts.tolist())) != 3:
-        raise measure.MeasureError("parabola: three distinct vtune points are needed")
-    return np.polyfit(vts, f3, 2)
+        raise measure.MeasureError("curve: three distinct vtune points are needed")
+    pts = {float(v): float(f) for v, f in zip(vts, f3)}
+    for code, f in (dense or {}).items():
+        if not 0 <= float(code) <= 255 or not math.isfinite(float(f)) or float(f) <= 0:
+            raise measure.MeasureError(f"curve: a dense point at code {code} is not usable")
+        pts[code_vtune(vts, code)] = float(f)
+    v = np.array(sorted(pts))
+    return v, np.array([pts[x] for x in v])
 
 
-def through_point(vts, f3, v, f):
-    """The band's three points (f3 at vts: the DAC's bottom, middle and top) with the middle one
-    moved so that the model's parabola through them passes through (v, f), a measured point
-    between them: the ends stay. The varactors' curve is flat near the DAC's bottom and steep
-    near its top, so the parabola through the three points alone reads the frequency between
-    the middle and the top several MHz low (the drawn core at tt, band 13: 5 MHz at 0.73 V),
-    and the model's lock code and the pull runs' codes with it; through the measured point at
-    the loop's operating point the model holds the frequency there."""
-    vts, f3 = _finite("through_point", vts, f3)
-    v, f = float(v), float(f)
-    if vts.size != 3 or len(set(vts.tolist())) != 3 or not (math.isfinite(v) and math.isfinite(f)):
-        raise measure.MeasureError("through_point: three distinct vtune points and a finite point are needed")
-    lo, mid, hi = vts
-    if not min(lo, hi) < v < max(lo, hi):
-        raise measure.MeasureError(f"through_point: {v:g} V is not between the ends")
-    # Lagrange basis on (lo, mid, hi) at v; the middle's weight is zero only at the ends
-    w_lo = (v - mid) * (v - hi) / ((lo - mid) * (lo - hi))
-    w_mid = (v - lo) * (v - hi) / ((mid - lo) * (mid - hi))
-    w_hi = (v - lo) * (v - mid) / ((hi - lo) * (hi - mid))
-    return np.array([f3[0], (f - w_lo * f3[0] - w_hi * f3[2]) / w_mid, f3[2]])
+def curve_at(pts, v):
+    """The band's frequency at vtune v: straight lines between its points, flat past the ends."""
+    vs, fs = pts
+    return float(np.interp(float(v), vs, fs))
 
 
-def gain_hz_per_v(vts, f3, v):
-    """Slope of the band's parabola at vtune v (Hz/V)."""
-    return float(np.polyval(np.polyder(parabola(vts, f3)), v))
+def gain_hz_per_v(pts, v):
+    """The slope (Hz/V) of the band's line at vtune v: the segment that holds v (the last one at
+    the top point), 0 past the ends, as the model's (1)."""
+    vs, fs = pts
+    v = float(v)
+    if v < vs[0] or v > vs[-1]:
+        return 0.0
+    k = min(int(np.searchsorted(vs, v, side="right")) - 1, vs.size - 2)
+    return float((fs[k + 1] - fs[k]) / (vs[k + 1] - vs[k]))
+
+
+def params_curve(params, band):
+    """The band's points from the model's own parameters (f_lo/mid/hi_hz.B and f_code_hz.B.C)."""
+    lo, hi = params["vtune_lo_v"], params["vtune_hi_v"]
+    f3 = [params[f"f_{p}_hz.{int(band)}"] for p in ("lo", "mid", "hi")]
+    pre = f"f_code_hz.{int(band)}."
+    dense = {int(k[len(pre):]): v for k, v in params.items() if k.startswith(pre)}
+    return curve([lo, 0.5 * (lo + hi), hi], f3, dense)
 
 
 def model_gain(params, band, v):
-    """The oscillator's gain (Hz/V) at vtune v in band, from the model's own parameters (its
-    band's parabola through f_lo, f_mid, f_hi at the DAC's bottom, middle and top)."""
-    lo, hi = params["vtune_lo_v"], params["vtune_hi_v"]
-    f3 = [params[f"f_{p}_hz.{int(band)}"] for p in ("lo", "mid", "hi")]
-    return gain_hz_per_v([lo, 0.5 * (lo + hi), hi], f3, v)
+    """The oscillator's gain (Hz/V) at vtune v in band, from the model's own parameters: the
+    slope of its band's line there (the model's (1))."""
+    return gain_hz_per_v(params_curve(params, band), v)
 
 
 def tuning_band(fm, band, target=F0):
@@ -303,38 +333,46 @@ def tuning_band(fm, band, target=F0):
     return b
 
 
-def _crossings(vts, f3, target):
-    c = parabola(vts, f3)
-    lo, hi = min(vts), max(vts)
-    return [r.real for r in np.roots(c - np.array([0, 0, target]))
-            if abs(r.imag) < 1e-9 and lo - 1e-9 <= r.real <= hi + 1e-9]
+def _crossings(pts, target):
+    """The vtunes where the band's lines cross target (a crossing at a point counted once)."""
+    vs, fs = pts
+    out = []
+    for k in range(vs.size - 1):
+        a, b = fs[k] - target, fs[k + 1] - target
+        if a == 0 and (not out or out[-1] != vs[k]):
+            out.append(float(vs[k]))
+        elif a * b < 0:
+            out.append(float(vs[k] + (vs[k + 1] - vs[k]) * a / (a - b)))
+    if fs[-1] == target and (not out or out[-1] != vs[-1]):
+        out.append(float(vs[-1]))
+    return out
 
 
-def vtune_for(vts, f3, target=F0):
-    """The one vtune within the points' range where the band's parabola gives target."""
-    roots = _crossings(vts, f3, target)
+def vtune_for(pts, target=F0):
+    """The one vtune where the band's lines (curve) give target."""
+    roots = _crossings(pts, target)
     if len(roots) != 1:
         raise measure.MeasureError(f"vtune_for: the curve crosses {target:.6g} Hz {len(roots)} times")
-    return float(roots[0])
+    return roots[0]
 
 
-def vtune_or_rail(vts, f3, target=F0):
-    """(vtune, side): vtune_for's vtune and side None where the band's parabola crosses target
-    once; where it does not cross it at all, the DAC's end that the logic's loop runs to, as
-    the band search's end probe takes it (rtl/band_search.sv: every band too fast, band 31 at
-    code 0; too slow, band 0 at code 255): the bottom (vts[0]) and 'fast' when the curve lies
-    above target over the whole range, the top (vts[2]) and 'slow' when below. Two crossings
-    raise MeasureError as vtune_for does."""
-    vts_a, f3_a = _finite("vtune_or_rail", vts, f3)
-    roots = _crossings(vts_a, f3_a, target)
+def vtune_or_rail(pts, target=F0):
+    """(vtune, side): vtune_for's vtune and side None where the band's lines cross target once;
+    where they do not cross it at all, the DAC's end that the logic's loop runs to, as the band
+    search's end probe takes it (rtl/band_search.sv: every band too fast, band 31 at code 0; too
+    slow, band 0 at code 255): the bottom and 'fast' when the curve lies above target over the
+    whole range, the top and 'slow' when below. Two crossings raise MeasureError as vtune_for
+    does."""
+    vs, fs = pts
+    if not (np.all(np.isfinite(vs)) and np.all(np.isfinite(fs))):
+        raise measure.MeasureError("vtune_or_rail: the curve's points must be finite")
+    roots = _crossings(pts, target)
     if len(roots) == 1:
-        return float(roots[0]), None
+        return roots[0], None
     if roots:
         raise measure.MeasureError(f"vtune_or_rail: the curve crosses {target:.6g} Hz {len(roots)} times")
-    # no crossing: the parabola is on one side of target over the range; its value at the
-    # middle point says which
-    side = "fast" if f3_a[1] > target else "slow"
-    return float(vts_a[0] if side == "fast" else vts_a[2]), side
+    side = "fast" if fs[0] > target else "slow"
+    return float(vs[0] if side == "fast" else vs[-1]), side
 
 
 def rail_preset(f, vts, target=F0):
@@ -612,11 +650,13 @@ def compare_step(model_figs, loop_result):
 def params_text(params, source=""):
     """The params file: every key of the model once, "key = value", nothing else but comments."""
     missing = [k for k in KEYS if k not in params]
-    extra = [k for k in params if k not in KEYS]
+    dense = sorted((k for k in params if DENSE_KEY.match(k)),
+                   key=lambda k: tuple(int(x) for x in k.split(".")[1:]))
+    extra = [k for k in params if k not in KEYS and k not in dense]
     if missing or extra:
         raise measure.MeasureError(f"params: missing {missing[:5]}, unknown {extra[:5]}")
     lines = [f"# the model's parameters{': ' + source if source else ''}"]
-    for k in KEYS:
+    for k in KEYS + dense:
         v = float(params[k])
         if not math.isfinite(v):
             raise measure.MeasureError(f"params: {k} is not finite")
@@ -690,6 +730,43 @@ def correction_runs(bench, f, vts, preset):
     return corr, apply_correction(corr, f)
 
 
+def dense_runs(bench, corr, vts, bands, codes=DENSE_CODES):
+    """The tuning sweep's deck (its 'sweep' kind: the sweep's own run) at each of codes in each
+    band, through the correction rule corr: {band: {code: Hz}}, each point printed."""
+    jobs = [(b, c) for b in bands for c in codes]
+    got = bench.pool_map(lambda p: _freq(bench, f"dense_b{p[0]:02d}_c{p[1]:03d}", p[0],
+                                         code_vtune(vts, p[1]), "sweep"), jobs)
+    f = apply_correction(corr, np.array(got))
+    out = {}
+    for (b, c), x in zip(jobs, f):
+        out.setdefault(b, {})[c] = float(x)
+    return out
+
+
+def lock_strength(a, b, min_dph=2.0, max_drift=6.25):
+    """The injection's strength in lock from two pull runs (pull_figures) at two codes in one
+    lock state: each pulse corrects P - F (pull_span_e_ps) once locked, and the tank's phase
+    before it (its last rising crossing before the pulse, pull_pre_ph_ps, ahead when smaller) is
+    where the pulse meets it, so strength = -d(P - F) / d(phase). Both runs must be
+    locked (|pull_drift_ps| below max_drift ps) in one lock state (same_state), their phases at
+    least min_dph ps apart, and the strength within (0, 1]."""
+    for r in (a, b):
+        for k in ("pull_span_e_ps", "pull_pre_ph_ps", "pull_drift_ps"):
+            if k not in r or not math.isfinite(float(r[k])):
+                raise measure.MeasureError(f"lock_strength: a pull run gave no {k}")
+        if abs(float(r["pull_drift_ps"])) >= max_drift:
+            raise measure.MeasureError(f"lock_strength: a pull run is not locked (drift {r['pull_drift_ps']:.2f} ps a period)")
+    if not same_state(a, b):
+        raise measure.MeasureError("lock_strength: the two pull runs are in different lock states")
+    dph = float(a["pull_pre_ph_ps"]) - float(b["pull_pre_ph_ps"])
+    if abs(dph) < min_dph:
+        raise measure.MeasureError(f"lock_strength: the two runs' phases are {dph:.3f} ps apart, too close")
+    s = -(float(a["pull_span_e_ps"]) - float(b["pull_span_e_ps"])) / dph
+    if not 0 < s <= 1:
+        raise measure.MeasureError(f"lock_strength: the strength in lock, {s:.3f}, is outside (0, 1]")
+    return s
+
+
 def pull_slope(f1, pull1, f2, pull2):
     """The pull's change per Hz of free-running frequency from two pull points (free-running
     frequency and pull at each); the two frequencies must differ."""
@@ -732,7 +809,9 @@ def pull_figures(d, vdd, npair, win):
     cycles from 2.3 ns after edge n; pull_tinj_ps, the tank's cycle in which the pulse starts;
     pull_drift_ps, the tank's first rising crossing after edge n + 1 less that after edge n, less
     10 ns (about +-312 ps where the lock slipped); pull_tank_ph_ps and pull_clk_ph_ps, the
-    tank's first rising and clk1.6's first falling crossing after edge n (the lock state).
+    tank's first rising and clk1.6's first falling crossing after edge n (the lock state);
+    pull_pre_ph_ps, the tank's last rising crossing before the pulse less edge n (negative where
+    it comes before the edge): where the pulse meets the tank.
     Raises MeasureError where the waveform gives no such figure."""
     lost = [k for k in ("time", "v(outp)", "v(outn)", "v(clk16)", "v(injg)") if k not in d]
     if lost:
@@ -777,6 +856,7 @@ def pull_figures(d, vdd, npair, win):
             "pull_tinj_ps": float(after(up, cyc[-1]) - cyc[-1]) * 1e12,
             "pull_drift_ps": (ph_n1 - ph_n - 10e-9) * 1e12,
             "pull_tank_ph_ps": (ph_n - edge(n)) * 1e12,
+            "pull_pre_ph_ps": (float(cyc[-1]) - edge(n)) * 1e12,
             "pull_clk_ph_ps": (after(clk_f, edge(n)) - edge(n)) * 1e12}
 
 
@@ -848,9 +928,9 @@ def memory_params(bench, base, step, s, curv, c_ss, tag="mem"):
 CHECK_1P5PS_CORNER = "tt"
 
 
-def operating_point_runs(bench, fm, vts, band, win=None, rail=None):
-    """At the DAC code nearest the vtune where the corrected curve of band gives 3.2 GHz (the
-    free-running 3.2 GHz code): the oscillator deck at 3 ps (and at 1.5 ps at
+def operating_point_runs(bench, pts, vts, band, win=None, rail=None):
+    """At the DAC code nearest the vtune where the corrected curve of band (pts: its points,
+    curve) gives 3.2 GHz (the free-running 3.2 GHz code): the oscillator deck at 3 ps (and at 1.5 ps at
     CHECK_1P5PS_CORNER in the blocks bench, win None), and with win (window_params: the loop
     bench) the pull deck there (pull_run). rail ('fast' or 'slow': no band's range holds
     3.2 GHz, rail_preset): where the curve does not cross 3.2 GHz, the DAC's end code that the
@@ -858,9 +938,9 @@ def operating_point_runs(bench, fm, vts, band, win=None, rail=None):
     Returns (code, vt, f_3ps, f_1p5ps or None, the pull run's figures or None)."""
     lsb = (vts[2] - vts[0]) / 255
     if rail is None:
-        v_op = vtune_for(vts, fm[band], F0)
+        v_op = vtune_for(pts, F0)
     else:
-        v_op, side = vtune_or_rail(vts, fm[band], F0)
+        v_op, side = vtune_or_rail(pts, F0)
         if side is not None:
             print(f"# param_op: band {band}'s corrected curve does not cross 3.2 GHz ({RAIL_WORDS[side]}): "
                   f"the runs below are at the DAC's end code that the logic runs to, not at a "
@@ -884,7 +964,43 @@ def operating_point_runs(bench, fm, vts, band, win=None, rail=None):
     return code, vt, got["3ps"], got.get("1p5ps"), got.get("pull"), got.get("pull_step")
 
 
-def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-12, 18e-12, 27e-12)):
+# the single-pulse sweep's positions about the lock point found, for its largest steps: the
+# step rises to its largest about 70 ps after the lock point and falls to its least about 45 ps
+# before it (tt, band 13, extracted core, hand runs 2026-12-23), turning to the other lock
+# point's branch about 90 ps after and 66 ps before it
+EXTREME_OFFSETS = (-60e-12, -52e-12, -44e-12, -36e-12, 44e-12, 56e-12, 64e-12, 72e-12, 80e-12)
+
+
+# The lock range's largest steady corrections against the single pulse's largest steps: the
+# pull deck at tt, band 13, extracted core, 35 reference periods a code (hand runs 2026-12-23,
+# build/lockrange): locked at codes 144 to 168 (-2.27 to +6.57 MHz free-running), slipping at
+# 140 and 172, where the most that the pulses corrected was -10.8 and +23.1 ps a period; the
+# single pulse's largest steps there (the oscillator deck at code 160) were -27.2 and +53.2 ps.
+# In lock each pulse meets the charge that the pulses before it left on the coupling capacitors
+# (the tank creeps back after a pulse that advanced it), so the steady correction stays well
+# below what one pulse makes. These two shares carry that to the other corners, where the lock
+# range is not measured by such runs (typed in from those runs; the row frame_lock checks the
+# lock at tt's framing codes on transistors)
+LOCK_EDGE_FAST = 23.1 / 53.2
+LOCK_EDGE_SLOW = 10.8 / 27.2
+
+
+def step_extremes(positions, shifts, x0):
+    """The single pulse's largest steps on each side of its lock point x0: (late, early) in s,
+    late the largest positive step of a pulse after x0, early the largest negative step's size
+    of a pulse before it (a pulse past the unstable point belongs to the other branch and has
+    the other sign, so it is not counted). Fails where a side has no such step."""
+    x, y = _finite("step_extremes", positions, shifts)
+    late = y[(x > x0) & (y > 0)]
+    early = y[(x < x0) & (y < 0)]
+    if late.size == 0 or early.size == 0:
+        raise measure.MeasureError("step_extremes: the sweep has no positive step after the lock "
+                                   "point or no negative step before it")
+    return float(late.max()), float(-early.min())
+
+
+def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-12, 18e-12, 27e-12),
+                   extremes=EXTREME_OFFSETS):
     """One pulse at positions near the expected lock point (LOCK_GUESS before the falling zero
     crossing of the differential output, half a period after the rising one), plus the deck's
     own position; the slope of the phase step at its rising zero. The pulse is inj_pulse_edge's
@@ -915,18 +1031,27 @@ def injection_runs(bench, band, vt, offsets=(-27e-12, -18e-12, -9e-12, 0.0, 9e-1
         print(f"param_inj_point pulse {a * 1e12:.1f} ps after a rising crossing: step {s * 1e12:+.2f} ps",
               flush=True)
     slope, x0, curv = inj_fit(pos, sh)
-    return slope, x0, period, curv
+    # the largest steps, from pulses further from the lock point found
+    far = bench.pool_map(one, [t0 + (x0 + d - at0) % period for d in extremes])
+    for figs in far:
+        at = figs["osc_core_inj_at_ps"] * 1e-12
+        at -= period * round((at - x0) / period)
+        pos.append(at)
+        sh.append(figs["osc_core_inj_shift_ps"] * 1e-12)
+        print(f"param_inj_point pulse {at * 1e12:.1f} ps after a rising crossing: step "
+              f"{sh[-1] * 1e12:+.2f} ps", flush=True)
+    late, early = step_extremes(pos, sh, x0)
+    return slope, x0, period, curv, late, early
 
 
 def hand_over(bench, blk, f, vts, preset, pull=True):
     """Every parameter of the model from this run, each printed; the params dict and the
     figures behind it (for model.json).
 
-    pull=False (the blocks bench): the model's parameters from the block decks alone, as the
-    specification lists them; the injection's pull on the tank between pulses, which only a run
-    with injection gives (the pull deck), is left at none (inj_pull_hz 0, slope 0), and the
-    bench says so. The loop bench takes the pull, since its transistor loop starts from the
-    codes that the model settles on."""
+    pull (both benches): the pull deck's two runs give the injection's pull and its strength in
+    lock; without them (pull=False, or where no band's range holds 3.2 GHz, rail_preset) the
+    pull is left at none (inj_pull_hz 0, slope 0) and the law is the single pulse's, scaled by
+    1, with its largest corrections limited as in lock, and the bench says so."""
     need = {"dac_r2r8": ("dac_r2r8_vmin_v", "dac_r2r8_vmax_v", "dac_r2r8_tau_ns"),
             "gro_tdc": ("gro_tdc_fit_lsb_ps", "gro_tdc_fit_offset_ps", "gro_tdc_dith_pct"),
             "edge_gen_div": ("edge_gen_div_diff_ps", "edge_gen_div_width0_ps",
@@ -956,19 +1081,20 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
               f"cal_fail ({RAIL_WORDS[rail]}) at band {band}, the end band it probed last; the "
               f"runs below take band {band} at DAC code {preset['dac']}, its end probe's code",
               flush=True)
-    # the tuning band's parabola through the 3 ps run at the preset point (where the sweep's
-    # deck runs at 3.2 GHz), so that the model's curve holds the frequency at the loop's code;
-    # a preset at the DAC's end code (rail) is an end point of the parabola already
-    if rail is not None:
-        print("# param_fit_mid_shift_mhz: none: the preset point is the DAC's end code, an end "
-              "point of the band's parabola", flush=True)
-    elif band == int(preset["band"]):
-        old_mid = fm[band, 1]
-        fm = fm.copy()
-        fm[band] = through_point(vts, fm[band], preset["vtune"], corr["preset_3ps_hz"])
-        bench.say("param_fit_mid_shift_mhz", (fm[band, 1] - old_mid) / 1e6)
+    # the dense points of the band that the logic tunes in and its two neighbours (the rail
+    # rule's steps), through the correction rule; at the preset point the 3 ps run after the
+    # start transient itself, where the sweep's deck runs at 3.2 GHz
+    dense = dense_runs(bench, corr, vts, [b for b in (band - 1, band, band + 1) if 0 <= b < N_BANDS])
+    if rail is None and int(preset["band"]) in dense:
+        dense[int(preset["band"])][int(preset["dac"])] = corr["preset_3ps_hz"]
+    pts = curve(vts, fm[band], dense.get(band))
     win = window_params(blk["edge_gen_div"])
-    code_op, vt_op, f3_op, f15_op, pl, pl_step = operating_point_runs(bench, fm, vts, band,
+    if pull and rail is not None:
+        print("# param_pull, param_inj_lock_strength: not measured: no band's range holds 3.2 GHz, "
+              "so the tank locks at no code of the band taken (no pull runs); the model takes the "
+              "single pulse's law", flush=True)
+        pull = False
+    code_op, vt_op, f3_op, f15_op, pl, pl_step = operating_point_runs(bench, pts, vts, band,
                                                                       win if pull else None, rail)
     bench.say("param_op_band", band, "{:d}")
     bench.say("param_op_dac", code_op, "{:d}")
@@ -980,22 +1106,19 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
     else:
         print(f"# param_op_f_1p5ps_ghz: the 1.5 ps check runs in the blocks bench at "
               f"{CHECK_1P5PS_CORNER} only", flush=True)
-    # the model's frequency there (the corrected parabola through the band's three points)
-    # less the oscillator deck's at 3 ps: what the model's settled code inherits
-    f_model = float(np.polyval(parabola(vts, fm[band]), vt_op))
+    # the model's frequency there (the band's lines through its corrected points) less the
+    # oscillator deck's at 3 ps: what the model's settled code inherits
+    f_model = curve_at(pts, vt_op)
     bench.say("param_op_model_ferr_mhz", (f_model - f3_op) / 1e6)
     if not pull:
-        print("# param_pull: none (the blocks bench's model takes the block decks' figures only; "
-              "the loop bench measures the pull with the pull deck)", flush=True)
         f_pull, slope_pull, code2, vt2, pl, pl2, pull2 = 0.0, 0.0, None, None, None, None, None
     else:
-        # the pull's slope: a second pull point PULL_STEP codes towards the zero that the first
-        # point's P - F points to (P - F > 0: the tank runs fast between injections, so a lower
-        # code); the model's pull is the line through the two points
+        # the pull's slope and the strength in lock: a second pull point PULL_STEP codes above
+        # the first (towards the middle of the lock range, which lies above the free-running
+        # 3.2 GHz code: the tank takes a larger correction when it runs fast than slow), below
+        # it at the top of the DAC's range; the model's pull is the line through the two points
         lsb = (vts[2] - vts[0]) / 255
-        code2 = int(np.clip(code_op - PULL_STEP * np.sign(pl["pull_e_ps"]), 0, 255))
-        if code2 == code_op:
-            code2 = code_op + (PULL_STEP if code_op < 255 - PULL_STEP else -PULL_STEP)
+        code2 = code_op + PULL_STEP if code_op <= 255 - PULL_STEP else code_op - PULL_STEP
         vt2 = vts[0] + code2 * lsb
         pl2 = pull_run(bench, band, code2, vt2, "pull_op2", win)
         # the pull is taken from the windows' spans, without edge_gen_div's det_offset_s, which
@@ -1004,7 +1127,7 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
         # frequency that the pull deck (the loop's tank side) measured, whatever its parabola's
         # error at the code
         f_pull = inj_pull_hz(pl["pull_span_e_ps"] * 1e-12, f_model)
-        f_model2 = float(np.polyval(parabola(vts, fm[band]), vt2))
+        f_model2 = curve_at(pts, vt2)
         pull2 = inj_pull_hz(pl2["pull_span_e_ps"] * 1e-12, f_model2)
         # the line holds within one lock state of the tank and divider (their P - F curves differ,
         # docs/failures/loop-detector-lock-state.md): two points in different states give no slope
@@ -1015,7 +1138,20 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
         bench.say("param_op2_pull_mhz", pull2 / 1e6)
         # the pull deck's own period between injections, as a check of the pull from P - F
         bench.say("param_op_pull_tfree_mhz", (1e12 / pl["pull_tfree_ps"] - f3_op) / 1e6)
-    slope, x0, period, curv = injection_runs(bench, band, vt_op)
+    slope, x0, period, curv, c_late, c_early = injection_runs(bench, band, vt_op)
+    bench.say("param_inj_single_slope", slope)
+    bench.say("param_inj_single_late_ps", c_late * 1e12)
+    bench.say("param_inj_single_early_ps", c_early * 1e12)
+    # the strength in lock (the two pull points' corrections against their phases) and the
+    # single pulse's law scaled to it: its slope, curvature and largest steps (the lock range)
+    if pull:
+        s_lock = lock_strength(pl, pl2)
+        bench.say("param_inj_lock_strength", s_lock)
+        ratio = s_lock / slope
+    else:
+        ratio = 1.0
+        print("# param_inj_lock_strength: not measured (no pull runs): the single pulse's law", flush=True)
+    bench.say("param_inj_lock_ratio", ratio)
     bench.say("param_inj_lock_at_ps", x0 * 1e12)
     # the step's curvature about the lock point, per output cycle: the model's realignment is
     # slope x + curvature x^2 (x the phase error in cycles), as the sweep's parabola gives it
@@ -1045,7 +1181,10 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
         "tdc_lsb_s": tdc["gro_tdc_fit_lsb_ps"] * 1e-12, "tdc_offset_s": tdc["gro_tdc_fit_offset_ps"] * 1e-12,
         "tdc_dith_frac": tdc["gro_tdc_dith_pct"] / 100,
         **window_params(blk["edge_gen_div"]),
-        "inj_strength": slope, "inj_curv": curv * period, "inj_pull_hz": f_pull, "inj_pull_f_hz": f_model,
+        "inj_strength": ratio * slope, "inj_curv": ratio * curv * period,
+        "inj_cmax_fast": LOCK_EDGE_FAST * c_late / period,
+        "inj_cmax_slow": LOCK_EDGE_SLOW * c_early / period,
+        "inj_pull_hz": f_pull, "inj_pull_f_hz": f_model,
         "inj_pull_slope": slope_pull,
         # the coupling capacitors' memory (the model's (1a)): the pull-step run against pull_op
         "inj_mem_gain": mem["gain"] if mem and MEM_HAND_OVER else 0.0,
@@ -1056,6 +1195,11 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
         # pulse's width later (its centre, as the oscillator deck places its pulse) plus the
         # sweep's lead of the centre before the zero crossing
         "inj_lead_s": blk["inj_pulse_edge"]["inj_pulse_edge_width_ps"] * 0.5e-12 + before})
+    for b in sorted(dense):
+        for c in sorted(dense[b]):
+            params[f"f_code_hz.{b}.{c}"] = float(dense[b][c])
+        print(f"param_band_dense {b:2d}: " + " ".join(f"{c}:{dense[b][c] / 1e9:.6f}" for c in sorted(dense[b]))
+              + " GHz", flush=True)
     for k in range(N_BANDS):
         print(f"param_band {k:2d}: " + " ".join(f"{params[f'f_{p}_hz.{k}'] / 1e9:.6f}"
                                                for p in ("lo", "mid", "hi")) + " GHz", flush=True)
@@ -1071,9 +1215,12 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
 
 def search_band(bench, fm, dac, tdc, blk, rail=None):
     """The band that the model's band search takes with these band frequencies: the model's
-    calfail case (band search with start mode off, then what follows) for 100 us, read at its
-    end. The keys that only matter with injection on are given neutral values (no injection in
-    the search). Fails when the search found no band, unless rail ('fast' or 'slow': the sweep
+    calfail case (the band search and the DAC search of the band taken, start mode off) with
+    the framing sample held low (+fs_stuck=0: no code qualifies, so FRAME fails and idles with
+    injection off, and nothing runs with the neutral keys below), for SEARCH_MAX_US, read as the
+    band with which FRAME was entered (frame_in_band: after the DAC search's band step, if any).
+    The keys that only matter with injection on are given neutral values (no injection in the
+    search). Fails when the search found no band, unless rail ('fast' or 'slow': the sweep
     puts every band on that side of 3.2 GHz, rail_preset) says so too: then the end band that
     the search ended at with cal_fail, which must be rail's end band with the logic's cal_fast
     (STATUS[5]) saying the same side."""
@@ -1091,8 +1238,13 @@ def search_band(bench, fm, dac, tdc, blk, rail=None):
                   "t_inj_s": blk["inj_pulse_edge"]["inj_pulse_edge_delay_ns"] * 1e-9,
                   "inj_lead_s": 0.0, **window_params(blk["edge_gen_div"])})
     figs = model_run.run(model_binary(bench), probe, "calfail", bench.RUN / "model" / "band_search",
-                         max_us=100)
+                         max_us=SEARCH_MAX_US, fs_stuck=0)
     return search_result(figs, rail)
+
+
+# the band search (57.6 to 83.5 us), the DAC search (up to two of about 133 us, and a code-0
+# probe) and the framing's failure (28.7 us), with margin
+SEARCH_MAX_US = 500
 
 
 def search_result(figs, rail=None):
@@ -1100,7 +1252,9 @@ def search_result(figs, rail=None):
     if "final_band" not in figs or figs.get("cal_fail") not in (0, 1):
         raise measure.MeasureError("the model's band search printed no final band or cal_fail")
     if figs["cal_fail"] == 0:
-        return int(figs["final_band"])
+        if int(figs.get("frame_in_band", -1)) < 0:
+            raise measure.MeasureError("the model's band search had not ended (no FRAME entered)")
+        return int(figs["frame_in_band"])
     if rail is None:
         raise measure.MeasureError("the model's band search found no band at this corner")
     end = N_BANDS - 1 if rail == "fast" else 0
@@ -1216,15 +1370,21 @@ NO_LOCK_OK = (re.compile(r"^nepilo_model: case coldstart, parameters "),
 M_BAND = 1              # the sequencer's BAND mode, where it idles after cal_fail (rtl/sequencer.sv)
 
 
+M_FRAME = 5             # the sequencer's FRAME mode, where it idles after frame_fail
+
+
 def no_lock_stop(log, max_us=COLDSTART_MAX_US):
     """The output (model.log) of the model's cold-start case that exited non-zero, read as a
     cold start that ended without the lock flag: the case waited max_us for the flag
     ('no lock within max_us us (mode M, band B, DAC D)', the model's to_lock), the flag never
-    rose (lock_rises_seen = 0), cal_fail is set (cal_fail_seen = 1) and the logic idles in BAND
-    (mode 1), as it does after cal_fail. Returns {wait_us, cal_fast (STATUS[5]: 1 every band
-    too fast, 0 too slow), mode, band, dac}. Raises MeasureError on any other output: another
-    stop (an assertion, no steady lock after a lock, a parameter refused), a wait other than
-    max_us, a missing or garbled figure, the flag seen, or no cal_fail."""
+    rose (lock_rises_seen = 0), and the logic idles after a failure flag: cal_fail
+    (cal_fail_seen = 1) in BAND (mode 1), or frame_fail (frame_fail_seen = 1: no DAC code of the
+    framing's tries locked the tank) in FRAME (mode 5). Returns {wait_us, fail ('cal' or
+    'frame'), cal_fast (STATUS[5]: 1 every band too fast, 0 too slow), mode, band, dac,
+    frame_in_dac, frame_in_band (where the framing's first try read its codes; -1 none)}.
+    Raises MeasureError on any other output: another stop (an assertion, no steady lock after
+    a lock, a parameter refused), a wait other than max_us, a missing or garbled figure, the
+    flag seen, no failure flag, or a flag that does not match the mode."""
     import model_run
     lines = log.splitlines()
     own = [ln.strip() for ln in lines if ln.strip().startswith("nepilo_model:")]
@@ -1242,20 +1402,30 @@ def no_lock_stop(log, max_us=COLDSTART_MAX_US):
     if abs(wait - max_us) > 0.05:
         raise measure.MeasureError(f"the cold start waited {wait:g} us for the flag, not the {max_us:g} us asked")
     figs = model_run.figures(log)
-    for name in ("cal_fail_seen", "cal_fast_seen", "lock_rises_seen"):
+    names = ("cal_fail_seen", "cal_fast_seen", "lock_rises_seen", "frame_fail_seen", "frame_in_dac",
+             "frame_in_band")
+    for name in names:
         hits = [ln for ln in lines if re.match(rf"^\s*{name}\s*=", ln)]
         if len(hits) != 1 or name not in figs:
             raise measure.MeasureError(f"the cold start's output has no single figure {name}")
     if figs["lock_rises_seen"] != 0:
         raise measure.MeasureError(f"the cold start saw the lock flag rise {figs['lock_rises_seen']:g} times")
-    if figs["cal_fail_seen"] != 1:
-        raise measure.MeasureError(f"the cold start ended without the lock flag and without cal_fail "
-                                   f"(cal_fail_seen {figs['cal_fail_seen']:g})")
-    if figs["cal_fast_seen"] not in (0, 1):
-        raise measure.MeasureError(f"the cold start's cal_fast_seen is {figs['cal_fast_seen']:g}, not 0 or 1")
-    if mode != M_BAND:
-        raise measure.MeasureError(f"the cold start ended with cal_fail in mode {mode}, not BAND")
-    return {"wait_us": wait, "cal_fast": int(figs["cal_fast_seen"]), "mode": mode, "band": band, "dac": dac}
+    for name in ("cal_fail_seen", "cal_fast_seen", "frame_fail_seen"):
+        if figs[name] not in (0, 1):
+            raise measure.MeasureError(f"the cold start's {name} is {figs[name]:g}, not 0 or 1")
+    if figs["cal_fail_seen"] == 1 and figs["frame_fail_seen"] == 0:
+        fail, want = "cal", M_BAND
+    elif figs["frame_fail_seen"] == 1 and figs["cal_fail_seen"] == 0:
+        fail, want = "frame", M_FRAME
+    else:
+        raise measure.MeasureError(f"the cold start ended without the lock flag with cal_fail_seen "
+                                   f"{figs['cal_fail_seen']:g} and frame_fail_seen {figs['frame_fail_seen']:g} "
+                                   "(one failure flag wanted)")
+    if mode != want:
+        raise measure.MeasureError(f"the cold start ended with {fail}_fail in mode {mode}, not {want}")
+    return {"wait_us": wait, "fail": fail, "cal_fast": int(figs["cal_fast_seen"]), "mode": mode,
+            "band": band, "dac": dac, "frame_in_dac": int(figs["frame_in_dac"]),
+            "frame_in_band": int(figs["frame_in_band"])}
 
 
 def no_lock_figures(bench, params, extra, stop, binary):
@@ -1264,9 +1434,15 @@ def no_lock_figures(bench, params, extra, stop, binary):
     case's, the settled codes, the lock point, the gain at the settled code) print nothing. The
     lock-loss case starts from the same cold start and its lock, so it is not run. Writes
     model.json; returns (stop, binary, None)."""
-    side = "every band too fast" if stop["cal_fast"] else "every band too slow"
-    print(f"# cold start: no lock flag within {stop['wait_us']:g} us; cal_fail ({side}); the logic idles "
-          f"in BAND at band {stop['band']}, DAC {stop['dac']}", flush=True)
+    if stop["fail"] == "cal":
+        side = "every band too fast" if stop["cal_fast"] else "every band too slow"
+        print(f"# cold start: no lock flag within {stop['wait_us']:g} us; cal_fail ({side}); the logic "
+              f"idles in BAND at band {stop['band']}, DAC {stop['dac']}", flush=True)
+    else:
+        print(f"# cold start: no lock flag within {stop['wait_us']:g} us; frame_fail: the tank locked "
+              f"at none of the framing's DAC codes (the first at band {stop['frame_in_band']}, DAC "
+              f"{stop['frame_in_dac']}); the logic idles in FRAME at band {stop['band']}, DAC "
+              f"{stop['dac']} with injection off", flush=True)
     print(f"# coldstart_us: the cold start's whole wait for the lock flag, {stop['wait_us']:g} us, "
           "a bound below the lock time that never came (not a lock time)", flush=True)
     bench.say("coldstart_us", stop["wait_us"])

@@ -29,14 +29,16 @@ CASE_FIGURES = {
                   "lock_point_ps", "lock_half", "search_steps", "searched_band", "band_steps",
                   "rail_searches",
                   "search_cnt", "frame_fp", "frame_ff", "frame_fail", "frame_map", "model_frame_fp",
-                  "model_frame_map", "lock_state", "frame_open_ps", "frame_close_ps"],
+                  "model_frame_map", "lock_state", "frame_open_ps", "frame_close_ps", "frame_in_dac",
+                  "frame_in_band"],
     "lockloss": ["coldstart_first_us", "lockloss_cycles", "frame_fp", "lock_state"],
     "step": ["model_settled", "lock_half"],
+    "slip": ["locked_seen", "lock_rises", "slip_periods", "slip_seen_periods", "final_mode", "final_dac"],
     "relock": ["lock_fell", "tune_seen"],
     "oscstop": ["coldstart_first_us", "osc_stop_fell", "osc_stop_rises", "osc_stop_mode"],
     "regs": ["reg_checks", "reg_errors"],
     "calfail": ["cal_fail", "cal_fast", "tune_seen", "locked_seen", "inj_seen", "final_band", "final_mode",
-                "frame_seen", "frame_fail", "inj_end", "frame_map"],
+                "frame_seen", "frame_fail", "inj_end", "frame_map", "frame_in_dac", "frame_in_band"],
     "measure": ["meas_settled"],
 }
 NO_MODEL = ("measure",)   # cases that run no model time, so print none of ALWAYS
@@ -67,7 +69,7 @@ def build(folder=ROOT / "build/model", rtl=None):
     folder.mkdir(parents=True, exist_ok=True)
     # -fno-reloop: Verilator 5.046 stops with an internal error in its reloop pass on
     # model_top.sv; -j 1: one core
-    cmd = ["verilator", "--binary", "--timing", "-j", "1", "-fno-reloop", "-Wno-fatal",
+    cmd = ["verilator", "--binary", "--timing", "-j", "1", "-fno-reloop", "-Wno-fatal", "--x-initial-edge",
            "--top-module", "model_top", "-o", BINARY, "--Mdir", str(folder)] + [str(s) for s in srcs]
     env = dict(os.environ, MAKEFLAGS="-j1")
     try:

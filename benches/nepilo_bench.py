@@ -5,7 +5,9 @@
                                              at tt also the noise budget (budget/: rj_ps and
                                              its parts, an estimate)
     python3 benches/nepilo_bench.py loop     the decks the model needs, the tuning curves, the
-                                             parameters and the model as blocks does, then the whole
+                                             parameters and the model as blocks does, at tt (and
+                                             at the PVT sweep's points) the framing's start on
+                                             transistors (frame_check: frame_locked), then the whole
                                              transistor loop from the model's settled codes, its
                                              detector's own P - F there as their check, the
                                              device voltages over its locked periods
@@ -760,6 +762,96 @@ def loop(blk, preset, started=None):
     (RUN / "loop.json").write_text(json.dumps(result, indent=1))
 
 
+# ---- the framing's start on transistors (row frame_lock) -------------------------------
+# FRAME holds the loop off, so the tank must injection-lock at the DAC code with which FRAME is
+# entered. The row's check: the pull deck (the tank side of the loop's circuit, injection on
+# from falling reference edge 0, the real DAC at the code; benches/pull.sp) at that code, long
+# enough to tell pulling in from slipping, locked by the specification's criterion over its last
+# FRAME_LAST periods. The code is the model's: its cold start runs the logic (rtl/) around this
+# run's transistor figures, and the logic's DAC search (rtl/band_search.sv) decides each probe
+# by a count of div_clk over SEARCH_WIN reference periods against SEARCH_N, within one count:
+# the code it ends at read slow (its frequency below the count SEARCH_N's, F0 SEARCH_N /
+# SEARCH_WIN) and the code above it fast (above the count SEARCH_N - 1's, F0), so the code lies
+# between those two frequencies to within one code, and the check runs at the two codes where
+# the model's curve (this run's tuning sweep and dense points) gives them: the tank must lock at
+# both.
+# run at tt and at every point of the PVT sweep (benches/pvt.py names its points otherwise);
+# not at CI's slow and fast corners, whose rows do not take it, to keep CI's time
+FRAME_CHECK_SKIP = ("slow", "fast")
+FRAME_NPAIR = 24          # the pull deck's length: (2 + 10 x 24) ns + 10.6 ns, 25 pulses
+FRAME_LAST = 10           # the periods judged, the run's last
+SEARCH_WIN = 1024         # rtl/band_search.sv's WIN
+SEARCH_N = 1025           # rtl/band_search.sv's N_DAC (None: the logic has no DAC search)
+
+
+def frame_codes(params, band, entry_dac, n_target=SEARCH_N, win=SEARCH_WIN):
+    """The DAC codes that the row frame_lock checks: without a DAC search (n_target None) the
+    code FRAME is entered with; with one, the codes nearest the model's curve's frequencies
+    F0 (n_target - 1) / win and F0 n_target / win (the search's bounds, a count within),
+    each clamped to the DAC's range (a flat end past the curve's reach is its end code).
+    Returns a sorted list of distinct codes."""
+    if n_target is None:
+        return [int(entry_dac)]
+    pts = model_params.params_curve(params, band)
+    lo, hi = params["vtune_lo_v"], params["vtune_hi_v"]
+    codes = set()
+    for n in (n_target - 1, n_target):
+        v, _ = model_params.vtune_or_rail(pts, F0 * n / win)
+        codes.add(int(np.clip(round((v - lo) / (hi - lo) * 255), 0, 255)))
+    return sorted(codes)
+
+
+def frame_run(band, code, vt, tag):
+    """The pull deck at band and code for FRAME_NPAIR periods: (locked over the last FRAME_LAST
+    periods, their cycle counts, the phase's peak to peak, the mean tank period over them)."""
+    base = (ROOT / "benches/pull.sp").read_text()
+    deck = set_params(base, band=band, code=code, vt=f"{vt:.6f}", npair=FRAME_NPAIR)
+    run_dir = RUN / "frame" / tag
+    ngrun.run(deck, run_dir, CORNER, "pull")
+    d = measure.read_wrdata(run_dir / "pull.dat")
+    t = d["time"]
+    ref = measure.crossings(t, d["v(ref)"], VDD / 2, "rise")
+    up = measure.crossings(t, d["v(outp)"] - d["v(outn)"], 0.0, "rise")
+    if ref.size != FRAME_NPAIR + 2:
+        raise RuntimeError(f"the framing check's run has {ref.size} reference edges, not {FRAME_NPAIR + 2}")
+    # judged between reference edges moved half an output period from the tank's crossings
+    # (a locked tank's crossing can lie within a few ps of the edge)
+    ref = ref + measure.mid_shift(up, ref, FRAME_LAST)
+    locked, counts, pp = measure.lock(up, ref, n_last=FRAME_LAST)
+    last = up[(up >= ref[-FRAME_LAST - 1]) & (up < ref[-1])]
+    return locked, counts, pp, float(np.mean(np.diff(last)))
+
+
+def frame_check(model):
+    """The row frame_lock's figure frame_locked (1: the tank locks at every code of
+    frame_codes) from the model's cold start (its FRAME entry: frame_in_band, frame_in_dac),
+    with each run's figures printed."""
+    cold, params = model["cold"], model["params"]
+    band, entry = int(cold.get("frame_in_band", -1)), int(cold.get("frame_in_dac", -1))
+    if band < 0 or entry < 0:
+        print("frame_locked: not measured (the model's cold start never entered FRAME)", flush=True)
+        return None
+    codes = frame_codes(params, band, entry)
+    lo, hi = params["vtune_lo_v"], params["vtune_hi_v"]
+    pts = model_params.params_curve(params, band)
+    say("frame_check_band", band, "{:d}")
+    say("frame_check_entry_dac", entry, "{:d}")
+    runs = pool_map(lambda c: frame_run(band, c, lo + c * (hi - lo) / 255, f"b{band:02d}_c{c:03d}"), codes)
+    ok = 1
+    for c, (locked, counts, pp, tmean) in zip(codes, runs):
+        f_free = model_params.curve_at(pts, lo + c * (hi - lo) / 255)
+        say(f"frame_code_{c:03d}_locked", locked, "{:d}")
+        say(f"frame_code_{c:03d}_offset_mhz", (f_free - F0) / 1e6)
+        say(f"frame_code_{c:03d}_period_ps", tmean * 1e12)
+        say(f"frame_code_{c:03d}_phase_pp_ps", pp * 1e12)
+        print(f"# frame_check: band {band}, DAC code {c} (model curve {(f_free - F0) / 1e6:+.2f} MHz "
+              f"free-running): cycles per period over the last {FRAME_LAST}: "
+              f"{' '.join(str(int(n)) for n in counts)}; {'locked' if locked else 'not locked'}", flush=True)
+        ok &= int(locked)
+    say("frame_locked", ok, "{:d}")
+    return ok
+
+
 # the decks whose figures the model needs (the loop bench runs these, not every block's)
 MODEL_DECKS = ("dac_r2r8", "gro_tdc", "edge_gen_div", "inj_pulse_edge")
 
@@ -793,7 +885,7 @@ def main(argv):
     RUN.mkdir(parents=True, exist_ok=True)
     # the loop bench measures the tuning curves and the figures the model needs as blocks
     # does, without the other blocks' decks (the blocks bench runs those), to keep its time down
-    blk, preset, model = (blocks() if argv[1] == "blocks"
+    blk, preset, model = (blocks(pull=True) if argv[1] == "blocks"
                           else blocks(MODEL_DECKS, pull=True))
     if argv[1] == "blocks" and CORNER == "tt" and preset.get("rail"):
         print("# rj_ps and the budget's figures: not measured: the noise budget is taken at the "
@@ -812,6 +904,8 @@ def main(argv):
         kv = model_params.model_gain(par, preset["band"], preset["vtune"])
         say("budget_kvco_mhz_per_v", kv / 1e6)
         budget.run.budget(sys.modules[__name__], blk, preset, par, kv)
+    if argv[1] == "loop" and CORNER not in FRAME_CHECK_SKIP:
+        frame_check(model)
     if argv[1] == "loop":
         # the transistor loop starts from the model's settled codes; its own detector's P - F
         # there, with the pull deck's point of the same lock state that the model's pull was

@@ -4,7 +4,7 @@ Lists nepilo_ctrl's flip-flops with Yosys (read_slang, proc, flatten: every flip
 the register it drives), writes them as tb_reset's ff_list.svh, compiles tb/tb_reset.sv with it
 and every rtl/*.sv, runs it, and prints the figure it gives:
   unknown_bits = N   output bits and flip-flop bits of nepilo_ctrl seen unknown (x or z) after
-                     reset (see the bench's header: both instances, 18 points, every register
+                     reset (see the bench's header: both instances, every point it lists, every register
                      address, every flip-flop)
 Works in $SIGNOFF_DIR when signoff runs it, else in build/reset/. Exits non-zero, printing no
 figure, when the flip-flop list, the build or the run fails, or the bench's lines are missing or

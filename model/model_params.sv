@@ -45,6 +45,14 @@
 //                                   of the step (gro_tdc_dith_pct / 100, gro_tdc's block deck);
 //                                   default DITH_FRAC_TT below, a typed-in design value; 0 turns
 //                                   the dither off; within -0.05..0.05
+//   f_code_hz.K.C                   band K's frequency at DAC code C (0..255), the tuning sweep's
+//                                   dense points of the bands where the loop runs (any number
+//                                   per band, each at most once; none by default): with the
+//                                   three points above, the band's straight lines (nepilo_model (1))
+//   inj_cmax_fast, inj_cmax_slow    the largest correction one pulse makes, cycles, retarding a
+//                                   fast tank and advancing a slow one (nepilo_model (3)): the
+//                                   lock range, from the pull deck's lock-range runs; default 1
+//                                   (no limit); within 0..1
 //   inj_mem_gain                    the coupling capacitors' memory (nepilo_model.sv (3a)): the
 //                                   lock point's move that a pulse leaves per cycle of the
 //                                   correction it makes (cycles a cycle; default 0, no memory),
@@ -120,6 +128,22 @@ package model_params;
         return 1;
     endfunction
 
+    // f_code_hz.K.C with K in 0..31 and C in 0..255, both plain decimal integers
+    function automatic bit code_key(string s);
+        string pre, rest;
+        int dot, k, c;
+        pre = "f_code_hz.";
+        if (s.len() <= pre.len() || s.substr(0, pre.len() - 1) != pre) return 0;
+        rest = s.substr(pre.len(), s.len() - 1);
+        dot = -1;
+        for (int i = 0; i < rest.len(); i++) if (rest[i] == ".") begin dot = i; break; end
+        if (dot <= 0 || dot == rest.len() - 1 || dot > 2 || rest.len() - dot - 1 > 3) return 0;
+        for (int i = 0; i < rest.len(); i++) if (i != dot && !is_digit(rest[i])) return 0;
+        k = rest.substr(0, dot - 1).atoi();
+        c = rest.substr(dot + 1, rest.len() - 1).atoi();
+        return k >= 0 && k <= 31 && c >= 0 && c <= 255;
+    endfunction
+
     function automatic void required(ref bit req[string]);
         string names[$] = '{"vtune_lo_v", "vtune_hi_v", "dac_tau_s", "tdc_lsb_s", "tdc_offset_s",
                             "det_offset_s", "win_extra_s", "inj_strength", "inj_curv", "inj_pull_hz", "inj_pull_f_hz",
@@ -139,6 +163,8 @@ package model_params;
         d["fs_delay_s"]   = 124e-12;
         d["tdc_dith_frac"] = DITH_FRAC_TT;
         d["win_aperture_s"] = 0.0;
+        d["inj_cmax_fast"] = 1.0;
+        d["inj_cmax_slow"] = 1.0;
         d["inj_mem_gain"] = 0.0;
         d["inj_mem_tau_s"] = 100e-9;
         d["inj_mem_self"] = 0.0;
@@ -182,7 +208,7 @@ package model_params;
                 $fclose(fd);
                 return $sformatf("%s line %0d: '%s' is not a key", path, ln, key);
             end
-            if (!req.exists(key) && !opt.exists(key)) begin
+            if (!req.exists(key) && !opt.exists(key) && !code_key(key)) begin
                 $fclose(fd);
                 return $sformatf("%s line %0d: unknown key '%s'", path, ln, key);
             end
@@ -222,6 +248,12 @@ package model_params;
         if (!(p["inj_curv"] >= -2.0 && p["inj_curv"] <= 2.0))
             return $sformatf("%s: inj_curv must be within -2..2 a cycle", path);
         if (!(p["t_inj_s"] > 0.0 && p["t_inj_s"] < 5e-9)) return $sformatf("%s: t_inj_s must be within 0..5 ns", path);
+        if (!(p["inj_cmax_fast"] >= 0.0 && p["inj_cmax_fast"] <= 1.0))
+            return $sformatf("%s: inj_cmax_fast must be within 0..1 cycle", path);
+        if (!(p["inj_cmax_slow"] >= 0.0 && p["inj_cmax_slow"] <= 1.0))
+            return $sformatf("%s: inj_cmax_slow must be within 0..1 cycle", path);
+        foreach (p[kk]) if (code_key(kk) && !(p[kk] > 0.0))
+            return $sformatf("%s: %s must be positive", path, kk);
         if (!(p["inj_mem_tau_s"] >= 1e-9 && p["inj_mem_tau_s"] <= 10e-6))
             return $sformatf("%s: inj_mem_tau_s must be within 1 ns..10 us", path);
         if (!(p["inj_mem_gain"] >= -0.5 && p["inj_mem_gain"] <= 0.5))

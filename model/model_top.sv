@@ -16,10 +16,11 @@
 // Cases and their plusargs (times in us unless named _ns or _ps):
 //   coldstart  start = 0 with PRESET_BAND = +start_band (default 31): the oscillator starts at
 //              that band, far from the right one (the logic shows it in RESET), then the band
-//              search (the logic's own order of probes), the framing (FRAME, 1.77 us at the
-//              band search's mid code; when no set qualifies there, 6.72 us more for each of its
-//              retries with the DAC at 64, 192, 0, 255: the model's tank follows the DAC code
-//              through (1) and (2) and locks there when it can) and
+//              search and the DAC search of the band taken (the logic's own order of probes),
+//              the framing (FRAME, 1.77 us at the DAC search's code; when no set qualifies there,
+//              6.73 us more for each of its retries with the DAC 16 and 32 codes either side of
+//              it: the model's tank follows the DAC code through (1) and (2) and locks there
+//              when it can) and
 //              tuning to the lock flag (at most
 //              +max_us, default 600); then until the flag has held for +hold_us (300) without a
 //              break. Prints coldstart_us (edge 0 to the rise of the flag that held),
@@ -37,7 +38,8 @@
 //              -> BAND: the rail rule at an end band), both counted to the end of the case, and
 //              the framing's figures (frame_figures below). With no lock flag within +max_us
 //              the case stops (exit 1) after printing cal_fail_seen, cal_fast_seen (STATUS[5]),
-//              lock_rises_seen (the flag's rises, 0: it never rose), the search's figures and
+//              lock_rises_seen (the flag's rises, 0: it never rose), frame_fail_seen (STATUS[6]),
+//              frame_in_dac, frame_in_band, the search's figures and
 //              'no lock within N us (mode M, band B, DAC D)'; lockloss, oscstop and the other
 //              cases that start with a lock stop the same way.
 //   Framing figures (coldstart, lockloss, step; lockloss prints them again after the return with
@@ -56,7 +58,9 @@
 //              the last FRAME, 0 at the DAC code it was entered with, 1..4 its retries),
 //              frame_try_max (the highest try seen in FRAME over the same span as frames),
 //              frame_dac_first and frame_dac (the DAC code, acc[19:12], at which the first and
-//              the last FRAME of that span went to TUNE: where tuning started; -1 none).
+//              the last FRAME of that span went to TUNE: where tuning started; -1 none),
+//              frame_in_dac and frame_in_band (the DAC code and band with which the first FRAME
+//              was entered: where the framing's try 0 reads its codes; -1 none).
 //   Lock state plusargs (nepilo_model (4), (4b)): +chain0 (0..15, the TSPC chain's count at the
 //              model's phase origin, default 0); +lock_state, +frame_code (at the first injection
 //              after a gap: the first of the run, in FRAME or, in start mode, at edge 1's period)
@@ -92,6 +96,13 @@
 //              stays within 10 % of the step, interpolated between edges; the output's settled
 //              shift: the mean of the last 5 edges less the last edge before the step, plus the
 //              step).
+//   slip       start mode from +band, +dac, +frac, +fine, +gain (the logic's reset value), +fp
+//              as step, then +run_us (300) of model time with the loop running and nothing else:
+//              a tank held off its lock range slips, and the lock flag must stay low. Prints
+//              locked_seen, lock_rises, slip_periods (reference periods whose output cycles were
+//              not 32, over slip_seen_periods), final_mode, final_dac and win_open_reads (pairs
+//              taken with a window open at a read: nepilo_checks' a_win_closed, which this case
+//              counts instead of stopping at).
 //   relock     coldstart; after +hold_us (20) LOCK_WIN = +lock_win (0) and a reference phase
 //              step (+step_ps, by default the step that leaves the first injection after it a
 //              phase error of -0.22 output cycle, inside the lock range: an error of more than a
@@ -122,6 +133,7 @@
 module model_top;
     localparam real TREF = 10e-9;
     localparam real T0   = 312.5e-12;
+    localparam int  GAIN_RESET = 8;   // the GAIN register's reset value (rtl/nepilo_ctrl.sv, RST_GAIN)
 
     wire        clk, div_clk;
     wire [3:0]  tdc_q;
@@ -246,6 +258,7 @@ module model_top;
     int  n_frames = 0;
     real t_frame_in = -1.0, frame_us = -1.0;
     int  frame_try_max = 0, frame_dac_first = -1, frame_dac = -1;
+    int  frame_in_dac = -1, frame_in_band = -1;   // the DAC code and band at the first FRAME's entry
     int  frame_map_end = -1;        // the model's set (4a) when the last FRAME ended
     real frame_ts_end = -1.0;       // its sample's time after the latest opening then (s)
     always @(posedge clk) if (t_edge0 >= 0 && mode == M_FRAME && int'(u_ctrl.fr_try) > frame_try_max)
@@ -259,6 +272,10 @@ module model_top;
         if (mode == M_HOLD) hold_seen = 1;
         if (mode == M_FRAME) begin
             frame_seen = 1;
+            if (frame_in_dac < 0) begin
+                frame_in_dac = int'(u_ctrl.acc[19:12]);
+                frame_in_band = int'(band);
+            end
             n_frames++;
             t_frame_in = now();
         end else if (t_frame_in >= 0) begin
@@ -334,6 +351,7 @@ module model_top;
         @(negedge clk);
         reg_en = 1'b1; reg_we = 1'b1; reg_addr = 4'(A_CTRL); reg_wdata = 16'(ctrl | 8);
         start_cfg = ctrl[0];
+        u_m.pre_force = ctrl[0];     // start mode: the first injection's state forced at the start
         u_m.start_at_rise = 1'b1;
         @(posedge clk);
         #1000;
@@ -434,6 +452,8 @@ module model_top;
         sayi({"frame_try_max", suffix}, frame_try_max);
         sayi({"frame_dac_first", suffix}, frame_dac_first);
         sayi({"frame_dac", suffix}, frame_dac);
+        sayi({"frame_in_dac", suffix}, frame_in_dac);
+        sayi({"frame_in_band", suffix}, frame_in_band);
     endtask
 
     task automatic search_figures();
@@ -476,6 +496,13 @@ module model_top;
                 sayi("cal_fast_seen", (v >> 5) & 1);
             end
             sayi("lock_rises_seen", n_lock_rise);
+            begin
+                int v;
+                reg_read(A_STATUS, v);
+                sayi("frame_fail_seen", (v >> 6) & 1);
+            end
+            sayi("frame_in_dac", frame_in_dac);
+            sayi("frame_in_band", frame_in_band);
             search_figures();
             fail($sformatf("no lock within %.1f us (mode %0d, band %0d, DAC %0d)", t_max * 1e6, mode, band, dac));
         end
@@ -646,7 +673,7 @@ module model_top;
         real rt[$], ph[$];
         bit ok;
         a = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_PFRAME};
-        d = '{argi("band", 16), argi("dac", 128), argi("frac", 0), argi("fine", 0), argi("gain", 8),
+        d = '{argi("band", 16), argi("dac", 128), argi("frac", 0), argi("fine", 0), argi("gain", GAIN_RESET),
               argi("fp", 2)};
         u_m.fine0 = argi("fine", 0);
         // start mode's frame code is taken as right for the state the run takes (a preset made
@@ -690,6 +717,39 @@ module model_top;
         end
         sayi("lock_half", u_m.lock_half);
         frame_figures("");
+    endtask
+
+    // ---- reference periods whose output cycles are not 32 (a slipping tank) ----
+    real slip_th_prev = -1.0;
+    int  slip_periods = 0, slip_seen_periods = 0;
+    always @(posedge clk) if (t_edge0 >= 0 && !u_m.frozen) begin
+        if (slip_th_prev >= 0.0) begin
+            slip_seen_periods++;
+            if (longint'($floor(u_m.th)) - longint'($floor(slip_th_prev)) != 64'sd32) slip_periods++;
+        end
+        slip_th_prev = u_m.th;
+    end
+
+    task automatic case_slip();
+        int a[$], d[$];
+        real run;
+        a = '{A_PBAND, A_PDAC, A_PFRAC, A_PFINE, A_GAIN, A_PFRAME};
+        d = '{argi("band", 16), argi("dac", 128), argi("frac", 0), argi("fine", 0), argi("gain", GAIN_RESET),
+              argi("fp", 2)};
+        u_m.fine0 = argi("fine", 0);
+        if (u_m.force_code < 0) u_m.force_code = argi("fp", 2);
+        run = argr("run_us", 300.0) * 1e-6;
+        u_m.log_edges = 1'b0;
+        u_chk.win_check = 1'b0;     // the slipping tank's windows cross the reads: counted below
+        bring_up(1, a, d);
+        while (now() - t_edge0 < run) wait_s(100e-9);
+        sayi("locked_seen", int'(locked_seen));
+        sayi("lock_rises", n_lock_rise);
+        sayi("slip_periods", slip_periods);
+        sayi("slip_seen_periods", slip_seen_periods);
+        sayi("final_mode", int'(mode));
+        sayi("final_dac", int'(dac));
+        sayi("win_open_reads", u_chk.win_open_reads);
     endtask
 
     task automatic check_reg(string what, int got, int want, inout int n, inout int bad);
@@ -822,6 +882,8 @@ module model_top;
         end
         sayi("frame_try_max", frame_try_max);
         sayi("frame_dac_first", frame_dac_first);
+        sayi("frame_in_dac", frame_in_dac);
+        sayi("frame_in_band", frame_in_band);
         search_figures();
     endtask
 
@@ -837,6 +899,9 @@ module model_top;
             u_m.f_lo[k]  = p[$sformatf("f_lo_hz.%0d", k)];
             u_m.f_mid[k] = p[$sformatf("f_mid_hz.%0d", k)];
             u_m.f_hi[k]  = p[$sformatf("f_hi_hz.%0d", k)];
+            for (int c = 0; c < 256; c++)
+                u_m.f_code[k][c] = p.exists($sformatf("f_code_hz.%0d.%0d", k, c))
+                                   ? p[$sformatf("f_code_hz.%0d.%0d", k, c)] : 0.0;
         end
         u_m.vtune_lo     = p["vtune_lo_v"];
         u_m.vtune_hi     = p["vtune_hi_v"];
@@ -851,6 +916,8 @@ module model_top;
         u_m.inj_pull     = p["inj_pull_hz"];
         u_m.inj_pull_f   = p["inj_pull_f_hz"];
         u_m.inj_pull_slope = p["inj_pull_slope"];
+        u_m.inj_cmax_fast = p["inj_cmax_fast"];
+        u_m.inj_cmax_slow = p["inj_cmax_slow"];
         u_m.inj_mem_gain = p["inj_mem_gain"];
         u_m.inj_mem_tau  = p["inj_mem_tau_s"];
         u_m.inj_mem_self = p["inj_mem_self"];
@@ -883,6 +950,7 @@ module model_top;
         else if (cname == "relock")   case_relock();
         else if (cname == "oscstop")  case_oscstop();
         else if (cname == "step")     case_step();
+        else if (cname == "slip")     case_slip();
         else if (cname == "regs")     case_regs();
         else if (cname == "calfail")  case_calfail();
         else if (cname == "measure")  begin case_measure(); $finish; end

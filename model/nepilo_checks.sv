@@ -27,19 +27,23 @@
 //   any mode -> RESET              (reset or CTRL.restart)
 // What each mode holds, at every rising clk edge out of reset (the values read at an edge are
 // those of the cycle before it; "two edges in a row" means a whole cycle in that mode):
-//   BAND:  injection off (inj_en = 0); from the second edge in a row in BAND the DAC code is
-//          the mid code 128, or 255 with band 0 shown, or 0 with band 31 shown, at this edge or
-//          one of the two before (the band search's end probes: band 0 at the top code, band 31
-//          at the bottom; the code reaches the accumulator one edge after the band and the
-//          registered DAC code two). This is the architecture page's rule, not the band
-//          search's own request (rail_hi, rail_lo), so a request for the wrong code or at the
-//          wrong band fails.
+//   BAND:  injection off (inj_en = 0); from the second edge in a row in BAND, while the band
+//          search probes its bands (band_search's dph low), the DAC code is the mid code 128, or
+//          255 with band 0 shown, or 0 with band 31 shown, at this edge or one of the two before
+//          (the band search's end probes: band 0 at the top code, band 31 at the bottom; the
+//          code reaches the accumulator one edge after the band and the registered DAC code
+//          two). This is the architecture page's rule, not the band search's own request, so a
+//          request for the wrong code or at the wrong band fails. During its DAC search (dph
+//          high) the DAC code is the one the search asks for (band_search's dac) at this edge or
+//          one of the two before; that search's rule is the unit bench's to check
+//          (tb/tb_ctrl.sv, its model of the rule at every probe).
 //   outside BAND and RESET, two edges in a row: the band is held, but for the sequencer's rail
 //          step, TUNE or LOCKED -> FRAME: one band slower (+1) when the DAC code was 0 (acc[19:12] = 0) at
 //          the edge before, one faster (-1) when it was 255, with the accumulator back at mid code.
 //   HOLD, two edges in a row: the accumulator is frozen (the same value at both). FRAME, two
 //          edges in a row: the same, but for the framing's retry, which sets it to the DAC
-//          code that the framing asks for (fr_code << 12: 64, 192, 0 or 255; fr_try 1..4).
+//          code that the framing asks for (fr_code << 12: 16 and 32 codes either side of the
+//          code FRAME was entered with; fr_try 1..4).
 //   the model's window closed at every TDC read that the loop uses (the two reads of each pair
 //   that steps the accumulator, e_stb: the logic reads at falling edges and takes a read two
 //   rising edges later, so a step at rising edge n uses the F read of falling edge n - 2 and
@@ -100,6 +104,7 @@ module nepilo_checks (
     logic [4:0] prev_band = 5'd0;
     logic [19:0] prev_acc = 20'd0;
     logic [4:0] band1 = 5'd16, band2 = 5'd16;   // the band at the two edges before
+    logic [7:0] bsd1 = 8'd128, bsd2 = 8'd128;   // the band search's requested code, the same
     real        sd_sum = 0.0;                   // the DAC code's sum less acc's, this stretch
     logic [19:0] acc_c = 20'd0;                 // acc of the cycle before this edge
     logic [2:0] mode_c = RESET;
@@ -122,6 +127,10 @@ module nepilo_checks (
     bit         lost_any = 1'b0, lost_long = 1'b0;
     int         missing;
     logic [2:0] open_rd = 3'b000;   // a window open at the reads of the last three falling edges
+    // a_win_closed's switch: the bench's slip case clears it (a tank that slips against the
+    // reference moves its windows across the reads by construction) and counts those reads
+    bit         win_check = 1'b1;
+    int         win_open_reads = 0;  // pairs taken with a window open at one of their reads
     always @(negedge clk) open_rd <= {open_rd[1:0], osc_run && win_open};
 
     function automatic bit allowed(logic [2:0] a, logic [2:0] b, logic start, logic [7:0] code0,
@@ -171,7 +180,10 @@ module nepilo_checks (
             end
             a_band_inj: assert (mode != BAND || !inj_en)
                 else $fatal(1, "nepilo_model: assertion failed: injection on in BAND at %0t fs", $time);
-            a_band_dac: assert (!(mode == BAND && prev == BAND) || dac == 8'd128
+            a_band_dac: assert (!(mode == BAND && prev == BAND)
+                                || (model_top.u_ctrl.u_bs.dph === 1'b1
+                                    && (dac == model_top.u_ctrl.bs_dac || dac == bsd1 || dac == bsd2))
+                                || dac == 8'd128
                                 || (dac == 8'd255 && (band == 5'd0 || band1 == 5'd0 || band2 == 5'd0))
                                 || (dac == 8'd0 && (band == 5'd31 || band1 == 5'd31 || band2 == 5'd31)))
                 else $fatal(1, "nepilo_model: assertion failed: DAC code %0d in BAND at band %0d at %0t fs",
@@ -188,7 +200,8 @@ module nepilo_checks (
                                 || (mode == FRAME && fr_try != 3'd0 && acc == {fr_code, 12'd0}))
                 else $fatal(1, "nepilo_model: assertion failed: accumulator %0d -> %0d in %s at %0t fs",
                             prev_acc, acc, mname(mode), $time);
-            a_win_closed: assert (!e_stb || !(open_rd[1] || open_rd[2]))
+            if (e_stb && (open_rd[1] || open_rd[2])) win_open_reads++;
+            a_win_closed: assert (!win_check || !e_stb || !(open_rd[1] || open_rd[2]))
                 else $fatal(1, "nepilo_model: assertion failed: a window open at the TDC read at %0t fs", $time);
             // the DAC code's mean against acc (the cycle before's acc and mode)
             if (mode_c != RESET && mode_c != BAND && mode != RESET && mode != BAND
@@ -204,6 +217,8 @@ module nepilo_checks (
             prev = mode;
             band2 = band1;
             band1 = band;
+            bsd2 = bsd1;
+            bsd1 = model_top.u_ctrl.bs_dac;
             prev_band = band;
             prev_acc = acc;
             acc_c = acc;

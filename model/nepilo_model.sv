@@ -16,9 +16,14 @@
 // Equations
 //  (1) Oscillator (osc_core with its loads; tuning sweep of the blocks bench):
 //        dth/dt = f(band, vtune) + pull(f) * inj_en
-//        f(b, v) = parabola through (vtune_lo_v, f_lo_hz.b), (vmid, f_mid_hz.b),
-//                  (vtune_hi_v, f_hi_hz.b), vmid = (vtune_lo_v + vtune_hi_v)/2
-//                  = a_b + b_b (v - vmid) + c_b (v - vmid)^2
+//        f(b, v) = the straight lines between band b's measured points (v_i, f_i), in the
+//                  order of v: its three points (vtune_lo_v, f_lo_hz.b), (vmid, f_mid_hz.b),
+//                  (vtune_hi_v, f_hi_hz.b), vmid = (vtune_lo_v + vtune_hi_v)/2, and the
+//                  points f_code_hz.b.C that the sweep measured at DAC codes C (at v =
+//                  vdac(C), (2)); held at the end points' frequency past them. A band's
+//                  varactor curve is S-shaped (flat near the DAC's ends, steep between), so
+//                  three points miss it between them by up to about 12 MHz; the sweep gives
+//                  dense points to the bands where the loop runs.
 //        pull(f) = inj_pull_hz + inj_pull_slope * (f - inj_pull_f_hz): the injection's pull on
 //                  the frequency between injections, measured by the trim deck at two codes
 //                  (inj_pull_hz at the free-running frequency inj_pull_f_hz, and its slope
@@ -40,18 +45,25 @@
 //        v(t) = vdac + (v0 - vdac) exp(-(t - t0)/dac_tau_s),
 //      and (1) is integrated exactly over that exponential (phase_gain below). The sigma-delta's
 //      dither reaches the oscillator through this filter only.
-//      The code is the logic's dac in every mode: in FRAME the framing's retries at codes 64,
-//      192, 0 and 255 move vtune too, and the tank locks at a retry's code when its frequency
-//      there, with the pull, lies within the lock range of (3).
+//      The code is the logic's dac in every mode: in BAND the DAC search's probes, in FRAME
+//      the framing's retries (16 and 32 codes either side of the code FRAME was entered with)
+//      move vtune too, and the tank locks at a code when its frequency there, with the pull,
+//      lies within the lock range of (3).
 //  (3) Injection (inj_pulse_edge into osc_core's switch): at t_inj = t_ref + t_inj_s after each
 //      rising reference edge at which inj_en is high (t_inj_s about 0.15 ns: the pulse at the
 //      reference edge), the phase error against the nearer of the two lock points (the switch
 //      shorts the differential tank, so they repeat every half output cycle) is cut by the
 //      injection strength:
 //        x  = th(t_inj) + inj_lead_s * f - (lock point) - u, wrapped to [-1/4, 1/4) cycle,
-//        c  = inj_strength e + inj_curv e^2,  e = x - inj_mem_self * inj_mem_gain * c,
+//        c  = min(max(inj_strength e + inj_curv e^2, -inj_cmax_slow), inj_cmax_fast),
+//        e = x - inj_mem_self * inj_mem_gain * c,
 //        th <- th - c,   u <- u + inj_mem_gain * c   (c the root that is the plain law's,
-//        inj_strength x + inj_curv x^2, with no memory),
+//        inj_strength x + inj_curv x^2, with no memory, then limited),
+//      the pulse's correction limited to inj_cmax_fast (retarding: a tank that runs fast) and
+//      inj_cmax_slow (advancing): the largest correction the tank takes from one pulse in
+//      lock, so that it locks only while its frequency with the pull lies within
+//      -inj_cmax_slow / 10 ns .. +inj_cmax_fast / 10 ns of 3.2 GHz (the lock range), and
+//      slips outside it; defaults 1 (no limit: the wrap alone),
 //      the injection sweep's parabola about the lock point (its slope and curvature; the step
 //      grows faster on the side where the pulse comes late: a pulse 31.25 ps late leaves 9 %
 //      at tt, one 31.25 ps early 25 %, with the slope alone 17 % both ways).
@@ -192,8 +204,11 @@ module nepilo_model (
 
     // ---- parameters (set by the bench before go) ----
     real f_lo [32], f_mid [32], f_hi [32];
+    real f_code [32][256];        // (1) f_code_hz.b.C (0: not measured)
     real vtune_lo, vtune_hi, dac_tau, tdc_lsb, tdc_offset, det_offset, win_extra;
     real inj_strength, inj_curv, inj_pull, inj_pull_slope, inj_pull_f, t_inj, inj_lead, win_aperture;
+    real inj_cmax_fast = 1.0;     // (3) inj_cmax_fast (cycles)
+    real inj_cmax_slow = 1.0;     // (3) inj_cmax_slow (cycles)
     real inj_mem_gain = 0.0;      // (3a) inj_mem_gain (cycles of lock point a cycle of correction)
     real inj_mem_tau  = 100e-9;   // (3a) inj_mem_tau_s
     real inj_mem_self = 0.0;      // (3a) inj_mem_self (the share of its own charge a pulse sees)
@@ -226,6 +241,10 @@ module nepilo_model (
     // logic shows just after that edge, as a transistor run starts from its initial conditions
     bit  hold_req    = 1'b0;
     bit  start_at_rise = 1'b0;
+    // pre_force: the run is in start mode (set by the bench with start_at_rise): the first
+    // injection's lock state, code and alignment are applied at the start (force_gap)
+    bit  pre_force   = 1'b0;
+    bit  pre_forced  = 1'b0;
     bit  frozen;
     bit  settle_v    = 1'b0;      // set vtune to its target at the next code look-up
     real t_start     = 0.0;       // when the oscillator started
@@ -234,7 +253,9 @@ module nepilo_model (
     // ---- state ----
     real t, th, v, vt;            // time, phase, vtune, its target
     real mu = 0.0;                // (3a) the coupling capacitors' memory at t: the lock point's move (cycles)
-    real ca [32], cb [32], cc [32];   // parabola coefficients per band around vmid
+    localparam int NPT = 259;     // (1) at most 256 codes and the three sweep points
+    real pv [32][NPT], pf [32][NPT];  // each band's points, in the order of v
+    int  npt [32];
     real vmid;
     int  band_q;                  // band in use
     bit  pull_on;                 // inj_en as the oscillator sees it
@@ -309,28 +330,76 @@ module nepilo_model (
         return drift_hz * (x - drift_time / 2.0);
     endfunction
 
+    // (1) the band's straight line at v: segment index (0..npt-2, -1 below, npt-1 above)
+    function automatic int seg(input int bq, input real vv);
+        int lo, hi, mid;
+        if (vv < pv[bq][0]) return -1;
+        if (vv >= pv[bq][npt[bq] - 1]) return npt[bq] - 1;
+        lo = 0; hi = npt[bq] - 1;
+        while (hi - lo > 1) begin
+            mid = (lo + hi) / 2;
+            if (vv >= pv[bq][mid]) lo = mid; else hi = mid;
+        end
+        return lo;
+    endfunction
+
+    // (1) the segment's line f = A + B v (held flat past the end points)
+    function automatic void seg_line(input int bq, input int k, output real aa, output real bb);
+        if (k < 0) begin aa = pf[bq][0]; bb = 0.0; end
+        else if (k >= npt[bq] - 1) begin aa = pf[bq][npt[bq] - 1]; bb = 0.0; end
+        else begin
+            bb = (pf[bq][k + 1] - pf[bq][k]) / (pv[bq][k + 1] - pv[bq][k]);
+            aa = pf[bq][k] - bb * pv[bq][k];
+        end
+    endfunction
+
+    function automatic real f_free(input real vv);                              // (1)
+        real aa, bb;
+        seg_line(band_q, seg(band_q, vv), aa, bb);
+        return aa + bb * vv;
+    endfunction
+
     function automatic real freq(input real vv);                                // (1)
-        real u, f;
-        u = vv - vmid;
-        f = ca[band_q] + cb[band_q] * u + cc[band_q] * u * u + drift_at(t);
+        real f;
+        f = f_free(vv) + drift_at(t);
         return pull_on ? (1.0 + inj_pull_slope) * f + inj_pull - inj_pull_slope * inj_pull_f : f;
     endfunction
 
-    // Phase gained over dt from now, with v(s) = vt + d exp(-s/tau), d = v - vt:
-    //   int f ds = (a + b u_t + c u_t^2) dt + (b + 2 c u_t) d tau (1 - e1)
-    //              + c d^2 tau/2 (1 - e1^2),   u_t = vt - vmid, e1 = exp(-dt/tau)   (1)+(2)
-    // and with injection on that times (1 + inj_pull_slope), plus the pull's constant part.
+    // Phase gained over dt from now, with v(s) = vt + d exp(-s/tau), d = v - vt: v moves
+    // monotonically over s, so [0, dt] is cut where v crosses a point of the band's line, and on
+    // each piece, where f = A + B v,
+    //   int f ds = (A + B vt) (s2 - s1) + B d tau (exp(-s1/tau) - exp(-s2/tau))          (1)+(2)
+    // exactly; with injection on that times (1 + inj_pull_slope), plus the pull's constant part.
+    // dt may be negative (time_to's Newton steps): the pieces then run backwards from 0.
     function automatic real phase_gain(input real dt);
-        real a, b, c, ut, d, e1, g;
-        a  = ca[band_q];
-        b  = cb[band_q];
-        c  = cc[band_q];
-        ut = vt - vmid;
+        real d, g, s1, s2, aa, bb, v1, v2, vb, lo, hi;
+        int  k, k2, dir;
         d  = v - vt;
-        e1 = $exp(-dt / dac_tau);
-        g  = (a + b * ut + c * ut * ut) * dt + (b + 2.0 * c * ut) * d * dac_tau * (1.0 - e1)
-             + c * d * d * dac_tau / 2.0 * (1.0 - e1 * e1)
-             + drift_phase(t + dt) - drift_phase(t);                            // (1b)
+        g  = 0.0;
+        s1 = 0.0;
+        v1 = v;
+        v2 = vt + d * $exp(-dt / dac_tau);
+        k  = seg(band_q, v1);
+        k2 = seg(band_q, v2);
+        dir = (k2 > k) ? 1 : -1;
+        lo = (dt < 0.0) ? dt : 0.0;
+        hi = (dt < 0.0) ? 0.0 : dt;
+        while (1) begin
+            if (k == k2) s2 = dt;
+            else begin
+                // the point between this piece and the next, and when v crosses it
+                vb = (dir > 0) ? pv[band_q][k + 1] : pv[band_q][k];
+                s2 = (d != 0.0 && (vb - vt) / d > 0.0) ? -dac_tau * $ln((vb - vt) / d) : s1;
+                if (s2 < lo) s2 = lo;
+                if (s2 > hi) s2 = hi;
+            end
+            seg_line(band_q, k, aa, bb);
+            g = g + (aa + bb * vt) * (s2 - s1) + bb * d * dac_tau * ($exp(-s1 / dac_tau) - $exp(-s2 / dac_tau));
+            if (k == k2) break;
+            s1 = s2;
+            k = k + dir;
+        end
+        g = g + drift_phase(t + dt) - drift_phase(t);                            // (1b)
         return pull_on ? (1.0 + inj_pull_slope) * g + (inj_pull - inj_pull_slope * inj_pull_f) * dt : g;
     endfunction
 
@@ -424,6 +493,46 @@ module nepilo_model (
         return time_to($ceil(th)) - t;
     endfunction
 
+    // (4b), (3a) the bench's lock state, code and alignment at the first injection after a gap,
+    // applied to th with the phase ahead dth that th gains until that injection (0 at the
+    // injection itself; at the start of a start-mode run, the free-running phase to its first
+    // injection, so that the windows armed before it already lie where the forced state puts
+    // them)
+    task automatic force_gap(input int fst, input int fcd, input real dth, input real fx);
+        real sm, th_s, thv;
+        int mp, md, cs;
+        bit five;
+        thv = th + dth;
+        if (fst >= 0) begin
+            sm = thv + inj_lead * fx;
+            sm = sm - 2.0 * $floor(sm / 2.0);              // mod 2
+            sm = 0.5 * real'(fst) - sm;
+            thv = thv + (sm - 2.0 * $floor(sm / 2.0));     // forward, < 2 cycles
+        end
+        // (3a) align_first: the first injection meets the tank where its correction is the one
+        // the tank needs a period (fx T - 32, the static pull's), about the nearest lock point:
+        // the transistor loop's start, whose reference is placed by a start run so that its
+        // first pulse meets the tank as in lock
+        if (align_first && n_gaps == 1 && fst < 0) begin
+            real c0, x0, dsc, cc;
+            c0 = fx * TREF - 32.0;
+            if (c0 > 0.2) c0 = 0.2;
+            if (c0 < -0.2) c0 = -0.2;
+            cc = (c0 > inj_cmax_fast) ? inj_cmax_fast : ((c0 < -inj_cmax_slow) ? -inj_cmax_slow : c0);
+            dsc = inj_strength * inj_strength + 4.0 * inj_curv * cc;
+            x0 = (inj_curv != 0.0 && dsc >= 0.0)
+                 ? (-inj_strength + $sqrt(dsc)) / (2.0 * inj_curv) : cc / inj_strength;
+            thv = thv - wrap_quarter(thv + inj_lead * fx) + x0;
+        end
+        if (fcd >= 0) begin
+            th_s = thv + (fs_delay - frame_open) * fx;
+            chain0 = 0;
+            frame_sample(th_s, fx, mp, md, cs, five);
+            chain0 = mod16(longint'(fcd) - longint'(md));
+        end
+        th = thv - dth;
+    endtask
+
     // ---- the scheduler ----
     initial begin
         real t_next, t_div, t_w;
@@ -434,14 +543,31 @@ module nepilo_model (
         fs = 1'b0;
         set_tdc();
         wait (go);
-        // coefficients of each band's parabola
+        // (1) each band's points in the order of v: the sweep's three and its codes' points
         vmid = 0.5 * (vtune_lo + vtune_hi);
         for (int b = 0; b < 32; b++) begin
-            real h;
-            h = 0.5 * (vtune_hi - vtune_lo);
-            ca[b] = f_mid[b];
-            cb[b] = (f_hi[b] - f_lo[b]) / (2.0 * h);
-            cc[b] = (f_hi[b] - 2.0 * f_mid[b] + f_lo[b]) / (2.0 * h * h);
+            real cv [$], cf [$];
+            cv.delete(); cf.delete();   // static in the initial block: emptied for each band
+            cv.push_back(vtune_lo); cf.push_back(f_lo[b]);
+            cv.push_back(vmid);     cf.push_back(f_mid[b]);
+            cv.push_back(vtune_hi); cf.push_back(f_hi[b]);
+            for (int c = 0; c < 256; c++)
+                if (f_code[b][c] > 0.0 && c != 0 && c != 255) begin
+                    cv.push_back(vdac(c)); cf.push_back(f_code[b][c]);
+                end
+            npt[b] = cv.size();
+            for (int i = 0; i < npt[b]; i++) begin   // insertion into order of v
+                int j;
+                j = i;
+                pv[b][j] = cv[i]; pf[b][j] = cf[i];
+                while (j > 0 && pv[b][j - 1] > pv[b][j]) begin
+                    real tv, tf;
+                    tv = pv[b][j - 1]; tf = pf[b][j - 1];
+                    pv[b][j - 1] = pv[b][j]; pf[b][j - 1] = pf[b][j];
+                    pv[b][j] = tv; pf[b][j] = tf;
+                    j--;
+                end
+            end
         end
         t = $realtime * 1e-15;
         th = th0;
@@ -531,37 +657,13 @@ module nepilo_model (
                     t_inj_ev = INF;
                     fx = freq(v);
                     // (4b) the first injection after a gap: the bench's lock state and code
-                    if (t_last_inj < 0.0 || t - t_last_inj > 1.5 * TREF) begin
+                    if (t_last_inj < 0.0 && pre_forced) begin
+                        // a start-mode run's first injection: forced at the start (pre_force)
+                    end else if (t_last_inj < 0.0 || t - t_last_inj > 1.5 * TREF) begin
                         fst = (n_gaps == 0) ? force_state : force_state2;
                         fcd = (n_gaps == 0) ? force_code : force_code2;
                         n_gaps++;
-                        if (fst >= 0) begin
-                            sm = th + inj_lead * fx;
-                            sm = sm - 2.0 * $floor(sm / 2.0);              // mod 2
-                            sm = 0.5 * real'(fst) - sm;
-                            th = th + (sm - 2.0 * $floor(sm / 2.0));       // forward, < 2 cycles
-                        end
-                        // (3a) align_first: the first injection meets the tank where its
-                        // correction is the one the tank needs a period (fx T - 32, the
-                        // static pull's), about the nearest lock point: the transistor loop's
-                        // start, whose reference is placed by a start run so that its first
-                        // pulse meets the tank as in lock
-                        if (align_first && n_gaps == 1 && fst < 0) begin
-                            real c0, x0, dsc;
-                            c0 = fx * TREF - 32.0;
-                            if (c0 > 0.2) c0 = 0.2;
-                            if (c0 < -0.2) c0 = -0.2;
-                            dsc = inj_strength * inj_strength + 4.0 * inj_curv * c0;
-                            x0 = (inj_curv != 0.0 && dsc >= 0.0)
-                                 ? (-inj_strength + $sqrt(dsc)) / (2.0 * inj_curv) : c0 / inj_strength;
-                            th = th - wrap_quarter(th + inj_lead * fx) + x0;
-                        end
-                        if (fcd >= 0) begin
-                            th_s = th + (fs_delay - frame_open) * fx;
-                            chain0 = 0;
-                            frame_sample(th_s, fx, mp, md, cs, five);
-                            chain0 = mod16(longint'(fcd) - longint'(md));
-                        end
+                        force_gap(fst, fcd, 0.0, fx);
                     end
                     t_last_inj = t;
                     x = th + inj_lead * fx;
@@ -597,6 +699,8 @@ module nepilo_model (
                         qd = inj_strength * last_x + inj_curv * last_x * last_x;
                         disc = qb * qb - 4.0 * qa * qd;
                         c = (disc >= 0.0) ? 2.0 * qd / (-qb + $sqrt(disc)) : qd / (1.0 + inj_strength * kk);
+                        if (c > inj_cmax_fast) c = inj_cmax_fast;
+                        if (c < -inj_cmax_slow) c = -inj_cmax_slow;
                         th = th - c;
                         mu = mu + inj_mem_gain * c;
                     end
@@ -608,6 +712,17 @@ module nepilo_model (
                     if (settle_v) begin
                         v = vt;
                         settle_v = 0;
+                        // start mode: the first injection comes at the next rising edge (inj_en
+                        // set at the falling edge before it); the forcing is applied now, at
+                        // the codes the logic shows just after the start edge, with the
+                        // free-running phase to that injection
+                        if (pre_force) begin
+                            real dti;
+                            dti = (ref_time(next_edge(k_start + 1)) + t_inj) - t;
+                            n_gaps = 1;
+                            force_gap(force_state, force_code, phase_gain(dti), freq(v));
+                            pre_forced = 1;
+                        end
                     end
                 end
                 5: begin   // (6)

@@ -11,6 +11,10 @@
 //   win_use & win_sel = 0: a free window, count F; if a P is held, e = P - F is output for
 //                          this edge (e_stb = 1) and the pair is consumed.
 //   win_use = 0: no sample; a held P is dropped, so a pair never straddles a pause.
+// win_fs, the framing sample fs of the same interval (edge_gen_div's window at code fp sampled
+// at the interval's pulse; nepilo_ctrl takes it at the falling edge of the TDC read and copies
+// it with the read), is stored with P; e_fs is the stored P's fs, presented with its pair
+// (e_stb): the lock detector's second condition.
 // Correlator weights: +1 for P, -1 for F, one output per pair (post-injection then free).
 //
 // Invalid TDC pattern (fine_ok = 0): fine_prev keeps its value (the previous fine count), this
@@ -33,12 +37,15 @@ module correlator (
     input  wire logic              fine_ok,
     input  wire logic              win_sel,
     input  wire logic              win_use,
+    input  wire logic              win_fs,
     output logic signed      [8:0] e,
-    output logic                   e_stb
+    output logic                   e_stb,
+    output logic                   e_fs
 );
     logic [7:0] fine_prev_r;   // last good fine count
     logic [7:0] p_cnt_r;       // count of the last post-injection window
     logic       p_ok_r;        // p_cnt_r holds a P waiting for its F
+    logic       p_fs_r;        // fs of that P's interval
     logic       skip_r;        // the previous read was invalid: this diff spans two windows
 
     logic [7:0] fine_prev;
@@ -55,12 +62,14 @@ module correlator (
     assign sample_ok = fine_ok & ~skip_r & win_use;
     assign e_stb     = sample_ok & ~win_sel & p_ok_r;
     assign e         = $signed({1'b0, p_cnt_r}) - $signed({1'b0, diff});
+    assign e_fs      = p_fs_r;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             fine_prev_r <= 8'd0;
             p_cnt_r     <= 8'd0;
             p_ok_r      <= 1'b0;
+            p_fs_r      <= 1'b0;
             skip_r      <= 1'b0;
         end else begin
             fine_prev_r <= fine_ok ? fine : fine_prev;
@@ -69,6 +78,7 @@ module correlator (
                 p_ok_r <= 1'b0;
             end else if (win_sel) begin
                 p_cnt_r <= diff;
+                p_fs_r  <= win_fs;
                 p_ok_r  <= 1'b1;
             end else begin
                 p_ok_r <= 1'b0;

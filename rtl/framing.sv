@@ -64,33 +64,35 @@
 // the code shows 11 (the last tried), and the block stays idle (the sequencer keeps FRAME with
 // injection off) until en falls, as band_search does.
 // Retry at other DAC codes. The loop is off in FRAME, so the tank is injection-locked only when
-// its frequency with the injection's pull lies within the lock range of 3.2 GHz (about 22 MHz at
-// an injection strength of 0.9, below). The band search, made with injection off, leaves the
-// band's mid-code frequency within about 8.5 MHz (half a band step) of 3.2 GHz; the pull with
-// injection on (15 MHz or more, of either sign: not known to the logic) can put the mid code
-// outside the lock range, and then no code holds the sample. So when the sweep at the code in use
-// (try 0) finds no qualifying set, the block moves the DAC and sweeps again, at the quarter points
-// and then at the two ends of the range, in a fixed order: try 1 code 64, try 2 code 192, try 3
-// code 0, try 4 code 255 (dac_ld for one cycle with dac_code: nepilo_ctrl sets acc to
-// dac_code << 12). The nearer codes first (a quarter of the range moves a band's frequency by
-// about 9 MHz, the ends by about 15 below and 20 MHz above the mid code's; with the lock range
-// of about 22 MHz the five codes cover a pull of up to about 35 MHz either way when the band's
-// mid code is near 3.2 GHz, less its offset otherwise); of each pair the slower code first (the
-// DAC's frequency rises with its code; the injection's pull in the model's rail case is upward,
-// so the slower code is the likelier of the two). A code that qualifies ends the framing there:
-// the DAC stays at that code (acc = code << 12) and TUNE starts from it, so the tank stays
-// locked into tuning. Before each
-// retry's sweep the block waits DAC_WAIT periods (512: 6.25 time constants of the DAC's RC
-// filter, 0.82 us, as band_search's DAC_WAIT) with the injection on, so the tank settles and
-// locks at the new code before its codes are read. A retry always sweeps all sixteen codes (no
-// keep check). After a failure the DAC stays at the last code tried (255). A search restarted
-// (en low, then high: a lost reference in FRAME) begins again at try 0, at the DAC code then in
-// use.
+// its free-running frequency at the DAC code in use lies within the injection's lock range (on
+// transistors at typical: a free-running frequency, injection off, of about -3 to +9 MHz from
+// 3.2 GHz; about +-6 MHz around the frequency the tank runs at with injection on, about 2.5 MHz
+// below the free-running one). The band search's DAC
+// search leaves the code c0 at which FRAME is entered at 3.2 GHz to 3.2 GHz + 3.125 MHz free
+// running, to within one code (band_search), but the pull with injection on differs from part to
+// part and corner to corner (not known to the logic), and a reframe or a rail step enters at
+// the code then in use. So when the sweep at the code in use (try 0) finds no qualifying set,
+// the block moves the DAC to codes near c0 and sweeps again, in a fixed order: try 1 c0 - 16,
+// try 2 c0 + 16, try 3 c0 - 32, try 4 c0 + 32, each clamped to 0..255 (dac_ld for one cycle
+// with dac_code: nepilo_ctrl sets acc to dac_code << 12). c0 is dac_in (acc[19:12]) as it stands
+// when the search starts. 16 codes move a band's frequency by about 4 to 6.4 MHz on the steep
+// middle of its tuning curve (0.25 to 0.4 MHz a code), less than the lock range's 12 MHz, so
+// the tries' lock ranges overlap from c0 - 32 to c0 + 32 there (a code moves the frequency less
+// on the curve's flat ends).
+// Of each pair the slower code first (the DAC's frequency rises with its code). A code that
+// qualifies ends the framing there: the DAC stays at that code (acc = code << 12) and TUNE
+// starts from it, so the tank stays locked into tuning. Before each retry's sweep the block
+// waits DAC_WAIT periods (512: 6.25 time constants of the DAC's RC filter, 0.82 us, as
+// band_search's DAC_WAIT) with the injection on, so the tank settles and locks at the new code
+// before its codes are read. A retry always sweeps all sixteen codes (no keep check). After a
+// failure the DAC stays at the last code tried (c0 + 32, clamped). A search restarted (en low,
+// then high: a lost reference in FRAME) begins again at try 0, at the DAC code then in use,
+// which becomes its c0.
 // wait_dac (taken when a search starts, with keep): the first wait is DAC_WAIT periods instead of
 // START: the sequencer sets it when the DAC code has just been moved at the mode's entry (the
 // rail step's band step with acc back at mid code), so the keep check reads the codes with the
 // tank settled at the code where tuning restarts.
-// try: the try in progress or last made (0 at the code in use at the mode's entry, 1..4 the
+// try: the try in progress or last made (0 at the code in use at the mode's entry, c0; 1..4 the
 // retries above; FRAME[11:9]).
 // Reframe (keep = 1 when the mode is entered, the sequencer's rule after a loss or a rail step):
 // the code in use is checked first: fp - 2, fp - 1, fp, fp + 1 and fp + 2 in that order, SETTLE + N
@@ -107,9 +109,8 @@
 // four retries: 177 + 4 x 673 = 2869 periods, 28.7 us, from a band search); with wait_dac,
 // DAC_WAIT - START = 496 periods more at the start.
 // The tank must be injection-locked while the codes are read: the loop is off, so at the DAC
-// code of the try its frequency (with the injection's pull) must lie within about 0.9 x 1/4
-// output cycle a period (22 MHz) of 3.2 GHz; otherwise the sample slips from period to period
-// and no set qualifies at that code (the next try).
+// code of the try its free-running frequency must lie within the lock range above; otherwise
+// the sample slips from period to period and no set qualifies at that code (the next try).
 //
 // en: 1 while the sequencer is in FRAME; a 0 for one cycle or more stops and clears the search
 // (fp keeps its value), and a rising en starts a new one. init: 1 in RESET (the code is the
@@ -140,6 +141,7 @@ module framing #(
     input  wire logic        keep,     // taken when a search starts: check the code in use first
     input  wire logic        wait_dac, // taken when a search starts: first wait DAC_WAIT, not START
     input  wire logic        fs,
+    input  wire logic  [7:0] dac_in,   // the DAC code in use (acc[19:12]): c0 when a search starts
     output logic       [3:0] fp,
     output logic       [3:0] ff,
     output logic             done,
@@ -147,7 +149,7 @@ module framing #(
     output logic      [15:0] map,
     output logic       [2:0] try_n,    // the try in progress or last made (0..4)
     output logic             dac_ld,   // one cycle: set the DAC (acc) to dac_code << 12
-    output logic       [7:0] dac_code  // the retry's DAC code (try 1..4: 64, 192, 0, 255)
+    output logic       [7:0] dac_code  // the retry's DAC code (try 1..4: c0 -16, +16, -32, +32)
 );
     if (M % 2 != 0) begin : g_m_odd
         $error("framing: M must be even (edge_gen_div: windows on clk1.6 edges of one parity)");
@@ -176,6 +178,7 @@ module framing #(
     logic [2:0]     idx;          // reframe check: 0..4 for fp - 2 .. fp + 2
     logic           keep_r;
     logic [2:0]     try_r;        // 0: the code in use; 1..4: the retries
+    logic [7:0]     c0_r;         // the DAC code in use when the search started
     logic [15:0]    hits;         // the sweep so far
     logic [3:0]     slot;         // the sweep's step: code = 5 x slot mod 16
 
@@ -220,6 +223,7 @@ module framing #(
             idx    <= 3'd0;
             keep_r <= 1'b0;
             try_r  <= 3'd0;
+            c0_r   <= 8'd128;
             dac_ld <= 1'b0;
             hits   <= 16'd0;
             slot   <= 4'd0;
@@ -245,6 +249,7 @@ module framing #(
                 F_IDLE: begin
                     keep_r <= keep;
                     try_r  <= 3'd0;
+                    c0_r   <= dac_in;
                     timer  <= wait_dac ? T_DAC : T_START;
                     ones   <= '0;
                     st     <= F_START;
@@ -331,14 +336,18 @@ module framing #(
     assign fp = init ? preset : fp_r;
     assign ff = fp + 4'(M % 16);
     assign try_n = try_r;
+    // the retry's code: c0 + offset, clamped to 0..255
+    logic signed [9:0] rc;
     always_comb begin
         case (try_r)
-            3'd1:    dac_code = 8'd64;
-            3'd2:    dac_code = 8'd192;
-            3'd3:    dac_code = 8'd0;
-            default: dac_code = 8'd255;   // try 4 (try 0 loads nothing)
+            3'd1:    rc = $signed({2'b00, c0_r}) - 10'sd16;
+            3'd2:    rc = $signed({2'b00, c0_r}) + 10'sd16;
+            3'd3:    rc = $signed({2'b00, c0_r}) - 10'sd32;
+            default: rc = $signed({2'b00, c0_r}) + 10'sd32;   // try 4 (try 0 loads nothing)
         endcase
     end
+    // rc lies within -32..287: bit 9 set below 0, bit 8 set (bit 9 clear) above 255
+    assign dac_code = rc[9] ? 8'd0 : (rc[8] ? 8'd255 : rc[7:0]);
 endmodule
 
 `default_nettype wire

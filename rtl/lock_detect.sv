@@ -1,10 +1,26 @@
 // lock_detect: lock and loss-of-lock detector of Nepilo.
 //
 // Lock (clk domain): while en (the sequencer's TUNE or LOCKED, the loop running), each pair's
-// error e (e_stb = 1) is in the window when |e| <= win (TDC counts). The pairs are taken in
-// blocks of cnt_lim in-window pairs in a row (cnt_lim = 0 counts as 1); at the pair that ends a
-// block, lock_ok = (|sum of e over the block| <= sum_lim), and the next block starts. A pair
-// outside the window clears lock_ok and the block at once; en = 0 clears them too.
+// error e (e_stb = 1) is in the window when |e| <= win (TDC counts) and e_fs = 1: the framing
+// sample fs of the pair's P interval read 1, the pulse inside the post-injection window at fp.
+// The pairs are taken in blocks of cnt_lim in-window pairs in a row (cnt_lim = 0 counts as 1);
+// at the pair that ends a block, lock_ok = (|sum of e over the block| <= sum_lim), and the next
+// block starts. A pair outside the window, or one whose P read fs = 0, clears lock_ok and the
+// block at once; en = 0 clears them too.
+// Why fs: a tank that slips against the reference (not injection-locked) gives pairs whose
+// P - F averages near zero, so the sum alone can pass it. In TUNE and LOCKED sel toggles: in a
+// P interval fs is 1 when the pulse lies inside the post window at fp, in an F interval it is 0
+// (no post window). The window is framed by the divider's own count, so each slipped output
+// cycle moves it against the pulse by 312.5 ps, and the sample leaves the window (2500 ps plus
+// e) after 2 to 4 slips one way (the window at fp opens 625 to 1250 ps before the sample) and 5
+// to 7 the other (it closes 1250 + e to 1875 + e ps after it; framing's header): fs of a P
+// interval then reads 0. Off by df, the tank slips one cycle every 1 / df (every 17 periods at
+// 6 MHz, the lock range's half width), so fs reads 1 in at most about 8 slips' worth of periods
+// in a row (the window's width in cycles): about 67 pairs at 6 MHz, fewer further off, fewer than
+// a block of 256 pairs (LOCK_CNT's reset value), and the flag stays low (reasoned from the
+// window's figures; the unit bench's slipping cases read fs = 0 periodically). nepilo_ctrl
+// takes fs at the falling edge of the P read (fs_n) and copies it with the read, and the
+// correlator stores it with P and presents it with the pair (e_fs).
 // Why a sum: one TDC count is about 50 ps, while the loop's own error at 1 MHz off is 3.1 ps a
 // pair, so a window on single pairs (|e| <= 2) is met by a loop still tens of codes from its
 // equilibrium. The accumulator moves by -(sum of e) * 2^gain over a block, so |sum| <= sum_lim
@@ -105,6 +121,7 @@ module lock_detect #(
     input  wire logic              en,
     input  wire logic signed [8:0] e,
     input  wire logic              e_stb,
+    input  wire logic              e_fs,   // fs of the pair's P interval
     input  wire logic        [7:0] win,
     input  wire logic       [15:0] cnt_lim,
     input  wire logic       [15:0] sum_lim,
@@ -132,7 +149,7 @@ module lock_detect #(
     logic               in_win, blk_end;
     logic [16:0]        lim;
     assign mag      = e[8] ? 9'(-e) : 9'(e);
-    assign in_win   = (mag <= {1'b0, win});
+    assign in_win   = (mag <= {1'b0, win}) & e_fs;
     assign lim      = (cnt_lim == 16'd0) ? 17'd1 : {1'b0, cnt_lim};
     assign sum_next = sum_r + 25'(e);
     assign sum_mag  = sum_next[24] ? 25'(-sum_next) : 25'(sum_next);

@@ -19,7 +19,8 @@
 //
 // Parameters: RST_BAND, RST_ACC, RST_FINE, RST_GAIN, RST_START, RST_LOCK_WIN, RST_LOCK_CNT,
 // RST_LOCK_SUM: the register block's reset values (see regs). SEARCH_WIN, SEARCH_SETTLE,
-// SEARCH_DAC_WAIT: band_search's window and waits, in reference periods. RST_FRAME: the frame
+// SEARCH_DAC_WAIT, SEARCH_DSETTLE: band_search's window and waits, in reference periods;
+// SEARCH_N_DAC: its DAC search's target count (band_search). RST_FRAME: the frame
 // code's reset value (regs). FRAME_M: ff = fp + FRAME_M mod 16, even (framing). FRAME_START,
 // FRAME_SETTLE, FRAME_N: the framing's wait at the mode's entry, reads discarded and reads
 // taken at each code; FRAME_DAC_WAIT: its wait at a new DAC code (a retry, or the entry after a
@@ -69,21 +70,21 @@
 //                         no window open (below, "Timing"); 0 in reset (gated with rst_n), the
 //                         LFSR's reset state RST_DITH
 //
-// Modes (sequencer): from reset with CTRL.start = 0, BAND (injection off, DAC at mid code, band
-// search), then FRAME (injection on, loop off, sel = 1: the framing steps fp over 0..15 and
-// takes the second latest of the 4 or 5 codes whose window held the pulse; no qualifying set at
-// mid code: the
-// same sweep with the DAC at 64, 192, 0 and 255 in turn; none at any: STATUS[6] frame_fail, idle
-// with injection off until a restart), then TUNE from the band found at the DAC code where the
-// framing found its set (acc = that code << 12); in TUNE, a DAC code held at 0 or
-// 255 for RAIL_WAIT periods steps the band one towards the frequency, sets acc to mid code and
-// goes through FRAME (the code in use checked first) before tuning again
-// (at an end band: BAND again); LOCKED when the lock detector says
-// so, back to TUNE when a pair leaves the lock window; HOLD (loop frozen) while the reference
-// was lost or CTRL.hold is set, back to TUNE when the reference is steady again / hold is
-// cleared; when the reference was lost, HOLD is left through FRAME (the reframe: the code in use
-// is checked first and kept when it still qualifies). With CTRL.start = 1 (reset value
-// RST_START): out of reset straight to TUNE with the preset band, acc, fine count and frame
+// Modes (sequencer): from reset with CTRL.start = 0, BAND (injection off: the band search at
+// DAC mid code, then the DAC search of the band taken, band_search), then FRAME (injection on,
+// loop off, sel = 1: the framing steps fp over 0..15 and takes the second latest of the 4 or 5
+// codes whose window held the pulse; no qualifying set at the code c0 that the DAC search took:
+// the same sweep with the DAC at c0 - 16, c0 + 16, c0 - 32 and c0 + 32 (clamped to 0..255) in
+// turn; none at any: STATUS[6] frame_fail, idle with injection off until a restart), then TUNE
+// from the band found at the DAC code where the framing found its set (acc = that code << 12);
+// in TUNE, a DAC code held at 0 or 255 for RAIL_WAIT periods steps the band one towards the
+// frequency, sets acc to mid code and goes through FRAME (the code in use checked first) before
+// tuning again (at an end band: BAND again); LOCKED when the lock detector says so, back to TUNE
+// when a pair leaves the lock window or its P interval's fs reads 0; HOLD (loop frozen) while
+// the reference was lost or CTRL.hold is set, back to TUNE when the reference is steady again /
+// hold is cleared; when the reference was lost, HOLD is left through FRAME (the reframe: the
+// code in use is checked first and kept when it still qualifies). With CTRL.start = 1 (reset
+// value RST_START): out of reset straight to TUNE with the preset band, acc, fine count and frame
 // code. cal_fail: BAND stays idle, injection off, until a restart.
 //
 // Timing (architecture page, "Timing of one reference period"). edge_gen_div frames the TDC's
@@ -113,6 +114,13 @@
 // divider runs on), and the div_clk domain's alive is low at the first falling edge after the
 // reference returns (it rises two div_clk edges or more after the first reference edge), so
 // that read is dropped, with a held P; the sequencer sees the loss from the next rising edge.
+// fs taken at falling edge k (fs_n) is the sample at the pulse of rising edge k, the pulse of the
+// interval read at that edge: the framing reads fs_n at rising edge k + 1; for the lock detector
+// it is copied with the read (rd2_fs, rising edge k + 1) and the correlator stores it with a P
+// (rising edge k + 2) and presents it as e_fs with that P's pair (e_stb at rising edge k + 3,
+// the F read at falling edge k + 1): the fs of the pair's P interval, 1 when the pulse lay inside
+// the post window at fp. An F interval's fs is 0 (no post window at its pulse: sel = 0 at its
+// match), and no pair uses it.
 // Step dither (dith): the ring holds its phase from window to window, so when a pair's advance
 // (P + F less twice the ring's dead time, in steps) is near a whole number or a simple fraction
 // the residues repeat and the mean of e is biased (the dead zone, architecture page, "GRO TDC
@@ -144,10 +152,11 @@
 //   L = 0.0625 * Kdac * 2^gain / 4096 (Kdac in MHz a code); bandwidth = L / (2 pi * 20 ns).
 //   gain 8: L = 4.7e-4 to 7.4e-4, 3.7 to 5.9 kHz around the 5 kHz target (6.3e-4);
 //   gain 7 gives half of that and gain 9 twice. RST_GAIN defaults to 8.
-// In BAND the accumulator is held at 128 << 12 (DAC mid code), or at 255 << 12 or 0 while the
-// band search probes an end band at the DAC's end code (its rail_hi, rail_lo); in HOLD, FRAME
-// and RESET it does not step (tune_en = 0); in FRAME the framing's retry sets it to its DAC code
-// << 12 (fr_dac_ld, one cycle), and TUNE goes on from there.
+// In BAND the accumulator is held at the band search's code << 12 (band_search's dac: mid code
+// 128 during the band probes, 255 or 0 while it probes an end band at the DAC's end code, the
+// DAC search's probe, then the code it took), and FRAME starts from there (acc kept); in HOLD,
+// FRAME and RESET it does not step (tune_en = 0); in FRAME the framing's retry sets it to its
+// DAC code << 12 (fr_dac_ld, one cycle), and TUNE goes on from there.
 // sel in FRAME: 1 in every period (the framing samples the post-injection window at code fp);
 // from the edge that leaves FRAME it toggles again: that edge launches sel = 0 (the next
 // interval's F).
@@ -179,6 +188,8 @@ module nepilo_ctrl #(
     parameter int          SEARCH_WIN      = 1024,
     parameter int          SEARCH_SETTLE   = 32,
     parameter int          SEARCH_DAC_WAIT = 512,
+    parameter int          SEARCH_DSETTLE  = 128,
+    parameter int          SEARCH_N_DAC    = 1025,
     parameter int          STEADY          = 64,
     parameter int          RAIL_WAIT       = 1024,
     parameter int          REF_TMO         = 3,
@@ -214,7 +225,6 @@ module nepilo_ctrl #(
 );
     localparam logic [19:0] ACC_MAX = 20'hFFFFF;
     localparam logic [19:0] ACC_MID = 20'h80000;   // DAC mid code 128, fraction 0
-    localparam logic [19:0] ACC_TOP = 20'hFF000;   // DAC top code 255, fraction 0
 
     // ---- registers ----
     logic        start, inj_off, hold, restart;
@@ -228,7 +238,8 @@ module nepilo_ctrl #(
     logic        locked_s;
     logic [12:0] search_cnt;
     logic [19:0] acc;
-    logic        bs_fail_fast, bs_rail_hi, bs_rail_lo;   // band search (below)
+    logic        bs_fail_fast;                          // band search (below)
+    logic [7:0]  bs_dac;
     logic [3:0]  preset_frame;
     logic        fr_done, fr_fail;                       // framing (below)
     logic [15:0] fr_map;
@@ -281,7 +292,7 @@ module nepilo_ctrl #(
     // ---- sequencer ----
     logic run;       // 0 in RESET: band and acc are the presets
     logic band_en;   // band search running (BAND)
-    logic acc_mid;   // acc held at mid code (BAND)
+    logic acc_mid;   // acc held at the band search's code (BAND)
     logic inj_req;   // injection wanted
     logic tune_en;   // correlator and accumulator active (TUNE, LOCKED)
     logic rphase;    // entering RESET: sel restarts as from reset
@@ -379,6 +390,7 @@ module nepilo_ctrl #(
     logic [4:0] rd_p, rd2_p;
     logic       rd_sel, rd_inj, rd2_sel, rd2_inj;
     logic       fs_n;    // framing sample, taken at the falling edge
+    logic       rd2_fs;  // fs_n copied with the read (the lock detector's fs of a P interval)
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rd_q    <= 4'd0;
@@ -400,11 +412,13 @@ module nepilo_ctrl #(
             rd2_p   <= 5'd0;
             rd2_sel <= 1'b0;
             rd2_inj <= 1'b0;
+            rd2_fs  <= 1'b0;
         end else begin
             rd2_q   <= rd_q;
             rd2_p   <= rd_p;
             rd2_sel <= rd_sel;
             rd2_inj <= rd_inj;
+            rd2_fs  <= fs_n;
         end
     end
 
@@ -413,6 +427,7 @@ module nepilo_ctrl #(
     logic              fine_ok;
     logic signed [8:0] e;
     logic              e_stb;
+    logic              e_fs;      // fs of the pair's P interval (correlator)
     logic              alive_n;   // lock_detect: alive at the read's falling edge
 
     tdc_decode u_dec (
@@ -431,14 +446,17 @@ module nepilo_ctrl #(
         .fine_ok     (fine_ok),
         .win_sel     (rd2_sel),
         .win_use     (rd2_inj & tune_en & alive_n),
+        .win_fs      (rd2_fs),
         .e           (e),
-        .e_stb       (e_stb)
+        .e_stb       (e_stb),
+        .e_fs        (e_fs)
     );
 
     // ---- band search ----
     logic [4:0] bs_band;
     band_search #(
-        .WIN(SEARCH_WIN), .SETTLE(SEARCH_SETTLE), .DAC_WAIT(SEARCH_DAC_WAIT), .CW(13)
+        .WIN(SEARCH_WIN), .SETTLE(SEARCH_SETTLE), .DAC_WAIT(SEARCH_DAC_WAIT),
+        .DSETTLE(SEARCH_DSETTLE), .N_DAC(SEARCH_N_DAC), .CW(13)
     ) u_bs (
         .clk     (clk),
         .rst_n   (rst_n),
@@ -446,11 +464,10 @@ module nepilo_ctrl #(
         .rst_d_n (rst_d_n),
         .en      (band_en),
         .band    (bs_band),
+        .dac     (bs_dac),
         .done    (bs_done),
         .fail    (bs_fail),
         .fail_fast (bs_fail_fast),
-        .rail_hi (bs_rail_hi),
-        .rail_lo (bs_rail_lo),
         .cnt     (search_cnt)
     );
 
@@ -469,6 +486,7 @@ module nepilo_ctrl #(
         .keep   (fr_keep),
         .wait_dac (fr_wait),
         .fs     (fs_n),
+        .dac_in (acc[19:12]),
         .fp     (fp),
         .ff     (ff),
         .done   (fr_done),
@@ -488,6 +506,7 @@ module nepilo_ctrl #(
         .en       (tune_en),
         .e        (e),
         .e_stb    (e_stb),
+        .e_fs     (e_fs),
         .win      (lock_win),
         .cnt_lim  (lock_cnt),
         .sum_lim  (lock_sum),
@@ -526,7 +545,7 @@ module nepilo_ctrl #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)       acc_r <= 20'd0;
-        else if (acc_mid) acc_r <= bs_rail_hi ? ACC_TOP : (bs_rail_lo ? 20'd0 : ACC_MID);
+        else if (acc_mid) acc_r <= {bs_dac, 12'd0};         // the band search's code (BAND)
         else if (acc_load) acc_r <= ACC_MID;
         else if (fr_dac_ld) acc_r <= {fr_dac_code, 12'd0};   // the framing's retry (FRAME)
         else if (e_stb)   acc_r <= acc_next;
@@ -545,8 +564,8 @@ module nepilo_ctrl #(
         .y     (sd_y)
     );
 
-    // in BAND the code is acc[19:12] = 128 itself: the modulator's residues from an earlier run
-    // would otherwise dither it (with a zero mean) while the band search counts
+    // in BAND the code is acc[19:12], the band search's code, itself: the modulator's residues
+    // from an earlier run would otherwise dither it (with a zero mean) while the search counts
     assign dac_sum = $signed({2'b00, acc[19:12]}) + (acc_mid ? 10'sd0 : 10'(sd_y));
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -32,8 +32,10 @@
 //    9 BAND        ro  [4:0]   band in use
 //   10 DAC         ro  [7:0]   DAC code in use (acc[19:12])
 //   11 SEARCH_CNT  ro  [12:0]  band search: div_clk edges counted over the window at the band
-//                              it chose (the search window's length on frequency); 0 before a
-//                              search has ended or when it failed
+//                              it chose, at DAC mid code (the search window's length on
+//                              frequency; after the DAC search's band step, that band's count at
+//                              mid code); 0 before the band search has chosen its band, or when
+//                              it failed
 //   12 PRESET_FRAME rw [3:0]   post-injection frame code fp at start (RST_FRAME): taken in start
 //                              mode with the band, DAC and TDC presets; in RESET fp shows it;
 //                              the first code a reframe checks when no FRAME ran before
@@ -41,9 +43,10 @@
 //                              which the loop counts as settled (RST_LOCK_SUM, 64; lock_detect)
 //   14 FRAME       ro  [3:0]   fp in use (the framing's choice, or the preset), [7:4] ff in use
 //                              (fp + M mod 16), [8] frame_fail (as STATUS[6]), [11:9] try: the
-//                              framing's try in progress or last made (0 at the DAC code in use
-//                              when FRAME was entered, 1..4 its retries at DAC codes 64, 192, 0,
-//                              255; 0 in RESET); a new field, bits 9 to 11 read 0 before it
+//                              framing's try in progress or last made (0 at the DAC code c0 in
+//                              use when FRAME was entered, 1..4 its retries at DAC codes c0 - 16,
+//                              c0 + 16, c0 - 32, c0 + 32, clamped to 0..255; 0 in RESET); a new
+//                              field, bits 9 to 11 read 0 before it
 //   15 FRAME_MAP   ro  [15:0]  bit c: code c held the pulse (fs = 1 in the majority of its
 //                              reads) in the last full sweep of the framing; 0 before one
 //   (12, 14 and 15 were unused before the framing; the other addresses are as they were)

@@ -5,20 +5,22 @@
 //             (tune_en = 0); band and acc show the presets (run = 0: nepilo_ctrl's preset
 //             multiplexers); injection wanted (inj_req) = start & ~inj_off, so that in start
 //             mode the falling edge before the first active edge already sets inj_en = 1.
-//   1 BAND    band search (band_en = 1): injection off, loop off, DAC at mid code (acc held at
-//             128 << 12), band from band_search. Idle with injection off after a failure
-//             (cal_fail), until a restart.
+//   1 BAND    band search (band_en = 1): injection off, loop off, band and DAC code from
+//             band_search (acc_mid: acc held at its code << 12: mid code 128 for the band
+//             probes, then the DAC search of the band taken). Idle with injection off after a
+//             failure (cal_fail), until a restart.
 //   2 TUNE    injection on (unless CTRL.inj_off), loop on: the correlator uses the windows and
 //             steps the accumulator, from the DAC code that FRAME left (acc = that code << 12:
-//             the band search's mid code, or the framing's retry code) or the presets (start
-//             mode). At a DAC rail, a band step through FRAME (below).
+//             the code the band search's DAC search took, or the framing's retry code) or the
+//             presets (start mode). At a DAC rail, a band step through FRAME (below).
 //   3 LOCKED  as TUNE (the loop keeps tracking); the lock detector's lock_ok is 1.
 //   4 HOLD    injection on (unless CTRL.inj_off), loop frozen: the accumulator, hence the DAC
 //             code (and the sigma-delta's mean), is kept; the lock detector is cleared.
 //   5 FRAME   framing (fr_en = 1, rtl/framing.sv): injection on (unless CTRL.inj_off), loop off
 //             (tune_en = 0: the accumulator is kept, but for the framing's retries: when no
-//             set of codes qualifies at the DAC code in use, the framing sets acc to 64, 192, 0
-//             and 255 << 12 in turn and sweeps again at each), sel = 1 in every period
+//             set of codes qualifies at the DAC code c0 in use at the mode's entry, the framing
+//             sets acc to (c0 - 16, c0 + 16, c0 - 32, c0 + 32, clamped) << 12 in turn and sweeps
+//             again at each), sel = 1 in every period
 //             (fr_sel), the frame code stepped by the framing block. Idle with injection off
 //             after a failure (no code qualifies at any of the five DAC codes: fr_fail,
 //             STATUS[6]), until a restart. Code 5, the next free one: 0..4 keep their meaning.
@@ -29,8 +31,8 @@
 //   RESET    -> BAND    start = 0
 //   BAND     -> BAND    loss (the reference was lost, seen on its return): the search restarts,
 //                       unless it has failed (cal_fail stays, idle, until a restart)
-//   BAND     -> FRAME   search done with a band (acc = 128 << 12, the band found); the framing
-//                       starts with a full sweep (fr_keep = 0)
+//   BAND     -> FRAME   search done with a band and a DAC code (acc = that code << 12, the band
+//                       found); the framing starts with a full sweep (fr_keep = 0)
 //   FRAME    -> FRAME   loss: the framing restarts (with the same fr_keep), unless it has failed
 //                       (fr_fail stays, idle, injection off, until a restart)
 //   FRAME    -> TUNE    framing done (the frame code found, or kept), at the DAC code where it
@@ -77,7 +79,7 @@
 //
 // Rail rule (TUNE and LOCKED): the DAC code at a rail means the band's fine-tune range does not
 // hold the frequency that the loop settles on (with injection on it can differ from the band
-// search's, made with injection off at mid code), or no longer holds it (a drift of the tank
+// search's, made with injection off), or no longer holds it (a drift of the tank
 // after lock). When acc[19:12] has been 0 (rail_lo: the oscillator fast even at the lowest
 // code) or 255 (rail_hi: slow even at the top) for RAIL_WAIT clk periods in a row in TUNE or
 // LOCKED, the sequencer steps the band towards the frequency: band + 1
@@ -85,8 +87,8 @@
 // acc_load (nepilo_ctrl sets acc to mid code 128 << 12) and tune_en = 0 (the correlator drops a
 // held P, the lock detector its block), then FRAME in the new band: DAC_WAIT periods for the
 // DAC's move from the rail to mid code (fr_wait), the check of the frame code in use
-// (fr_keep), a full sweep when it no longer qualifies, the framing's retries at other DAC codes
-// when no set qualifies at mid code; then tuning again from the code FRAME ends at. At an
+// (fr_keep), a full sweep when it no longer qualifies, the framing's retries at codes near mid
+// code when no set qualifies there; then tuning again from the code FRAME ends at. At an
 // end band (band 31 at code 0, band 0 at code 255) there is no band further: BAND, the band
 // search again (acc_load too, so the DAC is at mid code from BAND's first cycle), then FRAME
 // (a full sweep). The search, made with injection off, may take that end band again; the cycle
@@ -94,8 +96,9 @@
 // edge not at the rail, or not in TUNE or LOCKED (HOLD, a loss, hold, a restart), restarts the
 // count; TUNE -> LOCKED and LOCKED -> TUNE at the rail do not.
 // The acc and the rail rule after FRAME: TUNE starts from acc as FRAME left it, which is the
-// DAC code at which the framing found its set (acc = code << 12, fraction 0): the mid code, or
-// a retry's 64, 192, 0 or 255. A start at code 0 or 255 is at a rail: the count runs from
+// DAC code at which the framing found its set (acc = code << 12, fraction 0): the code FRAME
+// was entered at (the band search's, or mid code after a rail step), or a retry's code near it.
+// A start at code 0 or 255 is at a rail: the count runs from
 // TUNE's first edge, so a loop that moves off the rail within RAIL_WAIT periods goes on tuning,
 // and one that stays there steps the band as from any other start.
 // RAIL_WAIT = 1024 (10.24 us): 12.5 time constants of the DAC's RC filter (0.82 us), so a code

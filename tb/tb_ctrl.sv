@@ -15,9 +15,11 @@
 // The logic starts in start mode (RST_START = 1) from reset; each case loads its presets through
 // the register port and restarts (CTRL = start | restart), which repeats the power-up timing
 // with the restart edge in the place of edge 0. A behavioural oscillator makes div_clk from a
-// band table (band 0 fastest, band steps 21 MHz at band 0 down to 13 MHz at band 31, plus
-// 0.15 MHz a DAC code), or at a set frequency. The reference can be stopped (clk held high or
-// low) and restarted on its own 5 ns grid.
+// band table (band 0 fastest, band steps 21 MHz at band 0 down to 13 MHz at band 31) plus a DAC
+// tuning curve (0 at mid code 128, rising with the code: linear, 0.15 MHz a code; S-shaped, tanh
+// on each half, steep at mid code and flat at the ends, each half's reach set by the case; or set
+// code by code), or at a set frequency. The reference can be stopped (clk held high or low) and
+// restarted on its own 5 ns grid.
 //
 // Cases: TDC decode of every state and count (and every invalid pattern); the modulo-160 wrap;
 // the correlator's sign (a slow oscillator, P < F, raises the code; a fast one lowers it), with
@@ -46,7 +48,9 @@
 // be decoded with the code of the period before), held until the next pulse; one code can be
 // made to read 1 in only some of every 8 periods (flaky_code, flaky_ones: the majority rule);
 // and only while the DAC code lies within lock_lo..lock_hi (the tank injection-locked only over
-// part of the DAC's range; 0..255 unless a case sets it).
+// part of the DAC's range; 0..255 unless a case sets it); a slipping tank (slip_per > 0): the
+// window moves one output cycle against the pulse every slip_per periods and holds it for 8
+// slips of every 32, fs 0 for the other 24.
 // Cases: BAND -> FRAME -> TUNE after every band search that finds a band (fp the second latest
 // code of the default set of four); HOLD after a lost reference -> FRAME -> TUNE with sets of 4
 // and 5 codes, with and without wrap-around (the second latest: a + 2 of four, a + 3 of five),
@@ -59,21 +63,38 @@
 // FRAME (the reframe);
 // in FRAME sel = 1, the loop off and the accumulator kept but for the retries; start mode takes
 // PRESET_FRAME; ff = fp + 12 throughout; the FRAME and FRAME_MAP read-back.
-// Retries at other DAC codes: with no qualifying set at the code in use, the DAC (acc) at 64,
-// 192, 0 and 255 in that order, each after 512 periods at the code; the failures above visit all
-// four (2688 periods more) before frame_fail (FRAME[11:9] = 4); a band search whose mid code has
-// no set and code 64 has one (FRAME[11:9] = 1, TUNE from acc = 64 << 12, the loop's steps from
-// there); a reframe whose set is only at code 255 (try 4, TUNE from 255 << 12).
+// Retries at other DAC codes: with no qualifying set at the code c0 in use at FRAME's entry, the
+// DAC (acc) at c0 - 16, c0 + 16, c0 - 32 and c0 + 32 (clamped to 0..255) in that order, each
+// after 512 periods at the code (seen at the framing's dac_ld); the failures above visit all four
+// (2692 periods more) before frame_fail (FRAME[11:9] = 4, the DAC left at c0 + 32); a band search
+// whose DAC search's code has no set and c0 - 16 has one (FRAME[11:9] = 1, TUNE from that code,
+// the loop's steps from there), and one whose set is only at c0 + 32 (try 4); reframes whose set
+// is only at c0 + 32 (try 4) or c0 + 16 (try 2); the clamp: from code 20 the set at code 0
+// (try 3, 20 - 32 clamped), from code 240 at 255 (try 2, 256 clamped).
 // Band search: bands found on several tables (the nearest to 3.2 GHz; band 0 and band 31 at
 // the ends, whose fine-tune range reaches 3.2 GHz only towards the DAC's end code, 5 MHz inside
 // it and 5 MHz past it), every band too slow and every band too fast (cal_fail, its direction in
-// STATUS[5], the end band, BAND, injection off), injection off, dac 128 and acc at mid code
-// while searching except at the end probes (dac 255 for band 0, 0 for band 31), the search's
-// length, SEARCH_CNT.
-// Lock detector: lock_ok after exactly LOCK_CNT in-window pairs whose sum is within LOCK_SUM
+// STATUS[5], the end band, BAND, injection off, no DAC search, dac 128), injection off, dac 128
+// and acc at mid code while the bands are probed except at the end probes (dac 255 for band 0,
+// 0 for band 31), the band search's length, SEARCH_CNT (the count at mid code at the band in
+// use). Then its DAC search (dac_mon, at every BAND run: each probe's code, count, band and time
+// against a model of the rule, the code and band at done), acc and dac at the search's code
+// throughout BAND, FRAME and TUNE from the code taken (checked against the curve: below 3.2 GHz
+// + one count, its code + 1 above 3.2 GHz), 1152 periods a probe, on the linear curve and on
+// S curves: every code slow (band - 1, the search again: 16 probes), no code slow (band + 1:
+// 16 probes), one band step at most (the second band fast at every code: its code 0), a code
+// found below D_LO (96) and one above D_HI (208) on flat curves (band + 1 and band - 1), band 31
+// with no code slow (code 0, no band further); on the other curves at most one step, as the
+// model of the rule gives it.
+// Lock detector: a pair is in the window when |e| <= LOCK_WIN and fs of its P interval read 1;
+// lock_ok after exactly LOCK_CNT in-window pairs whose sum is within LOCK_SUM
 // (a block summing to LOCK_SUM + 1 does not lock, one summing to LOCK_SUM does), |e| = LOCK_WIN in, LOCK_WIN + 1
-// out (both signs), the flag following within 4 periods; a model of the rule checked at every
-// pair of the run; the reference stopped high and low at several div_clk phases and at 92, 100
+// out (both signs), the flag following within 4 periods; a slipping tank (e = 0 in every pair,
+// fs of the P intervals 0 for 24 of every 32 slips): lock_ok falls at the first pair whose P read
+// fs = 0 (LOCKED -> TUNE, the flag within 4 periods) and the flag stays low, with a slip every
+// 4 periods and blocks of 20 pairs and with a slip every 17 periods (about 6 MHz off) and blocks
+// of 256, LOCKED again once the slips stop; a model of the rule (fs included: the bench's own fs
+// at the P read's falling edge) checked at every pair of the run; the reference stopped high and low at several div_clk phases and at 92, 100
 // and 108 MHz: the flag falls within 8 periods of the last edge (and within 7 div_clk periods of
 // the last rising edge, lock_detect's own bound), HOLD on the return with acc
 // kept, TUNE after STEADY periods, LOCKED again; one missing reference edge is no loss;
@@ -154,16 +175,23 @@ module tb_ctrl;
         if (clk_run) clk = ~clk;
     end
 
-    // ---- behavioural oscillator / 32: div_clk from a band table (at DAC mid code) ----
-    // f_out(band, dac) = tab_f[band] + KDAC * (dac - 128); div_f_force > 0 sets div_clk's
-    // frequency directly. Edges on a real-valued time line, rounded to 1 ps.
+    // ---- behavioural oscillator / 32: div_clk from a band table and a DAC tuning curve ----
+    // f_out(band, dac) = tab_f[band] + s_curve[dac] (s_curve[128] = 0: tab_f is the band's
+    // frequency at mid code); div_f_force > 0 sets div_clk's frequency directly. Edges on a
+    // real-valued time line, rounded to 1 ps. The curve: linear, KDAC a code (curve_linear,
+    // the default), or S-shaped (curve_s: steep at mid code, flat at the ends, its two halves'
+    // reaches set apart), or set code by code by a case.
     real tab_f [32];           // Hz at the output, mid code
+    real s_curve [256];        // Hz from the band's mid-code frequency, by DAC code
     real div_f_force = 100.0e6;
     real div_phase_ps = 3300.0;
     localparam real KDAC = 0.15e6;
     real t_div = 0.0;
     bit  div_run = 1;          // 0: div_clk stops (holding its level), as a dead oscillator
     time t_div_rise = 0;       // div_clk's last rising edge
+    function automatic real f_osc(input int b, input int code);
+        return tab_f[b] + s_curve[code];
+    endfunction
     initial begin
         t_div = div_phase_ps;
         forever begin
@@ -172,8 +200,7 @@ module tb_ctrl;
                 wait (div_run);
                 t_div = real'($time);
             end
-            f = (div_f_force > 0.0) ? div_f_force
-                : (tab_f[band] + KDAC * (real'(dac) - 128.0)) / 32.0;
+            f = (div_f_force > 0.0) ? div_f_force : f_osc(int'(band), int'(dac)) / 32.0;
             t_div += 0.5e12 / f;
             #(longint'(t_div) - $time);
             if (div_run) begin
@@ -186,6 +213,24 @@ module tb_ctrl;
     task automatic set_table(input real f_top);
         tab_f[0] = f_top;
         for (int b = 1; b < 32; b++) tab_f[b] = tab_f[b-1] - (21.0e6 - 8.0e6 * (b - 1) / 30.0);
+    endtask
+    // the same steps, band b at f (Hz, mid code)
+    task automatic set_table_at(input int b, input real f);
+        real d;
+        set_table(3.47e9);
+        d = f - tab_f[b];
+        for (int i = 0; i < 32; i++) tab_f[i] += d;
+    endtask
+    task automatic curve_linear();
+        for (int c = 0; c < 256; c++) s_curve[c] = KDAC * (real'(c) - 128.0);
+    endtask
+    // S-shaped: +hi at code 255, -lo at code 0, tanh of (code - 128) / w on each side (the slope
+    // at mid code hi / w and lo / w, about 0.35 MHz a code for 18 MHz and w = 50; a fortieth of
+    // that at the ends)
+    task automatic curve_s(input real lo, input real hi, input real w);
+        for (int c = 0; c < 256; c++)
+            s_curve[c] = (c >= 128) ? hi * $tanh((real'(c) - 128.0) / w) / $tanh(127.0 / w)
+                                    : -lo * $tanh((128.0 - real'(c)) / w) / $tanh(128.0 / w);
     endtask
 
     // ---- bookkeeping ----
@@ -265,6 +310,11 @@ module tb_ctrl;
     int  flaky_code = -1, flaky_ones = 0;
     int  lock_lo = 0, lock_hi = 255;     // the DAC codes at which the tank is locked
     int  fs_per = 0;
+    // a slipping tank (slip_per > 0): one output cycle slipped every slip_per periods, so the
+    // divider-framed window moves 312.5 ps against the pulse each time and holds it for 8 slips
+    // of every 32 (2500 ps of 10 ns); fs reads 0 for the other 24, from slip_t0 (the pulse count
+    // when the slipping starts) with the pulse just past the window
+    int  slip_per = 0, slip_t0 = 0;
     logic [3:0] fp_last = 4'd0, fp_dec;
     always @(negedge clk) fp_last = fp;
     always begin
@@ -277,18 +327,25 @@ module tb_ctrl;
         if (i_c === 1'b1) begin
             fs_per++;
             if (int'(dac) < lock_lo || int'(dac) > lock_hi) fs = 1'b0;   // not locked: no set
+            else if (slip_per > 0 && ((fs_per - slip_t0) / slip_per + 8) % 32 >= 8) fs = 1'b0;
             else if (int'(fp_dec) == flaky_code) fs = s_c & ((fs_per % 8) < flaky_ones);
             else                            fs = s_c & hold_mask[fp_dec];
         end
     end
-    // the framing's retry codes (try 1..4)
-    function automatic logic [7:0] retry_code(input logic [2:0] t);
+    // fs as the logic takes it at the falling edges: fs_sh[0] at the last one, [2] two before
+    // (the P read's, at the rising edge of its pair's e_stb)
+    logic [2:0] fs_sh = 3'b000;
+    always @(negedge clk) fs_sh = {fs_sh[1:0], fs};
+    // the framing's retry codes (try 1..4) around c0, the DAC code at FRAME's entry, clamped
+    function automatic logic [7:0] retry_code(input int c0, input logic [2:0] t);
+        int r;
         case (t)
-            3'd1: return 8'd64;
-            3'd2: return 8'd192;
-            3'd3: return 8'd0;
-            default: return 8'd255;
+            3'd1: r = c0 - 16;
+            3'd2: r = c0 + 16;
+            3'd3: r = c0 - 32;
+            default: r = c0 + 32;
         endcase
+        return (r < 0) ? 8'd0 : ((r > 255) ? 8'd255 : 8'(r));
     endfunction
     // a mask of n consecutive codes from a, mod 16
     function automatic logic [15:0] run_mask(input int a, input int n);
@@ -417,10 +474,12 @@ module tb_ctrl;
         end
     endtask
 
-    // ---- lock model: pairs in blocks of LOCK_CNT in-window pairs in a row; at the pair that
-    // ends a block lock_ok = (|sum of e over the block| <= LOCK_SUM); a pair outside the window
+    // ---- lock model: pairs in blocks of LOCK_CNT in-window pairs in a row (|e| <= LOCK_WIN and
+    // fs of the pair's P interval 1: the bench's fs at the falling edge of the P read, two
+    // falling edges before the rising edge of e_stb); at the pair that ends a block lock_ok =
+    // (|sum of e over the block| <= LOCK_SUM); a pair outside the window, or whose P read fs = 0,
     // clears lock_ok and the block; between block ends lock_ok keeps its value ----
-    int run_tb = 0, sum_tb = 0, n_lock_bad = 0, n_lock_chk = 0;
+    int run_tb = 0, sum_tb = 0, n_lock_bad = 0, n_lock_chk = 0, n_lock_fs0 = 0;
     bit ok_tb = 0;
     always @(posedge clk) begin : lock_model
         int lim, mag;
@@ -434,7 +493,7 @@ module tb_ctrl;
             if (!tune) begin
                 run_tb = 0; sum_tb = 0; ok_tb = 0;
             end else if (stb) begin
-                if (mag > int'(u.lock_win)) begin
+                if (mag > int'(u.lock_win) || fs_sh[2] !== 1'b1) begin
                     run_tb = 0; sum_tb = 0; ok_tb = 0;
                 end else begin
                     run_tb++;
@@ -448,10 +507,76 @@ module tb_ctrl;
             #1;
             if (tune && stb) begin
                 n_lock_chk++;
+                if (fs_sh[2] !== 1'b1) n_lock_fs0++;
                 if (u.lock_ok !== ok_tb) n_lock_bad++;
             end else if (!tune && u.lock_ok !== 1'b0) n_lock_bad++;
         end else begin
             run_tb = 0; sum_tb = 0; ok_tb = 0;
+        end
+    end
+
+    // ---- the band search's DAC search against a model of its rule, at every BAND run ----
+    // From the edge after the band is taken (band_search's dph rises) to done: at each probe's
+    // last edge (its S_COUNT, timer 0) the probe's code (band_search's dac and the DAC port) must
+    // be the model's t (c | bit), the count n within one of the
+    // oscillator's exact count at that band and code (f_osc / 3.2 GHz x 1024), and the probe
+    // 1152 periods (DSETTLE 128 + WIN 1024) after the last one (after the band taken, for the
+    // first); the model then takes n >= 1025 as fast (the bit left clear) and else sets c = t,
+    // and at the end: c > D_HI (208) at band > 0, no step yet: band - 1 and the search again;
+    // c < D_LO (96) at band < 31, no step yet: band + 1 and the search again; otherwise c. At
+    // done band_search's code and band must be the model's.
+    localparam int N_DAC = 1025;
+    localparam int D_LO = 96, D_HI = 208;   // band_search's guards of the curve's flat ends
+    int  dm_probes = 0, dm_bad_code = 0, dm_bad_n = 0, dm_bad_time = 0, dm_bad_end = 0;
+    int  dm_steps = 0, dm_result = -1, dm_band = -1, dm_edge = 0, dm_last = 0, dm_done_n = 0;
+    int  dm_c = 0, dm_bit = 7, dm_band_exp = -1;
+    bit  dm_on = 0, dm_step = 0, dm_done = 0;
+    always @(posedge clk) begin : dac_mon
+        int t_exp, n_cnt, b;
+        real x, f;
+        bit slow;
+        dm_edge++;
+        if (rst_n !== 1'b1 || u.band_en !== 1'b1 || u.u_bs.dph !== 1'b1) begin
+            dm_on = 0;
+            dm_done = 0;
+        end else begin
+            if (!dm_on && u.u_bs.st != 3'd0) begin
+                dm_on = 1; dm_done = 0;
+                dm_c = 0; dm_bit = 7; dm_step = 0;
+                dm_probes = 0; dm_steps = 0; dm_result = -1; dm_band = -1;
+                dm_band_exp = int'(u.u_bs.band);
+                dm_last = dm_edge - 1;
+            end
+            if (dm_on && !dm_done && u.u_bs.st == 3'd2 && u.u_bs.timer == 16'd0 && u.u_bs.dph === 1'b1) begin
+                b = int'(u.u_bs.band);
+                t_exp = dm_c | (1 << dm_bit);
+                if (int'(u.u_bs.dac) != t_exp || int'(dac) != t_exp || b != dm_band_exp || int'(band) != b)
+                    dm_bad_code++;
+                f = (div_f_force > 0.0) ? 32.0 * div_f_force : f_osc(b, int'(dac));
+                x = f / 3.2e9 * 1024.0;
+                n_cnt = int'(u.u_bs.n);
+                if (real'(n_cnt) < x - 1.0 || real'(n_cnt) > x + 1.0) dm_bad_n++;
+                if (dm_edge - dm_last != 1152) dm_bad_time++;
+                dm_last = dm_edge;
+                dm_probes++;
+                slow = (n_cnt < N_DAC);
+                if (slow) dm_c = t_exp;
+                if (dm_bit > 0) dm_bit--;
+                else if (dm_c > D_HI && b > 0 && !dm_step) begin
+                    dm_step = 1; dm_steps++; dm_c = 0; dm_bit = 7;
+                    dm_band_exp = b - 1;
+                end else if (dm_c < D_LO && b < 31 && !dm_step) begin
+                    dm_step = 1; dm_steps++; dm_c = 0; dm_bit = 7;
+                    dm_band_exp = b + 1;
+                end else begin
+                    dm_result = dm_c; dm_band = b; dm_done = 1;
+                end
+                if (dm_done) dm_done_n = dm_edge;
+            end
+            // done follows the last probe's edge: the code and band the model took
+            if (dm_on && u.u_bs.done === 1'b1 && dm_done && dm_edge == dm_done_n + 1)
+                if (int'(u.u_bs.dac) != dm_result || int'(u.u_bs.band) != dm_band) dm_bad_end++;
+            if (dm_on && u.u_bs.done === 1'b1 && !dm_done) dm_bad_end++;
         end
     end
 
@@ -492,56 +617,82 @@ module tb_ctrl;
         end
     endtask
 
-    // Band search from a restart with start = 0 on the table with band 0 at f_top.
-    // want: -2 the band nearest 3.2 GHz (either neighbour when within two counts, 6.25 MHz,
-    // of a tie), >= 0 that band, -1 no band brackets 3.2 GHz over its DAC range (cal_fail,
-    // never TUNE; too fast when band 31 at code 0 is above 3.2 GHz, else too slow).
-    task automatic band_case(input real f_top, input int want, input string name);
-        int n, nbad_inj, nbad_dac, nbad_acc, best, other, exp_cnt, got_cnt, lim, n_fr;
-        real margin;
+    // Band search from a restart with start = 0 on the table with band 0 at f_top (f_top <= 0:
+    // the table as the case set it), on the DAC curve as the case set it.
+    // want: -2 the band nearest 3.2 GHz at mid code (either neighbour when within two counts,
+    // 6.25 MHz, of a tie), >= 0 that band, -1 no band brackets 3.2 GHz over its DAC range
+    // (cal_fail, never TUNE; too fast when band 31 at code 0 is above 3.2 GHz, else too slow).
+    // Then the DAC search (dac_mon checks each probe against the model of its rule): want_band
+    // the band it ends in (-1: the model's), want_steps its band steps (0 or 1; -1: at most
+    // one, the model's), want_probes its probes (8, 16 after a band step; -1: 8 a search, the
+    // model's), want_code the code taken (-1: one inside the range, read against the curve:
+    // below 3.2 GHz + one count, its code + 1 above 3.2 GHz; >= 0 that code, a rail's).
+    localparam real F_DAC = 3.2e9 * 1025.0 / 1024.0;   // N_DAC's frequency, 3.203125 GHz
+    task automatic band_case(input real f_top, input int want, input string name,
+                             input int want_band = -1, input int want_steps = -1,
+                             input int want_probes = -1, input int want_code = -1);
+        int n, nbad_inj, nbad_dac, nbad_acc, nbad_mid, best, other, exp_cnt, got_cnt, lim, n_fr;
+        int n_band, n_dac, bs_band, code_fr, fin_band;
+        real margin, f_c, f_c1;
+        string what;
         bit ok, exp_fast, rail_seen;
         logic [7:0] dac_ok, dac_ok_prev, dac_ok_prev2;
-        set_table(f_top);
+        if (f_top > 0.0) set_table(f_top);
         div_f_force = 0.0;
         cnt_p = 38;
         cnt_f = 38;
+        dm_bad_code = 0; dm_bad_n = 0; dm_bad_time = 0; dm_bad_end = 0;
+        dm_probes = 0; dm_steps = 0; dm_result = -1;
         reg_write(4'd0, 16'h0008);            // start = 0, restart
         mode_mask = 0;
-        nbad_inj = 0; nbad_dac = 0; nbad_acc = 0; n = 0;
+        nbad_inj = 0; nbad_dac = 0; nbad_acc = 0; nbad_mid = 0; n = 0;
+        n_band = 0; n_dac = 0; bs_band = -1; code_fr = -1;
         rail_seen = 0;
         dac_ok = 8'd128;
         dac_ok_prev = 8'd128;
         hold_mask = run_mask(int'(RFR) - 2, 4);
         flaky_code = -1;
         n_fr = 0;
-        while (n < 10000) begin
+        while (n < 40000) begin
             @(posedge clk);
             #1;
             n++;
             if (mode == 3'd5) begin
+                if (n_fr == 0) code_fr = int'(u.acc[19:12]);   // the code FRAME starts at
                 n_fr++;
                 continue;
             end
             if (mode != 3'd1 && mode != 3'd0) break;
-            // the code the search asks for: mid, or an end probe's end code (acc one cycle
-            // later, the registered DAC code two)
+            // the code the search asks for (band_search's dac: mid code, an end probe's end
+            // code, then the DAC search's probes and code), in acc one cycle later and in the
+            // registered DAC code two
             dac_ok_prev2 = dac_ok_prev;
             dac_ok_prev = dac_ok;
-            dac_ok = (u.u_bs.rail_hi === 1'b1) ? 8'd255 : ((u.u_bs.rail_lo === 1'b1) ? 8'd0 : 8'd128);
-            if (dac_ok != 8'd128) rail_seen = 1;
+            dac_ok = u.u_bs.dac;
+            if (u.u_bs.dph === 1'b1) begin
+                if (bs_band < 0) bs_band = int'(u.u_bs.band);   // the band search's band
+                n_dac++;
+            end else begin
+                n_band++;
+                if (u.u_bs.rail_hi === 1'b1 || u.u_bs.rail_lo === 1'b1) rail_seen = 1;
+                // the band search's own probes: mid code but for an end probe's end code
+                if (dac_ok != 8'd128 && !(dac_ok == 8'd255 && u.u_bs.rail_hi === 1'b1)
+                    && !(dac_ok == 8'd0 && u.u_bs.rail_lo === 1'b1)) nbad_mid++;
+            end
             if (n > 1 && inj_en !== 1'b0) nbad_inj++;
             if (n > 10 && dac !== dac_ok && dac !== dac_ok_prev && dac !== dac_ok_prev2) nbad_dac++;
             if (n > 2 && u.acc !== {dac_ok, 12'd0} && u.acc !== {dac_ok_prev, 12'd0}) nbad_acc++;
         end
-        check(nbad_inj == 0 && nbad_dac == 0 && nbad_acc == 0,
-              $sformatf("band search %s: in BAND %0d periods with injection on, %0d dac not 128, %0d acc moved",
-                        name, nbad_inj, nbad_dac, nbad_acc));
+        check(nbad_inj == 0 && nbad_dac == 0 && nbad_acc == 0 && nbad_mid == 0,
+              $sformatf("band search %s: in BAND %0d periods with injection on, %0d dac not the search's code, %0d acc not at it, %0d band probes off mid code",
+                        name, nbad_inj, nbad_dac, nbad_acc, nbad_mid));
         check((mode_mask & 2) != 0, $sformatf("band search %s: BAND not entered", name));
         if (want == -1) begin
-            exp_fast = (tab_f[31] - KDAC * 128.0 > 3.2e9);
-            check(mode == 3'd1 && cal_fail === 1'b1 && (mode_mask & 12) == 0 && inj_en === 1'b0,
-                  $sformatf("band search %s: expected cal_fail and BAND, got mode %0d cal_fail %b",
-                            name, mode, cal_fail));
+            exp_fast = (tab_f[31] + s_curve[0] > 3.2e9);
+            check(mode == 3'd1 && cal_fail === 1'b1 && (mode_mask & 12) == 0 && inj_en === 1'b0
+                  && bs_band < 0 && dac == 8'd128,
+                  $sformatf("band search %s: expected cal_fail and BAND (no DAC search, DAC at 128), got mode %0d cal_fail %b dac %0d",
+                            name, mode, cal_fail, dac));
             check(band == (exp_fast ? 5'd31 : 5'd0) && rail_seen,
                   $sformatf("band search %s: failed at band %0d, expected %0d after an end probe",
                             name, band, exp_fast ? 31 : 0));
@@ -551,31 +702,63 @@ module tb_ctrl;
                             name, rb[4'd8], exp_fast));
         end else begin
             nearest(best, other, margin);
-            if (want >= 0) ok = (band == 5'(want));
-            else ok = (band == 5'(best)) || (margin < 6.25e6 && band == 5'(other));
-            check(mode == 3'd2 && cal_fail === 1'b0 && ok,
-                  $sformatf("band search %s: mode %0d band %0d cal_fail %b, expected TUNE, band %0d",
-                            name, mode, band, cal_fail, (want >= 0) ? want : best));
+            if (want >= 0) ok = (bs_band == want);
+            else ok = (bs_band == best) || (margin < 6.25e6 && bs_band == other);
+            // the band the DAC search ends in: want_band, or by default the model's of its rule
+            // (dac_mon: the band search's, or one step where the code found lies on a flat end)
+            fin_band = (want_band >= 0) ? want_band : dm_band;
+            check(mode == 3'd2 && cal_fail === 1'b0 && ok && int'(band) == fin_band,
+                  $sformatf("band search %s: mode %0d, band search's band %0d, band %0d, cal_fail %b, expected TUNE, bands %0d, %0d",
+                            name, mode, bs_band, band, cal_fail, (want >= 0) ? want : best, fin_band));
+            // the DAC search: each probe as its rule (dac_mon), the steps and probes expected
+            check(dm_bad_code == 0 && dm_bad_n == 0 && dm_bad_time == 0 && dm_bad_end == 0,
+                  $sformatf("band search %s: DAC search probes off the rule: %0d codes or bands, %0d counts, %0d times, %0d ends",
+                            name, dm_bad_code, dm_bad_n, dm_bad_time, dm_bad_end));
+            // by default 8 probes a search and at most one band step (the model's count)
+            check(((want_probes >= 0) ? dm_probes == want_probes : dm_probes == 8 + 8 * dm_steps)
+                  && ((want_steps >= 0) ? dm_steps == want_steps : dm_steps <= 1) && code_fr == dm_result,
+                  $sformatf("band search %s: DAC search of %0d probes, %0d band steps, FRAME at code %0d (its result %0d), expected %0d probes, %0d steps",
+                            name, dm_probes, dm_steps, code_fr, dm_result, want_probes, want_steps));
+            // the code taken against the curve: its frequency below N_DAC's (3.2 GHz + one
+            // count), its code + 1's above 3.2 GHz (each count within one of the exact one)
+            if (want_code >= 0) begin
+                ok = (code_fr == want_code);
+                what = $sformatf("%0d", want_code);
+            end else begin
+                ok = (code_fr > 0 && code_fr < 255 && f_osc(fin_band, code_fr) < F_DAC
+                      && f_osc(fin_band, code_fr + 1) > 3.2e9);
+                what = "0 to 3.125 MHz, code + 1 above 0";
+            end
+            f_c = (code_fr >= 0 && code_fr <= 255) ? f_osc(fin_band, code_fr) : 0.0;
+            f_c1 = (code_fr >= 0 && code_fr < 255) ? f_osc(fin_band, code_fr + 1) : 0.0;
+            check(ok, $sformatf("band search %s: DAC code %0d taken (%0.3f MHz from 3.2 GHz, code + 1 %0.3f), expected %0s",
+                                name, code_fr, (f_c - 3.2e9) / 1e6, (f_c1 - 3.2e9) / 1e6, what));
             // then FRAME (177 periods from a band search: no code to keep, the set judged one period
             // after the last code), fp the second latest code
             check((mode_mask & 32) != 0 && n_fr >= 177 && n_fr <= 179 && fp == RFR && ff == RFR + 4'd12,
                   $sformatf("band search %s: FRAME for %0d periods, fp %0d ff %0d, expected 177, %0d, %0d",
                             name, n_fr, fp, ff, RFR, RFR + 4'd12));
-            n = n - n_fr;
-            check(u.acc == 20'h80000, $sformatf("band search %s: acc not at mid code in TUNE", name));
-            // five probes, six when no band was fast (57.9 and 68.5 us), and an end probe at the
-            // DAC's end code 1536 periods more
-            lim = 5800 + ((band == 5'd0) ? 1060 : 0) + (rail_seen ? 1540 : 0);
-            check(n <= lim, $sformatf("band search %s: %0d periods", name, n));
-            check(rail_seen == ((band == 5'd0 && tab_f[0] < 3.2e9) || (band == 5'd31 && tab_f[31] > 3.2e9)),
+            // TUNE from the code the DAC search took (acc kept through FRAME)
+            check(u.acc == {8'(code_fr), 12'd0},
+                  $sformatf("band search %s: acc %h in TUNE, expected the DAC search's code %0d", name, u.acc, code_fr));
+            // the band search: five probes, six when no band was fast (57.6 and 68.2 us), and an
+            // end probe at the DAC's end code 1536 periods more; then the DAC search, 1152
+            // periods a probe (DSETTLE + WIN), with the edge that leaves BAND
+            lim = 5800 + ((bs_band == 0) ? 1060 : 0) + (rail_seen ? 1540 : 0);
+            check(n_band <= lim, $sformatf("band search %s: %0d periods to the band taken", name, n_band));
+            check(n_dac >= 1152 * dm_probes && n_dac <= 1152 * dm_probes + 2,
+                  $sformatf("band search %s: DAC search %0d periods, expected %0d", name, n_dac, 1152 * dm_probes));
+            check(rail_seen == ((bs_band == 0 && tab_f[0] < 3.2e9) || (bs_band == 31 && tab_f[31] > 3.2e9)),
                   $sformatf("band search %s: end probe %0s", name, rail_seen ? "made, not wanted" : "missing"));
+            // SEARCH_CNT: the count at mid code at the band in use
             exp_cnt = int'(1024.0 * tab_f[band] / 3.2e9 + 0.5);
             snap();
             got_cnt = int'(rb[4'd11]);
             check(got_cnt >= exp_cnt - 1 && got_cnt <= exp_cnt + 1,
                   $sformatf("band search %s: SEARCH_CNT %0d, expected %0d +-1", name, got_cnt, exp_cnt));
-            $display("band search %s: band %0d (%0.1f MHz at mid code), %0d periods (%0.1f us)",
-                     name, band, tab_f[band] / 1e6, n, n * 0.01);
+            $display("band search %s: band %0d (%0.1f MHz at mid code), DAC code %0d (%0.2f MHz from 3.2 GHz), %0d + %0d periods (%0.1f us)",
+                     name, band, tab_f[band] / 1e6, code_fr, (f_c - 3.2e9) / 1e6,
+                     n_band, n_dac, (n_band + n_dac) * 0.01);
         end
     endtask
 
@@ -782,19 +965,21 @@ module tb_ctrl;
     // ff = fp + 12, after exp_len periods of FRAME (+-1), FRAME_MAP = exp_map unless the code
     // was kept (keep: the map as before); exp_fp < 0: frame_fail, FRAME idle with injection off.
     // stop_at > 0: the reference is stopped once more, 20 periods, stop_at periods into FRAME.
-    // exp_try: the try that ends the framing (0 at the code in use; 1..4 the retries at DAC codes
-    // 64, 192, 0, 255, each visited in that order up to it; a failure visits all four): TUNE
-    // starts from that try's code (acc = code << 12).
+    // exp_try: the try that ends the framing (0 at the code in use, c0; 1..4 the retries at DAC
+    // codes c0 - 16, c0 + 16, c0 - 32, c0 + 32, clamped to 0..255, each visited in that order up
+    // to it, seen at the framing's dac_ld; a failure visits all four and leaves the DAC at
+    // c0 + 32, clamped): TUNE starts from that try's code (acc = code << 12).
     task automatic frame_case(input logic [15:0] mask, input int fcode, input int fones,
                               input int exp_fp, input int exp_len, input logic [15:0] exp_map,
                               input bit keep, input int stop_at, input string name,
                               input int exp_try = 0);
-        int n, nf, nbad, nvis;
+        int n, nf, nbad, nvis, c0;
         logic [19:0] acc0, acc_prev;
         logic [15:0] map0;
         logic [7:0] vis [4];
         bit vis_ok;
         div_f_force = 100.0e6;
+        vis = '{8'd0, 8'd0, 8'd0, 8'd0};
         hold_mask = mask;
         flaky_code = fcode;
         flaky_ones = fones;
@@ -809,6 +994,7 @@ module tb_ctrl;
         wait_mode(3'd4, 10, n);
         check(mode == 3'd4, $sformatf("frame %s: no HOLD after the lost reference", name));
         acc0 = u.acc;
+        c0 = int'(acc0[19:12]);
         mode_mask = 0;
         wait_mode(3'd5, STEADY + 10, n);
         check(mode == 3'd5 && (mode_mask & 12) == 0,
@@ -830,21 +1016,27 @@ module tb_ctrl;
             nf++;
             // the accumulator kept, but for a retry's load of its code
             if (mode == 3'd5 && u.acc !== acc_prev) begin
-                if (u.u_fr.try_n == 3'd0 || u.acc !== {retry_code(u.u_fr.try_n), 12'd0} || nvis >= 4) nbad++;
+                if (u.u_fr.try_n == 3'd0 || u.acc !== {retry_code(c0, u.u_fr.try_n), 12'd0}) nbad++;
+                acc_prev = u.acc;
+            end
+            // a retry's load (dac_ld, acc at its code at the next edge)
+            if (mode == 3'd5 && u.fr_dac_ld === 1'b1) begin
+                if (nvis >= 4) nbad++;
                 else begin
-                    vis[nvis] = u.acc[19:12];
+                    vis[nvis] = u.fr_dac_code;
                     nvis++;
                 end
-                acc_prev = u.acc;
             end
             if (mode == 3'd5 && (u.tune_en !== 1'b0 || ff !== fp + 4'd12)) nbad++;
             if (nf > 2 && mode == 3'd5 && inj_en !== 1'b1) nbad++;
         end
-        // the retries visited, in order: 64, 192, 0, 255 up to the try that ended it
+        // the retries visited, in order: c0 - 16, c0 + 16, c0 - 32, c0 + 32 (clamped) up to the
+        // try that ended it
         vis_ok = (nvis == ((exp_fp < 0) ? 4 : exp_try));
-        for (int i = 0; i < nvis && i < 4; i++) if (vis[i] != retry_code(3'(i + 1))) vis_ok = 0;
-        check(vis_ok, $sformatf("frame %s: %0d retries visited (the DAC codes %0d %0d %0d %0d), expected %0d in order 64, 192, 0, 255",
-                                name, nvis, vis[0], vis[1], vis[2], vis[3], (exp_fp < 0) ? 4 : exp_try));
+        for (int i = 0; i < nvis && i < 4; i++) if (vis[i] != retry_code(c0, 3'(i + 1))) vis_ok = 0;
+        check(vis_ok, $sformatf("frame %s: %0d retries visited (the DAC codes %0d %0d %0d %0d), expected %0d in order %0d, %0d, %0d, %0d (c0 %0d)",
+                                name, nvis, vis[0], vis[1], vis[2], vis[3], (exp_fp < 0) ? 4 : exp_try,
+                                retry_code(c0, 3'd1), retry_code(c0, 3'd2), retry_code(c0, 3'd3), retry_code(c0, 3'd4), c0));
         check(nbad == 0, $sformatf("frame %s: %0d periods in FRAME with the loop on, acc moved, ff != fp + 12 or injection wrong",
                                    name, nbad));
         snap();
@@ -854,7 +1046,7 @@ module tb_ctrl;
                   $sformatf("frame %s: mode %0d fp %0d ff %0d (FRAME %h), expected TUNE, fp %0d, try %0d", name, mode, fp, ff,
                             rb[4'd14], exp_fp, exp_try));
             // TUNE starts from the code FRAME ended at: the one in use, or the retry's
-            check(u.acc == ((exp_try == 0) ? acc0 : {retry_code(3'(exp_try)), 12'd0}),
+            check(u.acc == ((exp_try == 0) ? acc0 : {retry_code(c0, 3'(exp_try)), 12'd0}),
                   $sformatf("frame %s: acc %h at TUNE's start, expected the code of try %0d", name, u.acc, exp_try));
             check(stop_at > 0 ? (nf >= exp_len && nf <= exp_len + 70) : (nf >= exp_len && nf <= exp_len + 1),
                   $sformatf("frame %s: FRAME for %0d periods, expected %0d", name, nf, exp_len));
@@ -865,7 +1057,7 @@ module tb_ctrl;
         end else begin
             check(mode == 3'd5 && u.u_fr.fail === 1'b1 && rb[4'd8] == {9'd0, 1'b1, 1'b0, cal_fail, locked, 3'd5}
                   && rb[4'd14][8] == 1'b1 && rb[4'd14][11:9] == 3'd4 && rb[4'd15] == exp_map
-                  && u.acc == {8'd255, 12'd0},
+                  && u.acc == {retry_code(c0, 3'd4), 12'd0},
                   $sformatf("frame %s: mode %0d STATUS %h FRAME %h FRAME_MAP %h, expected frame_fail in FRAME, map %h",
                             name, mode, rb[4'd8], rb[4'd14], rb[4'd15], exp_map));
             check(nf >= exp_len && nf <= exp_len + 1,
@@ -894,12 +1086,13 @@ module tb_ctrl;
         lock_hi = 255;
     endtask
 
-    // The framing's retry from a band search: the tank locked only for DAC codes lock_lo..lock_hi
-    // (not at mid code): BAND, FRAME at mid code (no set), the retries up to exp_try (the DAC at
-    // its code, 512 periods, a sweep), TUNE from acc = that code << 12 with fp the second latest
-    // code of the default set; the loop's steps (e = cnt_p - cnt_f) from there.
+    // The framing's retry from a band search: the tank locked only for DAC codes c0 + lo ..
+    // c0 + hi, c0 the code the DAC search took (FRAME's first code; not c0 itself): BAND, FRAME
+    // at c0 (no set), the retries up to exp_try (the DAC at its code, c0 - 16, c0 + 16, c0 - 32,
+    // c0 + 32 in that order, 512 periods, a sweep), TUNE from acc = that code << 12 with fp the
+    // second latest code of the default set; the loop's steps (e = cnt_p - cnt_f) from there.
     task automatic retry_band_case(input int lo, input int hi, input int exp_try, input string name);
-        int n, nf, nvis, nbad;
+        int n, nf, nvis, nbad, c0;
         logic [19:0] acc_prev;
         logic [7:0] vis [4];
         bit vis_ok;
@@ -907,50 +1100,57 @@ module tb_ctrl;
         div_f_force = 0.0;
         cnt_p = 38;
         cnt_f = 38;
+        vis = '{8'd0, 8'd0, 8'd0, 8'd0};
         hold_mask = run_mask(int'(RFR) - 2, 4);
         flaky_code = -1;
-        lock_lo = lo;
-        lock_hi = hi;
         reg_write(4'd0, 16'h0008);            // start = 0, restart
-        wait_mode(3'd5, 10000, n);
-        check(mode == 3'd5 && u.acc == 20'h80000, $sformatf("retry %s: no FRAME at mid code after the band search", name));
+        wait_mode(3'd5, 40000, n);
+        c0 = int'(u.acc[19:12]);
+        lock_lo = c0 + lo;                     // from FRAME's first period on
+        lock_hi = c0 + hi;
+        check(mode == 3'd5 && u.acc == {8'(c0), 12'd0} && c0 > 40 && c0 < 215,
+              $sformatf("retry %s: no FRAME at the DAC search's code (acc %h) after the band search", name, u.acc));
         nf = 0; nvis = 0; nbad = 0;
         acc_prev = u.acc;
         while (mode == 3'd5 && nf < 3400) begin
             @(posedge clk); #1; nf++;
             if (mode == 3'd5 && u.acc !== acc_prev) begin
-                if (nvis >= 4 || u.acc !== {retry_code(u.u_fr.try_n), 12'd0}) nbad++;
+                if (u.acc !== {retry_code(c0, u.u_fr.try_n), 12'd0}) nbad++;
+                acc_prev = u.acc;
+            end
+            if (mode == 3'd5 && u.fr_dac_ld === 1'b1) begin
+                if (nvis >= 4) nbad++;
                 else begin
-                    vis[nvis] = u.acc[19:12];
+                    vis[nvis] = u.fr_dac_code;
                     nvis++;
                 end
-                acc_prev = u.acc;
             end
             if (mode == 3'd5 && (u.tune_en !== 1'b0 || (nf > 2 && inj_en !== 1'b1))) nbad++;
         end
         vis_ok = (nvis == exp_try) && nbad == 0;
-        for (int i = 0; i < nvis && i < 4; i++) if (vis[i] != retry_code(3'(i + 1))) vis_ok = 0;
-        check(vis_ok, $sformatf("retry %s: %0d retries (%0d %0d %0d %0d), %0d bad periods, expected %0d in order 64, 192, 0, 255",
-                                name, nvis, vis[0], vis[1], vis[2], vis[3], nbad, exp_try));
+        for (int i = 0; i < nvis && i < 4; i++) if (vis[i] != retry_code(c0, 3'(i + 1))) vis_ok = 0;
+        check(vis_ok, $sformatf("retry %s: %0d retries (%0d %0d %0d %0d), %0d bad periods, expected %0d in order %0d, %0d, %0d, %0d (c0 %0d)",
+                                name, nvis, vis[0], vis[1], vis[2], vis[3], nbad, exp_try,
+                                retry_code(c0, 3'd1), retry_code(c0, 3'd2), retry_code(c0, 3'd3), retry_code(c0, 3'd4), c0));
         snap();
-        check(mode == 3'd2 && fp == RFR && u.acc == {retry_code(3'(exp_try)), 12'd0}
-              && rb[4'd14] == {4'd0, 3'(exp_try), 1'b0, ff, fp} && rb[4'd10] == {8'd0, retry_code(3'(exp_try))}
+        check(mode == 3'd2 && fp == RFR && u.acc == {retry_code(c0, 3'(exp_try)), 12'd0}
+              && rb[4'd14] == {4'd0, 3'(exp_try), 1'b0, ff, fp} && rb[4'd10] == {8'd0, retry_code(c0, 3'(exp_try))}
               && rb[4'd8][6] == 1'b0,
               $sformatf("retry %s: mode %0d fp %0d acc %h FRAME %h DAC %h, expected TUNE, fp %0d, the code of try %0d",
                         name, mode, fp, u.acc, rb[4'd14], rb[4'd10], RFR, exp_try));
-        // 177 periods at mid code (+1, the edges in and out), then 673 a retry
+        // 177 periods at c0 (+1, the edges in and out), then 673 a retry
         check(nf >= 177 + 673 * exp_try && nf <= 179 + 673 * exp_try,
               $sformatf("retry %s: FRAME for %0d periods, expected %0d", name, nf, 178 + 673 * exp_try));
-        $display("retry %s: TUNE from DAC code %0d (try %0d) after %0d periods of FRAME", name,
-                 u.acc[19:12], exp_try, nf);
+        $display("retry %s: TUNE from DAC code %0d (try %0d, c0 %0d) after %0d periods of FRAME", name,
+                 u.acc[19:12], exp_try, c0, nf);
         // the loop steps from there: a slow oscillator (P < F by 2 counts) raises the code
         cnt_p = 36;
         n_stb = 0; n_e_bad = 0;
         cycles(40);
         check(n_stb > 10 && n_e_bad == 0 && mode == 3'd2
-              && u.acc == 20'(acc_after({12'd0, retry_code(3'(exp_try)), 12'd0}, n_stb, -2, 8)),
+              && u.acc == 20'(acc_after({12'd0, retry_code(c0, 3'(exp_try)), 12'd0}, n_stb, -2, 8)),
               $sformatf("retry %s: acc %h after %0d pair steps from the framing's code, expected %h", name, u.acc,
-                        n_stb, acc_after({12'd0, retry_code(3'(exp_try)), 12'd0}, n_stb, -2, 8)));
+                        n_stb, acc_after({12'd0, retry_code(c0, 3'(exp_try)), 12'd0}, n_stb, -2, 8)));
         cnt_p = 38;
         lock_lo = 0;
         lock_hi = 255;
@@ -1281,7 +1481,9 @@ module tb_ctrl;
             cnt_p = 38;
         end
 
-        // ===== band search on a behavioural oscillator (band table, mid code) =====
+        // ===== band search on a behavioural oscillator (band table, mid code), then the DAC
+        // search of the band taken; the linear curve (0.15 MHz a code) first =====
+        curve_linear();
         band_case(3.470e9, -2, "table 3.47 GHz");
         band_case(3.300e9, -2, "table 3.30 GHz");
         band_case(3.391e9, -2, "table 3.391 GHz");
@@ -1296,11 +1498,56 @@ module tb_ctrl;
         band_case(3.739e9, 31, "band 31 12 MHz fast at mid code, 7 MHz slow at code 0");
         band_case(3.7412e9, 31, "band 31 5 MHz slow at code 0 (just inside)");
         band_case(3.7512e9, -1, "band 31 5 MHz fast at code 0 (just past)");
-        // the framing's retry after a band search: no set at mid code (the tank locked only for
-        // DAC codes 50..70 here), a set at code 64 (try 1); TUNE from 64 << 12
-        retry_band_case(50, 70, 1, "set at DAC 64");
-        // locked only for 0..10: mid, 64 and 192 hold no set, code 0 does (try 3): TUNE at a rail
-        retry_band_case(0, 10, 3, "set at DAC 0");
+        // the DAC search on S-shaped tuning curves (steep at mid code, flat at the ends):
+        // 18 MHz each way, about 0.36 MHz a code at mid code
+        curve_s(18.0e6, 18.0e6, 50.0);
+        band_case(3.470e9, -2, "S curve, table 3.47 GHz");
+        band_case(3.391e9, -2, "S curve, table 3.391 GHz");
+        // band 3 at 3.195 GHz (5 MHz slow at mid code, band 2 20.5 MHz faster: the band search
+        // takes band 3), its curve reaching only 3 MHz up: every code slow, the band one faster
+        // (2) and the DAC search again, which finds a code on band 2's lower half (16 probes)
+        curve_s(18.0e6, 3.0e6, 50.0);
+        set_table_at(3, 3.195e9);
+        band_case(0.0, 3, "every code slow: band 3 -> 2", 2, 1, 16);
+        // band 3 at 3.207 GHz (7 MHz fast at mid code; band 4 20.2 MHz slower), its curve
+        // reaching only 2 MHz down: no code slow (c = 0, below D_LO), the band one slower (4)
+        // and the DAC search again, on band 4's upper half (16 probes)
+        curve_s(2.0e6, 20.0e6, 50.0);
+        set_table_at(3, 3.207e9);
+        band_case(0.0, 3, "no code slow: band 3 -> 4", 4, 1, 16);
+        // at most one band step: band 3 slow at every code (4 MHz slow at mid code, 3 MHz up),
+        // band 2 fast at every code (3 MHz down from 16.5 MHz fast): code 0 of band 2 taken, with
+        // no code-0 probe and no second step
+        curve_s(3.0e6, 3.0e6, 50.0);
+        set_table_at(3, 3.196e9);
+        band_case(0.0, 3, "band 3 slow, band 2 fast: one step, code 0", 2, 1, 16, 0);
+        // the code found on the flat bottom of the curve: band 3 reads slow up to code 60 and
+        // fast above (3.2 GHz + 3.125 MHz between codes 60 and 61, 0.05 MHz a code, 6.5 MHz
+        // fast at mid code): code 60 < D_LO, the band one slower (4, 20.2 MHz slower: every code
+        // slow there), the one step taken, code 255 of band 4 (16 probes)
+        set_table_at(3, 3.2065e9);
+        for (int c = 0; c < 256; c++) s_curve[c] = 0.05e6 * (real'(c) - 128.0) + 0.2e6;
+        band_case(0.0, 3, "code found below D_LO: band 3 -> 4", 4, 1, 16, 255);
+        // and on the flat top: band 3 at 3.1935 GHz (6.5 MHz slow at mid code), 0.05 MHz a
+        // code: the target crossed between codes 220 and 221 (> D_HI), the band one faster (2,
+        // 20.5 MHz faster: every code fast there, c = 0 taken after the one step; 16 probes)
+        set_table_at(3, 3.1935e9);
+        for (int c = 0; c < 256; c++) s_curve[c] = 0.05e6 * (real'(c) - 128.0) + 0.2e6;
+        band_case(0.0, 3, "code found above D_HI: band 3 -> 2", 2, 1, 16, 0);
+        // band 31 fast at every code but 0 (6.5 MHz fast at mid code, 20 MHz slower at code 0):
+        // every band fast at mid code, band 31's end probe at code 0 slow, band 31 taken; the DAC
+        // search reads no code slow and takes code 0 (no band further)
+        set_table_at(31, 3.2065e9);
+        for (int c = 0; c < 256; c++) s_curve[c] = (c == 0) ? -20.0e6 : 0.01e6 * (real'(c) - 128.0);
+        band_case(0.0, 31, "band 31, no code slow: code 0 taken (no band further)", 31, 0, 8, 0);
+        curve_linear();
+        // the framing's retry after a band search, around the code c0 the DAC search took: no
+        // set at c0 (the tank locked only for c0 - 18 .. c0 - 14 here), a set at c0 - 16 (try 1);
+        // TUNE from (c0 - 16) << 12
+        retry_band_case(-18, -14, 1, "set at c0 - 16");
+        // locked only for c0 + 30 .. c0 + 34: c0, c0 - 16, c0 + 16 and c0 - 32 hold no set,
+        // c0 + 32 does (try 4)
+        retry_band_case(30, 34, 4, "set at c0 + 32");
         // restore the failed search's state for the cases after (cal_fail held in BAND)
         band_case(3.7512e9, -1, "band 31 5 MHz fast at code 0 (just past), again");
         // cal_fail holds BAND until a restart; a restart in start mode clears it
@@ -1331,12 +1578,13 @@ module tb_ctrl;
             #1 clk_run = 0;
             #(20 * TCLK);
             clk_run = 1;
-            wait_mode(3'd2, 7000, n);
+            wait_mode(3'd2, 20000, n);
             nearest(best, other, margin);
             // no LOCKED or HOLD on the way (TUNE's own bit is left out: wait_mode ends at the
             // first TUNE, and the mask's block may or may not have seen that edge yet, in either
-            // order of two processes woken by one edge)
-            check(mode == 3'd2 && band == 5'(best) && (mode_mask & 24) == 0 && n > 5700,
+            // order of two processes woken by one edge); the search from its start again after the
+            // return: the band search and the DAC search, 14976 periods, and FRAME's 177
+            check(mode == 3'd2 && band == 5'(best) && (mode_mask & 24) == 0 && n > 14976 + 177,
                   $sformatf("band search with the reference lost: mode %0d band %0d after %0d periods (best %0d, modes seen %h)",
                             mode, band, n, best, mode_mask));
         end
@@ -1385,22 +1633,36 @@ module tb_ctrl;
             // no qualifying set: none (from fp 3), then from fp 11 (the preset, after each
             // failure's restart): two runs, three codes, two codes, six codes (5..10: the check
             // reads 9, 10, 11, no), all sixteen (the check reads 11111: not kept)
-            // failure (frame_fail, FRAME idle) only after the sweeps at all four retry codes too:
-            // 4 x 673 periods more, the DAC left at 255 (the maps are the last sweep's)
+            // failure (frame_fail, FRAME idle) only after the sweeps at all four retry codes too
+            // (c0 = 100: 84, 116, 68, 132): 4 x 673 periods more, the DAC left at c0 + 32 (the
+            // maps are the last sweep's)
             frame_case(16'h0000, -1, 0, -1, 188 + 2692, 16'h0000, 0, 0, "no code holds");
             frame_case(run_mask(2, 4) | run_mask(12, 4), -1, 0, -1, 188 + 2692, run_mask(2, 4) | run_mask(12, 4), 0, 0, "two runs");
             frame_case(run_mask(5, 3), -1, 0, -1, 188 + 2692, run_mask(5, 3), 0, 0, "three codes");
             frame_case(run_mask(5, 2), -1, 0, -1, 188 + 2692, run_mask(5, 2), 0, 0, "two codes");
             frame_case(run_mask(5, 6), -1, 0, -1, 208 + 2692, run_mask(5, 6), 0, 0, "six codes");
             frame_case(16'hFFFF, -1, 0, -1, 228 + 2692, 16'hFFFF, 0, 0, "all sixteen codes");
-            // the retries on a reframe: the tank locked only near the top code (DAC 240..255):
-            // no set at code 100 (the check, 1 code, then the sweep), 64, 192 or 0; at 255 codes
-            // 9..12: fp 11, try 4, TUNE from 255 << 12
-            lock_lo = 240;
-            frame_case(run_mask(9, 4), -1, 0, 11, 188 + 2692, run_mask(9, 4), 0, 0, "set only at DAC 255 (try 4)", 4);
-            // locked for 180..200: a set at 192 (try 2)
-            lock_lo = 180; lock_hi = 200;
-            frame_case(run_mask(3, 4), -1, 0, 5, 188 + 1346, run_mask(3, 4), 0, 0, "set only at DAC 192 (try 2)", 2);
+            // the retries on a reframe, around the code in use c0 (100 after the restart): the
+            // tank locked only for c0 + 30 .. c0 + 34: no set at c0 (the check, 1 code, then the
+            // sweep), c0 - 16, c0 + 16 or c0 - 32; at c0 + 32 codes 9..12: fp 11, try 4, TUNE from
+            // (c0 + 32) << 12
+            lock_lo = int'(u.acc[19:12]) + 30; lock_hi = int'(u.acc[19:12]) + 34;
+            frame_case(run_mask(9, 4), -1, 0, 11, 188 + 2692, run_mask(9, 4), 0, 0, "set only at c0 + 32 (try 4)", 4);
+            // locked for c0 + 14 .. c0 + 18 (c0 132, TUNE's code from the case before): a set at
+            // c0 + 16 (try 2)
+            lock_lo = int'(u.acc[19:12]) + 14; lock_hi = int'(u.acc[19:12]) + 18;
+            frame_case(run_mask(3, 4), -1, 0, 5, 188 + 1346, run_mask(3, 4), 0, 0, "set only at c0 + 16 (try 2)", 2);
+            // the retries' codes clamped to 0..255: from code 20 they are 4, 36, 0 (-12) and 52,
+            // the tank locked only for 0..1: try 3 at code 0
+            start(5'd7, {8'd20, 12'd0}, 0, 8, 38, 38);
+            cycles(4);                         // TUNE from the start's edge 1 on
+            lock_lo = 0; lock_hi = 1;
+            frame_case(run_mask(3, 4), -1, 0, 5, 188 + 2019, run_mask(3, 4), 0, 0, "c0 20, set only at code 0 (try 3, clamped)", 3);
+            // from code 240: 224, 255 (256), 208, 255 (272); locked only for 250..255: try 2 at 255
+            start(5'd7, {8'd240, 12'd0}, 0, 8, 38, 38);
+            cycles(4);                         // TUNE from the start's edge 1 on
+            lock_lo = 250; lock_hi = 255;
+            frame_case(run_mask(3, 4), -1, 0, 5, 188 + 1346, run_mask(3, 4), 0, 0, "c0 240, set only at code 255 (try 2, clamped)", 2);
             // HOLD from CTRL.hold alone (no loss): back to TUNE, no FRAME
             start(5'd7, {8'd100, 12'd0}, 0, 8, 38, 38);
             cycles(4);
@@ -1516,6 +1778,80 @@ module tb_ctrl;
             check(mode == 3'd3, "lock: blocks summing to 20 = LOCK_SUM did not lock");
             reg_write(4'd13, 16'd8);
             cnt_p = 38;
+            // a slipping tank: every pair's e = 0 (P = F: inside the window, and every block's
+            // sum 0, which the window and the sum alone pass, as the lock on e = 0 above shows),
+            // but the divider-framed window moves against the pulse by one cycle every slip_per
+            // periods, so fs of the P intervals reads 0 for 24 of every 32 slips: lock_ok falls at
+            // the first pair whose P read fs = 0, LOCKED -> TUNE, and no block completes while the
+            // slips go on (a slip every 4 periods with blocks of 20 pairs: fs reads 1 for 16
+            // pairs at most)
+            cycles(100);                       // blocks of e = 0 (the sum 20 > 8 of e = +1 left)
+            wait_mode(3'd3, 200, n);
+            cycles(6);                         // the flag a few periods after LOCKED
+            check(mode == 3'd3 && locked === 1'b1, "slipping tank: not LOCKED before (e = 0)");
+            a1 = n_lock_fs0;
+            slip_t0 = fs_per;
+            slip_per = 4;
+            n = 0;
+            while (u.lock_ok !== 1'b0 && n < 20) begin
+                @(posedge clk); #1; n++;
+            end
+            check(u.lock_ok === 1'b0 && n <= 8,
+                  $sformatf("slipping tank: lock_ok fell %0d periods after the pulse left the window, expected 8 or fewer", n));
+            t0 = $time;
+            @(posedge clk); #1;
+            check(mode == 3'd2, "slipping tank: fs = 0 in a P interval did not take LOCKED -> TUNE");
+            n = 0;
+            while (locked !== 1'b0 && n < 20) begin
+                @(posedge clk); #1; n++;
+            end
+            check(locked === 1'b0 && $time - t0 <= 4 * TCLK,
+                  $sformatf("slipping tank: flag %b, %0t ps after lock_ok", locked, $time - t0));
+            nfall = 0;
+            mode_mask = 0;
+            fork
+                begin : mon_slip
+                    forever begin
+                        @(posedge locked);
+                        nfall++;
+                    end
+                end
+                begin
+                    cycles(128 * 16);          // sixteen rounds of 32 slips
+                end
+            join_any
+            disable mon_slip;
+            check(nfall == 0 && (mode_mask & 8) == 0 && mode == 3'd2 && u.lock_ok === 1'b0
+                  && n_lock_fs0 > a1 + 100,
+                  $sformatf("slipping tank, a slip every 4 periods, blocks of 20: the flag rose %0d times, or LOCKED (%0d pairs with fs = 0)",
+                            nfall, n_lock_fs0 - a1));
+            // slips every 17 periods (about 6 MHz off, the lock range's half width): fs reads 1
+            // for about 68 pairs in a row, fewer than the blocks of 256 pairs of LOCK_CNT's reset
+            // value
+            reg_write(4'd7, 16'd256);
+            slip_t0 = fs_per;
+            slip_per = 17;
+            nfall = 0;
+            mode_mask = 0;
+            fork
+                begin : mon_slip2
+                    forever begin
+                        @(posedge locked);
+                        nfall++;
+                    end
+                end
+                begin
+                    cycles(544 * 4);           // four rounds of 32 slips
+                end
+            join_any
+            disable mon_slip2;
+            check(nfall == 0 && (mode_mask & 8) == 0 && mode == 3'd2 && u.lock_ok === 1'b0,
+                  $sformatf("slipping tank, a slip every 17 periods, blocks of 256: the flag rose %0d times, or LOCKED", nfall));
+            // the slips stop (the tank locked again): LOCKED after a block
+            slip_per = 0;
+            reg_write(4'd7, 16'd20);
+            wait_mode(3'd3, 200, n);
+            check(mode == 3'd3, "slipping tank: not LOCKED again once fs reads 1 in every P interval");
         end
 
         // ===== the reference stopped: flag falls within 8 periods, HOLD on return, TUNE =====

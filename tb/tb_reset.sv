@@ -6,29 +6,32 @@
 // and start mode (RST_START = 1, other reset values, as the co-simulation wrapper sets them).
 // Power-up: every input driven from time 0 (the register port idle, the TDC inputs stepping
 // through valid ring states, once a period), clk (100 MHz) and div_clk running (the default
-// instance's from a band table, 3.47 GHz at band 0 and 16.5 MHz lower a band, so that its band
-// search ends in FRAME, then TUNE; the start-mode instance's 100.4 MHz), each at its own phase,
-// the framing sample fs of each instance from its own frame code (1 for codes 3 to 6, set
-// 0.3 ns after each rising clk edge (the pulse at the edge) from the code shown before it, 0
-// from time 0; the default instance's 0 while its DAC code is 128), so that the default
-// instance's framing finds no set at mid code and code 5 (the second latest of 3..6) at its
-// first retry (DAC code 64), rst_n low from time 0, released 100 ps after the 10th rising clk edge (as the
-// level above releases it, synchronous to clk). No flip-flop is given a value by the bench.
+// instance's from a band table, 3.47 GHz at band 0 and 16.5 MHz lower a band, plus 0.3 MHz a
+// DAC code from mid code, so that its band search and the DAC search after it end in FRAME,
+// then TUNE; the start-mode instance's 100.4 MHz), each at its own phase, the framing sample fs
+// of each instance from its own frame code (1 for codes 3 to 6, set 0.3 ns after each rising
+// clk edge (the pulse at the edge) from the code shown before it, 0 from time 0; the default
+// instance's 0 while its DAC code is c0, the code its DAC search took, read from its accumulator
+// when its FRAME starts), so that the default instance's framing finds no set at c0 and code 5 (the second
+// latest of 3..6) at its first retry (DAC code c0 - 16), rst_n low from time 0, released 100 ps
+// after the 10th rising clk edge (as the level above releases it, synchronous to clk). No
+// flip-flop is given a value by the bench.
 // After the release the outputs band, dac, sel, inj_en, locked, cal_fail, mode, fp, ff, dith and reg_rdata at
 // every address (0 to 15, stepped on reg_addr, which the read is combinational of), and every
 // flip-flop of both instances (the list ff_list.svh, which benches/reset_bench.py writes from
-// the synthesised netlist, compiled in with FF_LIST), are checked for x or z at 18 points: just
+// the synthesised netlist, compiled in with FF_LIST), are checked for x or z at 19 points: just
 // after the release, after 1, 2, 3, 5, 10, 30, 100, 600 and 2000 periods (band search running),
-// 80 periods into the default instance's FRAME (after its band search), 400 periods into it
-// (its first retry, the DAC at code 64: not there stops the bench with an error), after 7000 and 7500
-// (tuning, after the search and the framing), in HOLD (CTRL.hold written once, both
-// instances in HOLD 20 periods later), after HOLD (hold cleared, back in TUNE after STEADY
-// periods), once more 100 periods on, and 30 ns before the end. Not reaching HOLD stops the
+// after 8000 (the default instance's DAC search running: not there stops the bench with an
+// error), 80 periods into the default instance's FRAME (after its band search and DAC search),
+// 400 periods into it (its first retry, the DAC at code c0 - 16: not there stops the bench with
+// an error), after 17000 and 17500 (tuning, after the searches and the framing), in HOLD
+// (CTRL.hold written once, both instances in HOLD 20 periods later), after HOLD (hold cleared,
+// back in TUNE after STEADY periods), once more 100 periods on, and 30 ns before the end. Not reaching HOLD stops the
 // bench with an error (no figure); not leaving it is printed. Unknown state that no output
 // shows yet (a counter that acts only in HOLD, say) is seen in its flip-flop.
 // A third instance (u_c, the default configuration) has its own reset and no clock edge at all:
 // its rst_n falls at 1 ns, and at 2 ns its outputs and flip-flops are checked (one more point,
-// 19 in all): an asynchronous reset must set every flip-flop at once, so one without a reset
+// 20 in all): an asynchronous reset must set every flip-flop at once, so one without a reset
 // shows there even when a clock edge in reset would load it with a known value.
 // Prints one line per point with unknown bits (and each unknown flip-flop), then
 // `unknown_bits = N`, N the number of unknown output and flip-flop bits seen over all points and
@@ -54,12 +57,15 @@ module tb_reset;
         #3317;
         forever #4980 div_clk = ~div_clk;
     end
-    // the default instance's oscillator / 32: 3.47 GHz at band 0, 16.5 MHz lower a band
+    // the default instance's oscillator / 32: 3.47 GHz at band 0, 16.5 MHz lower a band, 0.3 MHz
+    // a DAC code from mid code (before the release, with the outputs at their reset values)
     wire [4:0] band_a;
+    wire [7:0] dac_a;
     initial begin
         #2711;
         forever begin
-            #(longint'(0.5e12 * 32.0 / (3.47e9 - 16.5e6 * real'(band_a))));
+            #(longint'(0.5e12 * 32.0 / (3.47e9 - 16.5e6 * real'(band_a)
+                                        + 0.3e6 * (real'(dac_a) - 128.0))));
             div_a = ~div_a;
         end
     end
@@ -78,14 +84,18 @@ module tb_reset;
 
     wire [15:0] rd_a, rd_b;
     wire [4:0]  band_b;
-    wire [7:0]  dac_a, dac_b;
+    wire [7:0]  dac_b;
     wire        sel_a, sel_b, inj_a, inj_b, lk_a, lk_b, cf_a, cf_b;
-    wire [2:0]  mode_a, mode_b;
+    wire [2:0]  mode_b;
     wire [3:0]  fp_a, fp_b, ff_a, ff_b;
     wire        dith_a, dith_b;
     logic       fs_a = 1'b0, fs_b = 1'b0;
-    // the framing sample: codes 3 to 6 hold the pulse; one period late, as the block
+    // the framing sample: codes 3 to 6 hold the pulse; one period late, as the block; the
+    // default instance's tank not locked at c0, its DAC code when FRAME starts (-1 before)
     logic [3:0] fpl_a = 4'd0, fpl_b = 4'd0;
+    int         c0_a = -1;
+    wire [2:0]  mode_a;
+    always @(posedge clk) if (mode_a === 3'd5 && c0_a < 0) c0_a = int'(u_a.acc[19:12]);
     always @(negedge clk) begin
         fpl_a = fp_a;
         fpl_b = fp_b;
@@ -96,7 +106,7 @@ module tb_reset;
         ca = fpl_a;
         cb = fpl_b;
         #300;
-        fs_a = (ca >= 4'd3 && ca <= 4'd6) && dac_a != 8'd128;   // not locked at mid code
+        fs_a = (ca >= 4'd3 && ca <= 4'd6) && c0_a >= 0 && int'(dac_a) != c0_a;   // not at c0
         fs_b = (cb >= 4'd3 && cb <= 4'd6);
     end
 
@@ -192,7 +202,7 @@ module tb_reset;
                      inj_a, inj_b, lk_a, lk_b, cf_a, cf_b);
     endtask
 
-    int after [11] = '{1, 2, 3, 5, 10, 30, 100, 600, 2000, 7000, 7500};
+    int after [12] = '{1, 2, 3, 5, 10, 30, 100, 600, 2000, 8000, 17000, 17500};
 
     // register port write at a rising edge (both instances share the port)
     task automatic reg_write(input logic [3:0] a, input logic [15:0] d);
@@ -211,8 +221,9 @@ module tb_reset;
         foreach (after[i]) begin
             int np;
             np = after[i] - ((i == 0) ? 0 : after[i-1]);
-            if (after[i] == 7000) begin
-                // the default instance's FRAME (after its band search): a point 80 periods in
+            if (after[i] == 17000) begin
+                // the default instance's FRAME (after its band search and DAC search): a point 80
+                // periods in
                 while (mode_a !== 3'd5 && np > 100) begin
                     @(posedge clk);
                     np--;
@@ -221,18 +232,20 @@ module tb_reset;
                 repeat (80) @(posedge clk);
                 np -= 80;
                 #2000;
-                check_point($sformatf("FRAME (default instance, %0d periods)", 7000 - np));
-                // its first retry: no set at mid code, the DAC at code 64
+                check_point($sformatf("FRAME (default instance, %0d periods, DAC code %0d)", 17000 - np, c0_a));
+                // its first retry: no set at c0, the DAC at code c0 - 16
                 repeat (320) @(posedge clk);
                 np -= 320;
                 #2000;
-                if (mode_a !== 3'd5 || u_a.u_fr.try_n !== 3'd1 || dac_a !== 8'd64)
-                    $fatal(1, "reset bench: the default instance's framing not at its first retry (mode %0d, DAC %0d)",
-                           mode_a, dac_a);
-                check_point($sformatf("FRAME retry at DAC code 64 (default instance, %0d periods)", 7000 - np));
+                if (mode_a !== 3'd5 || u_a.u_fr.try_n !== 3'd1 || int'(dac_a) != c0_a - 16)
+                    $fatal(1, "reset bench: the default instance's framing not at its first retry (mode %0d, DAC %0d, c0 %0d)",
+                           mode_a, dac_a, c0_a);
+                check_point($sformatf("FRAME retry at DAC code %0d (default instance, %0d periods)", c0_a - 16, 17000 - np));
             end
             repeat (np) @(posedge clk);
             #2000;
+            if (after[i] == 8000 && (mode_a !== 3'd1 || u_a.u_bs.dph !== 1'b1))
+                $fatal(1, "reset bench: the default instance not in its DAC search after 8000 periods (mode %0d)", mode_a);
             check_point($sformatf("%0d periods", after[i]));
         end
         // HOLD once: CTRL.hold (start stays as each instance left RESET; it acts only there)

@@ -756,3 +756,29 @@ def test_half_cycle_peaks_refuses_a_short_window_a_glitch_or_garbled_input():
         m.half_cycle_peaks(t, g, 0.5e-9, 4.5e-9)
     with pytest.raises(m.MeasureError):
         m.half_cycle_peaks(t[:-1], v, 0.5e-9, 4.5e-9)
+
+
+# ---- the reference edges moved away from the output's crossings ----------------------------
+def test_mid_shift_puts_the_crossings_half_a_period_from_the_edges():
+    ref = 2e-9 + 10e-9 * np.arange(12)
+    for ph in (1e-12, 311e-12, 150e-12, 40e-12):        # crossings just after, just before, mid
+        out = np.sort(np.concatenate([r + ph + m.T0 * np.arange(-1, 33) for r in ref]))
+        out = np.unique(np.round(out, 15))
+        d = m.mid_shift(out, ref, 10)
+        moved = ref + d
+        i = np.searchsorted(out, moved[-11:])
+        gap = (out[i] - moved[-11:]) % m.T0
+        assert gap == pytest.approx(np.full(11, m.T0 / 2), abs=1e-15)
+        assert 0 <= d < m.T0
+    # crossings that straddle the edge (a few fs either side) are averaged on the circle,
+    # not to half a period
+    jit = np.array([-2e-15 if k % 2 else 2e-15 for k in range(12)])
+    out = np.sort(np.concatenate([r + j + m.T0 * np.arange(0, 33) for r, j in zip(ref, jit)]))
+    d = m.mid_shift(out, ref, 10)
+    assert d == pytest.approx(m.T0 / 2, abs=1e-14)
+    with pytest.raises(m.MeasureError):
+        m.mid_shift(out, ref[:5], 10)
+    with pytest.raises(m.MeasureError):
+        m.mid_shift(np.array([]), ref, 10)
+    with pytest.raises(m.MeasureError):
+        m.mid_shift(out, np.where(ref == ref[3], np.nan, ref), 10)

@@ -3,6 +3,7 @@ reader on good and bad files, its settling measurement on a known signal, and th
 injection and lock equations on a short run, and the logic bench's count of the unit bench's
 failures. The model is built once, in build/test_model/."""
 import math
+import re
 import pathlib
 import sys
 
@@ -42,20 +43,33 @@ def test_good_file_is_read(binary, tmp_path):
     assert "meas_settled = 1" in out
 
 
+def line(key, new):
+    """An edit of the case's text: the line of key replaced by new (every line the same key
+    starts), whatever its value."""
+    return lambda t: re.sub(rf"^{re.escape(key)} = .*$", new, t, flags=re.M)
+
+
 @pytest.mark.parametrize("edit, words", [
-    (lambda t: t.replace("tdc_lsb_s = 50.0192e-12\n", ""), "missing: tdc_lsb_s"),
-    (lambda t: t.replace("f_mid_hz.17 =", "# f_mid_hz.17 ="), "missing: f_mid_hz.17"),
+    (line("tdc_lsb_s", ""), "missing: tdc_lsb_s"),
+    (line("f_mid_hz.17", "# f_mid_hz.17 = 3e9"), "missing: f_mid_hz.17"),
     (lambda t: t + "tdc_lsb_z = 5e-11\n", "unknown key 'tdc_lsb_z'"),
     (lambda t: t + "inj_pull_hz = 0\n", "key 'inj_pull_hz' given twice"),
-    (lambda t: t.replace("dac_tau_s = 8.186814e-07", "dac_tau_s = 8.18e-07s"), "not a number"),
-    (lambda t: t.replace("dac_tau_s = 8.186814e-07", "dac_tau_s = fast"), "not a number"),
-    (lambda t: t.replace("dac_tau_s = 8.186814e-07", "dac_tau_s ="), "not 'key = value'"),
-    (lambda t: t.replace("dac_tau_s = 8.186814e-07", "dac_tau_s 8.186814e-07"), "not 'key = value'"),
-    (lambda t: t.replace("inj_strength = 0.9", "inj_strength = 1.5"), "inj_strength must be within"),
+    (line("dac_tau_s", "dac_tau_s = 8.18e-07s"), "not a number"),
+    (line("dac_tau_s", "dac_tau_s = fast"), "not a number"),
+    (line("dac_tau_s", "dac_tau_s ="), "not 'key = value'"),
+    (line("dac_tau_s", "dac_tau_s 8.186814e-07"), "not 'key = value'"),
+    (line("inj_strength", "inj_strength = 1.5"), "inj_strength must be within"),
     (lambda t: "", "missing"),
     # the optional keys (edge_gen_div's figures, tt defaults): range-checked, not given twice
-    (lambda t: t.replace("frame_open_s = 388.2e-12", "frame_open_s = 2e-9"), "frame_open_s must be within"),
+    (line("frame_open_s", "frame_open_s = 2e-9"), "frame_open_s must be within"),
     (lambda t: t + "fs_delay_s = 1e-10\nfs_delay_s = 1e-10\n", "key 'fs_delay_s' given twice"),
+    # the lock range's limits and the dense points: range-checked, and a dense key of no band or
+    # code is unknown
+    (line("inj_cmax_fast", "inj_cmax_fast = 1.5"), "inj_cmax_fast must be within"),
+    (line("inj_cmax_slow", "inj_cmax_slow = -0.01"), "inj_cmax_slow must be within"),
+    (lambda t: t + "f_code_hz.32.16 = 3.2e9\n", "unknown key 'f_code_hz.32.16'"),
+    (lambda t: t + "f_code_hz.3.256 = 3.2e9\n", "unknown key 'f_code_hz.3.256'"),
+    (line("f_code_hz.13.160", "f_code_hz.13.160 = 0"), "f_code_hz.13.160 must be positive"),
 ])
 def test_bad_file_fails_with_its_reason(binary, tmp_path, edit, words):
     rc, out = run_text(binary, tmp_path, edit(CASE.read_text()))
@@ -109,13 +123,14 @@ def test_settling_on_a_known_signal(binary, params, tmp_path, step_ps, ratio):
 
 # ---- the model's equations on a short run --------------------------------------------------
 def test_injection_cuts_the_phase_error_by_its_strength(binary, params, tmp_path):
-    """Start mode at band 14, DAC 168 (about 3.2 GHz); after a 31.25 ps step at edge 15 the phase
+    """Start mode at band 13 at the code of 3.2 GHz; after a 31.25 ps step at edge 15 the phase
     error at the reference edges falls by 1 - inj_strength each period, and the output follows
     the step."""
     out = {}
+    dac = int(round(code_for(params, BAND, 3.2e9)))
     for s in (0.9, 0.5):
-        p = dict(params, inj_strength=s)
-        figs = mr.run(binary, p, "step", tmp_path / f"s{s}", band=14, dac=168, step_edge=15, edges=45)
+        p = dict(params, inj_strength=s, inj_curv=0.0, **NO_LIMIT)
+        figs = mr.run(binary, p, "step", tmp_path / f"s{s}", band=BAND, dac=dac, step_edge=15, edges=45)
         ph = [figs[f"edge_{k:03d}_phase_ps"] for k in range(45)]
         fin = sum(ph[-5:]) / 5
         err = [ph[k] - fin for k in range(15, 19)]
@@ -134,10 +149,11 @@ def test_injection_curvature_corrects_a_late_pulse_more(binary, params, tmp_path
     it; with the step the other way (-31.25 ps, x = -0.1) inj_strength |x| - inj_curv x^2."""
     s, c = 0.83, 0.8
     left = {}
+    dac = int(round(code_for(params, BAND, 3.2e9)))
     for step in (31.25e-12, -31.25e-12):
-        p = dict(params, inj_strength=s, inj_curv=c)
+        p = dict(params, inj_strength=s, inj_curv=c, **NO_LIMIT)
         tag = "late" if step > 0 else "early"
-        figs = mr.run(binary, p, "step", tmp_path / tag, band=14, dac=168, step_edge=15, edges=45,
+        figs = mr.run(binary, p, "step", tmp_path / tag, band=BAND, dac=dac, step_edge=15, edges=45,
                       step_ps=step * 1e12)
         ph = [figs[f"edge_{k:03d}_phase_ps"] for k in range(45)]
         fin = sum(ph[-5:]) / 5
@@ -151,14 +167,17 @@ def test_injection_curvature_corrects_a_late_pulse_more(binary, params, tmp_path
 
 
 def code_for(p, band, f):
-    """The DAC code (a real number) at which band's parabola gives f."""
+    """The DAC code (a real number) at which band's lines (the model's (1): its three sweep
+    points and its dense points) give f."""
+    import model_params as mp
     lo, hi = p["vtune_lo_v"], p["vtune_hi_v"]
-    h = (hi - lo) / 2
-    a = p[f"f_mid_hz.{band}"]
-    b = (p[f"f_hi_hz.{band}"] - p[f"f_lo_hz.{band}"]) / (2 * h)
-    c = (p[f"f_hi_hz.{band}"] - 2 * a + p[f"f_lo_hz.{band}"]) / (2 * h * h)
-    u = (-b + math.sqrt(b * b - 4 * c * (a - f))) / (2 * c)
-    return (u + h) / (hi - lo) * 255
+    return (mp.vtune_for(mp.params_curve(p, band), f) - lo) / (hi - lo) * 255
+
+
+# the equations' tests take the law without its lock-range limits (inj_cmax_*: none), so that a
+# 31.25 ps step's first correction is the law's own
+NO_LIMIT = {"inj_cmax_fast": 1.0, "inj_cmax_slow": 1.0}
+BAND = 13                      # the case's band that holds 3.2 GHz on its steep part
 
 
 def test_lock_point_follows_the_injection_instant(binary, params, tmp_path):
@@ -166,11 +185,11 @@ def test_lock_point_follows_the_injection_instant(binary, params, tmp_path):
     inj_lead less whole half periods (the lock points repeat every half output period): moving
     t_inj by 100 ps moves it by 100 ps modulo T0/2."""
     pts = []
-    code = code_for(params, 14, 3.2e9)
+    code = code_for(params, BAND, 3.2e9)
     dac, frac = int(code), int((code - int(code)) * 4096)
     for t_inj in (0.152e-9, 0.252e-9):
-        p = dict(params, t_inj_s=t_inj)
-        figs = mr.run(binary, p, "step", tmp_path / f"t{t_inj:.3e}", band=14, dac=dac, frac=frac,
+        p = dict(params, t_inj_s=t_inj, inj_pull_hz=0.0, inj_pull_slope=0.0)
+        figs = mr.run(binary, p, "step", tmp_path / f"t{t_inj:.3e}", band=BAND, dac=dac, frac=frac,
                       step_edge=20, edges=27)
         pts.append(figs["edge_019_phase_ps"])
         half = measure.T0 / 2 * 1e12
@@ -238,13 +257,12 @@ def test_pull_line_moves_the_settled_code(binary, params, tmp_path):
     b1, c1 = settled(inj_pull_hz=-1e6, inj_pull_slope=0.0)
     b2, c2 = settled(inj_pull_hz=0.0, inj_pull_slope=0.25, inj_pull_f_hz=3.205e9)
     assert band == b1 == b2
+    import model_params as mp
     lo, hi = params["vtune_lo_v"], params["vtune_hi_v"]
     lsb = (hi - lo) / 255
-    h = (hi - lo) / 2
-    a, fl, fh = (params[f"f_{k}_hz.{band}"] for k in ("mid", "lo", "hi"))
-    b, c = (fh - fl) / (2 * h), (fh - 2 * a + fl) / (2 * h * h)
-    u = c0 * lsb - h
-    hz_per_code = (b + 2 * c * u) * lsb
+    # the band's mean slope between the two settled codes (its lines through the dense points)
+    pts = mp.params_curve(params, band)
+    hz_per_code = (mp.curve_at(pts, lo + c1 * lsb) - mp.curve_at(pts, lo + c0 * lsb)) / (c1 - c0)
     assert c1 - c0 == pytest.approx(1e6 / hz_per_code, rel=0.25, abs=1e-15)
     assert c2 == pytest.approx(c1, abs=1.0)
 
@@ -286,11 +304,14 @@ def test_step_dither_removes_the_dead_zone(binary, params, tmp_path):
 
 
 def test_dither_share_is_range_checked(binary, tmp_path):
-    rc, out = run_text(binary, tmp_path, CASE.read_text() + "tdc_dith_frac = 0.5\n")
+    bare = re.sub(r"^tdc_dith_frac = .*\n", "", CASE.read_text(), flags=re.M)
+    rc, out = run_text(binary, tmp_path, bare)
+    assert rc == 0, out                               # optional: its default
+    rc, out = run_text(binary, tmp_path, bare + "tdc_dith_frac = 0.5\n")
     assert rc != 0 and "tdc_dith_frac must be within" in out
-    rc, out = run_text(binary, tmp_path, CASE.read_text() + "tdc_dith_frac = 0.004\ntdc_dith_frac = 0\n")
+    rc, out = run_text(binary, tmp_path, bare + "tdc_dith_frac = 0.004\ntdc_dith_frac = 0\n")
     assert rc != 0 and "given twice" in out
-    rc, out = run_text(binary, tmp_path, CASE.read_text() + "tdc_dith_frac = -0.004\n")
+    rc, out = run_text(binary, tmp_path, bare + "tdc_dith_frac = -0.004\n")
     assert rc == 0, out
 
 
@@ -378,15 +399,19 @@ def test_memory_gives_the_step_its_tail(binary, params, tmp_path):
     tail. At the code where the band gives 3.2 GHz (no pull in the case: nothing is corrected
     in lock) and with the first pulse aligned (+align), so that the start leaves no charge."""
     import model_params as mp
-    code = code_for(params, 14, 3.2e9)
+    code = code_for(params, BAND, 3.2e9)
     dac, frac = int(code), int((code - int(code)) * 4096)
     k, n, t0 = 15, 45, measure.T0
-    s = params["inj_strength"]
+    s = 0.83                  # a single pulse's strength, so that the plain law leaves no tail
+    params = dict(params, inj_strength=s)
     tails = {}
     for gain, self_ in ((0.0, 0.0), (0.04, 1.0), (0.08, 1.0)):
-        p = dict(params, inj_mem_gain=gain, inj_mem_tau_s=100e-9, inj_mem_self=self_)
-        figs = mr.run(binary, p, "step", tmp_path / f"g{gain}", band=14, dac=dac, frac=frac,
-                      step_edge=k, edges=n, align=1)
+        p = dict(params, inj_mem_gain=gain, inj_mem_tau_s=100e-9, inj_mem_self=self_,
+                 inj_pull_hz=0.0, inj_pull_slope=0.0, inj_curv=0.0, **NO_LIMIT)
+        # the loop's gain at its least (shift 0: a count moves acc by 1/4096 code), so that the
+        # loop does not move the phase over the 45 edges
+        figs = mr.run(binary, p, "step", tmp_path / f"g{gain}", band=BAND, dac=dac, frac=frac,
+                      step_edge=k, edges=n, align=1, gain=0)
         ph = [figs[f"edge_{i:03d}_phase_ps"] * 1e-12 for i in range(n)]
         # what the output still lacks of the step, in cycles, against its phase before the step
         x = [-(ph[i] - ph[k - 1]) / t0 for i in range(k, n)]
@@ -459,8 +484,8 @@ def test_bench_cold_start_with_every_band_fast_is_a_cal_fail_bound(binary, param
     import model_params as mp
     fast = {k: (v * 1.15 if k.startswith("f_") else v) for k, v in params.items()}
     cold = mp.coldstart(binary, fast, tmp_path / "a", tmp_path / "a.csv")
-    assert cold == {"locked": False, "wait_us": mp.COLDSTART_MAX_US, "cal_fast": 1, "mode": 1,
-                    "band": 31, "dac": 128}
+    assert cold == {"locked": False, "wait_us": mp.COLDSTART_MAX_US, "fail": "cal", "cal_fast": 1,
+                    "mode": 1, "band": 31, "dac": 128, "frame_in_dac": -1, "frame_in_band": -1}
     slow = {k: (v * 0.85 if k.startswith("f_") else v) for k, v in params.items()}
     cold = mp.coldstart(binary, slow, tmp_path / "s", tmp_path / "s.csv")
     assert cold["locked"] is False and cold["cal_fast"] == 0 and cold["band"] == 0

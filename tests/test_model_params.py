@@ -113,14 +113,26 @@ def test_slope_rejects_garbled_sweeps(pos, sh):
 
 
 # ---- oscillator curve, pull ---------------------------------------------------------------
-def test_gain_and_vtune_of_a_known_parabola():
+def test_gain_and_vtune_of_a_known_curve():
+    # three sweep points and two dense ones at codes 51 and 204 (0.24 and 0.96 V on 0..1.2 V)
     vts = [0.0, 0.6, 1.2]
-    f = [3.1e9 + 40e6 * v + 10e6 * v * v for v in vts]
-    assert mp.gain_hz_per_v(vts, f, 0.5) == pytest.approx(40e6 + 2 * 10e6 * 0.5, rel=1e-6, abs=1e-15)
-    v = mp.vtune_for(vts, f, 3.1e9 + 40e6 * 0.7 + 10e6 * 0.49)
-    assert v == pytest.approx(0.7, rel=1e-6, abs=1e-15)
+    f = [3.10e9, 3.20e9, 3.22e9]
+    pts = mp.curve(vts, f, {204: 3.215e9, 51: 3.11e9})
+    assert list(pts[0]) == pytest.approx([0.0, 0.24, 0.6, 0.96, 1.2])
+    assert mp.curve_at(pts, 0.12) == pytest.approx(3.105e9, abs=1.0)
+    assert mp.curve_at(pts, 0.42) == pytest.approx(3.155e9, abs=1.0)
+    assert mp.curve_at(pts, -0.1) == 3.10e9 and mp.curve_at(pts, 1.3) == 3.22e9   # flat past the ends
+    # the slope of the segment that holds v: steep in the middle, flat near the top
+    assert mp.gain_hz_per_v(pts, 0.42) == pytest.approx(0.09e9 / 0.36, rel=1e-9)
+    assert mp.gain_hz_per_v(pts, 1.0) == pytest.approx(0.005e9 / 0.24, rel=1e-9)
+    assert mp.gain_hz_per_v(pts, 1.3) == 0.0
+    assert mp.vtune_for(pts, 3.155e9) == pytest.approx(0.42, abs=1e-9)
     with pytest.raises(measure.MeasureError):
-        mp.vtune_for(vts, f, 3.3e9)                   # outside the band
+        mp.vtune_for(pts, 3.3e9)                      # outside the band
+    with pytest.raises(measure.MeasureError):
+        mp.curve(vts, f, {300: 3.2e9})                # no such code
+    with pytest.raises(measure.MeasureError):
+        mp.curve(vts, f, {100: float("nan")})
 
 
 def test_pull_from_p_minus_f():
@@ -143,7 +155,7 @@ def full_params():
 def test_params_text_has_every_key_once():
     text = mp.params_text(full_params())
     keys = [ln.split("=")[0].strip() for ln in text.splitlines() if not ln.startswith("#")]
-    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 20
+    assert keys == mp.KEYS and len(set(keys)) == len(keys) == 3 * 32 + 22
 
 
 @pytest.mark.parametrize("change", ["missing", "unknown", "nan"])
@@ -293,6 +305,13 @@ def test_pull_figures_of_a_known_wave():
     assert -2.6 < fast["pull_span_e_ps"] < -1.5
     slow = mp.pull_figures(_pull_wave(f_p=3.2e9 / 1.001), 1.2, 3, WIN)
     assert slow["pull_span_e_ps"] == pytest.approx(-fast["pull_span_e_ps"], rel=0.05)
+    # the tank's last rising crossing before the pulse: the phase where the pulse meets it,
+    # less than a period before the pulse (0.15 ns after the edge), and one period earlier
+    # when the pulse comes a period later
+    pre = eq["pull_pre_ph_ps"]
+    assert 150 - 312.6 < pre < 150
+    later = mp.pull_figures(_pull_wave(late=312.5e-12), 1.2, 3, WIN)
+    assert later["pull_pre_ph_ps"] == pytest.approx(pre + 312.5, abs=1.0)
 
 
 def test_pull_figures_refuse_a_missing_pulse_or_signal():
@@ -529,59 +548,49 @@ def test_tuning_band_keeps_a_band_that_holds_3g2_and_steps_towards_it_otherwise(
         mp.tuning_band(bad, 2)
 
 
-# ---- the tuning band's parabola through a measured point ----------------------------------
-def test_through_point_passes_through_the_point_and_keeps_the_ends():
-    import numpy as np
-    vts = [0.0, 0.6, 1.2]
-    f3 = [3.1855e9, 3.1929e9, 3.2164e9]
-    new = mp.through_point(vts, f3, 0.7266, 3.2020e9)
-    assert new[0] == f3[0] and new[2] == f3[2]
-    assert np.polyval(mp.parabola(vts, new), 0.7266) == pytest.approx(3.2020e9, abs=1.0)
-    # the old parabola read 3.1966 GHz there: the middle point moves up, by more than the gap
-    old_at = np.polyval(mp.parabola(vts, f3), 0.7266)
-    assert 3.1960e9 < old_at < 3.1970e9
-    assert new[1] > f3[1] + (3.2020e9 - old_at)
-    # a point already on the parabola leaves the points as they are
-    assert mp.through_point(vts, f3, 0.3, np.polyval(mp.parabola(vts, f3), 0.3)) == pytest.approx(f3)
-
-
-@pytest.mark.parametrize("args", [([0.0, 0.6, 1.2], [3.1e9, 3.2e9, 3.3e9], 1.3, 3.2e9),
-                                  ([0.0, 0.6, 1.2], [3.1e9, 3.2e9, 3.3e9], 0.0, 3.2e9),
-                                  ([0.0, 0.6, 0.6], [3.1e9, 3.2e9, 3.3e9], 0.3, 3.2e9),
-                                  ([0.0, 0.6, 1.2], [3.1e9, float("nan"), 3.3e9], 0.3, 3.2e9),
-                                  ([0.0, 0.6, 1.2], [3.1e9, 3.2e9, 3.3e9], 0.3, float("inf"))])
-def test_through_point_refuses_points_it_cannot_use(args):
-    with pytest.raises(measure.MeasureError):
-        mp.through_point(*args)
-
-
-def test_model_gain_is_the_band_parabola_slope():
-    # f = 3.1e9 + 1e7 v + 2e7 v^2 through the DAC's 0, 0.6, 1.2 V: slope 1e7 + 4e7 v
+# ---- the model's gain: the slope of its band's line ------------------------------------
+def test_model_gain_is_the_band_line_slope_with_its_dense_points():
     par = {"vtune_lo_v": 0.0, "vtune_hi_v": 1.2}
     for b, k in ((3, 1.0), (4, 2.0)):
         for p, v in (("lo", 0.0), ("mid", 0.6), ("hi", 1.2)):
-            par[f"f_{p}_hz.{b}"] = 3.1e9 + k * (1e7 * v + 2e7 * v * v)
-    assert mp.model_gain(par, 3, 0.5) == pytest.approx(3e7, rel=1e-9)
-    assert mp.model_gain(par, 4, 0.5) == pytest.approx(6e7, rel=1e-9)   # the band asked for
+            par[f"f_{p}_hz.{b}"] = 3.1e9 + k * 1e8 * v
+    assert mp.model_gain(par, 3, 0.5) == pytest.approx(1e8, rel=1e-9)
+    assert mp.model_gain(par, 4, 0.5) == pytest.approx(2e8, rel=1e-9)   # the band asked for
+    # a dense point of band 3 at code 85 (0.4 V) bends its line there
+    par["f_code_hz.3.85"] = 3.1e9 + 0.2e8
+    assert mp.model_gain(par, 3, 0.2) == pytest.approx(0.5e8, rel=1e-9)
+    assert mp.model_gain(par, 3, 0.5) == pytest.approx(0.4e8 / 0.2, rel=1e-9)
+    assert mp.model_gain(par, 4, 0.5) == pytest.approx(2e8, rel=1e-9)   # not band 4's
     with pytest.raises(KeyError):
         mp.model_gain(par, 5, 0.5)
+
+
+def test_params_text_takes_the_dense_keys_in_order_and_refuses_others():
+    par = {k: 1.0 for k in mp.KEYS}
+    par["f_code_hz.13.160"] = 3.2e9
+    par["f_code_hz.13.32"] = 3.19e9
+    text = mp.params_text(par)
+    assert text.index("f_code_hz.13.32 ") < text.index("f_code_hz.13.160 ")
+    for bad in ("f_code_hz.32.10", "f_code_hz.3.256", "f_code_hz.3"):
+        with pytest.raises(measure.MeasureError):
+            mp.params_text(dict(par, **{bad: 3.2e9}))
 
 
 # ---- no band holds 3.2 GHz: the logic's end band and code, the cold start without a lock ----
 def test_vtune_or_rail_is_vtune_for_with_a_crossing_and_the_rail_without():
     vts = [0.0, 0.6, 1.2]
-    f = [3.1e9 + 40e6 * v + 10e6 * v * v for v in vts]           # 3.100 to 3.1624 GHz
-    t = 3.1e9 + 40e6 * 0.7 + 10e6 * 0.49
-    assert mp.vtune_or_rail(vts, f, t) == (mp.vtune_for(vts, f, t), None)
-    assert mp.vtune_or_rail(vts, f, 3.05e9) == (0.0, "fast")    # above it everywhere: code 0
-    assert mp.vtune_or_rail(vts, f, 3.2e9) == (1.2, "slow")     # below it everywhere: code 255
+    pts = mp.curve(vts, [3.10e9, 3.13e9, 3.16e9])
+    t = 3.145e9
+    assert mp.vtune_or_rail(pts, t) == (mp.vtune_for(pts, t), None)
+    assert mp.vtune_or_rail(pts, 3.05e9) == (0.0, "fast")    # above it everywhere: code 0
+    assert mp.vtune_or_rail(pts, 3.2e9) == (1.2, "slow")     # below it everywhere: code 255
     with pytest.raises(measure.MeasureError):
-        mp.vtune_for(vts, f, 3.05e9)                            # vtune_for itself still refuses
-    bowl = [3.21e9, 3.19e9, 3.21e9]                              # crosses 3.2 GHz twice
+        mp.vtune_for(pts, 3.05e9)                            # vtune_for itself still refuses
+    bowl = mp.curve(vts, [3.21e9, 3.19e9, 3.21e9])            # crosses 3.2 GHz twice
     with pytest.raises(measure.MeasureError):
-        mp.vtune_or_rail(vts, bowl, 3.2e9)
+        mp.vtune_or_rail(bowl, 3.2e9)
     with pytest.raises(measure.MeasureError):
-        mp.vtune_or_rail(vts, [3.1e9, float("nan"), 3.2e9], 3.2e9)
+        mp.curve(vts, [3.1e9, float("nan"), 3.2e9])
 
 
 def bands(lo, step=-15e6):
@@ -604,8 +613,11 @@ def test_rail_preset_only_where_no_band_holds_3g2():
 
 
 def test_search_result_takes_cal_fail_only_where_the_sweep_says_so():
-    assert mp.search_result({"cal_fail": 0, "cal_fast": 0, "final_band": 13}) == 13
-    assert mp.search_result({"cal_fail": 0, "final_band": 13}, "fast") == 13   # as before
+    # the band with which FRAME was entered (the DAC search's band step taken), not the last
+    assert mp.search_result({"cal_fail": 0, "cal_fast": 0, "final_band": 13, "frame_in_band": 12}) == 12
+    assert mp.search_result({"cal_fail": 0, "final_band": 13, "frame_in_band": 13}, "fast") == 13
+    with pytest.raises(measure.MeasureError):
+        mp.search_result({"cal_fail": 0, "final_band": 13, "frame_in_band": -1})   # still searching
     end = {"cal_fail": 1, "cal_fast": 1, "final_band": 31}
     assert mp.search_result(end, "fast") == 31
     for figs, rail in ((end, None), (end, "slow"), (dict(end, cal_fast=0), "fast"),
@@ -622,6 +634,9 @@ nepilo_model: oscillator started at 32.000 ns (edge 0); mode 1, band 31, DAC 128
 cal_fail_seen = 1
 cal_fast_seen = 1
 lock_rises_seen = 0
+frame_fail_seen = 0
+frame_in_dac = -1
+frame_in_band = -1
 search_steps = 5
 searched_band = -1
 nepilo_model: no lock within 600.0 us (mode 1, band 31, DAC 128)
@@ -633,9 +648,31 @@ Aborting...
 
 def test_no_lock_stop_reads_a_cold_start_that_ended_in_cal_fail():
     got = mp.no_lock_stop(NO_LOCK_LOG, 600.0)
-    assert got == {"wait_us": 600.0, "cal_fast": 1, "mode": 1, "band": 31, "dac": 128}
+    assert got == {"wait_us": 600.0, "fail": "cal", "cal_fast": 1, "mode": 1, "band": 31, "dac": 128,
+                   "frame_in_dac": -1, "frame_in_band": -1}
     slow = NO_LOCK_LOG.replace("cal_fast_seen = 1", "cal_fast_seen = 0")
     assert mp.no_lock_stop(slow, 600.0)["cal_fast"] == 0
+
+
+# the same with the framing's failure: band 13 taken, no DAC code of the framing's tries locked
+NO_FRAME_LOG = (NO_LOCK_LOG.replace("cal_fail_seen = 1", "cal_fail_seen = 0")
+                .replace("frame_fail_seen = 0", "frame_fail_seen = 1")
+                .replace("frame_in_dac = -1", "frame_in_dac = 128")
+                .replace("frame_in_band = -1", "frame_in_band = 13")
+                .replace("(mode 1, band 31, DAC 128)", "(mode 5, band 13, DAC 255)"))
+
+
+def test_no_lock_stop_reads_a_cold_start_that_ended_in_frame_fail():
+    got = mp.no_lock_stop(NO_FRAME_LOG, 600.0)
+    assert got["fail"] == "frame" and got["mode"] == 5 and (got["band"], got["dac"]) == (13, 255)
+    assert (got["frame_in_band"], got["frame_in_dac"]) == (13, 128)
+    # the flag that does not match the mode, or both flags, or none
+    for edit in (lambda t: t.replace("(mode 5,", "(mode 1,"),
+                 lambda t: t.replace("cal_fail_seen = 0", "cal_fail_seen = 1"),
+                 lambda t: t.replace("frame_fail_seen = 1", "frame_fail_seen = 0"),
+                 lambda t: t.replace("frame_in_dac = 128\n", "")):
+        with pytest.raises(measure.MeasureError):
+            mp.no_lock_stop(edit(NO_FRAME_LOG), 600.0)
 
 
 @pytest.mark.parametrize("edit", [
@@ -675,3 +712,46 @@ def test_cold_start_never_reads_an_earlier_log(tmp_path):
     (tmp_path / "model.log").write_text(NO_LOCK_LOG)        # an earlier run's no-lock stop
     with pytest.raises(model_run.ModelError):
         mp.coldstart(tmp_path / "no_binary", {"a": 1.0}, tmp_path, tmp_path / "t.csv")
+
+
+# ---- the injection's law in lock: the single pulse's largest steps, the strength in lock ----
+def test_step_extremes_take_each_sides_largest_step_of_its_own_sign():
+    x0 = 146 * ps
+    pos = np.array([61, 74, 91, 100, 121, 146, 170, 200, 215]) * ps
+    sh = np.array([53.2, 31.7, -24.6, -27.2, -18.6, 0.0, 20.2, 45.5, -20.0]) * ps
+    late, early = mp.step_extremes(pos, sh, x0)
+    # 61 and 74 ps lie before x0 but with a positive step (the other branch): not early's
+    assert late == pytest.approx(45.5 * ps) and early == pytest.approx(27.2 * ps)
+    # the order of the points does not matter, and the two sides are not swapped
+    late2, early2 = mp.step_extremes(pos[::-1], sh[::-1], x0)
+    assert (late2, early2) == (late, early)
+    with pytest.raises(measure.MeasureError):
+        mp.step_extremes(pos[pos > x0], sh[pos > x0], x0)        # no pulse before x0
+    with pytest.raises(measure.MeasureError):
+        mp.step_extremes(pos, np.abs(sh), x0)                    # no negative step
+    with pytest.raises(measure.MeasureError):
+        mp.step_extremes(pos, np.where(pos == 100 * ps, np.nan, sh), x0)
+
+
+def pull_point(e, ph, clk=135.0, drift=0.1):
+    return {"pull_span_e_ps": e, "pull_pre_ph_ps": ph, "pull_drift_ps": drift, "pull_clk_ph_ps": clk}
+
+
+def test_lock_strength_from_two_locked_codes():
+    # tt, band 13 (hand runs): code 152 corrects 1.94 ps at 28.41 ps, code 160 11.17 ps at 9.38 ps
+    a, b = pull_point(1.94, 28.41), pull_point(11.17, 9.38)
+    s = mp.lock_strength(a, b)
+    assert s == pytest.approx(9.23 / 19.03, rel=1e-6)
+    assert mp.lock_strength(b, a) == pytest.approx(s, rel=1e-12)          # either order
+    # the sign: a correction that grows as the phase comes later is no lock
+    with pytest.raises(measure.MeasureError):
+        mp.lock_strength(pull_point(1.94, 9.38), pull_point(11.17, 28.41))
+    for bad in (pull_point(11.17, 9.38, drift=-300.0),                    # slipped
+                pull_point(11.17, 9.38, clk=135.0 + 312.5),               # another lock state
+                pull_point(11.17, 28.0),                                   # phases too close
+                pull_point(float("nan"), 9.38),
+                {"pull_span_e_ps": 11.17, "pull_pre_ph_ps": 9.38, "pull_clk_ph_ps": 135.0}):
+        with pytest.raises(measure.MeasureError):
+            mp.lock_strength(a, bad)
+    with pytest.raises(measure.MeasureError):
+        mp.lock_strength(pull_point(0.0, 20.0), pull_point(30.0, 10.0))   # strength 3 > 1

@@ -105,11 +105,11 @@ and the `mode` port give its state. What each mode drives:
 | mode | injection | loop (correlator, accumulator) | band | DAC |
 |---|---|---|---|---|
 | 0 RESET | only in start mode (so that falling edge 0 sets inj_en) | off | preset | preset (mid code without start mode) |
-| 1 BAND | off | off | band search's probe, then the band found | mid code 128, exactly (no dither); 255 or 0 for an end probe |
+| 1 BAND | off | off | band search's probe, then the band found (one band further when the DAC search's code lies on a flat end of its curve) | mid code 128, exactly (no dither), while the bands are probed; 255 or 0 for an end probe; then the DAC search's probe codes, and the code it takes |
 | 2 TUNE | on (unless CTRL.inj_off) | on, from the DAC code that FRAME left (or the presets in start mode) | held; one band step at a DAC rail (then FRAME) | acc[19:12] through the sigma-delta |
 | 3 LOCKED | on (unless CTRL.inj_off) | on | held; one band step at a DAC rail (then FRAME), as TUNE | as TUNE |
 | 4 HOLD | on (unless CTRL.inj_off) | frozen: acc, and so the DAC's mean code, kept | held | as held |
-| 5 FRAME | on (unless CTRL.inj_off); off after a framing failure | off: acc kept, but for the framing's retries | held | as held (mid code after the band search or a rail step); the retries' 64, 192, 0, 255 when no set qualifies there; TUNE starts at the code where the set was found |
+| 5 FRAME | on (unless CTRL.inj_off); off after a framing failure | off: acc kept, but for the framing's retries | held | as held (the DAC search's code after the band search, mid code after a rail step); the retries' c0 - 16, c0 + 16, c0 - 32, c0 + 32 (c0 the code at FRAME's entry) when no set qualifies there; TUNE starts at the code where the set was found |
 
 Mode 5 is the next free code: 0 to 4 keep their meaning. In FRAME sel is 1 in every period and
 the framing (rtl/framing.sv) steps the post-injection frame code fp; ff = fp + 12 mod 16 follows
@@ -123,10 +123,10 @@ it (both go to edge_gen_div, the divider-framed edge generator).
                  start = 0    | RESET |    start = 1 (start mode)
               +---------------+-------+---------------------+
               v                                             v
-          +------+ band found  +-------+   code found    +------+      lock_ok       +--------+
+          +------+ band, DAC   +-------+   code found    +------+      lock_ok       +--------+
    loss:  | BAND |------------>| FRAME |---------------->| TUNE |------------------->| LOCKED |
-   again  |      | (acc =      |       |<----------------|      |<-------------------|        |
-   +----->+------+  128 << 12) +-------+ rail step: band +------+      !lock_ok      +--------+
+   again  |      | code found  |       |<----------------|      |<-------------------|        |
+   +----->+------+ (acc = c0)  +-------+ rail step: band +------+      !lock_ok      +--------+
    |        |  |        loss:  ^  |  |  ^ +-1, acc = mid  |    ^                          |
    +--------+  |        again  +--+  |  |          loss or|    | !hold, reference steady, | loss or
                |                     |  |             hold|    | no loss seen (64         | hold
@@ -139,7 +139,8 @@ it (both go to edge_gen_div, the divider-framed edge generator).
                                      v (the retries): frame_fail, idle, injection off
                                        (until a restart)
 ```
-TUNE starts at the DAC code where FRAME found its set (acc kept: mid code, or a retry's code).
+TUNE starts at the DAC code where FRAME found its set (acc kept: the DAC search's code c0, a
+retry's code, or mid code after a rail step).
 Not drawn: TUNE -> BAND at an end band (the rail rule), and LOCKED -> FRAME and LOCKED -> BAND
 (the rail rule acts in LOCKED as in TUNE).
 - Rail rule (TUNE and LOCKED): when the DAC code (acc[19:12]) has stayed at 0 or 255 for 1024
@@ -180,26 +181,27 @@ Not drawn: TUNE -> BAND at an end band (the rail rule), and LOCKED -> FRAME and 
   keeping pace with the sweep (docs/failures/framing-sweep-slip.md).
   177 periods (1.77 us: sixteen codes of 10 periods after 16 periods of start, and one period
   that judges the set from registers). The loop is off in FRAME, so the tank must injection-lock at the DAC
-  code in use: its frequency there, with the injection's pull, within about 0.9 x 1/4 output
-  cycle a period (22 MHz) of 3.2 GHz. The band search, made with injection off, leaves at most
-  about 0.74 of a band step (10 to 16 MHz) at mid code; a pull with injection on of 15 MHz or
-  more can put the tank outside the lock range there (in the model,
-  tests/cases/model_dac_rail.params: a 15 MHz pull on top of band 13's 8.7 MHz, 23.7 MHz fast,
-  and no code holds the pulse).
-- Framing retries: when the sweep at the DAC code in use finds no qualifying set, the framing
-  sets the DAC (acc = code << 12) to 64, then 192, then 0, then 255 (the quarter points first,
-  the slower of each pair first), waits 512 periods at each (6.25 time constants of the DAC's
-  filter, with injection on, so the tank settles and locks) and sweeps the sixteen codes again:
-  673 periods a retry. The first code with a qualifying set ends FRAME, and TUNE starts from it
-  (acc kept), so the tank stays locked into tuning; a start at 0 or 255 is at a rail, and the
-  rail rule counts from TUNE's first edge as from any start. The five codes cover a pull of up
-  to about 35 MHz either way when the band's mid code is near 3.2 GHz (less its offset
-  otherwise). FRAME[11:9] shows the try (0 the code in use, 1 to 4 the
-  retries). No set at any of the five codes: frame_fail (STATUS[6]) after 177 + 4 x 673 = 2869
-  periods (28.7 us), FRAME idle with injection off and the DAC at 255 until a restart, as the
-  band search's failure. In the model with the 15 MHz pull the set is found at the first retry
-  (code 64, 15.4 MHz fast: locked), tuning runs the DAC to code 0, the rail step takes band 14,
-  whose FRAME keeps its code at mid code.
+  code in use. On transistors at tt (band 13, extracted core, the pull deck over 35 reference
+  periods a code) it locks from about -3.2 to +7.8 MHz of free-running offset (codes 141 to
+  171), the pulses correcting at most about -10.8 and +23.1 ps a period; the injection's pull
+  between pulses is -0.05 to -0.23 MHz there (docs/failures/framing-lock-range.md). The band
+  search's DAC search (below) puts the code at 3.2 GHz to 3.2 GHz + 3.125 MHz free-running, so
+  FRAME starts inside that range with about 3 MHz to spare either way at tt; the row frame_lock
+  (signoff/nepilo.toml) checks on transistors at tt that the tank locks at the two codes that
+  bound the search's result. The model takes the same law (its (3): the strength in lock from
+  two pull-deck runs at its corner, the largest correction either way limited to the shares of
+  the single pulse's largest steps that these runs showed).
+- Framing retries: when the sweep at the DAC code in use (c0, taken when the search starts)
+  finds no qualifying set, the framing sets the DAC (acc = code << 12) to c0 - 16, then c0 + 16,
+  then c0 - 32, then c0 + 32 (each clamped to 0..255; 16 codes move the tank 4 to 6.4 MHz on the
+  steep part of a band's curve, less than the lock range), waits 512 periods at each (6.25 time
+  constants of the DAC's filter, with injection on, so the tank settles and locks) and sweeps the
+  sixteen codes again: 673 periods a retry. The first code with a qualifying set ends FRAME, and
+  TUNE starts from it (acc kept), so the tank stays locked into tuning. FRAME[11:9] shows the
+  try (0 the code in use, 1 to 4 the retries). No set at any of the five codes: frame_fail
+  (STATUS[6]) after 177 + 4 x 673 = 2869 periods (28.7 us), FRAME idle with injection off and the
+  DAC at c0 + 32 until a restart, as the band search's failure. In the model with a 15 MHz pull
+  (tests/cases/model_dac_rail.params) the set is found at the third retry, 32 codes below c0.
 - Reframe: the lock state (the tank's two lock points and the CML divider's two phases, four
   clk1.6 grids 156 ps apart, and the TSPC chain's count against the reference) decides which
   code holds the pulse. The logic cannot see it; what it sees is a loss of the reference, after
@@ -233,9 +235,22 @@ Not drawn: TUNE -> BAND at an end band (the rail rule), and LOCKED -> FRAME and 
   band is fast, band 31 is probed again at code 0 (1536 periods more each). cal_fail means that
   the end band does not reach 3.2 GHz even at that end code, so no band brackets 3.2 GHz over its
   fine-tune range (to within one count); STATUS[5] (cal_fast) says which way it failed, and the
-  band shows the end band. rtl/band_search.sv gives its resolution and this rule.
+  band shows the end band. Then, injection still off, the DAC search of the band taken:
+  successive approximation on the eight DAC bits with the same count (1024 periods a probe after
+  128 for the DAC's filter: 92.2 us), a probe fast at 1025 counts (3.2 GHz + 3.125 MHz); the code
+  c0 taken read slow and c0 + 1 fast, so c0's free-running frequency lies at 3.2 GHz to 3.2 GHz +
+  3.125 MHz to within one code. The varactors' curve is S-shaped (on transistors at tt, band 13:
+  1.5 MHz over codes 0 to 64, 27 MHz over 96 to 208, 0.2 MHz over 224 to 255), so where c0 lies
+  above 208 the band steps one faster, below 96 one slower, and the DAC search runs again (one
+  step at most): the loop then settles on the steep part of a band's curve, away from the
+  rails. BAND takes 149.8 us from its start (241.9 us with the band step); FRAME starts at c0.
+  rtl/band_search.sv gives its resolution and this rule.
 - Lock: the pairs are taken in blocks of LOCK_CNT pairs in a row with |e| <= LOCK_WIN (reset
-  values 256 and 2 TDC counts); the flag rises at the end of a block whose sum of e is within
+  values 256 and 2 TDC counts) and the framing sample fs of the pair's P interval read 1 (the
+  pulse inside the post-injection window: a slipping tank moves the divider-framed window
+  against the pulse by an output cycle a slip and leaves it within a few slips, while its
+  P - F averages near zero; the logic bench's case slipping_tank, where the flag rose before
+  this rule); the flag rises at the end of a block whose sum of e is within
   LOCK_SUM (reset value 64: the DAC code moved by at most 4 codes over the block, a mean P - F
   within about 12.5 ps; 8 is too tight while the GRO's dead zone stands, see
   docs/failures/model-tdc-deadzone.md), falls at the end of a block whose sum is not, at the first pair
@@ -265,10 +280,10 @@ nothing. Addresses 12, 14 and 15 and STATUS[6] came with the framing; the others
 | 8 | STATUS | ro | [2:0] mode (0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD, 5 FRAME), [3] locked, [4] cal_fail, [5] cal_fast, [6] frame_fail |
 | 9 | BAND | ro | [4:0] band in use |
 | 10 | DAC | ro | [7:0] acc[19:12] |
-| 11 | SEARCH_CNT | ro | [12:0] the band search's count at the band taken |
+| 11 | SEARCH_CNT | ro | [12:0] the band search's count at mid code at the band taken (after the DAC search's band step, its count at code 128 in the new band) |
 | 12 | PRESET_FRAME | rw | [3:0] post-injection frame code fp at start (reset value RST_FRAME, 2; the co-simulation sets it as its parameter PRESET_FRAME) |
 | 13 | LOCK_SUM | rw | [15:0] the lock block's sum limit |
-| 14 | FRAME | ro | [3:0] fp in use, [7:4] ff in use (fp + 12 mod 16), [8] frame_fail, [11:9] try: the framing's try in progress or last made (0 at the DAC code in use when FRAME was entered, 1 to 4 its retries at DAC codes 64, 192, 0, 255) |
+| 14 | FRAME | ro | [3:0] fp in use, [7:4] ff in use (fp + 12 mod 16), [8] frame_fail, [11:9] try: the framing's try in progress or last made (0 at the DAC code c0 in use when FRAME was entered, 1 to 4 its retries at c0 - 16, c0 + 16, c0 - 32, c0 + 32) |
 | 15 | FRAME_MAP | ro | [15:0] bit c: code c held the pulse in the last full sweep |
 
 ## Clock domains and crossings
@@ -300,7 +315,7 @@ two domains on the output pin.
 | osc_ok (the oscillator watch) | clk -> div_clk | 1 | asynchronous assert, released through two flip-flops (os1, os2) | the lock flag's clear |
 | alive (for the TDC read) | div_clk -> clk (falling edges) | 1 | two falling-edge flip-flops (an1, an2) | a read across a stop of the reference dropped |
 | TDC count tdc_q[3:0], held ring nodes tdc_p[4:0] | the ring (gro_tdc, gated by edge_gen_div's win on clk1.6) -> clk (falling edges) | 9 bits, binary count and ring state | none: a timing rule (below) | fine count, hence P, F and e |
-| framing sample fs | edge_gen_div's sampler (clocked by the injection pulse) -> clk (falling edges) | 1 | none: a timing rule (below) | the framing's reads |
+| framing sample fs | edge_gen_div's sampler (clocked by the injection pulse) -> clk (falling edges) | 1 | none: a timing rule (below) | the framing's reads; the lock detector's rule (fs of each pair's P interval, copied with the TDC read) |
 | step dither dith | clk (falling edges) -> gro_tdc's ring | 1 | none: changed only at a falling edge, when no window is open (the ring is held) | the GRO step from pair to pair |
 | frame codes fp[3:0], ff[3:0] | clk -> edge_gen_div | 4 + 4 bits, static | none: changed only in FRAME, once per code (10 periods); the block's one comparator takes the code that sel selects against its registered divider state, and the framing discards the two reads after a change | the windows' placement |
 
