@@ -89,9 +89,12 @@ preset that the model settled on:
 
 {{table:lock}}
 
-The model's cold start (band search, framing and tuning to the lock flag) takes
+The model's cold start (band search, DAC search, framing and tuning to the lock flag) takes
 {{blocks.coldstart_us}}; the lock flag falls {{blocks.lockloss_cycles}} after the reference
-stops.
+stops. FRAME holds the loop off, so the tank must injection-lock at the DAC search's code: on
+transistors at tt (the pull deck, the tank side of the loop's circuit with injection on, band
+13) it locks over about -3.2 to +7.8 MHz of free-running offset, and at both codes that bound
+the DAC search's result (row frame_lock: {{loop.frame_locked@tt}}).
 
 ## Jitter, spur and phase noise
 - Deterministic jitter of the locked loop, peak to peak over its last 20 periods (an estimate,
@@ -225,10 +228,14 @@ change lies between the post window's match, taken before the edge, and the free
 ### Modes
 RESET, BAND (band search: injection off, DAC at mid code, successive approximation over the
 five band bits, 1024 reference periods a probe, 57.6 us; an end band probed again at the DAC's
-end code), FRAME (mode 5, after BAND: injection on, loop off, sel 1; the frame code fp stepped
-over 0..15 in steps of 5, 10 periods each, and the second latest of the 4 or 5 consecutive
-codes whose window holds the pulse taken, 1.77 us; where no set qualifies, retries with the DAC at codes 64, 192, 0 and
-255, then frame_fail, STATUS[6]), TUNE (injection on, the correlated double-sampling loop runs
+end code; then the DAC search of the band taken: successive approximation over the eight DAC
+bits, 1024 periods a probe, the code taken 3.2 GHz to 3.2 GHz + 3.125 MHz free-running, 92.2 us;
+a code on a flat end of the band's curve, below 96 or above 208, steps the band once and
+searches again), FRAME (mode 5, after BAND: injection on, loop off, sel 1, at the DAC search's
+code c0; the frame code fp stepped over 0..15 in steps of 5, 10 periods each, and the second
+latest of the 4 or 5 consecutive codes whose window holds the pulse taken, 1.77 us; where no
+set qualifies, retries with the DAC at c0 - 16, c0 + 16, c0 - 32 and c0 + 32, then frame_fail,
+STATUS[6]), TUNE (injection on, the correlated double-sampling loop runs
 from the code where FRAME found its set; a DAC code held at 0 or 255 for 1024 periods steps the
 band one towards the frequency, through FRAME), LOCKED (as TUNE, lock flag high), HOLD (the
 loop frozen while the reference was lost, or by CTRL.hold; back to TUNE after 64 steady
