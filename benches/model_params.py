@@ -935,7 +935,10 @@ def operating_point_runs(bench, pts, vts, band, win=None, rail=None):
     bench) the pull deck there (pull_run). rail ('fast' or 'slow': no band's range holds
     3.2 GHz, rail_preset): where the curve does not cross 3.2 GHz, the DAC's end code that the
     logic runs to (vtune_or_rail) instead; without rail a curve that does not cross it fails.
-    Returns (code, vt, f_3ps, f_1p5ps or None, the pull run's figures or None)."""
+    With win, the pull deck also runs at the second pull point, PULL_STEP codes above the code
+    (below it at the DAC's top), beside the first. Returns (code, vt, f_3ps, f_1p5ps or None,
+    the pull run's figures or None, the pull-step run's waveform or None, (the second code, its
+    vt, its pull run's figures or None))."""
     lsb = (vts[2] - vts[0]) / 255
     if rail is None:
         v_op = vtune_for(pts, F0)
@@ -948,9 +951,14 @@ def operating_point_runs(bench, pts, vts, band, win=None, rail=None):
     code = int(np.clip(round((v_op - vts[0]) / lsb), 0, 255))
     vt = vts[0] + code * lsb
 
+    code2 = code + PULL_STEP if code <= 255 - PULL_STEP else code - PULL_STEP
+    vt2 = vts[0] + code2 * lsb
+
     def one(kind):
         if kind == "pull":
             return pull_run(bench, band, code, vt, "pull_op", win)
+        if kind == "pull2":
+            return pull_run(bench, band, code2, vt2, "pull_op2", win)
         if kind == "pull_step":
             return pull_step_run(bench, band, code, vt)
         return _freq(bench, f"op_{kind}", band, vt, kind)
@@ -958,10 +966,11 @@ def operating_point_runs(bench, pts, vts, band, win=None, rail=None):
     check = bench.CORNER == CHECK_1P5PS_CORNER and win is None
     # the pull-step run only where its memory figures are handed to the model (MEM_HAND_OVER):
     # no figure of the bench needs it otherwise
-    kinds = ((["pull"] + (["pull_step"] if MEM_HAND_OVER else [])) if win is not None else []) \
+    kinds = ((["pull", "pull2"] + (["pull_step"] if MEM_HAND_OVER else [])) if win is not None else []) \
         + (["1p5ps"] if check else []) + ["3ps"]
     got = dict(zip(kinds, bench.pool_map(one, kinds)))
-    return code, vt, got["3ps"], got.get("1p5ps"), got.get("pull"), got.get("pull_step")
+    return (code, vt, got["3ps"], got.get("1p5ps"), got.get("pull"), got.get("pull_step"),
+            (code2, vt2, got.get("pull2")))
 
 
 # the single-pulse sweep's positions about the lock point found, for its largest steps: the
@@ -1094,8 +1103,8 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
               "so the tank locks at no code of the band taken (no pull runs); the model takes the "
               "single pulse's law", flush=True)
         pull = False
-    code_op, vt_op, f3_op, f15_op, pl, pl_step = operating_point_runs(bench, pts, vts, band,
-                                                                      win if pull else None, rail)
+    code_op, vt_op, f3_op, f15_op, pl, pl_step, second = operating_point_runs(
+        bench, pts, vts, band, win if pull else None, rail)
     bench.say("param_op_band", band, "{:d}")
     bench.say("param_op_dac", code_op, "{:d}")
     bench.say("param_op_vtune_v", vt_op)
@@ -1117,10 +1126,7 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
         # the first (towards the middle of the lock range, which lies above the free-running
         # 3.2 GHz code: the tank takes a larger correction when it runs fast than slow), below
         # it at the top of the DAC's range; the model's pull is the line through the two points
-        lsb = (vts[2] - vts[0]) / 255
-        code2 = code_op + PULL_STEP if code_op <= 255 - PULL_STEP else code_op - PULL_STEP
-        vt2 = vts[0] + code2 * lsb
-        pl2 = pull_run(bench, band, code2, vt2, "pull_op2", win)
+        code2, vt2, pl2 = second
         # the pull is taken from the windows' spans, without edge_gen_div's det_offset_s, which
         # the model adds to its P windows itself; and against the model's own curve at that code
         # (not the oscillator deck's frequency there): the model then runs, between pulses, at the

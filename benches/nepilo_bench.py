@@ -778,7 +778,7 @@ def loop(blk, preset, started=None):
 # run at tt and at every point of the PVT sweep (benches/pvt.py names its points otherwise);
 # not at CI's slow and fast corners, whose rows do not take it, to keep CI's time
 FRAME_CHECK_SKIP = ("slow", "fast")
-FRAME_NPAIR = 24          # the pull deck's length: (2 + 10 x 24) ns + 10.6 ns, 25 pulses
+FRAME_NPAIR = 16          # the pull deck's length: (2 + 10 x 16) ns + 10.6 ns, 17 pulses
 FRAME_LAST = 10           # the periods judged, the run's last
 SEARCH_WIN = 1024         # rtl/band_search.sv's WIN
 SEARCH_N = 1025           # rtl/band_search.sv's N_DAC (None: the logic has no DAC search)
