@@ -25,7 +25,7 @@ mode from the cold start's presets, its frame code among them. Framing retries: 
 tests/cases/model_dac_rail.params (a 15 MHz pull) the tank is not injection-locked at the DAC
 search's code, and the framing must find its set at a retry (16 or 32 codes from it) and tune
 from there; with a 60 MHz pull no DAC code of the band locks, and the framing fails only after
-all four retries (frame_fail, FRAME[11:9] = 4). A slipping tank (slipping_tank: start mode 12
+all four retries (frame_fail, FRAME[11:9] = 4). A slipping tank (slipping_tank: start mode 13
 codes below the cold start's settled code, outside the injection's lock range, the loop
 running for 300 us): the lock flag must stay low.
 A drift onto a rail (dac_rail_drift): locked at tt, the model's tank then drifts 17 MHz faster
@@ -222,18 +222,17 @@ def cases(p, p_rail=None):
             ("back to TUNE", lambda f, e: f["tune_seen"] == 1),
             ("locked again within 500 us", lambda f, e: f["relock_us"] <= 500)]),
         # a 15.5 MHz pull: the framing's third retry locks (32 codes below the DAC search's code,
-        # about 7 MHz fast with the pull) and the loop wants band 13 below code 0, 0.8 MHz fast
-        # there with the pull: the DAC runs to code 0 before the lock flag, and the rail rule
-        # steps to band 14. A listed miss (KNOWN_MISSES): the rail step starts band 14 at mid
-        # code, about 7 MHz slow with the pull, outside the injection's lock range, and the
-        # framing's check there reads a slipping tank
-        # start mode from the cold start's settled codes but 12 codes lower (about 4.5 MHz slow,
+        # about 7 MHz fast with the pull), and the case asks that the tuning then run the DAC to
+        # code 0 and the rail rule step to band 14. A listed miss (KNOWN_MISSES; its reason in
+        # signoff/pending, logic_rail_band_step)
+        # start mode from the cold start's settled codes but 13 codes lower (about 4.8 MHz slow,
         # just outside the injection's lock range, inj_cmax_slow about 3.4 MHz): the tank slips
         # against the reference while the loop runs, its P - F averaging near zero, and the lock
         # flag must stay low (the lock detector's fs rule: the pulse leaves the post-injection
-        # window); with the logic before that rule the flag rose over this case (the work tree's
-        # model with the earlier rtl/, 2026-12-23: 4084 slipping periods of 30000, one rise)
-        ("slipping_tank", "slip", p, "from coldstart_band31 shift -12", [
+        # window); with the rule's fs condition taken out of lock_detect (a copy of rtl/, the
+        # work tree's model, 2026-12-23) the flag rose over this case: 3573 of 30000 periods
+        # slipping, one rise
+        ("slipping_tank", "slip", p, "from coldstart_band31 shift -13", [
             ("the tank slipped (reference periods without 32 output cycles)",
              lambda f, e: f["slip_periods"] >= 10),
             ("the lock flag never rose", lambda f, e: f["locked_seen"] == 0 and f["lock_rises"] == 0),

@@ -1329,6 +1329,11 @@ def run_model(bench, params, extra):
     kv = model_gain(params, cold["model_band"], params["vtune_lo_v"] + code * lsb)
     bench.say("param_kvco_mhz_per_v", kv / 1e6)
     bench.say("param_kvco_khz_per_code", kv * lsb / 1e3)
+    # the tuning loop's bandwidth where the model settles (budget/model.py, loop_bandwidth: this
+    # run's TDC step, the DAC's step there with injection on, the logic's GAIN), at every corner
+    from budget.model import loop_bandwidth
+    bench.say("param_loop_bw_khz", loop_bandwidth(kv * lsb * (1.0 + params["inj_pull_slope"]),
+                                                  params["tdc_lsb_s"], bench.GAIN) / 1e3)
     (bench.RUN / "model.json").write_text(json.dumps({
         "corner": bench.CORNER, "view": bench.ngrun.view(),
         "source": f"model (real-number), parameters from this run's block decks ({bench.ngrun.view()})",

@@ -272,7 +272,7 @@ N_REF = 30                # reference edges in the run: lock, step, settle, then
 K_STEP = 5                # the step comes before reference edge K_STEP (edges counted from 0)
 N_PRE = 4                 # edges of the start run (lock_start): its pulses at edges 1 to 3
 STEP = 31.25e-12          # a tenth of an output period
-GAIN = 8                  # the loop-gain shift (5 kHz)
+GAIN = 0x74               # the GAIN register's reset value (rtl/nepilo_ctrl.sv): e x 7 x 2^4
 
 
 def compile_logic(run_dir, preset):
@@ -852,6 +852,49 @@ def frame_check(model):
     return ok
 
 
+# ---- the tuning loop's gain on transistors (row loop_bandwidth) --------------------------
+# The loop's gain is the pair's P - F against the DAC code where the loop settles: the pull deck
+# (the tank side of the loop's circuit, injection on, the real DAC) at LOOP_BW_STEP codes either
+# side of the model's settled code, each locked, in one lock state. P - F = 32 (T0 - T_b) in
+# lock, so a code's step in P - F is 32 / f0^2 times its step in the tank's frequency between
+# pulses: the DAC's step in frequency with injection on, which the loop's bandwidth takes
+# (budget/model.py, loop_bandwidth) with this run's TDC step and the logic's GAIN.
+LOOP_BW_CORNERS = ("tt",)
+LOOP_BW_STEP = 4
+
+
+def loop_bw_check(blk, params, preset):
+    """The transistors' loop gain and bandwidth at the model's settled band and code (preset),
+    from two pull-deck runs LOOP_BW_STEP codes either side; its figures printed (loop_bw_khz)."""
+    from budget.model import loop_bandwidth
+    win = model_params.window_params(blk["edge_gen_div"])
+    lo, hi = params["vtune_lo_v"], params["vtune_hi_v"]
+    c0 = int(preset["dac"]) + (1 if preset.get("frac", 0.0) >= 0.5 else 0)
+    codes = [int(np.clip(c0 - LOOP_BW_STEP, 0, 255)), int(np.clip(c0 + LOOP_BW_STEP, 0, 255))]
+    runs = pool_map(lambda c: model_params.pull_run(sys.modules[__name__], preset["band"], c,
+                                                    lo + c * (hi - lo) / 255, f"loop_bw_{c:03d}", win), codes)
+    for c, r in zip(codes, runs):
+        if abs(r["pull_drift_ps"]) >= 6.25:
+            print(f"loop_bw_khz: not measured (the pull run at code {c} is not locked: drift "
+                  f"{r['pull_drift_ps']:.2f} ps a period)", flush=True)
+            return None
+    if not model_params.same_state(runs[0], runs[1]):
+        print("loop_bw_khz: not measured (the two pull runs are in different lock states)", flush=True)
+        return None
+    slope = (runs[1]["pull_span_e_ps"] - runs[0]["pull_span_e_ps"]) * 1e-12 / (codes[1] - codes[0])
+    kdac = slope * F0 ** 2 / 32
+    say("loop_bw_codes", codes[0], "{:d}")
+    say("loop_bw_codes_hi", codes[1], "{:d}")
+    say("loop_gain_ps_per_code", slope * 1e12)
+    say("loop_kdac_khz_per_code", kdac / 1e3)
+    if kdac <= 0:
+        print("loop_bw_khz: not measured (P - F does not rise with the code there)", flush=True)
+        return None
+    bw = loop_bandwidth(kdac, blk["gro_tdc"]["gro_tdc_fit_lsb_ps"] * 1e-12, GAIN)
+    say("loop_bw_khz", bw / 1e3)
+    return bw
+
+
 # the decks whose figures the model needs (the loop bench runs these, not every block's)
 MODEL_DECKS = ("dac_r2r8", "gro_tdc", "edge_gen_div", "inj_pulse_edge")
 
@@ -895,13 +938,11 @@ def main(argv):
         # the noise budget (row random_jitter, at tt only) from this run's figures and its own
         # short simulations (budget/): an estimate, on this run's netlist
         import budget.run
-        # the oscillator's gain at the budget's own point, the preset band and code (where the
-        # tank runs free at 3.2 GHz, the loop's operating point): the model's settled code can
-        # lie elsewhere (at tt on the drawn core, before the tuning band's parabola was drawn
-        # through the preset point, this bench's model settled in band 12 near the DAC's
-        # bottom; docs/failures/model-search-band-rail-step.md)
+        # the oscillator's gain where the loop settles (the model's settled band and code, the
+        # slope of its band's line there through the dense points, times 1 + inj_pull_slope:
+        # with injection on the tank moves that share of it), the loop's own operating point
         par = model["params"]
-        kv = model_params.model_gain(par, preset["band"], preset["vtune"])
+        kv = model["kvco_hz_per_v"] * (1.0 + par["inj_pull_slope"])
         say("budget_kvco_mhz_per_v", kv / 1e6)
         budget.run.budget(sys.modules[__name__], blk, preset, par, kv)
     if argv[1] == "loop" and CORNER not in FRAME_CHECK_SKIP:
@@ -915,6 +956,8 @@ def main(argv):
         # the code with its fraction: the accumulator's preset (model_params.acc_preset), the
         # start's vtune and the model's step case all start from code + fraction
         loop_preset = {k: preset[k] for k in ("band", "dac", "frac", "vtune")}
+        if CORNER in LOOP_BW_CORNERS:
+            loop_bw_check(blk, model["params"], loop_preset)
         loop(blk, loop_preset)
         reading = json.loads((RUN / "loop.json").read_text()).get("detector")
         zero = detector_zero(reading, known)

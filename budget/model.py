@@ -99,25 +99,36 @@ def loop_gain(kdac, t_lsb, gain, fref=FREF, f0=F0, frac_bits=ACC_FRAC_BITS):
     loop's thousands) each pulse corrects exactly that drift, whatever the injection strength
     beta: the error left after a pulse is (1 - beta) x, so x = df / (f0 fref beta) before it
     and beta x = df / (f0 fref). The correlator's P - F is that correction, in TDC counts of
-    t_lsb; the accumulator takes it shifted by gain (the logic's acc <= acc - (e <<< gain)),
-    the DAC its code frac_bits above (acc[19:12]), each code moving the tank by kdac (Hz):
+    t_lsb; the accumulator takes it times the GAIN register's factor (gain_factor: the logic's
+    acc <= acc - ((e * m) <<< s), m = GAIN[7:4], 0 read as 1, s = GAIN[3:0]), the DAC its code
+    frac_bits above (acc[19:12]), each code moving the tank by kdac (Hz):
 
-        L = 2^gain / 2^frac_bits * kdac / (f0 fref t_lsb)
+        L = m 2^s / 2^frac_bits * kdac / (f0 fref t_lsb)
 
     (rtl/nepilo_ctrl.sv's estimate: 0.0625 counts a period for 1 MHz at 50 ps,
-    L = 0.0625 Kdac[MHz] 2^gain / 4096). The project's model (model/nepilo_model.sv, whose
+    L = 0.0625 Kdac[MHz] m 2^s / 4096). gain is the GAIN register's value, 0 to 255: 8 is the
+    plain shift by 8 (e * 256), 0x74 the mantissa 7 and the shift 4 (e * 112). The project's model (model/nepilo_model.sv, whose
     injection cuts the phase error by inj_strength) gives the same rate with beta from 0.5 to
     1 (docs/noise_budget.md, "The tuning loop's bandwidth")."""
     kdac = num("DAC step in frequency", kdac, positive=True)
     t_lsb = num("TDC step", t_lsb, positive=True)
-    gain = num("loop-gain shift", gain, lo=0, hi=15)
-    if gain != int(gain):
-        raise BudgetError(f"loop-gain shift: {gain:g} is not a whole number")
+    factor = gain_factor(gain)
     frac_bits = num("accumulator's fraction bits", frac_bits, lo=0, hi=32)
     if frac_bits != int(frac_bits):
         raise BudgetError(f"accumulator's fraction bits: {frac_bits:g} is not a whole number")
     fref, f0 = num("reference frequency", fref, positive=True), num("f0", f0, positive=True)
-    return 2.0 ** (int(gain) - int(frac_bits)) * kdac / (f0 * fref * t_lsb)
+    return factor / 2.0 ** int(frac_bits) * kdac / (f0 * fref * t_lsb)
+
+
+def gain_factor(gain):
+    """The accumulator's factor on a pair's e for the GAIN register's value gain (0..255):
+    m 2^s with m = gain[7:4] (0 read as 1) and s = gain[3:0] (rtl/nepilo_ctrl.sv)."""
+    g = num("GAIN register", gain, lo=0, hi=255)
+    if g != int(g):
+        raise BudgetError(f"GAIN register: {g:g} is not a whole number")
+    g = int(g)
+    m = (g >> 4) or 1
+    return float(m * 2 ** (g & 15))
 
 
 def loop_bandwidth(kdac, t_lsb, gain, fref=FREF, f0=F0, frac_bits=ACC_FRAC_BITS):
@@ -295,12 +306,13 @@ def tdc_part(f, t_raw, bw, rate=FREF, f0=F0):
     (eq. 3.1) assumes: S_t = 2 T_raw^2 / F (single-sided, so that S_t BW = T_eff^2), and passes
     it to the output's time error with the loop's low-pass G alone (eq. 3.11):
         L(f) = (2π f0)^2 S_t |G(f)|^2 / 2
-    This leans high on purpose: the reference's noise-shaped TDC after the correlator (eq. 3.15,
-    T^2/12 times 4 = T^2/3 a sample) is a third of it, and a GRO whose carried residues were
-    white would give this detector (e = P - F, one per pair) 8/3 T_raw^2 / F, with an output
-    offset of only (2 - beta)/(2 beta) of the drift it reads (0.58 at beta = 0.93): 0.44 of
-    this power. The dithered GRO's residues are not white (they wander, and repeat near a
-    whole-number advance), so neither smaller figure is a bound; docs/noise_budget.md, part 2."""
+    This is neither a bound above nor below. The reference's noise-shaped TDC after the
+    correlator (eq. 3.15, T^2/12 times 4 = T^2/3 a sample) is a third of it; a GRO whose carried
+    residues were white would give this detector (e = P - F, one per pair) 8/3 T_raw^2 / F, with
+    an output offset of (2 - beta)/(2 beta) of the drift it reads: 1.33 at the strength in lock
+    (0.55 at tt), so 2.4 times this power (0.44 at a single pulse's 0.93). The dithered GRO's
+    residues are not white (they wander, and repeat near a whole-number advance);
+    docs/noise_budget.md, part 2."""
     f = vec("offsets", f, positive=True)
     t_raw = num("TDC step", t_raw, positive=True)
     t_eff(t_raw, bw, rate)          # the same checks

@@ -70,10 +70,12 @@ def injection(bench, run, vdd, f, beta):
 def budget(bench, blk, preset, params, kvco):
     """The four parts from this run: preset (band, dac, vtune: the blocks bench's preset near
     3.2 GHz), params (the model's parameters handed over by this run: inj_strength,
-    vtune_lo_v and vtune_hi_v, the DAC's range), kvco (Hz/V, the oscillator's gain at the
-    preset band and vtune, budget_kvco_mhz_per_v), blk (this run's block figures: gro_tdc_fit_lsb_ps, dac_r2r8_noise_nv), bench.GAIN (the loop-gain
-    shift). The tuning loop's bandwidth comes from these (model.loop_bandwidth: the TDC step,
-    the DAC's step in frequency Kv x its LSB, the shift; the injection strength does not enter
+    vtune_lo_v and vtune_hi_v, the DAC's range), kvco (Hz/V, the oscillator's gain where the
+    loop settles: the model's settled band and code, with injection on; budget_kvco_mhz_per_v),
+    blk (this run's block figures: gro_tdc_fit_lsb_ps, dac_r2r8_noise_nv), bench.GAIN (the GAIN
+    register's reset value: mantissa and shift). The tuning loop's bandwidth comes from these
+    (model.loop_bandwidth: the TDC step, the DAC's step in frequency Kv x its LSB, the gain's
+    factor; the injection strength does not enter
     it, as each pulse corrects the whole drift of a period once the realignment has settled),
     not the specification's 5 kHz aim, which is only printed beside it. Prints the figures and
     returns them."""
@@ -90,7 +92,7 @@ def budget(bench, blk, preset, params, kvco):
     if not vhi > vlo:
         raise BudgetError(f"DAC range: vtune_hi_v {vhi:g} is not above vtune_lo_v {vlo:g}")
     kdac = kv * (vhi - vlo) / 255
-    gain = model.num("loop-gain shift (the bench's GAIN)", getattr(bench, "GAIN", None), lo=0, hi=15)
+    gain = model.num("GAIN register (the bench's GAIN)", getattr(bench, "GAIN", None), lo=0, hi=255)
     bw = model.loop_bandwidth(kdac, t_raw, gain)
     band, code, vt = int(preset["band"]), int(preset["dac"]), model.num("preset vtune", preset["vtune"])
     vdd = bench.VDD
@@ -121,10 +123,12 @@ def budget(bench, blk, preset, params, kvco):
     print(f"# noise budget: an estimate from simulated sensitivities and device noise, {where}, at "
           f"{bench.CORNER}; random jitter 10 kHz to 50 MHz, this run's figures: injection strength "
           f"{beta:.4f}, TDC step {t_raw * 1e12:.2f} ps, Kv {kv / 1e6:.2f} MHz/V, band {band} and DAC "
-          f"code {code}, DAC step {kdac / 1e3:.1f} kHz a code, loop-gain shift {int(gain)}", flush=True)
+          f"code {code}, DAC step {kdac / 1e3:.1f} kHz a code, GAIN 0x{int(gain):02x} (a pair's e "
+          f"times {model.gain_factor(gain):g})", flush=True)
     _say(bench, "budget_loop_bw_khz", bw / 1e3,
          f"estimate: the tuning loop's bandwidth from this run's figures (TDC step "
-         f"{t_raw * 1e12:.2f} ps, DAC step {kdac / 1e3:.1f} kHz a code, shift {int(gain)}), "
+         f"{t_raw * 1e12:.2f} ps, DAC step {kdac / 1e3:.1f} kHz a code where the loop settles, "
+         f"GAIN 0x{int(gain):02x}: e times {model.gain_factor(gain):g}), "
          f"{100 * (bw / model.BW_LOOP - 1):+.1f} % against the specification's aim of "
          f"{model.BW_LOOP / 1e3:g} kHz")
     _say(bench, "budget_osc_ps", rj["osc"] * 1e12,
@@ -171,7 +175,8 @@ def budget(bench, blk, preset, params, kvco):
            "source": f"noise budget, estimate, {where}, at {bench.CORNER}", "view": where,
            "inputs": {"inj_strength": beta, "tdc_step_s": t_raw, "kvco_hz_per_v": kv, "band": band,
                       "dac": code, "vtune_v": vt, "dac_noise_255_nv": dac_nv, "dac_step_hz": kdac,
-                      "gain_shift": int(gain), "loop_bw_hz": bw, "loop_bw_spec_hz": model.BW_LOOP},
+                      "gain_reg": int(gain), "gain_factor": model.gain_factor(gain), "loop_bw_hz": bw,
+                      "loop_bw_spec_hz": model.BW_LOOP},
            "f_hz": f.tolist(), "l_free_osc": osc["l_free"].tolist(),
            "l": {k: v.tolist() for k, v in parts.items()}, "l_total": total.tolist(),
            "rj_s": {**rj, "total": rj_total},

@@ -81,7 +81,8 @@
 //              2 us), osc_stop_cycles ((the flag's fall - div_clk's last rising edge) / 10 ns),
 //              osc_stop_rises (rises of the flag while stopped, after its fall) and
 //              osc_stop_mode (the mode at the end).
-//   step       start mode from +band, +dac, +frac (acc[11:0]), +fine, +gain (8), +fp
+//   step       start mode from +band, +dac, +frac (acc[11:0]), +fine, +gain (the GAIN register,
+//              its reset value 0x74 by default), +fp
 //              (PRESET_FRAME, 2; the chain's count is set at the first injection so that this
 //              code is the middle one, +frame_code unless given; +lock_state the lock state;
 //              +align 1: the first injection meets the tank where it corrects what the tank
@@ -133,7 +134,7 @@
 module model_top;
     localparam real TREF = 10e-9;
     localparam real T0   = 312.5e-12;
-    localparam int  GAIN_RESET = 8;   // the GAIN register's reset value (rtl/nepilo_ctrl.sv, RST_GAIN)
+    localparam int  GAIN_RESET = 'h74;  // the GAIN register's reset value (rtl/nepilo_ctrl.sv, RST_GAIN)
 
     wire        clk, div_clk;
     wire [3:0]  tdc_q;

@@ -50,7 +50,8 @@
 // filter's remaining tail: after a move of m codes about 0.2 m is left at the window's start,
 // whose mean over the window is about 0.016 m codes (1 code after bit 6's move of 64 codes, 2
 // after the 127-code return from an end probe); bit j's probe moves 2^j codes.
-// End: c is the highest code that read slow, and c + 1 read fast (each SAR step keeps that).
+// End: c is the highest code that read slow, and c + 1 (c < 255) a probe that read fast (each
+// SAR step keeps that).
 //   The varactors' tuning curve is S-shaped: flat near the DAC's ends, steep between (on
 //   transistors at typical, band 13: 1.5 MHz over codes 0 to 64, 27 MHz over 96 to 208,
 //   0.2 MHz over 224 to 255). The loop settles within a few MHz of the code found, and where

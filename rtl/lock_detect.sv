@@ -23,14 +23,15 @@
 // correlator stores it with P and presents it with the pair (e_fs).
 // Why a sum: one TDC count is about 50 ps, while the loop's own error at 1 MHz off is 3.1 ps a
 // pair, so a window on single pairs (|e| <= 2) is met by a loop still tens of codes from its
-// equilibrium. The accumulator moves by -(sum of e) * 2^gain over a block, so |sum| <= sum_lim
-// says the DAC code moved by at most sum_lim * 2^gain / 4096 codes over the block (64 * 2^8 /
-// 4096 = 4 codes, about 0.6 MHz, with the reset values): the tuning loop is no longer slewing.
-// The TDC carries its ring phase from window to window, so a block's sum is the true mean
-// error times cnt_lim within about +-2 counts (64 / 256 counts: a mean P - F within about
-// 12.5 ps). A tighter sum (8: half a code) is a register setting, but with it the GRO's dead
-// zone (docs/failures/model-tdc-deadzone.md) makes the flag rise and fall: in the model with the
-// slow corner's parameters it rose 19 times in 600 us and never held for 300 us.
+// equilibrium. The accumulator moves by -(sum of e) * m * 2^s over a block (GAIN's mantissa m
+// and shift s, nepilo_ctrl), so |sum| <= sum_lim says the DAC code moved by at most
+// sum_lim * m * 2^s / 4096 codes over the block (64 * 7 * 2^4 / 4096 = 1.75 codes with the reset
+// values): the tuning loop is no longer slewing. The TDC carries its ring phase from window to
+// window, so a block's sum is the true mean error times cnt_lim within about +-2 counts
+// (64 / 256 counts: a mean P - F within about 12.5 ps). A tighter sum (8) is a register setting,
+// but with it the GRO's dead zone (docs/failures/model-tdc-deadzone.md) makes the flag rise and
+// fall: in the model with the slow corner's parameters and a loop step of e * 256 it rose 19
+// times in 600 us and never held for 300 us.
 //
 // Reference watch (div_clk domain): the reference is the logic's clock, so its absence is seen
 // from div_clk, which keeps running. clk advances a 2-bit Gray counter (ref_g) at every rising

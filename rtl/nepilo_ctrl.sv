@@ -107,7 +107,8 @@
 // stood through the interval.
 // The read of falling edge k is copied at rising edge k + 1 (rd2_*: half a period with no logic
 // between the two registers) and taken by the correlator at rising edge k + 2, so that the TDC
-// decode, the correlator, the lock detector and the accumulator have a whole period; it is taken
+// decode, the correlator, the lock detector and the pair's product for the accumulator have a
+// whole period (the accumulator adds the product's step at the edge after the pair's); it is taken
 // together with the reference watch's alive as it stood at falling edge k
 // (lock_detect's alive_n, through two falling-edge flip-flops): a read across a stop of the
 // reference counts every window that edge_gen_div made while the reference was away (the
@@ -138,20 +139,28 @@
 // the release (sel_p's reset value; no window's match lies between the release and falling
 // edge 0, so the first that sees it is the P match before rising edge 1); edge 1
 // leaves RESET for TUNE and fires the first pulse; falling edge 1 reads P (its window holds
-// edge 1), falling edge 2 reads F; the correlator takes them at edges 3 and 4, and the
-// accumulator takes its first step at edge 4; from then on one step every second edge. A
+// edge 1), falling edge 2 reads F; the correlator takes them at edges 3 and 4 (the first pair,
+// e_stb, at edge 4), and the accumulator takes its first step at edge 5; from then on one step
+// every second edge. A
 // CTRL.restart written at edge r repeats this with edge r in the place of edge 0 (sel restarts
 // at 1 at rising edge r, for the interval read at falling edge r + 1).
 //
 // Loop (architecture page, "Correlated double sampling and the loop"): e = P - F per pair;
-// acc <= sat(acc - (e <<< gain)), saturating at 0 and 2^20 - 1, so a slow oscillator
-// (P < F) raises the DAC code. The sigma-delta (sdm2, MASH 1-1) takes acc[11:0]; its output
-// (-1..+2) is added to acc[19:12], clamped to 0..255 and registered into dac every clk.
-// Loop gain per pair of periods, with the figures of the loop-gain estimate (one fine count
-// about 50 ps; a 1 MHz error gives 3.125 ps = 0.0625 counts a period; 0.12 to 0.19 MHz a code):
-//   L = 0.0625 * Kdac * 2^gain / 4096 (Kdac in MHz a code); bandwidth = L / (2 pi * 20 ns).
-//   gain 8: L = 4.7e-4 to 7.4e-4, 3.7 to 5.9 kHz around the 5 kHz target (6.3e-4);
-//   gain 7 gives half of that and gain 9 twice. RST_GAIN defaults to 8.
+// acc <= sat(acc - ((e * m) <<< s)), saturating at 0 and 2^20 - 1, with GAIN's mantissa
+// m = GAIN[7:4] (1..15; 0 reads as 1, so [7:4] = 0 gives the plain shift e <<< s) and shift
+// s = GAIN[3:0], so a slow oscillator (P < F) raises the DAC code. The product e * m is
+// registered at the pair's edge and the step taken at the next edge, when the loop still runs
+// then (tune_en; a loss seen or the mode left in between drops it). The sigma-delta (sdm2,
+// MASH 1-1) takes acc[11:0]; its output (-1..+2) is added to acc[19:12], clamped to 0..255 and
+// registered into dac every clk.
+// Loop gain per pair of periods (one fine count about 50 ps, so a 1 MHz error gives
+// 3.125 ps = 0.0625 counts a period):
+//   L = 0.0625 * Kdac * m * 2^s / 4096 (Kdac in MHz a code); bandwidth = L / (2 pi * 20 ns).
+//   The bandwidth follows from the measured oscillator gain Kdac at the settled code: the
+//   band's S-shaped curve is steepest there on its middle (about 0.35 MHz a code at tt on
+//   transistors, against about 0.13 from a parabola through the band's ends and middle), so
+//   the plain shift by 8 ran the loop at about 10.7 kHz at tt (the model, its dense points).
+//   RST_GAIN defaults to m = 7, s = 4 (GAIN = 0x74: a step of e * 112, 0.4375 of e * 256).
 // In BAND the accumulator is held at the band search's code << 12 (band_search's dac: mid code
 // 128 during the band probes, 255 or 0 while it probes an end band at the DAC's end code, the
 // DAC search's probe, then the code it took), and FRAME starts from there (acc kept); in HOLD,
@@ -163,9 +172,9 @@
 // The correlator takes each read two rising edges after its falling edge, so the reads of
 // FRAME's last intervals (P windows with injection on) reach it in TUNE: each is held as P, the
 // next replacing it, and the first F (the interval after the edge that leaves FRAME) pairs with
-// the last of them, a P and F of consecutive intervals as in TUNE; the first step comes at the
-// third rising edge after the edge that leaves FRAME. A read taken in FRAME's earlier periods
-// reaches the correlator while tune_en is 0 and is dropped.
+// the last of them, a P and F of consecutive intervals as in TUNE; the first pair comes at the
+// third rising edge after the edge that leaves FRAME, its step at the fourth. A read taken in
+// FRAME's earlier periods reaches the correlator while tune_en is 0 and is dropped.
 //
 // TDC read: fine = 10*q + index(p) (tdc_decode); an invalid p pattern holds the previous fine
 // value, and that window and the next are left out of the pairs (correlator). Nothing is
@@ -180,7 +189,7 @@ module nepilo_ctrl #(
     parameter logic [4:0]  RST_BAND        = 5'd16,
     parameter logic [19:0] RST_ACC         = 20'h80000,
     parameter logic [7:0]  RST_FINE        = 8'd0,
-    parameter logic [3:0]  RST_GAIN        = 4'd8,
+    parameter logic [7:0]  RST_GAIN        = 8'h74,
     parameter logic        RST_START       = 1'b0,
     parameter logic [7:0]  RST_LOCK_WIN    = 8'd2,
     parameter logic [15:0] RST_LOCK_CNT    = 16'd256,
@@ -231,7 +240,7 @@ module nepilo_ctrl #(
     logic [4:0]  preset_band;
     logic [19:0] preset_acc_r;
     logic [7:0]  preset_fine;
-    logic [3:0]  gain;
+    logic [7:0]  gain;
     logic [7:0]  lock_win;
     logic [15:0] lock_cnt;
     logic [15:0] lock_sum;
@@ -383,9 +392,9 @@ module nepilo_ctrl #(
     // inj_n are then still the values copied at falling edge k - 1, those of the window read
     // (sel itself, sel_p, changed at rising edge k, after the window's match).
     // rd2_*: the same read copied at rising edge k + 1 (half a period, no logic between), held
-    // to rising edge k + 2, where the correlator, the lock detector and the accumulator take
-    // tdc_decode's fine count of it, together with lock_detect's alive_n, which shows alive as
-    // it stood at falling edge k: decode and arithmetic get a whole period.
+    // to rising edge k + 2, where the correlator, the lock detector and the accumulator's product
+    // register take tdc_decode's fine count of it, together with lock_detect's alive_n, which
+    // shows alive as it stood at falling edge k: decode and arithmetic get a whole period.
     logic [3:0] rd_q, rd2_q;
     logic [4:0] rd_p, rd2_p;
     logic       rd_sel, rd_inj, rd2_sel, rd2_inj;
@@ -529,26 +538,48 @@ module nepilo_ctrl #(
     end
     assign band = run ? band_r : preset_band;
 
-    // ---- accumulator: acc <= sat(acc - (e <<< gain)) once per pair ----
+    // ---- accumulator: acc <= sat(acc - ((e * m) <<< s)) once per pair ----
+    // The pair's product e * m is registered at the edge of its e_stb (em_r, em_stb) and the
+    // accumulator takes the step (e * m) <<< s at the next edge, while the loop still runs
+    // (tune_en: a step whose next cycle is outside TUNE and LOCKED, or sees a loss, is dropped):
+    // the decode, the pair's difference and the product have the period of the pair's edge, the
+    // shift, the sum and its saturation the next.
     // The preset is the registers' in start mode, the mid code otherwise (BAND follows RESET).
     logic        [19:0] acc_r, preset_acc;
-    logic signed [24:0] step;      // |e| <= 159, 159 * 2^15 < 2^24
-    logic signed [25:0] acc_sum;
+    logic        [3:0]  g_m, g_s;  // GAIN's mantissa (0 reads as 1) and shift
+    logic signed [13:0] e_m, em_r; // |e| <= 159, m <= 15: |e * m| <= 2385 < 2^13
+    logic               em_stb;    // em_r holds a pair's product, to be added at this edge
+    logic signed [28:0] step;      // 2385 * 2^15 < 2^27
+    logic signed [29:0] acc_sum;
     logic        [19:0] acc_next;
 
     assign preset_acc = start ? preset_acc_r : ACC_MID;
     assign acc      = run ? acc_r : preset_acc;
-    assign step     = 25'(e) <<< gain;
-    assign acc_sum  = $signed({6'b000000, acc}) - 26'(step);
-    assign acc_next = acc_sum[25]                          ? 20'd0   :
-                      (acc_sum > $signed({6'b0, ACC_MAX})) ? ACC_MAX : acc_sum[19:0];
+    assign g_m      = (gain[7:4] == 4'd0) ? 4'd1 : gain[7:4];
+    assign g_s      = gain[3:0];
+    assign e_m      = 14'(e) * $signed({1'b0, g_m});
+    assign step     = 29'(em_r) <<< g_s;
+    assign acc_sum  = $signed({10'b0, acc}) - 30'(step);
+    // below 0: bit 29 (the sign); above 2^20 - 1: a bit of 28..20 set
+    assign acc_next = acc_sum[29]     ? 20'd0   :
+                      |acc_sum[28:20] ? ACC_MAX : acc_sum[19:0];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            em_r   <= 14'sd0;
+            em_stb <= 1'b0;
+        end else begin
+            em_stb <= e_stb;
+            if (e_stb) em_r <= e_m;
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)       acc_r <= 20'd0;
         else if (acc_mid) acc_r <= {bs_dac, 12'd0};         // the band search's code (BAND)
         else if (acc_load) acc_r <= ACC_MID;
         else if (fr_dac_ld) acc_r <= {fr_dac_code, 12'd0};   // the framing's retry (FRAME)
-        else if (e_stb)   acc_r <= acc_next;
+        else if (em_stb && tune_en) acc_r <= acc_next;      // the pair of the edge before
         else              acc_r <= acc;
     end
 

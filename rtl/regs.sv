@@ -19,7 +19,10 @@
 //    4 PRESET_FINE rw  [7:0]   the TDC's fine count at start, 0..159 (RST_FINE): the correlator's
 //                              first fine_prev, which the read of falling edge 0 replaces before
 //                              any window is counted, so it need not match the ring's start
-//    5 GAIN        rw  [3:0]   loop-gain shift (RST_GAIN)
+//    5 GAIN        rw  [3:0]   loop-gain shift s, [7:4] loop-gain mantissa m: the accumulator's
+//                              step is (e * m) <<< s (nepilo_ctrl); m = 0 reads as 1, so a value
+//                              with [7:4] = 0 gives the plain shift e <<< s (RST_GAIN: m = 7,
+//                              s = 4, e * 112)
 //    6 LOCK_WIN    rw  [7:0]   |e| (TDC counts) within which a pair counts as in lock
 //                              (RST_LOCK_WIN)
 //    7 LOCK_CNT    rw  [15:0]  in-window pairs in a row before the lock flag rises
@@ -62,7 +65,7 @@ module regs #(
     parameter logic [4:0]  RST_BAND       = 5'd16,
     parameter logic [19:0] RST_ACC        = 20'h80000,
     parameter logic [7:0]  RST_FINE       = 8'd0,
-    parameter logic [3:0]  RST_GAIN       = 4'd8,
+    parameter logic [7:0]  RST_GAIN       = 8'h74,
     parameter logic        RST_START      = 1'b0,
     parameter logic [7:0]  RST_LOCK_WIN   = 8'd2,
     parameter logic [15:0] RST_LOCK_CNT   = 16'd256,
@@ -85,7 +88,7 @@ module regs #(
     output logic      [4:0]  preset_band,
     output logic      [19:0] preset_acc,
     output logic      [7:0]  preset_fine,
-    output logic      [3:0]  gain,
+    output logic      [7:0]  gain,
     output logic      [7:0]  lock_win,
     output logic      [15:0] lock_cnt,
     output logic      [15:0] lock_sum,
@@ -115,7 +118,7 @@ module regs #(
     logic [7:0]  pdac_r;
     logic [11:0] pfrac_r;
     logic [7:0]  pfine_r;
-    logic [3:0]  gain_r;
+    logic [7:0]  gain_r;
     logic [7:0]  lwin_r;
     logic [15:0] lcnt_r;
     logic [15:0] lsum_r;
@@ -149,7 +152,7 @@ module regs #(
                 A_PDAC:  pdac_r  <= reg_wdata[7:0];
                 A_PFRAC: pfrac_r <= reg_wdata[11:0];
                 A_PFINE: pfine_r <= reg_wdata[7:0];
-                A_GAIN:  gain_r  <= reg_wdata[3:0];
+                A_GAIN:  gain_r  <= reg_wdata[7:0];
                 A_LWIN:  lwin_r  <= reg_wdata[7:0];
                 A_LCNT:  lcnt_r  <= reg_wdata;
                 A_LSUM:  lsum_r  <= reg_wdata;
@@ -184,7 +187,7 @@ module regs #(
             A_PDAC:   reg_rdata = {8'd0, pdac};
             A_PFRAC:  reg_rdata = {4'd0, pfrac};
             A_PFINE:  reg_rdata = {8'd0, preset_fine};
-            A_GAIN:   reg_rdata = {12'd0, gain};
+            A_GAIN:   reg_rdata = {8'd0, gain};
             A_LWIN:   reg_rdata = {8'd0, lock_win};
             A_LCNT:   reg_rdata = lock_cnt;
             A_STATUS: reg_rdata = {9'd0, frame_fail, cal_fast, cal_fail, locked, mode};

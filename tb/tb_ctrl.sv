@@ -24,10 +24,12 @@
 // Cases: TDC decode of every state and count (and every invalid pattern); the modulo-160 wrap;
 // the correlator's sign (a slow oscillator, P < F, raises the code; a fast one lowers it), with
 // the exact accumulator value; the sigma-delta's mean over 4096 cycles, alone and through the
-// top; accumulator saturation at both ends; sel and inj_en timing (sel changes only at rising
+// top; accumulator saturation at both ends; the loop gain's mantissa and shift (GAIN = {m, s}: the
+// step (e * m) <<< s at several m and s, m = 0 read as 1, the largest step, 159 * 15 * 2^15,
+// saturating both ways; GAIN's reset value 0x74, m = 7, s = 4); sel and inj_en timing (sel changes only at rising
 // edges and toggles at each but in FRAME, where it is 1; inj_en changes only at falling edges)
 // and the window tags (read at the falling edge); an invalid TDC pattern; outputs known and equal to the presets in reset;
-// the first pair step at edge 4 from power-up; a read across a stopped reference (the windows
+// the first pair at edge 4 from power-up and the accumulator's first step at edge 5; a read across a stopped reference (the windows
 // made while it was away) dropped: the accumulator does not move before HOLD.
 // Registers: write and read-back of every rw register (all ones, a pattern, zero) and that the
 // values reach the logic; CTRL's bits (hold, inj_off, restart reading 0; hold and inj_off
@@ -137,7 +139,7 @@ module tb_ctrl;
     wire  [3:0]  fp, ff;
     wire         dith;
 
-    nepilo_ctrl #(.RST_BAND(RB), .RST_ACC(RA), .RST_FINE(RF), .RST_GAIN(4'd8), .RST_START(1'b1),
+    nepilo_ctrl #(.RST_BAND(RB), .RST_ACC(RA), .RST_FINE(RF), .RST_START(1'b1),
                   .STEADY(STEADY), .RST_FRAME(RFR)) u (
         .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(fs),
         .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
@@ -389,17 +391,23 @@ module tb_ctrl;
         end
     end
 
-    // ---- pair monitor: every accumulator step has the expected e ----
-    int  n_stb = 0, n_e_bad = 0, edge_no = 0, first_stb_edge = -1;
+    // ---- pair monitor: every pair (e_stb) has the expected e; n_stb counts the accumulator's
+    // steps, each taken at the edge after its pair's (the product registered, em_stb) while the
+    // loop runs (tune_en) ----
+    int  n_stb = 0, n_pair = 0, n_e_bad = 0, edge_no = 0, first_stb_edge = -1, first_step_edge = -1;
     always @(posedge clk) begin
         if (rst_n === 1'b1 && u.restart === 1'b1) begin
             edge_no = 0;                       // the restart edge takes edge 0's place
         end else if (rst_n === 1'b1) begin
             edge_no++;
             if (u.e_stb === 1'b1) begin
-                n_stb++;
+                n_pair++;
                 if (first_stb_edge < 0) first_stb_edge = edge_no;
                 if (u.e !== 9'(cnt_p - cnt_f)) n_e_bad++;
+            end
+            if (u.em_stb === 1'b1 && u.tune_en === 1'b1) begin
+                n_stb++;
+                if (first_step_edge < 0) first_step_edge = edge_no;
             end
         end else edge_no = 0;
     end
@@ -446,7 +454,7 @@ module tb_ctrl;
         @(posedge clk);                        // edge 0: the restart write is sampled
         #100;
         reg_en = 1'b0; reg_we = 1'b0; reg_wdata = 16'd0;
-        n_stb = 0; n_e_bad = 0; first_stb_edge = -1;
+        n_stb = 0; n_pair = 0; n_e_bad = 0; first_stb_edge = -1; first_step_edge = -1;
     endtask
 
     task automatic cycles(input int n);
@@ -455,10 +463,15 @@ module tb_ctrl;
     endtask
 
     // expected acc after n pair steps of -(e << g) from a, with saturation
+    // g: the GAIN register, [3:0] the shift s, [7:4] the mantissa m (0 reads as 1): the step
+    // (e * m) <<< s
     function automatic longint acc_after(input longint a, input int n, input int e, input int g);
         longint v = a;
+        int m, sh;
+        m = ((g >> 4) & 15) == 0 ? 1 : ((g >> 4) & 15);
+        sh = g & 15;
         for (int i = 0; i < n; i++) begin
-            v = v - (longint'(e) <<< g);
+            v = v - ((longint'(e) * m) <<< sh);
             if (v < 0) v = 0;
             if (v > 20'hFFFFF) v = 20'hFFFFF;
         end
@@ -805,7 +818,10 @@ module tb_ctrl;
         else      @(negedge clk);
         t_last = $time;
         t_rise = high ? $time : $time - TCLK / 2;   // the reference's last rising edge
-        acc0 = u.acc;
+        // acc as it stands, with the step of a pair taken at the last edge (its product
+        // registered), which the first edge after the return adds: that pair's reads came before
+        // the stop, and the loss is seen only at the edges after
+        acc0 = (u.em_stb === 1'b1 && u.tune_en === 1'b1) ? u.acc_next : u.acc;
         #1 clk_run = 0;
         wait_lock_fall(t_fall);
         per = (t_fall == 0) ? 99.0 : real'(t_fall - t_last) / TCLK;
@@ -1197,11 +1213,14 @@ module tb_ctrl;
         @(posedge clk);
         #100;
         rst_n = 1'b1;
-        // power-up in start mode: the first pair step at edge 4 (P read at falling edge 1, F at
-        // falling edge 2, each taken by the correlator two rising edges later)
+        // power-up in start mode: the first pair at edge 4 (P read at falling edge 1, F at
+        // falling edge 2, each taken by the correlator two rising edges later), the accumulator's
+        // first step at edge 5 (the pair's product registered at edge 4)
         cycles(12);
         check(first_stb_edge == 4 && n_e_bad == 0,
-              $sformatf("power-up: first pair step at edge %0d, expected 4", first_stb_edge));
+              $sformatf("power-up: first pair at edge %0d, expected 4", first_stb_edge));
+        check(first_step_edge == 5,
+              $sformatf("power-up: the accumulator's first step at edge %0d, expected 5", first_step_edge));
         check(mode == 3'd2 && (mode_mask & 2) == 0, "power-up in start mode: not TUNE, or BAND seen");
         check(n_tag > 0 && n_tag_bad == 0, "power-up: window tags differ from what the window generator captured");
 
@@ -1251,7 +1270,9 @@ module tb_ctrl;
         check(u.acc > {8'd100, 12'd0}, "slow oscillator did not raise acc");
         dac_sum(64, s);
         check(s > 64 * 110, $sformatf("slow: mean dac %0.2f, expected above 110", s / 64.0));
-        check(first_stb_edge == 4, $sformatf("first pair step at edge %0d, expected 4", first_stb_edge));
+        check(first_stb_edge == 4 && first_step_edge == 5,
+              $sformatf("first pair at edge %0d, expected 4, the first step at edge %0d, expected 5",
+                        first_stb_edge, first_step_edge));
         check(n_tag > 0 && n_tag_bad == 0, "window tags differ from the sel/inj_en the window generator captured");
 
         // ===== sign, fast oscillator: P = 40 > F = 38 lowers acc =====
@@ -1333,6 +1354,48 @@ module tb_ctrl;
         check(n_stb >= 1 && n_e_bad == 0, "largest step: e wrong");
         check(u.acc == 20'(acc_after(0, n_stb, -159, 15)), "largest step: acc wrong");
 
+        // ===== the loop gain's mantissa: step (e * m) <<< s, GAIN = {m, s} =====
+        // m = 7, s = 4 (the reset value 0x74: e * 112), slow (e = -2) and fast (e = +3)
+        start(5'd7, {8'd100, 12'd0}, 5, 8'h74, 36, 38);
+        cycles(200);
+        check(n_stb >= 98 && n_e_bad == 0 && u.acc == 20'(acc_after({8'd100, 12'd0}, n_stb, -2, 8'h74))
+              && u.acc == 20'({8'd100, 12'd0} + 224 * n_stb),
+              $sformatf("gain m 7 s 4, e = -2: acc %h after %0d steps, expected %h (e * 112 a step)", u.acc, n_stb,
+                        acc_after({8'd100, 12'd0}, n_stb, -2, 8'h74)));
+        start(5'd7, {8'd100, 12'd0}, 5, 8'h74, 41, 38);
+        cycles(200);
+        check(n_stb >= 98 && n_e_bad == 0 && u.acc == 20'({8'd100, 12'd0} - 336 * n_stb),
+              $sformatf("gain m 7 s 4, e = +3: acc %h after %0d steps, expected %h", u.acc, n_stb,
+                        acc_after({8'd100, 12'd0}, n_stb, 3, 8'h74)));
+        // m = 0 reads as 1: GAIN 0x08 and 0x18 both give e <<< 8 (the plain shift)
+        start(5'd7, {8'd100, 12'd0}, 5, 8'h18, 36, 38);
+        cycles(40);
+        check(n_e_bad == 0 && u.acc == 20'({8'd100, 12'd0} + 512 * n_stb)
+              && u.acc == 20'(acc_after({8'd100, 12'd0}, n_stb, -2, 8)),
+              $sformatf("gain m 1 s 8: acc %h after %0d steps, expected the plain shift's %h", u.acc, n_stb,
+                        acc_after({8'd100, 12'd0}, n_stb, -2, 8)));
+        // m = 15, s = 0 (e * 15) and m = 13, s = 11, several mantissas and shifts
+        start(5'd7, {8'd100, 12'd0}, 5, 8'hF0, 37, 38);
+        cycles(40);
+        check(n_e_bad == 0 && u.acc == 20'({8'd100, 12'd0} + 15 * n_stb),
+              $sformatf("gain m 15 s 0: acc %h after %0d steps, expected %h", u.acc, n_stb,
+                        acc_after({8'd100, 12'd0}, n_stb, -1, 8'hF0)));
+        start(5'd7, {8'd100, 12'd0}, 5, 8'hDB, 38, 37);
+        cycles(12);
+        check(n_e_bad == 0 && n_stb >= 3 && u.acc == 20'(acc_after({8'd100, 12'd0}, n_stb, 1, 8'hDB)),
+              $sformatf("gain m 13 s 11: acc %h after %0d steps, expected %h", u.acc, n_stb,
+                        acc_after({8'd100, 12'd0}, n_stb, 1, 8'hDB)));
+        // the largest step, e = -159 at m = 15, s = 15 (159 * 15 * 2^15, past full scale) from
+        // zero, and e = +159 from full scale: saturated, no overflow of the step's sum
+        start(5'd7, 20'h00000, 0, 8'hFF, 0, 159);
+        cycles(6);
+        check(n_stb >= 1 && n_e_bad == 0 && u.acc == 20'hFFFFF,
+              $sformatf("largest step, m 15 s 15, e = -159: acc %h, expected fffff", u.acc));
+        start(5'd7, 20'hFFFFF, 0, 8'hFF, 159, 0);
+        cycles(6);
+        check(n_stb >= 1 && n_e_bad == 0 && u.acc == 20'h00000,
+              $sformatf("largest step, m 15 s 15, e = +159: acc %h, expected 00000", u.acc));
+
         // ===== invalid TDC pattern: fine held, window dropped, the next one too =====
         // one invalid read at a post-injection window (falling edge 9, taken at rising edge 11),
         // one at a free window (falling edge 20, taken at rising edge 22)
@@ -1358,9 +1421,11 @@ module tb_ctrl;
         cycles(8);
         check(n_e_bad == 0, "invalid pattern: a pair step with the wrong e");
         check(u.acc == 20'(acc_after({8'd100, 12'd0}, n_stb, -2, 8)), "invalid pattern: acc wrong");
-        // steps at edges 4, 6, .. 30 (14) less 12 (its P, window 9, is invalid), 22 (invalid F,
-        // window 20) and 24 (its P, window 21, spans two windows and is dropped)
-        check(n_stb == 11, $sformatf("invalid pattern: %0d steps in 30 edges, expected 11", n_stb));
+        // pairs at edges 4, 6, .. 30 (14) less 12 (its P, window 9, is invalid), 22 (invalid F,
+        // window 20) and 24 (its P, window 21, spans two windows and is dropped); each pair's
+        // step one edge later (5, 7, ..), so the pair of edge 30 has not stepped yet
+        check(n_pair == 11 && n_stb == 10,
+              $sformatf("invalid pattern: %0d pairs and %0d steps in 30 edges, expected 11 and 10", n_pair, n_stb));
 
         // ===== injection off (the sequencer's band search): no window is used, acc holds =====
         start(5'd7, {8'd100, 12'd0}, 0, 8, 36, 38);
@@ -1377,7 +1442,7 @@ module tb_ctrl;
         // ===== registers: write and read back every rw register =====
         begin : regs_case
             static logic [3:0]  ra [9] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd13, 4'd12};
-            static logic [15:0] rm [9] = '{16'h001F, 16'h00FF, 16'h0FFF, 16'h00FF, 16'h000F,
+            static logic [15:0] rm [9] = '{16'h001F, 16'h00FF, 16'h0FFF, 16'h00FF, 16'h00FF,
                                            16'h00FF, 16'hFFFF, 16'hFFFF, 16'h000F};
             static logic [3:0]  roa [6] = '{4'd8, 4'd9, 4'd10, 4'd11, 4'd14, 4'd15};
             static logic [15:0] pat [3] = '{16'hFFFF, 16'hA5A5, 16'h0000};
@@ -1718,7 +1783,7 @@ module tb_ctrl;
             while (u.lock_ok !== 1'b1 && n < 100) begin
                 @(posedge clk); #1; n++;
             end
-            n_at = n_stb;
+            n_at = n_pair;
             t0 = $time;
             check(n_at == 20, $sformatf("lock: lock_ok after %0d in-window pairs, expected 20", n_at));
             check(mode == 3'd2, "lock: mode not TUNE when lock_ok rises");
@@ -1956,8 +2021,9 @@ module tb_ctrl;
               "asynchronous reset: outputs not at the reset presets / 0 at once");
         #1000;
         snap();
-        check(rb[4'd1] == 16'(RB) && rb[4'd2] == 16'(RA[19:12]),
-              "asynchronous reset: preset registers not at their reset values");
+        check(rb[4'd1] == 16'(RB) && rb[4'd2] == 16'(RA[19:12]) && rb[4'd5] == 16'h0074,
+              $sformatf("asynchronous reset: preset registers not at their reset values (GAIN %h, expected 0074: m 7, s 4)",
+                        rb[4'd5]));
 
         // ===== an oscillator dead from power-up: no windows (P = F = 0), never LOCKED =====
         begin : dead_start

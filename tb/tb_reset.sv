@@ -117,7 +117,7 @@ module tb_reset;
         .reg_rdata(rd_a), .band(band_a), .dac(dac_a), .sel(sel_a), .inj_en(inj_a),
         .locked(lk_a), .cal_fail(cf_a), .mode(mode_a));
 
-    nepilo_ctrl #(.RST_BAND(5'd11), .RST_ACC(20'h6B123), .RST_FINE(8'd0), .RST_GAIN(4'd8),
+    nepilo_ctrl #(.RST_BAND(5'd11), .RST_ACC(20'h6B123), .RST_FINE(8'd0), .RST_GAIN(8'h74),
                   .RST_START(1'b1)) u_b (
         .clk(clk), .rst_n(rst_n), .div_clk(div_clk), .tdc_q(tdc_q), .tdc_p(tdc_p), .fs(fs_b),
         .fp(fp_b), .ff(ff_b), .dith(dith_b),

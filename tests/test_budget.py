@@ -293,7 +293,7 @@ def test_loop_bandwidth_refuses_garbled_figures():
     with pytest.raises(BudgetError, match="not a number"):
         model.loop_bandwidth(0.16e6, "50 ps", 8)
     with pytest.raises(BudgetError, match="outside"):
-        model.loop_bandwidth(0.16e6, 50e-12, 16)
+        model.loop_bandwidth(0.16e6, 50e-12, 256)
 
 
 def test_every_part_needs_the_bandwidth():
@@ -614,3 +614,15 @@ def test_ideal_bias_takes_the_runs_own_currents_and_refuses_a_missing_one():
                 {"osc": -1.0, "div": 99.6, "buf": 98.1}):
         with pytest.raises(BudgetError):
             sims.ideal_bias(bad)
+
+
+def test_gain_register_mantissa_and_shift():
+    # 8: the plain shift (e * 256); 0x74: mantissa 7, shift 4 (e * 112); 0x08 and 0x18 alike
+    assert model.gain_factor(8) == 256.0 and model.gain_factor(0x18) == 256.0
+    assert model.gain_factor(0x74) == 112.0 and model.gain_factor(0x47) == 4 * 128.0
+    lg8 = model.loop_gain(0.16e6, 50e-12, 8)
+    assert model.loop_gain(0.16e6, 50e-12, 0x74) == approx(lg8 * 112 / 256, rel=1e-12)
+    assert model.loop_gain(0.16e6, 50e-12, 0xF4) == approx(lg8 * 240 / 256, rel=1e-12)
+    for bad in (-1, 256, 7.5, None, "8"):
+        with pytest.raises(BudgetError):
+            model.gain_factor(bad)

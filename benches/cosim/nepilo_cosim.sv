@@ -20,8 +20,9 @@
 // of ref (that edge still sees reset). Start ref low in the deck. The logic's timing from there
 // (rtl/nepilo_ctrl.sv, "Timing"): falling edge 0 reads the TDC (a window framed in reset with
 // sel = 0, inj_en = 0, not used) and launches sel = 1, inj_en = 1; rising edge 1 fires the first
-// pulse (inj_pulse_edge); falling edge 1 reads P, falling edge 2 reads F, and the accumulator
-// takes its first step at rising edge 4. The GRO's count at falling edge 0 is the base of the
+// pulse (inj_pulse_edge); falling edge 1 reads P, falling edge 2 reads F, the correlator takes
+// the pair at rising edge 4 and the accumulator its first step at rising edge 5. The GRO's count
+// at falling edge 0 is the base of the
 // first window's count, so PRESET_FINE no longer needs to match the ring's initial state (it is
 // kept as the register's reset value).
 // Start mode (RST_START = 1): out of reset straight to TUNE with the presets, no band search and
@@ -33,14 +34,17 @@
 // The register port is idle (reg_en = 0), so the registers keep their reset values.
 //
 // Presets are parameters, set per run (they become nepilo_ctrl's register reset values), e.g.
-//   iverilog -g2012 -s nepilo_cosim -P nepilo_cosim.PRESET_BAND=16 -P nepilo_cosim.GAIN=8
+//   iverilog -g2012 -s nepilo_cosim -P nepilo_cosim.PRESET_BAND=16 -P nepilo_cosim.GAIN=116
 //            -P nepilo_cosim.PRESET_FRAME=1 ...
+// GAIN is the GAIN register: [3:0] the loop-gain shift s, [7:4] its mantissa m, the step
+// (e * m) <<< s, m = 0 read as 1 (nepilo_ctrl); the default 0x74 (116) is the register's reset
+// value, m = 7, s = 4; a value below 16 is the plain shift e <<< GAIN.
 module nepilo_cosim #(
     parameter logic [4:0]  PRESET_BAND  = 5'd16,
     parameter logic [19:0] PRESET_ACC   = 20'h80000,   // DAC code 128, fraction 0
     parameter logic [7:0]  PRESET_FINE  = 8'd0,
     parameter logic [3:0]  PRESET_FRAME = 4'd2,        // fp in start mode (RST_FRAME)
-    parameter logic [3:0]  GAIN         = 4'd8
+    parameter logic [7:0]  GAIN         = 8'h74        // GAIN register: m [7:4], s [3:0]
 ) (
     input  wire  [11:0] din,
     output wire  [24:0] dout

@@ -68,8 +68,9 @@ falling k-1        rise k, pulse 0.115..0.21 ns        falling k                
   rising edge, half a period from its change). The read is copied at the
   next rising edge and the correlator takes it at the second rising edge after it, with the
   reference watch's alive of the read's edge (below and "Clock domains and crossings"): from a
-  start at rising edge 0, falling edge 1 reads P, falling edge 2 reads F, and the accumulator
-  takes its first step at rising edge 4.
+  start at rising edge 0, falling edge 1 reads P, falling edge 2 reads F, the correlator
+  presents the pair at rising edge 4 (its product with the gain's mantissa registered there),
+  and the accumulator takes its first step at rising edge 5.
 - A read across a stop of the reference: the divider keeps running while the reference is away,
   and edge_gen_div keeps making one window a period (sel as it stood, no pulse), so the first
   read after the return counts all of them. The div_clk domain's alive is low then (it rises two
@@ -96,7 +97,12 @@ falling k-1        rise k, pulse 0.115..0.21 ns        falling k                
 - Correlator: +1 after injection, -1 free-running; the accumulator integrates -(P - F) so that
   a slow oscillator raises the DAC code, vtune and the frequency. The accumulator's top bits go
   through a second-order sigma-delta modulator to the 8-bit DAC at 100 MHz; the RC filter after
-  the DAC removes the modulator's noise. The loop gain (a shift) sets 5 kHz bandwidth.
+  the DAC removes the modulator's noise. The loop's gain is the GAIN register's mantissa and
+  shift (acc steps by -(e x m) << s; reset value m = 7, s = 4, e x 112); its bandwidth follows
+  from the band's slope where the loop settles (the DAC's step in frequency a code there, with
+  injection on), the TDC step and that gain (budget/model.py, loop_bandwidth): the row
+  tuning_bandwidth takes the model's figure at its settled code, the row loop_bandwidth the
+  transistors' own P - F against the code there (README's table).
 
 ## Modes of the logic
 The sequencer (rtl/sequencer.sv) is one state machine in the reference's domain; STATUS[2:0]
@@ -225,7 +231,7 @@ Not drawn: TUNE -> BAND at an end band (the rail rule), and LOCKED -> FRAME and 
   edge 0 reads a window framed in reset (sel = 0, inj_en = 0: not used) and sets inj_en = 1
   (sel is 1 from the release, which comes between rising edge 0 and falling edge 0, where no
   window's match lies); rising edge 1 fires the first pulse; falling edges 1 and 2 read P and F; the first
-  accumulator step comes at rising edge 4. A restart repeats that timing from the edge that
+  accumulator step comes at rising edge 5. A restart repeats that timing from the edge that
   samples the write.
 - Band search: successive approximation on the five band bits at DAC mid code, counting div_clk
   over 1024 reference periods per probe (one count is 3.125 MHz at the output, 0.15 to 0.24 of a
@@ -274,7 +280,7 @@ nothing. Addresses 12, 14 and 15 and STATUS[6] came with the framing; the others
 | 2 | PRESET_DAC | rw | [7:0] acc[19:12] at start |
 | 3 | PRESET_FRAC | rw | [11:0] acc[11:0] at start |
 | 4 | PRESET_FINE | rw | [7:0] the correlator's first fine count at start; it need not match the ring's start (the first window used counts from the read at falling edge 0) |
-| 5 | GAIN | rw | [3:0] loop-gain shift |
+| 5 | GAIN | rw | [3:0] loop-gain shift s, [7:4] mantissa m (0 reads as 1): acc steps by (e x m) << s; reset 0x74 (e x 112) |
 | 6 | LOCK_WIN | rw | [7:0] per-pair lock window (TDC counts) |
 | 7 | LOCK_CNT | rw | [15:0] in-window pairs per lock block |
 | 8 | STATUS | ro | [2:0] mode (0 RESET, 1 BAND, 2 TUNE, 3 LOCKED, 4 HOLD, 5 FRAME), [3] locked, [4] cal_fail, [5] cal_fast, [6] frame_fail |

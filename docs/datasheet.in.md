@@ -70,7 +70,10 @@ Every check that judged nothing, and what each check left out, as signoff's repo
   reference edges; the logic correlates P - F, integrates it and drives the DAC through a MASH
   1-1 modulator and an RC filter ({{blocks.dac_r2r8_fpole_khz}}), so that the injected cycle is
   as long as a free one: the tank is centred on 32 x fref.
-- The tuning loop's bandwidth is {{blocks.budget_loop_bw_khz@tt}} (gain shift 8). A transistor
+- The tuning loop's bandwidth where the loop settles is {{blocks.budget_loop_bw_khz@tt}} from
+  the model's band curve there, and {{loop.loop_bw_khz@tt}} from the transistors' own P - F
+  against the DAC code there (the pull deck 4 codes either side), with the GAIN register's
+  reset value 0x74 (a pair's error times 7, shifted by 4). A transistor
   run covers 30 reference periods, far too short for the loop to settle by itself, so the loop
   bench starts it from the codes that the model settles on at the same corner, with its
   parameters from the same run's block decks (benches/model_params.py): band frequencies,
@@ -255,7 +258,7 @@ crossings too.
 | 2 | PRESET_DAC | rw | [7:0] accumulator's integer part |
 | 3 | PRESET_FRAC | rw | [11:0] accumulator's fraction |
 | 4 | PRESET_FINE | rw | [7:0] the correlator's first fine count in start mode; the first window used counts from the TDC's read at falling edge 0, so it no longer needs to match the ring's start (kept as the register's reset value, 0) |
-| 5 | GAIN | rw | [3:0] loop-gain shift (8: about 5 kHz) |
+| 5 | GAIN | rw | [3:0] loop-gain shift s, [7:4] mantissa m (0 reads as 1): the accumulator steps by (e x m) << s (0x74: e x 112) |
 | 6 | LOCK_WIN | rw | [7:0] per-pair window, TDC counts (2) |
 | 7 | LOCK_CNT | rw | [15:0] pairs a block (256) |
 | 8 | STATUS | ro | [2:0] mode (5 FRAME), [3] lock flag, [4] cal_fail, [5] cal_fast (with cal_fail: every band too fast), [6] frame_fail |

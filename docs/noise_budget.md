@@ -14,100 +14,30 @@ tests/test_budget.py.
 ## Figures of the run
 
 Bench `blocks` at tt on the drawn core (osc_core extracted, the other blocks schematic), a
-`signoff sim signoff/nepilo.toml blocks --corner tt` run of the work tree at commit ed7f114's
-circuits and benches (2026-12-21; the clean-clone CI run of the same state prints the same
-figures: the README's table). This run's figures: preset band 13, DAC code 155 (vtune 0.7266
-V), the model's injection strength 0.8061 (inj_pulse_edge driving the switch in the oscillator
-deck), TDC step 50.95 ps, Kv 27.58 MHz/V at the preset band and vtune (budget_kvco_mhz_per_v:
-the budget takes the oscillator's gain at its own point, not at the model's settled code), the
-DAC's step 129.3 kHz a code, loop-gain shift 8. All figures are estimates.
+`signoff sim signoff/nepilo.toml blocks --corner tt` run of the work tree (2026-12-23) with the
+logic's GAIN register at its reset value 0x74 (a pair's e times 112); the README's table gives
+the clean-clone CI run's figures. This run's figures: the oscillator's gain where the model's
+loop settles (band 13, code 150.5: 77.93 MHz/V, its band's line through the dense points, with
+injection on), the DAC's step 365.3 kHz a code there, the injection strength in lock 0.5455
+(the pull deck's two runs), the TDC step 50.95 ps; the oscillator and DAC noise decks at the
+preset band 13, code 155. All figures are estimates.
 
 | part | rms jitter, 10 kHz to 50 MHz | what sets it |
 |---|---|---|
-| tuning loop's bandwidth | 3.94 kHz | budget_loop_bw_khz, from the TDC step, the DAC's step in frequency and the shift (the specification's aim is 5 kHz) |
-| oscillator (ISF and .noise), after the realignment | 0.033 ps | free running -114.7 dBc/Hz at 1 MHz, its 1/f^3 corner 0.24 MHz |
-| TDC quantisation through the loop | 0.277 ps | T_eff = 0.453 ps over all offsets |
-| DAC noise at vtune | 0.001 ps | 26.0 nV/rtHz at 10 kHz |
-| injection instant (inj_pulse_edge's edge) | 0.031 ps | 0.0384 ps rms of white timing noise per pulse, 0.0115 ps of flicker |
-| **rj_ps** (root sum of squares) | **0.281 ps** | under the row's 1.5 ps and the stretch's 1.2 ps |
+| tuning loop's bandwidth | 4.88 kHz | budget_loop_bw_khz, from the TDC step, the DAC's step in frequency where the loop settles and the GAIN register's factor (the specification's 5 kHz) |
+| oscillator (ISF and .noise), after the realignment | 0.047 ps | free running -114.7 dBc/Hz at 1 MHz, its 1/f^3 corner 0.22 MHz |
+| TDC quantisation through the loop | 0.339 ps | T_raw^2 a sample at the loop's 4.88 kHz (part 2 says why); T_eff = 0.503 ps over all offsets |
+| DAC noise at vtune | 0.004 ps | 26.0 nV/rtHz at 10 kHz |
+| injection instant (inj_pulse_edge's edge) | 0.024 ps | 0.0384 ps rms of white timing noise per pulse, 0.0115 ps of flicker |
+| **rj_ps** (root sum of squares) | **0.343 ps** | under the row's 1.5 ps and the stretch's 1.2 ps |
 
-The TDC is still almost all of the budget; its part falls with the narrower loop (3.94 kHz
-against 4.95 kHz on the schematic core, from the lower gain of the drawn core's varactors at the
-operating point). The plot docs/phase_noise_tt.png is drawn from this run's
-budget/budget.json (`make noise_plot RUN=folder`).
-
-### The run on the schematic core, commit 8e90388
-
-Bench `blocks` at tt, a work-tree run at commit 8e90388 (c63bbf5 after it changed comments, docs
-and the plot only) with its budget on inj_pulse_edge
-(2026-12-21, `SIGNOFF_CORNER=tt python3 benches/nepilo_bench.py blocks`, `--jobs 1`, schematic,
-run folder build/run/bench.tt; 51 minutes of wall time for the whole bench, of which the
-budget took about 7, its injection part about 5). This run's figures: preset band 14, DAC code
-161 (vtune 0.7547 V), the model's injection strength 0.9295 (measured with inj_pulse's pulse,
-which the loop still uses), TDC step 50.02 ps, Kv 33.79 MHz/V, the DAC's step 158.4 kHz a code,
-loop-gain shift 8. All figures are estimates.
-
-| part | rms jitter, 10 kHz to 50 MHz | what sets it |
-|---|---|---|
-| tuning loop's bandwidth | 4.58 kHz | from the figures above (budget_loop_bw_khz) with the injection strength as a factor, which the budget no longer takes (next section): 4.92 kHz from the same figures now |
-| oscillator (ISF and .noise), after the realignment | 0.025 ps | the realignment's high-pass: free running it is -110.0 dBc/Hz at 1 MHz, its 1/f^3 corner 14.9 MHz |
-| TDC quantisation through the loop | 0.313 ps | T_raw^2 a sample (part 2 says why); T_eff = 0.478 ps over all offsets |
-| DAC noise at vtune | 0.001 ps | 26.0 nV/rtHz at 10 kHz at code 161, then realigned |
-| injection instant (inj_pulse_edge's edge) | 0.034 ps | 0.0385 ps rms of white timing noise per pulse, 0.0116 ps of flicker |
-| **rj_ps** (root sum of squares) | **0.316 ps** | under the row's 1.5 ps and the stretch's 1.2 ps |
-
-This run's loop bandwidth took the injection strength as a factor of the loop's gain; the
-budget now computes it without (the next section says why): the same figures give 4.92 kHz,
-1.5 % under the specification's 5 kHz. The TDC part, which depends on the TDC step and the
-bandwidth alone, is then 0.336 ps (recomputed from the run's figures with budget/model.py, not a
-bench run), and rj_ps about 0.338 ps with the other parts held at the run's figures (the
-oscillator's part falls slightly with the wider loop). Not re-run on the bench.
-
-budget_inj_ps = 0.0338 ps, the figure that the hand run of the same code gave (part 4 below),
-within the 0.2 ps that the injection part may take. With the specification's 5 kHz in place of
-the run's 4.58 kHz the same curves give 0.341 ps for the TDC and 0.343 ps in all (the
-oscillator's part 0.025 ps either way). With the reference's T^2/3 a sample the TDC part would
-be 0.181 ps. The TDC was then almost all of the budget.
-
-### The earlier run, with inj_pulse's edge and a typed-in 5 kHz loop
-
-Bench `blocks` at tt, a work-tree run at commit 1ea1dca (2026-12-19, `--jobs 3`, 36 minutes of
-wall time for the whole bench, of which the budget took 3.9 minutes; its simulations take
-about 6 minutes of one core, as a hand run of the same decks measured). Preset band 14, DAC code 168 (vtune 0.7875 V), the model's
-injection strength 0.9301, TDC step 50.02 ps, Kv 33.88 MHz/V. All figures are estimates. The
-bench printed rj_ps = 1.169 ps (TDC 0.338 ps): its integration then began at the offset grid's
-first point above 10 kHz (10.18 kHz); it now takes L at 10 kHz itself, and the same run's curves
-(its budget/budget.json) give the figures below.
-
-| part | rms jitter, 10 kHz to 50 MHz | what sets it |
-|---|---|---|
-| oscillator (ISF and .noise), after the realignment | 0.026 ps | the realignment's high-pass: free running it is -109.6 dBc/Hz at 1 MHz |
-| TDC quantisation through the loop | 0.341 ps | T_eff = 0.500 ps over all offsets; 0.68 of it lies above 10 kHz |
-| DAC noise at vtune | 0.001 ps | 25.9 nV/rtHz at 10 kHz, filtered at 195 kHz, then realigned |
-| injection instant (inj_pulse's edge) | 1.119 ps | 1.30 ps rms of white timing noise per pulse, 0.32 ps of flicker |
-| **rj_ps** (root sum of squares) | **1.170 ps** | below the row's 1.5 ps and, by 0.03 ps, the stretch's 1.2 ps |
-
-The plot of each part's phase noise and their sum is docs/phase_noise_tt.png (generated by
-budget/plot.py from the run's budget/budget.json; `make noise_plot RUN=folder`).
-
-The injection instant was almost all of it. Per pulse, inj_pulse's RC delay's rppd gave 0.83 ps rms of
-white timing noise, the first inverter's NMOS 0.72 ps and its PMOS 0.68 ps (0.99 ps together),
-the second inverter's PMOS 0.10 ps; every later stage less than 20 fs. No part alone took the
-estimate past 1.5 ps.
-
-### A four-stage delay in inj_pulse, tried and not kept
-
-A redesign of inj_pulse's delay as four small RC stages (rhigh into MOS gate capacitors, each
-read by restoring inverters; every node that decides the instant crossing at 1.2 V/ns or
-faster) met the block's contract at every corner and, in a clean-clone CI run (commit 2609bd5,
-bench `blocks` at tt, schematic), brought the injection part to 0.259 ps and rj_ps to 0.429 ps
-(estimates; part 4 then took 140 runs of inj_pulse's deck). The same run's loop bench stopped at
-every corner before its loop run (the start run's transient at a reference edge: timestep too
-small); the cause was the loop deck's reference, two pulse sources in series under KLU, not the
-block. With the reference as one source the block locked in the loop at tt and fast (work-tree
-runs), but the model's settling against the transistors missed at tt (29.97 % against 4.89 %
-with the single RC), so the block, its part 4 and their figures are not in this state:
-docs/failures/inj_pulse-slow-edge.md.
+The TDC is almost all of the budget. Its part takes the bandwidth that the loop has where it
+settles: with the band's S-shaped curve steep there, the plain shift by 8 ran the loop at about
+10.7 kHz, and the TDC's part would have been about 0.50 ps (docs/failures/
+tuning-loop-bandwidth.md). The oscillator's and the injection's parts take the strength in lock,
+0.55 (the realignment's high-pass passes more of the oscillator's noise than at a single
+pulse's 0.81). The plot docs/phase_noise_tt.png is drawn from a run's budget/budget.json
+(`make noise_plot RUN=folder`).
 
 ## The tuning loop's bandwidth
 
@@ -121,47 +51,39 @@ the realignment has settled (the error left after a pulse is (1 - beta) times th
 it, so it settles in a few periods, against the loop's thousands) each pulse corrects exactly
 that drift: the error before a pulse is df / (f0 fref beta) and the pulse removes beta of it.
 The correlator's P - F is that correction, in TDC counts of T_raw, whatever the injection
-strength beta; the accumulator takes it shifted by the loop-gain shift (the bench's GAIN, 8, the
-logic's reset value) and the DAC its code 12 bits above; each code moves the tank by the DAC's
-step in frequency, Kdac = Kv x the DAC's LSB (vtune_hi_v - vtune_lo_v) / 255. So each pair of
-periods removes
+strength beta; the accumulator takes it times the GAIN register's factor m 2^s (the mantissa
+GAIN[7:4], 0 read as 1, and the shift GAIN[3:0]; the bench's GAIN, 0x74, the logic's reset
+value: 112) and the DAC its code 12 bits above; each code moves the tank by the DAC's step in
+frequency where the loop settles, Kdac = Kv x the DAC's LSB (vtune_hi_v - vtune_lo_v) / 255,
+Kv the slope of the model's band line there times 1 + inj_pull_slope (with injection on the
+tank moves that share of it). So each pair of periods removes
 
-    L = 2^gain / 2^12 x Kdac / (f0 fref T_raw)
+    L = m 2^s / 2^12 x Kdac / (f0 fref T_raw)
 
 of the error, and the loop's first-order pole (one step each 2/fref) is at
 BW = -ln(1 - L) fref / (4 pi), L fref / (4 pi) for small L: eq. 3.26 with F_acc = fref/2 (one
-step a pair), K_ext = 2^gain and FS/2^B Kv = Kdac/2^12. The logic's own estimate
-(rtl/nepilo_ctrl.sv) is this formula: 0.16 MHz a code gives 4.97 kHz, and the tests take it as
-their known answer, with a period-by-period simulation of the pulses and the accumulator at
-beta = 0.5, 0.93 and 1 as a second one. The loop's response in the budget stays first order,
-1 / (1 + j f / BW): the DAC's filter (195 kHz) and the modulator are far above it.
+step a pair), K_ext = m 2^s and FS/2^B Kv = Kdac/2^12. The logic's own estimate
+(rtl/nepilo_ctrl.sv) is this formula, and the tests take it as their known answer, with a
+period-by-period simulation of the pulses and the accumulator at beta = 0.5, 0.93 and 1 as a
+second one. The loop's response in the budget stays first order, 1 / (1 + j f / BW): the DAC's
+filter (195 kHz) and the modulator are far above it.
 
-The earlier budget multiplied L by beta (the pulse's share of the drift, not of the error
-before it), 7 % low at tt. The reference notes that its phase-based model's bandwidth differs
-from the period-based one by a factor that depends on beta (up to 2 at beta = 1): a detector
-that read the output's mean time offset, (2 - beta)/(2 beta) of the drift, would give the loop
-that factor. The project's real-number model settles which one this loop has. It was run here
-(model/ and rtl/ of the work tree at commit 83b9bf3, the model's own binary; case step in start
-mode from band 13, DAC code 110, no reference step, 30 000 reference edges, 300 us, one core,
-under a second each; the tt parameters of tests/cases/model_tt.params with inj_strength set to
-0.5, 0.7, 0.9 and 1.0, and the TDC step made 10 ps with a loop-gain shift of 6 so that the
-quantisation does not blur the reading; run folders build/run/budget_fix/m1). A fit of the
-100 ns means of the DAC code from 3 us to 150 us to dc/dt = -K (f(c) - f(c_end)), f the
-model's own tuning curve of band 13, gives K at 1.050, 1.028, 1.002 and 1.013 times
-2^(gain - 12) / (2 f0 T_raw), the rate of L above, for beta = 0.5, 0.7, 0.9 and 1.0. With beta as
-a factor it would be 0.5 to 1.0 times; with the phase-based detector 1.5 to 0.5 times. The same
-runs at the tt TDC step (50.02 ps, shift 8, from DAC code 91) gave 1.21, 0.77 and 0.94 times for
-beta = 0.5, 0.9 and 1.0, with residuals of 1 to 1.5 codes: the quantised GRO's mean reading of
-an error under one count is not proportional to it (its residues repeat near a whole-number
-advance: docs/failures/model-tdc-deadzone.md), which moves the loop's rate by up to about
-25 % in the model. That is left open: the budget takes the linear detector.
+Kdac is the slope where the loop settles, not an average over the band: the varactors' curve is
+S-shaped (flat near the DAC's ends, steep between), and a parabola through the band's three
+points reads its middle about three times too flat. The loop bench measures the transistors'
+own gain there at tt (benches/nepilo_bench.py, loop_bw_check: the pull deck 4 codes either side
+of the model's settled code, P - F = 32 (T0 - T_b) in lock, so its step a code is 32 / f0^2
+times Kdac): 1.127 ps a code, 361 kHz a code, 4.82 kHz with the run's TDC step (the row
+loop_bandwidth; the work tree's run, 2026-12-23). The blocks bench prints the model's figure at
+every corner (param_loop_bw_khz).
 
-At the figures of the run above (T_raw 50.02 ps, Kdac 158.4 kHz a code, shift 8) L = 6.19e-4 and
-BW = 4.92 kHz; at those of the clean-clone CI run at commit 7976058 (the datasheet's: T_raw
-50.95 ps, Kv 28.84 MHz/V over 1.195 V, so Kdac 135.2 kHz a code) L = 5.18e-4 and BW = 4.13 kHz,
-where that run printed 3.809 kHz with beta = 0.9235 as a factor; its TDC part would move from
-0.268 ps to 0.290 ps and its rj_ps from 0.272 ps to about 0.293 ps (recomputed from its figures,
-the other parts held; not re-run).
+A detector that read the output's mean time offset, (2 - beta)/(2 beta) of the drift, would
+give the loop that factor (the reference notes that its phase-based model's bandwidth differs
+from the period-based one by a factor that depends on beta); the project's real-number model,
+whose detector is the windows' P - F, settles at the period-based rate (a fit of the model's
+DAC code against time in start mode at beta = 0.5 to 1.0 gave 1.00 to 1.05 times it with a
+10 ps TDC step; at the tt TDC step the quantised GRO's reading moved it by up to about 25 %:
+docs/failures/model-tdc-deadzone.md). That is left open: the budget takes the linear detector.
 
 ## The four parts
 
@@ -211,11 +133,12 @@ sigma_t = sqrt(2 integral L df) / (2 pi f0).
    pairs, 2.650 against 8/3): with r_n the GRO's carried residue after window n, in steps,
    e = P - F = Delta / T_raw + r_2k + r_2k+2 - 2 r_2k+1 for the pair k, so white uniform residues
    give e a density of 8/3 T_raw^2 / F at low offsets; the loop makes the drift Delta follow
-   that error, and the output's mean time offset is (2 - beta)/(2 beta) of the drift (0.576
-   at beta = 0.9295), so the output would get 0.44 of the budget's power (0.67 of its jitter).
-   The budget keeps T_raw^2 with the unit transfer, the largest of the three, on purpose:
-   neither smaller figure is a bound here. The residues are not white: the GRO keeps its phase
-   from window to window and the dither changes its step by only 0.44 % from pair to pair
+   that error, and the output's mean time offset is (2 - beta)/(2 beta) of the drift: 1.33 at
+   the strength that the transistors show in lock (0.55 at tt, the two pull-deck runs), so the
+   output would get 2.4 times the budget's power (1.5 times its jitter); at a single pulse's
+   strength (0.93) it would have been 0.44 of it. The budget keeps T_raw^2 with the unit
+   transfer, and it is not a bound either way: the residues are not white: the GRO keeps its
+   phase from window to window and the dither changes its step by only 0.44 % from pair to pair
    (about 0.2 step over a window of some 50 steps), so the residues wander over many pairs and,
    where a pair advances the ring by about a whole number of steps, repeat
    (docs/failures/model-tdc-deadzone.md); and the reference's own prototype found the GRO's

@@ -73,6 +73,6 @@ and code 154 after the DAC search's step; settled at code 150.5) and 156.7 us at
 code 125); on transistors at tt the tank locked at both codes that bound the DAC search's result
 in band 13, 150 (-0.10 MHz on the model's curve) and 159 (+3.19 MHz), over the last 10
 periods of a run of 25 pulses (frame_locked = 1; the bench now runs 17: both codes held within
-1 ps from their 5th pulse). The logic bench's case slipping_tank (start mode 12 codes
-below the settled code, 4072 of 30000 periods slipping) keeps the flag low; with the logic before
-the fix the flag rose in it.
+1 ps from their 5th pulse). The logic bench's case slipping_tank (start mode 13 codes
+below the settled code, 3573 of 30000 periods slipping) keeps the flag low; with the rule's fs
+condition taken out of a copy of the logic the flag rose in it.
