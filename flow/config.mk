@@ -36,15 +36,18 @@ export FASTROUTE_TCL = $(NEPILO_FLOW)/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Timing repair with a hold margin, over both corners; each repair works on the worst 10 % of
+# Timing repair with a hold margin of 0.25 ns over both corners (0.05 left the reset's removal
+# check at the accumulator's product register -0.17 ns after routing: docs/failures/
+# flow-hold-reset-removal.md); each repair works on the worst 10 % of
 # the violating endpoints (the worst path always), to bound its time where paths can't be met.
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.25
 export TNS_END_PERCENT = 10
 
-# Filler cells without decap cells, placed before detailed routing (flow/prefill.tcl); metal
-# density fill after routing (the platform's fill rules).
+# Filler cells without decap cells, placed by the stock fill step after detailed routing and
+# its antenna repair (placed before routing, they left the repair no room for its diode:
+# docs/failures/flow-prefill-antenna.md); metal density fill after that (the platform's fill
+# rules).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export PRE_DETAIL_ROUTE_TCL = $(NEPILO_FLOW)/prefill.tcl
 export USE_FILL = 1
 
 # A fixed seed for the detailed router.

@@ -5,8 +5,8 @@ design's settings flow/config.mk, `make finish`, for platform ihp-sg13g2: synthe
 rtl/*.sv, top nepilo_ctrl, with Yosys's built-in read_slang (the installed ORFS's
 SYNTH_HDL_FRONTEND = slang: the same files as every other bench; all of the logic: sequencer
 with its framing mode, band search, lock detector, registers, correlator, accumulator,
-modulator), floorplan, placement, clock tree, global and detailed routing, filler cells (before
-detailed routing, flow/prefill.tcl), metal density fill, the final report with the parasitics
+modulator), floorplan, placement, clock tree, global and detailed routing with the antenna
+repair after it, filler cells (the stock step), metal density fill, the final report with the parasitics
 that OpenRCX extracts with the platform's rules, the merged GDS. Timing at two corners in one
 session (CORNERS = slow fast: the kit's sg13g2_stdcell slow 1.08 V 125 C and fast 1.32 V -40 C
 Liberty), with the constraints of flow/nepilo_ctrl.sdc (5 % derate early and late). The flow's
