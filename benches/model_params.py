@@ -52,9 +52,9 @@ Every key and where it comes from (this run, this corner):
                      32 periods between injections and the injection's step make 10 ns, and P
                      holds the step, so the period between injections is T0 - (P - F)/32; its
                      frequency less the model's own free-running frequency at that code
-  inj_pull_f_hz      the model's own free-running frequency at that code (the corrected
-                     parabola); the pull is taken against it, so that the model's frequency
-                     between pulses is the pull deck's there whatever the parabola's error
+  inj_pull_f_hz      the model's own free-running frequency at that code (the band's
+                     corrected lines); the pull is taken against it, so that the model's
+                     frequency between pulses is the pull deck's there whatever the curve's error
   inj_pull_slope     the same at a second code, PULL_STEP codes above the first (below it at the
                      DAC's top): the pull's change per Hz of free-running frequency (the pull
                      is a line through the two points; it is not the same at every code)
@@ -1130,7 +1130,7 @@ def hand_over(bench, blk, f, vts, preset, pull=True):
         # the pull is taken from the windows' spans, without edge_gen_div's det_offset_s, which
         # the model adds to its P windows itself; and against the model's own curve at that code
         # (not the oscillator deck's frequency there): the model then runs, between pulses, at the
-        # frequency that the pull deck (the loop's tank side) measured, whatever its parabola's
+        # frequency that the pull deck (the loop's tank side) measured, whatever its curve's
         # error at the code
         f_pull = inj_pull_hz(pl["pull_span_e_ps"] * 1e-12, f_model)
         f_model2 = curve_at(pts, vt2)

@@ -10,8 +10,9 @@ corner, in BENCH/CORNER/command.log, is shown marked '(bench log)': the row's st
 signoff's, for the row as a whole. The table replaces the lines between the README's two markers
 '<!-- results: begin -->' and '<!-- results: end -->'. RUN_NAME names the run in the table
 (default: 'signoff run' with the date of values.csv). CONFIG names the configuration whose
-rows the table holds (default nepilo: signoff/nepilo.limits.toml, between the markers above;
-osc_core: signoff/osc_core.limits.toml, between '<!-- results osc_core: begin -->' and
+rows the table holds (default nepilo: signoff/nepilo.limits.toml's rows and then
+signoff/nepilo.toml's own, between the markers above; osc_core: signoff/osc_core.limits.toml's
+and signoff/osc_core.toml's, between '<!-- results osc_core: begin -->' and
 '<!-- results osc_core: end -->'). The README's tables are generated: this script made them.
 """
 import csv
@@ -80,6 +81,8 @@ def replace_between(path, begin, end, body):
 
 
 def limit_text(row):
+    if "max" in row and "min" in row:
+        return f"{row['min']} to {row['max']}"
     if "max" in row:
         return f"<= {row['max']}"
     if "min" in row:
@@ -113,9 +116,17 @@ def markers(config):
     return f"<!-- results {config}: begin -->", f"<!-- results {config}: end -->"
 
 
-def table(spec_dir, run_name, config="nepilo"):
+def config_rows(config):
+    """The rows that signoff judges for a configuration: the locked limits file's, then the
+    configuration's own (signoff/CONFIG.toml's [[spec]] rows, the project's, after them)."""
     limits = tomllib.loads((ROOT / f"signoff/{config}.limits.toml").read_text())
-    rows = limits["spec"]
+    own = ROOT / f"signoff/{config}.toml"
+    extra = tomllib.loads(own.read_text()).get("spec", []) if own.exists() else []
+    return list(limits["spec"]) + list(extra)
+
+
+def table(spec_dir, run_name, config="nepilo"):
+    rows = config_rows(config)
     status = statuses((spec_dir / "table.md").read_text(), rows)
     values = {}
     with open(spec_dir / "values.csv", newline="") as fh:

@@ -64,9 +64,10 @@
 //      lock, so that it locks only while its frequency with the pull lies within
 //      -inj_cmax_slow / 10 ns .. +inj_cmax_fast / 10 ns of 3.2 GHz (the lock range), and
 //      slips outside it; defaults 1 (no limit: the wrap alone),
-//      the injection sweep's parabola about the lock point (its slope and curvature; the step
-//      grows faster on the side where the pulse comes late: a pulse 31.25 ps late leaves 9 %
-//      at tt, one 31.25 ps early 25 %, with the slope alone 17 % both ways).
+//      inj_strength the strength in lock (the pull deck's corrections at two codes against
+//      the tank's phase there), inj_curv the injection sweep's curvature about the lock point
+//      scaled to it (the step grows faster on the side where the pulse comes late), and the
+//      limits the lock-range runs' shares of the sweep's largest steps (benches/model_params.py).
 //      The lock points are th(t_inj + inj_lead_s) = 0 or 1/2 mod 1 (output rising or falling
 //      zero crossing inj_lead_s after the injection instant); which one the run holds is
 //      lock_half (0 or 1).

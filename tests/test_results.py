@@ -1,6 +1,7 @@
 """The README table's generator: figures that a bench printed, read back from its log."""
 import pathlib
 import sys
+import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "docs"))
 import results  # noqa: E402
@@ -55,3 +56,21 @@ def test_bench_view_without_the_core_and_with_samples(tmp_path):
     (d / "cells.spice").write_text("* garbled, no subcircuit\n")
     with pytest.raises(SystemExit, match="no subcircuit"):
         results.bench_view(tmp_path, "detector", "tt", core_needed=False)
+
+
+def test_config_rows_hold_the_limits_and_the_configurations_own_rows():
+    rows = results.config_rows("nepilo")
+    names = [r["name"] for r in rows]
+    import tomllib
+    locked = [r["name"] for r in tomllib.loads((results.ROOT / "signoff/nepilo.limits.toml").read_text())["spec"]]
+    own = [r["name"] for r in tomllib.loads((results.ROOT / "signoff/nepilo.toml").read_text()).get("spec", [])]
+    assert own and names == locked + own          # the locked rows first, in order, then the own
+    assert len(set(names)) == len(names)
+
+
+def test_limit_text_of_one_or_both_bounds():
+    assert results.limit_text({"name": "a", "max": 6}) == "<= 6"
+    assert results.limit_text({"name": "a", "min": 4}) == ">= 4"
+    assert results.limit_text({"name": "a", "min": 4, "max": 6}) == "4 to 6"
+    with pytest.raises(SystemExit):
+        results.limit_text({"name": "a"})

@@ -4,7 +4,7 @@
 3.2 GHz pulse injection-locked LC clock multiplier, 100 MHz reference x 32, IHP SG13G2 1.2 V
 CMOS (sg13_lv devices), the sampling clock of a receiver's ADC.
 
-**The run.** Every figure on this page is from one run, the clean-clone CI run at commit 0c4b3e9 (2026-12-22): the command logs, reports and
+**The run.** Every figure on this page is from one run, clean-clone CI run, 2026-12-23, commit 8199682: the command logs, reports and
 tables that `signoff run signoff/nepilo.toml` and `signoff run signoff/osc_core.toml` left.
 docs/datasheet.py wrote this page from that run and from its typed description of the design
 (docs/datasheet.in.md); no figure here is typed in by hand. Each figure says where it comes from:
@@ -31,37 +31,48 @@ Every row of the specification, its figure at each corner, its source, and signo
 
 | Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| tune_low | blocks.fmin_ghz | <= 3.12 | GHz | 2.936 | 2.839 | 3.042 | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| tune_high | blocks.fmax_ghz | >= 3.28 | GHz | 3.445 | 3.356 | 3.539 | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| band_overlap | blocks.band_overlap_pct | >= 20 | % | 65.17 | 39.53 | 97.43 | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| detector_offset | detector.offset_ps | <= 0.5 | ps | 0.052 | not measured | not measured | schematic | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| cold_start | blocks.coldstart_us | <= 500 | us | 64.59 | 64.59 | 74.83 | model | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| lock_loss | blocks.lockloss_cycles | <= 8 | cycles | 5.801 | 5.957 | 5.747 | model | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| random_jitter | blocks.rj_ps | <= 1.5 | ps | 0.2811 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| random_jitter_stretch | blocks.rj_ps | <= 1.2 | ps | 0.2811 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic (stretch) | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| lock_tt | loop.locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| lock_all | loop.locked | >= 1 |  | 1 | 1 | 1 | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| det_jitter | loop.dj_pp_ps | <= 3 | ps | (not a corner of this row) | 1.156 | (not a corner of this row) | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| det_jitter_every_corner | loop.dj_pp_ps | <= 3 | ps | 1.288 | 1.156 | 1.912 | extracted | met on the schematic (stretch) | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| ref_spur | loop.spur_dbc | <= -40 | dBc | -50.05 | -53.95 | -50.6 | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| ref_spur_stretch | loop.spur_dbc | <= -45 | dBc | -50.05 | -53.95 | -50.6 | extracted | met on the schematic (stretch) | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| power | loop.power_mw | <= 36 | mW | 10.2 | (not a corner of this row) | (not a corner of this row) | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| model_settling | loop.settle_err_pct | <= 20 | % | 24.92 | 56.22 | 18.18 | model against extracted | missed on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| model_phase | loop.phase_err_pct | <= 20 | % | 0.6712 | 3.337 | 3.469 | model against extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| device_voltage | loop.worst_vmargin_v | >= 0 | V | 0.267 | 0.3323 | 0.2025 | extracted | met on the schematic | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| logic_bench | logic.failures | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| logic_cases | logic.cases | >= 4 |  | 33 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| reset_known | reset.unknown_bits | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| flow_setup | flow.setup_slack_ns | >= 0 | ns | 0.2499 | (not a corner of this row) | (not a corner of this row) | routed logic | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| flow_hold | flow.hold_slack_ns | >= 0 | ns | 0.0488 | (not a corner of this row) | (not a corner of this row) | routed logic | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
-| flow_route | flow.route_violations | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | routed logic | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| tune_low | blocks.fmin_ghz | <= 3.12 | GHz | 2.936 | 2.838 | 3.044 | extracted | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| tune_high | blocks.fmax_ghz | >= 3.28 | GHz | 3.445 | 3.354 | 3.539 | extracted | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| band_overlap | blocks.band_overlap_pct | >= 20 | % | 65.17 | 39.6 | 97.66 | extracted | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| detector_offset | detector.offset_ps | <= 0.5 | ps | 0.051 | not measured | not measured | schematic | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| cold_start | blocks.coldstart_us | <= 500 | us | 248.9 | 156.7 | 248.9 | model | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| lock_loss | blocks.lockloss_cycles | <= 8 | cycles | 5.549 | 5.68 | 5.53 | model | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| random_jitter | blocks.rj_ps | <= 1.5 | ps | 0.3431 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| random_jitter_stretch | blocks.rj_ps | <= 1.2 | ps | 0.3431 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic (stretch) | clean-clone CI run, 2026-12-23, commit 8199682 |
+| tuning_bandwidth | blocks.budget_loop_bw_khz | 4 to 6 | kHz | 4.877 | (not a corner of this row) | (not a corner of this row) | model | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| lock_tt | loop.locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | extracted | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| lock_all | loop.locked | >= 1 |  | 1 | 1 | 1 | extracted | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| det_jitter | loop.dj_pp_ps | <= 3 | ps | (not a corner of this row) | 1.032 | (not a corner of this row) | extracted | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| det_jitter_every_corner | loop.dj_pp_ps | <= 3 | ps | 1.214 | 1.032 | 0.9246 | extracted | met on the schematic (stretch) | clean-clone CI run, 2026-12-23, commit 8199682 |
+| ref_spur | loop.spur_dbc | <= -40 | dBc | -52.19 | -49.82 | -51.29 | extracted | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| ref_spur_stretch | loop.spur_dbc | <= -45 | dBc | -52.19 | -49.82 | -51.29 | extracted | met on the schematic (stretch) | clean-clone CI run, 2026-12-23, commit 8199682 |
+| ref_spur2 | loop.spur2_dbc | <= -40 | dBc | not measured | not measured | not measured | - | not measured | clean-clone CI run, 2026-12-23, commit 8199682 |
+| power | loop.power_mw | <= 36 | mW | 10.21 | (not a corner of this row) | (not a corner of this row) | extracted | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| model_settling | loop.settle_err_pct | <= 20 | % | 19.73 | 20.38 | 107.2 | model against extracted | missed on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| model_phase | loop.phase_err_pct | <= 20 | % | 0.8205 | 2.406 | 2.838 | model against extracted | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| device_voltage | loop.worst_vmargin_v | >= 0 | V | 0.2684 | 0.359 | 0.1825 | extracted | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| intn_lock_all | loop.intn_locked | >= 1 |  | not measured | not measured | not measured | - | not measured | clean-clone CI run, 2026-12-23, commit 8199682 |
+| intn_det_jitter | loop.intn_dj_pp_ps | <= 3 | ps | not measured | not measured | not measured | - | not measured | clean-clone CI run, 2026-12-23, commit 8199682 |
+| intn_ref_spur | loop.intn_spur_dbc | <= -40 | dBc | not measured | not measured | not measured | - | not measured | clean-clone CI run, 2026-12-23, commit 8199682 |
+| intn_model_track | loop.intn_track_err_pct | <= 20 | % | not measured | not measured | not measured | - | not measured | clean-clone CI run, 2026-12-23, commit 8199682 |
+| intn_cold_start | blocks.intn_coldstart_us | <= 500 | us | not measured | not measured | not measured | model | not measured | clean-clone CI run, 2026-12-23, commit 8199682 |
+| intn_random_jitter | blocks.intn_rj_ps | <= 1.5 | ps | not measured | (not a corner of this row) | (not a corner of this row) | model | not measured | clean-clone CI run, 2026-12-23, commit 8199682 |
+| intn_random_jitter_stretch | blocks.intn_rj_ps | <= 0.5 | ps | not measured | (not a corner of this row) | (not a corner of this row) | model | not measured (stretch) | clean-clone CI run, 2026-12-23, commit 8199682 |
+| logic_bench | logic.failures | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-23, commit 8199682 |
+| logic_cases | logic.cases | >= 4 |  | 34 | (not a corner of this row) | (not a corner of this row) | RTL around the model | met | clean-clone CI run, 2026-12-23, commit 8199682 |
+| reset_known | reset.unknown_bits | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | RTL | met | clean-clone CI run, 2026-12-23, commit 8199682 |
+| flow_setup | flow.setup_slack_ns | >= 0 | ns | 0.1446 | (not a corner of this row) | (not a corner of this row) | routed logic | met | clean-clone CI run, 2026-12-23, commit 8199682 |
+| flow_hold | flow.hold_slack_ns | >= 0 | ns | 0.2235 | (not a corner of this row) | (not a corner of this row) | routed logic | met | clean-clone CI run, 2026-12-23, commit 8199682 |
+| flow_route | flow.route_violations | <= 0 |  | 0 | (not a corner of this row) | (not a corner of this row) | routed logic | met | clean-clone CI run, 2026-12-23, commit 8199682 |
+| frame_lock | loop.frame_locked | >= 1 |  | 1 | (not a corner of this row) | (not a corner of this row) | extracted | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
+| loop_bandwidth | loop.loop_bw_khz | 4 to 6 | kHz | 4.816 | (not a corner of this row) | (not a corner of this row) | extracted | met on the schematic | clean-clone CI run, 2026-12-23, commit 8199682 |
 
 
 The drawn core's configuration (signoff/osc_core.toml):
 
 | Row | Figure | Limit | Unit | tt | slow | fast | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| core_fmax | core.fmax_ghz | >= 3.28 | GHz | 3.448 | 3.359 | 3.542 | extracted | met | the clean-clone CI run at commit 0c4b3e9 (2026-12-22) |
+| core_fmax | core.fmax_ghz | >= 3.28 | GHz | 3.448 | 3.356 | 3.542 | extracted | met | clean-clone CI run, 2026-12-23, commit 8199682 |
 
 
 ### Misses and open items
@@ -70,15 +81,24 @@ signoff/pending:
 
 | configuration | row | limit | tt | slow | fast | status | reason (signoff/pending) |
 |---|---|---|---|---|---|---|---|
-| nepilo | model_settling | <= 20 % | 24.92 | 56.22 | 18.18 | fail: 56.2156 % (at most 20) at slow; 3 values from 18.183 to 56.216, 2 outside | missed at tt and slow: 24.9 % and 56.2 % against 20 (fast 18.2 %) in the clean-clone CI run at 0c4b3e9 (2026-12-22); the transistors settle in 23.6 ns (tt) and 43.1 ns (slow) after the 31.25 ps step, the model in 17.7 and 18.9 ns: their phase creeps on with a tail of 3.3 ps over 74 ns (tt) and 4.4 ps over 83 ns (slow) from the injection switch's coupling capacitors (13.64 pF a side through 4.53 kohm), a memory that the model takes no part of; at slow the figure moved from 28.9 % (run at ed7f114: preset code 94, tail 3.4 ps) to 56.2 % (code 90, tail 4.4 ps), the tail lying near the settling band's edge; the model's part for it (equation (3a), its deck benches/pull_step.sp) read slow within 15.5 % but tt 36.3 % and fast 74.8 % on the schematic, so it is not handed over; four tries recorded (docs/failures/model-coupling-memory.md, loop-slow-drift.md) |
+| nepilo | ref_spur2 | <= -40 dBc | not measured | not measured | not measured | fail: 3 of 3 runs gave no value: at tt, no line 'spur2_dbc = number' was printed (only: dac_r2r8_cin_ff, dac_r2r8_dnl_carry_lsb, dac_r2r8_dnl_lsb, dac_r2r8_fpole_khz, dac_r2r8_idd_ua, dac_r2r8_inl_lsb, dac_r2r8_lsb_mv, dac_r2r8_noise_nv and 271 more); see build/signoff/nepilo/spec/loop/tt/command.log | not built: the loop bench prints no 200 MHz sideband (loop.spur2_dbc), and its deck feeds the IP from an ideal supply, not through the package (1 nH and 0.3 ohm a supply pin, the IP's own decoupling inside) that the figure is defined with |
+| nepilo | model_settling | <= 20 % | 19.73 | 20.38 | 107.2 | fail: 107.241 % (at most 20) at fast; 3 values from 19.728 to 107.24, 2 outside | missed at slow and fast: 20.4 % and 107.2 % against 20 (tt 19.7 %, met) in the clean-clone CI run at 180058f (2026-12-23); the transistors settle in 26.9 / 32.1 / 15.7 ns (tt / slow / fast) after the 31.25 ps step, the model in 32.2 / 25.6 / 32.6 ns. The model takes the injection's strength in lock (0.55 / 0.63 / 0.54, the pull deck's two runs), which is what the pulses remove once the coupling capacitors' charge has followed them; the transistors' first pulse after a step removes a single pulse's share (0.81 / 0.78 / 0.81, the injection sweep) and the rest creeps on with the capacitors' memory (a tail of 3.4 / 3.8 / 3.0 ps over 74 / 80 / 64 ns), which the model has no part for: at fast the transistors come within 10 % at the first pulses, the model after three. The model's part for that memory (equation (3a), its deck benches/pull_step.sp) read slow within 15.5 % but tt 36.3 % and fast 74.8 % on the schematic, so it is not handed over; four tries recorded (docs/failures/model-coupling-memory.md, loop-slow-drift.md) |
+| nepilo | intn_lock_all | >= 1  | not measured | not measured | not measured | fail: 3 of 3 runs gave no value: at tt, no line 'intn_locked = number' was printed (only: dac_r2r8_cin_ff, dac_r2r8_dnl_carry_lsb, dac_r2r8_dnl_lsb, dac_r2r8_fpole_khz, dac_r2r8_idd_ua, dac_r2r8_inl_lsb, dac_r2r8_lsb_mv, dac_r2r8_noise_nv and 271 more); see build/signoff/nepilo/spec/loop/tt/command.log | not on signoff/pending |
+| nepilo | intn_det_jitter | <= 3 ps | not measured | not measured | not measured | fail: 3 of 3 runs gave no value: at tt, no line 'intn_dj_pp_ps = number' was printed (only: dac_r2r8_cin_ff, dac_r2r8_dnl_carry_lsb, dac_r2r8_dnl_lsb, dac_r2r8_fpole_khz, dac_r2r8_idd_ua, dac_r2r8_inl_lsb, dac_r2r8_lsb_mv, dac_r2r8_noise_nv and 271 more); see build/signoff/nepilo/spec/loop/tt/command.log | not on signoff/pending |
+| nepilo | intn_ref_spur | <= -40 dBc | not measured | not measured | not measured | fail: 3 of 3 runs gave no value: at tt, no line 'intn_spur_dbc = number' was printed (only: dac_r2r8_cin_ff, dac_r2r8_dnl_carry_lsb, dac_r2r8_dnl_lsb, dac_r2r8_fpole_khz, dac_r2r8_idd_ua, dac_r2r8_inl_lsb, dac_r2r8_lsb_mv, dac_r2r8_noise_nv and 271 more); see build/signoff/nepilo/spec/loop/tt/command.log | not on signoff/pending |
+| nepilo | intn_model_track | <= 20 % | not measured | not measured | not measured | fail: 3 of 3 runs gave no value: at tt, no line 'intn_track_err_pct = number' was printed (only: dac_r2r8_cin_ff, dac_r2r8_dnl_carry_lsb, dac_r2r8_dnl_lsb, dac_r2r8_fpole_khz, dac_r2r8_idd_ua, dac_r2r8_inl_lsb, dac_r2r8_lsb_mv, dac_r2r8_noise_nv and 271 more); see build/signoff/nepilo/spec/loop/tt/command.log | not on signoff/pending |
+| nepilo | intn_cold_start | <= 500 us | not measured | not measured | not measured | fail: 3 of 3 runs gave no value: at tt, no line 'intn_coldstart_us = number' was printed (only: bias_beta_ibuf_ua, bias_beta_idd_ua, bias_beta_idiv_ua, bias_beta_iosc_ua, bias_beta_start_ns, bias_beta_uic_ibuf_ua, bias_beta_uic_idiv_ua, bias_beta_uic_iosc_ua and 264 more); see build/signoff/nepilo/spec/blocks/tt/command.log | not on signoff/pending |
+| nepilo | intn_random_jitter | <= 1.5 ps | not measured | - | - | fail: 1 of 1 runs gave no value: at tt, no line 'intn_rj_ps = number' was printed (only: bias_beta_ibuf_ua, bias_beta_idd_ua, bias_beta_idiv_ua, bias_beta_iosc_ua, bias_beta_start_ns, bias_beta_uic_ibuf_ua, bias_beta_uic_idiv_ua, bias_beta_uic_iosc_ua and 264 more); see build/signoff/nepilo/spec/blocks/tt/command.log | not on signoff/pending |
 
 The project's own open items and the parts not built (signoff/pending):
 
 | item | reason |
 |---|---|
 | tool_status_view | tool: signoff's status of every row of the blocks and loop benches reads 'met on the schematic' (values.csv: netlist 'schematic') although the netlist that it gives those benches holds osc_core's extraction, merged by finger, beside the other blocks' schematics (seen in the clean-clone CI runs at commits ed7f114, 2026-12-21, and 0c4b3e9, 2026-12-22; signoff's own note lists the cells simulated with no layout extracted); the README's Source column reads each bench's own cells.spice (docs/results.py, bench_view) and says 'extracted' there |
-| band_search_margin | the band search takes the band whose mid-code count is nearer 3.2 GHz, but the varactors give each band less range below mid code than above it (tt: 7.4 MHz below, 23.5 above, against a 15 MHz band step), so the band taken can miss 3.2 GHz by a few MHz and leave the rail rule (code 0 or 255 for 1024 periods) to step it. In the clean-clone CI run at 0c4b3e9 the search took bands 13, 7 and 19 (tt, slow, fast), each holding 3.2 GHz, from the same sweep frequencies that gave band 12 at tt (0.7 MHz short) in the run at ed7f114, before the logic's start-up repair; the fast corner's cold start (74.8 us against 64.6) spent three lock blocks tuning from mid code to 116. A search rule that weighs the range above and below mid code, or a probe at the middle of a band's frequency range, is not built (docs/failures/model-search-band-rail-step.md, model-parabola-lock-band.md) |
 | model_dither_half_step | a listed miss of the model's tests (tests/test_model.py, test_step_dither_removes_the_dead_zone, marked xfail, not strict): with the GRO's step dither (tdc_dith_frac of gro_tdc's deck at tt, 0.44 %) the settled loop's mean P - F over 400 or 1200 us wanders by about 1.5 ps from one cold start's timing to another's, against the test's 1 ps: at a 49.75 ps step (a pair advances the ring by nearly a half step) 1.07 and 1.51 ps with the logic's start-up guard, -0.27 and 1.38 ps once the framing judges its set one period later; at tt's own step (50.02 ps) 0.51, then -0.56 and 1.03 ps; without the dither 2.07 to 6.47 ps (the dead zone). So the test passes or fails with the cold start's timing; the wander is the one the README lists (model_dac_wander_codes), not explained; a dither that removes it is not built (model runs of the work tree, 2026-12-22) |
+| gro_tdc | not built: the drawn TDC's configuration (signoff/gro_tdc.toml with the locked signoff/gro_tdc.limits.toml: gro_tdc drawn by a klayout.db script, DRC, LVS, its extraction and the bench gro printing step_ps) is not built; gro_tdc is simulated as its schematic |
+| loop_package | not built: the specification's block page defines the loop's figures with the IP fed through its package (each supply pin 1 nH in series with 0.3 ohm from an ideal board supply, the IP's own decoupling inside); the loop, pull and trim decks feed the IP from an ideal supply, so the loop rows' figures are taken without it |
+| logic_rail_band_step | a listed miss of the logic bench (benches/logic_bench.py, KNOWN_MISSES; not counted in failures): case dac_rail_band_step must run the DAC to a rail before the lock flag and step the band. With the DAC search the framing locks only within about 11 MHz of the search's code (the injection's lock range), while band 13's rails lie 14 MHz and more from it, so only an injection pull of about 15 to 16 MHz both frames (at the third retry, 32 codes below) and leaves the loop's zero past a rail: at 15.5 MHz (tests/cases/model_dac_rail.params with inj_pull_hz 15.5e6) the loop settled at code 22 of band 13 with no band step (the logic bench of the work tree, GAIN 0x74, 2026-12-23); with the gain's plain shift by 8 it reached code 0, and the rail step to band 14 at mid code left the tank about 7 MHz slow there, outside the lock range, and slipping (the model's a_win_closed at 547.4 us). A case that reaches a rail before the lock on this curve, and a DAC search after a rail step as after the band search, are not built |
 
 
 ### Planted faults
@@ -102,27 +122,27 @@ Every check that judged nothing, and what each check left out, as signoff's repo
 | nepilo | liberty | n/a | no Liberty is given, and [[spec]] rows judge the model: the blocks are analog and mixed-signal; the specification's [[spec]] rows judge them through their benches, not a Liberty view |
 | nepilo | arcs | n/a | no Liberty is given, and [[spec]] rows judge the model: the blocks are analog and mixed-signal; the specification's [[spec]] rows judge them through their benches, not a Liberty view |
 | nepilo | reference | n/a | no Liberty is given, and [[spec]] rows judge the model: the blocks are analog and mixed-signal; the specification's [[spec]] rows judge them through their benches, not a Liberty view |
-| nepilo | spec | open | coil_pi, inj_pulse_edge, div_cml2, cml2cmos, div_tspc2 and 5 more: simulated from the SPICE netlist, with no layout extracted; bias_beta, inj_pulse_edge, edge_gen_div, gro_tdc, div_cml2 and 2 more: simulated from the SPICE netlist, with no layout extracted; random_jitter: the specification sets random jitter at the typical corner; stretch row random_jitter_stretch, met on the schematic: 0.28108 ps (at most 1.2) at tt; lock_tt: the first closed loop is held at the typical corner alone; lock_all holds every corner; det_jitter: the specification sets deterministic jitter at the slow corner, with the extracted core; stretch row det_jitter_every_corner, met on the schematic: 1.91217 ps (at most 3) at fast; 3 values from 1.1558 to 1.9122; stretch row ref_spur_stretch, met on the schematic: -50.0504 dBc (at most -45) at tt; 3 values from -53.954 to -50.05; power: the specification sets power at the typical corner; logic_bench: the logic's self-checking bench takes no analog corner; logic_cases: the logic's self-checking bench takes no analog corner; reset_known: the Icarus reset test takes no analog corner; flow_setup: the stock OpenROAD flow times its own slow and fast corners; flow_hold: the stock OpenROAD flow times its own slow and fast corners; flow_route: the stock OpenROAD flow has no analog corner; commands that simulate no corner: logic (the logic's self-checking bench runs the model with the typical case inputs of tests/cases/), reset (the logic's reset in Icarus takes no analog corner), flow (the stock OpenROAD flow times its own slow and fast corners (the kit's sg13g2_stdcell slow and fast Liberty) in one run; it takes no analog corner); the project's own commands, whose figures are taken as printed: blocks, loop, logic, reset, flow |
+| nepilo | spec | open | coil_pi, inj_pulse_edge, div_cml2, cml2cmos, div_tspc2 and 5 more: simulated from the SPICE netlist, with no layout extracted; bias_beta, inj_pulse_edge, edge_gen_div, gro_tdc, div_cml2 and 2 more: simulated from the SPICE netlist, with no layout extracted; random_jitter: the specification sets random jitter at the typical corner; stretch row random_jitter_stretch, met on the schematic: 0.3431 ps (at most 1.2) at tt; tuning_bandwidth: the specification sets the tuning loop's bandwidth, 5 kHz, at the typical corner; lock_tt: the first closed loop is held at the typical corner alone; lock_all holds every corner; det_jitter: the specification sets deterministic jitter at the slow corner, with the extracted core; stretch row det_jitter_every_corner, met on the schematic: 1.2138 ps (at most 3) at tt; 3 values from 0.92459 to 1.2138; stretch row ref_spur_stretch, met on the schematic: -49.82 dBc (at most -45) at slow; 3 values from -52.191 to -49.82; power: the specification sets power at the typical corner; intn_random_jitter: random jitter is set at the typical corner, as for the injection-locked mode; stretch row intn_random_jitter_stretch, not measured: 1 of 1 runs gave no value: at tt, no line 'intn_rj_ps = number' was printed (only: bias_beta_ibuf_ua, bias_beta_idd_ua, bias_beta_idiv_ua, bias_beta_iosc_ua, bias_beta_start_ns, bias_beta_uic_ibuf_ua, bias_beta_uic_idiv_ua, bias_beta_uic_iosc_ua and 264 more); see build/signoff/nepilo/spec/blocks/tt/command.log; logic_bench: the logic's self-checking bench takes no analog corner; logic_cases: the logic's self-checking bench takes no analog corner; reset_known: the Icarus reset test takes no analog corner; flow_setup: the stock OpenROAD flow times its own slow and fast corners; flow_hold: the stock OpenROAD flow times its own slow and fast corners; flow_route: the stock OpenROAD flow has no analog corner; frame_lock: the framing's start is checked on transistors at the typical corner; make pvt runs the loop bench, this check included, over process, supply and temperature; loop_bandwidth: the specification sets the tuning loop's bandwidth, 5 kHz, at the typical corner; commands that simulate no corner: logic (the logic's self-checking bench runs the model with the typical case inputs of tests/cases/), reset (the logic's reset in Icarus takes no analog corner), flow (the stock OpenROAD flow times its own slow and fast corners (the kit's sg13g2_stdcell slow and fast Liberty) in one run; it takes no analog corner); the project's own commands, whose figures are taken as printed: blocks, loop, logic, reset, flow |
 | nepilo | rebuilt | n/a | no [[rebuilt]] view is listed |
 | nepilo | goals | n/a | no [[goal]] has a bound |
 | osc_core | drc | pass | density rules run only on cells with density = true; antenna rules are not run |
 | osc_core | lef | n/a | no block is handed over with a LEF |
-| osc_core | spec | pass | decks with kit devices that are in no layout: core (130); mismatch was not simulated |
+| osc_core | spec | pass | decks with kit devices that are in no layout: core (137); mismatch was not simulated |
 | osc_core | rebuilt | n/a | no [[rebuilt]] view is listed |
 | osc_core | goals | n/a | no [[goal]] has a bound |
 
 
 ## How it works
 - The LC tank (2.5 nH, Q 10; a 5-bit MIM bank; MOS varactors on vtune) runs near 3.2 GHz. At
-  each rising reference edge inj_pulse_edge drives a pulse of 44.53 / 54.54 / 37.4 ps (extracted; tt / slow / fast)
-  width, 0.1533 / 0.2087 / 0.1152 ns (extracted; tt / slow / fast) after the edge (no delay line), onto a 240 um NMOS
+  each rising reference edge inj_pulse_edge drives a pulse of 44.53 / 54.54 / 37.39 ps (extracted; tt / slow / fast)
+  width, 0.1533 / 0.2087 / 0.1153 ns (extracted; tt / slow / fast) after the edge (no delay line), onto a 240 um NMOS
   switch that shorts the tank through two MIM coupling capacitors (13.64 pF a side): the tank's
   phase is realigned to the reference every period.
 - edge_gen_div frames two windows of four clk1.6 cycles from the divider chain's own state, at
   the frame codes fp and ff = fp + 12 mod 16 that the logic sets, through one comparator and the
   same flip-flops: one that holds the injection (sel = 1), opening at
-  -741.2 / -478.7 / -925.3 ps (schematic; tt / slow / fast) from the rising reference edge, and one free-running
-  (sel = 0), opening at 6759 / 7021 / 6575 ps (schematic; tt / slow / fast); each open for
+  -760.8 / -499.7 / -940.2 ps (schematic; tt / slow / fast) from the rising reference edge, and one free-running
+  (sel = 0), opening at 6739 / 7000 / 6560 ps (schematic; tt / slow / fast); each open for
   2545 / 2563 / 2533 ps (schematic; tt / slow / fast) (post-injection) and 2545 / 2564 / 2533 ps (schematic; tt / slow / fast)
   (free), in alternate periods. The framing (FRAME) finds fp from fs, the window sampled at the
   pulse.
@@ -131,16 +151,21 @@ Every check that judged nothing, and what each check left out, as signoff's repo
   reference edges; the logic correlates P - F, integrates it and drives the DAC through a MASH
   1-1 modulator and an RC filter (194.4 / 158.4 / 241.9 kHz (schematic; tt / slow / fast)), so that the injected cycle is
   as long as a free one: the tank is centred on 32 x fref.
-- The tuning loop's bandwidth is 3.945 kHz (model estimate, tt) (gain shift 8). A transistor
+- The tuning loop's bandwidth where the loop settles is 4.877 kHz (model estimate, tt) from
+  the model's band curve there, and 4.816 kHz (extracted, tt) from the transistors' own P - F
+  against the DAC code there (the pull deck 4 codes either side), with the GAIN register's
+  reset value 0x74 (a pair's error times 7, shifted by 4). A transistor
   run covers 30 reference periods, far too short for the loop to settle by itself, so the loop
   bench starts it from the codes that the model settles on at the same corner, with its
   parameters from the same run's block decks (benches/model_params.py): band frequencies,
   oscillator gain, TDC step and offset, the detector's windows, injection strength, the DAC's
   range and filter, and the injection's pull (benches/pull.sp). The loop's own detector reading
   gives the detector's zero as the check of the model's code (the lock table below).
-- bias_beta, a beta multiplier with a start-up branch, sets the currents: ib_osc
-  42.26 / 46.83 / 40.02 uA (schematic; tt / slow / fast), into 32 tail units of osc_core; ib_div and ib_buf for the
-  divider and the output buffer.
+- bias_beta, a beta multiplier (its current rising with temperature) summed with a Vgs/R
+  branch (falling with it), with a start-up branch, sets the currents: ib_osc
+  41.73 / 38.32 / 46.21 uA (schematic; tt / slow / fast), into 32 tail units of osc_core; ib_div and ib_buf for the
+  divider and the output buffer. Over the PVT sweep's fourteen points (docs/pvt.md) ib_osc stays
+  within -8 % and +13 % of its typical value, so the tank's swing does too.
 
 ## Lock at each corner
 The state that the transistor loop reached at each corner (bench loop, extracted), from the
@@ -149,43 +174,46 @@ preset that the model settled on:
 | figure | tt | slow | fast |
 |---|---|---|---|
 | locked (1) at the run's end | 1 | 1 | 1 |
-| band (the model's settled, the run's preset) | 13 | 7 | 19 |
-| DAC code preset (the model's settled) | 150 | 90 | 105 |
-| DAC code, mean over the run | 150.4 | 89.7 | 105.5 |
+| band (the model's settled, the run's preset) | 13 | 7 | 20 |
+| DAC code preset (the model's settled) | 150 | 123 | 158 |
+| DAC code, mean over the run | 151.4 | 123.8 | 158.4 |
 | frame code at the start | 14 | 14 | 14 |
 | frame code at the end | 14 | 14 | 14 |
 | lock state: lock point's half period (0 or 1) | 1 | 1 | 1 |
-| lock point, tank phase after the edge (ps) | 148.5 | 219.2 | 100.6 |
-| the detector's zero (code) | 149.6 | 92.84 | 103.5 |
+| lock point, tank phase after the edge (ps) | 149.2 | 220.5 | 98.51 |
+| the detector's zero (code) | 150.9 | 124.7 | 157.8 |
 
 
-The model's cold start (band search, framing and tuning to the lock flag) takes
-64.59 / 64.59 / 74.83 us (model; tt / slow / fast); the lock flag falls 5.801 / 5.957 / 5.747 cycles (model; tt / slow / fast) after the reference
-stops.
+The model's cold start (band search, DAC search, framing and tuning to the lock flag) takes
+248.9 / 156.7 / 248.9 us (model; tt / slow / fast); the lock flag falls 5.549 / 5.68 / 5.53 cycles (model; tt / slow / fast) after the reference
+stops. FRAME holds the loop off, so the tank must injection-lock at the DAC search's code: on
+transistors at tt (the pull deck, the tank side of the loop's circuit with injection on, band
+13) it locks over about -3.2 to +7.8 MHz of free-running offset, and at both codes that bound
+the DAC search's result (row frame_lock: 1 (extracted, tt)).
 
 ## Jitter, spur and phase noise
 - Deterministic jitter of the locked loop, peak to peak over its last 20 periods (an estimate,
-  noiseless run): 1.288 / 1.156 / 1.912 ps (extracted; tt / slow / fast); rising crossings 0.8577 / 0.5621 / 0.832 ps (extracted; tt / slow / fast), falling
-  1.288 / 1.156 / 1.912 ps (extracted; tt / slow / fast). Period error -0.03482 / 0.0006012 / -0.03271 ps (extracted; tt / slow / fast).
-- Reference spur at the output buffer: -50.05 / -53.95 / -50.6 dBc (extracted; tt / slow / fast).
+  noiseless run): 1.214 / 1.032 / 0.9246 ps (extracted; tt / slow / fast); rising crossings 0.6637 / 0.6814 / 0.7583 ps (extracted; tt / slow / fast), falling
+  1.214 / 1.032 / 0.9246 ps (extracted; tt / slow / fast). Period error -0.02728 / -0.03001 / -0.03047 ps (extracted; tt / slow / fast).
+- Reference spur at the output buffer: -52.19 / -49.82 / -51.29 dBc (extracted; tt / slow / fast).
 - Random jitter, 10 kHz to 50 MHz (an estimate at tt, the noise budget: budget/,
-  docs/noise_budget.md): 0.2811 ps (model estimate, tt); of it the TDC's quantisation through the loop
-  0.2774 ps (model estimate, tt), the injection instant 0.03062 ps (model estimate, tt), the realigned
-  oscillator 0.03346 ps (model estimate, tt), the DAC 0.000888 ps (model estimate, tt). The free-running
+  docs/noise_budget.md): 0.3431 ps (model estimate, tt); of it the TDC's quantisation through the loop
+  0.339 ps (model estimate, tt), the injection instant 0.02446 ps (model estimate, tt), the realigned
+  oscillator 0.04697 ps (model estimate, tt), the DAC 0.004494 ps (model estimate, tt). The free-running
   oscillator's phase noise at 1 MHz: -114.7 dBc/Hz (model estimate, tt), its 1/f^3 corner
-  0.2445 MHz (model estimate, tt).
+  0.2157 MHz (model estimate, tt).
 - The model against the transistors after a reference step of a tenth of an output period:
-  settling 23.64 / 43.06 / 15 ns (extracted; tt / slow / fast) (transistors) against 17.75 / 18.85 / 17.73 ns (model; tt / slow / fast) (model), an
-  error of 24.92 / 56.22 / 18.18 % (model against extracted; tt / slow / fast); settled phase error 0.6712 / 3.337 / 3.469 % (model against extracted; tt / slow / fast). The
-  transistors' slow tail after the step: -3.29 / -4.395 / -2.965 ps (extracted; tt / slow / fast) with a time constant of
-  73.63 / 83.01 / 61.53 ns (extracted; tt / slow / fast) (the injection switch's coupling capacitors; docs/failures/
+  settling 26.89 / 32.14 / 15.73 ns (extracted; tt / slow / fast) (transistors) against 32.19 / 25.59 / 32.59 ns (model; tt / slow / fast) (model), an
+  error of 19.73 / 20.38 / 107.2 % (model against extracted; tt / slow / fast); settled phase error 0.8205 / 2.406 / 2.838 % (model against extracted; tt / slow / fast). The
+  transistors' slow tail after the step: -3.428 / -3.753 / -2.991 ps (extracted; tt / slow / fast) with a time constant of
+  73.63 / 80 / 63.84 ns (extracted; tt / slow / fast) (the injection switch's coupling capacitors; docs/failures/
   loop-slow-drift.md, model-coupling-memory.md).
 
 ## Tuning
-- Lowest frequency (lowest band, fine tune at its low end): 2.936 / 2.839 / 3.042 GHz (extracted; tt / slow / fast); highest:
-  3.445 / 3.356 / 3.539 GHz (extracted; tt / slow / fast); least overlap of adjacent bands 65.17 / 39.53 / 97.43 % (extracted; tt / slow / fast).
-- The drawn core alone at band 0 and the DAC's top code (bench core): 3.448 / 3.359 / 3.542 GHz (extracted; tt / slow / fast).
-- The oscillator's gain at the model's settled point: 26.61 / 18.49 / 19.19 MHz/V (extracted, handed to the model; tt / slow / fast).
+- Lowest frequency (lowest band, fine tune at its low end): 2.936 / 2.838 / 3.044 GHz (extracted; tt / slow / fast); highest:
+  3.445 / 3.354 / 3.539 GHz (extracted; tt / slow / fast); least overlap of adjacent bands 65.17 / 39.6 / 97.66 % (extracted; tt / slow / fast).
+- The drawn core alone at band 0 and the DAC's top code (bench core): 3.448 / 3.356 / 3.542 GHz (extracted; tt / slow / fast).
+- The oscillator's gain at the model's settled point: 80.85 / 59.02 / 76.38 MHz/V (extracted, handed to the model; tt / slow / fast).
 
 ## Power
 Each block's supply current from its own deck (at the loop's swing and the design's bias)
@@ -194,19 +222,19 @@ and their sum:
 
 | block | tt (mW) | slow (mW) | fast (mW) | source |
 |---|---|---|---|---|
-| osc_core | 1.7 | 1.71 | 1.79 | its deck, extracted |
+| osc_core | 1.68 | 1.41 | 2.04 | its deck, extracted |
 | inj_pulse_edge | 1.6 | 1.35 | 1.91 | its deck, extracted |
-| div_cml2 | 0.864 | 0.812 | 0.919 | its deck, schematic |
-| cml2cmos | 0.204 | 0.158 | 0.26 | its deck, schematic |
+| div_cml2 | 0.854 | 0.697 | 1.04 | its deck, schematic |
+| cml2cmos | 0.234 | 0.177 | 0.31 | its deck, schematic |
 | div_tspc2 | 0.0353 | 0.0314 | 0.0397 | its deck, schematic |
 | edge_gen_div | 0.305 | 0.268 | 0.348 | its deck, schematic |
 | gro_tdc | 0.0709 | 0.0461 | 0.107 | its deck, schematic |
 | dac_r2r8 | 0.143 | 0.116 | 0.177 | its deck, schematic |
-| bias_beta | 0.123 | 0.129 | 0.122 | its deck, schematic |
-| cml_buf | 4.84 | 4.56 | 5.22 | its deck, extracted |
-| whole transistor loop (row power) | 10.2 | 9.51 | 11.2 | bench loop, extracted |
-| nepilo_ctrl (logic) | 11.3 | - | - | routed logic at 100 MHz (bench flow, OpenROAD; its own corner) |
-| sum: loop and logic | 21.5 | - | - | the two rows above at tt |
+| bias_beta | 0.186 | 0.185 | 0.194 | its deck, schematic |
+| cml_buf | 4.8 | 3.94 | 5.87 | its deck, extracted |
+| whole transistor loop (row power) | 10.2 | 8.47 | 12.4 | bench loop, extracted |
+| nepilo_ctrl (logic) | 14.2 | - | - | routed logic at 100 MHz (bench flow, OpenROAD; its own corner) |
+| sum: loop and logic | 24.4 | - | - | the two rows above at tt |
 
 
 ## Area
@@ -214,7 +242,7 @@ and their sum:
 | part | area (um2) | source |
 |---|---|---|
 | osc_core, drawn | 37110 | the drawing's bounding box (signoff's report of osc_core) |
-| nepilo_ctrl, standard cells | 79705 | routed logic, 5566 cells, their area without fill (bench flow, OpenROAD) |
+| nepilo_ctrl, standard cells | 97774 | routed logic, 6691 cells, their area without fill (bench flow, OpenROAD) |
 
 
 ## Device voltages
@@ -225,11 +253,11 @@ periods; the least margin of each block:
 
 | block | tt (V) | slow (V) | fast (V) | source |
 |---|---|---|---|---|
-| osc_core | 0.267 | 0.3323 | 0.2025 | bench loop over its 20 locked periods, extracted |
-| cml_buf | 0.6999 | 0.654 | 0.7279 | bench loop over its 20 locked periods, extracted |
-| div_cml2 | 0.4701 | 0.4266 | 0.496 | bench loop over its 20 locked periods, extracted |
-| inj_pulse_edge | 0.3348 | 0.3957 | 0.2664 | bench loop over its 20 locked periods, extracted |
-| all (row device_voltage) | 0.267 | 0.3323 | 0.2025 | bench loop over its 20 locked periods, extracted |
+| osc_core | 0.2684 | 0.359 | 0.1825 | bench loop over its 20 locked periods, extracted |
+| cml_buf | 0.7043 | 0.7267 | 0.6732 | bench loop over its 20 locked periods, extracted |
+| div_cml2 | 0.4745 | 0.5033 | 0.4377 | bench loop over its 20 locked periods, extracted |
+| inj_pulse_edge | 0.3348 | 0.3957 | 0.2665 | bench loop over its 20 locked periods, extracted |
+| all (row device_voltage) | 0.2684 | 0.359 | 0.1825 | bench loop over its 20 locked periods, extracted |
 
 
 The other blocks (cml2cmos, div_tspc2, edge_gen_div, gro_tdc, dac_r2r8, bias_beta) are CMOS or
@@ -246,7 +274,7 @@ MIM is two single-ended caps of 22.5 um a side, and the injection's coupling cap
 ## The detector's offset
 |post-injection window - free-running window| that the edge generator hands the TDC for equal
 input periods, over 10 fixed-seed mismatch samples (bench detector, schematic):
-0.052 ps at tt (row detector_offset, the worst sample at each corner).
+0.051 ps at tt (row detector_offset, the worst sample at each corner).
 
 ## The logic
 The logic's benches take no analog corner; the flow's slack is the worse of the stock flow's
@@ -256,25 +284,25 @@ column.
 | bench | figure | value | source |
 |---|---|---|---|
 | logic | failures | 0  | RTL around the model |
-| logic | cases | 33  | RTL around the model |
-| logic | cpu_minutes | 1.017  | RTL around the model |
-| reset | reset_points | 19  | RTL |
-| reset | flip_flop_bits | 1074  | RTL |
+| logic | cases | 34  | RTL around the model |
+| logic | cpu_minutes | 3.072  | RTL around the model |
+| reset | reset_points | 20  | RTL |
+| reset | flip_flop_bits | 1174  | RTL |
 | reset | unknown_bits | 0  | RTL |
-| reset | cpu_minutes | 0.013  | RTL |
-| flow | setup_slack_ns | 0.2499 ns | routed logic, OpenROAD |
-| flow | hold_slack_ns | 0.0488 ns | routed logic, OpenROAD |
-| flow | setup_slack_slow_ns | 0.2499 ns | routed logic, OpenROAD |
-| flow | hold_slack_slow_ns | 0.2018 ns | routed logic, OpenROAD |
-| flow | setup_slack_fast_ns | 2.082 ns | routed logic, OpenROAD |
-| flow | hold_slack_fast_ns | 0.0488 ns | routed logic, OpenROAD |
+| reset | cpu_minutes | 0.048  | RTL |
+| flow | setup_slack_ns | 0.1446 ns | routed logic, OpenROAD |
+| flow | hold_slack_ns | 0.2235 ns | routed logic, OpenROAD |
+| flow | setup_slack_slow_ns | 0.1446 ns | routed logic, OpenROAD |
+| flow | hold_slack_slow_ns | 0.6203 ns | routed logic, OpenROAD |
+| flow | setup_slack_fast_ns | 2.053 ns | routed logic, OpenROAD |
+| flow | hold_slack_fast_ns | 0.2235 ns | routed logic, OpenROAD |
 | flow | route_violations | 0  | routed logic, OpenROAD |
-| flow | area_um2 | 79705 um2 | routed logic, OpenROAD |
-| flow | cell_count | 5566  | routed logic, OpenROAD |
-| flow | power_mw | 11.3 mW | routed logic, OpenROAD |
-| flow | power_slow_mw | 7.35 mW | routed logic, OpenROAD |
-| flow | power_fast_mw | 11.3 mW | routed logic, OpenROAD |
-| flow | cpu_minutes | 17.96  | routed logic, OpenROAD |
+| flow | area_um2 | 97774 um2 | routed logic, OpenROAD |
+| flow | cell_count | 6691  | routed logic, OpenROAD |
+| flow | power_mw | 14.2 mW | routed logic, OpenROAD |
+| flow | power_slow_mw | 9.24 mW | routed logic, OpenROAD |
+| flow | power_fast_mw | 14.2 mW | routed logic, OpenROAD |
+| flow | cpu_minutes | 40.7  | routed logic, OpenROAD |
 
 
 ## Plots
@@ -343,10 +371,14 @@ change lies between the post window's match, taken before the edge, and the free
 ### Modes
 RESET, BAND (band search: injection off, DAC at mid code, successive approximation over the
 five band bits, 1024 reference periods a probe, 57.6 us; an end band probed again at the DAC's
-end code), FRAME (mode 5, after BAND: injection on, loop off, sel 1; the frame code fp stepped
-over 0..15 in steps of 5, 10 periods each, and the second latest of the 4 or 5 consecutive
-codes whose window holds the pulse taken, 1.77 us; where no set qualifies, retries with the DAC at codes 64, 192, 0 and
-255, then frame_fail, STATUS[6]), TUNE (injection on, the correlated double-sampling loop runs
+end code; then the DAC search of the band taken: successive approximation over the eight DAC
+bits, 1024 periods a probe, the code taken 3.2 GHz to 3.2 GHz + 3.125 MHz free-running, 92.2 us;
+a code on a flat end of the band's curve, below 96 or above 208, steps the band once and
+searches again), FRAME (mode 5, after BAND: injection on, loop off, sel 1, at the DAC search's
+code c0; the frame code fp stepped over 0..15 in steps of 5, 10 periods each, and the second
+latest of the 4 or 5 consecutive codes whose window holds the pulse taken, 1.77 us; where no
+set qualifies, retries with the DAC at c0 - 16, c0 + 16, c0 - 32 and c0 + 32, then frame_fail,
+STATUS[6]), TUNE (injection on, the correlated double-sampling loop runs
 from the code where FRAME found its set; a DAC code held at 0 or 255 for 1024 periods steps the
 band one towards the frequency, through FRAME), LOCKED (as TUNE, lock flag high), HOLD (the
 loop frozen while the reference was lost, or by CTRL.hold; back to TUNE after 64 steady
@@ -366,7 +398,7 @@ crossings too.
 | 2 | PRESET_DAC | rw | [7:0] accumulator's integer part |
 | 3 | PRESET_FRAC | rw | [11:0] accumulator's fraction |
 | 4 | PRESET_FINE | rw | [7:0] the correlator's first fine count in start mode; the first window used counts from the TDC's read at falling edge 0, so it no longer needs to match the ring's start (kept as the register's reset value, 0) |
-| 5 | GAIN | rw | [3:0] loop-gain shift (8: about 5 kHz) |
+| 5 | GAIN | rw | [3:0] loop-gain shift s, [7:4] mantissa m (0 reads as 1): the accumulator steps by (e x m) << s (0x74: e x 112) |
 | 6 | LOCK_WIN | rw | [7:0] per-pair window, TDC counts (2) |
 | 7 | LOCK_CNT | rw | [15:0] pairs a block (256) |
 | 8 | STATUS | ro | [2:0] mode (5 FRAME), [3] lock flag, [4] cal_fail, [5] cal_fast (with cal_fail: every band too fast), [6] frame_fail |
@@ -386,30 +418,30 @@ Every figure that the blocks and loop benches printed, at each corner.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| osc_core_amp_v | 0.3997 | 0.3846 | 0.4316 |
-| osc_core_freq_ghz | 3.144 | 3.053 | 3.242 |
-| osc_core_idd_ma | 1.421 | 1.502 | 1.417 |
-| osc_core_inj_at_ps | 23.69 | 292.9 | 102.1 |
-| osc_core_inj_cgate_ff | 309 | 302.8 | 305.2 |
-| osc_core_inj_resid_pct | 19.56 | 2.116 | 8.316 |
-| osc_core_inj_shift_ps | 28.35 | -17.34 | -26.75 |
+| osc_core_amp_v | 0.3957 | 0.3251 | 0.4969 |
+| osc_core_freq_ghz | 3.144 | 3.05 | 3.244 |
+| osc_core_idd_ma | 1.404 | 1.241 | 1.622 |
+| osc_core_inj_at_ps | 23.54 | 291.3 | 103.5 |
+| osc_core_inj_cgate_ff | 308.9 | 303 | 304.9 |
+| osc_core_inj_resid_pct | 19.45 | 2.478 | 7.762 |
+| osc_core_inj_shift_ps | 28.23 | -18.36 | -26.63 |
 
 ### inj_pulse_edge (extracted (osc_core extracted, the other blocks schematic); its deck, benches/blocks/inj_pulse_edge.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| inj_pulse_edge_delay_ns | 0.1533 | 0.2087 | 0.1152 |
-| inj_pulse_edge_fall_peak_v | 0.004354 | 0.003872 | 0.005548 |
+| inj_pulse_edge_delay_ns | 0.1533 | 0.2087 | 0.1153 |
+| inj_pulse_edge_fall_peak_v | 0.004355 | 0.003856 | 0.005474 |
 | inj_pulse_edge_idd_ua | 1336 | 1188 | 1513 |
-| inj_pulse_edge_off_peak_v | 0.04013 | 0.03404 | 0.04494 |
-| inj_pulse_edge_peak_rel | 1.007 | 0.9869 | 1.023 |
+| inj_pulse_edge_off_peak_v | 0.04013 | 0.0338 | 0.04608 |
+| inj_pulse_edge_peak_rel | 1.007 | 0.9868 | 1.024 |
 | inj_pulse_edge_peak_v | 1.208 | 1.125 | 1.29 |
-| inj_pulse_edge_ref_cin_ff | 17.04 | 16.23 | 17.93 |
-| inj_pulse_edge_resid_pct | 21.51 | 43.04 | 3.15 |
-| inj_pulse_edge_slope_a_vns | 51.25 | 36 | 70.92 |
-| inj_pulse_edge_slope_b_vns | 38.42 | 28.65 | 51.06 |
-| inj_pulse_edge_slope_pulse_fall_vns | 64.2 | 45.24 | 85.72 |
-| inj_pulse_edge_slope_pulse_rise_vns | 59.62 | 42.62 | 84.54 |
+| inj_pulse_edge_ref_cin_ff | 17.04 | 16.23 | 17.94 |
+| inj_pulse_edge_resid_pct | 21.2 | 44.47 | 1.863 |
+| inj_pulse_edge_slope_a_vns | 51.25 | 36 | 70.91 |
+| inj_pulse_edge_slope_b_vns | 38.42 | 28.64 | 51.06 |
+| inj_pulse_edge_slope_pulse_fall_vns | 64.21 | 45.25 | 85.73 |
+| inj_pulse_edge_slope_pulse_rise_vns | 59.63 | 42.62 | 84.24 |
 | inj_pulse_edge_slope_ref_vns | 29.83 | 28.4 | 31.23 |
 | inj_pulse_edge_slope_s1_vns | 35.04 | 24.23 | 46.77 |
 | inj_pulse_edge_slope_s2_vns | 22.96 | 16.57 | 31.65 |
@@ -417,40 +449,40 @@ Every figure that the blocks and loop benches printed, at each corner.
 | inj_pulse_edge_slope_s4_vns | 27.84 | 19.93 | 38.93 |
 | inj_pulse_edge_slope_s4r_vns | 18.25 | 14.66 | 22.31 |
 | inj_pulse_edge_slope_x1_vns | 26.44 | 19.2 | 35.07 |
-| inj_pulse_edge_width_ps | 44.53 | 54.54 | 37.4 |
+| inj_pulse_edge_width_ps | 44.53 | 54.54 | 37.39 |
 
 ### div_cml2 (schematic; its deck, benches/blocks/div_cml2.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| div_cml2_cin_ff | 9.199 | 8.857 | 9.599 |
+| div_cml2_cin_ff | 9.226 | 8.876 | 9.609 |
 | div_cml2_fout_ghz | 1.6 | 1.6 | 1.6 |
-| div_cml2_idd_ma | 0.72 | 0.7124 | 0.7295 |
-| div_cml2_swing_mv | 329.2 | 349.5 | 307.4 |
-| div_cml2_vcm_mv | 963.9 | 881.7 | 1044 |
-| div_cml2_vtank_mv | 210.3 | 223.4 | 208.7 |
+| div_cml2_idd_ma | 0.712 | 0.6116 | 0.8277 |
+| div_cml2_swing_mv | 317.1 | 279.8 | 349.6 |
+| div_cml2_vcm_mv | 966.3 | 918.3 | 1015 |
+| div_cml2_vtank_mv | 207.4 | 176.4 | 242.7 |
 
 ### cml2cmos (schematic; its deck, benches/blocks/cml2cmos.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| cml2cmos_delay_fall_ps | 185.4 | 281.8 | 114.4 |
-| cml2cmos_delay_ps | 183.6 | 280.2 | 111.7 |
-| cml2cmos_delay_rise_ps | 181.8 | 278.6 | 109 |
-| cml2cmos_duty_max_pct | 50.33 | 50.38 | 50.58 |
-| cml2cmos_duty_min_pct | 50.3 | 50.26 | 50.56 |
-| cml2cmos_duty_pct | 50.31 | 50.3 | 50.57 |
+| cml2cmos_delay_fall_ps | 163.7 | 260 | 96.34 |
+| cml2cmos_delay_ps | 162.3 | 258.9 | 94.5 |
+| cml2cmos_delay_rise_ps | 160.8 | 257.8 | 92.67 |
+| cml2cmos_duty_max_pct | 50.17 | 50.14 | 50.29 |
+| cml2cmos_duty_min_pct | 50.14 | 50.1 | 50.26 |
+| cml2cmos_duty_pct | 50.16 | 50.12 | 50.28 |
 | cml2cmos_edges | 16 | 16 | 16 |
 | cml2cmos_fout_ghz | 1.6 | 1.6 | 1.6 |
-| cml2cmos_high_v | 1.242 | 1.173 | 1.303 |
-| cml2cmos_idd_ua | 170.1 | 138.3 | 206 |
+| cml2cmos_high_v | 1.25 | 1.179 | 1.31 |
+| cml2cmos_idd_ua | 195.3 | 155.4 | 245.7 |
 | cml2cmos_in_edges | 16 | 16 | 16 |
-| cml2cmos_low_v | -0.02806 | -0.02242 | -0.02871 |
-| cml2cmos_settle_ns | 1.974 | 2.704 | 1.901 |
-| cml2cmos_tfall_ps | 22.05 | 36.26 | 16.02 |
-| cml2cmos_trise_ps | 24.4 | 39.63 | 17.65 |
-| cml2cmos_vin_mv | 332.5 | 354 | 309.1 |
-| cml2cmos_vtank_mv | 210.3 | 223.4 | 208.8 |
+| cml2cmos_low_v | -0.03283 | -0.02708 | -0.03321 |
+| cml2cmos_settle_ns | 1.954 | 2.687 | 1.885 |
+| cml2cmos_tfall_ps | 20.6 | 32.24 | 15.02 |
+| cml2cmos_trise_ps | 22.94 | 35.44 | 16.73 |
+| cml2cmos_vin_mv | 320.4 | 283.4 | 350.3 |
+| cml2cmos_vtank_mv | 207.4 | 176.4 | 242.8 |
 
 ### div_tspc2 (schematic; its deck, benches/blocks/div_tspc2.sp)
 
@@ -485,45 +517,46 @@ Every figure that the blocks and loop benches printed, at each corner.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| edge_gen_div_close0_before_fall_ps | 5696 | 5415 | 5892 |
-| edge_gen_div_close0_before_pulse_ps | 850.2 | 624.2 | 1009 |
-| edge_gen_div_close0_clk_ps | 434.9 | 614.6 | 314.7 |
-| edge_gen_div_close1_before_fall_ps | 3196 | 2915 | 3392 |
-| edge_gen_div_close1_clk_ps | 434.9 | 614.6 | 314.7 |
-| edge_gen_div_diff_m11_ps | -0.117 | -1.286 | -0.022 |
-| edge_gen_div_diff_next_ps | -0.019 | 0.212 | -0.035 |
-| edge_gen_div_diff_ps | -0.09833 | -0.1703 | -0.04533 |
-| edge_gen_div_dip_mv | 35.72 | 68.84 | 18.47 |
+| edge_gen_div_close0_before_fall_ps | 5716 | 5436 | 5907 |
+| edge_gen_div_close0_before_pulse_ps | 869.9 | 645.1 | 1023 |
+| edge_gen_div_close0_clk_ps | 434.4 | 613.1 | 314.4 |
+| edge_gen_div_close1_before_fall_ps | 3216 | 2936 | 3407 |
+| edge_gen_div_close1_clk_ps | 434.4 | 613 | 314.4 |
+| edge_gen_div_diff_m11_ps | -0.11 | -1.27 | -0.022 |
+| edge_gen_div_diff_next_ps | -0.016 | 0.21 | -0.039 |
+| edge_gen_div_diff_ps | -0.09867 | -0.1693 | -0.04767 |
+| edge_gen_div_dip_mv | 35.9 | 67.63 | 18.5 |
 | edge_gen_div_frame_code | 15 | 15 | 15 |
 | edge_gen_div_frame_codes_held | 4 | 4 | 4 |
 | edge_gen_div_fs_delay_ps | 119.2 | 167.9 | 86.03 |
 | edge_gen_div_fs_in | 1 | 1 | 1 |
 | edge_gen_div_fs_in_v | 1.2 | 1.14 | 1.26 |
 | edge_gen_div_fs_out | 0 | 0 | 0 |
-| edge_gen_div_fs_out_v | -1.845e-08 | 6.699e-07 | 5.276e-07 |
-| edge_gen_div_glitch_mv | 46.45 | 46.35 | 50.02 |
-| edge_gen_div_hold_ps | 261.2 | 368.4 | 190.6 |
-| edge_gen_div_idd_ua | 254.5 | 235.2 | 276.1 |
-| edge_gen_div_m0_ref_ps | 6254 | 6576 | 6030 |
-| edge_gen_div_m1_ref_ps | -1246 | -923.8 | -1470 |
-| edge_gen_div_m_sel_ps | 302.5 | 95.88 | 448.1 |
-| edge_gen_div_open0_after_fall_ps | 1759 | 2021 | 1575 |
-| edge_gen_div_open0_clk_ps | 389.9 | 550.9 | 281.8 |
-| edge_gen_div_open0_ref_next_ps | 7384 | 7648 | 7200 |
-| edge_gen_div_open0_ref_ps | 6759 | 7021 | 6575 |
-| edge_gen_div_open1_clk_ps | 390.1 | 551.2 | 281.9 |
-| edge_gen_div_open1_ref_next_ps | -115.8 | 147.9 | -300 |
-| edge_gen_div_open1_ref_ps | -741.2 | -478.7 | -925.3 |
-| edge_gen_div_sel_m_ps | 6213 | 6535 | 5989 |
-| edge_gen_div_setup_ps | 277.9 | 141.7 | 373.9 |
-| edge_gen_div_step0_ps | 625.5 | 627.1 | 625.3 |
-| edge_gen_div_step1_ps | 625.4 | 626.6 | 625.3 |
-| edge_gen_div_ti_after_open_ps | 895 | 687.5 | 1041 |
-| edge_gen_div_ti_before_close_ps | 1650 | 1876 | 1491 |
+| edge_gen_div_fs_out_v | 1.462e-06 | 6.635e-07 | 3.061e-07 |
+| edge_gen_div_glitch_mv | 46.48 | 46.32 | 50.08 |
+| edge_gen_div_hold_ps | 261 | 368 | 190.4 |
+| edge_gen_div_idd_ua | 254.5 | 235.3 | 276 |
+| edge_gen_div_m0_ref_ps | 6234 | 6555 | 6015 |
+| edge_gen_div_m1_ref_ps | -1266 | -945.3 | -1485 |
+| edge_gen_div_m_sel_ps | 322.2 | 116.9 | 463.1 |
+| edge_gen_div_open0_after_fall_ps | 1739 | 2000 | 1560 |
+| edge_gen_div_open0_clk_ps | 389.4 | 549.4 | 281.5 |
+| edge_gen_div_open0_ref_next_ps | 7365 | 7627 | 7185 |
+| edge_gen_div_open0_ref_ps | 6739 | 7000 | 6560 |
+| edge_gen_div_open1_clk_ps | 389.6 | 549.7 | 281.6 |
+| edge_gen_div_open1_ref_next_ps | -135.5 | 126.9 | -315 |
+| edge_gen_div_open1_ref_ps | -760.8 | -499.7 | -940.2 |
+| edge_gen_div_ref_shift_ps | 0 | 0 | 0 |
+| edge_gen_div_sel_m_ps | 6193 | 6514 | 5974 |
+| edge_gen_div_setup_ps | 278.1 | 142.1 | 374 |
+| edge_gen_div_step0_ps | 625.5 | 627 | 625.3 |
+| edge_gen_div_step1_ps | 625.3 | 626.5 | 625.2 |
+| edge_gen_div_ti_after_open_ps | 914.6 | 708.5 | 1056 |
+| edge_gen_div_ti_before_close_ps | 1630 | 1855 | 1477 |
 | edge_gen_div_ti_ps | 153.2 | 208.2 | 115.3 |
-| edge_gen_div_ts_after_open_ps | 1014 | 855.5 | 1127 |
-| edge_gen_div_ts_before_close_ps | 1530 | 1708 | 1405 |
-| edge_gen_div_vtank_mv | 210.3 | 223.4 | 208.8 |
+| edge_gen_div_ts_after_open_ps | 1034 | 876.5 | 1142 |
+| edge_gen_div_ts_before_close_ps | 1511 | 1687 | 1390 |
+| edge_gen_div_vtank_mv | 207.4 | 176.4 | 242.8 |
 | edge_gen_div_width0_next_ps | 2545 | 2562 | 2533 |
 | edge_gen_div_width0_ps | 2545 | 2564 | 2533 |
 | edge_gen_div_width1_next_ps | 2545 | 2562 | 2533 |
@@ -572,184 +605,243 @@ Every figure that the blocks and loop benches printed, at each corner.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| bias_beta_ibuf_ua | 101.2 | 112.6 | 95.56 |
-| bias_beta_idd_ua | 102.1 | 113.1 | 96.8 |
-| bias_beta_idiv_ua | 100.9 | 112.1 | 95.29 |
-| bias_beta_iosc_ua | 42.26 | 46.83 | 40.02 |
-| bias_beta_start_ns | 120.4 | 132.7 | 107.7 |
-| bias_beta_uic_ibuf_ua | 101.2 | 112.6 | 95.56 |
-| bias_beta_uic_idiv_ua | 100.9 | 112.1 | 95.29 |
-| bias_beta_uic_iosc_ua | 42.26 | 46.83 | 40.02 |
-| bias_beta_uic_start_ns | 42.84 | 52.86 | 34.14 |
+| bias_beta_ibuf_ua | 99.96 | 92.02 | 110.4 |
+| bias_beta_idd_ua | 154.9 | 162.6 | 154.2 |
+| bias_beta_idiv_ua | 99.63 | 91.67 | 110.1 |
+| bias_beta_iosc_ua | 41.73 | 38.32 | 46.21 |
+| bias_beta_start_ns | 115.9 | 122.5 | 106 |
+| bias_beta_uic_ibuf_ua | 99.96 | 92.02 | 110.4 |
+| bias_beta_uic_idiv_ua | 99.63 | 91.67 | 110.1 |
+| bias_beta_uic_iosc_ua | 41.73 | 38.32 | 46.21 |
+| bias_beta_uic_start_ns | 42.73 | 46.94 | 36.84 |
 
 ### cml_buf (extracted (osc_core extracted, the other blocks schematic); its deck, benches/blocks/cml_buf.sp)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| cml_buf_cin_ff | 7.856 | 7.68 | 8.092 |
-| cml_buf_delay_ps | 118.5 | 125.7 | 113.1 |
+| cml_buf_cin_ff | 7.849 | 7.551 | 8.163 |
+| cml_buf_delay_ps | 118.7 | 128.7 | 110.6 |
 | cml_buf_duty_pct | 50 | 50 | 50 |
-| cml_buf_edge_ps | 64.96 | 66.7 | 63.36 |
-| cml_buf_fin_ghz | 3.203 | 3.203 | 3.203 |
-| cml_buf_gain | 1.286 | 1.237 | 1.267 |
-| cml_buf_idd_ma | 4.037 | 4.003 | 4.144 |
-| cml_buf_rin_kohm | 53.8 | 52.5 | 55.79 |
-| cml_buf_swing_v | 0.5481 | 0.5621 | 0.5323 |
-| cml_buf_vcm_v | 0.8695 | 0.7808 | 0.9542 |
-| cml_buf_vin_v | 0.2105 | 0.2234 | 0.2091 |
+| cml_buf_edge_ps | 64.98 | 66.23 | 62.63 |
+| cml_buf_fin_ghz | 3.202 | 3.199 | 3.205 |
+| cml_buf_gain | 1.286 | 1.259 | 1.26 |
+| cml_buf_idd_ma | 3.997 | 3.454 | 4.66 |
+| cml_buf_rin_kohm | 53.87 | 53.22 | 54.99 |
+| cml_buf_swing_v | 0.5411 | 0.457 | 0.6112 |
+| cml_buf_vcm_v | 0.8729 | 0.8274 | 0.9167 |
+| cml_buf_vin_v | 0.2077 | 0.1821 | 0.243 |
 
 ### Tuning and preset codes (extracted (osc_core extracted, the other blocks schematic); bench blocks)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band_overlap_pct | 65.17 | 39.53 | 97.43 |
-| cpu_minutes | 15.83 | 11.36 | 11.75 |
-| fmax_ghz | 3.445 | 3.356 | 3.539 |
-| fmin_ghz | 2.936 | 2.839 | 3.042 |
+| band_overlap_pct | 65.17 | 39.6 | 97.66 |
+| cpu_minutes | 35.38 | 28.32 | 28.82 |
+| fmax_ghz | 3.445 | 3.354 | 3.539 |
+| fmin_ghz | 2.936 | 2.838 | 3.044 |
 | preset_band | 13 | 7 | 20 |
-| preset_dac | 155 | 110 | 168 |
-| preset_ferr_mhz | 0.17 | 0.01 | -0.2 |
-| preset_vtune_v | 0.7266 | 0.4898 | 0.8269 |
+| preset_dac | 155 | 125 | 164 |
+| preset_ferr_mhz | -0.01 | -0.11 | -0.17 |
+| preset_vtune_v | 0.7266 | 0.5566 | 0.8072 |
 
 ### Noise budget (bench blocks at tt; model estimates from sensitivities simulated on extracted (osc_core extracted, the other blocks schematic); docs/noise_budget.md)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | budget_dac_noise_10khz_nv | 25.97 | - | - |
-| budget_dac_ps | 0.000888 | - | - |
+| budget_dac_ps | 0.004494 | - | - |
 | budget_inj_edge_flicker_ps | 0.01154 | - | - |
 | budget_inj_edge_white_ps | 0.03836 | - | - |
-| budget_inj_ps | 0.03062 | - | - |
-| budget_kvco_mhz_per_v | 27.58 | - | - |
-| budget_loop_bw_khz | 3.945 | - | - |
-| budget_osc_1f3_corner_mhz | 0.2445 | - | - |
+| budget_inj_ps | 0.02446 | - | - |
+| budget_kvco_mhz_per_v | 77.93 | - | - |
+| budget_loop_bw_khz | 4.877 | - | - |
+| budget_osc_1f3_corner_mhz | 0.2157 | - | - |
 | budget_osc_free_1mhz_dbc | -114.7 | - | - |
-| budget_osc_free_white_1mhz_dbc | -115 | - | - |
-| budget_osc_gamma_dc | -0.04153 | - | - |
-| budget_osc_gamma_rms | 0.751 | - | - |
-| budget_osc_ps | 0.03346 | - | - |
-| budget_tdc_ps | 0.2774 | - | - |
-| budget_tdc_teff_ps | 0.4525 | - | - |
-| rj_ps | 0.2811 | - | - |
+| budget_osc_free_white_1mhz_dbc | -114.9 | - | - |
+| budget_osc_gamma_dc | 0.002262 | - | - |
+| budget_osc_gamma_rms | 0.7462 | - | - |
+| budget_osc_ps | 0.04697 | - | - |
+| budget_tdc_ps | 0.339 | - | - |
+| budget_tdc_teff_ps | 0.5032 | - | - |
+| rj_ps | 0.3431 | - | - |
 
 ### The model's parameters, measured on extracted (osc_core extracted, the other blocks schematic) (param_*), and the model's figures (model; bench blocks)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| coldstart_us | 64.59 | 64.59 | 74.83 |
-| lockloss_cycles | 5.801 | 5.957 | 5.747 |
-| model_band | 13 | 7 | 19 |
-| model_dac | 139 | 86 | 101 |
-| model_dac_frac | 0.558 | 0.7626 | 0.6984 |
-| model_dac_wander_codes | 4.64 | 11.42 | 3.05 |
+| coldstart_us | 248.9 | 156.7 | 248.9 |
+| lockloss_cycles | 5.549 | 5.68 | 5.53 |
+| model_band | 13 | 7 | 20 |
+| model_dac | 150 | 123 | 158 |
+| model_dac_frac | 0.9146 | 0.7014 | 0.7556 |
+| model_dac_wander_codes | 1.73 | 2.17 | 1.17 |
 | model_lock_half | 0 | 0 | 1 |
-| model_lock_point_ps | 186 | 246.3 | 299.3 |
+| model_lock_point_ps | 184.5 | 245.5 | 298.8 |
 | param_dac_lsb_v | 0.004687 | 0.004453 | 0.004922 |
 | param_dac_tau_s | 8.187e-07 | 1.005e-06 | 6.578e-07 |
-| param_det_offset_s | -9.833e-14 | -1.703e-13 | -4.533e-14 |
-| param_fcorr_offset_mhz | 1.708 | 1.517 | 2.05 |
-| param_fcorr_ratio | 1.001 | 1.001 | 1.001 |
-| param_fcorr_resid_max_mhz | 1.088 | 1.618 | 0.8939 |
-| param_fcorr_resid_mhz | 0.6835 | 0.9388 | 0.5451 |
-| param_fcorr_resid_other_mhz | 0.7709 | 1.023 | 0.6447 |
-| param_fcorr_rule_ratio | 1 | 1 | 1 |
-| param_fit_mid_shift_mhz | 5.673 | -1.077 | - |
-| param_frame_open_s | 3.901e-10 | 5.512e-10 | 2.819e-10 |
+| param_det_offset_s | -9.867e-14 | -1.693e-13 | -4.767e-14 |
+| param_fcorr_offset_mhz | 1.633 | -0.3067 | 2.535 |
+| param_fcorr_ratio | 1.001 | 0.9999 | 1.001 |
+| param_fcorr_resid_max_mhz | 1.128 | 2.663 | 0.4866 |
+| param_fcorr_resid_mhz | 0.7035 | 1.524 | 0.2635 |
+| param_fcorr_resid_other_mhz | 0.7872 | 1.538 | 0.3606 |
+| param_fcorr_rule_ratio | 1 | 0 | 1 |
+| param_frame_open_s | 3.896e-10 | 5.497e-10 | 2.816e-10 |
 | param_fs_delay_s | 1.192e-10 | 1.679e-10 | 8.602e-11 |
-| param_inj_curv | 0.6 | 0.7194 | 0.5793 |
-| param_inj_curv_per_cycle | 0.6 | 0.7194 | 0.5793 |
-| param_inj_lead_s | 3.21e-11 | 3.788e-11 | 2.765e-11 |
-| param_inj_lock_at_ps | 146.6 | 145.7 | 147.3 |
-| param_inj_lock_before_zero_ps | 9.833 | 10.61 | 8.954 |
+| param_inj_cmax_fast | 0.07432 | 0.06992 | 0.07613 |
+| param_inj_cmax_slow | 0.034 | 0.03304 | 0.03436 |
+| param_inj_curv | 0.397 | 0.5832 | 0.376 |
+| param_inj_curv_per_cycle | 0.587 | 0.7282 | 0.5641 |
+| param_inj_lead_s | 3.217e-11 | 3.848e-11 | 2.767e-11 |
+| param_inj_lock_at_ps | 146.3 | 145 | 147.3 |
+| param_inj_lock_before_zero_ps | 9.91 | 11.21 | 8.979 |
+| param_inj_lock_ratio | 0.6762 | 0.8009 | 0.6665 |
+| param_inj_lock_strength | 0.5455 | 0.6277 | 0.5403 |
 | param_inj_mem_gain | 0 | 0 | 0 |
 | param_inj_mem_self | 0 | 0 | 0 |
 | param_inj_mem_tau_s | 1e-07 | 1e-07 | 1e-07 |
-| param_inj_pull_f_hz | 3200010000 | 3199970000 | 3199980000 |
-| param_inj_pull_hz | 0 | 0 | 0 |
-| param_inj_pull_slope | 0 | 0 | 0 |
-| param_inj_strength | 0.8061 | 0.7875 | 0.8111 |
-| param_kvco_khz_per_code | 124.7 | 82.35 | 94.47 |
-| param_kvco_mhz_per_v | 26.61 | 18.49 | 19.19 |
-| param_op_band | 13 | 7 | 19 |
-| param_op_dac | 139 | 85 | 101 |
-| param_op_f_1p5ps_ghz | 3.197 | - | - |
-| param_op_f_3ps_ghz | 3.196 | 3.2 | 3.2 |
-| param_op_model_ferr_mhz | 3.699 | 0.4179 | -0.01335 |
-| param_op_vtune_v | 0.6516 | 0.3785 | 0.4971 |
-| param_search_band | 13 | 7 | 19 |
-| param_t_inj_s | 1.533e-10 | 2.087e-10 | 1.152e-10 |
+| param_inj_pull_f_hz | 3199900000 | 3200040000 | 3200020000 |
+| param_inj_pull_hz | -99274 | -261679 | -284387 |
+| param_inj_pull_slope | -0.03609 | 0.8267 | -0.01957 |
+| param_inj_single_early_ps | 26.76 | 25.99 | 27.05 |
+| param_inj_single_late_ps | 53.49 | 50.3 | 54.8 |
+| param_inj_single_slope | 0.8068 | 0.7837 | 0.8106 |
+| param_inj_strength | 0.5455 | 0.6277 | 0.5403 |
+| param_kvco_khz_per_code | 379 | 262.8 | 375.9 |
+| param_kvco_mhz_per_v | 80.85 | 59.02 | 76.38 |
+| param_loop_bw_khz | 4.877 | 4.742 | 6.882 |
+| param_op2_dac | 158 | 131 | 166 |
+| param_op2_pull_mhz | -0.2056 | 0.7048 | -0.3441 |
+| param_op_band | 13 | 7 | 20 |
+| param_op_dac | 150 | 123 | 158 |
+| param_op_f_3ps_ghz | 3.2 | 3.2 | 3.2 |
+| param_op_model_ferr_mhz | -0.02496 | -0.07564 | 0.02548 |
+| param_op_pull_tfree_mhz | -0.05645 | -0.07314 | -0.02442 |
+| param_op_vtune_v | 0.7031 | 0.5477 | 0.7777 |
+| param_pull_op2_clk_ph_ps | 99.4 | 263.7 | 617.6 |
+| param_pull_op2_drift_ps | -0.3321 | 0.08018 | -0.5785 |
+| param_pull_op2_e_prev_ps | 8.057 | 5.835 | 8.218 |
+| param_pull_op2_e_ps | 8.135 | 5.821 | 8.449 |
+| param_pull_op2_inj_ns | 0.1573 | 0.2126 | 0.1193 |
+| param_pull_op2_p_open_inj_ps | -606 | -961.3 | -788.5 |
+| param_pull_op2_pre_ph_ps | 18.04 | 81.3 | -22.84 |
+| param_pull_op2_span_e_ps | 8.233 | 5.99 | 8.497 |
+| param_pull_op2_tank_ph_ps | 18.04 | 81.3 | 298.3 |
+| param_pull_op2_tfree_ps | 312.2 | 312.3 | 312.2 |
+| param_pull_op2_tinj_ps | 320.9 | 318.7 | 321.1 |
+| param_pull_op_clk_ph_ps | 115.4 | 274.2 | 4.752 |
+| param_pull_op_drift_ps | 0.09323 | 0.3641 | -0.3126 |
+| param_pull_op_e_prev_ps | -0.7104 | -0.7567 | -1.027 |
+| param_pull_op_e_ps | -0.7369 | -0.8485 | -0.8881 |
+| param_pull_op_inj_ns | 0.1573 | 0.2126 | 0.1192 |
+| param_pull_op_p_open_inj_ps | -590.8 | -951.8 | -772.3 |
+| param_pull_op_pre_ph_ps | 34.3 | 91.93 | -5.557 |
+| param_pull_op_span_e_ps | -0.6383 | -0.6792 | -0.8404 |
+| param_pull_op_tank_ph_ps | 34.3 | 91.93 | 306.4 |
+| param_pull_op_tfree_ps | 312.5 | 312.5 | 312.5 |
+| param_pull_op_tinj_ps | 312.3 | 313.2 | 312 |
+| param_pull_same_state | 1 | 1 | 1 |
+| param_search_band | 13 | 7 | 20 |
+| param_t_inj_s | 1.533e-10 | 2.087e-10 | 1.153e-10 |
 | param_tdc_dith_frac | 0.004374 | 0.004165 | 0.004702 |
 | param_tdc_lsb_s | 5.095e-11 | 6.887e-11 | 3.643e-11 |
 | param_tdc_offset_s | 2.948e-11 | 1.112e-10 | 4.742e-11 |
-| param_tune_band | 13 | 7 | 19 |
+| param_tune_band | 13 | 7 | 20 |
 | param_vtune_hi_v | 1.195 | 1.136 | 1.255 |
 | param_vtune_lo_v | 8.727e-08 | 3.973e-07 | 5.677e-08 |
-| param_win_extra_s | 4.501e-11 | 6.368e-11 | 3.293e-11 |
+| param_win_extra_s | 4.501e-11 | 6.371e-11 | 3.294e-11 |
 
 ### Closed loop (extracted (osc_core extracted, the other blocks schematic), bench loop; its jitter is deterministic jitter of a noiseless run, an estimate), the model's step from the same preset (model) and their agreement
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band_overlap_pct | 65.17 | 39.53 | 97.43 |
-| cpu_minutes | 30.02 | 29.92 | 29.71 |
-| detector_zero_code | 149.6 | 92.84 | 103.5 |
-| detector_zero_from_pull_code | 151 | 85 | 101 |
-| dj_fall_pp_ps | 1.288 | 1.156 | 1.912 |
-| dj_pp_ps | 1.288 | 1.156 | 1.912 |
-| dj_rise_pp_ps | 0.8577 | 0.5621 | 0.832 |
-| fmax_ghz | 3.445 | 3.356 | 3.539 |
-| fmin_ghz | 2.936 | 2.839 | 3.042 |
+| band_overlap_pct | 65.17 | 39.6 | 97.66 |
+| clk16_max_v | 1.25 | 1.179 | 1.311 |
+| clk16_min_v | -0.03319 | -0.02726 | -0.0339 |
+| cpu_minutes | 69.14 | 56.47 | 55.53 |
+| detector_zero_code | 150.9 | 124.7 | 157.8 |
+| detector_zero_from_pull_code | 150 | 123 | 166 |
+| div16_peak_max_mv | 316.9 | 278.6 | 349.8 |
+| div16_peak_min_mv | 303.9 | 266.4 | 336.8 |
+| div16_peak_mv | 313.6 | 276 | 346.4 |
+| dj_fall_pp_ps | 1.214 | 1.032 | 0.9246 |
+| dj_pp_ps | 1.214 | 1.032 | 0.9246 |
+| dj_rise_pp_ps | 0.6637 | 0.6814 | 0.7583 |
+| fmax_ghz | 3.445 | 3.354 | 3.539 |
+| fmin_ghz | 2.936 | 2.838 | 3.044 |
+| frame_check_band | 13 | - | - |
+| frame_check_entry_dac | 154 | - | - |
+| frame_code_150_locked | 1 | - | - |
+| frame_code_150_offset_mhz | -0.105 | - | - |
+| frame_code_150_period_ps | 312.5 | - | - |
+| frame_code_150_phase_pp_ps | 0.6253 | - | - |
+| frame_code_159_locked | 1 | - | - |
+| frame_code_159_offset_mhz | 3.193 | - | - |
+| frame_code_159_period_ps | 312.5 | - | - |
+| frame_code_159_phase_pp_ps | 2.718 | - | - |
+| frame_locked | 1 | - | - |
+| ib_buf_ua | 99.96 | 92.02 | 110.4 |
+| ib_div_ua | 99.63 | 91.67 | 110.1 |
+| ib_osc_ua | 41.73 | 38.31 | 46.21 |
 | lock_point_half | 1 | 1 | 1 |
-| lock_point_ps | 148.5 | 219.2 | 100.6 |
+| lock_point_ps | 149.2 | 220.5 | 98.51 |
 | locked | 1 | 1 | 1 |
-| loop_clk_ph_ps | 131 | 295.8 | 14.28 |
+| loop_bw_codes | 147 | - | - |
+| loop_bw_codes_hi | 155 | - | - |
+| loop_bw_khz | 4.816 | - | - |
+| loop_clk_ph_ps | 111.3 | 273.6 | 621.6 |
 | loop_cycles_max | 32 | 32 | 32 |
 | loop_cycles_min | 32 | 32 | 32 |
-| loop_dac_mean | 150.4 | 89.7 | 105.5 |
+| loop_dac_mean | 151.4 | 123.8 | 158.4 |
 | loop_e_pairs | 10 | 10 | 10 |
-| loop_e_pp_ps | 0.2638 | 0.3302 | 0.319 |
-| loop_e_ps | 0.6619 | -0.8687 | 0.6802 |
-| loop_end_frame_close_inj_ps | 1985 | 1656 | 1781 |
+| loop_e_pp_ps | 0.2786 | 0.2767 | 0.3098 |
+| loop_e_ps | 0.4687 | -0.4427 | 0.5737 |
+| loop_end_frame_close_inj_ps | 1966 | 1633 | 1766 |
 | loop_end_frame_code | 14 | 14 | 14 |
 | loop_end_frame_fs_delay_ps | 119.2 | 168.8 | 85.91 |
-| loop_end_frame_open_inj_ps | -557.6 | -904.4 | -751.4 |
+| loop_end_frame_open_inj_ps | -576.8 | -927.1 | -766.1 |
 | loop_end_frame_set_size | 4 | 4 | 4 |
 | loop_frame_code | 14 | 14 | 14 |
-| loop_out_shift_ps | 30.92 | 32.33 | 30.14 |
-| loop_phase_pp_ps | 2.339 | 3.127 | 2.069 |
-| loop_settle_ns | 23.64 | 43.06 | 15 |
-| loop_shift_ps | 30.92 | 32.33 | 30.14 |
-| loop_start_frame_close_inj_ps | 1985 | 1649 | 1788 |
+| loop_gain_ps_per_code | 1.127 | - | - |
+| loop_kdac_khz_per_code | 360.7 | - | - |
+| loop_out_shift_ps | 31.1 | 31.72 | 30.05 |
+| loop_phase_pp_ps | 2.449 | 2.682 | 2.082 |
+| loop_settle_ns | 26.89 | 32.14 | 15.73 |
+| loop_shift_ps | 31.1 | 31.72 | 30.05 |
+| loop_start_frame_close_inj_ps | 1966 | 1628 | 1774 |
 | loop_start_frame_code | 14 | 14 | 14 |
-| loop_start_frame_fs_delay_ps | 119.3 | 168.8 | 85.91 |
-| loop_start_frame_open_inj_ps | -558 | -914 | -735.9 |
+| loop_start_frame_fs_delay_ps | 119.3 | 168.7 | 85.91 |
+| loop_start_frame_open_inj_ps | -577.4 | -937.6 | -748.3 |
 | loop_start_frame_set_size | 4 | 4 | 4 |
-| loop_start_shift_ps | -3.967 | -59.64 | 31.49 |
-| loop_tail_left_ps | 0.2214 | 0.4007 | 0.1128 |
-| loop_tail_ns | 73.63 | 83.01 | 61.53 |
-| loop_tail_ps | -3.29 | -4.395 | -2.965 |
-| model_band | 13 | 7 | 19 |
-| model_dac | 150 | 90 | 105 |
-| model_dac_final_hold | - | 90.22 | - |
-| model_dac_frac | 0.3864 | 0.02796 | 0.7839 |
-| model_dac_wander_codes | 3.17 | 8.31 | 4.39 |
+| loop_start_shift_ps | -4.212 | -64.82 | 33.3 |
+| loop_tail_left_ps | 0.2279 | 0.3122 | 0.1356 |
+| loop_tail_ns | 73.63 | 80 | 63.84 |
+| loop_tail_ps | -3.428 | -3.753 | -2.991 |
+| model_band | 13 | 7 | 20 |
+| model_dac | 150 | 123 | 158 |
+| model_dac_frac | 0.9146 | 0.7014 | 0.7556 |
+| model_dac_wander_codes | 1.73 | 2.17 | 1.17 |
 | model_lock_half | 0 | 0 | 1 |
-| model_lock_point_ps | 184.5 | 247 | 299.2 |
-| model_settle_ns | 17.75 | 18.85 | 17.73 |
-| model_shift_ps | 31.12 | 31.25 | 31.19 |
-| period_err_ps | -0.03482 | 0.0006012 | -0.03271 |
-| phase_err_pct | 0.6712 | 3.337 | 3.469 |
-| power_mw | 10.2 | 9.513 | 11.19 |
+| model_lock_point_ps | 184.5 | 245.5 | 298.8 |
+| model_settle_ns | 32.19 | 25.59 | 32.59 |
+| model_shift_ps | 30.85 | 30.95 | 30.9 |
+| osc_tail_ua | 1388 | 1230 | 1598 |
+| period_err_ps | -0.02728 | -0.03001 | -0.03047 |
+| phase_err_pct | 0.8205 | 2.406 | 2.838 |
+| power_mw | 10.21 | 8.466 | 12.36 |
 | preset_band | 13 | 7 | 20 |
-| preset_dac | 155 | 110 | 168 |
-| preset_ferr_mhz | 0.17 | 0.01 | -0.2 |
-| preset_vtune_v | 0.7266 | 0.4898 | 0.8269 |
-| preset_zero_diff_codes | 0.7878 | -2.811 | 2.284 |
-| settle_err_pct | 24.92 | 56.22 | 18.18 |
-| spur_dbc | -50.05 | -53.95 | -50.6 |
-| vmargin_cml_buf_v | 0.6999 | 0.654 | 0.7279 |
-| vmargin_div_cml2_v | 0.4701 | 0.4266 | 0.496 |
-| vmargin_inj_pulse_edge_v | 0.3348 | 0.3957 | 0.2664 |
-| vmargin_osc_core_v | 0.267 | 0.3323 | 0.2025 |
-| worst_vmargin_v | 0.267 | 0.3323 | 0.2025 |
+| preset_dac | 155 | 125 | 164 |
+| preset_ferr_mhz | -0.01 | -0.11 | -0.17 |
+| preset_vtune_v | 0.7266 | 0.5566 | 0.8072 |
+| preset_zero_diff_codes | 0.05881 | -0.9715 | 0.9093 |
+| settle_err_pct | 19.73 | 20.38 | 107.2 |
+| spur_dbc | -52.19 | -49.82 | -51.29 |
+| tank_peak_max_mv | 414.3 | 353.5 | 483.8 |
+| tank_peak_min_mv | 389.1 | 326.9 | 458.3 |
+| tank_peak_mv | 411.3 | 350.2 | 480.5 |
+| vmargin_cml_buf_v | 0.7043 | 0.7267 | 0.6732 |
+| vmargin_div_cml2_v | 0.4745 | 0.5033 | 0.4377 |
+| vmargin_inj_pulse_edge_v | 0.3348 | 0.3957 | 0.2665 |
+| vmargin_osc_core_v | 0.2684 | 0.359 | 0.1825 |
+| worst_vmargin_v | 0.2684 | 0.359 | 0.1825 |
 

@@ -274,3 +274,16 @@ and aperture runs) 46; the blocks bench 50 to 57 a corner; the detector's 10 sam
    The largest parts are the loop's three transistor runs (90) and the blocks bench's six runs
    (three clean, three for the circuit fault, about 70); the flow's detailed routing is 11 of
    its 18.
+18. The DAC search, the injection's law in lock and the loop-gain checks (2026-12-23): the
+   blocks and loop benches run the pull deck at two codes at every corner (the injection's pull
+   and its strength in lock), the sweep's deck at 45 dense points (bands the loop runs in) and
+   nine more single-pulse positions (the lock range's limits); the loop bench at tt adds the
+   framing check (the pull deck at two codes, 17 pulses) and the loop-gain check (two pull
+   runs); the logic's flow takes a 0.25 ns hold margin. The clean-clone CI run at 8199682
+   (2026-12-23 08:14 UTC, 8 cores, nothing else on the machine): 80.3 minutes, 411
+   core-minutes of user plus system CPU (/usr/bin/time around `.ci/run`); by the benches'
+   cpu_minutes blocks 35.4 / 28.3 / 28.8 and loop 69.1 / 56.5 / 55.5 at tt / slow / fast, flow
+   40.7, logic 3.1; signoff's faults check of signoff/nepilo.toml took 794 s of wall time. Over
+   the aim of 200 core-minutes and 30 minutes, and over the 240 core-minutes that a 2-core
+   machine lands in 120 minutes: open. The largest parts are the three loop benches (181) and
+   the six blocks bench runs (three clean, three for the circuit fault, about 160).
